@@ -1,0 +1,128 @@
+"""ngspice runs for the Cacsam benches, under signoff or on their own."""
+
+import dataclasses
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "cacsam.limits.toml"
+PARAMS = ROOT / "blocks" / "cacsam_params.inc"
+BLOCKS = ["cacsam_stage", "cacsam_header", "cacsam_outbuf", "cacsam_bbpd",
+          "cacsam_sampler", "cacsam_div4", "cacsam_bias"]
+END_MARK = "cacsam_run_complete"
+KIT_NETLISTS = {"R": "asap7sc7p5t_28_R.sp", "L": "asap7sc7p5t_28_L.sp", "SL": "asap7sc7p5t_28_SL.sp"}
+
+# lines of a log that void a run
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"interrupted due to error|Timestep too small|no such command|Undefined parameter|"
+                   r"Unable to open input file|Too (few|many) parameters for subcircuit", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*(?:$|\s)", re.M)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Setup:
+    corner: str
+    header: Path
+    netlist: Path
+    folder: Path
+    env: dict
+
+    def deck(self, title, body):
+        """A whole deck: title, corner header, the blocks, then the body."""
+        return f"* {title}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n"
+
+
+def corners():
+    with open(LIMITS, "rb") as file:
+        return {entry["name"]: entry for entry in tomllib.load(file)["corner"]}
+
+
+def corner_params(name, wires=1):
+    """The corner's process, vdd, temp and parameters, as the limits file gives them."""
+    entry = corners()[name]
+    params = {key: (wires if value == "$wires" else value) for key, value in entry["params"].items()}
+    return entry["process"], entry["vdd"], entry["temp"], params
+
+
+def kit_cell(name):
+    """A kit cell and the subcircuits that it calls, from the kit's SPICE, with N device names."""
+    flavour = name.rsplit("_", 1)[-1]
+    text = (Path(os.environ["PDK_ROOT"]) / "asap7" / "netlist" / KIT_NETLISTS[flavour]).read_text()
+    found = {match[1].lower(): match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b", text)}
+    done, todo, out = set(), [name.lower()], []
+    while todo:
+        key = todo.pop()
+        if key in done:
+            continue
+        if key not in found:
+            raise SimError(f"the kit has no subcircuit {key}")
+        done.add(key)
+        for line in found[key].split("\n"):
+            line = re.sub(r"\s\$.*$", "", line).rstrip()
+            if re.match(r"(?i)^m", line):
+                line = "N" + line
+            elif re.match(r"(?i)^x", line):
+                todo.append(line.split()[-1].lower())
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def setup(folder, corner="tt_0v70_25c", wires=1, kit_cells=()):
+    """Header and netlist: signoff's when it runs us, else built here for the named corner."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, OPENBLAS_NUM_THREADS="1")
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Setup(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_HEADER"]),
+                     Path(os.environ["SIGNOFF_NETLIST"]), folder, env)
+    process, vdd, temp, params = corner_params(corner, wires)
+    pdk = Path(os.environ["PDK_ROOT"]) / "asap7"
+    header = [f".include {pdk}/models/ngspice/7nm_{process.upper()}.pm", ".option seed=1",
+              f".temp {temp}", f".param vdd={vdd}"]
+    header += [f".param {key}={value}" for key, value in params.items()] + [f'.include "{PARAMS}"']
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    cells = [(ROOT / "blocks" / f"{name}.sp").read_text() for name in BLOCKS if (ROOT / "blocks" / f"{name}.sp").exists()]
+    cells += [kit_cell(name) for name in kit_cells]
+    (folder / "cells.spice").write_text("* Cacsam blocks\n" + "\n".join(cells))
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/models/osdi/bsimcmg.osdi\n")
+    env["SPICE_USERINIT_DIR"] = str(folder)
+    return Setup(corner, folder / "header.spice", folder / "cells.spice", folder, env)
+
+
+def run(setup, name, deck):
+    """Run one deck in batch mode. The deck's .control must echo END_MARK last; a log without it failed."""
+    path = setup.folder / f"{name}.sp"
+    log = setup.folder / f"{name}.log"
+    path.write_text(deck)
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder, env=setup.env,
+                              stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    bad = [line.strip() for line in text.split("\n") if ERROR.search(line)]
+    if done.returncode != 0 or bad or not re.search(rf"(?m)^{END_MARK}\s*$", text):
+        reason = bad[:2] or [f"exit code {done.returncode}" if done.returncode else "the run never reached its end"]
+        raise SimError(f"ngspice run {name} failed: {'; '.join(reason)} (see {log})")
+    return text
+
+
+def values(text, *names):
+    """The last value printed as 'name = number' for each name; a missing name fails."""
+    found = {}
+    for match in VALUE.finditer(text):
+        found[match[1].lower()] = float(match[2])
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimError(f"the log prints no value for {', '.join(missing)}")
+    return [found[name.lower()] for name in names] if names else found
+
+
+def cpu_seconds(text):
+    match = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", text)
+    return sum(map(float, match))
