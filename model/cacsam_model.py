@@ -1,0 +1,254 @@
+"""Sampled behavioural model of the Cacsam loop, one step per reference cycle."""
+
+import csv
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+
+REF_PER_LOGIC = 4
+FRACTION = 6
+ACCUMULATOR_MAX = (1 << (FRACTION + 7)) - 1
+ONE = 256
+LOCK_PATTERN = {2: 0, 3: 0, 5: 1, 6: 1}
+
+# Retimer cycle plus the logic's register edge. A decision made in logic cycle n
+# reaches the thermometer lines at the end of cycle n + 1, so the line sees it from
+# cycle n + 2 at the earliest.
+PIPELINE_CYCLES = 2
+DEFAULT_LATENCY = 5
+
+
+class TableError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Thresholds:
+    """abs(a2) at or above which KI is 2, 1, 1/2, 1/4 and 1/8 codes, in units of 1/256."""
+    ki2: int = 244
+    ki1: int = 232
+    ki1_2: int = 208
+    ki1_4: int = 160
+    ki1_8: int = 96
+
+    def parameters(self):
+        """The RTL parameters of cacsam_logic."""
+        return {"THRESHOLD_KI2": self.ki2, "THRESHOLD_KI1": self.ki1, "THRESHOLD_KI1_2": self.ki1_2,
+                "THRESHOLD_KI1_4": self.ki1_4, "THRESHOLD_KI1_8": self.ki1_8}
+
+    def ki_index(self, magnitude):
+        for index, level in enumerate((self.ki2, self.ki1, self.ki1_2, self.ki1_4, self.ki1_8)):
+            if magnitude >= level:
+                return index
+        return 5
+
+
+class LineTable:
+    """Line delay per code, linear between the measured fine codes of each coarse code."""
+
+    def __init__(self, rows):
+        curves = {}
+        for coarse, fine, delay in rows:
+            if not (0 <= coarse <= 63 and 0 <= fine <= 127):
+                raise TableError(f"code out of range: coarse {coarse} fine {fine}")
+            if not (math.isfinite(delay) and delay > 0):
+                raise TableError(f"bad delay {delay} at coarse {coarse} fine {fine}")
+            curve = curves.setdefault(coarse, {})
+            if fine in curve:
+                raise TableError(f"coarse {coarse} fine {fine} given twice")
+            curve[fine] = delay
+        if not curves:
+            raise TableError("the table has no rows")
+        self.curves = {}
+        for coarse, curve in curves.items():
+            fines = sorted(curve)
+            self.curves[coarse] = (np.array(fines, float), np.array([curve[f] for f in fines]))
+
+    @classmethod
+    def from_csv(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"no delay table at {path}")
+        rows = []
+        with open(path, newline="") as file:
+            lines = (line for line in file if line.strip() and not line.lstrip().startswith("#"))
+            reader = csv.DictReader(lines)
+            if reader.fieldnames is None or not {"coarse", "fine", "delay_ps"} <= set(reader.fieldnames):
+                raise TableError(f"{path} needs the columns coarse, fine, delay_ps")
+            for number, row in enumerate(reader, start=2):
+                try:
+                    coarse, fine = int(row["coarse"]), int(row["fine"])
+                    delay = float(row["delay_ps"])
+                except (TypeError, ValueError) as error:
+                    raise TableError(f"{path} row {number}: {error}") from None
+                rows.append((coarse, fine, delay))
+        return cls(rows)
+
+    def delay_ps(self, coarse, fine):
+        if coarse not in self.curves:
+            raise TableError(f"no delays for coarse code {coarse}")
+        fines, delays = self.curves[coarse]
+        if len(fines) > 1 and not (fines[0] <= fine <= fines[-1]):
+            raise TableError(f"fine code {fine} outside the measured {fines[0]:.0f} to {fines[-1]:.0f}")
+        return float(np.interp(fine, fines, delays))
+
+
+def snapshot(delay_ps, period_ps):
+    """Taps 1 to 8 sampled on a rising ref edge, for equal stages and a 50% duty input."""
+    return {k: int((-k * delay_ps / 8) % period_ps < period_ps / 2) for k in range(1, 9)}
+
+
+def snap_word(taps):
+    return sum(value << (k - 1) for k, value in taps.items())
+
+
+class LoopLogic:
+    """Bit-exact mirror of cacsam_logic from the first edge after its reset has ended.
+
+    Every register is updated from the values before the edge, as in the RTL.
+    """
+
+    def __init__(self, preset_coarse, preset_fine, thresholds=Thresholds(), lock_cycles=32,
+                 lock_limit=96, check_pattern=True):
+        self.thresholds = thresholds
+        self.lock_cycles = lock_cycles
+        self.lock_limit = lock_limit
+        self.check_pattern = check_pattern
+        self.coarse = preset_coarse
+        self.fine = preset_fine
+        self.accumulator = preset_fine << FRACTION
+        self.a1 = 0
+        self.a2 = 0
+        self.count = 0
+        self.locked = False
+        self.oe = False
+        self.decision_seen = False
+
+    @property
+    def ki_index(self):
+        return self.thresholds.ki_index(abs(self.a2))
+
+    def clock(self, early, late, taps):
+        early_kept = early and self.decision_seen
+        late_kept = late and self.decision_seen
+        decision_seen = self.decision_seen or early or late
+
+        # ALGC
+        e = 1 if early_kept and not late_kept else -1 if late_kept and not early_kept else 0
+        a1 = self.a1 + ((e * ONE - self.a1) >> 2)
+        a2 = self.a2 + ((self.a1 - self.a2) >> 3)
+        step = 4 if e * self.a2 < 0 else 128 >> self.ki_index
+        accumulator = min(max(self.accumulator + e * step, 0), ACCUMULATOR_MAX)
+
+        # applied code
+        target = accumulator >> FRACTION
+        if not self.oe:
+            fine = target
+        else:
+            fine = self.fine + (target > self.fine) - (target < self.fine)
+
+        # lock flag
+        pattern_ok = not self.check_pattern or all(taps[k] == v for k, v in LOCK_PATTERN.items())
+        count, locked = self.count, self.locked
+        if not pattern_ok:
+            count, locked = 0, False
+        elif abs(self.a2) > self.lock_limit:
+            count = 0
+        elif count + 1 >= self.lock_cycles:
+            locked = True
+        else:
+            count += 1
+
+        self.oe = self.locked
+        self.a1, self.a2, self.accumulator, self.fine = a1, a2, accumulator, fine
+        self.count, self.locked, self.decision_seen = count, locked, decision_seen
+
+
+@dataclasses.dataclass
+class Result:
+    locked: bool
+    lock_time_ns: float | None
+    phase_error_ps: float | None
+    dither_codes_pp: int | None
+    trajectory: dict
+
+
+class Plant:
+    """Line and detector: phase errors, decisions and snapshot over one logic cycle."""
+
+    def __init__(self, table, period_ps, offset_ps, jitter_ps=0.0, seed=1, sign=1):
+        self.table = table if isinstance(table, LineTable) else LineTable.from_csv(table)
+        self.period_ps = period_ps
+        self.offset_ps = offset_ps
+        self.jitter_ps = jitter_ps
+        self.sign = sign
+        self.rng = np.random.default_rng(seed)
+
+    def cycle(self, coarse, fine):
+        delay = self.table.delay_ps(coarse, fine)
+        errors = delay - self.period_ps + self.offset_ps + self.jitter_ps * self.rng.standard_normal(REF_PER_LOGIC)
+        early = bool(np.any(self.sign * errors < 0))
+        late = bool(np.any(self.sign * errors >= 0))
+        return errors, early, late, snapshot(delay, self.period_ps)
+
+
+TRACE_KEYS = ("fine", "coarse", "line_fine", "early", "late", "locked", "ki_index", "a2", "oe")
+
+
+def simulate(table, period_ps, offset_ps, preset_coarse, preset_fine, cycles, latency=DEFAULT_LATENCY,
+             jitter_ps=0.0, seed=1, thresholds=Thresholds(), sign=1, check_pattern=True):
+    """Runs the loop for a number of logic cycles from the first cycle after reset.
+
+    latency counts logic cycles from the cycle whose ref edges make a decision to the
+    first cycle whose ref edges see the resulting code. sign = -1 swaps the detector.
+    """
+    extra = extra_cycles(latency)
+    plant = Plant(table, period_ps, offset_ps, jitter_ps, seed, sign)
+    logic = LoopLogic(preset_coarse, preset_fine, thresholds, check_pattern=check_pattern)
+
+    applied = [preset_fine] * (extra + 1)
+    flags = (False, False)
+    taps = snapshot(plant.table.delay_ps(preset_coarse, preset_fine), period_ps)
+    trace = {key: [] for key in TRACE_KEYS}
+    phase = []
+
+    for _ in range(cycles):
+        line_fine = applied[-1 - extra]
+        errors, early, late, next_taps = plant.cycle(logic.coarse, line_fine)
+        phase.append(errors)
+        for key, value in (("fine", logic.fine), ("coarse", logic.coarse), ("line_fine", line_fine),
+                           ("early", flags[0]), ("late", flags[1]), ("locked", logic.locked),
+                           ("ki_index", logic.ki_index), ("a2", logic.a2), ("oe", logic.oe)):
+            trace[key].append(value)
+
+        # the retimer hands this cycle's flags to the logic during the next one
+        logic.clock(flags[0], flags[1], taps)
+        flags, taps = (early, late), next_taps
+        applied.append(logic.fine)
+
+    return summarize(trace, phase, period_ps)
+
+
+def extra_cycles(latency):
+    """Logic cycles between the thermometer register and the line."""
+    if latency < PIPELINE_CYCLES:
+        raise ValueError(f"latency {latency} is shorter than the logic pipeline of {PIPELINE_CYCLES} cycles")
+    return latency - PIPELINE_CYCLES
+
+
+def summarize(trace, phase, period_ps):
+    """Lock time, static phase error and dither from a run's trace."""
+    trajectory = {key: np.array(values) for key, values in trace.items()}
+    trajectory["phase_error_ps"] = np.concatenate(phase) if phase else np.empty(0)
+    trajectory["time_ns"] = np.arange(len(trajectory["phase_error_ps"])) * period_ps / 1000
+    locked = trajectory["locked"].astype(bool)
+    if not locked.any():
+        return Result(False, None, None, None, trajectory)
+    first = int(np.argmax(locked))
+    held = bool(locked[first:].all())
+    in_lock = trajectory["phase_error_ps"][first * REF_PER_LOGIC:]
+    fine = trajectory["line_fine"][first:]
+    return Result(held, first * REF_PER_LOGIC * period_ps / 1000, float(np.mean(in_lock)),
+                  int(fine.max() - fine.min()), trajectory)

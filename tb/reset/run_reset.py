@@ -1,0 +1,45 @@
+"""Builds and runs the Icarus reset test of cacsam_logic and reads its figures."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+SOURCES = [ROOT / "rtl" / name for name in
+           ("cacsam_loop_filter.sv", "cacsam_therm.sv", "cacsam_lock_detect.sv", "cacsam_logic.sv")]
+BENCH = Path(__file__).resolve().parent / "cacsam_logic_reset_tb.sv"
+
+
+class ResetTestError(RuntimeError):
+    pass
+
+
+def parse(log):
+    """unknown_outputs and reset_errors from the log, which must reach its end line."""
+    figures = {name: int(value) for name, value in re.findall(r"^(unknown_outputs|reset_errors) = (\d+)$", log, re.M)}
+    if "reset_test_complete" not in log or set(figures) != {"unknown_outputs", "reset_errors"}:
+        raise ResetTestError("the reset test did not report its figures")
+    return figures
+
+
+def run(folder=ROOT / "build" / "logic" / "reset", sources=SOURCES):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "reset.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources), str(BENCH)],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise ResetTestError(f"iverilog failed:\n{build.stderr}")
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    (folder / "reset.log").write_text(done.stdout + done.stderr)
+    figures = parse(done.stdout)
+    figures["exit_code"] = done.returncode
+    return figures
+
+
+if __name__ == "__main__":
+    result = run()
+    for name in ("unknown_outputs", "reset_errors"):
+        print(f"{name} = {result[name]}")
+    sys.exit(0 if result["unknown_outputs"] == 0 and result["reset_errors"] == 0 and result["exit_code"] == 0 else 1)
