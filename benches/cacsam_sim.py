@@ -64,10 +64,11 @@ def kit_cell(name):
         if key not in found:
             raise SimError(f"the kit has no subcircuit {key}")
         done.add(key)
-        for line in found[key].split("\n"):
+        # join continuation lines first: a call's subcircuit name can stand on a + line
+        for line in re.sub(r"\n\+", " ", found[key]).split("\n"):
             line = re.sub(r"\s\$.*$", "", line).rstrip()
             if re.match(r"(?i)^m", line):
-                line = "N" + line
+                line = "N" + re.sub(r"(?i)\sw=\S+", "", line)
             elif re.match(r"(?i)^x", line):
                 todo.append(line.split()[-1].lower())
             out.append(line)
