@@ -1,0 +1,380 @@
+#!/usr/bin/env python3
+"""Detector bench: decisions over a phase-error sweep, offset and power of cacsam_bbpd."""
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cacsam_sim as sim  # noqa: E402
+
+PERIOD_PS = 500.0
+RAIL_EDGE_PS = 20.0
+SETTLE_CYCLES = 6
+RESET_CYCLES = 3
+
+# clk_logic after ref when no divider is in the netlist (cacsam_div4 at tt, 82 ps), by corner
+CLOCK_DELAY_PS = {"tt_0v70_25c": 82.0, "ss_0v665_105c": 120.0, "ff_0v735_m40c": 55.0}
+
+# sweep of fb minus ref, each held for HOLD_CYCLES reference cycles
+SWEEP_MAGNITUDES_PS = [0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50, 100, 150, 200, 240, 250]
+RETURN_PS = [150.0, 50.0]
+HOLD_CYCLES = 2
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# waveform measurements
+
+def crossings(time_s, value, level, rising=True):
+    """Times at which value crosses level in one direction, linearly interpolated."""
+    time_s = np.asarray(time_s, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time_s.size < 2 or time_s.shape != value.shape or not np.all(np.isfinite(value)):
+        raise MeasureError("waveform is empty or garbled")
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time_s[index], time_s[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def decision_of(first_edges, late_rises, early_rises):
+    """Late and early grant counts for each pair of edges.
+
+    A grant belongs to the pair whose first edge (earlier of ref and fb) is the last one before it.
+    """
+    first_edges = np.asarray(first_edges, dtype=float)
+    bounds = np.append(first_edges, np.inf)
+    late = np.histogram(late_rises, bins=bounds)[0] if len(first_edges) else np.zeros(0, int)
+    early = np.histogram(early_rises, bins=bounds)[0] if len(first_edges) else np.zeros(0, int)
+    return late, early
+
+
+def arbiter_errors(phase_ps, late_count, early_count):
+    """Reference cycles whose decision is absent, doubled or of the wrong sign.
+
+    phase_ps is fb minus ref for each cycle, so a positive phase must give exactly one late grant.
+    """
+    phase_ps = np.asarray(phase_ps, dtype=float)
+    late_count = np.asarray(late_count)
+    early_count = np.asarray(early_count)
+    if not (phase_ps.shape == late_count.shape == early_count.shape):
+        raise MeasureError("phase and decision lists differ in length")
+    if np.any(phase_ps == 0):
+        raise MeasureError("a phase error of exactly zero has no right answer")
+    want_late = phase_ps > 0
+    right = np.where(want_late, (late_count == 1) & (early_count == 0), (early_count == 1) & (late_count == 0))
+    return np.nonzero(~right)[0]
+
+
+def retimed_errors(sample_times, grant_times_late, grant_times_early, flags_late, flags_early):
+    """Logic cycles whose retimed flags differ from the grants caught in the window before them.
+
+    flags_*[j] is the flag read at the logic edge after sample j; it must be set exactly when at
+    least one grant of that kind rose between sample j-1 and sample j.
+    """
+    sample_times = np.asarray(sample_times, dtype=float)
+    flags_late = np.asarray(flags_late, dtype=bool)
+    flags_early = np.asarray(flags_early, dtype=bool)
+    if sample_times.size < 2 or flags_late.shape != flags_early.shape or flags_late.size != sample_times.size - 1:
+        raise MeasureError("sample times and flags do not line up")
+    want_late = np.histogram(grant_times_late, bins=sample_times)[0] > 0
+    want_early = np.histogram(grant_times_early, bins=sample_times)[0] > 0
+    return np.nonzero((want_late != flags_late) | (want_early != flags_early))[0]
+
+
+def bisect_offset(decide, low_ps, high_ps, resolution_ps=0.05, max_steps=40):
+    """Phase at which decide() turns from early (-1) to late (+1), by bisection.
+
+    decide(phase) must return -1 at low_ps and +1 at high_ps; anything else fails.
+    """
+    if decide(low_ps) != -1 or decide(high_ps) != 1:
+        raise MeasureError(f"the decision does not change sign between {low_ps} and {high_ps} ps")
+    for _ in range(max_steps):
+        if high_ps - low_ps <= resolution_ps:
+            return 0.5 * (low_ps + high_ps), high_ps - low_ps
+        middle = 0.5 * (low_ps + high_ps)
+        answer = decide(middle)
+        if answer == 1:
+            high_ps = middle
+        elif answer == -1:
+            low_ps = middle
+        else:
+            raise MeasureError(f"no clean decision at {middle} ps")
+    raise MeasureError("bisection did not converge")
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = Path(path).read_text().split("\n")
+    header = lines[0].split()
+    if len(header) != len(names) + 1:
+        raise MeasureError(f"{path}: expected {len(names) + 1} columns, header has {len(header)}")
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names) + 1:
+        raise MeasureError(f"{path}: garbled table")
+    return {"time": data[:, 0], **{name: data[:, k + 1] for k, name in enumerate(names)}}
+
+
+# stimulus
+
+def rail_points(rises_ps, stop_ps):
+    """Corners of a true rail rising at each time and falling half a period later, as (ps, high)."""
+    half = RAIL_EDGE_PS / 2
+    points = [(0.0, False)]
+    for rise in rises_ps:
+        for t, high in ((rise - half, False), (rise + half, True), (rise + PERIOD_PS / 2 - half, True),
+                        (rise + PERIOD_PS / 2 + half, False)):
+            if points[-1][0] < t < stop_ps:
+                points.append((t, high))
+    points.append((stop_ps, points[-1][1]))
+    return points
+
+
+def driver(name, rises_ps, stop_ps, tap, enable):
+    """A clock through a copy of the output buffer, its rails at a line-like swing."""
+    points = rail_points(rises_ps, stop_ps)
+    true = " ".join(f"{t:.4f}p {{vddl_level * {int(high)}}}" for t, high in points)
+    comp = " ".join(f"{t:.4f}p {{vddl_level * {int(not high)}}}" for t, high in points)
+    return (f"V{name}_p {name}_p 0 PWL({true})\n"
+            f"V{name}_n {name}_n 0 PWL({comp})\n"
+            f"X{name} {name}_p {name}_n {enable} {tap} {name}_out vdd_drv 0 cacsam_outbuf\n"
+            f"C{name}_out {name}_out 0 {{10f * c_spread}}\n")
+
+
+def has_divider(setup):
+    return ".subckt cacsam_div4" in Path(setup.netlist).read_text().lower()
+
+
+def logic_clock(setup, ref_rises, clock_delay_ps, stop_ps):
+    """clk_logic from the IP's own divider on ref, with a second one loading fb alike.
+
+    Where the netlist has no divider, a buffer copy driven clock_delay_ps after every fourth ref edge
+    stands in for it.
+    """
+    if has_divider(setup):
+        return ("Xdiv ref clk_logic vdd_drv 0 cacsam_div4\n"
+                "Xdiv_dummy fb dummy_clk vdd_drv 0 cacsam_div4\n"
+                "Cdummy_clk dummy_clk 0 {cw_clock}\n")
+    clock_rises = [rise + clock_delay_ps for rise in ref_rises[::4]]
+    return driver("ck", clock_rises, stop_ps, "clk_logic", "0")
+
+
+def deck(setup, ref_rises, fb_rises, clock_delay_ps, stop_ps, release_ps, table, vectors, step_ps=1.0):
+    body = f"""
+.param vddl_level = {{0.8 * vdd}}
+Vdrv vdd_drv 0 {{vdd}}
+Vdet vdd_det 0 {{vdd}}
+Vrst rst_n 0 PWL(0 0 {release_ps:.1f}p 0 {release_ps + 20:.1f}p {{vdd}})
+
+{driver("rf", ref_rises, stop_ps, "ref", "vdd_drv")}
+{driver("fb", fb_rises, stop_ps, "fb", "vdd_drv")}
+{logic_clock(setup, ref_rises, clock_delay_ps, stop_ps)}
+* the sampler inputs that share the tap nets in the IP
+Cref_load ref 0 {{0.4f * c_spread}}
+Cfb_load fb 0 {{0.4f * c_spread}}
+Cclk_load clk_logic 0 {{cw_clock}}
+
+Xdet ref fb clk_logic rst_n early late vdd_det 0 cacsam_bbpd
+
+.options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5p {stop_ps:.1f}p 0 {step_ps}p
+wrdata {table} {' '.join(vectors)}
+rusage all
+echo cacsam_run_complete
+.endc
+"""
+    return setup.deck("Cacsam detector bench", body)
+
+
+def edges(count, start_ps, phases_ps):
+    ref = start_ps + PERIOD_PS * np.arange(count)
+    return ref, ref + np.asarray(phases_ps, dtype=float)
+
+
+# runs
+
+def _threshold(table):
+    return 0.5 * float(np.max(table["ref"]))
+
+
+def decide_run(setup, phase_ps, clock_delay_ps, name, cycles=4):
+    """Run a few cycles at one phase error; the arbiter's decision (+1 late, -1 early) and the pin phase."""
+    start = 300.0
+    ref, fb = edges(cycles, start, [phase_ps] * cycles)
+    stop = ref[-1] + 0.6 * PERIOD_PS
+    table_path = setup.folder / f"{name}.txt"
+    vectors = ["v(ref)", "v(fb)", "v(xdet.late_g)", "v(xdet.early_g)"]
+    text = sim.run(setup, name, deck(setup, ref, fb, clock_delay_ps, stop, 100.0, table_path.name, vectors))
+    table = read_table(table_path, ["ref", "fb", "late_g", "early_g"])
+    level = _threshold(table)
+    ref_t = crossings(table["time"], table["ref"], level)
+    fb_t = crossings(table["time"], table["fb"], level)
+    if len(ref_t) != cycles or len(fb_t) != cycles:
+        raise MeasureError(f"{name}: {len(ref_t)} ref and {len(fb_t)} fb edges, expected {cycles}")
+    first = np.minimum(ref_t, fb_t)
+    late, early = decision_of(first, crossings(table["time"], table["late_g"], level),
+                              crossings(table["time"], table["early_g"], level))
+    # the first pair after start-up is not judged
+    late, early = late[1:], early[1:]
+    if np.all(late == 1) and np.all(early == 0):
+        answer = 1
+    elif np.all(early == 1) and np.all(late == 0):
+        answer = -1
+    else:
+        answer = 0
+    return answer, float(np.mean((fb_t - ref_t)[1:]) * 1e12), sim.cpu_seconds(text)
+
+
+def detector_offset(setup, clock_delay_ps=None, resolution_ps=0.05, bracket_ps=5.0):
+    """Detector offset in ps: the fb minus ref time at the pins where the decision flips."""
+    clock_delay_ps = clock_delay_ps or CLOCK_DELAY_PS.get(setup.corner, 45.0)
+    pin_phase = {}
+    cpu = [0.0]
+
+    def decide(phase):
+        answer, pin, seconds = decide_run(setup, phase, clock_delay_ps, f"offset_{len(pin_phase)}")
+        pin_phase[phase] = pin
+        cpu[0] += seconds
+        return answer
+
+    # an uneven bracket keeps the midpoints off exactly zero, where a perfectly symmetric
+    # arbiter in a noiseless simulation never resolves
+    middle, width = bisect_offset(decide, -bracket_ps, 0.98 * bracket_ps, resolution_ps)
+    # the stimulus phase maps to the pin phase through identical drivers; use the nearest pin reading
+    nearest = min(pin_phase, key=lambda phase: abs(phase - middle))
+    skew = pin_phase[nearest] - nearest
+    return middle + skew, width, cpu[0]
+
+
+def sweep_phases():
+    late = [m for m in SWEEP_MAGNITUDES_PS]
+    early = [-m for m in SWEEP_MAGNITUDES_PS]
+    phases = []
+    for value in late + RETURN_PS + early:
+        phases += [value] * HOLD_CYCLES
+    return np.array(phases, dtype=float)
+
+
+def sweep(setup, clock_delay_ps=None):
+    clock_delay_ps = clock_delay_ps or CLOCK_DELAY_PS.get(setup.corner, 45.0)
+    phases = sweep_phases()
+    lead = np.full(SETTLE_CYCLES, 100.0)
+    all_phases = np.concatenate([lead, phases, [10.0] * 4])
+    start = 300.0
+    ref, fb = edges(len(all_phases), start, all_phases)
+    release = ref[RESET_CYCLES] - 100.0
+    stop = ref[-1] + 0.6 * PERIOD_PS
+    table_path = setup.folder / "sweep.txt"
+    names = ["ref", "fb", "clk_logic", "cks", "late_g", "early_g", "late", "early", "idet"]
+    vectors = ["v(ref)", "v(fb)", "v(clk_logic)", "v(xdet.cks)", "v(xdet.late_g)", "v(xdet.early_g)",
+               "v(late)", "v(early)", "i(vdet)"]
+    text = sim.run(setup, "sweep", deck(setup, ref, fb, clock_delay_ps, stop, release, table_path.name, vectors))
+    table = read_table(table_path, names)
+    return analyse_sweep(table, all_phases, SETTLE_CYCLES), sim.cpu_seconds(text)
+
+
+def analyse_sweep(table, all_phases, first_checked):
+    level = _threshold(table)
+    t = table["time"]
+    ref_t = crossings(t, table["ref"], level)
+    fb_t = crossings(t, table["fb"], level)
+    if len(ref_t) != len(all_phases) or len(fb_t) != len(all_phases):
+        raise MeasureError(f"sweep: {len(ref_t)} ref and {len(fb_t)} fb edges, expected {len(all_phases)}")
+    late_g = crossings(t, table["late_g"], level)
+    early_g = crossings(t, table["early_g"], level)
+    first = np.minimum(ref_t, fb_t)
+    late, early = decision_of(first, late_g, early_g)
+    pin_phase = (fb_t - ref_t) * 1e12
+    # the stimulus sign is the truth, so a pin skew can't flip the label of the 0.1 ps cycles
+    checked = slice(first_checked, len(all_phases) - 1)
+    arbiter_bad = arbiter_errors(np.sign(all_phases[checked]), late[checked], early[checked])
+
+    # flag j is read at the first logic edge after sample j and covers the grants since sample j-1
+    samples = crossings(t, table["cks"], level)
+    samples = samples[samples > ref_t[first_checked]]
+    clock_edges = crossings(t, table["clk_logic"], level)
+    flags_late, flags_early = [], []
+    for sample in samples:
+        later = clock_edges[clock_edges > sample]
+        if not len(later):
+            break
+        index = min(np.searchsorted(t, later[0]), len(t) - 1)
+        flags_late.append(table["late"][index] > level)
+        flags_early.append(table["early"][index] > level)
+    samples = samples[:len(flags_late)]
+    if len(samples) < 2:
+        raise MeasureError("sweep: fewer than two retimer samples")
+    retimed_bad = retimed_errors(samples, late_g, early_g, flags_late[1:], flags_early[1:])
+    retimed_samples = samples[1:]
+    grants = np.concatenate([late_g, early_g])
+    margin = np.min(np.abs(grants[:, None] - retimed_samples[None, :])) * 1e12 if len(grants) else 0.0
+
+    window = (t >= ref_t[first_checked]) & (t <= ref_t[first_checked] + PERIOD_PS * 1e-12 * 4 *
+                                             ((len(all_phases) - first_checked - 2) // 4))
+    power = -float(np.trapezoid(table["idet"][window], t[window]) / (t[window][-1] - t[window][0]))
+    return {
+        "arbiter_wrong": len(arbiter_bad),
+        "retimed_wrong": len(retimed_bad),
+        "decisions_checked": len(all_phases) - 1 - first_checked,
+        "logic_cycles_checked": len(samples) - 1,
+        "retimer_margin_ps": margin,
+        "current_a": power,
+        "smallest_phase_ps": float(np.min(np.abs(pin_phase[checked]))),
+        "largest_phase_ps": float(np.max(np.abs(pin_phase[checked]))),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0v70_25c"))
+    parser.add_argument("--out", default=None)
+    parser.add_argument("--clock-delay", type=float, default=None, help="clk_logic after ref, ps")
+    parser.add_argument("--skip-offset", action="store_true")
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or
+                  Path(__file__).resolve().parent.parent / "build" / "bbpd" / args.corner)
+    started = time.process_time()
+    try:
+        setup = sim.setup(folder, args.corner)
+        results, cpu = sweep(setup, args.clock_delay)
+        vdd = sim.corner_params(setup.corner)[1] if setup.corner in sim.corners() else 0.7
+        print(f"arbiter_wrong = {results['arbiter_wrong']}")
+        print(f"retimed_wrong = {results['retimed_wrong']}")
+        print(f"wrong_decisions = {results['arbiter_wrong'] + results['retimed_wrong']}")
+        print(f"decisions_checked = {results['decisions_checked']}")
+        print(f"logic_cycles_checked = {results['logic_cycles_checked']}")
+        print(f"retimer_margin_ps = {results['retimer_margin_ps']:.2f}")
+        print(f"smallest_phase_ps = {results['smallest_phase_ps']:.3f}")
+        print(f"largest_phase_ps = {results['largest_phase_ps']:.2f}")
+        print(f"power_mw = {results['current_a'] * vdd * 1e3:.5f}")
+        if not args.skip_offset:
+            offset, width, seconds = detector_offset(setup, args.clock_delay)
+            cpu += seconds
+            print(f"offset_ps = {offset:.3f}")
+            print(f"offset_resolution_ps = {width:.3f}")
+    except (sim.SimError, MeasureError) as error:
+        print(f"detector bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"cpu_minutes = {(cpu + time.process_time() - started) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,419 @@
+#!/usr/bin/env python3
+"""Closed-loop bench: the whole analog IP on transistors with the logic in d_cosim."""
+
+import argparse
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
+import cacsam_sim  # noqa: E402
+import loop_measure as lm  # noqa: E402
+
+ROOT = cacsam_sim.ROOT
+PERIOD_PS = 500.0
+REF_PER_LOGIC = 4
+FULL_RUN_LIMIT_MINUTES = 30.0
+STEP_PS = 1.0
+EDGE_PS = 15.0
+FIRST_EDGE_PS = 100.0
+SETTLE_PRESET_PS = 30.0
+HOLD_LOGIC_CYCLES = 16
+SETTLE_CYCLES = 1024
+LOCK_WINDOW_CYCLES = 32
+
+# Start-up of the transistor run, which starts from zero volts (uic) and reaches the preset codes
+# after the logic's boot. Measurements skip it and the logic sees no decision before its end.
+STARTUP_PS = 3000.0
+
+CODE_LINES = ([f"m{k}" for k in range(7, 0, -1)] + [f"u{k}" for k in range(15, 0, -1)])
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+# Block characterisation
+
+def characterise_blocks(setup):
+    import detector
+    import line
+
+    table = line.characterise(setup)
+    table_csv = setup.folder / "line_codes.csv"
+    if not table_csv.is_file():
+        raise BenchError("the line bench wrote no line_codes.csv")
+    offset, _, _ = detector.detector_offset(setup)
+    return table_csv, float(offset)
+
+
+def read_table(path):
+    from model.cacsam_model import LineTable
+    return LineTable.from_csv(path)
+
+
+def lock_point(table, offset_ps):
+    """Coarse code whose fine range holds the lock nearest mid-range, and the first fine code at or past it.
+
+    The loop settles where the fb edge trails the ref edge by the detector offset, so the line
+    delay at lock is T plus the offset.
+    """
+    target = PERIOD_PS + offset_ps
+    best = None
+    for coarse, (fines, delays) in table.curves.items():
+        if len(fines) < 2 or not (delays[0] <= target <= delays[-1]):
+            continue
+        codes = np.arange(int(fines[0]), int(fines[-1]) + 1)
+        line = np.interp(codes, fines, delays)
+        fine = int(codes[np.argmax(line >= target)])
+        if best is None or abs(fine - 64) < abs(best[1] - 64):
+            best = (coarse, fine)
+    if best is None:
+        raise BenchError(f"no coarse code of the line table reaches {target:.1f} ps")
+    return best
+
+
+def fine_for_delay(table, coarse, delay_ps):
+    fines, delays = table.curves[coarse]
+    codes = np.arange(int(fines[0]), int(fines[-1]) + 1)
+    line = np.interp(codes, fines, delays)
+    return int(codes[np.argmin(np.abs(line - delay_ps))])
+
+
+def largest_fine_step(table, coarse):
+    fines, delays = table.curves[coarse]
+    return float(np.max(np.abs(np.diff(delays) / np.diff(fines))))
+
+
+# Transistor deck
+
+def compile_logic(setup, preset_coarse, preset_fine, boot_edges, oe_open, hold_ps):
+    """Icarus image of the logic for d_cosim. ngspice lowers the case of sim_args, so it sits in the run folder."""
+    image = setup.folder / "cacsam_cosim.vvp"
+    sources = [ROOT / "benches" / "cosim" / "cacsam_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+    parameters = {"PRESET_COARSE": preset_coarse, "PRESET_FINE": preset_fine,
+                  "BOOT_EDGES": boot_edges, "OE_OPEN": int(oe_open), "HOLD_PS": int(hold_ps)}
+    command = ["iverilog", "-g2012", "-s", "cacsam_cosim", "-o", str(image)]
+    command += [f"-Pcacsam_cosim.{key}={value}" for key, value in parameters.items()]
+    done = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True)
+    if done.returncode != 0 or not image.is_file():
+        raise BenchError(f"iverilog failed: {done.stderr.strip()[:400]}")
+    return image.name
+
+
+def clock_pwl(cycles, inverted):
+    """Input clock at 2.0 GHz with 15 ps edges, inverted for the driver that follows."""
+    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+    points = [f"0 {low}"]
+    for k in range(cycles + 2):
+        rise = FIRST_EDGE_PS + k * PERIOD_PS
+        fall = rise + PERIOD_PS / 2
+        points += [f"{rise:g}p {low}", f"{rise + EDGE_PS:g}p {high}", f"{fall:g}p {high}", f"{fall + EDGE_PS:g}p {low}"]
+    return "PWL(" + " ".join(points) + ")"
+
+
+def transistor_deck(setup, image, cycles, stop_ps, line_netlist=ROOT / "blocks" / "cacsam_line.sp", options=""):
+    lines_in = ["clk_logic", "por_n", "early", "late"] + [f"snap{k}" for k in range(8, 0, -1)]
+    lines_out = ([f"c{k}" for k in range(5, -1, -1)] + CODE_LINES + [f"oe{k}" for k in range(8, 0, -1)]
+                 + [f"fine{k}" for k in range(6, -1, -1)] + ["locked"])
+    codes = " ".join([f"c{k}" for k in range(6)] + [f"m{k}" for k in range(1, 8)] + [f"u{k}" for k in range(1, 16)])
+    oes = " ".join(f"oe{k}" for k in range(1, 9))
+    phases = " ".join(f"ph{k}" for k in range(1, 9))
+    snaps = " ".join(f"snap{k}" for k in range(1, 9))
+    loads = "\n".join(f"Cadc{k} ph{k} 0 {{10f * c_spread}}" for k in range(1, 9))
+    wires = "\n".join(f"Cw_{name} {name} 0 {{cw_route}}" for name in codes.split() + oes.split())
+    saved = (["xana.tap0", "xana.tap8", "xana.out0", "ph1", "ph8", "clk_logic", "early", "late", "locked",
+              "xana.xline.vddl", "xana.xbbpd.early_g", "xana.xbbpd.late_g"]
+             + [f"fine{k}" for k in range(7)] + CODE_LINES)
+    vectors = " ".join(f"v({name})" for name in saved) + " i(vdd)"
+    body = f"""
+.include "{line_netlist}"
+.include "{ROOT / 'blocks' / 'cacsam_analog.sp'}"
+
+* supplies: the IP alone on vdd, the input drivers on their own
+Vdd vdd 0 {{vdd}}
+Vdrv vdrv 0 {{vdd}}
+Vrst rst_n_in 0 {{vdd}}
+
+* Input pair from the PLL. The drivers are the devices of the kit's INVx2_ASAP7_75t_R (two 3-fin
+* rvt fingers a side) without its extracted RC, which would slow every time point.
+.subckt loop_driver a y vdd vss
+Nn1 y a vss vss nmos_rvt l=20n nfin=3 asej={{3*ajf}} adej={{3*ajf}} psej={{3*pjf}} pdej={{3*pjf}}
+Nn2 y a vss vss nmos_rvt l=20n nfin=3 asej={{3*ajf}} adej={{3*ajf}} psej={{3*pjf}} pdej={{3*pjf}}
+Np1 y a vdd vdd pmos_rvt l=20n nfin=3 asej={{3*ajf}} adej={{3*ajf}} psej={{3*pjf}} pdej={{3*pjf}}
+Np2 y a vdd vdd pmos_rvt l=20n nfin=3 asej={{3*ajf}} adej={{3*ajf}} psej={{3*pjf}} pdej={{3*pjf}}
+.ends loop_driver
+Vin_p drive_p 0 {clock_pwl(cycles, True)}
+Vin_n drive_n 0 {clock_pwl(cycles, False)}
+Xdrv_p drive_p clk_inp vdrv 0 loop_driver
+Xdrv_n drive_n clk_inn vdrv 0 loop_driver
+Cw_clk_inp clk_inp 0 {{cw_clock}}
+Cw_clk_inn clk_inn 0 {{cw_clock}}
+
+Xana clk_inp clk_inn {codes} {oes} rst_n_in {phases} early late {snaps} clk_logic por_n vdd 0 cacsam_analog
+
+* ADC sampling switches and code wires
+{loads}
+{wires}
+
+* logic
+* Bridges switch at vdd/2 with no band, because an unknown level would reach Icarus as x
+* and 1 to x counts as a rising edge there.
+abridge_in [{' '.join(lines_in)}] [{' '.join('d_' + name for name in lines_in)}] to_logic
+.model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
+alogic [{' '.join('d_' + name for name in lines_in)}] [{' '.join('d_' + name for name in lines_out)}] null logic
+.model logic d_cosim simulation="ivlng" sim_args=["{image}"] delay=1e-12
+abridge_out [{' '.join('d_' + name for name in lines_out)}] [{' '.join(lines_out)}] from_logic
+.model from_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12)
+
+* The bistables of the detector and divider give no DC solution, so the run starts from uic.
+* The power-on RC then starts charged, as it is long after power-up.
+.ic v(xana.xbias.rc)={{vdd}}
+.options method=trap {options}
+.tran {STEP_PS}p {stop_ps:g}p 0 {STEP_PS}p uic
+.save {vectors}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop_tran.txt {vectors}
+echo cacsam_run_complete
+.endc
+"""
+    return setup.deck("Cacsam closed loop, whole IP on transistors", body)
+
+
+def transistor_run(setup, preset_coarse, preset_fine, cycles, name="loop_tran", **options):
+    image = compile_logic(setup, preset_coarse, preset_fine, boot_edges=6, oe_open=True, hold_ps=STARTUP_PS)
+    stop_ps = FIRST_EDGE_PS + cycles * PERIOD_PS
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = cacsam_sim.run(setup, name, transistor_deck(setup, image, cycles, stop_ps, **options))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return text, setup.folder / "loop_tran.txt", seconds
+
+
+def analyse_transistor_run(path, vdd, start_ps=STARTUP_PS):
+    """Phase errors, codes, decisions, correction sign, latency and power of the short transistor run."""
+    names = (["time", "v(xana.tap0)", "v(xana.tap8)", "v(xana.out0)", "v(ph8)", "v(clk_logic)", "v(early)",
+              "v(late)", "v(xana.xbbpd.early_g)", "v(xana.xbbpd.late_g)", "i(vdd)"]
+             + [f"v({line})" for line in CODE_LINES])
+    data = lm.read_wrdata(path, *names)
+    t = data["time"]
+    level = vdd / 2
+    start = start_ps * 1e-12
+
+    ref = lm.crossings(t, data["v(xana.tap0)"], level)
+    fb = lm.crossings(t, data["v(xana.tap8)"], level)
+    error_times, errors = lm.phase_errors(fb, ref, PERIOD_PS * 1e-12)
+    out_times, out_errors = lm.phase_errors(lm.crossings(t, data["v(ph8)"], level),
+                                            lm.crossings(t, data["v(xana.out0)"], level), PERIOD_PS * 1e-12)
+
+    # codes once a logic cycle, half a cycle after each clk_logic edge
+    clock = lm.crossings(t, data["v(clk_logic)"], level)
+    logic_period = float(np.median(np.diff(clock)))
+    sample_times = clock + logic_period / 2
+    sample_times = sample_times[sample_times < t[-1]]
+    bits = {line: lm.sample(t, data[f"v({line})"], sample_times, level) for line in CODE_LINES}
+    m_bits = np.stack([bits[f"m{k}"] for k in range(1, 8)], axis=1)
+    u_bits = np.stack([bits[f"u{k}"] for k in range(1, 16)], axis=1)
+    codes = lm.thermometer_code(m_bits, u_bits)
+
+    # decisions at the arbiter, one a reference cycle after the start-up
+    early_pulses = lm.crossings(t, data["v(xana.xbbpd.early_g)"], level)
+    late_pulses = lm.crossings(t, data["v(xana.xbbpd.late_g)"], level)
+    decisions = np.sort(np.concatenate([early_pulses, late_pulses]))
+    early_count, late_count = lm.decisions_per_cycle(ref[ref >= start], early_pulses, late_pulses)
+    decision_count, ref_cycles = lm.count_decisions(early_count, late_count)
+
+    # first correction, the error it answers, and the latency
+    change, sign = lm.first_change(sample_times, codes, start)
+    sign_ok = lm.correction_sign_ok(error_times, errors, start, change, sign)
+    latency = None
+    if change is not None:
+        change_index = int(np.nonzero(sample_times >= change)[0][0])
+        moves = np.concatenate([lm.crossings(t, data[f"v({line})"], level, edge) for line in CODE_LINES
+                                for edge in ("rise", "fall")])
+        change = float(moves[(moves > sample_times[change_index - 1]) & (moves <= change)].min())
+        early_flags, late_flags = lm.flags_per_logic_cycle(t, data["v(early)"], data["v(late)"], clock, level, 5e-12)
+        decision_edge = lm.first_taken_decision(clock, early_flags, late_flags, decisions, ref, start)
+        latency = lm.latency_cycles(decision_edge, change, logic_period)
+    before = (error_times >= start) & (error_times < (change or t[-1]))
+    error_before = float(np.mean(errors[before])) if np.any(before) else float("nan")
+
+    # power over whole reference cycles after the start-up
+    power_start, power_stop, _ = lm.whole_cycles(ref, start, t[-1])
+    power = lm.mean_power(t, -vdd * data["i(vdd)"], power_start, power_stop)
+
+    return {
+        "error_times": error_times, "errors": errors, "out_errors": out_errors, "out_times": out_times,
+        "code_times": sample_times, "codes": codes, "decisions": decision_count, "ref_cycles": ref_cycles,
+        "sign_ok": sign_ok, "first_sign": sign, "error_before_ps": error_before * 1e12,
+        "latency_cycles": latency, "power_w": power, "logic_period": logic_period,
+        "output_skew_ps": lm.output_skew(error_times, errors, out_times, out_errors, start, t[-1]) * 1e12,
+    }
+
+
+# Settling run
+
+def model_latency(latency_cycles):
+    """Model latency in whole logic cycles: the measured one to the header lines, plus one for vddl."""
+    return max(3, int(np.ceil(latency_cycles)) + 1)
+
+
+def settling_run(setup, table_csv, table, offset_ps, coarse, preset_fine, latency):
+    """RTL and behavioural line from preset codes about 30 ps from lock.
+
+    The model's error is the delay minus T plus its offset, and it decides early below zero, so it
+    gets the detector offset negated: both then settle where the delay is T plus the offset. The
+    errors returned are from tap 8 to the next ref edge, positive when tap 8 is early, as on
+    transistors.
+    """
+    from tb.loop_settle import settle
+
+    result = settle(str(table_csv), -offset_ps, PERIOD_PS, coarse, preset_fine, max_cycles=SETTLE_CYCLES,
+                    seed=1, latency=latency, folder=setup.folder / "settle")
+    trajectory = result["trajectory"]
+    errors = -(np.asarray(trajectory["phase_error_ps"], dtype=float) + offset_ps)
+    times = np.asarray(trajectory["time_ns"], dtype=float)
+    codes = np.asarray(trajectory["line_fine"], dtype=int)
+    lock_flag = np.asarray(trajectory["locked"], dtype=bool)
+    code_times = np.arange(codes.size) * REF_PER_LOGIC * PERIOD_PS / 1e3
+    if errors.size != codes.size * REF_PER_LOGIC or codes.size < HOLD_LOGIC_CYCLES:
+        raise BenchError("the settling run's trajectory is incomplete")
+
+    band = (result["dither_codes_pp"] or 0) + 1
+    locked = bool(result["locked"]) and bool(lm.held_lock(times, errors, lock_flag, HOLD_LOGIC_CYCLES, REF_PER_LOGIC,
+                                                           band * largest_fine_step(table, coarse)))
+    static = None
+    if result["locked"]:
+        first = int(np.argmax(lock_flag)) * REF_PER_LOGIC
+        static = float(np.mean(errors[first:]))
+    return {"locked": locked, "mean_error_ps": static, "dither_codes_pp": result["dither_codes_pp"],
+            "lock_time_ns": result["lock_time_ns"], "times_ns": times, "errors_ps": errors,
+            "code_times_ns": code_times, "codes": codes, "model_agreement": result["model_agreement"]}
+
+
+# Plot
+
+def plot(path, settled, tran):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4), dpi=100)
+    panels = []
+    if settled is not None:
+        panels.append((axes[0], settled["times_ns"], settled["errors_ps"], settled["code_times_ns"],
+                       settled["codes"], "settling run (RTL, line and detector from their benches)"))
+    panels.append((axes[-1], tran["error_times"] * 1e9, tran["errors"] * 1e12, tran["code_times"] * 1e9,
+                   tran["codes"], "transistor run (whole IP, logic in d_cosim)"))
+    for axis, times, errors, code_times, codes, title in panels:
+        axis.plot(times, errors, ".", markersize=2, color="tab:blue")
+        axis.set_ylabel("error (ps)", color="tab:blue", fontsize=8)
+        twin = axis.twinx()
+        twin.step(code_times, codes, where="post", color="tab:red", linewidth=1)
+        twin.set_ylabel("fine code", color="tab:red", fontsize=8)
+        axis.set_title(title, fontsize=8)
+        axis.tick_params(labelsize=7)
+        twin.tick_params(labelsize=7)
+    axes[-1].set_xlabel("time (ns)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt_0v70_25c")
+    parser.add_argument("--cycles", type=int, default=24, help="reference cycles of the transistor run")
+    parser.add_argument("--plot", type=Path, help="also write the lock-transient plot here")
+    args = parser.parse_args(argv)
+
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner)
+    setup = cacsam_sim.setup(folder, corner)
+    vdd = cacsam_sim.corner_params(corner)[1]
+
+    table_csv, offset_ps = characterise_blocks(setup)
+    table = read_table(table_csv)
+    coarse, fine_lock = lock_point(table, offset_ps)
+    print(f"* lock point from the line table: coarse {coarse} fine {fine_lock}, detector offset {offset_ps:.3f} ps")
+
+    # transistor run, one code long at an accumulator boundary, so the first late decision moves the code
+    text, data, tran_seconds = transistor_run(setup, coarse, fine_lock + 1, args.cycles)
+    tran = analyse_transistor_run(data, vdd)
+    if tran["latency_cycles"] is None:
+        raise BenchError("the code never moved in the transistor run")
+    per_cycle = tran_seconds / args.cycles
+
+    # settling run on the behavioural line, from about 30 ps short of lock
+    preset = fine_for_delay(table, coarse, PERIOD_PS + offset_ps - SETTLE_PRESET_PS)
+    settled = settling_run(setup, table_csv, table, offset_ps, coarse, preset, model_latency(tran["latency_cycles"]))
+    print(f"* settling run from coarse {coarse} fine {preset}, model latency "
+          f"{model_latency(tran['latency_cycles'])} logic cycles")
+
+    # The whole settling run on transistors would take this long; past 30 minutes the two-run form stands.
+    lock_cycles = (settled["lock_time_ns"] or SETTLE_CYCLES * REF_PER_LOGIC * PERIOD_PS / 1e3) * 1e3 / PERIOD_PS
+    full_cycles = lock_cycles + (HOLD_LOGIC_CYCLES + LOCK_WINDOW_CYCLES) * REF_PER_LOGIC
+    estimate = per_cycle * full_cycles / 60
+    if estimate <= FULL_RUN_LIMIT_MINUTES:
+        raise BenchError(f"the whole run on transistors would take {estimate:.1f} minutes, so it must replace the two-run form")
+
+    # Static phase error at the outputs: the settling run's mean error at the detector, plus how
+    # much later the outputs see tap 8 than the detector does on transistors.
+    phase_error = None
+    if settled["mean_error_ps"] is not None:
+        phase_error = abs(settled["mean_error_ps"] + tran["output_skew_ps"])
+
+    tran_ok = tran["decisions"] == tran["ref_cycles"] and tran["sign_ok"] == 1
+    locked = int(settled["locked"] and tran_ok)
+    figures = [
+        ("locked", locked),
+        ("settle_locked", int(settled["locked"])),
+        ("phase_error_ps", phase_error),
+        ("settle_mean_error_ps", settled["mean_error_ps"]),
+        ("settle_dither_codes_pp", settled["dither_codes_pp"]),
+        ("settle_lock_time_ns", settled["lock_time_ns"]),
+        ("settle_model_agreement", settled["model_agreement"]),
+        ("tran_decisions", tran["decisions"]),
+        ("tran_ref_cycles", tran["ref_cycles"]),
+        ("tran_correction_sign_ok", tran["sign_ok"]),
+        ("tran_error_before_ps", tran["error_before_ps"]),
+        ("tran_output_skew_ps", tran["output_skew_ps"]),
+        ("latency_cycles", tran["latency_cycles"]),
+        ("power_mw", tran["power_w"] * 1e3),
+        ("tran_cpu_minutes", tran_seconds / 60),
+        ("tran_cpu_seconds_per_ref_cycle", per_cycle),
+        ("full_run_estimate_minutes", estimate),
+    ]
+    for name, value in figures:
+        if value is not None:
+            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+    plot(folder / "lock_transient.png", settled, tran)
+    if args.plot:
+        args.plot.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(folder / "lock_transient.png", args.plot)
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (cacsam_sim.SimError, lm.MeasureError, BenchError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,256 @@
+"""Waveform measurements of the closed-loop bench."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_wrdata(path, *names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as file:
+            header = file.readline().split()
+            rows = np.loadtxt(file, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"can't read {path}: {error}") from error
+    if not header or rows.size == 0 or rows.shape[1] != len(header):
+        raise MeasureError(f"{path} has no data or a header that does not fit its columns")
+    columns = {name.lower(): rows[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)}")
+    return columns
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("a waveform needs equal time and value arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("a waveform holds a value that is not finite")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("waveform time runs backwards")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, by linear interpolation, for rising or falling edges."""
+    t, v = _waveform(t, v)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    above = v >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
+    step = np.where(v1 != v0, v1 - v0, 1.0)
+    return t0 + (level - v0) * (t1 - t0) / step
+
+
+def phase_errors(fb_edges, ref_edges, period):
+    """Phase error at each fb edge: the nearest ref edge minus the fb edge.
+
+    Positive means fb came first (early, line too short, the loop must add delay). The nearest
+    ref edge is the next one in lock, so the error is taken modulo the period and must lie within
+    half a period of zero. fb edges with no ref edge on both sides are dropped.
+    """
+    fb = np.asarray(fb_edges, dtype=float)
+    ref = np.asarray(ref_edges, dtype=float)
+    if ref.size < 2 or fb.size < 1:
+        raise MeasureError("too few edges for a phase error")
+    if np.any(np.diff(ref) <= 0) or np.any(np.diff(fb) <= 0):
+        raise MeasureError("edge times must increase")
+    fb = fb[(fb > ref[0]) & (fb < ref[-1])]
+    if fb.size == 0:
+        raise MeasureError("no fb edge lies between two ref edges")
+    after = np.searchsorted(ref, fb)
+    to_next = ref[after] - fb
+    to_previous = ref[after - 1] - fb
+    errors = np.where(to_next <= -to_previous, to_next, to_previous)
+    if np.any(np.abs(errors) > 0.5 * period * 1.05):
+        raise MeasureError("a ref edge is missing near an fb edge")
+    return fb, errors
+
+
+def window(times, values, start, stop):
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    keep = (times >= start) & (times <= stop)
+    if not np.any(keep):
+        raise MeasureError(f"no sample between {start:.4g} and {stop:.4g}")
+    return times[keep], values[keep]
+
+
+def static_error(times, errors, start, stop):
+    """Static phase error: the absolute value of the mean phase error over a window in lock."""
+    return abs(float(np.mean(window(times, errors, start, stop)[1])))
+
+
+def within_band(times, errors, start, stop, band):
+    """1 when every phase error in the window lies within plus or minus band."""
+    return int(np.all(np.abs(window(times, errors, start, stop)[1]) <= band))
+
+
+def whole_cycles(ref_edges, start, stop):
+    """The first and last ref edges inside [start, stop], so the span holds whole reference cycles."""
+    ref = np.asarray(ref_edges, dtype=float)
+    inside = ref[(ref >= start) & (ref <= stop)]
+    if inside.size < 2:
+        raise MeasureError("the window holds no whole reference cycle")
+    return float(inside[0]), float(inside[-1]), inside.size - 1
+
+
+def mean_power(t, power, start, stop):
+    """Average of a power waveform over [start, stop], trapezoidal, interpolated at both ends."""
+    t, power = _waveform(t, power)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("the power window lies outside the waveform")
+    inner = (t > start) & (t < stop)
+    span = np.concatenate(([start], t[inner], [stop]))
+    values = np.concatenate(([np.interp(start, t, power)], power[inner], [np.interp(stop, t, power)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(span)) / (stop - start))
+
+
+def sample(t, v, times, level):
+    """Logic levels of v at the given times: 1 above level, 0 below."""
+    t, v = _waveform(t, v)
+    times = np.asarray(times, dtype=float)
+    if np.any(times < t[0]) or np.any(times > t[-1]):
+        raise MeasureError("a sample time lies outside the waveform")
+    return (np.interp(times, t, v) >= level).astype(int)
+
+
+def thermometer_code(m_bits, u_bits):
+    """Fine code from the header lines: 16 for each m line high plus 1 for each u line high.
+
+    Lines are given from m1 and u1 up. A set of lines that is not a thermometer code (a high line
+    above a low one) raises, because it means a line was decoded or wired wrongly.
+    """
+    m_bits = np.atleast_2d(np.asarray(m_bits, dtype=int))
+    u_bits = np.atleast_2d(np.asarray(u_bits, dtype=int))
+    if m_bits.shape[-1] != 7 or u_bits.shape[-1] != 15 or m_bits.shape[0] != u_bits.shape[0]:
+        raise MeasureError("the header has seven m lines and fifteen u lines")
+    for bits in (m_bits, u_bits):
+        if np.any(np.diff(bits, axis=1) > 0):
+            raise MeasureError("header lines are not a thermometer code")
+    return 16 * m_bits.sum(axis=1) + u_bits.sum(axis=1)
+
+
+def decisions_per_cycle(ref_edges, early_edges, late_edges):
+    """Early and late pulses counted in each reference cycle [ref k, ref k+1)."""
+    ref = np.asarray(ref_edges, dtype=float)
+    if ref.size < 2 or np.any(np.diff(ref) <= 0):
+        raise MeasureError("a decision count needs two or more increasing ref edges")
+    early = np.histogram(np.asarray(early_edges, dtype=float), bins=ref)[0]
+    late = np.histogram(np.asarray(late_edges, dtype=float), bins=ref)[0]
+    return early, late
+
+
+def count_decisions(early, late):
+    """Decisions: reference cycles with exactly one early or late pulse. Returns (good, cycles)."""
+    early = np.asarray(early, dtype=int)
+    late = np.asarray(late, dtype=int)
+    if early.shape != late.shape or early.size == 0:
+        raise MeasureError("early and late counts must cover the same cycles")
+    return int(np.sum(early + late == 1)), int(early.size)
+
+
+def flags_per_logic_cycle(t, early, late, clock_edges, level, lead):
+    """The retimed flags as the logic takes them, sampled lead seconds before each clk_logic edge."""
+    times = np.asarray(clock_edges, dtype=float) - lead
+    return sample(t, early, times, level), sample(t, late, times, level)
+
+
+def first_change(times, codes, start):
+    """Time and sign of the first code change after start, or (None, 0) when the code never moves."""
+    times = np.asarray(times, dtype=float)
+    codes = np.asarray(codes, dtype=int)
+    if times.shape != codes.shape or times.size == 0:
+        raise MeasureError("code times and codes must be equal arrays")
+    after = np.nonzero(times >= start)[0]
+    if after.size == 0:
+        raise MeasureError("no code sample after the start")
+    first = after[0]
+    moved = np.nonzero(codes[first:] != codes[first])[0]
+    if moved.size == 0:
+        return None, 0
+    index = first + moved[0]
+    return float(times[index]), int(np.sign(codes[index] - codes[index - 1]))
+
+
+def latency_cycles(decision_edge, change_time, logic_period):
+    """Loop latency in logic cycles: from the ref edge of the first decision taken to the code change."""
+    if change_time is None or change_time <= decision_edge:
+        raise MeasureError("the code change must come after the decision's ref edge")
+    return (change_time - decision_edge) / logic_period
+
+
+def correction_sign_ok(error_times, errors, start, change_time, change_sign):
+    """1 when the first code change has the sign of the mean phase error between start and it.
+
+    A positive error (fb early, line too short) must raise the fine code, a negative one lower it.
+    No change, or no error measured before it, gives 0.
+    """
+    error_times = np.asarray(error_times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if change_time is None:
+        return 0
+    before = (error_times >= start) & (error_times < change_time)
+    if not np.any(before):
+        return 0
+    return int(change_sign == int(np.sign(np.mean(errors[before]))))
+
+
+def first_taken_decision(clock_edges, early_flags, late_flags, decision_times, ref_edges, start):
+    """Ref edge of the first decision that the logic takes after start.
+
+    The logic drops the first flag it sees after its reset, so the second clk_logic edge with a
+    flag set takes decisions. Those flags left the retimer at the edge before, which caught the
+    decisions made between the two edges before that. The earliest of them names the ref edge.
+    """
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    flagged = [k for k in range(clock_edges.size)
+               if clock_edges[k] > start and (early_flags[k] or late_flags[k])]
+    if len(flagged) < 2 or flagged[1] < 2:
+        raise MeasureError("the logic took no decision")
+    taken = flagged[1]
+    decision_times = np.asarray(decision_times, dtype=float)
+    caught = decision_times[(decision_times > clock_edges[taken - 2]) & (decision_times <= clock_edges[taken - 1])]
+    if caught.size == 0:
+        raise MeasureError("no detector decision lies in the retimer window of the first decision taken")
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    earlier = ref_edges[ref_edges < caught[0]]
+    if earlier.size == 0:
+        raise MeasureError("no ref edge precedes the first decision taken")
+    return float(earlier[-1])
+
+
+def held_lock(times, errors, lock_flags, hold_cycles, per_cycle, band):
+    """Locked: the lock flag is up in each of the last hold_cycles logic cycles, and every phase
+    error of those cycles lies within band of their mean (the dither band).
+
+    errors and times hold per_cycle reference cycles for each logic cycle of lock_flags.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    lock_flags = np.asarray(lock_flags, dtype=bool)
+    if lock_flags.size < hold_cycles or errors.size != lock_flags.size * per_cycle or times.size != errors.size:
+        raise MeasureError("the lock record is shorter than the hold window or its lengths disagree")
+    if not lock_flags[-hold_cycles:].all():
+        return 0
+    last = errors[-hold_cycles * per_cycle:]
+    return within_band(times[-last.size:], last - np.mean(last), times[-last.size], times[-1], band)
+
+
+def output_skew(tap_times, tap_errors, out_times, out_errors, start, stop):
+    """How much later the output pair sees tap 8 than the detector does, over the same window.
+
+    The loop zeroes the error at the detector's inputs (the buffered taps), while the static phase
+    error is defined at the outputs (ph8 against out0), so this adds to the detector's error.
+    """
+    return (float(np.mean(window(out_times, out_errors, start, stop)[1]))
+            - float(np.mean(window(tap_times, tap_errors, start, stop)[1])))

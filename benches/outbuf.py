@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Output buffer bench: delay, duty cycle, power, mismatch and enable gating at one corner."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cacsam_sim as sim  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 500e-12
+VDDL = 0.5
+TAP_LOAD = "3f"
+SEEDS = 20
+BATCH = 5
+MISMATCH_AVT = 1.2e-3 * 1e-6          # V·m
+FIN_WIDTH = 70.5e-9
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# waveform helpers
+
+def load_wrdata(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text(errors="replace").split("\n")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path} has no wrdata header")
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a line that is not numbers: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(header):
+        raise MeasureError(f"{path} is truncated or ragged")
+    lower = [name.lower() for name in header]
+    columns = {}
+    for name in ["time", *names]:
+        if name.lower() not in lower:
+            raise MeasureError(f"{path} has no column {name}")
+        columns[name] = data[:, lower.index(name.lower())]
+    return columns
+
+
+def crossings(t, v, level, rising=True):
+    """Interpolated times where v crosses level in one direction."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float) - level
+    if rising:
+        index = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        index = np.where((v[:-1] > 0) & (v[1:] <= 0))[0]
+    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def first_after(times, start):
+    later = times[times > start]
+    if not len(later):
+        raise MeasureError(f"no edge after {start * 1e12:.1f} ps")
+    return later[0]
+
+
+def delay_after(reference, target):
+    """Delay from each reference time to the first target edge after it."""
+    return np.array([first_after(target, start) - start for start in reference])
+
+
+def high_fraction(t, v, level, start, stop):
+    """Share of the time from start to stop that v spends above level."""
+    t = np.asarray(t, float)
+    mask = (t >= start) & (t <= stop)
+    if mask.sum() < 10:
+        raise MeasureError("too few samples for a duty cycle")
+    return np.trapezoid((np.asarray(v)[mask] > level).astype(float), t[mask]) / (t[mask][-1] - t[mask][0])
+
+
+def pulse_widths(t, v, vdd):
+    """Widths at vdd/2 of every whole high pulse and every low gap between two high pulses."""
+    rises = crossings(t, v, vdd / 2, True)
+    falls = crossings(t, v, vdd / 2, False)
+    high = [first_after(falls, r) - r for r in rises if (falls > r).any()]
+    low = [first_after(rises, f) - f for f in falls if (rises > f).any() and (rises < f).any()]
+    return np.array(high), np.array(low)
+
+
+def runts(v, vdd, low=0.2, high=0.8):
+    """Excursions that leave one rail zone and return to it without reaching the other."""
+    v = np.asarray(v, float)
+    zone = np.where(v < low * vdd, "L", np.where(v > high * vdd, "H", "M"))
+    sequence = [zone[0]]
+    for z in zone[1:]:
+        if z != sequence[-1]:
+            sequence.append(z)
+    return sum(1 for a, b, c in zip(sequence, sequence[1:], sequence[2:]) if b == "M" and a == c)
+
+
+def gate_figures(t, outs, vdd, period, after=0.0):
+    """Narrowest output pulse in percent of the period and the count of runts, over every gating case."""
+    narrowest, runt_count, pulses = 100.0, 0, 0
+    t = np.asarray(t, float)
+    keep = t >= after
+    t = t[keep]
+    for v in outs:
+        v = np.asarray(v, float)[keep]
+        high, low = pulse_widths(t, v, vdd)
+        pulses += len(high)
+        runt_count += runts(v, vdd)
+        for width in np.concatenate([high, low]):
+            narrowest = min(narrowest, 100 * width / period)
+    if pulses == 0:
+        raise MeasureError("the gating cases show no output pulse at all")
+    if runt_count:
+        narrowest = 0.0
+    return narrowest, runt_count
+
+
+def sigma_vt(length, nfin):
+    return MISMATCH_AVT / np.sqrt(nfin * FIN_WIDTH * length)
+
+
+def subcircuit(netlist_text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", netlist_text)
+    if not match:
+        raise MeasureError(f"the netlist has no subcircuit {name}")
+    return match[0]
+
+
+def mismatch_copy(text, new_name, rng):
+    """A copy of the buffer with a threshold offset drawn for every device."""
+    out = []
+    for line in text.split("\n"):
+        if re.match(r"(?i)^\.subckt", line):
+            line = re.sub(r"(?i)cacsam_outbuf", new_name, line, count=1)
+        device = re.match(r"(?i)^N\S+\s.*\bl=([0-9.]+)n\s+nfin=(\d+)", line)
+        if device:
+            offset = rng.normal(0.0, sigma_vt(float(device[1]) * 1e-9, int(device[2])))
+            line += f" delvtrand={offset:.6f}"
+        elif re.match(r"(?i)^N", line):
+            raise MeasureError(f"cannot read the size of {line.split()[0]}")
+        out.append(line)
+    return "\n".join(out)
+
+
+# decks
+
+def driver(vddl, period):
+    """The tap rails come from a copy of the line stage on a vddl supply at coarse code 32, with the
+    next stage as its load, so the buffer sees the edge rate and load of a real tap."""
+    half = period / 2
+    edges = f"20p 20p {(half - 20e-12) * 1e12:.3f}p {period * 1e12:.3f}p"
+    return f"""
+Vddl vl 0 pwl(0 0 100p {vddl})
+Vcode_on con 0 pwl(0 0 100p {{vdd}})
+Va da 0 pulse(0 {vddl} 0 {edges})
+Vb db 0 pulse({vddl} 0 0 {edges})
+Xshape da db sa sb 0 0 0 0 0 con vl 0 cacsam_stage
+Xtap sa sb inp inn 0 0 0 0 0 con vl 0 cacsam_stage
+Xnext inp inn na nb 0 0 0 0 0 con vl 0 cacsam_stage
+"""
+
+
+# Supplies ramp from zero under uic, because the operating point of many latches does not converge.
+RAMP = "{} 0 pwl(0 0 100p {{vdd}})"
+
+
+def control(vectors, name):
+    return f"""
+.option klu
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {' '.join(vectors)}
+echo cacsam_run_complete
+.endc
+"""
+
+
+def nominal_deck(vddl, copies=(), name="nominal"):
+    """The buffer at nominal, with its own supply for power, plus any mismatch copies on a second supply."""
+    lines = [driver(vddl, PERIOD), RAMP.format("Vdd0 vd0"), RAMP.format("Vdd1 vd1"), RAMP.format("Voe oe"),
+             f"X0 inp inn oe tap0 out0 vd0 0 cacsam_outbuf\nCtap0 tap0 0 {TAP_LOAD}\nCout0 out0 0 10f"]
+    names = [re.match(r"(?i)\.subckt\s+(\S+)", text)[1] for text in copies]
+    for k, copy in enumerate(names):
+        lines.append(f"Xm{k} inp inn oe tapm{k} outm{k} vd1 0 {copy}\nCtapm{k} tapm{k} 0 {TAP_LOAD}\nCoutm{k} outm{k} 0 10f")
+    vectors = ["v(inp)", "v(inn)", "v(tap0)", "v(out0)", "i(vdd0)"] + [f"v(outm{k})" for k in range(len(names))]
+    body = "\n".join([*copies, *lines]) + f"\n.tran 0.5p {12 * PERIOD * 1e12:.0f}p uic\n" + control(vectors, name)
+    return body, vectors
+
+
+def gating_deck(vddl, offsets, start):
+    """One buffer per oe timing: enabled at start + offset, disabled four periods later."""
+    lines = [driver(vddl, PERIOD), RAMP.format("Vdd0 vd0")]
+    for k, offset in enumerate(offsets):
+        on = (start + offset) * 1e12
+        off = on + 4 * PERIOD * 1e12
+        lines.append(f"Voe{k} oe{k} 0 pwl(0 0 {on:.3f}p 0 {on + 10:.3f}p {{vdd}} {off:.3f}p {{vdd}} {off + 10:.3f}p 0)")
+        lines.append(f"X{k} inp inn oe{k} tap{k} out{k} vd0 0 cacsam_outbuf\nCtap{k} tap{k} 0 {TAP_LOAD}\nCout{k} out{k} 0 10f")
+    stop = start + 6 * PERIOD + PERIOD
+    vectors = ["v(inp)", "v(inn)", "v(tap0)"] + [f"v(out{k})" for k in range(len(offsets))]
+    return "\n".join(lines) + f"\n.tran 0.5p {stop * 1e12:.0f}p uic\n" + control(vectors, "gating"), vectors
+
+
+# figures
+
+def edge_figures(columns, vdd):
+    """Delays, duty cycle and supply power of the nominal buffer, and its tap edges."""
+    t = columns["time"]
+    differential = columns["v(inp)"] - columns["v(inn)"]
+    window = (6 * PERIOD, 10 * PERIOD)
+    in_rise = [x for x in crossings(t, differential, 0.0, True) if window[0] <= x < window[1]]
+    in_fall = [x for x in crossings(t, differential, 0.0, False) if window[0] <= x < window[1]]
+    if len(in_rise) < 3 or len(in_fall) < 3:
+        raise MeasureError("the input does not toggle")
+    tap_rise = delay_after(in_rise, crossings(t, columns["v(tap0)"], vdd / 2, True))
+    tap_fall = delay_after(in_fall, crossings(t, columns["v(tap0)"], vdd / 2, False))
+    out_rise = delay_after(in_rise, crossings(t, columns["v(out0)"], vdd / 2, True))
+    out_fall = delay_after(in_fall, crossings(t, columns["v(out0)"], vdd / 2, False))
+    duty = high_fraction(t, columns["v(out0)"], vdd / 2, in_rise[0], in_rise[-1])
+    mask = (t >= in_rise[0]) & (t <= in_rise[-1])
+    energy = -np.trapezoid(columns["i(vdd0)"][mask], t[mask]) * vdd
+    power = energy / (t[mask][-1] - t[mask][0])
+    figures = {"tap_delay_ps": tap_rise.mean() * 1e12, "tap_fall_delay_ps": tap_fall.mean() * 1e12,
+               "out_delay_ps": out_rise.mean() * 1e12, "out_fall_delay_ps": out_fall.mean() * 1e12,
+               "out_duty_pct": 100 * duty, "power_uw": power * 1e6}
+    return figures, in_rise[-1] + tap_rise.mean(), in_fall[-1] + tap_fall.mean()
+
+
+def copy_delays(columns, vdd, count):
+    """Rising delay from the input crossing to out of each mismatch copy, at one late edge."""
+    t = columns["time"]
+    in_rise = crossings(t, columns["v(inp)"] - columns["v(inn)"], 0.0, True)
+    start = in_rise[(in_rise > 8 * PERIOD) & (in_rise < 10 * PERIOD)]
+    if not len(start):
+        raise MeasureError("the input does not toggle")
+    return [delay_after(start[:1], crossings(t, columns[f"v(outm{k})"], vdd / 2, True))[0] for k in range(count)]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0v70_25c"))
+    parser.add_argument("--seeds", type=int, default=SEEDS)
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "outbuf" / args.corner))
+    setup = sim.setup(folder, args.corner)
+    vdd = sim.corner_params(setup.corner)[1]
+    try:
+        body, vectors = nominal_deck(VDDL)
+        sim.run(setup, "nominal", setup.deck("Cacsam output buffer, nominal", body))
+        figures, tap_rise, tap_fall = edge_figures(load_wrdata(folder / "nominal.txt", vectors), vdd)
+
+        # mismatch in small batches, because large decks of offset latches stall the time step
+        rng = np.random.default_rng(20240601)
+        text = subcircuit(Path(setup.netlist).read_text(), "cacsam_outbuf")
+        delays = []
+        for batch in range(0, args.seeds, BATCH):
+            count = min(BATCH, args.seeds - batch)
+            copies = [mismatch_copy(text, f"outbuf_mc{batch + k}", rng) for k in range(count)]
+            body, vectors = nominal_deck(VDDL, copies, f"mismatch{batch}")
+            sim.run(setup, f"mismatch{batch}", setup.deck("Cacsam output buffer, mismatch", body))
+            delays += copy_delays(load_wrdata(folder / f"mismatch{batch}.txt", vectors), vdd, count)
+        if args.seeds > 1:
+            figures["delay_sigma_ps"] = float(np.std(delays, ddof=1)) * 1e12
+
+        # oe steps across the period, and right at both tap edges
+        rise = (tap_rise % PERIOD)
+        fall = (tap_fall % PERIOD)
+        offsets = [k * PERIOD / 10 for k in range(10)]
+        offsets += [edge + step * 1e-12 for edge in (rise, fall) for step in (-3, -1, 0, 1, 3)]
+        start = 4 * PERIOD
+        body, vectors = gating_deck(VDDL, offsets, start)
+        sim.run(setup, "gating", setup.deck("Cacsam output buffer, enable gating", body))
+        columns = load_wrdata(folder / "gating.txt", vectors)
+        outs = [columns[f"v(out{k})"] for k in range(len(offsets))]
+
+        # the first periods flush the power-up state of the enable flop
+        figures["min_pulse_pct"], figures["runt_count"] = gate_figures(columns["time"], outs, vdd, PERIOD, 2 * PERIOD)
+    except (sim.SimError, MeasureError) as error:
+        print(f"outbuf bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+"""Sampler bench: ref-to-tap sampling offset and the snapshot of a line at T, 2T and 3T."""
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cacsam_sim as sim  # noqa: E402
+from detector import (CLOCK_DELAY_PS, PERIOD_PS, MeasureError, crossings, driver,  # noqa: E402
+                      has_divider, read_table)
+
+TAPS = range(1, 9)
+RISING_TAPS = (1, 2, 3, 4)
+FALLING_TAPS = (5, 6, 7, 8)
+MULTIPLES = (1, 2, 3)
+SEGMENT_CYCLES = 8
+
+
+def tap_level(multiple, tap, delay_ps=0.0):
+    """Level of tap k at a ref rising edge for a line of multiple*T, or None where an edge sits there."""
+    lag = (-tap * multiple * PERIOD_PS / 8 + delay_ps) % PERIOD_PS
+    if min(lag, abs(lag - PERIOD_PS / 2), PERIOD_PS - lag) < 1.0:
+        return None
+    return 1 if lag < PERIOD_PS / 2 else 0
+
+
+def expected_snapshot(multiple):
+    return {tap: tap_level(multiple, tap) for tap in TAPS}
+
+
+def pattern_errors(snapshot, multiple):
+    """Taps whose sampled bit differs from the line at multiple*T; taps on an edge are not judged."""
+    if set(snapshot) != set(TAPS):
+        raise MeasureError("a snapshot must hold taps 1 to 8")
+    return [tap for tap, want in expected_snapshot(multiple).items()
+            if want is not None and snapshot[tap] != want]
+
+
+def bisect_all(decide_all, low, high, resolution_ps=0.1, max_steps=30):
+    """Parallel bisection: decide_all(points) gives one bit a tap; a bit of 1 means 'below the flip'."""
+    low, high = dict(low), dict(high)
+    first_low, first_high = decide_all(low), decide_all(high)
+    for tap in low:
+        if first_low[tap] != 1 or first_high[tap] != 0:
+            raise MeasureError(f"tap {tap}: the sampled bit does not flip between {low[tap]} and {high[tap]} ps")
+    for _ in range(max_steps):
+        if all(high[tap] - low[tap] <= resolution_ps for tap in low):
+            return {tap: 0.5 * (low[tap] + high[tap]) for tap in low}
+        middle = {tap: 0.5 * (low[tap] + high[tap]) for tap in low}
+        answer = decide_all(middle)
+        for tap in low:
+            if answer[tap] == 1:
+                low[tap] = middle[tap]
+            elif answer[tap] == 0:
+                high[tap] = middle[tap]
+            else:
+                raise MeasureError(f"tap {tap}: no clean bit at {middle[tap]} ps")
+    raise MeasureError("bisection did not converge")
+
+
+def worst_offset(offsets):
+    """The offset of largest magnitude, with its sign."""
+    if not offsets:
+        raise MeasureError("no offsets")
+    return max(offsets.values(), key=abs)
+
+
+def deck(setup, ref_rises, tap_rises, clock_delay_ps, stop_ps, table, vectors):
+    drivers = driver("rf", ref_rises, stop_ps, "ref", "vdd_drv")
+    if has_divider(setup):
+        drivers += "Xdiv ref clk_logic vdd_drv 0 cacsam_div4\n"
+    else:
+        clock_rises = [rise + clock_delay_ps for rise in ref_rises[::4]]
+        drivers += driver("ck", clock_rises, stop_ps, "clk_logic", "0")
+    for tap in TAPS:
+        drivers += driver(f"t{tap}", tap_rises[tap], stop_ps, f"t{tap}", "vdd_drv")
+    taps = " ".join(f"t{tap}" for tap in TAPS)
+    snaps = " ".join(f"snap{tap}" for tap in TAPS)
+    body = f"""
+.param vddl_level = {{0.8 * vdd}}
+Vdrv vdd_drv 0 {{vdd}}
+Vsmp vdd_smp 0 {{vdd}}
+
+{drivers}
+* the detector input that shares the tap net in the IP
+Cref_load ref 0 {{0.2f * c_spread}}
+Cclk_load clk_logic 0 {{cw_clock}}
+
+Xsmp ref {taps} clk_logic {snaps} vdd_smp 0 cacsam_sampler
+
+.options method=trap reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5p {stop_ps:.1f}p 0 1p
+wrdata {table} {' '.join(vectors)}
+rusage all
+echo cacsam_run_complete
+.endc
+"""
+    return setup.deck("Cacsam sampler bench", body)
+
+
+def run_taps(setup, name, tap_rises, cycles, clock_delay_ps):
+    start = 300.0
+    ref = start + PERIOD_PS * np.arange(cycles)
+    rises = {tap: start + np.asarray(tap_rises[tap]) for tap in TAPS}
+    stop = ref[-1] + 0.9 * PERIOD_PS
+    vectors = ["v(ref)", "v(clk_logic)", "i(vsmp)"] + [f"v(t{tap})" for tap in TAPS] + \
+        [f"v(snap{tap})" for tap in TAPS]
+    names = ["ref", "clk_logic", "ismp"] + [f"t{tap}" for tap in TAPS] + [f"snap{tap}" for tap in TAPS]
+    text = sim.run(setup, name, deck(setup, ref, rises, clock_delay_ps, stop, f"{name}.txt", vectors))
+    return read_table(setup.folder / f"{name}.txt", names), sim.cpu_seconds(text)
+
+
+def value_at(table, name, when):
+    index = min(np.searchsorted(table["time"], when), len(table["time"]) - 1)
+    return table[name][index]
+
+
+def sampling_offsets(setup, clock_delay_ps, cycles=3):
+    """Tap minus ref at the pins where each sampled bit flips: rising tap edges on taps 1-4, falling on 5-8."""
+    cpu = [0.0]
+    count = [0]
+    pin_skew = {}
+
+    def decide_all(points):
+        # a rising tap lagging ref by less than the offset reads 1; a falling one reads 0, so flip it
+        tap_rises = {}
+        for tap in TAPS:
+            lag = points[tap] if tap in RISING_TAPS else points[tap] + PERIOD_PS / 2
+            tap_rises[tap] = lag + PERIOD_PS * np.arange(-1, cycles)
+        table, seconds = run_taps(setup, f"offset_{count[0]}", tap_rises, cycles, clock_delay_ps)
+        count[0] += 1
+        cpu[0] += seconds
+        level = 0.5 * float(np.max(table["ref"]))
+        ref_t = crossings(table["time"], table["ref"], level)
+        bits = {}
+        for tap in TAPS:
+            tap_t = crossings(table["time"], table[f"t{tap}"], level, rising=tap in RISING_TAPS)
+            lags = [tap_t[np.argmin(np.abs(tap_t - edge))] - edge for edge in ref_t[1:-1]]
+            pin_skew[tap] = float(np.mean(lags)) * 1e12 - points[tap]
+            # read during the last ref high phase, after the handover latch has closed
+            values = [value_at(table, f"snap{tap}", edge + 0.9 * PERIOD_PS * 1e-12) > level for edge in ref_t[1:-1]]
+            if len(set(values)) != 1:
+                bits[tap] = None
+                continue
+            bit = int(values[0])
+            bits[tap] = bit if tap in RISING_TAPS else 1 - bit
+        return bits
+
+    low = {tap: -40.0 for tap in TAPS}
+    high = {tap: 40.0 for tap in TAPS}
+    offsets = bisect_all(decide_all, low, high)
+    # identical drivers with unequal loads: move the flip point from the stimulus to the pins
+    return {tap: offsets[tap] + pin_skew[tap] for tap in TAPS}, cpu[0]
+
+
+def pattern_run(setup, clock_delay_ps):
+    cycles = SEGMENT_CYCLES * len(MULTIPLES)
+    tap_rises = {}
+    for tap in TAPS:
+        rises = []
+        for segment, multiple in enumerate(MULTIPLES):
+            lag = (tap * multiple * PERIOD_PS / 8) % PERIOD_PS
+            base = PERIOD_PS * SEGMENT_CYCLES * segment
+            rises += list(base + lag + PERIOD_PS * np.arange(-1, SEGMENT_CYCLES))
+        tap_rises[tap] = sorted(set(np.round(rises, 3)))
+        # drop rises that would squeeze a pulse at a segment change
+        cleaned = [tap_rises[tap][0]]
+        for rise in tap_rises[tap][1:]:
+            if rise - cleaned[-1] >= 0.75 * PERIOD_PS:
+                cleaned.append(rise)
+        tap_rises[tap] = cleaned
+    table, seconds = run_taps(setup, "pattern", tap_rises, cycles, clock_delay_ps)
+    level = 0.5 * float(np.max(table["ref"]))
+    clock_t = crossings(table["time"], table["clk_logic"], level)
+    start = 300e-12
+    results = {}
+    for segment, multiple in enumerate(MULTIPLES):
+        end = start + PERIOD_PS * 1e-12 * SEGMENT_CYCLES * (segment + 1)
+        edges = clock_t[clock_t < end - 10e-12]
+        if not len(edges):
+            raise MeasureError("pattern: no clk_logic edge in a segment")
+        snapshot = {tap: int(value_at(table, f"snap{tap}", edges[-1]) > level) for tap in TAPS}
+        results[multiple] = snapshot
+    # how close any snapshot change comes to a clk_logic rising edge
+    changes = np.concatenate([np.concatenate([crossings(table["time"], table[f"snap{tap}"], level),
+                                              crossings(table["time"], table[f"snap{tap}"], level, False)])
+                              for tap in TAPS])
+    margin = np.min(np.abs(changes[:, None] - clock_t[None, :])) * 1e12 if len(changes) else PERIOD_PS
+    window = (table["time"] >= start) & (table["time"] <= start + PERIOD_PS * 1e-12 * SEGMENT_CYCLES)
+    current = -float(np.trapezoid(table["ismp"][window], table["time"][window]) /
+                     (table["time"][window][-1] - table["time"][window][0]))
+    return results, margin, current, seconds
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0v70_25c"))
+    parser.add_argument("--out", default=None)
+    parser.add_argument("--clock-delay", type=float, default=None, help="clk_logic after ref, ps")
+    parser.add_argument("--skip-offset", action="store_true")
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or
+                  Path(__file__).resolve().parent.parent / "build" / "bbpd" / f"sampler_{args.corner}").resolve()
+    started = time.process_time()
+    try:
+        setup = sim.setup(folder, args.corner)
+        clock_delay = args.clock_delay or CLOCK_DELAY_PS.get(setup.corner, 45.0)
+        vdd = sim.corner_params(setup.corner)[1]
+        snapshots, margin, current, cpu = pattern_run(setup, clock_delay)
+        total_errors = 0
+        for multiple, snapshot in snapshots.items():
+            errors = pattern_errors(snapshot, multiple)
+            total_errors += len(errors)
+            word = "".join(str(snapshot[tap]) for tap in TAPS)
+            print(f"# line at {multiple}T: taps 1-8 read {word}")
+            print(f"pattern_errors_{multiple}t = {len(errors)}")
+        print(f"pattern_errors = {total_errors}")
+        print(f"handover_margin_ps = {margin:.1f}")
+        print(f"power_mw = {current * vdd * 1e3:.5f}")
+        if not args.skip_offset:
+            offsets, seconds = sampling_offsets(setup, clock_delay)
+            cpu += seconds
+            rising = [offsets[tap] for tap in RISING_TAPS]
+            falling = [offsets[tap] for tap in FALLING_TAPS]
+            print(f"offset_rising_ps = {worst_offset(dict(enumerate(rising))):.2f}")
+            print(f"offset_falling_ps = {worst_offset(dict(enumerate(falling))):.2f}")
+            print(f"offset_worst_ps = {worst_offset(offsets):.2f}")
+            print(f"offset_spread_ps = {max(offsets.values()) - min(offsets.values()):.2f}")
+    except (sim.SimError, MeasureError) as error:
+        print(f"sampler bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"cpu_minutes = {(cpu + time.process_time() - started) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

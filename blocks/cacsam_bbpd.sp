@@ -1,0 +1,211 @@
+* Cacsam bang-bang detector: edge arbiter and dead-zone-free retimer
+
+.subckt cacsam_bbpd ref fb clk_logic rst_n early late vdd vss
+
+* ref edge flop (up)
+Nup_pr up_s rst vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nup_pc up_x ref up_s vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nup_nr up_x rst vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nup_py up_y up_x vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nup_nc up_y ref up_n vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nup_nx up_n up_x vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nup_pq up_q up_y vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nup_nq up_q up_y vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nup_pk up_y up_q vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nup_nk up_y up_q vss vss nmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+
+* fb edge flop (down)
+Ndn_pr dn_s rst vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ndn_pc dn_x fb dn_s vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ndn_nr dn_x rst vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ndn_py dn_y dn_x vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ndn_nc dn_y fb dn_n vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ndn_nx dn_n dn_x vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ndn_pq dn_q dn_y vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ndn_nq dn_q dn_y vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ndn_pk dn_y dn_q vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ndn_nk dn_y dn_q vss vss nmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+
+* reset once both edges are in
+Nrs_pu rs_s up_y vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_pd rs_a dn_y rs_s vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_qd rs_t dn_y vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_qu rs_a up_y rs_t vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_nu rs_a up_y vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_nd rs_a dn_y vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_pb rs_b rs_a vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_nb rs_b rs_a vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_pc rs_c rs_b vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_nc rs_c rs_b vss vss nmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_pd2 rs_d rs_c vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_nd2 rs_d rs_c vss vss nmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_pe rst rs_d vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_ne rst rs_d vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+
+* mutex
+Nmu_pq gu up_q vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nmu_pg gu gd vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nmu_nq gu up_q mu_s vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nmu_ng mu_s gd vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nmd_pq gd dn_q vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nmd_pg gd gu vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nmd_nq gd dn_q md_s vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nmd_ng md_s gu vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+
+* metastability filter
+Nfl_p late_g gu gd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nfl_n late_g gu vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nfe_p early_g gd gu vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nfe_n early_g gd vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+
+* reset input
+Nrb_p rstb rst_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrb_n rstb rst_n vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+
+* late edge catcher
+Ncl_pr cl_s clr vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ncl_pg cl_x late_g cl_s vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ncl_nr cl_x clr vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ncl_px cl_y cl_x vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ncl_ng cl_y late_g cl_n vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Ncl_nx cl_n cl_x vss vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Ncl_pq late_c cl_y vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ncl_nq late_c cl_y vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ncl_pk cl_y late_c vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ncl_nk cl_y late_c vss vss nmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+
+* early edge catcher
+Nce_pr ce_s clr vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nce_pg ce_x early_g ce_s vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nce_nr ce_x clr vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nce_px ce_y ce_x vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nce_ng ce_y early_g ce_n vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Nce_nx ce_n ce_x vss vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Nce_pq early_c ce_y vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nce_nq early_c ce_y vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nce_pk ce_y early_c vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nce_nk ce_y early_c vss vss nmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+
+* sampling clock
+Nk1_p ck1 clk_logic vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nk1_n ck1 clk_logic vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nk2_p ck2 ck1 vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nk2_n ck2 ck1 vss vss nmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nk3_p ck3 ck2 vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nk3_n ck3 ck2 vss vss nmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nk4_p cks ck3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Nk4_n cks ck3 vss vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+
+* catcher clear pulse
+Np1_p pa cks vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Np1_n pa cks vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Np2_p pb pa vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Np2_n pb pa vss vss nmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Np3_p pc pb vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Np3_n pc pb vss vss nmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Np4_p pd pc vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Np4_n pd pc vss vss nmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ncr_pr clr rst_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ncr_pa cr_s pa vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Ncr_pd clr pd cr_s vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Ncr_nr clr rst_n cr_n vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Ncr_na cr_n pa vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ncr_nd cr_n pd vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+
+* late sampling flop
+Nsl_pd sl_s late_c vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nsl_pc sl_x cks sl_s vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nsl_nd sl_x late_c vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nsl_pp sl_y cks vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nsl_nx sl_y sl_x sl_m vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nsl_nc sl_m cks vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nsl_py sl_q sl_y vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nsl_nk sl_q cks sl_o vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nsl_ny sl_o sl_y vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nol_pr ol_s rstb vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Nol_pq late sl_q ol_s vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Nol_nq late sl_q vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nol_nr late rstb vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+
+* early sampling flop
+Nse_pd se_s early_c vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nse_pc se_x cks se_s vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nse_nd se_x early_c vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nse_pp se_y cks vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nse_nx se_y se_x se_m vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nse_nc se_m cks vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nse_py se_q se_y vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nse_nk se_q cks se_o vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nse_ny se_o se_y vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Noe_pr oe_s rstb vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Noe_pq early se_q oe_s vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Noe_nq early se_q vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Noe_nr early rstb vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+
+* delay loads
+Cd_rs_c rs_c vss {1f * c_spread}
+Cd_pb pb vss {0.5f * c_spread}
+
+* wire loads
+Cw_ce_n ce_n vss {cw_local}
+Cw_ce_s ce_s vss {cw_local}
+Cw_ce_x ce_x vss {cw_local}
+Cw_ce_y ce_y vss {cw_local}
+Cw_ck1 ck1 vss {cw_local}
+Cw_ck2 ck2 vss {cw_local}
+Cw_ck3 ck3 vss {cw_local}
+Cw_cks cks vss {cw_local}
+Cw_cl_n cl_n vss {cw_local}
+Cw_cl_s cl_s vss {cw_local}
+Cw_cl_x cl_x vss {cw_local}
+Cw_cl_y cl_y vss {cw_local}
+Cw_clr clr vss {cw_local}
+Cw_cr_n cr_n vss {cw_local}
+Cw_cr_s cr_s vss {cw_local}
+Cw_dn_n dn_n vss {cw_local}
+Cw_dn_q dn_q vss {cw_local}
+Cw_dn_s dn_s vss {cw_local}
+Cw_dn_x dn_x vss {cw_local}
+Cw_dn_y dn_y vss {cw_local}
+Cw_early_c early_c vss {cw_local}
+Cw_early_g early_g vss {cw_local}
+Cw_gd gd vss {cw_local}
+Cw_gu gu vss {cw_local}
+Cw_late_c late_c vss {cw_local}
+Cw_late_g late_g vss {cw_local}
+Cw_md_s md_s vss {cw_local}
+Cw_mu_s mu_s vss {cw_local}
+Cw_oe_s oe_s vss {cw_local}
+Cw_ol_s ol_s vss {cw_local}
+Cw_pa pa vss {cw_local}
+Cw_pb pb vss {cw_local}
+Cw_pc pc vss {cw_local}
+Cw_pd pd vss {cw_local}
+Cw_rs_a rs_a vss {cw_local}
+Cw_rs_b rs_b vss {cw_local}
+Cw_rs_c rs_c vss {cw_local}
+Cw_rs_d rs_d vss {cw_local}
+Cw_rs_s rs_s vss {cw_local}
+Cw_rs_t rs_t vss {cw_local}
+Cw_rst rst vss {cw_local}
+Cw_rstb rstb vss {cw_local}
+Cw_se_m se_m vss {cw_local}
+Cw_se_o se_o vss {cw_local}
+Cw_se_q se_q vss {cw_local}
+Cw_se_s se_s vss {cw_local}
+Cw_se_x se_x vss {cw_local}
+Cw_se_y se_y vss {cw_local}
+Cw_sl_m sl_m vss {cw_local}
+Cw_sl_o sl_o vss {cw_local}
+Cw_sl_q sl_q vss {cw_local}
+Cw_sl_s sl_s vss {cw_local}
+Cw_sl_x sl_x vss {cw_local}
+Cw_sl_y sl_y vss {cw_local}
+Cw_up_n up_n vss {cw_local}
+Cw_up_q up_q vss {cw_local}
+Cw_up_s up_s vss {cw_local}
+Cw_up_x up_x vss {cw_local}
+Cw_up_y up_y vss {cw_local}
+Cw_early early vss {cw_route}
+Cw_late late vss {cw_route}
+.ends cacsam_bbpd

@@ -1,0 +1,191 @@
+"""Known-answer tests of the closed-loop bench's measurements."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop_measure as lm  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 500e-12
+VDD = 0.7
+
+
+def clock(delay, cycles=12, edge=15e-12, step=0.5e-12):
+    """A 2 GHz clock with linear 15 ps edges whose first rising edge starts at delay."""
+    t = np.arange(0.0, cycles * PERIOD, step)
+    phase = np.mod(t - delay, PERIOD)
+    v = np.clip(phase / edge, 0, 1) - np.clip((phase - PERIOD / 2) / edge, 0, 1)
+    return t, VDD * v
+
+
+@pytest.mark.parametrize("skew", [7e-12, -7e-12, 0.8e-12, -40e-12])
+def test_phase_error_sign_and_size(skew):
+    t, ref = clock(100e-12)
+    _, fb = clock(100e-12 - skew)
+    ref_edges = lm.crossings(t, ref, VDD / 2)
+    fb_edges = lm.crossings(t, fb, VDD / 2)
+    times, errors = lm.phase_errors(fb_edges, ref_edges, PERIOD)
+    assert times.size >= 9
+    assert np.allclose(errors, skew, atol=0.02e-12)
+    assert lm.static_error(times, errors, 0, 1) == pytest.approx(abs(skew), abs=0.02e-12)
+
+
+def test_crossings_tell_rise_from_fall():
+    t, ref = clock(100e-12)
+    rise = lm.crossings(t, ref, VDD / 2, "rise")
+    fall = lm.crossings(t, ref, VDD / 2, "fall")
+    assert rise[0] == pytest.approx(107.5e-12, abs=0.01e-12)
+    assert fall[0] == pytest.approx(357.5e-12, abs=0.01e-12)
+    assert np.allclose(np.diff(rise), PERIOD)
+
+
+def test_missing_ref_edge_fails():
+    t, ref = clock(100e-12)
+    _, fb = clock(95e-12)
+    ref_edges = np.delete(lm.crossings(t, ref, VDD / 2), 4)
+    with pytest.raises(lm.MeasureError):
+        lm.phase_errors(lm.crossings(t, fb, VDD / 2), ref_edges, PERIOD)
+
+
+def test_band_catches_the_worst_in_either_order():
+    times = np.arange(10.0)
+    errors = np.full(10, 0.5e-12)
+    assert lm.within_band(times, errors, 0, 9, 1e-12) == 1
+    for index in (0, 9):
+        bad = errors.copy()
+        bad[index] = -1.6e-12
+        assert lm.within_band(times, bad, 0, 9, 1e-12) == 0
+
+
+def test_mean_power_over_whole_cycles():
+    t = np.linspace(0, 4e-9, 8001)
+    power = 1e-3 + 0.6e-3 * np.sin(2 * np.pi * t / PERIOD)
+    ref_edges = np.arange(0.2e-9, 4e-9, PERIOD)
+    start, stop, cycles = lm.whole_cycles(ref_edges, 0.3e-9, 3.9e-9)
+    assert cycles == 6
+    assert lm.mean_power(t, power, start, stop) == pytest.approx(1e-3, rel=1e-4)
+    assert lm.mean_power(t, t, 1e-9, 3e-9) == pytest.approx(2e-9, rel=1e-6)
+
+
+def test_mean_power_window_outside_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(lm.MeasureError):
+        lm.mean_power(t, np.ones(11), 0.5e-9, 2e-9)
+
+
+def test_decision_count():
+    ref = np.arange(11) * PERIOD
+    early = [0.1e-9, 0.6e-9, 1.6e-9, 1.7e-9, 3.1e-9]
+    late = [2.1e-9, 3.6e-9, 4.1e-9]
+    early_count, late_count = lm.decisions_per_cycle(ref, early, late)
+    assert list(early_count) == [1, 1, 0, 2, 0, 0, 1, 0, 0, 0]
+    assert list(late_count) == [0, 0, 0, 0, 1, 0, 0, 1, 1, 0]
+    assert lm.count_decisions(early_count, late_count) == (6, 10)
+
+
+def test_flags_sampled_before_the_clock():
+    t = np.array([0, 1.0, 1.01, 3.0, 3.01, 5.0]) * 1e-9
+    early = np.array([0, 0, VDD, VDD, 0, 0])
+    late = VDD - early
+    e, l = lm.flags_per_logic_cycle(t, early, late, [1.0e-9, 2.0e-9, 3.02e-9], VDD / 2, 5e-12)
+    assert list(e) == [0, 1, 0]
+    assert list(l) == [1, 0, 1]
+
+
+def test_thermometer_code():
+    m = [[1, 1, 0, 0, 0, 0, 0], [0] * 7, [1] * 7]
+    u = [[1] * 5 + [0] * 10, [0] * 15, [1] * 15]
+    assert list(lm.thermometer_code(m, u)) == [37, 0, 127]
+    with pytest.raises(lm.MeasureError):
+        lm.thermometer_code([[0, 1, 0, 0, 0, 0, 0]], [[0] * 15])
+    with pytest.raises(lm.MeasureError):
+        lm.thermometer_code([[1] * 6], [[0] * 15])
+
+
+@pytest.mark.parametrize("step", [1, -1])
+def test_first_change_and_latency(step):
+    times = np.arange(10) * 2e-9
+    codes = np.array([40, 40, 40, 40, 40, 40 + step, 40 + 2 * step, 40, 40, 40])
+    change, sign = lm.first_change(times, codes, 1e-9)
+    assert change == pytest.approx(10e-9)
+    assert sign == step
+    assert lm.latency_cycles(1e-9, change, 2e-9) == pytest.approx(4.5)
+    assert lm.first_change(times, np.full(10, 40), 0) == (None, 0)
+    with pytest.raises(lm.MeasureError):
+        lm.latency_cycles(11e-9, change, 2e-9)
+
+
+def test_wrdata_read():
+    columns = lm.read_wrdata(CASES / "loop_wrdata_good.txt", "time", "v(ref)", "v(fb)")
+    assert list(columns["v(ref)"]) == [0.0, 0.35, 0.7]
+    assert lm.crossings(columns["time"], columns["v(fb)"], VDD / 2, "fall")[0] == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("name", ["loop_wrdata_garbled.txt", "no_such_file.txt"])
+def test_wrdata_garbled_or_missing_fails(name):
+    with pytest.raises(lm.MeasureError):
+        lm.read_wrdata(CASES / name, "time")
+
+
+def test_wrdata_missing_column_fails():
+    with pytest.raises(lm.MeasureError):
+        lm.read_wrdata(CASES / "loop_wrdata_good.txt", "time", "v(ph8)")
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(lm.MeasureError):
+        lm.crossings([0, 2, 1], [0, 1, 0], 0.5)
+    with pytest.raises(lm.MeasureError):
+        lm.crossings([0, 1, 2], [0, np.nan, 0], 0.5)
+    with pytest.raises(lm.MeasureError):
+        lm.crossings([0, 1, 2], [0, 1], 0.5)
+
+
+@pytest.mark.parametrize("error, step, expected", [(4e-12, 1, 1), (-4e-12, -1, 1), (4e-12, -1, 0), (-4e-12, 1, 0)])
+def test_correction_sign(error, step, expected):
+    times = np.arange(20) * PERIOD
+    errors = np.full(20, error)
+    assert lm.correction_sign_ok(times, errors, 2e-9, 6e-9, step) == expected
+    assert lm.correction_sign_ok(times, errors, 2e-9, None, 0) == 0
+    assert lm.correction_sign_ok(times, errors, 7e-9, 6e-9, step) == 0
+
+
+def test_first_taken_decision_skips_the_dropped_flag():
+    clock = 0.045e-9 + np.arange(8) * 2e-9
+    ref = np.arange(32) * PERIOD
+    decisions = ref + 65e-12
+    early = np.zeros(8, dtype=int)
+    late = np.array([0, 0, 1, 1, 1, 1, 1, 1])
+    # start-up flags before 1 ns are ignored, the flag at edge 2 is dropped and edge 3 takes the
+    # decisions caught between edges 1 and 2, the first of which follows the ref edge at 2.0 ns
+    assert lm.first_taken_decision(clock, early, late, decisions, ref, 1e-9) == pytest.approx(2.0e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.first_taken_decision(clock, early, np.zeros(8, dtype=int), decisions, ref, 1e-9)
+
+
+def test_held_lock():
+    cycles, per = 20, 4
+    times = np.arange(cycles * per) * PERIOD
+    errors = 0.3e-12 + 0.4e-12 * np.tile([1, -1], cycles * per // 2)
+    flags = np.ones(cycles, dtype=bool)
+    assert lm.held_lock(times, errors, flags, 16, per, 0.5e-12) == 1
+    assert lm.held_lock(times, errors, flags, 16, per, 0.3e-12) == 0
+    dropped = flags.copy()
+    dropped[-1] = False
+    assert lm.held_lock(times, errors, dropped, 16, per, 0.5e-12) == 0
+    early = errors.copy()
+    early[-16 * per] = 5e-12
+    assert lm.held_lock(times, early, flags, 16, per, 0.5e-12) == 0
+    with pytest.raises(lm.MeasureError):
+        lm.held_lock(times[:-1], errors[:-1], flags, 16, per, 0.5e-12)
+
+
+@pytest.mark.parametrize("skew", [1.5e-12, -1.5e-12])
+def test_output_skew(skew):
+    times = np.arange(10) * PERIOD
+    taps = np.linspace(-2e-12, 2e-12, 10)
+    assert lm.output_skew(times, taps, times + 20e-12, taps + skew, 0, 5e-9) == pytest.approx(skew)

@@ -1,0 +1,94 @@
+"""Measurement code of the output buffer bench, on signals with known answers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import outbuf  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+PERIOD = 500e-12
+
+
+def clock(t, rises, width, vdd=VDD, edge=10e-12):
+    """Trapezoid pulses of the given width at 50%, starting at each rise."""
+    v = np.zeros_like(t)
+    for start in rises:
+        v = np.maximum(v, np.clip((t - start + edge / 2) / edge, 0, 1) * np.clip((start + width + edge / 2 - t) / edge, 0, 1))
+    return v * vdd
+
+
+def test_crossings_of_a_ramp():
+    t = np.linspace(0, 100e-12, 101)
+    v = t / 100e-12
+    assert outbuf.crossings(t, v, 0.25)[0] == pytest.approx(25e-12)
+    assert len(outbuf.crossings(t, v, 0.25, rising=False)) == 0
+
+
+def test_narrowest_pulse_either_order():
+    t = np.arange(0, 4e-9, 1e-12)
+    normal = clock(t, np.arange(0.2e-9, 3.8e-9, PERIOD), 250e-12)
+    early_cut = np.maximum(clock(t, [0.2e-9], 120e-12), clock(t, np.arange(0.7e-9, 3.8e-9, PERIOD), 250e-12))
+    late_cut = np.maximum(clock(t, np.arange(0.2e-9, 3.2e-9, PERIOD), 250e-12), clock(t, [3.2e-9], 120e-12))
+    for outs in ([normal, early_cut, late_cut], [late_cut, early_cut, normal]):
+        narrowest, runts = outbuf.gate_figures(t, outs, VDD, PERIOD)
+        assert narrowest == pytest.approx(24.0, abs=0.5)
+        assert runts == 0
+    narrowest, _ = outbuf.gate_figures(t, [normal], VDD, PERIOD)
+    assert narrowest == pytest.approx(50.0, abs=0.5)
+
+
+def test_runt_is_counted_and_zeroes_the_pulse():
+    t = np.arange(0, 3.5e-9, 1e-12)
+    out = clock(t, np.arange(0.2e-9, 2.8e-9, PERIOD), 250e-12) + 0.5 * clock(t, [3.1e-9], 50e-12)
+    narrowest, runts = outbuf.gate_figures(t, [out], VDD, PERIOD)
+    assert runts == 1
+    assert narrowest == 0.0
+
+
+def test_no_pulse_fails():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(outbuf.MeasureError):
+        outbuf.gate_figures(t, [np.zeros_like(t)], VDD, PERIOD)
+
+
+def test_edge_figures_known_delays_and_power():
+    t = np.arange(0, 12 * PERIOD, 0.5e-12)
+    rises = np.arange(0, 12 * PERIOD, PERIOD) + 50e-12
+    inp = clock(t, rises, 250e-12, 0.5)
+    columns = {"time": t, "v(inp)": inp, "v(inn)": 0.5 - inp,
+               "v(tap0)": clock(t, rises + 20e-12, 250e-12 + 10e-12),
+               "v(out0)": clock(t, rises + 60e-12, 250e-12 + 15e-12),
+               "i(vdd0)": np.full_like(t, -30e-6)}
+    figures, tap_rise, _ = outbuf.edge_figures(columns, VDD)
+    assert figures["tap_delay_ps"] == pytest.approx(20, abs=0.5)
+    assert figures["tap_fall_delay_ps"] == pytest.approx(30, abs=0.5)
+    assert figures["out_delay_ps"] == pytest.approx(60, abs=0.5)
+    assert figures["out_fall_delay_ps"] == pytest.approx(75, abs=0.5)
+    assert figures["out_duty_pct"] == pytest.approx(53, abs=0.5)
+    assert figures["power_uw"] == pytest.approx(21, rel=0.01)
+    assert tap_rise % PERIOD == pytest.approx(70e-12, abs=1e-12)
+
+
+def test_mismatch_sigma_and_copy():
+    assert outbuf.sigma_vt(20e-9, 4) == pytest.approx(1.2e-9 / np.sqrt(4 * 70.5e-9 * 20e-9))
+    assert outbuf.sigma_vt(20e-9, 1) == pytest.approx(2 * outbuf.sigma_vt(20e-9, 4))
+    text = ".subckt cacsam_outbuf a b vdd vss\nNx a b vss vss nmos_lvt l=20n nfin=4 asej={4*ajf}\n.ends cacsam_outbuf"
+    copy = outbuf.mismatch_copy(text, "outbuf_mc0", np.random.default_rng(1))
+    assert ".subckt outbuf_mc0 " in copy
+    assert "delvtrand=" in copy
+    with pytest.raises(outbuf.MeasureError):
+        outbuf.mismatch_copy(".subckt cacsam_outbuf a\nNx a a a a nmos_lvt\n.ends", "x", np.random.default_rng(1))
+
+
+def test_missing_and_garbled_waveforms_fail(tmp_path):
+    with pytest.raises(outbuf.MeasureError):
+        outbuf.load_wrdata(tmp_path / "none.txt", ["v(out0)"])
+    with pytest.raises(outbuf.MeasureError):
+        outbuf.load_wrdata(CASES / "outbuf_wrdata_garbled.txt", ["v(out0)"])
+    with pytest.raises(outbuf.MeasureError):
+        outbuf.subcircuit("* empty netlist\n", "cacsam_outbuf")

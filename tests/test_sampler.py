@@ -1,0 +1,65 @@
+"""Known-answer tests of the sampler bench's measurements."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import sampler as smp  # noqa: E402
+
+
+def word(text):
+    return {tap: int(bit) for tap, bit in zip(smp.TAPS, text)}
+
+
+def test_expected_snapshots_in_lock_and_at_harmonics():
+    # taps on an edge (None) are not judged
+    assert smp.expected_snapshot(1) == {1: 0, 2: 0, 3: 0, 4: None, 5: 1, 6: 1, 7: 1, 8: None}
+    assert smp.expected_snapshot(2) == {1: 0, 2: None, 3: 1, 4: None, 5: 0, 6: None, 7: 1, 8: None}
+    assert smp.expected_snapshot(3) == {1: 0, 2: 1, 3: 0, 4: None, 5: 1, 6: 0, 7: 1, 8: None}
+
+
+def test_pattern_errors_name_the_wrong_taps():
+    assert smp.pattern_errors(word("00001111"), 1) == []
+    assert smp.pattern_errors(word("00011110"), 1) == []
+    assert smp.pattern_errors(word("01001011"), 1) == [2, 6]
+    assert smp.pattern_errors(word("00110011"), 2) == []
+    assert smp.pattern_errors(word("00001111"), 2) == [3, 5]
+    assert smp.pattern_errors(word("01001011"), 3) == []
+    assert smp.pattern_errors(word("00001111"), 3) == [2, 6]
+
+
+def test_pattern_errors_reject_a_short_snapshot():
+    with pytest.raises(smp.MeasureError):
+        smp.pattern_errors({1: 0, 2: 0}, 1)
+
+
+def test_parallel_bisection_finds_each_threshold():
+    thresholds = {1: 0.3, 2: -2.7, 3: 6.1, 4: -0.05, 5: 12.4, 6: -11.0, 7: 0.0, 8: 3.3}
+    runs = []
+
+    def decide_all(points):
+        runs.append(dict(points))
+        return {tap: 1 if points[tap] < thresholds[tap] else 0 for tap in points}
+
+    found = smp.bisect_all(decide_all, {tap: -40.0 for tap in thresholds}, {tap: 40.0 for tap in thresholds}, 0.1)
+    for tap, threshold in thresholds.items():
+        assert found[tap] == pytest.approx(threshold, abs=0.1)
+    assert len(runs) < 15
+
+
+def test_parallel_bisection_fails_on_a_stuck_or_unclean_bit():
+    with pytest.raises(smp.MeasureError):
+        smp.bisect_all(lambda points: {tap: 1 for tap in points}, {1: -40.0}, {1: 40.0})
+    with pytest.raises(smp.MeasureError):
+        smp.bisect_all(lambda points: {tap: (1 if points[tap] < -30 else 0 if points[tap] > 30 else None)
+                                       for tap in points}, {1: -40.0}, {1: 40.0})
+
+
+def test_worst_offset_keeps_sign_in_either_order():
+    assert smp.worst_offset({1: 2.0, 2: -7.5, 3: 3.0}) == -7.5
+    assert smp.worst_offset({1: -7.5, 2: 2.0, 3: 8.0}) == 8.0
+    assert smp.worst_offset({1: 8.0, 2: -7.5}) == 8.0
+    with pytest.raises(smp.MeasureError):
+        smp.worst_offset({})
