@@ -77,7 +77,7 @@ def kit_cell(name):
 
 def setup(folder, corner="tt_0v70_25c", wires=1, kit_cells=()):
     """Header and netlist: signoff's when it runs us, else built here for the named corner."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, OPENBLAS_NUM_THREADS="1")
     if os.environ.get("SIGNOFF_HEADER"):
