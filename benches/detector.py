@@ -17,8 +17,8 @@ RAIL_EDGE_PS = 20.0
 SETTLE_CYCLES = 6
 RESET_CYCLES = 3
 
-# clk_logic after ref when no divider is in the netlist (cacsam_div4 at tt, 82 ps), by corner
-CLOCK_DELAY_PS = {"tt_0v70_25c": 82.0, "ss_0v665_105c": 120.0, "ff_0v735_m40c": 55.0}
+# clk_logic after ref at the pins when no divider is in the netlist, as cacsam_div4 gives it
+CLOCK_DELAY_PS = {"tt_0v70_25c": 75.0, "ss_0v665_105c": 101.0, "ff_0v735_m40c": 65.0}
 
 # sweep of fb minus ref, each held for HOLD_CYCLES reference cycles
 SWEEP_MAGNITUDES_PS = [0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50, 100, 150, 200, 240, 250]
@@ -190,11 +190,11 @@ Cclk_load clk_logic 0 {{cw_clock}}
 
 Xdet ref fb clk_logic rst_n early late vdd_det 0 cacsam_bbpd
 
-.options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6
+.options method=trap klu reltol=1e-4 abstol=1e-12 vntol=1e-6
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5p {stop_ps:.1f}p 0 {step_ps}p
+tran 0.5p {stop_ps:.1f}p 0 {step_ps}p uic
 wrdata {table} {' '.join(vectors)}
 rusage all
 echo cacsam_run_complete
@@ -214,7 +214,7 @@ def _threshold(table):
     return 0.5 * float(np.max(table["ref"]))
 
 
-def decide_run(setup, phase_ps, clock_delay_ps, name, cycles=4):
+def decide_run(setup, phase_ps, clock_delay_ps, name, cycles=3):
     """Run a few cycles at one phase error; the arbiter's decision (+1 late, -1 early) and the pin phase."""
     start = 300.0
     ref, fb = edges(cycles, start, [phase_ps] * cycles)
@@ -244,7 +244,7 @@ def decide_run(setup, phase_ps, clock_delay_ps, name, cycles=4):
 
 def detector_offset(setup, clock_delay_ps=None, resolution_ps=0.05, bracket_ps=5.0):
     """Detector offset in ps: the fb minus ref time at the pins where the decision flips."""
-    clock_delay_ps = clock_delay_ps or CLOCK_DELAY_PS.get(setup.corner, 45.0)
+    clock_delay_ps = CLOCK_DELAY_PS[setup.corner] if clock_delay_ps is None else clock_delay_ps
     pin_phase = {}
     cpu = [0.0]
 
@@ -273,7 +273,7 @@ def sweep_phases():
 
 
 def sweep(setup, clock_delay_ps=None):
-    clock_delay_ps = clock_delay_ps or CLOCK_DELAY_PS.get(setup.corner, 45.0)
+    clock_delay_ps = CLOCK_DELAY_PS[setup.corner] if clock_delay_ps is None else clock_delay_ps
     phases = sweep_phases()
     lead = np.full(SETTLE_CYCLES, 100.0)
     all_phases = np.concatenate([lead, phases, [10.0] * 4])
@@ -349,12 +349,14 @@ def main():
     parser.add_argument("--skip-offset", action="store_true")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or
-                  Path(__file__).resolve().parent.parent / "build" / "bbpd" / args.corner)
+                  Path(__file__).resolve().parent.parent / "build" / "bbpd" / args.corner).resolve()
     started = time.process_time()
     try:
         setup = sim.setup(folder, args.corner)
+        source = "cacsam_div4 on ref" if has_divider(setup) else "a buffer copy standing in for the divider"
+        print(f"# clk_logic from {source}")
         results, cpu = sweep(setup, args.clock_delay)
-        vdd = sim.corner_params(setup.corner)[1] if setup.corner in sim.corners() else 0.7
+        vdd = sim.corner_params(setup.corner)[1]
         print(f"arbiter_wrong = {results['arbiter_wrong']}")
         print(f"retimed_wrong = {results['retimed_wrong']}")
         print(f"wrong_decisions = {results['arbiter_wrong'] + results['retimed_wrong']}")

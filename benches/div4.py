@@ -36,7 +36,7 @@ def clock_pwl(period, segments):
     return points, t
 
 
-def deck(points, stop, name):
+def deck(points, stop, name, largest_step=1e-12):
     pwl = " ".join(f"{time * 1e12:.3f}p {'{vdd}' if level else '0'}" for time, level in points)
     return f"""
 Vdd vd 0 {{vdd}}
@@ -44,7 +44,7 @@ Vclk clk 0 pwl({pwl})
 Xdiv clk clk_logic vd 0 cacsam_div4
 Cload clk_logic 0 {LOAD}
 .option klu
-.tran 1p {stop * 1e12:.0f}p
+.tran 1p {stop * 1e12:.0f}p 0 {largest_step * 1e12:.0f}p
 .control
 run
 set wr_singlescale
@@ -97,10 +97,11 @@ def main():
             bad = extra_edges(columns["time"], columns["v(clk)"], columns["v(clk_logic)"], vdd, 8 * period)
             figures[name] = int(bad == 0)
 
-        # stopped high, then low, at 2.0 GHz
+        # stopped high, then low, at 2.0 GHz. The step may grow to 10 ps here, because 1 ps steps
+        # through two microseconds of stop cost over ten CPU minutes.
         period = 0.5e-9
         points, stop = clock_pwl(period, [(16, 1, STOP), (16, 0, STOP), (16, 0, 0)])
-        sim.run(setup, "stop", setup.deck("Cacsam divider, input stopped high and low", deck(points, stop, "stop")))
+        sim.run(setup, "stop", setup.deck("Cacsam divider, input stopped high and low", deck(points, stop, "stop", 10e-12)))
         columns = load_wrdata(folder / "stop.txt", ["v(clk)", "v(clk_logic)"])
         figures["extra_edges"] = extra_edges(columns["time"], columns["v(clk)"], columns["v(clk_logic)"], vdd,
                                              8 * period)

@@ -27,6 +27,7 @@ SETTLE_PRESET_PS = 30.0
 HOLD_LOGIC_CYCLES = 16
 SETTLE_CYCLES = 1024
 LOCK_WINDOW_CYCLES = 32
+MIN_FINE_POINTS = 8
 
 # Start-up of the transistor run, which starts from zero volts (uic) and reaches the preset codes
 # after the logic's boot. Measurements skip it and the logic sees no decision before its end.
@@ -65,15 +66,16 @@ def read_table(path):
 
 
 def lock_point(table, offset_ps):
-    """Coarse code whose fine range holds the lock nearest mid-range, and the first fine code at or past it.
+    """Coarse code whose fine sweep holds the lock nearest mid-range, and the first fine code at or past it.
 
     The loop settles where the fb edge trails the ref edge by the detector offset, so the line
-    delay at lock is T plus the offset.
+    delay at lock is T plus the offset. Coarse codes measured at a few fine codes only are skipped,
+    because the fine curve is far from straight.
     """
     target = PERIOD_PS + offset_ps
     best = None
     for coarse, (fines, delays) in table.curves.items():
-        if len(fines) < 2 or not (delays[0] <= target <= delays[-1]):
+        if len(fines) < MIN_FINE_POINTS or not (delays[0] <= target <= delays[-1]):
             continue
         codes = np.arange(int(fines[0]), int(fines[-1]) + 1)
         line = np.interp(codes, fines, delays)
@@ -124,7 +126,7 @@ def clock_pwl(cycles, inverted):
     return "PWL(" + " ".join(points) + ")"
 
 
-def transistor_deck(setup, image, cycles, stop_ps, line_netlist=ROOT / "blocks" / "cacsam_line.sp", options=""):
+def transistor_deck(setup, image, cycles, stop_ps):
     lines_in = ["clk_logic", "por_n", "early", "late"] + [f"snap{k}" for k in range(8, 0, -1)]
     lines_out = ([f"c{k}" for k in range(5, -1, -1)] + CODE_LINES + [f"oe{k}" for k in range(8, 0, -1)]
                  + [f"fine{k}" for k in range(6, -1, -1)] + ["locked"])
@@ -134,12 +136,11 @@ def transistor_deck(setup, image, cycles, stop_ps, line_netlist=ROOT / "blocks" 
     snaps = " ".join(f"snap{k}" for k in range(1, 9))
     loads = "\n".join(f"Cadc{k} ph{k} 0 {{10f * c_spread}}" for k in range(1, 9))
     wires = "\n".join(f"Cw_{name} {name} 0 {{cw_route}}" for name in codes.split() + oes.split())
-    saved = (["xana.tap0", "xana.tap8", "xana.out0", "ph1", "ph8", "clk_logic", "early", "late", "locked",
-              "xana.xline.vddl", "xana.xbbpd.early_g", "xana.xbbpd.late_g"]
-             + [f"fine{k}" for k in range(7)] + CODE_LINES)
+    saved = (["xana.tap0", "xana.tap8", "xana.out0", "ph8", "clk_logic", "early", "late", "xana.xline.vddl",
+              "xana.xbbpd.early_g", "xana.xbbpd.late_g"] + CODE_LINES)
     vectors = " ".join(f"v({name})" for name in saved) + " i(vdd)"
     body = f"""
-.include "{line_netlist}"
+.include "{ROOT / 'blocks' / 'cacsam_line.sp'}"
 .include "{ROOT / 'blocks' / 'cacsam_analog.sp'}"
 
 * supplies: the IP alone on vdd, the input drivers on their own
@@ -178,10 +179,10 @@ alogic [{' '.join('d_' + name for name in lines_in)}] [{' '.join('d_' + name for
 abridge_out [{' '.join('d_' + name for name in lines_out)}] [{' '.join(lines_out)}] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12)
 
-* The bistables of the detector and divider give no DC solution, so the run starts from uic.
-* The power-on RC then starts charged, as it is long after power-up.
+* The whole IP has no DC solution that gmin or source stepping can find (the detector's latches),
+* so the run starts from zero volts. The power-on RC starts charged, as long after power-up.
 .ic v(xana.xbias.rc)={{vdd}}
-.options method=trap {options}
+.options method=trap
 .tran {STEP_PS}p {stop_ps:g}p 0 {STEP_PS}p uic
 .save {vectors}
 
@@ -196,11 +197,11 @@ echo cacsam_run_complete
     return setup.deck("Cacsam closed loop, whole IP on transistors", body)
 
 
-def transistor_run(setup, preset_coarse, preset_fine, cycles, name="loop_tran", **options):
+def transistor_run(setup, preset_coarse, preset_fine, cycles, name="loop_tran"):
     image = compile_logic(setup, preset_coarse, preset_fine, boot_edges=6, oe_open=True, hold_ps=STARTUP_PS)
     stop_ps = FIRST_EDGE_PS + cycles * PERIOD_PS
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = cacsam_sim.run(setup, name, transistor_deck(setup, image, cycles, stop_ps, **options))
+    text = cacsam_sim.run(setup, name, transistor_deck(setup, image, cycles, stop_ps))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return text, setup.folder / "loop_tran.txt", seconds
@@ -315,22 +316,26 @@ def plot(path, settled, tran):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(2, 1, figsize=(6, 4), dpi=100)
-    panels = []
-    if settled is not None:
-        panels.append((axes[0], settled["times_ns"], settled["errors_ps"], settled["code_times_ns"],
-                       settled["codes"], "settling run (RTL, line and detector from their benches)"))
-    panels.append((axes[-1], tran["error_times"] * 1e9, tran["errors"] * 1e12, tran["code_times"] * 1e9,
-                   tran["codes"], "transistor run (whole IP, logic in d_cosim)"))
+    start = STARTUP_PS * 1e-12
+    kept = tran["error_times"] >= start
+    code_kept = tran["code_times"] >= start
+    panels = [(axes[0], settled["times_ns"], settled["errors_ps"], settled["code_times_ns"], settled["codes"],
+               "settling run: RTL with behavioural line and detector fitted to their benches"),
+              (axes[1], tran["error_times"][kept] * 1e9, tran["errors"][kept] * 1e12,
+               tran["code_times"][code_kept] * 1e9, tran["codes"][code_kept],
+               "transistor run: whole IP, logic in d_cosim")]
     for axis, times, errors, code_times, codes, title in panels:
         axis.plot(times, errors, ".", markersize=2, color="tab:blue")
-        axis.set_ylabel("error (ps)", color="tab:blue", fontsize=8)
+        axis.set_ylabel("tap 8 to tap 0 (ps)", color="tab:blue", fontsize=7)
         twin = axis.twinx()
         twin.step(code_times, codes, where="post", color="tab:red", linewidth=1)
-        twin.set_ylabel("fine code", color="tab:red", fontsize=8)
+        twin.set_ylabel("fine code", color="tab:red", fontsize=7)
         axis.set_title(title, fontsize=8)
         axis.tick_params(labelsize=7)
         twin.tick_params(labelsize=7)
-    axes[-1].set_xlabel("time (ns)", fontsize=8)
+        axis.set_xlabel("time (ns)", fontsize=7)
+    if settled["lock_time_ns"] is not None:
+        axes[0].set_xlim(0, min(settled["times_ns"][-1], settled["lock_time_ns"] + 300))
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

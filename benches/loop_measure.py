@@ -85,11 +85,6 @@ def window(times, values, start, stop):
     return times[keep], values[keep]
 
 
-def static_error(times, errors, start, stop):
-    """Static phase error: the absolute value of the mean phase error over a window in lock."""
-    return abs(float(np.mean(window(times, errors, start, stop)[1])))
-
-
 def within_band(times, errors, start, stop, band):
     """1 when every phase error in the window lies within plus or minus band."""
     return int(np.all(np.abs(window(times, errors, start, stop)[1]) <= band))

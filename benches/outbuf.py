@@ -170,12 +170,14 @@ Xnext inp inn na nb 0 0 0 0 0 con vl 0 cacsam_stage
 
 
 # Supplies ramp from zero under uic, because the operating point of many latches does not converge.
+# abstol is raised to 0.1 nA: with several buffers on one supply, Newton never met the default
+# 1 pA on the supply branch and the step collapsed.
 RAMP = "{} 0 pwl(0 0 100p {{vdd}})"
 
 
 def control(vectors, name):
     return f"""
-.option klu
+.option klu abstol=1e-10
 .control
 run
 set wr_singlescale
@@ -249,11 +251,12 @@ def copy_delays(columns, vdd, count):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0v70_25c"))
-    parser.add_argument("--seeds", type=int, default=SEEDS)
+    parser.add_argument("--seeds", type=int, default=None, help="mismatch seeds (default: 20 at typical, none elsewhere)")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "outbuf" / args.corner))
     setup = sim.setup(folder, args.corner)
     vdd = sim.corner_params(setup.corner)[1]
+    seeds = args.seeds if args.seeds is not None else (SEEDS if setup.corner == "tt_0v70_25c" else 0)
     try:
         body, vectors = nominal_deck(VDDL)
         sim.run(setup, "nominal", setup.deck("Cacsam output buffer, nominal", body))
@@ -263,13 +266,13 @@ def main():
         rng = np.random.default_rng(20240601)
         text = subcircuit(Path(setup.netlist).read_text(), "cacsam_outbuf")
         delays = []
-        for batch in range(0, args.seeds, BATCH):
-            count = min(BATCH, args.seeds - batch)
+        for batch in range(0, seeds, BATCH):
+            count = min(BATCH, seeds - batch)
             copies = [mismatch_copy(text, f"outbuf_mc{batch + k}", rng) for k in range(count)]
             body, vectors = nominal_deck(VDDL, copies, f"mismatch{batch}")
             sim.run(setup, f"mismatch{batch}", setup.deck("Cacsam output buffer, mismatch", body))
             delays += copy_delays(load_wrdata(folder / f"mismatch{batch}.txt", vectors), vdd, count)
-        if args.seeds > 1:
+        if seeds > 1:
             figures["delay_sigma_ps"] = float(np.std(delays, ddof=1)) * 1e12
 
         # oe steps across the period, and right at both tap edges

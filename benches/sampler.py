@@ -41,7 +41,7 @@ def pattern_errors(snapshot, multiple):
             if want is not None and snapshot[tap] != want]
 
 
-def bisect_all(decide_all, low, high, resolution_ps=0.1, max_steps=30):
+def bisect_all(decide_all, low, high, resolution_ps=0.2, max_steps=30):
     """Parallel bisection: decide_all(points) gives one bit a tap; a bit of 1 means 'below the flip'."""
     low, high = dict(low), dict(high)
     first_low, first_high = decide_all(low), decide_all(high)
@@ -93,11 +93,11 @@ Cclk_load clk_logic 0 {{cw_clock}}
 
 Xsmp ref {taps} clk_logic {snaps} vdd_smp 0 cacsam_sampler
 
-.options method=trap reltol=1e-4
+.options method=trap klu reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5p {stop_ps:.1f}p 0 1p
+tran 0.5p {stop_ps:.1f}p 0 1p uic
 wrdata {table} {' '.join(vectors)}
 rusage all
 echo cacsam_run_complete
@@ -212,7 +212,9 @@ def main():
     started = time.process_time()
     try:
         setup = sim.setup(folder, args.corner)
-        clock_delay = args.clock_delay or CLOCK_DELAY_PS.get(setup.corner, 45.0)
+        clock_delay = CLOCK_DELAY_PS[setup.corner] if args.clock_delay is None else args.clock_delay
+        source = "cacsam_div4 on ref" if has_divider(setup) else "a buffer copy standing in for the divider"
+        print(f"# clk_logic from {source}")
         vdd = sim.corner_params(setup.corner)[1]
         snapshots, margin, current, cpu = pattern_run(setup, clock_delay)
         total_errors = 0

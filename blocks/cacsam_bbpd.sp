@@ -3,6 +3,8 @@
 .subckt cacsam_bbpd ref fb clk_logic rst_n early late vdd vss
 
 * ref edge flop (up)
+* 1 fin throughout the arbiter, so ref and fb each load one 1-fin pair. A 1/1 lvt gate is
+* 12.5 ps into 0.5 fF at tt (inverter_delay.csv), quick enough next to T/2.
 Nup_pr up_s rst vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nup_pc up_x ref up_s vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nup_nr up_x rst vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
@@ -11,7 +13,7 @@ Nup_nc up_y ref up_n vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1
 Nup_nx up_n up_x vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nup_pq up_q up_y vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nup_nq up_q up_y vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nup_pk up_y up_q vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nup_pk up_y up_q vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ weak: rvt 40 nm gives 21 uA a fin against 39 uA for the lvt pull-up (gmid.csv, tt, 0.7 V)
 Nup_nk up_y up_q vss vss nmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 
 * fb edge flop (down)
@@ -23,10 +25,13 @@ Ndn_nc dn_y fb dn_n vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*
 Ndn_nx dn_n dn_x vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Ndn_pq dn_q dn_y vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Ndn_nq dn_q dn_y vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Ndn_pk dn_y dn_q vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ndn_pk dn_y dn_q vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
 Ndn_nk dn_y dn_q vss vss nmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 
 * reset once both edges are in
+* Both orders of the NOR stack are used, so ref and fb see the same load. The reset rises
+* through the delay but falls with the NOR, which leaves the mutex time to resolve without
+* blinding the front end for the next edge at the slow corner.
 Nrs_pu rs_s up_y vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nrs_pd rs_a dn_y rs_s vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nrs_qd rs_t dn_y vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
@@ -35,12 +40,14 @@ Nrs_nu rs_a up_y vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1
 Nrs_nd rs_a dn_y vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nrs_pb rs_b rs_a vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nrs_nb rs_b rs_a vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nrs_pc rs_c rs_b vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_pc rs_c rs_b vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ rvt: 15 ps into 0.5 fF at tt (inverter_delay.csv) sets most of the reset delay
 Nrs_nc rs_c rs_b vss vss nmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nrs_pd2 rs_d rs_c vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nrs_nd2 rs_d rs_c vss vss nmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nrs_pe rst rs_d vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nrs_ne rst rs_d vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_pa rs_n rs_a vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_pg rs_n rs_c vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_na rs_n rs_a rs_m vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_ng rs_m rs_c vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_pe rst rs_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nrs_ne rst rs_n vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 
 * mutex
 Nmu_pq gu up_q vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
@@ -63,15 +70,17 @@ Nrb_p rstb rst_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1
 Nrb_n rstb rst_n vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 
 * late edge catcher
+* The same edge flop as the front end: a grant edge sets it, clr clears it, and a grant
+* still high after the clear can't set it again.
 Ncl_pr cl_s clr vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Ncl_pg cl_x late_g cl_s vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Ncl_nr cl_x clr vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Ncl_px cl_y cl_x vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Ncl_ng cl_y late_g cl_n vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Ncl_ng cl_y late_g cl_n vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ 2 fins: a 30 ps grant at 0.1 ps of phase error must still flip the catcher
 Ncl_nx cl_n cl_x vss vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
 Ncl_pq late_c cl_y vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Ncl_nq late_c cl_y vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Ncl_pk cl_y late_c vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ncl_pk cl_y late_c vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ weak, as in the front end
 Ncl_nk cl_y late_c vss vss nmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 
 * early edge catcher
@@ -79,24 +88,27 @@ Nce_pr ce_s clr vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*
 Nce_pg ce_x early_g ce_s vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nce_nr ce_x clr vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nce_px ce_y ce_x vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nce_ng ce_y early_g ce_n vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Nce_ng ce_y early_g ce_n vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
 Nce_nx ce_n ce_x vss vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
 Nce_pq early_c ce_y vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nce_nq early_c ce_y vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nce_pk ce_y early_c vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nce_pk ce_y early_c vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
 Nce_nk ce_y early_c vss vss nmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 
 * sampling clock
+* clk_logic comes about 80 ps after ref at tt from the divider. The extra 75 ps puts the
+* sample after the latest grant of the cycle (a metastable one, about 100 ps after ref) and
+* the clear before the earliest grant of the next cycle, at every corner.
 Nk1_p ck1 clk_logic vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nk1_n ck1 clk_logic vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nk2_p ck2 ck1 vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nk2_p ck2 ck1 vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ rvt with 1.2 fF: about 21 ps at tt (inverter_delay.csv, 1/1 rvt into 1 fF)
 Nk2_n ck2 ck1 vss vss nmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nk3_p ck3 ck2 vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nk3_p ck3 ck2 vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
 Nk3_n ck3 ck2 vss vss nmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nk4_p cks ck3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Nk4_p cks ck3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ 2 fins: drives two flops and the pulse chain, 10 ps into 1 fF at tt (inverter_delay.csv)
 Nk4_n cks ck3 vss vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
 
-* catcher clear pulse
+* catcher clear pulse, about 30 ps wide, forced on while rst_n is low
 Np1_p pa cks vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Np1_n pa cks vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Np2_p pb pa vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
@@ -106,7 +118,7 @@ Np3_n pc pb vss vss nmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf}
 Np4_p pd pc vdd vdd pmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Np4_n pd pc vss vss nmos_rvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Ncr_pr clr rst_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Ncr_pa cr_s pa vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Ncr_pa cr_s pa vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ 2-fin stack so clr rises as fast as a 1-fin inverter
 Ncr_pd clr pd cr_s vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
 Ncr_nr clr rst_n cr_n vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
 Ncr_na cr_n pa vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
@@ -122,7 +134,7 @@ Nsl_nc sl_m cks vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*
 Nsl_py sl_q sl_y vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nsl_nk sl_q cks sl_o vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nsl_ny sl_o sl_y vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nol_pr ol_s rstb vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Nol_pr ol_s rstb vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ 2-fin stack: the flag drives cw_route and the logic input
 Nol_pq late sl_q ol_s vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
 Nol_nq late sl_q vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nol_nr late rstb vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
@@ -137,13 +149,14 @@ Nse_nc se_m cks vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*
 Nse_py se_q se_y vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nse_nk se_q cks se_o vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nse_ny se_o se_y vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Noe_pr oe_s rstb vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+Noe_pr oe_s rstb vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
 Noe_pq early se_q oe_s vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
 Noe_nq early se_q vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Noe_nr early rstb vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 
 * delay loads
-Cd_rs_c rs_c vss {1f * c_spread}
+Cd_ck2 ck2 vss {1.2f * c_spread}
+Cd_ck3 ck3 vss {1.2f * c_spread}
 Cd_pb pb vss {0.5f * c_spread}
 
 * wire loads
@@ -184,7 +197,8 @@ Cw_pd pd vss {cw_local}
 Cw_rs_a rs_a vss {cw_local}
 Cw_rs_b rs_b vss {cw_local}
 Cw_rs_c rs_c vss {cw_local}
-Cw_rs_d rs_d vss {cw_local}
+Cw_rs_m rs_m vss {cw_local}
+Cw_rs_n rs_n vss {cw_local}
 Cw_rs_s rs_s vss {cw_local}
 Cw_rs_t rs_t vss {cw_local}
 Cw_rst rst vss {cw_local}

@@ -123,3 +123,15 @@ def test_sweep_covers_both_signs_to_half_a_period():
     assert np.min(phases) == pytest.approx(-det.PERIOD_PS / 2)
     # no step moves the fb edge by more than 100 ps, so fb never squeezes a pulse
     assert np.max(np.abs(np.diff(phases))) <= 100.0 + 1e-9
+
+
+def test_rail_points_stay_increasing_and_end_at_stop():
+    rises = [300.0, 760.0, 1200.0, 1700.0]
+    points = det.rail_points(rises, 1800.0)
+    times = [t for t, _ in points]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert times[-1] == 1800.0
+    # each rise sits mid-edge, and the rail is high half a period later
+    assert (rises[1] - det.RAIL_EDGE_PS / 2, False) in points
+    assert (rises[1] + det.RAIL_EDGE_PS / 2, True) in points
+    assert (rises[1] + det.PERIOD_PS / 2 - det.RAIL_EDGE_PS / 2, True) in points

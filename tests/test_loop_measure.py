@@ -31,7 +31,6 @@ def test_phase_error_sign_and_size(skew):
     times, errors = lm.phase_errors(fb_edges, ref_edges, PERIOD)
     assert times.size >= 9
     assert np.allclose(errors, skew, atol=0.02e-12)
-    assert lm.static_error(times, errors, 0, 1) == pytest.approx(abs(skew), abs=0.02e-12)
 
 
 def test_crossings_tell_rise_from_fall():

@@ -1,3 +1,5 @@
-# Buffer decks that stalled in the default solver
+# Buffer decks that stalled on the supply branch
 
-A deck with eight or more copies of the output buffer stopped with "Timestep too small" on a supply or source branch, well after the supplies had settled, and a deck of 21 copies with threshold offsets did not find its operating point. The same decks ran with `.option klu`. Every buffer deck now sets KLU and starts from zero under `uic` with the supplies ramped over 100 ps, because the operating point of many latches with offsets does not converge. Decks of offset copies are also split into batches of five, since a batch of 21 stalled even with KLU.
+Decks with seven or more output buffers on one supply stopped with "Timestep too small" on the supply or oe source branch, at a time that moved with every change of tolerance or integration method. A deck of 21 buffers with threshold offsets also failed to find its operating point. The default sparse solver, KLU, trap and gear all failed alike, and so did a smaller vntol or reltol. Newton could not bring the summed supply current within the default abstol of 1 pA.
+
+Every buffer deck now sets `.option klu abstol=1e-10` and starts from zero under `uic`, with the supplies ramped over 100 ps. Decks of offset copies run in batches of five. With abstol at 0.1 nA the same decks finish, and the nominal delays did not move.
