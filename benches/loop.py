@@ -17,6 +17,7 @@ import cacsam_sim  # noqa: E402
 import loop_measure as lm  # noqa: E402
 
 ROOT = cacsam_sim.ROOT
+KIT_INVERTER = "INVx2_ASAP7_75t_R"
 PERIOD_PS = 500.0
 REF_PER_LOGIC = 4
 FULL_RUN_LIMIT_MINUTES = 30.0
@@ -148,18 +149,11 @@ Vdd vdd 0 {{vdd}}
 Vdrv vdrv 0 {{vdd}}
 Vrst rst_n_in 0 {{vdd}}
 
-* Input pair from the PLL. The drivers are the devices of the kit's INVx2_ASAP7_75t_R (two 3-fin
-* rvt fingers a side) without its extracted RC, which would slow every time point.
-.subckt loop_driver a y vdd vss
-Nn1 y a vss vss nmos_rvt l=20n nfin=3 asej={{3*ajf}} adej={{3*ajf}} psej={{3*pjf}} pdej={{3*pjf}}
-Nn2 y a vss vss nmos_rvt l=20n nfin=3 asej={{3*ajf}} adej={{3*ajf}} psej={{3*pjf}} pdej={{3*pjf}}
-Np1 y a vdd vdd pmos_rvt l=20n nfin=3 asej={{3*ajf}} adej={{3*ajf}} psej={{3*pjf}} pdej={{3*pjf}}
-Np2 y a vdd vdd pmos_rvt l=20n nfin=3 asej={{3*ajf}} adej={{3*ajf}} psej={{3*pjf}} pdej={{3*pjf}}
-.ends loop_driver
+* input pair from the PLL through kit inverters
 Vin_p drive_p 0 {clock_pwl(cycles, True)}
 Vin_n drive_n 0 {clock_pwl(cycles, False)}
-Xdrv_p drive_p clk_inp vdrv 0 loop_driver
-Xdrv_n drive_n clk_inn vdrv 0 loop_driver
+Xdrv_p 0 vdrv drive_p clk_inp {KIT_INVERTER}
+Xdrv_n 0 vdrv drive_n clk_inn {KIT_INVERTER}
 Cw_clk_inp clk_inp 0 {{cw_clock}}
 Cw_clk_inn clk_inn 0 {{cw_clock}}
 
@@ -350,7 +344,7 @@ def main(argv=None):
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner)
-    setup = cacsam_sim.setup(folder, corner)
+    setup = cacsam_sim.setup(folder, corner, kit_cells=[KIT_INVERTER])
     vdd = cacsam_sim.corner_params(corner)[1]
 
     table_csv, offset_ps = characterise_blocks(setup)
@@ -359,7 +353,7 @@ def main(argv=None):
     print(f"* lock point from the line table: coarse {coarse} fine {fine_lock}, detector offset {offset_ps:.3f} ps")
 
     # transistor run, one code long at an accumulator boundary, so the first late decision moves the code
-    text, data, tran_seconds = transistor_run(setup, coarse, fine_lock + 1, args.cycles)
+    _, data, tran_seconds = transistor_run(setup, coarse, fine_lock + 1, args.cycles)
     tran = analyse_transistor_run(data, vdd)
     if tran["latency_cycles"] is None:
         raise BenchError("the code never moved in the transistor run")
@@ -393,7 +387,7 @@ def main(argv=None):
         ("settle_mean_error_ps", settled["mean_error_ps"]),
         ("settle_dither_codes_pp", settled["dither_codes_pp"]),
         ("settle_lock_time_ns", settled["lock_time_ns"]),
-        ("settle_model_agreement", settled["model_agreement"]),
+        ("settle_rtl_matches_model", settled["model_agreement"]),
         ("tran_decisions", tran["decisions"]),
         ("tran_ref_cycles", tran["ref_cycles"]),
         ("tran_correction_sign_ok", tran["sign_ok"]),
@@ -405,6 +399,11 @@ def main(argv=None):
         ("tran_cpu_seconds_per_ref_cycle", per_cycle),
         ("full_run_estimate_minutes", estimate),
     ]
+    print("* settle_ figures: settling run, RTL in Icarus with the behavioural line and detector")
+    print("* tran_ figures, latency_cycles and power_mw: transistor run, whole IP with the logic in d_cosim")
+    print("* locked: settling run locked, and the transistor run has one decision a reference cycle and")
+    print("*   a first correction of the right sign")
+    print("* phase_error_ps: settling run's mean error plus the transistor run's output skew")
     for name, value in figures:
         if value is not None:
             print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

@@ -18,6 +18,7 @@ VDDL = 0.5
 TAP_LOAD = "3f"
 SEEDS = 20
 BATCH = 5
+GATING_COPIES = 20
 MISMATCH_AVT = 1.2e-3 * 1e-6          # V·m
 FIN_WIDTH = 70.5e-9
 
@@ -200,7 +201,7 @@ def nominal_deck(vddl, copies=(), name="nominal"):
     return body, vectors
 
 
-def gating_deck(vddl, offsets, start):
+def gating_deck(vddl, offsets, start, stop=None, name="gating"):
     """One buffer per oe timing: enabled at start + offset, disabled four periods later."""
     lines = [driver(vddl, PERIOD), RAMP.format("Vdd0 vd0")]
     for k, offset in enumerate(offsets):
@@ -208,15 +209,16 @@ def gating_deck(vddl, offsets, start):
         off = on + 4 * PERIOD * 1e12
         lines.append(f"Voe{k} oe{k} 0 pwl(0 0 {on:.3f}p 0 {on + 10:.3f}p {{vdd}} {off:.3f}p {{vdd}} {off + 10:.3f}p 0)")
         lines.append(f"X{k} inp inn oe{k} tap{k} out{k} vd0 0 cacsam_outbuf\nCtap{k} tap{k} 0 {TAP_LOAD}\nCout{k} out{k} 0 10f")
-    stop = start + 6 * PERIOD + PERIOD
+    if stop is None:
+        stop = start + 7 * PERIOD
     vectors = ["v(inp)", "v(inn)", "v(tap0)"] + [f"v(out{k})" for k in range(len(offsets))]
-    return "\n".join(lines) + f"\n.tran 0.5p {stop * 1e12:.0f}p uic\n" + control(vectors, "gating"), vectors
+    return "\n".join(lines) + f"\n.tran 0.5p {stop * 1e12:.0f}p uic\n" + control(vectors, name), vectors
 
 
 # figures
 
 def edge_figures(columns, vdd):
-    """Delays, duty cycle and supply power of the nominal buffer, and its tap edges."""
+    """Delays, duty cycle and supply power of the nominal buffer."""
     t = columns["time"]
     differential = columns["v(inp)"] - columns["v(inn)"]
     window = (6 * PERIOD, 10 * PERIOD)
@@ -235,7 +237,7 @@ def edge_figures(columns, vdd):
     figures = {"tap_delay_ps": tap_rise.mean() * 1e12, "tap_fall_delay_ps": tap_fall.mean() * 1e12,
                "out_delay_ps": out_rise.mean() * 1e12, "out_fall_delay_ps": out_fall.mean() * 1e12,
                "out_duty_pct": 100 * duty, "power_uw": power * 1e6}
-    return figures, in_rise[-1] + tap_rise.mean(), in_fall[-1] + tap_fall.mean()
+    return figures
 
 
 def copy_delays(columns, vdd, count):
@@ -260,7 +262,7 @@ def main():
     try:
         body, vectors = nominal_deck(VDDL)
         sim.run(setup, "nominal", setup.deck("Cacsam output buffer, nominal", body))
-        figures, tap_rise, tap_fall = edge_figures(load_wrdata(folder / "nominal.txt", vectors), vdd)
+        figures = edge_figures(load_wrdata(folder / "nominal.txt", vectors), vdd)
 
         # mismatch in small batches, because large decks of offset latches stall the time step
         rng = np.random.default_rng(20240601)
@@ -275,12 +277,21 @@ def main():
         if seeds > 1:
             figures["delay_sigma_ps"] = float(np.std(delays, ddof=1)) * 1e12
 
+        # Tap edges are taken from the gating deck itself, because its twenty buffers load the
+        # driving stage more than the single nominal buffer does.
+        start = 4 * PERIOD
+        body, vectors = gating_deck(VDDL, [10 * PERIOD] * GATING_COPIES, start, start, "probe")
+        sim.run(setup, "probe", setup.deck("Cacsam output buffer, tap edges under the gating load", body))
+        columns = load_wrdata(folder / "probe.txt", vectors[:3])
+        tap = columns["v(tap0)"]
+        rise = crossings(columns["time"], tap, vdd / 2, True)[-1] % PERIOD
+        fall = crossings(columns["time"], tap, vdd / 2, False)[-1] % PERIOD
+
         # oe steps across the period, and right at both tap edges
-        rise = (tap_rise % PERIOD)
-        fall = (tap_fall % PERIOD)
         offsets = [k * PERIOD / 10 for k in range(10)]
         offsets += [edge + step * 1e-12 for edge in (rise, fall) for step in (-3, -1, 0, 1, 3)]
-        start = 4 * PERIOD
+        if len(offsets) != GATING_COPIES:
+            raise MeasureError("the gating deck must hold as many buffers as the probe")
         body, vectors = gating_deck(VDDL, offsets, start)
         sim.run(setup, "gating", setup.deck("Cacsam output buffer, enable gating", body))
         columns = load_wrdata(folder / "gating.txt", vectors)

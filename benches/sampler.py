@@ -42,7 +42,10 @@ def pattern_errors(snapshot, multiple):
 
 
 def bisect_all(decide_all, low, high, resolution_ps=0.2, max_steps=30):
-    """Parallel bisection: decide_all(points) gives one bit a tap; a bit of 1 means 'below the flip'."""
+    """Parallel bisection: decide_all(points) gives one bit a tap; a bit of 1 means 'below the flip'.
+
+    A tap whose bit is not clean (None) at a midpoint is taken to flip there.
+    """
     low, high = dict(low), dict(high)
     first_low, first_high = decide_all(low), decide_all(high)
     for tap in low:
@@ -59,7 +62,8 @@ def bisect_all(decide_all, low, high, resolution_ps=0.2, max_steps=30):
             elif answer[tap] == 0:
                 high[tap] = middle[tap]
             else:
-                raise MeasureError(f"tap {tap}: no clean bit at {middle[tap]} ps")
+                # cycles that disagree put the flip (and the keeper's hysteresis) at this point
+                low[tap] = high[tap] = middle[tap]
     raise MeasureError("bisection did not converge")
 
 

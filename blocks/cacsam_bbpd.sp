@@ -96,7 +96,7 @@ Nce_pk ce_y early_c vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej
 Nce_nk ce_y early_c vss vss nmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 
 * sampling clock
-* clk_logic comes about 80 ps after ref at tt from the divider. The extra 75 ps puts the
+* clk_logic comes about 75 ps after ref at tt from the divider. The extra 75 ps puts the
 * sample after the latest grant of the cycle (a metastable one, about 100 ps after ref) and
 * the clear before the earliest grant of the next cycle, at every corner.
 Nk1_p ck1 clk_logic vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}

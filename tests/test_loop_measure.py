@@ -188,3 +188,27 @@ def test_output_skew(skew):
     times = np.arange(10) * PERIOD
     taps = np.linspace(-2e-12, 2e-12, 10)
     assert lm.output_skew(times, taps, times + 20e-12, taps + skew, 0, 5e-9) == pytest.approx(skew)
+
+
+def test_lock_point_and_presets():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    import loop
+    from model.cacsam_model import LineTable
+
+    # coarse 3 is swept in fine steps of 0.25 ps from 480 ps, coarse 4 has only its end points
+    rows = [(3, fine, 480.0 + 0.25 * fine) for fine in range(0, 128, 8)] + [(3, 127, 511.75)]
+    rows += [(4, 0, 490.0), (4, 127, 520.0)]
+    table = LineTable(rows)
+    assert loop.lock_point(table, 0.5) == (3, 82)
+    assert loop.lock_point(table, -0.5) == (3, 78)
+    assert loop.fine_for_delay(table, 3, 470.0) == 0
+    assert loop.fine_for_delay(table, 3, 490.0) == 40
+    assert loop.largest_fine_step(table, 3) == pytest.approx(0.25)
+    with pytest.raises(loop.BenchError):
+        loop.lock_point(table, 40.0)
+    # with two swept coarse codes the one nearer mid-range wins, whatever the row order
+    other = [(5, fine, 470.0 + 0.25 * fine) for fine in range(0, 128, 8)] + [(5, 127, 501.75)]
+    assert loop.lock_point(LineTable(rows + other), 0.5) == (3, 82)
+    assert loop.lock_point(LineTable(other + rows), 0.5) == (3, 82)
+    assert loop.model_latency(1.79) == 3
+    assert loop.model_latency(2.4) == 4

@@ -64,14 +64,13 @@ def test_edge_figures_known_delays_and_power():
                "v(tap0)": clock(t, rises + 20e-12, 250e-12 + 10e-12),
                "v(out0)": clock(t, rises + 60e-12, 250e-12 + 15e-12),
                "i(vdd0)": np.full_like(t, -30e-6)}
-    figures, tap_rise, _ = outbuf.edge_figures(columns, VDD)
+    figures = outbuf.edge_figures(columns, VDD)
     assert figures["tap_delay_ps"] == pytest.approx(20, abs=0.5)
     assert figures["tap_fall_delay_ps"] == pytest.approx(30, abs=0.5)
     assert figures["out_delay_ps"] == pytest.approx(60, abs=0.5)
     assert figures["out_fall_delay_ps"] == pytest.approx(75, abs=0.5)
     assert figures["out_duty_pct"] == pytest.approx(53, abs=0.5)
     assert figures["power_uw"] == pytest.approx(21, rel=0.01)
-    assert tap_rise % PERIOD == pytest.approx(70e-12, abs=1e-12)
 
 
 def test_mismatch_sigma_and_copy():

@@ -49,12 +49,19 @@ def test_parallel_bisection_finds_each_threshold():
     assert len(runs) < 15
 
 
-def test_parallel_bisection_fails_on_a_stuck_or_unclean_bit():
+def test_parallel_bisection_fails_on_a_stuck_or_unclean_end():
     with pytest.raises(smp.MeasureError):
         smp.bisect_all(lambda points: {tap: 1 for tap in points}, {1: -40.0}, {1: 40.0})
     with pytest.raises(smp.MeasureError):
-        smp.bisect_all(lambda points: {tap: (1 if points[tap] < -30 else 0 if points[tap] > 30 else None)
-                                       for tap in points}, {1: -40.0}, {1: 40.0})
+        smp.bisect_all(lambda points: {tap: None for tap in points}, {1: -40.0}, {1: 40.0})
+
+
+def test_parallel_bisection_stops_where_the_bit_is_unclean():
+    def decide_all(points):
+        return {tap: 1 if points[tap] < 4.5 else 0 if points[tap] > 5.5 else None for tap in points}
+
+    found = smp.bisect_all(decide_all, {1: -40.0, 2: -40.0}, {1: 40.0, 2: 40.0}, 0.1)
+    assert 4.5 <= found[1] <= 5.5 and found[1] == found[2]
 
 
 def test_worst_offset_keeps_sign_in_either_order():
