@@ -3,6 +3,7 @@
 import dataclasses
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -125,5 +126,15 @@ def values(text, *names):
 
 
 def cpu_seconds(text):
+    """Analysis time that a log reports; the deck needs 'rusage all' (or 'rusage time') in its .control."""
     match = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", text)
+    if not match:
+        raise SimError("the log reports no analysis time: add 'rusage time' to the deck's .control")
     return sum(map(float, match))
+
+
+def cpu_minutes():
+    """CPU time of this process and every simulator it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
