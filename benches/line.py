@@ -17,17 +17,23 @@ ROOT = Path(__file__).resolve().parent.parent
 LINE_NETLIST = ROOT / "blocks" / "cacsam_line.sp"
 
 PERIOD_PS = 500.0
+SLOW_PERIOD_PS = 1000.0
+SLOWEST_PERIOD_PS = 2000.0
 SOURCE_EDGE_PS = 15.0
 CODE_EDGE_PS = 20.0
 MAX_STEP_PS = 5.0
 START_CYCLES = 4
-COARSE_CYCLES = 3
-FINE_CYCLES = 5
+COARSE_CYCLES = 2
+FINE_CYCLES = 3
 STAGES = 8
+MID_STAGES = (1, 8)
 
 # Fine codes of the sweep: every eighth code for the delay curve, and both sides of each
-# segment boundary and of the two ends, where the largest fine step can be.
-FINE_CODES = sorted({*range(0, 128, 8), 1, 126, 127, *(16 * j - 1 for j in range(1, 8)), *(16 * j for j in range(1, 8))})
+# segment boundary and of the top end, where the largest fine step can be. Each pair is
+# entered from the code below it, so the slow vddl tail after a jump is the same for both
+# codes of the pair and drops out of their step.
+FINE_CODES = sorted({*range(0, 128, 8), 1, 125, 126, 127,
+                     *(16 * j - 2 for j in range(1, 8)), *(16 * j - 1 for j in range(1, 8)), *(16 * j for j in range(1, 8))})
 
 
 class MeasureError(RuntimeError):
@@ -73,6 +79,23 @@ def line_delay(taps, start, stop, stages=STAGES):
     if len(taps) < stages + 1:
         raise MeasureError("fewer taps than stages")
     return sum(stage_delay(taps, stage, start, stop) for stage in range(1, stages + 1))
+
+
+def full_swing(time, waves, vddl, start, stop, fraction=0.9):
+    """Fail unless every wave swings past fraction of vddl both ways in [start, stop].
+
+    A mid node that stops short of its rail within half a period carries the previous edge into
+    the next one, and its delay no longer follows the code. A dying clock leaves small swings
+    whose zero crossings would pass for edges.
+    """
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 10:
+        raise MeasureError("too few points in the window")
+    level = fraction * float(np.min(vddl[inside]))
+    weak = [k for k in range(waves.shape[1])
+            if waves[inside, k].max() < level or waves[inside, k].min() > -level]
+    if weak:
+        raise MeasureError(f"waves {weak} swing less than {level:.3f} V")
 
 
 def largest_step(delays):
@@ -168,9 +191,9 @@ def code_sources(schedule, stop):
     return "\n".join(lines)
 
 
-def clock_sources(stop):
-    """Complementary 2 GHz PWL pair; each feeds two inverters of the kit's INVx2 devices."""
-    period, edge = PERIOD_PS * 1e-12, SOURCE_EDGE_PS * 1e-12
+def clock_sources(stop, period_ps=PERIOD_PS):
+    """Complementary PWL clock pair; each feeds two inverters of the kit's INVx2 devices."""
+    period, edge = period_ps * 1e-12, SOURCE_EDGE_PS * 1e-12
     true, comp = ["0 0"], ["0 {vdd}"]
     time = period / 5
     while time < stop:
@@ -203,7 +226,7 @@ Cw_inn inn vss {cw_route}
 """
 
 
-def deck_body(schedule, stop, name):
+def deck_body(schedule, stop, name, period_ps=PERIOD_PS):
     taps = " ".join(f"t{k}p t{k}n" for k in range(9))
     codes = " ".join([f"c{k}" for k in range(6)] + [f"m{k}" for k in range(1, 8)] + [f"u{k}" for k in range(1, 16)])
     buffers = "\n".join(f"Xob{k} t{k}p t{k}n vdd tap{k} out{k} vdd vss cacsam_outbuf\n"
@@ -215,12 +238,13 @@ def deck_body(schedule, stop, name):
         p, n = (f"t{k}p", f"t{k}n") if k < 9 else ("xl.dp", "xl.dn")
         nodeset.append(f".ic v({p})=0 v({n})={{vdd}} v(xl.xs{k}.mp)={{vdd}} v(xl.xs{k}.mn)=0")
     columns = " ".join(f"v(t{k}p)-v(t{k}n)" for k in range(9))
+    mids = " ".join(f"v(xl.xs{k}.mn)-v(xl.xs{k}.mp)" for k in MID_STAGES)
     return f"""
 .include {LINE_NETLIST}
 Vline vline 0 {{vdd}}
 Vbuf vdd 0 {{vdd}}
 Vss vss 0 0
-{clock_sources(stop)}
+{clock_sources(stop, period_ps)}
 {DRIVER}
 {code_sources(schedule, stop)}
 Xl inp inn {taps} {codes} vline vss cacsam_line
@@ -229,41 +253,72 @@ Xl inp inn {taps} {codes} vline vss cacsam_line
 .options method=trap
 .control
 tran 1p {stop:.5e} 0 {MAX_STEP_PS}p uic
-wrdata {name}.dat {columns} v(xl.vddl) i(vline)
+wrdata {name}.dat {columns} v(xl.vddl) i(vline) {mids}
 echo cacsam_run_complete
 .endc
 """
 
 
-def simulate(setup, name, schedule, stop):
+def simulate(setup, name, schedule, stop, period_ps=PERIOD_PS):
     """Run one code schedule; returns time, tap crossings, vddl and line supply current."""
-    sim.run(setup, name, setup.deck(f"Cacsam line bench, {name}", deck_body(schedule, stop, name)))
+    sim.run(setup, name, setup.deck(f"Cacsam line bench, {name}", deck_body(schedule, stop, name, period_ps)))
     path = setup.folder / f"{name}.dat"
     try:
         data = np.loadtxt(path)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 2 * 11 or len(data) < 100:
+    if data.ndim != 2 or data.shape[1] != 2 * (11 + len(MID_STAGES)) or len(data) < 100:
         raise MeasureError(f"{path} has {data.shape} values, not the written columns")
     time = data[:, 0]
-    taps = [rising_crossings(time, data[:, 2 * k + 1]) for k in range(9)]
-    return time, taps, data[:, 19], data[:, 21]
+    waves = data[:, 1:18:2]
+    taps = [rising_crossings(time, waves[:, k]) for k in range(9)]
+    # the mid nodes carry the bank and lose their swing first, while the taps still look whole
+    waves = np.column_stack([waves] + [data[:, 23 + 2 * k] for k in range(len(MID_STAGES))])
+    return time, taps, waves, data[:, 19], data[:, 21]
 
 
-def sweep(setup, name, codes, cycles):
-    """Step through (coarse, fine) codes, each held for cycles periods, and measure each delay."""
-    period = PERIOD_PS * 1e-12
+def sweep(setup, name, codes, cycles, period_ps=PERIOD_PS):
+    """Step through (coarse, fine) codes, each held for cycles periods, and measure each delay.
+
+    A code whose edge does not pass the line gets None. The measured window is the last one and
+    a half periods of each code, so vddl and the bank bottom plates have a period to settle.
+    """
+    period = period_ps * 1e-12
     start = START_CYCLES * period
-    schedule = [(0.0, 0, 0)] + [(start + i * cycles * period, *code) for i, code in enumerate(codes)]
+    # the first code is applied from the start, so its window also sees a settled vddl
+    schedule = [(0.0, *codes[0])] + [(start + i * cycles * period, *code) for i, code in enumerate(codes)]
     stop = start + len(codes) * cycles * period
-    time, taps, vddl, current = simulate(setup, name, schedule, stop)
+    time, taps, waves, vddl, current = simulate(setup, name, schedule, stop, period_ps)
     results = []
     for i, code in enumerate(codes):
         window = start + i * cycles * period
-        # the last cycle of each window, after coarse bottom plates and vddl have settled
-        delay = line_delay(taps, window + (cycles - 2) * period, window + cycles * period)
-        results.append((*code, delay * 1e12))
+        first, last = window + (cycles - 1.5) * period, window + cycles * period
+        try:
+            full_swing(time, waves, vddl, first, last)
+            delay = line_delay(taps, first, last) * 1e12
+        except MeasureError:
+            delay = None
+        results.append((*code, delay))
     return results, (time, vddl, current, start, cycles * period)
+
+
+def passed(rows, name):
+    """The rows of a sweep, failing if any code lost its edge in the line."""
+    lost = [(coarse, fine) for coarse, fine, delay in rows if delay is None]
+    if lost:
+        raise MeasureError(f"{name}: no edge passes the line at codes {lost}")
+    return rows
+
+
+def coarse_steps(rows):
+    """Delay steps between neighbouring coarse codes that were measured in the same sweep."""
+    steps = []
+    for sweep_rows in rows:
+        delays = {coarse: delay for coarse, fine, delay in sweep_rows if fine == 0 and delay is not None}
+        steps += [delays[c + 1] - delays[c] for c in sorted(delays) if c + 1 in delays]
+    if not steps:
+        raise MeasureError("the coarse sweep holds no pair of neighbouring codes")
+    return np.array(steps)
 
 
 def lock_band(coarse_delays):
@@ -277,38 +332,80 @@ def characterise(setup):
     lock band, and fine 127 at coarse 0, at both neighbours of the lock band and at coarse 63.
     Writes line_codes.csv in the run folder and returns the rows as (coarse, fine, delay_ps)."""
     coarse_rows, _ = sweep(setup, "line_coarse", [(coarse, 0) for coarse in range(64)], COARSE_CYCLES)
-    band = lock_band([(coarse, delay) for coarse, _, delay in coarse_rows])
+    lost = [coarse for coarse, _, delay in coarse_rows if delay is None]
+
+    # At the slow corner the top coarse codes make a mid-node edge longer than half a 2 GHz period.
+    # Every code from the first lost one up is measured at 1 GHz, starting one code lower so
+    # that every step is taken between two codes of the same sweep.
+    slow_rows = []
+    characterise.max_period = PERIOD_PS
+    if lost:
+        coarse_rows = [row for row in coarse_rows if row[0] < lost[0]]
+        slow_codes = [(coarse, 0) for coarse in range(max(lost[0] - 1, 0), 64)] + [(63, 127)]
+        slow_rows, _ = sweep(setup, "line_slow", slow_codes, COARSE_CYCLES, SLOW_PERIOD_PS)
+        characterise.max_period = SLOW_PERIOD_PS
+        # fine 127 on top of coarse 63 can be too slow even for 1 GHz at ss
+        if slow_rows[-1][2] is None:
+            slowest, _ = sweep(setup, "line_slowest", [(63, 127)], COARSE_CYCLES, SLOWEST_PERIOD_PS)
+            slow_rows[-1] = passed(slowest, "line_slowest")[0]
+            characterise.max_period = SLOWEST_PERIOD_PS
+        passed(slow_rows, "line_slow")
+    fast = [(coarse, delay) for coarse, _, delay in coarse_rows]
+    slow = [(coarse, delay) for coarse, fine, delay in slow_rows if fine == 0 and coarse >= lost[0]]
+    band = lock_band(fast + slow)
+
+    # codes after a coarse jump are held twice, and the second window counts
     codes = [(band, fine) for fine in FINE_CODES]
-    codes += [(coarse, 127) for coarse in sorted({0, max(band - 1, 0), min(band + 1, 63), 63})]
+    codes += [(coarse, 127) for coarse in sorted({0, max(band - 1, 0), min(band + 1, 63)}) for _ in range(2)]
+    if not lost:
+        codes += [(63, 127)] * 2
     fine_rows, record = sweep(setup, "line_fine", codes, FINE_CYCLES)
-    rows = sorted({(c, f): d for c, f, d in coarse_rows + fine_rows}.items())
+    passed(fine_rows, "line_fine")
+
+    table = {(coarse, 0): delay for coarse, delay in fast}
+    table.update({(c, f): d for c, f, d in slow_rows if (c, f) not in table})
+    table.update({(c, f): d for c, f, d in fine_rows})
     with open(setup.folder / "line_codes.csv", "w", newline="") as file:
         file.write(f"# line delay tap 0 to tap 8 at {setup.corner}, transistors, benches/line.py\n")
+        if lost:
+            file.write(f"# coarse {lost[0]} to 63 at 1 GHz, (63, 127) at {1e3 / characterise.max_period:g} GHz, "
+                       "every other code at 2 GHz\n")
         writer = csv.writer(file)
         writer.writerow(["coarse", "fine", "delay_ps"])
-        for (coarse, fine), delay in rows:
+        for (coarse, fine), delay in sorted(table.items()):
             writer.writerow([coarse, fine, f"{delay:.3f}"])
     characterise.record = record
     characterise.band = band
-    return [(coarse, fine, delay) for (coarse, fine), delay in rows]
+    characterise.sweeps = (coarse_rows, slow_rows)
+    characterise.lost = lost
+    return [(coarse, fine, delay) for (coarse, fine), delay in sorted(table.items())]
 
 
-def figures(rows, band):
+def figures(rows, band, sweeps):
     table = {(coarse, fine): delay for coarse, fine, delay in rows}
-    coarse = [table[(c, 0)] for c in range(64)]
-    fine = [(f, table[(band, f)]) for f in FINE_CODES]
-    coarse_step = largest_step(coarse)
+    steps = coarse_steps(sweeps)
+    # coarse delays from the coarse sweeps alone, 2 GHz where both have a code
+    coarse = {c: d for sweep_rows in reversed(sweeps) for c, f, d in sweep_rows if f == 0 and d is not None}
+    local_step = max(coarse[band + 1] - coarse[band], coarse[band] - coarse[band - 1]) \
+        if 0 < band < 63 else float(np.max(steps))
+    # a code entered by a jump only settles the pair above it, so it starts no step of its own
+    fine = [(f, table[(band, f)]) for f in FINE_CODES if f == 0 or f - 1 in FINE_CODES]
     fine_range = table[(band, 127)] - table[(band, 0)]
+    # the loop tracks up to two coarse steps of fine delay above fine 0 at the band
+    used = [(f, d) for f, d in fine if d <= table[(band, 0)] + 2 * local_step]
     return {
         "delay_min_ps": table[(0, 0)],
         "delay_max_ps": table[(63, 127)],
-        "coarse_step_max_ps": coarse_step,
-        "coarse_step_min_ps": float(np.min(np.diff(coarse))),
+        "coarse_step_max_ps": float(np.max(np.abs(steps))),
+        "coarse_step_min_ps": float(np.min(steps)),
         "lock_band": band,
+        "band_coarse_step_ps": local_step,
         "fine_range_ps": fine_range,
-        "fine_range_coarse_steps": fine_range / coarse_step,
+        "fine_range_coarse_steps": fine_range / local_step,
+        "fine_range_largest_steps": fine_range / float(np.max(np.abs(steps))),
         "fine_range_coarse0_ps": table[(0, 127)] - table[(0, 0)],
         "fine_step_max_ps": largest_unit_step(*zip(*fine)),
+        "fine_step_used_max_ps": largest_unit_step(*zip(*used)),
     }
 
 
@@ -333,7 +430,7 @@ def main():
 
     try:
         rows = characterise(setup)
-        result = figures(rows, characterise.band)
+        result = figures(rows, characterise.band, characterise.sweeps)
         time, vddl, current, start, width = characterise.record
         # power over the whole cycles of the fine-64 window at the lock band
         index = FINE_CODES.index(64)
@@ -348,6 +445,8 @@ def main():
     except (sim.SimError, MeasureError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         return 1
+    result["coarse_codes_at_1ghz"] = 64 - characterise.lost[0] if characterise.lost else 0
+    result["delay_max_period_ps"] = characterise.max_period
     result["cpu_minutes"] = cpu_minutes()
     for name, value in result.items():
         print(f"{name} = {value:.4g}")

@@ -25,14 +25,19 @@ STEP_PS = 1.0
 EDGE_PS = 15.0
 FIRST_EDGE_PS = 100.0
 SETTLE_PRESET_PS = 30.0
+TRAN_MARGIN_PS = 2.0
 HOLD_LOGIC_CYCLES = 16
 SETTLE_CYCLES = 1024
 LOCK_WINDOW_CYCLES = 32
 MIN_FINE_POINTS = 8
 
 # Start-up of the transistor run, which starts from zero volts (uic) and reaches the preset codes
-# after the logic's boot. Measurements skip it and the logic sees no decision before its end.
+# after the logic's boot. Measurements skip it.
 STARTUP_PS = 3000.0
+
+# The logic sees no decision before this time, so at least ten reference cycles one code from lock
+# pass before the first correction reaches the header lines.
+HOLD_PS = 7000.0
 
 CODE_LINES = ([f"m{k}" for k in range(7, 0, -1)] + [f"u{k}" for k in range(15, 0, -1)])
 
@@ -86,6 +91,16 @@ def lock_point(table, offset_ps):
     if best is None:
         raise BenchError(f"no coarse code of the line table reaches {target:.1f} ps")
     return best
+
+
+def first_fine_past(table, coarse, delay_ps):
+    """First fine code whose delay reaches delay_ps at this coarse code."""
+    fines, delays = table.curves[coarse]
+    codes = np.arange(int(fines[0]), int(fines[-1]) + 1)
+    line = np.interp(codes, fines, delays)
+    if line[-1] < delay_ps:
+        raise BenchError(f"coarse {coarse} does not reach {delay_ps:.1f} ps")
+    return int(codes[np.argmax(line >= delay_ps)])
 
 
 def fine_for_delay(table, coarse, delay_ps):
@@ -192,7 +207,7 @@ echo cacsam_run_complete
 
 
 def transistor_run(setup, preset_coarse, preset_fine, cycles, name="loop_tran"):
-    image = compile_logic(setup, preset_coarse, preset_fine, boot_edges=6, oe_open=True, hold_ps=STARTUP_PS)
+    image = compile_logic(setup, preset_coarse, preset_fine, boot_edges=6, oe_open=True, hold_ps=HOLD_PS)
     stop_ps = FIRST_EDGE_PS + cycles * PERIOD_PS
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = cacsam_sim.run(setup, name, transistor_deck(setup, image, cycles, stop_ps))
@@ -227,16 +242,12 @@ def analyse_transistor_run(path, vdd, start_ps=STARTUP_PS):
     u_bits = np.stack([bits[f"u{k}"] for k in range(1, 16)], axis=1)
     codes = lm.thermometer_code(m_bits, u_bits)
 
-    # decisions at the arbiter, one a reference cycle after the start-up
-    early_pulses = lm.crossings(t, data["v(xana.xbbpd.early_g)"], level)
-    late_pulses = lm.crossings(t, data["v(xana.xbbpd.late_g)"], level)
-    decisions = np.sort(np.concatenate([early_pulses, late_pulses]))
-    early_count, late_count = lm.decisions_per_cycle(ref[ref >= start], early_pulses, late_pulses)
-    decision_count, ref_cycles = lm.count_decisions(early_count, late_count)
-
     # first correction, the error it answers, and the latency
     change, sign = lm.first_change(sample_times, codes, start)
     sign_ok = lm.correction_sign_ok(error_times, errors, start, change, sign)
+    early_pulses = lm.crossings(t, data["v(xana.xbbpd.early_g)"], level)
+    late_pulses = lm.crossings(t, data["v(xana.xbbpd.late_g)"], level)
+    decisions = np.sort(np.concatenate([early_pulses, late_pulses]))
     latency = None
     if change is not None:
         change_index = int(np.nonzero(sample_times >= change)[0][0])
@@ -244,10 +255,19 @@ def analyse_transistor_run(path, vdd, start_ps=STARTUP_PS):
                                 for edge in ("rise", "fall")])
         change = float(moves[(moves > sample_times[change_index - 1]) & (moves <= change)].min())
         early_flags, late_flags = lm.flags_per_logic_cycle(t, data["v(early)"], data["v(late)"], clock, level, 5e-12)
-        decision_edge = lm.first_taken_decision(clock, early_flags, late_flags, decisions, ref, start)
+        decision_edge = lm.first_taken_decision(clock, early_flags, late_flags, decisions, ref, HOLD_PS * 1e-12)
         latency = lm.latency_cycles(decision_edge, change, logic_period)
     before = (error_times >= start) & (error_times < (change or t[-1]))
     error_before = float(np.mean(errors[before])) if np.any(before) else float("nan")
+
+    # Decisions at the arbiter, one a reference cycle, while the line is one code from lock. After
+    # the correction the error can sit inside the arbiter's metastable window, so those cycles are
+    # counted apart and gate nothing.
+    held = ref[(ref >= start) & (ref <= (change or t[-1]))]
+    decision_count, ref_cycles = lm.count_decisions(*lm.decisions_per_cycle(held, early_pulses, late_pulses))
+    after = ref[ref >= held[-1]]
+    after_count, after_cycles = (lm.count_decisions(*lm.decisions_per_cycle(after, early_pulses, late_pulses))
+                                 if after.size >= 2 else (0, 0))
 
     # power over whole reference cycles after the start-up
     power_start, power_stop, _ = lm.whole_cycles(ref, start, t[-1])
@@ -256,6 +276,7 @@ def analyse_transistor_run(path, vdd, start_ps=STARTUP_PS):
     return {
         "error_times": error_times, "errors": errors, "out_errors": out_errors, "out_times": out_times,
         "code_times": sample_times, "codes": codes, "decisions": decision_count, "ref_cycles": ref_cycles,
+        "decisions_after": after_count, "ref_cycles_after": after_cycles,
         "sign_ok": sign_ok, "first_sign": sign, "error_before_ps": error_before * 1e12,
         "latency_cycles": latency, "power_w": power, "logic_period": logic_period,
         "output_skew_ps": lm.output_skew(error_times, errors, out_times, out_errors, start, t[-1]) * 1e12,
@@ -338,7 +359,7 @@ def plot(path, settled, tran):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_0v70_25c")
-    parser.add_argument("--cycles", type=int, default=24, help="reference cycles of the transistor run")
+    parser.add_argument("--cycles", type=int, default=28, help="reference cycles of the transistor run")
     parser.add_argument("--plot", type=Path, help="also write the lock-transient plot here")
     args = parser.parse_args(argv)
 
@@ -352,18 +373,24 @@ def main(argv=None):
     coarse, fine_lock = lock_point(table, offset_ps)
     print(f"* lock point from the line table: coarse {coarse} fine {fine_lock}, detector offset {offset_ps:.3f} ps")
 
-    # transistor run, one code long at an accumulator boundary, so the first late decision moves the code
-    _, data, tran_seconds = transistor_run(setup, coarse, fine_lock + 1, args.cycles)
+    # Transistor run, long by a code or a few at an accumulator boundary, so the first late decision
+    # moves the code. The margin covers the difference between the line bench and the whole IP, about
+    # a picosecond, which would otherwise leave the sign of the first decision to chance.
+    tran_preset = max(fine_lock + 1, first_fine_past(table, coarse, PERIOD_PS + offset_ps + TRAN_MARGIN_PS))
+    print(f"* transistor run from coarse {coarse} fine {tran_preset}")
+    _, data, tran_seconds = transistor_run(setup, coarse, tran_preset, args.cycles)
     tran = analyse_transistor_run(data, vdd)
     if tran["latency_cycles"] is None:
         raise BenchError("the code never moved in the transistor run")
     per_cycle = tran_seconds / args.cycles
 
-    # settling run on the behavioural line, from about 30 ps short of lock
-    preset = fine_for_delay(table, coarse, PERIOD_PS + offset_ps - SETTLE_PRESET_PS)
+    # settling run on the behavioural line, from the fine code nearest 30 ps either side of lock
+    target = PERIOD_PS + offset_ps
+    presets = [fine_for_delay(table, coarse, target + side * SETTLE_PRESET_PS) for side in (-1, 1)]
+    preset = min(presets, key=lambda fine: abs(abs(table.delay_ps(coarse, fine) - target) - SETTLE_PRESET_PS))
     settled = settling_run(setup, table_csv, table, offset_ps, coarse, preset, model_latency(tran["latency_cycles"]))
-    print(f"* settling run from coarse {coarse} fine {preset}, model latency "
-          f"{model_latency(tran['latency_cycles'])} logic cycles")
+    print(f"* settling run from coarse {coarse} fine {preset}, {table.delay_ps(coarse, preset) - target:+.1f} ps "
+          f"from lock, model latency {model_latency(tran['latency_cycles'])} logic cycles")
 
     # The whole settling run on transistors would take this long; past 30 minutes the two-run form stands.
     lock_cycles = (settled["lock_time_ns"] or SETTLE_CYCLES * REF_PER_LOGIC * PERIOD_PS / 1e3) * 1e3 / PERIOD_PS
@@ -378,7 +405,7 @@ def main(argv=None):
     if settled["mean_error_ps"] is not None:
         phase_error = abs(settled["mean_error_ps"] + tran["output_skew_ps"])
 
-    tran_ok = tran["decisions"] == tran["ref_cycles"] and tran["sign_ok"] == 1
+    tran_ok = tran["ref_cycles"] >= 10 and tran["decisions"] == tran["ref_cycles"] and tran["sign_ok"] == 1
     locked = int(settled["locked"] and tran_ok)
     figures = [
         ("locked", locked),
@@ -390,6 +417,8 @@ def main(argv=None):
         ("settle_rtl_matches_model", settled["model_agreement"]),
         ("tran_decisions", tran["decisions"]),
         ("tran_ref_cycles", tran["ref_cycles"]),
+        ("tran_decisions_after_correction", tran["decisions_after"]),
+        ("tran_ref_cycles_after_correction", tran["ref_cycles_after"]),
         ("tran_correction_sign_ok", tran["sign_ok"]),
         ("tran_error_before_ps", tran["error_before_ps"]),
         ("tran_output_skew_ps", tran["output_skew_ps"]),
@@ -401,8 +430,8 @@ def main(argv=None):
     ]
     print("* settle_ figures: settling run, RTL in Icarus with the behavioural line and detector")
     print("* tran_ figures, latency_cycles and power_mw: transistor run, whole IP with the logic in d_cosim")
-    print("* locked: settling run locked, and the transistor run has one decision a reference cycle and")
-    print("*   a first correction of the right sign")
+    print("* locked: settling run locked, and the transistor run has one decision in each of ten or more")
+    print("*   reference cycles before its first correction, which has the right sign")
     print("* phase_error_ps: settling run's mean error plus the transistor run's output skew")
     for name, value in figures:
         if value is not None:

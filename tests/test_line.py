@@ -144,3 +144,101 @@ def test_settle_time_of_an_exponential():
     value = 0.65 - 0.01 * (time > step) * (1 - np.exp(-(time - step) / 0.3e-9))
     # 5 % of the move is left after 3 time constants
     assert line.settle_time(time, value, step, PERIOD) == pytest.approx(0.9e-9, abs=0.1e-9)
+
+
+# sweeps with lost codes
+
+def test_lost_code_fails_the_sweep():
+    rows = [(0, 0, 300.0), (1, 0, None), (2, 0, 340.0)]
+    with pytest.raises(line.MeasureError):
+        line.passed(rows, "coarse")
+    assert line.passed(rows[:1], "coarse") == rows[:1]
+
+
+def test_coarse_steps_stay_inside_each_sweep():
+    # codes 2 and 3 lost at 2 GHz and taken again at 1 GHz from code 1, where the line is 5 ps faster
+    fast = [(0, 0, 300.0), (1, 0, 320.0), (2, 0, None), (3, 0, None)]
+    slow = [(1, 0, 315.0), (2, 0, 345.0), (3, 0, 362.0), (3, 127, 400.0)]
+    assert sorted(line.coarse_steps((fast, slow))) == pytest.approx([17.0, 20.0, 30.0])
+
+
+def test_coarse_steps_keep_their_sign():
+    rows = [(0, 0, 300.0), (1, 0, 290.0), (2, 0, 315.0)]
+    assert sorted(line.coarse_steps((rows,))) == pytest.approx([-10.0, 25.0])
+
+
+def test_coarse_steps_need_a_pair():
+    with pytest.raises(line.MeasureError):
+        line.coarse_steps(([(0, 0, 300.0), (2, 0, 340.0)],))
+
+
+# figures from a code table
+
+def code_table(step_below, step_above, band=10):
+    """Coarse curve of 20 ps steps except around the band, and a linear fine curve of 0.5 ps a code."""
+    delays = {}
+    for coarse in range(64):
+        delay = 300.0 + 20.0 * coarse
+        if coarse >= band:
+            delay += step_below - 20.0
+        if coarse > band:
+            delay += step_above - 20.0
+        delays[coarse] = delay
+    rows = [(coarse, 0, delay) for coarse, delay in delays.items()]
+    rows += [(band, fine, delays[band] + 0.5 * fine) for fine in line.FINE_CODES if fine]
+    rows += [(coarse, 127, delays[coarse] + 63.5) for coarse in (0, band - 1, band + 1, 63)]
+    return rows, (rows[:64],)
+
+
+@pytest.mark.parametrize("below, above", [(18.0, 22.0), (22.0, 18.0)])
+def test_fine_range_counts_the_larger_neighbouring_step(below, above):
+    rows, sweeps = code_table(below, above)
+    result = line.figures(rows, 10, sweeps)
+    assert result["band_coarse_step_ps"] == pytest.approx(22.0)
+    assert result["fine_range_ps"] == pytest.approx(63.5)
+    assert result["fine_range_coarse_steps"] == pytest.approx(63.5 / 22.0)
+    assert result["coarse_step_max_ps"] == pytest.approx(22.0)
+    assert result["delay_max_ps"] == pytest.approx(300.0 + 20.0 * 63 + 63.5)
+
+
+def test_fine_step_skips_pairs_entered_by_a_jump():
+    rows, sweeps = code_table(20.0, 20.0)
+    # code 125 is entered from 120 and reads low while vddl settles
+    rows = [(c, f, d - (2.0 if (c, f) == (10, 125) else 0.0)) for c, f, d in rows]
+    result = line.figures(rows, 10, sweeps)
+    assert result["fine_step_max_ps"] == pytest.approx(0.5)
+
+
+def test_band_step_comes_from_the_coarse_sweep():
+    rows, sweeps = code_table(20.0, 20.0)
+    # the fine sweep measures the band again, 3 ps off the coarse sweep
+    rows = [(c, f, d + (3.0 if (c, f) == (10, 0) else 0.0)) for c, f, d in rows]
+    rows = sorted({(c, f): d for c, f, d in rows}.items())
+    result = line.figures([(c, f, d) for (c, f), d in rows], 10, sweeps)
+    assert result["band_coarse_step_ps"] == pytest.approx(20.0)
+
+
+def test_fine_step_in_the_used_range_ignores_the_top_codes():
+    rows, sweeps = code_table(20.0, 20.0)
+    # a 3 ps step at the top of the fine range, beyond two coarse steps of fine delay
+    rows = [(c, f, d + (3.0 if (c, f) == (10, 127) else 0.0)) for c, f, d in rows]
+    result = line.figures(rows, 10, sweeps)
+    assert result["fine_step_max_ps"] == pytest.approx(3.5)
+    assert result["fine_step_used_max_ps"] == pytest.approx(0.5)
+
+
+# swing check
+
+def test_full_swing_passes_rail_to_rail_taps():
+    time, waves = tap_waves([60e-12] * 8)
+    vddl = np.full(time.shape, 0.6)
+    line.full_swing(time, 0.6 * np.column_stack(waves), vddl, 1e-9, 2.5e-9)
+
+
+@pytest.mark.parametrize("scale, offset", [(0.2, 0.0), (0.6, 0.45), (0.6, -0.45)])
+def test_full_swing_fails_a_weak_or_one_sided_tap(scale, offset):
+    time, waves = tap_waves([60e-12] * 8)
+    waves = 0.6 * np.column_stack(waves)
+    waves[:, 5] = scale * waves[:, 5] / 0.6 + offset
+    with pytest.raises(line.MeasureError):
+        line.full_swing(time, waves, np.full(time.shape, 0.6), 1e-9, 2.5e-9)

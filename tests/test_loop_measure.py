@@ -201,6 +201,9 @@ def test_lock_point_and_presets():
     table = LineTable(rows)
     assert loop.lock_point(table, 0.5) == (3, 82)
     assert loop.lock_point(table, -0.5) == (3, 78)
+    assert loop.first_fine_past(table, 3, 502.5) == 90
+    with pytest.raises(loop.BenchError):
+        loop.first_fine_past(table, 3, 515.0)
     assert loop.fine_for_delay(table, 3, 470.0) == 0
     assert loop.fine_for_delay(table, 3, 490.0) == 40
     assert loop.largest_fine_step(table, 3) == pytest.approx(0.25)

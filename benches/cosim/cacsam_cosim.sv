@@ -11,7 +11,7 @@ module cacsam_cosim #(
     parameter int unsigned BOOT_PERIOD   = 40,
     // Hold every output enable open, as in lock, for runs shorter than the lock window
     parameter bit          OE_OPEN       = 1'b0,
-    // Keep early and late from the logic until the line has settled from its start-up (ps)
+    // Keep early and late from the logic until this time (ps), so a run can hold a known error first
     parameter int unsigned HOLD_PS       = 0
 ) (
     input  logic        clk_logic,
