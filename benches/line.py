@@ -4,7 +4,6 @@
 import argparse
 import csv
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -260,7 +259,7 @@ echo cacsam_run_complete
 
 
 def simulate(setup, name, schedule, stop, period_ps=PERIOD_PS):
-    """Run one code schedule; returns time, tap crossings, vddl and line supply current."""
+    """Run one code schedule; returns time, tap crossings, tap and mid-node waves, vddl and line current."""
     sim.run(setup, name, setup.deck(f"Cacsam line bench, {name}", deck_body(schedule, stop, name, period_ps)))
     path = setup.folder / f"{name}.dat"
     try:
@@ -409,12 +408,6 @@ def figures(rows, band, sweeps):
     }
 
 
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_0v70_25c")
@@ -447,7 +440,7 @@ def main():
         return 1
     result["coarse_codes_at_1ghz"] = 64 - characterise.lost[0] if characterise.lost else 0
     result["delay_max_period_ps"] = characterise.max_period
-    result["cpu_minutes"] = cpu_minutes()
+    result["cpu_minutes"] = sim.cpu_minutes()
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     return 0

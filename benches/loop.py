@@ -46,12 +46,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
 # Block characterisation
 
 def characterise_blocks(setup):
@@ -441,7 +435,7 @@ def main(argv=None):
     if args.plot:
         args.plot.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(folder / "lock_transient.png", args.plot)
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"cpu_minutes = {cacsam_sim.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":
