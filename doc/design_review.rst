@@ -19,7 +19,7 @@ Findings
      - A 5-bit coarse bank with steps of 25 ps at the slow corner reaches only about 525 ps at the fast corner, because a step shrinks about 2.7 times from slow to fast. A legal 1.8 GHz input at ff is then flagged too slow.
      - serious
      - 6-bit bank, coarse step at most 25 ps at the slow corner, fine range of at least three coarse steps at every corner.
-     - The line bench prints both ends of the range, the largest coarse step and the fine range at every corner (built). The model run at 1.8 GHz at the fast corner is pending with the model bench.
+     - The line bench prints both ends of the range, the largest coarse step and the fine range at every corner (built, coarse step 20.8 ps at ss and fine range 3.3 to 4.9 coarse steps). The model run at 1.8 GHz at the fast corner is pending with the model bench.
    * - R2
      - At 2T, taps 2 and 6 read alike and the pattern was checked only in lock, so a preset near 2T tracked to 2T and stayed there with the outputs gated.
      - serious
@@ -29,7 +29,7 @@ Findings
      - A PFD of flip-flops fires both UP and DN every cycle. Both edge catchers set, e is 0 and the search never stops.
      - serious
      - An arbiter decides which edge came first, so exactly one early or late pulse fires per reference cycle. The first edge after reset is masked.
-     - Detector bench, phase error from ±0.1 ps to ±T/2 at every corner, counting missing, doubled and wrong decisions and printing the offset (built).
+     - Detector bench, phase error from ±0.1 ps to ±T/2 at every corner, counting missing, doubled and wrong decisions and printing the offset (built, no wrong decision at any corner).
    * - R4
      - The spacing budget covered the line only. With 2 ps of static phase error and 0.5 ps of buffer sigma the worst output spacing is about 4.1 ps.
      - major
@@ -39,12 +39,12 @@ Findings
      - With a real latency of 4 to 5 logic cycles, decisions come in runs and abs(a2) peaks at 0.2 to 0.3. A lower lock threshold never sees 32 clean cycles, and a hard gain switch dithers by 11 codes or more.
      - major
      - KI halves in steps of abs(a2) and holds at 1/16 below 3/8. The lock threshold is 3/8. The steps are set in the model for the measured latency plus one.
-     - The closed-loop bench measures the latency on transistors (built). The model case with zero noise at that latency plus one is pending with the model bench.
+     - The closed-loop bench measures the latency on transistors (built, about 2 logic cycles at tt). The thresholds lock the model at latencies 2 to 5. The model case with zero noise at the latency plus one is pending with the model bench.
    * - R6
      - The CPU budget summed to 225 to 240 minutes for both wire variants, and the closed loop had minutes for some 220,000 time points of about 1,000 BSIM-CMG devices.
      - serious
      - Budget from the real sum. Time the closed loop at typical first and use the two-run form where a corner would exceed 30 minutes. The doubled-wire variant gates CI only if it fits.
-     - The closed-loop bench prints its CPU time and that of its transistor run, and every bench prints its own (built). The doubled-wire report is pending.
+     - The closed-loop bench prints its CPU time and that of its transistor run (built). The transistor run costs about 8.5 s a reference cycle at tt, so a whole settling run would take about 145 minutes and the two-run form is used. The doubled-wire report is pending.
    * - R7
      - Ten reference cycles are 2.5 logic cycles, shorter than the loop latency, so no correction would show in the two-run form.
      - serious
@@ -54,7 +54,7 @@ Findings
      - A chip reset in lock cleared the codes at once. The line shrank from 500 to about 250 ps with pulses in flight, and every tap that was high passed a pulse of about 25% of T.
      - serious
      - Reset clears oe at once and moves the codes four logic cycles later. The divider has no reset and starts by itself.
-     - Logic reset behaviour is in the RTL and its reset test (built). The glitch bench case of a reset in lock at every corner is pending.
+     - Logic reset behaviour is in the RTL and the Icarus reset test (built). The divider has no reset. The glitch bench case of a reset in lock at every corner is pending.
    * - R9
      - The band-0 test on tap 4 depended on duty cycle, and a search with fine at mid-range at the slow corner and 2.2 GHz started above T and climbed to 2T.
      - serious
@@ -83,5 +83,5 @@ Findings
    * - C4
      - The TSPC divider's dynamic nodes leak during a 1 µs reference loss at 105 °C, so clk_logic can start with a runt edge when the reference returns and corrupt the held codes.
      - serious
-     - Keepers on the divider's dynamic nodes, so it holds its state with the input stopped at either level.
+     - Keepers on the divider's dynamic nodes that can float high. The two nodes that can float low are held by slvt pull-downs that out-leak the rvt devices above them by more than ten times at ss.
      - The divider bench stops the input high and low for 1 µs each and counts extra or short clk_logic edges at every corner (built).
