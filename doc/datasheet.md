@@ -1,0 +1,98 @@
+# Cacsam datasheet
+
+Cacsam takes a 1.8 to 2.2 GHz clock from the chip PLL and delivers eight phases spaced T/8 to the sampling switches of an eight-way time-interleaved ADC. The line has ten equal pseudo-differential stages. Stage 0 shapes the input edge, stages 1 to 8 give the taps and stage 9 is a dummy load. A digital loop on clk_logic (the input divided by four) holds the delay from tap 0 to tap 8 at one input period. Every figure below is from a schematic simulation on the ASAP7 models unless it says model. Nothing is drawn yet.
+
+## Operation
+
+The loop compares tap 8 with tap 0 of the next cycle in a bang-bang detector. An arbiter makes exactly one early or late decision per reference cycle, and a retimer holds it in an edge catcher until clk_logic samples it, so no decision is lost however short its pulse. The logic turns the retimed flags into e = +1 (early), −1 (late) or 0 (both or neither) once per logic cycle.
+
+The adaptive loop-gain controller averages e in two cascaded leaky integrators, a1 += (e − a1)/4 and a2 += (a1 − a2)/8. While decisions keep one sign abs(a2) grows, and the integral gain KI rises in halving steps up to 2 codes per decision. Once decisions alternate abs(a2) falls and KI drops to 1/16 of a code. We also take KI = 1/16 for any decision against the sign of a2, because without that rule the loop can sit in a lopsided limit cycle with abs(a2) above the lock threshold (doc/failures/algc-gain-trap.md). The fine code is the integer part of an accumulator with six fraction bits. While the outputs are enabled, the applied code moves by at most one fine step a logic cycle.
+
+The fine code sets the header's thermometer lines. Code F turns off m1 to m(F div 16) and u1 to u(F mod 16), which lowers vddl and slows every stage. The coarse code switches a 6-bit binary-weighted capacitor bank in every stage and changes only while the outputs are gated.
+
+After reset the outputs are gated at once. The codes load their preset values four logic cycles later, when every output gate has closed, and the first decision is masked. The loop then tracks from the preset codes, and the lock flag rises after 32 logic cycles with abs(a2) at or below 3/8. The coarse band search, loss-of-reference handling and the register block are not built yet (see signoff/pending).
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_inp, clk_inn | in | complementary input clock from the chip PLL, 1.8 to 2.2 GHz, full swing |
+| ph1 … ph8 | out | gated phases, each into 10 fF |
+| vdd, vss | supply | 0.7 V ±5% |
+| rst_n_in | in | chip reset, active low |
+| c0 … c5 | in (from logic) | coarse code |
+| m1 … m7, u1 … u15 | in (from logic) | header thermometer lines, high turns a segment off |
+| oe1 … oe8 | in (from logic) | output enables |
+| early, late | out (to logic) | retimed detector flags, valid at the rising clk_logic edge |
+| snap1 … snap8 | out (to logic) | false-lock snapshot of the taps |
+| clk_logic | out (to logic) | input divided by four |
+| por_n | out (to logic) | power-on reset combined with rst_n_in |
+
+The logic top, cacsam_logic, has inputs clk_logic, rst_n, early, late, snap[8:1], preset_coarse[5:0] and preset_fine[6:0], and outputs coarse[5:0], fine[6:0], m[7:1], u[15:1], oe[8:1], locked, a2[9:0] and ki_index[2:0].
+
+## Loads and spreads
+
+Each net carries a wire load, set once in blocks/cacsam_params.inc and multiplied by wire_scale and c_spread.
+
+| Class | Load | Used on |
+|---|---|---|
+| cw_local | 0.15 fF | every net inside a block |
+| cw_stage | 0.40 fF | stage-to-stage nets of the line |
+| cw_route | 1.0 fF | nets between blocks |
+| cw_clock | 2.0 fF | ref and clk_logic distribution |
+
+Capacitors scale with c_spread (1.0, 1.10 at ss, 0.90 at ff) and resistors with r_spread (1.0, 1.15, 0.85). Every device carries junction area and perimeter for one fin pitch by 44 nm a fin.
+
+## Block figures
+
+All from schematic runs of the block benches, at tt_0v70_25c, ss_0v665_105c and ff_0v735_m40c in that order. The line figures come from `python3 benches/line.py --corner CORNER` (ss also through `signoff sim`).
+
+| Line | tt | ss | ff |
+|---|---|---|---|
+| delay at minimum code (ps) | 210.1 | 301.3 | 151.3 |
+| delay at maximum code (ps) | 1035 (1 GHz) | 1593 (0.5 GHz) | 668.8 (2 GHz) |
+| largest coarse step (ps) | 14.85 | 20.77 | 8.24 |
+| lock band at 2.0 GHz, and its coarse step (ps) | 23, 12.24 | 9, 20.62 | 46, 7.58 |
+| fine range at the lock band (ps, coarse steps) | 55.5, 4.54 | 67.7, 3.29 | 37.3, 4.92 |
+| largest fine step over the tracked range (ps) | 0.39 | 0.74 | 0.31 |
+| largest fine step over the whole range (ps) | 1.51 | 1.97 | 0.96 |
+| line power at the lock band (mW) | 0.305 | 0.181 | 0.505 |
+| vddl settling after an 8-code step (ns) | 0.87 | 1.04 | 0.61 |
+
+At ss a 2 GHz clock no longer passes the line from coarse code 39, where a stage's delay nears half the period, so the bench measures codes 29 and up at 1 GHz and the top code at 0.5 GHz. The tracked range is the fine range up to two coarse steps above fine code 0, which is as far as the loop moves from its starting band. Over the whole range the header's steps grow as its conductance falls, so the top fine codes exceed 1 ps (doc/failures/line-fine-range-corners.md).
+
+| Detector and sampler | tt | ss | ff |
+|---|---|---|---|
+| detector offset (ps) | 0.007 | 0.007 | 0.008 |
+| wrong, missing or double decisions from ±0.1 ps to ±T/2 | 0 | 0 | 0 |
+| detector power (mW) | 0.014 | 0.012 | 0.017 |
+| sampler offset, rising tap (ps) | 0.38 | 0.84 | 0.88 |
+| sampler offset, falling tap (ps) | 13.75 | 18.38 | 10.19 |
+| snapshot errors at T, 2T and 3T | 0 | 0 | 0 |
+
+The band search reads a rising tap, so the falling-tap offset only eats into the T/8 margin of the lock pattern (doc/failures/sampler-falling-offset.md).
+
+| Output buffer, divider, reset | tt | ss | ff |
+|---|---|---|---|
+| out rising delay from the tap pair (ps) | 51.8 | 62.6 | 39.7 |
+| output duty at 2.0 GHz (%) | 53.2 | 57.3 | 52.3 |
+| narrowest gated output pulse (% of T) | 45.8 | 39.65 | 47.5 |
+| power of one buffer into 10 fF (µW) | 23.2 | 24.8 | 25.4 |
+| divider divides 1.5 and 2.6 GHz, extra edges over 1 µs stops | yes, 0 | yes, 0 | yes, 0 |
+| power-on reset release after 90% supply (ns) | 69.5 | 95.6 | 47.0 |
+
+| Closed loop (loop bench through `signoff sim`) | tt | ss | ff |
+|---|---|---|---|
+| settling run lock time from 30 ps off (ns) | 414 | 394 | 412 |
+| settling run dither (codes peak to peak) | 1 | 1 | 1 |
+| static phase error (ps) | 0.095 | 0.063 | 0.127 |
+| transistor run decisions per reference cycle | 14 of 14 | 14 of 14 | 14 of 14 |
+| latency, reference edge to applied code (logic cycles) | 2.04 | 2.05 | 2.04 |
+| power of the analog IP in lock (mW) | 0.521 | 0.382 | 0.731 |
+| CPU of the transistor run a reference cycle (s) | 8.5 | 9.9 | 10.2 |
+
+The whole analog IP has 827 transistors: line 263, nine buffers 234, detector 118, sampler 148, divider 28, reset 12 and 24 tap-load dummies.
+
+## Known limits
+
+The buffer's duty (57.3%) and narrowest gated pulse (39.65%) miss at ss since the faster stage edge, and its delay sigma at tt is 2.74 ps against a budget of 0.45 ps. The detector's flip point inside the IP was seen near 0.4 ps in one transistor run with the first-pass line. The coarse band search, lock and false-lock detection with restarts, loss-of-reference handling, the register map and the start-up timing diagram are not built yet. signoff/pending lists each of these.
