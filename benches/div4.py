@@ -110,6 +110,7 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value}")
+    print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
     return 0
 
 

@@ -44,7 +44,7 @@ Findings
      - The CPU budget summed to 225 to 240 minutes for both wire variants, and the closed loop had minutes for some 220,000 time points of about 1,000 BSIM-CMG devices.
      - serious
      - Budget from the real sum. Time the closed loop at typical first and use the two-run form where a corner would exceed 30 minutes. The doubled-wire variant gates CI only if it fits.
-     - The closed-loop bench prints its CPU time and that of its transistor run (built). The transistor run costs about 8.5 s a reference cycle at tt, so a whole settling run would take about 145 minutes and the two-run form is used. The doubled-wire report is pending.
+     - The closed-loop bench prints its CPU time and that of its transistor run (built). The transistor run costs about 10 CPU seconds a reference cycle, so a whole settling run would take about 170 minutes a corner and the two-run form is used. The doubled-wire report is pending.
    * - R7
      - Ten reference cycles are 2.5 logic cycles, shorter than the loop latency, so no correction would show in the two-run form.
      - serious

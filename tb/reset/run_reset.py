@@ -44,4 +44,7 @@ if __name__ == "__main__":
     result = run(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "reset"))
     for name in ("unknown_outputs", "reset_errors"):
         print(f"{name} = {result[name]}")
+    sys.path.insert(0, str(ROOT / "benches"))
+    import cacsam_sim
+    print(f"cpu_minutes = {cacsam_sim.cpu_minutes():.2f}")
     sys.exit(0 if result["exit_code"] == 0 or result["unknown_outputs"] + result["reset_errors"] > 0 else 1)

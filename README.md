@@ -17,17 +17,17 @@ Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of 
 
 ## Results
 
-Every figure is from a schematic (transistor) run unless the source says model. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The runs are `signoff sim signoff/cacsam.toml BENCH --corner CORNER` or the bench script itself with `--corner CORNER`, as the last column says. Rows that are not met or not built yet are in signoff/pending.
+Every figure is from a schematic (transistor) run unless the source says model. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures are those of the sign-off run in `.ci/run` on a clean clone (`signoff run signoff/cacsam.toml`, 1054 s on eight cores, verdict SIGNOFF OPEN), and the last column names the bench that made each. Rows that are not met or not built yet are in signoff/pending.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| line_delay_min | ≤ 410 ps | 210.1, 301.3, 151.3 ps | schematic | line bench (`benches/line.py`; ss through `signoff sim`) |
-| line_delay_max | ≥ 610 ps | 1035 (at 1 GHz), 1593 (at 0.5 GHz), 668.8 ps | schematic | line bench, same runs |
-| lock_typical | 1 | 1 | settling run (model line) and transistor run | loop bench, `signoff sim`, tt |
-| lock_every_corner | 1 | 1, 1, 1 | settling run and transistor run | loop bench, `signoff sim` |
-| static_phase_error | ≤ 3 ps | 0.095, 0.063, 0.127 ps | settling run mean plus the output skew of the transistor run | loop bench, `signoff sim` |
-| power | ≤ 3 mW | 0.521 mW at tt (0.382 at ss, 0.731 at ff) | transistor run, analog IP without the logic | loop bench, `signoff sim` |
-| logic_reset | 0 | 0 unknown outputs | Icarus | reset bench, `signoff sim` |
+| line_delay_min | ≤ 410 ps | 210.1, 301.3, 151.3 ps | schematic | line bench |
+| line_delay_max | ≥ 610 ps | 1035 (at 1 GHz), 1593 (at 0.5 GHz), 668.8 ps | schematic | line bench |
+| lock_typical | 1 | 1 | settling run (model line) and transistor run | loop bench, tt |
+| lock_every_corner | 1 | 1, 1, 1 | settling run and transistor run | loop bench |
+| static_phase_error | ≤ 3 ps | 0.095, 0.063, 0.127 ps | settling run mean plus the output skew of the transistor run | loop bench |
+| power | ≤ 3 mW | 0.521 mW at tt (0.382 at ss, 0.731 at ff) | transistor run, analog IP without the logic | loop bench |
+| logic_reset | 0 | 0 unknown outputs | Icarus | reset bench |
 | model_agreement | ≤ 20% | not built | | |
 | tap_spacing_error | ≤ 4 ps | not built | | |
 | min_output_pulse | ≥ 40% | not built | | |
@@ -39,17 +39,17 @@ The project holds its blocks to rows of its own as well.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| coarse_step (ss) | ≤ 25 ps | 20.8 ps | schematic | line bench, `signoff sim`, ss |
-| detector_wrong_decisions | 0 | 0, 0, 0 (offset 0.007, 0.007, 0.008 ps) | schematic | detector bench, `signoff sim` |
-| sampler_pattern | 0 | 0, 0, 0 | schematic | sampler bench, `signoff sim` |
-| sampler_offset | ±3 ps | 0.38, 0.84, 0.88 ps | schematic | sampler bench, `signoff sim` |
-| outbuf_min_pulse | ≥ 40% | 45.8, 39.65, 47.5% | schematic | outbuf bench, `signoff sim` (ss missed) |
-| outbuf_duty | 45 to 55% | 53.2, 57.3, 52.3% | schematic | outbuf bench, `signoff sim` (ss missed) |
-| outbuf_delay_sigma (tt) | ≤ 0.45 ps | 2.74 ps over 20 seeds | schematic | outbuf bench, `signoff sim`, tt (missed) |
-| div4_divides_low, div4_divides_high, div4_stop_edges | 1, 1, 0 | met at every corner | schematic | div4 bench (ss through `signoff sim`) |
-| por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1, 69.5 ns, 0.05 ns at tt, met at every corner | schematic | bias bench (tt through `signoff sim`) |
+| coarse_step (ss) | ≤ 25 ps | 20.8 ps | schematic | line bench, ss |
+| detector_wrong_decisions | 0 | 0, 0, 0 (offset 0.008 ps at each corner) | schematic | detector bench |
+| sampler_pattern | 0 | 0, 0, 0 | schematic | sampler bench |
+| sampler_offset | ±3 ps | 0.38, 0.84, 0.88 ps | schematic | sampler bench |
+| outbuf_min_pulse | ≥ 40% | 45.8, 39.65, 47.5% | schematic | outbuf bench (ss missed) |
+| outbuf_duty | 45 to 55% | 53.2, 57.3, 52.3% | schematic | outbuf bench (ss missed) |
+| outbuf_delay_sigma (tt) | ≤ 0.45 ps | 2.74 ps over 20 seeds | schematic | outbuf bench, tt (missed) |
+| div4_divides_low, div4_divides_high, div4_stop_edges | 1, 1, 0 | met at every corner | schematic | div4 bench |
+| por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1, 69.5 ns, 0.05 ns at tt, met at every corner | schematic | bias bench |
 
-The closed loop on transistors costs about 8.5 to 10 CPU seconds a reference cycle, so a whole settling run would take 145 to 172 minutes a corner. The loop bench therefore uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector benches that the same bench run has just made, from preset codes about 30 ps from lock. It locks in 394 to 414 ns with 1 code of dither. The transistor run simulates the whole IP, with the logic in ngspice's d_cosim, for 28 reference cycles from one code off lock. Every reference cycle gave exactly one decision, the first correction had the right sign at every corner, and the latency from a reference edge to the applied code was about 2.0 logic cycles.
+The closed loop on transistors costs about 10 CPU seconds a reference cycle, so a whole settling run would take 166 to 173 CPU minutes a corner. The loop bench therefore uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector benches that the same bench run has just made, from preset codes about 30 ps from lock. It locks in 394 to 414 ns with 1 code of dither. The transistor run simulates the whole IP, with the logic in ngspice's d_cosim, for 28 reference cycles from one code off lock. Every reference cycle gave exactly one decision, the first correction had the right sign at every corner, and the latency from a reference edge to the applied code was about 2.0 logic cycles.
 
 ## Running it
 

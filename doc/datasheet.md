@@ -45,7 +45,7 @@ Capacitors scale with c_spread (1.0, 1.10 at ss, 0.90 at ff) and resistors with 
 
 ## Block figures
 
-All from schematic runs of the block benches, at tt_0v70_25c, ss_0v665_105c and ff_0v735_m40c in that order. The line figures come from `python3 benches/line.py --corner CORNER` (ss also through `signoff sim`).
+All from schematic runs of the block benches, at tt_0v70_25c, ss_0v665_105c and ff_0v735_m40c in that order, in the sign-off run of `.ci/run` on a clean clone.
 
 | Line | tt | ss | ff |
 |---|---|---|---|
@@ -63,7 +63,7 @@ At ss a 2 GHz clock no longer passes the line from coarse code 39, where a stage
 
 | Detector and sampler | tt | ss | ff |
 |---|---|---|---|
-| detector offset (ps) | 0.007 | 0.007 | 0.008 |
+| detector offset (ps) | 0.008 | 0.008 | 0.008 |
 | wrong, missing or double decisions from ±0.1 ps to ±T/2 | 0 | 0 | 0 |
 | detector power (mW) | 0.014 | 0.012 | 0.017 |
 | sampler offset, rising tap (ps) | 0.38 | 0.84 | 0.88 |
@@ -81,7 +81,7 @@ The band search reads a rising tap, so the falling-tap offset only eats into the
 | divider divides 1.5 and 2.6 GHz, extra edges over 1 µs stops | yes, 0 | yes, 0 | yes, 0 |
 | power-on reset release after 90% supply (ns) | 69.5 | 95.6 | 47.0 |
 
-| Closed loop (loop bench through `signoff sim`) | tt | ss | ff |
+| Closed loop (loop bench) | tt | ss | ff |
 |---|---|---|---|
 | settling run lock time from 30 ps off (ns) | 414 | 394 | 412 |
 | settling run dither (codes peak to peak) | 1 | 1 | 1 |
@@ -89,7 +89,7 @@ The band search reads a rising tap, so the falling-tap offset only eats into the
 | transistor run decisions per reference cycle | 14 of 14 | 14 of 14 | 14 of 14 |
 | latency, reference edge to applied code (logic cycles) | 2.04 | 2.05 | 2.04 |
 | power of the analog IP in lock (mW) | 0.521 | 0.382 | 0.731 |
-| CPU of the transistor run a reference cycle (s) | 8.5 | 9.9 | 10.2 |
+| CPU of the transistor run a reference cycle (s) | 9.9 | 10.1 | 10.2 |
 
 The whole analog IP has 827 transistors: line 263, nine buffers 234, detector 118, sampler 148, divider 28, reset 12 and 24 tap-load dummies.
 
