@@ -4,7 +4,6 @@
 import argparse
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -350,12 +349,11 @@ def main():
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or
                   Path(__file__).resolve().parent.parent / "build" / "bbpd" / args.corner).resolve()
-    started = time.process_time()
     try:
         setup = sim.setup(folder, args.corner)
         source = "cacsam_div4 on ref" if has_divider(setup) else "a buffer copy standing in for the divider"
         print(f"# clk_logic from {source}")
-        results, cpu = sweep(setup, args.clock_delay)
+        results, _ = sweep(setup, args.clock_delay)
         vdd = sim.corner_params(setup.corner)[1]
         print(f"arbiter_wrong = {results['arbiter_wrong']}")
         print(f"retimed_wrong = {results['retimed_wrong']}")
@@ -367,14 +365,13 @@ def main():
         print(f"largest_phase_ps = {results['largest_phase_ps']:.2f}")
         print(f"power_mw = {results['current_a'] * vdd * 1e3:.5f}")
         if not args.skip_offset:
-            offset, width, seconds = detector_offset(setup, args.clock_delay)
-            cpu += seconds
+            offset, width, _ = detector_offset(setup, args.clock_delay)
             print(f"offset_ps = {offset:.3f}")
             print(f"offset_resolution_ps = {width:.3f}")
     except (sim.SimError, MeasureError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"cpu_minutes = {(cpu + time.process_time() - started) / 60:.2f}")
+    print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
     return 0
 
 

@@ -4,7 +4,6 @@
 import argparse
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -213,14 +212,13 @@ def main():
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or
                   Path(__file__).resolve().parent.parent / "build" / "bbpd" / f"sampler_{args.corner}").resolve()
-    started = time.process_time()
     try:
         setup = sim.setup(folder, args.corner)
         clock_delay = CLOCK_DELAY_PS[setup.corner] if args.clock_delay is None else args.clock_delay
         source = "cacsam_div4 on ref" if has_divider(setup) else "a buffer copy standing in for the divider"
         print(f"# clk_logic from {source}")
         vdd = sim.corner_params(setup.corner)[1]
-        snapshots, margin, current, cpu = pattern_run(setup, clock_delay)
+        snapshots, margin, current, _ = pattern_run(setup, clock_delay)
         total_errors = 0
         for multiple, snapshot in snapshots.items():
             errors = pattern_errors(snapshot, multiple)
@@ -232,8 +230,7 @@ def main():
         print(f"handover_margin_ps = {margin:.1f}")
         print(f"power_mw = {current * vdd * 1e3:.5f}")
         if not args.skip_offset:
-            offsets, seconds = sampling_offsets(setup, clock_delay)
-            cpu += seconds
+            offsets, _ = sampling_offsets(setup, clock_delay)
             rising = [offsets[tap] for tap in RISING_TAPS]
             falling = [offsets[tap] for tap in FALLING_TAPS]
             print(f"offset_rising_ps = {worst_offset(dict(enumerate(rising))):.2f}")
@@ -243,7 +240,7 @@ def main():
     except (sim.SimError, MeasureError) as error:
         print(f"sampler bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"cpu_minutes = {(cpu + time.process_time() - started) / 60:.2f}")
+    print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
     return 0
 
 
