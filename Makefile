@@ -1,33 +1,42 @@
 # Cacsam: tables, benches, logic and sign-off
 CORNER ?= tt_0v70_25c
-PYTHON ?= python3
+VENV ?= build/venv
+PYTHON := $(VENV)/bin/python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all tables lint test loop line detector outbuf div4 bias sampler signoff signoff-wires2 clean
+.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler signoff signoff-wires2 clean
 
 all: lint test
 
-tables:
+# the pinned Python packages, built on first use
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+tables: venv
 	$(PYTHON) tables/generate.py
 
 lint: $(RTL)
 	verilator --lint-only -Wall -Irtl rtl/cacsam_logic.sv --top-module cacsam_logic
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # closed loop at one corner, leaving the lock-transient plot
-loop:
-	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_transient.png
+loop: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_transient.png
 
-line detector outbuf div4 bias sampler:
-	$(PYTHON) benches/$@.py --corner $(CORNER)
+line detector outbuf div4 bias sampler: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/$@.py --corner $(CORNER)
 
-signoff:
-	signoff run signoff/cacsam.toml
+signoff: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/cacsam.toml
 
-signoff-wires2:
-	signoff run signoff/cacsam.toml -D wires=2 --out build/signoff/cacsam-wires2
+signoff-wires2: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/cacsam.toml -D wires=2 --out build/signoff/cacsam-wires2
 
 clean:
 	rm -rf build
