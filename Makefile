@@ -4,7 +4,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler signoff signoff-wires2 clean
+.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler tuning signoff signoff-wires2 clean
 
 all: lint test
 
@@ -31,6 +31,17 @@ loop: venv
 
 line detector outbuf div4 bias sampler: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/$@.py --corner $(CORNER)
+
+# tuning curves of the line at the three corners, about 10 CPU minutes a corner
+TUNING_CORNERS := tt_0v70_25c ss_0v665_105c ff_0v735_m40c
+
+tuning: doc/plots/tuning_curves.png
+
+doc/plots/tuning_curves.png: $(TUNING_CORNERS:%=build/tuning/%/line_codes.csv) benches/plot_tuning.py
+	$(PYTHON) benches/plot_tuning.py --out $@ $(foreach corner,$(TUNING_CORNERS),$(corner)=build/tuning/$(corner)/line_codes.csv)
+
+build/tuning/%/line_codes.csv: benches/line.py blocks/cacsam_line.sp blocks/cacsam_stage.sp blocks/cacsam_header.sp blocks/cacsam_outbuf.sp | venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/line.py --tuning --corner $* --out build/tuning/$*
 
 signoff: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/cacsam.toml

@@ -20,9 +20,16 @@ RESET_CYCLES = 3
 CLOCK_DELAY_PS = {"tt_0v70_25c": 75.0, "ss_0v665_105c": 101.0, "ff_0v735_m40c": 65.0}
 
 # sweep of fb minus ref, each held for HOLD_CYCLES reference cycles
-SWEEP_MAGNITUDES_PS = [0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50, 100, 150, 200, 240, 250]
+SWEEP_MAGNITUDES_PS = [0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50, 100, 150]
 RETURN_PS = [150.0, 50.0]
 HOLD_CYCLES = 2
+# the last three magnitudes are these fractions of half a period
+HALF_PERIOD_FRACTIONS = (0.8, 0.96, 1.0)
+
+# one-run offset: each phase follows one of the other sign
+GRID_PS = (-2.0, 2.0, -0.6, 0.6, -0.2, 0.2, -0.06, 0.06)
+GRID_LEAD_CYCLES = 2
+GRID_LEAD_PS = -50.0
 
 
 class MeasureError(RuntimeError):
@@ -130,22 +137,22 @@ def read_table(path, names):
 
 # stimulus
 
-def rail_points(rises_ps, stop_ps):
+def rail_points(rises_ps, stop_ps, period_ps=PERIOD_PS):
     """Corners of a true rail rising at each time and falling half a period later, as (ps, high)."""
     half = RAIL_EDGE_PS / 2
     points = [(0.0, False)]
     for rise in rises_ps:
-        for t, high in ((rise - half, False), (rise + half, True), (rise + PERIOD_PS / 2 - half, True),
-                        (rise + PERIOD_PS / 2 + half, False)):
+        for t, high in ((rise - half, False), (rise + half, True), (rise + period_ps / 2 - half, True),
+                        (rise + period_ps / 2 + half, False)):
             if points[-1][0] < t < stop_ps:
                 points.append((t, high))
     points.append((stop_ps, points[-1][1]))
     return points
 
 
-def driver(name, rises_ps, stop_ps, tap, enable):
+def driver(name, rises_ps, stop_ps, tap, enable, period_ps=PERIOD_PS):
     """A clock through a copy of the output buffer, its rails at a line-like swing."""
-    points = rail_points(rises_ps, stop_ps)
+    points = rail_points(rises_ps, stop_ps, period_ps)
     true = " ".join(f"{t:.4f}p {{vddl_level * {int(high)}}}" for t, high in points)
     comp = " ".join(f"{t:.4f}p {{vddl_level * {int(not high)}}}" for t, high in points)
     return (f"V{name}_p {name}_p 0 PWL({true})\n"
@@ -158,7 +165,7 @@ def has_divider(setup):
     return ".subckt cacsam_div4" in Path(setup.netlist).read_text().lower()
 
 
-def logic_clock(setup, ref_rises, clock_delay_ps, stop_ps):
+def logic_clock(setup, ref_rises, clock_delay_ps, stop_ps, period_ps=PERIOD_PS):
     """clk_logic from the IP's own divider on ref, with a second one loading fb alike.
 
     Where the netlist has no divider, a buffer copy driven clock_delay_ps after every fourth ref edge
@@ -169,19 +176,20 @@ def logic_clock(setup, ref_rises, clock_delay_ps, stop_ps):
                 "Xdiv_dummy fb dummy_clk vdd_drv 0 cacsam_div4\n"
                 "Cdummy_clk dummy_clk 0 {cw_clock}\n")
     clock_rises = [rise + clock_delay_ps for rise in ref_rises[::4]]
-    return driver("ck", clock_rises, stop_ps, "clk_logic", "0")
+    return driver("ck", clock_rises, stop_ps, "clk_logic", "0", period_ps)
 
 
-def deck(setup, ref_rises, fb_rises, clock_delay_ps, stop_ps, release_ps, table, vectors, step_ps=1.0):
+def deck(setup, ref_rises, fb_rises, clock_delay_ps, stop_ps, release_ps, table, vectors, step_ps=1.0,
+         period_ps=PERIOD_PS):
     body = f"""
 .param vddl_level = {{0.8 * vdd}}
 Vdrv vdd_drv 0 {{vdd}}
 Vdet vdd_det 0 {{vdd}}
 Vrst rst_n 0 PWL(0 0 {release_ps:.1f}p 0 {release_ps + 20:.1f}p {{vdd}})
 
-{driver("rf", ref_rises, stop_ps, "ref", "vdd_drv")}
-{driver("fb", fb_rises, stop_ps, "fb", "vdd_drv")}
-{logic_clock(setup, ref_rises, clock_delay_ps, stop_ps)}
+{driver("rf", ref_rises, stop_ps, "ref", "vdd_drv", period_ps)}
+{driver("fb", fb_rises, stop_ps, "fb", "vdd_drv", period_ps)}
+{logic_clock(setup, ref_rises, clock_delay_ps, stop_ps, period_ps)}
 * the sampler inputs that share the tap nets in the IP
 Cref_load ref 0 {{0.4f * c_spread}}
 Cfb_load fb 0 {{0.4f * c_spread}}
@@ -202,8 +210,8 @@ echo cacsam_run_complete
     return setup.deck("Cacsam detector bench", body)
 
 
-def edges(count, start_ps, phases_ps):
-    ref = start_ps + PERIOD_PS * np.arange(count)
+def edges(count, start_ps, phases_ps, period_ps=PERIOD_PS):
+    ref = start_ps + period_ps * np.arange(count)
     return ref, ref + np.asarray(phases_ps, dtype=float)
 
 
@@ -213,14 +221,15 @@ def _threshold(table):
     return 0.5 * float(np.max(table["ref"]))
 
 
-def decide_run(setup, phase_ps, clock_delay_ps, name, cycles=3):
+def decide_run(setup, phase_ps, clock_delay_ps, name, cycles=3, period_ps=PERIOD_PS):
     """Run a few cycles at one phase error; the arbiter's decision (+1 late, -1 early) and the pin phase."""
     start = 300.0
-    ref, fb = edges(cycles, start, [phase_ps] * cycles)
-    stop = ref[-1] + 0.6 * PERIOD_PS
+    ref, fb = edges(cycles, start, [phase_ps] * cycles, period_ps)
+    stop = ref[-1] + 0.6 * period_ps
     table_path = setup.folder / f"{name}.txt"
     vectors = ["v(ref)", "v(fb)", "v(xdet.late_g)", "v(xdet.early_g)"]
-    text = sim.run(setup, name, deck(setup, ref, fb, clock_delay_ps, stop, 100.0, table_path.name, vectors))
+    text = sim.run(setup, name, deck(setup, ref, fb, clock_delay_ps, stop, 100.0, table_path.name, vectors,
+                                     period_ps=period_ps))
     table = read_table(table_path, ["ref", "fb", "late_g", "early_g"])
     level = _threshold(table)
     ref_t = crossings(table["time"], table["ref"], level)
@@ -241,14 +250,14 @@ def decide_run(setup, phase_ps, clock_delay_ps, name, cycles=3):
     return answer, float(np.mean((fb_t - ref_t)[1:]) * 1e12), sim.cpu_seconds(text)
 
 
-def detector_offset(setup, clock_delay_ps=None, resolution_ps=0.05, bracket_ps=5.0):
+def detector_offset(setup, clock_delay_ps=None, resolution_ps=0.05, bracket_ps=5.0, period_ps=PERIOD_PS):
     """Detector offset in ps: the fb minus ref time at the pins where the decision flips."""
     clock_delay_ps = CLOCK_DELAY_PS[setup.corner] if clock_delay_ps is None else clock_delay_ps
     pin_phase = {}
     cpu = [0.0]
 
     def decide(phase):
-        answer, pin, seconds = decide_run(setup, phase, clock_delay_ps, f"offset_{len(pin_phase)}")
+        answer, pin, seconds = decide_run(setup, phase, clock_delay_ps, f"offset_{len(pin_phase)}", period_ps=period_ps)
         pin_phase[phase] = pin
         cpu[0] += seconds
         return answer
@@ -262,34 +271,87 @@ def detector_offset(setup, clock_delay_ps=None, resolution_ps=0.05, bracket_ps=5
     return middle + skew, width, cpu[0]
 
 
-def sweep_phases():
-    late = [m for m in SWEEP_MAGNITUDES_PS]
-    early = [-m for m in SWEEP_MAGNITUDES_PS]
+def sweep_phases(period_ps=PERIOD_PS):
+    magnitudes = SWEEP_MAGNITUDES_PS + [fraction * period_ps / 2 for fraction in HALF_PERIOD_FRACTIONS]
     phases = []
-    for value in late + RETURN_PS + early:
+    for value in magnitudes + RETURN_PS + [-m for m in magnitudes]:
         phases += [value] * HOLD_CYCLES
     return np.array(phases, dtype=float)
 
 
-def sweep(setup, clock_delay_ps=None):
+def flip_point(phases_ps, answers):
+    """Phase where the decision turns from early (-1) to late (+1), and the width of its bracket.
+
+    The flip lies between the largest phase decided early and the smallest decided late. Where
+    those overlap (a late decision below an early one) the overlap is the bracket. A cycle with
+    no clean decision fails, and so does a grid that does not hold both decisions.
+    """
+    phases = np.asarray(phases_ps, dtype=float)
+    answers = np.asarray(answers)
+    if phases.shape != answers.shape or phases.size == 0 or not np.all(np.isfinite(phases)):
+        raise MeasureError("phases and decisions differ in length or are empty")
+    if np.any((answers != 1) & (answers != -1)):
+        raise MeasureError("a cycle of the grid has no clean decision")
+    early, late = phases[answers == -1], phases[answers == 1]
+    if not early.size or not late.size:
+        raise MeasureError(f"the grid from {phases.min():.2f} to {phases.max():.2f} ps does not hold the flip")
+    low, high = sorted((float(early.max()), float(late.min())))
+    return 0.5 * (low + high), high - low
+
+
+def offset_grid(setup, period_ps=PERIOD_PS, clock_delay_ps=None, grid_ps=GRID_PS, name="offset_grid"):
+    """Detector offset from one run, for the model and loop benches.
+
+    After GRID_LEAD_CYCLES reference cycles, every cycle holds the next fb minus ref phase of
+    grid_ps, with the input at period_ps. The arbiter resets every cycle, and each phase follows
+    one of the other sign, so a decision that leans on the one before shows up as an overlap.
+    The offset is the fb minus ref time at the pins where the decision flips (flip_point), so
+    with the default grid it is resolved to 0.12 ps within 0.2 ps of zero and to 0.4 ps up to
+    0.6 ps. About 5.6 ns of the detector deck, 40 CPU seconds at tt.
+    Returns (offset_ps, bracket_ps, cpu_seconds).
+    """
     clock_delay_ps = CLOCK_DELAY_PS[setup.corner] if clock_delay_ps is None else clock_delay_ps
-    phases = sweep_phases()
+    phases = [GRID_LEAD_PS] * GRID_LEAD_CYCLES + list(grid_ps)
+    ref, fb = edges(len(phases), 300.0, phases, period_ps)
+    stop = ref[-1] + 0.6 * period_ps
+    table_path = setup.folder / f"{name}.txt"
+    vectors = ["v(ref)", "v(fb)", "v(xdet.late_g)", "v(xdet.early_g)"]
+    text = sim.run(setup, name, deck(setup, ref, fb, clock_delay_ps, stop, 100.0, table_path.name, vectors,
+                                     period_ps=period_ps))
+    table = read_table(table_path, ["ref", "fb", "late_g", "early_g"])
+    level = _threshold(table)
+    ref_t = crossings(table["time"], table["ref"], level)
+    fb_t = crossings(table["time"], table["fb"], level)
+    if len(ref_t) != len(phases) or len(fb_t) != len(phases):
+        raise MeasureError(f"{name}: {len(ref_t)} ref and {len(fb_t)} fb edges, expected {len(phases)}")
+    late, early = decision_of(np.minimum(ref_t, fb_t), crossings(table["time"], table["late_g"], level),
+                              crossings(table["time"], table["early_g"], level))
+    answers = np.where((late == 1) & (early == 0), 1, np.where((early == 1) & (late == 0), -1, 0))
+    pin = (fb_t - ref_t) * 1e12
+    offset, bracket = flip_point(pin[GRID_LEAD_CYCLES:], answers[GRID_LEAD_CYCLES:])
+    return offset, bracket, sim.cpu_seconds(text)
+
+
+def sweep(setup, clock_delay_ps=None, period_ps=PERIOD_PS):
+    clock_delay_ps = CLOCK_DELAY_PS[setup.corner] if clock_delay_ps is None else clock_delay_ps
+    phases = sweep_phases(period_ps)
     lead = np.full(SETTLE_CYCLES, 100.0)
     all_phases = np.concatenate([lead, phases, [10.0] * 4])
     start = 300.0
-    ref, fb = edges(len(all_phases), start, all_phases)
+    ref, fb = edges(len(all_phases), start, all_phases, period_ps)
     release = ref[RESET_CYCLES] - 100.0
-    stop = ref[-1] + 0.6 * PERIOD_PS
+    stop = ref[-1] + 0.6 * period_ps
     table_path = setup.folder / "sweep.txt"
     names = ["ref", "fb", "clk_logic", "cks", "late_g", "early_g", "late", "early", "idet"]
     vectors = ["v(ref)", "v(fb)", "v(clk_logic)", "v(xdet.cks)", "v(xdet.late_g)", "v(xdet.early_g)",
                "v(late)", "v(early)", "i(vdet)"]
-    text = sim.run(setup, "sweep", deck(setup, ref, fb, clock_delay_ps, stop, release, table_path.name, vectors))
+    text = sim.run(setup, "sweep", deck(setup, ref, fb, clock_delay_ps, stop, release, table_path.name, vectors,
+                                        period_ps=period_ps))
     table = read_table(table_path, names)
-    return analyse_sweep(table, all_phases, SETTLE_CYCLES), sim.cpu_seconds(text)
+    return analyse_sweep(table, all_phases, SETTLE_CYCLES, period_ps), sim.cpu_seconds(text)
 
 
-def analyse_sweep(table, all_phases, first_checked):
+def analyse_sweep(table, all_phases, first_checked, period_ps=PERIOD_PS):
     level = _threshold(table)
     t = table["time"]
     ref_t = crossings(t, table["ref"], level)
@@ -325,7 +387,7 @@ def analyse_sweep(table, all_phases, first_checked):
     grants = np.concatenate([late_g, early_g])
     margin = np.min(np.abs(grants[:, None] - retimed_samples[None, :])) * 1e12 if len(grants) else 0.0
 
-    window = (t >= ref_t[first_checked]) & (t <= ref_t[first_checked] + PERIOD_PS * 1e-12 * 4 *
+    window = (t >= ref_t[first_checked]) & (t <= ref_t[first_checked] + period_ps * 1e-12 * 4 *
                                              ((len(all_phases) - first_checked - 2) // 4))
     power = -float(np.trapezoid(table["idet"][window], t[window]) / (t[window][-1] - t[window][0]))
     return {
@@ -346,6 +408,7 @@ def main():
     parser.add_argument("--out", default=None)
     parser.add_argument("--clock-delay", type=float, default=None, help="clk_logic after ref, ps")
     parser.add_argument("--skip-offset", action="store_true")
+    parser.add_argument("--period", type=float, default=PERIOD_PS, help="input period, ps")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or
                   Path(__file__).resolve().parent.parent / "build" / "bbpd" / args.corner).resolve()
@@ -353,7 +416,7 @@ def main():
         setup = sim.setup(folder, args.corner)
         source = "cacsam_div4 on ref" if has_divider(setup) else "a buffer copy standing in for the divider"
         print(f"# clk_logic from {source}")
-        results, _ = sweep(setup, args.clock_delay)
+        results, _ = sweep(setup, args.clock_delay, args.period)
         vdd = sim.corner_params(setup.corner)[1]
         print(f"arbiter_wrong = {results['arbiter_wrong']}")
         print(f"retimed_wrong = {results['retimed_wrong']}")
@@ -365,7 +428,7 @@ def main():
         print(f"largest_phase_ps = {results['largest_phase_ps']:.2f}")
         print(f"power_mw = {results['current_a'] * vdd * 1e3:.5f}")
         if not args.skip_offset:
-            offset, width, _ = detector_offset(setup, args.clock_delay)
+            offset, width, _ = detector_offset(setup, args.clock_delay, period_ps=args.period)
             print(f"offset_ps = {offset:.3f}")
             print(f"offset_resolution_ps = {width:.3f}")
     except (sim.SimError, MeasureError) as error:

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -26,6 +27,20 @@ COARSE_CYCLES = 2
 FINE_CYCLES = 3
 STAGES = 8
 MID_STAGES = (1, 8)
+
+# Band characterisation for the model and loop benches
+PROBE_CODES = (0, 10, 20, 30, 40, 50, 60)
+PROBE_CYCLES = 2
+BAND_FINE_CODES = (0, 32, 64, 96, 127)
+BAND_CYCLES = 3
+BAND_BACK = 2
+BAND_START_CYCLES = 3
+BAND_RETRIES = 2
+
+# Drift sensitivity at the lock codes
+DRIFT_VDD_MV = 20.0
+DRIFT_TEMP_C = 20.0
+DRIFT_CYCLES = (3, 4, 5)
 
 # Fine codes of the sweep: every eighth code for the delay curve, and both sides of each
 # segment boundary and of the top end, where the largest fine step can be. Each pair is
@@ -119,34 +134,6 @@ def largest_unit_step(codes, delays):
     return float(np.max(np.abs(delays[pairs + 1] - delays[pairs])))
 
 
-def settle_time(time, value, step_time, period, fraction=0.05):
-    """Time from a step until the cycle-averaged value stays within fraction of its move.
-
-    The final value is the mean over the last period of the record, and the start value is the
-    mean over the period before the step.
-    """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    grid = np.arange(time[0], time[-1], period / 50)
-    if len(grid) < 200:
-        raise MeasureError("record too short to settle")
-    smooth = np.interp(grid, time, value)
-    width = 50
-    average = np.convolve(smooth, np.ones(width) / width, mode="valid")
-    centre = grid[width // 2: width // 2 + len(average)]
-    before = average[centre <= step_time - period / 2]
-    if len(before) == 0:
-        raise MeasureError("no record before the step")
-    initial, final = before[-1], average[-1]
-    move = final - initial
-    if abs(move) < 1e-6:
-        raise MeasureError("the step does not move the value")
-    outside = np.nonzero((np.abs(average - final) > fraction * abs(move)) & (centre >= step_time))[0]
-    if len(outside) == 0:
-        return 0.0
-    return float(centre[outside[-1]] - step_time)
-
-
 def average_power(time, current, supply, start, stop):
     """Mean of supply times the current drawn from the source, over [start, stop]."""
     time = np.asarray(time, dtype=float)
@@ -190,18 +177,46 @@ def code_sources(schedule, stop):
     return "\n".join(lines)
 
 
+def clock_edges(stop, period_ps=PERIOD_PS):
+    """Rising edge times and periods of the input up to stop.
+
+    period_ps is one period, or a list of (start_s, period_ps) segments in time order; an edge
+    takes the period of the last segment that has started by then.
+    """
+    segments = [(0.0, float(period_ps))] if np.isscalar(period_ps) else [(float(t), float(p)) for t, p in period_ps]
+    if not segments or segments[0][0] > 0 or any(p <= 0 for _, p in segments):
+        raise ValueError("a period schedule starts at time 0 with positive periods")
+    edges = []
+    time = segments[0][1] * 1e-12 / 5
+    while time < stop:
+        period = [p for t, p in segments if t <= time][-1] * 1e-12
+        edges.append((time, period))
+        time += period
+    return edges
+
+
 def clock_sources(stop, period_ps=PERIOD_PS):
     """Complementary PWL clock pair; each feeds two inverters of the kit's INVx2 devices."""
-    period, edge = period_ps * 1e-12, SOURCE_EDGE_PS * 1e-12
+    edge = SOURCE_EDGE_PS * 1e-12
     true, comp = ["0 0"], ["0 {vdd}"]
-    time = period / 5
-    while time < stop:
+    for time, period in clock_edges(stop, period_ps):
         true += [f"{time:.5e} 0", f"{time + edge:.5e} {{vdd}}", f"{time + period / 2:.5e} {{vdd}}",
                  f"{time + period / 2 + edge:.5e} 0"]
         comp += [f"{time:.5e} {{vdd}}", f"{time + edge:.5e} 0", f"{time + period / 2:.5e} 0",
                  f"{time + period / 2 + edge:.5e} {{vdd}}"]
-        time += period
     return f"Vsrcp srcp 0 pwl({' '.join(true)})\nVsrcn srcn 0 pwl({' '.join(comp)})"
+
+
+def supply_source(name, node, steps, stop):
+    """Supply at vdd, moved by each (time_s, delta_v) of steps with a 50 ps ramp."""
+    if not steps:
+        return f"{name} {node} 0 {{vdd}}"
+    points, level = ["0 {vdd}"], 0.0
+    for time, delta in steps:
+        points += [f"{time:.5e} {{vdd{level:+.4f}}}", f"{time + 50e-12:.5e} {{vdd{delta:+.4f}}}"]
+        level = delta
+    points.append(f"{stop:.5e} {{vdd{level:+.4f}}}")
+    return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
 DRIVER = """
@@ -225,7 +240,7 @@ Cw_inn inn vss {cw_route}
 """
 
 
-def deck_body(schedule, stop, name, period_ps=PERIOD_PS):
+def deck_body(schedule, stop, name, period_ps=PERIOD_PS, supply=(), temperature=None):
     taps = " ".join(f"t{k}p t{k}n" for k in range(9))
     codes = " ".join([f"c{k}" for k in range(6)] + [f"m{k}" for k in range(1, 8)] + [f"u{k}" for k in range(1, 16)])
     buffers = "\n".join(f"Xob{k} t{k}p t{k}n vdd tap{k} out{k} vdd vss cacsam_outbuf\n"
@@ -240,8 +255,8 @@ def deck_body(schedule, stop, name, period_ps=PERIOD_PS):
     mids = " ".join(f"v(xl.xs{k}.mn)-v(xl.xs{k}.mp)" for k in MID_STAGES)
     return f"""
 .include {LINE_NETLIST}
-Vline vline 0 {{vdd}}
-Vbuf vdd 0 {{vdd}}
+{supply_source("Vline", "vline", supply, stop)}
+{supply_source("Vbuf", "vdd", supply, stop)}
 Vss vss 0 0
 {clock_sources(stop, period_ps)}
 {DRIVER}
@@ -251,6 +266,7 @@ Xl inp inn {taps} {codes} vline vss cacsam_line
 {chr(10).join(nodeset)}
 .options method=trap
 .control
+{"" if temperature is None else f"option temp={temperature:g}"}
 tran 1p {stop:.5e} 0 {MAX_STEP_PS}p uic
 wrdata {name}.dat {columns} v(xl.vddl) i(vline) {mids}
 echo cacsam_run_complete
@@ -258,9 +274,10 @@ echo cacsam_run_complete
 """
 
 
-def simulate(setup, name, schedule, stop, period_ps=PERIOD_PS):
+def simulate(setup, name, schedule, stop, period_ps=PERIOD_PS, supply=(), temperature=None):
     """Run one code schedule; returns time, tap crossings, tap and mid-node waves, vddl and line current."""
-    sim.run(setup, name, setup.deck(f"Cacsam line bench, {name}", deck_body(schedule, stop, name, period_ps)))
+    body = deck_body(schedule, stop, name, period_ps, supply, temperature)
+    sim.run(setup, name, setup.deck(f"Cacsam line bench, {name}", body))
     path = setup.folder / f"{name}.dat"
     try:
         data = np.loadtxt(path)
@@ -276,29 +293,59 @@ def simulate(setup, name, schedule, stop, period_ps=PERIOD_PS):
     return time, taps, waves, data[:, 19], data[:, 21]
 
 
+def step_windows(steps, start_cycles=START_CYCLES):
+    """Start time of each step of a schedule, its measured window, and the period schedule.
+
+    steps holds (coarse, fine, period_ps, cycles). The run opens with start_cycles periods of
+    the first step, and each window is the last one and a half periods of its step.
+    """
+    if not steps:
+        raise MeasureError("a sweep needs at least one code")
+    time = start_cycles * steps[0][2] * 1e-12
+    starts, windows, periods = [], [], [(0.0, steps[0][2])]
+    for coarse, fine, period_ps, cycles in steps:
+        period = period_ps * 1e-12
+        if cycles < 2:
+            raise MeasureError("a code must be held for two periods or more")
+        if period_ps != periods[-1][1]:
+            periods.append((time, period_ps))
+        starts.append(time)
+        windows.append((time + (cycles - 1.5) * period, time + cycles * period))
+        time += cycles * period
+    return starts, windows, periods, time
+
+
+def sweep_steps(setup, name, steps, supply=(), temperature=None, start_cycles=START_CYCLES):
+    """Measure the delay of each (coarse, fine, period_ps, cycles) step of one run.
+
+    Each code is held for its cycles periods of its own input period. A code whose edge does
+    not pass the line gets None. Returns the rows (coarse, fine, period_ps, delay_ps) and the
+    record (time, vddl, line current, step starts, windows).
+    """
+    starts, windows, periods, stop = step_windows(steps, start_cycles)
+    # the first code is applied from the start, so its window also sees a settled vddl
+    schedule = [(0.0, *steps[0][:2])] + [(begin, coarse, fine) for begin, (coarse, fine, _, _) in zip(starts, steps)]
+    time, taps, waves, vddl, current = simulate(setup, name, schedule, stop, periods, supply, temperature)
+    rows = []
+    for (coarse, fine, period_ps, _), (first, last) in zip(steps, windows):
+        try:
+            full_swing(time, waves, vddl, first, last)
+            delay = line_delay(taps, first, last) * 1e12
+        except MeasureError:
+            delay = None
+        rows.append((coarse, fine, period_ps, delay))
+    return rows, (time, vddl, current, starts, windows)
+
+
 def sweep(setup, name, codes, cycles, period_ps=PERIOD_PS):
     """Step through (coarse, fine) codes, each held for cycles periods, and measure each delay.
 
     A code whose edge does not pass the line gets None. The measured window is the last one and
     a half periods of each code, so vddl and the bank bottom plates have a period to settle.
     """
-    period = period_ps * 1e-12
-    start = START_CYCLES * period
-    # the first code is applied from the start, so its window also sees a settled vddl
-    schedule = [(0.0, *codes[0])] + [(start + i * cycles * period, *code) for i, code in enumerate(codes)]
-    stop = start + len(codes) * cycles * period
-    time, taps, waves, vddl, current = simulate(setup, name, schedule, stop, period_ps)
-    results = []
-    for i, code in enumerate(codes):
-        window = start + i * cycles * period
-        first, last = window + (cycles - 1.5) * period, window + cycles * period
-        try:
-            full_swing(time, waves, vddl, first, last)
-            delay = line_delay(taps, first, last) * 1e12
-        except MeasureError:
-            delay = None
-        results.append((*code, delay))
-    return results, (time, vddl, current, start, cycles * period)
+    rows, (time, vddl, current, starts, _) = sweep_steps(setup, name, [(*code, period_ps, cycles) for code in codes])
+    return [(coarse, fine, delay) for coarse, fine, _, delay in rows], \
+        (time, vddl, current, starts[0], cycles * period_ps * 1e-12)
 
 
 def passed(rows, name):
@@ -326,32 +373,198 @@ def lock_band(coarse_delays):
     return max(0, (past[0] if past else 63) - 2)
 
 
-def characterise(setup):
-    """Delay (ps) against (coarse, fine): every coarse code at fine 0, a fine sweep at the 2 GHz
-    lock band, and fine 127 at coarse 0, at both neighbours of the lock band and at coarse 63.
-    Writes line_codes.csv in the run folder and returns the rows as (coarse, fine, delay_ps)."""
+def first_past(coarse_delays, period_ps):
+    """First coarse code whose delay at fine 0 exceeds the period, from a sparse coarse curve.
+
+    coarse_delays holds (coarse, delay_ps) at fine 0, in any order. Between measured codes the
+    delay is interpolated linearly. Returns 0 when code 0 is already past the period.
+    """
+    points = sorted((int(c), float(d)) for c, d in coarse_delays if d is not None)
+    if len(points) < 2:
+        raise MeasureError("a coarse curve needs two or more measured codes")
+    codes, delays = np.array(points).T
+    if np.any(np.diff(delays) <= 0):
+        raise MeasureError("the coarse curve is not monotonic")
+    if delays[0] > period_ps:
+        return 0
+    if delays[-1] <= period_ps:
+        raise MeasureError(f"no measured coarse code reaches {period_ps:g} ps")
+    every = np.arange(int(codes[0]), int(codes[-1]) + 1)
+    return int(every[np.argmax(np.interp(every, codes, delays) > period_ps)])
+
+
+def band_steps(first, period_ps, fine_codes):
+    """Codes of one band's segment: fine 0 just below and at the first code past the period,
+    then the fine codes at the band, ascending."""
+    band = max(first - BAND_BACK, 0)
+    checks = [(code, 0) for code in (first - 1, first) if code >= 0 and code != band]
+    return band, [(coarse, fine, period_ps, BAND_CYCLES) for coarse, fine in checks + [(band, f) for f in fine_codes]]
+
+
+def missed_first_past(rows, first, period_ps):
+    """True when the measured fine-0 delays show that first is not the first code past the period."""
+    delays = {coarse: delay for coarse, fine, period, delay in rows if fine == 0 and period == period_ps}
+    if first not in delays:
+        raise MeasureError(f"coarse {first} at fine 0 was not measured at {period_ps:g} ps")
+    return delays[first] <= period_ps or (first > 0 and delays.get(first - 1, 0.0) > period_ps)
+
+
+@dataclasses.dataclass
+class BandTable:
+    """Result of characterise_bands: the table's path and rows, and the band of each period."""
+    csv: Path
+    rows: list
+    bands: dict
+    first_past: dict
+
+
+def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line_bands"):
+    """Line delay per code for the coarse bands that hold the given input periods.
+
+    A band is the coarse code that the sequencer tracks from: BAND_BACK codes below the first
+    coarse code whose delay at fine 0 exceeds the period. The runs (transistors, at the setup's
+    corner) are:
+      1. fine 0 at PROBE_CODES with a 500 ps input, to predict the first code past each period;
+      2. for each period, at that input period: fine 0 at the first code past it and the code
+         below (to confirm the prediction), then fine_codes at the band, each held three periods.
+    A period whose prediction was wrong is measured again from the corrected code. A code that
+    appears twice keeps its first measurement in the order above.
+
+    Writes NAME.csv in the run folder with the columns coarse, fine, delay_ps and period_ps (the
+    input period of the measurement), readable by cacsam_model.LineTable. Probe codes that lose
+    their edge at 500 ps (the top codes at ss) are left out. Returns a BandTable: csv (path),
+    rows [(coarse, fine, delay_ps, period_ps)], bands {period_ps: coarse}, first_past
+    {period_ps: coarse}. About 3 + 5 x 2 x 7 + 3 x (2 + len(fine_codes)) x len(periods)
+    reference cycles of the line, near 1.8 CPU seconds each at tt.
+    """
+    periods = sorted({float(period) for period in periods_ps})
+    if not periods or len(set(fine_codes)) != len(fine_codes) or list(fine_codes) != sorted(fine_codes):
+        raise MeasureError("the band characterisation needs periods and ascending, distinct fine codes")
+    probe, _ = sweep_steps(setup, f"{name}_probe", [(code, 0, PERIOD_PS, PROBE_CYCLES) for code in PROBE_CODES],
+                           start_cycles=BAND_START_CYCLES)
+    known = {coarse: delay for coarse, _, _, delay in probe if delay is not None}
+    firsts = {period: first_past(known.items(), period) for period in periods}
+
+    measured, todo = [], list(periods)
+    for attempt in range(BAND_RETRIES + 1):
+        steps = []
+        for period in todo:
+            steps += band_steps(firsts[period], period, fine_codes)[1]
+        rows, _ = sweep_steps(setup, f"{name}_{attempt}", steps, start_cycles=BAND_START_CYCLES)
+        lost = [(c, f, p) for c, f, p, d in rows if d is None]
+        if lost:
+            raise MeasureError(f"{name}: no edge passes the line at (coarse, fine, period) {lost}")
+        measured += rows
+        known.update({coarse: delay for coarse, fine, _, delay in rows if fine == 0})
+        todo = [period for period in todo if missed_first_past(rows, firsts[period], period)]
+        if not todo:
+            break
+        for period in todo:
+            firsts[period] = first_past(known.items(), period)
+    else:
+        raise MeasureError(f"{name}: the first code past {todo} ps moved on every attempt")
+
+    table = {}
+    for coarse, fine, period, delay in measured + [(c, 0, PERIOD_PS, d) for c, _, _, d in probe if d is not None]:
+        table.setdefault((coarse, fine), (delay, period))
+    path = setup.folder / f"{name}.csv"
+    with open(path, "w", newline="") as file:
+        file.write(f"# line delay tap 0 to tap 8 at {setup.corner}, transistors, benches/line.py characterise_bands\n")
+        writer = csv.writer(file)
+        writer.writerow(["coarse", "fine", "delay_ps", "period_ps"])
+        for (coarse, fine), (delay, period) in sorted(table.items()):
+            writer.writerow([coarse, fine, f"{delay:.3f}", f"{period:g}"])
+    return BandTable(path, [(c, f, d, p) for (c, f), (d, p) in sorted(table.items())],
+                     {period: band_steps(firsts[period], period, fine_codes)[0] for period in periods}, dict(firsts))
+
+
+def lock_fine(curve, period_ps):
+    """Fine code where a band's delay reaches the period, interpolated between measured codes."""
+    fines, delays = np.array(sorted(curve)).T
+    if np.any(np.diff(delays) <= 0):
+        raise MeasureError("the fine curve is not monotonic")
+    if not delays[0] <= period_ps <= delays[-1]:
+        raise MeasureError(f"the band spans {delays[0]:.1f} to {delays[-1]:.1f} ps, not {period_ps:g} ps")
+    return int(round(float(np.interp(period_ps, delays, fines))))
+
+
+def sensitivity(low, high, delta):
+    """Slope of a symmetric difference."""
+    if low is None or high is None or delta <= 0:
+        raise MeasureError("a sensitivity needs both delays and a positive step")
+    return (high - low) / (2 * delta)
+
+
+def delay_sensitivity(setup, coarse, fine, period_ps=PERIOD_PS, name="line_drift"):
+    """Delay change at one code per mV of vdd and per degree C, about the setup's corner.
+
+    One run at the corner's temperature holds the code at vdd, then vdd - DRIFT_VDD_MV, then
+    vdd + DRIFT_VDD_MV (line and buffer supplies together, as in a supply drift); a second run
+    holds it at vdd with the temperature moved by DRIFT_TEMP_C (down where the corner is above
+    85 C, so that it stays inside -40 to 105 C). About 21 reference cycles of the line.
+    Returns delay_ps, ps_per_mv, ps_per_c and the power at vdd (mw).
+    """
+    delta = DRIFT_VDD_MV * 1e-3
+    steps = [(coarse, fine, period_ps, cycles) for cycles in DRIFT_CYCLES]
+    starts = step_windows(steps, BAND_START_CYCLES)[0]
+    supply = [(starts[1], -delta), (starts[2], delta)]
+    rows, (time, _, current, _, windows) = sweep_steps(setup, f"{name}_vdd", steps, supply, start_cycles=BAND_START_CYCLES)
+    nominal, low, high = (delay for *_, delay in rows)
+
+    temperature = float(sim.corner_params(setup.corner)[2])
+    moved = -DRIFT_TEMP_C if temperature > 85 else DRIFT_TEMP_C
+    warm, _ = sweep_steps(setup, f"{name}_temp", steps[:1], temperature=temperature + moved,
+                          start_cycles=BAND_START_CYCLES)
+    if nominal is None or warm[0][3] is None:
+        raise MeasureError(f"{name}: no edge passes the line at coarse {coarse} fine {fine}")
+    vdd = float(sim.corner_params(setup.corner)[1])
+    first, last = windows[0]
+    return {"delay_ps": nominal,
+            "ps_per_mv": sensitivity(low, high, DRIFT_VDD_MV),
+            "ps_per_c": (warm[0][3] - nominal) / moved,
+            "power_mw": average_power(time, current, vdd, last - 2 * period_ps * 1e-12, last) * 1e3}
+
+
+def coarse_sweeps(setup):
+    """Every coarse code at fine 0, and (63, 127).
+
+    At the slow corner the top coarse codes make a mid-node edge longer than half a 2 GHz period.
+    Every code from the first lost one up is measured at 1 GHz, starting one code lower so that
+    every step is taken between two codes of the same sweep, and (63, 127) at 1 GHz or, where even
+    that is too fast, at 0.5 GHz. Where no code is lost, (63, 127) is left to the caller.
+    Returns the 2 GHz rows, the slow rows, the lost codes and the longest period used.
+    """
     coarse_rows, _ = sweep(setup, "line_coarse", [(coarse, 0) for coarse in range(64)], COARSE_CYCLES)
     lost = [coarse for coarse, _, delay in coarse_rows if delay is None]
-
-    # At the slow corner the top coarse codes make a mid-node edge longer than half a 2 GHz period.
-    # Every code from the first lost one up is measured at 1 GHz, starting one code lower so
-    # that every step is taken between two codes of the same sweep.
-    slow_rows = []
-    characterise.max_period = PERIOD_PS
+    slow_rows, max_period = [], PERIOD_PS
     if lost:
         coarse_rows = [row for row in coarse_rows if row[0] < lost[0]]
         slow_codes = [(coarse, 0) for coarse in range(max(lost[0] - 1, 0), 64)] + [(63, 127)]
         slow_rows, _ = sweep(setup, "line_slow", slow_codes, COARSE_CYCLES, SLOW_PERIOD_PS)
-        characterise.max_period = SLOW_PERIOD_PS
-        # fine 127 on top of coarse 63 can be too slow even for 1 GHz at ss
+        max_period = SLOW_PERIOD_PS
         if slow_rows[-1][2] is None:
             slowest, _ = sweep(setup, "line_slowest", [(63, 127)], COARSE_CYCLES, SLOWEST_PERIOD_PS)
             slow_rows[-1] = passed(slowest, "line_slowest")[0]
-            characterise.max_period = SLOWEST_PERIOD_PS
+            max_period = SLOWEST_PERIOD_PS
         passed(slow_rows, "line_slow")
+    return coarse_rows, slow_rows, lost, max_period
+
+
+def coarse_curve(coarse_rows, slow_rows, lost):
+    """(coarse, delay) at fine 0 for every code, 2 GHz where it passes."""
     fast = [(coarse, delay) for coarse, _, delay in coarse_rows]
-    slow = [(coarse, delay) for coarse, fine, delay in slow_rows if fine == 0 and coarse >= lost[0]]
-    band = lock_band(fast + slow)
+    return fast + [(coarse, delay) for coarse, fine, delay in slow_rows if fine == 0 and lost and coarse >= lost[0]]
+
+
+def characterise(setup):
+    """Delay (ps) against (coarse, fine): every coarse code at fine 0, a fine sweep at the 2 GHz
+    lock band, and fine 127 at coarse 0, at both neighbours of the lock band and at coarse 63.
+    Writes line_codes.csv in the run folder and returns the rows as (coarse, fine, delay_ps).
+    This is the tuning-curve sweep (make tuning), about 10 CPU minutes a corner."""
+    coarse_rows, slow_rows, lost, max_period = coarse_sweeps(setup)
+    characterise.max_period = max_period
+    fast = [(coarse, delay) for coarse, _, delay in coarse_rows]
+    band = lock_band(coarse_curve(coarse_rows, slow_rows, lost))
 
     # codes after a coarse jump are held twice, and the second window counts
     codes = [(band, fine) for fine in FINE_CODES]
@@ -365,9 +578,9 @@ def characterise(setup):
     table.update({(c, f): d for c, f, d in slow_rows if (c, f) not in table})
     table.update({(c, f): d for c, f, d in fine_rows})
     with open(setup.folder / "line_codes.csv", "w", newline="") as file:
-        file.write(f"# line delay tap 0 to tap 8 at {setup.corner}, transistors, benches/line.py\n")
+        file.write(f"# line delay tap 0 to tap 8 at {setup.corner}, transistors, benches/line.py --tuning\n")
         if lost:
-            file.write(f"# coarse {lost[0]} to 63 at 1 GHz, (63, 127) at {1e3 / characterise.max_period:g} GHz, "
+            file.write(f"# coarse {lost[0]} to 63 at 1 GHz, (63, 127) at {1e3 / max_period:g} GHz, "
                        "every other code at 2 GHz\n")
         writer = csv.writer(file)
         writer.writerow(["coarse", "fine", "delay_ps"])
@@ -408,38 +621,95 @@ def figures(rows, band, sweeps):
     }
 
 
+def band_step(coarse_delays, band):
+    """The larger of the two coarse steps on either side of the band, at fine 0."""
+    delays = dict(coarse_delays)
+    steps = [delays[band + 1] - delays[band] if band + 1 in delays else None,
+             delays[band] - delays[band - 1] if band - 1 in delays else None]
+    steps = [step for step in steps if step is not None]
+    if not steps:
+        raise MeasureError(f"no neighbour of coarse {band} was measured")
+    return max(steps)
+
+
+def bench_figures(sweeps, band, curve, delay_max):
+    """Figures of the line bench from its coarse sweeps, the fine curve at the band and (63, 127)."""
+    coarse = {c: d for sweep_rows in reversed(sweeps) for c, f, d in sweep_rows if f == 0 and d is not None}
+    if 0 not in coarse:
+        raise MeasureError("coarse 0 at fine 0 was not measured")
+    steps = coarse_steps(sweeps)
+    fines = dict(curve)
+    if 0 not in fines or 127 not in fines:
+        raise MeasureError("the fine curve needs fine 0 and fine 127")
+    local_step = band_step(coarse.items(), band)
+    fine_range = fines[127] - fines[0]
+    return {
+        "delay_min_ps": coarse[0],
+        "delay_max_ps": delay_max,
+        "coarse_step_max_ps": float(np.max(np.abs(steps))),
+        "coarse_step_min_ps": float(np.min(steps)),
+        "lock_band": band,
+        "band_coarse_step_ps": local_step,
+        "fine_range_ps": fine_range,
+        "fine_range_coarse_steps": fine_range / local_step,
+        "fine_range_largest_steps": fine_range / float(np.max(np.abs(steps))),
+    }
+
+
+def bench(setup):
+    """The line bench's own figures: delay at both ends, coarse steps, the fine range at the 2 GHz
+    band, and the drift sensitivity at the 2 GHz lock codes."""
+    coarse_rows, slow_rows, lost, max_period = coarse_sweeps(setup)
+    band = lock_band(coarse_curve(coarse_rows, slow_rows, lost))
+
+    # (63, 127) after a coarse jump is held for two windows, and the second one counts
+    steps = [(band, fine, PERIOD_PS, BAND_CYCLES) for fine in BAND_FINE_CODES]
+    if not lost:
+        steps += [(63, 127, PERIOD_PS, BAND_CYCLES)] * 2
+    rows, _ = sweep_steps(setup, "line_band", steps, start_cycles=BAND_START_CYCLES)
+    passed([(c, f, d) for c, f, _, d in rows], "line_band")
+    curve = [(fine, delay) for coarse, fine, _, delay in rows[:len(BAND_FINE_CODES)]]
+    delay_max = rows[-1][3] if not lost else slow_rows[-1][2]
+
+    result = bench_figures((coarse_rows, slow_rows), band, curve, delay_max)
+    fine = lock_fine(curve, PERIOD_PS)
+    drift = delay_sensitivity(setup, band, fine)
+    result.update({
+        "lock_fine": fine,
+        "lock_delay_ps": drift["delay_ps"],
+        "delay_vdd_ps_per_mv": drift["ps_per_mv"],
+        "delay_temp_ps_per_c": drift["ps_per_c"],
+        "line_power_mw": drift["power_mw"],
+        "coarse_codes_at_1ghz": 64 - lost[0] if lost else 0,
+        "delay_max_period_ps": max_period,
+    })
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_0v70_25c")
     parser.add_argument("--wires", type=int, default=1)
     parser.add_argument("--out", type=Path, default=None)
+    parser.add_argument("--tuning", action="store_true",
+                        help="sweep the fine code at the lock band as well and write line_codes.csv")
     args = parser.parse_args()
     if os.environ.get("SIGNOFF_HEADER"):
         folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "line" / "signoff"))
     else:
         folder = args.out or ROOT / "build" / "line" / args.corner
     setup = sim.setup(folder.resolve(), args.corner, wires=args.wires)
-    vdd = float(sim.corner_params(setup.corner)[1])
 
     try:
-        rows = characterise(setup)
-        result = figures(rows, characterise.band, characterise.sweeps)
-        time, vddl, current, start, width = characterise.record
-        # power over the whole cycles of the fine-64 window at the lock band
-        index = FINE_CODES.index(64)
-        window = start + index * width
-        result["line_power_mw"] = average_power(time, current, vdd, window + width - 2 * PERIOD_PS * 1e-12,
-                                                window + width) * 1e3
-        # settling of vddl after the step from fine 112 to 120 at the lock band
-        index = FINE_CODES.index(120)
-        window = start + index * width
-        inside = (time > window - 2 * width / FINE_CYCLES) & (time < window + width)
-        result["vddl_settle_ns"] = settle_time(time[inside], vddl[inside], window, PERIOD_PS * 1e-12) * 1e9
+        if args.tuning:
+            rows = characterise(setup)
+            result = figures(rows, characterise.band, characterise.sweeps)
+            print(f"* tuning table: {setup.folder / 'line_codes.csv'}")
+        else:
+            result = bench(setup)
     except (sim.SimError, MeasureError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         return 1
-    result["coarse_codes_at_1ghz"] = 64 - characterise.lost[0] if characterise.lost else 0
-    result["delay_max_period_ps"] = characterise.max_period
     result["cpu_minutes"] = sim.cpu_minutes()
     for name, value in result.items():
         print(f"{name} = {value:.4g}")

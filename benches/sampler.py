@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cacsam_sim as sim  # noqa: E402
 from detector import (CLOCK_DELAY_PS, PERIOD_PS, MeasureError, crossings, driver,  # noqa: E402
-                      has_divider, read_table)
+                      flip_point, has_divider, read_table)
 
 TAPS = range(1, 9)
 RISING_TAPS = (1, 2, 3, 4)
@@ -19,24 +19,30 @@ FALLING_TAPS = (5, 6, 7, 8)
 MULTIPLES = (1, 2, 3)
 SEGMENT_CYCLES = 8
 
+# one-run rising offset: tap k in grid cycle j lags ref by GRID_PS[3 * (k - 1) + j]
+GRID_MAGNITUDES_PS = (0.1, 0.3, 0.5, 0.7, 0.9, 1.2, 1.5, 1.9, 2.4, 3.0, 3.7, 4.5)
+GRID_PS = tuple(sign * magnitude for magnitude in GRID_MAGNITUDES_PS for sign in (-1, 1))
+GRID_CYCLES = 3
+GRID_LEAD_PS = -20.0
 
-def tap_level(multiple, tap, delay_ps=0.0):
+
+def tap_level(multiple, tap, delay_ps=0.0, period_ps=PERIOD_PS):
     """Level of tap k at a ref rising edge for a line of multiple*T, or None where an edge sits there."""
-    lag = (-tap * multiple * PERIOD_PS / 8 + delay_ps) % PERIOD_PS
-    if min(lag, abs(lag - PERIOD_PS / 2), PERIOD_PS - lag) < 1.0:
+    lag = (-tap * multiple * period_ps / 8 + delay_ps) % period_ps
+    if min(lag, abs(lag - period_ps / 2), period_ps - lag) < 1.0:
         return None
-    return 1 if lag < PERIOD_PS / 2 else 0
+    return 1 if lag < period_ps / 2 else 0
 
 
-def expected_snapshot(multiple):
-    return {tap: tap_level(multiple, tap) for tap in TAPS}
+def expected_snapshot(multiple, period_ps=PERIOD_PS):
+    return {tap: tap_level(multiple, tap, period_ps=period_ps) for tap in TAPS}
 
 
-def pattern_errors(snapshot, multiple):
+def pattern_errors(snapshot, multiple, period_ps=PERIOD_PS):
     """Taps whose sampled bit differs from the line at multiple*T; taps on an edge are not judged."""
     if set(snapshot) != set(TAPS):
         raise MeasureError("a snapshot must hold taps 1 to 8")
-    return [tap for tap, want in expected_snapshot(multiple).items()
+    return [tap for tap, want in expected_snapshot(multiple, period_ps).items()
             if want is not None and snapshot[tap] != want]
 
 
@@ -73,15 +79,15 @@ def worst_offset(offsets):
     return max(offsets.values(), key=abs)
 
 
-def deck(setup, ref_rises, tap_rises, clock_delay_ps, stop_ps, table, vectors):
-    drivers = driver("rf", ref_rises, stop_ps, "ref", "vdd_drv")
+def deck(setup, ref_rises, tap_rises, clock_delay_ps, stop_ps, table, vectors, period_ps=PERIOD_PS):
+    drivers = driver("rf", ref_rises, stop_ps, "ref", "vdd_drv", period_ps)
     if has_divider(setup):
         drivers += "Xdiv ref clk_logic vdd_drv 0 cacsam_div4\n"
     else:
         clock_rises = [rise + clock_delay_ps for rise in ref_rises[::4]]
-        drivers += driver("ck", clock_rises, stop_ps, "clk_logic", "0")
+        drivers += driver("ck", clock_rises, stop_ps, "clk_logic", "0", period_ps)
     for tap in TAPS:
-        drivers += driver(f"t{tap}", tap_rises[tap], stop_ps, f"t{tap}", "vdd_drv")
+        drivers += driver(f"t{tap}", tap_rises[tap], stop_ps, f"t{tap}", "vdd_drv", period_ps)
     taps = " ".join(f"t{tap}" for tap in TAPS)
     snaps = " ".join(f"snap{tap}" for tap in TAPS)
     body = f"""
@@ -109,15 +115,15 @@ echo cacsam_run_complete
     return setup.deck("Cacsam sampler bench", body)
 
 
-def run_taps(setup, name, tap_rises, cycles, clock_delay_ps):
+def run_taps(setup, name, tap_rises, cycles, clock_delay_ps, period_ps=PERIOD_PS):
     start = 300.0
-    ref = start + PERIOD_PS * np.arange(cycles)
+    ref = start + period_ps * np.arange(cycles)
     rises = {tap: start + np.asarray(tap_rises[tap]) for tap in TAPS}
-    stop = ref[-1] + 0.9 * PERIOD_PS
+    stop = ref[-1] + 0.9 * period_ps
     vectors = ["v(ref)", "v(clk_logic)", "i(vsmp)"] + [f"v(t{tap})" for tap in TAPS] + \
         [f"v(snap{tap})" for tap in TAPS]
     names = ["ref", "clk_logic", "ismp"] + [f"t{tap}" for tap in TAPS] + [f"snap{tap}" for tap in TAPS]
-    text = sim.run(setup, name, deck(setup, ref, rises, clock_delay_ps, stop, f"{name}.txt", vectors))
+    text = sim.run(setup, name, deck(setup, ref, rises, clock_delay_ps, stop, f"{name}.txt", vectors, period_ps))
     return read_table(setup.folder / f"{name}.txt", names), sim.cpu_seconds(text)
 
 
@@ -126,7 +132,7 @@ def value_at(table, name, when):
     return table[name][index]
 
 
-def sampling_offsets(setup, clock_delay_ps, cycles=3):
+def sampling_offsets(setup, clock_delay_ps, cycles=3, period_ps=PERIOD_PS):
     """Tap minus ref at the pins where each sampled bit flips: rising tap edges on taps 1-4, falling on 5-8."""
     cpu = [0.0]
     count = [0]
@@ -136,9 +142,9 @@ def sampling_offsets(setup, clock_delay_ps, cycles=3):
         # a rising tap lagging ref by less than the offset reads 1; a falling one reads 0, so flip it
         tap_rises = {}
         for tap in TAPS:
-            lag = points[tap] if tap in RISING_TAPS else points[tap] + PERIOD_PS / 2
-            tap_rises[tap] = lag + PERIOD_PS * np.arange(-1, cycles)
-        table, seconds = run_taps(setup, f"offset_{count[0]}", tap_rises, cycles, clock_delay_ps)
+            lag = points[tap] if tap in RISING_TAPS else points[tap] + period_ps / 2
+            tap_rises[tap] = lag + period_ps * np.arange(-1, cycles)
+        table, seconds = run_taps(setup, f"offset_{count[0]}", tap_rises, cycles, clock_delay_ps, period_ps)
         count[0] += 1
         cpu[0] += seconds
         level = 0.5 * float(np.max(table["ref"]))
@@ -149,7 +155,7 @@ def sampling_offsets(setup, clock_delay_ps, cycles=3):
             lags = [tap_t[np.argmin(np.abs(tap_t - edge))] - edge for edge in ref_t[1:-1]]
             pin_skew[tap] = float(np.mean(lags)) * 1e12 - points[tap]
             # read during the last ref high phase, after the handover latch has closed
-            values = [value_at(table, f"snap{tap}", edge + 0.9 * PERIOD_PS * 1e-12) > level for edge in ref_t[1:-1]]
+            values = [value_at(table, f"snap{tap}", edge + 0.9 * period_ps * 1e-12) > level for edge in ref_t[1:-1]]
             if len(set(values)) != 1:
                 bits[tap] = None
                 continue
@@ -164,29 +170,74 @@ def sampling_offsets(setup, clock_delay_ps, cycles=3):
     return {tap: offsets[tap] + pin_skew[tap] for tap in TAPS}, cpu[0]
 
 
-def pattern_run(setup, clock_delay_ps):
+def grid_lags(grid_ps=GRID_PS, cycles=GRID_CYCLES):
+    """Lag of each tap in each grid cycle: {tap: [lag in cycle 0, 1, ...]}.
+
+    Neighbouring grid values go to the same tap in successive cycles, so every tap alternates
+    in sign and the eight taps together cover the grid.
+    """
+    if len(grid_ps) != cycles * len(TAPS):
+        raise MeasureError(f"the grid needs {cycles * len(TAPS)} lags")
+    return {tap: [grid_ps[cycles * (tap - 1) + cycle] for cycle in range(cycles)] for tap in TAPS}
+
+
+def rising_offset(setup, period_ps=PERIOD_PS, clock_delay_ps=None, name="rising_grid"):
+    """Sampler offset for a rising tap, from one run, for the model bench.
+
+    All eight taps rise near the ref edge, each at its own lag of the grid in each of GRID_CYCLES
+    reference cycles after one lead cycle, with the input at period_ps. The tap flops are built
+    alike, so the taps share one flip point: the tap minus ref time at the pins below which a
+    rising tap reads 1. Lags are measured at the pins. The default grid resolves it to 0.2 ps
+    within 1 ps of zero and to 0.4 to 0.8 ps out to 4.5 ps. About 2.3 ns of the sampler deck,
+    30 CPU seconds at tt. The worst tap with its own offset stays with the sampler bench's
+    sampling_offsets. Returns (offset_ps, bracket_ps, cpu_seconds).
+    """
+    clock_delay_ps = CLOCK_DELAY_PS[setup.corner] if clock_delay_ps is None else clock_delay_ps
+    lags = grid_lags()
+    cycles = GRID_CYCLES + 1
+    tap_rises = {tap: np.array([GRID_LEAD_PS] + lags[tap]) + period_ps * np.arange(cycles) for tap in TAPS}
+    table, seconds = run_taps(setup, name, tap_rises, cycles, clock_delay_ps, period_ps)
+    level = 0.5 * float(np.max(table["ref"]))
+    ref_t = crossings(table["time"], table["ref"], level)
+    if len(ref_t) != cycles:
+        raise MeasureError(f"{name}: {len(ref_t)} ref edges, expected {cycles}")
+    pins, answers = [], []
+    for tap in TAPS:
+        tap_t = crossings(table["time"], table[f"t{tap}"], level)
+        if len(tap_t) != cycles:
+            raise MeasureError(f"{name}: tap {tap} has {len(tap_t)} rising edges, expected {cycles}")
+        for cycle in range(1, cycles):
+            pins.append((tap_t[cycle] - ref_t[cycle]) * 1e12)
+            # read while ref is low, after the handover latch has opened
+            bit = value_at(table, f"snap{tap}", ref_t[cycle] + 0.85 * period_ps * 1e-12) > level
+            answers.append(-1 if bit else 1)
+    offset, bracket = flip_point(pins, answers)
+    return offset, bracket, seconds
+
+
+def pattern_run(setup, clock_delay_ps, period_ps=PERIOD_PS):
     cycles = SEGMENT_CYCLES * len(MULTIPLES)
     tap_rises = {}
     for tap in TAPS:
         rises = []
         for segment, multiple in enumerate(MULTIPLES):
-            lag = (tap * multiple * PERIOD_PS / 8) % PERIOD_PS
-            base = PERIOD_PS * SEGMENT_CYCLES * segment
-            rises += list(base + lag + PERIOD_PS * np.arange(-1, SEGMENT_CYCLES))
+            lag = (tap * multiple * period_ps / 8) % period_ps
+            base = period_ps * SEGMENT_CYCLES * segment
+            rises += list(base + lag + period_ps * np.arange(-1, SEGMENT_CYCLES))
         tap_rises[tap] = sorted(set(np.round(rises, 3)))
         # drop rises that would squeeze a pulse at a segment change
         cleaned = [tap_rises[tap][0]]
         for rise in tap_rises[tap][1:]:
-            if rise - cleaned[-1] >= 0.75 * PERIOD_PS:
+            if rise - cleaned[-1] >= 0.75 * period_ps:
                 cleaned.append(rise)
         tap_rises[tap] = cleaned
-    table, seconds = run_taps(setup, "pattern", tap_rises, cycles, clock_delay_ps)
+    table, seconds = run_taps(setup, "pattern", tap_rises, cycles, clock_delay_ps, period_ps)
     level = 0.5 * float(np.max(table["ref"]))
     clock_t = crossings(table["time"], table["clk_logic"], level)
     start = 300e-12
     results = {}
     for segment, multiple in enumerate(MULTIPLES):
-        end = start + PERIOD_PS * 1e-12 * SEGMENT_CYCLES * (segment + 1)
+        end = start + period_ps * 1e-12 * SEGMENT_CYCLES * (segment + 1)
         edges = clock_t[clock_t < end - 10e-12]
         if not len(edges):
             raise MeasureError("pattern: no clk_logic edge in a segment")
@@ -196,8 +247,8 @@ def pattern_run(setup, clock_delay_ps):
     changes = np.concatenate([np.concatenate([crossings(table["time"], table[f"snap{tap}"], level),
                                               crossings(table["time"], table[f"snap{tap}"], level, False)])
                               for tap in TAPS])
-    margin = np.min(np.abs(changes[:, None] - clock_t[None, :])) * 1e12 if len(changes) else PERIOD_PS
-    window = (table["time"] >= start) & (table["time"] <= start + PERIOD_PS * 1e-12 * SEGMENT_CYCLES)
+    margin = np.min(np.abs(changes[:, None] - clock_t[None, :])) * 1e12 if len(changes) else period_ps
+    window = (table["time"] >= start) & (table["time"] <= start + period_ps * 1e-12 * SEGMENT_CYCLES)
     current = -float(np.trapezoid(table["ismp"][window], table["time"][window]) /
                      (table["time"][window][-1] - table["time"][window][0]))
     return results, margin, current, seconds
@@ -209,6 +260,7 @@ def main():
     parser.add_argument("--out", default=None)
     parser.add_argument("--clock-delay", type=float, default=None, help="clk_logic after ref, ps")
     parser.add_argument("--skip-offset", action="store_true")
+    parser.add_argument("--period", type=float, default=PERIOD_PS, help="input period, ps")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or
                   Path(__file__).resolve().parent.parent / "build" / "bbpd" / f"sampler_{args.corner}").resolve()
@@ -218,10 +270,10 @@ def main():
         source = "cacsam_div4 on ref" if has_divider(setup) else "a buffer copy standing in for the divider"
         print(f"# clk_logic from {source}")
         vdd = sim.corner_params(setup.corner)[1]
-        snapshots, margin, current, _ = pattern_run(setup, clock_delay)
+        snapshots, margin, current, _ = pattern_run(setup, clock_delay, args.period)
         total_errors = 0
         for multiple, snapshot in snapshots.items():
-            errors = pattern_errors(snapshot, multiple)
+            errors = pattern_errors(snapshot, multiple, args.period)
             total_errors += len(errors)
             word = "".join(str(snapshot[tap]) for tap in TAPS)
             print(f"# line at {multiple}T: taps 1-8 read {word}")
@@ -230,7 +282,7 @@ def main():
         print(f"handover_margin_ps = {margin:.1f}")
         print(f"power_mw = {current * vdd * 1e3:.5f}")
         if not args.skip_offset:
-            offsets, _ = sampling_offsets(setup, clock_delay)
+            offsets, _ = sampling_offsets(setup, clock_delay, period_ps=args.period)
             rising = [offsets[tap] for tap in RISING_TAPS]
             falling = [offsets[tap] for tap in FALLING_TAPS]
             print(f"offset_rising_ps = {worst_offset(dict(enumerate(rising))):.2f}")

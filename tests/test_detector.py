@@ -135,3 +135,31 @@ def test_rail_points_stay_increasing_and_end_at_stop():
     assert (rises[1] - det.RAIL_EDGE_PS / 2, False) in points
     assert (rises[1] + det.RAIL_EDGE_PS / 2, True) in points
     assert (rises[1] + det.PERIOD_PS / 2 - det.RAIL_EDGE_PS / 2, True) in points
+
+
+# one-run offset
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flip_point_between_the_last_early_and_the_first_late(order):
+    phases = np.array(det.GRID_PS)[::order]
+    answers = np.where(phases > 0.4, 1, -1)
+    middle, bracket = det.flip_point(phases, answers)
+    assert middle == pytest.approx(0.4)
+    assert bracket == pytest.approx(0.4)
+
+
+def test_flip_point_of_an_overlap_is_the_overlap():
+    phases = [-2.0, 2.0, -0.6, 0.6, -0.2, 0.2, -0.06, 0.06]
+    answers = [-1, 1, -1, 1, -1, 1, 1, -1]
+    assert det.flip_point(phases, answers) == pytest.approx((0.0, 0.12))
+
+
+@pytest.mark.parametrize("answers", [[-1, -1, -1, -1], [1, 1, 1, 1], [-1, 0, 1, 1], [-1, 1, 1]])
+def test_flip_point_fails_without_a_clean_bracket(answers):
+    with pytest.raises(det.MeasureError):
+        det.flip_point([-2.0, -0.2, 0.2, 2.0], answers)
+
+
+def test_sweep_phases_reach_half_of_any_period():
+    phases = det.sweep_phases(455.0)
+    assert phases.max() == pytest.approx(227.5) and phases.min() == pytest.approx(-227.5)

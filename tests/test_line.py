@@ -138,14 +138,6 @@ def test_average_power_of_a_known_current():
     assert line.average_power(time, current, 0.7, 0.0, 1e-9) == pytest.approx(0.7e-3, rel=1e-3)
 
 
-def test_settle_time_of_an_exponential():
-    time = np.linspace(0, 6e-9, 6001)
-    step = 2e-9
-    value = 0.65 - 0.01 * (time > step) * (1 - np.exp(-(time - step) / 0.3e-9))
-    # 5 % of the move is left after 3 time constants
-    assert line.settle_time(time, value, step, PERIOD) == pytest.approx(0.9e-9, abs=0.1e-9)
-
-
 # sweeps with lost codes
 
 def test_lost_code_fails_the_sweep():
@@ -242,3 +234,114 @@ def test_full_swing_fails_a_weak_or_one_sided_tap(scale, offset):
     waves[:, 5] = scale * waves[:, 5] / 0.6 + offset
     with pytest.raises(line.MeasureError):
         line.full_swing(time, waves, np.full(time.shape, 0.6), 1e-9, 2.5e-9)
+
+
+# input period schedule
+
+def test_clock_edges_follow_the_period_schedule():
+    edges = line.clock_edges(3.1e-9, [(0.0, 500.0), (1.5e-9, 400.0)])
+    times = [time for time, _ in edges]
+    assert times[:4] == pytest.approx([100e-12, 600e-12, 1100e-12, 1600e-12])
+    # the edge at 1.6 ns is the first one after the change, and the next comes 400 ps later
+    assert times[4] == pytest.approx(2000e-12)
+    assert [period for _, period in edges][-1] == pytest.approx(400e-12)
+
+
+def test_clock_schedule_must_start_at_zero():
+    with pytest.raises(ValueError):
+        line.clock_edges(1e-9, [(0.2e-9, 500.0)])
+    with pytest.raises(ValueError):
+        line.clock_edges(1e-9, -500.0)
+
+
+def test_step_windows_take_the_last_period_and_a_half_of_each_code():
+    steps = [(3, 0, 500.0, 3), (3, 64, 400.0, 2)]
+    starts, windows, periods, stop = line.step_windows(steps, start_cycles=2)
+    assert starts == pytest.approx([1.0e-9, 2.5e-9])
+    assert windows[0] == pytest.approx((1.75e-9, 2.5e-9))
+    assert windows[1] == pytest.approx((2.7e-9, 3.3e-9))
+    assert periods == [(0.0, 500.0), (2.5e-9, 400.0)]
+    assert stop == pytest.approx(3.3e-9)
+
+
+def test_step_windows_need_two_periods_a_code():
+    with pytest.raises(line.MeasureError):
+        line.step_windows([(3, 0, 500.0, 1)])
+    with pytest.raises(line.MeasureError):
+        line.step_windows([])
+
+
+def test_supply_source_steps_down_then_up():
+    text = line.supply_source("Vline", "vline", [(1e-9, -0.02), (2e-9, 0.02)], 3e-9)
+    assert "1.00000e-09 {vdd+0.0000}" in text and "1.05000e-09 {vdd-0.0200}" in text
+    assert "2.05000e-09 {vdd+0.0200}" in text and text.endswith("3.00000e-09 {vdd+0.0200})")
+    assert line.supply_source("Vline", "vline", (), 3e-9) == "Vline vline 0 {vdd}"
+
+
+# bands
+
+def test_first_past_interpolates_a_sparse_curve():
+    probe = [(code, 200.0 + 10.0 * code) for code in (0, 10, 20, 30)]
+    # 455 ps lies between codes 25 (450) and 26 (460)
+    assert line.first_past(probe, 455.0) == 26
+    assert line.first_past(probe[::-1], 455.0) == 26
+    assert line.first_past(probe, 450.0) == 26
+    assert line.first_past(probe, 150.0) == 0
+
+
+def test_first_past_skips_lost_codes_and_fails_out_of_reach():
+    probe = [(0, 200.0), (10, 300.0), (20, None)]
+    assert line.first_past(probe, 250.0) == 6
+    with pytest.raises(line.MeasureError):
+        line.first_past(probe, 350.0)
+    with pytest.raises(line.MeasureError):
+        line.first_past([(0, 300.0), (10, 250.0)], 260.0)
+
+
+def test_band_steps_check_both_sides_then_sweep_the_band():
+    band, steps = line.band_steps(26, 455.0, (0, 64, 127))
+    assert band == 24
+    assert [(c, f) for c, f, _, _ in steps] == [(25, 0), (26, 0), (24, 0), (24, 64), (24, 127)]
+    assert all(period == 455.0 for _, _, period, _ in steps)
+    band, steps = line.band_steps(1, 455.0, (0, 127))
+    assert band == 0 and [(c, f) for c, f, _, _ in steps] == [(1, 0), (0, 0), (0, 127)]
+
+
+@pytest.mark.parametrize("below, at, missed", [(450.0, 460.0, False), (456.0, 466.0, True), (444.0, 454.0, True)])
+def test_missed_first_past(below, at, missed):
+    rows = [(25, 0, 455.0, below), (26, 0, 455.0, at), (24, 64, 455.0, 452.0)]
+    assert line.missed_first_past(rows, 26, 455.0) == missed
+
+
+def test_lock_fine_interpolates_and_fails_outside_the_band():
+    curve = [(0, 480.0), (64, 520.0), (127, 560.0)]
+    assert line.lock_fine(curve, 500.0) == 32
+    assert line.lock_fine(curve[::-1], 530.0) == 80
+    with pytest.raises(line.MeasureError):
+        line.lock_fine(curve, 470.0)
+
+
+def test_sensitivity_keeps_its_sign():
+    assert line.sensitivity(510.0, 490.0, 20.0) == pytest.approx(-0.5)
+    assert line.sensitivity(490.0, 510.0, 20.0) == pytest.approx(0.5)
+    with pytest.raises(line.MeasureError):
+        line.sensitivity(None, 510.0, 20.0)
+
+
+@pytest.mark.parametrize("below, above", [(18.0, 22.0), (22.0, 18.0)])
+def test_bench_figures_of_a_known_line(below, above):
+    rows, sweeps = code_table(below, above)
+    curve = [(fine, 300.0 + 20.0 * 9 + below + 0.5 * fine) for fine in (0, 32, 64, 96, 127)]
+    result = line.bench_figures(sweeps, 10, curve, 1500.0)
+    assert result["delay_min_ps"] == pytest.approx(300.0)
+    assert result["delay_max_ps"] == pytest.approx(1500.0)
+    assert result["band_coarse_step_ps"] == pytest.approx(22.0)
+    assert result["coarse_step_max_ps"] == pytest.approx(22.0)
+    assert result["coarse_step_min_ps"] == pytest.approx(18.0)
+    assert result["fine_range_coarse_steps"] == pytest.approx(63.5 / 22.0)
+
+
+def test_bench_figures_need_both_ends_of_the_fine_curve():
+    rows, sweeps = code_table(20.0, 20.0)
+    with pytest.raises(line.MeasureError):
+        line.bench_figures(sweeps, 10, [(0, 480.0), (64, 500.0)], 1500.0)

@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -70,3 +71,17 @@ def test_worst_offset_keeps_sign_in_either_order():
     assert smp.worst_offset({1: 8.0, 2: -7.5}) == 8.0
     with pytest.raises(smp.MeasureError):
         smp.worst_offset({})
+
+
+def test_grid_lags_cover_the_grid_and_alternate_in_sign():
+    lags = smp.grid_lags()
+    values = sorted(lag for tap in smp.TAPS for lag in lags[tap])
+    assert values == sorted(smp.GRID_PS)
+    for tap in smp.TAPS:
+        signs = np.sign(lags[tap])
+        assert np.all(signs[1:] != signs[:-1])
+
+
+def test_grid_lags_need_one_lag_a_tap_and_cycle():
+    with pytest.raises(smp.MeasureError):
+        smp.grid_lags(smp.GRID_PS[:-1])
