@@ -27,8 +27,8 @@ HOLD_CYCLES = 2
 HALF_PERIOD_FRACTIONS = (0.8, 0.96, 1.0)
 
 # one-run offset: each phase follows one of the other sign
-GRID_PS = (-2.0, 2.0, -0.6, 0.6, -0.2, 0.2, -0.06, 0.06)
-GRID_LEAD_CYCLES = 2
+GRID_PS = (-2.0, 2.0, -0.5, 0.5, -0.12, 0.12)
+GRID_LEAD_CYCLES = 1
 GRID_LEAD_PS = -50.0
 
 
@@ -306,8 +306,8 @@ def offset_grid(setup, period_ps=PERIOD_PS, clock_delay_ps=None, grid_ps=GRID_PS
     grid_ps, with the input at period_ps. The arbiter resets every cycle, and each phase follows
     one of the other sign, so a decision that leans on the one before shows up as an overlap.
     The offset is the fb minus ref time at the pins where the decision flips (flip_point), so
-    with the default grid it is resolved to 0.12 ps within 0.2 ps of zero and to 0.4 ps up to
-    0.6 ps. About 5.6 ns of the detector deck, 40 CPU seconds at tt.
+    with the default grid it is resolved to 0.24 ps within 0.12 ps of zero and to 0.76 ps up to
+    0.5 ps. About 4.1 ns of the detector deck, 28 CPU seconds at tt.
     Returns (offset_ps, bracket_ps, cpu_seconds).
     """
     clock_delay_ps = CLOCK_DELAY_PS[setup.corner] if clock_delay_ps is None else clock_delay_ps

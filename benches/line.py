@@ -29,12 +29,12 @@ STAGES = 8
 MID_STAGES = (1, 8)
 
 # Band characterisation for the model and loop benches
-PROBE_CODES = (0, 10, 20, 30, 40, 50, 60)
+PROBE_CODES = (0, 15, 30, 45, 60)
 PROBE_CYCLES = 2
-BAND_FINE_CODES = (0, 32, 64, 96, 127)
+BAND_FINE_CODES = (0, 64, 127)
 BAND_CYCLES = 3
 BAND_BACK = 2
-BAND_START_CYCLES = 3
+BAND_START_CYCLES = 2
 BAND_RETRIES = 2
 
 # Drift sensitivity at the lock codes
@@ -395,10 +395,18 @@ def first_past(coarse_delays, period_ps):
 
 def band_steps(first, period_ps, fine_codes):
     """Codes of one band's segment: fine 0 just below and at the first code past the period,
-    then the fine codes at the band, ascending."""
+    then the fine codes at the band, ascending.
+
+    A code at fine 0 that follows another at fine 0 only waits for the bank and is held two
+    periods. The first code of a segment follows the last one of the segment before, whose
+    vddl may lie 80 mV lower, and is held three like every fine step.
+    """
     band = max(first - BAND_BACK, 0)
     checks = [(code, 0) for code in (first - 1, first) if code >= 0 and code != band]
-    return band, [(coarse, fine, period_ps, BAND_CYCLES) for coarse, fine in checks + [(band, f) for f in fine_codes]]
+    codes = checks + [(band, fine) for fine in fine_codes]
+    cycles = [BAND_CYCLES] + [PROBE_CYCLES if fine == 0 and previous == 0 else BAND_CYCLES
+                              for (_, previous), (_, fine) in zip(codes, codes[1:])]
+    return band, [(coarse, fine, period_ps, count) for (coarse, fine), count in zip(codes, cycles)]
 
 
 def missed_first_past(rows, first, period_ps):
@@ -426,7 +434,8 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
     corner) are:
       1. fine 0 at PROBE_CODES with a 500 ps input, to predict the first code past each period;
       2. for each period, at that input period: fine 0 at the first code past it and the code
-         below (to confirm the prediction), then fine_codes at the band, each held three periods.
+         below (to confirm the prediction), then the fine codes at the band. fine_codes is one
+         ascending list for every period, or a dict of lists by period.
     A period whose prediction was wrong is measured again from the corrected code. A code that
     appears twice keeps its first measurement in the order above.
 
@@ -434,11 +443,13 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
     input period of the measurement), readable by cacsam_model.LineTable. Probe codes that lose
     their edge at 500 ps (the top codes at ss) are left out. Returns a BandTable: csv (path),
     rows [(coarse, fine, delay_ps, period_ps)], bands {period_ps: coarse}, first_past
-    {period_ps: coarse}. About 3 + 5 x 2 x 7 + 3 x (2 + len(fine_codes)) x len(periods)
-    reference cycles of the line, near 1.8 CPU seconds each at tt.
+    {period_ps: coarse}. A band costs 3 x len(fine codes) + 4 reference cycles of the line, the probe
+    12, and each run 2 more to start, about 2.6 CPU seconds a cycle at tt. Three periods with the
+    default fine codes take 53 cycles, 2.3 CPU minutes at tt; (0, 32, 64, 96, 127) at 500 ps adds 6.
     """
     periods = sorted({float(period) for period in periods_ps})
-    if not periods or len(set(fine_codes)) != len(fine_codes) or list(fine_codes) != sorted(fine_codes):
+    codes = {period: tuple(fine_codes[period] if isinstance(fine_codes, dict) else fine_codes) for period in periods}
+    if not periods or any(len(set(c)) != len(c) or list(c) != sorted(c) or not c for c in codes.values()):
         raise MeasureError("the band characterisation needs periods and ascending, distinct fine codes")
     probe, _ = sweep_steps(setup, f"{name}_probe", [(code, 0, PERIOD_PS, PROBE_CYCLES) for code in PROBE_CODES],
                            start_cycles=BAND_START_CYCLES)
@@ -449,7 +460,7 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
     for attempt in range(BAND_RETRIES + 1):
         steps = []
         for period in todo:
-            steps += band_steps(firsts[period], period, fine_codes)[1]
+            steps += band_steps(firsts[period], period, codes[period])[1]
         rows, _ = sweep_steps(setup, f"{name}_{attempt}", steps, start_cycles=BAND_START_CYCLES)
         lost = [(c, f, p) for c, f, p, d in rows if d is None]
         if lost:
@@ -475,7 +486,7 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
         for (coarse, fine), (delay, period) in sorted(table.items()):
             writer.writerow([coarse, fine, f"{delay:.3f}", f"{period:g}"])
     return BandTable(path, [(c, f, d, p) for (c, f), (d, p) in sorted(table.items())],
-                     {period: band_steps(firsts[period], period, fine_codes)[0] for period in periods}, dict(firsts))
+                     {period: band_steps(firsts[period], period, codes[period])[0] for period in periods}, dict(firsts))
 
 
 def lock_fine(curve, period_ps):

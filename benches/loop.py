@@ -30,14 +30,16 @@ HOLD_LOGIC_CYCLES = 16
 SETTLE_CYCLES = 1024
 LOCK_WINDOW_CYCLES = 32
 MIN_FINE_POINTS = 8
+LINE_FINE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 
 # Start-up of the transistor run, which starts from zero volts (uic) and reaches the preset codes
-# after the logic's boot. Measurements skip it.
+# after the logic's boot. Measurements skip it, and the logic sees no decision before it.
 STARTUP_PS = 3000.0
 
-# The logic sees no decision before this time, so at least ten reference cycles one code from lock
-# pass before the first correction reaches the header lines.
-HOLD_PS = 7000.0
+# Reference cycles in lock before the period steps, and the window after the step
+LOCK_REF_CYCLES = 20
+PERIOD_STEP_PS = 30.0
+WINDOW_LOGIC_CYCLES = 16
 
 CODE_LINES = ([f"m{k}" for k in range(7, 0, -1)] + [f"u{k}" for k in range(15, 0, -1)])
 
@@ -49,15 +51,13 @@ class BenchError(RuntimeError):
 # Block characterisation
 
 def characterise_blocks(setup):
+    """The line's band for 2.0 GHz and the detector offset, at this corner."""
     import detector
     import line
 
-    table = line.characterise(setup)
-    table_csv = setup.folder / "line_codes.csv"
-    if not table_csv.is_file():
-        raise BenchError("the line bench wrote no line_codes.csv")
-    offset, _, _ = detector.detector_offset(setup)
-    return table_csv, float(offset)
+    bands = line.characterise_bands(setup, [PERIOD_PS], LINE_FINE_CODES, name="loop_line")
+    offset, _, _ = detector.offset_grid(setup, PERIOD_PS)
+    return bands.csv, float(offset)
 
 
 def read_table(path):
@@ -125,18 +125,31 @@ def compile_logic(setup, preset_coarse, preset_fine, boot_edges, oe_open, hold_p
     return image.name
 
 
-def clock_pwl(cycles, inverted):
-    """Input clock at 2.0 GHz with 15 ps edges, inverted for the driver that follows."""
+def ref_rises(lock_cycles, step_ps, window_cycles):
+    """Rising edges of the input (ps) and the index of the edge from which the period steps.
+
+    The edges before STARTUP_PS and lock_cycles more come at PERIOD_PS, the rest at PERIOD_PS
+    plus step_ps, and two edges follow the window so that its last fb edge has a ref edge on
+    both sides.
+    """
+    first = int(np.ceil((STARTUP_PS - FIRST_EDGE_PS) / PERIOD_PS))
+    step_index = first + lock_cycles
+    count = step_index + window_cycles + 3
+    periods = np.where(np.arange(count - 1) < step_index, PERIOD_PS, PERIOD_PS + step_ps)
+    return FIRST_EDGE_PS + np.concatenate([[0.0], np.cumsum(periods)]), step_index
+
+
+def clock_pwl(rises, inverted):
+    """Input clock with 15 ps edges and a 50% duty in each period, inverted for the driver that follows."""
     low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
     points = [f"0 {low}"]
-    for k in range(cycles + 2):
-        rise = FIRST_EDGE_PS + k * PERIOD_PS
-        fall = rise + PERIOD_PS / 2
+    for rise, following in zip(rises[:-1], rises[1:]):
+        fall = rise + (following - rise) / 2
         points += [f"{rise:g}p {low}", f"{rise + EDGE_PS:g}p {high}", f"{fall:g}p {high}", f"{fall + EDGE_PS:g}p {low}"]
     return "PWL(" + " ".join(points) + ")"
 
 
-def transistor_deck(setup, image, cycles, stop_ps):
+def transistor_deck(setup, image, rises, stop_ps):
     lines_in = ["clk_logic", "por_n", "early", "late"] + [f"snap{k}" for k in range(8, 0, -1)]
     lines_out = ([f"c{k}" for k in range(5, -1, -1)] + CODE_LINES + [f"oe{k}" for k in range(8, 0, -1)]
                  + [f"fine{k}" for k in range(6, -1, -1)] + ["locked"])
@@ -146,8 +159,8 @@ def transistor_deck(setup, image, cycles, stop_ps):
     snaps = " ".join(f"snap{k}" for k in range(1, 9))
     loads = "\n".join(f"Cadc{k} ph{k} 0 {{10f * c_spread}}" for k in range(1, 9))
     wires = "\n".join(f"Cw_{name} {name} 0 {{cw_route}}" for name in codes.split() + oes.split())
-    saved = (["xana.tap0", "xana.tap8", "xana.out0", "ph8", "clk_logic", "early", "late", "xana.xline.vddl",
-              "xana.xbbpd.early_g", "xana.xbbpd.late_g"] + CODE_LINES)
+    saved = (["xana.tap0", "xana.tap8", "xana.out0"] + [f"ph{k}" for k in range(1, 9)]
+             + ["clk_logic", "early", "late", "xana.xline.vddl", "xana.xbbpd.early_g", "xana.xbbpd.late_g"] + CODE_LINES)
     vectors = " ".join(f"v({name})" for name in saved) + " i(vdd)"
     body = f"""
 .include "{ROOT / 'blocks' / 'cacsam_line.sp'}"
@@ -159,8 +172,8 @@ Vdrv vdrv 0 {{vdd}}
 Vrst rst_n_in 0 {{vdd}}
 
 * input pair from the PLL through kit inverters
-Vin_p drive_p 0 {clock_pwl(cycles, True)}
-Vin_n drive_n 0 {clock_pwl(cycles, False)}
+Vin_p drive_p 0 {clock_pwl(rises, True)}
+Vin_n drive_n 0 {clock_pwl(rises, False)}
 Xdrv_p 0 vdrv drive_p clk_inp {KIT_INVERTER}
 Xdrv_n 0 vdrv drive_n clk_inn {KIT_INVERTER}
 Cw_clk_inp clk_inp 0 {{cw_clock}}
@@ -200,35 +213,46 @@ echo cacsam_run_complete
     return setup.deck("Cacsam closed loop, whole IP on transistors", body)
 
 
-def transistor_run(setup, preset_coarse, preset_fine, cycles, name="loop_tran"):
-    image = compile_logic(setup, preset_coarse, preset_fine, boot_edges=6, oe_open=True, hold_ps=HOLD_PS)
-    stop_ps = FIRST_EDGE_PS + cycles * PERIOD_PS
+def transistor_run(setup, preset_coarse, preset_fine, step_ps, name="loop_tran"):
+    """Whole IP from the preset codes with the outputs open: LOCK_REF_CYCLES at PERIOD_PS, then
+    the period steps by step_ps for WINDOW_LOGIC_CYCLES logic cycles."""
+    image = compile_logic(setup, preset_coarse, preset_fine, boot_edges=6, oe_open=True, hold_ps=STARTUP_PS)
+    rises, step_index = ref_rises(LOCK_REF_CYCLES, step_ps, WINDOW_LOGIC_CYCLES * REF_PER_LOGIC)
+    stop_ps = rises[-2] + PERIOD_PS / 4
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = cacsam_sim.run(setup, name, transistor_deck(setup, image, cycles, stop_ps))
+    text = cacsam_sim.run(setup, name, transistor_deck(setup, image, rises, stop_ps))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    return text, setup.folder / "loop_tran.txt", seconds
+    return text, setup.folder / "loop_tran.txt", seconds, rises * 1e-12, step_index
 
 
-def analyse_transistor_run(path, vdd, start_ps=STARTUP_PS):
-    """Phase errors, codes, decisions, correction sign, latency and power of the short transistor run."""
-    names = (["time", "v(xana.tap0)", "v(xana.tap8)", "v(xana.out0)", "v(ph8)", "v(clk_logic)", "v(early)",
-              "v(late)", "v(xana.xbbpd.early_g)", "v(xana.xbbpd.late_g)", "i(vdd)"]
-             + [f"v({line})" for line in CODE_LINES])
+def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS):
+    """Lock segment and step of the transistor run: decisions, first correction, latency, output
+    toggles, power and the phase-error trajectory by ref edge.
+
+    rises are the input's rising edges (s) and step_index the edge from which the period steps;
+    the edge after it is the first whose comparison sees the step.
+    """
+    names = (["time", "v(xana.tap0)", "v(xana.tap8)", "v(xana.out0)", "v(clk_logic)", "v(early)", "v(late)",
+              "v(xana.xbbpd.early_g)", "v(xana.xbbpd.late_g)", "i(vdd)"]
+             + [f"v(ph{k})" for k in range(1, 9)] + [f"v({line})" for line in CODE_LINES])
     data = lm.read_wrdata(path, *names)
     t = data["time"]
     level = vdd / 2
     start = start_ps * 1e-12
 
-    ref = lm.crossings(t, data["v(xana.tap0)"], level)
+    # tap 0 edges numbered like the input edges; the start-up may miss some or add more
+    ref_all = lm.crossings(t, data["v(xana.tap0)"], level)
+    ref, first = lm.number_edges(ref_all, rises, start)
     fb = lm.crossings(t, data["v(xana.tap8)"], level)
-    error_times, errors = lm.phase_errors(fb, ref, PERIOD_PS * 1e-12)
+    error_times, errors = lm.phase_errors(fb[fb > ref[0]], ref, PERIOD_PS * 1e-12)
     out_times, out_errors = lm.phase_errors(lm.crossings(t, data["v(ph8)"], level),
                                             lm.crossings(t, data["v(xana.out0)"], level), PERIOD_PS * 1e-12)
+    step_time = ref[step_index + 1 - first]
 
     # codes once a logic cycle, half a cycle after each clk_logic edge
     clock = lm.crossings(t, data["v(clk_logic)"], level)
-    logic_period = float(np.median(np.diff(clock)))
+    logic_period = float(np.median(np.diff(clock[clock < step_time])))
     sample_times = clock + logic_period / 2
     sample_times = sample_times[sample_times < t[-1]]
     bits = {line: lm.sample(t, data[f"v({line})"], sample_times, level) for line in CODE_LINES}
@@ -236,8 +260,10 @@ def analyse_transistor_run(path, vdd, start_ps=STARTUP_PS):
     u_bits = np.stack([bits[f"u{k}"] for k in range(1, 16)], axis=1)
     codes = lm.thermometer_code(m_bits, u_bits)
 
-    # first correction, the error it answers, and the latency
+    # first correction in lock, the error it answers, and the latency
     change, sign = lm.first_change(sample_times, codes, start)
+    if change is not None and change >= step_time:
+        change, sign = None, 0
     sign_ok = lm.correction_sign_ok(error_times, errors, start, change, sign)
     early_pulses = lm.crossings(t, data["v(xana.xbbpd.early_g)"], level)
     late_pulses = lm.crossings(t, data["v(xana.xbbpd.late_g)"], level)
@@ -249,32 +275,76 @@ def analyse_transistor_run(path, vdd, start_ps=STARTUP_PS):
                                 for edge in ("rise", "fall")])
         change = float(moves[(moves > sample_times[change_index - 1]) & (moves <= change)].min())
         early_flags, late_flags = lm.flags_per_logic_cycle(t, data["v(early)"], data["v(late)"], clock, level, 5e-12)
-        decision_edge = lm.first_taken_decision(clock, early_flags, late_flags, decisions, ref, HOLD_PS * 1e-12)
+        decision_edge = lm.first_taken_decision(clock, early_flags, late_flags, decisions, ref, start)
         latency = lm.latency_cycles(decision_edge, change, logic_period)
-    before = (error_times >= start) & (error_times < (change or t[-1]))
+    before = (error_times >= start) & (error_times < (change or step_time))
     error_before = float(np.mean(errors[before])) if np.any(before) else float("nan")
 
-    # Decisions at the arbiter, one a reference cycle, while the line is one code from lock. After
-    # the correction the error can sit inside the arbiter's metastable window, so those cycles are
-    # counted apart and gate nothing.
-    held = ref[(ref >= start) & (ref <= (change or t[-1]))]
-    decision_count, ref_cycles = lm.count_decisions(*lm.decisions_per_cycle(held, early_pulses, late_pulses))
-    after = ref[ref >= held[-1]]
-    after_count, after_cycles = (lm.count_decisions(*lm.decisions_per_cycle(after, early_pulses, late_pulses))
-                                 if after.size >= 2 else (0, 0))
+    # decisions at the arbiter, one a reference cycle, in lock and in the window after the step
+    lock_edges = ref[(ref >= start) & (ref <= step_time)]
+    decision_count, ref_cycles = lm.count_decisions(*lm.decisions_per_cycle(lock_edges, early_pulses, late_pulses))
+    window_edges = ref[step_index + 1 - first:]
+    step_count, step_cycles = lm.count_decisions(*lm.decisions_per_cycle(window_edges, early_pulses, late_pulses))
 
-    # power over whole reference cycles after the start-up
-    power_start, power_stop, _ = lm.whole_cycles(ref, start, t[-1])
+    # first correction after the step
+    step_change, step_sign = lm.first_change(sample_times, codes, step_time)
+
+    # every output toggles once a reference cycle after the start-up
+    toggling = lm.toggling_outputs(t, [data[f"v(ph{k})"] for k in range(1, 9)], level, start,
+                                   int(np.sum(ref > start)) - 2)
+
+    # power over whole reference cycles at 2.0 GHz after the start-up
+    power_start, power_stop, _ = lm.whole_cycles(ref, start, ref[step_index - first])
     power = lm.mean_power(t, -vdd * data["i(vdd)"], power_start, power_stop)
 
     return {
         "error_times": error_times, "errors": errors, "out_errors": out_errors, "out_times": out_times,
         "code_times": sample_times, "codes": codes, "decisions": decision_count, "ref_cycles": ref_cycles,
-        "decisions_after": after_count, "ref_cycles_after": after_cycles,
+        "step_decisions": step_count, "step_ref_cycles": step_cycles,
         "sign_ok": sign_ok, "first_sign": sign, "error_before_ps": error_before * 1e12,
-        "latency_cycles": latency, "power_w": power, "logic_period": logic_period,
+        "step_change": step_change, "step_sign": step_sign,
+        "latency_cycles": latency, "power_w": power, "logic_period": logic_period, "toggling": toggling,
         "output_skew_ps": lm.output_skew(error_times, errors, out_times, out_errors, start, t[-1]) * 1e12,
+        "ref": ref, "first_ref": first, "clock": clock, "grants": decisions,
+        "by_ref": {first + k: error for k, error in lm.errors_by_ref(ref, error_times, errors, PERIOD_PS * 1e-12).items()},
     }
+
+
+# Model run of the step
+
+def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windows, first_window):
+    """The model's run of the transistor run from the same preset, one decision a reference cycle.
+
+    periods_ps[r] is the input period that ends at ref edge r and windows[r] the logic window of
+    the decision made at ref edge r, both from the transistor run; first_window is the window
+    whose flag the logic takes first. The arbiter says late when D - T reaches the detector
+    offset (fb minus ref at its flip). Returns the phase error (T - D, ps) at every ref edge of
+    the windows simulated, and the fine code that the line saw in each window.
+    """
+    from model import cacsam_model as model
+
+    extra = model.extra_cycles(latency)
+    logic = model.LoopLogic(coarse, preset_fine)
+    applied = [preset_fine] * (extra + 1)
+    flags = (False, False)
+    delay = table.delay_ps(coarse, preset_fine)
+    taps = model.snapshot(delay, PERIOD_PS)
+    errors, line_codes = {}, {}
+    for window in range(first_window, int(np.max(windows)) + 1):
+        line_fine = applied[-1 - extra]
+        delay = table.delay_ps(coarse, line_fine)
+        early = late = False
+        for index in np.nonzero(windows == window)[0]:
+            if index == 0:
+                continue
+            errors[int(index)] = periods_ps[index] - delay
+            late |= delay - periods_ps[index] >= offset_ps
+            early |= delay - periods_ps[index] < offset_ps
+        line_codes[window] = line_fine
+        logic.clock(flags[0], flags[1], taps)
+        flags, taps = (early, late), model.snapshot(delay, PERIOD_PS)
+        applied.append(logic.fine)
+    return errors, line_codes
 
 
 # Settling run
@@ -350,11 +420,44 @@ def plot(path, settled, tran):
     plt.close(figure)
 
 
+def plot_step(path, tran, model_errors, model_codes, windows, step_index, step_ps):
+    """Phase error at tap 8 against the ref edge, transistors and model, with both fine codes."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (error_axis, code_axis) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    shown = sorted(k for k in tran["by_ref"] if k in model_errors)
+    error_axis.plot(shown, [tran["by_ref"][k] * 1e12 for k in shown], ".", markersize=3, label="transistors")
+    error_axis.plot(shown, [model_errors[k] for k in shown], "-", linewidth=1, label="model")
+    error_axis.axvline(step_index + 0.5, color="grey", linewidth=0.6, linestyle="--")
+    error_axis.set_ylabel("tap 8 to next ref (ps)", fontsize=7)
+    error_axis.set_title(f"input period steps by {step_ps:+.0f} ps after ref edge {step_index}", fontsize=8)
+    error_axis.legend(fontsize=7)
+
+    # code that each window's ref edges saw: transistors sampled at the clock edge before the window
+    code_times, codes = tran["code_times"], tran["codes"]
+    ref = tran["ref"]
+    first = tran["first_ref"]
+    seen = [int(codes[max(int(np.searchsorted(code_times, ref[k - first])) - 1, 0)]) for k in shown]
+    code_axis.step(shown, seen, where="post", label="transistors")
+    code_axis.step(shown, [model_codes[windows[k]] for k in shown], where="post", label="model")
+    code_axis.set_ylabel("fine code", fontsize=7)
+    code_axis.set_xlabel("ref edge", fontsize=7)
+    code_axis.legend(fontsize=7)
+    for axis in (error_axis, code_axis):
+        axis.tick_params(labelsize=7)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Description": "generated by benches/loop.py --step-plot (transistor run of "
+                                                  "the whole IP, schematic, and the model from the same preset)"})
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_0v70_25c")
-    parser.add_argument("--cycles", type=int, default=28, help="reference cycles of the transistor run")
     parser.add_argument("--plot", type=Path, help="also write the lock-transient plot here")
+    parser.add_argument("--step-plot", type=Path, help="also write the step-response plot here")
     args = parser.parse_args(argv)
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
@@ -365,26 +468,47 @@ def main(argv=None):
     table_csv, offset_ps = characterise_blocks(setup)
     table = read_table(table_csv)
     coarse, fine_lock = lock_point(table, offset_ps)
-    print(f"* lock point from the line table: coarse {coarse} fine {fine_lock}, detector offset {offset_ps:.3f} ps")
+    target = PERIOD_PS + offset_ps
+    fines, delays = table.curves[coarse]
+    step_ps = PERIOD_STEP_PS if delays[-1] - target >= target - delays[0] else -PERIOD_STEP_PS
+    print(f"* lock point from the line table: coarse {coarse} fine {fine_lock}, detector offset {offset_ps:.3f} ps, "
+          f"fine range {target - delays[0]:.1f} ps below and {delays[-1] - target:.1f} ps above")
+    characterise_minutes = cacsam_sim.cpu_minutes()
 
     # Transistor run, long by a code or a few at an accumulator boundary, so the first late decision
     # moves the code. The margin covers the difference between the line bench and the whole IP, about
     # a picosecond, which would otherwise leave the sign of the first decision to chance.
-    tran_preset = max(fine_lock + 1, first_fine_past(table, coarse, PERIOD_PS + offset_ps + TRAN_MARGIN_PS))
-    print(f"* transistor run from coarse {coarse} fine {tran_preset}")
-    _, data, tran_seconds = transistor_run(setup, coarse, tran_preset, args.cycles)
-    tran = analyse_transistor_run(data, vdd)
+    tran_preset = max(fine_lock + 1, first_fine_past(table, coarse, target + TRAN_MARGIN_PS))
+    print(f"* transistor run from coarse {coarse} fine {tran_preset}, period step {step_ps:+.0f} ps "
+          f"after {LOCK_REF_CYCLES} reference cycles, window {WINDOW_LOGIC_CYCLES} logic cycles")
+    _, data, tran_seconds, rises, step_index = transistor_run(setup, coarse, tran_preset, step_ps)
+    tran = analyse_transistor_run(data, vdd, rises, step_index)
     if tran["latency_cycles"] is None:
-        raise BenchError("the code never moved in the transistor run")
-    per_cycle = tran_seconds / args.cycles
+        raise BenchError("the code never moved in lock in the transistor run")
+    per_cycle = tran_seconds / (len(rises) - 1)
+    latency = model_latency(tran["latency_cycles"])
+
+    # model run of the same step from the same preset, lined up on the transistor run's logic windows
+    ref, first = tran["ref"], tran["first_ref"]
+    windows = np.full(len(rises), -1)
+    windows[first:first + ref.size] = lm.comparison_windows(ref, tran["grants"], tran["clock"])
+    periods = np.concatenate([[PERIOD_PS], np.diff(rises) * 1e12])
+    first_window = int(np.searchsorted(tran["clock"], STARTUP_PS * 1e-12)) - 1
+    model_errors, model_codes = model_step(table, offset_ps, coarse, tran_preset, latency, periods, windows,
+                                           first_window)
+    stepped = list(range(step_index + 1, step_index + 1 + WINDOW_LOGIC_CYCLES * REF_PER_LOGIC))
+    transistor_errors = {k: error * 1e12 for k, error in tran["by_ref"].items()}
+    step_error = lm.trajectory_gap(transistor_errors, model_errors, stepped, step_ps)
+    removed = lm.share_removed([transistor_errors[k] for k in stepped], step_ps, REF_PER_LOGIC)
+    model_removed = lm.share_removed([model_errors[k] for k in stepped], step_ps, REF_PER_LOGIC)
+    step_sign_ok = int(tran["step_sign"] == int(np.sign(step_ps)))
 
     # settling run on the behavioural line, from the fine code nearest 30 ps either side of lock
-    target = PERIOD_PS + offset_ps
     presets = [fine_for_delay(table, coarse, target + side * SETTLE_PRESET_PS) for side in (-1, 1)]
     preset = min(presets, key=lambda fine: abs(abs(table.delay_ps(coarse, fine) - target) - SETTLE_PRESET_PS))
-    settled = settling_run(setup, table_csv, table, offset_ps, coarse, preset, model_latency(tran["latency_cycles"]))
+    settled = settling_run(setup, table_csv, table, offset_ps, coarse, preset, latency)
     print(f"* settling run from coarse {coarse} fine {preset}, {table.delay_ps(coarse, preset) - target:+.1f} ps "
-          f"from lock, model latency {model_latency(tran['latency_cycles'])} logic cycles")
+          f"from lock, model latency {latency} logic cycles")
 
     # The whole settling run on transistors would take this long; past 30 minutes the two-run form stands.
     lock_cycles = (settled["lock_time_ns"] or SETTLE_CYCLES * REF_PER_LOGIC * PERIOD_PS / 1e3) * 1e3 / PERIOD_PS
@@ -399,7 +523,8 @@ def main(argv=None):
     if settled["mean_error_ps"] is not None:
         phase_error = abs(settled["mean_error_ps"] + tran["output_skew_ps"])
 
-    tran_ok = tran["ref_cycles"] >= 10 and tran["decisions"] == tran["ref_cycles"] and tran["sign_ok"] == 1
+    tran_ok = (tran["ref_cycles"] >= 16 and tran["decisions"] == tran["ref_cycles"] and tran["sign_ok"] == 1
+               and tran["toggling"] == 8)
     locked = int(settled["locked"] and tran_ok)
     figures = [
         ("locked", locked),
@@ -409,32 +534,45 @@ def main(argv=None):
         ("settle_dither_codes_pp", settled["dither_codes_pp"]),
         ("settle_lock_time_ns", settled["lock_time_ns"]),
         ("settle_rtl_matches_model", settled["model_agreement"]),
+        ("tran_outputs_toggling", tran["toggling"]),
         ("tran_decisions", tran["decisions"]),
         ("tran_ref_cycles", tran["ref_cycles"]),
-        ("tran_decisions_after_correction", tran["decisions_after"]),
-        ("tran_ref_cycles_after_correction", tran["ref_cycles_after"]),
         ("tran_correction_sign_ok", tran["sign_ok"]),
         ("tran_error_before_ps", tran["error_before_ps"]),
         ("tran_output_skew_ps", tran["output_skew_ps"]),
         ("latency_cycles", tran["latency_cycles"]),
         ("power_mw", tran["power_w"] * 1e3),
+        ("step_ps", step_ps),
+        ("step_window_logic_cycles", WINDOW_LOGIC_CYCLES),
+        ("step_error_pct", step_error),
+        ("step_removed_pct", 100 * removed),
+        ("step_model_removed_pct", 100 * model_removed),
+        ("step_decisions", tran["step_decisions"]),
+        ("step_ref_cycles", tran["step_ref_cycles"]),
+        ("step_correction_sign_ok", step_sign_ok),
+        ("characterise_cpu_minutes", characterise_minutes),
         ("tran_cpu_minutes", tran_seconds / 60),
         ("tran_cpu_seconds_per_ref_cycle", per_cycle),
         ("full_run_estimate_minutes", estimate),
     ]
     print("* settle_ figures: settling run, RTL in Icarus with the behavioural line and detector")
-    print("* tran_ figures, latency_cycles and power_mw: transistor run, whole IP with the logic in d_cosim")
-    print("* locked: settling run locked, and the transistor run has one decision in each of ten or more")
-    print("*   reference cycles before its first correction, which has the right sign")
+    print("* tran_ and step_ figures, latency_cycles and power_mw: transistor run, whole IP with the logic in d_cosim")
+    print("* locked: settling run locked, and in the transistor run every output toggles and each of the")
+    print(f"*   {LOCK_REF_CYCLES} reference cycles before the step has one decision, with a first correction of the right sign")
     print("* phase_error_ps: settling run's mean error plus the transistor run's output skew")
+    print(f"* step_error_pct: largest gap between the transistor and model errors over the {WINDOW_LOGIC_CYCLES} logic")
+    print(f"*   cycles after the input period steps by {step_ps:+.0f} ps, in percent of the step; the model runs the")
+    print("*   line table and detector offset of this run from the same preset, with the logic's mirror")
     for name, value in figures:
         if value is not None:
             print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
     plot(folder / "lock_transient.png", settled, tran)
-    if args.plot:
-        args.plot.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(folder / "lock_transient.png", args.plot)
+    plot_step(folder / "step_response.png", tran, model_errors, model_codes, windows, step_index, step_ps)
+    for wanted, made in ((args.plot, "lock_transient.png"), (args.step_plot, "step_response.png")):
+        if wanted:
+            wanted.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(folder / made, wanted)
     print(f"cpu_minutes = {cacsam_sim.cpu_minutes():.2f}")
 
 

@@ -249,3 +249,93 @@ def output_skew(tap_times, tap_errors, out_times, out_errors, start, stop):
     """
     return (float(np.mean(window(out_times, out_errors, start, stop)[1]))
             - float(np.mean(window(tap_times, tap_errors, start, stop)[1])))
+
+
+# Step of the input period
+
+def errors_by_ref(ref_edges, fb_edges, errors, period):
+    """Phase errors keyed by the index of the ref edge that each fb edge is compared with.
+
+    fb_edges and errors are the output of phase_errors, so every fb edge plus its error is a ref
+    edge; an fb edge whose compared ref edge is more than a tenth of a period from every ref edge
+    means the pairing went wrong, and fails.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    compared = np.asarray(fb_edges, dtype=float) + np.asarray(errors, dtype=float)
+    index = np.clip(np.searchsorted(ref, compared), 1, ref.size - 1)
+    index = np.where(np.abs(ref[index - 1] - compared) < np.abs(ref[index] - compared), index - 1, index)
+    if np.any(np.abs(ref[index] - compared) > 0.1 * period):
+        raise MeasureError("an fb edge is paired with no ref edge")
+    if np.unique(index).size != index.size:
+        raise MeasureError("two fb edges are paired with the same ref edge")
+    return {int(k): float(error) for k, error in zip(index, errors)}
+
+
+def comparison_windows(ref_edges, grants, clock_edges):
+    """Logic window of the decision made at each ref edge: window j lies between clock edges
+    j - 1 and j, so the logic takes its flag at clock edge j + 1.
+
+    A decision is made a little after its ref edge, when the later of ref and fb arrives; that
+    delay is the median of each grant minus the ref edge before it. Returns one window index
+    for each ref edge, 0 up to the first clock edge.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    grants = np.asarray(grants, dtype=float)
+    clock = np.asarray(clock_edges, dtype=float)
+    if ref.size < 2 or clock.size < 2 or grants.size == 0:
+        raise MeasureError("windows need ref edges, clock edges and decisions")
+    before = np.searchsorted(ref, grants) - 1
+    kept = before >= 0
+    if not np.any(kept):
+        raise MeasureError("no decision follows a ref edge")
+    delay = float(np.median(grants[kept] - ref[before[kept]]))
+    if not 0 <= delay < 0.5 * float(np.median(np.diff(ref))):
+        raise MeasureError(f"decisions come {delay * 1e12:.0f} ps after their ref edges")
+    return np.searchsorted(clock, ref + delay)
+
+
+def trajectory_gap(transistor, model, indices, step_ps):
+    """Largest difference between two phase-error trajectories at the given ref indices, in percent
+    of the step. Both trajectories must hold every index."""
+    missing = [k for k in indices if k not in transistor or k not in model]
+    if missing or len(indices) == 0:
+        raise MeasureError(f"the trajectories miss ref edges {missing[:5]}")
+    if step_ps == 0:
+        raise MeasureError("the step is zero")
+    return 100.0 * max(abs(transistor[k] - model[k]) for k in indices) / abs(step_ps)
+
+
+def share_removed(errors, step_ps, per_cycle=4):
+    """Share of a step that the loop removed: the mean error of the first per_cycle errors after the
+    step less that of the last per_cycle, over the step, which carries the sign of the error it
+    makes."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 * per_cycle or step_ps == 0:
+        raise MeasureError("too few errors after the step")
+    return float((np.mean(errors[:per_cycle]) - np.mean(errors[-per_cycle:])) / step_ps)
+
+
+def toggling_outputs(t, waves, level, start, minimum):
+    """Outputs with at least minimum rising edges after start."""
+    return sum(int(np.sum(crossings(t, wave, level) > start) >= minimum) for wave in waves)
+
+
+def number_edges(edges, stimulus, start):
+    """Edges of a node that follows the stimulus edges with a delay below one period, numbered
+    like the stimulus from the first stimulus edge after start - 1 period on.
+
+    Returns the edges kept and the number of their first stimulus edge. Every stimulus edge from
+    there up to the last but one must be followed by exactly one edge before the next.
+    """
+    edges = np.asarray(edges, dtype=float)
+    stimulus = np.asarray(stimulus, dtype=float)
+    if stimulus.size < 3 or np.any(np.diff(stimulus) <= 0):
+        raise MeasureError("the stimulus needs three or more increasing edges")
+    first = int(np.searchsorted(stimulus, start - (stimulus[1] - stimulus[0])))
+    counts = np.histogram(edges, bins=stimulus[first:])[0]
+    if first >= stimulus.size - 2 or np.any(counts != 1):
+        bad = np.nonzero(counts != 1)[0]
+        raise MeasureError(f"stimulus edge {first + (bad[0] if bad.size else 0)} is followed by "
+                           f"{counts[bad[0]] if bad.size else 0} edges before the next")
+    kept = edges[(edges >= stimulus[first]) & (edges < stimulus[-1])]
+    return kept, first

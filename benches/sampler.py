@@ -19,11 +19,16 @@ FALLING_TAPS = (5, 6, 7, 8)
 MULTIPLES = (1, 2, 3)
 SEGMENT_CYCLES = 8
 
-# one-run rising offset: tap k in grid cycle j lags ref by GRID_PS[3 * (k - 1) + j]
-GRID_MAGNITUDES_PS = (0.1, 0.3, 0.5, 0.7, 0.9, 1.2, 1.5, 1.9, 2.4, 3.0, 3.7, 4.5)
+# one-run rising offset: tap k in grid cycle j lags ref by GRID_PS[2 * (k - 1) + j] plus GRID_SKEW_PS
+GRID_MAGNITUDES_PS = (0.1, 0.3, 0.5, 0.7, 1.0, 1.5, 2.2, 3.2)
 GRID_PS = tuple(sign * magnitude for magnitude in GRID_MAGNITUDES_PS for sign in (-1, 1))
-GRID_CYCLES = 3
+GRID_CYCLES = 2
 GRID_LEAD_PS = -20.0
+
+# The sampler's clock buffer loads ref more than a flop loads its tap, so the ref pin edge comes
+# about 2 ps later than a tap edge driven at the same time (2.2 ps at tt). The grid is shifted by
+# that much to centre it on the pins.
+GRID_SKEW_PS = 2.0
 
 
 def tap_level(multiple, tap, delay_ps=0.0, period_ps=PERIOD_PS):
@@ -187,15 +192,16 @@ def rising_offset(setup, period_ps=PERIOD_PS, clock_delay_ps=None, name="rising_
     All eight taps rise near the ref edge, each at its own lag of the grid in each of GRID_CYCLES
     reference cycles after one lead cycle, with the input at period_ps. The tap flops are built
     alike, so the taps share one flip point: the tap minus ref time at the pins below which a
-    rising tap reads 1. Lags are measured at the pins. The default grid resolves it to 0.2 ps
-    within 1 ps of zero and to 0.4 to 0.8 ps out to 4.5 ps. About 2.3 ns of the sampler deck,
-    30 CPU seconds at tt. The worst tap with its own offset stays with the sampler bench's
+    rising tap reads 1. Lags are measured at the pins. The default grid resolves it to 0.4 ps
+    within 0.7 ps of zero and to 0.6 to 1.4 ps out to 3.2 ps. About 1.8 ns of the sampler deck,
+    28 CPU seconds at tt. The worst tap with its own offset stays with the sampler bench's
     sampling_offsets. Returns (offset_ps, bracket_ps, cpu_seconds).
     """
     clock_delay_ps = CLOCK_DELAY_PS[setup.corner] if clock_delay_ps is None else clock_delay_ps
     lags = grid_lags()
     cycles = GRID_CYCLES + 1
-    tap_rises = {tap: np.array([GRID_LEAD_PS] + lags[tap]) + period_ps * np.arange(cycles) for tap in TAPS}
+    tap_rises = {tap: np.array([GRID_LEAD_PS] + lags[tap]) + GRID_SKEW_PS + period_ps * np.arange(cycles)
+                 for tap in TAPS}
     table, seconds = run_taps(setup, name, tap_rises, cycles, clock_delay_ps, period_ps)
     level = 0.5 * float(np.max(table["ref"]))
     ref_t = crossings(table["time"], table["ref"], level)

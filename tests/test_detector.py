@@ -142,10 +142,10 @@ def test_rail_points_stay_increasing_and_end_at_stop():
 @pytest.mark.parametrize("order", [1, -1])
 def test_flip_point_between_the_last_early_and_the_first_late(order):
     phases = np.array(det.GRID_PS)[::order]
-    answers = np.where(phases > 0.4, 1, -1)
+    answers = np.where(phases > 0.3, 1, -1)
     middle, bracket = det.flip_point(phases, answers)
-    assert middle == pytest.approx(0.4)
-    assert bracket == pytest.approx(0.4)
+    assert middle == pytest.approx(0.31)
+    assert bracket == pytest.approx(0.38)
 
 
 def test_flip_point_of_an_overlap_is_the_overlap():

@@ -303,6 +303,7 @@ def test_band_steps_check_both_sides_then_sweep_the_band():
     assert band == 24
     assert [(c, f) for c, f, _, _ in steps] == [(25, 0), (26, 0), (24, 0), (24, 64), (24, 127)]
     assert all(period == 455.0 for _, _, period, _ in steps)
+    assert [cycles for *_, cycles in steps] == [3, 2, 2, 3, 3]
     band, steps = line.band_steps(1, 455.0, (0, 127))
     assert band == 0 and [(c, f) for c, f, _, _ in steps] == [(1, 0), (0, 0), (0, 127)]
 

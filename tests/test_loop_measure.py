@@ -215,3 +215,97 @@ def test_lock_point_and_presets():
     assert loop.lock_point(LineTable(other + rows), 0.5) == (3, 82)
     assert loop.model_latency(1.79) == 3
     assert loop.model_latency(2.4) == 4
+
+
+# step of the input period
+
+def stepped_edges(count=40, step_at=12, period=PERIOD, step=30e-12, delay=500e-12, first=100e-12):
+    """Ref edges whose period steps at ref edge step_at, and the fb edges of a line of fixed delay."""
+    periods = np.where(np.arange(count) < step_at, period, period + step)
+    ref = first + np.concatenate([[0.0], np.cumsum(periods[:-1])])
+    return ref, ref[:-1] + delay
+
+
+@pytest.mark.parametrize("step", [30e-12, -30e-12])
+def test_errors_by_ref_follow_the_step(step):
+    ref, fb = stepped_edges(step=step)
+    fb_times, errors = lm.phase_errors(fb, ref, PERIOD)
+    by_ref = lm.errors_by_ref(ref, fb_times, errors, PERIOD)
+    # the edge entering at ref 12 is the first to meet the longer or shorter period at ref 13
+    assert by_ref[12] == pytest.approx(0.0, abs=1e-15)
+    assert by_ref[13] == pytest.approx(step, abs=1e-15)
+    assert set(range(1, 39)) <= set(by_ref)
+
+
+def test_errors_by_ref_fail_on_a_wrong_pairing():
+    ref, fb = stepped_edges()
+    with pytest.raises(lm.MeasureError):
+        lm.errors_by_ref(ref, fb, np.full(fb.size, 123e-12), PERIOD)
+
+
+def test_comparison_windows_group_ref_edges_by_clock():
+    ref = 100e-12 + PERIOD * np.arange(12)
+    grants = ref + 20e-12
+    # clock edges 75 ps after every fourth ref edge: the decision at that ref edge comes first
+    clock_edges = ref[::4] + 75e-12
+    assert list(lm.comparison_windows(ref, grants, clock_edges)) == [0] * 1 + [1] * 4 + [2] * 4 + [3] * 3
+    # with decisions later than the clock edge the ref edge joins the next window
+    late = lm.comparison_windows(ref, ref + 90e-12, clock_edges)
+    assert list(late) == [1] * 4 + [2] * 4 + [3] * 4
+
+
+def test_comparison_windows_need_decisions():
+    ref = 100e-12 + PERIOD * np.arange(12)
+    with pytest.raises(lm.MeasureError):
+        lm.comparison_windows(ref, [], ref[::4])
+    with pytest.raises(lm.MeasureError):
+        lm.comparison_windows(ref, ref[:3] + 0.6 * PERIOD, ref[::4])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trajectory_gap_takes_the_worst_index(order):
+    transistor = {k: 30.0 - 0.2 * k for k in range(10)}
+    model = {k: 30.0 - 0.2 * k for k in range(10)}
+    model[4] += 2.4 * order
+    model[7] -= 1.2 * order
+    assert lm.trajectory_gap(transistor, model, range(10), 30.0) == pytest.approx(8.0)
+    assert lm.trajectory_gap(transistor, model, range(10), -30.0) == pytest.approx(8.0)
+
+
+def test_trajectory_gap_fails_on_a_missing_edge():
+    transistor = {k: 1.0 for k in range(10)}
+    model = {k: 1.0 for k in range(9)}
+    with pytest.raises(lm.MeasureError):
+        lm.trajectory_gap(transistor, model, range(10), 30.0)
+
+
+@pytest.mark.parametrize("step", [30.0, -30.0])
+def test_share_removed_keeps_the_sign_of_the_step(step):
+    errors = step * (1 - 0.25 * np.arange(16) / 15)
+    assert lm.share_removed(errors, step) == pytest.approx(np.mean(0.25 * np.arange(12, 16) / 15) - np.mean(0.25 * np.arange(4) / 15))
+    # errors that grow away from zero give a negative share
+    assert lm.share_removed(errors[::-1], step) < 0
+    with pytest.raises(lm.MeasureError):
+        lm.share_removed(errors[:5], step)
+
+
+def test_toggling_outputs_counts_each_wave():
+    t, v = clock(100e-12)
+    waves = [v, v, np.zeros_like(v), v[::-1] * 0 + VDD]
+    assert lm.toggling_outputs(t, waves, VDD / 2, 1e-9, 8) == 2
+
+
+def test_number_edges_after_a_messy_start():
+    stimulus = 100e-12 + PERIOD * np.arange(20)
+    edges = np.concatenate([[150e-12, 180e-12, 700e-12], stimulus[3:-1] + 60e-12])
+    kept, first = lm.number_edges(edges, stimulus, 2e-9)
+    assert first == 3
+    assert kept == pytest.approx(stimulus[3:-1] + 60e-12)
+
+
+@pytest.mark.parametrize("drop", [10, 15])
+def test_number_edges_fails_on_a_missing_edge(drop):
+    stimulus = 100e-12 + PERIOD * np.arange(20)
+    edges = np.delete(stimulus[:-1] + 60e-12, drop)
+    with pytest.raises(lm.MeasureError):
+        lm.number_edges(edges, stimulus, 2e-9)
