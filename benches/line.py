@@ -32,6 +32,7 @@ MID_STAGES = (1, 8)
 PROBE_CODES = (0, 15, 30, 45, 60)
 PROBE_CYCLES = 2
 BAND_FINE_CODES = (0, 64, 127)
+LINE_BAND_FINE_CODES = (0, 32, 64, 96, 127)
 BAND_CYCLES = 3
 BAND_BACK = 2
 BAND_START_CYCLES = 2
@@ -536,35 +537,50 @@ def delay_sensitivity(setup, coarse, fine, period_ps=PERIOD_PS, name="line_drift
             "power_mw": average_power(time, current, vdd, last - 2 * period_ps * 1e-12, last) * 1e3}
 
 
-def coarse_sweeps(setup):
-    """Every coarse code at fine 0, and (63, 127).
+def first_lost(rows):
+    """First fine-0 code of a sweep whose edge does not pass the line, or None."""
+    return next((coarse for coarse, fine, delay in rows if fine == 0 and delay is None), None)
 
-    At the slow corner the top coarse codes make a mid-node edge longer than half a 2 GHz period.
-    Every code from the first lost one up is measured at 1 GHz, starting one code lower so that
-    every step is taken between two codes of the same sweep, and (63, 127) at 1 GHz or, where even
-    that is too fast, at 0.5 GHz. Where no code is lost, (63, 127) is left to the caller.
-    Returns the 2 GHz rows, the slow rows, the lost codes and the longest period used.
+
+def coarse_sweeps(setup):
+    """Every coarse code at fine 0, and (63, 127) where a code is lost at 2 GHz.
+
+    The 2 GHz sweep runs in two halves, and the upper half only where the lower one loses no
+    code, because at the slow corner the codes above 30 or so make a mid-node edge longer than
+    half a 2 GHz period. Every code from the first lost one up is measured at 1 GHz, starting
+    one code lower so that every step is taken between two codes of the same sweep, and
+    (63, 127) at 1 GHz or, where even that is too fast, at 0.5 GHz. Where no code is lost,
+    (63, 127) is left to the caller. Returns the sweeps (lists of (coarse, fine, delay)), the
+    first code lost at 2 GHz and the longest period used.
     """
-    coarse_rows, _ = sweep(setup, "line_coarse", [(coarse, 0) for coarse in range(64)], COARSE_CYCLES)
-    lost = [coarse for coarse, _, delay in coarse_rows if delay is None]
-    slow_rows, max_period = [], PERIOD_PS
-    if lost:
-        coarse_rows = [row for row in coarse_rows if row[0] < lost[0]]
-        slow_codes = [(coarse, 0) for coarse in range(max(lost[0] - 1, 0), 64)] + [(63, 127)]
+    half = [(coarse, 0) for coarse in range(32)]
+    sweeps = [sweep(setup, "line_coarse", half, COARSE_CYCLES)[0]]
+    lost = first_lost(sweeps[0])
+    if lost is None:
+        upper = [(coarse, 0) for coarse in range(31, 64)]
+        sweeps.append(sweep(setup, "line_coarse_upper", upper, COARSE_CYCLES)[0])
+        lost = first_lost(sweeps[1])
+    max_period = PERIOD_PS
+    if lost is not None:
+        slow_codes = [(coarse, 0) for coarse in range(max(lost - 1, 0), 64)] + [(63, 127)]
         slow_rows, _ = sweep(setup, "line_slow", slow_codes, COARSE_CYCLES, SLOW_PERIOD_PS)
         max_period = SLOW_PERIOD_PS
         if slow_rows[-1][2] is None:
             slowest, _ = sweep(setup, "line_slowest", [(63, 127)], COARSE_CYCLES, SLOWEST_PERIOD_PS)
             slow_rows[-1] = passed(slowest, "line_slowest")[0]
             max_period = SLOWEST_PERIOD_PS
-        passed(slow_rows, "line_slow")
-    return coarse_rows, slow_rows, lost, max_period
+        sweeps.append(passed(slow_rows, "line_slow"))
+    return sweeps, lost, max_period
 
 
-def coarse_curve(coarse_rows, slow_rows, lost):
-    """(coarse, delay) at fine 0 for every code, 2 GHz where it passes."""
-    fast = [(coarse, delay) for coarse, _, delay in coarse_rows]
-    return fast + [(coarse, delay) for coarse, fine, delay in slow_rows if fine == 0 and lost and coarse >= lost[0]]
+def coarse_curve(sweeps):
+    """(coarse, delay) at fine 0 for every measured code, from the first sweep that passes it."""
+    curve = {}
+    for rows in sweeps:
+        for coarse, fine, delay in rows:
+            if fine == 0 and delay is not None:
+                curve.setdefault(coarse, delay)
+    return sorted(curve.items())
 
 
 def characterise(setup):
@@ -572,10 +588,9 @@ def characterise(setup):
     lock band, and fine 127 at coarse 0, at both neighbours of the lock band and at coarse 63.
     Writes line_codes.csv in the run folder and returns the rows as (coarse, fine, delay_ps).
     This is the tuning-curve sweep (make tuning), about 10 CPU minutes a corner."""
-    coarse_rows, slow_rows, lost, max_period = coarse_sweeps(setup)
+    sweeps, lost, max_period = coarse_sweeps(setup)
     characterise.max_period = max_period
-    fast = [(coarse, delay) for coarse, _, delay in coarse_rows]
-    band = lock_band(coarse_curve(coarse_rows, slow_rows, lost))
+    band = lock_band(coarse_curve(sweeps))
 
     # codes after a coarse jump are held twice, and the second window counts
     codes = [(band, fine) for fine in FINE_CODES]
@@ -585,13 +600,13 @@ def characterise(setup):
     fine_rows, record = sweep(setup, "line_fine", codes, FINE_CYCLES)
     passed(fine_rows, "line_fine")
 
-    table = {(coarse, 0): delay for coarse, delay in fast}
-    table.update({(c, f): d for c, f, d in slow_rows if (c, f) not in table})
+    table = {(coarse, 0): delay for coarse, delay in coarse_curve(sweeps)}
+    table.update({(63, 127): d for c, f, d in sweeps[-1] if (c, f) == (63, 127)})
     table.update({(c, f): d for c, f, d in fine_rows})
     with open(setup.folder / "line_codes.csv", "w", newline="") as file:
         file.write(f"# line delay tap 0 to tap 8 at {setup.corner}, transistors, benches/line.py --tuning\n")
         if lost:
-            file.write(f"# coarse {lost[0]} to 63 at 1 GHz, (63, 127) at {1e3 / max_period:g} GHz, "
+            file.write(f"# coarse {lost} to 63 at 1 GHz, (63, 127) at {1e3 / max_period:g} GHz, "
                        "every other code at 2 GHz\n")
         writer = csv.writer(file)
         writer.writerow(["coarse", "fine", "delay_ps"])
@@ -599,7 +614,7 @@ def characterise(setup):
             writer.writerow([coarse, fine, f"{delay:.3f}"])
     characterise.record = record
     characterise.band = band
-    characterise.sweeps = (coarse_rows, slow_rows)
+    characterise.sweeps = sweeps
     characterise.lost = lost
     return [(coarse, fine, delay) for (coarse, fine), delay in sorted(table.items())]
 
@@ -670,19 +685,19 @@ def bench_figures(sweeps, band, curve, delay_max):
 def bench(setup):
     """The line bench's own figures: delay at both ends, coarse steps, the fine range at the 2 GHz
     band, and the drift sensitivity at the 2 GHz lock codes."""
-    coarse_rows, slow_rows, lost, max_period = coarse_sweeps(setup)
-    band = lock_band(coarse_curve(coarse_rows, slow_rows, lost))
+    sweeps, lost, max_period = coarse_sweeps(setup)
+    band = lock_band(coarse_curve(sweeps))
 
     # (63, 127) after a coarse jump is held for two windows, and the second one counts
-    steps = [(band, fine, PERIOD_PS, BAND_CYCLES) for fine in BAND_FINE_CODES]
-    if not lost:
+    steps = [(band, fine, PERIOD_PS, BAND_CYCLES) for fine in LINE_BAND_FINE_CODES]
+    if lost is None:
         steps += [(63, 127, PERIOD_PS, BAND_CYCLES)] * 2
     rows, _ = sweep_steps(setup, "line_band", steps, start_cycles=BAND_START_CYCLES)
     passed([(c, f, d) for c, f, _, d in rows], "line_band")
-    curve = [(fine, delay) for coarse, fine, _, delay in rows[:len(BAND_FINE_CODES)]]
-    delay_max = rows[-1][3] if not lost else slow_rows[-1][2]
+    curve = [(fine, delay) for coarse, fine, _, delay in rows[:len(LINE_BAND_FINE_CODES)]]
+    delay_max = rows[-1][3] if lost is None else sweeps[-1][-1][2]
 
-    result = bench_figures((coarse_rows, slow_rows), band, curve, delay_max)
+    result = bench_figures(sweeps, band, curve, delay_max)
     fine = lock_fine(curve, PERIOD_PS)
     drift = delay_sensitivity(setup, band, fine)
     result.update({
@@ -691,7 +706,7 @@ def bench(setup):
         "delay_vdd_ps_per_mv": drift["ps_per_mv"],
         "delay_temp_ps_per_c": drift["ps_per_c"],
         "line_power_mw": drift["power_mw"],
-        "coarse_codes_at_1ghz": 64 - lost[0] if lost else 0,
+        "coarse_codes_at_1ghz": 64 - lost if lost is not None else 0,
         "delay_max_period_ps": max_period,
     })
     return result

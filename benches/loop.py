@@ -322,17 +322,26 @@ def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windo
     the windows simulated, and the fine code that the line saw in each window.
     """
     from model import cacsam_model as model
+    from model.cacsam_logic import LogicMirror
+
+    def snap(delay):
+        return model.snap_word(model.snapshot(delay, PERIOD_PS))
+
+    # the wrapper's boot: PRESET and CONTROL written, then one edge loads the preset into tracking
+    logic = LogicMirror()
+    logic.preset_enable = True
+    logic.preset_coarse, logic.preset_fine = coarse, preset_fine
+    delay = table.delay_ps(coarse, preset_fine)
+    logic.clock(False, False, snap(delay))
 
     extra = model.extra_cycles(latency)
-    logic = model.LoopLogic(coarse, preset_fine)
     applied = [preset_fine] * (extra + 1)
     flags = (False, False)
-    delay = table.delay_ps(coarse, preset_fine)
-    taps = model.snapshot(delay, PERIOD_PS)
+    taps = snap(delay)
     errors, line_codes = {}, {}
     for window in range(first_window, int(np.max(windows)) + 1):
         line_fine = applied[-1 - extra]
-        delay = table.delay_ps(coarse, line_fine)
+        delay = table.delay_ps(logic.coarse, line_fine)
         early = late = False
         for index in np.nonzero(windows == window)[0]:
             if index == 0:
@@ -342,7 +351,7 @@ def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windo
             early |= delay - periods_ps[index] < offset_ps
         line_codes[window] = line_fine
         logic.clock(flags[0], flags[1], taps)
-        flags, taps = (early, late), model.snapshot(delay, PERIOD_PS)
+        flags, taps = (early, late), snap(delay)
         applied.append(logic.fine)
     return errors, line_codes
 

@@ -346,3 +346,12 @@ def test_bench_figures_need_both_ends_of_the_fine_curve():
     rows, sweeps = code_table(20.0, 20.0)
     with pytest.raises(line.MeasureError):
         line.bench_figures(sweeps, 10, [(0, 480.0), (64, 500.0)], 1500.0)
+
+
+def test_coarse_curve_takes_each_code_from_the_first_sweep_that_passes_it():
+    fast = [(0, 0, 300.0), (1, 0, 320.0), (2, 0, None), (3, 0, None)]
+    slow = [(1, 0, 315.0), (2, 0, 345.0), (3, 0, 362.0), (3, 127, 400.0)]
+    assert line.coarse_curve([fast, slow]) == [(0, 300.0), (1, 320.0), (2, 345.0), (3, 362.0)]
+    assert line.coarse_curve([slow, fast])[1] == (1, 315.0)
+    assert line.first_lost(fast) == 2
+    assert line.first_lost(slow) is None
