@@ -1,11 +1,10 @@
 `timescale 1ps / 1ps
 
-// Loop logic of the DLL on clk_logic. Retimed early/late decisions drive the ALGC
-// and fine-code integrator, the fine code goes out as header thermometer lines, and
-// the outputs open once the lock detector sees a quiet loop and the right sampler
-// pattern. A reset gates the outputs at once but moves the codes to their presets
-// only four cycles later, when every output gate has closed, and the first decision
-// after a reset is dropped.
+// Logic of the DLL. The loop runs on clk_logic: the sequencer starts it from minimum
+// delay, the loop filter turns retimed decisions into the fine code, and the lock
+// detector opens the outputs or asks for a new search. The registers and the
+// reference monitor run on clk_hk, and a loss of reference gates the outputs from
+// clk_hk directly because clk_logic stops with the reference.
 module cacsam_logic #(
     parameter int unsigned THRESHOLD_KI2   = 244,
     parameter int unsigned THRESHOLD_KI1   = 232,
@@ -14,73 +13,174 @@ module cacsam_logic #(
     parameter int unsigned THRESHOLD_KI1_8 = 96,
     parameter int unsigned LOCK_CYCLES     = 32,
     parameter int unsigned LOCK_LIMIT      = 96,
-    parameter bit          CHECK_PATTERN   = 1'b1
+    parameter int unsigned WRONG_CYCLES    = 4,
+    parameter int unsigned END_CYCLES      = 64,
+    parameter int unsigned LOCK_TIMEOUT    = 1024,
+    parameter int unsigned SEARCH_WAIT     = 8,
+    parameter int unsigned STEP_BACK       = 2,
+    parameter int unsigned CARRY_MARGIN    = 8,
+    parameter int unsigned CARRY_CYCLES    = 32,
+    parameter int unsigned CARRY_MOVE_UP   = 16,
+    parameter int unsigned CARRY_MOVE_DOWN = 48,
+    parameter int unsigned LEARN_CYCLES    = 128
 ) (
-    input  logic              clk_logic,
-    input  logic              rst_n,
-    input  logic              early,
-    input  logic              late,
-    input  logic        [8:1] snap,
-    input  logic        [5:0] preset_coarse,
-    input  logic        [6:0] preset_fine,
-    output logic        [5:0] coarse,
-    output logic        [6:0] fine,
-    output logic        [7:1] m,
-    output logic       [15:1] u,
-    output logic        [8:1] oe,
-    output logic              locked,
-    output logic signed [9:0] a2,
-    output logic        [2:0] ki_index
+    input  logic        clk_logic,
+    input  logic        clk_hk,
+    input  logic        rst_n,
+    input  logic        early,
+    input  logic        late,
+    input  logic [8:1]  snap,
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+    output logic [5:0]  coarse,
+    output logic [7:1]  m,
+    output logic [15:1] u,
+    output logic [8:1]  oe,
+    output logic        locked
 );
 
-    logic [1:0] reset_sync;
-    logic       reset_n;
-    logic [3:0] closing;
-    logic       gates_closed;
-    logic       load;
-    logic       running;
-    logic       decision_seen;
-    logic       early_kept;
-    logic       late_kept;
-    logic [6:0] fine_next;
+    logic              reset_logic_n;
+    logic              reset_hk_n;
+    logic              lost_hk;
+    logic              lost_logic;
 
-    // asynchronous assert, synchronous release
-    always_ff @(posedge clk_logic or negedge rst_n) begin
-        if (!rst_n) reset_sync <= 2'b00;
-        else reset_sync <= {reset_sync[0], 1'b1};
-    end
+    logic              enable;
+    logic              hold;
+    logic              bypass;
+    logic              preset_enable;
+    logic              restart;
+    logic        [5:0] manual_coarse;
+    logic        [6:0] manual_fine;
+    logic        [5:0] preset_coarse;
+    logic        [6:0] preset_fine;
+    logic        [7:0] oe_mask;
 
-    assign reset_n = reset_sync[1];
+    logic        [3:0] state;
+    logic        [8:1] oe_logic;
+    logic              run;
+    logic              clear;
+    logic              load;
+    logic              seek;
+    logic        [6:0] target;
+    logic              early_kept;
+    logic              late_kept;
+    logic              track;
+    logic              freeze;
+    logic        [5:0] events;
+    logic        [6:0] fine;
+    logic        [6:0] fine_next;
+    logic signed [9:0] a2;
+    logic        [2:0] ki_index;
+    logic              locked_logic;
+    logic              wrong_pattern;
+    logic              end_stop;
+    logic              lock_timeout;
 
-    // This register has no reset because it must count clock edges while the reset
-    // is held. Its first stage can see running fall at any time, which only shifts
-    // the count by one cycle.
-    always_ff @(posedge clk_logic) begin
-        if (running) closing <= '0;
-        else closing <= {closing[2:0], 1'b1};
-    end
+    cacsam_reset_sync logic_reset_sync (
+        .clk    (clk_logic),
+        .rst_n  (rst_n),
+        .reset_n(reset_logic_n)
+    );
 
-    assign gates_closed = closing[3];
-    assign load = !running && gates_closed;
+    cacsam_reset_sync hk_reset_sync (
+        .clk    (clk_hk),
+        .rst_n  (rst_n),
+        .reset_n(reset_hk_n)
+    );
 
-    always_ff @(posedge clk_logic or negedge reset_n) begin
-        if (!reset_n) running <= 1'b0;
-        else if (gates_closed) running <= 1'b1;
-    end
+    cacsam_ref_monitor monitor (
+        .clk_hk       (clk_hk),
+        .reset_hk_n   (reset_hk_n),
+        .clk_logic    (clk_logic),
+        .reset_logic_n(reset_logic_n),
+        .lost_hk      (lost_hk),
+        .lost_logic   (lost_logic)
+    );
 
-    // drop the first decision after reset
-    always_ff @(posedge clk_logic or negedge reset_n) begin
-        if (!reset_n) decision_seen <= 1'b0;
-        else if (running && (early || late)) decision_seen <= 1'b1;
-    end
+    cacsam_regs regs (
+        .clk_hk        (clk_hk),
+        .reset_hk_n    (reset_hk_n),
+        .clk_logic     (clk_logic),
+        .reset_logic_n (reset_logic_n),
+        .psel          (psel),
+        .penable       (penable),
+        .pwrite        (pwrite),
+        .paddr         (paddr),
+        .pwdata        (pwdata),
+        .prdata        (prdata),
+        .pready        (pready),
+        .pslverr       (pslverr),
+        .reference_lost(lost_hk),
+        .enable        (enable),
+        .hold          (hold),
+        .bypass        (bypass),
+        .preset_enable (preset_enable),
+        .restart       (restart),
+        .manual_coarse (manual_coarse),
+        .manual_fine   (manual_fine),
+        .preset_coarse (preset_coarse),
+        .preset_fine   (preset_fine),
+        .oe_mask       (oe_mask),
+        .locked        (locked_logic),
+        .too_fast      (state == 4'd4),
+        .too_slow      (state == 4'd5),
+        .outputs_open  (|oe_logic),
+        .state         (state),
+        .coarse        (coarse),
+        .fine          (fine),
+        .events        (events)
+    );
 
-    assign early_kept = early && decision_seen;
-    assign late_kept = late && decision_seen;
-
-    // coarse code, moved only while gated
-    always_ff @(posedge clk_logic) begin
-        if (load) coarse <= preset_coarse;
-    end
+    cacsam_sequencer #(
+        .SEARCH_WAIT    (SEARCH_WAIT),
+        .STEP_BACK      (STEP_BACK),
+        .CARRY_MARGIN   (CARRY_MARGIN),
+        .CARRY_CYCLES   (CARRY_CYCLES),
+        .CARRY_MOVE_UP  (CARRY_MOVE_UP),
+        .CARRY_MOVE_DOWN(CARRY_MOVE_DOWN),
+        .LEARN_CYCLES   (LEARN_CYCLES)
+    ) sequencer (
+        .clk           (clk_logic),
+        .rst_n         (reset_logic_n),
+        .enable        (enable),
+        .hold          (hold),
+        .bypass        (bypass),
+        .preset_enable (preset_enable),
+        .restart       (restart),
+        .manual_coarse (manual_coarse),
+        .manual_fine   (manual_fine),
+        .preset_coarse (preset_coarse),
+        .preset_fine   (preset_fine),
+        .oe_mask       (oe_mask),
+        .reference_lost(lost_logic),
+        .early         (early),
+        .late          (late),
+        .snap          (snap),
+        .fine          (fine),
+        .locked        (locked_logic),
+        .wrong_pattern (wrong_pattern),
+        .end_stop      (end_stop),
+        .lock_timeout  (lock_timeout),
+        .state         (state),
+        .coarse        (coarse),
+        .oe            (oe_logic),
+        .run           (run),
+        .clear         (clear),
+        .load          (load),
+        .seek          (seek),
+        .target        (target),
+        .early_kept    (early_kept),
+        .late_kept     (late_kept),
+        .track         (track),
+        .freeze        (freeze),
+        .events        (events)
+    );
 
     // A flag that the retimer sets after one clk_logic edge changes the accumulator,
     // the fine code and the m/u lines at the next edge, one cycle later.
@@ -92,11 +192,13 @@ module cacsam_logic #(
         .THRESHOLD_KI1_8(THRESHOLD_KI1_8)
     ) filter (
         .clk      (clk_logic),
-        .rst_n    (reset_n),
-        .run      (running),
+        .rst_n    (reset_logic_n),
+        .run      (run),
+        .clear    (clear),
         .load     (load),
-        .load_fine(preset_fine),
-        .slew     (|oe),
+        .seek     (seek),
+        .load_fine(target),
+        .slew     (|oe_logic),
         .early    (early_kept),
         .late     (late_kept),
         .fine     (fine),
@@ -113,22 +215,32 @@ module cacsam_logic #(
     );
 
     cacsam_lock_detect #(
-        .LOCK_CYCLES  (LOCK_CYCLES),
-        .LOCK_LIMIT   (LOCK_LIMIT),
-        .CHECK_PATTERN(CHECK_PATTERN)
+        .LOCK_CYCLES (LOCK_CYCLES),
+        .LOCK_LIMIT  (LOCK_LIMIT),
+        .WRONG_CYCLES(WRONG_CYCLES),
+        .END_CYCLES  (END_CYCLES),
+        .LOCK_TIMEOUT(LOCK_TIMEOUT)
     ) lock_detect (
-        .clk   (clk_logic),
-        .rst_n (reset_n),
-        .run   (running),
-        .a2    (a2),
-        .snap  (snap),
-        .locked(locked)
+        .clk          (clk_logic),
+        .rst_n        (reset_logic_n),
+        .track        (track),
+        .freeze       (freeze),
+        .a2           (a2),
+        .snap         (snap),
+        .coarse       (coarse),
+        .fine         (fine),
+        .locked       (locked_logic),
+        .wrong_pattern(wrong_pattern),
+        .end_stop     (end_stop),
+        .lock_timeout (lock_timeout)
     );
 
-    // output enables
-    always_ff @(posedge clk_logic or negedge reset_n) begin
-        if (!reset_n) oe <= '0;
-        else oe <= {8{locked}};
-    end
+    // Both pins are gated from clk_hk as well, since clk_logic cannot close them once
+    // the reference has stopped.
+    assign oe = oe_logic & ~{8{lost_hk}};
+    assign locked = locked_logic && !lost_hk;
+
+    logic unused;
+    assign unused = ^ki_index;
 
 endmodule

@@ -8,6 +8,8 @@
 // threshold down to 1/16 once they alternate. The applied code follows the
 // accumulator in the same cycle, directly while the outputs are gated and by one step
 // a cycle otherwise, so a decision reaches the fine code one edge after it arrives.
+// The sequencer can clear the ALGC, load a code, or make the code seek a target one
+// step a cycle.
 module cacsam_loop_filter #(
     // abs(a2) thresholds in units of 1/256, for KI = 2, 1, 1/2, 1/4 and 1/8
     parameter int unsigned THRESHOLD_KI2   = 244,
@@ -19,7 +21,9 @@ module cacsam_loop_filter #(
     input  logic              clk,
     input  logic              rst_n,
     input  logic              run,
+    input  logic              clear,
     input  logic              load,
+    input  logic              seek,
     input  logic        [6:0] load_fine,
     input  logic              slew,
     input  logic              early,
@@ -62,7 +66,7 @@ module cacsam_loop_filter #(
         if (!rst_n) begin
             a1 <= '0;
             a2 <= '0;
-        end else if (load) begin
+        end else if (clear) begin
             a1 <= '0;
             a2 <= '0;
         end else if (run) begin
@@ -73,7 +77,7 @@ module cacsam_loop_filter #(
 
     // Gain from abs(a2). The index is registered beside a2, from a2's next value,
     // to keep the comparators out of the path to the thermometer lines.
-    assign a2_next = (load || !run) ? (load ? 10'sd0 : a2) : 10'(11'(a2) + a2_delta);
+    assign a2_next = clear ? 10'sd0 : run ? 10'(11'(a2) + a2_delta) : a2;
     assign magnitude = a2_next[9] ? 9'(-a2_next) : 9'(a2_next);
 
     always_comb begin
@@ -114,6 +118,7 @@ module cacsam_loop_filter #(
     // code at once while an early one needs 64 / step decisions to raise it.
     always_ff @(posedge clk) begin
         if (load) accumulator <= {load_fine, {FRACTION{1'b0}}};
+        else if (seek) accumulator <= {fine_next, {FRACTION{1'b0}}};
         else if (run) accumulator <= accumulator_next;
     end
 
@@ -123,7 +128,10 @@ module cacsam_loop_filter #(
     always_comb begin
         fine_next = fine;
         if (load) fine_next = load_fine;
-        else if (run) begin
+        else if (seek) begin
+            if (load_fine > fine) fine_next = fine + 7'd1;
+            else if (load_fine < fine) fine_next = fine - 7'd1;
+        end else if (run) begin
             if (!slew) fine_next = integer_part;
             else if (integer_part > fine) fine_next = fine + 7'd1;
             else if (integer_part < fine) fine_next = fine - 7'd1;

@@ -10,8 +10,7 @@ from cocotb_tools.runner import get_runner
 from model import cacsam_model as model
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / name for name in
-           ("cacsam_loop_filter.sv", "cacsam_therm.sv", "cacsam_lock_detect.sv", "cacsam_logic.sv")]
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 _runs = itertools.count()
 
 
@@ -26,7 +25,7 @@ def settle(table_csv, offset_ps, period_ps, preset_coarse, preset_fine, max_cycl
 
     phase_error_ps is the absolute mean phase error in lock, and the trajectory holds
     the RTL run. The cocotb test fails, and so does this call, when the RTL's codes
-    differ from the model's in any cycle. With checks, it also fails without a held
+    differ from its bit-exact mirror (model/cacsam_logic.py) in any cycle. With checks, it also fails without a held
     lock or when the first correction has the wrong sign.
     """
     table = model.LineTable.from_csv(table_csv)

@@ -11,18 +11,51 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import cacsam_logic as logic_model  # noqa: E402
 from model import cacsam_model as model  # noqa: E402
 
 CLOCK_PS = 2000
+HK_CLOCK_PS = 20000
 RESET_CYCLES = 8
-START_CYCLES = 16
-MIRRORED = ("fine", "coarse", "line_fine", "locked", "ki_index", "a2", "oe")
+START_CYCLES = 400
+CONFIG = ("enable", "hold", "bypass", "preset_enable", "restart", "manual_coarse", "manual_fine",
+          "preset_coarse", "preset_fine", "oe_mask")
 
 
 def read_state(dut):
-    return {"fine": int(dut.fine.value), "coarse": int(dut.coarse.value), "locked": int(dut.locked.value),
-            "ki_index": int(dut.ki_index.value), "a2": dut.a2.value.to_signed(),
+    return {"fine": int(dut.filter.fine.value), "coarse": int(dut.coarse.value), "locked": int(dut.locked.value),
+            "ki_index": int(dut.filter.ki_index.value), "a2": dut.filter.a2.value.to_signed(),
             "oe": int(dut.oe.value != 0)}
+
+
+def mirror_state(mirror):
+    return {"fine": mirror.fine, "coarse": mirror.coarse, "locked": int(mirror.locked),
+            "ki_index": mirror.ki_index, "a2": mirror.a2, "oe": int(mirror.oe != 0)}
+
+
+def follow_config(dut, mirror):
+    """The configuration that clk_logic sees after the register handshake."""
+    for name in CONFIG:
+        setattr(mirror, name, int(getattr(dut.regs, name).value))
+    mirror.reference_lost = int(dut.lost_logic.value)
+
+
+async def apb_write(dut, address, data):
+    await FallingEdge(dut.clk_hk)
+    dut.psel.value, dut.pwrite.value, dut.penable.value = 1, 1, 0
+    dut.paddr.value, dut.pwdata.value = address, data
+    await RisingEdge(dut.clk_hk)
+    await FallingEdge(dut.clk_hk)
+    dut.penable.value = 1
+    await RisingEdge(dut.clk_hk)
+    await FallingEdge(dut.clk_hk)
+    dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+
+
+async def load_preset(dut, coarse, fine):
+    """PRESET, then CONTROL with enable, preset_enable and restart."""
+    await apb_write(dut, 0x0C, coarse | fine << 8)
+    await apb_write(dut, 0x04, 0b1_1001)
 
 
 def drive(dut, flags, taps):
@@ -40,26 +73,37 @@ async def settle_run(dut):
     preset_coarse, preset_fine = config["preset_coarse"], config["preset_fine"]
     extra = model.extra_cycles(config["latency"])
 
-    # reset with every input driven
+    # reset with every input driven, then the preset codes over APB
     taps = model.snapshot(plant.table.delay_ps(preset_coarse, preset_fine), config["period_ps"])
     dut.rst_n.value = 0
-    dut.preset_coarse.value = preset_coarse
-    dut.preset_fine.value = preset_fine
+    dut.psel.value, dut.penable.value, dut.pwrite.value, dut.paddr.value, dut.pwdata.value = 0, 0, 0, 0, 0
     drive(dut, (False, False), taps)
     cocotb.start_soon(Clock(dut.clk_logic, CLOCK_PS, unit="ps").start())
+    cocotb.start_soon(Clock(dut.clk_hk, HK_CLOCK_PS, unit="ps").start())
     for _ in range(RESET_CYCLES):
         await FallingEdge(dut.clk_logic)
     dut.rst_n.value = 1
+    cocotb.start_soon(load_preset(dut, preset_coarse, preset_fine))
 
-    # cycle 0 follows the edge that starts the loop
+    # The mirror follows from the first edge out of reset. Cycle 0 follows the edge that
+    # starts tracking from the preset codes.
+    mirror = logic_model.LogicMirror(logic_model.Parameters(**{
+        f"threshold_{key}": value for key, value in vars(thresholds).items()}))
     for _ in range(START_CYCLES):
+        await FallingEdge(dut.clk_logic)
+        running = int(dut.reset_logic_n.value)
+        follow_config(dut, mirror)
         await RisingEdge(dut.clk_logic)
         await ReadOnly()
-        if int(dut.running.value):
+        if running:
+            mirror.clock(False, False, model.snap_word(taps))
+        if mirror.state == logic_model.TRACK:
             break
     else:
-        raise AssertionError(f"the loop did not start within {START_CYCLES} cycles of reset")
+        raise AssertionError(f"tracking from the preset did not start within {START_CYCLES} cycles of reset")
     state = read_state(dut)
+    follow_config(dut, mirror)
+    mismatched = set()
 
     applied = [preset_fine] * (extra + 1)
     flags = (False, False)
@@ -76,16 +120,20 @@ async def settle_run(dut):
         await ReadOnly()
         state = read_state(dut)
         await FallingEdge(dut.clk_logic)
+        mirror.clock(flags[0], flags[1], model.snap_word(taps))
+        mismatched |= {key for key, value in mirror_state(mirror).items() if state[key] != value}
         flags, taps = (early, late), next_taps
         drive(dut, flags, taps)
+        follow_config(dut, mirror)
         applied.append(state["fine"])
 
-    # the same run on the model's mirror of the logic
+    # The RTL is held to its bit-exact mirror, stepped beside it on the same flags, and
+    # the figures of the model's own run are reported beside the RTL's.
     result = model.summarize(trace, phase, config["period_ps"])
     reference = model.simulate(plant.table, config["period_ps"], config["offset_ps"], preset_coarse, preset_fine,
                                config["cycles"], latency=config["latency"], jitter_ps=config["jitter_ps"],
                                seed=config["seed"], thresholds=thresholds, sign=config.get("sign", 1))
-    mismatched = [key for key in MIRRORED if not np.array_equal(result.trajectory[key], reference.trajectory[key])]
+    mismatched = sorted(mismatched)
     Path(config["result"]).write_text(json.dumps({
         "locked": result.locked, "lock_time_ns": result.lock_time_ns,
         "phase_error_ps": result.phase_error_ps, "dither_codes_pp": result.dither_codes_pp,

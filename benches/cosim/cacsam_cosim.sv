@@ -4,11 +4,18 @@
 module cacsam_cosim #(
     parameter int unsigned PRESET_COARSE = 0,
     parameter int unsigned PRESET_FINE   = 64,
-    // Boot edges run the logic's reset and preset load on a clock of our own in the first
-    // few hundred ps, so a short transistor run starts already tracking from the presets.
-    // With 0 the logic sees the divider's clock and the reset pin from time zero.
+    // This wrapper loads a state for the bench. Boot edges run the logic's reset, the
+    // PRESET and CONTROL writes over APB and the restart into tracking on a clock of our
+    // own, for at least BOOT_EDGES edges and until the sequencer tracks from the presets,
+    // so a short transistor run starts already tracking. With 0 the logic sees the
+    // divider's clock and the reset pin from time zero.
     parameter int unsigned BOOT_EDGES    = 6,
-    parameter int unsigned BOOT_PERIOD   = 40,
+    parameter int unsigned BOOT_PERIOD   = 20,
+    parameter int unsigned BOOT_LIMIT    = 200,
+    // clk_hk runs this many times slower than the boot clock, because the reference
+    // monitor's handshake must return within three clk_hk cycles
+    parameter int unsigned BOOT_HK_RATIO = 6,
+    parameter int unsigned HK_PERIOD     = 20000,
     // Hold every output enable open, as in lock, for runs shorter than the lock window
     parameter bit          OE_OPEN       = 1'b0,
     // Keep early and late from the logic until this time (ps), so a run can hold a known error first
@@ -27,27 +34,75 @@ module cacsam_cosim #(
     output logic        locked
 );
 
-    logic       boot_clock = 1'b0;
-    logic       boot_reset_n = 1'b1;
-    logic       boot_done = 1'b0;
-    logic       use_divider = 1'b0;
-    logic       decisions_open = 1'b0;
-    logic       clock;
-    logic [8:1] logic_oe;
+    localparam logic [3:0] TRACK = 4'd3;
 
-    // start-up clock
+    logic        boot_clock = 1'b0;
+    logic        boot_hk_clock = 1'b0;
+    logic        boot_reset_n = 1'b1;
+    logic        boot_done = 1'b0;
+    logic        hk_clock = 1'b0;
+    logic        use_divider = 1'b0;
+    logic        decisions_open = 1'b0;
+    logic        clock;
+    logic [8:1]  logic_oe;
+    logic        psel = 1'b0;
+    logic        penable = 1'b0;
+    logic        pwrite = 1'b0;
+    logic [7:0]  paddr = 8'h00;
+    logic [31:0] pwdata = 32'h0;
+
+    task automatic boot_edge();
+        #(BOOT_PERIOD / 2) boot_clock = 1'b1;
+        #(BOOT_PERIOD / 2) boot_clock = 1'b0;
+    endtask
+
+    // one clk_hk cycle of the boot, rising with the first boot edge
+    task automatic boot_hk_edge();
+        for (int k = 0; k < BOOT_HK_RATIO; k++) begin
+            #(BOOT_PERIOD / 2) boot_clock = 1'b1;
+            if (k == 0) boot_hk_clock = 1'b1;
+            if (k == BOOT_HK_RATIO / 2) boot_hk_clock = 1'b0;
+            #(BOOT_PERIOD / 2) boot_clock = 1'b0;
+        end
+    endtask
+
+    task automatic boot_write(input logic [7:0] address, input logic [31:0] data);
+        psel = 1'b1;
+        pwrite = 1'b1;
+        paddr = address;
+        pwdata = data;
+        boot_hk_edge();
+        penable = 1'b1;
+        boot_hk_edge();
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
+    endtask
+
+    // start-up clock, PRESET and CONTROL (enable, preset_enable, restart)
     initial begin
         // A reset asserted by the initialiser would make no negedge, so pulse it here
         if (BOOT_EDGES > 0) begin
             #1 boot_reset_n = 1'b0;
             #(BOOT_PERIOD / 4) boot_reset_n = 1'b1;
-            repeat (BOOT_EDGES) begin
-                #(BOOT_PERIOD / 2) boot_clock = 1'b1;
-                #(BOOT_PERIOD / 2) boot_clock = 1'b0;
+            repeat (2) boot_hk_edge();
+            boot_write(8'h0C, 32'(PRESET_COARSE) | 32'(PRESET_FINE) << 8);
+            boot_write(8'h04, 32'h19);
+            for (int edge_count = 6 * BOOT_HK_RATIO; edge_count < BOOT_LIMIT; edge_count++) begin
+                if (edge_count >= BOOT_EDGES && core.state == TRACK && core.coarse == 6'(PRESET_COARSE)
+                    && boot_hk_clock == 1'b0) break;
+                boot_hk_edge();
             end
+            if (core.state != TRACK) $display("error: the logic did not reach tracking in the boot");
         end
         boot_reset_n = 1'b1;
         boot_done = 1'b1;
+    end
+
+    // housekeeping clock after the boot
+    always begin
+        wait (boot_done);
+        #(HK_PERIOD / 2) hk_clock = !hk_clock;
     end
 
     initial #(HOLD_PS) decisions_open = 1'b1;
@@ -60,23 +115,28 @@ module cacsam_cosim #(
     assign clock = use_divider ? clk_logic : boot_clock;
 
     cacsam_logic core (
-        .clk_logic    (clock),
-        .rst_n        (use_divider ? rst_n : boot_reset_n),
-        .early        (use_divider && decisions_open && early),
-        .late         (use_divider && decisions_open && late),
-        .snap         (snap),
-        .preset_coarse(6'(PRESET_COARSE)),
-        .preset_fine  (7'(PRESET_FINE)),
-        .coarse       (coarse),
-        .fine         (fine),
-        .m            (m),
-        .u            (u),
-        .oe           (logic_oe),
-        .locked       (locked),
-        .a2           (),
-        .ki_index     ()
+        .clk_logic(clock),
+        .clk_hk   (boot_done ? hk_clock : boot_hk_clock),
+        .rst_n    (use_divider ? rst_n : boot_reset_n),
+        .early    (use_divider && decisions_open && early),
+        .late     (use_divider && decisions_open && late),
+        .snap     (snap),
+        .psel     (psel),
+        .penable  (penable),
+        .pwrite   (pwrite),
+        .paddr    (paddr),
+        .pwdata   (pwdata),
+        .prdata   (),
+        .pready   (),
+        .pslverr  (),
+        .coarse   (coarse),
+        .m        (m),
+        .u        (u),
+        .oe       (logic_oe),
+        .locked   (locked)
     );
 
+    assign fine = core.filter.fine;
     assign oe = OE_OPEN ? '1 : logic_oe;
 
 endmodule

@@ -1,25 +1,30 @@
 `timescale 1ps / 1ps
 
-// Reset test of cacsam_logic: no unknown output, gates first, codes four cycles later
+// Reset test of cacsam_logic on both clocks: no unknown output, gates first, codes four cycles later
 module cacsam_logic_reset_tb;
 
     localparam int PERIOD = 2000;
+    localparam int HK_PERIOD = 20000;
 
-    logic              clk_logic = 1'b0;
-    logic              rst_n = 1'b0;
-    logic              early = 1'b0;
-    logic              late = 1'b0;
-    logic        [8:1] snap = 8'b0011_0000;
-    logic        [5:0] preset_coarse = 6'd21;
-    logic        [6:0] preset_fine = 7'd64;
-    logic        [5:0] coarse;
-    logic        [6:0] fine;
-    logic        [7:1] m;
-    logic       [15:1] u;
-    logic        [8:1] oe;
-    logic              locked;
-    logic signed [9:0] a2;
-    logic        [2:0] ki_index;
+    logic        clk_logic = 1'b0;
+    logic        clk_hk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        early = 1'b0;
+    logic        late = 1'b0;
+    logic [8:1]  snap;
+    logic        psel = 1'b0;
+    logic        penable = 1'b0;
+    logic        pwrite = 1'b0;
+    logic [7:0]  paddr = 8'h00;
+    logic [31:0] pwdata = 32'h0;
+    logic [31:0] prdata;
+    logic        pready;
+    logic        pslverr;
+    logic [5:0]  coarse;
+    logic [7:1]  m;
+    logic [15:1] u;
+    logic [8:1]  oe;
+    logic        locked;
 
     int unknown_outputs = 0;
     int reset_errors = 0;
@@ -27,6 +32,11 @@ module cacsam_logic_reset_tb;
     cacsam_logic dut (.*);
 
     always #(PERIOD / 2) clk_logic = !clk_logic;
+    always #(HK_PERIOD / 2) clk_hk = !clk_hk;
+
+    // The line is longer than one period from band 20 on, so the search tracks from
+    // band 18 and the lock pattern holds there.
+    assign snap = coarse >= 6'd20 ? 8'b0111_0000 : 8'b1111_0000;
 
     // alternating decisions keep the loop quiet so it locks
     always @(posedge clk_logic) begin
@@ -35,10 +45,10 @@ module cacsam_logic_reset_tb;
     end
 
     function automatic int count_unknown();
-        logic [63:0] outputs;
+        logic [94:0] outputs;
         int count = 0;
-        outputs = {coarse, fine, m, u, oe, locked, a2, ki_index};
-        for (int bit_index = 0; bit_index < 6 + 7 + 7 + 15 + 8 + 1 + 10 + 3; bit_index++)
+        outputs = {prdata, pready, pslverr, coarse, m, u, oe, locked, dut.filter.fine};
+        for (int bit_index = 0; bit_index < 95; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) count++;
         return count;
     endfunction
@@ -49,37 +59,79 @@ module cacsam_logic_reset_tb;
         logic [15:1] want_u;
         for (int k = 1; k <= 7; k++) want_m[k] = k <= int'(want_fine) / 16;
         for (int k = 1; k <= 15; k++) want_u[k] = k <= int'(want_fine) % 16;
-        if (coarse !== want_coarse || fine !== want_fine || m !== want_m || u !== want_u) begin
+        if (coarse !== want_coarse || dut.filter.fine !== want_fine || m !== want_m || u !== want_u) begin
             $display("error: %s: coarse %0d fine %0d m %b u %b, expected %0d %0d", what,
-                     coarse, fine, m, u, want_coarse, want_fine);
+                     coarse, dut.filter.fine, m, u, want_coarse, want_fine);
             reset_errors++;
         end
     endtask
 
-    logic [5:0] held_coarse;
-    logic [6:0] held_fine;
-
-    initial begin
-        // power-up reset
-        repeat (8) @(posedge clk_logic);
-        #300 rst_n = 1'b1;
-        repeat (4) @(posedge clk_logic);
-        #300;
+    task automatic apb_read(input logic [7:0] address, output logic [31:0] data, output logic error);
+        @(negedge clk_hk);
+        psel = 1'b1;
+        pwrite = 1'b0;
+        paddr = address;
+        @(negedge clk_hk);
+        penable = 1'b1;
+        #1;
         unknown_outputs += count_unknown();
-        expect_codes(6'd21, 7'd64, "after power-up reset");
-
-        // lock, then reset with the gates open
-        repeat (60) @(posedge clk_logic);
-        #300;
-        if (!locked || oe !== 8'hff) begin
-            $display("error: no lock before the second reset (locked %b oe %b)", locked, oe);
+        data = prdata;
+        error = pslverr;
+        if (pready !== 1'b1) begin
+            $display("error: pready %b in the access phase", pready);
             reset_errors++;
         end
-        preset_coarse = 6'd5;
-        preset_fine = 7'd100;
+        @(negedge clk_hk);
+        psel = 1'b0;
+        penable = 1'b0;
+    endtask
+
+    logic [5:0]  held_coarse;
+    logic [6:0]  held_fine;
+    logic [31:0] data;
+    logic        error;
+
+    initial begin
+        // power-up reset on both clocks
+        #(3 * HK_PERIOD);
+        unknown_outputs += count_unknown();
+        expect_codes(6'd0, 7'd0, "during power-up reset");
+        rst_n = 1'b1;
+        #(3 * HK_PERIOD);
+        unknown_outputs += count_unknown();
+
+        // registers answer, unmapped addresses fail
+        apb_read(8'h00, data, error);
+        if (data !== 32'hCAC5_0001 || error !== 1'b0) begin
+            $display("error: ID read %h pslverr %b", data, error);
+            reset_errors++;
+        end
+        apb_read(8'h40, data, error);
+        if (data !== 32'h0 || error !== 1'b1) begin
+            $display("error: unmapped read %h pslverr %b", data, error);
+            reset_errors++;
+        end
+
+        // search, track and lock by themselves
+        repeat (200) @(posedge clk_logic);
+        #300;
+        unknown_outputs += count_unknown();
+        if (!locked || oe !== 8'hff || coarse !== 6'd18) begin
+            $display("error: no lock before the second reset (locked %b oe %b coarse %0d)", locked, oe, coarse);
+            reset_errors++;
+        end
+        apb_read(8'h14, data, error);
+        if (data[0] !== 1'b1 || data[4] !== 1'b1 || data[11:8] !== 4'd3) begin
+            $display("error: STATUS %h in lock", data);
+            reset_errors++;
+        end
+
+        // reset with the gates open
+        @(posedge clk_logic);
+        #200;
         held_coarse = coarse;
-        held_fine = fine;
-        #200 rst_n = 1'b0;
+        held_fine = dut.filter.fine;
+        rst_n = 1'b0;
         #1;
         if (oe !== 8'h00 || locked !== 1'b0) begin
             $display("error: oe %b locked %b just after reset", oe, locked);
@@ -90,14 +142,14 @@ module cacsam_logic_reset_tb;
             #300 expect_codes(held_coarse, held_fine, $sformatf("edge %0d of reset", edge_count));
         end
         repeat (2) @(posedge clk_logic);
-        #300 expect_codes(6'd5, 7'd100, "edge 5 of reset");
+        #300 expect_codes(6'd0, 7'd0, "edge 5 of reset");
         unknown_outputs += count_unknown();
 
         // release again
-        #200 rst_n = 1'b1;
-        repeat (6) @(posedge clk_logic);
-        #300;
+        #(2 * HK_PERIOD) rst_n = 1'b1;
+        #(3 * HK_PERIOD);
         unknown_outputs += count_unknown();
+        apb_read(8'h18, data, error);
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("reset_errors = %0d", reset_errors);

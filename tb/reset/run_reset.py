@@ -7,8 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-SOURCES = [ROOT / "rtl" / name for name in
-           ("cacsam_loop_filter.sv", "cacsam_therm.sv", "cacsam_lock_detect.sv", "cacsam_logic.sv")]
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH = Path(__file__).resolve().parent / "cacsam_logic_reset_tb.sv"
 
 

@@ -1,0 +1,90 @@
+`timescale 1ps / 1ps
+
+// Loss-of-reference monitor. clk_hk sends a toggle request into the clk_logic domain,
+// which echoes it back through a synchroniser. A request left without an acknowledge
+// for ACK_LIMIT clk_hk cycles means clk_logic, and so the reference, has stopped. The
+// return counts once RETURN_HANDSHAKES requests have been answered, because the first
+// answer after a stop can come from a request that was half-way through the
+// synchroniser and proves only a single clk_logic edge.
+module cacsam_ref_monitor #(
+    parameter int unsigned ACK_LIMIT         = 3,
+    parameter int unsigned RETURN_HANDSHAKES = 2
+) (
+    input  logic clk_hk,
+    input  logic reset_hk_n,
+    input  logic clk_logic,
+    input  logic reset_logic_n,
+    output logic lost_hk,
+    output logic lost_logic
+);
+
+    logic       request;
+    logic       acknowledge;
+    logic       acknowledge_hk;
+    logic [1:0] waited;
+    logic [1:0] answered;
+    logic       lost_meta;
+    logic       lost_set;
+
+    // request and time-out on clk_hk
+    always_ff @(posedge clk_hk or negedge reset_hk_n) begin
+        if (!reset_hk_n) begin
+            request  <= 1'b0;
+            waited   <= '0;
+            answered <= '0;
+            lost_hk  <= 1'b0;
+            lost_set <= 1'b0;
+        end else if (acknowledge_hk == request) begin
+            request <= !request;
+            waited  <= '0;
+            if (lost_hk) begin
+                if (32'(answered) + 1 >= RETURN_HANDSHAKES) begin
+                    lost_hk  <= 1'b0;
+                    lost_set <= 1'b0;
+                    answered <= '0;
+                end else begin
+                    answered <= answered + 2'd1;
+                end
+            end
+        end else if (32'(waited) + 1 >= ACK_LIMIT) begin
+            lost_hk  <= 1'b1;
+            lost_set <= 1'b1;
+            answered <= '0;
+        end else begin
+            waited <= waited + 2'd1;
+        end
+    end
+
+    // echo on clk_logic
+    cacsam_sync request_sync (
+        .clk  (clk_logic),
+        .rst_n(reset_logic_n),
+        .d    (request),
+        .q    (acknowledge)
+    );
+
+    cacsam_sync acknowledge_sync (
+        .clk  (clk_hk),
+        .rst_n(reset_hk_n),
+        .d    (acknowledge),
+        .q    (acknowledge_hk)
+    );
+
+    // The loss sets the clk_logic copy asynchronously, since clk_logic is stopped when
+    // it happens, so the first edges after the return already see it. Its release is
+    // synchronised like a reset. lost_set is a copy of lost_hk that drives nothing but
+    // this set, to keep the asynchronous net apart from clk_hk logic.
+    always_ff @(posedge clk_logic or posedge lost_set or negedge reset_logic_n) begin
+        if (!reset_logic_n) begin
+            lost_meta  <= 1'b0;
+            lost_logic <= 1'b0;
+        end else if (lost_set) begin
+            lost_meta  <= 1'b1;
+            lost_logic <= 1'b1;
+        end else begin
+            lost_meta  <= 1'b0;
+            lost_logic <= lost_meta;
+        end
+    end
+
+endmodule
