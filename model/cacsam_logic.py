@@ -33,6 +33,7 @@ class Parameters:
     carry_move_up: int = 16
     carry_move_down: int = 48
     learn_cycles: int = 128
+    retry_cycles: int = 1024
 
     def rtl(self):
         """The same values as parameters of the RTL top."""
@@ -80,6 +81,7 @@ class LogicMirror:
         self.search_bit = 0
         self.search_base = 0
         self.search_timer = 0
+        self.retry_timer = 0
         self.forced_search = False
         self.resume = False
         self.decision_seen = False
@@ -208,7 +210,7 @@ class LogicMirror:
             else:
                 seek, target = True, self.manual_fine
         elif state in (TOO_FAST, TOO_SLOW):
-            if self.bypass:
+            if self.bypass or self.retry_timer + 1 >= p.retry_cycles:
                 nxt = CLOSE
         elif state == LOST:
             if not self.reference_lost:
@@ -301,6 +303,10 @@ class LogicMirror:
         else:
             self.search_timer = 0
 
+        if state in (TOO_FAST, TOO_SLOW) and nxt == state:
+            self.retry_timer = (self.retry_timer + 1) & 0x3FF
+        else:
+            self.retry_timer = 0
         if search_request:
             self.forced_search = True
         elif self.restart or (state == CLOSE and gates_closed):

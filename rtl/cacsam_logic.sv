@@ -22,7 +22,8 @@ module cacsam_logic #(
     parameter int unsigned CARRY_CYCLES    = 32,
     parameter int unsigned CARRY_MOVE_UP   = 16,
     parameter int unsigned CARRY_MOVE_DOWN = 48,
-    parameter int unsigned LEARN_CYCLES    = 128
+    parameter int unsigned LEARN_CYCLES    = 128,
+    parameter int unsigned RETRY_CYCLES    = 1024
 ) (
     input  logic        clk_logic,
     input  logic        clk_hk,
@@ -144,7 +145,8 @@ module cacsam_logic #(
         .CARRY_CYCLES   (CARRY_CYCLES),
         .CARRY_MOVE_UP  (CARRY_MOVE_UP),
         .CARRY_MOVE_DOWN(CARRY_MOVE_DOWN),
-        .LEARN_CYCLES   (LEARN_CYCLES)
+        .LEARN_CYCLES   (LEARN_CYCLES),
+        .RETRY_CYCLES   (RETRY_CYCLES)
     ) sequencer (
         .clk           (clk_logic),
         .rst_n         (reset_logic_n),

@@ -13,7 +13,8 @@ module cacsam_sequencer #(
     parameter int unsigned CARRY_CYCLES    = 32,
     parameter int unsigned CARRY_MOVE_UP   = 16,
     parameter int unsigned CARRY_MOVE_DOWN = 48,
-    parameter int unsigned LEARN_CYCLES    = 128
+    parameter int unsigned LEARN_CYCLES    = 128,
+    parameter int unsigned RETRY_CYCLES    = 1024
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -89,6 +90,7 @@ module cacsam_sequencer #(
     logic       locked_before;
     logic       too_fast_event;
     logic       too_slow_event;
+    logic [9:0] retry_timer;
 
     logic       room_high;
     logic       room_low;
@@ -244,8 +246,10 @@ module cacsam_sequencer #(
                     end
                 end
 
+                // An input out of range is searched again now and then, because it may
+                // come from a PLL that had not settled when the search ran.
                 TOO_FAST, TOO_SLOW: begin
-                    if (bypass) state_next = CLOSE;
+                    if (bypass || 32'(retry_timer) + 1 >= RETRY_CYCLES) state_next = CLOSE;
                 end
 
                 LOST: begin
@@ -287,6 +291,7 @@ module cacsam_sequencer #(
             search_bit    <= '0;
             search_base   <= '0;
             search_timer  <= '0;
+            retry_timer   <= '0;
             forced_search <= 1'b0;
             resume        <= 1'b0;
             decision_seen <= 1'b0;
@@ -308,6 +313,11 @@ module cacsam_sequencer #(
                 search_timer <= search_timer + 8'd1;
             else
                 search_timer <= '0;
+
+            if ((state == TOO_FAST || state == TOO_SLOW) && state_next == state)
+                retry_timer <= retry_timer + 10'd1;
+            else
+                retry_timer <= '0;
 
             if (search_request) forced_search <= 1'b1;
             else if (restart || (state == CLOSE && gates_closed)) forced_search <= 1'b0;

@@ -2,6 +2,7 @@
 
 import os
 import random
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +15,7 @@ from model import cacsam_logic as mirror_model  # noqa: E402
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 BUILD = ROOT / "build" / "logic" / "tests" / "mirror"
 HALF_PS = 1000
+EPISODES = ("normal", "normal", "too_fast", "too_slow", "end_stop", "runs")
 HK_PERIOD_PS = 20000
 
 CONFIG = ("enable", "hold", "bypass", "preset_enable", "restart", "manual_coarse", "manual_fine",
@@ -39,24 +41,44 @@ def value(dut, path, signed=False):
 class Plant:
     """A line of 300 ps plus 5 ps a coarse step and 0.3 ps a fine step, read by an ideal sampler."""
 
-    def __init__(self, rng):
+    def __init__(self, rng, upsets=0.05):
         self.rng = rng
+        self.upsets = upsets
         self.period = 500.0
         self.drift = 0.0
+        self.kind = "normal"
+        self.cycles = 0
 
-    def new_episode(self):
-        """A period inside the range with a drift, or one too short or too long for the line."""
-        self.period = self.rng.choice((self.rng.uniform(470.0, 530.0),) * 4 + (250.0, 900.0))
-        self.drift = self.rng.choice((0.0, 0.05, -0.05))
+    def episode(self, kind):
+        """Period, drift and decisions for one stretch of the stream."""
+        self.kind = kind
+        self.drift = 0.0
+        if kind == "normal":
+            self.period = self.rng.uniform(470.0, 530.0)
+            self.drift = self.rng.choice((0.0, 0.1, -0.1))
+        elif kind == "too_fast":
+            self.period = 250.0
+        elif kind == "too_slow":
+            self.period = 900.0
+        elif kind == "end_stop":
+            # locks at band 0 and then drifts below the shortest delay
+            self.period, self.drift = 305.0, -0.05
+        elif kind == "runs":
+            self.period = self.rng.uniform(470.0, 530.0)
 
     def cycle(self, coarse, fine):
         delay = 300.0 + 5.0 * coarse + 0.3 * fine
         error = delay - self.period + self.rng.gauss(0.0, 1.0)
         early, late = error < 0, error >= 0
-        if self.rng.random() < 0.05:
+        self.cycles += 1
+        if self.kind == "runs":
+            # runs of sixteen decisions each way never let the loop lock
+            early = self.cycles // 16 % 2 == 0
+            late = not early
+        if self.rng.random() < self.upsets:
             early, late = self.rng.random() < 0.5, self.rng.random() < 0.5
         snap = sum(int((-k * delay / 8) % self.period < self.period / 2) << (k - 1) for k in range(1, 9))
-        if self.rng.random() < 0.05:
+        if self.rng.random() < self.upsets:
             snap ^= 1 << self.rng.randrange(8)
         return early, late, snap
 
@@ -115,15 +137,22 @@ async def mirror_run(dut):
     cocotb.start_soon(software(dut, rng, cycles // 400))
 
     losses = sorted(rng.sample(range(200, cycles), 4))
+    kinds = []
+    next_episode = 0
     compared = 0
     visits = {}
     events_seen = 0
+    carries = 0
     for cycle in range(cycles):
         if losses and cycle == losses[0]:
             losses.pop(0)
             await Timer(rng.randrange(200, 1200) * 1000, unit="ps")
-        if rng.random() < 0.002:
-            plant.new_episode()
+        if cycle == next_episode:
+            if not kinds:
+                kinds = list(EPISODES)
+                rng.shuffle(kinds)
+            plant.episode(kinds.pop())
+            next_episode += 1300 if plant.kind == "runs" else rng.randrange(400, 900)
         plant.period += plant.drift
         early, late, snap = plant.cycle(mirror.coarse, mirror.fine)
         dut.early.value, dut.late.value, dut.snap.value = int(early), int(late), snap
@@ -148,29 +177,157 @@ async def mirror_run(dut):
             assert not differ, f"cycle {cycle}: RTL and mirror differ (RTL, mirror): {differ}"
             visits[mirror.state] = visits.get(mirror.state, 0) + 1
             events_seen |= mirror.events
+            carries += mirror.learn_timer == mirror.parameters.learn_cycles
         await Timer(HALF_PS, unit="ps")
         dut.clk_logic.value = 0
-    dut._log.info(f"compared {compared} cycles")
+    dut._log.info(f"compared {compared} cycles, {carries} carries")
     dut._log.info("cycles by state: " + ", ".join(f"{mirror_model.STATE_NAMES[state]} {count}"
                                                    for state, count in sorted(visits.items())))
     dut._log.info("events seen: " + ", ".join(name for k, name in enumerate(mirror_model.EVENT_NAMES)
                                               if events_seen >> k & 1))
 
 
-def test_rtl_matches_the_mirror(tmp_path_factory):
-    from cocotb_tools.runner import get_runner
-    results = run_mirror(BUILD, seed=1, cycles=6000)
+async def apb_read(dut, address):
+    from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
+    await FallingEdge(dut.clk_hk)
+    dut.psel.value, dut.pwrite.value, dut.penable.value, dut.paddr.value = 1, 0, 0, address
+    await FallingEdge(dut.clk_hk)
+    dut.penable.value = 1
+    await ReadOnly()
+    data, error = int(dut.prdata.value), int(dut.pslverr.value)
+    await RisingEdge(dut.clk_hk)
+    await FallingEdge(dut.clk_hk)
+    dut.psel.value, dut.penable.value = 0, 0
+    return data, error
+
+
+async def housekeeping_run(dut):
+    """Loss of reference in tracking and in hold, seen from the pins and the registers."""
+    import cocotb
+    from cocotb.clock import Clock
+    from cocotb.triggers import ReadOnly, Timer
+    from cocotb.utils import get_sim_time
+
+    rng = random.Random(5)
+    plant = Plant(rng, upsets=0.0)
+    clock = {"run": True}
+    figures = {}
+
+    async def logic_clock():
+        while True:
+            if clock["run"]:
+                codes = dut.coarse.value, dut.filter.fine.value
+                codes = [int(code) if code.is_resolvable else 0 for code in codes]
+                early, late, snap = plant.cycle(*codes)
+                dut.early.value, dut.late.value, dut.snap.value = int(early), int(late), snap
+                dut.clk_logic.value = 1
+            await Timer(HALF_PS, unit="ps")
+            dut.clk_logic.value = 0
+            await Timer(HALF_PS, unit="ps")
+
+    async def time_until(condition, limit_ns):
+        start = get_sim_time("ns")
+        while not condition():
+            await Timer(100, unit="ps")
+            await ReadOnly()
+            if get_sim_time("ns") - start > limit_ns:
+                raise AssertionError(f"no change within {limit_ns} ns")
+        return get_sim_time("ns") - start
+
+    def outputs(value):
+        return lambda: int(dut.oe.value) == value
+
+    dut.rst_n.value = 0
+    dut.early.value, dut.late.value, dut.snap.value = 0, 0, 0
+    dut.psel.value, dut.penable.value, dut.pwrite.value, dut.paddr.value, dut.pwdata.value = 0, 0, 0, 0, 0
+    dut.clk_logic.value = 0
+    cocotb.start_soon(Clock(dut.clk_hk, HK_PERIOD_PS, unit="ps").start())
+    cocotb.start_soon(logic_clock())
+    await Timer(50, unit="ns")
+    dut.rst_n.value = 1
+
+    # lock from reset by itself
+    figures["lock_ns"] = await time_until(outputs(0xFF), 3000)
+    await Timer(200, unit="ns")
+    status, _ = await apb_read(dut, 0x14)
+    assert status & 0b1_0001 == 0b1_0001 and status >> 8 & 15 == mirror_model.TRACK and not status & 0b10
+    codes, _ = await apb_read(dut, 0x18)
+    assert codes & 63 == int(dut.coarse.value)
+
+    # loss in tracking: gated from clk_hk, relock after the return
+    await Timer(rng.randrange(0, 2000), unit="ps")
+    clock["run"] = False
+    figures["gate_ns"] = await time_until(outputs(0), 200)
+    assert int(dut.locked.value) == 0
+    status, _ = await apb_read(dut, 0x14)
+    events, _ = await apb_read(dut, 0x1C)
+    assert status & 0b11 == 0b10 and events & 0b10
+    held = int(dut.coarse.value), int(dut.filter.fine.value)
+    await Timer(1000 - 80, unit="ns")
+    clock["run"] = True
+    figures["relock_ns"] = await time_until(outputs(0xFF), 1000)
+    assert abs(int(dut.filter.fine.value) - held[1]) <= 2 and int(dut.coarse.value) == held[0]
+    await Timer(200, unit="ns")
+    events, _ = await apb_read(dut, 0x1C)
+    assert events & 0b11 == 0b11
+    await apb_write(dut, 0x1C, 0b10)
+    events, _ = await apb_read(dut, 0x1C)
+    assert events & 0b11 == 0b01
+
+    # loss in hold: the outputs open once the return is confirmed
+    await apb_write(dut, 0x04, 0b0011)
+    await Timer(200, unit="ns")
+    held = int(dut.coarse.value), int(dut.filter.fine.value)
+    clock["run"] = False
+    await time_until(outputs(0), 200)
+    await Timer(1000, unit="ns")
+    clock["run"] = True
+    figures["hold_reopen_ns"] = await time_until(outputs(0xFF), 1000)
+    assert (int(dut.coarse.value), int(dut.filter.fine.value)) == held
+
+    # unmapped and misaligned addresses
+    for address in (0x20, 0x02, 0xFC):
+        data, error = await apb_read(dut, address)
+        assert (data, error) == (0, 1)
+    data, error = await apb_read(dut, 0x00)
+    assert (data, error) == (0xCAC5_0001, 0)
+
+    dut._log.info("figures: " + ", ".join(f"{name} = {value:.1f}" for name, value in figures.items()))
+    assert figures["gate_ns"] <= 4 * HK_PERIOD_PS / 1000 + 20
+    assert figures["relock_ns"] < 300
+    assert figures["hold_reopen_ns"] < 150
+
+
+def test_reference_loss_and_registers_on_clk_hk():
+    results = run_mirror(BUILD.parent / "housekeeping", seed=1, cycles=0, testcase="housekeeping_run")
     assert "<testcase" in results and "<failure" not in results and "<error" not in results
 
 
-def run_mirror(folder, seed, cycles):
+def test_rtl_matches_the_mirror():
+    states, events, carries = set(), set(), 0
+    for seed in (1, 2):
+        folder = BUILD / f"seed_{seed}"
+        results = run_mirror(folder, seed=seed, cycles=8000)
+        assert "<testcase" in results and "<failure" not in results and "<error" not in results
+        log = (folder / "test.log").read_text()
+        states |= set(re.search(r"cycles by state: (.*)", log).group(1).split(", "))
+        events |= set(re.search(r"events seen: (.*)", log).group(1).split(", "))
+        carries += int(re.search(r"compared \d+ cycles, (\d+) carries", log).group(1))
+
+    # the streams must reach every state, event and a carry
+    assert {state.split()[0] for state in states} == set(mirror_model.STATE_NAMES)
+    assert events == set(mirror_model.EVENT_NAMES)
+    assert carries > 0
+
+
+def run_mirror(folder, seed, cycles, testcase="mirror_run"):
     from cocotb_tools.runner import get_runner
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=SOURCES, hdl_toplevel="cacsam_logic", build_dir=folder / "sim",
                  timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
-    results = runner.test(test_module="test_logic_mirror", testcase="mirror_run", hdl_toplevel="cacsam_logic",
+    results = runner.test(test_module="test_logic_mirror", testcase=testcase, hdl_toplevel="cacsam_logic",
                           test_dir=Path(__file__).parent, build_dir=folder / "sim",
                           extra_env={"CACSAM_MIRROR_SEED": str(seed), "CACSAM_MIRROR_CYCLES": str(cycles)},
                           results_xml=str(folder / "results.xml"), log_file=folder / "test.log")
@@ -180,3 +337,4 @@ def run_mirror(folder, seed, cycles):
 if "COCOTB_TEST_MODULES" in os.environ or "MODULE" in os.environ:
     import cocotb
     mirror_run = cocotb.test()(mirror_run)
+    housekeeping_run = cocotb.test()(housekeeping_run)
