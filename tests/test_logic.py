@@ -225,6 +225,24 @@ def test_carry_follows_drift_with_the_outputs_open(drift):
     assert abs(learned - 50) <= 3
 
 
+# Listed miss: a drift of 10 ps/us during the 128 cycles after a carry enters the learned
+# move, which came out 8 codes against 16.7 here (doc/failures/logic-carry-learning-drift.md).
+@pytest.mark.xfail(strict=True, reason="a fast drift enters the learned carry move")
+@pytest.mark.parametrize("drift", [0.02, -0.02])
+def test_carry_learns_the_move_under_fast_drift(drift):
+    line = Line()
+    mirror = logic.LogicMirror(logic.Parameters(carry_move_up=30, carry_move_down=5))
+    run(mirror, line, 400)
+
+    def drifting(cycle, mirror, line):
+        line.period += drift
+
+    trace = run(mirror, line, 4000, drifting)
+    assert all(row[3] == 0xFF for row in trace)
+    learned = mirror.move_up if drift > 0 else mirror.move_down
+    assert abs(learned - 5.0 / 0.3) <= 2
+
+
 def lock_then(mode=None):
     line = Line()
     mirror = logic.LogicMirror()

@@ -96,3 +96,76 @@ The whole analog IP has 827 transistors: line 263, nine buffers 234, detector 11
 ## Known limits
 
 The buffer's duty (57.3%) and narrowest gated pulse (39.65%) miss at ss since the faster stage edge, and its delay sigma at tt is 2.74 ps against a budget of 0.45 ps. The detector's flip point inside the IP was seen near 0.4 ps in one transistor run with the first-pass line. The coarse band search, lock and false-lock detection with restarts, loss-of-reference handling, the register map and the start-up timing diagram are not built yet. signoff/pending lists each of these.
+
+## Registers and modes
+
+The loop runs on clk_logic and the registers on clk_hk. One toggle handshake carries the whole configuration into clk_logic and brings the status back, so a write takes effect and a status change shows up about three clk_hk cycles (60 ns) later. With every register at its reset value the loop starts by itself when rst_n rises and opens the outputs once it has locked, and no software is needed.
+
+The registers are 32 bits wide on an APB port with no wait states. Bits that are not listed read 0, and an access to any other address, or to an address that is not word aligned, reads 0 and returns pslverr.
+
+| Address | Name | Field | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x00 | ID | [31:0] | RO | 0xCAC5_0001 | identifies the block |
+| 0x04 | CONTROL | [0] enable | RW | 1 | 0 gates the outputs and parks the codes at minimum delay |
+| | | [1] hold | RW | 0 | freezes both codes in tracking and opens the outputs |
+| | | [2] bypass | RW | 0 | applies the MANUAL codes |
+| | | [3] preset_enable | RW | 0 | a start or restart tracks from the PRESET codes instead of searching |
+| | | [4] restart | W1 | 0 | writing 1 starts again from reset, reads 0 |
+| 0x08 | MANUAL | [5:0] coarse, [14:8] fine | RW | 0, 0 | codes for bypass |
+| 0x0C | PRESET | [5:0] coarse, [14:8] fine | RW | 0, 64 | codes for preset_enable |
+| 0x10 | OUTPUT_ENABLE | [7:0] | RW | 0xFF | bit k − 1 enables phk whenever the sequencer opens the outputs |
+| 0x14 | STATUS | [0] locked | RO | 0 | lock, 0 while the reference is lost |
+| | | [1] reference_lost | RO | 0 | no clk_logic seen by the reference monitor |
+| | | [2] too_fast, [3] too_slow | RO | 0 | the search found the input out of the line's range |
+| | | [4] outputs_open | RO | 0 | at least one output enable is high |
+| | | [11:8] state | RO | 0 | sequencer state, see below |
+| 0x18 | CODES | [5:0] coarse, [14:8] fine | RO | 0, 0 | codes as applied to the line |
+| 0x1C | EVENTS | [0] lock_lost | RW1C | 0 | lock dropped for any reason |
+| | | [1] reference_lost | RW1C | 0 | the reference stopped |
+| | | [2] wrong_pattern | RW1C | 0 | four wrong snapshots in a row restarted the search |
+| | | [3] end_stop | RW1C | 0 | the fine code sat at an end with no carry left for 64 cycles |
+| | | [4] lock_timeout | RW1C | 0 | tracking found no lock within 1024 cycles |
+| | | [5] too_fast, [6] too_slow | RW1C | 0 | the search ended out of range |
+
+STATUS, CODES and the events from clk_logic show what last crossed the handshake. While the reference is lost they keep the values from before the loss, and STATUS masks locked and outputs_open.
+
+### Start-up
+
+A reset or a restart first drops every output enable. The codes stay where they are for four logic cycles, until every output gate has closed, and then move to minimum delay (coarse 0, fine 0). The search then checks band 0 and runs a binary search over the coarse band with the fine code at 0, waiting eight cycles at each band for the snapshot to follow. It looks for a 1 followed by a 0 toward tap 8, which is the previous rising input edge inside the line, so the line is longer than one period whatever the duty cycle. From the first band that is too long, the sequencer steps back two bands, sets the fine code to 64 and hands it to the loop filter. The first decision of tracking is dropped. Lock is declared after 32 cycles in a row with abs(a2) at or below 3/8 and taps 2, 3, 5 and 6 reading 0, 0, 1 and 1, and the outputs open one cycle later.
+
+For example, with a line of 300 ps plus 5 ps a band and 0.3 ps a fine code at 2.0 GHz, the search ends 57 logic cycles after the reset at band 39 and fine 64, and the mirror of the logic locks 163 cycles (326 ns) after the reset at band 39 and fine 16 or 17. A case of a harmonic is a preset at 2T, where tap 3 reads 1. Four wrong snapshots in a row start the search from minimum delay, which then ignores the preset.
+
+| Code | State | Outputs | What it does |
+|---|---|---|---|
+| 0 | close | gated | waits four cycles with every enable low, then loads the codes of the next state |
+| 1 | search | gated | band 0, then the binary search at fine 0 |
+| 2 | slow_check | gated | band 63 with fine 127, when no band is too long at fine 0 |
+| 3 | track | open in lock | loop filter, carry and lock detection |
+| 4 | too_fast | gated | band 0 is already longer than one period, codes at 0 and 0 |
+| 5 | too_slow | gated | band 63 with fine 127 is still shorter than one period |
+| 6 | hold | open | both codes frozen |
+| 7 | bypass | open | MANUAL codes applied |
+| 8 | lost | gated | reference lost, codes held |
+| 9 | disabled | gated | enable is 0, codes at minimum delay |
+
+An input found too fast or too slow is searched again every 1024 cycles, since it may come from a PLL that had not settled. Tracking restarts from minimum delay on a wrong pattern (four snapshots in a row, because a sampler near its flip point can misread one bit), on a fine code held at 0 with coarse 0 or at 127 with coarse 63 for 64 cycles, and on no lock within 1024 cycles.
+
+### Carry
+
+While tracking, a fine code within 8 codes of either end for 32 cycles in a row moves the coarse code one band that way and the fine code back. The first move is 16 codes after a step up and 48 after a step down. After each carry the logic watches the settled fine code 128 cycles later and keeps the difference as the move for the next carry that way. That move is only as good as the settling after the last carry, a drift during those 128 cycles enters it, and the fine curve differs from band to band, so the logic itself puts no bound on the tap 8 excursion across a carry. Even an exact move leaves a step for about a nanosecond while vddl settles, because the bank acts at once.
+
+### Modes
+
+Hold freezes both codes and opens the outputs. It acts only in tracking, so a hold set during the search takes effect when tracking starts. Bypass applies the MANUAL codes. A change of the fine code is slewed one code a logic cycle with the outputs open, while a change of the coarse code closes the outputs, moves both codes four cycles later and opens the outputs again on the next cycle. Leaving bypass restarts the loop. With preset_enable, a reset, a restart or a return to enable tracks from the PRESET codes instead of searching. Apart from a carry, every coarse change happens with the outputs gated.
+
+### Loss of reference
+
+The reference monitor on clk_hk sends a request into clk_logic and waits for its echo. No echo within three clk_hk cycles means the reference is lost, and the outputs and the lock pin are gated from clk_hk at once, since clk_logic has stopped. The return counts after two answered requests. In tracking the loop then resumes from the held codes with the first decision dropped, and the outputs open after a new lock. In hold and bypass the codes are kept and the outputs open on the return. Without a reference the codes cannot move, so a reset during a loss moves them to minimum delay four cycles after the reference returns, before any output can open.
+
+The RTL test of the loss (Icarus, with a straight line of 300 ps plus 5 ps a band and 0.3 ps a fine code and 1 ps of random error, `tests/test_logic_mirror.py`) gives these figures. They are from the RTL alone, not from the model or the transistors.
+
+| Figure | RTL test |
+|---|---|
+| outputs gated after clk_logic stops | 68 ns |
+| outputs open again after 1 µs of loss in tracking | 182 ns |
+| outputs open again after 1 µs of loss in hold | 128 ns |
