@@ -32,7 +32,7 @@ class Parameters:
     carry_cycles: int = 32
     carry_move_up: int = 16
     carry_move_down: int = 48
-    learn_cycles: int = 128
+    learn_cycles: int = 64
     retry_cycles: int = 1024
 
     def rtl(self):
@@ -91,6 +91,7 @@ class LogicMirror:
         self.move_down = parameters.carry_move_down
         self.learn_timer = 0
         self.learn_from = 0
+        self.learn_middle = 0
         self.learn_high = False
 
         # loop filter
@@ -324,15 +325,20 @@ class LogicMirror:
         elif state != HOLD:
             self.carry_count = 0
         if carry:
-            self.learn_timer, self.learn_from, self.learn_high = p.learn_cycles & 0xFF, fine, room_high
+            self.learn_timer, self.learn_from, self.learn_high = 2 * p.learn_cycles & 0xFF, fine, room_high
         elif state not in (TRACK, HOLD):
             self.learn_timer = 0
         elif run and self.learn_timer:
+            if self.learn_timer == p.learn_cycles + 1:
+                self.learn_middle = fine
             if self.learn_timer == 1:
-                if self.learn_high and self.learn_from > fine:
-                    self.move_up = self.learn_from - fine
-                if not self.learn_high and fine > self.learn_from:
-                    self.move_down = fine - self.learn_from
+                move = self.learn_from - 2 * self.learn_middle + fine
+                move = move if self.learn_high else -move
+                if 0 < move < 128:
+                    if self.learn_high:
+                        self.move_up = move
+                    else:
+                        self.move_down = move
             self.learn_timer -= 1
 
         # loop filter registers

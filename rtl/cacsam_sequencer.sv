@@ -13,7 +13,7 @@ module cacsam_sequencer #(
     parameter int unsigned CARRY_CYCLES    = 32,
     parameter int unsigned CARRY_MOVE_UP   = 16,
     parameter int unsigned CARRY_MOVE_DOWN = 48,
-    parameter int unsigned LEARN_CYCLES    = 128,
+    parameter int unsigned LEARN_CYCLES    = 64,
     parameter int unsigned RETRY_CYCLES    = 1024
 ) (
     input  logic        clk,
@@ -100,7 +100,10 @@ module cacsam_sequencer #(
     logic [6:0] move_down;
     logic [7:0] learn_timer;
     logic [6:0] learn_from;
+    logic [6:0] learn_middle;
     logic       learn_high;
+    logic signed [8:0] learned;
+    logic signed [8:0] move;
 
     // A 1 followed by a 0 toward tap 8 is the previous rising input edge inside the
     // line, so the line is longer than one period whatever the duty cycle.
@@ -214,10 +217,11 @@ module cacsam_sequencer #(
                     end else if ((room_high || room_low) && 32'(carry_count) + 1 >= CARRY_CYCLES) begin
                         // A carry moves the coarse code one band and the fine code back by
                         // the move learned at the last carry that way (the parameter until
-                        // then). The learned move is only as good as the loop's settled code
-                        // after that carry, and the fine curve differs from band to band, so
-                        // tap 8 is not held to any bound here. Even an exact move leaves a
-                        // step while vddl settles, because the bank acts at once.
+                        // then). The learned move is only as good as the loop's settling
+                        // after that carry and a drift that stays steady over the learning
+                        // windows, and the fine curve differs from band to band, so tap 8 is
+                        // not held to any bound here. Even an exact move leaves a step while
+                        // vddl settles, because the bank acts at once.
                         carry       = 1'b1;
                         load        = 1'b1;
                         if (room_high) begin
@@ -330,30 +334,38 @@ module cacsam_sequencer #(
         end
     end
 
-    // carry timing and learned moves
+    // The move is learned from the fine code before the carry (f0) and LEARN_CYCLES and
+    // twice LEARN_CYCLES after it (f1, f2). The drift goes on in the direction of the
+    // carry, so the second window's change is taken as the drift within the first:
+    // move = f0 - 2 f1 + f2 after a step up, negated after a step down.
+    assign learned = 9'(learn_from) - 9'(learn_middle) - 9'(learn_middle) + 9'(fine);
+    assign move = learn_high ? learned : -learned;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            carry_count <= '0;
-            move_up     <= 7'(CARRY_MOVE_UP);
-            move_down   <= 7'(CARRY_MOVE_DOWN);
-            learn_timer <= '0;
-            learn_from  <= '0;
-            learn_high  <= 1'b0;
+            carry_count  <= '0;
+            move_up      <= 7'(CARRY_MOVE_UP);
+            move_down    <= 7'(CARRY_MOVE_DOWN);
+            learn_timer  <= '0;
+            learn_from   <= '0;
+            learn_middle <= '0;
+            learn_high   <= 1'b0;
         end else begin
             if (run && (room_high || room_low)) carry_count <= carry_count + 8'd1;
             else if (state != HOLD) carry_count <= '0;
 
             if (carry) begin
-                learn_timer <= 8'(LEARN_CYCLES);
+                learn_timer <= 8'(2 * LEARN_CYCLES);
                 learn_from  <= fine;
                 learn_high  <= room_high;
             end else if (state != TRACK && state != HOLD) begin
                 learn_timer <= '0;
             end else if (run && learn_timer != 8'd0) begin
                 learn_timer <= learn_timer - 8'd1;
-                if (learn_timer == 8'd1) begin
-                    if (learn_high && learn_from > fine) move_up <= learn_from - fine;
-                    if (!learn_high && fine > learn_from) move_down <= fine - learn_from;
+                if (learn_timer == 8'(LEARN_CYCLES + 1)) learn_middle <= fine;
+                if (learn_timer == 8'd1 && move > 9'sd0 && move < 9'sd128) begin
+                    if (learn_high) move_up <= 7'(move);
+                    else move_down <= 7'(move);
                 end
             end
         end

@@ -108,10 +108,17 @@ def events_in(trace):
     return {name for k, name in enumerate(logic.EVENT_NAMES) if any(row[5] >> k & 1 for row in trace)}
 
 
+# Straight lines from the line bench's shortest delays at tt, ss and ff. The coarse step is
+# the 20.8 ps measured at ss, 2.7 times smaller at ff and in between at tt, and the fine
+# range is about 2 bands at ss and 5 at ff.
+LINES = {"typical": (210.0, 12.0, 0.3), "slow": (301.0, 20.8, 0.35), "fast": (151.0, 7.7, 0.29)}
+
+
+@pytest.mark.parametrize("line_name", sorted(LINES))
 @pytest.mark.parametrize("period", [455.0, 556.0])
 @pytest.mark.parametrize("duty", [0.45, 0.55])
-def test_search_steps_back_two_bands_and_locks(period, duty):
-    line = Line(period, duty)
+def test_search_steps_back_two_bands_and_locks(period, duty, line_name):
+    line = Line(period, duty, *LINES[line_name])
     mirror = logic.LogicMirror()
     trace = run(mirror, line, 1500)
     states = [row[0] for row in trace]
@@ -220,14 +227,12 @@ def test_carry_follows_drift_with_the_outputs_open(drift):
     assert all(row[3] == 0xFF and row[0] == logic.TRACK for row in trace)
     assert len(carries) >= 3 and all(abs(step[0]) == 1 and step[0] * step[1] < 0 for step in carries)
     assert all(abs(step[1]) <= 1 for step in steps if not step[0])
-    # the drift over the learning window, 2.6 codes here, enters the learned move
     learned = mirror.move_up if drift > 0 else mirror.move_down
-    assert abs(learned - 50) <= 3
+    assert abs(learned - 50) <= 2
 
 
-# Listed miss: a drift of 10 ps/us during the 128 cycles after a carry enters the learned
-# move, which came out 8 codes against 16.7 here (doc/failures/logic-carry-learning-drift.md).
-@pytest.mark.xfail(strict=True, reason="a fast drift enters the learned carry move")
+# A drift of 10 ps/us, which made the first learning rule learn 8 codes against 16.7
+# (doc/failures/logic-carry-learning-drift.md)
 @pytest.mark.parametrize("drift", [0.02, -0.02])
 def test_carry_learns_the_move_under_fast_drift(drift):
     line = Line()

@@ -177,10 +177,11 @@ async def mirror_run(dut):
             assert not differ, f"cycle {cycle}: RTL and mirror differ (RTL, mirror): {differ}"
             visits[mirror.state] = visits.get(mirror.state, 0) + 1
             events_seen |= mirror.events
-            carries += mirror.learn_timer == mirror.parameters.learn_cycles
+            carries += mirror.learn_timer == 2 * mirror.parameters.learn_cycles
         await Timer(HALF_PS, unit="ps")
         dut.clk_logic.value = 0
     dut._log.info(f"compared {compared} cycles, {carries} carries")
+    dut._log.info(f"moves learned: up {mirror.move_up}, down {mirror.move_down}")
     dut._log.info("cycles by state: " + ", ".join(f"{mirror_model.STATE_NAMES[state]} {count}"
                                                    for state, count in sorted(visits.items())))
     dut._log.info("events seen: " + ", ".join(name for k, name in enumerate(mirror_model.EVENT_NAMES)
