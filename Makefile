@@ -25,9 +25,10 @@ lint: $(RTL)
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# closed loop at one corner, leaving the lock-transient plot
+# closed loop at one corner, leaving the lock-transient and step-response plots
 loop: venv
-	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_transient.png
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_transient.png \
+		--step-plot doc/plots/step_response.png
 
 line detector outbuf div4 bias sampler: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/$@.py --corner $(CORNER)

@@ -60,6 +60,23 @@ def characterise_blocks(setup):
     return bands.csv, float(offset)
 
 
+def period_slope(setup, coarse, fine, step_ps):
+    """Change of the line's delay with the input period at one code, in ps of delay a ps of period.
+
+    The header passes the line's mean current, which falls with the input frequency, so vddl
+    rises and the line gets faster at a longer period. The code is held at PERIOD_PS and then at
+    PERIOD_PS plus step_ps in one run, long enough for vddl to settle after the change.
+    """
+    import line
+
+    periods = (PERIOD_PS, PERIOD_PS + step_ps)
+    steps = [(coarse, fine, period, line.BAND_CYCLES) for period in periods]
+    rows, _ = line.sweep_steps(setup, "loop_period", steps, start_cycles=line.BAND_START_CYCLES)
+    if any(delay is None for *_, delay in rows):
+        raise BenchError(f"no edge passes the line at coarse {coarse} fine {fine}")
+    return (rows[1][3] - rows[0][3]) / step_ps
+
+
 def read_table(path):
     from model.cacsam_model import LineTable
     return LineTable.from_csv(path)
@@ -275,7 +292,7 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS):
                                 for edge in ("rise", "fall")])
         change = float(moves[(moves > sample_times[change_index - 1]) & (moves <= change)].min())
         early_flags, late_flags = lm.flags_per_logic_cycle(t, data["v(early)"], data["v(late)"], clock, level, 5e-12)
-        decision_edge = lm.first_taken_decision(clock, early_flags, late_flags, decisions, ref, start)
+        decision_edge = lm.first_taken_decision(clock, early_flags, late_flags, decisions, ref_all, start)
         latency = lm.latency_cycles(decision_edge, change, logic_period)
     before = (error_times >= start) & (error_times < (change or step_time))
     error_before = float(np.mean(errors[before])) if np.any(before) else float("nan")
@@ -312,14 +329,15 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS):
 
 # Model run of the step
 
-def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windows, first_window):
+def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windows, first_window, slope=0.0):
     """The model's run of the transistor run from the same preset, one decision a reference cycle.
 
     periods_ps[r] is the input period that ends at ref edge r and windows[r] the logic window of
     the decision made at ref edge r, both from the transistor run; first_window is the window
-    whose flag the logic takes first. The arbiter says late when D - T reaches the detector
-    offset (fb minus ref at its flip). Returns the phase error (T - D, ps) at every ref edge of
-    the windows simulated, and the fine code that the line saw in each window.
+    whose flag the logic takes first. The table's delays hold at PERIOD_PS and move by slope ps
+    a ps of period. The arbiter says late when D - T reaches the detector offset (fb minus ref
+    at its flip). Returns the phase error (T - D, ps) at every ref edge of the windows
+    simulated, and the fine code that the line saw in each window.
     """
     from model import cacsam_model as model
     from model.cacsam_logic import LogicMirror
@@ -346,9 +364,10 @@ def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windo
         for index in np.nonzero(windows == window)[0]:
             if index == 0:
                 continue
-            errors[int(index)] = periods_ps[index] - delay
-            late |= delay - periods_ps[index] >= offset_ps
-            early |= delay - periods_ps[index] < offset_ps
+            moved = delay + slope * (periods_ps[index] - PERIOD_PS)
+            errors[int(index)] = periods_ps[index] - moved
+            late |= moved - periods_ps[index] >= offset_ps
+            early |= moved - periods_ps[index] < offset_ps
         line_codes[window] = line_fine
         logic.clock(flags[0], flags[1], taps)
         flags, taps = (early, late), snap(delay)
@@ -482,12 +501,13 @@ def main(argv=None):
     step_ps = PERIOD_STEP_PS if delays[-1] - target >= target - delays[0] else -PERIOD_STEP_PS
     print(f"* lock point from the line table: coarse {coarse} fine {fine_lock}, detector offset {offset_ps:.3f} ps, "
           f"fine range {target - delays[0]:.1f} ps below and {delays[-1] - target:.1f} ps above")
-    characterise_minutes = cacsam_sim.cpu_minutes()
 
     # Transistor run, long by a code or a few at an accumulator boundary, so the first late decision
     # moves the code. The margin covers the difference between the line bench and the whole IP, about
     # a picosecond, which would otherwise leave the sign of the first decision to chance.
     tran_preset = max(fine_lock + 1, first_fine_past(table, coarse, target + TRAN_MARGIN_PS))
+    slope = period_slope(setup, coarse, tran_preset, step_ps)
+    characterise_minutes = cacsam_sim.cpu_minutes()
     print(f"* transistor run from coarse {coarse} fine {tran_preset}, period step {step_ps:+.0f} ps "
           f"after {LOCK_REF_CYCLES} reference cycles, window {WINDOW_LOGIC_CYCLES} logic cycles")
     _, data, tran_seconds, rises, step_index = transistor_run(setup, coarse, tran_preset, step_ps)
@@ -504,7 +524,7 @@ def main(argv=None):
     periods = np.concatenate([[PERIOD_PS], np.diff(rises) * 1e12])
     first_window = int(np.searchsorted(tran["clock"], STARTUP_PS * 1e-12)) - 1
     model_errors, model_codes = model_step(table, offset_ps, coarse, tran_preset, latency, periods, windows,
-                                           first_window)
+                                           first_window, slope)
     stepped = list(range(step_index + 1, step_index + 1 + WINDOW_LOGIC_CYCLES * REF_PER_LOGIC))
     transistor_errors = {k: error * 1e12 for k, error in tran["by_ref"].items()}
     step_error = lm.trajectory_gap(transistor_errors, model_errors, stepped, step_ps)
@@ -552,6 +572,7 @@ def main(argv=None):
         ("latency_cycles", tran["latency_cycles"]),
         ("power_mw", tran["power_w"] * 1e3),
         ("step_ps", step_ps),
+        ("line_delay_per_period", slope),
         ("step_window_logic_cycles", WINDOW_LOGIC_CYCLES),
         ("step_error_pct", step_error),
         ("step_removed_pct", 100 * removed),
@@ -571,7 +592,8 @@ def main(argv=None):
     print("* phase_error_ps: settling run's mean error plus the transistor run's output skew")
     print(f"* step_error_pct: largest gap between the transistor and model errors over the {WINDOW_LOGIC_CYCLES} logic")
     print(f"*   cycles after the input period steps by {step_ps:+.0f} ps, in percent of the step; the model runs the")
-    print("*   line table and detector offset of this run from the same preset, with the logic's mirror")
+    print("*   line table, its change with the period (line_delay_per_period) and the detector offset of")
+    print("*   this run from the same preset, with the logic's mirror")
     for name, value in figures:
         if value is not None:
             print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

@@ -309,3 +309,34 @@ def test_number_edges_fails_on_a_missing_edge(drop):
     edges = np.delete(stimulus[:-1] + 60e-12, drop)
     with pytest.raises(lm.MeasureError):
         lm.number_edges(edges, stimulus, 2e-9)
+
+
+def test_model_step_answers_the_step_with_the_right_sign():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    import loop
+    from model.cacsam_model import LineTable
+
+    # 0.5 ps a code at coarse 10, 500 ps at fine 60; the preset is 2 ps long
+    table = LineTable([(10, fine, 470.0 + 0.5 * fine) for fine in range(0, 128, 4)] + [(10, 127, 533.5)])
+    count, step_at = 120, 40
+    periods = np.where(np.arange(count) <= step_at, 500.0, 530.0)
+    windows = np.arange(count) // 4
+    errors, codes = loop.model_step(table, 0.0, 10, 64, 3, periods, windows, 1)
+    assert errors[step_at] == pytest.approx(-2.0, abs=0.6)
+    assert errors[step_at + 1] == pytest.approx(errors[step_at] + 30.0)
+    # late decisions move the code down first, the step then moves it up and the error shrinks
+    assert min(codes.values()) < 64
+    assert codes[max(codes)] > codes[step_at // 4]
+    assert errors[count - 1] < errors[step_at + 1]
+
+
+def test_model_step_moves_the_delay_with_the_period():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    import loop
+    from model.cacsam_model import LineTable
+
+    table = LineTable([(10, fine, 470.0 + 0.5 * fine) for fine in range(0, 128, 4)] + [(10, 127, 533.5)])
+    periods = np.where(np.arange(60) <= 20, 500.0, 530.0)
+    errors, _ = loop.model_step(table, 0.0, 10, 64, 3, periods, np.arange(60) // 4, 1, slope=-0.1)
+    # the line is 3 ps faster at 530 ps, so the error jumps by 33 ps
+    assert errors[21] - errors[20] == pytest.approx(33.0)
