@@ -337,7 +337,7 @@ def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windo
     whose flag the logic takes first. The table's delays hold at PERIOD_PS and move by slope ps
     a ps of period. The arbiter says late when D - T reaches the detector offset (fb minus ref
     at its flip). Returns the phase error (T - D, ps) at every ref edge of the windows
-    simulated, and the fine code that the line saw in each window.
+    simulated, and the fine code on the header lines in each window.
     """
     from model import cacsam_model as model
     from model.cacsam_logic import LogicMirror
@@ -356,7 +356,7 @@ def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windo
     applied = [preset_fine] * (extra + 1)
     flags = (False, False)
     taps = snap(delay)
-    errors, line_codes = {}, {}
+    errors, header_codes = {}, {first_window: preset_fine}
     for window in range(first_window, int(np.max(windows)) + 1):
         line_fine = applied[-1 - extra]
         delay = table.delay_ps(logic.coarse, line_fine)
@@ -368,11 +368,11 @@ def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windo
             errors[int(index)] = periods_ps[index] - moved
             late |= moved - periods_ps[index] >= offset_ps
             early |= moved - periods_ps[index] < offset_ps
-        line_codes[window] = line_fine
         logic.clock(flags[0], flags[1], taps)
         flags, taps = (early, late), snap(delay)
         applied.append(logic.fine)
-    return errors, line_codes
+        header_codes[window + 1] = logic.fine
+    return errors, header_codes
 
 
 # Settling run
@@ -463,14 +463,14 @@ def plot_step(path, tran, model_errors, model_codes, windows, step_index, step_p
     error_axis.set_title(f"input period steps by {step_ps:+.0f} ps after ref edge {step_index}", fontsize=8)
     error_axis.legend(fontsize=7)
 
-    # code that each window's ref edges saw: transistors sampled at the clock edge before the window
+    # code on the header lines in each window: transistors sampled after the clock edge before it
     code_times, codes = tran["code_times"], tran["codes"]
     ref = tran["ref"]
     first = tran["first_ref"]
     seen = [int(codes[max(int(np.searchsorted(code_times, ref[k - first])) - 1, 0)]) for k in shown]
     code_axis.step(shown, seen, where="post", label="transistors")
     code_axis.step(shown, [model_codes[windows[k]] for k in shown], where="post", label="model")
-    code_axis.set_ylabel("fine code", fontsize=7)
+    code_axis.set_ylabel("fine code on the header", fontsize=7)
     code_axis.set_xlabel("ref edge", fontsize=7)
     code_axis.legend(fontsize=7)
     for axis in (error_axis, code_axis):
