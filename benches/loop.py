@@ -531,6 +531,8 @@ def main(argv=None):
     removed = lm.share_removed([transistor_errors[k] for k in stepped], step_ps, REF_PER_LOGIC)
     model_removed = lm.share_removed([model_errors[k] for k in stepped], step_ps, REF_PER_LOGIC)
     step_sign_ok = int(tran["step_sign"] == int(np.sign(step_ps)))
+    model_sign = lm.first_change(sorted(model_codes), [model_codes[w] for w in sorted(model_codes)],
+                                 windows[step_index + 1])[1]
 
     # settling run on the behavioural line, from the fine code nearest 30 ps either side of lock
     presets = [fine_for_delay(table, coarse, target + side * SETTLE_PRESET_PS) for side in (-1, 1)]
@@ -580,6 +582,7 @@ def main(argv=None):
         ("step_decisions", tran["step_decisions"]),
         ("step_ref_cycles", tran["step_ref_cycles"]),
         ("step_correction_sign_ok", step_sign_ok),
+        ("step_model_sign_agrees", int(model_sign == tran["step_sign"] != 0)),
         ("characterise_cpu_minutes", characterise_minutes),
         ("tran_cpu_minutes", tran_seconds / 60),
         ("tran_cpu_seconds_per_ref_cycle", per_cycle),
@@ -593,7 +596,8 @@ def main(argv=None):
     print(f"* step_error_pct: largest gap between the transistor and model errors over the {WINDOW_LOGIC_CYCLES} logic")
     print(f"*   cycles after the input period steps by {step_ps:+.0f} ps, in percent of the step; the model runs the")
     print("*   line table, its change with the period (line_delay_per_period) and the detector offset of")
-    print("*   this run from the same preset, with the logic's mirror")
+    print("*   this run from the same preset, with the logic's mirror; step_model_sign_agrees is 1 when")
+    print("*   the model's first code move after the step goes the same way as the transistors'")
     for name, value in figures:
         if value is not None:
             print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
