@@ -1,4 +1,4 @@
-"""Lint, reset test and the cocotb loop around cacsam_logic."""
+"""Lint, reset test, the settling loop around cacsam_logic, and the sequencer's cases on its mirror."""
 
 import subprocess
 import sys
@@ -27,6 +27,20 @@ def test_lint_is_clean():
 def test_reset_leaves_no_unknown_output():
     figures = run_reset.run(BUILD / "reset")
     assert figures == {"unknown_outputs": 0, "reset_errors": 0, "exit_code": 0}
+
+
+def test_reset_test_counts_an_unknown_read_back(tmp_path):
+    # a copy of the RTL whose read mux drives x on an unmapped address
+    sources = []
+    for source in run_reset.SOURCES:
+        text = source.read_text()
+        if source.name == "cacsam_regs.sv":
+            assert "        prdata = '0;" in text
+            text = text.replace("        prdata = '0;", "        prdata = 'x;")
+        sources.append(tmp_path / source.name)
+        sources[-1].write_text(text)
+    figures = run_reset.run(tmp_path / "run", sources)
+    assert figures["unknown_outputs"] > 0 and figures["exit_code"] != 0
 
 
 def test_reset_log_without_figures_fails():

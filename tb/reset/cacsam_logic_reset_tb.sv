@@ -31,7 +31,9 @@ module cacsam_logic_reset_tb;
 
     cacsam_logic dut (.*);
 
-    always #(PERIOD / 2) clk_logic = !clk_logic;
+    logic reference_on = 1'b1;
+
+    always #(PERIOD / 2) clk_logic = reference_on && !clk_logic;
     always #(HK_PERIOD / 2) clk_hk = !clk_hk;
 
     // The line is longer than one period from band 20 on, so the search tracks from
@@ -145,16 +147,52 @@ module cacsam_logic_reset_tb;
         #300 expect_codes(6'd0, 7'd0, "edge 5 of reset");
         unknown_outputs += count_unknown();
 
-        // release again
+        // release again and lock
         #(2 * HK_PERIOD) rst_n = 1'b1;
         #(3 * HK_PERIOD);
         unknown_outputs += count_unknown();
         apb_read(8'h18, data, error);
+        repeat (200) @(posedge clk_logic);
+        #300;
+        if (!locked) begin
+            $display("error: no lock after the second release");
+            reset_errors++;
+        end
+
+        // stop the reference: clk_hk gates the outputs on its own
+        @(negedge clk_logic) reference_on = 1'b0;
+        #(5 * HK_PERIOD);
+        unknown_outputs += count_unknown();
+        apb_read(8'h14, data, error);
+        if (oe !== 8'h00 || locked !== 1'b0 || data[1:0] !== 2'b10) begin
+            $display("error: oe %b locked %b STATUS %h with the reference stopped", oe, locked, data);
+            reset_errors++;
+        end
+
+        // reset and release with the reference stopped, then its return
+        rst_n = 1'b0;
+        #(3 * HK_PERIOD);
+        unknown_outputs += count_unknown();
+        rst_n = 1'b1;
+        #(5 * HK_PERIOD);
+        unknown_outputs += count_unknown();
+        apb_read(8'h00, data, error);
+        reference_on = 1'b1;
+        repeat (5) @(posedge clk_logic);
+        #300 expect_codes(6'd0, 7'd0, "edge 5 after the reference returns");
+        unknown_outputs += count_unknown();
+        repeat (400) @(posedge clk_logic);
+        #300;
+        unknown_outputs += count_unknown();
+        if (!locked || oe !== 8'hff) begin
+            $display("error: no lock after the reference returned (locked %b oe %b)", locked, oe);
+            reset_errors++;
+        end
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("reset_errors = %0d", reset_errors);
-        if (unknown_outputs != 0 || reset_errors != 0) $fatal(1, "reset test failed");
         $display("reset_test_complete");
+        if (unknown_outputs != 0 || reset_errors != 0) $fatal(1, "reset test failed");
         $finish;
     end
 
