@@ -110,7 +110,7 @@ The registers are 32 bits wide on an APB port with no wait states. Bits that are
 | | | [1] hold | RW | 0 | freezes both codes in tracking and opens the outputs |
 | | | [2] bypass | RW | 0 | applies the MANUAL codes |
 | | | [3] preset_enable | RW | 0 | a start or restart tracks from the PRESET codes instead of searching |
-| | | [4] restart | W1 | 0 | writing 1 starts again from reset, reads 0 |
+| | | [4] restart | W1 | 0 | writing 1 gates the outputs and starts again as after a reset, reads 0 |
 | 0x08 | MANUAL | [5:0] coarse, [14:8] fine | RW | 0, 0 | codes for bypass |
 | 0x0C | PRESET | [5:0] coarse, [14:8] fine | RW | 0, 64 | codes for preset_enable |
 | 0x10 | OUTPUT_ENABLE | [7:0] | RW | 0xFF | bit k − 1 enables phk whenever the sequencer opens the outputs |
@@ -133,7 +133,7 @@ STATUS, CODES and the events from clk_logic show what last crossed the handshake
 
 A reset or a restart first drops every output enable. The codes stay where they are for four logic cycles, until every output gate has closed, and then move to minimum delay (coarse 0, fine 0). The search then checks band 0 and runs a binary search over the coarse band with the fine code at 0, waiting eight cycles at each band for the snapshot to follow. It looks for a 1 followed by a 0 toward tap 8, which is the previous rising input edge inside the line, so the line is longer than one period whatever the duty cycle. From the first band that is too long, the sequencer steps back two bands, sets the fine code to 64 and hands it to the loop filter. The first decision of tracking is dropped. Lock is declared after 32 cycles in a row with abs(a2) at or below 3/8 and taps 2, 3, 5 and 6 reading 0, 0, 1 and 1, and the outputs open one cycle later.
 
-For example, with a line of 300 ps plus 5 ps a band and 0.3 ps a fine code at 2.0 GHz, the search ends 57 logic cycles after the reset at band 39 and fine 64, and the mirror of the logic locks 163 cycles (326 ns) after the reset at band 39 and fine 16 or 17. A case of a harmonic is a preset at 2T, where tap 3 reads 1. Four wrong snapshots in a row start the search from minimum delay, which then ignores the preset.
+For example, with a line of 300 ps plus 5 ps a band and 0.3 ps a fine code at 2.0 GHz, the search ends 57 logic cycles after the reset at band 39 and fine 64, and the mirror of the logic locks 163 cycles (326 ns) after the reset at band 39 and fine 16 or 17. A preset at 2T shows at once, because tap 3 then reads 1. After four such snapshots in a row the sequencer searches from minimum delay and ignores the preset until the next reset or restart.
 
 | Code | State | Outputs | What it does |
 |---|---|---|---|
@@ -162,7 +162,7 @@ Hold freezes both codes and opens the outputs. It acts only in tracking, so a ho
 
 The reference monitor on clk_hk sends a request into clk_logic and waits for its echo. No echo within three clk_hk cycles means the reference is lost, and the outputs and the lock pin are gated from clk_hk at once, since clk_logic has stopped. The return counts after two answered requests. In tracking the loop then resumes from the held codes with the first decision dropped, and the outputs open after a new lock. In hold and bypass the codes are kept and the outputs open on the return. Without a reference the codes cannot move, so a reset during a loss moves them to minimum delay four cycles after the reference returns, before any output can open.
 
-The RTL test of the loss (Icarus, with a straight line of 300 ps plus 5 ps a band and 0.3 ps a fine code and 1 ps of random error, `tests/test_logic_mirror.py`) gives these figures. They are from the RTL alone, not from the model or the transistors.
+The RTL test of the loss (`pytest tests/test_logic_mirror.py`, Icarus, with a straight line of 300 ps plus 5 ps a band and 0.3 ps a fine code and 1 ps of random error) gives these figures. They are from the RTL alone, not from the model or the transistors.
 
 | Figure | RTL test |
 |---|---|
