@@ -12,6 +12,8 @@ FRACTION = 6
 ACCUMULATOR_MAX = (1 << (FRACTION + 7)) - 1
 ONE = 256
 LOCK_PATTERN = {2: 0, 3: 0, 5: 1, 6: 1}
+COARSE_CODES = 64
+FINE_CODES = 128
 
 # Retimer cycle plus the logic's register edge. A decision made in logic cycle n
 # reaches the thermometer lines at the end of cycle n + 1, so the line sees it from
@@ -94,10 +96,101 @@ class LineTable:
             raise TableError(f"fine code {fine} outside the measured {fines[0]:.0f} to {fines[-1]:.0f}")
         return float(np.interp(fine, fines, delays))
 
+    def swept(self):
+        """Coarse codes measured over the whole fine range, at three fine codes or more."""
+        return sorted(c for c, (fines, _) in self.curves.items()
+                      if len(fines) >= 3 and fines[0] == 0 and fines[-1] == FINE_CODES - 1)
 
-def snapshot(delay_ps, period_ps):
-    """Taps 1 to 8 sampled on a rising ref edge, for equal stages and a 50% duty input."""
-    return {k: int((-k * delay_ps / 8) % period_ps < period_ps / 2) for k in range(1, 9)}
+    def filled(self):
+        """Every code from coarse 0 to 63, with unmeasured fine codes taken from the swept bands.
+
+        The header scales every stage through vddl, so the fine curve of a coarse code is taken
+        as the relative curve of the nearest swept band, stretched so that it also meets a
+        measured fine 127 where there is one. Every coarse code needs its fine 0.
+        """
+        swept = self.swept()
+        if not swept:
+            raise TableError("no coarse code is measured from fine 0 to 127")
+        missing = [c for c in range(COARSE_CODES) if c not in self.curves or 0 not in self.curves[c][0]]
+        if missing:
+            raise TableError(f"no fine 0 delay at coarse codes {missing[:8]}")
+        codes = np.arange(FINE_CODES)
+        shapes = {}
+        for band in swept:
+            fines, delays = self.curves[band]
+            shapes[band] = np.interp(codes, fines, delays) / delays[0] - 1
+        rows = []
+        for coarse in range(COARSE_CODES):
+            fines, delays = self.curves[coarse]
+            if coarse in shapes:
+                curve = np.interp(codes, fines, delays)
+            else:
+                shape = shapes[min(swept, key=lambda band: (abs(band - coarse), band))]
+                if fines[-1] == FINE_CODES - 1 and shape[-1] > 0:
+                    shape = shape * (delays[-1] / delays[0] - 1) / shape[-1]
+                curve = delays[0] * (1 + shape)
+            rows += [(coarse, int(f), float(d)) for f, d in zip(codes, curve)]
+        return LineTable(rows)
+
+    def grid(self):
+        """Delays as 64 lists of 128 for fast lookups, or None unless every code is in the table."""
+        full = np.arange(FINE_CODES)
+        for coarse in range(COARSE_CODES):
+            if coarse not in self.curves or not np.array_equal(self.curves[coarse][0], full):
+                return None
+        return [self.curves[c][1].tolist() for c in range(COARSE_CODES)]
+
+
+@dataclasses.dataclass(frozen=True)
+class Sensitivity:
+    """Line delay change with supply and temperature, measured at the lock codes."""
+    ps_per_mv: float
+    ps_per_c: float
+    delay_ps: float
+
+    def scale(self, vdd_mv, temp_c):
+        """Factor on every delay of the line for a supply and temperature change from the corner."""
+        return 1 + (self.ps_per_mv * vdd_mv + self.ps_per_c * temp_c) / self.delay_ps
+
+
+@dataclasses.dataclass(frozen=True)
+class Drift:
+    """The supply ramps by vdd_mv and back, each way over ramp_us, while the temperature moves
+    by temp_c over both ramps."""
+    vdd_mv: float
+    temp_c: float
+    ramp_us: float = 20.0
+
+    def at(self, time_us):
+        if time_us <= 0:
+            return 0.0, 0.0
+        span = 2 * self.ramp_us
+        time_us = min(time_us, span)
+        supply = self.vdd_mv * (1 - abs(time_us - self.ramp_us) / self.ramp_us)
+        return supply, self.temp_c * time_us / span
+
+    @property
+    def length_us(self):
+        return 2 * self.ramp_us
+
+
+def wrap(error_ps, period_ps):
+    """Phase error folded into [-T/2, T/2), as the arbiter pairs tap 8 with the nearest ref edge."""
+    return (error_ps + period_ps / 2) % period_ps - period_ps / 2
+
+
+def snapshot(delay_ps, period_ps, duty=0.5, sampler_offset_ps=0.0):
+    """Taps 1 to 8 on a rising ref edge, for equal stages.
+
+    Tap k rises k/8 of the line delay after ref and stays high for duty of the period. A
+    sampler offset s (tap minus ref where the bit flips) samples every tap at ref + s; a
+    dict gives one offset a tap.
+    """
+    taps = {}
+    for k in range(1, 9):
+        offset = sampler_offset_ps[k] if isinstance(sampler_offset_ps, dict) else sampler_offset_ps
+        taps[k] = int((offset - k * delay_ps / 8) % period_ps < duty * period_ps)
+    return taps
 
 
 def snap_word(taps):
@@ -176,22 +269,54 @@ class Result:
 
 
 class Plant:
-    """Line and detector: phase errors, decisions and snapshot over one logic cycle."""
+    """Line, detector and sampler over the four reference cycles of one logic cycle.
 
-    def __init__(self, table, period_ps, offset_ps, jitter_ps=0.0, seed=1, sign=1):
+    The phase error at the arbiter is e = wrap(D - T) + offset_ps + jitter, with D the line
+    delay at the applied codes, and the arbiter says early for e < 0. The loop therefore
+    settles at D = T - offset_ps, so a detector offset measured as fb minus ref at the flip
+    enters negated. Supply and temperature (vdd_mv, temp_c, changes from the corner) scale D
+    through the line's sensitivity. With reference False there are no ref edges, so no
+    decisions and no snapshot.
+    """
+
+    def __init__(self, table, period_ps, offset_ps=0.0, jitter_ps=0.0, seed=1, sign=1, duty=0.5,
+                 sampler_offset_ps=0.0, sensitivity=None):
         self.table = table if isinstance(table, LineTable) else LineTable.from_csv(table)
         self.period_ps = period_ps
         self.offset_ps = offset_ps
         self.jitter_ps = jitter_ps
         self.sign = sign
+        self.duty = duty
+        self.sampler_offset_ps = sampler_offset_ps
+        self.sensitivity = sensitivity
+        self.vdd_mv = 0.0
+        self.temp_c = 0.0
+        self.reference = True
         self.rng = np.random.default_rng(seed)
+        self._grid = self.table.grid()
+
+    def delay_ps(self, coarse, fine):
+        delay = self._grid[coarse][fine] if self._grid else self.table.delay_ps(coarse, fine)
+        if self.sensitivity is not None:
+            delay *= self.sensitivity.scale(self.vdd_mv, self.temp_c)
+        return delay
 
     def cycle(self, coarse, fine):
-        delay = self.table.delay_ps(coarse, fine)
-        errors = delay - self.period_ps + self.offset_ps + self.jitter_ps * self.rng.standard_normal(REF_PER_LOGIC)
+        if not self.reference:
+            raise PlantError("no reference: the plant makes no decision and the logic gets no clock")
+        delay = self.delay_ps(coarse, fine)
+        error = wrap(delay - self.period_ps, self.period_ps) + self.offset_ps
+        if self.jitter_ps:
+            errors = error + self.jitter_ps * self.rng.standard_normal(REF_PER_LOGIC)
+        else:
+            errors = np.full(REF_PER_LOGIC, error)
         early = bool(np.any(self.sign * errors < 0))
         late = bool(np.any(self.sign * errors >= 0))
-        return errors, early, late, snapshot(delay, self.period_ps)
+        return errors, early, late, snapshot(delay, self.period_ps, self.duty, self.sampler_offset_ps)
+
+
+class PlantError(RuntimeError):
+    pass
 
 
 TRACE_KEYS = ("fine", "coarse", "line_fine", "early", "late", "locked", "ki_index", "a2", "oe")
