@@ -101,19 +101,45 @@ class LineTable:
         return sorted(c for c, (fines, _) in self.curves.items()
                       if len(fines) >= 3 and fines[0] == 0 and fines[-1] == FINE_CODES - 1)
 
+    def bottom(self):
+        """Fine-0 delay of every coarse code, interpolated between measured codes and extended
+        beyond them from the last two."""
+        measured = {c: float(delays[0]) for c, (fines, delays) in self.curves.items() if fines[0] == 0}
+        if len(measured) < 2:
+            raise TableError("fewer than two coarse codes have a fine 0 delay")
+        known = np.array(sorted(measured), float)
+        values = np.array([measured[c] for c in sorted(measured)])
+        result = []
+        for coarse in range(COARSE_CODES):
+            if coarse in measured:
+                result.append(measured[coarse])
+            elif known[0] < coarse < known[-1]:
+                result.append(float(np.interp(coarse, known, values)))
+            else:
+                end = slice(0, 2) if coarse < known[0] else slice(-2, None)
+                slope = (values[end][1] - values[end][0]) / (known[end][1] - known[end][0])
+                near = 0 if coarse < known[0] else -1
+                result.append(float(values[near] + slope * (coarse - known[near])))
+        return result
+
     def filled(self):
         """Every code from coarse 0 to 63, with unmeasured fine codes taken from the swept bands.
 
         The header scales every stage through vddl, so the fine curve of a coarse code is taken
         as the relative curve of the nearest swept band, stretched so that it also meets a
-        measured fine 127 where there is one. Every coarse code needs its fine 0.
+        measured fine 127 where there is one. A coarse code without a measured fine 0 gets it
+        by linear interpolation between its measured neighbours, or from the last two beyond
+        the measured range.
         """
         swept = self.swept()
         if not swept:
             raise TableError("no coarse code is measured from fine 0 to 127")
-        missing = [c for c in range(COARSE_CODES) if c not in self.curves or 0 not in self.curves[c][0]]
-        if missing:
-            raise TableError(f"no fine 0 delay at coarse codes {missing[:8]}")
+        bottom = self.bottom()
+        curves = dict(self.curves)
+        for coarse, delay in enumerate(bottom):
+            fines, delays = curves.get(coarse, (np.empty(0), np.empty(0)))
+            if not fines.size or fines[0] != 0:
+                curves[coarse] = (np.concatenate([[0.0], fines]), np.concatenate([[delay], delays]))
         codes = np.arange(FINE_CODES)
         shapes = {}
         for band in swept:
@@ -121,7 +147,7 @@ class LineTable:
             shapes[band] = np.interp(codes, fines, delays) / delays[0] - 1
         rows = []
         for coarse in range(COARSE_CODES):
-            fines, delays = self.curves[coarse]
+            fines, delays = curves[coarse]
             if coarse in shapes:
                 curve = np.interp(codes, fines, delays)
             else:

@@ -82,9 +82,19 @@ def test_filled_table_keeps_measured_codes_and_scales_the_rest():
     assert grid[40][64] == pytest.approx(700.0 * ratio)
 
 
-def test_filled_table_needs_every_fine_0_and_a_sweep():
+def test_filled_table_interpolates_fine_0_between_coarse_codes():
+    rows = [(c, 0, 300.0 + 10.0 * c) for c in range(0, 64, 8)] + [(8, 64, 390.0), (8, 127, 420.0), (12, 127, 500.0)]
+    filled = model.LineTable(rows).filled()
+    assert filled.delay_ps(4, 0) == pytest.approx(340.0)
+    assert filled.delay_ps(63, 0) == pytest.approx(930.0)
+    assert filled.delay_ps(12, 0) == pytest.approx(420.0)
+    assert filled.delay_ps(12, 127) == pytest.approx(500.0)
+    assert filled.delay_ps(12, 64) == pytest.approx(420.0 * (1 + (390.0 / 380.0 - 1) * (500.0 / 420.0 - 1) / (420.0 / 380.0 - 1)))
+
+
+def test_filled_table_needs_two_fine_0_codes_and_a_sweep():
     with pytest.raises(model.TableError):
-        model.LineTable([(c, 0, 300.0 + c) for c in range(63)] + [(0, 64, 330.0), (0, 127, 360.0)]).filled()
+        model.LineTable([(0, 0, 300.0), (0, 64, 330.0), (0, 127, 360.0)]).filled()
     with pytest.raises(model.TableError):
         model.LineTable([(c, 0, 300.0 + c) for c in range(64)]).filled()
     assert model.LineTable([(0, 0, 300.0), (0, 127, 400.0)]).grid() is None

@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Model bench: the loop model fitted to this corner's blocks, closed around the RTL and the logic's mirror."""
+
+import argparse
+import csv
+import dataclasses
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# The model package is imported first, because this script has its name and the block benches
+# put their own folder first on the path.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import cacsam_model as model  # noqa: E402
+
+sys.path.insert(1, str(Path(__file__).resolve().parent))
+import cacsam_sim as sim  # noqa: E402
+import detector  # noqa: E402
+import line  # noqa: E402
+import sampler  # noqa: E402
+
+ROOT = sim.ROOT
+PERIODS_PS = (455.0, 500.0, 556.0)
+NOMINAL_PERIOD_PS = 500.0
+SLOW_PERIOD_PS = 1000.0
+SCAN_STEP = 8
+STEP_BACK = 2
+NOMINAL_FINE_CODES = (0, 16, 32, 64, 96, 112, 127)
+EDGE_FINE_CODES = (0, 64, 127)
+SENSITIVITY_FINE = 64
+DRIFT_SUPPLY = 0.05
+DRIFT_TEMP_C = 40.0
+TEMP_RANGE_C = (-40.0, 105.0)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Fit:
+    """What the model takes from this corner's blocks."""
+    table_csv: Path
+    table: model.LineTable
+    detector_offset_ps: float
+    sampler_offsets_ps: dict
+    sensitivity: model.Sensitivity
+    drift: model.Drift
+    bands: dict
+    measured_codes: int
+
+
+# Line
+
+def first_band(bottom, period_ps):
+    """First coarse code whose fine-0 delay exceeds the period, as the band search finds it."""
+    for coarse in range(model.COARSE_CODES):
+        if bottom[coarse] > period_ps:
+            return coarse
+    return None
+
+
+def tracking_bands(bottom, periods=PERIODS_PS, step_back=STEP_BACK):
+    """Coarse code that tracking starts from for each period: the search's band, stepped back."""
+    bands = {}
+    for period in periods:
+        found = first_band(bottom, period)
+        if found is None:
+            raise BenchError(f"no coarse code reaches {period:g} ps at fine 0")
+        bands[period] = max(0, found - step_back)
+    return bands
+
+
+def scan(setup):
+    """Fine-0 delay of every eighth coarse code and coarse 63, at 2 GHz or, where the edge does not pass, 1 GHz."""
+    codes = [(coarse, 0) for coarse in range(0, model.COARSE_CODES, SCAN_STEP)] + [(model.COARSE_CODES - 1, 0)]
+    rows, _ = line.sweep(setup, "model_scan", codes, line.COARSE_CYCLES)
+    kept = [row for row in rows if row[2] is not None]
+    lost = [(coarse, fine) for coarse, fine, delay in rows if delay is None]
+    if lost:
+        # one measured code below the lost ones keeps the two sweeps joined
+        joined = [(kept[-1][0], 0)] if kept else []
+        slow, _ = line.sweep(setup, "model_scan_slow", joined + lost, line.COARSE_CYCLES, SLOW_PERIOD_PS)
+        kept += line.passed(slow, "model_scan_slow")[len(joined):]
+    if len(kept) < 2:
+        raise BenchError("the coarse scan measured fewer than two codes")
+    return kept, len(lost)
+
+
+def band_sweep(setup, bands):
+    """Fine curves at the tracking bands: a full one for 2 GHz and three codes for the other periods."""
+    codes = []
+    for period, band in bands.items():
+        fines = NOMINAL_FINE_CODES if period == NOMINAL_PERIOD_PS else EDGE_FINE_CODES
+        codes += [(band, fine) for fine in fines if (band, fine) not in codes]
+    rows, _ = line.sweep(setup, "model_bands", codes, line.FINE_CYCLES)
+    return line.passed(rows, "model_bands")
+
+
+def shifted_setup(setup, name, vdd=None, temp=None):
+    """The same corner with the supply or temperature moved, by a header that overrides the corner's."""
+    lines = [f".include {setup.header}"]
+    if vdd is not None:
+        lines.append(f".param vdd={vdd:.5f}")
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    header = setup.folder / f"{name}.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return dataclasses.replace(setup, header=header)
+
+
+def corner_supply(setup):
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    _, vdd, temp, _ = sim.corner_params(setup.corner)
+    return float(vdd), float(temp)
+
+
+def drift_for(corner_temp):
+    """The drift case: supply 5% down and back, temperature 40 C toward the inside of the range."""
+    towards_cold = corner_temp + DRIFT_TEMP_C > TEMP_RANGE_C[1]
+    return -DRIFT_TEMP_C if towards_cold else DRIFT_TEMP_C
+
+
+def sensitivity(setup, code, nominal_ps):
+    """Delay change at one code for the drift's supply and temperature extremes, in ps/mV and ps/C."""
+    vdd, temp = corner_supply(setup)
+    step_mv = -DRIFT_SUPPLY * vdd * 1e3
+    step_c = drift_for(temp)
+    low = shifted_setup(setup, "header_low_supply", vdd=vdd + step_mv / 1e3)
+    moved = shifted_setup(setup, "header_moved_temp", temp=temp + step_c)
+    supply_rows, _ = line.sweep(low, "model_supply", [code], line.FINE_CYCLES)
+    temp_rows, _ = line.sweep(moved, "model_temp", [code], line.FINE_CYCLES)
+    line.passed(supply_rows + temp_rows, "model_sensitivity")
+    result = model.Sensitivity(ps_per_mv=(supply_rows[0][2] - nominal_ps) / step_mv,
+                               ps_per_c=(temp_rows[0][2] - nominal_ps) / step_c, delay_ps=nominal_ps)
+    return result, model.Drift(vdd_mv=step_mv, temp_c=step_c)
+
+
+def write_table(path, corner, rows):
+    with open(path, "w", newline="") as file:
+        file.write(f"# line delay tap 0 to tap 8 at {corner}, transistors, benches/model.py\n")
+        writer = csv.writer(file)
+        writer.writerow(["coarse", "fine", "delay_ps"])
+        for coarse, fine, delay in sorted(rows):
+            writer.writerow([coarse, fine, f"{delay:.3f}"])
+
+
+def characterise(setup):
+    """Line table, detector and sampler offsets and the line's sensitivity at this corner."""
+    scanned, lost = scan(setup)
+    bands = tracking_bands(model.LineTable(scanned).bottom())
+    swept = band_sweep(setup, bands)
+
+    rows = {(c, f): d for c, f, d in scanned}
+    rows.update({(c, f): d for c, f, d in swept})
+    rows = [(c, f, d) for (c, f), d in rows.items()]
+    table_csv = setup.folder / "model_line_codes.csv"
+    write_table(table_csv, setup.corner, rows)
+    table = model.LineTable(rows).filled()
+
+    code = (bands[NOMINAL_PERIOD_PS], SENSITIVITY_FINE)
+    found, drift = sensitivity(setup, code, dict(((c, f), d) for c, f, d in rows)[code])
+
+    offset, _, _ = detector.detector_offset(setup)
+    clock_delay = detector.CLOCK_DELAY_PS[setup.corner]
+    offsets, _ = sampler.sampling_offsets(setup, clock_delay)
+    print(f"* line: {len(rows)} codes measured, coarse codes above {model.COARSE_CODES - 1 - lost * SCAN_STEP} "
+          f"measured at 1 GHz where the 2 GHz edge was lost" if lost else f"* line: {len(rows)} codes measured")
+    return Fit(table_csv, table, float(offset), {k: float(v) for k, v in offsets.items()}, found, drift, bands,
+               len(rows))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt_0v70_25c")
+    parser.add_argument("--out", type=Path)
+    args = parser.parse_args(argv)
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "model" / corner)
+    setup = sim.setup(folder, corner)
+
+    fit = characterise(setup)
+    figures = [
+        ("detector_offset_ps", fit.detector_offset_ps),
+        ("sampler_offset_worst_ps", sampler.worst_offset(fit.sampler_offsets_ps)),
+        ("line_ps_per_mv", fit.sensitivity.ps_per_mv),
+        ("line_ps_per_c", fit.sensitivity.ps_per_c),
+    ]
+    figures += [(f"band_{period:g}ps", band) for period, band in fit.bands.items()]
+    for name, value in figures:
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimError, line.MeasureError, detector.MeasureError, model.TableError, BenchError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
