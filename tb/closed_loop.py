@@ -1,0 +1,191 @@
+"""cacsam_logic in cocotb, closed around the model's line, detector and sampler."""
+
+import sys
+from pathlib import Path
+
+from cocotb.clock import Clock
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import cacsam_model as model  # noqa: E402
+from model import loop_figures as figures  # noqa: E402
+
+HK_PERIOD_PS = 20000
+HK_START_PS = 7300
+RESET_HK_CYCLES = 4
+
+# The header and vddl take about a nanosecond to settle, so a new fine code reaches the line one
+# logic cycle after the thermometer lines change. The coarse bank acts at once.
+VDDL_CYCLES = 1
+
+ID, CONTROL, MANUAL, PRESET, OUTPUT_ENABLE, STATUS, CODES, EVENTS = range(0, 0x20, 4)
+
+
+class Harness:
+    """Clocks, APB, reset and the model plant around one cacsam_logic instance.
+
+    clk_logic is made here from the plant's reference, four input periods a cycle, and stops
+    while the plant has no reference. Every logic cycle leaves a row in trace.
+    """
+
+    def __init__(self, dut, plant, vddl_cycles=VDDL_CYCLES):
+        self.dut = dut
+        self.plant = plant
+        self.vddl_cycles = vddl_cycles
+        self.trace = []
+        self.clock_ps = 0
+        self.drift = None
+        self.drift_start_ps = 0.0
+        self.applied = []
+        self.pending = ((False, False), None)
+        self.reference = True
+        self.set_period(plant.period_ps)
+
+    def set_period(self, period_ps):
+        # clk_logic is a whole number of picoseconds, and the plant gets exactly a quarter of it
+        self.clock_ps = 2 * round(2 * period_ps)
+        self.plant.period_ps = self.clock_ps / 4
+
+    @property
+    def now_ps(self):
+        from cocotb.utils import get_sim_time
+        return get_sim_time("ps")
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.clk_logic.value = 0
+        dut.clk_hk.value = 0
+        dut.early.value = 0
+        dut.late.value = 0
+        dut.snap.value = 0
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+        await Timer(HK_START_PS, unit="ps")
+        from cocotb import start_soon
+        start_soon(Clock(dut.clk_hk, HK_PERIOD_PS, unit="ps").start())
+        start_soon(self._logic_clock())
+        for _ in range(RESET_HK_CYCLES):
+            await RisingEdge(dut.clk_hk)
+
+    async def release_reset(self):
+        await Timer(HK_PERIOD_PS // 3, unit="ps")
+        self.dut.rst_n.value = 1
+        return self.now_ps
+
+    async def assert_reset(self):
+        self.dut.rst_n.value = 0
+        return self.now_ps
+
+    # APB on clk_hk
+
+    async def write(self, address, data):
+        dut = self.dut
+        await RisingEdge(dut.clk_hk)
+        dut.psel.value, dut.penable.value, dut.pwrite.value = 1, 0, 1
+        dut.paddr.value, dut.pwdata.value = address, data
+        await RisingEdge(dut.clk_hk)
+        dut.penable.value = 1
+        error = await self._complete()
+        dut.pwrite.value = 0
+        return error
+
+    async def read(self, address):
+        dut = self.dut
+        await RisingEdge(dut.clk_hk)
+        dut.psel.value, dut.penable.value, dut.pwrite.value = 1, 0, 0
+        dut.paddr.value = address
+        await RisingEdge(dut.clk_hk)
+        dut.penable.value = 1
+        error = await self._complete(read=True)
+        return error
+
+    async def _complete(self, read=False, limit=16):
+        dut = self.dut
+        for _ in range(limit):
+            await RisingEdge(dut.clk_hk)
+            await ReadOnly()
+            if int(dut.pready.value):
+                data = int(dut.prdata.value) if read else None
+                error = int(dut.pslverr.value)
+                await Timer(1, unit="ps")
+                dut.psel.value, dut.penable.value = 0, 0
+                return (data, error) if read else error
+        raise AssertionError(f"APB transfer not ready within {limit} clk_hk cycles")
+
+    # reference and logic clock
+
+    # a loss or a return takes effect at the next logic-cycle boundary
+    def lose_reference(self):
+        self.reference = False
+
+    def restore_reference(self):
+        self.reference = True
+
+    def start_drift(self, drift):
+        self.drift = drift
+        self.drift_start_ps = self.now_ps
+
+    def read_codes(self):
+        dut = self.dut
+        fine = figures.thermometer_code(int(dut.m.value), int(dut.u.value))
+        return int(dut.coarse.value), fine, int(dut.oe.value), int(dut.locked.value)
+
+    async def _logic_clock(self):
+        """One loop a logic cycle: rising edge, read the codes, run the plant, drive the flags."""
+        dut = self.dut
+        half = self.clock_ps // 2
+        while True:
+            self.plant.reference = self.reference
+            if not self.plant.reference:
+                # no ref edges: the clock rests low and the retimer holds no flag
+                dut.early.value, dut.late.value = 0, 0
+                self.pending = ((False, False), None)
+                self.applied = []
+                await Timer(self.clock_ps, unit="ps")
+                continue
+            half = self.clock_ps // 2
+            dut.clk_logic.value = 1
+            time = self.now_ps
+            await Timer(half, unit="ps")
+            coarse, fine, oe, locked = self.read_codes()
+            if not self.applied:
+                self.applied = [fine] * (self.vddl_cycles + 1)
+            self.applied.append(fine)
+            line_fine = self.applied[-1 - self.vddl_cycles]
+            del self.applied[:-(self.vddl_cycles + 1)]
+            if self.drift is not None:
+                self.plant.vdd_mv, self.plant.temp_c = self.drift.at((time - self.drift_start_ps) / 1e6)
+            errors, early, late, taps = self.plant.cycle(coarse, line_fine)
+            self.trace.append({"time_ps": time, "coarse": coarse, "fine": fine, "line_fine": line_fine,
+                               "oe": oe, "locked": locked, "errors": [float(e) for e in errors],
+                               "early": self.pending[0][0], "late": self.pending[0][1]})
+
+            dut.clk_logic.value = 0
+            flags, snapshot = self.pending
+            dut.early.value, dut.late.value = int(flags[0]), int(flags[1])
+            if snapshot is not None:
+                dut.snap.value = model.snap_word(snapshot)
+            self.pending = ((early, late), taps)
+            await Timer(self.clock_ps - half, unit="ps")
+
+    async def run_for(self, time_ps):
+        await Timer(int(time_ps), unit="ps")
+
+    async def wait_for(self, condition, limit_ps, step_ps=None):
+        """Runs until condition() holds at a logic-cycle boundary; False if limit_ps passes first."""
+        step_ps = step_ps or self.clock_ps
+        stop = self.now_ps + limit_ps
+        while self.now_ps < stop:
+            await Timer(step_ps, unit="ps")
+            if condition():
+                return True
+        return False
+
+    def locked_and_open(self, since_ps=0.0):
+        if not self.trace or self.trace[-1]["time_ps"] < since_ps:
+            return False
+        return self.trace[-1]["locked"] == 1 and self.trace[-1]["oe"] == figures.ALL_OPEN

@@ -1,0 +1,121 @@
+"""Model bench cases: cacsam_logic from reset around the line and detector fitted at one corner."""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import cacsam_model as model  # noqa: E402
+from model import loop_figures as figures  # noqa: E402
+from tb.closed_loop import STATUS, Harness  # noqa: E402
+
+TOO_SLOW = 1 << 3
+
+
+def load_config():
+    return json.loads(Path(os.environ["CACSAM_CASE_CONFIG"]).read_text())
+
+
+def make_plant(config):
+    sensitivity = config.get("sensitivity")
+    offsets = config.get("sampler_offset_ps", 0.0)
+    if isinstance(offsets, dict):
+        offsets = {int(tap): value for tap, value in offsets.items()}
+    return model.Plant(model.LineTable.from_csv(config["table"]), config["period_ps"],
+                       offset_ps=config.get("offset_ps", 0.0), duty=config.get("duty", 0.5),
+                       sampler_offset_ps=offsets,
+                       sensitivity=model.Sensitivity(**sensitivity) if sensitivity else None)
+
+
+class Recorder:
+    """Figures of one case, written out after every step so that a stopped run still reports."""
+
+    def __init__(self, config):
+        self.path = Path(config["result"])
+        self.figures = {}
+
+    def __setitem__(self, name, value):
+        self.figures[name] = value
+        self.path.write_text(json.dumps(self.figures, indent=1))
+
+
+async def lock_from(harness, record, name, start_ps, limit_us):
+    found = await harness.wait_for(lambda: harness.locked_and_open(start_ps), limit_us * 1e6)
+    record[f"{name}_ns"] = figures.lock_time_ns(harness.trace, start_ps) if found else None
+    return found
+
+
+async def hold(harness, record, name, time_us):
+    first = len(harness.trace)
+    await harness.run_for(time_us * 1e6)
+    record[f"{name}_held"] = int(figures.held(harness.trace, first))
+    record[f"{name}_dither_codes_pp"] = figures.dither_codes_pp(harness.trace, first)
+    record[f"{name}_mean_error_ps"] = figures.mean_error_ps(harness.trace, first)
+
+
+@cocotb.test()
+async def startup(dut):
+    """Lock from reset, hold, 1 us of lost reference and relock, then the supply and temperature drift."""
+    config = load_config()
+    record = Recorder(config)
+    harness = Harness(dut, make_plant(config))
+    await harness.start()
+    start = await harness.release_reset()
+    if not await lock_from(harness, record, "lock_time", start, config["lock_limit_us"]):
+        return
+    await hold(harness, record, "lock", config["hold_us"])
+
+    harness.lose_reference()
+    await harness.run_for(config["loss_us"] * 1e6)
+    harness.restore_reference()
+    back = harness.now_ps
+    if not await lock_from(harness, record, "relock", back, config["relock_limit_us"]):
+        return
+    await hold(harness, record, "relock", config["hold_us"])
+
+    drift = model.Drift(**config["drift"])
+    harness.start_drift(drift)
+    first = len(harness.trace)
+    await harness.run_for((drift.length_us + config["hold_us"]) * 1e6)
+    stop = harness.now_ps
+    record["drift_gated_cycles"] = figures.gated_cycles(harness.trace, harness.drift_start_ps, stop)
+    record["drift_dither_codes_pp"] = figures.dither_codes_pp(harness.trace, first)
+    carries = figures.carry_excursions(harness.trace[first - 16:])
+    record["drift_carries_up"] = sum(1 for _, direction, _ in carries if direction > 0)
+    record["drift_carries_down"] = sum(1 for _, direction, _ in carries if direction < 0)
+    record["carry_excursions_ps"] = [excursion for _, _, excursion in carries]
+    codes = figures.column(harness.trace[first:], "coarse")
+    record["drift_coarse_span"] = [int(codes.min()), int(codes.max())]
+
+
+@cocotb.test()
+async def lock_at(dut):
+    """Lock from reset at the configured input period, then hold."""
+    config = load_config()
+    record = Recorder(config)
+    harness = Harness(dut, make_plant(config))
+    await harness.start()
+    start = await harness.release_reset()
+    if not await lock_from(harness, record, "lock_time", start, config["lock_limit_us"]):
+        return
+    await hold(harness, record, "lock", config["hold_us"])
+
+
+@cocotb.test()
+async def too_slow(dut):
+    """An input slower than the longest band: the status says so and no output ever opens."""
+    config = load_config()
+    record = Recorder(config)
+    harness = Harness(dut, make_plant(config))
+    await harness.start()
+    start = await harness.release_reset()
+    await harness.run_for(config["run_us"] * 1e6)
+    status, error = await harness.read(STATUS)
+    record["status"] = status
+    record["status_error"] = error
+    record["too_slow"] = int(bool(status & TOO_SLOW))
+    record["open_cycles"] = sum(row["oe"] != 0 for row in harness.trace if row["time_ps"] >= start)
+    record["cycles"] = len(harness.trace)
