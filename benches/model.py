@@ -173,6 +173,97 @@ def characterise(setup):
                len(rows))
 
 
+# Runs around the RTL
+
+LOCK_LIMIT_US = 6.0
+RELOCK_LIMIT_US = 3.0
+HOLD_US = 1.0
+LOSS_US = 1.0
+CARRY_RAMP_US = 8.0
+TOO_SLOW_MARGIN = 1.3
+TOO_SLOW_RUN_US = 8.0
+OTHER_PERIODS_PS = {"1g8": 1e3 / 1.8, "2g2": 1e3 / 2.2}
+
+
+def write_filled(path, table):
+    write_table(path, "filled", [(c, f, table.delay_ps(c, f))
+                                 for c in range(model.COARSE_CODES) for f in range(model.FINE_CODES)])
+
+
+def plant_config(fit, folder):
+    filled = folder / "model_line_filled.csv"
+    write_filled(filled, fit.table)
+    rising = [fit.sampler_offsets_ps[k] for k in sampler.RISING_TAPS]
+    falling = [fit.sampler_offsets_ps[k] for k in sampler.FALLING_TAPS]
+    return {"table": str(filled), "period_ps": NOMINAL_PERIOD_PS, "offset_ps": -fit.detector_offset_ps,
+            "sampler_offset_ps": [sampler.worst_offset(dict(enumerate(rising))),
+                                  sampler.worst_offset(dict(enumerate(falling)))],
+            "sensitivity": dataclasses.asdict(fit.sensitivity)}
+
+
+def around_rtl(fit, folder):
+    """The cocotb cases on cacsam_logic in Icarus, closed by the model fitted at this corner."""
+    from tb import cocotb_run
+
+    folder = folder / "rtl"
+    runner = cocotb_run.build(folder)
+    plant = plant_config(fit, folder)
+    results = {}
+    results["startup"] = cocotb_run.run(runner, folder, "test_model_cases", "startup", {
+        **plant, "lock_limit_us": LOCK_LIMIT_US, "relock_limit_us": RELOCK_LIMIT_US, "hold_us": HOLD_US,
+        "loss_us": LOSS_US, "drift": dataclasses.asdict(fit.drift)})
+    for name, period in OTHER_PERIODS_PS.items():
+        results[name] = cocotb_run.run(runner, folder, "test_model_cases", "lock_at", {
+            **plant, "period_ps": period, "lock_limit_us": LOCK_LIMIT_US, "hold_us": HOLD_US}, name=f"lock_{name}")
+    band = fit.bands[NOMINAL_PERIOD_PS]
+    span = fit.table.delay_ps(band, model.FINE_CODES - 1) - fit.table.delay_ps(band, 0)
+    results["carry"] = cocotb_run.run(runner, folder, "test_model_cases", "carry", {
+        **plant, "lock_limit_us": LOCK_LIMIT_US, "hold_us": HOLD_US, "span_ps": span, "ramp_us": CARRY_RAMP_US})
+    longest = fit.table.delay_ps(model.COARSE_CODES - 1, model.FINE_CODES - 1)
+    results["too_slow"] = cocotb_run.run(runner, folder, "test_model_cases", "too_slow", {
+        **plant, "period_ps": TOO_SLOW_MARGIN * longest, "run_us": TOO_SLOW_RUN_US})
+    results["too_slow"]["period_ps"] = TOO_SLOW_MARGIN * longest
+    return results
+
+
+def rtl_figures(results):
+    """The printed figures of the runs around the RTL; a figure that a run could not make is left out."""
+    startup, carry, slow = results["startup"], results["carry"], results["too_slow"]
+    found = []
+    if startup.get("lock_time_ns") is not None:
+        found.append(("lock_time_us", startup["lock_time_ns"] / 1e3))
+        found.append(("lock_held", startup["lock_held"]))
+        found.append(("dither_codes_pp", startup["lock_dither_codes_pp"]))
+        found.append(("mean_error_ps", startup["lock_mean_error_ps"]))
+    if startup.get("relock_ns") is not None:
+        found.append(("relock_ns", startup["relock_ns"]))
+        found.append(("relock_held", startup["relock_held"]))
+    if "drift_gated_cycles" in startup:
+        found.append(("drift_gated_cycles", startup["drift_gated_cycles"]))
+        found.append(("drift_carries_up", startup["drift_carries_up"]))
+        found.append(("drift_carries_down", startup["drift_carries_down"]))
+    for name in OTHER_PERIODS_PS:
+        if results[name].get("lock_time_ns") is not None:
+            found.append((f"lock_{name}_time_us", results[name]["lock_time_ns"] / 1e3))
+            found.append((f"lock_{name}_held", results[name]["lock_held"]))
+    if "carry_gated_cycles" in carry:
+        found.append(("carry_gated_cycles", carry["carry_gated_cycles"]))
+        found.append(("carries_up", carry["carries_up"]))
+        found.append(("carries_down", carry["carries_down"]))
+        excursions = carry["carry_excursions_ps"] + startup.get("carry_excursions_ps", [])
+        if carry["carries_up"] and carry["carries_down"]:
+            found.append(("carry_excursion_ps", max(excursions)))
+    if "too_slow" in slow:
+        found.append(("too_slow_flagged", slow["too_slow"]))
+        found.append(("too_slow_open_cycles", slow["open_cycles"]))
+    return found
+
+
+def print_figures(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_0v70_25c")
@@ -183,6 +274,7 @@ def main(argv=None):
     setup = sim.setup(folder, corner)
 
     fit = characterise(setup)
+    print(f"* characterisation on transistors at {setup.corner} (schematic), through the line, detector and sampler benches")
     figures = [
         ("detector_offset_ps", fit.detector_offset_ps),
         ("sampler_offset_worst_ps", sampler.worst_offset(fit.sampler_offsets_ps)),
@@ -190,8 +282,14 @@ def main(argv=None):
         ("line_ps_per_c", fit.sensitivity.ps_per_c),
     ]
     figures += [(f"band_{period:g}ps", band) for period, band in fit.bands.items()]
-    for name, value in figures:
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
+
+    results = around_rtl(fit, setup.folder)
+    print(f"* model at {setup.corner} around the RTL: cacsam_logic in Icarus under cocotb, line and detector from the model")
+    for name, result in results.items():
+        if result.get("test_failed"):
+            print(f"* the {name} run ended with a failed check, see {setup.folder / 'rtl'}")
+    print_figures(rtl_figures(results))
     print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
     return 0
 

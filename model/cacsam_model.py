@@ -208,14 +208,21 @@ def wrap(error_ps, period_ps):
 def snapshot(delay_ps, period_ps, duty=0.5, sampler_offset_ps=0.0):
     """Taps 1 to 8 on a rising ref edge, for equal stages.
 
-    Tap k rises k/8 of the line delay after ref and stays high for duty of the period. A
-    sampler offset s (tap minus ref where the bit flips) samples every tap at ref + s; a
-    dict gives one offset a tap.
+    Tap k rises k/8 of the line delay after ref and stays high for duty of the period. The
+    sampler's offset is the tap edge minus ref where its bit flips, as a number or as a pair
+    (rising, falling). The edge of the tap nearer to ref decides which one applies, and the
+    tap is read at ref plus that offset.
     """
+    rising, falling = sampler_offset_ps if isinstance(sampler_offset_ps, tuple) else (sampler_offset_ps,) * 2
+    high = duty * period_ps
     taps = {}
     for k in range(1, 9):
-        offset = sampler_offset_ps[k] if isinstance(sampler_offset_ps, dict) else sampler_offset_ps
-        taps[k] = int((offset - k * delay_ps / 8) % period_ps < duty * period_ps)
+        rise = (k * delay_ps / 8) % period_ps
+        fall = (rise + high) % period_ps
+        rise_distance = min(rise, period_ps - rise)
+        fall_distance = min(fall, period_ps - fall)
+        offset = rising if rise_distance <= fall_distance else falling
+        taps[k] = int((offset - k * delay_ps / 8) % period_ps < high)
     return taps
 
 

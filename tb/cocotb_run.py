@@ -29,23 +29,27 @@ def build(folder, parameters=None, rtl=RTL):
     return runner
 
 
-def run(runner, folder, test_module, testcase, config):
-    """Runs one test; returns the result JSON that it wrote. A failed or silent run raises RunError."""
+def run(runner, folder, test_module, testcase, config, name=None):
+    """Runs one test in the folder that build() made; returns the result JSON that the test wrote.
+
+    A run that stops with an error or writes no result raises RunError. A failed check inside the
+    test is returned as test_failed, beside whatever figures it wrote.
+    """
     folder = Path(folder).resolve()
-    name = f"{test_module}.{testcase}"
-    config_path = folder / f"{testcase}.json"
-    result_path = folder / f"{testcase}.result.json"
+    stem = name or testcase
+    config_path = folder / f"{stem}.json"
+    result_path = folder / f"{stem}.result.json"
     result_path.unlink(missing_ok=True)
     config_path.write_text(json.dumps({**config, "result": str(result_path)}, indent=1))
     results = runner.test(test_module=test_module, testcase=testcase, hdl_toplevel="cacsam_logic",
                           test_dir=Path(__file__).parent, build_dir=folder / "sim",
                           extra_env={"CACSAM_CASE_CONFIG": str(config_path)},
-                          results_xml=str(folder / f"{testcase}.xml"), log_file=folder / f"{testcase}.log")
+                          results_xml=str(folder / f"{stem}.xml"), log_file=folder / f"{stem}.log")
     report = Path(results).read_text() if Path(results).is_file() else ""
     if "<testcase" not in report or "<error" in report:
-        raise RunError(f"{name} did not run to its end, see {folder / (testcase + '.log')}")
+        raise RunError(f"{test_module}.{testcase} did not run to its end, see {folder / (stem + '.log')}")
     if not result_path.is_file():
-        raise RunError(f"{name} wrote no result, see {folder / (testcase + '.log')}")
+        raise RunError(f"{test_module}.{testcase} wrote no result, see {folder / (stem + '.log')}")
     result = json.loads(result_path.read_text())
     result["test_failed"] = "<failure" in report
     return result

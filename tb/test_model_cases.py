@@ -22,8 +22,8 @@ def load_config():
 def make_plant(config):
     sensitivity = config.get("sensitivity")
     offsets = config.get("sampler_offset_ps", 0.0)
-    if isinstance(offsets, dict):
-        offsets = {int(tap): value for tap, value in offsets.items()}
+    if isinstance(offsets, list):
+        offsets = tuple(offsets)
     return model.Plant(model.LineTable.from_csv(config["table"]), config["period_ps"],
                        offset_ps=config.get("offset_ps", 0.0), duty=config.get("duty", 0.5),
                        sampler_offset_ps=offsets,
@@ -119,3 +119,32 @@ async def too_slow(dut):
     record["too_slow"] = int(bool(status & TOO_SLOW))
     record["open_cycles"] = sum(row["oe"] != 0 for row in harness.trace if row["time_ps"] >= start)
     record["cycles"] = len(harness.trace)
+
+
+@cocotb.test()
+async def carry(dut):
+    """After lock the input period ramps up by span_ps, down to span_ps below the start, and back,
+    which the fine range alone can't follow, so the loop must carry both ways."""
+    config = load_config()
+    record = Recorder(config)
+    plant = make_plant(config)
+    harness = Harness(dut, plant)
+    await harness.start()
+    start = await harness.release_reset()
+    if not await lock_from(harness, record, "lock_time", start, config["lock_limit_us"]):
+        return
+    first = len(harness.trace)
+    base = plant.period_ps
+    span, ramp_us = config["span_ps"], config["ramp_us"]
+    steps = int(ramp_us * 1e6 / harness.clock_ps)
+    for target in (base + span, base - span, base):
+        begin = plant.period_ps
+        for n in range(1, steps + 1):
+            harness.set_period(begin + (target - begin) * n / steps)
+            await harness.run_for(harness.clock_ps)
+    await harness.run_for(config["hold_us"] * 1e6)
+    carries = figures.carry_excursions(harness.trace[first - 16:])
+    record["carry_gated_cycles"] = figures.gated_cycles(harness.trace, harness.trace[first]["time_ps"], harness.now_ps)
+    record["carries_up"] = sum(1 for _, direction, _ in carries if direction > 0)
+    record["carries_down"] = sum(1 for _, direction, _ in carries if direction < 0)
+    record["carry_excursions_ps"] = [excursion for _, _, excursion in carries]

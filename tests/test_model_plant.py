@@ -48,7 +48,16 @@ def test_sampler_offset_moves_the_sampling_instant():
     assert model.snapshot(499.0, 500.0)[8] == 1
     assert model.snapshot(499.0, 500.0, sampler_offset_ps=-2.0)[8] == 0
     assert model.snapshot(501.0, 500.0, sampler_offset_ps=2.0)[8] == 1
-    assert model.snapshot(499.0, 500.0, sampler_offset_ps={k: -2.0 if k == 8 else 0.0 for k in range(1, 9)})[8] == 0
+
+
+
+def test_sampler_offsets_for_rising_and_falling_edges():
+    # at D = T tap 4 falls on the ref edge and tap 8 rises on it; each reads with its own edge's offset
+    taps = model.snapshot(500.0, 500.0, sampler_offset_ps=(-3.0, 3.0))
+    assert (taps[4], taps[8]) == (0, 0)
+    taps = model.snapshot(500.0, 500.0, sampler_offset_ps=(3.0, -3.0))
+    assert (taps[4], taps[8]) == (1, 1)
+    assert model.snapshot(500.0, 500.0, sampler_offset_ps=(-40.0, 13.75))[3] == 0
 
 
 def test_sensitivity_scales_the_delay_with_its_sign():
