@@ -39,6 +39,8 @@ class Harness:
         self.applied = []
         self.pending = ((False, False), None)
         self.reference = True
+        self.rest_level = 0
+        self.hk_trace = []
         self.set_period(plant.period_ps)
 
     def set_period(self, period_ps):
@@ -68,6 +70,7 @@ class Harness:
         from cocotb import start_soon
         start_soon(Clock(dut.clk_hk, HK_PERIOD_PS, unit="ps").start())
         start_soon(self._logic_clock())
+        start_soon(self._watch_outputs())
         for _ in range(RESET_HK_CYCLES):
             await RisingEdge(dut.clk_hk)
 
@@ -130,7 +133,11 @@ class Harness:
         self.drift_start_ps = self.now_ps
 
     def read_codes(self):
+        """Applied codes, oe and the lock pin, or None while any of them is unknown."""
         dut = self.dut
+        values = (dut.coarse.value, dut.m.value, dut.u.value, dut.oe.value, dut.locked.value)
+        if not all(value.is_resolvable for value in values):
+            return None
         fine = figures.thermometer_code(int(dut.m.value), int(dut.u.value))
         return int(dut.coarse.value), fine, int(dut.oe.value), int(dut.locked.value)
 
@@ -141,7 +148,8 @@ class Harness:
         while True:
             self.plant.reference = self.reference
             if not self.plant.reference:
-                # no ref edges: the clock rests low and the retimer holds no flag
+                # no ref edges: the clock rests at rest_level and the retimer holds no flag
+                dut.clk_logic.value = self.rest_level
                 dut.early.value, dut.late.value = 0, 0
                 self.pending = ((False, False), None)
                 self.applied = []
@@ -151,7 +159,15 @@ class Harness:
             dut.clk_logic.value = 1
             time = self.now_ps
             await Timer(half, unit="ps")
-            coarse, fine, oe, locked = self.read_codes()
+            codes = self.read_codes()
+            if codes is None:
+                # codes are unknown only while the reset is held, before they are loaded
+                if int(dut.rst_n.value):
+                    raise AssertionError(f"unknown codes or enables at {time} ps with the reset released")
+                dut.clk_logic.value = 0
+                await Timer(self.clock_ps - half, unit="ps")
+                continue
+            coarse, fine, oe, locked = codes
             if not self.applied:
                 self.applied = [fine] * (self.vddl_cycles + 1)
             self.applied.append(fine)
@@ -171,6 +187,17 @@ class Harness:
                 dut.snap.value = model.snap_word(snapshot)
             self.pending = ((early, late), taps)
             await Timer(self.clock_ps - half, unit="ps")
+
+    async def _watch_outputs(self):
+        """oe and the lock pin at every clk_hk edge, which keeps running while the reference is lost."""
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk_hk)
+            await ReadOnly()
+            known = dut.oe.value.is_resolvable and dut.locked.value.is_resolvable
+            self.hk_trace.append({"time_ps": self.now_ps, "oe": int(dut.oe.value) if known else None,
+                                  "locked": int(dut.locked.value) if known else None,
+                                  "reference": self.plant.reference})
 
     async def run_for(self, time_ps):
         await Timer(int(time_ps), unit="ps")

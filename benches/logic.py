@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+"""Logic bench: cacsam_logic in Icarus, closed around the model with measured line tables, self-checking."""
+
+import argparse
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import cacsam_model as model  # noqa: E402
+from tb import cocotb_run  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PARAMETERS = CASES / "logic_bench_parameters.json"
+NOMINAL_PERIOD_PS = 500.0
+TOO_FAST_MARGIN = 0.8
+TOO_SLOW_MARGIN = 1.3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def load_parameters(path=PARAMETERS):
+    """Line table, offsets and sensitivity for each parameter set, from the project's own runs."""
+    if not Path(path).is_file():
+        raise BenchError(f"no parameter file at {path}")
+    sets = json.loads(Path(path).read_text())
+    for name in ("typical", "slow", "fast"):
+        if name not in sets:
+            raise BenchError(f"{path} has no {name} parameters")
+        entry = sets[name]
+        missing = {"table", "run", "detector_offset_ps", "sampler_offset_ps", "sensitivity", "drift"} - set(entry)
+        if missing:
+            raise BenchError(f"{path}: {name} lacks {sorted(missing)}")
+        entry["line"] = model.LineTable.from_csv(Path(path).parent / entry["table"]).filled()
+    return sets
+
+
+def plant(entry, folder, period_ps=NOMINAL_PERIOD_PS, duty=0.5):
+    table = folder / f"line_{entry['name']}.csv"
+    if not table.is_file():
+        with open(table, "w") as file:
+            file.write("coarse,fine,delay_ps\n")
+            for coarse in range(model.COARSE_CODES):
+                for fine in range(model.FINE_CODES):
+                    file.write(f"{coarse},{fine},{entry['line'].delay_ps(coarse, fine):.3f}\n")
+    return {"table": str(table), "period_ps": period_ps, "duty": duty, "offset_ps": -entry["detector_offset_ps"],
+            "sampler_offset_ps": entry["sampler_offset_ps"], "sensitivity": entry["sensitivity"]}
+
+
+def nearest_code(line, delay_ps):
+    """Preset code whose delay is nearest the target, and that delay."""
+    best = min(((c, f) for c in range(model.COARSE_CODES) for f in range(model.FINE_CODES)),
+               key=lambda code: abs(line.delay_ps(*code) - delay_ps))
+    return list(best), line.delay_ps(*best)
+
+
+def cases(sets, folder):
+    """Every case: (name, test, configuration, what it covers)."""
+    typical, slow, fast = sets["typical"], sets["slow"], sets["fast"]
+    found = []
+    for entry, multiple in ((typical, 2), (slow, 3)):
+        code, delay = nearest_code(entry["line"], multiple * NOMINAL_PERIOD_PS)
+        found.append((f"preset_{multiple}t", f"preset_{multiple}t",
+                      {**plant(entry, folder), "preset": code, "limit_us": 10.0},
+                      f"preset coarse {code[0]} fine {code[1]}, line {delay:.0f} ps, {entry['name']} line"))
+    for entry in (slow, fast):
+        for frequency in (1.8, 2.2):
+            for duty in (0.45, 0.55):
+                found.append((f"lock_{entry['name']}_{frequency:g}ghz_duty{round(100 * duty)}", "lock_range",
+                              plant(entry, folder, 1e3 / frequency, duty), "lock from reset"))
+    shortest = slow["line"].delay_ps(0, 0)
+    longest = typical["line"].delay_ps(model.COARSE_CODES - 1, model.FINE_CODES - 1)
+    found.append(("too_fast", "too_fast", {**plant(slow, folder, TOO_FAST_MARGIN * shortest), "run_us": 4.0},
+                  f"input period {TOO_FAST_MARGIN * shortest:.0f} ps, slow line"))
+    found.append(("too_slow", "too_slow", {**plant(typical, folder, TOO_SLOW_MARGIN * longest), "run_us": 8.0},
+                  f"input period {TOO_SLOW_MARGIN * longest:.0f} ps, typical line"))
+    for name, about in (("loss_normal", "1 us loss in normal operation"), ("loss_hold", "1 us loss in hold"),
+                        ("loss_bypass", "1 us loss in bypass"), ("loss_3us", "3 us loss"),
+                        ("two_losses", "two losses within 1 us"), ("stopped_high", "input stopped high for 1 us"),
+                        ("stopped_low", "input stopped low for 1 us"), ("reset_in_lock", "reset while locked"),
+                        ("registers", "reset values, writes and read-back"), ("unmapped", "unmapped addresses")):
+        found.append((name, name, plant(typical, folder), about))
+    found.append(("drift", "drift", {**plant(typical, folder), "drift": typical["drift"]},
+                  f"supply {typical['drift']['vdd_mv']:+.0f} mV and back, temperature {typical['drift']['temp_c']:+.0f} C"))
+    return found
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path)
+    parser.add_argument("--only", nargs="*", help="run these cases alone")
+    parser.add_argument("--parameters", type=Path, default=PARAMETERS)
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "logic_bench").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    sets = load_parameters(args.parameters)
+    for name, entry in sets.items():
+        entry["name"] = name
+        print(f"* {name} parameters: {entry['run']}")
+    runner = cocotb_run.build(folder)
+    print("* cases: cacsam_logic in Icarus under cocotb, closed around the model")
+
+    failures = 0
+    for name, test, config, about in cases(sets, folder):
+        if args.only and name not in args.only:
+            continue
+        result = {}
+        try:
+            result = cocotb_run.run(runner, folder, "test_logic_cases", test, config, name=name)
+            failed = result["failed"] + (["the test stopped with a failed assertion"] if result["test_failed"] else [])
+        except cocotb_run.RunError as error:
+            failed = [str(error)]
+        notes = ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
+                          for key, value in result.get("notes", {}).items())
+        if failed:
+            failures += 1
+            print(f"* case {name} FAILED ({about}): {'; '.join(failed)}")
+        else:
+            print(f"* case {name} passed ({about}){': ' + notes if notes else ''}")
+    print(f"failures = {failures}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, model.TableError, cocotb_run.RunError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
