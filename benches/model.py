@@ -30,6 +30,7 @@ STEP_BACK = 2
 NOMINAL_FINE_CODES = (0, 16, 32, 64, 96, 112, 127)
 EDGE_FINE_CODES = (0, 64, 127)
 SENSITIVITY_FINE = 64
+DETECTOR_PROBE_PS = 20.0
 DRIFT_SUPPLY = 0.05
 DRIFT_TEMP_C = 40.0
 TEMP_RANGE_C = (-40.0, 105.0)
@@ -50,6 +51,7 @@ class Fit:
     drift: model.Drift
     bands: dict
     measured_codes: int
+    detector_sign: int = 1
 
 
 # Line
@@ -148,8 +150,23 @@ def write_table(path, corner, rows):
             writer.writerow([coarse, fine, f"{delay:.3f}"])
 
 
+def detector_fit(setup):
+    """Sign and offset of the detector. A detector that answers late to an early fb edge gets sign -1
+    and no offset, so the model closes the loop the wrong way round, as the circuit would."""
+    clock_delay = detector.CLOCK_DELAY_PS[setup.corner]
+    answer, _, _ = detector.decide_run(setup, DETECTOR_PROBE_PS, clock_delay, "model_detector_sign")
+    if answer == 0:
+        raise BenchError(f"the detector gives no clean decision at {DETECTOR_PROBE_PS:g} ps")
+    if answer < 0:
+        print(f"* the detector answers early when fb is {DETECTOR_PROBE_PS:g} ps late: the model takes its sign reversed")
+        return -1, 0.0
+    offset, _, _ = detector.detector_offset(setup, clock_delay)
+    return 1, float(offset)
+
+
 def characterise(setup):
     """Line table, detector and sampler offsets and the line's sensitivity at this corner."""
+    sign, offset = detector_fit(setup)
     scanned, lost = scan(setup)
     bands = tracking_bands(model.LineTable(scanned).bottom())
     swept = band_sweep(setup, bands)
@@ -164,13 +181,11 @@ def characterise(setup):
     code = (bands[NOMINAL_PERIOD_PS], SENSITIVITY_FINE)
     found, drift = sensitivity(setup, code, dict(((c, f), d) for c, f, d in rows)[code])
 
-    offset, _, _ = detector.detector_offset(setup)
-    clock_delay = detector.CLOCK_DELAY_PS[setup.corner]
-    offsets, _ = sampler.sampling_offsets(setup, clock_delay)
-    print(f"* line: {len(rows)} codes measured, coarse codes above {model.COARSE_CODES - 1 - lost * SCAN_STEP} "
-          f"measured at 1 GHz where the 2 GHz edge was lost" if lost else f"* line: {len(rows)} codes measured")
-    return Fit(table_csv, table, float(offset), {k: float(v) for k, v in offsets.items()}, found, drift, bands,
-               len(rows))
+    offsets, _ = sampler.sampling_offsets(setup, detector.CLOCK_DELAY_PS[setup.corner])
+    print(f"* line: {len(rows)} codes measured" + (f", of which {lost} at fine 0 with a 1 GHz input because the "
+                                                     "2 GHz edge did not pass" if lost else ""))
+    return Fit(table_csv, table, offset, {k: float(v) for k, v in offsets.items()}, found, drift, bands,
+               len(rows), sign)
 
 
 # Runs around the RTL
@@ -190,15 +205,23 @@ def write_filled(path, table):
                                  for c in range(model.COARSE_CODES) for f in range(model.FINE_CODES)])
 
 
+def sampler_pair(fit):
+    """Worst rising-tap and worst falling-tap offsets of the sampler, each with its sign."""
+    rising = {k: fit.sampler_offsets_ps[k] for k in sampler.RISING_TAPS}
+    falling = {k: fit.sampler_offsets_ps[k] for k in sampler.FALLING_TAPS}
+    return sampler.worst_offset(rising), sampler.worst_offset(falling)
+
+
+def plant_config_values(fit):
+    """The plant's parameters at this corner. The plant's offset is the detector's, negated."""
+    return {"period_ps": NOMINAL_PERIOD_PS, "offset_ps": -fit.detector_offset_ps, "sign": fit.detector_sign,
+            "sampler_offset_ps": list(sampler_pair(fit)), "sensitivity": dataclasses.asdict(fit.sensitivity)}
+
+
 def plant_config(fit, folder):
     filled = folder / "model_line_filled.csv"
     write_filled(filled, fit.table)
-    rising = [fit.sampler_offsets_ps[k] for k in sampler.RISING_TAPS]
-    falling = [fit.sampler_offsets_ps[k] for k in sampler.FALLING_TAPS]
-    return {"table": str(filled), "period_ps": NOMINAL_PERIOD_PS, "offset_ps": -fit.detector_offset_ps,
-            "sampler_offset_ps": [sampler.worst_offset(dict(enumerate(rising))),
-                                  sampler.worst_offset(dict(enumerate(falling)))],
-            "sensitivity": dataclasses.asdict(fit.sensitivity)}
+    return {"table": str(filled), **plant_config_values(fit)}
 
 
 def around_rtl(fit, folder):
@@ -259,6 +282,27 @@ def rtl_figures(results):
     return found
 
 
+# Preset sweep on the mirror
+
+SWEEP_LIMIT_CYCLES = 8192
+
+
+def harmonic_sweep(fit):
+    """Every preset code on the logic's mirror, closed by the noiseless plant at 2 GHz."""
+    from model import cacsam_logic
+    from model import preset_sweep
+
+    config = plant_config_values(fit)
+    plant = model.Plant(fit.table, NOMINAL_PERIOD_PS, offset_ps=config["offset_ps"], sign=config["sign"],
+                        sampler_offset_ps=tuple(config["sampler_offset_ps"]))
+    outcomes = preset_sweep.sweep(cacsam_logic.LogicMirror, plant, SWEEP_LIMIT_CYCLES)
+    kinds = [outcome.kind(NOMINAL_PERIOD_PS) for outcome in outcomes]
+    cycles = [outcome.cycles for outcome in outcomes if outcome.delay_ps is not None]
+    return {"harmonic": kinds.count("harmonic"), "none": kinds.count("none"), "lock": kinds.count("lock"),
+            "slowest_cycles": max(cycles) if cycles else None,
+            "examples": [(o.coarse, o.fine, o.delay_ps) for o, kind in zip(outcomes, kinds) if kind != "lock"][:4]}
+
+
 def print_figures(figures):
     for name, value in figures:
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
@@ -275,11 +319,14 @@ def main(argv=None):
 
     fit = characterise(setup)
     print(f"* characterisation on transistors at {setup.corner} (schematic), through the line, detector and sampler benches")
+    rising, falling = sampler_pair(fit)
     figures = [
         ("detector_offset_ps", fit.detector_offset_ps),
-        ("sampler_offset_worst_ps", sampler.worst_offset(fit.sampler_offsets_ps)),
+        ("sampler_offset_rising_ps", rising),
+        ("sampler_offset_falling_ps", falling),
         ("line_ps_per_mv", fit.sensitivity.ps_per_mv),
         ("line_ps_per_c", fit.sensitivity.ps_per_c),
+        ("line_sensitivity_delay_ps", fit.sensitivity.delay_ps),
     ]
     figures += [(f"band_{period:g}ps", band) for period, band in fit.bands.items()]
     print_figures(figures)
@@ -290,6 +337,15 @@ def main(argv=None):
         if result.get("test_failed"):
             print(f"* the {name} run ended with a failed check, see {setup.folder / 'rtl'}")
     print_figures(rtl_figures(results))
+
+    sweep = harmonic_sweep(fit)
+    print(f"* model at {setup.corner} on the logic's Python mirror: every preset code, coarse 0 to 63 by fine 0 "
+          f"to 127, at 2.0 GHz; a run that never locks counts as a harmonic lock")
+    for coarse, fine, delay in sweep["examples"]:
+        print(f"* preset coarse {coarse} fine {fine} ends " + (f"locked at {delay:.0f} ps" if delay else "without lock"))
+    print_figures([("harmonic_locks", sweep["harmonic"] + sweep["none"]), ("preset_runs_locked_at_t", sweep["lock"]),
+                   ("preset_runs_without_lock", sweep["none"])]
+                  + ([("preset_slowest_lock_cycles", sweep["slowest_cycles"])] if sweep["slowest_cycles"] else []))
     print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
     return 0
 

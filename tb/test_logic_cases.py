@@ -51,7 +51,7 @@ class Case:
         config = {**self.config, **changes}
         sensitivity = config.get("sensitivity")
         return model.Plant(model.LineTable.from_csv(config["table"]), config["period_ps"],
-                           offset_ps=config.get("offset_ps", 0.0), duty=config.get("duty", 0.5),
+                           offset_ps=config.get("offset_ps", 0.0), sign=config.get("sign", 1), duty=config.get("duty", 0.5),
                            sampler_offset_ps=tuple(config.get("sampler_offset_ps", (0.0, 0.0))),
                            sensitivity=model.Sensitivity(**sensitivity) if sensitivity else None)
 

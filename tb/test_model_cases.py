@@ -25,7 +25,7 @@ def make_plant(config):
     if isinstance(offsets, list):
         offsets = tuple(offsets)
     return model.Plant(model.LineTable.from_csv(config["table"]), config["period_ps"],
-                       offset_ps=config.get("offset_ps", 0.0), duty=config.get("duty", 0.5),
+                       offset_ps=config.get("offset_ps", 0.0), sign=config.get("sign", 1), duty=config.get("duty", 0.5),
                        sampler_offset_ps=offsets,
                        sensitivity=model.Sensitivity(**sensitivity) if sensitivity else None)
 

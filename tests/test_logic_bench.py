@@ -1,0 +1,55 @@
+"""Tests of the logic bench's inputs and case list."""
+
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import cacsam_model as model  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+REQUIRED = {"preset_2t", "preset_3t", "too_fast", "too_slow", "loss_normal", "loss_hold", "loss_bypass", "loss_3us",
+            "two_losses", "stopped_high", "stopped_low", "drift", "reset_in_lock", "registers", "unmapped"}
+
+
+def test_the_project_parameters_load_and_give_every_case(tmp_path):
+    sets = bench.load_parameters()
+    for name, entry in sets.items():
+        entry["name"] = name
+    names = [case[0] for case in bench.cases(sets, tmp_path)]
+    assert REQUIRED <= set(names)
+    assert len([name for name in names if name.startswith("lock_")]) == 8
+    assert len(names) == len(set(names))
+
+
+def test_missing_or_incomplete_parameters_fail(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.load_parameters(tmp_path / "none.json")
+    sets = json.loads(bench.PARAMETERS.read_text())
+    del sets["slow"]["sensitivity"]
+    (tmp_path / "parameters.json").write_text(json.dumps(sets))
+    with pytest.raises(bench.BenchError):
+        bench.load_parameters(tmp_path / "parameters.json")
+
+
+def test_garbled_table_fails(tmp_path):
+    sets = json.loads(bench.PARAMETERS.read_text())
+    for entry in sets.values():
+        entry["table"] = str(ROOT / "tests" / "cases" / "line_codes_garbled.csv")
+    (tmp_path / "parameters.json").write_text(json.dumps(sets))
+    with pytest.raises(model.TableError):
+        bench.load_parameters(tmp_path / "parameters.json")
+
+
+def test_nearest_code():
+    line = model.LineTable([(c, f, 300.0 + 10.0 * c + 0.1 * f) for c in range(64) for f in range(128)])
+    code, delay = bench.nearest_code(line, 777.77)
+    assert code == [47, 78] and delay == pytest.approx(777.8)
+    assert line.delay_ps(*code) == pytest.approx(delay)

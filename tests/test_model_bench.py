@@ -1,0 +1,128 @@
+"""Tests of the model bench's own steps: bands, drift direction, figures and the preset sweep."""
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import cacsam_model as model  # noqa: E402
+from model import preset_sweep  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def test_bands_step_back_from_the_first_code_past_the_period():
+    bottom = [300.0 + 10.0 * c for c in range(64)]
+    assert bench.first_band(bottom, 455.0) == 16
+    assert bench.tracking_bands(bottom) == {455.0: 14, 500.0: 19, 556.0: 24}
+    assert bench.tracking_bands([600.0 + c for c in range(64)], periods=(500.0,)) == {500.0: 0}
+    with pytest.raises(bench.BenchError):
+        bench.tracking_bands([300.0 + c for c in range(64)])
+
+
+def test_drift_moves_the_temperature_into_the_range():
+    assert bench.drift_for(25.0) == 40.0
+    assert bench.drift_for(-40.0) == 40.0
+    assert bench.drift_for(105.0) == -40.0
+
+
+def startup(**changes):
+    return {"lock_time_ns": 400.0, "lock_held": 1, "lock_dither_codes_pp": 1, "lock_mean_error_ps": 0.1,
+            "relock_ns": 180.0, "relock_held": 1, "drift_gated_cycles": 0, "drift_carries_up": 0,
+            "drift_carries_down": 1, "carry_excursions_ps": [2.5], **changes}
+
+
+def results(**changes):
+    found = {"startup": startup(), "1g8": {"lock_time_ns": 380.0, "lock_held": 1},
+             "2g2": {"lock_time_ns": 370.0, "lock_held": 1},
+             "carry": {"carry_gated_cycles": 0, "carries_up": 2, "carries_down": 3, "carry_excursions_ps": [1.5, 4.0]},
+             "too_slow": {"too_slow": 1, "open_cycles": 0}}
+    found.update(changes)
+    return dict(bench.rtl_figures(found))
+
+
+def test_figures_of_the_runs_around_the_rtl():
+    found = results()
+    assert found["lock_time_us"] == pytest.approx(0.4)
+    assert found["relock_ns"] == pytest.approx(180.0)
+    assert found["carry_excursion_ps"] == pytest.approx(4.0)
+    assert found["too_slow_flagged"] == 1
+
+
+def test_a_run_without_lock_prints_no_lock_time():
+    found = results(startup={"lock_time_ns": None})
+    assert "lock_time_us" not in found and "relock_ns" not in found and "drift_gated_cycles" not in found
+
+
+def test_carry_excursion_needs_carries_both_ways():
+    found = results(carry={"carry_gated_cycles": 0, "carries_up": 2, "carries_down": 0, "carry_excursions_ps": [1.0]})
+    assert "carry_excursion_ps" not in found
+
+
+class FakeMirror:
+    """Applies the preset at once and locks after three cycles, or never."""
+
+    def __init__(self, locks=True):
+        self.locks = locks
+        self.preset_enable = False
+        self.preset_coarse = self.preset_fine = 0
+        self.coarse = self.fine = 0
+        self.oe_mask = 0xFF
+        self.oe = 0
+        self.locked = False
+        self.cycles = 0
+
+    def clock(self, early, late, snap):
+        self.cycles += 1
+        self.coarse, self.fine = self.preset_coarse, self.preset_fine
+        self.locked = self.locks and self.cycles >= 3
+        self.oe = self.oe_mask if self.locked else 0
+
+
+def harmonic_plant():
+    rows = [(0, f, 500.0 + 0.1 * f) for f in range(128)] + [(1, f, 1000.0 + 0.1 * f) for f in range(128)]
+    rows += [(c, f, 300.0) for c in range(2, 64) for f in range(128)]
+    return model.Plant(model.LineTable(rows), 500.0)
+
+
+def test_sweep_tells_a_harmonic_lock_from_a_lock_at_t():
+    outcomes = preset_sweep.sweep(FakeMirror, harmonic_plant(), 100, codes=[(0, 0), (1, 0)])
+    assert [outcome.kind(500.0) for outcome in outcomes] == ["lock", "harmonic"]
+    assert outcomes[1].delay_ps == pytest.approx(1000.0)
+
+
+def test_sweep_counts_a_run_without_lock():
+    outcomes = preset_sweep.sweep(lambda: FakeMirror(locks=False), harmonic_plant(), 50, codes=[(0, 0)])
+    assert outcomes[0].kind(500.0) == "none" and outcomes[0].cycles == 50
+
+
+def test_response_table_refuses_a_drifting_plant():
+    plant = harmonic_plant()
+    plant.sensitivity = model.Sensitivity(-0.5, 0.1, 500.0)
+    plant.vdd_mv = -10.0
+    with pytest.raises(ValueError):
+        preset_sweep.responses(plant)
+
+
+class RestartingMirror(FakeMirror):
+    """Never locks and begins a new search every ten cycles."""
+
+    def __init__(self):
+        super().__init__(locks=False)
+        self.searching = False
+
+    def clock(self, early, late, snap):
+        super().clock(early, late, snap)
+        self.searching = self.cycles % 10 < 5
+
+
+def test_a_run_that_keeps_searching_ends_without_lock():
+    outcomes = preset_sweep.sweep(RestartingMirror, harmonic_plant(), 1000, codes=[(0, 0), (0, 1)],
+                                  searching=lambda mirror: mirror.searching)
+    assert [outcome.kind(500.0) for outcome in outcomes] == ["none", "none"]
+    assert all(outcome.cycles < 40 for outcome in outcomes)
