@@ -295,7 +295,8 @@ def harmonic_sweep(fit):
     config = plant_config_values(fit)
     plant = model.Plant(fit.table, NOMINAL_PERIOD_PS, offset_ps=config["offset_ps"], sign=config["sign"],
                         sampler_offset_ps=tuple(config["sampler_offset_ps"]))
-    outcomes = preset_sweep.sweep(cacsam_logic.LogicMirror, plant, SWEEP_LIMIT_CYCLES)
+    outcomes = preset_sweep.sweep(cacsam_logic.LogicMirror, plant, SWEEP_LIMIT_CYCLES,
+                                  searching=lambda mirror: mirror.state == cacsam_logic.SEARCH)
     kinds = [outcome.kind(NOMINAL_PERIOD_PS) for outcome in outcomes]
     cycles = [outcome.cycles for outcome in outcomes if outcome.delay_ps is not None]
     return {"harmonic": kinds.count("harmonic"), "none": kinds.count("none"), "lock": kinds.count("lock"),
