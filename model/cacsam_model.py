@@ -8,9 +8,6 @@ from pathlib import Path
 import numpy as np
 
 REF_PER_LOGIC = 4
-FRACTION = 6
-ACCUMULATOR_MAX = (1 << (FRACTION + 7)) - 1
-ONE = 256
 LOCK_PATTERN = {2: 0, 3: 0, 5: 1, 6: 1}
 COARSE_CODES = 64
 FINE_CODES = 128
@@ -20,6 +17,7 @@ FINE_CODES = 128
 # cycle n + 2 at the earliest.
 PIPELINE_CYCLES = 2
 DEFAULT_LATENCY = 5
+BOOT_CYCLES = 64
 
 
 class TableError(ValueError):
@@ -39,12 +37,6 @@ class Thresholds:
         """The RTL parameters of cacsam_logic."""
         return {"THRESHOLD_KI2": self.ki2, "THRESHOLD_KI1": self.ki1, "THRESHOLD_KI1_2": self.ki1_2,
                 "THRESHOLD_KI1_4": self.ki1_4, "THRESHOLD_KI1_8": self.ki1_8}
-
-    def ki_index(self, magnitude):
-        for index, level in enumerate((self.ki2, self.ki1, self.ki1_2, self.ki1_4, self.ki1_8)):
-            if magnitude >= level:
-                return index
-        return 5
 
 
 class LineTable:
@@ -230,68 +222,6 @@ def snap_word(taps):
     return sum(value << (k - 1) for k, value in taps.items())
 
 
-class LoopLogic:
-    """Bit-exact mirror of cacsam_logic from the first edge after its reset has ended.
-
-    Every register is updated from the values before the edge, as in the RTL.
-    """
-
-    def __init__(self, preset_coarse, preset_fine, thresholds=Thresholds(), lock_cycles=32,
-                 lock_limit=96, check_pattern=True):
-        self.thresholds = thresholds
-        self.lock_cycles = lock_cycles
-        self.lock_limit = lock_limit
-        self.check_pattern = check_pattern
-        self.coarse = preset_coarse
-        self.fine = preset_fine
-        self.accumulator = preset_fine << FRACTION
-        self.a1 = 0
-        self.a2 = 0
-        self.count = 0
-        self.locked = False
-        self.oe = False
-        self.decision_seen = False
-
-    @property
-    def ki_index(self):
-        return self.thresholds.ki_index(abs(self.a2))
-
-    def clock(self, early, late, taps):
-        early_kept = early and self.decision_seen
-        late_kept = late and self.decision_seen
-        decision_seen = self.decision_seen or early or late
-
-        # ALGC
-        e = 1 if early_kept and not late_kept else -1 if late_kept and not early_kept else 0
-        a1 = self.a1 + ((e * ONE - self.a1) >> 2)
-        a2 = self.a2 + ((self.a1 - self.a2) >> 3)
-        step = 4 if e * self.a2 < 0 else 128 >> self.ki_index
-        accumulator = min(max(self.accumulator + e * step, 0), ACCUMULATOR_MAX)
-
-        # applied code
-        target = accumulator >> FRACTION
-        if not self.oe:
-            fine = target
-        else:
-            fine = self.fine + (target > self.fine) - (target < self.fine)
-
-        # lock flag
-        pattern_ok = not self.check_pattern or all(taps[k] == v for k, v in LOCK_PATTERN.items())
-        count, locked = self.count, self.locked
-        if not pattern_ok:
-            count, locked = 0, False
-        elif abs(self.a2) > self.lock_limit:
-            count = 0
-        elif count + 1 >= self.lock_cycles:
-            locked = True
-        else:
-            count += 1
-
-        self.oe = self.locked
-        self.a1, self.a2, self.accumulator, self.fine = a1, a2, accumulator, fine
-        self.count, self.locked, self.decision_seen = count, locked, decision_seen
-
-
 @dataclasses.dataclass
 class Result:
     locked: bool
@@ -356,19 +286,33 @@ TRACE_KEYS = ("fine", "coarse", "line_fine", "early", "late", "locked", "ki_inde
 
 
 def simulate(table, period_ps, offset_ps, preset_coarse, preset_fine, cycles, latency=DEFAULT_LATENCY,
-             jitter_ps=0.0, seed=1, thresholds=Thresholds(), sign=1, check_pattern=True):
-    """Runs the loop for a number of logic cycles from the first cycle after reset.
+             jitter_ps=0.0, seed=1, thresholds=Thresholds(), sign=1):
+    """Runs the loop on the logic's mirror for a number of logic cycles, tracking from preset codes.
 
-    latency counts logic cycles from the cycle whose ref edges make a decision to the
-    first cycle whose ref edges see the resulting code. sign = -1 swaps the detector.
+    The mirror first boots with its preset enabled and no decisions, and cycle 0 follows the
+    edge that starts tracking. latency counts logic cycles from the cycle whose ref edges make a
+    decision to the first cycle whose ref edges see the resulting code. sign = -1 swaps the
+    detector.
     """
+    from model import cacsam_logic
+
     extra = extra_cycles(latency)
     plant = Plant(table, period_ps, offset_ps, jitter_ps, seed, sign)
-    logic = LoopLogic(preset_coarse, preset_fine, thresholds, check_pattern=check_pattern)
+    parameters = cacsam_logic.Parameters(**{f"threshold_{key}": value for key, value in vars(thresholds).items()})
+    logic = cacsam_logic.LogicMirror(parameters)
+    logic.preset_enable = True
+    logic.preset_coarse, logic.preset_fine = preset_coarse, preset_fine
+
+    taps = snapshot(plant.delay_ps(preset_coarse, preset_fine), period_ps)
+    for _ in range(BOOT_CYCLES):
+        logic.clock(False, False, snap_word(taps))
+        if logic.state == cacsam_logic.TRACK:
+            break
+    else:
+        raise RuntimeError(f"the mirror did not start tracking within {BOOT_CYCLES} cycles")
 
     applied = [preset_fine] * (extra + 1)
     flags = (False, False)
-    taps = snapshot(plant.table.delay_ps(preset_coarse, preset_fine), period_ps)
     trace = {key: [] for key in TRACE_KEYS}
     phase = []
 
@@ -377,12 +321,12 @@ def simulate(table, period_ps, offset_ps, preset_coarse, preset_fine, cycles, la
         errors, early, late, next_taps = plant.cycle(logic.coarse, line_fine)
         phase.append(errors)
         for key, value in (("fine", logic.fine), ("coarse", logic.coarse), ("line_fine", line_fine),
-                           ("early", flags[0]), ("late", flags[1]), ("locked", logic.locked),
-                           ("ki_index", logic.ki_index), ("a2", logic.a2), ("oe", logic.oe)):
+                           ("early", flags[0]), ("late", flags[1]), ("locked", int(logic.locked)),
+                           ("ki_index", logic.ki_index), ("a2", logic.a2), ("oe", int(logic.oe != 0))):
             trace[key].append(value)
 
         # the retimer hands this cycle's flags to the logic during the next one
-        logic.clock(flags[0], flags[1], taps)
+        logic.clock(flags[0], flags[1], snap_word(taps))
         flags, taps = (early, late), next_taps
         applied.append(logic.fine)
 

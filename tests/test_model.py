@@ -69,8 +69,9 @@ def test_detector_offset_moves_the_lock_point():
 
 def test_swapped_detector_diverges():
     result = model.simulate(linear_table(), 501.0, 0.0, 20, 60, 300, latency=model.PIPELINE_CYCLES, sign=-1)
+    # the fine code runs to its low end and every carry takes the coarse code further down
     assert not result.locked
-    assert result.trajectory["fine"][-1] in (0, 127)
+    assert result.trajectory["coarse"][-1] < 20
     assert abs(result.trajectory["phase_error_ps"][-1]) > 25.0
 
 
@@ -79,13 +80,24 @@ def test_latency_shorter_than_the_pipeline_raises():
         model.simulate(linear_table(), 501.0, 0.0, 20, 30, 10, latency=1)
 
 
+def tracking_mirror():
+    """The logic's mirror tracking from coarse 0, fine 64, with its first decision already seen."""
+    from model import cacsam_logic
+    mirror = cacsam_logic.LogicMirror()
+    mirror.preset_enable = True
+    while mirror.state != cacsam_logic.TRACK:
+        mirror.clock(False, False, model.snap_word(model.snapshot(500.0, 500.0)))
+    mirror.decision_seen = True
+    return mirror
+
+
 def test_mirror_follows_the_algc_equations():
-    logic = model.LoopLogic(0, 64)
-    logic.decision_seen = True
-    logic.clock(True, False, model.snapshot(500.0, 500.0))
-    assert (logic.a1, logic.a2, logic.accumulator, logic.fine) == (64, 0, 64 * 64 + 4, 64)
-    logic.clock(True, False, model.snapshot(500.0, 500.0))
-    assert (logic.a1, logic.a2) == (64 + 48, 8)
-    logic.clock(False, True, model.snapshot(500.0, 500.0))
-    assert logic.a1 == 112 + ((-256 - 112) >> 2)
-    assert logic.accumulator == 64 * 64 + 4
+    mirror = tracking_mirror()
+    taps = model.snap_word(model.snapshot(500.0, 500.0))
+    mirror.clock(True, False, taps)
+    assert (mirror.a1, mirror.a2, mirror.accumulator, mirror.fine) == (64, 0, 64 * 64 + 4, 64)
+    mirror.clock(True, False, taps)
+    assert (mirror.a1, mirror.a2) == (64 + 48, 8)
+    mirror.clock(False, True, taps)
+    assert mirror.a1 == 112 + ((-256 - 112) >> 2)
+    assert mirror.accumulator == 64 * 64 + 4
