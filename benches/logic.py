@@ -28,14 +28,17 @@ def load_parameters(path=PARAMETERS):
     """Line table, offsets and sensitivity for each parameter set, from the project's own runs."""
     if not Path(path).is_file():
         raise BenchError(f"no parameter file at {path}")
-    sets = json.loads(Path(path).read_text())
+    try:
+        sets = json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{path}: {error}") from None
     for name in ("typical", "slow", "fast"):
         if name not in sets:
             raise BenchError(f"{path} has no {name} parameters")
-        entry = sets[name]
-        missing = {"table", "run", "detector_offset_ps", "sampler_offset_ps", "sensitivity", "drift"} - set(entry)
+        missing = {"table", "run", "detector_offset_ps", "sampler_offset_ps", "sensitivity", "drift"} - set(sets[name])
         if missing:
             raise BenchError(f"{path}: {name} lacks {sorted(missing)}")
+    for entry in sets.values():
         entry["line"] = model.LineTable.from_csv(Path(path).parent / entry["table"]).filled()
     return sets
 

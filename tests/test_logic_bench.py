@@ -37,6 +37,9 @@ def test_missing_or_incomplete_parameters_fail(tmp_path):
     (tmp_path / "parameters.json").write_text(json.dumps(sets))
     with pytest.raises(bench.BenchError):
         bench.load_parameters(tmp_path / "parameters.json")
+    (tmp_path / "parameters.json").write_text(bench.PARAMETERS.read_text()[:-40])
+    with pytest.raises(bench.BenchError):
+        bench.load_parameters(tmp_path / "parameters.json")
 
 
 def test_garbled_table_fails(tmp_path):
