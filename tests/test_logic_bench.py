@@ -56,3 +56,16 @@ def test_nearest_code():
     code, delay = bench.nearest_code(line, 777.77)
     assert code == [47, 78] and delay == pytest.approx(777.8)
     assert line.delay_ps(*code) == pytest.approx(delay)
+
+
+def test_register_cases_pass_on_the_rtl(tmp_path):
+    from tb import cocotb_run
+    sets = bench.load_parameters()
+    for name, entry in sets.items():
+        entry["name"] = name
+    found = {case[0]: case for case in bench.cases(sets, tmp_path)}
+    runner = cocotb_run.build(tmp_path)
+    for name in ("unmapped", "registers"):
+        _, test, config, _ = found[name]
+        result = cocotb_run.run(runner, tmp_path, "test_logic_cases", test, config, name=name)
+        assert result["failed"] == [] and not result["test_failed"], name
