@@ -8,8 +8,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 # The model package is imported first, because this script has its name and the block benches
 # put their own folder first on the path.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
