@@ -1,5 +1,7 @@
 """The RTL and model/cacsam_logic.py on the same random streams, compared every logic cycle."""
 
+import dataclasses
+import json
 import os
 import random
 import re
@@ -121,7 +123,7 @@ async def mirror_run(dut):
     rng = random.Random(int(os.environ.get("CACSAM_MIRROR_SEED", "1")))
     cycles = int(os.environ.get("CACSAM_MIRROR_CYCLES", "6000"))
     plant = Plant(rng)
-    mirror = mirror_model.LogicMirror()
+    mirror = mirror_model.LogicMirror(mirror_model.Parameters(**json.loads(os.environ["CACSAM_MIRROR_PARAMETERS"])))
 
     dut.rst_n.value = 0
     dut.early.value, dut.late.value, dut.snap.value = 0, 0, 0
@@ -304,6 +306,19 @@ def test_reference_loss_and_registers_on_clk_hk():
     assert "<testcase" in results and "<failure" not in results and "<error" not in results
 
 
+def test_rtl_matches_the_mirror_with_other_parameters():
+    parameters = mirror_model.Parameters(
+        threshold_ki2=240, threshold_ki1=220, threshold_ki1_2=200, threshold_ki1_4=150, threshold_ki1_8=80,
+        lock_cycles=20, lock_limit=80, wrong_cycles=2, end_cycles=16, lock_timeout=300, search_wait=4,
+        step_back=3, carry_margin=4, carry_cycles=8, carry_move_up=10, carry_move_down=20, learn_cycles=16,
+        retry_cycles=200)
+    folder = BUILD / "parameters"
+    results = run_mirror(folder, seed=5, cycles=4000, parameters=parameters)
+    assert "<testcase" in results and "<failure" not in results and "<error" not in results
+    log = (folder / "test.log").read_text()
+    assert int(re.search(r"compared \d+ cycles, (\d+) carries", log).group(1)) > 0
+
+
 def test_rtl_matches_the_mirror():
     states, events, carries = set(), set(), 0
     for seed in (1, 2):
@@ -321,16 +336,17 @@ def test_rtl_matches_the_mirror():
     assert carries > 0
 
 
-def run_mirror(folder, seed, cycles, testcase="mirror_run"):
+def run_mirror(folder, seed, cycles, testcase="mirror_run", parameters=mirror_model.Parameters()):
     from cocotb_tools.runner import get_runner
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel="cacsam_logic", build_dir=folder / "sim",
+    runner.build(sources=SOURCES, hdl_toplevel="cacsam_logic", build_dir=folder / "sim", parameters=parameters.rtl(),
                  timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
     results = runner.test(test_module="test_logic_mirror", testcase=testcase, hdl_toplevel="cacsam_logic",
                           test_dir=Path(__file__).parent, build_dir=folder / "sim",
-                          extra_env={"CACSAM_MIRROR_SEED": str(seed), "CACSAM_MIRROR_CYCLES": str(cycles)},
+                          extra_env={"CACSAM_MIRROR_SEED": str(seed), "CACSAM_MIRROR_CYCLES": str(cycles),
+                                     "CACSAM_MIRROR_PARAMETERS": json.dumps(dataclasses.asdict(parameters))},
                           results_xml=str(folder / "results.xml"), log_file=folder / "test.log")
     return Path(results).read_text() if Path(results).is_file() else ""
 
