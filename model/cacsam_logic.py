@@ -31,7 +31,7 @@ class Parameters:
     carry_margin: int = 8
     carry_cycles: int = 32
     carry_move_up: int = 16
-    carry_move_down: int = 48
+    carry_move_down: int = 64
     learn_cycles: int = 64
     retry_cycles: int = 1024
 

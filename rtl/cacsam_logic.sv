@@ -21,7 +21,7 @@ module cacsam_logic #(
     parameter int unsigned CARRY_MARGIN    = 8,
     parameter int unsigned CARRY_CYCLES    = 32,
     parameter int unsigned CARRY_MOVE_UP   = 16,
-    parameter int unsigned CARRY_MOVE_DOWN = 48,
+    parameter int unsigned CARRY_MOVE_DOWN = 64,
     parameter int unsigned LEARN_CYCLES    = 64,
     parameter int unsigned RETRY_CYCLES    = 1024
 ) (

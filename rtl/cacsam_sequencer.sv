@@ -11,8 +11,10 @@ module cacsam_sequencer #(
     parameter int unsigned STEP_BACK       = 2,
     parameter int unsigned CARRY_MARGIN    = 8,
     parameter int unsigned CARRY_CYCLES    = 32,
+    // First carry moves. The line tables of the three corners give 9 to 38 codes up and
+    // 54 to 78 down at 2.0 GHz, so the first step up at ss can be 20 codes short.
     parameter int unsigned CARRY_MOVE_UP   = 16,
-    parameter int unsigned CARRY_MOVE_DOWN = 48,
+    parameter int unsigned CARRY_MOVE_DOWN = 64,
     parameter int unsigned LEARN_CYCLES    = 64,
     parameter int unsigned RETRY_CYCLES    = 1024
 ) (

@@ -152,7 +152,7 @@ An input found too fast or too slow is searched again every 1024 cycles, since i
 
 ### Carry
 
-While tracking, a fine code within 8 codes of either end for 32 cycles in a row moves the coarse code one band that way and the fine code back. The first move is 16 codes after a step up and 48 after a step down. After each carry the logic reads the fine code at the carry and 64 and 128 cycles later, and keeps the move that would have landed on the settled code, with the change over the second 64 cycles taken as drift. For example, a line of 5 ps a band and 0.3 ps a fine code drifting by 10 ps/µs learns 18 codes against the right 16.7 (mirror of the logic). The learned move is only as good as the settling after the last carry and a drift that stays steady for 128 cycles, and the fine curve differs from band to band, so the logic itself puts no bound on the tap 8 excursion across a carry. Even an exact move leaves a step for about a nanosecond while vddl settles, because the bank acts at once.
+While tracking, a fine code within 8 codes of either end for 32 cycles in a row moves the coarse code one band that way and the fine code back. The first move is 16 codes after a step up and 64 after a step down. On the line tables that the model bench measured at the three corners, the right moves at 2.0 GHz are 9 to 38 codes up and 54 to 78 down, so the first step up at ss can be 20 codes short. After each carry the logic reads the fine code at the carry and 64 and 128 cycles later, and keeps the move that would have landed on the settled code, with the change over the second 64 cycles taken as drift. For example, a line of 5 ps a band and 0.3 ps a fine code drifting by 10 ps/µs learns 18 codes against the right 16.7 (mirror of the logic). The learned move is only as good as the settling after the last carry and a drift that stays steady for 128 cycles, and the fine curve differs from band to band, so the logic itself puts no bound on the tap 8 excursion across a carry. Even an exact move leaves a step for about a nanosecond while vddl settles, because the bank acts at once.
 
 ### Modes
 
