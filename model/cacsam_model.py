@@ -8,16 +8,16 @@ from pathlib import Path
 import numpy as np
 
 REF_PER_LOGIC = 4
-FRACTION = 6
-ACCUMULATOR_MAX = (1 << (FRACTION + 7)) - 1
-ONE = 256
 LOCK_PATTERN = {2: 0, 3: 0, 5: 1, 6: 1}
+COARSE_CODES = 64
+FINE_CODES = 128
 
 # Retimer cycle plus the logic's register edge. A decision made in logic cycle n
 # reaches the thermometer lines at the end of cycle n + 1, so the line sees it from
 # cycle n + 2 at the earliest.
 PIPELINE_CYCLES = 2
 DEFAULT_LATENCY = 5
+BOOT_CYCLES = 64
 
 
 class TableError(ValueError):
@@ -37,12 +37,6 @@ class Thresholds:
         """The RTL parameters of cacsam_logic."""
         return {"THRESHOLD_KI2": self.ki2, "THRESHOLD_KI1": self.ki1, "THRESHOLD_KI1_2": self.ki1_2,
                 "THRESHOLD_KI1_4": self.ki1_4, "THRESHOLD_KI1_8": self.ki1_8}
-
-    def ki_index(self, magnitude):
-        for index, level in enumerate((self.ki2, self.ki1, self.ki1_2, self.ki1_4, self.ki1_8)):
-            if magnitude >= level:
-                return index
-        return 5
 
 
 class LineTable:
@@ -94,76 +88,138 @@ class LineTable:
             raise TableError(f"fine code {fine} outside the measured {fines[0]:.0f} to {fines[-1]:.0f}")
         return float(np.interp(fine, fines, delays))
 
+    def swept(self):
+        """Coarse codes measured over the whole fine range, at three fine codes or more."""
+        return sorted(c for c, (fines, _) in self.curves.items()
+                      if len(fines) >= 3 and fines[0] == 0 and fines[-1] == FINE_CODES - 1)
 
-def snapshot(delay_ps, period_ps):
-    """Taps 1 to 8 sampled on a rising ref edge, for equal stages and a 50% duty input."""
-    return {k: int((-k * delay_ps / 8) % period_ps < period_ps / 2) for k in range(1, 9)}
+    def bottom(self):
+        """Fine-0 delay of every coarse code, interpolated between measured codes and extended
+        beyond them from the last two."""
+        measured = {c: float(delays[0]) for c, (fines, delays) in self.curves.items() if fines[0] == 0}
+        if len(measured) < 2:
+            raise TableError("fewer than two coarse codes have a fine 0 delay")
+        known = np.array(sorted(measured), float)
+        values = np.array([measured[c] for c in sorted(measured)])
+        result = []
+        for coarse in range(COARSE_CODES):
+            if coarse in measured:
+                result.append(measured[coarse])
+            elif known[0] < coarse < known[-1]:
+                result.append(float(np.interp(coarse, known, values)))
+            else:
+                end = slice(0, 2) if coarse < known[0] else slice(-2, None)
+                slope = (values[end][1] - values[end][0]) / (known[end][1] - known[end][0])
+                near = 0 if coarse < known[0] else -1
+                result.append(float(values[near] + slope * (coarse - known[near])))
+        return result
+
+    def filled(self):
+        """Every code from coarse 0 to 63, with unmeasured fine codes taken from the swept bands.
+
+        The header scales every stage through vddl, so the fine curve of a coarse code is taken
+        as the relative curve of the nearest swept band, stretched so that it also meets a
+        measured fine 127 where there is one. A coarse code without a measured fine 0 gets it
+        by linear interpolation between its measured neighbours, or from the last two beyond
+        the measured range.
+        """
+        swept = self.swept()
+        if not swept:
+            raise TableError("no coarse code is measured from fine 0 to 127")
+        bottom = self.bottom()
+        curves = dict(self.curves)
+        for coarse, delay in enumerate(bottom):
+            fines, delays = curves.get(coarse, (np.empty(0), np.empty(0)))
+            if not fines.size or fines[0] != 0:
+                curves[coarse] = (np.concatenate([[0.0], fines]), np.concatenate([[delay], delays]))
+        codes = np.arange(FINE_CODES)
+        shapes = {}
+        for band in swept:
+            fines, delays = self.curves[band]
+            shapes[band] = np.interp(codes, fines, delays) / delays[0] - 1
+        rows = []
+        for coarse in range(COARSE_CODES):
+            fines, delays = curves[coarse]
+            if coarse in shapes:
+                curve = np.interp(codes, fines, delays)
+            else:
+                shape = shapes[min(swept, key=lambda band: (abs(band - coarse), band))]
+                if fines[-1] == FINE_CODES - 1 and shape[-1] > 0:
+                    shape = shape * (delays[-1] / delays[0] - 1) / shape[-1]
+                curve = delays[0] * (1 + shape)
+            rows += [(coarse, int(f), float(d)) for f, d in zip(codes, curve)]
+        return LineTable(rows)
+
+    def grid(self):
+        """Delays as 64 lists of 128 for fast lookups, or None unless every code is in the table."""
+        full = np.arange(FINE_CODES)
+        for coarse in range(COARSE_CODES):
+            if coarse not in self.curves or not np.array_equal(self.curves[coarse][0], full):
+                return None
+        return [self.curves[c][1].tolist() for c in range(COARSE_CODES)]
+
+
+@dataclasses.dataclass(frozen=True)
+class Sensitivity:
+    """Line delay change with supply and temperature, measured at the lock codes."""
+    ps_per_mv: float
+    ps_per_c: float
+    delay_ps: float
+
+    def scale(self, vdd_mv, temp_c):
+        """Factor on every delay of the line for a supply and temperature change from the corner."""
+        return 1 + (self.ps_per_mv * vdd_mv + self.ps_per_c * temp_c) / self.delay_ps
+
+
+@dataclasses.dataclass(frozen=True)
+class Drift:
+    """The supply ramps by vdd_mv and back, each way over ramp_us, while the temperature moves
+    by temp_c over both ramps."""
+    vdd_mv: float
+    temp_c: float
+    ramp_us: float = 20.0
+
+    def at(self, time_us):
+        if time_us <= 0:
+            return 0.0, 0.0
+        span = 2 * self.ramp_us
+        time_us = min(time_us, span)
+        supply = self.vdd_mv * (1 - abs(time_us - self.ramp_us) / self.ramp_us)
+        return supply, self.temp_c * time_us / span
+
+    @property
+    def length_us(self):
+        return 2 * self.ramp_us
+
+
+def wrap(error_ps, period_ps):
+    """Phase error folded into [-T/2, T/2), as the arbiter pairs tap 8 with the nearest ref edge."""
+    return (error_ps + period_ps / 2) % period_ps - period_ps / 2
+
+
+def snapshot(delay_ps, period_ps, duty=0.5, sampler_offset_ps=0.0):
+    """Taps 1 to 8 on a rising ref edge, for equal stages.
+
+    Tap k rises k/8 of the line delay after ref and stays high for duty of the period. The
+    sampler's offset is the tap edge minus ref where its bit flips, as a number or as a pair
+    (rising, falling). The edge of the tap nearer to ref decides which one applies, and the
+    tap is read at ref plus that offset.
+    """
+    rising, falling = sampler_offset_ps if isinstance(sampler_offset_ps, tuple) else (sampler_offset_ps,) * 2
+    high = duty * period_ps
+    taps = {}
+    for k in range(1, 9):
+        rise = (k * delay_ps / 8) % period_ps
+        fall = (rise + high) % period_ps
+        rise_distance = min(rise, period_ps - rise)
+        fall_distance = min(fall, period_ps - fall)
+        offset = rising if rise_distance <= fall_distance else falling
+        taps[k] = int((offset - k * delay_ps / 8) % period_ps < high)
+    return taps
 
 
 def snap_word(taps):
     return sum(value << (k - 1) for k, value in taps.items())
-
-
-class LoopLogic:
-    """Bit-exact mirror of cacsam_logic from the first edge after its reset has ended.
-
-    Every register is updated from the values before the edge, as in the RTL.
-    """
-
-    def __init__(self, preset_coarse, preset_fine, thresholds=Thresholds(), lock_cycles=32,
-                 lock_limit=96, check_pattern=True):
-        self.thresholds = thresholds
-        self.lock_cycles = lock_cycles
-        self.lock_limit = lock_limit
-        self.check_pattern = check_pattern
-        self.coarse = preset_coarse
-        self.fine = preset_fine
-        self.accumulator = preset_fine << FRACTION
-        self.a1 = 0
-        self.a2 = 0
-        self.count = 0
-        self.locked = False
-        self.oe = False
-        self.decision_seen = False
-
-    @property
-    def ki_index(self):
-        return self.thresholds.ki_index(abs(self.a2))
-
-    def clock(self, early, late, taps):
-        early_kept = early and self.decision_seen
-        late_kept = late and self.decision_seen
-        decision_seen = self.decision_seen or early or late
-
-        # ALGC
-        e = 1 if early_kept and not late_kept else -1 if late_kept and not early_kept else 0
-        a1 = self.a1 + ((e * ONE - self.a1) >> 2)
-        a2 = self.a2 + ((self.a1 - self.a2) >> 3)
-        step = 4 if e * self.a2 < 0 else 128 >> self.ki_index
-        accumulator = min(max(self.accumulator + e * step, 0), ACCUMULATOR_MAX)
-
-        # applied code
-        target = accumulator >> FRACTION
-        if not self.oe:
-            fine = target
-        else:
-            fine = self.fine + (target > self.fine) - (target < self.fine)
-
-        # lock flag
-        pattern_ok = not self.check_pattern or all(taps[k] == v for k, v in LOCK_PATTERN.items())
-        count, locked = self.count, self.locked
-        if not pattern_ok:
-            count, locked = 0, False
-        elif abs(self.a2) > self.lock_limit:
-            count = 0
-        elif count + 1 >= self.lock_cycles:
-            locked = True
-        else:
-            count += 1
-
-        self.oe = self.locked
-        self.a1, self.a2, self.accumulator, self.fine = a1, a2, accumulator, fine
-        self.count, self.locked, self.decision_seen = count, locked, decision_seen
 
 
 @dataclasses.dataclass
@@ -176,41 +232,87 @@ class Result:
 
 
 class Plant:
-    """Line and detector: phase errors, decisions and snapshot over one logic cycle."""
+    """Line, detector and sampler over the four reference cycles of one logic cycle.
 
-    def __init__(self, table, period_ps, offset_ps, jitter_ps=0.0, seed=1, sign=1):
+    The phase error at the arbiter is e = wrap(D - T) + offset_ps + jitter, with D the line
+    delay at the applied codes, and the arbiter says early for e < 0. The loop therefore
+    settles at D = T - offset_ps, so a detector offset measured as fb minus ref at the flip
+    enters negated. Supply and temperature (vdd_mv, temp_c, changes from the corner) scale D
+    through the line's sensitivity. With reference False there are no ref edges, so no
+    decisions and no snapshot.
+    """
+
+    def __init__(self, table, period_ps, offset_ps=0.0, jitter_ps=0.0, seed=1, sign=1, duty=0.5,
+                 sampler_offset_ps=0.0, sensitivity=None):
         self.table = table if isinstance(table, LineTable) else LineTable.from_csv(table)
         self.period_ps = period_ps
         self.offset_ps = offset_ps
         self.jitter_ps = jitter_ps
         self.sign = sign
+        self.duty = duty
+        self.sampler_offset_ps = sampler_offset_ps
+        self.sensitivity = sensitivity
+        self.vdd_mv = 0.0
+        self.temp_c = 0.0
+        self.reference = True
         self.rng = np.random.default_rng(seed)
+        self._grid = self.table.grid()
+
+    def delay_ps(self, coarse, fine):
+        delay = self._grid[coarse][fine] if self._grid else self.table.delay_ps(coarse, fine)
+        if self.sensitivity is not None:
+            delay *= self.sensitivity.scale(self.vdd_mv, self.temp_c)
+        return delay
 
     def cycle(self, coarse, fine):
-        delay = self.table.delay_ps(coarse, fine)
-        errors = delay - self.period_ps + self.offset_ps + self.jitter_ps * self.rng.standard_normal(REF_PER_LOGIC)
+        if not self.reference:
+            raise PlantError("no reference: the plant makes no decision and the logic gets no clock")
+        delay = self.delay_ps(coarse, fine)
+        error = wrap(delay - self.period_ps, self.period_ps) + self.offset_ps
+        if self.jitter_ps:
+            errors = error + self.jitter_ps * self.rng.standard_normal(REF_PER_LOGIC)
+        else:
+            errors = np.full(REF_PER_LOGIC, error)
         early = bool(np.any(self.sign * errors < 0))
         late = bool(np.any(self.sign * errors >= 0))
-        return errors, early, late, snapshot(delay, self.period_ps)
+        return errors, early, late, snapshot(delay, self.period_ps, self.duty, self.sampler_offset_ps)
+
+
+class PlantError(RuntimeError):
+    pass
 
 
 TRACE_KEYS = ("fine", "coarse", "line_fine", "early", "late", "locked", "ki_index", "a2", "oe")
 
 
 def simulate(table, period_ps, offset_ps, preset_coarse, preset_fine, cycles, latency=DEFAULT_LATENCY,
-             jitter_ps=0.0, seed=1, thresholds=Thresholds(), sign=1, check_pattern=True):
-    """Runs the loop for a number of logic cycles from the first cycle after reset.
+             jitter_ps=0.0, seed=1, thresholds=Thresholds(), sign=1):
+    """Runs the loop on the logic's mirror for a number of logic cycles, tracking from preset codes.
 
-    latency counts logic cycles from the cycle whose ref edges make a decision to the
-    first cycle whose ref edges see the resulting code. sign = -1 swaps the detector.
+    The mirror first boots with its preset enabled and no decisions, and cycle 0 follows the
+    edge that starts tracking. latency counts logic cycles from the cycle whose ref edges make a
+    decision to the first cycle whose ref edges see the resulting code. sign = -1 swaps the
+    detector.
     """
+    from model import cacsam_logic
+
     extra = extra_cycles(latency)
     plant = Plant(table, period_ps, offset_ps, jitter_ps, seed, sign)
-    logic = LoopLogic(preset_coarse, preset_fine, thresholds, check_pattern=check_pattern)
+    parameters = cacsam_logic.Parameters(**{f"threshold_{key}": value for key, value in vars(thresholds).items()})
+    logic = cacsam_logic.LogicMirror(parameters)
+    logic.preset_enable = True
+    logic.preset_coarse, logic.preset_fine = preset_coarse, preset_fine
+
+    taps = snapshot(plant.delay_ps(preset_coarse, preset_fine), period_ps)
+    for _ in range(BOOT_CYCLES):
+        logic.clock(False, False, snap_word(taps))
+        if logic.state == cacsam_logic.TRACK:
+            break
+    else:
+        raise RuntimeError(f"the mirror did not start tracking within {BOOT_CYCLES} cycles")
 
     applied = [preset_fine] * (extra + 1)
     flags = (False, False)
-    taps = snapshot(plant.table.delay_ps(preset_coarse, preset_fine), period_ps)
     trace = {key: [] for key in TRACE_KEYS}
     phase = []
 
@@ -219,12 +321,12 @@ def simulate(table, period_ps, offset_ps, preset_coarse, preset_fine, cycles, la
         errors, early, late, next_taps = plant.cycle(logic.coarse, line_fine)
         phase.append(errors)
         for key, value in (("fine", logic.fine), ("coarse", logic.coarse), ("line_fine", line_fine),
-                           ("early", flags[0]), ("late", flags[1]), ("locked", logic.locked),
-                           ("ki_index", logic.ki_index), ("a2", logic.a2), ("oe", logic.oe)):
+                           ("early", flags[0]), ("late", flags[1]), ("locked", int(logic.locked)),
+                           ("ki_index", logic.ki_index), ("a2", logic.a2), ("oe", int(logic.oe != 0))):
             trace[key].append(value)
 
         # the retimer hands this cycle's flags to the logic during the next one
-        logic.clock(flags[0], flags[1], taps)
+        logic.clock(flags[0], flags[1], snap_word(taps))
         flags, taps = (early, late), next_taps
         applied.append(logic.fine)
 

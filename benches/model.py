@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+"""Model bench: the loop model fitted to this corner's blocks, closed around the RTL and the logic's mirror."""
+
+import argparse
+import csv
+import dataclasses
+import os
+import sys
+from pathlib import Path
+
+# The model package is imported first, because this script has its name and the block benches
+# put their own folder first on the path.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import cacsam_model as model  # noqa: E402
+
+sys.path.insert(1, str(Path(__file__).resolve().parent))
+import cacsam_sim as sim  # noqa: E402
+import detector  # noqa: E402
+import line  # noqa: E402
+import sampler  # noqa: E402
+
+ROOT = sim.ROOT
+PERIODS_PS = (455.0, 500.0, 556.0)
+NOMINAL_PERIOD_PS = 500.0
+SLOW_PERIOD_PS = 1000.0
+SCAN_STEP = 8
+STEP_BACK = 2
+NOMINAL_FINE_CODES = (0, 16, 32, 64, 96, 112, 127)
+EDGE_FINE_CODES = (0, 64, 127)
+SENSITIVITY_FINE = 64
+DETECTOR_PROBE_PS = 20.0
+DRIFT_SUPPLY = 0.05
+DRIFT_TEMP_C = 40.0
+TEMP_RANGE_C = (-40.0, 105.0)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Fit:
+    """What the model takes from this corner's blocks."""
+    table_csv: Path
+    table: model.LineTable
+    detector_offset_ps: float
+    sampler_offsets_ps: dict
+    sensitivity: model.Sensitivity
+    drift: model.Drift
+    bands: dict
+    measured_codes: int
+    detector_sign: int = 1
+
+
+# Line
+
+def first_band(bottom, period_ps):
+    """First coarse code whose fine-0 delay exceeds the period, as the band search finds it."""
+    for coarse in range(model.COARSE_CODES):
+        if bottom[coarse] > period_ps:
+            return coarse
+    return None
+
+
+def tracking_bands(bottom, periods=PERIODS_PS, step_back=STEP_BACK):
+    """Coarse code that tracking starts from for each period: the search's band, stepped back."""
+    bands = {}
+    for period in periods:
+        found = first_band(bottom, period)
+        if found is None:
+            raise BenchError(f"no coarse code reaches {period:g} ps at fine 0")
+        bands[period] = max(0, found - step_back)
+    return bands
+
+
+def scan(setup):
+    """Fine-0 delay of every eighth coarse code and coarse 63, at 2 GHz or, where the edge does not pass, 1 GHz."""
+    codes = [(coarse, 0) for coarse in range(0, model.COARSE_CODES, SCAN_STEP)] + [(model.COARSE_CODES - 1, 0)]
+    rows, _ = line.sweep(setup, "model_scan", codes, line.COARSE_CYCLES)
+    kept = [row for row in rows if row[2] is not None]
+    lost = [(coarse, fine) for coarse, fine, delay in rows if delay is None]
+    if lost:
+        # one measured code below the lost ones keeps the two sweeps joined
+        joined = [(kept[-1][0], 0)] if kept else []
+        slow, _ = line.sweep(setup, "model_scan_slow", joined + lost, line.COARSE_CYCLES, SLOW_PERIOD_PS)
+        kept += line.passed(slow, "model_scan_slow")[len(joined):]
+    if len(kept) < 2:
+        raise BenchError("the coarse scan measured fewer than two codes")
+    return kept, len(lost)
+
+
+def band_sweep(setup, bands):
+    """Fine curves at the tracking bands: a full one for 2 GHz and three codes for the other periods."""
+    codes = []
+    for period, band in bands.items():
+        fines = NOMINAL_FINE_CODES if period == NOMINAL_PERIOD_PS else EDGE_FINE_CODES
+        codes += [(band, fine) for fine in fines if (band, fine) not in codes]
+    rows, _ = line.sweep(setup, "model_bands", codes, line.FINE_CYCLES)
+    return line.passed(rows, "model_bands")
+
+
+def shifted_setup(setup, name, vdd=None, temp=None):
+    """The same corner with the supply or temperature moved, by a header that overrides the corner's."""
+    lines = [f".include {setup.header}"]
+    if vdd is not None:
+        lines.append(f".param vdd={vdd:.5f}")
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    header = setup.folder / f"{name}.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return dataclasses.replace(setup, header=header)
+
+
+def corner_supply(setup):
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    _, vdd, temp, _ = sim.corner_params(setup.corner)
+    return float(vdd), float(temp)
+
+
+def drift_for(corner_temp):
+    """The drift case: supply 5% down and back, temperature 40 C toward the inside of the range."""
+    towards_cold = corner_temp + DRIFT_TEMP_C > TEMP_RANGE_C[1]
+    return -DRIFT_TEMP_C if towards_cold else DRIFT_TEMP_C
+
+
+def sensitivity(setup, code, nominal_ps):
+    """Delay change at one code for the drift's supply and temperature extremes, in ps/mV and ps/C."""
+    vdd, temp = corner_supply(setup)
+    step_mv = -DRIFT_SUPPLY * vdd * 1e3
+    step_c = drift_for(temp)
+    low = shifted_setup(setup, "header_low_supply", vdd=vdd + step_mv / 1e3)
+    moved = shifted_setup(setup, "header_moved_temp", temp=temp + step_c)
+    supply_rows, _ = line.sweep(low, "model_supply", [code], line.FINE_CYCLES)
+    temp_rows, _ = line.sweep(moved, "model_temp", [code], line.FINE_CYCLES)
+    line.passed(supply_rows + temp_rows, "model_sensitivity")
+    result = model.Sensitivity(ps_per_mv=(supply_rows[0][2] - nominal_ps) / step_mv,
+                               ps_per_c=(temp_rows[0][2] - nominal_ps) / step_c, delay_ps=nominal_ps)
+    return result, model.Drift(vdd_mv=step_mv, temp_c=step_c)
+
+
+def write_table(path, corner, rows):
+    with open(path, "w", newline="") as file:
+        file.write(f"# line delay tap 0 to tap 8 at {corner}, transistors, benches/model.py\n")
+        writer = csv.writer(file)
+        writer.writerow(["coarse", "fine", "delay_ps"])
+        for coarse, fine, delay in sorted(rows):
+            writer.writerow([coarse, fine, f"{delay:.3f}"])
+
+
+def detector_fit(setup):
+    """Sign and offset of the detector. A detector that answers late to an early fb edge gets sign -1
+    and no offset, so the model closes the loop the wrong way round, as the circuit would."""
+    clock_delay = detector.CLOCK_DELAY_PS[setup.corner]
+    answer, _, _ = detector.decide_run(setup, DETECTOR_PROBE_PS, clock_delay, "model_detector_sign")
+    if answer == 0:
+        raise BenchError(f"the detector gives no clean decision at {DETECTOR_PROBE_PS:g} ps")
+    if answer < 0:
+        print(f"* the detector answers early when fb is {DETECTOR_PROBE_PS:g} ps late: the model takes its sign reversed")
+        return -1, 0.0
+    offset, _, _ = detector.detector_offset(setup, clock_delay)
+    return 1, float(offset)
+
+
+def characterise(setup):
+    """Line table, detector and sampler offsets and the line's sensitivity at this corner."""
+    sign, offset = detector_fit(setup)
+    scanned, lost = scan(setup)
+    bands = tracking_bands(model.LineTable(scanned).bottom())
+    swept = band_sweep(setup, bands)
+
+    rows = {(c, f): d for c, f, d in scanned}
+    rows.update({(c, f): d for c, f, d in swept})
+    rows = [(c, f, d) for (c, f), d in rows.items()]
+    table_csv = setup.folder / "model_line_codes.csv"
+    write_table(table_csv, setup.corner, rows)
+    table = model.LineTable(rows).filled()
+
+    code = (bands[NOMINAL_PERIOD_PS], SENSITIVITY_FINE)
+    found, drift = sensitivity(setup, code, dict(((c, f), d) for c, f, d in rows)[code])
+
+    offsets, _ = sampler.sampling_offsets(setup, detector.CLOCK_DELAY_PS[setup.corner])
+    print(f"* line: {len(rows)} codes measured" + (f", of which {lost} at fine 0 with a 1 GHz input because the "
+                                                     "2 GHz edge did not pass" if lost else ""))
+    return Fit(table_csv, table, offset, {k: float(v) for k, v in offsets.items()}, found, drift, bands,
+               len(rows), sign)
+
+
+# Runs around the RTL
+
+LOCK_LIMIT_US = 6.0
+RELOCK_LIMIT_US = 3.0
+HOLD_US = 1.0
+LOSS_US = 1.0
+CARRY_RAMP_US = 8.0
+TOO_SLOW_MARGIN = 1.3
+TOO_SLOW_RUN_US = 8.0
+OTHER_PERIODS_PS = {"1g8": 1e3 / 1.8, "2g2": 1e3 / 2.2}
+
+
+def write_filled(path, table):
+    write_table(path, "filled", [(c, f, table.delay_ps(c, f))
+                                 for c in range(model.COARSE_CODES) for f in range(model.FINE_CODES)])
+
+
+def sampler_pair(fit):
+    """Worst rising-tap and worst falling-tap offsets of the sampler, each with its sign."""
+    rising = {k: fit.sampler_offsets_ps[k] for k in sampler.RISING_TAPS}
+    falling = {k: fit.sampler_offsets_ps[k] for k in sampler.FALLING_TAPS}
+    return sampler.worst_offset(rising), sampler.worst_offset(falling)
+
+
+def plant_config_values(fit):
+    """The plant's parameters at this corner. The plant's offset is the detector's, negated."""
+    return {"period_ps": NOMINAL_PERIOD_PS, "offset_ps": -fit.detector_offset_ps, "sign": fit.detector_sign,
+            "sampler_offset_ps": list(sampler_pair(fit)), "sensitivity": dataclasses.asdict(fit.sensitivity)}
+
+
+def plant_config(fit, folder):
+    filled = folder / "model_line_filled.csv"
+    write_filled(filled, fit.table)
+    return {"table": str(filled), **plant_config_values(fit)}
+
+
+def around_rtl(fit, folder):
+    """The cocotb cases on cacsam_logic in Icarus, closed by the model fitted at this corner."""
+    from tb import cocotb_run
+
+    folder = folder / "rtl"
+    runner = cocotb_run.build(folder)
+    plant = plant_config(fit, folder)
+    results = {}
+    results["startup"] = cocotb_run.run(runner, folder, "test_model_cases", "startup", {
+        **plant, "lock_limit_us": LOCK_LIMIT_US, "relock_limit_us": RELOCK_LIMIT_US, "hold_us": HOLD_US,
+        "loss_us": LOSS_US, "drift": dataclasses.asdict(fit.drift)})
+    for name, period in OTHER_PERIODS_PS.items():
+        results[name] = cocotb_run.run(runner, folder, "test_model_cases", "lock_at", {
+            **plant, "period_ps": period, "lock_limit_us": LOCK_LIMIT_US, "hold_us": HOLD_US}, name=f"lock_{name}")
+    band = fit.bands[NOMINAL_PERIOD_PS]
+    span = fit.table.delay_ps(band, model.FINE_CODES - 1) - fit.table.delay_ps(band, 0)
+    results["carry"] = cocotb_run.run(runner, folder, "test_model_cases", "carry", {
+        **plant, "lock_limit_us": LOCK_LIMIT_US, "hold_us": HOLD_US, "span_ps": span, "ramp_us": CARRY_RAMP_US})
+    longest = fit.table.delay_ps(model.COARSE_CODES - 1, model.FINE_CODES - 1)
+    results["too_slow"] = cocotb_run.run(runner, folder, "test_model_cases", "too_slow", {
+        **plant, "period_ps": TOO_SLOW_MARGIN * longest, "run_us": TOO_SLOW_RUN_US})
+    results["too_slow"]["period_ps"] = TOO_SLOW_MARGIN * longest
+    return results
+
+
+def rtl_figures(results):
+    """The printed figures of the runs around the RTL; a figure that a run could not make is left out."""
+    startup, carry, slow = results["startup"], results["carry"], results["too_slow"]
+    found = []
+    if startup.get("lock_time_ns") is not None:
+        found.append(("lock_time_us", startup["lock_time_ns"] / 1e3))
+        found.append(("lock_held", startup["lock_held"]))
+        found.append(("dither_codes_pp", startup["lock_dither_codes_pp"]))
+        found.append(("mean_error_ps", startup["lock_mean_error_ps"]))
+    if startup.get("relock_ns") is not None:
+        found.append(("relock_ns", startup["relock_ns"]))
+        found.append(("relock_held", startup["relock_held"]))
+    if "drift_gated_cycles" in startup:
+        found.append(("drift_gated_cycles", startup["drift_gated_cycles"]))
+        found.append(("drift_carries_up", startup["drift_carries_up"]))
+        found.append(("drift_carries_down", startup["drift_carries_down"]))
+    for name in OTHER_PERIODS_PS:
+        if results[name].get("lock_time_ns") is not None:
+            found.append((f"lock_{name}_time_us", results[name]["lock_time_ns"] / 1e3))
+            found.append((f"lock_{name}_held", results[name]["lock_held"]))
+    if "carry_gated_cycles" in carry:
+        found.append(("carry_gated_cycles", carry["carry_gated_cycles"]))
+        found.append(("carries_up", carry["carries_up"]))
+        found.append(("carries_down", carry["carries_down"]))
+        excursions = carry["carry_excursions_ps"] + startup.get("carry_excursions_ps", [])
+        if carry["carries_up"] and carry["carries_down"]:
+            found.append(("carry_excursion_ps", max(excursions)))
+    if "too_slow" in slow:
+        found.append(("too_slow_flagged", slow["too_slow"]))
+        found.append(("too_slow_open_cycles", slow["open_cycles"]))
+    return found
+
+
+# Preset sweep on the mirror
+
+SWEEP_LIMIT_CYCLES = 8192
+
+
+def harmonic_sweep(fit):
+    """Every preset code on the logic's mirror, closed by the noiseless plant at 2 GHz."""
+    from model import cacsam_logic
+    from model import preset_sweep
+
+    config = plant_config_values(fit)
+    plant = model.Plant(fit.table, NOMINAL_PERIOD_PS, offset_ps=config["offset_ps"], sign=config["sign"],
+                        sampler_offset_ps=tuple(config["sampler_offset_ps"]))
+    outcomes = preset_sweep.sweep(cacsam_logic.LogicMirror, plant, SWEEP_LIMIT_CYCLES,
+                                  searching=lambda mirror: mirror.state == cacsam_logic.SEARCH)
+    kinds = [outcome.kind(NOMINAL_PERIOD_PS) for outcome in outcomes]
+    cycles = [outcome.cycles for outcome in outcomes if outcome.delay_ps is not None]
+    return {"harmonic": kinds.count("harmonic"), "none": kinds.count("none"), "lock": kinds.count("lock"),
+            "slowest_cycles": max(cycles) if cycles else None,
+            "examples": [(o.coarse, o.fine, o.delay_ps) for o, kind in zip(outcomes, kinds) if kind != "lock"][:4]}
+
+
+def print_figures(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt_0v70_25c")
+    parser.add_argument("--out", type=Path)
+    args = parser.parse_args(argv)
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "model" / corner)
+    setup = sim.setup(folder, corner)
+
+    fit = characterise(setup)
+    print(f"* characterisation on transistors at {setup.corner} (schematic), through the line, detector and sampler benches")
+    rising, falling = sampler_pair(fit)
+    figures = [
+        ("detector_offset_ps", fit.detector_offset_ps),
+        ("sampler_offset_rising_ps", rising),
+        ("sampler_offset_falling_ps", falling),
+        ("line_ps_per_mv", fit.sensitivity.ps_per_mv),
+        ("line_ps_per_c", fit.sensitivity.ps_per_c),
+        ("line_sensitivity_delay_ps", fit.sensitivity.delay_ps),
+    ]
+    figures += [(f"band_{period:g}ps", band) for period, band in fit.bands.items()]
+    print_figures(figures)
+
+    results = around_rtl(fit, setup.folder)
+    print(f"* model at {setup.corner} around the RTL: cacsam_logic in Icarus under cocotb, line and detector from the model")
+    for name, result in results.items():
+        if result.get("test_failed"):
+            print(f"* the {name} run ended with a failed check, see {setup.folder / 'rtl'}")
+    print_figures(rtl_figures(results))
+
+    sweep = harmonic_sweep(fit)
+    print(f"* model at {setup.corner} on the logic's Python mirror: every preset code, coarse 0 to 63 by fine 0 "
+          f"to 127, at 2.0 GHz; a run that never locks counts as a harmonic lock")
+    for coarse, fine, delay in sweep["examples"]:
+        print(f"* preset coarse {coarse} fine {fine} ends " + (f"locked at {delay:.0f} ps" if delay else "without lock"))
+    print_figures([("harmonic_locks", sweep["harmonic"] + sweep["none"]), ("preset_runs_locked_at_t", sweep["lock"]),
+                   ("preset_runs_without_lock", sweep["none"])]
+                  + ([("preset_slowest_lock_cycles", sweep["slowest_cycles"])] if sweep["slowest_cycles"] else []))
+    print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimError, line.MeasureError, detector.MeasureError, model.TableError, BenchError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
