@@ -29,15 +29,15 @@ TRAN_MARGIN_PS = 2.0
 HOLD_LOGIC_CYCLES = 16
 SETTLE_CYCLES = 1024
 LOCK_WINDOW_CYCLES = 32
-MIN_FINE_POINTS = 8
-LINE_FINE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+MIN_FINE_POINTS = 6
+LINE_FINE_CODES = (0, 32, 48, 64, 80, 96, 127)
 
 # Start-up of the transistor run, which starts from zero volts (uic) and reaches the preset codes
 # after the logic's boot. Measurements skip it, and the logic sees no decision before it.
 STARTUP_PS = 3000.0
 
 # Reference cycles in lock before the period steps, and the window after the step
-LOCK_REF_CYCLES = 20
+LOCK_REF_CYCLES = 16
 PERIOD_STEP_PS = 30.0
 WINDOW_LOGIC_CYCLES = 16
 
