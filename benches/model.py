@@ -22,12 +22,8 @@ import sampler  # noqa: E402
 ROOT = sim.ROOT
 PERIODS_PS = (455.0, 500.0, 556.0)
 NOMINAL_PERIOD_PS = 500.0
-SLOW_PERIOD_PS = 1000.0
-SCAN_STEP = 8
-STEP_BACK = 2
-NOMINAL_FINE_CODES = (0, 16, 32, 64, 96, 112, 127)
+NOMINAL_FINE_CODES = (0, 32, 64, 96, 112, 127)
 EDGE_FINE_CODES = (0, 64, 127)
-SENSITIVITY_FINE = 64
 DETECTOR_PROBE_PS = 20.0
 DRIFT_SUPPLY = 0.05
 DRIFT_TEMP_C = 40.0
@@ -44,99 +40,27 @@ class Fit:
     table_csv: Path
     table: model.LineTable
     detector_offset_ps: float
-    sampler_offsets_ps: dict
+    sampler_offset_ps: float
     sensitivity: model.Sensitivity
     drift: model.Drift
     bands: dict
     measured_codes: int
-    detector_sign: int = 1
+    detector_sign: int
+    sensitivity_code: tuple
 
 
-# Line
+# Characterisation
 
-def first_band(bottom, period_ps):
-    """First coarse code whose fine-0 delay exceeds the period, as the band search finds it."""
-    for coarse in range(model.COARSE_CODES):
-        if bottom[coarse] > period_ps:
-            return coarse
-    return None
-
-
-def tracking_bands(bottom, periods=PERIODS_PS, step_back=STEP_BACK):
-    """Coarse code that tracking starts from for each period: the search's band, stepped back."""
-    bands = {}
-    for period in periods:
-        found = first_band(bottom, period)
-        if found is None:
-            raise BenchError(f"no coarse code reaches {period:g} ps at fine 0")
-        bands[period] = max(0, found - step_back)
-    return bands
-
-
-def scan(setup):
-    """Fine-0 delay of every eighth coarse code and coarse 63, at 2 GHz or, where the edge does not pass, 1 GHz."""
-    codes = [(coarse, 0) for coarse in range(0, model.COARSE_CODES, SCAN_STEP)] + [(model.COARSE_CODES - 1, 0)]
-    rows, _ = line.sweep(setup, "model_scan", codes, line.COARSE_CYCLES)
-    kept = [row for row in rows if row[2] is not None]
-    lost = [(coarse, fine) for coarse, fine, delay in rows if delay is None]
-    if lost:
-        # one measured code below the lost ones keeps the two sweeps joined
-        joined = [(kept[-1][0], 0)] if kept else []
-        slow, _ = line.sweep(setup, "model_scan_slow", joined + lost, line.COARSE_CYCLES, SLOW_PERIOD_PS)
-        kept += line.passed(slow, "model_scan_slow")[len(joined):]
-    if len(kept) < 2:
-        raise BenchError("the coarse scan measured fewer than two codes")
-    return kept, len(lost)
-
-
-def band_sweep(setup, bands):
-    """Fine curves at the tracking bands: a full one for 2 GHz and three codes for the other periods."""
-    codes = []
-    for period, band in bands.items():
-        fines = NOMINAL_FINE_CODES if period == NOMINAL_PERIOD_PS else EDGE_FINE_CODES
-        codes += [(band, fine) for fine in fines if (band, fine) not in codes]
-    rows, _ = line.sweep(setup, "model_bands", codes, line.FINE_CYCLES)
-    return line.passed(rows, "model_bands")
-
-
-def shifted_setup(setup, name, vdd=None, temp=None):
-    """The same corner with the supply or temperature moved, by a header that overrides the corner's."""
-    lines = [f".include {setup.header}"]
-    if vdd is not None:
-        lines.append(f".param vdd={vdd:.5f}")
-    if temp is not None:
-        lines.append(f".temp {temp:g}")
-    header = setup.folder / f"{name}.spice"
-    header.write_text("\n".join(lines) + "\n")
-    return dataclasses.replace(setup, header=header)
-
-
-def corner_supply(setup):
-    if os.environ.get("SIGNOFF_VDD"):
-        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    _, vdd, temp, _ = sim.corner_params(setup.corner)
-    return float(vdd), float(temp)
+def corner_temperature(setup):
+    if os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"])
+    return float(sim.corner_params(setup.corner)[2])
 
 
 def drift_for(corner_temp):
-    """The drift case: supply 5% down and back, temperature 40 C toward the inside of the range."""
+    """The drift case's temperature move: 40 C toward the inside of the range."""
     towards_cold = corner_temp + DRIFT_TEMP_C > TEMP_RANGE_C[1]
     return -DRIFT_TEMP_C if towards_cold else DRIFT_TEMP_C
-
-
-def sensitivity(setup, code, nominal_ps):
-    """Delay change at one code for the drift's supply and temperature extremes, in ps/mV and ps/C."""
-    vdd, temp = corner_supply(setup)
-    step_mv = -DRIFT_SUPPLY * vdd * 1e3
-    step_c = drift_for(temp)
-    low = shifted_setup(setup, "header_low_supply", vdd=vdd + step_mv / 1e3)
-    moved = shifted_setup(setup, "header_moved_temp", temp=temp + step_c)
-    supply_rows, _ = line.sweep(low, "model_supply", [code], line.FINE_CYCLES)
-    temp_rows, _ = line.sweep(moved, "model_temp", [code], line.FINE_CYCLES)
-    line.passed(supply_rows + temp_rows, "model_sensitivity")
-    result = model.Sensitivity(ps_per_mv=(supply_rows[0][2] - nominal_ps) / step_mv,
-                               ps_per_c=(temp_rows[0][2] - nominal_ps) / step_c, delay_ps=nominal_ps)
-    return result, model.Drift(vdd_mv=step_mv, temp_c=step_c)
 
 
 def write_table(path, corner, rows):
@@ -149,7 +73,7 @@ def write_table(path, corner, rows):
 
 
 def detector_fit(setup):
-    """Sign and offset of the detector. A detector that answers late to an early fb edge gets sign -1
+    """Sign and offset of the detector. A detector that answers early to a late fb edge gets sign -1
     and no offset, so the model closes the loop the wrong way round, as the circuit would."""
     clock_delay = detector.CLOCK_DELAY_PS[setup.corner]
     answer, _, _ = detector.decide_run(setup, DETECTOR_PROBE_PS, clock_delay, "model_detector_sign")
@@ -158,32 +82,42 @@ def detector_fit(setup):
     if answer < 0:
         print(f"* the detector answers early when fb is {DETECTOR_PROBE_PS:g} ps late: the model takes its sign reversed")
         return -1, 0.0
-    offset, _, _ = detector.detector_offset(setup, clock_delay)
+    offset, _, _ = detector.offset_grid(setup, NOMINAL_PERIOD_PS, clock_delay, name="model_offset_grid")
     return 1, float(offset)
+
+
+def lock_fine(table, coarse, period_ps):
+    """First fine code whose delay reaches the period at this coarse code."""
+    delays = [table.delay_ps(coarse, fine) for fine in range(model.FINE_CODES)]
+    reached = [fine for fine, delay in enumerate(delays) if delay >= period_ps]
+    if not reached:
+        raise BenchError(f"coarse {coarse} does not reach {period_ps:g} ps")
+    return reached[0]
 
 
 def characterise(setup):
     """Line table, detector and sampler offsets and the line's sensitivity at this corner."""
     sign, offset = detector_fit(setup)
-    scanned, lost = scan(setup)
-    bands = tracking_bands(model.LineTable(scanned).bottom())
-    swept = band_sweep(setup, bands)
-
-    rows = {(c, f): d for c, f, d in scanned}
-    rows.update({(c, f): d for c, f, d in swept})
-    rows = [(c, f, d) for (c, f), d in rows.items()]
+    fine_codes = {period: NOMINAL_FINE_CODES if period == NOMINAL_PERIOD_PS else EDGE_FINE_CODES
+                  for period in PERIODS_PS}
+    measured = line.characterise_bands(setup, PERIODS_PS, fine_codes, name="model_bands")
+    rows = [(coarse, fine, delay) for coarse, fine, delay, _ in measured.rows]
     table_csv = setup.folder / "model_line_codes.csv"
     write_table(table_csv, setup.corner, rows)
     table = model.LineTable(rows).filled()
 
-    code = (bands[NOMINAL_PERIOD_PS], SENSITIVITY_FINE)
-    found, drift = sensitivity(setup, code, dict(((c, f), d) for c, f, d in rows)[code])
+    band = measured.bands[NOMINAL_PERIOD_PS]
+    fine = lock_fine(table, band, NOMINAL_PERIOD_PS)
+    delay, per_mv, per_c, _ = line.delay_sensitivity(setup, band, fine, NOMINAL_PERIOD_PS, name="model_drift")
+    vdd = float(os.environ.get("SIGNOFF_VDD") or sim.corner_params(setup.corner)[1])
+    drift = model.Drift(vdd_mv=-DRIFT_SUPPLY * vdd * 1e3, temp_c=drift_for(corner_temperature(setup)))
 
-    offsets, _ = sampler.sampling_offsets(setup, detector.CLOCK_DELAY_PS[setup.corner])
-    print(f"* line: {len(rows)} codes measured" + (f", of which {lost} at fine 0 with a 1 GHz input because the "
-                                                     "2 GHz edge did not pass" if lost else ""))
-    return Fit(table_csv, table, offset, {k: float(v) for k, v in offsets.items()}, found, drift, bands,
-               len(rows), sign)
+    sampler_offset, _, _ = sampler.rising_offset(setup, NOMINAL_PERIOD_PS, name="model_rising_grid")
+    print(f"* line: {len(rows)} codes measured, the bands at {', '.join(f'{p:g}' for p in PERIODS_PS)} ps "
+          "with their own input period")
+    return Fit(table_csv, table, offset, float(sampler_offset),
+               model.Sensitivity(ps_per_mv=per_mv, ps_per_c=per_c, delay_ps=delay), drift,
+               dict(measured.bands), len(rows), sign, (band, fine))
 
 
 # Runs around the RTL
@@ -203,17 +137,10 @@ def write_filled(path, table):
                                  for c in range(model.COARSE_CODES) for f in range(model.FINE_CODES)])
 
 
-def sampler_pair(fit):
-    """Worst rising-tap and worst falling-tap offsets of the sampler, each with its sign."""
-    rising = {k: fit.sampler_offsets_ps[k] for k in sampler.RISING_TAPS}
-    falling = {k: fit.sampler_offsets_ps[k] for k in sampler.FALLING_TAPS}
-    return sampler.worst_offset(rising), sampler.worst_offset(falling)
-
-
 def plant_config_values(fit):
     """The plant's parameters at this corner. The plant's offset is the detector's, negated."""
     return {"period_ps": NOMINAL_PERIOD_PS, "offset_ps": -fit.detector_offset_ps, "sign": fit.detector_sign,
-            "sampler_offset_ps": list(sampler_pair(fit)), "sensitivity": dataclasses.asdict(fit.sensitivity)}
+            "sampler_offset_ps": [fit.sampler_offset_ps] * 2, "sensitivity": dataclasses.asdict(fit.sensitivity)}
 
 
 def plant_config(fit, folder):
@@ -318,14 +245,15 @@ def main(argv=None):
 
     fit = characterise(setup)
     print(f"* characterisation on transistors at {setup.corner} (schematic), through the line, detector and sampler benches")
-    rising, falling = sampler_pair(fit)
     figures = [
+        ("detector_sign", fit.detector_sign),
         ("detector_offset_ps", fit.detector_offset_ps),
-        ("sampler_offset_rising_ps", rising),
-        ("sampler_offset_falling_ps", falling),
+        ("sampler_offset_ps", fit.sampler_offset_ps),
         ("line_ps_per_mv", fit.sensitivity.ps_per_mv),
         ("line_ps_per_c", fit.sensitivity.ps_per_c),
         ("line_sensitivity_delay_ps", fit.sensitivity.delay_ps),
+        ("line_sensitivity_coarse", fit.sensitivity_code[0]),
+        ("line_sensitivity_fine", fit.sensitivity_code[1]),
     ]
     figures += [(f"band_{period:g}ps", band) for period, band in fit.bands.items()]
     print_figures(figures)

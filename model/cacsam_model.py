@@ -117,36 +117,33 @@ class LineTable:
     def filled(self):
         """Every code from coarse 0 to 63, with unmeasured fine codes taken from the swept bands.
 
-        The header scales every stage through vddl, so the fine curve of a coarse code is taken
-        as the relative curve of the nearest swept band, stretched so that it also meets a
-        measured fine 127 where there is one. A coarse code without a measured fine 0 gets it
-        by linear interpolation between its measured neighbours, or from the last two beyond
-        the measured range.
+        The header scales every stage through vddl, so every coarse code follows the relative
+        fine curve s(f) of the band measured at the most fine codes, D(c, f) = D(c, 0) (1 + k s(f)).
+        The stretch k is fitted at each measured fine code of the coarse code and interpolated
+        between them, so every measured delay is kept. A coarse code measured at fine 0 alone
+        takes the stretch of the nearest code measured higher. A coarse code without a measured
+        fine 0 gets it from bottom().
         """
         swept = self.swept()
         if not swept:
             raise TableError("no coarse code is measured from fine 0 to 127")
         bottom = self.bottom()
-        curves = dict(self.curves)
-        for coarse, delay in enumerate(bottom):
-            fines, delays = curves.get(coarse, (np.empty(0), np.empty(0)))
-            if not fines.size or fines[0] != 0:
-                curves[coarse] = (np.concatenate([[0.0], fines]), np.concatenate([[delay], delays]))
         codes = np.arange(FINE_CODES)
-        shapes = {}
-        for band in swept:
-            fines, delays = self.curves[band]
-            shapes[band] = np.interp(codes, fines, delays) / delays[0] - 1
+        reference = max(swept, key=lambda band: (len(self.curves[band][0]), -band))
+        fines, delays = self.curves[reference]
+        shape = np.interp(codes, fines, delays) / delays[0] - 1
+
+        stretches = {}
+        for coarse, (fines, delays) in self.curves.items():
+            points = [(f, (d / bottom[coarse] - 1) / shape[int(f)]) for f, d in zip(fines, delays)
+                      if f > 0 and shape[int(f)] > 0]
+            if points:
+                stretches[coarse] = points
         rows = []
         for coarse in range(COARSE_CODES):
-            fines, delays = curves[coarse]
-            if coarse in shapes:
-                curve = np.interp(codes, fines, delays)
-            else:
-                shape = shapes[min(swept, key=lambda band: (abs(band - coarse), band))]
-                if fines[-1] == FINE_CODES - 1 and shape[-1] > 0:
-                    shape = shape * (delays[-1] / delays[0] - 1) / shape[-1]
-                curve = delays[0] * (1 + shape)
+            nearest = coarse if coarse in stretches else min(stretches, key=lambda c: (abs(c - coarse), c))
+            points, values = zip(*stretches[nearest])
+            curve = bottom[coarse] * (1 + shape * np.interp(codes, points, values))
             rows += [(coarse, int(f), float(d)) for f, d in zip(codes, curve)]
         return LineTable(rows)
 

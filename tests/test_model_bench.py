@@ -16,13 +16,12 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 
-def test_bands_step_back_from_the_first_code_past_the_period():
-    bottom = [300.0 + 10.0 * c for c in range(64)]
-    assert bench.first_band(bottom, 455.0) == 16
-    assert bench.tracking_bands(bottom) == {455.0: 14, 500.0: 19, 556.0: 24}
-    assert bench.tracking_bands([600.0 + c for c in range(64)], periods=(500.0,)) == {500.0: 0}
+def test_lock_fine_is_the_first_code_past_the_period():
+    table = model.LineTable([(20, f, 480.0 + 0.5 * f) for f in range(128)])
+    assert bench.lock_fine(table, 20, 500.0) == 40
+    assert bench.lock_fine(table, 20, 500.2) == 41
     with pytest.raises(bench.BenchError):
-        bench.tracking_bands([300.0 + c for c in range(64)])
+        bench.lock_fine(table, 20, 600.0)
 
 
 def test_drift_moves_the_temperature_into_the_range():

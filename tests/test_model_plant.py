@@ -84,11 +84,25 @@ def test_filled_table_keeps_measured_codes_and_scales_the_rest():
     filled = band_table().filled()
     assert filled.delay_ps(20, 64) == pytest.approx(band_table().delay_ps(20, 64))
     assert filled.delay_ps(25, 127) == pytest.approx(600.0)
-    ratio = band_table().delay_ps(20, 64) / 500.0
-    assert filled.delay_ps(40, 64) == pytest.approx(700.0 * ratio)
+    # coarse 40 takes the stretch of coarse 25, the nearest code measured above fine 0
+    shape = band_table().delay_ps(20, 64) / 500.0 - 1
+    stretch = (600.0 / 550.0 - 1) / (band_table().delay_ps(20, 127) / 500.0 - 1)
+    assert filled.delay_ps(40, 64) == pytest.approx(700.0 * (1 + stretch * shape))
+    assert filled.delay_ps(18, 64) == pytest.approx(480.0 * (1 + shape))
     grid = filled.grid()
     assert len(grid) == 64 and len(grid[0]) == 128
-    assert grid[40][64] == pytest.approx(700.0 * ratio)
+    assert grid[40][64] == pytest.approx(filled.delay_ps(40, 64))
+
+
+def test_filled_table_keeps_a_sparse_band_through_its_points():
+    rows = [(c, 0, 300.0 + 10.0 * c) for c in range(64)]
+    rows += [(20, f, 500.0 + 0.002 * f * f) for f in (16, 32, 64, 96, 127)]
+    rows += [(30, 64, 610.0), (30, 127, 640.0)]
+    filled = model.LineTable(rows).filled()
+    assert filled.delay_ps(30, 64) == pytest.approx(610.0)
+    assert filled.delay_ps(30, 127) == pytest.approx(640.0)
+    assert 600.0 < filled.delay_ps(30, 32) < 610.0
+    assert filled.delay_ps(20, 96) == pytest.approx(500.0 + 0.002 * 96 * 96)
 
 
 def test_filled_table_interpolates_fine_0_between_coarse_codes():
