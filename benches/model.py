@@ -12,6 +12,7 @@ from pathlib import Path
 # put their own folder first on the path.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import cacsam_model as model  # noqa: E402
+from tb import cocotb_run  # noqa: E402
 
 sys.path.insert(1, str(Path(__file__).resolve().parent))
 import cacsam_sim as sim  # noqa: E402
@@ -108,7 +109,7 @@ def characterise(setup):
 
     band = measured.bands[NOMINAL_PERIOD_PS]
     fine = lock_fine(table, band, NOMINAL_PERIOD_PS)
-    delay, per_mv, per_c, _ = line.delay_sensitivity(setup, band, fine, NOMINAL_PERIOD_PS, name="model_drift")
+    found = line.delay_sensitivity(setup, band, fine, NOMINAL_PERIOD_PS, name="model_drift")
     vdd = float(os.environ.get("SIGNOFF_VDD") or sim.corner_params(setup.corner)[1])
     drift = model.Drift(vdd_mv=-DRIFT_SUPPLY * vdd * 1e3, temp_c=drift_for(corner_temperature(setup)))
 
@@ -116,7 +117,7 @@ def characterise(setup):
     print(f"* line: {len(rows)} codes measured, the bands at {', '.join(f'{p:g}' for p in PERIODS_PS)} ps "
           "with their own input period")
     return Fit(table_csv, table, offset, float(sampler_offset),
-               model.Sensitivity(ps_per_mv=per_mv, ps_per_c=per_c, delay_ps=delay), drift,
+               model.Sensitivity(found["ps_per_mv"], found["ps_per_c"], found["delay_ps"]), drift,
                dict(measured.bands), len(rows), sign, (band, fine))
 
 
@@ -151,8 +152,6 @@ def plant_config(fit, folder):
 
 def around_rtl(fit, folder):
     """The cocotb cases on cacsam_logic in Icarus, closed by the model fitted at this corner."""
-    from tb import cocotb_run
-
     folder = folder / "rtl"
     runner = cocotb_run.build(folder)
     plant = plant_config(fit, folder)
@@ -280,6 +279,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sim.SimError, line.MeasureError, detector.MeasureError, model.TableError, BenchError) as error:
+    except (sim.SimError, line.MeasureError, detector.MeasureError, model.TableError, cocotb_run.RunError,
+            BenchError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
