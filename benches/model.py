@@ -253,6 +253,7 @@ def main(argv=None):
         ("line_sensitivity_delay_ps", fit.sensitivity.delay_ps),
         ("line_sensitivity_coarse", fit.sensitivity_code[0]),
         ("line_sensitivity_fine", fit.sensitivity_code[1]),
+        ("characterisation_cpu_minutes", sim.cpu_minutes()),
     ]
     figures += [(f"band_{period:g}ps", band) for period, band in fit.bands.items()]
     print_figures(figures)
