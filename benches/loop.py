@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+# The project root goes first, so that the model package wins over benches/model.py
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import cacsam_sim  # noqa: E402
 import loop_measure as lm  # noqa: E402
 
