@@ -19,16 +19,14 @@ FALLING_TAPS = (5, 6, 7, 8)
 MULTIPLES = (1, 2, 3)
 SEGMENT_CYCLES = 8
 
-# one-run rising offset: tap k in grid cycle j lags ref by GRID_PS[2 * (k - 1) + j] plus GRID_SKEW_PS
-GRID_MAGNITUDES_PS = (0.1, 0.3, 0.5, 0.7, 1.0, 1.5, 2.2, 3.2)
-GRID_PS = tuple(sign * magnitude for magnitude in GRID_MAGNITUDES_PS for sign in (-1, 1))
-GRID_CYCLES = 2
-GRID_LEAD_PS = -20.0
+# rising offset in one run: every tap holds its own lag
+SPREAD_LAGS_PS = (-2.5, -1.5, -0.8, -0.3, 0.2, 0.7, 1.4, 2.5)
+SPREAD_CYCLES = 3
 
 # The sampler's clock buffer loads ref more than a flop loads its tap, so the ref pin edge comes
-# about 2 ps later than a tap edge driven at the same time (2.2 ps at tt). The grid is shifted by
-# that much to centre it on the pins.
-GRID_SKEW_PS = 2.0
+# about 2 ps later than a tap edge driven at the same time (2.2 ps at tt). The stimulus is
+# shifted by that much to centre the lags on the pins.
+SPREAD_SKEW_PS = 2.0
 
 
 def tap_level(multiple, tap, delay_ps=0.0, period_ps=PERIOD_PS):
@@ -175,49 +173,48 @@ def sampling_offsets(setup, clock_delay_ps, cycles=3, period_ps=PERIOD_PS):
     return {tap: offsets[tap] + pin_skew[tap] for tap in TAPS}, cpu[0]
 
 
-def grid_lags(grid_ps=GRID_PS, cycles=GRID_CYCLES):
-    """Lag of each tap in each grid cycle: {tap: [lag in cycle 0, 1, ...]}.
+def spread_bits(table, period_ps, cycles):
+    """Pin lag and sampled bit of every tap in a run where each tap holds one lag.
 
-    Neighbouring grid values go to the same tap in successive cycles, so every tap alternates
-    in sign and the eight taps together cover the grid.
+    The bit is None where the cycles after the first disagree, as at the flip point of a flop
+    with a keeper.
     """
-    if len(grid_ps) != cycles * len(TAPS):
-        raise MeasureError(f"the grid needs {cycles * len(TAPS)} lags")
-    return {tap: [grid_ps[cycles * (tap - 1) + cycle] for cycle in range(cycles)] for tap in TAPS}
-
-
-def rising_offset(setup, period_ps=PERIOD_PS, clock_delay_ps=None, name="rising_grid"):
-    """Sampler offset for a rising tap, from one run, for the model bench.
-
-    All eight taps rise near the ref edge, each at its own lag of the grid in each of GRID_CYCLES
-    reference cycles after one lead cycle, with the input at period_ps. The tap flops are built
-    alike, so the taps share one flip point: the tap minus ref time at the pins below which a
-    rising tap reads 1. Lags are measured at the pins. The default grid resolves it to 0.4 ps
-    within 0.7 ps of zero and to 0.6 to 1.4 ps out to 3.2 ps. About 1.8 ns of the sampler deck,
-    28 CPU seconds at tt. The worst tap with its own offset stays with the sampler bench's
-    sampling_offsets. Returns (offset_ps, bracket_ps, cpu_seconds).
-    """
-    clock_delay_ps = CLOCK_DELAY_PS[setup.corner] if clock_delay_ps is None else clock_delay_ps
-    lags = grid_lags()
-    cycles = GRID_CYCLES + 1
-    tap_rises = {tap: np.array([GRID_LEAD_PS] + lags[tap]) + GRID_SKEW_PS + period_ps * np.arange(cycles)
-                 for tap in TAPS}
-    table, seconds = run_taps(setup, name, tap_rises, cycles, clock_delay_ps, period_ps)
     level = 0.5 * float(np.max(table["ref"]))
     ref_t = crossings(table["time"], table["ref"], level)
     if len(ref_t) != cycles:
-        raise MeasureError(f"{name}: {len(ref_t)} ref edges, expected {cycles}")
-    pins, answers = [], []
+        raise MeasureError(f"{len(ref_t)} ref edges, expected {cycles}")
+    lags, bits = {}, {}
     for tap in TAPS:
         tap_t = crossings(table["time"], table[f"t{tap}"], level)
         if len(tap_t) != cycles:
-            raise MeasureError(f"{name}: tap {tap} has {len(tap_t)} rising edges, expected {cycles}")
-        for cycle in range(1, cycles):
-            pins.append((tap_t[cycle] - ref_t[cycle]) * 1e12)
-            # read while ref is low, after the handover latch has opened
-            bit = value_at(table, f"snap{tap}", ref_t[cycle] + 0.85 * period_ps * 1e-12) > level
-            answers.append(-1 if bit else 1)
-    offset, bracket = flip_point(pins, answers)
+            raise MeasureError(f"tap {tap} has {len(tap_t)} rising edges, expected {cycles}")
+        lags[tap] = float(np.mean(tap_t - ref_t)) * 1e12
+        read = {bool(value_at(table, f"snap{tap}", edge + 0.85 * period_ps * 1e-12) > level) for edge in ref_t[1:]}
+        bits[tap] = int(read.pop()) if len(read) == 1 else None
+    return lags, bits
+
+
+def rising_offset(setup, period_ps=PERIOD_PS, clock_delay_ps=None, name="rising_grid"):
+    """Sampler offset for a rising tap, for the model bench, from one short run.
+
+    The tap flops are built alike and see alike drivers, so the eight taps stand for eight lags
+    of one flop: each tap rises at its own fixed lag after ref (SPREAD_LAGS_PS at the pins, give
+    or take a few tenths) for SPREAD_CYCLES reference cycles at period_ps, and its bit is read
+    after every cycle but the first. The offset is the tap minus ref time at the pins below
+    which a rising tap reads 1 (flip_point on the clean bits), resolved to the spacing of the
+    lags, 0.5 ps near zero. Near the flip the flop's keeper makes a bit lean towards the one
+    before, so there a bit can change from cycle to cycle (at tt over about 0.5 ps); such a bit is
+    unclean, is left out and lies inside the bracket. About 1.75 ns of the sampler deck, 22 CPU
+    seconds at tt. The worst tap with its own offset stays with sampling_offsets.
+    Returns (offset_ps, bracket_ps, cpu_seconds).
+    """
+    clock_delay_ps = CLOCK_DELAY_PS[setup.corner] if clock_delay_ps is None else clock_delay_ps
+    tap_rises = {tap: lag + SPREAD_SKEW_PS + period_ps * np.arange(SPREAD_CYCLES)
+                 for tap, lag in zip(TAPS, SPREAD_LAGS_PS)}
+    table, seconds = run_taps(setup, name, tap_rises, SPREAD_CYCLES, clock_delay_ps, period_ps)
+    lags, bits = spread_bits(table, period_ps, SPREAD_CYCLES)
+    clean = [tap for tap in TAPS if bits[tap] is not None]
+    offset, bracket = flip_point([lags[tap] for tap in clean], [-1 if bits[tap] else 1 for tap in clean])
     return offset, bracket, seconds
 
 

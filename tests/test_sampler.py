@@ -73,15 +73,35 @@ def test_worst_offset_keeps_sign_in_either_order():
         smp.worst_offset({})
 
 
-def test_grid_lags_cover_the_grid_and_alternate_in_sign():
-    lags = smp.grid_lags()
-    values = sorted(lag for tap in smp.TAPS for lag in lags[tap])
-    assert values == sorted(smp.GRID_PS)
-    for tap in smp.TAPS:
-        signs = np.sign(lags[tap])
-        assert np.all(signs[1:] != signs[:-1])
+def spread_table(lags_ps, bits, cycles=3, period_ps=500.0, step_ps=0.5):
+    """Ref, taps and snapshots as a sampler run would write them, with linear 20 ps edges."""
+    time = np.arange(0.0, 300.0 + (cycles - 0.1) * period_ps, step_ps) * 1e-12
+
+    def clock(delay_ps):
+        phase = np.mod(time * 1e12 - 300.0 - delay_ps + 10.0, period_ps)
+        return 0.7 * (np.clip(phase / 20.0, 0, 1) - np.clip((phase - period_ps / 2) / 20.0, 0, 1)) \
+            * (time * 1e12 > 200.0 + delay_ps)
+
+    table = {"time": time, "ref": clock(0.0), "clk_logic": clock(75.0), "ismp": np.zeros_like(time)}
+    for tap, lag, bit in zip(smp.TAPS, lags_ps, bits):
+        table[f"t{tap}"] = clock(lag)
+        # a bit of None flips from cycle to cycle
+        cycle = np.floor((time * 1e12 - 300.0 - period_ps / 2) / period_ps)
+        level = (cycle % 2 == 0) if bit is None else np.full(time.shape, bool(bit))
+        table[f"snap{tap}"] = 0.7 * level
+    return table
 
 
-def test_grid_lags_need_one_lag_a_tap_and_cycle():
+def test_spread_bits_read_each_tap_and_mark_a_changing_bit():
+    lags = (-2.5, -1.5, -0.8, -0.3, 0.2, 0.7, 1.4, 2.5)
+    table = spread_table(lags, (1, 1, 1, None, 0, 0, 0, 0))
+    found, bits = smp.spread_bits(table, 500.0, 3)
+    assert [round(found[tap], 2) for tap in smp.TAPS] == pytest.approx(list(lags), abs=0.02)
+    assert [bits[tap] for tap in smp.TAPS] == [1, 1, 1, None, 0, 0, 0, 0]
+
+
+def test_spread_bits_fail_on_a_missing_edge():
+    table = spread_table((-2.5, -1.5, -0.8, -0.3, 0.2, 0.7, 1.4, 2.5), (1, 1, 1, 1, 0, 0, 0, 0))
+    table["t3"] = np.zeros_like(table["t3"])
     with pytest.raises(smp.MeasureError):
-        smp.grid_lags(smp.GRID_PS[:-1])
+        smp.spread_bits(table, 500.0, 3)
