@@ -1,6 +1,8 @@
 `timescale 1ps / 1ps
 
-// cacsam_logic as ngspice's d_cosim sees it, with preset codes and a start-up clock
+// cacsam_logic as ngspice's d_cosim sees it, with preset codes and a start-up clock. The loop
+// bench starts the whole IP at its lock point through this wrapper: the presets are the codes of
+// the lock point and the outputs are held open, as in lock. The logic itself has no such switch.
 module cacsam_cosim #(
     parameter int unsigned PRESET_COARSE = 0,
     parameter int unsigned PRESET_FINE   = 64,
