@@ -11,9 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-# The project root goes first, so that the model package wins over benches/model.py
+# The model package is imported first, because benches/model.py has its name and the block
+# benches put benches/ first on the path when they are imported.
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import cacsam_logic, cacsam_model  # noqa: E402
 import cacsam_sim  # noqa: E402
 import loop_measure as lm  # noqa: E402
 
@@ -79,8 +81,7 @@ def period_slope(setup, coarse, fine, step_ps):
 
 
 def read_table(path):
-    from model.cacsam_model import LineTable
-    return LineTable.from_csv(path)
+    return cacsam_model.LineTable.from_csv(path)
 
 
 def lock_point(table, offset_ps):
@@ -340,20 +341,17 @@ def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windo
     at its flip). Returns the phase error (T - D, ps) at every ref edge of the windows
     simulated, and the fine code on the header lines in each window.
     """
-    from model import cacsam_model as model
-    from model.cacsam_logic import LogicMirror
-
     def snap(delay):
-        return model.snap_word(model.snapshot(delay, PERIOD_PS))
+        return cacsam_model.snap_word(cacsam_model.snapshot(delay, PERIOD_PS))
 
     # the wrapper's boot: PRESET and CONTROL written, then one edge loads the preset into tracking
-    logic = LogicMirror()
+    logic = cacsam_logic.LogicMirror()
     logic.preset_enable = True
     logic.preset_coarse, logic.preset_fine = coarse, preset_fine
     delay = table.delay_ps(coarse, preset_fine)
     logic.clock(False, False, snap(delay))
 
-    extra = model.extra_cycles(latency)
+    extra = cacsam_model.extra_cycles(latency)
     applied = [preset_fine] * (extra + 1)
     flags = (False, False)
     taps = snap(delay)
