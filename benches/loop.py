@@ -553,7 +553,7 @@ def main(argv=None):
     if settled["mean_error_ps"] is not None:
         phase_error = abs(settled["mean_error_ps"] + tran["output_skew_ps"])
 
-    tran_ok = (tran["ref_cycles"] >= 16 and tran["decisions"] == tran["ref_cycles"] and tran["sign_ok"] == 1
+    tran_ok = (tran["ref_cycles"] >= LOCK_REF_CYCLES and tran["decisions"] == tran["ref_cycles"] and tran["sign_ok"] == 1
                and tran["toggling"] == 8)
     locked = int(settled["locked"] and tran_ok)
     figures = [
