@@ -1,0 +1,487 @@
+#!/usr/bin/env python3
+"""Mismatch bench: output spacing and static phase error of the whole analog IP over fixed seeds."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cacsam_sim as sim  # noqa: E402
+import line as line_bench  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = "tt_0v70_25c"
+PERIOD_PS = 500.0
+STAGES = 8
+
+SEEDS = 30
+FIRST_SEED = 7001
+WORKERS = 3
+MISMATCH_AVT = 1.2e-3 * 1e-6          # V·m
+FIN_WIDTH = 70.5e-9
+
+# Nominal lock point at typical. Every seed runs here, and its own pair of codes that span T
+# is reached by scaling with the fine step measured on the nominal line.
+LOCK_COARSE = 23
+LOCK_FINE = 64
+SLOPE_CODES = 8
+MAX_CODE_DISTANCE = 16
+
+FIRST_EDGE_PS = 100.0
+EDGES = 12
+FIRST_MEASURED_EDGE = 3
+MAX_STEP_PS = 2.0
+FIRST_SEARCH_STEP_PS = 4.0
+LAST_SEARCH_STEP_PS = 0.125
+MAX_BRACKET_PS = 0.5
+
+# Nodes read back, in this order. Stage delays are taken at the line's rails and buffer delays
+# from each rail crossing to its output, so a restorer's offset counts once, in its buffer.
+RAILS = [(f"xana.t{k}p", f"xana.t{k}n") for k in range(STAGES + 1)]
+OUTPUTS = ["xana.out0"] + [f"ph{k}" for k in range(1, STAGES + 1)]
+DETECTOR = ["xana.tap0", "xana.tap8", "xana.xbbpd.late_g", "xana.xbbpd.early_g"]
+VDDL = "xana.xline.vddl"
+VECTORS = [f"v({name})" for pair in RAILS for name in pair] + [f"v({name})" for name in OUTPUTS + DETECTOR + [VDDL]]
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# Waveform measurements
+
+def rising_edges(time, value, level):
+    """Rising crossings of level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("waveform is empty or its columns differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) <= 0):
+        raise MeasureError("waveform is garbled")
+    index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def follow(launch, later):
+    """For each launch time, the first time in later after it."""
+    later = np.asarray(later, dtype=float)
+    out = []
+    for start in launch:
+        after = later[later > start]
+        if not len(after):
+            raise MeasureError(f"no edge follows the one at {start * 1e12:.1f} ps")
+        out.append(after[0])
+    return np.array(out)
+
+
+def edge_table(taps, outputs, start=0.0):
+    """Tap and output times of every edge launched at tap 0 after start, one row an edge.
+
+    taps[k] holds the rising times of tap k (the rail crossing) and outputs[k] those of its buffer
+    output (out0, ph1 to ph8). Each edge is followed stage by stage, and the edges that leave the record first are dropped.
+    """
+    if len(taps) != STAGES + 1 or len(outputs) != STAGES + 1:
+        raise MeasureError("need nine taps and nine outputs")
+    tap_rows, out_rows = [], []
+    for launch in np.asarray(taps[0], dtype=float):
+        if launch < start:
+            continue
+        try:
+            row = [launch]
+            for k in range(1, STAGES + 1):
+                row.append(follow([row[-1]], taps[k])[0])
+            out = [follow([row[k]], outputs[k])[0] for k in range(STAGES + 1)]
+        except MeasureError:
+            break
+        tap_rows.append(row)
+        out_rows.append(out)
+    if not tap_rows:
+        raise MeasureError("no edge passes the line and its buffers")
+    return np.array(tap_rows), np.array(out_rows)
+
+
+def decisions(tap0, tap8, late, early):
+    """Phase error (tap 8 minus the next tap 0) and decision (+1 late, -1 early, 0 none or both) of each pair.
+
+    Pair j is the tap 8 edge j and the tap 0 edge that follows it. Its grant is the one that rises
+    between the earlier edge of the pair and the earlier edge of the next pair.
+    """
+    tap0 = np.asarray(tap0, dtype=float)
+    tap8 = np.asarray(tap8, dtype=float)
+    phases, firsts = [], []
+    for edge in tap8:
+        nearest = tap0[np.argmin(np.abs(tap0 - edge))]
+        phases.append(edge - nearest)
+        firsts.append(min(edge, nearest))
+    # the last window closes where the next pair would start, so a later grant is not counted
+    close = firsts[-1] + 0.8 * (firsts[-1] - firsts[-2]) if len(firsts) > 1 else np.inf
+    bounds = np.append(firsts, close)
+    late_count = np.histogram(np.asarray(late, dtype=float), bins=bounds)[0]
+    early_count = np.histogram(np.asarray(early, dtype=float), bins=bounds)[0]
+    sign = np.where((late_count == 1) & (early_count == 0), 1, np.where((early_count == 1) & (late_count == 0), -1, 0))
+    return np.array(phases), sign
+
+
+def flip_point(phases, signs, max_bracket=MAX_BRACKET_PS * 1e-12):
+    """Phase at which the detector turns from early to late, from decided pairs.
+
+    Fails when a pair is undecided, when the two sides overlap, or when the bracket is wider than
+    max_bracket.
+    """
+    phases = np.asarray(phases, dtype=float)
+    signs = np.asarray(signs)
+    if phases.shape != signs.shape or not len(phases):
+        raise MeasureError("no decided pairs")
+    if np.any(signs == 0):
+        raise MeasureError(f"{int(np.sum(signs == 0))} pairs have no single decision")
+    if not np.any(signs == 1) or not np.any(signs == -1):
+        raise MeasureError("the decisions never change sign, so the search missed the flip")
+    high = float(np.min(phases[signs == 1]))
+    low = float(np.max(phases[signs == -1]))
+    if low >= high:
+        raise MeasureError(f"early at {low * 1e12:.3f} ps and late at {high * 1e12:.3f} ps overlap")
+    if high - low > max_bracket:
+        raise MeasureError(f"the flip is bracketed only to {(high - low) * 1e12:.3f} ps")
+    return 0.5 * (low + high), high - low
+
+
+def spacings(stage_delays, gate_delays, line_delay, period):
+    """Eight output spacings (ph1 to ph2 ... ph8 to the next ph1) with the line scaled to line_delay.
+
+    stage_delays[k - 1] is tap k - 1 to tap k and gate_delays[k] is tap k to its output. A fine code
+    moves every stage through the shared vddl, so the measured stage delays are scaled alike.
+    """
+    stage_delays = np.asarray(stage_delays, dtype=float)
+    gate_delays = np.asarray(gate_delays, dtype=float)
+    if stage_delays.shape != (STAGES,) or gate_delays.shape != (STAGES + 1,):
+        raise MeasureError("need eight stage delays and nine gate delays")
+    scaled = stage_delays * line_delay / stage_delays.sum()
+    inner = scaled[1:] + gate_delays[2:] - gate_delays[1:-1]
+    wrap = period - (scaled[1:].sum() + gate_delays[STAGES] - gate_delays[1])
+    return np.append(inner, wrap)
+
+
+def code_pair(delay_at_code, code, step, target):
+    """Line delays at the two neighbouring fine codes whose delays enclose target."""
+    if step <= 0:
+        raise MeasureError("the fine step must be positive")
+    below = code + int(np.floor((target - delay_at_code) / step))
+    low = delay_at_code + (below - code) * step
+    return below, low, low + step
+
+
+def seed_figures(stage_delays, gate_delays, flip, fine_step, code, period=PERIOD_PS * 1e-12):
+    """Spacing errors at the two codes that span T, and the static phase error at the flip.
+
+    The loop holds tap 8 against the next tap 0 at the detector's flip, so the line spans
+    period + flip there, and the static phase error is the flip plus the gate delay of buffer 8
+    less that of buffer 0.
+    """
+    stage_delays = np.asarray(stage_delays, dtype=float)
+    gate_delays = np.asarray(gate_delays, dtype=float)
+    target = period + flip
+    below, low, high = code_pair(stage_delays.sum(), code, fine_step, target)
+    errors = np.array([spacings(stage_delays, gate_delays, delay, period) - period / STAGES for delay in (low, high)])
+    return {
+        "codes": (below, below + 1),
+        "spacing_errors": errors,
+        "worst_spacing": float(np.max(np.abs(errors))),
+        "static_phase_error": flip + gate_delays[STAGES] - gate_delays[0],
+    }
+
+
+def pooled_sigma(rows):
+    """RMS over columns of the standard deviation over rows (seeds)."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[0] < 2:
+        raise MeasureError("a sigma needs two or more seeds")
+    return float(np.sqrt(np.mean(np.var(rows, axis=0, ddof=1))))
+
+
+def analyse(columns, vdd, start):
+    """Stage and buffer delays, averaged over the edges launched after start, and the detector's flip.
+
+    The flip is taken at the tap nets that the detector sees, as tap 8 less the next tap 0.
+    """
+    t = columns["time"]
+    level = vdd / 2
+    rails = [rising_edges(t, columns[f"v({p})"] - columns[f"v({n})"], 0.0) for p, n in RAILS]
+    outputs = [rising_edges(t, columns[f"v({name})"], level) for name in OUTPUTS]
+    rail_times, out_times = edge_table(rails, outputs, start)
+    if len(rail_times) < 3:
+        raise MeasureError(f"only {len(rail_times)} edges pass the line after {start * 1e12:.0f} ps")
+    stage_delays = np.diff(rail_times, axis=1).mean(axis=0)
+    gate_delays = (out_times - rail_times).mean(axis=0)
+
+    # the last edge's decision may fall after the end of the record
+    tap0, tap8, late, early = [rising_edges(t, columns[f"v({name})"], level) for name in DETECTOR]
+    phases, signs = decisions(tap0, follow(rail_times[:-1, STAGES], tap8), late, early)
+    flip, bracket = flip_point(phases, signs)
+    return {"stage_delays": stage_delays, "gate_delays": gate_delays, "flip": flip, "bracket": bracket,
+            "vddl": float(columns[f"v({VDDL})"][-1])}
+
+
+# Netlist with an offset on every device
+
+def sigma_vt(length, nfin):
+    return MISMATCH_AVT / np.sqrt(nfin * FIN_WIDTH * length)
+
+
+def subcircuits(text):
+    """Subcircuit bodies by lower-case name, with continuation lines joined and comments dropped."""
+    text = re.sub(r"\n\+", " ", text)
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n.*?^\.ends\b[^\n]*", text):
+        lines = [re.sub(r"\s\$.*$", "", line).rstrip() for line in match[0].split("\n")]
+        found[match[1].lower()] = [line for line in lines if line and not line.startswith("*")]
+    return found
+
+
+def offset_netlist(library, top, rng, suffix):
+    """Copies of top and of everything below it, one per instance, each device with its own offset.
+
+    Returns the new top name and the netlist text. rng None gives zero offsets.
+    """
+    out = []
+
+    def copy(name, path):
+        if name not in library:
+            raise MeasureError(f"no subcircuit {name}")
+        new_name = f"{name}_{suffix}_{path}" if path else f"{name}_{suffix}"
+        body = []
+        for line in library[name]:
+            words = line.split()
+            if re.match(r"(?i)^\.subckt", line):
+                body.append(f".subckt {new_name} {' '.join(words[2:])}")
+            elif re.match(r"(?i)^N", line):
+                size = re.search(r"(?i)\bl=([0-9.]+)n\s+nfin=(\d+)", line)
+                if not size:
+                    raise MeasureError(f"cannot read the size of {words[0]} in {name}")
+                offset = rng.normal(0.0, sigma_vt(float(size[1]) * 1e-9, int(size[2]))) if rng else 0.0
+                body.append(f"{line} delvtrand={offset:.6f}")
+            elif re.match(r"(?i)^X", line):
+                callee = words[-1].lower()
+                body.append(" ".join(words[:-1] + [copy(callee, f"{path}_{words[0].lower()}".strip("_"))]))
+            else:
+                body.append(line)
+        out.append("\n".join(body))
+        return new_name
+
+    return copy(top.lower(), ""), "\n\n".join(out)
+
+
+def library_text(setup):
+    return "\n".join([Path(setup.netlist).read_text(), (ROOT / "blocks" / "cacsam_line.sp").read_text(),
+                      (ROOT / "blocks" / "cacsam_analog.sp").read_text()])
+
+
+# Deck
+
+SERVO = """`timescale 1ps / 1fs
+
+// Input clock whose period follows the detector: a late decision lengthens the next period and
+// an early one shortens it, by a step that halves at every change of sign.
+module mismatch_servo #(
+    parameter int FREE_EDGES = 2
+) (
+    input  logic [1:0] grant,
+    output logic [1:0] clock
+);
+    real period = {period};
+    real step = {first_step};
+    int  edges = 0;
+    int  last = 0;
+    logic late_seen = 1'b0;
+    logic early_seen = 1'b0;
+
+    always @(posedge grant[1]) late_seen = 1'b1;
+    always @(posedge grant[0]) early_seen = 1'b1;
+
+    initial begin
+        clock = 2'b01;
+        #({first_edge});
+        forever begin
+            clock = 2'b10;
+            #({period} * 0.5) clock = 2'b01;
+            #({period} * 0.2);
+            edges = edges + 1;
+            if (edges > FREE_EDGES && late_seen != early_seen) begin
+                if (last != 0 && last != (late_seen ? 1 : -1) && step > {last_step}) step = step * 0.5;
+                last = late_seen ? 1 : -1;
+                period = period + last * step;
+            end
+            late_seen = 1'b0;
+            early_seen = 1'b0;
+            #(period - {period} * 0.7);
+        end
+    end
+endmodule
+"""
+
+
+def compile_servo(folder):
+    source = folder / "mismatch_servo.sv"
+    source.write_text(SERVO.format(period=PERIOD_PS, first_step=FIRST_SEARCH_STEP_PS,
+                                   last_step=LAST_SEARCH_STEP_PS, first_edge=FIRST_EDGE_PS))
+    image = folder / "mismatch_servo.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "mismatch_servo", "-o", str(image), str(source)],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not image.is_file():
+        raise MeasureError(f"iverilog failed: {done.stderr.strip()[:400]}")
+    return image.name
+
+
+def code_sources(coarse, fine):
+    m, u = line_bench.fine_lines(fine)
+    bits = [coarse >> k & 1 for k in range(6)] + m + u
+    names = [f"c{k}" for k in range(6)] + [f"m{k}" for k in range(1, 8)] + [f"u{k}" for k in range(1, 16)]
+    return names, "\n".join(f"V{name} {name} 0 {{{bit}*vdd}}" for name, bit in zip(names, bits))
+
+
+def deck_body(top, netlist, image, coarse, fine, vddl_start, stop_ps):
+    names, sources = code_sources(coarse, fine)
+    phases = " ".join(f"ph{k}" for k in range(1, 9))
+    snaps = " ".join(f"snap{k}" for k in range(1, 9))
+    loads = "\n".join(f"Cadc{k} ph{k} 0 {{10f*c_spread}}" for k in range(1, 9))
+    return f"""
+.include {ROOT / 'blocks' / 'cacsam_line.sp'}
+.include {ROOT / 'blocks' / 'cacsam_analog.sp'}
+{netlist}
+
+Vdd vdd 0 {{vdd}}
+Vline vline 0 {{vdd}}
+Vss vss 0 0
+Voe oe 0 {{vdd}}
+Vrst rst_n_in 0 {{vdd}}
+{sources}
+
+* input clock from the bench's servo, through the line bench's drivers
+abridge_in [{DETECTOR[2]} {DETECTOR[3]}] [d_late d_early] to_servo
+.model to_servo adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
+aservo [d_late d_early] [d_srcp d_srcn] null servo
+.model servo d_cosim simulation="ivlng" sim_args=["{image}"] delay=1e-12
+abridge_out [d_srcp d_srcn] [srcp srcn] from_servo
+.model from_servo dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=15e-12 t_fall=15e-12)
+{line_bench.DRIVER}
+Xana inp inn {' '.join(names)} {' '.join(['oe'] * 8)} rst_n_in {phases} early late {snaps} clk_logic por_n vdd 0 {top}
+{loads}
+
+* vddl starts where the nominal run settled, and the power-on RC starts charged
+.ic v({VDDL})={vddl_start} v(xana.xbias.rc)={{vdd}}
+* abstol as in the buffer bench, where many buffers on one supply stalled the step at 1 pA
+.options method=trap abstol=1e-10
+.control
+tran 1p {stop_ps:.1f}p 0 {MAX_STEP_PS}p uic
+set wr_singlescale
+set wr_vecnames
+wrdata run.txt {' '.join(VECTORS)}
+rusage time
+echo cacsam_run_complete
+.endc
+"""
+
+
+def read_columns(path):
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text(errors="replace").split("\n")
+    header = lines[0].split()
+    if header[:1] != ["time"] or len(header) != len(VECTORS) + 1:
+        raise MeasureError(f"{path} has no matching wrdata header")
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a line that is not numbers: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 100 or data.shape[1] != len(header):
+        raise MeasureError(f"{path} is truncated or ragged")
+    return {name: data[:, k] for k, name in enumerate(["time"] + VECTORS)}
+
+
+def simulate(folder, corner, library, seed, fine, vddl_start, edges=EDGES):
+    """One run of the whole IP, with offsets drawn from seed (None for the nominal IP)."""
+    setup = sim.setup(folder, corner)
+    image = compile_servo(setup.folder)
+    rng = np.random.default_rng(seed) if seed is not None else None
+    top, netlist = offset_netlist(library, "cacsam_analog", rng, f"s{seed}" if seed is not None else "nom")
+    stop = FIRST_EDGE_PS + edges * PERIOD_PS + 0.4 * PERIOD_PS
+    body = deck_body(top, netlist, image, LOCK_COARSE, fine, vddl_start, stop)
+    sim.run(setup, "run", setup.deck(f"Cacsam mismatch bench, seed {seed}", body))
+    vdd = sim.corner_params(setup.corner)[1]
+    start = (FIRST_EDGE_PS + (FIRST_MEASURED_EDGE - 0.5) * PERIOD_PS) * 1e-12
+    return analyse(read_columns(setup.folder / "run.txt"), vdd, start)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", CORNER))
+    parser.add_argument("--seeds", type=int, default=SEEDS)
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--out", default=None)
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "mismatch").resolve()
+    period = PERIOD_PS * 1e-12
+    try:
+        if args.corner != CORNER:
+            raise MeasureError(f"the mismatch run is made at {CORNER} only")
+        library = subcircuits(library_text(sim.setup(folder / "library", args.corner)))
+
+        # nominal IP at the lock codes and SLOPE_CODES above, for the fine step
+        vdd = sim.corner_params(args.corner)[1]
+        with ThreadPoolExecutor(max_workers=max(1, min(2, args.workers))) as pool:
+            nominal, upper = pool.map(lambda fine: simulate(folder / f"nominal{fine}", args.corner, library, None,
+                                                            fine, vdd, EDGES + 6),
+                                      [LOCK_FINE, LOCK_FINE + SLOPE_CODES])
+        fine_step = (upper["stage_delays"].sum() - nominal["stage_delays"].sum()) / SLOPE_CODES
+        lock = seed_figures(nominal["stage_delays"], nominal["gate_delays"], nominal["flip"], fine_step, LOCK_FINE)
+        if abs(lock["codes"][0] - LOCK_FINE) > MAX_CODE_DISTANCE:
+            raise MeasureError(f"the nominal lock is at fine {lock['codes'][0]}, too far from {LOCK_FINE}")
+
+        def one(index):
+            seed = FIRST_SEED + index
+            result = simulate(folder / f"seed{seed}", args.corner, library, seed, LOCK_FINE, nominal["vddl"])
+            return result, seed_figures(result["stage_delays"], result["gate_delays"], result["flip"],
+                                        fine_step, LOCK_FINE)
+
+        with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
+            runs = list(pool.map(one, range(args.seeds)))
+    except (sim.SimError, MeasureError) as error:
+        print(f"mismatch bench failed: {error}", file=sys.stderr)
+        return 1
+
+    results, figures = zip(*runs)
+    print(f"# {len(runs)} seeds from {FIRST_SEED}, whole IP at coarse {LOCK_COARSE}, fine {LOCK_FINE}, "
+          f"spacings scaled to each seed's codes that span T")
+    for (result, figure), k in zip(runs, range(len(runs))):
+        print(f"# seed {FIRST_SEED + k}: flip {result['flip'] * 1e12:+.3f} ps, codes {figure['codes']}, "
+              f"worst spacing {figure['worst_spacing'] * 1e12:.3f} ps, "
+              f"static phase error {figure['static_phase_error'] * 1e12:+.3f} ps")
+    values = {
+        "spacing_error_ps": max(f["worst_spacing"] for f in figures) * 1e12,
+        "static_phase_error_worst_ps": max(abs(f["static_phase_error"]) for f in figures) * 1e12,
+        "static_phase_error_sigma_ps": float(np.std([f["static_phase_error"] for f in figures], ddof=1)) * 1e12,
+        "stage_delay_sigma_ps": pooled_sigma([r["stage_delays"] for r in results]) * 1e12,
+        "outbuf_delay_sigma_ps": pooled_sigma([r["gate_delays"] for r in results]) * 1e12,
+        "detector_offset_sigma_ps": float(np.std([r["flip"] for r in results], ddof=1)) * 1e12,
+        "nominal_spacing_error_ps": lock["worst_spacing"] * 1e12,
+        "nominal_static_phase_error_ps": lock["static_phase_error"] * 1e12,
+        "nominal_flip_ps": nominal["flip"] * 1e12,
+        "fine_step_ps": fine_step * 1e12,
+        "vddl_v": nominal["vddl"],
+        "period_ps": period * 1e12,
+        "cpu_minutes": sim.cpu_minutes(),
+    }
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

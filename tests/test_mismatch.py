@@ -1,0 +1,231 @@
+"""Measurement code of the mismatch bench, on signals with known answers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import mismatch  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+T = 500 * PS
+VDD = 0.7
+
+
+def ramps(time, rises, edge=10 * PS, width=T / 2):
+    """Trapezoid pulses crossing VDD/2 at each rise and width later."""
+    value = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((rise + width - time) / edge + 0.5, 0, 1)
+        value = np.maximum(value, np.minimum(up, down))
+    return value * VDD
+
+
+def synthetic_run(stage_ps, gate_ps, flip_ps, phases_ps, tap_ps=(20.0, 21.0), cycles=8):
+    """Columns of a run with fixed stage and buffer delays, and grants from a detector flipping at flip_ps.
+
+    The launch times are chosen so that pair j (tap 8 of edge j against tap 0 of edge j + 1, at
+    the tap nets, which follow rails 0 and 8 by tap_ps) has the phase phases_ps[j].
+    """
+    line = sum(stage_ps) * PS
+    skew = (tap_ps[1] - tap_ps[0]) * PS
+    launches = [100 * PS]
+    for j in range(cycles):
+        launches.append(launches[-1] + line + skew - phases_ps[j] * PS)
+    launches = np.array(launches)
+    time = np.arange(0, launches[-1] + line + 300 * PS, 0.5 * PS)
+    columns = {"time": time}
+    rail = launches.copy()
+    rails = [rail]
+    for delay in stage_ps:
+        rail = rail + delay * PS
+        rails.append(rail)
+    for k, (true, complement) in enumerate(mismatch.RAILS):
+        columns[f"v({true})"] = ramps(time, rails[k])
+        columns[f"v({complement})"] = VDD - columns[f"v({true})"]
+    for k, name in enumerate(mismatch.OUTPUTS):
+        columns[f"v({name})"] = ramps(time, rails[k] + gate_ps[k] * PS)
+    tap0 = launches + tap_ps[0] * PS
+    tap8 = rails[8] + tap_ps[1] * PS
+    late, early = [], []
+    for j in range(cycles):
+        first = min(tap8[j], tap0[j + 1])
+        (late if phases_ps[j] > flip_ps else early).append(first + 40 * PS)
+    names = mismatch.DETECTOR
+    columns[f"v({names[0]})"] = ramps(time, tap0)
+    columns[f"v({names[1]})"] = ramps(time, tap8)
+    columns[f"v({names[2]})"] = ramps(time, late, width=30 * PS)
+    columns[f"v({names[3]})"] = ramps(time, early, width=30 * PS)
+    columns[f"v({mismatch.VDDL})"] = np.full_like(time, 0.66)
+    return columns
+
+
+def test_rising_edges_of_a_ramp():
+    t = np.linspace(0, 100 * PS, 101)
+    assert mismatch.rising_edges(t, t / (100 * PS), 0.25)[0] == pytest.approx(25 * PS)
+    assert len(mismatch.rising_edges(t, 1 - t / (100 * PS), 0.25)) == 0
+
+
+def test_rising_edges_garbled_fails():
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.rising_edges([0, 1, 1], [0, 1, 2], 0.5)
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.rising_edges([0, 1], [0, np.nan], 0.5)
+
+
+def test_analyse_known_run():
+    stage = [62.0, 62.5, 63.0, 61.5, 62.5, 62.0, 63.5, 62.0]
+    gate = [30.0, 30.5, 29.5, 30.0, 31.0, 30.0, 30.0, 29.0, 31.5]
+    phases = [3.0, -1.0, 1.0, -0.2, 0.2, -0.1, 0.3, 0.05]
+    result = mismatch.analyse(synthetic_run(stage, gate, 0.1, phases), VDD, 0.0)
+    assert result["stage_delays"] * 1e12 == pytest.approx(stage, abs=0.01)
+    assert result["gate_delays"] * 1e12 == pytest.approx(gate, abs=0.01)
+    # early up to 0.05 ps, late from 0.2 ps
+    assert result["flip"] * 1e12 == pytest.approx(0.125, abs=0.01)
+    assert result["bracket"] * 1e12 == pytest.approx(0.15, abs=0.01)
+
+
+def test_analyse_flip_sign_follows_the_grants():
+    stage = [62.5] * 8
+    gate = [30.0] * 9
+    phases = [2.0, -2.0, 1.0, -1.0, -0.4, -0.6, -0.5, 0.5]
+    result = mismatch.analyse(synthetic_run(stage, gate, -0.45, phases), VDD, 0.0)
+    assert result["flip"] * 1e12 == pytest.approx(-0.45, abs=0.01)
+
+
+def test_flip_point_either_order_and_failures():
+    phases = np.array([1.0, -1.0, 0.3, -0.2]) * PS
+    signs = np.array([1, -1, 1, -1])
+    assert mismatch.flip_point(phases, signs)[0] == pytest.approx(0.05 * PS)
+    assert mismatch.flip_point(phases[::-1], signs[::-1])[0] == pytest.approx(0.05 * PS)
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.flip_point(phases, np.array([1, 1, 1, 1]))
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.flip_point(phases, np.array([1, -1, 0, -1]))
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.flip_point(phases, np.array([1, -1, -1, 1]))
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.flip_point(np.array([3.0, -3.0]) * PS, np.array([1, -1]))
+
+
+def test_decisions_pair_tap8_with_the_next_tap0():
+    tap0 = np.array([100.0, 600.0, 1100.0, 1600.0]) * PS
+    tap8 = np.array([602.0, 1099.0]) * PS
+    late = np.array([640.0]) * PS
+    early = np.array([1130.0]) * PS
+    phases, signs = mismatch.decisions(tap0, tap8, late, early)
+    assert phases / PS == pytest.approx([2.0, -1.0])
+    assert list(signs) == [1, -1]
+    phases, signs = mismatch.decisions(tap0, tap8, early, late)
+    assert list(signs) == [-1, 1]
+    _, signs = mismatch.decisions(tap0, tap8, np.append(late, 1120 * PS), early)
+    assert list(signs) == [1, 0]
+    # a grant of the pair after the last one is not counted
+    _, signs = mismatch.decisions(tap0, tap8, np.append(late, 1640 * PS), early)
+    assert list(signs) == [1, -1]
+
+
+def test_spacings_of_a_perfect_line_and_a_slow_buffer():
+    stage = np.full(8, T / 8)
+    gate = np.full(9, 30 * PS)
+    assert mismatch.spacings(stage, gate, T, T) / PS == pytest.approx([62.5] * 8)
+    gate[8] += 1 * PS
+    got = mismatch.spacings(stage, gate, T, T) / PS
+    assert got == pytest.approx([62.5] * 6 + [63.5, 61.5])
+    # a line 8 ps long spreads 1 ps onto each stage, and the wrap spacing gives back the other 7
+    got = mismatch.spacings(stage, np.full(9, 30 * PS), T + 8 * PS, T) / PS
+    assert got == pytest.approx([63.5] * 7 + [55.5])
+
+
+def test_code_pair_encloses_the_target():
+    below, low, high = mismatch.code_pair(495 * PS, 40, 0.5 * PS, 501.2 * PS)
+    assert below == 52
+    assert low / PS == pytest.approx(501.0)
+    assert high / PS == pytest.approx(501.5)
+    below, low, _ = mismatch.code_pair(505 * PS, 40, 0.5 * PS, 501.2 * PS)
+    assert below == 32 and low / PS == pytest.approx(501.0)
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.code_pair(505 * PS, 40, 0.0, 501.2 * PS)
+
+
+def test_seed_figures_static_phase_error_sign():
+    stage = np.full(8, T / 8)
+    gate = np.full(9, 30 * PS)
+    gate[8] = 30.5 * PS
+    figures = mismatch.seed_figures(stage, gate, 1.0 * PS, 0.5 * PS, 40)
+    assert figures["static_phase_error"] / PS == pytest.approx(1.5)
+    gate[0], gate[8] = 30.5 * PS, 30 * PS
+    figures = mismatch.seed_figures(stage, gate, -1.0 * PS, 0.5 * PS, 40)
+    assert figures["static_phase_error"] / PS == pytest.approx(-1.5)
+    assert figures["codes"] == (38, 39)
+
+
+def test_seed_figures_worst_spacing_either_code():
+    stage = np.full(8, T / 8)
+    gate = np.full(9, 30 * PS)
+    gate[4] = 32 * PS
+    figures = mismatch.seed_figures(stage, gate, 0.25 * PS, 0.5 * PS, 40)
+    # spacing ph3 to ph4 is 2 ps long, plus a share of the line held 0.25 ps long at the upper code
+    assert figures["worst_spacing"] / PS == pytest.approx(2.0 + 0.5 / 8, abs=1e-6)
+    gate[4], gate[5] = 30 * PS, 27 * PS
+    figures = mismatch.seed_figures(stage, gate, 0.25 * PS, 0.5 * PS, 40)
+    assert figures["worst_spacing"] / PS == pytest.approx(3.0 + 0.5 / 8, abs=1e-6)
+
+
+def test_pooled_sigma():
+    rows = [[1.0, 10.0], [3.0, 10.0], [5.0, 10.0]]
+    assert mismatch.pooled_sigma(rows) == pytest.approx(np.sqrt(4.0 / 2))
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.pooled_sigma([[1.0, 2.0]])
+
+
+LIBRARY = """
+.subckt leaf a b vss
+Nn1 a b vss vss nmos_lvt l=20n nfin=1 asej={ajf} $ comment
+Np1 a b vss vss pmos_lvt l=40n
++ nfin=4
+.ends leaf
+.subckt top a b vss
+Xone a b vss leaf
+Xtwo b a vss leaf
+Nd a a vss vss nmos_rvt l=20n nfin=2
+.ends top
+"""
+
+
+def test_offset_netlist_gives_every_device_its_own_offset():
+    library = mismatch.subcircuits(LIBRARY)
+    top, text = mismatch.offset_netlist(library, "top", np.random.default_rng(1), "s1")
+    assert top == "top_s1"
+    assert text.count("delvtrand=") == 5
+    assert "$ comment" not in text
+    names = [line.split()[1] for line in text.split("\n") if line.startswith(".subckt")]
+    assert len(names) == len(set(names)) == 3
+    offsets = [float(word.split("=")[1]) for word in text.split() if word.startswith("delvtrand=")]
+    assert len(set(offsets)) == 5
+    _, nominal = mismatch.offset_netlist(library, "top", None, "nom")
+    assert all(float(word.split("=")[1]) == 0 for word in nominal.split() if word.startswith("delvtrand="))
+
+
+def test_offset_sigma_follows_the_gate_area():
+    assert mismatch.sigma_vt(20e-9, 1) == pytest.approx(0.032, abs=0.001)
+    assert mismatch.sigma_vt(40e-9, 8) == pytest.approx(0.032 / 4, abs=0.001)
+
+
+def test_offset_netlist_failures():
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.offset_netlist(mismatch.subcircuits(LIBRARY), "missing", None, "x")
+    broken = mismatch.subcircuits(".subckt top a\nNn1 a a 0 0 nmos_lvt w=1u\n.ends top\n")
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.offset_netlist(broken, "top", None, "x")
+
+
+def test_read_columns_garbled_and_missing(tmp_path):
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.read_columns(CASES / "mismatch_wrdata_garbled.txt")
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.read_columns(tmp_path / "absent.txt")
