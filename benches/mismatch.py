@@ -34,8 +34,8 @@ SLOPE_CODES = 8
 MAX_CODE_DISTANCE = 16
 
 FIRST_EDGE_PS = 100.0
-EDGES = 12
-FIRST_MEASURED_EDGE = 3
+EDGES = 10
+FIRST_MEASURED_EDGE = 2
 MAX_STEP_PS = 2.0
 FIRST_SEARCH_STEP_PS = 4.0
 LAST_SEARCH_STEP_PS = 0.125
@@ -289,7 +289,7 @@ SERVO = """`timescale 1ps / 1fs
 // Input clock whose period follows the detector: a late decision lengthens the next period and
 // an early one shortens it, by a step that halves at every change of sign.
 module mismatch_servo #(
-    parameter int FREE_EDGES = 2
+    parameter int FREE_EDGES = 1
 ) (
     input  logic [1:0] grant,
     output logic [1:0] clock
@@ -345,7 +345,7 @@ def code_sources(coarse, fine):
     return names, "\n".join(f"V{name} {name} 0 {{{bit}*vdd}}" for name, bit in zip(names, bits))
 
 
-def deck_body(top, netlist, image, coarse, fine, vddl_start, stop_ps):
+def deck_body(top, netlist, image, coarse, fine, vddl_start, stop_ps, max_step_ps=MAX_STEP_PS):
     names, sources = code_sources(coarse, fine)
     phases = " ".join(f"ph{k}" for k in range(1, 9))
     snaps = " ".join(f"snap{k}" for k in range(1, 9))
@@ -378,7 +378,7 @@ Xana inp inn {' '.join(names)} {' '.join(['oe'] * 8)} rst_n_in {phases} early la
 * abstol as in the buffer bench, where many buffers on one supply stalled the step at 1 pA
 .options method=trap abstol=1e-10
 .control
-tran 1p {stop_ps:.1f}p 0 {MAX_STEP_PS}p uic
+tran 1p {stop_ps:.1f}p 0 {max_step_ps}p uic
 set wr_singlescale
 set wr_vecnames
 wrdata run.txt {' '.join(VECTORS)}
@@ -412,8 +412,16 @@ def simulate(folder, corner, library, seed, fine, vddl_start, edges=EDGES):
     rng = np.random.default_rng(seed) if seed is not None else None
     top, netlist = offset_netlist(library, "cacsam_analog", rng, f"s{seed}" if seed is not None else "nom")
     stop = FIRST_EDGE_PS + edges * PERIOD_PS + 0.4 * PERIOD_PS
-    body = deck_body(top, netlist, image, LOCK_COARSE, fine, vddl_start, stop)
-    sim.run(setup, "run", setup.deck(f"Cacsam mismatch bench, seed {seed}", body))
+    title = f"Cacsam mismatch bench, seed {seed}"
+    try:
+        sim.run(setup, "run", setup.deck(title, deck_body(top, netlist, image, LOCK_COARSE, fine, vddl_start, stop)))
+    except sim.SimError as error:
+        # A few seeds stall the step on a code source's branch near the end of the run. The
+        # same seed is run once more with half the largest step, and fails if that stalls too.
+        if "Timestep too small" not in str(error):
+            raise
+        sim.run(setup, "run", setup.deck(title, deck_body(top, netlist, image, LOCK_COARSE, fine, vddl_start,
+                                                          stop, MAX_STEP_PS / 2)))
     vdd = sim.corner_params(setup.corner)[1]
     start = (FIRST_EDGE_PS + (FIRST_MEASURED_EDGE - 0.5) * PERIOD_PS) * 1e-12
     return analyse(read_columns(setup.folder / "run.txt"), vdd, start)
@@ -437,7 +445,7 @@ def main():
         vdd = sim.corner_params(args.corner)[1]
         with ThreadPoolExecutor(max_workers=max(1, min(2, args.workers))) as pool:
             nominal, upper = pool.map(lambda fine: simulate(folder / f"nominal{fine}", args.corner, library, None,
-                                                            fine, vdd, EDGES + 6),
+                                                            fine, vdd, EDGES + 4),
                                       [LOCK_FINE, LOCK_FINE + SLOPE_CODES])
         fine_step = (upper["stage_delays"].sum() - nominal["stage_delays"].sum()) / SLOPE_CODES
         lock = seed_figures(nominal["stage_delays"], nominal["gate_delays"], nominal["flip"], fine_step, LOCK_FINE)

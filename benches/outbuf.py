@@ -14,11 +14,17 @@ import cacsam_sim as sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 500e-12
-VDDL = 0.5
 TAP_LOAD = "3f"
+
+# Tap rails at the lowest vddl of the tracked range: the 2 GHz lock band at fine code 127, with
+# vddl as the line bench settles it there (line bench runs at each corner). The first cut was
+# judged with vddl forced to 0.5 V at coarse 32, below the tracked range, and that figure is
+# still printed beside the row.
+TRACKED = {"tt_0v70_25c": (23, 0.600), "ss_0v665_105c": (9, 0.556), "ff_0v735_m40c": (44, 0.648)}
+FORCED = (32, 0.5)
+TYPICAL = "tt_0v70_25c"
 SEEDS = 20
 BATCH = 5
-GATING_COPIES = 20
 MISMATCH_AVT = 1.2e-3 * 1e-6          # V·m
 FIN_WIDTH = 70.5e-9
 
@@ -154,19 +160,25 @@ def mismatch_copy(text, new_name, rng):
 
 # decks
 
-def driver(vddl, period):
-    """The tap rails come from a copy of the line stage on a vddl supply at coarse code 32, with the
-    next stage as its load, so the buffer sees the edge rate and load of a real tap."""
+def driver(coarse, vddl, period):
+    """The tap rails come from a copy of the line stage on a vddl supply at a coarse code, with the
+    next stage as its load, so the buffer sees the edge rate and load of a real tap. Further
+    buffers hang on replicas of the rails (rp, rn), so that they do not slow the stage."""
     half = period / 2
     edges = f"20p 20p {(half - 20e-12) * 1e12:.3f}p {period * 1e12:.3f}p"
+    bits = " ".join("con" if coarse >> k & 1 else "0" for k in range(6))
     return f"""
 Vddl vl 0 pwl(0 0 100p {vddl})
 Vcode_on con 0 pwl(0 0 100p {{vdd}})
 Va da 0 pulse(0 {vddl} 0 {edges})
 Vb db 0 pulse({vddl} 0 0 {edges})
-Xshape da db sa sb 0 0 0 0 0 con vl 0 cacsam_stage
-Xtap sa sb inp inn 0 0 0 0 0 con vl 0 cacsam_stage
-Xnext inp inn na nb 0 0 0 0 0 con vl 0 cacsam_stage
+Xshape da db sa sb {bits} vl 0 cacsam_stage
+Xtap sa sb inp inn {bits} vl 0 cacsam_stage
+Xnext inp inn na nb {bits} vl 0 cacsam_stage
+Cw_inp inp 0 {{cw_local}}
+Cw_inn inn 0 {{cw_local}}
+Erp rp 0 inp 0 1
+Ern rn 0 inn 0 1
 """
 
 
@@ -189,26 +201,28 @@ echo cacsam_run_complete
 """
 
 
-def nominal_deck(vddl, copies=(), name="nominal"):
+def nominal_deck(point, copies=(), name="nominal"):
     """The buffer at nominal, with its own supply for power, plus any mismatch copies on a second supply."""
-    lines = [driver(vddl, PERIOD), RAMP.format("Vdd0 vd0"), RAMP.format("Vdd1 vd1"), RAMP.format("Voe oe"),
+    lines = [driver(*point, PERIOD), RAMP.format("Vdd0 vd0"), RAMP.format("Vdd1 vd1"), RAMP.format("Voe oe"),
              f"X0 inp inn oe tap0 out0 vd0 0 cacsam_outbuf\nCtap0 tap0 0 {TAP_LOAD}\nCout0 out0 0 10f"]
     names = [re.match(r"(?i)\.subckt\s+(\S+)", text)[1] for text in copies]
     for k, copy in enumerate(names):
-        lines.append(f"Xm{k} inp inn oe tapm{k} outm{k} vd1 0 {copy}\nCtapm{k} tapm{k} 0 {TAP_LOAD}\nCoutm{k} outm{k} 0 10f")
+        lines.append(f"Xm{k} rp rn oe tapm{k} outm{k} vd1 0 {copy}\nCtapm{k} tapm{k} 0 {TAP_LOAD}\nCoutm{k} outm{k} 0 10f")
     vectors = ["v(inp)", "v(inn)", "v(tap0)", "v(out0)", "i(vdd0)"] + [f"v(outm{k})" for k in range(len(names))]
     body = "\n".join([*copies, *lines]) + f"\n.tran 0.5p {12 * PERIOD * 1e12:.0f}p uic\n" + control(vectors, name)
     return body, vectors
 
 
-def gating_deck(vddl, offsets, start, stop=None, name="gating"):
-    """One buffer per oe timing: enabled at start + offset, disabled four periods later."""
-    lines = [driver(vddl, PERIOD), RAMP.format("Vdd0 vd0")]
+def gating_deck(point, offsets, start, stop=None, name="gating"):
+    """One buffer per oe timing, enabled at start + offset and disabled four periods later. Buffer 0
+    loads the stage and the others hang on the rail replicas."""
+    lines = [driver(*point, PERIOD), RAMP.format("Vdd0 vd0")]
     for k, offset in enumerate(offsets):
         on = (start + offset) * 1e12
         off = on + 4 * PERIOD * 1e12
+        rails = "inp inn" if k == 0 else "rp rn"
         lines.append(f"Voe{k} oe{k} 0 pwl(0 0 {on:.3f}p 0 {on + 10:.3f}p {{vdd}} {off:.3f}p {{vdd}} {off + 10:.3f}p 0)")
-        lines.append(f"X{k} inp inn oe{k} tap{k} out{k} vd0 0 cacsam_outbuf\nCtap{k} tap{k} 0 {TAP_LOAD}\nCout{k} out{k} 0 10f")
+        lines.append(f"X{k} {rails} oe{k} tap{k} out{k} vd0 0 cacsam_outbuf\nCtap{k} tap{k} 0 {TAP_LOAD}\nCout{k} out{k} 0 10f")
     if stop is None:
         stop = start + 7 * PERIOD
     vectors = ["v(inp)", "v(inn)", "v(tap0)"] + [f"v(out{k})" for k in range(len(offsets))]
@@ -258,41 +272,37 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "outbuf" / args.corner))
     setup = sim.setup(folder, args.corner)
     vdd = sim.corner_params(setup.corner)[1]
-    seeds = args.seeds if args.seeds is not None else (SEEDS if setup.corner == "tt_0v70_25c" else 0)
+    seeds = args.seeds if args.seeds is not None else (SEEDS if setup.corner == TYPICAL else 0)
     try:
-        body, vectors = nominal_deck(VDDL)
+        point = TRACKED[setup.corner]
+        body, vectors = nominal_deck(point)
         sim.run(setup, "nominal", setup.deck("Cacsam output buffer, nominal", body))
-        figures = edge_figures(load_wrdata(folder / "nominal.txt", vectors), vdd)
-
-        # mismatch in small batches, because large decks of offset latches stall the time step
-        rng = np.random.default_rng(20240601)
-        text = subcircuit(Path(setup.netlist).read_text(), "cacsam_outbuf")
-        delays = []
-        for batch in range(0, seeds, BATCH):
-            count = min(BATCH, seeds - batch)
-            copies = [mismatch_copy(text, f"outbuf_mc{batch + k}", rng) for k in range(count)]
-            body, vectors = nominal_deck(VDDL, copies, f"mismatch{batch}")
-            sim.run(setup, f"mismatch{batch}", setup.deck("Cacsam output buffer, mismatch", body))
-            delays += copy_delays(load_wrdata(folder / f"mismatch{batch}.txt", vectors), vdd, count)
-        if seeds > 1:
-            figures["delay_sigma_ps"] = float(np.std(delays, ddof=1)) * 1e12
-
-        # Tap edges are taken from the gating deck itself, because its twenty buffers load the
-        # driving stage more than the single nominal buffer does.
-        start = 4 * PERIOD
-        body, vectors = gating_deck(VDDL, [10 * PERIOD] * GATING_COPIES, start, start, "probe")
-        sim.run(setup, "probe", setup.deck("Cacsam output buffer, tap edges under the gating load", body))
-        columns = load_wrdata(folder / "probe.txt", vectors[:3])
+        columns = load_wrdata(folder / "nominal.txt", vectors)
+        figures = edge_figures(columns, vdd)
         tap = columns["v(tap0)"]
         rise = crossings(columns["time"], tap, vdd / 2, True)[-1] % PERIOD
         fall = crossings(columns["time"], tap, vdd / 2, False)[-1] % PERIOD
 
+        # mismatch in small batches, because large decks of offset latches stall the time step
+        text = subcircuit(Path(setup.netlist).read_text(), "cacsam_outbuf")
+        conditions = [("delay_sigma_ps", point), ("delay_sigma_forced_0v5_ps", FORCED)]
+        for figure, condition in conditions if seeds > 1 else []:
+            rng = np.random.default_rng(20240601)
+            delays = []
+            for batch in range(0, seeds, BATCH):
+                count = min(BATCH, seeds - batch)
+                copies = [mismatch_copy(text, f"outbuf_mc{batch + k}", rng) for k in range(count)]
+                body, vectors = nominal_deck(condition, copies, f"{figure}_{batch}")
+                sim.run(setup, f"{figure}_{batch}", setup.deck("Cacsam output buffer, mismatch", body))
+                delays += copy_delays(load_wrdata(folder / f"{figure}_{batch}.txt", vectors), vdd, count)
+            figures[figure] = float(np.std(delays, ddof=1)) * 1e12
+        figures["vddl_v"] = point[1]
+
         # oe steps across the period, and right at both tap edges
+        start = 4 * PERIOD
         offsets = [k * PERIOD / 10 for k in range(10)]
         offsets += [edge + step * 1e-12 for edge in (rise, fall) for step in (-3, -1, 0, 1, 3)]
-        if len(offsets) != GATING_COPIES:
-            raise MeasureError("the gating deck must hold as many buffers as the probe")
-        body, vectors = gating_deck(VDDL, offsets, start)
+        body, vectors = gating_deck(point, offsets, start)
         sim.run(setup, "gating", setup.deck("Cacsam output buffer, enable gating", body))
         columns = load_wrdata(folder / "gating.txt", vectors)
         outs = [columns[f"v(out{k})"] for k in range(len(offsets))]

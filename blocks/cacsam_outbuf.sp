@@ -3,21 +3,24 @@
 .subckt cacsam_outbuf inp inn oe tap out vdd vss
 
 * Level restorer
-* The tap rails swing only to vddl (down to about 0.45 V), so slvt inputs: 16 µA a fin at
-* 0.45 V at ss against 19 µA for the lvt load at full gate drive (gmid.csv). Eight fins keep
-* the threshold sigma at 11 mV for 0.45 fF of tap load. The input term still dominates the
-* delay mismatch, because the tap edge is slow at high coarse codes.
-Nrn_a xa inp vss vss nmos_slvt l=20n nfin=8 asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf}
-Nrn_b xb inn vss vss nmos_slvt l=20n nfin=8 asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf}
-Nrp_a xa xb vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
-Nrp_b xb xa vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
+* The rails swing only to vddl, so slvt inputs. The input device's threshold offset, divided
+* by the rail slope, is the largest part of the buffer's delay mismatch. The restorers sit
+* beside their stages to keep the rails light, and 24 fins bring the input sigma to 6.5 mV.
+* More fins slow the rail as much as they gain: a linear sensitivity run at vddl 0.6 V gave
+* 0.40 ps for this device at 16 fins and at 24.
+* The lvt loads are a quarter of the inputs, which keeps the trip point low on the rail edge.
+Nrn_a xa inp vss vss nmos_slvt l=20n nfin=24 asej={24*ajf} adej={24*ajf} psej={24*pjf} pdej={24*pjf}
+Nrn_b xb inn vss vss nmos_slvt l=20n nfin=24 asej={24*ajf} adej={24*ajf} psej={24*pjf} pdej={24*pjf}
+Nrp_a xa xb vdd vdd pmos_lvt l=20n nfin=6 asej={6*ajf} adej={6*ajf} psej={6*pjf} pdej={6*pjf}
+Nrp_b xb xa vdd vdd pmos_lvt l=20n nfin=6 asej={6*ajf} adej={6*ajf} psej={6*pjf} pdej={6*pjf}
 
 * Tap driver and local clocks
-* The tap carries a route and three block inputs (about 5 fF): 4 fins lvt, 16 ps into 5 fF
-* at tt and 25 ps at ss (inverter_delay.csv). The PMOS is the larger one because the rising
-* edge is the one the detector and the ADC use.
-Ntn tap xa vss vss nmos_lvt l=20n nfin=3 asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf}
-Ntp tap xa vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+* The tap carries a route and the detector, sampler and divider inputs (about 5 fF). 8/8 lvt
+* drives 5 fF in 9.8 ps at tt against 16 ps for 4/4 (inverter_delay.csv), and the PMOS gets
+* 16 fins because the rising edge is the one the detector and the ADC use. The NMOS is
+* sized for the falling edge, which comes late out of the restorer and sets the duty cycle.
+Ntn tap xa vss vss nmos_lvt l=20n nfin=14 asej={14*ajf} adej={14*ajf} psej={14*pjf} pdej={14*pjf}
+Ntp tap xa vdd vdd pmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
 Ncn ckb tap vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Ncp ckb tap vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 
@@ -43,14 +46,17 @@ Nskn slv en vss vss nmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf}
 Nskp slv en vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 
 * Gate and output driver
-* The output drives 10 fF of sampling switch plus its route: 8 fins lvt, 16 ps into 10 fF at
-* tt and 24 ps at ss (inverter_delay.csv). The NAND stack is 3 fins to drive those 14 gate fins.
-Ngn1 gb tap gs vss nmos_lvt l=20n nfin=3 asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf}
-Ngn2 gs en vss vss nmos_lvt l=20n nfin=3 asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf}
-Ngp1 gb tap vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
-Ngp2 gb en vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
-Non out gb vss vss nmos_lvt l=20n nfin=6 asej={6*ajf} adej={6*ajf} psej={6*pjf} pdej={6*pjf}
-Nop out gb vdd vdd pmos_lvt l=20n nfin=8 asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf}
+* The output drives 10 fF of sampling switch plus its route. 28 fins p and 24 n lvt come to
+* about 7 ps there (8/8 lvt is 15.6 ps into 10 fF at tt, inverter_delay.csv), and 6 mV of
+* threshold sigma keeps their share of the delay mismatch near 0.13 ps. The NAND's tap
+* devices are in both output edges, so 16 fins n and 10 fins p. en is static while the
+* outputs run.
+Ngn1 gb tap gs vss nmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
+Ngn2 gs en vss vss nmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
+Ngp1 gb tap vdd vdd pmos_lvt l=20n nfin=10 asej={10*ajf} adej={10*ajf} psej={10*pjf} pdej={10*pjf}
+Ngp2 gb en vdd vdd pmos_lvt l=20n nfin=6 asej={6*ajf} adej={6*ajf} psej={6*pjf} pdej={6*pjf}
+Non out gb vss vss nmos_lvt l=20n nfin=24 asej={24*ajf} adej={24*ajf} psej={24*pjf} pdej={24*pjf}
+Nop out gb vdd vdd pmos_lvt l=20n nfin=28 asej={28*ajf} adej={28*ajf} psej={28*pjf} pdej={28*pjf}
 
 * Wire loads
 Cw_xa xa vss {cw_local}
