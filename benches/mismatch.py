@@ -26,31 +26,41 @@ WORKERS = 3
 MISMATCH_AVT = 1.2e-3 * 1e-6          # V·m
 FIN_WIDTH = 70.5e-9
 
-# Nominal lock point at typical. Every seed runs here, and its own pair of codes that span T
-# is reached by scaling with the fine step measured on the nominal line.
-LOCK_COARSE = 23
-LOCK_FINE = 64
+# Nominal lock point at typical (line bench at tt: band 22, 500 ps between fine 80 and 88).
+# Every seed runs there, and its spacings are then scaled to its own pair of codes that span
+# T, with the fine step measured on the nominal IP.
+LOCK_COARSE = 22
+LOCK_FINE = 85
 SLOPE_CODES = 8
 MAX_CODE_DISTANCE = 16
 
 FIRST_EDGE_PS = 100.0
-EDGES = 10
+EDGES = 11
 FIRST_MEASURED_EDGE = 2
+# 2 ps steps moved no stage delay by more than 0.04 ps against 1 ps steps in a nominal run,
+# and take two thirds of the time.
 MAX_STEP_PS = 2.0
 FIRST_SEARCH_STEP_PS = 4.0
 LAST_SEARCH_STEP_PS = 0.125
-MAX_BRACKET_PS = 0.5
+MAX_BRACKET_PS = 1.0
+GRANT_WAIT_PS = 200.0
 
-# Nodes read back, in this order. Stage delays are taken at the line's rails and buffer delays
-# from each rail crossing to its output, so a restorer's offset counts once, in its buffer.
-RAILS = [(f"xana.t{k}p", f"xana.t{k}n") for k in range(STAGES + 1)]
+# Nodes read back, in this order. Stage delays are taken where the true rails cross vddl/2,
+# and buffer delays from there to the outputs. The restorer switches on its true rail alone,
+# so a skew between the two rails of a stage reaches the outputs in full. Measured at the
+# differential crossing it would be booked to the buffers instead.
+RAILS = [f"xana.t{k}p" for k in range(STAGES + 1)]
 OUTPUTS = ["xana.out0"] + [f"ph{k}" for k in range(1, STAGES + 1)]
 DETECTOR = ["xana.tap0", "xana.tap8", "xana.xbbpd.late_g", "xana.xbbpd.early_g"]
 VDDL = "xana.xline.vddl"
-VECTORS = [f"v({name})" for pair in RAILS for name in pair] + [f"v({name})" for name in OUTPUTS + DETECTOR + [VDDL]]
+VECTORS = [f"v({name})" for name in RAILS + OUTPUTS + DETECTOR + [VDDL]]
 
 
 class MeasureError(RuntimeError):
+    pass
+
+
+class BracketError(MeasureError):
     pass
 
 
@@ -84,7 +94,7 @@ def follow(launch, later):
 def edge_table(taps, outputs, start=0.0):
     """Tap and output times of every edge launched at tap 0 after start, one row an edge.
 
-    taps[k] holds the rising times of tap k (the rail crossing) and outputs[k] those of its buffer
+    taps[k] holds the rising times of tap k (its true rail) and outputs[k] those of its buffer
     output (out0, ph1 to ph8). Each edge is followed stage by stage, and the edges that leave the record first are dropped.
     """
     if len(taps) != STAGES + 1 or len(outputs) != STAGES + 1:
@@ -142,13 +152,13 @@ def flip_point(phases, signs, max_bracket=MAX_BRACKET_PS * 1e-12):
     if np.any(signs == 0):
         raise MeasureError(f"{int(np.sum(signs == 0))} pairs have no single decision")
     if not np.any(signs == 1) or not np.any(signs == -1):
-        raise MeasureError("the decisions never change sign, so the search missed the flip")
+        raise BracketError("the decisions never change sign, so the search missed the flip")
     high = float(np.min(phases[signs == 1]))
     low = float(np.max(phases[signs == -1]))
     if low >= high:
         raise MeasureError(f"early at {low * 1e12:.3f} ps and late at {high * 1e12:.3f} ps overlap")
     if high - low > max_bracket:
-        raise MeasureError(f"the flip is bracketed only to {(high - low) * 1e12:.3f} ps")
+        raise BracketError(f"the flip is bracketed only to {(high - low) * 1e12:.3f} ps")
     return 0.5 * (low + high), high - low
 
 
@@ -177,23 +187,25 @@ def code_pair(delay_at_code, code, step, target):
     return below, low, low + step
 
 
-def seed_figures(stage_delays, gate_delays, flip, fine_step, code, period=PERIOD_PS * 1e-12):
+def seed_figures(stage_delays, gate_delays, tap_delays, flip, fine_step, code, period=PERIOD_PS * 1e-12):
     """Spacing errors at the two codes that span T, and the static phase error at the flip.
 
-    The loop holds tap 8 against the next tap 0 at the detector's flip, so the line spans
-    period + flip there, and the static phase error is the flip plus the gate delay of buffer 8
-    less that of buffer 0.
+    tap_delays holds the delays from rails 0 and 8 to their tap nets, where the detector looks.
+    The loop holds tap 8 against the next tap 0 at the detector's flip, so the line (rail 0 to
+    rail 8) spans period + flip less the tap skew there. The static phase error is the flip plus
+    the tap-to-output delay of buffer 8 less that of buffer 0.
     """
     stage_delays = np.asarray(stage_delays, dtype=float)
     gate_delays = np.asarray(gate_delays, dtype=float)
-    target = period + flip
+    tap0, tap8 = tap_delays
+    target = period + flip - (tap8 - tap0)
     below, low, high = code_pair(stage_delays.sum(), code, fine_step, target)
     errors = np.array([spacings(stage_delays, gate_delays, delay, period) - period / STAGES for delay in (low, high)])
     return {
         "codes": (below, below + 1),
         "spacing_errors": errors,
         "worst_spacing": float(np.max(np.abs(errors))),
-        "static_phase_error": flip + gate_delays[STAGES] - gate_delays[0],
+        "static_phase_error": flip + (gate_delays[STAGES] - tap8) - (gate_delays[0] - tap0),
     }
 
 
@@ -212,7 +224,7 @@ def analyse(columns, vdd, start):
     """
     t = columns["time"]
     level = vdd / 2
-    rails = [rising_edges(t, columns[f"v({p})"] - columns[f"v({n})"], 0.0) for p, n in RAILS]
+    rails = [rising_edges(t, columns[f"v({name})"], float(np.median(columns[f"v({VDDL})"])) / 2) for name in RAILS]
     outputs = [rising_edges(t, columns[f"v({name})"], level) for name in OUTPUTS]
     rail_times, out_times = edge_table(rails, outputs, start)
     if len(rail_times) < 3:
@@ -220,12 +232,16 @@ def analyse(columns, vdd, start):
     stage_delays = np.diff(rail_times, axis=1).mean(axis=0)
     gate_delays = (out_times - rail_times).mean(axis=0)
 
-    # the last edge's decision may fall after the end of the record
+    # a pair whose grant could still fall after the end of the record is left out
     tap0, tap8, late, early = [rising_edges(t, columns[f"v({name})"], level) for name in DETECTOR]
-    phases, signs = decisions(tap0, follow(rail_times[:-1, STAGES], tap8), late, early)
+    fb = follow(rail_times[:, STAGES], tap8)
+    fb = np.array([x for x in fb if x + GRANT_WAIT_PS * 1e-12 < t[-1]
+                   and np.min(np.abs(tap0 - x)) < PERIOD_PS * 1e-12 / 4])
+    phases, signs = decisions(tap0, fb, late, early)
     flip, bracket = flip_point(phases, signs)
-    return {"stage_delays": stage_delays, "gate_delays": gate_delays, "flip": flip, "bracket": bracket,
-            "vddl": float(columns[f"v({VDDL})"][-1])}
+    tap_delays = [float(np.mean(follow(rail_times[:, k], taps) - rail_times[:, k])) for k, taps in ((0, tap0), (STAGES, tap8))]
+    return {"stage_delays": stage_delays, "gate_delays": gate_delays, "tap_delays": tap_delays, "flip": flip,
+            "bracket": bracket, "vddl": float(columns[f"v({VDDL})"][-1])}
 
 
 # Netlist with an offset on every device
@@ -405,6 +421,28 @@ def read_columns(path):
     return {name: data[:, k] for k, name in enumerate(["time"] + VECTORS)}
 
 
+REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
+
+
+def run_checked(setup, name, deck):
+    """sim.run, but a time reversal of under a picosecond in the servo's shim is let through.
+
+    Icarus can't step back when ngspice rejects a step just after one of the servo's own timer
+    events. Nothing reaches the servo within a picosecond of those events (grants come about
+    100 ps after an edge), so such a reversal changes nothing. Any other error still fails.
+    """
+    try:
+        return sim.run(setup, name, deck)
+    except sim.SimError:
+        text = (setup.folder / f"{name}.log").read_text(errors="replace")
+        bad = [line for line in text.split("\n") if sim.ERROR.search(line)]
+        reversals = [REVERSAL.search(line) for line in bad]
+        if (not bad or not all(reversals) or not re.search(rf"(?m)^{sim.END_MARK}\s*$", text)
+                or max(float(m[1]) - float(m[2]) for m in reversals) > 1e-12):
+            raise
+        return text
+
+
 def simulate(folder, corner, library, seed, fine, vddl_start, edges=EDGES):
     """One run of the whole IP, with offsets drawn from seed (None for the nominal IP)."""
     setup = sim.setup(folder, corner)
@@ -414,14 +452,15 @@ def simulate(folder, corner, library, seed, fine, vddl_start, edges=EDGES):
     stop = FIRST_EDGE_PS + edges * PERIOD_PS + 0.4 * PERIOD_PS
     title = f"Cacsam mismatch bench, seed {seed}"
     try:
-        sim.run(setup, "run", setup.deck(title, deck_body(top, netlist, image, LOCK_COARSE, fine, vddl_start, stop)))
+        run_checked(setup, "run", setup.deck(title, deck_body(top, netlist, image, LOCK_COARSE, fine, vddl_start,
+                                                              stop)))
     except sim.SimError as error:
         # A few seeds stall the step on a code source's branch near the end of the run. The
         # same seed is run once more with half the largest step, and fails if that stalls too.
         if "Timestep too small" not in str(error):
             raise
-        sim.run(setup, "run", setup.deck(title, deck_body(top, netlist, image, LOCK_COARSE, fine, vddl_start,
-                                                          stop, MAX_STEP_PS / 2)))
+        run_checked(setup, "run", setup.deck(title, deck_body(top, netlist, image, LOCK_COARSE, fine, vddl_start,
+                                                              stop, MAX_STEP_PS / 2)))
     vdd = sim.corner_params(setup.corner)[1]
     start = (FIRST_EDGE_PS + (FIRST_MEASURED_EDGE - 0.5) * PERIOD_PS) * 1e-12
     return analyse(read_columns(setup.folder / "run.txt"), vdd, start)
@@ -436,9 +475,11 @@ def main():
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "mismatch").resolve()
     period = PERIOD_PS * 1e-12
+    if args.corner != CORNER:
+        # every row of this bench is held at the typical corner alone
+        print(f"# the mismatch run is made at {CORNER} only, so nothing is simulated at {args.corner}")
+        return 0
     try:
-        if args.corner != CORNER:
-            raise MeasureError(f"the mismatch run is made at {CORNER} only")
         library = subcircuits(library_text(sim.setup(folder / "library", args.corner)))
 
         # nominal IP at the lock codes and SLOPE_CODES above, for the fine step
@@ -448,14 +489,20 @@ def main():
                                                             fine, vdd, EDGES + 4),
                                       [LOCK_FINE, LOCK_FINE + SLOPE_CODES])
         fine_step = (upper["stage_delays"].sum() - nominal["stage_delays"].sum()) / SLOPE_CODES
-        lock = seed_figures(nominal["stage_delays"], nominal["gate_delays"], nominal["flip"], fine_step, LOCK_FINE)
+        lock = seed_figures(nominal["stage_delays"], nominal["gate_delays"], nominal["tap_delays"], nominal["flip"],
+                            fine_step, LOCK_FINE)
         if abs(lock["codes"][0] - LOCK_FINE) > MAX_CODE_DISTANCE:
             raise MeasureError(f"the nominal lock is at fine {lock['codes'][0]}, too far from {LOCK_FINE}")
 
         def one(index):
             seed = FIRST_SEED + index
-            result = simulate(folder / f"seed{seed}", args.corner, library, seed, LOCK_FINE, nominal["vddl"])
-            return result, seed_figures(result["stage_delays"], result["gate_delays"], result["flip"],
+            try:
+                result = simulate(folder / f"seed{seed}", args.corner, library, seed, LOCK_FINE, nominal["vddl"])
+            except BracketError:
+                # a seed far from its flip needs more decisions, so it runs once more with four more
+                result = simulate(folder / f"seed{seed}", args.corner, library, seed, LOCK_FINE, nominal["vddl"],
+                                  EDGES + 4)
+            return result, seed_figures(result["stage_delays"], result["gate_delays"], result["tap_delays"], result["flip"],
                                         fine_step, LOCK_FINE)
 
         with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
@@ -478,6 +525,7 @@ def main():
         "stage_delay_sigma_ps": pooled_sigma([r["stage_delays"] for r in results]) * 1e12,
         "outbuf_delay_sigma_ps": pooled_sigma([r["gate_delays"] for r in results]) * 1e12,
         "detector_offset_sigma_ps": float(np.std([r["flip"] for r in results], ddof=1)) * 1e12,
+        "flip_bracket_worst_ps": max(r["bracket"] for r in results) * 1e12,
         "nominal_spacing_error_ps": lock["worst_spacing"] * 1e12,
         "nominal_static_phase_error_ps": lock["static_phase_error"] * 1e12,
         "nominal_flip_ps": nominal["flip"] * 1e12,

@@ -20,7 +20,7 @@ TAP_LOAD = "3f"
 # vddl as the line bench settles it there (line bench runs at each corner). The first cut was
 # judged with vddl forced to 0.5 V at coarse 32, below the tracked range, and that figure is
 # still printed beside the row.
-TRACKED = {"tt_0v70_25c": (23, 0.600), "ss_0v665_105c": (9, 0.556), "ff_0v735_m40c": (44, 0.648)}
+TRACKED = {"tt_0v70_25c": (22, 0.602), "ss_0v665_105c": (9, 0.556), "ff_0v735_m40c": (44, 0.648)}
 FORCED = (32, 0.5)
 TYPICAL = "tt_0v70_25c"
 SEEDS = 20

@@ -15,14 +15,14 @@ T = 500 * PS
 VDD = 0.7
 
 
-def ramps(time, rises, edge=10 * PS, width=T / 2):
-    """Trapezoid pulses crossing VDD/2 at each rise and width later."""
+def ramps(time, rises, edge=10 * PS, width=T / 2, vddl=VDD):
+    """Trapezoid pulses from 0 to vddl, crossing vddl/2 at each rise and width later."""
     value = np.zeros_like(time)
     for rise in rises:
         up = np.clip((time - rise) / edge + 0.5, 0, 1)
         down = np.clip((rise + width - time) / edge + 0.5, 0, 1)
         value = np.maximum(value, np.minimum(up, down))
-    return value * VDD
+    return value * vddl
 
 
 def synthetic_run(stage_ps, gate_ps, flip_ps, phases_ps, tap_ps=(20.0, 21.0), cycles=8):
@@ -44,9 +44,8 @@ def synthetic_run(stage_ps, gate_ps, flip_ps, phases_ps, tap_ps=(20.0, 21.0), cy
     for delay in stage_ps:
         rail = rail + delay * PS
         rails.append(rail)
-    for k, (true, complement) in enumerate(mismatch.RAILS):
-        columns[f"v({true})"] = ramps(time, rails[k])
-        columns[f"v({complement})"] = VDD - columns[f"v({true})"]
+    for k, name in enumerate(mismatch.RAILS):
+        columns[f"v({name})"] = ramps(time, rails[k], vddl=0.66)
     for k, name in enumerate(mismatch.OUTPUTS):
         columns[f"v({name})"] = ramps(time, rails[k] + gate_ps[k] * PS)
     tap0 = launches + tap_ps[0] * PS
@@ -87,6 +86,7 @@ def test_analyse_known_run():
     # early up to 0.05 ps, late from 0.2 ps
     assert result["flip"] * 1e12 == pytest.approx(0.125, abs=0.01)
     assert result["bracket"] * 1e12 == pytest.approx(0.15, abs=0.01)
+    assert np.array(result["tap_delays"]) * 1e12 == pytest.approx([20.0, 21.0], abs=0.01)
 
 
 def test_analyse_flip_sign_follows_the_grants():
@@ -156,23 +156,36 @@ def test_seed_figures_static_phase_error_sign():
     stage = np.full(8, T / 8)
     gate = np.full(9, 30 * PS)
     gate[8] = 30.5 * PS
-    figures = mismatch.seed_figures(stage, gate, 1.0 * PS, 0.5 * PS, 40)
+    figures = mismatch.seed_figures(stage, gate, (20 * PS, 20 * PS), 1.0 * PS, 0.5 * PS, 40)
     assert figures["static_phase_error"] / PS == pytest.approx(1.5)
     gate[0], gate[8] = 30.5 * PS, 30 * PS
-    figures = mismatch.seed_figures(stage, gate, -1.0 * PS, 0.5 * PS, 40)
+    figures = mismatch.seed_figures(stage, gate, (20 * PS, 20 * PS), -1.0 * PS, 0.5 * PS, 40)
     assert figures["static_phase_error"] / PS == pytest.approx(-1.5)
     assert figures["codes"] == (38, 39)
+
+
+def test_seed_figures_tap_skew_moves_the_lock_not_the_error():
+    # tap 8 reaches its net 1 ps later than tap 0, so the loop holds rail 8 1 ps early, and
+    # ph8 keeps only its own tap-to-output delay against out0
+    stage = np.full(8, T / 8)
+    gate = np.full(9, 30 * PS)
+    gate[8] = 31 * PS
+    figures = mismatch.seed_figures(stage, gate, (20 * PS, 21 * PS), 0.0, 0.5 * PS, 40)
+    assert figures["static_phase_error"] / PS == pytest.approx(0.0, abs=1e-9)
+    assert figures["codes"] == (38, 39)
+    figures = mismatch.seed_figures(stage, gate, (21 * PS, 20 * PS), 0.0, 0.5 * PS, 40)
+    assert figures["static_phase_error"] / PS == pytest.approx(2.0, abs=1e-9)
 
 
 def test_seed_figures_worst_spacing_either_code():
     stage = np.full(8, T / 8)
     gate = np.full(9, 30 * PS)
     gate[4] = 32 * PS
-    figures = mismatch.seed_figures(stage, gate, 0.25 * PS, 0.5 * PS, 40)
+    figures = mismatch.seed_figures(stage, gate, (20 * PS, 20 * PS), 0.25 * PS, 0.5 * PS, 40)
     # spacing ph3 to ph4 is 2 ps long, plus a share of the line held 0.25 ps long at the upper code
     assert figures["worst_spacing"] / PS == pytest.approx(2.0 + 0.5 / 8, abs=1e-6)
     gate[4], gate[5] = 30 * PS, 27 * PS
-    figures = mismatch.seed_figures(stage, gate, 0.25 * PS, 0.5 * PS, 40)
+    figures = mismatch.seed_figures(stage, gate, (20 * PS, 20 * PS), 0.25 * PS, 0.5 * PS, 40)
     assert figures["worst_spacing"] / PS == pytest.approx(3.0 + 0.5 / 8, abs=1e-6)
 
 
@@ -229,3 +242,32 @@ def test_read_columns_garbled_and_missing(tmp_path):
         mismatch.read_columns(CASES / "mismatch_wrdata_garbled.txt")
     with pytest.raises(mismatch.MeasureError):
         mismatch.read_columns(tmp_path / "absent.txt")
+
+
+class FakeSetup:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def failing_run(log_text):
+    def run(setup, name, deck):
+        (setup.folder / f"{name}.log").write_text(log_text)
+        raise mismatch.sim.SimError("ngspice run failed")
+    return run
+
+
+def test_short_shim_reversal_passes_and_others_fail(tmp_path, monkeypatch):
+    end = mismatch.sim.END_MARK
+    short = "Error: time reversal (6e-10->5.995e-10) in Icarus Shim VPI!\n"
+    monkeypatch.setattr(mismatch.sim, "run", failing_run(short + end + "\n"))
+    assert end in mismatch.run_checked(FakeSetup(tmp_path), "run", "")
+    long = "Error: time reversal (6e-10->5.9e-10) in Icarus Shim VPI!\n"
+    monkeypatch.setattr(mismatch.sim, "run", failing_run(long + end + "\n"))
+    with pytest.raises(mismatch.sim.SimError):
+        mismatch.run_checked(FakeSetup(tmp_path), "run", "")
+    monkeypatch.setattr(mismatch.sim, "run", failing_run(short + "Error: singular matrix\n" + end + "\n"))
+    with pytest.raises(mismatch.sim.SimError):
+        mismatch.run_checked(FakeSetup(tmp_path), "run", "")
+    monkeypatch.setattr(mismatch.sim, "run", failing_run(short))
+    with pytest.raises(mismatch.sim.SimError):
+        mismatch.run_checked(FakeSetup(tmp_path), "run", "")

@@ -28,6 +28,8 @@ Every full-swing device gains twice when it grows against a fixed load: its thre
 | 2 | as 1, with the restorer loads at 8 fins to raise the trip point | 0.65 (sensitivity) | | sensitivity run |
 | 3 | restorer 24/6, tap driver 14/16, NAND 16 and 10, output 24/28, rails with local wire | 0.615 | 0.94 | outbuf bench, 20 seeds, tt |
 
+In the whole IP (mismatch bench, 30 seeds) the buffers give 0.57 ps from their true rail to the output. Measured from the differential rail crossing they give 2.12 ps, because the restorer follows its true rail alone and so passes on the skew between the two rails of its stage. That share is booked to the stage (see the failure note on the tap spacing).
+
 A stronger second inverter in the stage (6 fins) sharpened the rail as well, but with the light rails it cut the longest line delay at ff_0v735_m40c to 596 ps, below the specification's 610 ps, and at ss_0v665_105c the top coarse codes no longer reached a full mid-node swing within half a 1 GHz period. It was taken out again.
 
 The buffers draw 41 µW each at tt (23 µW in the first cut), about 0.37 mW for nine.

@@ -1,6 +1,6 @@
 # Stage delay mismatch four times its budget
 
-The architecture budgets 0.7 ps of delay sigma for one stage at typical. The first run of the mismatch bench on the first-pass line (seeds 7001, 7002, 7004 and 7005 at tt_0v70_25c, coarse 23, fine 64, schematic) gave 2.33 ps, measured from rail crossing to rail crossing so that no buffer counts in it.
+The architecture budgets 0.7 ps of delay sigma for one stage at typical. The first run of the mismatch bench on the first-pass line (seeds 7001, 7002, 7004 and 7005 at tt_0v70_25c, coarse 23, fine 64, schematic) gave 2.33 ps between differential rail crossings. The 30-seed run after this pass gives 2.80 ps between true-rail crossings, which is what the restorers see (2.43 ps between differential crossings on the same seeds).
 
 A linear sensitivity run (10 mV of delvtrand on one device at a time, one stage driven by a replica of a real rail at vddl 0.649 V and coarse 23) found the same 2.21 ps and put it in four devices:
 
@@ -13,6 +13,6 @@ A linear sensitivity run (10 mV of delvtrand on one device at a time, one stage 
 
 Both terms scale as the inverse square root of gate area. The first inverter's share is its current error times the time it takes to charge the bank, and at a fixed stage delay a wider inverter needs a proportionally larger bank. Its share therefore falls only with the square root of the line's switched capacitance, that is of its power. The second inverter's share falls with its own size alone, because the bank dominates the mid node.
 
-Attempt 1 (this pass): the second inverters went from 3 to 6 fins. This also sharpens the rail edge that the restorers see.
+Attempt 1: the second inverters went from 3 to 6 fins, which cuts their share by 1.4 and sharpens the rail that the restorers see. Together with the lighter rails it brought the longest delay at ff_0v735_m40c down to 596 ps (line bench), below the specification's 610 ps, and at ss_0v665_105c the top coarse codes lost their full mid-node swing within half a 1 GHz period, so the line bench failed there. The second inverters went back to 3 fins.
 
 Getting to 0.7 ps from 2.2 ps needs ten times the gate area in the first inverters, and with it ten times the bank and the line's power (0.31 mW at tt today, so about 3 mW, the whole IP's budget). Splitting each stage into four inverters of half the delay would save a factor of 1.4 at the same switched capacitance, which still leaves about five times the power. The stage target is therefore out of reach inside the power specification with this topology, and the spacing row has to be met, if at all, with the stage's share near 1.5 ps.
