@@ -10,6 +10,6 @@ The model bench runs on the logic of 4d154af gave these figures (model around th
 | ss_0v665_105c | 5, 6 | 26.6 ps |
 | ff_0v735_m40c | 5, 11 | 8.8 ps |
 
-Most of each excursion is the coarse step itself. The logic moves the coarse code and the learned fine move at the same edge. The bank acts on the next ref edge, while the fine move reaches the line through the header and vddl, which the model delays by one logic cycle (about a nanosecond on transistors). For that cycle tap 8 carries a whole coarse step, 20 to 23 ps at ss near the 2 GHz band. The rest is the error of the learned move, a few codes near the top of the fine range, where a code is worth about 1 ps at ss.
+Most of each excursion is the coarse step itself. The logic moves the coarse code and the learned fine move at the same edge. The bank acts on the next ref edge, while the fine move reaches the line through the header and vddl, which the model delays by one logic cycle (about a nanosecond on transistors). For that cycle tap 8 carries a whole coarse step, 20 to 23 ps at ss near the 2 GHz band. The model holds the old fine code at the line for the whole logic cycle, while on transistors vddl has moved part of the way by the first ref edge after the switch, so the transistor figure can be smaller. A transistor run of one carry each way is what settles it. The rest is the error of the learned move, a few codes near the top of the fine range, where a code is worth about 1 ps at ss.
 
 A learned move alone can't meet 3 ps while the two halves of a carry reach the line at different times. The architecture's other candidates remain: a coarse switch timed to vddl's settling, a carry spread over the stages one at a time, or a straighter fine curve with a smaller coarse step. The row stays open until one of them is built and measured. This is the first recorded attempt.

@@ -1,0 +1,52 @@
+# Loop model
+
+The model steps the loop once a logic cycle, four reference cycles at a time. The line is a table of measured delay per code, the detector is a sign with an offset, and the sampler reads the taps of an even line at the ref edge. The logic is either the RTL in Icarus under cocotb (tb/closed_loop.py) or its bit-exact Python mirror (model/cacsam_logic.py), and both see the same plant.
+
+## Plant
+
+For applied codes (coarse, fine) the line delay is
+
+D = D_table(coarse, fine) · (1 + (S_v · Δvdd + S_T · ΔT) / D_s)
+
+where S_v (ps/mV) and S_T (ps/°C) are the line's sensitivities measured at the lock codes, D_s is the delay there, and Δvdd and ΔT are the drift from the corner. The arbiter pairs tap 8 with the nearest ref edge, so its phase error is
+
+e = wrap(D − T) + offset, folded into [−T/2, T/2)
+
+and it says early for e < 0 (more delay wanted) and late otherwise. A detector offset measured as fb minus ref at the flip enters negated, so the loop settles at D = T plus that offset. A swapped detector (sign −1) turns every decision round.
+
+Tap k rises k·D/8 after ref and stays high for the input's duty cycle. The sampler reads each tap at ref plus its offset, using the rising or the falling offset according to which edge of the tap is nearer the ref edge. Without a reference there are no ref edges, so the plant makes no decision and clk_logic stops.
+
+The coarse bank acts on the next ref edge. The fine code reaches the line one logic cycle after the thermometer lines change, because the header and vddl take about a nanosecond to settle. Flags made in one logic cycle are seen by the logic two edges later, one cycle in the retimer and one in the logic.
+
+## Line table
+
+The table holds the codes that the model bench measures: fine 0 at a few probe codes and around each band, and fine sweeps at the bands that hold 455, 500 and 556 ps. `LineTable.filled()` makes the whole 64 by 128 table from them. The header scales every stage through vddl, so every coarse code is given the relative fine curve s(f) of the best-measured band, D(c, f) = D(c, 0) · (1 + k · s(f)), with the stretch k fitted at each measured fine code of that coarse code. Every measured delay is kept, and fine 0 of an unmeasured coarse code is interpolated between its neighbours.
+
+## Benches
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| model (benches/model.py), every corner | characterisation of the line, detector and sampler on transistors, then the RTL around the model fitted to it, then every preset code on the mirror | lock_time, relock_time, harmonic_locks, code_dither_stretch, drift_gated_cycles, carry_excursion, model_lock_1g8, model_lock_2g2, model_too_slow_flag, model_too_slow_gated |
+| logic (benches/logic.py), typical | self-checking cases on the RTL around the model, with the line tables and offsets of tests/cases/logic_bench_parameters.json | logic_bench |
+
+The runs around the RTL are a start-up case (lock from reset at 2.0 GHz, 1 µs held, a 1 µs loss of reference and the relock, then the drift), lock from reset at 1.8 and 2.2 GHz, a carry case and an input 30% slower than the longest line. In the drift case the supply ramps 5% down and back over 20 µs each way while the temperature moves 40 °C, down at ss and up at tt and ff. In the carry case the input period ramps by the fine range of the 2 GHz band up, down to the same distance below, and back, 8 µs each way, which the loop can only follow by carrying.
+
+The preset sweep runs the mirror from reset with each preset code, coarse 0 to 63 by fine 0 to 127, until it locks with every output open. A run that locks with the line more than T/4 from T, or that has not locked after 8192 cycles or three band searches, counts in harmonic_locks.
+
+## Results
+
+`python3 benches/model.py --corner CORNER`, on the logic of 4d154af. Every figure is from the model, fitted to schematic (transistor) runs at the same corner.
+
+| Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|---|
+| lock_time_us | 0.183 | 0.421 | 0.351 |
+| relock_ns | 179.3 | 181.3 | 191.3 |
+| harmonic_locks | 0 | 0 | 0 |
+| dither_codes_pp | 1 | 1 | 1 |
+| drift_gated_cycles | 0 | 0 | 0 |
+| carry_excursion_ps | 14.4 | 26.6 | 8.8 |
+| lock at 1.8 and 2.2 GHz | held | held | held |
+| too slow: status set, outputs open | 1, 0 cycles | 1, 0 cycles | 1, 0 cycles |
+| cpu_minutes | 5.0 | 5.0 | 5.0 |
+
+The ff column comes from `signoff sim signoff/cacsam.toml model --corner ff_0v735_m40c`. The carry excursion misses its 3 ps (see doc/failures/model-carry-excursion.md).
