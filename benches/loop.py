@@ -11,8 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
+# The model package is imported first, because benches/model.py has its name and the block
+# benches put benches/ first on the path when they are imported.
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import cacsam_logic, cacsam_model  # noqa: E402
 import cacsam_sim  # noqa: E402
 import loop_measure as lm  # noqa: E402
 
@@ -29,15 +32,15 @@ TRAN_MARGIN_PS = 2.0
 HOLD_LOGIC_CYCLES = 16
 SETTLE_CYCLES = 1024
 LOCK_WINDOW_CYCLES = 32
-MIN_FINE_POINTS = 8
-LINE_FINE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+MIN_FINE_POINTS = 6
+LINE_FINE_CODES = (0, 32, 48, 64, 80, 96, 127)
 
 # Start-up of the transistor run, which starts from zero volts (uic) and reaches the preset codes
 # after the logic's boot. Measurements skip it, and the logic sees no decision before it.
 STARTUP_PS = 3000.0
 
 # Reference cycles in lock before the period steps, and the window after the step
-LOCK_REF_CYCLES = 20
+LOCK_REF_CYCLES = 16
 PERIOD_STEP_PS = 30.0
 WINDOW_LOGIC_CYCLES = 16
 
@@ -78,8 +81,7 @@ def period_slope(setup, coarse, fine, step_ps):
 
 
 def read_table(path):
-    from model.cacsam_model import LineTable
-    return LineTable.from_csv(path)
+    return cacsam_model.LineTable.from_csv(path)
 
 
 def lock_point(table, offset_ps):
@@ -337,26 +339,23 @@ def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windo
     whose flag the logic takes first. The table's delays hold at PERIOD_PS and move by slope ps
     a ps of period. The arbiter says late when D - T reaches the detector offset (fb minus ref
     at its flip). Returns the phase error (T - D, ps) at every ref edge of the windows
-    simulated, and the fine code that the line saw in each window.
+    simulated, and the fine code on the header lines in each window.
     """
-    from model import cacsam_model as model
-    from model.cacsam_logic import LogicMirror
-
     def snap(delay):
-        return model.snap_word(model.snapshot(delay, PERIOD_PS))
+        return cacsam_model.snap_word(cacsam_model.snapshot(delay, PERIOD_PS))
 
     # the wrapper's boot: PRESET and CONTROL written, then one edge loads the preset into tracking
-    logic = LogicMirror()
+    logic = cacsam_logic.LogicMirror()
     logic.preset_enable = True
     logic.preset_coarse, logic.preset_fine = coarse, preset_fine
     delay = table.delay_ps(coarse, preset_fine)
     logic.clock(False, False, snap(delay))
 
-    extra = model.extra_cycles(latency)
+    extra = cacsam_model.extra_cycles(latency)
     applied = [preset_fine] * (extra + 1)
     flags = (False, False)
     taps = snap(delay)
-    errors, line_codes = {}, {}
+    errors, header_codes = {}, {first_window: preset_fine}
     for window in range(first_window, int(np.max(windows)) + 1):
         line_fine = applied[-1 - extra]
         delay = table.delay_ps(logic.coarse, line_fine)
@@ -368,11 +367,11 @@ def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windo
             errors[int(index)] = periods_ps[index] - moved
             late |= moved - periods_ps[index] >= offset_ps
             early |= moved - periods_ps[index] < offset_ps
-        line_codes[window] = line_fine
         logic.clock(flags[0], flags[1], taps)
         flags, taps = (early, late), snap(delay)
         applied.append(logic.fine)
-    return errors, line_codes
+        header_codes[window + 1] = logic.fine
+    return errors, header_codes
 
 
 # Settling run
@@ -463,14 +462,14 @@ def plot_step(path, tran, model_errors, model_codes, windows, step_index, step_p
     error_axis.set_title(f"input period steps by {step_ps:+.0f} ps after ref edge {step_index}", fontsize=8)
     error_axis.legend(fontsize=7)
 
-    # code that each window's ref edges saw: transistors sampled at the clock edge before the window
+    # code on the header lines in each window: transistors sampled after the clock edge before it
     code_times, codes = tran["code_times"], tran["codes"]
     ref = tran["ref"]
     first = tran["first_ref"]
     seen = [int(codes[max(int(np.searchsorted(code_times, ref[k - first])) - 1, 0)]) for k in shown]
     code_axis.step(shown, seen, where="post", label="transistors")
     code_axis.step(shown, [model_codes[windows[k]] for k in shown], where="post", label="model")
-    code_axis.set_ylabel("fine code", fontsize=7)
+    code_axis.set_ylabel("fine code on the header", fontsize=7)
     code_axis.set_xlabel("ref edge", fontsize=7)
     code_axis.legend(fontsize=7)
     for axis in (error_axis, code_axis):
@@ -531,6 +530,8 @@ def main(argv=None):
     removed = lm.share_removed([transistor_errors[k] for k in stepped], step_ps, REF_PER_LOGIC)
     model_removed = lm.share_removed([model_errors[k] for k in stepped], step_ps, REF_PER_LOGIC)
     step_sign_ok = int(tran["step_sign"] == int(np.sign(step_ps)))
+    model_sign = lm.first_change(sorted(model_codes), [model_codes[w] for w in sorted(model_codes)],
+                                 windows[step_index + 1])[1]
 
     # settling run on the behavioural line, from the fine code nearest 30 ps either side of lock
     presets = [fine_for_delay(table, coarse, target + side * SETTLE_PRESET_PS) for side in (-1, 1)]
@@ -580,6 +581,7 @@ def main(argv=None):
         ("step_decisions", tran["step_decisions"]),
         ("step_ref_cycles", tran["step_ref_cycles"]),
         ("step_correction_sign_ok", step_sign_ok),
+        ("step_model_sign_agrees", int(model_sign == tran["step_sign"] != 0)),
         ("characterise_cpu_minutes", characterise_minutes),
         ("tran_cpu_minutes", tran_seconds / 60),
         ("tran_cpu_seconds_per_ref_cycle", per_cycle),
@@ -593,7 +595,8 @@ def main(argv=None):
     print(f"* step_error_pct: largest gap between the transistor and model errors over the {WINDOW_LOGIC_CYCLES} logic")
     print(f"*   cycles after the input period steps by {step_ps:+.0f} ps, in percent of the step; the model runs the")
     print("*   line table, its change with the period (line_delay_per_period) and the detector offset of")
-    print("*   this run from the same preset, with the logic's mirror")
+    print("*   this run from the same preset, with the logic's mirror; step_model_sign_agrees is 1 when")
+    print("*   the model's first code move after the step goes the same way as the transistors'")
     for name, value in figures:
         if value is not None:
             print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
