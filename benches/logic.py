@@ -85,7 +85,9 @@ def cases(sets, folder):
     for name, about in (("loss_normal", "1 us loss in normal operation"), ("loss_hold", "1 us loss in hold"),
                         ("loss_bypass", "1 us loss in bypass"), ("loss_3us", "3 us loss"),
                         ("two_losses", "two losses within 1 us"), ("stopped_high", "input stopped high for 1 us"),
-                        ("stopped_low", "input stopped low for 1 us"), ("reset_in_lock", "reset while locked"),
+                        ("stopped_low", "input stopped low for 1 us"),
+                        ("reset_at_lock", "reset in the first cycle after the outputs open"),
+                        ("reset_in_lock", "reset after 1 us in lock"),
                         ("registers", "reset values, writes and read-back"), ("unmapped", "unmapped addresses")):
         found.append((name, name, plant(typical, folder), about))
     found.append(("drift", "drift", {**plant(typical, folder), "drift": typical["drift"]},

@@ -3,14 +3,17 @@
 import sys
 from pathlib import Path
 
+from cocotb import start_soon
 from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import cacsam_model as model  # noqa: E402
 from model import loop_figures as figures  # noqa: E402
 
 HK_PERIOD_PS = 20000
+# clk_hk starts 7.3 ns after clk_logic, so that at 2.0 GHz no edge of one falls on an edge of the other
 HK_START_PS = 7300
 RESET_HK_CYCLES = 4
 
@@ -50,7 +53,6 @@ class Harness:
 
     @property
     def now_ps(self):
-        from cocotb.utils import get_sim_time
         return get_sim_time("ps")
 
     async def start(self):
@@ -66,10 +68,9 @@ class Harness:
         dut.pwrite.value = 0
         dut.paddr.value = 0
         dut.pwdata.value = 0
-        await Timer(HK_START_PS, unit="ps")
-        from cocotb import start_soon
-        start_soon(Clock(dut.clk_hk, HK_PERIOD_PS, unit="ps").start())
         start_soon(self._logic_clock())
+        await Timer(HK_START_PS, unit="ps")
+        start_soon(Clock(dut.clk_hk, HK_PERIOD_PS, unit="ps").start())
         start_soon(self._watch_outputs())
         for _ in range(RESET_HK_CYCLES):
             await RisingEdge(dut.clk_hk)

@@ -22,6 +22,7 @@ RELOCK_LIMIT_NS = 300.0
 # three clk_hk cycles without an acknowledge, then the synchronisers and the gate
 GATE_LIMIT_NS = 10 * HK_PERIOD_PS / 1e3
 HOLD_US = 1.0
+STATUS_READ_PS = 6 * HK_PERIOD_PS
 RESET_VALUES = {ID: 0xCAC50001, CONTROL: 0x1, MANUAL: 0x0, PRESET: 0x4000, OUTPUT_ENABLE: 0xFF, EVENTS: 0x0}
 
 
@@ -173,9 +174,17 @@ async def lose(case, harness, time_us, name, rest_level=0):
     harness.rest_level = rest_level
     harness.lose_reference()
     start = harness.now_ps
-    await harness.run_for(time_us * 1e6)
-    before = codes_of(harness.trace[-1])
+    stop = start + time_us * 1e6
+
+    # STATUS is read just before the return, so the loss lasts exactly time_us
+    await harness.run_for(stop - STATUS_READ_PS - start)
     value = await status(harness)
+    if harness.now_ps < stop:
+        await harness.run_for(stop - harness.now_ps)
+    # A clock that stops high makes one last edge, which leaves no row in the trace, so the
+    # held codes are read from the pins.
+    held = harness.read_codes()
+    before = held[:2] if held else None
     case.check(value & REFERENCE_LOST, f"{name}: STATUS.reference_lost not set during the loss")
     gated_during(case, harness, start, harness.now_ps, name)
     harness.restore_reference()
@@ -286,13 +295,14 @@ async def drift(dut):
 
 # R8: reset in lock
 
-@cocotb.test()
-async def reset_in_lock(dut):
+async def reset_case(dut, hold_us):
     case = Case()
     case.dut = dut
     harness = await started(case)
     if not await lock(case, harness):
         return
+    if hold_us:
+        await harness.run_for(hold_us * 1e6)
     asserted = await harness.assert_reset()
     await harness.run_for(20 * harness.clock_ps)
     before = codes_of([row for row in harness.trace if row["time_ps"] < asserted][-1])
@@ -307,6 +317,18 @@ async def reset_in_lock(dut):
     if moved:
         case.note("codes_moved_after_cycles", moved[0])
         case.check(moved[0] >= 4, f"the codes moved {moved[0]} cycles after the reset, before the gates closed")
+
+
+@cocotb.test()
+async def reset_at_lock(dut):
+    """The reset comes within the first logic cycle after the outputs open."""
+    await reset_case(dut, 0.0)
+
+
+@cocotb.test()
+async def reset_in_lock(dut):
+    """The reset comes after 1 us in lock."""
+    await reset_case(dut, HOLD_US)
 
 
 # Registers
