@@ -35,18 +35,19 @@ The preset sweep runs the mirror from reset with each preset code, coarse 0 to 6
 
 ## Results
 
-`python3 benches/model.py --corner CORNER`, on the logic of 4d154af. Every figure is from the model, fitted to schematic (transistor) runs at the same corner.
+`python3 benches/model.py --corner CORNER`, on the logic of 05fe733. Every figure is from the model, fitted to schematic (transistor) runs at the same corner.
 
 | Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
 |---|---|---|---|
-| lock_time_us | 0.183 | 0.421 | 0.351 |
-| relock_ns | 179.3 | 181.3 | 191.3 |
+| lock_time_us | 0.182 | 0.420 | 0.350 |
+| relock_ns | 180 | 182 | 192 |
 | harmonic_locks | 0 | 0 | 0 |
 | dither_codes_pp | 1 | 1 | 1 |
 | drift_gated_cycles | 0 | 0 | 0 |
-| carry_excursion_ps | 14.4 | 26.6 | 8.8 |
+| carry_excursion_ps | 14.4 | 26.8 | 8.8 |
 | lock at 1.8 and 2.2 GHz | held | held | held |
 | too slow: status set, outputs open | 1, 0 cycles | 1, 0 cycles | 1, 0 cycles |
-| cpu_minutes | 5.0 | 5.0 | 5.0 |
+| characterisation_cpu_minutes | 4.6 | 4.1 | 3.6 |
+| cpu_minutes | 5.2 | 4.8 | 4.6 |
 
-The ff column comes from `signoff sim signoff/cacsam.toml model --corner ff_0v735_m40c`. The carry excursion misses its 3 ps (see doc/failures/model-carry-excursion.md).
+The carry excursion misses its 3 ps (see doc/failures/model-carry-excursion.md). The logic bench gives failures = 1, the case reset_at_lock (see doc/failures/model-reset-at-lock.md).
