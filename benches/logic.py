@@ -95,6 +95,15 @@ def cases(sets, folder):
     return found
 
 
+def group(name):
+    """Cases that close the loop, reset cases and register cases, each counted apart as well."""
+    if name.startswith("reset_"):
+        return "reset"
+    if name in ("registers", "unmapped"):
+        return "registers"
+    return "loop"
+
+
 def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -117,7 +126,7 @@ def main(argv=None):
     runner = cocotb_run.build(folder)
     print("* cases: cacsam_logic in Icarus under cocotb, closed around the model")
 
-    failures = 0
+    failures = {"loop": 0, "reset": 0, "registers": 0}
     for name, test, config, about in cases(sets, folder):
         if args.only and name not in args.only:
             continue
@@ -130,11 +139,13 @@ def main(argv=None):
         notes = ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
                           for key, value in result.get("notes", {}).items())
         if failed:
-            failures += 1
+            failures[group(name)] += 1
             print(f"* case {name} FAILED ({about}): {'; '.join(failed)}")
         else:
             print(f"* case {name} passed ({about}){': ' + notes if notes else ''}")
-    print(f"failures = {failures}")
+    print(f"failures = {sum(failures.values())}")
+    for kind, count in failures.items():
+        print(f"failures_{kind} = {count}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 

@@ -174,9 +174,12 @@ def around_rtl(fit, folder):
 
 
 def rtl_figures(results):
-    """The printed figures of the runs around the RTL; a figure that a run could not make is left out."""
+    """The printed figures of the runs around the RTL. A run without lock prints its held figure as 0,
+    and a figure that a run could not make is left out."""
     startup, carry, slow = results["startup"], results["carry"], results["too_slow"]
     found = []
+    if "lock_time_ns" in startup and startup["lock_time_ns"] is None:
+        found.append(("lock_held", 0))
     if startup.get("lock_time_ns") is not None:
         found.append(("lock_time_us", startup["lock_time_ns"] / 1e3))
         found.append(("lock_held", startup["lock_held"]))
@@ -190,6 +193,8 @@ def rtl_figures(results):
         found.append(("drift_carries_up", startup["drift_carries_up"]))
         found.append(("drift_carries_down", startup["drift_carries_down"]))
     for name in OTHER_PERIODS_PS:
+        if "lock_time_ns" in results[name] and results[name]["lock_time_ns"] is None:
+            found.append((f"lock_{name}_held", 0))
         if results[name].get("lock_time_ns") is not None:
             found.append((f"lock_{name}_time_us", results[name]["lock_time_ns"] / 1e3))
             found.append((f"lock_{name}_held", results[name]["lock_held"]))

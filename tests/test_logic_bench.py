@@ -28,6 +28,9 @@ def test_the_project_parameters_load_and_give_every_case(tmp_path):
     assert REQUIRED <= set(names)
     assert len([name for name in names if name.startswith("lock_")]) == 8
     assert len(names) == len(set(names))
+    assert {bench.group(name) for name in names} == {"loop", "reset", "registers"}
+    assert bench.group("reset_at_lock") == "reset" and bench.group("unmapped") == "registers"
+    assert bench.group("preset_2t") == "loop"
 
 
 def test_missing_or_incomplete_parameters_fail(tmp_path):

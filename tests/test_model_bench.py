@@ -54,8 +54,9 @@ def test_figures_of_the_runs_around_the_rtl():
 
 
 def test_a_run_without_lock_prints_no_lock_time():
-    found = results(startup={"lock_time_ns": None})
+    found = results(startup={"lock_time_ns": None}, **{"1g8": {"lock_time_ns": None}})
     assert "lock_time_us" not in found and "relock_ns" not in found and "drift_gated_cycles" not in found
+    assert found["lock_held"] == 0 and found["lock_1g8_held"] == 0 and found["lock_2g2_held"] == 1
 
 
 def test_carry_excursion_needs_carries_both_ways():
