@@ -33,6 +33,21 @@ The runs around the RTL are a start-up case (lock from reset at 2.0 GHz, 1 µs h
 
 The preset sweep runs the mirror from reset with each preset code, coarse 0 to 63 by fine 0 to 127, until it locks with every output open. A run that locks with the line more than T/4 from T, or that has not locked after 8192 cycles or three band searches, counts in harmonic_locks.
 
+## Logic bench cases
+
+Each case runs the RTL from reset around the model and checks itself. The loop cases lock within 3 µs with the line within T/4 of T and never open an output away from it.
+
+| Case | Parameters | Checks |
+|---|---|---|
+| preset_2t, preset_3t | typical line at 2T, slow line at 3T | lock at T after the restart, no output open near the harmonic |
+| lock at 1.8 and 2.2 GHz, 45% and 55% duty | slow and fast lines | lock from reset, held for 1 µs |
+| too_fast, too_slow | slow line at 0.8 of its shortest delay, typical line at 1.3 of its longest | STATUS and EVENTS flag it, no output ever opens |
+| loss_normal, loss_3us, two_losses, stopped_high, stopped_low | typical line | outputs gated within 200 ns, STATUS.reference_lost, held codes kept, relock within 300 ns, EVENTS.reference_lost set and cleared by writing 1 |
+| loss_hold, loss_bypass | typical line | codes kept through a 1 µs loss, outputs open again after the return |
+| drift | typical line and sensitivity | no output gated |
+| reset_at_lock, reset_in_lock | typical line | oe clears at once, the codes move four or more cycles later |
+| registers, unmapped | typical line | reset values, write and read-back, read-only registers, PSLVERR and zero data on an unmapped address |
+
 ## Results
 
 `python3 benches/model.py --corner CORNER`, on the logic of 05fe733. Every figure is from the model, fitted to schematic (transistor) runs at the same corner.
