@@ -35,7 +35,7 @@ The preset sweep runs the mirror from reset with each preset code, coarse 0 to 6
 
 ## Logic bench cases
 
-Each case runs the RTL from reset around the model and checks itself. The loop cases lock within 3 µs with the line within T/4 of T and never open an output away from it.
+Each case runs the RTL from reset around the model and checks itself. The loop cases must lock within 3 µs (10 µs from a harmonic preset) with the line within T/4 of T, and never open an output away from it.
 
 | Case | Parameters | Checks |
 |---|---|---|
