@@ -287,7 +287,7 @@ class LogicMirror:
                        | int(search_request and end_stop) << 2
                        | int(search_request and lock_timeout) << 3
                        | int(too_fast) << 4 | int(too_slow) << 5)
-        self.closing = 0 if self.oe else min(self.closing + 1, 4)
+        self.closing = 0 if self.oe or open_next else min(self.closing + 1, 4)
         self.state = nxt
         self.oe = self.oe_mask if open_next else 0
         self.locked_before = locked

@@ -279,9 +279,10 @@ module cacsam_sequencer #(
                        && (state_next == TRACK || state_next == HOLD || state_next == BYPASS);
 
     // This counter has no reset because it must count edges while the reset is held.
-    // It fills after four edges with every enable low.
+    // It fills after four edges with every enable low. It also clears on the edge that
+    // opens the outputs, so a reset in the first cycle after that still waits four edges.
     always_ff @(posedge clk) begin
-        if (|oe) closing <= '0;
+        if (|oe || open_next) closing <= '0;
         else closing <= {closing[2:0], 1'b1};
     end
 

@@ -4,4 +4,4 @@ The logic bench's case reset_at_lock asserts rst_n about 2 ns after lock, inside
 
 The cause is in the sequencer's closing counter, which clears only on an edge that sees oe set. The edge that opens the outputs still sees oe low, so the counter stays full, and a reset before the next edge finds the gates counted as closed. In the model run the reset came 1966 ps after the edge that set oe (cocotb around the RTL of 05fe733, typical line table).
 
-A fix would clear the counter from the value that oe takes at the edge, or from the reset itself. The case stays in the logic bench as a listed miss until the logic changes.
+The fix clears the counter on the edge that opens the outputs as well as on every edge that sees them open, in the RTL and in its mirror. The logic bench then passes every case (failures = 0, `signoff sim signoff/cacsam.toml logic`).
