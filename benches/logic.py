@@ -85,12 +85,23 @@ def cases(sets, folder):
     for name, about in (("loss_normal", "1 us loss in normal operation"), ("loss_hold", "1 us loss in hold"),
                         ("loss_bypass", "1 us loss in bypass"), ("loss_3us", "3 us loss"),
                         ("two_losses", "two losses within 1 us"), ("stopped_high", "input stopped high for 1 us"),
-                        ("stopped_low", "input stopped low for 1 us"), ("reset_in_lock", "reset while locked"),
+                        ("stopped_low", "input stopped low for 1 us"),
+                        ("reset_at_lock", "reset in the first cycle after the outputs open"),
+                        ("reset_in_lock", "reset after 1 us in lock"),
                         ("registers", "reset values, writes and read-back"), ("unmapped", "unmapped addresses")):
         found.append((name, name, plant(typical, folder), about))
     found.append(("drift", "drift", {**plant(typical, folder), "drift": typical["drift"]},
                   f"supply {typical['drift']['vdd_mv']:+.0f} mV and back, temperature {typical['drift']['temp_c']:+.0f} C"))
     return found
+
+
+def group(name):
+    """Cases that close the loop, reset cases and register cases, each counted apart as well."""
+    if name.startswith("reset_"):
+        return "reset"
+    if name in ("registers", "unmapped"):
+        return "registers"
+    return "loop"
 
 
 def cpu_minutes():
@@ -115,7 +126,7 @@ def main(argv=None):
     runner = cocotb_run.build(folder)
     print("* cases: cacsam_logic in Icarus under cocotb, closed around the model")
 
-    failures = 0
+    failures = {"loop": 0, "reset": 0, "registers": 0}
     for name, test, config, about in cases(sets, folder):
         if args.only and name not in args.only:
             continue
@@ -128,11 +139,13 @@ def main(argv=None):
         notes = ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
                           for key, value in result.get("notes", {}).items())
         if failed:
-            failures += 1
+            failures[group(name)] += 1
             print(f"* case {name} FAILED ({about}): {'; '.join(failed)}")
         else:
             print(f"* case {name} passed ({about}){': ' + notes if notes else ''}")
-    print(f"failures = {failures}")
+    print(f"failures = {sum(failures.values())}")
+    for kind, count in failures.items():
+        print(f"failures_{kind} = {count}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
