@@ -275,23 +275,27 @@ def comparison_windows(ref_edges, grants, clock_edges):
     """Logic window of the decision made at each ref edge: window j lies between clock edges
     j - 1 and j, so the logic takes its flag at clock edge j + 1.
 
-    A decision is made a little after its ref edge, when the later of ref and fb arrives; that
-    delay is the median of each grant minus the ref edge before it. Returns one window index
-    for each ref edge, 0 up to the first clock edge.
+    Each decision is paired with its nearest ref edge and placed by its own time. The arbiter can
+    grant a little before ref reaches vdd/2 at tap 0 when fb leads, so a decision may come on
+    either side of its ref edge. A ref edge without a decision is placed at the median offset of
+    the others. Returns one window index for each ref edge, 0 up to the first clock edge.
     """
     ref = np.asarray(ref_edges, dtype=float)
-    grants = np.asarray(grants, dtype=float)
+    grants = np.sort(np.asarray(grants, dtype=float))
     clock = np.asarray(clock_edges, dtype=float)
     if ref.size < 2 or clock.size < 2 or grants.size == 0:
         raise MeasureError("windows need ref edges, clock edges and decisions")
-    before = np.searchsorted(ref, grants) - 1
-    kept = before >= 0
-    if not np.any(kept):
-        raise MeasureError("no decision follows a ref edge")
-    delay = float(np.median(grants[kept] - ref[before[kept]]))
-    if not 0 <= delay < 0.5 * float(np.median(np.diff(ref))):
-        raise MeasureError(f"decisions come {delay * 1e12:.0f} ps after their ref edges")
-    return np.searchsorted(clock, ref + delay)
+    period = float(np.median(np.diff(ref)))
+    index = np.clip(np.searchsorted(ref, grants), 1, ref.size - 1)
+    index = np.where(np.abs(ref[index - 1] - grants) < np.abs(ref[index] - grants), index - 1, index)
+    offsets = grants - ref[index]
+    delay = float(np.median(offsets))
+    if abs(delay) >= period / 4:
+        raise MeasureError(f"decisions come {delay * 1e12:.0f} ps from their ref edges")
+    times = ref + delay
+    first = np.unique(index, return_index=True)[1]
+    times[index[first]] = grants[first]
+    return np.searchsorted(clock, times)
 
 
 def trajectory_gap(transistor, model, indices, step_ps):

@@ -252,6 +252,11 @@ def test_comparison_windows_group_ref_edges_by_clock():
     # with decisions later than the clock edge the ref edge joins the next window
     late = lm.comparison_windows(ref, ref + 90e-12, clock_edges)
     assert list(late) == [1] * 4 + [2] * 4 + [3] * 4
+    # an arbiter that grants on the leading fb edge decides a little before its ref edge
+    early = lm.comparison_windows(ref, ref - 5e-12, clock_edges)
+    assert list(early) == [0] * 1 + [1] * 4 + [2] * 4 + [3] * 3
+    # a missing decision takes the median offset of the others
+    assert list(lm.comparison_windows(ref, np.delete(ref, 4) + 20e-12, clock_edges))[4] == 1
 
 
 def test_comparison_windows_need_decisions():
