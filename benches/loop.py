@@ -300,9 +300,9 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS):
     error_before = float(np.mean(errors[before])) if np.any(before) else float("nan")
 
     # decisions at the arbiter, one a reference cycle, in lock and in the window after the step
-    lock_edges = ref[(ref >= start) & (ref <= step_time)]
+    lock_edges = ref[(ref >= start) & (ref < step_time)]
     decision_count, ref_cycles = lm.count_decisions(*lm.decisions_per_cycle(lock_edges, early_pulses, late_pulses))
-    window_edges = ref[step_index + 1 - first:]
+    window_edges = ref[step_index + 1 - first:step_index + 1 - first + WINDOW_LOGIC_CYCLES * REF_PER_LOGIC]
     step_count, step_cycles = lm.count_decisions(*lm.decisions_per_cycle(window_edges, early_pulses, late_pulses))
 
     # first correction after the step

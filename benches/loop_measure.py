@@ -136,12 +136,16 @@ def thermometer_code(m_bits, u_bits):
 
 
 def decisions_per_cycle(ref_edges, early_edges, late_edges):
-    """Early and late pulses counted in each reference cycle [ref k, ref k+1)."""
+    """Early and late pulses counted at each ref edge, from halfway to the edge before to halfway
+    to the edge after, because the arbiter grants on the first of ref and fb and so can fire a
+    little before ref when fb leads."""
     ref = np.asarray(ref_edges, dtype=float)
     if ref.size < 2 or np.any(np.diff(ref) <= 0):
         raise MeasureError("a decision count needs two or more increasing ref edges")
-    early = np.histogram(np.asarray(early_edges, dtype=float), bins=ref)[0]
-    late = np.histogram(np.asarray(late_edges, dtype=float), bins=ref)[0]
+    middles = (ref[1:] + ref[:-1]) / 2
+    bins = np.concatenate([[ref[0] - (middles[0] - ref[0])], middles, [ref[-1] + (ref[-1] - middles[-1])]])
+    early = np.histogram(np.asarray(early_edges, dtype=float), bins=bins)[0]
+    late = np.histogram(np.asarray(late_edges, dtype=float), bins=bins)[0]
     return early, late
 
 

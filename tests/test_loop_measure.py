@@ -77,13 +77,14 @@ def test_mean_power_window_outside_fails():
 
 
 def test_decision_count():
-    ref = np.arange(11) * PERIOD
-    early = [0.1e-9, 0.6e-9, 1.6e-9, 1.7e-9, 3.1e-9]
-    late = [2.1e-9, 3.6e-9, 4.1e-9]
+    ref = np.arange(1, 11) * PERIOD
+    # grants a little before or after their ref edge, two at the fourth edge and none at the sixth
+    early = [0.495e-9, 1.01e-9, 2.0e-9, 2.03e-9, 3.49e-9]
+    late = [2.52e-9, 4.02e-9, 4.51e-9, 5.0e-9]
     early_count, late_count = lm.decisions_per_cycle(ref, early, late)
     assert list(early_count) == [1, 1, 0, 2, 0, 0, 1, 0, 0, 0]
-    assert list(late_count) == [0, 0, 0, 0, 1, 0, 0, 1, 1, 0]
-    assert lm.count_decisions(early_count, late_count) == (6, 10)
+    assert list(late_count) == [0, 0, 0, 0, 1, 0, 0, 1, 1, 1]
+    assert lm.count_decisions(early_count, late_count) == (7, 10)
 
 
 def test_flags_sampled_before_the_clock():
