@@ -14,4 +14,6 @@ The timing path and the mutex went to 4 fins (nc, nx, pq and nq in both flops, a
 | detector bench, ss | 0 wrong decisions, offset 0.008 ps, retimer margin 74 ps |
 | detector bench, ff | 0 wrong decisions, offset 0.009 ps, retimer margin 81 ps |
 | sampler bench, tt | 0 pattern errors, rising offset -0.53 ps |
-| mismatch bench, 30 seeds, tt | see the open items for the flip sigma |
+| mismatch bench, 30 seeds, tt | flip sigma 0.88 ps, worst static phase error 2.59 ps |
+
+The flip sigma fell from 6.8 to 0.88 ps. That is more than the factor of two that four times the gate area gives by itself, but the first cut's figure rests on four seeds and is dominated by one flip at -14.1 ps. The static phase error over the seeds now meets its 3 ps row, and the 0.35 ps budget is not met.
