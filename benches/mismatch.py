@@ -475,12 +475,13 @@ def main():
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "mismatch").resolve()
     period = PERIOD_PS * 1e-12
-    if args.corner != CORNER:
-        # every row of this bench is held at the typical corner alone
-        print(f"# the mismatch run is made at {CORNER} only, so nothing is simulated at {args.corner}")
-        return 0
     try:
         library = subcircuits(library_text(sim.setup(folder / "library", args.corner)))
+        offset_netlist(library, "cacsam_analog", np.random.default_rng(FIRST_SEED), "check")
+        if args.corner != CORNER:
+            # every row of this bench is held at the typical corner alone
+            print(f"# the mismatch run is made at {CORNER} only, so nothing is simulated at {args.corner}")
+            return 0
 
         # nominal IP at the lock codes and SLOPE_CODES above, for the fine step
         vdd = sim.corner_params(args.corner)[1]
