@@ -1,12 +1,12 @@
 # Buffer delay mismatch at the low end of the tracked range
 
-The buffer's delay sigma row (0.45 ps at typical) is now taken where the loop can actually run it: at the lock band with fine code 127, the lowest vddl of the tracked range (0.600 V at tt_0v70_25c, coarse 23, from the line bench). The first cut's condition, vddl forced to 0.5 V at coarse 32, is printed beside it as delay_sigma_forced_0v5_ps.
+The buffer's delay sigma row (0.45 ps at typical) is now taken where the loop can actually run it: at the lock band with fine code 127, the lowest vddl of the tracked range (0.602 V at tt_0v70_25c, coarse 22, from the line bench on the present line). The first cut's condition, vddl forced to 0.5 V at coarse 32, is printed beside it as delay_sigma_forced_0v5_ps.
 
 The old bench also hung its five offset copies and the nominal buffer on one driving stage, so the rail it measured was six restorers slow. The copies now hang on replicas of the rails, and only the nominal buffer loads the stage, as one buffer does in the line.
 
 ## What sets the sigma
 
-A linear sensitivity run (10 mV of delvtrand on one device at a time, at vddl 0.600 V, coarse 23, rails loaded as in the line) split the first-cut buffer's 1.45 ps like this:
+A linear sensitivity run (10 mV of delvtrand on one device at a time, at vddl 0.600 V, coarse 23 on the line before this pass, rails loaded as in the line) split the first-cut buffer's 1.45 ps like this:
 
 | Device | First cut | Share | Attempt 3 | Share |
 |---|---|---|---|---|
@@ -21,12 +21,12 @@ Every full-swing device gains twice when it grows against a fixed load: its thre
 
 ## Attempts
 
-| # | Change | delay_sigma_ps (tt, 0.600 V) | Forced 0.5 V | Run |
+| # | Change | delay_sigma_ps (tt, lowest tracked vddl) | Forced 0.5 V | Run |
 |---|---|---|---|---|
 | 0 | first cut | 1.45 (sensitivity) | 2.74 | outbuf bench, 20 seeds, old deck |
 | 1 | buffer devices about doubled, rails with local wire only (restorers beside their stages) | 0.56 (sensitivity) | | sensitivity run |
 | 2 | as 1, with the restorer loads at 8 fins to raise the trip point | 0.65 (sensitivity) | | sensitivity run |
-| 3 | restorer 24/6, tap driver 14/16, NAND 16 and 10, output 24/28, rails with local wire | 0.615 | 0.94 | outbuf bench, 20 seeds, tt |
+| 3 | restorer 24/6, tap driver 14/16, NAND 16 and 10, output 24/28, rails with local wire | 0.609 | 0.94 | outbuf bench, 20 seeds, tt, coarse 22 at 0.602 V |
 
 In the whole IP (mismatch bench, 30 seeds) the buffers give 0.57 ps from their true rail to the output. Measured from the differential rail crossing they give 2.12 ps, because the restorer follows its true rail alone and so passes on the skew between the two rails of its stage. That share is booked to the stage (see the failure note on the tap spacing).
 
