@@ -17,3 +17,7 @@ The timing path and the mutex went to 4 fins (nc, nx, pq and nq in both flops, a
 | mismatch bench, 30 seeds, tt | flip sigma 0.88 ps, worst static phase error 2.59 ps |
 
 The flip sigma fell from 6.8 to 0.88 ps. That is more than the factor of two that four times the gate area gives by itself, but the first cut's figure rests on four seeds and is dominated by one flip at -14.1 ps. The static phase error over the seeds now meets its 3 ps row, and the 0.35 ps budget is not met.
+
+## Second attempt, not adopted
+
+A copy of the IP with the same devices at 8 fins (the precharge PMOS at 4, and the tap 1 to 7 dummies at 15 n fins) ran through the mismatch bench on the first 10 seeds at tt_0v70_25c. Its flip sigma was 0.46 ps, against 0.74 ps for the 4-fin detector on the same 10 seeds, and its worst static phase error 1.60 ps. The factor of 1.6 is what twice the gate area gives. Reaching 0.35 ps over 30 seeds would take about 16 to 20 fins on the timing path, with ref and fb then loading each tap net with some 20 n fins. The 8-fin detector was not taken into the blocks, because its corner runs of the detector and sampler benches and a whole 30-seed run did not fit in this pass.
