@@ -19,12 +19,12 @@ Findings
      - A 5-bit coarse bank with steps of 25 ps at the slow corner reaches only about 525 ps at the fast corner, because a step shrinks about 2.7 times from slow to fast. A legal 1.8 GHz input at ff is then flagged too slow.
      - serious
      - 6-bit bank, coarse step at most 25 ps at the slow corner, fine range of at least three coarse steps at every corner.
-     - The line bench prints both ends of the range, the largest coarse step and the fine range at every corner (built, coarse step 20.8 ps at ss and fine range 3.3 to 4.9 coarse steps). The model run at 1.8 GHz at the fast corner is pending with the model bench.
+     - The line bench prints both ends of the range, the largest coarse step and the fine range at every corner (built, coarse step 20.8 ps at ss and fine range 3.3 to 4.9 coarse steps). The model bench locks at 1.8 and 2.2 GHz at every corner (built, model).
    * - R2
      - At 2T, taps 2 and 6 read alike and the pattern was checked only in lock, so a preset near 2T tracked to 2T and stayed there with the outputs gated.
      - serious
      - Lock pattern on taps 2, 3, 5 and 6 (0, 0, 1, 1), checked in tracking too. A wrong pattern, a fine end stop held for 64 cycles or no lock in 1024 cycles restarts the search.
-     - Model sweep of every preset code and logic bench cases at 2T and 3T. Pending with the sequencer and lock detector.
+     - Model sweep of every preset code (harmonic_locks = 0 at every corner, model) and logic bench cases at 2T and 3T (built, passing).
    * - R3
      - A PFD of flip-flops fires both UP and DN every cycle. Both edge catchers set, e is 0 and the search never stops.
      - serious
@@ -39,7 +39,7 @@ Findings
      - With a real latency of 4 to 5 logic cycles, decisions come in runs and abs(a2) peaks at 0.2 to 0.3. A lower lock threshold never sees 32 clean cycles, and a hard gain switch dithers by 11 codes or more.
      - major
      - KI halves in steps of abs(a2) and holds at 1/16 below 3/8. The lock threshold is 3/8. The steps are set in the model for the measured latency plus one.
-     - The closed-loop bench measures the latency on transistors (built, about 2 logic cycles at tt). The thresholds lock the model at latencies 2 to 5. The model case with zero noise at the latency plus one is pending with the model bench.
+     - The closed-loop bench measures the latency on transistors (built, about 2 logic cycles at tt). The thresholds lock the model at latencies 2 to 5. The model bench's lock runs dither by 1 code peak to peak at every corner (model).
    * - R6
      - The CPU budget summed to 225 to 240 minutes for both wire variants, and the closed loop had minutes for some 220,000 time points of about 1,000 BSIM-CMG devices.
      - serious
@@ -54,34 +54,94 @@ Findings
      - A chip reset in lock cleared the codes at once. The line shrank from 500 to about 250 ps with pulses in flight, and every tap that was high passed a pulse of about 25% of T.
      - serious
      - Reset clears oe at once and moves the codes four logic cycles later. The divider has no reset and starts by itself.
-     - Logic reset behaviour is in the RTL and the Icarus reset test (built). The divider has no reset. The glitch bench case of a reset in lock at every corner is pending.
+     - Logic reset behaviour is in the RTL and the Icarus reset test (built). The divider has no reset. The logic bench's reset cases, in lock and in the first cycle after lock, pass (built). The glitch bench case of a reset in lock at every corner is pending.
    * - R9
      - The band-0 test on tap 4 depended on duty cycle, and a search with fine at mid-range at the slow corner and 2.2 GHz started above T and climbed to 2T.
      - serious
      - Binary search at fine 0 on whether the snapshot holds a 1 followed by a 0 toward tap 8. Then step back two bands and track from fine mid-range.
-     - Logic bench with 45% and 55% duty at 1.8 and 2.2 GHz, with inputs too fast and too slow. Pending with the sequencer.
+     - Logic bench with 45% and 55% duty at 1.8 and 2.2 GHz with slow and fast line tables, and with inputs too fast and too slow (built, passing).
    * - R10
      - In hold or bypass, outputs gated on a reference loss waited for a relock that held or manual codes never give.
      - serious
      - In hold or bypass the codes are kept and the outputs open once the return is confirmed.
-     - Logic bench, a 1 µs loss in each mode. Pending with the reference monitor and registers.
+     - Logic bench, a 1 µs loss in normal operation, hold and bypass (built, passing).
    * - C1
      - The sampler's offset between ref and the taps has no budget. At the fast corner a coarse step is about 9 ps, and a sampler that acts 20 ps late makes the band search pick a band whose fine range can't reach T. The loop then restarts forever.
      - serious
      - Matched ref and tap paths in the sampler, with its offset held to a fraction of a coarse step and measured. The model's snapshots carry the measured offset.
-     - The sampler bench prints its offset at every corner (built). Feeding it to the model's snapshots is pending with the model bench.
+     - The sampler bench prints its offset at every corner (built). The model's snapshots carry the rising-tap offset measured at the corner (built).
    * - C2
      - Locked at ff, 0.735 V, with one to two coarse steps of fine headroom. A slow supply fall to 0.665 V adds about 10% of delay, the fine code reaches 0 and the outputs are gated and the search restarts.
      - serious
      - Fine range and starting band sized so that headroom each way covers the supply and temperature drift after lock.
-     - A drift case at each corner that must keep the outputs enabled. Pending with the sequencer.
+     - A drift case at each corner that must keep the outputs enabled (built, drift_gated_cycles = 0 at every corner, model).
    * - C3
      - The static phase error is judged on nominal devices, but path and arbiter mismatch can give about 0.9 ps sigma, or 3.3 ps at three sigma with offset and dither.
      - serious
      - Run the detector with its ref and fb paths over fixed mismatch seeds, add the worst offset to the reported static phase error and apply each seed's offset to the ph8 to ph1 spacing.
-     - Pending with the mismatch bench.
+     - The mismatch bench runs the detector with its ref and fb paths over 30 seeds and adds each seed's offset to its wrap spacing (built, worst static phase error 2.59 ps against 3 ps).
    * - C4
      - The TSPC divider's dynamic nodes leak during a 1 µs reference loss at 105 °C, so clk_logic can start with a runt edge when the reference returns and corrupt the held codes.
      - serious
      - Keepers on the divider's dynamic nodes that can float high. The two nodes that can float low are held by slvt pull-downs that out-leak the rvt devices above them by more than ten times at ss.
      - The divider bench stops the input high and low for 1 µs each and counts extra or short clk_logic edges at every corner (built).
+
+Review of the first closed loop
+-------------------------------
+
+After the first loop landed, its netlists, benches, closed-loop waveform at tt and a clean-clone CI run were read as at a design review, and the revised plan was read once more without simulation. Each finding below was accepted and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R11
+     - A clean-clone CI run on eight cores ended in SIGNOFF FAIL after 1851 s, because the line bench at ss ran past its 20-minute limit. Under eight parallel jobs the line bench took 13 to 15 CPU minutes at tt and ff.
+     - serious
+     - A bench measures only the codes its rows use, and the characterisation inside the model and loop benches stays under 3 CPU minutes a corner. Every bench's limit is at least 2.5 times its wall time in a whole CI run, and CI prints wall and CPU minutes for each bench run.
+     - CI prints the wall and CPU minutes of every bench run (built). The line bench now measures its coarse sweep, five fine codes at the lock band and the drift sensitivity, 7.6 to 10.3 CPU minutes a corner alone. The model and loop benches use one-run characterisations of the line, detector and sampler, 3.6 to 4.6 CPU minutes a corner, over the 3 planned (pending). Each limit is at least 2.5 times the bench's time on a loaded machine.
+   * - R12
+     - The buffer's delay sigma (2.74 ps against 0.45 ps) was measured with vddl forced to 0.5 V at coarse 32, while the closed loop at tt runs vddl at 0.646 V at coarse 23. There it is 1.96 ps, still four times the budget, so the worst of 240 spacings comes to 8 to 12 ps against 4 ps.
+     - serious
+     - The mismatch bench runs each seed at its own lock codes, and the buffer row is taken at the lowest vddl of the tracked range. The buffer is mended with the three matching levers of the plan.
+     - The mismatch bench runs the whole IP over 30 fixed seeds at typical, each at its own lock point, and the buffer's own sigma row is taken at the lowest vddl of the tracked range (built). The buffer was resized with light tap rails and reaches 0.609 ps at 0.602 V against 0.45 ps, and the worst spacing is 7.17 ps against 4 ps, set by the stage's own delay sigma of 2.80 ps. Both rows are pending.
+   * - R13
+     - Locked at ff and 0.735 V, the supply falls by 5%. The line lengthens by 25 to 35 ps against 37 ps of fine range, the fine code reaches its end with the coarse code frozen, and the outputs are gated for a new search.
+     - serious
+     - A carry from the fine code into the coarse code while tracking.
+     - The sequencer carries into the coarse code while tracking, with a fine move learned from earlier carries (built). The model bench's drift case keeps the outputs open at every corner (drift_gated_cycles = 0, model), and the logic bench has a drift case.
+   * - R14
+     - A carry with a fixed fine move at ss, from fine 123 down by 40 codes, removes 44 ps while the coarse step adds 20.8 ps, so tap 8 jumps by 23 ps with the outputs open. Even an exact move leaves a coarse step's excursion while vddl settles for about a nanosecond.
+     - serious
+     - Tap 8 stays within 3 ps across a carry. The mechanism is chosen from the model and the glitch bench.
+     - The model bench prints the tap 8 excursion across a carry: 14.4, 26.8 and 8.8 ps at tt, ss and ff against 3 ps (model), pending. The short transistor run of a carry and the glitch bench are not built yet.
+   * - R15
+     - The detector's front end uses 1-fin devices with about 32 mV of threshold sigma each, so its offset over mismatch is several times the 0.5 ps budget, while the nominal offset reads 0.008 ps.
+     - serious
+     - Front end sized for 0.35 ps of offset sigma, with the tap dummies following its input load.
+     - The detector's timing devices and arbiter are now 4 fins, with the tap dummies following. Over the 30 seeds of the mismatch bench its offset sigma is 0.88 ps against 0.35 ps (pending), and the worst static phase error over the seeds is 2.59 ps against 3 ps (met).
+   * - R16
+     - A DLL holds delay to period. A 30 ps step of the input phase gives a phase error for one reference cycle only, so the model comparison would read about 0% for any model, even one with the detector's sign reversed.
+     - serious
+     - The step is a 30 ps step of the input period, toward the side with more fine range, whose error stays until the loop removes it.
+     - The loop bench's transistor run steps the input period by 30 ps and prints step_error_pct against the model's run of the same step (built). The window shows the first code moves but not the slope of the recovery, which the failure note on the step window explains.
+   * - R17
+     - Removing 15 ps of a real step takes 136 to 236 reference cycles, or 23 to 39 CPU minutes a corner on top of the first loop's 16 to 20.
+     - major
+     - One transistor run serves both the lock rows and the step. The window is sized to the budget and stated, with the share of the step that it covers.
+     - One transistor run gives the lock rows and the step. The window is 16 logic cycles after the step, and the bench prints its CPU minutes and the share of the step removed (built).
+   * - R18
+     - A transistor run started from preset codes tracks with its outputs gated until lock, which takes 128 reference cycles, so ph1 to ph8 never toggle, the output skew is stale and the power misses the 10 fF loads.
+     - major
+     - The bench's wrapper loads the locked state (codes, outputs open), never a product switch, and the bench fails unless every output toggles.
+     - The loop bench's d_cosim wrapper loads the locked state over the register port on its own boot clocks and holds the output enables open, and the bench fails unless ph1 to ph8 all toggle (built).
+   * - R19
+     - The README's two commands fail on a fresh clone, because the Python packages must first be installed by hand.
+     - minor
+     - The Makefile builds its own virtual environment from requirements.txt.
+     - `make test` and `make loop` build build/venv on first use, and CI calls `make venv` and the README's test command in a clean clone with an empty HOME.
