@@ -104,7 +104,7 @@ After the first loop landed, its netlists, benches, closed-loop waveform at tt a
      - A clean-clone CI run on eight cores ended in SIGNOFF FAIL after 1851 s, because the line bench at ss ran past its 20-minute limit. Under eight parallel jobs the line bench took 13 to 15 CPU minutes at tt and ff.
      - serious
      - A bench measures only the codes its rows use, and the characterisation inside the model and loop benches stays under 3 CPU minutes a corner. Every bench's limit is at least 2.5 times its wall time in a whole CI run, and CI prints wall and CPU minutes for each bench run.
-     - CI prints the wall and CPU minutes of every bench run (built). The line bench now measures its coarse sweep, five fine codes at the lock band and the drift sensitivity, 7.6 to 10.3 CPU minutes a corner alone. The model and loop benches use one-run characterisations of the line, detector and sampler, 3.6 to 4.6 CPU minutes a corner, over the 3 planned (pending). Each limit is at least 2.5 times the bench's time on a loaded machine.
+     - CI prints the wall and CPU minutes of every bench run (built). The line bench now measures its coarse sweep, five fine codes at the lock band and the drift sensitivity, 7.6 to 10.3 CPU minutes a corner alone. The model and loop benches use one-run characterisations of the line, detector and sampler, 5.0 to 6.0 CPU minutes a corner in the clean-clone CI run, over the 3 planned (pending). Each limit is at least 2.5 times the bench's wall time in that run, which took about 46 minutes on eight cores against the 45 aimed at (pending).
    * - R12
      - The buffer's delay sigma (2.74 ps against 0.45 ps) was measured with vddl forced to 0.5 V at coarse 32, while the closed loop at tt runs vddl at 0.646 V at coarse 23. There it is 1.96 ps, still four times the budget, so the worst of 240 spacings comes to 8 to 12 ps against 4 ps.
      - serious

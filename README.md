@@ -17,50 +17,61 @@ Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of 
 
 ## Results
 
-Every figure is from a schematic (transistor) run unless the source says model. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures are those of the sign-off run in `.ci/run` on a clean clone (`signoff run signoff/cacsam.toml`, 1054 s on eight cores, verdict SIGNOFF OPEN), and the last column names the bench that made each. Rows that are not met or not built yet are in signoff/pending.
+Every figure is from a schematic (transistor) run unless the source says model. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures are those of the sign-off run in `.ci/run` on a clean clone at commit 71da770 (`signoff run signoff/cacsam.toml`, 2646 s on eight cores, verdict SIGNOFF OPEN), and the last column names the bench that made each. Rows that are not met or not built yet are in signoff/pending.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| line_delay_min | ≤ 410 ps | 210.1, 301.3, 151.3 ps | schematic | line bench |
-| line_delay_max | ≥ 610 ps | 1035 (at 1 GHz), 1593 (at 0.5 GHz), 668.8 ps | schematic | line bench |
-| lock_typical | 1 | 1 | settling run (model line) and transistor run | loop bench, tt |
+| line_delay_min | ≤ 410 ps | 212.3, 294.2, 159.7 ps | schematic | line bench |
+| line_delay_max | ≥ 610 ps | 1044 (at 1 GHz), 1588 (at 0.5 GHz), 687.2 ps | schematic | line bench |
+| lock_typical | 1 | 1 | settling run (RTL around the fitted model line) and transistor run | loop bench, tt |
 | lock_every_corner | 1 | 1, 1, 1 | settling run and transistor run | loop bench |
-| static_phase_error | ≤ 3 ps | 0.095, 0.063, 0.127 ps | settling run mean plus the output skew of the transistor run | loop bench |
-| power | ≤ 3 mW | 0.521 mW at tt (0.382 at ss, 0.731 at ff) | transistor run, analog IP without the logic | loop bench |
+| static_phase_error | ≤ 3 ps | 0.122, 0.032, 0.046 ps | settling-run mean plus the output skew of the transistor run | loop bench |
+| power | ≤ 3 mW | 0.680 mW at tt (0.527 at ss, 0.918 at ff) | transistor run, analog IP without the logic | loop bench |
+| model_agreement | ≤ 20% | 3.62, 11.51, 3.36% | transistor run against the model, 30 ps period step | loop bench |
+| tap_spacing_error | ≤ 4 ps | 7.17 ps at tt over 30 seeds (missed) | schematic | mismatch bench |
+| lock_time | ≤ 3 µs | 0.424, 0.436, 0.418 µs | model around the RTL | model bench |
+| harmonic_locks | 0 | 0, 0, 0 over every preset code | model (logic mirror) | model bench |
+| relock_time | ≤ 300 ns | 178, 186, 184 ns | model around the RTL | model bench |
+| logic_bench | 0 | 0 failed cases | RTL in Icarus around the model | logic bench |
 | logic_reset | 0 | 0 unknown outputs | Icarus | reset bench |
-| model_agreement | ≤ 20% | not built | | |
-| tap_spacing_error | ≤ 4 ps | not built | | |
-| min_output_pulse | ≥ 40% | not built | | |
-| random_jitter | ≤ 0.6 ps | not built | | |
-| lock_time, harmonic_locks, relock_time | 3 µs, 0, 300 ns | not built | | |
-| logic_bench, slack and routing rows | | not built | | |
+| min_output_pulse, random_jitter | ≥ 40%, ≤ 0.6 ps | not built | | |
+| slack and routing rows | | not built | | |
+| code_dither_stretch (stretch) | ≤ 2 codes | 1, 1, 1 | model around the RTL | model bench |
 
 The project holds its blocks to rows of its own as well.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
 | coarse_step (ss) | ≤ 25 ps | 20.8 ps | schematic | line bench, ss |
-| detector_wrong_decisions | 0 | 0, 0, 0 (offset 0.008 ps at each corner) | schematic | detector bench |
+| detector_wrong_decisions | 0 | 0, 0, 0 | schematic | detector bench |
 | sampler_pattern | 0 | 0, 0, 0 | schematic | sampler bench |
-| sampler_offset | ±3 ps | 0.38, 0.84, 0.88 ps | schematic | sampler bench |
-| outbuf_min_pulse | ≥ 40% | 45.8, 39.65, 47.5% | schematic | outbuf bench (ss missed) |
-| outbuf_duty | 45 to 55% | 53.2, 57.3, 52.3% | schematic | outbuf bench (ss missed) |
-| outbuf_delay_sigma (tt) | ≤ 0.45 ps | 2.74 ps over 20 seeds | schematic | outbuf bench, tt (missed) |
+| sampler_offset | ±3 ps | −0.53, −0.73, −0.24 ps | schematic | sampler bench |
+| outbuf_min_pulse | ≥ 40% | 47.8, 46.8, 48.5% | schematic | outbuf bench |
+| outbuf_duty | 45 to 55% | 52.2, 53.2, 51.5% | schematic | outbuf bench |
+| outbuf_delay_sigma (tt) | ≤ 0.45 ps | 0.609 ps over 20 seeds at vddl 0.602 V (missed) | schematic | outbuf bench, tt |
+| stage_delay_sigma (tt) | ≤ 0.7 ps | 2.80 ps over 30 seeds (missed) | schematic | mismatch bench |
+| detector_offset_sigma (tt) | ≤ 0.35 ps | 0.88 ps over 30 seeds (missed) | schematic | mismatch bench |
+| static_phase_error_mismatch (tt) | ≤ 3 ps | 2.59 ps, worst of 30 seeds | schematic | mismatch bench |
+| drift_gated_cycles | 0 | 0, 0, 0 | model around the RTL | model bench |
+| carry_excursion | ≤ 3 ps | 15.3, 24.4, 8.8 ps (missed) | model | model bench |
+| logic_bench_loop | 0 | 0 | RTL in Icarus around the model | logic bench |
 | div4_divides_low, div4_divides_high, div4_stop_edges | 1, 1, 0 | met at every corner | schematic | div4 bench |
 | por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1, 69.5 ns, 0.05 ns at tt, met at every corner | schematic | bias bench |
 
-The closed loop on transistors costs about 10 CPU seconds a reference cycle, so a whole settling run would take 166 to 173 CPU minutes a corner. The loop bench therefore uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector benches that the same bench run has just made, from preset codes about 30 ps from lock. It locks in 394 to 414 ns with 1 code of dither. The transistor run simulates the whole IP, with the logic in ngspice's d_cosim, for 28 reference cycles from one code off lock. Every reference cycle gave exactly one decision, the first correction had the right sign at every corner, and the latency from a reference edge to the applied code was about 2.0 logic cycles.
+The closed loop on transistors costs about 16 CPU seconds a reference cycle on a loaded machine, so a whole settling run would take 210 to 218 CPU minutes a corner, and the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector characterisation that the same bench run has just made, from preset codes about 30 ps from lock. It locks in 270 to 310 ns with 1 code of dither. The transistor run simulates the whole IP with the logic in ngspice's d_cosim. Its wrapper loads the logic at the lock point with the outputs held open, and the bench fails unless ph1 to ph8 all toggle. After 17 reference cycles in lock, each with one decision, the input period steps by 30 ps and the run goes on for 16 logic cycles (64 reference cycles, each with one decision). The first correction had the right sign at every corner, and the latency from a reference edge to the applied code was 1.8 logic cycles. The window starts at the loop's lowest gain, so it shows the jump and the first code moves but removes almost none of the step (−0.3, −1.5 and 0.2% on transistors, 1.6, 3.3 and 1.1% in the model), and model_agreement does not yet test the slope of the recovery.
+
+The model bench characterises the line, detector and sampler at its corner, fits the model, and runs the RTL in cocotb around it for lock from reset at 1.8, 2.0 and 2.2 GHz, relock after a 1 µs loss, an input too slow for the longest band, and a supply and temperature drift after lock. Its Python sweep runs every preset code on the bit-exact mirror of the logic. Two planted faults are caught in the same run: a sign slip in the loop filter's a2 update (logic bench) and the detector's outputs swapped (harmonic_locks at every corner).
 
 ## Running it
 
-From a fresh clone, with the tools listed below on PATH and the Python packages of requirements.txt installed:
+From a fresh clone, with the tools listed below on PATH (the Makefile builds build/venv from requirements.txt on first use):
 
 ```
 make loop     # closed loop at the typical corner; leaves doc/plots/lock_transient.png
-make test     # the project's tests (python3 -m pytest -q tests)
+make test     # the project's tests (pytest in build/venv)
 ```
 
-`make line CORNER=ss_0v665_105c` and the other bench targets run one block bench at one corner. `make signoff` runs the sign-off, and `.ci/run` does everything CI does.
+`make line CORNER=ss_0v665_105c` and the other bench targets run one bench at one corner, and `make tuning` redraws the tuning curves. `make signoff` runs the sign-off, and `.ci/run` does everything CI does.
 
 ## Sign-off
 
@@ -77,9 +88,9 @@ ngspice 45 with OSDI, the ASAP7 kit under PDK_ROOT, Icarus Verilog 13, Verilator
 | blocks/ | one SPICE subcircuit a file, and the shared parameters (wire-load classes, junctions) |
 | benches/ | bench scripts and decks, and the closed-loop bench |
 | rtl/ | the SystemVerilog logic |
-| tb/ | the reset test and the cocotb loop around the model |
-| model/ | the Python model of the loop |
+| tb/ | the reset test, and the cocotb benches that close the logic around the model |
+| model/ | the Python model of the loop and the bit-exact mirror of the logic, described in model/README.md |
 | tables/ | gm/ID and inverter delay tables, with their generator |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | datasheet, design review table, design failures, plots |
-| tests/ | pytest tests, with inputs written here in tests/cases |
+| tests/ | pytest tests, with inputs written here in tests/cases and the planted faults in tests/faults |

@@ -10,7 +10,7 @@ The adaptive loop-gain controller averages e in two cascaded leaky integrators, 
 
 The fine code sets the header's thermometer lines. Code F turns off m1 to m(F div 16) and u1 to u(F mod 16), which lowers vddl and slows every stage. The coarse code switches a 6-bit binary-weighted capacitor bank in every stage and changes only while the outputs are gated.
 
-After reset the outputs are gated at once. The codes load their preset values four logic cycles later, when every output gate has closed, and the first decision is masked. The loop then tracks from the preset codes, and the lock flag rises after 32 logic cycles with abs(a2) at or below 3/8. The coarse band search, loss-of-reference handling and the register block are not built yet (see signoff/pending).
+After reset the outputs are gated at once. The codes go to minimum delay four logic cycles later, when every output gate has closed, and the sequencer then searches the coarse band, steps back two bands and tracks from fine mid-range. The first decision after a reset is masked. The lock flag rises after 32 logic cycles with abs(a2) at or below 3/8 and the sampler pattern right, and the outputs open with it. The section "Registers and modes" gives the sequence, the modes and the register map.
 
 ## Ports
 
@@ -28,7 +28,18 @@ After reset the outputs are gated at once. The codes load their preset values fo
 | clk_logic | out (to logic) | input divided by four |
 | por_n | out (to logic) | power-on reset combined with rst_n_in |
 
-The logic top, cacsam_logic, has inputs clk_logic, rst_n, early, late, snap[8:1], preset_coarse[5:0] and preset_fine[6:0], and outputs coarse[5:0], fine[6:0], m[7:1], u[15:1], oe[8:1], locked, a2[9:0] and ki_index[2:0].
+The logic top, cacsam_logic, has these ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_logic | in | input divided by four, from the analog IP |
+| clk_hk | in | 50 MHz housekeeping clock, always on |
+| rst_n | in | por_n from the analog IP, asynchronous assert |
+| early, late, snap[8:1] | in | detector flags and sampler snapshot |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | APB on clk_hk |
+| prdata[31:0], pready, pslverr | out | APB on clk_hk |
+| coarse[5:0], m[7:1], u[15:1], oe[8:1] | out | codes and output enables to the analog IP |
+| locked | out | lock status |
 
 ## Loads and spreads
 
@@ -45,57 +56,71 @@ Capacitors scale with c_spread (1.0, 1.10 at ss, 0.90 at ff) and resistors with 
 
 ## Block figures
 
-All from schematic runs of the block benches, at tt_0v70_25c, ss_0v665_105c and ff_0v735_m40c in that order, in the sign-off run of `.ci/run` on a clean clone.
+All from schematic runs of the block benches, at tt_0v70_25c, ss_0v665_105c and ff_0v735_m40c in that order, in the sign-off run of `.ci/run` on a clean clone at commit 71da770.
 
 | Line | tt | ss | ff |
 |---|---|---|---|
-| delay at minimum code (ps) | 210.1 | 301.3 | 151.3 |
-| delay at maximum code (ps) | 1035 (1 GHz) | 1593 (0.5 GHz) | 668.8 (2 GHz) |
-| largest coarse step (ps) | 14.85 | 20.77 | 8.24 |
-| lock band at 2.0 GHz, and its coarse step (ps) | 23, 12.24 | 9, 20.62 | 46, 7.58 |
-| fine range at the lock band (ps, coarse steps) | 55.5, 4.54 | 67.7, 3.29 | 37.3, 4.92 |
-| largest fine step over the tracked range (ps) | 0.39 | 0.74 | 0.31 |
-| largest fine step over the whole range (ps) | 1.51 | 1.97 | 0.96 |
-| line power at the lock band (mW) | 0.305 | 0.181 | 0.505 |
-| vddl settling after an 8-code step (ns) | 0.87 | 1.04 | 0.61 |
+| delay at minimum code (ps) | 212.3 | 294.2 | 159.7 |
+| delay at maximum code (ps) | 1044 (1 GHz) | 1588 (0.5 GHz) | 687.2 (2 GHz) |
+| largest coarse step (ps) | 15.04 | 20.8 | 8.42 |
+| lock band at 2.0 GHz, and its coarse step (ps) | 22, 12.36 | 9, 20.73 | 44, 7.64 |
+| lock fine code at 2.0 GHz | 83 | 95 | 77 |
+| fine range at the lock band (ps, coarse steps) | 51.7, 4.18 | 60.3, 2.91 | 36.2, 4.74 |
+| delay sensitivity at the lock codes (ps/mV of vdd, ps/°C) | −0.79, 0.58 | −0.94, 0.46 | −0.60, 0.72 |
+| line power at the lock codes (mW) | 0.294 | 0.168 | 0.492 |
 
-At ss a 2 GHz clock no longer passes the line from coarse code 39, where a stage's delay nears half the period, so the bench measures codes 29 and up at 1 GHz and the top code at 0.5 GHz. The tracked range is the fine range up to two coarse steps above fine code 0, which is as far as the loop moves from its starting band. Over the whole range the header's steps grow as its conductance falls, so the top fine codes exceed 1 ps (doc/failures/line-fine-range-corners.md).
+At ss a 2 GHz clock no longer passes the line at the upper coarse codes, where a stage's delay nears half the period, so the bench measures those codes at 1 GHz and the top code at 0.5 GHz. The fine steps over the whole range are drawn by `make tuning`, which the sign-off run does not make.
 
 | Detector and sampler | tt | ss | ff |
 |---|---|---|---|
-| detector offset (ps) | 0.008 | 0.008 | 0.008 |
+| detector offset (ps) | 0.009 | 0.008 | 0.009 |
 | wrong, missing or double decisions from ±0.1 ps to ±T/2 | 0 | 0 | 0 |
-| detector power (mW) | 0.014 | 0.012 | 0.017 |
-| sampler offset, rising tap (ps) | 0.38 | 0.84 | 0.88 |
-| sampler offset, falling tap (ps) | 13.75 | 18.38 | 10.19 |
+| detector power (mW) | 0.017 | 0.015 | 0.019 |
+| sampler offset, rising tap (ps) | −0.53 | −0.73 | −0.24 |
+| sampler offset, falling tap (ps) | 12.61 | 16.67 | 9.39 |
 | snapshot errors at T, 2T and 3T | 0 | 0 | 0 |
 
 The band search reads a rising tap, so the falling-tap offset only eats into the T/8 margin of the lock pattern (doc/failures/sampler-falling-offset.md).
 
 | Output buffer, divider, reset | tt | ss | ff |
 |---|---|---|---|
-| out rising delay from the tap pair (ps) | 51.8 | 62.6 | 39.7 |
-| output duty at 2.0 GHz (%) | 53.2 | 57.3 | 52.3 |
-| narrowest gated output pulse (% of T) | 45.8 | 39.65 | 47.5 |
-| power of one buffer into 10 fF (µW) | 23.2 | 24.8 | 25.4 |
+| out rising delay (ps) | 26.5 | 35.2 | 20.6 |
+| output duty at 2.0 GHz (%) | 52.2 | 53.2 | 51.5 |
+| narrowest gated output pulse (% of T) | 47.8 | 46.8 | 48.5 |
+| power of one buffer into 10 fF (µW) | 40.8 | 36.6 | 46.4 |
 | divider divides 1.5 and 2.6 GHz, extra edges over 1 µs stops | yes, 0 | yes, 0 | yes, 0 |
 | power-on reset release after 90% supply (ns) | 69.5 | 95.6 | 47.0 |
 
 | Closed loop (loop bench) | tt | ss | ff |
 |---|---|---|---|
-| settling run lock time from 30 ps off (ns) | 414 | 394 | 412 |
+| settling run lock time from 30 ps off (ns) | 310 | 302 | 270 |
 | settling run dither (codes peak to peak) | 1 | 1 | 1 |
-| static phase error (ps) | 0.095 | 0.063 | 0.127 |
-| transistor run decisions per reference cycle | 14 of 14 | 14 of 14 | 14 of 14 |
-| latency, reference edge to applied code (logic cycles) | 2.04 | 2.05 | 2.04 |
-| power of the analog IP in lock (mW) | 0.521 | 0.382 | 0.731 |
-| CPU of the transistor run a reference cycle (s) | 9.9 | 10.1 | 10.2 |
+| static phase error (ps) | 0.122 | 0.032 | 0.046 |
+| decisions in lock, and in the 16 logic cycles after the 30 ps period step | 17 of 17, 64 of 64 | 17 of 17, 64 of 64 | 17 of 17, 64 of 64 |
+| latency, reference edge to applied code (logic cycles) | 1.79 | 1.80 | 1.79 |
+| step_error_pct, model against transistors (%) | 3.62 | 11.51 | 3.36 |
+| power of the analog IP in lock (mW) | 0.680 | 0.527 | 0.918 |
+| CPU of the transistor run a reference cycle on a loaded machine (s) | 16.1 | 16.3 | 17.2 |
 
-The whole analog IP has 827 transistors: line 263, nine buffers 234, detector 118, sampler 148, divider 28, reset 12 and 24 tap-load dummies.
+| Mismatch (mismatch bench, tt, 30 seeds) | Figure | Budget |
+|---|---|---|
+| worst adjacent spacing error at ph1 to ph8 (ps) | 7.17 | 4 (the specification's) |
+| stage delay sigma (ps) | 2.80 | 0.7 |
+| detector offset sigma (ps) | 0.88 | 0.35 |
+| worst static phase error over the seeds (ps) | 2.59 | 3 |
+| output buffer delay sigma at vddl 0.602 V, outbuf bench, 20 seeds (ps) | 0.609 | 0.45 |
+
+| Loop behaviour (model bench, model around the RTL) | tt | ss | ff |
+|---|---|---|---|
+| lock from reset at 2.0 GHz (µs) | 0.424 | 0.436 | 0.418 |
+| relock after a 1 µs loss, from the return (ns) | 178 | 186 | 184 |
+| harmonic locks over every preset code | 0 | 0 | 0 |
+| cycles with the outputs gated during the drift case | 0 | 0 | 0 |
+| tap 8 excursion across a carry (ps) | 15.3 | 24.4 | 8.8 |
 
 ## Known limits
 
-The buffer's duty (57.3%) and narrowest gated pulse (39.65%) miss at ss since the faster stage edge, and its delay sigma at tt is 2.74 ps against a budget of 0.45 ps. The detector's flip point inside the IP was seen near 0.4 ps in one transistor run with the first-pass line. The coarse band search, lock and false-lock detection with restarts, loss-of-reference handling, the register map and the start-up timing diagram are not built yet. signoff/pending lists each of these.
+The adjacent-tap spacing error over mismatch is 7.17 ps against the specification's 4 ps, set by the stage's own delay sigma. The tap 8 excursion across a carry is 8.8 to 24.4 ps in the model against 3 ps, because the coarse bank acts at once while the fine move waits for vddl. The output-pulse and jitter benches, the logic's OpenROAD flow, the doubled-wire report and the start-up timing diagram are not built yet. signoff/pending lists each of these with its figure.
 
 ## Registers and modes
 
