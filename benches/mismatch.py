@@ -68,15 +68,10 @@ class BracketError(MeasureError):
 
 def rising_edges(time, value, level):
     """Rising crossings of level, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("waveform is empty or its columns differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) <= 0):
-        raise MeasureError("waveform is garbled")
-    index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
-    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    try:
+        return line_bench.rising_crossings(time, np.asarray(value, dtype=float) - level)
+    except line_bench.MeasureError as error:
+        raise MeasureError(str(error)) from None
 
 
 def follow(launch, later):

@@ -13,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import cacsam_logic as mirror_model  # noqa: E402
+from tb.test_loop import apb_write  # noqa: E402
 
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 BUILD = ROOT / "build" / "logic" / "tests" / "mirror"
@@ -83,19 +84,6 @@ class Plant:
         if self.rng.random() < self.upsets:
             snap ^= 1 << self.rng.randrange(8)
         return early, late, snap
-
-
-async def apb_write(dut, address, data):
-    from cocotb.triggers import FallingEdge, RisingEdge
-    await FallingEdge(dut.clk_hk)
-    dut.psel.value, dut.pwrite.value, dut.penable.value = 1, 1, 0
-    dut.paddr.value, dut.pwdata.value = address, data
-    await RisingEdge(dut.clk_hk)
-    await FallingEdge(dut.clk_hk)
-    dut.penable.value = 1
-    await RisingEdge(dut.clk_hk)
-    await FallingEdge(dut.clk_hk)
-    dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
 
 
 async def software(dut, rng, writes):
