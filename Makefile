@@ -4,7 +4,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler tuning signoff signoff-wires2 clean
+.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler tuning crossings signoff signoff-wires2 clean
 
 all: lint test
 
@@ -43,6 +43,22 @@ doc/plots/tuning_curves.png: $(TUNING_CORNERS:%=build/tuning/%/line_codes.csv) b
 
 build/tuning/%/line_codes.csv: benches/line.py blocks/cacsam_line.sp blocks/cacsam_stage.sp blocks/cacsam_header.sp blocks/cacsam_outbuf.sp | venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/line.py --tuning --corner $* --out build/tuning/$*
+
+# each block's shortest bench once at every crossing of the ranges, about 45 CPU minutes a crossing.
+# The runs are listed longest first, so make -j2 crossings keeps two cores busy to the end.
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/crossings.toml)
+CROSSING_BENCHES := line detector sampler outbuf div4 bias
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/%/$(bench)/result.json))
+
+crossings: $(CROSSING_RUNS)
+	$(PYTHON) benches/crossings.py report $(CROSSINGS)
+
+# the buffer is judged at the lowest vddl of the tracked range that the line run found
+build/crossings/%/outbuf/result.json: build/crossings/%/line/result.json | venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/crossings.py run $*/outbuf
+
+build/crossings/%/result.json: | venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/crossings.py run $*
 
 signoff: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/cacsam.toml

@@ -63,8 +63,9 @@ def por_figures(t, supply, por_n, rst_n_in, vdd):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0v70_25c"))
+    parser.add_argument("--out", type=Path, default=None)
     args = parser.parse_args()
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "outbuf" / f"bias_{args.corner}"))
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "outbuf" / f"bias_{args.corner}")
     setup = sim.setup(folder, args.corner)
     vdd = sim.corner_params(setup.corner)[1]
     try:

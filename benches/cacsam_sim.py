@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "cacsam.limits.toml"
+CROSSINGS = ROOT / "signoff" / "crossings.toml"
 PARAMS = ROOT / "blocks" / "cacsam_params.inc"
 BLOCKS = ["cacsam_stage", "cacsam_header", "cacsam_outbuf", "cacsam_bbpd",
           "cacsam_sampler", "cacsam_div4", "cacsam_bias"]
@@ -45,9 +46,16 @@ def corners():
         return {entry["name"]: entry for entry in tomllib.load(file)["corner"]}
 
 
+def crossings():
+    with open(CROSSINGS, "rb") as file:
+        return {entry["name"]: entry for entry in tomllib.load(file)["crossing"]}
+
+
 def corner_params(name, wires=1):
-    """The corner's process, vdd, temp and parameters, as the limits file gives them."""
-    entry = corners()[name]
+    """Process, vdd, temp and parameters of a locked corner, or of a crossing of the ranges."""
+    entry = corners().get(name) or crossings().get(name)
+    if entry is None:
+        raise SimError(f"no corner or crossing is named {name}")
     params = {key: (wires if value == "$wires" else value) for key, value in entry["params"].items()}
     return entry["process"], entry["vdd"], entry["temp"], params
 

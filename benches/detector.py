@@ -165,6 +165,15 @@ def has_divider(setup):
     return ".subckt cacsam_div4" in Path(setup.netlist).read_text().lower()
 
 
+def stand_in_delay(setup, clock_delay_ps=None):
+    """The stand-in divider's delay, known only at the locked corners and needed only without a divider."""
+    if clock_delay_ps is not None or has_divider(setup):
+        return clock_delay_ps
+    if setup.corner not in CLOCK_DELAY_PS:
+        raise MeasureError(f"no clk_logic delay is known at {setup.corner}: give --clock-delay")
+    return CLOCK_DELAY_PS[setup.corner]
+
+
 def logic_clock(setup, ref_rises, clock_delay_ps, stop_ps, period_ps=PERIOD_PS):
     """clk_logic from the IP's own divider on ref, with a second one loading fb alike.
 
@@ -252,7 +261,7 @@ def decide_run(setup, phase_ps, clock_delay_ps, name, cycles=3, period_ps=PERIOD
 
 def detector_offset(setup, clock_delay_ps=None, resolution_ps=0.05, bracket_ps=5.0, period_ps=PERIOD_PS):
     """Detector offset in ps: the fb minus ref time at the pins where the decision flips."""
-    clock_delay_ps = CLOCK_DELAY_PS[setup.corner] if clock_delay_ps is None else clock_delay_ps
+    clock_delay_ps = stand_in_delay(setup, clock_delay_ps)
     pin_phase = {}
     cpu = [0.0]
 
@@ -310,7 +319,7 @@ def offset_grid(setup, period_ps=PERIOD_PS, clock_delay_ps=None, grid_ps=GRID_PS
     0.5 ps. About 4.1 ns of the detector deck, 28 CPU seconds at tt.
     Returns (offset_ps, bracket_ps, cpu_seconds).
     """
-    clock_delay_ps = CLOCK_DELAY_PS[setup.corner] if clock_delay_ps is None else clock_delay_ps
+    clock_delay_ps = stand_in_delay(setup, clock_delay_ps)
     phases = [GRID_LEAD_PS] * GRID_LEAD_CYCLES + list(grid_ps)
     ref, fb = edges(len(phases), 300.0, phases, period_ps)
     stop = ref[-1] + 0.6 * period_ps
@@ -333,7 +342,7 @@ def offset_grid(setup, period_ps=PERIOD_PS, clock_delay_ps=None, grid_ps=GRID_PS
 
 
 def sweep(setup, clock_delay_ps=None, period_ps=PERIOD_PS):
-    clock_delay_ps = CLOCK_DELAY_PS[setup.corner] if clock_delay_ps is None else clock_delay_ps
+    clock_delay_ps = stand_in_delay(setup, clock_delay_ps)
     phases = sweep_phases(period_ps)
     lead = np.full(SETTLE_CYCLES, 100.0)
     all_phases = np.concatenate([lead, phases, [10.0] * 4])

@@ -83,8 +83,9 @@ def extra_edges(t, clk, out, vdd, settle=0.0):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0v70_25c"))
+    parser.add_argument("--out", type=Path, default=None)
     args = parser.parse_args()
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "outbuf" / f"div4_{args.corner}"))
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "outbuf" / f"div4_{args.corner}")
     setup = sim.setup(folder, args.corner)
     vdd = sim.corner_params(setup.corner)[1]
     figures = {}

@@ -229,6 +229,19 @@ def gating_deck(point, offsets, start, stop=None, name="gating"):
     return "\n".join(lines) + f"\n.tran 0.5p {stop * 1e12:.0f}p uic\n" + control(vectors, name), vectors
 
 
+def tracked_point(corner, coarse=None, vddl=None):
+    """(coarse, vddl) of the stage that drives the buffer: given, or the corner's from TRACKED."""
+    if (coarse is None) != (vddl is None):
+        raise MeasureError("a tracked point needs both the coarse code and vddl")
+    if coarse is not None:
+        if not 0 <= coarse <= 63 or not 0 < vddl <= 1.0:
+            raise MeasureError(f"coarse {coarse} at vddl {vddl} V is not a point of the line")
+        return coarse, vddl
+    if corner not in TRACKED:
+        raise MeasureError(f"no tracked point is known at {corner}: give --coarse and --vddl from the line bench")
+    return TRACKED[corner]
+
+
 # figures
 
 def edge_figures(columns, vdd):
@@ -268,13 +281,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0v70_25c"))
     parser.add_argument("--seeds", type=int, default=None, help="mismatch seeds (default: 20 at typical, none elsewhere)")
+    parser.add_argument("--coarse", type=int, default=None, help="lock band of the tracked point, off the locked corners")
+    parser.add_argument("--vddl", type=float, default=None, help="vddl at fine 127 in that band, V")
+    parser.add_argument("--out", type=Path, default=None)
     args = parser.parse_args()
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "outbuf" / args.corner))
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "outbuf" / args.corner)
     setup = sim.setup(folder, args.corner)
     vdd = sim.corner_params(setup.corner)[1]
     seeds = args.seeds if args.seeds is not None else (SEEDS if setup.corner == TYPICAL else 0)
     try:
-        point = TRACKED[setup.corner]
+        point = tracked_point(setup.corner, args.coarse, args.vddl)
         body, vectors = nominal_deck(point)
         sim.run(setup, "nominal", setup.deck("Cacsam output buffer, nominal", body))
         columns = load_wrdata(folder / "nominal.txt", vectors)

@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cacsam_sim as sim  # noqa: E402
-from detector import (CLOCK_DELAY_PS, PERIOD_PS, MeasureError, crossings, driver,  # noqa: E402
-                      flip_point, has_divider, read_table)
+from detector import (PERIOD_PS, MeasureError, crossings, driver, flip_point, has_divider,  # noqa: E402
+                      read_table, stand_in_delay)
 
 TAPS = range(1, 9)
 RISING_TAPS = (1, 2, 3, 4)
@@ -208,7 +208,7 @@ def rising_offset(setup, period_ps=PERIOD_PS, clock_delay_ps=None, name="rising_
     seconds at tt. The worst tap with its own offset stays with sampling_offsets.
     Returns (offset_ps, bracket_ps, cpu_seconds).
     """
-    clock_delay_ps = CLOCK_DELAY_PS[setup.corner] if clock_delay_ps is None else clock_delay_ps
+    clock_delay_ps = stand_in_delay(setup, clock_delay_ps)
     tap_rises = {tap: lag + SPREAD_SKEW_PS + period_ps * np.arange(SPREAD_CYCLES)
                  for tap, lag in zip(TAPS, SPREAD_LAGS_PS)}
     table, seconds = run_taps(setup, name, tap_rises, SPREAD_CYCLES, clock_delay_ps, period_ps)
@@ -269,7 +269,7 @@ def main():
                   Path(__file__).resolve().parent.parent / "build" / "bbpd" / f"sampler_{args.corner}").resolve()
     try:
         setup = sim.setup(folder, args.corner)
-        clock_delay = CLOCK_DELAY_PS[setup.corner] if args.clock_delay is None else args.clock_delay
+        clock_delay = stand_in_delay(setup, args.clock_delay)
         source = "cacsam_div4 on ref" if has_divider(setup) else "a buffer copy standing in for the divider"
         print(f"# clk_logic from {source}")
         vdd = sim.corner_params(setup.corner)[1]
