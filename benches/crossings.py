@@ -193,7 +193,11 @@ def report(crossings, benches=BENCHES, out=OUT):
                   f"{figures.get('cpu_minutes', math.nan):g} CPU minutes")
             held = rows(bench)
             for row in held:
-                if row["figure"].split(".", 1)[1] not in figures:
+                if row["figure"].split(".", 1)[1] in figures:
+                    continue
+                if row.get("corners") == [TYPICAL]:
+                    print(f"  {row['figure']}: not printed, {row['name']} is held at {TYPICAL} alone")
+                else:
                     bad += 1
                     print(f"  {row['figure']}: not printed, {row['name']} {limit_text(row)} missed")
             for name, value in figures.items():

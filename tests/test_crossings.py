@@ -197,3 +197,10 @@ def test_stand_in_divider_delay_is_needed_only_without_a_divider(tmp_path):
     assert detector.stand_in_delay(setup, 80.0) == 80.0
     setup.corner = "ss_0v665_105c"
     assert detector.stand_in_delay(setup) == 101.0
+
+
+def test_report_passes_over_a_typical_row_that_is_not_printed(tmp_path, capsys):
+    output = "tap_delay_ps = 20\nout_duty_pct = 52\nmin_pulse_pct = 47\nrunt_count = 0\n"
+    recorded(tmp_path, "ss_0v665_m40c", "outbuf", output)
+    assert crossings.report(["ss_0v665_m40c"], ["outbuf"], tmp_path) == 0
+    assert "outbuf_delay_sigma is held at tt_0v70_25c alone" in capsys.readouterr().out
