@@ -573,6 +573,19 @@ def coarse_sweeps(setup):
     return sweeps, lost, max_period
 
 
+def top_code(setup):
+    """(63, 127) alone at 1 GHz, or at 0.5 GHz where that is still too fast; its delay and input period.
+
+    Every code at fine 0 can pass a 2 GHz input while the top code at fine 127 does not (ff at
+    0.665 V and 105 C), so the bench measures it again here rather than fail.
+    """
+    for period in (SLOW_PERIOD_PS, SLOWEST_PERIOD_PS):
+        rows, _ = sweep(setup, f"line_top_{period:g}", [(63, 127)], COARSE_CYCLES, period)
+        if rows[0][2] is not None:
+            return rows[0][2], period
+    raise MeasureError(f"no edge passes the line at (63, 127) even at {SLOWEST_PERIOD_PS:g} ps")
+
+
 def coarse_curve(sweeps):
     """(coarse, delay) at fine 0 for every measured code, from the first sweep that passes it."""
     curve = {}
@@ -693,9 +706,15 @@ def bench(setup):
     if lost is None:
         steps += [(63, 127, PERIOD_PS, BAND_CYCLES)] * 2
     rows, _ = sweep_steps(setup, "line_band", steps, start_cycles=BAND_START_CYCLES)
-    passed([(c, f, d) for c, f, _, d in rows], "line_band")
-    curve = [(fine, delay) for coarse, fine, _, delay in rows[:len(LINE_BAND_FINE_CODES)]]
-    delay_max = rows[-1][3] if lost is None else sweeps[-1][-1][2]
+    band_rows, top_rows = rows[:len(LINE_BAND_FINE_CODES)], rows[len(LINE_BAND_FINE_CODES):]
+    passed([(c, f, d) for c, f, _, d in band_rows], "line_band")
+    curve = [(fine, delay) for coarse, fine, _, delay in band_rows]
+    if lost is not None:
+        delay_max = sweeps[-1][-1][2]
+    elif all(delay is not None for *_, delay in top_rows):
+        delay_max = top_rows[-1][3]
+    else:
+        delay_max, max_period = top_code(setup)
 
     result = bench_figures(sweeps, band, curve, delay_max)
     fine = lock_fine(curve, PERIOD_PS)

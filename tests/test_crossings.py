@@ -204,3 +204,14 @@ def test_report_passes_over_a_typical_row_that_is_not_printed(tmp_path, capsys):
     recorded(tmp_path, "ss_0v665_m40c", "outbuf", output)
     assert crossings.report(["ss_0v665_m40c"], ["outbuf"], tmp_path) == 0
     assert "outbuf_delay_sigma is held at tt_0v70_25c alone" in capsys.readouterr().out
+
+
+def test_top_code_falls_back_to_slower_inputs(monkeypatch):
+    delays = {1000.0: None, 2000.0: 1006.0}
+    monkeypatch.setattr(line, "sweep", lambda setup, name, codes, cycles, period: ([(63, 127, delays[period])], None))
+    assert line.top_code(None) == (1006.0, 2000.0)
+    delays[1000.0] = 1003.5
+    assert line.top_code(None) == (1003.5, 1000.0)
+    delays.update({1000.0: None, 2000.0: None})
+    with pytest.raises(line.MeasureError, match="2000"):
+        line.top_code(None)
