@@ -4,7 +4,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler tuning signoff signoff-wires2 clean
+.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler tuning timing power signoff signoff-wires2 clean
 
 all: lint test
 
@@ -43,6 +43,14 @@ doc/plots/tuning_curves.png: $(TUNING_CORNERS:%=build/tuning/%/line_codes.csv) b
 
 build/tuning/%/line_codes.csv: benches/line.py blocks/cacsam_line.sp blocks/cacsam_stage.sp blocks/cacsam_header.sp blocks/cacsam_outbuf.sp | venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/line.py --tuning --corner $* --out build/tuning/$*
+
+# start-up timing diagram, the RTL in Icarus around the model at 2.0 GHz
+timing: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) tb/startup_trace.py --plot doc/plots/startup_timing.png
+
+# power of each block in lock at tt, whole IP on transistors, about 4 CPU minutes
+power: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/power.py --corner tt_0v70_25c
 
 signoff: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/cacsam.toml
