@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+"""Power by block: the whole IP on transistors in lock, each block on a supply source of its own."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import cacsam_sim  # noqa: E402
+import loop  # noqa: E402
+import loop_measure as lm  # noqa: E402
+
+ROOT = cacsam_sim.ROOT
+TOP = ROOT / "blocks" / "cacsam_analog.sp"
+SPLIT_NAME = "cacsam_analog_split.sp"
+
+# instance name prefix in cacsam_analog, and the block whose supply its vdd pins go to
+BLOCKS = {"line": ("xline",), "outbuf": ("xob", "ndummy"), "detector": ("xbbpd",), "sampler": ("xsampler",),
+          "divider": ("xdiv",), "bias": ("xbias",)}
+BLOCK_TITLES = {"line": "line and header", "outbuf": "output buffers (9, with the tap dummies)",
+                "detector": "detector and retimer", "sampler": "sampler", "divider": "divider", "bias": "bias and reset"}
+
+LOCK_REF_CYCLES = 8
+LOCK_BAND_PS = 3.0
+
+# the loop bench's power_mw at tt in the sign-off run at 71da770, whole IP on one vdd
+LOOP_POWER_MW = 0.680
+AGREEMENT_PCT = 5.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def supply(block):
+    return f"vdd_{block}"
+
+
+def logical_lines(text):
+    """Netlist lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def block_of(instance):
+    name = instance.lower()
+    for block, prefixes in BLOCKS.items():
+        if name.startswith(prefixes):
+            return block
+    return None
+
+
+def split_supplies(text):
+    """The top netlist with its vdd port split into one port a block, each block's vdd pins on its own.
+
+    An element on vdd that belongs to no known block, a block that is missing, or a subcircuit
+    header without a vdd port fails.
+    """
+    out, used, header = [], set(), False
+    for line in logical_lines(text):
+        tokens = line.split()
+        if not tokens or line.lstrip().startswith("*"):
+            out.append(line)
+            continue
+        if tokens[0].lower() == ".subckt":
+            if tokens.count("vdd") != 1:
+                raise BenchError(f"the subcircuit header has {tokens.count('vdd')} vdd ports, not one")
+            at = tokens.index("vdd")
+            tokens[at:at + 1] = [supply(block) for block in BLOCKS]
+            header = True
+        elif "vdd" in tokens[1:]:
+            block = block_of(tokens[0])
+            if block is None:
+                raise BenchError(f"{tokens[0]} is on vdd but belongs to no block of the power bench")
+            tokens = [tokens[0]] + [supply(block) if token == "vdd" else token for token in tokens[1:]]
+            used.add(block)
+        out.append(" ".join(tokens))
+    missing = [block for block in BLOCKS if block not in used]
+    if not header or missing:
+        raise BenchError(f"the top netlist has {'no subcircuit header' if not header else 'no ' + ', '.join(missing)}")
+    return "\n".join(out) + "\n"
+
+
+def replace_once(text, old, new, what):
+    if text.count(old) != 1:
+        raise BenchError(f"the loop bench's deck holds {what} {text.count(old)} times, not once")
+    return text.replace(old, new)
+
+
+def split_deck(deck, netlist):
+    """The loop bench's deck on the split netlist, with a supply source a block and their currents saved."""
+    deck = replace_once(deck, f'.include "{TOP}"', f'.include "{netlist}"', "the top netlist's include")
+    # a source named Vdd_line is read back as i(vdd_line)
+    sources = "\n".join(f"V{supply(block)[1:]} {supply(block)} 0 {{vdd}}" for block in BLOCKS)
+    deck = replace_once(deck, "\nVdd vdd 0 {vdd}\n", f"\n{sources}\n", "the IP's supply")
+    deck = replace_once(deck, " vdd 0 cacsam_analog\n", f" {' '.join(supply(b) for b in BLOCKS)} 0 cacsam_analog\n",
+                        "the IP's instance")
+    currents = " ".join(f"i({supply(block)})" for block in BLOCKS)
+    if len(re.findall(r" i\(vdd\)(?=\s)", deck)) != 2:
+        raise BenchError("the loop bench's deck does not save i(vdd) in .save and wrdata")
+    return re.sub(r" i\(vdd\)(?=\s)", " " + currents, deck)
+
+
+def run(setup, coarse, fine):
+    """Whole IP from the lock codes with the outputs open, STARTUP_PS and then LOCK_REF_CYCLES."""
+    image = loop.compile_logic(setup, coarse, fine, boot_edges=6, oe_open=True, hold_ps=loop.STARTUP_PS)
+    rises, _ = loop.ref_rises(LOCK_REF_CYCLES, 0.0, 0)
+    stop_ps = rises[-2] + loop.PERIOD_PS / 4
+    netlist = setup.folder / SPLIT_NAME
+    netlist.write_text("* cacsam_analog with a vdd a block, made by benches/power.py\n" + split_supplies(TOP.read_text()))
+    deck = split_deck(loop.transistor_deck(setup, image, rises, stop_ps), netlist)
+    before = cacsam_sim.cpu_minutes()
+    cacsam_sim.run(setup, "power_tran", deck)
+    return setup.folder / "loop_tran.txt", cacsam_sim.cpu_minutes() - before
+
+
+def analyse(path, vdd, start_ps=loop.STARTUP_PS):
+    """Mean power of each block over whole reference cycles after the start-up, the phase error at
+    the detector and the outputs that toggle."""
+    names = ["time", "v(xana.tap0)", "v(xana.tap8)"] + [f"v(ph{k})" for k in range(1, 9)]
+    names += [f"i({supply(block)})" for block in BLOCKS]
+    data = lm.read_wrdata(path, *names)
+    t = data["time"]
+    start = start_ps * 1e-12
+    ref = lm.crossings(t, data["v(xana.tap0)"], vdd / 2)
+    first, last, cycles = lm.whole_cycles(ref, start, t[-1])
+    power = {block: lm.mean_power(t, -vdd * data[f"i({supply(block)})"], first, last) for block in BLOCKS}
+    fb = lm.crossings(t, data["v(xana.tap8)"], vdd / 2)
+    times, errors = lm.phase_errors(fb[fb > ref[0]], ref, loop.PERIOD_PS * 1e-12)
+    _, kept = lm.window(times, errors, first, last)
+    toggling = lm.toggling_outputs(t, [data[f"v(ph{k})"] for k in range(1, 9)], vdd / 2, start, cycles)
+    return power, float(kept.mean()), cycles, toggling
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt_0v70_25c")
+    parser.add_argument("--out", type=Path)
+    args = parser.parse_args(argv)
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "power" / corner)
+    setup = cacsam_sim.setup(folder, corner, kit_cells=[loop.KIT_INVERTER])
+    vdd = cacsam_sim.corner_params(corner)[1]
+
+    # the loop bench's lock point and transistor-run preset, from the same characterisation
+    table_csv, offset_ps = loop.characterise_blocks(setup)
+    table = loop.read_table(table_csv)
+    coarse, fine_lock = loop.lock_point(table, offset_ps)
+    target = loop.PERIOD_PS + offset_ps
+    fine = max(fine_lock + 1, loop.first_fine_past(table, coarse, target + loop.TRAN_MARGIN_PS))
+    characterise_minutes = cacsam_sim.cpu_minutes()
+    print(f"* lock point from the line table: coarse {coarse} fine {fine_lock}; run from coarse {coarse} fine {fine}")
+
+    data, tran_minutes = run(setup, coarse, fine)
+    power, error, cycles, toggling = analyse(data, vdd)
+    if toggling != 8:
+        raise BenchError(f"only {toggling} of the 8 outputs toggle in every reference cycle")
+    if abs(error) > LOCK_BAND_PS:
+        raise BenchError(f"tap 8 is {error:+.2f} ps from the next input edge on average, not in lock")
+
+    total = sum(power.values())
+    print(f"* whole IP on transistors (schematic) at {setup.corner}, logic in d_cosim and unpowered, outputs open into")
+    print(f"*   10 fF each, over {cycles} reference cycles at 2.0 GHz after {loop.STARTUP_PS / 1e3:g} ns of start-up;")
+    print(f"*   the run's netlist is a copy of cacsam_analog ({SPLIT_NAME} in the run folder) with each block's")
+    print("*   vdd pin on a supply source of its own")
+    for block in BLOCKS:
+        print(f"*   {BLOCK_TITLES[block]:<42}{1e3 * power[block]:8.4f} mW")
+    print(f"*   sum{'':<39}{1e3 * total:8.4f} mW, against the loop bench's power_mw of {LOOP_POWER_MW} mW at tt")
+    print("*   (sign-off run at 71da770, one vdd for the whole IP)")
+    difference = 100 * (1e3 * total - LOOP_POWER_MW) / LOOP_POWER_MW
+    figures = [(f"power_{block}_mw", 1e3 * power[block]) for block in BLOCKS]
+    figures += [("power_sum_mw", 1e3 * total), ("loop_bench_power_mw", LOOP_POWER_MW),
+                ("sum_against_loop_bench_pct", difference),
+                (f"sum_agrees_within_{AGREEMENT_PCT:g}pct", int(abs(difference) <= AGREEMENT_PCT)),
+                ("phase_error_ps", error), ("ref_cycles", cycles), ("outputs_toggling", toggling),
+                ("characterise_cpu_minutes", characterise_minutes), ("tran_cpu_minutes", tran_minutes)]
+    for name, value in figures:
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_minutes = {cacsam_sim.cpu_minutes():.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (cacsam_sim.SimError, lm.MeasureError, loop.BenchError, BenchError) as error:
+        print(f"power bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
