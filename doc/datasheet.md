@@ -1,132 +1,104 @@
 # Cacsam datasheet
 
-Cacsam takes a 1.8 to 2.2 GHz clock from the chip PLL and delivers eight phases spaced T/8 to the sampling switches of an eight-way time-interleaved ADC. The line has ten equal pseudo-differential stages. Stage 0 shapes the input edge, stages 1 to 8 give the taps and stage 9 is a dummy load. A digital loop on clk_logic (the input divided by four) holds the delay from tap 0 to tap 8 at one input period. Every figure below is from a schematic simulation on the ASAP7 models unless it says model. Nothing is drawn yet.
+Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of an eight-way time-interleaved ADC at 16 GS/s. It takes a 1.8 to 2.2 GHz clock from the chip PLL and delivers eight phases ph1 to ph8 spaced T/8, which is 62.5 ps at 2.0 GHz. The line has ten equal pseudo-differential stages. Stage 0 shapes the input edge, stages 1 to 8 give the taps and stage 9 is a dummy load. A digital loop on clk_logic (the input divided by four) holds the delay from tap 0 to tap 8 at one input period. The IP comes as SPICE netlists on the ASAP7 predictive models and as SystemVerilog logic, with a Python model of the loop. Nothing is drawn yet, so every figure below is from a schematic simulation unless it says model.
+
+```
+ clk_inp/clk_inn ─▶ S0 ─▶ S1 ─▶ … ─▶ S8 ─▶ S9 (dummy)                 cacsam_analog
+                    │tap0  │tap1        │tap8
+                   OB0    OB1 … OB7    OB8 ─▶ ph1 … ph8 (gated, 10 fF each)
+                    │ref                │fb
+                    ├──▶ cacsam_bbpd ◀──┘ ─▶ early, late ─────────────┐
+                    ├──▶ cacsam_sampler ◀── taps 1…8 ─▶ snap1…snap8 ──┤
+                    └──▶ cacsam_div4 ─▶ clk_logic ────────────────────┤
+   cacsam_header (fine, vddl) · 6-bit bank in every stage · cacsam_bias ─▶ por_n
+                    ▲ c0…c5, m1…m7, u1…u15, oe1…oe8                    ▼
+   cacsam_logic: clk_logic domain (sequencer, loop filter with adaptive gain, lock detection)
+                 clk_hk domain, 50 MHz (reference monitor, APB registers)
+```
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Input clock | 1.8 to 2.2 GHz, complementary, full swing, duty cycle 45 to 55% |
+| Supply vdd | 0.7 V ±5% (0.665 to 0.735 V) |
+| Junction temperature | −40 to 105 °C |
+| Housekeeping clock clk_hk | 50 MHz, always on |
+| Output load | 10 fF on each of ph1 to ph8 |
+| Simulated corners | tt_0v70_25c, ss_0v665_105c (slow, hot), ff_0v735_m40c (fast, cold) |
+
+Capacitors scale with c_spread (1.0, 1.10 at ss, 0.90 at ff) and resistors with r_spread (1.0, 1.15, 0.85). Every net carries a wire load from one of four classes, multiplied by wire_scale and c_spread. The doubled-wire report runs every bench with wire_scale 2, which stands in for layout on this kit.
+
+| Wire class | Load | Used on |
+|---|---|---|
+| cw_local | 0.15 fF | every net inside a block |
+| cw_stage | 0.40 fF | stage-to-stage nets of the line |
+| cw_route | 1.0 fF | nets between blocks, and each code and enable line from the logic |
+| cw_clock | 2.0 fF | clk_inp, clk_inn, ref and clk_logic |
 
 ## Operation
 
 The loop compares tap 8 with tap 0 of the next cycle in a bang-bang detector. An arbiter makes exactly one early or late decision per reference cycle, and a retimer holds it in an edge catcher until clk_logic samples it, so no decision is lost however short its pulse. The logic turns the retimed flags into e = +1 (early), −1 (late) or 0 (both or neither) once per logic cycle.
 
-The adaptive loop-gain controller averages e in two cascaded leaky integrators, a1 += (e − a1)/4 and a2 += (a1 − a2)/8. While decisions keep one sign abs(a2) grows, and the integral gain KI rises in halving steps up to 2 codes per decision. Once decisions alternate abs(a2) falls and KI drops to 1/16 of a code. We also take KI = 1/16 for any decision against the sign of a2, because without that rule the loop can sit in a lopsided limit cycle with abs(a2) above the lock threshold (doc/failures/algc-gain-trap.md). The fine code is the integer part of an accumulator with six fraction bits. While the outputs are enabled, the applied code moves by at most one fine step a logic cycle.
+The adaptive loop-gain controller averages e in two cascaded leaky integrators, a1 += (e − a1)/4 and a2 += (a1 − a2)/8. While decisions keep one sign abs(a2) grows, and the integral gain KI rises in halving steps up to 2 codes per decision. Once decisions alternate abs(a2) falls and KI drops to 1/16 of a code. We also take KI = 1/16 for any decision against the sign of a2, because without that rule the loop can sit in a lopsided limit cycle with abs(a2) above the lock threshold (failure note "ALGC gain trap in the noiseless loop"). The fine code is the integer part of an accumulator with six fraction bits. While the outputs are enabled, the applied code moves by at most one fine step a logic cycle.
 
-The fine code sets the header's thermometer lines. Code F turns off m1 to m(F div 16) and u1 to u(F mod 16), which lowers vddl and slows every stage. The coarse code switches a 6-bit binary-weighted capacitor bank in every stage and changes only while the outputs are gated.
-
-After reset the outputs are gated at once. The codes go to minimum delay four logic cycles later, when every output gate has closed, and the sequencer then searches the coarse band, steps back two bands and tracks from fine mid-range. The first decision after a reset is masked. The lock flag rises after 32 logic cycles with abs(a2) at or below 3/8 and the sampler pattern right, and the outputs open with it. The section "Registers and modes" gives the sequence, the modes and the register map.
+The fine code sets the header's thermometer lines. Code F turns off m1 to m(F div 16) and u1 to u(F mod 16), which lowers vddl and slows every stage. The coarse code switches a 6-bit binary-weighted capacitor bank in every stage. Apart from a carry in tracking, the coarse code changes only while the outputs are gated.
 
 ## Ports
 
-| Port | Direction | Description |
-|---|---|---|
-| clk_inp, clk_inn | in | complementary input clock from the chip PLL, 1.8 to 2.2 GHz, full swing |
-| ph1 … ph8 | out | gated phases, each into 10 fF |
-| vdd, vss | supply | 0.7 V ±5% |
-| rst_n_in | in | chip reset, active low |
-| c0 … c5 | in (from logic) | coarse code |
-| m1 … m7, u1 … u15 | in (from logic) | header thermometer lines, high turns a segment off |
-| oe1 … oe8 | in (from logic) | output enables |
-| early, late | out (to logic) | retimed detector flags, valid at the rising clk_logic edge |
-| snap1 … snap8 | out (to logic) | false-lock snapshot of the taps |
-| clk_logic | out (to logic) | input divided by four |
-| por_n | out (to logic) | power-on reset combined with rst_n_in |
+The analog IP, cacsam_analog, has these pins. Every logic level swings from vss to vdd.
+
+| Pin | Direction | Load or drive | Description |
+|---|---|---|---|
+| clk_inp, clk_inn | in | stage 0 of the line and 2 fF of wire each; the benches drive them from a kit INVx2_ASAP7_75t_R with 15 ps input edges | complementary input clock from the chip PLL |
+| ph1 … ph8 | out | 10 fF each | phases to the ADC, held low while gated |
+| vdd, vss | supply | | 0.7 V ±5% |
+| rst_n_in | in | gate of the reset block | chip reset, active low, asynchronous |
+| c0 … c5 | in | coarse bank switches in ten stages, 1 fF of wire each | coarse code from the logic |
+| m1 … m7, u1 … u15 | in | header gates, 1 fF of wire each | header thermometer lines, high turns a segment off |
+| oe1 … oe8 | in | enable latch of one output buffer, 1 fF of wire each | output enables from the logic |
+| early, late | out | one logic input each | retimed detector flags, valid at the rising clk_logic edge |
+| snap1 … snap8 | out | one logic input each | false-lock snapshot of the taps |
+| clk_logic | out | the logic's clock tree | input divided by four, 450 to 550 MHz |
+| por_n | out | the logic's reset | power-on reset combined with rst_n_in |
 
 The logic top, cacsam_logic, has these ports.
 
-| Port | Direction | Description |
-|---|---|---|
-| clk_logic | in | input divided by four, from the analog IP |
-| clk_hk | in | 50 MHz housekeeping clock, always on |
-| rst_n | in | por_n from the analog IP, asynchronous assert |
-| early, late, snap[8:1] | in | detector flags and sampler snapshot |
-| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | APB on clk_hk |
-| prdata[31:0], pready, pslverr | out | APB on clk_hk |
-| coarse[5:0], m[7:1], u[15:1], oe[8:1] | out | codes and output enables to the analog IP |
-| locked | out | lock status |
-
-## Loads and spreads
-
-Each net carries a wire load, set once in blocks/cacsam_params.inc and multiplied by wire_scale and c_spread.
-
-| Class | Load | Used on |
-|---|---|---|
-| cw_local | 0.15 fF | every net inside a block |
-| cw_stage | 0.40 fF | stage-to-stage nets of the line |
-| cw_route | 1.0 fF | nets between blocks |
-| cw_clock | 2.0 fF | ref and clk_logic distribution |
-
-Capacitors scale with c_spread (1.0, 1.10 at ss, 0.90 at ff) and resistors with r_spread (1.0, 1.15, 0.85). Every device carries junction area and perimeter for one fin pitch by 44 nm a fin.
-
-## Block figures
-
-All from schematic runs of the block benches, at tt_0v70_25c, ss_0v665_105c and ff_0v735_m40c in that order, in the sign-off run of `.ci/run` on a clean clone at commit 71da770.
-
-| Line | tt | ss | ff |
+| Port | Direction | Clock | Description |
 |---|---|---|---|
-| delay at minimum code (ps) | 212.3 | 294.2 | 159.7 |
-| delay at maximum code (ps) | 1044 (1 GHz) | 1588 (0.5 GHz) | 687.2 (2 GHz) |
-| largest coarse step (ps) | 15.04 | 20.8 | 8.42 |
-| lock band at 2.0 GHz, and its coarse step (ps) | 22, 12.36 | 9, 20.73 | 44, 7.64 |
-| lock fine code at 2.0 GHz | 83 | 95 | 77 |
-| fine range at the lock band (ps, coarse steps) | 51.7, 4.18 | 60.3, 2.91 | 36.2, 4.74 |
-| delay sensitivity at the lock codes (ps/mV of vdd, ps/°C) | −0.79, 0.58 | −0.94, 0.46 | −0.60, 0.72 |
-| line power at the lock codes (mW) | 0.294 | 0.168 | 0.492 |
+| clk_logic | in | | input divided by four, from the analog IP |
+| clk_hk | in | | 50 MHz housekeeping clock, always on |
+| rst_n | in | async | por_n from the analog IP, asserted asynchronously and released through a synchroniser in each domain |
+| early, late, snap[8:1] | in | clk_logic | detector flags and sampler snapshot |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | clk_hk | APB |
+| prdata[31:0], pready, pslverr | out | clk_hk | APB, no wait states |
+| coarse[5:0], m[7:1], u[15:1] | out | clk_logic | codes to the analog IP |
+| oe[8:1] | out | clk_logic, cleared from clk_hk | output enables to the analog IP |
+| locked | out | clk_logic, cleared from clk_hk | lock status |
 
-At ss a 2 GHz clock no longer passes the line at the upper coarse codes, where a stage's delay nears half the period, so the bench measures those codes at 1 GHz and the top code at 0.5 GHz. The fine steps over the whole range are drawn by `make tuning`, which the sign-off run does not make.
+## Start-up
 
-| Detector and sampler | tt | ss | ff |
+With every register at its reset value the loop starts by itself when rst_n rises, and it opens the outputs once it has locked. No software is needed. The diagram below is a trace of the RTL in Icarus closed around the model at 2.0 GHz, with the typical line table that the model bench measured on transistors at tt_0v70_25c (the parameter set of the logic bench), from `make timing` at commit 9270097.
+
+![Start-up at 2.0 GHz](plots/startup_timing.png)
+
+| Phase | Logic cycles | ns at 2.0 GHz | What happens |
 |---|---|---|---|
-| detector offset (ps) | 0.009 | 0.008 | 0.009 |
-| wrong, missing or double decisions from ±0.1 ps to ±T/2 | 0 | 0 | 0 |
-| detector power (mW) | 0.017 | 0.015 | 0.019 |
-| sampler offset, rising tap (ps) | −0.53 | −0.73 | −0.24 |
-| sampler offset, falling tap (ps) | 12.61 | 16.67 | 9.39 |
-| snapshot errors at T, 2T and 3T | 0 | 0 | 0 |
+| Reset held | 37 | 74 | set by the testbench; every enable is low and the codes go to minimum delay once four clk_logic edges have passed with the gates closed |
+| Reset release | 2 | 4 | the reset synchroniser of the clk_logic domain |
+| Minimum delay | 8 | 16 | coarse 0 and fine 0; the snapshot at band 0 is checked for an input too fast |
+| Band search | 48 | 96 | binary search of coarse bits 5 to 0 at fine 0, eight cycles a band |
+| Tracking | 32 | 64 | from two bands below the first band that is too long, at fine 64, until lock |
+| Lock to outputs enabled | 1 | 2 | the outputs open one cycle after the lock flag |
+| Reset release to outputs enabled | 91 | 182 | |
 
-The band search reads a rising tap, so the falling-tap offset only eats into the T/8 margin of the lock pattern (doc/failures/sampler-falling-offset.md).
+Lock needs 32 cycles in a row with abs(a2) at or below 3/8 and taps 2, 3, 5 and 6 reading 0, 0, 1 and 1, so tracking always takes at least 32 cycles. On this table the step back lands within a code of the lock point, which is the shortest case. When the fine code has further to go tracking takes longer, and on the line tables of the sign-off run the model bench measured 0.418 to 0.436 µs from reset to lock at the three corners. STATUS.locked and STATUS.outputs_open read 1 from 113 ns after the lock pin, because the status crosses into clk_hk through the register handshake (60 to 120 ns).
 
-| Output buffer, divider, reset | tt | ss | ff |
-|---|---|---|---|
-| out rising delay (ps) | 26.5 | 35.2 | 20.6 |
-| output duty at 2.0 GHz (%) | 52.2 | 53.2 | 51.5 |
-| narrowest gated output pulse (% of T) | 47.8 | 46.8 | 48.5 |
-| power of one buffer into 10 fF (µW) | 40.8 | 36.6 | 46.4 |
-| divider divides 1.5 and 2.6 GHz, extra edges over 1 µs stops | yes, 0 | yes, 0 | yes, 0 |
-| power-on reset release after 90% supply (ns) | 69.5 | 95.6 | 47.0 |
+The search looks for a 1 followed by a 0 toward tap 8 in the snapshot. That is the previous rising input edge inside the line, so the line is longer than one period whatever the duty cycle. The first decision of tracking is dropped. A preset at 2T shows at once, because tap 3 then reads 1, and after four such snapshots in a row the sequencer searches from minimum delay and ignores the preset until the next reset or restart.
 
-| Closed loop (loop bench) | tt | ss | ff |
-|---|---|---|---|
-| settling run lock time from 30 ps off (ns) | 310 | 302 | 270 |
-| settling run dither (codes peak to peak) | 1 | 1 | 1 |
-| static phase error (ps) | 0.122 | 0.032 | 0.046 |
-| decisions in lock, and in the 16 logic cycles after the 30 ps period step | 17 of 17, 64 of 64 | 17 of 17, 64 of 64 | 17 of 17, 64 of 64 |
-| latency, reference edge to applied code (logic cycles) | 1.79 | 1.80 | 1.79 |
-| step_error_pct, model against transistors (%) | 3.62 | 11.51 | 3.36 |
-| power of the analog IP in lock (mW) | 0.680 | 0.527 | 0.918 |
-| CPU of the transistor run a reference cycle on a loaded machine (s) | 16.1 | 16.3 | 17.2 |
+## Registers
 
-| Mismatch (mismatch bench, tt, 30 seeds) | Figure | Budget |
-|---|---|---|
-| worst adjacent spacing error at ph1 to ph8 (ps) | 7.17 | 4 (the specification's) |
-| stage delay sigma (ps) | 2.80 | 0.7 |
-| detector offset sigma (ps) | 0.88 | 0.35 |
-| worst static phase error over the seeds (ps) | 2.59 | 3 |
-| output buffer delay sigma at vddl 0.602 V, outbuf bench, 20 seeds (ps) | 0.609 | 0.45 |
-
-| Loop behaviour (model bench, model around the RTL) | tt | ss | ff |
-|---|---|---|---|
-| lock from reset at 2.0 GHz (µs) | 0.424 | 0.436 | 0.418 |
-| relock after a 1 µs loss, from the return (ns) | 178 | 186 | 184 |
-| harmonic locks over every preset code | 0 | 0 | 0 |
-| cycles with the outputs gated during the drift case | 0 | 0 | 0 |
-| tap 8 excursion across a carry (ps) | 15.3 | 24.4 | 8.8 |
-
-## Known limits
-
-The adjacent-tap spacing error over mismatch is 7.17 ps against the specification's 4 ps, set by the stage's own delay sigma. The tap 8 excursion across a carry is 8.8 to 24.4 ps in the model against 3 ps, because the coarse bank acts at once while the fine move waits for vddl. The output-pulse and jitter benches, the logic's OpenROAD flow, the doubled-wire report and the start-up timing diagram are not built yet. signoff/pending lists each of these with its figure.
-
-## Registers and modes
-
-The loop runs on clk_logic and the registers on clk_hk. One toggle handshake carries the whole configuration into clk_logic and brings the status back, so a write takes effect and a status change shows up about three clk_hk cycles (60 ns) later. With every register at its reset value the loop starts by itself when rst_n rises and opens the outputs once it has locked, and no software is needed.
-
-The registers are 32 bits wide on an APB port with no wait states. Bits that are not listed read 0, and an access to any other address, or to an address that is not word aligned, reads 0 and returns pslverr.
+The registers are 32 bits wide on an APB port on clk_hk with no wait states. Bits that are not listed read 0. An access to any other address, or to an address that is not word aligned, reads 0 and returns pslverr. The map was checked against rtl/cacsam_regs.sv and against the logic bench's register cases.
 
 | Address | Name | Field | Access | Reset | Meaning |
 |---|---|---|---|---|---|
@@ -142,7 +114,7 @@ The registers are 32 bits wide on an APB port with no wait states. Bits that are
 | 0x14 | STATUS | [0] locked | RO | 0 | lock, 0 while the reference is lost |
 | | | [1] reference_lost | RO | 0 | no clk_logic seen by the reference monitor |
 | | | [2] too_fast, [3] too_slow | RO | 0 | the search found the input out of the line's range |
-| | | [4] outputs_open | RO | 0 | at least one output enable is high |
+| | | [4] outputs_open | RO | 0 | at least one output enable is high, 0 while the reference is lost |
 | | | [11:8] state | RO | 0 | sequencer state, see below |
 | 0x18 | CODES | [5:0] coarse, [14:8] fine | RO | 0, 0 | codes as applied to the line |
 | 0x1C | EVENTS | [0] lock_lost | RW1C | 0 | lock dropped for any reason |
@@ -152,15 +124,9 @@ The registers are 32 bits wide on an APB port with no wait states. Bits that are
 | | | [4] lock_timeout | RW1C | 0 | tracking found no lock within 1024 cycles |
 | | | [5] too_fast, [6] too_slow | RW1C | 0 | the search ended out of range |
 
-STATUS, CODES and the events from clk_logic show what last crossed the handshake. While the reference is lost they keep the values from before the loss, and STATUS masks locked and outputs_open.
+One toggle handshake carries the whole configuration into clk_logic and brings the status back. A write takes effect about three clk_hk cycles (60 ns) later, and a status change shows up 60 to 120 ns after it happens. STATUS, CODES and the events from clk_logic show what last crossed the handshake. While the reference is lost they keep the values from before the loss, and STATUS masks locked and outputs_open. A new event wins over a clear of the same bit in the same cycle.
 
-### Start-up
-
-A reset or a restart first drops every output enable. The codes stay where they are for four logic cycles, until every output gate has closed, and then move to minimum delay (coarse 0, fine 0). The search then checks band 0 and runs a binary search over the coarse band with the fine code at 0, waiting eight cycles at each band for the snapshot to follow. It looks for a 1 followed by a 0 toward tap 8, which is the previous rising input edge inside the line, so the line is longer than one period whatever the duty cycle. From the first band that is too long, the sequencer steps back two bands, sets the fine code to 64 and hands it to the loop filter. The first decision of tracking is dropped. Lock is declared after 32 cycles in a row with abs(a2) at or below 3/8 and taps 2, 3, 5 and 6 reading 0, 0, 1 and 1, and the outputs open one cycle later.
-
-For example, with a line of 300 ps plus 5 ps a band and 0.3 ps a fine code at 2.0 GHz, the search ends 57 logic cycles after the reset at band 39 and fine 64, and the mirror of the logic locks 163 cycles (326 ns) after the reset at band 39 and fine 16 or 17. A preset at 2T shows at once, because tap 3 then reads 1. After four such snapshots in a row the sequencer searches from minimum delay and ignores the preset until the next reset or restart.
-
-| Code | State | Outputs | What it does |
+| State | Name | Outputs | What it does |
 |---|---|---|---|
 | 0 | close | gated | waits four cycles with every enable low, then loads the codes of the next state |
 | 1 | search | gated | band 0, then the binary search at fine 0 |
@@ -173,19 +139,19 @@ For example, with a line of 300 ps plus 5 ps a band and 0.3 ps a fine code at 2.
 | 8 | lost | gated | reference lost, codes held |
 | 9 | disabled | gated | enable is 0, codes at minimum delay |
 
-An input found too fast or too slow is searched again every 1024 cycles, since it may come from a PLL that had not settled. Tracking restarts from minimum delay on a wrong pattern (four snapshots in a row, because a sampler near its flip point can misread one bit), on a fine code held at 0 with coarse 0 or at 127 with coarse 63 for 64 cycles, and on no lock within 1024 cycles.
+## Modes
 
-### Carry
+Normal operation is the start-up above followed by tracking. An input found too fast or too slow is searched again every 1024 cycles, since it may come from a PLL that had not settled. Tracking restarts from minimum delay on a wrong pattern (four snapshots in a row, because a sampler near its flip point can misread one bit), on a fine code held at 0 with coarse 0 or at 127 with coarse 63 for 64 cycles, and on no lock within 1024 cycles. Each of these sets its bit in EVENTS.
 
-While tracking, a fine code within 8 codes of either end for 32 cycles in a row moves the coarse code one band that way and the fine code back. The first move is 16 codes after a step up and 64 after a step down. On the line tables that the model bench measured at the three corners, the right moves at 2.0 GHz are 9 to 38 codes up and 54 to 78 down, so the first step up at ss can be 20 codes short. After each carry the logic reads the fine code at the carry and 64 and 128 cycles later, and keeps the move that would have landed on the settled code, with the change over the second 64 cycles taken as drift. For example, a line of 5 ps a band and 0.3 ps a fine code drifting by 10 ps/µs learns 18 codes against the right 16.7 (mirror of the logic). The learned move is only as good as the settling after the last carry and a drift that stays steady for 128 cycles, and the fine curve differs from band to band, so the logic itself puts no bound on the tap 8 excursion across a carry. Even an exact move leaves a step for about a nanosecond while vddl settles, because the bank acts at once.
-
-### Modes
-
-Hold freezes both codes and opens the outputs. It acts only in tracking, so a hold set during the search takes effect when tracking starts. Bypass applies the MANUAL codes. A change of the fine code is slewed one code a logic cycle with the outputs open, while a change of the coarse code closes the outputs, moves both codes four cycles later and opens the outputs again on the next cycle. Leaving bypass restarts the loop. With preset_enable, a reset, a restart or a return to enable tracks from the PRESET codes instead of searching. Apart from a carry, every coarse change happens with the outputs gated.
-
-### Loss of reference
-
-The reference monitor on clk_hk sends a request into clk_logic and waits for its echo. No echo within three clk_hk cycles means the reference is lost, and the outputs and the lock pin are gated from clk_hk at once, since clk_logic has stopped. The return counts after two answered requests. In tracking the loop then resumes from the held codes with the first decision dropped, and the outputs open after a new lock. In hold and bypass the codes are kept and the outputs open on the return. Without a reference the codes cannot move, so a reset during a loss moves them to minimum delay four cycles after the reference returns, before any output can open.
+| Mode | Sequence |
+|---|---|
+| Hold | Write CONTROL = 0x03. In tracking the sequencer goes to hold at the next cycle, freezes both codes and keeps the outputs open. A hold written during the search takes effect when tracking starts, and the outputs then open without lock. Writing CONTROL = 0x01 returns to tracking. |
+| Bypass | Write MANUAL, then CONTROL = 0x05. If the manual coarse code equals the current one the sequencer goes straight to bypass and slews the fine code one code a logic cycle with the outputs open. Otherwise it closes the outputs, moves both codes four cycles later and opens the outputs on the next cycle. A later coarse change in MANUAL repeats that, and a fine change is slewed. Writing CONTROL = 0x01 leaves bypass and restarts the loop. |
+| Preset | Write PRESET, then CONTROL = 0x19 (enable, preset_enable and restart). The outputs close, and four cycles later tracking starts from the preset codes with no search. A return to enable does the same while preset_enable is set. A reset clears the registers, so the loop then searches. |
+| Output enables | Write OUTPUT_ENABLE. Whenever the sequencer opens the outputs, oe[8:1] takes the mask, so a change reaches the buffers one logic cycle after it crosses the handshake. Each buffer latches its enable on its own tap while the tap is low, so a change never cuts a pulse. |
+| Reference loss | The reference monitor on clk_hk sends a request into clk_logic and waits for its echo. No echo within three clk_hk cycles means the reference is lost, and oe and locked are cleared from clk_hk at once, since clk_logic has stopped. STATUS.reference_lost and EVENTS.reference_lost are set. The return counts after two answered requests. In tracking the loop then resumes from the held codes with the first decision dropped, and the outputs open after a new lock. In hold and bypass the codes are kept and the outputs open on the return. |
+| Reset | rst_n low clears every output enable at once. The codes have no reset and move to minimum delay four clk_logic edges later, when every output gate has closed. Without a reference the codes cannot move, so a reset during a loss moves them four cycles after the reference returns, before any output can open. Writing CONTROL.restart gates the outputs and starts again from the close state, and keeps the registers. |
+| Disable | CONTROL = 0x00 closes the outputs and, four cycles later, parks the codes at minimum delay. Setting enable again starts as after a reset. |
 
 The RTL test of the loss (`pytest tests/test_logic_mirror.py`, Icarus, with a straight line of 300 ps plus 5 ps a band and 0.3 ps a fine code and 1 ps of random error) gives these figures. They are from the RTL alone, not from the model or the transistors.
 
@@ -194,3 +160,152 @@ The RTL test of the loss (`pytest tests/test_logic_mirror.py`, Icarus, with a st
 | outputs gated after clk_logic stops | 68 ns |
 | outputs open again after 1 µs of loss in tracking | 182 ns |
 | outputs open again after 1 µs of loss in hold | 128 ns |
+
+### Carry
+
+While tracking, a fine code within 8 codes of either end for 32 cycles in a row moves the coarse code one band that way and the fine code back. The first move is 16 codes after a step up and 64 after a step down. On the line tables that the model bench measured at the three corners, the right moves at 2.0 GHz are 9 to 38 codes up and 54 to 78 down, so the first step up at ss can be 20 codes short. After each carry the logic reads the fine code at the carry and 64 and 128 cycles later, and keeps the move that would have landed on the settled code, with the change over the second 64 cycles taken as drift. For example, a line of 5 ps a band and 0.3 ps a fine code drifting by 10 ps/µs learns 18 codes against the right 16.7 (mirror of the logic). The fine curve differs from band to band, so the logic itself puts no bound on the tap 8 excursion across a carry. Even an exact move leaves a step for about a nanosecond while vddl settles, because the bank acts at once.
+
+## Power by block
+
+The power bench (`make power`, benches/power.py) runs the whole IP on transistors in lock at tt_0v70_25c with each block on a supply source of its own. It had not been run when this page was written.
+
+## Results
+
+The figures below are those of the sign-off run on a clean clone at commit 71da770 (`signoff run signoff/cacsam.toml`, the CI script), with wires at their nominal load. A cell marked "not run yet" is a bench or a report that had not been run when this page was written. A line that gives a figure of one corner only names it.
+
+| Row | Limit | tt | ss | ff | Wires doubled | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| line_delay_min | ≤ 410 ps | 212.3 ps | 294.2 ps | 159.7 ps | not run yet | schematic | line |
+| line_delay_max | ≥ 610 ps | 1044 ps (input 1 GHz) | 1588 ps (input 0.5 GHz) | 687.2 ps | not run yet | schematic | line |
+| lock_typical | 1 | 1 | | | not run yet | settling run and transistor run | loop |
+| lock_every_corner | 1 | 1 | 1 | 1 | not run yet | settling run and transistor run | loop |
+| static_phase_error | ≤ 3 ps | 0.122 ps | 0.032 ps | 0.046 ps | not run yet | settling-run mean plus the transistor run's output skew | loop |
+| power | ≤ 3 mW | 0.680 mW | 0.527 mW | 0.918 mW | not run yet | schematic, analog IP without the logic | loop |
+| model_agreement | ≤ 20% | 3.62% | 11.51% | 3.36% | not run yet | schematic against the model, 30 ps period step | loop |
+| tap_spacing_error | ≤ 4 ps | 7.17 ps (missed) | | | not run yet | schematic, 30 seeds | mismatch |
+| min_output_pulse | ≥ 40% | not run yet | not run yet | not run yet | not run yet | schematic | glitch |
+| random_jitter | ≤ 0.6 ps | | not run yet | | not run yet | estimate from .noise and simulated sensitivities | jitter |
+| lock_time | ≤ 3 µs | 0.424 µs | 0.436 µs | 0.418 µs | not run yet | model around the RTL | model |
+| harmonic_locks | 0 | 0 | 0 | 0 | not run yet | model, every preset code on the logic's mirror | model |
+| relock_time | ≤ 300 ns | 178 ns | 186 ns | 184 ns | not run yet | model around the RTL | model |
+| code_dither_stretch (stretch) | ≤ 2 codes | 1 | 1 | 1 | not run yet | model around the RTL | model |
+| random_jitter_stretch (stretch) | ≤ 0.45 ps | | not run yet | | not run yet | estimate | jitter |
+| logic_bench | 0 | 0 failed cases | | | | RTL in Icarus around the model | logic |
+| logic_reset | 0 | 0 unknown outputs | | | | RTL in Icarus | reset |
+
+line_delay_max is measured with a slower input where a 2 GHz edge no longer passes the line at the top codes, because a stage's delay there nears half the period. Those two figures lie outside the loop's operating range of 1.8 to 2.2 GHz. The slack and routing rows of the logic's OpenROAD flow are not built yet.
+
+The closed loop on transistors costs about 16 CPU seconds a reference cycle, so the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the characterisation that the same bench run has just made, from preset codes about 30 ps from lock. The transistor run simulates the whole IP with the logic in ngspice's d_cosim, started at the lock point with the outputs open by its wrapper. After 17 reference cycles in lock, each with one decision, the input period steps by 30 ps and the run goes on for 16 logic cycles. The first correction had the right sign at every corner. The window starts at the loop's lowest gain, so it removes almost none of the step (−0.3, −1.5 and 0.2% on transistors, 1.6, 3.3 and 1.1% in the model), and model_agreement does not yet test the slope of the recovery.
+
+### Block figures
+
+All from the block benches in the same sign-off run, on schematics at nominal wire load.
+
+| Line | tt | ss | ff |
+|---|---|---|---|
+| largest coarse step (ps) | 15.04 | 20.8 | 8.42 |
+| lock band at 2.0 GHz, and its coarse step (ps) | 22, 12.36 | 9, 20.73 | 44, 7.64 |
+| lock fine code at 2.0 GHz | 83 | 95 | 77 |
+| fine range at the lock band (ps, coarse steps) | 51.7, 4.18 | 60.3, 2.91 | 36.2, 4.74 |
+| delay sensitivity at the lock codes (ps/mV of vdd, ps/°C) | −0.79, 0.58 | −0.94, 0.46 | −0.60, 0.72 |
+| line power at the lock codes (mW) | 0.294 | 0.168 | 0.492 |
+
+| Detector and sampler | tt | ss | ff |
+|---|---|---|---|
+| detector offset (ps) | 0.009 | 0.008 | 0.009 |
+| wrong, missing or double decisions from ±0.1 ps to ±T/2 | 0 | 0 | 0 |
+| detector power (mW) | 0.017 | 0.015 | 0.019 |
+| sampler offset, rising tap (ps) | −0.53 | −0.73 | −0.24 |
+| sampler offset, falling tap (ps) | 12.61 | 16.67 | 9.39 |
+| snapshot errors at T, 2T and 3T | 0 | 0 | 0 |
+
+The band search reads a rising tap, so the falling-tap offset only eats into the T/8 margin of the lock pattern (failure note "Sampler reads a falling tap late").
+
+| Output buffer, divider, reset | tt | ss | ff |
+|---|---|---|---|
+| out rising delay (ps) | 26.5 | 35.2 | 20.6 |
+| output duty at 2.0 GHz (%) | 52.2 | 53.2 | 51.5 |
+| narrowest gated output pulse (% of T) | 47.8 | 46.8 | 48.5 |
+| power of one buffer into 10 fF (µW) | 40.8 | 36.6 | 46.4 |
+| divider divides 1.5 and 2.6 GHz, extra edges over 1 µs stops | yes, 0 | yes, 0 | yes, 0 |
+| power-on reset release after 90% supply (ns) | 69.5 | 95.6 | 47.0 |
+
+| Closed loop (loop bench) | tt | ss | ff |
+|---|---|---|---|
+| settling run lock time from 30 ps off (ns) | 310 | 302 | 270 |
+| decisions in lock, and in the 16 logic cycles after the period step | 17 of 17, 64 of 64 | 17 of 17, 64 of 64 | 17 of 17, 64 of 64 |
+| latency, reference edge to applied code (logic cycles) | 1.79 | 1.80 | 1.79 |
+
+| Mismatch (tt, schematic) | Figure | Budget |
+|---|---|---|
+| worst adjacent spacing error at ph1 to ph8, mismatch bench, 30 seeds (ps) | 7.17 | 4 (the specification's) |
+| stage delay sigma, mismatch bench (ps) | 2.80 | 0.7 |
+| detector offset sigma, mismatch bench (ps) | 0.88 | 0.35 |
+| worst static phase error over the seeds, mismatch bench (ps) | 2.59 | 3 |
+| output buffer delay sigma at vddl 0.602 V, outbuf bench, 20 seeds (ps) | 0.609 | 0.45 |
+
+| Loop behaviour (model bench, model around the RTL) | tt | ss | ff |
+|---|---|---|---|
+| cycles with the outputs gated during the drift case | 0 | 0 | 0 |
+| tap 8 excursion across a carry (ps) | 15.3 | 24.4 | 8.8 |
+
+## Plots
+
+doc/plots/README.md names the generator of every plot. The start-up diagram is in the section on start-up.
+
+The tuning curves (`make tuning`), the lock transient and the step response (`make loop`) are being drawn again on the current output buffer. The phase noise by source (doc/plots/phase_noise_by_source.png, drawn by `make jitter`) had not been run when this page was written.
+
+## The Python model
+
+The model steps the loop once a logic cycle, four reference cycles at a time. The line is a table of measured delay per code, the detector is a sign with an offset, and the sampler reads the taps of an even line at the ref edge. The supply and temperature scale every delay through the line's sensitivity at the lock codes. The logic is the RTL itself in Icarus under cocotb, or its bit-exact Python mirror (model/cacsam_logic.py) for sweeps such as every preset code. model/README.md gives the equations. In every sign-off run the model bench measures the line table, the offsets and the sensitivity afresh on transistors at each corner, and tests/cases/logic_bench_parameters.json keeps one such set a corner for runs outside sign-off.
+
+The model runs on its own with Icarus Verilog and the pinned Python packages (numpy, scipy, cocotb):
+
+```
+python3 model/run_model.py                                          # typical set at 2.0 GHz
+python3 model/run_model.py --set slow --period-ps 556 --duty 0.45   # slow set at 1.8 GHz
+python3 model/run_model.py --table my_line.csv --offset-ps 0.5      # own line table and offset
+```
+
+| Input | Option | Default |
+|---|---|---|
+| Parameter set: line table, detector and sampler offsets, sensitivity, drift | --parameters, --set | tests/cases/logic_bench_parameters.json, typical |
+| Line table, a CSV with the columns coarse, fine and delay_ps (tap 0 to tap 8) | --table | the set's |
+| Detector offset, fb minus ref at the flip (ps) | --offset-ps | the set's |
+| Input period (ps) and duty cycle | --period-ps, --duty | 500, 0.5 |
+| Length of the reference loss (µs) | --loss-us | 1 |
+| Drift: supply move down and back, 20 µs each way (mV), and temperature move over the 40 µs (°C) | --drift-mv, --drift-c | the set's, −35 mV and +40 °C for typical |
+
+A table may hold only some codes. The model fills the rest from the bands measured over the whole fine range, and it needs at least one such band and fine 0 at two coarse codes or more. The run starts from reset, locks, holds lock for 1 µs, loses the reference, relocks, holds for 1 µs again and then runs the drift. A lock or a relock that does not come within 3 µs prints none and ends the run.
+
+| Figure | Meaning |
+|---|---|
+| lock_time_us | reset release to lock with every output open |
+| lock_held, relock_held | 1 when lock and every output stayed on for the 1 µs after it |
+| dither_codes_pp | fine code at the line in lock, peak to peak |
+| mean_error_ps | mean phase error at the detector in lock, positive when tap 8 is late |
+| relock_ns | reference return to lock with every output open |
+| drift_gated_cycles | logic cycles with any output gated during the drift |
+| drift_carries_up, drift_carries_down | carries into the coarse code during the drift |
+| carry_excursion_ps | largest tap 8 excursion across those carries |
+
+For example, the first command above at commit 67702b6 printed (model, typical line table):
+
+```
+* cacsam_logic (RTL) in Icarus around the model: line table of benches/model.py --corner tt_0v70_25c, characterisation on transistors (schematic), detector offset 0.00779 ps, period 500 ps, duty 0.5
+* lock from reset and 1 us held, 1 us without reference and the relock, then the supply -35 mV and back over 40 us with the temperature +40 C
+lock_time_us = 0.182
+lock_held = 1
+dither_codes_pp = 1
+mean_error_ps = -0.07929
+relock_ns = 180
+relock_held = 1
+drift_gated_cycles = 0
+drift_carries_up = 0
+drift_carries_down = 3
+carry_excursion_ps = 13.16
+```
+
+## Known limits
+
+The adjacent-tap spacing error over mismatch is 7.17 ps against the specification's 4 ps, set by the stage's own delay sigma. The tap 8 excursion across a carry is 8.8 to 24.4 ps in the model against 3 ps, because the coarse bank acts at once while the fine move waits for vddl. The output-pulse and jitter benches, the logic's OpenROAD flow and the doubled-wire report had not been run when this page was written. signoff/pending lists each open item with its figure.

@@ -2,6 +2,8 @@
 
 The model steps the loop once a logic cycle, four reference cycles at a time. The line is a table of measured delay per code, the detector is a sign with an offset, and the sampler reads the taps of an even line at the ref edge. The logic is either the RTL in Icarus under cocotb (tb/closed_loop.py) or its bit-exact Python mirror (model/cacsam_logic.py), and both see the same plant.
 
+To run the model on its own, `python3 model/run_model.py --help` lists the inputs (line table, detector offset, period, duty cycle, drift and reference loss). The datasheet's section on the Python model describes them and what the run prints.
+
 ## Plant
 
 For applied codes (coarse, fine) the line delay is
