@@ -53,7 +53,7 @@ The analog IP, cacsam_analog, has these pins. Every logic level swings from vss 
 | clk_inp, clk_inn | in | stage 0 of the line and 2 fF of wire each; the benches drive them from a kit INVx2_ASAP7_75t_R with 15 ps input edges | complementary input clock from the chip PLL |
 | ph1 … ph8 | out | 10 fF each | phases to the ADC, held low while gated |
 | vdd, vss | supply | | 0.7 V ±5% |
-| rst_n_in | in | gate of the reset block | chip reset, active low, asynchronous |
+| rst_n_in | in | one 1-fin inverter in the reset block | chip reset, active low, asynchronous |
 | c0 … c5 | in | coarse bank switches in ten stages, 1 fF of wire each | coarse code from the logic |
 | m1 … m7, u1 … u15 | in | header gates, 1 fF of wire each | header thermometer lines, high turns a segment off |
 | oe1 … oe8 | in | enable latch of one output buffer, 1 fF of wire each | output enables from the logic |
@@ -92,7 +92,7 @@ With every register at its reset value the loop starts by itself when rst_n rise
 | Lock to outputs enabled | 1 | 2 | the outputs open one cycle after the lock flag |
 | Reset release to outputs enabled | 91 | 182 | |
 
-Lock needs 32 cycles in a row with abs(a2) at or below 3/8 and taps 2, 3, 5 and 6 reading 0, 0, 1 and 1, so tracking always takes at least 32 cycles. On this table the step back lands within a code of the lock point, which is the shortest case. When the fine code has further to go tracking takes longer, and on the line tables of the sign-off run the model bench measured 0.418 to 0.436 µs from reset to lock at the three corners. STATUS.locked and STATUS.outputs_open read 1 from 113 ns after the lock pin, because the status crosses into clk_hk through the register handshake (60 to 120 ns).
+Lock needs 32 cycles in a row with abs(a2) at or below 3/8 and taps 2, 3, 5 and 6 reading 0, 0, 1 and 1, so tracking always takes at least 32 cycles. On this table the step back lands within a code of the lock point, which is the shortest case. When the fine code has further to go tracking takes longer, and on the line tables of the sign-off run the model bench measured 0.418 to 0.436 µs from reset to lock at the three corners. STATUS.locked and STATUS.outputs_open read 1 from 113 ns after the lock pin, because the status crosses into clk_hk through the register handshake.
 
 The search looks for a 1 followed by a 0 toward tap 8 in the snapshot. That is the previous rising input edge inside the line, so the line is longer than one period whatever the duty cycle. The first decision of tracking is dropped. A preset at 2T shows at once, because tap 3 then reads 1, and after four such snapshots in a row the sequencer searches from minimum delay and ignores the preset until the next reset or restart.
 
@@ -107,7 +107,7 @@ The registers are 32 bits wide on an APB port on clk_hk with no wait states. Bit
 | | | [1] hold | RW | 0 | freezes both codes in tracking and opens the outputs |
 | | | [2] bypass | RW | 0 | applies the MANUAL codes |
 | | | [3] preset_enable | RW | 0 | a start or restart tracks from the PRESET codes instead of searching |
-| | | [4] restart | W1 | 0 | writing 1 gates the outputs and starts again as after a reset, reads 0 |
+| | | [4] restart | W1 | 0 | writing 1 gates the outputs and starts the sequencer again, reads 0 |
 | 0x08 | MANUAL | [5:0] coarse, [14:8] fine | RW | 0, 0 | codes for bypass |
 | 0x0C | PRESET | [5:0] coarse, [14:8] fine | RW | 0, 64 | codes for preset_enable |
 | 0x10 | OUTPUT_ENABLE | [7:0] | RW | 0xFF | bit k − 1 enables phk whenever the sequencer opens the outputs |
