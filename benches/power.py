@@ -123,8 +123,8 @@ def run(setup, coarse, fine):
 
 
 def analyse(path, vdd, start_ps=loop.STARTUP_PS):
-    """Mean power of each block over whole reference cycles after the start-up, the phase error at
-    the detector and the outputs that toggle."""
+    """Mean power of each block (W) over whole reference cycles after the start-up, the mean phase
+    error at the detector (ps, positive when tap 8 is early) and the outputs that toggle."""
     names = ["time", "v(xana.tap0)", "v(xana.tap8)"] + [f"v(ph{k})" for k in range(1, 9)]
     names += [f"i({supply(block)})" for block in BLOCKS]
     data = lm.read_wrdata(path, *names)
@@ -137,7 +137,7 @@ def analyse(path, vdd, start_ps=loop.STARTUP_PS):
     times, errors = lm.phase_errors(fb[fb > ref[0]], ref, loop.PERIOD_PS * 1e-12)
     _, kept = lm.window(times, errors, first, last)
     toggling = lm.toggling_outputs(t, [data[f"v(ph{k})"] for k in range(1, 9)], vdd / 2, start, cycles)
-    return power, float(kept.mean()), cycles, toggling
+    return power, 1e12 * float(kept.mean()), cycles, toggling
 
 
 def main(argv=None):
@@ -172,15 +172,15 @@ def main(argv=None):
     print(f"*   the run's netlist is a copy of cacsam_analog ({SPLIT_NAME} in the run folder) with each block's")
     print("*   vdd pin on a supply source of its own")
     for block in BLOCKS:
-        print(f"*   {BLOCK_TITLES[block]:<42}{1e3 * power[block]:8.4f} mW")
-    print(f"*   sum{'':<39}{1e3 * total:8.4f} mW, against the loop bench's power_mw of {LOOP_POWER_MW} mW at tt")
+        print(f"*   {BLOCK_TITLES[block]:<42}{1e3 * power[block]:9.5f} mW")
+    print(f"*   sum{'':<39}{1e3 * total:9.5f} mW, against the loop bench's power_mw of {LOOP_POWER_MW:.3f} mW at tt")
     print("*   (sign-off run at 71da770, one vdd for the whole IP)")
     difference = 100 * (1e3 * total - LOOP_POWER_MW) / LOOP_POWER_MW
     figures = [(f"power_{block}_mw", 1e3 * power[block]) for block in BLOCKS]
     figures += [("power_sum_mw", 1e3 * total), ("loop_bench_power_mw", LOOP_POWER_MW),
                 ("sum_against_loop_bench_pct", difference),
                 (f"sum_agrees_within_{AGREEMENT_PCT:g}pct", int(abs(difference) <= AGREEMENT_PCT)),
-                ("phase_error_ps", error), ("ref_cycles", cycles), ("outputs_toggling", toggling),
+                ("tap8_error_ps", error), ("ref_cycles", cycles), ("outputs_toggling", toggling),
                 ("characterise_cpu_minutes", characterise_minutes), ("tran_cpu_minutes", tran_minutes)]
     for name, value in figures:
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

@@ -119,7 +119,7 @@ def test_power_by_block_known_answer(tmp_path):
     found, error, cycles, toggling = power.analyse(path, VDD, start_ps=3000)
     for block, watt in WATTS.items():
         assert found[block] == pytest.approx(watt, rel=0.01), block
-    assert error == pytest.approx(1e-12, abs=0.05e-12)
+    assert error == pytest.approx(1.0, abs=0.05)
     assert cycles == 9 and toggling == 8
 
 
@@ -130,7 +130,7 @@ def test_blocks_are_kept_apart_and_late_fb_reads_negative(tmp_path):
     found, error, _, _ = power.analyse(path, VDD, start_ps=3000)
     assert found["line"] == pytest.approx(WATTS["outbuf"], rel=0.01)
     assert found["outbuf"] == pytest.approx(WATTS["line"], rel=0.01)
-    assert error == pytest.approx(-2e-12, abs=0.05e-12)
+    assert error == pytest.approx(-2.0, abs=0.05)
 
 
 def test_garbled_or_short_run_fails(tmp_path):
