@@ -167,7 +167,19 @@ While tracking, a fine code within 8 codes of either end for 32 cycles in a row 
 
 ## Power by block
 
-The power bench (`make power`, benches/power.py) runs the whole IP on transistors in lock at tt_0v70_25c with each block on a supply source of its own. It had not been run when this page was written.
+The power bench (`make power`) runs the whole IP on transistors at tt_0v70_25c in lock at 2.0 GHz, with every output open into 10 fF and the logic in d_cosim as in the loop bench. The product netlist has one vdd, so the bench makes a copy of cacsam_analog in its run folder with each block's vdd pin on a net of its own, and it feeds each net from a supply source of its own. It starts from the lock point of its own line characterisation (coarse 22, from fine 90, 2 ps long of lock as in the loop bench) and averages over 9 reference cycles after 3 ns of start-up. The figures are from the schematic, in the run of benches/power.py at commit 77410ec on the blocks of 71da770, which took 8.1 CPU minutes on a loaded machine.
+
+| Block | Power (mW) | Budget (mW) |
+|---|---|---|
+| line and header | 0.294 | 1.2 |
+| output buffers, nine, with the tap dummies | 0.351 | 0.4 |
+| detector and retimer | 0.017 | 0.1 |
+| sampler | 0.014 | 0.1 |
+| divider | 0.004 | 0.05 |
+| bias and reset | below 0.001 | 0.02 |
+| sum | 0.680 | |
+
+The budgets are the architecture's. The sum agrees with the loop bench's power_mw at tt (0.680 mW in the sign-off run at 71da770, with the whole IP on one vdd) to 0.01%. Buffer 0 drives a 10 fF dummy like the eight outputs, so each buffer draws about 39 µW. Neither figure holds the logic, which the architecture budgets at 0.5 mW from the flow's power report. That flow is not built yet.
 
 ## Results
 
