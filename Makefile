@@ -4,7 +4,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler tuning crossings signoff signoff-wires2 clean
+.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler tuning timing power crossings signoff signoff-wires2 clean
 
 all: lint test
 
@@ -44,8 +44,16 @@ doc/plots/tuning_curves.png: $(TUNING_CORNERS:%=build/tuning/%/line_codes.csv) b
 build/tuning/%/line_codes.csv: benches/line.py blocks/cacsam_line.sp blocks/cacsam_stage.sp blocks/cacsam_header.sp blocks/cacsam_outbuf.sp | venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/line.py --tuning --corner $* --out build/tuning/$*
 
+# start-up timing diagram, the RTL in Icarus around the model at 2.0 GHz
+timing: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) tb/startup_trace.py --plot doc/plots/startup_timing.png
+
+# power of each block in lock at tt, whole IP on transistors, about 4 CPU minutes
+power: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/power.py --corner tt_0v70_25c
+
 # each block's shortest bench once at every crossing of the ranges, about 45 CPU minutes a crossing.
-# The runs are listed longest first, so make -j2 crossings keeps two cores busy to the end.
+# Runs are listed longest first, for make -j2.
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/crossings.toml)
 CROSSING_BENCHES := line detector sampler outbuf div4 bias
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/%/$(bench)/result.json))
