@@ -6,4 +6,5 @@ Fix, local to the bench: where the band run loses (63, 127), the bench measures 
 
 | Attempt | Run | Outcome |
 |---|---|---|
-| 1 | `python3 benches/crossings.py run ff_0v665_105c/line` at 9764b90 | bench failed at the band run, 12.0 minutes of wall time |
+| 1 | `python3 benches/crossings.py run ff_0v665_105c/line` at b5ae669 | bench failed at the band run, 12.0 minutes of wall time |
+| 2 | `python3 benches/crossings.py run ff_0v665_105c/line` at 869cc3c, with the fix | met every row: delay_max_ps 853 at 1 GHz, delay_min_ps 194.5, coarse_step_max_ps 11.21, 11.2 CPU minutes |
