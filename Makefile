@@ -4,7 +4,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler tuning signoff signoff-wires2 clean
+.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler glitch tuning signoff signoff-wires2 clean
 
 all: lint test
 
@@ -30,7 +30,7 @@ loop: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_transient.png \
 		--step-plot doc/plots/step_response.png
 
-line detector outbuf div4 bias sampler: venv
+line detector outbuf div4 bias sampler glitch: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/$@.py --corner $(CORNER)
 
 # tuning curves of the line at the three corners, about 10 CPU minutes a corner

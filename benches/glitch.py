@@ -20,21 +20,21 @@ steps land at different phases of the input. It stands for the logic's clock-to-
 Enable changes come from the sequencer (the gated coarse change, the reset) and from the
 housekeeping side (the loss), and each one reaches eight buffers whose taps are T/8 apart.
 
-What is not simulated here: the specification's reference loss lasts 1 us, and we simulate a
-stop of STOP_PS only, with clk_hk held by the wrapper so that the loss is found within it. Nothing
-moves in the IP once the loss is found except the divider's dynamic nodes, which the div4 bench
-holds through a 1 us stop. The relock after the return and the outputs opening again after it
-are not simulated, because they take 32 logic cycles of lock; the outputs opening on a clk_logic
-edge is covered by the modes run. The enable register's own writes are not simulated either,
-since they reach the buffers through the same sequencer flop as the gated coarse change.
+What is not simulated: the specification's reference loss lasts 1 us, and we simulate a stop of
+6 ns (STOP_PS), with clk_hk held by the wrapper so that the loss is found about 4 ns into it.
+Once the outputs are gated nothing moves in the IP but the divider's dynamic nodes, and the div4
+bench holds those through a 1 us stop. The relock after the return and the outputs opening after
+it take 32 logic cycles of lock and are not simulated. The outputs opening on a clk_logic edge is
+covered by the modes run. Writes to the enable register are not simulated either, because they
+reach the buffers through the same sequencer flop as the gated coarse change.
 """
 
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -52,7 +52,8 @@ PERIOD_PS = 500.0
 EDGE_PS = 15.0
 FIRST_EDGE_PS = 100.0
 HANDOVER_PS = 3000
-STEP_PS = 1.0
+STEP_PS = 3.0
+JOBS = 3
 EXCURSION_EDGES = 4
 LINE_FINE_CODES = (0, 64, 127)
 
@@ -79,8 +80,8 @@ class Run:
 
 
 RUNS = [
-    Run("reset", "up", 0, 3, limit_ps=30000.0),
     Run("modes", "down", 125, 1, limit_ps=70000.0),
+    Run("reset", "up", 0, 3, limit_ps=30000.0),
     Run("stop_high", "up", 250, 2, stop="high", limit_ps=30000.0),
     Run("stop_low", "down", 375, 2, stop="low", limit_ps=30000.0),
 ]
@@ -137,10 +138,13 @@ def carry_excursion(t, tap0, tap8, coarse_lines, vdd, start):
     change = first_change(t, coarse_lines, vdd, start)
     if change is None:
         raise outbuf.MeasureError("the coarse code never changes after the start")
+    # only the edges around the carry, because a later stop leaves tap 8 edges without a ref edge
+    stop = change + (EXCURSION_EDGES + 1) * PERIOD_PS * 1e-12
     ref = outbuf.crossings(t, tap0, vdd / 2)
     fb = outbuf.crossings(t, tap8, vdd / 2)
     try:
-        times, errors = lm.phase_errors(fb[fb > start], ref, PERIOD_PS * 1e-12)
+        times, errors = lm.phase_errors(fb[(fb > start) & (fb < stop)], ref[ref < stop + PERIOD_PS * 1e-12],
+                                        PERIOD_PS * 1e-12)
     except lm.MeasureError as error:
         raise outbuf.MeasureError(str(error)) from None
     before = errors[times < change]
@@ -261,7 +265,7 @@ def clock_pwl(edges, inverted):
     return "PWL(" + " ".join(points) + ")"
 
 
-def deck(setup, image, run, vdd):
+def deck(setup, image, run, vdd, step_ps):
     lines_in = ["clk_logic", "por_n", "early", "late"] + [f"snap{k}" for k in range(8, 0, -1)]
     lines_out = COARSE_LINES + CODE_LINES + [f"oe{k}" for k in range(8, 0, -1)] + ["locked", "rst_n_in", "done"]
     codes = " ".join([f"c{k}" for k in range(6)] + [f"m{k}" for k in range(1, 8)] + [f"u{k}" for k in range(1, 16)])
@@ -304,7 +308,7 @@ abridge_out [{' '.join('d_' + name for name in lines_out)}] [{' '.join(lines_out
 
 .ic v(xana.xbias.rc)={{vdd}}
 .options method=trap
-.tran {STEP_PS:g}p {run.limit_ps:g}p 0 {STEP_PS:g}p uic
+.tran {step_ps:g}p {run.limit_ps:g}p 0 {step_ps:g}p uic
 .save {vectors}
 
 .control
@@ -319,13 +323,15 @@ echo cacsam_run_complete
     return setup.deck(f"Cacsam glitch bench, run {run.name}, whole IP on transistors", body)
 
 
-def run_checked(setup, name, text, boot_end):
+def run_checked(setup, name, text, boot_end, largest):
     """cacsam_sim.run, letting through the shim's time reversals that change nothing.
 
     Icarus can't step back when ngspice rejects a step just after one of the wrapper's own timer
-    events. Before boot_end (s) nothing is measured and the analog is still settling, so any
-    reversal there passes. After it a reversal passes under a picosecond, as in the mismatch
-    bench. Any other error still fails.
+    events (a delayed code line, a clk_hk edge). Before boot_end (s) nothing is measured and the
+    analog is still settling, so any reversal there passes. After it a reversal passes when it is
+    no longer than largest (s), the run's largest step: it moves a wrapper event that much, and
+    those events are placed to tens of picoseconds while every figure comes from the waveforms.
+    Any other error still fails.
     """
     try:
         return cacsam_sim.run(setup, name, text)
@@ -334,18 +340,24 @@ def run_checked(setup, name, text, boot_end):
         bad = [line for line in log.split("\n") if cacsam_sim.ERROR.search(line)]
         reversals = [mismatch.REVERSAL.search(line) for line in bad]
         if (not bad or not all(reversals) or not re.search(rf"(?m)^{cacsam_sim.END_MARK}\s*$", log)
-                or any(float(m[1]) >= boot_end and float(m[1]) - float(m[2]) > 1e-12 for m in reversals)):
+                or any(float(m[1]) >= boot_end and float(m[1]) - float(m[2]) > largest for m in reversals)):
             raise
         return log
 
 
-def simulate(setup, run, preset_coarse, vdd):
+def simulate(setup, run, preset_coarse, vdd, step_ps):
+    """One run in its own folder. A run that stalls with a time step too small is made once
+    more with a step a fifth smaller, and fails if that stalls too."""
     image = compile_logic(setup, run, preset_coarse)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = run_checked(setup, f"glitch_{run.name}", deck(setup, image, run, vdd), HANDOVER_PS * 1e-12)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    return text, setup.folder / f"glitch_{run.name}.txt", seconds
+    name = f"glitch_{run.name}"
+    try:
+        text = run_checked(setup, name, deck(setup, image, run, vdd, step_ps), HANDOVER_PS * 1e-12, step_ps * 1e-12)
+    except cacsam_sim.SimError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        step_ps *= 0.8
+        text = run_checked(setup, name, deck(setup, image, run, vdd, step_ps), HANDOVER_PS * 1e-12, step_ps * 1e-12)
+    return text, setup.folder / f"{name}.txt", step_ps
 
 
 def analyse(run, text, path, vdd):
@@ -370,16 +382,25 @@ def analyse(run, text, path, vdd):
     return result
 
 
+def run_one(corner, folder, run, preset_coarse, vdd, step_ps):
+    """One run in a worker process of its own, so that its CPU time is that of its own children."""
+    before = cacsam_sim.cpu_minutes()
+    setup = cacsam_sim.setup(folder / run.name, corner, kit_cells=[KIT_INVERTER])
+    text, path, step_ps = simulate(setup, run, preset_coarse, vdd, step_ps)
+    result = analyse(run, text, path, vdd)
+    result["cpu_minutes"] = cacsam_sim.cpu_minutes() - before
+    result["step_ps"] = step_ps
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="tt_0v70_25c")
     parser.add_argument("--runs", help="comma-separated run names (default: all)")
-    parser.add_argument("--step", type=float, help="maximum time step in ps")
+    parser.add_argument("--step", type=float, default=STEP_PS, help="largest time step in ps")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="runs simulated at once")
     args = parser.parse_args(argv)
 
-    global STEP_PS
-    if args.step:
-        STEP_PS = args.step
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "glitch" / corner)
     setup = cacsam_sim.setup(folder, corner, kit_cells=[KIT_INVERTER])
@@ -393,14 +414,12 @@ def main(argv=None):
     chosen, step = presets(table.rows, table.bands[PERIOD_PS])
     characterise_minutes = cacsam_sim.cpu_minutes()
     print(f"* band {table.bands[PERIOD_PS]}, coarse step {step:.1f} ps; carries up from coarse {chosen['up']}, "
-          f"down from coarse {chosen['down']}; maximum step {STEP_PS:g} ps")
+          f"down from coarse {chosen['down']}; largest time step {args.step:g} ps")
 
-    results = []
-    for run in runs:
-        text, path, seconds = simulate(setup, run, chosen[run.ramp], vdd)
-        result = analyse(run, text, path, vdd)
-        result["cpu_minutes"] = seconds / 60
-        results.append(result)
+    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futures = [pool.submit(run_one, setup.corner, folder, run, chosen[run.ramp], vdd, args.step) for run in runs]
+        results = [future.result() for future in futures]
+    for run, result in zip(runs, results):
         details = ", ".join(f"{key} {value:.4g}" for key, value in result.items())
         print(f"* run {run.name}: carry {run.ramp} at a code delay of {run.code_delay_ps} ps; {details}")
 
@@ -411,7 +430,7 @@ def main(argv=None):
     figures += [(f"{run.name}_excursion_ps", result["excursion_ps"]) for run, result in zip(runs, results)]
     figures += [(f"{run.name}_cpu_minutes", result["cpu_minutes"]) for run, result in zip(runs, results)]
     figures += [("reset_lead_ns", result["reset_lead_ns"]) for result in results if "reset_lead_ns" in result]
-    figures += [("characterise_cpu_minutes", characterise_minutes), ("max_step_ps", STEP_PS)]
+    figures += [("characterise_cpu_minutes", characterise_minutes)]
     for name, value in figures:
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_minutes = {cacsam_sim.cpu_minutes():.2f}")

@@ -162,12 +162,12 @@ def failing_run(log_text):
 def test_shim_reversals_pass_in_the_boot_or_when_short(tmp_path, monkeypatch):
     end = glitch.cacsam_sim.END_MARK + "\n"
     boot = "Error: time reversal (7.08e-10->7.065e-10) in Icarus Shim VPI!\n"
-    short = "Error: time reversal (6e-09->5.9995e-09) in Icarus Shim VPI!\n"
-    long = "Error: time reversal (6e-09->5.99e-09) in Icarus Shim VPI!\n"
+    short = "Error: time reversal (6e-09->5.9985e-09) in Icarus Shim VPI!\n"
+    long = "Error: time reversal (6e-09->5.9965e-09) in Icarus Shim VPI!\n"
     for text in (boot + end, short + end, boot + short + end):
         monkeypatch.setattr(glitch.cacsam_sim, "run", failing_run(text))
-        assert glitch.cacsam_sim.END_MARK in glitch.run_checked(FakeSetup(tmp_path), "run", "", 3e-9)
+        assert glitch.cacsam_sim.END_MARK in glitch.run_checked(FakeSetup(tmp_path), "run", "", 3e-9, 2e-12)
     for text in (long + end, boot + "Error: singular matrix\n" + end, boot):
         monkeypatch.setattr(glitch.cacsam_sim, "run", failing_run(text))
         with pytest.raises(glitch.cacsam_sim.SimError):
-            glitch.run_checked(FakeSetup(tmp_path), "run", "", 3e-9)
+            glitch.run_checked(FakeSetup(tmp_path), "run", "", 3e-9, 2e-12)
