@@ -1,0 +1,20 @@
+# Glitch bench over its CPU budget
+
+The glitch bench simulates the whole analog IP with the logic in d_cosim, in four runs that each start from zero volts, boot the logic into lock and make a carry before their own events (see the bench's own description). The architecture planned 5 CPU minutes a corner for it and the bench was asked to stay under 8, because CI runs it at every corner and again under the output-gate fault.
+
+The first whole run at tt (`python3 benches/glitch.py --corner tt_0v70_25c --jobs 1 --step 3`, one run at a time on a machine shared with other jobs) took 32.4 CPU minutes and 46 minutes of wall time. The runs cover 111 ns of transient: 24 ns for the reset run, 46 ns for the modes run and 20.5 ns for each stop. The reset run alone took 6.9 CPU minutes, about 8 CPU seconds a reference cycle, and the line characterisation 1.7. At that rate the 8 minutes would buy about 25 ns of transient in all, less than the four start-ups and carries take before any other event.
+
+What was done to bring it down (the times in the table come from the wrapper in Icarus alone, with an ideal 500 MHz clk_logic):
+
+| Change | Effect |
+|---|---|
+| clk_hk held by the wrapper, with an edge as soon as the clk_logic side of both handshakes has answered | a register write crosses in about three logic cycles instead of the 60 ns of a 50 MHz clock |
+| hold written during the boot, to go out with the first clk_hk edge after the hand-over | the modes run 5 ns shorter |
+| clk_hk sped up once clk_logic has been still for 3 ns | the loss is found about 4 ns into a stop, so a stop of 6 ns serves instead of 20 ns |
+| the run ends on the wrapper's done line (`stop when` in the deck) | no transient past the last event |
+| the coarse change of the modes run sent one step before the slew ends | 3 ns |
+| 3 ps largest step instead of 1 ps | see below |
+
+The runs go to worker processes (three at a time by default), which brings the wall time near that of the modes run but leaves the CPU time as it is. The modes run is long because each register write needs three logic cycles to cross and the gated coarse change waits four more for every gate to close, and these are the logic's own timings.
+
+This is the first recorded attempt. The remaining choices are to drop cases from the CI run and keep them in a make target, or to take the CPU time as it is. Neither was made here, and the bench runs every case in CI.
