@@ -3,7 +3,9 @@
 // cacsam_logic as the glitch bench's d_cosim sees it. A boot on a clock of our own brings
 // the logic into lock with its outputs opened by the sequencer, and with the fine code
 // near one end so that a carry follows a few divider edges after the hand-over. A script
-// then drives the registers and the housekeeping clock for the run's events.
+// then drives the registers and the housekeeping clock for the run's events. The boot, the
+// held clk_hk, the code delays and the chip reset pin belong to this wrapper, for short
+// runs, and the logic itself has no such switch.
 module glitch_cosim #(
     parameter int unsigned PRESET_COARSE = 0,
     parameter int unsigned PRESET_FINE   = 64,
