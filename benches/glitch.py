@@ -52,6 +52,8 @@ PERIOD_PS = 500.0
 EDGE_PS = 15.0
 FIRST_EDGE_PS = 100.0
 HANDOVER_PS = 3000
+# Largest time step. Against a 0.8 ps run of the reset run at tt, the 280 pulse widths after the
+# hand-over moved by 0.05% of T at most, for a third of the CPU time.
 STEP_PS = 3.0
 JOBS = 3
 EXCURSION_EDGES = 4

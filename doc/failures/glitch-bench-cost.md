@@ -13,7 +13,9 @@ What was done to bring it down (the times in the table come from the wrapper in 
 | clk_hk sped up once clk_logic has been still for 3 ns | the loss is found about 4 ns into a stop, so a stop of 6 ns serves instead of 20 ns |
 | the run ends on the wrapper's done line (`stop when` in the deck) | no transient past the last event |
 | the coarse change of the modes run sent one step before the slew ends | 3 ns |
-| 3 ps largest step instead of 1 ps | see below |
+| 3 ps largest step instead of 1 ps | 6.9 CPU minutes for the reset run at tt against 21.9 at 0.8 ps |
+
+The step was compared on the reset run at tt (`python3 benches/glitch.py --corner tt_0v70_25c --runs reset --step 1`). The 1 ps run stalled with a time step too small at 3.1 ns and was made again at 0.8 ps, as the bench does. Over the 280 output pulses between the hand-over and the reset, the widths of the 3 ps run differ from those of the 0.8 ps run by 0.048% of T at most, against the 0.3% allowed. The narrowest pulse reads 47.33% at 3 ps and 47.36% at 0.8 ps, the carry excursion −2.845 and −2.829 ps, and the reset lead 9.304 and 9.302 ns.
 
 The runs go to worker processes (three at a time by default), which brings the wall time near that of the modes run but leaves the CPU time as it is. The modes run is long because each register write needs three logic cycles to cross and the gated coarse change waits four more for every gate to close, and these are the logic's own timings.
 
