@@ -2,7 +2,7 @@
 
 The glitch bench simulates the whole analog IP with the logic in d_cosim, in four runs that each start from zero volts, boot the logic into lock and make a carry before their own events (see the bench's own description). The architecture planned 5 CPU minutes a corner for it and the bench was asked to stay under 8, because CI runs it at every corner and again under the output-gate fault.
 
-The first whole run at tt (`python3 benches/glitch.py --corner tt_0v70_25c --jobs 1 --step 3`, one run at a time on a machine shared with other jobs) took 32.4 CPU minutes and 46 minutes of wall time. The runs cover 111 ns of transient: 24 ns for the reset run, 46 ns for the modes run and 20.5 ns for each stop. The reset run alone took 6.9 CPU minutes, about 8 CPU seconds a reference cycle, and the line characterisation 1.7. At that rate the 8 minutes would buy about 25 ns of transient in all, less than the four start-ups and carries take before any other event.
+The first whole run at tt (`python3 benches/glitch.py --corner tt_0v70_25c --jobs 1 --step 3`, one run at a time on a machine shared with other jobs) took 32.4 CPU minutes and 46 minutes of wall time. The runs cover 111 ns of transient: 24 ns for the reset run, 46 ns for the modes run and 20.5 ns for each stop. At ss the whole bench took 31.4 CPU minutes (6.7 for the reset run, 13.5 for the modes run, 5.0 and 4.7 for the stops). The reset run at tt alone took 6.9 CPU minutes, about 8 CPU seconds a reference cycle, and the line characterisation 1.7. At that rate the 8 minutes would buy about 25 ns of transient in all, less than the four start-ups and carries take before any other event.
 
 What was done to bring it down (the times in the table come from the wrapper in Icarus alone, with an ideal 500 MHz clk_logic):
 
