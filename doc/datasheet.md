@@ -265,7 +265,17 @@ The band search reads a rising tap, so the falling-tap offset only eats into the
 
 doc/plots/README.md names the generator of every plot. The start-up diagram is in the section on start-up.
 
-The tuning curves (`make tuning`), the lock transient and the step response (`make loop`) are being drawn again on the current output buffer. The phase noise by source (doc/plots/phase_noise_by_source.png, drawn by `make jitter`) had not been run when this page was written.
+The tuning curves (`make tuning`) were drawn before the current output buffer and are being drawn again.
+
+The lock transient and the step response come from one run of the loop bench at tt_0v70_25c (`make loop`, at commit 45794d3 on the blocks of 71da770, 32.9 CPU minutes on a loaded machine). It printed the same figures as the sign-off run (power_mw 0.680, phase_error_ps 0.122, step_error_pct 3.62). The upper panel of the lock transient is the settling run, the RTL around the behavioural line and detector fitted to that run's characterisation (model), from 30 ps off lock. The lower panel is the transistor run of the whole IP (schematic), started at the lock point 1.8 ps long with the outputs open.
+
+![Lock transient at tt](plots/lock_transient.png)
+
+The step response is the same transistor run through the 30 ps step of the input period, against the model's run of the same step from the same preset. The 16 logic cycles after the step start at the loop's lowest gain, so the code barely moves in that window.
+
+![Step response at tt](plots/step_response.png)
+
+The phase noise by source at the slow corner is drawn by `make jitter` into doc/plots/phase_noise_by_source.png, from the jitter estimate (.noise and simulated sensitivities). It had not been run when this page was written.
 
 ## The Python model
 
