@@ -4,7 +4,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler tuning timing power signoff signoff-wires2 clean
+.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler tuning timing power crossings signoff signoff-wires2 clean
 
 all: lint test
 
@@ -51,6 +51,22 @@ timing: venv
 # power of each block in lock at tt, whole IP on transistors, about 4 CPU minutes
 power: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/power.py --corner tt_0v70_25c
+
+# each block's shortest bench once at every crossing of the ranges, about 45 CPU minutes a crossing.
+# Runs are listed longest first, for make -j2.
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/crossings.toml)
+CROSSING_BENCHES := line detector sampler outbuf div4 bias
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/%/$(bench)/result.json))
+
+crossings: $(CROSSING_RUNS)
+	$(PYTHON) benches/crossings.py report $(CROSSINGS)
+
+# the buffer is judged at the lowest vddl of the tracked range that the line run found
+build/crossings/%/outbuf/result.json: build/crossings/%/line/result.json | venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/crossings.py run $*/outbuf
+
+build/crossings/%/result.json: | venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/crossings.py run $*
 
 signoff: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/cacsam.toml
