@@ -48,7 +48,7 @@ build/tuning/%/line_codes.csv: benches/line.py blocks/cacsam_line.sp blocks/cacs
 timing: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) tb/startup_trace.py --plot doc/plots/startup_timing.png
 
-# power of each block in lock at tt, whole IP on transistors, about 4 CPU minutes
+# power of each block in lock at tt, whole IP on transistors, about 8 CPU minutes
 power: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/power.py --corner tt_0v70_25c
 

@@ -27,6 +27,7 @@ LOCK_REF_CYCLES = 8
 LOCK_BAND_PS = 3.0
 
 # the loop bench's power_mw at tt in the sign-off run at 71da770, whole IP on one vdd
+LOOP_POWER_CORNER = "tt_0v70_25c"
 LOOP_POWER_MW = 0.680
 AGREEMENT_PCT = 5.0
 
@@ -173,14 +174,17 @@ def main(argv=None):
     print("*   vdd pin on a supply source of its own")
     for block in BLOCKS:
         print(f"*   {BLOCK_TITLES[block]:<42}{1e3 * power[block]:9.5f} mW")
-    print(f"*   sum{'':<39}{1e3 * total:9.5f} mW, against the loop bench's power_mw of {LOOP_POWER_MW:.3f} mW at tt")
-    print("*   (sign-off run at 71da770, one vdd for the whole IP)")
-    difference = 100 * (1e3 * total - LOOP_POWER_MW) / LOOP_POWER_MW
-    figures = [(f"power_{block}_mw", 1e3 * power[block]) for block in BLOCKS]
-    figures += [("power_sum_mw", 1e3 * total), ("loop_bench_power_mw", LOOP_POWER_MW),
-                ("sum_against_loop_bench_pct", difference),
-                (f"sum_agrees_within_{AGREEMENT_PCT:g}pct", int(abs(difference) <= AGREEMENT_PCT)),
-                ("tap8_error_ps", error), ("ref_cycles", cycles), ("outputs_toggling", toggling),
+    print(f"*   sum{'':<39}{1e3 * total:9.5f} mW")
+    figures = [(f"power_{block}_mw", 1e3 * power[block]) for block in BLOCKS] + [("power_sum_mw", 1e3 * total)]
+
+    # the loop bench's figure to compare with is known at tt alone
+    if setup.corner == LOOP_POWER_CORNER:
+        difference = 100 * (1e3 * total - LOOP_POWER_MW) / LOOP_POWER_MW
+        print(f"* the sum against the loop bench's power_mw of {LOOP_POWER_MW:.3f} mW at {LOOP_POWER_CORNER} (sign-off run")
+        print("*   at 71da770, one vdd for the whole IP)")
+        figures += [("loop_bench_power_mw", LOOP_POWER_MW), ("sum_against_loop_bench_pct", difference),
+                    (f"sum_agrees_within_{AGREEMENT_PCT:g}pct", int(abs(difference) <= AGREEMENT_PCT))]
+    figures += [("tap8_error_ps", error), ("ref_cycles", cycles), ("outputs_toggling", toggling),
                 ("characterise_cpu_minutes", characterise_minutes), ("tran_cpu_minutes", tran_minutes)]
     for name, value in figures:
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
