@@ -265,7 +265,9 @@ The band search reads a rising tap, so the falling-tap offset only eats into the
 
 doc/plots/README.md names the generator of every plot. The start-up diagram is in the section on start-up.
 
-The tuning curves (`make tuning`) were drawn before the current output buffer and are being drawn again.
+The tuning curves come from `make tuning` (benches/line.py --tuning at each corner, at commit 45794d3 on the blocks of 71da770, schematic, 17.1, 20.1 and 16.8 CPU minutes at tt, ss and ff on a loaded machine). The left panel is the line's delay over the coarse code at fine 0, with the specification's 410 and 610 ps marked, and the right panel is the fine sweep at the band that holds 2.0 GHz. A 2 GHz edge no longer passes the line at the top coarse codes at tt and ss, so those codes are measured with a 1 GHz input (coarse 56 to 63 at tt and 29 to 63 at ss) and the top code at ss with 0.5 GHz. Those points lie outside the loop's operating range. The largest fine step over the tracked range is 0.57 ps at tt, 0.73 ps at ss and 0.28 ps at ff, against the architecture's 1.0 ps.
+
+![Tuning curves at three corners](plots/tuning_curves.png)
 
 The lock transient and the step response come from one run of the loop bench at tt_0v70_25c (`make loop`, at commit 45794d3 on the blocks of 71da770, 32.9 CPU minutes on a loaded machine). It printed the same figures as the sign-off run (power_mw 0.680, phase_error_ps 0.122, step_error_pct 3.62). The upper panel of the lock transient is the settling run, the RTL around the behavioural line and detector fitted to that run's characterisation (model), from 30 ps off lock. The lower panel is the transistor run of the whole IP (schematic), started at the lock point 1.8 ps long with the outputs open.
 
