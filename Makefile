@@ -47,8 +47,20 @@ build/tuning/%/line_codes.csv: benches/line.py blocks/cacsam_line.sp blocks/cacs
 signoff: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/cacsam.toml
 
+# Second report of every margin with every wire load doubled. It takes as long as CI itself, so it
+# is run by hand and its table is committed under doc/wires2 with the commit and date of the run.
+WIRES2_OUT := build/signoff/cacsam-wires2
+
 signoff-wires2: venv
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/cacsam.toml -D wires=2 --out build/signoff/cacsam-wires2
+	mkdir -p doc/wires2
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/cacsam.toml -D wires=2 --out $(WIRES2_OUT) \
+		> build/signoff-wires2.log 2>&1; status=$$?; \
+	cp $(WIRES2_OUT)/spec/table.md $(WIRES2_OUT)/spec/values.csv doc/wires2/ || exit 1; \
+	{ echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"; \
+	  echo "date $$(date -u +%Y-%m-%dT%H:%MZ)"; \
+	  echo "command signoff run signoff/cacsam.toml -D wires=2"; \
+	  grep -E '^(PASS|FAIL|OPEN|SIGNOFF)' build/signoff-wires2.log; } > doc/wires2/run.txt; \
+	cat doc/wires2/run.txt; exit $$status
 
 clean:
 	rm -rf build

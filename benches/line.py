@@ -37,6 +37,7 @@ BAND_CYCLES = 3
 BAND_BACK = 2
 BAND_START_CYCLES = 2
 BAND_RETRIES = 2
+FIRST_PAST_TOLERANCE_PS = 1.5
 
 # Drift sensitivity at the lock codes
 DRIFT_VDD_MV = 20.0
@@ -410,12 +411,18 @@ def band_steps(first, period_ps, fine_codes):
     return band, [(coarse, fine, period_ps, count) for (coarse, fine), count in zip(codes, cycles)]
 
 
-def missed_first_past(rows, first, period_ps):
-    """True when the measured fine-0 delays show that first is not the first code past the period."""
+def missed_first_past(rows, first, period_ps, tolerance_ps=FIRST_PAST_TOLERANCE_PS):
+    """True when the measured fine-0 delays show that first is not the first code past the period.
+
+    A code within tolerance_ps of the period may read on either side of it from one run to the
+    next (vddl keeps some history of the code before), so it counts as past the period and
+    also as short of it.
+    """
     delays = {coarse: delay for coarse, fine, period, delay in rows if fine == 0 and period == period_ps}
     if first not in delays:
         raise MeasureError(f"coarse {first} at fine 0 was not measured at {period_ps:g} ps")
-    return delays[first] <= period_ps or (first > 0 and delays.get(first - 1, 0.0) > period_ps)
+    return (delays[first] < period_ps - tolerance_ps
+            or (first > 0 and delays.get(first - 1, 0.0) > period_ps + tolerance_ps))
 
 
 @dataclasses.dataclass

@@ -26,11 +26,11 @@ WORKERS = 3
 MISMATCH_AVT = 1.2e-3 * 1e-6          # V·m
 FIN_WIDTH = 70.5e-9
 
-# Nominal lock point at typical (line bench at tt: band 22, 500 ps between fine 80 and 88).
-# Every seed runs there, and its spacings are then scaled to its own pair of codes that span
-# T, with the fine step measured on the nominal IP.
-LOCK_COARSE = 22
-LOCK_FINE = 85
+# Nominal lock point, from a band characterisation of the line at this corner and wire load
+# (at tt with single wires: band 22, 500 ps near fine 85). Every seed runs there, and its
+# spacings are then scaled to its own pair of codes that span T, with the fine step measured on
+# the nominal IP.
+BAND_FINE_CODES = (0, 32, 64, 80, 96, 112, 127)
 SLOPE_CODES = 8
 MAX_CODE_DISTANCE = 16
 
@@ -438,7 +438,7 @@ def run_checked(setup, name, deck):
         return text
 
 
-def simulate(folder, corner, library, seed, fine, vddl_start, edges=EDGES):
+def simulate(folder, corner, library, seed, coarse, fine, vddl_start, edges=EDGES):
     """One run of the whole IP, with offsets drawn from seed (None for the nominal IP)."""
     setup = sim.setup(folder, corner)
     image = compile_servo(setup.folder)
@@ -447,18 +447,33 @@ def simulate(folder, corner, library, seed, fine, vddl_start, edges=EDGES):
     stop = FIRST_EDGE_PS + edges * PERIOD_PS + 0.4 * PERIOD_PS
     title = f"Cacsam mismatch bench, seed {seed}"
     try:
-        run_checked(setup, "run", setup.deck(title, deck_body(top, netlist, image, LOCK_COARSE, fine, vddl_start,
+        run_checked(setup, "run", setup.deck(title, deck_body(top, netlist, image, coarse, fine, vddl_start,
                                                               stop)))
     except sim.SimError as error:
         # A few seeds stall the step on a code source's branch near the end of the run. The
         # same seed is run once more with half the largest step, and fails if that stalls too.
         if "Timestep too small" not in str(error):
             raise
-        run_checked(setup, "run", setup.deck(title, deck_body(top, netlist, image, LOCK_COARSE, fine, vddl_start,
+        run_checked(setup, "run", setup.deck(title, deck_body(top, netlist, image, coarse, fine, vddl_start,
                                                               stop, MAX_STEP_PS / 2)))
     vdd = sim.corner_params(setup.corner)[1]
     start = (FIRST_EDGE_PS + (FIRST_MEASURED_EDGE - 0.5) * PERIOD_PS) * 1e-12
     return analyse(read_columns(setup.folder / "run.txt"), vdd, start)
+
+
+def band_lock_fine(rows, band, period_ps=PERIOD_PS):
+    """Fine code where the band's delay reaches period_ps, from rows (coarse, fine, delay_ps, period_ps)."""
+    curve = [(fine, delay) for coarse, fine, delay, period in rows if coarse == band and period == period_ps]
+    if len(curve) < 2:
+        raise MeasureError(f"band {band} has {len(curve)} fine codes measured at {period_ps:g} ps")
+    return line_bench.lock_fine(curve, period_ps)
+
+
+def lock_point(setup):
+    """Coarse band and fine code where the nominal line spans T at this corner."""
+    table = line_bench.characterise_bands(setup, [PERIOD_PS], BAND_FINE_CODES, name="mismatch_band")
+    band = table.bands[PERIOD_PS]
+    return band, band_lock_fine(table.rows, band)
 
 
 def main():
@@ -478,37 +493,41 @@ def main():
             print(f"# the mismatch run is made at {CORNER} only, so nothing is simulated at {args.corner}")
             return 0
 
+        # lock point of the nominal line
+        lock_coarse, lock_fine = lock_point(sim.setup(folder / "band", args.corner))
+
         # nominal IP at the lock codes and SLOPE_CODES above, for the fine step
         vdd = sim.corner_params(args.corner)[1]
         with ThreadPoolExecutor(max_workers=max(1, min(2, args.workers))) as pool:
             nominal, upper = pool.map(lambda fine: simulate(folder / f"nominal{fine}", args.corner, library, None,
-                                                            fine, vdd, EDGES + 4),
-                                      [LOCK_FINE, LOCK_FINE + SLOPE_CODES])
+                                                            lock_coarse, fine, vdd, EDGES + 4),
+                                      [lock_fine, lock_fine + SLOPE_CODES])
         fine_step = (upper["stage_delays"].sum() - nominal["stage_delays"].sum()) / SLOPE_CODES
         lock = seed_figures(nominal["stage_delays"], nominal["gate_delays"], nominal["tap_delays"], nominal["flip"],
-                            fine_step, LOCK_FINE)
-        if abs(lock["codes"][0] - LOCK_FINE) > MAX_CODE_DISTANCE:
-            raise MeasureError(f"the nominal lock is at fine {lock['codes'][0]}, too far from {LOCK_FINE}")
+                            fine_step, lock_fine)
+        if abs(lock["codes"][0] - lock_fine) > MAX_CODE_DISTANCE:
+            raise MeasureError(f"the nominal lock is at fine {lock['codes'][0]}, too far from {lock_fine}")
 
         def one(index):
             seed = FIRST_SEED + index
             try:
-                result = simulate(folder / f"seed{seed}", args.corner, library, seed, LOCK_FINE, nominal["vddl"])
+                result = simulate(folder / f"seed{seed}", args.corner, library, seed, lock_coarse, lock_fine,
+                                  nominal["vddl"])
             except BracketError:
                 # a seed far from its flip needs more decisions, so it runs once more with four more
-                result = simulate(folder / f"seed{seed}", args.corner, library, seed, LOCK_FINE, nominal["vddl"],
-                                  EDGES + 4)
+                result = simulate(folder / f"seed{seed}", args.corner, library, seed, lock_coarse, lock_fine,
+                                  nominal["vddl"], EDGES + 4)
             return result, seed_figures(result["stage_delays"], result["gate_delays"], result["tap_delays"], result["flip"],
-                                        fine_step, LOCK_FINE)
+                                        fine_step, lock_fine)
 
         with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
             runs = list(pool.map(one, range(args.seeds)))
-    except (sim.SimError, MeasureError) as error:
+    except (sim.SimError, MeasureError, line_bench.MeasureError) as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)
         return 1
 
     results, figures = zip(*runs)
-    print(f"# {len(runs)} seeds from {FIRST_SEED}, whole IP at coarse {LOCK_COARSE}, fine {LOCK_FINE}, "
+    print(f"# {len(runs)} seeds from {FIRST_SEED}, whole IP at coarse {lock_coarse}, fine {lock_fine}, "
           f"spacings scaled to each seed's codes that span T")
     for (result, figure), k in zip(runs, range(len(runs))):
         print(f"# seed {FIRST_SEED + k}: flip {result['flip'] * 1e12:+.3f} ps, codes {figure['codes']}, "

@@ -308,7 +308,8 @@ def test_band_steps_check_both_sides_then_sweep_the_band():
     assert band == 0 and [(c, f) for c, f, _, _ in steps] == [(1, 0), (0, 0), (0, 127)]
 
 
-@pytest.mark.parametrize("below, at, missed", [(450.0, 460.0, False), (456.0, 466.0, True), (444.0, 454.0, True)])
+@pytest.mark.parametrize("below, at, missed", [(450.0, 460.0, False), (457.0, 467.0, True), (444.0, 452.0, True),
+                                               (456.2, 466.5, False), (444.0, 453.6, False)])
 def test_missed_first_past(below, at, missed):
     rows = [(25, 0, 455.0, below), (26, 0, 455.0, at), (24, 64, 455.0, 452.0)]
     assert line.missed_first_past(rows, 26, 455.0) == missed

@@ -271,3 +271,19 @@ def test_short_shim_reversal_passes_and_others_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(mismatch.sim, "run", failing_run(short))
     with pytest.raises(mismatch.sim.SimError):
         mismatch.run_checked(FakeSetup(tmp_path), "run", "")
+
+
+def test_band_lock_fine_reads_its_own_band_and_period():
+    rows = [(22, 0, 480.0, 500.0), (22, 64, 496.0, 500.0), (22, 127, 512.0, 500.0),
+            (23, 0, 492.0, 500.0), (23, 127, 530.0, 500.0), (22, 64, 440.0, 455.0)]
+    assert mismatch.band_lock_fine(rows, 22) == 80
+    assert mismatch.band_lock_fine(rows[::-1], 22) == 80
+    assert mismatch.band_lock_fine(rows, 23) == 27
+
+
+def test_band_lock_fine_fails_without_its_band():
+    rows = [(22, 0, 480.0, 500.0), (22, 127, 512.0, 500.0)]
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.band_lock_fine(rows, 21)
+    with pytest.raises(mismatch.line_bench.MeasureError):
+        mismatch.band_lock_fine([(22, 0, 501.0, 500.0), (22, 127, 520.0, 500.0)], 22)
