@@ -263,7 +263,7 @@ The band search reads a rising tap, so the falling-tap offset only eats into the
 
 ## Plots
 
-doc/plots/README.md names the generator of every plot. The start-up diagram is in the section on start-up.
+The plots' own page ("Plots", in the plots folder) names the generator of every plot. The start-up diagram is in the section on start-up.
 
 The tuning curves come from `make tuning` (benches/line.py --tuning at each corner, at commit 45794d3 on the blocks of 71da770, schematic, 17.1, 20.1 and 16.8 CPU minutes at tt, ss and ff on a loaded machine). The left panel is the line's delay over the coarse code at fine 0, with the specification's 410 and 610 ps marked, and the right panel is the fine sweep at the band that holds 2.0 GHz. A 2 GHz edge no longer passes the line at the top coarse codes at tt and ss, so those codes are measured with a 1 GHz input (coarse 56 to 63 at tt and 29 to 63 at ss) and the top code at ss with 0.5 GHz. Those points lie outside the loop's operating range. The largest fine step over the tracked range is 0.57 ps at tt, 0.73 ps at ss and 0.28 ps at ff, against the architecture's 1.0 ps.
 
@@ -281,7 +281,7 @@ The phase noise by source at the slow corner is drawn by `make jitter` into doc/
 
 ## The Python model
 
-The model steps the loop once a logic cycle, four reference cycles at a time. The line is a table of measured delay per code, the detector is a sign with an offset, and the sampler reads the taps of an even line at the ref edge. The supply and temperature scale every delay through the line's sensitivity at the lock codes. The logic is the RTL itself in Icarus under cocotb, or its bit-exact Python mirror (model/cacsam_logic.py) for sweeps such as every preset code. model/README.md gives the equations. In every sign-off run the model bench measures the line table, the offsets and the sensitivity afresh on transistors at each corner, and tests/cases/logic_bench_parameters.json keeps one such set a corner for runs outside sign-off.
+The model steps the loop once a logic cycle, four reference cycles at a time. The line is a table of measured delay per code, the detector is a sign with an offset, and the sampler reads the taps of an even line at the ref edge. The supply and temperature scale every delay through the line's sensitivity at the lock codes. The logic is the RTL itself in Icarus under cocotb, or its bit-exact Python mirror (model/cacsam_logic.py) for sweeps such as every preset code. The model's own page ("Loop model", sections Plant and Line table) gives the equations. In every sign-off run the model bench measures the line table, the offsets and the sensitivity afresh on transistors at each corner, and tests/cases/logic_bench_parameters.json keeps one such set a corner for runs outside sign-off.
 
 The model runs on its own with Icarus Verilog and the pinned Python packages (numpy, scipy, cocotb):
 
