@@ -22,6 +22,7 @@ SEGMENT_CYCLES = 8
 # rising offset in one run: every tap holds its own lag
 SPREAD_LAGS_PS = (-2.5, -1.5, -0.8, -0.3, 0.2, 0.7, 1.4, 2.5)
 SPREAD_CYCLES = 3
+GRID_SHIFT_PS = 4.0
 
 # The sampler's clock buffer loads ref more than a flop loads its tap, so the ref pin edge comes
 # about 2 ps later than a tap edge driven at the same time (2.2 ps at tt). The stimulus is
@@ -209,13 +210,37 @@ def rising_offset(setup, period_ps=PERIOD_PS, clock_delay_ps=None, name="rising_
     Returns (offset_ps, bracket_ps, cpu_seconds).
     """
     clock_delay_ps = stand_in_delay(setup, clock_delay_ps)
-    tap_rises = {tap: lag + SPREAD_SKEW_PS + period_ps * np.arange(SPREAD_CYCLES)
-                 for tap, lag in zip(TAPS, SPREAD_LAGS_PS)}
-    table, seconds = run_taps(setup, name, tap_rises, SPREAD_CYCLES, clock_delay_ps, period_ps)
-    lags, bits = spread_bits(table, period_ps, SPREAD_CYCLES)
+    shift, seconds = 0.0, 0.0
+    for attempt in range(2):
+        tap_rises = {tap: lag + SPREAD_SKEW_PS + shift + period_ps * np.arange(SPREAD_CYCLES)
+                     for tap, lag in zip(TAPS, SPREAD_LAGS_PS)}
+        table, spent = run_taps(setup, name if attempt == 0 else f"{name}_shifted", tap_rises, SPREAD_CYCLES,
+                                clock_delay_ps, period_ps)
+        seconds += spent
+        lags, bits = spread_bits(table, period_ps, SPREAD_CYCLES)
+        move = grid_shift(bits)
+        if move == 0:
+            break
+        shift += move
     clean = [tap for tap in TAPS if bits[tap] is not None]
     offset, bracket = flip_point([lags[tap] for tap in clean], [-1 if bits[tap] else 1 for tap in clean])
     return offset, bracket, seconds
+
+
+def grid_shift(bits):
+    """Move of the lags (ps) for a second run when every clean bit reads alike, else 0.
+
+    Doubled wire loads move the ref pin's edge against the taps by a picosecond or two, which
+    can push the flip off the grid; all zeros mean it lies below the earliest lag.
+    """
+    clean = [bit for bit in bits.values() if bit is not None]
+    if not clean:
+        raise MeasureError("no tap gives the same bit in every cycle")
+    if all(clean):
+        return GRID_SHIFT_PS
+    if not any(clean):
+        return -GRID_SHIFT_PS
+    return 0.0
 
 
 def pattern_run(setup, clock_delay_ps, period_ps=PERIOD_PS):

@@ -105,3 +105,12 @@ def test_spread_bits_fail_on_a_missing_edge():
     table["t3"] = np.zeros_like(table["t3"])
     with pytest.raises(smp.MeasureError):
         smp.spread_bits(table, 500.0, 3)
+
+
+def test_grid_shift_moves_towards_the_flip():
+    assert smp.grid_shift({1: 0, 2: 0, 3: None, 4: 0}) == -smp.GRID_SHIFT_PS
+    assert smp.grid_shift({1: 1, 2: 1, 3: 1, 4: None}) == smp.GRID_SHIFT_PS
+    assert smp.grid_shift({1: 1, 2: 0, 3: 0}) == 0.0
+    assert smp.grid_shift({1: 0, 2: 1}) == 0.0
+    with pytest.raises(smp.MeasureError):
+        smp.grid_shift({1: None, 2: None})
