@@ -4,7 +4,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler tuning timing power crossings signoff signoff-wires2 clean
+.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler glitch tuning timing power crossings signoff signoff-wires2 clean
 
 all: lint test
 
@@ -30,7 +30,7 @@ loop: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_transient.png \
 		--step-plot doc/plots/step_response.png
 
-line detector outbuf div4 bias sampler: venv
+line detector outbuf div4 bias sampler glitch: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/$@.py --corner $(CORNER)
 
 # tuning curves of the line at the three corners, about 10 CPU minutes a corner
@@ -48,7 +48,7 @@ build/tuning/%/line_codes.csv: benches/line.py blocks/cacsam_line.sp blocks/cacs
 timing: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) tb/startup_trace.py --plot doc/plots/startup_timing.png
 
-# power of each block in lock at tt, whole IP on transistors, about 4 CPU minutes
+# power of each block in lock at tt, whole IP on transistors, about 8 CPU minutes
 power: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/power.py --corner tt_0v70_25c
 
@@ -71,8 +71,20 @@ build/crossings/%/result.json: | venv
 signoff: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/cacsam.toml
 
+# Second report of every margin with every wire load doubled. It takes as long as CI itself, so it
+# is run by hand and its table is committed under doc/wires2 with the commit and date of the run.
+WIRES2_OUT := build/signoff/cacsam-wires2
+
 signoff-wires2: venv
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/cacsam.toml -D wires=2 --out build/signoff/cacsam-wires2
+	mkdir -p doc/wires2
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/cacsam.toml -D wires=2 --out $(WIRES2_OUT) \
+		> build/signoff-wires2.log 2>&1; status=$$?; \
+	cp $(WIRES2_OUT)/spec/table.md $(WIRES2_OUT)/spec/values.csv doc/wires2/ || exit 1; \
+	{ echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"; \
+	  echo "date $$(date -u +%Y-%m-%dT%H:%MZ)"; \
+	  echo "command signoff run signoff/cacsam.toml -D wires=2"; \
+	  grep -E '^(PASS|FAIL|OPEN|SIGNOFF)' build/signoff-wires2.log; } > doc/wires2/run.txt; \
+	cat doc/wires2/run.txt; exit $$status
 
 clean:
 	rm -rf build
