@@ -4,7 +4,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler tuning signoff signoff-wires2 clean
+.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler jitter tuning signoff signoff-wires2 clean
 
 all: lint test
 
@@ -32,6 +32,11 @@ loop: venv
 
 line detector outbuf div4 bias sampler: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/$@.py --corner $(CORNER)
+
+# random-jitter estimate at the slow corner, where the row is judged, leaving the phase-noise plot
+jitter: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/jitter.py --corner ss_0v665_105c \
+		--plot doc/plots/phase_noise_by_source.png
 
 # tuning curves of the line at the three corners, about 10 CPU minutes a corner
 TUNING_CORNERS := tt_0v70_25c ss_0v665_105c ff_0v735_m40c
