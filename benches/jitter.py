@@ -21,18 +21,19 @@ NOISE_GRID = (1e4, 1e10, 3)
 WHITE_HZ = 1e9
 
 # Charge kicks
-# A kick of 0.04 fC moves a 1.5 fF line node by about 25 mV, a few percent of its swing. The
-# buffer's nodes carry 3 to 15 fF and get one and a half times the charge, to stay above the
-# floor of its faster out8 edge; three times the charge read 38% short of linear at the tap.
-# The run checks linearity with twice the charge, and a shift that grows as the square of the
-# charge is off by as much at the nominal kick as the check reports, so the limit is also the
-# error that the estimate's sensitivities may carry.
-# Every breakpoint of the run (input edges, supply steps and each kick's corners) sits on a
-# lattice of the maximum step, so every cycle is integrated on the same time grid, and the kick
-# run tightens reltol to 1e-4. With the default reltol the tap 8 crossing scattered by 50 to
-# 150 fs from one cycle to the next once kicks changed the step sequence, as large as the
-# shifts being measured; at 1e-4 the scatter is about 15 fs for 1.5 times the CPU time.
+# A kick of 0.04 fC moves a 1.5 fF line node by about 25 mV. The buffer's nodes carry 3 to 15 fF
+# and get one and a half times the charge, to stay above the floor of the faster out8 edge;
+# three times read 38% short of linear at the tap. A shift that grows as the square of the
+# charge is off at the nominal kick by as much as the twice-the-charge check reports, so the
+# linearity limit is also the error that the sensitivities may carry.
+# Every breakpoint of the kick run sits on a lattice of the largest step, and the run tightens
+# reltol to 1e-4. With the default reltol the tap 8 crossing scattered by 50 to 150 fs from one
+# cycle to the next once kicks changed the step sequence; at 1e-4 it scatters by 20 to 40 fs,
+# for 1.5 times the CPU time.
 KICK_C = {"stage": 0.04e-15, "input": 0.04e-15, "buffer": 0.06e-15}
+BUFFER_STEP_PS = 0.5
+BUFFER_OFFSET_PS = 300.0
+BUFFER_SETTLE_CYCLES = 3
 LINEARITY_LIMIT_PCT = 30
 SIGN_FLOOR = 5
 MAX_STEP_PS = 5.0
@@ -43,7 +44,7 @@ SETTLE_CYCLES = 10
 OPERATING_CYCLES = 7
 BASELINE_EVERY = 6
 STAGE = 4
-KICKS = {"stage": 6, "input": 3, "buffer": 3}
+KICKS = {"stage": 6, "input": 3, "buffer": 6}
 LINEARITY = ((2.0, "stage", "outn"), (2.0, "buffer", "tap"))
 # Kick windows, in 10-90 times before and after each node's edge. A line node's sensitivity
 # starts well ahead of its own edge; stage 0's edges are long and start with the input's, so
@@ -259,6 +260,7 @@ def node_names(block, stage=STAGE):
 
 
 BLOCKS = {"stage": STAGE_NODES, "input": STAGE_NODES, "buffer": BUFFER_NODES}
+STEP_PS = {"stage": MAX_STEP_PS, "input": MAX_STEP_PS, "buffer": BUFFER_STEP_PS}
 
 
 def source_edges(stop):
@@ -362,19 +364,19 @@ def operating_run(setup, coarse, fine, vdd):
     sources, fb, outs = tap_edges(t, waves, stop, vdd)
     if not (np.isfinite(fb[n]) and np.isfinite(outs[n])):
         raise MeasureError("the settled edge does not reach tap 8 and its output")
-    src = sources[n]
-    vddl = float(np.mean(waves["xl.vddl"][(t >= src) & (t <= src + PERIOD_PS * 1e-12)]))
-    inside = (t >= src) & (t <= src + PERIOD_PS * 1e-12)
-    line_current = -float(np.trapezoid(current[inside], t[inside]) / (PERIOD_PS * 1e-12))
+    src, period = sources[n], PERIOD_PS * 1e-12
+    inside = (t >= src) & (t <= src + period)
+    vddl = float(np.mean(waves["xl.vddl"][inside]))
+    line_current = -float(np.trapezoid(current[inside], t[inside]) / period)
 
     # 10 to 90% times of each node on this edge, relative to its source edge
-    tap0 = line.rising_crossings(t, waves["t0p"] - waves["t0n"])
-    taps = [line.rising_crossings(t, waves[f"t{k}p"] - waves[f"t{k}n"]) if f"t{k}p" in waves else None for k in range(9)]
-    t0 = tap0[tap0 > src][0]
-    period = PERIOD_PS * 1e-12
+    def first_after(k, time):
+        crossings = line.rising_crossings(t, waves[f"t{k}p"] - waves[f"t{k}n"])
+        return crossings[crossings > time][0]
+
+    t0 = first_after(0, src)
     windows = {"input": (src, t0 + period / 8),
-               "stage": (taps[STAGE - 1][taps[STAGE - 1] > t0 - period / 16][0] - period / 8,
-                         taps[STAGE][taps[STAGE] > t0][0] + period / 8),
+               "stage": (first_after(STAGE - 1, t0 - period / 16) - period / 8, first_after(STAGE, t0) + period / 8),
                "buffer": (fb[n] - period / 16, outs[n] + period / 8)}
     edges = {}
     for block, nodes in BLOCKS.items():
@@ -387,20 +389,20 @@ def operating_run(setup, coarse, fine, vdd):
             "delay_ps": (fb[n] - t0) * 1e12, "edges": edges}
 
 
-def kick_plan(edges, first_cycle):
+def kick_plan(edges, first_cycle, blocks=("stage", "input"), step_ps=MAX_STEP_PS):
     """Cycle by cycle: None for a plain cycle, or (block, node, kick start from the source edge,
     charge). A plain cycle opens the plan, follows every BASELINE_EVERY - 1 kicks and closes it."""
-    lattice = MAX_STEP_PS * 1e-12
+    lattice = step_ps * 1e-12
 
     def starts_of(block, node):
         earliest = None if EARLIEST_PS[block] is None else EARLIEST_PS[block] * 1e-12
         return kick_times(*edges[(block, node)], KICKS[block], lattice, EDGE_BEFORE[block], earliest=earliest)
 
     kicks = []
-    for block, nodes in BLOCKS.items():
-        for node, _ in nodes:
+    for block in blocks:
+        for node, _ in BLOCKS[block]:
             kicks += [(block, node, float(start), KICK_C[block]) for start in starts_of(block, node)]
-    for scale, block, node in LINEARITY:
+    for scale, block, node in [row for row in LINEARITY if row[1] in blocks]:
         starts = starts_of(block, node)
         kicks.append((block, node, float(starts[len(starts) // 2]), scale * KICK_C[block]))
     plan = [None] * first_cycle
@@ -424,8 +426,8 @@ def injected_charges(t, current, kicks, lattice):
 
 def kick_run(setup, coarse, fine, edges, vdd, vddl):
     """One transient with vddl held at vddl and every kick in its own reference cycle, then a
-    vddl step each way. Returns the shift of each kick (s), the baseline scatter (s) at tap 8
-    and at out8, the delay sensitivity to vddl (s/V) and the run's CPU seconds."""
+    vddl step each way. Returns the shift of each kick (s), the baseline scatter (s) at tap 8,
+    the delay sensitivity to vddl (s/V) and the run's CPU seconds."""
     plan = kick_plan(edges, SETTLE_CYCLES)
     period = PERIOD_PS * 1e-12
     lattice = MAX_STEP_PS * 1e-12
@@ -456,20 +458,94 @@ def kick_run(setup, coarse, fine, edges, vdd, vddl):
         raise MeasureError("the input edges of the kick run are not where the plan put them")
     fb, outs = fb[:len(sources)], outs[:len(sources)]
 
-    # shifts against the plain cycles on each side, at tap 8 for the line and at out8 for its buffer
+    # shifts at tap 8 against the plain cycles on each side
     first, count = SETTLE_CYCLES, len(plan)
     kicked = np.array([kick is not None for kick in plan])[first:]
-    line_delays, out_delays = (fb - sources)[first:count], (outs - sources)[first:count]
-    line_shift, out_shift = kick_shifts(line_delays, kicked), kick_shifts(out_delays, kicked)
-    shifts = [(*plan[first + cycle], (out_shift if plan[first + cycle][0] == "buffer" else line_shift)[cycle])
-              for cycle in np.nonzero(kicked)[0]]
-    scatter = {"line": baseline_scatter(line_delays, kicked), "buffer": baseline_scatter(out_delays, kicked)}
+    delays = (fb - sources)[first:count]
+    line_shift = kick_shifts(delays, kicked)
+    shifts = [(*plan[first + cycle], line_shift[cycle]) for cycle in np.nonzero(kicked)[0]]
+    scatter = baseline_scatter(delays, kicked)
 
     # tap 8 against the held vddl, one edge after each step
     (d_low, d_high) = (fb[low + VDDL_CYCLES - 1] - sources[low + VDDL_CYCLES - 1], fb[-1] - sources[-1])
     if not np.isfinite(d_low + d_high):
         raise MeasureError("an edge of the vddl steps did not reach tap 8")
     return shifts, scatter, (d_high - d_low) / (2 * VDDL_STEP_V), sim.cpu_seconds(text)
+
+
+def buffer_run(setup, operating, vdd):
+    """The tap 8 buffer alone into its loads, with kicks. Its rails replay one period of the
+    operating run's tap 8 rails in every cycle, on a 0.5 ps lattice: the out8 edge is fast, and
+    kicks in the whole line's run at 5 ps steps moved it by up to 0.6 ps through the time grid
+    alone. Returns the shifts at out8 (s), their baseline scatter (s) and the CPU seconds."""
+    period = PERIOD_PS * 1e-12
+    offset = BUFFER_OFFSET_PS * 1e-12
+    lattice = BUFFER_STEP_PS * 1e-12
+    t, waves = operating["t"], operating["waves"]
+    start = operating["src"] - period + offset
+    inside = (t >= start) & (t < start + period)
+    if inside.sum() < 20:
+        raise MeasureError("the operating run holds too few points of the tap 8 rails")
+    edges = {key: (a - offset, b - offset) for key, (a, b) in operating["edges"].items() if key[0] == "buffer"}
+    plan = kick_plan(edges, BUFFER_SETTLE_CYCLES, ("buffer",), BUFFER_STEP_PS)
+    cycles = len(plan) + 1
+    stop = cycles * period
+
+    def replay(node):
+        points = [(k * period + tau - start, value) for k in range(cycles)
+                  for tau, value in zip(t[inside], waves[node][inside])]
+        return " ".join(f"{time:.9e} {value:.6f}" for time, value in points)
+
+    by_node = {}
+    for cycle, kick in enumerate(plan):
+        if kick is not None:
+            _, node, time, charge = kick
+            by_node.setdefault(node, []).append((cycle * period + time, charge))
+    names = {"xa": "xb8.xa", "xb": "xb8.xb", "tap": "tap8", "gb": "xb8.gb", "out": "out8"}
+    sources = [kick_source(index, names[node], kicks, lattice) for index, (node, kicks) in enumerate(by_node.items())]
+    currents = [f"@ikick{index}[current]" for index in range(len(by_node))]
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vinp t8p 0 pwl({replay("t8p")})
+Vinn t8n 0 pwl({replay("t8n")})
+Xb8 t8p t8n vdd tap8 out8 vdd vss cacsam_outbuf
+Cadc8 out8 vss {{10f*c_spread}}
+Ctap8 tap8 vss {{cw_clock}}
+{chr(10).join(sources)}
+.options method=trap {KICK_OPTIONS}
+.control
+set wr_singlescale
+set wr_vecnames
+rusage time
+save all {" ".join(currents)}
+tran 0.1p {stop:.6e} 0 {BUFFER_STEP_PS}p uic
+wrdata jitter_buffer.txt v(out8) {" ".join(currents)}
+rusage time
+echo cacsam_run_complete
+.endc
+"""
+    text = sim.run(setup, "jitter_buffer", setup.deck("Cacsam jitter bench, tap 8 buffer kicks", body))
+    data = lm.read_wrdata(setup.folder / "jitter_buffer.txt", "time", "v(out8)", *currents)
+    for name, (node, kicks) in zip(currents, by_node.items()):
+        wanted = np.array([charge for _, charge in kicks])
+        injected = injected_charges(data["time"], data[name], kicks, lattice)
+        if np.any(np.abs(injected - wanted) > CHARGE_TOLERANCE * np.abs(wanted)):
+            raise MeasureError(f"a kick of the buffer's {node} injected {injected.min() * 1e15:.4f} fC")
+    rises = lm.crossings(data["time"], data["v(out8)"], vdd / 2, "rise")
+    delays = np.full(len(plan), np.nan)
+    for cycle in range(len(plan)):
+        found = rises[(rises >= cycle * period) & (rises < (cycle + 1) * period)]
+        if len(found) == 1:
+            delays[cycle] = found[0] - cycle * period
+    kicked = np.array([kick is not None for kick in plan])[BUFFER_SETTLE_CYCLES:]
+    delays = delays[BUFFER_SETTLE_CYCLES:]
+    shift = kick_shifts(delays, kicked)
+    shifts = []
+    for cycle in np.nonzero(kicked)[0]:
+        block, node, time, charge = plan[BUFFER_SETTLE_CYCLES + cycle]
+        shifts.append((block, node, time + offset, charge, shift[cycle]))
+    return shifts, baseline_scatter(delays, kicked), sim.cpu_seconds(text)
 
 
 def sensitivities(shifts, floors):
@@ -480,7 +556,7 @@ def sensitivities(shifts, floors):
     and are counted apart."""
     nominal, extra = {}, []
     for block, node, start, charge, shift in shifts:
-        time = start + MAX_STEP_PS * 1e-12 / 2
+        time = start + STEP_PS[block] * 1e-12 / 2
         if charge == KICK_C[block]:
             nominal.setdefault((block, node), []).append((time, shift / charge))
         else:
@@ -682,7 +758,10 @@ def bench(setup, codes=None, plot_path=None):
     vdd = float(sim.corner_params(setup.corner)[1])
     coarse, fine = codes if codes else lock_codes(setup)
     operating = operating_run(setup, coarse, fine, vdd)
-    shifts, scatter, vddl_gain, kick_seconds = kick_run(setup, coarse, fine, operating["edges"], vdd, operating["vddl"])
+    shifts, line_floor, vddl_gain, kick_seconds = kick_run(setup, coarse, fine, operating["edges"], vdd, operating["vddl"])
+    buffer_shifts, buffer_floor, buffer_seconds = buffer_run(setup, operating, vdd)
+    shifts += buffer_shifts
+    scatter = {"line": line_floor, "buffer": buffer_floor}
     curves, linearity, wrong, quiet = sensitivities(shifts, scatter)
     kicks = [(block, node, float(time)) for (block, node), (tau, _) in curves.items() for time in tau]
     densities, vddl_noise, gammas, noise_seconds = noise_run(setup, coarse, fine, operating, kicks)
@@ -715,7 +794,7 @@ def bench(setup, codes=None, plot_path=None):
     for key, _ in SOURCES:
         result[f"rj_{key}_ps"] = rms_ps(freq, spectra[key])
     result["rj_ps"] = rms_ps(freq, sum(spectra.values()))
-    result["kick_cpu_minutes"] = kick_seconds / 60
+    result["kick_cpu_minutes"] = (kick_seconds + buffer_seconds) / 60
     result["noise_cpu_minutes"] = noise_seconds / 60
     return result
 
@@ -724,7 +803,9 @@ NOTES = """\
 * random jitter is an estimate: ngspice devices are silent in transient, so the timing
 * sensitivity of each switching node comes from charge kicks on transistors, and the device
 * densities from .noise at the bias points along each edge (one-sided densities, white part
-* taken at 1 GHz). Stages 1 to 8 are eight copies of stage 4. The band is 10 kHz to 1 GHz at
+* taken at 1 GHz). Stages 1 to 8 are eight copies of stage 4. The kick run holds vddl with an
+* ideal source at the level that the header settles to, and the header's own noise enters
+* through .noise of the header at the line's mean current. The band is 10 kHz to 1 GHz at
 * 2.0 GHz, and the bang-bang loop is taken to remove none of it: in lock it dithers by a
 * fine code of about 0.5 ps, larger than the slow wander it would have to follow."""
 
