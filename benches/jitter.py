@@ -22,11 +22,10 @@ WHITE_HZ = 1e9
 
 # Charge kicks
 # A kick of 0.04 fC moves a 1.5 fF line node by about 25 mV. The buffer's nodes carry 3 to 15 fF
-# and get one and a half times the charge, to stay above the floor of the faster out8 edge;
-# three times read 38% short of linear at the tap. A shift that grows as the square of the
-# charge is off at the nominal kick by as much as the twice-the-charge check reports, so the
-# linearity limit is also the error that the sensitivities may carry.
-# Every breakpoint of the kick run sits on a lattice of the largest step, and the run tightens
+# and get one and a half times the charge. A shift that grows as the square of the charge is off
+# at the nominal kick by as much as the twice-the-charge check reports, so the linearity limit
+# is also the error that the sensitivities may carry.
+# Every breakpoint of a kick run sits on a lattice of its largest step, and the runs tighten
 # reltol to 1e-4. With the default reltol the tap 8 crossing scattered by 50 to 150 fs from one
 # cycle to the next once kicks changed the step sequence; at 1e-4 it scatters by 20 to 40 fs,
 # for 1.5 times the CPU time.
@@ -746,7 +745,7 @@ def plot(path, freq, spectra, corner):
     axes.semilogx(freq, phase_noise_dbc(total, carrier), "k", lw=2, label=f"total ({rms_ps(freq, total):.3f} ps)")
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("phase noise at tap 8 (dBc/Hz)")
-    axes.set_title(f"Added phase noise at 2.0 GHz by source, {corner}, estimate (schematic)")
+    axes.set_title(f"Added phase noise at 2.0 GHz, {corner}, estimate (schematic)", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

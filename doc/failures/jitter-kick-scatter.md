@@ -7,10 +7,13 @@ The jitter bench measures each node's timing sensitivity by injecting a small ch
 | 1 | kicks of 0.02 fC at any time, 2.5 ps largest step, vddl from the header | 185 fs about a straight line | a kick's breakpoints moved the time grid under the edges that followed it |
 | 2 | every breakpoint (input edges, kick corners, supply steps) on a 5 ps lattice | 70 to 140 fs | the mean vddl now wandered by 0.1 to 0.2 mV from cycle to cycle, about 1 ps/mV at tap 8 |
 | 3 | vddl held by an ideal source at its settled level | 20 to 70 fs, but shifts of one mid-node kick of 21 and 8 fs at 0.02 fC and 91 fs at twice the charge | the default reltol of 1e-3 leaves a timing error that changes with every step sequence |
-| 4 | reltol 1e-4 in the kick run | 21 fs at tap 8, 75 fs at out8 | shifts per fC agree within 15% at one, two and four times the charge |
+| 4 | reltol 1e-4 in the kick run | 21 to 42 fs at tap 8, 40 to 75 fs at out8 | shifts per fC agree within 15% at one, two and four times the charge on the line |
+| 5 | the tap 8 buffer alone, its rails replaying one period of the line's tap 8 rails, 0.5 ps largest step | under 0.01 fs at out8 | the buffer's shifts are smooth along each edge and linear within 2% |
 
 The wander of attempt 2 is an integration error of about 0.1% of the charge that the line draws through the header in a cycle (125 fC at ss), which the 1 pF decoupling turns into 0.1 mV. It is not physical: a 0.02 fC kick moves vddl by 20 µV. The bench therefore holds vddl with an ideal source in its kick run only, at the level that the header settles to in the operating-point run, and measures the line's delay sensitivity to vddl by stepping that source by 10 mV each way. The header's own noise enters through .noise of the header instead.
 
 Two more settings were tried on attempt 3's circuit. A reltol of 1e-5 gave the same consistency as 1e-4 at 3.7 times the CPU time. A 1 ps largest step skipped the later kick pulses altogether, with no error from ngspice, so the bench now integrates every kick source's current over its pulse and fails if any kick injected more than 2% away from its charge.
 
-Some things are left as they are. The out8 crossing scatters by about 75 fs, three to four times as much as tap 8, so the buffer's kicks carry one and a half times the charge of the line's. Three times read 38% short of linear at the tap node at tt_0v70_25c. The line keeps drifting by 10 to 30 fs a cycle for about ten cycles after the start, so the first ten cycles carry no kicks. A negative kick read 1.3 to 1.6 times the shift of a positive one of the same size at every setting above, while positive kicks of one, two and four times the charge agreed, so the bench uses positive kicks only and checks linearity with twice the charge. A shift that grows with the square of the charge is off at the nominal kick by as much as the check reports, so the bench fails a run whose worst linearity error exceeds 30%, and that is also the error its sensitivities may carry. The worst seen at the nominal charge was 25% at the steepest point of the complementary output rail at tt.
+Attempt 5 answers the buffer's part. In the whole line's run, every buffer kick that started about 20 ps before the out8 crossing moved out8 by about −0.6 ps whatever its node and charge, so the linearity check failed at 38 to 45% at tt and ss. The out8 edge takes about 15 ps, three steps of 5 ps, so where the steps fall on it decides its crossing. The buffer now has a run of its own, which costs about a CPU minute, and the line's run carries only the line's kicks.
+
+Some things are left as they are. The line keeps drifting by 10 to 30 fs a cycle for about ten cycles after the start, so the first ten cycles carry no kicks. A negative kick read 1.3 to 1.6 times the shift of a positive one of the same size at every setting above, while positive kicks of one, two and four times the charge agreed, so the bench uses positive kicks only and checks linearity with twice the charge. A shift that grows with the square of the charge is off at the nominal kick by as much as the check reports, so the bench fails a run whose worst linearity error exceeds 30%, and that is also the error its sensitivities may carry. The worst seen at the nominal charge was 25% at the steepest point of the complementary output rail at tt.
