@@ -37,6 +37,7 @@ BAND_CYCLES = 3
 BAND_BACK = 2
 BAND_START_CYCLES = 2
 BAND_RETRIES = 2
+FIRST_PAST_TOLERANCE_PS = 1.5
 
 # Drift sensitivity at the lock codes
 DRIFT_VDD_MV = 20.0
@@ -410,12 +411,18 @@ def band_steps(first, period_ps, fine_codes):
     return band, [(coarse, fine, period_ps, count) for (coarse, fine), count in zip(codes, cycles)]
 
 
-def missed_first_past(rows, first, period_ps):
-    """True when the measured fine-0 delays show that first is not the first code past the period."""
+def missed_first_past(rows, first, period_ps, tolerance_ps=FIRST_PAST_TOLERANCE_PS):
+    """True when the measured fine-0 delays show that first is not the first code past the period.
+
+    A code within tolerance_ps of the period may read on either side of it from one run to the
+    next (vddl keeps some history of the code before), so it counts as past the period and
+    also as short of it.
+    """
     delays = {coarse: delay for coarse, fine, period, delay in rows if fine == 0 and period == period_ps}
     if first not in delays:
         raise MeasureError(f"coarse {first} at fine 0 was not measured at {period_ps:g} ps")
-    return delays[first] <= period_ps or (first > 0 and delays.get(first - 1, 0.0) > period_ps)
+    return (delays[first] < period_ps - tolerance_ps
+            or (first > 0 and delays.get(first - 1, 0.0) > period_ps + tolerance_ps))
 
 
 @dataclasses.dataclass
@@ -573,6 +580,19 @@ def coarse_sweeps(setup):
     return sweeps, lost, max_period
 
 
+def top_code(setup):
+    """(63, 127) alone at 1 GHz, or at 0.5 GHz where that is still too fast; its delay and input period.
+
+    Every code at fine 0 can pass a 2 GHz input while the top code at fine 127 does not (ff at
+    0.665 V and 105 C), so the bench measures it again here rather than fail.
+    """
+    for period in (SLOW_PERIOD_PS, SLOWEST_PERIOD_PS):
+        rows, _ = sweep(setup, f"line_top_{period:g}", [(63, 127)], COARSE_CYCLES, period)
+        if rows[0][2] is not None:
+            return rows[0][2], period
+    raise MeasureError(f"no edge passes the line at (63, 127) even at {SLOWEST_PERIOD_PS:g} ps")
+
+
 def coarse_curve(sweeps):
     """(coarse, delay) at fine 0 for every measured code, from the first sweep that passes it."""
     curve = {}
@@ -693,9 +713,15 @@ def bench(setup):
     if lost is None:
         steps += [(63, 127, PERIOD_PS, BAND_CYCLES)] * 2
     rows, _ = sweep_steps(setup, "line_band", steps, start_cycles=BAND_START_CYCLES)
-    passed([(c, f, d) for c, f, _, d in rows], "line_band")
-    curve = [(fine, delay) for coarse, fine, _, delay in rows[:len(LINE_BAND_FINE_CODES)]]
-    delay_max = rows[-1][3] if lost is None else sweeps[-1][-1][2]
+    band_rows, top_rows = rows[:len(LINE_BAND_FINE_CODES)], rows[len(LINE_BAND_FINE_CODES):]
+    passed([(c, f, d) for c, f, _, d in band_rows], "line_band")
+    curve = [(fine, delay) for coarse, fine, _, delay in band_rows]
+    if lost is not None:
+        delay_max = sweeps[-1][-1][2]
+    elif all(delay is not None for *_, delay in top_rows):
+        delay_max = top_rows[-1][3]
+    else:
+        delay_max, max_period = top_code(setup)
 
     result = bench_figures(sweeps, band, curve, delay_max)
     fine = lock_fine(curve, PERIOD_PS)
