@@ -17,3 +17,5 @@ Two more settings were tried on attempt 3's circuit. A reltol of 1e-5 gave the s
 Attempt 5 answers the buffer's part. In the whole line's run, every buffer kick that started about 20 ps before the out8 crossing moved out8 by about −0.6 ps whatever its node and charge, so the linearity check failed at 38 to 45% at tt and ss. The out8 edge takes about 15 ps, three steps of 5 ps, so where the steps fall on it decides its crossing. The buffer now has a run of its own, which costs about a CPU minute, and the line's run carries only the line's kicks.
 
 Some things are left as they are. The line keeps drifting by 10 to 30 fs a cycle for about ten cycles after the start, so the first ten cycles carry no kicks. A negative kick read 1.3 to 1.6 times the shift of a positive one of the same size at every setting above, while positive kicks of one, two and four times the charge agreed, so the bench uses positive kicks only and checks linearity with twice the charge. A shift that grows with the square of the charge is off at the nominal kick by as much as the check reports, so the bench fails a run whose worst linearity error exceeds 30%, and that is also the error its sensitivities may carry. The worst seen at the nominal charge was 25% at the steepest point of the complementary output rail at tt.
+
+At ff_0v735_m40c the line's kicks are not yet good enough. The run at coarse 44 (`python3 benches/jitter.py --corner ff_0v735_m40c`) had a floor of 24 fs at tap 8, but the shifts along a node's edge went up and down by 100 to 300 fs, and stage 0's falling mid node read the wrong sign, so the bench failed its sign check. The line's edges are faster there, and the 5 ps lattice is probably as coarse for them as it was for the buffer at the other corners. A run of one stage on a finer lattice, like the buffer's, is the next thing to try. Until then sign-off runs the estimate at ss_0v665_105c only, where the row is judged, and at tt and ff the bench prints the lock point alone.

@@ -1,6 +1,6 @@
 # Random jitter over the specification at the slow corner
 
-The jitter bench estimates the random jitter that the line and the tap 8 buffer add at tap 8 from 10 kHz to 1 GHz. At ss_0v665_105c it gives 0.66 ps against the specification's 0.6 ps (`python3 benches/jitter.py --corner ss_0v665_105c`, schematic, lock codes coarse 9 and fine 95 from the bench's own band characterisation). The stretch goal of 0.45 ps is missed as well.
+The jitter bench estimates the random jitter that the line and the tap 8 buffer add at tap 8 from 10 kHz to 1 GHz. At ss_0v665_105c it gives 0.66 ps against the specification's 0.6 ps (`python3 benches/jitter.py --corner ss_0v665_105c`, schematic, lock codes coarse 9 and fine 95 from the bench's own band characterisation). The stretch goal of 0.45 ps is missed as well. The same figure came out of `signoff sim signoff/cacsam.toml jitter --corner ss_0v665_105c` (0.6599 ps). At tt_0v70_25c the bench gives 0.458 ps (`python3 benches/jitter.py --corner tt_0v70_25c`, coarse 22, fine 83), with 0.42 ps from the stages.
 
 | Source | Architecture budget (ps) | Estimate at ss (ps) |
 |---|---|---|
