@@ -4,7 +4,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler jitter tuning timing power crossings signoff signoff-wires2 clean
+.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler glitch jitter tuning timing power crossings signoff signoff-wires2 clean
 
 all: lint test
 
@@ -30,7 +30,7 @@ loop: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_transient.png \
 		--step-plot doc/plots/step_response.png
 
-line detector outbuf div4 bias sampler: venv
+line detector outbuf div4 bias sampler glitch: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/$@.py --corner $(CORNER)
 
 # random-jitter estimate at the slow corner, where the row is judged, leaving the phase-noise plot
@@ -53,7 +53,7 @@ build/tuning/%/line_codes.csv: benches/line.py blocks/cacsam_line.sp blocks/cacs
 timing: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) tb/startup_trace.py --plot doc/plots/startup_timing.png
 
-# power of each block in lock at tt, whole IP on transistors, about 4 CPU minutes
+# power of each block in lock at tt, whole IP on transistors, about 8 CPU minutes
 power: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/power.py --corner tt_0v70_25c
 
