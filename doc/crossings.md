@@ -101,9 +101,9 @@ The CPU minutes come to 43.9, 38.1, 44.2 and 37.3 for the four crossings, 163.6 
 
 ## What the crossings show
 
-No judged row was missed at any crossing that was run, and no block stopped working. One bench had to be mended before it could measure a crossing, and one figure holds its row with less margin than at any locked corner.
+No judged row was missed at any of the four crossings, and no block stopped working. One bench had to be mended before it could measure a crossing, and one figure holds its row with less margin than at any locked corner.
 
-The line behaves as the locked corners predict. At 0.665 V the slow process is faster cold than hot, so the shortest line at ss_0v665_m40c (253.2 ps) lies below that of the locked slow corner (294.2 ps), and its largest coarse step (18.58 ps) stays under the slow corner's 20.8 ps. The locked slow corner therefore still bounds the coarse step. Among the crossings, slow and cold gives the fewest coarse steps of fine range at the 2 GHz band (3.1, against 2.9 at the locked slow corner and the architecture's floor of 2). Fast and hot at low supply gives the least margin on the longest line, 853 ps at 1 GHz against 610 ps. Slow passives against fast transistors keep the longest line at 811.1 ps at 2 GHz and the fine range at 36.8 ps, 3.9 coarse steps.
+The line behaves as the locked corners predict. At 0.665 V the slow process is faster cold than hot, so the shortest line at ss_0v665_m40c (253.2 ps) lies below that of the locked slow corner (294.2 ps), and its largest coarse step (18.58 ps) stays under the slow corner's 20.8 ps. The locked slow corner therefore still bounds the coarse step. Among the crossings, slow and cold gives the fewest coarse steps of fine range at the 2 GHz band (3.1, against 2.9 at the locked slow corner and the architecture's floor of 2). Slow passives against fast transistors leave the least margin on the longest line, 811.1 ps at 2 GHz against 610 ps, with a fine range of 36.8 ps (3.9 coarse steps). Fast and hot at low supply gives 853 ps, measured at 1 GHz.
 
 The line bench first failed at ff_0v665_105c. Every coarse code at fine 0 passed a 2 GHz input there, so the bench took the top code at fine 127 at 2 GHz too, and that code's mid nodes could not swing within half a period. The bench now measures the top code alone at a slower input in that case, exactly as it already did after a lost fine-0 code, and the locked corners run as before. The failure note "Line bench at ff, 0.665 V, 105 °C" gives both attempts.
 
