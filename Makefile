@@ -81,7 +81,7 @@ signoff: venv
 WIRES2_OUT := build/signoff/cacsam-wires2
 
 signoff-wires2: venv
-	mkdir -p doc/wires2
+	mkdir -p build doc/wires2
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/cacsam.toml -D wires=2 --out $(WIRES2_OUT) \
 		> build/signoff-wires2.log 2>&1; status=$$?; \
 	cp $(WIRES2_OUT)/spec/table.md $(WIRES2_OUT)/spec/values.csv doc/wires2/ || exit 1; \

@@ -54,7 +54,7 @@ Findings
      - A chip reset in lock cleared the codes at once. The line shrank from 500 to about 250 ps with pulses in flight, and every tap that was high passed a pulse of about 25% of T.
      - serious
      - Reset clears oe at once and moves the codes four logic cycles later. The divider has no reset and starts by itself.
-     - Logic reset behaviour is in the RTL and the Icarus reset test (built). The divider has no reset. The logic bench's reset cases, in lock and in the first cycle after lock, pass (built). The glitch bench case of a reset in lock at every corner is pending.
+     - Logic reset behaviour is in the RTL and the Icarus reset test (built). The divider has no reset. The logic bench's reset cases, in lock and in the first cycle after lock, pass (built). The glitch bench resets the whole IP in lock at every corner: the outputs close 9.30, 9.25 and 9.31 ns before the first code line moves at tt, ss and ff, with no pulse below 45.28% of T (glitch bench runs, schematic; row glitch_reset_order).
    * - R9
      - The band-0 test on tap 4 depended on duty cycle, and a search with fine at mid-range at the slow corner and 2.2 GHz started above T and climbed to 2T.
      - serious
@@ -119,7 +119,7 @@ After the first loop landed, its netlists, benches, closed-loop waveform at tt a
      - A carry with a fixed fine move at ss, from fine 123 down by 40 codes, removes 44 ps while the coarse step adds 20.8 ps, so tap 8 jumps by 23 ps with the outputs open. Even an exact move leaves a coarse step's excursion while vddl settles for about a nanosecond.
      - serious
      - Tap 8 stays within 3 ps across a carry. The mechanism is chosen from the model and the glitch bench.
-     - The model bench prints the tap 8 excursion across a carry: 14.4, 26.8 and 8.8 ps at tt, ss and ff against 3 ps (model), pending. The short transistor run of a carry and the glitch bench are not built yet.
+     - The model bench prints the tap 8 excursion across a carry: 14.4, 26.8 and 8.8 ps at tt, ss and ff against 3 ps (model), pending. On transistors the glitch bench carries up and down at four code delays across the period and reads 2.84, 12.24 and 1.83 ps at tt, ss and ff (glitch bench runs, schematic). ss misses, because the logic's first move of 16 codes overshoots a coarse step there, and stays pending as carry_excursion_transistors.
    * - R15
      - The detector's front end uses 1-fin devices with about 32 mV of threshold sigma each, so its offset over mismatch is several times the 0.5 ps budget, while the nominal offset reads 0.008 ps.
      - serious

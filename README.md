@@ -17,46 +17,58 @@ Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of 
 
 ## Results
 
-Every figure is from a schematic (transistor) run unless the source says model. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures are those of the sign-off run in `.ci/run` on a clean clone at commit 71da770 (`signoff run signoff/cacsam.toml`, 2646 s on eight cores, verdict SIGNOFF OPEN), and the last column names the bench that made each. Rows that are not met or not built yet are in signoff/pending.
+Every figure is from a schematic (transistor) run unless the source says model. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 71da770 (`signoff run signoff/cacsam.toml`, 2646 s on eight cores, verdict SIGNOFF OPEN), except the glitch and jitter rows, whose benches came later and whose figures are from the bench runs named beside them. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), which stands in for layout on this kit. Its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending.
 
-| Row | Limit | Figure | Source | Run |
-|---|---|---|---|---|
-| line_delay_min | ≤ 410 ps | 212.3, 294.2, 159.7 ps | schematic | line bench |
-| line_delay_max | ≥ 610 ps | 1044 (at 1 GHz), 1588 (at 0.5 GHz), 687.2 ps | schematic | line bench |
-| lock_typical | 1 | 1 | settling run (RTL around the fitted model line) and transistor run | loop bench, tt |
-| lock_every_corner | 1 | 1, 1, 1 | settling run and transistor run | loop bench |
-| static_phase_error | ≤ 3 ps | 0.122, 0.032, 0.046 ps | settling-run mean plus the output skew of the transistor run | loop bench |
-| power | ≤ 3 mW | 0.680 mW at tt (0.527 at ss, 0.918 at ff) | transistor run, analog IP without the logic | loop bench |
-| model_agreement | ≤ 20% | 3.62, 11.51, 3.36% | transistor run against the model, 30 ps period step | loop bench |
-| tap_spacing_error | ≤ 4 ps | 7.17 ps at tt over 30 seeds (missed) | schematic | mismatch bench |
-| lock_time | ≤ 3 µs | 0.424, 0.436, 0.418 µs | model around the RTL | model bench |
-| harmonic_locks | 0 | 0, 0, 0 over every preset code | model (logic mirror) | model bench |
-| relock_time | ≤ 300 ns | 178, 186, 184 ns | model around the RTL | model bench |
-| logic_bench | 0 | 0 failed cases | RTL in Icarus around the model | logic bench |
-| logic_reset | 0 | 0 unknown outputs | Icarus | reset bench |
-| min_output_pulse, random_jitter | ≥ 40%, ≤ 0.6 ps | not built | | |
-| slack and routing rows | | not built | | |
-| code_dither_stretch (stretch) | ≤ 2 codes | 1, 1, 1 | model around the RTL | model bench |
+| Row | Limit | Figure | Doubled wires | Source | Run |
+|---|---|---|---|---|---|
+| line_delay_min | ≤ 410 ps | 212.3, 294.2, 159.7 ps | 259.9, 371.3, 188.7 ps | schematic | line bench |
+| line_delay_max | ≥ 610 ps | 1044 (at 1 GHz), 1588 (at 0.5 GHz), 687.2 ps | 1092 (at 1 GHz), 1665 (at 0.5 GHz), 716.2 ps | schematic | line bench |
+| lock_typical | 1 | 1 | 1 | settling run (RTL around the fitted model line) and transistor run | loop bench, tt |
+| lock_every_corner | 1 | 1, 1, 1 | 1, 1, 1 | settling run and transistor run | loop bench |
+| static_phase_error | ≤ 3 ps | 0.122, 0.032, 0.046 ps | 0.152, 0.011, 0.007 ps | settling-run mean plus the output skew of the transistor run | loop bench |
+| power | ≤ 3 mW | 0.680 mW at tt (0.527 at ss, 0.918 at ff) | 0.714 mW at tt | transistor run, analog IP without the logic | loop bench |
+| model_agreement | ≤ 20% | 3.62, 11.51, 3.36% | 3.83, 6.69, 2.19% | transistor run against the model, 30 ps period step | loop bench |
+| tap_spacing_error | ≤ 4 ps | 7.17 ps at tt over 30 seeds (missed) | 7.38 ps at tt (missed) | schematic | mismatch bench |
+| min_output_pulse | ≥ 40% | 46.18, 45.28, 46.97% | 46.21, 45.56, 0% (missed at ff: 2 runts) | schematic, whole IP with the logic in d_cosim | glitch bench (`python3 benches/glitch.py --corner C --jobs 1 --step 3`) |
+| random_jitter | ≤ 0.6 ps | 0.660 ps at ss (missed) | 0.595 ps at ss | estimate from charge-kick sensitivities and .noise | jitter bench (`signoff sim signoff/cacsam.toml jitter --corner ss_0v665_105c`) |
+| lock_time | ≤ 3 µs | 0.424, 0.436, 0.418 µs | 0.432, 0.448, 0.420 µs | model around the RTL | model bench |
+| harmonic_locks | 0 | 0, 0, 0 over every preset code | 0, 0, 0 | model (logic mirror) | model bench |
+| relock_time | ≤ 300 ns | 178, 186, 184 ns | 190, 174, 182 ns | model around the RTL | model bench |
+| logic_bench | 0 | 0 failed cases | 0 | RTL in Icarus around the model | logic bench |
+| logic_reset | 0 | 0 unknown outputs | 0 | Icarus | reset bench |
+| slack and routing rows | | not built | | | |
+| code_dither_stretch (stretch) | ≤ 2 codes | 1, 1, 1 | 1, 1, 1 | model around the RTL | model bench |
+| random_jitter_stretch (stretch) | ≤ 0.45 ps | 0.660 ps at ss | 0.595 ps at ss | estimate | jitter bench |
 
 The project holds its blocks to rows of its own as well.
 
-| Row | Limit | Figure | Source | Run |
-|---|---|---|---|---|
-| coarse_step (ss) | ≤ 25 ps | 20.8 ps | schematic | line bench, ss |
-| detector_wrong_decisions | 0 | 0, 0, 0 | schematic | detector bench |
-| sampler_pattern | 0 | 0, 0, 0 | schematic | sampler bench |
-| sampler_offset | ±3 ps | −0.53, −0.73, −0.24 ps | schematic | sampler bench |
-| outbuf_min_pulse | ≥ 40% | 47.8, 46.8, 48.5% | schematic | outbuf bench |
-| outbuf_duty | 45 to 55% | 52.2, 53.2, 51.5% | schematic | outbuf bench |
-| outbuf_delay_sigma (tt) | ≤ 0.45 ps | 0.609 ps over 20 seeds at vddl 0.602 V (missed) | schematic | outbuf bench, tt |
-| stage_delay_sigma (tt) | ≤ 0.7 ps | 2.80 ps over 30 seeds (missed) | schematic | mismatch bench |
-| detector_offset_sigma (tt) | ≤ 0.35 ps | 0.88 ps over 30 seeds (missed) | schematic | mismatch bench |
-| static_phase_error_mismatch (tt) | ≤ 3 ps | 2.59 ps, worst of 30 seeds | schematic | mismatch bench |
-| drift_gated_cycles | 0 | 0, 0, 0 | model around the RTL | model bench |
-| carry_excursion | ≤ 3 ps | 15.3, 24.4, 8.8 ps (missed) | model | model bench |
-| logic_bench_loop | 0 | 0 | RTL in Icarus around the model | logic bench |
-| div4_divides_low, div4_divides_high, div4_stop_edges | 1, 1, 0 | met at every corner | schematic | div4 bench |
-| por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1, 69.5 ns, 0.05 ns at tt, met at every corner | schematic | bias bench |
+| Row | Limit | Figure | Doubled wires | Source | Run |
+|---|---|---|---|---|---|
+| coarse_step (ss) | ≤ 25 ps | 20.8 ps | 39.22 ps (missed) | schematic | line bench, ss |
+| detector_wrong_decisions | 0 | 0, 0, 0 | 0, 0, 0 | schematic | detector bench |
+| sampler_pattern | 0 | 0, 0, 0 | 0, 0, 0 | schematic | sampler bench |
+| sampler_offset | ±3 ps | −0.53, −0.73, −0.24 ps | −2.54, −3.21 (missed), −1.47 ps | schematic | sampler bench |
+| outbuf_min_pulse | ≥ 40% | 47.8, 46.8, 48.5% | 47.72, 46.64, 0% (missed at ff) | schematic | outbuf bench |
+| outbuf_runts | 0 | 0, 0, 0 | 0, 0, 2 (missed at ff) | schematic | outbuf bench |
+| outbuf_duty | 45 to 55% | 52.2, 53.2, 51.5% | 52.22, 53.42, 51.52% | schematic | outbuf bench |
+| outbuf_delay_sigma (tt) | ≤ 0.45 ps | 0.609 ps over 20 seeds at vddl 0.602 V (missed) | 0.667 ps (missed) | schematic | outbuf bench, tt |
+| stage_delay_sigma (tt) | ≤ 0.7 ps | 2.80 ps over 30 seeds (missed) | 2.77 ps (missed) | schematic | mismatch bench |
+| detector_offset_sigma (tt) | ≤ 0.35 ps | 0.88 ps over 30 seeds (missed) | 1.02 ps (missed) | schematic | mismatch bench |
+| static_phase_error_mismatch (tt) | ≤ 3 ps | 2.59 ps, worst of 30 seeds | 3.10 ps (missed) | schematic | mismatch bench |
+| drift_gated_cycles | 0 | 0, 0, 0 | 0, 0, 0 | model around the RTL | model bench |
+| carry_excursion | ≤ 3 ps | 15.3, 24.4, 8.8 ps (missed) | 25.2, 26.92, 8.42 ps (missed) | model | model bench |
+| model_lock_1g8, model_lock_2g2 | 1, 1 | 1 at every corner | 1 at every corner | model around the RTL | model bench |
+| model_too_slow_flag, model_too_slow_gated | 1, 0 | 1 and 0 at every corner | flag 1, 1, 0 (missed at ff); 0 open cycles | model around the RTL | model bench |
+| glitch_runts | 0 | 0, 0, 0 | 0, 0, 2 (missed at ff) | schematic | glitch bench |
+| carry_excursion_transistors | ≤ 3 ps | 2.84, 12.24 (missed), 1.83 ps | 2.29, 10.07 (missed), 2.14 ps | schematic | glitch bench |
+| glitch_reset_order | ≥ 0 ns | 9.30, 9.25, 9.31 ns | 9.26, 9.21, −1.94 ns (missed at ff) | schematic | glitch bench |
+| logic_bench_loop | 0 | 0 | 0 | RTL in Icarus around the model | logic bench |
+| div4_divides_low, div4_divides_high, div4_stop_edges | 1, 1, 0 | met at every corner | met at every corner | schematic | div4 bench |
+| por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1, 69.5 ns, 0.05 ns at tt, met at every corner | 1, 70.0 ns, 0.06 ns at tt, met at every corner | schematic | bias bench |
+
+Power by block at tt, from `make power` (the whole IP in lock with the logic in d_cosim and a supply source a block, schematic): line and header 0.294 mW, output buffers 0.351 mW, detector 0.017 mW, sampler 0.014 mW, divider 0.004 mW and bias below 0.001 mW, 0.680 mW in all. The logic's power comes from its flow, which is not built yet.
+
+Each block's shortest bench was also run once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and passives against transistors). Every row was met there, and doc/crossings.md has the figures.
 
 The closed loop on transistors costs about 16 CPU seconds a reference cycle on a loaded machine, so a whole settling run would take 210 to 218 CPU minutes a corner, and the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector characterisation that the same bench run has just made, from preset codes about 30 ps from lock. It locks in 270 to 310 ns with 1 code of dither. The transistor run simulates the whole IP with the logic in ngspice's d_cosim. Its wrapper loads the logic at the lock point with the outputs held open, and the bench fails unless ph1 to ph8 all toggle. After 17 reference cycles in lock, each with one decision, the input period steps by 30 ps and the run goes on for 16 logic cycles (64 reference cycles, each with one decision). The first correction had the right sign at every corner, and the latency from a reference edge to the applied code was 1.8 logic cycles. The window starts at the loop's lowest gain, so it shows the jump and the first code moves but removes almost none of the step (−0.3, −1.5 and 0.2% on transistors, 1.6, 3.3 and 1.1% in the model), and model_agreement does not yet test the slope of the recovery.
 
@@ -71,7 +83,7 @@ make loop     # closed loop at the typical corner; leaves doc/plots/lock_transie
 make test     # the project's tests (pytest in build/venv)
 ```
 
-`make line CORNER=ss_0v665_105c` and the other bench targets run one bench at one corner, and `make tuning` redraws the tuning curves. `make signoff` runs the sign-off, and `.ci/run` does everything CI does.
+`make line CORNER=ss_0v665_105c` and the other bench targets (`glitch`, `jitter` among them) run one bench at one corner. `make tuning` redraws the tuning curves, `make timing` the start-up timing diagram from the RTL around the model, `make power` the power by block, and `make crossings` runs the crossings. `make signoff` runs the sign-off, `make signoff-wires2` the doubled-wire report into doc/wires2, and `.ci/run` does everything CI does.
 
 ## Sign-off
 

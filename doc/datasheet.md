@@ -183,25 +183,25 @@ The budgets are the architecture's. The sum agrees with the loop bench's power_m
 
 ## Results
 
-The figures below are those of the sign-off run on a clean clone at commit 71da770 (`signoff run signoff/cacsam.toml`, the CI script), with wires at their nominal load. A cell marked "not run yet" is a bench or a report that had not been run when this page was written. A line that gives a figure of one corner only names it.
+The figures below are those of the sign-off run on a clean clone at commit 71da770 (`signoff run signoff/cacsam.toml`, the CI script), with wires at their nominal load, except min_output_pulse and random_jitter, whose benches came later: their figures are from the glitch bench runs (`python3 benches/glitch.py --corner C --jobs 1 --step 3`) and the jitter bench run under `signoff sim` at ss. The column of doubled wires is the second report with every wire load doubled, whose runs, commits and tables are in doc/wires2. A line that gives a figure of one corner only names it.
 
 | Row | Limit | tt | ss | ff | Wires doubled | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| line_delay_min | ≤ 410 ps | 212.3 ps | 294.2 ps | 159.7 ps | not run yet | schematic | line |
-| line_delay_max | ≥ 610 ps | 1044 ps (input 1 GHz) | 1588 ps (input 0.5 GHz) | 687.2 ps | not run yet | schematic | line |
-| lock_typical | 1 | 1 | | | not run yet | settling run and transistor run | loop |
-| lock_every_corner | 1 | 1 | 1 | 1 | not run yet | settling run and transistor run | loop |
-| static_phase_error | ≤ 3 ps | 0.122 ps | 0.032 ps | 0.046 ps | not run yet | settling-run mean plus the transistor run's output skew | loop |
-| power | ≤ 3 mW | 0.680 mW | 0.527 mW | 0.918 mW | not run yet | schematic, analog IP without the logic | loop |
-| model_agreement | ≤ 20% | 3.62% | 11.51% | 3.36% | not run yet | schematic against the model, 30 ps period step | loop |
-| tap_spacing_error | ≤ 4 ps | 7.17 ps (missed) | | | not run yet | schematic, 30 seeds | mismatch |
-| min_output_pulse | ≥ 40% | not run yet | not run yet | not run yet | not run yet | schematic | glitch |
-| random_jitter | ≤ 0.6 ps | | not run yet | | not run yet | estimate from .noise and simulated sensitivities | jitter |
-| lock_time | ≤ 3 µs | 0.424 µs | 0.436 µs | 0.418 µs | not run yet | model around the RTL | model |
-| harmonic_locks | 0 | 0 | 0 | 0 | not run yet | model, every preset code on the logic's mirror | model |
-| relock_time | ≤ 300 ns | 178 ns | 186 ns | 184 ns | not run yet | model around the RTL | model |
-| code_dither_stretch (stretch) | ≤ 2 codes | 1 | 1 | 1 | not run yet | model around the RTL | model |
-| random_jitter_stretch (stretch) | ≤ 0.45 ps | | not run yet | | not run yet | estimate | jitter |
+| line_delay_min | ≤ 410 ps | 212.3 ps | 294.2 ps | 159.7 ps | 259.9, 371.3, 188.7 ps | schematic | line |
+| line_delay_max | ≥ 610 ps | 1044 ps (input 1 GHz) | 1588 ps (input 0.5 GHz) | 687.2 ps | 1092 (1 GHz), 1665 (0.5 GHz), 716.2 ps | schematic | line |
+| lock_typical | 1 | 1 | | | 1 | settling run and transistor run | loop |
+| lock_every_corner | 1 | 1 | 1 | 1 | 1, 1, 1 | settling run and transistor run | loop |
+| static_phase_error | ≤ 3 ps | 0.122 ps | 0.032 ps | 0.046 ps | 0.152, 0.011, 0.007 ps | settling-run mean plus the transistor run's output skew | loop |
+| power | ≤ 3 mW | 0.680 mW | 0.527 mW | 0.918 mW | 0.714 mW at tt | schematic, analog IP without the logic | loop |
+| model_agreement | ≤ 20% | 3.62% | 11.51% | 3.36% | 3.83, 6.69, 2.19% | schematic against the model, 30 ps period step | loop |
+| tap_spacing_error | ≤ 4 ps | 7.17 ps (missed) | | | 7.38 ps (missed) | schematic, 30 seeds | mismatch |
+| min_output_pulse | ≥ 40% | 46.18% | 45.28% | 46.97% | 46.21, 45.56, 0% (missed at ff) | schematic | glitch |
+| random_jitter | ≤ 0.6 ps | | 0.660 ps (missed) | | 0.595 ps at ss | estimate from .noise and simulated sensitivities | jitter |
+| lock_time | ≤ 3 µs | 0.424 µs | 0.436 µs | 0.418 µs | 0.432, 0.448, 0.420 µs | model around the RTL | model |
+| harmonic_locks | 0 | 0 | 0 | 0 | 0, 0, 0 | model, every preset code on the logic's mirror | model |
+| relock_time | ≤ 300 ns | 178 ns | 186 ns | 184 ns | 190, 174, 182 ns | model around the RTL | model |
+| code_dither_stretch (stretch) | ≤ 2 codes | 1 | 1 | 1 | 1, 1, 1 | model around the RTL | model |
+| random_jitter_stretch (stretch) | ≤ 0.45 ps | | 0.660 ps | | 0.595 ps at ss | estimate | jitter |
 | logic_bench | 0 | 0 failed cases | | | | RTL in Icarus around the model | logic |
 | logic_reset | 0 | 0 unknown outputs | | | | RTL in Icarus | reset |
 
@@ -277,7 +277,9 @@ The step response is the same transistor run through the 30 ps step of the input
 
 ![Step response at tt](plots/step_response.png)
 
-The phase noise by source at the slow corner is drawn by `make jitter` into doc/plots/phase_noise_by_source.png, from the jitter estimate (.noise and simulated sensitivities). It had not been run when this page was written.
+The phase noise by source at the slow corner is drawn by `make jitter` into doc/plots/phase_noise_by_source.png, from the jitter estimate (.noise and simulated sensitivities). The plot in the tree is from the jitter bench's run at ss, whose total is 0.660 ps.
+
+![Phase noise by source at ss](plots/phase_noise_by_source.png)
 
 ## The Python model
 
@@ -332,4 +334,4 @@ carry_excursion_ps = 13.16
 
 ## Known limits
 
-The adjacent-tap spacing error over mismatch is 7.17 ps against the specification's 4 ps, set by the stage's own delay sigma. The tap 8 excursion across a carry is 8.8 to 24.4 ps in the model against 3 ps, because the coarse bank acts at once while the fine move waits for vddl. The output-pulse and jitter benches, the logic's OpenROAD flow and the doubled-wire report had not been run when this page was written. signoff/pending lists each open item with its figure.
+The adjacent-tap spacing error over mismatch is 7.17 ps against the specification's 4 ps, set by the stage's own delay sigma. The tap 8 excursion across a carry is 8.8 to 24.4 ps in the model against 3 ps, because the coarse bank acts at once while the fine move waits for vddl. The random jitter estimate at ss is 0.660 ps against 0.6 ps, mostly the white noise of stages 1 to 8 on their slow mid-node edges. With every wire load doubled, the output gate lets two runts through at ff, the largest coarse step at ss reaches 39.22 ps and the sampler's offset at ss −3.21 ps (doc/wires2). The logic's OpenROAD flow is not built yet. signoff/pending lists each open item with its figure.
