@@ -246,7 +246,7 @@ def test_carry_follows_drift_with_the_outputs_open(drift):
 
 
 # A drift of 10 ps/us, which made the first learning rule learn 8 codes against 16.7
-# (doc/failures/logic-carry-learning-drift.md)
+# (failure note: Learned carry move under a fast drift)
 @pytest.mark.parametrize("drift", [0.02, -0.02])
 def test_carry_learns_the_move_under_fast_drift(drift):
     line = Line()

@@ -68,7 +68,7 @@ The project holds its blocks to rows of its own as well.
 
 Power by block at tt, from `make power` (the whole IP in lock with the logic in d_cosim and a supply source a block, schematic): line and header 0.294 mW, output buffers 0.351 mW, detector 0.017 mW, sampler 0.014 mW, divider 0.004 mW and bias below 0.001 mW, 0.680 mW in all. The logic's power comes from its flow, which is not built yet.
 
-Each block's shortest bench was also run once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and passives against transistors). Every row was met there, and doc/crossings.md has the figures.
+Each block's shortest bench was also run once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and passives against transistors). Every row was met there, and the page Crossings of the ranges in doc/ has the figures.
 
 The closed loop on transistors costs about 16 CPU seconds a reference cycle on a loaded machine, so a whole settling run would take 210 to 218 CPU minutes a corner, and the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector characterisation that the same bench run has just made, from preset codes about 30 ps from lock. It locks in 270 to 310 ns with 1 code of dither. The transistor run simulates the whole IP with the logic in ngspice's d_cosim. Its wrapper loads the logic at the lock point with the outputs held open, and the bench fails unless ph1 to ph8 all toggle. After 17 reference cycles in lock, each with one decision, the input period steps by 30 ps and the run goes on for 16 logic cycles (64 reference cycles, each with one decision). The first correction had the right sign at every corner, and the latency from a reference edge to the applied code was 1.8 logic cycles. The window starts at the loop's lowest gain, so it shows the jump and the first code moves but removes almost none of the step (−0.3, −1.5 and 0.2% on transistors, 1.6, 3.3 and 1.1% in the model), and model_agreement does not yet test the slope of the recovery.
 
@@ -101,7 +101,7 @@ ngspice 45 with OSDI, the ASAP7 kit under PDK_ROOT, Icarus Verilog 13, Verilator
 | benches/ | bench scripts and decks, and the closed-loop bench |
 | rtl/ | the SystemVerilog logic |
 | tb/ | the reset test, and the cocotb benches that close the logic around the model |
-| model/ | the Python model of the loop and the bit-exact mirror of the logic, described in model/README.md |
+| model/ | the Python model of the loop and the bit-exact mirror of the logic, described in its page, Loop model |
 | tables/ | gm/ID and inverter delay tables, with their generator |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | datasheet, design review table, design failures, plots |

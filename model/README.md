@@ -67,4 +67,4 @@ Each case runs the RTL from reset around the model and checks itself. The loop c
 | characterisation_cpu_minutes | 4.6 | 4.1 | 3.6 |
 | cpu_minutes | 5.2 | 4.8 | 4.6 |
 
-The carry excursion misses its 3 ps (see doc/failures/model-carry-excursion.md). The logic bench's case reset_at_lock found a reset in the first cycle after lock moving the codes too early; the sequencer was mended (doc/failures/model-reset-at-lock.md) and the bench now gives failures = 0.
+The carry excursion misses its 3 ps (failure note: Tap 8 excursion across a carry). The logic bench's case reset_at_lock found a reset in the first cycle after lock moving the codes too early; the sequencer was mended (failure note: Reset in the first cycle after the outputs open) and the bench now gives failures = 0.

@@ -4,4 +4,4 @@ The first full coarse sweep at ss_0v665_105c (python3 benches/line.py --corner s
 
 Fix: every bit on the same node, each capacitor sized for its switched change C^2/(C + Cp) with Cp taken as 0.15 fF of wire plus 0.035 fF a switch fin, switch fins in proportion to the capacitor, and a trim from the steps measured at the bit boundaries at ss. The trimmed capacitors are within 3 % of the switched-change sizes.
 
-Two trims were first taken from false steps. At ss and 2 GHz the codes above 24 are compressed (line-bank-on-mid-node.md), which made bit 5 look light. A step of 29.3 ps from code 31 to 32 in the 1 GHz sweep was the first window of that sweep, measured before vddl had settled from code 0, and made bit 5 look heavy. The bench now applies the first code of every sweep from the start of the transient.
+Two trims were first taken from false steps. At ss and 2 GHz the codes above 24 are compressed (failure note: Coarse bank on one node loses the clock at high codes), which made bit 5 look light. A step of 29.3 ps from code 31 to 32 in the 1 GHz sweep was the first window of that sweep, measured before vddl had settled from code 0, and made bit 5 look heavy. The bench now applies the first code of every sweep from the start of the transient.
