@@ -6,6 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from sim_fakes import FakeSetup, failing_run  # noqa: E402
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import glitch  # noqa: E402
 import outbuf  # noqa: E402
@@ -145,18 +148,6 @@ def test_missing_or_garbled_waveform_fails(tmp_path):
         glitch.read_run(CASES / "glitch_wrdata_garbled.txt")
     with pytest.raises(outbuf.MeasureError):
         glitch.read_run(CASES / "glitch_wrdata_no_phases.txt")
-
-
-class FakeSetup:
-    def __init__(self, folder):
-        self.folder = folder
-
-
-def failing_run(log_text):
-    def run(setup, name, deck):
-        (setup.folder / f"{name}.log").write_text(log_text)
-        raise glitch.cacsam_sim.SimError("ngspice run failed")
-    return run
 
 
 def test_shim_reversals_pass_in_the_boot_or_when_short(tmp_path, monkeypatch):

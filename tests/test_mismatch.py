@@ -6,6 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from sim_fakes import FakeSetup, failing_run  # noqa: E402
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import mismatch  # noqa: E402
 
@@ -242,18 +245,6 @@ def test_read_columns_garbled_and_missing(tmp_path):
         mismatch.read_columns(CASES / "mismatch_wrdata_garbled.txt")
     with pytest.raises(mismatch.MeasureError):
         mismatch.read_columns(tmp_path / "absent.txt")
-
-
-class FakeSetup:
-    def __init__(self, folder):
-        self.folder = folder
-
-
-def failing_run(log_text):
-    def run(setup, name, deck):
-        (setup.folder / f"{name}.log").write_text(log_text)
-        raise mismatch.sim.SimError("ngspice run failed")
-    return run
 
 
 def test_short_shim_reversal_passes_and_others_fail(tmp_path, monkeypatch):
