@@ -4,7 +4,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler glitch jitter tuning timing power crossings signoff signoff-wires2 clean
+.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler glitch jitter tuning timing power crossings signoff signoff-wires2 deck clean
 
 all: lint test
 
@@ -32,6 +32,10 @@ loop: venv
 
 line detector outbuf div4 bias sampler glitch: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/$@.py --corner $(CORNER)
+
+# corner header and cells for running a plain deck of benches/ by hand: make deck CORNER=ss_0v665_105c
+deck:
+	python3 benches/cacsam_sim.py --corner $(CORNER) --out build/deck/$(CORNER)
 
 # random-jitter estimate at the slow corner, where the row is judged, leaving the phase-noise plot
 jitter: venv

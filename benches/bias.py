@@ -13,28 +13,7 @@ import cacsam_sim as sim  # noqa: E402
 from outbuf import MeasureError, crossings, load_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RAMP = 100e-9
-RESET_AT = 400e-9
-STOP = 500e-9
 LOGIC_FLOOR = 0.15     # V, below which no gate on the supply can read por_n
-
-
-def deck():
-    return f"""
-Vdd vd 0 pwl(0 0 {RAMP * 1e9:.0f}n {{vdd}})
-Vrst rst_n_in 0 pwl(0 0 {RAMP * 1e9:.0f}n {{vdd}} {RESET_AT * 1e9:.0f}n {{vdd}} {RESET_AT * 1e9 + 0.02:.2f}n 0)
-Xbias rst_n_in por_n vd 0 cacsam_bias
-Cload por_n 0 2f
-.option klu
-.tran 10p {STOP * 1e9:.0f}n
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata bias.txt v(vd) v(por_n) v(rst_n_in)
-echo cacsam_run_complete
-.endc
-"""
 
 
 def por_figures(t, supply, por_n, rst_n_in, vdd):
@@ -69,7 +48,7 @@ def main():
     setup = sim.setup(folder, args.corner)
     vdd = sim.corner_params(setup.corner)[1]
     try:
-        sim.run(setup, "bias", setup.deck("Cacsam power-on reset", deck()))
+        sim.run_plain(setup, "bias")
         columns = load_wrdata(folder / "bias.txt", ["v(vd)", "v(por_n)", "v(rst_n_in)"])
         figures = por_figures(columns["time"], columns["v(vd)"], columns["v(por_n)"], columns["v(rst_n_in)"], vdd)
     except (sim.SimError, MeasureError) as error:

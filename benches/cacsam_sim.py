@@ -15,6 +15,8 @@ PARAMS = ROOT / "blocks" / "cacsam_params.inc"
 BLOCKS = ["cacsam_stage", "cacsam_header", "cacsam_outbuf", "cacsam_bbpd",
           "cacsam_sampler", "cacsam_div4", "cacsam_bias"]
 END_MARK = "cacsam_run_complete"
+DECKS = ROOT / "benches"
+HAND_KIT_CELLS = ["INVx2_ASAP7_75t_R"]
 KIT_NETLISTS = {"R": "asap7sc7p5t_28_R.sp", "L": "asap7sc7p5t_28_L.sp", "SL": "asap7sc7p5t_28_SL.sp"}
 
 # lines of a log that void a run
@@ -85,16 +87,23 @@ def kit_cell(name):
 
 
 def setup(folder, corner="tt_0v70_25c", wires=1, kit_cells=()):
-    """Header and netlist: signoff's when it runs us, else built here for the named corner."""
+    """Header and netlist: signoff's when it runs us, else built here for the named corner.
+
+    The folder also gets header.spice and cells.spice under those names, which the plain decks
+    in benches/ include, so a deck copied there runs as it stands."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, OPENBLAS_NUM_THREADS="1")
     if os.environ.get("SIGNOFF_HEADER"):
-        return Setup(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_HEADER"]),
-                     Path(os.environ["SIGNOFF_NETLIST"]), folder, env)
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        if header != folder / "header.spice":
+            (folder / "header.spice").write_text(f".include {header}\n")
+        if netlist != folder / "cells.spice":
+            (folder / "cells.spice").write_text(f".include {netlist}\n")
+        return Setup(os.environ["SIGNOFF_CORNER"], header, netlist, folder, env)
     process, vdd, temp, params = corner_params(corner, wires)
     pdk = Path(os.environ["PDK_ROOT"]) / "asap7"
-    header = [f".include {pdk}/models/ngspice/7nm_{process.upper()}.pm", ".option seed=1",
+    header = [f"* corner {corner}", f".include {pdk}/models/ngspice/7nm_{process.upper()}.pm", ".option seed=1",
               f".temp {temp}", f".param vdd={vdd}"]
     header += [f".param {key}={value}" for key, value in params.items()] + [f'.include "{PARAMS}"']
     (folder / "header.spice").write_text("\n".join(header) + "\n")
@@ -104,6 +113,29 @@ def setup(folder, corner="tt_0v70_25c", wires=1, kit_cells=()):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/models/osdi/bsimcmg.osdi\n")
     env["SPICE_USERINIT_DIR"] = str(folder)
     return Setup(corner, folder / "header.spice", folder / "cells.spice", folder, env)
+
+
+def plain_deck(name, stimuli=""):
+    """benches/NAME.sp with the bench's own stimuli put in just ahead of its .control block.
+
+    A .param in the stimuli overrides the deck's default of the same name, because ngspice keeps
+    the last definition."""
+    path = DECKS / f"{name}.sp"
+    if not path.exists():
+        raise SimError(f"no plain deck {path}")
+    text = path.read_text()
+    if not stimuli:
+        return text
+    marker = re.search(r"(?im)^\.control\b", text) or re.search(r"(?im)^\.end\s*$", text)
+    if marker is None:
+        raise SimError(f"{path.name} has neither .control nor .end")
+    block = f"* stimuli written by the bench\n{stimuli.rstrip()}\n\n"
+    return text[:marker.start()] + block + text[marker.start():]
+
+
+def run_plain(setup, name, stimuli="", run_name=None):
+    """Run benches/NAME.sp in the setup's folder, as run() does."""
+    return run(setup, run_name or name, plain_deck(name, stimuli))
 
 
 def run(setup, name, deck):
@@ -141,8 +173,25 @@ def cpu_seconds(text):
     return sum(map(float, match))
 
 
+def hand_folder(argv=None):
+    """Header, cells and .spiceinit for running a plain deck by hand at one corner."""
+    import argparse
+    parser = argparse.ArgumentParser(description=hand_folder.__doc__)
+    parser.add_argument("--corner", default="tt_0v70_25c")
+    parser.add_argument("--wires", type=int, default=1)
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args(argv)
+    setup(args.out, args.corner, args.wires, HAND_KIT_CELLS)
+    print(f"cd {args.out} && ngspice {DECKS}/NAME.sp")
+    return 0
+
+
 def cpu_minutes():
     """CPU time of this process and every simulator it has waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+if __name__ == "__main__":
+    raise SystemExit(hand_folder())
