@@ -29,7 +29,9 @@ STAGES = 8
 MID_STAGES = (1, 8)
 
 # Band characterisation for the model and loop benches
-PROBE_CODES = (0, 15, 30, 45, 60)
+# At ss the codes from 29 up lose a 2 GHz edge while 1.8 GHz wants about code 19, so one probe
+# code must fall between.
+PROBE_CODES = (0, 10, 20, 30, 45, 60)
 PROBE_CYCLES = 2
 BAND_FINE_CODES = (0, 64, 127)
 LINE_BAND_FINE_CODES = (0, 32, 64, 96, 127)
@@ -452,7 +454,7 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
     their edge at 500 ps (the top codes at ss) are left out. Returns a BandTable: csv (path),
     rows [(coarse, fine, delay_ps, period_ps)], bands {period_ps: coarse}, first_past
     {period_ps: coarse}. A band costs 3 x len(fine codes) + 4 reference cycles of the line, the probe
-    12, and each run 2 more to start, about 2.6 CPU seconds a cycle at tt. Three periods with the
+    14, and each run 2 more to start, about 2.6 CPU seconds a cycle at tt. Three periods with the
     default fine codes take 53 cycles, 2.3 CPU minutes at tt; (0, 32, 64, 96, 127) at 500 ps adds 6.
     """
     periods = sorted({float(period) for period in periods_ps})
