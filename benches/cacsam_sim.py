@@ -124,6 +124,14 @@ def plain_deck(name, stimuli=""):
     if not path.exists():
         raise SimError(f"no plain deck {path}")
     text = path.read_text()
+
+    # ngspice looks for an include beside the deck first, so a deck run by hand from benches/
+    # finds ../blocks; the copy in the run folder gets the same files by their absolute paths
+    def beside(match):
+        found = (DECKS / match[3]).resolve()
+        return f"{match[1]}{match[2]}{found}{match[2]}" if found.is_file() else match[0]
+
+    text = re.sub(r"(?im)^(\.include\s+)([\"']?)([^\"'\s/][^\"'\s]*)\2[ \t]*$", beside, text)
     if not stimuli:
         return text
     marker = re.search(r"(?im)^\.control\b", text) or re.search(r"(?im)^\.end\s*$", text)

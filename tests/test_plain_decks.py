@@ -42,3 +42,17 @@ def test_deck_runs_by_hand(path):
     assert re.search(r"(?m)^\.include cells\.spice$", text)
     assert re.search(r"(?im)^\.end\s*$", text)
     assert sim.END_MARK in text
+
+
+def test_includes_beside_the_deck_become_absolute(tmp_path, monkeypatch):
+    decks, blocks = tmp_path / "benches", tmp_path / "blocks"
+    decks.mkdir()
+    blocks.mkdir()
+    (blocks / "line.sp").write_text("* line\n")
+    (decks / "probe.sp").write_text('* probe\n.include header.spice\n.include "../blocks/line.sp"\n'
+                                    ".include ../blocks/line.sp\n.include made_by_bench.spice\n\n.control\n.endc\n.end\n")
+    monkeypatch.setattr(sim, "DECKS", decks)
+    text = sim.plain_deck("probe", ".param x=1")
+    assert f'.include "{blocks / "line.sp"}"\n' in text
+    assert f".include {blocks / 'line.sp'}\n" in text
+    assert ".include header.spice\n" in text and ".include made_by_bench.spice\n\n" in text
