@@ -288,43 +288,17 @@ def held_source(level, steps, stop):
     return f"Vhold xl.vddl 0 pwl({' '.join(points)})"
 
 
-def line_deck(coarse, fine, stop, name, columns, kicks=(), hold=None, options=""):
-    """The line bench's circuit at one code (every tap with its buffer into 10 fF), with kicks
-    and, where hold gives (level, steps), vddl held by an ideal source."""
-    taps = " ".join(f"t{k}p t{k}n" for k in range(9))
-    codes = " ".join([f"c{k}" for k in range(6)] + [f"m{k}" for k in range(1, 8)] + [f"u{k}" for k in range(1, 16)])
-    buffers = "\n".join(f"Xob{k} t{k}p t{k}n vdd tap{k} out{k} vdd vss cacsam_outbuf\n"
-                        f"Cadc{k} out{k} vss {{10f*c_spread}}\nCtap{k} tap{k} vss {{cw_clock}}" for k in range(9))
-    nodeset = [held_source(*hold, stop) if hold else ".ic v(xl.vddl)={vdd}"]
-    for k in range(10):
-        p, n = (f"t{k}p", f"t{k}n") if k < 9 else ("xl.dp", "xl.dn")
-        nodeset.append(f".ic v({p})=0 v({n})={{vdd}} v(xl.xs{k}.mp)={{vdd}} v(xl.xs{k}.mn)=0")
-    sources = [kick_source(index, node, times, MAX_STEP_PS * 1e-12) for index, (node, times) in enumerate(kicks)]
-    vectors = " ".join([f"v({node})" for node in columns] + [f"@ikick{index}[current]" for index in range(len(kicks))])
-    return f"""
-.include {line.LINE_NETLIST}
-Vline vline 0 {{vdd}}
-Vbuf vdd 0 {{vdd}}
-Vss vss 0 0
-{line.clock_sources(stop, PERIOD_PS)}
-{line.DRIVER}
-{line.code_sources([(0.0, coarse, fine)], stop)}
-Xl inp inn {taps} {codes} vline vss cacsam_line
-{buffers}
-{chr(10).join(sources)}
-{chr(10).join(nodeset)}
-.options method=trap {options}
-.control
-set wr_singlescale
-set wr_vecnames
-rusage time
-save all {" ".join(f"@ikick{index}[current]" for index in range(len(kicks)))}
-tran 0.5p {stop:.5e} 0 {MAX_STEP_PS}p uic
-wrdata {name}.txt {vectors} i(vline)
-rusage time
-echo cacsam_run_complete
-.endc
-"""
+def line_stimuli(coarse, fine, stop, kicks=(), hold=None):
+    """Codes and stop time of the line deck, with kicks and, where hold gives (level, steps),
+    vddl held by an ideal source."""
+    lines = [f".param coarse={coarse} fine={fine} stop={stop:.5e}"]
+    if kicks:
+        lines.append(f".param kick_sources={len(kicks)}")
+        lines.append(f".options {KICK_OPTIONS}")
+        lines += [kick_source(index, node, times, MAX_STEP_PS * 1e-12) for index, (node, times) in enumerate(kicks)]
+    if hold:
+        lines += [".param vddl_held=1", held_source(*hold, stop)]
+    return "\n".join(lines)
 
 
 def all_columns():
@@ -359,7 +333,7 @@ def operating_run(setup, coarse, fine, vdd):
     columns = all_columns()
     n = OPERATING_CYCLES - 1
     stop = (n + 1.6) * PERIOD_PS * 1e-12
-    sim.run(setup, "jitter_op", setup.deck("Cacsam jitter bench, operating point", line_deck(coarse, fine, stop, "jitter_op", columns)))
+    sim.run_plain(setup, "jitter_line", line_stimuli(coarse, fine, stop), "jitter_op")
     t, waves, current = read_run(setup.folder / "jitter_op.txt", columns)
     sources, fb, outs = tap_edges(t, waves, stop, vdd)
     if not (np.isfinite(fb[n]) and np.isfinite(outs[n])):
@@ -442,8 +416,8 @@ def kick_run(setup, coarse, fine, edges, vdd, vddl):
     low, high = len(plan), len(plan) + VDDL_CYCLES
     steps = [(sources[low] + 0.3 * period, -VDDL_STEP_V), (sources[high] + 0.3 * period, VDDL_STEP_V)]
     columns = ["t0p", "t0n", "t8p", "t8n", "out8", "xl.vddl"]
-    body = line_deck(coarse, fine, stop, "jitter_kicks", columns, list(by_node.items()), (vddl, steps), KICK_OPTIONS)
-    text = sim.run(setup, "jitter_kicks", setup.deck("Cacsam jitter bench, charge kicks", body))
+    stimuli = line_stimuli(coarse, fine, stop, list(by_node.items()), (vddl, steps))
+    text = sim.run_plain(setup, "jitter_line", stimuli, "jitter_kicks")
     currents = [f"@ikick{index}[current]" for index in range(len(by_node))]
     data = lm.read_wrdata(setup.folder / "jitter_kicks.txt", "time", *[f"v({node})" for node in columns], *currents)
     t, waves = data["time"], {node: data[f"v({node})"] for node in columns}
@@ -504,28 +478,9 @@ def buffer_run(setup, operating, vdd):
     names = {"xa": "xb8.xa", "xb": "xb8.xb", "tap": "tap8", "gb": "xb8.gb", "out": "out8"}
     sources = [kick_source(index, names[node], kicks, lattice) for index, (node, kicks) in enumerate(by_node.items())]
     currents = [f"@ikick{index}[current]" for index in range(len(by_node))]
-    body = f"""
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Vinp t8p 0 pwl({replay("t8p")})
-Vinn t8n 0 pwl({replay("t8n")})
-Xb8 t8p t8n vdd tap8 out8 vdd vss cacsam_outbuf
-Cadc8 out8 vss {{10f*c_spread}}
-Ctap8 tap8 vss {{cw_clock}}
-{chr(10).join(sources)}
-.options method=trap {KICK_OPTIONS}
-.control
-set wr_singlescale
-set wr_vecnames
-rusage time
-save all {" ".join(currents)}
-tran 0.1p {stop:.6e} 0 {BUFFER_STEP_PS}p uic
-wrdata jitter_buffer.txt v(out8) {" ".join(currents)}
-rusage time
-echo cacsam_run_complete
-.endc
-"""
-    text = sim.run(setup, "jitter_buffer", setup.deck("Cacsam jitter bench, tap 8 buffer kicks", body))
+    stimuli = [f".param replay=1 stop={stop:.6e} kick_sources={len(sources)}",
+               f"Vinp t8p 0 pwl({replay('t8p')})", f"Vinn t8n 0 pwl({replay('t8n')})"] + sources
+    text = sim.run_plain(setup, "jitter_buffer", "\n".join(stimuli))
     data = lm.read_wrdata(setup.folder / "jitter_buffer.txt", "time", "v(out8)", *currents)
     for name, (node, kicks) in zip(currents, by_node.items()):
         wanted = np.array([charge for _, charge in kicks])
@@ -587,47 +542,6 @@ STAGE_HELD = ("inp", "inn", "mp", "mn", "outp", "outn")
 BUFFER_HELD = ("inp", "inn", "xa", "xb", "tap", "gb", "gs", "out")
 
 
-def noise_circuit(coarse, fine, line_current, vddl):
-    """One stage and one buffer with every node that switches held by a DC source, the header
-    loaded by the line's mean current, and a bare stage device for the gamma check, with a
-    copy at twice its length."""
-    bits = " ".join(f"{coarse >> k & 1}" for k in range(6))
-    stage = [f"Vs_{node} {'xs.' + node if node in ('mp', 'mn') else 's_' + node} 0 dc 0"
-             + (" ac 1" if node == "inp" else "") for node in STAGE_HELD]
-    stage += [f"Hs_{node} ns_{node} 0 Vs_{node} 1" for node, _ in STAGE_NODES]
-    stage += [f"Vsc{k} sc{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(bits.split())]
-    inner = {"xa", "xb", "gb", "gs"}
-    buffer = [f"Vb_{node} {'xb.' + node if node in inner else 'b_' + node} 0 dc 0"
-              + (" ac 1" if node == "inp" else "") for node in BUFFER_HELD]
-    buffer += [f"Hb_{node} nb_{node} 0 Vb_{node} 1" for node, _ in BUFFER_NODES]
-    m, u = line.fine_lines(fine)
-    gates = [f"Vh_m{k} hm{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(m, 1)]
-    gates += [f"Vh_u{k} hu{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(u, 1)]
-    return f"""
-Vs_vddl s_vddl 0 dc {vddl:.6f}
-{chr(10).join(stage)}
-Xs s_inp s_inn s_outp s_outn sc0 sc1 sc2 sc3 sc4 sc5 s_vddl 0 cacsam_stage
-
-Vb_vdd b_vdd 0 {{vdd}}
-Vb_en xb.en 0 {{vdd}}
-{chr(10).join(buffer)}
-Xb b_inp b_inn b_vdd b_tap b_out b_vdd 0 cacsam_outbuf
-
-Vh_vdd h_vdd 0 dc {{vdd}} ac 1
-{chr(10).join(gates)}
-Ih h_vddl 0 dc {line_current:.6e}
-Xh {' '.join(f'hm{k}' for k in range(1, 8))} {' '.join(f'hu{k}' for k in range(1, 16))} h_vddl h_vdd 0 cacsam_header
-
-Vg_g g_g 0 dc {vddl:.6f} ac 1
-Vg_d g_d 0 dc {vddl / 2:.6f}
-Hg_d ng_d 0 Vg_d 1
-Ng g_d g_g 0 0 nmos_slvt l=20n nfin=3 asej={{3*ajf}} adej={{3*ajf}} psej={{3*pjf}} pdej={{3*pjf}}
-Vg2_d g2_d 0 dc {vddl / 2:.6f}
-Hg2_d ng2_d 0 Vg2_d 1
-Ng2 g2_d g_g 0 0 nmos_slvt l=40n nfin=3 asej={{3*ajf}} adej={{3*ajf}} psej={{3*pjf}} pdej={{3*pjf}}
-"""
-
-
 def noise_run(setup, coarse, fine, operating, kicks):
     """.noise at the bias of every kick time (node voltages of the operating run, held), the
     header's vddl density and the gamma check. Returns the densities by kick, the vddl density
@@ -647,23 +561,11 @@ def noise_run(setup, coarse, fine, operating, kicks):
         control += [f"noise v(n{prefix}_{node}) v{prefix}_inp {sweep}", f"setplot noise{2 * index + 1}",
                     f"wrdata jitter_noise_{index}.txt onoise_spectrum"]
         files.append(setup.folder / f"jitter_noise_{index}.txt")
-    count = len(kicks)
-    control += [f"noise v(h_vddl) vh_vdd {sweep}", f"setplot noise{2 * count + 1}", "wrdata jitter_vddl.txt onoise_spectrum",
-                f"noise v(ng_d) vg_g {sweep}", f"setplot noise{2 * count + 3}", "wrdata jitter_gamma.txt onoise_spectrum",
-                f"noise v(ng2_d) vg_g {sweep}", f"setplot noise{2 * count + 5}", "wrdata jitter_gamma2.txt onoise_spectrum",
-                f"dc vg_g {op['vddl'] - 0.005:.6f} {op['vddl'] + 0.005:.6f} 0.005", "wrdata jitter_gm.txt i(vg_d) i(vg2_d)"]
     for path in files + [setup.folder / name for name in ("jitter_vddl.txt", "jitter_gamma.txt", "jitter_gamma2.txt", "jitter_gm.txt")]:
         path.unlink(missing_ok=True)
-    # KLU breaks .noise, so this deck keeps the default sparse solver
-    body = noise_circuit(coarse, fine, op["line_current"], op["vddl"]) + f"""
-.control
-rusage time
-{chr(10).join(control)}
-rusage time
-echo cacsam_run_complete
-.endc
-"""
-    text = sim.run(setup, "jitter_noise", setup.deck("Cacsam jitter bench, device noise along the edges", body))
+    stimuli = [f".param coarse={coarse} fine={fine} vddl={op['vddl']:.6f} line_current={op['line_current']:.6e}",
+               f".param kick_noises={len(kicks)}", ".control", *control, ".endc"]
+    text = sim.run_plain(setup, "jitter_noise", "\n".join(stimuli))
     densities = [read_noise(path) for path in files]
     vddl_freq, vddl_density = read_noise(setup.folder / "jitter_vddl.txt")
     try:
