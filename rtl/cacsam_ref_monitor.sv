@@ -73,18 +73,23 @@ module cacsam_ref_monitor #(
     // The loss sets the clk_logic copy asynchronously, since clk_logic is stopped when
     // it happens, so the first edges after the return already see it. Its release is
     // synchronised like a reset. lost_set is a copy of lost_hk that drives nothing but
-    // this set, to keep the asynchronous net apart from clk_hk logic.
-    always_ff @(posedge clk_logic or posedge lost_set or negedge reset_logic_n) begin
-        if (!reset_logic_n) begin
-            lost_meta  <= 1'b0;
-            lost_logic <= 1'b0;
-        end else if (lost_set) begin
+    // this set, to keep the asynchronous net apart from clk_hk logic. The chip reset
+    // clears both flops on the clk_logic edges that release reset_logic_n, and lost_set
+    // is low by then, because reset_hk_n clears it at once. The flops take the reset
+    // synchronously because the loss is their one asynchronous control.
+    /* verilator lint_off SYNCASYNCNET */
+    always_ff @(posedge clk_logic or posedge lost_set) begin
+        if (lost_set) begin
             lost_meta  <= 1'b1;
             lost_logic <= 1'b1;
+        end else if (!reset_logic_n) begin
+            lost_meta  <= 1'b0;
+            lost_logic <= 1'b0;
         end else begin
             lost_meta  <= 1'b0;
             lost_logic <= lost_meta;
         end
     end
+    /* verilator lint_on SYNCASYNCNET */
 
 endmodule
