@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic flow bench: the stock ORFS run on the logic, then slack, routing, area and power from its reports."""
+"""Logic flow bench: the stock ORFS run on the logic, then slack, routing, area and power in lock from its reports."""
 
 import argparse
 import json
@@ -54,6 +54,29 @@ def power_mw(log):
     return float(total) * 1e3
 
 
+def registers_without_activity(log, activity):
+    """Registers that the power report saw without the activity of the RTL run, and the register count.
+
+    A pin that the activity file names but OpenSTA did not annotate counts, and so does a
+    register of the loaded design whose output pin has no annotation.
+    """
+    registers = set(re.findall(r"^cacsam_register (\S+)\s*$", log, re.M))
+    if not registers:
+        raise ReportError("the STA log lists no registers")
+    if not re.search(r"^Annotated pins:\s*$", log, re.M):
+        raise ReportError("the STA log has no activity annotation report")
+    annotated = set(re.findall(r"^ user (\S+)\s*$", log, re.M))
+    named = {pin.replace("\\[", "[").replace("\\]", "]")
+             for pin in re.findall(r"^set_power_activity -pins \{(\S+)\} ", activity, re.M)}
+    if not named:
+        raise ReportError("the activity file names no register pins")
+    cells = {pin.rsplit("/", 1)[0] for pin in annotated if "/" in pin}
+    count = len(named - annotated) + len(registers - cells)
+    if 2 * count > len(registers):
+        raise ReportError(f"{count} of {len(registers)} registers have no activity from the RTL run")
+    return count, len(registers)
+
+
 def unconstrained(log):
     """Endpoints that no clock or constraint reaches, from check_setup."""
     found = re.search(r"^Warning: There (?:is|are) (\d+) unconstrained endpoints?", log, re.M)
@@ -78,6 +101,9 @@ def figures(work):
     metrics = work / "logs" / "asap7" / "cacsam_logic" / "base" / "5_2_route.json"
     if not metrics.exists():
         raise ReportError("no route metrics")
+    activity = work / "activity" / "activity.tcl"
+    if not activity.exists():
+        raise ReportError("no activity file")
     out = {}
     for corner in ("slow", "fast"):
         out[f"setup_slack_{corner}_ns"], out[f"hold_slack_{corner}_ns"] = slacks_ns(logs[corner])
@@ -85,6 +111,8 @@ def figures(work):
     slacks_ns(logs["typical"])
     out["route_violations"] = route_violations(json.loads(metrics.read_text()))
     out["cell_area_um2"] = area_um2(logs["typical"])
+    out["registers_without_activity"], out["registers"] = registers_without_activity(logs["typical"],
+                                                                                     activity.read_text())
     out["logic_power_mw"] = power_mw(logs["typical"])
     return out
 

@@ -1,4 +1,4 @@
-# Timing of the routed logic at one Liberty corner, with 5% derates from the SDC; power at TT
+# Timing of the routed logic at one Liberty corner, with 5% derates from the SDC; power in lock at TT
 set corner $::env(CACSAM_CORNER)
 set tags [dict create slow SS fast FF typical TT]
 set tag [dict get $tags $corner]
@@ -24,8 +24,14 @@ check_setup -verbose
 
 if { $corner eq "typical" } {
     report_design_area
-    # inputs toggle at one in ten clock cycles, the tool's default, stated here so the report says it
-    set_power_activity -input -activity 0.1
+
+    # Every register output and input port gets the activity of the RTL run in lock, and OpenSTA
+    # propagates it through the gates. The listing and the register names let the bench count misses.
+    source $::env(CACSAM_ACTIVITY)
+    report_activity_annotation -report_annotated
+    foreach register [all_registers -cells] {
+        puts "cacsam_register [get_full_name $register]"
+    }
     report_power
 }
 puts "cacsam_sta_complete"

@@ -28,7 +28,9 @@ def test_figures_of_a_known_run(reports):
     assert out["unconstrained_endpoints_fast"] == 0
     assert out["route_violations"] == 2
     assert out["cell_area_um2"] == pytest.approx(423)
-    assert out["logic_power_mw"] == pytest.approx(0.788)
+    assert out["registers_without_activity"] == 0
+    assert out["registers"] == 6
+    assert out["logic_power_mw"] == pytest.approx(0.508)
 
 
 def test_slow_and_fast_are_not_swapped(reports):
@@ -52,7 +54,7 @@ def test_unknown_time_unit_fails():
 
 
 @pytest.mark.parametrize("name", ["sta_slow.log", "sta_fast.log", "sta_typical.log",
-                                  "logs/asap7/cacsam_logic/base/5_2_route.json"])
+                                  "logs/asap7/cacsam_logic/base/5_2_route.json", "activity/activity.tcl"])
 def test_missing_report_fails(reports, name):
     (reports / name).unlink()
     with pytest.raises(flow.ReportError):
@@ -60,7 +62,7 @@ def test_missing_report_fails(reports, name):
 
 
 @pytest.mark.parametrize("cut", ["cacsam_sta_complete", "cacsam_hold_slack", " time 1ps", "Design area", "(Watts)",
-                                 "Total  "])
+                                 "Total  ", "Annotated pins:", "cacsam_register"])
 def test_report_without_its_section_fails(reports, cut):
     path = reports / "sta_typical.log"
     path.write_text("\n".join(line for line in path.read_text().split("\n") if cut not in line))
@@ -91,5 +93,34 @@ def test_two_slack_lines_fail(reports):
 
 def test_route_metrics_without_the_count_fail(reports):
     (reports / "logs/asap7/cacsam_logic/base/5_2_route.json").write_text('{"detailedroute__route__wirelength": 8229}')
+    with pytest.raises(flow.ReportError):
+        flow.figures(reports)
+
+
+def test_register_without_activity_is_counted(reports):
+    # one register of the design that the file leaves out, and one pin that the file names but STA lacks
+    path = reports / "sta_typical.log"
+    path.write_text(path.read_text().replace(" user therm.u[1]$_DFF_P_/Q\n", ""))
+    assert flow.figures(reports)["registers_without_activity"] == 2
+    activity = reports / "activity" / "activity.tcl"
+    activity.write_text(activity.read_text().replace("-pins {therm.u\\[1\\]$_DFF_P_/Q}", "-pins {therm.u\\[9\\]$_DFF_P_/Q}"))
+    assert flow.figures(reports)["registers_without_activity"] == 2
+    path.write_text(path.read_text() + "cacsam_register extra$_DFF_P_\n")
+    assert flow.figures(reports)["registers_without_activity"] == 3
+
+
+def test_most_registers_without_activity_fail(reports):
+    path = reports / "sta_typical.log"
+    text = path.read_text()
+    for pin in ("therm.u[1]$_DFF_P_/Q", "regs.enable$_DFFE_PN1P_/QN", "therm.u[2]$_DFF_P_/Q", "filter.a1[2]$_DFFE_PN0P_/QN"):
+        text = text.replace(f" user {pin}\n", "")
+    path.write_text(text)
+    with pytest.raises(flow.ReportError):
+        flow.figures(reports)
+
+
+def test_activity_file_without_register_pins_fails(reports):
+    activity = reports / "activity" / "activity.tcl"
+    activity.write_text("\n".join(line for line in activity.read_text().split("\n") if "-pins" not in line))
     with pytest.raises(flow.ReportError):
         flow.figures(reports)
