@@ -30,6 +30,7 @@ reach the buffers through the same sequencer flop as the gated coarse change.
 """
 
 import argparse
+import dataclasses
 import os
 import re
 import subprocess
@@ -69,6 +70,8 @@ STOP_START_PS = 10150.0
 STOP_PS = 6000.0
 HK_LIMIT_PS = 5000
 RESET_DELAY_PS = 170
+# A run with --carry-only ends about 6 ns after its carry, well inside this limit.
+CARRY_ONLY_LIMIT_PS = 20000.0
 
 
 @dataclass
@@ -87,7 +90,7 @@ RUNS = [
     Run("stop_high", "up", 250, 2, stop="high", limit_ps=30000.0),
     Run("stop_low", "down", 375, 2, stop="low", limit_ps=30000.0),
 ]
-EVENTS = {1: ["carry", "hold", "bypass_fine", "enable_off", "enable_on"], 2: ["carry", "lost", "return"],
+EVENTS = {0: ["carry"], 1: ["carry", "hold", "bypass_fine", "enable_off", "enable_on"], 2: ["carry", "lost", "return"],
           3: ["carry", "reset", "minimum_delay"]}
 
 CODE_LINES = [f"m{k}" for k in range(7, 0, -1)] + [f"u{k}" for k in range(15, 0, -1)]
@@ -193,6 +196,11 @@ def events(text):
     for name, time in re.findall(r"(?m)^glitch_(handover|event \w+) (\d+)\s*$", text):
         found[name.replace("event ", "")] = int(time) * 1e-12
     return found
+
+
+def carry_only(runs):
+    """The same runs with the wrapper's carry-only script: the carry, two logic edges and the end."""
+    return [dataclasses.replace(run, script=0, stop="", limit_ps=CARRY_ONLY_LIMIT_PS) for run in runs]
 
 
 # Lock point
@@ -401,6 +409,8 @@ def main(argv=None):
     parser.add_argument("--runs", help="comma-separated run names (default: all)")
     parser.add_argument("--step", type=float, default=STEP_PS, help="largest time step in ps")
     parser.add_argument("--jobs", type=int, default=JOBS, help="runs simulated at once")
+    parser.add_argument("--carry-only", action="store_true",
+                        help="each chosen run makes its carry and stops, without its own events")
     args = parser.parse_args(argv)
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
@@ -410,6 +420,8 @@ def main(argv=None):
     runs = RUNS if not args.runs else [run for run in RUNS if run.name in args.runs.split(",")]
     if not runs:
         raise BenchError(f"no run named {args.runs}")
+    if args.carry_only:
+        runs = carry_only(runs)
 
     import line
     table = line.characterise_bands(setup, [PERIOD_PS], LINE_FINE_CODES, name="glitch_line")

@@ -122,6 +122,14 @@ def test_events_from_the_log():
     assert glitch.events(text) == {"handover": 3.5e-9, "carry": 7e-9, "lost": 26.275e-9}
 
 
+def test_carry_only_keeps_each_carry_and_drops_the_events():
+    runs = glitch.carry_only(glitch.RUNS)
+    assert [(run.name, run.ramp, run.code_delay_ps) for run in runs] == \
+        [(run.name, run.ramp, run.code_delay_ps) for run in glitch.RUNS]
+    assert all(run.script == 0 and run.stop == "" for run in runs)
+    assert glitch.EVENTS[0] == ["carry"]
+
+
 def test_presets_pick_the_coarse_code_nearest_the_period():
     rows = [(20, 0, 480.0, 500), (20, 64, 500.0, 500), (20, 127, 520.0, 500), (21, 0, 495.0, 500),
             (0, 0, 200.0, 500)]

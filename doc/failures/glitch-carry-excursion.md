@@ -10,6 +10,29 @@ Figures from `python3 benches/glitch.py --corner CORNER --jobs 1 --step 3` (tran
 | ss_0v665_105c | −10.08 | +5.99 | −12.24 | +6.94 |
 | ff_0v735_m40c | +1.83 | −0.98 | +1.83 | −0.98 |
 
-At ss a coarse step near fine 127 is worth about 12 fine codes (see the architecture's section on the logic), so the first move up of 16 codes takes back about a third of a step too much, and tap 8 comes late by 10 to 12 ps, while the move of 64 codes after a step down leaves it 6 to 7 ps early. At tt and ff the same moves leave less than 3 ps in the runs above. The model bench's figures for its own row (15.3, 24.4 and 8.8 ps) come from learned moves at other points of the fine range, so they are not the same case.
+Most of the miss at ss is the moment when the two halves of the carry reach the line. In a run of the carry alone (the carry up at T/2 with `--carry-only`, see below), tap 8 jumps to −12.24 ps on the first edge after the coarse lines change and then sits at −5.4 ps, before the loop has moved the code. So about 7 ps is the transient while vddl settles and about 5 ps is the error of the first move, which at ss is about four codes short (attempts 2 and 3 below give 0.9 ps a code there) (the model bench's tables give 20 to 38 codes up at ss against the 16 used). At tt and ff both parts are smaller, because the coarse step is smaller there (it is 19.5 ps at ss in the glitch bench's own characterisation).
 
-No fix was made here. The logic's carry (its first moves, the learning, or a carry timed to vddl) is where a fix belongs, and the row stays open with these figures.
+## Attempts
+
+Every attempt below is the carry up from coarse 8 at fine 124 at ss_0v665_105c with the code delay at T/2, the case that gave −12.24 ps, and for the changes that act on it the carry down from coarse 10 at fine 3 with the code delay at 3T/4 (+6.94 ps in the bench). Each carry was simulated alone with the wrapper's carry-only script, which `python3 benches/glitch.py --corner ss_0v665_105c --jobs 1 --runs stop_high,stop_low --carry-only` runs (about 3.2 CPU minutes a carry), in a copy of the tree that carried the change. The excursion is the bench's own (four tap 8 edges after the first coarse line change), and the settled figure is the mean of the tap 8 edges 2 to 4.5 ns after the change, before the loop has moved the code. Figures in ps, transistors, schematic.
+
+1. Fine move half a logic cycle ahead of the coarse switch. The copy of the wrapper delayed the coarse lines by 1 ns behind the fine lines, which is what a falling-edge register on the coarse code would give. The up carry read +12.90 ps, worse than before and of the other sign. Tap 8 had already taken about 70% of the fine move 0.65 ns after the fine lines changed, so the line ran short for most of that half cycle. The fine half acts faster than the model assumes (see Tap 8 excursion across a carry).
+2. Coarse lines slowed to vddl's pace. The copy of the deck drove each coarse line through 35 kΩ with 10 fF to ground at the line's input, so the bank switches turn on over about 0.4 ns, like vddl at the top of the fine range. The up carry read −5.68 ps and settled at −3.8 ps, so the transient above the move error fell from about 7 ps to about 2 ps. The down carry read −13.09 ps (+6.94 without the RC) on its first edge and settled at +3.9 ps, as without the RC. Going from coarse 10 to 9, bit 1 turns off while bit 0 turns on, and a falling gate reaches the switch's threshold later than a rising one (c0 passed 0.2 V at 6.81 ns on its way up, c1 at 7.17 ns on its way down). For about 0.35 ns the bank held both bits (code 11, a step above the code before the carry) while vddl had already moved.
+3. The RC of attempt 2 with the first move up at 22 codes instead of 16. The up carry read −0.73 ps and settled at +1.5 ps, which meets 3 ps. The down carry is that of attempt 2, so the row still misses.
+4. A lighter RC (15 kΩ with 10 fF) and the first move up at 22 codes. The up carry read −5.59 ps (settling at +0.8 ps), and the down carry read −3.47 ps on its first edge and +4.35 ps on the next, settling at +4.0 ps. The first move down of 64 codes leaves +3.9 to +4.0 ps in every down run, so it is short by roughly 15 codes where a code is worth about 0.25 ps.
+
+| Change | Up, first four edges | Up, settled | Down, first four edges | Down, settled |
+|---|---|---|---|---|
+| none | −12.24 | −5.4 | +6.94 | +3.9 |
+| 1: fine 1 ns ahead | +12.90 | −6.4 | | |
+| 2: RC 35 kΩ | −5.68 | −3.8 | −13.09 | +3.9 |
+| 3: RC 35 kΩ, first move up 22 | −0.73 | +1.5 | −13.09 (as 2) | +3.9 |
+| 4: RC 15 kΩ, first move up 22 | −5.59 | +0.8 | +4.35 | +4.0 |
+
+None of these went into the product. Attempt 1 is worse on transistors at once. Attempts 2 to 4 change the line, which every line-derived row would have to pass again at every corner, and no single RC served both directions at ss. A first move of 22 codes up would also overshoot at ff, where the tables give 9 to 10.
+
+## Analysis
+
+The coarse step at ss is 19.5 ps and the row allows 3 ps, so the two halves of a carry must track each other to about 15% of their response. With both halves on one clk_logic edge the bank acts within one edge and vddl with a time constant of about 0.4 ns (2.5 mS of header into 1.1 pF at the top of the range), and averaging over the 0.5 ns that an edge spends in the line leaves about 36 to 60% of the step on the first tap 8 edges. clk_logic only offers edges 1 ns apart. A first-order model of vddl with a time constant of 0.3 to 0.45 ns, which gives the 7 ps transient of the run above, says that the best sequence on that grid (about a third of the move half a cycle early, about 140% at the switch, the final code half a cycle later) still leaves a fifth to a quarter of the step, 4 to 5 ps at ss, before any error of the move. The logic alone can't reach 3 ps at ss, and we found no sequencing of the present codes that does.
+
+Attempt 3 shows what can. The coarse drive must be shaped like vddl's response, with on and off switching equal so that a carry across a bit boundary never passes through a neighbouring code (for example thermometer-coded low bits, or a drive whose threshold sits at mid-rail), and the first move must follow the corner, for example from the fine codes that acquisition spends on a band. That is a change to the line and the logic together, and it would need the line, glitch, loop and mismatch benches again at every corner.
