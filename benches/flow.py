@@ -57,8 +57,8 @@ def power_mw(log):
 def registers_without_activity(log, activity):
     """Registers that the power report saw without the activity of the RTL run, and the register count.
 
-    A pin that the activity file names but OpenSTA did not annotate counts, and so does a
-    register of the loaded design whose output pin has no annotation.
+    A pin that the activity file names (a register output or a tie cell) but OpenSTA did not
+    annotate counts, and so does a register of the loaded design whose output has no annotation.
     """
     registers = set(re.findall(r"^cacsam_register (\S+)\s*$", log, re.M))
     if not registers:

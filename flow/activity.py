@@ -18,8 +18,9 @@ LIMIT_US = 3.0
 RUN_AFTER_LOCK_NS = 1200.0
 MIN_LOCK_NS = 1000.0
 
-# flops and latches of the ASAP7 sequential library
+# flops and latches of the ASAP7 sequential library, and its tie cells
 REGISTER_CELL = re.compile(r"^(DFF|SDF|DHL|DLL|ASYNC_DFF)\w*$")
+TIE_CELL = re.compile(r"^TIE(HI|LO)\w*$")
 TIME_UNITS_PS = {"s": 1e12, "ms": 1e9, "us": 1e6, "ns": 1e3, "ps": 1.0, "fs": 1e-3}
 SCOPES = ("module", "begin", "fork", "function", "task")
 DUMP_COMMANDS = ("$dumpvars", "$dumpall", "$dumpon", "$dumpoff", "$end")
@@ -35,6 +36,13 @@ class Toggles:
     transitions: int = 0
     rises: int = 0
     high_ps: float = 0.0
+
+
+@dataclass(frozen=True)
+class Tie:
+    instance: str
+    pin: str
+    level: int
 
 
 @dataclass(frozen=True)
@@ -169,11 +177,12 @@ def read_vcd(path, names, start_ps, stop_ps):
                 record = toggles[name]
                 if before == "1":
                     record.high_ps += elapsed
-                if start_ps <= time < stop_ps and before != after:
+                if start_ps <= time < stop_ps:
                     if after not in "01":
                         raise ActivityError(f"{name} goes to {after} inside the window at {time:.0f} ps")
-                    record.transitions += 1
-                    record.rises += after == "1"
+                    if before != after and before in "01":
+                        record.transitions += 1
+                        record.rises += after == "1"
             values[code] = value
             since[code] = time
         pending.clear()
@@ -238,12 +247,13 @@ def extend(value, width):
 # netlist
 
 def read_netlist(path):
-    """Registers and input port bits of a flat gate netlist."""
+    """Registers, tie cells and input port bits of a flat gate netlist."""
     path = Path(path)
     if not path.is_file():
         raise ActivityError(f"no netlist at {path}")
     text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", path.read_text(errors="replace"), flags=re.S)
     registers = []
+    ties = []
     inputs = []
     for statement in text.split(";"):
         statement = statement.strip()
@@ -257,10 +267,19 @@ def read_netlist(path):
                 inputs.extend(f"{name}[{index}]" for index in range(min(first, second), max(first, second) + 1))
             continue
         instance = re.fullmatch(r"(\w+)\s+(\\\S+|\w+)\s*\((.*)\)", statement, re.S)
-        if not instance or not REGISTER_CELL.match(instance[1]):
+        if not instance:
             continue
         cell, name = instance[1], instance[2].lstrip("\\")
+        tie = TIE_CELL.match(cell)
+        if not tie and not REGISTER_CELL.match(cell):
+            continue
         pins = dict(re.findall(r"\.(\w+)\s*\(\s*(\S[^)]*?)?\s*\)", instance[3]))
+        if tie:
+            pin = "H" if tie[1] == "HI" else "L"
+            if not pins.get(pin):
+                raise ActivityError(f"tie cell {name} ({cell}) has no {pin} connected")
+            ties.append(Tie(name, pin, int(pin == "H")))
+            continue
         connected = [pin for pin in ("Q", "QN") if pins.get(pin)]
         if not connected:
             raise ActivityError(f"register {name} ({cell}) has no Q or QN connected")
@@ -269,13 +288,16 @@ def read_netlist(path):
         raise ActivityError(f"{path}: no registers")
     if not inputs:
         raise ActivityError(f"{path}: no input ports")
-    return registers, inputs
+    return registers, ties, inputs
 
 
 # the run
 
 def lock_window(result):
-    """Times of the first logic cycle with the outputs open in lock and of the last edge of the run."""
+    """Times of the second logic cycle with the outputs open in lock and of the last edge of the run.
+
+    The first cycle is left out because its edge is the one that opens the outputs.
+    """
     from tb import startup_trace
 
     try:
@@ -283,7 +305,10 @@ def lock_window(result):
     except startup_trace.TraceError as error:
         raise ActivityError(f"the run is no clean start-up into lock: {error}") from None
     _, first, _ = found[-1]
+    first += 1
     rows = result["logic"]
+    if first >= len(rows):
+        raise ActivityError("the run ends as the outputs open")
     start, stop = rows[first]["time_ps"], rows[-1]["time_ps"]
     if stop - start < MIN_LOCK_NS * 1e3:
         raise ActivityError(f"only {(stop - start) / 1e3:.0f} ns in lock, not {MIN_LOCK_NS:.0f}")
@@ -373,7 +398,7 @@ def pattern(name):
     return name.replace("[", "\\[").replace("]", "\\]")
 
 
-def tcl(ports, pins, logic_period_ps, about):
+def tcl(ports, pins, ties, logic_period_ps, about):
     lines = [f"# {line}" for line in about]
     lines.append(f"if {{abs([sta::time_ui_sta [get_property [get_clocks clk_logic] period]] - {logic_period_ps:g}e-12)"
                  f" > 0.5e-12}} {{")
@@ -385,6 +410,10 @@ def tcl(ports, pins, logic_period_ps, about):
     for register, (activity, duty) in pins.items():
         lines.append(f"set_power_activity -pins {{{pattern(register.instance)}/{register.pin}}} "
                      f"-activity {activity:.6g} -duty {duty:.6g} -clock clk_logic")
+    # Tie cells have no inputs, so OpenSTA would give them the default input activity.
+    for tie in ties:
+        lines.append(f"set_power_activity -pins {{{pattern(tie.instance)}/{tie.pin}}} -activity 0 -duty {tie.level} "
+                     f"-clock clk_logic")
     return "\n".join(lines) + "\n"
 
 
@@ -394,7 +423,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, required=True, help="run folder; activity.tcl is written there")
     args = parser.parse_args(argv)
 
-    registers, inputs = read_netlist(args.netlist)
+    registers, ties, inputs = read_netlist(args.netlist)
     vcd, result, source = simulate(args.out)
     start, stop, cycles = lock_window(result)
     ports, pins, missing, counted = measure(vcd, registers, inputs, start, stop, result["logic_period_ps"])
@@ -404,9 +433,9 @@ def main(argv=None):
     about = [f"Switching activity of {TOP} in lock, transitions per clk_logic cycle, written by flow/activity.py.",
              f"RTL in Icarus around the model with the typical line table ({source}) at {INPUT_GHZ:g} GHz,",
              f"{cycles} clk_logic cycles of {result['logic_period_ps']:g} ps counted from {start / 1e6:.3f} us,"
-             f" the first cycle with every output open in lock."]
+             f" the cycle after every output opened in lock."]
     path = args.out / "activity.tcl"
-    path.write_text(tcl(ports, pins, result["logic_period_ps"], about))
+    path.write_text(tcl(ports, pins, ties, result["logic_period_ps"], about))
 
     for line in about:
         print(f"* {line}")
@@ -414,7 +443,7 @@ def main(argv=None):
         print(f"* no activity: {register.instance} ({register.rtl_name} is not in the VCD)")
     values = [activity for activity, _ in pins.values()]
     print(f"* {len(registers)} registers, {len(pins)} with activity, mean {sum(values) / max(len(values), 1):.4f} "
-          f"and most {max(values, default=0.0):.4f} a cycle; {len(ports)} input port bits")
+          f"and most {max(values, default=0.0):.4f} a cycle; {len(ports)} input port bits; {len(ties)} tie cells")
     print(f"* written: {path}")
     check_matched(missing, registers)
     return 0

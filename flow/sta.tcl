@@ -25,8 +25,9 @@ check_setup -verbose
 if { $corner eq "typical" } {
     report_design_area
 
-    # Every register output and input port gets the activity of the RTL run in lock, and OpenSTA
-    # propagates it through the gates. The listing and the register names let the bench count misses.
+    # Register outputs and input ports take their activity in lock from the RTL run, tie cells are
+    # held constant, and OpenSTA propagates the rest through the gates. The listing and the register
+    # names let the bench count misses.
     source $::env(CACSAM_ACTIVITY)
     report_activity_annotation -report_annotated
     foreach register [all_registers -cells] {

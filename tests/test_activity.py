@@ -29,7 +29,7 @@ def edited(tmp_path, old, new, count=1):
 
 
 def known_measure(vcd=KNOWN_VCD, period=PERIOD):
-    registers, inputs = activity.read_netlist(KNOWN_NETLIST)
+    registers, _, inputs = activity.read_netlist(KNOWN_NETLIST)
     return activity.measure(vcd, registers, inputs, START, STOP, period)
 
 
@@ -89,6 +89,14 @@ def test_unknown_before_the_window_is_allowed_but_not_inside(tmp_path):
         activity.read_vcd(late, ["early"], START, STOP)
 
 
+def test_first_known_value_at_the_window_start_is_no_transition(tmp_path):
+    # early stays unknown until exactly the start of the window
+    path = edited(tmp_path, "#10\n1!\n1#\n", "#10\n1!\n")
+    path.write_text(path.read_text().replace("#20\n1!\n", "#20\n1!\n1#\n", 1))
+    toggles = activity.read_vcd(path, ["early"], START, STOP)
+    assert (toggles["early"].transitions, toggles["early"].high_ps) == (2, 60)
+
+
 def test_missing_vcd_fails(tmp_path):
     with pytest.raises(activity.ActivityError):
         activity.read_vcd(tmp_path / "none.vcd", ["toggle"], START, STOP)
@@ -118,8 +126,8 @@ def test_truncated_vcd_fails(tmp_path):
         activity.read_vcd(path, ["toggle"], START, STOP)
 
 
-def test_netlist_registers_and_inputs():
-    registers, inputs = activity.read_netlist(KNOWN_NETLIST)
+def test_netlist_registers_ties_and_inputs():
+    registers, ties, inputs = activity.read_netlist(KNOWN_NETLIST)
     assert [(register.instance, register.cell, register.pin) for register in registers] == [
         ("toggle$_DFF_P_", "DFFHQNx1_ASAP7_75t_R", "QN"),
         ("pulse$_DFF_P_", "DFFHQx4_ASAP7_75t_R", "Q"),
@@ -128,6 +136,8 @@ def test_netlist_registers_and_inputs():
         ("hk$_DFF_P_", "DFFHQNx1_ASAP7_75t_R", "QN"),
         ("lost$_DFF_P_", "DFFHQNx1_ASAP7_75t_R", "QN")]
     assert registers[2].rtl_name == "filter.u[1]"
+    assert [(tie.instance, tie.pin, tie.level) for tie in ties] == [("filter.u[1]$_DFFE_PN0P__1", "H", 1),
+                                                                    ("_09_", "L", 0)]
     assert inputs == ["clk_hk", "clk_logic", "early", "snap[1]", "snap[2]"]
 
 
@@ -139,6 +149,10 @@ def test_bad_netlists_fail(tmp_path):
     unconnected.write_text(text.replace(".Q(pulse)", ".Q()"))
     with pytest.raises(activity.ActivityError):
         activity.read_netlist(unconnected)
+    loose_tie = tmp_path / "loose_tie.v"
+    loose_tie.write_text(text.replace(".L(_10_)", ".L()"))
+    with pytest.raises(activity.ActivityError):
+        activity.read_netlist(loose_tie)
     empty = tmp_path / "empty.v"
     empty.write_text("module cacsam_logic (a);\n input a;\nendmodule\n")
     with pytest.raises(activity.ActivityError):
@@ -146,7 +160,7 @@ def test_bad_netlists_fail(tmp_path):
 
 
 def test_most_registers_unmatched_fail():
-    registers, _ = activity.read_netlist(KNOWN_NETLIST)
+    registers, _, _ = activity.read_netlist(KNOWN_NETLIST)
     activity.check_matched(registers[:3], registers)
     with pytest.raises(activity.ActivityError):
         activity.check_matched(registers[:4], registers)
@@ -154,14 +168,17 @@ def test_most_registers_unmatched_fail():
 
 def test_tcl_lines():
     ports, pins, _, _ = known_measure()
-    text = activity.tcl(ports, pins, PERIOD, ["a known dump"])
+    _, ties, _ = activity.read_netlist(KNOWN_NETLIST)
+    text = activity.tcl(ports, pins, ties, PERIOD, ["a known dump"])
     lines = text.splitlines()
     assert lines[0] == "# a known dump"
     assert "10e-12" in lines[1] and "get_clocks clk_logic" in lines[1]
     assert "set_power_activity -input_ports {early} -activity 0.25 -duty 0.75 -clock clk_logic" in lines
     assert ("set_power_activity -pins {filter.u\\[1\\]$_DFFE_PN0P_/QN} -activity 0.125 -duty 0.375 "
             "-clock clk_logic") in lines
-    assert sum(line.startswith("set_power_activity -pins") for line in lines) == 5
+    assert sum(line.startswith("set_power_activity -pins") for line in lines) == 7
+    assert "set_power_activity -pins {filter.u\\[1\\]$_DFFE_PN0P__1/H} -activity 0 -duty 1 -clock clk_logic" in lines
+    assert "set_power_activity -pins {_09_/L} -activity 0 -duty 0 -clock clk_logic" in lines
     with pytest.raises(activity.ActivityError):
         activity.pattern("odd name[0]")
 
@@ -174,12 +191,12 @@ def long_trace(extra_cycles):
     return result
 
 
-def test_lock_window_from_the_first_open_cycle():
+def test_lock_window_from_the_cycle_after_the_outputs_open():
     result = long_trace(600)
     start, stop, cycles = activity.lock_window(result)
-    assert start == 66000
+    assert start == 68000
     assert stop == 74000 + 600 * 2000
-    assert cycles == 604
+    assert cycles == 603
 
 
 def test_short_or_broken_lock_fails():

@@ -30,7 +30,7 @@ def test_figures_of_a_known_run(reports):
     assert out["cell_area_um2"] == pytest.approx(423)
     assert out["registers_without_activity"] == 0
     assert out["registers"] == 6
-    assert out["logic_power_mw"] == pytest.approx(0.508)
+    assert out["logic_power_mw"] == pytest.approx(0.567)
 
 
 def test_slow_and_fast_are_not_swapped(reports):

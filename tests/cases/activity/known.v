@@ -15,6 +15,7 @@ module cacsam_logic (clk_hk,
  wire _04_;
  wire _05_;
  wire _06_;
+ wire _10_;
  wire pulse;
  wire \filter.u[2] ;
 
@@ -41,6 +42,7 @@ module cacsam_logic (clk_hk,
  DFFHQNx1_ASAP7_75t_R \lost$_DFF_P_  (.CLK(clk_logic),
     .D(snap[1]),
     .QN(_03_));
+ TIELOx1_ASAP7_75t_R _09_ (.L(_10_));
  AND2x2_ASAP7_75t_R _08_ (.A(pulse),
     .B(\filter.u[2] ),
     .Y(locked));

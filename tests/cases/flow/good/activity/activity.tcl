@@ -11,3 +11,4 @@ set_power_activity -pins {regs.enable$_DFFE_PN1P_/QN} -activity 0 -duty 0 -clock
 set_power_activity -pins {filter.a1\[1\]$_DFFE_PN0P_/QN} -activity 0.4 -duty 0.5 -clock clk_logic
 set_power_activity -pins {filter.a1\[2\]$_DFFE_PN0P_/QN} -activity 0.4 -duty 0.5 -clock clk_logic
 set_power_activity -pins {therm.u\[2\]$_DFF_P_/Q} -activity 0 -duty 1 -clock clk_logic
+set_power_activity -pins {filter.a1\[0\]$_DFFE_PN0P__12/H} -activity 0 -duty 1 -clock clk_logic
