@@ -31,6 +31,9 @@ GRID_PS = (-2.0, 2.0, -0.5, 0.5, -0.12, 0.12)
 GRID_LEAD_CYCLES = 1
 GRID_LEAD_PS = -50.0
 
+# columns of the detector deck's table
+TABLE_NAMES = ["ref", "fb", "clk_logic", "cks", "late_g", "early_g", "late", "early", "idet"]
+
 
 class MeasureError(RuntimeError):
     pass
@@ -150,15 +153,12 @@ def rail_points(rises_ps, stop_ps, period_ps=PERIOD_PS):
     return points
 
 
-def driver(name, rises_ps, stop_ps, tap, enable, period_ps=PERIOD_PS):
-    """A clock through a copy of the output buffer, its rails at a line-like swing."""
+def rails(name, rises_ps, stop_ps, period_ps=PERIOD_PS):
+    """Sources of one rail pair at a line-like swing, rising at each time, for a buffer copy."""
     points = rail_points(rises_ps, stop_ps, period_ps)
     true = " ".join(f"{t:.4f}p {{vddl_level * {int(high)}}}" for t, high in points)
     comp = " ".join(f"{t:.4f}p {{vddl_level * {int(not high)}}}" for t, high in points)
-    return (f"V{name}_p {name}_p 0 PWL({true})\n"
-            f"V{name}_n {name}_n 0 PWL({comp})\n"
-            f"X{name} {name}_p {name}_n {enable} {tap} {name}_out vdd_drv 0 cacsam_outbuf\n"
-            f"C{name}_out {name}_out 0 {{10f * c_spread}}\n")
+    return f"V{name}_p {name}_p 0 PWL({true})\nV{name}_n {name}_n 0 PWL({comp})\n"
 
 
 def has_divider(setup):
@@ -174,49 +174,26 @@ def stand_in_delay(setup, clock_delay_ps=None):
     return CLOCK_DELAY_PS[setup.corner]
 
 
-def logic_clock(setup, ref_rises, clock_delay_ps, stop_ps, period_ps=PERIOD_PS):
-    """clk_logic from the IP's own divider on ref, with a second one loading fb alike.
-
-    Where the netlist has no divider, a buffer copy driven clock_delay_ps after every fourth ref edge
-    stands in for it.
-    """
-    if has_divider(setup):
-        return ("Xdiv ref clk_logic vdd_drv 0 cacsam_div4\n"
-                "Xdiv_dummy fb dummy_clk vdd_drv 0 cacsam_div4\n"
-                "Cdummy_clk dummy_clk 0 {cw_clock}\n")
+def stand_in_clock(ref_rises, clock_delay_ps, stop_ps, period_ps=PERIOD_PS):
+    """clk_logic from a buffer copy driven clock_delay_ps after every fourth ref edge, for a netlist
+    without a divider."""
     clock_rises = [rise + clock_delay_ps for rise in ref_rises[::4]]
-    return driver("ck", clock_rises, stop_ps, "clk_logic", "0", period_ps)
+    return (".param use_divider=0\n" + rails("ck", clock_rises, stop_ps, period_ps)
+            + "Xck ck_p ck_n 0 clk_logic ck_out vdd_drv 0 cacsam_outbuf\n"
+            + "Cck_out ck_out 0 {10f * c_spread}\n")
 
 
-def deck(setup, ref_rises, fb_rises, clock_delay_ps, stop_ps, release_ps, table, vectors, step_ps=1.0,
-         period_ps=PERIOD_PS):
-    body = f"""
-.param vddl_level = {{0.8 * vdd}}
-Vdrv vdd_drv 0 {{vdd}}
-Vdet vdd_det 0 {{vdd}}
-Vrst rst_n 0 PWL(0 0 {release_ps:.1f}p 0 {release_ps + 20:.1f}p {{vdd}})
-
-{driver("rf", ref_rises, stop_ps, "ref", "vdd_drv", period_ps)}
-{driver("fb", fb_rises, stop_ps, "fb", "vdd_drv", period_ps)}
-{logic_clock(setup, ref_rises, clock_delay_ps, stop_ps, period_ps)}
-* the sampler inputs that share the tap nets in the IP
-Cref_load ref 0 {{0.4f * c_spread}}
-Cfb_load fb 0 {{0.4f * c_spread}}
-Cclk_load clk_logic 0 {{cw_clock}}
-
-Xdet ref fb clk_logic rst_n early late vdd_det 0 cacsam_bbpd
-
-.options method=trap klu reltol=1e-4 abstol=1e-12 vntol=1e-6
-.control
-set wr_singlescale
-set wr_vecnames
-tran 0.5p {stop_ps:.1f}p 0 {step_ps}p uic
-wrdata {table} {' '.join(vectors)}
-rusage all
-echo cacsam_run_complete
-.endc
-"""
-    return setup.deck("Cacsam detector bench", body)
+def run_deck(setup, name, ref_rises, fb_rises, clock_delay_ps, stop_ps, release_ps, step_ps=1.0,
+             period_ps=PERIOD_PS):
+    """One run of the detector deck with these edges; its table (TABLE_NAMES) and CPU seconds."""
+    stimuli = f".param bench_edges=1 release={release_ps:.1f}p stop={stop_ps:.1f}p step={step_ps}p\n"
+    stimuli += rails("rf", ref_rises, stop_ps, period_ps) + rails("fb", fb_rises, stop_ps, period_ps)
+    if not has_divider(setup):
+        stimuli += stand_in_clock(ref_rises, clock_delay_ps, stop_ps, period_ps)
+    text = sim.run_plain(setup, "detector", stimuli, run_name=name)
+    table_path = setup.folder / f"{name}.txt"
+    (setup.folder / "detector.txt").replace(table_path)
+    return read_table(table_path, TABLE_NAMES), sim.cpu_seconds(text)
 
 
 def edges(count, start_ps, phases_ps, period_ps=PERIOD_PS):
@@ -235,11 +212,7 @@ def decide_run(setup, phase_ps, clock_delay_ps, name, cycles=3, period_ps=PERIOD
     start = 300.0
     ref, fb = edges(cycles, start, [phase_ps] * cycles, period_ps)
     stop = ref[-1] + 0.6 * period_ps
-    table_path = setup.folder / f"{name}.txt"
-    vectors = ["v(ref)", "v(fb)", "v(xdet.late_g)", "v(xdet.early_g)"]
-    text = sim.run(setup, name, deck(setup, ref, fb, clock_delay_ps, stop, 100.0, table_path.name, vectors,
-                                     period_ps=period_ps))
-    table = read_table(table_path, ["ref", "fb", "late_g", "early_g"])
+    table, seconds = run_deck(setup, name, ref, fb, clock_delay_ps, stop, 100.0, period_ps=period_ps)
     level = _threshold(table)
     ref_t = crossings(table["time"], table["ref"], level)
     fb_t = crossings(table["time"], table["fb"], level)
@@ -256,7 +229,7 @@ def decide_run(setup, phase_ps, clock_delay_ps, name, cycles=3, period_ps=PERIOD
         answer = -1
     else:
         answer = 0
-    return answer, float(np.mean((fb_t - ref_t)[1:]) * 1e12), sim.cpu_seconds(text)
+    return answer, float(np.mean((fb_t - ref_t)[1:]) * 1e12), seconds
 
 
 def detector_offset(setup, clock_delay_ps=None, resolution_ps=0.05, bracket_ps=5.0, period_ps=PERIOD_PS):
@@ -323,11 +296,7 @@ def offset_grid(setup, period_ps=PERIOD_PS, clock_delay_ps=None, grid_ps=GRID_PS
     phases = [GRID_LEAD_PS] * GRID_LEAD_CYCLES + list(grid_ps)
     ref, fb = edges(len(phases), 300.0, phases, period_ps)
     stop = ref[-1] + 0.6 * period_ps
-    table_path = setup.folder / f"{name}.txt"
-    vectors = ["v(ref)", "v(fb)", "v(xdet.late_g)", "v(xdet.early_g)"]
-    text = sim.run(setup, name, deck(setup, ref, fb, clock_delay_ps, stop, 100.0, table_path.name, vectors,
-                                     period_ps=period_ps))
-    table = read_table(table_path, ["ref", "fb", "late_g", "early_g"])
+    table, seconds = run_deck(setup, name, ref, fb, clock_delay_ps, stop, 100.0, period_ps=period_ps)
     level = _threshold(table)
     ref_t = crossings(table["time"], table["ref"], level)
     fb_t = crossings(table["time"], table["fb"], level)
@@ -338,7 +307,7 @@ def offset_grid(setup, period_ps=PERIOD_PS, clock_delay_ps=None, grid_ps=GRID_PS
     answers = np.where((late == 1) & (early == 0), 1, np.where((early == 1) & (late == 0), -1, 0))
     pin = (fb_t - ref_t) * 1e12
     offset, bracket = flip_point(pin[GRID_LEAD_CYCLES:], answers[GRID_LEAD_CYCLES:])
-    return offset, bracket, sim.cpu_seconds(text)
+    return offset, bracket, seconds
 
 
 def sweep(setup, clock_delay_ps=None, period_ps=PERIOD_PS):
@@ -350,14 +319,8 @@ def sweep(setup, clock_delay_ps=None, period_ps=PERIOD_PS):
     ref, fb = edges(len(all_phases), start, all_phases, period_ps)
     release = ref[RESET_CYCLES] - 100.0
     stop = ref[-1] + 0.6 * period_ps
-    table_path = setup.folder / "sweep.txt"
-    names = ["ref", "fb", "clk_logic", "cks", "late_g", "early_g", "late", "early", "idet"]
-    vectors = ["v(ref)", "v(fb)", "v(clk_logic)", "v(xdet.cks)", "v(xdet.late_g)", "v(xdet.early_g)",
-               "v(late)", "v(early)", "i(vdet)"]
-    text = sim.run(setup, "sweep", deck(setup, ref, fb, clock_delay_ps, stop, release, table_path.name, vectors,
-                                        period_ps=period_ps))
-    table = read_table(table_path, names)
-    return analyse_sweep(table, all_phases, SETTLE_CYCLES, period_ps), sim.cpu_seconds(text)
+    table, seconds = run_deck(setup, "sweep", ref, fb, clock_delay_ps, stop, release, period_ps=period_ps)
+    return analyse_sweep(table, all_phases, SETTLE_CYCLES, period_ps), seconds
 
 
 def analyse_sweep(table, all_phases, first_checked, period_ps=PERIOD_PS):

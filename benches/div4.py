@@ -13,46 +13,6 @@ import cacsam_sim as sim  # noqa: E402
 from outbuf import MeasureError, crossings, load_wrdata, runts  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-EDGE = 15e-12
-LOAD = "4f"
-STOP = 1e-6
-
-
-def clock_pwl(period, segments):
-    """PWL points of a full-swing clock. segments holds (cycles, level held afterwards, hold time)."""
-    points, t = [(0.0, 0.0)], 100e-12
-    for cycles, level, hold in segments:
-        for _ in range(cycles):
-            points += [(t, 0.0), (t + EDGE, 1.0), (t + period / 2, 1.0), (t + period / 2 + EDGE, 0.0)]
-            t += period
-        if hold:
-            if level:
-                points += [(t, 0.0), (t + EDGE, 1.0)]
-                t += hold
-                points += [(t, 1.0), (t + EDGE, 0.0)]
-                t += period / 2
-            else:
-                t += hold
-    return points, t
-
-
-def deck(points, stop, name, largest_step=1e-12):
-    pwl = " ".join(f"{time * 1e12:.3f}p {'{vdd}' if level else '0'}" for time, level in points)
-    return f"""
-Vdd vd 0 {{vdd}}
-Vclk clk 0 pwl({pwl})
-Xdiv clk clk_logic vd 0 cacsam_div4
-Cload clk_logic 0 {LOAD}
-.option klu
-.tran 1p {stop * 1e12:.0f}p 0 {largest_step * 1e12:.0f}p
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt v(clk) v(clk_logic)
-echo cacsam_run_complete
-.endc
-"""
 
 
 def extra_edges(t, clk, out, vdd, settle=0.0):
@@ -92,18 +52,15 @@ def main():
     try:
         for name, frequency in (("div_ok_low", 1.5e9), ("div_ok_high", 2.6e9)):
             period = 1 / frequency
-            points, stop = clock_pwl(period, [(48, 0, 0)])
-            sim.run(setup, name, setup.deck(f"Cacsam divider at {frequency / 1e9:.1f} GHz", deck(points, stop, name)))
-            columns = load_wrdata(folder / f"{name}.txt", ["v(clk)", "v(clk_logic)"])
+            sim.run_plain(setup, "div4", f".param frequency={frequency:g}", run_name=name)
+            columns = load_wrdata((folder / "div4.txt").replace(folder / f"{name}.txt"), ["v(clk)", "v(clk_logic)"])
             bad = extra_edges(columns["time"], columns["v(clk)"], columns["v(clk_logic)"], vdd, 8 * period)
             figures[name] = int(bad == 0)
 
-        # stopped high, then low, at 2.0 GHz. The step may grow to 10 ps here, because 1 ps steps
-        # through two microseconds of stop cost over ten CPU minutes.
+        # stopped high, then low, at 2.0 GHz
         period = 0.5e-9
-        points, stop = clock_pwl(period, [(16, 1, STOP), (16, 0, STOP), (16, 0, 0)])
-        sim.run(setup, "stop", setup.deck("Cacsam divider, input stopped high and low", deck(points, stop, "stop", 10e-12)))
-        columns = load_wrdata(folder / "stop.txt", ["v(clk)", "v(clk_logic)"])
+        sim.run_plain(setup, "div4_stop", run_name="stop")
+        columns = load_wrdata(folder / "div4_stop.txt", ["v(clk)", "v(clk_logic)"])
         figures["extra_edges"] = extra_edges(columns["time"], columns["v(clk)"], columns["v(clk_logic)"], vdd,
                                              8 * period)
     except (sim.SimError, MeasureError) as error:

@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cacsam_sim as sim  # noqa: E402
-from detector import (PERIOD_PS, MeasureError, crossings, driver, flip_point, has_divider,  # noqa: E402
-                      read_table, stand_in_delay)
+from detector import (PERIOD_PS, MeasureError, crossings, flip_point, has_divider, rails,  # noqa: E402
+                      read_table, stand_in_clock, stand_in_delay)
 
 TAPS = range(1, 9)
 RISING_TAPS = (1, 2, 3, 4)
@@ -83,52 +83,18 @@ def worst_offset(offsets):
     return max(offsets.values(), key=abs)
 
 
-def deck(setup, ref_rises, tap_rises, clock_delay_ps, stop_ps, table, vectors, period_ps=PERIOD_PS):
-    drivers = driver("rf", ref_rises, stop_ps, "ref", "vdd_drv", period_ps)
-    if has_divider(setup):
-        drivers += "Xdiv ref clk_logic vdd_drv 0 cacsam_div4\n"
-    else:
-        clock_rises = [rise + clock_delay_ps for rise in ref_rises[::4]]
-        drivers += driver("ck", clock_rises, stop_ps, "clk_logic", "0", period_ps)
-    for tap in TAPS:
-        drivers += driver(f"t{tap}", tap_rises[tap], stop_ps, f"t{tap}", "vdd_drv", period_ps)
-    taps = " ".join(f"t{tap}" for tap in TAPS)
-    snaps = " ".join(f"snap{tap}" for tap in TAPS)
-    body = f"""
-.param vddl_level = {{0.8 * vdd}}
-Vdrv vdd_drv 0 {{vdd}}
-Vsmp vdd_smp 0 {{vdd}}
-
-{drivers}
-* the detector input that shares the tap net in the IP
-Cref_load ref 0 {{0.2f * c_spread}}
-Cclk_load clk_logic 0 {{cw_clock}}
-
-Xsmp ref {taps} clk_logic {snaps} vdd_smp 0 cacsam_sampler
-
-.options method=trap klu reltol=1e-4
-.control
-set wr_singlescale
-set wr_vecnames
-tran 0.5p {stop_ps:.1f}p 0 1p uic
-wrdata {table} {' '.join(vectors)}
-rusage all
-echo cacsam_run_complete
-.endc
-"""
-    return setup.deck("Cacsam sampler bench", body)
-
-
 def run_taps(setup, name, tap_rises, cycles, clock_delay_ps, period_ps=PERIOD_PS):
     start = 300.0
     ref = start + period_ps * np.arange(cycles)
-    rises = {tap: start + np.asarray(tap_rises[tap]) for tap in TAPS}
     stop = ref[-1] + 0.9 * period_ps
-    vectors = ["v(ref)", "v(clk_logic)", "i(vsmp)"] + [f"v(t{tap})" for tap in TAPS] + \
-        [f"v(snap{tap})" for tap in TAPS]
+    stimuli = f".param bench_edges=1 stop={stop:.1f}p\n" + rails("rf", ref, stop, period_ps)
+    if not has_divider(setup):
+        stimuli += stand_in_clock(ref, clock_delay_ps, stop, period_ps)
+    for tap in TAPS:
+        stimuli += rails(f"t{tap}", start + np.asarray(tap_rises[tap]), stop, period_ps)
+    text = sim.run_plain(setup, "sampler", stimuli, run_name=name)
     names = ["ref", "clk_logic", "ismp"] + [f"t{tap}" for tap in TAPS] + [f"snap{tap}" for tap in TAPS]
-    text = sim.run(setup, name, deck(setup, ref, rises, clock_delay_ps, stop, f"{name}.txt", vectors, period_ps))
-    return read_table(setup.folder / f"{name}.txt", names), sim.cpu_seconds(text)
+    return read_table((setup.folder / "sampler.txt").replace(setup.folder / f"{name}.txt"), names), sim.cpu_seconds(text)
 
 
 def value_at(table, name, when):

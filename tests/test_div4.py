@@ -43,9 +43,3 @@ def test_stopped_output_fails():
     with pytest.raises(MeasureError):
         div4.extra_edges(t, square(t, PERIOD), np.zeros_like(t), VDD)
 
-
-def test_clock_pwl_holds():
-    points, stop = div4.clock_pwl(PERIOD, [(2, 1, 1e-6), (2, 0, 1e-6)])
-    times = [time for time, _ in points]
-    assert times == sorted(times)
-    assert stop == pytest.approx(100e-12 + 2 * PERIOD + 1e-6 + PERIOD / 2 + 2 * PERIOD + 1e-6)
