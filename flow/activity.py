@@ -66,8 +66,12 @@ def split_name(name):
 
 
 def read_header(tokens, path):
-    """Timescale in ps and each variable under the top scope: dotted name to (code, width, msb, lsb)."""
+    """Timescale in ps, the width of every identifier, and each variable under the top scope.
+
+    Variables map a dotted name to (code, width, msb, lsb).
+    """
     scale = None
+    widths = {}
     variables = {}
     scope = []
     position = 0
@@ -105,7 +109,10 @@ def read_header(tokens, path):
             width, code, reference = int(body[1]), body[2], body[3]
             bits = "".join(body[4:])
             if not bits:
-                reference, bits = re.fullmatch(r"([^\[]+)(\[[^\]]*\])?", reference).group(1, 2)
+                found = re.fullmatch(r"([^\[]+)(\[[^\]]*\])?", reference)
+                if not found:
+                    raise ActivityError(f"{path}: variable name {reference} is not understood")
+                reference, bits = found.group(1, 2)
             msb, lsb = width - 1, 0
             if bits:
                 found = re.fullmatch(r"\[(\d+)(?::(\d+))?\]", bits)
@@ -115,6 +122,7 @@ def read_header(tokens, path):
                 lsb = int(found[2]) if found[2] is not None else msb
                 if abs(msb - lsb) + 1 != width:
                     raise ActivityError(f"{path}: {reference} {bits} is not {width} bits wide")
+            widths[code] = width
             if scope and scope[0] == TOP:
                 variables[".".join(scope[1:] + [reference])] = (code, width, msb, lsb)
         elif token not in ("$date", "$version", "$comment"):
@@ -124,7 +132,7 @@ def read_header(tokens, path):
         raise ActivityError(f"{path}: no $timescale")
     if not variables:
         raise ActivityError(f"{path}: no variables under the scope {TOP}")
-    return scale, variables, position + 2
+    return scale, widths, variables, position + 2
 
 
 def resolve(variables, name):
@@ -150,14 +158,13 @@ def read_vcd(path, names, start_ps, stop_ps):
     if not path.is_file():
         raise ActivityError(f"no VCD at {path}")
     tokens = path.read_text(errors="replace").split()
-    scale, variables, position = read_header(tokens, path)
+    scale, widths, variables, position = read_header(tokens, path)
 
     watched = {}
     for name in dict.fromkeys(names):
         found = resolve(variables, name)
         if found:
             watched.setdefault(found[0], []).append((found[1], name))
-    widths = {code: width for code, width, _, _ in variables.values()}
     values = {code: "x" * widths[code] for code in watched}
     toggles = {name: Toggles() for bits in watched.values() for _, name in bits}
     since = {code: 0.0 for code in watched}
