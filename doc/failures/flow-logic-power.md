@@ -20,16 +20,17 @@ Two things had to be settled before the figure could be trusted. With only the p
 | total | 0.567 | |
 
 The first two rows come from the same OpenSTA session with every activity in the file set to 0, which gives 0.336 mW. So two thirds of the budget goes on clocking 394 flops before any data moves, and most of that is the clk_logic domain.
-The data part is where the method is weakest. OpenSTA propagates densities through the gates as if every input were independent, and in the loop filter's adders and comparators the nets reach 4 to 6.5 transitions a clk_logic cycle (for example 3.6e9 transitions a second on the output of one OR3 in the a2 path). In a zero-delay simulation a net of this logic changes at most once per clk_logic edge, plus once at the falling edge where the detector flags change. To size that, we ran the same lock window through the routed netlist itself, once and outside the bench: the gate netlist in Icarus with the kit's cell models (the two flop types as plain behavioural models), its inputs replayed from the RTL run's VCD, and the gate-level VCD read into OpenSTA with read_vcd, which annotated all 10852 pins. After the window's first edge its outputs (coarse, m, u, oe, locked, prdata) toggled exactly as in the RTL run. That run gives 0.421 mW, with 0.208 mW in the registers, 0.148 mW in the clock tree and 0.065 mW in the combinational logic. The propagated data power is about three times the simulated one, and the simulated figure meets the budget with 16% to spare.
+
+The data part is where the method is weakest. OpenSTA propagates densities through the gates as if every input were independent, and in the loop filter's adders and comparators the nets reach 4 to 6.5 transitions a clk_logic cycle (for example 3.6e9 transitions a second on the output of one OR3 in the a2 path). In a zero-delay simulation a net of this logic changes at most once per clk_logic edge, plus once at the falling edge where the detector flags change. To size that, the same 1.2 µs of lock was run once through the routed netlist itself, outside the bench: the gate netlist in Icarus with the kit's cell models (the two flop types as plain behavioural models), its inputs replayed from the RTL run's VCD, and the gate-level VCD read into OpenSTA with read_vcd, which annotated all 10852 pins. After the window's first edge its outputs (coarse, m, u, oe, locked, prdata) toggled exactly as in the RTL run. That run gives 0.421 mW, with 0.208 mW in the registers, 0.148 mW in the clock tree and 0.065 mW in the combinational logic. The propagated data power is about three times the simulated one, and the simulated figure meets the budget with 16% to spare.
 
 ## What would close it
 
 The logic was not changed in this work. These are the levers, none of them tried yet.
 
 - Measure the data power from a zero-delay gate-level run of the lock window, as above, instead of propagating densities. This would give about 0.42 mW by the single run above, and the bench would need the same registers_without_activity count on the annotated nets.
-- Gate the clock of register groups that hold still in lock. Most of the 268 clk_logic flops (the search, learning, timeout and configuration registers) do not change in lock, and their clock pins alone take about 0.67 µW each.
+- Gate the clock of register groups that hold still in lock. In the RTL run 227 of the 268 clk_logic flops never change in lock (the search, learning, timeout and configuration registers among them), and each one's clock pin takes about 0.67 µW.
 - Look at the clock tree. It costs 0.148 mW, a quarter of the figure, with fifteen BUFx16f leaves for the 268 clk_logic sinks.
 
 ## Attempts
 
-No design change has been tried against this row, because the logic is not to be changed for the power figure here. The row stands in signoff/pending with the figure above.
+No design change has been tried against this row yet. It stands in signoff/pending with the figure above.
