@@ -4,7 +4,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler glitch jitter tuning timing power crossings signoff signoff-wires2 deck clean
+.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler glitch jitter tuning timing power crossings signoff signoff-wires2 deck flow layout-plot clean
 
 all: lint test
 
@@ -32,6 +32,17 @@ loop: venv
 
 line detector outbuf div4 bias sampler glitch: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/$@.py --corner $(CORNER)
+
+# the logic through the stock ORFS flow, timed at the slow and fast corners, about 25 minutes on one core
+flow:
+	python3 benches/flow.py --out build/flow
+
+# picture of the routed logic, from the GDS of the last make flow
+FLOW_RESULTS := build/flow/orfs/results/asap7/cacsam_logic/base
+
+layout-plot:
+	klayout -zz -r flow/layout_png.py -rd gds=$(FLOW_RESULTS)/6_final.gds \
+		-rd lyp=$(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp -rd png=doc/plots/logic_layout.png
 
 # corner header and cells for running a plain deck of benches/ by hand: make deck CORNER=ss_0v665_105c
 deck:
