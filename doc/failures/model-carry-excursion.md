@@ -15,7 +15,7 @@ Most of each excursion is the coarse step itself. The logic moves the coarse cod
 ## Attempts
 
 1. Learned carry move (logic of 05fe733, above). `python3 benches/model.py --corner CORNER` gave 14.4, 26.8 and 8.8 ps at tt, ss and ff, and the clean-clone CI run gave 15.3, 24.4 and 8.8 ps. The learned move leaves a few codes of error, and the whole coarse step stays on tap 8 for the carry's logic cycle.
-2. Fine move one logic cycle ahead of the coarse switch. In a copy of the RTL the sequencer loaded the new fine code at the carry and moved the coarse code on the next edge, so that in the model both halves reach the line on the same ref edge. The model's own run, `python3 model/run_model.py --set SET` (the logic bench's typical, slow and fast line tables, lock, a 1 µs loss and the supply and temperature drift with its carries), read 2.38, 17.34 and 2.32 ps against 13.16, 35.05 and 7.81 ps with the logic as it is. On transistors the same order with only half a cycle of lead gave +12.90 ps at ss (Tap 8 excursion across a carry on transistors, attempt 1), because vddl takes about 70% of a fine move within 0.65 ns. The gain in the model comes from its one-cycle vddl delay, so the change was not kept.
+2. Fine move one logic cycle ahead of the coarse switch. In a copy of the RTL the sequencer loaded the new fine code at the carry and moved the coarse code on the next edge, so that in the model both halves reach the line on the same ref edge. The model's own run, `python3 model/run_model.py --set SET` (the logic bench's typical, slow and fast line tables, lock, a 1 µs loss and the supply and temperature drift with its carries), read 2.38, 17.34 and 2.32 ps against 13.16, 35.05 and 7.81 ps with the logic as it is. On transistors the same order with only half a cycle of lead gave +14.21 ps at ss (Tap 8 excursion across a carry on transistors, attempt 1), because vddl takes about 70% of a fine move within 0.65 ns. The gain in the model comes from its one-cycle vddl delay, so the change was not kept.
 3. Attempt 2 with the first move up at 22 codes instead of 16. The same runs read 2.38, 12.03 and 2.32 ps, and 12.16 ps at slow with the first move down at 78 codes as well. The slow run's two carries read 9.35 and 12.03 ps, so fixed first moves still miss on the slow table.
 
 ## Analysis
