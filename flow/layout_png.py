@@ -34,7 +34,7 @@ view.save_image(png, 700, 700)
 # generator note as a tEXt chunk right after IHDR
 with open(png, "rb") as file:
     data = file.read()
-body = b"Software\0" + GENERATOR.encode()
+body = b"Description\0" + GENERATOR.encode()
 chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
 end_of_header = 8 + 4 + 4 + 13 + 4
 with open(png, "wb") as file:
