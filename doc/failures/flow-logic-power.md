@@ -1,6 +1,6 @@
 # Logic power over its budget in lock
 
-The architecture gives the logic 0.5 mW at TT, from the flow's power report with clk_logic at 550 MHz (a 2.2 GHz input) and clk_hk at 50 MHz. The flow bench now reports 0.567 mW (layout, OpenSTA at the TT Liberty corner). The figure came from the STA step of flow/run.sh alone, run on the routed design of one earlier run of the stock flow on this RTL: `flow/activity.py` on that run's 6_final.v, then `openroad flow/sta.tcl` at typical with the environment that flow/run.sh sets, then `python3 benches/flow.py --reports` on the result. That run gave registers_without_activity = 0 of 394 registers.
+The architecture gives the logic 0.5 mW at TT, from the flow's power report with clk_logic at 550 MHz (a 2.2 GHz input) and clk_hk at 50 MHz. The flow bench now reports 0.567 mW (layout, OpenSTA at the TT Liberty corner). The figure came from the STA step of flow/run.sh alone, run on the routed design of one earlier run of the stock flow on this RTL: `flow/activity.py` on that run's 6_final.v, then `openroad flow/sta.tcl` at typical with the environment that flow/run.sh sets, then `python3 benches/flow.py --reports` on the result. It gave registers_without_activity = 0 of 394 registers. The whole bench, with a fresh run of the flow (`signoff sim signoff/cacsam.toml flow`, 28.8 minutes of wall time on one core), gave the same 0.567 mW with 0 of 394 registers missed, 0.153 mW of it in the clock tree. The breakdown below is from the first of the two.
 
 ## How the figure is made
 
