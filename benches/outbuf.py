@@ -131,6 +131,22 @@ def gate_figures(t, outs, vdd, period, after=0.0):
     return narrowest, runt_count
 
 
+def gate_errors(t, outs, ons, offs, vdd, period, after=0.0, latency=2.0):
+    """Outputs that rise while their oe has been low, or that miss their rising edges while it has
+    been high, for more than latency periods. A gate that never closes gives no runt at all."""
+    t = np.asarray(t, float)
+    errors = 0
+    for v, on, off in zip(outs, ons, offs):
+        rises = crossings(t, v, vdd / 2, True)
+        closed = [(after, on), (off + latency * period, t[-1])]
+        errors += sum(int(((rises > start) & (rises < stop)).sum()) for start, stop in closed)
+        open_start, open_stop = on + latency * period, off
+        expected = int(np.floor((open_stop - open_start) / period + 1e-9))
+        if ((rises > open_start) & (rises <= open_stop)).sum() < expected:
+            errors += 1
+    return errors
+
+
 def sigma_vt(length, nfin):
     return MISMATCH_AVT / np.sqrt(nfin * FIN_WIDTH * length)
 
@@ -325,6 +341,9 @@ def main():
 
         # the first periods flush the power-up state of the enable flop
         figures["min_pulse_pct"], figures["runt_count"] = gate_figures(columns["time"], outs, vdd, PERIOD, 2 * PERIOD)
+        ons = [start + offset for offset in offsets]
+        offs = [on + 4 * PERIOD for on in ons]
+        figures["gate_errors"] = gate_errors(columns["time"], outs, ons, offs, vdd, PERIOD, 2 * PERIOD)
     except (sim.SimError, MeasureError) as error:
         print(f"outbuf bench failed: {error}", file=sys.stderr)
         return 1

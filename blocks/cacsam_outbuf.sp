@@ -24,26 +24,27 @@ Ntp tap xa vdd vdd pmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*p
 Ncn ckb tap vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Ncp ckb tap vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 
-* Master latch, open while tap is high
+* Master latch, open while ckd is high
 * Keepers are 1 fin rvt at 40 nm, 18 to 25 µA against 30 to 38 µA for a 1-fin lvt pass
 * device at tt (gmid.csv), so a write always wins.
-Nmgn oe tap mst vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nmgp oe ckb mst vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nmgn oe ckd mst vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nmgp oe ckdb mst vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nmin mstb mst vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nmip mstb mst vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nmkn mst mstb vss vss nmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nmkp mst mstb vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 
 * Slave latch, open while tap is low
-* en can only move while tap is low, so the gate below never cuts a pulse. ckb lags tap by one
-* small inverter, which keeps the overlap of the two latches far shorter than the path from oe
-* through both of them.
+* en can only move while tap is low, so the gate below never cuts a pulse. The keeper is
+* clocked off while the slave is open. A static keeper fought mstb through the pass gate, and at
+* ff, cold, it held slv near mid-rail for a whole low phase, so en stayed high after oe fell and
+* sat near vdd/2 at the next rising tap edge.
 Nsgn mstb ckb slv vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nsgp mstb tap slv vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nsin en slv vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 Nsip en slv vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nskn slv en vss vss nmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nskp slv en vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nskn slv en skn vss nmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nskp slv en skp vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 
 * Gate and output driver
 * The output drives 10 fF of sampling switch plus its route. 28 fins p and 24 n lvt come to
@@ -58,10 +59,26 @@ Ngp2 gb en vdd vdd pmos_lvt l=20n nfin=6 asej={6*ajf} adej={6*ajf} psej={6*pjf} 
 Non out gb vss vss nmos_lvt l=20n nfin=24 asej={24*ajf} adej={24*ajf} psej={24*pjf} pdej={24*pjf}
 Nop out gb vdd vdd pmos_lvt l=20n nfin=28 asej={28*ajf} adej={28*ajf} psej={28*pjf} pdej={28*pjf}
 
+* Master clocks, two inverters behind ckb
+* The master opens only after the slave has shut on a rising tap edge. With the master on tap and
+* ckb, both latches were open until ckb fell, and with doubled wire loads at ff a new oe ran
+* through both and reached en while tap was high. On the falling edge the overlap is harmless,
+* because the gate holds out low while tap is low.
+Ndn ckd ckb vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Ndp ckd ckb vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nen ckdb ckd vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nep ckdb ckd vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+
+* Slave keeper clocks, on while tap is high
+Nscn skn tap vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+Nscp skp ckb vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
+
 * Wire loads
 Cw_xa xa vss {cw_local}
 Cw_xb xb vss {cw_local}
 Cw_ckb ckb vss {cw_local}
+Cw_ckd ckd vss {cw_local}
+Cw_ckdb ckdb vss {cw_local}
 Cw_mst mst vss {cw_local}
 Cw_mstb mstb vss {cw_local}
 Cw_slv slv vss {cw_local}

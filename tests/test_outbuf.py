@@ -91,3 +91,17 @@ def test_missing_and_garbled_waveforms_fail(tmp_path):
         outbuf.load_wrdata(CASES / "outbuf_wrdata_garbled.txt", ["v(out0)"])
     with pytest.raises(outbuf.MeasureError):
         outbuf.subcircuit("* empty netlist\n", "cacsam_outbuf")
+
+
+def test_gate_errors_count_stray_and_missing_pulses():
+    t = np.arange(0, 5.5e-9, 1e-12)
+    on, off = 2.1e-9, 4.1e-9
+    rises = np.arange(0.2e-9, 5.5e-9, PERIOD)
+    gated = clock(t, rises[(rises > on + 0.5 * PERIOD) & (rises < off + PERIOD)], 250e-12)
+    stuck_on = clock(t, rises, 250e-12)
+    stuck_off = np.zeros_like(t)
+    assert outbuf.gate_errors(t, [gated], [on], [off], VDD, PERIOD, 1e-9) == 0
+    # rises at 1.2, 1.7 before on and 5.2 after off + 2 periods are stray
+    assert outbuf.gate_errors(t, [stuck_on], [on], [off], VDD, PERIOD, 1e-9) == 3
+    assert outbuf.gate_errors(t, [stuck_off], [on], [off], VDD, PERIOD, 1e-9) == 1
+    assert outbuf.gate_errors(t, [stuck_on, gated, stuck_off], [on] * 3, [off] * 3, VDD, PERIOD, 1e-9) == 4
