@@ -1,7 +1,29 @@
 # Output gate races through both latches with doubled wire loads at ff
 
-In the doubled-wire report (outbuf bench at ff_0v735_m40c, feda011) two of the twenty oe timings gave a runt: with oe raised 0 and 50 ps after the start of a low tap phase, out0 rose to 0.15 V and out1 to 0.28 V at the next rising tap edge, 20 to 25 ps after it, and fell back. The bench reads min_pulse_pct = 0 and runt_count = 2 there. With single wires the same bench gives 48.5% and no runt at ff, and the other corners with doubled wires give 46.6% (ss) and no runt.
+In the doubled-wire report (outbuf bench at ff_0v735_m40c, feda011) two of the twenty oe timings gave a runt: with oe raised 0 and 50 ps after the start of a low tap phase, out0 rose to 0.15 V and out1 to 0.28 V at the next rising tap edge, 20 to 25 ps after it, and fell back. The bench read min_pulse_pct = 0 and runt_count = 2 there. The glitch bench at the same corner read two runts and glitch_reset_order = −1.94 ns, which means the outputs still toggled after the codes had moved.
 
-The master latch is open while tap is high and the slave while tap is low, and the slave's NMOS pass device is driven by ckb, one 1-fin inverter after tap. At a rising tap edge the master's NMOS opens at once while the slave's NMOS stays on until ckb has fallen. For that overlap a new oe value runs through both latches, en moves while tap is high, and the NAND passes part of a pulse. At ff the data path through the master is fastest, and doubling the local wire on ckb lengthens the overlap, so the race wins there first.
+## Cause
 
-No fix has been tried yet. The candidates are a master clocked from tap delayed by two inverters (so the slave has closed before the master opens on a rising edge, while the overlap on the falling edge stays harmless because the output is low then), a stronger ckb inverter, and a slower master inverter. Each moves every bench that carries the buffer, so it will go in with a whole sign-off run and the outbuf bench at ff with doubled wires. The miss stands in the open items under its own key.
+We first read it as a race. The master latch was open while tap was high and the slave while tap was low, and the slave's NMOS pass device was driven by ckb, one 1-fin inverter after tap, so both latches were open for a moment after each rising tap edge.
+
+The internal nodes of the gating deck at ff with doubled wires showed something else. Every one of the twenty buffers toggled its output from the start of the run, whether oe was high or low. The buffers power up with en high, and the slave never wrote the low state. With oe low, mst sat at 0 V and mstb at vdd, but the slave's static keeper (1 fin rvt at 40 nm, pulling slv low because en was high) fought mstb's 1-fin PMOS through the pass gate. slv crept from 0.27 to 0.46 V over a whole low phase and mstb sagged to 0.50 V, so en sat between 0.45 and 0.76 V. At a rising tap edge with en near mid-rail the NAND passed part of a pulse, which is the runt. Cold fast NMOS make that keeper strongest against the PMOS path, and the doubled wire on slv slowed the creep further, so ff with doubled wires is where the write failed first. The outbuf bench only looked at pulse widths and runts, so a gate that never closed passed whenever it cut no pulse.
+
+## Fix
+
+The slave's keeper is clocked. Its NMOS and PMOS each get a series device, on while tap is high (NMOS gated by tap, PMOS by ckb), so nothing fights the pass gate while the slave is open. The master is also clocked from two inverters behind ckb (ckd on its NMOS, ckdb on its PMOS), so it opens only after the slave has shut on a rising tap edge. The overlap on a falling edge passes oe to en while tap is low, which the gate allows.
+
+The outbuf bench now also prints gate_errors. It counts the output's rising edges while oe has been low for more than two periods, and one error for each buffer that misses an edge while oe has been high as long. The project row outbuf_gate_errors holds it to 0.
+
+## Attempts
+
+1. Master clocked from ckd and ckdb, static keepers unchanged (the candidate from the first reading). The bench's own nominal and gating decks were run at ff_0v735_m40c with wires = 2 from a scratch script that also saved the latch nodes. It gave min_pulse_pct = 48.42 and runt_count = 0, but gate_errors = 60 (the old block also gives 60). Every output still toggled with oe low, and en stayed between 0.48 and 0.76 V, so the runts had only moved out of sight.
+2. As attempt 1, with the slave's keeper clocked off while the slave is open. The same decks at ff with wires = 2 gave min_pulse_pct = 48.42, runt_count = 0 and gate_errors = 0, with en at the rails (−0.01 to 0.01 V with oe low). This is the fix.
+
+## Results
+
+| Run | min_pulse_pct | runt_count | gate_errors | out_duty_pct | out_delay_ps | power_uw |
+|---|---|---|---|---|---|---|
+| ff_0v735_m40c, wires = 2, before | 0 | 2 | 60 | 51.52 | 21.92 | 49.43 |
+| ff_0v735_m40c, wires = 2 | 48.42 | 0 | 0 | 51.52 | 21.93 | 50.73 |
+
+The rows come from `signoff sim signoff/cacsam.toml outbuf --corner C` (with `-D wires=2` for the doubled wires) on the schematic, except the first row, whose gate_errors is the scratch run's count on the old block.
