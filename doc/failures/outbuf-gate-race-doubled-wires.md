@@ -25,5 +25,8 @@ The outbuf bench now also prints gate_errors. It counts the output's rising edge
 |---|---|---|---|---|---|---|
 | ff_0v735_m40c, wires = 2, before | 0 | 2 | 60 | 51.52 | 21.92 | 49.43 |
 | ff_0v735_m40c, wires = 2 | 48.42 | 0 | 0 | 51.52 | 21.93 | 50.73 |
+| tt_0v70_25c | 47.82 | 0 | 0 | 52.22 | 26.51 | 41.68 |
+| ss_0v665_105c | 46.81 | 0 | 0 | 53.22 | 35.18 | 37.41 |
+| ff_0v735_m40c | 48.49 | 0 | 0 | 51.52 | 20.58 | 47.37 |
 
-The rows come from `signoff sim signoff/cacsam.toml outbuf --corner C` (with `-D wires=2` for the doubled wires) on the schematic, except the first row, whose gate_errors is the scratch run's count on the old block.
+The rows come from `signoff sim signoff/cacsam.toml outbuf --corner C` (with `-D wires=2` for the doubled wires) on the schematic at 0dc3851, except the first row, which is the doubled-wire report's log with gate_errors counted on the old block by the scratch run. With single wires the clean-clone run had read 47.8, 46.8 and 48.5% for the narrowest pulse and 52.2, 53.2 and 51.5% for the duty cycle, so neither moved. The extra clock inverters and keeper devices add about 1.3 µW a buffer at ff with doubled wires. The tt run also gives delay_sigma_ps = 0.637 over its 20 seeds (0.609 before). The six new devices are drawn from the same seeded stream, so every copy after the first gets other offsets than before and the two figures are not a paired comparison.
