@@ -14,7 +14,6 @@ import cacsam_sim as sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 500e-12
-TAP_LOAD = "3f"
 
 # Tap rails at the lowest vddl of the tracked range: the 2 GHz lock band at fine code 127, with
 # vddl as the line bench settles it there (line bench runs at each corner). The first cut was
@@ -25,6 +24,7 @@ FORCED = (32, 0.5)
 TYPICAL = "tt_0v70_25c"
 SEEDS = 20
 BATCH = 5
+GATED_BUFFERS = 20
 MISMATCH_AVT = 1.2e-3 * 1e-6          # V·m
 FIN_WIDTH = 70.5e-9
 
@@ -158,75 +158,19 @@ def mismatch_copy(text, new_name, rng):
     return "\n".join(out)
 
 
-# decks
+# runs
 
-def driver(coarse, vddl, period):
-    """The tap rails come from a copy of the line stage on a vddl supply at a coarse code, with the
-    next stage as its load, so the buffer sees the edge rate and load of a real tap. Further
-    buffers hang on replicas of the rails (rp, rn), so that they do not slow the stage."""
-    half = period / 2
-    edges = f"20p 20p {(half - 20e-12) * 1e12:.3f}p {period * 1e12:.3f}p"
-    bits = " ".join("con" if coarse >> k & 1 else "0" for k in range(6))
-    return f"""
-Vddl vl 0 pwl(0 0 100p {vddl})
-Vcode_on con 0 pwl(0 0 100p {{vdd}})
-Va da 0 pulse(0 {vddl} 0 {edges})
-Vb db 0 pulse({vddl} 0 0 {edges})
-Xshape da db sa sb {bits} vl 0 cacsam_stage
-Xtap sa sb inp inn {bits} vl 0 cacsam_stage
-Xnext inp inn na nb {bits} vl 0 cacsam_stage
-Cw_inp inp 0 {{cw_local}}
-Cw_inn inn 0 {{cw_local}}
-Erp rp 0 inp 0 1
-Ern rn 0 inn 0 1
-"""
+def point_params(point):
+    """Stimuli for the stage that drives the buffer: its coarse code and vddl."""
+    coarse, vddl = point
+    return f".param coarse={coarse} vddl={vddl}"
 
 
-# Supplies ramp from zero under uic, because the operating point of many latches does not converge.
-# abstol is raised to 0.1 nA: with several buffers on one supply, Newton never met the default
-# 1 pA on the supply branch and the step collapsed.
-RAMP = "{} 0 pwl(0 0 100p {{vdd}})"
-
-
-def control(vectors, name):
-    return f"""
-.option klu abstol=1e-10
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt {' '.join(vectors)}
-echo cacsam_run_complete
-.endc
-"""
-
-
-def nominal_deck(point, copies=(), name="nominal"):
-    """The buffer at nominal, with its own supply for power, plus any mismatch copies on a second supply."""
-    lines = [driver(*point, PERIOD), RAMP.format("Vdd0 vd0"), RAMP.format("Vdd1 vd1"), RAMP.format("Voe oe"),
-             f"X0 inp inn oe tap0 out0 vd0 0 cacsam_outbuf\nCtap0 tap0 0 {TAP_LOAD}\nCout0 out0 0 10f"]
-    names = [re.match(r"(?i)\.subckt\s+(\S+)", text)[1] for text in copies]
-    for k, copy in enumerate(names):
-        lines.append(f"Xm{k} rp rn oe tapm{k} outm{k} vd1 0 {copy}\nCtapm{k} tapm{k} 0 {TAP_LOAD}\nCoutm{k} outm{k} 0 10f")
-    vectors = ["v(inp)", "v(inn)", "v(tap0)", "v(out0)", "i(vdd0)"] + [f"v(outm{k})" for k in range(len(names))]
-    body = "\n".join([*copies, *lines]) + f"\n.tran 0.5p {12 * PERIOD * 1e12:.0f}p uic\n" + control(vectors, name)
-    return body, vectors
-
-
-def gating_deck(point, offsets, start, stop=None, name="gating"):
-    """One buffer per oe timing, enabled at start + offset and disabled four periods later. Buffer 0
-    loads the stage and the others hang on the rail replicas."""
-    lines = [driver(*point, PERIOD), RAMP.format("Vdd0 vd0")]
-    for k, offset in enumerate(offsets):
-        on = (start + offset) * 1e12
-        off = on + 4 * PERIOD * 1e12
-        rails = "inp inn" if k == 0 else "rp rn"
-        lines.append(f"Voe{k} oe{k} 0 pwl(0 0 {on:.3f}p 0 {on + 10:.3f}p {{vdd}} {off:.3f}p {{vdd}} {off + 10:.3f}p 0)")
-        lines.append(f"X{k} {rails} oe{k} tap{k} out{k} vd0 0 cacsam_outbuf\nCtap{k} tap{k} 0 {TAP_LOAD}\nCout{k} out{k} 0 10f")
-    if stop is None:
-        stop = start + 7 * PERIOD
-    vectors = ["v(inp)", "v(inn)", "v(tap0)"] + [f"v(out{k})" for k in range(len(offsets))]
-    return "\n".join(lines) + f"\n.tran 0.5p {stop * 1e12:.0f}p uic\n" + control(vectors, name), vectors
+def batch_copies(text, count, rng):
+    """outbuf_mc0 to outbuf_mc{BATCH-1}: count mismatch copies, then plain copies to fill the deck's places."""
+    copies = [mismatch_copy(text, f"outbuf_mc{k}", rng) for k in range(count)]
+    copies += [re.sub(r"(?i)cacsam_outbuf", f"outbuf_mc{k}", text, count=1) for k in range(count, BATCH)]
+    return "\n".join(copies) + "\n"
 
 
 def tracked_point(corner, coarse=None, vddl=None):
@@ -291,9 +235,8 @@ def main():
     seeds = args.seeds if args.seeds is not None else (SEEDS if setup.corner == TYPICAL else 0)
     try:
         point = tracked_point(setup.corner, args.coarse, args.vddl)
-        body, vectors = nominal_deck(point)
-        sim.run(setup, "nominal", setup.deck("Cacsam output buffer, nominal", body))
-        columns = load_wrdata(folder / "nominal.txt", vectors)
+        sim.run_plain(setup, "outbuf", point_params(point), run_name="nominal")
+        columns = load_wrdata(folder / "outbuf.txt", ["v(inp)", "v(inn)", "v(tap0)", "v(out0)", "i(vdd0)"])
         figures = edge_figures(columns, vdd)
         tap = columns["v(tap0)"]
         rise = crossings(columns["time"], tap, vdd / 2, True)[-1] % PERIOD
@@ -302,26 +245,23 @@ def main():
         # mismatch in small batches, because large decks of offset latches stall the time step
         text = subcircuit(Path(setup.netlist).read_text(), "cacsam_outbuf")
         conditions = [("delay_sigma_ps", point), ("delay_sigma_forced_0v5_ps", FORCED)]
+        vectors = ["v(inp)", "v(inn)"] + [f"v(outm{k})" for k in range(BATCH)]
         for figure, condition in conditions if seeds > 1 else []:
             rng = np.random.default_rng(20240601)
             delays = []
             for batch in range(0, seeds, BATCH):
                 count = min(BATCH, seeds - batch)
-                copies = [mismatch_copy(text, f"outbuf_mc{batch + k}", rng) for k in range(count)]
-                body, vectors = nominal_deck(condition, copies, f"{figure}_{batch}")
-                sim.run(setup, f"{figure}_{batch}", setup.deck("Cacsam output buffer, mismatch", body))
-                delays += copy_delays(load_wrdata(folder / f"{figure}_{batch}.txt", vectors), vdd, count)
+                (folder / "outbuf_copies.spice").write_text(batch_copies(text, count, rng))
+                sim.run_plain(setup, "outbuf_mismatch", point_params(condition), run_name=f"{figure}_{batch}")
+                delays += copy_delays(load_wrdata(folder / "outbuf_mismatch.txt", vectors), vdd, count)
             figures[figure] = float(np.std(delays, ddof=1)) * 1e12
         figures["vddl_v"] = point[1]
 
         # oe steps across the period, and right at both tap edges
-        start = 4 * PERIOD
-        offsets = [k * PERIOD / 10 for k in range(10)]
-        offsets += [edge + step * 1e-12 for edge in (rise, fall) for step in (-3, -1, 0, 1, 3)]
-        body, vectors = gating_deck(point, offsets, start)
-        sim.run(setup, "gating", setup.deck("Cacsam output buffer, enable gating", body))
-        columns = load_wrdata(folder / "gating.txt", vectors)
-        outs = [columns[f"v(out{k})"] for k in range(len(offsets))]
+        edges = f"\n.param rise={rise * 1e12:.4f}p fall={fall * 1e12:.4f}p"
+        sim.run_plain(setup, "outbuf_gating", point_params(point) + edges, run_name="gating")
+        columns = load_wrdata(folder / "outbuf_gating.txt", [f"v(out{k})" for k in range(GATED_BUFFERS)])
+        outs = [columns[f"v(out{k})"] for k in range(GATED_BUFFERS)]
 
         # the first periods flush the power-up state of the enable flop
         figures["min_pulse_pct"], figures["runt_count"] = gate_figures(columns["time"], outs, vdd, PERIOD, 2 * PERIOD)

@@ -84,6 +84,16 @@ def test_mismatch_sigma_and_copy():
         outbuf.mismatch_copy(".subckt cacsam_outbuf a\nNx a a a a nmos_lvt\n.ends", "x", np.random.default_rng(1))
 
 
+
+def test_batch_fills_every_copy_of_the_deck():
+    text = ".subckt cacsam_outbuf a b vdd vss\nNx a b vss vss nmos_lvt l=20n nfin=4 asej={4*ajf}\n.ends cacsam_outbuf"
+    copies = outbuf.batch_copies(text, 2, np.random.default_rng(1))
+    assert [line.split()[1] for line in copies.split("\n") if line.startswith(".subckt")] == \
+        [f"outbuf_mc{k}" for k in range(outbuf.BATCH)]
+    assert copies.count("delvtrand=") == 2
+    first = outbuf.batch_copies(text, outbuf.BATCH, np.random.default_rng(1)).split(".ends")[0]
+    assert first == copies.split(".ends")[0]
+
 def test_missing_and_garbled_waveforms_fail(tmp_path):
     with pytest.raises(outbuf.MeasureError):
         outbuf.load_wrdata(tmp_path / "none.txt", ["v(out0)"])
