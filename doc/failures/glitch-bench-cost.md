@@ -20,3 +20,13 @@ The step was compared on the reset run at tt (`python3 benches/glitch.py --corne
 The runs go to worker processes (three at a time by default), which brings the wall time near that of the modes run but leaves the CPU time as it is. The modes run is long because each register write needs three logic cycles to cross and the gated coarse change waits four more for every gate to close, and these are the logic's own timings.
 
 This is the first recorded attempt. The remaining choices are to drop cases from the CI run and keep them in a make target, or to take the CPU time as it is. Neither was made here, and the bench runs every case in CI.
+
+## Attempts
+
+1. The largest time step went from 0.8 ps to 3 ps (`python3 benches/glitch.py --corner tt_0v70_25c --runs reset --step 3`). The reset run at tt fell from 21.9 to 6.9 CPU minutes with the pulse widths within 0.048% of T of the 0.8 ps run. The whole bench still took 32.4 CPU minutes at tt.
+2. clk_hk was held by the wrapper and sped up once clk_logic had been still for 3 ns, so a register write crosses in three logic cycles and a stop of 6 ns finds the loss. Each stop run fell from 20.5 ns to about 10 ns of transient, and the whole bench to 31.4 CPU minutes at ss.
+3. The runs end on the wrapper's done line, and the modes run sends its coarse change one step before the slew ends, which saved 3 ns of the 46 ns modes run. The clean-clone CI run at c676ab9 then read 30.1, 30.6 and 37.7 CPU minutes at tt, ss and ff.
+
+## Analysis
+
+A reference cycle of the whole IP costs about 8 CPU seconds at tt with 3 ps steps, because every one of the 830 devices is simulated at every step. The four runs must each boot the logic into lock and make a carry before their own events, which takes about 20 ns, so the four start-ups alone cost about 80 ns, or 160 reference cycles and 21 CPU minutes. The 8 CPU minutes asked for would buy 60 reference cycles in all. The bench is therefore out of reach of its CPU budget with the cases it must run, and the remaining choices are to run fewer cases in CI or to accept its cost.

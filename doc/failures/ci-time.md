@@ -1,0 +1,32 @@
+# CI time over its aim
+
+CI builds everything, runs the tests and then the whole sign-off, which runs every bench at every corner and then every planted fault. We aim at 45 minutes on the eight cores of a CI machine. The clean-clone run at c676ab9 took about 93 minutes: the sign-off's spec check 3887 s and its three faults 1543 s.
+
+## Where the time goes
+
+The CPU minutes of that run's benches, from the table that `.ci/run` prints:
+
+| Bench | Runs | CPU minutes in all |
+|---|---|---|
+| glitch | tt, ss, ff | 98.4 |
+| loop | tt, ss, ff | 96.0 |
+| mismatch | tt, 30 seeds | 74.9 |
+| line | tt, ss, ff | 35.5 |
+| outbuf | tt, ss, ff | 28.9 |
+| sampler | tt, ss, ff | 26.0 |
+| detector | tt, ss, ff | 23.9 |
+| model | tt, ss, ff | 22.9 |
+| div4, jitter, logic, bias | | 18.7 |
+| in all | | 425 |
+
+The flow bench adds about 32 CPU minutes (its ORFS run at e19d98f's configuration). The faults rerun their rows' benches: the glitch bench at three corners (about 98 CPU minutes), the model bench at three corners, the logic bench and the flow bench.
+
+## Attempts
+
+1. The benches with the most CPU time were made cheaper in their own right. The glitch bench went to 3 ps steps and shorter stops (from 32.4 to 30 CPU minutes a corner after its first runs, see "Glitch bench over its CPU budget"), and the mismatch bench to 2 ps steps and eleven reference cycles a seed (from about 85 to 55 CPU minutes alone, see "Mismatch bench over its CPU budget").
+2. The glitch and mismatch benches run their cases in worker processes, so their wall time nears that of their longest case. Under CI this moved the spec check's end from the mismatch bench to the loop bench.
+3. The sign-off starts the benches with the largest `minutes` first, so the loop bench (50 minutes of wall time in CI) starts at once and sets the length of the spec check.
+
+## Analysis
+
+With perfect packing, 457 CPU minutes of benches on eight cores take 57 minutes, and the faults then need at least the length of one glitch run under load, about 25 minutes. CI can't come under about 80 minutes with the runs that the specification asks for. The aim of 45 minutes would need the glitch, loop and mismatch benches at about a third of their present cost, which 3 ps steps, shorter runs and fewer cycles have already taken as far as the accuracy of their rows allows.
