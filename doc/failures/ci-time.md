@@ -23,7 +23,7 @@ The flow bench adds about 32 CPU minutes (its ORFS run at e19d98f's configuratio
 
 ## Attempts
 
-1. The benches with the most CPU time were made cheaper in their own right. The glitch bench went to 3 ps steps and shorter stops (from 32.4 to 30 CPU minutes a corner after its first runs, see "Glitch bench over its CPU budget"), and the mismatch bench to 2 ps steps and eleven reference cycles a seed (from about 85 to 55 CPU minutes alone, see "Mismatch bench over its CPU budget").
+1. The benches with the most CPU time were made cheaper in their own right. The glitch bench went to 3 ps steps and shorter stops (32.4 CPU minutes at tt alone, 30.1 to 37.7 a corner in CI, see "Glitch bench over its CPU budget"), and the mismatch bench to 2 ps steps (35% faster) and eleven reference cycles a seed, 55.4 CPU minutes at tt alone (see "Mismatch bench over its CPU budget").
 2. The glitch and mismatch benches run their cases in worker processes, so their wall time nears that of their longest case. Under CI this moved the spec check's end from the mismatch bench to the loop bench.
 3. The sign-off starts the benches with the largest `minutes` first, so the loop bench (50 minutes of wall time in CI) starts at once and sets the length of the spec check.
 
