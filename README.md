@@ -65,7 +65,7 @@ The project holds its blocks to rows of its own as well.
 | carry_excursion_transistors | ≤ 3 ps | 2.84, 12.24 (missed), 1.83 ps | 2.29, 10.07 (missed), 2.14 ps | schematic | glitch bench |
 | glitch_reset_order | ≥ 0 ns | 9.30, 9.25, 9.31 ns | 9.26, 9.21, −1.94 ns (missed at ff) | schematic | glitch bench |
 | logic_bench_loop | 0 | 0 | 0 | RTL in Icarus around the model | logic bench |
-| logic_power (TT) | ≤ 0.5 mW | LOGIC_POWER | | layout of the logic, OpenSTA at the TT Liberty corner | flow bench |
+| logic_power (TT) | ≤ 0.5 mW | 0.781 mW (missed, with the default activity of 0.1 on every input and register) | | layout of the logic, OpenSTA at the TT Liberty corner | flow bench |
 | div4_divides_low, div4_divides_high, div4_stop_edges | 1, 1, 0 | met at every corner | met at every corner | schematic | div4 bench |
 | por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1, 69.5 ns, 0.05 ns at tt, met at every corner | 1, 70.0 ns, 0.06 ns at tt, met at every corner | schematic | bias bench |
 
