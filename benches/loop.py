@@ -24,8 +24,6 @@ KIT_INVERTER = "INVx2_ASAP7_75t_R"
 PERIOD_PS = 500.0
 REF_PER_LOGIC = 4
 FULL_RUN_LIMIT_MINUTES = 30.0
-STEP_PS = 1.0
-EDGE_PS = 15.0
 FIRST_EDGE_PS = 100.0
 SETTLE_PRESET_PS = 30.0
 TRAN_MARGIN_PS = 2.0
@@ -158,88 +156,21 @@ def ref_rises(lock_cycles, step_ps, window_cycles):
     return FIRST_EDGE_PS + np.concatenate([[0.0], np.cumsum(periods)]), step_index
 
 
-def clock_pwl(rises, inverted):
-    """Input clock with 15 ps edges and a 50% duty in each period, inverted for the driver that follows."""
-    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-    points = [f"0 {low}"]
-    for rise, following in zip(rises[:-1], rises[1:]):
-        fall = rise + (following - rise) / 2
-        points += [f"{rise:g}p {low}", f"{rise + EDGE_PS:g}p {high}", f"{fall:g}p {high}", f"{fall + EDGE_PS:g}p {low}"]
-    return "PWL(" + " ".join(points) + ")"
-
-
-def transistor_deck(setup, image, rises, stop_ps):
-    lines_in = ["clk_logic", "por_n", "early", "late"] + [f"snap{k}" for k in range(8, 0, -1)]
-    lines_out = ([f"c{k}" for k in range(5, -1, -1)] + CODE_LINES + [f"oe{k}" for k in range(8, 0, -1)]
-                 + [f"fine{k}" for k in range(6, -1, -1)] + ["locked"])
-    codes = " ".join([f"c{k}" for k in range(6)] + [f"m{k}" for k in range(1, 8)] + [f"u{k}" for k in range(1, 16)])
-    oes = " ".join(f"oe{k}" for k in range(1, 9))
-    phases = " ".join(f"ph{k}" for k in range(1, 9))
-    snaps = " ".join(f"snap{k}" for k in range(1, 9))
-    loads = "\n".join(f"Cadc{k} ph{k} 0 {{10f * c_spread}}" for k in range(1, 9))
-    wires = "\n".join(f"Cw_{name} {name} 0 {{cw_route}}" for name in codes.split() + oes.split())
-    saved = (["xana.tap0", "xana.tap8", "xana.out0"] + [f"ph{k}" for k in range(1, 9)]
-             + ["clk_logic", "early", "late", "xana.xline.vddl", "xana.xbbpd.early_g", "xana.xbbpd.late_g"] + CODE_LINES)
-    vectors = " ".join(f"v({name})" for name in saved) + " i(vdd)"
-    body = f"""
-.include "{ROOT / 'blocks' / 'cacsam_line.sp'}"
-.include "{ROOT / 'blocks' / 'cacsam_analog.sp'}"
-
-* supplies: the IP alone on vdd, the input drivers on their own
-Vdd vdd 0 {{vdd}}
-Vdrv vdrv 0 {{vdd}}
-Vrst rst_n_in 0 {{vdd}}
-
-* input pair from the PLL through kit inverters
-Vin_p drive_p 0 {clock_pwl(rises, True)}
-Vin_n drive_n 0 {clock_pwl(rises, False)}
-Xdrv_p 0 vdrv drive_p clk_inp {KIT_INVERTER}
-Xdrv_n 0 vdrv drive_n clk_inn {KIT_INVERTER}
-Cw_clk_inp clk_inp 0 {{cw_clock}}
-Cw_clk_inn clk_inn 0 {{cw_clock}}
-
-Xana clk_inp clk_inn {codes} {oes} rst_n_in {phases} early late {snaps} clk_logic por_n vdd 0 cacsam_analog
-
-* ADC sampling switches and code wires
-{loads}
-{wires}
-
-* logic
-* Bridges switch at vdd/2 with no band, because an unknown level would reach Icarus as x
-* and 1 to x counts as a rising edge there.
-abridge_in [{' '.join(lines_in)}] [{' '.join('d_' + name for name in lines_in)}] to_logic
-.model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
-alogic [{' '.join('d_' + name for name in lines_in)}] [{' '.join('d_' + name for name in lines_out)}] null logic
-.model logic d_cosim simulation="ivlng" sim_args=["{image}"] delay=1e-12
-abridge_out [{' '.join('d_' + name for name in lines_out)}] [{' '.join(lines_out)}] from_logic
-.model from_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12)
-
-* The whole IP has no DC solution that gmin or source stepping can find (the detector's latches),
-* so the run starts from zero volts. The power-on RC starts charged, as long after power-up.
-.ic v(xana.xbias.rc)={{vdd}}
-.options method=trap
-.tran {STEP_PS}p {stop_ps:g}p 0 {STEP_PS}p uic
-.save {vectors}
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata loop_tran.txt {vectors}
-echo cacsam_run_complete
-.endc
-"""
-    return setup.deck("Cacsam closed loop, whole IP on transistors", body)
+def transistor_deck(step_ps, step_index, stop_ps):
+    """The closed-loop deck with the input period stepping by step_ps at rising edge step_index."""
+    stimuli = (f".param period={PERIOD_PS:g}p first_edge={FIRST_EDGE_PS:g}p period_step={step_ps:g}p "
+               f"step_edge={step_index} stop={stop_ps:g}p")
+    return cacsam_sim.plain_deck("loop", stimuli)
 
 
 def transistor_run(setup, preset_coarse, preset_fine, step_ps, name="loop_tran"):
     """Whole IP from the preset codes with the outputs open: LOCK_REF_CYCLES at PERIOD_PS, then
     the period steps by step_ps for WINDOW_LOGIC_CYCLES logic cycles."""
-    image = compile_logic(setup, preset_coarse, preset_fine, boot_edges=6, oe_open=True, hold_ps=STARTUP_PS)
+    compile_logic(setup, preset_coarse, preset_fine, boot_edges=6, oe_open=True, hold_ps=STARTUP_PS)
     rises, step_index = ref_rises(LOCK_REF_CYCLES, step_ps, WINDOW_LOGIC_CYCLES * REF_PER_LOGIC)
     stop_ps = rises[-2] + PERIOD_PS / 4
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = cacsam_sim.run(setup, name, transistor_deck(setup, image, rises, stop_ps))
+    text = cacsam_sim.run(setup, name, transistor_deck(step_ps, step_index, stop_ps))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return text, setup.folder / "loop_tran.txt", seconds, rises * 1e-12, step_index

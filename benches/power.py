@@ -112,12 +112,12 @@ def split_deck(deck, netlist):
 
 def run(setup, coarse, fine):
     """Whole IP from the lock codes with the outputs open, STARTUP_PS and then LOCK_REF_CYCLES."""
-    image = loop.compile_logic(setup, coarse, fine, boot_edges=6, oe_open=True, hold_ps=loop.STARTUP_PS)
-    rises, _ = loop.ref_rises(LOCK_REF_CYCLES, 0.0, 0)
+    loop.compile_logic(setup, coarse, fine, boot_edges=6, oe_open=True, hold_ps=loop.STARTUP_PS)
+    rises, step_index = loop.ref_rises(LOCK_REF_CYCLES, 0.0, 0)
     stop_ps = rises[-2] + loop.PERIOD_PS / 4
     netlist = setup.folder / SPLIT_NAME
     netlist.write_text("* cacsam_analog with a vdd a block, made by benches/power.py\n" + split_supplies(TOP.read_text()))
-    deck = split_deck(loop.transistor_deck(setup, image, rises, stop_ps), netlist)
+    deck = split_deck(loop.transistor_deck(0.0, step_index, stop_ps), netlist)
     before = cacsam_sim.cpu_minutes()
     cacsam_sim.run(setup, "power_tran", deck)
     return setup.folder / "loop_tran.txt", cacsam_sim.cpu_minutes() - before
