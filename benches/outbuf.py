@@ -189,6 +189,15 @@ def batch_copies(text, count, rng):
     return "\n".join(copies) + "\n"
 
 
+def gating_times(rise, fall):
+    """oe rise and fall times of the gating deck's buffers, as outbuf_gating.sp sets them."""
+    start = 4 * PERIOD
+    offsets = [k * PERIOD / 10 for k in range(10)]
+    offsets += [edge + step * 1e-12 for edge in (rise, fall) for step in (-3, -1, 0, 1, 3)]
+    ons = [start + offset for offset in offsets]
+    return ons, [on + 4 * PERIOD for on in ons]
+
+
 def tracked_point(corner, coarse=None, vddl=None):
     """(coarse, vddl) of the stage that drives the buffer: given, or the corner's from TRACKED."""
     if (coarse is None) != (vddl is None):
@@ -281,8 +290,7 @@ def main():
 
         # the first periods flush the power-up state of the enable flop
         figures["min_pulse_pct"], figures["runt_count"] = gate_figures(columns["time"], outs, vdd, PERIOD, 2 * PERIOD)
-        ons = [start + offset for offset in offsets]
-        offs = [on + 4 * PERIOD for on in ons]
+        ons, offs = gating_times(rise, fall)
         figures["gate_errors"] = gate_errors(columns["time"], outs, ons, offs, vdd, PERIOD, 2 * PERIOD)
     except (sim.SimError, MeasureError) as error:
         print(f"outbuf bench failed: {error}", file=sys.stderr)

@@ -1,5 +1,6 @@
 """Measurement code of the output buffer bench, on signals with known answers."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -115,3 +116,16 @@ def test_gate_errors_count_stray_and_missing_pulses():
     assert outbuf.gate_errors(t, [stuck_on], [on], [off], VDD, PERIOD, 1e-9) == 3
     assert outbuf.gate_errors(t, [stuck_off], [on], [off], VDD, PERIOD, 1e-9) == 1
     assert outbuf.gate_errors(t, [stuck_on, gated, stuck_off], [on] * 3, [off] * 3, VDD, PERIOD, 1e-9) == 4
+
+
+def test_gating_times_follow_the_deck():
+    deck = (Path(outbuf.__file__).parent / "outbuf_gating.sp").read_text()
+    rise, fall = 137.6e-12, 397.3e-12
+    names = {"start": 4 * PERIOD, "period": PERIOD, "rise": rise, "fall": fall}
+    expressions = re.findall(r"(?m)^\.param on(\d+)=\{(.*)\}", deck)
+    on_deck = [eval(re.sub(r"(\d)p", r"\1e-12", text), {}, names) for _, text in expressions]
+    ons, offs = outbuf.gating_times(rise, fall)
+    assert len(ons) == len(on_deck) == outbuf.GATED_BUFFERS
+    assert ons == pytest.approx(on_deck, abs=1e-16)
+    assert offs[0] - ons[0] == pytest.approx(4 * PERIOD)
+    assert "{on0+4*period}" in deck
