@@ -179,7 +179,30 @@ The power bench (`make power`) runs the whole IP on transistors at tt_0v70_25c i
 | bias and reset | below 0.001 | 0.02 |
 | sum | 0.680 | |
 
-The budgets are the architecture's. The sum agrees with the loop bench's power_mw at tt (0.680 mW in the sign-off run at 71da770, with the whole IP on one vdd) to 0.01%. Buffer 0 drives a 10 fF dummy like the eight outputs, so each buffer draws about 39 µW. Neither figure holds the logic, which the architecture budgets at 0.5 mW from the flow's power report. That flow is not built yet.
+The budgets are the architecture's. The sum agrees with the loop bench's power_mw at tt (0.680 mW in the sign-off run at 71da770, with the whole IP on one vdd) to 0.01%. Buffer 0 drives a 10 fF dummy like the eight outputs, so each buffer draws about 39 µW. Neither figure holds the logic, which the architecture budgets at 0.5 mW from the flow's power report. The next section gives it, and the sum of the two parts.
+
+## Logic layout
+
+The logic goes through the stock ORFS flow on the ASAP7 platform with one short script, flow/run.sh (`make flow`). Synthesis uses the slow Liberty corner, and the flow repairs timing at the slow and fast corners together, with the tree built before the SDC is read again for the repair. The routed design is then timed by OpenSTA at each Liberty corner in a session of its own, with the parasitics that the flow extracted and 5% derates on cells and wires, early and late.
+
+The constraints are in flow/cacsam_logic.sdc. clk_logic is timed at 550 MHz (the input at 2.2 GHz) and clk_hk at 50 MHz, with 50 ps of setup and 20 ps of hold uncertainty. The detector flags and the snapshot change 80 to 250 ps after the clk_logic pin, so they carry input delays of 250 ps (max) and 50 ps (min). The crossings between the two clocks are the synchronisers and the handshake of the registers, and each is bounded by one clk_logic period with no hold check. The reset is asynchronous and passes through a synchroniser in each domain.
+
+| Figure | Slow (SS, 0.63 V, 100 °C) | Fast (FF, 0.77 V, 0 °C) |
+|---|---|---|
+| worst setup slack | 0.101 ns | 0.864 ns |
+| worst hold slack | 0.045 ns | 0.017 ns |
+| routing violations | 0 | |
+| cell area | 420 µm² | |
+
+These are layout figures from the flow run of the configuration at commit e19d98f (flow/run.sh, then `python3 benches/flow.py --reports`), which took 25 minutes on two threads of a loaded machine. The routed layout is in doc/plots/logic_layout.png.
+
+LOGIC_POWER_PARAGRAPH
+
+| Part | Power at typical (mW) | Source |
+|---|---|---|
+| analog IP in lock at 2.0 GHz | 0.680 | loop bench, transistors, tt_0v70_25c |
+| logic at 550 MHz | LOGIC_POWER | flow bench, layout, TT Liberty |
+| sum | IP_PLUS_LOGIC | |
 
 ## Results
 
@@ -205,7 +228,7 @@ The figures below are those of the sign-off run on a clean clone at commit 71da7
 | logic_bench | 0 | 0 failed cases | | | | RTL in Icarus around the model | logic |
 | logic_reset | 0 | 0 unknown outputs | | | | RTL in Icarus | reset |
 
-line_delay_max is measured with a slower input where a 2 GHz edge no longer passes the line at the top codes, because a stage's delay there nears half the period. Those two figures lie outside the loop's operating range of 1.8 to 2.2 GHz. The slack and routing rows of the logic's OpenROAD flow are not built yet.
+line_delay_max is measured with a slower input where a 2 GHz edge no longer passes the line at the top codes, because a stage's delay there nears half the period. Those two figures lie outside the loop's operating range of 1.8 to 2.2 GHz. The slack and routing rows of the logic's flow are in the section Logic layout.
 
 The closed loop on transistors costs about 16 CPU seconds a reference cycle, so the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the characterisation that the same bench run has just made, from preset codes about 30 ps from lock. The transistor run simulates the whole IP with the logic in ngspice's d_cosim, started at the lock point with the outputs open by its wrapper. After 17 reference cycles in lock, each with one decision, the input period steps by 30 ps and the run goes on for 16 logic cycles. The first correction had the right sign at every corner. The window starts at the loop's lowest gain, so it removes almost none of the step (−0.3, −1.5 and 0.2% on transistors, 1.6, 3.3 and 1.1% in the model), and model_agreement does not yet test the slope of the recovery.
 
