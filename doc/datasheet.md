@@ -196,13 +196,13 @@ The constraints are in flow/cacsam_logic.sdc. clk_logic is timed at 550 MHz (the
 
 These are layout figures from the flow run of the configuration at commit e19d98f (flow/run.sh, then `python3 benches/flow.py --reports`), which took 25 minutes on two threads of a loaded machine. The routed layout is in doc/plots/logic_layout.png.
 
-LOGIC_POWER_PARAGRAPH
+The logic's power at TT comes from the same flow bench. The RTL runs in Icarus around the model at 2.2 GHz from reset into lock, and the activity of every register and input in 1.2 µs of lock is written onto the routed netlist, through which OpenSTA propagates it (flow/activity.py). That gives 0.567 mW against the architecture's 0.5 mW, so the row is open. Clocking 394 flops takes 0.336 mW of it before any data moves, and the failure note "Logic power over its budget in lock" has the breakdown. The figure is from the flow bench run under `signoff sim` on the configuration at 117bb2d.
 
 | Part | Power at typical (mW) | Source |
 |---|---|---|
 | analog IP in lock at 2.0 GHz | 0.680 | loop bench, transistors, tt_0v70_25c |
-| logic at 550 MHz | LOGIC_POWER | flow bench, layout, TT Liberty |
-| sum | IP_PLUS_LOGIC | |
+| logic at 550 MHz, in lock | 0.567 | flow bench, layout, TT Liberty |
+| sum | 1.247 | |
 
 ## Results
 
