@@ -69,7 +69,7 @@ The project holds its blocks to rows of its own as well.
 | div4_divides_low, div4_divides_high, div4_stop_edges | 1, 1, 0 | met at every corner | met at every corner | schematic | div4 bench |
 | por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1, 69.5 ns, 0.05 ns at tt, met at every corner | 1, 70.0 ns, 0.06 ns at tt, met at every corner | schematic | bias bench |
 
-Power by block at tt, from `make power` (the whole IP in lock with the logic in d_cosim and a supply source a block, schematic): line and header 0.294 mW, output buffers 0.351 mW, detector 0.017 mW, sampler 0.014 mW, divider 0.004 mW and bias below 0.001 mW, 0.680 mW in all. The logic's power comes from its flow, which is not built yet.
+Power by block at tt, from `make power` (the whole IP in lock with the logic in d_cosim and a supply source a block, schematic): line and header 0.294 mW, output buffers 0.351 mW, detector 0.017 mW, sampler 0.014 mW, divider 0.004 mW and bias below 0.001 mW, 0.680 mW in all. The logic's power comes from its flow (the datasheet's section Logic layout): 0.567 mW at TT in lock with clk_logic at 550 MHz, from the flow bench run under `signoff sim` at 117bb2d (layout), which makes 1.247 mW for the IP and the logic together.
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and passives against transistors). Every row was met there, and the page Crossings of the ranges in doc/ has the figures.
 
@@ -86,7 +86,7 @@ make loop     # closed loop at the typical corner; leaves doc/plots/lock_transie
 make test     # the project's tests (pytest in build/venv)
 ```
 
-`make line CORNER=ss_0v665_105c` and the other bench targets (`glitch`, `jitter` among them) run one bench at one corner. `make tuning` redraws the tuning curves, `make timing` the start-up timing diagram from the RTL around the model, `make power` the power by block, and `make crossings` runs the crossings. `make signoff` runs the sign-off, `make signoff-wires2` the doubled-wire report into doc/wires2, and `.ci/run` does everything CI does.
+`make line CORNER=ss_0v665_105c` and the other bench targets (`glitch`, `jitter` among them) run one bench at one corner. `make tuning` redraws the tuning curves, `make timing` the start-up timing diagram from the RTL around the model, `make power` the power by block, and `make crossings` runs the crossings. `make flow` takes the logic through the stock OpenROAD flow and times it, `make layout-plot` draws the routed logic from that run, and `make deck CORNER=C` writes the corner header and cells for running a plain deck of benches/ by hand. `make signoff` runs the sign-off, `make signoff-wires2` the doubled-wire report into doc/wires2, and `.ci/run` does everything CI does.
 
 ## Sign-off
 
@@ -94,14 +94,15 @@ The project needs the `signoff` command, which is installed on the project's mac
 
 ## Tools
 
-ngspice 45 with OSDI, the ASAP7 kit under PDK_ROOT, Icarus Verilog 13, Verilator 5, Python 3.11 with the pinned packages of requirements.txt (numpy, scipy, matplotlib, pytest, cocotb), and `signoff`.
+ngspice 45 with OSDI, the ASAP7 kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD, Yosys and KLayout, Icarus Verilog 13, Verilator 5, Python 3.11 with the pinned packages of requirements.txt (numpy, scipy, matplotlib, pytest, cocotb), and `signoff`.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | blocks/ | one SPICE subcircuit a file, and the shared parameters (wire-load classes, junctions) |
-| benches/ | bench scripts and decks, and the closed-loop bench |
+| benches/ | plain ngspice decks (NAME.sp) and the Python that writes their code-dependent stimuli, runs them and measures |
+| flow/ | the logic's ORFS configuration, its SDC, the flow script and the static timing and power script |
 | rtl/ | the SystemVerilog logic |
 | tb/ | the reset test, and the cocotb benches that close the logic around the model |
 | model/ | the Python model of the loop and the bit-exact mirror of the logic, described in its page, Loop model |
