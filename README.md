@@ -17,7 +17,7 @@ Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of 
 
 ## Results
 
-Every figure is from a schematic (transistor) run unless the source says model. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 71da770 (`signoff run signoff/cacsam.toml`, 2646 s on eight cores, verdict SIGNOFF OPEN), except the glitch and jitter rows, whose benches came later and whose figures are from the bench runs named beside them. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), which stands in for layout on this kit. Its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending.
+Every figure is from a schematic (transistor) run unless the source says model. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 71da770 (`signoff run signoff/cacsam.toml`, 2646 s on eight cores, verdict SIGNOFF OPEN), except the glitch and jitter rows, whose benches came later and whose figures are from the bench runs named beside them, and the rows of the logic's flow. Their slack, routing and area figures are from one run of flow/run.sh on the configuration of e19d98f (layout), and the logic's power from the flow bench under `signoff sim` at 117bb2d. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), which stands in for layout on this kit. Its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending.
 
 | Row | Limit | Figure | Doubled wires | Source | Run |
 |---|---|---|---|---|---|
