@@ -30,7 +30,9 @@ WHITE_HZ = 1e9
 # reltol to 1e-4. With the default reltol the tap 8 crossing scattered by 50 to 150 fs from one
 # cycle to the next once kicks changed the step sequence; at 1e-4 it scatters by 20 to 40 fs,
 # for 1.5 times the CPU time.
-KICK_C = {"stage": 0.04e-15, "input": 0.04e-15, "buffer": 0.06e-15}
+# The stage kicks move each node by what 0.04 fC did on the 3-fin stage. At 0.04 fC on the
+# 12-fin stage the shifts sank into the scatter and read 93% off linear.
+KICK_C = {"stage": 0.16e-15, "input": 0.16e-15, "buffer": 0.06e-15}
 BUFFER_STEP_PS = 0.5
 BUFFER_OFFSET_PS = 300.0
 BUFFER_SETTLE_CYCLES = 3
@@ -348,9 +350,12 @@ def operating_run(setup, coarse, fine, vdd):
         crossings = line.rising_crossings(t, waves[f"t{k}p"] - waves[f"t{k}n"])
         return crossings[crossings > time][0]
 
+    # The mid node of the complementary rail reaches 90% about 65 ps after its tap crossing at ss,
+    # so a stage's window runs a quarter period past it, still well before the falling input edge.
     t0 = first_after(0, src)
-    windows = {"input": (src, t0 + period / 8),
-               "stage": (first_after(STAGE - 1, t0 - period / 16) - period / 8, first_after(STAGE, t0) + period / 8),
+    windows = {"input": (src, t0 + period / 4),
+               "stage": (first_after(STAGE - 1, t0 - period / 16) - period / 8,
+                         first_after(STAGE, t0) + period / 4),
                "buffer": (fb[n] - period / 16, outs[n] + period / 8)}
     edges = {}
     for block, nodes in BLOCKS.items():

@@ -171,7 +171,7 @@ def test_sensitivity_is_shift_over_charge_at_the_kick_centre():
     curves, _, wrong, quiet = jitter.sensitivities(shifts_of([0.1e-12, 0.4e-12, 0.2e-12]), FLOORS)
     taus, h = curves[("stage", "mp")]
     assert taus[0] == pytest.approx(102.5e-12)
-    assert h[1] == pytest.approx(0.4e-12 / 0.04e-15)
+    assert h[1] == pytest.approx(0.4e-12 / jitter.KICK_C["stage"])
     assert wrong == [] and quiet == []
 
 

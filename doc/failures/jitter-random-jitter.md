@@ -32,4 +32,6 @@ Less starving or the longer devices alone reach the limit with no margin. Twice 
 
 ## Attempts
 
-The estimate itself took five runs to measure, recorded in Kick shifts buried in numerical scatter. No design change has been tried against this row yet, so it stands in signoff/pending with the figure above.
+The estimate itself took five runs to measure, recorded in Kick shifts buried in numerical scatter. The design changes tried against this row are these.
+
+1. Four-fold stage: every stage device, bank capacitor and header fin and the vddl decoupling at four times, with the bank at 4.4 times and trimmed so that the range still reaches 610 ps at ff (failure note: Four-fold stage loses the top of the range at ff). The bench needed two changes for it. Its band probe found no code past 500 ps at ss, because the lock band moved from coarse 9 to 14 and codes from 29 up lose a 2 GHz edge, so the probe now has codes 0, 10, 20, 30, 45 and 60. The mid node of the complementary rail then took 113 ps from 10 to 90% and ended outside the stage's window, which now runs a quarter period past the tap crossing. Last, kicks of 0.04 fC on the four-fold nodes read 93% off linear against the bench's 30%, because they moved each node a quarter as far and sank into the numerical scatter, so the stage kicks went to 0.16 fC. The bench then gives 0.392 ps at ss_0v665_105c (`python3 benches/jitter.py --corner ss_0v665_105c`, schematic, lock codes coarse 14 and fine 90), with 0.365 ps from stages 1 to 8, 0.111 ps from stage 0, 0.028 ps from vddl and 0.087 ps from the buffer. This meets the specification's 0.6 ps and the 0.45 ps stretch goal. The stages gain less than the factor of 2 that area alone would give (0.63 to 0.32 ps), because the lock point moved to more bank per unit of drive and the mid-node edges got slower. The line and header draw 1.271 mW at tt at the lock codes (line bench), and the loop bench gives 1.642 mW for the analog IP at tt.
