@@ -16,4 +16,12 @@ A delay load of 0.8 fF (scaled by c_spread, like the detector's own delay loads)
 
 With 0.8 fF the same run gave 0 pattern errors, 224.8 ps of handover margin and a falling offset of 24.5 ps (21.4 ps before), which still leaves the lock pattern's T/8 margin on taps 5 and 6. A short grid run (sampler.rising_offset) moved by +3.2 ps for 1 fF at the same corner, so the shift is not linear in the load, and the bench's own bisection is what the table gives.
 
-The delay load is not in the blocks yet. The sampler's single-wire rows were run with it (below), but the loop, model, mismatch and glitch benches, which simulate the sampler in the whole IP, have not been rerun, so the doubled-wire miss stays in the open items.
+With single wires and the 0.8 fF load the sampler bench (`signoff sim signoff/cacsam.toml sampler --corner C`) gave these figures.
+
+| Corner | Rising offset | Pattern errors | Handover margin |
+|---|---|---|---|
+| tt_0v70_25c | +0.71 ps (−0.53 without the load) | 0 | 227.1 ps |
+| ss_0v665_105c | +1.30 ps (−0.73) | 0 | 228.4 ps |
+| ff_0v735_m40c | +0.68 ps (−0.24) | 0 | 223.0 ps |
+
+The delay load is not in the blocks yet. The sampler's own rows hold with it at every corner, but the loop, model, mismatch and glitch benches, which simulate the sampler in the whole IP, have not been rerun, so the doubled-wire miss stays in the open items.
