@@ -46,35 +46,54 @@ def area_um2(log):
     return float(one(r"^Design area\s+([0-9.]+)\s+um\^2\b", log, "design area"))
 
 
+def power_section(log, name):
+    """The part of the TT log from the marker of one power report to the next marker."""
+    parts = re.split(r"^cacsam_power (\w+)\s*$", log, flags=re.M)
+    found = [body for key, body in zip(parts[1::2], parts[2::2]) if key == name]
+    if len(found) != 1:
+        raise ReportError(f"the STA log has {len(found)} {name} power reports, not one")
+    return found[0]
+
+
 def power_mw(log):
-    """Total power of the TT report, in mW."""
+    """Total power of one TT report, in mW."""
     if not re.search(r"^\s*Power\s+Power\s+Power\s+Power\s+\(Watts\)", log, re.M):
         raise ReportError("the power report has no header in watts")
     total = one(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%", log, "total power")
     return float(total) * 1e3
 
 
-def registers_without_activity(log, activity):
-    """Registers that the power report saw without the activity of the RTL run, and the register count.
+def pins_from_dump(log):
+    """Pins that read_vcd annotated, and the count of every pin in the annotation report.
 
-    A pin that the activity file names (a register output or a tie cell) but OpenSTA did not
-    annotate counts, and so does a register of the loaded design whose output has no annotation.
+    The summary above the listing gives a count for each origin. A pin that the dump missed keeps the
+    activity file's annotation (counted as input) or none, and more missed pins than annotated ones fails.
     """
-    registers = set(re.findall(r"^cacsam_register (\S+)\s*$", log, re.M))
-    if not registers:
-        raise ReportError("the STA log lists no registers")
-    if not re.search(r"^Annotated pins:\s*$", log, re.M):
+    summary = re.search(r"((?:^\w+ +\d+\s*\n)+)Annotated pins:\s*$", log, re.M)
+    if not summary:
         raise ReportError("the STA log has no activity annotation report")
-    annotated = set(re.findall(r"^ user (\S+)\s*$", log, re.M))
-    named = {pin.replace("\\[", "[").replace("\\]", "]")
-             for pin in re.findall(r"^set_power_activity -pins \{(\S+)\} ", activity, re.M)}
-    if not named:
-        raise ReportError("the activity file names no register pins")
-    cells = {pin.rsplit("/", 1)[0] for pin in annotated if "/" in pin}
-    count = len(named - annotated) + len(registers - cells)
-    if 2 * count > len(registers):
-        raise ReportError(f"{count} of {len(registers)} registers have no activity from the RTL run")
-    return count, len(registers)
+    counts = {origin: int(count) for origin, count in re.findall(r"^(\w+) +(\d+)", summary[1], re.M)}
+    if "unannotated" not in counts:
+        raise ReportError("the annotation summary has no count of unannotated pins")
+    annotated = set(re.findall(r"^ +vcd (\S+)\s*$", log, re.M))
+    if len(annotated) != counts.get("vcd", 0):
+        raise ReportError(f"the annotation report lists {len(annotated)} pins from the dump, "
+                          f"its summary {counts.get('vcd', 0)}")
+    total = sum(counts.values())
+    if 2 * (total - len(annotated)) > total:
+        raise ReportError(f"read_vcd annotated {len(annotated)} of {total} pins: the dump does not fit the netlist")
+    return annotated, total
+
+
+def registers_without_activity(log):
+    """Registers with an output pin that the gate-level dump left without activity, and the register count."""
+    pins = re.findall(r"^cacsam_register_pin (\S+)\s*$", log, re.M)
+    if not pins:
+        raise ReportError("the STA log lists no register pins")
+    annotated, _ = pins_from_dump(log)
+    registers = {pin.rsplit("/", 1)[0] for pin in pins}
+    missed = {pin.rsplit("/", 1)[0] for pin in pins if pin not in annotated}
+    return len(missed), len(registers)
 
 
 def unconstrained(log):
@@ -101,19 +120,19 @@ def figures(work):
     metrics = work / "logs" / "asap7" / "cacsam_logic" / "base" / "5_2_route.json"
     if not metrics.exists():
         raise ReportError("no route metrics")
-    activity = work / "activity" / "activity.tcl"
-    if not activity.exists():
-        raise ReportError("no activity file")
     out = {}
     for corner in ("slow", "fast"):
         out[f"setup_slack_{corner}_ns"], out[f"hold_slack_{corner}_ns"] = slacks_ns(logs[corner])
         out[f"unconstrained_endpoints_{corner}"] = unconstrained(logs[corner])
-    slacks_ns(logs["typical"])
+    typical = logs["typical"]
+    slacks_ns(typical)
     out["route_violations"] = route_violations(json.loads(metrics.read_text()))
-    out["cell_area_um2"] = area_um2(logs["typical"])
-    out["registers_without_activity"], out["registers"] = registers_without_activity(logs["typical"],
-                                                                                     activity.read_text())
-    out["logic_power_mw"] = power_mw(logs["typical"])
+    out["cell_area_um2"] = area_um2(typical)
+    annotated, pins = pins_from_dump(typical)
+    out["pins_without_activity"], out["pins"] = pins - len(annotated), pins
+    out["registers_without_activity"], out["registers"] = registers_without_activity(typical)
+    out["logic_power_mw"] = power_mw(power_section(typical, "simulated"))
+    out["logic_power_propagated_mw"] = power_mw(power_section(typical, "propagated"))
     return out
 
 
@@ -134,6 +153,9 @@ def main():
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    print("* note: logic_power_mw takes every pin's activity from a zero-delay replay of the routed netlist over the")
+    print("*   lock window of the RTL run at TT, so it leaves out glitch power; logic_power_propagated_mw propagates")
+    print("*   the RTL run's register and input activity through the gates instead, and is printed for comparison")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     return 0

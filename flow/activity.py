@@ -2,6 +2,7 @@
 """Switching activity of the logic in lock, from the RTL in Icarus around the model, as OpenSTA commands."""
 
 import argparse
+import json
 import re
 import sys
 from dataclasses import dataclass
@@ -65,7 +66,7 @@ def split_name(name):
     return (found[1], int(found[2])) if found else (name, None)
 
 
-def read_header(tokens, path):
+def read_header(tokens, path, top=TOP):
     """Timescale in ps, the width of every identifier, and each variable under the top scope.
 
     Variables map a dotted name to (code, width, msb, lsb).
@@ -123,7 +124,7 @@ def read_header(tokens, path):
                 if abs(msb - lsb) + 1 != width:
                     raise ActivityError(f"{path}: {reference} {bits} is not {width} bits wide")
             widths[code] = width
-            if scope and scope[0] == TOP:
+            if scope and scope[0] == top:
                 variables[".".join(scope[1:] + [reference])] = (code, width, msb, lsb)
         elif token not in ("$date", "$version", "$comment"):
             raise ActivityError(f"{path}: header command {token} is not understood")
@@ -131,7 +132,7 @@ def read_header(tokens, path):
     if scale is None:
         raise ActivityError(f"{path}: no $timescale")
     if not variables:
-        raise ActivityError(f"{path}: no variables under the scope {TOP}")
+        raise ActivityError(f"{path}: no variables under the scope {top}")
     return scale, widths, variables, position + 2
 
 
@@ -146,6 +147,59 @@ def resolve(variables, name):
     if not min(msb, lsb) <= index <= max(msb, lsb):
         return None
     return code, (msb - index if msb >= lsb else index - msb)
+
+
+def value_steps(tokens, position, widths, scale, codes, path):
+    """Values of the given identifiers at the end of every time step that changes one, and the last time.
+
+    Returns a list of (time_ps, {code: value}) and the time of the last step in ps.
+    """
+    steps = []
+    pending = {}
+    time = 0.0
+    last = 0.0
+    while position < len(tokens):
+        token = tokens[position]
+        position += 1
+        if token.startswith("#"):
+            if not token[1:].isdigit():
+                raise ActivityError(f"{path}: time {token} is not understood")
+            if pending:
+                steps.append((time, pending))
+                pending = {}
+            time = int(token[1:]) * scale
+            if time < last:
+                raise ActivityError(f"{path}: time runs back at {token}")
+            last = time
+        elif token in DUMP_COMMANDS:
+            continue
+        elif token == "$comment":
+            try:
+                position = tokens.index("$end", position) + 1
+            except ValueError:
+                raise ActivityError(f"{path}: $comment without $end") from None
+        elif token[0] in "bBrR":
+            if position >= len(tokens):
+                raise ActivityError(f"{path}: value {token} has no identifier")
+            code = tokens[position]
+            position += 1
+            if code not in widths:
+                raise ActivityError(f"{path}: value for unknown identifier {code}")
+            if code in codes:
+                if token[0] in "rR" or not re.fullmatch(r"[01xXzZ]+", token[1:]):
+                    raise ActivityError(f"{path}: value {token} of {code} is not a bit vector")
+                pending[code] = extend(token[1:].lower(), widths[code])
+        elif token[0] in "01xXzZ" and len(token) > 1:
+            code = token[1:]
+            if code not in widths:
+                raise ActivityError(f"{path}: value for unknown identifier {code}")
+            if code in codes:
+                pending[code] = extend(token[0].lower(), widths[code])
+        else:
+            raise ActivityError(f"{path}: token {token} is not understood")
+    if pending:
+        steps.append((time, pending))
+    return steps, last
 
 
 def read_vcd(path, names, start_ps, stop_ps):
@@ -194,46 +248,10 @@ def read_vcd(path, names, start_ps, stop_ps):
             since[code] = time
         pending.clear()
 
-    time = 0.0
-    last = 0.0
-    while position < len(tokens):
-        token = tokens[position]
-        position += 1
-        if token.startswith("#"):
-            if not token[1:].isdigit():
-                raise ActivityError(f"{path}: time {token} is not understood")
-            commit(time)
-            time = int(token[1:]) * scale
-            if time < last:
-                raise ActivityError(f"{path}: time runs back at {token}")
-            last = time
-        elif token in DUMP_COMMANDS:
-            continue
-        elif token == "$comment":
-            try:
-                position = tokens.index("$end", position) + 1
-            except ValueError:
-                raise ActivityError(f"{path}: $comment without $end") from None
-        elif token[0] in "bBrR":
-            if position >= len(tokens):
-                raise ActivityError(f"{path}: value {token} has no identifier")
-            code = tokens[position]
-            position += 1
-            if code not in widths:
-                raise ActivityError(f"{path}: value for unknown identifier {code}")
-            if code in watched:
-                if token[0] in "rR" or not re.fullmatch(r"[01xXzZ]+", token[1:]):
-                    raise ActivityError(f"{path}: value {token} of {code} is not a bit vector")
-                pending[code] = extend(token[1:].lower(), widths[code])
-        elif token[0] in "01xXzZ" and len(token) > 1:
-            code = token[1:]
-            if code not in widths:
-                raise ActivityError(f"{path}: value for unknown identifier {code}")
-            if code in watched:
-                pending[code] = extend(token[0].lower(), widths[code])
-        else:
-            raise ActivityError(f"{path}: token {token} is not understood")
-    commit(time)
+    steps, last = value_steps(tokens, position, widths, scale, watched, path)
+    for time, changes in steps:
+        pending.update(changes)
+        commit(time)
     if last < stop_ps:
         raise ActivityError(f"{path}: the dump ends at {last:.0f} ps, before the window ends at {stop_ps:.0f} ps")
 
@@ -443,6 +461,8 @@ def main(argv=None):
              f" the cycle after every output opened in lock."]
     path = args.out / "activity.tcl"
     path.write_text(tcl(ports, pins, ties, result["logic_period_ps"], about))
+    (args.out / "window.json").write_text(json.dumps({"start_ps": start, "stop_ps": stop, "cycles": cycles,
+                                                      "logic_period_ps": result["logic_period_ps"]}, indent=1))
 
     for line in about:
         print(f"* {line}")

@@ -14,14 +14,20 @@ make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" CA
 results="$work/results/asap7/cacsam_logic/base"
 platform="$FLOW_HOME/platforms/asap7"
 
-# activity of every register and input in lock, from the RTL around the model, for the power at TT
+# activity of every register and input in lock, from the RTL around the model
 python3 "$root/flow/activity.py" --netlist "$results/6_final.v" --out "$work/activity" > "$work/activity.log" 2>&1 || {
     echo "flow: the activity run failed, see $work/activity.log" >&2; tail -20 "$work/activity.log" >&2; exit 1; }
+
+# the routed netlist replayed with the same inputs at zero delay, checked against the RTL outputs
+python3 "$root/flow/replay.py" --netlist "$results/6_final.v" --verilog "$platform/verilog/stdcell" \
+    --rtl "$work/activity" --out "$work/replay" > "$work/replay.log" 2>&1 || {
+    echo "flow: the gate-level replay failed, see $work/replay.log" >&2; tail -20 "$work/replay.log" >&2; exit 1; }
 
 # sign-off timing, one corner a session, and power at TT
 for corner in slow fast typical; do
     CACSAM_CORNER=$corner CACSAM_RESULTS="$results" CACSAM_SDC="$root/flow/cacsam_logic.sdc" \
         CACSAM_LIB_DIR="$platform/lib/NLDM" CACSAM_ACTIVITY="$work/activity/activity.tcl" \
+        CACSAM_VCD="$work/replay/gate.vcd" \
         openroad -exit -no_init -no_splash "$root/flow/sta.tcl" > "$work/sta_$corner.log" 2>&1 || {
         echo "flow: STA at $corner failed, see $work/sta_$corner.log" >&2; tail -20 "$work/sta_$corner.log" >&2; exit 1; }
 done

@@ -25,14 +25,20 @@ check_setup -verbose
 if { $corner eq "typical" } {
     report_design_area
 
-    # Register outputs and input ports take their activity in lock from the RTL run, tie cells are
-    # held constant, and OpenSTA propagates the rest through the gates. The listing and the register
-    # names let the bench count misses.
+    # For comparison only: register outputs and input ports take their activity in lock from the RTL
+    # run, tie cells are held constant, and OpenSTA propagates the rest through the gates.
     source $::env(CACSAM_ACTIVITY)
+    puts "cacsam_power propagated"
+    report_power
+
+    # The figure: every pin from the zero-delay replay of the routed netlist over the same window.
+    # read_vcd replaces each annotation above, and a pin that the dump misses keeps its old one or none.
+    read_vcd -scope cacsam_replay/dut $::env(CACSAM_VCD)
     report_activity_annotation -report_annotated
-    foreach register [all_registers -cells] {
-        puts "cacsam_register [get_full_name $register]"
+    foreach pin [all_registers -output_pins] {
+        puts "cacsam_register_pin [get_full_name $pin]"
     }
+    puts "cacsam_power simulated"
     report_power
 }
 puts "cacsam_sta_complete"

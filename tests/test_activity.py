@@ -230,3 +230,6 @@ def test_rtl_run_gives_activity_to_real_register_names(tmp_path):
             in lines)
     assert "set_power_activity -input_ports {rst_n} -activity 0 -duty 1 -clock clk_logic" in lines
     assert any("1818 ps" in line for line in lines)
+    window = json.loads((tmp_path / "run" / "window.json").read_text())
+    assert window["stop_ps"] - window["start_ps"] == window["cycles"] * 1818 == window["cycles"] * window["logic_period_ps"]
+    assert window["cycles"] >= 550

@@ -28,9 +28,12 @@ def test_figures_of_a_known_run(reports):
     assert out["unconstrained_endpoints_fast"] == 0
     assert out["route_violations"] == 2
     assert out["cell_area_um2"] == pytest.approx(423)
+    assert out["pins_without_activity"] == 0
+    assert out["pins"] == 12
     assert out["registers_without_activity"] == 0
     assert out["registers"] == 6
-    assert out["logic_power_mw"] == pytest.approx(0.567)
+    assert out["logic_power_mw"] == pytest.approx(0.423)
+    assert out["logic_power_propagated_mw"] == pytest.approx(0.567)
 
 
 def test_slow_and_fast_are_not_swapped(reports):
@@ -54,7 +57,7 @@ def test_unknown_time_unit_fails():
 
 
 @pytest.mark.parametrize("name", ["sta_slow.log", "sta_fast.log", "sta_typical.log",
-                                  "logs/asap7/cacsam_logic/base/5_2_route.json", "activity/activity.tcl"])
+                                  "logs/asap7/cacsam_logic/base/5_2_route.json"])
 def test_missing_report_fails(reports, name):
     (reports / name).unlink()
     with pytest.raises(flow.ReportError):
@@ -62,7 +65,8 @@ def test_missing_report_fails(reports, name):
 
 
 @pytest.mark.parametrize("cut", ["cacsam_sta_complete", "cacsam_hold_slack", " time 1ps", "Design area", "(Watts)",
-                                 "Total  ", "Annotated pins:", "cacsam_register"])
+                                 "Total  ", "Annotated pins:", "cacsam_register_pin", "cacsam_power simulated",
+                                 "cacsam_power propagated", "unannotated  "])
 def test_report_without_its_section_fails(reports, cut):
     path = reports / "sta_typical.log"
     path.write_text("\n".join(line for line in path.read_text().split("\n") if cut not in line))
@@ -97,30 +101,70 @@ def test_route_metrics_without_the_count_fail(reports):
         flow.figures(reports)
 
 
-def test_register_without_activity_is_counted(reports):
-    # one register of the design that the file leaves out, and one pin that the file names but STA lacks
-    path = reports / "sta_typical.log"
-    path.write_text(path.read_text().replace(" user therm.u[1]$_DFF_P_/Q\n", ""))
-    assert flow.figures(reports)["registers_without_activity"] == 2
-    activity = reports / "activity" / "activity.tcl"
-    activity.write_text(activity.read_text().replace("-pins {therm.u\\[1\\]$_DFF_P_/Q}", "-pins {therm.u\\[9\\]$_DFF_P_/Q}"))
-    assert flow.figures(reports)["registers_without_activity"] == 2
-    path.write_text(path.read_text() + "cacsam_register extra$_DFF_P_\n")
-    assert flow.figures(reports)["registers_without_activity"] == 3
-
-
-def test_most_registers_without_activity_fail(reports):
-    path = reports / "sta_typical.log"
+def annotation(path, missed, origin="unannotated"):
+    """The TT log with some pins dropped from the dump's listing and counted under another origin."""
     text = path.read_text()
-    for pin in ("therm.u[1]$_DFF_P_/Q", "regs.enable$_DFFE_PN1P_/QN", "therm.u[2]$_DFF_P_/Q", "filter.a1[2]$_DFFE_PN0P_/QN"):
-        text = text.replace(f" user {pin}\n", "")
+    for pin in missed:
+        assert f"  vcd {pin}\n" in text
+        text = text.replace(f"  vcd {pin}\n", "")
+    counts = f"{origin} {len(missed):12d}\n" + ("unannotated     0\n" if origin != "unannotated" else "")
+    text = text.replace("vcd           12\nunannotated     0\n", f"vcd {12 - len(missed):12d}\n{counts}")
     path.write_text(text)
+
+
+def test_swapped_power_reports_swap_the_figures(reports):
+    path = reports / "sta_typical.log"
+    text = path.read_text().replace("cacsam_power propagated", "cacsam_power other")
+    text = text.replace("cacsam_power simulated", "cacsam_power propagated").replace("cacsam_power other",
+                                                                                    "cacsam_power simulated")
+    path.write_text(text)
+    out = flow.figures(reports)
+    assert out["logic_power_mw"] == pytest.approx(0.567)
+    assert out["logic_power_propagated_mw"] == pytest.approx(0.423)
+
+
+def test_two_simulated_power_reports_fail(reports):
+    path = reports / "sta_typical.log"
+    path.write_text(path.read_text().replace("cacsam_power propagated", "cacsam_power simulated"))
     with pytest.raises(flow.ReportError):
         flow.figures(reports)
 
 
-def test_activity_file_without_register_pins_fails(reports):
-    activity = reports / "activity" / "activity.tcl"
-    activity.write_text("\n".join(line for line in activity.read_text().split("\n") if "-pins" not in line))
+@pytest.mark.parametrize("origin", ["unannotated", "input"])
+def test_register_without_activity_from_the_dump_is_counted(reports, origin):
+    # a register output that the dump missed, left without activity or with the activity file's
+    annotation(reports / "sta_typical.log", ["therm.u[1]$_DFF_P_/Q"], origin)
+    out = flow.figures(reports)
+    assert (out["registers_without_activity"], out["pins_without_activity"]) == (1, 1)
+
+
+def test_pin_that_is_no_register_output_is_not_counted(reports):
+    annotation(reports / "sta_typical.log", ["late", "filter.a1[0]$_DFFE_PN0P__12/H"])
+    out = flow.figures(reports)
+    assert (out["registers_without_activity"], out["pins_without_activity"]) == (0, 2)
+
+
+def test_register_of_the_design_without_its_pin_in_the_listing_is_counted(reports):
+    path = reports / "sta_typical.log"
+    path.write_text(path.read_text().replace("cacsam_power simulated",
+                                             "cacsam_register_pin extra$_DFF_P_/Q\ncacsam_power simulated"))
+    out = flow.figures(reports)
+    assert (out["registers_without_activity"], out["registers"]) == (1, 7)
+
+
+def test_half_the_pins_from_the_dump_pass_and_fewer_fail(reports):
+    pins = ["clk_hk", "early", "late", "rst_n", "therm.u[1]$_DFF_P_/Q", "therm.u[2]$_DFF_P_/Q"]
+    half = reports.parent / "half"
+    shutil.copytree(reports, half)
+    annotation(half / "sta_typical.log", pins)
+    assert flow.figures(half)["pins_without_activity"] == 6
+    annotation(reports / "sta_typical.log", pins + ["filter.a1[1]$_DFFE_PN0P_/QN"])
+    with pytest.raises(flow.ReportError):
+        flow.figures(reports)
+
+
+def test_listing_that_disagrees_with_its_summary_fails(reports):
+    path = reports / "sta_typical.log"
+    path.write_text(path.read_text().replace("  vcd late\n", ""))
     with pytest.raises(flow.ReportError):
         flow.figures(reports)
