@@ -82,6 +82,12 @@ def cases(sets, folder):
                   f"input period {TOO_FAST_MARGIN * shortest:.0f} ps, slow line"))
     found.append(("too_slow", "too_slow", {**plant(typical, folder, TOO_SLOW_MARGIN * longest), "run_us": 8.0},
                   f"input period {TOO_SLOW_MARGIN * longest:.0f} ps, typical line"))
+    found.append(("too_fast_retry", "too_fast_retry",
+                  {**plant(slow, folder, TOO_FAST_MARGIN * shortest), "limit_us": 4.0},
+                  "too_fast held through two retry searches"))
+    found.append(("too_slow_retry", "too_slow_retry",
+                  {**plant(typical, folder, TOO_SLOW_MARGIN * longest), "limit_us": 16.0},
+                  "too_slow held through two retry searches, STATUS read in the first"))
     for name, about in (("loss_normal", "1 us loss in normal operation"), ("loss_hold", "1 us loss in hold"),
                         ("loss_bypass", "1 us loss in bypass"), ("loss_3us", "3 us loss"),
                         ("two_losses", "two losses within 1 us"), ("stopped_high", "input stopped high for 1 us"),

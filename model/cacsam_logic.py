@@ -109,6 +109,8 @@ class LogicMirror:
         self.timer = 0
 
         self.events = 0
+        self.too_fast_status = False
+        self.too_slow_status = False
 
     @property
     def m(self):
@@ -280,6 +282,13 @@ class LogicMirror:
         elif state != HOLD:
             self.count = self.wrong_count = self.end_count = self.timer = 0
             self.locked = False
+
+        # out-of-range status, held through the retry searches
+        if too_fast or too_slow:
+            self.too_fast_status, self.too_slow_status = too_fast, too_slow
+        elif ((clear and state in (SEARCH, SLOW_CHECK)) or locked or self.restart
+              or state in (HOLD, BYPASS, DISABLED)):
+            self.too_fast_status = self.too_slow_status = False
 
         # sequencer registers
         self.events = (int(self.locked_before and not locked)

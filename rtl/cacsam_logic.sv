@@ -82,6 +82,9 @@ module cacsam_logic #(
     logic              wrong_pattern;
     logic              end_stop;
     logic              lock_timeout;
+    logic              too_fast_status;
+    logic              too_slow_status;
+    logic              band_found;
 
     cacsam_reset_sync logic_reset_sync (
         .clk    (clk_logic),
@@ -129,8 +132,8 @@ module cacsam_logic #(
         .preset_fine   (preset_fine),
         .oe_mask       (oe_mask),
         .locked        (locked_logic),
-        .too_fast      (state == 4'd4),
-        .too_slow      (state == 4'd5),
+        .too_fast      (too_fast_status),
+        .too_slow      (too_slow_status),
         .outputs_open  (|oe_logic),
         .state         (state),
         .coarse        (coarse),
@@ -236,6 +239,32 @@ module cacsam_logic #(
         .end_stop     (end_stop),
         .lock_timeout (lock_timeout)
     );
+
+    // out-of-range status
+    localparam logic [3:0] SEARCH     = 4'd1;
+    localparam logic [3:0] SLOW_CHECK = 4'd2;
+    localparam logic [3:0] HOLD       = 4'd6;
+    localparam logic [3:0] BYPASS     = 4'd7;
+    localparam logic [3:0] DISABLED   = 4'd9;
+
+    // The sequencer leaves too_fast and too_slow for a new search every RETRY_CYCLES, so the
+    // status bits are kept here instead of read from the state. They hold through the retries
+    // and clear once a search ends in tracking, on lock, on restart, hold, bypass or disable.
+    assign band_found = clear && (state == SEARCH || state == SLOW_CHECK);
+
+    always_ff @(posedge clk_logic or negedge reset_logic_n) begin
+        if (!reset_logic_n) begin
+            too_fast_status <= 1'b0;
+            too_slow_status <= 1'b0;
+        end else if (events[4] || events[5]) begin
+            too_fast_status <= events[4];
+            too_slow_status <= events[5];
+        end else if (band_found || locked_logic || restart
+                     || state == HOLD || state == BYPASS || state == DISABLED) begin
+            too_fast_status <= 1'b0;
+            too_slow_status <= 1'b0;
+        end
+    end
 
     // Both pins are gated from clk_hk as well, since clk_logic cannot close them once
     // the reference has stopped.

@@ -6,8 +6,10 @@ import sys
 from pathlib import Path
 
 import cocotb
+from cocotb.triggers import ReadOnly, RisingEdge
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import cacsam_logic as mirror  # noqa: E402
 from model import cacsam_model as model  # noqa: E402
 from model import loop_figures as figures  # noqa: E402
 from tb.closed_loop import (CODES, CONTROL, EVENTS, HK_PERIOD_PS, ID, MANUAL, OUTPUT_ENABLE,  # noqa: E402
@@ -159,6 +161,77 @@ async def too_fast(dut):
 @cocotb.test()
 async def too_slow(dut):
     await out_of_range(dut, TOO_SLOW, EVENT_TOO_SLOW, "too_slow")
+
+
+class StatusWatch:
+    """The sequencer's state and the status bit that goes into the registers, at every clk_logic edge,
+    with the edge where the state was first entered and the count of later entries."""
+
+    def __init__(self, harness, name, state):
+        self.dut, self.name, self.state = harness.dut, name, state
+        self.rows = []
+        self.entered = None
+        self.retries = 0
+        cocotb.start_soon(self._watch())
+
+    async def _watch(self):
+        while True:
+            await RisingEdge(self.dut.clk_logic)
+            await ReadOnly()
+            state, bit = self.dut.sequencer.state.value, getattr(self.dut.regs, self.name).value
+            if not (state.is_resolvable and bit.is_resolvable):
+                continue
+            state, bit = int(state), int(bit)
+            if state == self.state and self.entered is None:
+                self.entered = len(self.rows)
+            elif state == self.state and self.rows[-1][0] != state:
+                self.retries += 1
+            self.rows.append((state, bit))
+
+    @property
+    def in_first_retry(self):
+        return self.entered is not None and self.retries == 0 and self.rows[-1][0] != self.state
+
+
+async def out_of_range_retry(dut, flag, state, name, read_in_retry):
+    """The status stays set while the sequencer searches again, and the STATUS read in a retry shows it."""
+    case = Case()
+    case.dut = dut
+    harness = await started(case)
+    watch = StatusWatch(harness, name, state)
+    limit_ps = case.config["limit_us"] * 1e6
+
+    if read_in_retry:
+        if not case.check(await harness.wait_for(lambda: watch.in_first_retry, limit_ps),
+                          f"the sequencer never left {name} for a retry search"):
+            return
+        # the status crosses into clk_hk 60 to 120 ns after the sequencer leaves the state
+        await harness.run_for(STATUS_READ_PS)
+        value = await status(harness)
+        case.note("status_in_retry", value)
+        case.check(value >> 8 & 15 != state, "the STATUS read came after the retry search, so it tests nothing")
+        case.check(value & flag, f"STATUS.{name} reads 0 during a retry search")
+
+    if not case.check(await harness.wait_for(lambda: watch.retries >= 2, limit_ps),
+                      f"fewer than two retry searches within {case.config['limit_us']:g} us"):
+        return
+    rows = watch.rows
+    dropped = sum(1 for row in rows[watch.entered:] if not row[1])
+    case.note("retry_cycles", sum(1 for row in rows[watch.entered:] if row[0] != state))
+    case.check(all(not row[1] for row in rows[:watch.entered]), f"{name} was set before the search ended")
+    case.check(dropped == 0, f"{name} dropped for {dropped} cycles while the input stayed out of range")
+    case.check(all(row["oe"] == 0 for row in harness.trace if row["time_ps"] >= harness.reset_ps),
+               "an output opened")
+
+
+@cocotb.test()
+async def too_fast_retry(dut):
+    await out_of_range_retry(dut, TOO_FAST, mirror.TOO_FAST, "too_fast", read_in_retry=False)
+
+
+@cocotb.test()
+async def too_slow_retry(dut):
+    await out_of_range_retry(dut, TOO_SLOW, mirror.TOO_SLOW, "too_slow", read_in_retry=True)
 
 
 # R10 and the other reference losses

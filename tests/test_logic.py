@@ -114,7 +114,8 @@ def run(mirror, line, cycles, each=None):
             each(cycle, mirror, line)
         delay = line.delay(mirror.coarse, mirror.fine)
         mirror.clock(delay < line.period, delay >= line.period, line.snap(delay))
-        trace.append((mirror.state, mirror.coarse, mirror.fine, mirror.oe, mirror.locked, mirror.events))
+        trace.append((mirror.state, mirror.coarse, mirror.fine, mirror.oe, mirror.locked, mirror.events,
+                      int(mirror.too_fast_status) | int(mirror.too_slow_status) << 1))
     return trace
 
 
@@ -159,6 +160,54 @@ def test_input_too_slow_keeps_the_outputs_gated():
     assert trace[-1][:4] == (logic.TOO_SLOW, 63, 127, 0)
     assert events_in(trace) == {"too_slow"}
     assert all(row[3] == 0 for row in trace)
+
+
+# STATUS.too_fast is bit 0 and too_slow bit 1 of the last column
+@pytest.mark.parametrize("period, state, flag", [(250.0, logic.TOO_FAST, 1), (900.0, logic.TOO_SLOW, 2)])
+def test_out_of_range_status_holds_through_the_retry_searches(period, state, flag):
+    mirror = logic.LogicMirror()
+    trace = run(mirror, Line(period=period), 3500)
+    first = next(n for n, row in enumerate(trace) if row[0] == state)
+    retries = [row for row in trace[first:] if row[0] != state]
+    assert len({row[0] for row in retries}) >= 2 and len(retries) > 20
+    assert all(row[6] == 0 for row in trace[:first])
+    assert all(row[6] == flag for row in trace[first:])
+
+
+def test_out_of_range_status_clears_when_a_search_finds_a_band():
+    line = Line(period=900.0)
+    mirror = logic.LogicMirror()
+    trace = run(mirror, line, 1200)
+    retry = next(n for n, row in enumerate(trace) if n and trace[n - 1][0] == logic.TOO_SLOW != row[0])
+    mirror = logic.LogicMirror()
+    run(mirror, line, retry + 1)
+    assert mirror.state == logic.CLOSE and mirror.too_slow_status
+
+    # the input comes into range as the retry starts
+    line.period = 500.0
+    trace = run(mirror, line, 600)
+    start = next(n for n, row in enumerate(trace) if row[0] == logic.TRACK)
+    assert all(row[6] == 2 for row in trace[:start])
+    assert all(row[6] == 0 for row in trace[start:])
+    assert trace[-1][4]
+
+
+@pytest.mark.parametrize("change", ["restart", "bypass", "disable"])
+def test_out_of_range_status_clears_on_a_change_of_mode(change):
+    line = Line(period=900.0)
+    mirror = logic.LogicMirror()
+    run(mirror, line, 200)
+    assert mirror.state == logic.TOO_SLOW and mirror.too_slow_status
+
+    def request(cycle, mirror, line):
+        mirror.restart = change == "restart" and cycle == 0
+        mirror.bypass = change == "bypass"
+        mirror.enable = change != "disable"
+
+    trace = run(mirror, line, 12, request)
+    assert trace[-1][6] == 0
+    if change == "restart":
+        assert trace[0][6] == 0
 
 
 def test_band_63_with_room_in_the_fine_code_tracks():

@@ -15,9 +15,9 @@ spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / 
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
-REQUIRED = {"preset_2t", "preset_3t", "too_fast", "too_slow", "loss_normal", "loss_hold", "loss_bypass", "loss_3us",
-            "two_losses", "stopped_high", "stopped_low", "drift", "reset_at_lock", "reset_in_lock", "registers",
-            "unmapped"}
+REQUIRED = {"preset_2t", "preset_3t", "too_fast", "too_slow", "too_fast_retry", "too_slow_retry", "loss_normal",
+            "loss_hold", "loss_bypass", "loss_3us", "two_losses", "stopped_high", "stopped_low", "drift",
+            "reset_at_lock", "reset_in_lock", "registers", "unmapped"}
 
 
 def test_the_project_parameters_load_and_give_every_case(tmp_path):

@@ -26,7 +26,8 @@ CONFIG = ("enable", "hold", "bypass", "preset_enable", "restart", "manual_coarse
 COMPARED = {"state": "sequencer.state", "coarse": "coarse", "fine": "filter.fine", "a1": "filter.a1",
             "a2": "filter.a2", "ki_index": "filter.ki_index", "accumulator": "filter.accumulator",
             "m": "m", "u": "u", "oe": "oe_logic", "locked": "locked_logic", "count": "lock_detect.count",
-            "move_up": "sequencer.move_up", "move_down": "sequencer.move_down"}
+            "move_up": "sequencer.move_up", "move_down": "sequencer.move_down",
+            "too_fast_status": "too_fast_status", "too_slow_status": "too_slow_status"}
 SIGNED = {"a1", "a2"}
 
 
