@@ -113,7 +113,7 @@ The registers are 32 bits wide on an APB port on clk_hk with no wait states. Bit
 | 0x10 | OUTPUT_ENABLE | [7:0] | RW | 0xFF | bit k − 1 enables phk whenever the sequencer opens the outputs |
 | 0x14 | STATUS | [0] locked | RO | 0 | lock, 0 while the reference is lost |
 | | | [1] reference_lost | RO | 0 | no clk_logic seen by the reference monitor |
-| | | [2] too_fast, [3] too_slow | RO | 0 | the search found the input out of the line's range |
+| | | [2] too_fast, [3] too_slow | RO | 0 | the last search found the input out of the line's range. The bit stays set through the retry searches and clears when a search ends in tracking, on lock, and on restart, hold, bypass or disable |
 | | | [4] outputs_open | RO | 0 | at least one output enable is high, 0 while the reference is lost |
 | | | [11:8] state | RO | 0 | sequencer state, see below |
 | 0x18 | CODES | [5:0] coarse, [14:8] fine | RO | 0, 0 | codes as applied to the line |
