@@ -13,3 +13,7 @@ We checked this by running the model bench's too_slow case (tb/test_model_cases.
 cacsam_logic now keeps the two status bits in registers of its own on clk_logic, and the sequencer's states are unchanged. A too_fast or too_slow event sets its bit and clears the other. The bits stay set through the retry searches and clear when a search ends in tracking, on lock, on a restart, and in hold, bypass or disabled. With a preset the retry tracks from the preset codes instead of searching, so the bit then stays set until lock. The mirror of the logic has the same registers, and the RTL comparison checks them every cycle.
 
 The logic bench has two cases for this. too_fast_retry and too_slow_retry follow the bit at every clk_logic edge through two retries, and too_slow_retry also reads STATUS while the first retry search runs. Both failed on the RTL before the fix (too_slow dropped for 130 cycles over two retries, and STATUS read 0x100 in the first) and pass after it, where STATUS reads 0x108 in the retry.
+
+## Result
+
+The model bench was run again at ff with doubled wires on the fixed RTL (`signoff sim signoff/cacsam.toml model -D wires=2 --corner ff_0v735_m40c`). Its fitted table gives a longest line of 699.7 ps, so the case runs at 909.6 ps, inside the window found above. The read again came in the retry search, and it now gives STATUS = 0x108 (state 1, too_slow 1), so model_too_slow_flag = 1 and model_too_slow_gated = 0. The model bench at tt gave the same figures as before the fix.
