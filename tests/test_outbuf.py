@@ -1,5 +1,6 @@
 """Measurement code of the output buffer bench, on signals with known answers."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -84,6 +85,16 @@ def test_mismatch_sigma_and_copy():
         outbuf.mismatch_copy(".subckt cacsam_outbuf a\nNx a a a a nmos_lvt\n.ends", "x", np.random.default_rng(1))
 
 
+
+def test_batch_fills_every_copy_of_the_deck():
+    text = ".subckt cacsam_outbuf a b vdd vss\nNx a b vss vss nmos_lvt l=20n nfin=4 asej={4*ajf}\n.ends cacsam_outbuf"
+    copies = outbuf.batch_copies(text, 2, np.random.default_rng(1))
+    assert [line.split()[1] for line in copies.split("\n") if line.startswith(".subckt")] == \
+        [f"outbuf_mc{k}" for k in range(outbuf.BATCH)]
+    assert copies.count("delvtrand=") == 2
+    first = outbuf.batch_copies(text, outbuf.BATCH, np.random.default_rng(1)).split(".ends")[0]
+    assert first == copies.split(".ends")[0]
+
 def test_missing_and_garbled_waveforms_fail(tmp_path):
     with pytest.raises(outbuf.MeasureError):
         outbuf.load_wrdata(tmp_path / "none.txt", ["v(out0)"])
@@ -91,3 +102,30 @@ def test_missing_and_garbled_waveforms_fail(tmp_path):
         outbuf.load_wrdata(CASES / "outbuf_wrdata_garbled.txt", ["v(out0)"])
     with pytest.raises(outbuf.MeasureError):
         outbuf.subcircuit("* empty netlist\n", "cacsam_outbuf")
+
+
+def test_gate_errors_count_stray_and_missing_pulses():
+    t = np.arange(0, 5.5e-9, 1e-12)
+    on, off = 2.1e-9, 4.1e-9
+    rises = np.arange(0.2e-9, 5.5e-9, PERIOD)
+    gated = clock(t, rises[(rises > on + 0.5 * PERIOD) & (rises < off + PERIOD)], 250e-12)
+    stuck_on = clock(t, rises, 250e-12)
+    stuck_off = np.zeros_like(t)
+    assert outbuf.gate_errors(t, [gated], [on], [off], VDD, PERIOD, 1e-9) == 0
+    # rises at 1.2, 1.7 before on and 5.2 after off + 2 periods are stray
+    assert outbuf.gate_errors(t, [stuck_on], [on], [off], VDD, PERIOD, 1e-9) == 3
+    assert outbuf.gate_errors(t, [stuck_off], [on], [off], VDD, PERIOD, 1e-9) == 1
+    assert outbuf.gate_errors(t, [stuck_on, gated, stuck_off], [on] * 3, [off] * 3, VDD, PERIOD, 1e-9) == 4
+
+
+def test_gating_times_follow_the_deck():
+    deck = (Path(outbuf.__file__).parent / "outbuf_gating.sp").read_text()
+    rise, fall = 137.6e-12, 397.3e-12
+    names = {"start": 4 * PERIOD, "period": PERIOD, "rise": rise, "fall": fall}
+    expressions = re.findall(r"(?m)^\.param on(\d+)=\{(.*)\}", deck)
+    on_deck = [eval(re.sub(r"(\d)p", r"\1e-12", text), {}, names) for _, text in expressions]
+    ons, offs = outbuf.gating_times(rise, fall)
+    assert len(ons) == len(on_deck) == outbuf.GATED_BUFFERS
+    assert ons == pytest.approx(on_deck, abs=1e-16)
+    assert offs[0] - ons[0] == pytest.approx(4 * PERIOD)
+    assert "{on0+4*period}" in deck
