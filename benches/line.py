@@ -14,14 +14,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cacsam_sim as sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LINE_NETLIST = ROOT / "blocks" / "cacsam_line.sp"
 
 PERIOD_PS = 500.0
 SLOW_PERIOD_PS = 1000.0
 SLOWEST_PERIOD_PS = 2000.0
 SOURCE_EDGE_PS = 15.0
 CODE_EDGE_PS = 20.0
-MAX_STEP_PS = 5.0
 START_CYCLES = 4
 COARSE_CYCLES = 2
 FINE_CYCLES = 3
@@ -242,47 +240,16 @@ Cw_inn inn vss {cw_route}
 """
 
 
-def deck_body(schedule, stop, name, period_ps=PERIOD_PS, supply=(), temperature=None):
-    taps = " ".join(f"t{k}p t{k}n" for k in range(9))
-    codes = " ".join([f"c{k}" for k in range(6)] + [f"m{k}" for k in range(1, 8)] + [f"u{k}" for k in range(1, 16)])
-    buffers = "\n".join(f"Xob{k} t{k}p t{k}n vdd tap{k} out{k} vdd vss cacsam_outbuf\n"
-                        f"Cadc{k} out{k} vss {{10f*c_spread}}\nCtap{k} tap{k} vss {{cw_clock}}" for k in range(9))
-    # Start-up state: input low, so every true rail is low and every mid node of a true rail high.
-    # The fast cold corner needs these hints to find its operating point.
-    nodeset = [".ic v(xl.vddl)={vdd}"]
-    for k in range(10):
-        p, n = (f"t{k}p", f"t{k}n") if k < 9 else ("xl.dp", "xl.dn")
-        nodeset.append(f".ic v({p})=0 v({n})={{vdd}} v(xl.xs{k}.mp)={{vdd}} v(xl.xs{k}.mn)=0")
-    columns = " ".join(f"v(t{k}p)-v(t{k}n)" for k in range(9))
-    mids = " ".join(f"v(xl.xs{k}.mn)-v(xl.xs{k}.mp)" for k in MID_STAGES)
-    return f"""
-.include {LINE_NETLIST}
-{supply_source("Vline", "vline", supply, stop)}
-{supply_source("Vbuf", "vdd", supply, stop)}
-Vss vss 0 0
-{clock_sources(stop, period_ps)}
-{DRIVER}
-{code_sources(schedule, stop)}
-Xl inp inn {taps} {codes} vline vss cacsam_line
-{buffers}
-{chr(10).join(nodeset)}
-.options method=trap
-.control
-{"" if temperature is None else f"option temp={temperature:g}"}
-tran 1p {stop:.5e} 0 {MAX_STEP_PS}p uic
-wrdata {name}.dat {columns} v(xl.vddl) i(vline) {mids}
-echo cacsam_run_complete
-.endc
-"""
-
-
 def simulate(setup, name, schedule, stop, period_ps=PERIOD_PS, supply=(), temperature=None):
     """Run one code schedule; returns time, tap crossings, tap and mid-node waves, vddl and line current."""
-    body = deck_body(schedule, stop, name, period_ps, supply, temperature)
-    sim.run(setup, name, setup.deck(f"Cacsam line bench, {name}", body))
+    stimuli = [f".param bench_sources=1 stop={stop:.5e}", supply_source("Vline", "vline", supply, stop),
+               supply_source("Vbuf", "vdd", supply, stop), clock_sources(stop, period_ps), code_sources(schedule, stop)]
+    if temperature is not None:
+        stimuli.append(f".control\noption temp={temperature:g}\n.endc")
+    sim.run_plain(setup, "line", "\n".join(stimuli), run_name=name)
     path = setup.folder / f"{name}.dat"
     try:
-        data = np.loadtxt(path)
+        data = np.loadtxt((setup.folder / "line.dat").replace(path))
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
     if data.ndim != 2 or data.shape[1] != 2 * (11 + len(MID_STAGES)) or len(data) < 100:
