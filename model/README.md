@@ -44,6 +44,7 @@ Each case runs the RTL from reset around the model and checks itself. The loop c
 | preset_2t, preset_3t | typical line at 2T, slow line at 3T | lock at T after the restart, no output open near the harmonic |
 | lock at 1.8 and 2.2 GHz, 45% and 55% duty | slow and fast lines | lock from reset, held for 1 µs |
 | too_fast, too_slow | slow line at 0.8 of its shortest delay, typical line at 1.3 of its longest | STATUS and EVENTS flag it, no output ever opens |
+| too_fast_retry, too_slow_retry | the same inputs | the status bit stays set at every cycle through two retry searches, and STATUS read during the first retry search of too_slow shows it |
 | loss_normal, loss_3us, two_losses, stopped_high, stopped_low | typical line | outputs gated within 200 ns, STATUS.reference_lost, held codes kept, relock within 300 ns, EVENTS.reference_lost set and cleared by writing 1 |
 | loss_hold, loss_bypass | typical line | codes kept through a 1 µs loss, outputs open again after the return |
 | drift | typical line and sensitivity | no output gated |
