@@ -60,7 +60,7 @@ The project holds its blocks to rows of its own as well.
 | drift_gated_cycles | 0 | 0, 0, 0 | 0, 0, 0 | model around the RTL | model bench |
 | carry_excursion | ≤ 3 ps | 15.3, 24.4, 8.8 ps (missed) | 25.2, 26.92, 8.42 ps (missed) | model | model bench |
 | model_lock_1g8, model_lock_2g2 | 1, 1 | 1 at every corner | 1 at every corner | model around the RTL | model bench |
-| model_too_slow_flag, model_too_slow_gated | 1, 0 | 1 and 0 at every corner | flag 1, 1, 0 (missed at ff); 0 open cycles | model around the RTL | model bench |
+| model_too_slow_flag, model_too_slow_gated | 1, 0 | 1 and 0 at every corner | flag 1, 1, 1 (ff from doc/wires2/reruns/model_ff); 0 open cycles | model around the RTL | model bench |
 | glitch_runts | 0 | 0, 0, 0 | 0, 0, 2 (missed at ff) | schematic | glitch bench |
 | carry_excursion_transistors | ≤ 3 ps | 2.84, 12.24 (missed), 1.83 ps | 2.29, 10.07 (missed), 2.14 ps | schematic | glitch bench |
 | glitch_reset_order | ≥ 0 ns | 9.30, 9.25, 9.31 ns | 9.26, 9.21, −1.94 ns (missed at ff) | schematic | glitch bench |

@@ -2,7 +2,7 @@
 
 Nothing analog is drawn on this kit, so the second report of every margin runs the same configuration with every wire load doubled (`signoff run signoff/cacsam.toml -D wires=2`, which sets wire_scale to 2). The two variants together take far more than an hour on eight cores, so CI runs the single-wire variant and this report is made by hand with `make signoff-wires2`, which writes table.md, values.csv and run.txt here. The tables are signoff's own output, copied with the commit, date and command of the run in each run.txt.
 
-The report was made in pieces on 2026-12-20, and the blocks are the same in every piece:
+The report was made in pieces on 2026-12-20 and 2026-12-21, and the blocks are the same in every piece:
 
 | Folder | Commit | Benches | Why |
 |---|---|---|---|
@@ -11,6 +11,7 @@ The report was made in pieces on 2026-12-20, and the blocks are the same in ever
 | reruns/mismatch_sampler | 8f1a010 | mismatch, sampler | the mismatch bench failed with its single-wire lock point, and the sampler ran past its limit on a loaded machine |
 | reruns/outbuf_tt | 8f1a010 | outbuf at tt | it ran past its limit on a loaded machine |
 | reruns/glitch_jitter | c193573 | glitch, jitter | built after the whole run |
+| reruns/model_ff | 0910cd0 | model at ff | STATUS.too_slow now holds through the retry searches (failure note: Out-of-range status lost during the retry searches) |
 
 The outbuf bench at ss and ff finished in the whole run but its rows show no value there, because the tt run did not. Their logs are in logs/, with the glitch bench's logs, which give each run's figures.
 
@@ -26,6 +27,5 @@ Every row that is met with single wires is met with doubled wires except these, 
 | min_output_pulse, glitch_runts | 46.97%, 0 at ff | 0%, 2 runts at ff |
 | glitch_reset_order | 9.31 ns at ff | −1.94 ns at ff |
 | static_phase_error_mismatch (tt) | 2.59 ps | 3.10 ps against 3 ps |
-| model_too_slow_flag | 1 at ff | 0 at ff |
 
 The line lengthens by 22% at code 0 (259.9 ps at tt) and still spans 455 to 556 ps at every corner. The largest coarse step at ss grows because every bank bit gains the same bottom-plate wire whatever its weight (failure note: Coarse step at ss with doubled wire loads). The runts at ff come from the output gate's two latches, which are both open for a moment after a rising tap edge, long enough with the heavier ckb wire for a new enable to race through (failure note: Output gate races through both latches with doubled wire loads at ff). The random jitter estimate falls from 0.660 to 0.595 ps at ss, because the lock point moves to a higher vddl (0.606 V) where the line is less starved.
