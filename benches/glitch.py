@@ -232,7 +232,7 @@ def presets(table_rows, band, period_ps=PERIOD_PS):
 
 def compile_logic(setup, run, preset_coarse):
     ramp, start, end = RAMP[run.ramp]
-    image = setup.folder / f"glitch_{run.name}.vvp"
+    image = setup.folder / "glitch_cosim.vvp"
     sources = [ROOT / "benches" / "cosim" / "glitch_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
     parameters = {"PRESET_COARSE": preset_coarse, "PRESET_FINE": start, "RAMP": ramp, "RAMP_TO": end,
                   "SCRIPT": run.script, "HANDOVER_PS": HANDOVER_PS, "CODE_DELAY": run.code_delay_ps,
@@ -275,62 +275,14 @@ def clock_pwl(edges, inverted):
     return "PWL(" + " ".join(points) + ")"
 
 
-def deck(setup, image, run, vdd, step_ps):
-    lines_in = ["clk_logic", "por_n", "early", "late"] + [f"snap{k}" for k in range(8, 0, -1)]
-    lines_out = COARSE_LINES + CODE_LINES + [f"oe{k}" for k in range(8, 0, -1)] + ["locked", "rst_n_in", "done"]
-    codes = " ".join([f"c{k}" for k in range(6)] + [f"m{k}" for k in range(1, 8)] + [f"u{k}" for k in range(1, 16)])
-    oes = " ".join(f"oe{k}" for k in range(1, 9))
-    snaps = " ".join(f"snap{k}" for k in range(1, 9))
-    loads = "\n".join(f"Cadc{k} ph{k} 0 {{10f * c_spread}}" for k in range(1, 9))
-    wires = "\n".join(f"Cw_{name} {name} 0 {{cw_route}}" for name in codes.split() + oes.split())
-    saved = (["xana.tap0", "xana.tap8", "rst_n_in", "done", "clk_logic"] + PHASES + COARSE_LINES + CODE_LINES
-             + [f"oe{k}" for k in range(1, 9)])
-    vectors = " ".join(f"v({name})" for name in saved)
-    edges = clock_edges(run.stop, run.limit_ps)
-    body = f"""
-.include "{ROOT / 'blocks' / 'cacsam_line.sp'}"
-.include "{ROOT / 'blocks' / 'cacsam_analog.sp'}"
-
-* supplies, and the input pair from the PLL through kit inverters
-Vdd vdd 0 {{vdd}}
-Vdrv vdrv 0 {{vdd}}
-Vin_p drive_p 0 {clock_pwl(edges, True)}
-Vin_n drive_n 0 {clock_pwl(edges, False)}
-Xdrv_p 0 vdrv drive_p clk_inp {KIT_INVERTER}
-Xdrv_n 0 vdrv drive_n clk_inn {KIT_INVERTER}
-Cw_clk_inp clk_inp 0 {{cw_clock}}
-Cw_clk_inn clk_inn 0 {{cw_clock}}
-Cw_rst rst_n_in 0 {{cw_route}}
-
-Xana clk_inp clk_inn {codes} {oes} rst_n_in {' '.join(PHASES)} early late {snaps} clk_logic por_n vdd 0 cacsam_analog
-
-* ADC sampling switches and code wires
-{loads}
-{wires}
-
-* logic; the chip reset pin comes from the wrapper so that it falls at a stated time after a logic edge
-abridge_in [{' '.join(lines_in)}] [{' '.join('d_' + name for name in lines_in)}] to_logic
-.model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
-alogic [{' '.join('d_' + name for name in lines_in)}] [{' '.join('d_' + name for name in lines_out)}] null logic
-.model logic d_cosim simulation="ivlng" sim_args=["{image}"] delay=1e-12
-abridge_out [{' '.join('d_' + name for name in lines_out)}] [{' '.join(lines_out)}] from_logic
-.model from_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12)
-
-.ic v(xana.xbias.rc)={{vdd}}
-.options method=trap
-.tran {step_ps:g}p {run.limit_ps:g}p 0 {step_ps:g}p uic
-.save {vectors}
-
-.control
-set wr_singlescale
-set wr_vecnames
-stop when v(done) > {vdd / 2:.4f}
-run
-wrdata glitch_{run.name}.txt {vectors}
-echo cacsam_run_complete
-.endc
-"""
-    return setup.deck(f"Cacsam glitch bench, run {run.name}, whole IP on transistors", body)
+def stimuli(run, step_ps):
+    """Time step and limit of one run, and the input pair where the run stops the reference."""
+    lines = [f".param step={step_ps:g}p run_limit={run.limit_ps:g}p"]
+    if run.stop:
+        edges = clock_edges(run.stop, run.limit_ps)
+        lines += [".param clock_stop=1", f"Vin_p drive_p 0 {clock_pwl(edges, True)}",
+                  f"Vin_n drive_n 0 {clock_pwl(edges, False)}"]
+    return "\n".join(lines)
 
 
 def run_checked(setup, name, text, boot_end, largest):
@@ -355,19 +307,21 @@ def run_checked(setup, name, text, boot_end, largest):
         return log
 
 
-def simulate(setup, run, preset_coarse, vdd, step_ps):
+def simulate(setup, run, preset_coarse, step_ps):
     """One run in its own folder. A run that stalls with a time step too small is made once
     more with a step a fifth smaller, and fails if that stalls too."""
-    image = compile_logic(setup, run, preset_coarse)
+    compile_logic(setup, run, preset_coarse)
     name = f"glitch_{run.name}"
     try:
-        text = run_checked(setup, name, deck(setup, image, run, vdd, step_ps), HANDOVER_PS * 1e-12, step_ps * 1e-12)
+        text = run_checked(setup, name, cacsam_sim.plain_deck("glitch", stimuli(run, step_ps)), HANDOVER_PS * 1e-12,
+                           step_ps * 1e-12)
     except cacsam_sim.SimError as error:
         if "Timestep too small" not in str(error):
             raise
         step_ps *= 0.8
-        text = run_checked(setup, name, deck(setup, image, run, vdd, step_ps), HANDOVER_PS * 1e-12, step_ps * 1e-12)
-    return text, setup.folder / f"{name}.txt", step_ps
+        text = run_checked(setup, name, cacsam_sim.plain_deck("glitch", stimuli(run, step_ps)), HANDOVER_PS * 1e-12,
+                           step_ps * 1e-12)
+    return text, setup.folder / "glitch.txt", step_ps
 
 
 def analyse(run, text, path, vdd):
@@ -396,7 +350,7 @@ def run_one(corner, folder, run, preset_coarse, vdd, step_ps):
     """One run in a worker process of its own, so that its CPU time is that of its own children."""
     before = cacsam_sim.cpu_minutes()
     setup = cacsam_sim.setup(folder / run.name, corner, kit_cells=[KIT_INVERTER])
-    text, path, step_ps = simulate(setup, run, preset_coarse, vdd, step_ps)
+    text, path, step_ps = simulate(setup, run, preset_coarse, step_ps)
     result = analyse(run, text, path, vdd)
     result["cpu_minutes"] = cacsam_sim.cpu_minutes() - before
     result["step_ps"] = step_ps
