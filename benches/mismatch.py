@@ -349,54 +349,14 @@ def compile_servo(folder):
     return image.name
 
 
-def code_sources(coarse, fine):
-    m, u = line_bench.fine_lines(fine)
-    bits = [coarse >> k & 1 for k in range(6)] + m + u
-    names = [f"c{k}" for k in range(6)] + [f"m{k}" for k in range(1, 8)] + [f"u{k}" for k in range(1, 16)]
-    return names, "\n".join(f"V{name} {name} 0 {{{bit}*vdd}}" for name, bit in zip(names, bits))
-
-
-def deck_body(top, netlist, image, coarse, fine, vddl_start, stop_ps, max_step_ps=MAX_STEP_PS):
-    names, sources = code_sources(coarse, fine)
+def stimuli(top, netlist, coarse, fine, vddl_start, stop_ps, max_step_ps=MAX_STEP_PS):
+    """Codes, start and stop of one run, and the IP as a copy with its offsets."""
+    codes = " ".join([f"c{k}" for k in range(6)] + [f"m{k}" for k in range(1, 8)] + [f"u{k}" for k in range(1, 16)])
     phases = " ".join(f"ph{k}" for k in range(1, 9))
     snaps = " ".join(f"snap{k}" for k in range(1, 9))
-    loads = "\n".join(f"Cadc{k} ph{k} 0 {{10f*c_spread}}" for k in range(1, 9))
-    return f"""
-.include {ROOT / 'blocks' / 'cacsam_line.sp'}
-.include {ROOT / 'blocks' / 'cacsam_analog.sp'}
-{netlist}
-
-Vdd vdd 0 {{vdd}}
-Vline vline 0 {{vdd}}
-Vss vss 0 0
-Voe oe 0 {{vdd}}
-Vrst rst_n_in 0 {{vdd}}
-{sources}
-
-* input clock from the bench's servo, through the line bench's drivers
-abridge_in [{DETECTOR[2]} {DETECTOR[3]}] [d_late d_early] to_servo
-.model to_servo adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
-aservo [d_late d_early] [d_srcp d_srcn] null servo
-.model servo d_cosim simulation="ivlng" sim_args=["{image}"] delay=1e-12
-abridge_out [d_srcp d_srcn] [srcp srcn] from_servo
-.model from_servo dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=15e-12 t_fall=15e-12)
-{line_bench.DRIVER}
-Xana inp inn {' '.join(names)} {' '.join(['oe'] * 8)} rst_n_in {phases} early late {snaps} clk_logic por_n vdd 0 {top}
-{loads}
-
-* vddl starts where the nominal run settled, and the power-on RC starts charged
-.ic v({VDDL})={vddl_start} v(xana.xbias.rc)={{vdd}}
-* abstol as in the buffer bench, where many buffers on one supply stalled the step at 1 pA
-.options method=trap abstol=1e-10
-.control
-tran 1p {stop_ps:.1f}p 0 {max_step_ps}p uic
-set wr_singlescale
-set wr_vecnames
-wrdata run.txt {' '.join(VECTORS)}
-rusage time
-echo cacsam_run_complete
-.endc
-"""
+    return (f".param coarse={coarse} fine={fine} vddl_start={vddl_start} stop={stop_ps:.1f}p max_step={max_step_ps}p\n"
+            f".param offsets=1\n{netlist}\n"
+            f"Xana inp inn {codes} {' '.join(['oe'] * 8)} rst_n_in {phases} early late {snaps} clk_logic por_n vdd 0 {top}")
 
 
 def read_columns(path):
@@ -441,21 +401,19 @@ def run_checked(setup, name, deck):
 def simulate(folder, corner, library, seed, coarse, fine, vddl_start, edges=EDGES):
     """One run of the whole IP, with offsets drawn from seed (None for the nominal IP)."""
     setup = sim.setup(folder, corner)
-    image = compile_servo(setup.folder)
+    compile_servo(setup.folder)
     rng = np.random.default_rng(seed) if seed is not None else None
     top, netlist = offset_netlist(library, "cacsam_analog", rng, f"s{seed}" if seed is not None else "nom")
     stop = FIRST_EDGE_PS + edges * PERIOD_PS + 0.4 * PERIOD_PS
-    title = f"Cacsam mismatch bench, seed {seed}"
     try:
-        run_checked(setup, "run", setup.deck(title, deck_body(top, netlist, image, coarse, fine, vddl_start,
-                                                              stop)))
+        run_checked(setup, "run", sim.plain_deck("mismatch", stimuli(top, netlist, coarse, fine, vddl_start, stop)))
     except sim.SimError as error:
         # A few seeds stall the step on a code source's branch near the end of the run. The
         # same seed is run once more with half the largest step, and fails if that stalls too.
         if "Timestep too small" not in str(error):
             raise
-        run_checked(setup, "run", setup.deck(title, deck_body(top, netlist, image, coarse, fine, vddl_start,
-                                                              stop, MAX_STEP_PS / 2)))
+        run_checked(setup, "run", sim.plain_deck("mismatch", stimuli(top, netlist, coarse, fine, vddl_start, stop,
+                                                                     MAX_STEP_PS / 2)))
     vdd = sim.corner_params(setup.corner)[1]
     start = (FIRST_EDGE_PS + (FIRST_MEASURED_EDGE - 0.5) * PERIOD_PS) * 1e-12
     return analyse(read_columns(setup.folder / "run.txt"), vdd, start)
