@@ -38,10 +38,6 @@ class Setup:
     folder: Path
     env: dict
 
-    def deck(self, title, body):
-        """A whole deck: title, corner header, the blocks, then the body."""
-        return f"* {title}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n"
-
 
 def corners():
     with open(LIMITS, "rb") as file:
