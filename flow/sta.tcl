@@ -1,4 +1,4 @@
-# Timing of the routed logic at one Liberty corner, with 5% derates from the SDC; power at TT
+# Timing of the routed logic at one Liberty corner, with 5% derates from the SDC; power in lock at TT
 set corner $::env(CACSAM_CORNER)
 set tags [dict create slow SS fast FF typical TT]
 set tag [dict get $tags $corner]
@@ -24,8 +24,21 @@ check_setup -verbose
 
 if { $corner eq "typical" } {
     report_design_area
-    # inputs toggle at one in ten clock cycles, the tool's default, stated here so the report says it
-    set_power_activity -input -activity 0.1
+
+    # For comparison only: register outputs and input ports take their activity in lock from the RTL
+    # run, tie cells are held constant, and OpenSTA propagates the rest through the gates.
+    source $::env(CACSAM_ACTIVITY)
+    puts "cacsam_power propagated"
+    report_power
+
+    # The figure: every pin from the zero-delay replay of the routed netlist over the same window.
+    # read_vcd replaces each annotation above, and a pin that the dump misses keeps its old one or none.
+    read_vcd -scope cacsam_replay/dut $::env(CACSAM_VCD)
+    report_activity_annotation -report_annotated
+    foreach pin [all_registers -output_pins] {
+        puts "cacsam_register_pin [get_full_name $pin]"
+    }
+    puts "cacsam_power simulated"
     report_power
 }
 puts "cacsam_sta_complete"
