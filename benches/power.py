@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -90,26 +89,6 @@ def split_supplies(text):
     return "\n".join(out) + "\n"
 
 
-def replace_once(text, old, new, what):
-    if text.count(old) != 1:
-        raise BenchError(f"the loop bench's deck holds {what} {text.count(old)} times, not once")
-    return text.replace(old, new)
-
-
-def split_deck(deck, netlist):
-    """The loop bench's deck on the split netlist, with a supply source a block and their currents saved."""
-    deck = replace_once(deck, f'.include "{TOP}"', f'.include "{netlist}"', "the top netlist's include")
-    # a source named Vdd_line is read back as i(vdd_line)
-    sources = "\n".join(f"V{supply(block)[1:]} {supply(block)} 0 {{vdd}}" for block in BLOCKS)
-    deck = replace_once(deck, "\nVdd vdd 0 {vdd}\n", f"\n{sources}\n", "the IP's supply")
-    deck = replace_once(deck, " vdd 0 cacsam_analog\n", f" {' '.join(supply(b) for b in BLOCKS)} 0 cacsam_analog\n",
-                        "the IP's instance")
-    currents = " ".join(f"i({supply(block)})" for block in BLOCKS)
-    if len(re.findall(r" i\(vdd\)(?=\s)", deck)) != 2:
-        raise BenchError("the loop bench's deck does not save i(vdd) in .save and wrdata")
-    return re.sub(r" i\(vdd\)(?=\s)", " " + currents, deck)
-
-
 def run(setup, coarse, fine):
     """Whole IP from the lock codes with the outputs open, STARTUP_PS and then LOCK_REF_CYCLES."""
     loop.compile_logic(setup, coarse, fine, boot_edges=6, oe_open=True, hold_ps=loop.STARTUP_PS)
@@ -117,10 +96,9 @@ def run(setup, coarse, fine):
     stop_ps = rises[-2] + loop.PERIOD_PS / 4
     netlist = setup.folder / SPLIT_NAME
     netlist.write_text("* cacsam_analog with a vdd a block, made by benches/power.py\n" + split_supplies(TOP.read_text()))
-    deck = split_deck(loop.transistor_deck(0.0, step_index, stop_ps), netlist)
     before = cacsam_sim.cpu_minutes()
-    cacsam_sim.run(setup, "power_tran", deck)
-    return setup.folder / "loop_tran.txt", cacsam_sim.cpu_minutes() - before
+    cacsam_sim.run_plain(setup, "power", f".param step_edge={step_index} stop={stop_ps:g}p", run_name="power_tran")
+    return setup.folder / "power.txt", cacsam_sim.cpu_minutes() - before
 
 
 def analyse(path, vdd, start_ps=loop.STARTUP_PS):

@@ -1,4 +1,4 @@
-"""Tests of the power bench's split netlist, its deck and its power figures."""
+"""Tests of the power bench's split netlist, its plain deck and its power figures."""
 
 import sys
 from pathlib import Path
@@ -52,34 +52,19 @@ def test_unknown_element_missing_block_or_header_fail():
         power.split_supplies(short.replace("por_n vdd vss\n\n", "por_n vss\n\n"))
 
 
-DECK = f"""* deck
-.include "{power.TOP}"
-
-Vdd vdd 0 {{vdd}}
-Vdrv vdrv 0 {{vdd}}
-Xana clk_inp clk_inn ph1 clk_logic por_n vdd 0 cacsam_analog
-.save v(ph1) i(vdd)
-wrdata loop_tran.txt v(ph1) i(vdd)
-"""
-
-
-def test_deck_gets_a_source_a_block():
-    deck = power.split_deck(DECK, "/run/split.sp")
-    assert '.include "/run/split.sp"' in deck and str(power.TOP) not in deck
-    assert "Vdd_line vdd_line 0 {vdd}" in deck and "Vdd_bias vdd_bias 0 {vdd}" in deck
-    assert "Vdd vdd 0" not in deck and "Vdrv vdrv 0 {vdd}" in deck
-    assert ("por_n vdd_line vdd_outbuf vdd_detector vdd_sampler vdd_divider vdd_bias 0 cacsam_analog" in deck)
-    assert deck.count("i(vdd_outbuf)") == 2 and "i(vdd)" not in deck
-
-
-def test_deck_that_does_not_fit_fails():
-    with pytest.raises(power.BenchError):
-        power.split_deck(DECK.replace(f'.include "{power.TOP}"', ".include other.sp"), "/run/split.sp")
-    with pytest.raises(power.BenchError):
-        power.split_deck(DECK.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 0.7"), "/run/split.sp")
-    with pytest.raises(power.BenchError):
-        power.split_deck(DECK.replace("wrdata loop_tran.txt v(ph1) i(vdd)", "wrdata loop_tran.txt v(ph1)"),
-                         "/run/split.sp")
+def test_plain_deck_fits_the_split_netlist():
+    deck = power.logical_lines((ROOT / "benches" / "power.sp").read_text())
+    header = next(line for line in power.logical_lines(power.split_supplies(power.TOP.read_text()))
+                  if line.lower().startswith(".subckt"))
+    ports = header.split()[2:]
+    instance = next(line for line in deck if line.lower().startswith("xana ")).split()[1:-1]
+    assert len(instance) == len(ports)
+    for block in power.BLOCKS:
+        node = power.supply(block)
+        assert instance[ports.index(node)] == node
+        assert f"V{node[1:]} {node} 0 {{vdd}}" in deck
+        assert sum(line.split().count(f"i({node})") for line in deck) == 2
+    assert "vdd" not in instance and not any(line.split()[:2] == ["Vdd", "vdd"] for line in deck)
 
 
 def square(t, first_rise):
