@@ -219,27 +219,6 @@ def supply_source(name, node, steps, stop):
     return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
-DRIVER = """
-* Input drivers: the devices of the kit's INVx2_ASAP7_75t_R (two 3-fin rvt fingers a side),
-* without its extracted RC
-.subckt line_driver a y vdd vss
-Nn1 y a vss vss nmos_rvt l=20n nfin=3 asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf}
-Nn2 y a vss vss nmos_rvt l=20n nfin=3 asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf}
-Np1 y a vdd vdd pmos_rvt l=20n nfin=3 asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf}
-Np2 y a vdd vdd pmos_rvt l=20n nfin=3 asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf}
-Cw_y y vss {cw_local}
-.ends line_driver
-Xdp1 srcp dp vdd vss line_driver
-Xdp2 dp inp vdd vss line_driver
-Xdn1 srcn dn vdd vss line_driver
-Xdn2 dn inn vdd vss line_driver
-Cw_dp dp vss {cw_local}
-Cw_dn dn vss {cw_local}
-Cw_inp inp vss {cw_route}
-Cw_inn inn vss {cw_route}
-"""
-
-
 def simulate(setup, name, schedule, stop, period_ps=PERIOD_PS, supply=(), temperature=None):
     """Run one code schedule; returns time, tap crossings, tap and mid-node waves, vddl and line current."""
     stimuli = [f".param bench_sources=1 stop={stop:.5e}", supply_source("Vline", "vline", supply, stop),
