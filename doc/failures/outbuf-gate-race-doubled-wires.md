@@ -6,7 +6,7 @@ In the doubled-wire report (outbuf bench at ff_0v735_m40c, feda011) two of the t
 
 We first read it as a race. The master latch was open while tap was high and the slave while tap was low, and the slave's NMOS pass device was driven by ckb, one 1-fin inverter after tap, so both latches were open for a moment after each rising tap edge.
 
-The internal nodes of the gating deck at ff with doubled wires showed something else. Every one of the twenty buffers toggled its output from the start of the run, whether oe was high or low. The buffers power up with en high, and the slave never wrote the low state. With oe low, mst sat at 0 V and mstb at vdd, but the slave's static keeper (1 fin rvt at 40 nm, pulling slv low because en was high) fought mstb's 1-fin PMOS through the pass gate. slv crept from 0.27 to 0.46 V over a whole low phase and mstb sagged to 0.50 V, so en sat between 0.45 and 0.76 V. At a rising tap edge with en near mid-rail the NAND passed part of a pulse, which is the runt. Cold fast NMOS make that keeper strongest against the PMOS path, and the doubled wire on slv slowed the creep further, so ff with doubled wires is where the write failed first. The outbuf bench only looked at pulse widths and runts, so a gate that never closed passed whenever it cut no pulse.
+The internal nodes of the gating deck at ff with doubled wires showed something else. Every one of the twenty buffers toggled its output from the start of the run, whether oe was high or low. The buffers power up with en high, and the slave never wrote the low state. With oe low, mst sat at 0 V, so mstb should have been at vdd, but the slave's static keeper (1 fin rvt at 40 nm, pulling slv low because en was high) fought mstb's 1-fin PMOS through the pass gate. slv crept from 0.27 to 0.46 V over a whole low phase and mstb sagged to 0.50 V, so en sat between 0.45 and 0.76 V. At a rising tap edge with en near mid-rail the NAND passed part of a pulse, which is the runt. Cold fast NMOS make that keeper strongest against the PMOS path, and the doubled wire on slv slowed the creep further, so ff with doubled wires is where the write failed first. The outbuf bench only looked at pulse widths and runts, so a gate that never closed passed whenever it cut no pulse.
 
 ## Fix
 
