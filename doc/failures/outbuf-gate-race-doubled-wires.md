@@ -32,3 +32,5 @@ The outbuf bench now also prints gate_errors. It counts the output's rising edge
 The rows come from `signoff sim signoff/cacsam.toml outbuf --corner C` (with `-D wires=2` for the doubled wires) on the schematic at 0dc3851, except the first row, which is the doubled-wire report's log with gate_errors counted on the old block by the scratch run. With single wires the clean-clone run had read 47.8, 46.8 and 48.5% for the narrowest pulse and 52.2, 53.2 and 51.5% for the duty cycle, so neither moved. The extra clock inverters and keeper devices add about 1.3 µW a buffer at ff with doubled wires. The tt run also gives delay_sigma_ps = 0.637 over its 20 seeds (0.609 before). The six new devices are drawn from the same seeded stream, so every copy after the first gets other offsets than before and the two figures are not a paired comparison.
 
 The line bench at tt after the fix (`signoff sim signoff/cacsam.toml line --corner tt_0v70_25c` at 0dc3851, schematic) gives delay_min_ps = 212.3 and delay_max_ps = 1044, the clean-clone figures, with coarse_step_max_ps = 15.04, fine_range_ps = 51.72 and line_power_mw = 0.2943. The new gates hang on ckb and inside the buffer, and the tap net gains one 1-fin gate, so the line does not see them. The loop and power benches were not rerun.
+
+The glitch bench was rerun at ff with doubled wires for its reset and stop_low runs alone (`python3 benches/glitch.py --corner ff_0v735_m40c --jobs 1 --runs reset,stop_low`, with the signoff environment pointed at a header with wire_scale = 2, schematic). The reset run gives 48.18% with no runt and reset_lead_ns = 9.321 (16.65% and −1.943 ns before), and the stop_low run 48.17% with no runt (0% and one runt before).
