@@ -86,9 +86,6 @@ abridge_out [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_
 
 * The whole IP has no DC solution that gmin or source stepping can find (the detector's latches),
 * so the run starts from zero volts. The power-on RC starts charged, as long after power-up.
-
-* The whole IP has no DC solution that gmin or source stepping can find (the detector's latches),
-* so the run starts from zero volts. The power-on RC starts charged, as long after power-up.
 .ic v(xana.xbias.rc)={vdd}
 .options method=trap
 .tran 1p {stop} 0 1p uic
