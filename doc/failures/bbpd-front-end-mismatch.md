@@ -43,7 +43,7 @@ The input NMOS is the one device that can't be scaled inside the detector. Its t
 
 1. The timing path and the mutex went from 1 to 4 fins (the fix above, in the blocks). Mismatch bench, 30 seeds at tt_0v70_25c, in the clean-clone sign-off run at c676ab9: flip sigma 0.88 ps (0.74 ps on seeds 7001 to 7010) and the worst static phase error 2.59 ps. With doubled wires (the mismatch rerun of the doubled-wire report) the flip sigma was 1.02 ps (0.86 ps on seeds 7001 to 7010), and the worst static phase error 3.10 ps at seed 7006, whose flip alone was −2.68 ps. It falls short because the 4-fin input devices give about 0.49 ps by themselves.
 2. A copy of the IP with the same devices at 8 fins, the precharge PMOS at 4 and the tap 1 to 7 dummies at 15 n fins, through the mismatch bench on seeds 7001 to 7010 at tt_0v70_25c: flip sigma 0.46 ps against 0.74 ps for attempt 1 on the same seeds, and worst static phase error 1.60 ps. The factor of 1.6 is what twice the gate area gives. It falls short of 0.35 ps, and it needs the tap dummies in the analog top level to follow the detector's input, so its corner runs were not made and it was not taken into the blocks.
-3. The devices behind the input were resized and the input left at 4 fins, so no tap net's load changes: nx from 4 to 8 fins, which speeds the fall of up_y, pq from 4 to 8 fins and nq from 4 to 2, so that the node up_y carries about as much gate as before while pq's offset falls by the square root of two. Mismatch bench (`python3 benches/mismatch.py --seeds 10 --workers 1`, seeds 7001 to 7010, tt_0v70_25c) with its corner header at wire_scale 2: flip sigma 0.727 ps against 0.861 ps for attempt 1 on the same seeds, and worst static phase error 2.14 ps (seed 7006, flip −1.73 ps) against 3.10 ps. The same run with single wires gave a flip sigma of 0.641 ps against 0.738 ps, and a worst static phase error of 2.03 ps against 2.59 ps, again at seed 7006. It falls short because the input devices are left as they are. The sensitivity table above gives pq's share as 0.173 ps (from 0.350) and the keeper's as 0.069 ps, and the two paths together fall from 0.72 to 0.53 ps. The detector, loop, model and glitch benches were not rerun with it, so it is not in the blocks.
+3. The devices behind the input were resized and the input left at 4 fins, so no tap net's load changes: nx from 4 to 8 fins, which speeds the fall of up_y, pq from 4 to 8 fins and nq from 4 to 2, so that the node up_y carries about as much gate as before while pq's offset falls by the square root of two. Mismatch bench (`python3 benches/mismatch.py --seeds 10 --workers 1`, seeds 7001 to 7010, tt_0v70_25c) with its corner header at wire_scale 2: flip sigma 0.727 ps against 0.861 ps for attempt 1 on the same seeds, and worst static phase error 2.14 ps (seed 7006, flip −1.73 ps) against 3.10 ps. The same run with single wires gave a flip sigma of 0.641 ps against 0.738 ps, and a worst static phase error of 2.03 ps against 2.59 ps, again at seed 7006. It falls short because the input devices are left as they are. The sensitivity table above gives pq's share as 0.173 ps (from 0.350) and the keeper's as 0.069 ps, and the two paths together fall from 0.72 to 0.53 ps. Its runs used the blocks of commit bc28bda with the resized detector. The detector, loop, model and glitch benches were not rerun with it, so it is not in the blocks.
 
 ## Analysis
 
