@@ -20,3 +20,11 @@ The static phase error over the seeds is met (2.59 ps against the 3 ps row), bec
 ## What is left
 
 The spacing row needs the stage near 1 ps. The stage analysis shows that the first inverter's share only falls with the square root of the line's switched capacitance, so this needs several times the line's power, and the second inverter's share needs stronger devices that cut the longest delay at ff. A restorer that switches at the crossing of both rails would take the rail skew out of the outputs and leave the differential figure (2.43 ps). Neither fits in this pass, and the row stays open with the figure above.
+
+## Attempts
+
+1. Four-fold stage (every stage device, bank capacitor and header fin at four times, the bank at 4.4 times), which passes the line bench at every corner, the jitter bench at ss and the loop bench at tt (failure note: Four-fold stage loses the top of the range at ff). A mismatch run on seeds 7001 and 7002 at tt (`python3 benches/mismatch.py --corner tt_0v70_25c --seeds 2 --workers 1`, schematic, 8.1 CPU minutes) gives a stage sigma of 1.396 ps, a buffer sigma of 0.656 ps and a worst spacing of 5.142 ps over its 16 spacings (2.768 ps on seed 7001), with a worst static phase error of 1.189 ps. Two seeds say little about the worst of 240, but 5.1 ps on 16 spacings already misses the row.
+
+## Analysis
+
+The worst of 240 spacings came to about 2.5 times the spacing sigma on the 3-fin stage (7.17 ps over 2.9 ps). With the stage sigma halved to about 1.4 ps and the buffers at 0.57 ps, a spacing carries about 1.6 ps of sigma and the worst lands near 4 ps, at the limit. Getting clear of it needs either a stage near 1 ps, which is about twice the four-fold stage's area again and about 2.5 mW in the line, or a restorer that switches at the crossing of both rails.

@@ -17,7 +17,7 @@ Both terms scale as the inverse square root of gate area. The first inverter's s
 
 1. The second inverters went from 3 to 6 fins, which cuts their share by 1.4 and sharpens the rail that the restorers see. Together with the lighter rails it brought the longest delay at ff_0v735_m40c down to 596 ps (line bench), below the specification's 610 ps, and at ss_0v665_105c the top coarse codes lost their full mid-node swing within half a 1 GHz period, so the line bench failed there. The second inverters went back to 3 fins.
 2. Every stage device, bank capacitor and header fin at four times, the decoupling too. This scales both inverters' shares together by a half at the same delay per code. The line bench gave 591.7 ps at the top code at ff_0v735_m40c (`python3 benches/line.py --corner ff_0v735_m40c`), below the specification's 610 ps, because the wire loads did not scale (failure note: Four-fold stage loses the top of the range at ff). No mismatch run was made on it.
-3. The same stage with a 4.4-fold bank trimmed to binary weights. The line bench passes at every corner (143.5 to 1001 ps at tt, 194.3 to 1535 ps at ss, 109.8 to 643.1 ps at ff). The jitter bench gives 0.392 ps at ss and the loop bench locks at tt with 1.642 mW. No mismatch run has been made on this stage yet. By area alone the stage sigma should fall by half, to about 1.4 ps.
+3. The same stage with a 4.4-fold bank trimmed to binary weights. The line bench passes at every corner (143.5 to 1001 ps at tt, 194.3 to 1535 ps at ss, 109.8 to 643.1 ps at ff). The jitter bench gives 0.392 ps at ss and the loop bench locks at tt with 1.642 mW. A mismatch run on seeds 7001 and 7002 at tt (`python3 benches/mismatch.py --corner tt_0v70_25c --seeds 2 --workers 1`) gives a stage sigma of 1.396 ps, the half that area alone predicts, against 0.7 ps.
 
 ## Analysis
 
