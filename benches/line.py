@@ -27,7 +27,9 @@ STAGES = 8
 MID_STAGES = (1, 8)
 
 # Band characterisation for the model and loop benches
-PROBE_CODES = (0, 15, 30, 45, 60)
+# At ss the codes from 29 up lose a 2 GHz edge while 1.8 GHz wants about code 19, so one probe
+# code must fall between.
+PROBE_CODES = (0, 10, 20, 30, 45, 60)
 PROBE_CYCLES = 2
 BAND_FINE_CODES = (0, 64, 127)
 LINE_BAND_FINE_CODES = (0, 32, 64, 96, 127)
@@ -219,27 +221,6 @@ def supply_source(name, node, steps, stop):
     return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
-DRIVER = """
-* Input drivers: the devices of the kit's INVx2_ASAP7_75t_R (two 3-fin rvt fingers a side),
-* without its extracted RC
-.subckt line_driver a y vdd vss
-Nn1 y a vss vss nmos_rvt l=20n nfin=3 asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf}
-Nn2 y a vss vss nmos_rvt l=20n nfin=3 asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf}
-Np1 y a vdd vdd pmos_rvt l=20n nfin=3 asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf}
-Np2 y a vdd vdd pmos_rvt l=20n nfin=3 asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf}
-Cw_y y vss {cw_local}
-.ends line_driver
-Xdp1 srcp dp vdd vss line_driver
-Xdp2 dp inp vdd vss line_driver
-Xdn1 srcn dn vdd vss line_driver
-Xdn2 dn inn vdd vss line_driver
-Cw_dp dp vss {cw_local}
-Cw_dn dn vss {cw_local}
-Cw_inp inp vss {cw_route}
-Cw_inn inn vss {cw_route}
-"""
-
-
 def simulate(setup, name, schedule, stop, period_ps=PERIOD_PS, supply=(), temperature=None):
     """Run one code schedule; returns time, tap crossings, tap and mid-node waves, vddl and line current."""
     stimuli = [f".param bench_sources=1 stop={stop:.5e}", supply_source("Vline", "vline", supply, stop),
@@ -419,7 +400,7 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
     their edge at 500 ps (the top codes at ss) are left out. Returns a BandTable: csv (path),
     rows [(coarse, fine, delay_ps, period_ps)], bands {period_ps: coarse}, first_past
     {period_ps: coarse}. A band costs 3 x len(fine codes) + 4 reference cycles of the line, the probe
-    12, and each run 2 more to start, about 2.6 CPU seconds a cycle at tt. Three periods with the
+    14, and each run 2 more to start, about 2.6 CPU seconds a cycle at tt. Three periods with the
     default fine codes take 53 cycles, 2.3 CPU minutes at tt; (0, 32, 64, 96, 127) at 500 ps adds 6.
     """
     periods = sorted({float(period) for period in periods_ps})
