@@ -34,3 +34,5 @@ The rows come from `signoff sim signoff/cacsam.toml outbuf --corner C` (with `-D
 The line bench at tt after the fix (`signoff sim signoff/cacsam.toml line --corner tt_0v70_25c` at 0dc3851, schematic) gives delay_min_ps = 212.3 and delay_max_ps = 1044, the clean-clone figures, with coarse_step_max_ps = 15.04, fine_range_ps = 51.72 and line_power_mw = 0.2943. The new gates hang on ckb and inside the buffer, and the tap net gains one 1-fin gate, so the line does not see them. The loop and power benches were not rerun.
 
 The glitch bench was rerun at ff with doubled wires for its reset and stop_low runs alone (`python3 benches/glitch.py --corner ff_0v735_m40c --jobs 1 --runs reset,stop_low`, with the signoff environment pointed at a header with wire_scale = 2, schematic). The reset run gives 48.18% with no runt and reset_lead_ns = 9.321 (16.65% and −1.943 ns before), and the stop_low run 48.17% with no runt (0% and one runt before).
+
+The modes run, rerun the same way (`--runs modes`), gives 48.2% with no runt (0% and one runt before). The stop_high run, which had read 46.91% with no runt before the fix, was not rerun.
