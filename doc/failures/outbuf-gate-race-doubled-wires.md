@@ -36,3 +36,5 @@ The line bench at tt after the fix (`signoff sim signoff/cacsam.toml line --corn
 The glitch bench was rerun at ff with doubled wires for its reset and stop_low runs alone (`python3 benches/glitch.py --corner ff_0v735_m40c --jobs 1 --runs reset,stop_low`, with the signoff environment pointed at a header with wire_scale = 2, schematic). The reset run gives 48.18% with no runt and reset_lead_ns = 9.321 (16.65% and −1.943 ns before), and the stop_low run 48.17% with no runt (0% and one runt before).
 
 The modes run, rerun the same way (`--runs modes`), gives 48.2% with no runt (0% and one runt before). The stop_high run, which had read 46.91% with no runt before the fix, was not rerun.
+
+After the four-fold stage landed, the outbuf bench at ff with doubled wires was run once more at ad4cf56 and gave 48.43% with no runt and no gate error (duty 51.52%, out_delay_ps 21.26, power_uw 48.63). The other figures on this page are from the 3-fin stage.
