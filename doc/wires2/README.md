@@ -23,9 +23,7 @@ Every row that is met with single wires is met with doubled wires except these, 
 |---|---|---|
 | coarse_step (ss) | 20.8 ps | 39.22 ps against 25 ps |
 | sampler_offset | −0.73 ps at ss | −3.21 ps at ss against ±3 ps |
-| outbuf_min_pulse, outbuf_runts | 48.5%, 0 at ff | 0%, 2 runts at ff |
-| min_output_pulse, glitch_runts | 46.97%, 0 at ff | 0%, 2 runts at ff |
-| glitch_reset_order | 9.31 ns at ff | −1.94 ns at ff |
+| min_output_pulse, glitch_runts | 46.97%, 0 at ff | 0%, 2 runts at ff before the output gate's fix; 48.17 to 48.2% with no runt in the three runs made again after it (stop_high not run again) |
 | static_phase_error_mismatch (tt) | 2.59 ps | 3.10 ps against 3 ps |
 
-The line lengthens by 22% at code 0 (259.9 ps at tt) and still spans 455 to 556 ps at every corner. The largest coarse step at ss grows because every bank bit gains the same bottom-plate wire whatever its weight (failure note: Coarse step at ss with doubled wire loads). The runts at ff come from the output gate's two latches, which are both open for a moment after a rising tap edge, long enough with the heavier ckb wire for a new enable to race through (failure note: Output gate races through both latches with doubled wire loads at ff). The random jitter estimate falls from 0.660 to 0.595 ps at ss, because the lock point moves to a higher vddl (0.606 V) where the line is less starved.
+The line lengthens by 22% at code 0 (259.9 ps at tt) and still spans 455 to 556 ps at every corner. The largest coarse step at ss grows because every bank bit gains the same bottom-plate wire whatever its weight (failure note: Coarse step at ss with doubled wire loads). The runts at ff came from the output gate. Its slave latch's keeper fought the 1-fin driver behind the pass gate, so the enable sat near mid-rail and the gate never closed. The keeper is now switched off while the slave is open and the master is clocked from ckb delayed by two inverters. After that fix the outbuf bench at ff with doubled wires reads 48.42% with no runt and no gate error, and the glitch bench's reset, modes and stop_low runs read 48.17 to 48.2% with glitch_reset_order 9.32 ns (failure note: Output gate races through both latches with doubled wire loads at ff). These reruns are the outbuf bench under `signoff sim -D wires=2` at 0dc3851 and the glitch bench's runs with wire_scale 2, and are not in the tables here. The random jitter estimate falls from 0.660 to 0.595 ps at ss, because the lock point moves to a higher vddl (0.606 V) where the line is less starved.
