@@ -47,3 +47,7 @@ The buffers draw 41 µW each at tt (23 µW in the first cut), about 0.37 mW for 
 The row is not met, and the restorer input cannot be sized to meet it. Its delay sigma is its threshold sigma over the rail's slope, and the slope falls as its own gate loads the rail, so the share goes as (C0 + N·cg)/√N for N fins. The 16-fin and 24-fin runs fit this with C0 = 28.6 cg. With cg = 42.6 to 46.8 aF a fin for nmos_slvt at 0.30 to 0.35 V (gmid.csv, tt) that is about 1.3 fF of rail load besides the restorer, which has 1.1 fF at 24 fins. The best N is about 29 fins and gives 0.465 ps, against 0.467 ps at 24. To reach 0.45 ps with the other devices at their 0.329 ps, the restorer would have to come down to 0.31 ps, so the rail must be about 1.5 times steeper at the restorer. That takes a stronger second inverter in every stage (with a larger bank to hold the longest delay at ff, as above) or a receiver that compares the two rails at their crossing, which sees twice the slope. A self-biased differential receiver of that kind would draw a static current of some tens of microamps a buffer, about 0.1 to 0.3 mW for nine, which the power row can carry (0.680 mW at tt against 3 mW). That is what would still be worth trying.
 
 Attempts 4 to 6 and this analysis were run on the 3-fin stage. The stage now has four times the fins, which drives the rail four times as hard while its own load on the rail grows by less. By the same fit the restorer's floor scales as the square root of C0 over the drive, so about a third to two fifths of 0.465 ps if C0 grows two to three times, and the row should be rerun at tt with the present stage before anything more is changed in the buffer.
+
+## Result with the four-fold stage
+
+The outbuf bench at tt with the four-fold stage gives 0.4318 ps over its 20 seeds (1.039 ps before at the forced 0.5 V, now 0.6613 ps), so the row is met (`signoff sim signoff/cacsam.toml outbuf --corner tt_0v70_25c` at 2646327, schematic). The bench still takes its tracked vddl of 0.602 V and coarse 22 from the 3-fin stage's lock point. Where the four-fold stage locks at tt (band 27, fine 89 in the line bench) vddl has not been read back into the bench, so the operating point of this figure is the old lock point's.
