@@ -28,8 +28,9 @@ MID_STAGES = (1, 8)
 
 # Band characterisation for the model and loop benches
 # At ss the codes from 29 up lose a 2 GHz edge while 1.8 GHz wants about code 19, so one probe
-# code must fall between.
-PROBE_CODES = (0, 10, 20, 30, 45, 60)
+# code must fall between. At tt 1.8 GHz wants about code 35 and code 45 loses its edge, so 35
+# and 40 are probed too.
+PROBE_CODES = (0, 10, 20, 30, 35, 40, 45, 60)
 PROBE_CYCLES = 2
 BAND_FINE_CODES = (0, 64, 127)
 LINE_BAND_FINE_CODES = (0, 32, 64, 96, 127)
