@@ -189,24 +189,24 @@ The constraints are in flow/cacsam_logic.sdc. clk_logic is timed at 550 MHz (the
 
 | Figure | Slow (SS, 0.63 V, 100 °C) | Fast (FF, 0.77 V, 0 °C) |
 |---|---|---|
-| worst setup slack | 0.101 ns | 0.864 ns |
-| worst hold slack | 0.045 ns | 0.017 ns |
+| worst setup slack | 0.107 ns | 0.862 ns |
+| worst hold slack | 0.052 ns | 0.018 ns |
 | routing violations | 0 | |
-| cell area | 420 µm² | |
+| cell area | 423 µm² | |
 
-These are layout figures from the flow run of the configuration at commit e19d98f (flow/run.sh, then `python3 benches/flow.py --reports`), which took 25 minutes on two threads of a loaded machine. The routed layout is in doc/plots/logic_layout.png.
+These are layout figures from the flow bench in the clean-clone CI run at 5dbd2d2 (`signoff run`, 23 CPU minutes on one core). The routed layout in doc/plots/logic_layout.png is from an earlier run of the same flow on the configuration of e19d98f.
 
-The logic's power at TT comes from the same flow bench. The RTL runs in Icarus around the model at 2.2 GHz from reset into lock, and the activity of every register and input in 1.2 µs of lock is written onto the routed netlist, through which OpenSTA propagates it (flow/activity.py). That gives 0.567 mW against the architecture's 0.5 mW, so the row is open. Clocking 394 flops takes 0.336 mW of it before any data moves, and the failure note "Logic power over its budget in lock" has the breakdown. The figure is from the flow bench run under `signoff sim` on the configuration at 117bb2d.
+The logic's power at TT comes from the same flow bench. The RTL runs in Icarus around the model at 2.2 GHz from reset into lock (flow/activity.py). The routed netlist is then replayed in Icarus with the kit's cell models over 1.2 µs of lock, with every input change of the RTL run, and its outputs must follow the RTL run exactly (flow/replay.py). OpenSTA reads the replay's VCD at TT, which annotates every pin, and reports 0.444 mW against the architecture's 0.5 mW. The replay has zero delay, so glitch power is left out. OpenSTA's own propagation of the register activity through the gates gives 0.589 mW, because it puts 4 to 6 transitions a cycle on adder nets that change at most twice a cycle in the replay (failure note "Logic power over its budget in lock"). Clocking the 396 flops takes about 0.39 mW of the 0.444 mW.
 
 | Part | Power at typical (mW) | Source |
 |---|---|---|
-| analog IP in lock at 2.0 GHz | 0.680 | loop bench, transistors, tt_0v70_25c |
-| logic at 550 MHz, in lock | 0.567 | flow bench, layout, TT Liberty |
-| sum | 1.247 | |
+| analog IP in lock at 2.0 GHz | 1.65 | loop bench, transistors, tt_0v70_25c, clean-clone CI run at 5dbd2d2 |
+| logic at 550 MHz, in lock | 0.444 | flow bench, layout, TT Liberty, the same run |
+| sum | 2.09 | |
 
 ## Results
 
-The figures below are those of the sign-off run on a clean clone at commit 71da770 (`signoff run signoff/cacsam.toml`, the CI script), with wires at their nominal load, except min_output_pulse and random_jitter, whose benches came later: their figures are from the glitch bench runs (`python3 benches/glitch.py --corner C --jobs 1 --step 3`) and the jitter bench run under `signoff sim` at ss. The column of doubled wires is the second report with every wire load doubled, whose runs, commits and tables are in doc/wires2. A line that gives a figure of one corner only names it.
+The tables of this section were made with the 3-fin stage. The stage and its bank now have four times the fins, and the README gives every row's figure from the clean-clone CI run at 5dbd2d2 with that stage: the line spans 143.5 to 1001 ps at tt, the IP draws 1.65 mW at tt, and random_jitter reads 0.392 ps at ss. The figures below are those of the sign-off run on a clean clone at commit 71da770 (`signoff run signoff/cacsam.toml`, the CI script), with wires at their nominal load, except min_output_pulse and random_jitter, whose benches came later: their figures are from the glitch bench runs (`python3 benches/glitch.py --corner C --jobs 1 --step 3`) and the jitter bench run under `signoff sim` at ss. The column of doubled wires is the second report with every wire load doubled, whose runs, commits and tables are in doc/wires2. A line that gives a figure of one corner only names it.
 
 | Row | Limit | tt | ss | ff | Wires doubled | Source | Bench |
 |---|---|---|---|---|---|---|---|
