@@ -196,7 +196,7 @@ The constraints are in flow/cacsam_logic.sdc. clk_logic is timed at 550 MHz (the
 
 These are layout figures from the flow bench in the clean-clone CI run at 5dbd2d2 (`signoff run`, 23 CPU minutes on one core). The routed layout in doc/plots/logic_layout.png is from an earlier run of the same flow on the configuration of e19d98f.
 
-The logic's power at TT comes from the same flow bench. The RTL runs in Icarus around the model at 2.2 GHz from reset into lock (flow/activity.py). The routed netlist is then replayed in Icarus with the kit's cell models over 1.2 µs of lock, with every input change of the RTL run, and its outputs must follow the RTL run exactly (flow/replay.py). OpenSTA reads the replay's VCD at TT, which annotates every pin, and reports 0.444 mW against the architecture's 0.5 mW. The replay has zero delay, so glitch power is left out. OpenSTA's own propagation of the register activity through the gates gives 0.589 mW, because it puts 4 to 6 transitions a cycle on adder nets that change at most twice a cycle in the replay (failure note "Logic power over its budget in lock"). Clocking the 396 flops takes about 0.39 mW of the 0.444 mW.
+The logic's power at TT comes from the same flow bench. The RTL runs in Icarus around the model at 2.2 GHz from reset into lock (flow/activity.py). The routed netlist is then replayed in Icarus with the kit's cell models over 1.2 µs of lock, with every input change of the RTL run, and its outputs must follow the RTL run exactly (flow/replay.py). OpenSTA reads the replay's VCD at TT, which annotates every pin, and reports 0.444 mW against the architecture's 0.5 mW. The replay has zero delay, so glitch power is left out. OpenSTA's own propagation of the register activity through the gates gives 0.589 mW, because it puts 4 to 6 transitions a cycle on adder nets that change at most twice a cycle in the replay (failure note "Logic power over its budget in lock"). The clock tree and the 396 registers take 0.385 mW of the 0.444 mW.
 
 | Part | Power at typical (mW) | Source |
 |---|---|---|
