@@ -2,6 +2,7 @@
 """Mismatch bench: output spacing and static phase error of the whole analog IP over fixed seeds."""
 
 import argparse
+import hashlib
 import os
 import re
 import subprocess
@@ -22,6 +23,12 @@ STAGES = 8
 
 SEEDS = 30
 FIRST_SEED = 7001
+
+# Seed 7029 as it was drawn in netlist order, before the draws were keyed by instance path. Its
+# detector flipped at 4 sigma of the other seeds, so it stays in the run beside the keyed seeds.
+NAMED_SEED = 7029
+NAMED_NAME = "first_draws_7029"
+NAMED_CASE = ROOT / "benches" / "mismatch_first_draws_7029.txt"
 WORKERS = 3
 MISMATCH_AVT = 1.2e-3 * 1e-6          # V·m
 FIN_WIDTH = 70.5e-9
@@ -255,14 +262,41 @@ def subcircuits(text):
     return found
 
 
-def offset_netlist(library, top, rng, suffix):
+def keyed_deviate(seed, path):
+    """Unit normal deviate of one device, keyed by the seed and the device's instance path."""
+    words = np.frombuffer(hashlib.sha256(path.lower().encode()).digest()[:16], dtype="<u4")
+    return float(np.random.default_rng([seed, *words.tolist()]).standard_normal())
+
+
+def keyed_draws(seed):
+    return lambda path: keyed_deviate(seed, path)
+
+
+def sequential_draws(seed):
+    """Deviates in netlist order from one generator, as the bench drew them before they were keyed.
+
+    A device added anywhere shifts the draws of every device after it, so this serves only to
+    write a named case's table.
+    """
+    rng = np.random.default_rng(seed)
+    return lambda path: float(rng.standard_normal())
+
+
+def table_draws(table, seed):
+    """Deviates from a named case's table, and keyed ones for devices that the table lacks."""
+    return lambda path: table[path] if path in table else keyed_deviate(seed, path)
+
+
+def offset_netlist(library, top, draws, suffix, deviates=None):
     """Copies of top and of everything below it, one per instance, each device with its own offset.
 
-    Returns the new top name and the netlist text. rng None gives zero offsets.
+    draws(path) gives the unit deviate of the device at that instance path (xline.xs3.nan), and
+    the offset is that deviate times the device's sigma. draws None gives zero offsets. Each
+    device's deviate is also put in deviates, if given. Returns the new top name and the netlist.
     """
     out = []
 
-    def copy(name, path):
+    def copy(name, path, instance):
         if name not in library:
             raise MeasureError(f"no subcircuit {name}")
         new_name = f"{name}_{suffix}_{path}" if path else f"{name}_{suffix}"
@@ -275,17 +309,61 @@ def offset_netlist(library, top, rng, suffix):
                 size = re.search(r"(?i)\bl=([0-9.]+)n\s+nfin=(\d+)", line)
                 if not size:
                     raise MeasureError(f"cannot read the size of {words[0]} in {name}")
-                offset = rng.normal(0.0, sigma_vt(float(size[1]) * 1e-9, int(size[2]))) if rng else 0.0
+                offset = 0.0
+                if draws:
+                    device = ".".join(instance + [words[0].lower()])
+                    deviate = draws(device)
+                    if deviates is not None:
+                        deviates[device] = deviate
+                    offset = deviate * sigma_vt(float(size[1]) * 1e-9, int(size[2]))
                 body.append(f"{line} delvtrand={offset:.6f}")
             elif re.match(r"(?i)^X", line):
                 callee = words[-1].lower()
-                body.append(" ".join(words[:-1] + [copy(callee, f"{path}_{words[0].lower()}".strip("_"))]))
+                child = copy(callee, f"{path}_{words[0].lower()}".strip("_"), instance + [words[0].lower()])
+                body.append(" ".join(words[:-1] + [child]))
             else:
                 body.append(line)
         out.append("\n".join(body))
         return new_name
 
-    return copy(top.lower(), ""), "\n\n".join(out)
+    return copy(top.lower(), "", []), "\n\n".join(out)
+
+
+# Named case
+
+def read_named_case(path):
+    """Deviates by instance path from a named case's table (lines of path and deviate)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no named case table {path}")
+    table = {}
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            if len(words) != 2 or words[0] in table:
+                raise ValueError
+            table[words[0]] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number} is not one instance path and one deviate") from None
+        if not np.isfinite(table[words[0]]):
+            raise MeasureError(f"{path}:{number} holds a deviate that is not finite")
+    if not table:
+        raise MeasureError(f"{path} holds no deviates")
+    return table
+
+
+def write_named_case_table(library, top, seed, path, commit):
+    """Table of the sequential draws of seed on the blocks as they stand, by instance path."""
+    deviates = {}
+    offset_netlist(library, top, sequential_draws(seed), "named", deviates)
+    lines = [f"# Generated by python3 benches/mismatch.py --write-named-case on the blocks of commit {commit}.",
+             f"# Unit threshold deviates of seed {seed} as drawn in netlist order before the draws were keyed",
+             "# by instance path. Devices added since take keyed deviates, and resized ones keep these."]
+    lines += [f"{device} {deviate:.17g}" for device, deviate in deviates.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return len(deviates)
 
 
 def library_text(setup):
@@ -398,12 +476,11 @@ def run_checked(setup, name, deck):
         return text
 
 
-def simulate(folder, corner, library, seed, coarse, fine, vddl_start, edges=EDGES):
-    """One run of the whole IP, with offsets drawn from seed (None for the nominal IP)."""
+def simulate(folder, corner, library, draws, name, coarse, fine, vddl_start, edges=EDGES):
+    """One run of the whole IP, with offsets from draws (None for the nominal IP)."""
     setup = sim.setup(folder, corner)
     compile_servo(setup.folder)
-    rng = np.random.default_rng(seed) if seed is not None else None
-    top, netlist = offset_netlist(library, "cacsam_analog", rng, f"s{seed}" if seed is not None else "nom")
+    top, netlist = offset_netlist(library, "cacsam_analog", draws, name)
     stop = FIRST_EDGE_PS + edges * PERIOD_PS + 0.4 * PERIOD_PS
     try:
         run_checked(setup, "run", sim.plain_deck("mismatch", stimuli(top, netlist, coarse, fine, vddl_start, stop)))
@@ -440,12 +517,19 @@ def main():
     parser.add_argument("--seeds", type=int, default=SEEDS)
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--out", default=None)
+    parser.add_argument("--write-named-case", metavar="COMMIT",
+                        help="write the named case's table from the sequential draws on the blocks of COMMIT, and stop")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "mismatch").resolve()
     period = PERIOD_PS * 1e-12
     try:
         library = subcircuits(library_text(sim.setup(folder / "library", args.corner)))
-        offset_netlist(library, "cacsam_analog", np.random.default_rng(FIRST_SEED), "check")
+        if args.write_named_case:
+            count = write_named_case_table(library, "cacsam_analog", NAMED_SEED, NAMED_CASE, args.write_named_case)
+            print(f"# {count} deviates of seed {NAMED_SEED} written to {NAMED_CASE.relative_to(ROOT)}")
+            return 0
+        named = read_named_case(NAMED_CASE)
+        offset_netlist(library, "cacsam_analog", keyed_draws(FIRST_SEED), "check")
         if args.corner != CORNER:
             # every row of this bench is held at the typical corner alone
             print(f"# the mismatch run is made at {CORNER} only, so nothing is simulated at {args.corner}")
@@ -457,7 +541,7 @@ def main():
         # nominal IP at the lock codes and SLOPE_CODES above, for the fine step
         vdd = sim.corner_params(args.corner)[1]
         with ThreadPoolExecutor(max_workers=max(1, min(2, args.workers))) as pool:
-            nominal, upper = pool.map(lambda fine: simulate(folder / f"nominal{fine}", args.corner, library, None,
+            nominal, upper = pool.map(lambda fine: simulate(folder / f"nominal{fine}", args.corner, library, None, "nom",
                                                             lock_coarse, fine, vdd, EDGES + 4),
                                       [lock_fine, lock_fine + SLOPE_CODES])
         fine_step = (upper["stage_delays"].sum() - nominal["stage_delays"].sum()) / SLOPE_CODES
@@ -466,29 +550,35 @@ def main():
         if abs(lock["codes"][0] - lock_fine) > MAX_CODE_DISTANCE:
             raise MeasureError(f"the nominal lock is at fine {lock['codes'][0]}, too far from {lock_fine}")
 
-        def one(index):
-            seed = FIRST_SEED + index
+        cases = [(f"seed{FIRST_SEED + k}", keyed_draws(FIRST_SEED + k)) for k in range(args.seeds)]
+        cases.append((NAMED_NAME, table_draws(named, NAMED_SEED)))
+
+        def one(case):
+            name, draws = case
             try:
-                result = simulate(folder / f"seed{seed}", args.corner, library, seed, lock_coarse, lock_fine,
+                result = simulate(folder / name, args.corner, library, draws, name, lock_coarse, lock_fine,
                                   nominal["vddl"])
             except BracketError:
                 # a seed far from its flip needs more decisions, so it runs once more with four more
-                result = simulate(folder / f"seed{seed}", args.corner, library, seed, lock_coarse, lock_fine,
+                result = simulate(folder / name, args.corner, library, draws, name, lock_coarse, lock_fine,
                                   nominal["vddl"], EDGES + 4)
             return result, seed_figures(result["stage_delays"], result["gate_delays"], result["tap_delays"], result["flip"],
                                         fine_step, lock_fine)
 
+        # the named case goes first, since it is the one most likely to need a second run
         with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
-            runs = list(pool.map(one, range(args.seeds)))
+            runs = list(pool.map(one, cases[-1:] + cases[:-1]))
+        runs = runs[1:] + runs[:1]
     except (sim.SimError, MeasureError, line_bench.MeasureError) as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)
         return 1
 
+    (named_result, named_figure), runs = runs[-1], runs[:-1]
     results, figures = zip(*runs)
-    print(f"# {len(runs)} seeds from {FIRST_SEED}, whole IP at coarse {lock_coarse}, fine {lock_fine}, "
-          f"spacings scaled to each seed's codes that span T")
-    for (result, figure), k in zip(runs, range(len(runs))):
-        print(f"# seed {FIRST_SEED + k}: flip {result['flip'] * 1e12:+.3f} ps, codes {figure['codes']}, "
+    print(f"# {len(runs)} keyed seeds from {FIRST_SEED} and the named case {NAMED_NAME}, whole IP at coarse "
+          f"{lock_coarse}, fine {lock_fine}, spacings scaled to each seed's codes that span T")
+    for (result, figure), (name, _) in zip(runs + [(named_result, named_figure)], cases):
+        print(f"# {name}: flip {result['flip'] * 1e12:+.3f} ps, codes {figure['codes']}, "
               f"worst spacing {figure['worst_spacing'] * 1e12:.3f} ps, "
               f"static phase error {figure['static_phase_error'] * 1e12:+.3f} ps")
     values = {
@@ -498,7 +588,10 @@ def main():
         "stage_delay_sigma_ps": pooled_sigma([r["stage_delays"] for r in results]) * 1e12,
         "outbuf_delay_sigma_ps": pooled_sigma([r["gate_delays"] for r in results]) * 1e12,
         "detector_offset_sigma_ps": float(np.std([r["flip"] for r in results], ddof=1)) * 1e12,
-        "flip_bracket_worst_ps": max(r["bracket"] for r in results) * 1e12,
+        "flip_bracket_worst_ps": max(r["bracket"] for r in results + (named_result,)) * 1e12,
+        f"{NAMED_NAME}_spacing_error_ps": named_figure["worst_spacing"] * 1e12,
+        f"{NAMED_NAME}_static_phase_error_ps": named_figure["static_phase_error"] * 1e12,
+        f"{NAMED_NAME}_flip_ps": named_result["flip"] * 1e12,
         "nominal_spacing_error_ps": lock["worst_spacing"] * 1e12,
         "nominal_static_phase_error_ps": lock["static_phase_error"] * 1e12,
         "nominal_flip_ps": nominal["flip"] * 1e12,

@@ -215,7 +215,7 @@ Nd a a vss vss nmos_rvt l=20n nfin=2
 
 def test_offset_netlist_gives_every_device_its_own_offset():
     library = mismatch.subcircuits(LIBRARY)
-    top, text = mismatch.offset_netlist(library, "top", np.random.default_rng(1), "s1")
+    top, text = mismatch.offset_netlist(library, "top", mismatch.keyed_draws(1), "s1")
     assert top == "top_s1"
     assert text.count("delvtrand=") == 5
     assert "$ comment" not in text
@@ -225,6 +225,85 @@ def test_offset_netlist_gives_every_device_its_own_offset():
     assert len(set(offsets)) == 5
     _, nominal = mismatch.offset_netlist(library, "top", None, "nom")
     assert all(float(word.split("=")[1]) == 0 for word in nominal.split() if word.startswith("delvtrand="))
+
+
+def offsets_by_line(text):
+    """delvtrand of each device line, keyed by the subcircuit's base name and the device name."""
+    found, block = {}, None
+    for line in text.split("\n"):
+        if line.startswith(".subckt"):
+            block = line.split()[1]
+        elif line.startswith("N"):
+            found[(block, line.split()[0])] = float(line.split("delvtrand=")[1])
+    return found
+
+
+def test_keyed_draws_follow_the_instance_not_the_netlist_order():
+    grown = LIBRARY.replace("Nd a a vss vss nmos_rvt l=20n nfin=2", "Nadded a a vss vss nmos_rvt l=20n nfin=2\n"
+                            "Nd a a vss vss nmos_rvt l=20n nfin=2")
+    grown = grown.replace("Xone a b vss leaf", "Nfirst a b vss vss nmos_lvt l=20n nfin=1\nXone a b vss leaf")
+    before = offsets_by_line(mismatch.offset_netlist(mismatch.subcircuits(LIBRARY), "top", mismatch.keyed_draws(7), "s")[1])
+    after = offsets_by_line(mismatch.offset_netlist(mismatch.subcircuits(grown), "top", mismatch.keyed_draws(7), "s")[1])
+    assert len(after) == len(before) + 2
+    assert all(after[key] == value for key, value in before.items())
+
+    # netlist order shifts every later draw when a device is added ahead of them
+    order_before = offsets_by_line(mismatch.offset_netlist(mismatch.subcircuits(LIBRARY), "top",
+                                                           mismatch.sequential_draws(7), "s")[1])
+    order_after = offsets_by_line(mismatch.offset_netlist(mismatch.subcircuits(grown), "top",
+                                                          mismatch.sequential_draws(7), "s")[1])
+    assert order_after[("leaf_s_xone", "Nn1")] != order_before[("leaf_s_xone", "Nn1")]
+
+
+def test_keyed_deviates_are_unit_normal_and_differ_by_seed_and_path():
+    deviates = np.array([mismatch.keyed_deviate(7001, f"xline.xs{k}.nan") for k in range(4000)])
+    assert abs(deviates.mean()) < 0.06
+    assert deviates.std() == pytest.approx(1.0, abs=0.05)
+    assert mismatch.keyed_deviate(7001, "xbbpd.nup_nc") == mismatch.keyed_deviate(7001, "xbbpd.nup_nc")
+    assert mismatch.keyed_deviate(7001, "xbbpd.nup_nc") != mismatch.keyed_deviate(7002, "xbbpd.nup_nc")
+    assert mismatch.keyed_deviate(7001, "xbbpd.nup_nc") != mismatch.keyed_deviate(7001, "xbbpd.ndn_nc")
+
+
+def test_resized_device_keeps_its_deviate():
+    wider = LIBRARY.replace("Nd a a vss vss nmos_rvt l=20n nfin=2", "Nd a a vss vss nmos_rvt l=20n nfin=8")
+    before = offsets_by_line(mismatch.offset_netlist(mismatch.subcircuits(LIBRARY), "top", mismatch.keyed_draws(3), "s")[1])
+    after = offsets_by_line(mismatch.offset_netlist(mismatch.subcircuits(wider), "top", mismatch.keyed_draws(3), "s")[1])
+    assert after[("top_s", "Nd")] == pytest.approx(before[("top_s", "Nd")] / 2, abs=2e-6)
+
+
+def test_named_case_round_trip_and_fallback(tmp_path):
+    library = mismatch.subcircuits(LIBRARY)
+    table_file = tmp_path / "named.txt"
+    assert mismatch.write_named_case_table(library, "top", 11, table_file, "abc1234") == 5
+    assert "commit abc1234" in table_file.read_text()
+    table = mismatch.read_named_case(table_file)
+    assert sorted(table) == ["nd", "xone.nn1", "xone.np1", "xtwo.nn1", "xtwo.np1"]
+    first = mismatch.offset_netlist(library, "top", mismatch.sequential_draws(11), "s")[1]
+    again = mismatch.offset_netlist(library, "top", mismatch.table_draws(table, 11), "s")[1]
+    assert again == first
+
+    # a device that the table lacks takes its keyed deviate
+    del table["nd"]
+    draws = mismatch.table_draws(table, 11)
+    assert draws("nd") == mismatch.keyed_deviate(11, "nd")
+    assert draws("xone.nn1") != mismatch.keyed_deviate(11, "xone.nn1")
+
+
+@pytest.mark.parametrize("text", ["", "# only a comment\n", "xone.nn1 0.5 extra\n", "xone.nn1 half\n",
+                                  "xone.nn1 0.5\nxone.nn1 0.6\n", "xone.nn1 nan\n"])
+def test_named_case_garbled_fails(tmp_path, text):
+    path = tmp_path / "named.txt"
+    path.write_text(text)
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.read_named_case(path)
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.read_named_case(tmp_path / "missing.txt")
+
+
+def test_committed_named_case_reads():
+    table = mismatch.read_named_case(mismatch.NAMED_CASE)
+    assert len(table) > 800
+    assert "xbbpd.nup_nc" in table and "xline.xs8.ncp" in table
 
 
 def test_offset_sigma_follows_the_gate_area():
