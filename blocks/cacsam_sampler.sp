@@ -12,6 +12,11 @@ Nci_n ckb ref vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pj
 Ncj_p ck2 ckb vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ 2 fins: eight latch gates and wire, 15 ps into 2 fF at tt (inverter_delay.csv)
 Ncj_n ck2 ckb vss vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
 
+* Delay load on ckb. Doubled wires slow the data side's first node more than the clock, so
+* the sampling edge is held back by about 1.9 ps at ss to centre the rising offset between
+* single and doubled wire loads.
+Cd_ckb ckb vss {0.8f * c_spread}
+
 * tap 1
 * Negative-edge TSPC flop on ckb (ref delayed once), a keeper on its output node, and a
 * latch that is open while ref is low. Every tap is built alike.
