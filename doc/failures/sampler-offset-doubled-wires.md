@@ -24,4 +24,6 @@ With single wires and the 0.8 fF load the sampler bench (`signoff sim signoff/ca
 | ss_0v665_105c | +1.30 ps (−0.73) | 0 | 228.4 ps |
 | ff_0v735_m40c | +0.68 ps (−0.24) | 0 | 223.0 ps |
 
-These runs used the blocks of commit bc28bda with the delay load added, before the output gate's later change, which the sampler bench uses as its drivers. The delay load is not in the blocks yet. The sampler's own rows hold with it at every corner, but the loop, model, mismatch and glitch benches, which simulate the sampler in the whole IP, have not been rerun, so the doubled-wire miss stays in the open items.
+These runs used the blocks of commit bc28bda with the delay load added, before the output gate's later change, which the sampler bench uses as its drivers.
+
+The delay load went into the block at 82c2fc9. The sampler bench on that commit, with single wires, gave the same rising offsets as the trial: +0.71, +1.30 and +0.68 ps at tt, ss and ff, 0 pattern errors at every corner, and handover margins of 227.1, 228.5 and 223.0 ps (`python3 benches/sampler.py --corner C`). The doubled-wire report has not been run again with it, so the doubled-wire miss stays in the open items until it is.
