@@ -145,3 +145,70 @@ After the first loop landed, its netlists, benches, closed-loop waveform at tt a
      - minor
      - The Makefile builds its own virtual environment from requirements.txt.
      - `make test` and `make loop` build build/venv on first use, and CI calls `make venv` and the README's test command in a clean clone with an empty HOME.
+
+Review of the whole build
+-------------------------
+
+Once every part of the specification was built, the netlists, benches, the clean-clone CI run at 0ab3006 and the revised plan were read again as at a design review. Each finding below was accepted and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R20
+     - The four-fold stage gives 1.451 ps of delay sigma and a worst spacing of 5.142 ps over 30 seeds against 4 ps. Four times the fins meant four times the current, so the bank and the line's power grew with it (0.29 to 1.27 mW).
+     - serious
+     - Gate area at constant current, longer gates or series stacks in both inverters, with the second inverter grown inside the minimum-delay headroom at ss.
+     - Line bench at every corner and the mismatch bench over 30 seeds. On keyed draws the four-fold stage reads 1.588 ps and 4.819 ps (mismatch bench at a27f58f), pending.
+   * - R21
+     - The detector's flip sigma is 1.144 ps over 30 seeds with 4-fin timing devices, and seed 7029 flips at −3.851 ps, so the worst static phase error is 4.407 ps against 3 ps.
+     - serious
+     - A one-device sensitivity run at seed 7029 first, then the timing path sized from its measured shares with the input gate copied on every tap, or the offset cancelled by swapping ref and fb on alternate cycles.
+     - Mismatch bench with seed 7029's first draws as a named case, and the detector bench at every corner. On keyed draws the flip sigma reads 0.799 ps and the worst static phase error 1.842 ps over the 30 seeds, while the named case reads −4.407 ps (mismatch bench at a27f58f). The flip sigma is pending and the named case is a listed miss.
+   * - R22
+     - Adding six devices to each output buffer redrew every later device's offset, so the detector's flip spread moved from 0.88 to 1.144 ps with no change to the detector.
+     - major
+     - Draws keyed by the seed and the device's instance path, with instance names kept when a device is resized. Seed 7029's first draws stay in the run as a named case.
+     - Built at a27f58f, which changes no circuit. tests/test_mismatch.py shows that an added device leaves every other device's draw unchanged and that a resized device keeps its deviate. Both keyings are compared in the failure note on the draws.
+   * - R23
+     - A clean-clone CI run at 0ab3006 took 91 minutes on eight cores, with 398 CPU minutes of benches and 131 under the faults, against a 120-minute limit.
+     - serious
+     - A budget of 360 CPU minutes for the whole sign-off, with the levers that the plan's verification section lists.
+     - CI prints each bench run's wall and CPU minutes. Not built yet, pending as ci_time.
+   * - R24
+     - The step window of 16 logic cycles removes at most 1.5% of the 30 ps step, so model_agreement compares only the jump.
+     - serious
+     - The window runs through the phase error's first zero crossing, with the crossing time and the overshoot of both runs printed.
+     - Not built yet. The loop bench still compares the jump.
+   * - R25
+     - The model's tap 8 excursion across a carry is 15.4 ps at tt against 2.0 ps on transistors, because the model holds the old fine code for a whole logic cycle.
+     - major
+     - vddl as a first-order lag in the model, its time constant measured by the line bench as a function of the codes at each corner.
+     - Not built yet. carry_excursion is pending.
+   * - R26
+     - The doubled-wire report was pieced together from six commits on the 3-fin stage, and the crossings and the power by block were made on the 3-fin stage.
+     - major
+     - Each report again in one run on one commit, after the round's last change to the blocks.
+     - Not run yet. The doubled-wire rows are pending under their wires2 keys.
+   * - R27
+     - The glitch bench stops the reference for 6 ns and ends there, so the relock, the reopening and the writes to OUTPUT_ENABLE are never simulated on transistors.
+     - major
+     - The run goes on through relock and the reopening, and OUTPUT_ENABLE is written at several phases of the taps.
+     - Not built yet, pending as glitch_cases_short.
+   * - R28
+     - The plan's fine range read two coarse steps while R1 set three, and near fine 127 at ss one code moves tap 8 by about 1.75 ps against the 1.0 ps target.
+     - minor
+     - Three coarse steps of fine range, and smaller header units near the top of the range.
+     - The line bench prints the fine range in coarse steps and the largest fine step over the tracked range. Not built yet.
+   * - R29
+     - With no mismatch the IP's own spacing error is 1.057 ps at tt, and the stage delays alternate in pairs between 62.1 and 62.7 ps.
+     - major
+     - Even out the load or neighbour that one tap or rail has and the others lack, to under 0.3 ps.
+     - The mismatch bench's nominal run prints nominal_spacing_error_ps, 1.057 ps at a27f58f. Not fixed yet.
+
+One reading was not accepted: that the buffers miss their 0.45 ps budget inside the IP. It rested on figures of the 3-fin stage, and the four-fold stage's buffers read 0.435 ps over the 30 seeds of the clean-clone run at 0ab3006 and 0.397 ps on keyed draws at a27f58f.
