@@ -52,3 +52,5 @@ The row needs about 0.30 ps to be met with some certainty over 30 seeds, since t
 The input pair alone gives 0.44 to 0.49 ps with 4 fins, so no change inside the detector can meet the row while its input stays at 4 fins. At 16 fins (8 mV) the pair would give 0.22 to 0.25 ps at today's slope. The 12 extra fins load each tap net with about 0.63 fF more (53 aF a fin at tt, gmid.csv), 12% of its roughly 5 fF, so the slope falls by about as much and the pair gives 0.25 to 0.28 ps. That leaves about 0.2 ps for the rest of both paths and the mutex, which needs nx and pq at 16 fins or more and the mutex at 8 or more. Such a detector loads every tap net alike only if the tap 1 to 7 dummies in the analog top level grow by 12 n fins, and it must then pass the detector bench (decisions at 0.1 ps, retimer margin) at every corner and the whole mismatch run again. That is the change still worth trying. Sharper tap edges from a stronger tap driver in the output buffer would help every device on the tap nets in the same way.
 
 For the static phase error with doubled wires, attempt 3 brings the worst of seeds 7001 to 7010 from 3.10 to 2.14 ps. The other 20 seeds were not run with it, but seed 7006 was the worst of all 30 with the detector in the blocks, so attempt 3 is the change to take into the blocks once the detector, loop, model and glitch benches have been rerun with it at every corner.
+
+The input at 32 fins, with the tap dummies following it, was taken into the blocks with the rest of the timing path and the mutex (failure note: Detector offset sigma with 4-fin timing devices).

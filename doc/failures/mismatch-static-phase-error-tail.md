@@ -5,3 +5,5 @@ The clean-clone CI run at 5dbd2d2 gave a worst static phase error of 4.407 ps ov
 Between the two runs the output gate gained six devices a buffer, and the stage and its bank went to four times the fins. The first change shifts the seeded threshold draws of every device that comes after the buffers in the netlist, the detector among them. The detector's own flip spread reads 1.144 ps in this run against 0.88 ps before, on a new set of draws for an unchanged detector. With a sigma near 1.1 ps, a flip of 3.85 ps in 30 seeds is a 3.4-sigma draw. So the row was met before on a lucky draw rather than by a detector that meets its own budget (the detector offset row, 0.35 ps, is open with three recorded attempts).
 
 A trial of the detector's timing path (nx and pq at 8 fins, nq at 2) cut the flip spread by about 13% on seeds 7001 to 7010 and the worst static phase error there from 2.59 to 2.03 ps (failure note: Detector offset spread with 1-fin front-end devices). That trial was not run at seed 7029 or at the other corners, and is not in the blocks.
+
+A sensitivity run at seed 7029's first draws later showed that no device outside the detector's timing path sets its flip, and the timing path was then sized from the measured shares (failure note: Detector offset sigma with 4-fin timing devices). With the new detector the named case first_draws_7029 flips at −1.04 ps, and its static phase error is −1.65 ps.

@@ -1,0 +1,77 @@
+# Detector offset sigma with 4-fin timing devices
+
+With the timing path and the mutex at 4 fins, the detector's flip sigma was 1.144 ps over the mismatch bench's 30 seeds at tt against the project's 0.35 ps, in the clean-clone CI run at 5dbd2d2. Seed 7029 flipped at −3.851 ps, about 4 sigma of the other seeds, and set the worst static phase error of 4.407 ps against 3 ps. Those were the draws in netlist order, which the mismatch bench has since replaced by draws keyed by instance path. Seed 7029's old draws stay in the bench as the named case first_draws_7029.
+
+## Where seed 7029's flip comes from
+
+We ran the whole IP as the mismatch bench does (tt_0v70_25c, single wires, coarse 27, fine 90, vddl 0.6297 V from the nominal run, the bench's servo) with seed 7029's draws in netlist order, but with every threshold offset set to zero except those of one group of devices. The script was a copy of the bench's netlist writer in a run folder of its own, on the blocks of commit 0ab3006. The nominal IP flips at +0.017 ps in the same folder. Each figure below is the midpoint of the servo's last bracket, whose width is given, so two devices whose flips fall in the same bracket read alike.
+
+| Offsets kept | Draws (sigma) | Flip (ps) | Bracket (ps) |
+|---|---|---|---|
+| every device | | −3.851 | 0.583 |
+| the detector's devices | | −3.817 | 0.083 |
+| every device outside the detector | | +0.062 | 0.227 |
+| ref flop (nup_*) | | −0.667 | 0.067 |
+| fb flop (ndn_*) | | −1.337 | 0.310 |
+| mutex, eight devices | | −1.773 | 0.132 |
+| reset, filter, catchers and retimer | | +0.050 | 0.238 |
+| ndn_pq alone | −2.87 | −1.338 | 0.310 |
+| nup_nc alone | +1.98 | −0.666 | 0.067 |
+| nmu_nq alone | +2.32 | −0.546 | 0.166 |
+| nmd_nq alone | −1.93 | −0.546 | 0.166 |
+| nmu_pg, nmd_pg, nmu_ng, nmd_ng, each alone | −1.08, +1.76, +0.89, −0.76 | −0.174 each | 0.208 |
+| nmu_pq, nmd_pq, each alone | +0.39, 0.00 | +0.053 each | 0.245 |
+
+No device outside the timing path sets the flip. The line, the buffers, the sampler, the divider and the tap dummies move it by +0.06 ps together, and the detector's own reset, filter, catchers and retimer by +0.05 ps. The groups add up to within 0.1 ps of the whole, so the flip is the sum of the timing path's draws, and four of them lie between 1.9 and 2.9 sigma and all push the same way. They are the fb flop's pq (1.34 ps), the ref input device nc (0.67 ps) and the mutex's two input devices (0.55 ps each), with the mutex's cross-coupled pair adding about 0.7 ps. Seed 7029 is a tail of the same spread as the other seeds, not a fault of its own.
+
+The single runs give the shares at 4 fins in the whole IP. The fb flop's pq moves the flip by 0.47 ps a sigma, nc by 0.34 ps (the detector bench gave 0.35 ps for both), each mutex input device by 0.24 to 0.28 ps, and each cross-coupled mutex device by roughly 0.1 to 0.2 ps, which is below what the servo resolves. So the mutex alone gives about 0.45 ps of sigma, the top of the 0.2 to 0.5 ps range that was inferred before, and the two paths give about 0.85 ps.
+
+## Fix
+
+Every device from the tap to the mutex's decision was sized from those shares, with the instance names kept so that every resized device keeps its deviate in the mismatch bench.
+
+| Devices | Fins, old to new | Reason |
+|---|---|---|
+| nc, input | 4 to 32 | 5.7 mV of sigma. Its offset turns into time over the tap slope, which the larger gate lowers, so more fins give less and less |
+| nx, stack | 4 to 16 | keeps the stack stronger than before while up_x stays light |
+| pq | 4 to 32 | the largest share. The stronger stack drives up_y faster than before, so its offset over that slope falls by more than the square root of the area |
+| nq | 4 to 8 | only resets up_q, and keeps up_y light |
+| mutex, all eight | 4 to 32 | its input pair and cross-coupled pair |
+| py | 2 to 8 | restores up_y, which now carries 40 fins of gate |
+| pr, pc | 1 to 4 | precharge up_x (24 fins of gate). At ss and 2.2 GHz it reaches 95% of vdd 175 ps before the next edge |
+| nr | 1 to 2 | pulls the heavier up_x low inside the reset pulse |
+| tap dummies on taps 1 to 7 | p lvt 4 to 7, n lvt 11 to 39 | follow the input's larger gates, so every tap carries 20 p lvt, 58 n lvt and 4 p rvt fins of gate, the buffer's own gates included |
+
+The keepers stay at 1 fin of rvt at 40 nm, so their share falls with the stronger pull-down. A test in tests/ counts the gate fins on every tap net through the blocks and fails when one tap differs. Tap 8 needs no change of its dummies, because the fb input grows with the ref input. Every tap net carries about 1.7 fF more than before (31 fins at about 55 aF, gmid.csv), which slows the tap edges alike.
+
+One device at +3 sigma in the detector bench's deck (tt, the bench's bisection to 0.05 ps) shows the new shares. The ref flop's pq moves the flip by 0.094 ps a sigma against 0.35 ps at 4 fins.
+
+## Checks
+
+Detector bench (`python3 benches/detector.py --corner CORNER`), old blocks against the new ones, schematic:
+
+| Corner | Wrong decisions | Offset (ps) | Retimer margin (ps) | Power (mW) |
+|---|---|---|---|---|
+| tt_0v70_25c | 0, 0 | 0.009, 0.007 | 106.46, 117.67 | 0.01671, 0.05218 |
+| ss_0v665_105c | 0, 0 | 0.008, 0.008 | 74.27, 64.28 | 0.01501, 0.04601 |
+| ff_0v735_m40c | not rerun, 0 | not rerun, 0.007 | not rerun, 88.70 | not rerun, 0.06179 |
+
+The detector draws 0.035 mW more at tt, against the 0.1 mW that the architecture gives the detector and retimer. The heavier tap nets add about 0.015 mW to the output buffers at tt (nine taps, 1.7 fF each, 0.7 V, 2 GHz), which no bench has measured yet. The retimer margin at ss fell by 10 ps, and ss remains the corner with the smallest margin.
+
+Mismatch bench (`python3 benches/mismatch.py --corner tt_0v70_25c --seeds 10 --workers 2`, keyed draws, schematic) on the new blocks, against a run of the same bench on the blocks of commit a27f58f over 30 keyed seeds. That run's figures on seeds 7001 to 7010 come from its seed lines, and its buffer and stage sigmas there from its waveforms through the bench's own analysis.
+
+| Figure | Before, seeds 7001 to 7010 | Before, 30 seeds | New, seeds 7001 to 7010 |
+|---|---|---|---|
+| detector_offset_sigma_ps | 0.719 | 0.799 | 0.199 |
+| static_phase_error_worst_ps | 1.668 | 1.842 | 0.954 |
+| first_draws_7029 flip | −3.851 ps | | −1.039 ps |
+| first_draws_7029 static phase error | −4.407 ps | | −1.647 ps |
+| spacing_error_ps | 4.246 | 4.819 | 4.984 |
+| outbuf_delay_sigma_ps | 0.390 | 0.397 | 0.409 |
+| stage_delay_sigma_ps | 1.581 | 1.588 | 1.582 |
+
+The flip sigma fell by a factor of 3.6 on the same seeds, and the named case's flip by 3.7. That is more than the factor of 2.8 that eight times the area gives by itself, because the stronger stack also steepens up_y. Its static phase error of −1.65 ps now lies within the 3 ps row. The heavier tap nets slow every buffer alike, from 25.17 to 26.42 ps from rail to output on average, and the buffers' delay spread grows by 5% with it. Seed 7008 sets the worst spacing of seeds 7001 to 7010 in both runs. Its error grew from 4.25 to 4.98 ps, partly because its smaller flip moves the pair of fine codes that span T by one code (0.54 ps). The spacing row was missed before this change, and it is set by the stages' spread (1.58 ps against 0.7 ps).
+
+## The alternative not taken
+
+The offset could also be cancelled by swapping ref and fb at the detector's inputs on alternate logic cycles and inverting those decisions in the logic. The loop then settles on the mean of the two flips, and the arbiter's offset drops out to first order, leaving the swap switches' own mismatch. It changes the logic and the loop's decision timing, so it was not tried here.
