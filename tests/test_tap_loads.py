@@ -11,12 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import mismatch  # noqa: E402
 
-LEAVES = ["cacsam_bbpd", "cacsam_sampler", "cacsam_div4", "cacsam_bias", "cacsam_outbuf"]
+BLOCKS = ["cacsam_sampler", "cacsam_div4", "cacsam_bias", "cacsam_outbuf"]
 TAPS = [f"tap{k}" for k in range(9)]
 
 
 def library(analog_text=None, bbpd_text=None):
-    texts = [(ROOT / "blocks" / f"{name}.sp").read_text() for name in LEAVES if name != "cacsam_bbpd"]
+    texts = [(ROOT / "blocks" / f"{name}.sp").read_text() for name in BLOCKS]
     texts.append(bbpd_text if bbpd_text is not None else (ROOT / "blocks" / "cacsam_bbpd.sp").read_text())
     texts.append(analog_text if analog_text is not None else (ROOT / "blocks" / "cacsam_analog.sp").read_text())
     return mismatch.subcircuits("\n".join(texts))
@@ -24,9 +24,8 @@ def library(analog_text=None, bbpd_text=None):
 
 def gate_fins(found, name, net):
     """Fins by device model whose gate is on net inside subcircuit name, through every level below."""
-    lines = found[name]
     fins = Counter()
-    for line in lines[1:]:
+    for line in found[name][1:]:
         words = line.split()
         if re.match(r"(?i)^N", line):
             size = re.search(r"(?i)\bnfin=(\d+)", line)
