@@ -42,7 +42,7 @@ Every device from the tap to the mutex's decision was sized from those shares, w
 | nr | 1 to 2 | pulls the heavier up_x low inside the reset pulse |
 | tap dummies on taps 1 to 7 | p lvt 4 to 7, n lvt 11 to 39 | follow the input's larger gates, so every tap carries 20 p lvt, 58 n lvt and 4 p rvt fins of gate, the buffer's own gates included |
 
-The keepers stay at 1 fin of rvt at 40 nm, so their share falls with the stronger pull-down. A test in tests/ counts the gate fins on every tap net through the blocks and fails when one tap differs. Tap 8 needs no change of its dummies, because the fb input grows with the ref input. Every tap net carries about 1.7 fF more than before (31 fins at about 55 aF, gmid.csv), which slows the tap edges alike. In the nominal runs of the two mismatch runs below, the slope of tap 0 and tap 8 at vdd/2 fell from 83 to 70 mV/ps, and their 20 to 80% rise grew from 5.6 to 6.7 ps.
+The keepers stay at 1 fin of rvt at 40 nm, so their share falls with the stronger pull-down. A test in tests/ counts the gate fins on every tap net through the blocks and fails when one tap differs. Tap 8 needs no change of its dummies, because the fb input grows with the ref input. Every tap net carries about 1.6 fF more than before (31 fins at 50 to 55 aF, gmid.csv), which slows the tap edges alike. In the nominal runs of the two mismatch runs below, the slope of tap 0 and tap 8 at vdd/2 fell from 83 to 70 mV/ps, and their 20 to 80% rise grew from 5.6 to 6.7 ps.
 
 One device at +3 sigma in the detector bench's deck (tt, the bench's bisection to 0.05 ps) shows the new shares. The ref flop's pq moves the flip by 0.094 ps a sigma against 0.35 ps at 4 fins.
 
@@ -56,7 +56,7 @@ Detector bench (`python3 benches/detector.py --corner CORNER`), old blocks again
 | ss_0v665_105c | 0, 0 | 0.008, 0.008 | 74.27, 64.28 | 0.01501, 0.04601 |
 | ff_0v735_m40c | 0, 0 | 0.009, 0.007 | 80.68, 88.70 | 0.01942, 0.06179 |
 
-The detector draws 0.035 mW more at tt, against the 0.1 mW that the architecture gives the detector and retimer. The heavier tap nets add about 0.015 mW to the output buffers at tt (nine taps, 1.7 fF each, 0.7 V, 2 GHz), which no bench has measured yet. The retimer margin at ss fell by 10 ps, and ss remains the corner with the smallest margin.
+The retimer margin at ss fell by 10 ps, and ss remains the corner with the smallest margin. In the power bench (`python3 benches/power.py --corner tt_0v70_25c`, whole IP in lock at 2.0 GHz, schematic) the detector and retimer draw 0.0536 mW against 0.0169 mW before, within the 0.1 mW that the architecture gives them. The output buffers with the tap dummies draw 0.3551 mW against 0.3442 mW, and the whole IP 1.697 mW against 1.649 mW.
 
 Mismatch bench (`python3 benches/mismatch.py --corner tt_0v70_25c --seeds 30 --workers 2`, keyed draws, schematic) on the new blocks, against a run of the same bench on the blocks of commit a27f58f. A run over seeds 7001 to 7010 alone (`--seeds 10`) gave the same seed lines as the first ten of the 30-seed run. The old run's buffer and stage sigmas on seeds 7001 to 7010 come from its waveforms through the bench's own analysis.
 
@@ -72,7 +72,7 @@ Mismatch bench (`python3 benches/mismatch.py --corner tt_0v70_25c --seeds 30 --w
 
 The flip sigma fell by a factor of 3.6 over the 30 seeds, and the named case's flip by 3.7. That is more than the factor of 2.8 that eight times the area gives by itself, because the stronger stack also steepens up_y. The named case's static phase error of −1.65 ps now lies within the 3 ps row, and the largest flip of the 30 keyed seeds is −0.51 ps (seed 7028). The servo's brackets were up to 0.51 ps wide, so part of the 0.224 ps is the bench's own resolution.
 
-The heavier tap nets slow every buffer alike, from 25.17 to 26.42 ps from rail to output on average over seeds 7001 to 7010, and the buffers' delay spread grows by 5% with it. Seed 7008 now sets the worst spacing of the 30 seeds. Its error grew from 4.25 to 4.98 ps, partly because its smaller flip moves the pair of fine codes that span T by one code (0.54 ps). The spacing row was missed before this change, and it is set by the stages' spread (1.59 ps against 0.7 ps). The outbuf bench loads its tap with a fixed 3 fF, so its outbuf_delay_sigma row (0.432 ps against 0.45 ps) does not see the heavier tap. If it grew by the same 5% as the mismatch bench's figure, it would reach about 0.45 ps, the limit, so that bench's tap load should follow the product's.
+The heavier tap nets slow every buffer alike, from 25.17 to 26.42 ps from rail to output on average over seeds 7001 to 7010, and the buffers' delay spread grows by 5% with it. Seed 7008 now sets the worst spacing of the 30 seeds. Its error grew from 4.25 to 4.98 ps, partly because its smaller flip moves the pair of fine codes that span T by one code (0.54 ps). The spacing row was missed before this change, and it is set by the stages' spread (1.59 ps against 0.7 ps). The outbuf bench loads its tap with a fixed 3 fF. That is still more than the gates outside the buffer now put on each tap (52 fins, about 2.6 fF, against 21 fins before), so its outbuf_delay_sigma row (0.432 ps against 0.45 ps) already covers the heavier tap.
 
 ## The alternative not taken
 
