@@ -56,7 +56,7 @@ Detector bench (`python3 benches/detector.py --corner CORNER`), old blocks again
 | ss_0v665_105c | 0, 0 | 0.008, 0.008 | 74.27, 64.28 | 0.01501, 0.04601 |
 | ff_0v735_m40c | 0, 0 | 0.009, 0.007 | 80.68, 88.70 | 0.01942, 0.06179 |
 
-The retimer margin at ss fell by 10 ps, and ss remains the corner with the smallest margin. At ss and 2.2 GHz (`--period 454.5`) the bench again gave no wrong decision, and a margin of 42.28 ps against 52.68 ps before. The nearest grant there is the one of a cycle whose fb edge leads ref by T/2, and the larger timing path gives it 30.5 ps after that edge against 39.7 ps before, so it comes that much closer to the sample of the cycle before. In the power bench (`python3 benches/power.py --corner tt_0v70_25c`, whole IP in lock at 2.0 GHz, schematic) the detector and retimer draw 0.0536 mW against 0.0169 mW before, within the 0.1 mW that the architecture gives them. The output buffers with the tap dummies draw 0.3551 mW against 0.3442 mW, and the whole IP 1.697 mW against 1.649 mW.
+The retimer margin at ss fell by 10 ps, and ss remains the corner with the smallest margin. At ss and 2.2 GHz (`--period 454.5`) the bench again gave no wrong decision, and a margin of 42.28 ps against 52.68 ps before. The nearest grant there is the one of a cycle whose fb edge leads ref by T/2, and the larger timing path gives it 30.5 ps after that edge against 39.8 ps before, so it comes that much closer to the sample of the cycle before. In the power bench (`python3 benches/power.py --corner tt_0v70_25c`, whole IP in lock at 2.0 GHz, schematic) the detector and retimer draw 0.0536 mW against 0.0169 mW before, within the 0.1 mW that the architecture gives them. The output buffers with the tap dummies draw 0.3551 mW against 0.3442 mW, and the whole IP 1.697 mW against 1.649 mW.
 
 Mismatch bench (`python3 benches/mismatch.py --corner tt_0v70_25c --seeds 30 --workers 2`, keyed draws, schematic) on the new blocks, against a run of the same bench on the blocks of commit a27f58f. A run over seeds 7001 to 7010 alone (`--seeds 10`) gave the same seed lines as the first ten of the 30-seed run. The old run's buffer and stage sigmas on seeds 7001 to 7010 come from its waveforms through the bench's own analysis.
 
