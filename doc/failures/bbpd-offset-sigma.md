@@ -74,6 +74,8 @@ The flip sigma fell by a factor of 3.6 over the 30 seeds, and the named case's f
 
 The heavier tap nets slow every buffer alike, from 25.17 to 26.42 ps from rail to output on average over seeds 7001 to 7010, and the buffers' delay spread grows by 5% with it. Seed 7008 now sets the worst spacing of the 30 seeds. Its error grew from 4.25 to 4.98 ps, partly because its smaller flip moves the pair of fine codes that span T by one code (0.54 ps). The spacing row was missed before this change, and it is set by the stages' spread (1.59 ps against 0.7 ps). The outbuf bench loads its tap with a fixed 3 fF. That is still more than the gates outside the buffer now put on each tap (52 fins, about 2.6 fF, against 21 fins before), so its outbuf_delay_sigma row (0.432 ps against 0.45 ps) already covers the heavier tap.
 
+The sampler, line, outbuf and jitter benches load their taps with fixed capacitors and hold neither the detector nor the tap dummies, so they can't see this change. The sampler bench at tt gave 0 pattern errors and a rising offset of −0.53 ps on the new blocks, as before. The loop, glitch and power benches do hold the whole IP, and of those only the power bench was run.
+
 ## The alternative not taken
 
 The offset could also be cancelled by swapping ref and fb at the detector's inputs on alternate logic cycles and inverting those decisions in the logic. The loop then settles on the mean of the two flips, and the arbiter's offset drops out to first order, leaving the swap switches' own mismatch. It changes the logic and the loop's decision timing, so it was not tried here.
