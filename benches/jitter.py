@@ -46,10 +46,12 @@ SETTLE_CYCLES = 10
 OPERATING_CYCLES = 7
 BASELINE_EVERY = 6
 STAGE = 4
+# entry stage 2, stage 0 and stages 1 to 8 all switch on a stage's edge, so the kicked stage stands for each
+LINE_STAGES = 10
 KICKS = {"stage": 6, "input": 3, "buffer": 6}
 LINEARITY = ((2.0, "stage", "outn"), (2.0, "buffer", "tap"))
 # Kick windows, in 10-90 times before and after each node's edge. A line node's sensitivity
-# starts well ahead of its own edge; stage 0's edges are long and start with the input's, so
+# starts well ahead of its own edge; entry stage 1's edges are long and start with the input's, so
 # its window opens later, and never before the input's 15 ps ramp has ended: a kick on the
 # ramp's breakpoints read 0.2 ps where the kicks around it read nothing.
 EDGE_BEFORE = {"stage": 1.0, "input": 0.5, "buffer": 1.0}
@@ -254,10 +256,11 @@ def node_names(block, stage=STAGE):
     if block == "buffer":
         names = {"xa": "xob8.xa", "xb": "xob8.xb", "tap": "tap8", "gb": "xob8.gb", "out": "out8",
                  "gs": "xob8.gs", "inp": "t8p", "inn": "t8n"}
+    elif block == "input":
+        names = {"mp": "xl.xe1.mp", "mn": "xl.xe1.mn", "outp": "xl.e1p", "outn": "xl.e1n", "inp": "inp", "inn": "inn"}
     else:
-        k = 0 if block == "input" else stage
-        names = {"mp": f"xl.xs{k}.mp", "mn": f"xl.xs{k}.mn", "outp": f"t{k}p", "outn": f"t{k}n",
-                 "inp": "inp" if k == 0 else f"t{k - 1}p", "inn": "inn" if k == 0 else f"t{k - 1}n"}
+        names = {"mp": f"xl.xs{stage}.mp", "mn": f"xl.xs{stage}.mn", "outp": f"t{stage}p", "outn": f"t{stage}n",
+                 "inp": f"t{stage - 1}p", "inn": f"t{stage - 1}n"}
     return names
 
 
@@ -590,7 +593,8 @@ def noise_run(setup, coarse, fine, operating, kicks):
 
 # Estimate
 
-SOURCES = (("stages", "stages 1 to 8"), ("input", "stage 0"), ("vddl", "vddl"), ("buffer", "output buffer"))
+SOURCES = (("stages", "entry stage 2 and stages 0 to 8"), ("input", "entry stage 1"), ("vddl", "vddl"),
+           ("buffer", "output buffer"))
 
 
 def lock_codes(setup):
@@ -606,7 +610,7 @@ def combine(curves, densities, vddl_noise, vddl_gain, ref_hz=1e12 / PERIOD_PS):
     and the white variance of each block a reference edge.
 
     curves maps (block, node) to (tau, h); densities holds the (frequency, density) of each
-    nominal kick in the order of curves. Stages 1 to 8 are eight copies of the kicked stage
+    nominal kick in the order of curves. The line holds LINE_STAGES copies of the kicked stage
     with their own devices, so their variances add. The DLL passes each edge through the line
     once, so nothing accumulates from one period to the next."""
     freq = densities[0][0]
@@ -628,7 +632,7 @@ def combine(curves, densities, vddl_noise, vddl_gain, ref_hz=1e12 / PERIOD_PS):
         raise MeasureError("the noise runs do not match the kicks")
     v_freq, v_density = vddl_noise
     spectra = {
-        "stages": 8 * (white_spectrum(white["stage"], freq, ref_hz) + flicker["stage"]),
+        "stages": LINE_STAGES * (white_spectrum(white["stage"], freq, ref_hz) + flicker["stage"]),
         "input": white_spectrum(white["input"], freq, ref_hz) + flicker["input"],
         "buffer": white_spectrum(white["buffer"], freq, ref_hz) + flicker["buffer"],
         "vddl": vddl_gain ** 2 * np.exp(np.interp(np.log(freq), np.log(v_freq), np.log(v_density))),
@@ -743,7 +747,7 @@ def main():
 
     # Sign-off judges the row at the slow corner only, so its other corners stay short and print
     # the lock point alone. At ff_0v735_m40c the line's kicks read shifts of the wrong sign on
-    # stage 0's mid node, so the estimate is not made there.
+    # the mid node of the stage behind the input, so the estimate is not made there.
     short = bool(os.environ.get("SIGNOFF_HEADER")) and setup.corner != SLOW_CORNER
     try:
         result = lock_point(setup, args.codes) if short else bench(setup, args.codes, args.plot)

@@ -136,7 +136,7 @@ if kick_sources > 0
   wrdata jitter_kicks.txt v(t0p) v(t0n) v(t8p) v(t8n) v(out8) v(xl.vddl) $kicks i(vline)
 else
   wrdata jitter_op.txt v(t0p) v(t0n) v(t8p) v(t8n) v(out8) v(xl.vddl) v(xl.xs4.mp) v(xl.xs4.mn) v(t4p) v(t4n)
-  + v(t3p) v(t3n) v(xl.xs0.mp) v(xl.xs0.mn) v(inp) v(inn) v(xob8.xa) v(xob8.xb) v(tap8) v(xob8.gb) v(xob8.gs) i(vline)
+  + v(t3p) v(t3n) v(xl.xe1.mp) v(xl.xe1.mn) v(xl.e1p) v(xl.e1n) v(inp) v(inn) v(xob8.xa) v(xob8.xb) v(tap8) v(xob8.gb) v(xob8.gs) i(vline)
 end
 rusage time
 echo cacsam_run_complete
