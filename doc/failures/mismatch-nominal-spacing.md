@@ -1,0 +1,45 @@
+# Nominal tap spacing set by vddl ripple
+
+With no offsets at all, the mismatch bench's nominal run gave a worst spacing error of 1.057 ps at tt in the clean-clone CI run at 5dbd2d2, against the 0.3 ps that the architecture budgets for the IP's own spacing error. The stage delays alternated in pairs, so the error rode on every seed of the spacing row.
+
+## Cause
+
+Ten stages shared vddl: stage 0, the eight counted stages and the dummy stage 9. Every stage draws a mid node's bank and an output from vddl on each edge, rising or falling, and the falling edge of the input reaches stage k + 4 when the rising edge reaches stage k. With eight stages on vddl, every eighth of the period would carry exactly two edges. Stages 0 and 9 add a third edge in the eighths that end at taps 0, 1, 4 and 5, so vddl sags there and recovers in the other four. The ripple has the period T/2 and slows stages 1, 2, 5 and 6 against stages 3, 4, 7 and 8.
+
+A second, smaller term sits at the start of the line. Stage 1 came out 0.44 ps slower than stage 5, which sees the same vddl, and the difference between stage k and stage k + 4 fell from there (0.44, 0.23, 0.11 and 0.07 ps). The input drivers' edge is not a stage's edge, and one stage was not enough to settle it before tap 0.
+
+The tap nets, their dummies, the restorers and the detector, sampler and divider inputs were compared as well. They are alike on every tap (tap 8's lighter dummies make up for the detector's fb input), and they sit on vdd behind the restorers, so none of them moves the stage delays.
+
+## Runs
+
+Every run is the mismatch bench's nominal run alone at tt_0v70_25c (schematic): the lock point from its band characterisation (`lock_point`), the IP with zero offsets (`simulate` with no seed) at the lock codes and 8 codes above for the fine step, and `seed_figures`, as the bench's main does before its seeds. Runs 2 to 5 are at run 1's lock codes (coarse 27, fine 90) and take run 1's fine step (0.537 ps), so they compare the stage delays but their spacing figures are not at a lock. The ripple is the amplitude of vddl's component at twice the input frequency over the last four periods.
+
+| # | Line | Stage delays, stages 1 to 8 (ps) | Ripple at 2/T | nominal_spacing_error_ps |
+|---|---|---|---|---|
+| 1 | ten stages, as built | 63.370, 62.808, 62.001, 62.206, 62.926, 62.575, 61.889, 62.138 | 2.878 mV | 1.057 (codes 90 and 91) |
+| 2 | stages 0 and 9 on an ideal 0.6308 V source | 62.730, 61.314, 61.263, 61.242, 61.210, 61.218, 61.228, 61.212 | 0.048 mV | |
+| 3 | twelve stages, two dummies after stage 9 | 64.264, 64.023, 63.842, 63.602, 63.633, 63.669, 63.655, 63.375 | 0.536 mV | |
+| 4 | twelve stages, two entry stages ahead of stage 0 | 63.763, 63.560, 63.636, 63.675, 63.650, 63.374, 63.534, 63.639 | 0.554 mV | |
+| 5 | run 4 with the missing loads on the untapped rails | 63.824, 63.756, 63.702, 63.664, 63.645, 63.529, 63.588, 63.625 | 0.144 mV | |
+| 6 | run 5, at its own lock point (coarse 27, fine 70) | 62.570, 62.444, 62.430, 62.428, 62.421, 62.392, 62.405, 62.411 | 0.113 mV | 0.2457 (codes 71 and 72) |
+
+Run 1 reproduces the clean-clone figure. Run 2 confirms the cause: with stages 0 and 9 off vddl, stages 2 to 8 fall within 0.11 ps of each other. Stage 1 stays long there, because the ideal source sits 12.5 mV below the lighter vddl and stage 0's rails swing less. Runs 3 and 4 take the count to twelve, a multiple of four, which spreads the edges evenly over the period (three in each eighth). Run 4 puts the two stages at the entry and also settles the input edge, so it beats run 3. What is left in run 4 comes from the rails that have no restorer behind them (the entry stages' outputs) or no next stage either (the dummy's outputs), which draw a smaller charge. Gate-only copies of those loads take the ripple down by another factor of four in run 5.
+
+## Fix
+
+The line now has twelve stages on vddl: two entry stages, stage 0, the eight counted stages and the dummy. The entry stages' rails carry a restorer input's gate each, and the dummy's rails carry a restorer input's and the next stage's first inverters' gates, all as gate-only devices. The header and its decoupling are unchanged, so vddl at lock stays where it was (0.6307 V in run 6 against 0.6298 V in run 1) and the fine code moves down from 90 to 70.
+
+In run 6 the inner spacings are within 0.072 ps of T/8. The figure then comes from the wrap spacing (ph8 to the next ph1), which takes up the line's shortfall from T at the code below lock and its excess at the code above. That share is 7/8 of the distance to T, so with the fine step of 0.431 ps it came to +0.246 ps at code 71 and −0.131 ps at code 72. It is the code step, not the IP, and with a perfectly even line the figure still lies anywhere from 0.19 to 0.38 ps at tt, depending on where T falls between two codes. The project's row nominal_spacing_error (0.3 ps at tt) holds the figure as the bench gives it.
+
+The two stages add a fifth to the line's switched capacitance, and so about a fifth to the line's power. The jitter bench now counts entry stage 1 as the input stage and ten stage copies behind it.
+
+## Duty cycle
+
+Twelve stages balance the edges only when the input's duty cycle is 50%. Four eighths of the period carry two rising edges and one falling edge and the other four the reverse, which evens out only while every falling edge lies exactly half a period behind a rising one. A run of the bench's servo with a 45% high time (the datasheet's lower limit) shows it:
+
+| # | Line | Input high time | Stage delays, stages 1 to 8 (ps) | Ripple at 1/T and 2/T | nominal_spacing_error_ps |
+|---|---|---|---|---|---|
+| 7 | ten stages, coarse 27, fine 90 | 45% | 63.474, 62.910, 62.174, 62.722, 63.040, 62.325, 61.873, 62.230 | 1.470 and 2.722 mV | 1.265 (codes 88 and 89) |
+| 8 | twelve stages, coarse 27, fine 70 | 45% | 62.735, 62.910, 62.668, 62.577, 62.419, 62.088, 62.392, 62.510 | 2.015 and 0.180 mV | 0.4559 (codes 69 and 70) |
+
+Both runs take the fine step of their own line at 50% (runs 1 and 6). Runs 3 to 5 had a 250 ps high time in a 509 ps period and show the same term on a smaller scale (0.35 mV at 1/T against 0.038 mV in run 6). The twelve-stage line still cuts the figure from 1.265 to 0.456 ps at 45%, but misses 0.3 ps there. Only a multiple of eight stages on one supply is free of this, so the next step is to move the entry stages, stage 0 and the dummy onto a supply of their own, fed by a header of half the main one's fins on the same code lines, so that its level follows vddl.
