@@ -31,7 +31,7 @@ The line now has twelve stages on vddl: two entry stages, stage 0, the eight cou
 
 In run 6 the inner spacings are within 0.072 ps of T/8. The figure then comes from the wrap spacing (ph8 to the next ph1), which takes up the line's shortfall from T at the code below lock and its excess at the code above. That share is 7/8 of the distance to T, so with the fine step of 0.431 ps it came to +0.246 ps at code 71 and −0.131 ps at code 72. It is the code step, not the IP, and with a perfectly even line the figure still lies anywhere from 0.19 to 0.38 ps at tt, depending on where T falls between two codes. The project's row nominal_spacing_error (0.3 ps at tt) holds the figure as the bench gives it.
 
-The two stages add a fifth to the line's switched capacitance, and so about a fifth to the line's power. The jitter bench now counts entry stage 1 as the input stage and ten stage copies behind it.
+The line bench at ss (`python3 benches/line.py --corner ss_0v665_105c`, schematic) gives 195 ps at the minimum code, 1587 ps at the top code (0.5 GHz input) and a largest coarse step of 21.87 ps, against 194.3 ps, 1535 ps and 21.47 ps in the clean-clone CI run, so line_delay_min, line_delay_max and coarse_step stay met there. The fine range is 3.93 coarse steps, and the line and header draw 0.8596 mW at the 2 GHz lock codes. The two stages add a fifth to the line's switched capacitance, and so about a fifth to the line's power. The jitter bench now counts entry stage 1 as the input stage and ten stage copies behind it.
 
 ## Duty cycle
 
@@ -41,5 +41,7 @@ Twelve stages balance the edges only when the input's duty cycle is 50%. Four ei
 |---|---|---|---|---|---|
 | 7 | ten stages, coarse 27, fine 90 | 45% | 63.474, 62.910, 62.174, 62.722, 63.040, 62.325, 61.873, 62.230 | 1.470 and 2.722 mV | 1.265 (codes 88 and 89) |
 | 8 | twelve stages, coarse 27, fine 70 | 45% | 62.735, 62.910, 62.668, 62.577, 62.419, 62.088, 62.392, 62.510 | 2.015 and 0.180 mV | 0.4559 (codes 69 and 70) |
+| 9 | twelve stages, stages 1 to 8 alone on vddl and the other four on an ideal 0.6433 V source, coarse 27, fine 90 | 50% | 61.302, 61.259, 61.243, 61.235, 61.215, 61.217, 61.218, 61.219 | 0.044 and 0.011 mV | 0.4886 (codes 108 and 109) |
+| 10 | as run 9 | 45% | 61.465, 61.408, 61.392, 61.348, 61.327, 61.352, 61.366, 61.365 | 0.085 and 0.054 mV | 0.4982 (codes 106 and 107) |
 
-Both runs take the fine step of their own line at 50% (runs 1 and 6). Runs 3 to 5 had a 250 ps high time in a 509 ps period and show the same term on a smaller scale (0.35 mV at 1/T against 0.038 mV in run 6). The twelve-stage line still cuts the figure from 1.265 to 0.456 ps at 45%, but misses 0.3 ps there. Only a multiple of eight stages on one supply is free of this, so the next step is to move the entry stages, stage 0 and the dummy onto a supply of their own, fed by a header of half the main one's fins on the same code lines, so that its level follows vddl.
+Runs 7, 9 and 10 take run 1's fine step and run 8 takes run 6's. Runs 3 to 5 had a 250 ps high time in a 509 ps period and show the same term on a smaller scale (0.35 mV at 1/T against 0.038 mV in run 6). The twelve-stage line still cuts the figure from 1.265 to 0.456 ps at 45%, but misses 0.3 ps there. Only a multiple of eight stages on one supply is free of this. Runs 9 and 10 put the four stages outside the taps on a supply of their own, set to the level that vddl takes with eight stages, and the stage delays stay within 0.14 ps of each other at either duty cycle. Their inner spacings are within 0.114 ps of T/8, and their figures are the code step's share at the wrap spacing (+0.489 and +0.498 ps at the code below), because the codes are not their own lock point. A second header on the same code lines, with half the main one's fins, would feed that supply. It was not built here, because its level must follow vddl to about 1 mV at every corner and code: in run 2 stage 1 came out 1.5 ps longer than the rest with 12.5 mV between the two supplies, of which about 0.4 ps is the unsettled entry edge. The main header would also carry eight stages instead of twelve, which raises vddl and shortens the longest delay at ff (643.1 ps against 610 ps in the clean-clone CI run). Keeping today's level needs two thirds of today's fins in the main header and one third in the new one, which the 4-fin units do not divide into.
