@@ -33,6 +33,10 @@ In run 6 the inner spacings are within 0.072 ps of T/8. The figure then comes fr
 
 The line bench at ss (`python3 benches/line.py --corner ss_0v665_105c`, schematic) gives 195 ps at the minimum code, 1587 ps at the top code (0.5 GHz input) and a largest coarse step of 21.87 ps, against 194.3 ps, 1535 ps and 21.47 ps in the clean-clone CI run, so line_delay_min, line_delay_max and coarse_step stay met there. The fine range is 3.93 coarse steps, and the line and header draw 0.8596 mW at the 2 GHz lock codes. The two stages add a fifth to the line's switched capacitance, and so about a fifth to the line's power. The jitter bench now counts entry stage 1 as the input stage and ten stage copies behind it.
 
+## Band characterisation at ss
+
+The first jitter bench run at ss on the twelve-stage line (`python3 benches/jitter.py --corner ss_0v665_105c`) failed in its band characterisation with "the first code past [500.0] ps moved on every attempt". Coarse 15 read 510.5 ps when it was the first code of a run and 498.4 ps when it followed code 14, so the search swung between codes 15 and 16. The run's first code is held for two periods before its window, and the first edges after the start run slow through the last stages. With the entry stages ahead of tap 0, the third edge's stage 8 (74.1 ps against 62.4 ps later on) fell into that window, and the window takes each stage from the first edge that enters it. The ten-stage line read 491.9 ps in the first window and 491.7 ps later on the same schedule. The band runs now hold their first code for three periods, and the characterisation at ss then reads coarse 15 at 498.4 ps (and coarse 0 at 195.7 ps against 210.6 ps) and finds band 14 in one attempt. Run 6 made again with this change gives the same lock point and the same figures to the last digit.
+
 ## Duty cycle
 
 Twelve stages balance the edges only when the input's duty cycle is 50%. Four eighths of the period carry two rising edges and one falling edge and the other four the reverse, which evens out only while every falling edge lies exactly half a period behind a rising one. A run of the bench's servo with a 45% high time (the datasheet's lower limit) shows it:
