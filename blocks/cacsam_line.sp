@@ -3,10 +3,10 @@
 .subckt cacsam_line inp inn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n c0 c1 c2 c3 c4 c5 m1 m2 m3 m4 m5 m6 m7 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 vdd vss
 
 * Entry stages and stage 0 shape the input edge, stage 9 loads stage 8 like any other stage
-* Twelve stages share vddl, so every eighth of the period carries the edges of exactly three
-* stages, one of them falling. With ten, stages 0 and 9 doubled the draw in two eighths of each
-* half period and rippled vddl at twice the input frequency, which set the nominal stage delays
-* 0.6 ps apart in pairs. The two entry stages also let the input edge settle before tap 0.
+* Twelve stages share vddl, so at a 50% input duty cycle every eighth of the period carries the
+* edges of exactly three stages. With ten, stages 0 and 9 added a third edge in two eighths of
+* each half period and rippled vddl at twice the input frequency, which spread the nominal stage
+* delays over 1.5 ps in pairs. The two entry stages also let the input edge settle before tap 0.
 Xe1 inp inn e1p e1n c0 c1 c2 c3 c4 c5 vddl vss cacsam_stage
 Xe2 e1p e1n e2p e2n c0 c1 c2 c3 c4 c5 vddl vss cacsam_stage
 Xs0 e2p e2n t0p t0n c0 c1 c2 c3 c4 c5 vddl vss cacsam_stage
