@@ -4,7 +4,7 @@ With no offsets at all, the mismatch bench's nominal run gave a worst spacing er
 
 ## Cause
 
-Ten stages shared vddl: stage 0, the eight counted stages and the dummy stage 9. Every stage draws a mid node's bank and an output from vddl on each edge, rising or falling, and the falling edge of the input reaches stage k + 4 when the rising edge reaches stage k. With eight stages on vddl, every eighth of the period would carry exactly two edges. Stages 0 and 9 add a third edge in the eighths that end at taps 0, 1, 4 and 5, so vddl sags there and recovers in the other four. The ripple has the period T/2 and slows stages 1, 2, 5 and 6 against stages 3, 4, 7 and 8.
+Ten stages shared vddl: stage 0, the eight counted stages and the dummy stage 9. Every stage draws a mid node's bank and an output from vddl on each edge, rising or falling, and the falling edge of the input reaches stage k + 4 when the rising edge reaches stage k. With eight stages on vddl, every eighth of the period would carry exactly two edges. Stages 0 and 9 add a third edge in the eighths where taps 0, 1, 4 and 5 switch, so vddl sags there (to its lowest at taps 1 and 5) and recovers in the other four. The ripple has the period T/2 and slows stages 1, 2, 5 and 6 against stages 3, 4, 7 and 8.
 
 A second, smaller term sits at the start of the line. Stage 1 came out 0.44 ps slower than stage 5, which sees the same vddl, and the difference between stage k and stage k + 4 fell from there (0.44, 0.23, 0.11 and 0.07 ps). The input drivers' edge is not a stage's edge, and one stage was not enough to settle it before tap 0.
 
