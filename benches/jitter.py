@@ -46,8 +46,13 @@ SETTLE_CYCLES = 10
 OPERATING_CYCLES = 7
 BASELINE_EVERY = 6
 STAGE = 4
-# entry stage 2, stage 0 and stages 1 to 8 all switch on a stage's edge, so the kicked stage stands for each
+# Entry stage 2, stage 0 and stages 1 to 8 all switch on a stage's edge, and the kicked stage
+# stands for each of them
 LINE_STAGES = 10
+# The entry stages put tap 0 about 210 ps behind its source edge at ss, so the settled edge
+# reached tap 8 only after the end of an operating run that stopped 1.6 periods past its
+# source. Every run now goes on 0.4 periods longer.
+LATE_EDGE = 0.4 * PERIOD_PS * 1e-12
 KICKS = {"stage": 6, "input": 3, "buffer": 6}
 LINEARITY = ((2.0, "stage", "outn"), (2.0, "buffer", "tap"))
 # Kick windows, in 10-90 times before and after each node's edge. A line node's sensitivity
@@ -337,7 +342,7 @@ def operating_run(setup, coarse, fine, vdd):
     edge, the line's mean current and its delay."""
     columns = all_columns()
     n = OPERATING_CYCLES - 1
-    stop = (n + 1.6) * PERIOD_PS * 1e-12
+    stop = (n + 1.6) * PERIOD_PS * 1e-12 + LATE_EDGE
     sim.run_plain(setup, "jitter_line", line_stimuli(coarse, fine, stop), "jitter_op")
     t, waves, current = read_run(setup.folder / "jitter_op.txt", columns)
     sources, fb, outs = tap_edges(t, waves, stop, vdd)
@@ -414,7 +419,7 @@ def kick_run(setup, coarse, fine, edges, vdd, vddl):
     period = PERIOD_PS * 1e-12
     lattice = MAX_STEP_PS * 1e-12
     sources = PERIOD_PS * 1e-12 / 5 + period * np.arange(len(plan) + 2 * VDDL_CYCLES)
-    stop = sources[-1] + 1.5 * period
+    stop = sources[-1] + 1.5 * period + LATE_EDGE
 
     by_node = {}
     for cycle, kick in enumerate(plan):
@@ -422,7 +427,9 @@ def kick_run(setup, coarse, fine, edges, vdd, vddl):
             block, node, time, charge = kick
             by_node.setdefault(node_names(block)[node], []).append((sources[cycle] + time, charge))
     low, high = len(plan), len(plan) + VDDL_CYCLES
-    steps = [(sources[low] + 0.3 * period, -VDDL_STEP_V), (sources[high] + 0.3 * period, VDDL_STEP_V)]
+    # The steps wait until the edge before them has left tap 8, which the entry stages delay to
+    # about 210 ps after the next source edge at ss.
+    steps = [(sources[low] + 0.6 * period, -VDDL_STEP_V), (sources[high] + 0.6 * period, VDDL_STEP_V)]
     columns = ["t0p", "t0n", "t8p", "t8n", "out8", "xl.vddl"]
     stimuli = line_stimuli(coarse, fine, stop, list(by_node.items()), (vddl, steps))
     text = sim.run_plain(setup, "jitter_line", stimuli, "jitter_kicks")
@@ -724,11 +731,11 @@ NOTES = """\
 * random jitter is an estimate: ngspice devices are silent in transient, so the timing
 * sensitivity of each switching node comes from charge kicks on transistors, and the device
 * densities from .noise at the bias points along each edge (one-sided densities, white part
-* taken at 1 GHz). Stages 1 to 8 are eight copies of stage 4. The kick run holds vddl with an
-* ideal source at the level that the header settles to, and the header's own noise enters
-* through .noise of the header at the line's mean current. The band is 10 kHz to 1 GHz at
-* 2.0 GHz, and the bang-bang loop is taken to remove none of it: in lock it dithers by a
-* fine code of about 0.5 ps, larger than the slow wander it would have to follow."""
+* taken at 1 GHz). Entry stage 2, stage 0 and stages 1 to 8 are ten copies of stage 4. The
+* kick run holds vddl with an ideal source at the level that the header settles to, and the
+* header's own noise enters through .noise of the header at the line's mean current. The band
+* is 10 kHz to 1 GHz at 2.0 GHz, and the bang-bang loop is taken to remove none of it: in lock
+* it dithers by a fine code of about 0.5 ps, larger than the slow wander it would have to follow."""
 
 
 def main():
