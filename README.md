@@ -57,7 +57,7 @@ The project holds its blocks to rows of its own as well.
 | stage_delay_sigma (tt) | ≤ 0.7 ps | 1.451 ps over 30 seeds (missed) | 2.77 ps (missed) | schematic | mismatch bench |
 | detector_offset_sigma (tt) | ≤ 0.35 ps | 1.144 ps over 30 seeds (missed) | 1.02 ps (missed) | schematic | mismatch bench |
 | static_phase_error_mismatch (tt) | ≤ 3 ps | 4.407 ps, worst of 30 seeds (missed, was 2.59 ps at c676ab9) | 3.10 ps (missed) | schematic | mismatch bench |
-| nominal_spacing_error (tt) | ≤ 0.3 ps | 0.246 ps with the twelve-stage line, from the bench's nominal run alone (1.057 ps with ten stages in the clean-clone CI run) | not run | schematic | mismatch bench, nominal run |
+| nominal_spacing_error (tt) | ≤ 0.3 ps | 0.2457 ps with the twelve-stage line, from a run on two seeds, whose nominal run is that of the 30-seed run (1.057 ps with ten stages in the clean-clone CI run) | not run | schematic | mismatch bench |
 | drift_gated_cycles | 0 | 0, 0, 0 | 0, 0, 0 | model around the RTL | model bench |
 | carry_excursion | ≤ 3 ps | 15.4, 26.63, 9.33 ps (missed) | 25.2, 26.92, 8.42 ps (missed) | model | model bench |
 | model_lock_1g8, model_lock_2g2 | 1, 1 | 1 at every corner | 1 at every corner | model around the RTL | model bench |

@@ -33,6 +33,8 @@ In run 6 the inner spacings are within 0.072 ps of T/8. The figure then comes fr
 
 The line bench at ss (`python3 benches/line.py --corner ss_0v665_105c`, schematic) gives 195 ps at the minimum code, 1587 ps at the top code (0.5 GHz input) and a largest coarse step of 21.87 ps, against 194.3 ps, 1535 ps and 21.47 ps in the clean-clone CI run, so line_delay_min, line_delay_max and coarse_step stay met there. The fine range is 3.93 coarse steps, and the line and header draw 0.8596 mW at the 2 GHz lock codes. The two stages add a fifth to the line's switched capacitance, and so about a fifth to the line's power. The jitter bench now counts entry stage 1 as the input stage and ten stage copies behind it. Tap 0 follows its source edge by about 210 ps at ss instead of about 90 ps, which the bench's runs had no room for. Its operating run stopped before the settled edge reached tap 8, and its first vddl step came before the last plain cycle's edge had left tap 8. That edge read 0.8 ps long and set a baseline scatter of 217 fs, under which every line kick counted as quiet and the linearity check read 47%. With the runs 0.4 periods longer and the steps at 0.6 periods after their source edge, the bench at ss (`python3 benches/jitter.py --corner ss_0v665_105c --codes 14 69`, the codes of the failed run's band characterisation) gives rj_ps = 0.3832 ps (0.392 ps in the clean-clone CI run), with 0.3548 ps from the ten stage copies, 0.1106 ps from entry stage 1, a baseline scatter of 42 fs and 15.7% off linear.
 
+A mismatch run on two seeds (`python3 benches/mismatch.py --corner tt_0v70_25c --seeds 2 --workers 1`, schematic, 8.9 CPU minutes) gives a worst spacing of 2.946 ps over its 16 spacings (2.666 ps on seed 7001), a stage sigma of 1.664 ps and nominal_spacing_error_ps = 0.2457. The new devices in the line shift every later device's draw, so these seeds are not the draws of the two-seed run in the failure note Tap spacing over mismatch (5.142 ps).
+
 ## Band characterisation at ss
 
 The first jitter bench run at ss on the twelve-stage line (`python3 benches/jitter.py --corner ss_0v665_105c`) failed in its band characterisation with "the first code past [500.0] ps moved on every attempt". Coarse 15 read 510.5 ps when it was the first code of a run and 498.4 ps when it followed code 14, so the search swung between codes 15 and 16. The run's first code is held for two periods before its window, and the first edges after the start run slow through the last stages. With the entry stages ahead of tap 0, the third edge's stage 8 (74.1 ps against 62.4 ps later on) fell into that window, and the window takes each stage from the first edge that enters it. The ten-stage line read 491.9 ps in the first window and 491.7 ps later on the same schedule. The band runs now hold their first code for three periods, and the characterisation at ss then reads coarse 15 at 498.4 ps (and coarse 0 at 195.7 ps against 210.6 ps) and finds band 14 in one attempt. Run 6 made again with this change gives the same lock point and the same figures to the last digit.
