@@ -31,7 +31,9 @@ The line now has twelve stages on vddl: two entry stages, stage 0, the eight cou
 
 In run 6 the inner spacings are within 0.072 ps of T/8. The figure then comes from the wrap spacing (ph8 to the next ph1), which takes up the line's shortfall from T at the code below lock and its excess at the code above. That share is 7/8 of the distance to T, so with the fine step of 0.431 ps it came to +0.246 ps at code 71 and −0.131 ps at code 72. It is the code step, not the IP, and with a perfectly even line the figure still lies anywhere from 0.19 to 0.38 ps at tt, depending on where T falls between two codes. The project's row nominal_spacing_error (0.3 ps at tt) holds the figure as the bench gives it.
 
-The line bench at ss (`python3 benches/line.py --corner ss_0v665_105c`, schematic) gives 195 ps at the minimum code, 1587 ps at the top code (0.5 GHz input) and a largest coarse step of 21.87 ps, against 194.3 ps, 1535 ps and 21.47 ps in the clean-clone CI run, so line_delay_min, line_delay_max and coarse_step stay met there. The fine range is 3.93 coarse steps, and the line and header draw 0.8596 mW at the 2 GHz lock codes. The two stages add a fifth to the line's switched capacitance. The line bench at tt (`python3 benches/line.py --corner tt_0v70_25c`) gives 143.7 to 1033 ps (1 GHz input at the top code), and at ff_0v735_m40c 109.9 to 665.8 ps (643.1 ps at the top code with ten stages), and 1.534 mW for the line and header at the lock codes, against 1.271 mW with ten stages, so the IP should come to about 1.9 mW at tt. The loop and power benches, which hold the power row, were not run. The jitter bench now counts entry stage 1 as the input stage and ten stage copies behind it. Tap 0 follows its source edge by about 210 ps at ss instead of about 90 ps, which the bench's runs had no room for. Its operating run stopped before the settled edge reached tap 8, and its first vddl step came before the last plain cycle's edge had left tap 8. That edge read 0.8 ps long and set a baseline scatter of 217 fs, under which every line kick counted as quiet and the linearity check read 47%. With the runs 0.4 periods longer and the steps at 0.6 periods after their source edge, the bench at ss (`python3 benches/jitter.py --corner ss_0v665_105c --codes 14 69`, the codes of the failed run's band characterisation) gives rj_ps = 0.3832 ps (0.392 ps in the clean-clone CI run), with 0.3548 ps from the ten stage copies, 0.1106 ps from entry stage 1, a baseline scatter of 42 fs and 15.7% off linear.
+The line bench at ss (`python3 benches/line.py --corner ss_0v665_105c`, schematic) gives 195 ps at the minimum code, 1587 ps at the top code (0.5 GHz input) and a largest coarse step of 21.87 ps, against 194.3 ps, 1535 ps and 21.47 ps in the clean-clone CI run, so line_delay_min, line_delay_max and coarse_step stay met there. The fine range is 3.93 coarse steps, and the line and header draw 0.8596 mW at the 2 GHz lock codes. The line bench at ff_0v735_m40c gives 109.9 to 665.8 ps (643.1 ps at the top code with ten stages). At tt (`python3 benches/line.py --corner tt_0v70_25c`) it gives 143.7 to 1033 ps (1 GHz input at the top code) and 1.534 mW for the line and header at the lock codes, against 1.271 mW with ten stages, because the two stages add a fifth to the line's switched capacitance. The IP should therefore come to about 1.9 mW at tt, but the loop and power benches, which hold the power row, were not run.
+
+The jitter bench now counts entry stage 1 as the input stage and ten stage copies behind it. Tap 0 follows its source edge by about 210 ps at ss instead of about 90 ps, which the bench's runs had no room for. Its operating run stopped before the settled edge reached tap 8, and its first vddl step came before the last plain cycle's edge had left tap 8. That edge read 0.8 ps long and set a baseline scatter of 217 fs, under which every line kick counted as quiet and the linearity check read 47%. With the runs 0.4 periods longer and the steps at 0.6 periods after their source edge, the bench at ss (`python3 benches/jitter.py --corner ss_0v665_105c --codes 14 69`, the codes of the failed run's band characterisation) gives rj_ps = 0.3832 ps (0.392 ps in the clean-clone CI run), with 0.3548 ps from the ten stage copies, 0.1106 ps from entry stage 1, a baseline scatter of 42 fs and 15.7% off linear.
 
 A mismatch run on two seeds (`python3 benches/mismatch.py --corner tt_0v70_25c --seeds 2 --workers 1`, schematic, 8.9 CPU minutes) gives a worst spacing of 2.946 ps over its 16 spacings (2.666 ps on seed 7001), a stage sigma of 1.664 ps and nominal_spacing_error_ps = 0.2457. The new devices in the line shift every later device's draw, so these seeds are not the draws of the two-seed run in the failure note Tap spacing over mismatch (5.142 ps).
 
