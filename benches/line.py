@@ -43,6 +43,9 @@ BAND_START_CYCLES = 3
 BAND_RETRIES = 2
 FIRST_PAST_TOLERANCE_PS = 1.5
 
+# The loop tracks up to two coarse steps of fine delay above fine 0 at the band.
+TRACKED_COARSE_STEPS = 2
+
 # Drift sensitivity at the lock codes
 DRIFT_VDD_MV = 20.0
 DRIFT_TEMP_C = 20.0
@@ -601,8 +604,7 @@ def figures(rows, band, sweeps):
     # a code entered by a jump only settles the pair above it, so it starts no step of its own
     fine = [(f, table[(band, f)]) for f in FINE_CODES if f == 0 or f - 1 in FINE_CODES]
     fine_range = table[(band, 127)] - table[(band, 0)]
-    # the loop tracks up to two coarse steps of fine delay above fine 0 at the band
-    used = [(f, d) for f, d in fine if d <= table[(band, 0)] + 2 * local_step]
+    used = [(f, d) for f, d in fine if d <= table[(band, 0)] + TRACKED_COARSE_STEPS * local_step]
     return {
         "delay_min_ps": table[(0, 0)],
         "delay_max_ps": table[(63, 127)],
@@ -628,6 +630,45 @@ def band_step(coarse_delays, band):
     if not steps:
         raise MeasureError(f"no neighbour of coarse {band} was measured")
     return max(steps)
+
+
+def tracked_top(curve, local_step, steps=TRACKED_COARSE_STEPS):
+    """Highest fine code whose delay stays within steps coarse steps of fine 0, from the band's curve."""
+    fines, delays = np.array(sorted(curve), dtype=float).T
+    if fines[0] != 0 or local_step <= 0 or np.any(np.diff(delays) <= 0):
+        raise MeasureError("the tracked range needs a rising fine curve from fine 0 and a positive step")
+    reach = delays[0] + steps * local_step
+    if reach >= delays[-1]:
+        return int(fines[-1])
+    return int(np.floor(np.interp(reach, delays, fines)))
+
+
+def tracked_step_codes(top):
+    """Fine codes that hold every segment boundary up to top and the last unit step below it.
+
+    Each boundary 16j is measured with the two codes below it, so the first one absorbs the
+    jump from the code before and the other two give the unit step at the top of the segment
+    and the step across the boundary.
+    """
+    if not 2 <= top <= 127:
+        raise MeasureError(f"a tracked range up to fine {top} holds no unit step")
+    ends = [16 * j for j in range(1, 8) if 16 * j <= top] + [top]
+    return sorted({code for end in ends for code in (end - 2, end - 1, end)})
+
+
+def tracked_fine_step(rows, reach):
+    """Largest unit step of fine delay whose upper code lies within reach, from rows in measured order.
+
+    rows holds (fine, delay_ps) in the order of the sweep. A step counts only between a code and
+    the one just before it in the sweep, one code lower, so a code entered by a jump starts no step.
+    """
+    if any(delay is None or not np.isfinite(delay) for _, delay in rows):
+        raise MeasureError("a fine code of the tracked range lost its edge")
+    steps = [after - before for (low, before), (high, after) in zip(rows, rows[1:])
+             if high == low + 1 and after <= reach]
+    if not steps:
+        raise MeasureError("the tracked range holds no pair of neighbouring fine codes")
+    return float(np.max(np.abs(steps)))
 
 
 def bench_figures(sweeps, band, curve, delay_max):
@@ -676,6 +717,14 @@ def bench(setup):
         delay_max, max_period = top_code(setup)
 
     result = bench_figures(sweeps, band, curve, delay_max)
+
+    # unit steps at the boundaries of the tracked range, each triple entered from a lower code
+    reach = dict(curve)[0] + TRACKED_COARSE_STEPS * result["band_coarse_step_ps"]
+    codes = tracked_step_codes(tracked_top(curve, result["band_coarse_step_ps"]))
+    rows, _ = sweep_steps(setup, "line_fine_steps", [(band, fine, PERIOD_PS, BAND_CYCLES) for fine in codes],
+                          start_cycles=BAND_START_CYCLES)
+    result["fine_step_tracked_max_ps"] = tracked_fine_step([(fine, delay) for _, fine, _, delay in rows], reach)
+
     fine = lock_fine(curve, PERIOD_PS)
     drift = delay_sensitivity(setup, band, fine)
     result.update({

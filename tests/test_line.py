@@ -356,3 +356,60 @@ def test_coarse_curve_takes_each_code_from_the_first_sweep_that_passes_it():
     assert line.coarse_curve([slow, fast])[1] == (1, 315.0)
     assert line.first_lost(fast) == 2
     assert line.first_lost(slow) is None
+
+
+# fine step over the tracked range
+
+def fine_delay(fine, boundary_steps=None):
+    """0.5 ps a code from 480 ps, with steps of their own at the segment boundaries given by code."""
+    delay = 480.0 + 0.5 * fine
+    for boundary, step in (boundary_steps or {}).items():
+        if fine >= boundary:
+            delay += step - 0.5
+    return delay
+
+
+def test_tracked_top_interpolates_two_coarse_steps():
+    curve = [(fine, fine_delay(fine)) for fine in (0, 32, 64, 96, 127)]
+    assert line.tracked_top(curve, 20.0) == 80
+    assert line.tracked_top(curve, 40.0) == 127
+    with pytest.raises(line.MeasureError):
+        line.tracked_top([(32, 490.0), (64, 500.0)], 20.0)
+    with pytest.raises(line.MeasureError):
+        line.tracked_top([(0, 500.0), (64, 490.0)], 20.0)
+
+
+def test_tracked_step_codes_hold_each_boundary_and_the_top():
+    assert line.tracked_step_codes(40) == [14, 15, 16, 30, 31, 32, 38, 39, 40]
+    assert line.tracked_step_codes(32) == [14, 15, 16, 30, 31, 32]
+    with pytest.raises(line.MeasureError):
+        line.tracked_step_codes(1)
+
+
+@pytest.mark.parametrize("boundary_steps, expected", [
+    ({16: 1.3, 32: 0.8}, 1.3),
+    ({16: 0.8, 32: 1.3}, 1.3),
+    ({16: 0.2, 32: 0.3}, 0.5),
+    ({16: -1.7, 32: 0.5}, 1.7),
+])
+def test_tracked_fine_step_finds_the_largest_step_in_either_order(boundary_steps, expected):
+    rows = [(fine, fine_delay(fine, boundary_steps)) for fine in line.tracked_step_codes(40)]
+    assert line.tracked_fine_step(rows, 600.0) == pytest.approx(expected)
+
+
+def test_tracked_fine_step_skips_jumps_and_codes_beyond_reach():
+    rows = [(14, 487.0), (15, 487.5), (16, 488.0), (30, 495.0), (31, 495.5), (32, 498.0)]
+    # 16 to 30 is a jump, and 31 to 32 ends above the reach
+    assert line.tracked_fine_step(rows, 496.0) == pytest.approx(0.5)
+    assert line.tracked_fine_step(rows, 500.0) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("rows", [
+    [(14, 487.0), (15, None), (16, 488.0)],
+    [(14, 487.0), (15, float("nan")), (16, 488.0)],
+    [(14, 487.0), (16, 488.0)],
+    [],
+])
+def test_tracked_fine_step_fails_on_a_lost_or_missing_code(rows):
+    with pytest.raises(line.MeasureError):
+        line.tracked_fine_step(rows, 600.0)
