@@ -476,6 +476,18 @@ def run_checked(setup, name, deck):
         return text
 
 
+def step_stalled(log):
+    """True when a run's log shows the time step stalling.
+
+    The error of a failed run names its first two bad lines only, and a servo's time reversals
+    can come ahead of the stall, so the log itself is read.
+    """
+    try:
+        return "Timestep too small" in Path(log).read_text(errors="replace")
+    except OSError:
+        return False
+
+
 def simulate(folder, corner, library, draws, name, coarse, fine, vddl_start, edges=EDGES):
     """One run of the whole IP, with offsets from draws (None for the nominal IP)."""
     setup = sim.setup(folder, corner)
@@ -484,10 +496,10 @@ def simulate(folder, corner, library, draws, name, coarse, fine, vddl_start, edg
     stop = FIRST_EDGE_PS + edges * PERIOD_PS + 0.4 * PERIOD_PS
     try:
         run_checked(setup, "run", sim.plain_deck("mismatch", stimuli(top, netlist, coarse, fine, vddl_start, stop)))
-    except sim.SimError as error:
+    except sim.SimError:
         # A few seeds stall the step on a code source's branch near the end of the run. The
         # same seed is run once more with half the largest step, and fails if that stalls too.
-        if "Timestep too small" not in str(error):
+        if not step_stalled(setup.folder / "run.log"):
             raise
         run_checked(setup, "run", sim.plain_deck("mismatch", stimuli(top, netlist, coarse, fine, vddl_start, stop,
                                                                      MAX_STEP_PS / 2)))

@@ -357,3 +357,14 @@ def test_band_lock_fine_fails_without_its_band():
         mismatch.band_lock_fine(rows, 21)
     with pytest.raises(mismatch.line_bench.MeasureError):
         mismatch.band_lock_fine([(22, 0, 501.0, 500.0), (22, 127, 520.0, 500.0)], 22)
+
+
+def test_step_stall_is_found_behind_servo_reversals(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Error: time reversal (6e-10->5.99e-10) in Icarus Shim VPI!\n"
+                   "Error: time reversal (1.1e-09->1.0998e-09) in Icarus Shim VPI!\n"
+                   "doAnalyses: TRAN:  Timestep too small; time = 5.8e-09\n")
+    assert mismatch.step_stalled(log)
+    log.write_text("Error: time reversal (6e-10->5.99e-10) in Icarus Shim VPI!\n")
+    assert not mismatch.step_stalled(log)
+    assert not mismatch.step_stalled(tmp_path / "missing.log")
