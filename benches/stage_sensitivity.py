@@ -18,10 +18,10 @@ ROOT = Path(__file__).resolve().parent.parent
 OFFSET_V = 0.010
 FIRST_MEASURED_EDGE = 3
 
-# Lock point of the line bench at tt (band 20, fine 79), with vddl as the line deck settles it there
+# Lock band of the line at tt (band 27), with vddl about where the line deck settles it there
 CORNER = "tt_0v70_25c"
-COARSE = 20
-VDDL = 0.647
+COARSE = 27
+VDDL = 0.63
 
 
 class MeasureError(RuntimeError):
