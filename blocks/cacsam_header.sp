@@ -9,7 +9,7 @@ Non vddl vss vdd vdd pmos_rvt l=64n nfin=256 asej={256*ajf} adej={256*ajf} psej=
 
 * Segments of sixteen units, a unit being 4 fins
 * rvt at 64 nm: 38.7 uS a fin at ss and 119 uS at ff with 50 mV across it (own DC run,
-* gmid.csv stops at 40 nm). Every fin count is four times that of the 3-fin stage's header,
+* gmid.csv has no 64 nm rows). Every fin count is four times that of the 3-fin stage's header,
 * with the stages, so vddl sits near where it did and the coarse step at ss stays near 20 ps.
 Nm1 vddl m1 vdd vdd pmos_rvt l=64n nfin=64 asej={64*ajf} adej={64*ajf} psej={64*pjf} pdej={64*pjf}
 Nm2 vddl m2 vdd vdd pmos_rvt l=64n nfin=64 asej={64*ajf} adej={64*ajf} psej={64*pjf} pdej={64*pjf}

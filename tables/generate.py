@@ -22,7 +22,7 @@ DELAY_COLUMNS = ["corner", "device_flavour", "nfin_n", "nfin_p", "l_nm", "load_f
                  "tpd_fall_ps", "tpd_ps"]
 
 FLAVOURS = ("lvt", "rvt", "slvt")
-GMID_LENGTHS_NM = (20, 40)
+GMID_LENGTHS_NM = (20, 40, 60, 80, 100)
 VGS_FIRST, VGS_STEP = 0.10, 0.05
 SWEEP_STEP = 0.002
 AC_FREQUENCY = 1e9

@@ -132,7 +132,7 @@ def synthetic_gmid_run(folder, vdd, pmos_sign=1):
 def test_gmid_rows_from_a_known_device(tmp_path):
     points, log = synthetic_gmid_run(tmp_path, 0.70)
     rows = gen.gmid_rows("tt_0v70_25c", "lvt", 0.70, points, tmp_path, log)
-    assert len(rows) == 8 * len(points)
+    assert len(rows) == 4 * len(gen.GMID_LENGTHS_NM) * len(points)
     for row in rows:
         assert float(row[7]) == pytest.approx(20.0, rel=1e-3)
         assert float(row[8]) == pytest.approx(50.0)
@@ -156,7 +156,7 @@ def test_tables_are_complete():
     assert list(delays[0]) == gen.DELAY_COLUMNS
     assert len(delays) == 3 * len(gen.FLAVOURS) * len(gen.INVERTERS) * len(gen.LOADS_FF)
     points = sum(len(gen.vgs_points(vdd)) for vdd in (0.70, 0.665, 0.735))
-    assert len(gmid) == points * len(gen.FLAVOURS) * 8
+    assert len(gmid) == points * len(gen.FLAVOURS) * 4 * len(gen.GMID_LENGTHS_NM)
     for row in delays:
         rise, fall, mean = (float(row[key]) for key in ("tpd_rise_ps", "tpd_fall_ps", "tpd_ps"))
         assert 0 < rise and 0 < fall and mean == pytest.approx((rise + fall) / 2, abs=0.01)

@@ -4,7 +4,7 @@ These tables give the ASAP7 device and inverter figures that the block netlists 
 
 ## gmid.csv
 
-One fin of every nmos and pmos flavour (lvt, rvt, slvt) at l = 20 nm and 40 nm, with |vgs| from 0.1 V to vdd in 50 mV steps (vdd itself is the last point) and |vds| at vdd/2 and vdd. PMOS rows give magnitudes, so every current, gm and voltage in the table is positive. Source and bulk are grounded, and the junction areas are those of blocks/cacsam_params.inc.
+One fin of every nmos and pmos flavour (lvt, rvt, slvt) at l = 20, 40, 60, 80 and 100 nm, with |vgs| from 0.1 V to vdd in 50 mV steps (vdd itself is the last point) and |vds| at vdd/2 and vdd. PMOS rows give magnitudes, so every current, gm and voltage in the table is positive. Source and bulk are grounded, and the junction areas are those of blocks/cacsam_params.inc.
 
 | Column | Unit | Meaning |
 |---|---|---|
