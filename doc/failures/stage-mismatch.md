@@ -21,4 +21,109 @@ Both terms scale as the inverse square root of gate area. The first inverter's s
 
 ## Analysis
 
-Getting to 0.7 ps from 2.2 ps by area alone needs ten times the gate area in the first inverters, and with it ten times the bank and the line's power. The four-fold stage already draws 1.271 mW in the line and header at tt (line bench), against 0.29 mW for the 3-fin stage. Halving the sigma once more from about 1.4 ps needs four times that area again, about 5 mW for the line alone, which is over the specification's 3 mW for the whole IP. Splitting each stage into four inverters of half the delay would save a factor of 1.4 at the same switched capacitance, which still leaves the line near 2.5 mW. The stage target is therefore out of reach inside the power specification with this topology, and the spacing row has to be met, if at all, with the stage's share near 1.4 ps.
+Getting to 0.7 ps from 2.2 ps by area alone needs ten times the gate area in the first inverters, and with it ten times the bank and the line's power. The four-fold stage already draws 1.271 mW in the line and header at tt (line bench), against 0.29 mW for the 3-fin stage. Halving the sigma once more from about 1.4 ps needs four times that area again, about 5 mW for the line alone, which is over the specification's 3 mW for the whole IP. Splitting each stage into four inverters of half the delay would save a factor of 1.4 at the same switched capacitance, which still leaves the line near 2.5 mW. That reckoning held every gate at 20 nm, so area could only come with current, and it was wrong about the first inverter, as the next section shows.
+
+## Gate area at constant current
+
+At a fixed stage delay the first inverter's share is its relative current error, gm/ID times its threshold offset, times the mid-node edge, and the second inverter's share is its offset over the mid-node slope. Neither depends on the current. A longer gate therefore buys area for both, and the first inverter can even lose current, which shrinks the bank and the line's power with it. What limits this is the minimum delay at ss. The second inverter's gates and the first inverter's drains stay on the mid node at code 0, and a weaker first inverter charges them more slowly. The gm/ID table has rows at 60, 80 and 100 nm for this.
+
+We split the sigma with the stage sensitivity bench (`python3 benches/stage_sensitivity.py`, schematic). It holds one stage between a shaping stage and two load stages, with restorers on its rails and vddl fixed at the line's lock point, and moves one device at a time by 10 mV of delvtrand each way. Its linear sum on the 12-fin stage (1.372 ps) is close to the mismatch bench's 1.451 ps over 30 seeds.
+
+| Device | 12-fin stage at 20 nm (coarse 27, vddl 0.63 V) | Long-gate stage D (coarse 20, vddl 0.647 V) |
+|---|---|---|
+| Nan, first inverter NMOS | 0.914 ps | 0.364 ps |
+| Ncp, second inverter PMOS | 0.837 ps | 0.245 ps |
+| Ncn, second inverter NMOS | 0.372 ps | 0.131 ps |
+| Ndn, second inverter NMOS, complement | 0.290 ps | 0.072 ps |
+| Nbp, first inverter PMOS, complement | 0.257 ps | 0.152 ps |
+| Nkpn, keeper | 0.214 ps | 0.042 ps |
+| Ndp, Nap, other keepers | 0.087 ps and less | 0.021 ps and less |
+| bank switches | 0.005 ps and less | 0.006 ps and less |
+| linear sum | 1.372 ps | 0.491 ps |
+| stage delay | 62.06 ps | 63.92 ps |
+
+The runs were `python3 benches/stage_sensitivity.py --coarse 27 --vddl 0.63` on the 12-fin stage (the lock band of the line bench at tt, where the line deck settles vddl at 0.632 V) and `python3 benches/stage_sensitivity.py --coarse 20 --vddl 0.647` on the long-gate stage (its lock band at tt).
+
+### Attempts
+
+Each candidate was first checked on the line deck at steady codes (the line bench's own sweep at 2 GHz, codes held three periods, schematic): code 0 at ss for the minimum delay, a few codes near the lock at tt for the power. Every candidate used 60 nm second inverters (40 PMOS fins, 32 NMOS fins) and lvt keepers of 6 fins at 80 nm, with the bank and its switches scaled by about the first inverters' drop in current.
+
+| Candidate | First inverter NMOS, PMOS | Bank | Code 0 at ss | At tt, fine 89 | Linear sum at tt |
+|---|---|---|---|---|---|
+| A | 12 fins at 80 nm, 15 fins at 80 nm | 0.59 | 396.7 ps | 491.0 ps and 0.938 mW at coarse 15 | not run |
+| B | 12 fins at 60 nm, 14 fins at 60 nm | 0.68 | 352.7 ps | 472.2 ps and 0.998 mW at coarse 16 | 0.639 ps (coarse 17, 0.65 V), Nan 0.562 ps |
+| C | 16 fins at 100 nm, 14 fins at 60 nm | 0.68 | 376.9 ps | 521.8 ps and 1.079 mW at coarse 18 | stopped early for D |
+| D | 16 fins at 100 nm, 14 fins at 40 nm | 0.72 | 336.0 ps | 475.9 ps and 1.058 mW at coarse 18 | 0.503 ps (coarse 20, 0.642 V) |
+
+A missed the 380 ps target at code 0. B met it but left Nan at 0.56 ps. C gave Nan more area at the same current and came within 3 ps of the target, probably because its larger gates slow the output edge that drives them. D moved the first PMOS to 40 nm, where it matches the NMOS current, since its share is small (Nap 0.02 ps, Nbp 0.15 ps), and that bought back 41 ps at code 0. On B the top code at ff gave 695.4 ps at 2 GHz.
+
+### Header
+
+Stage D draws less current at the lock codes (1.110 against 1.271 mW in the line and header at tt), so the header's drop, and with it the fine range, fell too. With the header at 64 nm the line bench at ss gave 2.85 coarse steps of fine range against the 3 that the line needs (delay at code 0 336.4 ps, largest coarse step 24.72 ps, lock codes 7 and 87, 0.657 mW). Every header gate went to 76 nm, which passes 0.88 of the current at 50 mV (own DC run), and keeps every fin count.
+
+### Result on a branch
+
+Stage D and its header were built and measured on a branch of the blocks, which also held the band sweeps' four-period start. The line bench (`python3 benches/line.py --corner CORNER`, schematic, single wires) on stage D and its header:
+
+| Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|---|
+| delay at code 0 | 247.2 ps | 338.2 ps | 189.5 ps |
+| delay at the top code | 1084 ps (at 1 GHz) | 1741 ps (at 0.5 GHz) | 676.5 ps |
+| largest coarse step | 13.77 ps | 24.61 ps | 8.862 ps |
+| 2 GHz lock band and fine code | 20, 67 | 7, 73 | 45, 51 |
+| fine range at the band | 4.714 coarse steps | 3.260 coarse steps | 6.064 coarse steps |
+| largest fine step over the tracked range | 0.611 ps | 1.591 ps | 0.277 ps |
+| line and header power at the lock codes | 1.117 mW | 0.657 mW | 1.997 mW |
+
+The fine step at ss misses the 1.0 ps target. Two coarse steps of fine delay reach high into the fine range there, where each header unit moves vddl most, and smaller units near the top code need a header whose segments are not all equal.
+
+The mismatch bench over 10 keyed seeds and the named case (`python3 benches/mismatch.py --corner tt_0v70_25c --seeds 10 --workers 2`, schematic):
+
+| Figure | Stage D, header at 64 nm | Stage D, header at 76 nm |
+|---|---|---|
+| stage_delay_sigma_ps (0.7 ps) | 0.580 ps | 0.580 ps |
+| spacing_error_ps (4 ps) | 4.048 ps (seed 7008) | 3.739 ps (seed 7008) |
+| outbuf_delay_sigma_ps | 0.383 ps | 0.383 ps |
+| nominal spacing error | 2.695 ps | 2.545 ps |
+| worst static phase error | 1.695 ps | 1.595 ps |
+| named case (seed 7029 as first drawn), worst spacing | 6.199 ps | 6.636 ps, detector flip −4.07 ps |
+
+The stage sigma meets its 0.7 ps over these 10 seeds, about 0.4 of the 12-fin stage's 1.451 ps over 30 (older draws). Ten seeds give 80 spacings against the 240 of the row's 30 seeds, and the named case shows what the detector's tail does to the spacing. The first run with the 76 nm header failed when the named case stalled its step behind two time reversals of the servo. The bench now finds the stall in the run's log and runs such a case again with half the step.
+
+At ss the long gates also made the line settle more slowly from the deck's initial state. The first line bench runs at ss lost coarse 7 at fine 0 in the first window of the band sweep, and then coarse 7, fine 87 in the first window of the drift run. In both, stage 8's mid node swung short of 90 % of vddl in that window and fully from the sixth period on, so every sweep at the band now opens with four periods instead of two.
+
+The jitter bench at ss (`python3 benches/jitter.py --corner ss_0v665_105c`, estimate) gives 0.309 ps of random jitter at coarse 7, fine 73 with the 76 nm header, and 0.307 ps at coarse 7, fine 88 with the 64 nm one, against 0.6 ps (0.392 ps on the 12-fin stage).
+
+The output buffer bench at tt, with the stage at the new tracked point (`python3 benches/outbuf.py --corner tt_0v70_25c --coarse 20 --vddl 0.598`, schematic, 20 seeds), gives a buffer delay sigma of 0.470 ps against the 0.45 ps row, which the 12-fin stage met with 0.432 ps at coarse 22 and 0.602 V. Its other figures hold: duty 52.02 %, shortest pulse 48 %, no runts and no gate errors. In the whole IP at the lock codes the mismatch bench gives 0.383 ps for the buffers. The restorer's share is its offset over the slope of the true rail, so the stage's output edge at the lowest vddl of the tracked range is what has to get faster.
+
+One attempt was made at that, with the same commands on a copy of the tree. With the second inverters' PMOS at 48 fins (40 before) the buffer bench at tt gave 0.462 ps at the same tracked point, still over the row. The line bench at ss stayed inside its targets with it (347.3 ps at code 0, largest coarse step 22.14 ps, 3.22 coarse steps of fine range), but at tt its coarse sweep read one step of −21.4 ps and one of 44.9 ps, which was not looked into. The PMOS stayed at 40 fins, and the buffer row at tt is open with stage D.
+
+### Rail skew at the start of the line
+
+The nominal IP's own spacing error was 1.2 ps on the 3-fin stage (failure note: Tap spacing over mismatch) and is 2.695 ps on stage D, although the differential stage delays in the line deck stay within 61.8 to 63.0 ps (tt, coarse 20, fine 79). The mismatch bench follows the true rails, and on those stage 1 takes 65.6 ps, stage 2 64.2 ps and the rest 62.0 to 63.3 ps, while the complementary rails take 60.9 to 62.3 ps (line deck with every rail written out, tt, coarse 20, fine 79). The true rail rises through the 100 nm NMOS of the first inverter, and the complementary rail falls through the faster 40 nm PMOS. Inside the line the two rails settle to a fixed skew, but stage 0 starts from the input pins' own skew, and the line takes three stages to reach it. Input drivers of three times the fins left the profile as it was (65.5, 64.2, 62.9 ps in the first three stages).
+
+Two variants were tried on the same deck. With the second inverter's NMOS at 26 fins, which brings its trip point to the middle, stage 1 came to 64.8 ps and the spread over the eight stages to 2.0 ps (3.6 ps before). With the first inverter's PMOS at 12 fins the true and complementary rails tracked, and the eight true-rail stage delays fell within 66.2 to 67.3 ps. That line is 6 % slower, and with the bank trimmed to 0.667 to keep the coarse step at ss, the line bench at ss lost the codes 60 to 63 at 1 GHz, because the weaker PMOS no longer brings the mid node to the rail within half a period. Neither variant was kept. A PMOS between 12 and 14 fins, with the bank trimmed on measured steps, is the next thing to try.
+
+### What is left
+
+Stage D meets its own sigma, the line's delay range, coarse step, fine range and power at every corner. Three things stay open with it: the buffer delay sigma at tt (0.470 ps against 0.45 ps), the fine step over the tracked range at ss (1.59 ps against 1.0 ps), and the nominal spacing error of 2.5 ps from the rail skew at the start of the line, which eats most of the spacing row's margin. The loop, glitch, model and crossings benches were not run on stage D.
+
+### Stage D with the twelve-stage line and the resized detector
+
+Stage D was merged on a branch with the twelve-stage line (failure note: Nominal tap spacing set by vddl ripple) and the detector's larger timing path (failure note: Detector offset sigma with 4-fin timing devices), with the dummy stage's next-stage loads resized to D's first inverters. The mismatch bench over the 30 keyed seeds (`python3 benches/mismatch.py --corner tt_0v70_25c --workers 3`, schematic) then gave:
+
+| Figure | Limit | Stage D, twelve stages, new detector |
+|---|---|---|
+| spacing_error_ps | 4 ps | 3.386 ps |
+| stage_delay_sigma_ps | 0.7 ps | 0.594 ps |
+| detector_offset_sigma_ps | 0.35 ps | 0.247 ps |
+| static_phase_error_worst_ps | 3 ps | 1.042 ps |
+| outbuf_delay_sigma_ps (in the IP, at lock) | 0.45 ps | 0.404 ps |
+| nominal_spacing_error_ps | 0.3 ps | 1.743 ps |
+| first_draws_7029, worst spacing and static phase error | | 2.683 ps and −1.611 ps |
+
+Every matching row of the specification is met there, and the entry stages take the rail skew of stage D's line from 2.5 to 1.7 ps, but not to 0.3 ps. Two benches failed on the same branch:
+- The line bench at ss (`python3 benches/line.py --corner ss_0v665_105c`) failed in its drift run at the lock band (coarse 6, fine 92): stage 8's mid node had not reached its full swing in the first window, four periods after the start, and the two later windows read 523.6 and 481.5 ps. The line settles more slowly with twelve long-gate stages, so the band sweeps need a later first window.
+- The buffer bench at tt gave a delay sigma of 0.470 ps against 0.45 ps at D's tracked point (coarse 20, vddl 0.598 V). The larger first-inverter gates of the next stage slow the rail at the restorer's input. A 48-fin second-inverter PMOS gave 0.462 ps. In the whole IP at lock the buffers read 0.404 ps.
+
+The line bench at ff passed there (189.2 to 702.3 ps, largest coarse step 8.629 ps, line and header 2.306 mW at the lock codes). The loop, glitch, model, jitter and crossings benches were not run on that branch. The blocks therefore keep the four-fold stage, and stage D goes in once the band sweeps' start and the buffer's input are mended and those benches have run on it. The restorer's input device is the next lever for the buffer: the rail now carries about 6 fF of next-stage gate, so doubling the input's 24 fins would cost the rail a fifth of its slope and take the input's share down by about 0.7.
