@@ -53,3 +53,7 @@ Twelve stages balance the edges only when the input's duty cycle is 50%. Four ei
 | 10 | as run 9 | 45% | 61.465, 61.408, 61.392, 61.348, 61.327, 61.352, 61.366, 61.365 | 0.085 and 0.054 mV | 0.4982 (codes 106 and 107) |
 
 Runs 7, 9 and 10 take run 1's fine step and run 8 takes run 6's. Runs 3 to 5 had a 250 ps high time in a 509 ps period and show the same term on a smaller scale (0.35 mV at 1/T against 0.038 mV in run 6). The twelve-stage line still cuts the figure from 1.265 to 0.456 ps at 45%, but misses 0.3 ps there. Only a multiple of eight stages on one supply is free of this. Runs 9 and 10 put the four stages outside the taps on a supply of their own, set to the level that vddl takes with eight stages, and the stage delays stay within 0.14 ps of each other at either duty cycle. Their inner spacings are within 0.114 ps of T/8, and their figures are the code step's share at the wrap spacing (+0.489 and +0.498 ps at the code below), because the codes are not their own lock point. A second header on the same code lines, with half the main one's fins, would feed that supply. It was not built here, because its level must follow vddl to about 1 mV at every corner and code: in run 2 stage 1 came out 1.5 ps longer than the rest with 12.5 mV between the two supplies, of which about 0.4 ps is the unsettled entry edge. The main header would also carry eight stages instead of twelve, which raises vddl and shortens the longest delay at ff (643.1 ps against 610 ps in the clean-clone CI run). Keeping today's level needs two thirds of today's fins in the main header and one third in the new one, which the 4-fin units do not divide into.
+
+## With the resized detector
+
+The detector's larger timing path and the tap dummies that follow it slow every tap net alike, which moves the flip and the tap skew that set the target delay by a few tens of femtoseconds. The mismatch bench over the 30 keyed seeds (`python3 benches/mismatch.py --corner tt_0v70_25c --workers 8`, schematic, at 945302f) then found the nominal lock at coarse 27, fine 70, with the codes 56 and 57 spanning T after the scaling, and gave nominal_spacing_error_ps = 0.4528 ps against 0.3 ps. The fine step there is 0.431 ps, so up to 0.377 ps of the figure is the code step at the wrap spacing. The row stays open until the line's own spread and the code step together fit under 0.3 ps. A smaller fine step near the lock (the plan's finding on the fine step asks for smaller header units near the top code) would help both.
