@@ -56,4 +56,4 @@ Runs 7, 9 and 10 take run 1's fine step and run 8 takes run 6's. Runs 3 to 5 had
 
 ## With the resized detector
 
-The detector's larger timing path and the tap dummies that follow it slow every tap net alike, which moves the flip and the tap skew that set the target delay by a few tens of femtoseconds. The mismatch bench over the 30 keyed seeds (`python3 benches/mismatch.py --corner tt_0v70_25c --workers 8`, schematic, at 945302f) then found the nominal lock at coarse 27, fine 70, with the codes 56 and 57 spanning T after the scaling, and gave nominal_spacing_error_ps = 0.4528 ps against 0.3 ps. The fine step there is 0.431 ps, so up to 0.377 ps of the figure is the code step at the wrap spacing. The row stays open until the line's own spread and the code step together fit under 0.3 ps. A smaller fine step near the lock (the plan's finding on the fine step asks for smaller header units near the top code) would help both.
+The detector's larger timing path and the tap dummies that follow it slow every tap net alike, which moves the flip and the tap skew that set the target delay by a few tens of femtoseconds. The mismatch bench over the 30 keyed seeds (`python3 benches/mismatch.py --corner tt_0v70_25c --workers 8`, schematic, at 945302f) then found the nominal lock at coarse 27, fine 70, and gave nominal_spacing_error_ps = 0.4528 ps against 0.3 ps. The fine step there is 0.431 ps, so up to 0.377 ps of the figure is the code step at the wrap spacing. The row stays open until the line's own spread and the code step together fit under 0.3 ps. A smaller fine step near the lock (the plan's finding on the fine step asks for smaller header units near the top code) would help both.
