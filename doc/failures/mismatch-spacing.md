@@ -24,6 +24,7 @@ The spacing row needs the stage near 1 ps. The stage analysis shows that the fir
 ## Attempts
 
 1. Four-fold stage (every stage device, bank capacitor and header fin at four times, the bank at 4.4 times), which passes the line bench at every corner, the jitter bench at ss and the loop bench at tt (failure note: Four-fold stage loses the top of the range at ff). A mismatch run on seeds 7001 and 7002 at tt (`python3 benches/mismatch.py --corner tt_0v70_25c --seeds 2 --workers 1`, schematic, 8.1 CPU minutes) gives a stage sigma of 1.396 ps, a buffer sigma of 0.656 ps and a worst spacing of 5.142 ps over its 16 spacings (2.768 ps on seed 7001), with a worst static phase error of 1.189 ps. Two seeds say little about the worst of 240, but 5.1 ps on 16 spacings already misses the row.
+2. The stage sized by gate area at constant current (stage D in the failure note Stage delay mismatch four times its budget), on a branch with the twelve-stage line and the resized detector. Over the 30 keyed seeds it gave 3.386 ps, with a stage sigma of 0.594 ps, a buffer sigma of 0.404 ps and a nominal spacing error of 1.743 ps (`python3 benches/mismatch.py --corner tt_0v70_25c --workers 3`, schematic). The row is met there. Stage D is not in the blocks, because the buffer bench at tt and the line bench's drift run at ss failed with it, and the blocks at 945302f give 4.455 ps over the same seeds with the four-fold stage.
 
 ## Analysis
 
