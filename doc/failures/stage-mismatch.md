@@ -126,4 +126,4 @@ Every matching row of the specification is met there, and the entry stages take 
 - The line bench at ss (`python3 benches/line.py --corner ss_0v665_105c`) failed in its drift run at the lock band (coarse 6, fine 92): stage 8's mid node had not reached its full swing in the first window, four periods after the start, and the two later windows read 523.6 and 481.5 ps. The line settles more slowly with twelve long-gate stages, so the band sweeps need a later first window.
 - The buffer bench at tt gave a delay sigma of 0.470 ps against 0.45 ps at D's tracked point (coarse 20, vddl 0.598 V). The larger first-inverter gates of the next stage slow the rail at the restorer's input. A 48-fin second-inverter PMOS gave 0.462 ps. In the whole IP at lock the buffers read 0.404 ps.
 
-The line bench at ff passed there (189.2 to 702.3 ps, largest coarse step 8.629 ps, line and header 2.306 mW at the lock codes). The loop, glitch, model, jitter and crossings benches were not run on that branch. The blocks therefore keep the four-fold stage, and stage D goes in once the band sweeps' start and the buffer's input are mended and those benches have run on it. The restorer's input device is the next lever for the buffer: the rail now carries about 6 fF of next-stage gate, so doubling the input's 24 fins would cost the rail a fifth of its slope and take the input's share down by about 0.7.
+The line bench at ff passed there (189.2 to 702.3 ps, largest coarse step 8.629 ps, line and header 2.306 mW at the lock codes). The loop, glitch, model, jitter and crossings benches were not run on that branch. The blocks therefore keep the four-fold stage, and stage D goes in once the band sweeps' start and the buffer's input are mended and those benches have run on it. The restorer's input device is the lever for the buffer, because the rail now carries about 6 fF of next-stage gate and the restorer's own gate is a small part of its load. On the same branch, with the restorer's input devices at 48 fins and its lvt loads at 12 (a quarter of the inputs, as before), the buffer bench at tt (`python3 benches/outbuf.py --corner tt_0v70_25c`, D's tracked point, schematic, 20 seeds) gave a delay sigma of 0.410 ps against 0.45 ps, a duty cycle of 51.72%, a shortest pulse of 48.29%, no runt and no gate error, at 49.26 µW a buffer against 39.97 µW (about 0.084 mW more for nine buffers). The untapped rails' restorer dummies in the line must follow the input's fins, and the buffer bench at ss and ff, the line bench at every corner and the whole-IP benches have not been run with it.
