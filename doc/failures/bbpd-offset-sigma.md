@@ -79,3 +79,7 @@ The sampler, line, outbuf and jitter benches load their taps with fixed capacito
 ## The alternative not taken
 
 The offset could also be cancelled by swapping ref and fb at the detector's inputs on alternate logic cycles and inverting those decisions in the logic. The loop then settles on the mean of the two flips, and the arbiter's offset drops out to first order, leaving the swap switches' own mismatch. It changes the logic and the loop's decision timing, so it was not tried here.
+
+## Not in the blocks yet
+
+The larger timing path was merged once, together with the twelve-stage line, and a whole sign-off run on a clean clone of that commit (48ac120, `.ci/run`) met the detector's own rows at every corner (no wrong decision, offsets of 0.007 to 0.008 ps, retimer margins of 117.67, 64.28 and 88.70 ps) and gave 0.255 ps of flip sigma over the 30 keyed seeds. The model bench at ss failed in the same run: its sign probe (`detector.decide_run` at 20 ps of phase error, with the bench's clock delay for ss) saw no clean decision. The detector bench's own grid at ss decided every cycle, so the probe's timing against the larger detector's slower grant is the first suspect, but it was not looked into. The blocks went back to the 4-fin detector until the model bench passes at every corner with the larger one. The loop, glitch and model benches must all run on it before it goes in again.

@@ -57,3 +57,7 @@ Runs 7, 9 and 10 take run 1's fine step and run 8 takes run 6's. Runs 3 to 5 had
 ## With the resized detector
 
 The detector's larger timing path and the tap dummies that follow it slow every tap net alike, which moves the flip and the tap skew that set the target delay by a few tens of femtoseconds. The mismatch bench over the 30 keyed seeds (`python3 benches/mismatch.py --corner tt_0v70_25c --workers 8`, schematic, at 945302f) then found the nominal lock at coarse 27, fine 70, and gave nominal_spacing_error_ps = 0.4528 ps against 0.3 ps. The fine step there is 0.431 ps, so up to 0.377 ps of the figure is the code step at the wrap spacing. The row stays open until the line's own spread and the code step together fit under 0.3 ps. A smaller fine step near the lock (the plan's finding on the fine step asks for smaller header units near the top code) would help both.
+
+## Not in the blocks yet
+
+The twelve-stage line was merged once, with the larger detector, and the whole sign-off run on a clean clone of that commit (48ac120, `.ci/run`) met every line row (143.7 to 1033 ps at tt, 195 to 1587 ps at ss, 109.9 to 665.8 ps at ff, coarse step 21.87 ps at ss) and gave 0.3832 ps of random jitter at ss. The loop bench failed at every corner with "stimulus edge 87 is followed by 0 edges before the next": the two entry stages add about two stage delays between the input and the taps, and the last stimulus edge before the end of the transistor run then has no tap edge inside the record, which the bench's edge numbering requires of every stimulus edge but the last. The run must go on for the added latency, or the numbering must stop one edge earlier, and the loop bench must then run at every corner. The blocks went back to the ten-stage line until that is done.

@@ -126,4 +126,6 @@ Every matching row of the specification is met there, and the entry stages take 
 - The line bench at ss (`python3 benches/line.py --corner ss_0v665_105c`) failed in its drift run at the lock band (coarse 6, fine 92): stage 8's mid node had not reached its full swing in the first window, four periods after the start, and the two later windows read 523.6 and 481.5 ps. The line settles more slowly with twelve long-gate stages, so the band sweeps need a later first window.
 - The buffer bench at tt gave a delay sigma of 0.470 ps against 0.45 ps at D's tracked point (coarse 20, vddl 0.598 V). The larger first-inverter gates of the next stage slow the rail at the restorer's input. A 48-fin second-inverter PMOS gave 0.462 ps. In the whole IP at lock the buffers read 0.404 ps.
 
-The line bench at ff passed there (189.2 to 702.3 ps, largest coarse step 8.629 ps, line and header 2.306 mW at the lock codes). The loop, glitch, model, jitter and crossings benches were not run on that branch. The blocks therefore keep the four-fold stage, and stage D goes in once the band sweeps' start and the buffer's input are mended and those benches have run on it. The restorer's input device is the lever for the buffer, because the rail now carries about 6 fF of next-stage gate and the restorer's own gate is a small part of its load. On the same branch, with the restorer's input devices at 48 fins and its lvt loads at 12 (a quarter of the inputs, as before), the buffer bench at tt (`python3 benches/outbuf.py --corner tt_0v70_25c`, D's tracked point, schematic, 20 seeds) gave a delay sigma of 0.410 ps against 0.45 ps, a duty cycle of 51.72%, a shortest pulse of 48.29%, no runt and no gate error, at 49.26 µW a buffer against 39.97 µW (about 0.084 mW more for nine buffers). The untapped rails' restorer dummies in the line must follow the input's fins, and the buffer bench at ss and ff, the line bench at every corner and the whole-IP benches have not been run with it.
+The line bench at ff passed there (189.2 to 702.3 ps, largest coarse step 8.629 ps, line and header 2.306 mW at the lock codes). The loop, glitch, model, jitter and crossings benches were not run on that branch. The blocks therefore keep the four-fold stage, and stage D goes in once the band sweeps' start and the buffer's input are mended and those benches have run on it. The twelve-stage line and the larger detector are not in the blocks either (their failure notes say why), so stage D must also be run without them. The restorer's input device is the lever for the buffer, because the rail now carries about 6 fF of next-stage gate and the restorer's own gate is a small part of its load. On the same branch, with the restorer's input devices at 48 fins and its lvt loads at 12 (a quarter of the inputs, as before), the buffer bench at tt (`python3 benches/outbuf.py --corner tt_0v70_25c`, D's tracked point, schematic, 20 seeds) gave a delay sigma of 0.410 ps against 0.45 ps, a duty cycle of 51.72%, a shortest pulse of 48.29%, no runt and no gate error, at 49.26 µW a buffer against 39.97 µW (about 0.084 mW more for nine buffers). The untapped rails' restorer dummies in the line must follow the input's fins, and the buffer bench at ss and ff, the line bench at every corner and the whole-IP benches have not been run with it.
+
+With the restorer's input at 48 fins (and the untapped rails' restorer dummies with it) and the band sweeps opening after six periods instead of four, the line bench at ss on the same branch (`python3 benches/line.py --corner ss_0v665_105c`, schematic) got through its drift run and gave 342.4 ps at code 0 and 1847 ps at the top code (0.5 GHz input), but a largest coarse step of 27.39 ps against 25 ps, with 3.87 coarse steps of fine range and 0.776 mW in the line and header. The heavier rails slow the stage at ss, so the bank must be trimmed down again, which in turn costs range at ff (702.3 ps there before this change).
