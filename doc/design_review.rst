@@ -164,12 +164,12 @@ Once every part of the specification was built, the netlists, benches, the clean
      - The four-fold stage gives 1.451 ps of delay sigma and a worst spacing of 5.142 ps over 30 seeds against 4 ps. Four times the fins meant four times the current, so the bank and the line's power grew with it (0.29 to 1.27 mW).
      - serious
      - Gate area at constant current, longer gates or series stacks in both inverters, with the second inverter grown inside the minimum-delay headroom at ss.
-     - Line bench at every corner and the mismatch bench over 30 seeds. The blocks keep the four-fold stage, which reads 1.584 ps and 4.455 ps on keyed draws (mismatch bench at 945302f), pending. A stage sized by gate area reads 0.594 ps and 3.386 ps on a branch but fails the buffer bench at tt and the line bench's drift run at ss, so it is not in the blocks (failure note: Stage delay mismatch four times its budget).
+     - Line bench at every corner and the mismatch bench over 30 seeds. The blocks keep the four-fold stage, which reads 1.588 ps and 4.819 ps on keyed draws (mismatch bench at a27f58f), pending. A stage sized by gate area reads 0.594 ps and 3.386 ps on a branch but fails the buffer bench at tt and the line bench's drift run at ss, so it is not in the blocks (failure note: Stage delay mismatch four times its budget).
    * - R21
      - The detector's flip sigma is 1.144 ps over 30 seeds with 4-fin timing devices, and seed 7029 flips at −3.851 ps, so the worst static phase error is 4.407 ps against 3 ps.
      - serious
      - A one-device sensitivity run at seed 7029 first, then the timing path sized from its measured shares with the input gate copied on every tap, or the offset cancelled by swapping ref and fb on alternate cycles.
-     - Mismatch bench with seed 7029's first draws as a named case, and the detector bench at every corner. The sensitivity run put seed 7029's flip in four 2 to 3 sigma draws of the timing path, and the timing path went to 32 fins with the tap dummies following. The flip sigma reads 0.255 ps and the worst static phase error 0.999 ps over the 30 keyed seeds, and the named case −1.700 ps (mismatch bench at 945302f, met). The detector bench has no wrong decision at any corner, and its retimer margin at ss is 64.28 ps (failure note: Detector offset sigma with 4-fin timing devices).
+     - Mismatch bench with seed 7029's first draws as a named case, and the detector bench at every corner. The sensitivity run put seed 7029's flip in four 2 to 3 sigma draws of the timing path. With the timing path at 32 fins and the tap dummies following, the flip sigma read 0.255 ps, the worst static phase error 0.999 ps and the named case −1.682 ps, and the detector bench had no wrong decision at any corner with a retimer margin of 64.28 ps at ss (clean-clone sign-off run at 48ac120). The model bench's detector probe failed at ss in the same run, so the blocks keep the 4-fin detector, whose flip sigma is 0.799 ps on keyed draws (pending), and the named case is a listed miss (failure note: Detector offset sigma with 4-fin timing devices). The worst static phase error over the 30 keyed seeds is 1.842 ps with it (met).
    * - R22
      - Adding six devices to each output buffer redrew every later device's offset, so the detector's flip spread moved from 0.88 to 1.144 ps with no change to the detector.
      - major
@@ -209,6 +209,6 @@ Once every part of the specification was built, the netlists, benches, the clean
      - With no mismatch the IP's own spacing error is 1.057 ps at tt, and the stage delays alternate in pairs between 62.1 and 62.7 ps.
      - major
      - Even out the load or neighbour that one tap or rail has and the others lack, to under 0.3 ps.
-     - The line has twelve stages on vddl, two entry stages ahead of stage 0, with the loads that the untapped rails lacked, and the project row nominal_spacing_error holds the nominal run's figure. It read 0.2457 ps before the detector's change and 0.4528 ps at 945302f, most of it the fine code step at the wrap spacing, pending (failure note: Nominal tap spacing set by vddl ripple).
+     - A twelve-stage line, two entry stages ahead of stage 0 with the loads that the untapped rails lacked, took the figure to 0.2457 ps (0.4528 ps with the larger detector, most of it the fine code step at the wrap spacing), but the loop bench lost its last edge at every corner with it in the clean-clone sign-off run at 48ac120. The blocks keep ten stages and 1.057 ps, pending as nominal_spacing (failure note: Nominal tap spacing set by vddl ripple).
 
 One reading was not accepted: that the buffers miss their 0.45 ps budget inside the IP. It rested on figures of the 3-fin stage, and the four-fold stage's buffers read 0.435 ps over the 30 seeds of the clean-clone run at 0ab3006 and 0.397 ps on keyed draws at a27f58f.
