@@ -204,7 +204,7 @@ Once every part of the specification was built, the netlists, benches, the clean
      - The plan's fine range read two coarse steps while R1 set three, and near fine 127 at ss one code moves tap 8 by about 1.75 ps against the 1.0 ps target.
      - minor
      - Three coarse steps of fine range, and smaller header units near the top of the range.
-     - The line bench prints fine_range_coarse_steps and fine_step_tracked_max_ps at every corner (built). Smaller header units near the top code are not built.
+     - The line bench prints fine_range_coarse_steps and fine_step_tracked_max_ps at every corner (built): 4.17, 3.17 and 4.22 coarse steps of fine range and a largest tracked fine step of 0.556, 1.301 and 0.744 ps at tt, ss and ff (`python3 benches/line.py --corner C` at af3dad9). The step at ss is over the 1.0 ps target, and smaller header units near the top code are not built.
    * - R29
      - With no mismatch the IP's own spacing error is 1.057 ps at tt, and the stage delays alternate in pairs between 62.1 and 62.7 ps.
      - major
