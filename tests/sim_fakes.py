@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import cacsam_sim  # noqa: E402
 
@@ -18,3 +20,13 @@ def failing_run(log_text):
         (setup.folder / f"{name}.log").write_text(log_text)
         raise cacsam_sim.SimError("ngspice run failed")
     return run
+
+
+def trapezoids(time, rises, level, edge, width):
+    """Pulses from 0 to level, crossing level/2 at each rise and width later, with linear edges."""
+    value = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((rise + width - time) / edge + 0.5, 0, 1)
+        value = np.maximum(value, np.minimum(up, down))
+    return value * level

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sim_fakes import FakeSetup, failing_run  # noqa: E402
+from sim_fakes import FakeSetup, failing_run, trapezoids  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import mismatch  # noqa: E402
@@ -19,13 +19,7 @@ VDD = 0.7
 
 
 def ramps(time, rises, edge=10 * PS, width=T / 2, vddl=VDD):
-    """Trapezoid pulses from 0 to vddl, crossing vddl/2 at each rise and width later."""
-    value = np.zeros_like(time)
-    for rise in rises:
-        up = np.clip((time - rise) / edge + 0.5, 0, 1)
-        down = np.clip((rise + width - time) / edge + 0.5, 0, 1)
-        value = np.maximum(value, np.minimum(up, down))
-    return value * vddl
+    return trapezoids(time, rises, vddl, edge, width)
 
 
 def synthetic_run(stage_ps, gate_ps, flip_ps, phases_ps, tap_ps=(20.0, 21.0), cycles=8):

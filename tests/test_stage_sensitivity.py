@@ -6,6 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from sim_fakes import trapezoids  # noqa: E402
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import stage_sensitivity as bench  # noqa: E402
 
@@ -20,12 +23,7 @@ BODY = [
 
 
 def pulses(time, rises, vddl=0.64, edge=12 * PS, width=250 * PS):
-    value = np.zeros_like(time)
-    for rise in rises:
-        up = np.clip((time - rise) / edge + 0.5, 0, 1)
-        down = np.clip((rise + width - time) / edge + 0.5, 0, 1)
-        value = np.maximum(value, np.minimum(up, down))
-    return value * vddl
+    return trapezoids(time, rises, vddl, edge, width)
 
 
 def test_devices_read_every_size():
