@@ -164,12 +164,12 @@ Once every part of the specification was built, the netlists, benches, the clean
      - The four-fold stage gives 1.451 ps of delay sigma and a worst spacing of 5.142 ps over 30 seeds against 4 ps. Four times the fins meant four times the current, so the bank and the line's power grew with it (0.29 to 1.27 mW).
      - serious
      - Gate area at constant current, longer gates or series stacks in both inverters, with the second inverter grown inside the minimum-delay headroom at ss.
-     - Line bench at every corner and the mismatch bench over 30 seeds. The blocks keep the four-fold stage, which reads 1.588 ps and 4.819 ps on keyed draws (mismatch bench at a27f58f), pending. A stage sized by gate area reads 0.594 ps and 3.386 ps on a branch but fails the buffer bench at tt and the line bench's drift run at ss, so it is not in the blocks (failure note: Stage delay mismatch four times its budget).
+     - Line bench at every corner and the mismatch bench over 30 seeds. The blocks keep the four-fold stage, which reads 1.588 ps and 4.819 ps on keyed draws (mismatch bench at af3dad9), pending. A stage sized by gate area reads 0.594 ps and 3.386 ps on a branch but fails the buffer bench at tt and the line bench's drift run at ss, so it is not in the blocks (failure note: Stage delay mismatch four times its budget).
    * - R21
      - The detector's flip sigma is 1.144 ps over 30 seeds with 4-fin timing devices, and seed 7029 flips at −3.851 ps, so the worst static phase error is 4.407 ps against 3 ps.
      - serious
      - A one-device sensitivity run at seed 7029 first, then the timing path sized from its measured shares with the input gate copied on every tap, or the offset cancelled by swapping ref and fb on alternate cycles.
-     - Mismatch bench with seed 7029's first draws as a named case, and the detector bench at every corner. The sensitivity run put seed 7029's flip in four 2 to 3 sigma draws of the timing path. With the timing path at 32 fins and the tap dummies following, the flip sigma read 0.255 ps, the worst static phase error 0.999 ps and the named case −1.682 ps, and the detector bench had no wrong decision at any corner with a retimer margin of 64.28 ps at ss (clean-clone sign-off run at 48ac120). The model bench's detector probe failed at ss in the same run, so the blocks keep the 4-fin detector, whose flip sigma is 0.799 ps on keyed draws (pending), and the named case is a listed miss (failure note: Detector offset sigma with 4-fin timing devices). The worst static phase error over the 30 keyed seeds is 1.842 ps with it (met).
+     - Mismatch bench with seed 7029's first draws as a named case, and the detector bench at every corner. The sensitivity run put seed 7029's flip in four 2 to 3 sigma draws of the timing path. With the timing path at 32 fins and the tap dummies following, the flip sigma read 0.255 ps, the worst static phase error 0.999 ps and the named case −1.682 ps, and the detector bench had no wrong decision at any corner with a retimer margin of 64.28 ps at ss (clean-clone sign-off run at 48ac120). The model bench's detector probe failed at ss in the same run, so the blocks keep the 4-fin detector, whose flip sigma is 0.807 ps on keyed draws (pending), and the named case is a listed miss at −4.404 ps (failure note: Detector offset sigma with 4-fin timing devices). The worst static phase error over the 30 keyed seeds is 1.845 ps with it (mismatch bench at af3dad9, met).
    * - R22
      - Adding six devices to each output buffer redrew every later device's offset, so the detector's flip spread moved from 0.88 to 1.144 ps with no change to the detector.
      - major
