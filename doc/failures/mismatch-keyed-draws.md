@@ -24,3 +24,5 @@ The blocks are those of 0ab3006 in both runs (schematic, mismatch bench at tt_0v
 The netlist-order column is from the clean-clone CI run at 5dbd2d2, whose blocks equal those of 0ab3006. The keyed column is from `python3 benches/mismatch.py --corner tt_0v70_25c --workers 2` at a27f58f (41.5 CPU minutes for 30 seeds and the named case).
 
 The keyed draws meet the static phase error over the seeds, but that says little about the detector. Its flip spread of 0.80 ps is still more than twice its 0.35 ps budget, and the named case reads −4.407 ps on the same blocks. Over 30 seeds a 0.8 ps sigma gives a worst flip near 2 ps, and one draw in a few hundred reaches 3 ps, so the named case stays a listed miss until the detector meets its own budget.
+
+With the sampler's delay load on ckb (af3dad9) the same command gives 4.819, 1.845, 1.588, 0.807 and 0.397 ps for the five rows above, 1.057 ps of nominal spacing, and −4.404 ps of static phase error for the named case (57.9 CPU minutes).
