@@ -53,4 +53,4 @@ The input pair alone gives 0.44 to 0.49 ps with 4 fins, so no change inside the 
 
 For the static phase error with doubled wires, attempt 3 brings the worst of seeds 7001 to 7010 from 3.10 to 2.14 ps. The other 20 seeds were not run with it, but seed 7006 was the worst of all 30 with the detector in the blocks, so attempt 3 is the change to take into the blocks once the detector, loop, model and glitch benches have been rerun with it at every corner.
 
-The input at 32 fins, with the tap dummies following it, was taken into the blocks with the rest of the timing path and the mutex (failure note: Detector offset sigma with 4-fin timing devices).
+The input at 32 fins, with the tap dummies following it, was tried with the rest of the timing path and the mutex on a branch, and is not in the blocks (failure note: Detector offset sigma with 4-fin timing devices).

@@ -26,9 +26,9 @@ No device outside the timing path sets the flip. The line, the buffers, the samp
 
 The single runs give the shares at 4 fins in the whole IP. The fb flop's pq moves the flip by 0.47 ps a sigma, nc by 0.34 ps (the detector bench gave 0.35 ps for both), each mutex input device by 0.24 to 0.28 ps, and each cross-coupled mutex device by roughly 0.1 to 0.2 ps, which is below what the servo resolves. So the mutex alone gives about 0.45 ps of sigma, the top of the 0.2 to 0.5 ps range that was inferred before, and the two paths give about 0.85 ps.
 
-## Fix
+## Fix on a branch
 
-Every device from the tap to the mutex's decision was sized from those shares, with the instance names kept so that every resized device keeps its deviate in the mismatch bench.
+The fix below was built and measured on a branch and is not in the blocks (see the last section). Every device from the tap to the mutex's decision was sized from those shares, with the instance names kept so that every resized device keeps its deviate in the mismatch bench.
 
 | Devices | Fins, old to new | Reason |
 |---|---|---|
@@ -42,7 +42,7 @@ Every device from the tap to the mutex's decision was sized from those shares, w
 | nr | 1 to 2 | pulls the heavier up_x low inside the reset pulse |
 | tap dummies on taps 1 to 7 | p lvt 4 to 7, n lvt 11 to 39 | follow the input's larger gates, so every tap carries 20 p lvt, 58 n lvt and 4 p rvt fins of gate, the buffer's own gates included |
 
-The keepers stay at 1 fin of rvt at 40 nm, so their share falls with the stronger pull-down. A test in tests/ counts the gate fins on every tap net through the blocks and fails when one tap differs. Tap 8 needs no change of its dummies, because the fb input grows with the ref input. Every tap net carries about 1.6 fF more than before (31 fins at 50 to 55 aF, gmid.csv), which slows the tap edges alike. In the nominal runs of the two mismatch runs below, the slope of tap 0 and tap 8 at vdd/2 fell from 83 to 70 mV/ps, and their 20 to 80% rise grew from 5.6 to 6.7 ps.
+The keepers stay at 1 fin of rvt at 40 nm, so their share falls with the stronger pull-down. On the branch, a test counted the gate fins on every tap net through the blocks and failed when one tap differed. It left the tree with the sizes. Tap 8 needs no change of its dummies, because the fb input grows with the ref input. Every tap net carries about 1.6 fF more than before (31 fins at 50 to 55 aF, gmid.csv), which slows the tap edges alike. In the nominal runs of the two mismatch runs below, the slope of tap 0 and tap 8 at vdd/2 fell from 83 to 70 mV/ps, and their 20 to 80% rise grew from 5.6 to 6.7 ps.
 
 One device at +3 sigma in the detector bench's deck (tt, the bench's bisection to 0.05 ps) shows the new shares. The ref flop's pq moves the flip by 0.094 ps a sigma against 0.35 ps at 4 fins.
 

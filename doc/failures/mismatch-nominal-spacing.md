@@ -25,11 +25,11 @@ Every run is the mismatch bench's nominal run alone at tt_0v70_25c (schematic): 
 
 Run 1 reproduces the clean-clone figure. Run 2 confirms the cause: with stages 0 and 9 off vddl, stages 2 to 8 fall within 0.11 ps of each other. Stage 1 stays long there, because the ideal source sits 12.5 mV below the lighter vddl and stage 0's rails swing less. Runs 3 and 4 take the count to twelve, a multiple of four, which spreads the edges evenly over the period (three in each eighth). Run 4 puts the two stages at the entry and also settles the input edge, so it beats run 3. What is left in run 4 comes from the rails that have no restorer behind them (the entry stages' outputs) or no next stage either (the dummy's outputs), which draw a smaller charge. Gate-only copies of those loads take the ripple down by another factor of four in run 5.
 
-## Fix
+## Fix on a branch
 
-The line now has twelve stages on vddl: two entry stages, stage 0, the eight counted stages and the dummy. The entry stages' rails carry a restorer input's gate each, and the dummy's rails carry a restorer input's and the next stage's first inverters' gates, all as gate-only devices. The header and its decoupling are unchanged, so vddl at lock stays where it was (0.6307 V in run 6 against 0.6298 V in run 1) and the fine code moves down from 90 to 70.
+The fix was built and measured on a branch and is not in the blocks (see the last section). That line had twelve stages on vddl: two entry stages, stage 0, the eight counted stages and the dummy. The entry stages' rails carry a restorer input's gate each, and the dummy's rails carry a restorer input's and the next stage's first inverters' gates, all as gate-only devices. The header and its decoupling are unchanged, so vddl at lock stays where it was (0.6307 V in run 6 against 0.6298 V in run 1) and the fine code moves down from 90 to 70.
 
-In run 6 the inner spacings are within 0.072 ps of T/8. The figure then comes from the wrap spacing (ph8 to the next ph1), which takes up the line's shortfall from T at the code below lock and its excess at the code above. That share is 7/8 of the distance to T, so with the fine step of 0.431 ps it came to +0.246 ps at code 71 and −0.131 ps at code 72. It is the code step, not the IP, and with a perfectly even line the figure still lies anywhere from 0.19 to 0.38 ps at tt, depending on where T falls between two codes. The project's row nominal_spacing_error (0.3 ps at tt) holds the figure as the bench gives it.
+In run 6 the inner spacings are within 0.072 ps of T/8. The figure then comes from the wrap spacing (ph8 to the next ph1), which takes up the line's shortfall from T at the code below lock and its excess at the code above. That share is 7/8 of the distance to T, so with the fine step of 0.431 ps it came to +0.246 ps at code 71 and −0.131 ps at code 72. It is the code step, not the IP, and with a perfectly even line the figure still lies anywhere from 0.19 to 0.38 ps at tt, depending on where T falls between two codes. A project row nominal_spacing_error (0.3 ps at tt) held the figure as the bench gives it on that branch. It left the tree with the line, and the open items hold the figure as nominal_spacing.
 
 The line bench at ss (`python3 benches/line.py --corner ss_0v665_105c`, schematic) gives 195 ps at the minimum code, 1587 ps at the top code (0.5 GHz input) and a largest coarse step of 21.87 ps, against 194.3 ps, 1535 ps and 21.47 ps in the clean-clone CI run, so line_delay_min, line_delay_max and coarse_step stay met there. The fine range is 3.93 coarse steps, and the line and header draw 0.8596 mW at the 2 GHz lock codes. The line bench at ff_0v735_m40c gives 109.9 to 665.8 ps (643.1 ps at the top code with ten stages). At tt (`python3 benches/line.py --corner tt_0v70_25c`) it gives 143.7 to 1033 ps (1 GHz input at the top code) and 1.534 mW for the line and header at the lock codes, against 1.271 mW with ten stages, because the two stages add a fifth to the line's switched capacitance. The IP should therefore come to about 1.9 mW at tt, but the loop and power benches, which hold the power row, were not run.
 
@@ -39,7 +39,7 @@ A mismatch run on two seeds (`python3 benches/mismatch.py --corner tt_0v70_25c -
 
 ## Band characterisation at ss
 
-The first jitter bench run at ss on the twelve-stage line (`python3 benches/jitter.py --corner ss_0v665_105c`) failed in its band characterisation with "the first code past [500.0] ps moved on every attempt". Coarse 15 read 510.5 ps when it was the first code of a run and 498.4 ps when it followed code 14, so the search swung between codes 15 and 16. The run's first code is held for two periods before its window, and the first edges after the start run slow through the last stages. With the entry stages ahead of tap 0, the third edge's stage 8 (74.1 ps against 62.4 ps later on) fell into that window, and the window takes each stage from the first edge that enters it. The ten-stage line read 491.9 ps in the first window and 491.7 ps later on the same schedule. The band runs now hold their first code for three periods, and the characterisation at ss then reads coarse 15 at 498.4 ps (and coarse 0 at 195.7 ps against 210.6 ps) and finds band 14 in one attempt. Run 6 made again with this change gives the same lock point and the same figures to the last digit.
+The first jitter bench run at ss on the twelve-stage line (`python3 benches/jitter.py --corner ss_0v665_105c`) failed in its band characterisation with "the first code past [500.0] ps moved on every attempt". Coarse 15 read 510.5 ps when it was the first code of a run and 498.4 ps when it followed code 14, so the search swung between codes 15 and 16. The run's first code is held for two periods before its window, and the first edges after the start run slow through the last stages. With the entry stages ahead of tap 0, the third edge's stage 8 (74.1 ps against 62.4 ps later on) fell into that window, and the window takes each stage from the first edge that enters it. The ten-stage line read 491.9 ps in the first window and 491.7 ps later on the same schedule. On the branch the band runs held their first code for three periods, and the characterisation at ss then reads coarse 15 at 498.4 ps (and coarse 0 at 195.7 ps against 210.6 ps) and finds band 14 in one attempt. Run 6 made again with this change gives the same lock point and the same figures to the last digit.
 
 ## Duty cycle
 
@@ -61,3 +61,5 @@ The detector's larger timing path and the tap dummies that follow it slow every 
 ## Not in the blocks yet
 
 The twelve-stage line was merged once, with the larger detector, and the whole sign-off run on a clean clone of that commit (48ac120, `.ci/run`) met every line row (143.7 to 1033 ps at tt, 195 to 1587 ps at ss, 109.9 to 665.8 ps at ff, coarse step 21.87 ps at ss) and gave 0.3832 ps of random jitter at ss. The loop bench failed at every corner with "stimulus edge 87 is followed by 0 edges before the next": the two entry stages add about two stage delays between the input and the taps, and the last stimulus edge before the end of the transistor run then has no tap edge inside the record, which the bench's edge numbering requires of every stimulus edge but the last. The run must go on for the added latency, or the numbering must stop one edge earlier, and the loop bench must then run at every corner. The blocks went back to the ten-stage line until that is done.
+
+The glitch bench's stop_high run at ss failed in the same run with "the wrapper never reached lost, return". Its cause was not traced. The run passed on the blocks as they stand (`python3 benches/glitch.py --corner ss_0v665_105c --runs stop_high --jobs 1` at af3dad9, schematic: 44.86% shortest pulse, no runt), so it belongs to the twelve-stage line or the larger detector and must be run again with either.

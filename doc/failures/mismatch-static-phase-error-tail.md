@@ -6,4 +6,4 @@ Between the two runs the output gate gained six devices a buffer, and the stage 
 
 A trial of the detector's timing path (nx and pq at 8 fins, nq at 2) cut the flip spread by about 13% on seeds 7001 to 7010 and the worst static phase error there from 2.59 to 2.03 ps (failure note: Detector offset spread with 1-fin front-end devices). That trial was not run at seed 7029 or at the other corners, and is not in the blocks.
 
-A sensitivity run at seed 7029's first draws later showed that no device outside the detector's timing path sets its flip, and the timing path was then sized from the measured shares (failure note: Detector offset sigma with 4-fin timing devices). With the new detector the named case first_draws_7029 flips at −1.04 ps, and its static phase error is −1.65 ps.
+A sensitivity run at seed 7029's first draws later showed that no device outside the detector's timing path sets its flip, and the timing path was then sized from the measured shares on a branch (failure note: Detector offset sigma with 4-fin timing devices). With that detector the named case first_draws_7029 flipped at −1.04 ps, with a static phase error of −1.65 ps. It is not in the blocks, and the named case reads −4.404 ps on them (mismatch bench at af3dad9).
