@@ -102,6 +102,15 @@ def retimed_errors(sample_times, grant_times_late, grant_times_early, flags_late
     return np.nonzero((want_late != flags_late) | (want_early != flags_early))[0]
 
 
+def retimer_margin(grant_times, sample_times):
+    """Smallest distance in ps from any grant edge to any retimer sample, before or after it."""
+    grants = np.asarray(grant_times, dtype=float)
+    samples = np.asarray(sample_times, dtype=float)
+    if not grants.size or not samples.size or not np.all(np.isfinite(grants)) or not np.all(np.isfinite(samples)):
+        raise MeasureError("the retimer margin needs grant and sample times")
+    return float(np.min(np.abs(grants[:, None] - samples[None, :]))) * 1e12
+
+
 def bisect_offset(decide, low_ps, high_ps, resolution_ps=0.05, max_steps=40):
     """Phase at which decide() turns from early (-1) to late (+1), by bisection.
 
@@ -355,9 +364,7 @@ def analyse_sweep(table, all_phases, first_checked, period_ps=PERIOD_PS):
     if len(samples) < 2:
         raise MeasureError("sweep: fewer than two retimer samples")
     retimed_bad = retimed_errors(samples, late_g, early_g, flags_late[1:], flags_early[1:])
-    retimed_samples = samples[1:]
-    grants = np.concatenate([late_g, early_g])
-    margin = np.min(np.abs(grants[:, None] - retimed_samples[None, :])) * 1e12 if len(grants) else 0.0
+    margin = retimer_margin(np.concatenate([late_g, early_g]), samples[1:])
 
     window = (t >= ref_t[first_checked]) & (t <= ref_t[first_checked] + period_ps * 1e-12 * 4 *
                                              ((len(all_phases) - first_checked - 2) // 4))

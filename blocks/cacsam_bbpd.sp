@@ -3,31 +3,31 @@
 .subckt cacsam_bbpd ref fb clk_logic rst_n early late vdd vss
 
 * ref edge flop (up)
-* The devices that time the edge into the mutex (nc, nx, pq, nq) and the mutex itself are
-* 4 fins. With 1-fin devices (32 mV of threshold sigma each) the flip point moved by several
-* picoseconds from seed to seed in the mismatch bench. 4/4 lvt into 2 fF is 9.2 ps at tt
-* (inverter_delay.csv), as quick as the 1/1 gates were into 0.5 fF. The reset side stays at
-* 1 fin.
-Nup_pr up_s rst vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nup_pc up_x ref up_s vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nup_nr up_x rst vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Nup_py up_y up_x vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
-Nup_nc up_y ref up_n vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nup_nx up_n up_x vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nup_pq up_q up_y vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nup_nq up_q up_y vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+* The flip point is set by the threshold offsets of every device from the tap to the mutex.
+* At 4 fins the two paths and the mutex gave a flip sigma of about 1.1 ps over the mismatch
+* seeds, so nc, pq and the mutex are 32 fins and nx is 16. The input device's gate is copied
+* on every other tap by the dummies in cacsam_analog, so those must be resized with it. The
+* reset side stays small, except where it drives the larger gates (pr, pc, nr, py).
+Nup_pr up_s rst vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf} $ 4 fins with pc: up_x carries nx and py (24 fins) and must be high before the next edge at ss
+Nup_pc up_x ref up_s vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Nup_nr up_x rst vss vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ 2 fins: pulls the heavier up_x low inside the reset pulse
+Nup_py up_y up_x vdd vdd pmos_lvt l=20n nfin=8 asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf} $ 8 fins: up_y now carries the 40 fins of pq and nq, five times the old 8
+Nup_nc up_y ref up_n vss nmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf} $ 32 fins: 5.7 mV of sigma against 16 mV at 4 fins, where it gave 0.35 ps over the tap slope
+Nup_nx up_n up_x vss vss nmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf} $ 16 fins: half of nc keeps up_x light, and the stack still pulls harder than at 4/4
+Nup_pq up_q up_y vdd vdd pmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf} $ 32 fins: its offset over the up_y slope was 0.35 ps at 4 fins
+Nup_nq up_q up_y vss vss nmos_lvt l=20n nfin=8 asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf} $ 8 fins: only resets up_q, and keeps up_y light
 Nup_pk up_y up_q vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ weak: rvt 40 nm gives 21 uA a fin against 39 uA for the lvt pull-up (gmid.csv, tt, 0.7 V)
 Nup_nk up_y up_q vss vss nmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 
 * fb edge flop (down)
-Ndn_pr dn_s rst vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Ndn_pc dn_x fb dn_s vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Ndn_nr dn_x rst vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
-Ndn_py dn_y dn_x vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
-Ndn_nc dn_y fb dn_n vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ndn_nx dn_n dn_x vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ndn_pq dn_q dn_y vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ndn_nq dn_q dn_y vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ndn_pr dn_s rst vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf} $ as above
+Ndn_pc dn_x fb dn_s vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ndn_nr dn_x rst vss vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
+Ndn_py dn_y dn_x vdd vdd pmos_lvt l=20n nfin=8 asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf} $ as above
+Ndn_nc dn_y fb dn_n vss nmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf} $ as above
+Ndn_nx dn_n dn_x vss vss nmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf} $ as above
+Ndn_pq dn_q dn_y vdd vdd pmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf} $ as above
+Ndn_nq dn_q dn_y vss vss nmos_lvt l=20n nfin=8 asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf} $ as above
 Ndn_pk dn_y dn_q vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
 Ndn_nk dn_y dn_q vss vss nmos_rvt l=40n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 
@@ -53,14 +53,14 @@ Nrs_pe rst rs_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*
 Nrs_ne rst rs_n vss vss nmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}
 
 * mutex
-Nmu_pq gu up_q vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nmu_pg gu gd vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nmu_nq gu up_q mu_s vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nmu_ng mu_s gd vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nmd_pq gd dn_q vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nmd_pg gd gu vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nmd_nq gd dn_q md_s vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nmd_ng md_s gu vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Nmu_pq gu up_q vdd vdd pmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf} $ 32 fins: at 4 fins each input device moved the flip by about 0.25 ps a sigma
+Nmu_pg gu gd vdd vdd pmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf}
+Nmu_nq gu up_q mu_s vss nmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf}
+Nmu_ng mu_s gd vss vss nmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf}
+Nmd_pq gd dn_q vdd vdd pmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf}
+Nmd_pg gd gu vdd vdd pmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf}
+Nmd_nq gd dn_q md_s vss nmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf}
+Nmd_ng md_s gu vss vss nmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf}
 
 * metastability filter
 Nfl_p late_g gu gd vdd pmos_lvt l=20n nfin=1 asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf}

@@ -83,6 +83,22 @@ def test_retimed_flags_catch_a_lost_and_a_doubled_flag():
         det.retimed_errors(samples, late, early, right_late[:3], right_early)
 
 
+def test_retimer_margin_is_the_nearest_grant_on_either_side():
+    # grants 60 ps from one sample and 75 ps from the other, after them and then before
+    samples = [1000e-12, 3000e-12]
+    after = [1060e-12, 2925e-12]
+    assert det.retimer_margin(after, samples) == pytest.approx(60.0, abs=1e-6)
+    before = [940e-12, 3075e-12]
+    assert det.retimer_margin(before, samples) == pytest.approx(60.0, abs=1e-6)
+    assert det.retimer_margin(sorted(after + [2850e-12]), samples[::-1]) == pytest.approx(60.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("grants, samples", [([], [1e-9]), ([1e-9], []), ([float("nan")], [1e-9])])
+def test_retimer_margin_fails_without_clean_times(grants, samples):
+    with pytest.raises(det.MeasureError):
+        det.retimer_margin(grants, samples)
+
+
 @pytest.mark.parametrize("threshold", [0.37, -0.42, 3.3, -4.1])
 def test_offset_bisection_on_a_synthetic_threshold(threshold):
     calls = []
