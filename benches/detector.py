@@ -31,6 +31,10 @@ GRID_PS = (-2.0, 2.0, -0.5, 0.5, -0.12, 0.12)
 GRID_LEAD_CYCLES = 1
 GRID_LEAD_PS = -50.0
 
+# Short runs start their edges at 600 ps, because the detector can power up with both edge
+# flops set and clear itself through its own reset, which ends 315 ps into the run at ss.
+PROBE_START_PS = 600.0
+
 # columns of the detector deck's table
 TABLE_NAMES = ["ref", "fb", "clk_logic", "cks", "late_g", "early_g", "late", "early", "idet"]
 
@@ -216,10 +220,17 @@ def _threshold(table):
     return 0.5 * float(np.max(table["ref"]))
 
 
+def check_cleared(table, level, first_edge, name):
+    """Fails when a grant is still high at the first edge, because the start-up has not cleared."""
+    index = min(int(np.searchsorted(table["time"], first_edge)), len(table["time"]) - 1)
+    if table["late_g"][index] > level or table["early_g"][index] > level:
+        raise MeasureError(f"{name}: a grant is still high at the first edge ({first_edge * 1e12:.1f} ps), "
+                           "so the detector had not cleared its start-up state")
+
+
 def decide_run(setup, phase_ps, clock_delay_ps, name, cycles=3, period_ps=PERIOD_PS):
     """Run a few cycles at one phase error; the arbiter's decision (+1 late, -1 early) and the pin phase."""
-    start = 300.0
-    ref, fb = edges(cycles, start, [phase_ps] * cycles, period_ps)
+    ref, fb = edges(cycles, PROBE_START_PS, [phase_ps] * cycles, period_ps)
     stop = ref[-1] + 0.6 * period_ps
     table, seconds = run_deck(setup, name, ref, fb, clock_delay_ps, stop, 100.0, period_ps=period_ps)
     level = _threshold(table)
@@ -228,6 +239,7 @@ def decide_run(setup, phase_ps, clock_delay_ps, name, cycles=3, period_ps=PERIOD
     if len(ref_t) != cycles or len(fb_t) != cycles:
         raise MeasureError(f"{name}: {len(ref_t)} ref and {len(fb_t)} fb edges, expected {cycles}")
     first = np.minimum(ref_t, fb_t)
+    check_cleared(table, level, first[0], name)
     late, early = decision_of(first, crossings(table["time"], table["late_g"], level),
                               crossings(table["time"], table["early_g"], level))
     # the first pair after start-up is not judged
@@ -298,12 +310,12 @@ def offset_grid(setup, period_ps=PERIOD_PS, clock_delay_ps=None, grid_ps=GRID_PS
     one of the other sign, so a decision that leans on the one before shows up as an overlap.
     The offset is the fb minus ref time at the pins where the decision flips (flip_point), so
     with the default grid it is resolved to 0.24 ps within 0.12 ps of zero and to 0.76 ps up to
-    0.5 ps. About 4.1 ns of the detector deck, 28 CPU seconds at tt.
+    0.5 ps. About 4.4 ns of the detector deck.
     Returns (offset_ps, bracket_ps, cpu_seconds).
     """
     clock_delay_ps = stand_in_delay(setup, clock_delay_ps)
     phases = [GRID_LEAD_PS] * GRID_LEAD_CYCLES + list(grid_ps)
-    ref, fb = edges(len(phases), 300.0, phases, period_ps)
+    ref, fb = edges(len(phases), PROBE_START_PS, phases, period_ps)
     stop = ref[-1] + 0.6 * period_ps
     table, seconds = run_deck(setup, name, ref, fb, clock_delay_ps, stop, 100.0, period_ps=period_ps)
     level = _threshold(table)
@@ -311,7 +323,9 @@ def offset_grid(setup, period_ps=PERIOD_PS, clock_delay_ps=None, grid_ps=GRID_PS
     fb_t = crossings(table["time"], table["fb"], level)
     if len(ref_t) != len(phases) or len(fb_t) != len(phases):
         raise MeasureError(f"{name}: {len(ref_t)} ref and {len(fb_t)} fb edges, expected {len(phases)}")
-    late, early = decision_of(np.minimum(ref_t, fb_t), crossings(table["time"], table["late_g"], level),
+    first = np.minimum(ref_t, fb_t)
+    check_cleared(table, level, first[0], name)
+    late, early = decision_of(first, crossings(table["time"], table["late_g"], level),
                               crossings(table["time"], table["early_g"], level))
     answers = np.where((late == 1) & (early == 0), 1, np.where((early == 1) & (late == 0), -1, 0))
     pin = (fb_t - ref_t) * 1e12

@@ -179,3 +179,103 @@ def test_flip_point_fails_without_a_clean_bracket(answers):
 def test_sweep_phases_reach_half_of_any_period():
     phases = det.sweep_phases(455.0)
     assert phases.max() == pytest.approx(227.5) and phases.min() == pytest.approx(-227.5)
+
+
+
+# short runs on a synthetic deck
+
+def probe_deck(grants, startup_grant_ps=None):
+    """A stand-in for run_deck. grants(pair, ref_ps, fb_ps) gives each pair's grants as (name, ps),
+    each 100 ps wide, and startup_grant_ps an early grant from power-up as (rise, fall)."""
+    seen = {}
+
+    def run(setup, name, ref_rises, fb_rises, clock_delay_ps, stop_ps, release_ps, step_ps=1.0, period_ps=500.0):
+        seen["ref"], seen["fb"] = list(ref_rises), list(fb_rises)
+        stop = stop_ps * 1e-12
+        t, ref = pulse_train([r * 1e-12 for r in ref_rises], width=250e-12, stop=stop)
+        table = {"time": t, "ref": ref, "late_g": np.zeros_like(t), "early_g": np.zeros_like(t)}
+        table["fb"] = pulse_train([f * 1e-12 for f in fb_rises], width=250e-12, stop=stop)[1]
+        for pair, (r, f) in enumerate(zip(ref_rises, fb_rises)):
+            for kind, at in grants(pair, r, f):
+                table[kind] = np.maximum(table[kind], pulse_train([at * 1e-12], width=100e-12, stop=stop)[1])
+        if startup_grant_ps:
+            rise, fall = startup_grant_ps
+            table["early_g"] = np.maximum(table["early_g"], pulse_train([rise * 1e-12], (fall - rise) * 1e-12, stop=stop)[1])
+        for other in ("clk_logic", "cks", "late", "early", "idet"):
+            table[other] = np.zeros_like(t)
+        return table, 1.0
+
+    return run, seen
+
+
+def winner(pair, ref_ps, fb_ps, offset_ps=0.0):
+    return [("late_g" if fb_ps - ref_ps > offset_ps else "early_g", max(ref_ps, fb_ps) + 40.0)]
+
+
+@pytest.mark.parametrize("phase, answer", [(20.0, 1), (-20.0, -1), (0.3, 1), (-0.3, -1)])
+def test_short_run_gives_the_sign_of_the_phase(monkeypatch, phase, answer):
+    run, seen = probe_deck(winner)
+    monkeypatch.setattr(det, "run_deck", run)
+    found, pin, _ = det.decide_run(None, phase, 101.0, "probe")
+    assert found == answer
+    assert pin == pytest.approx(phase, abs=0.1)
+    assert min(seen["ref"] + seen["fb"]) == pytest.approx(det.PROBE_START_PS - max(0.0, -phase))
+
+
+@pytest.mark.parametrize("fault", ["missing", "doubled", "both"])
+def test_short_run_with_a_bad_judged_pair_has_no_decision(monkeypatch, fault):
+    def grants(pair, ref_ps, fb_ps):
+        found = winner(pair, ref_ps, fb_ps)
+        if pair == 1 and fault == "missing":
+            return []
+        if pair == 2 and fault == "doubled":
+            return found + [(found[0][0], found[0][1] + 200.0)]
+        if pair == 1 and fault == "both":
+            return found + [("early_g", found[0][1] + 200.0)]
+        return found
+
+    run, _ = probe_deck(grants)
+    monkeypatch.setattr(det, "run_deck", run)
+    assert det.decide_run(None, 20.0, 101.0, "probe")[0] == 0
+
+
+def test_short_run_does_not_judge_the_first_pair(monkeypatch):
+    run, _ = probe_deck(lambda pair, r, f: [] if pair == 0 else winner(pair, r, f))
+    monkeypatch.setattr(det, "run_deck", run)
+    assert det.decide_run(None, -20.0, 101.0, "probe")[0] == -1
+
+
+def test_short_run_fails_while_the_start_up_grant_is_high(monkeypatch):
+    # a grant from power-up that falls just after the first edge, as at ss with edges from 300 ps
+    run, _ = probe_deck(winner, startup_grant_ps=(175.0, det.PROBE_START_PS + 30.0))
+    monkeypatch.setattr(det, "run_deck", run)
+    with pytest.raises(det.MeasureError, match="start-up"):
+        det.decide_run(None, 20.0, 101.0, "probe")
+    run, _ = probe_deck(winner, startup_grant_ps=(175.0, 315.0))
+    monkeypatch.setattr(det, "run_deck", run)
+    assert det.decide_run(None, 20.0, 101.0, "probe")[0] == 1
+
+
+@pytest.mark.parametrize("offset", [0.3, -0.3])
+def test_offset_grid_on_a_synthetic_deck(monkeypatch, offset):
+    run, seen = probe_deck(lambda pair, r, f: winner(pair, r, f, offset))
+    monkeypatch.setattr(det, "run_deck", run)
+    found, bracket, _ = det.offset_grid(None, clock_delay_ps=101.0)
+    assert found == pytest.approx(np.sign(offset) * 0.31, abs=0.01)
+    assert bracket == pytest.approx(0.38, abs=0.01)
+    assert min(seen["ref"] + seen["fb"]) >= det.PROBE_START_PS + det.GRID_LEAD_PS
+    run, _ = probe_deck(lambda pair, r, f: winner(pair, r, f, offset), startup_grant_ps=(175.0, det.PROBE_START_PS))
+    monkeypatch.setattr(det, "run_deck", run)
+    with pytest.raises(det.MeasureError, match="start-up"):
+        det.offset_grid(None, clock_delay_ps=101.0)
+
+
+def test_short_run_with_a_lost_edge_fails(monkeypatch):
+    run, _ = probe_deck(winner)
+
+    def lossy(setup, name, ref_rises, fb_rises, *args, **kwargs):
+        return run(setup, name, ref_rises[:-1], fb_rises, *args, **kwargs)
+
+    monkeypatch.setattr(det, "run_deck", lossy)
+    with pytest.raises(det.MeasureError, match="edges"):
+        det.decide_run(None, 20.0, 101.0, "probe")
