@@ -82,4 +82,8 @@ The offset could also be cancelled by swapping ref and fb at the detector's inpu
 
 ## Not in the blocks yet
 
-The larger timing path was merged once, together with the twelve-stage line, and a whole sign-off run on a clean clone of that commit (48ac120, `.ci/run`) met the detector's own rows at every corner (no wrong decision, offsets of 0.007 to 0.008 ps, retimer margins of 117.67, 64.28 and 88.70 ps) and gave 0.255 ps of flip sigma over the 30 keyed seeds. The model bench at ss failed in the same run: its sign probe (`detector.decide_run` at 20 ps of phase error, with the bench's clock delay for ss) saw no clean decision. The detector bench's own grid at ss decided every cycle, so the probe's timing against the larger detector's slower grant is the first suspect, but it was not looked into. The blocks went back to the 4-fin detector until the model bench passes at every corner with the larger one. The loop, glitch and model benches must all run on it before it goes in again.
+The larger timing path was merged once, together with the twelve-stage line, and a whole sign-off run on a clean clone of that commit (48ac120, `.ci/run`) met the detector's own rows at every corner (no wrong decision, offsets of 0.007 to 0.008 ps, retimer margins of 117.67, 64.28 and 88.70 ps) and gave 0.255 ps of flip sigma over the 30 keyed seeds. The model bench at ss failed in the same run: its sign probe (`detector.decide_run` at 20 ps of phase error, with the bench's clock delay for ss) saw no clean decision. The detector bench's own grid at ss decided every cycle. The blocks went back to the 4-fin detector until the model bench passed with the larger one.
+
+## Back in the blocks
+
+The probe's failure came from the detector's power-up state, not from its grant timing. At ss the larger detector powers up with both edge flops set, and its own reset, which clears them, ended 0.3 ps after the probe's first ref edge. The note "Detector probe lands on the power-up reset at ss" has the waveforms and the bench fix. With the larger detector back in the blocks and the fixed bench, the model bench at ss passed (`python3 benches/model.py --corner ss_0v665_105c --out build/model_ss`, detector sign 1, offset 0.0003 ps, lock in 0.428 us, relock in 174 ns, no harmonic lock, carry excursion 26.63 ps as with the 4-fin detector). The detector bench (`python3 benches/detector.py --corner CORNER --out build/detector_CORNER`) gave the same figures as on the branch at every corner, and the loop bench at ss (`SIGNOFF_DIR=build/runs/loop_ss python3 benches/loop.py --corner ss_0v665_105c`) locked with a static phase error of 0.157 ps and a model agreement of 14.16%.
