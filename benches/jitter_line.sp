@@ -101,6 +101,8 @@ Ctap8 tap8 vss {cw_clock}
 .if (vddl_held == 0)
 .ic v(xl.vddl)={vdd}
 .endif
+.ic v(xl.e1p)=0 v(xl.e1n)={vdd} v(xl.xe1.mp)={vdd} v(xl.xe1.mn)=0
+.ic v(xl.e2p)=0 v(xl.e2n)={vdd} v(xl.xe2.mp)={vdd} v(xl.xe2.mn)=0
 .ic v(t0p)=0 v(t0n)={vdd} v(xl.xs0.mp)={vdd} v(xl.xs0.mn)=0
 .ic v(t1p)=0 v(t1n)={vdd} v(xl.xs1.mp)={vdd} v(xl.xs1.mn)=0
 .ic v(t2p)=0 v(t2n)={vdd} v(xl.xs2.mp)={vdd} v(xl.xs2.mn)=0
@@ -134,7 +136,7 @@ if kick_sources > 0
   wrdata jitter_kicks.txt v(t0p) v(t0n) v(t8p) v(t8n) v(out8) v(xl.vddl) $kicks i(vline)
 else
   wrdata jitter_op.txt v(t0p) v(t0n) v(t8p) v(t8n) v(out8) v(xl.vddl) v(xl.xs4.mp) v(xl.xs4.mn) v(t4p) v(t4n)
-  + v(t3p) v(t3n) v(xl.xs0.mp) v(xl.xs0.mn) v(inp) v(inn) v(xob8.xa) v(xob8.xb) v(tap8) v(xob8.gb) v(xob8.gs) i(vline)
+  + v(t3p) v(t3n) v(xl.xe1.mp) v(xl.xe1.mn) v(xl.e1p) v(xl.e1n) v(inp) v(inn) v(xob8.xa) v(xob8.xb) v(tap8) v(xob8.gb) v(xob8.gs) i(vline)
 end
 rusage time
 echo cacsam_run_complete

@@ -36,7 +36,10 @@ BAND_FINE_CODES = (0, 64, 127)
 LINE_BAND_FINE_CODES = (0, 32, 64, 96, 127)
 BAND_CYCLES = 3
 BAND_BACK = 2
-BAND_START_CYCLES = 2
+# The first edges after the start run slow through the last stages. With the entry stages ahead
+# of tap 0, the third edge's tail fell into the first window at ss after two periods, and
+# stage 8 read 74 ps instead of 62 ps, so the first code is held a period longer.
+BAND_START_CYCLES = 3
 BAND_RETRIES = 2
 FIRST_PAST_TOLERANCE_PS = 1.5
 
@@ -404,7 +407,7 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
     their edge at 500 ps (the top codes at ss) are left out. Returns a BandTable: csv (path),
     rows [(coarse, fine, delay_ps, period_ps)], bands {period_ps: coarse}, first_past
     {period_ps: coarse}. A band costs 3 x len(fine codes) + 4 reference cycles of the line, the probe
-    14, and each run 2 more to start, about 2.6 CPU seconds a cycle at tt. Three periods with the
+    14, and each run BAND_START_CYCLES more to start, about 2.6 CPU seconds a cycle at tt. Three periods with the
     default fine codes take 53 cycles, 2.3 CPU minutes at tt; (0, 32, 64, 96, 127) at 500 ps adds 6.
     """
     periods = sorted({float(period) for period in periods_ps})

@@ -98,6 +98,8 @@ Ctap8 tap8 vss {cw_clock}
 * Start with the input low: every true rail low and the mid node of every true rail high.
 * The fast cold corner needs these to find its operating point.
 .ic v(xl.vddl)={vdd}
+.ic v(xl.e1p)=0 v(xl.e1n)={vdd} v(xl.xe1.mp)={vdd} v(xl.xe1.mn)=0
+.ic v(xl.e2p)=0 v(xl.e2n)={vdd} v(xl.xe2.mp)={vdd} v(xl.xe2.mn)=0
 .ic v(t0p)=0 v(t0n)={vdd} v(xl.xs0.mp)={vdd} v(xl.xs0.mn)=0
 .ic v(t1p)=0 v(t1n)={vdd} v(xl.xs1.mp)={vdd} v(xl.xs1.mn)=0
 .ic v(t2p)=0 v(t2n)={vdd} v(xl.xs2.mp)={vdd} v(xl.xs2.mn)=0

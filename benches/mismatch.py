@@ -34,7 +34,7 @@ MISMATCH_AVT = 1.2e-3 * 1e-6          # V·m
 FIN_WIDTH = 70.5e-9
 
 # Nominal lock point, from a band characterisation of the line at this corner and wire load
-# (at tt with single wires: band 27, 500 ps near fine 90). Every seed runs there, and its
+# (at tt with single wires: band 27, 500 ps near fine 70). Every seed runs there, and its
 # spacings are then scaled to its own pair of codes that span T, with the fine step measured on
 # the nominal IP.
 BAND_FINE_CODES = (0, 32, 64, 80, 96, 112, 127)

@@ -1,9 +1,9 @@
 # Cacsam datasheet
 
-Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of an eight-way time-interleaved ADC at 16 GS/s. It takes a 1.8 to 2.2 GHz clock from the chip PLL and delivers eight phases ph1 to ph8 spaced T/8, which is 62.5 ps at 2.0 GHz. The line has ten equal pseudo-differential stages. Stage 0 shapes the input edge, stages 1 to 8 give the taps and stage 9 is a dummy load. A digital loop on clk_logic (the input divided by four) holds the delay from tap 0 to tap 8 at one input period. The IP comes as SPICE netlists on the ASAP7 predictive models and as SystemVerilog logic, with a Python model of the loop. Nothing is drawn yet, so every figure below is from a schematic simulation unless it says model.
+Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of an eight-way time-interleaved ADC at 16 GS/s. It takes a 1.8 to 2.2 GHz clock from the chip PLL and delivers eight phases ph1 to ph8 spaced T/8, which is 62.5 ps at 2.0 GHz. The line has twelve equal pseudo-differential stages on one virtual supply. Two entry stages and stage 0 shape the input edge, stages 1 to 8 give the taps and stage 9 is a dummy load. A digital loop on clk_logic (the input divided by four) holds the delay from tap 0 to tap 8 at one input period. The IP comes as SPICE netlists on the ASAP7 predictive models and as SystemVerilog logic, with a Python model of the loop. Nothing is drawn yet, so every figure below is from a schematic simulation unless it says model.
 
 ```
- clk_inp/clk_inn ─▶ S0 ─▶ S1 ─▶ … ─▶ S8 ─▶ S9 (dummy)                 cacsam_analog
+ clk ─▶ E1 ─▶ E2 ─▶ S0 ─▶ S1 ─▶ … ─▶ S8 ─▶ S9 (dummy)                 cacsam_analog
                     │tap0  │tap1        │tap8
                    OB0    OB1 … OB7    OB8 ─▶ ph1 … ph8 (gated, 10 fF each)
                     │ref                │fb
@@ -50,11 +50,11 @@ The analog IP, cacsam_analog, has these pins. Every logic level swings from vss 
 
 | Pin | Direction | Load or drive | Description |
 |---|---|---|---|
-| clk_inp, clk_inn | in | stage 0 of the line and 2 fF of wire each; the benches drive them from a kit INVx2_ASAP7_75t_R with 15 ps input edges | complementary input clock from the chip PLL |
+| clk_inp, clk_inn | in | entry stage 1 of the line and 2 fF of wire each; the benches drive them from a kit INVx2_ASAP7_75t_R with 15 ps input edges | complementary input clock from the chip PLL |
 | ph1 … ph8 | out | 10 fF each | phases to the ADC, held low while gated |
 | vdd, vss | supply | | 0.7 V ±5% |
 | rst_n_in | in | one 1-fin inverter in the reset block | chip reset, active low, asynchronous |
-| c0 … c5 | in | coarse bank switches in ten stages, 1 fF of wire each | coarse code from the logic |
+| c0 … c5 | in | coarse bank switches in twelve stages, 1 fF of wire each | coarse code from the logic |
 | m1 … m7, u1 … u15 | in | header gates, 1 fF of wire each | header thermometer lines, high turns a segment off |
 | oe1 … oe8 | in | enable latch of one output buffer, 1 fF of wire each | output enables from the logic |
 | early, late | out | one logic input each | retimed detector flags, valid at the rising clk_logic edge |
