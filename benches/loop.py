@@ -168,7 +168,11 @@ def transistor_run(setup, preset_coarse, preset_fine, step_ps, name="loop_tran")
     the period steps by step_ps for WINDOW_LOGIC_CYCLES logic cycles."""
     compile_logic(setup, preset_coarse, preset_fine, boot_edges=6, oe_open=True, hold_ps=STARTUP_PS)
     rises, step_index = ref_rises(LOCK_REF_CYCLES, step_ps, WINDOW_LOGIC_CYCLES * REF_PER_LOGIC)
-    stop_ps = rises[-2] + PERIOD_PS / 4
+
+    # Run a quarter period past the last input edge. Tap 0 follows its input edge by about 210 ps
+    # at ss through the entry stages, so a run that stopped a quarter period after the last but
+    # one edge lost that edge's tap 0 edge.
+    stop_ps = rises[-1] + PERIOD_PS / 4
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = cacsam_sim.run(setup, name, transistor_deck(step_ps, step_index, stop_ps))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -193,7 +197,7 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS):
 
     # tap 0 edges numbered like the input edges; the start-up may miss some or add more
     ref_all = lm.crossings(t, data["v(xana.tap0)"], level)
-    ref, first = lm.number_edges(ref_all, rises, start)
+    ref, first = lm.number_edges(ref_all, rises, start, t[-1])
     fb = lm.crossings(t, data["v(xana.tap8)"], level)
     error_times, errors = lm.phase_errors(fb[fb > ref[0]], ref, PERIOD_PS * 1e-12)
     out_times, out_errors = lm.phase_errors(lm.crossings(t, data["v(ph8)"], level),

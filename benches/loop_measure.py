@@ -328,17 +328,21 @@ def toggling_outputs(t, waves, level, start, minimum):
     return sum(int(np.sum(crossings(t, wave, level) > start) >= minimum) for wave in waves)
 
 
-def number_edges(edges, stimulus, start):
+def number_edges(edges, stimulus, start, end):
     """Edges of a node that follows the stimulus edges with a delay below one period, numbered
     like the stimulus from the first stimulus edge after start - 1 period on.
 
     Returns the edges kept and the number of their first stimulus edge. Every stimulus edge from
-    there up to the last but one must be followed by exactly one edge before the next.
+    there up to the last but one must be followed by exactly one edge before the next, so the
+    record, which ends at end, must reach the last stimulus edge.
     """
     edges = np.asarray(edges, dtype=float)
     stimulus = np.asarray(stimulus, dtype=float)
     if stimulus.size < 3 or np.any(np.diff(stimulus) <= 0):
         raise MeasureError("the stimulus needs three or more increasing edges")
+    if end < stimulus[-1]:
+        raise MeasureError(f"the record ends {(stimulus[-1] - end) * 1e12:.1f} ps before the last stimulus edge, "
+                           f"so the edge that follows stimulus edge {stimulus.size - 2} can't be seen")
     first = int(np.searchsorted(stimulus, start - (stimulus[1] - stimulus[0])))
     counts = np.histogram(edges, bins=stimulus[first:])[0]
     if first >= stimulus.size - 2 or np.any(counts != 1):

@@ -304,17 +304,47 @@ def test_toggling_outputs_counts_each_wave():
 def test_number_edges_after_a_messy_start():
     stimulus = 100e-12 + PERIOD * np.arange(20)
     edges = np.concatenate([[150e-12, 180e-12, 700e-12], stimulus[3:-1] + 60e-12])
-    kept, first = lm.number_edges(edges, stimulus, 2e-9)
+    kept, first = lm.number_edges(edges, stimulus, 2e-9, stimulus[-1])
     assert first == 3
     assert kept == pytest.approx(stimulus[3:-1] + 60e-12)
 
 
-@pytest.mark.parametrize("drop", [10, 15])
+@pytest.mark.parametrize("drop", [10, 15, 18])
 def test_number_edges_fails_on_a_missing_edge(drop):
     stimulus = 100e-12 + PERIOD * np.arange(20)
     edges = np.delete(stimulus[:-1] + 60e-12, drop)
-    with pytest.raises(lm.MeasureError):
-        lm.number_edges(edges, stimulus, 2e-9)
+    with pytest.raises(lm.MeasureError, match=f"edge {drop} is followed by 0 edges"):
+        lm.number_edges(edges, stimulus, 2e-9, stimulus[-1])
+
+
+@pytest.mark.parametrize("double", [10, 18])
+def test_number_edges_fails_on_a_doubled_edge(double):
+    stimulus = 100e-12 + PERIOD * np.arange(20)
+    edges = np.sort(np.append(stimulus[:-1] + 60e-12, stimulus[double] + 300e-12))
+    with pytest.raises(lm.MeasureError, match=f"edge {double} is followed by 2 edges"):
+        lm.number_edges(edges, stimulus, 2e-9, stimulus[-1])
+
+
+def test_number_edges_with_a_long_latency():
+    # tap 0 behind the entry stages at ss: 210 ps after its input edge, past a quarter period
+    stimulus = 100e-12 + PERIOD * np.arange(20)
+    followers = stimulus + 210e-12
+    end = stimulus[-1] + PERIOD / 4
+    kept, first = lm.number_edges(followers[followers < end], stimulus, 2e-9, end)
+    assert first == 3
+    assert kept == pytest.approx(followers[3:-1])
+
+    # a record that stops a quarter period after the last but one edge can't judge it
+    end = stimulus[-2] + PERIOD / 4
+    with pytest.raises(lm.MeasureError, match="before the last stimulus edge"):
+        lm.number_edges(followers[followers < end], stimulus, 2e-9, end)
+
+    # a missing or doubled edge in the last interval still fails when the record is long enough
+    end = stimulus[-1]
+    with pytest.raises(lm.MeasureError, match="edge 18 is followed by 0 edges"):
+        lm.number_edges(followers[:-2], stimulus, 2e-9, end)
+    with pytest.raises(lm.MeasureError, match="edge 18 is followed by 2 edges"):
+        lm.number_edges(np.append(followers[:-1], followers[-2] + 100e-12), stimulus, 2e-9, end)
 
 
 def test_model_step_answers_the_step_with_the_right_sign():
