@@ -66,7 +66,11 @@ RAMP = {"up": (1, 116, 124), "down": (2, 11, 3)}
 
 # Reference stop, after the carry and a few cycles to see it. The wrapper speeds clk_hk up once
 # clk_logic has been still for 3 ns, so the loss is found about 4 ns into the stop.
-STOP_START_PS = 10150.0
+# The wrapper starts clk_hk two clk_logic edges after the carry, which comes two edges after the
+# hand-over, so at the divider's latest phase it waits for an edge four logic cycles after
+# HANDOVER_PS. The stop keeps every input edge up to there and a period more. A stop at 10.15 ns
+# dropped that edge at ss with the twelve-stage line, and the wrapper never started clk_hk.
+STOP_START_PS = 11150.0
 STOP_PS = 6000.0
 HK_LIMIT_PS = 5000
 RESET_DELAY_PS = 170

@@ -169,9 +169,9 @@ def transistor_run(setup, preset_coarse, preset_fine, step_ps, name="loop_tran")
     compile_logic(setup, preset_coarse, preset_fine, boot_edges=6, oe_open=True, hold_ps=STARTUP_PS)
     rises, step_index = ref_rises(LOCK_REF_CYCLES, step_ps, WINDOW_LOGIC_CYCLES * REF_PER_LOGIC)
 
-    # Run a quarter period past the last input edge. Tap 0 follows its input edge by about 210 ps
-    # at ss through the entry stages, so a run that stopped a quarter period after the last but
-    # one edge lost that edge's tap 0 edge.
+    # Run a quarter period past the last input edge. In lock tap 0 follows its input edge by about
+    # 210 ps through the entry stages and stage 0, so a run that stopped a quarter period after
+    # the last but one edge lost that edge's tap 0 edge.
     stop_ps = rises[-1] + PERIOD_PS / 4
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = cacsam_sim.run(setup, name, transistor_deck(step_ps, step_index, stop_ps))

@@ -149,6 +149,16 @@ def test_stops_hold_their_level():
         assert all(a[1] != b[1] for a, b in zip(edges, edges[1:]))
 
 
+def test_stops_keep_the_edges_that_the_wrapper_waits_for():
+    # the carry and two more clk_logic edges, at most four logic cycles after the hand-over
+    needed = glitch.FIRST_EDGE_PS + glitch.PERIOD_PS * np.arange(40)
+    needed = needed[needed < glitch.HANDOVER_PS + 16 * glitch.PERIOD_PS]
+    for stop in ("high", "low"):
+        rises = [time for time, high in glitch.clock_edges(stop, 40000) if high]
+        assert set(needed) <= set(rises)
+        assert rises[-1] > glitch.stop_span(stop)[1]
+
+
 def test_missing_or_garbled_waveform_fails(tmp_path):
     with pytest.raises(outbuf.MeasureError):
         glitch.read_run(tmp_path / "absent.txt")

@@ -326,7 +326,7 @@ def test_number_edges_fails_on_a_doubled_edge(double):
 
 
 def test_number_edges_with_a_long_latency():
-    # tap 0 behind the entry stages at ss: 210 ps after its input edge, past a quarter period
+    # tap 0 behind the entry stages in lock: 210 ps after its input edge, past a quarter period
     stimulus = 100e-12 + PERIOD * np.arange(20)
     followers = stimulus + 210e-12
     end = stimulus[-1] + PERIOD / 4

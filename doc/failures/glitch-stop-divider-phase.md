@@ -1,0 +1,15 @@
+# Reference stop drops the glitch wrapper's last clk_logic edge
+
+The glitch bench's stop_high run at ss_0v665_105c failed with "the wrapper never reached lost, return", first in the clean-clone sign-off run at 48ac120 with the twelve-stage line and the larger detector, and again with the twelve-stage line and the 4-fin detector (`python3 benches/glitch.py --corner ss_0v665_105c --runs stop_high --jobs 1`, schematic). The same run passed on the ten-stage line.
+
+## Cause
+
+After the carry the wrapper waits for two clk_logic edges and only then starts clk_hk, which finds the loss. The hand-over waits for clk_logic to be low and the carry comes two divider edges after it, so the wrapper's last edge comes up to four logic cycles after the 3 ns hand-over. Where it falls inside that span depends on the divider's phase, which has no reset and comes out of the start-up.
+
+In the failed run tap 0 followed the input by 214 ps and clk_logic by 297 ps. clk_logic rose at 2.895 ns, so the hand-over waited until 3.942 ns. The carry came at 6.897 ns and the next edge at 8.899 ns, and the one after it was due from the input's rising edge at 10.6 ns, which the stop (from 10.15 ns) had dropped. The last tap 0 edge before the stop came at 10.315 ns and made no clk_logic edge. The wrapper waited through the whole stop, started clk_hk after the return (clk_logic at 16.881 ns), never saw a loss, and the run ended at its 30 ns limit. The ten-stage line came out of the start-up with another phase of the divider, which hid the hazard.
+
+## Fix
+
+The stop now starts at 11.15 ns, just after the input's rising edge at 11.1 ns, so every input edge up to four logic cycles after the hand-over is kept at any phase of the divider, with a period to spare. A test holds the stop to that. The two stop runs each grow by 1 ns of whole-IP transient.
+
+The run made again on the fix (same command, schematic) found the loss at 14.075 ns and the return at 18.897 ns, and gave a shortest pulse of 44.04% with no runt and a carry excursion of −9.453 ps, in 3.45 CPU minutes for the run.
