@@ -25,11 +25,11 @@ Every run is the mismatch bench's nominal run alone at tt_0v70_25c (schematic): 
 
 Run 1 reproduces the clean-clone figure. Run 2 confirms the cause: with stages 0 and 9 off vddl, stages 2 to 8 fall within 0.11 ps of each other. Stage 1 stays long there, because the ideal source sits 12.5 mV below the lighter vddl and stage 0's rails swing less. Runs 3 and 4 take the count to twelve, a multiple of four, which spreads the edges evenly over the period (three in each eighth). Run 4 puts the two stages at the entry and also settles the input edge, so it beats run 3. What is left in run 4 comes from the rails that have no restorer behind them (the entry stages' outputs) or no next stage either (the dummy's outputs), which draw a smaller charge. Gate-only copies of those loads take the ripple down by another factor of four in run 5.
 
-## Fix on a branch
+## Fix
 
-The fix was built and measured on a branch and is not in the blocks (see the last section). That line had twelve stages on vddl: two entry stages, stage 0, the eight counted stages and the dummy. The entry stages' rails carry a restorer input's gate each, and the dummy's rails carry a restorer input's and the next stage's first inverters' gates, all as gate-only devices. The header and its decoupling are unchanged, so vddl at lock stays where it was (0.6307 V in run 6 against 0.6298 V in run 1) and the fine code moves down from 90 to 70.
+The line has twelve stages on vddl: two entry stages, stage 0, the eight counted stages and the dummy. The entry stages' rails carry a restorer input's gate each, and the dummy's rails carry a restorer input's and the next stage's first inverters' gates, all as gate-only devices. The header and its decoupling are unchanged, so vddl at lock stays where it was (0.6307 V in run 6 against 0.6298 V in run 1) and the fine code moves down from 90 to 70.
 
-In run 6 the inner spacings are within 0.072 ps of T/8. The figure then comes from the wrap spacing (ph8 to the next ph1), which takes up the line's shortfall from T at the code below lock and its excess at the code above. That share is 7/8 of the distance to T, so with the fine step of 0.431 ps it came to +0.246 ps at code 71 and −0.131 ps at code 72. It is the code step, not the IP, and with a perfectly even line the figure still lies anywhere from 0.19 to 0.38 ps at tt, depending on where T falls between two codes. A project row nominal_spacing_error (0.3 ps at tt) held the figure as the bench gives it on that branch. It left the tree with the line, and the open items hold the figure as nominal_spacing.
+In run 6 the inner spacings are within 0.072 ps of T/8. The figure then comes from the wrap spacing (ph8 to the next ph1), which takes up the line's shortfall from T at the code below lock and its excess at the code above. That share is 7/8 of the distance to T, so with the fine step of 0.431 ps it came to +0.246 ps at code 71 and −0.131 ps at code 72. It is the code step, not the IP, and with a perfectly even line the figure still lies anywhere from 0.19 to 0.38 ps at tt, depending on where T falls between two codes. The project row nominal_spacing_error (0.3 ps at tt) holds the figure as the bench gives it.
 
 The line bench at ss (`python3 benches/line.py --corner ss_0v665_105c`, schematic) gives 195 ps at the minimum code, 1587 ps at the top code (0.5 GHz input) and a largest coarse step of 21.87 ps, against 194.3 ps, 1535 ps and 21.47 ps in the clean-clone CI run, so line_delay_min, line_delay_max and coarse_step stay met there. The fine range is 3.93 coarse steps, and the line and header draw 0.8596 mW at the 2 GHz lock codes. The line bench at ff_0v735_m40c gives 109.9 to 665.8 ps (643.1 ps at the top code with ten stages). At tt (`python3 benches/line.py --corner tt_0v70_25c`) it gives 143.7 to 1033 ps (1 GHz input at the top code) and 1.534 mW for the line and header at the lock codes, against 1.271 mW with ten stages, because the two stages add a fifth to the line's switched capacitance. The IP should therefore come to about 1.9 mW at tt, but the loop and power benches, which hold the power row, were not run.
 
@@ -39,7 +39,7 @@ A mismatch run on two seeds (`python3 benches/mismatch.py --corner tt_0v70_25c -
 
 ## Band characterisation at ss
 
-The first jitter bench run at ss on the twelve-stage line (`python3 benches/jitter.py --corner ss_0v665_105c`) failed in its band characterisation with "the first code past [500.0] ps moved on every attempt". Coarse 15 read 510.5 ps when it was the first code of a run and 498.4 ps when it followed code 14, so the search swung between codes 15 and 16. The run's first code is held for two periods before its window, and the first edges after the start run slow through the last stages. With the entry stages ahead of tap 0, the third edge's stage 8 (74.1 ps against 62.4 ps later on) fell into that window, and the window takes each stage from the first edge that enters it. The ten-stage line read 491.9 ps in the first window and 491.7 ps later on the same schedule. On the branch the band runs held their first code for three periods, and the characterisation at ss then reads coarse 15 at 498.4 ps (and coarse 0 at 195.7 ps against 210.6 ps) and finds band 14 in one attempt. Run 6 made again with this change gives the same lock point and the same figures to the last digit.
+The first jitter bench run at ss on the twelve-stage line (`python3 benches/jitter.py --corner ss_0v665_105c`) failed in its band characterisation with "the first code past [500.0] ps moved on every attempt". Coarse 15 read 510.5 ps when it was the first code of a run and 498.4 ps when it followed code 14, so the search swung between codes 15 and 16. The run's first code is held for two periods before its window, and the first edges after the start run slow through the last stages. With the entry stages ahead of tap 0, the third edge's stage 8 (74.1 ps against 62.4 ps later on) fell into that window, and the window takes each stage from the first edge that enters it. The ten-stage line read 491.9 ps in the first window and 491.7 ps later on the same schedule. The band runs now hold their first code for three periods, and the characterisation at ss then reads coarse 15 at 498.4 ps (and coarse 0 at 195.7 ps against 210.6 ps) and finds band 14 in one attempt. Run 6 made again with this change gives the same lock point and the same figures to the last digit.
 
 ## Duty cycle
 
@@ -58,8 +58,18 @@ Runs 7, 9 and 10 take run 1's fine step and run 8 takes run 6's. Runs 3 to 5 had
 
 The detector's larger timing path and the tap dummies that follow it slow every tap net alike, which moves the flip and the tap skew that set the target delay by a few tens of femtoseconds. The mismatch bench over the 30 keyed seeds (`python3 benches/mismatch.py --corner tt_0v70_25c --workers 8`, schematic, at 945302f) then found the nominal lock at coarse 27, fine 70, and gave nominal_spacing_error_ps = 0.4528 ps against 0.3 ps. The fine step there is 0.431 ps, so up to 0.377 ps of the figure is the code step at the wrap spacing. The row stays open until the line's own spread and the code step together fit under 0.3 ps. A smaller fine step near the lock (the plan's finding on the fine step asks for smaller header units near the top code) would help both.
 
-## Not in the blocks yet
+## Back in the blocks
 
-The twelve-stage line was merged once, with the larger detector, and the whole sign-off run on a clean clone of that commit (48ac120, `.ci/run`) met every line row (143.7 to 1033 ps at tt, 195 to 1587 ps at ss, 109.9 to 665.8 ps at ff, coarse step 21.87 ps at ss) and gave 0.3832 ps of random jitter at ss. The loop bench failed at every corner with "stimulus edge 87 is followed by 0 edges before the next": the two entry stages add about two stage delays between the input and the taps, and the last stimulus edge before the end of the transistor run then has no tap edge inside the record, which the bench's edge numbering requires of every stimulus edge but the last. The run must go on for the added latency, or the numbering must stop one edge earlier, and the loop bench must then run at every corner. The blocks went back to the ten-stage line until that is done.
+The twelve-stage line was merged once, with the larger detector, and the whole sign-off run on a clean clone of that commit (48ac120, `.ci/run`) met every line row (143.7 to 1033 ps at tt, 195 to 1587 ps at ss, 109.9 to 665.8 ps at ff, coarse step 21.87 ps at ss) and gave 0.3832 ps of random jitter at ss. Two benches failed in that run, and the blocks went back to the ten-stage line for a while. Both failures were the benches' own. The loop bench stopped its transistor run before the tap 0 edge of its last but one input edge, which the entry stages had moved out of the record, and failed at every corner with "stimulus edge 87 is followed by 0 edges before the next" (failure note: Loop bench loses its last tap 0 edge behind the entry stages). The glitch bench's stop_high run at ss failed with "the wrapper never reached lost, return", because the line's start-up left the divider in a phase whose clk_logic edge the reference stop dropped, and the wrapper waited for it through the whole stop (failure note: Reference stop drops the glitch wrapper's last clk_logic edge). It failed in the same way with the 4-fin detector, so the larger detector had no part in it.
 
-The glitch bench's stop_high run at ss failed in the same run with "the wrapper never reached lost, return". Its cause was not traced. The run passed on the blocks as they stand (`python3 benches/glitch.py --corner ss_0v665_105c --runs stop_high --jobs 1` at af3dad9, schematic: 44.86% shortest pulse, no runt), so it belongs to the twelve-stage line or the larger detector and must be run again with either.
+With both benches mended, the twelve-stage line is back in the blocks with the 4-fin detector. These runs were made on it (schematic):
+
+| Bench | Command | Figures |
+|---|---|---|
+| mismatch, nominal run | a driver that calls the bench's `lock_point`, `simulate` with no seed at the lock codes and 8 codes above, and `seed_figures`, at tt_0v70_25c | lock at coarse 27, fine 70; nominal_spacing_error_ps = 0.2463 (codes 71 and 72, +0.2463 and −0.1308 ps at the wrap spacing); stage delays 62.569, 62.445, 62.431, 62.428, 62.419, 62.393, 62.406, 62.411 ps; fine step 0.4311 ps; vddl 0.63074 V |
+| loop | `python3 benches/loop.py --corner CORNER` at each corner | locked at every corner; phase_error_ps 0.03604, 0.1303, 0.1363; power_mw 1.909 at tt; step_error_pct 3.304, 10.77, 1.076 |
+| line | `python3 benches/line.py --corner ss_0v665_105c` | 195 ps at the minimum code, 1587 ps at the top code (0.5 GHz input), largest coarse step 21.87 ps, fine range 3.996 coarse steps, largest tracked fine step 1.737 ps, line and header 0.9122 mW at the lock codes |
+| jitter | `python3 benches/jitter.py --corner ss_0v665_105c` | rj_ps = 0.3832, baseline scatter 42.13 fs, 15.67% off linear |
+| glitch, stop_high | `python3 benches/glitch.py --corner ss_0v665_105c --runs stop_high --jobs 1` | 44.04% shortest pulse, no runt, carry excursion −9.453 ps |
+
+The nominal run gives the lock point of run 6 and its figure within 0.6 fs. The largest tracked fine step at ss is 1.737 ps against 1.301 ps with ten stages (line bench at af3dad9) and the architecture's target of 1.0 ps. It has not been traced, and the line bench has not been run again at tt and ff.
