@@ -13,3 +13,14 @@ In the failed run tap 0 followed the input by 214 ps and clk_logic by 297 ps. cl
 The stop now starts at 11.15 ns, just after the input's rising edge at 11.1 ns, so every input edge up to four logic cycles after the hand-over is kept at any phase of the divider, with a period to spare. A test holds the stop to that. The two stop runs each grow by 1 ns of whole-IP transient.
 
 The run made again on the fix (same command, schematic) found the loss at 14.075 ns and the return at 18.897 ns, and gave a shortest pulse of 44.04% with no runt and a carry excursion of −9.453 ps, in 3.45 CPU minutes for the run.
+
+The whole bench at ss on the fix (`python3 benches/glitch.py --corner ss_0v665_105c --jobs 2`, schematic, 26.10 CPU minutes) gave:
+
+| Run | Shortest pulse | Runts | Carry excursion | Loss found, return |
+|---|---|---|---|---|
+| modes | 45.82% | 0 | +3.633 ps | |
+| reset | 45.77% | 0 | −6.627 ps | |
+| stop_high | 44.04% | 0 | −9.453 ps | 14.075 ns, 18.897 ns |
+| stop_low | 45.85% | 0 | +3.952 ps | 14.075 ns, 18.897 ns |
+
+The reset lead is 9.301 ns. min_output_pulse, glitch_runts and glitch_reset_order are met at ss, and carry_excursion_transistors (9.453 ps against 3 ps) stays an open item.

@@ -70,6 +70,6 @@ With both benches mended, the twelve-stage line is back in the blocks with the 4
 | loop | `python3 benches/loop.py --corner CORNER` at each corner | locked at every corner; phase_error_ps 0.03604, 0.1303, 0.1363; power_mw 1.909 at tt; step_error_pct 3.304, 10.77, 1.076 |
 | line | `python3 benches/line.py --corner ss_0v665_105c` | 195 ps at the minimum code, 1587 ps at the top code (0.5 GHz input), largest coarse step 21.87 ps, fine range 3.996 coarse steps, largest tracked fine step 1.737 ps, line and header 0.9122 mW at the lock codes |
 | jitter | `python3 benches/jitter.py --corner ss_0v665_105c` | rj_ps = 0.3832, baseline scatter 42.13 fs, 15.67% off linear |
-| glitch, stop_high | `python3 benches/glitch.py --corner ss_0v665_105c --runs stop_high --jobs 1` | 44.04% shortest pulse, no runt, carry excursion −9.453 ps |
+| glitch | `python3 benches/glitch.py --corner ss_0v665_105c --jobs 2` | 44.04% shortest pulse (stop_high), no runt, reset lead 9.301 ns, largest carry excursion −9.453 ps |
 
 The nominal run gives the lock point of run 6 and its figure within 0.6 fs. The largest tracked fine step at ss is 1.737 ps against 1.301 ps with ten stages (line bench at af3dad9) and the architecture's target of 1.0 ps. It has not been traced, and the line bench has not been run again at tt and ff.
