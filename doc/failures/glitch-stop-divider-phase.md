@@ -24,3 +24,14 @@ The whole bench at ss on the fix (`python3 benches/glitch.py --corner ss_0v665_1
 | stop_low | 45.85% | 0 | +3.952 ps | 14.075 ns, 18.897 ns |
 
 The reset lead is 9.301 ns. min_output_pulse, glitch_runts and glitch_reset_order are met at ss, and carry_excursion_transistors (9.453 ps against 3 ps) stays an open item.
+
+The two stop runs at the other corners on the fix (`python3 benches/glitch.py --corner CORNER --runs stop_high,stop_low`, schematic) found every loss and return:
+
+| Corner | Run | Shortest pulse | Runts | Carry excursion | Loss found, return |
+|---|---|---|---|---|---|
+| tt_0v70_25c | stop_high | 45.5% | 0 | +2.731 ps | 13.545 ns, 18.366 ns |
+| tt_0v70_25c | stop_low | 47.1% | 0 | −2.356 ps | 13.551 ns, 18.376 ns |
+| ff_0v735_m40c | stop_high | 46.32% | 0 | +3.453 ps | 13.039 ns, 17.858 ns |
+| ff_0v735_m40c | stop_low | 47.85% | 0 | −2.3 ps | 13.040 ns, 17.864 ns |
+
+The carry excursion at ff in the stop_high run, +3.453 ps, is over the 3 ps of carry_excursion_transistors, where the clean-clone CI run at 5dbd2d2 with ten stages gave 2.074 ps at ff. The carry and its excursion window end more than 4 ns before the stop, so the later stop has no part in it. It has not been traced.
