@@ -69,7 +69,8 @@ With both benches mended, the twelve-stage line is back in the blocks with the 4
 | mismatch, nominal run | a driver that calls the bench's `lock_point`, `simulate` with no seed at the lock codes and 8 codes above, and `seed_figures`, at tt_0v70_25c | lock at coarse 27, fine 70; nominal_spacing_error_ps = 0.2463 (codes 71 and 72, +0.2463 and −0.1308 ps at the wrap spacing); stage delays 62.569, 62.445, 62.431, 62.428, 62.419, 62.393, 62.406, 62.411 ps; fine step 0.4311 ps; vddl 0.63074 V |
 | loop | `python3 benches/loop.py --corner CORNER` at each corner | locked at every corner; phase_error_ps 0.03604, 0.1303, 0.1363; power_mw 1.909 at tt; step_error_pct 3.304, 10.77, 1.076 |
 | line | `python3 benches/line.py --corner ss_0v665_105c` | 195 ps at the minimum code, 1587 ps at the top code (0.5 GHz input), largest coarse step 21.87 ps, fine range 3.996 coarse steps, largest tracked fine step 1.737 ps, line and header 0.9122 mW at the lock codes |
+| line | `python3 benches/line.py --corner CORNER` at tt and ff | 143.7 to 1033 ps (1 GHz input at the top code) at tt and 109.9 to 665.8 ps at ff, largest tracked fine step 0.5564 and 0.4659 ps, line and header 1.534 and 2.549 mW at the lock codes |
 | jitter | `python3 benches/jitter.py --corner ss_0v665_105c` | rj_ps = 0.3832, baseline scatter 42.13 fs, 15.67% off linear |
 | glitch | `python3 benches/glitch.py --corner ss_0v665_105c --jobs 2` | 44.04% shortest pulse (stop_high), no runt, reset lead 9.301 ns, largest carry excursion −9.453 ps |
 
-The nominal run gives the lock point of run 6 and its figure within 0.6 fs. The largest tracked fine step at ss is 1.737 ps against 1.301 ps with ten stages (line bench at af3dad9) and the architecture's target of 1.0 ps. It has not been traced, and the line bench has not been run again at tt and ff.
+The nominal run gives the lock point of run 6 and its figure within 0.6 fs. The largest tracked fine step at ss is 1.737 ps against 1.301 ps with ten stages (line bench at af3dad9) and the architecture's target of 1.0 ps. It has not been traced. At tt and ff the largest tracked fine step is 0.5564 and 0.4659 ps (0.556 and 0.744 ps with ten stages).
