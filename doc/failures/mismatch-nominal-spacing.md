@@ -31,7 +31,7 @@ The line has twelve stages on vddl: two entry stages, stage 0, the eight counted
 
 In run 6 the inner spacings are within 0.072 ps of T/8. The figure then comes from the wrap spacing (ph8 to the next ph1), which takes up the line's shortfall from T at the code below lock and its excess at the code above. That share is 7/8 of the distance to T, so with the fine step of 0.431 ps it came to +0.246 ps at code 71 and −0.131 ps at code 72. It is the code step, not the IP, and with a perfectly even line the figure still lies anywhere from 0.19 to 0.38 ps at tt, depending on where T falls between two codes. The project row nominal_spacing_error (0.3 ps at tt) holds the figure as the bench gives it.
 
-The line bench at ss (`python3 benches/line.py --corner ss_0v665_105c`, schematic) gives 195 ps at the minimum code, 1587 ps at the top code (0.5 GHz input) and a largest coarse step of 21.87 ps, against 194.3 ps, 1535 ps and 21.47 ps in the clean-clone CI run, so line_delay_min, line_delay_max and coarse_step stay met there. The fine range is 3.93 coarse steps, and the line and header draw 0.8596 mW at the 2 GHz lock codes. The line bench at ff_0v735_m40c gives 109.9 to 665.8 ps (643.1 ps at the top code with ten stages). At tt (`python3 benches/line.py --corner tt_0v70_25c`) it gives 143.7 to 1033 ps (1 GHz input at the top code) and 1.534 mW for the line and header at the lock codes, against 1.271 mW with ten stages, because the two stages add a fifth to the line's switched capacitance. The IP should therefore come to about 1.9 mW at tt, but the loop and power benches, which hold the power row, were not run.
+The line bench at ss (`python3 benches/line.py --corner ss_0v665_105c`, schematic) gives 195 ps at the minimum code, 1587 ps at the top code (0.5 GHz input) and a largest coarse step of 21.87 ps, against 194.3 ps, 1535 ps and 21.47 ps in the clean-clone CI run, so line_delay_min, line_delay_max and coarse_step stay met there. The fine range is 3.93 coarse steps, and the line and header draw 0.8596 mW at the 2 GHz lock codes. The line bench at ff_0v735_m40c gives 109.9 to 665.8 ps (643.1 ps at the top code with ten stages). At tt (`python3 benches/line.py --corner tt_0v70_25c`) it gives 143.7 to 1033 ps (1 GHz input at the top code) and 1.534 mW for the line and header at the lock codes, against 1.271 mW with ten stages, because the two stages add a fifth to the line's switched capacitance. The loop bench, which holds the power row, gives 1.909 mW for the IP at tt (failure note: Loop bench loses its last tap 0 edge behind the entry stages).
 
 The jitter bench now counts entry stage 1 as the input stage and ten stage copies behind it. Tap 0 follows its source edge by about 210 ps at ss instead of about 90 ps, which the bench's runs had no room for. Its operating run stopped before the settled edge reached tap 8, and its first vddl step came before the last plain cycle's edge had left tap 8. That edge read 0.8 ps long and set a baseline scatter of 217 fs, under which every line kick counted as quiet and the linearity check read 47%. With the runs 0.4 periods longer and the steps at 0.6 periods after their source edge, the bench at ss (`python3 benches/jitter.py --corner ss_0v665_105c --codes 14 69`, the codes of the failed run's band characterisation) gives rj_ps = 0.3832 ps (0.392 ps in the clean-clone CI run), with 0.3548 ps from the ten stage copies, 0.1106 ps from entry stage 1, a baseline scatter of 42 fs and 15.7% off linear.
 
