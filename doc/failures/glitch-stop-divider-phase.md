@@ -34,4 +34,4 @@ The two stop runs at the other corners on the fix (`python3 benches/glitch.py --
 | ff_0v735_m40c | stop_high | 46.32% | 0 | +3.453 ps | 13.039 ns, 17.858 ns |
 | ff_0v735_m40c | stop_low | 47.85% | 0 | −2.3 ps | 13.040 ns, 17.864 ns |
 
-The modes and reset runs at ff (`python3 benches/glitch.py --corner ff_0v735_m40c --runs modes,reset --jobs 1`) gave 48.37% and 48.1% with no runt, carry excursions of −2.471 and +4.041 ps, and a reset lead of 9.31 ns. The carry excursions at ff in the reset and stop_high runs, +4.041 and +3.453 ps, are over the 3 ps of carry_excursion_transistors, where the clean-clone CI run at 5dbd2d2 with ten stages gave 2.074 ps at ff. The carry and its excursion window end more than 4 ns before the stop, and the reset run has no stop, so the later stop has no part in it. It has not been traced.
+The modes and reset runs at tt (`python3 benches/glitch.py --corner tt_0v70_25c --runs modes,reset --jobs 2`) gave 47.24% and 46.38% with no runt, carry excursions of −2.523 and +2.835 ps, and a reset lead of 9.324 ns, so every glitch row but the excursion's is met at all three corners. At ff the same runs (`--corner ff_0v735_m40c --runs modes,reset --jobs 1`) gave 48.37% and 48.1% with no runt, carry excursions of −2.471 and +4.041 ps, and a reset lead of 9.31 ns. The carry excursions at ff in the reset and stop_high runs, +4.041 and +3.453 ps, are over the 3 ps of carry_excursion_transistors, where the clean-clone CI run at 5dbd2d2 with ten stages gave 2.074 ps at ff. The carry and its excursion window end more than 4 ns before the stop, and the reset run has no stop, so the later stop has no part in it. It has not been traced.
