@@ -86,4 +86,16 @@ The larger timing path was merged once, together with the twelve-stage line, and
 
 ## Back in the blocks
 
-The probe's failure came from the detector's power-up state, not from its grant timing. At ss the larger detector powers up with both edge flops set, and its own reset, which clears them, ended 0.3 ps after the probe's first ref edge. The note "Detector probe lands on the power-up reset at ss" has the waveforms and the bench fix. With the larger detector back in the blocks and the fixed bench, the model bench at ss passed (`python3 benches/model.py --corner ss_0v665_105c --out build/model_ss`, detector sign 1, offset 0.0003 ps, lock in 0.428 us, relock in 174 ns, no harmonic lock, carry excursion 26.63 ps as with the 4-fin detector). The detector bench (`python3 benches/detector.py --corner CORNER --out build/detector_CORNER`) gave the same figures as on the branch at every corner, and the loop bench at ss (`SIGNOFF_DIR=build/runs/loop_ss python3 benches/loop.py --corner ss_0v665_105c`) locked with a static phase error of 0.157 ps and a model agreement of 14.16%.
+The probe's failure came from the detector's power-up state, not from its grant timing. At ss the larger detector powers up with both edge flops set, and its own reset, which clears them, ended 0.3 ps after the probe's first ref edge. The note "Detector probe lands on the power-up reset at ss" has the waveforms and the bench fix. With the larger detector back in the blocks and the fixed bench, the model bench at ss passed (`python3 benches/model.py --corner ss_0v665_105c --out build/model_ss`, detector sign 1, offset 0.0003 ps, lock in 0.428 us, relock in 174 ns, no harmonic lock, carry excursion 26.63 ps as with the 4-fin detector). The detector bench (`python3 benches/detector.py --corner CORNER --out build/detector_CORNER`) gave the same figures as on the branch at every corner. The other benches that hold the detector gave these figures on this tree, in the order tt, ss, ff (schematic):
+
+| Bench and figure | Figures |
+|---|---|
+| loop: locked, static phase error, model agreement | 1, 1, 1; 0.207, 0.157, 0.040 ps; 3.57, 14.16, 1.51% |
+| loop: power | 1.698 mW at tt (1.186 at ss, 2.59 at ff) |
+| model: lock time, relock, harmonic locks | 0.43, 0.428, 0.42 us; 192, 174, 182 ns; 0, 0, 0 |
+| model: carry excursion (missed) | 15.4, 26.63, 9.33 ps |
+| glitch: narrowest pulse over its runs, runts | 46.29, 44.96, 47.08%; 0, 0, 0 |
+| glitch: carry excursion on transistors | 2.03, 10.7 (missed), 2.07 ps |
+| glitch: reset order | 9.305, 9.296, 9.308 ns |
+
+The loop runs were `SIGNOFF_DIR=build/runs/loop_CORNER python3 benches/loop.py --corner CORNER`, and the model runs `python3 benches/model.py --corner CORNER --out build/model_CORNER`. The glitch bench ran its stop runs and its reset and modes runs as two calls at each corner (`python3 benches/glitch.py --corner CORNER --runs stop_high,stop_low --jobs 1`, at ss one call for each stop run), and the figures above are the worst over the four runs. Every figure lies within 0.1 ps, 0.1 percentage points or 0.01 ns of the project's results with the 4-fin detector, except the power, which rose from 1.65, 1.14 and 2.53 mW by about 0.05 mW at each corner, as the power bench on the branch had shown at tt. The mismatch and power benches were not run again on this tree.
