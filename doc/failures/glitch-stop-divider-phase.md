@@ -6,7 +6,7 @@ The glitch bench's stop_high run at ss_0v665_105c failed with "the wrapper never
 
 After the carry the wrapper waits for two clk_logic edges and only then starts clk_hk, which finds the loss. The hand-over waits for clk_logic to be low and the carry comes two divider edges after it, so the wrapper's last edge comes up to four logic cycles after the 3 ns hand-over. Where it falls inside that span depends on the divider's phase, which has no reset and comes out of the start-up.
 
-In the failed run tap 0 followed the input by 214 ps and clk_logic by 297 ps. clk_logic rose at 2.895 ns, so the hand-over waited until 3.942 ns. The carry came at 6.897 ns and the next edge at 8.899 ns, and the one after it was due from the input's rising edge at 10.6 ns, which the stop (from 10.15 ns) had dropped. The last tap 0 edge before the stop came at 10.315 ns and made no clk_logic edge. The wrapper waited through the whole stop, started clk_hk after the return (clk_logic at 16.881 ns), never saw a loss, and the run ended at its 30 ns limit. The ten-stage line came out of the start-up with another phase of the divider, which hid the hazard.
+In the failed run tap 0 followed the input by 214 ps and clk_logic by 297 ps. clk_logic rose at 2.895 ns, so the hand-over waited until 3.942 ns. The carry came at 6.897 ns and the next edge at 8.899 ns, and the one after it was due from the input's rising edge at 10.6 ns, which the stop (from 10.15 ns) had dropped. The last tap 0 edge before the stop came at 10.315 ns and made no clk_logic edge. The wrapper waited through the whole stop, started clk_hk after the return (clk_logic at 16.881 ns), never saw a loss, and the run ended at its 30 ns limit. The ten-stage line came out of the start-up with another phase of the divider, which hid the hazard. The stop_low run at ss failed the same way in the sign-off run at 48ac120 (clk_logic rose at 6.900 and 8.899 ns after the carry and next at 16.886 ns), but the bench reports only its first failed run. The larger detector has no part in it, because the loss is found from clk_logic alone. With the ten-stage line and the larger detector the stop_high run at ss passed with no reference cycle to spare, the wrapper's second clk_logic edge coming from the last tap 0 rise before the stop.
 
 ## Fix
 
