@@ -129,3 +129,101 @@ Every matching row of the specification is met there, and the entry stages take 
 The line bench at ff passed there (189.2 to 702.3 ps, largest coarse step 8.629 ps, line and header 2.306 mW at the lock codes). The loop, glitch, model, jitter and crossings benches were not run on that branch. The blocks therefore keep the four-fold stage, and stage D goes in once the band sweeps' start and the buffer's input are mended and those benches have run on it. The twelve-stage line and the larger detector are not in the blocks either (their failure notes say why), so stage D must also be run without them. The restorer's input device is the lever for the buffer, because the rail now carries about 6 fF of next-stage gate and the restorer's own gate is a small part of its load. On the same branch, with the restorer's input devices at 48 fins and its lvt loads at 12 (a quarter of the inputs, as before), the buffer bench at tt (`python3 benches/outbuf.py --corner tt_0v70_25c`, D's tracked point, schematic, 20 seeds) gave a delay sigma of 0.410 ps against 0.45 ps, a duty cycle of 51.72%, a shortest pulse of 48.29%, no runt and no gate error, at 49.26 µW a buffer against 39.97 µW (about 0.084 mW more for nine buffers). The untapped rails' restorer dummies in the line must follow the input's fins, and the buffer bench at ss and ff, the line bench at every corner and the whole-IP benches have not been run with it.
 
 With the restorer's input at 48 fins (and the untapped rails' restorer dummies with it) and the band sweeps opening after six periods instead of four, the line bench at ss on the same branch (`python3 benches/line.py --corner ss_0v665_105c`, schematic) got through its drift run and gave 342.4 ps at code 0 and 1847 ps at the top code (0.5 GHz input), but a largest coarse step of 27.39 ps against 25 ps, with 3.87 coarse steps of fine range and 0.776 mW in the line and header. The heavier rails slow the stage at ss, so the bank must be trimmed down again, which in turn costs range at ff (702.3 ps there before this change).
+
+### Stage D on the ten-stage line with the 48-fin restorer
+
+On a second branch, stage D, its 76 nm header, the restorer's 48-fin inputs with 12-fin loads and the six-period start of the band sweeps went into the ten-stage line together. None of it is in the blocks yet (see the end of this section). The ten-stage line has no rail without a restorer except the dummy's outputs, so no dummy loads had to follow the restorer. Each line bench run below is `python3 benches/line.py --corner CORNER --out build/line_CORNER` (schematic, single wires), in the trials through a copy of the bench that also prints each sweep's codes and the mean vddl of each window.
+
+| Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|---|
+| delay at code 0 | 255.5 ps | 349.9 ps | 195.9 ps |
+| delay at the top code | 1104 ps (at 1 GHz) | 1770 ps (at 0.5 GHz) | 691.1 ps |
+| largest coarse step | 14.17 ps | 25.12 ps | 8.93 ps |
+| 2 GHz lock band and fine code | 19, 68 | 6, 87 | 43, 66 |
+| fine range at the band | 4.743 coarse steps | 3.116 coarse steps | 5.99 coarse steps |
+| largest fine step over the tracked range | 0.5585 ps | 1.553 ps | 0.3214 ps |
+| line and header power at the lock codes | 1.112 mW | 0.641 mW | 1.95 mW |
+
+The coarse step at ss missed its 25 ps. Away from the carries the steps there are 13 to 22 ps, and the largest ones follow a carry into bit 4 or bit 5 at 1 GHz: 11.15 ps from code 47 to 48 and then 25.12 ps to code 49, 16.20 ps from 31 to 32 and then 25.02 ps to 33. The pair around each carry adds up to about two ordinary steps, so the bit weights are about right and the code just after the carry reads short in its window. Why it reads short was not looked into.
+
+The whole bank (capacitors, and switch fins rounded to follow them) came down by 0.95, to 0.684 of the 12-fin stage's bank:
+
+| Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|---|
+| delay at code 0 | 253.4 ps | 346.3 ps | 194.3 ps |
+| delay at the top code | 1056 ps (at 1 GHz) | 1686 ps (at 0.5 GHz) | 665.6 ps |
+| largest coarse step | 13.22 ps | 23.8 ps | 8.787 ps |
+| 2 GHz lock band and fine code | 20, 72 | 6, 102 | 46, 47 |
+| vddl at the band, fine 127 | 0.600 V | 0.561 V | 0.642 V |
+| fine range at the band | 4.797 coarse steps | 3.16 coarse steps | 6.431 coarse steps |
+| largest fine step over the tracked range | 0.5396 ps | 1.464 ps | 0.2601 ps |
+| line and header power at the lock codes | 1.105 mW | 0.615 mW | 1.994 mW |
+
+Every line target is met, the fine step at ss aside (1.0 ps, open as before). The buffer bench takes its tracked points from the third and fifth rows (`python3 benches/outbuf.py --corner CORNER --out build/outbuf_CORNER`, schematic, 20 seeds at tt):
+
+| Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|---|
+| tracked point | coarse 20, 0.600 V | coarse 6, 0.561 V | coarse 46, 0.642 V |
+| delay_sigma_ps (0.45 ps at tt) | 0.4053 ps | | |
+| delay_sigma_forced_0v5_ps | 0.6131 ps | | |
+| out_duty_pct | 51.72 % | 52.32 % | 51.32 % |
+| min_pulse_pct | 48.29 % | 47.66 % | 48.71 % |
+| runts and gate errors | 0 and 0 | 0 and 0 | 0 and 0 |
+| power a buffer | 49.16 µW | 42.9 µW | 57.61 µW |
+
+The buffer row is met with stage D.
+
+#### Rail skew with the first inverter's PMOS at 13 and 12 fins
+
+The rail skew was measured with the mismatch bench's nominal run alone at tt (its `lock_point`, then `simulate` with no offsets at the lock codes and 8 codes above, and `seed_figures`, from a small driver, schematic). The bank is the 0.684 one above in every row, and the stage delays are those of the true rails.
+
+| First inverter PMOS | Lock point | Stage delays, stages 1 to 8 (ps) | nominal_spacing_error_ps | Fine step |
+|---|---|---|---|---|
+| 14 fins (stage D) | coarse 20, fine 74 | 65.645, 64.257, 63.064, 62.987, 63.363, 62.591, 61.954, 62.126 | 2.479 (codes 59 and 60) | 0.4125 ps |
+| 13 fins | coarse 19, fine 62 | 64.234, 63.431, 62.539, 62.597, 63.155, 62.611, 61.990, 62.175 | 1.578 (codes 53 and 54) | 0.3158 ps |
+| 12 fins | coarse 17, fine 86 | 62.880, 62.725, 62.020, 62.115, 62.862, 62.624, 61.954, 62.064 | 0.7901 (codes 87 and 88) | 0.4859 ps |
+
+At 12 fins the entry stages no longer stand out, and what is left is the vddl ripple of ten stages on one supply (stages 1, 2, 5 and 6 slower than 3, 4, 7 and 8, failure note: Nominal tap spacing set by vddl ripple). Every stage is slower, so the lock band moves down.
+
+The 13-fin stage failed the line bench at two corners with this bank. At ss it passed (355.5 to 1751 ps, largest coarse step 22.65 ps, 3.143 coarse steps of fine range, fine step 1.465 ps, 0.6426 mW). At tt the 2 GHz sweep of the upper codes read coarse 32 at 664.0 ps between 631.8 ps at 31 and 655.5 ps at 33, a step of 32.26 ps and one of −8.594 ps, the same kind of pair that the second inverters' 48-fin PMOS gave at tt before. The line is longer than the period there, and the cause was not traced. At ff the run of unit fine steps stopped with "Timestep too small" on the dummy stage's output dp at 20.38 ns, after the coarse sweeps, the band and the top code (691.0 ps) had passed. The same deck with a largest step of 2 ps instead of 5 ps stopped the same way at 15.85 ns, on the branch of the bench's source for the header line m3.
+
+The 12-fin stage with the same bank lost coarse 58 to 63 at 1 GHz in the line bench at ss (`line_slow: no edge passes the line`), as the 12-fin trial before did with the 0.667 bank, where the weaker PMOS did not bring the mid node to the rail within half a period at the top codes. At tt its 2 GHz sweep of the upper codes read coarse 32 at 630.6 ps between 654.2 ps at 31 and 678.3 ps at 33 (steps of −23.61 and 47.75 ps), a pair of the same kind as at 13 fins with code 32 short instead of long. The PMOS therefore stays at 14 fins.
+
+One more trial took the 12-fin stage with the bank down by 0.9 again (0.616 of the 12-fin stage's bank), so that the weaker PMOS swings the top codes' mid nodes in time. At ss the line bench passed (357.7 to 1643 ps, largest coarse step 20.73 ps, 3.159 coarse steps of fine range, fine step 1.429 ps, every code at 1 GHz, 0.6185 mW), and at tt as well, with no odd pair at coarse 32 (261.5 to 1043 ps, largest coarse step 12.88 ps, band 20 at fine 63, 4.545 coarse steps of fine range, fine step 0.5639 ps, 1.071 mW). At ff the top code came to 661.5 ps, but the run of unit fine steps stopped again with "Timestep too small" on dp, at 9.68 ns. The same deck, written out up to the stop, shows nothing unusual: a rising edge had just reached stage 9's input, and dp, its mid nodes and vddl were at their rails. Both trials with a weaker PMOS stop this way at ff and stage D did not, and the cause was not traced.
+
+The dummy's rails dp and dn are the only rails of the line that carry neither a restorer nor a next stage. The same trial with gate-only copies of a restorer input (48 fins slvt) and of the next stage's first inverters on each of them, and local wire, passed the line bench at ff (199.4 to 662.4 ps, largest coarse step 7.441 ps, band 45 at fine 66, 5.158 coarse steps of fine range, fine step 0.283 ps, 1.822 mW). Those loads are in the line block, not in the stage, and are not in the blocks. At tt it passed too (261.6 to 1043 ps, largest coarse step 12.66 ps, band 20 at fine 62, 4.606 coarse steps of fine range, fine step 0.5493 ps, 1.081 mW). At ss it passed as well (358.0 to 1644 ps, largest coarse step 20.72 ps, band 6 at fine 88, 3.22 coarse steps of fine range, fine step 1.491 ps, 0.6266 mW). This variant was not run in the buffer, mismatch or loop benches, and it is the next thing to qualify. The 12-fin stage gave a nominal spacing error of 0.79 ps at tt and 10.87 % of model agreement at ss above, with the 0.684 bank and without these loads.
+
+#### Mismatch over 10 seeds
+
+The mismatch bench over the first 10 keyed seeds and the named case on the same blocks (`python3 benches/mismatch.py --corner tt_0v70_25c --seeds 10 --workers 2 --out build/mismatch10`, schematic, lock at coarse 20, fine 74):
+
+| Figure | Limit | Result |
+|---|---|---|
+| spacing_error_ps | 4 ps | 3.539 ps (seed 7008) |
+| stage_delay_sigma_ps | 0.7 ps | 0.5779 ps |
+| outbuf_delay_sigma_ps (in the IP, at lock) | 0.45 ps | 0.3327 ps |
+| detector_offset_sigma_ps | 0.35 ps | 0.7484 ps |
+| static_phase_error_worst_ps | 3 ps | 1.686 ps |
+| nominal_spacing_error_ps | 0.3 ps | 2.479 ps |
+| first_draws_7029, worst spacing and static phase error | | 6.076 ps and −4.277 ps |
+
+The stage and the buffers meet their budgets on these seeds. The detector is still the 4-fin one of the blocks, and the nominal spacing error is the rail skew and the vddl ripple above. The 30-seed run that holds the rows was not made.
+
+#### Loop bench at ss
+
+The loop bench at ss on stage D with the 0.684 bank (`SIGNOFF_DIR=build/runs/loop_ss python3 benches/loop.py --corner ss_0v665_105c`, line table and transistor run on the schematic) locks, but misses model_agreement:
+
+| Figure | Limit | Result |
+|---|---|---|
+| locked | 1 | 1 |
+| phase_error_ps | 3 ps | 0.04519 ps |
+| power_mw | 3 mW | 1.076 mW |
+| step_error_pct (model_agreement) | 20 % | 21.86 % |
+| tran_error_before_ps | | −6.67 ps |
+| step_removed_pct, transistors and model | | −1.638 % and 1.594 % |
+
+The line table put the lock at coarse 7, fine 66, and the transistor run starts at fine 70, four codes long of lock, which the table's fine step there (0.48 ps a code) puts about 1.9 ps long. The whole IP read tap 8 6.67 ps late before the step, so at ss its line is about 4.8 ps longer than the line bench's deck at the same codes, and that offset is most of the 21.86 % (6.6 ps of the 30 ps step). The four-fold stage gave 14.22 % there in the clean-clone CI run at 5dbd2d2. The line bench's input drivers and the IP's input see different entry transients, and stage D's rail skew makes its first stages depend on them (see the rail skew above), which may account for it. The same bench on the 12-fin PMOS with the same bank, whose rails track, gives 10.87 % (tran_error_before_ps −0.5873 ps, locked, phase error 0.1295 ps, 1.096 mW, lock from the line table at coarse 5, fine 91), so the rail skew is the likely cause, although that stage is not in the blocks for the reason above.
+
+#### Still open with stage D
+
+That branch holds stage D with the 14-fin PMOS, the 0.684 bank, the 76 nm header and the 48-fin restorer. The blocks keep the four-fold stage, because the loop bench at ss misses its model agreement with stage D, and because the twelve-stage line and the larger detector went into the blocks while these runs were made, so stage D must be run again with them. The line bench meets every line target at every corner but the fine step at ss (1.464 ps against 1.0 ps), and the buffer bench meets every row at every corner. Three things are still open with it: model_agreement at ss (21.86 % against 20 %), the nominal spacing error (2.479 ps against 0.3 ps), which both come from the rail skew at the start of the line, and the 30-seed mismatch run. A weaker first-inverter PMOS cures most of the skew, but every such trial in the blocks' line failed the line bench at one corner or more, as described above. The 12-fin stage with the 0.616 bank and loads on the dummy's rails passed the line bench at every corner. The glitch, model, jitter, detector, sampler and crossings benches were not run on that branch, and the loop bench only at ss. The twelve-stage line already carries gate-only loads on the dummy's rails, so the 12-fin stage with the 0.616 bank on the twelve-stage line is the next candidate to qualify.
