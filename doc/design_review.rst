@@ -164,12 +164,12 @@ Once every part of the specification was built, the netlists, benches, the clean
      - The four-fold stage gives 1.451 ps of delay sigma and a worst spacing of 5.142 ps over 30 seeds against 4 ps. Four times the fins meant four times the current, so the bank and the line's power grew with it (0.29 to 1.27 mW).
      - serious
      - Gate area at constant current, longer gates or series stacks in both inverters, with the second inverter grown inside the minimum-delay headroom at ss.
-     - Line bench at every corner and the mismatch bench over 30 seeds. The blocks keep the four-fold stage, which reads 1.588 ps and 4.819 ps on keyed draws (mismatch bench at af3dad9), pending. A stage sized by gate area reads 0.594 ps and 3.386 ps on a branch but fails the buffer bench at tt and the line bench's drift run at ss, so it is not in the blocks (failure note: Stage delay mismatch four times its budget).
+     - Line bench at every corner and the mismatch bench over 30 seeds. The blocks keep the four-fold stage, which reads 1.584 ps and 4.455 ps on keyed draws with the twelve-stage line and the larger detector (mismatch bench on the blocks of 66a44f4), pending. A stage sized by gate area reads 0.594 ps and 3.386 ps on a branch. With the 48-fin restorer and a bank at 0.684 it meets the line and buffer benches at every corner on the ten-stage line, but the loop bench at ss misses its model agreement (21.86%) and its rail skew gives a nominal spacing error of 2.479 ps, so it is not in the blocks (failure note: Stage delay mismatch four times its budget).
    * - R21
      - The detector's flip sigma is 1.144 ps over 30 seeds with 4-fin timing devices, and seed 7029 flips at −3.851 ps, so the worst static phase error is 4.407 ps against 3 ps.
      - serious
      - A one-device sensitivity run at seed 7029 first, then the timing path sized from its measured shares with the input gate copied on every tap, or the offset cancelled by swapping ref and fb on alternate cycles.
-     - Mismatch bench with seed 7029's first draws as a named case, and the detector bench at every corner. The sensitivity run put seed 7029's flip in four 2 to 3 sigma draws of the timing path. With the timing path at 32 fins and the tap dummies following, the flip sigma read 0.255 ps, the worst static phase error 0.999 ps and the named case −1.682 ps, and the detector bench had no wrong decision at any corner with a retimer margin of 64.28 ps at ss (clean-clone sign-off run at 48ac120). The model bench's detector probe failed at ss in the same run, so the blocks keep the 4-fin detector, whose flip sigma is 0.807 ps on keyed draws (pending), and the named case is a listed miss at −4.404 ps (failure note: Detector offset sigma with 4-fin timing devices). The worst static phase error over the 30 keyed seeds is 1.845 ps with it (mismatch bench at af3dad9, met).
+     - Mismatch bench with seed 7029's first draws as a named case, and the detector bench at every corner. The sensitivity run put seed 7029's flip in four 2 to 3 sigma draws of the timing path. With the timing path at 32 fins and the tap dummies following, the flip sigma read 0.255 ps, the worst static phase error 0.999 ps and the named case −1.682 ps, and the detector bench had no wrong decision at any corner with a retimer margin of 64.28 ps at ss (clean-clone sign-off run at 48ac120). The model bench's detector probe failed at ss in the same run. It had started inside the larger detector's power-up reset, and with the probe started at 600 ps and failing on a grant left from power-up, the model bench passes at every corner (failure note: Detector probe lands on the power-up reset at ss). The larger detector is in the blocks. With the twelve-stage line its flip sigma is 0.255 ps, the worst static phase error over the 30 keyed seeds 0.999 ps and the named case −1.700 ps (mismatch bench on the blocks of 66a44f4, all met).
    * - R22
      - Adding six devices to each output buffer redrew every later device's offset, so the detector's flip spread moved from 0.88 to 1.144 ps with no change to the detector.
      - major
@@ -209,6 +209,6 @@ Once every part of the specification was built, the netlists, benches, the clean
      - With no mismatch the IP's own spacing error is 1.057 ps at tt, and the stage delays alternate in pairs between 62.1 and 62.7 ps.
      - major
      - Even out the load or neighbour that one tap or rail has and the others lack, to under 0.3 ps.
-     - A twelve-stage line, two entry stages ahead of stage 0 with the loads that the untapped rails lacked, took the figure to 0.2457 ps (0.4528 ps with the larger detector, most of it the fine code step at the wrap spacing), but the loop bench lost its last edge at every corner with it in the clean-clone sign-off run at 48ac120. The blocks keep ten stages and 1.057 ps, pending as nominal_spacing (failure note: Nominal tap spacing set by vddl ripple).
+     - A twelve-stage line, two entry stages ahead of stage 0 with the loads that the untapped rails lacked, took the figure to 0.2457 ps (0.4528 ps with the larger detector, most of it the fine code step at the wrap spacing), but the loop bench lost its last edge at every corner with it in the clean-clone sign-off run at 48ac120. The loop bench now runs a quarter period past the last input edge, and the glitch bench's stop starts a logic cycle later, so the twelve-stage line is in the blocks. With the larger detector the figure is 0.4528 ps, pending under nominal_spacing_error (failure notes: Nominal tap spacing set by vddl ripple, Loop bench loses its last tap 0 edge behind the entry stages, Reference stop drops the glitch wrapper's last clk_logic edge).
 
 One reading was not accepted: that the buffers miss their 0.45 ps budget inside the IP. It rested on figures of the 3-fin stage, and the four-fold stage's buffers read 0.435 ps over the 30 seeds of the clean-clone run at 0ab3006 and 0.397 ps on keyed draws at a27f58f.

@@ -28,7 +28,7 @@ Every figure is from a schematic (transistor) run unless the source says model o
 | static_phase_error | ≤ 3 ps | 0.206, 0.151, 0.044 ps | 0.152, 0.011, 0.007 ps | settling-run mean plus the output skew of the transistor run | loop bench |
 | power | ≤ 3 mW | 1.65 mW at tt (1.14 at ss, 2.53 at ff) | 0.714 mW at tt | transistor run, analog IP without the logic | loop bench |
 | model_agreement | ≤ 20% | 3.57, 14.22, 1.51% | 3.83, 6.69, 2.19% | transistor run against the model, 30 ps period step | loop bench |
-| tap_spacing_error | ≤ 4 ps | 4.819 ps at tt over 30 keyed seeds (missed) | 7.38 ps at tt (missed) | schematic | mismatch bench at af3dad9 |
+| tap_spacing_error | ≤ 4 ps | 4.455 ps at tt over 30 keyed seeds (missed) | 7.38 ps at tt (missed) | schematic | mismatch bench on the blocks of 66a44f4 |
 | min_output_pulse | ≥ 40% | 46.24, 44.86, 47.01% | 46.21, 45.56% at tt and ss; at ff 48.17 to 48.2% in three of four runs after the gate fix | schematic, whole IP with the logic in d_cosim | glitch bench |
 | random_jitter | ≤ 0.6 ps | 0.392 ps at ss | 0.595 ps at ss | estimate from charge-kick sensitivities and .noise | jitter bench |
 | lock_time | ≤ 3 µs | 0.43, 0.428, 0.42 µs | 0.432, 0.448, 0.420 µs | model around the RTL | model bench |
@@ -54,10 +54,10 @@ The project holds its blocks to rows of its own as well.
 | outbuf_runts, outbuf_gate_errors | 0 | 0 and 0 at every corner | 0 and 0 at ff after the gate fix | schematic | outbuf bench |
 | outbuf_duty | 45 to 55% | 52.12, 53.02, 51.52% | 52.22, 53.42, 51.52% | schematic | outbuf bench |
 | outbuf_delay_sigma (tt) | ≤ 0.45 ps | 0.432 ps over 20 seeds at vddl 0.602 V | 0.667 ps (missed) | schematic | outbuf bench, tt |
-| stage_delay_sigma (tt) | ≤ 0.7 ps | 1.588 ps over 30 keyed seeds (missed) | 2.77 ps (missed) | schematic | mismatch bench at af3dad9 |
-| detector_offset_sigma (tt) | ≤ 0.35 ps | 0.807 ps over 30 keyed seeds (missed) | 1.02 ps (missed) | schematic | mismatch bench at af3dad9 |
-| static_phase_error_mismatch (tt) | ≤ 3 ps | 1.845 ps, worst of 30 keyed seeds; −4.404 ps for seed 7029's first draws, a listed miss | 3.10 ps (missed) | schematic | mismatch bench at af3dad9 |
-| nominal_spacing_error (tt) | ≤ 0.3 ps | 0.2463 ps with the twelve-stage line (1.057 ps with ten stages in the clean-clone CI run) | not run | schematic | mismatch bench's nominal run alone |
+| stage_delay_sigma (tt) | ≤ 0.7 ps | 1.584 ps over 30 keyed seeds (missed) | 2.77 ps (missed) | schematic | mismatch bench on the blocks of 66a44f4 |
+| detector_offset_sigma (tt) | ≤ 0.35 ps | 0.255 ps over 30 keyed seeds | 1.02 ps with the 4-fin detector (missed) | schematic | mismatch bench on the blocks of 66a44f4 |
+| static_phase_error_mismatch (tt) | ≤ 3 ps | 0.999 ps, worst of 30 keyed seeds; −1.700 ps for seed 7029's first draws | 3.10 ps with the 4-fin detector (missed) | schematic | mismatch bench on the blocks of 66a44f4 |
+| nominal_spacing_error (tt) | ≤ 0.3 ps | 0.4528 ps (missed; 0.2463 ps with the 4-fin detector, 1.057 ps with ten stages in the clean-clone CI run) | not run | schematic | mismatch bench on the blocks of 66a44f4 |
 | drift_gated_cycles | 0 | 0, 0, 0 | 0, 0, 0 | model around the RTL | model bench |
 | carry_excursion | ≤ 3 ps | 15.4, 26.63, 9.33 ps (missed) | 25.2, 26.92, 8.42 ps (missed) | model | model bench |
 | model_lock_1g8, model_lock_2g2 | 1, 1 | 1 at every corner | 1 at every corner | model around the RTL | model bench |

@@ -206,7 +206,7 @@ The logic's power at TT comes from the same flow bench. The RTL runs in Icarus a
 
 ## Results
 
-The tables of this section were made with the 3-fin stage. Over the mismatch bench's 30 seeds, now drawn from each device's instance path, the four-fold stage gives a worst adjacent-tap spacing error of 4.819 ps, a stage delay sigma of 1.588 ps, a detector flip sigma of 0.807 ps and a worst static phase error of 1.845 ps at tt (mismatch bench at af3dad9). The sampler's rising offset with its delay load on ckb is +0.71, +1.30 and +0.68 ps at tt, ss and ff (sampler bench in the clean-clone sign-off run at 48ac120). The stage and its bank now have four times the fins, and the README gives every row's figure from the clean-clone CI run at 5dbd2d2 with that stage: the line spans 143.5 to 1001 ps at tt, the IP draws 1.65 mW at tt, and random_jitter reads 0.392 ps at ss. The figures below are those of the sign-off run on a clean clone at commit 71da770 (`signoff run signoff/cacsam.toml`, the CI script), with wires at their nominal load, except min_output_pulse and random_jitter, whose benches came later: their figures are from the glitch bench runs (`python3 benches/glitch.py --corner C --jobs 1 --step 3`) and the jitter bench run under `signoff sim` at ss. The column of doubled wires is the second report with every wire load doubled, whose runs, commits and tables are in doc/wires2. A line that gives a figure of one corner only names it.
+The tables of this section were made with the 3-fin stage. Over the mismatch bench's 30 seeds, now drawn from each device's instance path, the four-fold stage in the twelve-stage line with the detector's 32-fin timing path gives a worst adjacent-tap spacing error of 4.455 ps, a stage delay sigma of 1.584 ps, a detector flip sigma of 0.255 ps and a worst static phase error of 0.999 ps at tt, and 0.4528 ps of spacing error with no mismatch at all (mismatch bench on the blocks of 66a44f4). The sampler's rising offset with its delay load on ckb is +0.71, +1.30 and +0.68 ps at tt, ss and ff (sampler bench in the clean-clone sign-off run at 48ac120). The stage and its bank now have four times the fins, and the README gives every row's figure from the clean-clone CI run at 5dbd2d2 with that stage: the line spans 143.5 to 1001 ps at tt, the IP draws 1.65 mW at tt, and random_jitter reads 0.392 ps at ss. The figures below are those of the sign-off run on a clean clone at commit 71da770 (`signoff run signoff/cacsam.toml`, the CI script), with wires at their nominal load, except min_output_pulse and random_jitter, whose benches came later: their figures are from the glitch bench runs (`python3 benches/glitch.py --corner C --jobs 1 --step 3`) and the jitter bench run under `signoff sim` at ss. The column of doubled wires is the second report with every wire load doubled, whose runs, commits and tables are in doc/wires2. A line that gives a figure of one corner only names it.
 
 | Row | Limit | tt | ss | ff | Wires doubled | Source | Bench |
 |---|---|---|---|---|---|---|---|
