@@ -17,7 +17,7 @@ Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of 
 
 ## Results
 
-Every figure is from a schematic (transistor) run unless the source says model or layout. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 5dbd2d2 (`signoff run signoff/cacsam.toml`, spec check 3619 s on eight cores), with the four-fold stage and the output gate's fix. That run's model bench failed at tt on its band probe, which was mended after it (failure note: Band probe misses 1.8 GHz at tt with the four-fold stage), so the model rows at tt are from `signoff sim signoff/cacsam.toml model --corner tt_0v70_25c` on the mended bench. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), which stands in for layout on this kit. It was made with the 3-fin stage and before the output gate's fix, and its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending. Since that run, the mismatch bench draws each device's offset from the seed and its instance path, and the sampler carries a 0.8 fF delay load on its clock, whose rows are from the sampler bench in a clean-clone sign-off run at 48ac120 (the other blocks of that commit are not in the tree, and the failure notes on the detector's offset, the nominal spacing and the stage's mismatch say why). The mismatch rows are from `python3 benches/mismatch.py --corner tt_0v70_25c --workers 2` at af3dad9, with the ten-stage line. The line now has twelve stages (two entry stages ahead of stage 0), and the loop bench on it, run alone at each corner, locks at every corner with a static phase error of 0.036, 0.130 and 0.136 ps, 1.909 mW at tt and a model agreement of 3.30, 10.77 and 1.08% (failure note: Loop bench loses its last tap 0 edge behind the entry stages).
+Every figure is from a schematic (transistor) run unless the source says model or layout. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 5dbd2d2 (`signoff run signoff/cacsam.toml`, spec check 3619 s on eight cores), with the four-fold stage and the output gate's fix. That run's model bench failed at tt on its band probe, which was mended after it (failure note: Band probe misses 1.8 GHz at tt with the four-fold stage), so the model rows at tt are from `signoff sim signoff/cacsam.toml model --corner tt_0v70_25c` on the mended bench. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), which stands in for layout on this kit. It was made with the 3-fin stage and before the output gate's fix, and its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending. Since that run, the mismatch bench draws each device's offset from the seed and its instance path, and the sampler carries a 0.8 fF delay load on its clock, whose rows are from the sampler bench in a clean-clone sign-off run at 48ac120 (the other blocks of that commit are not in the tree, and the failure notes on the detector's offset, the nominal spacing and the stage's mismatch say why). The line now has twelve stages (two entry stages ahead of stage 0), and the detector's timing path has 32 fins. The mismatch rows are from `python3 benches/mismatch.py --corner tt_0v70_25c --workers 3` on those blocks (commit 66a44f4). The loop bench on them, run alone at each corner (`SIGNOFF_DIR=build/runs/loop_C python3 benches/loop.py --corner C`), locks at every corner with a static phase error of 0.039, 0.133 and 0.132 ps, 1.959 mW at tt and a model agreement of 3.31, 10.73 and 1.03% (failure notes: Loop bench loses its last tap 0 edge behind the entry stages, Detector probe lands on the power-up reset at ss).
 
 | Row | Limit | Figure | Doubled wires (3-fin stage) | Source | Run |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The project holds its blocks to rows of its own as well.
 | div4_divides_low, div4_divides_high, div4_stop_edges | 1, 1, 0 | met at every corner | met at every corner | schematic | div4 bench |
 | por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1, 69.5 ns, 0.05 ns at tt, met at every corner | 1, 70.0 ns, 0.06 ns at tt, met at every corner | schematic | bias bench |
 
-The IP draws 1.909 mW at tt in lock with the twelve-stage line (loop bench, 1.65 mW with ten stages) and the logic 0.444 mW (flow bench), 2.35 mW together against the specification's 3 mW. The four-fold stage doubled the line's power. `make power` splits the IP's power by block. Its last run, on the 3-fin stage, gave line and header 0.294 mW, output buffers 0.351 mW, detector 0.017 mW, sampler 0.014 mW, divider 0.004 mW and bias below 0.001 mW. It has not been run on the four-fold stage, where the line bench gives 1.271 mW for the line and header at its lock codes.
+The IP draws 1.959 mW at tt in lock with the twelve-stage line and the larger detector (loop bench on the blocks of 66a44f4, 1.65 mW with ten stages) and the logic 0.444 mW (flow bench), 2.40 mW together against the specification's 3 mW. The four-fold stage doubled the line's power. `make power` splits the IP's power by block. Its last run, on the 3-fin stage, gave line and header 0.294 mW, output buffers 0.351 mW, detector 0.017 mW, sampler 0.014 mW, divider 0.004 mW and bias below 0.001 mW. It has not been run on the four-fold stage, where the line bench gives 1.271 mW for the line and header at its lock codes.
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and passives against transistors). Every row was met there, and the page Crossings of the ranges in doc/ has the figures. Those runs were made with the 3-fin stage and before the output gate's fix, and have not been made again since.
 

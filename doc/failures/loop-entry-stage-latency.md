@@ -17,3 +17,5 @@ Each run is `SIGNOFF_DIR=build/runs/loop_CORNER python3 benches/loop.py --corner
 | ff_0v735_m40c | 1 | 0.1363 | 2.955 | 1.076 | 23.77 CPU min |
 
 Every reference cycle before the step gave one decision (17 of 17) and every one in the window after it (64 of 64), and the first corrections before and after the step had the right sign. The IP draws 1.909 mW at tt against 1.65 mW with ten stages in the clean-clone CI run (2.955 mW at ff against 2.53 mW, where the power row is not judged), because the two entry stages add a fifth to the line's switched capacitance. With the logic's 0.444 mW from the flow bench the total at tt comes to 2.35 mW against the specification's 3 mW.
+
+With the detector's 32-fin timing path in the blocks as well (commit 66a44f4), the same bench run alone at each corner locks with a static phase error of 0.039, 0.133 and 0.132 ps, 1.959 mW at tt (3.014 mW at ff, where the power row is not judged) and a model agreement of 3.31, 10.73 and 1.03%, in 21.8, 16.9 and 23.1 CPU minutes.
