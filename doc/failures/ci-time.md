@@ -30,3 +30,7 @@ The flow bench adds about 32 CPU minutes (its ORFS run at e19d98f's configuratio
 ## Analysis
 
 With perfect packing, 457 CPU minutes of benches on eight cores take 57 minutes, and the faults then need at least the length of one glitch run under load, about 25 minutes. CI can't come under about 80 minutes with the runs that the specification asks for. The aim of 45 minutes would need the glitch, loop and mismatch benches at about a third of their present cost, which 3 ps steps, shorter runs and fewer cycles have already taken as far as the accuracy of their rows allows.
+
+## Run with the twelve-stage line and the larger detector
+
+The clean-clone CI run at a07d909 (`CI=true bash .ci/run`, eight cores, shared documents beside the clone) took 61 minutes: a signoff run of 3591 s, of which 2411 s for the spec check and 1180 s for the faults. The spec check's bench runs sum to 289.8 CPU minutes, with the mismatch bench at 48.9, each loop run at 20.1 to 22.4 and each glitch run at 19.3 to 23.4. The glitch runs take less than the 30.1 to 37.7 CPU minutes of the run at c676ab9, although the line has two more stages, and the cause was not looked into. The faults' CPU time is not printed by `.ci/run`, so the whole sign-off's sum against the 360 CPU minutes is not known yet.
