@@ -38,8 +38,10 @@ BAND_CYCLES = 3
 BAND_BACK = 2
 # The first edges after the start run slow through the last stages. With the entry stages ahead
 # of tap 0, the third edge's tail fell into the first window at ss after two periods, and
-# stage 8 read 74 ps instead of 62 ps, so the first code is held a period longer.
-BAND_START_CYCLES = 3
+# stage 8 read 74 ps instead of 62 ps. The long-gate line settles from its initial state over
+# about six periods at ss (band 7, fine 87): after four, a trial with heavier rails still lost
+# stage 8's full swing in the drift run's first window, so a sweep's first window opens after six.
+BAND_START_CYCLES = 6
 BAND_RETRIES = 2
 FIRST_PAST_TOLERANCE_PS = 1.5
 
@@ -407,8 +409,8 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
     their edge at 500 ps (the top codes at ss) are left out. Returns a BandTable: csv (path),
     rows [(coarse, fine, delay_ps, period_ps)], bands {period_ps: coarse}, first_past
     {period_ps: coarse}. A band costs 3 x len(fine codes) + 4 reference cycles of the line, the probe
-    14, and each run BAND_START_CYCLES more to start, about 2.6 CPU seconds a cycle at tt. Three periods with the
-    default fine codes take 53 cycles, 2.3 CPU minutes at tt; (0, 32, 64, 96, 127) at 500 ps adds 6.
+    14, and each run 6 more to start, about 2.6 CPU seconds a cycle at tt. Three periods with the
+    default fine codes take 61 cycles, 2.6 CPU minutes at tt; (0, 32, 64, 96, 127) at 500 ps adds 6.
     """
     periods = sorted({float(period) for period in periods_ps})
     codes = {period: tuple(fine_codes[period] if isinstance(fine_codes, dict) else fine_codes) for period in periods}
@@ -475,7 +477,7 @@ def delay_sensitivity(setup, coarse, fine, period_ps=PERIOD_PS, name="line_drift
     One run at the corner's temperature holds the code at vdd, then vdd - DRIFT_VDD_MV, then
     vdd + DRIFT_VDD_MV (line and buffer supplies together, as in a supply drift); a second run
     holds it at vdd with the temperature moved by DRIFT_TEMP_C (down where the corner is above
-    85 C, so that it stays inside -40 to 105 C). About 21 reference cycles of the line.
+    85 C, so that it stays inside -40 to 105 C). About 29 reference cycles of the line.
     Returns delay_ps, ps_per_mv, ps_per_c and the power at vdd (mw).
     """
     delta = DRIFT_VDD_MV * 1e-3

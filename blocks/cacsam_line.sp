@@ -45,19 +45,21 @@ Cw_t8p t8p vss {cw_local}
 Cw_t8n t8n vss {cw_local}
 
 * Loads the untapped rails lack
-* Gate-only copies of a restorer input (24 fins slvt) on every untapped rail, and of the next
-* stage's first inverters (12 fins slvt each) on the dummy's outputs, so the entry stages and
-* the dummy draw a counted stage's charge from vddl on each edge
-Nrest_e1p vss e1p vss vss nmos_slvt l=20n nfin=24 asej={24*ajf} adej={24*ajf} psej={24*pjf} pdej={24*pjf}
-Nrest_e1n vss e1n vss vss nmos_slvt l=20n nfin=24 asej={24*ajf} adej={24*ajf} psej={24*pjf} pdej={24*pjf}
-Nrest_e2p vss e2p vss vss nmos_slvt l=20n nfin=24 asej={24*ajf} adej={24*ajf} psej={24*pjf} pdej={24*pjf}
-Nrest_e2n vss e2n vss vss nmos_slvt l=20n nfin=24 asej={24*ajf} adej={24*ajf} psej={24*pjf} pdej={24*pjf}
-Nrest_dp vss dp vss vss nmos_slvt l=20n nfin=24 asej={24*ajf} adej={24*ajf} psej={24*pjf} pdej={24*pjf}
-Nrest_dn vss dn vss vss nmos_slvt l=20n nfin=24 asej={24*ajf} adej={24*ajf} psej={24*pjf} pdej={24*pjf}
-Nnext_dpp vddl dp vddl vddl pmos_slvt l=20n nfin=12 asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf}
-Nnext_dpn vss dp vss vss nmos_slvt l=20n nfin=12 asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf}
-Nnext_dnp vddl dn vddl vddl pmos_slvt l=20n nfin=12 asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf}
-Nnext_dnn vss dn vss vss nmos_slvt l=20n nfin=12 asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf}
+* Gate-only copies of a restorer input (48 fins slvt) on every untapped rail, and of the next
+* stage's first inverters (12 fins at 40 nm and 16 fins at 100 nm, slvt) on the dummy's
+* outputs, so the entry stages and the dummy draw a counted stage's charge from vddl on each
+* edge. With 12-fin first-inverter PMOS the dummy's bare rails stopped the line bench at ff
+* ("Timestep too small" on dp); with these loads it passed.
+Nrest_e1p vss e1p vss vss nmos_slvt l=20n nfin=48 asej={48*ajf} adej={48*ajf} psej={48*pjf} pdej={48*pjf}
+Nrest_e1n vss e1n vss vss nmos_slvt l=20n nfin=48 asej={48*ajf} adej={48*ajf} psej={48*pjf} pdej={48*pjf}
+Nrest_e2p vss e2p vss vss nmos_slvt l=20n nfin=48 asej={48*ajf} adej={48*ajf} psej={48*pjf} pdej={48*pjf}
+Nrest_e2n vss e2n vss vss nmos_slvt l=20n nfin=48 asej={48*ajf} adej={48*ajf} psej={48*pjf} pdej={48*pjf}
+Nrest_dp vss dp vss vss nmos_slvt l=20n nfin=48 asej={48*ajf} adej={48*ajf} psej={48*pjf} pdej={48*pjf}
+Nrest_dn vss dn vss vss nmos_slvt l=20n nfin=48 asej={48*ajf} adej={48*ajf} psej={48*pjf} pdej={48*pjf}
+Nnext_dpp vddl dp vddl vddl pmos_slvt l=40n nfin=12 asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf}
+Nnext_dpn vss dp vss vss nmos_slvt l=100n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
+Nnext_dnp vddl dn vddl vddl pmos_slvt l=40n nfin=12 asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf}
+Nnext_dnn vss dn vss vss nmos_slvt l=100n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
 Cw_e1p e1p vss {cw_local}
 Cw_e1n e1n vss {cw_local}
 Cw_e2p e2p vss {cw_local}

@@ -5,14 +5,16 @@
 * Level restorer
 * The rails swing only to vddl, so slvt inputs. The input device's threshold offset, divided
 * by the rail slope, is the largest part of the buffer's delay mismatch. The restorers sit
-* beside their stages to keep the rails light, and 24 fins bring the input sigma to 6.5 mV.
-* More fins slow the rail as much as they gain: a linear sensitivity run at vddl 0.6 V gave
-* 0.40 ps for this device at 16 fins and at 24.
+* beside their stages to keep the rails light.
+* 48 fins give 4.6 mV of input sigma. The long-gate stage hangs about 6 fF of next-stage gate
+* on each rail, so the restorer's own gate is a small part of the rail load and more fins no
+* longer slow the rail as much as they gain (24 fins gave 0.470 ps of buffer delay sigma at tt,
+* 48 fins 0.405 ps, outbuf bench at the tracked point).
 * The lvt loads are a quarter of the inputs, which keeps the trip point low on the rail edge.
-Nrn_a xa inp vss vss nmos_slvt l=20n nfin=24 asej={24*ajf} adej={24*ajf} psej={24*pjf} pdej={24*pjf}
-Nrn_b xb inn vss vss nmos_slvt l=20n nfin=24 asej={24*ajf} adej={24*ajf} psej={24*pjf} pdej={24*pjf}
-Nrp_a xa xb vdd vdd pmos_lvt l=20n nfin=6 asej={6*ajf} adej={6*ajf} psej={6*pjf} pdej={6*pjf}
-Nrp_b xb xa vdd vdd pmos_lvt l=20n nfin=6 asej={6*ajf} adej={6*ajf} psej={6*pjf} pdej={6*pjf}
+Nrn_a xa inp vss vss nmos_slvt l=20n nfin=48 asej={48*ajf} adej={48*ajf} psej={48*pjf} pdej={48*pjf}
+Nrn_b xb inn vss vss nmos_slvt l=20n nfin=48 asej={48*ajf} adej={48*ajf} psej={48*pjf} pdej={48*pjf}
+Nrp_a xa xb vdd vdd pmos_lvt l=20n nfin=12 asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf}
+Nrp_b xb xa vdd vdd pmos_lvt l=20n nfin=12 asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf}
 
 * Tap driver and local clocks
 * The tap carries a route and the detector, sampler and divider inputs (about 5 fF). 8/8 lvt

@@ -5,6 +5,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LINE = ROOT / "blocks" / "cacsam_line.sp"
+OUTBUF = ROOT / "blocks" / "cacsam_outbuf.sp"
+
+
+def restorer_fins():
+    """Fins of the restorer's input device in the buffer block, which the rail loads copy."""
+    found = re.search(r"^Nrn_a \S+ inp .*nmos_slvt .*nfin=(\d+)", OUTBUF.read_text(), re.M)
+    assert found, "no restorer input device Nrn_a in the buffer block"
+    return int(found.group(1))
 
 
 def instances(text):
@@ -18,10 +26,11 @@ def stages(rows):
 
 
 def restorer_loads(rows):
-    """Number of 24-fin slvt gates on each net."""
+    """Number of slvt gates on each net with the restorer input's fins."""
     loads = {}
+    fins = f"nfin={restorer_fins()}"
     for row in rows:
-        if row[0].upper().startswith("N") and "nmos_slvt" in row and "nfin=24" in row:
+        if row[0].upper().startswith("N") and "nmos_slvt" in row and fins in row:
             loads[row[2]] = loads.get(row[2], 0) + 1
     return loads
 
