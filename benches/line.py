@@ -513,9 +513,12 @@ def coarse_sweeps(setup):
     code, because at the slow corner the codes above 30 or so make a mid-node edge longer than
     half a 2 GHz period. Every code from the first lost one up is measured at 1 GHz, starting
     one code lower so that every step is taken between two codes of the same sweep, and
-    (63, 127) at 1 GHz or, where even that is too fast, at 0.5 GHz. Where no code is lost,
-    (63, 127) is left to the caller. Returns the sweeps (lists of (coarse, fine, delay)), the
-    first code lost at 2 GHz and the longest period used.
+    (63, 127) at 1 GHz or, where even that is too fast, at 0.5 GHz. Codes that lose their
+    edge at 1 GHz too (coarse 63 at fine 0 at ss, where the weaker first-inverter PMOS leaves
+    the mid node at 89% of vddl after half a 1 GHz period) are measured again at 0.5 GHz with
+    (63, 127), from one code lower. Where no code is lost, (63, 127) is left to the caller.
+    Returns the sweeps (lists of (coarse, fine, delay)), the first code lost at 2 GHz and the
+    longest period used. coarse_sweeps.lost_slow holds the first code lost at 1 GHz, or None.
     """
     half = [(coarse, 0) for coarse in range(32)]
     sweeps = [sweep(setup, "line_coarse", half, COARSE_CYCLES)[0]]
@@ -525,10 +528,20 @@ def coarse_sweeps(setup):
         sweeps.append(sweep(setup, "line_coarse_upper", upper, COARSE_CYCLES)[0])
         lost = first_lost(sweeps[1])
     max_period = PERIOD_PS
+    coarse_sweeps.lost_slow = None
     if lost is not None:
         slow_codes = [(coarse, 0) for coarse in range(max(lost - 1, 0), 64)] + [(63, 127)]
         slow_rows, _ = sweep(setup, "line_slow", slow_codes, COARSE_CYCLES, SLOW_PERIOD_PS)
         max_period = SLOW_PERIOD_PS
+        lost_slow = first_lost(slow_rows)
+        if lost_slow is not None:
+            slowest_codes = [(coarse, 0) for coarse in range(max(lost_slow - 1, lost - 1, 0), 64)] + [(63, 127)]
+            slowest, _ = sweep(setup, "line_slowest", slowest_codes, COARSE_CYCLES, SLOWEST_PERIOD_PS)
+            slow_rows = [row for row in slow_rows if row[2] is not None and row[0] < lost_slow and row[1] == 0]
+            sweeps.append(passed(slow_rows, "line_slow"))
+            sweeps.append(passed(slowest, "line_slowest"))
+            coarse_sweeps.lost_slow = lost_slow
+            return sweeps, lost, SLOWEST_PERIOD_PS
         if slow_rows[-1][2] is None:
             slowest, _ = sweep(setup, "line_slowest", [(63, 127)], COARSE_CYCLES, SLOWEST_PERIOD_PS)
             slow_rows[-1] = passed(slowest, "line_slowest")[0]
@@ -582,7 +595,10 @@ def characterise(setup):
     table.update({(c, f): d for c, f, d in fine_rows})
     with open(setup.folder / "line_codes.csv", "w", newline="") as file:
         file.write(f"# line delay tap 0 to tap 8 at {setup.corner}, transistors, benches/line.py --tuning\n")
-        if lost:
+        if lost and coarse_sweeps.lost_slow is not None:
+            file.write(f"# coarse {lost} to {coarse_sweeps.lost_slow - 1} at 1 GHz, coarse "
+                       f"{coarse_sweeps.lost_slow} to 63 and (63, 127) at 0.5 GHz, every other code at 2 GHz\n")
+        elif lost:
             file.write(f"# coarse {lost} to 63 at 1 GHz, (63, 127) at {1e3 / max_period:g} GHz, "
                        "every other code at 2 GHz\n")
         writer = csv.writer(file)
@@ -735,7 +751,8 @@ def bench(setup):
         "delay_vdd_ps_per_mv": drift["ps_per_mv"],
         "delay_temp_ps_per_c": drift["ps_per_c"],
         "line_power_mw": drift["power_mw"],
-        "coarse_codes_at_1ghz": 64 - lost if lost is not None else 0,
+        "coarse_codes_at_1ghz": (coarse_sweeps.lost_slow or 64) - lost if lost is not None else 0,
+        "coarse_codes_at_0g5ghz": 64 - coarse_sweeps.lost_slow if coarse_sweeps.lost_slow is not None else 0,
         "delay_max_period_ps": max_period,
     })
     return result

@@ -413,3 +413,45 @@ def test_tracked_fine_step_skips_jumps_and_codes_beyond_reach():
 def test_tracked_fine_step_fails_on_a_lost_or_missing_code(rows):
     with pytest.raises(line.MeasureError):
         line.tracked_fine_step(rows, 600.0)
+
+
+def fake_sweeps(monkeypatch, lost_at):
+    """line.sweep replaced by a line of 20 ps a code from 300 ps that loses every code from
+    lost_at[period] up at that input period (and (63, 127) with them)."""
+    calls = []
+
+    def sweep(setup, name, codes, cycles, period_ps=line.PERIOD_PS):
+        calls.append((name, period_ps, codes[0], codes[-1]))
+        first = lost_at.get(period_ps, 99)
+        rows = [(c, f, None if c >= first else 300.0 + 20.0 * c + 0.5 * f + (period_ps == 2000.0))
+                for c, f in codes]
+        return rows, None
+    monkeypatch.setattr(line, "sweep", sweep)
+    return calls
+
+
+def test_codes_lost_at_1ghz_are_taken_again_at_0g5ghz(monkeypatch):
+    calls = fake_sweeps(monkeypatch, {line.PERIOD_PS: 30, line.SLOW_PERIOD_PS: 63})
+    sweeps, lost, period = line.coarse_sweeps(None)
+    assert lost == 30 and period == line.SLOWEST_PERIOD_PS
+    assert line.coarse_sweeps.lost_slow == 63
+    assert calls[-1] == ("line_slowest", line.SLOWEST_PERIOD_PS, (62, 0), (63, 127))
+    curve = dict(line.coarse_curve(sweeps))
+    assert sorted(curve) == list(range(64))
+    assert curve[62] == 300.0 + 20.0 * 62 and curve[63] == 300.0 + 20.0 * 63 + 1.0
+    # every step is taken inside one sweep, so the period change adds no step of its own
+    assert line.coarse_steps(sweeps) == pytest.approx(20.0)
+    assert sweeps[-1][-1][:2] == (63, 127)
+
+
+def test_a_line_that_keeps_every_code_at_1ghz_needs_no_slowest_sweep(monkeypatch):
+    calls = fake_sweeps(monkeypatch, {line.PERIOD_PS: 30})
+    sweeps, lost, period = line.coarse_sweeps(None)
+    assert lost == 30 and period == line.SLOW_PERIOD_PS and line.coarse_sweeps.lost_slow is None
+    assert [name for name, *_ in calls] == ["line_coarse", "line_slow"]
+
+
+def test_a_code_lost_even_at_0g5ghz_fails(monkeypatch):
+    fake_sweeps(monkeypatch, {line.PERIOD_PS: 30, line.SLOW_PERIOD_PS: 60, line.SLOWEST_PERIOD_PS: 63})
+    with pytest.raises(line.MeasureError, match="line_slowest"):
+        line.coarse_sweeps(None)
