@@ -27,29 +27,32 @@ Cdummy_out0 out0 vss {10f * c_spread}
 
 * Tap load dummies. tap0 drives the detector's ref input (4 p and 32 n lvt fins), the
 * sampler's clock inverter (4+4 lvt) and the divider's clock gates (4 rvt p, 4 lvt n), so
-* every other tap gets gate-only devices up to the same 8 p lvt, 40 n lvt and 4 p rvt fins.
-* A lighter tap8 would lead tap0 and show up directly as static phase error. Taps 1 to 7
-* carry one sampler input (1+1), and tap8 the detector's fb input and one sampler input.
+* tap8 gets gate-only devices up to the same 8 p lvt, 40 n lvt and 4 p rvt fins. A lighter
+* tap8 would lead tap0 and show up directly as static phase error. Taps 1 to 7 carry one
+* sampler input (1+1) and gate-only devices up to 8 p lvt, 33 n lvt and 4 p rvt fins: the
+* detector's 32-fin inputs have their sources on a stack node that follows the gate, so they
+* load a tap less than grounded gates. With 40 n lvt fins on taps 1 to 7 their buffers came
+* 0.27 ps later than buffers 0 and 8 in the nominal whole-IP run at tt, and at 33 within 0.05 ps.
 Ndummy_p1 vdd tap1 vdd vdd pmos_lvt l=20n nfin=7 asej={7*ajf} adej={7*ajf} psej={7*pjf} pdej={7*pjf}
-Ndummy_n1 vss tap1 vss vss nmos_lvt l=20n nfin=39 asej={39*ajf} adej={39*ajf} psej={39*pjf} pdej={39*pjf}
+Ndummy_n1 vss tap1 vss vss nmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf}
 Ndummy_r1 vdd tap1 vdd vdd pmos_rvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
 Ndummy_p2 vdd tap2 vdd vdd pmos_lvt l=20n nfin=7 asej={7*ajf} adej={7*ajf} psej={7*pjf} pdej={7*pjf}
-Ndummy_n2 vss tap2 vss vss nmos_lvt l=20n nfin=39 asej={39*ajf} adej={39*ajf} psej={39*pjf} pdej={39*pjf}
+Ndummy_n2 vss tap2 vss vss nmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf}
 Ndummy_r2 vdd tap2 vdd vdd pmos_rvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
 Ndummy_p3 vdd tap3 vdd vdd pmos_lvt l=20n nfin=7 asej={7*ajf} adej={7*ajf} psej={7*pjf} pdej={7*pjf}
-Ndummy_n3 vss tap3 vss vss nmos_lvt l=20n nfin=39 asej={39*ajf} adej={39*ajf} psej={39*pjf} pdej={39*pjf}
+Ndummy_n3 vss tap3 vss vss nmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf}
 Ndummy_r3 vdd tap3 vdd vdd pmos_rvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
 Ndummy_p4 vdd tap4 vdd vdd pmos_lvt l=20n nfin=7 asej={7*ajf} adej={7*ajf} psej={7*pjf} pdej={7*pjf}
-Ndummy_n4 vss tap4 vss vss nmos_lvt l=20n nfin=39 asej={39*ajf} adej={39*ajf} psej={39*pjf} pdej={39*pjf}
+Ndummy_n4 vss tap4 vss vss nmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf}
 Ndummy_r4 vdd tap4 vdd vdd pmos_rvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
 Ndummy_p5 vdd tap5 vdd vdd pmos_lvt l=20n nfin=7 asej={7*ajf} adej={7*ajf} psej={7*pjf} pdej={7*pjf}
-Ndummy_n5 vss tap5 vss vss nmos_lvt l=20n nfin=39 asej={39*ajf} adej={39*ajf} psej={39*pjf} pdej={39*pjf}
+Ndummy_n5 vss tap5 vss vss nmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf}
 Ndummy_r5 vdd tap5 vdd vdd pmos_rvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
 Ndummy_p6 vdd tap6 vdd vdd pmos_lvt l=20n nfin=7 asej={7*ajf} adej={7*ajf} psej={7*pjf} pdej={7*pjf}
-Ndummy_n6 vss tap6 vss vss nmos_lvt l=20n nfin=39 asej={39*ajf} adej={39*ajf} psej={39*pjf} pdej={39*pjf}
+Ndummy_n6 vss tap6 vss vss nmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf}
 Ndummy_r6 vdd tap6 vdd vdd pmos_rvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
 Ndummy_p7 vdd tap7 vdd vdd pmos_lvt l=20n nfin=7 asej={7*ajf} adej={7*ajf} psej={7*pjf} pdej={7*pjf}
-Ndummy_n7 vss tap7 vss vss nmos_lvt l=20n nfin=39 asej={39*ajf} adej={39*ajf} psej={39*pjf} pdej={39*pjf}
+Ndummy_n7 vss tap7 vss vss nmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf}
 Ndummy_r7 vdd tap7 vdd vdd pmos_rvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
 Ndummy_p8 vdd tap8 vdd vdd pmos_lvt l=20n nfin=3 asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf}
 Ndummy_n8 vss tap8 vss vss nmos_lvt l=20n nfin=7 asej={7*ajf} adej={7*ajf} psej={7*pjf} pdej={7*pjf}

@@ -1,4 +1,10 @@
-"""Gate fins on the tap nets of the analog top level: every tap must carry the same load."""
+"""Gate fins on the tap nets of the analog top level: every tap must carry the same load.
+
+The detector's input devices on tap 0 and tap 8 have their sources on a stack node, which
+follows the gate, so they load the tap less than gate-only dummies of the same fins. Taps 1 to
+7 therefore carry DETECTOR_CREDIT_FINS fewer n lvt fins than taps 0 and 8, the count at which
+the nominal whole-IP run gave buffers 1 to 7 the delay of buffers 0 and 8.
+"""
 
 import re
 import sys
@@ -13,6 +19,7 @@ import mismatch  # noqa: E402
 
 BLOCKS = ["cacsam_sampler", "cacsam_div4", "cacsam_bias", "cacsam_outbuf"]
 TAPS = [f"tap{k}" for k in range(9)]
+DETECTOR_CREDIT_FINS = 7
 
 
 def library(analog_text=None, bbpd_text=None):
@@ -52,16 +59,19 @@ def tap_loads(found):
 def test_every_tap_carries_the_same_gate_fins():
     loads = tap_loads(library())
     assert loads["tap0"]["nmos_lvt"] > 0 and loads["tap0"]["pmos_lvt"] > 0
-    for tap in TAPS[1:]:
-        assert loads[tap] == loads["tap0"], tap
+    assert loads["tap8"] == loads["tap0"]
+    inner = loads["tap0"].copy()
+    inner["nmos_lvt"] -= DETECTOR_CREDIT_FINS
+    for tap in TAPS[1:8]:
+        assert loads[tap] == inner, tap
 
 
 def test_detector_input_counts_on_tap0_and_tap8():
     text = (ROOT / "blocks" / "cacsam_bbpd.sp").read_text()
     wider = re.sub(r"(?m)^(Nup_nc .*?)nfin=\d+", r"\g<1>nfin=40", text)
     loads = tap_loads(library(bbpd_text=wider))
-    assert loads["tap0"]["nmos_lvt"] > loads["tap1"]["nmos_lvt"]
-    assert loads["tap8"] == loads["tap1"]
+    assert loads["tap0"]["nmos_lvt"] > loads["tap8"]["nmos_lvt"]
+    assert loads["tap8"] == tap_loads(library())["tap8"]
 
 
 def test_a_lighter_dummy_is_caught():
