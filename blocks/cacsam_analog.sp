@@ -32,7 +32,8 @@ Cdummy_out0 out0 vss {10f * c_spread}
 * sampler input (1+1) and gate-only devices up to 8 p lvt, 33 n lvt and 4 p rvt fins: the
 * detector's 32-fin inputs have their sources on a stack node that follows the gate, so they
 * load a tap less than grounded gates. With 40 n lvt fins on taps 1 to 7 their buffers came
-* 0.27 ps later than buffers 0 and 8 in the nominal whole-IP run at tt, and at 33 within 0.05 ps.
+* 0.27 ps later than buffers 0 and 8 in the nominal whole-IP run at tt, 0.15 ps at 37 and
+* 0.03 ps at 34 (about 0.04 ps a fin), so 33.
 Ndummy_p1 vdd tap1 vdd vdd pmos_lvt l=20n nfin=7 asej={7*ajf} adej={7*ajf} psej={7*pjf} pdej={7*pjf}
 Ndummy_n1 vss tap1 vss vss nmos_lvt l=20n nfin=32 asej={32*ajf} adej={32*ajf} psej={32*pjf} pdej={32*pjf}
 Ndummy_r1 vdd tap1 vdd vdd pmos_rvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
