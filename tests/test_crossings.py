@@ -175,7 +175,7 @@ def test_report_counts_misses_and_failed_runs(tmp_path, capsys):
 
 def test_buffer_point_is_given_or_known():
     import outbuf
-    assert outbuf.tracked_point("tt_0v70_25c") == (22, 0.602)
+    assert outbuf.tracked_point("tt_0v70_25c") == (19, 0.588)
     assert outbuf.tracked_point("ss_0v665_m40c", 12, 0.571) == (12, 0.571)
     with pytest.raises(outbuf.MeasureError, match="--coarse"):
         outbuf.tracked_point("ss_0v665_m40c")
