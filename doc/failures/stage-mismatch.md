@@ -29,20 +29,20 @@ At a fixed stage delay the first inverter's share is its relative current error,
 
 We split the sigma with the stage sensitivity bench (`python3 benches/stage_sensitivity.py`, schematic). It holds one stage between a shaping stage and two load stages, with restorers on its rails and vddl fixed at the line's lock point, and moves one device at a time by 10 mV of delvtrand each way. Its linear sum on the 12-fin stage (1.372 ps) is close to the mismatch bench's 1.451 ps over 30 seeds.
 
-| Device | 12-fin stage at 20 nm (coarse 27, vddl 0.63 V) | Long-gate stage D (coarse 20, vddl 0.647 V) |
-|---|---|---|
-| Nan, first inverter NMOS | 0.914 ps | 0.364 ps |
-| Ncp, second inverter PMOS | 0.837 ps | 0.245 ps |
-| Ncn, second inverter NMOS | 0.372 ps | 0.131 ps |
-| Ndn, second inverter NMOS, complement | 0.290 ps | 0.072 ps |
-| Nbp, first inverter PMOS, complement | 0.257 ps | 0.152 ps |
-| Nkpn, keeper | 0.214 ps | 0.042 ps |
-| Ndp, Nap, other keepers | 0.087 ps and less | 0.021 ps and less |
-| bank switches | 0.005 ps and less | 0.006 ps and less |
-| linear sum | 1.372 ps | 0.491 ps |
-| stage delay | 62.06 ps | 63.92 ps |
+| Device | 12-fin stage at 20 nm (coarse 27, vddl 0.63 V) | Long-gate stage D (coarse 20, vddl 0.647 V) | Stage D with the 12-fin first-inverter PMOS, twelve-stage line (coarse 19, vddl 0.636 V) |
+|---|---|---|---|
+| Nan, first inverter NMOS | 0.914 ps | 0.364 ps | 0.395 ps |
+| Ncp, second inverter PMOS | 0.837 ps | 0.245 ps | 0.264 ps |
+| Ncn, second inverter NMOS | 0.372 ps | 0.131 ps | 0.116 ps |
+| Ndn, second inverter NMOS, complement | 0.290 ps | 0.072 ps | 0.046 ps |
+| Nbp, first inverter PMOS, complement | 0.257 ps | 0.152 ps | 0.098 ps |
+| Nkpn, keeper | 0.214 ps | 0.042 ps | 0.075 ps |
+| Ndp, Nap, other keepers | 0.087 ps and less | 0.021 ps and less | 0.020 ps and less |
+| bank switches | 0.005 ps and less | 0.006 ps and less | 0.007 ps and less |
+| linear sum | 1.372 ps | 0.491 ps | 0.508 ps |
+| stage delay | 62.06 ps | 63.92 ps | 61.56 ps |
 
-The runs were `python3 benches/stage_sensitivity.py --coarse 27 --vddl 0.63` on the 12-fin stage (the lock band of the line bench at tt, where the line deck settles vddl at 0.632 V) and `python3 benches/stage_sensitivity.py --coarse 20 --vddl 0.647` on the long-gate stage (its lock band at tt).
+The runs were `python3 benches/stage_sensitivity.py --coarse 27 --vddl 0.63` on the 12-fin stage (the lock band of the line bench at tt, where the line deck settles vddl at 0.632 V) and `python3 benches/stage_sensitivity.py --coarse 20 --vddl 0.647` on the long-gate stage (its lock band at tt). The third column is `python3 benches/stage_sensitivity.py --coarse 19 --vddl 0.636` at 15f4a86, at the lock band of the line bench at tt on that stage and about the vddl of its lock code (fine 73).
 
 ### Attempts
 
@@ -227,3 +227,64 @@ The line table put the lock at coarse 7, fine 66, and the transistor run starts 
 #### Still open with stage D
 
 That branch holds stage D with the 14-fin PMOS, the 0.684 bank, the 76 nm header and the 48-fin restorer. The blocks keep the four-fold stage, because the loop bench at ss misses its model agreement with stage D, and because the twelve-stage line and the larger detector went into the blocks while these runs were made, so stage D must be run again with them. The line bench meets every line target at every corner but the fine step at ss (1.464 ps against 1.0 ps), and the buffer bench meets every row at every corner. Three things are still open with it: model_agreement at ss (21.86 % against 20 %), the nominal spacing error (2.479 ps against 0.3 ps), which both come from the rail skew at the start of the line, and the 30-seed mismatch run. A weaker first-inverter PMOS cures most of the skew, but every such trial in the blocks' line failed the line bench at one corner or more, as described above. The 12-fin stage with the 0.616 bank and loads on the dummy's rails passed the line bench at every corner. The glitch, model, jitter, detector, sampler and crossings benches were not run on that branch, and the loop bench only at ss. The twelve-stage line already carries gate-only loads on the dummy's rails, so the 12-fin stage with the 0.616 bank on the twelve-stage line is the next candidate to qualify.
+
+### Stage D with the 12-fin PMOS on the twelve-stage line
+
+Stage D with a 12-fin first-inverter PMOS at 40 nm and the bank at 0.616 of the 12-fin stage's went onto the twelve-stage line with the larger detector, together with the 76 nm header, the 48-fin restorer inputs and 48-fin copies of them on the untapped rails, copies of the new first inverters on the dummy's outputs, and band sweeps that open after six periods. Every run below is on the schematic, at 15f4a86 unless a commit is named; the buffer, loop, model, glitch, jitter and mismatch runs are on the blocks of 77aa8cb, which adds the tap dummies of the failure note Nominal tap spacing set by vddl ripple.
+
+Line bench, `python3 benches/line.py --corner CORNER --out build/line_CORNER` (ss at 506296d, after the failure note Line bench loses coarse 63 at 1 GHz with the 12-fin first-inverter PMOS):
+
+| Figure | Target | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|---|---|
+| delay at code 0 | ≤ 380 ps at ss | 262.9 ps | 361.7 ps | 199.5 ps |
+| delay at the top code | ≥ 660 ps at ff | 1077 ps (1 GHz) | 1668 ps (0.5 GHz) | 686.6 ps |
+| largest coarse step | ≤ 25 ps at ss | 12.36 ps | 23.58 ps | 7.277 ps |
+| 2 GHz lock band and fine code | | 19, 73 | 6, 68 | 44, 70 |
+| fine range at the band | ≥ 3 coarse steps | 5.422 | 3.939 | 6.501 |
+| largest fine step over the tracked range | ≤ 1.0 ps | 0.5889 ps | 1.976 ps | 0.2884 ps |
+| line and header power at the lock codes | ≤ 1.2 mW at tt | 1.228 mW | 0.7491 mW | 2.113 mW |
+
+Every line target is met but two. The fine step at ss stays open as before (1.737 ps with the four-fold stage). The line and header draw 1.228 mW at tt against the architecture's 1.2 mW, against 1.534 mW for the four-fold stage on the same line. The ten-stage line drew 1.081 mW with this stage, and the two entry stages add their fifth.
+
+Buffer bench, `python3 benches/outbuf.py --corner CORNER --coarse B --vddl V --out build/outbuf_CORNER`, at each corner's lock band and the mean vddl of (band, 127) in the line bench's band run:
+
+| Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|---|
+| tracked point | coarse 19, 0.588 V | coarse 6, 0.544 V | coarse 44, 0.633 V |
+| delay_sigma_ps (≤ 0.45 ps at tt, 20 seeds) | 0.4188 ps | | |
+| out_duty_pct | 52.02 % | 53.02 % | 51.32 % |
+| min_pulse_pct | 47.97 % | 47.07 % | 48.67 % |
+| runts and gate errors | 0 and 0 | 0 and 0 | 0 and 0 |
+| power a buffer | 52.55 µW | 47.19 µW | 57.53 µW |
+
+The tt run is on the blocks of 15f4a86, whose buffers and rails are those of 77aa8cb.
+
+Mismatch bench, `python3 benches/mismatch.py --corner tt_0v70_25c --workers 2 --out build/mismatch30b` (30 keyed seeds and the named case, lock at coarse 19, fine 75):
+
+| Figure | Limit | Result |
+|---|---|---|
+| spacing_error_ps | 4 ps | 2.185 ps |
+| stage_delay_sigma_ps | 0.7 ps | 0.6098 ps |
+| outbuf_delay_sigma_ps (in the IP, at lock) | 0.45 ps | 0.382 ps |
+| detector_offset_sigma_ps | 0.35 ps | 0.2173 ps |
+| static_phase_error_worst_ps | 3 ps | 1.191 ps |
+| nominal_spacing_error_ps | 0.3 ps | 0.2175 ps |
+| first_draws_7029, worst spacing and static phase error | | 1.476 ps and −1.570 ps |
+
+The same run on 15f4a86, before the tap dummies were matched, gave 2.39 ps, 0.61 ps, 0.3856 ps, 0.2355 ps, 1.191 ps and 0.5004 ps.
+
+Loop bench, `SIGNOFF_DIR=build/runs/loop_C python3 benches/loop.py --corner CORNER` (ss on 15f4a86):
+
+| Figure | Limit | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 |
+| phase_error_ps | 3 ps | 0.1869 | 0.2453 | 0.09732 |
+| power_mw | 3 mW | 1.791 | 1.281 | 2.677 |
+| step_error_pct (model_agreement) | 20 % | 5.499 | 9.922 | 4.523 |
+| tran_error_before_ps | | −1.165 | −0.8963 | −2 |
+
+The rail skew of stage D is gone from the loop bench at ss (−0.90 ps before the step against −6.67 ps), and model agreement there is 9.92 %.
+
+Model bench at ss (`python3 benches/model.py --corner ss_0v665_105c`): lock in 0.314 µs, relock in 188 ns, no harmonic lock, no gated cycle in drift, and a carry excursion of 36.95 ps (34.06 ps with the four-fold stage, pending). Glitch bench at ss (`python3 benches/glitch.py --corner ss_0v665_105c --jobs 2`): shortest pulse 44.87 %, no runt, reset lead 9.326 ns, and a carry excursion of −12.56 ps on transistors (9.519 ps with the four-fold stage, pending). Jitter bench at ss (`python3 benches/jitter.py --corner ss_0v665_105c`): rj_ps = 0.3236 ps, 0.2995 ps of it from the stages (0.3832 ps with the four-fold stage).
+
+This stage is in the blocks. It meets stage_delay_sigma and tap_spacing_error with the same 30 keyed seeds, and draws less than the four-fold stage.
