@@ -230,7 +230,7 @@ That branch holds stage D with the 14-fin PMOS, the 0.684 bank, the 76 nm header
 
 ### Stage D with the 12-fin PMOS on the twelve-stage line
 
-Stage D with a 12-fin first-inverter PMOS at 40 nm and the bank at 0.616 of the 12-fin stage's went onto the twelve-stage line with the larger detector, together with the 76 nm header, the 48-fin restorer inputs and 48-fin copies of them on the untapped rails, copies of the new first inverters on the dummy's outputs, and band sweeps that open after six periods. Every run below is on the schematic, at 15f4a86 unless a commit is named; the buffer, loop, model, glitch, jitter and mismatch runs are on the blocks of 77aa8cb, which adds the tap dummies of the failure note Nominal tap spacing set by vddl ripple.
+Stage D with a 12-fin first-inverter PMOS at 40 nm and the bank at 0.616 of the 12-fin stage's went onto the twelve-stage line with the larger detector, together with the 76 nm header, the 48-fin restorer inputs and 48-fin copies of them on the untapped rails, copies of the new first inverters on the dummy's outputs, and band sweeps that open after six periods. Every run below is on the schematic. The line, buffer and stage sensitivity runs and the loop run at ss are on the blocks of 15f4a86. The other loop runs and the model, glitch, jitter and mismatch runs are on the blocks of 77aa8cb, which adds the tap dummies of the failure note Nominal tap spacing set by vddl ripple and changes nothing in the line or the buffers.
 
 Line bench, `python3 benches/line.py --corner CORNER --out build/line_CORNER` (ss at 506296d, after the failure note Line bench loses coarse 63 at 1 GHz with the 12-fin first-inverter PMOS):
 
@@ -256,8 +256,6 @@ Buffer bench, `python3 benches/outbuf.py --corner CORNER --coarse B --vddl V --o
 | min_pulse_pct | 47.97 % | 47.07 % | 48.67 % |
 | runts and gate errors | 0 and 0 | 0 and 0 | 0 and 0 |
 | power a buffer | 52.55 µW | 47.19 µW | 57.53 µW |
-
-The tt run is on the blocks of 15f4a86, whose buffers and rails are those of 77aa8cb.
 
 Mismatch bench, `python3 benches/mismatch.py --corner tt_0v70_25c --workers 2 --out build/mismatch30b` (30 keyed seeds and the named case, lock at coarse 19, fine 75):
 
