@@ -74,3 +74,19 @@ With both benches mended, the twelve-stage line is back in the blocks with the 4
 | glitch | `python3 benches/glitch.py --corner ss_0v665_105c --jobs 2` | 44.04% shortest pulse (stop_high), no runt, reset lead 9.301 ns, largest carry excursion −9.453 ps |
 
 The nominal run gives the lock point of run 6 and its figure within 0.6 fs. The largest tracked fine step at ss is 1.737 ps against 1.301 ps with ten stages (line bench at af3dad9) and the architecture's target of 1.0 ps. It has not been traced. At tt and ff the largest tracked fine step is 0.5564 and 0.4659 ps (0.556 and 0.744 ps with ten stages).
+
+## Tap 8 and tap 0 lighter than the inner taps
+
+With the long-gate stage on the twelve-stage line, the mismatch bench's nominal run (`python3 benches/mismatch.py --corner tt_0v70_25c --workers 3`, schematic, at 15f4a86) gave 0.5004 ps. Its stage delays lay within 0.18 ps of each other (62.375 to 62.548 ps), but the buffers of taps 1 to 7 came 0.27 ps later than those of taps 0 and 8 (25.97 to 26.02 ps against 25.72 ps from rail to output), with equal delays from rails 0 and 8 to their tap nets. The spacing from ph7 to ph8 then read −0.305 ps, and the wrap spacing +0.500 ps at the code below lock.
+
+Taps 0 and 8 drive the detector's ref and fb inputs, 32-fin lvt NMOS whose sources sit on a stack node that follows the gate, while taps 1 to 7 carry grounded gate-only dummies of the same fins, which load a tap more. The fin count matched, the load did not. The larger detector made this visible: with 4-fin detector inputs the dummies were small and the difference too.
+
+The nominal run alone (a driver that calls the bench's `simulate` with no seed at coarse 19, fines 75 and 83, and `seed_figures`, as the bench does) with fewer n lvt fins in the dummies of taps 1 to 7:
+
+| n lvt fins on taps 1 to 7 (dummies and the sampler input) | Buffers 1 to 7, rail to output | nominal_spacing_error_ps |
+|---|---|---|
+| 40 (as built) | 25.97 to 26.02 ps | 0.5004 |
+| 37 | 25.85 to 25.90 ps | 0.3816 |
+| 34 | 25.73 to 25.77 ps | 0.2596 |
+
+Buffers 0 and 8 read 25.72 ps in each run. The blocks now carry 33 n lvt fins on taps 1 to 7 (32 in the dummy), and tests/test_tap_loads.py holds taps 1 to 7 at seven fins below taps 0 and 8. The mismatch bench over the 30 keyed seeds on those blocks (at 2278528, blocks of 77aa8cb) gives nominal_spacing_error_ps = 0.2175 ps against 0.3 ps, with the fine step at 0.4642 ps. The row is met there. Up to 7/8 of the fine step still lands on the wrap spacing, so where T falls between two codes moves the figure by up to about 0.2 ps.
