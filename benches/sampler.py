@@ -23,6 +23,11 @@ SEGMENT_CYCLES = 8
 SPREAD_LAGS_PS = (-2.5, -1.5, -0.8, -0.3, 0.2, 0.7, 1.4, 2.5)
 SPREAD_CYCLES = 3
 GRID_SHIFT_PS = 4.0
+# The deck starts from zero (uic), and the stand-in drivers' restorers resolve in the first few
+# picoseconds. With the 48-fin restorer inputs every tap crossed half the supply at 2.5 ps at tt
+# and ff before falling back, while the first stimulus edge comes at about 290 ps, so the grid
+# run counts edges from 100 ps on.
+POWER_UP_PS = 100.0
 
 # The sampler's clock buffer loads ref more than a flop loads its tap, so the ref pin edge comes
 # about 2 ps later than a tap edge driven at the same time (2.2 ps at tt). The stimulus is
@@ -143,16 +148,20 @@ def sampling_offsets(setup, clock_delay_ps, cycles=3, period_ps=PERIOD_PS):
 def spread_bits(table, period_ps, cycles):
     """Pin lag and sampled bit of every tap in a run where each tap holds one lag.
 
+    Edges before POWER_UP_PS belong to the deck's start from zero and are not counted.
     The bit is None where the cycles after the first disagree, as at the flip point of a flop
     with a keeper.
     """
     level = 0.5 * float(np.max(table["ref"]))
+    after_power_up = POWER_UP_PS * 1e-12
     ref_t = crossings(table["time"], table["ref"], level)
+    ref_t = ref_t[ref_t >= after_power_up]
     if len(ref_t) != cycles:
         raise MeasureError(f"{len(ref_t)} ref edges, expected {cycles}")
     lags, bits = {}, {}
     for tap in TAPS:
         tap_t = crossings(table["time"], table[f"t{tap}"], level)
+        tap_t = tap_t[tap_t >= after_power_up]
         if len(tap_t) != cycles:
             raise MeasureError(f"tap {tap} has {len(tap_t)} rising edges, expected {cycles}")
         lags[tap] = float(np.mean(tap_t - ref_t)) * 1e12

@@ -107,6 +107,23 @@ def test_spread_bits_fail_on_a_missing_edge():
         smp.spread_bits(table, 500.0, 3)
 
 
+def test_spread_bits_skip_a_power_up_blip_but_not_a_late_extra_edge():
+    lags = (-2.5, -1.5, -0.8, -0.3, 0.2, 0.7, 1.4, 2.5)
+    table = spread_table(lags, (1, 1, 1, 1, 0, 0, 0, 0))
+    # every tap crosses half the supply for a few picoseconds just after the start, as the
+    # stand-in drivers resolve from zero
+    blip = (table["time"] > 1e-12) & (table["time"] < 4e-12)
+    for tap in smp.TAPS:
+        table[f"t{tap}"] = np.where(blip, 0.5, table[f"t{tap}"])
+    found, bits = smp.spread_bits(table, 500.0, 3)
+    assert [round(found[tap], 2) for tap in smp.TAPS] == pytest.approx(list(lags), abs=0.02)
+    # the same blip after the power-up window is an extra edge and fails
+    late = (table["time"] > 150e-12) & (table["time"] < 153e-12)
+    table["t5"] = np.where(late, 0.5, table["t5"])
+    with pytest.raises(smp.MeasureError, match="tap 5 has 4 rising edges"):
+        smp.spread_bits(table, 500.0, 3)
+
+
 def test_grid_shift_moves_towards_the_flip():
     assert smp.grid_shift({1: 0, 2: 0, 3: None, 4: 0}) == -smp.GRID_SHIFT_PS
     assert smp.grid_shift({1: 1, 2: 1, 3: 1, 4: None}) == smp.GRID_SHIFT_PS
