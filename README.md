@@ -17,64 +17,64 @@ Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of 
 
 ## Results
 
-Every figure is from a schematic (transistor) run unless the source says model or layout. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 5dbd2d2 (`signoff run signoff/cacsam.toml`, spec check 3619 s on eight cores), with the four-fold stage and the output gate's fix. That run's model bench failed at tt on its band probe, which was mended after it (failure note: Band probe misses 1.8 GHz at tt with the four-fold stage), so the model rows at tt are from `signoff sim signoff/cacsam.toml model --corner tt_0v70_25c` on the mended bench. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), which stands in for layout on this kit. It was made with the 3-fin stage and before the output gate's fix, and its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending. Since that run, the mismatch bench draws each device's offset from the seed and its instance path, and the sampler carries a 0.8 fF delay load on its clock, whose rows are from the sampler bench in a clean-clone sign-off run at 48ac120 (the other blocks of that commit are not in the tree, and the failure notes on the detector's offset, the nominal spacing and the stage's mismatch say why). The line now has twelve stages (two entry stages ahead of stage 0), and the detector's timing path has 32 fins. The mismatch rows are from `python3 benches/mismatch.py --corner tt_0v70_25c --workers 3` on those blocks (commit 66a44f4). The loop bench on them, run alone at each corner (`SIGNOFF_DIR=build/runs/loop_C python3 benches/loop.py --corner C`), locks at every corner with a static phase error of 0.039, 0.133 and 0.132 ps, 1.959 mW at tt and a model agreement of 3.31, 10.73 and 1.03% (failure notes: Loop bench loses its last tap 0 edge behind the entry stages, Detector probe lands on the power-up reset at ss).
+Every figure is from a schematic (transistor) run unless the source says model or layout. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 07b49d5 (`signoff run signoff/cacsam.toml`, spec check 1647 s on eight cores), with the long-gate stage on the twelve-stage line, the detector's 32-fin timing path, the tap dummies matched to the detector's inputs and the sampler's 0.8 fF delay load on its clock. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), which stands in for layout on this kit. It was made with the 3-fin stage and before the output gate's fix, and its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending.
 
 | Row | Limit | Figure | Doubled wires (3-fin stage) | Source | Run |
 |---|---|---|---|---|---|
-| line_delay_min | ≤ 410 ps | 143.5, 194.3, 109.8 ps | 259.9, 371.3, 188.7 ps | schematic | line bench |
-| line_delay_max | ≥ 610 ps | 1001 (at 1 GHz), 1535 (at 0.5 GHz), 643.1 ps | 1092 (at 1 GHz), 1665 (at 0.5 GHz), 716.2 ps | schematic | line bench |
+| line_delay_min | ≤ 410 ps | 262.9, 361.7, 199.5 ps | 259.9, 371.3, 188.7 ps | schematic | line bench |
+| line_delay_max | ≥ 610 ps | 1077 (at 1 GHz), 1668 (at 0.5 GHz), 686.6 ps | 1092 (at 1 GHz), 1665 (at 0.5 GHz), 716.2 ps | schematic | line bench |
 | lock_typical | 1 | 1 | 1 | settling run (RTL around the fitted model line) and transistor run | loop bench, tt |
 | lock_every_corner | 1 | 1, 1, 1 | 1, 1, 1 | settling run and transistor run | loop bench |
-| static_phase_error | ≤ 3 ps | 0.206, 0.151, 0.044 ps | 0.152, 0.011, 0.007 ps | settling-run mean plus the output skew of the transistor run | loop bench |
-| power | ≤ 3 mW | 1.65 mW at tt (1.14 at ss, 2.53 at ff) | 0.714 mW at tt | transistor run, analog IP without the logic | loop bench |
-| model_agreement | ≤ 20% | 3.57, 14.22, 1.51% | 3.83, 6.69, 2.19% | transistor run against the model, 30 ps period step | loop bench |
-| tap_spacing_error | ≤ 4 ps | 4.455 ps at tt over 30 keyed seeds (missed) | 7.38 ps at tt (missed) | schematic | mismatch bench on the blocks of 66a44f4 |
-| min_output_pulse | ≥ 40% | 46.24, 44.86, 47.01% | 46.21, 45.56% at tt and ss; at ff 48.17 to 48.2% in three of four runs after the gate fix | schematic, whole IP with the logic in d_cosim | glitch bench |
-| random_jitter | ≤ 0.6 ps | 0.392 ps at ss | 0.595 ps at ss | estimate from charge-kick sensitivities and .noise | jitter bench |
-| lock_time | ≤ 3 µs | 0.43, 0.428, 0.42 µs | 0.432, 0.448, 0.420 µs | model around the RTL | model bench |
+| static_phase_error | ≤ 3 ps | 0.1869, 0.2453, 0.09732 ps | 0.152, 0.011, 0.007 ps | settling-run mean plus the output skew of the transistor run | loop bench |
+| power | ≤ 3 mW | 1.791 mW at tt (1.279 at ss, 2.677 at ff) | 0.714 mW at tt | transistor run, analog IP without the logic | loop bench |
+| model_agreement | ≤ 20% | 5.499, 9.925, 4.523% | 3.83, 6.69, 2.19% | transistor run against the model, 30 ps period step | loop bench |
+| tap_spacing_error | ≤ 4 ps | 2.185 ps at tt over 30 keyed seeds | 7.38 ps at tt (missed) | schematic | mismatch bench |
+| min_output_pulse | ≥ 40% | 45.36, 44.87, 46.73% | 46.21, 45.56% at tt and ss; at ff 48.17 to 48.2% in three of four runs after the gate fix | schematic, whole IP with the logic in d_cosim | glitch bench |
+| random_jitter | ≤ 0.6 ps | 0.3236 ps at ss | 0.595 ps at ss | estimate from charge-kick sensitivities and .noise | jitter bench |
+| lock_time | ≤ 3 µs | 0.35, 0.314, 0.34 µs | 0.432, 0.448, 0.420 µs | model around the RTL | model bench |
 | harmonic_locks | 0 | 0, 0, 0 over every preset code | 0, 0, 0 | model (logic mirror) | model bench |
-| relock_time | ≤ 300 ns | 192, 174, 182 ns | 190, 174, 182 ns | model around the RTL | model bench |
+| relock_time | ≤ 300 ns | 192, 188, 182 ns | 190, 174, 182 ns | model around the RTL | model bench |
 | logic_bench | 0 | 0 failed cases | 0 | RTL in Icarus around the model | logic bench |
 | logic_reset | 0 | 0 unknown outputs | 0 | Icarus | reset bench |
 | setup_slack_slow, hold_slack_slow | ≥ 0 ns | 0.107, 0.052 ns | | layout of the logic, OpenSTA with 5% derates | flow bench |
 | setup_slack_fast, hold_slack_fast | ≥ 0 ns | 0.862, 0.018 ns | | layout of the logic, OpenSTA with 5% derates | flow bench |
 | route_violations | 0 | 0 | | layout of the logic | flow bench |
 | code_dither_stretch (stretch) | ≤ 2 codes | 1, 1, 1 | 1, 1, 1 | model around the RTL | model bench |
-| random_jitter_stretch (stretch) | ≤ 0.45 ps | 0.392 ps at ss | 0.595 ps at ss | estimate | jitter bench |
+| random_jitter_stretch (stretch) | ≤ 0.45 ps | 0.3236 ps at ss | 0.595 ps at ss | estimate | jitter bench |
 
 The project holds its blocks to rows of its own as well.
 
 | Row | Limit | Figure | Doubled wires (3-fin stage) | Source | Run |
 |---|---|---|---|---|---|
-| coarse_step (ss) | ≤ 25 ps | 21.47 ps | 39.22 ps (missed) | schematic | line bench, ss |
+| coarse_step (ss) | ≤ 25 ps | 23.58 ps | 39.22 ps (missed) | schematic | line bench, ss |
 | detector_wrong_decisions | 0 | 0, 0, 0 | 0, 0, 0 | schematic | detector bench |
 | sampler_pattern | 0 | 0, 0, 0 | 0, 0, 0 | schematic | sampler bench |
-| sampler_offset | ±3 ps | +0.71, +1.30, +0.68 ps with the delay load on ckb | −2.54, −3.21 (missed), −1.47 ps before the delay load | schematic | sampler bench in the clean-clone sign-off run at 48ac120 |
-| outbuf_min_pulse | ≥ 40% | 47.91, 46.98, 48.5% | 48.42% at ff after the gate fix | schematic | outbuf bench |
+| sampler_offset | ±3 ps | +0.56, +1.30, +0.71 ps | −2.54, −3.21 (missed), −1.47 ps before the delay load on ckb | schematic | sampler bench |
+| outbuf_min_pulse | ≥ 40% | 47.97, 47.07, 48.67% | 48.42% at ff after the gate fix | schematic | outbuf bench |
 | outbuf_runts, outbuf_gate_errors | 0 | 0 and 0 at every corner | 0 and 0 at ff after the gate fix | schematic | outbuf bench |
-| outbuf_duty | 45 to 55% | 52.12, 53.02, 51.52% | 52.22, 53.42, 51.52% | schematic | outbuf bench |
-| outbuf_delay_sigma (tt) | ≤ 0.45 ps | 0.432 ps over 20 seeds at vddl 0.602 V | 0.667 ps (missed) | schematic | outbuf bench, tt |
-| stage_delay_sigma (tt) | ≤ 0.7 ps | 1.584 ps over 30 keyed seeds (missed) | 2.77 ps (missed) | schematic | mismatch bench on the blocks of 66a44f4 |
-| detector_offset_sigma (tt) | ≤ 0.35 ps | 0.255 ps over 30 keyed seeds | 1.02 ps with the 4-fin detector (missed) | schematic | mismatch bench on the blocks of 66a44f4 |
-| static_phase_error_mismatch (tt) | ≤ 3 ps | 0.999 ps, worst of 30 keyed seeds; −1.700 ps for seed 7029's first draws | 3.10 ps with the 4-fin detector (missed) | schematic | mismatch bench on the blocks of 66a44f4 |
-| nominal_spacing_error (tt) | ≤ 0.3 ps | 0.4528 ps (missed; 0.2463 ps with the 4-fin detector, 1.057 ps with ten stages in the clean-clone CI run) | not run | schematic | mismatch bench on the blocks of 66a44f4 |
+| outbuf_duty | 45 to 55% | 52.02, 53.02, 51.32% | 52.22, 53.42, 51.52% | schematic | outbuf bench |
+| outbuf_delay_sigma (tt) | ≤ 0.45 ps | 0.4188 ps over 20 seeds at vddl 0.588 V | 0.667 ps (missed) | schematic | outbuf bench, tt |
+| stage_delay_sigma (tt) | ≤ 0.7 ps | 0.6098 ps over 30 keyed seeds | 2.77 ps (missed) | schematic | mismatch bench |
+| detector_offset_sigma (tt) | ≤ 0.35 ps | 0.2172 ps over 30 keyed seeds | 1.02 ps with the 4-fin detector (missed) | schematic | mismatch bench |
+| static_phase_error_mismatch (tt) | ≤ 3 ps | 1.191 ps, worst of 30 keyed seeds; −1.57 ps for seed 7029's first draws | 3.10 ps with the 4-fin detector (missed) | schematic | mismatch bench |
+| nominal_spacing_error (tt) | ≤ 0.3 ps | 0.2175 ps | not run | schematic | mismatch bench |
 | drift_gated_cycles | 0 | 0, 0, 0 | 0, 0, 0 | model around the RTL | model bench |
-| carry_excursion | ≤ 3 ps | 15.4, 26.63, 9.33 ps (missed) | 25.2, 26.92, 8.42 ps (missed) | model | model bench |
-| model_lock_1g8, model_lock_2g2 | 1, 1 | 1 at every corner | 1 at every corner | model around the RTL | model bench |
+| carry_excursion | ≤ 3 ps | 16.97, 36.95, 18.09 ps (missed) | 25.2, 26.92, 8.42 ps (missed) | model | model bench |
+| model_lock_1g8, model_lock_2g2 | 1, 1 | 1 and 1 at every corner | 1 at every corner | model around the RTL | model bench |
 | model_too_slow_flag, model_too_slow_gated | 1, 0 | 1 and 0 at every corner | flag 1, 1, 1 (ff from doc/wires2/reruns/model_ff); 0 open cycles | model around the RTL | model bench |
 | glitch_runts | 0 | 0, 0, 0 | 0 at tt and ss; 0 at ff in three of four runs after the gate fix | schematic | glitch bench |
-| carry_excursion_transistors | ≤ 3 ps | 2.00, 10.76 (missed), 2.07 ps | 2.29, 10.07 (missed), 2.14 ps | schematic | glitch bench |
-| glitch_reset_order | ≥ 0 ns | 9.306, 9.294, 9.309 ns | 9.26, 9.21 ns; 9.32 ns at ff after the gate fix | schematic | glitch bench |
+| carry_excursion_transistors | ≤ 3 ps | 5.672, 12.56, 4.932 ps (missed at every corner) | 2.29, 10.07 (missed), 2.14 ps | schematic | glitch bench |
+| glitch_reset_order | ≥ 0 ns | 9.309, 9.326, 9.315 ns | 9.26, 9.21 ns; 9.32 ns at ff after the gate fix | schematic | glitch bench |
 | logic_bench_loop | 0 | 0 | 0 | RTL in Icarus around the model | logic bench |
 | logic_power (TT) | ≤ 0.5 mW | 0.444 mW in lock | | layout of the logic, OpenSTA at the TT Liberty corner with a zero-delay gate-level replay of the lock window | flow bench |
 | div4_divides_low, div4_divides_high, div4_stop_edges | 1, 1, 0 | met at every corner | met at every corner | schematic | div4 bench |
-| por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1, 69.5 ns, 0.05 ns at tt, met at every corner | 1, 70.0 ns, 0.06 ns at tt, met at every corner | schematic | bias bench |
+| por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1, 69.53 ns, 0.05 ns at tt, met at every corner | 1, 70.0 ns, 0.06 ns at tt, met at every corner | schematic | bias bench |
 
-The IP draws 1.959 mW at tt in lock with the twelve-stage line and the larger detector (loop bench on the blocks of 66a44f4, 1.65 mW with ten stages) and the logic 0.444 mW (flow bench), 2.40 mW together against the specification's 3 mW. The four-fold stage doubled the line's power. `make power` splits the IP's power by block. Its last run, on the 3-fin stage, gave line and header 0.294 mW, output buffers 0.351 mW, detector 0.017 mW, sampler 0.014 mW, divider 0.004 mW and bias below 0.001 mW. It has not been run on the four-fold stage, where the line bench gives 1.271 mW for the line and header at its lock codes.
+The IP draws 1.791 mW at tt in lock (loop bench in the same run; 1.959 mW with the four-fold stage) and the logic 0.444 mW (flow bench), 2.235 mW together against the specification's 3 mW. The line bench gives 1.228 mW for the line and header at the 2 GHz lock codes at tt, against the architecture's 1.2 mW, and the output buffer bench 52.55 µW a buffer at tt, so about 0.47 mW for the nine against its 0.4 mW; both stand in signoff/pending as block_power. `make power` splits the IP's power by block. Its last run, on the 3-fin stage, gave line and header 0.294 mW, output buffers 0.351 mW, detector 0.017 mW, sampler 0.014 mW, divider 0.004 mW and bias below 0.001 mW, and it has not been run since.
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and passives against transistors). Every row was met there, and the page Crossings of the ranges in doc/ has the figures. Those runs were made with the 3-fin stage and before the output gate's fix, and have not been made again since.
 
-The closed loop on transistors costs 16 to 20 CPU seconds a reference cycle on a loaded machine, so a whole settling run would take 210 to 218 CPU minutes a corner, and the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector characterisation that the same bench run has just made, from preset codes about 30 ps from lock. It locks in 270 to 310 ns with 1 code of dither. The transistor run simulates the whole IP with the logic in ngspice's d_cosim. Its wrapper loads the logic at the lock point with the outputs held open, and the bench fails unless ph1 to ph8 all toggle. After 17 reference cycles in lock, each with one decision, the input period steps by 30 ps and the run goes on for 16 logic cycles (64 reference cycles, each with one decision). The first correction had the right sign at every corner, and the latency from a reference edge to the applied code was 1.8 logic cycles. The window starts at the loop's lowest gain, so it shows the jump and the first code moves but removes almost none of the step (−0.3, −1.5 and 0.2% on transistors, 1.6, 3.3 and 1.1% in the model, in the clean-clone CI run at c676ab9 with the 3-fin stage), and model_agreement does not yet test the slope of the recovery.
+The closed loop on transistors costs 7.9 to 8.5 CPU seconds a reference cycle in the run above, so a whole settling run would take 106 to 119 CPU minutes a corner, and the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector characterisation that the same bench run has just made, from preset codes about 30 ps from lock. It locks in 306 to 322 ns with 1 code of dither. The transistor run simulates the whole IP with the logic in ngspice's d_cosim. Its wrapper loads the logic at the lock point with the outputs held open, and the bench fails unless ph1 to ph8 all toggle. After 17 reference cycles in lock, each with one decision, the input period steps by 30 ps and the run goes on for 16 logic cycles (64 reference cycles, each with one decision). The first correction had the right sign at every corner, and the latency from a reference edge to the applied code was 1.8 logic cycles. The window starts at the loop's lowest gain, so it shows the jump and the first code moves but removes almost none of the step (−1.0, −2.7 and −0.4% on transistors, 1.5, 1.8 and 1.0% in the model, in the run above), and model_agreement does not yet test the slope of the recovery.
 
 The model bench characterises the line, detector and sampler at its corner, fits the model, and runs the RTL in cocotb around it for lock from reset at 1.8, 2.0 and 2.2 GHz, relock after a 1 µs loss, an input too slow for the longest band, and a supply and temperature drift after lock. Its Python sweep runs every preset code on the bit-exact mirror of the logic. Two planted faults are caught in the same run: a sign slip in the loop filter's a2 update (logic bench) and the detector's outputs swapped (harmonic_locks at every corner).
 

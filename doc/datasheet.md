@@ -179,7 +179,7 @@ The power bench (`make power`) runs the whole IP on transistors at tt_0v70_25c i
 | bias and reset | below 0.001 | 0.02 |
 | sum | 0.680 | |
 
-The budgets are the architecture's. The sum agrees with the loop bench's power_mw at tt (0.680 mW in the sign-off run at 71da770, with the whole IP on one vdd) to 0.01%. Buffer 0 drives a 10 fF dummy like the eight outputs, so each buffer draws about 39 µW. Neither figure holds the logic, which the architecture budgets at 0.5 mW from the flow's power report. The next section gives it, and the sum of the two parts.
+The budgets are the architecture's. The sum agrees with the loop bench's power_mw at tt (0.680 mW in the sign-off run at 71da770, with the whole IP on one vdd) to 0.01%. Buffer 0 drives a 10 fF dummy like the eight outputs, so each buffer draws about 39 µW. Neither figure holds the logic, which the architecture budgets at 0.5 mW from the flow's power report. The next section gives it, and the sum of the two parts. The power bench has not been run since the 3-fin stage. With the long-gate stage the line bench gives 1.228 mW for the line and header at the 2 GHz lock codes at tt and the buffer bench 52.55 µW a buffer (clean-clone sign-off run at 07b49d5), over the line's 1.2 mW and the buffers' 0.4 mW; both stand in signoff/pending as block_power.
 
 ## Logic layout
 
@@ -194,43 +194,43 @@ The constraints are in flow/cacsam_logic.sdc. clk_logic is timed at 550 MHz (the
 | routing violations | 0 | |
 | cell area | 423 µm² | |
 
-These are layout figures from the flow bench in the clean-clone CI run at 5dbd2d2 (`signoff run`, 23 CPU minutes on one core). The routed layout in doc/plots/logic_layout.png is from an earlier run of the same flow on the configuration of e19d98f.
+These are layout figures from the flow bench in the clean-clone CI run at 07b49d5 (`signoff run`), the same as in the run at 5dbd2d2 (23 CPU minutes on one core there). The routed layout in doc/plots/logic_layout.png is from an earlier run of the same flow on the configuration of e19d98f.
 
 The logic's power at TT comes from the same flow bench. The RTL runs in Icarus around the model at 2.2 GHz from reset into lock (flow/activity.py). The routed netlist is then replayed in Icarus with the kit's cell models over 1.2 µs of lock, with every input change of the RTL run, and its outputs must follow the RTL run exactly (flow/replay.py). OpenSTA reads the replay's VCD at TT, which annotates every pin, and reports 0.444 mW against the architecture's 0.5 mW. The replay has zero delay, so glitch power is left out. OpenSTA's own propagation of the register activity through the gates gives 0.589 mW, because it puts 4 to 6 transitions a cycle on adder nets that change at most twice a cycle in the replay (failure note "Logic power over its budget in lock"). The clock tree and the 396 registers take 0.385 mW of the 0.444 mW.
 
 | Part | Power at typical (mW) | Source |
 |---|---|---|
-| analog IP in lock at 2.0 GHz | 1.65 | loop bench, transistors, tt_0v70_25c, clean-clone CI run at 5dbd2d2 |
+| analog IP in lock at 2.0 GHz | 1.791 | loop bench, transistors, tt_0v70_25c, clean-clone CI run at 07b49d5 |
 | logic at 550 MHz, in lock | 0.444 | flow bench, layout, TT Liberty, the same run |
-| sum | 2.09 | |
+| sum | 2.235 | |
 
 ## Results
 
-The tables of this section were made with the 3-fin stage. Over the mismatch bench's 30 seeds, now drawn from each device's instance path, the four-fold stage in the twelve-stage line with the detector's 32-fin timing path gives a worst adjacent-tap spacing error of 4.455 ps, a stage delay sigma of 1.584 ps, a detector flip sigma of 0.255 ps and a worst static phase error of 0.999 ps at tt, and 0.4528 ps of spacing error with no mismatch at all (mismatch bench on the blocks of 66a44f4). The sampler's rising offset with its delay load on ckb is +0.71, +1.30 and +0.68 ps at tt, ss and ff (sampler bench in the clean-clone sign-off run at 48ac120). The stage and its bank now have four times the fins, and the README gives every row's figure from the clean-clone CI run at 5dbd2d2 with that stage: the line spans 143.5 to 1001 ps at tt, the IP draws 1.65 mW at tt, and random_jitter reads 0.392 ps at ss. The figures below are those of the sign-off run on a clean clone at commit 71da770 (`signoff run signoff/cacsam.toml`, the CI script), with wires at their nominal load, except min_output_pulse and random_jitter, whose benches came later: their figures are from the glitch bench runs (`python3 benches/glitch.py --corner C --jobs 1 --step 3`) and the jitter bench run under `signoff sim` at ss. The column of doubled wires is the second report with every wire load doubled, whose runs, commits and tables are in doc/wires2. A line that gives a figure of one corner only names it.
+The figures of this section are those of the sign-off run on a clean clone at commit 07b49d5 (`signoff run signoff/cacsam.toml`, the CI script), with wires at their nominal load, on the long-gate stage in the twelve-stage line with the detector's 32-fin timing path. The column of doubled wires is the second report with every wire load doubled, made with the 3-fin stage and before the output gate's fix, whose runs, commits and tables are in doc/wires2. A line that gives a figure of one corner only names it.
 
-| Row | Limit | tt | ss | ff | Wires doubled | Source | Bench |
+| Row | Limit | tt | ss | ff | Wires doubled (3-fin stage) | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| line_delay_min | ≤ 410 ps | 212.3 ps | 294.2 ps | 159.7 ps | 259.9, 371.3, 188.7 ps | schematic | line |
-| line_delay_max | ≥ 610 ps | 1044 ps (input 1 GHz) | 1588 ps (input 0.5 GHz) | 687.2 ps | 1092 (1 GHz), 1665 (0.5 GHz), 716.2 ps | schematic | line |
+| line_delay_min | ≤ 410 ps | 262.9 ps | 361.7 ps | 199.5 ps | 259.9, 371.3, 188.7 ps | schematic | line |
+| line_delay_max | ≥ 610 ps | 1077 ps (input 1 GHz) | 1668 ps (input 0.5 GHz) | 686.6 ps | 1092 (1 GHz), 1665 (0.5 GHz), 716.2 ps | schematic | line |
 | lock_typical | 1 | 1 | | | 1 | settling run and transistor run | loop |
 | lock_every_corner | 1 | 1 | 1 | 1 | 1, 1, 1 | settling run and transistor run | loop |
-| static_phase_error | ≤ 3 ps | 0.122 ps | 0.032 ps | 0.046 ps | 0.152, 0.011, 0.007 ps | settling-run mean plus the transistor run's output skew | loop |
-| power | ≤ 3 mW | 0.680 mW | 0.527 mW | 0.918 mW | 0.714 mW at tt | schematic, analog IP without the logic | loop |
-| model_agreement | ≤ 20% | 3.62% | 11.51% | 3.36% | 3.83, 6.69, 2.19% | schematic against the model, 30 ps period step | loop |
-| tap_spacing_error | ≤ 4 ps | 7.17 ps (missed) | | | 7.38 ps (missed) | schematic, 30 seeds | mismatch |
-| min_output_pulse | ≥ 40% | 46.18% | 45.28% | 46.97% | 46.21, 45.56, 0% (missed at ff) | schematic | glitch |
-| random_jitter | ≤ 0.6 ps | | 0.660 ps (missed) | | 0.595 ps at ss | estimate from .noise and simulated sensitivities | jitter |
-| lock_time | ≤ 3 µs | 0.424 µs | 0.436 µs | 0.418 µs | 0.432, 0.448, 0.420 µs | model around the RTL | model |
+| static_phase_error | ≤ 3 ps | 0.1869 ps | 0.2453 ps | 0.09732 ps | 0.152, 0.011, 0.007 ps | settling-run mean plus the transistor run's output skew | loop |
+| power | ≤ 3 mW | 1.791 mW | 1.279 mW | 2.677 mW | 0.714 mW at tt | schematic, analog IP without the logic | loop |
+| model_agreement | ≤ 20% | 5.499% | 9.925% | 4.523% | 3.83, 6.69, 2.19% | schematic against the model, 30 ps period step | loop |
+| tap_spacing_error | ≤ 4 ps | 2.185 ps | | | 7.38 ps (missed) | schematic, 30 keyed seeds | mismatch |
+| min_output_pulse | ≥ 40% | 45.36% | 44.87% | 46.73% | 46.21, 45.56, 0% (missed at ff before the gate fix) | schematic | glitch |
+| random_jitter | ≤ 0.6 ps | | 0.3236 ps | | 0.595 ps at ss | estimate from .noise and simulated sensitivities | jitter |
+| lock_time | ≤ 3 µs | 0.35 µs | 0.314 µs | 0.34 µs | 0.432, 0.448, 0.420 µs | model around the RTL | model |
 | harmonic_locks | 0 | 0 | 0 | 0 | 0, 0, 0 | model, every preset code on the logic's mirror | model |
-| relock_time | ≤ 300 ns | 178 ns | 186 ns | 184 ns | 190, 174, 182 ns | model around the RTL | model |
+| relock_time | ≤ 300 ns | 192 ns | 188 ns | 182 ns | 190, 174, 182 ns | model around the RTL | model |
 | code_dither_stretch (stretch) | ≤ 2 codes | 1 | 1 | 1 | 1, 1, 1 | model around the RTL | model |
-| random_jitter_stretch (stretch) | ≤ 0.45 ps | | 0.660 ps | | 0.595 ps at ss | estimate | jitter |
+| random_jitter_stretch (stretch) | ≤ 0.45 ps | | 0.3236 ps | | 0.595 ps at ss | estimate | jitter |
 | logic_bench | 0 | 0 failed cases | | | | RTL in Icarus around the model | logic |
 | logic_reset | 0 | 0 unknown outputs | | | | RTL in Icarus | reset |
 
 line_delay_max is measured with a slower input where a 2 GHz edge no longer passes the line at the top codes, because a stage's delay there nears half the period. Those two figures lie outside the loop's operating range of 1.8 to 2.2 GHz. The slack and routing rows of the logic's flow are in the section Logic layout.
 
-The closed loop on transistors costs about 16 CPU seconds a reference cycle, so the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the characterisation that the same bench run has just made, from preset codes about 30 ps from lock. The transistor run simulates the whole IP with the logic in ngspice's d_cosim, started at the lock point with the outputs open by its wrapper. After 17 reference cycles in lock, each with one decision, the input period steps by 30 ps and the run goes on for 16 logic cycles. The first correction had the right sign at every corner. The window starts at the loop's lowest gain, so it removes almost none of the step (−0.3, −1.5 and 0.2% on transistors, 1.6, 3.3 and 1.1% in the model), and model_agreement does not yet test the slope of the recovery.
+The closed loop on transistors costs about 8 to 9 CPU seconds a reference cycle in this run's loop bench, so the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the characterisation that the same bench run has just made, from preset codes about 30 ps from lock. The transistor run simulates the whole IP with the logic in ngspice's d_cosim, started at the lock point with the outputs open by its wrapper. After 17 reference cycles in lock, each with one decision, the input period steps by 30 ps and the run goes on for 16 logic cycles. The first correction had the right sign at every corner. The window starts at the loop's lowest gain, so it removes almost none of the step (-1.009, -2.707, -0.3863% on transistors, 1.455, 1.839, 0.9621% in the model), and model_agreement does not yet test the slope of the recovery.
 
 ### Block figures
 
@@ -238,51 +238,59 @@ All from the block benches in the same sign-off run, on schematics at nominal wi
 
 | Line | tt | ss | ff |
 |---|---|---|---|
-| largest coarse step (ps) | 15.04 | 20.8 | 8.42 |
-| lock band at 2.0 GHz, and its coarse step (ps) | 22, 12.36 | 9, 20.73 | 44, 7.64 |
-| lock fine code at 2.0 GHz | 83 | 95 | 77 |
-| fine range at the lock band (ps, coarse steps) | 51.7, 4.18 | 60.3, 2.91 | 36.2, 4.74 |
-| delay sensitivity at the lock codes (ps/mV of vdd, ps/°C) | −0.79, 0.58 | −0.94, 0.46 | −0.60, 0.72 |
-| line power at the lock codes (mW) | 0.294 | 0.168 | 0.492 |
+| largest coarse step (ps) | 12.36 | 23.58 | 7.277 |
+| lock band at 2.0 GHz, and its coarse step (ps) | 19, 12.36 | 6, 20.65 | 44, 7.075 |
+| lock fine code at 2.0 GHz | 73 | 68 | 70 |
+| fine range at the lock band (ps, coarse steps) | 67.04, 5.422 | 81.32, 3.939 | 45.99, 6.501 |
+| largest fine step over the tracked range (ps) | 0.5889 | 1.976 | 0.2884 |
+| delay sensitivity at the lock codes (ps/mV of vdd, ps/°C) | −0.8636, 0.8814 | −0.9974, 0.6621 | −0.6166, 1.08 |
+| line power at the lock codes (mW) | 1.228 | 0.7491 | 2.113 |
 
 | Detector and sampler | tt | ss | ff |
 |---|---|---|---|
-| detector offset (ps) | 0.009 | 0.008 | 0.009 |
+| detector offset (ps) | 0.008 | 0.008 | 0.007 |
 | wrong, missing or double decisions from ±0.1 ps to ±T/2 | 0 | 0 | 0 |
-| detector power (mW) | 0.017 | 0.015 | 0.019 |
-| sampler offset, rising tap (ps) | −0.53 | −0.73 | −0.24 |
-| sampler offset, falling tap (ps) | 12.61 | 16.67 | 9.39 |
+| retimer sample margin (ps) | 117.69 | 64.29 | 88.62 |
+| detector power (mW) | 0.05218 | 0.04600 | 0.06179 |
+| sampler offset, rising tap (ps) | 0.56 | 1.30 | 0.71 |
+| sampler offset, falling tap (ps) | 14.79 | 19.74 | 10.89 |
 | snapshot errors at T, 2T and 3T | 0 | 0 | 0 |
 
 The band search reads a rising tap, so the falling-tap offset only eats into the T/8 margin of the lock pattern (failure note "Sampler reads a falling tap late").
 
 | Output buffer, divider, reset | tt | ss | ff |
 |---|---|---|---|
-| out rising delay (ps) | 26.5 | 35.2 | 20.6 |
-| output duty at 2.0 GHz (%) | 52.2 | 53.2 | 51.5 |
-| narrowest gated output pulse (% of T) | 47.8 | 46.8 | 48.5 |
-| power of one buffer into 10 fF (µW) | 40.8 | 36.6 | 46.4 |
+| out rising delay (ps) | 23.96 | 32.41 | 18.81 |
+| output duty at 2.0 GHz (%) | 52.02 | 53.02 | 51.32 |
+| narrowest gated output pulse (% of T) | 47.97 | 47.07 | 48.67 |
+| power of one buffer into 10 fF (µW) | 52.55 | 47.19 | 57.53 |
 | divider divides 1.5 and 2.6 GHz, extra edges over 1 µs stops | yes, 0 | yes, 0 | yes, 0 |
-| power-on reset release after 90% supply (ns) | 69.5 | 95.6 | 47.0 |
+| power-on reset release after 90% supply (ns) | 69.53 | 95.59 | 46.96 |
+
+The buffer is driven at each corner's lock band with fine code 127, the lowest vddl of the tracked range (0.588, 0.544 and 0.633 V).
 
 | Closed loop (loop bench) | tt | ss | ff |
 |---|---|---|---|
-| settling run lock time from 30 ps off (ns) | 310 | 302 | 270 |
+| settling run lock time from 30 ps off (ns) | 308 | 306 | 322 |
 | decisions in lock, and in the 16 logic cycles after the period step | 17 of 17, 64 of 64 | 17 of 17, 64 of 64 | 17 of 17, 64 of 64 |
-| latency, reference edge to applied code (logic cycles) | 1.79 | 1.80 | 1.79 |
+| latency, reference edge to applied code (logic cycles) | 1.789 | 1.799 | 1.785 |
 
-| Mismatch (tt, schematic) | Figure | Budget |
+| Mismatch (tt, schematic, 30 keyed seeds) | Figure | Budget |
 |---|---|---|
-| worst adjacent spacing error at ph1 to ph8, mismatch bench, 30 seeds (ps) | 7.17 | 4 (the specification's) |
-| stage delay sigma, mismatch bench (ps) | 2.80 | 0.7 |
-| detector offset sigma, mismatch bench (ps) | 0.88 | 0.35 |
-| worst static phase error over the seeds, mismatch bench (ps) | 2.59 | 3 |
-| output buffer delay sigma at vddl 0.602 V, outbuf bench, 20 seeds (ps) | 0.609 | 0.45 |
+| worst adjacent spacing error at ph1 to ph8 (ps) | 2.185 | 4 (the specification's) |
+| stage delay sigma (ps) | 0.6098 | 0.7 |
+| detector offset sigma (ps) | 0.2172 | 0.35 |
+| worst static phase error over the seeds (ps) | 1.191 | 3 |
+| seed 7029's first draws, worst spacing and static phase error (ps) | 1.476 and -1.57 | |
+| spacing error with no mismatch (ps) | 0.2175 | 0.3 |
+| output buffer delay sigma in the IP at lock (ps) | 0.382 | 0.45 |
+| output buffer delay sigma at vddl 0.588 V, outbuf bench, 20 seeds (ps) | 0.4188 | 0.45 |
 
 | Loop behaviour (model bench, model around the RTL) | tt | ss | ff |
 |---|---|---|---|
 | cycles with the outputs gated during the drift case | 0 | 0 | 0 |
-| tap 8 excursion across a carry (ps) | 15.3 | 24.4 | 8.8 |
+| tap 8 excursion across a carry (ps), model | 16.97 | 36.95 | 18.09 |
+| tap 8 excursion across a carry (ps), transistors (glitch bench) | −5.672 | −12.56 | 4.932 |
 
 ## Plots
 
