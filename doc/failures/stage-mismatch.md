@@ -286,3 +286,19 @@ The rail skew of stage D is gone from the loop bench at ss (−0.90 ps before th
 Model bench at ss (`python3 benches/model.py --corner ss_0v665_105c`): lock in 0.314 µs, relock in 188 ns, no harmonic lock, no gated cycle in drift, and a carry excursion of 36.95 ps (34.06 ps with the four-fold stage, pending). Glitch bench at ss (`python3 benches/glitch.py --corner ss_0v665_105c --jobs 2`): shortest pulse 44.87 %, no runt, reset lead 9.326 ns, and a carry excursion of −12.56 ps on transistors (9.519 ps with the four-fold stage, pending). Jitter bench at ss (`python3 benches/jitter.py --corner ss_0v665_105c`): rj_ps = 0.3236 ps, 0.2995 ps of it from the stages (0.3832 ps with the four-fold stage).
 
 This stage is in the blocks. It meets stage_delay_sigma and tap_spacing_error with the same 30 keyed seeds, and draws less than the four-fold stage.
+
+### Line power
+
+In the clean-clone CI run at 07b49d5 this stage's line and header drew 1.228 mW at the 2 GHz lock codes at tt (line bench, band 19, fine 73) against the architecture's 1.2 mW. At a fixed stage delay the bank that the lock needs follows the first inverters' current, and so does the line's power, while the second inverters' gates and the restorers' inputs stay. Both first-inverter gates grew by about 6%, the NMOS from 100 to 106 nm and the PMOS from 40 to 43 nm, which the gm/ID table puts at about 4% less current (17.9 to 20.3 µA a fin at 100 nm against 20.5 to 23.3 at 80 nm for the NMOS at tt and 0.6 V, and 15.5 to 18.4 at 60 nm against 20.0 to 24.3 at 40 nm for the PMOS), and the bank came down by 0.96 with them (0.591 of the 12-fin stage's, LSB 1.24 fF). The copies of the first inverters on the dummy's outputs follow. Each run below is on the schematic, on the branch's blocks (commit 1541930, with the buffer bench's tracked points of aaf2c17).
+
+| Figure | Target | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|---|---|
+| delay at code 0 | ≤ 380 ps at ss | 270.7 ps | 373.1 ps | 205.5 ps |
+| delay at the top code | ≥ 660 ps at ff | 1081 ps (1 GHz) | 1677 ps (0.5 GHz) | 687.3 ps |
+| largest coarse step | ≤ 25 ps at ss | 12.42 ps | 22.95 ps | 7.214 ps |
+| 2 GHz lock band and fine code | | 18, 82 | 5, 86 | 44, 54 |
+| fine range at the band | ≥ 3 coarse steps | 5.164 | 3.602 | 6.386 |
+| largest fine step over the tracked range | ≤ 1.0 ps | 0.6041 ps | 1.916 ps | 0.3081 ps |
+| line and header power at the lock codes | ≤ 1.2 mW at tt | 1.183 mW | 0.7038 mW | 2.107 mW |
+
+The line benches were `python3 benches/line.py --corner CORNER --out build/line_CORNER`. The buffer bench at each corner's new lock band and fine 127 (0.592, 0.548 and 0.635 V) gave a delay sigma of 0.4175 ps at tt, duty cycles of 52.02, 53.02 and 51.32%, shortest pulses of 47.92, 47.03 and 48.67%, no runt and no gate error, and 53.06 µW a buffer at tt. The mismatch bench over the 30 keyed seeds (`python3 benches/mismatch.py --corner tt_0v70_25c --workers 3`) gave a worst spacing of 2.094 ps, a stage sigma of 0.580 ps, a buffer sigma in the IP of 0.3798 ps, a detector flip sigma of 0.2522 ps, a worst static phase error of 1.144 ps, 1.331 ps and −1.406 ps for seed 7029's first draws, and a nominal spacing error of 0.2049 ps. The loop bench locked at every corner with a static phase error of 0.1492, 0.2664 and 0.08457 ps, a model agreement of 4.251, 10.98 and 4.718%, and 1.812 mW for the IP at tt. Its line table put the lock at coarse 19, fine 56, one band above the line bench's, where vddl is higher. The jitter bench at ss gave rj_ps = 0.332 ps.
