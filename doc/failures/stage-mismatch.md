@@ -303,4 +303,4 @@ In the clean-clone CI run at 07b49d5 this stage's line and header drew 1.228 mW 
 
 The line benches were `python3 benches/line.py --corner CORNER --out build/line_CORNER`. The buffer bench at each corner's new lock band and fine 127 (0.592, 0.548 and 0.635 V) gave a delay sigma of 0.4175 ps at tt, duty cycles of 52.02, 53.02 and 51.32%, shortest pulses of 47.92, 47.03 and 48.67%, no runt and no gate error, and 53.06 µW a buffer at tt. The mismatch bench over the 30 keyed seeds (`python3 benches/mismatch.py --corner tt_0v70_25c --workers 3`) gave a worst spacing of 2.094 ps, a stage sigma of 0.580 ps, a buffer sigma in the IP of 0.3798 ps, a detector flip sigma of 0.2522 ps, a worst static phase error of 1.144 ps, 1.331 ps and −1.406 ps for seed 7029's first draws, and a nominal spacing error of 0.2049 ps. The loop bench locked at every corner with a static phase error of 0.1492, 0.2664 and 0.08457 ps, a model agreement of 4.251, 10.98 and 4.718%, and 1.812 mW for the IP at tt. Its line table put the lock at coarse 19, fine 56, one band above the line bench's, where vddl is higher. The jitter bench at ss gave rj_ps = 0.332 ps. The stage sensitivity bench at the new lock band (`python3 benches/stage_sensitivity.py --coarse 18 --vddl 0.633`) gave a linear sum of 0.502 ps, with Nan at 0.390 ps and Ncp at 0.265 ps.
 
-The model bench locked at every corner (`python3 benches/model.py --corner CORNER`: lock in 0.4, 0.426 and 0.4 µs, relock in 182, 176 and 182 ns, no harmonic lock, no gated cycle in the drift case), and its carry excursion read 49.66, 23.76 and 12.81 ps at tt, ss and ff (16.97, 36.95 and 18.09 ps on the blocks in the CI run at 07b49d5). The glitch bench (`python3 benches/glitch.py --corner CORNER --jobs 2`) gave no runt and a reset lead of 9.31 to 9.32 ns at every corner, but at tt its stop_high run read a shortest pulse of 41.26% and a carry excursion of 11.33 ps on transistors (45.36% and 5.281 ps on the blocks in the CI run at 07b49d5), and 44.54 and 46.88% with −12.53 and 5.495 ps at ss and ff. At tt the bench's carry up now starts from coarse 15, so it crosses into bit 4 with every lower bit switching off, where on the blocks it started from coarse 16. Whether the same carry on the blocks moves tap 8 as far was not run. The trial meets the line's 1.2 mW and every row that the blocks meet, but it narrows min_output_pulse at tt from 45.36 to 41.26% against 40% and doubles both carry excursions at tt, so it is not in the blocks. The line's power stays open as block_power with this as its second attempt.
+The model bench locked at every corner (`python3 benches/model.py --corner CORNER`: lock in 0.4, 0.426 and 0.4 µs, relock in 182, 176 and 182 ns, no harmonic lock, no gated cycle in the drift case), and its carry excursion read 49.66, 23.76 and 12.81 ps at tt, ss and ff (16.97, 36.95 and 18.09 ps on the blocks in the CI run at 07b49d5). The glitch bench (`python3 benches/glitch.py --corner CORNER --jobs 2`) gave no runt and a reset lead of 9.31 to 9.32 ns at every corner, but at tt its stop_high run read a shortest pulse of 41.26% and a carry excursion of 11.33 ps on transistors (45.36% and 5.281 ps on the blocks in the CI run at 07b49d5), and 44.54 and 46.88% with −12.53 and 5.495 ps at ss and ff. At tt the bench's carry up now starts from coarse 15, so it crosses into bit 4 with every lower bit switching off, where on the blocks it started from coarse 16. Whether the same carry on the blocks moves tap 8 as far was not run. The trial meets the line's 1.2 mW and every row that the blocks meet, but it narrows min_output_pulse at tt from 45.36 to 41.26% against 40% and more than doubles both carry excursions at tt, so it is not in the blocks. The line's power stays open as block_power with this as its second attempt.
