@@ -164,7 +164,7 @@ Once every part of the specification was built, the netlists, benches, the clean
      - The four-fold stage gives 1.451 ps of delay sigma and a worst spacing of 5.142 ps over 30 seeds against 4 ps. Four times the fins meant four times the current, so the bank and the line's power grew with it (0.29 to 1.27 mW).
      - serious
      - Gate area at constant current, longer gates or series stacks in both inverters, with the second inverter grown inside the minimum-delay headroom at ss.
-     - Line bench at every corner and the mismatch bench over 30 seeds. The blocks now hold the long-gate stage: first inverters of 16 NMOS fins at 100 nm and 12 PMOS fins at 40 nm, second inverters of 40 and 32 fins at 60 nm, and the bank at 0.616 of the 12-fin stage's. Over the 30 keyed seeds it gives a stage sigma of 0.6098 ps and a worst spacing of 2.185 ps (mismatch bench on the blocks of 77aa8cb, met), it meets every line row at every corner (361.7 ps at code 0 and a 23.58 ps coarse step at ss, 686.6 ps at the top code at ff), and the loop bench's model agreement is 5.50, 9.92 and 4.52%. The line and header draw 1.228 mW at tt against 1.2 mW, pending as block_power. A first cut with a 14-fin PMOS lengthened stages 1 and 2 by its rail skew and missed model agreement at ss (21.86%) on a branch (failure note: Stage delay mismatch four times its budget).
+     - Line bench at every corner and the mismatch bench over 30 seeds. The blocks now hold the long-gate stage: first inverters of 16 NMOS fins at 100 nm and 12 PMOS fins at 40 nm, second inverters of 40 and 32 fins at 60 nm, and the bank at 0.616 of the 12-fin stage's. Over the 30 keyed seeds it gives a stage sigma of 0.6098 ps and a worst spacing of 2.185 ps (met), it meets every line row at every corner (361.7 ps at code 0 and a 23.58 ps coarse step at ss, 686.6 ps at the top code at ff), and the loop bench's model agreement is 5.499, 9.925 and 4.523%, all in the clean-clone sign-off run at 07b49d5. The line and header draw 1.228 mW at tt against 1.2 mW, pending as block_power; longer first-inverter gates gave 1.183 mW on a branch but narrowed min_output_pulse at tt to 41.26%. A first cut with a 14-fin PMOS lengthened stages 1 and 2 by its rail skew and missed model agreement at ss (21.86%) on a branch (failure note: Stage delay mismatch four times its budget).
    * - R21
      - The detector's flip sigma is 1.144 ps over 30 seeds with 4-fin timing devices, and seed 7029 flips at −3.851 ps, so the worst static phase error is 4.407 ps against 3 ps.
      - serious
@@ -204,11 +204,11 @@ Once every part of the specification was built, the netlists, benches, the clean
      - The plan's fine range read two coarse steps while R1 set three, and near fine 127 at ss one code moves tap 8 by about 1.75 ps against the 1.0 ps target.
      - minor
      - Three coarse steps of fine range, and smaller header units near the top of the range.
-     - The line bench prints fine_range_coarse_steps and fine_step_tracked_max_ps at every corner (built): 5.42, 3.94 and 6.50 coarse steps of fine range and a largest tracked fine step of 0.589, 1.976 and 0.288 ps at tt, ss and ff with the long-gate stage (`python3 benches/line.py --corner C`, at 15f4a86 and for ss at 506296d). The step at ss is over the 1.0 ps target, pending as fine_step_tracked, and smaller header units near the top code are not built.
+     - The line bench prints fine_range_coarse_steps and fine_step_tracked_max_ps at every corner (built): 5.42, 3.94 and 6.50 coarse steps of fine range and a largest tracked fine step of 0.589, 1.976 and 0.288 ps at tt, ss and ff with the long-gate stage (line bench in the clean-clone sign-off run at 07b49d5). The step at ss is over the 1.0 ps target, pending as fine_step_tracked, and smaller header units near the top code are not built.
    * - R29
      - With no mismatch the IP's own spacing error is 1.057 ps at tt, and the stage delays alternate in pairs between 62.1 and 62.7 ps.
      - major
      - Even out the load or neighbour that one tap or rail has and the others lack, to under 0.3 ps.
-     - A twelve-stage line, two entry stages ahead of stage 0 with the loads that the untapped rails lacked, took the figure to 0.2457 ps (0.4528 ps with the larger detector, most of it the fine code step at the wrap spacing), but the loop bench lost its last edge at every corner with it in the clean-clone sign-off run at 48ac120. The loop bench now runs a quarter period past the last input edge, and the glitch bench's stop starts a logic cycle later, so the twelve-stage line is in the blocks. With the larger detector the figure is 0.4528 ps, pending under nominal_spacing_error (failure notes: Nominal tap spacing set by vddl ripple, Loop bench loses its last tap 0 edge behind the entry stages, Reference stop drops the glitch wrapper's last clk_logic edge). With the long-gate stage the figure rose to 0.5004 ps, because the inner taps' grounded dummies loaded their taps more than the detector's inputs load taps 0 and 8, and buffers 1 to 7 came 0.27 ps late. Seven fewer n lvt fins on taps 1 to 7 took it to 0.2175 ps (mismatch bench on the blocks of 77aa8cb, met), and tests/test_tap_loads.py holds the difference (failure note: Nominal tap spacing set by vddl ripple).
+     - A twelve-stage line, two entry stages ahead of stage 0 with the loads that the untapped rails lacked, took the figure to 0.2457 ps (0.4528 ps with the larger detector, most of it the fine code step at the wrap spacing), but the loop bench lost its last edge at every corner with it in the clean-clone sign-off run at 48ac120. The loop bench now runs a quarter period past the last input edge, and the glitch bench's stop starts a logic cycle later, so the twelve-stage line is in the blocks. With the larger detector the figure is 0.4528 ps, pending under nominal_spacing_error (failure notes: Nominal tap spacing set by vddl ripple, Loop bench loses its last tap 0 edge behind the entry stages, Reference stop drops the glitch wrapper's last clk_logic edge). With the long-gate stage the figure rose to 0.5004 ps, because the inner taps' grounded dummies loaded their taps more than the detector's inputs load taps 0 and 8, and buffers 1 to 7 came 0.27 ps late. Seven fewer n lvt fins on taps 1 to 7 took it to 0.2175 ps (mismatch bench in the clean-clone sign-off run at 07b49d5, met), and tests/test_tap_loads.py holds the difference (failure note: Nominal tap spacing set by vddl ripple).
 
 One reading was not accepted: that the buffers miss their 0.45 ps budget inside the IP. It rested on figures of the 3-fin stage, and the four-fold stage's buffers read 0.435 ps over the 30 seeds of the clean-clone run at 0ab3006 and 0.397 ps on keyed draws at a27f58f.
