@@ -169,7 +169,7 @@ Once every part of the specification was built, the netlists, benches, the clean
      - The detector's flip sigma is 1.144 ps over 30 seeds with 4-fin timing devices, and seed 7029 flips at −3.851 ps, so the worst static phase error is 4.407 ps against 3 ps.
      - serious
      - A one-device sensitivity run at seed 7029 first, then the timing path sized from its measured shares with the input gate copied on every tap, or the offset cancelled by swapping ref and fb on alternate cycles.
-     - Mismatch bench with seed 7029's first draws as a named case, and the detector bench at every corner. The sensitivity run put seed 7029's flip in four 2 to 3 sigma draws of the timing path. With the timing path at 32 fins and the tap dummies following, the flip sigma read 0.255 ps, the worst static phase error 0.999 ps and the named case −1.682 ps, and the detector bench had no wrong decision at any corner with a retimer margin of 64.28 ps at ss (clean-clone sign-off run at 48ac120). The model bench's detector probe failed at ss in the same run. It had started inside the larger detector's power-up reset, and with the probe started at 600 ps and failing on a grant left from power-up, the model bench passes at every corner (failure note: Detector probe lands on the power-up reset at ss). The larger detector is in the blocks. With the twelve-stage line its flip sigma is 0.255 ps, the worst static phase error over the 30 keyed seeds 0.999 ps and the named case −1.700 ps (mismatch bench on the blocks of 66a44f4, all met).
+     - Mismatch bench with seed 7029's first draws as a named case, and the detector bench at every corner. The sensitivity run put seed 7029's flip in four 2 to 3 sigma draws of the timing path. With the timing path at 32 fins and the tap dummies following, the flip sigma read 0.255 ps, the worst static phase error 0.999 ps and the named case −1.682 ps, and the detector bench had no wrong decision at any corner with a retimer margin of 64.28 ps at ss (clean-clone sign-off run at 48ac120). The model bench's detector probe failed at ss in the same run. It had started inside the larger detector's power-up reset, and with the probe started at 600 ps and failing on a grant left from power-up, the model bench passes at every corner (failure note: Detector probe lands on the power-up reset at ss). The larger detector is in the blocks. With the twelve-stage line its flip sigma is 0.255 ps, the worst static phase error over the 30 keyed seeds 0.999 ps and the named case −1.700 ps (mismatch bench on the blocks of 66a44f4, all met). With the long-gate stage they read 0.2172 ps, 1.191 ps and −1.57 ps, and the detector bench has no wrong decision at any corner (clean-clone sign-off run at 07b49d5).
    * - R22
      - Adding six devices to each output buffer redrew every later device's offset, so the detector's flip spread moved from 0.88 to 1.144 ps with no change to the detector.
      - major
