@@ -408,9 +408,10 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
     input period of the measurement), readable by cacsam_model.LineTable. Probe codes that lose
     their edge at 500 ps (the top codes at ss) are left out. Returns a BandTable: csv (path),
     rows [(coarse, fine, delay_ps, period_ps)], bands {period_ps: coarse}, first_past
-    {period_ps: coarse}. A band costs 3 x len(fine codes) + 4 reference cycles of the line, the probe
-    14, and each run 6 more to start, about 2.6 CPU seconds a cycle at tt. Three periods with the
-    default fine codes take 61 cycles, 2.6 CPU minutes at tt; (0, 32, 64, 96, 127) at 500 ps adds 6.
+    {period_ps: coarse}. A band costs 3 x len(fine codes) + 4 reference cycles of the line, the
+    probe 14, and each run BAND_START_CYCLES (6) more to start, about 2.6 CPU seconds a cycle at
+    tt. Three periods with the default fine codes take 61 cycles, 2.6 CPU minutes at tt;
+    (0, 32, 64, 96, 127) at 500 ps adds 6.
     """
     periods = sorted({float(period) for period in periods_ps})
     codes = {period: tuple(fine_codes[period] if isinstance(fine_codes, dict) else fine_codes) for period in periods}
@@ -517,8 +518,9 @@ def coarse_sweeps(setup):
     edge at 1 GHz too (coarse 63 at fine 0 at ss, where the weaker first-inverter PMOS leaves
     the mid node at 89% of vddl after half a 1 GHz period) are measured again at 0.5 GHz with
     (63, 127), from one code lower. Where no code is lost, (63, 127) is left to the caller.
-    Returns the sweeps (lists of (coarse, fine, delay)), the first code lost at 2 GHz and the
-    longest period used. coarse_sweeps.lost_slow holds the first code lost at 1 GHz, or None.
+    Returns the sweeps (lists of (coarse, fine, delay)), the first code lost at 2 GHz, the first
+    code lost at 1 GHz (None where none is, or where no code is lost at 2 GHz) and the longest
+    period used.
     """
     half = [(coarse, 0) for coarse in range(32)]
     sweeps = [sweep(setup, "line_coarse", half, COARSE_CYCLES)[0]]
@@ -528,26 +530,24 @@ def coarse_sweeps(setup):
         sweeps.append(sweep(setup, "line_coarse_upper", upper, COARSE_CYCLES)[0])
         lost = first_lost(sweeps[1])
     max_period = PERIOD_PS
-    coarse_sweeps.lost_slow = None
     if lost is not None:
         slow_codes = [(coarse, 0) for coarse in range(max(lost - 1, 0), 64)] + [(63, 127)]
         slow_rows, _ = sweep(setup, "line_slow", slow_codes, COARSE_CYCLES, SLOW_PERIOD_PS)
         max_period = SLOW_PERIOD_PS
         lost_slow = first_lost(slow_rows)
         if lost_slow is not None:
-            slowest_codes = [(coarse, 0) for coarse in range(max(lost_slow - 1, lost - 1, 0), 64)] + [(63, 127)]
+            slowest_codes = [(coarse, 0) for coarse in range(max(lost_slow - 1, 0), 64)] + [(63, 127)]
             slowest, _ = sweep(setup, "line_slowest", slowest_codes, COARSE_CYCLES, SLOWEST_PERIOD_PS)
             slow_rows = [row for row in slow_rows if row[2] is not None and row[0] < lost_slow and row[1] == 0]
             sweeps.append(passed(slow_rows, "line_slow"))
             sweeps.append(passed(slowest, "line_slowest"))
-            coarse_sweeps.lost_slow = lost_slow
-            return sweeps, lost, SLOWEST_PERIOD_PS
+            return sweeps, lost, lost_slow, SLOWEST_PERIOD_PS
         if slow_rows[-1][2] is None:
             slowest, _ = sweep(setup, "line_slowest", [(63, 127)], COARSE_CYCLES, SLOWEST_PERIOD_PS)
             slow_rows[-1] = passed(slowest, "line_slowest")[0]
             max_period = SLOWEST_PERIOD_PS
         sweeps.append(passed(slow_rows, "line_slow"))
-    return sweeps, lost, max_period
+    return sweeps, lost, None, max_period
 
 
 def top_code(setup):
@@ -578,7 +578,7 @@ def characterise(setup):
     lock band, and fine 127 at coarse 0, at both neighbours of the lock band and at coarse 63.
     Writes line_codes.csv in the run folder and returns the rows as (coarse, fine, delay_ps).
     This is the tuning-curve sweep (make tuning), about 10 CPU minutes a corner."""
-    sweeps, lost, max_period = coarse_sweeps(setup)
+    sweeps, lost, lost_slow, max_period = coarse_sweeps(setup)
     characterise.max_period = max_period
     band = lock_band(coarse_curve(sweeps))
 
@@ -595,9 +595,9 @@ def characterise(setup):
     table.update({(c, f): d for c, f, d in fine_rows})
     with open(setup.folder / "line_codes.csv", "w", newline="") as file:
         file.write(f"# line delay tap 0 to tap 8 at {setup.corner}, transistors, benches/line.py --tuning\n")
-        if lost and coarse_sweeps.lost_slow is not None:
-            file.write(f"# coarse {lost} to {coarse_sweeps.lost_slow - 1} at 1 GHz, coarse "
-                       f"{coarse_sweeps.lost_slow} to 63 and (63, 127) at 0.5 GHz, every other code at 2 GHz\n")
+        if lost_slow is not None:
+            file.write(f"# coarse {lost} to {lost_slow - 1} at 1 GHz, coarse {lost_slow} to 63 and (63, 127) "
+                       "at 0.5 GHz, every other code at 2 GHz\n")
         elif lost:
             file.write(f"# coarse {lost} to 63 at 1 GHz, (63, 127) at {1e3 / max_period:g} GHz, "
                        "every other code at 2 GHz\n")
@@ -716,7 +716,7 @@ def bench_figures(sweeps, band, curve, delay_max):
 def bench(setup):
     """The line bench's own figures: delay at both ends, coarse steps, the fine range at the 2 GHz
     band, and the drift sensitivity at the 2 GHz lock codes."""
-    sweeps, lost, max_period = coarse_sweeps(setup)
+    sweeps, lost, lost_slow, max_period = coarse_sweeps(setup)
     band = lock_band(coarse_curve(sweeps))
 
     # (63, 127) after a coarse jump is held for two windows, and the second one counts
@@ -751,8 +751,8 @@ def bench(setup):
         "delay_vdd_ps_per_mv": drift["ps_per_mv"],
         "delay_temp_ps_per_c": drift["ps_per_c"],
         "line_power_mw": drift["power_mw"],
-        "coarse_codes_at_1ghz": (coarse_sweeps.lost_slow or 64) - lost if lost is not None else 0,
-        "coarse_codes_at_0g5ghz": 64 - coarse_sweeps.lost_slow if coarse_sweeps.lost_slow is not None else 0,
+        "coarse_codes_at_1ghz": (lost_slow or 64) - lost if lost is not None else 0,
+        "coarse_codes_at_0g5ghz": 64 - lost_slow if lost_slow is not None else 0,
         "delay_max_period_ps": max_period,
     })
     return result

@@ -18,9 +18,8 @@ PERIOD = 500e-12
 # Tap rails at the lowest vddl of the tracked range: the 2 GHz lock band at fine code 127, with
 # vddl as the line bench settles it there (mean over the measured window of that code in the
 # line bench's 2 GHz band run, line bench runs at each corner on the long-gate stage with the
-# 12-fin first-inverter PMOS). The first cut was
-# judged with vddl forced to 0.5 V at coarse 32, below the tracked range, and that figure is
-# still printed beside the row.
+# 12-fin first-inverter PMOS). The first cut was judged with vddl forced to 0.5 V at coarse 32,
+# below the tracked range, and that figure is still printed beside the row.
 TRACKED = {"tt_0v70_25c": (19, 0.588), "ss_0v665_105c": (6, 0.544), "ff_0v735_m40c": (44, 0.633)}
 FORCED = (32, 0.5)
 TYPICAL = "tt_0v70_25c"

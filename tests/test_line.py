@@ -432,9 +432,8 @@ def fake_sweeps(monkeypatch, lost_at):
 
 def test_codes_lost_at_1ghz_are_taken_again_at_0g5ghz(monkeypatch):
     calls = fake_sweeps(monkeypatch, {line.PERIOD_PS: 30, line.SLOW_PERIOD_PS: 63})
-    sweeps, lost, period = line.coarse_sweeps(None)
-    assert lost == 30 and period == line.SLOWEST_PERIOD_PS
-    assert line.coarse_sweeps.lost_slow == 63
+    sweeps, lost, lost_slow, period = line.coarse_sweeps(None)
+    assert lost == 30 and lost_slow == 63 and period == line.SLOWEST_PERIOD_PS
     assert calls[-1] == ("line_slowest", line.SLOWEST_PERIOD_PS, (62, 0), (63, 127))
     curve = dict(line.coarse_curve(sweeps))
     assert sorted(curve) == list(range(64))
@@ -446,8 +445,8 @@ def test_codes_lost_at_1ghz_are_taken_again_at_0g5ghz(monkeypatch):
 
 def test_a_line_that_keeps_every_code_at_1ghz_needs_no_slowest_sweep(monkeypatch):
     calls = fake_sweeps(monkeypatch, {line.PERIOD_PS: 30})
-    sweeps, lost, period = line.coarse_sweeps(None)
-    assert lost == 30 and period == line.SLOW_PERIOD_PS and line.coarse_sweeps.lost_slow is None
+    sweeps, lost, lost_slow, period = line.coarse_sweeps(None)
+    assert lost == 30 and lost_slow is None and period == line.SLOW_PERIOD_PS
     assert [name for name, *_ in calls] == ["line_coarse", "line_slow"]
 
 
