@@ -48,8 +48,8 @@ Cw_t8n t8n vss {cw_local}
 * Gate-only copies of a restorer input (48 fins slvt) on every untapped rail, and of the next
 * stage's first inverters (12 fins at 40 nm and 16 fins at 100 nm, slvt) on the dummy's
 * outputs, so the entry stages and the dummy draw a counted stage's charge from vddl on each
-* edge. With 12-fin first-inverter PMOS the dummy's bare rails stopped the line bench at ff
-* ("Timestep too small" on dp); with these loads it passed.
+* edge. On the ten-stage line with the 12-fin first-inverter PMOS, the dummy's bare rails
+* stopped the line bench at ff ("Timestep too small" on dp); with these loads it passed.
 Nrest_e1p vss e1p vss vss nmos_slvt l=20n nfin=48 asej={48*ajf} adej={48*ajf} psej={48*pjf} pdej={48*pjf}
 Nrest_e1n vss e1n vss vss nmos_slvt l=20n nfin=48 asej={48*ajf} adej={48*ajf} psej={48*pjf} pdej={48*pjf}
 Nrest_e2p vss e2p vss vss nmos_slvt l=20n nfin=48 asej={48*ajf} adej={48*ajf} psej={48*pjf} pdej={48*pjf}

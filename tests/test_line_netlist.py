@@ -68,3 +68,20 @@ def test_a_missing_load_is_seen():
     text = LINE.read_text().replace("Nrest_e2n vss e2n", "Nrest_e2n vss e2p")
     loads = restorer_loads(instances(text))
     assert loads.get("e2n") is None and loads["e2p"] == 2
+
+
+def sizes(text, name):
+    """(model, l, nfin) of the device called name."""
+    found = re.search(rf"^{name} \S+ \S+ \S+ \S+ (\S+) l=(\S+) nfin=(\d+)", text, re.M)
+    assert found, f"no device {name}"
+    return found.groups()
+
+
+def test_dummy_loads_copy_the_first_inverters():
+    stage = (ROOT / "blocks" / "cacsam_stage.sp").read_text()
+    line = LINE.read_text()
+    for rail in ("dp", "dn"):
+        assert sizes(line, f"Nnext_{rail}p") == sizes(stage, "Nap")
+        assert sizes(line, f"Nnext_{rail}n") == sizes(stage, "Nan")
+    longer = stage.replace("Nan mp inp vss vss nmos_slvt l=100n", "Nan mp inp vss vss nmos_slvt l=106n")
+    assert sizes(line, "Nnext_dpn") != sizes(longer, "Nan")
