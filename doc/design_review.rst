@@ -179,7 +179,7 @@ Once every part of the specification was built, the netlists, benches, the clean
      - A clean-clone CI run at 0ab3006 took 91 minutes on eight cores, with 398 CPU minutes of benches and 131 under the faults, against a 120-minute limit.
      - serious
      - A budget of 360 CPU minutes for the whole sign-off, with the levers that the plan's verification section lists.
-     - CI prints each bench run's wall and CPU minutes. Not built yet, pending as ci_time.
+     - CI prints each bench run's wall minutes against its limit and CPU minutes, the faults' reruns too, and their sum. The clean-clone CI run at 3e2724d took 42.5 minutes on eight cores with 261.96 CPU minutes, met (failure note: CI time over its aim). The glitch bench's own 8 CPU minutes a corner and the model bench's 3 for its characterisation are still open as glitch_cpu and model_characterisation.
    * - R24
      - The step window of 16 logic cycles removes at most 1.5% of the 30 ps step, so model_agreement compares only the jump.
      - serious

@@ -38,3 +38,6 @@ The clean-clone CI run at a07d909 (`CI=true bash .ci/run`, eight cores, shared d
 ## Run with the long-gate stage
 
 The clean-clone CI run at 07b49d5 (`CI=true bash .ci/run`, eight cores, shared documents beside the clone) took 41.5 minutes: a signoff run of 2453 s, of which 1647 s for the spec check and 806 s for the faults. During the last few minutes of the faults one line bench of a branch ran beside it. The spec check's bench runs sum to 193.0 CPU minutes, the first sum that holds every bench, with the mismatch bench at 30.95, each loop run at 13.1 to 14.3 and each glitch run at 12.9 to 15.9 CPU minutes. The long-gate stage's line is cheaper to simulate than the four-fold stage's: the loop's transistor run costs 7.9 to 8.5 CPU seconds a reference cycle against 10.1 to 11.2 with the four-fold stage (clean-clone CI run at 6c8a756). The faults' reruns still print no CPU time, so ci_time stays open until they do and the whole sum can be held against the 360 CPU minutes.
+
+The report at the end of `.ci/run` (benches/ci_times.py) now reads the faults' reruns as well: they do print their cpu_minutes, in build/signoff/cacsam/faults/NAME/run/spec/, where the earlier loop did not look. It prints each run's wall minutes against its bench's limit and the sum against the 360 CPU minutes. The clean-clone CI run at 3e2724d (`CI=true bash .ci/run`, eight cores, nothing else running) took 42.5 minutes, with a signoff run of 2513 s (spec check 1708 s, faults 804 s), and printed 199.34 CPU minutes for the spec check and 62.62 for the faults, 261.96 for the whole sign-off against 360. The largest wall time against its limit was the line bench at tt, 23%. Both aims of the sign-off's budget are met there, and ci_time has left the open items.
+
