@@ -212,3 +212,60 @@ Once every part of the specification was built, the netlists, benches, the clean
      - A twelve-stage line, two entry stages ahead of stage 0 with the loads that the untapped rails lacked, took the figure to 0.2457 ps (0.4528 ps with the larger detector, most of it the fine code step at the wrap spacing), but the loop bench lost its last edge at every corner with it in the clean-clone sign-off run at 48ac120. The loop bench now runs a quarter period past the last input edge, and the glitch bench's stop starts a logic cycle later, so the twelve-stage line is in the blocks. With the larger detector the figure is 0.4528 ps, pending under nominal_spacing_error (failure notes: Nominal tap spacing set by vddl ripple, Loop bench loses its last tap 0 edge behind the entry stages, Reference stop drops the glitch wrapper's last clk_logic edge). With the long-gate stage the figure rose to 0.5004 ps, because the inner taps' grounded dummies loaded their taps more than the detector's inputs load taps 0 and 8, and buffers 1 to 7 came 0.27 ps late. Seven fewer n lvt fins on taps 1 to 7 took it to 0.2175 ps (mismatch bench in the clean-clone sign-off run at 07b49d5, met), and tests/test_tap_loads.py holds the difference (failure note: Nominal tap spacing set by vddl ripple).
 
 One reading was not accepted: that the buffers miss their 0.45 ps budget inside the IP. It rested on figures of the 3-fin stage, and the four-fold stage's buffers read 0.435 ps over the 30 seeds of the clean-clone run at 0ab3006 and 0.397 ps on keyed draws at a27f58f.
+
+Review of the matching round
+----------------------------
+
+After the matching round, the clean-clone CI run at 5caea64 was read with the stage, detector and header netlists and the closed-loop waveform at tt, and glitch bench runs with their carries forced across the bank's bit boundaries were made outside CI. The revised plan was then read once more by a reviewer with no part in it. Each finding below was accepted and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R30
+     - A bank switch that turns on while its rail is high pulls its floating bottom plate's charge out of the mid node. The glitch bench's carry from coarse 15 to 16 at tt narrowed ph7's low pulse to 41.66% of the period and moved tap 8 by 11.84 ps, and 7 to 8 at ss gave 41.34% and 11.71 ps. CI's own carries cross bit 2 at most.
+     - serious
+     - No switch changes under a high rail or during an edge, and a step applied in part is off by one small unit at most. Either a binary bank set only with the outputs gated beside a unary tracking bank of one-LSB units, or each rail's code registered on a clock taken from the line's own taps.
+     - Not built yet. The line bench will step the bank across its bit boundaries at every corner and hold the largest tap edge displacement beyond the step to 3 ps, and the glitch bench will carry across the largest boundary that tracking reaches at each corner.
+   * - R31
+     - CI must pass within 120 minutes on a machine that may have two cores. The clean-clone run at 3e2724d took 262 CPU minutes and a run at 5caea64 on a loaded machine 330, so on two cores nothing would land.
+     - serious
+     - A budget of 200 CPU minutes for the whole sign-off, the output-gate fault on the buffer bench, and the levers of the plan's verification section.
+     - Open, as ci_time in signoff/pending with the clean-clone run at 3e2724d (262 CPU minutes). CI prints each bench run's wall and CPU minutes and their sum.
+   * - R32
+     - Pass gates that the rails open while a rail is low do not hold a step that arrives during the rail's rising edge. The branch that passes a 0 closes first, so 15 to 16 turns bit 4 on and leaves bits 0 to 3 on, and the rail carries code 31 into its next edge, up to 24 ps late at tt. Across 1.8 to 2.2 GHz some input frequency hits a stage on every carry.
+     - serious
+     - Either structure of R30, neither of which depends on the moment of the step.
+     - Not built yet. A make target will sweep the moment of the step over half a period in 10 ps steps at each corner's worst boundary, and the worst moment will stay in the line bench as a named case.
+   * - R33
+     - On carries that switch only the LSB, tap 8 still moved by 5.3 to 5.7 ps at tt and 3.2 to 3.7 ps at ss in CI at 5caea64, because the bank acts within an edge while vddl follows with a time constant of 0.3 to 0.45 ns.
+     - major
+     - A carry staged over the counted stages, or a unit driven with a shaped edge that follows vddl, chosen in the model with vddl's lag.
+     - Not built yet. The model's vddl lag comes first, then the model bench's carry_excursion from the glitch bench's codes and the glitch bench's carry_excursion_transistors.
+   * - R34
+     - A whole staged carry is a few hundred nanoseconds of whole-IP transient, about 50 CPU minutes a carry and 300 for up and down at three corners.
+     - serious
+     - On transistors only the step across the largest boundary, for about 10 ns from the corner's boot with the codes of the step before loaded. The model runs the whole sequence with the kick and lag fitted to those runs.
+     - Not built yet. The glitch bench will carry from loaded codes as one short event of its boot.
+   * - R35
+     - The budget table took its shares from the old stage on an idle machine, and the revised bank adds hundreds of devices to every whole-IP deck. The loaded run read 26% more CPU time than the idle one, so a sum of 200 could still take 126 minutes on two cores.
+     - major
+     - Aim at 160 CPU minutes, measure each share again, and print the two-core wall estimate beside the sum.
+     - Open with R31.
+   * - R36
+     - A hold requested in the middle of a staged carry would freeze the stages a unit apart for as long as the hold lasts, about 1.4 ps on one spacing at tt.
+     - minor
+     - A hold requested mid-carry takes effect once the carry's steps are done.
+     - Not built yet, with the staged carry. The logic bench will request a hold, a reset and a loss in the middle of a carry.
+   * - R37
+     - The divider's benches drive its clock from an ideal pulse source, while in the IP the clock is the buffered tap 0 with the tap net's load.
+     - minor
+     - Drive the divider through the block that drives it in the IP, with that net's load, as the detector and sampler benches do.
+     - Not built yet. The div4 bench rows at every corner will cover it.
+
+Checked and found sound in this round: the matching rows on 30 keyed seeds, the closed-loop waveform at tt (vddl 0.636 V with 2 to 4 mV of ripple, spacings 62.58 to 62.78 ps), a pass gate's load at code 0 against the minimum-delay headroom at ss, codes changed with the line static or during reset, reset and bypass during a carry, and the lock detector, pattern check and reference monitor across a carry step.
