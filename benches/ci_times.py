@@ -4,7 +4,8 @@
 Each run folder holds command.log.cmd, written as the run starts, and command.log, written last,
 so their modification times bound the run's wall time. The CPU minutes are the bench's own
 cpu_minutes line. Each wall time is printed against its bench's minutes in the configuration,
-and the CPU minutes are summed against the architecture's budget for the whole sign-off.
+and the CPU minutes are summed against the sign-off's budget and aim. The two-core estimate is
+half the CPU sum plus the wall time of CI's set-up and tests, which .ci/run measures and passes.
 """
 
 import argparse
@@ -14,7 +15,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BUDGET_CPU_MINUTES = 360.0
+BUDGET_CPU_MINUTES = 200.0
+AIM_CPU_MINUTES = 160.0
+CI_LIMIT_MINUTES = 120.0
+CI_CORES = 2
 CPU_LINE = re.compile(r"^cpu_minutes\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -51,6 +55,9 @@ def collect(build):
     build = Path(build)
     rows = []
     for part, pattern in (("spec", "spec/*/*/command.log"), ("faults", "faults/*/run/spec/*/*/command.log")):
+        for start in sorted(build.glob(f"{pattern}.cmd")):
+            if not start.with_suffix("").exists():
+                raise ReportError(f"{start.parent} holds no command.log, so the run never ended")
         for log in sorted(build.glob(pattern)):
             bench = log.parent.parent.name
             run = str(log.parent.relative_to(build))
@@ -60,8 +67,21 @@ def collect(build):
     return rows
 
 
-def report(rows, limits):
-    """Lines of the table and its sums; the run with the largest share of its limit is named."""
+def setup_minutes(text):
+    """Wall minutes of CI's set-up and tests from the seconds that .ci/run passes (None when it passes none)."""
+    if text is None:
+        return None
+    try:
+        seconds = float(text)
+    except ValueError:
+        raise ReportError(f"--setup-seconds reads {text!r}") from None
+    if not 0 <= seconds < 86400:
+        raise ReportError(f"--setup-seconds {seconds:g} is not a wall time of CI's set-up")
+    return seconds / 60
+
+
+def report(rows, limits, setup):
+    """Lines of the table, its sums and the two-core estimate; the run with the largest share of its limit is named."""
     lines = [f"{'bench run':66s} {'wall_min':>8s} {'limit':>6s} {'share':>6s}  cpu_minutes"]
     worst = None
     sums = {"spec": 0.0, "faults": 0.0}
@@ -78,10 +98,24 @@ def report(rows, limits):
         else:
             sums[part] += cpu
     total = sums["spec"] + sums["faults"]
+    if total > BUDGET_CPU_MINUTES:
+        verdict = "over the budget"
+    elif total > AIM_CPU_MINUTES:
+        verdict = "within the budget, over the aim"
+    else:
+        verdict = "within the aim"
     lines.append(f"cpu_minutes: spec check {sums['spec']:.2f}, faults {sums['faults']:.2f}, "
-                 f"whole sign-off {total:.2f} against {BUDGET_CPU_MINUTES:g}")
+                 f"whole sign-off {total:.2f} against a budget of {BUDGET_CPU_MINUTES:g} "
+                 f"and an aim of {AIM_CPU_MINUTES:g} ({verdict})")
+    if setup is None:
+        lines.append("two-core wall estimate: not made, because the wall time of CI's set-up and tests "
+                     "was not passed (--setup-seconds)")
+    else:
+        estimate = total / CI_CORES + setup
+        lines.append(f"two-core wall estimate: {estimate:.1f} minutes ({total:.2f} / {CI_CORES} + {setup:.1f} "
+                     f"of set-up and tests) against CI's {CI_LIMIT_MINUTES:g}")
     if missing:
-        lines.append(f"the sum is a lower bound: {len(missing)} runs print no cpu_minutes ({', '.join(missing)})")
+        lines.append(f"the sums are lower bounds: {len(missing)} runs print no cpu_minutes ({', '.join(missing)})")
     if worst:
         lines.append(f"largest share of a bench's limit: {100 * worst[0]:.0f}% ({worst[1]})")
     return lines
@@ -91,13 +125,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--build", default=ROOT / "build" / "signoff" / "cacsam")
     parser.add_argument("--config", default=ROOT / "signoff" / "cacsam.toml")
+    parser.add_argument("--setup-seconds", default=None,
+                        help="wall seconds from CI's start to the sign-off's: set-up, build and tests")
     args = parser.parse_args(argv)
     try:
-        lines = report(collect(args.build), bench_limits(args.config))
+        setup = setup_minutes(args.setup_seconds)
+        lines = report(collect(args.build), bench_limits(args.config), setup)
     except ReportError as error:
         print(f"ci_times failed: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
+
+    # the table is printed, but a missing estimate still fails
+    if setup is None:
+        print("ci_times failed: .ci/run must pass --setup-seconds, the seconds from its start to the sign-off's",
+              file=sys.stderr)
+        return 1
     return 0
 
 
