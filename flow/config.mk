@@ -17,10 +17,19 @@ export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
 
 # floorplan
-export CORE_UTILIZATION = 30
+export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.45
+
+# placement for about 400 registers
+# The router's pin access runs twice, in global and in detailed routing, and took about
+# 110 CPU seconds each time with the cells abutting. One site of padding on either side cut
+# each run to 30 s. Routability-driven placement found the congestion below its target and
+# inflated nothing, so it is off.
+export PLACE_DENSITY = 0.55
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export GPL_ROUTABILITY_DRIVEN = 0
 
 # the tree goes in first, then the SDC is read again and timing is repaired on the built tree
 export SKIP_CTS_REPAIR_TIMING = 1
