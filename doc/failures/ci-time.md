@@ -41,3 +41,23 @@ The clean-clone CI run at 07b49d5 (`CI=true bash .ci/run`, eight cores, shared d
 
 The report at the end of `.ci/run` (benches/ci_times.py) now reads the faults' reruns as well: they do print their cpu_minutes, in build/signoff/cacsam/faults/NAME/run/spec/, where the earlier loop did not look. It prints each run's wall minutes against its bench's limit and the sum against the 360 CPU minutes. The clean-clone CI run at 3e2724d (`CI=true bash .ci/run`, eight cores, nothing else running) took 42.5 minutes, with a signoff run of 2513 s (spec check 1708 s, faults 804 s), and printed 199.34 CPU minutes for the spec check and 62.62 for the faults, 261.96 for the whole sign-off against 360. The largest wall time against its limit was the line bench at tt, 23%. Both aims of the sign-off's budget are met there, and ci_time has left the open items.
 
+
+## Budget of 200 CPU minutes
+
+A submission must pass CI within 120 minutes on a machine that may have two cores, so the whole sign-off now has a budget of 200 CPU minutes and aims at 160 (the architecture, Verification). The run at 3e2724d was over it by 62 CPU minutes, of which the output-gate fault's three glitch reruns took about 42.
+
+The output-gate fault now reruns the buffer bench. Its patch (the gate takes oe straight from the logic instead of the resynchronised en) was applied to a copy of the tree at 5caea64 and `python3 benches/outbuf.py --corner CORNER` was run there at each corner, one run at a time on a shared machine. The buffer bench steps oe across the period and at the tap edges, and its narrowest pulse falls far below the 40% of outbuf_min_pulse at every corner, so the fault's entry names that row.
+
+| Corner | min_pulse_pct | runt_count | gate_errors | cpu_minutes |
+|---|---|---|---|---|
+| tt_0v70_25c | 10.56 | 0 | 0 | 15.33 |
+| ss_0v665_105c | 12.03 | 0 | 0 | 5.11 |
+| ff_0v735_m40c | 0 (two runts) | 2 | 0 | 5.59 |
+
+The three reruns take 26.03 CPU minutes against about 42 for the glitch bench's. At tt the bench also makes its 20 mismatch seeds at two vddl, about 10 of the 15.33 CPU minutes, because a fault reruns the whole bench of its row. outbuf_runts is missed only at ff, and outbuf_gate_errors at no corner, because the bypassed gate opens and closes at once and never late.
+
+benches/ci_times.py now holds the sum against the budget of 200 and the aim of 160 and prints the two-core wall estimate beside it: half the CPU sum, plus the wall time of CI's set-up, build and tests before the sign-off starts. .ci/run measures that time and passes it in seconds as `--setup-seconds`, and without it the script prints its table and fails.
+
+The flow bench took 22.00 CPU minutes at 5caea64's configuration and 20.72 with the floorplan and placement sized for its 396 registers, every row still met (see "Logic flow's CPU time"). About 12 of those minutes are the detailed router's passes over the block, which none of the floorplan settings tried made cheaper.
+
+With these two changes the run at 3e2724d would have come to about 243 CPU minutes (261.96 less about 16 for the output-gate fault and 2.6 for the flow bench's two runs, in the spec check and under its fault), so the whole sign-off is still over its budget of 200, and the remaining savings must come from the glitch, loop and mismatch benches. No CI run has been made with them yet.
