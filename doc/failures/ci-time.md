@@ -56,7 +56,7 @@ The output-gate fault now reruns the buffer bench. Its patch (the gate takes oe 
 
 The three reruns take 26.03 CPU minutes against about 42 for the glitch bench's. At tt the bench also makes its 20 mismatch seeds at two vddl, about 10 of the 15.33 CPU minutes, because a fault reruns the whole bench of its row. outbuf_runts is missed only at ff, and outbuf_gate_errors at no corner, because the bypassed gate opens and closes at once and never late.
 
-benches/ci_times.py now holds the sum against the budget of 200 and the aim of 160 and prints the two-core wall estimate beside it: half the CPU sum, plus the wall time of CI's set-up, build and tests before the sign-off starts. .ci/run measures that time and passes it in seconds as `--setup-seconds`, and without it the script prints its table and fails.
+benches/ci_times.py now holds the sum against the budget of 200 and the aim of 160 and prints the two-core wall estimate beside it: half the CPU sum, plus the wall time of CI's set-up, build and tests before the sign-off starts. .ci/run must measure that time from its own start and pass it in seconds as `--setup-seconds`. Without it the script prints its table and fails, and today's .ci/run does not pass it yet.
 
 The flow bench took 22.00 CPU minutes at 5caea64's configuration and 20.72 with the floorplan and placement sized for its 396 registers, every row still met (see "Logic flow's CPU time"). About 12 of those minutes are the detailed router's passes over the block, which none of the floorplan settings tried made cheaper.
 
