@@ -2,7 +2,9 @@
 """Closed-loop bench: the whole analog IP on transistors with the logic in d_cosim."""
 
 import argparse
+import json
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -37,10 +39,26 @@ LINE_FINE_CODES = (0, 32, 48, 64, 80, 96, 127)
 # after the logic's boot. Measurements skip it, and the logic sees no decision before it.
 STARTUP_PS = 3000.0
 
-# Reference cycles in lock before the period steps, and the window after the step
+# Reference cycles in lock before the period steps, and the step window: it runs through the
+# later of the two first zero crossings and this many logic cycles past it, which holds the
+# overshoot, and the transistor run goes on past the model's window by the margin.
 LOCK_REF_CYCLES = 16
 PERIOD_STEP_PS = 30.0
-WINDOW_LOGIC_CYCLES = 16
+PAST_CROSSING_LOGIC_CYCLES = 4
+RUN_MARGIN_LOGIC_CYCLES = 4
+PREDICTION_LOGIC_CYCLES = 160
+PREDICTION_LATENCY = 3
+
+# The filter is loaded after the clk_logic edge that takes the first decision on a ref edge that
+# sees the step, because that logic window can hold decisions from before the step too, and a
+# window with both flags would pull a2 under the highest gain's threshold for many cycles.
+# Decisions come about 210 ps after the input edge, behind the entry stages.
+PRELOAD_AFTER_INPUT_PS = 250.0 + REF_PER_LOGIC * PERIOD_PS
+PRELOAD_RUN_CYCLES = 64
+
+# Largest time step of the transistor run (see the failure note on the step window for the
+# comparison with 1 ps)
+MAX_STEP_PS = 3.0
 
 CODE_LINES = ([f"m{k}" for k in range(7, 0, -1)] + [f"u{k}" for k in range(15, 0, -1)])
 
@@ -128,12 +146,14 @@ def largest_fine_step(table, coarse):
 
 # Transistor deck
 
-def compile_logic(setup, preset_coarse, preset_fine, boot_edges, oe_open, hold_ps):
+def compile_logic(setup, preset_coarse, preset_fine, boot_edges, oe_open, hold_ps, preload_ps=0, preload=(0, 0, 5)):
     """Icarus image of the logic for d_cosim. ngspice lowers the case of sim_args, so it sits in the run folder."""
     image = setup.folder / "cacsam_cosim.vvp"
     sources = [ROOT / "benches" / "cosim" / "cacsam_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
     parameters = {"PRESET_COARSE": preset_coarse, "PRESET_FINE": preset_fine,
-                  "BOOT_EDGES": boot_edges, "OE_OPEN": int(oe_open), "HOLD_PS": int(hold_ps)}
+                  "BOOT_EDGES": boot_edges, "OE_OPEN": int(oe_open), "HOLD_PS": int(hold_ps),
+                  "PRELOAD_PS": int(round(preload_ps)), "PRELOAD_A1": preload[0], "PRELOAD_A2": preload[1],
+                  "PRELOAD_KI": preload[2]}
     command = ["iverilog", "-g2012", "-s", "cacsam_cosim", "-o", str(image)]
     command += [f"-Pcacsam_cosim.{key}={value}" for key, value in parameters.items()]
     done = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True)
@@ -156,31 +176,48 @@ def ref_rises(lock_cycles, step_ps, window_cycles):
     return FIRST_EDGE_PS + np.concatenate([[0.0], np.cumsum(periods)]), step_index
 
 
-def transistor_deck(step_ps, step_index, stop_ps):
+def transistor_deck(step_ps, step_index, stop_ps, max_step_ps=MAX_STEP_PS):
     """The closed-loop deck with the input period stepping by step_ps at rising edge step_index."""
     stimuli = (f".param period={PERIOD_PS:g}p first_edge={FIRST_EDGE_PS:g}p period_step={step_ps:g}p "
                f"step_edge={step_index} stop={stop_ps:g}p")
-    return cacsam_sim.plain_deck("loop", stimuli)
+    deck, count = re.subn(r"(?m)^\.tran\s+\S+\s+(\{stop\})\s+0\s+\S+\s+uic\s*$",
+                          f".tran 1p {{stop}} 0 {max_step_ps:g}p uic", cacsam_sim.plain_deck("loop", stimuli))
+    if count != 1:
+        raise BenchError("the loop deck has no .tran line of the form the bench sets its step in")
+    return deck
 
 
-def transistor_run(setup, preset_coarse, preset_fine, step_ps, name="loop_tran"):
+def filter_preload(sign):
+    """a1, a2 and the gain index after a long run of decisions of one sign (the RTL's integer updates)."""
+    a1 = a2 = 0
+    for _ in range(PRELOAD_RUN_CYCLES):
+        a1, a2 = a1 + ((int(sign) * cacsam_logic.ONE - a1) >> 2), a2 + ((a1 - a2) >> 3)
+    return a1, a2, cacsam_logic.Parameters().ki_index(abs(a2))
+
+
+def transistor_run(setup, preset_coarse, preset_fine, step_ps, window_refs, preload_ps, preload,
+                   max_step_ps=MAX_STEP_PS, name="loop_tran"):
     """Whole IP from the preset codes with the outputs open: LOCK_REF_CYCLES at PERIOD_PS, then
-    the period steps by step_ps for WINDOW_LOGIC_CYCLES logic cycles."""
-    compile_logic(setup, preset_coarse, preset_fine, boot_edges=6, oe_open=True, hold_ps=STARTUP_PS)
-    rises, step_index = ref_rises(LOCK_REF_CYCLES, step_ps, WINDOW_LOGIC_CYCLES * REF_PER_LOGIC)
+    the period steps by step_ps for window_refs reference cycles, with the filter loaded as
+    preload (a1, a2, gain index) after preload_ps."""
+    image = compile_logic(setup, preset_coarse, preset_fine, boot_edges=6, oe_open=True, hold_ps=STARTUP_PS,
+                          preload_ps=preload_ps, preload=preload)
+    rises, step_index = ref_rises(LOCK_REF_CYCLES, step_ps, window_refs)
 
     # Run a quarter period past the last input edge. In lock tap 0 follows its input edge by about
     # 210 ps through the entry stages and stage 0, so a run that stopped a quarter period after
     # the last but one edge lost that edge's tap 0 edge.
     stop_ps = rises[-1] + PERIOD_PS / 4
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = cacsam_sim.run(setup, name, transistor_deck(step_ps, step_index, stop_ps))
+    text = cacsam_sim.run(setup, name, transistor_deck(step_ps, step_index, stop_ps, max_step_ps))
+    if f"preload at " not in text:
+        raise BenchError(f"the wrapper in {image} never loaded the filter")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return text, setup.folder / "loop_tran.txt", seconds, rises * 1e-12, step_index
 
 
-def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS):
+def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS, preload_ps=None):
     """Lock segment and step of the transistor run: decisions, first correction, latency, output
     toggles, power and the phase-error trajectory by ref edge.
 
@@ -189,7 +226,8 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS):
     """
     names = (["time", "v(xana.tap0)", "v(xana.tap8)", "v(xana.out0)", "v(clk_logic)", "v(early)", "v(late)",
               "v(xana.xbbpd.early_g)", "v(xana.xbbpd.late_g)", "i(vdd)"]
-             + [f"v(ph{k})" for k in range(1, 9)] + [f"v({line})" for line in CODE_LINES])
+             + [f"v(ph{k})" for k in range(1, 9)] + [f"v({line})" for line in CODE_LINES]
+             + [f"v(fine{bit})" for bit in range(7)])
     data = lm.read_wrdata(path, *names)
     t = data["time"]
     level = vdd / 2
@@ -234,11 +272,19 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS):
     before = (error_times >= start) & (error_times < (change or step_time))
     error_before = float(np.mean(errors[before])) if np.any(before) else float("nan")
 
-    # decisions at the arbiter, one a reference cycle, in lock and in the window after the step
+    # decisions at the arbiter, one a reference cycle, in lock before the step
     lock_edges = ref[(ref >= start) & (ref < step_time)]
     decision_count, ref_cycles = lm.count_decisions(*lm.decisions_per_cycle(lock_edges, early_pulses, late_pulses))
-    window_edges = ref[step_index + 1 - first:step_index + 1 - first + WINDOW_LOGIC_CYCLES * REF_PER_LOGIC]
-    step_count, step_cycles = lm.count_decisions(*lm.decisions_per_cycle(window_edges, early_pulses, late_pulses))
+
+    # The wrapper loads the filter half a cycle after the first clock edge past preload_ps, under
+    # the fine code that the filter holds then (read on the cosim's own fine lines).
+    preload_edge = preload_fine = None
+    if preload_ps is not None:
+        preload_edge = int(np.searchsorted(clock, preload_ps * 1e-12))
+        if preload_edge >= clock.size:
+            raise BenchError("the run ends before the filter's preload")
+        moment = clock[preload_edge] + logic_period * 0.75
+        preload_fine = int(sum(lm.sample(t, data[f"v(fine{bit})"], [moment], level)[0] << bit for bit in range(7)))
 
     # first correction after the step
     step_change, step_sign = lm.first_change(sample_times, codes, step_time)
@@ -254,7 +300,8 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS):
     return {
         "error_times": error_times, "errors": errors, "out_errors": out_errors, "out_times": out_times,
         "code_times": sample_times, "codes": codes, "decisions": decision_count, "ref_cycles": ref_cycles,
-        "step_decisions": step_count, "step_ref_cycles": step_cycles,
+        "early_pulses": early_pulses, "late_pulses": late_pulses,
+        "preload_edge": preload_edge, "preload_fine": preload_fine,
         "sign_ok": sign_ok, "first_sign": sign, "error_before_ps": error_before * 1e12,
         "step_change": step_change, "step_sign": step_sign,
         "latency_cycles": latency, "power_w": power, "logic_period": logic_period, "toggling": toggling,
@@ -266,14 +313,17 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS):
 
 # Model run of the step
 
-def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windows, first_window, slope=0.0):
+def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windows, first_window, slope=0.0,
+               preload=None, sign=1):
     """The model's run of the transistor run from the same preset, one decision a reference cycle.
 
     periods_ps[r] is the input period that ends at ref edge r and windows[r] the logic window of
     the decision made at ref edge r, both from the transistor run; first_window is the window
     whose flag the logic takes first. The table's delays hold at PERIOD_PS and move by slope ps
     a ps of period. The arbiter says late when D - T reaches the detector offset (fb minus ref
-    at its flip). Returns the phase error (T - D, ps) at every ref edge of the windows
+    at its flip), and sign -1 swaps its outputs. preload is (clock edge, a1, a2, fine): the
+    filter is loaded after that edge as the wrapper does, under the given fine code or, with
+    None, its own. Returns the phase error (T - D, ps) at every ref edge of the windows
     simulated, and the fine code on the header lines in each window.
     """
     def snap(delay):
@@ -302,11 +352,59 @@ def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windo
             errors[int(index)] = periods_ps[index] - moved
             late |= moved - periods_ps[index] >= offset_ps
             early |= moved - periods_ps[index] < offset_ps
+        if sign < 0:
+            early, late = late, early
         logic.clock(flags[0], flags[1], taps)
+        if preload is not None and window == preload[0]:
+            edge, a1, a2, fine = preload
+            logic.fine = logic.fine if fine is None else int(fine)
+            logic.load_filter(a1, a2, logic.fine << cacsam_logic.FRACTION)
         flags, taps = (early, late), snap(delay)
         applied.append(logic.fine)
         header_codes[window + 1] = logic.fine
     return errors, header_codes
+
+
+def predict_window(table, offset_ps, coarse, preset_fine, slope, step_ps, preload):
+    """Reference cycles from the step through the model's first zero crossing and
+    PAST_CROSSING_LOGIC_CYCLES more, on nominal logic windows, before the transistor run."""
+    first = int(np.ceil((STARTUP_PS - FIRST_EDGE_PS) / PERIOD_PS))
+    step_index = first + LOCK_REF_CYCLES
+    count = step_index + 1 + PREDICTION_LOGIC_CYCLES * REF_PER_LOGIC
+    periods = np.where(np.arange(count) <= step_index, PERIOD_PS, PERIOD_PS + step_ps)
+    windows = np.arange(count) // REF_PER_LOGIC + 1
+    edge = int(windows[step_index + 1]) + 1
+    errors, _ = model_step(table, offset_ps, coarse, preset_fine, PREDICTION_LATENCY, periods, windows,
+                           int(windows[first]) - 1, slope, preload=(edge, *preload[:2], None))
+    stepped = [errors[k] for k in range(step_index + 1, count)]
+    crossing = lm.first_crossing(stepped, step_ps)
+    if crossing is None:
+        raise BenchError(f"the model does not cross zero within {PREDICTION_LOGIC_CYCLES} logic cycles of the step")
+    return int(np.ceil(crossing)) + 1 + PAST_CROSSING_LOGIC_CYCLES * REF_PER_LOGIC
+
+
+def step_window(transistor, model, step_index, step_ps):
+    """Ref edges of the step window: from the first edge that sees the step through the later of
+    the two first zero crossings and PAST_CROSSING_LOGIC_CYCLES more. Both runs must hold it."""
+    def stepped(errors):
+        indices = []
+        while step_index + 1 + len(indices) in errors:
+            indices.append(step_index + 1 + len(indices))
+        return indices, [errors[k] for k in indices]
+
+    crossings = []
+    for name, errors in (("transistor", transistor), ("model", model)):
+        _, values = stepped(errors)
+        crossing = lm.first_crossing(values, step_ps)
+        if crossing is None:
+            raise BenchError(f"the {name} run does not cross zero in the {len(values)} reference cycles after the step")
+        crossings.append(crossing)
+    length = int(np.ceil(max(crossings))) + 1 + PAST_CROSSING_LOGIC_CYCLES * REF_PER_LOGIC
+    indices = list(range(step_index + 1, step_index + 1 + length))
+    for name, errors in (("transistor", transistor), ("model", model)):
+        if indices[-1] not in errors:
+            raise BenchError(f"the {name} run ends before the step window's last ref edge {indices[-1]}")
+    return indices, crossings
 
 
 # Settling run
@@ -347,6 +445,21 @@ def settling_run(setup, table_csv, table, offset_ps, coarse, preset_fine, latenc
     return {"locked": locked, "mean_error_ps": static, "dither_codes_pp": result["dither_codes_pp"],
             "lock_time_ns": result["lock_time_ns"], "times_ns": times, "errors_ps": errors,
             "code_times_ns": code_times, "codes": codes, "model_agreement": result["model_agreement"]}
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True)
+    if done.returncode != 0:
+        return "unknown"
+    return done.stdout.strip() + (" with changes" if dirty.stdout.strip() else "")
+
+
+def table_rows(path):
+    table = read_table(path)
+    return [[int(coarse), int(fine), round(float(delay), 4)]
+            for coarse, (fines, delays) in sorted(table.curves.items()) for fine, delay in zip(fines, delays)]
 
 
 # Plot
@@ -420,6 +533,10 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt_0v70_25c")
     parser.add_argument("--plot", type=Path, help="also write the lock-transient plot here")
     parser.add_argument("--step-plot", type=Path, help="also write the step-response plot here")
+    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_PS,
+                        help="largest time step of the transistor run, to compare with a finer one")
+    parser.add_argument("--step-record", type=Path,
+                        help="also write the step's transistor trajectory and the model's inputs here (JSON)")
     args = parser.parse_args(argv)
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
@@ -442,31 +559,53 @@ def main(argv=None):
     tran_preset = max(fine_lock + 1, first_fine_past(table, coarse, target + TRAN_MARGIN_PS))
     slope = period_slope(setup, coarse, tran_preset, step_ps)
     characterise_minutes = cacsam_sim.cpu_minutes()
+
+    # The run ends on a count: the model's window on nominal logic windows, and a margin for the
+    # transistors' own crossing.
+    preload = filter_preload(np.sign(step_ps))
+    window_refs = predict_window(table.filled(), offset_ps, coarse, tran_preset, slope, step_ps, preload)
+    run_refs = window_refs + RUN_MARGIN_LOGIC_CYCLES * REF_PER_LOGIC
     print(f"* transistor run from coarse {coarse} fine {tran_preset}, period step {step_ps:+.0f} ps "
-          f"after {LOCK_REF_CYCLES} reference cycles, window {WINDOW_LOGIC_CYCLES} logic cycles")
-    _, data, tran_seconds, rises, step_index = transistor_run(setup, coarse, tran_preset, step_ps)
-    tran = analyse_transistor_run(data, vdd, rises, step_index)
+          f"after {LOCK_REF_CYCLES} reference cycles, then {run_refs} reference cycles "
+          f"(the model's window of {window_refs} and {RUN_MARGIN_LOGIC_CYCLES} logic cycles more), "
+          f"filter loaded with a1 {preload[0]} a2 {preload[1]} at the step, largest step {args.max_step_ps:g} ps")
+    first_rises, step_index = ref_rises(LOCK_REF_CYCLES, step_ps, run_refs)
+    preload_ps = first_rises[step_index + 1] + PRELOAD_AFTER_INPUT_PS
+    _, data, tran_seconds, rises, step_index = transistor_run(setup, coarse, tran_preset, step_ps, run_refs,
+                                                              preload_ps, preload, args.max_step_ps)
+    tran = analyse_transistor_run(data, vdd, rises, step_index, preload_ps=preload_ps)
     if tran["latency_cycles"] is None:
         raise BenchError("the code never moved in lock in the transistor run")
     per_cycle = tran_seconds / (len(rises) - 1)
     latency = model_latency(tran["latency_cycles"])
 
-    # model run of the same step from the same preset, lined up on the transistor run's logic windows
+    # model run of the same step from the same preset and the same filter state at the same
+    # clock edge, lined up on the transistor run's logic windows
     ref, first = tran["ref"], tran["first_ref"]
     windows = np.full(len(rises), -1)
     windows[first:first + ref.size] = lm.comparison_windows(ref, tran["grants"], tran["clock"])
     periods = np.concatenate([[PERIOD_PS], np.diff(rises) * 1e12])
     first_window = int(np.searchsorted(tran["clock"], STARTUP_PS * 1e-12)) - 1
-    model_errors, model_codes = model_step(table, offset_ps, coarse, tran_preset, latency, periods, windows,
-                                           first_window, slope)
-    stepped = list(range(step_index + 1, step_index + 1 + WINDOW_LOGIC_CYCLES * REF_PER_LOGIC))
+    own_errors, own_codes = model_step(table.filled(), offset_ps, coarse, tran_preset, latency, periods, windows, first_window,
+                                       slope, preload=(tran["preload_edge"], *preload[:2], None))
+    model_preload_fine = own_codes[tran["preload_edge"] + 1]
+    model_errors, model_codes = model_step(table.filled(), offset_ps, coarse, tran_preset, latency, periods, windows,
+                                           first_window, slope,
+                                           preload=(tran["preload_edge"], *preload[:2], tran["preload_fine"]))
     transistor_errors = {k: error * 1e12 for k, error in tran["by_ref"].items()}
+    stepped, (crossing, model_crossing) = step_window(transistor_errors, model_errors, step_index, step_ps)
     step_error = lm.trajectory_gap(transistor_errors, model_errors, stepped, step_ps)
-    removed = lm.share_removed([transistor_errors[k] for k in stepped], step_ps, REF_PER_LOGIC)
-    model_removed = lm.share_removed([model_errors[k] for k in stepped], step_ps, REF_PER_LOGIC)
+    tran_window = [transistor_errors[k] for k in stepped]
+    model_window = [model_errors[k] for k in stepped]
+    removed = lm.share_removed(tran_window, step_ps, REF_PER_LOGIC)
+    model_removed = lm.share_removed(model_window, step_ps, REF_PER_LOGIC)
+    window_edges = ref[stepped[0] - first:stepped[-1] + 1 - first]
+    step_count, step_cycles = lm.count_decisions(*lm.decisions_per_cycle(window_edges, tran["early_pulses"],
+                                                                          tran["late_pulses"]))
     step_sign_ok = int(tran["step_sign"] == int(np.sign(step_ps)))
     model_sign = lm.first_change(sorted(model_codes), [model_codes[w] for w in sorted(model_codes)],
                                  windows[step_index + 1])[1]
+    stepped_period_ns = (PERIOD_PS + step_ps) / 1e3
 
     # settling run on the behavioural line, from the fine code nearest 30 ps either side of lock
     presets = [fine_for_delay(table, coarse, target + side * SETTLE_PRESET_PS) for side in (-1, 1)]
@@ -509,12 +648,20 @@ def main(argv=None):
         ("power_mw", tran["power_w"] * 1e3),
         ("step_ps", step_ps),
         ("line_delay_per_period", slope),
-        ("step_window_logic_cycles", WINDOW_LOGIC_CYCLES),
+        ("step_max_step_ps", args.max_step_ps),
+        ("step_window_ref_cycles", len(stepped)),
         ("step_error_pct", step_error),
         ("step_removed_pct", 100 * removed),
         ("step_model_removed_pct", 100 * model_removed),
-        ("step_decisions", tran["step_decisions"]),
-        ("step_ref_cycles", tran["step_ref_cycles"]),
+        ("step_crossing_ns", (crossing + 1) * stepped_period_ns),
+        ("step_model_crossing_ns", (model_crossing + 1) * stepped_period_ns),
+        ("step_overshoot_ps", lm.overshoot(tran_window, step_ps)),
+        ("step_model_overshoot_ps", lm.overshoot(model_window, step_ps)),
+        ("step_preload_fine", tran["preload_fine"]),
+        ("step_model_preload_fine", model_preload_fine),
+        ("step_preload_window", int(tran["preload_edge"] - windows[step_index + 1] - 1)),
+        ("step_decisions", step_count),
+        ("step_ref_cycles", step_cycles),
         ("step_correction_sign_ok", step_sign_ok),
         ("step_model_sign_agrees", int(model_sign == tran["step_sign"] != 0)),
         ("characterise_cpu_minutes", characterise_minutes),
@@ -527,14 +674,34 @@ def main(argv=None):
     print("* locked: settling run locked, and in the transistor run every output toggles and each of the")
     print(f"*   {LOCK_REF_CYCLES} reference cycles before the step has one decision, with a first correction of the right sign")
     print("* phase_error_ps: settling run's mean error plus the transistor run's output skew")
-    print(f"* step_error_pct: largest gap between the transistor and model errors over the {WINDOW_LOGIC_CYCLES} logic")
-    print(f"*   cycles after the input period steps by {step_ps:+.0f} ps, in percent of the step; the model runs the")
-    print("*   line table, its change with the period (line_delay_per_period) and the detector offset of")
-    print("*   this run from the same preset, with the logic's mirror; step_model_sign_agrees is 1 when")
-    print("*   the model's first code move after the step goes the same way as the transistors'")
+    print(f"* step_error_pct: largest gap between the transistor and model errors after the input period steps by")
+    print(f"*   {step_ps:+.0f} ps, in percent of the step, over a window through the later first zero crossing and")
+    print(f"*   {PAST_CROSSING_LOGIC_CYCLES} logic cycles more; the model runs the line table, its change with the period")
+    print("*   (line_delay_per_period) and the detector offset of this run from the same preset, with the logic's")
+    print("*   mirror loaded at the same clock edge with the same a1, a2 and fine code as the wrapper loads")
+    print("*   (step_model_preload_fine is the model's own code there); crossing times run from the step edge,")
+    print("*   step_removed_pct compares the window's first and last logic cycles, and step_model_sign_agrees is 1")
+    print("*   when the model's first code move after the step goes the same way as the transistors'")
     for name, value in figures:
         if value is not None:
             print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+    record = {
+        "generator": f"python3 benches/loop.py --corner {corner} --max-step-ps {args.max_step_ps:g} "
+                     f"--step-record {args.step_record or folder / 'step_record.json'}",
+        "source": f"transistor run of the whole IP (schematic) with the logic in d_cosim, at commit {commit()}",
+        "corner": corner, "max_step_ps": args.max_step_ps, "table": table_rows(table_csv),
+        "offset_ps": offset_ps, "coarse": coarse, "preset_fine": tran_preset, "latency": latency,
+        "latency_cycles": tran["latency_cycles"], "slope": slope, "step_ps": step_ps, "step_index": step_index,
+        "periods_ps": [round(float(value), 4) for value in periods], "windows": [int(w) for w in windows],
+        "first_window": first_window, "preload": [tran["preload_edge"], *preload[:2], tran["preload_fine"]],
+        "window": [stepped[0], stepped[-1]], "step_error_pct": step_error,
+        "transistor_errors_ps": {str(k): round(v, 4) for k, v in sorted(transistor_errors.items()) if k > step_index - 8},
+    }
+    (folder / "step_record.json").write_text(json.dumps(record, indent=1) + "\n")
+    if args.step_record:
+        args.step_record.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(folder / "step_record.json", args.step_record)
 
     plot(folder / "lock_transient.png", settled, tran)
     plot_step(folder / "step_response.png", tran, model_errors, model_codes, windows, step_index, step_ps)

@@ -87,15 +87,17 @@ abridge_out [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_
 * The whole IP has no DC solution that gmin or source stepping can find (the detector's latches),
 * so the run starts from zero volts. The power-on RC starts charged, as long after power-up.
 .ic v(xana.xbias.rc)={vdd}
+* 3 ps largest step: against 1 ps on the same run it moves the bench's figures by less than a
+* tenth of their limits (failure note: Step window too short to show the recovery)
 .options method=trap
-.tran 1p {stop} 0 1p uic
-.save v(xana.tap0) v(xana.tap8) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(clk_logic) v(early) v(late) v(xana.xline.vddl) v(xana.xbbpd.early_g) v(xana.xbbpd.late_g) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) i(vdd)
+.tran 1p {stop} 0 3p uic
+.save v(xana.tap0) v(xana.tap8) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(clk_logic) v(early) v(late) v(xana.xline.vddl) v(xana.xbbpd.early_g) v(xana.xbbpd.late_g) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) i(vdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop_tran.txt v(xana.tap0) v(xana.tap8) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(clk_logic) v(early) v(late) v(xana.xline.vddl) v(xana.xbbpd.early_g) v(xana.xbbpd.late_g) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) i(vdd)
+wrdata loop_tran.txt v(xana.tap0) v(xana.tap8) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(clk_logic) v(early) v(late) v(xana.xline.vddl) v(xana.xbbpd.early_g) v(xana.xbbpd.late_g) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) i(vdd)
 echo cacsam_run_complete
 .endc
 .end

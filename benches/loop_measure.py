@@ -351,3 +351,36 @@ def number_edges(edges, stimulus, start, end):
                            f"{counts[bad[0]] if bad.size else 0} edges before the next")
     kept = edges[(edges >= stimulus[first]) & (edges < stimulus[-1])]
     return kept, first
+
+
+def _stepped(errors, step_ps):
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError("a step response needs two or more finite errors")
+    if step_ps == 0 or not np.isfinite(step_ps):
+        raise MeasureError("the step is zero")
+    signed = errors * np.sign(step_ps)
+    if signed[0] <= 0:
+        raise MeasureError("the first error after the step does not carry the step's sign")
+    return signed
+
+
+def first_crossing(errors, step_ps):
+    """First zero crossing of the phase error after a step, in reference cycles from the first
+    error, interpolated between the errors either side, or None while the error keeps the step's
+    sign. errors[0] is the first error that sees the step."""
+    signed = _stepped(errors, step_ps)
+    past = np.nonzero(signed <= 0)[0]
+    if past.size == 0:
+        return None
+    index = int(past[0])
+    return index - 1 + float(signed[index - 1] / (signed[index - 1] - signed[index]))
+
+
+def overshoot(errors, step_ps):
+    """Largest excursion of the error past zero after its first crossing, in the error's unit."""
+    crossing = first_crossing(errors, step_ps)
+    if crossing is None:
+        raise MeasureError("the error never crosses zero, so it has no overshoot")
+    signed = _stepped(errors, step_ps)
+    return float(max(0.0, -np.min(signed[int(np.ceil(crossing)):])))

@@ -57,7 +57,7 @@ class LogicMirror:
     the RTL sees on the same edge.
     """
 
-    def __init__(self, parameters=Parameters()):
+    def __init__(self, parameters=Parameters(), filter_state=None):
         self.parameters = parameters
 
         # configuration from clk_hk, at reset values
@@ -111,6 +111,17 @@ class LogicMirror:
         self.events = 0
         self.too_fast_status = False
         self.too_slow_status = False
+
+        if filter_state is not None:
+            self.load_filter(*filter_state)
+
+    def load_filter(self, a1, a2, accumulator):
+        """Loop filter registers as a bench's wrapper forces them between two edges. The gain
+        index follows a2, and the fine code keeps its value until the next edge, as in the RTL."""
+        if not (-512 <= a1 < 512 and -512 <= a2 < 512 and 0 <= accumulator <= ACCUMULATOR_MAX):
+            raise ValueError(f"filter state a1 {a1}, a2 {a2}, accumulator {accumulator} is out of range")
+        self.a1, self.a2, self.accumulator = int(a1), int(a2), int(accumulator)
+        self.ki_index = self.parameters.ki_index(abs(self.a2))
 
     @property
     def m(self):

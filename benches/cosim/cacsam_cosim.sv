@@ -21,7 +21,13 @@ module cacsam_cosim #(
     // Hold every output enable open, as in lock, for runs shorter than the lock window
     parameter bit          OE_OPEN       = 1'b0,
     // Keep early and late from the logic until this time (ps), so a run can hold a known error first
-    parameter int unsigned HOLD_PS       = 0
+    parameter int unsigned HOLD_PS       = 0,
+    // Loop filter state forced half a clk_logic cycle after the first edge past PRELOAD_PS
+    // (0 for none), with the accumulator's fraction cleared under the fine code it holds
+    parameter int unsigned PRELOAD_PS    = 0,
+    parameter int          PRELOAD_A1    = 0,
+    parameter int          PRELOAD_A2    = 0,
+    parameter int unsigned PRELOAD_KI    = 5
 ) (
     input  logic        clk_logic,
     input  logic        rst_n,
@@ -108,6 +114,25 @@ module cacsam_cosim #(
     end
 
     initial #(HOLD_PS) decisions_open = 1'b1;
+
+    // The step run loads a1 and a2 as a long run of decisions of the step's sign leaves them,
+    // so its recovery starts at the gain it would reach, and the model starts from the same
+    // state. The force lasts 1 ps, between two clock edges.
+    initial if (PRELOAD_PS > 0) begin
+        #(PRELOAD_PS);
+        @(posedge clk_logic);
+        @(negedge clk_logic);
+        force core.filter.a1 = 10'(PRELOAD_A1);
+        force core.filter.a2 = 10'(PRELOAD_A2);
+        force core.filter.ki_index = 3'(PRELOAD_KI);
+        force core.filter.accumulator = {core.filter.fine, 6'b0};
+        #1;
+        release core.filter.a1;
+        release core.filter.a2;
+        release core.filter.ki_index;
+        release core.filter.accumulator;
+        $display("preload at %0d ps: fine %0d", $time, core.filter.fine);
+    end
 
     // Hand over to the divider only while its clock is low, so the switch makes no edge
     always @(boot_done or clk_logic) begin
