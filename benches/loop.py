@@ -33,7 +33,9 @@ HOLD_LOGIC_CYCLES = 16
 SETTLE_CYCLES = 1024
 LOCK_WINDOW_CYCLES = 32
 MIN_FINE_POINTS = 6
-LINE_FINE_CODES = (0, 32, 48, 64, 80, 96, 127)
+# The step window runs the code over 30 to 60 codes, where the header's curve bends most near the
+# top, so the table is measured every 8 codes there.
+LINE_FINE_CODES = (0, 16, 32, 48, 64, 80, 96, 104, 112, 120, 127)
 
 # Start-up of the transistor run, which starts from zero volts (uic) and reaches the preset codes
 # after the logic's boot. Measurements skip it, and the logic sees no decision before it.
