@@ -1,0 +1,72 @@
+"""model_agreement on a recorded transistor step: the fitted model meets the row, faulty models miss it."""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import loop  # noqa: E402
+import loop_measure as lm  # noqa: E402
+from model.cacsam_model import LineTable  # noqa: E402
+
+RECORD = ROOT / "tests" / "cases" / "loop_step_tt.json"
+LIMIT_PCT = 20.0
+
+
+def recorded():
+    record = json.loads(RECORD.read_text())
+    transistor = {int(k): v for k, v in record["transistor_errors_ps"].items()}
+    return record, transistor
+
+
+def model_run(record, latency_change=0, sign=1):
+    table = LineTable([tuple(row) for row in record["table"]]).filled()
+    errors, _ = loop.model_step(table, record["offset_ps"], record["coarse"], record["preset_fine"],
+                                record["latency"] + latency_change, record["periods_ps"],
+                                np.array(record["windows"]), record["first_window"],
+                                record["slope"], preload=tuple(record["preload"]), sign=sign)
+    return errors
+
+
+def test_record_names_its_run():
+    record, transistor = recorded()
+    assert record["generator"].startswith("python3 benches/loop.py --corner ")
+    assert "transistor run" in record["source"]
+    first, last = record["window"]
+    assert all(k in transistor for k in range(first, last + 1))
+
+
+def test_fitted_model_meets_the_row():
+    record, transistor = recorded()
+    model = model_run(record)
+    window, _ = loop.step_window(transistor, model, record["step_index"], record["step_ps"])
+    assert window == list(range(record["window"][0], record["window"][1] + 1))
+    gap = lm.trajectory_gap(transistor, model, window, record["step_ps"])
+    # the record keeps its errors to 0.1 fs
+    assert gap == pytest.approx(record["step_error_pct"], abs=0.01)
+    assert gap <= LIMIT_PCT
+
+
+def fault_gap(record, transistor, model):
+    """The gap over the window the bench would take, or over the fitted model's window when the
+    faulty model never crosses zero (the bench then fails outright)."""
+    try:
+        window, _ = loop.step_window(transistor, model, record["step_index"], record["step_ps"])
+    except loop.BenchError:
+        window = list(range(record["window"][0], record["window"][1] + 1))
+    return lm.trajectory_gap(transistor, model, window, record["step_ps"])
+
+
+def test_model_with_the_detector_reversed_misses_the_row():
+    record, transistor = recorded()
+    assert fault_gap(record, transistor, model_run(record, sign=-1)) > LIMIT_PCT
+
+
+def test_model_one_logic_cycle_slower_misses_the_row():
+    record, transistor = recorded()
+    assert fault_gap(record, transistor, model_run(record, latency_change=1)) > LIMIT_PCT
