@@ -212,7 +212,7 @@ def transistor_run(setup, preset_coarse, preset_fine, step_ps, window_refs, prel
     stop_ps = rises[-1] + PERIOD_PS / 4
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = cacsam_sim.run(setup, name, transistor_deck(step_ps, step_index, stop_ps, max_step_ps))
-    if f"preload at " not in text:
+    if "preload at " not in text:
         raise BenchError(f"the wrapper in {image} never loaded the filter")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
@@ -565,7 +565,8 @@ def main(argv=None):
     # The run ends on a count: the model's window on nominal logic windows, and a margin for the
     # transistors' own crossing.
     preload = filter_preload(np.sign(step_ps))
-    window_refs = predict_window(table.filled(), offset_ps, coarse, tran_preset, slope, step_ps, preload)
+    model_table = table.filled()
+    window_refs = predict_window(model_table, offset_ps, coarse, tran_preset, slope, step_ps, preload)
     run_refs = window_refs + RUN_MARGIN_LOGIC_CYCLES * REF_PER_LOGIC
     print(f"* transistor run from coarse {coarse} fine {tran_preset}, period step {step_ps:+.0f} ps "
           f"after {LOCK_REF_CYCLES} reference cycles, then {run_refs} reference cycles "
@@ -588,10 +589,10 @@ def main(argv=None):
     windows[first:first + ref.size] = lm.comparison_windows(ref, tran["grants"], tran["clock"])
     periods = np.concatenate([[PERIOD_PS], np.diff(rises) * 1e12])
     first_window = int(np.searchsorted(tran["clock"], STARTUP_PS * 1e-12)) - 1
-    own_errors, own_codes = model_step(table.filled(), offset_ps, coarse, tran_preset, latency, periods, windows, first_window,
-                                       slope, preload=(tran["preload_edge"], *preload[:2], None))
+    _, own_codes = model_step(model_table, offset_ps, coarse, tran_preset, latency, periods, windows, first_window,
+                              slope, preload=(tran["preload_edge"], *preload[:2], None))
     model_preload_fine = own_codes[tran["preload_edge"] + 1]
-    model_errors, model_codes = model_step(table.filled(), offset_ps, coarse, tran_preset, latency, periods, windows,
+    model_errors, model_codes = model_step(model_table, offset_ps, coarse, tran_preset, latency, periods, windows,
                                            first_window, slope,
                                            preload=(tran["preload_edge"], *preload[:2], tran["preload_fine"]))
     transistor_errors = {k: error * 1e12 for k, error in tran["by_ref"].items()}
@@ -676,7 +677,7 @@ def main(argv=None):
     print("* locked: settling run locked, and in the transistor run every output toggles and each of the")
     print(f"*   {LOCK_REF_CYCLES} reference cycles before the step has one decision, with a first correction of the right sign")
     print("* phase_error_ps: settling run's mean error plus the transistor run's output skew")
-    print(f"* step_error_pct: largest gap between the transistor and model errors after the input period steps by")
+    print("* step_error_pct: largest gap between the transistor and model errors after the input period steps by")
     print(f"*   {step_ps:+.0f} ps, in percent of the step, over a window through the later first zero crossing and")
     print(f"*   {PAST_CROSSING_LOGIC_CYCLES} logic cycles more; the model runs the line table, its change with the period")
     print("*   (line_delay_per_period) and the detector offset of this run from the same preset, with the logic's")

@@ -1,5 +1,61 @@
 # Step window too short to show the recovery
 
-The loop bench steps the input period by 30 ps after sixteen reference cycles in lock and compares 16 logic cycles (64 reference cycles) of the transistor run with the model. In that window the loop removed none of the step on transistors (-0.34% at tt_0v70_25c, -1.51% at ss_0v665_105c, with the blocks after the matching changes) and 1.6 to 3.3% in the model. The step arrives while the ALGC sits at its lowest gain of 1/16 code a decision, and a2 still carries the sign of the decisions before the step, so the first decisions after it move the accumulator by 1/16 code each. KI only starts to rise once a2 has crossed zero and passed 3/8. Run on the tt table from twenty cycles in lock, the model removes 4.4% in 24 logic cycles and 12.8% in 32.
+The loop bench steps the input period by 30 ps after sixteen reference cycles in lock and compares the transistor run's phase error with the model's. The window used to end 16 logic cycles (64 reference cycles) after the step. The step arrives while the ALGC sits at its lowest gain of 1/16 code a decision, so that window removed almost none of it. In the run at 5caea64 (`python3 benches/loop.py --corner tt_0v70_25c`, 1 ps largest step) it removed −0.987% on transistors and 1.455% in the model, and step_error_pct read 6.171%. The figure rested on the size of the jump, and a model with the detector's sign reversed would have passed it.
 
-The window was kept at 16 logic cycles, because the transistor run costs 10 to 15 CPU seconds a reference cycle and the loop bench already takes about 22 CPU minutes a corner on a loaded machine. step_error_pct therefore rests on the size of the jump (the table and its change with the period), the timing and sign of the first code moves, and the decision count. It does not test the slope of the recovery, and a model with a wrong KI table could still pass it. A model with the detector's sign reversed would move its code the wrong way by a code or two, about 0.5 ps, which the row would not see, so the bench also prints step_model_sign_agrees, 1 when the model's first code move after the step goes the same way as the transistors' (it gates nothing). A window of 64 logic cycles would cost about 40 more CPU minutes a corner.
+## Fix
+
+The window now runs through the phase error's first zero crossing. It starts at the first ref edge that sees the step and ends four logic cycles past the later of the two first crossings (transistors and model), which holds the overshoot. The transistor run ends on a count. Before it starts, the model runs the step on nominal logic windows, and the run goes on for the model's window plus a margin of four logic cycles. The bench fails if either run does not cross zero, or if the window's last ref edge is not in both records.
+
+A recovery at the lowest gain would take hundreds of logic cycles, so the bench's wrapper loads the loop filter at the step. It forces a1 and a2 to the values a long run of decisions of the step's sign leaves (253 and 246 for a longer period, which selects KI = 2), and clears the accumulator's fraction under the fine code the filter holds. The model's run loads its mirror of the logic at the same clock edge with the same a1, a2 and fine code, read from the transistor run's fine lines. The force is made half a logic cycle after the clock edge that takes the first decision on a stepped ref edge. That first window can also hold decisions from before the step, and with both flags set e is 0, which drops a2 below the KI = 2 threshold of 244 for many cycles. In a model run that loaded the filter one edge earlier, the code rose 1 code a cycle instead of 2 for most of the window.
+
+The outputs stay gated inside the logic (the wrapper holds the pins open), so the code follows the accumulator at once and moves 2 codes a logic cycle. The bench prints, for both runs, the crossing time from the step edge, the overshoot past zero and the share of the step removed between the window's first and last logic cycles.
+
+## First attempt
+
+The first run of the new window (`python3 benches/loop.py --corner tt_0v70_25c --max-step-ps 3` at 19a5d43) gave a step_error_pct of 14.3%. The transistors crossed at 46.42 ns and the model at 43.87 ns, 1.3 logic cycles earlier. The codes of the two runs moved together, and the gap came from the line table. It was measured at fine 96 and 127 only, so the model took the header's curve as straight between them, while the code crossed near fine 112 where the curve is flatter than the chord. The table is now measured every 8 codes from 96 up and at 16, which adds about 30 CPU seconds to the characterisation. With it the same run gave 6.525%.
+
+## Runs
+
+Each run is `SIGNOFF_DIR=build/loop_t2/CORNER python3 benches/loop.py --corner CORNER --step-record FILE` at 11c5b9a, with the transistor run at a 3 ps largest step (whole IP on the schematic with the logic in d_cosim, and the model from the same state). Four engineers' benches shared the machine, so the CPU times are those of a loaded machine.
+
+| Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|---|
+| step_error_pct (model_agreement, ≤ 20%) | 6.525 | | |
+| share removed, transistors and model | 113.2%, 119.1% | | |
+| first crossing after the step, transistors and model | 46.42 ns, 46.04 ns | | |
+| overshoot, transistors and model | 4.302 ps, 6.187 ps | | |
+| phase_error_ps (static_phase_error, ≤ 3 ps) | 0.1833 | | |
+| locked | 1 | | |
+| window | 104 reference cycles | | |
+| CPU minutes (characterisation, transistor run) | 19.89 (4.04, 15.75) | | |
+
+Every reference cycle before the step gave one decision (17 of 17) and every one in the window (104 of 104), every output toggled, and the first corrections before and after the step had the right sign.
+
+## Recorded step
+
+tests/cases/loop_step_tt.json holds the tt run's phase error from eight ref edges before the step to the end of the record, with the table, offset, latency, logic windows and filter load that the model needs, and the command that wrote it. On it the fitted model gives 6.525%, a model with one more logic cycle of latency 23.49% and a model with the detector's outputs swapped 123.2%, so both faults miss the 20% row. One logic cycle less of latency gives 13.45% and would pass. The code moves 2 codes a logic cycle, about 2.3 ps near the crossing at tt, so a cycle of latency moves the trajectory by about 8% of the step. The row therefore catches a one-cycle slip only while the fitted model stays within about 12% of the transistors on the side the slip makes worse.
+
+## Time step
+
+The 3 ps largest step was compared with 1 ps at tt on the same deck and window (`python3 benches/loop.py --corner tt_0v70_25c --max-step-ps 3`, and `--max-step-ps 1`, both at 19a5d43 with the coarser table). A tenth of each limit is 0.3 ps for the static phase error, 2 points for model_agreement and 0.3 mW for the power, and the lock flags must not change.
+
+| Figure | 1 ps | 3 ps | Change |
+|---|---|---|---|
+| phase_error_ps | 0.1956 | 0.1838 | −0.0118 ps |
+| tran_output_skew_ps | 0.008498 | −0.003337 | −0.0118 ps |
+| step_error_pct | 14.96 | 14.3 | −0.66 points |
+| power_mw | 1.791 | 1.789 | −0.002 mW |
+| locked, tran_decisions | 1, 17 of 17 | 1, 17 of 17 | none |
+| tran_error_before_ps | −1.165 | −1.431 | −0.266 ps |
+| share removed | 113.1% | 113.2% | |
+| first crossing | 46.49 ns | 46.42 ns | |
+| overshoot | 4.05 ps | 4.302 ps | |
+| transistor run | 40.33 CPU min (17.54 s a reference cycle) | 18.6 CPU min (8.087 s) | 2.17 times less |
+
+The 3 ps step moves tap 8 by about a quarter of a picosecond, but the outputs move with it, so the output skew that the static phase error adds changes by 0.012 ps. Every figure moves by less than a tenth of its limit, so the transistor run keeps the 3 ps step.
+
+## CPU time
+
+The architecture gives the loop bench about 12 CPU minutes a corner. The run at tt took 19.89 CPU minutes on the loaded machine, 4.04 of them in the characterisation, so the bench is over its share. The transistor run covers 139 reference cycles: 6 of start-up, 16 in lock, the window of 104 and a margin of 16. Load alone made a large part of the difference. The old bench at 5caea64 took 6.854 CPU seconds a reference cycle at a 1 ps step with the machine nearly idle, and the 1 ps comparison run above took 17.54 with the machine full.
+
+The lock segment was kept at 16 reference cycles. At tt the first correction in lock came at the second clock edge after the decisions opened, 5.4 ns before the step, and the latency, the sign check and the decision count all need it before the step. The margin and the four logic cycles past the crossing could each be halved at tt (the transistors crossed 0.38 ns after the model, and both overshoots peaked two logic cycles after their crossings), which would save about 16 reference cycles, but neither was tried at the other corners.
