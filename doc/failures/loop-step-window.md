@@ -20,14 +20,14 @@ Each run is `SIGNOFF_DIR=build/loop_t2/CORNER python3 benches/loop.py --corner C
 
 | Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
 |---|---|---|---|
-| step_error_pct (model_agreement, ≤ 20%) | 6.525 | | |
-| share removed, transistors and model | 113.2%, 119.1% | | |
-| first crossing after the step, transistors and model | 46.42 ns, 46.04 ns | | |
-| overshoot, transistors and model | 4.302 ps, 6.187 ps | | |
-| phase_error_ps (static_phase_error, ≤ 3 ps) | 0.1833 | | |
-| locked | 1 | | |
-| window | 104 reference cycles | | |
-| CPU minutes (characterisation, transistor run) | 19.89 (4.04, 15.75) | | |
+| step_error_pct (model_agreement, ≤ 20%) | 6.525 | 8.332 | |
+| share removed, transistors and model | 113.2%, 119.1% | 119.1%, 123.5% | |
+| first crossing after the step, transistors and model | 46.42 ns, 46.04 ns | 46.83 ns, 46.29 ns | |
+| overshoot, transistors and model | 4.302 ps, 6.187 ps | 5.016 ps, 7.38 ps | |
+| phase_error_ps (static_phase_error, ≤ 3 ps) | 0.1833 | 0.2084 | |
+| locked | 1 | 1 | |
+| window | 104 reference cycles | 105 reference cycles | |
+| CPU minutes (characterisation, transistor run) | 19.89 (4.04, 15.75) | 23.16 (4.10, 18.95) | |
 
 Every reference cycle before the step gave one decision (17 of 17) and every one in the window (104 of 104), every output toggled, and the first corrections before and after the step had the right sign.
 
