@@ -542,6 +542,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    started_at = commit()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner)
     setup = cacsam_sim.setup(folder, corner, kit_cells=[KIT_INVERTER])
     vdd = cacsam_sim.corner_params(corner)[1]
@@ -692,7 +693,7 @@ def main(argv=None):
     record = {
         "generator": f"python3 benches/loop.py --corner {corner} --max-step-ps {args.max_step_ps:g} "
                      f"--step-record {args.step_record or folder / 'step_record.json'}",
-        "source": f"transistor run of the whole IP (schematic) with the logic in d_cosim, at commit {commit()}",
+        "source": f"transistor run of the whole IP (schematic) with the logic in d_cosim, at commit {started_at}",
         "corner": corner, "max_step_ps": args.max_step_ps, "table": table_rows(table_csv),
         "offset_ps": offset_ps, "coarse": coarse, "preset_fine": tran_preset, "latency": latency,
         "latency_cycles": tran["latency_cycles"], "slope": slope, "step_ps": step_ps, "step_index": step_index,
