@@ -206,3 +206,36 @@ def test_step_window_fails_short_of_its_end():
         loop.step_window({k: 30.0 for k in range(11, 80)}, model, 10, 30.0)
     with pytest.raises(loop.BenchError, match="ends before"):
         loop.step_window({k: v for k, v in model.items() if k < 50}, model, 10, 30.0)
+
+
+# shim time reversals
+
+def reversal(at, to):
+    return f"Error: time reversal ({at}->{to}) in Icarus Shim VPI!"
+
+
+@pytest.mark.parametrize("lines, passes", [
+    ([reversal("2.56e-10", "2.542866517e-10"), reversal("2.56e-10", "2.548330288e-10")], True),
+    ([reversal("4.1e-08", "4.0998e-08")], True),
+    ([reversal("4.1e-08", "4.0996e-08")], False),
+    ([reversal("2.56e-10", "2.54e-10"), "Error: unknown subckt"], False),
+])
+def test_run_checked_lets_harmless_reversals_through(tmp_path, monkeypatch, lines, passes):
+    import cacsam_sim
+    from sim_fakes import FakeSetup, failing_run
+
+    monkeypatch.setattr(cacsam_sim, "run", failing_run("\n".join(lines + [cacsam_sim.END_MARK, ""])))
+    if passes:
+        assert cacsam_sim.END_MARK in loop.run_checked(FakeSetup(tmp_path), "loop_tran", "", 3e-9, 3e-12)
+    else:
+        with pytest.raises(cacsam_sim.SimError):
+            loop.run_checked(FakeSetup(tmp_path), "loop_tran", "", 3e-9, 3e-12)
+
+
+def test_run_checked_fails_a_run_that_never_ended(tmp_path, monkeypatch):
+    import cacsam_sim
+    from sim_fakes import FakeSetup, failing_run
+
+    monkeypatch.setattr(cacsam_sim, "run", failing_run(reversal("2.56e-10", "2.54e-10") + "\n"))
+    with pytest.raises(cacsam_sim.SimError):
+        loop.run_checked(FakeSetup(tmp_path), "loop_tran", "", 3e-9, 3e-12)
