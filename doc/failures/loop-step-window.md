@@ -29,7 +29,7 @@ Each run is `SIGNOFF_DIR=build/loop_t2/CORNER python3 benches/loop.py --corner C
 | window | 104 reference cycles | 105 reference cycles | |
 | CPU minutes (characterisation, transistor run) | 19.89 (4.04, 15.75) | 23.16 (4.10, 18.95) | |
 
-Every reference cycle before the step gave one decision (17 of 17) and every one in the window (104 of 104), every output toggled, and the first corrections before and after the step had the right sign.
+`make loop` at c0c8bf1 gave the same figures at tt in 22.85 CPU minutes and drew doc/plots/step_response.png. Every reference cycle before the step gave one decision (17 of 17) and every one in the window (104 of 104), every output toggled, and the first corrections before and after the step had the right sign.
 
 ## Recorded step
 
@@ -53,6 +53,8 @@ The 3 ps largest step was compared with 1 ps at tt on the same deck and window (
 | transistor run | 40.33 CPU min (17.54 s a reference cycle) | 18.6 CPU min (8.087 s) | 2.17 times less |
 
 The 3 ps step moves tap 8 by about a quarter of a picosecond, but the outputs move with it, so the output skew that the static phase error adds changes by 0.012 ps. Every figure moves by less than a tenth of its limit, so the transistor run keeps the 3 ps step.
+
+The first run at ff_0v735_m40c with the 3 ps step (at 11c5b9a) went on to the end of its transient, but its log held two lines `Error: time reversal (2.56e-10->2.542866517e-10) in Icarus Shim VPI!`, and the run check voided it. Icarus can't step back when ngspice rejects a step just after one of the wrapper's timer events, and the boot makes one every 10 ps. The loop bench now lets such reversals through as the glitch bench does (failure note: Shim time reversals and a stalled step in the glitch bench's boot). A reversal passes if it falls before the decisions open at 3 ns, or if it is no longer than the largest step, and any other error still fails the run.
 
 ## CPU time
 
