@@ -12,7 +12,7 @@ The outputs stay gated inside the logic (the wrapper holds the pins open), so th
 
 ## First attempt
 
-The first run of the new window (`python3 benches/loop.py --corner tt_0v70_25c --max-step-ps 3` at 19a5d43) gave a step_error_pct of 14.3%. The transistors crossed at 46.42 ns and the model at 43.87 ns, 1.3 logic cycles earlier. The codes of the two runs moved together, and the gap came from the line table. It was measured at fine 96 and 127 only, so the model took the header's curve as straight between them, while the code crossed near fine 112 where the curve is flatter than the chord. The table is now measured every 8 codes from 96 up and at 16, which adds about 30 CPU seconds to the characterisation. With it the same run gave 6.525%.
+The first run of the new window (`python3 benches/loop.py --corner tt_0v70_25c --max-step-ps 3` at 19a5d43) gave a step_error_pct of 14.3%. The transistors crossed at 46.42 ns and the model at 43.87 ns, 1.3 logic cycles earlier. The codes of the two runs moved together, and the gap came from the line table. It was measured at fine 96 and 127 only, so the model took the header's curve as straight between them. The line reaches the crossing near fine 112, where the curve measured later lies 3.4 ps below that chord (526.76 ps against 530.2 ps), so the model got there about three codes early. The table is now measured every 8 codes from 96 up and at 16, which adds about 30 CPU seconds to the characterisation. With it the same run gave 6.525%.
 
 ## Runs
 
@@ -33,7 +33,7 @@ Each run is `SIGNOFF_DIR=build/loop_t2/CORNER python3 benches/loop.py --corner C
 
 ## Recorded step
 
-tests/cases/loop_step_tt.json holds the tt run's phase error from eight ref edges before the step to the end of the record, with the table, offset, latency, logic windows and filter load that the model needs, and the command that wrote it. On it the fitted model gives 6.525%, a model with one more logic cycle of latency 23.49% and a model with the detector's outputs swapped 123.2%, so both faults miss the 20% row. One logic cycle less of latency gives 13.45% and would pass. The code moves 2 codes a logic cycle, about 2.3 ps near the crossing at tt, so a cycle of latency moves the trajectory by about 8% of the step. The row therefore catches a one-cycle slip only while the fitted model stays within about 12% of the transistors on the side the slip makes worse.
+tests/cases/loop_step_tt.json holds the tt run's phase error from eight ref edges before the step to the end of the record, with the table, offset, latency, logic windows and filter load that the model needs, and the command that wrote it. On it the fitted model gives 6.525%, a model with one more logic cycle of latency 23.49% and a model with the detector's outputs swapped 123.2%, so both faults miss the 20% row. One logic cycle less of latency gives 13.45% and would pass. The code moves 2 codes a logic cycle, about 2.3 ps near the crossing at tt, so a cycle of latency moves the trajectory by about 8% of the step. The row therefore catches a one-cycle slip only while the fitted model stays within about 12% of the transistors on the side the slip makes worse. On the record of the first attempt, with the coarser table, the fitted model gave 14.3% and the slower one 15.29%, so the slip would have passed. On the ss run's record (not kept in tests/cases) the slower model gives 24.29% and the swapped detector 126.7%, against 8.332% for the fitted model.
 
 ## Time step
 
@@ -58,6 +58,6 @@ The first run at ff_0v735_m40c with the 3 ps step (at 11c5b9a) went on to the en
 
 ## CPU time
 
-The architecture gives the loop bench about 12 CPU minutes a corner. The run at tt took 19.89 CPU minutes on the loaded machine, 4.04 of them in the characterisation, so the bench is over its share. The transistor run covers 139 reference cycles: 6 of start-up, 16 in lock, the window of 104 and a margin of 16. Load alone made a large part of the difference. The old bench at 5caea64 took 6.854 CPU seconds a reference cycle at a 1 ps step with the machine nearly idle, and the 1 ps comparison run above took 17.54 with the machine full.
+The architecture gives the loop bench about 12 CPU minutes a corner. The run at tt took 19.89 CPU minutes on the loaded machine, 4.04 of them in the characterisation, so the bench is over its share. The transistor run covers 139 reference cycles: 6 of start-up, 16 in lock, the window of 104 and a margin of 16. Load alone made a large part of the difference. The old bench at 5caea64 took 6.854 CPU seconds a reference cycle at a 1 ps step early in the round, with fewer benches beside it, and the 1 ps comparison run above took 17.54 with the machine full.
 
 The lock segment was kept at 16 reference cycles. At tt the first correction in lock came at the second clock edge after the decisions opened, 5.4 ns before the step, and the latency, the sign check and the decision count all need it before the step. The margin and the four logic cycles past the crossing could each be halved at tt (the transistors crossed 0.38 ns after the model, and both overshoots peaked two logic cycles after their crossings), which would save about 16 reference cycles, but neither was tried at the other corners.
