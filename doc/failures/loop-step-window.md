@@ -16,24 +16,24 @@ The first run of the new window (`python3 benches/loop.py --corner tt_0v70_25c -
 
 ## Runs
 
-Each run is `SIGNOFF_DIR=build/loop_t2/CORNER python3 benches/loop.py --corner CORNER --step-record FILE` at 11c5b9a, with the transistor run at a 3 ps largest step (whole IP on the schematic with the logic in d_cosim, and the model from the same state). Four engineers' benches shared the machine, so the CPU times are those of a loaded machine.
+Each run is `SIGNOFF_DIR=build/loop_t2/CORNER python3 benches/loop.py --corner CORNER --step-record FILE` at 11c5b9a (ff at 8ab9d34, which differs in the run check alone), with the transistor run at a 3 ps largest step (whole IP on the schematic with the logic in d_cosim, and the model from the same state). Four engineers' benches shared the machine, so the CPU times are those of a loaded machine.
 
 | Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
 |---|---|---|---|
-| step_error_pct (model_agreement, ≤ 20%) | 6.525 | 8.332 | |
-| share removed, transistors and model | 113.2%, 119.1% | 119.1%, 123.5% | |
-| first crossing after the step, transistors and model | 46.42 ns, 46.04 ns | 46.83 ns, 46.29 ns | |
-| overshoot, transistors and model | 4.302 ps, 6.187 ps | 5.016 ps, 7.38 ps | |
-| phase_error_ps (static_phase_error, ≤ 3 ps) | 0.1833 | 0.2084 | |
-| locked | 1 | 1 | |
-| window | 104 reference cycles | 105 reference cycles | |
-| CPU minutes (characterisation, transistor run) | 19.89 (4.04, 15.75) | 23.16 (4.10, 18.95) | |
+| step_error_pct (model_agreement, ≤ 20%) | 6.525 | 8.332 | 4.393 |
+| share removed, transistors and model | 113.2%, 119.1% | 119.1%, 123.5% | 104.3%, 109.9% |
+| first crossing after the step, transistors and model | 46.42 ns, 46.04 ns | 46.83 ns, 46.29 ns | 56.29 ns, 56.15 ns |
+| overshoot, transistors and model | 4.302 ps, 6.187 ps | 5.016 ps, 7.38 ps | 1.348 ps, 2.546 ps |
+| phase_error_ps (static_phase_error, ≤ 3 ps) | 0.1833 | 0.2084 | 0.0781 |
+| locked | 1 | 1 | 1 |
+| window | 104 reference cycles | 105 reference cycles | 123 reference cycles |
+| CPU minutes (characterisation, transistor run) | 19.89 (4.04, 15.75) | 23.16 (4.10, 18.95) | 26.02 (4.69, 21.22) |
 
-`make loop` at c0c8bf1 gave the same figures at tt in 22.85 CPU minutes and drew doc/plots/step_response.png. Every reference cycle before the step gave one decision (17 of 17) and every one in the window (104 of 104), every output toggled, and the first corrections before and after the step had the right sign.
+`make loop` at c0c8bf1 gave the same figures at tt in 22.85 CPU minutes and drew doc/plots/step_response.png. Every reference cycle before the step gave one decision (17 of 17) and every one in the window (104, 105 and 123 of as many), every output toggled, and the first corrections before and after the step had the right sign.
 
 ## Recorded step
 
-tests/cases/loop_step_tt.json holds the tt run's phase error from eight ref edges before the step to the end of the record, with the table, offset, latency, logic windows and filter load that the model needs, and the command that wrote it. On it the fitted model gives 6.525%, a model with one more logic cycle of latency 23.49% and a model with the detector's outputs swapped 123.2%, so both faults miss the 20% row. One logic cycle less of latency gives 13.45% and would pass. The code moves 2 codes a logic cycle, about 2.3 ps near the crossing at tt, so a cycle of latency moves the trajectory by about 8% of the step. The row therefore catches a one-cycle slip only while the fitted model stays within about 12% of the transistors on the side the slip makes worse. On the record of the first attempt, with the coarser table, the fitted model gave 14.3% and the slower one 15.29%, so the slip would have passed. On the ss run's record (not kept in tests/cases) the slower model gives 24.29% and the swapped detector 126.7%, against 8.332% for the fitted model.
+tests/cases/loop_step_tt.json holds the tt run's phase error from eight ref edges before the step to the end of the record, with the table, offset, latency, logic windows and filter load that the model needs, and the command that wrote it. On it the fitted model gives 6.525%, a model with one more logic cycle of latency 23.49% and a model with the detector's outputs swapped 123.2%, so both faults miss the 20% row. One logic cycle less of latency gives 13.45% and would pass. The code moves 2 codes a logic cycle, about 2.3 ps near the crossing at tt, so a cycle of latency moves the trajectory by about 8% of the step. The row therefore catches a one-cycle slip only while the fitted model stays within about 12% of the transistors on the side the slip makes worse. On the record of the first attempt, with the coarser table, the fitted model gave 14.3% and the slower one 15.29%, so the slip would have passed. On the ss run's record (not kept in tests/cases) the slower model gives 24.29% and the swapped detector 126.7%, against 8.332% for the fitted model. At ff the line moves less a code, and on that run's record (not kept either) the slower model gives 12.04% and passes the row, the swapped detector 111.7% and the fitted model 4.392%. A one-cycle slip in latency is therefore caught at tt and ss but not at ff.
 
 ## Time step
 
@@ -58,6 +58,6 @@ The first run at ff_0v735_m40c with the 3 ps step (at 11c5b9a) went on to the en
 
 ## CPU time
 
-The architecture gives the loop bench about 12 CPU minutes a corner. The run at tt took 19.89 CPU minutes on the loaded machine, 4.04 of them in the characterisation, so the bench is over its share. The transistor run covers 139 reference cycles: 6 of start-up, 16 in lock, the window of 104 and a margin of 16. Load alone made a large part of the difference. The old bench at 5caea64 took 6.854 CPU seconds a reference cycle at a 1 ps step early in the round, with fewer benches beside it, and the 1 ps comparison run above took 17.54 with the machine full.
+The architecture gives the loop bench about 12 CPU minutes a corner. The runs took 19.89, 23.16 and 26.02 CPU minutes at tt, ss and ff on the loaded machine, 4.0 to 4.7 of them in the characterisation, 69 in all against 36, so the bench is over its share. At tt the transistor run covers 139 reference cycles: 6 of start-up, 16 in lock, the window of 104 and a margin of 16 (ff 123 and 163 in all). Load alone made a large part of the difference. The old bench at 5caea64 took 6.854 CPU seconds a reference cycle at a 1 ps step early in the round, with fewer benches beside it, and the 1 ps comparison run above took 17.54 with the machine full.
 
 The lock segment was kept at 16 reference cycles. At tt the first correction in lock came at the second clock edge after the decisions opened, 5.4 ns before the step, and the latency, the sign check and the decision count all need it before the step. The margin and the four logic cycles past the crossing could each be halved at tt (the transistors crossed 0.38 ns after the model, and both overshoots peaked two logic cycles after their crossings), which would save about 16 reference cycles, but neither was tried at the other corners.
