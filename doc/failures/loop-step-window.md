@@ -58,6 +58,6 @@ The first run at ff_0v735_m40c with the 3 ps step (at 11c5b9a) went on to the en
 
 ## CPU time
 
-The architecture gives the loop bench about 12 CPU minutes a corner. The runs took 19.89, 23.16 and 26.02 CPU minutes at tt, ss and ff on the loaded machine, 4.0 to 4.7 of them in the characterisation, 69 in all against 36, so the bench is over its share. At tt the transistor run covers 139 reference cycles: 6 of start-up, 16 in lock, the window of 104 and a margin of 16 (ff 123 and 163 in all). Load alone made a large part of the difference. The old bench at 5caea64 took 6.854 CPU seconds a reference cycle at a 1 ps step early in the round, with fewer benches beside it, and the 1 ps comparison run above took 17.54 with the machine full.
+The architecture gives the loop bench about 12 CPU minutes a corner. The runs took 19.89, 23.16 and 26.02 CPU minutes at tt, ss and ff on the loaded machine, 4.0 to 4.7 of them in the characterisation, 69 in all against 36, so the bench is over its share. At tt the transistor run covers 142 reference cycles: 6 of start-up, 16 in lock and 120 after the step, of which 104 are the window (ff 162, with a window of 123). Load alone made a large part of the difference. The old bench at 5caea64 took 6.854 CPU seconds a reference cycle at a 1 ps step early in the round, with fewer benches beside it, and the 1 ps comparison run above took 17.54 with the machine full.
 
 The lock segment was kept at 16 reference cycles. At tt the first correction in lock came at the second clock edge after the decisions opened, 5.4 ns before the step, and the latency, the sign check and the decision count all need it before the step. The margin and the four logic cycles past the crossing could each be halved at tt (the transistors crossed 0.38 ns after the model, and both overshoots peaked two logic cycles after their crossings), which would save about 16 reference cycles, but neither was tried at the other corners.
