@@ -455,6 +455,162 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
                      {period: band_steps(firsts[period], period, codes[period])[0] for period in periods}, dict(firsts))
 
 
+# vddl time constant
+
+# Fine steps for vddl's time constant at the lock band: the top end, the middle and the low end
+# of the fine range. Each pair is entered at its high code, stepped down and back up, and every
+# code is held for VDDL_HOLD_CYCLES. A jump of 50 codes or more leaves vddl a slow tail of
+# about a nanosecond, and a step of a few codes taken on it read 210 to 290 ps at tt for 330 to
+# 370 ps, depending on the fit's window. So the run starts at the top pair, where vddl's steps
+# are largest, and the other pairs are a whole unit of sixteen apart, which toggles a single
+# header line there and moves vddl 4 to 8 mV.
+VDDL_STEPS = ((119, 127), (64, 80), (0, 16))
+VDDL_HOLD_CYCLES = 3
+VDDL_GRID_PS = 1.0
+VDDL_TAU_BOUNDS = (0.02, 3.0)
+VDDL_MIN_STEP_V = 0.3e-3
+VDDL_MAX_RESIDUAL = 0.1
+
+
+def lag_basis(s, tau, period):
+    """Period average of a first-order step response at s after the step, as weights on the
+    levels before (v0) and after (v1) it."""
+    s = np.asarray(s, dtype=float)
+    inside = np.clip(s, 0.0, period)
+    decayed = tau * (1 - np.exp(-inside / tau))
+    before = (period - inside + decayed) / period
+    tail = np.exp(-np.clip(s - period, 0.0, None) / tau) * tau * (1 - np.exp(-period / tau)) / period
+    before = np.where(s > period, tail, before)
+    return before, 1 - before
+
+
+def period_average(time, value, start, stop, period, grid=VDDL_GRID_PS * 1e-12):
+    """Running mean over one period on a uniform grid from start to stop, which removes the
+    line's ripple at the input period. Returns the times at the ends of the windows and the means."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 10:
+        raise MeasureError("the vddl waveform is empty or its columns differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) <= 0):
+        raise MeasureError("the vddl waveform is garbled")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the vddl waveform does not span {start * 1e12:.0f} to {stop * 1e12:.0f} ps")
+    width = int(round(period / grid))
+    points = np.arange(start, stop + grid / 2, grid)
+    sums = np.concatenate([[0.0], np.cumsum(np.interp(points, time, value))])
+    means = (sums[width:] - sums[:-width]) / width
+    return points[width - 1:], means
+
+
+def lag_fit(time, value, step, stop, period, direction):
+    """Time constant (s) of a first-order lag fitted to vddl across a fine step at step (s).
+
+    The fit is made to the period average of vddl from half a period before the step to stop,
+    with the levels before and after the step free. direction is +1 for a step up in fine code,
+    which turns header units off, so vddl must fall, and -1 for a step down. A step smaller than
+    VDDL_MIN_STEP_V, a move the wrong way, a fit at the edge of its range or one whose residual
+    exceeds VDDL_MAX_RESIDUAL of the step fails. Returns tau, v0, v1 and the relative residual.
+    """
+    from scipy.optimize import minimize_scalar
+
+    if direction not in (1, -1):
+        raise MeasureError(f"direction {direction} is neither +1 nor -1")
+    ends, means = period_average(time, value, step - 1.5 * period, stop, period)
+    keep = ends >= step - period / 2
+    ends, means = ends[keep], means[keep]
+    since = ends - step
+
+    def solve(tau):
+        basis = np.column_stack(lag_basis(since, tau, period))
+        levels, *_ = np.linalg.lstsq(basis, means, rcond=None)
+        return levels, float(np.sqrt(np.mean((basis @ levels - means) ** 2)))
+
+    low, high = (np.log(bound * period) for bound in VDDL_TAU_BOUNDS)
+    trials = np.linspace(low, high, 60)
+    best = int(np.argmin([solve(np.exp(x))[1] for x in trials]))
+    if best in (0, len(trials) - 1):
+        raise MeasureError("the vddl step fits no time constant inside the search range")
+    found = minimize_scalar(lambda x: solve(np.exp(x))[1], bounds=(trials[best - 1], trials[best + 1]),
+                            method="bounded", options={"xatol": 1e-4})
+    tau = float(np.exp(found.x))
+    (v0, v1), residual = solve(tau)
+    size = v1 - v0
+    if abs(size) < VDDL_MIN_STEP_V:
+        raise MeasureError(f"vddl moved {size * 1e3:.2f} mV across the step, too little to fit")
+    if np.sign(size) != -direction:
+        raise MeasureError(f"vddl moved {size * 1e3:+.2f} mV on a fine step {'up' if direction > 0 else 'down'}")
+    if residual > VDDL_MAX_RESIDUAL * abs(size):
+        raise MeasureError(f"vddl is not a first-order lag: residual {residual / abs(size):.0%} of the step")
+    if stop - step < 2 * tau:
+        raise MeasureError(f"the hold of {(stop - step) * 1e12:.0f} ps is short for a {tau * 1e12:.0f} ps lag")
+    return tau, float(v0), float(v1), residual / abs(size)
+
+
+def vddl_schedule(coarse, steps=VDDL_STEPS, period_ps=PERIOD_PS, hold=VDDL_HOLD_CYCLES):
+    """Code schedule of the time-constant run and the measured steps.
+
+    The run starts at the first pair's high code for BAND_START_CYCLES periods. Each pair
+    (low, high) is entered at its high code, then steps down and back up, every code held for
+    hold periods. Returns the schedule [(time_s, coarse, fine)], the steps [(time_s, end_s,
+    fine_from, fine_to)] and the stop time.
+    """
+    if not steps or any(not 0 <= low < high <= 127 for low, high in steps):
+        raise MeasureError("vddl steps need 0 <= low < high <= 127")
+    period = period_ps * 1e-12
+    time = BAND_START_CYCLES * period
+    schedule = [(0.0, coarse, steps[0][1])]
+    measured = []
+    for index, (low, high) in enumerate(steps):
+        if index:
+            schedule.append((time, coarse, high))
+            time += hold * period
+        for before, after in ((high, low), (low, high)):
+            schedule.append((time, coarse, after))
+            measured.append((time, time + hold * period, before, after))
+            time += hold * period
+    return schedule, measured, time
+
+
+def vddl_time_constants(setup, coarse, steps=VDDL_STEPS, period_ps=PERIOD_PS, name="line_vddl"):
+    """vddl's time constant at the given coarse code, from fine steps up and down, in one run.
+
+    Each (low, high) of steps is stepped up and back down at period_ps. Returns rows
+    (coarse, fine, direction, tau_ps), fine being the middle of the step and direction +1 up and
+    -1 down. About 6 + 8 x 3 reference cycles of the line with the default steps.
+    """
+    schedule, measured, stop = vddl_schedule(coarse, steps, period_ps)
+    time, _, _, vddl, _ = simulate(setup, name, schedule, stop, period_ps)
+    edge = CODE_EDGE_PS * 1e-12 / 2
+    rows = []
+    for begin, end, before, after in measured:
+        direction = 1 if after > before else -1
+        try:
+            tau, *_ = lag_fit(time, vddl, begin + edge, min(end, time[-1]), period_ps * 1e-12, direction)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: fine {before} to {after} at coarse {coarse}: {error}") from None
+        rows.append((coarse, (before + after) // 2, direction, tau * 1e12))
+    return rows
+
+
+def vddl_figures(rows):
+    """Printed figures of vddl_time_constants, named by the part of the fine range."""
+    names = {}
+    for coarse, fine, direction, tau in sorted(rows, key=lambda row: (row[1], -row[2])):
+        part = "low" if fine < 32 else "top" if fine > 96 else "middle"
+        names[f"vddl_tau_{part}_{'up' if direction > 0 else 'down'}_ps"] = tau
+    return names
+
+
+def print_vddl_table(rows, out=print):
+    """The tau table as one line a coarse and fine code."""
+    by_code = {}
+    for coarse, fine, direction, tau in rows:
+        by_code.setdefault((coarse, fine), {})[direction] = tau
+    for (coarse, fine), taus in sorted(by_code.items()):
+        parts = ", ".join(f"{'up' if d > 0 else 'down'} {t:.0f} ps" for d, t in sorted(taus.items(), reverse=True))
+        out(f"* vddl time constant at coarse {coarse}, fine {fine}: {parts}")
+
+
 def lock_fine(curve, period_ps):
     """Fine code where a band's delay reaches the period, interpolated between measured codes."""
     fines, delays = np.array(sorted(curve)).T

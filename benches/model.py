@@ -12,6 +12,7 @@ from pathlib import Path
 # put their own folder first on the path.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import cacsam_model as model  # noqa: E402
+from model import carry  # noqa: E402
 from tb import cocotb_run  # noqa: E402
 
 sys.path.insert(1, str(Path(__file__).resolve().parent))
@@ -48,6 +49,8 @@ class Fit:
     measured_codes: int
     detector_sign: int
     sensitivity_code: tuple
+    taus: model.TauTable
+    band_rows: list
 
 
 # Characterisation
@@ -114,11 +117,13 @@ def characterise(setup):
     drift = model.Drift(vdd_mv=-DRIFT_SUPPLY * vdd * 1e3, temp_c=drift_for(corner_temperature(setup)))
 
     sampler_offset, _, _ = sampler.rising_offset(setup, NOMINAL_PERIOD_PS, name="model_rising_grid")
+    taus = line.vddl_time_constants(setup, band, name="model_vddl")
     print(f"* line: {len(rows)} codes measured, the bands at {', '.join(f'{p:g}' for p in PERIODS_PS)} ps "
           "with their own input period")
+    line.print_vddl_table(taus)
     return Fit(table_csv, table, offset, float(sampler_offset),
                model.Sensitivity(found["ps_per_mv"], found["ps_per_c"], found["delay_ps"]), drift,
-               dict(measured.bands), len(rows), sign, (band, fine))
+               dict(measured.bands), len(rows), sign, (band, fine), model.TauTable(taus), measured.rows)
 
 
 # Runs around the RTL
@@ -141,7 +146,8 @@ def write_filled(path, table):
 def plant_config_values(fit):
     """The plant's parameters at this corner. The plant's offset is the detector's, negated."""
     return {"period_ps": NOMINAL_PERIOD_PS, "offset_ps": -fit.detector_offset_ps, "sign": fit.detector_sign,
-            "sampler_offset_ps": [fit.sampler_offset_ps] * 2, "sensitivity": dataclasses.asdict(fit.sensitivity)}
+            "sampler_offset_ps": [fit.sampler_offset_ps] * 2, "sensitivity": dataclasses.asdict(fit.sensitivity),
+            "vddl_tau": fit.taus.rows()}
 
 
 def plant_config(fit, folder):
@@ -173,9 +179,34 @@ def around_rtl(fit, folder):
     return results
 
 
-def rtl_figures(results):
+# Both halves of a carry reach the line at the same moment, placed at each of these shares of the
+# period after a tap 0 edge, as the glitch bench's code delays place them on transistors.
+CODE_DELAY_SHARES = (0.0, 0.25, 0.5, 0.75)
+
+
+def carry_excursions(fit, results):
+    """Signed tap 8 excursion of every carry made around the RTL, from the model with vddl's lag
+    (model/carry.py) at each code delay, by the coarse code's direction."""
+    found = {1: [], -1: []}
+    for name in ("carry", "startup"):
+        for entry in results[name].get("carry_codes", []):
+            before, after, period = tuple(entry["before"]), tuple(entry["after"]), entry["period_ps"]
+            for share in CODE_DELAY_SHARES:
+                excursion, _ = carry.carry_excursion(fit.table, fit.taus, period, before, after,
+                                                     share * period, share * period)
+                found[1 if after[0] > before[0] else -1].append(excursion)
+    return found
+
+
+def largest(values):
+    return max(values, key=abs)
+
+
+def rtl_figures(results, excursions=None):
     """The printed figures of the runs around the RTL. A run without lock prints its held figure as 0,
-    and a figure that a run could not make is left out."""
+    and a figure that a run could not make is left out. excursions holds the carries' signed
+    excursions by direction (carry_excursions), and the row takes the larger in size of the
+    two directions' worst, once both have a carry."""
     startup, carry, slow = results["startup"], results["carry"], results["too_slow"]
     found = []
     if "lock_time_ns" in startup and startup["lock_time_ns"] is None:
@@ -202,9 +233,14 @@ def rtl_figures(results):
         found.append(("carry_gated_cycles", carry["carry_gated_cycles"]))
         found.append(("carries_up", carry["carries_up"]))
         found.append(("carries_down", carry["carries_down"]))
-        excursions = carry["carry_excursions_ps"] + startup.get("carry_excursions_ps", [])
-        if carry["carries_up"] and carry["carries_down"]:
-            found.append(("carry_excursion_ps", max(excursions)))
+        traced = carry["carry_excursions_ps"] + startup.get("carry_excursions_ps", [])
+        if traced:
+            found.append(("carry_excursion_trace_ps", max(traced)))
+        if excursions is not None and excursions[1] and excursions[-1]:
+            up, down = largest(excursions[1]), largest(excursions[-1])
+            found.append(("carry_excursion_ps", max(abs(up), abs(down))))
+            found.append(("carry_excursion_up_ps", up))
+            found.append(("carry_excursion_down_ps", down))
     if "too_slow" in slow:
         found.append(("too_slow_flagged", slow["too_slow"]))
         found.append(("too_slow_open_cycles", slow["open_cycles"]))
@@ -221,6 +257,8 @@ def harmonic_sweep(fit):
     from model import cacsam_logic
     from model import preset_sweep
 
+    # The sweep looks each code's answer up in a table, which a plant with a memory can't give,
+    # so its plant holds the fine code for a cycle instead of taking vddl's lag.
     config = plant_config_values(fit)
     plant = model.Plant(fit.table, NOMINAL_PERIOD_PS, offset_ps=config["offset_ps"], sign=config["sign"],
                         sampler_offset_ps=tuple(config["sampler_offset_ps"]))
@@ -231,6 +269,26 @@ def harmonic_sweep(fit):
     return {"harmonic": kinds.count("harmonic"), "none": kinds.count("none"), "lock": kinds.count("lock"),
             "slowest_cycles": max(cycles) if cycles else None,
             "examples": [(o.coarse, o.fine, o.delay_ps) for o, kind in zip(outcomes, kinds) if kind != "lock"][:4]}
+
+
+def glitch_carries(fit):
+    """The glitch bench's four carries in the model with vddl's lag, for the transistor figures
+    beside them: the same coarse codes from this corner's band, the fine code at the end of the
+    glitch wrapper's ramp, the logic's first moves and each run's code delay."""
+    import glitch
+    from model import cacsam_logic
+
+    parameters = cacsam_logic.Parameters()
+    chosen, _ = glitch.presets(fit.band_rows, fit.bands[glitch.PERIOD_PS])
+    found = []
+    for run in glitch.RUNS:
+        coarse, end = chosen[run.ramp], glitch.RAMP[run.ramp][2]
+        after = (coarse + 1, end - parameters.carry_move_up) if run.ramp == "up" else \
+            (coarse - 1, end + parameters.carry_move_down)
+        excursion, _ = carry.carry_excursion(fit.table, fit.taus, glitch.PERIOD_PS, (coarse, end), after,
+                                             run.code_delay_ps, run.code_delay_ps)
+        found.append((f"glitch_{run.name}_model_excursion_ps", excursion))
+    return found
 
 
 def print_figures(figures):
@@ -261,14 +319,21 @@ def main(argv=None):
         ("characterisation_cpu_minutes", sim.cpu_minutes()),
     ]
     figures += [(f"band_{period:g}ps", band) for period, band in fit.bands.items()]
+    figures += list(line.vddl_figures(fit.taus.rows()).items())
     print_figures(figures)
 
     results = around_rtl(fit, setup.folder)
-    print(f"* model at {setup.corner} around the RTL: cacsam_logic in Icarus under cocotb, line and detector from the model")
+    print(f"* model at {setup.corner} around the RTL: cacsam_logic in Icarus under cocotb, line and detector from the "
+          "model, the fine code through vddl's lag")
     for name, result in results.items():
         if result.get("test_failed"):
             print(f"* the {name} run ended with a failed check, see {setup.folder / 'rtl'}")
-    print_figures(rtl_figures(results))
+    excursions = carry_excursions(fit, results)
+    print(f"* carry excursions: every carry of the carry and drift runs in the model with vddl's lag, both halves "
+          f"at {', '.join(f'{share:g}' for share in CODE_DELAY_SHARES)} T after a tap 0 edge; "
+          f"{len(excursions[1])} up and {len(excursions[-1])} down")
+    print_figures(rtl_figures(results, excursions))
+    print_figures(glitch_carries(fit))
 
     sweep = harmonic_sweep(fit)
     print(f"* model at {setup.corner} on the logic's Python mirror: every preset code, coarse 0 to 63 by fine 0 "
@@ -286,6 +351,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (sim.SimError, line.MeasureError, detector.MeasureError, model.TableError, cocotb_run.RunError,
-            BenchError) as error:
+            carry.CarryError, BenchError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,6 @@
 """Sampled behavioural model of the Cacsam loop, one step per reference cycle."""
 
+import bisect
 import csv
 import dataclasses
 import math
@@ -168,6 +169,74 @@ class Sensitivity:
         return 1 + (self.ps_per_mv * vdd_mv + self.ps_per_c * temp_c) / self.delay_ps
 
 
+class TauTable:
+    """vddl's time constant (ps) by coarse code, fine code and direction of the fine move (+1 up).
+
+    A lookup takes the nearest measured coarse code and interpolates in fine code, holding the
+    end values beyond the measured codes.
+    """
+
+    def __init__(self, rows):
+        curves = {}
+        for coarse, fine, direction, tau in rows:
+            if not (0 <= coarse <= 63 and 0 <= fine <= 127) or direction not in (1, -1):
+                raise TableError(f"bad time constant code: coarse {coarse} fine {fine} direction {direction}")
+            if not (math.isfinite(tau) and tau > 0):
+                raise TableError(f"bad time constant {tau} at coarse {coarse} fine {fine}")
+            curve = curves.setdefault(direction, {}).setdefault(int(coarse), {})
+            if fine in curve:
+                raise TableError(f"coarse {coarse} fine {fine} direction {direction} given twice")
+            curve[int(fine)] = float(tau)
+        if set(curves) != {1, -1}:
+            raise TableError("the time constants need fine steps both up and down")
+        self.curves = {direction: {coarse: (np.array(sorted(curve), float), np.array([curve[f] for f in sorted(curve)]))
+                                   for coarse, curve in by_coarse.items()}
+                       for direction, by_coarse in curves.items()}
+
+    def tau_ps(self, coarse, fine, direction):
+        by_coarse = self.curves[1 if direction >= 0 else -1]
+        nearest = min(by_coarse, key=lambda code: (abs(code - coarse), code))
+        fines, taus = by_coarse[nearest]
+        return float(np.interp(fine, fines, taus))
+
+    def rows(self):
+        return [(coarse, int(fine), direction, float(tau)) for direction, by_coarse in sorted(self.curves.items())
+                for coarse, (fines, taus) in sorted(by_coarse.items()) for fine, tau in zip(fines, taus)]
+
+
+def lag_weights(tau_ps, period_ps, start_ps=0.0, edges=REF_PER_LOGIC, stages=8):
+    """Share of a fine move still missing from each of the next edges' line delay.
+
+    The move starts start_ps before the first of the edges enters tap 0, and each edge takes
+    vddl at the middle of its pass through every stage, one stage every period_ps / stages.
+    Returns edges weights and the share still missing at the end of the edges' periods.
+    """
+    weights = []
+    for edge in range(edges):
+        times = [start_ps + (edge + (stage + 0.5) / stages) * period_ps for stage in range(stages)]
+        weights.append(sum(math.exp(-time / tau_ps) for time in times) / stages)
+    return weights, math.exp(-(start_ps + edges * period_ps) / tau_ps)
+
+
+def row_delay(row, fine):
+    """Delay at a fractional fine code, linear between codes of one coarse code's row of 128."""
+    fine = min(max(fine, 0.0), FINE_CODES - 1.0)
+    low = min(int(fine), FINE_CODES - 2)
+    return row[low] + (row[low + 1] - row[low]) * (fine - low)
+
+
+def row_fine(row, delay):
+    """Fractional fine code whose delay in the row is delay, held at the row's ends."""
+    if delay <= row[0]:
+        return 0.0
+    if delay >= row[-1]:
+        return FINE_CODES - 1.0
+    high = bisect.bisect_left(row, delay)
+    low = high - 1
+    span = row[high] - row[low]
+    return low + ((delay - row[low]) / span if span > 0 else 0.0)
+
+
 @dataclasses.dataclass(frozen=True)
 class Drift:
     """The supply ramps by vdd_mv and back, each way over ramp_us, while the temperature moves
@@ -237,10 +306,17 @@ class Plant:
     enters negated. Supply and temperature (vdd_mv, temp_c, changes from the corner) scale D
     through the line's sensitivity. With reference False there are no ref edges, so no
     decisions and no snapshot.
+
+    With taus (a TauTable) the fine code reaches the line through vddl as a first-order lag,
+    while a coarse change acts on the next ref edge. The lag is kept as the fine code that
+    today's vddl would give when settled (line_fine), and it relaxes in line delay at the
+    coarse code in force, with the time constant at that coarse code and the new fine code in
+    the move's direction. The codes change lag_start_ps before the first ref edge of the cycle
+    enters tap 0. Without taus every edge of a cycle sees the codes it is given.
     """
 
     def __init__(self, table, period_ps, offset_ps=0.0, jitter_ps=0.0, seed=1, sign=1, duty=0.5,
-                 sampler_offset_ps=0.0, sensitivity=None):
+                 sampler_offset_ps=0.0, sensitivity=None, taus=None, lag_start_ps=0.0):
         self.table = table if isinstance(table, LineTable) else LineTable.from_csv(table)
         self.period_ps = period_ps
         self.offset_ps = offset_ps
@@ -249,30 +325,57 @@ class Plant:
         self.duty = duty
         self.sampler_offset_ps = sampler_offset_ps
         self.sensitivity = sensitivity
+        self.taus = taus
+        self.lag_start_ps = lag_start_ps
+        self.line_fine = None
         self.vdd_mv = 0.0
         self.temp_c = 0.0
         self.reference = True
         self.rng = np.random.default_rng(seed)
         self._grid = self.table.grid()
+        if taus is not None and self._grid is None:
+            raise TableError("the vddl lag needs a delay at every code, from a filled table")
+
+    def scale(self):
+        return self.sensitivity.scale(self.vdd_mv, self.temp_c) if self.sensitivity is not None else 1.0
 
     def delay_ps(self, coarse, fine):
-        delay = self._grid[coarse][fine] if self._grid else self.table.delay_ps(coarse, fine)
-        if self.sensitivity is not None:
-            delay *= self.sensitivity.scale(self.vdd_mv, self.temp_c)
-        return delay
+        if self._grid:
+            delay = self._grid[coarse][fine] if isinstance(fine, int) else row_delay(self._grid[coarse], fine)
+        else:
+            delay = self.table.delay_ps(coarse, fine)
+        return delay * self.scale()
+
+    def settle(self):
+        """vddl settles at the code on the lines, as it does while the reference is away."""
+        self.line_fine = None
+
+    def edge_delays(self, coarse, fine):
+        """Line delay of each ref edge of one logic cycle at the codes on the lines."""
+        if self.taus is None:
+            return [self.delay_ps(coarse, fine)] * REF_PER_LOGIC
+        row = self._grid[coarse]
+        if self.line_fine is None:
+            self.line_fine = float(fine)
+        now, target = row_delay(row, self.line_fine), row[fine]
+        if now == target:
+            self.line_fine = float(fine)
+            return [target * self.scale()] * REF_PER_LOGIC
+        tau = self.taus.tau_ps(coarse, fine, 1 if fine > self.line_fine else -1)
+        weights, left = lag_weights(tau, self.period_ps, self.lag_start_ps)
+        self.line_fine = row_fine(row, target + (now - target) * left)
+        return [(target + (now - target) * weight) * self.scale() for weight in weights]
 
     def cycle(self, coarse, fine):
         if not self.reference:
             raise PlantError("no reference: the plant makes no decision and the logic gets no clock")
-        delay = self.delay_ps(coarse, fine)
-        error = wrap(delay - self.period_ps, self.period_ps) + self.offset_ps
+        delays = np.array(self.edge_delays(coarse, fine))
+        errors = (delays - self.period_ps + self.period_ps / 2) % self.period_ps - self.period_ps / 2 + self.offset_ps
         if self.jitter_ps:
-            errors = error + self.jitter_ps * self.rng.standard_normal(REF_PER_LOGIC)
-        else:
-            errors = np.full(REF_PER_LOGIC, error)
+            errors = errors + self.jitter_ps * self.rng.standard_normal(REF_PER_LOGIC)
         early = bool(np.any(self.sign * errors < 0))
         late = bool(np.any(self.sign * errors >= 0))
-        return errors, early, late, snapshot(delay, self.period_ps, self.duty, self.sampler_offset_ps)
+        return errors, early, late, snapshot(delays[-1], self.period_ps, self.duty, self.sampler_offset_ps)
 
 
 class PlantError(RuntimeError):

@@ -17,8 +17,10 @@ HK_PERIOD_PS = 20000
 HK_START_PS = 7300
 RESET_HK_CYCLES = 4
 
-# The header and vddl take about a nanosecond to settle, so a new fine code reaches the line one
-# logic cycle after the thermometer lines change. The coarse bank acts at once.
+# A plant with vddl's time constants takes the fine code through vddl's lag itself. Without them
+# (the logic bench's parameter sets and the loop bench's settling run have no time constants
+# at their corners) a new fine code reaches the line a whole logic cycle after the thermometer
+# lines change, which is slower than vddl on transistors. The coarse bank acts at once.
 VDDL_CYCLES = 1
 
 ID, CONTROL, MANUAL, PRESET, OUTPUT_ENABLE, STATUS, CODES, EVENTS = range(0, 0x20, 4)
@@ -31,9 +33,11 @@ class Harness:
     while the plant has no reference. Every logic cycle leaves a row in trace.
     """
 
-    def __init__(self, dut, plant, vddl_cycles=VDDL_CYCLES):
+    def __init__(self, dut, plant, vddl_cycles=None):
         self.dut = dut
         self.plant = plant
+        if vddl_cycles is None:
+            vddl_cycles = 0 if plant.taus is not None else VDDL_CYCLES
         self.vddl_cycles = vddl_cycles
         self.trace = []
         self.clock_ps = 0
@@ -154,6 +158,7 @@ class Harness:
                 dut.early.value, dut.late.value = 0, 0
                 self.pending = ((False, False), None)
                 self.applied = []
+                self.plant.settle()
                 await Timer(self.clock_ps, unit="ps")
                 continue
             half = self.clock_ps // 2
@@ -177,8 +182,8 @@ class Harness:
             if self.drift is not None:
                 self.plant.vdd_mv, self.plant.temp_c = self.drift.at((time - self.drift_start_ps) / 1e6)
             errors, early, late, taps = self.plant.cycle(coarse, line_fine)
-            self.trace.append({"time_ps": time, "coarse": coarse, "fine": fine, "line_fine": line_fine,
-                               "oe": oe, "locked": locked, "errors": [float(e) for e in errors],
+            self.trace.append({"time_ps": time, "period_ps": self.plant.period_ps, "coarse": coarse, "fine": fine,
+                               "line_fine": line_fine, "oe": oe, "locked": locked, "errors": [float(e) for e in errors],
                                "early": self.pending[0][0], "late": self.pending[0][1]})
 
             dut.clk_logic.value = 0

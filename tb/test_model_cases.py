@@ -9,6 +9,7 @@ import cocotb
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import cacsam_model as model  # noqa: E402
+from model import carry as carry_model  # noqa: E402
 from model import loop_figures as figures  # noqa: E402
 from tb.closed_loop import STATUS, Harness  # noqa: E402
 
@@ -24,10 +25,18 @@ def make_plant(config):
     offsets = config.get("sampler_offset_ps", 0.0)
     if isinstance(offsets, list):
         offsets = tuple(offsets)
+    taus = config.get("vddl_tau")
     return model.Plant(model.LineTable.from_csv(config["table"]), config["period_ps"],
                        offset_ps=config.get("offset_ps", 0.0), sign=config.get("sign", 1), duty=config.get("duty", 0.5),
                        sampler_offset_ps=offsets,
-                       sensitivity=model.Sensitivity(**sensitivity) if sensitivity else None)
+                       sensitivity=model.Sensitivity(**sensitivity) if sensitivity else None,
+                       taus=model.TauTable(taus) if taus else None)
+
+
+def carry_codes(trace):
+    """Codes on either side of every carry in the trace, with the input period at the carry."""
+    return [{"time_ps": trace[index]["time_ps"], "period_ps": trace[index]["period_ps"], "before": list(before),
+             "after": list(after)} for index, before, after in carry_model.carries(trace)]
 
 
 class Recorder:
@@ -87,6 +96,7 @@ async def startup(dut):
     record["drift_carries_up"] = sum(1 for _, direction, _ in carries if direction > 0)
     record["drift_carries_down"] = sum(1 for _, direction, _ in carries if direction < 0)
     record["carry_excursions_ps"] = [excursion for _, _, excursion in carries]
+    record["carry_codes"] = carry_codes(harness.trace[first - 16:])
     codes = figures.column(harness.trace[first:], "coarse")
     record["drift_coarse_span"] = [int(codes.min()), int(codes.max())]
 
@@ -148,3 +158,4 @@ async def carry(dut):
     record["carries_up"] = sum(1 for _, direction, _ in carries if direction > 0)
     record["carries_down"] = sum(1 for _, direction, _ in carries if direction < 0)
     record["carry_excursions_ps"] = [excursion for _, _, excursion in carries]
+    record["carry_codes"] = carry_codes(harness.trace[first - 16:])

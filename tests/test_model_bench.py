@@ -36,21 +36,32 @@ def startup(**changes):
             "drift_carries_down": 1, "carry_excursions_ps": [2.5], **changes}
 
 
-def results(**changes):
+def results(excursions=None, **changes):
     found = {"startup": startup(), "1g8": {"lock_time_ns": 380.0, "lock_held": 1},
              "2g2": {"lock_time_ns": 370.0, "lock_held": 1},
              "carry": {"carry_gated_cycles": 0, "carries_up": 2, "carries_down": 3, "carry_excursions_ps": [1.5, 4.0]},
              "too_slow": {"too_slow": 1, "open_cycles": 0}}
     found.update(changes)
-    return dict(bench.rtl_figures(found))
+    if excursions is None:
+        excursions = {1: [-5.0, 2.0], -1: [1.0, 3.5, -2.0]}
+    return dict(bench.rtl_figures(found, excursions))
 
 
 def test_figures_of_the_runs_around_the_rtl():
     found = results()
     assert found["lock_time_us"] == pytest.approx(0.4)
     assert found["relock_ns"] == pytest.approx(180.0)
-    assert found["carry_excursion_ps"] == pytest.approx(4.0)
+    assert found["carry_excursion_trace_ps"] == pytest.approx(4.0)
     assert found["too_slow_flagged"] == 1
+
+
+@pytest.mark.parametrize("up, down, worst", [([-5.0, 2.0], [1.0, 3.5, -2.0], 5.0),
+                                              ([1.0, -0.5], [-6.0, 4.0], 6.0)])
+def test_carry_excursion_is_the_worst_of_both_directions_with_its_sign(up, down, worst):
+    found = results({1: up, -1: down})
+    assert found["carry_excursion_ps"] == pytest.approx(worst)
+    assert found["carry_excursion_up_ps"] == max(up, key=abs)
+    assert found["carry_excursion_down_ps"] == max(down, key=abs)
 
 
 def test_a_run_without_lock_prints_no_lock_time():
@@ -60,8 +71,37 @@ def test_a_run_without_lock_prints_no_lock_time():
 
 
 def test_carry_excursion_needs_carries_both_ways():
-    found = results(carry={"carry_gated_cycles": 0, "carries_up": 2, "carries_down": 0, "carry_excursions_ps": [1.0]})
-    assert "carry_excursion_ps" not in found
+    found = results({1: [1.0], -1: []})
+    assert "carry_excursion_ps" not in found and "carry_excursion_up_ps" not in found
+    assert "carry_excursion_ps" not in dict(bench.rtl_figures({**results_input(), "carry": {"carry_gated_cycles": 0,
+                                                                "carries_up": 1, "carries_down": 1,
+                                                                "carry_excursions_ps": [1.0]}}))
+
+
+def results_input():
+    return {"startup": startup(), "1g8": {"lock_time_ns": 380.0, "lock_held": 1},
+            "2g2": {"lock_time_ns": 370.0, "lock_held": 1}, "too_slow": {"too_slow": 1, "open_cycles": 0}}
+
+
+def straight_fit():
+    rows = [(c, f, 400.0 + 20.0 * c + 0.25 * f) for c in range(model.COARSE_CODES) for f in range(model.FINE_CODES)]
+    taus = model.TauTable([(4, f, d, 300.0) for f in (0, 127) for d in (1, -1)])
+    return bench.Fit(None, model.LineTable(rows), 0.0, 0.0, model.Sensitivity(0.0, 0.0, 500.0), None, {500.0: 4},
+                     len(rows), 1, (4, 80), taus, [(c, f, d, 500.0) for c, f, d in rows if c in (3, 4, 5, 6)])
+
+
+def test_carry_excursions_run_every_carry_at_every_code_delay():
+    found = bench.carry_excursions(straight_fit(), {
+        "carry": {"carry_codes": [{"period_ps": 500.0, "before": [4, 80], "after": [5, 0]}]},
+        "startup": {"carry_codes": [{"period_ps": 500.0, "before": [5, 0], "after": [4, 80]}]}})
+    assert len(found[1]) == len(found[-1]) == len(bench.CODE_DELAY_SHARES)
+    assert all(value < -5.0 for value in found[1]) and all(value > 5.0 for value in found[-1])
+
+
+def test_glitch_carries_take_the_wrapper_codes_and_code_delays():
+    found = dict(bench.glitch_carries(straight_fit()))
+    assert set(found) == {f"glitch_{name}_model_excursion_ps" for name in ("modes", "reset", "stop_high", "stop_low")}
+    assert found["glitch_reset_model_excursion_ps"] < 0 < found["glitch_modes_model_excursion_ps"]
 
 
 class FakeMirror:
