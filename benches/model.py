@@ -193,7 +193,7 @@ def carry_excursions(fit, results):
             before, after, period = tuple(entry["before"]), tuple(entry["after"]), entry["period_ps"]
             for share in CODE_DELAY_SHARES:
                 excursion, _ = carry.carry_excursion(fit.table, fit.taus, period, before, after,
-                                                     share * period, share * period)
+                                                     share * period, share * period, scale=entry["scale"])
                 found[1 if after[0] > before[0] else -1].append(excursion)
     return found
 

@@ -20,10 +20,11 @@ class Carry:
     The coarse code changes at coarse_time_ps and acts on every stage from then on. The fine
     code changes at fine_time_ps, and from then on vddl relaxes toward it with the time constant
     at the new codes in the move's direction. The lag is taken in line delay at the new coarse
-    code, as in the model's plant.
+    code, as in the model's plant. scale multiplies every delay of the table, for a supply and
+    temperature away from the corner's.
     """
 
-    def __init__(self, table, taus, period_ps, before, after, fine_time_ps, coarse_time_ps):
+    def __init__(self, table, taus, period_ps, before, after, fine_time_ps, coarse_time_ps, scale=1.0):
         if not isinstance(taus, model.TauTable):
             raise CarryError("a carry needs vddl's time constants at the corner")
         grid = table.grid()
@@ -32,13 +33,13 @@ class Carry:
         for coarse, fine in (before, after):
             if not (0 <= coarse < model.COARSE_CODES and 0 <= fine < model.FINE_CODES):
                 raise CarryError(f"codes out of range: coarse {coarse} fine {fine}")
-        if not (math.isfinite(period_ps) and period_ps > 0):
-            raise CarryError(f"bad period {period_ps}")
-        self.grid = grid
+        if not (math.isfinite(period_ps) and period_ps > 0 and math.isfinite(scale) and scale > 0):
+            raise CarryError(f"bad period {period_ps} or delay scale {scale}")
+        self.grid = grid if scale == 1.0 else [[delay * scale for delay in row] for row in grid]
         self.period_ps = period_ps
         self.before, self.after = before, after
         self.fine_time_ps, self.coarse_time_ps = fine_time_ps, coarse_time_ps
-        row = grid[after[0]]
+        row = self.grid[after[0]]
         self.start_delay, self.end_delay = row[before[1]], row[after[1]]
         move = after[1] - before[1]
         self.tau_ps = taus.tau_ps(after[0], after[1], 1 if move >= 0 else -1)
@@ -84,7 +85,7 @@ def tap8_errors(carry, first_ps, last_ps):
 
 
 def carry_excursion(table, taus, period_ps, before, after, fine_time_ps, coarse_time_ps, start_ps=None,
-                    edges=EXCURSION_EDGES):
+                    edges=EXCURSION_EDGES, scale=1.0):
     """Signed excursion (ps) of tap 8 across a carry from before to after (coarse, fine).
 
     Measured as the glitch bench measures the transistors: the error of the first `edges` tap 8
@@ -92,7 +93,7 @@ def carry_excursion(table, taus, period_ps, before, after, fine_time_ps, coarse_
     (BEFORE_EDGES periods ahead of the change unless given) and the change, taken where it is
     largest. Positive when tap 8 is early. Returns the excursion and the edges [(arrival, error)].
     """
-    carry = Carry(table, taus, period_ps, before, after, fine_time_ps, coarse_time_ps)
+    carry = Carry(table, taus, period_ps, before, after, fine_time_ps, coarse_time_ps, scale)
     change = coarse_time_ps
     start = change - BEFORE_EDGES * period_ps if start_ps is None else start_ps
     found = tap8_errors(carry, start, change + (edges + 1) * period_ps)

@@ -34,9 +34,10 @@ def make_plant(config):
 
 
 def carry_codes(trace):
-    """Codes on either side of every carry in the trace, with the input period at the carry."""
-    return [{"time_ps": trace[index]["time_ps"], "period_ps": trace[index]["period_ps"], "before": list(before),
-             "after": list(after)} for index, before, after in carry_model.carries(trace)]
+    """Codes on either side of every carry in the trace, with the input period and the drift's
+    scale on the line's delay at the carry."""
+    return [{"time_ps": trace[index]["time_ps"], "period_ps": trace[index]["period_ps"], "scale": trace[index]["scale"],
+             "before": list(before), "after": list(after)} for index, before, after in carry_model.carries(trace)]
 
 
 class Recorder:

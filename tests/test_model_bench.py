@@ -92,8 +92,8 @@ def straight_fit():
 
 def test_carry_excursions_run_every_carry_at_every_code_delay():
     found = bench.carry_excursions(straight_fit(), {
-        "carry": {"carry_codes": [{"period_ps": 500.0, "before": [4, 80], "after": [5, 0]}]},
-        "startup": {"carry_codes": [{"period_ps": 500.0, "before": [5, 0], "after": [4, 80]}]}})
+        "carry": {"carry_codes": [{"period_ps": 500.0, "scale": 1.0, "before": [4, 80], "after": [5, 0]}]},
+        "startup": {"carry_codes": [{"period_ps": 500.0, "scale": 1.0, "before": [5, 0], "after": [4, 80]}]}})
     assert len(found[1]) == len(found[-1]) == len(bench.CODE_DELAY_SHARES)
     assert all(value < -5.0 for value in found[1]) and all(value > 5.0 for value in found[-1])
 

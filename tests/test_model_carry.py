@@ -83,3 +83,12 @@ def test_carries_of_a_trace_need_every_output_open():
             [(4, 120, 0xFF), (4, 124, 0xFF), (5, 108, 0xFF), (5, 100, 0x00), (6, 0, 0x00), (6, 4, 0xFF),
              (5, 68, 0xFF)]]
     assert carry.carries(rows) == [(2, (4, 124), (5, 108)), (6, (6, 4), (5, 68))]
+
+
+def test_scale_stretches_every_delay_of_the_carry():
+    plain, _ = carry.carry_excursion(TABLE, taus(down=1.0), 500.0, (4, 80), (5, 0), -20000.0, -5.0)
+    scaled, edges = carry.carry_excursion(TABLE, taus(down=1.0), 500.0, (4, 80), (5, 0), -20000.0, -5.0, scale=1.05)
+    assert scaled == pytest.approx(1.05 * plain, rel=1e-3)
+    assert edges[0][1] == pytest.approx(500.0 - 1.05 * 480.0)
+    with pytest.raises(carry.CarryError):
+        carry.carry_excursion(TABLE, taus(), 500.0, (4, 80), (5, 0), 0.0, 0.0, scale=0.0)
