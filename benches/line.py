@@ -458,14 +458,15 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
 # vddl time constant
 
 # Fine steps for vddl's time constant at the lock band: the top end, the middle and the low end
-# of the fine range. Each pair is entered at its high code, stepped down and back up, and every
-# code is held for VDDL_HOLD_CYCLES. A jump of 50 codes or more leaves vddl a slow tail of
-# about a nanosecond, and a step of a few codes taken on it read 210 to 290 ps at tt for 330 to
-# 370 ps, depending on the fit's window. So the run starts at the top pair, where vddl's steps
-# are largest, and the other pairs are a whole unit of sixteen apart, which toggles a single
-# header line there and moves vddl 4 to 8 mV.
-VDDL_STEPS = ((119, 127), (64, 80), (0, 16))
-VDDL_HOLD_CYCLES = 3
+# of the fine range, each code held for the pair's own hold. A jump of 50 codes or more leaves
+# vddl a slow tail of a nanosecond or more, and a step taken on it read up to half the time
+# constant of the same step taken from a settled level (at ss the first step after the start
+# fitted no lag at all). So each pair is entered at its high code, stepped down once to let
+# the tail pass, and only then stepped up and down for the fit. The middle and low pairs are a
+# whole unit of sixteen apart, which toggles a single header line and moves vddl 4 to 11 mV.
+# The third figure is each pair's hold in periods, about three time constants at ss, where the
+# top reads 600 to 700 ps, the middle 350 ps and the low end 220 ps.
+VDDL_STEPS = ((119, 127, 4), (64, 80, 3), (0, 16, 2))
 VDDL_GRID_PS = 1.0
 VDDL_TAU_BOUNDS = (0.02, 3.0)
 VDDL_MIN_STEP_V = 0.3e-3
@@ -546,27 +547,26 @@ def lag_fit(time, value, step, stop, period, direction):
     return tau, float(v0), float(v1), residual / abs(size)
 
 
-def vddl_schedule(coarse, steps=VDDL_STEPS, period_ps=PERIOD_PS, hold=VDDL_HOLD_CYCLES):
+def vddl_schedule(coarse, steps=VDDL_STEPS, period_ps=PERIOD_PS):
     """Code schedule of the time-constant run and the measured steps.
 
     The run starts at the first pair's high code for BAND_START_CYCLES periods. Each pair
-    (low, high) is entered at its high code, then steps down and back up, every code held for
-    hold periods. Returns the schedule [(time_s, coarse, fine)], the steps [(time_s, end_s,
-    fine_from, fine_to)] and the stop time.
+    (low, high, hold) is entered at its high code, then goes to low, high and low again, every
+    code held for hold periods, and the last two steps are measured. Returns the schedule
+    [(time_s, coarse, fine)], the steps [(time_s, end_s, fine_from, fine_to)] and the stop time.
     """
-    if not steps or any(not 0 <= low < high <= 127 for low, high in steps):
-        raise MeasureError("vddl steps need 0 <= low < high <= 127")
+    if not steps or any(not 0 <= low < high <= 127 or hold < 2 for low, high, hold in steps):
+        raise MeasureError("vddl steps need 0 <= low < high <= 127 and a hold of two periods or more")
     period = period_ps * 1e-12
     time = BAND_START_CYCLES * period
     schedule = [(0.0, coarse, steps[0][1])]
     measured = []
-    for index, (low, high) in enumerate(steps):
-        if index:
-            schedule.append((time, coarse, high))
-            time += hold * period
-        for before, after in ((high, low), (low, high)):
-            schedule.append((time, coarse, after))
-            measured.append((time, time + hold * period, before, after))
+    for index, (low, high, hold) in enumerate(steps):
+        codes = [low, high, low] if not index else [high, low, high, low]
+        for number, fine in enumerate(codes):
+            schedule.append((time, coarse, fine))
+            if number >= len(codes) - 2:
+                measured.append((time, time + hold * period, codes[number - 1], fine))
             time += hold * period
     return schedule, measured, time
 
@@ -574,9 +574,9 @@ def vddl_schedule(coarse, steps=VDDL_STEPS, period_ps=PERIOD_PS, hold=VDDL_HOLD_
 def vddl_time_constants(setup, coarse, steps=VDDL_STEPS, period_ps=PERIOD_PS, name="line_vddl"):
     """vddl's time constant at the given coarse code, from fine steps up and down, in one run.
 
-    Each (low, high) of steps is stepped up and back down at period_ps. Returns rows
+    Each (low, high, hold) of steps is stepped up and back down at period_ps. Returns rows
     (coarse, fine, direction, tau_ps), fine being the middle of the step and direction +1 up and
-    -1 down. About 6 + 8 x 3 reference cycles of the line with the default steps.
+    -1 down. The default steps take 38 reference cycles of the line.
     """
     schedule, measured, stop = vddl_schedule(coarse, steps, period_ps)
     time, _, _, vddl, _ = simulate(setup, name, schedule, stop, period_ps)
@@ -871,7 +871,7 @@ def bench_figures(sweeps, band, curve, delay_max):
 
 def bench(setup):
     """The line bench's own figures: delay at both ends, coarse steps, the fine range at the 2 GHz
-    band, and the drift sensitivity at the 2 GHz lock codes."""
+    band, the drift sensitivity at the 2 GHz lock codes and vddl's time constants at the band."""
     sweeps, lost, lost_slow, max_period = coarse_sweeps(setup)
     band = lock_band(coarse_curve(sweeps))
 
@@ -901,6 +901,9 @@ def bench(setup):
 
     fine = lock_fine(curve, PERIOD_PS)
     drift = delay_sensitivity(setup, band, fine)
+    taus = vddl_time_constants(setup, band)
+    print_vddl_table(taus)
+    result.update(vddl_figures(taus))
     result.update({
         "lock_fine": fine,
         "lock_delay_ps": drift["delay_ps"],

@@ -83,16 +83,20 @@ def test_period_average_removes_the_ripple():
     assert np.max(np.abs(means - 0.6)) < 1e-4
 
 
-def test_schedule_steps_up_and_down_at_each_pair():
-    schedule, measured, stop = line.vddl_schedule(20, ((0, 8), (60, 68)), 500.0, 3)
-    assert [fine for _, _, fine in schedule] == [8, 0, 8, 68, 60, 68]
-    assert [(before, after) for _, _, before, after in measured] == [(8, 0), (0, 8), (68, 60), (60, 68)]
+def test_schedule_settles_each_pair_before_its_measured_steps():
+    schedule, measured, stop = line.vddl_schedule(20, ((119, 127, 3), (60, 68, 3)), 500.0)
+    assert [fine for _, _, fine in schedule] == [127, 119, 127, 119, 68, 60, 68, 60]
+    assert all(coarse == 20 for _, coarse, _ in schedule)
+    assert [(before, after) for _, _, before, after in measured] == [(119, 127), (127, 119), (60, 68), (68, 60)]
     begins = [begin for begin, *_ in measured]
-    assert begins[0] == pytest.approx(line.BAND_START_CYCLES * PERIOD)
-    assert begins[2] - begins[1] == pytest.approx(6 * PERIOD)
+    assert begins[0] == pytest.approx((line.BAND_START_CYCLES + 3) * PERIOD)
+    assert begins[2] - begins[1] == pytest.approx(9 * PERIOD)
     assert stop == pytest.approx(begins[-1] + 3 * PERIOD)
     with pytest.raises(line.MeasureError):
-        line.vddl_schedule(20, ((8, 0),))
+        line.vddl_schedule(20, ((8, 0, 3),))
+    with pytest.raises(line.MeasureError):
+        line.vddl_schedule(20, ((0, 8, 1),))
+    assert line.vddl_schedule(20)[2] == pytest.approx(38 * PERIOD)
 
 
 def test_figures_name_each_part_of_the_fine_range():
