@@ -85,17 +85,20 @@ def tap8_errors(carry, first_ps, last_ps):
 
 
 def carry_excursion(table, taus, period_ps, before, after, fine_time_ps, coarse_time_ps, start_ps=None,
-                    edges=EXCURSION_EDGES, scale=1.0):
+                    edges=EXCURSION_EDGES, scale=1.0, tap0_ps=0.0):
     """Signed excursion (ps) of tap 8 across a carry from before to after (coarse, fine).
 
     Measured as the glitch bench measures the transistors: the error of the first `edges` tap 8
     edges at or after the coarse change, less the mean error of the tap 8 edges between start_ps
     (BEFORE_EDGES periods ahead of the change unless given) and the change, taken where it is
-    largest. Positive when tap 8 is early. Returns the excursion and the edges [(arrival, error)].
+    largest. Positive when tap 8 is early. The times may be given on any time base in which a
+    tap 0 rising edge falls at tap0_ps. Returns the excursion and the edges [(arrival, error)],
+    with the arrivals on the time base of tap0_ps = 0.
     """
+    fine_time_ps, coarse_time_ps = fine_time_ps - tap0_ps, coarse_time_ps - tap0_ps
     carry = Carry(table, taus, period_ps, before, after, fine_time_ps, coarse_time_ps, scale)
     change = coarse_time_ps
-    start = change - BEFORE_EDGES * period_ps if start_ps is None else start_ps
+    start = change - BEFORE_EDGES * period_ps if start_ps is None else start_ps - tap0_ps
     found = tap8_errors(carry, start, change + (edges + 1) * period_ps)
     ahead = [error for arrival, error in found if arrival < change]
     following = [error for arrival, error in found if arrival >= change][:edges]

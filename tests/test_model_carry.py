@@ -92,3 +92,11 @@ def test_scale_stretches_every_delay_of_the_carry():
     assert edges[0][1] == pytest.approx(500.0 - 1.05 * 480.0)
     with pytest.raises(carry.CarryError):
         carry.carry_excursion(TABLE, taus(), 500.0, (4, 80), (5, 0), 0.0, 0.0, scale=0.0)
+
+
+def test_times_on_a_waveform_time_base():
+    here, _ = carry.carry_excursion(TABLE, taus(down=300.0), 500.0, (4, 80), (5, 0), 120.0, 120.0, start_ps=-1500.0)
+    there, _ = carry.carry_excursion(TABLE, taus(down=300.0), 500.0, (4, 80), (5, 0), 6120.0, 6120.0,
+                                     start_ps=4500.0, tap0_ps=6000.0)
+    assert there == pytest.approx(here)
+    assert here < 0
