@@ -51,6 +51,7 @@ class Fit:
     sensitivity_code: tuple
     taus: model.TauTable
     band_rows: list
+    vddl_cpu_minutes: float
 
 
 # Characterisation
@@ -117,13 +118,15 @@ def characterise(setup):
     drift = model.Drift(vdd_mv=-DRIFT_SUPPLY * vdd * 1e3, temp_c=drift_for(corner_temperature(setup)))
 
     sampler_offset, _, _ = sampler.rising_offset(setup, NOMINAL_PERIOD_PS, name="model_rising_grid")
+    before = sim.cpu_minutes()
     taus = line.vddl_time_constants(setup, band, name="model_vddl")
+    vddl_minutes = sim.cpu_minutes() - before
     print(f"* line: {len(rows)} codes measured, the bands at {', '.join(f'{p:g}' for p in PERIODS_PS)} ps "
           "with their own input period")
     line.print_vddl_table(taus)
     return Fit(table_csv, table, offset, float(sampler_offset),
                model.Sensitivity(found["ps_per_mv"], found["ps_per_c"], found["delay_ps"]), drift,
-               dict(measured.bands), len(rows), sign, (band, fine), model.TauTable(taus), measured.rows)
+               dict(measured.bands), len(rows), sign, (band, fine), model.TauTable(taus), measured.rows, vddl_minutes)
 
 
 # Runs around the RTL
@@ -317,6 +320,7 @@ def main(argv=None):
         ("line_sensitivity_coarse", fit.sensitivity_code[0]),
         ("line_sensitivity_fine", fit.sensitivity_code[1]),
         ("characterisation_cpu_minutes", sim.cpu_minutes()),
+        ("vddl_cpu_minutes", fit.vddl_cpu_minutes),
     ]
     figures += [(f"band_{period:g}ps", band) for period, band in fit.bands.items()]
     figures += list(line.vddl_figures(fit.taus.rows()).items())

@@ -87,7 +87,7 @@ def straight_fit():
     rows = [(c, f, 400.0 + 20.0 * c + 0.25 * f) for c in range(model.COARSE_CODES) for f in range(model.FINE_CODES)]
     taus = model.TauTable([(4, f, d, 300.0) for f in (0, 127) for d in (1, -1)])
     return bench.Fit(None, model.LineTable(rows), 0.0, 0.0, model.Sensitivity(0.0, 0.0, 500.0), None, {500.0: 4},
-                     len(rows), 1, (4, 80), taus, [(c, f, d, 500.0) for c, f, d in rows if c in (3, 4, 5, 6)])
+                     len(rows), 1, (4, 80), taus, [(c, f, d, 500.0) for c, f, d in rows if c in (3, 4, 5, 6)], 0.0)
 
 
 def test_carry_excursions_run_every_carry_at_every_code_delay():
