@@ -63,19 +63,27 @@ Each case runs the RTL from reset around the model and checks itself. The loop c
 
 ## Results
 
-`python3 benches/model.py --corner CORNER`, on the logic of 05fe733. Every figure is from the model, fitted to schematic (transistor) runs at the same corner.
+`python3 benches/model.py --corner CORNER` at 49a4341 (tt and ff) and 3c624b0 (ss), which differ only in a time-base argument of model/carry.py. Every figure is from the model, fitted to schematic (transistor) runs at the same corner, with the fine code through vddl's lag. The CPU times are from a machine that was fully loaded by other runs, where the line bench took about twice its usual CPU time.
 
 | Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
 |---|---|---|---|
-| lock_time_us | 0.182 | 0.420 | 0.350 |
-| relock_ns | 180 | 182 | 192 |
+| band at 2 GHz | 19 | 6 | 44 |
+| vddl τ at fine 8, up and down (ps) | 126, 128 | 257, 249 | 68, 75 |
+| vddl τ at fine 72, up and down (ps) | 196, 183 | 359, 331 | 107, 104 |
+| vddl τ at fine 123, up and down (ps) | 378, 353 | 643, 631 | 207, 196 |
+| lock_time_us | 0.300 | 0.276 | 0.292 |
+| relock_ns | 182 | 186 | 190 |
 | harmonic_locks | 0 | 0 | 0 |
 | dither_codes_pp | 1 | 1 | 1 |
 | drift_gated_cycles | 0 | 0 | 0 |
-| carry_excursion_ps | 14.4 | 26.8 | 8.8 |
 | lock at 1.8 and 2.2 GHz | held | held | held |
 | too slow: status set, outputs open | 1, 0 cycles | 1, 0 cycles | 1, 0 cycles |
-| characterisation_cpu_minutes | 4.6 | 4.1 | 3.6 |
-| cpu_minutes | 5.2 | 4.8 | 4.6 |
+| carry_excursion_ps | 18.62 | 24.17 | 12.54 |
+| carry_excursion_up_ps | −8.78 | −24.17 | +6.70 |
+| carry_excursion_down_ps | −18.62 | +13.21 | −12.54 |
+| characterisation_cpu_minutes | 10.08 | 8.40 | 10.23 |
+| cpu_minutes | 11.25 | 9.03 | 11.17 |
 
-The carry excursion misses its 3 ps (failure note: Tap 8 excursion across a carry). The logic bench's case reset_at_lock found a reset in the first cycle after lock moving the codes too early; the sequencer was mended (failure note: Reset in the first cycle after the outputs open) and the bench now gives failures = 0.
+The carry excursion still misses its 3 ps (failure note: Tap 8 excursion across a carry). The largest excursions are now the error of the learned fine move, for example 17 ps from a move of 89 codes down at tt in the drift case, rather than the lag.
+
+The glitch bench's four carries at tt on transistors (`python3 benches/glitch.py --corner tt_0v70_25c --carry-only --jobs 1`, at 8dc439d) read −5.68 and −5.62 ps for the carries down (code delays T/4 and 3T/4) and +5.44 and +5.28 ps for the carries up (0 and T/2). The model with the line table and time constants of the tt run above gives −5.38, −5.37, +6.89 and +7.08 ps at the same codes (carries up from coarse 16 at fine 124, down from coarse 21 at fine 3, and the logic's first moves), so it now follows the transistors in sign and to within 0.3 ps down and 1.8 ps up. With the fine code held for a whole logic cycle the model gave 16.97 ps for the row against 5.67 ps on transistors. The model bench's own figures glitch_*_model_excursion_ps take the coarse codes from the model's table, which chose coarse 15 for the carry up at tt, one below the glitch bench's choice, because the band's delay at fine 124 lies near a rounding boundary there.

@@ -21,3 +21,7 @@ Most of each excursion is the coarse step itself. The logic moves the coarse cod
 ## Analysis
 
 The model steps once a logic cycle and holds the old fine code at the line for the whole cycle after the thermometer lines change, while the bank acts on the next ref edge. Any carry that switches both halves on one edge therefore shows about one coarse step on four ref edges plus the error of the move. Near 500 ps a step is 12 to 20 ps on the logic bench's typical table, 23 to 34 ps on the slow one and 7 to 8 ps on the fast one, going from fine 0 to fine 120, and the row can't come near 3 ps with the logic as it is. The one logic change that brings tt and ff under 3 ps in the model (attempt 2) does the opposite on transistors. The transistor note shows that the logic can't meet the row at ss on its own on the half-cycle grid of clk_logic. The model row stays open with its CI figures and three recorded attempts. What is still worth trying is a plant with vddl's first-order response at each ref edge, with its time constant taken from the line characterisation, so that the model judges a carry as the transistors do, and then the change to the line and the logic that the transistor note describes.
+
+## With vddl's lag
+
+The plant now takes the fine code through vddl as a first-order lag, with the time constants that the model bench measures at its corner, and the row is measured on every carry around the RTL with model/carry.py, as the glitch bench measures the transistors. `python3 benches/model.py --corner CORNER` (at 49a4341 for tt and ff, 3c624b0 for ss) gave 18.62, 24.17 and 12.54 ps, with the carries up at −8.78, −24.17 and +6.70 ps and the carries down at −18.62, +13.21 and −12.54 ps. At the glitch bench's own carries at tt the model reads within 0.3 ps of the transistors down and 1.8 ps up, with the same signs (the model page has the figures). What is left in the row is mostly the error of the learned move, such as a move of 89 codes down in the tt drift case that overshoots by 17 ps and a move of 22 codes up at ss that overshoots by 6 ps before the lag adds its share. The lag model does not meet the row, and it was not meant to. It is the model in which the carry mechanisms of the architecture's Logic section can now be compared.
