@@ -84,6 +84,6 @@ Each case runs the RTL from reset around the model and checks itself. The loop c
 | characterisation_cpu_minutes | 10.08 | 8.40 | 10.23 |
 | cpu_minutes | 11.25 | 9.03 | 11.17 |
 
-The carry excursion still misses its 3 ps (failure note: Tap 8 excursion across a carry). The largest excursions are now the error of the learned fine move, for example 17 ps from a move of 89 codes down at tt in the drift case, rather than the lag.
+The carry excursion still misses its 3 ps (failure note: Tap 8 excursion across a carry). The largest excursions are now the error of the learned fine move, for example 17 ps from a carry down at tt in the drift case whose fine move of 89 codes overshoots, rather than the lag.
 
 The glitch bench's four carries at tt on transistors (`python3 benches/glitch.py --corner tt_0v70_25c --carry-only --jobs 1`, at 8dc439d) read −5.68 and −5.62 ps for the carries down (code delays T/4 and 3T/4) and +5.44 and +5.28 ps for the carries up (0 and T/2). The model with the line table and time constants of the tt run above gives −5.38, −5.37, +6.89 and +7.08 ps at the same codes (carries up from coarse 16 at fine 124, down from coarse 21 at fine 3, and the logic's first moves), so it now follows the transistors in sign and to within 0.3 ps down and 1.8 ps up. With the fine code held for a whole logic cycle the model gave 16.97 ps for the row against 5.67 ps on transistors. The model bench's own figures glitch_*_model_excursion_ps take the coarse codes from the model's table, which chose coarse 15 for the carry up at tt, one below the glitch bench's choice, because the band's delay at fine 124 lies near a rounding boundary there.

@@ -24,4 +24,4 @@ The model steps once a logic cycle and holds the old fine code at the line for t
 
 ## With vddl's lag
 
-The plant now takes the fine code through vddl as a first-order lag, with the time constants that the model bench measures at its corner, and the row is measured on every carry around the RTL with model/carry.py, as the glitch bench measures the transistors. `python3 benches/model.py --corner CORNER` (at 49a4341 for tt and ff, 3c624b0 for ss) gave 18.62, 24.17 and 12.54 ps, with the carries up at −8.78, −24.17 and +6.70 ps and the carries down at −18.62, +13.21 and −12.54 ps. At the glitch bench's own carries at tt the model reads within 0.3 ps of the transistors down and 1.8 ps up, with the same signs (the model page has the figures). What is left in the row is mostly the error of the learned move, such as a move of 89 codes down in the tt drift case that overshoots by 17 ps and a move of 22 codes up at ss that overshoots by 6 ps before the lag adds its share. The lag model does not meet the row, and it was not meant to. It is the model in which the carry mechanisms of the architecture's Logic section can now be compared.
+The plant now takes the fine code through vddl as a first-order lag, with the time constants that the model bench measures at its corner, and the row is measured on every carry around the RTL with model/carry.py, as the glitch bench measures the transistors. `python3 benches/model.py --corner CORNER` (at 49a4341 for tt and ff, 3c624b0 for ss) gave 18.62, 24.17 and 12.54 ps, with the carries up at −8.78, −24.17 and +6.70 ps and the carries down at −18.62, +13.21 and −12.54 ps. At the glitch bench's own carries at tt the model reads within 0.3 ps of the transistors down and 1.8 ps up, with the same signs (the model page has the figures). What is left in the row is mostly the error of the learned move, such as a carry down in the tt drift case whose fine move of 89 codes overshoots by 17 ps, and a carry up at ss whose move of 22 codes overshoots by 6 ps before the lag adds its share. The lag model does not meet the row, and it was not meant to. It is the model in which the carry mechanisms of the architecture's Logic section can now be compared.
