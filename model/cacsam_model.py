@@ -308,15 +308,15 @@ class Plant:
     decisions and no snapshot.
 
     With taus (a TauTable) the fine code reaches the line through vddl as a first-order lag,
-    while a coarse change acts on the next ref edge. The lag is kept as the fine code that
-    today's vddl would give when settled (line_fine), and it relaxes in line delay at the
+    while a coarse change acts on the next ref edge. The lag is kept as the fine code that the
+    present vddl would give when settled (line_fine), and it relaxes in line delay at the
     coarse code in force, with the time constant at that coarse code and the new fine code in
-    the move's direction. The codes change lag_start_ps before the first ref edge of the cycle
-    enters tap 0. Without taus every edge of a cycle sees the codes it is given.
+    the move's direction. The codes change as the first ref edge of the cycle enters tap 0.
+    Without taus every edge of a cycle sees the codes it is given.
     """
 
     def __init__(self, table, period_ps, offset_ps=0.0, jitter_ps=0.0, seed=1, sign=1, duty=0.5,
-                 sampler_offset_ps=0.0, sensitivity=None, taus=None, lag_start_ps=0.0):
+                 sampler_offset_ps=0.0, sensitivity=None, taus=None):
         self.table = table if isinstance(table, LineTable) else LineTable.from_csv(table)
         self.period_ps = period_ps
         self.offset_ps = offset_ps
@@ -326,7 +326,6 @@ class Plant:
         self.sampler_offset_ps = sampler_offset_ps
         self.sensitivity = sensitivity
         self.taus = taus
-        self.lag_start_ps = lag_start_ps
         self.line_fine = None
         self.vdd_mv = 0.0
         self.temp_c = 0.0
@@ -362,7 +361,7 @@ class Plant:
             self.line_fine = float(fine)
             return [target * self.scale()] * REF_PER_LOGIC
         tau = self.taus.tau_ps(coarse, fine, 1 if fine > self.line_fine else -1)
-        weights, left = lag_weights(tau, self.period_ps, self.lag_start_ps)
+        weights, left = lag_weights(tau, self.period_ps)
         self.line_fine = row_fine(row, target + (now - target) * left)
         return [(target + (now - target) * weight) * self.scale() for weight in weights]
 

@@ -1,4 +1,4 @@
-"""Tap 8 across a carry in the model: the coarse bank acts at once and vddl follows the fine code as a first-order lag."""
+"""Tap 8 across a carry in the model, with the coarse bank at once and vddl as a first-order lag."""
 
 import math
 

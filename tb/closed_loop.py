@@ -183,7 +183,8 @@ class Harness:
                 self.plant.vdd_mv, self.plant.temp_c = self.drift.at((time - self.drift_start_ps) / 1e6)
             errors, early, late, taps = self.plant.cycle(coarse, line_fine)
             self.trace.append({"time_ps": time, "period_ps": self.plant.period_ps, "scale": self.plant.scale(),
-                               "coarse": coarse, "fine": fine, "line_fine": line_fine, "oe": oe, "locked": locked, "errors": [float(e) for e in errors],
+                               "coarse": coarse, "fine": fine, "line_fine": line_fine, "oe": oe, "locked": locked,
+                               "errors": [float(e) for e in errors],
                                "early": self.pending[0][0], "late": self.pending[0][1]})
 
             dut.clk_logic.value = 0
