@@ -18,11 +18,11 @@ and it says early for e < 0 (more delay wanted) and late otherwise. A detector o
 
 Tap k rises k·D/8 after ref and stays high for the input's duty cycle. The sampler reads each tap at ref plus its offset, using the rising or the falling offset according to which edge of the tap is nearer the ref edge. Without a reference there are no ref edges, so the plant makes no decision and clk_logic stops.
 
-The coarse bank acts on the next ref edge. The fine code reaches the line through the header and vddl's decoupling, which the plant takes as a first-order lag. The time constant τ(coarse, fine, direction) comes from the line bench's measurement at the corner (vddl_time_constants in benches/line.py), which steps the fine code by a few codes up and down at the top, middle and low end of the 2 GHz band's fine range and fits a lag to the period average of vddl. At tt it reads about 120 ps at the low end, 150 to 200 ps in the middle and 370 ps at the top, because the header's conductance falls as the code rises. The plant keeps the lag as the fine code that the present vddl would give when settled, and at every ref edge the line delay is
+The coarse bank acts on the next ref edge. The fine code reaches the line through the header and vddl's decoupling, which the plant takes as a first-order lag. The time constant τ(coarse, fine, direction) comes from the line bench's measurement at the corner (vddl_time_constants in benches/line.py, which the model bench runs at its own band), which steps the fine code by 8 codes at the top of the 2 GHz band's fine range and by 16 codes in the middle and at the low end, up and down, and fits a lag to the period average of vddl. At tt it reads about 125 ps at the low end, 180 to 200 ps in the middle and 350 to 380 ps at the top, because the header's conductance falls as the code rises. The plant keeps the lag as the fine code that the present vddl would give when settled, and at every ref edge the line delay is
 
 D = D_new + (D_now − D_new) · w
 
-where D_now and D_new are the table's delays at the coarse code in force for that settled code and for the new fine code, and w is exp(−t/τ) averaged over the eight stages, t being the time from the code change to the edge's pass through each stage. The codes change just before the first ref edge of the logic cycle enters tap 0. Flags made in one logic cycle are seen by the logic two edges later, one cycle in the retimer and one in the logic.
+where D_now and D_new are the table's delays at the coarse code in force for that settled code and for the new fine code, and w is exp(−t/τ) averaged over the eight stages, t being the time from the code change to the edge's pass through each stage. The codes change as the first ref edge of the logic cycle enters tap 0. Flags made in one logic cycle are seen by the logic two edges later, one cycle in the retimer and one in the logic.
 
 Where no time constants are at hand (the logic bench's parameter sets, the loop bench's settling run and the preset sweep, whose answers are looked up by code), the fine code reaches the line a whole logic cycle after the thermometer lines change, which is slower than vddl on transistors.
 
