@@ -86,4 +86,4 @@ Each case runs the RTL from reset around the model and checks itself. The loop c
 
 The carry excursion still misses its 3 ps (failure note: Tap 8 excursion across a carry). The largest excursions are now the error of the learned fine move, for example 17 ps from a carry down at tt in the drift case whose fine move of 89 codes overshoots, rather than the lag.
 
-The glitch bench's four carries at tt on transistors (`python3 benches/glitch.py --corner tt_0v70_25c --carry-only --jobs 1`, at 8dc439d) read −5.68 and −5.62 ps for the carries down (code delays T/4 and 3T/4) and +5.44 and +5.28 ps for the carries up (0 and T/2). The model with the line table and time constants of the tt run above gives −5.38, −5.37, +6.89 and +7.08 ps at the same codes (carries up from coarse 16 at fine 124, down from coarse 21 at fine 3, and the logic's first moves), so it now follows the transistors in sign and to within 0.3 ps down and 1.8 ps up. At ss the carries up follow edge by edge, while the carries down, which only turn bit 0 off, read 7.0 and 10.6 ps in the model against 3.2 and 3.7 ps on transistors (failure note: Model with vddl's lag on the carries down at ss). With the fine code held for a whole logic cycle the model gave 16.97 ps for the row against 5.67 ps on transistors. The model bench's own figures glitch_*_model_excursion_ps take the coarse codes from the model's table, which chose coarse 15 for the carry up at tt, one below the glitch bench's choice, because the band's delay at fine 124 lies near a rounding boundary there.
+The glitch bench's four carries at tt on transistors (`python3 benches/glitch.py --corner tt_0v70_25c --carry-only --jobs 1`, at 8dc439d) read −5.68 and −5.62 ps for the carries down (code delays T/4 and 3T/4) and +5.44 and +5.28 ps for the carries up (0 and T/2). The model with the line table and time constants of the tt run above gives −5.38, −5.37, +6.89 and +7.08 ps at the same codes (carries up from coarse 16 at fine 124, down from coarse 21 at fine 3, and the logic's first moves), with both halves placed at each run's code delay after a tap 0 edge, so it now follows the transistors in sign and to within 0.3 ps down and 1.8 ps up. At ss the carries up follow edge by edge, while the carries down, which only turn bit 0 off, read 7.0 and 10.6 ps in the model against 3.2 and 3.7 ps on transistors (failure note: Model with vddl's lag on the carries down at ss). With the fine code held for a whole logic cycle the model gave 16.97 ps for the row against 5.67 ps on transistors. The model bench's own figures glitch_*_model_excursion_ps take the coarse codes from the model's table, which chose coarse 15 for the carry up at tt, one below the glitch bench's choice, because the band's delay at fine 124 lies near a rounding boundary there.
