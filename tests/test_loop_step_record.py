@@ -14,12 +14,12 @@ import loop  # noqa: E402
 import loop_measure as lm  # noqa: E402
 from model.cacsam_model import LineTable  # noqa: E402
 
-RECORD = ROOT / "tests" / "cases" / "loop_step_tt.json"
+CORNERS = ("tt", "ss", "ff")
 LIMIT_PCT = 20.0
 
 
-def recorded():
-    record = json.loads(RECORD.read_text())
+def recorded(corner):
+    record = json.loads((ROOT / "tests" / "cases" / f"loop_step_{corner}.json").read_text())
     transistor = {int(k): v for k, v in record["transistor_errors_ps"].items()}
     return record, transistor
 
@@ -33,16 +33,18 @@ def model_run(record, latency_change=0, sign=1):
     return errors
 
 
-def test_record_names_its_run():
-    record, transistor = recorded()
+@pytest.mark.parametrize("corner", CORNERS)
+def test_record_names_its_run(corner):
+    record, transistor = recorded(corner)
     assert record["generator"].startswith("python3 benches/loop.py --corner ")
     assert "transistor run" in record["source"]
     first, last = record["window"]
     assert all(k in transistor for k in range(first, last + 1))
 
 
-def test_fitted_model_meets_the_row():
-    record, transistor = recorded()
+@pytest.mark.parametrize("corner", CORNERS)
+def test_fitted_model_meets_the_row(corner):
+    record, transistor = recorded(corner)
     model = model_run(record)
     window, _ = loop.step_window(transistor, model, record["step_index"], record["step_ps"])
     assert window == list(range(record["window"][0], record["window"][1] + 1))
@@ -62,11 +64,18 @@ def fault_gap(record, transistor, model):
     return lm.trajectory_gap(transistor, model, window, record["step_ps"])
 
 
-def test_model_with_the_detector_reversed_misses_the_row():
-    record, transistor = recorded()
+@pytest.mark.parametrize("corner", CORNERS)
+def test_model_with_the_detector_reversed_misses_the_row(corner):
+    record, transistor = recorded(corner)
     assert fault_gap(record, transistor, model_run(record, sign=-1)) > LIMIT_PCT
 
 
-def test_model_one_logic_cycle_slower_misses_the_row():
-    record, transistor = recorded()
+# Listed miss (signoff/pending, step_latency_ff): a fine code moves tap 8 less at ff than at tt,
+# so one logic cycle of latency shifts the trajectory there by less than the row leaves.
+SLOWER_MISSES = [pytest.param("ff", marks=pytest.mark.xfail(strict=True, reason="listed miss: 12.04% at ff"))]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"] + SLOWER_MISSES)
+def test_model_one_logic_cycle_slower_misses_the_row(corner):
+    record, transistor = recorded(corner)
     assert fault_gap(record, transistor, model_run(record, latency_change=1)) > LIMIT_PCT
