@@ -1,38 +1,50 @@
 #!/usr/bin/env python3
 """Glitch bench: output pulses of the whole IP on transistors across carries, mode and enable
-changes, a chip reset and a stopped reference.
+changes, a chip reset and a stopped reference with its relock.
 
-Each run simulates the whole analog IP with the logic in d_cosim (benches/cosim/glitch_cosim.sv)
-and 10 fF on every output. The wrapper boots the logic on its own clock into lock with the lock
-pattern and alternating decisions, so the sequencer opens the outputs itself, then ramps the fine
-code to one end and hands over to the divider's clock two edges before a carry. Every run starts
-with that carry and then takes its own events:
+Every run simulates the whole analog IP with the logic in d_cosim (benches/cosim/glitch_cosim.sv)
+and 10 fF on every output. One boot run a corner starts from zero volts: the wrapper boots the
+logic on its own clock into lock at the coarse code of the carry down with the fine code at 3,
+hands over to the divider's clock and, three divider edges later while clk_logic is low, dumps
+the logic's state and ends the run. The bench writes every node voltage at the boot's last time
+point as an initial condition, and each event run starts from those voltages (ngspice computes
+the device-internal nodes in its operating point with every other node held) with the input's
+edges going on at the same phase and the wrapper loading the dumped logic state at time zero.
+The event runs go side by side:
 
-| Run | Carry | Code delay | Events after the carry |
+| Event | Script | Code or enable delay | What happens after the start |
 |---|---|---|---|
-| reset | up | 0 | chip reset (rst_n_in low) while locked, until the codes are back at minimum delay |
-| modes | down | T/4 | hold on, hold off into bypass, a manual fine change of four steps at four code delays, a manual coarse change that the logic gates, and the outputs opening again |
-| stop_high | up | T/2 | the reference stopped high, found lost, and its return |
-| stop_low | down | 3T/4 | the reference stopped low, found lost, and its return |
+| carry_up_0, carry_up_250 | carry | 0, T/2 | codes of the carry up loaded, a carry up two divider edges later |
+| carry_down_125, carry_down_375 | carry | T/4, 3T/4 | codes of the carry down loaded, a carry down two edges later |
+| reset | reset | 0 | chip reset (rst_n_in low) while locked, until the codes are back at minimum delay |
+| modes | modes | per step | hold on, hold off into bypass, a manual fine change of four steps at four code delays, a manual coarse change that the logic gates, and the outputs opening again |
+| stop_high, stop_low | stop | 0 | the reference stopped high or low, found lost, its return, relock and the outputs opening again |
+| enable_a, enable_b | enable | 0 to 3T/4 | OUTPUT_ENABLE written through the register interface: output 1 off, on, then every output off and on, each write at its own enable delay |
 
 The code delay moves the code lines by a stated amount after clk_logic, so the carries and fine
 steps land at different phases of the input. It stands for the logic's clock-to-output and route.
-Enable changes come from the sequencer (the gated coarse change, the reset) and from the
-housekeeping side (the loss), and each one reaches eight buffers whose taps are T/8 apart.
+The enable delay does the same for the output enables, and each enable change reaches eight
+buffers whose taps are T/8 apart, so one write meets eight phases of the taps.
+
+A carry loads its coarse and fine codes and a carry count two edges short, so the codes of the
+carry up are about 4 ns old at its carry (the boot's are older). Its result gives the direction,
+the codes before and after (read from the code lines) and the time the coarse lines changed.
 
 What is not simulated: the specification's reference loss lasts 1 us, and we simulate a stop of
 6 ns (STOP_PS), with clk_hk held by the wrapper so that the loss is found about 4 ns into it.
 Once the outputs are gated nothing moves in the IP but the divider's dynamic nodes, and the div4
-bench holds those through a 1 us stop. The relock after the return and the outputs opening after
-it take 32 logic cycles of lock and are not simulated. The outputs opening on a clk_logic edge is
-covered by the modes run. Writes to the enable register are not simulated either, because they
-reach the buffers through the same sequencer flop as the gated coarse change.
+bench holds those through a 1 us stop. The relock after the return needs 32 logic cycles of lock,
+of which the wrapper loads all but three into the lock counter once tracking resumes. The lock
+and the carry count before each event, the crossing of the hold and bypass codes in the modes
+event, and the boot's own acquisition on the wrapper's clock are loaded or fast, not simulated at
+their own pace.
 """
 
 import argparse
 import dataclasses
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -58,44 +70,44 @@ HANDOVER_PS = 3000
 STEP_PS = 3.0
 JOBS = 3
 EXCURSION_EDGES = 4
+# tap 8 edges before a carry that set its reference phase
+BEFORE_EDGES = 4
 LINE_FINE_CODES = (0, 64, 127)
 
-# Boot and carry: the fine code is ramped from RAMP_FROM to RAMP_TO after lock, and the coarse
-# code is the one whose delay at RAMP_TO is nearest T, so tap 8 is close to lock at the carry.
-RAMP = {"up": (1, 116, 124), "down": (2, 11, 3)}
+# The boot locks at the coarse code of the carry down with its fine code ramped to 3. Divider
+# edges after the hand-over let the analog settle on the divider's clock before the state dump.
+BOOT_PRESET_FINE = 11
+BOOT_FINE = 3
+BOOT_EDGES = 3
+BOOT_LIMIT_PS = 20000.0
+# A boot run keeps every node only after this time, since its end is at least four logic
+# cycles after the hand-over.
+BOOT_SAVE_FROM_PS = HANDOVER_PS + 4500.0
+# The wrapper dumps the logic's state QUIET_PS after a falling clk_logic edge and raises done;
+# ngspice stops on the first time point after done crosses vdd/2.
+QUIET_PS = 300
+BOOT_END_SLACK_PS = 60.0
+# Events that keep the boot's codes must start in lock: tap 8 within this of tap 0 on average.
+LOCK_TOLERANCE_PS = 8.0
+NEAR_FINE = 4
+# Divider edges from the start to a carry. Codes far from the boot's leave vddl and the bank
+# settling for about 3 ns (tap 8 moved 13.8, 6.3, 2.4, 1.1 and 0.6 ps from its final phase on
+# the edges 0.5 to 2.5 ns after codes (16, 124) were loaded at tt), so such a carry waits longer.
+CARRY_EDGES = 2
+CARRY_SETTLE_EDGES = 4
 
-# Reference stop, after the carry and a few cycles to see it. The wrapper speeds clk_hk up once
-# clk_logic has been still for 3 ns, so the loss is found about 4 ns into the stop.
-# The wrapper starts clk_hk two clk_logic edges after the carry, which comes two edges after the
-# hand-over, so at the divider's latest phase it waits for an edge four logic cycles after
-# HANDOVER_PS. The stop keeps every input edge up to there and a period more. A stop at 10.15 ns
-# dropped that edge at ss with the twelve-stage line, and the wrapper never started clk_hk.
-STOP_START_PS = 11150.0
 STOP_PS = 6000.0
+STOP_AFTER_PS = 1000.0
 HK_LIMIT_PS = 5000
 RESET_DELAY_PS = 170
-# A run with --carry-only ends about 6 ns after its carry, well inside this limit.
-CARRY_ONLY_LIMIT_PS = 20000.0
+LOCK_LEFT = 2
 
-
-@dataclass
-class Run:
-    name: str
-    ramp: str
-    code_delay_ps: int
-    script: int
-    stop: str = ""
-    limit_ps: float = 60000.0
-
-
-RUNS = [
-    Run("modes", "down", 125, 1, limit_ps=70000.0),
-    Run("reset", "up", 0, 3, limit_ps=30000.0),
-    Run("stop_high", "up", 250, 2, stop="high", limit_ps=30000.0),
-    Run("stop_low", "down", 375, 2, stop="low", limit_ps=30000.0),
-]
-EVENTS = {0: ["carry"], 1: ["carry", "hold", "bypass_fine", "enable_off", "enable_on"], 2: ["carry", "lost", "return"],
-          3: ["carry", "reset", "minimum_delay"]}
+CARRY, MODES, STOP, RESET, ENABLE, BOOT = range(6)
+SCRIPT_EVENTS = {CARRY: ["carry"], MODES: ["hold", "bypass_fine", "enable_off", "enable_on"],
+                 STOP: ["lost", "return", "track", "relock", "reopen"], RESET: ["reset", "minimum_delay"],
+                 ENABLE: ["enable_1", "enable_2", "enable_3", "enable_4"], BOOT: []}
+# scripts whose last event opens every output again
+REOPENS = {MODES: "enable_on", STOP: "reopen", ENABLE: "enable_4"}
 
 CODE_LINES = [f"m{k}" for k in range(7, 0, -1)] + [f"u{k}" for k in range(15, 0, -1)]
 COARSE_LINES = [f"c{k}" for k in range(5, -1, -1)]
@@ -104,6 +116,63 @@ PHASES = [f"ph{k}" for k in range(1, 9)]
 
 class BenchError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Carry:
+    """A carry from loaded codes. coarse "preset" takes the corner's coarse code for the
+    direction (the one whose delay at the fine code is nearest T)."""
+    direction: str
+    coarse: object
+    fine: int
+    code_delay_ps: int
+    period_ps: float = PERIOD_PS
+
+
+@dataclass(frozen=True)
+class Event:
+    name: str
+    script: int
+    code_delay_ps: int = 0
+    stop: str = ""
+    carry: Carry = None
+    masks: tuple = ()
+    phases_ps: tuple = ()
+    limit_ps: float = 40000.0
+
+    @property
+    def period_ps(self):
+        return self.carry.period_ps if self.carry else PERIOD_PS
+
+
+def carry_event(carry):
+    return Event(f"carry_{carry.direction}_{carry.code_delay_ps}", CARRY, carry.code_delay_ps, carry=carry,
+                 limit_ps=15000.0)
+
+
+# Carries at the present code delays, one a line.
+CARRIES = [
+    Carry("up", "preset", 124, 0),
+    Carry("down", "preset", 3, 125),
+    Carry("up", "preset", 124, 250),
+    Carry("down", "preset", 3, 375),
+]
+
+EVENTS = [carry_event(carry) for carry in CARRIES] + [
+    Event("reset", RESET, limit_ps=30000.0),
+    Event("modes", MODES, limit_ps=60000.0),
+    Event("stop_high", STOP, stop="high"),
+    Event("stop_low", STOP, stop="low"),
+    Event("enable_a", ENABLE, masks=(0xFE, 0xFF, 0x00, 0xFF), phases_ps=(0, 125, 250, 375), limit_ps=50000.0),
+    Event("enable_b", ENABLE, masks=(0xFE, 0xFF, 0x00, 0xFF), phases_ps=(250, 375, 0, 125), limit_ps=50000.0),
+]
+
+
+def model_excursion(corner, result):
+    """The model's tap 8 excursion (ps) for a carry result's direction, codes and code delay.
+
+    Not wired yet: the model function is written apart, and this returns None until it is."""
+    return None
 
 
 # Measurements
@@ -115,7 +184,7 @@ def read_run(path):
     return outbuf.load_wrdata(path, names)
 
 
-def pulse_figures(t, outs, vdd, start):
+def pulse_figures(t, outs, vdd, start, period=PERIOD_PS * 1e-12):
     """Narrowest high or low pulse after start in percent of T, and the runt count.
 
     Every output must toggle after start, because a run whose outputs stayed gated would show
@@ -126,7 +195,7 @@ def pulse_figures(t, outs, vdd, start):
         rises = outbuf.crossings(t[t >= start], np.asarray(v, float)[t >= start], vdd / 2)
         if len(rises) < 2:
             raise outbuf.MeasureError(f"output {k + 1} does not toggle after {start * 1e9:.2f} ns")
-    return outbuf.gate_figures(t, outs, vdd, PERIOD_PS * 1e-12, start)
+    return outbuf.gate_figures(t, outs, vdd, period, start)
 
 
 def first_change(t, lines, vdd, start):
@@ -136,32 +205,69 @@ def first_change(t, lines, vdd, start):
     return min(times) if times else None
 
 
-def carry_excursion(t, tap0, tap8, coarse_lines, vdd, start):
+def carry_excursion(t, tap0, tap8, coarse_lines, vdd, start, period=PERIOD_PS * 1e-12, before_edges=None):
     """Signed excursion (ps) of tap 8 across the first coarse change after start.
 
     The phase error is the nearest tap 0 edge minus the tap 8 edge, positive when tap 8 is early.
     The excursion is the error of the first EXCURSION_EDGES tap 8 edges after the change, less the
-    mean error of the tap 8 edges between start and the change, taken where it is largest.
+    mean error of the tap 8 edges between start and the change (the last before_edges of them if
+    given), taken where it is largest.
     """
     t = np.asarray(t, float)
     change = first_change(t, coarse_lines, vdd, start)
     if change is None:
         raise outbuf.MeasureError("the coarse code never changes after the start")
     # only the edges around the carry, because a later stop leaves tap 8 edges without a ref edge
-    stop = change + (EXCURSION_EDGES + 1) * PERIOD_PS * 1e-12
+    stop = change + (EXCURSION_EDGES + 1) * period
     ref = outbuf.crossings(t, tap0, vdd / 2)
     fb = outbuf.crossings(t, tap8, vdd / 2)
     try:
-        times, errors = lm.phase_errors(fb[(fb > start) & (fb < stop)], ref[ref < stop + PERIOD_PS * 1e-12],
-                                        PERIOD_PS * 1e-12)
+        times, errors = lm.phase_errors(fb[(fb > start) & (fb < stop)], ref[ref < stop + period], period)
     except lm.MeasureError as error:
         raise outbuf.MeasureError(str(error)) from None
     before = errors[times < change]
+    if before_edges:
+        before = before[-before_edges:]
     after = errors[times >= change][:EXCURSION_EDGES]
     if before.size < 2 or after.size < EXCURSION_EDGES:
         raise outbuf.MeasureError("too few tap 8 edges on one side of the carry")
     deviation = after - before.mean()
     return float(deviation[np.argmax(np.abs(deviation))]) * 1e12, change
+
+
+def lock_error(t, tap0, tap8, vdd, start, period=PERIOD_PS * 1e-12, edges=BEFORE_EDGES):
+    """Mean phase error (ps) of the first tap 8 edges after start, positive when tap 8 is early."""
+    ref = outbuf.crossings(t, tap0, vdd / 2)
+    fb = outbuf.crossings(t, tap8, vdd / 2)
+    fb = fb[fb > start][:edges]
+    try:
+        _, errors = lm.phase_errors(fb, ref, period)
+    except lm.MeasureError as error:
+        raise outbuf.MeasureError(str(error)) from None
+    if errors.size < edges:
+        raise outbuf.MeasureError(f"fewer than {edges} tap 8 edges after {start * 1e9:.2f} ns")
+    return float(errors.mean()) * 1e12
+
+
+def codes_at(t, coarse_lines, code_lines, vdd, time):
+    """Coarse and fine codes on the lines at a time: c5 to c0, then m7 to m1 and u15 to u1."""
+    bits = [float(np.interp(time, t, v)) > vdd / 2 for v in coarse_lines]
+    coarse = sum(bit << (len(bits) - 1 - k) for k, bit in enumerate(bits))
+    levels = [float(np.interp(time, t, v)) > vdd / 2 for v in code_lines]
+    fine = 16 * sum(levels[:7]) + sum(levels[7:])
+    return coarse, fine
+
+
+def carry_codes(t, coarse_lines, code_lines, vdd, change, direction):
+    """Codes before and after a carry, read 50 ps before and 150 ps after the coarse lines change.
+
+    The coarse code must step by one in the carry's direction.
+    """
+    before = codes_at(t, coarse_lines, code_lines, vdd, change - 50e-12)
+    after = codes_at(t, coarse_lines, code_lines, vdd, change + 150e-12)
+    if after[0] - before[0] != (1 if direction == "up" else -1):
+        raise outbuf.MeasureError(f"the carry {direction} went from coarse {before[0]} to {after[0]}")
+    return before, after
 
 
 def reset_lead(t, outs, code_lines, reset, vdd):
@@ -183,14 +289,22 @@ def reset_lead(t, outs, code_lines, reset, vdd):
     return (change - last) * 1e9
 
 
+def reopened(t, outs, vdd, time):
+    """Every output toggles after time; a run whose outputs stay gated fails."""
+    for k, v in enumerate(outs):
+        if len(outbuf.crossings(t, v, vdd / 2)) == 0 or outbuf.crossings(t, v, vdd / 2)[-1] <= time:
+            raise outbuf.MeasureError(f"output {k + 1} stays gated after {time * 1e9:.2f} ns")
+
+
 def worst(results):
-    """Narrowest pulse, total runts and the largest excursion in size (with its sign) over runs."""
+    """Narrowest pulse, total runts and the largest carry excursion in size (with its sign), or
+    None where no carry ran."""
     if not results:
         raise outbuf.MeasureError("no run to judge")
     narrowest = min(result["min_pulse_pct"] for result in results)
     runts = sum(result["runt_count"] for result in results)
-    excursions = [result["excursion_ps"] for result in results]
-    largest = excursions[int(np.argmax(np.abs(excursions)))]
+    excursions = [result["excursion_ps"] for result in results if "excursion_ps" in result]
+    largest = excursions[int(np.argmax(np.abs(excursions)))] if excursions else None
     return narrowest, runts, largest
 
 
@@ -202,15 +316,141 @@ def events(text):
     return found
 
 
-def carry_only(runs):
-    """The same runs with the wrapper's carry-only script: the carry, two logic edges and the end."""
-    return [dataclasses.replace(run, script=0, stop="", limit_ps=CARRY_ONLY_LIMIT_PS) for run in runs]
+def complete(names, results):
+    """Every named event has a result."""
+    missing = [name for name in names if name not in results]
+    if missing:
+        raise BenchError(f"no result for {', '.join(missing)}")
+
+
+# Boot state
+
+def raw_last_point(path):
+    """Time and node voltages at the last point of an ASCII raw file; missing or garbled fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no boot state {path}")
+    lines = path.read_text(errors="replace").split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split("\t")[2].strip() for k in range(count)]
+        kinds = [lines[start + k].split("\t")[3].strip() for k in range(count)]
+        values = [line.strip() for line in lines[lines.index("Values:") + 1:] if line.strip()]
+        if points < 1 or len(values) != points * count:
+            raise ValueError(f"{len(values)} values for {points} points of {count} variables")
+        last = values[-count:]
+        index, time = last[0].split()
+        if int(index) != points - 1 or names[0] != "time":
+            raise ValueError("the last point is not numbered as the last")
+        numbers = [float(time)] + [float(value) for value in last[1:]]
+    except (StopIteration, IndexError, ValueError) as error:
+        raise BenchError(f"{path} is not a whole ASCII raw file: {error}") from None
+    voltages = {name: value for name, kind, value in zip(names, kinds, numbers) if kind == "voltage"}
+    return numbers[0], voltages
+
+
+STATE_NODES = ["v(xana.tap0)", "v(xana.tap8)", "v(clk_logic)", "v(xana.xline.vddl)", "v(c0)", "v(m1)", "v(oe1)"]
+# lines from the logic, held at the boot's end until RELEASE_PS in an event run
+HELD_LINES = COARSE_LINES + CODE_LINES + [f"oe{k}" for k in range(8, 0, -1)] + ["locked", "rst_n_in"]
+RELEASE_PS = 30.0
+
+
+def state_ic(voltages):
+    """The start of an event run: every node voltage of the boot's end as an .ic, and each
+    line from the logic held at its value until RELEASE_PS. The devices' internal nodes
+    (NAME#di, NAME#t), which ngspice solves in its operating point, and the bridge's own
+    outputs (a_NAME) are left out."""
+    missing = [name for name in STATE_NODES + [f"v({line})" for line in HELD_LINES] if name not in voltages]
+    if missing:
+        raise BenchError(f"the boot state has no {', '.join(missing)}")
+    lines = ["* node voltages at the end of the boot, written by benches/glitch.py",
+             f".param release={RELEASE_PS:g}p"]
+    lines += [f".param hold_{line}={voltages[f'v({line})']:.9g}" for line in HELD_LINES]
+    lines += [f".ic {name}={value:.9g}" for name, value in sorted(voltages.items())
+              if "#" not in name and not name.startswith("v(a_")]
+    return "\n".join(lines) + "\n"
+
+
+VARIABLE_KINDS = {"reg", "logic", "integer", "bit", "int"}
+
+
+def logic_state(path, top="glitch_cosim"):
+    """Variables of the logic and their values (VCD bit strings) from the boot's state dump.
+
+    Only variables in module scopes are loaded; nets follow their drivers. A missing, garbled or
+    empty dump fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no logic state {path}")
+    text = path.read_text(errors="replace")
+    if "$enddefinitions" not in text or "$dumpvars" not in text:
+        raise BenchError(f"{path} is not a whole VCD dump")
+    header, body = text.split("$enddefinitions", 1)
+    scopes, variables = [], {}
+    tokens = header.split()
+    while tokens:
+        word = tokens.pop(0)
+        if word in ("$scope", "$var"):
+            fields = []
+            while tokens and tokens[0] != "$end":
+                fields.append(tokens.pop(0))
+            if not tokens:
+                raise BenchError(f"{path} ends inside a declaration")
+            tokens.pop(0)
+            if word == "$scope":
+                if len(fields) != 2:
+                    raise BenchError(f"{path} has a scope line that does not parse: {fields}")
+                scopes.append(tuple(fields))
+                continue
+            if len(fields) not in (4, 5) or not fields[1].isdigit():
+                raise BenchError(f"{path} has a variable line that does not parse: {fields}")
+            kind, width, code, name = fields[:4]
+            if kind in VARIABLE_KINDS and all(scope == "module" for scope, _ in scopes) and "[" not in name:
+                full = ".".join([scope for _, scope in scopes] + [name])
+                variables.setdefault(code, []).append((full, int(width)))
+        elif word == "$upscope":
+            if not scopes:
+                raise BenchError(f"{path} closes a scope that it never opened")
+            scopes.pop()
+    if scopes:
+        raise BenchError(f"{path} leaves a scope open")
+    tokens = body.split("$dumpvars", 1)[1].split("$end", 1)[0].split()
+    values = {}
+    while tokens:
+        token = tokens.pop(0)
+        if token[0] in "bB":
+            if not tokens:
+                raise BenchError(f"{path} ends inside a value")
+            values[tokens.pop(0)] = token[1:]
+        elif token[0] in "01xzXZ" and len(token) > 1:
+            values[token[1:]] = token[0]
+        else:
+            raise BenchError(f"{path} has a value that does not parse: {token}")
+    state = []
+    for code, names in variables.items():
+        if code not in values:
+            raise BenchError(f"{path} gives no value for {names[0][0]}")
+        for name, width in names:
+            if not name.startswith(f"{top}.core."):
+                raise BenchError(f"{path} holds {name}, outside {top}.core")
+            state.append((name, width, values[code].lower().rjust(width, "0" if values[code][0] in "01" else values[code][0].lower())))
+    if len(state) < 50:
+        raise BenchError(f"{path} holds {len(state)} variables, too few for the logic")
+    return sorted(state)
+
+
+def state_svh(state):
+    lines = [f"`DEPOSIT({name}, {width}'b{bits})" for name, width, bits in state]
+    return "// logic state at the end of the boot, written by benches/glitch.py\n" + "\n".join(lines) + "\n"
 
 
 # Lock point
 
 def presets(table_rows, band, period_ps=PERIOD_PS):
-    """Coarse codes for the carries up and down: the delay at the ramp's end nearest T.
+    """Coarse codes for the carries up and down: the delay at the carry's fine code nearest T.
 
     The band's fine curve is measured at LINE_FINE_CODES, and a coarse step is taken from the two
     fine 0 delays measured on either side of the first code past T.
@@ -225,23 +465,26 @@ def presets(table_rows, band, period_ps=PERIOD_PS):
     step = steps[0]
     fines, delays = np.array(curve).T
     chosen = {}
-    for direction, (_, _, end) in RAMP.items():
+    for direction, end in (("up", 124), ("down", BOOT_FINE)):
         delay = float(np.interp(end, fines, delays))
         shift = int(np.clip(np.round((period_ps - delay) / step), -band, 62 - band))
         chosen[direction] = band + shift
     return chosen, step
 
 
+def resolve(carry, chosen):
+    """The carry with its coarse code taken from the corner's presets where it asks for one."""
+    return dataclasses.replace(carry, coarse=chosen[carry.direction]) if carry.coarse == "preset" else carry
+
+
 # Deck
 
-def compile_logic(setup, run, preset_coarse):
-    ramp, start, end = RAMP[run.ramp]
-    image = setup.folder / "glitch_cosim.vvp"
+def compile_logic(folder, parameters, state_folder=None):
+    image = Path(folder) / "glitch_cosim.vvp"
     sources = [ROOT / "benches" / "cosim" / "glitch_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
-    parameters = {"PRESET_COARSE": preset_coarse, "PRESET_FINE": start, "RAMP": ramp, "RAMP_TO": end,
-                  "SCRIPT": run.script, "HANDOVER_PS": HANDOVER_PS, "CODE_DELAY": run.code_delay_ps,
-                  "HK_LIMIT": HK_LIMIT_PS, "RESET_DELAY": RESET_DELAY_PS}
     command = ["iverilog", "-g2012", "-s", "glitch_cosim", "-o", str(image)]
+    if state_folder is not None:
+        command += ["-DLOAD_STATE", f"-I{state_folder}"]
     command += [f"-Pglitch_cosim.{key}={value}" for key, value in parameters.items()]
     done = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True)
     if done.returncode != 0 or not image.is_file():
@@ -249,44 +492,83 @@ def compile_logic(setup, run, preset_coarse):
     return image.name
 
 
-def stop_span(stop):
-    begin = STOP_START_PS + (PERIOD_PS / 2 if stop == "low" else 0.0)
-    return begin, begin + STOP_PS
+def event_parameters(event, boot_codes):
+    parameters = {"SCRIPT": event.script, "CODE_DELAY": event.code_delay_ps, "HK_LIMIT": HK_LIMIT_PS,
+                  "RESET_DELAY": RESET_DELAY_PS, "LOCK_LEFT": LOCK_LEFT}
+    if event.carry:
+        edges = CARRY_EDGES if near_boot((event.carry.coarse, event.carry.fine), boot_codes) else CARRY_SETTLE_EDGES
+        parameters.update(LOAD_COARSE=event.carry.coarse, LOAD_FINE=event.carry.fine, CARRY_LEFT=edges)
+    if event.script == ENABLE:
+        if len(event.masks) != 4 or len(event.phases_ps) != 4:
+            raise BenchError(f"event {event.name} needs four enable writes")
+        parameters["ENABLE_MASKS"] = "32'h" + "".join(f"{mask:02X}" for mask in reversed(event.masks))
+        parameters["ENABLE_PHASES"] = "64'h" + "".join(f"{phase:04X}" for phase in reversed(event.phases_ps))
+    return parameters
 
 
-def clock_edges(stop, limit_ps):
-    """Input edges (ps, level) at T up to limit_ps. A stop drops every edge in its span, starting
-    just after a rising edge for a stop high and just after a falling one for a stop low."""
-    begin, end = stop_span(stop)
-    edges, level, rise = [], False, FIRST_EDGE_PS
-    while rise < limit_ps:
-        for time, high in ((rise, True), (rise + PERIOD_PS / 2, False)):
-            if (stop and begin <= time < end) or high == level:
-                continue
-            edges.append((time, high))
-            level = high
-        rise += PERIOD_PS
+def near_boot(codes, boot_codes):
+    """Codes that the analog of the boot's end already holds, give or take the loop's dither."""
+    return codes[0] == boot_codes[0] and abs(codes[1] - boot_codes[1]) <= NEAR_FINE
+
+
+def boot_edges(period_ps=PERIOD_PS, until_ps=1e9):
+    """Input edges of the boot deck's pulse sources: (start time in ps, rising)."""
+    edges, rise = [], FIRST_EDGE_PS
+    while rise < until_ps:
+        edges += [(rise, True), (rise + period_ps / 2, False)]
+        rise += period_ps
     return edges
 
 
-def clock_pwl(edges, inverted):
-    """PWL of the input edges with EDGE_PS transitions, inverted for the driver that follows."""
-    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-    points = [f"0 {low}"]
+def stop_span(stop, edges):
+    """Span of a stop in event time: from just after the first rising (high) or falling (low)
+    edge past STOP_AFTER_PS, for STOP_PS."""
+    first = next(time for time, rising in edges if time >= STOP_AFTER_PS and rising == (stop == "high"))
+    return first + 50.0, first + 50.0 + STOP_PS
+
+
+def event_edges(boot_end_ps, period_ps, stop, limit_ps):
+    """Input edges (event time in ps, rising) after the boot's end: the boot's next edge, then
+    one each half period_ps. A stop drops every edge in its span. Also returns the level at the
+    start, as a fraction of the swing."""
+    previous = [edge for edge in boot_edges(PERIOD_PS, boot_end_ps + 1) if edge[0] <= boot_end_ps][-1]
+    level = (1.0 if previous[1] else 0.0) if boot_end_ps >= previous[0] + EDGE_PS else \
+        ((boot_end_ps - previous[0]) / EDGE_PS if previous[1] else 1.0 - (boot_end_ps - previous[0]) / EDGE_PS)
+    following = [edge for edge in boot_edges(PERIOD_PS, boot_end_ps + PERIOD_PS + 1) if edge[0] > boot_end_ps][0]
+    edges, time, rising = [], following[0] - boot_end_ps, following[1]
+    while time < limit_ps:
+        edges.append((time, rising))
+        time, rising = time + period_ps / 2, not rising
+    tail = []
+    if previous[0] + EDGE_PS > boot_end_ps:
+        tail = [(previous[0] + EDGE_PS - boot_end_ps, previous[1])]
+    if stop:
+        begin, end = stop_span(stop, edges)
+        edges = [edge for edge in edges if not begin <= edge[0] < end]
+    return level, tail, edges
+
+
+def clock_pwl(level, tail, edges, inverted):
+    """PWL of the input from its level at the start, with EDGE_PS transitions, inverted for the
+    driver that follows. tail is an edge under way at the start, as [(its end, rising)]. An edge
+    that would not change the level (one after a stop) is left out."""
+    def volts(fraction):
+        return f"{{{(1.0 - fraction if inverted else fraction):.6g}*vdd}}"
+    points = [f"0 {volts(level)}"] + [f"{end:g}p {volts(1.0 if rising else 0.0)}" for end, rising in tail]
+    high = tail[-1][1] if tail else level > 0.5
     for time, rising in edges:
-        before, after = (low, high) if rising else (high, low)
-        points += [f"{time:g}p {before}", f"{time + EDGE_PS:g}p {after}"]
+        if rising == high:
+            continue
+        points += [f"{time:g}p {volts(0.0 if rising else 1.0)}", f"{time + EDGE_PS:g}p {volts(1.0 if rising else 0.0)}"]
+        high = rising
     return "PWL(" + " ".join(points) + ")"
 
 
-def stimuli(run, step_ps):
-    """Time step and limit of one run, and the input pair where the run stops the reference."""
-    lines = [f".param step={step_ps:g}p run_limit={run.limit_ps:g}p"]
-    if run.stop:
-        edges = clock_edges(run.stop, run.limit_ps)
-        lines += [".param clock_stop=1", f"Vin_p drive_p 0 {clock_pwl(edges, True)}",
-                  f"Vin_n drive_n 0 {clock_pwl(edges, False)}"]
-    return "\n".join(lines)
+def event_stimuli(event, boot_end_ps, step_ps):
+    level, tail, edges = event_edges(boot_end_ps, event.period_ps, event.stop, event.limit_ps)
+    return "\n".join([f".param boot=0 step={step_ps:g}p run_limit={event.limit_ps:g}p clock_stop=1",
+                      f"Vin_p drive_p 0 {clock_pwl(level, tail, edges, True)}",
+                      f"Vin_n drive_n 0 {clock_pwl(level, tail, edges, False)}"])
 
 
 def run_checked(setup, name, text, boot_end, largest):
@@ -311,75 +593,139 @@ def run_checked(setup, name, text, boot_end, largest):
         return log
 
 
-def simulate(setup, run, preset_coarse, step_ps):
+def simulate(setup, name, stimuli, step_ps, boot_end):
     """One run in its own folder. A run that stalls with a time step too small is made once
     more with a step a fifth smaller, and fails if that stalls too."""
-    compile_logic(setup, run, preset_coarse)
-    name = f"glitch_{run.name}"
     try:
-        text = run_checked(setup, name, cacsam_sim.plain_deck("glitch", stimuli(run, step_ps)), HANDOVER_PS * 1e-12,
-                           step_ps * 1e-12)
+        text = run_checked(setup, name, cacsam_sim.plain_deck("glitch", stimuli(step_ps)), boot_end, step_ps * 1e-12)
     except cacsam_sim.SimError as error:
         if "Timestep too small" not in str(error):
             raise
         step_ps *= 0.8
-        text = run_checked(setup, name, cacsam_sim.plain_deck("glitch", stimuli(run, step_ps)), HANDOVER_PS * 1e-12,
-                           step_ps * 1e-12)
-    return text, setup.folder / "glitch.txt", step_ps
+        text = run_checked(setup, name, cacsam_sim.plain_deck("glitch", stimuli(step_ps)), boot_end, step_ps * 1e-12)
+    return text, step_ps
 
 
-def analyse(run, text, path, vdd):
+def boot(corner, folder, coarse, step_ps):
+    """The boot run: lock at coarse with the fine code at BOOT_FINE, then the state dump.
+
+    Returns the boot's end (ps), its codes and its CPU minutes, and leaves glitch_state.ic and
+    glitch_state.svh in the folder."""
+    before = cacsam_sim.cpu_minutes()
+    setup = cacsam_sim.setup(folder, corner, kit_cells=[KIT_INVERTER])
+    for stale in ("glitch_boot.raw", "glitch_state.vcd", "glitch_state.ic", "glitch_state.svh"):
+        (setup.folder / stale).unlink(missing_ok=True)
+    compile_logic(setup.folder, {"SCRIPT": BOOT, "PRESET_COARSE": coarse, "PRESET_FINE": BOOT_PRESET_FINE,
+                                 "RAMP": 2, "RAMP_TO": BOOT_FINE, "HANDOVER_PS": HANDOVER_PS,
+                                 "BOOT_EDGES": BOOT_EDGES, "QUIET_PS": QUIET_PS, "HK_LIMIT": HK_LIMIT_PS})
+    (setup.folder / "glitch_start.ic").write_text(".ic v(xana.xbias.rc)={vdd}\n")
+
+    def stimuli(step):
+        return (f".param boot=1 step={step:g}p run_limit={BOOT_LIMIT_PS:g}p "
+                f"save_from={BOOT_SAVE_FROM_PS:g}p")
+    text, step_ps = simulate(setup, "glitch_boot", stimuli, step_ps, HANDOVER_PS * 1e-12)
+    match = re.search(r"(?m)^glitch_boot_state (\d+) coarse (\d+) fine (\d+)\s*$", text)
+    if match is None or re.search(r"(?m)^error:", text):
+        raise BenchError("the boot did not reach its state dump in lock (see glitch_boot.log)")
+    dumped, boot_coarse, boot_fine = int(match[1]), int(match[2]), int(match[3])
+    end, voltages = raw_last_point(setup.folder / "glitch_boot.raw")
+    end_ps = end * 1e12
+    if not 0 <= end_ps - dumped <= BOOT_END_SLACK_PS:
+        raise BenchError(f"the boot stopped at {end_ps:.1f} ps, not just after its state dump at {dumped} ps")
+    (setup.folder / "glitch_state.ic").write_text(state_ic(voltages))
+    (setup.folder / "glitch_state.svh").write_text(state_svh(logic_state(setup.folder / "glitch_state.vcd")))
+    (setup.folder / "glitch_boot.raw").unlink()
+    return end_ps, (boot_coarse, boot_fine), cacsam_sim.cpu_minutes() - before, step_ps
+
+
+def analyse(event, text, path, vdd, boot_codes):
+    if re.search(r"(?m)^error:", text):
+        raise BenchError(f"event {event.name}: the wrapper reports "
+                         + re.search(r"(?m)^error:.*$", text)[0])
     found = events(text)
-    missing = [name for name in ["handover"] + EVENTS[run.script] if name not in found]
+    missing = [name for name in ["handover"] + SCRIPT_EVENTS[event.script] if name not in found]
     if missing:
-        raise BenchError(f"run {run.name}: the wrapper never reached {', '.join(missing)}")
+        raise BenchError(f"event {event.name}: the wrapper never reached {', '.join(missing)}")
     data = read_run(path)
     t = data["time"]
     if data["v(done)"][-1] < vdd / 2:
-        raise BenchError(f"run {run.name} reached its {run.limit_ps / 1e3:g} ns limit before its last event")
+        raise BenchError(f"event {event.name} reached its {event.limit_ps / 1e3:g} ns limit before its last event")
+    period = event.period_ps * 1e-12
     start = found["handover"]
     outs = [data[f"v({name})"] for name in PHASES]
-    narrowest, runts = pulse_figures(t, outs, vdd, start)
-    excursion, change = carry_excursion(t, data["v(xana.tap0)"], data["v(xana.tap8)"],
-                                        [data[f"v({name})"] for name in COARSE_LINES], vdd, start)
-    result = {"min_pulse_pct": narrowest, "runt_count": runts, "excursion_ps": excursion,
-              "carry_ns": change * 1e9, "end_ns": t[-1] * 1e9}
-    if run.script == 3:
-        result["reset_lead_ns"] = reset_lead(t, outs, [data[f"v({name})"] for name in COARSE_LINES + CODE_LINES],
-                                             data["v(rst_n_in)"], vdd)
+    tap0, tap8 = data["v(xana.tap0)"], data["v(xana.tap8)"]
+    coarse_lines = [data[f"v({name})"] for name in COARSE_LINES]
+    code_lines = [data[f"v({name})"] for name in CODE_LINES]
+    narrowest, runts = pulse_figures(t, outs, vdd, start, period)
+    result = {"min_pulse_pct": narrowest, "runt_count": runts}
+
+    # the state at the start: codes on the lines, and tap 8 in lock where the boot's codes stay
+    loaded = codes_at(t, coarse_lines, code_lines, vdd, start + 100e-12)
+    expected = (event.carry.coarse, event.carry.fine) if event.carry else boot_codes
+    if loaded != tuple(expected):
+        raise BenchError(f"event {event.name} starts at codes {loaded}, not the loaded {tuple(expected)}")
+    result["lock_error_ps"] = lock_error(t, tap0, tap8, vdd, start, period)
+    if near_boot(loaded, boot_codes) and abs(result["lock_error_ps"]) > LOCK_TOLERANCE_PS:
+        raise BenchError(f"event {event.name} starts {result['lock_error_ps']:.1f} ps from lock")
+
+    if event.carry:
+        # the loaded codes reach the lines by RELEASE_PS + 20 ps, and the carry comes edges later
+        excursion, change = carry_excursion(t, tap0, tap8, coarse_lines, vdd, start + (RELEASE_PS + 70.0) * 1e-12,
+                                            period, BEFORE_EDGES)
+        (coarse_before, fine_before), (coarse_after, fine_after) = carry_codes(
+            t, coarse_lines, code_lines, vdd, change, event.carry.direction)
+        result.update(excursion_ps=excursion, carry_ns=change * 1e9, coarse_before=coarse_before,
+                      fine_before=fine_before, coarse_after=coarse_after, fine_after=fine_after)
+    if event.script == RESET:
+        result["reset_lead_ns"] = reset_lead(t, outs, coarse_lines + code_lines, data["v(rst_n_in)"], vdd)
+    if event.script in REOPENS:
+        reopened(t, outs, vdd, found[REOPENS[event.script]])
+    for name in SCRIPT_EVENTS[event.script]:
+        result[f"{name}_ns"] = found[name] * 1e9
+    result["end_ns"] = t[-1] * 1e9
     return result
 
 
-def run_one(corner, folder, run, preset_coarse, vdd, step_ps):
-    """One run in a worker process of its own, so that its CPU time is that of its own children."""
+def run_event(corner, folder, boot_folder, event, boot_end_ps, boot_codes, vdd, step_ps):
+    """One event in a worker process of its own, so that its CPU time is that of its own children."""
     before = cacsam_sim.cpu_minutes()
-    setup = cacsam_sim.setup(folder / run.name, corner, kit_cells=[KIT_INVERTER])
-    text, path, step_ps = simulate(setup, run, preset_coarse, step_ps)
-    result = analyse(run, text, path, vdd)
+    setup = cacsam_sim.setup(folder / event.name, corner, kit_cells=[KIT_INVERTER])
+    (setup.folder / "glitch.txt").unlink(missing_ok=True)
+    shutil.copyfile(boot_folder / "glitch_state.ic", setup.folder / "glitch_start.ic")
+    compile_logic(setup.folder, event_parameters(event, boot_codes), state_folder=boot_folder)
+    text, step_ps = simulate(setup, f"glitch_{event.name}", lambda step: event_stimuli(event, boot_end_ps, step),
+                             step_ps, 0.0)
+    result = analyse(event, text, setup.folder / "glitch.txt", vdd, boot_codes)
     result["cpu_minutes"] = cacsam_sim.cpu_minutes() - before
     result["step_ps"] = step_ps
     return result
 
 
+def carry_line(corner, event, result):
+    """One printed line for a carry: transistors, and the model beside them once it is wired."""
+    line = (f"* carry {event.carry.direction} at a code delay of {event.code_delay_ps} ps, T {event.period_ps:g} ps: "
+            f"coarse {result['coarse_before']} fine {result['fine_before']} -> coarse {result['coarse_after']} "
+            f"fine {result['fine_after']}, coarse lines at {result['carry_ns']:.3f} ns; "
+            f"excursion {result['excursion_ps']:+.2f} ps (transistors)")
+    model = model_excursion(corner, result)
+    return line + (f", {model:+.2f} ps (model)" if model is not None else "")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="tt_0v70_25c")
-    parser.add_argument("--runs", help="comma-separated run names (default: all)")
+    parser.add_argument("--events", help="comma-separated event names (default: all)")
     parser.add_argument("--step", type=float, default=STEP_PS, help="largest time step in ps")
     parser.add_argument("--jobs", type=int, default=JOBS, help="runs simulated at once")
-    parser.add_argument("--carry-only", action="store_true",
-                        help="each chosen run makes its carry and stops, without its own events")
     args = parser.parse_args(argv)
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "glitch" / corner)
     setup = cacsam_sim.setup(folder, corner, kit_cells=[KIT_INVERTER])
     vdd = cacsam_sim.corner_params(setup.corner)[1]
-    runs = RUNS if not args.runs else [run for run in RUNS if run.name in args.runs.split(",")]
-    if not runs:
-        raise BenchError(f"no run named {args.runs}")
-    if args.carry_only:
-        runs = carry_only(runs)
+    chosen_events = EVENTS if not args.events else [event for event in EVENTS if event.name in args.events.split(",")]
+    if not chosen_events:
+        raise BenchError(f"no event named {args.events}")
 
     import line
     table = line.characterise_bands(setup, [PERIOD_PS], LINE_FINE_CODES, name="glitch_line")
@@ -387,22 +733,38 @@ def main(argv=None):
     characterise_minutes = cacsam_sim.cpu_minutes()
     print(f"* band {table.bands[PERIOD_PS]}, coarse step {step:.1f} ps; carries up from coarse {chosen['up']}, "
           f"down from coarse {chosen['down']}; largest time step {args.step:g} ps")
+    chosen_events = [dataclasses.replace(event, carry=resolve(event.carry, chosen)) if event.carry else event
+                     for event in chosen_events]
+
+    boot_folder = folder / "boot"
+    boot_end_ps, boot_codes, boot_minutes, boot_step = boot(setup.corner, boot_folder, chosen["down"], args.step)
+    print(f"* boot: state at {boot_end_ps / 1e3:.4f} ns, coarse {boot_codes[0]} fine {boot_codes[1]}, "
+          f"step {boot_step:g} ps, {boot_minutes:.2f} CPU minutes")
 
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = [pool.submit(run_one, setup.corner, folder, run, chosen[run.ramp], vdd, args.step) for run in runs]
-        results = [future.result() for future in futures]
-    for run, result in zip(runs, results):
+        futures = {event.name: pool.submit(run_event, setup.corner, folder, boot_folder, event, boot_end_ps,
+                                           boot_codes, vdd, args.step) for event in chosen_events}
+        results = {name: future.result() for name, future in futures.items()}
+    complete([event.name for event in chosen_events], results)
+    for event in chosen_events:
+        result = results[event.name]
         details = ", ".join(f"{key} {value:.4g}" for key, value in result.items())
-        print(f"* run {run.name}: carry {run.ramp} at a code delay of {run.code_delay_ps} ps; {details}")
+        print(f"* event {event.name}: {details}")
+        if event.carry:
+            print(carry_line(setup.corner, event, result))
 
-    narrowest, runts, excursion = worst(results)
-    figures = [("min_pulse_pct", narrowest), ("runt_count", runts), ("carry_excursion_ps", abs(excursion)),
-               ("carry_excursion_signed_ps", excursion)]
-    figures += [(f"{run.name}_min_pulse_pct", result["min_pulse_pct"]) for run, result in zip(runs, results)]
-    figures += [(f"{run.name}_excursion_ps", result["excursion_ps"]) for run, result in zip(runs, results)]
-    figures += [(f"{run.name}_cpu_minutes", result["cpu_minutes"]) for run, result in zip(runs, results)]
-    figures += [("reset_lead_ns", result["reset_lead_ns"]) for result in results if "reset_lead_ns" in result]
-    figures += [("characterise_cpu_minutes", characterise_minutes)]
+    ordered = [results[event.name] for event in chosen_events]
+    narrowest, runts, excursion = worst(ordered)
+    figures = [("min_pulse_pct", narrowest), ("runt_count", runts)]
+    if excursion is not None:
+        figures += [("carry_excursion_ps", abs(excursion)), ("carry_excursion_signed_ps", excursion)]
+    figures += [(f"{event.name}_min_pulse_pct", results[event.name]["min_pulse_pct"]) for event in chosen_events]
+    figures += [(f"{event.name}_excursion_ps", results[event.name]["excursion_ps"])
+                for event in chosen_events if event.carry]
+    figures += [("reset_lead_ns", results[event.name]["reset_lead_ns"])
+                for event in chosen_events if event.script == RESET]
+    figures += [(f"{event.name}_cpu_minutes", results[event.name]["cpu_minutes"]) for event in chosen_events]
+    figures += [("boot_cpu_minutes", boot_minutes), ("characterise_cpu_minutes", characterise_minutes)]
     for name, value in figures:
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_minutes = {cacsam_sim.cpu_minutes():.2f}")

@@ -122,43 +122,6 @@ def test_events_from_the_log():
     assert glitch.events(text) == {"handover": 3.5e-9, "carry": 7e-9, "lost": 26.275e-9}
 
 
-def test_carry_only_keeps_each_carry_and_drops_the_events():
-    runs = glitch.carry_only(glitch.RUNS)
-    assert [(run.name, run.ramp, run.code_delay_ps) for run in runs] == \
-        [(run.name, run.ramp, run.code_delay_ps) for run in glitch.RUNS]
-    assert all(run.script == 0 and run.stop == "" for run in runs)
-    assert glitch.EVENTS[0] == ["carry"]
-
-
-def test_presets_pick_the_coarse_code_nearest_the_period():
-    rows = [(20, 0, 480.0, 500), (20, 64, 500.0, 500), (20, 127, 520.0, 500), (21, 0, 495.0, 500),
-            (0, 0, 200.0, 500)]
-    chosen, step = glitch.presets(rows, 20)
-    assert step == pytest.approx(15.0)
-    assert chosen == {"up": 19, "down": 21}
-
-
-def test_stops_hold_their_level():
-    for stop, level in (("high", True), ("low", False)):
-        edges = glitch.clock_edges(stop, 40000)
-        begin, end = glitch.stop_span(stop)
-        assert end - begin == pytest.approx(glitch.STOP_PS)
-        assert [edge for edge in edges if begin <= edge[0] < end] == []
-        before = [edge for edge in edges if edge[0] < begin][-1]
-        assert before[1] is level
-        assert all(a[1] != b[1] for a, b in zip(edges, edges[1:]))
-
-
-def test_stops_keep_the_edges_that_the_wrapper_waits_for():
-    # the carry and two more clk_logic edges, at most four logic cycles after the hand-over
-    needed = glitch.FIRST_EDGE_PS + glitch.PERIOD_PS * np.arange(40)
-    needed = needed[needed < glitch.HANDOVER_PS + 16 * glitch.PERIOD_PS]
-    for stop in ("high", "low"):
-        rises = [time for time, high in glitch.clock_edges(stop, 40000) if high]
-        assert set(needed) <= set(rises)
-        assert rises[-1] > glitch.stop_span(stop)[1]
-
-
 def test_missing_or_garbled_waveform_fails(tmp_path):
     with pytest.raises(outbuf.MeasureError):
         glitch.read_run(tmp_path / "absent.txt")

@@ -1,27 +1,45 @@
 `timescale 1ps / 1ps
 
-// cacsam_logic as the glitch bench's d_cosim sees it. A boot on a clock of our own brings
-// the logic into lock with its outputs opened by the sequencer, and with the fine code
-// near one end so that a carry follows a few divider edges after the hand-over. A script
-// then drives the registers and the housekeeping clock for the run's events. The boot, the
-// held clk_hk, the code delays and the chip reset pin belong to this wrapper, for short
-// runs, and the logic itself has no such switch.
+// cacsam_logic as the glitch bench's d_cosim sees it. The boot script brings the logic
+// into lock on a clock of our own, hands over to the divider's clock and, a few edges
+// later while clk_logic is low, dumps every variable of the logic to glitch_state.vcd
+// and raises done, which ends the boot run. Every other script starts from that boot:
+// this wrapper loads the dumped state at time zero (codes, lock state, enables, register
+// crossings), overrides the codes and counters that its event asks for, and hands over
+// to the divider's clock at once. The boot, the state loads, the held clk_hk, the code
+// and enable delays and the chip reset pin belong to this wrapper, for short runs, and
+// the logic itself has no such switch.
+`define DEPOSIT(target, value) begin force target = value; release target; end
+
 module glitch_cosim #(
+    // 0 carry, 1 hold and bypass, 2 stopped reference, 3 chip reset, 4 enable writes, 5 boot
+    parameter int unsigned SCRIPT        = 5,
     parameter int unsigned PRESET_COARSE = 0,
     parameter int unsigned PRESET_FINE   = 64,
     // 1 ramps the fine code up to RAMP_TO after lock, 2 ramps it down
-    parameter int unsigned RAMP          = 1,
-    parameter int unsigned RAMP_TO       = 124,
-    // divider edges from the hand-over to the carry
-    parameter int unsigned CARRY_LEFT    = 2,
-    // 0 carry only, 1 enable, hold and bypass changes, 2 a stopped reference, 3 chip reset
-    parameter int unsigned SCRIPT        = 0,
+    parameter int unsigned RAMP          = 2,
+    parameter int unsigned RAMP_TO       = 3,
     parameter int unsigned HANDOVER_PS   = 3000,
+    // divider edges from the hand-over to the end of the boot
+    parameter int unsigned BOOT_EDGES    = 3,
+    parameter int unsigned QUIET_PS      = 300,
+    // codes loaded for the event, KEEP leaves the boot's
+    parameter int unsigned LOAD_COARSE   = 255,
+    parameter int unsigned LOAD_FINE     = 255,
+    // divider edges from the start to the carry
+    parameter int unsigned CARRY_LEFT    = 2,
+    parameter int unsigned CARRY_TAIL_PS = 2750,
     parameter int unsigned CODE_DELAY    = 0,
     parameter int unsigned SLEW_CODES    = 4,
     parameter int unsigned SLEW_DELAY    = 125,
     parameter int unsigned OE_DELAY      = 31,
+    // enable writes: four OUTPUT_ENABLE values (a byte each) and their delays (ps, 16 bits
+    // each) on top of OE_DELAY, the first write in the low bits
+    parameter logic [31:0] ENABLE_MASKS  = 32'hFF00_FFFE,
+    parameter logic [63:0] ENABLE_PHASES = 64'd0,
     parameter int unsigned RESET_DELAY   = 0,
+    // lock cycles left when the wrapper loads the lock counter after a return
+    parameter int unsigned LOCK_LEFT     = 2,
     // divider edges from the last event to the end of the run
     parameter int unsigned TAIL_EDGES    = 1,
     parameter int unsigned HK_LIMIT      = 5000,
@@ -44,9 +62,12 @@ module glitch_cosim #(
     output logic        done
 );
 
+    localparam int unsigned CARRY = 0, MODES = 1, STOP = 2, RESET = 3, ENABLE = 4, BOOT = 5;
+    localparam int unsigned KEEP = 255;
     localparam logic [3:0] TRACK       = 4'd3;
     localparam logic [3:0] HOLD        = 4'd6;
     localparam int         CARRY_COUNT = 32;
+    localparam int         LOCK_CYCLES = 32;
     localparam logic [8:1] LOCK_PATTERN = 8'b1111_0000;
     localparam int         NONE = 0, ALTERNATE = 1, EARLY = 2, LATE = 3;
 
@@ -73,6 +94,8 @@ module glitch_cosim #(
     logic [8:1]  logic_oe;
     logic [6:0]  manual_fine;
     logic [5:0]  manual_coarse;
+    logic [5:0]  start_coarse;
+    logic [6:0]  start_fine;
 
     // boot clock and its housekeeping clock
     task automatic boot_edge();
@@ -154,51 +177,94 @@ module glitch_cosim #(
         return 32'(coarse_code) | 32'(fine_code) << 8;
     endfunction
 
-    // boot into lock, then to the carry
+    function automatic logic [7:1] sixteens(input logic [6:0] fine_code);
+        for (int k = 1; k <= 7; k++) sixteens[k] = k <= int'(fine_code[6:4]);
+    endfunction
+
+    function automatic logic [15:1] units(input logic [6:0] fine_code);
+        for (int k = 1; k <= 15; k++) units[k] = k <= int'(fine_code[3:0]);
+    endfunction
+
+    // Boot into lock, then a few divider edges, then the state dump at a quiet moment: the
+    // codes move on rising clk_logic edges, so QUIET_PS after a falling one nothing is pending
+    if (SCRIPT == BOOT) begin : boot
+        initial begin
+            #1 boot_reset_n = 1'b0;
+            #(BOOT_PERIOD / 4) boot_reset_n = 1'b1;
+            repeat (2) boot_hk_edge();
+            boot_write(8'h0C, codes(6'(PRESET_COARSE), 7'(PRESET_FINE)));
+            boot_write(8'h04, 32'h19);
+
+            // alternating decisions and the lock pattern until the logic opens every output
+            boot_decisions = ALTERNATE;
+            for (int count = 0; count < BOOT_LIMIT; count += BOOT_HK_RATIO) begin
+                if (core.state == TRACK && core.coarse == 6'(PRESET_COARSE) && core.locked && core.oe == 8'hff) break;
+                boot_hk_edge();
+            end
+            if (!(core.locked && core.oe == 8'hff)) $display("error: the logic did not lock in the boot");
+
+            // one sign of decision until the fine code is at its end
+            boot_decisions = RAMP == 1 ? EARLY : LATE;
+            for (int count = 0; count < BOOT_LIMIT; count++) begin
+                if (RAMP == 1 ? core.filter.fine >= 7'(RAMP_TO) : core.filter.fine <= 7'(RAMP_TO)) break;
+                boot_edge();
+            end
+            boot_decisions = NONE;
+            if (core.coarse != 6'(PRESET_COARSE) || !core.locked || core.oe != 8'hff)
+                $display("error: the boot left lock before the hand-over");
+
+            if ($time < HANDOVER_PS) #(HANDOVER_PS - $time);
+            boot_done = 1'b1;
+            wait (use_divider);
+            repeat (BOOT_EDGES) @(posedge clk_logic);
+            @(negedge clk_logic);
+            #(QUIET_PS);
+            if (core.state != TRACK || !core.locked || core.oe != 8'hff)
+                $display("error: the logic left lock after the hand-over");
+            $dumpfile("glitch_state.vcd");
+            $dumpvars(0, core);
+            $dumpflush;
+            $display("glitch_boot_state %0d coarse %0d fine %0d", $time, core.coarse, core.filter.fine);
+            done = 1'b1;
+        end
+    end
+
+    // State load at time zero. Each variable is forced and released at once, so it keeps the
+    // loaded value until its own process assigns it again, while a net goes back to its driver.
+`ifdef LOAD_STATE
     initial begin
-        #1 boot_reset_n = 1'b0;
-        #(BOOT_PERIOD / 4) boot_reset_n = 1'b1;
-        repeat (2) boot_hk_edge();
-        boot_write(8'h0C, codes(6'(PRESET_COARSE), 7'(PRESET_FINE)));
-        boot_write(8'h04, 32'h19);
-
-        // alternating decisions and the lock pattern until the logic opens every output
-        boot_decisions = ALTERNATE;
-        for (int count = 0; count < BOOT_LIMIT; count += BOOT_HK_RATIO) begin
-            if (core.state == TRACK && core.coarse == 6'(PRESET_COARSE) && core.locked && core.oe == 8'hff) break;
-            boot_hk_edge();
-        end
-        if (!(core.locked && core.oe == 8'hff)) $display("error: the logic did not lock in the boot");
-
-        // The codes after the carry for bypass, and hold on, which goes out with the first
-        // clk_hk edge after the hand-over because none comes before it to take it across
-        if (SCRIPT == 1) begin
-            manual_coarse = RAMP == 1 ? 6'(PRESET_COARSE + 1) : 6'(PRESET_COARSE - 1);
-            manual_fine = RAMP == 1 ? 7'(RAMP_TO) - core.sequencer.move_up - 7'(SLEW_CODES)
-                                    : 7'(RAMP_TO) + core.sequencer.move_down + 7'(SLEW_CODES);
-            boot_write(8'h08, codes(manual_coarse, manual_fine));
-            boot_write(8'h04, 32'h0B);
+        `include "glitch_state.svh"
+        #0;
+        if (LOAD_COARSE != KEEP) `DEPOSIT(core.sequencer.coarse, 6'(LOAD_COARSE))
+        if (LOAD_FINE != KEEP) begin
+            `DEPOSIT(core.filter.fine, 7'(LOAD_FINE))
+            `DEPOSIT(core.filter.accumulator, {7'(LOAD_FINE), 6'd0})
+            `DEPOSIT(core.therm.m, sixteens(7'(LOAD_FINE)))
+            `DEPOSIT(core.therm.u, units(7'(LOAD_FINE)))
         end
 
-        // one sign of decision until the fine code is near its end, then none until the
-        // carry count is CARRY_LEFT short
-        boot_decisions = RAMP == 1 ? EARLY : LATE;
-        for (int count = 0; count < BOOT_LIMIT; count++) begin
-            if (RAMP == 1 ? core.filter.fine >= 7'(RAMP_TO) : core.filter.fine <= 7'(RAMP_TO)) break;
-            boot_edge();
-        end
-        boot_decisions = NONE;
-        for (int count = 0; count < BOOT_LIMIT; count++) begin
-            if (32'(core.sequencer.carry_count) + CARRY_LEFT >= CARRY_COUNT) break;
-            boot_edge();
-        end
-        if (core.coarse != 6'(PRESET_COARSE) || 32'(core.sequencer.carry_count) + CARRY_LEFT != CARRY_COUNT
-            || !core.locked || core.oe != 8'hff)
-            $display("error: the boot did not stop %0d edges before a carry", CARRY_LEFT);
+        // the carry count CARRY_LEFT edges short of a carry, and none for any other event
+        if (SCRIPT == CARRY) `DEPOSIT(core.sequencer.carry_count, 8'(CARRY_COUNT - CARRY_LEFT))
+        else `DEPOSIT(core.sequencer.carry_count, 8'd0)
 
-        if ($time < HANDOVER_PS) #(HANDOVER_PS - $time);
+        // hold on with the bypass codes, written on clk_hk but not yet across
+        if (SCRIPT == MODES) begin
+            manual_coarse = core.coarse;
+            manual_fine = core.filter.fine < 7'd64 ? core.filter.fine + 7'(SLEW_CODES)
+                                                   : core.filter.fine - 7'(SLEW_CODES);
+            `DEPOSIT(core.regs.registers, {core.regs.registers[38], 1'b1, core.regs.registers[36:34],
+                                           manual_coarse, manual_fine, core.regs.registers[20:0]})
+        end
+
+        #0;
+        if (core.state != TRACK || !core.locked || core.oe != 8'hff)
+            $display("error: the loaded state is not in lock with the outputs open");
+        start_coarse = core.coarse;
+        start_fine = core.filter.fine;
+        $display("glitch_start coarse %0d fine %0d", start_coarse, start_fine);
         boot_done = 1'b1;
     end
+`endif
 
     // Hand over to the divider only while its clock is low, so the switch makes no edge
     always @(boot_done or clk_logic) begin
@@ -218,25 +284,25 @@ module glitch_cosim #(
     always @(logic_u) u <= #(code_delay) logic_u;
     always @(logic_oe) oe <= #(oe_delay) logic_oe;
 
-    // Events. The first register write goes out at the hand-over and arrives a few edges
-    // after the carry, and each later one goes out as soon as the handshake allows, because
-    // every reference cycle costs about as much as a cycle of the closed loop.
+    // Events. Each register write goes out as soon as the handshake allows, because every
+    // reference cycle costs about as much as a cycle of the closed loop.
     initial begin
         chip_reset_n = 1'b1;
         done = 1'b0;
         wait (use_divider);
-        if (SCRIPT == 1) begin
+        if (SCRIPT == CARRY) begin
+            wait (core.coarse != start_coarse);
+            $display("glitch_event carry %0d", $time);
+            #(CARRY_TAIL_PS) done = 1'b1;
+        end else if (SCRIPT == MODES) begin
             // hold on
             deliver();
             @(posedge clk_logic);
             @(negedge clk_logic);
-            if (core.coarse == 6'(PRESET_COARSE) || core.state != HOLD)
-                $display("error: the hold did not follow the carry");
-            $display("glitch_event carry %0d", $time);
+            if (core.state != HOLD) $display("error: the hold did not arrive");
             $display("glitch_event hold %0d", $time);
 
-            // hold off into bypass at the codes after the carry, whose MANUAL register the boot
-            // wrote, and the slew to its fine code
+            // hold off into bypass at the held coarse code, and the slew to the manual fine code
             write(8'h04, 32'h0D);
             deliver();
             for (int step = 0; core.filter.fine != manual_fine && step < 3 * SLEW_CODES; step++) begin
@@ -261,13 +327,7 @@ module glitch_cosim #(
             wait (logic_oe == 8'hff);
             if (core.coarse != manual_coarse) $display("error: bypass did not apply coarse %0d", manual_coarse);
             $display("glitch_event enable_on %0d", $time);
-        end else begin
-            wait (core.coarse != 6'(PRESET_COARSE));
-            $display("glitch_event carry %0d", $time);
-            repeat (2) @(posedge clk_logic);
-        end
-
-        if (SCRIPT == 2) begin
+        end else if (SCRIPT == STOP) begin
             fork
                 forever hk_edge();
             join_none
@@ -275,15 +335,38 @@ module glitch_cosim #(
             $display("glitch_event lost %0d", $time);
             @(posedge clk_logic);
             $display("glitch_event return %0d", $time);
-        end else if (SCRIPT == 3) begin
+
+            // The relock needs 32 logic cycles of lock pattern. This wrapper loads the lock
+            // counter LOCK_LEFT cycles short of lock once tracking resumes, to keep the run short.
+            wait (core.state == TRACK);
+            @(negedge clk_logic);
+            `DEPOSIT(core.lock_detect.count, 6'(LOCK_CYCLES - 1 - LOCK_LEFT))
+            $display("glitch_event track %0d", $time);
+            wait (core.locked);
+            $display("glitch_event relock %0d", $time);
+            wait (logic_oe == 8'hff);
+            $display("glitch_event reopen %0d", $time);
+        end else if (SCRIPT == RESET) begin
             @(posedge clk_logic);
             #(RESET_DELAY) chip_reset_n = 1'b0;
             $display("glitch_event reset %0d", $time);
             wait (logic_coarse == 6'd0 && core.filter.fine == 7'd0);
             $display("glitch_event minimum_delay %0d", $time);
+        end else if (SCRIPT == ENABLE) begin
+            fork
+                forever hk_edge();
+            join_none
+            for (int k = 0; k < 4; k++) begin
+                @(negedge clk_logic) oe_delay = OE_DELAY + int'(ENABLE_PHASES[16 * k +: 16]);
+                write(8'h10, 32'(ENABLE_MASKS[8 * k +: 8]));
+                wait (logic_oe == ENABLE_MASKS[8 * k +: 8]);
+                $display("glitch_event enable_%0d %0d", k + 1, $time);
+            end
         end
-        repeat (TAIL_EDGES) @(posedge clk_logic);
-        #(code_delay + oe_delay) done = 1'b1;
+        if (SCRIPT != CARRY && SCRIPT != BOOT) begin
+            repeat (TAIL_EDGES) @(posedge clk_logic);
+            #(code_delay + oe_delay) done = 1'b1;
+        end
     end
 
     cacsam_logic core (

@@ -1,0 +1,159 @@
+"""The glitch bench's event list and the measurements that its events add."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from test_glitch import PERIOD, VDD, carry_case, outputs, pulses  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import glitch  # noqa: E402
+import outbuf  # noqa: E402
+
+
+def test_every_event_is_listed_once_with_its_script():
+    names = [event.name for event in glitch.EVENTS]
+    assert len(names) == len(set(names))
+    assert {"reset", "modes", "stop_high", "stop_low", "enable_a", "enable_b"} <= set(names)
+    carries = [event for event in glitch.EVENTS if event.script == glitch.CARRY]
+    assert sorted((event.carry.direction, event.code_delay_ps) for event in carries) == \
+        [("down", 125), ("down", 375), ("up", 0), ("up", 250)]
+    assert all(event.carry is None for event in glitch.EVENTS if event.script != glitch.CARRY)
+    assert [event for event in glitch.EVENTS if event.script == glitch.STOP and event.stop] == \
+        [event for event in glitch.EVENTS if event.script == glitch.STOP]
+
+
+def test_a_carry_is_one_line():
+    event = glitch.carry_event(glitch.Carry("up", 15, 127, 60, period_ps=470.0))
+    assert (event.name, event.script, event.code_delay_ps, event.period_ps) == ("carry_up_60", glitch.CARRY, 60, 470.0)
+    parameters = glitch.event_parameters(event, (21, 3))
+    assert (parameters["LOAD_COARSE"], parameters["LOAD_FINE"], parameters["CODE_DELAY"]) == (15, 127, 60)
+
+
+def test_preset_carries_take_the_corner_codes():
+    chosen = {"up": 16, "down": 21}
+    up, down = (glitch.resolve(glitch.Carry(direction, "preset", fine, 0), chosen)
+                for direction, fine in (("up", 124), ("down", 3)))
+    assert (up.coarse, down.coarse) == (16, 21)
+    assert glitch.resolve(glitch.Carry("up", 31, 124, 0), chosen).coarse == 31
+
+
+def test_enable_writes_cover_four_phases_for_one_output_and_for_all():
+    writes = {}
+    for event in glitch.EVENTS:
+        if event.script != glitch.ENABLE:
+            continue
+        mask = 0xFF
+        for new, phase in zip(event.masks, event.phases_ps):
+            for output in range(8):
+                before, after = mask >> output & 1, new >> output & 1
+                if before != after:
+                    kind = "one" if bin(mask ^ new).count("1") == 1 else "all"
+                    writes.setdefault((kind, output), set()).add((after, phase))
+            mask = new
+        assert mask == 0xFF
+    for kind in ("one", "all"):
+        phases = {phase for output in range(8) for _, phase in writes.get((kind, output), ())}
+        assert len(phases) >= 4
+        assert {state for output in range(8) for state, _ in writes.get((kind, output), ())} == {0, 1}
+
+
+def test_enable_parameters_pack_low_write_first():
+    event = glitch.Event("enable_x", glitch.ENABLE, masks=(0xFE, 0xFF, 0x00, 0xFF), phases_ps=(0, 125, 250, 375))
+    parameters = glitch.event_parameters(event, (21, 3))
+    assert parameters["ENABLE_MASKS"] == "32'hFF00FFFE"
+    assert parameters["ENABLE_PHASES"] == "64'h017700FA007D0000"
+    with pytest.raises(glitch.BenchError):
+        glitch.event_parameters(glitch.Event("enable_y", glitch.ENABLE, masks=(0xFE,), phases_ps=(0,)), (21, 3))
+
+
+def test_complete_names_the_missing_event():
+    glitch.complete(["a", "b"], {"a": {}, "b": {}})
+    with pytest.raises(glitch.BenchError, match="b"):
+        glitch.complete(["a", "b"], {"a": {}})
+
+
+def test_excursion_against_the_last_edges_before_the_carry():
+    # tap 8 6 ps late early on, then 1 ps early for the four edges before the carry
+    t, tap0, tap8, lines = carry_case([5e-12])
+    rises = np.arange(0.1e-9, 4.9e-9, PERIOD)
+    shift = np.where(rises < 0.1e-9 + 1e-12, 6e-12, -1e-12)
+    shift = np.where(rises - 1e-12 >= 2.1e-9, 4e-12, shift)
+    tap8 = pulses(t, rises + shift, PERIOD / 2)
+    whole, _ = glitch.carry_excursion(t, tap0, tap8, lines, VDD, 0.05e-9)
+    last, _ = glitch.carry_excursion(t, tap0, tap8, lines, VDD, 0.05e-9, before_edges=4)
+    assert last == pytest.approx(-5.0, abs=0.05)
+    assert whole != pytest.approx(last, abs=0.5)
+
+
+@pytest.mark.parametrize("shift, expected", [(-3e-12, 3.0), (7e-12, -7.0)])
+def test_lock_error_sign_and_size(shift, expected):
+    t = np.arange(0, 4e-9, 0.25e-12)
+    rises = np.arange(0.1e-9, 3.9e-9, PERIOD)
+    tap0 = pulses(t, rises, PERIOD / 2)
+    tap8 = pulses(t, rises + shift, PERIOD / 2)
+    assert glitch.lock_error(t, tap0, tap8, VDD, 0.3e-9) == pytest.approx(expected, abs=0.05)
+    with pytest.raises(outbuf.MeasureError):
+        glitch.lock_error(t, tap0, tap8, VDD, 2.5e-9)
+
+
+def code_waves(t, coarse_codes, fine_codes, change):
+    """Code lines that go from the first codes to the second at change."""
+    def level(bit):
+        return np.where(t >= change, VDD * bit[1], VDD * bit[0])
+    coarse_lines = [level([(code >> k) & 1 for code in coarse_codes]) for k in range(5, -1, -1)]
+    m = [level([int(k <= code >> 4) for code in fine_codes]) for k in range(7, 0, -1)]
+    u = [level([int(k <= code & 15) for code in fine_codes]) for k in range(15, 0, -1)]
+    return coarse_lines, m + u
+
+
+def test_codes_read_from_the_lines():
+    t = np.arange(0, 2e-9, 1e-12)
+    coarse_lines, code_lines = code_waves(t, (16, 17), (124, 108), 1e-9)
+    assert glitch.codes_at(t, coarse_lines, code_lines, VDD, 0.5e-9) == (16, 124)
+    assert glitch.codes_at(t, coarse_lines, code_lines, VDD, 1.5e-9) == (17, 108)
+    assert glitch.carry_codes(t, coarse_lines, code_lines, VDD, 1e-9, "up") == ((16, 124), (17, 108))
+
+
+def test_a_carry_the_wrong_way_fails():
+    t = np.arange(0, 2e-9, 1e-12)
+    coarse_lines, code_lines = code_waves(t, (21, 20), (3, 67), 1e-9)
+    assert glitch.carry_codes(t, coarse_lines, code_lines, VDD, 1e-9, "down") == ((21, 3), (20, 67))
+    with pytest.raises(outbuf.MeasureError):
+        glitch.carry_codes(t, coarse_lines, code_lines, VDD, 1e-9, "up")
+    coarse_lines, code_lines = code_waves(t, (21, 23), (3, 67), 1e-9)
+    with pytest.raises(outbuf.MeasureError):
+        glitch.carry_codes(t, coarse_lines, code_lines, VDD, 1e-9, "up")
+
+
+def test_outputs_that_stay_gated_fail():
+    t = np.arange(0, 4e-9, 0.5e-12)
+    outs = outputs(t)
+    glitch.reopened(t, outs, VDD, 3.0e-9)
+    outs[5] = np.where(t > 2.0e-9, 0.0, outs[5])
+    with pytest.raises(outbuf.MeasureError, match="output 6"):
+        glitch.reopened(t, outs, VDD, 3.0e-9)
+
+
+def test_worst_takes_the_excursion_from_carries_only():
+    carry = {"min_pulse_pct": 47.0, "runt_count": 0, "excursion_ps": 2.5}
+    other = {"min_pulse_pct": 44.0, "runt_count": 2}
+    for results in ([carry, other], [other, carry]):
+        assert glitch.worst(results) == (44.0, 2, 2.5)
+    assert glitch.worst([other]) == (44.0, 2, None)
+    with pytest.raises(outbuf.MeasureError):
+        glitch.worst([])
+
+
+def test_carry_line_has_the_codes_and_a_place_for_the_model(monkeypatch):
+    event = glitch.carry_event(glitch.Carry("down", 21, 3, 125))
+    result = {"coarse_before": 21, "fine_before": 3, "coarse_after": 20, "fine_after": 67, "carry_ns": 4.2,
+              "excursion_ps": 1.25}
+    line = glitch.carry_line("tt_0v70_25c", event, result)
+    assert "coarse 21 fine 3 -> coarse 20 fine 67" in line and "+1.25 ps (transistors)" in line
+    assert "model" not in line
+    monkeypatch.setattr(glitch, "model_excursion", lambda corner, result: -0.5)
+    assert glitch.carry_line("tt_0v70_25c", event, result).endswith("-0.50 ps (model)")
