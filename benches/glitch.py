@@ -4,40 +4,42 @@ changes, a chip reset and a stopped reference with its relock.
 
 Every run simulates the whole analog IP with the logic in d_cosim (benches/cosim/glitch_cosim.sv)
 and 10 fF on every output. One boot run a corner starts from zero volts: the wrapper boots the
-logic on its own clock into lock at the coarse code of the carry down with the fine code at 3,
-hands over to the divider's clock and, three divider edges later while clk_logic is low, dumps
-the logic's state and ends the run. The bench writes every node voltage at the boot's last time
-point as an initial condition, and each event run starts from those voltages (ngspice computes
-the device-internal nodes in its operating point with every other node held) with the input's
-edges going on at the same phase and the wrapper loading the dumped logic state at time zero.
-The event runs go side by side:
+logic on its own clock into lock at fine 64 and the coarse code whose delay there is nearest T,
+hands over to the divider's clock at 3 ns and, three divider edges later while clk_logic is low,
+dumps the logic's state and ends the run. The bench writes every node voltage of the boot's last
+time point as an initial condition, and each event run starts from those voltages (ngspice solves
+the devices' internal nodes in its operating point with every other node held) with the input's
+edges going on at the same phase, the wrapper loading the dumped logic state at time zero and
+each line from the logic held at its boot value for the first 30 ps. The events run side by side:
 
-| Event | Script | Code or enable delay | What happens after the start |
-|---|---|---|---|
-| carry_up_0, carry_up_250 | carry | 0, T/2 | codes of the carry up loaded, a carry up two divider edges later |
-| carry_down_125, carry_down_375 | carry | T/4, 3T/4 | codes of the carry down loaded, a carry down two edges later |
-| reset | reset | 0 | chip reset (rst_n_in low) while locked, until the codes are back at minimum delay |
-| modes | modes | per step | hold on, hold off into bypass, a manual fine change of four steps at four code delays, a manual coarse change that the logic gates, and the outputs opening again |
-| stop_high, stop_low | stop | 0 | the reference stopped high or low, found lost, its return, relock and the outputs opening again |
-| enable_a, enable_b | enable | 0 to 3T/4 | OUTPUT_ENABLE written through the register interface: output 1 off, on, then every output off and on, each write at its own enable delay |
+| Event | Code or enable delay | What happens after the start |
+|---|---|---|
+| carry_up_0, carry_up_250 | 0, T/2 | codes of the carry up loaded, a carry up four divider edges later |
+| carry_down_125, carry_down_375 | T/4, 3T/4 | codes of the carry down loaded, a carry down four edges later |
+| reset | 0 | chip reset (rst_n_in low) while locked, until the codes are back at minimum delay |
+| modes | per step | hold on, hold off into bypass, a manual fine change of four steps at four code delays, a manual coarse change that the logic gates, and the outputs opening again |
+| stop_high, stop_low | 0 | the reference stopped high or low, found lost, its return, the relock and the outputs opening again |
+| enable_a, enable_b | 0 to 3T/4 | OUTPUT_ENABLE written through the register interface four times (output 1 off and on, then every output off and on), each change of the enables at its own delay |
 
 The code delay moves the code lines by a stated amount after clk_logic, so the carries and fine
 steps land at different phases of the input. It stands for the logic's clock-to-output and route.
 The enable delay does the same for the output enables, and each enable change reaches eight
-buffers whose taps are T/8 apart, so one write meets eight phases of the taps.
+buffers whose taps are T/8 apart, so one write meets eight phases of the taps. Output 1 is
+switched at all four delays across the two enable events, and every output at all four.
 
-A carry loads its coarse and fine codes and a carry count two edges short, so the codes of the
-carry up are about 4 ns old at its carry (the boot's are older). Its result gives the direction,
-the codes before and after (read from the code lines) and the time the coarse lines changed.
+A carry loads its coarse and fine codes (the coarse code whose delay at fine 124 or 3 is nearest
+T) with a carry count four edges short, which gives vddl and the bank about 7 ns to settle at the
+loaded codes. Its result gives the direction, the codes before and after (read from the code
+lines), the time the coarse lines changed and the excursion against the four tap 8 edges before.
 
 What is not simulated: the specification's reference loss lasts 1 us, and we simulate a stop of
 6 ns (STOP_PS), with clk_hk held by the wrapper so that the loss is found about 4 ns into it.
 Once the outputs are gated nothing moves in the IP but the divider's dynamic nodes, and the div4
 bench holds those through a 1 us stop. The relock after the return needs 32 logic cycles of lock,
-of which the wrapper loads all but three into the lock counter once tracking resumes. The lock
-and the carry count before each event, the crossing of the hold and bypass codes in the modes
-event, and the boot's own acquisition on the wrapper's clock are loaded or fast, not simulated at
-their own pace.
+of which the wrapper loads all but three into the lock counter once tracking resumes. The boot's
+acquisition runs on the wrapper's clock, the hold and bypass codes of the modes event are loaded
+as written but not yet across, and the carry counts are loaded, so none of these run at their
+own pace on transistors. clk_hk is the wrapper's, far faster than 50 MHz.
 """
 
 import argparse
@@ -74,10 +76,10 @@ EXCURSION_EDGES = 4
 BEFORE_EDGES = 4
 LINE_FINE_CODES = (0, 64, 127)
 
-# The boot locks at the coarse code of the carry down with its fine code ramped to 3. Divider
-# edges after the hand-over let the analog settle on the divider's clock before the state dump.
-BOOT_PRESET_FINE = 11
-BOOT_FINE = 3
+# The boot locks at the middle of the fine range, at the coarse code whose delay there is
+# nearest T, so that the loop is quiet and can lock again after a stop. Divider edges after the
+# hand-over let the analog settle on the divider's clock before the state dump.
+BOOT_FINE = 64
 BOOT_EDGES = 3
 BOOT_LIMIT_PS = 20000.0
 # A boot run keeps every node only after this time, since its end is at least four logic
@@ -239,7 +241,7 @@ def lock_error(t, tap0, tap8, vdd, start, period=PERIOD_PS * 1e-12, edges=BEFORE
     """Mean phase error (ps) of the first tap 8 edges after start, positive when tap 8 is early."""
     ref = outbuf.crossings(t, tap0, vdd / 2)
     fb = outbuf.crossings(t, tap8, vdd / 2)
-    fb = fb[fb > start][:edges]
+    fb = fb[fb > max(start, ref[0] if len(ref) else start)][:edges]
     try:
         _, errors = lm.phase_errors(fb, ref, period)
     except lm.MeasureError as error:
@@ -450,7 +452,8 @@ def state_svh(state):
 # Lock point
 
 def presets(table_rows, band, period_ps=PERIOD_PS):
-    """Coarse codes for the carries up and down: the delay at the carry's fine code nearest T.
+    """Coarse codes for the carries up and down and for the boot's lock: the delay at the
+    carry's fine code (at BOOT_FINE for the lock) nearest T.
 
     The band's fine curve is measured at LINE_FINE_CODES, and a coarse step is taken from the two
     fine 0 delays measured on either side of the first code past T.
@@ -465,7 +468,7 @@ def presets(table_rows, band, period_ps=PERIOD_PS):
     step = steps[0]
     fines, delays = np.array(curve).T
     chosen = {}
-    for direction, end in (("up", 124), ("down", BOOT_FINE)):
+    for direction, end in (("up", 124), ("down", 3), ("lock", BOOT_FINE)):
         delay = float(np.interp(end, fines, delays))
         shift = int(np.clip(np.round((period_ps - delay) / step), -band, 62 - band))
         chosen[direction] = band + shift
@@ -615,8 +618,8 @@ def boot(corner, folder, coarse, step_ps):
     setup = cacsam_sim.setup(folder, corner, kit_cells=[KIT_INVERTER])
     for stale in ("glitch_boot.raw", "glitch_state.vcd", "glitch_state.ic", "glitch_state.svh"):
         (setup.folder / stale).unlink(missing_ok=True)
-    compile_logic(setup.folder, {"SCRIPT": BOOT, "PRESET_COARSE": coarse, "PRESET_FINE": BOOT_PRESET_FINE,
-                                 "RAMP": 2, "RAMP_TO": BOOT_FINE, "HANDOVER_PS": HANDOVER_PS,
+    compile_logic(setup.folder, {"SCRIPT": BOOT, "PRESET_COARSE": coarse, "PRESET_FINE": BOOT_FINE,
+                                 "HANDOVER_PS": HANDOVER_PS,
                                  "BOOT_EDGES": BOOT_EDGES, "QUIET_PS": QUIET_PS, "HK_LIMIT": HK_LIMIT_PS})
     (setup.folder / "glitch_start.ic").write_text(".ic v(xana.xbias.rc)={vdd}\n")
 
@@ -731,13 +734,13 @@ def main(argv=None):
     table = line.characterise_bands(setup, [PERIOD_PS], LINE_FINE_CODES, name="glitch_line")
     chosen, step = presets(table.rows, table.bands[PERIOD_PS])
     characterise_minutes = cacsam_sim.cpu_minutes()
-    print(f"* band {table.bands[PERIOD_PS]}, coarse step {step:.1f} ps; carries up from coarse {chosen['up']}, "
-          f"down from coarse {chosen['down']}; largest time step {args.step:g} ps")
+    print(f"* band {table.bands[PERIOD_PS]}, coarse step {step:.1f} ps; boot at coarse {chosen['lock']}, carries up "
+          f"from coarse {chosen['up']}, down from coarse {chosen['down']}; largest time step {args.step:g} ps")
     chosen_events = [dataclasses.replace(event, carry=resolve(event.carry, chosen)) if event.carry else event
                      for event in chosen_events]
 
     boot_folder = folder / "boot"
-    boot_end_ps, boot_codes, boot_minutes, boot_step = boot(setup.corner, boot_folder, chosen["down"], args.step)
+    boot_end_ps, boot_codes, boot_minutes, boot_step = boot(setup.corner, boot_folder, chosen["lock"], args.step)
     print(f"* boot: state at {boot_end_ps / 1e3:.4f} ns, coarse {boot_codes[0]} fine {boot_codes[1]}, "
           f"step {boot_step:g} ps, {boot_minutes:.2f} CPU minutes")
 

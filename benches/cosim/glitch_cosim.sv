@@ -16,9 +16,6 @@ module glitch_cosim #(
     parameter int unsigned SCRIPT        = 5,
     parameter int unsigned PRESET_COARSE = 0,
     parameter int unsigned PRESET_FINE   = 64,
-    // 1 ramps the fine code up to RAMP_TO after lock, 2 ramps it down
-    parameter int unsigned RAMP          = 2,
-    parameter int unsigned RAMP_TO       = 3,
     parameter int unsigned HANDOVER_PS   = 3000,
     // divider edges from the hand-over to the end of the boot
     parameter int unsigned BOOT_EDGES    = 3,
@@ -38,10 +35,10 @@ module glitch_cosim #(
     parameter logic [31:0] ENABLE_MASKS  = 32'hFF00_FFFE,
     parameter logic [63:0] ENABLE_PHASES = 64'd0,
     parameter int unsigned RESET_DELAY   = 0,
+    // from the last event to the end of the run
+    parameter int unsigned TAIL_PS       = 1500,
     // lock cycles left when the wrapper loads the lock counter after a return
     parameter int unsigned LOCK_LEFT     = 2,
-    // divider edges from the last event to the end of the run
-    parameter int unsigned TAIL_EDGES    = 1,
     parameter int unsigned HK_LIMIT      = 5000,
     parameter int unsigned STOP_WATCH    = 3000,
     parameter int unsigned BOOT_PERIOD   = 20,
@@ -66,10 +63,11 @@ module glitch_cosim #(
     localparam int unsigned KEEP = 255;
     localparam logic [3:0] TRACK       = 4'd3;
     localparam logic [3:0] HOLD        = 4'd6;
+    localparam logic [3:0] LOST        = 4'd8;
     localparam int         CARRY_COUNT = 32;
     localparam int         LOCK_CYCLES = 32;
     localparam logic [8:1] LOCK_PATTERN = 8'b1111_0000;
-    localparam int         NONE = 0, ALTERNATE = 1, EARLY = 2, LATE = 3;
+    localparam int         NONE = 0, ALTERNATE = 1;
 
     logic        boot_clock = 1'b0;
     logic        boot_hk_clock = 1'b0;
@@ -98,11 +96,6 @@ module glitch_cosim #(
     logic [6:0]  start_fine;
 
     // boot clock and its housekeeping clock
-    task automatic boot_edge();
-        #(BOOT_PERIOD / 2) boot_clock = 1'b1;
-        #(BOOT_PERIOD / 2) boot_clock = 1'b0;
-    endtask
-
     task automatic boot_hk_edge();
         for (int k = 0; k < BOOT_HK_RATIO; k++) begin
             #(BOOT_PERIOD / 2) boot_clock = 1'b1;
@@ -128,19 +121,18 @@ module glitch_cosim #(
     always @(negedge boot_clock) begin
         case (boot_decisions)
             ALTERNATE: {boot_early, boot_late} <= boot_early ? 2'b01 : 2'b10;
-            EARLY:     {boot_early, boot_late} <= 2'b10;
-            LATE:      {boot_early, boot_late} <= 2'b01;
             default:   {boot_early, boot_late} <= 2'b00;
         endcase
     end
 
     // Housekeeping clock after the boot. This wrapper holds clk_hk for a short run: an edge
-    // comes as soon as the clk_logic side of both handshakes has answered, so register writes
-    // cross in about three logic cycles instead of the 60 ns of a 50 MHz clock. Without an
-    // answer an edge comes HK_LIMIT after the last one, or every 100 ps once clk_logic has
-    // been still for STOP_WATCH, so a stopped reference is found lost within a few ns.
-    assign answered = core.monitor.acknowledge == core.monitor.request
-                      && core.regs.acknowledge == core.regs.request;
+    // comes as soon as the clk_logic side of the monitor's handshake has answered, so register
+    // writes cross in a few logic cycles instead of the 60 ns of a 50 MHz clock. The register
+    // handshake has no time-out and an extra clk_hk edge only samples it again, so it is not
+    // waited for (a stop's return then clears about 8 ns sooner). Without an answer an edge
+    // comes HK_LIMIT after the last one, or every 100 ps once clk_logic has been still for
+    // STOP_WATCH, so a stopped reference is found lost within a few ns.
+    assign answered = core.monitor.acknowledge == core.monitor.request;
 
     int last_logic_edge = 0;
     always @(posedge clk_logic) last_logic_edge = $time;
@@ -202,16 +194,7 @@ module glitch_cosim #(
                 boot_hk_edge();
             end
             if (!(core.locked && core.oe == 8'hff)) $display("error: the logic did not lock in the boot");
-
-            // one sign of decision until the fine code is at its end
-            boot_decisions = RAMP == 1 ? EARLY : LATE;
-            for (int count = 0; count < BOOT_LIMIT; count++) begin
-                if (RAMP == 1 ? core.filter.fine >= 7'(RAMP_TO) : core.filter.fine <= 7'(RAMP_TO)) break;
-                boot_edge();
-            end
             boot_decisions = NONE;
-            if (core.coarse != 6'(PRESET_COARSE) || !core.locked || core.oe != 8'hff)
-                $display("error: the boot left lock before the hand-over");
 
             if ($time < HANDOVER_PS) #(HANDOVER_PS - $time);
             boot_done = 1'b1;
@@ -282,7 +265,15 @@ module glitch_cosim #(
     always @(logic_coarse) coarse <= #(code_delay) logic_coarse;
     always @(logic_m) m <= #(code_delay) logic_m;
     always @(logic_u) u <= #(code_delay) logic_u;
-    always @(logic_oe) oe <= #(oe_delay) logic_oe;
+    int enable_changes = 0;
+    always @(logic_oe) begin
+        oe <= #(oe_delay) logic_oe;
+        if (SCRIPT == ENABLE && use_divider) begin
+            enable_changes++;
+            $display("glitch_event enable_%0d %0d", enable_changes, $time);
+            if (enable_changes < 4) oe_delay = OE_DELAY + int'(ENABLE_PHASES[16 * enable_changes +: 16]);
+        end
+    end
 
     // Events. Each register write goes out as soon as the handshake allows, because every
     // reference cycle costs about as much as a cycle of the closed loop.
@@ -335,6 +326,7 @@ module glitch_cosim #(
             $display("glitch_event lost %0d", $time);
             @(posedge clk_logic);
             $display("glitch_event return %0d", $time);
+            wait (core.state == LOST);
 
             // The relock needs 32 logic cycles of lock pattern. This wrapper loads the lock
             // counter LOCK_LEFT cycles short of lock once tracking resumes, to keep the run short.
@@ -353,20 +345,18 @@ module glitch_cosim #(
             wait (logic_coarse == 6'd0 && core.filter.fine == 7'd0);
             $display("glitch_event minimum_delay %0d", $time);
         end else if (SCRIPT == ENABLE) begin
-            fork
-                forever hk_edge();
-            join_none
+            // Each write goes out once the one before it is on its way across, so the four
+            // values follow each other a handshake apart, and each change of the enables takes
+            // its own delay (set above).
+            oe_delay = OE_DELAY + int'(ENABLE_PHASES[15:0]);
             for (int k = 0; k < 4; k++) begin
-                @(negedge clk_logic) oe_delay = OE_DELAY + int'(ENABLE_PHASES[16 * k +: 16]);
                 write(8'h10, 32'(ENABLE_MASKS[8 * k +: 8]));
-                wait (logic_oe == ENABLE_MASKS[8 * k +: 8]);
-                $display("glitch_event enable_%0d %0d", k + 1, $time);
+                while (core.regs.config_hk != core.regs.registers) hk_edge();
             end
+            while (enable_changes < 4) hk_edge();
+            if (logic_oe != ENABLE_MASKS[31:24]) $display("error: the enables end at %h", logic_oe);
         end
-        if (SCRIPT != CARRY && SCRIPT != BOOT) begin
-            repeat (TAIL_EDGES) @(posedge clk_logic);
-            #(code_delay + oe_delay) done = 1'b1;
-        end
+        if (SCRIPT != CARRY && SCRIPT != BOOT) #(TAIL_PS + code_delay + oe_delay) done = 1'b1;
     end
 
     cacsam_logic core (
