@@ -157,3 +157,69 @@ def test_carry_line_has_the_codes_and_a_place_for_the_model(monkeypatch):
     assert "model" not in line
     monkeypatch.setattr(glitch, "model_excursion", lambda corner, result: -0.5)
     assert glitch.carry_line("tt_0v70_25c", event, result).endswith("-0.50 ps (model)")
+
+
+def test_lock_error_skips_a_tap_8_edge_ahead_of_the_first_tap_0_edge():
+    t = np.arange(0, 4e-9, 0.25e-12)
+    rises = np.arange(0.1e-9, 3.9e-9, PERIOD)
+    tap0 = pulses(t, rises, PERIOD / 2)
+    tap8 = pulses(t, rises - 20e-12, PERIOD / 2)
+    assert glitch.lock_error(t, tap0, tap8, VDD, 0.0) == pytest.approx(20.0, abs=0.05)
+
+
+def event_run(tmp_path, coarse=(16, 17), fine=(124, 108), gated_from=None, tap8_shift=-1e-12):
+    """A carry event's waveform file and log: eight outputs, taps in lock, codes that carry at 2.1 ns."""
+    t, tap0, tap8, _ = carry_case([5e-12])
+    if tap8_shift != -1e-12:
+        tap8 = pulses(t, np.arange(0.1e-9, 4.9e-9, PERIOD) + tap8_shift, PERIOD / 2)
+    outs = []
+    for k in range(8):
+        rises = np.arange(0.2e-9 + k * PERIOD / 8, 4.8e-9, PERIOD)
+        v = pulses(t, rises, PERIOD / 2)
+        if gated_from is not None and k == 3:
+            v = np.where(t > gated_from, 0.0, v)
+        outs.append(v)
+    coarse_lines, code_lines = code_waves(t, coarse, fine, 2.1e-9)
+    columns = {"v(xana.tap0)": tap0, "v(xana.tap8)": tap8, "v(rst_n_in)": np.full_like(t, VDD),
+               "v(done)": np.where(t > 4.9e-9, VDD, 0.0)}
+    columns.update({f"v({name})": v for name, v in zip(glitch.PHASES, outs)})
+    columns.update({f"v({name})": v for name, v in zip(glitch.COARSE_LINES, coarse_lines)})
+    columns.update({f"v({name})": v for name, v in zip(glitch.CODE_LINES, code_lines)})
+    path = tmp_path / "glitch.txt"
+    names = ["time"] + list(columns)
+    rows = np.column_stack([t] + list(columns.values()))[::4]
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.6e}" for x in row) for row in rows) + "\n")
+    return "glitch_handover 0\nglitch_event carry 2100\n", path
+
+
+def test_a_carry_event_reads_its_codes_and_excursion(tmp_path):
+    event = glitch.carry_event(glitch.Carry("up", 16, 124, 0))
+    text, path = event_run(tmp_path)
+    result = glitch.analyse(event, text, path, VDD, (19, 64))
+    assert (result["coarse_before"], result["fine_before"], result["coarse_after"], result["fine_after"]) == \
+        (16, 124, 17, 108)
+    assert result["excursion_ps"] == pytest.approx(-5.0, abs=0.1)
+    assert result["carry_ns"] == pytest.approx(2.1, abs=0.01)
+
+
+def test_a_wrong_state_or_gated_outputs_fail(tmp_path):
+    event = glitch.carry_event(glitch.Carry("up", 16, 124, 0))
+    text, path = event_run(tmp_path, coarse=(15, 16))
+    with pytest.raises(glitch.BenchError, match="loaded"):
+        glitch.analyse(event, text, path, VDD, (19, 64))
+    text, path = event_run(tmp_path, gated_from=0.05e-9)
+    with pytest.raises(outbuf.MeasureError, match="output 4"):
+        glitch.analyse(event, text, path, VDD, (19, 64))
+    with pytest.raises(glitch.BenchError, match="carry"):
+        glitch.analyse(event, "glitch_handover 0\n", event_run(tmp_path)[1], VDD, (19, 64))
+    with pytest.raises(glitch.BenchError, match="error"):
+        glitch.analyse(event, text + "error: the loaded state is not in lock with the outputs open\n", path, VDD,
+                       (19, 64))
+
+
+def test_an_event_at_the_boot_codes_must_start_in_lock(tmp_path):
+    event = glitch.carry_event(glitch.Carry("up", 16, 124, 0))
+    text, path = event_run(tmp_path, tap8_shift=-12e-12)
+    glitch.analyse(event, text, path, VDD, (19, 64))
+    with pytest.raises(glitch.BenchError, match="from lock"):
+        glitch.analyse(event, text, path, VDD, (16, 122))
