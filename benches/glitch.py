@@ -99,7 +99,8 @@ CARRY_EDGES = 2
 CARRY_SETTLE_EDGES = 4
 
 STOP_PS = 6000.0
-STOP_AFTER_PS = 1000.0
+# The stop keeps the input edges of the first four tap 8 edges, which show the start in lock.
+STOP_AFTER_PS = 1500.0
 HK_LIMIT_PS = 5000
 RESET_DELAY_PS = 170
 LOCK_LEFT = 2
@@ -747,15 +748,24 @@ def main(argv=None):
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {event.name: pool.submit(run_event, setup.corner, folder, boot_folder, event, boot_end_ps,
                                            boot_codes, vdd, args.step) for event in chosen_events}
-        results = {name: future.result() for name, future in futures.items()}
-    complete([event.name for event in chosen_events], results)
+        results, failures = {}, []
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except (cacsam_sim.SimError, outbuf.MeasureError, BenchError) as error:
+                failures.append(f"{name}: {error}")
     for event in chosen_events:
-        result = results[event.name]
+        result = results.get(event.name)
+        if result is None:
+            continue
         details = ", ".join(f"{key} {value:.4g}" for key, value in result.items())
         print(f"* event {event.name}: {details}")
         if event.carry:
             print(carry_line(setup.corner, event, result))
 
+    if failures:
+        raise BenchError("; ".join(failures))
+    complete([event.name for event in chosen_events], results)
     ordered = [results[event.name] for event in chosen_events]
     narrowest, runts, excursion = worst(ordered)
     figures = [("min_pulse_pct", narrowest), ("runt_count", runts)]
