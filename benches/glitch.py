@@ -89,8 +89,11 @@ BOOT_SAVE_FROM_PS = HANDOVER_PS + 4500.0
 # ngspice stops on the first time point after done crosses vdd/2.
 QUIET_PS = 300
 BOOT_END_SLACK_PS = 60.0
-# Events that keep the boot's codes must start in lock: tap 8 within this of tap 0 on average.
-LOCK_TOLERANCE_PS = 8.0
+# Events that keep the boot's codes must start where the boot ended: the mean phase error of
+# their first LOCK_EDGES tap 8 edges within LOCK_TOLERANCE_PS of that of the boot's last ones.
+# (Tap 8 leads tap 0 by about 5.3 ps in lock at tt, so the boot's own figure is the reference.)
+LOCK_EDGES = 3
+LOCK_TOLERANCE_PS = 2.0
 NEAR_FINE = 4
 # Divider edges from the start to a carry. Codes far from the boot's leave vddl and the bank
 # settling for about 3 ns (tap 8 moved 13.8, 6.3, 2.4, 1.1 and 0.6 ps from its final phase on
@@ -238,11 +241,15 @@ def carry_excursion(t, tap0, tap8, coarse_lines, vdd, start, period=PERIOD_PS * 
     return float(deviation[np.argmax(np.abs(deviation))]) * 1e12, change
 
 
-def lock_error(t, tap0, tap8, vdd, start, period=PERIOD_PS * 1e-12, edges=BEFORE_EDGES):
-    """Mean phase error (ps) of the first tap 8 edges after start, positive when tap 8 is early."""
+def lock_error(t, tap0, tap8, vdd, start, period=PERIOD_PS * 1e-12, edges=LOCK_EDGES, last=False):
+    """Mean phase error (ps) of the first tap 8 edges after start (the last ones of the run with
+    last), positive when tap 8 is early. Only tap 8 edges with a tap 0 edge on each side count."""
     ref = outbuf.crossings(t, tap0, vdd / 2)
     fb = outbuf.crossings(t, tap8, vdd / 2)
-    fb = fb[fb > max(start, ref[0] if len(ref) else start)][:edges]
+    if len(ref) < 2:
+        raise outbuf.MeasureError("too few tap 0 edges for a phase error")
+    fb = fb[(fb > max(start, ref[0])) & (fb < ref[-1])]
+    fb = fb[-edges:] if last else fb[:edges]
     try:
         _, errors = lm.phase_errors(fb, ref, period)
     except lm.MeasureError as error:
@@ -610,11 +617,11 @@ def simulate(setup, name, stimuli, step_ps, boot_end):
     return text, step_ps
 
 
-def boot(corner, folder, coarse, step_ps):
+def boot(corner, folder, coarse, vdd, step_ps):
     """The boot run: lock at coarse with the fine code at BOOT_FINE, then the state dump.
 
-    Returns the boot's end (ps), its codes and its CPU minutes, and leaves glitch_state.ic and
-    glitch_state.svh in the folder."""
+    Returns the boot's end (ps), its codes, tap 8's phase error at its end (ps), its CPU minutes
+    and its step, and leaves glitch_state.ic and glitch_state.svh in the folder."""
     before = cacsam_sim.cpu_minutes()
     setup = cacsam_sim.setup(folder, corner, kit_cells=[KIT_INVERTER])
     for stale in ("glitch_boot.raw", "glitch_state.vcd", "glitch_state.ic", "glitch_state.svh"):
@@ -639,10 +646,12 @@ def boot(corner, folder, coarse, step_ps):
     (setup.folder / "glitch_state.ic").write_text(state_ic(voltages))
     (setup.folder / "glitch_state.svh").write_text(state_svh(logic_state(setup.folder / "glitch_state.vcd")))
     (setup.folder / "glitch_boot.raw").unlink()
-    return end_ps, (boot_coarse, boot_fine), cacsam_sim.cpu_minutes() - before, step_ps
+    data = read_run(setup.folder / "glitch.txt")
+    boot_lock = lock_error(data["time"], data["v(xana.tap0)"], data["v(xana.tap8)"], vdd, 0.0, last=True)
+    return end_ps, (boot_coarse, boot_fine), boot_lock, cacsam_sim.cpu_minutes() - before, step_ps
 
 
-def analyse(event, text, path, vdd, boot_codes):
+def analyse(event, text, path, vdd, boot_codes, boot_lock):
     if re.search(r"(?m)^error:", text):
         raise BenchError(f"event {event.name}: the wrapper reports "
                          + re.search(r"(?m)^error:.*$", text)[0])
@@ -669,8 +678,9 @@ def analyse(event, text, path, vdd, boot_codes):
     if loaded != tuple(expected):
         raise BenchError(f"event {event.name} starts at codes {loaded}, not the loaded {tuple(expected)}")
     result["lock_error_ps"] = lock_error(t, tap0, tap8, vdd, start, period)
-    if near_boot(loaded, boot_codes) and abs(result["lock_error_ps"]) > LOCK_TOLERANCE_PS:
-        raise BenchError(f"event {event.name} starts {result['lock_error_ps']:.1f} ps from lock")
+    if near_boot(loaded, boot_codes) and abs(result["lock_error_ps"] - boot_lock) > LOCK_TOLERANCE_PS:
+        raise BenchError(f"event {event.name} starts with tap 8 at {result['lock_error_ps']:.2f} ps, "
+                         f"the boot ended at {boot_lock:.2f} ps")
 
     if event.carry:
         # the loaded codes reach the lines by RELEASE_PS + 20 ps, and the carry comes edges later
@@ -690,7 +700,7 @@ def analyse(event, text, path, vdd, boot_codes):
     return result
 
 
-def run_event(corner, folder, boot_folder, event, boot_end_ps, boot_codes, vdd, step_ps):
+def run_event(corner, folder, boot_folder, event, boot_end_ps, boot_codes, boot_lock, vdd, step_ps):
     """One event in a worker process of its own, so that its CPU time is that of its own children."""
     before = cacsam_sim.cpu_minutes()
     setup = cacsam_sim.setup(folder / event.name, corner, kit_cells=[KIT_INVERTER])
@@ -699,7 +709,7 @@ def run_event(corner, folder, boot_folder, event, boot_end_ps, boot_codes, vdd, 
     compile_logic(setup.folder, event_parameters(event, boot_codes), state_folder=boot_folder)
     text, step_ps = simulate(setup, f"glitch_{event.name}", lambda step: event_stimuli(event, boot_end_ps, step),
                              step_ps, 0.0)
-    result = analyse(event, text, setup.folder / "glitch.txt", vdd, boot_codes)
+    result = analyse(event, text, setup.folder / "glitch.txt", vdd, boot_codes, boot_lock)
     result["cpu_minutes"] = cacsam_sim.cpu_minutes() - before
     result["step_ps"] = step_ps
     return result
@@ -741,13 +751,14 @@ def main(argv=None):
                      for event in chosen_events]
 
     boot_folder = folder / "boot"
-    boot_end_ps, boot_codes, boot_minutes, boot_step = boot(setup.corner, boot_folder, chosen["lock"], args.step)
-    print(f"* boot: state at {boot_end_ps / 1e3:.4f} ns, coarse {boot_codes[0]} fine {boot_codes[1]}, "
-          f"step {boot_step:g} ps, {boot_minutes:.2f} CPU minutes")
+    boot_end_ps, boot_codes, boot_lock, boot_minutes, boot_step = boot(setup.corner, boot_folder, chosen["lock"], vdd,
+                                                                      args.step)
+    print(f"* boot: state at {boot_end_ps / 1e3:.4f} ns, coarse {boot_codes[0]} fine {boot_codes[1]}, tap 8 "
+          f"{boot_lock:+.2f} ps from tap 0, step {boot_step:g} ps, {boot_minutes:.2f} CPU minutes")
 
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {event.name: pool.submit(run_event, setup.corner, folder, boot_folder, event, boot_end_ps,
-                                           boot_codes, vdd, args.step) for event in chosen_events}
+                                           boot_codes, boot_lock, vdd, args.step) for event in chosen_events}
         results, failures = {}, []
         for name, future in futures.items():
             try:

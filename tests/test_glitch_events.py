@@ -97,7 +97,17 @@ def test_lock_error_sign_and_size(shift, expected):
     tap8 = pulses(t, rises + shift, PERIOD / 2)
     assert glitch.lock_error(t, tap0, tap8, VDD, 0.3e-9) == pytest.approx(expected, abs=0.05)
     with pytest.raises(outbuf.MeasureError):
-        glitch.lock_error(t, tap0, tap8, VDD, 2.5e-9)
+        glitch.lock_error(t, tap0, tap8, VDD, 3.0e-9)
+
+
+def test_lock_error_at_the_end_of_a_run():
+    t = np.arange(0, 4e-9, 0.25e-12)
+    rises = np.arange(0.1e-9, 3.9e-9, PERIOD)
+    tap0 = pulses(t, rises, PERIOD / 2)
+    # tap 8 moves from 2 ps late to 4 ps early half-way
+    tap8 = pulses(t, rises + np.where(rises < 2e-9, 2e-12, -4e-12), PERIOD / 2)
+    assert glitch.lock_error(t, tap0, tap8, VDD, 0.0) == pytest.approx(-2.0, abs=0.05)
+    assert glitch.lock_error(t, tap0, tap8, VDD, 0.0, last=True) == pytest.approx(4.0, abs=0.05)
 
 
 def code_waves(t, coarse_codes, fine_codes, change):
@@ -195,7 +205,7 @@ def event_run(tmp_path, coarse=(16, 17), fine=(124, 108), gated_from=None, tap8_
 def test_a_carry_event_reads_its_codes_and_excursion(tmp_path):
     event = glitch.carry_event(glitch.Carry("up", 16, 124, 0))
     text, path = event_run(tmp_path)
-    result = glitch.analyse(event, text, path, VDD, (19, 64))
+    result = glitch.analyse(event, text, path, VDD, (19, 64), 1.0)
     assert (result["coarse_before"], result["fine_before"], result["coarse_after"], result["fine_after"]) == \
         (16, 124, 17, 108)
     assert result["excursion_ps"] == pytest.approx(-5.0, abs=0.1)
@@ -206,20 +216,22 @@ def test_a_wrong_state_or_gated_outputs_fail(tmp_path):
     event = glitch.carry_event(glitch.Carry("up", 16, 124, 0))
     text, path = event_run(tmp_path, coarse=(15, 16))
     with pytest.raises(glitch.BenchError, match="loaded"):
-        glitch.analyse(event, text, path, VDD, (19, 64))
+        glitch.analyse(event, text, path, VDD, (19, 64), 1.0)
     text, path = event_run(tmp_path, gated_from=0.05e-9)
     with pytest.raises(outbuf.MeasureError, match="output 4"):
-        glitch.analyse(event, text, path, VDD, (19, 64))
+        glitch.analyse(event, text, path, VDD, (19, 64), 1.0)
     with pytest.raises(glitch.BenchError, match="carry"):
-        glitch.analyse(event, "glitch_handover 0\n", event_run(tmp_path)[1], VDD, (19, 64))
+        glitch.analyse(event, "glitch_handover 0\n", event_run(tmp_path)[1], VDD, (19, 64), 1.0)
     with pytest.raises(glitch.BenchError, match="error"):
         glitch.analyse(event, text + "error: the loaded state is not in lock with the outputs open\n", path, VDD,
-                       (19, 64))
+                       (19, 64), 1.0)
 
 
 def test_an_event_at_the_boot_codes_must_start_in_lock(tmp_path):
     event = glitch.carry_event(glitch.Carry("up", 16, 124, 0))
-    text, path = event_run(tmp_path, tap8_shift=-12e-12)
-    glitch.analyse(event, text, path, VDD, (19, 64))
-    with pytest.raises(glitch.BenchError, match="from lock"):
-        glitch.analyse(event, text, path, VDD, (16, 122))
+    text, path = event_run(tmp_path, tap8_shift=-4e-12)
+    glitch.analyse(event, text, path, VDD, (19, 64), 1.0)
+    glitch.analyse(event, text, path, VDD, (16, 122), 3.5)
+    for boot_lock in (1.0, 6.5):
+        with pytest.raises(glitch.BenchError, match="the boot ended"):
+            glitch.analyse(event, text, path, VDD, (16, 122), boot_lock)
