@@ -688,7 +688,7 @@ def analyse(event, text, path, vdd, boot_codes, boot_lock):
                                             period, BEFORE_EDGES)
         (coarse_before, fine_before), (coarse_after, fine_after) = carry_codes(
             t, coarse_lines, code_lines, vdd, change, event.carry.direction)
-        result.update(excursion_ps=excursion, carry_ns=change * 1e9, coarse_before=coarse_before,
+        result.update(excursion_ps=excursion, coarse_lines_ns=change * 1e9, coarse_before=coarse_before,
                       fine_before=fine_before, coarse_after=coarse_after, fine_after=fine_after)
     if event.script == RESET:
         result["reset_lead_ns"] = reset_lead(t, outs, coarse_lines + code_lines, data["v(rst_n_in)"], vdd)
@@ -719,7 +719,7 @@ def carry_line(corner, event, result):
     """One printed line for a carry: transistors, and the model beside them once it is wired."""
     line = (f"* carry {event.carry.direction} at a code delay of {event.code_delay_ps} ps, T {event.period_ps:g} ps: "
             f"coarse {result['coarse_before']} fine {result['fine_before']} -> coarse {result['coarse_after']} "
-            f"fine {result['fine_after']}, coarse lines at {result['carry_ns']:.3f} ns; "
+            f"fine {result['fine_after']}, coarse lines at {result['coarse_lines_ns']:.3f} ns; "
             f"excursion {result['excursion_ps']:+.2f} ps (transistors)")
     model = model_excursion(corner, result)
     return line + (f", {model:+.2f} ps (model)" if model is not None else "")

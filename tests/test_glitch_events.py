@@ -160,7 +160,7 @@ def test_worst_takes_the_excursion_from_carries_only():
 
 def test_carry_line_has_the_codes_and_a_place_for_the_model(monkeypatch):
     event = glitch.carry_event(glitch.Carry("down", 21, 3, 125))
-    result = {"coarse_before": 21, "fine_before": 3, "coarse_after": 20, "fine_after": 67, "carry_ns": 4.2,
+    result = {"coarse_before": 21, "fine_before": 3, "coarse_after": 20, "fine_after": 67, "coarse_lines_ns": 4.2,
               "excursion_ps": 1.25}
     line = glitch.carry_line("tt_0v70_25c", event, result)
     assert "coarse 21 fine 3 -> coarse 20 fine 67" in line and "+1.25 ps (transistors)" in line
@@ -199,7 +199,8 @@ def event_run(tmp_path, coarse=(16, 17), fine=(124, 108), gated_from=None, tap8_
     names = ["time"] + list(columns)
     rows = np.column_stack([t] + list(columns.values()))[::4]
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.6e}" for x in row) for row in rows) + "\n")
-    return "glitch_handover 0\nglitch_event carry 2100\n", path
+    # the wrapper prints its carry on the clk_logic edge, ahead of the delayed code lines
+    return "glitch_handover 0\nglitch_event carry 2000\n", path
 
 
 def test_a_carry_event_reads_its_codes_and_excursion(tmp_path):
@@ -209,7 +210,8 @@ def test_a_carry_event_reads_its_codes_and_excursion(tmp_path):
     assert (result["coarse_before"], result["fine_before"], result["coarse_after"], result["fine_after"]) == \
         (16, 124, 17, 108)
     assert result["excursion_ps"] == pytest.approx(-5.0, abs=0.1)
-    assert result["carry_ns"] == pytest.approx(2.1, abs=0.01)
+    assert result["coarse_lines_ns"] == pytest.approx(2.1, abs=0.01)
+    assert result["carry_ns"] == pytest.approx(2.0)
 
 
 def test_a_wrong_state_or_gated_outputs_fail(tmp_path):
