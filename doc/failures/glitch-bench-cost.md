@@ -1,6 +1,6 @@
 # Glitch bench over its CPU budget
 
-The glitch bench simulates the whole analog IP with the logic in d_cosim, in four runs that each start from zero volts, boot the logic into lock and make a carry before their own events (see the bench's own description). The architecture planned 5 CPU minutes a corner for it and the bench was asked to stay under 8, because CI runs it at every corner and again under the output-gate fault.
+The glitch bench simulates the whole analog IP with the logic in d_cosim. It first ran in four runs that each started from zero volts, booted the logic into lock and made a carry before their own events, and it now boots once a corner and starts ten events from that boot's end (attempt 4 and the bench's own description). The architecture first planned 5 CPU minutes a corner for it and the bench was asked to stay under 8, because CI runs it at every corner and again under the output-gate fault. The architecture's budget table (Verification) now gives it 28 CPU minutes for all three corners, or about 9 a corner with its line characterisation, for the whole cases of design review R27 and later the carries at the bank's bit boundaries.
 
 The first whole run at tt (`python3 benches/glitch.py --corner tt_0v70_25c --jobs 1 --step 3`, one run at a time on a machine shared with other jobs) took 32.4 CPU minutes and 46 minutes of wall time. The runs cover 111 ns of transient: 24 ns for the reset run, 46 ns for the modes run and 20.5 ns for each stop. At ss the whole bench took 31.4 CPU minutes (6.7 for the reset run, 13.5 for the modes run, 5.0 and 4.7 for the stops). The reset run at tt alone took 6.9 CPU minutes, about 8 CPU seconds a reference cycle, and the line characterisation 1.7. At that rate the 8 minutes would buy about 25 ns of transient in all, less than the four start-ups and carries take before any other event.
 
@@ -17,9 +17,10 @@ What was done to bring it down (the times in the table come from the wrapper in 
 
 The step was compared on the reset run at tt (`python3 benches/glitch.py --corner tt_0v70_25c --runs reset --step 1`). The 1 ps run stalled with a time step too small at 3.1 ns and was made again at 0.8 ps, as the bench does. Over the 280 output pulses between the hand-over and the reset, the widths of the 3 ps run differ from those of the 0.8 ps run by 0.048% of T at most, against the 0.3% allowed. The narrowest pulse reads 47.33% at 3 ps and 47.36% at 0.8 ps, the carry excursion −2.845 and −2.829 ps, and the reset lead 9.304 and 9.302 ns.
 
+The events that now start from the boot's end use the same deck at the same 3 ps step, and only their operating point at the start is new, so the step was not compared again for them. The failure note Glitch events from the boot's end sets a carry from the boot against the same carry from zero volts at that step.
+
 The runs go to worker processes (three at a time by default), which brings the wall time near that of the modes run but leaves the CPU time as it is. The modes run is long because each register write needs three logic cycles to cross and the gated coarse change waits four more for every gate to close, and these are the logic's own timings.
 
-This is the first recorded attempt. The remaining choices are to drop cases from the CI run and keep them in a make target, or to take the CPU time as it is. Neither was made here, and the bench runs every case in CI.
 
 ## Attempts
 
@@ -27,6 +28,24 @@ This is the first recorded attempt. The remaining choices are to drop cases from
 2. clk_hk was held by the wrapper and sped up once clk_logic had been still for 3 ns, so a register write crosses in three logic cycles and a stop of 6 ns finds the loss. Each stop run fell from 20.5 ns to about 10 ns of transient, and the whole bench to 31.4 CPU minutes at ss.
 3. The runs end on the wrapper's done line, and the modes run sends its coarse change one step before the slew ends, which saved 3 ns of the 46 ns modes run. The clean-clone CI run at c676ab9 then read 30.1, 30.6 and 37.7 CPU minutes at tt, ss and ff.
 
+4. One boot a corner, and every event a short run from its end (design review R31, failure note Glitch events from the boot's end). The same change added the whole cases of design review R27: the relock and the outputs' reopening after each stop, and OUTPUT_ENABLE written through the register interface at four delays for one output and for all of them. The whole bench at tt (`python3 benches/glitch.py --corner tt_0v70_25c --jobs 3` at 62926d1, transistors, schematic) took 59.4 CPU minutes, the boot and the four carries 13.6 of them.
+
 ## Analysis
 
-A reference cycle of the whole IP costs about 8 CPU seconds at tt with 3 ps steps, because every one of the 830 devices is simulated at every step. The four runs must each boot the logic into lock and make a carry before their own events, which takes about 20 ns, so the four start-ups alone cost about 80 ns, or 160 reference cycles and 21 CPU minutes. The 8 CPU minutes asked for would buy 60 reference cycles in all. The bench is therefore out of reach of its CPU budget with the cases it must run, and the remaining choices are to run fewer cases in CI or to accept its cost.
+A nanosecond of whole-IP transient costs about 16 CPU seconds at tt with 3 ps steps (15.7 in the modes event, 17 in a carry event), because every one of the 830 devices is simulated at every step. The 9 CPU minutes a corner therefore buy about 34 ns of transient in all, less than the modes event alone. The events of the run at 62926d1 at tt:
+
+| Run | Transient | CPU minutes | What sets its length |
+|---|---|---|---|
+| line characterisation | | 2.13 | the band and its fine codes |
+| boot | 9.72 ns | 2.68 | lock on the wrapper's clock, hand-over at 3 ns, three divider edges |
+| carry_up_0, carry_up_250 | 9.42 ns each | 2.66, 2.92 | four divider edges for vddl and the bank to settle at the loaded codes, then four tap 8 edges |
+| carry_down_125, carry_down_375 | 9.43 ns each | 2.75, 2.63 | as the carries up |
+| reset | 12.17 ns | 3.12 | four logic cycles for the gates to close before the codes move |
+| modes | 42.21 ns | 11.04 | three register writes, four slew steps and the gated coarse change |
+| stop_high, stop_low | 28.17 ns each | 6.55, 6.88 | the 6 ns stop, 11 ns until the monitor lets go after the return, the relock |
+| enable_a, enable_b | 32.67, 32.42 ns | 7.02, 9.05 | four register writes 8 ns apart |
+| whole bench | | 59.43 | |
+
+The two enable events run the same transient, so their CPU times show how much the shared machine moves a figure (29%). The boot saved what it was meant to save: the four runs from zero spent about 7 ns each on their start-ups, and one boot now serves ten events. What the events cost is set by the logic's own handshakes. A register write crosses in about 8 ns even with the wrapper's clk_hk, because the monitor takes a loss after three unanswered clk_hk edges, so clk_hk can't run ahead of the two-flop synchroniser on clk_logic. After a return the monitor waits for two answered handshakes before it lets go of the loss, which takes 11 ns. A carry spends 6.7 of its 9.4 ns on settling, since the loaded codes are far from the boot's and the first tap 8 edges after a load are up to 14 ps off (see Glitch events from the boot's end).
+
+Without the whole cases of R27 (stops that end at the return, no enable events) the bench would still cost about 35 CPU minutes at tt. The cases that remain could be shortened only by losing what they show: loading OUTPUT_ENABLE into the clk_logic side instead of writing it would halve the enable events but leave the register interface unsimulated, a boot at each carry's own codes would save the carries' settling but needs one boot for each code set, and loading the monitor's return would skip the part of the relock that the logic times. The bench is therefore out of reach of its share of 28 CPU minutes for all corners, at about 60 a corner, and the remaining choices are to run the long cases (modes, stops, enable writes) at fewer corners in CI or to move the share from other benches. Neither was made here, and the bench runs every case at every corner.
