@@ -28,12 +28,14 @@ buffers whose taps are T/8 apart, so one write meets eight phases of the taps. O
 switched at all four delays across the two enable events, and every output at all four.
 
 A carry loads its coarse and fine codes (the coarse code whose delay at fine 124 or 3 is nearest
-T) with a carry count four edges short, which gives vddl and the bank about 7 ns to settle at the
+T) with a carry count four edges short, which gives vddl and the bank about 6.7 ns to settle at the
 loaded codes. Its result gives the direction, the codes before and after (read from the code
 lines), the time the coarse lines changed and the excursion against the four tap 8 edges before.
+The printed line of each carry has room for the model's excursion at the same codes and delay,
+which model_excursion gives once it is wired to the model.
 
 What is not simulated: the specification's reference loss lasts 1 us, and we simulate a stop of
-6 ns (STOP_PS), with clk_hk held by the wrapper so that the loss is found about 4 ns into it.
+6 ns (STOP_PS), with clk_hk held by the wrapper so that the loss is found 1 to 3 ns into it.
 Once the outputs are gated nothing moves in the IP but the divider's dynamic nodes, and the div4
 bench holds those through a 1 us stop. The relock after the return needs 32 logic cycles of lock,
 of which the wrapper loads all but three into the lock counter once tracking resumes. The boot's
