@@ -154,8 +154,12 @@ class Event:
 
 
 def carry_event(carry):
-    return Event(f"carry_{carry.direction}_{carry.code_delay_ps}", CARRY, carry.code_delay_ps, carry=carry,
-                 limit_ps=15000.0)
+    """The event of a carry, named by its direction, its coarse code where it gives one, its code
+    delay and its period where that is not PERIOD_PS."""
+    name = f"carry_{carry.direction}"
+    name += "" if carry.coarse == "preset" else f"_c{carry.coarse}"
+    name += f"_{carry.code_delay_ps}" + ("" if carry.period_ps == PERIOD_PS else f"_t{carry.period_ps:g}")
+    return Event(name, CARRY, carry.code_delay_ps, carry=carry, limit_ps=15000.0)
 
 
 # Carries at the present code delays, one a line.

@@ -28,7 +28,9 @@ def test_every_event_is_listed_once_with_its_script():
 
 def test_a_carry_is_one_line():
     event = glitch.carry_event(glitch.Carry("up", 15, 127, 60, period_ps=470.0))
-    assert (event.name, event.script, event.code_delay_ps, event.period_ps) == ("carry_up_60", glitch.CARRY, 60, 470.0)
+    assert (event.name, event.script, event.code_delay_ps, event.period_ps) == \
+        ("carry_up_c15_60_t470", glitch.CARRY, 60, 470.0)
+    assert glitch.carry_event(glitch.Carry("down", "preset", 3, 125)).name == "carry_down_125"
     parameters = glitch.event_parameters(event, (21, 3))
     assert (parameters["LOAD_COARSE"], parameters["LOAD_FINE"], parameters["CODE_DELAY"]) == (15, 127, 60)
 
