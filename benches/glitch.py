@@ -102,6 +102,7 @@ NEAR_FINE = 4
 # the edges 0.5 to 2.5 ns after codes (16, 124) were loaded at tt), so such a carry waits longer.
 CARRY_EDGES = 2
 CARRY_SETTLE_EDGES = 4
+PULSE_LEAD_EDGES = BEFORE_EDGES + 1
 
 STOP_PS = 6000.0
 # The stop keeps the input edges of the first four tap 8 edges, which show the start in lock.
@@ -675,8 +676,7 @@ def analyse(event, text, path, vdd, boot_codes, boot_lock):
     tap0, tap8 = data["v(xana.tap0)"], data["v(xana.tap8)"]
     coarse_lines = [data[f"v({name})"] for name in COARSE_LINES]
     code_lines = [data[f"v({name})"] for name in CODE_LINES]
-    narrowest, runts = pulse_figures(t, outs, vdd, start, period)
-    result = {"min_pulse_pct": narrowest, "runt_count": runts}
+    result = {}
 
     # the state at the start: codes on the lines, and tap 8 in lock where the boot's codes stay
     loaded = codes_at(t, coarse_lines, code_lines, vdd, start + 100e-12)
@@ -696,6 +696,14 @@ def analyse(event, text, path, vdd, boot_codes, boot_lock):
             t, coarse_lines, code_lines, vdd, change, event.carry.direction)
         result.update(excursion_ps=excursion, coarse_lines_ns=change * 1e9, coarse_before=coarse_before,
                       fine_before=fine_before, coarse_after=coarse_after, fine_after=fine_after)
+
+    # Codes loaded far from the boot's jump at the start, which the product never does (the
+    # first pulses after a load 60 codes away read 42.7% at ss), so such a carry's pulses count
+    # from PULSE_LEAD_EDGES periods before its coarse change. Every output must still toggle
+    # from the start.
+    pulse_figures(t, outs, vdd, start, period)
+    pulse_start = start if near_boot(loaded, boot_codes) else change - PULSE_LEAD_EDGES * period
+    result["min_pulse_pct"], result["runt_count"] = pulse_figures(t, outs, vdd, pulse_start, period)
     if event.script == RESET:
         result["reset_lead_ns"] = reset_lead(t, outs, coarse_lines + code_lines, data["v(rst_n_in)"], vdd)
     if event.script in REOPENS:
