@@ -179,19 +179,22 @@ def test_lock_error_skips_a_tap_8_edge_ahead_of_the_first_tap_0_edge():
     assert glitch.lock_error(t, tap0, tap8, VDD, 0.0) == pytest.approx(20.0, abs=0.05)
 
 
-def event_run(tmp_path, coarse=(16, 17), fine=(124, 108), gated_from=None, tap8_shift=-1e-12):
-    """A carry event's waveform file and log: eight outputs, taps in lock, codes that carry at 2.1 ns."""
-    t, tap0, tap8, _ = carry_case([5e-12])
+def event_run(tmp_path, coarse=(16, 17), fine=(124, 108), gated_from=None, tap8_shift=-1e-12, change=2.1e-9,
+              narrow_at=None):
+    """A carry event's waveform file and log: eight outputs, taps in lock, codes that carry at change,
+    and output 1's pulse from narrow_at cut to 30% of T."""
+    t, tap0, tap8, _ = carry_case([5e-12], change)
     if tap8_shift != -1e-12:
         tap8 = pulses(t, np.arange(0.1e-9, 4.9e-9, PERIOD) + tap8_shift, PERIOD / 2)
     outs = []
     for k in range(8):
         rises = np.arange(0.2e-9 + k * PERIOD / 8, 4.8e-9, PERIOD)
-        v = pulses(t, rises, PERIOD / 2)
+        widths = np.where(np.isclose(rises, narrow_at if narrow_at else -1.0, rtol=0, atol=1e-13), 0.3 * PERIOD, PERIOD / 2)
+        v = pulses(t, rises, widths)
         if gated_from is not None and k == 3:
             v = np.where(t > gated_from, 0.0, v)
         outs.append(v)
-    coarse_lines, code_lines = code_waves(t, coarse, fine, 2.1e-9)
+    coarse_lines, code_lines = code_waves(t, coarse, fine, change)
     columns = {"v(xana.tap0)": tap0, "v(xana.tap8)": tap8, "v(rst_n_in)": np.full_like(t, VDD),
                "v(done)": np.where(t > 4.9e-9, VDD, 0.0)}
     columns.update({f"v({name})": v for name, v in zip(glitch.PHASES, outs)})
@@ -202,7 +205,7 @@ def event_run(tmp_path, coarse=(16, 17), fine=(124, 108), gated_from=None, tap8_
     rows = np.column_stack([t] + list(columns.values()))[::4]
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.6e}" for x in row) for row in rows) + "\n")
     # the wrapper prints its carry on the clk_logic edge, ahead of the delayed code lines
-    return "glitch_handover 0\nglitch_event carry 2000\n", path
+    return f"glitch_handover 0\nglitch_event carry {round(change * 1e12) - 100}\n", path
 
 
 def test_a_carry_event_reads_its_codes_and_excursion(tmp_path):
@@ -239,3 +242,16 @@ def test_an_event_at_the_boot_codes_must_start_in_lock(tmp_path):
     for boot_lock in (1.0, 6.5):
         with pytest.raises(glitch.BenchError, match="the boot ended"):
             glitch.analyse(event, text, path, VDD, (16, 122), boot_lock)
+
+
+def test_pulses_after_a_far_load_count_from_before_the_carry(tmp_path, monkeypatch):
+    # two periods ahead of the carry at 2.1 ns, so pulses count from 1.1 ns
+    monkeypatch.setattr(glitch, "PULSE_LEAD_EDGES", 2)
+    event = glitch.carry_event(glitch.Carry("up", 16, 124, 0))
+    # far from the boot's codes a narrow pulse just after the load is the load's, one before the
+    # carry counts, and at the boot's own codes every pulse counts
+    for narrow_at, boot_codes, expected in ((0.2e-9, (19, 64), 50.0), (1.2e-9, (19, 64), 30.0),
+                                            (0.2e-9, (16, 124), 30.0)):
+        text, path = event_run(tmp_path, narrow_at=narrow_at)
+        result = glitch.analyse(event, text, path, VDD, boot_codes, -1.0)
+        assert result["min_pulse_pct"] == pytest.approx(expected, abs=0.5)
