@@ -24,6 +24,10 @@ The first boot locked at the coarse code of the carry down with the fine code ra
 
 Codes loaded far from the boot's leave vddl and the bank settling. In the carry up at code delay 0 at tt (tree of 2c77181), loaded at coarse 16 and fine 124 from the boot at coarse 21 and fine 1, tap 8 sat 13.78, 6.28, 2.38, 1.12 and 0.64 ps from its final phase on the edges 0.5 to 2.5 ns after the load, and the carry two divider edges after the load read +3.18 ps. A carry now waits four divider edges (about 6.7 ns) after its codes are loaded.
 
+## Pulses of the load itself
+
+The whole bench at ss (`python3 benches/glitch.py --corner ss_0v665_105c --jobs 3` at b92f51d) read a narrowest pulse of 43.07%, in both carries up. The narrowest pulses of carry_up_0 (42.67 to 43.40% on ph3 to ph8) all came in the first 0.33 ns, while the codes of the load settled 60 fine codes and three coarse codes away from the boot's, a jump that the logic never makes. Around the carry the narrowest pulse was 45.23%. A carry from codes far from the boot's now counts its pulses from five periods before its coarse change, and every output must still toggle from the start. The same waveforms read again with the bench's analysis at 2529407 give 44.66% at ss (stop_high) and leave tt as it was (45.89%, stop_high).
+
 ## Check against runs from zero volts
 
 The same carries were made from zero volts with the bench as it stood before (`python3 benches/glitch.py --corner tt_0v70_25c --runs reset --carry-only --jobs 1` for the carry up at code delay 0, `--runs modes` for the carry down at T/4, at 5caea64), whose boot ramps the fine code to the carry's codes on the wrapper's clock and makes the carry about 3.4 ns after the hand-over. Both are set against the same events of the whole bench (`python3 benches/glitch.py --corner tt_0v70_25c --jobs 3` at 62926d1, boot at coarse 19 and fine 64). Transistors, schematic, 3 ps largest step. The edges were compared from the runs' waveforms with the bench's own measurement functions in a short script that is not kept.
