@@ -84,9 +84,10 @@ LINE_FINE_CODES = (0, 64, 127)
 BOOT_FINE = 64
 BOOT_EDGES = 3
 BOOT_LIMIT_PS = 20000.0
-# A boot run keeps every node only after this time, since its end is at least four logic
-# cycles after the hand-over.
-BOOT_SAVE_FROM_PS = HANDOVER_PS + 4500.0
+# A boot run keeps every node only after this time. Its end comes two to three logic cycles
+# after the hand-over (9.19 ns at ff), and the phase of tap 8 over its last LOCK_EDGES edges
+# needs the nanoseconds before it.
+BOOT_SAVE_FROM_PS = HANDOVER_PS + 2000.0
 # The wrapper dumps the logic's state QUIET_PS after a falling clk_logic edge and raises done;
 # ngspice stops on the first time point after done crosses vdd/2.
 QUIET_PS = 300
