@@ -84,7 +84,7 @@ LINE_FINE_CODES = (0, 64, 127)
 BOOT_FINE = 64
 BOOT_EDGES = 3
 BOOT_LIMIT_PS = 20000.0
-# A boot run keeps every node only after this time. Its end comes two to three logic cycles
+# A boot run keeps every node only after this time. Its end comes 5.3 to 7.3 ns
 # after the hand-over (9.19 ns at ff), and the phase of tap 8 over its last LOCK_EDGES edges
 # needs the nanoseconds before it.
 BOOT_SAVE_FROM_PS = HANDOVER_PS + 2000.0
