@@ -28,7 +28,7 @@ The runs go to worker processes (three at a time by default), which brings the w
 2. clk_hk was held by the wrapper and sped up once clk_logic had been still for 3 ns, so a register write crosses in three logic cycles and a stop of 6 ns finds the loss. Each stop run fell from 20.5 ns to about 10 ns of transient, and the whole bench to 31.4 CPU minutes at ss.
 3. The runs end on the wrapper's done line, and the modes run sends its coarse change one step before the slew ends, which saved 3 ns of the 46 ns modes run. The clean-clone CI run at c676ab9 then read 30.1, 30.6 and 37.7 CPU minutes at tt, ss and ff.
 
-4. One boot a corner, and every event a short run from its end (design review R31, failure note Glitch events from the boot's end). The same change added the whole cases of design review R27: the relock and the outputs' reopening after each stop, and OUTPUT_ENABLE written through the register interface at four delays for one output and for all of them. The whole bench at tt (`python3 benches/glitch.py --corner tt_0v70_25c --jobs 3` at 62926d1, transistors, schematic) took 59.4 CPU minutes, the boot and the four carries 13.6 of them. The same bench at ss (`--corner ss_0v665_105c` at b92f51d) took 52.3 CPU minutes.
+4. One boot a corner, and every event a short run from its end (design review R31, failure note Glitch events from the boot's end). The same change added the whole cases of design review R27: the relock and the outputs' reopening after each stop, and OUTPUT_ENABLE written through the register interface at four delays for one output and for all of them. The whole bench at tt (`python3 benches/glitch.py --corner tt_0v70_25c --jobs 3` at 62926d1, transistors, schematic) took 59.4 CPU minutes, the boot and the four carries 13.6 of them. The same bench at ss (`--corner ss_0v665_105c` at b92f51d) took 52.3 CPU minutes and at ff (`--corner ff_0v735_m40c` at b5e9cb8) 51.6, so about 163 for the three corners against the share of 28.
 
 ## Analysis
 
