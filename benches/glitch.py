@@ -31,8 +31,11 @@ A carry loads its coarse and fine codes (the coarse code whose delay at fine 124
 T) with a carry count four edges short, which gives vddl and the bank about 6.7 ns to settle at the
 loaded codes. Its result gives the direction, the codes before and after (read from the code
 lines), the time the coarse lines changed and the excursion against the four tap 8 edges before.
-The printed line of each carry has room for the model's excursion at the same codes and delay,
-which model_excursion gives once it is wired to the model.
+Each carry is also run in the model (model/carry.py), with vddl as a first-order lag whose time
+constants a line run of this bench measures at the band, on a line table that adds the delays at
+the carries' codes to the band characterisation. The model takes the codes and the times of the
+fine and coarse line changes that the transistor run shows, and its excursion is printed beside
+the transistors', up and down apart.
 
 What is not simulated: the specification's reference loss lasts 1 us, and we simulate a stop of
 6 ns (STOP_PS), with clk_hk held by the wrapper so that the loss is found 1 to 3 ns into it.
@@ -57,7 +60,11 @@ from pathlib import Path
 
 import numpy as np
 
+# The model package is imported first, because benches/model.py has its name.
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import cacsam_logic, cacsam_model  # noqa: E402
+from model import carry as model_carry  # noqa: E402
 import cacsam_sim  # noqa: E402
 import loop_measure as lm  # noqa: E402
 import mismatch  # noqa: E402
@@ -182,11 +189,46 @@ EVENTS = [carry_event(carry) for carry in CARRIES] + [
 ]
 
 
-def model_excursion(corner, result):
-    """The model's tap 8 excursion (ps) for a carry result's direction, codes and code delay.
+def predicted_codes(carry):
+    """Codes before and after a carry, with the logic's first fine move in the carry's direction."""
+    parameters = cacsam_logic.Parameters()
+    if carry.direction == "up":
+        return (carry.coarse, carry.fine), (carry.coarse + 1, carry.fine - parameters.carry_move_up)
+    return (carry.coarse, carry.fine), (carry.coarse - 1, carry.fine + parameters.carry_move_down)
 
-    Not wired yet: the model function is written apart, and this returns None until it is."""
-    return None
+
+def model_inputs(corner, folder, table_rows, band, carries):
+    """Line table and vddl's time constants for the model's carries, at this corner.
+
+    Runs in a worker beside the events: the delays at every code that the carries pass through,
+    on top of the band characterisation, and vddl's time constants at the band. Returns the
+    filled table, the TauTable and the CPU minutes."""
+    import line
+
+    before = cacsam_sim.cpu_minutes()
+    setup = cacsam_sim.setup(folder, corner)
+    points = sorted({code for carry in carries for code in predicted_codes(carry)})
+    steps = [(coarse, fine, PERIOD_PS, line.BAND_CYCLES) for coarse, fine in points]
+    rows, _ = line.sweep_steps(setup, "glitch_carry_codes", steps, start_cycles=line.BAND_START_CYCLES)
+    lost = [(coarse, fine) for coarse, fine, _, delay in rows if delay is None]
+    if lost:
+        raise BenchError(f"no edge passes the line at the carry codes {lost}")
+    measured = {(coarse, fine): delay for coarse, fine, _, delay in rows}
+    for coarse, fine, delay, _ in table_rows:
+        measured.setdefault((coarse, fine), delay)
+    table = cacsam_model.LineTable([(c, f, d) for (c, f), d in sorted(measured.items())]).filled()
+    taus = cacsam_model.TauTable(line.vddl_time_constants(setup, band, name="glitch_vddl"))
+    return table, taus, cacsam_sim.cpu_minutes() - before
+
+
+def model_excursion(table, taus, event, result):
+    """The model's signed tap 8 excursion (ps) for a carry at the codes and line times that the
+    transistor run shows, measured as carry_excursion measures the transistors."""
+    excursion, _ = model_carry.carry_excursion(
+        table, taus, event.period_ps, (result["coarse_before"], result["fine_before"]),
+        (result["coarse_after"], result["fine_after"]), result["fine_lines_ns"] * 1e3,
+        result["coarse_lines_ns"] * 1e3, tap0_ps=result["tap0_ns"] * 1e3)
+    return excursion
 
 
 # Measurements
@@ -695,8 +737,14 @@ def analyse(event, text, path, vdd, boot_codes, boot_lock):
                                             period, BEFORE_EDGES)
         (coarse_before, fine_before), (coarse_after, fine_after) = carry_codes(
             t, coarse_lines, code_lines, vdd, change, event.carry.direction)
+        fine_change = first_change(t, code_lines, vdd, change - period / 2)
+        rises = outbuf.crossings(t, tap0, vdd / 2)
+        ahead = rises[rises < change]
+        if fine_change is None or not len(ahead):
+            raise BenchError(f"event {event.name}: no fine line change or tap 0 edge around the carry")
         result.update(excursion_ps=excursion, coarse_lines_ns=change * 1e9, coarse_before=coarse_before,
-                      fine_before=fine_before, coarse_after=coarse_after, fine_after=fine_after)
+                      fine_before=fine_before, coarse_after=coarse_after, fine_after=fine_after,
+                      fine_lines_ns=fine_change * 1e9, tap0_ns=ahead[-1] * 1e9)
 
     # Codes loaded far from the boot's jump at the start, which the product never does (the
     # first pulses after a load 60 codes away read 42.7% at ss), so such a carry's pulses count
@@ -730,14 +778,13 @@ def run_event(corner, folder, boot_folder, event, boot_end_ps, boot_codes, boot_
     return result
 
 
-def carry_line(corner, event, result):
-    """One printed line for a carry: transistors, and the model beside them once it is wired."""
+def carry_line(event, result):
+    """One printed line for a carry: transistors, and the model beside them."""
     line = (f"* carry {event.carry.direction} at a code delay of {event.code_delay_ps} ps, T {event.period_ps:g} ps: "
             f"coarse {result['coarse_before']} fine {result['fine_before']} -> coarse {result['coarse_after']} "
             f"fine {result['fine_after']}, coarse lines at {result['coarse_lines_ns']:.3f} ns; "
             f"excursion {result['excursion_ps']:+.2f} ps (transistors)")
-    model = model_excursion(corner, result)
-    return line + (f", {model:+.2f} ps (model)" if model is not None else "")
+    return line + f", {result['model_excursion_ps']:+.2f} ps (model)"
 
 
 def main(argv=None):
@@ -772,6 +819,9 @@ def main(argv=None):
           f"{boot_lock:+.2f} ps from tap 0, step {boot_step:g} ps, {boot_minutes:.2f} CPU minutes")
 
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        carries = [event.carry for event in chosen_events if event.carry]
+        modelled = pool.submit(model_inputs, setup.corner, folder / "model", table.rows, table.bands[PERIOD_PS],
+                               carries) if carries else None
         futures = {event.name: pool.submit(run_event, setup.corner, folder, boot_folder, event, boot_end_ps,
                                            boot_codes, boot_lock, vdd, args.step) for event in chosen_events}
         results, failures = {}, []
@@ -780,6 +830,10 @@ def main(argv=None):
                 results[name] = future.result()
             except (cacsam_sim.SimError, outbuf.MeasureError, BenchError) as error:
                 failures.append(f"{name}: {error}")
+        model_table, taus, model_minutes = modelled.result() if modelled else (None, None, 0.0)
+    for event in chosen_events:
+        if event.carry and event.name in results:
+            results[event.name]["model_excursion_ps"] = model_excursion(model_table, taus, event, results[event.name])
     for event in chosen_events:
         result = results.get(event.name)
         if result is None:
@@ -787,8 +841,7 @@ def main(argv=None):
         details = ", ".join(f"{key} {value:.4g}" for key, value in result.items())
         print(f"* event {event.name}: {details}")
         if event.carry:
-            print(carry_line(setup.corner, event, result))
-
+            print(carry_line(event, result))
     if failures:
         raise BenchError("; ".join(failures))
     complete([event.name for event in chosen_events], results)
@@ -800,10 +853,19 @@ def main(argv=None):
     figures += [(f"{event.name}_min_pulse_pct", results[event.name]["min_pulse_pct"]) for event in chosen_events]
     figures += [(f"{event.name}_excursion_ps", results[event.name]["excursion_ps"])
                 for event in chosen_events if event.carry]
+    figures += [(f"{event.name}_model_excursion_ps", results[event.name]["model_excursion_ps"])
+                for event in chosen_events if event.carry]
+    for direction in ("up", "down"):
+        for source, key in (("", "excursion_ps"), ("model_", "model_excursion_ps")):
+            found = [results[event.name][key] for event in chosen_events
+                     if event.carry and event.carry.direction == direction]
+            if found:
+                figures.append((f"{source}carry_excursion_{direction}_ps", max(found, key=abs)))
     figures += [("reset_lead_ns", results[event.name]["reset_lead_ns"])
                 for event in chosen_events if event.script == RESET]
     figures += [(f"{event.name}_cpu_minutes", results[event.name]["cpu_minutes"]) for event in chosen_events]
-    figures += [("boot_cpu_minutes", boot_minutes), ("characterise_cpu_minutes", characterise_minutes)]
+    figures += [("boot_cpu_minutes", boot_minutes), ("characterise_cpu_minutes", characterise_minutes),
+                ("model_cpu_minutes", model_minutes)]
     for name, value in figures:
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_minutes = {cacsam_sim.cpu_minutes():.2f}")

@@ -276,21 +276,18 @@ def harmonic_sweep(fit):
 
 def glitch_carries(fit):
     """The glitch bench's four carries in the model with vddl's lag, for the transistor figures
-    beside them: the same coarse codes from this corner's band, the fine code at the end of the
-    glitch wrapper's ramp, the logic's first moves and each run's code delay."""
+    beside them: the same coarse and fine codes from this corner's band, the logic's first moves
+    and each carry's code delay."""
     import glitch
-    from model import cacsam_logic
 
-    parameters = cacsam_logic.Parameters()
     chosen, _ = glitch.presets(fit.band_rows, fit.bands[glitch.PERIOD_PS])
     found = []
-    for run in glitch.RUNS:
-        coarse, end = chosen[run.ramp], glitch.RAMP[run.ramp][2]
-        after = (coarse + 1, end - parameters.carry_move_up) if run.ramp == "up" else \
-            (coarse - 1, end + parameters.carry_move_down)
-        excursion, _ = carry.carry_excursion(fit.table, fit.taus, glitch.PERIOD_PS, (coarse, end), after,
-                                             run.code_delay_ps, run.code_delay_ps)
-        found.append((f"glitch_{run.name}_model_excursion_ps", excursion))
+    for planned in glitch.CARRIES:
+        resolved = glitch.resolve(planned, chosen)
+        before, after = glitch.predicted_codes(resolved)
+        excursion, _ = carry.carry_excursion(fit.table, fit.taus, resolved.period_ps, before, after,
+                                             resolved.code_delay_ps, resolved.code_delay_ps)
+        found.append((f"glitch_{glitch.carry_event(planned).name}_model_excursion_ps", excursion))
     return found
 
 

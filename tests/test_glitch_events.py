@@ -11,6 +11,7 @@ from test_glitch import PERIOD, VDD, carry_case, outputs, pulses  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import glitch  # noqa: E402
+from model import cacsam_model  # noqa: E402
 import outbuf  # noqa: E402
 
 
@@ -160,15 +161,45 @@ def test_worst_takes_the_excursion_from_carries_only():
         glitch.worst([])
 
 
-def test_carry_line_has_the_codes_and_a_place_for_the_model(monkeypatch):
+def test_carry_line_has_the_codes_and_the_model_beside_the_transistors():
     event = glitch.carry_event(glitch.Carry("down", 21, 3, 125))
     result = {"coarse_before": 21, "fine_before": 3, "coarse_after": 20, "fine_after": 67, "coarse_lines_ns": 4.2,
-              "excursion_ps": 1.25}
-    line = glitch.carry_line("tt_0v70_25c", event, result)
+              "excursion_ps": 1.25, "model_excursion_ps": -0.5}
+    line = glitch.carry_line(event, result)
     assert "coarse 21 fine 3 -> coarse 20 fine 67" in line and "+1.25 ps (transistors)" in line
-    assert "model" not in line
-    monkeypatch.setattr(glitch, "model_excursion", lambda corner, result: -0.5)
-    assert glitch.carry_line("tt_0v70_25c", event, result).endswith("-0.50 ps (model)")
+    assert line.endswith("-0.50 ps (model)")
+
+
+# a straight line of 20 ps a coarse code and 0.25 ps a fine code, and a fast or slow vddl
+MODEL_TABLE = cacsam_model.LineTable([(c, f, 400.0 + 20.0 * c + 0.25 * f) for c in range(64) for f in range(128)])
+
+
+def model_taus(tau):
+    return cacsam_model.TauTable([(4, fine, direction, tau) for fine in (0, 127) for direction in (1, -1)])
+
+
+def test_model_excursion_reads_the_run_times_in_ns():
+    # Both halves 5 ps before a tap 0 edge at 3.0 ns, on a carry up with a fine move of 80 codes,
+    # so the line is at T before and after. A fast vddl leaves nothing, a slow one part of the
+    # 20 ps coarse step, and a fine move 20 ns ahead the whole of it.
+    event = glitch.carry_event(glitch.Carry("up", 4, 80, 0))
+    result = {"coarse_before": 4, "fine_before": 80, "coarse_after": 5, "fine_after": 0,
+              "fine_lines_ns": 2.995, "coarse_lines_ns": 2.995, "tap0_ns": 3.0}
+    assert glitch.model_excursion(MODEL_TABLE, model_taus(1.0), event, result) == pytest.approx(0.0, abs=0.05)
+    slow = glitch.model_excursion(MODEL_TABLE, model_taus(300.0), event, result)
+    assert -20.0 < slow < -2.0
+    ahead = dict(result, fine_lines_ns=2.995 - 20.0)
+    assert glitch.model_excursion(MODEL_TABLE, model_taus(300.0), event, ahead) == pytest.approx(-20.0, abs=0.05)
+    down = glitch.carry_event(glitch.Carry("down", 5, 0, 0))
+    back = dict(result, coarse_before=5, fine_before=0, coarse_after=4, fine_after=80)
+    assert glitch.model_excursion(MODEL_TABLE, model_taus(300.0), down, back) == pytest.approx(-slow, rel=0.05)
+
+
+def test_predicted_codes_take_the_logic_first_moves():
+    before, after = glitch.predicted_codes(glitch.Carry("up", 16, 124, 0))
+    assert before == (16, 124) and after == (17, 108)
+    before, after = glitch.predicted_codes(glitch.Carry("down", 21, 3, 125))
+    assert before == (21, 3) and after == (20, 67)
 
 
 def test_lock_error_skips_a_tap_8_edge_ahead_of_the_first_tap_0_edge():

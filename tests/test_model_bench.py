@@ -100,8 +100,9 @@ def test_carry_excursions_run_every_carry_at_every_code_delay():
 
 def test_glitch_carries_take_the_wrapper_codes_and_code_delays():
     found = dict(bench.glitch_carries(straight_fit()))
-    assert set(found) == {f"glitch_{name}_model_excursion_ps" for name in ("modes", "reset", "stop_high", "stop_low")}
-    assert found["glitch_reset_model_excursion_ps"] < 0 < found["glitch_modes_model_excursion_ps"]
+    names = ("carry_up_0", "carry_down_125", "carry_up_250", "carry_down_375")
+    assert set(found) == {f"glitch_{name}_model_excursion_ps" for name in names}
+    assert found["glitch_carry_up_0_model_excursion_ps"] < 0 < found["glitch_carry_down_125_model_excursion_ps"]
 
 
 class FakeMirror:
