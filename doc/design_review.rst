@@ -184,12 +184,12 @@ Once every part of the specification was built, the netlists, benches, the clean
      - The step window of 16 logic cycles removes at most 1.5% of the 30 ps step, so model_agreement compares only the jump.
      - serious
      - The window runs through the phase error's first zero crossing, with the crossing time and the overshoot of both runs printed.
-     - Not built yet. The loop bench still compares the jump.
+     - Built. The wrapper loads the loop filter at its highest gain with the step's sign half a logic cycle after the first decision that sees the step, and the model's run loads its mirror of the logic with the same state at the same edge. The window runs to four logic cycles past the later first zero crossing, and the bench prints the share removed, the crossing time and the overshoot of both runs. The recorded transistor steps in tests/cases/loop_step_tt.json, loop_step_ss.json and loop_step_ff.json give 6.525, 8.332 and 4.393% for the fitted model, and 123.2, 126.7 and 111.7% with the detector reversed. One more logic cycle of latency gives 23.49 and 24.29% at tt and ss, but 12.04% at ff, which stays within the row, a listed miss (step_latency_ff). In the clean-clone CI run at 3cb0b12 model_agreement read 6.525, 8.332 and 4.392% at tt, ss and ff, with the transistors removing 113.2, 119.1 and 104.3% of the step by the end of the window (failure note: Step window too short to show the recovery).
    * - R25
      - The model's tap 8 excursion across a carry is 15.4 ps at tt against 2.0 ps on transistors, because the model holds the old fine code for a whole logic cycle.
      - major
      - vddl as a first-order lag in the model, its time constant measured by the line bench as a function of the codes at each corner.
-     - Not built yet. carry_excursion is pending.
+     - Built. The line bench measures vddl's time constant up and down at the lock band's fine ends and middle (about 130, 190 and 370 ps at tt and 250, 350 and 640 ps at ss in the model bench at 49a4341 and 3c624b0), the model relaxes the fine half through it while the bank acts at once, and the model bench's carry_excursion runs every carry of its RTL runs through that model, up and down apart. The glitch bench runs each of its carries in the model at the transistor run's codes and line times: at tt the model gave +5.23 and −5.15 ps against +5.96 and −5.47 ps on transistors (`python3 benches/glitch.py --corner tt_0v70_25c` with its four carries, at 997e4bc). At ss the carries up follow and the carries down do not, because a bank bit that turns off acts gradually while the model switches it at once (failure note: Model with vddl's lag on the carries down at ss). carry_excursion stays pending. In the clean-clone CI run at 3cb0b12 the model bench's carry_excursion read 18.62, 24.17 and 12.54 ps, and the glitch bench's model beside its transistor carries +5.229 and −5.152 ps at tt (+5.963 and −5.469 on transistors), −12.67 and +8.818 ps at ss (−11.77 and +3.709) and +4.955 and −3.508 ps at ff (+5.519 and −3.641).
    * - R26
      - The doubled-wire report was pieced together from six commits on the 3-fin stage, and the crossings and the power by block were made on the 3-fin stage.
      - major
@@ -199,7 +199,7 @@ Once every part of the specification was built, the netlists, benches, the clean
      - The glitch bench stops the reference for 6 ns and ends there, so the relock, the reopening and the writes to OUTPUT_ENABLE are never simulated on transistors.
      - major
      - The run goes on through relock and the reopening, and OUTPUT_ENABLE is written at several phases of the taps.
-     - Not built yet, pending as glitch_cases_short.
+     - Built. After each stop the run goes on through the return, the relock (the wrapper loads the lock counter three cycles short once tracking resumes) and the outputs' reopening, and two events write OUTPUT_ENABLE through the register interface at four delays across the period, output 1 and then every output, off and on. In the clean-clone CI run at 3cb0b12 the narrowest pulse over every event was 45.89, 44.66 and 47.36% at tt, ss and ff with no runt, the narrowest being the stop high at each corner, and glitch_cases_short has left signoff/pending. The stop itself lasts 6 ns with clk_hk held by the wrapper, and the div4 bench holds the divider through a 1 µs stop.
    * - R28
      - The plan's fine range read two coarse steps while R1 set three, and near fine 127 at ss one code moves tap 8 by about 1.75 ps against the 1.0 ps target.
      - minor

@@ -17,7 +17,7 @@ Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of 
 
 ## Results
 
-Every figure is from a schematic (transistor) run unless the source says model or layout. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 07b49d5 (`signoff run signoff/cacsam.toml`, spec check 1647 s on eight cores), with the long-gate stage on the twelve-stage line, the detector's 32-fin timing path, the tap dummies matched to the detector's inputs and the sampler's 0.8 fF delay load on its clock. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), which stands in for layout on this kit. It was made with the 3-fin stage and before the output gate's fix, and its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending.
+Every figure is from a schematic (transistor) run unless the source says model or layout. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 3cb0b12 (`signoff run signoff/cacsam.toml`, eight cores), with the long-gate stage on the twelve-stage line, the detector's 32-fin timing path, the tap dummies matched to the detector's inputs and the sampler's 0.8 fF delay load on its clock. The blocks are those of the run at 07b49d5, so every block bench printed the same figures as there. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), which stands in for layout on this kit. It was made with the 3-fin stage and before the output gate's fix, and its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending.
 
 | Row | Limit | Figure | Doubled wires (3-fin stage) | Source | Run |
 |---|---|---|---|---|---|
@@ -25,19 +25,19 @@ Every figure is from a schematic (transistor) run unless the source says model o
 | line_delay_max | ≥ 610 ps | 1077 (at 1 GHz), 1668 (at 0.5 GHz), 686.6 ps | 1092 (at 1 GHz), 1665 (at 0.5 GHz), 716.2 ps | schematic | line bench |
 | lock_typical | 1 | 1 | 1 | settling run (RTL around the fitted model line) and transistor run | loop bench, tt |
 | lock_every_corner | 1 | 1, 1, 1 | 1, 1, 1 | settling run and transistor run | loop bench |
-| static_phase_error | ≤ 3 ps | 0.1869, 0.2453, 0.09732 ps | 0.152, 0.011, 0.007 ps | settling-run mean plus the output skew of the transistor run | loop bench |
-| power | ≤ 3 mW | 1.791 mW at tt (1.279 at ss, 2.677 at ff) | 0.714 mW at tt | transistor run, analog IP without the logic | loop bench |
-| model_agreement | ≤ 20% | 5.499, 9.925, 4.523% | 3.83, 6.69, 2.19% | transistor run against the model, 30 ps period step | loop bench |
+| static_phase_error | ≤ 3 ps | 0.1833, 0.2084, 0.0781 ps | 0.152, 0.011, 0.007 ps | settling-run mean plus the output skew of the transistor run | loop bench |
+| power | ≤ 3 mW | 1.789 mW at tt (1.28 at ss, 2.683 at ff) | 0.714 mW at tt | transistor run, analog IP without the logic | loop bench |
+| model_agreement | ≤ 20% | 6.525, 8.332, 4.392% over the recovery to the first zero crossing | 3.83, 6.69, 2.19% | transistor run against the model, 30 ps period step with the filter loaded at the step | loop bench |
 | tap_spacing_error | ≤ 4 ps | 2.185 ps at tt over 30 keyed seeds | 7.38 ps at tt (missed) | schematic | mismatch bench |
-| min_output_pulse | ≥ 40% | 45.36, 44.87, 46.73% | 46.21, 45.56% at tt and ss; at ff 48.17 to 48.2% in three of four runs after the gate fix | schematic, whole IP with the logic in d_cosim | glitch bench |
+| min_output_pulse | ≥ 40% | 45.89, 44.66, 47.36% | 46.21, 45.56% at tt and ss; at ff 48.17 to 48.2% in three of four runs after the gate fix | schematic, whole IP with the logic in d_cosim | glitch bench |
 | random_jitter | ≤ 0.6 ps | 0.3236 ps at ss | 0.595 ps at ss | estimate from charge-kick sensitivities and .noise | jitter bench |
-| lock_time | ≤ 3 µs | 0.35, 0.314, 0.34 µs | 0.432, 0.448, 0.420 µs | model around the RTL | model bench |
+| lock_time | ≤ 3 µs | 0.3, 0.276, 0.292 µs | 0.432, 0.448, 0.420 µs | model around the RTL | model bench |
 | harmonic_locks | 0 | 0, 0, 0 over every preset code | 0, 0, 0 | model (logic mirror) | model bench |
-| relock_time | ≤ 300 ns | 192, 188, 182 ns | 190, 174, 182 ns | model around the RTL | model bench |
+| relock_time | ≤ 300 ns | 182, 186, 190 ns | 190, 174, 182 ns | model around the RTL | model bench |
 | logic_bench | 0 | 0 failed cases | 0 | RTL in Icarus around the model | logic bench |
 | logic_reset | 0 | 0 unknown outputs | 0 | Icarus | reset bench |
-| setup_slack_slow, hold_slack_slow | ≥ 0 ns | 0.107, 0.052 ns | | layout of the logic, OpenSTA with 5% derates | flow bench |
-| setup_slack_fast, hold_slack_fast | ≥ 0 ns | 0.862, 0.018 ns | | layout of the logic, OpenSTA with 5% derates | flow bench |
+| setup_slack_slow, hold_slack_slow | ≥ 0 ns | 0.0924, 0.0355 ns | | layout of the logic, OpenSTA with 5% derates | flow bench |
+| setup_slack_fast, hold_slack_fast | ≥ 0 ns | 0.8649, 0.0174 ns | | layout of the logic, OpenSTA with 5% derates | flow bench |
 | route_violations | 0 | 0 | | layout of the logic | flow bench |
 | code_dither_stretch (stretch) | ≤ 2 codes | 1, 1, 1 | 1, 1, 1 | model around the RTL | model bench |
 | random_jitter_stretch (stretch) | ≤ 0.45 ps | 0.3236 ps at ss | 0.595 ps at ss | estimate | jitter bench |
@@ -59,24 +59,24 @@ The project holds its blocks to rows of its own as well.
 | static_phase_error_mismatch (tt) | ≤ 3 ps | 1.191 ps, worst of 30 keyed seeds; −1.57 ps for seed 7029's first draws | 3.10 ps with the 4-fin detector (missed) | schematic | mismatch bench |
 | nominal_spacing_error (tt) | ≤ 0.3 ps | 0.2175 ps | not run | schematic | mismatch bench |
 | drift_gated_cycles | 0 | 0, 0, 0 | 0, 0, 0 | model around the RTL | model bench |
-| carry_excursion | ≤ 3 ps | 16.97, 36.95, 18.09 ps (missed) | 25.2, 26.92, 8.42 ps (missed) | model | model bench |
+| carry_excursion | ≤ 3 ps | 18.62, 24.17, 12.54 ps (missed), with vddl's lag in the model | 25.2, 26.92, 8.42 ps (missed) | model | model bench |
 | model_lock_1g8, model_lock_2g2 | 1, 1 | 1 and 1 at every corner | 1 at every corner | model around the RTL | model bench |
 | model_too_slow_flag, model_too_slow_gated | 1, 0 | 1 and 0 at every corner | flag 1, 1, 1 (ff from doc/wires2/reruns/model_ff); 0 open cycles | model around the RTL | model bench |
-| glitch_runts | 0 | 0, 0, 0 | 0 at tt and ss; 0 at ff in three of four runs after the gate fix | schematic | glitch bench |
-| carry_excursion_transistors | ≤ 3 ps | 5.672, 12.56, 4.932 ps (missed at every corner) | 2.29, 10.07 (missed), 2.14 ps | schematic | glitch bench |
-| glitch_reset_order | ≥ 0 ns | 9.309, 9.326, 9.315 ns | 9.26, 9.21 ns; 9.32 ns at ff after the gate fix | schematic | glitch bench |
+| glitch_runts | 0 | 0, 0, 0, with the relock after each stop and the enable writes | 0 at tt and ss; 0 at ff in three of four runs after the gate fix | schematic | glitch bench |
+| carry_excursion_transistors | ≤ 3 ps | 5.963, 11.77, 5.519 ps (missed at every corner) | 2.29, 10.07 (missed), 2.14 ps | schematic | glitch bench |
+| glitch_reset_order | ≥ 0 ns | 9.307, 9.311, 9.304 ns | 9.26, 9.21 ns; 9.32 ns at ff after the gate fix | schematic | glitch bench |
 | logic_bench_loop | 0 | 0 | 0 | RTL in Icarus around the model | logic bench |
-| logic_power (TT) | ≤ 0.5 mW | 0.444 mW in lock | | layout of the logic, OpenSTA at the TT Liberty corner with a zero-delay gate-level replay of the lock window | flow bench |
+| logic_power (TT) | ≤ 0.5 mW | 0.417 mW in lock | | layout of the logic, OpenSTA at the TT Liberty corner with a zero-delay gate-level replay of the lock window | flow bench |
 | div4_divides_low, div4_divides_high, div4_stop_edges | 1, 1, 0 | met at every corner | met at every corner | schematic | div4 bench |
 | por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1, 69.53 ns, 0.05 ns at tt, met at every corner | 1, 70.0 ns, 0.06 ns at tt, met at every corner | schematic | bias bench |
 
-The IP draws 1.791 mW at tt in lock (loop bench in the same run; 1.959 mW with the four-fold stage) and the logic 0.444 mW (flow bench), 2.235 mW together against the specification's 3 mW. The line bench gives 1.228 mW for the line and header at the 2 GHz lock codes at tt, against the architecture's 1.2 mW, and the output buffer bench 52.55 µW a buffer at tt, so about 0.47 mW for the nine against its 0.4 mW; both stand in signoff/pending as block_power. `make power` splits the IP's power by block. Its last run, on the 3-fin stage, gave line and header 0.294 mW, output buffers 0.351 mW, detector 0.017 mW, sampler 0.014 mW, divider 0.004 mW and bias below 0.001 mW, and it has not been run since.
+The IP draws 1.789 mW at tt in lock (loop bench in the same run; 1.959 mW with the four-fold stage) and the logic 0.417 mW (flow bench), 2.206 mW together against the specification's 3 mW. The line bench gives 1.228 mW for the line and header at the 2 GHz lock codes at tt, against the architecture's 1.2 mW, and the output buffer bench 52.55 µW a buffer at tt, so about 0.47 mW for the nine against its 0.4 mW; both stand in signoff/pending as block_power. `make power` splits the IP's power by block. Its last run, on the 3-fin stage, gave line and header 0.294 mW, output buffers 0.351 mW, detector 0.017 mW, sampler 0.014 mW, divider 0.004 mW and bias below 0.001 mW, and it has not been run since.
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and passives against transistors). Every row was met there, and the page Crossings of the ranges in doc/ has the figures. Those runs were made with the 3-fin stage and before the output gate's fix, and have not been made again since.
 
-The closed loop on transistors costs 7.9 to 8.5 CPU seconds a reference cycle in the run above, so a whole settling run would take 106 to 119 CPU minutes a corner, and the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector characterisation that the same bench run has just made, from preset codes about 30 ps from lock. It locks in 306 to 322 ns with 1 code of dither. The transistor run simulates the whole IP with the logic in ngspice's d_cosim. Its wrapper loads the logic at the lock point with the outputs held open, and the bench fails unless ph1 to ph8 all toggle. After 17 reference cycles in lock, each with one decision, the input period steps by 30 ps and the run goes on for 16 logic cycles (64 reference cycles, each with one decision). The first correction had the right sign at every corner, and the latency from a reference edge to the applied code was 1.8 logic cycles. The window starts at the loop's lowest gain, so it shows the jump and the first code moves but removes almost none of the step (−1.0, −2.7 and −0.4% on transistors, 1.5, 1.8 and 1.0% in the model, in the run above), and model_agreement does not yet test the slope of the recovery.
+The closed loop on transistors costs 8.6 to 8.9 CPU seconds a reference cycle at tt and ss and 10.8 at ff at a 3 ps largest step in the run above, so a whole settling run would take about 100 to 140 CPU minutes a corner, and the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector characterisation that the same bench run has just made, from preset codes about 30 ps from lock. It locks in 260 to 310 ns with 1 code of dither. The transistor run simulates the whole IP with the logic in ngspice's d_cosim. Its wrapper loads the logic at the lock point with the outputs held open, and the bench fails unless ph1 to ph8 all toggle. After 17 reference cycles in lock, each with one decision, the input period steps by 30 ps toward the side with more fine range. Half a logic cycle after the first decision that sees the step, the wrapper loads the loop filter at its highest gain with the step's sign, and the model's run of the same step loads its mirror of the logic with the same state at the same clock edge. The window then runs to four logic cycles past the later of the two runs' first zero crossings, about 104 reference cycles, and model_agreement compares the two phase-error trajectories over it in percent of the step. In the run above the transistors removed 113.2, 119.1 and 104.3% of the step and the model 119.1, 123.5 and 109.9%, the first crossings came 0.38, 0.54 and 0.14 ns after the model's, and the overshoots were 4.30, 5.02 and 1.35 ps on transistors against 6.19, 7.38 and 2.55 ps in the model. The first correction had the right sign at every corner, and the latency from a reference edge to the applied code was 1.79 to 1.80 logic cycles. Against a 1 ps step on the same deck at tt, the 3 ps step moved every figure by less than a tenth of its limit for 2.17 times less CPU time (failure note: Step window too short to show the recovery). The recorded transistor steps in tests/cases give 123.2, 126.7 and 111.7% with the detector reversed, so that slip misses the row at every corner, and 23.49 and 24.29% at tt and ss with one more logic cycle of latency. At ff that slower model gives 12.04% and stays within the row, a listed miss (step_latency_ff in signoff/pending).
 
-The model bench characterises the line, detector and sampler at its corner, fits the model, and runs the RTL in cocotb around it for lock from reset at 1.8, 2.0 and 2.2 GHz, relock after a 1 µs loss, an input too slow for the longest band, and a supply and temperature drift after lock. Its Python sweep runs every preset code on the bit-exact mirror of the logic. Two planted faults are caught in the same run: a sign slip in the loop filter's a2 update (logic bench) and the detector's outputs swapped (harmonic_locks at every corner).
+The model bench characterises the line, detector and sampler at its corner, with vddl's time constant for fine steps up and down at the lock band's ends and middle, fits the model, and runs the RTL in cocotb around it for lock from reset at 1.8, 2.0 and 2.2 GHz, relock after a 1 µs loss, an input too slow for the longest band, and a supply and temperature drift after lock. Its Python sweep runs every preset code on the bit-exact mirror of the logic. In the model the coarse code acts on the next reference edge while the fine code reaches the line through vddl as a first-order lag with those time constants. The glitch bench runs each of its carries through the same model at the codes and line times of its transistor run and prints the model's excursion beside the transistors', up and down apart. In the run above the model gave +5.23 and −5.15 ps at tt against +5.96 and −5.47 ps on transistors, and +4.95 and −3.51 ps at ff against +5.52 and −3.64 ps. At ss the carries up follow (−12.67 against −11.77 ps), but the carries down do not (+8.82 against +3.71 ps), because a bank bit that turns off acts gradually while the model switches it at once. Two planted faults are caught in the same run: a sign slip in the loop filter's a2 update (logic bench) and the detector's outputs swapped (harmonic_locks at every corner).
 
 ## Running it
 

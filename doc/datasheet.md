@@ -163,7 +163,7 @@ The RTL test of the loss (`pytest tests/test_logic_mirror.py`, Icarus, with a st
 
 ### Carry
 
-While tracking, a fine code within 8 codes of either end for 32 cycles in a row moves the coarse code one band that way and the fine code back. The first move is 16 codes after a step up and 64 after a step down. On the line tables that the model bench measured at the three corners, the right moves at 2.0 GHz are 9 to 38 codes up and 54 to 78 down, so the first step up at ss can be 20 codes short. After each carry the logic reads the fine code at the carry and 64 and 128 cycles later, and keeps the move that would have landed on the settled code, with the change over the second 64 cycles taken as drift. For example, a line of 5 ps a band and 0.3 ps a fine code drifting by 10 ps/µs learns 18 codes against the right 16.7 (mirror of the logic). The fine curve differs from band to band, so the logic itself puts no bound on the tap 8 excursion across a carry. Even an exact move leaves a step for about a nanosecond while vddl settles, because the bank acts at once.
+While tracking, a fine code within 8 codes of either end for 32 cycles in a row moves the coarse code one band that way and the fine code back. The first move is 16 codes after a step up and 64 after a step down. On the line tables that the model bench measured at the three corners, the right moves at 2.0 GHz are 9 to 38 codes up and 54 to 78 down, so the first step up at ss can be 20 codes short. After each carry the logic reads the fine code at the carry and 64 and 128 cycles later, and keeps the move that would have landed on the settled code, with the change over the second 64 cycles taken as drift. For example, a line of 5 ps a band and 0.3 ps a fine code drifting by 10 ps/µs learns 18 codes against the right 16.7 (mirror of the logic). The fine curve differs from band to band, so the logic itself puts no bound on the tap 8 excursion across a carry. Even an exact move leaves a step for about a nanosecond while vddl settles, because the bank acts at once. The fine half reaches the line through the header and vddl's decoupling, a first-order lag whose time constant the line bench measures at the lock band. It grows toward the top of the fine range, where the header conducts least, from about 130 to 370 ps at tt and from about 250 to 640 ps at ss (model bench at 49a4341 and 3c624b0, schematic).
 
 ## Power by block
 
@@ -189,24 +189,24 @@ The constraints are in flow/cacsam_logic.sdc. clk_logic is timed at 550 MHz (the
 
 | Figure | Slow (SS, 0.63 V, 100 °C) | Fast (FF, 0.77 V, 0 °C) |
 |---|---|---|
-| worst setup slack | 0.107 ns | 0.862 ns |
-| worst hold slack | 0.052 ns | 0.018 ns |
+| worst setup slack | 0.0924 ns | 0.8649 ns |
+| worst hold slack | 0.0355 ns | 0.0174 ns |
 | routing violations | 0 | |
-| cell area | 423 µm² | |
+| cell area | 420 µm² | |
 
-These are layout figures from the flow bench in the clean-clone CI run at 07b49d5 (`signoff run`), the same as in the run at 5dbd2d2 (23 CPU minutes on one core there). The routed layout in doc/plots/logic_layout.png is from an earlier run of the same flow on the configuration of e19d98f.
+These are layout figures from the flow bench in the clean-clone CI run at 3cb0b12 (`signoff run`, 23.83 CPU minutes on one core of a loaded machine), with the floorplan sized for the logic's 396 registers (40% utilisation, placement density 0.55, one site of padding beside each cell). The routed layout in doc/plots/logic_layout.png is from an earlier run of the same flow on the configuration of e19d98f.
 
-The logic's power at TT comes from the same flow bench. The RTL runs in Icarus around the model at 2.2 GHz from reset into lock (flow/activity.py). The routed netlist is then replayed in Icarus with the kit's cell models over 1.2 µs of lock, with every input change of the RTL run, and its outputs must follow the RTL run exactly (flow/replay.py). OpenSTA reads the replay's VCD at TT, which annotates every pin, and reports 0.444 mW against the architecture's 0.5 mW. The replay has zero delay, so glitch power is left out. OpenSTA's own propagation of the register activity through the gates gives 0.589 mW, because it puts 4 to 6 transitions a cycle on adder nets that change at most twice a cycle in the replay (failure note "Logic power over its budget in lock"). The clock tree and the 396 registers take 0.385 mW of the 0.444 mW.
+The logic's power at TT comes from the same flow bench. The RTL runs in Icarus around the model at 2.2 GHz from reset into lock (flow/activity.py). The routed netlist is then replayed in Icarus with the kit's cell models over 1.2 µs of lock, with every input change of the RTL run, and its outputs must follow the RTL run exactly (flow/replay.py). OpenSTA reads the replay's VCD at TT, which annotates every pin, and reports 0.417 mW against the architecture's 0.5 mW. The replay has zero delay, so glitch power is left out. OpenSTA's own propagation of the register activity through the gates gives 0.564 mW, because it puts 4 to 6 transitions a cycle on adder nets that change at most twice a cycle in the replay (failure note "Logic power over its budget in lock"). In the run at 07b49d5, on the earlier floorplan, the clock tree and the 396 registers took 0.385 mW of its 0.444 mW.
 
 | Part | Power at typical (mW) | Source |
 |---|---|---|
-| analog IP in lock at 2.0 GHz | 1.791 | loop bench, transistors, tt_0v70_25c, clean-clone CI run at 07b49d5 |
-| logic at 550 MHz, in lock | 0.444 | flow bench, layout, TT Liberty, the same run |
-| sum | 2.235 | |
+| analog IP in lock at 2.0 GHz | 1.789 | loop bench, transistors, tt_0v70_25c, clean-clone CI run at 3cb0b12 |
+| logic at 550 MHz, in lock | 0.417 | flow bench, layout, TT Liberty, the same run |
+| sum | 2.206 | |
 
 ## Results
 
-The figures of this section are those of the sign-off run on a clean clone at commit 07b49d5 (`signoff run signoff/cacsam.toml`, the CI script), with wires at their nominal load, on the long-gate stage in the twelve-stage line with the detector's 32-fin timing path. The column of doubled wires is the second report with every wire load doubled, made with the 3-fin stage and before the output gate's fix, whose runs, commits and tables are in doc/wires2. A line that gives a figure of one corner only names it.
+The figures of this section are those of the sign-off run on a clean clone at commit 3cb0b12 (`signoff run signoff/cacsam.toml`, the CI script), with wires at their nominal load, on the long-gate stage in the twelve-stage line with the detector's 32-fin timing path. The column of doubled wires is the second report with every wire load doubled, made with the 3-fin stage and before the output gate's fix, whose runs, commits and tables are in doc/wires2. A line that gives a figure of one corner only names it.
 
 | Row | Limit | tt | ss | ff | Wires doubled (3-fin stage) | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -214,15 +214,15 @@ The figures of this section are those of the sign-off run on a clean clone at co
 | line_delay_max | ≥ 610 ps | 1077 ps (input 1 GHz) | 1668 ps (input 0.5 GHz) | 686.6 ps | 1092 (1 GHz), 1665 (0.5 GHz), 716.2 ps | schematic | line |
 | lock_typical | 1 | 1 | | | 1 | settling run and transistor run | loop |
 | lock_every_corner | 1 | 1 | 1 | 1 | 1, 1, 1 | settling run and transistor run | loop |
-| static_phase_error | ≤ 3 ps | 0.1869 ps | 0.2453 ps | 0.09732 ps | 0.152, 0.011, 0.007 ps | settling-run mean plus the transistor run's output skew | loop |
-| power | ≤ 3 mW | 1.791 mW | 1.279 mW | 2.677 mW | 0.714 mW at tt | schematic, analog IP without the logic | loop |
-| model_agreement | ≤ 20% | 5.499% | 9.925% | 4.523% | 3.83, 6.69, 2.19% | schematic against the model, 30 ps period step | loop |
+| static_phase_error | ≤ 3 ps | 0.1833 ps | 0.2084 ps | 0.0781 ps | 0.152, 0.011, 0.007 ps | settling-run mean plus the transistor run's output skew | loop |
+| power | ≤ 3 mW | 1.789 mW | 1.28 mW | 2.683 mW | 0.714 mW at tt | schematic, analog IP without the logic | loop |
+| model_agreement | ≤ 20% | 6.525% | 8.332% | 4.392% | 3.83, 6.69, 2.19% | schematic against the model, 30 ps period step through the first zero crossing | loop |
 | tap_spacing_error | ≤ 4 ps | 2.185 ps | | | 7.38 ps (missed) | schematic, 30 keyed seeds | mismatch |
-| min_output_pulse | ≥ 40% | 45.36% | 44.87% | 46.73% | 46.21, 45.56, 0% (missed at ff before the gate fix) | schematic | glitch |
+| min_output_pulse | ≥ 40% | 45.89% | 44.66% | 47.36% | 46.21, 45.56, 0% (missed at ff before the gate fix) | schematic | glitch |
 | random_jitter | ≤ 0.6 ps | | 0.3236 ps | | 0.595 ps at ss | estimate from .noise and simulated sensitivities | jitter |
-| lock_time | ≤ 3 µs | 0.35 µs | 0.314 µs | 0.34 µs | 0.432, 0.448, 0.420 µs | model around the RTL | model |
+| lock_time | ≤ 3 µs | 0.3 µs | 0.276 µs | 0.292 µs | 0.432, 0.448, 0.420 µs | model around the RTL | model |
 | harmonic_locks | 0 | 0 | 0 | 0 | 0, 0, 0 | model, every preset code on the logic's mirror | model |
-| relock_time | ≤ 300 ns | 192 ns | 188 ns | 182 ns | 190, 174, 182 ns | model around the RTL | model |
+| relock_time | ≤ 300 ns | 182 ns | 186 ns | 190 ns | 190, 174, 182 ns | model around the RTL | model |
 | code_dither_stretch (stretch) | ≤ 2 codes | 1 | 1 | 1 | 1, 1, 1 | model around the RTL | model |
 | random_jitter_stretch (stretch) | ≤ 0.45 ps | | 0.3236 ps | | 0.595 ps at ss | estimate | jitter |
 | logic_bench | 0 | 0 failed cases | | | | RTL in Icarus around the model | logic |
@@ -230,7 +230,7 @@ The figures of this section are those of the sign-off run on a clean clone at co
 
 line_delay_max is measured with a slower input where a 2 GHz edge no longer passes the line at the top codes, because a stage's delay there nears half the period. Those two figures lie outside the loop's operating range of 1.8 to 2.2 GHz. The slack and routing rows of the logic's flow are in the section Logic layout.
 
-The closed loop on transistors costs about 8 to 9 CPU seconds a reference cycle in this run's loop bench, so the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the characterisation that the same bench run has just made, from preset codes about 30 ps from lock. The transistor run simulates the whole IP with the logic in ngspice's d_cosim, started at the lock point with the outputs open by its wrapper. After 17 reference cycles in lock, each with one decision, the input period steps by 30 ps and the run goes on for 16 logic cycles. The first correction had the right sign at every corner. The window starts at the loop's lowest gain, so it removes almost none of the step (-1.009, -2.707, -0.3863% on transistors, 1.455, 1.839, 0.9621% in the model), and model_agreement does not yet test the slope of the recovery.
+The closed loop on transistors costs 8.6 to 10.8 CPU seconds a reference cycle at a 3 ps largest step in this run's loop bench, so the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the characterisation that the same bench run has just made, from preset codes about 30 ps from lock. The transistor run simulates the whole IP with the logic in ngspice's d_cosim, started at the lock point with the outputs open by its wrapper. After 17 reference cycles in lock, each with one decision, the input period steps by 30 ps. Half a logic cycle after the first decision that sees the step, the wrapper loads the loop filter at its highest gain with the step's sign, and the model's run loads the logic's mirror with the same state at the same edge. The window then runs to four logic cycles past the later of the two runs' first zero crossings, and model_agreement compares the phase-error trajectories over it in percent of the step. The first correction had the right sign at every corner. With the detector reversed the model misses the row by far at every corner on the recorded steps in tests/cases, and with one more logic cycle of latency it misses at tt and ss (23.49 and 24.29%) but not at ff (12.04%), which is listed in signoff/pending.
 
 ### Block figures
 
@@ -271,9 +271,12 @@ The buffer is driven at each corner's lock band with fine code 127, the lowest v
 
 | Closed loop (loop bench) | tt | ss | ff |
 |---|---|---|---|
-| settling run lock time from 30 ps off (ns) | 308 | 306 | 322 |
-| decisions in lock, and in the 16 logic cycles after the period step | 17 of 17, 64 of 64 | 17 of 17, 64 of 64 | 17 of 17, 64 of 64 |
-| latency, reference edge to applied code (logic cycles) | 1.789 | 1.799 | 1.785 |
+| settling run lock time from 30 ps off (ns) | 310 | 260 | 276 |
+| decisions in lock, and in the window after the period step | 17 of 17, 104 of 104 | 17 of 17, 105 of 105 | 17 of 17, 123 of 123 |
+| latency, reference edge to applied code (logic cycles) | 1.79 | 1.799 | 1.785 |
+| share of the step removed by the first zero crossing, transistors and model (%) | 113.2, 119.1 | 119.1, 123.5 | 104.3, 109.9 |
+| first zero crossing, transistors and model (ns from the run's start) | 46.42, 46.04 | 46.83, 46.29 | 56.29, 56.15 |
+| overshoot after the crossing, transistors and model (ps) | 4.302, 6.187 | 5.016, 7.38 | 1.348, 2.546 |
 
 | Mismatch (tt, schematic, 30 keyed seeds) | Figure | Budget |
 |---|---|---|
@@ -289,8 +292,10 @@ The buffer is driven at each corner's lock band with fine code 127, the lowest v
 | Loop behaviour (model bench, model around the RTL) | tt | ss | ff |
 |---|---|---|---|
 | cycles with the outputs gated during the drift case | 0 | 0 | 0 |
-| tap 8 excursion across a carry (ps), model | 16.97 | 36.95 | 18.09 |
-| tap 8 excursion across a carry (ps), transistors (glitch bench) | −5.672 | −12.56 | 4.932 |
+| tap 8 excursion across a carry in the drift and carry cases (ps), model with vddl's lag | −18.62 | −24.17 | −12.54 |
+| vddl time constant up and down at fine 8, 72 and 123 of the lock band (ps) | 126, 128; 196, 183; 378, 353 | 257, 249; 359, 331; 644, 631 | 68, 75; 107, 104; 207, 196 |
+| tap 8 excursion across the glitch bench's carries up and down (ps), transistors | +5.963, −5.469 | −11.77, +3.709 | +5.519, −3.641 |
+| the same carries in the model at the transistor run's codes and line times (ps) | +5.229, −5.152 | −12.67, +8.818 | +4.955, −3.508 |
 
 ## Plots
 
@@ -304,7 +309,7 @@ The lock transient and the step response come from one run of the loop bench at 
 
 ![Lock transient at tt](plots/lock_transient.png)
 
-The step response is the same transistor run through the 30 ps step of the input period, against the model's run of the same step from the same preset. The 16 logic cycles after the step start at the loop's lowest gain, so the code barely moves in that window.
+The step response comes from a later run of the same bench at tt_0v70_25c (`make loop` at commit c0c8bf1, 22.85 CPU minutes on a loaded machine), with the window that now runs through the recovery. It is the transistor run of the whole IP (schematic) through the 30 ps step of the input period, against the model's run of the same step from the same state. Half a logic cycle after the first decision that sees the step, both runs load the loop filter at its highest gain with the step's sign, so the fine code climbs two codes a logic cycle until the phase error crosses zero. That run printed step_error_pct 6.525, the same as the run of the bench that made tests/cases/loop_step_tt.json.
 
 ![Step response at tt](plots/step_response.png)
 
@@ -314,7 +319,7 @@ The phase noise by source at the slow corner is drawn by `make jitter` into doc/
 
 ## The Python model
 
-The model steps the loop once a logic cycle, four reference cycles at a time. The line is a table of measured delay per code, the detector is a sign with an offset, and the sampler reads the taps of an even line at the ref edge. The supply and temperature scale every delay through the line's sensitivity at the lock codes. The logic is the RTL itself in Icarus under cocotb, or its bit-exact Python mirror (model/cacsam_logic.py) for sweeps such as every preset code. The model's own page ("Loop model", sections Plant and Line table) gives the equations. In every sign-off run the model bench measures the line table, the offsets and the sensitivity afresh on transistors at each corner, and tests/cases/logic_bench_parameters.json keeps one such set a corner for runs outside sign-off.
+The model steps the loop once a logic cycle, four reference cycles at a time. The line is a table of measured delay per code, the detector is a sign with an offset, and the sampler reads the taps of an even line at the ref edge. The coarse code acts on the next reference edge, while the fine code reaches the line through vddl as a first-order lag, with the time constants that the model bench measures at its corner for fine steps up and down. model/carry.py follows one carry edge by edge with the same lag, and the glitch bench runs each of its transistor carries through it. The supply and temperature scale every delay through the line's sensitivity at the lock codes. The logic is the RTL itself in Icarus under cocotb, or its bit-exact Python mirror (model/cacsam_logic.py) for sweeps such as every preset code. The model's own page ("Loop model", sections Plant and Line table) gives the equations. In every sign-off run the model bench measures the line table, the offsets and the sensitivity afresh on transistors at each corner, and tests/cases/logic_bench_parameters.json keeps one such set a corner for runs outside sign-off.
 
 The model runs on its own with Icarus Verilog and the pinned Python packages (numpy, scipy, cocotb):
 
@@ -365,4 +370,4 @@ carry_excursion_ps = 13.16
 
 ## Known limits
 
-The adjacent-tap spacing error over mismatch is 7.17 ps against the specification's 4 ps, set by the stage's own delay sigma. The tap 8 excursion across a carry is 8.8 to 24.4 ps in the model against 3 ps, because the coarse bank acts at once while the fine move waits for vddl. The random jitter estimate at ss is 0.660 ps against 0.6 ps, mostly the white noise of stages 1 to 8 on their slow mid-node edges. With every wire load doubled, the output gate lets two runts through at ff, the largest coarse step at ss reaches 39.22 ps and the sampler's offset at ss −3.21 ps (doc/wires2). The logic's OpenROAD flow is not built yet. signoff/pending lists each open item with its figure.
+The tap 8 excursion across a carry is over the 3 ps of the static phase error limit on transistors at every corner (5.963, 11.77 and 5.519 ps in the glitch bench at tt, ss and ff) and in the model (18.62, 24.17 and 12.54 ps over the model bench's drift and carry cases), because the coarse bank acts within an edge while the fine half of the carry follows vddl's lag, and a bank bit that turns on under a high rail pulls charge out of the mid node. Carries across the bank's bit boundaries are not yet simulated on transistors. The line and header draw 1.228 mW at tt against the architecture's 1.2 mW, and the largest fine step over the tracked range at ss is 1.976 ps against its 1.0 ps. The doubled-wire report in doc/wires2 was made with the 3-fin stage and before the output gate's fix, and has not been run on the present blocks. The sign-off takes more CPU time than its budget. signoff/pending lists each open item with its figure and run.
