@@ -179,7 +179,7 @@ Once every part of the specification was built, the netlists, benches, the clean
      - A clean-clone CI run at 0ab3006 took 91 minutes on eight cores, with 398 CPU minutes of benches and 131 under the faults, against a 120-minute limit.
      - serious
      - A budget of 360 CPU minutes for the whole sign-off, with the levers that the plan's verification section lists.
-     - CI prints each bench run's wall minutes against its limit and CPU minutes, the faults' reruns too, and their sum. The clean-clone CI run at 3e2724d took 42.5 minutes on eight cores with 261.96 CPU minutes, met (failure note: CI time over its aim). The glitch bench's own 8 CPU minutes a corner and the model bench's 3 for its characterisation are still open as glitch_cpu and model_characterisation.
+     - CI prints each bench run's wall minutes against its limit and CPU minutes, the faults' reruns too, and their sum. The clean-clone CI run at 3e2724d took 42.5 minutes on eight cores with 261.96 CPU minutes, met (failure note: CI time over its aim). The glitch bench's own 8 CPU minutes a corner and the model bench's 3 for its characterisation are still open as glitch_cpu and model_characterisation. The budget is now 200 CPU minutes for the whole sign-off (R31).
    * - R24
      - The step window of 16 logic cycles removes at most 1.5% of the 30 ps step, so model_agreement compares only the jump.
      - serious
@@ -236,7 +236,7 @@ After the matching round, the clean-clone CI run at 5caea64 was read with the st
      - CI must pass within 120 minutes on a machine that may have two cores. The clean-clone run at 3e2724d took 262 CPU minutes and a run at 5caea64 on a loaded machine 330, so on two cores nothing would land.
      - serious
      - A budget of 200 CPU minutes for the whole sign-off, the output-gate fault on the buffer bench, and the levers of the plan's verification section.
-     - Open, as ci_time in signoff/pending with the clean-clone run at 3e2724d (262 CPU minutes). CI prints each bench run's wall and CPU minutes and their sum.
+     - Open, as ci_time in signoff/pending. The output-gate fault reruns the buffer bench (26 CPU minutes against about 42), and the flow is sized for its 396 registers. CI prints each bench run's wall and CPU minutes, their sum and the two-core estimate. The clean-clone CI run at 3cb0b12 passed in 99 minutes on eight cores with 677.05 CPU minutes and a two-core estimate of 339.5 minutes, most of it the glitch bench's whole cases, the loop bench's longer window and the load of running more simulations than cores (failure note: CI time over its aim).
    * - R32
      - Pass gates that the rails open while a rail is low do not hold a step that arrives during the rail's rising edge. The branch that passes a 0 closes first, so 15 to 16 turns bit 4 on and leaves bits 0 to 3 on, and the rail carries code 31 into its next edge, up to 24 ps late at tt. Across 1.8 to 2.2 GHz some input frequency hits a stage on every carry.
      - serious
@@ -256,7 +256,7 @@ After the matching round, the clean-clone CI run at 5caea64 was read with the st
      - The budget table took its shares from the old stage on an idle machine, and the revised bank adds hundreds of devices to every whole-IP deck. The loaded run read 26% more CPU time than the idle one, so a sum of 200 could still take 126 minutes on two cores.
      - major
      - Aim at 160 CPU minutes, measure each share again, and print the two-core wall estimate beside the sum.
-     - Open with R31.
+     - Built in part. .ci/run prints the two-core estimate beside the sum, and every bench's share was measured again in the run at 3cb0b12 (failure note: CI time over its aim). The aim of 160 and the budget of 200 are both missed, open with R31.
    * - R36
      - A hold requested in the middle of a staged carry would freeze the stages a unit apart for as long as the hold lasts, about 1.4 ps on one spacing at tt.
      - minor

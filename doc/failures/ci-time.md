@@ -56,8 +56,31 @@ The output-gate fault now reruns the buffer bench. Its patch (the gate takes oe 
 
 The three reruns take 26.03 CPU minutes against about 42 for the glitch bench's. At tt the bench also makes its 20 mismatch seeds at two vddl, about 10 of the 15.33 CPU minutes, because a fault reruns the whole bench of its row. outbuf_runts is missed only at ff, and outbuf_gate_errors at no corner, because the bypassed gate opens and closes at once and never late.
 
-benches/ci_times.py now holds the sum against the budget of 200 and the aim of 160 and prints the two-core wall estimate beside it: half the CPU sum, plus the wall time of CI's set-up, build and tests before the sign-off starts. .ci/run must measure that time from its own start and pass it in seconds as `--setup-seconds`. Without it the script prints its table and fails, and today's .ci/run does not pass it yet.
+benches/ci_times.py now holds the sum against the budget of 200 and the aim of 160 and prints the two-core wall estimate beside it: half the CPU sum, plus the wall time of CI's set-up, build and tests before the sign-off starts. .ci/run must measure that time from its own start and pass it in seconds as `--setup-seconds`. Without it the script prints its table and fails. .ci/run passes the seconds from its own start to the sign-off's.
 
 The flow bench took 22.00 CPU minutes at 5caea64's configuration and 20.72 with the floorplan and placement sized for its 396 registers, every row still met (see "Logic flow's CPU time"). About 12 of those minutes are the detailed router's passes over the block, which none of the floorplan settings tried made cheaper.
 
 With these two changes the run at 3e2724d would have come to about 243 CPU minutes (261.96 less about 16 for the output-gate fault and 2.6 for the flow bench's two runs, in the spec check and under its fault), so the whole sign-off is still over its budget of 200, and the remaining savings must come from the glitch, loop and mismatch benches. No CI run has been made with them yet.
+
+## Run with the step window, the model's vddl lag and the glitch bench's whole cases
+
+The clean-clone CI run at 3cb0b12 (`CI=true bash .ci/run`, eight cores, shared documents beside the clone, nothing else running) passed in 99 minutes: a signoff run of 5909 s, with the spec check 4664 s and the faults 1244 s, and SIGNOFF OPEN with only the two carry rows failing. benches/ci_times.py printed 602.24 CPU minutes for the spec check and 74.81 for the faults, 677.05 in all against the budget of 200, and a two-core estimate of 339.5 minutes. So on a two-core machine CI would not land, and ci_time stays in the open items.
+
+| Bench | Runs | CPU minutes in all | Wall minutes, longest run |
+|---|---|---|---|
+| glitch | tt, ss, ff | 209.9 | 43.5 |
+| loop | tt, ss, ff | 85.4 | 50.3 |
+| mismatch | tt | 77.8 | 43.0 |
+| line | tt, ss, ff | 67.1 | 34.5 |
+| model | tt, ss, ff | 36.5 | 18.8 |
+| outbuf | tt, ss, ff | 32.2 | 25.0 |
+| sampler, detector | tt, ss, ff | 50.5 | 11.9 |
+| flow | | 23.8 | 31.1 |
+| jitter, div4, bias, logic, reset | | 19.0 | 13.7 |
+| faults | four | 74.8 | 17.9 |
+
+Two things drove the sum up. The glitch bench now runs eleven events at every corner (the relock after each stop, two enable events and the model's carries), 67 to 75 CPU minutes a corner against 13 to 16 before, and the loop bench's window runs through the recovery, 104 to 123 reference cycles against 64. And the run was loaded far harder than the one at 3e2724d, because the glitch and mismatch benches each start three or more simulations inside one of the sign-off's eight slots. The block benches, whose decks did not change, show the load: the mismatch bench read 77.83 CPU minutes against 30.95, and the detector 8.1 against about 4, for the same figures to the last digit. CPU time on this machine therefore grows with the load, and the sum in a run is not a fixed cost of the benches.
+
+The wall time is what sets whether CI lands on the machine it runs on. On eight cores it was 99 minutes against the 120 allowed, with the spec check ending on the glitch bench at ff, which the sign-off started 32 minutes in. The line and detector benches used 46% and 48% of their limits, so those went to 90 and 30 minutes to keep 2.5 times their wall time.
+
+The attempts of this round were the output-gate fault on the buffer bench (26 CPU minutes of reruns against about 42 on the glitch bench), the flow sized for its 396 registers (20.72 against 22.00 CPU minutes, a saving inside the load's spread), the loop's transistor run at a 3 ps step (2.17 times less CPU time than at 1 ps, failure note "Step window too short to show the recovery") and one glitch boot a corner (failure note "Glitch bench over its CPU budget"). The levers left are the glitch bench's long cases, which are set by the logic's register and monitor handshakes, a bench of its own for the buffer's gating so that the output-gate fault does not rerun its mismatch seeds, and fewer simulations at once than cores, which would bring the CPU time of each run back toward its figure on an idle machine.
