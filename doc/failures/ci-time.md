@@ -79,7 +79,7 @@ The clean-clone CI run at 3cb0b12 (`CI=true bash .ci/run`, eight cores, shared d
 | jitter, div4, bias, logic, reset | | 19.0 | 13.7 |
 | faults | four | 74.8 | 17.9 |
 
-Two things drove the sum up. The glitch bench now runs eleven events at every corner (the relock after each stop, two enable events and the model's carries), 67 to 75 CPU minutes a corner against 13 to 16 before, and the loop bench's window runs through the recovery, 104 to 123 reference cycles against 64. And the run was loaded far harder than the one at 3e2724d, because the glitch and mismatch benches each start three or more simulations inside one of the sign-off's eight slots. The block benches, whose decks did not change, show the load: the mismatch bench read 77.83 CPU minutes against 30.95 at 3e2724d, for the same figures to the last digit. CPU time on this machine therefore grows with the load, and the sum in a run is not a fixed cost of the benches.
+Two things drove the sum up. The glitch bench now runs eleven events at every corner (the relock after each stop, two enable events and the model's carries), 67 to 75 CPU minutes a corner against 13 to 16 before, and the loop bench's window runs through the recovery, 104 to 123 reference cycles against 64. And the run was loaded far harder than the one at 3e2724d, because the glitch and mismatch benches each start three or more simulations inside one of the sign-off's eight slots. The block benches, whose decks did not change, show the load: the mismatch bench read 77.83 CPU minutes against 30.95 at 07b49d5, for the same figures to the last digit. CPU time on this machine therefore grows with the load, and the sum in a run is not a fixed cost of the benches.
 
 The wall time is what sets whether CI lands on the machine it runs on. On eight cores it was 99 minutes against the 120 allowed, with the spec check ending on the glitch bench at ff, which the sign-off started 32 minutes in. The line and detector benches used 46% and 48% of their limits, so those went to 90 and 30 minutes to keep 2.5 times their wall time.
 
