@@ -199,3 +199,29 @@ def cpu_minutes():
 
 if __name__ == "__main__":
     raise SystemExit(hand_folder())
+
+
+REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
+
+
+def run_past_reversals(setup, name, deck, boot_end, largest):
+    """run, letting through the Icarus shim's time reversals that change nothing.
+
+    Icarus can't step back when ngspice rejects a step just after one of a wrapper's own timer
+    events. Before boot_end (s) nothing is measured, so any reversal there passes. After it a
+    reversal passes when it is no longer than largest (s), the run's largest step, because it
+    moves a wrapper event by that much and every figure is read from the waveforms. Any other
+    error still fails, and so does a run that never reached its end mark.
+    """
+    try:
+        return run(setup, name, deck)
+    except SimError:
+        log = (setup.folder / f"{name}.log").read_text(errors="replace")
+        bad = [line for line in log.split("\n") if ERROR.search(line)]
+        reversals = [REVERSAL.search(line) for line in bad]
+        if (not bad or not all(reversals) or not re.search(rf"(?m)^{END_MARK}\s*$", log)
+                or any(float(m[1]) >= boot_end and float(m[1]) - float(m[2]) > largest for m in reversals)):
+            raise
+        print(f"* {len(reversals)} time reversals in the shim, the last at {float(reversals[-1][1]) * 1e9:.3f} ns, let through")
+        return log
+

@@ -67,7 +67,6 @@ from model import cacsam_logic, cacsam_model  # noqa: E402
 from model import carry as model_carry  # noqa: E402
 import cacsam_sim  # noqa: E402
 import loop_measure as lm  # noqa: E402
-import mismatch  # noqa: E402
 import outbuf  # noqa: E402
 
 ROOT = cacsam_sim.ROOT
@@ -632,26 +631,7 @@ def event_stimuli(event, boot_end_ps, step_ps):
                       f"Vin_n drive_n 0 {clock_pwl(level, tail, edges, False)}"])
 
 
-def run_checked(setup, name, text, boot_end, largest):
-    """cacsam_sim.run, letting through the shim's time reversals that change nothing.
-
-    Icarus can't step back when ngspice rejects a step just after one of the wrapper's own timer
-    events (a delayed code line, a clk_hk edge). Before boot_end (s) nothing is measured and the
-    analog is still settling, so any reversal there passes. After it a reversal passes when it is
-    no longer than largest (s), the run's largest step: it moves a wrapper event that much, and
-    those events are placed to tens of picoseconds while every figure comes from the waveforms.
-    Any other error still fails.
-    """
-    try:
-        return cacsam_sim.run(setup, name, text)
-    except cacsam_sim.SimError:
-        log = (setup.folder / f"{name}.log").read_text(errors="replace")
-        bad = [line for line in log.split("\n") if cacsam_sim.ERROR.search(line)]
-        reversals = [mismatch.REVERSAL.search(line) for line in bad]
-        if (not bad or not all(reversals) or not re.search(rf"(?m)^{cacsam_sim.END_MARK}\s*$", log)
-                or any(float(m[1]) >= boot_end and float(m[1]) - float(m[2]) > largest for m in reversals)):
-            raise
-        return log
+run_checked = cacsam_sim.run_past_reversals
 
 
 def simulate(setup, name, stimuli, step_ps, boot_end):
@@ -874,6 +854,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (cacsam_sim.SimError, outbuf.MeasureError, BenchError) as error:
+    except (cacsam_sim.SimError, outbuf.MeasureError, BenchError, model_carry.CarryError,
+            cacsam_model.TableError) as error:
         print(f"glitch bench failed: {error}", file=sys.stderr)
         sys.exit(1)

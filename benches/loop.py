@@ -63,7 +63,6 @@ PRELOAD_RUN_CYCLES = 64
 MAX_STEP_PS = 3.0
 
 CODE_LINES = ([f"m{k}" for k in range(7, 0, -1)] + [f"u{k}" for k in range(15, 0, -1)])
-REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
 
 
 class BenchError(RuntimeError):
@@ -198,26 +197,7 @@ def filter_preload(sign):
     return a1, a2, cacsam_logic.Parameters().ki_index(abs(a2))
 
 
-def run_checked(setup, name, deck, boot_end, largest):
-    """cacsam_sim.run, letting through the shim's time reversals that change nothing.
-
-    Icarus can't step back when ngspice rejects a step just after one of the wrapper's own timer
-    events, which the boot makes every 10 ps. Before boot_end (s) nothing is measured and the
-    logic sees no decision, so a reversal there passes. After it a reversal passes when it is no
-    longer than largest (s), the run's largest step, because it moves a wrapper event by that much
-    and every figure is read from the waveforms. Any other error still fails.
-    """
-    try:
-        return cacsam_sim.run(setup, name, deck)
-    except cacsam_sim.SimError:
-        log = (setup.folder / f"{name}.log").read_text(errors="replace")
-        bad = [line for line in log.split("\n") if cacsam_sim.ERROR.search(line)]
-        reversals = [REVERSAL.search(line) for line in bad]
-        if (not bad or not all(reversals) or not re.search(rf"(?m)^{cacsam_sim.END_MARK}\s*$", log)
-                or any(float(m[1]) >= boot_end and float(m[1]) - float(m[2]) > largest for m in reversals)):
-            raise
-        print(f"* {len(reversals)} time reversals in the shim, the last at {float(reversals[-1][1]) * 1e9:.3f} ns, let through")
-        return log
+run_checked = cacsam_sim.run_past_reversals
 
 
 def transistor_run(setup, preset_coarse, preset_fine, step_ps, window_refs, preload_ps, preload,

@@ -454,7 +454,7 @@ def read_columns(path):
     return {name: data[:, k] for k, name in enumerate(["time"] + VECTORS)}
 
 
-REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
+REVERSAL = sim.REVERSAL
 
 
 def run_checked(setup, name, deck):
