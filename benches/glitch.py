@@ -199,9 +199,10 @@ def predicted_codes(carry):
 def model_inputs(corner, folder, table_rows, band, carries):
     """Line table and vddl's time constants for the model's carries, at this corner.
 
-    Runs in a worker beside the events: the delays at every code that the carries pass through,
-    on top of the band characterisation, and vddl's time constants at the band. Returns the
-    filled table, the TauTable and the CPU minutes."""
+    Runs in a worker beside the events: the delays at each carry's codes before and after, as
+    the logic's first moves predict them, on top of the band characterisation, and vddl's time
+    constants at the band. A carry whose transistor run lands on other codes takes them from the
+    filled table. Returns the filled table, the TauTable and the CPU minutes."""
     import line
 
     before = cacsam_sim.cpu_minutes()
