@@ -253,14 +253,14 @@ class Mechanism:
     loop_every: int = 1
 
     def label(self):
+        slower = f", loop a code every {self.loop_every} cycles" if self.loop_every > 1 else ""
         if self.kind == "together":
             return "a, both halves on one edge"
         if self.kind == "staged":
-            return f"b, staged, {self.wait_cycles} cycles a step"
+            return f"b, staged, {self.wait_cycles} cycles a step{slower}"
         if self.kind == "shaped":
             return f"c, shaped edge, τ_shape/τ_vddl {self.shape_ratio:g}"
         spread = "fine move along the exponential" if self.spread else "no fine move"
-        slower = f", loop a code every {self.loop_every} cycles" if self.loop_every > 1 else ""
         return f"d, tracking {self.track_ps:g} ps, τ {self.track_tau_ns:g} ns, {spread}{slower}"
 
 
@@ -426,7 +426,8 @@ def study_carries(corner):
 
 
 def study_mechanisms():
-    found = [Mechanism("together"), Mechanism("staged")]
+    found = [Mechanism("together"), Mechanism("staged", wait_cycles=1), Mechanism("staged")]
+    found += [Mechanism("staged", wait_cycles=wait, loop_every=16) for wait in (4, 16)]
     found += [Mechanism("shaped", shape_ratio=ratio) for ratio in SHAPE_RATIOS]
     found += [Mechanism("tracking", track_tau_ns=tau, track_ps=step, spread=spread)
               for spread in (False, True) for tau in TRACK_TAUS_NS for step in TRACK_STEPS_PS]
