@@ -241,6 +241,27 @@ def rounded(value):
     return int(math.floor(value + 0.5))
 
 
+def staged_targets(grid, spec, total, error, split):
+    """Fine move (codes, from the start) after each of the eight steps of a staged carry.
+
+    split "delay" takes for every step the code that holds the line's delay with that many
+    stages moved, plus that step's share of the move error. split "code" moves an eighth of the
+    learned move in codes, which the fine curve's bend turns into unequal eighths of delay.
+    """
+    if split == "code":
+        return [rounded(step * total / STAGES) for step in range(STAGES + 1)]
+    start = grid[spec.coarse][spec.fine]
+    before, after = grid[spec.coarse], grid[spec.coarse + spec.direction]
+    targets = [0]
+    for moved in range(1, STAGES + 1):
+        def miss(move):
+            fine = spec.fine - spec.direction * move
+            return abs((moved * after[fine] + (STAGES - moved) * before[fine]) / STAGES - start)
+        reachable = [move for move in range(model.FINE_CODES) if 0 <= spec.fine - spec.direction * move < model.FINE_CODES]
+        targets.append(min(reachable, key=lambda move: (miss(move), move)) + rounded(moved * error / STAGES))
+    return targets
+
+
 @dataclasses.dataclass(frozen=True)
 class Mechanism:
     """kind is "together" (a), "staged" (b), "shaped" (c) or "tracking" (d)."""
@@ -251,13 +272,15 @@ class Mechanism:
     track_ps: float = 1.0
     spread: bool = True
     loop_every: int = 1
+    split: str = "delay"
 
     def label(self):
         slower = f", loop a code every {self.loop_every} cycles" if self.loop_every > 1 else ""
         if self.kind == "together":
             return "a, both halves on one edge"
         if self.kind == "staged":
-            return f"b, staged, {self.wait_cycles} cycles a step{slower}"
+            split = ", eighths of the move in codes" if self.split == "code" else ""
+            return f"b, staged, {self.wait_cycles} cycles a step{split}{slower}"
         if self.kind == "shaped":
             return f"c, shaped edge, τ_shape/τ_vddl {self.shape_ratio:g}"
         spread = "fine move along the exponential" if self.spread else "no fine move"
@@ -269,6 +292,8 @@ def validate(mechanism):
         raise StudyError(f"unknown mechanism {mechanism.kind}")
     if mechanism.loop_every < 1:
         raise StudyError(f"the loop must act every cycle or less often, not every {mechanism.loop_every}")
+    if mechanism.split not in ("delay", "code"):
+        raise StudyError(f"unknown split of a staged move: {mechanism.split}")
     if mechanism.kind == "staged" and mechanism.wait_cycles < 1:
         raise StudyError(f"a staged carry needs a wait of a cycle or more, not {mechanism.wait_cycles}")
     if mechanism.kind == "shaped" and not (math.isfinite(mechanism.shape_ratio) and mechanism.shape_ratio > 0):
@@ -313,10 +338,11 @@ def plan(mechanism, corner, spec, error, period_ps, share):
     line = Line(grid, taus, spec.coarse, spec.fine, reference_coarse=after)
 
     if mechanism.kind == "staged":
+        targets = staged_targets(grid, spec, total, error, mechanism.split)
         for stage in range(STAGES):
             cycle = start + stage * mechanism.wait_cycles
             line.bank[stage].append(Step(when(cycle), spec.direction))
-            share_of_move = rounded((stage + 1) * total / STAGES) - rounded(stage * total / STAGES)
+            share_of_move = targets[stage + 1] - targets[stage]
             if share_of_move:
                 moves[cycle] = -spec.direction * share_of_move
         return line, moves, start + STAGES * mechanism.wait_cycles + SETTLE_CYCLES
@@ -427,6 +453,7 @@ def study_carries(corner):
 
 def study_mechanisms():
     found = [Mechanism("together"), Mechanism("staged", wait_cycles=1), Mechanism("staged")]
+    found += [Mechanism("staged", split="code")]
     found += [Mechanism("staged", wait_cycles=wait, loop_every=16) for wait in (4, 16)]
     found += [Mechanism("shaped", shape_ratio=ratio) for ratio in SHAPE_RATIOS]
     found += [Mechanism("tracking", track_tau_ns=tau, track_ps=step, spread=spread)

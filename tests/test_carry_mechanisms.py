@@ -86,6 +86,29 @@ def test_a_staged_carry_spreads_the_move_error_over_its_steps():
     assert edges[-1][1] == pytest.approx(0.0, abs=0.01)
 
 
+def test_staged_steps_hold_the_delay_on_a_bent_fine_curve():
+    corner = straight()
+    assert study.staged_targets(corner.grid, UP, 80, 0, "delay") == list(range(0, 81, 10))
+    assert study.staged_targets(corner.grid, UP, 88, 8, "code") == list(range(0, 89, 11))
+    assert study.staged_targets(corner.grid, UP, 88, 8, "delay") == list(range(0, 89, 11))
+
+    # Fine steps grow from 0.05 to about 0.55 ps a code, so on a move down from the top equal
+    # eighths in codes take too much delay at the start and too little at the end.
+    bent = [[400.0 + 20.0 * c + 0.05 * f + 0.002 * f * f for f in range(model.FINE_CODES)]
+            for c in range(model.COARSE_CODES)]
+    corner = study.Corner("bent", bent, straight().taus, 4, [])
+    spec = study.CarrySpec("up", 1, 4, 120)
+    total = study.exact_move(bent, spec)
+    by_delay = study.staged_targets(bent, spec, total, 0, "delay")
+    assert by_delay[-1] == total
+    assert by_delay[1] - by_delay[0] < by_delay[8] - by_delay[7] - 1
+    # Each step's lag leaves tap 8 late, so what the split adds shows as tap 8 early.
+    _, by_code = study.run(study.Mechanism("staged", split="code"), corner, spec, loop=False)
+    _, held = study.run(study.Mechanism("staged"), corner, spec, loop=False)
+    assert max(value for _, value in held) < 0.3
+    assert max(value for _, value in by_code) > 0.9
+
+
 @pytest.mark.parametrize("ratio", [0.5, 2.0])
 def test_a_shaped_edge_off_by_twice_leaves_a_quarter_of_the_unit(ratio):
     # A quarter at its peak, a little less once an edge's pass through the line averages it.
@@ -160,6 +183,7 @@ def test_missing_or_bad_inputs_fail(tmp_path):
     study.Mechanism("tracking", track_ps=0.0),
     study.Mechanism("staged", wait_cycles=0),
     study.Mechanism("tracking", loop_every=0),
+    study.Mechanism("staged", split="halves"),
     study.Mechanism("sideways"),
 ])
 def test_a_bad_mechanism_fails(mechanism):
