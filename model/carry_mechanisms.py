@@ -519,7 +519,7 @@ def cell(values):
 def markdown(results, corners, groups=(0, 1, 2)):
     """One row a mechanism, one column a corner and direction, with the worst in size over all
     of them last. groups picks the move errors shown in each cell."""
-    head = ("| Mechanism | " + " | ".join(f"{name} {way}" for name in corners for way in ("up", "down"))
+    head = ("| Mechanism | " + " | ".join(f"{name.split('_')[0]} {way}" for name in corners for way in ("up", "down"))
             + " | worst |")
     lines = [head, "|---" * (2 + 2 * len(corners)) + "|"]
     for mechanism, by_corner in results:
