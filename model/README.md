@@ -30,6 +30,8 @@ Where no time constants are at hand (the logic bench's parameter sets, the loop 
 
 model/carry.py follows tap 8 across one carry with the same lag: the coarse code acts on every stage from the moment it changes, and vddl relaxes toward the new fine code from the moment that changes. The excursion is measured as the glitch bench measures it on transistors, as the error of the first four tap 8 edges after the coarse change less the mean error before it, where it is largest, positive when tap 8 is early. The model bench runs it on every carry that the RTL makes in its carry and drift cases, with both halves at 0, T/4, T/2 and 3T/4 after a tap 0 edge, and on the glitch bench's four carries at their own code delays.
 
+model/carry_mechanisms.py runs the same lag through four ways of making a carry (today's, staged over the stages, a shaped edge and a slow tracking element) and the loop between them, at the three corners' committed tables. The study and its choice are written up in Carry mechanisms.
+
 ## Line table
 
 The table holds the codes that the model bench measures: fine 0 at a few probe codes and around each band, and fine sweeps at the bands that hold 455, 500 and 556 ps. `LineTable.filled()` makes the whole 64 by 128 table from them. The header scales every stage through vddl, so every coarse code is given the relative fine curve s(f) of the best-measured band, D(c, f) = D(c, 0) · (1 + k · s(f)), with the stretch k fitted at each measured fine code of that coarse code. Every measured delay is kept, and fine 0 of an unmeasured coarse code is interpolated between its neighbours.
