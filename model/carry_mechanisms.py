@@ -311,8 +311,10 @@ def plan(mechanism, corner, spec, error, period_ps, share):
     validate(mechanism)
     grid, taus = corner.grid, corner.taus
     start = START_CYCLE
-    when = lambda cycle: (cycle * EDGES_PER_CYCLE + share) * period_ps  # noqa: E731
     moves = {}
+
+    def when(cycle):
+        return (cycle * EDGES_PER_CYCLE + share) * period_ps
 
     if mechanism.kind == "tracking":
         line = Line(grid, taus, spec.coarse, spec.fine)
