@@ -1,6 +1,7 @@
 """ngspice runs for the Cacsam benches, under signoff or on their own."""
 
 import dataclasses
+import math
 import os
 import re
 import resource
@@ -18,6 +19,13 @@ END_MARK = "cacsam_run_complete"
 DECKS = ROOT / "benches"
 HAND_KIT_CELLS = ["INVx2_ASAP7_75t_R"]
 KIT_NETLISTS = {"R": "asap7sc7p5t_28_R.sp", "L": "asap7sc7p5t_28_L.sp", "SL": "asap7sc7p5t_28_SL.sp"}
+
+# Input period
+NOMINAL_PERIOD_PS = 500.0
+PERIOD_RANGE_PS = (1e3 / 2.2, 1e3 / 1.8)
+# The ends of the range can't be typed exactly, so a period within a femtosecond of one
+# (454.545 or 555.556) still counts as inside.
+PERIOD_SLACK_PS = 1e-3
 
 # lines of a log that void a run
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -37,6 +45,36 @@ class Setup:
     netlist: Path
     folder: Path
     env: dict
+
+
+def input_period(text):
+    """An input period in ps from its text, inside the 1.8 to 2.2 GHz range, or ValueError."""
+    try:
+        period = float(str(text).strip())
+    except ValueError:
+        raise ValueError(f"the input period must be a number of ps, not {text!r}") from None
+    if not math.isfinite(period):
+        raise ValueError(f"the input period must be a finite number of ps, not {text!r}")
+    low, high = PERIOD_RANGE_PS
+    if not low - PERIOD_SLACK_PS <= period <= high + PERIOD_SLACK_PS:
+        raise ValueError(f"the input period {text!r} ps lies outside {low:.3f} to {high:.3f} ps (1.8 to 2.2 GHz)")
+    return period
+
+
+def add_period_option(parser):
+    """--period-ps on a bench's parser, at the nominal period unless given."""
+    import argparse
+
+    def checked(text):
+        try:
+            return input_period(text)
+        except ValueError as error:
+            raise argparse.ArgumentTypeError(str(error)) from None
+
+    parser.add_argument("--period-ps", type=checked, default=NOMINAL_PERIOD_PS,
+                        help=f"input period in ps, {PERIOD_RANGE_PS[0]:.3f} to {PERIOD_RANGE_PS[1]:.3f} "
+                             f"(default {NOMINAL_PERIOD_PS:g})")
+    return parser
 
 
 def corners():

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cacsam_sim as sim  # noqa: E402
 
-PERIOD_PS = 500.0
+PERIOD_PS = sim.NOMINAL_PERIOD_PS
 RAIL_EDGE_PS = 20.0
 SETTLE_CYCLES = 6
 RESET_CYCLES = 3
@@ -401,7 +401,7 @@ def main():
     parser.add_argument("--out", default=None)
     parser.add_argument("--clock-delay", type=float, default=None, help="clk_logic after ref, ps")
     parser.add_argument("--skip-offset", action="store_true")
-    parser.add_argument("--period", type=float, default=PERIOD_PS, help="input period, ps")
+    sim.add_period_option(parser)
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or
                   Path(__file__).resolve().parent.parent / "build" / "bbpd" / args.corner).resolve()
@@ -409,7 +409,7 @@ def main():
         setup = sim.setup(folder, args.corner)
         source = "cacsam_div4 on ref" if has_divider(setup) else "a buffer copy standing in for the divider"
         print(f"# clk_logic from {source}")
-        results, _ = sweep(setup, args.clock_delay, args.period)
+        results, _ = sweep(setup, args.clock_delay, args.period_ps)
         vdd = sim.corner_params(setup.corner)[1]
         print(f"arbiter_wrong = {results['arbiter_wrong']}")
         print(f"retimed_wrong = {results['retimed_wrong']}")
@@ -421,7 +421,7 @@ def main():
         print(f"largest_phase_ps = {results['largest_phase_ps']:.2f}")
         print(f"power_mw = {results['current_a'] * vdd * 1e3:.5f}")
         if not args.skip_offset:
-            offset, width, _ = detector_offset(setup, args.clock_delay, period_ps=args.period)
+            offset, width, _ = detector_offset(setup, args.clock_delay, period_ps=args.period_ps)
             print(f"offset_ps = {offset:.3f}")
             print(f"offset_resolution_ps = {width:.3f}")
     except (sim.SimError, MeasureError) as error:

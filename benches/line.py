@@ -15,7 +15,7 @@ import cacsam_sim as sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-PERIOD_PS = 500.0
+PERIOD_PS = sim.NOMINAL_PERIOD_PS
 SLOW_PERIOD_PS = 1000.0
 SLOWEST_PERIOD_PS = 2000.0
 SOURCE_EDGE_PS = 15.0
@@ -31,6 +31,8 @@ MID_STAGES = (1, 8)
 # code must fall between. At tt 1.8 GHz wants about code 35 and code 45 loses its edge, so 35
 # and 40 are probed too.
 PROBE_CODES = (0, 10, 20, 30, 35, 40, 45, 60)
+# The probe stays at 2 GHz whatever the input period, because its codes were placed by 2 GHz edges.
+PROBE_PERIOD_PS = sim.NOMINAL_PERIOD_PS
 PROBE_CYCLES = 2
 BAND_FINE_CODES = (0, 64, 127)
 LINE_BAND_FINE_CODES = (0, 32, 64, 96, 127)
@@ -188,12 +190,13 @@ def code_sources(schedule, stop):
     return "\n".join(lines)
 
 
-def clock_edges(stop, period_ps=PERIOD_PS):
+def clock_edges(stop, period_ps=None):
     """Rising edge times and periods of the input up to stop.
 
-    period_ps is one period, or a list of (start_s, period_ps) segments in time order; an edge
-    takes the period of the last segment that has started by then.
+    period_ps is one period (PERIOD_PS if None), or a list of (start_s, period_ps) segments in
+    time order; an edge takes the period of the last segment that has started by then.
     """
+    period_ps = PERIOD_PS if period_ps is None else period_ps
     segments = [(0.0, float(period_ps))] if np.isscalar(period_ps) else [(float(t), float(p)) for t, p in period_ps]
     if not segments or segments[0][0] > 0 or any(p <= 0 for _, p in segments):
         raise ValueError("a period schedule starts at time 0 with positive periods")
@@ -206,7 +209,7 @@ def clock_edges(stop, period_ps=PERIOD_PS):
     return edges
 
 
-def clock_sources(stop, period_ps=PERIOD_PS):
+def clock_sources(stop, period_ps=None):
     """Complementary PWL clock pair; each feeds two inverters of the kit's INVx2 devices."""
     edge = SOURCE_EDGE_PS * 1e-12
     true, comp = ["0 0"], ["0 {vdd}"]
@@ -230,7 +233,7 @@ def supply_source(name, node, steps, stop):
     return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
-def simulate(setup, name, schedule, stop, period_ps=PERIOD_PS, supply=(), temperature=None):
+def simulate(setup, name, schedule, stop, period_ps=None, supply=(), temperature=None):
     """Run one code schedule; returns time, tap crossings, tap and mid-node waves, vddl and line current."""
     stimuli = [f".param bench_sources=1 stop={stop:.5e}", supply_source("Vline", "vline", supply, stop),
                supply_source("Vbuf", "vdd", supply, stop), clock_sources(stop, period_ps), code_sources(schedule, stop)]
@@ -296,12 +299,13 @@ def sweep_steps(setup, name, steps, supply=(), temperature=None, start_cycles=ST
     return rows, (time, vddl, current, starts, windows)
 
 
-def sweep(setup, name, codes, cycles, period_ps=PERIOD_PS):
+def sweep(setup, name, codes, cycles, period_ps=None):
     """Step through (coarse, fine) codes, each held for cycles periods, and measure each delay.
 
     A code whose edge does not pass the line gets None. The measured window is the last one and
     a half periods of each code, so vddl and the bank bottom plates have a period to settle.
     """
+    period_ps = PERIOD_PS if period_ps is None else period_ps
     rows, (time, vddl, current, starts, _) = sweep_steps(setup, name, [(*code, period_ps, cycles) for code in codes])
     return [(coarse, fine, delay) for coarse, fine, _, delay in rows], \
         (time, vddl, current, starts[0], cycles * period_ps * 1e-12)
@@ -417,7 +421,7 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
     codes = {period: tuple(fine_codes[period] if isinstance(fine_codes, dict) else fine_codes) for period in periods}
     if not periods or any(len(set(c)) != len(c) or list(c) != sorted(c) or not c for c in codes.values()):
         raise MeasureError("the band characterisation needs periods and ascending, distinct fine codes")
-    probe, _ = sweep_steps(setup, f"{name}_probe", [(code, 0, PERIOD_PS, PROBE_CYCLES) for code in PROBE_CODES],
+    probe, _ = sweep_steps(setup, f"{name}_probe", [(code, 0, PROBE_PERIOD_PS, PROBE_CYCLES) for code in PROBE_CODES],
                            start_cycles=BAND_START_CYCLES)
     known = {coarse: delay for coarse, _, _, delay in probe if delay is not None}
     firsts = {period: first_past(known.items(), period) for period in periods}
@@ -442,7 +446,7 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
         raise MeasureError(f"{name}: the first code past {todo} ps moved on every attempt")
 
     table = {}
-    for coarse, fine, period, delay in measured + [(c, 0, PERIOD_PS, d) for c, _, _, d in probe if d is not None]:
+    for coarse, fine, period, delay in measured + [(c, 0, PROBE_PERIOD_PS, d) for c, _, _, d in probe if d is not None]:
         table.setdefault((coarse, fine), (delay, period))
     path = setup.folder / f"{name}.csv"
     with open(path, "w", newline="") as file:
@@ -547,7 +551,7 @@ def lag_fit(time, value, step, stop, period, direction):
     return tau, float(v0), float(v1), residual / abs(size)
 
 
-def vddl_schedule(coarse, steps=VDDL_STEPS, period_ps=PERIOD_PS):
+def vddl_schedule(coarse, steps=VDDL_STEPS, period_ps=None):
     """Code schedule of the time-constant run and the measured steps.
 
     The run starts at the first pair's high code for BAND_START_CYCLES periods. Each pair
@@ -557,6 +561,7 @@ def vddl_schedule(coarse, steps=VDDL_STEPS, period_ps=PERIOD_PS):
     """
     if not steps or any(not 0 <= low < high <= 127 or hold < 2 for low, high, hold in steps):
         raise MeasureError("vddl steps need 0 <= low < high <= 127 and a hold of two periods or more")
+    period_ps = PERIOD_PS if period_ps is None else period_ps
     period = period_ps * 1e-12
     time = BAND_START_CYCLES * period
     schedule = [(0.0, coarse, steps[0][1])]
@@ -571,13 +576,14 @@ def vddl_schedule(coarse, steps=VDDL_STEPS, period_ps=PERIOD_PS):
     return schedule, measured, time
 
 
-def vddl_time_constants(setup, coarse, steps=VDDL_STEPS, period_ps=PERIOD_PS, name="line_vddl"):
+def vddl_time_constants(setup, coarse, steps=VDDL_STEPS, period_ps=None, name="line_vddl"):
     """vddl's time constant at the given coarse code, from fine steps up and down, in one run.
 
     Each (low, high, hold) of steps is stepped up and back down at period_ps. Returns rows
     (coarse, fine, direction, tau_ps), fine being the middle of the step and direction +1 up and
     -1 down. The default steps take 38 reference cycles of the line.
     """
+    period_ps = PERIOD_PS if period_ps is None else period_ps
     schedule, measured, stop = vddl_schedule(coarse, steps, period_ps)
     time, _, _, vddl, _ = simulate(setup, name, schedule, stop, period_ps)
     edge = CODE_EDGE_PS * 1e-12 / 2
@@ -628,7 +634,7 @@ def sensitivity(low, high, delta):
     return (high - low) / (2 * delta)
 
 
-def delay_sensitivity(setup, coarse, fine, period_ps=PERIOD_PS, name="line_drift"):
+def delay_sensitivity(setup, coarse, fine, period_ps=None, name="line_drift"):
     """Delay change at one code per mV of vdd and per degree C, about the setup's corner.
 
     One run at the corner's temperature holds the code at vdd, then vdd - DRIFT_VDD_MV, then
@@ -637,6 +643,7 @@ def delay_sensitivity(setup, coarse, fine, period_ps=PERIOD_PS, name="line_drift
     85 C, so that it stays inside -40 to 105 C). About 29 reference cycles of the line.
     Returns delay_ps, ps_per_mv, ps_per_c and the power at vdd (mw).
     """
+    period_ps = PERIOD_PS if period_ps is None else period_ps
     delta = DRIFT_VDD_MV * 1e-3
     steps = [(coarse, fine, period_ps, cycles) for cycles in DRIFT_CYCLES]
     starts = step_windows(steps, BAND_START_CYCLES)[0]
@@ -924,7 +931,10 @@ def main():
     parser.add_argument("--out", type=Path, default=None)
     parser.add_argument("--tuning", action="store_true",
                         help="sweep the fine code at the lock band as well and write line_codes.csv")
+    sim.add_period_option(parser)
     args = parser.parse_args()
+    global PERIOD_PS
+    PERIOD_PS = args.period_ps
     if os.environ.get("SIGNOFF_HEADER"):
         folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "line" / "signoff"))
     else:

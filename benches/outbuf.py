@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cacsam_sim as sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-PERIOD = 500e-12
+PERIOD = sim.NOMINAL_PERIOD_PS * 1e-12
 
 # Tap rails at the lowest vddl of the tracked range: the 2 GHz lock band at fine code 127, with
 # vddl as the line bench settles it there (mean over the measured window of that code in the
@@ -177,10 +177,10 @@ def mismatch_copy(text, new_name, rng):
 
 # runs
 
-def point_params(point):
-    """Stimuli for the stage that drives the buffer: its coarse code and vddl."""
+def point_params(point, period=PERIOD):
+    """Stimuli for the stage that drives the buffer: its coarse code and vddl, and the input period."""
     coarse, vddl = point
-    return f".param coarse={coarse} vddl={vddl}"
+    return f".param coarse={coarse} vddl={vddl} period={period * 1e12:g}p"
 
 
 def batch_copies(text, count, rng):
@@ -190,13 +190,13 @@ def batch_copies(text, count, rng):
     return "\n".join(copies) + "\n"
 
 
-def gating_times(rise, fall):
+def gating_times(rise, fall, period=PERIOD):
     """oe rise and fall times of the gating deck's buffers, as outbuf_gating.sp sets them."""
-    start = 4 * PERIOD
-    offsets = [k * PERIOD / 10 for k in range(10)]
+    start = 4 * period
+    offsets = [k * period / 10 for k in range(10)]
     offsets += [edge + step * 1e-12 for edge in (rise, fall) for step in (-3, -1, 0, 1, 3)]
     ons = [start + offset for offset in offsets]
-    return ons, [on + 4 * PERIOD for on in ons]
+    return ons, [on + 4 * period for on in ons]
 
 
 def tracked_point(corner, coarse=None, vddl=None):
@@ -214,11 +214,11 @@ def tracked_point(corner, coarse=None, vddl=None):
 
 # figures
 
-def edge_figures(columns, vdd):
+def edge_figures(columns, vdd, period=PERIOD):
     """Delays, duty cycle and supply power of the nominal buffer."""
     t = columns["time"]
     differential = columns["v(inp)"] - columns["v(inn)"]
-    window = (6 * PERIOD, 10 * PERIOD)
+    window = (6 * period, 10 * period)
     in_rise = [x for x in crossings(t, differential, 0.0, True) if window[0] <= x < window[1]]
     in_fall = [x for x in crossings(t, differential, 0.0, False) if window[0] <= x < window[1]]
     if len(in_rise) < 3 or len(in_fall) < 3:
@@ -237,11 +237,11 @@ def edge_figures(columns, vdd):
     return figures
 
 
-def copy_delays(columns, vdd, count):
+def copy_delays(columns, vdd, count, period=PERIOD):
     """Rising delay from the input crossing to out of each mismatch copy, at one late edge."""
     t = columns["time"]
     in_rise = crossings(t, columns["v(inp)"] - columns["v(inn)"], 0.0, True)
-    start = in_rise[(in_rise > 8 * PERIOD) & (in_rise < 10 * PERIOD)]
+    start = in_rise[(in_rise > 8 * period) & (in_rise < 10 * period)]
     if not len(start):
         raise MeasureError("the input does not toggle")
     return [delay_after(start[:1], crossings(t, columns[f"v(outm{k})"], vdd / 2, True))[0] for k in range(count)]
@@ -254,19 +254,21 @@ def main():
     parser.add_argument("--coarse", type=int, default=None, help="lock band of the tracked point, off the locked corners")
     parser.add_argument("--vddl", type=float, default=None, help="vddl at fine 127 in that band, V")
     parser.add_argument("--out", type=Path, default=None)
+    sim.add_period_option(parser)
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "outbuf" / args.corner)
     setup = sim.setup(folder, args.corner)
     vdd = sim.corner_params(setup.corner)[1]
+    period = args.period_ps * 1e-12
     seeds = args.seeds if args.seeds is not None else (SEEDS if setup.corner == TYPICAL else 0)
     try:
         point = tracked_point(setup.corner, args.coarse, args.vddl)
-        sim.run_plain(setup, "outbuf", point_params(point), run_name="nominal")
+        sim.run_plain(setup, "outbuf", point_params(point, period), run_name="nominal")
         columns = load_wrdata(folder / "outbuf.txt", ["v(inp)", "v(inn)", "v(tap0)", "v(out0)", "i(vdd0)"])
-        figures = edge_figures(columns, vdd)
+        figures = edge_figures(columns, vdd, period)
         tap = columns["v(tap0)"]
-        rise = crossings(columns["time"], tap, vdd / 2, True)[-1] % PERIOD
-        fall = crossings(columns["time"], tap, vdd / 2, False)[-1] % PERIOD
+        rise = crossings(columns["time"], tap, vdd / 2, True)[-1] % period
+        fall = crossings(columns["time"], tap, vdd / 2, False)[-1] % period
 
         # mismatch in small batches, because large decks of offset latches stall the time step
         text = subcircuit(Path(setup.netlist).read_text(), "cacsam_outbuf")
@@ -278,21 +280,21 @@ def main():
             for batch in range(0, seeds, BATCH):
                 count = min(BATCH, seeds - batch)
                 (folder / "outbuf_copies.spice").write_text(batch_copies(text, count, rng))
-                sim.run_plain(setup, "outbuf_mismatch", point_params(condition), run_name=f"{figure}_{batch}")
-                delays += copy_delays(load_wrdata(folder / "outbuf_mismatch.txt", vectors), vdd, count)
+                sim.run_plain(setup, "outbuf_mismatch", point_params(condition, period), run_name=f"{figure}_{batch}")
+                delays += copy_delays(load_wrdata(folder / "outbuf_mismatch.txt", vectors), vdd, count, period)
             figures[figure] = float(np.std(delays, ddof=1)) * 1e12
         figures["vddl_v"] = point[1]
 
         # oe steps across the period, and right at both tap edges
         edges = f"\n.param rise={rise * 1e12:.4f}p fall={fall * 1e12:.4f}p"
-        sim.run_plain(setup, "outbuf_gating", point_params(point) + edges, run_name="gating")
+        sim.run_plain(setup, "outbuf_gating", point_params(point, period) + edges, run_name="gating")
         columns = load_wrdata(folder / "outbuf_gating.txt", [f"v(out{k})" for k in range(GATED_BUFFERS)])
         outs = [columns[f"v(out{k})"] for k in range(GATED_BUFFERS)]
 
         # the first periods flush the power-up state of the enable flop
-        figures["min_pulse_pct"], figures["runt_count"] = gate_figures(columns["time"], outs, vdd, PERIOD, 2 * PERIOD)
-        ons, offs = gating_times(rise, fall)
-        figures["gate_errors"] = gate_errors(columns["time"], outs, ons, offs, vdd, PERIOD, 2 * PERIOD)
+        figures["min_pulse_pct"], figures["runt_count"] = gate_figures(columns["time"], outs, vdd, period, 2 * period)
+        ons, offs = gating_times(rise, fall, period)
+        figures["gate_errors"] = gate_errors(columns["time"], outs, ons, offs, vdd, period, 2 * period)
     except (sim.SimError, MeasureError) as error:
         print(f"outbuf bench failed: {error}", file=sys.stderr)
         return 1
