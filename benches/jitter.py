@@ -15,7 +15,7 @@ import loop_measure as lm  # noqa: E402
 
 ROOT = sim.ROOT
 SLOW_CORNER = "ss_0v665_105c"
-PERIOD_PS = 500.0
+PERIOD_PS = sim.NOMINAL_PERIOD_PS
 BOLTZMANN = 1.380649e-23
 BAND_HZ = (1e4, 1e9)
 NOISE_GRID = (1e4, 1e10, 3)
@@ -52,7 +52,7 @@ LINE_STAGES = 10
 # The entry stages put tap 0 about 210 ps behind its source edge at ss, so the settled edge
 # reached tap 8 only after the end of an operating run that stopped 1.6 periods past its
 # source. Every run now goes on 0.4 periods longer.
-LATE_EDGE = 0.4 * PERIOD_PS * 1e-12
+LATE_EDGE_PERIODS = 0.4
 KICKS = {"stage": 6, "input": 3, "buffer": 6}
 LINEARITY = ((2.0, "stage", "outn"), (2.0, "buffer", "tap"))
 # Kick windows, in 10-90 times before and after each node's edge. A line node's sensitivity
@@ -301,7 +301,7 @@ def held_source(level, steps, stop):
 def line_stimuli(coarse, fine, stop, kicks=(), hold=None):
     """Codes and stop time of the line deck, with kicks and, where hold gives (level, steps),
     vddl held by an ideal source."""
-    lines = [f".param coarse={coarse} fine={fine} stop={stop:.5e}"]
+    lines = [f".param coarse={coarse} fine={fine} period={PERIOD_PS:g}p stop={stop:.5e}"]
     if kicks:
         lines.append(f".param kick_sources={len(kicks)}")
         lines.append(f".options {KICK_OPTIONS}")
@@ -342,7 +342,7 @@ def operating_run(setup, coarse, fine, vdd):
     edge, the line's mean current and its delay."""
     columns = all_columns()
     n = OPERATING_CYCLES - 1
-    stop = (n + 1.6) * PERIOD_PS * 1e-12 + LATE_EDGE
+    stop = (n + 1.6) * PERIOD_PS * 1e-12 + LATE_EDGE_PERIODS * PERIOD_PS * 1e-12
     sim.run_plain(setup, "jitter_line", line_stimuli(coarse, fine, stop), "jitter_op")
     t, waves, current = read_run(setup.folder / "jitter_op.txt", columns)
     sources, fb, outs = tap_edges(t, waves, stop, vdd)
@@ -419,7 +419,7 @@ def kick_run(setup, coarse, fine, edges, vdd, vddl):
     period = PERIOD_PS * 1e-12
     lattice = MAX_STEP_PS * 1e-12
     sources = PERIOD_PS * 1e-12 / 5 + period * np.arange(len(plan) + 2 * VDDL_CYCLES)
-    stop = sources[-1] + 1.5 * period + LATE_EDGE
+    stop = sources[-1] + 1.5 * period + LATE_EDGE_PERIODS * PERIOD_PS * 1e-12
 
     by_node = {}
     for cycle, kick in enumerate(plan):
@@ -605,14 +605,14 @@ SOURCES = (("stages", "entry stage 2 and stages 0 to 8"), ("input", "entry stage
 
 
 def lock_codes(setup):
-    """The 2.0 GHz band and its lock fine code, from the line's band characterisation."""
+    """The band at the input period and its lock fine code, from the line's band characterisation."""
     bands = line.characterise_bands(setup, [PERIOD_PS], line.LINE_BAND_FINE_CODES, name="jitter_line")
     coarse = bands.bands[PERIOD_PS]
     curve = [(fine, delay) for c, fine, delay, period in bands.rows if c == coarse and period == PERIOD_PS]
     return coarse, line.lock_fine(curve, PERIOD_PS)
 
 
-def combine(curves, densities, vddl_noise, vddl_gain, ref_hz=1e12 / PERIOD_PS):
+def combine(curves, densities, vddl_noise, vddl_gain, ref_hz=None):
     """Timing spectra at tap 8 by source (s^2/Hz on the noise run's grid up to the band's top),
     and the white variance of each block a reference edge.
 
@@ -620,6 +620,7 @@ def combine(curves, densities, vddl_noise, vddl_gain, ref_hz=1e12 / PERIOD_PS):
     nominal kick in the order of curves. The line holds LINE_STAGES copies of the kicked stage
     with their own devices, so their variances add. The DLL passes each edge through the line
     once, so nothing accumulates from one period to the next."""
+    ref_hz = 1e12 / PERIOD_PS if ref_hz is None else ref_hz
     freq = densities[0][0]
     keep = freq <= BAND_HZ[1] * (1 + 1e-9)
     freq = freq[keep]
@@ -664,7 +665,7 @@ def plot(path, freq, spectra, corner):
     axes.semilogx(freq, phase_noise_dbc(total, carrier), "k", lw=2, label=f"total ({rms_ps(freq, total):.3f} ps)")
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("phase noise at tap 8 (dBc/Hz)")
-    axes.set_title(f"Added phase noise at 2.0 GHz, {corner}, estimate (schematic)", fontsize=10)
+    axes.set_title(f"Added phase noise at {carrier / 1e9:.1f} GHz, {corner}, estimate (schematic)", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -745,7 +746,10 @@ def main():
     parser.add_argument("--codes", type=int, nargs=2, metavar=("COARSE", "FINE"),
                         help="lock codes to use in place of the band characterisation")
     parser.add_argument("--plot", type=Path, default=None, help="phase noise by source (PNG)")
+    sim.add_period_option(parser)
     args = parser.parse_args()
+    global PERIOD_PS
+    PERIOD_PS = args.period_ps
     if os.environ.get("SIGNOFF_HEADER"):
         folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "jitter" / "signoff"))
     else:

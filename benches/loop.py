@@ -23,7 +23,7 @@ import loop_measure as lm  # noqa: E402
 
 ROOT = cacsam_sim.ROOT
 KIT_INVERTER = "INVx2_ASAP7_75t_R"
-PERIOD_PS = 500.0
+PERIOD_PS = cacsam_sim.NOMINAL_PERIOD_PS
 REF_PER_LOGIC = 4
 FULL_RUN_LIMIT_MINUTES = 30.0
 FIRST_EDGE_PS = 100.0
@@ -54,8 +54,9 @@ PREDICTION_LATENCY = 3
 # The filter is loaded after the clk_logic edge that takes the first decision on a ref edge that
 # sees the step, because that logic window can hold decisions from before the step too, and a
 # window with both flags would pull a2 under the highest gain's threshold for many cycles.
-# Decisions come about 210 ps after the input edge, behind the entry stages.
-PRELOAD_AFTER_INPUT_PS = 250.0 + REF_PER_LOGIC * PERIOD_PS
+# Decisions come about 210 ps after the input edge, behind the entry stages, so the load comes this
+# long after the input edge one logic cycle later.
+PRELOAD_AFTER_INPUT_PS = 250.0
 PRELOAD_RUN_CYCLES = 64
 
 # Largest time step of the transistor run (see the failure note on the step window for the
@@ -72,7 +73,7 @@ class BenchError(RuntimeError):
 # Block characterisation
 
 def characterise_blocks(setup):
-    """The line's band for 2.0 GHz and the detector offset, at this corner."""
+    """The line's band for the input period and the detector offset, at this corner."""
     import detector
     import line
 
@@ -299,7 +300,7 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS, pr
     toggling = lm.toggling_outputs(t, [data[f"v(ph{k})"] for k in range(1, 9)], level, start,
                                    int(np.sum(ref > start)) - 2)
 
-    # power over whole reference cycles at 2.0 GHz after the start-up
+    # power over whole reference cycles after the start-up
     power_start, power_stop, _ = lm.whole_cycles(ref, start, ref[step_index - first])
     power = lm.mean_power(t, -vdd * data["i(vdd)"], power_start, power_stop)
 
@@ -543,7 +544,10 @@ def main(argv=None):
                         help="largest time step of the transistor run, to compare with a finer one")
     parser.add_argument("--step-record", type=Path,
                         help="also write the step's transistor trajectory and the model's inputs here (JSON)")
+    cacsam_sim.add_period_option(parser)
     args = parser.parse_args(argv)
+    global PERIOD_PS
+    PERIOD_PS = args.period_ps
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     started_at = commit()
@@ -578,7 +582,7 @@ def main(argv=None):
           f"(the model's window of {window_refs} and {RUN_MARGIN_LOGIC_CYCLES} logic cycles more), "
           f"filter loaded with a1 {preload[0]} a2 {preload[1]} at the step, largest step {args.max_step_ps:g} ps")
     first_rises, step_index = ref_rises(LOCK_REF_CYCLES, step_ps, run_refs)
-    preload_ps = first_rises[step_index + 1] + PRELOAD_AFTER_INPUT_PS
+    preload_ps = first_rises[step_index + 1] + (PRELOAD_AFTER_INPUT_PS + REF_PER_LOGIC * PERIOD_PS)
     _, data, tran_seconds, rises, step_index = transistor_run(setup, coarse, tran_preset, step_ps, run_refs,
                                                               preload_ps, preload, args.max_step_ps)
     tran = analyse_transistor_run(data, vdd, rises, step_index, preload_ps=preload_ps)
@@ -696,9 +700,10 @@ def main(argv=None):
 
     record = {
         "generator": f"python3 benches/loop.py --corner {corner} --max-step-ps {args.max_step_ps:g} "
-                     f"--step-record {args.step_record or folder / 'step_record.json'}",
+                     + ("" if PERIOD_PS == cacsam_sim.NOMINAL_PERIOD_PS else f"--period-ps {PERIOD_PS:g} ")
+                     + f"--step-record {args.step_record or folder / 'step_record.json'}",
         "source": f"transistor run of the whole IP (schematic) with the logic in d_cosim, at commit {started_at}",
-        "corner": corner, "max_step_ps": args.max_step_ps, "table": table_rows(table_csv),
+        "corner": corner, "period_ps": PERIOD_PS, "max_step_ps": args.max_step_ps, "table": table_rows(table_csv),
         "offset_ps": offset_ps, "coarse": coarse, "preset_fine": tran_preset, "latency": latency,
         "latency_cycles": tran["latency_cycles"], "slope": slope, "step_ps": step_ps, "step_index": step_index,
         "periods_ps": [round(float(value), 4) for value in periods], "windows": [int(w) for w in windows],

@@ -18,7 +18,7 @@ import line as line_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_0v70_25c"
-PERIOD_PS = 500.0
+PERIOD_PS = sim.NOMINAL_PERIOD_PS
 STAGES = 8
 
 SEEDS = 30
@@ -520,7 +520,7 @@ def lock_point(setup):
     """Coarse band and fine code where the nominal line spans T at this corner."""
     table = line_bench.characterise_bands(setup, [PERIOD_PS], BAND_FINE_CODES, name="mismatch_band")
     band = table.bands[PERIOD_PS]
-    return band, band_lock_fine(table.rows, band)
+    return band, band_lock_fine(table.rows, band, PERIOD_PS)
 
 
 def main():
@@ -531,7 +531,10 @@ def main():
     parser.add_argument("--out", default=None)
     parser.add_argument("--write-named-case", metavar="COMMIT",
                         help="write the named case's table from the sequential draws on the blocks of COMMIT, and stop")
+    sim.add_period_option(parser)
     args = parser.parse_args()
+    global PERIOD_PS
+    PERIOD_PS = args.period_ps
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "mismatch").resolve()
     period = PERIOD_PS * 1e-12
     try:
@@ -558,7 +561,7 @@ def main():
                                       [lock_fine, lock_fine + SLOPE_CODES])
         fine_step = (upper["stage_delays"].sum() - nominal["stage_delays"].sum()) / SLOPE_CODES
         lock = seed_figures(nominal["stage_delays"], nominal["gate_delays"], nominal["tap_delays"], nominal["flip"],
-                            fine_step, lock_fine)
+                            fine_step, lock_fine, period)
         if abs(lock["codes"][0] - lock_fine) > MAX_CODE_DISTANCE:
             raise MeasureError(f"the nominal lock is at fine {lock['codes'][0]}, too far from {lock_fine}")
 
@@ -575,7 +578,7 @@ def main():
                 result = simulate(folder / name, args.corner, library, draws, name, lock_coarse, lock_fine,
                                   nominal["vddl"], EDGES + 4)
             return result, seed_figures(result["stage_delays"], result["gate_delays"], result["tap_delays"], result["flip"],
-                                        fine_step, lock_fine)
+                                        fine_step, lock_fine, period)
 
         # the named case goes first, since it is the one most likely to need a second run
         with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
