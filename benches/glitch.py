@@ -71,7 +71,7 @@ import outbuf  # noqa: E402
 
 ROOT = cacsam_sim.ROOT
 KIT_INVERTER = "INVx2_ASAP7_75t_R"
-PERIOD_PS = 500.0
+PERIOD_PS = cacsam_sim.NOMINAL_PERIOD_PS
 EDGE_PS = 15.0
 FIRST_EDGE_PS = 100.0
 HANDOVER_PS = 3000
@@ -155,10 +155,11 @@ class Event:
     masks: tuple = ()
     phases_ps: tuple = ()
     limit_ps: float = 40000.0
+    input_period_ps: float = PERIOD_PS
 
     @property
     def period_ps(self):
-        return self.carry.period_ps if self.carry else PERIOD_PS
+        return self.carry.period_ps if self.carry else self.input_period_ps
 
 
 def carry_event(carry):
@@ -170,7 +171,8 @@ def carry_event(carry):
     return Event(name, CARRY, carry.code_delay_ps, carry=carry, limit_ps=15000.0)
 
 
-# Carries at the present code delays, one a line.
+# Carries at the present code delays, one a line. The delays are quarters of a 2 GHz period at
+# any input period, so that the carries keep their names and figures.
 CARRIES = [
     Carry("up", "preset", 124, 0),
     Carry("down", "preset", 3, 125),
@@ -196,7 +198,7 @@ def predicted_codes(carry):
     return (carry.coarse, carry.fine), (carry.coarse - 1, carry.fine + parameters.carry_move_down)
 
 
-def model_inputs(corner, folder, table_rows, band, carries):
+def model_inputs(corner, folder, table_rows, band, carries, period_ps=PERIOD_PS):
     """Line table and vddl's time constants for the model's carries, at this corner.
 
     Runs in a worker beside the events: the delays at each carry's codes before and after, as
@@ -208,7 +210,7 @@ def model_inputs(corner, folder, table_rows, band, carries):
     before = cacsam_sim.cpu_minutes()
     setup = cacsam_sim.setup(folder, corner)
     points = sorted({code for carry in carries for code in predicted_codes(carry)})
-    steps = [(coarse, fine, PERIOD_PS, line.BAND_CYCLES) for coarse, fine in points]
+    steps = [(coarse, fine, period_ps, line.BAND_CYCLES) for coarse, fine in points]
     rows, _ = line.sweep_steps(setup, "glitch_carry_codes", steps, start_cycles=line.BAND_START_CYCLES)
     lost = [(coarse, fine) for coarse, fine, _, delay in rows if delay is None]
     if lost:
@@ -217,7 +219,7 @@ def model_inputs(corner, folder, table_rows, band, carries):
     for coarse, fine, delay, _ in table_rows:
         measured.setdefault((coarse, fine), delay)
     table = cacsam_model.LineTable([(c, f, d) for (c, f), d in sorted(measured.items())]).filled()
-    taus = cacsam_model.TauTable(line.vddl_time_constants(setup, band, name="glitch_vddl"))
+    taus = cacsam_model.TauTable(line.vddl_time_constants(setup, band, period_ps=period_ps, name="glitch_vddl"))
     return table, taus, cacsam_sim.cpu_minutes() - before
 
 
@@ -533,8 +535,11 @@ def presets(table_rows, band, period_ps=PERIOD_PS):
     return chosen, step
 
 
-def resolve(carry, chosen):
-    """The carry with its coarse code taken from the corner's presets where it asks for one."""
+def resolve(carry, chosen, period_ps=PERIOD_PS):
+    """The carry with its coarse code taken from the corner's presets where it asks for one, and
+    at the bench's input period unless it names a period of its own."""
+    if carry.period_ps == PERIOD_PS:
+        carry = dataclasses.replace(carry, period_ps=period_ps)
     return dataclasses.replace(carry, coarse=chosen[carry.direction]) if carry.coarse == "preset" else carry
 
 
@@ -588,14 +593,15 @@ def stop_span(stop, edges):
     return first + 50.0, first + 50.0 + STOP_PS
 
 
-def event_edges(boot_end_ps, period_ps, stop, limit_ps):
+def event_edges(boot_end_ps, period_ps, stop, limit_ps, boot_period_ps=PERIOD_PS):
     """Input edges (event time in ps, rising) after the boot's end: the boot's next edge, then
     one each half period_ps. A stop drops every edge in its span. Also returns the level at the
     start, as a fraction of the swing."""
-    previous = [edge for edge in boot_edges(PERIOD_PS, boot_end_ps + 1) if edge[0] <= boot_end_ps][-1]
+    previous = [edge for edge in boot_edges(boot_period_ps, boot_end_ps + 1) if edge[0] <= boot_end_ps][-1]
     level = (1.0 if previous[1] else 0.0) if boot_end_ps >= previous[0] + EDGE_PS else \
         ((boot_end_ps - previous[0]) / EDGE_PS if previous[1] else 1.0 - (boot_end_ps - previous[0]) / EDGE_PS)
-    following = [edge for edge in boot_edges(PERIOD_PS, boot_end_ps + PERIOD_PS + 1) if edge[0] > boot_end_ps][0]
+    following = [edge for edge in boot_edges(boot_period_ps, boot_end_ps + boot_period_ps + 1)
+                 if edge[0] > boot_end_ps][0]
     edges, time, rising = [], following[0] - boot_end_ps, following[1]
     while time < limit_ps:
         edges.append((time, rising))
@@ -626,7 +632,7 @@ def clock_pwl(level, tail, edges, inverted):
 
 
 def event_stimuli(event, boot_end_ps, step_ps):
-    level, tail, edges = event_edges(boot_end_ps, event.period_ps, event.stop, event.limit_ps)
+    level, tail, edges = event_edges(boot_end_ps, event.period_ps, event.stop, event.limit_ps, event.input_period_ps)
     return "\n".join([f".param boot=0 step={step_ps:g}p run_limit={event.limit_ps:g}p clock_stop=1",
                       f"Vin_p drive_p 0 {clock_pwl(level, tail, edges, True)}",
                       f"Vin_n drive_n 0 {clock_pwl(level, tail, edges, False)}"])
@@ -648,7 +654,7 @@ def simulate(setup, name, stimuli, step_ps, boot_end):
     return text, step_ps
 
 
-def boot(corner, folder, coarse, vdd, step_ps):
+def boot(corner, folder, coarse, vdd, step_ps, period_ps=PERIOD_PS):
     """The boot run: lock at coarse with the fine code at BOOT_FINE, then the state dump.
 
     Returns the boot's end (ps), its codes, tap 8's phase error at its end (ps), its CPU minutes
@@ -663,7 +669,7 @@ def boot(corner, folder, coarse, vdd, step_ps):
     (setup.folder / "glitch_start.ic").write_text(".ic v(xana.xbias.rc)={vdd}\n")
 
     def stimuli(step):
-        return (f".param boot=1 step={step:g}p run_limit={BOOT_LIMIT_PS:g}p "
+        return (f".param boot=1 period={period_ps:g}p step={step:g}p run_limit={BOOT_LIMIT_PS:g}p "
                 f"save_from={BOOT_SAVE_FROM_PS:g}p")
     text, step_ps = simulate(setup, "glitch_boot", stimuli, step_ps, HANDOVER_PS * 1e-12)
     match = re.search(r"(?m)^glitch_boot_state (\d+) coarse (\d+) fine (\d+)\s*$", text)
@@ -678,7 +684,8 @@ def boot(corner, folder, coarse, vdd, step_ps):
     (setup.folder / "glitch_state.svh").write_text(state_svh(logic_state(setup.folder / "glitch_state.vcd")))
     (setup.folder / "glitch_boot.raw").unlink()
     data = read_run(setup.folder / "glitch.txt")
-    boot_lock = lock_error(data["time"], data["v(xana.tap0)"], data["v(xana.tap8)"], vdd, 0.0, last=True)
+    boot_lock = lock_error(data["time"], data["v(xana.tap0)"], data["v(xana.tap8)"], vdd, 0.0, period_ps * 1e-12,
+                           last=True)
     return end_ps, (boot_coarse, boot_fine), boot_lock, cacsam_sim.cpu_minutes() - before, step_ps
 
 
@@ -774,7 +781,9 @@ def main(argv=None):
     parser.add_argument("--events", help="comma-separated event names (default: all)")
     parser.add_argument("--step", type=float, default=STEP_PS, help="largest time step in ps")
     parser.add_argument("--jobs", type=int, default=JOBS, help="runs simulated at once")
+    cacsam_sim.add_period_option(parser)
     args = parser.parse_args(argv)
+    period_ps = args.period_ps
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "glitch" / corner)
@@ -785,24 +794,26 @@ def main(argv=None):
         raise BenchError(f"no event named {args.events}")
 
     import line
-    table = line.characterise_bands(setup, [PERIOD_PS], LINE_FINE_CODES, name="glitch_line")
-    chosen, step = presets(table.rows, table.bands[PERIOD_PS])
+    table = line.characterise_bands(setup, [period_ps], LINE_FINE_CODES, name="glitch_line")
+    band = table.bands[period_ps]
+    chosen, step = presets(table.rows, band, period_ps)
     characterise_minutes = cacsam_sim.cpu_minutes()
-    print(f"* band {table.bands[PERIOD_PS]}, coarse step {step:.1f} ps; boot at coarse {chosen['lock']}, carries up "
+    print(f"* band {band}, coarse step {step:.1f} ps; boot at coarse {chosen['lock']}, carries up "
           f"from coarse {chosen['up']}, down from coarse {chosen['down']}; largest time step {args.step:g} ps")
-    chosen_events = [dataclasses.replace(event, carry=resolve(event.carry, chosen)) if event.carry else event
+    chosen_events = [dataclasses.replace(event, input_period_ps=period_ps,
+                                         carry=resolve(event.carry, chosen, period_ps) if event.carry else None)
                      for event in chosen_events]
 
     boot_folder = folder / "boot"
     boot_end_ps, boot_codes, boot_lock, boot_minutes, boot_step = boot(setup.corner, boot_folder, chosen["lock"], vdd,
-                                                                      args.step)
+                                                                      args.step, period_ps)
     print(f"* boot: state at {boot_end_ps / 1e3:.4f} ns, coarse {boot_codes[0]} fine {boot_codes[1]}, tap 8 "
           f"{boot_lock:+.2f} ps from tap 0, step {boot_step:g} ps, {boot_minutes:.2f} CPU minutes")
 
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         carries = [event.carry for event in chosen_events if event.carry]
-        modelled = pool.submit(model_inputs, setup.corner, folder / "model", table.rows, table.bands[PERIOD_PS],
-                               carries) if carries else None
+        modelled = pool.submit(model_inputs, setup.corner, folder / "model", table.rows, band,
+                               carries, period_ps) if carries else None
         futures = {event.name: pool.submit(run_event, setup.corner, folder, boot_folder, event, boot_end_ps,
                                            boot_codes, boot_lock, vdd, args.step) for event in chosen_events}
         results, failures = {}, []

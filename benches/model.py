@@ -22,8 +22,10 @@ import line  # noqa: E402
 import sampler  # noqa: E402
 
 ROOT = sim.ROOT
-PERIODS_PS = (455.0, 500.0, 556.0)
-NOMINAL_PERIOD_PS = 500.0
+PERIOD_PS = sim.NOMINAL_PERIOD_PS
+# The bands at both ends of the input range are measured at any input period, because the
+# lock runs at 1.8 and 2.2 GHz need them.
+EDGE_PERIODS_PS = (455.0, 556.0)
 NOMINAL_FINE_CODES = (0, 32, 64, 96, 112, 127)
 EDGE_FINE_CODES = (0, 64, 127)
 DETECTOR_PROBE_PS = 20.0
@@ -81,13 +83,14 @@ def detector_fit(setup):
     """Sign and offset of the detector. A detector that answers early to a late fb edge gets sign -1
     and no offset, so the model closes the loop the wrong way round, as the circuit would."""
     clock_delay = detector.CLOCK_DELAY_PS[setup.corner]
-    answer, _, _ = detector.decide_run(setup, DETECTOR_PROBE_PS, clock_delay, "model_detector_sign")
+    answer, _, _ = detector.decide_run(setup, DETECTOR_PROBE_PS, clock_delay, "model_detector_sign",
+                                       period_ps=PERIOD_PS)
     if answer == 0:
         raise BenchError(f"the detector gives no clean decision at {DETECTOR_PROBE_PS:g} ps")
     if answer < 0:
         print(f"* the detector answers early when fb is {DETECTOR_PROBE_PS:g} ps late: the model takes its sign reversed")
         return -1, 0.0
-    offset, _, _ = detector.offset_grid(setup, NOMINAL_PERIOD_PS, clock_delay, name="model_offset_grid")
+    offset, _, _ = detector.offset_grid(setup, PERIOD_PS, clock_delay, name="model_offset_grid")
     return 1, float(offset)
 
 
@@ -103,25 +106,25 @@ def lock_fine(table, coarse, period_ps):
 def characterise(setup):
     """Line table, detector and sampler offsets and the line's sensitivity at this corner."""
     sign, offset = detector_fit(setup)
-    fine_codes = {period: NOMINAL_FINE_CODES if period == NOMINAL_PERIOD_PS else EDGE_FINE_CODES
-                  for period in PERIODS_PS}
-    measured = line.characterise_bands(setup, PERIODS_PS, fine_codes, name="model_bands")
+    periods = sorted({*EDGE_PERIODS_PS, PERIOD_PS})
+    fine_codes = {period: NOMINAL_FINE_CODES if period == PERIOD_PS else EDGE_FINE_CODES for period in periods}
+    measured = line.characterise_bands(setup, periods, fine_codes, name="model_bands")
     rows = [(coarse, fine, delay) for coarse, fine, delay, _ in measured.rows]
     table_csv = setup.folder / "model_line_codes.csv"
     write_table(table_csv, setup.corner, rows)
     table = model.LineTable(rows).filled()
 
-    band = measured.bands[NOMINAL_PERIOD_PS]
-    fine = lock_fine(table, band, NOMINAL_PERIOD_PS)
-    found = line.delay_sensitivity(setup, band, fine, NOMINAL_PERIOD_PS, name="model_drift")
+    band = measured.bands[PERIOD_PS]
+    fine = lock_fine(table, band, PERIOD_PS)
+    found = line.delay_sensitivity(setup, band, fine, PERIOD_PS, name="model_drift")
     vdd = float(os.environ.get("SIGNOFF_VDD") or sim.corner_params(setup.corner)[1])
     drift = model.Drift(vdd_mv=-DRIFT_SUPPLY * vdd * 1e3, temp_c=drift_for(corner_temperature(setup)))
 
-    sampler_offset, _, _ = sampler.rising_offset(setup, NOMINAL_PERIOD_PS, name="model_rising_grid")
+    sampler_offset, _, _ = sampler.rising_offset(setup, PERIOD_PS, name="model_rising_grid")
     before = sim.cpu_minutes()
-    taus = line.vddl_time_constants(setup, band, name="model_vddl")
+    taus = line.vddl_time_constants(setup, band, period_ps=PERIOD_PS, name="model_vddl")
     vddl_minutes = sim.cpu_minutes() - before
-    print(f"* line: {len(rows)} codes measured, the bands at {', '.join(f'{p:g}' for p in PERIODS_PS)} ps "
+    print(f"* line: {len(rows)} codes measured, the bands at {', '.join(f'{p:g}' for p in periods)} ps "
           "with their own input period")
     line.print_vddl_table(taus)
     return Fit(table_csv, table, offset, float(sampler_offset),
@@ -148,7 +151,7 @@ def write_filled(path, table):
 
 def plant_config_values(fit):
     """The plant's parameters at this corner. The plant's offset is the detector's, negated."""
-    return {"period_ps": NOMINAL_PERIOD_PS, "offset_ps": -fit.detector_offset_ps, "sign": fit.detector_sign,
+    return {"period_ps": PERIOD_PS, "offset_ps": -fit.detector_offset_ps, "sign": fit.detector_sign,
             "sampler_offset_ps": [fit.sampler_offset_ps] * 2, "sensitivity": dataclasses.asdict(fit.sensitivity),
             "vddl_tau": fit.taus.rows()}
 
@@ -171,7 +174,7 @@ def around_rtl(fit, folder):
     for name, period in OTHER_PERIODS_PS.items():
         results[name] = cocotb_run.run(runner, folder, "test_model_cases", "lock_at", {
             **plant, "period_ps": period, "lock_limit_us": LOCK_LIMIT_US, "hold_us": HOLD_US}, name=f"lock_{name}")
-    band = fit.bands[NOMINAL_PERIOD_PS]
+    band = fit.bands[PERIOD_PS]
     span = fit.table.delay_ps(band, model.FINE_CODES - 1) - fit.table.delay_ps(band, 0)
     results["carry"] = cocotb_run.run(runner, folder, "test_model_cases", "carry", {
         **plant, "lock_limit_us": LOCK_LIMIT_US, "hold_us": HOLD_US, "span_ps": span, "ramp_us": CARRY_RAMP_US})
@@ -256,18 +259,18 @@ SWEEP_LIMIT_CYCLES = 8192
 
 
 def harmonic_sweep(fit):
-    """Every preset code on the logic's mirror, closed by the noiseless plant at 2 GHz."""
+    """Every preset code on the logic's mirror, closed by the noiseless plant at the input period."""
     from model import cacsam_logic
     from model import preset_sweep
 
     # The sweep looks each code's answer up in a table, which a plant with a memory can't give,
     # so its plant holds the fine code for a cycle instead of taking vddl's lag.
     config = plant_config_values(fit)
-    plant = model.Plant(fit.table, NOMINAL_PERIOD_PS, offset_ps=config["offset_ps"], sign=config["sign"],
+    plant = model.Plant(fit.table, PERIOD_PS, offset_ps=config["offset_ps"], sign=config["sign"],
                         sampler_offset_ps=tuple(config["sampler_offset_ps"]))
     outcomes = preset_sweep.sweep(cacsam_logic.LogicMirror, plant, SWEEP_LIMIT_CYCLES,
                                   searching=lambda mirror: mirror.state == cacsam_logic.SEARCH)
-    kinds = [outcome.kind(NOMINAL_PERIOD_PS) for outcome in outcomes]
+    kinds = [outcome.kind(PERIOD_PS) for outcome in outcomes]
     cycles = [outcome.cycles for outcome in outcomes if outcome.delay_ps is not None]
     return {"harmonic": kinds.count("harmonic"), "none": kinds.count("none"), "lock": kinds.count("lock"),
             "slowest_cycles": max(cycles) if cycles else None,
@@ -280,10 +283,10 @@ def glitch_carries(fit):
     and each carry's code delay."""
     import glitch
 
-    chosen, _ = glitch.presets(fit.band_rows, fit.bands[glitch.PERIOD_PS])
+    chosen, _ = glitch.presets(fit.band_rows, fit.bands[PERIOD_PS], PERIOD_PS)
     found = []
     for planned in glitch.CARRIES:
-        resolved = glitch.resolve(planned, chosen)
+        resolved = glitch.resolve(planned, chosen, PERIOD_PS)
         before, after = glitch.predicted_codes(resolved)
         excursion, _ = carry.carry_excursion(fit.table, fit.taus, resolved.period_ps, before, after,
                                              resolved.code_delay_ps, resolved.code_delay_ps)
@@ -300,7 +303,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_0v70_25c")
     parser.add_argument("--out", type=Path)
+    sim.add_period_option(parser)
     args = parser.parse_args(argv)
+    global PERIOD_PS
+    PERIOD_PS = args.period_ps
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "model" / corner)
     setup = sim.setup(folder, corner)
@@ -338,7 +344,7 @@ def main(argv=None):
 
     sweep = harmonic_sweep(fit)
     print(f"* model at {setup.corner} on the logic's Python mirror: every preset code, coarse 0 to 63 by fine 0 "
-          f"to 127, at 2.0 GHz; a run that never locks counts as a harmonic lock")
+          f"to 127, at {1e3 / PERIOD_PS:.1f} GHz; a run that never locks counts as a harmonic lock")
     for coarse, fine, delay in sweep["examples"]:
         print(f"* preset coarse {coarse} fine {fine} ends " + (f"locked at {delay:.0f} ps" if delay else "without lock"))
     print_figures([("harmonic_locks", sweep["harmonic"] + sweep["none"]), ("preset_runs_locked_at_t", sweep["lock"]),
