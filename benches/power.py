@@ -97,7 +97,8 @@ def run(setup, coarse, fine):
     netlist = setup.folder / SPLIT_NAME
     netlist.write_text("* cacsam_analog with a vdd a block, made by benches/power.py\n" + split_supplies(TOP.read_text()))
     before = cacsam_sim.cpu_minutes()
-    cacsam_sim.run_plain(setup, "power", f".param step_edge={step_index} stop={stop_ps:g}p", run_name="power_tran")
+    cacsam_sim.run_plain(setup, "power", f".param period={loop.PERIOD_PS:g}p step_edge={step_index} stop={stop_ps:g}p",
+                         run_name="power_tran")
     return setup.folder / "power.txt", cacsam_sim.cpu_minutes() - before
 
 
@@ -123,7 +124,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_0v70_25c")
     parser.add_argument("--out", type=Path)
+    cacsam_sim.add_period_option(parser)
     args = parser.parse_args(argv)
+    # the loop bench's helpers that this bench runs read the period from their own module
+    loop.PERIOD_PS = args.period_ps
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "power" / corner)
     setup = cacsam_sim.setup(folder, corner, kit_cells=[loop.KIT_INVERTER])
@@ -147,7 +151,8 @@ def main(argv=None):
 
     total = sum(power.values())
     print(f"* whole IP on transistors (schematic) at {setup.corner}, logic in d_cosim and unpowered, outputs open into")
-    print(f"*   10 fF each, over {cycles} reference cycles at 2.0 GHz after {loop.STARTUP_PS / 1e3:g} ns of start-up;")
+    print(f"*   10 fF each, over {cycles} reference cycles at {1e3 / loop.PERIOD_PS:.1f} GHz after "
+          f"{loop.STARTUP_PS / 1e3:g} ns of start-up;")
     print(f"*   the run's netlist is a copy of cacsam_analog ({SPLIT_NAME} in the run folder) with each block's")
     print("*   vdd pin on a supply source of its own")
     for block in BLOCKS:
@@ -155,8 +160,8 @@ def main(argv=None):
     print(f"*   sum{'':<39}{1e3 * total:9.5f} mW")
     figures = [(f"power_{block}_mw", 1e3 * power[block]) for block in BLOCKS] + [("power_sum_mw", 1e3 * total)]
 
-    # the loop bench's figure to compare with is known at tt alone
-    if setup.corner == LOOP_POWER_CORNER:
+    # the loop bench's figure to compare with is known at tt and 2 GHz alone
+    if setup.corner == LOOP_POWER_CORNER and loop.PERIOD_PS == cacsam_sim.NOMINAL_PERIOD_PS:
         difference = 100 * (1e3 * total - LOOP_POWER_MW) / LOOP_POWER_MW
         print(f"* the sum against the loop bench's power_mw of {LOOP_POWER_MW:.3f} mW at {LOOP_POWER_CORNER} (sign-off run")
         print("*   at 71da770, one vdd for the whole IP)")

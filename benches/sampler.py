@@ -263,7 +263,7 @@ def main():
     parser.add_argument("--out", default=None)
     parser.add_argument("--clock-delay", type=float, default=None, help="clk_logic after ref, ps")
     parser.add_argument("--skip-offset", action="store_true")
-    parser.add_argument("--period", type=float, default=PERIOD_PS, help="input period, ps")
+    sim.add_period_option(parser)
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or
                   Path(__file__).resolve().parent.parent / "build" / "bbpd" / f"sampler_{args.corner}").resolve()
@@ -273,10 +273,10 @@ def main():
         source = "cacsam_div4 on ref" if has_divider(setup) else "a buffer copy standing in for the divider"
         print(f"# clk_logic from {source}")
         vdd = sim.corner_params(setup.corner)[1]
-        snapshots, margin, current, _ = pattern_run(setup, clock_delay, args.period)
+        snapshots, margin, current, _ = pattern_run(setup, clock_delay, args.period_ps)
         total_errors = 0
         for multiple, snapshot in snapshots.items():
-            errors = pattern_errors(snapshot, multiple, args.period)
+            errors = pattern_errors(snapshot, multiple, args.period_ps)
             total_errors += len(errors)
             word = "".join(str(snapshot[tap]) for tap in TAPS)
             print(f"# line at {multiple}T: taps 1-8 read {word}")
@@ -285,7 +285,7 @@ def main():
         print(f"handover_margin_ps = {margin:.1f}")
         print(f"power_mw = {current * vdd * 1e3:.5f}")
         if not args.skip_offset:
-            offsets, _ = sampling_offsets(setup, clock_delay, period_ps=args.period)
+            offsets, _ = sampling_offsets(setup, clock_delay, period_ps=args.period_ps)
             rising = [offsets[tap] for tap in RISING_TAPS]
             falling = [offsets[tap] for tap in FALLING_TAPS]
             print(f"offset_rising_ps = {worst_offset(dict(enumerate(rising))):.2f}")

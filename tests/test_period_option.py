@@ -21,9 +21,11 @@ spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / 
 model_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model_bench)
 
-BENCHES = ["detector", "glitch", "jitter", "line", "loop", "mismatch", "outbuf", "model"]
-# benches whose main sets the module's PERIOD_PS from the option
-SETS_PERIOD = ["jitter", "line", "loop", "mismatch", "model"]
+BENCHES = ["detector", "glitch", "jitter", "line", "loop", "mismatch", "outbuf", "model", "sampler", "power"]
+# benches whose main sets a module's PERIOD_PS from the option, and that module
+SETS_PERIOD = {"jitter": "jitter", "line": "line", "loop": "loop", "mismatch": "mismatch", "model": "model",
+               "power": "loop"}
+TAKES_ARGV = ("glitch", "loop", "model", "power")
 
 
 class Parsed(Exception):
@@ -85,14 +87,16 @@ def run_main(name, argv, monkeypatch):
         raise Parsed
 
     monkeypatch.setattr(cacsam_sim, "setup", stop)
-    monkeypatch.setattr(module, "PERIOD_PS", getattr(module, "PERIOD_PS", None), raising=False)
+    if name in SETS_PERIOD:
+        holder = bench_module(SETS_PERIOD[name])
+        monkeypatch.setattr(holder, "PERIOD_PS", holder.PERIOD_PS)
     monkeypatch.setattr(sys, "argv", [f"{name}.py", *argv])
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(Parsed):
-        module.main(argv) if name in ("glitch", "loop", "model") else module.main()
-    return module
+        module.main(argv) if name in TAKES_ARGV else module.main()
+    return bench_module(SETS_PERIOD.get(name, name))
 
 
 @pytest.mark.parametrize("name", BENCHES)
@@ -123,7 +127,7 @@ def test_every_bench_refuses_a_period_out_of_range(name, monkeypatch):
     module = bench_module(name)
     monkeypatch.setattr(sys, "argv", [f"{name}.py", "--period-ps", "600"])
     with pytest.raises(SystemExit) as stopped:
-        module.main(["--period-ps", "600"]) if name in ("glitch", "loop", "model") else module.main()
+        module.main(["--period-ps", "600"]) if name in TAKES_ARGV else module.main()
     assert stopped.value.code == 2
 
 
