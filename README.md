@@ -89,6 +89,8 @@ make test     # the project's tests (pytest in build/venv)
 
 `make line CORNER=ss_0v665_105c` and the other bench targets (`glitch`, `jitter` among them) run one bench at one corner. `make tuning` redraws the tuning curves, `make timing` the start-up timing diagram from the RTL around the model, `make power` the power by block, and `make crossings` runs the crossings. `make flow` takes the logic through the stock OpenROAD flow and times it, `make layout-plot` draws the routed logic from that run, and `make deck CORNER=C` writes the corner header and cells for running a plain deck of benches/ by hand. `make signoff` runs the sign-off, `make signoff-wires2` the doubled-wire report into doc/wires2, and `.ci/run` does everything CI does.
 
+Every bench that simulates the IP or one of its blocks at the input period (line, detector, sampler, output buffer, loop, power, glitch, jitter, mismatch and model) takes `--period-ps`. It defaults to 500 ps and must lie in the specification's 1.8 to 2.2 GHz range (454.545 to 555.556 ps), so `build/venv/bin/python3 benches/detector.py --corner ss_0v665_105c --period-ps 454.545` runs the detector bench at 2.2 GHz. The line bench's band probe, the model bench's lock runs at 1.8 and 2.2 GHz and the glitch bench's code delays stay the same at any period.
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the project's machines. `signoff run signoff/cacsam.toml` runs every bench at the three corners of the specification and holds each figure to its limit. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, signoff/pending, which CI prints. The limits are in signoff/cacsam.limits.toml, an equal copy of the locked file, and are never eased.
