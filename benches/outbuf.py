@@ -20,6 +20,8 @@ PERIOD = sim.NOMINAL_PERIOD_PS * 1e-12
 # line bench's 2 GHz band run, line bench runs at each corner on the long-gate stage with the
 # 12-fin first-inverter PMOS). The first cut was judged with vddl forced to 0.5 V at coarse 32,
 # below the tracked range, and that figure is still printed beside the row.
+# The points hold at 2 GHz alone; a run at another input period needs its band's point from
+# --coarse and --vddl.
 TRACKED = {"tt_0v70_25c": (19, 0.588), "ss_0v665_105c": (6, 0.544), "ff_0v735_m40c": (44, 0.633)}
 FORCED = (32, 0.5)
 TYPICAL = "tt_0v70_25c"
