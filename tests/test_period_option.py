@@ -236,3 +236,49 @@ def test_output_buffer_runs_at_the_period(period, text, monkeypatch, tmp_path):
 def test_glitch_bands_at_the_period(period, monkeypatch, tmp_path):
     seen = first_run_of("glitch", ["--period-ps", f"{period}"], monkeypatch, tmp_path, line, "characterise_bands")
     assert seen["args"][1] == [period]
+
+
+def test_jitter_line_deck_and_edges_follow_the_period(monkeypatch):
+    import jitter
+    assert "period=500p" in jitter.line_stimuli(20, 64, 3e-9)
+    monkeypatch.setattr(jitter, "PERIOD_PS", 454.6)
+    assert "period=454.6p" in jitter.line_stimuli(20, 64, 3e-9)
+    assert np.allclose(jitter.source_edges(1.5e-9) * 1e12, [90.92, 545.52, 1000.12, 1454.72])
+
+
+def test_loop_deck_and_edges_follow_the_period(monkeypatch):
+    import loop
+    monkeypatch.setattr(loop, "PERIOD_PS", 450.0)
+    rises, step_index = loop.ref_rises(4, 30.0, 2)
+    assert np.allclose(np.diff(rises)[:step_index], 450.0)
+    assert np.allclose(np.diff(rises)[step_index:], 480.0)
+    assert ".param period=450p " in loop.transistor_deck(30.0, step_index, rises[-1] + 112.5)
+
+
+def test_mismatch_servo_starts_at_the_period(monkeypatch, tmp_path):
+    import mismatch
+    monkeypatch.setattr(mismatch, "PERIOD_PS", 454.6)
+    try:
+        mismatch.compile_servo(tmp_path)
+    except mismatch.MeasureError:
+        pass
+    source = (tmp_path / "mismatch_servo.sv").read_text()
+    assert "real period = 454.6;" in source
+    assert "#(454.6 * 0.5)" in source
+
+
+def test_model_bands_keep_the_range_ends(monkeypatch):
+    seen = {}
+
+    def bands(setup, periods, fine_codes, name):
+        seen["periods"], seen["fine_codes"] = list(periods), fine_codes
+        raise Parsed
+
+    monkeypatch.setattr(model_bench, "detector_fit", lambda setup: (1, 0.0))
+    monkeypatch.setattr(line, "characterise_bands", bands)
+    monkeypatch.setattr(model_bench, "PERIOD_PS", 454.6)
+    with pytest.raises(Parsed):
+        model_bench.characterise(None)
+    assert seen["periods"] == [454.6, 455.0, 556.0]
+    assert seen["fine_codes"][454.6] == model_bench.NOMINAL_FINE_CODES
+    assert seen["fine_codes"][455.0] == model_bench.EDGE_FINE_CODES
