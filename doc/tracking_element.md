@@ -62,7 +62,7 @@ The kit's model cards leave BSIM-CMG's NQS model off (nqsmod = 0), so in transie
 | pair 18 + 18 at 1200 nm, ff coarse 16 | 0.6 V | 696.5 ps | 573.9 ps |
 | pair 18 + 18 at 1200 nm, ff coarse 0, fine 0 | 0.7 V | 724.7 ps | 554.3 ps |
 
-With the NQS model, 12 PMOS fins at ff, coarse 24, gave 69, 93, 107 and 131 ps of range from 0 to 0.735 V at 400, 600, 800 and 1200 nm, against 145 ps quasi-static at 800 nm, and at 1600 nm the pair lost ground again (477.3 against 491.3 ps at 0.5 V, ff coarse 16). So 1200 nm is about the best length, and the quasi-static figures would have overstated the range by a third. The NQS model is the kit's own charge-deficit model switched on. It was not checked against anything else, so the range should be taken with some margin.
+With the NQS model, 12 PMOS fins at ff, coarse 24, gave 69, 93, 107 and 131 ps of range from 0 to 0.735 V at 400, 600, 800 and 1200 nm, against 145 ps quasi-static at 800 nm, and at 1600 nm the pair lost ground again (477.3 against 491.3 ps at 0.5 V, ff coarse 16). So 1200 nm is about the best length, and the quasi-static figures would have overstated the range by a third. The single-device trials in this section and in Recommended size were made before the pair, with an earlier form of the bench that held one device a rail on one control node. The same elements run at b788fa1 with `--nfins 0` (PMOS alone on vtrkp) or `--pfins 0` (NMOS alone on vtrkn), and two of them, the 12-fin PMOS at 800 nm at tt and the 36-fin PMOS at ff, coarse 16, gave the same delays there to 0.01 ps. The NQS model is the kit's own charge-deficit model switched on. It was not checked against anything else, so the range should be taken with some margin.
 
 ## Ripple and settling
 
