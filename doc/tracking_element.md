@@ -33,18 +33,18 @@ Tap 0 to tap 8 delay, NQS model on (see below), `python3 benches/track.py --corn
 | vdd (0.665, 0.735 V) | | lost | lost | | lost | 595.5 |
 | steepest slope (ps/V) | 559 | 535 | 669 | 946 | 705 | 1178 |
 
-All delays are in ps. The tap 8 duty cycle stayed within 49.0 to 50.2% wherever the line passed.
+All delays are in ps. The tap 8 duty cycle stayed within 48.5 to 50.2% wherever the line passed.
 
-At a fixed code the element's delay is not what the loop uses. In the loop the coarse search runs with vtrkp at its lock voltage, so the band moves down by the element's share there, and drift then moves vtrkp while the coarse code stands still. The range is therefore best read in coarse codes of the plain line at a low code, where the line keeps its swing over the whole sweep. At ff, coarse 4 and fine 70 (`--coarse 4`), the table converts with the plain line's coarse curve at fine 70 on the same bench (coarse 0, 4, 8, 16, 24, 32, 40, 44, 48, 56 and 63 read 200.7, 226.6, 253.5, 313.8, 361.4, 416.7, 471.6, 499.7, 526.7, 579.8 and 625.5 ps):
+At a fixed code the element's delay is not what the loop uses. In the loop the coarse search runs with vtrkp at its lock voltage, so the band moves down by the element's share there, and drift then moves vtrkp while the coarse code stands still. The range is therefore best read in coarse codes of the plain line at a low code, where the line keeps its swing over the whole sweep. At ff, coarse 4 and fine 70 (`--coarse 4`), the table converts with the plain line's coarse curve at fine 70 on the same bench (`--pfins 0 --nfins 0 --levels 0 --coarse N`, coarse 0, 4, 8, 16, 24, 32, 40, 44, 48, 56 and 63 read 200.7, 226.6, 253.5, 307.5, 361.4, 416.7, 471.6, 499.7, 526.7, 579.8 and 625.5 ps):
 
 | vtrkp (V) | 0 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.735 |
 |---|---|---|---|---|---|---|---|---|
 | ff, coarse 4 (ps) | 233.1 | 237.9 | 275.7 | 337.4 | 411.2 | 494.9 | 600.2 | 646.4 |
-| coarse codes above coarse 4 | 0.6 | 1.7 | 6.9 | 16.0 | 27.2 | 39.3 | 55.1 | past 63 |
-
-The element is stronger hot, where the thresholds are lower. At the crossing ff_0v665_105c, coarse 4 and fine 70, the same sweep gave 323.1, 330.4, 361.6, 415.9 and 494.9 ps from 0 to 0.4 V, and the mid node missed its swing at 0.5 V, against 233.1 ps at 0 V and 337.4 ps at 0.4 V cold. So a given vtrkp is worth more codes hot than cold, and the voltage at which the coarse search runs must leave about 21 codes below it at ff cold (0.45 V or more) while the line keeps its swing there at ff hot (below 0.5 V at coarse 4). That window is narrow, and the logic's model should set the search voltage from these curves. Once locked the line's delay stays at one period whatever vtrkp does, so the swing limit only matters during the search.
+| coarse codes above coarse 4 | 1.0 | 1.7 | 7.3 | 16.4 | 27.2 | 39.3 | 55.1 | past 63 |
 
 In picoseconds this is 178 ps below and 189 ps above the 0.5 V point at ff, a little under the ±200 ps that about 9.5 ps a code would need, but 27 and 28 codes of the local steps. The line itself reaches no more than about 690 ps at 2 GHz at ff, so 200 ps above a 500 ps lock point can't be shown at a fixed temperature on any element. The slow corner needs far less (band 12 cold and 6 hot), and there the element is strongest: at coarse 0 it already spans 375 to 538 ps between 0 and 0.4 V, so at ss the loop locks at coarse 0 with vtrkp near 0.3 V.
+
+The element is stronger hot, where the thresholds are lower. At the crossing ff_0v665_105c, coarse 4 and fine 70, the same sweep gave 323.1, 330.4, 361.6, 415.9 and 494.9 ps from 0 to 0.4 V, and the mid node missed its swing at 0.5 V, against 233.1 ps at 0 V and 337.4 ps at 0.4 V cold. So a given vtrkp is worth more codes hot than cold, and the voltage at which the coarse search runs must leave about 21 codes below it at ff cold (0.45 V or more) while the line keeps its swing there at ff hot (below 0.5 V at coarse 4). That window is narrow, and the logic's model should set the search voltage from these curves. Once locked the line's delay stays at one period whatever vtrkp does, so the swing limit only matters during the search.
 
 The element's top is set by the mid node's swing, as the bank's top codes are. The pair's capacitance sits near the two ends of the swing, so the tail of each mid-node edge slows first, and the mid node misses 90% of vddl at 0.5 V at tt and ss and at 0.6 V at ff on the band. The logic must keep vtrkp below the point where the line loses its swing at the band in use, because the line does not recover by itself once an edge is lost.
 
@@ -104,7 +104,7 @@ The DAC is two 10-bit R-2R ladders with a unit of 100 kΩ (times r_spread). Ever
 | steepest slope at the band or coarse 0 (ps/V) | 946 | 705 | 1318 (ff, coarse 4, 0.7 to 0.735 V) |
 | tap 8 step a code at that slope (ps) | 0.65 | 0.46 | 0.95 |
 
-The row that matters is the last one. At 10 bits a code moves tap 8 by less than 1 ps at every corner, and it does so with the DAC's time constant, about 137 ns with 1 pF on each node, while the fine loop corrects a logic cycle at a time. At 9 bits the steepest step at ff would be 1.9 ps, at 8 bits 3.8 ps and at 7 bits 7.6 ps, so 7 bits is not enough. With 2-fin drivers the 511 to 512 carry read −4.2 LSB at tt, because the PMOS and NMOS drivers' on-resistance differed by about 1% of 2R. 8-fin drivers took that to −0.3 LSB. Resistor mismatch in a real ladder will be larger than this. A 10-bit ladder needs about 0.05% matching to stay monotonic at its middle carry, so the layout should either trim the upper bits or use a segmented DAC, thermometer-coded in its upper bits. A missing code of a few LSB is no hazard for the loop, since every code step is slow. A code that goes backwards by more than the fine loop's dead zone could hold a limit cycle, so the carry at 512 is the one to check on layout.
+The row that matters is the last one. At 10 bits a code moves tap 8 by less than 1 ps at every corner, and it does so with the DAC's time constant, about 137 ns with 1 pF on each node, while the fine loop corrects a logic cycle at a time. At 9 bits the steepest step at ff would be 1.9 ps, at 8 bits 3.8 ps and at 7 bits 7.6 ps, so 7 bits is not enough. With 2-fin drivers the 511 to 512 carry read −4.2 LSB at tt, because the PMOS and NMOS drivers' on-resistance differed by about 1% of 2R. 8-fin drivers took that to −0.11 to −0.64 LSB, which still steps backwards at the middle carry with no mismatch at all. Larger drivers or a larger unit would shrink it further (not run). Resistor mismatch in a real ladder will be larger than this. A 10-bit ladder needs about 0.05% matching to stay monotonic at its middle carry, so the layout should either trim the upper bits or use a segmented DAC, thermometer-coded in its upper bits. A missing code of a few LSB is no hazard for the loop, since every code step is slow. A code that goes backwards by more than the fine loop's dead zone could hold a limit cycle, so the carry at 512 is the one to check on layout.
 
 The DAC's thermal noise is small. At 137 ns the nodes integrate kT/C over 1.37 pF, about 55 µV rms, which at the steepest 1318 ps/V is 0.07 ps rms of slow wander at tap 8.
 
