@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tracking element bench: line delay against vtrk on transistors, its ripple and its settling."""
+"""Tracking element bench: line delay against vtrkp on transistors, the control nodes' ripple and their settling."""
 
 import argparse
 import json

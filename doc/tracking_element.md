@@ -44,7 +44,7 @@ At a fixed code the element's delay is not what the loop uses. In the loop the c
 
 In picoseconds this is 178 ps below and 189 ps above the 0.5 V point at ff, a little under the ±200 ps that about 9.5 ps a code would need, but 27 and 28 codes of the local steps. The line itself reaches no more than about 690 ps at 2 GHz at ff, so 200 ps above a 500 ps lock point can't be shown at a fixed temperature on any element. The slow corner needs far less (band 12 cold and 6 hot), and there the element is strongest: at coarse 0 it already spans 375 to 538 ps between 0 and 0.4 V, so at ss the loop locks at coarse 0 with vtrkp near 0.3 V.
 
-The element is stronger hot, where the thresholds are lower. At the crossing ff_0v665_105c, coarse 4 and fine 70, the same sweep gave 323.1, 330.4, 361.6, 415.9 and 494.9 ps from 0 to 0.4 V, and the mid node missed its swing at 0.5 V, against 233.1 ps at 0 V and 337.4 ps at 0.4 V cold. So a given vtrkp is worth more codes hot than cold, and the voltage at which the coarse search runs must leave about 21 codes below it at ff cold (0.45 V or more) while the line keeps its swing there at ff hot (below 0.5 V at coarse 4). That window is narrow, and the logic's model should set the search voltage from these curves. Once locked the line's delay stays at one period whatever vtrkp does, so the swing limit only matters during the search.
+The element is stronger hot, where the thresholds are lower. At the crossing ff_0v665_105c, coarse 4 and fine 70, the same sweep gave 323.1, 330.4, 361.6, 415.9 and 494.9 ps from 0 to 0.4 V, and the mid node missed its swing at 0.5 V, against 233.1 ps at 0 V and 337.4 ps at 0.4 V cold. So a given vtrkp is worth more delay hot than cold, and the voltage at which the coarse search runs must leave about 21 codes below it at ff cold (0.45 V or more) while the line keeps its swing there at ff hot (below 0.5 V at coarse 4). That window is narrow, and the logic's model should set the search voltage from these curves. Once locked the line's delay stays at one period whatever vtrkp does, so the swing limit only matters during the search.
 
 The element's top is set by the mid node's swing, as the bank's top codes are. The pair's capacitance sits near the two ends of the swing, so the tail of each mid-node edge slows first, and the mid node misses 90% of vddl at 0.5 V at tt and ss and at 0.6 V at ff on the band. The logic must keep vtrkp below the point where the line loses its swing at the band in use, because the line does not recover by itself once an edge is lost.
 
