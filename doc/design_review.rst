@@ -231,7 +231,7 @@ After the matching round, the clean-clone CI run at 5caea64 was read with the st
      - A bank switch that turns on while its rail is high pulls its floating bottom plate's charge out of the mid node. The glitch bench's carry from coarse 15 to 16 at tt narrowed ph7's low pulse to 41.66% of the period and moved tap 8 by 11.84 ps, and 7 to 8 at ss gave 41.34% and 11.71 ps. CI's own carries cross bit 2 at most.
      - serious
      - No switch changes under a high rail or during an edge, and a step applied in part is off by one small unit at most. Either a binary bank set only with the outputs gated beside a unary tracking bank of one-LSB units, or each rail's code registered on a clock taken from the line's own taps.
-     - Not built yet. The line bench will step the bank across its bit boundaries at every corner and hold the largest tap edge displacement beyond the step to 3 ps, and the glitch bench will carry across the largest boundary that tracking reaches at each corner.
+     - Not built yet. A tracking element without a switch, a MOS capacitor pair a rail on two complementary control nodes that a 10-bit R-2R DAC pair drives, is sized at block level and not yet in the line (Tracking element, schematic runs at b788fa1). The glitch bench will carry across the largest boundary that tracking reaches at each corner.
    * - R31
      - CI must pass within 120 minutes on a machine that may have two cores. The clean-clone run at 3e2724d took 262 CPU minutes and a run at 5caea64 on a loaded machine 330, so on two cores nothing would land.
      - serious
@@ -246,7 +246,7 @@ After the matching round, the clean-clone CI run at 5caea64 was read with the st
      - On carries that switch only the LSB, tap 8 still moved by 5.3 to 5.7 ps at tt and 3.2 to 3.7 ps at ss in CI at 5caea64, because the bank acts within an edge while vddl follows with a time constant of 0.3 to 0.45 ns.
      - major
      - A carry staged over the counted stages, or a unit driven with a shaped edge that follows vddl, chosen in the model with vddl's lag.
-     - Not built yet. The model's vddl lag comes first, then the model bench's carry_excursion from the glitch bench's codes and the glitch bench's carry_excursion_transistors.
+     - Chosen in the model, not built. With vddl's lag the carry study compares the four mechanisms at three corners (Carry mechanisms, model at bfc52cf). A staged carry reaches 3.61 ps at ss with an exact move and a shaped edge needs its time constant within 30% of vddl's, while a slow tracking element of 2 ps a code through 30 to 100 ns with no fine move stays at 1.15 to 1.21 ps. The model bench's carry_excursion and the glitch bench's carry_excursion_transistors wait for the element in the line and the logic's tracking code.
    * - R34
      - A whole staged carry is a few hundred nanoseconds of whole-IP transient, about 50 CPU minutes a carry and 300 for up and down at three corners.
      - serious
