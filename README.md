@@ -78,6 +78,8 @@ The closed loop on transistors costs 8.6 to 8.9 CPU seconds a reference cycle at
 
 The model bench characterises the line, detector and sampler at its corner, with vddl's time constant for fine steps up and down at the lock band's ends and middle, fits the model, and runs the RTL in cocotb around it for lock from reset at 1.8, 2.0 and 2.2 GHz, relock after a 1 µs loss, an input too slow for the longest band, and a supply and temperature drift after lock. Its Python sweep runs every preset code on the bit-exact mirror of the logic. In the model the coarse code acts on the next reference edge while the fine code reaches the line through vddl as a first-order lag with those time constants. The glitch bench runs each of its carries through the same model at the codes and line times of its transistor run and prints the model's excursion beside the transistors', up and down apart. In the run above the model gave +5.23 and −5.15 ps at tt against +5.96 and −5.47 ps on transistors, and +4.95 and −3.51 ps at ff against +5.52 and −3.64 ps. At ss the carries up follow (−12.67 against −11.77 ps), but the carries down do not (+8.82 against +3.71 ps), because a bank bit that turns off acts gradually while the model switches it at once. Two planted faults are caught in the same run: a sign slip in the loop filter's a2 update (logic bench) and the detector's outputs swapped (harmonic_locks at every corner).
 
+The carry that keeps tap 8 within 3 ps is not built yet. A study in the model with vddl's lag (page Carry mechanisms, model at bfc52cf) compares today's carry, a carry staged over the eight stages, a bank unit with a shaped edge and a slow tracking element, and picks the last: a DAC step of about 2 ps at tap 8 through an RC of 30 to 100 ns, with no fine move, stays at 1.15 to 1.21 ps at every corner. The element that it needs is sized at block level on transistors (page Tracking element, schematic at b788fa1), a PMOS and NMOS capacitor pair a rail on two complementary control nodes and a 10-bit R-2R DAC pair. blocks/cacsam_stage_track.sp and blocks/cacsam_track_dac.sp hold it, but neither is in the IP yet.
+
 ## Running it
 
 From a fresh clone, with the tools listed below on PATH (the Makefile builds build/venv from requirements.txt on first use):
@@ -103,7 +105,7 @@ ngspice 45 with OSDI, the ASAP7 kit under PDK_ROOT, OpenROAD-flow-scripts under 
 
 | Folder | Contents |
 |---|---|
-| blocks/ | one SPICE subcircuit a file, and the shared parameters (wire-load classes, junctions) |
+| blocks/ | one SPICE subcircuit a file, and the shared parameters (wire-load classes, junctions); the tracking element's stage and DAC are not in the IP yet |
 | benches/ | plain ngspice decks (NAME.sp) and the Python that writes their code-dependent stimuli, runs them and measures |
 | flow/ | the logic's ORFS configuration, its SDC, the flow script and the static timing and power script |
 | rtl/ | the SystemVerilog logic |
