@@ -4,7 +4,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv tables lint test loop line detector outbuf div4 bias sampler glitch jitter tuning timing power crossings signoff signoff-wires2 deck flow layout-plot clean
+.PHONY: all venv tables lint test loop line bank-steps detector outbuf div4 bias sampler glitch jitter tuning timing power crossings signoff signoff-wires2 deck flow layout-plot clean
 
 all: lint test
 
@@ -32,6 +32,15 @@ loop: venv
 
 line detector outbuf div4 bias sampler glitch: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/$@.py --corner $(CORNER)
+
+# every single-code step of the coarse bank, then the moment of the step swept over half a period at
+# the worst bit boundary (or at BOUNDARY to BOUNDARY+1 alone), tables in doc/bank_steps.
+# About 25 CPU minutes at tt; JOBS runs that many simulations side by side.
+JOBS ?= 1
+
+bank-steps: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/bank_steps.py --corner $(CORNER) --jobs $(JOBS) \
+		$(if $(BOUNDARY),--boundary $(BOUNDARY))
 
 # the logic through the stock ORFS flow, timed at the slow and fast corners, about 25 minutes on one core
 flow:

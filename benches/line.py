@@ -869,6 +869,274 @@ def bench_figures(sweeps, band, curve, delay_max):
     }
 
 
+# Bank steps
+
+# The coarse code steps across every bit boundary of the bank, up and down, at fine 0. A switch
+# that turns on under a high rail pulls its bottom plate's charge out of the mid node, so the
+# edges in flight at the step move further than the step's own settled shift.
+BANK_BOUNDARIES = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32))
+BANK_STEP_FINE = 0
+# Moment of a step, from the input's rising edge to the middle of the code lines' ramp.
+BANK_STEP_MOMENT_PS = 150.0
+BANK_STEP_HOLD = 5
+BANK_STEP_START_CYCLES = 6
+# The settled delay on either side of a step is the mean of each tap's last two edges, and those
+# must agree to within BANK_SETTLED_SPREAD_PS, or the hold was too short for the measurement.
+BANK_SETTLED_EDGES = 2
+BANK_SETTLED_SPREAD_PS = 1.0
+OUTPUTS = 9
+
+
+@dataclasses.dataclass
+class BankStep:
+    """One measured code step: codes, the start of the code ramp, the end of its hold and the input period."""
+    coarse_from: int
+    coarse_to: int
+    start: float
+    end: float
+    period: float
+
+    @property
+    def direction(self):
+        return "up" if self.coarse_to > self.coarse_from else "down"
+
+
+def output_edges(time, outs, vdd):
+    """Rising and falling crossings of vdd/2 of every buffer output, as (rises, falls) pairs."""
+    if len(outs) != OUTPUTS:
+        raise MeasureError(f"{len(outs)} output waves, not {OUTPUTS}")
+    edges = []
+    for k, wave in enumerate(outs):
+        wave = np.asarray(wave, dtype=float)
+        try:
+            edges.append((rising_crossings(time, wave - vdd / 2), rising_crossings(time, vdd / 2 - wave)))
+        except MeasureError as error:
+            raise MeasureError(f"out{k}: {error}") from None
+    return edges
+
+
+def edge_delays(edges, inputs, reference):
+    """Delay of each edge from the input edge that brings it nearest to reference, with that
+    input edge's index."""
+    edges = np.asarray(edges, dtype=float)
+    inputs = np.asarray(inputs, dtype=float)
+    if inputs.size < 2 or np.any(np.diff(inputs) <= 0) or not np.all(np.isfinite(edges)):
+        raise MeasureError("input edges or tap edges are garbled")
+    index = np.clip(np.searchsorted(inputs, edges - reference), 1, inputs.size - 1)
+    nearer = np.abs(edges - inputs[index - 1] - reference) < np.abs(edges - inputs[index] - reference)
+    index = np.where(nearer, index - 1, index)
+    return edges - inputs[index], index
+
+
+def step_displacement(edges, inputs, step, settled=BANK_SETTLED_EDGES, spread_ps=None):
+    """Largest distance (s) of one tap's edges in [step.start, step.end) outside the interval
+    between its settled delays before and after the step.
+
+    A delay is taken from the input edge of the same cycle. An input cycle that lost its edge,
+    or holds two, counts as a displacement of a whole period.
+    """
+    edges = np.asarray(edges, dtype=float)
+    before = edges[edges < step.start]
+    after = edges[(edges >= step.start) & (edges < step.end)]
+    if before.size < settled or after.size < settled + 1:
+        raise MeasureError(f"too few edges on one side of the step at {step.start * 1e9:.3f} ns")
+    earlier = np.asarray(inputs, dtype=float)
+    earlier = earlier[earlier <= before[-1]]
+    if earlier.size == 0:
+        raise MeasureError("a tap edge comes before the first input edge")
+    reference = before[-1] - earlier[-1]
+
+    old, old_index = edge_delays(before[-settled:], inputs, reference)
+    new, new_index = edge_delays(after, inputs, reference)
+    spread = (BANK_SETTLED_SPREAD_PS if spread_ps is None else spread_ps) * 1e-12
+    for name, settled_delays in (("before", old), ("after", new[-settled:])):
+        if np.ptp(settled_delays) > spread:
+            raise MeasureError(f"the tap has not settled {name} the step at {step.start * 1e9:.3f} ns "
+                               f"({np.ptp(settled_delays) * 1e12:.2f} ps apart)")
+    low, high = sorted((old.mean(), new[-settled:].mean()))
+    outside = float(np.max(np.maximum(0.0, np.maximum(low - new, new - high))))
+    cycles = np.concatenate([old_index[-1:], new_index])
+    if np.any(np.diff(cycles) != 1):
+        outside = max(outside, step.period)
+    return outside
+
+
+def narrowest_pulse(rises, falls, start, stop):
+    """Narrowest high or low pulse (s) that ends after start and begins before stop."""
+    rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
+    edges = np.concatenate([rises, falls])
+    order = np.argsort(edges)
+    edges, rising = edges[order], np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])[order]
+    if not np.all(np.isfinite(edges)) or np.any(rising[1:] == rising[:-1]):
+        raise MeasureError("rising and falling edges do not alternate")
+    widths = np.diff(edges)
+    inside = (edges[1:] > start) & (edges[:-1] < stop)
+    if not inside.any():
+        raise MeasureError(f"no whole pulse between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return float(widths[inside].min())
+
+
+def bank_step_figures(edges, inputs, step):
+    """Displacement (ps) and narrowest pulse (% of the period) of one step at every output, with the
+    worst of each and its output. edges holds (rises, falls) of out0 to out8."""
+    if len(edges) != OUTPUTS:
+        raise MeasureError(f"edges of {len(edges)} outputs, not {OUTPUTS}")
+    displacements, pulses = [], []
+    for k, (rises, falls) in enumerate(edges):
+        try:
+            displacements.append(max(step_displacement(rises, inputs, step),
+                                     step_displacement(falls, inputs, step)) * 1e12)
+            pulses.append(100 * narrowest_pulse(rises, falls, step.start, step.end) / step.period)
+        except MeasureError as error:
+            raise MeasureError(f"out{k}, step {step.coarse_from} to {step.coarse_to}: {error}") from None
+    worst, narrow = int(np.argmax(displacements)), int(np.argmin(pulses))
+    return {"displacement_ps": displacements[worst], "worst_tap": worst,
+            "min_pulse_pct": pulses[narrow], "pulse_tap": narrow,
+            "displacements_ps": displacements, "pulses_pct": pulses}
+
+
+def bank_step_plan(steps, hold=BANK_STEP_HOLD, start_cycles=BANK_STEP_START_CYCLES, fine=BANK_STEP_FINE):
+    """Code schedule for a list of measured steps (coarse_from, coarse_to, moment_ps, period_ps).
+
+    Each code is held for hold periods of its step's input period. A step whose coarse_from is
+    not the code before is entered by a jump, held like a step but not measured. Every code
+    change falls moment_ps after an input rising edge. Returns the schedule [(time_s, coarse,
+    fine)], the measured BankSteps, the period schedule and the stop time.
+    """
+    if not steps or hold < BANK_SETTLED_EDGES + 1:
+        raise MeasureError("bank steps need a step and a hold of three periods or more")
+    holds, code = [], steps[0][0]
+    for coarse_from, coarse_to, moment, period in steps:
+        if not (0 <= coarse_from <= 63 and 0 <= coarse_to <= 63 and coarse_from != coarse_to
+                and 0 <= moment < period):
+            raise MeasureError(f"step {coarse_from} to {coarse_to} at {moment} ps is not a step within a period")
+        if coarse_from != code:
+            holds.append((coarse_from, moment, period, None))
+        holds.append((coarse_to, moment, period, coarse_from))
+        code = coarse_to
+
+    first = steps[0][3] * 1e-12
+    edge = first / 5 + start_cycles * first
+    schedule, periods, changes = [(0.0, steps[0][0], fine)], [(0.0, steps[0][3])], []
+    for coarse, moment, period, coarse_from in holds:
+        if period != periods[-1][1]:
+            # a period segment starts just ahead of the edge that takes it, never after it
+            periods.append((edge - 1e-12, period))
+        change = edge + (moment - CODE_EDGE_PS / 2) * 1e-12
+        schedule.append((change, coarse, fine))
+        changes.append((change, coarse_from, coarse, period * 1e-12))
+        edge += hold * period * 1e-12
+    stop = edge + (holds[-1][1] - CODE_EDGE_PS / 2) * 1e-12
+    ends = [change for change, *_ in changes[1:]] + [stop]
+    measured = [BankStep(coarse_from, coarse, change, end, period)
+                for (change, coarse_from, coarse, period), end in zip(changes, ends) if coarse_from is not None]
+    return schedule, measured, periods, stop + 10e-12
+
+
+def read_outputs(setup, name):
+    """Buffer outputs of the last line run, kept as NAME_out.dat; returns time and out0 to out8."""
+    path = setup.folder / f"{name}_out.dat"
+    try:
+        data = np.loadtxt((setup.folder / "line_out.dat").replace(path))
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 2 * OUTPUTS or len(data) < 100:
+        raise MeasureError(f"{path} has {data.shape} values, not the written columns")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(OUTPUTS)]
+
+
+def run_bank_steps(setup, name, steps, hold=BANK_STEP_HOLD, keep_errors=False):
+    """Simulate the steps of bank_step_plan in one run and measure each.
+
+    Returns rows (BankStep, figures) where figures is bank_step_figures' dict, or None for a
+    step whose codes did not pass a whole edge in the hold before or after it at its period.
+    With keep_errors a step that can't be measured gets its error's text instead of failing.
+    """
+    schedule, measured, periods, stop = bank_step_plan(steps, hold)
+    time, _, waves, vddl, _ = simulate(setup, name, schedule, stop, periods)
+    outs_time, outs = read_outputs(setup, name)
+    vdd = float(sim.corner_params(setup.corner)[1])
+    edges = output_edges(outs_time, outs, vdd)
+    inputs = np.array([edge for edge, _ in clock_edges(stop, periods)])
+    rows = []
+    for step in measured:
+        try:
+            full_swing(time, waves, vddl, step.start - 1.5 * step.period, step.start)
+            full_swing(time, waves, vddl, step.end - 1.5 * step.period, step.end)
+        except MeasureError:
+            rows.append((step, None))
+            continue
+        try:
+            rows.append((step, bank_step_figures(edges, inputs, step)))
+        except MeasureError as error:
+            if not keep_errors:
+                raise
+            rows.append((step, str(error)))
+    return rows
+
+
+def measure_bank_steps(setup, name, steps, hold=BANK_STEP_HOLD, keep_errors=False):
+    """run_bank_steps, with every step that lost an edge run again at the next slower input.
+
+    Returns the rows in the order of steps; a step lost even at the slowest input keeps None.
+    """
+    rows = run_bank_steps(setup, name, steps, hold, keep_errors)
+    for period in (SLOW_PERIOD_PS, SLOWEST_PERIOD_PS):
+        lost = [index for index, (step, found) in enumerate(rows) if found is None and round(step.period * 1e12) < period]
+        if not lost:
+            break
+        again = run_bank_steps(setup, f"{name}_{period:g}",
+                               [(*steps[index][:3], period) for index in lost], hold, keep_errors)
+        for index, row in zip(lost, again):
+            rows[index] = row
+    return rows
+
+
+def bank_boundary_steps(lost=None, lost_slow=None, moment=BANK_STEP_MOMENT_PS, boundaries=BANK_BOUNDARIES):
+    """Steps up and down across each boundary, each at the fastest input that its codes pass.
+
+    lost and lost_slow are the first fine-0 codes that lose their edge at 2 and 1 GHz (None
+    where none does), as coarse_sweeps finds them.
+    """
+    steps = []
+    for low, high in boundaries:
+        period = PERIOD_PS if lost is None or high < lost else \
+            SLOW_PERIOD_PS if lost_slow is None or high < lost_slow else SLOWEST_PERIOD_PS
+        steps += [(low, high, moment, period), (high, low, moment, period)]
+    return steps
+
+
+def bank_step_table(rows, out=print):
+    """One printed line a step: boundary, direction, displacement with its tap, narrowest pulse with its tap."""
+    out("* bank step   dir    displacement  tap   narrowest pulse  tap")
+    for step, found in rows:
+        boundary = f"{min(step.coarse_from, step.coarse_to)}-{max(step.coarse_from, step.coarse_to)}"
+        if found is None or isinstance(found, str):
+            out(f"* {boundary:>9}   {step.direction:<4}   {found or f'lost an edge at {step.period * 1e12:g} ps'}")
+            continue
+        out(f"* {boundary:>9}   {step.direction:<4}   {found['displacement_ps']:9.2f} ps  out{found['worst_tap']}"
+            f"   {found['min_pulse_pct']:10.2f} %     out{found['pulse_tap']}")
+
+
+def bank_step_worst(rows):
+    """bank_step_displacement_ps and bank_step_min_pulse_pct over the rows; a lost step fails."""
+    lost = [(step.coarse_from, step.coarse_to) for step, found in rows if found is None]
+    if lost or not rows:
+        raise MeasureError(f"bank steps {lost or 'none'} passed no whole edge at their period")
+    return {"bank_step_displacement_ps": max(found["displacement_ps"] for _, found in rows),
+            "bank_step_min_pulse_pct": min(found["min_pulse_pct"] for _, found in rows)}
+
+
+def bank_steps(setup, lost=None, lost_slow=None):
+    """The bank-step figures and their CPU time, with the table printed."""
+    spent = sim.cpu_minutes()
+    rows = measure_bank_steps(setup, "line_bank_steps", bank_boundary_steps(lost, lost_slow))
+    bank_step_table(rows)
+    result = bank_step_worst(rows)
+    result["bank_step_cpu_s"] = (sim.cpu_minutes() - spent) * 60
+    return result
+
+
 def bench(setup):
     """The line bench's own figures: delay at both ends, coarse steps, the fine range at the 2 GHz
     band, the drift sensitivity at the 2 GHz lock codes and vddl's time constants at the band."""
@@ -899,6 +1167,8 @@ def bench(setup):
                           start_cycles=BAND_START_CYCLES)
     result["fine_step_tracked_max_ps"] = tracked_fine_step([(fine, delay) for _, fine, _, delay in rows], reach)
 
+    result.update(bank_steps(setup, lost, lost_slow))
+
     fine = lock_fine(curve, PERIOD_PS)
     drift = delay_sensitivity(setup, band, fine)
     taus = vddl_time_constants(setup, band)
@@ -924,6 +1194,8 @@ def main():
     parser.add_argument("--out", type=Path, default=None)
     parser.add_argument("--tuning", action="store_true",
                         help="sweep the fine code at the lock band as well and write line_codes.csv")
+    parser.add_argument("--bank-steps", action="store_true",
+                        help="only step the coarse bank across its bit boundaries")
     args = parser.parse_args()
     if os.environ.get("SIGNOFF_HEADER"):
         folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "line" / "signoff"))
@@ -936,6 +1208,8 @@ def main():
             rows = characterise(setup)
             result = figures(rows, characterise.band, characterise.sweeps)
             print(f"* tuning table: {setup.folder / 'line_codes.csv'}")
+        elif args.bank_steps:
+            result = bank_steps(setup)
         else:
             result = bench(setup)
     except (sim.SimError, MeasureError) as error:

@@ -117,6 +117,7 @@ Ctap8 tap8 vss {cw_clock}
 .control
 run
 wrdata line.dat v(t0p)-v(t0n) v(t1p)-v(t1n) v(t2p)-v(t2n) v(t3p)-v(t3n) v(t4p)-v(t4n) v(t5p)-v(t5n) v(t6p)-v(t6n) v(t7p)-v(t7n) v(t8p)-v(t8n) v(xl.vddl) i(vline) v(xl.xs1.mn)-v(xl.xs1.mp) v(xl.xs8.mn)-v(xl.xs8.mp)
+wrdata line_out.dat v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8)
 echo cacsam_run_complete
 .endc
 .end
