@@ -94,7 +94,7 @@ def worst_boundary(rows, boundaries=line.BANK_BOUNDARIES):
     if not found:
         raise line.MeasureError("no bit boundary was measured")
     _, low, period = max(found)
-    return low, period * 1e12
+    return low, round(period * 1e12, 3)
 
 
 def summary(rows, moments):

@@ -880,10 +880,12 @@ BANK_STEP_FINE = 0
 BANK_STEP_MOMENT_PS = 150.0
 BANK_STEP_HOLD = 5
 BANK_STEP_START_CYCLES = 6
-# The settled delay on either side of a step is the mean of each tap's last two edges, and those
-# must agree to within BANK_SETTLED_SPREAD_PS, or the hold was too short for the measurement.
+# The settled delay on either side of a step is each tap's last edge there. After a step across
+# 31 to 32 the delay still creeps by 0.1 to 0.5 ps a period after five periods at tt (the off
+# bits' floating plates), so the last edge is the closest to the settled value, and the last two
+# only have to agree to within the row's own 3 ps, or the hold was too short to measure anything.
 BANK_SETTLED_EDGES = 2
-BANK_SETTLED_SPREAD_PS = 1.0
+BANK_SETTLED_SPREAD_PS = 3.0
 OUTPUTS = 9
 
 
@@ -953,7 +955,7 @@ def step_displacement(edges, inputs, step, settled=BANK_SETTLED_EDGES, spread_ps
         if np.ptp(settled_delays) > spread:
             raise MeasureError(f"the tap has not settled {name} the step at {step.start * 1e9:.3f} ns "
                                f"({np.ptp(settled_delays) * 1e12:.2f} ps apart)")
-    low, high = sorted((old.mean(), new[-settled:].mean()))
+    low, high = sorted((old[-1], new[-1]))
     outside = float(np.max(np.maximum(0.0, np.maximum(low - new, new - high))))
     cycles = np.concatenate([old_index[-1:], new_index])
     if np.any(np.diff(cycles) != 1):

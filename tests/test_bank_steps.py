@@ -117,7 +117,7 @@ def test_unsettled_tap_fails():
     edges = tap_edges()
     rises, falls = edges[1]
     rises = rises.copy()
-    rises[np.nonzero(rises < STEP.end)[0][-1]] += 2e-12
+    rises[np.nonzero(rises < STEP.end)[0][-1]] += 4e-12
     edges[1] = (rises, falls)
     with pytest.raises(line.MeasureError, match="settled"):
         line.bank_step_figures(edges, INPUTS, STEP)
