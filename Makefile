@@ -34,13 +34,13 @@ line detector outbuf div4 bias sampler glitch: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/$@.py --corner $(CORNER)
 
 # every single-code step of the coarse bank, then the moment of the step swept over half a period at
-# the worst bit boundary (or at BOUNDARY to BOUNDARY+1 alone), tables in doc/bank_steps.
-# About 25 CPU minutes at tt; JOBS runs that many simulations side by side.
+# the worst bit boundary (or at BOUNDARY to BOUNDARY+1 alone, at an input of BOUNDARY_PERIOD ps),
+# tables in doc/bank_steps. About 30 CPU minutes at tt; JOBS runs that many simulations side by side.
 JOBS ?= 1
 
 bank-steps: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/bank_steps.py --corner $(CORNER) --jobs $(JOBS) \
-		$(if $(BOUNDARY),--boundary $(BOUNDARY))
+		$(if $(BOUNDARY),--boundary $(BOUNDARY)) $(if $(BOUNDARY_PERIOD),--period $(BOUNDARY_PERIOD))
 
 # the logic through the stock ORFS flow, timed at the slow and fast corners, about 25 minutes on one core
 flow:

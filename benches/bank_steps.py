@@ -119,7 +119,9 @@ def main():
     parser.add_argument("--hold", type=int, default=line.BANK_STEP_HOLD)
     args = parser.parse_args()
     out = (args.out or ROOT / "build" / "bank_steps" / args.corner).resolve()
-    command = f"make bank-steps CORNER={args.corner}" + (f" BOUNDARY={args.boundary}" if args.boundary is not None else "")
+    command = f"make bank-steps CORNER={args.corner}"
+    if args.boundary is not None:
+        command += f" BOUNDARY={args.boundary} BOUNDARY_PERIOD={args.period:g}"
 
     try:
         if args.boundary is None:

@@ -879,7 +879,8 @@ BANK_STEP_FINE = 0
 # Moment of a step, from the input's rising edge to the middle of the code lines' ramp.
 BANK_STEP_MOMENT_PS = 150.0
 BANK_STEP_HOLD = 5
-BANK_STEP_START_CYCLES = 6
+# At ss the falling output edges still crept by 3 ps a period after six periods from the start.
+BANK_STEP_START_CYCLES = 10
 # The settled delay on either side of a step is each tap's last edge there. After a step across
 # 31 to 32 the delay still creeps by 0.1 to 0.5 ps a period after five periods at tt (the off
 # bits' floating plates), so the last edge is the closest to the settled value, and the last two

@@ -213,3 +213,20 @@ def test_worst_figures_and_a_lost_step():
         line.bank_step_worst(rows + [(step, None)])
     with pytest.raises(line.MeasureError):
         line.bank_step_worst([])
+
+
+
+def test_slow_creep_after_the_step_stays_inside():
+    # tap 7 lands 2 ps late and creeps on by 0.4 ps a period; the interval ends at its last edge
+    edges = tap_edges(shift_ps=0.0)
+    rises, falls = edges[7]
+    after = rises >= STEP.start
+    creep = np.where(after, (2.0 + 0.4 * (np.cumsum(after) - 1)) * 1e-12, 0.0)
+    edges[7] = (rises + creep, falls + creep)
+    assert line.bank_step_figures(edges, INPUTS, STEP)["displacement_ps"] == pytest.approx(0.0, abs=1e-6)
+
+    last = creep[np.nonzero(rises + creep < STEP.end)[0][-1]]
+    kicked = creep.copy()
+    kicked[np.nonzero(after)[0][0]] = last + 1.5e-12
+    edges[7] = (rises + kicked, falls + creep)
+    assert line.bank_step_figures(edges, INPUTS, STEP)["displacement_ps"] == pytest.approx(1.5, abs=1e-6)
