@@ -967,7 +967,10 @@ def step_displacement(edges, inputs, step, settled=BANK_SETTLED_EDGES, spread_ps
 
 
 def narrowest_pulse(rises, falls, start, stop):
-    """Narrowest high or low pulse (s) that ends after start and begins before stop."""
+    """Narrowest high or low pulse (s) that ends in [start, stop).
+
+    A pulse that ends after stop belongs to the step at stop, which can cut it short.
+    """
     rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
     edges = np.concatenate([rises, falls])
     order = np.argsort(edges)
@@ -975,7 +978,7 @@ def narrowest_pulse(rises, falls, start, stop):
     if not np.all(np.isfinite(edges)) or np.any(rising[1:] == rising[:-1]):
         raise MeasureError("rising and falling edges do not alternate")
     widths = np.diff(edges)
-    inside = (edges[1:] > start) & (edges[:-1] < stop)
+    inside = (edges[1:] >= start) & (edges[1:] < stop)
     if not inside.any():
         raise MeasureError(f"no whole pulse between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
     return float(widths[inside].min())

@@ -91,6 +91,16 @@ def test_pulses_before_the_step_do_not_count():
     assert line.bank_step_figures(edges, INPUTS, STEP)["min_pulse_pct"] == pytest.approx(50.0, abs=1e-6)
 
 
+
+def test_pulse_cut_by_the_next_step_does_not_count():
+    edges = tap_edges(shift_ps=0.0)
+    rises, falls = edges[6]
+    late = np.nonzero(falls >= STEP.end)[0][0]
+    falls = falls.copy()
+    falls[late] -= 100e-12
+    edges[6] = (rises, falls)
+    assert line.bank_step_figures(edges, INPUTS, STEP)["min_pulse_pct"] == pytest.approx(50.0, abs=1e-6)
+
 def test_lost_edge_counts_a_whole_period():
     edges = tap_edges()
     rises, falls = edges[3]
