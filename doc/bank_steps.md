@@ -1,0 +1,54 @@
+# Coarse bank steps
+
+The coarse bank is binary, and its switches sit on common code lines, so a step across a bit boundary turns a large bit on while one rail of every stage is high. The bottom plate of an off bit floats and follows its rail, and when its switch closes under a high rail its charge leaves the mid node, which moves the edges in flight well beyond the step's own shift (design review R30 and R32). The line bench measures that kick at block level, at every corner, and `make bank-steps` measures it for every code and every moment of the step.
+
+## What is measured
+
+The line bench steps the coarse code across each bit boundary (0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 31 to 32), up and then down, at fine code 0, in one transient. Each code is held for five input periods, and a boundary that is entered from another code is reached by a jump that is held the same way but not measured. The code lines ramp in 20 ps, and the middle of the ramp falls BANK_STEP_MOMENT_PS after the input's rising edge. A boundary whose codes lose their edge at 2 GHz (31 to 32 at ss) is run again at 1 GHz, as the coarse sweeps are.
+
+Every edge is read at the buffer outputs out0 to out8, rising and falling, at vdd/2. For tap k and a step, the delay of each edge is taken from the input edge of its own cycle. The settled delay before the step is that of the last edge before the code lines start to move, and the settled delay after it is that of the last edge of the hold. An edge in the hold whose delay lies outside the interval between the two is displaced by its distance from the interval, and an edge inside it counts zero. A cycle that loses its edge, or gains one, counts as displaced by a whole period. The narrowest pulse is the narrowest high or low pulse of each output that ends within the hold, in percent of the input period.
+
+For example, if tap 8 sits at 411 ps before the step and 426 ps after it, an edge at 420 ps counts zero and an edge at 359 ps counts 52 ps.
+
+After a step across 31 to 32 the delay keeps creeping by 0.1 to 0.5 ps a period for several nanoseconds while the off bits' plates settle, so the last edge of a hold is the closest we get to the settled value. The last two edges of each hold must agree to within 3 ps, or the step fails as not settled. The line settles from its initial state for ten periods before the first step, because at ss the falling edges still crept by 3 ps a period after six.
+
+| Figure | Meaning |
+|---|---|
+| bank_step_displacement_ps | largest displacement over every step and output, held to 3 ps by the row bank_step_displacement |
+| bank_step_min_pulse_pct | narrowest pulse over every step and output |
+| bank_step_cpu_s | CPU time of the bank-step run, printed for the CI budget |
+
+The bench prints a line for each step with its boundary, direction, displacement, worst output and narrowest pulse.
+
+## Results on the binary bank
+
+All figures are from schematic (transistor) runs.
+
+| Step | tt | ss | ff (moment 150 ps) |
+|---|---|---|---|
+| 3 to 4 up | 4.21 ps, 46.98% | 4.49 ps, 45.10% | 3.81 ps, 47.94% |
+| 7 to 8 up | 10.37 ps, 45.67% | 16.99 ps, 42.69% | 5.76 ps, 47.54% |
+| 15 to 16 up | 25.04 ps, 42.72% | 47.36 ps, 32.31% | 13.34 ps, 45.81% |
+| 15 to 16 down | 13.88 ps, 44.03% | 30.98 ps, 36.53% | 5.67 ps, 46.59% |
+| 31 to 32 up | 56.86 ps, 43.14% | 107.1 ps, 35.54% (1 GHz) | 28.88 ps, 42.71% |
+| 31 to 32 down | 37.08 ps, 44.62% | 85.44 ps, 37.47% (1 GHz) | 19.46 ps, 43.96% |
+| bank_step_displacement_ps | 56.86 | 107.1 | 28.88 |
+| bank_step_min_pulse_pct | 42.72 | 32.31 | 42.71 |
+
+The tt and ss columns are from the whole line bench at ffb8f6e (`benches/line.py --corner ...`), with the step at 80 ps. The bank-step runs cost 176.4 CPU seconds of the bench's 14.33 CPU minutes at tt and 136.9 of 11.96 at ss. The ff column is from the bank-step run alone (`benches/line.py --bank-steps`) at d1f4d04, with the step at 150 ps, at 183.3 CPU seconds. The bank-step run alone at ss with the step at 150 ps (bench of 9f51839 with ten periods from the start) gave 101.9 ps and 33.52%. Every boundary from 3 to 4 up misses the 3 ps row at every corner, and each step down kicked less than the same step up.
+
+The kick depends on the codes held before the step, because the off bits' plates keep their history. At tt the step from 31 to 32 at 80 ps read 56.86 ps after a jump from 15 (the bench) and 49.32 ps in the sweep of the moment, which alternates 31 and 32. At 150 ps it read 69.70 ps after 30 (every transition) and 48.83 ps in the sweep.
+
+## make bank-steps
+
+`make bank-steps CORNER=... JOBS=...` runs every single-code step from 0 to 63, up and down, in six transients that walk a block of eleven codes up and back, then sweeps the moment of the step over half a period in 10 ps steps, up and down at every moment, at the bit boundary that moved an edge furthest. `BOUNDARY=31 BOUNDARY_PERIOD=1000` skips the transitions and sweeps the step from 31 to 32 at a 1 GHz input. The tables are written to doc/bank_steps, each with the command and commit that made it in its header.
+
+| Table | Run | Worst displacement | Narrowest pulse |
+|---|---|---|---|
+| tt_0v70_25c_transitions.csv | every transition at tt, 150 ps, at 9f51839 | 69.70 ps, 31 to 32 up | 30.05%, 31 to 32 up |
+| tt_0v70_25c_moments.csv | 31 to 32 at tt, 0 to 240 ps, at 9f51839 | 49.32 ps at 80 ps, up | 35.72% at 160 ps |
+| ss_0v665_105c_moments.csv | 31 to 32 at ss at 1 GHz, 0 to 490 ps, at ffb8f6e | 102.0 ps at 0 ps, up | 35.68% at 490 ps |
+
+The tt run took 30.08 CPU minutes and the ss sweep 23.87. At tt every moment of the sweep came within 5 ps of the worst, as expected of a bank whose lines change under a high rail at any moment, and the bench keeps the worst, 80 ps, as BANK_STEP_MOMENT_PS. The steps between codes 51 and 63 lost an edge at 2 GHz at tt and were measured at 1 GHz.
+
+The tt tables were made before two later changes to the measurement. They started with six periods from the start, so the first step of the block from 33 (and the first moment of the sweep) failed as not settled, and their pulse column charged a pulse to the step whose hold it began in, so a step just ahead of a large kick shows that kick's narrow pulse (30 to 31 up reads 34.87% with 0.32 ps of displacement). The bench's narrowest pulse over all steps is the same either way. The sweep at ff failed in one of its two runs with a time step too small at 50.6 ns on the input driver's node dp, during the moments from 0 to 120 ps, and its table is not in the project. The sweep has not been run again at tt with the later measurement.
