@@ -47,7 +47,7 @@ The project holds its blocks to rows of its own as well.
 | Row | Limit | Figure | Doubled wires (3-fin stage) | Source | Run |
 |---|---|---|---|---|---|
 | coarse_step (ss) | ≤ 25 ps | 23.58 ps | 39.22 ps (missed) | schematic | line bench, ss |
-| bank_step_displacement | ≤ 3 ps | 56.86, 107.1 ps (missed), at ff 28.88 ps from the bank-step run alone | not run | schematic | line bench at ffb8f6e (page Coarse bank steps in doc/) |
+| bank_step_displacement | ≤ 3 ps | 56.86, 107.1, 31.21 ps (missed) | not run | schematic | line bench at ffb8f6e, ff at 30255ec (page Coarse bank steps in doc/) |
 | detector_wrong_decisions | 0 | 0, 0, 0 | 0, 0, 0 | schematic | detector bench |
 | sampler_pattern | 0 | 0, 0, 0 | 0, 0, 0 | schematic | sampler bench |
 | sampler_offset | ±3 ps | +0.56, +1.30, +0.71 ps | −2.54, −3.21 (missed), −1.47 ps before the delay load on ckb | schematic | sampler bench |

@@ -24,18 +24,18 @@ The bench prints a line for each step with its boundary, direction, displacement
 
 All figures are from schematic (transistor) runs.
 
-| Step | tt | ss | ff (moment 150 ps) |
+| Step | tt | ss | ff |
 |---|---|---|---|
-| 3 to 4 up | 4.21 ps, 46.98% | 4.49 ps, 45.10% | 3.81 ps, 47.94% |
-| 7 to 8 up | 10.37 ps, 45.67% | 16.99 ps, 42.69% | 5.76 ps, 47.54% |
-| 15 to 16 up | 25.04 ps, 42.72% | 47.36 ps, 32.31% | 13.34 ps, 45.81% |
-| 15 to 16 down | 13.88 ps, 44.03% | 30.98 ps, 36.53% | 5.67 ps, 46.59% |
-| 31 to 32 up | 56.86 ps, 43.14% | 107.1 ps, 35.54% (1 GHz) | 28.88 ps, 42.71% |
-| 31 to 32 down | 37.08 ps, 44.62% | 85.44 ps, 37.47% (1 GHz) | 19.46 ps, 43.96% |
-| bank_step_displacement_ps | 56.86 | 107.1 | 28.88 |
-| bank_step_min_pulse_pct | 42.72 | 32.31 | 42.71 |
+| 3 to 4 up | 4.21 ps, 46.98% | 4.49 ps, 45.10% | 1.90 ps, 47.97% |
+| 7 to 8 up | 10.37 ps, 45.67% | 16.99 ps, 42.69% | 5.51 ps, 47.12% |
+| 15 to 16 up | 25.04 ps, 42.72% | 47.36 ps, 32.31% | 11.61 ps, 45.89% |
+| 15 to 16 down | 13.88 ps, 44.03% | 30.98 ps, 36.53% | 6.98 ps, 46.58% |
+| 31 to 32 up | 56.86 ps, 43.14% | 107.1 ps, 35.54% (1 GHz) | 31.21 ps, 42.20% |
+| 31 to 32 down | 37.08 ps, 44.62% | 85.44 ps, 37.47% (1 GHz) | 20.46 ps, 43.84% |
+| bank_step_displacement_ps | 56.86 | 107.1 | 31.21 |
+| bank_step_min_pulse_pct | 42.72 | 32.31 | 42.20 |
 
-The tt and ss columns are from the whole line bench at ffb8f6e (`benches/line.py --corner ...`), with the step at 80 ps. The bank-step runs cost 176.4 CPU seconds of the bench's 14.33 CPU minutes at tt and 136.9 of 11.96 at ss. The ff column is from the bank-step run alone (`benches/line.py --bank-steps`) at d1f4d04, with the step at 150 ps, at 183.3 CPU seconds. The bank-step run alone at ss with the step at 150 ps (bench of 9f51839 with ten periods from the start) gave 101.9 ps and 33.52%. Every boundary from 3 to 4 up misses the 3 ps row at every corner, and each step down kicked less than the same step up.
+Every column is from the whole line bench (`benches/line.py --corner ...`) with the step at 80 ps, tt and ss at ffb8f6e and ff at 30255ec, which only moved a pulse that ends after a hold to the next step. The bank-step runs cost 176.4, 136.9 and 144.9 CPU seconds of the bench's 14.33, 11.96 and 9.821 CPU minutes. The bank-step run alone with the step at 150 ps gave 101.9 ps and 33.52% at ss (bench of 9f51839 with ten periods from the start) and 28.88 ps and 42.71% at ff (d1f4d04). The steps up across 7 to 8, 15 to 16 and 31 to 32 miss the 3 ps row at every corner, 3 to 4 up misses it at tt and ss, and each step down kicked less than the same step up.
 
 The kick depends on the codes held before the step, because the off bits' plates keep their history. At tt the step from 31 to 32 at 80 ps read 56.86 ps after a jump from 15 (the bench) and 49.32 ps in the sweep of the moment, which alternates 31 and 32. At 150 ps it read 69.70 ps after 30 (every transition) and 48.83 ps in the sweep.
 
