@@ -17,7 +17,7 @@ Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of 
 
 ## Results
 
-Every figure is from a schematic (transistor) run unless the source says model or layout. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 3cb0b12 (`signoff run signoff/cacsam.toml`, eight cores), with the long-gate stage on the twelve-stage line, the detector's 32-fin timing path, the tap dummies matched to the detector's inputs and the sampler's 0.8 fF delay load on its clock. The blocks are those of the run at 07b49d5, so every block bench printed the same figures as there. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), which stands in for layout on this kit. It was made with the 3-fin stage and before the output gate's fix, and its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending.
+Every figure is from a schematic (transistor) run unless the source says model or layout. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 3cb0b12 (`signoff run signoff/cacsam.toml`, eight cores), with the long-gate stage on the twelve-stage line, the detector's 32-fin timing path, the tap dummies matched to the detector's inputs and the sampler's 0.8 fF delay load on its clock. The blocks are those of the run at 07b49d5, so every block bench printed the same figures as there. The clean-clone CI run at 80076a1, with the line bench's bank steps added, printed the same figures for every row above and the bank-step figures below. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), which stands in for layout on this kit. It was made with the 3-fin stage and before the output gate's fix, and its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending.
 
 | Row | Limit | Figure | Doubled wires (3-fin stage) | Source | Run |
 |---|---|---|---|---|---|

@@ -84,3 +84,7 @@ Two things drove the sum up. The glitch bench now runs eleven events at every co
 The wall time is what sets whether CI lands on the machine it runs on. On eight cores it was 99 minutes against the 120 allowed, with the spec check ending on the glitch bench at ff, which the sign-off started 32 minutes in. The line and detector benches used 46% and 48% of their limits, so those went to 90 and 30 minutes to keep 2.5 times their wall time.
 
 The attempts of this round were the output-gate fault on the buffer bench (26 CPU minutes of reruns against about 42 on the glitch bench), the flow sized for its 396 registers (20.72 against 22.00 CPU minutes, a saving inside the load's spread), the loop's transistor run at a 3 ps step (2.17 times less CPU time than at 1 ps, failure note "Step window too short to show the recovery") and one glitch boot a corner (failure note "Glitch bench over its CPU budget"). The levers left are the glitch bench's long cases, which are set by the logic's register and monitor handshakes, a bench of its own for the buffer's gating so that the output-gate fault does not rerun its mismatch seeds, and fewer simulations at once than cores, which would bring the CPU time of each run back toward its figure on an idle machine.
+
+## Run at 80076a1
+
+The clean-clone CI run at 80076a1 (`CI=true bash .ci/run`, eight cores, nothing else running) took about 51 minutes, with a signoff run of 2974 s. benches/ci_times.py printed 306.02 CPU minutes for the spec check and 38.09 for the faults, 344.11 in all against 200, and a two-core estimate of 172.7 minutes against CI's 120. The benches printed the same figures as the run at 3cb0b12, whose 677.05 CPU minutes were taken while other simulations ran beside CI, so about half of that sum was load. The line bench's new bank steps cost 3.2 to 3.6 CPU minutes a corner (bank_step_cpu_s 191.3 to 218.3). The mismatch bench (40.04), the three glitch runs (105.28) and the three loop runs (44.25) still lead.
