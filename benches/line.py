@@ -883,10 +883,10 @@ def bench_figures(sweeps, band, curve, delay_max):
 # edges in flight at the step move further than the step's own settled shift.
 BANK_BOUNDARIES = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32))
 BANK_STEP_FINE = 0
-# Moment of a step, from the input's rising edge to the middle of the code lines' ramp. 80 ps was
-# the worst of the sweep over half a period at tt (make bank-steps at 9f51839, 31 to 32 up, 49.3 ps),
-# though every moment came within 5 ps of it on the binary bank.
-BANK_STEP_MOMENT_PS = 80.0
+# Moment of a step, from the input's rising edge to the middle of the code lines' ramp. 90 ps was
+# the worst of the sweep over half a period at tt (make bank-steps at cd00a8c, 31 to 32 up, 51.9 ps),
+# though every moment came within 8 ps of it on the binary bank.
+BANK_STEP_MOMENT_PS = 90.0
 BANK_STEP_HOLD = 5
 # At ss the falling output edges still crept by 3 ps a period after six periods from the start.
 BANK_STEP_START_CYCLES = 10

@@ -45,10 +45,10 @@ The kick depends on the codes held before the step, because the off bits' plates
 
 | Table | Run | Worst displacement | Narrowest pulse |
 |---|---|---|---|
-| tt_0v70_25c_transitions.csv | every transition at tt, 150 ps, at 9f51839 | 69.70 ps, 31 to 32 up | 30.05%, 31 to 32 up |
-| tt_0v70_25c_moments.csv | 31 to 32 at tt, 0 to 240 ps, at 9f51839 | 49.32 ps at 80 ps, up | 35.72% at 160 ps |
+| tt_0v70_25c_transitions.csv | every transition at tt, step at 80 ps, at cd00a8c | 70.64 ps, 31 to 32 up | 29.61%, 31 to 32 up |
+| tt_0v70_25c_moments.csv | 31 to 32 at tt, 0 to 240 ps, at cd00a8c | 51.92 ps at 90 ps, up | 35.72% at 160 ps, down |
 | ss_0v665_105c_moments.csv | 31 to 32 at ss at 1 GHz, 0 to 490 ps, at ffb8f6e | 102.0 ps at 0 ps, up | 35.68% at 490 ps |
 
-The tt run took 30.08 CPU minutes and the ss sweep 23.87. At tt every moment of the sweep came within 5 ps of the worst, as expected of a bank whose lines change under a high rail at any moment, and the bench keeps the worst, 80 ps, as BANK_STEP_MOMENT_PS. The steps between codes 51 and 63 lost an edge at 2 GHz at tt and were measured at 1 GHz.
+The tt run (`make bank-steps CORNER=tt_0v70_25c JOBS=6`) took 32.52 CPU minutes and the ss sweep 23.87. At tt the steps up across 31 to 32 moved an edge by 44.55 to 51.92 ps at every moment of the sweep, as expected of a bank whose lines change under a high rail at any moment, and the bench keeps the worst, 90 ps, as BANK_STEP_MOMENT_PS. The figures in the table of results above were made with the step at 80 ps, the worst moment of an earlier form of the sweep. Four steps of the tt transitions, 47 to 48 and 48 to 49 up and back, failed as not settled (out8 4.0 to 4.5 ps apart over the last two edges), so they have no figure. The steps between codes 51 and 63 lost an edge at 2 GHz at tt and were measured at 1 GHz.
 
-The tt tables were made before two later changes to the measurement. They started with six periods from the start, so the first step of the block from 33 (and the first moment of the sweep) failed as not settled, and their pulse column charged a pulse to the step whose hold it began in, so a step just ahead of a large kick shows that kick's narrow pulse (30 to 31 up reads 34.87% with 0.32 ps of displacement). The bench's narrowest pulse over all steps is the same either way. The sweep at ff failed in one of its two runs with a time step too small at 50.6 ns on the input driver's node dp, during the moments from 0 to 120 ps, and its table is not in the project. The sweep has not been run again at tt with the later measurement.
+The ss sweep was made before two later changes to the measurement: it started six periods from the start instead of ten, and its pulse column charged a pulse to the step whose hold it began in. It has not been run again. The sweep at ff failed in one of its two runs with a time step too small at 50.6 ns on the input driver's node dp, during the moments from 0 to 120 ps, and its table is not in the project.
