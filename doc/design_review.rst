@@ -241,7 +241,7 @@ After the matching round, the clean-clone CI run at 5caea64 was read with the st
      - Pass gates that the rails open while a rail is low do not hold a step that arrives during the rail's rising edge. The branch that passes a 0 closes first, so 15 to 16 turns bit 4 on and leaves bits 0 to 3 on, and the rail carries code 31 into its next edge, up to 24 ps late at tt. Across 1.8 to 2.2 GHz some input frequency hits a stage on every carry.
      - serious
      - Either structure of R30, neither of which depends on the moment of the step.
-     - Measured, not fixed. The line bench steps the bank across its bit boundaries at every corner as the row bank_step_displacement, which today's binary bank misses by far (56.86, 107.1 and 31.21 ps at tt, ss and ff, line bench at ffb8f6e and 30255ec, schematic). make bank-steps sweeps the moment of the step, and the worst moment at tt, 90 ps after the input's rising edge (make bank-steps at cd00a8c), is the line bench's named case. The sweep at ff stopped with a time step too small and is not in the tables yet (page Coarse bank steps).
+     - Measured, not fixed. The line bench steps the bank across its bit boundaries at every corner as the row bank_step_displacement, which today's binary bank misses by far (57.89, 107.3 and 30.73 ps at tt, ss and ff, line bench in the clean-clone CI run at fc7d788, schematic). make bank-steps sweeps the moment of the step, and the worst moment at tt, 90 ps after the input's rising edge (make bank-steps at cd00a8c), is the line bench's named case. The sweep at ff stopped with a time step too small and is not in the tables yet (page Coarse bank steps).
    * - R33
      - On carries that switch only the LSB, tap 8 still moved by 5.3 to 5.7 ps at tt and 3.2 to 3.7 ps at ss in CI at 5caea64, because the bank acts within an edge while vddl follows with a time constant of 0.3 to 0.45 ns.
      - major

@@ -17,7 +17,7 @@ Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of 
 
 ## Results
 
-Every figure is from a schematic (transistor) run unless the source says model or layout. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 3cb0b12 (`signoff run signoff/cacsam.toml`, eight cores), with the long-gate stage on the twelve-stage line, the detector's 32-fin timing path, the tap dummies matched to the detector's inputs and the sampler's 0.8 fF delay load on its clock. The blocks are those of the run at 07b49d5, so every block bench printed the same figures as there. The clean-clone CI run at 80076a1, with the line bench's bank steps added, printed the same figures for every row above and the bank-step figures below. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), which stands in for layout on this kit. It was made with the 3-fin stage and before the output gate's fix, and its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending.
+Every figure is from a schematic (transistor) run unless the source says model or layout. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 3cb0b12 (`signoff run signoff/cacsam.toml`, eight cores), with the long-gate stage on the twelve-stage line, the detector's 32-fin timing path, the tap dummies matched to the detector's inputs and the sampler's 0.8 fF delay load on its clock. The blocks are those of the run at 07b49d5, so every block bench printed the same figures as there. The clean-clone CI runs at 80076a1 and fc7d788, with the line bench's bank steps added, printed the same figures for every row above, and the bank-step figures below are from the run at fc7d788. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), which stands in for layout on this kit. It was made with the 3-fin stage and before the output gate's fix, and its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending.
 
 | Row | Limit | Figure | Doubled wires (3-fin stage) | Source | Run |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The project holds its blocks to rows of its own as well.
 | Row | Limit | Figure | Doubled wires (3-fin stage) | Source | Run |
 |---|---|---|---|---|---|
 | coarse_step (ss) | ≤ 25 ps | 23.58 ps | 39.22 ps (missed) | schematic | line bench, ss |
-| bank_step_displacement | ≤ 3 ps | 56.86, 107.1, 31.21 ps (missed) | not run | schematic | line bench at ffb8f6e, ff at 30255ec (page Coarse bank steps in doc/) |
+| bank_step_displacement | ≤ 3 ps | 57.89, 107.3, 30.73 ps (missed), narrowest pulse 42.25, 31.0, 42.29% | not run | schematic | line bench in the clean-clone CI run at fc7d788, step at 90 ps (page Coarse bank steps in doc/) |
 | detector_wrong_decisions | 0 | 0, 0, 0 | 0, 0, 0 | schematic | detector bench |
 | sampler_pattern | 0 | 0, 0, 0 | 0, 0, 0 | schematic | sampler bench |
 | sampler_offset | ±3 ps | +0.56, +1.30, +0.71 ps | −2.54, −3.21 (missed), −1.47 ps before the delay load on ckb | schematic | sampler bench |

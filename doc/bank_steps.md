@@ -35,6 +35,8 @@ All figures are from schematic (transistor) runs.
 | bank_step_displacement_ps | 56.86 | 107.1 | 31.21 |
 | bank_step_min_pulse_pct | 42.72 | 32.31 | 42.20 |
 
+With the step at 90 ps, the worst moment of the later sweep, the line bench in the clean-clone CI run at fc7d788 gave 57.89, 107.3 and 30.73 ps and 42.25, 31.0 and 42.29% at tt, ss and ff, for 179.6, 162.4 and 186.2 CPU seconds of bank steps.
+
 Every column is from the whole line bench (`benches/line.py --corner ...`) with the step at 80 ps, tt and ss at ffb8f6e and ff at 30255ec, which only moved a pulse that ends after a hold to the next step. The bank-step runs cost 176.4, 136.9 and 144.9 CPU seconds of the bench's 14.33, 11.96 and 9.821 CPU minutes. The bank-step run alone with the step at 150 ps gave 101.9 ps and 33.52% at ss (bench of 9f51839 with ten periods from the start) and 28.88 ps and 42.71% at ff (d1f4d04). The steps up across 7 to 8, 15 to 16 and 31 to 32 miss the 3 ps row at every corner, 3 to 4 up misses it at tt and ss, and each step down kicked less than the same step up.
 
 The kick depends on the codes held before the step, because the off bits' plates keep their history. At tt the step from 31 to 32 at 80 ps read 56.86 ps after a jump from 15 (the bench) and 49.32 ps in the sweep of the moment, which alternates 31 and 32. At 150 ps it read 69.70 ps after 30 (every transition) and 48.83 ps in the sweep.

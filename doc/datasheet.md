@@ -370,4 +370,4 @@ carry_excursion_ps = 13.16
 
 ## Known limits
 
-The tap 8 excursion across a carry is over the 3 ps of the static phase error limit on transistors at every corner (5.963, 11.77 and 5.519 ps in the glitch bench at tt, ss and ff) and in the model (18.62, 24.17 and 12.54 ps over the model bench's drift and carry cases), because the coarse bank acts within an edge while the fine half of the carry follows vddl's lag, and a bank bit that turns on under a high rail pulls charge out of the mid node. Carries across the bank's bit boundaries are not yet simulated in the glitch bench. At block level the line bench's bank steps move a tap edge by 56.86, 107.1 and 31.21 ps beyond the step's settled shift at tt, ss and ff, with a narrowest pulse of 42.72, 32.31 and 42.20% (line bench at ffb8f6e and 30255ec, schematic), because a bit that turns on under a high rail kicks its mid node. The tracking element that will take the carries off the binary bank is sized at block level but not in the IP. The line and header draw 1.228 mW at tt against the architecture's 1.2 mW, and the largest fine step over the tracked range at ss is 1.976 ps against its 1.0 ps. The doubled-wire report in doc/wires2 was made with the 3-fin stage and before the output gate's fix, and has not been run on the present blocks. The sign-off takes more CPU time than its budget. signoff/pending lists each open item with its figure and run.
+The tap 8 excursion across a carry is over the 3 ps of the static phase error limit on transistors at every corner (5.963, 11.77 and 5.519 ps in the glitch bench at tt, ss and ff) and in the model (18.62, 24.17 and 12.54 ps over the model bench's drift and carry cases), because the coarse bank acts within an edge while the fine half of the carry follows vddl's lag, and a bank bit that turns on under a high rail pulls charge out of the mid node. Carries across the bank's bit boundaries are not yet simulated in the glitch bench. At block level the line bench's bank steps move a tap edge by 57.89, 107.3 and 30.73 ps beyond the step's settled shift at tt, ss and ff, with a narrowest pulse of 42.25, 31.0 and 42.29% (line bench in the clean-clone CI run at fc7d788, schematic), because a bit that turns on under a high rail kicks its mid node. The tracking element that will take the carries off the binary bank is sized at block level but not in the IP. The line and header draw 1.228 mW at tt against the architecture's 1.2 mW, and the largest fine step over the tracked range at ss is 1.976 ps against its 1.0 ps. The doubled-wire report in doc/wires2 was made with the 3-fin stage and before the output gate's fix, and has not been run on the present blocks. The sign-off takes more CPU time than its budget. signoff/pending lists each open item with its figure and run.

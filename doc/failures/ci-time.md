@@ -88,3 +88,5 @@ The attempts of this round were the output-gate fault on the buffer bench (26 CP
 ## Run at 80076a1
 
 The clean-clone CI run at 80076a1 (`CI=true bash .ci/run`, eight cores, nothing else running) took about 51 minutes, with a signoff run of 2974 s. benches/ci_times.py printed 306.02 CPU minutes for the spec check and 38.09 for the faults, 344.11 in all against 200, and a two-core estimate of 172.7 minutes against CI's 120. The benches printed the same figures as the run at 3cb0b12, whose 677.05 CPU minutes were taken while other simulations ran beside CI, so about half of that sum was load. The line bench's new bank steps cost 3.2 to 3.6 CPU minutes a corner (bank_step_cpu_s 191.3 to 218.3). The mismatch bench (40.04), the three glitch runs (105.28) and the three loop runs (44.25) still lead.
+
+The next clean-clone run, at fc7d788 with the bank steps at 90 ps, took about 49 minutes with a signoff run of 2775 s, and printed 282.88 CPU minutes for the spec check and 35.78 for the faults, 318.66 in all, with a two-core estimate of 160.1 minutes. The spread between the two runs, 26 CPU minutes on the same benches, is the machine's own.
