@@ -37,7 +37,7 @@ def deck(vdd, codes=CODES, probe_code=PROBE_CODE):
     lines = ["* Cacsam tracking DAC bench", ".include header.spice", f'.include "{DAC}"',
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Iprobe 0 vtrkp dc 0",
              *(f"Vb{k} b{k} 0 dc 0" for k in range(BITS)),
-             "Xdac " + " ".join(f"b{k}" for k in range(BITS)) + " vtrkp vtrkn vdd vss cacsam_track_dac",
+             "Xdac " + " ".join(f"b{k}" for k in range(BITS)) + " fast vtrkp vtrkn vdd vss cacsam_track_dac", "Vfast fast 0 dc 0",
              ".control"]
 
     def apply(code):
