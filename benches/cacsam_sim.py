@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "cacsam.limits.toml"
 CROSSINGS = ROOT / "signoff" / "crossings.toml"
 PARAMS = ROOT / "blocks" / "cacsam_params.inc"
-BLOCKS = ["cacsam_stage", "cacsam_header", "cacsam_outbuf", "cacsam_bbpd",
+BLOCKS = ["cacsam_stage", "cacsam_header", "cacsam_track_dac", "cacsam_outbuf", "cacsam_bbpd",
           "cacsam_sampler", "cacsam_div4", "cacsam_bias"]
 END_MARK = "cacsam_run_complete"
 DECKS = ROOT / "benches"

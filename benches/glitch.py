@@ -415,7 +415,8 @@ def raw_last_point(path):
 
 STATE_NODES = ["v(xana.tap0)", "v(xana.tap8)", "v(clk_logic)", "v(xana.xline.vddl)", "v(c0)", "v(m1)", "v(oe1)"]
 # lines from the logic, held at the boot's end until RELEASE_PS in an event run
-HELD_LINES = COARSE_LINES + CODE_LINES + [f"oe{k}" for k in range(8, 0, -1)] + ["locked", "rst_n_in"]
+TRACK_LINES = [f"trk{k}" for k in range(9, -1, -1)] + ["trk_fast"]
+HELD_LINES = COARSE_LINES + CODE_LINES + [f"oe{k}" for k in range(8, 0, -1)] + TRACK_LINES + ["locked", "rst_n_in"]
 RELEASE_PS = 30.0
 
 
@@ -666,7 +667,10 @@ def boot(corner, folder, coarse, vdd, step_ps, period_ps=PERIOD_PS):
     compile_logic(setup.folder, {"SCRIPT": BOOT, "PRESET_COARSE": coarse, "PRESET_FINE": BOOT_FINE,
                                  "HANDOVER_PS": HANDOVER_PS,
                                  "BOOT_EDGES": BOOT_EDGES, "QUIET_PS": QUIET_PS, "HK_LIMIT": HK_LIMIT_PS})
-    (setup.folder / "glitch_start.ic").write_text(".ic v(xana.xbias.rc)={vdd}\n")
+    # the element starts at the DAC's lowest code, where the logic holds it
+    (setup.folder / "glitch_start.ic").write_text(".ic v(xana.xbias.rc)={vdd}\n"
+                                                  ".ic v(xana.vtrkp)=0 v(xana.vtrkn)={vdd*1023/1024}"
+                                                  " v(xana.xdac.lp)=0 v(xana.xdac.ln)={vdd*1023/1024}\n")
 
     def stimuli(step):
         return (f".param boot=1 period={period_ps:g}p step={step:g}p run_limit={BOOT_LIMIT_PS:g}p "

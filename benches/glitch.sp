@@ -29,6 +29,7 @@ Cw_clk_inn clk_inn 0 {cw_clock}
 Cw_rst rst_n_in 0 {cw_route}
 
 Xana clk_inp clk_inn c0 c1 c2 c3 c4 c5 m1 m2 m3 m4 m5 m6 m7 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
++ trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk_fast
 + oe1 oe2 oe3 oe4 oe5 oe6 oe7 oe8 rst_n_in ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 early late
 + snap1 snap2 snap3 snap4 snap5 snap6 snap7 snap8 clk_logic por_n vdd 0 cacsam_analog
 
@@ -77,6 +78,17 @@ Cw_oe5 oe5 0 {cw_route}
 Cw_oe6 oe6 0 {cw_route}
 Cw_oe7 oe7 0 {cw_route}
 Cw_oe8 oe8 0 {cw_route}
+Cw_trk9 trk9 0 {cw_route}
+Cw_trk8 trk8 0 {cw_route}
+Cw_trk7 trk7 0 {cw_route}
+Cw_trk6 trk6 0 {cw_route}
+Cw_trk5 trk5 0 {cw_route}
+Cw_trk4 trk4 0 {cw_route}
+Cw_trk3 trk3 0 {cw_route}
+Cw_trk2 trk2 0 {cw_route}
+Cw_trk1 trk1 0 {cw_route}
+Cw_trk0 trk0 0 {cw_route}
+Cw_trk_fast trk_fast 0 {cw_route}
 
 * logic; the chip reset pin comes from the wrapper so that it falls at a stated time after a logic edge
 * ngspice lowers the case of sim_args, so the image sits in the run folder: benches/glitch.py
@@ -84,16 +96,16 @@ Cw_oe8 oe8 0 {cw_route}
 * and glitch_start.ic.
 abridge_in [clk_logic por_n early late snap8 snap7 snap6 snap5 snap4 snap3 snap2 snap1] [d_clk_logic d_por_n d_early d_late d_snap8 d_snap7 d_snap6 d_snap5 d_snap4 d_snap3 d_snap2 d_snap1] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-alogic [d_clk_logic d_por_n d_early d_late d_snap8 d_snap7 d_snap6 d_snap5 d_snap4 d_snap3 d_snap2 d_snap1] [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_u15 d_u14 d_u13 d_u12 d_u11 d_u10 d_u9 d_u8 d_u7 d_u6 d_u5 d_u4 d_u3 d_u2 d_u1 d_oe8 d_oe7 d_oe6 d_oe5 d_oe4 d_oe3 d_oe2 d_oe1 d_locked d_rst_n_in d_done] null logic
+alogic [d_clk_logic d_por_n d_early d_late d_snap8 d_snap7 d_snap6 d_snap5 d_snap4 d_snap3 d_snap2 d_snap1] [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_u15 d_u14 d_u13 d_u12 d_u11 d_u10 d_u9 d_u8 d_u7 d_u6 d_u5 d_u4 d_u3 d_u2 d_u1 d_oe8 d_oe7 d_oe6 d_oe5 d_oe4 d_oe3 d_oe2 d_oe1 d_trk9 d_trk8 d_trk7 d_trk6 d_trk5 d_trk4 d_trk3 d_trk2 d_trk1 d_trk0 d_trk_fast d_locked d_rst_n_in d_done] null logic
 .model logic d_cosim simulation="ivlng" sim_args=["glitch_cosim.vvp"] delay=1e-12
-abridge_out [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_u15 d_u14 d_u13 d_u12 d_u11 d_u10 d_u9 d_u8 d_u7 d_u6 d_u5 d_u4 d_u3 d_u2 d_u1 d_oe8 d_oe7 d_oe6 d_oe5 d_oe4 d_oe3 d_oe2 d_oe1 d_locked d_rst_n_in d_done] [a_c5 a_c4 a_c3 a_c2 a_c1 a_c0 a_m7 a_m6 a_m5 a_m4 a_m3 a_m2 a_m1 a_u15 a_u14 a_u13 a_u12 a_u11 a_u10 a_u9 a_u8 a_u7 a_u6 a_u5 a_u4 a_u3 a_u2 a_u1 a_oe8 a_oe7 a_oe6 a_oe5 a_oe4 a_oe3 a_oe2 a_oe1 a_locked a_rst_n_in done] from_logic
+abridge_out [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_u15 d_u14 d_u13 d_u12 d_u11 d_u10 d_u9 d_u8 d_u7 d_u6 d_u5 d_u4 d_u3 d_u2 d_u1 d_oe8 d_oe7 d_oe6 d_oe5 d_oe4 d_oe3 d_oe2 d_oe1 d_trk9 d_trk8 d_trk7 d_trk6 d_trk5 d_trk4 d_trk3 d_trk2 d_trk1 d_trk0 d_trk_fast d_locked d_rst_n_in d_done] [a_c5 a_c4 a_c3 a_c2 a_c1 a_c0 a_m7 a_m6 a_m5 a_m4 a_m3 a_m2 a_m1 a_u15 a_u14 a_u13 a_u12 a_u11 a_u10 a_u9 a_u8 a_u7 a_u6 a_u5 a_u4 a_u3 a_u2 a_u1 a_oe8 a_oe7 a_oe6 a_oe5 a_oe4 a_oe3 a_oe2 a_oe1 a_trk9 a_trk8 a_trk7 a_trk6 a_trk5 a_trk4 a_trk3 a_trk2 a_trk1 a_trk0 a_trk_fast a_locked a_rst_n_in done] from_logic
 * The logic's outputs are 0 in the operating point and ramp from there, so an event run that
 * starts from the boot's end would see every code, enable and the chip reset low for 20 ps. Each
 * line therefore holds its value of the boot's end (hold_NAME) until release and then follows the
 * bridge over 20 ps. The boot releases them before its start.
 .param release=-20p
 .param hold_c5=0 hold_c4=0 hold_c3=0 hold_c2=0 hold_c1=0 hold_c0=0 hold_m7=0 hold_m6=0 hold_m5=0 hold_m4=0 hold_m3=0 hold_m2=0 hold_m1=0 hold_u15=0 hold_u14=0 hold_u13=0 hold_u12=0 hold_u11=0 hold_u10=0 hold_u9=0
-.param hold_u8=0 hold_u7=0 hold_u6=0 hold_u5=0 hold_u4=0 hold_u3=0 hold_u2=0 hold_u1=0 hold_oe8=0 hold_oe7=0 hold_oe6=0 hold_oe5=0 hold_oe4=0 hold_oe3=0 hold_oe2=0 hold_oe1=0 hold_locked=0 hold_rst_n_in=0
+.param hold_u8=0 hold_u7=0 hold_u6=0 hold_u5=0 hold_u4=0 hold_u3=0 hold_u2=0 hold_u1=0 hold_oe8=0 hold_oe7=0 hold_oe6=0 hold_oe5=0 hold_oe4=0 hold_oe3=0 hold_oe2=0 hold_oe1=0 hold_trk9=0 hold_trk8=0 hold_trk7=0 hold_trk6=0 hold_trk5=0 hold_trk4=0 hold_trk3=0 hold_trk2=0 hold_trk1=0 hold_trk0=0 hold_trk_fast=0 hold_locked=0 hold_rst_n_in=0
 B_c5 c5 0 V={hold_c5} + (v(a_c5) - {hold_c5}) * max(0, min(1, (time - {release}) / 20p))
 B_c4 c4 0 V={hold_c4} + (v(a_c4) - {hold_c4}) * max(0, min(1, (time - {release}) / 20p))
 B_c3 c3 0 V={hold_c3} + (v(a_c3) - {hold_c3}) * max(0, min(1, (time - {release}) / 20p))
@@ -130,6 +142,17 @@ B_oe4 oe4 0 V={hold_oe4} + (v(a_oe4) - {hold_oe4}) * max(0, min(1, (time - {rele
 B_oe3 oe3 0 V={hold_oe3} + (v(a_oe3) - {hold_oe3}) * max(0, min(1, (time - {release}) / 20p))
 B_oe2 oe2 0 V={hold_oe2} + (v(a_oe2) - {hold_oe2}) * max(0, min(1, (time - {release}) / 20p))
 B_oe1 oe1 0 V={hold_oe1} + (v(a_oe1) - {hold_oe1}) * max(0, min(1, (time - {release}) / 20p))
+B_trk9 trk9 0 V={hold_trk9} + (v(a_trk9) - {hold_trk9}) * max(0, min(1, (time - {release}) / 20p))
+B_trk8 trk8 0 V={hold_trk8} + (v(a_trk8) - {hold_trk8}) * max(0, min(1, (time - {release}) / 20p))
+B_trk7 trk7 0 V={hold_trk7} + (v(a_trk7) - {hold_trk7}) * max(0, min(1, (time - {release}) / 20p))
+B_trk6 trk6 0 V={hold_trk6} + (v(a_trk6) - {hold_trk6}) * max(0, min(1, (time - {release}) / 20p))
+B_trk5 trk5 0 V={hold_trk5} + (v(a_trk5) - {hold_trk5}) * max(0, min(1, (time - {release}) / 20p))
+B_trk4 trk4 0 V={hold_trk4} + (v(a_trk4) - {hold_trk4}) * max(0, min(1, (time - {release}) / 20p))
+B_trk3 trk3 0 V={hold_trk3} + (v(a_trk3) - {hold_trk3}) * max(0, min(1, (time - {release}) / 20p))
+B_trk2 trk2 0 V={hold_trk2} + (v(a_trk2) - {hold_trk2}) * max(0, min(1, (time - {release}) / 20p))
+B_trk1 trk1 0 V={hold_trk1} + (v(a_trk1) - {hold_trk1}) * max(0, min(1, (time - {release}) / 20p))
+B_trk0 trk0 0 V={hold_trk0} + (v(a_trk0) - {hold_trk0}) * max(0, min(1, (time - {release}) / 20p))
+B_trk_fast trk_fast 0 V={hold_trk_fast} + (v(a_trk_fast) - {hold_trk_fast}) * max(0, min(1, (time - {release}) / 20p))
 B_locked locked 0 V={hold_locked} + (v(a_locked) - {hold_locked}) * max(0, min(1, (time - {release}) / 20p))
 B_rst_n_in rst_n_in 0 V={hold_rst_n_in} + (v(a_rst_n_in) - {hold_rst_n_in}) * max(0, min(1, (time - {release}) / 20p))
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20e-12 t_fall=20e-12)

@@ -28,7 +28,10 @@ Vsc2 sc2 0 {vdd*(floor(coarse/4)-2*floor(coarse/8))}
 Vsc3 sc3 0 {vdd*(floor(coarse/8)-2*floor(coarse/16))}
 Vsc4 sc4 0 {vdd*(floor(coarse/16)-2*floor(coarse/32))}
 Vsc5 sc5 0 {vdd*(floor(coarse/32)-2*floor(coarse/64))}
-Xs s_inp s_inn s_outp s_outn sc0 sc1 sc2 sc3 sc4 sc5 s_vddl 0 cacsam_stage
+* tracking element at the DAC's lowest code
+Vs_vtp s_vtp 0 dc 0
+Vs_vtn s_vtn 0 dc {vdd*1023/1024}
+Xs s_inp s_inn s_outp s_outn sc0 sc1 sc2 sc3 sc4 sc5 s_vtp s_vtn s_vddl 0 cacsam_stage
 
 * one buffer, held alike
 Vb_vdd b_vdd 0 {vdd}

@@ -3,7 +3,7 @@
 .include cells.spice
 .include "../blocks/cacsam_line.sp"
 
-.param coarse=22 fine=64 period=500p stop={10*period}
+.param coarse=22 fine=64 dac=0 period=500p stop={10*period}
 
 * supplies, input clock and codes, steady
 * The bench sets bench_sources=1 and writes them with its own code schedule, periods and supply steps.
@@ -64,7 +64,26 @@ Cw_inn inn vss {cw_route}
 
 Xl inp inn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
 + c0 c1 c2 c3 c4 c5 m1 m2 m3 m4 m5 m6 m7 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
-+ vline vss cacsam_line
++ vtrkp vtrkn vline vss cacsam_line
+
+* Tracking DAC at the code dac, on the line's supply as in the IP. The bench holds its fast
+* path closed for the whole run, so the element sits at its level from the .ic below. The
+* element bench sets bench_dac=0 and drives vtrkp and vtrkn itself.
+.param bench_dac=1
+.if (bench_dac == 1)
+Vtrkfast trk_fast 0 {vdd}
+Vtrk0 trk0 0 {vdd*(floor(dac/1)-2*floor(dac/2))}
+Vtrk1 trk1 0 {vdd*(floor(dac/2)-2*floor(dac/4))}
+Vtrk2 trk2 0 {vdd*(floor(dac/4)-2*floor(dac/8))}
+Vtrk3 trk3 0 {vdd*(floor(dac/8)-2*floor(dac/16))}
+Vtrk4 trk4 0 {vdd*(floor(dac/16)-2*floor(dac/32))}
+Vtrk5 trk5 0 {vdd*(floor(dac/32)-2*floor(dac/64))}
+Vtrk6 trk6 0 {vdd*(floor(dac/64)-2*floor(dac/128))}
+Vtrk7 trk7 0 {vdd*(floor(dac/128)-2*floor(dac/256))}
+Vtrk8 trk8 0 {vdd*(floor(dac/256)-2*floor(dac/512))}
+Vtrk9 trk9 0 {vdd*(floor(dac/512)-2*floor(dac/1024))}
+Xdac trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk_fast vtrkp vtrkn vline vss cacsam_track_dac
+.endif
 
 * tap buffers and the ADC loads
 Xob0 t0p t0n vdd tap0 out0 vdd vss cacsam_outbuf
@@ -98,6 +117,9 @@ Ctap8 tap8 vss {cw_clock}
 * Start with the input low: every true rail low and the mid node of every true rail high.
 * The fast cold corner needs these to find its operating point.
 .ic v(xl.vddl)={vdd}
+.if (bench_dac == 1)
+.ic v(vtrkp)={dac*vdd/1024} v(vtrkn)={(1023-dac)*vdd/1024} v(xdac.lp)={dac*vdd/1024} v(xdac.ln)={(1023-dac)*vdd/1024}
+.endif
 .ic v(xl.e1p)=0 v(xl.e1n)={vdd} v(xl.xe1.mp)={vdd} v(xl.xe1.mn)=0
 .ic v(xl.e2p)=0 v(xl.e2n)={vdd} v(xl.xe2.mp)={vdd} v(xl.xe2.mn)=0
 .ic v(t0p)=0 v(t0n)={vdd} v(xl.xs0.mp)={vdd} v(xl.xs0.mn)=0

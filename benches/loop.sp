@@ -23,6 +23,7 @@ Cw_clk_inp clk_inp 0 {cw_clock}
 Cw_clk_inn clk_inn 0 {cw_clock}
 
 Xana clk_inp clk_inn c0 c1 c2 c3 c4 c5 m1 m2 m3 m4 m5 m6 m7 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
++ trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk_fast
 + oe1 oe2 oe3 oe4 oe5 oe6 oe7 oe8 rst_n_in ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 early late
 + snap1 snap2 snap3 snap4 snap5 snap6 snap7 snap8 clk_logic por_n vdd 0 cacsam_analog
 
@@ -71,6 +72,17 @@ Cw_oe5 oe5 0 {cw_route}
 Cw_oe6 oe6 0 {cw_route}
 Cw_oe7 oe7 0 {cw_route}
 Cw_oe8 oe8 0 {cw_route}
+Cw_trk9 trk9 0 {cw_route}
+Cw_trk8 trk8 0 {cw_route}
+Cw_trk7 trk7 0 {cw_route}
+Cw_trk6 trk6 0 {cw_route}
+Cw_trk5 trk5 0 {cw_route}
+Cw_trk4 trk4 0 {cw_route}
+Cw_trk3 trk3 0 {cw_route}
+Cw_trk2 trk2 0 {cw_route}
+Cw_trk1 trk1 0 {cw_route}
+Cw_trk0 trk0 0 {cw_route}
+Cw_trk_fast trk_fast 0 {cw_route}
 
 * logic
 * ngspice lowers the case of sim_args, so the image sits in the run folder: benches/loop.py
@@ -79,14 +91,16 @@ Cw_oe8 oe8 0 {cw_route}
 * and 1 to x counts as a rising edge there.
 abridge_in [clk_logic por_n early late snap8 snap7 snap6 snap5 snap4 snap3 snap2 snap1] [d_clk_logic d_por_n d_early d_late d_snap8 d_snap7 d_snap6 d_snap5 d_snap4 d_snap3 d_snap2 d_snap1] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-alogic [d_clk_logic d_por_n d_early d_late d_snap8 d_snap7 d_snap6 d_snap5 d_snap4 d_snap3 d_snap2 d_snap1] [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_u15 d_u14 d_u13 d_u12 d_u11 d_u10 d_u9 d_u8 d_u7 d_u6 d_u5 d_u4 d_u3 d_u2 d_u1 d_oe8 d_oe7 d_oe6 d_oe5 d_oe4 d_oe3 d_oe2 d_oe1 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_locked] null logic
+alogic [d_clk_logic d_por_n d_early d_late d_snap8 d_snap7 d_snap6 d_snap5 d_snap4 d_snap3 d_snap2 d_snap1] [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_u15 d_u14 d_u13 d_u12 d_u11 d_u10 d_u9 d_u8 d_u7 d_u6 d_u5 d_u4 d_u3 d_u2 d_u1 d_oe8 d_oe7 d_oe6 d_oe5 d_oe4 d_oe3 d_oe2 d_oe1 d_trk9 d_trk8 d_trk7 d_trk6 d_trk5 d_trk4 d_trk3 d_trk2 d_trk1 d_trk0 d_trk_fast d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_locked] null logic
 .model logic d_cosim simulation="ivlng" sim_args=["cacsam_cosim.vvp"] delay=1e-12
-abridge_out [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_u15 d_u14 d_u13 d_u12 d_u11 d_u10 d_u9 d_u8 d_u7 d_u6 d_u5 d_u4 d_u3 d_u2 d_u1 d_oe8 d_oe7 d_oe6 d_oe5 d_oe4 d_oe3 d_oe2 d_oe1 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_locked] [c5 c4 c3 c2 c1 c0 m7 m6 m5 m4 m3 m2 m1 u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 oe8 oe7 oe6 oe5 oe4 oe3 oe2 oe1 fine6 fine5 fine4 fine3 fine2 fine1 fine0 locked] from_logic
+abridge_out [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_u15 d_u14 d_u13 d_u12 d_u11 d_u10 d_u9 d_u8 d_u7 d_u6 d_u5 d_u4 d_u3 d_u2 d_u1 d_oe8 d_oe7 d_oe6 d_oe5 d_oe4 d_oe3 d_oe2 d_oe1 d_trk9 d_trk8 d_trk7 d_trk6 d_trk5 d_trk4 d_trk3 d_trk2 d_trk1 d_trk0 d_trk_fast d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_locked] [c5 c4 c3 c2 c1 c0 m7 m6 m5 m4 m3 m2 m1 u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 oe8 oe7 oe6 oe5 oe4 oe3 oe2 oe1 trk9 trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 trk_fast fine6 fine5 fine4 fine3 fine2 fine1 fine0 locked] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20e-12 t_fall=20e-12)
 
 * The whole IP has no DC solution that gmin or source stepping can find (the detector's latches),
 * so the run starts from zero volts. The power-on RC starts charged, as long after power-up.
 .ic v(xana.xbias.rc)={vdd}
+* The element starts at the DAC's lowest code, where the logic holds it
+.ic v(xana.vtrkp)=0 v(xana.vtrkn)={vdd*1023/1024} v(xana.xdac.lp)=0 v(xana.xdac.ln)={vdd*1023/1024}
 * 3 ps largest step: against 1 ps on the same run it moves the bench's figures by less than a
 * tenth of their limits (failure note: Step window too short to show the recovery)
 .options method=trap

@@ -75,7 +75,20 @@ Cw_inn inn vss {cw_route}
 * (delvtrand) on every device. ngspice looks up the subcircuit of an instance even in a false
 * .if branch, so that instance can't wait in an .else here.
 .if (offsets == 0)
+* tracking DAC at its lowest code, its fast path held closed by the bench
+Vtrk0 trk0 0 0
+Vtrk1 trk1 0 0
+Vtrk2 trk2 0 0
+Vtrk3 trk3 0 0
+Vtrk4 trk4 0 0
+Vtrk5 trk5 0 0
+Vtrk6 trk6 0 0
+Vtrk7 trk7 0 0
+Vtrk8 trk8 0 0
+Vtrk9 trk9 0 0
+Vtrk_fast trk_fast 0 {vdd}
 Xana inp inn c0 c1 c2 c3 c4 c5 m1 m2 m3 m4 m5 m6 m7 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
++ trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk_fast
 + oe oe oe oe oe oe oe oe rst_n_in ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 early late
 + snap1 snap2 snap3 snap4 snap5 snap6 snap7 snap8 clk_logic por_n vdd 0 cacsam_analog
 .endif
@@ -91,6 +104,8 @@ Cadc8 ph8 0 {10f*c_spread}
 
 * vddl starts where the nominal run settled, and the power-on RC starts charged
 .ic v(xana.xline.vddl)={vddl_start} v(xana.xbias.rc)={vdd}
+* The element starts at the DAC's lowest code, where the logic holds it
+.ic v(xana.vtrkp)=0 v(xana.vtrkn)={vdd*1023/1024} v(xana.xdac.lp)=0 v(xana.xdac.ln)={vdd*1023/1024}
 * abstol as in the buffer bench, where many buffers on one supply stalled the step at 1 pA
 .options method=trap abstol=1e-10
 .tran 1p {stop} 0 {max_step} uic

@@ -7,6 +7,9 @@
 
 * tap rails from a copy of the line stage on vddl at the coarse code, with the next stage as its load
 Vddl vl 0 pwl(0 0 100p {vddl})
+* tracking element at the DAC's lowest code
+Vtp vtp 0 0
+Vtn vtn 0 pwl(0 0 100p {vdd*1023/1024})
 Va da 0 pulse(0 {vddl} 0 20p 20p {period/2-20p} {period})
 Vb db 0 pulse({vddl} 0 0 20p 20p {period/2-20p} {period})
 Vc0 c0 0 pwl(0 0 100p {vdd*(floor(coarse/1)-2*floor(coarse/2))})
@@ -15,9 +18,9 @@ Vc2 c2 0 pwl(0 0 100p {vdd*(floor(coarse/4)-2*floor(coarse/8))})
 Vc3 c3 0 pwl(0 0 100p {vdd*(floor(coarse/8)-2*floor(coarse/16))})
 Vc4 c4 0 pwl(0 0 100p {vdd*(floor(coarse/16)-2*floor(coarse/32))})
 Vc5 c5 0 pwl(0 0 100p {vdd*(floor(coarse/32)-2*floor(coarse/64))})
-Xshape da db sa sb c0 c1 c2 c3 c4 c5 vl 0 cacsam_stage
-Xtap sa sb inp inn c0 c1 c2 c3 c4 c5 vl 0 cacsam_stage
-Xnext inp inn na nb c0 c1 c2 c3 c4 c5 vl 0 cacsam_stage
+Xshape da db sa sb c0 c1 c2 c3 c4 c5 vtp vtn vl 0 cacsam_stage
+Xtap sa sb inp inn c0 c1 c2 c3 c4 c5 vtp vtn vl 0 cacsam_stage
+Xnext inp inn na nb c0 c1 c2 c3 c4 c5 vtp vtn vl 0 cacsam_stage
 Cw_inp inp 0 {cw_local}
 Cw_inn inn 0 {cw_local}
 * rail replicas for further buffers, so that they do not slow the stage

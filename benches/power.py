@@ -17,9 +17,9 @@ TOP = ROOT / "blocks" / "cacsam_analog.sp"
 SPLIT_NAME = "cacsam_analog_split.sp"
 
 # instance name prefix in cacsam_analog, and the block whose supply its vdd pins go to
-BLOCKS = {"line": ("xline",), "outbuf": ("xob", "ndummy"), "detector": ("xbbpd",), "sampler": ("xsampler",),
+BLOCKS = {"line": ("xline",), "dac": ("xdac",), "outbuf": ("xob", "ndummy"), "detector": ("xbbpd",), "sampler": ("xsampler",),
           "divider": ("xdiv",), "bias": ("xbias",)}
-BLOCK_TITLES = {"line": "line and header", "outbuf": "output buffers (9, with the tap dummies)",
+BLOCK_TITLES = {"line": "line and header", "dac": "tracking DAC", "outbuf": "output buffers (9, with the tap dummies)",
                 "detector": "detector and retimer", "sampler": "sampler", "divider": "divider", "bias": "bias and reset"}
 
 LOCK_REF_CYCLES = 8

@@ -6,6 +6,9 @@
 
 * The bench writes cacsam_stage_dut, a copy of the stage with delvtrand on one device, ahead of .control.
 Vddl vl 0 pwl(0 0 100p {vddl})
+* tracking element at the DAC's lowest code
+Vtp vtp 0 0
+Vtn vtn 0 pwl(0 0 100p {vdd*1023/1024})
 Vdd vdd 0 pwl(0 0 100p {vdd})
 Voe oe 0 pwl(0 0 100p {vdd})
 Va da 0 pulse(0 {vddl} {period/5} 20p 20p {period/2-20p} {period})
@@ -18,10 +21,10 @@ Vc4 c4 0 pwl(0 0 100p {vdd*(floor(coarse/16)-2*floor(coarse/32))})
 Vc5 c5 0 pwl(0 0 100p {vdd*(floor(coarse/32)-2*floor(coarse/64))})
 
 * a shaping stage gives the stage under test a real rail, and a further stage and the restorers load it
-Xshape da db sa sb c0 c1 c2 c3 c4 c5 vl 0 cacsam_stage
-Xdut sa sb ta tb c0 c1 c2 c3 c4 c5 vl 0 cacsam_stage_dut
-Xnext ta tb na nb c0 c1 c2 c3 c4 c5 vl 0 cacsam_stage
-Xlast na nb la lb c0 c1 c2 c3 c4 c5 vl 0 cacsam_stage
+Xshape da db sa sb c0 c1 c2 c3 c4 c5 vtp vtn vl 0 cacsam_stage
+Xdut sa sb ta tb c0 c1 c2 c3 c4 c5 vtp vtn vl 0 cacsam_stage_dut
+Xnext ta tb na nb c0 c1 c2 c3 c4 c5 vtp vtn vl 0 cacsam_stage
+Xlast na nb la lb c0 c1 c2 c3 c4 c5 vtp vtn vl 0 cacsam_stage
 Cw_sa sa 0 {cw_local}
 Cw_sb sb 0 {cw_local}
 Cw_ta ta 0 {cw_local}

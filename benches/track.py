@@ -16,7 +16,7 @@ import line  # noqa: E402
 from line import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-TRACK_STAGE = ROOT / "blocks" / "cacsam_stage_track.sp"
+STAGE = ROOT / "blocks" / "cacsam_stage.sp"
 
 PERIOD_PS = line.PERIOD_PS
 LEVEL_STEP_V = 0.1
@@ -56,26 +56,21 @@ def element_lines(rail, side, model, length, fins):
 
 
 def track_stage(pmodel="pmos_slvt", nmodel="nmos_slvt", length="1200n", pfins=18, nfins=18, text=None):
-    """The stage with its element resized, as a subckt cacsam_stage whose vtrkp and vtrkn are global.
-
-    The line then instantiates it unchanged, so the line deck and the line's own wiring need no
-    copy. A side with 0 fins is left out, and with both at 0 the plain stage remains."""
-    text = TRACK_STAGE.read_text() if text is None else text
+    """The stage with its element resized. A side with 0 fins is left out, and with both at 0 the
+    stage keeps only its own devices."""
+    text = STAGE.read_text() if text is None else text
     found = re.findall(r"(?m)^Nt[pn][pn]\s.*$", text)
     if sorted(row[:4] for row in found) != ["Ntnn", "Ntnp", "Ntpn", "Ntpp"]:
-        raise sim.SimError("the tracking stage does not hold one element pair a rail")
+        raise sim.SimError("the stage does not hold one element pair a rail")
     sides = {"p": (pmodel, pfins), "n": (nmodel, nfins)}
     for row in found:
         rail, side = row[2], row[3]
         model, fins = sides[side]
         text = text.replace(row, element_lines(rail, side, model, length, fins) if fins else "")
-    header = re.search(r"(?m)^\.subckt\s+cacsam_stage_track\s+(.*)$", text)
+    header = re.search(r"(?m)^\.subckt\s+cacsam_stage\s+(.*)$", text)
     if header is None or header[1].split()[-4:] != ["vtrkp", "vtrkn", "vddl", "vss"]:
-        raise sim.SimError("the tracking stage's ports do not end in vtrkp vtrkn vddl vss")
-    ports = [port for port in header[1].split() if port not in ("vtrkp", "vtrkn")]
-    text = text.replace(header[0], f".subckt cacsam_stage {' '.join(ports)}")
-    text = re.sub(r"(?m)^\.ends\s+cacsam_stage_track\b", ".ends cacsam_stage", text)
-    return ".global vtrkp vtrkn\n" + text
+        raise sim.SimError("the stage's ports do not end in vtrkp vtrkn vddl vss")
+    return text
 
 
 def swap_stage(cells, stage):
@@ -155,8 +150,9 @@ def drive_lines(levels, starts, stop, load=None, release=0.0):
 
 
 def deck(stimuli):
-    """The line deck with the bench's stimuli, writing vtrkp, vtrkn and vtrkp's source current as well."""
-    text = sim.plain_deck("line", stimuli)
+    """The line deck with the bench's stimuli in place of its DAC, writing vtrkp, vtrkn and vtrkp's
+    source current as well."""
+    text = sim.plain_deck("line", ".param bench_dac=0\n" + stimuli)
     found = WRDATA.search(text)
     if found is None:
         raise sim.SimError("the line deck writes no line.dat")

@@ -1,15 +1,19 @@
-* Cacsam analog IP: line, output buffers, detector, sampler, divider and reset
+* Cacsam analog IP: line, tracking DAC, output buffers, detector, sampler, divider and reset
 * Needs cacsam_line.sp and the leaf cells in the same deck.
 
 .subckt cacsam_analog clk_inp clk_inn c0 c1 c2 c3 c4 c5
 + m1 m2 m3 m4 m5 m6 m7 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
++ trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk_fast
 + oe1 oe2 oe3 oe4 oe5 oe6 oe7 oe8 rst_n_in ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8
 + early late snap1 snap2 snap3 snap4 snap5 snap6 snap7 snap8 clk_logic por_n vdd vss
 
 * line
 Xline clk_inp clk_inn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
 + c0 c1 c2 c3 c4 c5 m1 m2 m3 m4 m5 m6 m7 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
-+ vdd vss cacsam_line
++ vtrkp vtrkn vdd vss cacsam_line
+
+* tracking DAC
+Xdac trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk_fast vtrkp vtrkn vdd vss cacsam_track_dac
 
 * output buffers
 Xob0 t0p t0n vdd tap0 out0 vdd vss cacsam_outbuf

@@ -1,26 +1,31 @@
 * Cacsam delay line: entry stages, eight counted stages, dummy load and shared header
 
-.subckt cacsam_line inp inn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n c0 c1 c2 c3 c4 c5 m1 m2 m3 m4 m5 m6 m7 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 vdd vss
+.subckt cacsam_line inp inn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n c0 c1 c2 c3 c4 c5 m1 m2 m3 m4 m5 m6 m7 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 vtrkp vtrkn vdd vss
 
 * Entry stages and stage 0 shape the input edge, stage 9 loads stage 8 like any other stage
 * Twelve stages share vddl, so at a 50% input duty cycle every eighth of the period carries the
 * edges of exactly three stages. With ten, stages 0 and 9 added a third edge in two eighths of
 * each half period and rippled vddl at twice the input frequency, which spread the nominal stage
 * delays over 1.5 ps in pairs. The two entry stages also let the input edge settle before tap 0.
-Xe1 inp inn e1p e1n c0 c1 c2 c3 c4 c5 vddl vss cacsam_stage
-Xe2 e1p e1n e2p e2n c0 c1 c2 c3 c4 c5 vddl vss cacsam_stage
-Xs0 e2p e2n t0p t0n c0 c1 c2 c3 c4 c5 vddl vss cacsam_stage
-Xs1 t0p t0n t1p t1n c0 c1 c2 c3 c4 c5 vddl vss cacsam_stage
-Xs2 t1p t1n t2p t2n c0 c1 c2 c3 c4 c5 vddl vss cacsam_stage
-Xs3 t2p t2n t3p t3n c0 c1 c2 c3 c4 c5 vddl vss cacsam_stage
-Xs4 t3p t3n t4p t4n c0 c1 c2 c3 c4 c5 vddl vss cacsam_stage
-Xs5 t4p t4n t5p t5n c0 c1 c2 c3 c4 c5 vddl vss cacsam_stage
-Xs6 t5p t5n t6p t6n c0 c1 c2 c3 c4 c5 vddl vss cacsam_stage
-Xs7 t6p t6n t7p t7n c0 c1 c2 c3 c4 c5 vddl vss cacsam_stage
-Xs8 t7p t7n t8p t8n c0 c1 c2 c3 c4 c5 vddl vss cacsam_stage
-Xs9 t8p t8n dp dn c0 c1 c2 c3 c4 c5 vddl vss cacsam_stage
+Xe1 inp inn e1p e1n c0 c1 c2 c3 c4 c5 vtrkp vtrkn vddl vss cacsam_stage
+Xe2 e1p e1n e2p e2n c0 c1 c2 c3 c4 c5 vtrkp vtrkn vddl vss cacsam_stage
+Xs0 e2p e2n t0p t0n c0 c1 c2 c3 c4 c5 vtrkp vtrkn vddl vss cacsam_stage
+Xs1 t0p t0n t1p t1n c0 c1 c2 c3 c4 c5 vtrkp vtrkn vddl vss cacsam_stage
+Xs2 t1p t1n t2p t2n c0 c1 c2 c3 c4 c5 vtrkp vtrkn vddl vss cacsam_stage
+Xs3 t2p t2n t3p t3n c0 c1 c2 c3 c4 c5 vtrkp vtrkn vddl vss cacsam_stage
+Xs4 t3p t3n t4p t4n c0 c1 c2 c3 c4 c5 vtrkp vtrkn vddl vss cacsam_stage
+Xs5 t4p t4n t5p t5n c0 c1 c2 c3 c4 c5 vtrkp vtrkn vddl vss cacsam_stage
+Xs6 t5p t5n t6p t6n c0 c1 c2 c3 c4 c5 vtrkp vtrkn vddl vss cacsam_stage
+Xs7 t6p t6n t7p t7n c0 c1 c2 c3 c4 c5 vtrkp vtrkn vddl vss cacsam_stage
+Xs8 t7p t7n t8p t8n c0 c1 c2 c3 c4 c5 vtrkp vtrkn vddl vss cacsam_stage
+Xs9 t8p t8n dp dn c0 c1 c2 c3 c4 c5 vtrkp vtrkn vddl vss cacsam_stage
 
 Xh m1 m2 m3 m4 m5 m6 m7 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 vddl vdd vss cacsam_header
+
+* Element controls
+* One route each from the DAC, along the twelve stages
+Cw_vtrkp vtrkp vss {cw_route}
+Cw_vtrkn vtrkn vss {cw_route}
 
 * Tap rails
 * The restorers sit beside their stages, so the rails carry local wire and the full-swing

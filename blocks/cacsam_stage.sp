@@ -1,6 +1,6 @@
-* Cacsam delay stage: two inverters a rail, rail keepers, 6-bit coarse bank
+* Cacsam delay stage: two inverters a rail, rail keepers, 6-bit coarse bank and a tracking element
 
-.subckt cacsam_stage inp inn outp outn c0 c1 c2 c3 c4 c5 vddl vss
+.subckt cacsam_stage inp inn outp outn c0 c1 c2 c3 c4 c5 vtrkp vtrkn vddl vss
 
 * First inverters, input to mid node
 * At a fixed stage delay the NMOS share of the delay sigma is its current error times the
@@ -68,6 +68,19 @@ Cn4 mn bn4 {19.3360f*c_spread}
 Nn4 bn4 c4 vss vss nmos_slvt l=20n nfin=20 asej={20*ajf} adej={20*ajf} psej={20*pjf} pdej={20*pjf}
 Cn5 mn bn5 {38.6905f*c_spread}
 Nn5 bn5 c5 vss vss nmos_slvt l=20n nfin=38 asej={38*ajf} adej={38*ajf} psej={38*pjf} pdej={38*pjf}
+
+* Tracking element
+* A long-gate MOS capacitor pair a rail with its gates on the mid node: a PMOS whose source and
+* drain sit on vtrkp and an NMOS on vtrkn, which the DAC holds at vdd - vtrkp. With vtrkp low
+* neither channel inverts over the mid node's swing, so the minimum delay barely moves. As vtrkp
+* rises the PMOS inverts over the low part of the swing and the NMOS over the high part. One
+* device alone slows only one edge of its rail, and the twelve stages' duty error closed the
+* pulse at ff (36 fins at 1200 nm, vtrkp 0.4 V). Nothing in the stage switches, so a code step
+* reaches the line only through the DAC's own time constant.
+Ntpp vtrkp mp vtrkp vddl pmos_slvt l=1200n nfin=18 asej={18*ajf} adej={18*ajf} psej={18*pjf} pdej={18*pjf}
+Ntpn vtrkn mp vtrkn vss nmos_slvt l=1200n nfin=18 asej={18*ajf} adej={18*ajf} psej={18*pjf} pdej={18*pjf}
+Ntnp vtrkp mn vtrkp vddl pmos_slvt l=1200n nfin=18 asej={18*ajf} adej={18*ajf} psej={18*pjf} pdej={18*pjf}
+Ntnn vtrkn mn vtrkn vss nmos_slvt l=1200n nfin=18 asej={18*ajf} adej={18*ajf} psej={18*pjf} pdej={18*pjf}
 
 * Wire loads
 Cw_mp mp vss {cw_local}

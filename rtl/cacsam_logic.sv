@@ -43,6 +43,8 @@ module cacsam_logic #(
     output logic [7:1]  m,
     output logic [15:1] u,
     output logic [8:1]  oe,
+    output logic [9:0]  trk,
+    output logic        trk_fast,
     output logic        locked
 );
 
@@ -269,6 +271,11 @@ module cacsam_logic #(
     // Both pins are gated from clk_hk as well, since clk_logic cannot close them once
     // the reference has stopped.
     assign oe = oe_logic & ~{8{lost_hk}};
+
+    // The tracking DAC stays at its lowest code, settled through its fast path while the
+    // outputs are gated.
+    assign trk = '0;
+    assign trk_fast = !(|oe_logic);
     assign locked = locked_logic && !lost_hk;
 
     logic unused;

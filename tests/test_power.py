@@ -23,9 +23,10 @@ def lines_of(text):
 def test_short_netlist_split():
     text = power.split_supplies(SHORT.read_text())
     lines = lines_of(text)
-    assert lines[".subckt"][-7:] == ["vdd_line", "vdd_outbuf", "vdd_detector", "vdd_sampler", "vdd_divider",
-                                     "vdd_bias", "vss"]
+    assert lines[".subckt"][-8:] == ["vdd_line", "vdd_dac", "vdd_outbuf", "vdd_detector", "vdd_sampler",
+                                     "vdd_divider", "vdd_bias", "vss"]
     assert lines["Xline"][-3:] == ["vdd_line", "vss", "cacsam_line"]
+    assert lines["Xdac"][-3:] == ["vdd_dac", "vss", "cacsam_track_dac"]
     assert lines["Xob0"] == ["Xob0", "t0p", "t0n", "vdd_outbuf", "tap0", "out0", "vdd_outbuf", "vss", "cacsam_outbuf"]
     assert lines["Xob1"][3] == "oe1" and lines["Xob1"][6] == "vdd_outbuf"
     assert lines["Ndummy_p1"][1:5] == ["vdd_outbuf", "tap1", "vdd_outbuf", "vdd_outbuf"]
@@ -94,7 +95,7 @@ def write_run(path, watts, fb_early=1e-12, stop=8e-9):
         np.savetxt(file, np.stack([columns[name] for name in names], axis=1), fmt="%.6e")
 
 
-WATTS = {"line": 0.3e-3, "outbuf": 0.35e-3, "detector": 0.02e-3, "sampler": 0.04e-3, "divider": 0.01e-3,
+WATTS = {"line": 0.3e-3, "dac": 0.05e-3, "outbuf": 0.35e-3, "detector": 0.02e-3, "sampler": 0.04e-3, "divider": 0.01e-3,
          "bias": 0.001e-3}
 
 

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import mismatch  # noqa: E402
 
-BLOCKS = ["cacsam_sampler", "cacsam_div4", "cacsam_bias", "cacsam_outbuf"]
+BLOCKS = ["cacsam_sampler", "cacsam_div4", "cacsam_bias", "cacsam_outbuf", "cacsam_track_dac"]
 TAPS = [f"tap{k}" for k in range(9)]
 DETECTOR_CREDIT_FINS = 7
 

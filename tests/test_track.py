@@ -36,18 +36,17 @@ def test_pmos_sits_on_vtrkp_and_vddl_and_nmos_on_vtrkn_and_vss():
                     "Ntnp": ["vtrkp", "mn", "vtrkp", "vddl"], "Ntnn": ["vtrkn", "mn", "vtrkn", "vss"]}
 
 
-def test_stage_becomes_the_plain_subckt_with_global_controls():
+def test_stage_keeps_its_name_and_control_ports():
     stage = track.track_stage()
-    assert stage.startswith(".global vtrkp vtrkn\n")
-    assert ".subckt cacsam_stage inp inn outp outn c0 c1 c2 c3 c4 c5 vddl vss\n" in stage
-    assert ".ends cacsam_stage\n" in stage and "cacsam_stage_track" not in stage
+    assert ".subckt cacsam_stage inp inn outp outn c0 c1 c2 c3 c4 c5 vtrkp vtrkn vddl vss\n" in stage
+    assert ".ends cacsam_stage\n" in stage and ".global" not in stage
 
 
 def test_one_side_or_none():
     assert [row.split()[0] for row in elements(track.track_stage(nfins=0))] == ["Ntpp", "Ntnp"]
     stage = track.track_stage(pfins=0, nfins=0)
     assert not elements(stage)
-    assert stage.count("nfin=") == (cacsam_sim.ROOT / "blocks" / "cacsam_stage.sp").read_text().count("nfin=")
+    assert stage.count("nfin=") == (cacsam_sim.ROOT / "blocks" / "cacsam_stage.sp").read_text().count("nfin=") - 4
 
 
 @pytest.mark.parametrize("side, model, fins", [("p", "nokit_slvt", 12), ("p", "nmos_slvt", 12), ("n", "pmos_slvt", 12),
@@ -58,14 +57,14 @@ def test_bad_element_fails(side, model, fins):
 
 
 def test_stage_without_its_element_fails():
-    text = track.TRACK_STAGE.read_text()
+    text = track.STAGE.read_text()
     broken = "\n".join(row for row in text.splitlines() if not row.startswith("Ntnn"))
     with pytest.raises(cacsam_sim.SimError):
         track.track_stage(text=broken)
 
 
 def test_stage_without_its_control_ports_fails():
-    text = track.TRACK_STAGE.read_text().replace("c5 vtrkp vtrkn vddl vss", "c5 vddl vss")
+    text = track.STAGE.read_text().replace("c5 vtrkp vtrkn vddl vss", "c5 vddl vss")
     with pytest.raises(cacsam_sim.SimError):
         track.track_stage(text=text)
 
@@ -96,6 +95,7 @@ def test_swap_without_a_stage_fails():
 
 def test_deck_writes_both_controls_and_the_current():
     text = track.deck("")
+    assert ".param bench_dac=0" in text
     assert "wrdata track.dat v(t0p)-v(t0n)" in text
     assert text.split("wrdata track.dat", 1)[1].split("\n", 1)[0].endswith("v(vtrkp) v(vtrkn) i(Vtrk)")
 

@@ -38,6 +38,8 @@ module cacsam_cosim #(
     output logic [7:1]  m,
     output logic [15:1] u,
     output logic [8:1]  oe,
+    output logic [9:0]  trk,
+    output logic        trk_fast,
     output logic [6:0]  fine,
     output logic        locked
 );
@@ -160,6 +162,8 @@ module cacsam_cosim #(
         .m        (m),
         .u        (u),
         .oe       (logic_oe),
+        .trk      (trk),
+        .trk_fast (trk_fast),
         .locked   (locked)
     );
 

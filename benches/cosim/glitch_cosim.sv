@@ -54,6 +54,8 @@ module glitch_cosim #(
     output logic [7:1]  m,
     output logic [15:1] u,
     output logic [8:1]  oe,
+    output logic [9:0]  trk,
+    output logic        trk_fast,
     output logic        locked,
     output logic        chip_reset_n,
     output logic        done
@@ -378,6 +380,8 @@ module glitch_cosim #(
         .m        (logic_m),
         .u        (logic_u),
         .oe       (logic_oe),
+        .trk      (trk),
+        .trk_fast (trk_fast),
         .locked   (locked)
     );
 

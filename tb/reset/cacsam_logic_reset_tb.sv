@@ -24,6 +24,8 @@ module cacsam_logic_reset_tb;
     logic [7:1]  m;
     logic [15:1] u;
     logic [8:1]  oe;
+    logic [9:0]  trk;
+    logic        trk_fast;
     logic        locked;
 
     int unknown_outputs = 0;
@@ -47,10 +49,10 @@ module cacsam_logic_reset_tb;
     end
 
     function automatic int count_unknown();
-        logic [94:0] outputs;
+        logic [105:0] outputs;
         int count = 0;
-        outputs = {prdata, pready, pslverr, coarse, m, u, oe, locked, dut.filter.fine};
-        for (int bit_index = 0; bit_index < 95; bit_index++)
+        outputs = {prdata, pready, pslverr, coarse, m, u, oe, trk, trk_fast, locked, dut.filter.fine};
+        for (int bit_index = 0; bit_index < 106; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) count++;
         return count;
     endfunction

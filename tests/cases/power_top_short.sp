@@ -3,7 +3,8 @@
 + oe1 ph1 early late snap1 clk_logic por_n vdd vss
 
 Xline clk_inp clk_inn t0p t0n t1p t1n c0
-+ vdd vss cacsam_line
++ vtrkp vtrkn vdd vss cacsam_line
+Xdac trk0 trk_fast vtrkp vtrkn vdd vss cacsam_track_dac
 Xob0 t0p t0n vdd tap0 out0 vdd vss cacsam_outbuf
 Xob1 t1p t1n oe1 tap1 ph1 vdd vss cacsam_outbuf
 Cdummy_out0 out0 vss {10f * c_spread}
