@@ -35,11 +35,14 @@ def load_parameters(path=PARAMETERS):
     for name in ("typical", "slow", "fast"):
         if name not in sets:
             raise BenchError(f"{path} has no {name} parameters")
-        missing = {"table", "run", "detector_offset_ps", "sampler_offset_ps", "sensitivity", "drift"} - set(sets[name])
+        missing = {"table", "run", "detector_offset_ps", "sampler_offset_ps", "sensitivity", "drift", "element",
+                   "vdd_v", "quasi_static"} - set(sets[name])
         if missing:
             raise BenchError(f"{path}: {name} lacks {sorted(missing)}")
     for entry in sets.values():
         entry["line"] = model.LineTable.from_csv(Path(path).parent / entry["table"]).filled()
+        entry["element_path"] = str((Path(path).parent / entry["element"]).resolve())
+        entry["element_table"] = model.ElementTable.from_csv(entry["element_path"])
     return sets
 
 
@@ -52,7 +55,19 @@ def plant(entry, folder, period_ps=NOMINAL_PERIOD_PS, duty=0.5):
                 for fine in range(model.FINE_CODES):
                     file.write(f"{coarse},{fine},{entry['line'].delay_ps(coarse, fine):.3f}\n")
     return {"table": str(table), "period_ps": period_ps, "duty": duty, "offset_ps": -entry["detector_offset_ps"],
-            "sampler_offset_ps": entry["sampler_offset_ps"], "sensitivity": entry["sensitivity"]}
+            "sampler_offset_ps": entry["sampler_offset_ps"], "sensitivity": entry["sensitivity"],
+            "element": entry["element_path"], "vdd_v": entry["vdd_v"]}
+
+
+def model_plant(entry, period_ps=NOMINAL_PERIOD_PS, duty=0.5, quasi_static=False):
+    """The same plant in Python, for the logic's mirror; quasi_static takes the element in the view
+    of the kit's cards as loaded."""
+    element = entry["element_table"]
+    if quasi_static:
+        element = element.scaled(entry["quasi_static"])
+    return model.Plant(entry["line"], period_ps, offset_ps=-entry["detector_offset_ps"], duty=duty,
+                       sampler_offset_ps=tuple(entry["sampler_offset_ps"]),
+                       sensitivity=model.Sensitivity(**entry["sensitivity"]), element=element, vdd_v=entry["vdd_v"])
 
 
 def nearest_code(line, delay_ps):

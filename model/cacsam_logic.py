@@ -6,11 +6,16 @@ FRACTION = 6
 ACCUMULATOR_MAX = (1 << (FRACTION + 7)) - 1
 ONE = 256
 
-CLOSE, SEARCH, SLOW_CHECK, TRACK, TOO_FAST, TOO_SLOW, HOLD, BYPASS, LOST, DISABLED = range(10)
+CLOSE, SEARCH, SLOW_CHECK, TRACK, TOO_FAST, TOO_SLOW, HOLD, BYPASS, LOST, DISABLED, PLACE, SETTLE = range(12)
 STATE_NAMES = ("close", "search", "slow_check", "track", "too_fast", "too_slow", "hold", "bypass", "lost",
-               "disabled")
-EVENT_NAMES = ("lock_lost", "wrong_pattern", "end_stop", "lock_timeout", "too_fast", "too_slow")
+               "disabled", "place", "settle")
+EVENT_NAMES = ("lock_lost", "wrong_pattern", "end_stop", "lock_timeout", "too_fast", "too_slow", "edges_lost")
 OPEN_STATES = (TRACK, HOLD, BYPASS)
+# the DAC's fast path is closed in these states once the gates have closed
+FAST_STATES = (CLOSE, SEARCH, SLOW_CHECK, PLACE, SETTLE, TOO_FAST, TOO_SLOW, DISABLED)
+RAISE, DESCEND, FINISH = range(3)
+DAC_CODES = 1024
+TOP_EIGHTH, LOW_EIGHTH = 112, 15
 
 
 @dataclasses.dataclass(frozen=True)
@@ -28,16 +33,23 @@ class Parameters:
     lock_timeout: int = 1024
     search_wait: int = 8
     step_back: int = 2
-    carry_margin: int = 8
-    carry_cycles: int = 32
-    carry_move_up: int = 16
-    carry_move_down: int = 64
-    learn_cycles: int = 64
     retry_cycles: int = 1024
+    dac_ceiling: int = 640
+    place_target: int = 512
+    place_step: int = 48
+    place_wait: int = 16
+    track_cycles: int = 8
+    settle_cycles: int = 16
+    coarse_slew: int = 2
+    loss_clear: int = 256
 
     def rtl(self):
         """The same values as parameters of the RTL top."""
         return {field.name.upper(): getattr(self, field.name) for field in dataclasses.fields(self)}
+
+    @property
+    def place_top(self):
+        return min(self.place_target, self.dac_ceiling)
 
     def ki_index(self, magnitude):
         levels = (self.threshold_ki2, self.threshold_ki1, self.threshold_ki1_2, self.threshold_ki1_4,
@@ -51,10 +63,11 @@ class Parameters:
 class LogicMirror:
     """Registers of the clk_logic domain as they stand after a reset held for four edges or more.
 
-    The configuration and reference_lost attributes are the values that the clk_logic domain
-    sees at the edge (after the handshake and the synchroniser), and restart is the one-cycle
-    request. clock() takes the early/late flags and the snapshot word (bit k - 1 is tap k) that
-    the RTL sees on the same edge.
+    The configuration, reference_lost and codes_cleared attributes are the values that the
+    clk_logic domain sees at the edge (after the handshake and the synchronisers), and restart is
+    the one-cycle request. codes_cleared also stands for the asynchronous clear of the codes,
+    which the same flop drives, so clear() applies it between edges. clock() takes the early/late
+    flags and the snapshot word (bit k - 1 is tap k) that the RTL sees on the same edge.
     """
 
     def __init__(self, parameters=Parameters(), filter_state=None):
@@ -68,31 +81,34 @@ class LogicMirror:
         self.restart = False
         self.manual_coarse = 0
         self.manual_fine = 0
+        self.manual_trk = 0
         self.preset_coarse = 0
         self.preset_fine = 64
+        self.preset_trk = 0
         self.oe_mask = 0xFF
         self.reference_lost = False
+        self.codes_cleared = False
 
         # sequencer
         self.state = CLOSE
         self.coarse = 0
+        self.coarse_target = 0
+        self.trk = 0
+        self.trk_fast = True
         self.oe = 0
         self.closing = 4
         self.search_bit = 0
         self.search_base = 0
-        self.search_timer = 0
+        self.timer = 0
+        self.phase = RAISE
+        self.settle_bypass = False
         self.retry_timer = 0
+        self.track_count = 0
         self.forced_search = False
+        self.cleared_pending = False
         self.resume = False
         self.decision_seen = False
         self.locked_before = False
-        self.carry_count = 0
-        self.move_up = parameters.carry_move_up
-        self.move_down = parameters.carry_move_down
-        self.learn_timer = 0
-        self.learn_from = 0
-        self.learn_middle = 0
-        self.learn_high = False
 
         # loop filter
         self.a1 = 0
@@ -106,7 +122,7 @@ class LogicMirror:
         self.locked = False
         self.wrong_count = 0
         self.end_count = 0
-        self.timer = 0
+        self.timer_lock = 0
 
         self.events = 0
         self.too_fast_status = False
@@ -123,6 +139,16 @@ class LogicMirror:
         self.a1, self.a2, self.accumulator = int(a1), int(a2), int(accumulator)
         self.ki_index = self.parameters.ki_index(abs(self.a2))
 
+    def clear(self):
+        """The long loss's asynchronous clear: every code to minimum delay at once."""
+        self.codes_cleared = True
+        self._clear_codes()
+
+    def _clear_codes(self):
+        self.coarse = self.coarse_target = self.trk = 0
+        self.trk_fast = True
+        self.fine = self.accumulator = 0
+
     @property
     def m(self):
         return (1 << (self.fine >> 4)) - 1
@@ -131,71 +157,125 @@ class LogicMirror:
     def u(self):
         return (1 << (self.fine & 15)) - 1
 
+    def _tracking_band(self, first):
+        return first - self.parameters.step_back if first > self.parameters.step_back else 0
+
+    def _raised(self, code):
+        top = self.parameters.place_top
+        return top if code + self.parameters.place_step >= top else code + self.parameters.place_step
+
+    def _capped(self, code):
+        return min(code, self.parameters.dac_ceiling)
+
+    def _coarse_step(self):
+        coarse, target, slew = self.coarse, self.coarse_target, self.parameters.coarse_slew
+        if coarse < target:
+            return coarse + slew if target - coarse > slew else target
+        if coarse > target:
+            return coarse - slew if coarse - target > slew else target
+        return target
+
     def clock(self, early, late, snap):
         p = self.parameters
-        state, coarse, fine, locked = self.state, self.coarse, self.fine, self.locked
+        state, coarse, fine, locked, trk = self.state, self.coarse, self.fine, self.locked, self.trk
+        cleared = self.codes_cleared
         early, late = bool(early), bool(late)
 
         # lock detector
         quiet = abs(self.a2) <= p.lock_limit
         pattern_ok = (snap & 0b0011_0110) == 0b0011_0000
-        at_end = (fine == 0 and coarse == 0) or (fine == 127 and coarse == 63)
+        at_end = (fine == 0 and trk == 0) or (fine == 127 and trk >= p.dac_ceiling)
         track = state == TRACK
         wrong_pattern = track and not pattern_ok and self.wrong_count + 1 >= p.wrong_cycles
         end_stop = track and at_end and self.end_count + 1 >= p.end_cycles
-        lock_timeout = track and not locked and self.timer + 1 >= p.lock_timeout
+        lock_timeout = track and not locked and self.timer_lock + 1 >= p.lock_timeout
 
         # sequencer
         edge_found = (snap & ~(snap >> 1) & 0x7F) != 0
-        search_done = self.search_timer + 1 >= p.search_wait
+        no_edge = snap in (0, 0xFF)
         base_next = self.search_base if edge_found else coarse
-        room_high = fine >= 127 - p.carry_margin and coarse != 63
-        room_low = fine <= p.carry_margin and coarse != 0
+        arrived = coarse == self.coarse_target
         gates_closed = self.closing >= 4
+        waiting = state in (SEARCH, SLOW_CHECK, PLACE, SETTLE)
+        if state == SEARCH and self.search_bit & 0x40:
+            limit = max(p.search_wait, p.settle_cycles)
+        elif state == PLACE and self.phase == RAISE:
+            limit = p.place_wait
+        elif state == SETTLE:
+            limit = p.settle_cycles
+        else:
+            limit = p.search_wait
+        done = arrived and self.timer + 1 >= limit
+        fine_at_end = fine >= TOP_EIGHTH or fine <= LOW_EIGHTH
+        trk_goal = self._capped(self.manual_trk)
+        slew_due = self.track_count + 1 >= p.track_cycles
 
-        nxt, coarse_next, target = state, coarse, fine
-        load = clear = seek = run = carry = search_request = too_fast = too_slow = False
+        nxt, target_next, trk_next, phase_next, target = state, self.coarse_target, trk, self.phase, fine
+        load = clear = seek = run = search_request = edges_lost = too_fast = too_slow = False
 
         if state == CLOSE:
             if gates_closed:
                 load = clear = True
                 if not self.enable:
-                    nxt, coarse_next, target = DISABLED, 0, 0
+                    nxt, target_next, target, trk_next = DISABLED, 0, 0, 0
                 elif self.bypass:
-                    nxt, coarse_next, target = BYPASS, self.manual_coarse, self.manual_fine
+                    nxt, target_next, target = SETTLE, self.manual_coarse, self.manual_fine
+                    trk_next = self._capped(self.manual_trk)
                 elif self.preset_enable and not self.forced_search:
-                    nxt, coarse_next, target = TRACK, self.preset_coarse, self.preset_fine
+                    nxt, target_next, target = SETTLE, self.preset_coarse, self.preset_fine
+                    trk_next = self._capped(self.preset_trk)
                 else:
-                    nxt, coarse_next, target = SEARCH, 0, 0
+                    nxt, target_next, target, trk_next = SEARCH, 0, 0, 0
         elif self.restart or (not self.enable and state != DISABLED):
             nxt = CLOSE
-        elif self.reference_lost and state not in (DISABLED, LOST):
+        elif (self.reference_lost or cleared) and state not in (DISABLED, LOST):
             nxt = LOST
         elif state == SEARCH:
             if self.bypass:
                 nxt = CLOSE
-            elif search_done:
+            elif done:
                 if self.search_bit & 0x40:
                     if edge_found:
                         nxt, too_fast = TOO_FAST, True
                     else:
-                        coarse_next = 32
+                        target_next = 32
                 elif not self.search_bit & 1:
-                    coarse_next = base_next | (self.search_bit & 0x3F) >> 1
+                    target_next = base_next | (self.search_bit & 0x3F) >> 1
                 elif base_next == 63:
-                    nxt, coarse_next, target, load = SLOW_CHECK, 63, 127, True
+                    nxt, target_next, target, load = SLOW_CHECK, 63, 127, True
                 else:
-                    nxt, coarse_next, target = TRACK, self._tracking_band(base_next + 1), 64
-                    load = clear = True
+                    nxt, phase_next, target_next, trk_next = PLACE, RAISE, base_next + 1, self._raised(trk)
         elif state == SLOW_CHECK:
             if self.bypass:
                 nxt = CLOSE
-            elif search_done:
+            elif done:
                 if edge_found:
-                    nxt, coarse_next, target = TRACK, self._tracking_band(64), 64
-                    load = clear = True
+                    nxt, phase_next, target, load, trk_next = PLACE, RAISE, 0, True, self._raised(trk)
                 else:
                     nxt, too_slow = TOO_SLOW, True
+        elif state == PLACE:
+            if self.bypass:
+                nxt = CLOSE
+            elif no_edge:
+                nxt, edges_lost = CLOSE, True
+            elif self.phase == FINISH:
+                if arrived:
+                    nxt, target, load, clear = TRACK, 64, True, True
+            elif done:
+                lower = self.phase == RAISE or edge_found
+                if lower and coarse == 0:
+                    phase_next, target_next = FINISH, 0
+                elif lower:
+                    phase_next, target_next = DESCEND, coarse - 1
+                elif trk == p.place_top:
+                    phase_next, target_next = FINISH, self._tracking_band(coarse + 1)
+                else:
+                    phase_next, target_next, trk_next = RAISE, coarse + 1, self._raised(trk)
+        elif state == SETTLE:
+            if self.bypass != self.settle_bypass or (self.bypass and self.manual_coarse != self.coarse_target):
+                nxt = CLOSE
+            elif done:
+                nxt, clear = (BYPASS if self.settle_bypass else TRACK), True
         elif state == TRACK:
             if self.bypass:
                 nxt = BYPASS if self.manual_coarse == coarse else CLOSE
@@ -203,16 +283,13 @@ class LogicMirror:
                 nxt = HOLD
             elif wrong_pattern or end_stop or lock_timeout:
                 nxt, search_request = CLOSE, True
-            elif (room_high or room_low) and self.carry_count + 1 >= p.carry_cycles:
-                carry = load = True
-                if room_high:
-                    coarse_next = coarse + 1
-                    target = fine - self.move_up if fine > self.move_up else 0
-                else:
-                    coarse_next = coarse - 1
-                    target = fine + self.move_down if 127 - fine > self.move_down else 127
             else:
                 run = True
+                if fine_at_end and slew_due:
+                    if fine >= TOP_EIGHTH and trk < p.dac_ceiling:
+                        trk_next = trk + 1
+                    elif fine <= LOW_EIGHTH and trk != 0:
+                        trk_next = trk - 1
         elif state == HOLD:
             if self.bypass:
                 nxt = BYPASS if self.manual_coarse == coarse else CLOSE
@@ -223,22 +300,31 @@ class LogicMirror:
                 nxt = CLOSE
             else:
                 seek, target = True, self.manual_fine
+                if trk != trk_goal and slew_due:
+                    trk_next = trk + 1 if trk < trk_goal else trk - 1
         elif state in (TOO_FAST, TOO_SLOW):
             if self.bypass or self.retry_timer + 1 >= p.retry_cycles:
                 nxt = CLOSE
         elif state == LOST:
-            if not self.reference_lost:
-                if self.bypass:
-                    nxt = BYPASS
-                elif self.resume:
-                    nxt = HOLD if self.hold else TRACK
-                else:
+            if not self.reference_lost and not cleared:
+                if self.cleared_pending or not self.resume:
                     nxt = CLOSE
+                elif self.bypass:
+                    nxt = BYPASS
+                else:
+                    nxt = HOLD if self.hold else TRACK
         elif state == DISABLED:
             if self.enable:
                 nxt = CLOSE
+        else:
+            nxt = CLOSE
 
         open_next = ((state == TRACK and locked) or state in (HOLD, BYPASS)) and nxt in OPEN_STATES
+        closing_next = 0 if self.oe or open_next else min(self.closing + 1, 4)
+        if nxt == LOST:
+            fast_next = self.trk_fast
+        else:
+            fast_next = nxt in FAST_STATES and closing_next >= 4
 
         # loop filter
         early_kept = early and self.decision_seen
@@ -287,17 +373,17 @@ class LogicMirror:
                 count += 1
             wrong_count = 0 if pattern_ok else self.wrong_count + (not wrong_pattern)
             end_count = self.end_count + (not end_stop) if at_end else 0
-            timer = 0 if locked else self.timer + (not lock_timeout)
+            timer_lock = 0 if locked else self.timer_lock + (not lock_timeout)
             self.count, self.locked = count, locked_next
-            self.wrong_count, self.end_count, self.timer = wrong_count, end_count, timer
+            self.wrong_count, self.end_count, self.timer_lock = wrong_count, end_count, timer_lock
         elif state != HOLD:
-            self.count = self.wrong_count = self.end_count = self.timer = 0
+            self.count = self.wrong_count = self.end_count = self.timer_lock = 0
             self.locked = False
 
         # out-of-range status, held through the retry searches
         if too_fast or too_slow:
             self.too_fast_status, self.too_slow_status = too_fast, too_slow
-        elif ((clear and state in (SEARCH, SLOW_CHECK)) or locked or self.restart
+        elif ((clear and state == PLACE) or locked or self.restart
               or state in (HOLD, BYPASS, DISABLED)):
             self.too_fast_status = self.too_slow_status = False
 
@@ -306,65 +392,56 @@ class LogicMirror:
                        | int(search_request and wrong_pattern) << 1
                        | int(search_request and end_stop) << 2
                        | int(search_request and lock_timeout) << 3
-                       | int(too_fast) << 4 | int(too_slow) << 5)
-        self.closing = 0 if self.oe or open_next else min(self.closing + 1, 4)
+                       | int(too_fast) << 4 | int(too_slow) << 5 | int(edges_lost) << 6)
+        self.closing = closing_next
         self.state = nxt
         self.oe = self.oe_mask if open_next else 0
         self.locked_before = locked
-        self.coarse = coarse_next
+        self.phase = phase_next
 
         if state == CLOSE:
             self.search_bit, self.search_base = 0x40, 0
-        elif state == SEARCH and search_done:
+        elif state == SEARCH and done:
             if not self.search_bit & 0x40:
                 self.search_base = base_next
             self.search_bit >>= 1
-        if state in (SEARCH, SLOW_CHECK) and nxt == state and not search_done:
-            self.search_timer = (self.search_timer + 1) & 0xFF
-        else:
-            self.search_timer = 0
+        if not waiting or nxt != state or done:
+            self.timer = 0
+        elif arrived:
+            self.timer = (self.timer + 1) & 0xFF
+        if state == CLOSE:
+            self.settle_bypass = self.bypass
 
         if state in (TOO_FAST, TOO_SLOW) and nxt == state:
             self.retry_timer = (self.retry_timer + 1) & 0x3FF
         else:
             self.retry_timer = 0
-        if search_request:
+        if (run and fine_at_end and not slew_due) or (seek and trk != trk_goal and not slew_due):
+            self.track_count = (self.track_count + 1) & 0xFF
+        else:
+            self.track_count = 0
+        if search_request or edges_lost or cleared:
             self.forced_search = True
         elif self.restart or (state == CLOSE and gates_closed):
             self.forced_search = False
+        if cleared:
+            self.cleared_pending = True
+        elif state == CLOSE:
+            self.cleared_pending = False
         if nxt == LOST and state != LOST:
-            self.resume = state in (TRACK, HOLD)
+            self.resume = state in (TRACK, HOLD, BYPASS)
         if state not in (TRACK, HOLD):
             self.decision_seen = False
         elif run and (early or late):
             self.decision_seen = True
 
-        # carry and learned moves
-        if run and (room_high or room_low):
-            self.carry_count = (self.carry_count + 1) & 0xFF
-        elif state != HOLD:
-            self.carry_count = 0
-        if carry:
-            self.learn_timer, self.learn_from, self.learn_high = 2 * p.learn_cycles & 0xFF, fine, room_high
-        elif state not in (TRACK, HOLD):
-            self.learn_timer = 0
-        elif run and self.learn_timer:
-            if self.learn_timer == p.learn_cycles + 1:
-                self.learn_middle = fine
-            if self.learn_timer == 1:
-                move = self.learn_from - 2 * self.learn_middle + fine
-                move = move if self.learn_high else -move
-                if 0 < move < 128:
-                    if self.learn_high:
-                        self.move_up = move
-                    else:
-                        self.move_down = move
-            self.learn_timer -= 1
+        # codes
+        coarse_next = self._coarse_step() if gates_closed else coarse
+        self.coarse, self.coarse_target, self.trk, self.trk_fast = coarse_next, target_next, trk_next, fast_next
 
         # loop filter registers
         self.a1, self.a2 = a1_next, a2_next
         self.ki_index = p.ki_index(abs(a2_next))
         self.accumulator, self.fine = accumulator, fine_next
-
-    def _tracking_band(self, first):
-        return first - self.parameters.step_back if first > self.parameters.step_back else 0
+        if cleared:
+            self._clear_codes()

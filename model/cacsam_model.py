@@ -20,6 +20,11 @@ PIPELINE_CYCLES = 2
 DEFAULT_LATENCY = 5
 BOOT_CYCLES = 64
 
+DAC_CODES = 1024
+# vtrkp's time constants through the DAC's filter resistor and with its fast path closed
+TAU_SLOW_PS = 137000.0
+TAU_FAST_PS = 13700.0
+
 
 class TableError(ValueError):
     pass
@@ -155,6 +160,106 @@ class LineTable:
             if coarse not in self.curves or not np.array_equal(self.curves[coarse][0], full):
                 return None
         return [self.curves[c][1].tolist() for c in range(COARSE_CODES)]
+
+
+class ElementTable:
+    """Delay that the tracking element adds to the line (ps), by coarse code and vtrkp (V).
+
+    Rows are (coarse, vtrkp, added_ps), with added_ps None where the line lost its swing. At each
+    coarse code given, the delay is linear between the levels, and the swing is kept up to
+    half-way from the last level that kept it to the first that lost it, with the delay carried
+    on from the last two levels (up to 1 V, above any supply, where no level lost it). Between the coarse codes given both the delay and that limit are
+    linear in the code, and beyond them they are held. quasi_static multiplies what the element
+    adds above its delay at 0 V, for the view of the kit's cards as loaded.
+    """
+
+    def __init__(self, rows, quasi_static=1.0):
+        levels = {}
+        for coarse, vtrkp, added in rows:
+            if not (0 <= coarse < COARSE_CODES and math.isfinite(vtrkp) and 0 <= vtrkp <= 1.0):
+                raise TableError(f"element row out of range: coarse {coarse} vtrkp {vtrkp}")
+            if added is not None and not (math.isfinite(added) and added >= 0):
+                raise TableError(f"bad added delay {added} at coarse {coarse} vtrkp {vtrkp}")
+            curve = levels.setdefault(int(coarse), {})
+            if vtrkp in curve:
+                raise TableError(f"coarse {coarse} vtrkp {vtrkp} given twice")
+            curve[vtrkp] = added
+        if not levels:
+            raise TableError("the element table has no rows")
+        if not (math.isfinite(quasi_static) and quasi_static > 0):
+            raise TableError(f"bad quasi-static factor {quasi_static}")
+        self.quasi_static = quasi_static
+        self.rows = sorted((c, v, a) for c, curve in levels.items() for v, a in curve.items())
+        self.curves = {}
+        for coarse, curve in sorted(levels.items()):
+            kept = sorted(v for v, added in curve.items() if added is not None)
+            lost = sorted(v for v, added in curve.items() if added is None)
+            if len(kept) < 2 or kept[0] != 0.0:
+                raise TableError(f"coarse {coarse} needs 0 V and one more level that keep the swing")
+            if lost and lost[0] < kept[-1]:
+                raise TableError(f"coarse {coarse} keeps its swing at {kept[-1]} V above a loss at {lost[0]} V")
+            limit = (kept[-1] + lost[0]) / 2 if lost else 1.0
+            volts = np.array(kept)
+            added = np.array([curve[v] for v in kept])
+            self.curves[coarse] = (volts, added, limit)
+        self.codes = sorted(self.curves)
+
+    @classmethod
+    def from_csv(cls, path, quasi_static=1.0):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"no element table at {path}")
+        rows = []
+        with open(path, newline="") as file:
+            lines = (line for line in file if line.strip() and not line.lstrip().startswith("#"))
+            reader = csv.DictReader(lines)
+            if reader.fieldnames is None or not {"coarse", "vtrkp_v", "added_ps"} <= set(reader.fieldnames):
+                raise TableError(f"{path} needs the columns coarse, vtrkp_v, added_ps")
+            for number, row in enumerate(reader, start=2):
+                try:
+                    added = row["added_ps"].strip()
+                    rows.append((int(row["coarse"]), float(row["vtrkp_v"]),
+                                 None if added == "lost" else float(added)))
+                except (AttributeError, TypeError, ValueError) as error:
+                    raise TableError(f"{path} row {number}: {error}") from None
+        return cls(rows, quasi_static)
+
+    def _at_code(self, coarse, vtrkp):
+        volts, added, limit = self.curves[coarse]
+        if vtrkp <= volts[-1]:
+            value = float(np.interp(vtrkp, volts, added))
+        else:
+            slope = (added[-1] - added[-2]) / (volts[-1] - volts[-2])
+            value = float(added[-1] + slope * (vtrkp - volts[-1]))
+        return added[0] + self.quasi_static * (value - added[0]), limit
+
+    def _between(self, coarse):
+        if coarse <= self.codes[0]:
+            return self.codes[0], self.codes[0], 0.0
+        if coarse >= self.codes[-1]:
+            return self.codes[-1], self.codes[-1], 0.0
+        high = next(code for code in self.codes if code >= coarse)
+        low = max(code for code in self.codes if code <= coarse)
+        return low, high, 0.0 if high == low else (coarse - low) / (high - low)
+
+    def swing_limit_v(self, coarse):
+        low, high, part = self._between(coarse)
+        below, above = self.curves[low][2], self.curves[high][2]
+        return below + part * (above - below)
+
+    def added_ps(self, coarse, vtrkp, swing=True):
+        """Added delay at a coarse code and vtrkp, or None where the line has lost its swing (and
+        the delay carried on from the levels there without swing=True)."""
+        if swing and vtrkp > self.swing_limit_v(coarse):
+            return None
+        vtrkp = max(vtrkp, 0.0)
+        low, high, part = self._between(coarse)
+        below, _ = self._at_code(low, vtrkp)
+        above, _ = self._at_code(high, vtrkp)
+        return below + part * (above - below)
+
+    def scaled(self, quasi_static):
+        return ElementTable(self.rows, quasi_static)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -313,10 +418,17 @@ class Plant:
     coarse code in force, with the time constant at that coarse code and the new fine code in
     the move's direction. The codes change as the first ref edge of the cycle enters tap 0.
     Without taus every edge of a cycle sees the codes it is given.
+
+    With an element (an ElementTable) the line gains its added delay at the coarse code and
+    vtrkp. vtrkp relaxes toward trk x vdd / 1024 with tau_fast_ps while trk_fast is high and
+    tau_slow_ps otherwise, and it follows the supply's drift. Where the element has lost the
+    swing the taps pass no edge: the detector decides nothing and every tap reads 0. With
+    stop_limit, tap 0 and so clk_logic stop while coarse + trk is above it (stopped()).
     """
 
     def __init__(self, table, period_ps, offset_ps=0.0, jitter_ps=0.0, seed=1, sign=1, duty=0.5,
-                 sampler_offset_ps=0.0, sensitivity=None, taus=None):
+                 sampler_offset_ps=0.0, sensitivity=None, taus=None, element=None, vdd_v=0.7,
+                 tau_slow_ps=TAU_SLOW_PS, tau_fast_ps=TAU_FAST_PS, stop_limit=None):
         self.table = table if isinstance(table, LineTable) else LineTable.from_csv(table)
         self.period_ps = period_ps
         self.offset_ps = offset_ps
@@ -326,6 +438,12 @@ class Plant:
         self.sampler_offset_ps = sampler_offset_ps
         self.sensitivity = sensitivity
         self.taus = taus
+        self.element = element
+        self.vdd_v = vdd_v
+        self.tau_slow_ps = tau_slow_ps
+        self.tau_fast_ps = tau_fast_ps
+        self.stop_limit = stop_limit
+        self.vtrkp = None
         self.line_fine = None
         self.vdd_mv = 0.0
         self.temp_c = 0.0
@@ -334,6 +452,8 @@ class Plant:
         self._grid = self.table.grid()
         if taus is not None and self._grid is None:
             raise TableError("the vddl lag needs a delay at every code, from a filled table")
+        if not (tau_slow_ps > 0 and tau_fast_ps > 0 and vdd_v > 0):
+            raise TableError(f"bad DAC time constants {tau_slow_ps}, {tau_fast_ps} ps or supply {vdd_v} V")
 
     def scale(self):
         return self.sensitivity.scale(self.vdd_mv, self.temp_c) if self.sensitivity is not None else 1.0
@@ -344,6 +464,20 @@ class Plant:
         else:
             delay = self.table.delay_ps(coarse, fine)
         return delay * self.scale()
+
+    def vtrkp_target(self, trk):
+        return trk * (self.vdd_v + self.vdd_mv / 1e3) / DAC_CODES
+
+    def total_ps(self, coarse, fine, trk=0):
+        """Settled delay with the element at trk, or None where the line has lost its swing."""
+        line = self.delay_ps(coarse, fine)
+        if self.element is None:
+            return line
+        added = self.element.added_ps(coarse, self.vtrkp_target(trk))
+        return None if added is None else line + added * self.scale()
+
+    def stopped(self, coarse, trk):
+        return self.stop_limit is not None and coarse + trk > self.stop_limit
 
     def settle(self):
         """vddl settles at the code on the lines, as it does while the reference is away."""
@@ -365,15 +499,38 @@ class Plant:
         self.line_fine = row_fine(row, target + (now - target) * left)
         return [(target + (now - target) * weight) * self.scale() for weight in weights]
 
-    def cycle(self, coarse, fine):
+    def element_delays(self, coarse, trk, trk_fast):
+        """The element's added delay at each ref edge of the cycle, None where the swing is lost.
+        vtrkp moves a period at a time toward the DAC's level, starting settled."""
+        if self.element is None:
+            return [0.0] * REF_PER_LOGIC
+        target = self.vtrkp_target(trk)
+        if self.vtrkp is None:
+            self.vtrkp = target
+        keep = math.exp(-self.period_ps / (self.tau_fast_ps if trk_fast else self.tau_slow_ps))
+        found = []
+        for _ in range(REF_PER_LOGIC):
+            self.vtrkp = target + (self.vtrkp - target) * keep
+            added = self.element.added_ps(coarse, self.vtrkp)
+            found.append(None if added is None else added * self.scale())
+        return found
+
+    def cycle(self, coarse, fine, trk=0, trk_fast=False):
         if not self.reference:
             raise PlantError("no reference: the plant makes no decision and the logic gets no clock")
-        delays = np.array(self.edge_delays(coarse, fine))
+        line = self.edge_delays(coarse, fine)
+        added = self.element_delays(coarse, trk, trk_fast)
+        lost = [value is None for value in added]
+        delays = np.array([delay + (value or 0.0) for delay, value in zip(line, added)])
         errors = (delays - self.period_ps + self.period_ps / 2) % self.period_ps - self.period_ps / 2 + self.offset_ps
         if self.jitter_ps:
             errors = errors + self.jitter_ps * self.rng.standard_normal(REF_PER_LOGIC)
-        early = bool(np.any(self.sign * errors < 0))
-        late = bool(np.any(self.sign * errors >= 0))
+        errors = np.where(lost, np.nan, errors)
+        kept = errors[~np.array(lost)]
+        early = bool(np.any(self.sign * kept < 0))
+        late = bool(np.any(self.sign * kept >= 0))
+        if lost[-1]:
+            return errors, early, late, {k: 0 for k in range(1, 9)}
         return errors, early, late, snapshot(delays[-1], self.period_ps, self.duty, self.sampler_offset_ps)
 
 
@@ -430,6 +587,55 @@ def simulate(table, period_ps, offset_ps, preset_coarse, preset_fine, cycles, la
         applied.append(logic.fine)
 
     return summarize(trace, phase, period_ps)
+
+
+def from_reset(plant, parameters=None, cycles=2000, vddl_cycles=1, each=None, mirror=None):
+    """The logic's mirror from reset around the plant, as the cocotb harness closes the RTL.
+
+    The codes that one edge sets reach the line over the next reference cycles, with the fine
+    code vddl_cycles logic cycles late unless the plant has vddl's time constants, and the flags
+    and snapshot of those cycles reach the logic at the edge after next. each(cycle, mirror,
+    plant), when given, runs before every cycle. Returns the mirror and one row a logic cycle.
+    """
+    from model import cacsam_logic
+
+    if mirror is None:
+        mirror = cacsam_logic.LogicMirror(parameters or cacsam_logic.Parameters())
+    if plant.taus is not None:
+        vddl_cycles = 0
+    applied = []
+    pending = (False, False, None)
+    word = 0
+    trace = []
+    for cycle in range(cycles):
+        if each:
+            each(cycle, mirror, plant)
+        fine = mirror.fine
+        if not applied:
+            applied = [fine] * (vddl_cycles + 1)
+        applied.append(fine)
+        line_fine = applied[-1 - vddl_cycles]
+        del applied[:-(vddl_cycles + 1)]
+        errors, early, late, taps = plant.cycle(mirror.coarse, line_fine, mirror.trk, mirror.trk_fast)
+        trace.append({"cycle": cycle, "state": mirror.state, "coarse": mirror.coarse, "fine": fine,
+                      "line_fine": line_fine, "trk": mirror.trk, "trk_fast": int(mirror.trk_fast),
+                      "vtrkp": plant.vtrkp, "oe": mirror.oe, "locked": int(mirror.locked),
+                      "events": mirror.events, "errors": [float(e) for e in errors]})
+        if pending[2] is not None:
+            word = snap_word(pending[2])
+        mirror.clock(pending[0], pending[1], word)
+        pending = (early, late, taps)
+    return mirror, trace
+
+
+def preset_codes(plant, trk, fine=64):
+    """The coarse code whose settled delay at this fine code and DAC code is nearest the period,
+    as a preset that carries its DAC code: (coarse, fine, trk)."""
+    found = [(abs(delay - plant.period_ps), coarse) for coarse in range(COARSE_CODES)
+             if (delay := plant.total_ps(coarse, fine, trk)) is not None]
+    if not found:
+        raise TableError(f"the line keeps no swing at any coarse code with the DAC at {trk}")
+    return min(found)[1], fine, trk
 
 
 def extra_cycles(latency):

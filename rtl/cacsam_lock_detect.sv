@@ -3,14 +3,15 @@
 // Lock and false-lock detector. While the sequencer tracks, a lock needs LOCK_CYCLES
 // cycles in a row with abs(a2) at or below LOCK_LIMIT and taps 2, 3, 5, 6 reading
 // 0, 0, 1, 1, and the pattern keeps being checked after lock. It asks the sequencer
-// for a new search on a wrong pattern, on a fine code held at an end stop with no
-// carry left, or when tracking finds no lock in time. Hold freezes every count.
+// for a new search on a wrong pattern, on the fine code and the DAC both held at an end,
+// or when tracking finds no lock in time. Hold freezes every count.
 module cacsam_lock_detect #(
     parameter int unsigned LOCK_CYCLES    = 32,
     parameter int unsigned LOCK_LIMIT     = 96,
     parameter int unsigned WRONG_CYCLES   = 4,
     parameter int unsigned END_CYCLES     = 64,
-    parameter int unsigned LOCK_TIMEOUT   = 1024
+    parameter int unsigned LOCK_TIMEOUT   = 1024,
+    parameter int unsigned DAC_CEILING    = 640
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -18,7 +19,7 @@ module cacsam_lock_detect #(
     input  logic              freeze,
     input  logic signed [9:0] a2,
     input  logic        [8:1] snap,
-    input  logic        [5:0] coarse,
+    input  logic        [9:0] trk,
     input  logic        [6:0] fine,
     output logic              locked,
     output logic              wrong_pattern,
@@ -38,7 +39,7 @@ module cacsam_lock_detect #(
     assign magnitude = a2[9] ? 9'(-a2) : 9'(a2);
     assign quiet = 32'(magnitude) <= LOCK_LIMIT;
     assign pattern_ok = !snap[2] && !snap[3] && snap[5] && snap[6];
-    assign at_end = (fine == 7'd0 && coarse == 6'd0) || (fine == 7'd127 && coarse == 6'd63);
+    assign at_end = (fine == 7'd0 && trk == 10'd0) || (fine == 7'd127 && 32'(trk) >= DAC_CEILING);
 
     // A sampler close to its flip point can read one bit wrong now and then, and the
     // bang-bang dither keeps some taps near theirs. WRONG_CYCLES wrong snapshots in a

@@ -1,10 +1,11 @@
 `timescale 1ps / 1ps
 
 // Logic of the DLL. The loop runs on clk_logic: the sequencer starts it from minimum
-// delay, the loop filter turns retimed decisions into the fine code, and the lock
-// detector opens the outputs or asks for a new search. The registers and the
-// reference monitor run on clk_hk, and a loss of reference gates the outputs from
-// clk_hk directly because clk_logic stops with the reference.
+// delay and places the tracking element, the loop filter turns retimed decisions into
+// the fine code, the tracking DAC follows the fine code's drift, and the lock detector
+// opens the outputs or asks for a new search. The registers and the reference monitor
+// run on clk_hk. A loss of reference gates the outputs from clk_hk directly because
+// clk_logic stops with the reference, and a long loss clears the codes from clk_hk too.
 module cacsam_logic #(
     parameter int unsigned THRESHOLD_KI2   = 244,
     parameter int unsigned THRESHOLD_KI1   = 232,
@@ -18,12 +19,15 @@ module cacsam_logic #(
     parameter int unsigned LOCK_TIMEOUT    = 1024,
     parameter int unsigned SEARCH_WAIT     = 8,
     parameter int unsigned STEP_BACK       = 2,
-    parameter int unsigned CARRY_MARGIN    = 8,
-    parameter int unsigned CARRY_CYCLES    = 32,
-    parameter int unsigned CARRY_MOVE_UP   = 16,
-    parameter int unsigned CARRY_MOVE_DOWN = 64,
-    parameter int unsigned LEARN_CYCLES    = 64,
-    parameter int unsigned RETRY_CYCLES    = 1024
+    parameter int unsigned RETRY_CYCLES    = 1024,
+    parameter int unsigned DAC_CEILING     = 640,
+    parameter int unsigned PLACE_TARGET    = 512,
+    parameter int unsigned PLACE_STEP      = 48,
+    parameter int unsigned PLACE_WAIT      = 16,
+    parameter int unsigned TRACK_CYCLES    = 8,
+    parameter int unsigned SETTLE_CYCLES   = 16,
+    parameter int unsigned COARSE_SLEW     = 2,
+    parameter int unsigned LOSS_CLEAR      = 256
 ) (
     input  logic        clk_logic,
     input  logic        clk_hk,
@@ -43,6 +47,8 @@ module cacsam_logic #(
     output logic [7:1]  m,
     output logic [15:1] u,
     output logic [8:1]  oe,
+    output logic [9:0]  trk,
+    output logic        trk_fast,
     output logic        locked
 );
 
@@ -50,6 +56,8 @@ module cacsam_logic #(
     logic              reset_hk_n;
     logic              lost_hk;
     logic              lost_logic;
+    logic              clear_codes;
+    logic              codes_cleared;
 
     logic              enable;
     logic              hold;
@@ -58,8 +66,10 @@ module cacsam_logic #(
     logic              restart;
     logic        [5:0] manual_coarse;
     logic        [6:0] manual_fine;
+    logic        [9:0] manual_trk;
     logic        [5:0] preset_coarse;
     logic        [6:0] preset_fine;
+    logic        [9:0] preset_trk;
     logic        [7:0] oe_mask;
 
     logic        [3:0] state;
@@ -73,7 +83,7 @@ module cacsam_logic #(
     logic              late_kept;
     logic              track;
     logic              freeze;
-    logic        [5:0] events;
+    logic        [6:0] events;
     logic        [6:0] fine;
     logic        [6:0] fine_next;
     logic signed [9:0] a2;
@@ -98,13 +108,17 @@ module cacsam_logic #(
         .reset_n(reset_hk_n)
     );
 
-    cacsam_ref_monitor monitor (
+    cacsam_ref_monitor #(
+        .LOSS_CLEAR(LOSS_CLEAR)
+    ) monitor (
         .clk_hk       (clk_hk),
         .reset_hk_n   (reset_hk_n),
         .clk_logic    (clk_logic),
         .reset_logic_n(reset_logic_n),
         .lost_hk      (lost_hk),
-        .lost_logic   (lost_logic)
+        .lost_logic   (lost_logic),
+        .clear_codes  (clear_codes),
+        .codes_cleared(codes_cleared)
     );
 
     cacsam_regs regs (
@@ -128,8 +142,10 @@ module cacsam_logic #(
         .restart       (restart),
         .manual_coarse (manual_coarse),
         .manual_fine   (manual_fine),
+        .manual_trk    (manual_trk),
         .preset_coarse (preset_coarse),
         .preset_fine   (preset_fine),
+        .preset_trk    (preset_trk),
         .oe_mask       (oe_mask),
         .locked        (locked_logic),
         .too_fast      (too_fast_status),
@@ -138,21 +154,26 @@ module cacsam_logic #(
         .state         (state),
         .coarse        (coarse),
         .fine          (fine),
+        .trk           (trk),
         .events        (events)
     );
 
     cacsam_sequencer #(
-        .SEARCH_WAIT    (SEARCH_WAIT),
-        .STEP_BACK      (STEP_BACK),
-        .CARRY_MARGIN   (CARRY_MARGIN),
-        .CARRY_CYCLES   (CARRY_CYCLES),
-        .CARRY_MOVE_UP  (CARRY_MOVE_UP),
-        .CARRY_MOVE_DOWN(CARRY_MOVE_DOWN),
-        .LEARN_CYCLES   (LEARN_CYCLES),
-        .RETRY_CYCLES   (RETRY_CYCLES)
+        .SEARCH_WAIT  (SEARCH_WAIT),
+        .STEP_BACK    (STEP_BACK),
+        .RETRY_CYCLES (RETRY_CYCLES),
+        .DAC_CEILING  (DAC_CEILING),
+        .PLACE_TARGET (PLACE_TARGET),
+        .PLACE_STEP   (PLACE_STEP),
+        .PLACE_WAIT   (PLACE_WAIT),
+        .TRACK_CYCLES (TRACK_CYCLES),
+        .SETTLE_CYCLES(SETTLE_CYCLES),
+        .COARSE_SLEW  (COARSE_SLEW)
     ) sequencer (
         .clk           (clk_logic),
         .rst_n         (reset_logic_n),
+        .clear_codes   (clear_codes),
+        .codes_cleared (codes_cleared),
         .enable        (enable),
         .hold          (hold),
         .bypass        (bypass),
@@ -160,8 +181,10 @@ module cacsam_logic #(
         .restart       (restart),
         .manual_coarse (manual_coarse),
         .manual_fine   (manual_fine),
+        .manual_trk    (manual_trk),
         .preset_coarse (preset_coarse),
         .preset_fine   (preset_fine),
+        .preset_trk    (preset_trk),
         .oe_mask       (oe_mask),
         .reference_lost(lost_logic),
         .early         (early),
@@ -174,6 +197,8 @@ module cacsam_logic #(
         .lock_timeout  (lock_timeout),
         .state         (state),
         .coarse        (coarse),
+        .trk           (trk),
+        .trk_fast      (trk_fast),
         .oe            (oe_logic),
         .run           (run),
         .clear         (clear),
@@ -196,27 +221,29 @@ module cacsam_logic #(
         .THRESHOLD_KI1_4(THRESHOLD_KI1_4),
         .THRESHOLD_KI1_8(THRESHOLD_KI1_8)
     ) filter (
-        .clk      (clk_logic),
-        .rst_n    (reset_logic_n),
-        .run      (run),
-        .clear    (clear),
-        .load     (load),
-        .seek     (seek),
-        .load_fine(target),
-        .slew     (|oe_logic),
-        .early    (early_kept),
-        .late     (late_kept),
-        .fine     (fine),
-        .fine_next(fine_next),
-        .a2       (a2),
-        .ki_index (ki_index)
+        .clk        (clk_logic),
+        .rst_n      (reset_logic_n),
+        .clear_codes(clear_codes),
+        .run        (run),
+        .clear      (clear),
+        .load       (load),
+        .seek       (seek),
+        .load_fine  (target),
+        .slew       (|oe_logic),
+        .early      (early_kept),
+        .late       (late_kept),
+        .fine       (fine),
+        .fine_next  (fine_next),
+        .a2         (a2),
+        .ki_index   (ki_index)
     );
 
     cacsam_therm therm (
-        .clk (clk_logic),
-        .fine(fine_next),
-        .m   (m),
-        .u   (u)
+        .clk        (clk_logic),
+        .clear_codes(clear_codes),
+        .fine       (fine_next),
+        .m          (m),
+        .u          (u)
     );
 
     cacsam_lock_detect #(
@@ -224,7 +251,8 @@ module cacsam_logic #(
         .LOCK_LIMIT  (LOCK_LIMIT),
         .WRONG_CYCLES(WRONG_CYCLES),
         .END_CYCLES  (END_CYCLES),
-        .LOCK_TIMEOUT(LOCK_TIMEOUT)
+        .LOCK_TIMEOUT(LOCK_TIMEOUT),
+        .DAC_CEILING (DAC_CEILING)
     ) lock_detect (
         .clk          (clk_logic),
         .rst_n        (reset_logic_n),
@@ -232,7 +260,7 @@ module cacsam_logic #(
         .freeze       (freeze),
         .a2           (a2),
         .snap         (snap),
-        .coarse       (coarse),
+        .trk          (trk),
         .fine         (fine),
         .locked       (locked_logic),
         .wrong_pattern(wrong_pattern),
@@ -241,16 +269,15 @@ module cacsam_logic #(
     );
 
     // out-of-range status
-    localparam logic [3:0] SEARCH     = 4'd1;
-    localparam logic [3:0] SLOW_CHECK = 4'd2;
-    localparam logic [3:0] HOLD       = 4'd6;
-    localparam logic [3:0] BYPASS     = 4'd7;
-    localparam logic [3:0] DISABLED   = 4'd9;
+    localparam logic [3:0] HOLD     = 4'd6;
+    localparam logic [3:0] BYPASS   = 4'd7;
+    localparam logic [3:0] DISABLED = 4'd9;
+    localparam logic [3:0] PLACE    = 4'd10;
 
     // The sequencer leaves too_fast and too_slow for a new search every RETRY_CYCLES, so the
     // status bits are kept here instead of read from the state. They hold through the retries
-    // and clear once a search ends in tracking, on lock, on restart, hold, bypass or disable.
-    assign band_found = clear && (state == SEARCH || state == SLOW_CHECK);
+    // and clear once a placement ends in tracking, on lock, on restart, hold, bypass or disable.
+    assign band_found = clear && state == PLACE;
 
     always_ff @(posedge clk_logic or negedge reset_logic_n) begin
         if (!reset_logic_n) begin

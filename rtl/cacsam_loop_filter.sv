@@ -9,7 +9,7 @@
 // accumulator in the same cycle, directly while the outputs are gated and by one step
 // a cycle otherwise, so a decision reaches the fine code one edge after it arrives.
 // The sequencer can clear the ALGC, load a code, or make the code seek a target one
-// step a cycle.
+// step a cycle. A long loss of the reference clears the code to 0 asynchronously.
 module cacsam_loop_filter #(
     // abs(a2) thresholds in units of 1/256, for KI = 2, 1, 1/2, 1/4 and 1/8
     parameter int unsigned THRESHOLD_KI2   = 244,
@@ -20,6 +20,7 @@ module cacsam_loop_filter #(
 ) (
     input  logic              clk,
     input  logic              rst_n,
+    input  logic              clear_codes,
     input  logic              run,
     input  logic              clear,
     input  logic              load,
@@ -116,8 +117,9 @@ module cacsam_loop_filter #(
 
     // The preset lands with a zero fraction, so the first late decision lowers the
     // code at once while an early one needs 64 / step decisions to raise it.
-    always_ff @(posedge clk) begin
-        if (load) accumulator <= {load_fine, {FRACTION{1'b0}}};
+    always_ff @(posedge clk or posedge clear_codes) begin
+        if (clear_codes) accumulator <= '0;
+        else if (load) accumulator <= {load_fine, {FRACTION{1'b0}}};
         else if (seek) accumulator <= {fine_next, {FRACTION{1'b0}}};
         else if (run) accumulator <= accumulator_next;
     end
@@ -138,6 +140,9 @@ module cacsam_loop_filter #(
         end
     end
 
-    always_ff @(posedge clk) fine <= fine_next;
+    always_ff @(posedge clk or posedge clear_codes) begin
+        if (clear_codes) fine <= '0;
+        else fine <= fine_next;
+    end
 
 endmodule

@@ -5,17 +5,22 @@
 // for ACK_LIMIT clk_hk cycles means clk_logic, and so the reference, has stopped. The
 // return counts once RETURN_HANDSHAKES requests have been answered, because the first
 // answer after a stop can come from a request that was half-way through the
-// synchroniser and proves only a single clk_logic edge.
+// synchroniser and proves only a single clk_logic edge. A loss that lasts LOSS_CLEAR
+// clk_hk cycles clears the codes to minimum delay, because a code that stops tap 0 also
+// stops clk_logic, and nothing on clk_logic can then move it.
 module cacsam_ref_monitor #(
     parameter int unsigned ACK_LIMIT         = 3,
-    parameter int unsigned RETURN_HANDSHAKES = 2
+    parameter int unsigned RETURN_HANDSHAKES = 2,
+    parameter int unsigned LOSS_CLEAR        = 256
 ) (
     input  logic clk_hk,
     input  logic reset_hk_n,
     input  logic clk_logic,
     input  logic reset_logic_n,
     output logic lost_hk,
-    output logic lost_logic
+    output logic lost_logic,
+    output logic clear_codes,
+    output logic codes_cleared
 );
 
     logic       request;
@@ -25,6 +30,9 @@ module cacsam_ref_monitor #(
     logic [1:0] answered;
     logic       lost_meta;
     logic       lost_set;
+    logic [9:0] lost_count;
+    logic       clear_set;
+    logic       clear_meta;
 
     // request and time-out on clk_hk
     always_ff @(posedge clk_hk or negedge reset_hk_n) begin
@@ -52,6 +60,21 @@ module cacsam_ref_monitor #(
             answered <= '0;
         end else begin
             waited <= waited + 2'd1;
+        end
+    end
+
+    // long loss
+    always_ff @(posedge clk_hk or negedge reset_hk_n) begin
+        if (!reset_hk_n) begin
+            lost_count <= '0;
+            clear_set  <= 1'b0;
+        end else if (!lost_hk) begin
+            lost_count <= '0;
+            clear_set  <= 1'b0;
+        end else if (32'(lost_count) + 1 >= LOSS_CLEAR) begin
+            clear_set <= 1'b1;
+        end else begin
+            lost_count <= lost_count + 10'd1;
         end
     end
 
@@ -88,6 +111,24 @@ module cacsam_ref_monitor #(
         end else begin
             lost_meta  <= 1'b0;
             lost_logic <= lost_meta;
+        end
+    end
+
+    // The clear is set and released like the loss. clear_codes drives the asynchronous
+    // clears of the codes and codes_cleared, an equal copy, tells the sequencer.
+    always_ff @(posedge clk_logic or posedge clear_set) begin
+        if (clear_set) begin
+            clear_meta    <= 1'b1;
+            clear_codes   <= 1'b1;
+            codes_cleared <= 1'b1;
+        end else if (!reset_logic_n) begin
+            clear_meta    <= 1'b0;
+            clear_codes   <= 1'b0;
+            codes_cleared <= 1'b0;
+        end else begin
+            clear_meta    <= 1'b0;
+            clear_codes   <= clear_meta;
+            codes_cleared <= clear_meta;
         end
     end
     /* verilator lint_on SYNCASYNCNET */

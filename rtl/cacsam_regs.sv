@@ -32,8 +32,10 @@ module cacsam_regs (
     output logic        restart,
     output logic [5:0]  manual_coarse,
     output logic [6:0]  manual_fine,
+    output logic [9:0]  manual_trk,
     output logic [5:0]  preset_coarse,
     output logic [6:0]  preset_fine,
+    output logic [9:0]  preset_trk,
     output logic [7:0]  oe_mask,
 
     // status on clk_logic
@@ -44,7 +46,8 @@ module cacsam_regs (
     input  logic [3:0]  state,
     input  logic [5:0]  coarse,
     input  logic [6:0]  fine,
-    input  logic [5:0]  events
+    input  logic [9:0]  trk,
+    input  logic [6:0]  events
 );
 
     localparam logic [31:0] ID = 32'hCAC5_0001;
@@ -57,8 +60,10 @@ module cacsam_regs (
         logic       restart_toggle;
         logic [5:0] manual_coarse;
         logic [6:0] manual_fine;
+        logic [9:0] manual_trk;
         logic [5:0] preset_coarse;
         logic [6:0] preset_fine;
+        logic [9:0] preset_trk;
         logic [7:0] oe_mask;
     } config_t;
 
@@ -70,29 +75,30 @@ module cacsam_regs (
         logic [3:0] state;
         logic [5:0] coarse;
         logic [6:0] fine;
-        logic [5:0] events;
+        logic [9:0] trk;
+        logic [6:0] events;
     } status_t;
 
     // enable, hold, bypass, preset_enable, restart, MANUAL, PRESET, OUTPUT_ENABLE
-    localparam config_t CONFIG_RESET = {1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 6'd0, 7'd0, 6'd0, 7'd64, 8'hff};
+    localparam config_t CONFIG_RESET = {1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 6'd0, 7'd0, 10'd0, 6'd0, 7'd64, 10'd0, 8'hff};
 
     config_t registers;
     config_t config_hk;
     config_t config_logic;
     status_t status_logic;
     status_t status_hk;
-    logic    [6:0] sticky;
+    logic    [7:0] sticky;
     logic          lost_before;
     logic          request;
     logic          request_logic;
     logic          acknowledge;
     logic          acknowledge_hk;
     logic          restart_seen;
-    logic    [5:0] events_pending;
+    logic    [6:0] events_pending;
     logic          access;
     logic          write;
     logic          mapped;
-    logic    [6:0] events_hk;
+    logic    [7:0] events_hk;
 
     // APB decode
     assign access = psel && penable;
@@ -117,10 +123,12 @@ module cacsam_regs (
                 3'd2: begin
                     registers.manual_coarse <= pwdata[5:0];
                     registers.manual_fine   <= pwdata[14:8];
+                    registers.manual_trk    <= pwdata[25:16];
                 end
                 3'd3: begin
                     registers.preset_coarse <= pwdata[5:0];
                     registers.preset_fine   <= pwdata[14:8];
+                    registers.preset_trk    <= pwdata[25:16];
                 end
                 3'd4: registers.oe_mask <= pwdata[7:0];
                 default: ;
@@ -129,7 +137,7 @@ module cacsam_regs (
     end
 
     // sticky events, a new event wins over a clear in the same cycle
-    assign events_hk = {status_hk.events[5:1], reference_lost && !lost_before, status_hk.events[0]};
+    assign events_hk = {status_hk.events[6:1], reference_lost && !lost_before, status_hk.events[0]};
 
     always_ff @(posedge clk_hk or negedge reset_hk_n) begin
         if (!reset_hk_n) begin
@@ -137,7 +145,7 @@ module cacsam_regs (
             lost_before <= 1'b0;
         end else begin
             lost_before <= reference_lost;
-            if (write && mapped && paddr[4:2] == 3'd7) sticky <= (sticky & ~pwdata[6:0]) | events_hk;
+            if (write && mapped && paddr[4:2] == 3'd7) sticky <= (sticky & ~pwdata[7:0]) | events_hk;
             else sticky <= sticky | events_hk;
         end
     end
@@ -149,14 +157,14 @@ module cacsam_regs (
             case (paddr[4:2])
                 3'd0: prdata = ID;
                 3'd1: prdata = {28'd0, registers.preset_enable, registers.bypass, registers.hold, registers.enable};
-                3'd2: prdata = {17'd0, registers.manual_fine, 2'd0, registers.manual_coarse};
-                3'd3: prdata = {17'd0, registers.preset_fine, 2'd0, registers.preset_coarse};
+                3'd2: prdata = {6'd0, registers.manual_trk, 1'd0, registers.manual_fine, 2'd0, registers.manual_coarse};
+                3'd3: prdata = {6'd0, registers.preset_trk, 1'd0, registers.preset_fine, 2'd0, registers.preset_coarse};
                 3'd4: prdata = {24'd0, registers.oe_mask};
                 3'd5: prdata = {20'd0, status_hk.state, 3'd0,
                                 status_hk.outputs_open && !reference_lost, status_hk.too_slow,
                                 status_hk.too_fast, reference_lost, status_hk.locked && !reference_lost};
-                3'd6: prdata = {17'd0, status_hk.fine, 2'd0, status_hk.coarse};
-                3'd7: prdata = {25'd0, sticky};
+                3'd6: prdata = {6'd0, status_hk.trk, 1'd0, status_hk.fine, 2'd0, status_hk.coarse};
+                3'd7: prdata = {24'd0, sticky};
                 default: ;
             endcase
         end
@@ -207,7 +215,7 @@ module cacsam_regs (
             if (request_logic != acknowledge) begin
                 acknowledge    <= request_logic;
                 config_logic   <= config_hk;
-                status_logic   <= {locked, too_fast, too_slow, outputs_open, state, coarse, fine,
+                status_logic   <= {locked, too_fast, too_slow, outputs_open, state, coarse, fine, trk,
                                     events_pending | events};
                 events_pending <= '0;
                 restart_seen   <= config_hk.restart_toggle;
@@ -224,11 +232,13 @@ module cacsam_regs (
     assign preset_enable = config_logic.preset_enable;
     assign manual_coarse = config_logic.manual_coarse;
     assign manual_fine   = config_logic.manual_fine;
+    assign manual_trk    = config_logic.manual_trk;
     assign preset_coarse = config_logic.preset_coarse;
     assign preset_fine   = config_logic.preset_fine;
+    assign preset_trk    = config_logic.preset_trk;
     assign oe_mask       = config_logic.oe_mask;
 
     logic unused;
-    assign unused = ^{config_logic.restart_toggle, pwdata[31:15], pwdata[7:5]};
+    assign unused = ^{config_logic.restart_toggle, pwdata[31:26], pwdata[15]};
 
 endmodule

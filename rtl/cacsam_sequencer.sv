@@ -1,25 +1,27 @@
 `timescale 1ps / 1ps
 
-// Start-up and mode sequencer on clk_logic. After a reset or restart it gates the
-// outputs, waits four cycles for every output gate to close, and then loads minimum
-// delay and searches the coarse band at fine 0 (or loads the preset or manual codes).
-// Tracking hands the fine code to the loop filter and carries into the coarse code
-// when the fine code sits near an end. Any coarse change other than a carry happens
-// with the outputs gated, and the outputs open in lock, in hold and in bypass.
+// Start-up and mode sequencer on clk_logic. After a reset or restart it gates the outputs,
+// waits four cycles for every output gate to close, and then takes the codes to minimum
+// delay, searches the coarse band at fine 0 and places the tracking element, or loads the
+// preset or manual codes and lets the DAC settle. In tracking the fine loop runs and the DAC
+// follows the fine code's drift a code at a time. The coarse code only moves while every
+// gate is closed, and then by at most COARSE_SLEW codes a cycle.
 module cacsam_sequencer #(
-    parameter int unsigned SEARCH_WAIT     = 8,
-    parameter int unsigned STEP_BACK       = 2,
-    parameter int unsigned CARRY_MARGIN    = 8,
-    parameter int unsigned CARRY_CYCLES    = 32,
-    // First carry moves. The line tables of the three corners give 9 to 38 codes up and
-    // 54 to 78 down at 2.0 GHz, so the first step up at ss can be 20 codes short.
-    parameter int unsigned CARRY_MOVE_UP   = 16,
-    parameter int unsigned CARRY_MOVE_DOWN = 64,
-    parameter int unsigned LEARN_CYCLES    = 64,
-    parameter int unsigned RETRY_CYCLES    = 1024
+    parameter int unsigned SEARCH_WAIT   = 8,
+    parameter int unsigned STEP_BACK     = 2,
+    parameter int unsigned RETRY_CYCLES  = 1024,
+    parameter int unsigned DAC_CEILING   = 640,
+    parameter int unsigned PLACE_TARGET  = 512,
+    parameter int unsigned PLACE_STEP    = 48,
+    parameter int unsigned PLACE_WAIT    = 16,
+    parameter int unsigned TRACK_CYCLES  = 8,
+    parameter int unsigned SETTLE_CYCLES = 16,
+    parameter int unsigned COARSE_SLEW   = 2
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        clear_codes,
+    input  logic        codes_cleared,
 
     // configuration
     input  logic        enable,
@@ -29,8 +31,10 @@ module cacsam_sequencer #(
     input  logic        restart,
     input  logic [5:0]  manual_coarse,
     input  logic [6:0]  manual_fine,
+    input  logic [9:0]  manual_trk,
     input  logic [5:0]  preset_coarse,
     input  logic [6:0]  preset_fine,
+    input  logic [9:0]  preset_trk,
     input  logic [7:0]  oe_mask,
     input  logic        reference_lost,
 
@@ -46,6 +50,8 @@ module cacsam_sequencer #(
 
     output logic [3:0]  state,
     output logic [5:0]  coarse,
+    output logic [9:0]  trk,
+    output logic        trk_fast,
     output logic [8:1]  oe,
     output logic        run,
     output logic        clear,
@@ -56,7 +62,7 @@ module cacsam_sequencer #(
     output logic        late_kept,
     output logic        track,
     output logic        freeze,
-    output logic [5:0]  events
+    output logic [6:0]  events
 );
 
     localparam logic [3:0] CLOSE      = 4'd0;
@@ -69,23 +75,47 @@ module cacsam_sequencer #(
     localparam logic [3:0] BYPASS     = 4'd7;
     localparam logic [3:0] LOST       = 4'd8;
     localparam logic [3:0] DISABLED   = 4'd9;
+    localparam logic [3:0] PLACE      = 4'd10;
+    localparam logic [3:0] SETTLE     = 4'd11;
 
-    localparam logic [6:0] FINE_MID  = 7'd64;
-    localparam logic [6:0] NEAR_HIGH = 7'(127 - CARRY_MARGIN);
-    localparam logic [6:0] NEAR_LOW  = 7'(CARRY_MARGIN);
+    // placement steps
+    localparam logic [1:0] RAISE   = 2'd0;
+    localparam logic [1:0] DESCEND = 2'd1;
+    localparam logic [1:0] FINISH  = 2'd2;
+
+    localparam logic [6:0] FINE_MID   = 7'd64;
+    localparam logic [6:0] TOP_EIGHTH = 7'd112;
+    localparam logic [6:0] LOW_EIGHTH = 7'd15;
+    localparam logic [9:0] CEILING    = 10'(DAC_CEILING);
+    localparam logic [9:0] PLACE_TOP  = 10'(PLACE_TARGET < DAC_CEILING ? PLACE_TARGET : DAC_CEILING);
+    localparam int unsigned FIRST_WAIT = SEARCH_WAIT > SETTLE_CYCLES ? SEARCH_WAIT : SETTLE_CYCLES;
 
     logic [3:0] state_next;
-    logic [5:0] coarse_next;
+    logic [5:0] coarse_target;
+    logic [5:0] target_next;
+    logic [5:0] coarse_step;
+    logic       arrived;
+    logic [9:0] trk_next;
+    logic       fast_next;
     logic [3:0] closing;
+    logic [3:0] closing_next;
     logic       gates_closed;
     logic [6:0] search_bit;
     logic [5:0] search_base;
     logic [5:0] base_next;
-    logic [7:0] search_timer;
-    logic       search_done;
+    logic [7:0] timer;
+    logic       waiting;
+    logic [7:0] wait_limit;
+    logic       done;
+    logic [1:0] phase;
+    logic [1:0] phase_next;
+    logic       settle_bypass;
     logic       edge_found;
+    logic       no_edge;
     logic       forced_search;
     logic       search_request;
+    logic       edges_lost;
+    logic       cleared_pending;
     logic       resume;
     logic       decision_seen;
     logic       open_next;
@@ -93,45 +123,72 @@ module cacsam_sequencer #(
     logic       too_fast_event;
     logic       too_slow_event;
     logic [9:0] retry_timer;
-
-    logic       room_high;
-    logic       room_low;
-    logic [7:0] carry_count;
-    logic       carry;
-    logic [6:0] move_up;
-    logic [6:0] move_down;
-    logic [7:0] learn_timer;
-    logic [6:0] learn_from;
-    logic [6:0] learn_middle;
-    logic       learn_high;
-    logic signed [8:0] learned;
-    logic signed [8:0] move;
+    logic [7:0] track_count;
+    logic       fine_at_end;
+    logic [9:0] trk_goal;
+    logic       slew_due;
 
     // A 1 followed by a 0 toward tap 8 is the previous rising input edge inside the
     // line, so the line is longer than one period whatever the duty cycle.
     assign edge_found = |(snap[7:1] & ~snap[8:2]);
+    assign no_edge = &snap || !(|snap);
 
-    assign search_done = 32'(search_timer) + 1 >= SEARCH_WAIT;
     assign base_next = edge_found ? search_base : coarse;
-
-    assign room_high = fine >= NEAR_HIGH && coarse != 6'd63;
-    assign room_low = fine <= NEAR_LOW && coarse != 6'd0;
+    assign arrived = coarse == coarse_target;
 
     function automatic logic [5:0] tracking_band(input logic [6:0] first);
         return first > 7'(STEP_BACK) ? 6'(first - 7'(STEP_BACK)) : 6'd0;
     endfunction
 
+    function automatic logic [9:0] raised(input logic [9:0] code);
+        return 11'(code) + 11'(PLACE_STEP) >= 11'(PLACE_TOP) ? PLACE_TOP : 10'(code + 10'(PLACE_STEP));
+    endfunction
+
+    function automatic logic [9:0] capped(input logic [9:0] code);
+        return code > CEILING ? CEILING : code;
+    endfunction
+
+    // The equal case loads the target, which is the same code in hardware and lets a code
+    // that powers up unknown in simulation resolve.
+    always_comb begin
+        if (coarse < coarse_target)
+            coarse_step = coarse_target - coarse > 6'(COARSE_SLEW) ? coarse + 6'(COARSE_SLEW) : coarse_target;
+        else if (coarse > coarse_target)
+            coarse_step = coarse - coarse_target > 6'(COARSE_SLEW) ? coarse - 6'(COARSE_SLEW) : coarse_target;
+        else
+            coarse_step = coarse_target;
+    end
+
+    // waits count from the cycle in which the coarse code reaches its target
+    assign waiting = state == SEARCH || state == SLOW_CHECK || state == PLACE || state == SETTLE;
+
+    always_comb begin
+        if (state == SEARCH && search_bit[6]) wait_limit = 8'(FIRST_WAIT);
+        else if (state == PLACE && phase == RAISE) wait_limit = 8'(PLACE_WAIT);
+        else if (state == SETTLE) wait_limit = 8'(SETTLE_CYCLES);
+        else wait_limit = 8'(SEARCH_WAIT);
+    end
+
+    assign done = arrived && 9'(timer) + 9'd1 >= 9'(wait_limit);
+
+    // DAC steps in tracking and bypass
+    assign fine_at_end = fine >= TOP_EIGHTH || fine <= LOW_EIGHTH;
+    assign trk_goal = capped(manual_trk);
+    assign slew_due = 32'(track_count) + 1 >= TRACK_CYCLES;
+
     // next state
     always_comb begin
         state_next     = state;
-        coarse_next    = coarse;
+        target_next    = coarse_target;
+        trk_next       = trk;
+        phase_next     = phase;
         target         = fine;
         load           = 1'b0;
         clear          = 1'b0;
         seek           = 1'b0;
         run            = 1'b0;
-        carry          = 1'b0;
         search_request = 1'b0;
+        edges_lost     = 1'b0;
         too_fast_event = 1'b0;
         too_slow_event = 1'b0;
 
@@ -141,52 +198,55 @@ module cacsam_sequencer #(
                 clear = 1'b1;
                 if (!enable) begin
                     state_next  = DISABLED;
-                    coarse_next = 6'd0;
+                    target_next = 6'd0;
                     target      = 7'd0;
+                    trk_next    = 10'd0;
                 end else if (bypass) begin
-                    state_next  = BYPASS;
-                    coarse_next = manual_coarse;
+                    state_next  = SETTLE;
+                    target_next = manual_coarse;
                     target      = manual_fine;
+                    trk_next    = capped(manual_trk);
                 end else if (preset_enable && !forced_search) begin
-                    state_next  = TRACK;
-                    coarse_next = preset_coarse;
+                    state_next  = SETTLE;
+                    target_next = preset_coarse;
                     target      = preset_fine;
+                    trk_next    = capped(preset_trk);
                 end else begin
                     state_next  = SEARCH;
-                    coarse_next = 6'd0;
+                    target_next = 6'd0;
                     target      = 7'd0;
+                    trk_next    = 10'd0;
                 end
             end
         end else if (restart || (!enable && state != DISABLED)) begin
             state_next = CLOSE;
-        end else if (reference_lost && state != DISABLED && state != LOST) begin
+        end else if ((reference_lost || codes_cleared) && state != DISABLED && state != LOST) begin
             state_next = LOST;
         end else begin
             case (state)
                 SEARCH: begin
                     if (bypass) begin
                         state_next = CLOSE;
-                    end else if (search_done) begin
+                    end else if (done) begin
                         if (search_bit[6]) begin
                             if (edge_found) begin
                                 state_next     = TOO_FAST;
                                 too_fast_event = 1'b1;
                             end else begin
-                                coarse_next = 6'd32;
+                                target_next = 6'd32;
                             end
                         end else if (!search_bit[0]) begin
-                            coarse_next = base_next | search_bit[5:0] >> 1;
+                            target_next = base_next | search_bit[5:0] >> 1;
                         end else if (base_next == 6'd63) begin
                             state_next  = SLOW_CHECK;
-                            coarse_next = 6'd63;
+                            target_next = 6'd63;
                             target      = 7'd127;
                             load        = 1'b1;
                         end else begin
-                            state_next  = TRACK;
-                            coarse_next = tracking_band(7'(base_next) + 7'd1);
-                            target      = FINE_MID;
-                            load        = 1'b1;
-                            clear       = 1'b1;
+                            state_next  = PLACE;
+                            phase_next  = RAISE;
+                            target_next = base_next + 6'd1;
+                            trk_next    = raised(trk);
                         end
                     end
                 end
@@ -194,17 +254,60 @@ module cacsam_sequencer #(
                 SLOW_CHECK: begin
                     if (bypass) begin
                         state_next = CLOSE;
-                    end else if (search_done) begin
+                    end else if (done) begin
                         if (edge_found) begin
-                            state_next  = TRACK;
-                            coarse_next = tracking_band(7'd64);
-                            target      = FINE_MID;
-                            load        = 1'b1;
-                            clear       = 1'b1;
+                            state_next = PLACE;
+                            phase_next = RAISE;
+                            target     = 7'd0;
+                            load       = 1'b1;
+                            trk_next   = raised(trk);
                         end else begin
                             state_next     = TOO_SLOW;
                             too_slow_event = 1'b1;
                         end
+                    end
+                end
+
+                // From the first band with D > T the DAC rises a step at a time, and after
+                // each step the coarse code comes down while D > T still holds, so the line
+                // stays near one period and keeps its swing.
+                PLACE: begin
+                    if (bypass) begin
+                        state_next = CLOSE;
+                    end else if (no_edge) begin
+                        state_next = CLOSE;
+                        edges_lost = 1'b1;
+                    end else if (phase == FINISH) begin
+                        if (arrived) begin
+                            state_next = TRACK;
+                            target     = FINE_MID;
+                            load       = 1'b1;
+                            clear      = 1'b1;
+                        end
+                    end else if (done) begin
+                        if ((phase == RAISE || edge_found) && coarse == 6'd0) begin
+                            phase_next  = FINISH;
+                            target_next = 6'd0;
+                        end else if (phase == RAISE || edge_found) begin
+                            phase_next  = DESCEND;
+                            target_next = coarse - 6'd1;
+                        end else if (trk == PLACE_TOP) begin
+                            phase_next  = FINISH;
+                            target_next = tracking_band(7'(coarse) + 7'd1);
+                        end else begin
+                            phase_next  = RAISE;
+                            target_next = coarse + 6'd1;
+                            trk_next    = raised(trk);
+                        end
+                    end
+                end
+
+                SETTLE: begin
+                    if (bypass != settle_bypass || (bypass && manual_coarse != coarse_target)) begin
+                        state_next = CLOSE;
+                    end else if (done) begin
+                        state_next = settle_bypass ? BYPASS : TRACK;
+                        clear      = 1'b1;
                     end
                 end
 
@@ -216,25 +319,12 @@ module cacsam_sequencer #(
                     end else if (wrong_pattern || end_stop || lock_timeout) begin
                         state_next     = CLOSE;
                         search_request = 1'b1;
-                    end else if ((room_high || room_low) && 32'(carry_count) + 1 >= CARRY_CYCLES) begin
-                        // A carry moves the coarse code one band and the fine code back by
-                        // the move learned at the last carry that way (the parameter until
-                        // then). The learned move is only as good as the loop's settling
-                        // after that carry and a drift that stays steady over the learning
-                        // windows, and the fine curve differs from band to band, so tap 8 is
-                        // not held to any bound here. Even an exact move leaves a step while
-                        // vddl settles, because the bank acts at once.
-                        carry       = 1'b1;
-                        load        = 1'b1;
-                        if (room_high) begin
-                            coarse_next = coarse + 6'd1;
-                            target      = fine > move_up ? fine - move_up : 7'd0;
-                        end else begin
-                            coarse_next = coarse - 6'd1;
-                            target      = 7'd127 - fine > move_down ? fine + move_down : 7'd127;
-                        end
                     end else begin
                         run = 1'b1;
+                        if (fine_at_end && slew_due) begin
+                            if (fine >= TOP_EIGHTH && trk < CEILING) trk_next = trk + 10'd1;
+                            else if (fine <= LOW_EIGHTH && trk != 10'd0) trk_next = trk - 10'd1;
+                        end
                     end
                 end
 
@@ -243,12 +333,14 @@ module cacsam_sequencer #(
                     else if (!hold) state_next = TRACK;
                 end
 
+                // With the outputs open the DAC moves a code every TRACK_CYCLES, as in tracking.
                 BYPASS: begin
                     if (!bypass || manual_coarse != coarse) begin
                         state_next = CLOSE;
                     end else begin
                         seek   = 1'b1;
                         target = manual_fine;
+                        if (trk != trk_goal && slew_due) trk_next = trk < trk_goal ? trk + 10'd1 : trk - 10'd1;
                     end
                 end
 
@@ -258,11 +350,12 @@ module cacsam_sequencer #(
                     if (bypass || 32'(retry_timer) + 1 >= RETRY_CYCLES) state_next = CLOSE;
                 end
 
+                // Codes cleared by a long loss start a new search.
                 LOST: begin
-                    if (!reference_lost) begin
-                        if (bypass) state_next = BYPASS;
-                        else if (resume) state_next = hold ? HOLD : TRACK;
-                        else state_next = CLOSE;
+                    if (!reference_lost && !codes_cleared) begin
+                        if (cleared_pending || !resume) state_next = CLOSE;
+                        else if (bypass) state_next = BYPASS;
+                        else state_next = hold ? HOLD : TRACK;
                     end
                 end
 
@@ -281,96 +374,96 @@ module cacsam_sequencer #(
     // This counter has no reset because it must count edges while the reset is held.
     // It fills after four edges with every enable low. It also clears on the edge that
     // opens the outputs, so a reset in the first cycle after that still waits four edges.
-    always_ff @(posedge clk) begin
-        if (|oe || open_next) closing <= '0;
-        else closing <= {closing[2:0], 1'b1};
-    end
-
+    assign closing_next = |oe || open_next ? 4'd0 : {closing[2:0], 1'b1};
     assign gates_closed = closing[3];
 
-    // codes have no reset, so a reset moves them only once the gates have closed
-    always_ff @(posedge clk) coarse <= coarse_next;
+    always_ff @(posedge clk) closing <= closing_next;
+
+    // The fast path of the DAC is closed in the gated states once the gates have closed,
+    // and opens on the edge that enters tracking, hold or bypass, a cycle or more before
+    // any output opens. A loss keeps it as it was.
+    always_comb begin
+        case (state_next)
+            CLOSE, SEARCH, SLOW_CHECK, PLACE, SETTLE, TOO_FAST, TOO_SLOW, DISABLED:
+                fast_next = closing_next[3];
+            LOST: fast_next = trk_fast;
+            default: fast_next = 1'b0;
+        endcase
+    end
+
+    // Codes have no reset, so a reset moves them only once the gates have closed. A loss
+    // longer than LOSS_CLEAR clears them at once, with every output already gated.
+    always_ff @(posedge clk or posedge clear_codes) begin
+        if (clear_codes) begin
+            coarse        <= 6'd0;
+            coarse_target <= 6'd0;
+            trk           <= 10'd0;
+            trk_fast      <= 1'b1;
+        end else begin
+            coarse        <= gates_closed ? coarse_step : coarse;
+            coarse_target <= target_next;
+            trk           <= trk_next;
+            trk_fast      <= fast_next;
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state         <= CLOSE;
-            oe            <= '0;
-            search_bit    <= '0;
-            search_base   <= '0;
-            search_timer  <= '0;
-            retry_timer   <= '0;
-            forced_search <= 1'b0;
-            resume        <= 1'b0;
-            decision_seen <= 1'b0;
-            locked_before <= 1'b0;
+            state           <= CLOSE;
+            oe              <= '0;
+            search_bit      <= '0;
+            search_base     <= '0;
+            timer           <= '0;
+            phase           <= RAISE;
+            settle_bypass   <= 1'b0;
+            retry_timer     <= '0;
+            track_count     <= '0;
+            forced_search   <= 1'b0;
+            cleared_pending <= 1'b0;
+            resume          <= 1'b0;
+            decision_seen   <= 1'b0;
+            locked_before   <= 1'b0;
         end else begin
             state         <= state_next;
             oe            <= open_next ? oe_mask : '0;
             locked_before <= locked;
+            phase         <= phase_next;
 
             // search steps
             if (state == CLOSE) begin
                 search_bit  <= 7'b100_0000;
                 search_base <= '0;
-            end else if (state == SEARCH && search_done) begin
+            end else if (state == SEARCH && done) begin
                 search_bit <= search_bit >> 1;
                 if (!search_bit[6]) search_base <= base_next;
             end
-            if ((state == SEARCH || state == SLOW_CHECK) && state_next == state && !search_done)
-                search_timer <= search_timer + 8'd1;
-            else
-                search_timer <= '0;
+
+            if (!waiting || state_next != state || done) timer <= '0;
+            else if (arrived) timer <= timer + 8'd1;
+
+            if (state == CLOSE) settle_bypass <= bypass;
 
             if ((state == TOO_FAST || state == TOO_SLOW) && state_next == state)
                 retry_timer <= retry_timer + 10'd1;
             else
                 retry_timer <= '0;
 
-            if (search_request) forced_search <= 1'b1;
+            if ((run && fine_at_end && !slew_due) || (seek && trk != trk_goal && !slew_due))
+                track_count <= track_count + 8'd1;
+            else
+                track_count <= '0;
+
+            if (search_request || edges_lost || codes_cleared) forced_search <= 1'b1;
             else if (restart || (state == CLOSE && gates_closed)) forced_search <= 1'b0;
 
-            if (state_next == LOST && state != LOST) resume <= state == TRACK || state == HOLD;
+            if (codes_cleared) cleared_pending <= 1'b1;
+            else if (state == CLOSE) cleared_pending <= 1'b0;
+
+            if (state_next == LOST && state != LOST) resume <= state == TRACK || state == HOLD || state == BYPASS;
 
             // first decision after a reset, restart or loss is dropped
             if (state != TRACK && state != HOLD) decision_seen <= 1'b0;
             else if (run && (early || late)) decision_seen <= 1'b1;
-        end
-    end
-
-    // The move is learned from the fine code before the carry (f0) and LEARN_CYCLES and
-    // twice LEARN_CYCLES after it (f1, f2). The drift goes on in the direction of the
-    // carry, so the second window's change is taken as the drift within the first:
-    // move = f0 - 2 f1 + f2 after a step up, negated after a step down.
-    assign learned = 9'(learn_from) - 9'(learn_middle) - 9'(learn_middle) + 9'(fine);
-    assign move = learn_high ? learned : -learned;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            carry_count  <= '0;
-            move_up      <= 7'(CARRY_MOVE_UP);
-            move_down    <= 7'(CARRY_MOVE_DOWN);
-            learn_timer  <= '0;
-            learn_from   <= '0;
-            learn_middle <= '0;
-            learn_high   <= 1'b0;
-        end else begin
-            if (run && (room_high || room_low)) carry_count <= carry_count + 8'd1;
-            else if (state != HOLD) carry_count <= '0;
-
-            if (carry) begin
-                learn_timer <= 8'(2 * LEARN_CYCLES);
-                learn_from  <= fine;
-                learn_high  <= room_high;
-            end else if (state != TRACK && state != HOLD) begin
-                learn_timer <= '0;
-            end else if (run && learn_timer != 8'd0) begin
-                learn_timer <= learn_timer - 8'd1;
-                if (learn_timer == 8'(LEARN_CYCLES + 1)) learn_middle <= fine;
-                if (learn_timer == 8'd1 && move > 9'sd0 && move < 9'sd128) begin
-                    if (learn_high) move_up <= 7'(move);
-                    else move_down <= 7'(move);
-                end
-            end
         end
     end
 
@@ -379,8 +472,8 @@ module cacsam_sequencer #(
     assign track = state == TRACK;
     assign freeze = state == HOLD;
 
-    // lock_lost, wrong_pattern, end_stop, lock_timeout, too_fast, too_slow
-    assign events = {too_slow_event, too_fast_event, search_request && lock_timeout,
+    // lock_lost, wrong_pattern, end_stop, lock_timeout, too_fast, too_slow, edges_lost
+    assign events = {edges_lost, too_slow_event, too_fast_event, search_request && lock_timeout,
                      search_request && end_stop, search_request && wrong_pattern,
                      locked_before && !locked};
 

@@ -3,6 +3,7 @@
 // Fine code to the header's thermometer lines, registered
 module cacsam_therm (
     input  logic        clk,
+    input  logic        clear_codes,
     input  logic [6:0]  fine,
     output logic [7:1]  m,
     output logic [15:1] u
@@ -21,9 +22,14 @@ module cacsam_therm (
         for (int k = 1; k <= 15; k++) u_next[k] = (k <= int'(units));
     end
 
-    always_ff @(posedge clk) begin
-        m <= m_next;
-        u <= u_next;
+    always_ff @(posedge clk or posedge clear_codes) begin
+        if (clear_codes) begin
+            m <= '0;
+            u <= '0;
+        end else begin
+            m <= m_next;
+            u <= u_next;
+        end
     end
 
 endmodule

@@ -18,15 +18,18 @@ from tb.test_loop import apb_write  # noqa: E402
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 BUILD = ROOT / "build" / "logic" / "tests" / "mirror"
 HALF_PS = 1000
-EPISODES = ("normal", "normal", "too_fast", "too_slow", "end_stop", "runs")
+EPISODES = ("normal", "normal", "too_fast", "too_slow", "end_stop", "runs", "swing")
+EPISODE_CYCLES = {"runs": 2600, "end_stop": 1300}
 HK_PERIOD_PS = 20000
+LONG_LOSS_NS = (6000, 7000)
 
-CONFIG = ("enable", "hold", "bypass", "preset_enable", "restart", "manual_coarse", "manual_fine",
-          "preset_coarse", "preset_fine", "oe_mask")
+CONFIG = ("enable", "hold", "bypass", "preset_enable", "restart", "manual_coarse", "manual_fine", "manual_trk",
+          "preset_coarse", "preset_fine", "preset_trk", "oe_mask")
 COMPARED = {"state": "sequencer.state", "coarse": "coarse", "fine": "filter.fine", "a1": "filter.a1",
             "a2": "filter.a2", "ki_index": "filter.ki_index", "accumulator": "filter.accumulator",
             "m": "m", "u": "u", "oe": "oe_logic", "locked": "locked_logic", "count": "lock_detect.count",
-            "move_up": "sequencer.move_up", "move_down": "sequencer.move_down",
+            "trk": "trk", "trk_fast": "trk_fast", "coarse_target": "sequencer.coarse_target",
+            "phase": "sequencer.phase", "timer": "sequencer.timer", "track_count": "sequencer.track_count",
             "too_fast_status": "too_fast_status", "too_slow_status": "too_slow_status"}
 SIGNED = {"a1", "a2"}
 
@@ -43,7 +46,8 @@ def value(dut, path, signed=False):
 
 
 class Plant:
-    """A line of 300 ps plus 5 ps a coarse step and 0.3 ps a fine step, read by an ideal sampler."""
+    """A line of 300 ps plus 5 ps a coarse step, 0.3 ps a fine step and 0.05 ps a DAC code, read
+    by an ideal sampler. In the swing episode the taps lose their edges above DAC code 200."""
 
     def __init__(self, rng, upsets=0.05):
         self.rng = rng
@@ -59,19 +63,22 @@ class Plant:
         self.drift = 0.0
         if kind == "normal":
             self.period = self.rng.uniform(470.0, 530.0)
-            self.drift = self.rng.choice((0.0, 0.1, -0.1))
+            self.drift = self.rng.choice((0.0, 0.02, -0.02))
         elif kind == "too_fast":
             self.period = 250.0
         elif kind == "too_slow":
             self.period = 900.0
         elif kind == "end_stop":
-            # locks at band 0 and then drifts below the shortest delay
-            self.period, self.drift = 305.0, -0.05
-        elif kind == "runs":
+            # places the DAC low at band 0, locks and then drifts below the shortest delay
+            self.period, self.drift = 301.0, -0.02
+        elif kind in ("runs", "swing"):
             self.period = self.rng.uniform(470.0, 530.0)
 
-    def cycle(self, coarse, fine):
-        delay = 300.0 + 5.0 * coarse + 0.3 * fine
+    def cycle(self, coarse, fine, trk):
+        if self.kind == "swing" and trk > 200:
+            self.cycles += 1
+            return False, False, 0
+        delay = 300.0 + 5.0 * coarse + 0.3 * fine + 0.05 * trk
         error = delay - self.period + self.rng.gauss(0.0, 1.0)
         early, late = error < 0, error >= 0
         self.cycles += 1
@@ -93,13 +100,15 @@ async def software(dut, rng, writes):
         await Timer(rng.randrange(400, 3000) * 1000, unit="ps")
         choice = rng.random()
         if choice < 0.5:
-            control = (int(rng.random() < 0.95) | int(rng.random() < 0.2) << 1 | int(rng.random() < 0.2) << 2
-                       | int(rng.random() < 0.5) << 3 | int(rng.random() < 0.2) << 4)
+            control = (int(rng.random() < 0.9) | int(rng.random() < 0.3) << 1 | int(rng.random() < 0.15) << 2
+                       | int(rng.random() < 0.5) << 3 | int(rng.random() < 0.1) << 4)
             await apb_write(dut, 0x04, control)
         elif choice < 0.7:
-            await apb_write(dut, 0x08, rng.randrange(64) | rng.randrange(128) << 8)
+            # half the manual writes keep the coarse code, so that bypass slews the others
+            coarse = int(dut.coarse.value) if rng.random() < 0.5 else rng.randrange(64)
+            await apb_write(dut, 0x08, coarse | rng.randrange(128) << 8 | rng.randrange(1024) << 16)
         elif choice < 0.9:
-            await apb_write(dut, 0x0C, rng.randrange(64) | rng.randrange(128) << 8)
+            await apb_write(dut, 0x0C, rng.randrange(64) | rng.randrange(128) << 8 | rng.randrange(1024) << 16)
         else:
             await apb_write(dut, 0x10, rng.choice((0xFF, 0xFF, 0x0F, 0x00)))
 
@@ -125,35 +134,41 @@ async def mirror_run(dut):
         await Timer(HALF_PS, unit="ps")
         dut.clk_logic.value = 0
     dut.rst_n.value = 1
-    cocotb.start_soon(software(dut, rng, cycles // 400))
+    cocotb.start_soon(software(dut, rng, cycles // 500))
 
-    losses = sorted(rng.sample(range(200, cycles), 4))
+    losses = sorted(rng.sample(range(200, cycles), 5))
+    long_loss = losses[rng.randrange(len(losses))]
     kinds = []
     next_episode = 0
     compared = 0
     visits = {}
     events_seen = 0
-    carries = 0
+    steps = clears = 0
+    tracked = 0
     for cycle in range(cycles):
         if losses and cycle == losses[0]:
             losses.pop(0)
-            await Timer(rng.randrange(200, 1200) * 1000, unit="ps")
+            await Timer(rng.randrange(*LONG_LOSS_NS if cycle == long_loss else (200, 1200)) * 1000, unit="ps")
         if cycle == next_episode:
             if not kinds:
                 kinds = list(EPISODES)
                 rng.shuffle(kinds)
             plant.episode(kinds.pop())
-            next_episode += 1300 if plant.kind == "runs" else rng.randrange(400, 900)
+            next_episode += EPISODE_CYCLES.get(plant.kind) or rng.randrange(700, 1400)
         plant.period += plant.drift
-        early, late, snap = plant.cycle(mirror.coarse, mirror.fine)
+        early, late, snap = plant.cycle(mirror.coarse, mirror.fine, mirror.trk)
         dut.early.value, dut.late.value, dut.snap.value = int(early), int(late), snap
         await Timer(HALF_PS, unit="ps")
 
         running = value(dut, "reset_logic_n") == 1
         if running:
+            if value(dut, "clear_codes") and not mirror.codes_cleared:
+                mirror.clear()
+                clears += 1
             for name in CONFIG:
                 setattr(mirror, name, value(dut, "regs." + name))
             mirror.reference_lost = value(dut, "lost_logic")
+            mirror.codes_cleared = value(dut, "codes_cleared")
             events = value(dut, "events")
         dut.clk_logic.value = 1
         await ReadOnly()
@@ -168,11 +183,11 @@ async def mirror_run(dut):
             assert not differ, f"cycle {cycle}: RTL and mirror differ (RTL, mirror): {differ}"
             visits[mirror.state] = visits.get(mirror.state, 0) + 1
             events_seen |= mirror.events
-            carries += mirror.learn_timer == 2 * mirror.parameters.learn_cycles
+            steps += mirror.state in (mirror_model.TRACK, mirror_model.BYPASS) and mirror.trk != tracked
+            tracked = mirror.trk
         await Timer(HALF_PS, unit="ps")
         dut.clk_logic.value = 0
-    dut._log.info(f"compared {compared} cycles, {carries} carries")
-    dut._log.info(f"moves learned: up {mirror.move_up}, down {mirror.move_down}")
+    dut._log.info(f"compared {compared} cycles, {steps} DAC steps in tracking or bypass, {clears} long-loss clears")
     dut._log.info("cycles by state: " + ", ".join(f"{mirror_model.STATE_NAMES[state]} {count}"
                                                    for state, count in sorted(visits.items())))
     dut._log.info("events seen: " + ", ".join(name for k, name in enumerate(mirror_model.EVENT_NAMES)
@@ -205,10 +220,14 @@ async def housekeeping_run(dut):
     clock = {"run": True}
     figures = {}
 
+    searched = set()
+
     async def logic_clock():
         while True:
             if clock["run"]:
-                codes = dut.coarse.value, dut.filter.fine.value
+                if "clear_ns" in figures and dut.sequencer.state.value.is_resolvable:
+                    searched.add(int(dut.sequencer.state.value))
+                codes = dut.coarse.value, dut.filter.fine.value, dut.trk.value
                 codes = [int(code) if code.is_resolvable else 0 for code in codes]
                 early, late, snap = plant.cycle(*codes)
                 dut.early.value, dut.late.value, dut.snap.value = int(early), int(late), snap
@@ -244,7 +263,7 @@ async def housekeeping_run(dut):
     status, _ = await apb_read(dut, 0x14)
     assert status & 0b1_0001 == 0b1_0001 and status >> 8 & 15 == mirror_model.TRACK and not status & 0b10
     codes, _ = await apb_read(dut, 0x18)
-    assert codes & 63 == int(dut.coarse.value)
+    assert codes & 63 == int(dut.coarse.value) and codes >> 16 == int(dut.trk.value) > 0
 
     # loss in tracking: gated from clk_hk, relock after the return
     await Timer(rng.randrange(0, 2000), unit="ps")
@@ -254,11 +273,12 @@ async def housekeeping_run(dut):
     status, _ = await apb_read(dut, 0x14)
     events, _ = await apb_read(dut, 0x1C)
     assert status & 0b11 == 0b10 and events & 0b10
-    held = int(dut.coarse.value), int(dut.filter.fine.value)
+    held = int(dut.coarse.value), int(dut.filter.fine.value), int(dut.trk.value)
     await Timer(1000 - 80, unit="ns")
     clock["run"] = True
     figures["relock_ns"] = await time_until(outputs(0xFF), 1000)
     assert abs(int(dut.filter.fine.value) - held[1]) <= 2 and int(dut.coarse.value) == held[0]
+    assert abs(int(dut.trk.value) - held[2]) <= 1
     await Timer(200, unit="ns")
     events, _ = await apb_read(dut, 0x1C)
     assert events & 0b11 == 0b11
@@ -277,6 +297,19 @@ async def housekeeping_run(dut):
     figures["hold_reopen_ns"] = await time_until(outputs(0xFF), 1000)
     assert (int(dut.coarse.value), int(dut.filter.fine.value)) == held
 
+    # A loss longer than LOSS_CLEAR clk_hk cycles clears the codes while the clock is stopped,
+    # and the return starts a new search.
+    await apb_write(dut, 0x04, 0b0001)
+    assert await time_until(outputs(0xFF), 1000) < 1000
+    clock["run"] = False
+    figures["clear_ns"] = await time_until(lambda: int(dut.trk.value) == 0, 7000)
+    assert (int(dut.coarse.value), int(dut.filter.fine.value), int(dut.m.value), int(dut.u.value)) == (0, 0, 0, 0)
+    assert int(dut.trk_fast.value) == 1 and int(dut.oe.value) == 0
+    await Timer(500, unit="ns")
+    clock["run"] = True
+    figures["clear_relock_ns"] = await time_until(outputs(0xFF), 3000)
+    assert mirror_model.SEARCH in searched
+
     # unmapped and misaligned addresses
     for address in (0x20, 0x02, 0xFC):
         data, error = await apb_read(dut, address)
@@ -285,9 +318,12 @@ async def housekeeping_run(dut):
     assert (data, error) == (0xCAC5_0001, 0)
 
     dut._log.info("figures: " + ", ".join(f"{name} = {value:.1f}" for name, value in figures.items()))
-    assert figures["gate_ns"] <= 4 * HK_PERIOD_PS / 1000 + 20
+    # ACK_LIMIT cycles, after an echo still in the clk_hk synchroniser and a request toggled on
+    # the last edge, with the stop anywhere in a cycle: six clk_hk cycles at most
+    assert figures["gate_ns"] <= 6 * HK_PERIOD_PS / 1000
     assert figures["relock_ns"] < 300
     assert figures["hold_reopen_ns"] < 150
+    assert abs(figures["clear_ns"] - (256 + 3) * HK_PERIOD_PS / 1000) <= 3 * HK_PERIOD_PS / 1000
 
 
 def test_reference_loss_and_registers_on_clk_hk():
@@ -299,30 +335,33 @@ def test_rtl_matches_the_mirror_with_other_parameters():
     parameters = mirror_model.Parameters(
         threshold_ki2=240, threshold_ki1=220, threshold_ki1_2=200, threshold_ki1_4=150, threshold_ki1_8=80,
         lock_cycles=20, lock_limit=80, wrong_cycles=2, end_cycles=16, lock_timeout=300, search_wait=4,
-        step_back=3, carry_margin=4, carry_cycles=8, carry_move_up=10, carry_move_down=20, learn_cycles=16,
-        retry_cycles=200)
+        step_back=3, retry_cycles=200, dac_ceiling=500, place_target=300, place_step=40, place_wait=6,
+        track_cycles=4, settle_cycles=5, coarse_slew=3, loss_clear=64)
     folder = BUILD / "parameters"
-    results = run_mirror(folder, seed=5, cycles=4000, parameters=parameters)
+    results = run_mirror(folder, seed=3, cycles=6000, parameters=parameters)
     assert "<testcase" in results and "<failure" not in results and "<error" not in results
     log = (folder / "test.log").read_text()
-    assert int(re.search(r"compared \d+ cycles, (\d+) carries", log).group(1)) > 0
+    found = re.search(r"compared \d+ cycles, (\d+) DAC steps in tracking or bypass, (\d+) long-loss clears", log)
+    assert int(found.group(2)) > 0
 
 
 def test_rtl_matches_the_mirror():
-    states, events, carries = set(), set(), 0
-    for seed in (1, 2):
+    states, events, steps, clears = set(), set(), 0, 0
+    for seed in (1, 2, 3, 4):
         folder = BUILD / f"seed_{seed}"
-        results = run_mirror(folder, seed=seed, cycles=8000)
+        results = run_mirror(folder, seed=seed, cycles=12000)
         assert "<testcase" in results and "<failure" not in results and "<error" not in results
         log = (folder / "test.log").read_text()
         states |= set(re.search(r"cycles by state: (.*)", log).group(1).split(", "))
         events |= set(re.search(r"events seen: (.*)", log).group(1).split(", "))
-        carries += int(re.search(r"compared \d+ cycles, (\d+) carries", log).group(1))
+        found = re.search(r"compared \d+ cycles, (\d+) DAC steps in tracking or bypass, (\d+) long-loss clears", log)
+        steps += int(found.group(1))
+        clears += int(found.group(2))
 
-    # the streams must reach every state, event and a carry
+    # the streams must reach every state and event, DAC steps and a long loss's clear
     assert {state.split()[0] for state in states} == set(mirror_model.STATE_NAMES)
     assert events == set(mirror_model.EVENT_NAMES)
-    assert carries > 0
+    assert steps > 0 and clears > 0
 
 
 def run_mirror(folder, seed, cycles, testcase="mirror_run", parameters=mirror_model.Parameters()):

@@ -69,10 +69,11 @@ def test_detector_offset_moves_the_lock_point():
 
 def test_swapped_detector_diverges():
     result = model.simulate(linear_table(), 501.0, 0.0, 20, 60, 300, latency=model.PIPELINE_CYCLES, sign=-1)
-    # the fine code runs to its low end and every carry takes the coarse code further down
+    # the fine code runs to its low end, where the line stays short of the period, and the end
+    # stop then starts a new search
     assert not result.locked
-    assert result.trajectory["coarse"][-1] < 20
-    assert abs(result.trajectory["phase_error_ps"][-1]) > 25.0
+    assert (result.trajectory["fine"][60:124] == 0).all() and result.trajectory["coarse"][-1] != 20
+    assert abs(result.trajectory["phase_error_ps"][4 * 100]) > 25.0
 
 
 def test_latency_shorter_than_the_pipeline_raises():
