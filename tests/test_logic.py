@@ -90,20 +90,26 @@ def test_loop_with_jitter_matches_the_model():
 # Sequencer, lock detector and modes on the bit-exact mirror of the clk_logic domain
 
 class Line:
-    """A straight line of delay per code, read by an ideal sampler at a given duty cycle."""
+    """A straight line of delay per code, read by an ideal sampler at a given duty cycle. The
+    tracking element adds dac_step a DAC code, and above lost_above the taps pass no edge."""
 
-    def __init__(self, period=500.0, duty=0.5, base=300.0, coarse_step=5.0, fine_step=0.3):
+    def __init__(self, period=500.0, duty=0.5, base=300.0, coarse_step=5.0, fine_step=0.3, dac_step=0.0,
+                 lost_above=None):
         self.period, self.duty = period, duty
-        self.base, self.coarse_step, self.fine_step = base, coarse_step, fine_step
+        self.base, self.coarse_step, self.fine_step, self.dac_step = base, coarse_step, fine_step, dac_step
+        self.lost_above = lost_above
 
-    def delay(self, coarse, fine):
-        return self.base + self.coarse_step * coarse + self.fine_step * fine
+    def delay(self, coarse, fine, trk=0):
+        return self.base + self.coarse_step * coarse + self.fine_step * fine + self.dac_step * trk
 
     def snap(self, delay):
         return sum(int((-k * delay / 8) % self.period < self.duty * self.period) << (k - 1) for k in range(1, 9))
 
-    def first_band(self):
-        return next(band for band in range(64) if self.delay(band, 0) > self.period)
+    def first_band(self, trk=0):
+        return next(band for band in range(64) if self.delay(band, 0, trk) > self.period)
+
+
+STATE, COARSE, FINE, OE, LOCKED, EVENTS, STATUS, TRK, FAST = range(9)
 
 
 def run(mirror, line, cycles, each=None):
@@ -112,38 +118,102 @@ def run(mirror, line, cycles, each=None):
     for cycle in range(cycles):
         if each:
             each(cycle, mirror, line)
-        delay = line.delay(mirror.coarse, mirror.fine)
-        mirror.clock(delay < line.period, delay >= line.period, line.snap(delay))
+        if line.lost_above is not None and mirror.trk > line.lost_above:
+            mirror.clock(False, False, 0)
+        else:
+            delay = line.delay(mirror.coarse, mirror.fine, mirror.trk)
+            mirror.clock(delay < line.period, delay >= line.period, line.snap(delay))
         trace.append((mirror.state, mirror.coarse, mirror.fine, mirror.oe, mirror.locked, mirror.events,
-                      int(mirror.too_fast_status) | int(mirror.too_slow_status) << 1))
+                      int(mirror.too_fast_status) | int(mirror.too_slow_status) << 1, mirror.trk,
+                      int(mirror.trk_fast)))
+    check_gates(trace)
     return trace
 
 
+def check_gates(trace):
+    """The coarse code moves only with every output gated in the cycle before and after, by at most
+    COARSE_SLEW codes, and the DAC's fast path is closed only while every output is gated."""
+    slew = logic.Parameters().coarse_slew
+    for before, row in zip(trace, trace[1:]):
+        if row[COARSE] != before[COARSE]:
+            assert before[OE] == 0 and row[OE] == 0, f"coarse {before[COARSE]} to {row[COARSE]} with an output open"
+            assert abs(row[COARSE] - before[COARSE]) <= slew
+        if row[OE]:
+            assert not row[FAST] and not before[FAST], "the fast path was closed with an output open"
+    assert all(row[TRK] <= logic.Parameters().dac_ceiling for row in trace)
+
+
 def events_in(trace):
-    return {name for k, name in enumerate(logic.EVENT_NAMES) if any(row[5] >> k & 1 for row in trace)}
+    return {name for k, name in enumerate(logic.EVENT_NAMES) if any(row[EVENTS] >> k & 1 for row in trace)}
+
+
+def runs_of(trace, column=STATE):
+    found = []
+    for row in trace:
+        if not found or found[-1][0] != row[column]:
+            found.append([row[column], 0])
+        found[-1][1] += 1
+    return [tuple(item) for item in found]
 
 
 # Straight lines from the line bench's shortest delays at tt, ss and ff. The coarse step is
 # the 20.8 ps measured at ss, 2.7 times smaller at ff and in between at tt, and the fine
 # range is about 2 bands at ss and 5 at ff.
 LINES = {"typical": (210.0, 12.0, 0.3), "slow": (301.0, 20.8, 0.35), "fast": (151.0, 7.7, 0.29)}
+PLACE_CYCLES = 700
 
 
 @pytest.mark.parametrize("line_name", sorted(LINES))
 @pytest.mark.parametrize("period", [455.0, 556.0])
 @pytest.mark.parametrize("duty", [0.45, 0.55])
-def test_search_steps_back_two_bands_and_locks(period, duty, line_name):
-    line = Line(period, duty, *LINES[line_name])
+def test_search_places_the_element_steps_back_two_bands_and_locks(period, duty, line_name):
+    line = Line(period, duty, *LINES[line_name], dac_step=0.02)
+    mirror = logic.LogicMirror()
+    trace = run(mirror, line, 2000)
+    top = logic.Parameters().place_top
+    start = next(n for n, row in enumerate(trace) if row[STATE] == logic.TRACK)
+    assert trace[start][TRK] == top and trace[start][FINE] == 64
+    assert trace[start][COARSE] == max(line.first_band(top) - 2, 0)
+    assert start <= PLACE_CYCLES and logic.PLACE in [row[STATE] for row in trace[:start]]
+    lock = next(n for n, row in enumerate(trace) if row[LOCKED])
+    assert lock * 2.0 < 3000.0
+    assert all(row[OE] == 0xFF for row in trace[lock + 1:])
+    assert abs(line.delay(mirror.coarse, mirror.fine, mirror.trk) - period) < 1.0
+
+
+def test_placement_walks_the_coarse_code_down_as_the_dac_rises():
+    # 48 codes of DAC add 9.6 ps, about two bands
+    line = Line(dac_step=0.2)
     mirror = logic.LogicMirror()
     trace = run(mirror, line, 1500)
-    states = [row[0] for row in trace]
-    start = states.index(logic.TRACK)
-    assert trace[start][1:3] == (line.first_band() - 2, 64)
-    assert start <= 4 + 7 * 8 + 1
-    lock = next(n for n, row in enumerate(trace) if row[4])
-    assert lock * 2.0 < 3000.0
-    assert all(row[3] == 0xFF for row in trace[lock + 1:])
-    assert abs(line.delay(mirror.coarse, mirror.fine) - period) < 1.0
+    placing = [row for row in trace if row[STATE] == logic.PLACE]
+    assert placing[0][COARSE] == line.first_band() and all(row[FAST] for row in placing)
+    raises = sorted({row[TRK] for row in placing})
+    assert raises == [48 * k for k in range(1, 11)] + [512]
+    start = next(n for n, row in enumerate(trace) if row[STATE] == logic.TRACK)
+    assert trace[start][COARSE] == line.first_band(512) - 2 and not trace[start][FAST]
+    assert trace[-1][LOCKED] and abs(line.delay(mirror.coarse, mirror.fine, mirror.trk) - line.period) < 1.0
+
+
+def test_placement_stops_at_coarse_0():
+    # the line at coarse 0 reaches the period with 150 DAC codes
+    line = Line(period=330.0, dac_step=0.2)
+    mirror = logic.LogicMirror()
+    trace = run(mirror, line, 2500)
+    start = next(n for n, row in enumerate(trace) if row[STATE] == logic.TRACK)
+    assert trace[start][COARSE] == 0 and trace[start][TRK] == 192
+    assert trace[-1][LOCKED] and abs(line.delay(mirror.coarse, mirror.fine, mirror.trk) - line.period) < 1.0
+
+
+def test_lost_edges_in_placement_restart_from_minimum_delay():
+    line = Line(dac_step=0.05, lost_above=200)
+    mirror = logic.LogicMirror()
+    trace = run(mirror, line, 900)
+    assert "edges_lost" in events_in(trace)
+    lost = next(n for n, row in enumerate(trace) if row[EVENTS] >> 6 & 1)
+    assert trace[lost - 1][STATE] == logic.PLACE and trace[lost - 1][TRK] > 200
+    assert trace[lost][STATE] == logic.CLOSE and trace[lost + 1][STATE] == logic.SEARCH
+    assert trace[lost + 1][TRK] == 0 and all(row[OE] == 0 for row in trace)
 
 
 def test_input_too_fast_keeps_the_outputs_gated():
@@ -151,7 +221,7 @@ def test_input_too_fast_keeps_the_outputs_gated():
     trace = run(mirror, Line(period=250.0), 300)
     assert trace[-1][:4] == (logic.TOO_FAST, 0, 0, 0)
     assert events_in(trace) == {"too_fast"}
-    assert all(row[3] == 0 for row in trace)
+    assert all(row[OE] == 0 for row in trace)
 
 
 def test_input_too_slow_keeps_the_outputs_gated():
@@ -159,37 +229,37 @@ def test_input_too_slow_keeps_the_outputs_gated():
     trace = run(mirror, Line(period=900.0), 300)
     assert trace[-1][:4] == (logic.TOO_SLOW, 63, 127, 0)
     assert events_in(trace) == {"too_slow"}
-    assert all(row[3] == 0 for row in trace)
+    assert all(row[OE] == 0 for row in trace)
 
 
-# STATUS.too_fast is bit 0 and too_slow bit 1 of the last column
+# STATUS.too_fast is bit 0 and too_slow bit 1 of the status column
 @pytest.mark.parametrize("period, state, flag", [(250.0, logic.TOO_FAST, 1), (900.0, logic.TOO_SLOW, 2)])
 def test_out_of_range_status_holds_through_the_retry_searches(period, state, flag):
     mirror = logic.LogicMirror()
     trace = run(mirror, Line(period=period), 3500)
-    first = next(n for n, row in enumerate(trace) if row[0] == state)
-    retries = [row for row in trace[first:] if row[0] != state]
-    assert len({row[0] for row in retries}) >= 2 and len(retries) > 20
-    assert all(row[6] == 0 for row in trace[:first])
-    assert all(row[6] == flag for row in trace[first:])
+    first = next(n for n, row in enumerate(trace) if row[STATE] == state)
+    retries = [row for row in trace[first:] if row[STATE] != state]
+    assert len({row[STATE] for row in retries}) >= 2 and len(retries) > 20
+    assert all(row[STATUS] == 0 for row in trace[:first])
+    assert all(row[STATUS] == flag for row in trace[first:])
 
 
-def test_out_of_range_status_clears_when_a_search_finds_a_band():
+def test_out_of_range_status_clears_when_a_placement_ends_in_tracking():
     line = Line(period=900.0)
     mirror = logic.LogicMirror()
     trace = run(mirror, line, 1200)
-    retry = next(n for n, row in enumerate(trace) if n and trace[n - 1][0] == logic.TOO_SLOW != row[0])
+    retry = next(n for n, row in enumerate(trace) if n and trace[n - 1][STATE] == logic.TOO_SLOW != row[STATE])
     mirror = logic.LogicMirror()
     run(mirror, line, retry + 1)
     assert mirror.state == logic.CLOSE and mirror.too_slow_status
 
     # the input comes into range as the retry starts
     line.period = 500.0
-    trace = run(mirror, line, 600)
-    start = next(n for n, row in enumerate(trace) if row[0] == logic.TRACK)
-    assert all(row[6] == 2 for row in trace[:start])
-    assert all(row[6] == 0 for row in trace[start:])
-    assert trace[-1][4]
+    trace = run(mirror, line, 1200)
+    start = next(n for n, row in enumerate(trace) if row[STATE] == logic.TRACK)
+    assert all(row[STATUS] == 2 for row in trace[:start])
+    assert all(row[STATUS] == 0 for row in trace[start:])
+    assert trace[-1][LOCKED]
 
 
 @pytest.mark.parametrize("change", ["restart", "bypass", "disable"])
@@ -204,18 +274,18 @@ def test_out_of_range_status_clears_on_a_change_of_mode(change):
         mirror.bypass = change == "bypass"
         mirror.enable = change != "disable"
 
-    trace = run(mirror, line, 12, request)
-    assert trace[-1][6] == 0
+    trace = run(mirror, line, 60, request)
+    assert trace[-1][STATUS] == 0
     if change == "restart":
-        assert trace[0][6] == 0
+        assert trace[0][STATUS] == 0
 
 
-def test_band_63_with_room_in_the_fine_code_tracks():
-    line = Line(period=300.0 + 5.0 * 63 + 10.0)
+def test_band_63_with_room_in_the_fine_code_places_and_tracks():
+    line = Line(period=300.0 + 5.0 * 63 + 10.0, dac_step=0.02)
     mirror = logic.LogicMirror()
-    trace = run(mirror, line, 1500)
-    assert logic.SLOW_CHECK in [row[0] for row in trace]
-    assert trace[-1][4] and abs(line.delay(mirror.coarse, mirror.fine) - line.period) < 1.0
+    trace = run(mirror, line, 2500)
+    assert logic.SLOW_CHECK in [row[STATE] for row in trace] and logic.PLACE in [row[STATE] for row in trace]
+    assert trace[-1][LOCKED] and abs(line.delay(mirror.coarse, mirror.fine, mirror.trk) - line.period) < 1.0
 
 
 @pytest.mark.parametrize("harmonic", [2, 3])
@@ -225,18 +295,45 @@ def test_preset_at_a_harmonic_restarts_the_search(harmonic):
     mirror.preset_enable = True
     mirror.preset_coarse = round((harmonic * line.period - line.base) / line.coarse_step)
     mirror.preset_fine = 0
-    trace = run(mirror, line, 2500)
-    assert trace[0][0] == logic.TRACK and trace[0][1] == mirror.preset_coarse
+    trace = run(mirror, line, 3000)
+    states = [state for state, _ in runs_of(trace)]
+    assert states[:2] == [logic.SETTLE, logic.TRACK]
+    start = states and next(n for n, row in enumerate(trace) if row[STATE] == logic.TRACK)
+    assert trace[start][COARSE] == mirror.preset_coarse
     assert "wrong_pattern" in events_in(trace)
-    assert not any(row[4] for row in trace if line.delay(row[1], row[2]) > 1.5 * line.period)
-    assert trace[-1][4] and abs(line.delay(mirror.coarse, mirror.fine) - line.period) < 1.0
+    assert not any(row[LOCKED] for row in trace if line.delay(row[COARSE], row[FINE]) > 1.5 * line.period)
+    assert trace[-1][LOCKED] and abs(line.delay(mirror.coarse, mirror.fine, mirror.trk) - line.period) < 1.0
+
+
+def test_preset_loads_its_dac_code_with_the_fast_path_and_waits_to_settle():
+    line = Line(dac_step=0.05)
+    mirror = logic.LogicMirror()
+    mirror.preset_enable = True
+    mirror.preset_coarse, mirror.preset_fine, mirror.preset_trk = 30, 64, 1000
+    trace = run(mirror, line, 100)
+    settle = [row for row in trace if row[STATE] == logic.SETTLE]
+    arrived = next(n for n, row in enumerate(settle) if row[COARSE] == 30)
+    assert all(row[TRK] == logic.Parameters().dac_ceiling and row[FAST] for row in settle)
+    assert len(settle) - arrived == logic.Parameters().settle_cycles
+    start = next(row for row in trace if row[STATE] == logic.TRACK)
+    assert start[COARSE:FINE + 1] == (30, 64) and not start[FAST]
+
+
+def lock_then(mode=None, line=None):
+    line = line or Line()
+    mirror = logic.LogicMirror()
+    run(mirror, line, 1500)
+    assert mirror.locked and mirror.oe == 0xFF
+    if mode:
+        setattr(mirror, mode, True)
+        if mode == "bypass":
+            mirror.manual_coarse, mirror.manual_fine, mirror.manual_trk = mirror.coarse, mirror.fine, mirror.trk
+        run(mirror, line, 4)
+    return mirror, line
 
 
 def test_three_wrong_snapshots_are_tolerated_four_restart():
-    line = Line()
-    mirror = logic.LogicMirror()
-    run(mirror, line, 400)
-    assert mirror.locked
+    mirror, line = lock_then()
 
     def wrong(count):
         def each(cycle, mirror, line):
@@ -244,18 +341,32 @@ def test_three_wrong_snapshots_are_tolerated_four_restart():
         return each
 
     trace = run(mirror, line, 10, wrong(3))
-    assert all(row[0] == logic.TRACK and row[4] for row in trace)
+    assert all(row[STATE] == logic.TRACK and row[LOCKED] for row in trace)
     trace = run(mirror, line, 10, wrong(4))
-    assert trace[3][0] == logic.CLOSE and events_in(trace) == {"wrong_pattern", "lock_lost"}
+    assert trace[3][STATE] == logic.CLOSE and events_in(trace) == {"wrong_pattern", "lock_lost"}
 
 
-def test_fine_end_stop_with_no_carry_left_restarts():
+def test_fine_and_dac_at_their_low_ends_restart():
     line = Line(period=290.0)
     mirror = logic.LogicMirror()
-    mirror.preset_enable, mirror.preset_coarse, mirror.preset_fine = True, 0, 40
+    mirror.preset_enable, mirror.preset_coarse, mirror.preset_fine, mirror.preset_trk = True, 0, 40, 3
     trace = run(mirror, line, 400)
-    assert "end_stop" in events_in(trace)
-    assert trace[-1][0] == logic.TOO_FAST
+    stop = next(n for n, row in enumerate(trace) if row[EVENTS] >> 2 & 1)
+    assert trace[stop - 1][FINE] == 0 and trace[stop - 1][TRK] == 0
+    assert all(row[TRK] == 0 and row[FINE] == 0 for row in trace[stop - 64:stop])
+    assert trace[-1][STATE] == logic.TOO_FAST
+
+
+def test_fine_at_its_top_and_dac_at_the_ceiling_restart():
+    # a line too short by far: the DAC climbs to the ceiling and stops there
+    line = Line(period=420.0, dac_step=0.01)
+    mirror = logic.LogicMirror()
+    mirror.preset_enable, mirror.preset_coarse, mirror.preset_fine, mirror.preset_trk = True, 10, 100, 600
+    trace = run(mirror, line, 800)
+    ceiling = logic.Parameters().dac_ceiling
+    stop = next(n for n, row in enumerate(trace) if row[EVENTS] >> 2 & 1)
+    assert all(row[TRK] == ceiling and row[FINE] == 127 for row in trace[stop - 64:stop])
+    assert max(row[TRK] for row in trace) == ceiling
 
 
 def test_no_lock_in_1024_cycles_restarts():
@@ -267,132 +378,143 @@ def test_no_lock_in_1024_cycles_restarts():
     def runs(cycle, mirror, line):
         line.period = line.delay(mirror.coarse, mirror.fine) + (1.0 if cycle // 16 % 2 else -1.0)
 
-    trace = run(mirror, line, 1100, runs)
-    assert not any(row[4] for row in trace)
-    restart = next(n for n, row in enumerate(trace) if row[0] == logic.CLOSE)
-    assert restart == 1024 and "lock_timeout" in events_in(trace)
+    trace = run(mirror, line, 1200, runs)
+    assert not any(row[LOCKED] for row in trace)
+    start = next(n for n, row in enumerate(trace) if row[STATE] == logic.TRACK)
+    restart = next(n for n, row in enumerate(trace) if n > start and row[STATE] == logic.CLOSE)
+    assert restart - start == 1024 and "lock_timeout" in events_in(trace)
 
 
-@pytest.mark.parametrize("drift", [0.002, -0.002])
-def test_carry_follows_drift_with_the_outputs_open(drift):
-    line = Line(fine_step=0.1)
-    mirror = logic.LogicMirror(logic.Parameters(carry_move_up=30, carry_move_down=70))
-    run(mirror, line, 600)
-    assert mirror.locked and mirror.oe == 0xFF
+@pytest.mark.parametrize("drift", [0.001, -0.001])
+def test_dac_follows_drift_with_the_outputs_open(drift):
+    line = Line(fine_step=0.1, dac_step=0.2)
+    mirror, line = lock_then(line=line)
+    before = (mirror.coarse, mirror.trk)
 
     def drifting(cycle, mirror, line):
         line.period += drift
 
-    before = (mirror.coarse, mirror.fine)
     trace = run(mirror, line, 20000, drifting)
-    steps = [(row[1] - previous[1], row[2] - previous[2]) for previous, row in zip([(0,) + before] + trace, trace)]
-    carries = [step for step in steps if step[0]]
-    assert all(row[3] == 0xFF and row[0] == logic.TRACK for row in trace)
-    assert len(carries) >= 3 and all(abs(step[0]) == 1 and step[0] * step[1] < 0 for step in carries)
-    assert all(abs(step[1]) <= 1 for step in steps if not step[0])
-    learned = mirror.move_up if drift > 0 else mirror.move_down
-    assert abs(learned - 50) <= 2
+    assert all(row[OE] == 0xFF and row[STATE] == logic.TRACK and row[COARSE] == before[0] for row in trace)
+    steps = [row[TRK] - previous[TRK] for previous, row in zip(trace, trace[1:]) if row[TRK] != previous[TRK]]
+    assert len(steps) > 50 and set(steps) == {1 if drift > 0 else -1}
+    # 20 ps of drift, of which the fine range holds part
+    assert abs(trace[-1][TRK] - before[1]) * 0.2 > 10.0
+    assert all(previous[FINE] >= 112 or previous[FINE] <= 15 for previous, row in zip(trace, trace[1:])
+               if row[TRK] != previous[TRK])
 
 
-# A drift of 10 ps/us, which made the first learning rule learn 8 codes against 16.7
-# (failure note: Learned carry move under a fast drift)
-@pytest.mark.parametrize("drift", [0.02, -0.02])
-def test_carry_learns_the_move_under_fast_drift(drift):
-    line = Line()
-    mirror = logic.LogicMirror(logic.Parameters(carry_move_up=30, carry_move_down=5))
-    run(mirror, line, 400)
-
-    def drifting(cycle, mirror, line):
-        line.period += drift
-
-    trace = run(mirror, line, 4000, drifting)
-    assert all(row[3] == 0xFF for row in trace)
-    learned = mirror.move_up if drift > 0 else mirror.move_down
-    assert abs(learned - 5.0 / 0.3) <= 2
-
-
-def lock_then(mode=None):
-    line = Line()
-    mirror = logic.LogicMirror()
-    run(mirror, line, 400)
-    assert mirror.locked and mirror.oe == 0xFF
-    if mode:
-        setattr(mirror, mode, True)
-        if mode == "bypass":
-            mirror.manual_coarse, mirror.manual_fine = mirror.coarse, mirror.fine
-        run(mirror, line, 4)
-    return mirror, line
+def test_dac_steps_wait_track_cycles_in_an_end_eighth():
+    mirror, line = lock_then(line=Line(dac_step=0.05))
+    line.period -= 30.0
+    trace = run(mirror, line, 300)
+    changes = [n for n in range(1, len(trace)) if trace[n][TRK] != trace[n - 1][TRK]]
+    gaps = {b - a for a, b in zip(changes, changes[1:])}
+    assert changes and gaps == {logic.Parameters().track_cycles}
 
 
 def test_loss_in_tracking_resumes_from_the_held_codes_and_relocks():
-    mirror, line = lock_then()
+    mirror, line = lock_then(line=Line(dac_step=0.05))
     held = (mirror.coarse, mirror.fine)
+    trk = mirror.trk
     mirror.reference_lost = True
     trace = run(mirror, line, 20)
-    assert trace[0][0] == logic.LOST and all(row[1:4] == held + (0,) for row in trace)
+    assert trace[0][STATE] == logic.LOST and all(row[1:4] == held + (0,) and row[TRK] == trk for row in trace)
     assert events_in(trace) == {"lock_lost"}
     mirror.reference_lost = False
     trace = run(mirror, line, 100)
-    assert trace[0][0] == logic.TRACK
-    opened = next(n for n, row in enumerate(trace) if row[3])
+    assert trace[0][STATE] == logic.TRACK and not any(row[FAST] for row in trace)
+    opened = next(n for n, row in enumerate(trace) if row[OE])
     assert opened == 32 + 1
-    assert abs(line.delay(mirror.coarse, mirror.fine) - line.period) < 1.0
+    assert abs(line.delay(mirror.coarse, mirror.fine, mirror.trk) - line.period) < 1.0
+
+
+def test_long_loss_clears_the_codes_and_searches_on_the_return():
+    mirror, line = lock_then(line=Line(dac_step=0.05))
+    mirror.reference_lost = True
+    run(mirror, line, 3)
+    mirror.clear()
+    assert (mirror.coarse, mirror.fine, mirror.trk, mirror.trk_fast, mirror.m, mirror.u) == (0, 0, 0, True, 0, 0)
+    trace = run(mirror, line, 3)
+    assert all(row[STATE] == logic.LOST and row[COARSE:FINE + 1] == (0, 0) and row[TRK] == 0 for row in trace)
+    mirror.reference_lost = mirror.codes_cleared = False
+    trace = run(mirror, line, 1500)
+    assert trace[0][STATE] == logic.CLOSE and trace[1][STATE] == logic.SEARCH
+    assert trace[-1][LOCKED] and abs(line.delay(mirror.coarse, mirror.fine, mirror.trk) - line.period) < 1.0
 
 
 @pytest.mark.parametrize("mode", ["hold", "bypass"])
 def test_loss_in_hold_or_bypass_reopens_on_the_return(mode):
     mirror, line = lock_then(mode)
-    held = (mirror.coarse, mirror.fine)
+    held = (mirror.coarse, mirror.fine, mirror.trk)
     mirror.reference_lost = True
     trace = run(mirror, line, 20)
-    assert all(row[0] == logic.LOST and row[3] == 0 for row in trace)
+    assert all(row[STATE] == logic.LOST and row[OE] == 0 for row in trace)
     mirror.reference_lost = False
     trace = run(mirror, line, 5)
-    assert trace[0][3] == 0 and all(row[3] == 0xFF for row in trace[1:]) and trace[-1][1:3] == held
+    assert trace[0][OE] == 0 and all(row[OE] == 0xFF for row in trace[1:])
+    assert trace[-1][1:3] + (trace[-1][TRK],) == held
 
 
-def test_hold_freezes_the_codes_with_the_outputs_open():
-    mirror, line = lock_then("hold")
+def test_hold_freezes_every_code_with_the_outputs_open():
+    mirror, line = lock_then("hold", Line(dac_step=0.05))
     held = (mirror.coarse, mirror.fine)
+    trk = mirror.trk
     line.period += 10.0
     trace = run(mirror, line, 100)
-    assert all(row[0] == logic.HOLD and row[1:4] == held + (0xFF,) for row in trace)
+    assert all(row[STATE] == logic.HOLD and row[1:4] == held + (0xFF,) and row[TRK] == trk for row in trace)
     mirror.hold = False
     trace = run(mirror, line, 200)
-    assert trace[-1][0] == logic.TRACK and all(row[3] == 0xFF for row in trace)
+    assert trace[-1][STATE] == logic.TRACK and all(row[OE] == 0xFF for row in trace)
 
 
-def test_bypass_slews_the_fine_code_and_gates_a_coarse_change():
+def test_bypass_slews_the_fine_and_dac_codes_and_gates_a_coarse_change():
     mirror, line = lock_then("bypass")
     start = mirror.fine
-    mirror.manual_fine = 0
-    trace = run(mirror, line, start + 5)
-    assert all(row[0] == logic.BYPASS and row[3] == 0xFF for row in trace)
-    assert [row[2] for row in trace[:start]] == list(range(start - 1, -1, -1))
+    trk = mirror.trk
+    mirror.manual_fine, mirror.manual_trk = 0, trk + 5
+    every = logic.Parameters().track_cycles
+    trace = run(mirror, line, max(start, 6 * every))
+    assert all(row[STATE] == logic.BYPASS and row[OE] == 0xFF for row in trace)
+    assert [row[FINE] for row in trace[:start]] == list(range(start - 1, -1, -1))
+    assert [row[TRK] for row in trace[every - 1::every]][:6] == list(range(trk + 1, trk + 6)) + [trk + 5]
+
+    # a manual DAC code above the ceiling stops at the ceiling
+    mirror.manual_trk = 1023
+    trace = run(mirror, line, 4000)
+    assert trace[-1][TRK] == logic.Parameters().dac_ceiling
 
     mirror.manual_coarse = mirror.coarse + 3
-    mirror.manual_fine = 100
-    trace = run(mirror, line, 12)
-    change = next(n for n, row in enumerate(trace) if row[1] == mirror.manual_coarse)
-    assert trace[0][3] == 0 and all(row[3] == 0 for row in trace[:change + 1])
-    assert change == 5 and trace[change][2] == 100 and trace[change + 1][3] == 0xFF
+    mirror.manual_fine, mirror.manual_trk = 100, 200
+    trace = run(mirror, line, 40)
+    change = next(n for n, row in enumerate(trace) if row[COARSE] != trace[0][COARSE])
+    assert all(row[OE] == 0 for row in trace[:change + 1]) and change == 6
+    assert trace[change - 1][FINE] == 100 and trace[change - 1][TRK] == 200 and trace[change - 1][FAST]
+    opened = next(n for n, row in enumerate(trace) if row[OE])
+    assert trace[opened - 1][STATE] == logic.BYPASS and not trace[opened - 1][FAST]
+    assert opened - change == 1 + logic.Parameters().settle_cycles + 1
 
     mirror.bypass = False
-    trace = run(mirror, line, 600)
-    assert trace[0][3] == 0 and logic.SEARCH in [row[0] for row in trace] and trace[-1][4]
+    trace = run(mirror, line, 1500)
+    assert trace[0][OE] == 0 and logic.SEARCH in [row[STATE] for row in trace] and trace[-1][LOCKED]
 
 
 def test_restart_and_disable_gate_first_and_move_codes_four_cycles_later():
     for setting in ("restart", "enable"):
-        mirror, line = lock_then()
+        mirror, line = lock_then(line=Line(dac_step=0.05))
         held = (mirror.coarse, mirror.fine)
+        trk = mirror.trk
         setattr(mirror, setting, setting == "restart")
         trace = run(mirror, line, 1)
         mirror.restart = False
-        trace += run(mirror, line, 6)
-        assert [row[3] for row in trace] == [0] * 7
-        assert all(row[1:3] == held for row in trace[:5]) and trace[5][1:3] == (0, 0)
-        assert trace[5][0] == (logic.SEARCH if setting == "restart" else logic.DISABLED)
+        trace += run(mirror, line, 40)
+        assert all(row[OE] == 0 for row in trace)
+        assert all(row[1:3] == held and row[TRK] == trk for row in trace[:5])
+        assert trace[5][FINE] == 0 and trace[5][TRK] == 0 and trace[5][FAST]
+        assert trace[5][STATE] == (logic.SEARCH if setting == "restart" else logic.DISABLED)
+        coarse = [row[COARSE] for row in trace[5:]]
+        coarse = coarse[:coarse.index(0) + 1]
+        assert len(coarse) > 1 and all(0 < a - b <= 2 for a, b in zip(coarse, coarse[1:]))
 
 
 def test_mirror_rejects_nothing_silently_on_a_bad_snapshot_word():

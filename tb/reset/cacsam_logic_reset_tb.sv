@@ -1,6 +1,7 @@
 `timescale 1ps / 1ps
 
-// Reset test of cacsam_logic on both clocks: no unknown output, gates first, codes four cycles later
+// Reset test of cacsam_logic on both clocks: no unknown output, gates first, codes four cycles later,
+// and a long loss that clears the codes without a reset
 module cacsam_logic_reset_tb;
 
     localparam int PERIOD = 2000;
@@ -24,6 +25,8 @@ module cacsam_logic_reset_tb;
     logic [7:1]  m;
     logic [15:1] u;
     logic [8:1]  oe;
+    logic [9:0]  trk;
+    logic        trk_fast;
     logic        locked;
 
     int unknown_outputs = 0;
@@ -36,8 +39,9 @@ module cacsam_logic_reset_tb;
     always #(PERIOD / 2) clk_logic = reference_on && !clk_logic;
     always #(HK_PERIOD / 2) clk_hk = !clk_hk;
 
-    // The line is longer than one period from band 20 on, so the search tracks from
-    // band 18 and the lock pattern holds there.
+    // The line is longer than one period from band 20 on whatever the DAC, so the placement
+    // raises the DAC to its target at band 20, and tracking starts from band 18, where the lock
+    // pattern holds.
     assign snap = coarse >= 6'd20 ? 8'b0111_0000 : 8'b1111_0000;
 
     // alternating decisions keep the loop quiet so it locks
@@ -47,23 +51,24 @@ module cacsam_logic_reset_tb;
     end
 
     function automatic int count_unknown();
-        logic [94:0] outputs;
+        logic [105:0] outputs;
         int count = 0;
-        outputs = {prdata, pready, pslverr, coarse, m, u, oe, locked, dut.filter.fine};
-        for (int bit_index = 0; bit_index < 95; bit_index++)
+        outputs = {prdata, pready, pslverr, coarse, m, u, oe, trk, trk_fast, locked, dut.filter.fine};
+        for (int bit_index = 0; bit_index < 106; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) count++;
         return count;
     endfunction
 
     task automatic expect_codes(input logic [5:0] want_coarse, input logic [6:0] want_fine,
-                                input string what);
+                                input logic [9:0] want_trk, input string what);
         logic [7:1]  want_m;
         logic [15:1] want_u;
         for (int k = 1; k <= 7; k++) want_m[k] = k <= int'(want_fine) / 16;
         for (int k = 1; k <= 15; k++) want_u[k] = k <= int'(want_fine) % 16;
-        if (coarse !== want_coarse || dut.filter.fine !== want_fine || m !== want_m || u !== want_u) begin
-            $display("error: %s: coarse %0d fine %0d m %b u %b, expected %0d %0d", what,
-                     coarse, dut.filter.fine, m, u, want_coarse, want_fine);
+        if (coarse !== want_coarse || dut.filter.fine !== want_fine || m !== want_m || u !== want_u
+            || trk !== want_trk) begin
+            $display("error: %s: coarse %0d fine %0d m %b u %b trk %0d, expected %0d %0d %0d", what,
+                     coarse, dut.filter.fine, m, u, trk, want_coarse, want_fine, want_trk);
             reset_errors++;
         end
     endtask
@@ -90,6 +95,29 @@ module cacsam_logic_reset_tb;
 
     logic [5:0]  held_coarse;
     logic [6:0]  held_fine;
+    logic [9:0]  held_trk;
+
+    // The coarse code steps to 0 by at most two codes an edge, one edge after the fine code
+    // and the DAC code have gone to 0.
+    task automatic expect_staircase(input logic [5:0] from_coarse, input string what);
+        logic [5:0] last_coarse;
+        last_coarse = from_coarse;
+        for (int edge_count = 0; edge_count < 40 && last_coarse != 6'd0; edge_count++) begin
+            @(posedge clk_logic);
+            #300;
+            if (coarse > last_coarse || last_coarse - coarse > 6'd2 || dut.filter.fine !== 7'd0 || trk !== 10'd0
+                || trk_fast !== 1'b1 || oe !== 8'h00) begin
+                $display("error: %s: coarse %0d after %0d, fine %0d trk %0d trk_fast %b oe %b", what, coarse,
+                         last_coarse, dut.filter.fine, trk, trk_fast, oe);
+                reset_errors++;
+            end
+            last_coarse = coarse;
+        end
+        if (last_coarse != 6'd0) begin
+            $display("error: %s: coarse still %0d", what, last_coarse);
+            reset_errors++;
+        end
+    endtask
     logic [31:0] data;
     logic        error;
 
@@ -97,7 +125,11 @@ module cacsam_logic_reset_tb;
         // power-up reset on both clocks
         #(3 * HK_PERIOD);
         unknown_outputs += count_unknown();
-        expect_codes(6'd0, 7'd0, "during power-up reset");
+        expect_codes(6'd0, 7'd0, 10'd0, "during power-up reset");
+        if (trk_fast !== 1'b1) begin
+            $display("error: trk_fast %b during the power-up reset", trk_fast);
+            reset_errors++;
+        end
         rst_n = 1'b1;
         #(3 * HK_PERIOD);
         unknown_outputs += count_unknown();
@@ -114,12 +146,13 @@ module cacsam_logic_reset_tb;
             reset_errors++;
         end
 
-        // search, track and lock by themselves
-        repeat (200) @(posedge clk_logic);
+        // search, placement, tracking and lock by themselves
+        repeat (700) @(posedge clk_logic);
         #300;
         unknown_outputs += count_unknown();
-        if (!locked || oe !== 8'hff || coarse !== 6'd18) begin
-            $display("error: no lock before the second reset (locked %b oe %b coarse %0d)", locked, oe, coarse);
+        if (!locked || oe !== 8'hff || coarse !== 6'd18 || trk !== 10'd512 || trk_fast !== 1'b0) begin
+            $display("error: no lock before the second reset (locked %b oe %b coarse %0d trk %0d trk_fast %b)",
+                     locked, oe, coarse, trk, trk_fast);
             reset_errors++;
         end
         apb_read(8'h14, data, error);
@@ -133,18 +166,20 @@ module cacsam_logic_reset_tb;
         #200;
         held_coarse = coarse;
         held_fine = dut.filter.fine;
+        held_trk = trk;
         rst_n = 1'b0;
         #1;
         if (oe !== 8'h00 || locked !== 1'b0) begin
             $display("error: oe %b locked %b just after reset", oe, locked);
             reset_errors++;
         end
-        for (int edge_count = 1; edge_count <= 3; edge_count++) begin
+        for (int edge_count = 1; edge_count <= 4; edge_count++) begin
             @(posedge clk_logic);
-            #300 expect_codes(held_coarse, held_fine, $sformatf("edge %0d of reset", edge_count));
+            #300 expect_codes(held_coarse, held_fine, held_trk, $sformatf("edge %0d of reset", edge_count));
         end
-        repeat (2) @(posedge clk_logic);
-        #300 expect_codes(6'd0, 7'd0, "edge 5 of reset");
+        @(posedge clk_logic);
+        #300 expect_codes(held_coarse, 7'd0, 10'd0, "edge 5 of reset");
+        expect_staircase(held_coarse, "reset");
         unknown_outputs += count_unknown();
 
         // release again and lock
@@ -152,7 +187,7 @@ module cacsam_logic_reset_tb;
         #(3 * HK_PERIOD);
         unknown_outputs += count_unknown();
         apb_read(8'h18, data, error);
-        repeat (200) @(posedge clk_logic);
+        repeat (700) @(posedge clk_logic);
         #300;
         if (!locked) begin
             $display("error: no lock after the second release");
@@ -177,15 +212,36 @@ module cacsam_logic_reset_tb;
         #(5 * HK_PERIOD);
         unknown_outputs += count_unknown();
         apb_read(8'h00, data, error);
+        held_coarse = coarse;
         reference_on = 1'b1;
         repeat (5) @(posedge clk_logic);
-        #300 expect_codes(6'd0, 7'd0, "edge 5 after the reference returns");
+        #300 expect_codes(held_coarse, 7'd0, 10'd0, "edge 5 after the reference returns");
+        expect_staircase(held_coarse, "return after a reset");
         unknown_outputs += count_unknown();
-        repeat (400) @(posedge clk_logic);
+        repeat (800) @(posedge clk_logic);
         #300;
         unknown_outputs += count_unknown();
         if (!locked || oe !== 8'hff) begin
             $display("error: no lock after the reference returned (locked %b oe %b)", locked, oe);
+            reset_errors++;
+        end
+
+        // A stop of 6 us clears the codes from clk_hk, and the loop searches and locks again on
+        // the return, with no reset.
+        @(negedge clk_logic) reference_on = 1'b0;
+        #6us;
+        unknown_outputs += count_unknown();
+        expect_codes(6'd0, 7'd0, 10'd0, "6 us into a stop");
+        if (oe !== 8'h00 || trk_fast !== 1'b1) begin
+            $display("error: oe %b trk_fast %b 6 us into a stop", oe, trk_fast);
+            reset_errors++;
+        end
+        reference_on = 1'b1;
+        repeat (900) @(posedge clk_logic);
+        #300;
+        unknown_outputs += count_unknown();
+        if (!locked || oe !== 8'hff || coarse !== 6'd18) begin
+            $display("error: no lock after the long stop (locked %b oe %b coarse %0d)", locked, oe, coarse);
             reset_errors++;
         end
 
