@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from model import cacsam_logic as mirror  # noqa: E402
 from model import cacsam_model as model  # noqa: E402
 from tb import cocotb_run  # noqa: E402
 
@@ -18,6 +19,10 @@ PARAMETERS = CASES / "logic_bench_parameters.json"
 NOMINAL_PERIOD_PS = 500.0
 TOO_FAST_MARGIN = 0.8
 TOO_SLOW_MARGIN = 1.3
+# The RTL's own parameters, which the bench builds with
+PARAMETERS_RTL = mirror.Parameters()
+# DAC codes between the lock point and the limit at which the stop case's line model stops tap 0
+STOP_MARGIN = 40
 
 
 class BenchError(RuntimeError):
@@ -56,7 +61,8 @@ def plant(entry, folder, period_ps=NOMINAL_PERIOD_PS, duty=0.5):
                     file.write(f"{coarse},{fine},{entry['line'].delay_ps(coarse, fine):.3f}\n")
     return {"table": str(table), "period_ps": period_ps, "duty": duty, "offset_ps": -entry["detector_offset_ps"],
             "sampler_offset_ps": entry["sampler_offset_ps"], "sensitivity": entry["sensitivity"],
-            "element": entry["element_path"], "vdd_v": entry["vdd_v"]}
+            "element": entry["element_path"], "vdd_v": entry["vdd_v"], "dac_ceiling": PARAMETERS_RTL.dac_ceiling,
+            "track_cycles": PARAMETERS_RTL.track_cycles}
 
 
 def model_plant(entry, period_ps=NOMINAL_PERIOD_PS, duty=0.5, quasi_static=False):
@@ -71,10 +77,21 @@ def model_plant(entry, period_ps=NOMINAL_PERIOD_PS, duty=0.5, quasi_static=False
 
 
 def nearest_code(line, delay_ps):
-    """Preset code whose delay is nearest the target, and that delay."""
+    """Preset code whose delay is nearest the target, and that delay, with the DAC at 0."""
     best = min(((c, f) for c in range(model.COARSE_CODES) for f in range(model.FINE_CODES)),
                key=lambda code: abs(line.delay_ps(*code) - delay_ps))
-    return list(best), line.delay_ps(*best)
+    return list(best) + [0], line.delay_ps(*best)
+
+
+def short_preset(plant, ceiling, below_ps=(5.0, 40.0)):
+    """A preset 40 DAC codes under the ceiling at the highest coarse code whose line at fine 127
+    and the ceiling is still 5 to 40 ps short of the period, close enough for the lock pattern."""
+    found = [coarse for coarse in range(model.COARSE_CODES)
+             if (delay := plant.total_ps(coarse, model.FINE_CODES - 1, ceiling)) is not None
+             and below_ps[0] <= plant.period_ps - delay <= below_ps[1]]
+    if not found:
+        raise BenchError(f"no coarse code leaves the line {below_ps[0]:g} to {below_ps[1]:g} ps short at the ceiling")
+    return [max(found), 100, ceiling - 40]
 
 
 def cases(sets, folder):
@@ -86,6 +103,9 @@ def cases(sets, folder):
         found.append((f"preset_{multiple}t", f"preset_{multiple}t",
                       {**plant(entry, folder), "preset": code, "limit_us": 10.0},
                       f"preset coarse {code[0]} fine {code[1]}, line {delay:.0f} ps, {entry['name']} line"))
+    for entry in (typical, slow, fast):
+        found.append((f"placement_{entry['name']}", "lock_range", plant(entry, folder),
+                      f"lock from reset at 2.0 GHz, {entry['name']} line and element"))
     for entry in (slow, fast):
         for frequency in (1.8, 2.2):
             for duty in (0.45, 0.55):
@@ -111,8 +131,20 @@ def cases(sets, folder):
                         ("reset_in_lock", "reset after 1 us in lock"),
                         ("registers", "reset values, writes and read-back"), ("unmapped", "unmapped addresses")):
         found.append((name, name, plant(typical, folder), about))
-    found.append(("drift", "drift", {**plant(typical, folder), "drift": typical["drift"]},
-                  f"supply {typical['drift']['vdd_mv']:+.0f} mV and back, temperature {typical['drift']['temp_c']:+.0f} C"))
+    for entry, name in ((typical, "drift"), (fast, "drift_fast")):
+        found.append((name, "drift", {**plant(entry, folder), "drift": entry["drift"]},
+                      f"lock from reset, then the supply {entry['drift']['vdd_mv']:+.0f} mV and back, temperature "
+                      f"{entry['drift']['temp_c']:+.0f} C, {entry['name']} line"))
+    preset = model.preset_codes(model_plant(fast), PARAMETERS_RTL.place_top)
+    found.append(("drift_fast_preset", "drift_preset", {**plant(fast, folder), "drift": fast["drift"],
+                                                        "preset": list(preset)},
+                  f"preset coarse {preset[0]} fine {preset[1]} DAC {preset[2]}, then the same drift, fast line"))
+    found.append(("bypass_ceiling", "bypass_ceiling", plant(typical, folder), "manual DAC code 1023 in bypass"))
+    short = short_preset(model_plant(typical), PARAMETERS_RTL.dac_ceiling)
+    found.append(("track_ceiling", "track_ceiling", {**plant(typical, folder), "preset": short, "run_us": 3.0},
+                  f"preset coarse {short[0]} fine {short[1]} DAC {short[2]}, line short of the period"))
+    found.append(("stop_tap0", "stop_tap0", {**plant(typical, folder), "stop_margin": STOP_MARGIN},
+                  f"tap 0 stops {STOP_MARGIN} DAC codes above the lock point, reached in bypass"))
     return found
 
 

@@ -515,6 +515,16 @@ class Plant:
             found.append(None if added is None else added * self.scale())
         return found
 
+    def idle(self, time_ps, trk, trk_fast):
+        """vtrkp over a time without ref edges, as while the reference or tap 0 has stopped."""
+        if self.element is None:
+            return
+        target = self.vtrkp_target(trk)
+        if self.vtrkp is None:
+            self.vtrkp = target
+        tau = self.tau_fast_ps if trk_fast else self.tau_slow_ps
+        self.vtrkp = target + (self.vtrkp - target) * math.exp(-time_ps / tau)
+
     def cycle(self, coarse, fine, trk=0, trk_fast=False):
         if not self.reference:
             raise PlantError("no reference: the plant makes no decision and the logic gets no clock")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from cocotb import start_soon
 from cocotb.clock import Clock
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.triggers import Edge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -26,11 +26,36 @@ VDDL_CYCLES = 1
 ID, CONTROL, MANUAL, PRESET, OUTPUT_ENABLE, STATUS, CODES, EVENTS = range(0, 0x20, 4)
 
 
+def make_plant(config):
+    """The model's plant from a case's configuration: line table, offsets, sensitivity and, when
+    given, vddl's time constants, the tracking element and a code limit that stops tap 0."""
+    sensitivity = config.get("sensitivity")
+    offsets = config.get("sampler_offset_ps", 0.0)
+    if isinstance(offsets, list):
+        offsets = tuple(offsets)
+    taus = config.get("vddl_tau")
+    element = config.get("element")
+    if element:
+        element = model.ElementTable.from_csv(element, config.get("quasi_static", 1.0))
+    return model.Plant(model.LineTable.from_csv(config["table"]), config["period_ps"],
+                       offset_ps=config.get("offset_ps", 0.0), sign=config.get("sign", 1), duty=config.get("duty", 0.5),
+                       sampler_offset_ps=offsets, sensitivity=model.Sensitivity(**sensitivity) if sensitivity else None,
+                       taus=model.TauTable(taus) if taus else None, element=element or None,
+                       vdd_v=config.get("vdd_v", 0.7), tau_slow_ps=config.get("tau_slow_ps", model.TAU_SLOW_PS),
+                       tau_fast_ps=config.get("tau_fast_ps", model.TAU_FAST_PS), stop_limit=config.get("stop_limit"))
+
+
+def message(row):
+    return f"coarse {row['before']} to {row['coarse']} at {row['time_ps']} ps with oe {row['oe']:#x}"
+
+
 class Harness:
     """Clocks, APB, reset and the model plant around one cacsam_logic instance.
 
     clk_logic is made here from the plant's reference, four input periods a cycle, and stops
-    while the plant has no reference. Every logic cycle leaves a row in trace.
+    while the plant has no reference or its codes stop tap 0. Every logic cycle leaves a row in
+    trace. Every change of the coarse pins is checked against the enables: one with an enable set
+    then, or set during the clk_logic cycle before it, is kept in coarse_with_open.
     """
 
     def __init__(self, dut, plant, vddl_cycles=None):
@@ -47,7 +72,11 @@ class Harness:
         self.pending = ((False, False), None)
         self.reference = True
         self.rest_level = 0
+        self.stopped = False
         self.hk_trace = []
+        self.coarse_with_open = []
+        self.opened_ps = None
+        self.closed_ps = None
         self.set_period(plant.period_ps)
 
     def set_period(self, period_ps):
@@ -76,6 +105,8 @@ class Harness:
         await Timer(HK_START_PS, unit="ps")
         start_soon(Clock(dut.clk_hk, HK_PERIOD_PS, unit="ps").start())
         start_soon(self._watch_outputs())
+        start_soon(self._watch_enables())
+        start_soon(self._watch_coarse())
         for _ in range(RESET_HK_CYCLES):
             await RisingEdge(dut.clk_hk)
 
@@ -138,20 +169,37 @@ class Harness:
         self.drift_start_ps = self.now_ps
 
     def read_codes(self):
-        """Applied codes, oe and the lock pin, or None while any of them is unknown."""
+        """Applied codes, oe, the lock pin, the DAC code and its fast path, or None while any of
+        them is unknown."""
         dut = self.dut
-        values = (dut.coarse.value, dut.m.value, dut.u.value, dut.oe.value, dut.locked.value)
+        values = (dut.coarse.value, dut.m.value, dut.u.value, dut.oe.value, dut.locked.value, dut.trk.value,
+                  dut.trk_fast.value)
         if not all(value.is_resolvable for value in values):
             return None
         fine = figures.thermometer_code(int(dut.m.value), int(dut.u.value))
-        return int(dut.coarse.value), fine, int(dut.oe.value), int(dut.locked.value)
+        return (int(dut.coarse.value), fine, int(dut.oe.value), int(dut.locked.value), int(dut.trk.value),
+                int(dut.trk_fast.value))
+
+    def delay_of(self, row):
+        """Line delay of a trace row, with the element at that row's vtrkp; None without swing."""
+        delay = self.plant.delay_ps(row["coarse"], row["line_fine"])
+        if self.plant.element is None or row.get("vtrkp") is None:
+            return delay
+        added = self.plant.element.added_ps(row["coarse"], row["vtrkp"])
+        return None if added is None else delay + added * self.plant.scale()
+
+    def tap0_stopped(self):
+        """True while the codes on the pins stop tap 0, and so clk_logic."""
+        codes = self.read_codes()
+        return codes is not None and self.plant.stopped(codes[0], codes[4])
 
     async def _logic_clock(self):
         """One loop a logic cycle: rising edge, read the codes, run the plant, drive the flags."""
         dut = self.dut
         half = self.clock_ps // 2
         while True:
-            self.plant.reference = self.reference
+            self.stopped = self.tap0_stopped()
+            self.plant.reference = self.reference and not self.stopped
             if not self.plant.reference:
                 # no ref edges: the clock rests at rest_level and the retimer holds no flag
                 dut.clk_logic.value = self.rest_level
@@ -159,6 +207,9 @@ class Harness:
                 self.pending = ((False, False), None)
                 self.applied = []
                 self.plant.settle()
+                codes = self.read_codes()
+                if codes is not None:
+                    self.plant.idle(self.clock_ps, codes[4], codes[5])
                 await Timer(self.clock_ps, unit="ps")
                 continue
             half = self.clock_ps // 2
@@ -173,7 +224,7 @@ class Harness:
                 dut.clk_logic.value = 0
                 await Timer(self.clock_ps - half, unit="ps")
                 continue
-            coarse, fine, oe, locked = codes
+            coarse, fine, oe, locked, trk, trk_fast = codes
             if not self.applied:
                 self.applied = [fine] * (self.vddl_cycles + 1)
             self.applied.append(fine)
@@ -181,9 +232,12 @@ class Harness:
             del self.applied[:-(self.vddl_cycles + 1)]
             if self.drift is not None:
                 self.plant.vdd_mv, self.plant.temp_c = self.drift.at((time - self.drift_start_ps) / 1e6)
-            errors, early, late, taps = self.plant.cycle(coarse, line_fine)
-            self.trace.append({"time_ps": time, "period_ps": self.plant.period_ps, "scale": self.plant.scale(),
+            errors, early, late, taps = self.plant.cycle(coarse, line_fine, trk, trk_fast)
+            state = dut.sequencer.state.value
+            self.trace.append({"time_ps": time, "state": int(state) if state.is_resolvable else None,
+                               "period_ps": self.plant.period_ps, "scale": self.plant.scale(),
                                "coarse": coarse, "fine": fine, "line_fine": line_fine, "oe": oe, "locked": locked,
+                               "trk": trk, "trk_fast": trk_fast, "vtrkp": self.plant.vtrkp,
                                "errors": [float(e) for e in errors],
                                "early": self.pending[0][0], "late": self.pending[0][1]})
 
@@ -196,15 +250,46 @@ class Harness:
             await Timer(self.clock_ps - half, unit="ps")
 
     async def _watch_outputs(self):
-        """oe and the lock pin at every clk_hk edge, which keeps running while the reference is lost."""
+        """oe, the lock pin and the codes at every clk_hk edge, which keeps running while the
+        reference is lost."""
         dut = self.dut
         while True:
             await RisingEdge(dut.clk_hk)
             await ReadOnly()
             known = dut.oe.value.is_resolvable and dut.locked.value.is_resolvable
+            codes = self.read_codes()
             self.hk_trace.append({"time_ps": self.now_ps, "oe": int(dut.oe.value) if known else None,
                                   "locked": int(dut.locked.value) if known else None,
-                                  "reference": self.plant.reference})
+                                  "reference": self.plant.reference, "stopped": self.stopped,
+                                  "codes": codes[:2] + codes[4:5] if codes else None,
+                                  "trk_fast": codes[5] if codes else None})
+
+    async def _watch_enables(self):
+        """When the enables last opened and last closed."""
+        dut = self.dut
+        while True:
+            await Edge(dut.oe)
+            if not dut.oe.value.is_resolvable:
+                continue
+            if int(dut.oe.value):
+                self.opened_ps, self.closed_ps = self.opened_ps or self.now_ps, None
+            else:
+                self.opened_ps, self.closed_ps = None, self.now_ps
+
+    async def _watch_coarse(self):
+        dut = self.dut
+        before = None
+        while True:
+            await Edge(dut.coarse)
+            await ReadOnly()
+            value = dut.coarse.value
+            if not value.is_resolvable:
+                continue
+            oe = int(dut.oe.value) if dut.oe.value.is_resolvable else 0xFF
+            recent = self.closed_ps is not None and self.now_ps - self.closed_ps < self.clock_ps
+            if before is not None and (oe or recent):
+                self.coarse_with_open.append({"time_ps": self.now_ps, "before": before, "coarse": int(value), "oe": oe})
+            before = int(value)
 
     async def run_for(self, time_ps):
         await Timer(int(time_ps), unit="ps")

@@ -1,5 +1,6 @@
 """Logic bench cases: cacsam_logic closed around the model, each checking itself."""
 
+import functools
 import json
 import os
 import sys
@@ -13,11 +14,11 @@ from model import cacsam_logic as mirror  # noqa: E402
 from model import cacsam_model as model  # noqa: E402
 from model import loop_figures as figures  # noqa: E402
 from tb.closed_loop import (CODES, CONTROL, EVENTS, HK_PERIOD_PS, ID, MANUAL, OUTPUT_ENABLE,  # noqa: E402
-                            PRESET, STATUS, Harness)
+                            PRESET, STATUS, Harness, make_plant, message)
 
 ENABLE, HOLD, BYPASS, PRESET_ENABLE, RESTART = (1 << k for k in range(5))
 LOCKED, REFERENCE_LOST, TOO_FAST, TOO_SLOW, OUTPUTS_OPEN = (1 << k for k in range(5))
-EVENT_REFERENCE_LOST, EVENT_TOO_FAST, EVENT_TOO_SLOW = 1 << 1, 1 << 5, 1 << 6
+EVENT_REFERENCE_LOST, EVENT_END_STOP, EVENT_TOO_FAST, EVENT_TOO_SLOW = 1 << 1, 1 << 3, 1 << 5, 1 << 6
 
 LOCK_LIMIT_US = 3.0
 RELOCK_LIMIT_NS = 300.0
@@ -31,8 +32,10 @@ RESET_VALUES = {ID: 0xCAC50001, CONTROL: 0x1, MANUAL: 0x0, PRESET: 0x4000, OUTPU
 class Case:
     """Checks of one case; every failed check is named in the result."""
 
-    def __init__(self):
+    def __init__(self, dut):
         self.config = json.loads(Path(os.environ["CACSAM_CASE_CONFIG"]).read_text())
+        self.dut = dut
+        self.harness = None
         self.failed = []
         self.notes = {}
         self.write()
@@ -51,16 +54,37 @@ class Case:
         Path(self.config["result"]).write_text(json.dumps({"failed": self.failed, "notes": self.notes}, indent=1))
 
     def plant(self, **changes):
-        config = {**self.config, **changes}
-        sensitivity = config.get("sensitivity")
-        return model.Plant(model.LineTable.from_csv(config["table"]), config["period_ps"],
-                           offset_ps=config.get("offset_ps", 0.0), sign=config.get("sign", 1), duty=config.get("duty", 0.5),
-                           sampler_offset_ps=tuple(config.get("sampler_offset_ps", (0.0, 0.0))),
-                           sensitivity=model.Sensitivity(**sensitivity) if sensitivity else None)
+        return make_plant({**self.config, **changes})
+
+    def finish(self):
+        """Checks that every case makes: no coarse change with an output enabled and no DAC code
+        above the ceiling, over the whole run."""
+        harness = self.harness
+        if harness is None:
+            return
+        self.check(not harness.coarse_with_open, f"the coarse code changed {len(harness.coarse_with_open)} times with "
+                   "an output enabled, first " + (message(harness.coarse_with_open[0]) if harness.coarse_with_open else ""))
+        codes = [row["trk"] for row in harness.trace] + [row["codes"][2] for row in harness.hk_trace if row["codes"]]
+        ceiling = self.config["dac_ceiling"]
+        self.check(codes and max(codes) <= ceiling, f"the DAC code reached {max(codes, default=None)} above the "
+                   f"ceiling of {ceiling}")
+
+
+def logic_case(body):
+    """A cocotb test of the bench: the case, its own checks and the checks of every case."""
+    @functools.wraps(body)
+    async def run(dut):
+        case = Case(dut)
+        try:
+            await body(case)
+        finally:
+            case.finish()
+    return cocotb.test()(run)
 
 
 async def started(case, **changes):
     harness = Harness(case.dut, case.plant(**changes))
+    case.harness = harness
     await harness.start()
     harness.reset_ps = await harness.release_reset()
     return harness
@@ -73,10 +97,10 @@ async def lock(case, harness, name="lock", since_ps=None, limit_us=LOCK_LIMIT_US
     if not case.check(found, f"{name}: no lock with every output open within {limit_us:g} us"):
         return False
     row = harness.trace[-1]
-    delay = harness.plant.delay_ps(row["coarse"], row["line_fine"])
+    delay = harness.delay_of(row)
     case.note(f"{name}_ns", figures.lock_time_ns(harness.trace, since_ps))
-    return case.check(abs(delay - harness.plant.period_ps) < 0.25 * harness.plant.period_ps,
-                      f"{name}: locked with the line at {delay:.0f} ps for T = {harness.plant.period_ps:.0f} ps")
+    return case.check(delay is not None and abs(delay - harness.plant.period_ps) < 0.25 * harness.plant.period_ps,
+                      f"{name}: locked with the line at {delay} ps for T = {harness.plant.period_ps:.0f} ps")
 
 
 async def held(case, harness, name, time_us=HOLD_US):
@@ -94,53 +118,55 @@ def opened_off_lock(harness, since_ps, tolerance=0.25):
     """Cycles since since_ps with an output open while the line is far from one period."""
     period = harness.plant.period_ps
     return sum(1 for row in harness.trace if row["time_ps"] >= since_ps and row["oe"]
-               and abs(harness.plant.delay_ps(row["coarse"], row["line_fine"]) - period) > tolerance * period)
+               and ((delay := harness.delay_of(row)) is None or abs(delay - period) > tolerance * period))
 
 
 def codes_of(row):
-    return row["coarse"], row["fine"]
+    return row["coarse"], row["fine"], row["trk"]
+
+
+def placement_ns(harness, since_ps):
+    """Time from since_ps to the first cycle in tracking, which ends the search and placement."""
+    start = next((row for row in harness.trace if row["time_ps"] >= since_ps and row["state"] == mirror.TRACK), None)
+    return None if start is None else (start["time_ps"] - since_ps) / 1e3
 
 
 # R2: presets near harmonics
 
-async def preset_case(dut, multiple):
-    case = Case()
-    case.dut = dut
+async def preset_case(case, multiple):
     harness = await started(case)
-    coarse, fine = case.config["preset"]
-    await harness.write(PRESET, coarse | fine << 8)
+    coarse, fine, trk = case.config["preset"]
+    await harness.write(PRESET, coarse | fine << 8 | trk << 16)
     await harness.write(CONTROL, ENABLE | PRESET_ENABLE | RESTART)
     since = harness.now_ps
-    case.note("preset_delay_ps", harness.plant.delay_ps(coarse, fine))
+    case.note("preset_delay_ps", harness.plant.total_ps(coarse, fine, trk))
     await lock(case, harness, limit_us=case.config["limit_us"])
     case.check(opened_off_lock(harness, since) == 0, f"outputs opened with the line near {multiple}T")
 
 
-@cocotb.test()
-async def preset_2t(dut):
-    await preset_case(dut, 2)
+@logic_case
+async def preset_2t(case):
+    await preset_case(case, 2)
 
 
-@cocotb.test()
-async def preset_3t(dut):
-    await preset_case(dut, 3)
+@logic_case
+async def preset_3t(case):
+    await preset_case(case, 3)
 
 
 # R9: duty cycle and frequency range, inputs out of range
 
-@cocotb.test()
-async def lock_range(dut):
-    case = Case()
-    case.dut = dut
+@logic_case
+async def lock_range(case):
     harness = await started(case)
     if await lock(case, harness):
+        case.note("placement_ns", placement_ns(harness, harness.reset_ps))
+        case.note("lock_codes", list(codes_of(harness.trace[-1])))
         await held(case, harness, "hold")
     case.check(opened_off_lock(harness, harness.reset_ps) == 0, "outputs opened away from lock")
 
 
-async def out_of_range(dut, flag, event, name):
-    case = Case()
-    case.dut = dut
+async def out_of_range(case, flag, event, name):
     harness = await started(case)
     await harness.run_for(case.config["run_us"] * 1e6)
     value = await status(harness)
@@ -153,14 +179,14 @@ async def out_of_range(dut, flag, event, name):
                "an output opened")
 
 
-@cocotb.test()
-async def too_fast(dut):
-    await out_of_range(dut, TOO_FAST, EVENT_TOO_FAST, "too_fast")
+@logic_case
+async def too_fast(case):
+    await out_of_range(case, TOO_FAST, EVENT_TOO_FAST, "too_fast")
 
 
-@cocotb.test()
-async def too_slow(dut):
-    await out_of_range(dut, TOO_SLOW, EVENT_TOO_SLOW, "too_slow")
+@logic_case
+async def too_slow(case):
+    await out_of_range(case, TOO_SLOW, EVENT_TOO_SLOW, "too_slow")
 
 
 class StatusWatch:
@@ -193,10 +219,8 @@ class StatusWatch:
         return self.entered is not None and self.retries == 0 and self.rows[-1][0] != self.state
 
 
-async def out_of_range_retry(dut, flag, state, name, read_in_retry):
+async def out_of_range_retry(case, flag, state, name, read_in_retry):
     """The status stays set while the sequencer searches again, and the STATUS read in a retry shows it."""
-    case = Case()
-    case.dut = dut
     harness = await started(case)
     watch = StatusWatch(harness, name, state)
     limit_ps = case.config["limit_us"] * 1e6
@@ -224,14 +248,14 @@ async def out_of_range_retry(dut, flag, state, name, read_in_retry):
                "an output opened")
 
 
-@cocotb.test()
-async def too_fast_retry(dut):
-    await out_of_range_retry(dut, TOO_FAST, mirror.TOO_FAST, "too_fast", read_in_retry=False)
+@logic_case
+async def too_fast_retry(case):
+    await out_of_range_retry(case, TOO_FAST, mirror.TOO_FAST, "too_fast", read_in_retry=False)
 
 
-@cocotb.test()
-async def too_slow_retry(dut):
-    await out_of_range_retry(dut, TOO_SLOW, mirror.TOO_SLOW, "too_slow", read_in_retry=True)
+@logic_case
+async def too_slow_retry(case):
+    await out_of_range_retry(case, TOO_SLOW, mirror.TOO_SLOW, "too_slow", read_in_retry=True)
 
 
 # R10 and the other reference losses
@@ -257,16 +281,14 @@ async def lose(case, harness, time_us, name, rest_level=0):
     # A clock that stops high makes one last edge, which leaves no row in the trace, so the
     # held codes are read from the pins.
     held = harness.read_codes()
-    before = held[:2] if held else None
+    before = (held[0], held[1], held[4]) if held else None
     case.check(value & REFERENCE_LOST, f"{name}: STATUS.reference_lost not set during the loss")
     gated_during(case, harness, start, harness.now_ps, name)
     harness.restore_reference()
     return harness.now_ps, before
 
 
-async def loss_case(dut, loss_us, rest_level=0):
-    case = Case()
-    case.dut = dut
+async def loss_case(case, loss_us, rest_level=0):
     harness = await started(case)
     if not await lock(case, harness):
         return
@@ -284,30 +306,28 @@ async def loss_case(dut, loss_us, rest_level=0):
     case.check(not events & EVENT_REFERENCE_LOST, "EVENTS.reference_lost not cleared by writing 1")
 
 
-@cocotb.test()
-async def loss_normal(dut):
-    await loss_case(dut, 1.0)
+@logic_case
+async def loss_normal(case):
+    await loss_case(case, 1.0)
 
 
-@cocotb.test()
-async def loss_3us(dut):
-    await loss_case(dut, 3.0)
+@logic_case
+async def loss_3us(case):
+    await loss_case(case, 3.0)
 
 
-@cocotb.test()
-async def stopped_high(dut):
-    await loss_case(dut, 1.0, rest_level=1)
+@logic_case
+async def stopped_high(case):
+    await loss_case(case, 1.0, rest_level=1)
 
 
-@cocotb.test()
-async def stopped_low(dut):
-    await loss_case(dut, 1.0, rest_level=0)
+@logic_case
+async def stopped_low(case):
+    await loss_case(case, 1.0, rest_level=0)
 
 
-@cocotb.test()
-async def two_losses(dut):
-    case = Case()
-    case.dut = dut
+@logic_case
+async def two_losses(case):
     harness = await started(case)
     if not await lock(case, harness):
         return
@@ -317,15 +337,13 @@ async def two_losses(dut):
     await lock(case, harness, "relock", since_ps=back, limit_us=2.0)
 
 
-async def mode_loss(dut, mode):
-    case = Case()
-    case.dut = dut
+async def mode_loss(case, mode):
     harness = await started(case)
     if not await lock(case, harness):
         return
-    coarse, fine = codes_of(harness.trace[-1])
+    coarse, fine, trk = codes_of(harness.trace[-1])
     if mode == BYPASS:
-        await harness.write(MANUAL, coarse | fine << 8)
+        await harness.write(MANUAL, coarse | fine << 8 | trk << 16)
     await harness.write(CONTROL, ENABLE | mode)
     await harness.run_for(0.5e6)
     kept = codes_of(harness.trace[-1])
@@ -339,38 +357,127 @@ async def mode_loss(dut, mode):
     case.check(all(codes_of(row) == kept for row in rows), "the codes moved after the return")
 
 
-@cocotb.test()
-async def loss_hold(dut):
-    await mode_loss(dut, HOLD)
+@logic_case
+async def loss_hold(case):
+    await mode_loss(case, HOLD)
 
 
-@cocotb.test()
-async def loss_bypass(dut):
-    await mode_loss(dut, BYPASS)
+@logic_case
+async def loss_bypass(case):
+    await mode_loss(case, BYPASS)
 
 
-# R13: supply and temperature drift
+# R13 and R42: supply and temperature drift, from a search and from a preset
 
-@cocotb.test()
-async def drift(dut):
-    case = Case()
-    case.dut = dut
-    harness = await started(case)
-    if not await lock(case, harness):
+async def drift_after_lock(case, harness):
+    if not await lock(case, harness, since_ps=harness.now_ps):
         return
     run = model.Drift(**case.config["drift"])
     harness.start_drift(run)
+    first = len(harness.trace)
     await harness.run_for((run.length_us + HOLD_US) * 1e6)
     gated = figures.gated_cycles(harness.trace, harness.drift_start_ps, harness.now_ps)
+    codes = [row["trk"] for row in harness.trace[first:]]
     case.note("gated_cycles", gated)
+    case.note("dac_span", [min(codes), max(codes)])
     case.check(gated == 0, f"outputs gated for {gated} cycles during the drift")
+
+
+@logic_case
+async def drift(case):
+    harness = await started(case)
+    await drift_after_lock(case, harness)
+
+
+@logic_case
+async def drift_preset(case):
+    harness = await started(case)
+    coarse, fine, trk = case.config["preset"]
+    await harness.write(PRESET, coarse | fine << 8 | trk << 16)
+    await harness.write(CONTROL, ENABLE | PRESET_ENABLE | RESTART)
+    await drift_after_lock(case, harness)
+    case.check(all(row["state"] != mirror.SEARCH for row in harness.trace if row["time_ps"] > harness.reset_ps + 1e6),
+               "the preset start searched")
+
+
+# R40: the DAC never above its ceiling
+
+@logic_case
+async def bypass_ceiling(case):
+    """Bypass with a manual DAC code above the ceiling, first with the outputs open, where the DAC
+    slews and stops at the ceiling, then with a coarse change, where it loads with the fast path."""
+    harness = await started(case)
+    if not await lock(case, harness):
+        return
+    ceiling = case.config["dac_ceiling"]
+    coarse, fine, trk = codes_of(harness.trace[-1])
+    await harness.write(MANUAL, coarse | fine << 8 | 1023 << 16)
+    await harness.write(CONTROL, ENABLE | BYPASS)
+    slew_us = (ceiling - trk + 16) * case.config["track_cycles"] * harness.clock_ps / 1e6
+    await harness.run_for(slew_us * 1e6)
+    row = harness.trace[-1]
+    case.note("slewed_to", row["trk"])
+    case.check(row["trk"] == ceiling and row["oe"] == figures.ALL_OPEN,
+               f"bypass with the outputs open left the DAC at {row['trk']}, oe {row['oe']:#x}")
+    await harness.write(MANUAL, (coarse - 1) | fine << 8 | 1000 << 16)
+    await harness.run_for(1e6)
+    row = harness.trace[-1]
+    case.note("loaded", row["trk"])
+    case.check(row["trk"] == ceiling and row["coarse"] == coarse - 1 and row["oe"] == figures.ALL_OPEN,
+               f"a gated bypass load left the DAC at {row['trk']}, coarse {row['coarse']}, oe {row['oe']:#x}")
+
+
+@logic_case
+async def track_ceiling(case):
+    """A preset whose line is short of the period even with the fine code at 127: tracking takes
+    the DAC to its ceiling and no further, and the end stop then searches again."""
+    harness = await started(case)
+    coarse, fine, trk = case.config["preset"]
+    await harness.write(PRESET, coarse | fine << 8 | trk << 16)
+    await harness.write(CONTROL, ENABLE | PRESET_ENABLE | RESTART)
+    await harness.run_for(case.config["run_us"] * 1e6)
+    events, _ = await harness.read(EVENTS)
+    top = max(row["trk"] for row in harness.trace)
+    case.note("dac_max", top)
+    case.check(top == case.config["dac_ceiling"], f"the DAC stopped at {top}, not at the ceiling")
+    case.check(events & EVENT_END_STOP, "EVENTS.end_stop not set with the fine code and the DAC at their tops")
+
+
+# R38: a code that stops tap 0, and with it clk_logic
+
+@logic_case
+async def stop_tap0(case):
+    """A bypass DAC code below the ceiling that stops tap 0. The outputs gate from clk_hk, the long
+    loss clears the codes to minimum delay with no clock, and once bypass is left (written during
+    the stop) the loop searches and locks again, all without a reset."""
+    harness = await started(case)
+    if not await lock(case, harness):
+        return
+    coarse, fine, trk = codes_of(harness.trace[-1])
+    harness.plant.stop_limit = coarse + trk + case.config["stop_margin"]
+    await harness.write(MANUAL, coarse | fine << 8 | (trk + 2 * case.config["stop_margin"]) << 16)
+    await harness.write(CONTROL, ENABLE | BYPASS)
+    if not case.check(await harness.wait_for(lambda: harness.stopped, 4e6), "tap 0 never stopped"):
+        return
+    stop = harness.now_ps
+    await harness.write(CONTROL, ENABLE)
+    cleared = await harness.wait_for(lambda: not harness.stopped, 8e6, step_ps=HK_PERIOD_PS)
+    if not case.check(cleared, "the codes were never cleared while tap 0 stood still"):
+        return
+    back = harness.now_ps
+    case.note("clear_after_stop_ns", (back - stop) / 1e3)
+    gated_during(case, harness, stop, back, "stop")
+    rows = [row for row in harness.hk_trace if stop < row["time_ps"] <= back + HK_PERIOD_PS]
+    case.check(rows and rows[-1]["codes"] == (0, 0, 0) and rows[-1]["trk_fast"] == 1,
+               f"the codes on the return are {rows[-1]['codes'] if rows else None}, not minimum delay")
+    if await lock(case, harness, "relock", since_ps=back, limit_us=LOCK_LIMIT_US):
+        case.check(any(row["state"] == mirror.SEARCH for row in harness.trace if row["time_ps"] >= back),
+                   "the relock did not search")
 
 
 # R8: reset in lock
 
-async def reset_case(dut, hold_us):
-    case = Case()
-    case.dut = dut
+async def reset_case(case, hold_us):
     harness = await started(case)
     if not await lock(case, harness):
         return
@@ -392,24 +499,22 @@ async def reset_case(dut, hold_us):
         case.check(moved[0] >= 4, f"the codes moved {moved[0]} cycles after the reset, before the gates closed")
 
 
-@cocotb.test()
-async def reset_at_lock(dut):
+@logic_case
+async def reset_at_lock(case):
     """The reset comes within the first logic cycle after the outputs open."""
-    await reset_case(dut, 0.0)
+    await reset_case(case, 0.0)
 
 
-@cocotb.test()
-async def reset_in_lock(dut):
+@logic_case
+async def reset_in_lock(case):
     """The reset comes after 1 us in lock."""
-    await reset_case(dut, HOLD_US)
+    await reset_case(case, HOLD_US)
 
 
 # Registers
 
-@cocotb.test()
-async def registers(dut):
-    case = Case()
-    case.dut = dut
+@logic_case
+async def registers(case):
     harness = await started(case)
     for address, value in RESET_VALUES.items():
         read, error = await harness.read(address)
@@ -419,7 +524,7 @@ async def registers(dut):
         case.check(not error, f"register {address:#04x} answers with PSLVERR")
 
     writes = {CONTROL: (ENABLE | HOLD | PRESET_ENABLE | RESTART, ENABLE | HOLD | PRESET_ENABLE),
-              MANUAL: (0x7F3F, 0x7F3F), PRESET: (0x2A15, 0x2A15), OUTPUT_ENABLE: (0xA5, 0xA5)}
+              MANUAL: (0xFFFF_FFFF, 0x03FF_7F3F), PRESET: (0x0155_2A15, 0x0155_2A15), OUTPUT_ENABLE: (0xA5, 0xA5)}
     for address, (written, expected) in writes.items():
         error = await harness.write(address, written)
         read, _ = await harness.read(address)
@@ -434,10 +539,8 @@ async def registers(dut):
             case.check(after != ~before & 0xFFFFFFFF, f"read-only register {address:#04x} took a written value")
 
 
-@cocotb.test()
-async def unmapped(dut):
-    case = Case()
-    case.dut = dut
+@logic_case
+async def unmapped(case):
     harness = await started(case)
     for address in (0x20, 0x24, 0x80, 0xFC):
         read, error = await harness.read(address)
