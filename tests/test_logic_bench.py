@@ -17,7 +17,8 @@ spec.loader.exec_module(bench)
 
 REQUIRED = {"preset_2t", "preset_3t", "too_fast", "too_slow", "too_fast_retry", "too_slow_retry", "loss_normal",
             "loss_hold", "loss_bypass", "loss_3us", "two_losses", "stopped_high", "stopped_low", "drift",
-            "reset_at_lock", "reset_in_lock", "registers", "unmapped"}
+            "reset_at_lock", "reset_in_lock", "registers", "unmapped", "placement_typical", "placement_slow",
+            "placement_fast", "drift_fast", "drift_fast_preset", "bypass_ceiling", "track_ceiling", "stop_tap0"}
 
 
 def test_the_project_parameters_load_and_give_every_case(tmp_path):
@@ -27,6 +28,7 @@ def test_the_project_parameters_load_and_give_every_case(tmp_path):
     names = [case[0] for case in bench.cases(sets, tmp_path)]
     assert REQUIRED <= set(names)
     assert len([name for name in names if name.startswith("lock_")]) == 8
+    assert all(bench.group(name) == "loop" for name in ("bypass_ceiling", "track_ceiling", "stop_tap0"))
     assert len(names) == len(set(names))
     assert {bench.group(name) for name in names} == {"loop", "reset", "registers"}
     assert bench.group("reset_at_lock") == "reset" and bench.group("unmapped") == "registers"
@@ -58,8 +60,28 @@ def test_garbled_table_fails(tmp_path):
 def test_nearest_code():
     line = model.LineTable([(c, f, 300.0 + 10.0 * c + 0.1 * f) for c in range(64) for f in range(128)])
     code, delay = bench.nearest_code(line, 777.77)
-    assert code == [47, 78] and delay == pytest.approx(777.8)
-    assert line.delay_ps(*code) == pytest.approx(delay)
+    assert code == [47, 78, 0] and delay == pytest.approx(777.8)
+    assert line.delay_ps(*code[:2]) == pytest.approx(delay)
+
+
+def test_short_preset_leaves_the_line_short_at_the_ceiling():
+    rows = [(c, f, 300.0 + 10.0 * c + 0.1 * f) for c in range(64) for f in range(128)]
+    element = model.ElementTable([(0, 0.0, 0.0), (0, 1.0, 100.0)])
+    plant = model.Plant(model.LineTable(rows), 500.0, element=element, vdd_v=1.024)
+    # at the ceiling of 500 codes the element adds 50 ps, so coarse 13 reads 492.7 ps at fine 127
+    assert bench.short_preset(plant, 500) == [13, 100, 460]
+    with pytest.raises(bench.BenchError):
+        bench.short_preset(plant, 500, below_ps=(0.1, 0.2))
+
+
+def test_missing_element_fails(tmp_path):
+    sets = json.loads(bench.PARAMETERS.read_text())
+    for entry in sets.values():
+        entry["table"] = str(ROOT / "tests" / "cases" / entry["table"])
+    sets["fast"]["element"] = str(tmp_path / "none.csv")
+    (tmp_path / "parameters.json").write_text(json.dumps(sets))
+    with pytest.raises(model.TableError):
+        bench.load_parameters(tmp_path / "parameters.json")
 
 
 def test_register_cases_pass_on_the_rtl(tmp_path):
@@ -73,3 +95,29 @@ def test_register_cases_pass_on_the_rtl(tmp_path):
         _, test, config, _ = found[name]
         result = cocotb_run.run(runner, tmp_path, "test_logic_cases", test, config, name=name)
         assert result["failed"] == [] and not result["test_failed"], name
+
+
+def test_a_coarse_change_with_an_output_enabled_fails_a_case(tmp_path):
+    # a copy of the RTL whose tracking moves the coarse code a band down each time the DAC steps
+    # down, as the carries did, with the guard on closed gates removed
+    from tb import cocotb_run
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    for source in cocotb_run.sources():
+        text = source.read_text()
+        if source.name == "cacsam_sequencer.sv":
+            for old, new in (("coarse        <= gates_closed ? coarse_step : coarse;", "coarse        <= coarse_step;"),
+                             ("else if (fine <= LOW_EIGHTH && trk != 10'd0) trk_next = trk - 10'd1;",
+                              "else if (fine <= LOW_EIGHTH && trk != 10'd0) begin trk_next = trk - 10'd1; "
+                              "target_next = coarse - 6'd1; end")):
+                assert old in text
+                text = text.replace(old, new)
+        (rtl / source.name).write_text(text)
+    sets = bench.load_parameters()
+    for name, entry in sets.items():
+        entry["name"] = name
+    found = {case[0]: case for case in bench.cases(sets, tmp_path)}
+    _, test, config, _ = found["drift"]
+    runner = cocotb_run.build(tmp_path, rtl=rtl)
+    result = cocotb_run.run(runner, tmp_path, "test_logic_cases", test, config, name="moved")
+    assert any("the coarse code changed" in failure for failure in result["failed"])
