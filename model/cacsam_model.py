@@ -304,6 +304,29 @@ class TauTable:
         fines, taus = by_coarse[nearest]
         return float(np.interp(fine, fines, taus))
 
+    @classmethod
+    def from_csv(cls, path, corner):
+        """The rows of one corner from a file with the columns corner, coarse, fine, direction, tau_ps."""
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"no vddl time constants at {path}")
+        rows = []
+        with open(path, newline="") as file:
+            lines = (line for line in file if line.strip() and not line.lstrip().startswith("#"))
+            reader = csv.DictReader(lines)
+            if reader.fieldnames is None or not {"corner", "coarse", "fine", "direction", "tau_ps"} <= set(reader.fieldnames):
+                raise TableError(f"{path} needs the columns corner, coarse, fine, direction, tau_ps")
+            for number, row in enumerate(reader, start=2):
+                if row["corner"] != corner:
+                    continue
+                try:
+                    rows.append((int(row["coarse"]), int(row["fine"]), int(row["direction"]), float(row["tau_ps"])))
+                except (TypeError, ValueError) as error:
+                    raise TableError(f"{path} row {number}: {error}") from None
+        if not rows:
+            raise TableError(f"{path} has no time constants at {corner}")
+        return cls(rows)
+
     def rows(self):
         return [(coarse, int(fine), direction, float(tau)) for direction, by_coarse in sorted(self.curves.items())
                 for coarse, (fines, taus) in sorted(by_coarse.items()) for fine, tau in zip(fines, taus)]

@@ -1,4 +1,5 @@
-"""Tap 8 across a carry in the model, with the coarse bank at once and vddl as a first-order lag."""
+"""Tap 8 across a carry or a tracking step in the model, with the coarse bank at once, vddl as a
+first-order lag and the tracking DAC's slow lag."""
 
 import math
 
@@ -119,3 +120,182 @@ def carries(trace):
             continue
         found.append((index, (previous["coarse"], previous["fine"]), (row["coarse"], row["fine"])))
     return found
+
+
+# Tracking steps
+
+STEP_START_CYCLES = 8
+STEP_SETTLE_TAUS = 6
+LOOP_EVERY = (1, 16)
+DAC_CARRY = 511
+
+
+class Vddl:
+    """vddl kept as the delay it gives when settled, in one coarse code's row. Every new fine
+    code starts a relaxation toward its own delay, from wherever the last one had got to."""
+
+    def __init__(self, row, taus, coarse, fine):
+        self.row, self.taus, self.coarse = row, taus, coarse
+        self.code = fine
+        self.start_ps, self.start, self.target, self.tau = -math.inf, row[fine], row[fine], 1.0
+
+    def delay_at(self, time_ps):
+        if self.start == self.target or time_ps <= self.start_ps:
+            return self.start if time_ps <= self.start_ps else self.target
+        return self.target + (self.start - self.target) * math.exp(-(time_ps - self.start_ps) / self.tau)
+
+    def command(self, time_ps, fine):
+        fine = min(max(int(fine), 0), model.FINE_CODES - 1)
+        if fine == self.code:
+            return
+        self.start, self.start_ps = self.delay_at(time_ps), time_ps
+        self.tau = self.taus.tau_ps(self.coarse, fine, 1 if fine > self.code else -1)
+        self.target, self.code = self.row[fine], fine
+
+
+class TrackingStep:
+    """The line across one DAC step at a fixed coarse code: vddl's lag on the fine code and vtrkp
+    relaxing from the old code's level to the new one's with the DAC's slow time constant."""
+
+    def __init__(self, table, element, taus, period_ps, coarse, fine, trk_before, trk_after, vdd_v, step_ps,
+                 tau_ps=model.TAU_SLOW_PS, scale=1.0, carry_lsb=1.0):
+        if not isinstance(taus, model.TauTable) or not isinstance(element, model.ElementTable):
+            raise CarryError("a tracking step needs vddl's time constants and the element's table")
+        grid = table.grid()
+        if grid is None:
+            raise CarryError("a tracking step needs a delay at every code, from a filled table")
+        if not (0 <= coarse < model.COARSE_CODES and 0 <= fine < model.FINE_CODES
+                and 0 <= trk_before < model.DAC_CODES and 0 <= trk_after < model.DAC_CODES):
+            raise CarryError(f"codes out of range: coarse {coarse} fine {fine} DAC {trk_before} to {trk_after}")
+        if not all(math.isfinite(value) and value > 0 for value in (period_ps, vdd_v, tau_ps, scale)):
+            raise CarryError("bad period, supply, time constant or delay scale")
+        self.row = grid[coarse]
+        self.element, self.coarse, self.scale = element, coarse, scale
+        self.period_ps, self.step_ps, self.tau_ps = period_ps, step_ps, tau_ps
+        lsb = vdd_v / model.DAC_CODES
+        self.v_before = trk_before * lsb
+        self.v_after = self.v_before + (trk_after - trk_before) * carry_lsb * lsb
+        for vtrkp in (self.v_before, self.v_after):
+            if element.added_ps(coarse, vtrkp) is None:
+                raise CarryError(f"the line has no swing at coarse {coarse} with vtrkp {vtrkp:.3f} V")
+        self.vddl = Vddl(self.row, taus, coarse, fine)
+
+    def vtrkp_at(self, time_ps):
+        if time_ps < self.step_ps:
+            return self.v_before
+        return self.v_after + (self.v_before - self.v_after) * math.exp(-(time_ps - self.step_ps) / self.tau_ps)
+
+    def stage_ps(self, time_ps):
+        fine = model.row_fine(self.row, self.vddl.delay_at(time_ps))
+        added = self.element.added_ps(self.coarse, self.vtrkp_at(time_ps), swing=False)
+        return (model.row_delay(self.row, fine) + added) * self.scale / STAGES
+
+    def arrival_ps(self, launch_ps):
+        time = launch_ps
+        for _ in range(STAGES):
+            guess = self.stage_ps(time)
+            time += self.stage_ps(time + guess / 2)
+        return time
+
+
+def loop_move(row, fine, error_ps, pending):
+    """One fine code toward lock, and none while a code would not bring tap 8 nearer. The error
+    is two cycles old, so the loop's own move of the cycle between is taken off it first."""
+    if pending:
+        error_ps -= row[fine] - row[min(max(fine - pending, 0), model.FINE_CODES - 1)]
+    direction = 1 if error_ps > 0 else -1
+    other = min(max(fine + direction, 0), model.FINE_CODES - 1)
+    step = abs(row[other] - row[fine])
+    return direction if step > 0 and abs(error_ps) > step / 2 else 0
+
+
+def tracking_excursion(table, element, taus, period_ps, coarse, fine, trk_before, trk_after, vdd_v,
+                       tau_ps=model.TAU_SLOW_PS, scale=1.0, loop_every=16, carry_lsb=1.0):
+    """Signed worst excursion (ps) of tap 8 across one DAC step, positive when tap 8 is early, and
+    the edges [(arrival, error)].
+
+    The line starts settled at the codes given, and the period is their delay unless a period is
+    given. The step comes at the first tap 0 edge of a logic cycle. A simplified fine loop moves
+    one code every loop_every logic cycles toward lock, from the mean error of the last two edges
+    of the cycle before last, as the carry study's loop does; 16 stands for the ALGC's lowest gain
+    at lock. The run lasts STEP_SETTLE_TAUS of the DAC's time constant after the step, and the
+    excursion is the largest distance of tap 8's error from its mean over the cycles before it.
+    carry_lsb sets the step's size in codes of an ideal DAC, for a carry measured on transistors.
+    """
+    step_ps = STEP_START_CYCLES * model.REF_PER_LOGIC * period_ps
+    line = TrackingStep(table, element, taus, period_ps, coarse, fine, trk_before, trk_after, vdd_v, step_ps,
+                        tau_ps, scale, carry_lsb)
+    cycles = STEP_START_CYCLES + math.ceil(STEP_SETTLE_TAUS * tau_ps / (model.REF_PER_LOGIC * period_ps))
+    code = fine
+    by_cycle = {}
+    moves = {}
+    edges = []
+    for cycle in range(cycles):
+        time = cycle * model.REF_PER_LOGIC * period_ps
+        if cycle - 2 in by_cycle and cycle % loop_every == 0:
+            seen = sum(by_cycle[cycle - 2][-2:]) / 2
+            moves[cycle] = loop_move(line.row, code, seen, moves.get(cycle - 1, 0))
+            code = min(max(code + moves[cycle], 0), model.FINE_CODES - 1)
+            line.vddl.command(time, code)
+        errors = []
+        for launch in range(cycle * model.REF_PER_LOGIC, (cycle + 1) * model.REF_PER_LOGIC):
+            arrival = line.arrival_ps(launch * period_ps)
+            errors.append(round(arrival / period_ps) * period_ps - arrival)
+            edges.append((arrival, errors[-1]))
+        by_cycle[cycle] = errors
+    ahead = [error for arrival, error in edges if arrival < step_ps]
+    following = [error for arrival, error in edges if arrival >= step_ps]
+    if len(ahead) < 2 or not following:
+        raise CarryError("too few tap 8 edges on one side of the step")
+    mean = sum(ahead) / len(ahead)
+    return float(max((error - mean for error in following), key=abs)), edges
+
+
+def lock_codes(table, element, period_ps, trk, vdd_v, scale=1.0):
+    """Coarse and fine codes at which the line with the DAC at trk is nearest one period, with the
+    coarse code whose fine code lands nearest mid-range."""
+    grid = table.grid()
+    if grid is None:
+        raise CarryError("lock codes need a delay at every code, from a filled table")
+    vtrkp = trk * vdd_v / model.DAC_CODES
+    found = []
+    for coarse in range(model.COARSE_CODES):
+        added = element.added_ps(coarse, vtrkp)
+        if added is None:
+            continue
+        fine = min(range(model.FINE_CODES), key=lambda f: abs((grid[coarse][f] + added) * scale - period_ps))
+        miss = abs((grid[coarse][fine] + added) * scale - period_ps)
+        found.append((miss > 1.0, abs(fine - 64), coarse, fine))
+    if not found:
+        raise CarryError(f"no coarse code keeps the swing with the DAC at {trk}")
+    _, _, coarse, fine = min(found)
+    return coarse, fine
+
+
+def tracking_figures(table, element, taus, period_ps, vdd_v, lock=None, tau_ps=model.TAU_SLOW_PS, scale=1.0,
+                     carry_lsb=1.0):
+    """carry_excursion for the model bench: tap 8's excursion across the DAC's largest carry (511 to
+    512) and across a step at the lock point, up and down apart, with the DAC's lag and the loop at
+    its fastest and slowest. lock is (coarse, fine, trk), by default the lock codes with the DAC at
+    512. Returns [(name, value)] with carry_excursion_ps the worst in size, and the signed worst up
+    and down."""
+    if lock is None:
+        lock = (*lock_codes(table, element, period_ps, 512, vdd_v, scale), 512)
+    coarse, fine, trk = lock
+    carry_coarse, carry_fine = lock_codes(table, element, period_ps, DAC_CARRY, vdd_v, scale)
+    steps = {"carry_up": (carry_coarse, carry_fine, DAC_CARRY, DAC_CARRY + 1),
+             "carry_down": (carry_coarse, carry_fine, DAC_CARRY + 1, DAC_CARRY),
+             "lock_up": (coarse, fine, trk, min(trk + 1, model.DAC_CODES - 1)),
+             "lock_down": (coarse, fine, trk, max(trk - 1, 0))}
+    found = {}
+    for name, (at_coarse, at_fine, before, after) in steps.items():
+        lsb = carry_lsb if name.startswith("carry") else 1.0
+        found[name] = max((tracking_excursion(table, element, taus, period_ps, at_coarse, at_fine, before, after,
+                                              vdd_v, tau_ps, scale, every, lsb)[0] for every in LOOP_EVERY), key=abs)
+    up = max((found["carry_up"], found["lock_up"]), key=abs)
+    down = max((found["carry_down"], found["lock_down"]), key=abs)
+    return ([("carry_excursion_ps", max(abs(up), abs(down))), ("carry_excursion_up_ps", up),
+             ("carry_excursion_down_ps", down)]
+            + [(f"tracking_step_{name}_ps", value) for name, value in found.items()]
+            + [("tracking_carry_coarse", carry_coarse), ("tracking_carry_fine", carry_fine),
+               ("tracking_lock_coarse", coarse), ("tracking_lock_fine", fine), ("tracking_lock_dac", trk)])

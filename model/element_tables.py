@@ -71,6 +71,17 @@ def rows_for(line, entry):
     return band, rows
 
 
+def element_config(corner, parameters=PARAMETERS):
+    """The plant's element settings at a corner, from the parameter set measured there: the table's
+    path and the corner's supply, for a plant configuration (tb/closed_loop.make_plant)."""
+    names = [name for name, entry in MEASURED.items() if entry["corner"] == corner]
+    if not names:
+        raise ElementError(f"no element table for {corner}")
+    entry = json.loads(Path(parameters).read_text())[names[0]]
+    return {"element": str((Path(parameters).parent / entry["element"]).resolve()), "vdd_v": entry["vdd_v"],
+            "quasi_static": entry["quasi_static"]}
+
+
 def dumps(sets):
     """The parameter file with one line a field, as it is kept."""
     blocks = []

@@ -10,17 +10,20 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 import logic as logic_bench  # noqa: E402
 from model import cacsam_model as model  # noqa: E402
+from model import carry  # noqa: E402
+from model import element_tables  # noqa: E402
 from tb import cocotb_run  # noqa: E402
 
 LOCK_LIMIT_US = 3.0
+TAUS = ROOT / "model" / "vddl_time_constants.csv"
 RELOCK_LIMIT_US = 3.0
+TAUS = ROOT / "model" / "vddl_time_constants.csv"
 HOLD_US = 1.0
 
 FIGURES = (("lock_time_ns", "lock_time_us", 1e-3), ("lock_held", "lock_held", 1),
            ("lock_dither_codes_pp", "dither_codes_pp", 1), ("lock_mean_error_ps", "mean_error_ps", 1),
            ("relock_ns", "relock_ns", 1), ("relock_held", "relock_held", 1),
-           ("drift_gated_cycles", "drift_gated_cycles", 1), ("drift_carries_up", "drift_carries_up", 1),
-           ("drift_carries_down", "drift_carries_down", 1))
+           ("drift_gated_cycles", "drift_gated_cycles", 1))
 
 
 def config(args, folder):
@@ -72,14 +75,24 @@ def main(argv=None):
             print(f"{name} = none")
         elif value is not None:
             print(f"{name} = {value * scale:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    if result.get("carry_excursions_ps"):
-        print(f"carry_excursion_ps = {max(result['carry_excursions_ps']):.4g}")
+    if "drift_dac_steps" in result:
+        print(f"drift_dac_steps_up = {result['drift_dac_steps'][0]}")
+        print(f"drift_dac_steps_down = {result['drift_dac_steps'][1]}")
+    if "lock_codes" in result:
+        corner = next(entry["corner"] for name, entry in element_tables.MEASURED.items() if name == args.set)
+        taus = model.TauTable.from_csv(TAUS, corner)
+        lock = tuple(result["lock_codes"])
+        print(f"* tracking steps in the model with the vddl time constants of {TAUS.name} at {corner} and the "
+              f"DAC's {model.TAU_SLOW_PS / 1e3:g} ns, from the lock codes {lock} of this run")
+        for name, value in carry.tracking_figures(entry["line"], entry["element_table"], taus, case["period_ps"],
+                                                  entry["vdd_v"], lock=lock):
+            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (logic_bench.BenchError, model.TableError, cocotb_run.RunError) as error:
+    except (logic_bench.BenchError, model.TableError, cocotb_run.RunError, carry.CarryError) as error:
         print(f"model run failed: {error}", file=sys.stderr)
         sys.exit(1)

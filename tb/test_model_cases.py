@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import cacsam_model as model  # noqa: E402
 from model import carry as carry_model  # noqa: E402
 from model import loop_figures as figures  # noqa: E402
-from tb.closed_loop import STATUS, Harness  # noqa: E402
+from tb.closed_loop import STATUS, Harness, make_plant  # noqa: E402
 
 TOO_SLOW = 1 << 3
 
@@ -20,24 +20,18 @@ def load_config():
     return json.loads(Path(os.environ["CACSAM_CASE_CONFIG"]).read_text())
 
 
-def make_plant(config):
-    sensitivity = config.get("sensitivity")
-    offsets = config.get("sampler_offset_ps", 0.0)
-    if isinstance(offsets, list):
-        offsets = tuple(offsets)
-    taus = config.get("vddl_tau")
-    return model.Plant(model.LineTable.from_csv(config["table"]), config["period_ps"],
-                       offset_ps=config.get("offset_ps", 0.0), sign=config.get("sign", 1), duty=config.get("duty", 0.5),
-                       sampler_offset_ps=offsets,
-                       sensitivity=model.Sensitivity(**sensitivity) if sensitivity else None,
-                       taus=model.TauTable(taus) if taus else None)
-
-
 def carry_codes(trace):
     """Codes on either side of every carry in the trace, with the input period and the drift's
     scale on the line's delay at the carry."""
     return [{"time_ps": trace[index]["time_ps"], "period_ps": trace[index]["period_ps"], "scale": trace[index]["scale"],
              "before": list(before), "after": list(after)} for index, before, after in carry_model.carries(trace)]
+
+
+def dac_steps(trace):
+    """DAC steps with every output open: [up, down]."""
+    steps = [row["trk"] - before["trk"] for before, row in zip(trace, trace[1:])
+             if row["trk"] != before["trk"] and row["oe"] == figures.ALL_OPEN and before["oe"] == figures.ALL_OPEN]
+    return [sum(1 for step in steps if step > 0), sum(1 for step in steps if step < 0)]
 
 
 class Recorder:
@@ -100,6 +94,8 @@ async def startup(dut):
     record["carry_codes"] = carry_codes(harness.trace[first - 16:])
     codes = figures.column(harness.trace[first:], "coarse")
     record["drift_coarse_span"] = [int(codes.min()), int(codes.max())]
+    record["drift_dac_steps"] = dac_steps(harness.trace[first:])
+    record["lock_codes"] = [harness.trace[first][key] for key in ("coarse", "fine", "trk")]
 
 
 @cocotb.test()
@@ -160,3 +156,4 @@ async def carry(dut):
     record["carries_down"] = sum(1 for _, direction, _ in carries if direction < 0)
     record["carry_excursions_ps"] = [excursion for _, _, excursion in carries]
     record["carry_codes"] = carry_codes(harness.trace[first - 16:])
+    record["dac_steps"] = dac_steps(harness.trace[first:])

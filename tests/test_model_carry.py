@@ -100,3 +100,55 @@ def test_times_on_a_waveform_time_base():
                                      start_ps=4500.0, tap0_ps=6000.0)
     assert there == pytest.approx(here)
     assert here < 0
+
+
+# Tracking steps: a line of 20 ps a coarse code and 0.1 ps a fine code, and an element of 1000 ps/V
+# at a supply of 1.024 V, so one DAC code adds 1 ps.
+
+STRAIGHT = model.LineTable([(c, f, 400.0 + 20.0 * c + 0.1 * f)
+                            for c in range(model.COARSE_CODES) for f in range(model.FINE_CODES)])
+ELEMENT = model.ElementTable([(0, 0.0, 0.0), (0, 1.0, 1000.0)])
+PERIOD = 400.0 + 20.0 * 4 + 0.1 * 64 + 500.0
+
+
+def step(before, after, every=10**9, carry_lsb=1.0, element=ELEMENT):
+    return carry.tracking_excursion(STRAIGHT, element, taus(), PERIOD, 4, 64, before, after, 1.024,
+                                    loop_every=every, carry_lsb=carry_lsb)[0]
+
+
+def test_a_dac_step_with_no_loop_moves_tap_8_by_the_whole_step():
+    # 6 time constants leave 0.25% of the step
+    assert step(500, 501) == pytest.approx(-1.0, abs=0.01)
+    assert step(500, 499) == pytest.approx(1.0, abs=0.01)
+    assert step(500, 502) == pytest.approx(-2.0, abs=0.02)
+
+
+def test_a_carry_that_steps_back_moves_tap_8_the_other_way():
+    assert step(511, 512, carry_lsb=-0.5) == pytest.approx(0.5, abs=0.01)
+
+
+def test_the_loop_takes_the_step_out():
+    # one fine code is 0.1 ps, and the step reaches the line over 137 ns
+    assert abs(step(500, 501, every=1)) < 0.2
+    assert abs(step(500, 501, every=16)) < abs(step(500, 501))
+
+
+def test_tracking_figures_give_the_worst_of_each_direction():
+    found = dict(carry.tracking_figures(STRAIGHT, ELEMENT, taus(), PERIOD, 1.024, lock=(4, 64, 500)))
+    assert found["carry_excursion_ps"] == max(abs(found["carry_excursion_up_ps"]), abs(found["carry_excursion_down_ps"]))
+    assert found["carry_excursion_up_ps"] <= 0 <= found["carry_excursion_down_ps"]
+    # the loop at its slowest, a code every 16 cycles, lags a step of ten fine codes
+    assert abs(step(500, 501, every=1)) < found["carry_excursion_ps"] < 1.0
+    assert (found["tracking_lock_coarse"], found["tracking_lock_fine"], found["tracking_lock_dac"]) == (4, 64, 500)
+
+
+def test_bad_tracking_inputs_fail():
+    with pytest.raises(carry.CarryError):
+        carry.tracking_excursion(STRAIGHT, ELEMENT, None, PERIOD, 4, 64, 500, 501, 1.024)
+    with pytest.raises(carry.CarryError):
+        carry.tracking_excursion(STRAIGHT, None, taus(), PERIOD, 4, 64, 500, 501, 1.024)
+    lost = model.ElementTable([(0, 0.0, 0.0), (0, 0.4, 400.0), (0, 0.5, None)])
+    with pytest.raises(carry.CarryError):
+        step(500, 501, element=lost)
+    with pytest.raises(carry.CarryError):
+        carry.tracking_excursion(STRAIGHT, ELEMENT, taus(), PERIOD, 4, 64, 500, 1024, 1.024)
