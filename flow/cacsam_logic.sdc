@@ -27,8 +27,8 @@ set logic_inputs [get_ports {early late snap[*]}]
 set_input_delay -clock clk_logic -max 250 $logic_inputs
 set_input_delay -clock clk_logic -min 50 $logic_inputs
 
-# codes to the line and enables to the buffers, captured on clk_logic in the line's and buffers' own time
-set logic_outputs [get_ports {coarse[*] m[*] u[*] oe[*] locked}]
+# codes to the line and the DAC, and enables to the buffers, captured on clk_logic in the line's and buffers' own time
+set logic_outputs [get_ports {coarse[*] m[*] u[*] trk[*] trk_fast oe[*] locked}]
 set_output_delay -clock clk_logic -max [expr 0.3 * $logic_period] $logic_outputs
 set_output_delay -clock clk_logic -min 0 $logic_outputs
 

@@ -131,6 +131,20 @@ class LogicMirror:
         if filter_state is not None:
             self.load_filter(*filter_state)
 
+    @classmethod
+    def tracking_from_preset(cls, coarse, fine, trk=0, parameters=Parameters(), snap=0, limit=256):
+        """A mirror taken from reset to the first cycle of tracking from preset codes, with no
+        decisions on the way: the codes load once the gates have closed, the coarse code steps to
+        its preset and the DAC settles for SETTLE_CYCLES. Returns the mirror and the edges it took."""
+        mirror = cls(parameters)
+        mirror.preset_enable = True
+        mirror.preset_coarse, mirror.preset_fine, mirror.preset_trk = coarse, fine, trk
+        for edges in range(1, limit + 1):
+            mirror.clock(False, False, snap)
+            if mirror.state == TRACK:
+                return mirror, edges
+        raise RuntimeError(f"the preset did not reach tracking within {limit} edges")
+
     def load_filter(self, a1, a2, accumulator):
         """Loop filter registers as a bench's wrapper forces them between two edges. The gain
         index follows a2, and the fine code keeps its value until the next edge, as in the RTL."""

@@ -22,10 +22,11 @@ ALL_OPEN = 0xFF
 PLOT = ROOT / "doc" / "plots" / "startup_timing.png"
 GENERATOR = "tb/startup_trace.py (make timing)"
 
-PHASES = ("reset", "close", "minimum_delay", "band_search", "tracking", "lock", "open")
+PHASES = ("reset", "close", "minimum_delay", "band_search", "placement", "tracking", "lock", "open")
 PHASE_TITLES = {"reset": "reset held", "close": "reset release, gates closed", "minimum_delay": "minimum delay (band 0)",
-                "band_search": "binary band search", "tracking": "tracking until lock", "lock": "lock to outputs enabled",
-                "open": "outputs enabled"}
+                "band_search": "binary band search", "placement": "placement of the element",
+                "tracking": "tracking until lock", "lock": "lock to outputs enabled", "open": "outputs enabled"}
+KEYS = ("rst_n", "state", "coarse", "fine", "oe", "locked", "trk", "trk_fast")
 STATUS_BITS = (("locked", 0), ("reference_lost", 1), ("too_fast", 2), ("too_slow", 3), ("outputs_open", 4))
 
 
@@ -34,15 +35,18 @@ class TraceError(ValueError):
 
 
 def label(row):
-    """Start-up phase of one logic-cycle row. An output open anywhere but in lock fails."""
-    for key in ("rst_n", "state", "coarse", "fine", "oe", "locked"):
+    """Start-up phase of one logic-cycle row. An output open anywhere but in lock fails, and so does
+    the DAC's fast path closed with an output open."""
+    for key in KEYS:
         if key not in row:
             raise TraceError(f"a row at {row.get('time_ps')} ps has no {key}")
     if row["rst_n"] == 0:
         return "reset"
-    if any(row[key] is None for key in ("state", "coarse", "fine", "oe", "locked")):
+    if any(row[key] is None for key in KEYS):
         raise TraceError(f"unknown value after the reset at {row['time_ps']} ps: {row}")
     state, locked, oe = row["state"], row["locked"], row["oe"]
+    if oe and row["trk_fast"]:
+        raise TraceError(f"the DAC's fast path is closed with outputs open at {row['time_ps']} ps")
     if state == mirror.TRACK and locked and oe == ALL_OPEN:
         return "open"
     if oe == 0:
@@ -52,6 +56,8 @@ def label(row):
             return "minimum_delay"
         if state in (mirror.SEARCH, mirror.SLOW_CHECK):
             return "band_search"
+        if state == mirror.PLACE:
+            return "placement"
         if state == mirror.TRACK:
             return "lock" if locked else "tracking"
     raise TraceError(f"state {mirror.STATE_NAMES[state] if state < len(mirror.STATE_NAMES) else state} with "
@@ -131,6 +137,8 @@ def lanes(result):
         "state": [row["state"] if row["state"] is not None else math.nan for row in rows],
         "coarse": [row["coarse"] if row["coarse"] is not None else math.nan for row in rows],
         "fine": [row["fine"] if row["fine"] is not None else math.nan for row in rows],
+        "DAC": [row["trk"] if row["trk"] is not None else math.nan for row in rows],
+        "trk_fast": [row["trk_fast"] or 0 for row in rows],
         "locked": [row["locked"] or 0 for row in rows],
         "outputs enabled": [bin(row["oe"] or 0).count("1") for row in rows],
     }
@@ -145,8 +153,8 @@ def plot(path, result, table, source):
     import matplotlib.pyplot as plt
 
     time, signals, status_time, status = lanes(result)
-    figure, axes = plt.subplots(8, 1, figsize=(8, 8), dpi=100, sharex=True,
-                                gridspec_kw={"height_ratios": [0.9, 0.6, 1.3, 1, 1, 0.6, 0.8, 1.6]})
+    figure, axes = plt.subplots(10, 1, figsize=(8, 9.5), dpi=100, sharex=True,
+                                gridspec_kw={"height_ratios": [0.9, 0.6, 1.3, 1, 1, 1, 0.6, 0.6, 0.8, 1.6]})
 
     # phases, labelled in three rows because the short ones sit close together
     stop = time[-1]
@@ -160,28 +168,30 @@ def plot(path, result, table, source):
     axes[0].set_ylabel("phase,\nlogic cycles", fontsize=7, rotation=0, ha="right", va="center")
 
     used = sorted(set(value for value in signals["state"] if not math.isnan(value)))
-    for axis, name in zip(axes[1:7], ("rst_n", "state", "coarse", "fine", "locked", "outputs enabled")):
+    names = ("rst_n", "state", "coarse", "fine", "DAC", "trk_fast", "locked", "outputs enabled")
+    for axis, name in zip(axes[1:9], names):
         axis.step(time, signals[name], where="post", linewidth=1)
         axis.set_ylabel(name, fontsize=7, rotation=0, ha="right", va="center")
     axes[2].set_yticks(used, [mirror.STATE_NAMES[value] for value in used])
-    for axis in (axes[1], axes[5]):
+    for axis in (axes[1], axes[6], axes[7]):
         axis.set_yticks([0, 1])
         axis.set_ylim(-0.2, 1.3)
-    axes[6].set_yticks([0, 8])
+    axes[8].set_yticks([0, 8])
 
     for offset, (name, _) in enumerate(STATUS_BITS):
         level = [1.4 * offset + value for value in status[name]]
-        axes[7].step(status_time, level, where="post", linewidth=1)
-    axes[7].set_yticks([1.4 * k + 0.5 for k in range(len(STATUS_BITS))], [name for name, _ in STATUS_BITS])
-    axes[7].set_ylabel("STATUS\n(clk_hk)", fontsize=7, rotation=0, ha="right", va="center")
-    axes[7].set_xlabel("time from the reset release (ns), logic cycle 2 ns", fontsize=7)
+        axes[9].step(status_time, level, where="post", linewidth=1)
+    axes[9].set_yticks([1.4 * k + 0.5 for k in range(len(STATUS_BITS))], [name for name, _ in STATUS_BITS])
+    axes[9].set_ylabel("STATUS\n(clk_hk)", fontsize=7, rotation=0, ha="right", va="center")
+    axes[9].set_xlabel("time from the reset release (ns), logic cycle 2 ns", fontsize=7)
 
     for entry in table[1:]:
         for axis in axes[1:]:
             axis.axvline(entry["start_ns"], color="grey", linewidth=0.5, linestyle=":")
     for axis in axes:
         axis.tick_params(labelsize=7)
-    axes[0].set_title("start-up at 2.0 GHz: cacsam_logic in Icarus around the model, typical line table", fontsize=8)
+    axes[0].set_title("start-up at 2.0 GHz: cacsam_logic in Icarus around the model, typical line and element tables",
+                      fontsize=8)
     figure.tight_layout()
     figure.savefig(path, metadata={"Description": f"generated by {GENERATOR}: cacsam_logic (RTL) in Icarus around "
                                                   f"the Python model with the line table of {source}",

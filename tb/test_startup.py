@@ -12,8 +12,7 @@ from cocotb.utils import get_sim_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import loop_figures as figures  # noqa: E402
-from tb.closed_loop import STATUS, Harness  # noqa: E402
-from tb.test_model_cases import make_plant  # noqa: E402
+from tb.closed_loop import STATUS, Harness, make_plant  # noqa: E402
 
 
 def known(*values):
@@ -27,11 +26,13 @@ async def logic_rows(dut, rows):
         await ReadOnly()
         state = dut.sequencer.state.value
         coarse, m, u, oe, locked = dut.coarse.value, dut.m.value, dut.u.value, dut.oe.value, dut.locked.value
+        trk, trk_fast = dut.trk.value, dut.trk_fast.value
         fine = figures.thermometer_code(int(m), int(u)) if known(m, u) else None
         rows.append({"time_ps": get_sim_time("ps"), "rst_n": int(dut.rst_n.value),
                      "state": int(state) if known(state) else None,
                      "coarse": int(coarse) if known(coarse) else None, "fine": fine,
-                     "oe": int(oe) if known(oe) else None, "locked": int(locked) if known(locked) else None})
+                     "oe": int(oe) if known(oe) else None, "locked": int(locked) if known(locked) else None,
+                     "trk": int(trk) if known(trk) else None, "trk_fast": int(trk_fast) if known(trk_fast) else None})
 
 
 async def status_rows(dut, rows):

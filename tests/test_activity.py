@@ -194,8 +194,8 @@ def long_trace(extra_cycles):
 def test_lock_window_from_the_cycle_after_the_outputs_open():
     result = long_trace(600)
     start, stop, cycles = activity.lock_window(result)
-    assert start == 68000
-    assert stop == 74000 + 600 * 2000
+    assert start == 80000
+    assert stop == 86000 + 600 * 2000
     assert cycles == 603
 
 

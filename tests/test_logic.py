@@ -521,3 +521,12 @@ def test_mirror_rejects_nothing_silently_on_a_bad_snapshot_word():
     mirror = logic.LogicMirror()
     with pytest.raises(TypeError):
         mirror.clock(True, False, None)
+
+
+def test_a_mirror_taken_to_tracking_from_a_preset():
+    mirror, edges = logic.LogicMirror.tracking_from_preset(22, 90, 700)
+    parameters = logic.Parameters()
+    assert (mirror.state, mirror.coarse, mirror.fine, mirror.trk) == (logic.TRACK, 22, 90, parameters.dac_ceiling)
+    # the mirror starts with the gates closed: one edge to load, eleven steps of two codes and the
+    # settling wait
+    assert edges == 1 + 11 + parameters.settle_cycles

@@ -22,8 +22,9 @@ def result():
 def test_known_counts_and_times(result):
     table, status = trace.counts(result)
     assert [(entry["phase"], entry["cycles"]) for entry in table] == [
-        ("reset", 3), ("close", 2), ("minimum_delay", 8), ("band_search", 12), ("tracking", 7), ("lock", 1), ("open", 5)]
-    assert [entry["start_ns"] for entry in table] == [-6, 0, 4, 20, 44, 58, 60]
+        ("reset", 3), ("close", 2), ("minimum_delay", 8), ("band_search", 12), ("placement", 6), ("tracking", 7),
+        ("lock", 1), ("open", 5)]
+    assert [entry["start_ns"] for entry in table] == [-6, 0, 4, 20, 44, 56, 70, 72]
     assert table[3]["ns"] == 24
     assert status == {"locked": 17, "outputs_open": 37}
 
@@ -31,7 +32,7 @@ def test_known_counts_and_times(result):
 def test_phases_out_of_order_fail(result):
     # outputs open before the lock flag
     swapped = copy.deepcopy(result)
-    swapped["logic"][31]["oe"] = 0xFF
+    swapped["logic"][37]["oe"] = 0xFF
     with pytest.raises(trace.TraceError):
         trace.counts(swapped)
 
@@ -43,7 +44,11 @@ def test_phases_out_of_order_fail(result):
 
 
 def test_missing_phase_fails(result):
-    result["logic"] = [row for row in result["logic"] if not (row["state"] == 1 and row["coarse"] != 0)]
+    searched = copy.deepcopy(result)
+    searched["logic"] = [row for row in searched["logic"] if not (row["state"] == 1 and row["coarse"] != 0)]
+    with pytest.raises(trace.TraceError):
+        trace.counts(searched)
+    result["logic"] = [row for row in result["logic"] if row["state"] != 10]
     with pytest.raises(trace.TraceError):
         trace.counts(result)
 
@@ -69,6 +74,16 @@ def test_garbled_or_missing_input_fails(result):
     other_state["logic"][20]["state"] = 8
     with pytest.raises(trace.TraceError):
         trace.counts(other_state)
+
+    fast_open = copy.deepcopy(result)
+    fast_open["logic"][-2]["trk_fast"] = 1
+    with pytest.raises(trace.TraceError):
+        trace.counts(fast_open)
+
+    no_dac = copy.deepcopy(result)
+    del no_dac["logic"][30]["trk"]
+    with pytest.raises(trace.TraceError):
+        trace.counts(no_dac)
 
     never = copy.deepcopy(result)
     never["status"] = [{**row, "status": 0} for row in never["status"]]

@@ -5,12 +5,14 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(1, str(ROOT / "doc"))
 from model import cacsam_model as model  # noqa: E402
 from model import carry  # noqa: E402
-from model import carry_mechanisms as study  # noqa: E402
+import carry_mechanisms as study  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases"
+CASES = ROOT / "tests" / "cases"
 
 
 def straight(up=300.0, down=300.0):
