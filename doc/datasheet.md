@@ -78,23 +78,26 @@ The logic top, cacsam_logic, has these ports.
 
 ## Start-up
 
-With every register at its reset value the loop starts by itself when rst_n rises, and it opens the outputs once it has locked. No software is needed. The diagram below is a trace of the RTL in Icarus closed around the model at 2.0 GHz, with the typical line table that the model bench measured on transistors at tt_0v70_25c (the parameter set of the logic bench), from `make timing` at commit 9270097.
+With every register at its reset value the loop starts by itself when rst_n rises, and it opens the outputs once it has locked. No software is needed. The diagram below is a trace of the RTL in Icarus closed around the model at 2.0 GHz, with the typical line table that the model bench measured on transistors at tt_0v70_25c and the tracking element's table from its block-level runs (the parameter set of the logic bench), from `make timing` at commit cb2f48d.
 
 ![Start-up at 2.0 GHz](plots/startup_timing.png)
 
 | Phase | Logic cycles | ns at 2.0 GHz | What happens |
 |---|---|---|---|
-| Reset held | 37 | 74 | set by the testbench; every enable is low and the codes go to minimum delay once four clk_logic edges have passed with the gates closed |
+| Reset held | 37 | 74 | set by the testbench; every enable is low, and once four clk_logic edges have passed with the gates closed the fine code and the DAC go to 0, trk_fast rises and the coarse code steps to 0 |
 | Reset release | 2 | 4 | the reset synchroniser of the clk_logic domain |
-| Minimum delay | 8 | 16 | coarse 0 and fine 0; the snapshot at band 0 is checked for an input too fast |
-| Band search | 48 | 96 | binary search of coarse bits 5 to 0 at fine 0, eight cycles a band |
-| Tracking | 32 | 64 | from two bands below the first band that is too long, at fine 64, until lock |
+| Minimum delay | 17 | 34 | coarse 0, fine 0 and DAC 0, held for SETTLE_CYCLES so that vtrkp settles; the snapshot at band 0 is checked for an input too fast |
+| Band search | 79 | 158 | binary search of coarse bits 5 to 0 at fine 0, eight cycles a band counted from the cycle in which the staircase reaches the band |
+| Placement | 351 | 702 | from the first band that is too long, the DAC rises 48 codes at a time to 512, and after each rise the coarse code comes down while the line stays longer than one period |
+| Tracking | 143 | 286 | from two bands below the last band that stayed too long, at fine 64, until lock; trk_fast is low from the first cycle |
 | Lock to outputs enabled | 1 | 2 | the outputs open one cycle after the lock flag |
-| Reset release to outputs enabled | 91 | 182 | |
+| Reset release to outputs enabled | 593 | 1186 | |
 
-Lock needs 32 cycles in a row with abs(a2) at or below 3/8 and taps 2, 3, 5 and 6 reading 0, 0, 1 and 1, so tracking always takes at least 32 cycles. On this table the step back lands within a code of the lock point, which is the shortest case. When the fine code has further to go tracking takes longer, and on the line tables of the sign-off run the model bench measured 0.418 to 0.436 µs from reset to lock at the three corners. STATUS.locked and STATUS.outputs_open read 1 from 113 ns after the lock pin, because the status crosses into clk_hk through the register handshake.
+The coarse code moves only while every output is gated, and by at most COARSE_SLEW (2) codes a logic cycle, so the search's larger steps and the return to minimum delay are short staircases (for example 32 to 16 in eight cycles). clk_logic is tap 0 divided by four, and tap 0 lies behind three stages of the line, so each step of the coarse code shortens a clk_logic cycle by about 3/8 of the line's change. Every wait of the search and the placement counts from the cycle in which the coarse code reaches its target.
 
-The search looks for a 1 followed by a 0 toward tap 8 in the snapshot. That is the previous rising input edge inside the line, so the line is longer than one period whatever the duty cycle. The first decision of tracking is dropped. A preset at 2T shows at once, because tap 3 then reads 1, and after four such snapshots in a row the sequencer searches from minimum delay and ignores the preset until the next reset or restart.
+The placement leaves the line near one period throughout, so it keeps its swing, and it ends early at coarse 0, where the slow corner's line spans the period with the element part-way up. While it runs, trk_fast closes the DAC's fast settling path, so each rise settles within PLACE_WAIT (16) cycles. A snapshot with every tap equal during the placement means the line has lost its edges, and the sequencer starts again from minimum delay (EVENTS.edges_lost). Lock needs 32 cycles in a row with abs(a2) at or below 3/8 and taps 2, 3, 5 and 6 reading 0, 0, 1 and 1, so tracking takes at least 32 cycles. The logic bench gives, from the release of the reset at 2.0 GHz, 880 to 950 ns to the end of the placement and 1.19 to 1.48 µs to lock on the three corners' parameter sets (`python3 benches/logic.py`, cases placement_typical, placement_slow and placement_fast, RTL around the model). The logic's mirror over 1.8 to 2.2 GHz on the same sets, with the element in both its NQS and its quasi-static view, gives at most 1.15 µs to the end of the placement and 1.92 µs to lock (`python3 model/choose_placement.py --jobs 2`, model). STATUS.locked and STATUS.outputs_open read 1 from 69 ns after the lock pin in this trace, because the status crosses into clk_hk through the register handshake.
+
+The search looks for a 1 followed by a 0 toward tap 8 in the snapshot. That is the previous rising input edge inside the line, so the line is longer than one period whatever the duty cycle. The first decision of tracking is dropped. A preset loads its coarse, fine and DAC codes with the outputs gated, the coarse code by the staircase and the DAC through its fast path, and tracking starts SETTLE_CYCLES (16) cycles after the coarse code arrives. A preset at 2T shows at once, because tap 3 then reads 1, and after four such snapshots in a row the sequencer searches from minimum delay and ignores the preset until the next reset or restart.
 
 ## Registers
 
@@ -104,40 +107,56 @@ The registers are 32 bits wide on an APB port on clk_hk with no wait states. Bit
 |---|---|---|---|---|---|
 | 0x00 | ID | [31:0] | RO | 0xCAC5_0001 | identifies the block |
 | 0x04 | CONTROL | [0] enable | RW | 1 | 0 gates the outputs and parks the codes at minimum delay |
-| | | [1] hold | RW | 0 | freezes both codes in tracking and opens the outputs |
+| | | [1] hold | RW | 0 | freezes every code in tracking, the DAC's included, and opens the outputs |
 | | | [2] bypass | RW | 0 | applies the MANUAL codes |
 | | | [3] preset_enable | RW | 0 | a start or restart tracks from the PRESET codes instead of searching |
 | | | [4] restart | W1 | 0 | writing 1 gates the outputs and starts the sequencer again, reads 0 |
-| 0x08 | MANUAL | [5:0] coarse, [14:8] fine | RW | 0, 0 | codes for bypass |
-| 0x0C | PRESET | [5:0] coarse, [14:8] fine | RW | 0, 64 | codes for preset_enable |
+| 0x08 | MANUAL | [5:0] coarse, [14:8] fine, [25:16] dac | RW | 0, 0, 0 | codes for bypass; the DAC code applied is never above DAC_CEILING |
+| 0x0C | PRESET | [5:0] coarse, [14:8] fine, [25:16] dac | RW | 0, 64, 0 | codes for preset_enable; the DAC code applied is never above DAC_CEILING |
 | 0x10 | OUTPUT_ENABLE | [7:0] | RW | 0xFF | bit k − 1 enables phk whenever the sequencer opens the outputs |
 | 0x14 | STATUS | [0] locked | RO | 0 | lock, 0 while the reference is lost |
 | | | [1] reference_lost | RO | 0 | no clk_logic seen by the reference monitor |
-| | | [2] too_fast, [3] too_slow | RO | 0 | the last search found the input out of the line's range. The bit stays set through the retry searches and clears when a search ends in tracking, on lock, and on restart, hold, bypass or disable |
+| | | [2] too_fast, [3] too_slow | RO | 0 | the last search found the input out of the line's range. The bit stays set through the retry searches and clears when a placement ends in tracking, on lock, and on restart, hold, bypass or disable |
 | | | [4] outputs_open | RO | 0 | at least one output enable is high, 0 while the reference is lost |
 | | | [11:8] state | RO | 0 | sequencer state, see below |
-| 0x18 | CODES | [5:0] coarse, [14:8] fine | RO | 0, 0 | codes as applied to the line |
+| 0x18 | CODES | [5:0] coarse, [14:8] fine, [25:16] dac | RO | 0, 0, 0 | codes as the line and the DAC hold them |
 | 0x1C | EVENTS | [0] lock_lost | RW1C | 0 | lock dropped for any reason |
 | | | [1] reference_lost | RW1C | 0 | the reference stopped |
 | | | [2] wrong_pattern | RW1C | 0 | four wrong snapshots in a row restarted the search |
-| | | [3] end_stop | RW1C | 0 | the fine code sat at an end with no carry left for 64 cycles |
+| | | [3] end_stop | RW1C | 0 | the fine code and the DAC sat at an end together (fine 0 with DAC 0, or fine 127 with the DAC at DAC_CEILING) for 64 cycles, and the search restarted |
 | | | [4] lock_timeout | RW1C | 0 | tracking found no lock within 1024 cycles |
 | | | [5] too_fast, [6] too_slow | RW1C | 0 | the search ended out of range |
+| | | [7] edges_lost | RW1C | 0 | a snapshot with every tap equal during the placement restarted the search |
 
-One toggle handshake carries the whole configuration into clk_logic and brings the status back. A write takes effect about three clk_hk cycles (60 ns) later, and a status change shows up 60 to 120 ns after it happens. STATUS, CODES and the events from clk_logic show what last crossed the handshake. While the reference is lost they keep the values from before the loss, and STATUS masks locked and outputs_open. A new event wins over a clear of the same bit in the same cycle.
+One toggle handshake carries the whole configuration into clk_logic and brings the status back. A write takes effect about three clk_hk cycles (60 ns) later, and a status change shows up 60 to 120 ns after it happens. STATUS, CODES and the events from clk_logic show what last crossed the handshake. While the reference is lost they keep the values from before the loss, and STATUS masks locked and outputs_open. CODES therefore does not show a clear of the codes by a long loss until clk_logic runs again. A new event wins over a clear of the same bit in the same cycle.
 
-| State | Name | Outputs | What it does |
-|---|---|---|---|
-| 0 | close | gated | waits four cycles with every enable low, then loads the codes of the next state |
-| 1 | search | gated | band 0, then the binary search at fine 0 |
-| 2 | slow_check | gated | band 63 with fine 127, when no band is too long at fine 0 |
-| 3 | track | open in lock | loop filter, carry and lock detection |
-| 4 | too_fast | gated | band 0 is already longer than one period, codes at 0 and 0 |
-| 5 | too_slow | gated | band 63 with fine 127 is still shorter than one period |
-| 6 | hold | open | both codes frozen |
-| 7 | bypass | open | MANUAL codes applied |
-| 8 | lost | gated | reference lost, codes held |
-| 9 | disabled | gated | enable is 0, codes at minimum delay |
+| State | Name | Outputs | trk_fast | What it does |
+|---|---|---|---|---|
+| 0 | close | gated | high once the gates have closed | waits four cycles with every enable low, then loads the codes of the next state |
+| 1 | search | gated | high | band 0, then the binary search at fine 0 with the DAC at 0 |
+| 2 | slow_check | gated | high | band 63 with fine 127, when no band is too long at fine 0 |
+| 3 | track | open in lock | low | loop filter, DAC tracking and lock detection |
+| 4 | too_fast | gated | high | band 0 is already longer than one period, codes at minimum delay |
+| 5 | too_slow | gated | high | band 63 with fine 127 is still shorter than one period |
+| 6 | hold | open | low | every code frozen |
+| 7 | bypass | open | low | MANUAL codes applied, the fine code slewed a code a cycle and the DAC a code every TRACK_CYCLES |
+| 8 | lost | gated | as before the loss | reference lost or the codes cleared by a long loss, codes held |
+| 9 | disabled | gated | high | enable is 0, codes at minimum delay |
+| 10 | place | gated | high | placement of the tracking element after the search |
+| 11 | settle | gated | high | preset or manual codes loaded, the coarse code on its staircase, then SETTLE_CYCLES for vtrkp |
+
+The logic's parameters that set the tracking element's use are module parameters of cacsam_logic. The values below are the RTL's defaults. DAC_CEILING and the placement values are held until the line bench's tables at the ends of the ranges and in both views of the element fix them.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| DAC_CEILING | 640 | highest DAC code in any mode |
+| PLACE_TARGET | 512 | DAC code at which the placement ends, unless the coarse code reaches 0 first |
+| PLACE_STEP | 48 | DAC codes a rise of the placement |
+| PLACE_WAIT | 16 | logic cycles after each rise, with the fast path closed |
+| TRACK_CYCLES | 8 | cycles in a row with the fine code in its top eighth (112 to 127) or bottom eighth (0 to 15) for one DAC step up or down in tracking, and cycles a code of the DAC's slew in bypass |
+| SETTLE_CYCLES | 16 | cycles after a gated load of the codes before tracking or bypass starts, and the first wait of the search |
+| COARSE_SLEW | 2 | largest coarse step in one logic cycle |
+| LOSS_CLEAR | 256 | clk_hk cycles of lost reference (5.12 µs) after which the codes are cleared to minimum delay |
 
 ## Modes
 
