@@ -1,14 +1,14 @@
 # Loop model
 
-The model steps the loop once a logic cycle, four reference cycles at a time. The line is a table of measured delay per code, the detector is a sign with an offset, and the sampler reads the taps of an even line at the ref edge. The logic is either the RTL in Icarus under cocotb (tb/closed_loop.py) or its bit-exact Python mirror (model/cacsam_logic.py), and both see the same plant.
+The model steps the loop once a logic cycle, four reference cycles at a time. The line is a table of measured delay per code with the tracking element's added delay on top, the detector is a sign with an offset, and the sampler reads the taps of an even line at the ref edge. The logic is either the RTL in Icarus under cocotb (tb/closed_loop.py) or its bit-exact Python mirror (model/cacsam_logic.py), and both see the same plant.
 
 To run the model on its own, `python3 model/run_model.py --help` lists the inputs (line table, detector offset, period, duty cycle, drift and reference loss). The datasheet's section on the Python model describes them and what the run prints.
 
 ## Plant
 
-For applied codes (coarse, fine) the line delay is
+For applied codes (coarse, fine) and the element's control voltage vtrkp the line delay is
 
-D = D_table(coarse, fine) · (1 + (S_v · Δvdd + S_T · ΔT) / D_s)
+D = (D_table(coarse, fine) + E(coarse, vtrkp)) · (1 + (S_v · Δvdd + S_T · ΔT) / D_s)
 
 where S_v (ps/mV) and S_T (ps/°C) are the line's sensitivities measured at the lock codes, D_s is the delay there, and Δvdd and ΔT are the drift from the corner. The arbiter pairs tap 8 with the nearest ref edge, so its phase error is
 
@@ -26,11 +26,19 @@ where D_now and D_new are the table's delays at the coarse code in force for tha
 
 Where no time constants are at hand (the logic bench's parameter sets, the loop bench's settling run and the preset sweep, whose answers are looked up by code), the fine code reaches the line a whole logic cycle after the thermometer lines change, which is slower than vddl on transistors.
 
-## Carry
+## Tracking element
 
-model/carry.py follows tap 8 across one carry with the same lag: the coarse code acts on every stage from the moment it changes, and vddl relaxes toward the new fine code from the moment that changes. The excursion is measured as the glitch bench measures it on transistors, as the error of the first four tap 8 edges after the coarse change less the mean error before it, where it is largest, positive when tap 8 is early. The model bench runs it on every carry that the RTL makes in its carry and drift cases, with both halves at 0, T/4, T/2 and 3T/4 after a tap 0 edge, and on the glitch bench's four carries at their own code delays.
+E(coarse, vtrkp) is the delay that the element adds to the line, a table of vtrkp levels against added delay at a few coarse codes (model.ElementTable, CSV columns coarse, vtrkp_v and added_ps, with "lost" where the line lost its swing). It is linear between levels and between coarse codes and held beyond the codes given. At each code the line keeps its swing up to half-way from the last level that kept it to the first that lost it. Above that the taps pass no edge, so the detector decides nothing and every tap of the snapshot reads 0, as a line with no swing would give. Tap 0 keeps running there unless a case sets a code limit (stop_limit, coarse + DAC code) above which tap 0, and with it clk_logic, stops.
 
-model/carry_mechanisms.py runs the same lag through four ways of making a carry (today's, staged over the stages, a shaped edge and a slow tracking element) and the loop between them, at the three corners' committed tables. The study and its choice are written up in Carry mechanisms.
+vtrkp relaxes toward trk · vdd / 1024 as a first-order lag, a reference period at a time, with τ_slow = 137 ns while trk_fast is low and τ_fast = 13.7 ns while it is high. Both come from the DAC's netlist at 4175b16 (100 kΩ behind the ladder and 10 kΩ with the fast path closed, into 1 pF and the element's 0.367 pF). The DAC's own bench measures them, and a plant configuration can set them (tau_slow_ps, tau_fast_ps). vtrkp follows the supply's drift through the ladder, so a fall of vdd lowers it with the rest of the line.
+
+Until the model bench measures the element on transistors, the tables are those of the element's block-level runs in doc/tracking_element.md (NQS view, tt band 19, ss band 6 and ff band 44 with coarse 0 at each corner, and ff coarse 4), on the codes of the logic bench's line tables: `python3 model/element_tables.py` writes tests/cases/logic_element_typical.csv, _slow.csv and _fast.csv and names them in tests/cases/logic_bench_parameters.json. Coarse 0 maps to coarse 0 and each run's band to the code of the line table whose delay at fine 64 is nearest 500 ps (23, 9 and 46), and the added delay is kept as measured. The two benches have about the same coarse step (12.6 against 12.4 ps at tt, 7.5 against 6.8 ps at ff), so the stage's drive is about the same, and the tables differ mostly in the mid node's fixed capacitance. The quasi-static view of the kit's cards as loaded multiplies what the element adds above its delay at 0 V by 172.9/112.4 = 1.54, the two views' ratio at tt, band 19, from 0 to 0.4 V (design review, R41), and keeps the same swing limits, which were not measured in that view.
+
+## Carry and tracking steps
+
+The coarse code no longer carries: it changes only with the outputs gated. model/carry.py follows tap 8 across one DAC step with the same vddl lag and the DAC's slow lag (tracking_excursion). The line starts settled at the lock codes, vtrkp moves from the old code's level to the new one's with τ_slow, and a simplified fine loop moves one code every cycle or every 16 cycles (the ALGC's lowest gain) toward lock from the mean error of the last two edges of the cycle before last. The excursion is the largest distance of tap 8's error from its mean before the step, over six time constants after it, positive when tap 8 is early. tracking_figures gives the model bench's carry_excursion_ps: the worst of the DAC's largest carry (511 to 512) and a step at the lock point, each up and down, at both loop speeds, with carry_excursion_up_ps and carry_excursion_down_ps the signed worst of each direction. The DAC is ideal in the model; a carry measured on the DAC's bench enters as carry_lsb (for example −0.64 LSB at ss). The simplified loop has no dither, so what it leaves is the step's own excursion with a floor of about half a fine code.
+
+carry_excursion, the excursion across a coarse change with the fine move on the same edge, stays for the glitch bench's carries. doc/carry_mechanisms.py ran four ways of making a carry through the same lag, which chose the tracking element (Carry mechanisms).
 
 ## Line table
 
@@ -41,51 +49,61 @@ The table holds the codes that the model bench measures: fine 0 at a few probe c
 | Bench | What it runs | Rows |
 |---|---|---|
 | model (benches/model.py), every corner | characterisation of the line, detector and sampler on transistors, then the RTL around the model fitted to it, then every preset code on the mirror | lock_time, relock_time, harmonic_locks, code_dither_stretch, drift_gated_cycles, carry_excursion, model_lock_1g8, model_lock_2g2, model_too_slow_flag, model_too_slow_gated |
-| logic (benches/logic.py), typical | self-checking cases on the RTL around the model, with the line tables and offsets of tests/cases/logic_bench_parameters.json | logic_bench |
+| logic (benches/logic.py), typical | self-checking cases on the RTL around the model, with the line and element tables and offsets of tests/cases/logic_bench_parameters.json | logic_bench |
 
-The runs around the RTL are a start-up case (lock from reset at 2.0 GHz, 1 µs held, a 1 µs loss of reference and the relock, then the drift), lock from reset at 1.8 and 2.2 GHz, a carry case and an input 30% slower than the longest line. In the drift case the supply ramps 5% down and back over 20 µs each way while the temperature moves 40 °C, down at ss and up at tt and ff. In the carry case the input period ramps by the fine range of the 2 GHz band up, down to the same distance below, and back, 8 µs each way, which the loop can only follow by carrying.
+The runs around the RTL are a start-up case (lock from reset at 2.0 GHz, 1 µs held, a 1 µs loss of reference and the relock, then the drift), lock from reset at 1.8 and 2.2 GHz, a case whose input period ramps by the fine range of the 2 GHz band up, down and back over 8 µs each way, and an input 30% slower than the longest line. In the drift case the supply ramps 5% down and back over 20 µs each way while the temperature moves 40 °C, down at ss and up at tt and ff. Both the drift and the ramp are now followed by the DAC, and the traces record its steps with every output open (drift_dac_steps, dac_steps).
 
 The preset sweep runs the mirror from reset with each preset code, coarse 0 to 63 by fine 0 to 127, until it locks with every output open. A run that locks with the line more than T/4 from T, or that has not locked after 8192 cycles or three band searches, counts in harmonic_locks.
 
 ## Logic bench cases
 
-Each case runs the RTL from reset around the model and checks itself. The loop cases must lock within 3 µs (10 µs from a harmonic preset) with the line within T/4 of T, and never open an output away from it.
+Each case runs the RTL from reset around the model and checks itself. The loop cases must lock within 3 µs (10 µs from a harmonic preset) with the line within T/4 of T, and never open an output away from it. Every case also fails on a change of the coarse pins while an output enable is set, or within the clk_logic cycle after the enables closed, and on any DAC code above DAC_CEILING, over its whole run.
 
 | Case | Parameters | Checks |
 |---|---|---|
-| preset_2t, preset_3t | typical line at 2T, slow line at 3T | lock at T after the restart, no output open near the harmonic |
+| preset_2t, preset_3t | typical line at 2T, slow line at 3T, DAC 0 | lock at T after the restart, no output open near the harmonic |
+| placement_typical, placement_slow, placement_fast | each corner's line and element at 2.0 GHz | lock from reset, held for 1 µs; prints the time to the end of the placement |
 | lock at 1.8 and 2.2 GHz, 45% and 55% duty | slow and fast lines | lock from reset, held for 1 µs |
 | too_fast, too_slow | slow line at 0.8 of its shortest delay, typical line at 1.3 of its longest | STATUS and EVENTS flag it, no output ever opens |
 | too_fast_retry, too_slow_retry | the same inputs | the status bit stays set at every cycle through two retry searches, and STATUS read during the first retry search of too_slow shows it |
-| loss_normal, loss_3us, two_losses, stopped_high, stopped_low | typical line | outputs gated within 200 ns, STATUS.reference_lost, held codes kept, relock within 300 ns, EVENTS.reference_lost set and cleared by writing 1 |
+| loss_normal, loss_3us, two_losses, stopped_high, stopped_low | typical line | outputs gated within 200 ns, STATUS.reference_lost, held codes (DAC included) kept, relock within 300 ns, EVENTS.reference_lost set and cleared by writing 1 |
 | loss_hold, loss_bypass | typical line | codes kept through a 1 µs loss, outputs open again after the return |
-| drift | typical line and sensitivity | no output gated |
+| drift, drift_fast | typical and fast lines, each with its drift | lock from reset, then no output gated through the drift |
+| drift_fast_preset | fast line, preset at the DAC's placement target | no search, then no output gated through the drift |
+| bypass_ceiling | typical line, manual DAC code 1023 | the DAC slews to the ceiling with the outputs open and stops there, and a gated load with a coarse change loads the ceiling |
+| track_ceiling | typical line, preset whose line is 5 to 40 ps short at fine 127 with the DAC at the ceiling | tracking takes the DAC to the ceiling and no further, and EVENTS.end_stop is set |
+| stop_tap0 | typical line, tap 0 stopped 40 DAC codes above the lock point | a bypass DAC code below the ceiling stops tap 0; outputs gated, codes cleared to minimum delay by the long loss, and, with bypass left during the stop, a new search and lock without a reset |
 | reset_at_lock, reset_in_lock | typical line | oe clears at once, the codes move four or more cycles later |
 | registers, unmapped | typical line | reset values, write and read-back, read-only registers, PSLVERR and zero data on an unmapped address |
 
+## Placement and tracking values
+
+`python3 model/choose_placement.py --jobs 2` runs the logic's mirror from reset around the three parameter sets at 1.8, 2.0 and 2.2 GHz, with the element in its NQS and its quasi-static view, and the drift cases at 2.0 GHz from a search and from a preset at the placement target. A run fails when it has not locked within 3 µs, when the search restarts, when the line loses its swing, or when an output gates during the drift. With `--sweep` it varies one value at a time from the defaults, and `--set name=value` tries others. The values were chosen this way, from runs at 2326ecd and later on the same sets.
+
+- PLACE_TARGET 512. At 576 or 640 the slow set lost its swing at 1.8 GHz, where the placement's rises at bands 5 to 9 take vtrkp past the swing limits of 0.35 to 0.39 V that the slow table gives there, and the ss quasi-static view searched again. 448 passes too, but leaves less of the element below the lock point at the fast corner, where a lock point needs about 0.45 V to cover the whole temperature and supply range (Tracking element). At 512 the fast corner's drift case keeps 457 to 512 codes in use, within what the element holds below its lock point.
+- PLACE_STEP 48 and TRACK_CYCLES 8. The placement can overshoot by up to one step at coarse 0, the slow corner's lock, and tracking then walks the DAC back a code every TRACK_CYCLES while the lock timeout runs. With 64 and 16 the ss quasi-static view at 2.2 GHz overshot by 38 ps, hit the 1024-cycle timeout and searched again. 48 and 8 lock every run, in 1.92 µs at worst; 64 and 8 lock in 2.30 µs and 32 and 16 in 2.49 µs. TRACK_CYCLES 8 moves the DAC code faster than vtrkp follows (16 ns a code against 137 ns), and the fine code takes up the rest. Tap 8 stayed within 0.84 ps of the period through every drift run at 8, 16 and 32.
+- PLACE_WAIT 16. Eight cycles also pass in the model, but they leave 31% of a rise unsettled at τ_fast = 13.7 ns when the descent starts, and sixteen leave 10%, so that a slower fast path than the netlist's still places the element.
+- SETTLE_CYCLES 16, for the same reason: 8 and 32 change nothing in the model.
+- COARSE_SLEW 2. A step of two codes shortens a clk_logic cycle by about 3/8 of two coarse steps, 16 ps at ss, inside the 92 ps of setup slack at the slow corner; a step across a bit boundary kicks tap 0 about as hard at one code as at two. 1 and 4 lock every run as well.
+- DAC_CEILING 640, LOSS_CLEAR 256. The model has the element only at the three corners, and there the ceiling it would need (the lowest swing limit that tracking could push the DAC past) is 692 at the slow corner at 1.8 GHz in the NQS view and none elsewhere. The crossing ff_0v665_105c lost its swing at coarse 4 between 0.4 and 0.5 V, and 640 codes is 0.42 V at 0.665 V. LOSS_CLEAR is well above the logic bench's 3 µs loss.
+
 ## Results
 
-`python3 benches/model.py --corner CORNER` at 49a4341 (tt and ff) and 3c624b0 (ss), which differ only in a time-base argument of model/carry.py. Every figure is from the model, fitted to schematic (transistor) runs at the same corner, with the fine code through vddl's lag. The CPU times are from a machine that was fully loaded by other runs, where the line bench took about twice its usual CPU time.
+The figures below are from the model: the RTL in Icarus around the logic bench's parameter sets (line tables from the model bench on transistors, element tables from the block-level runs), at 03d4e3e. `python3 model/run_model.py --set SET` runs the start-up case with the loss and the drift, and computes the tracking steps from its lock codes with the vddl time constants of model/vddl_time_constants.csv. `python3 benches/logic.py` and `python3 model/choose_placement.py` ran at the same commit. The model bench (benches/model.py) has not been run with the element yet.
 
-| Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+| Figure | typical | slow | fast |
 |---|---|---|---|
-| band at 2 GHz | 19 | 6 | 44 |
-| vddl τ at fine 8, up and down (ps) | 126, 128 | 257, 249 | 68, 75 |
-| vddl τ at fine 72, up and down (ps) | 196, 183 | 359, 331 | 107, 104 |
-| vddl τ at fine 123, up and down (ps) | 378, 353 | 643, 631 | 207, 196 |
-| lock_time_us | 0.300 | 0.276 | 0.292 |
-| relock_ns | 182 | 186 | 190 |
-| harmonic_locks | 0 | 0 | 0 |
-| dither_codes_pp | 1 | 1 | 1 |
-| drift_gated_cycles | 0 | 0 | 0 |
-| lock at 1.8 and 2.2 GHz | held | held | held |
-| too slow: status set, outputs open | 1, 0 cycles | 1, 0 cycles | 1, 0 cycles |
-| carry_excursion_ps | 18.62 | 24.17 | 12.54 |
-| carry_excursion_up_ps | −8.78 | −24.17 | +6.70 |
-| carry_excursion_down_ps | −18.62 | +13.21 | −12.54 |
-| characterisation_cpu_minutes | 10.08 | 8.40 | 10.23 |
-| cpu_minutes | 11.25 | 9.03 | 11.17 |
+| placement from the reset release, 2.0 GHz (ns, logic bench) | 898 | 880 | 950 |
+| lock from the reset release, 2.0 GHz (µs) | 1.186 | 1.484 | 1.266 |
+| lock codes (coarse, fine, DAC) | 15, 85, 512 | 2, 107, 526 | 35, 95, 512 |
+| placement, worst of 1.8 to 2.2 GHz and both views (ns, mirror) | 1076 | 1033 | 1153 |
+| relock after 1 µs (ns) | 176 | 178 | 176 |
+| dither (codes peak to peak) | 1 | 2 | 1 |
+| mean phase error in lock (ps) | −0.12 | 0.13 | 0.05 |
+| drift: gated cycles, DAC steps up and down | 0, 0, 39 | 0, 34, 0 | 0, 0, 36 |
+| carry_excursion_ps | 0.45 | 0.74 | 0.50 |
+| carry_excursion_up_ps, down | −0.40, +0.45 | +0.67, +0.74 | −0.18, +0.50 |
+| tracking step 511 to 512 and back (ps) | −0.26, +0.45 | −0.19, +0.46 | +0.09, +0.50 |
+| tracking step at the lock point, up and down (ps) | −0.40, −0.37 | +0.67, +0.74 | −0.18, −0.15 |
 
-The carry excursion still misses its 3 ps (failure note: Tap 8 excursion across a carry). The largest excursions are now the error of the learned fine move, for example 17 ps from a carry down at tt in the drift case whose fine move of 89 codes overshoots, rather than the lag.
-
-The glitch bench's four carries at tt on transistors (`python3 benches/glitch.py --corner tt_0v70_25c --carry-only --jobs 1`, at 8dc439d) read −5.68 and −5.62 ps for the carries down (code delays T/4 and 3T/4) and +5.44 and +5.28 ps for the carries up (0 and T/2). The model with the line table and time constants of the tt run above gives −5.38, −5.37, +6.89 and +7.08 ps at the same codes (carries up from coarse 16 at fine 124, down from coarse 21 at fine 3, and the logic's first moves), with both halves placed at each run's code delay after a tap 0 edge, so it now follows the transistors in sign and to within 0.3 ps down and 1.8 ps up. At ss the carries up follow edge by edge, while the carries down, which only turn bit 0 off, read 7.0 and 10.6 ps in the model against 3.2 and 3.7 ps on transistors (failure note: Model with vddl's lag on the carries down at ss). With the fine code held for a whole logic cycle the model gave 16.97 ps for the row against 5.67 ps on transistors. The model bench's own figures glitch_*_model_excursion_ps take the coarse codes from the model's table, which chose coarse 15 for the carry up at tt, one below the glitch bench's choice, because the band's delay at fine 124 lies near a rounding boundary there.
+The logic bench passes all its 35 cases (failures = 0, 1.3 CPU minutes). The mirror's choice of values locks every one of its 30 runs, in 1.92 µs at worst, with no gated cycle in the drift runs and tap 8 within 0.84 ps of the period through them. The earlier figures of the model bench, with carries, are in the history of this page.
