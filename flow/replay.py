@@ -25,6 +25,8 @@ SKIPPED_PATH = re.compile(r"^\S+:\d+: sorry: ifnone with an edge-sensitive path 
 # The dump starts and ends this far ahead of the window's edges, so that no event falls on its first or
 # last time step and OpenSTA counts the same edges as the RTL window [start, stop).
 LEAD_PS = 1
+# The register whose output clears the codes asynchronously on a long loss of the reference
+CLEAR_REGISTER = re.compile(r"\b(?:ASYNC_)?DFF\w*\s+\\monitor\.clear_codes\$\S*\s*\((.*?)\);", re.S)
 
 
 class ReplayError(ActivityError):
@@ -161,8 +163,36 @@ def compare(rtl, gate, ports, first, last):
 
 # the run
 
-def testbench(ports, history, first, last, dump):
-    """Drives the inputs as the RTL run did, and dumps every net and cell pin of the netlist from first to last."""
+def clear_pin(netlist):
+    """The net on the output of the codes' clear register and its level while the clear is asserted."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", Path(netlist).read_text(errors="replace"), flags=re.S)
+    found = CLEAR_REGISTER.findall(text)
+    if len(found) != 1:
+        raise ReplayError(f"{netlist}: {len(found)} registers named monitor.clear_codes, not one")
+    pins = dict(re.findall(r"\.(\w+)\s*\(\s*(\\\S+\s|[\w$\[\]]+)\s*\)", found[0]))
+    if "QN" in pins:
+        return pins["QN"].strip(), 0
+    if "Q" in pins:
+        return pins["Q"].strip(), 1
+    raise ReplayError(f"{netlist}: the clear register has no Q or QN connection")
+
+
+def power_up_hold(history):
+    """Half the time to the first release of rst_n, when the clear is released again."""
+    rises = [time for time, value in history.get("rst_n", []) if value == "1"]
+    if not rises or rises[0] < 2:
+        raise ReplayError("the RTL run never holds rst_n low, so there is no reset to clear the codes in")
+    return int(rises[0]) // 2
+
+
+def testbench(ports, history, first, last, dump, clear=None):
+    """Drives the inputs as the RTL run did, and dumps every net and cell pin of the netlist from first to last.
+
+    The codes have no reset. In the RTL run they resolve from unknown once the gates have closed,
+    because the coarse staircase loads its target when the code equals it, but a gate netlist keeps an
+    unknown code unknown. With clear, a (net, level) pair, the bench holds the codes' asynchronous
+    clear asserted over the first half of the reset, which loads the minimum delay that the RTL run
+    reaches there, and then lets the net follow its register again."""
     lines = ["`timescale 1ps/1ps", f"module {BENCH};"]
     for port in ports:
         lines.append(f"    {'reg' if port.direction == 'input' else 'wire'} {port.declaration};")
@@ -180,6 +210,14 @@ def testbench(ports, history, first, last, dump):
             if time != int(time):
                 raise ReplayError(f"{port.name} changes at {time} ps, off the 1 ps grid")
             events.setdefault(int(time), []).append(f"{port.name} = {port.width}'b{value};")
+    if clear is not None:
+        net, level = clear
+        name = f"dut.{net} " if net.startswith("\\") else f"dut.{net}"
+        lines.append("    initial begin")
+        lines.append(f"        force {name} = 1'b{level};")
+        lines.append(f"        #{power_up_hold(history)} release {name};")
+        lines.append("    end")
+        lines.append("")
     lines.append("    initial begin")
     now = 0
     for time in sorted(events):
@@ -207,7 +245,7 @@ def simulate(netlist, verilog, ports, rtl, first, last, folder):
     dump = folder / "gate.vcd"
     dump.unlink(missing_ok=True)
     bench = folder / f"{BENCH}.v"
-    bench.write_text(testbench(ports, rtl, first, last, dump))
+    bench.write_text(testbench(ports, rtl, first, last, dump, clear_pin(netlist)))
     program = folder / f"{BENCH}.vvp"
     program.unlink(missing_ok=True)
     build = subprocess.run(["iverilog", "-g2012", "-s", BENCH, "-o", str(program), str(bench),

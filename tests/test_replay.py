@@ -170,3 +170,27 @@ def test_missing_cell_models_fail(case):
     (case[1] / "cells.v").unlink()
     with pytest.raises(replay.ReplayError):
         run(case)
+
+
+def test_clear_register_and_its_level(tmp_path):
+    assert replay.clear_pin(CASES / "netlist.v") == ("_4_", 1)
+    inverted = netlist_with(tmp_path, ".Q(_4_),", ".QN(_4_),")
+    assert replay.clear_pin(inverted) == ("_4_", 0)
+    for old, new in (("\\monitor.clear_codes$_DFF_PP1_ ", "\\monitor.other$_DFF_PP1_ "), (".Q(_4_),", ".X(_4_),")):
+        with pytest.raises(replay.ReplayError):
+            replay.clear_pin(netlist_with(tmp_path, old, new))
+
+
+def test_power_up_clear_holds_half_the_reset():
+    assert replay.power_up_hold({"rst_n": [(0.0, "0"), (12.0, "1")]}) == 6
+    with pytest.raises(replay.ReplayError):
+        replay.power_up_hold({"rst_n": [(0.0, "1")]})
+    with pytest.raises(replay.ReplayError):
+        replay.power_up_hold({})
+
+
+def test_bench_forces_the_clear_then_releases_it():
+    ports = replay.read_ports(CASES / "netlist.v")
+    history = {"rst_n": [(0.0, "0"), (12.0, "1")], "clk_logic": [], "early": []}
+    text = replay.testbench(ports, history, 25, 125, "gate.vcd", ("_4_", 1))
+    assert "force dut._4_ = 1'b1;" in text and "#6 release dut._4_;" in text

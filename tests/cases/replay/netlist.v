@@ -11,6 +11,7 @@ module cacsam_logic (clk_logic,
 
  wire _0_;
  wire _1_;
+ wire _4_;
 
  INVx1_CASE _2_ (.A(count[0]),
     .Y(_0_));
@@ -28,5 +29,9 @@ module cacsam_logic (clk_logic,
  DFFRx1_CASE \locked$_DFF_PN0_  (.CLK(clk_logic),
     .D(early),
     .Q(locked),
+    .RESETN(rst_n));
+ DFFRx1_CASE \monitor.clear_codes$_DFF_PP1_  (.CLK(clk_logic),
+    .D(early),
+    .Q(_4_),
     .RESETN(rst_n));
 endmodule
