@@ -37,29 +37,33 @@ VDDL_SHARE = 0.91
 # Code and fast edges as the logic's cells give them
 EDGE_PS = 30.0
 
-# The kit's quasi-static cards lose charge in the element's long channels at every mid-node edge
-# in proportion to the time step. Through the slow path's 100 kOhm that acts as a current of
-# tens of nA: at tt, 10 ps steps moved vtrkp's period mean by tens of uV a nanosecond after a
-# release, 2 and 3 ps gave a release step of -0.19 mV where 0.5 and 0.25 ps agree on -0.04 mV.
-# A fast path of 2.8 kOhm or a time constant fitted with its final level free does not see it,
-# so the fast and slow runs use COARSE_STEP_PS and the release run FINE_STEP_PS.
-COARSE_STEP_PS = 10.0
+# The kit's quasi-static cards lose charge in the element's long channels at the mid-node edges,
+# more the longer the time step. Behind the slow path's 85 kOhm that acts as a current of tens of
+# nA that depends on vtrkp: a release moved vtrkp by -0.19 mV at 2 and 3 ps where 0.5 and 0.25 ps
+# agree on -0.04 mV, and the whole deck's slow time constant read 5 to 18% short at 10 and 20 ps
+# against 1 ps. Behind the fast path's 3 kOhm it is a few uV, and 10 and 20 ps gave the same fast
+# figures to 0.5%. So the fast run uses COARSE_STEP_PS, the release run FINE_STEP_PS, and the slow
+# time constant is taken apart (slow_taus) so that the element is simulated alone at ELEMENT_STEP_PS.
+COARSE_STEP_PS = 20.0
 FINE_STEP_PS = 1.0
+ELEMENT_STEP_PS = 0.5
+DAC_ALONE_STEP_PS = 200.0
 
 # Fast settling: a full-scale step each way with fast high, each settled for FAST_HALF_NS, the
-# last FAST_FINAL_NS giving its final level
+# last FAST_FINAL_NS giving its final level, then a step to RELEASE_CODE that settles for
+# RELEASE_START_NS
 FAST_STEP_NS = 2.0
 FAST_HALF_NS = 40.0
 FAST_FINAL_NS = 4.0
 FAST_BAND_LSB = 1.0
 
-# Release: the slow run settles at RELEASE_CODE with fast high for RELEASE_START_NS, and its
-# vtrkp and vtrkn there start the release run on a whole period of the mid-node waves. There
-# fast falls at a rising or a falling edge of the true mid node, RELEASE_LEAD_NS in. The move is
-# the line through the period means once the boost ladder has let go less the fast path's
-# settling curve before the fall (with the fast run's time constant), both taken at the fall.
-# A step not yet settled at the fall would go on settling while the switch opens and read as a
-# move, so the run starts settled and the last step's direction leaves nothing to see.
+# Release: vtrkp and vtrkn of the fast run, settled at RELEASE_CODE on a whole period of the
+# mid-node waves, start the release run. There fast falls at a rising or a falling edge of the
+# true mid node, RELEASE_LEAD_NS in. The move is the line through the period means once the
+# boost ladder has let go less the fast path's settling curve before the fall (with the fast
+# run's time constant), both taken at the fall. A step not yet settled at the fall would go on
+# settling while the switch opens and read as a move, so the run starts settled and the last
+# step's direction leaves nothing to see.
 RELEASE_CODE = PROBE_CODE
 RELEASE_START_NS = 29.0
 RELEASE_LEAD_NS = 6.0
@@ -67,12 +71,18 @@ RELEASE_BEFORE_NS = (-5.0, 0.0)
 RELEASE_AFTER_NS = (16.0, 19.0)
 RELEASE_EDGES = ("rising", "falling")
 
-# Slow time constant: a release, then a step of SLOW_CODES up with fast low, fitted with its
-# final level free
-SLOW_RELEASE_NS = 30.0
-SLOW_STEP_NS = 35.0
+# Slow time constant: the DAC alone steps by SLOW_CODES up from SLOW_CODE with fast low, and the
+# element alone behind an ideal resistor and capacitor takes the same step of its control nodes
+SLOW_CODE = PROBE_CODE
 SLOW_CODES = 32
-SLOW_WINDOW_NS = 70.0
+SLOW_STEP_NS = 1.0
+SLOW_DAC_NS = 300.0
+SLOW_ELEMENT_NS = 110.0
+PROBE_CAPACITANCE = 1e-12
+
+NS = 1e-9
+PERIOD = sim.NOMINAL_PERIOD_PS * 1e-12
+
 
 class MeasureError(RuntimeError):
     pass
@@ -116,25 +126,25 @@ def element_load(period_ps=sim.NOMINAL_PERIOD_PS, vddl=None, edge_ps=LOAD_EDGE_P
         f".ends {LOAD_CELL}", ""])
 
 
-def netlist_defines_dac(setup):
-    """True when the setup's cell netlist (signoff's) already holds the DAC."""
+def netlist_text(setup):
+    """The setup's cell netlist with the files that it includes."""
     path = Path(setup.netlist)
     text = path.read_text(errors="replace") if path.is_file() else ""
     for include in re.findall(r"(?im)^\.include\s+\"?([^\"\s]+)", text):
         if Path(include).is_file():
-            text += Path(include).read_text(errors="replace")
-    return re.search(rf"(?im)^\.subckt\s+{TOP_CELL}\s", text) is not None
+            text += "\n" + Path(include).read_text(errors="replace")
+    return text
+
+
+def netlist_defines_dac(setup):
+    """True when the setup's cell netlist (signoff's) already holds the DAC."""
+    return re.search(rf"(?im)^\.subckt\s+{TOP_CELL}\s", netlist_text(setup)) is not None
 
 
 def dac_text(setup):
     """The DAC's subcircuits, from signoff's netlist when it has them, else from blocks/."""
     if netlist_defines_dac(setup):
-        path = Path(setup.netlist)
-        text = path.read_text(errors="replace")
-        for include in re.findall(r"(?im)^\.include\s+\"?([^\"\s]+)", text):
-            if Path(include).is_file():
-                text += "\n" + Path(include).read_text(errors="replace")
-        return text
+        return netlist_text(setup)
     if not DAC.is_file():
         raise MeasureError(f"no DAC netlist {DAC}")
     return DAC.read_text()
@@ -154,12 +164,24 @@ def instance(name, fast, vtrkp, vtrkn, cell=TOP_CELL):
 # Operating points: one copy of the DAC for every state, all solved in one op
 
 STATE_CODES = tuple(sorted({0, 1, TOP, *CARRIES, *(c - 1 for c in CARRIES)}))
-STATES = tuple((code, 0) for code in STATE_CODES) + ((PROBE_CODE, 1),)
+# An R-2R ladder from rails draws most at alternating bits: an ideal pair of these ladders draws
+# 114 uW at 10 kOhm units at 341 and 682 against 49 uW at the carries.
+POWER_CODES = (341, 682)
+SEED_STATES = tuple((code, 0) for code in STATE_CODES) + ((PROBE_CODE, 1),)
+STATES = SEED_STATES + tuple((code, 0) for code in (*POWER_CODES, SLOW_CODE + SLOW_CODES))
 PROBES = ((PROBE_CODE, 0), (PROBE_CODE, 1))
 LEVEL = re.compile(r"^dac_state (\d+) ([01]) (\S+) (\S+) (\S+)\s*$", re.M)
 PROBE = re.compile(r"^dac_probe (\d+) ([01]) (\S+) (\S+) (\S+)\s*$", re.M)
 SEED_LEVEL = re.compile(r"^dac_seed (\d+) (\d+) ([01]) (\S+) (\S+)\s*$", re.M)
 NODE = re.compile(r"^(xc\d+_[01]\.[\w.]+) = (\S+)\s*$", re.M)
+
+
+def numbers(match, first, last):
+    """Floats of a log line's groups first to last, or MeasureError for a garbled one."""
+    try:
+        return tuple(float(match[k]) for k in range(first, last + 1))
+    except ValueError:
+        raise MeasureError(f"garbled log line: {match[0].strip()}") from None
 
 
 def state_sources(vdd, states):
@@ -197,9 +219,9 @@ def static_deck(setup, vdd, code, fast, probe=False):
 def parse_static(text):
     """Levels {(code, fast): (vtrkp, vtrkn, supply current)}, probed levels in the same form, and
     the nodes of the copies {node: v}."""
-    levels = {(int(m[1]), int(m[2])): tuple(float(v) for v in m.group(3, 4, 5)) for m in LEVEL.finditer(text)}
-    probe = {(int(m[1]), int(m[2])): tuple(float(v) for v in m.group(3, 4, 5)) for m in PROBE.finditer(text)}
-    nodes = {m[1]: float(m[2]) for m in NODE.finditer(text)}
+    levels = {(int(m[1]), int(m[2])): numbers(m, 3, 5) for m in LEVEL.finditer(text)}
+    probe = {(int(m[1]), int(m[2])): numbers(m, 3, 5) for m in PROBE.finditer(text)}
+    nodes = {m[1]: numbers(m, 2, 2)[0] for m in NODE.finditer(text)}
     return levels, probe, nodes
 
 
@@ -287,7 +309,7 @@ def static_figures(levels, probe, vdd):
 
 # Mismatch seeds: every seed's copy of the DAC at every state, started from the nominal nodes
 
-def seed_deck(setup, vdd, nodes, seeds=SEEDS, states=STATES):
+def seed_deck(setup, vdd, nodes, seeds=SEEDS, states=SEED_STATES):
     """A deck with a copy of the DAC for each seed and state, each device offset by its keyed
     draw. Every node starts from the nominal copy's value at the same state, so the op needs
     only a few Newton steps where it would otherwise step gmin over a thousand iterations."""
@@ -323,7 +345,7 @@ def seed_deck(setup, vdd, nodes, seeds=SEEDS, states=STATES):
 SEED_STATES_A_DECK = 3
 
 
-def seed_runs(setup, vdd, nodes, seeds=SEEDS, states=STATES, size=SEED_STATES_A_DECK):
+def seed_runs(setup, vdd, nodes, seeds=SEEDS, states=SEED_STATES, size=SEED_STATES_A_DECK):
     """Levels {seed: {(code, fast): (vtrkp, vtrkn)}} from small decks run two at a time."""
     groups = [(seed, states[k:k + size]) for seed in seeds for k in range(0, len(states), size)]
 
@@ -340,11 +362,11 @@ def seed_runs(setup, vdd, nodes, seeds=SEEDS, states=STATES, size=SEED_STATES_A_
     return found
 
 
-def parse_seeds(text, seeds=SEEDS, states=STATES):
+def parse_seeds(text, seeds=SEEDS, states=SEED_STATES):
     """{seed: {(code, fast): (vtrkp, vtrkn)}} for every seed and state, or MeasureError."""
     found = {}
     for m in SEED_LEVEL.finditer(text):
-        found.setdefault(int(m[1]), {})[(int(m[2]), int(m[3]))] = (float(m[4]), float(m[5]))
+        found.setdefault(int(m[1]), {})[(int(m[2]), int(m[3]))] = numbers(m, 4, 5)
     for seed in seeds:
         missing = sorted(set(states) - set(found.get(seed, {})))
         if missing:
@@ -377,18 +399,36 @@ def pwl(points, edge=EDGE_PS * 1e-12):
 
 
 def transient_deck(setup, vdd, codes, fast, stop, name, max_step_ps=FINE_STEP_PS, period_ps=sim.NOMINAL_PERIOD_PS,
-                   vddl=None, start=None):
+                   vddl=None, start=None, load=True):
     """Deck of the DAC with the element's load through a code schedule [(time, code)] and a fast
     schedule [(time, 0 or 1)], writing v(vtrkp) and v(vtrkn) to NAME.txt. start, a pair of
-    levels, holds vtrkp and vtrkn there in the operating point that the run begins from."""
+    levels, holds vtrkp and vtrkn there in the operating point that the run begins from. load
+    False leaves the element out."""
     waves = [[(t, bits(c)[k] * vdd) for t, c in codes] for k in range(BITS)]
-    lines = [f"* Cacsam tracking DAC bench, {name}", *includes(setup), element_load(period_ps, vddl),
+    lines = [f"* Cacsam tracking DAC bench, {name}", *includes(setup), *([element_load(period_ps, vddl)] if load else []),
              "Vdd vdd 0 {vdd}", "Vss vss 0 0",
              f"Vfast fast 0 {pwl([(t, f * vdd) for t, f in fast])}",
              *(f"Vb{k} b{k} 0 {pwl(wave)}" for k, wave in enumerate(waves)),
-             instance("Xdac", "fast", "vtrkp", "vtrkn"), f"Xload vtrkp vtrkn vss {LOAD_CELL}",
+             instance("Xdac", "fast", "vtrkp", "vtrkn"), *([f"Xload vtrkp vtrkn vss {LOAD_CELL}"] if load else []),
              *([f".ic v(vtrkp)={start[0]:.9g} v(vtrkn)={start[1]:.9g}"] if start else []),
              ".options noopiter gminsteps=3", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran {max_step_ps / 2:g}p {stop:g} 0 {max_step_ps:g}p",
+             f"wrdata {name}.txt v(vtrkp) v(vtrkn)", "rusage time", f"echo {sim.END_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def element_deck(vdd, levels, step, stop, resistance, name, max_step_ps=ELEMENT_STEP_PS,
+                 period_ps=sim.NOMINAL_PERIOD_PS, vddl=None):
+    """Deck of the element's load alone, each control node driven through resistance with
+    PROBE_CAPACITANCE (both times the spreads) from a source that steps from levels[0] to
+    levels[1] (each a pair for vtrkp and vtrkn) at step, writing v(vtrkp) and v(vtrkn) to NAME.txt."""
+    sources = [f"V{node} src{node} 0 {pwl([(0.0, levels[0][k]), (step, levels[1][k])])}"
+               for k, node in enumerate(("p", "n"))]
+    lines = [f"* Cacsam tracking DAC bench, {name}", ".include header.spice", element_load(period_ps, vddl),
+             "Vss vss 0 0", *sources,
+             f"Rp srcp vtrkp {{{resistance:.6g}}}", f"Rn srcn vtrkn {{{resistance:.6g}}}",
+             f"Cp vtrkp 0 {{{PROBE_CAPACITANCE:g}*c_spread}}", f"Cn vtrkn 0 {{{PROBE_CAPACITANCE:g}*c_spread}}",
+             f"Xload vtrkp vtrkn vss {LOAD_CELL}", ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {max_step_ps / 2:g}p {stop:g} 0 {max_step_ps:g}p",
              f"wrdata {name}.txt v(vtrkp) v(vtrkn)", "rusage time", f"echo {sim.END_MARK}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -419,36 +459,52 @@ def simulate(setup, vdd, name, codes, fast, stop, **options):
 
 
 def step_waveforms(setup, code_from, code_to, duration_ns, period_ps=sim.NOMINAL_PERIOD_PS, vddl=None,
-                   preroll_ns=20.0, hold_ns=5.0, max_step_ps=FINE_STEP_PS, name=None):
+                   preroll_ns=20.0, hold_ns=5.0, max_step_ps=FINE_STEP_PS, reference=True, name="dac_step"):
     """vtrkp(t) and vtrkn(t) of the transistor DAC with the element's load through one code step, fast low.
 
-    setup       a cacsam_sim.Setup (signoff's or one made for a corner), whose folder takes the run
+    setup       a cacsam_sim.Setup, signoff's or one made for a corner; its folder takes the runs
     code_from   code held before the step, 0 to 1023
     code_to     code after the step
     duration_ns time simulated after the step
-    period_ps   input period of the mid-node waves of the load (element_load)
+    period_ps   input period of the load's mid-node waves (element_load)
     vddl        level of those waves in V, VDDL_SHARE of vdd if None
-    preroll_ns  time at code_from with fast high before the release, so that the element's
-                start-up from the operating point settles through the fast path
-    hold_ns     time from fast's fall to the step, with fast low
-    max_step_ps largest time step of the run
+    preroll_ns  time at code_from with fast high from the operating point, so that the element's
+                start from it settles through the fast path
+    hold_ns     time from fast's fall to the step
+    max_step_ps largest time step
+    reference   also run the same deck with code_to = code_from and take its move since the step
+                out of the result (see below)
+    name        run name; the hold run adds _hold
 
-    Returns (time_s, vtrkp, vtrkn) as arrays, with time 0 at the start of the code's edge, so
-    the samples before 0 show the level from the release to the step. The element's DC gate
-    current still moves vtrkp after the release through the slow path (it settles with the slow
-    time constant), so a caller that wants the step alone should subtract a run with
-    code_to = code_from.
+    Returns (time_s, vtrkp, vtrkn) as arrays with time 0 at the start of the code's edge. The
+    samples before 0 show the level from the release on. With the fast path open the element's
+    charge loss at the mid-node edges (see COARSE_STEP_PS) drives the slow path like a current:
+    about 6 to 9 uV/ns at tt and 30 uV/ns at ff with 1 ps steps after a release, which over a
+    700 ns tracking step is many LSB. The hold run carries the same drift and the release's own
+    settling, so with reference set the result is the step run less the hold run's change since
+    the step, which leaves the step itself. Both runs go two at a time.
     """
-    vdd = float(sim.corner_params(setup.corner)[1])
-    release = preroll_ns * 1e-9
-    step = release + hold_ns * 1e-9
     if preroll_ns <= 0 or hold_ns <= 0 or duration_ns <= 0:
         raise ValueError("the preroll, hold and duration must be positive")
-    name = name or f"step_{code_from}_{code_to}"
-    codes = [(0.0, code_from)] + ([(step, code_to)] if code_to != code_from else [])
-    (time, vtrkp, vtrkn), _ = simulate(setup, vdd, name, codes, [(0.0, 1), (release, 0)],
-                                       step + duration_ns * 1e-9, max_step_ps=max_step_ps,
-                                       period_ps=period_ps, vddl=vddl)
+    bits(code_from), bits(code_to)
+    vdd = float(sim.corner_params(setup.corner)[1])
+    release = preroll_ns * NS
+    step = release + hold_ns * NS
+    fast = [(0.0, 1), (release, 0)]
+    stop = step + duration_ns * NS
+    cases = {name: [(0.0, code_from), (step, code_to)] if code_to != code_from else [(0.0, code_from)]}
+    if reference:
+        cases[f"{name}_hold"] = [(0.0, code_from)]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        done = {run: pool.submit(simulate, setup, vdd, run, codes, fast, stop, max_step_ps=max_step_ps,
+                                 period_ps=period_ps, vddl=vddl) for run, codes in cases.items()}
+        waves = {run: future.result()[0] for run, future in done.items()}
+    time, vtrkp, vtrkn = waves[name]
+    if reference:
+        hold_time, hold_p, hold_n = waves[f"{name}_hold"]
+        for value, held in ((vtrkp, hold_p), (vtrkn, hold_n)):
+            drift = np.interp(time, hold_time, held) - np.interp(step, hold_time, held)
+            value -= np.where(time >= step, drift, 0.0)
     keep = time >= release
     return time[keep] - step, vtrkp[keep], vtrkn[keep]
 
@@ -566,23 +622,15 @@ def release_move(time, value, period, release, tau, before=RELEASE_BEFORE_NS, af
 
 # Runs
 
-NS = 1e-9
-PERIOD = sim.NOMINAL_PERIOD_PS * 1e-12
-
 
 def fast_schedule():
-    """Full-scale steps up and down with fast high: (codes, fast, stop, steps as (time, end))."""
+    """Full-scale steps up and down with fast high, then the step to RELEASE_CODE:
+    (codes, fast, stop, steps as (time, end), settled time)."""
     up, down = FAST_STEP_NS * NS, (FAST_STEP_NS + FAST_HALF_NS) * NS
-    stop = down + FAST_HALF_NS * NS
-    return [(0.0, 0), (up, TOP), (down, 0)], [(0.0, 1)], stop, [(up, down), (down, stop)]
-
-
-def slow_schedule():
-    """Settling at RELEASE_CODE with fast high, a release, then the slow step with fast low:
-    (codes, fast, stop, step)."""
-    step = SLOW_STEP_NS * NS
-    codes = [(0.0, RELEASE_CODE), (step, RELEASE_CODE + SLOW_CODES)]
-    return codes, [(0.0, 1), (SLOW_RELEASE_NS * NS, 0)], step + SLOW_WINDOW_NS * NS, step
+    last = down + FAST_HALF_NS * NS
+    settled = last + RELEASE_START_NS * NS
+    codes = [(0.0, 0), (up, TOP), (down, 0), (last, RELEASE_CODE)]
+    return codes, [(0.0, 1)], settled + PERIOD, [(up, down), (down, last)], settled
 
 
 def release_schedule(edge):
@@ -594,7 +642,7 @@ def release_schedule(edge):
     return [(0.0, RELEASE_CODE)], [(0.0, 1), (release, 0)], release + RELEASE_AFTER_NS[1] * NS, release
 
 
-def settled_start(waves, at=RELEASE_START_NS * NS):
+def settled_start(waves, at):
     """vtrkp and vtrkn of a run at time at, a whole number of periods in, where a release run
     takes up the same phase of the mid-node waves."""
     time, vtrkp, vtrkn = waves
@@ -615,20 +663,57 @@ def fast_figures(waves, lsb, steps):
     return max(s for s, _ in out), max(t for _, t in out)
 
 
-def slow_figures(waves, step, stop):
-    time, vtrkp, vtrkn = waves
-    return {name: exponential_fit(time, value, PERIOD, step, stop)[0] for name, value in (("vtrkp", vtrkp), ("vtrkn", vtrkn))}
+def element_capacitance(tau, resistance, capacitance=PROBE_CAPACITANCE):
+    """The element's capacitance from the time constant that it gives behind resistance and capacitance."""
+    value = tau / resistance - capacitance
+    if not value > 0:
+        raise MeasureError("the element adds no capacitance")
+    return value
 
 
-def transients(setup, vdd, lsb, edges=RELEASE_EDGES[:1], coarse=COARSE_STEP_PS, fine=FINE_STEP_PS):
-    """The fast and slow runs side by side, then the release runs from the slow run's settled state."""
-    fast_codes, fast_fast, fast_stop, fast_steps = fast_schedule()
-    slow_codes, slow_fast, slow_stop, slow_step = slow_schedule()
+def c_spread_of(setup):
+    return float(sim.corner_params(setup.corner)[3]["c_spread"])
+
+
+def simulate_element(setup, vdd, name, levels, step, stop, resistance):
+    text = sim.run(setup, name, element_deck(vdd, levels, step, stop, resistance, name))
+    return read_waves(setup.folder / f"{name}.txt"), sim.cpu_seconds(text)
+
+
+def slow_taus(dac, element, resistance, c_spread, step=SLOW_STEP_NS * NS):
+    """Slow time constants {output: (tau, element capacitance)} from the two slow runs.
+
+    The slow path is linear (the ladder, the filter resistor and capacitor, the open switch), so
+    its time constant with the element is the DAC's own plus its output resistance times the
+    element's capacitance. dac holds the waves of the transistor DAC stepping without the element,
+    element those of the element alone taking the same step behind resistance and
+    PROBE_CAPACITANCE times c_spread."""
+    out = {}
+    for k, name in enumerate(("vtrkp", "vtrkn")):
+        own = exponential_fit(dac[0], dac[k + 1], PERIOD, step, dac[0][-1])[0]
+        loaded = exponential_fit(element[0], element[k + 1], PERIOD, step, element[0][-1])[0]
+        capacitance = element_capacitance(loaded, resistance, PROBE_CAPACITANCE * c_spread)
+        out[name] = (own + resistance * capacitance, capacitance)
+    return out
+
+
+def transients(setup, vdd, lsb, levels, resistance, edges=RELEASE_EDGES[:1], coarse=COARSE_STEP_PS,
+               fine=FINE_STEP_PS):
+    """The fast run and the two slow runs, then the release runs from the fast run's settled end,
+    two at a time."""
+    fast_codes, fast_fast, fast_stop, fast_steps, settled = fast_schedule()
+    step = SLOW_STEP_NS * NS
+    slow_codes = [(0.0, SLOW_CODE), (step, SLOW_CODE + SLOW_CODES)]
+    slow_levels = (levels[(SLOW_CODE, 0)][:2], levels[(SLOW_CODE + SLOW_CODES, 0)][:2])
     with ThreadPoolExecutor(WORKERS) as pool:
-        fast_run = pool.submit(simulate, setup, vdd, "dac_fast", fast_codes, fast_fast, fast_stop, max_step_ps=coarse)
-        slow_run = pool.submit(simulate, setup, vdd, "dac_slow", slow_codes, slow_fast, slow_stop, max_step_ps=coarse)
-        runs = {"dac_fast": fast_run.result(), "dac_slow": slow_run.result()}
-        start = settled_start(runs["dac_slow"][0])
+        jobs = {"dac_fast": pool.submit(simulate, setup, vdd, "dac_fast", fast_codes, fast_fast, fast_stop,
+                                        max_step_ps=coarse),
+                "dac_slow_alone": pool.submit(simulate, setup, vdd, "dac_slow_alone", slow_codes, [(0.0, 0)],
+                                              step + SLOW_DAC_NS * NS, max_step_ps=DAC_ALONE_STEP_PS, load=False),
+                "dac_slow_element": pool.submit(simulate_element, setup, vdd, "dac_slow_element", slow_levels, step,
+                                                step + SLOW_ELEMENT_NS * NS, resistance)}
+        runs = {name: future.result() for name, future in jobs.items()}
+        start = settled_start(runs["dac_fast"][0], settled)
         cases = {edge: release_schedule(edge) for edge in edges}
         done = {edge: pool.submit(simulate, setup, vdd, f"dac_release_{edge}", codes, fast, stop, max_step_ps=fine,
                                   start=start) for edge, (codes, fast, stop, _) in cases.items()}
@@ -639,7 +724,7 @@ def transients(setup, vdd, lsb, edges=RELEASE_EDGES[:1], coarse=COARSE_STEP_PS, 
         time, vtrkp, vtrkn = runs[f"dac_release_{edge}"][0]
         for output, value in (("vtrkp", vtrkp), ("vtrkn", vtrkn)):
             moves[(edge, output)] = release_move(time, value, PERIOD, at, fast_tau)
-    taus = slow_figures(runs["dac_slow"][0], slow_step, slow_stop)
+    taus = slow_taus(runs["dac_slow_alone"][0], runs["dac_slow_element"][0], resistance, c_spread_of(setup))
     return {"settle": settle, "fast_tau": fast_tau, "moves": moves, "taus": taus,
             "cpu": {name: cpu for name, (_, cpu) in runs.items()}}
 
@@ -665,7 +750,8 @@ def main():
         backward, where = backward_step(steps)
         lsb = result["lsb_mv"] * 1e-3
         if not args.skip_transients:
-            dynamic = transients(setup, vdd, lsb, RELEASE_EDGES if args.all_releases else RELEASE_EDGES[:1],
+            dynamic = transients(setup, vdd, lsb, levels, result["output_resistance_kohm"] * 1e3,
+                                 RELEASE_EDGES if args.all_releases else RELEASE_EDGES[:1],
                                  args.coarse_step_ps, args.fine_step_ps)
     except (sim.SimError, MeasureError, ValueError) as error:
         print(f"track DAC bench failed: {error}", file=sys.stderr)
@@ -689,8 +775,10 @@ def main():
         moves = dynamic["moves"]
         for (edge, name), move in moves.items():
             print(f"# release at a {edge} mid-node edge, {name}: {move * 1e3:+.4f} mV")
-        print(f"slow_tau_ns = {dynamic['taus']['vtrkp'] / NS:.2f}")
-        print(f"slow_tau_vtrkn_ns = {dynamic['taus']['vtrkn'] / NS:.2f}")
+        print(f"slow_tau_ns = {dynamic['taus']['vtrkp'][0] / NS:.2f}")
+        print(f"slow_tau_vtrkn_ns = {dynamic['taus']['vtrkn'][0] / NS:.2f}")
+        print(f"element_capacitance_pf = {dynamic['taus']['vtrkp'][1] * 1e12:.4f}")
+        print(f"element_capacitance_vtrkn_pf = {dynamic['taus']['vtrkn'][1] * 1e12:.4f}")
         print(f"fast_tau_ns = {dynamic['fast_tau'] / NS:.3f}")
         print(f"fast_settle_ns = {dynamic['settle'] / NS:.2f}")
         print(f"release_step_mv = {max(abs(m) for m in moves.values()) * 1e3:.4f}")

@@ -1,30 +1,38 @@
-* Cacsam tracking DAC: two 10-bit R-2R ladders from vdd, vtrkp = code and vtrkn = its complement,
-* each through a filter resistor into 1 pF, with a boost ladder and a switch for fast settling
+* Cacsam tracking DAC: two 10-bit R-2R ladders for vtrkp and vtrkn, with a fast settling path
 
 * Ladder drivers
-* Every 2R leg carries its driver's on-resistance, so the PMOS gets the NMOS's resistance
-* (120 against 88 fins, the two flavours' ratio at tt) and the drivers stay near 0.3% of 2R.
+* Every 2R leg carries its driver's on-resistance, so the PMOS matches the NMOS at tt (92 and 68
+* fins, 77 Ohm each) and both stay near 0.3% of 2R. With 8 equal fins the PMOS was the weaker,
+* and the middle carry stepped back by 0.1 to 0.6 LSB with no mismatch at all.
 .subckt cacsam_track_dac_driver a y vdd vss
-Np y a vdd vdd pmos_lvt l=20n nfin=120 asej={120*ajf} adej={120*ajf} psej={120*pjf} pdej={120*pjf}
-Nn y a vss vss nmos_lvt l=20n nfin=88 asej={88*ajf} adej={88*ajf} psej={88*pjf} pdej={88*pjf}
+Np y a vdd vdd pmos_lvt l=20n nfin=92 asej={92*ajf} adej={92*ajf} psej={92*pjf} pdej={92*pjf}
+Nn y a vss vss nmos_lvt l=20n nfin=68 asej={68*ajf} adej={68*ajf} psej={68*pjf} pdej={68*pjf}
 .ends cacsam_track_dac_driver
 
 * Boost ladder drivers
-* Four times the ladder drivers for a quarter of the resistance, so both ladders carry the same
-* share of driver resistance and settle to the same level.
+* At a 2.5 kOhm unit these fins give the legs the ladder's share of driver resistance, so the
+* boost ladder settles to the ladder's own level and letting it go moves nothing.
 .subckt cacsam_track_dac_booster a y vdd vss
 Np y a vdd vdd pmos_lvt l=20n nfin=480 asej={480*ajf} adej={480*ajf} psej={480*pjf} pdej={480*pjf}
 Nn y a vss vss nmos_lvt l=20n nfin=352 asej={352*ajf} adej={352*ajf} psej={352*pjf} pdej={352*pjf}
 .ends cacsam_track_dac_booster
 
 .subckt cacsam_track_dac b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 fast vtrkp vtrkn vdd vss
-.param runit = {10k*r_spread}
-.param rseries = {10k*(1+0.0025)*r_spread}
+* A pair of R-2R ladders from the rails draws most at alternating bits (341 and 682), so the
+* unit is 13 kOhm for under 100 uW there; 10 kOhm drew 114 uW.
+.param runit = {13k*r_spread}
+* The series units carry a quarter of a percent more to make up for the legs' driver resistance.
+* That is a little short of what tt needs, so the major carries step by 0.6 to 1.0 LSB at the
+* corners and never by more than a code, with some way left before any steps back.
+.param rseries = {13k*(1+0.0025)*r_spread}
+* Boost ladder, on only while fast is high, sets the fast time constant with the 1 pF and the
+* element's load (about 4.4 ns at tt)
 .param rboost = {2.5k*r_spread}
 .param rboostseries = {2.5k*(1+0.0025)*r_spread}
-.param rfilter = {90k*r_spread}
+* 85 kOhm with the ladder for a slow time constant of about 120 ns at tt with the element
+.param rfilter = {72k*r_spread}
 
-* Bit drivers: x carries the inverted bit to the vtrkn ladder, y the bit to the vtrkp ladder
+* Bit drivers, x to the vtrkn ladder and y to the vtrkp ladder
 Xx0 b0 x0 vdd vss cacsam_track_dac_driver
 Xy0 x0 y0 vdd vss cacsam_track_dac_driver
 Xx1 b1 x1 vdd vss cacsam_track_dac_driver
@@ -92,26 +100,35 @@ Rt6 n6 n7 {rseries}
 Rt7 n7 n8 {rseries}
 Rt8 n8 ln {rseries}
 
-* filters
+* Filters
 Rfp lp vtrkp {rfilter}
 Rfn ln vtrkn {rfilter}
 Cfp vtrkp vss {1p*c_spread}
 Cfn vtrkn vss {1p*c_spread}
 
-* fast control
+* Fast control
+* The filter switch opens slowly. When fast rises its gates go to the rails at once through
+* 4-fin devices, and when fast falls they are let go through 133 kOhm into 20 fF, so the switch
+* fades over a few mid-node periods. A switch opened within one edge left vtrkp wherever the
+* element's ripple had it, -0.37 mV at tt when fast fell at a mid-node edge. The control gates
+* are 4 and 8 fins for edges of tens of ps into a few fF, the delay inverters 2 fins since they
+* only square their RC.
 Nfan fastb fast vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
 Nfap fastb fast vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
 Nsup fasts fastb vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Rsdn fasts vss {400k*r_spread}
+Rsdn fasts vss {133k*r_spread}
 Csn fasts vss {20f*c_spread}
 Nsdn fastsb fast vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Rsup fastsb vdd {400k*r_spread}
+Rsup fastsb vdd {133k*r_spread}
 Csp fastsb vss {20f*c_spread}
+* The boost switch opens about 10 ns after fast falls, once the filter switch is off, and the
+* boost ladder lets go 1.4 ns later. A filter switch still fading when the boost ladder's legs
+* fell pulled lp with it and moved vtrkn by 0.2 mV at ff.
 Rdly fastb dly {150k*r_spread}
 Cdly dly vss {100f*c_spread}
 Ndan dlyb dly vss vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
 Ndap dlyb dly vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
-* enb = nor(fast, fast delayed)
+* en and hen: fast or its delayed copies
 Nen1 enb fast vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
 Nen2 enb dlyb vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
 Nep1 enx fast vdd vdd pmos_lvt l=20n nfin=8 asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf}
@@ -129,69 +146,96 @@ Nhp2 henb dly2b henx vdd pmos_lvt l=20n nfin=8 asej={8*ajf} adej={8*ajf} psej={8
 Nhon hen henb vss vss nmos_lvt l=20n nfin=8 asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf}
 Nhop hen henb vdd vdd pmos_lvt l=20n nfin=8 asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf}
 
-* Boost gating: the vtrkp boost legs carry y and en, and the vtrkn boost legs their inverse
-Nga0n ga0 y0 gas0 vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb0n gas0 hen vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga0p ga0 y0 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb0p ga0 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga1n ga1 y1 gas1 vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb1n gas1 hen vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga1p ga1 y1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb1p ga1 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga2n ga2 y2 gas2 vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb2n gas2 hen vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga2p ga2 y2 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb2p ga2 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga3n ga3 y3 gas3 vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb3n gas3 hen vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga3p ga3 y3 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb3p ga3 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga4n ga4 y4 gas4 vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb4n gas4 hen vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga4p ga4 y4 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb4p ga4 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga5n ga5 y5 gas5 vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb5n gas5 hen vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga5p ga5 y5 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb5p ga5 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga6n ga6 y6 gas6 vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb6n gas6 hen vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga6p ga6 y6 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb6p ga6 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga7n ga7 y7 gas7 vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb7n gas7 hen vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga7p ga7 y7 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb7p ga7 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga8n ga8 y8 gas8 vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb8n gas8 hen vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga8p ga8 y8 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb8p ga8 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga9n ga9 y9 gas9 vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb9n gas9 hen vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nga9p ga9 y9 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Ngb9p ga9 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Xbp0 ga0 bp0 vdd vss cacsam_track_dac_booster
-Xbn0 bp0 bn0 vdd vss cacsam_track_dac_booster
-Xbp1 ga1 bp1 vdd vss cacsam_track_dac_booster
-Xbn1 bp1 bn1 vdd vss cacsam_track_dac_booster
-Xbp2 ga2 bp2 vdd vss cacsam_track_dac_booster
-Xbn2 bp2 bn2 vdd vss cacsam_track_dac_booster
-Xbp3 ga3 bp3 vdd vss cacsam_track_dac_booster
-Xbn3 bp3 bn3 vdd vss cacsam_track_dac_booster
-Xbp4 ga4 bp4 vdd vss cacsam_track_dac_booster
-Xbn4 bp4 bn4 vdd vss cacsam_track_dac_booster
-Xbp5 ga5 bp5 vdd vss cacsam_track_dac_booster
-Xbn5 bp5 bn5 vdd vss cacsam_track_dac_booster
-Xbp6 ga6 bp6 vdd vss cacsam_track_dac_booster
-Xbn6 bp6 bn6 vdd vss cacsam_track_dac_booster
-Xbp7 ga7 bp7 vdd vss cacsam_track_dac_booster
-Xbn7 bp7 bn7 vdd vss cacsam_track_dac_booster
-Xbp8 ga8 bp8 vdd vss cacsam_track_dac_booster
-Xbn8 bp8 bn8 vdd vss cacsam_track_dac_booster
-Xbp9 ga9 bp9 vdd vss cacsam_track_dac_booster
-Xbn9 bp9 bn9 vdd vss cacsam_track_dac_booster
+* Boost gating
+* A NAND of each bit line with hen, the NMOS of each side on one shared foot. A disabled boost
+* ladder has every leg low, so it draws nothing and each boost switch sees its output across an
+* NMOS at zero gate voltage. Legs held high left that to the sram PMOS, whose 12 nA at ss moved
+* vtrkn by 0.13 mV between the modes. 4-fin NANDs charge a boost driver's 50 fF of gate in
+* about 0.1 ns, and a 16-fin foot serves ten of them.
+Ngpu0 gp0 y0 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpe0 gp0 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpd0 gp0 y0 footp vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpu1 gp1 y1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpe1 gp1 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpd1 gp1 y1 footp vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpu2 gp2 y2 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpe2 gp2 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpd2 gp2 y2 footp vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpu3 gp3 y3 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpe3 gp3 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpd3 gp3 y3 footp vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpu4 gp4 y4 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpe4 gp4 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpd4 gp4 y4 footp vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpu5 gp5 y5 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpe5 gp5 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpd5 gp5 y5 footp vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpu6 gp6 y6 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpe6 gp6 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpd6 gp6 y6 footp vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpu7 gp7 y7 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpe7 gp7 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpd7 gp7 y7 footp vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpu8 gp8 y8 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpe8 gp8 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpd8 gp8 y8 footp vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpu9 gp9 y9 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpe9 gp9 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngpd9 gp9 y9 footp vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Nfootp footp hen vss vss nmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
+Ngnu0 gn0 x0 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngne0 gn0 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnd0 gn0 x0 footn vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnu1 gn1 x1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngne1 gn1 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnd1 gn1 x1 footn vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnu2 gn2 x2 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngne2 gn2 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnd2 gn2 x2 footn vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnu3 gn3 x3 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngne3 gn3 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnd3 gn3 x3 footn vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnu4 gn4 x4 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngne4 gn4 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnd4 gn4 x4 footn vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnu5 gn5 x5 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngne5 gn5 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnd5 gn5 x5 footn vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnu6 gn6 x6 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngne6 gn6 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnd6 gn6 x6 footn vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnu7 gn7 x7 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngne7 gn7 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnd7 gn7 x7 footn vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnu8 gn8 x8 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngne8 gn8 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnd8 gn8 x8 footn vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnu9 gn9 x9 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngne9 gn9 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Ngnd9 gn9 x9 footn vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
+Nfootn footn hen vss vss nmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
+Xbp0 gp0 bp0 vdd vss cacsam_track_dac_booster
+Xbn0 gn0 bn0 vdd vss cacsam_track_dac_booster
+Xbp1 gp1 bp1 vdd vss cacsam_track_dac_booster
+Xbn1 gn1 bn1 vdd vss cacsam_track_dac_booster
+Xbp2 gp2 bp2 vdd vss cacsam_track_dac_booster
+Xbn2 gn2 bn2 vdd vss cacsam_track_dac_booster
+Xbp3 gp3 bp3 vdd vss cacsam_track_dac_booster
+Xbn3 gn3 bn3 vdd vss cacsam_track_dac_booster
+Xbp4 gp4 bp4 vdd vss cacsam_track_dac_booster
+Xbn4 gn4 bn4 vdd vss cacsam_track_dac_booster
+Xbp5 gp5 bp5 vdd vss cacsam_track_dac_booster
+Xbn5 gn5 bn5 vdd vss cacsam_track_dac_booster
+Xbp6 gp6 bp6 vdd vss cacsam_track_dac_booster
+Xbn6 gn6 bn6 vdd vss cacsam_track_dac_booster
+Xbp7 gp7 bp7 vdd vss cacsam_track_dac_booster
+Xbn7 gn7 bn7 vdd vss cacsam_track_dac_booster
+Xbp8 gp8 bp8 vdd vss cacsam_track_dac_booster
+Xbn8 gn8 bn8 vdd vss cacsam_track_dac_booster
+Xbp9 gp9 bp9 vdd vss cacsam_track_dac_booster
+Xbn9 gn9 bn9 vdd vss cacsam_track_dac_booster
 Xbtp vdd btp vdd vss cacsam_track_dac_booster
-Xbtn hen btn vdd vss cacsam_track_dac_booster
+Xbtn vdd btn vdd vss cacsam_track_dac_booster
 
 * vtrkp boost ladder
 Rqt q0 btp {2*rboost}
@@ -237,7 +281,10 @@ Rms6 m6 m7 {rboostseries}
 Rms7 m7 m8 {rboostseries}
 Rms8 m8 hn {rboostseries}
 
-* switches
+* Switches
+* Filter switches of 16 fins, about 0.5 kOhm at ss. Boost switches in the sram flavour for
+* their leakage into lp and ln (about 1 nA at ss against 17 nA for lvt), at 100 fins for
+* about 0.5 kOhm at ss mid-rail.
 Nswpn lp fasts vtrkp vss nmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
 Nswpp lp fastsb vtrkp vdd pmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
 Nswnn ln fasts vtrkn vss nmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
@@ -247,65 +294,65 @@ Nbspp hp enb lp vdd pmos_sram l=20n nfin=100 asej={100*ajf} adej={100*ajf} psej=
 Nbsnn hn en ln vss nmos_sram l=20n nfin=100 asej={100*ajf} adej={100*ajf} psej={100*pjf} pdej={100*pjf}
 Nbsnp hn enb ln vdd pmos_sram l=20n nfin=100 asej={100*ajf} adej={100*ajf} psej={100*pjf} pdej={100*pjf}
 
-* wire loads
+* Wire loads
 Cw_x0 x0 vss {cw_local}
 Cw_y0 y0 vss {cw_local}
-Cw_ga0 ga0 vss {cw_local}
-Cw_gas0 gas0 vss {cw_local}
+Cw_gp0 gp0 vss {cw_local}
+Cw_gn0 gn0 vss {cw_local}
 Cw_bp0 bp0 vss {cw_local}
 Cw_bn0 bn0 vss {cw_local}
 Cw_x1 x1 vss {cw_local}
 Cw_y1 y1 vss {cw_local}
-Cw_ga1 ga1 vss {cw_local}
-Cw_gas1 gas1 vss {cw_local}
+Cw_gp1 gp1 vss {cw_local}
+Cw_gn1 gn1 vss {cw_local}
 Cw_bp1 bp1 vss {cw_local}
 Cw_bn1 bn1 vss {cw_local}
 Cw_x2 x2 vss {cw_local}
 Cw_y2 y2 vss {cw_local}
-Cw_ga2 ga2 vss {cw_local}
-Cw_gas2 gas2 vss {cw_local}
+Cw_gp2 gp2 vss {cw_local}
+Cw_gn2 gn2 vss {cw_local}
 Cw_bp2 bp2 vss {cw_local}
 Cw_bn2 bn2 vss {cw_local}
 Cw_x3 x3 vss {cw_local}
 Cw_y3 y3 vss {cw_local}
-Cw_ga3 ga3 vss {cw_local}
-Cw_gas3 gas3 vss {cw_local}
+Cw_gp3 gp3 vss {cw_local}
+Cw_gn3 gn3 vss {cw_local}
 Cw_bp3 bp3 vss {cw_local}
 Cw_bn3 bn3 vss {cw_local}
 Cw_x4 x4 vss {cw_local}
 Cw_y4 y4 vss {cw_local}
-Cw_ga4 ga4 vss {cw_local}
-Cw_gas4 gas4 vss {cw_local}
+Cw_gp4 gp4 vss {cw_local}
+Cw_gn4 gn4 vss {cw_local}
 Cw_bp4 bp4 vss {cw_local}
 Cw_bn4 bn4 vss {cw_local}
 Cw_x5 x5 vss {cw_local}
 Cw_y5 y5 vss {cw_local}
-Cw_ga5 ga5 vss {cw_local}
-Cw_gas5 gas5 vss {cw_local}
+Cw_gp5 gp5 vss {cw_local}
+Cw_gn5 gn5 vss {cw_local}
 Cw_bp5 bp5 vss {cw_local}
 Cw_bn5 bn5 vss {cw_local}
 Cw_x6 x6 vss {cw_local}
 Cw_y6 y6 vss {cw_local}
-Cw_ga6 ga6 vss {cw_local}
-Cw_gas6 gas6 vss {cw_local}
+Cw_gp6 gp6 vss {cw_local}
+Cw_gn6 gn6 vss {cw_local}
 Cw_bp6 bp6 vss {cw_local}
 Cw_bn6 bn6 vss {cw_local}
 Cw_x7 x7 vss {cw_local}
 Cw_y7 y7 vss {cw_local}
-Cw_ga7 ga7 vss {cw_local}
-Cw_gas7 gas7 vss {cw_local}
+Cw_gp7 gp7 vss {cw_local}
+Cw_gn7 gn7 vss {cw_local}
 Cw_bp7 bp7 vss {cw_local}
 Cw_bn7 bn7 vss {cw_local}
 Cw_x8 x8 vss {cw_local}
 Cw_y8 y8 vss {cw_local}
-Cw_ga8 ga8 vss {cw_local}
-Cw_gas8 gas8 vss {cw_local}
+Cw_gp8 gp8 vss {cw_local}
+Cw_gn8 gn8 vss {cw_local}
 Cw_bp8 bp8 vss {cw_local}
 Cw_bn8 bn8 vss {cw_local}
 Cw_x9 x9 vss {cw_local}
 Cw_y9 y9 vss {cw_local}
-Cw_ga9 ga9 vss {cw_local}
-Cw_gas9 gas9 vss {cw_local}
+Cw_gp9 gp9 vss {cw_local}
+Cw_gn9 gn9 vss {cw_local}
 Cw_bp9 bp9 vss {cw_local}
 Cw_bn9 bn9 vss {cw_local}
 Cw_p0 p0 vss {cw_local}
@@ -365,6 +412,8 @@ Cw_dly2b dly2b vss {cw_local}
 Cw_hen hen vss {cw_local}
 Cw_henb henb vss {cw_local}
 Cw_henx henx vss {cw_local}
+Cw_footp footp vss {cw_local}
+Cw_footn footn vss {cw_local}
 Cw_vtrkp vtrkp vss {cw_route}
 Cw_vtrkn vtrkn vss {cw_route}
 
