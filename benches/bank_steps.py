@@ -154,9 +154,9 @@ def main():
         return 1
     print(f"worst_moment_ps = {far[2]:g}")
     print(f"worst_moment_direction = {1 if far[0].direction == 'up' else -1}")
-    print(f"bank_step_displacement_ps = {far[1]['displacement_ps']:.4g}")
+    print(f"bank_step_gated_displacement_ps = {far[1]['displacement_ps']:.4g}")
     print(f"narrowest_moment_ps = {narrow[2]:g}")
-    print(f"bank_step_min_pulse_pct = {narrow[1]['min_pulse_pct']:.4g}")
+    print(f"bank_step_gated_min_pulse_pct = {narrow[1]['min_pulse_pct']:.4g}")
     print(f"cpu_minutes = {sim.cpu_minutes():.4g}")
     return 0
 

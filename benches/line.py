@@ -5,7 +5,9 @@ import argparse
 import csv
 import dataclasses
 import os
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +26,12 @@ START_CYCLES = 4
 COARSE_CYCLES = 2
 FINE_CYCLES = 3
 STAGES = 8
-MID_STAGES = (1, 8)
+# Every stage's mid node is written and held to the swing test, the entry stages and the dummy too
+MID_STAGES = ("e1", "e2") + tuple(f"s{k}" for k in range(10))
+# line.dat: 9 taps, vddl, the line's supply current, the mid nodes, vtrkp and vtrkn
+LINE_COLUMNS = 2 * (9 + 2 + len(MID_STAGES) + 2)
+MID_COLUMNS = tuple(23 + 2 * k for k in range(len(MID_STAGES)))
+VTRKP_COLUMN = 23 + 2 * len(MID_STAGES)
 
 # Band characterisation for the model and loop benches
 # At ss the codes from 29 up lose a 2 GHz edge while 1.8 GHz wants about code 19, so one probe
@@ -46,6 +53,12 @@ BAND_BACK = 2
 BAND_START_CYCLES = 6
 BAND_RETRIES = 2
 FIRST_PAST_TOLERANCE_PS = 1.5
+
+# DAC codes of the tracking element
+DAC_TOP = 1023
+
+# Codes of the coarse probe at a corner whose rows need no full coarse sweep
+SPARSE_CODES = tuple(range(0, 64, 8)) + (63,)
 
 # The loop tracks up to two coarse steps of fine delay above fine 0 at the band.
 TRACKED_COARSE_STEPS = 2
@@ -221,10 +234,13 @@ def clock_sources(stop, period_ps=None):
     return f"Vsrcp srcp 0 pwl({' '.join(true)})\nVsrcn srcn 0 pwl({' '.join(comp)})"
 
 
-def supply_source(name, node, steps, stop):
-    """Supply at vdd, moved by each (time_s, delta_v) of steps with a 50 ps ramp."""
+def supply_source(name, node, steps, stop, shift=0.0):
+    """Supply at vdd, moved by each (time_s, delta_v) of steps with a 50 ps ramp, or held shift
+    volts off vdd for the whole run."""
+    if steps and shift:
+        raise ValueError("a supply takes either steps or a shift for the whole run")
     if not steps:
-        return f"{name} {node} 0 {{vdd}}"
+        return f"{name} {node} 0 {{vdd{shift:+.4f}}}" if shift else f"{name} {node} 0 {{vdd}}"
     points, level = ["0 {vdd}"], 0.0
     for time, delta in steps:
         points += [f"{time:.5e} {{vdd{level:+.4f}}}", f"{time + 50e-12:.5e} {{vdd{delta:+.4f}}}"]
@@ -233,10 +249,49 @@ def supply_source(name, node, steps, stop):
     return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
-def simulate(setup, name, schedule, stop, period_ps=None, supply=(), temperature=None):
-    """Run one code schedule; returns time, tap crossings, tap and mid-node waves, vddl and line current."""
-    stimuli = [f".param bench_sources=1 stop={stop:.5e}", supply_source("Vline", "vline", supply, stop),
-               supply_source("Vbuf", "vdd", supply, stop), clock_sources(stop, period_ps), code_sources(schedule, stop)]
+def dac_bits(code):
+    """The DAC's ten bit lines for a code, LSB first."""
+    if not 0 <= code <= DAC_TOP:
+        raise ValueError(f"DAC code {code} out of range")
+    return [code >> k & 1 for k in range(10)]
+
+
+def dac_sources(schedule, stop):
+    """The DAC's bit lines as PWL sources from a list of (time_s, code), and its fast path held
+    open, as the logic leaves it while the outputs are open."""
+    edge = CODE_EDGE_PS * 1e-12
+    lines = ["Vtrkfast trk_fast 0 0"]
+    for bit in range(10):
+        levels = [(time, dac_bits(code)[bit]) for time, code in schedule]
+        points = [(0.0, levels[0][1])]
+        for (time, level), (_, before) in zip(levels[1:], levels[:-1]):
+            if level != before:
+                points += [(time, before), (time + edge, level)]
+        points.append((stop, levels[-1][1]))
+        lines.append(f"Vtrk{bit} trk{bit} 0 pwl(" + " ".join(f"{time:.5e} {{{level}*vdd}}" for time, level in points) + ")")
+    return "\n".join(lines)
+
+
+def simulate(setup, name, schedule, stop, period_ps=None, supply=(), temperature=None, dac=0, shift=0.0,
+             dac_schedule=None, release=None):
+    """Run one code schedule; returns time, tap crossings, tap and mid-node waves, vddl and line current.
+
+    dac is the DAC's code, held with its fast path closed, and shift moves both supplies (and
+    so the DAC's levels) for the whole run. A dac_schedule [(time_s, code)] steps the DAC's code
+    with its fast path open instead, from its first code. The bench holds vtrkp and vtrkn at the
+    first code's level until release (s), by default the schedule's first change after time 0,
+    where a sweep's start ends.
+    """
+    if dac_schedule:
+        dac = dac_schedule[0][1]
+    dac_bits(dac)
+    if release is None:
+        release = next((time for time, *_ in schedule if time > 0), stop / 2)
+    stimuli = [f".param bench_sources=1 stop={stop:.5e} dac={dac} supply_shift={shift:.4f} trk_release={release:.5e}",
+               supply_source("Vline", "vline", supply, stop, shift), supply_source("Vbuf", "vdd", supply, stop, shift),
+               clock_sources(stop, period_ps), code_sources(schedule, stop)]
+    if dac_schedule:
+        stimuli += [".param bench_dac=2", dac_sources(dac_schedule, stop)]
     if temperature is not None:
         stimuli.append(f".control\noption temp={temperature:g}\n.endc")
     sim.run_plain(setup, "line", "\n".join(stimuli), run_name=name)
@@ -245,13 +300,14 @@ def simulate(setup, name, schedule, stop, period_ps=None, supply=(), temperature
         data = np.loadtxt((setup.folder / "line.dat").replace(path))
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 2 * (11 + len(MID_STAGES)) or len(data) < 100:
+    if data.ndim != 2 or data.shape[1] != LINE_COLUMNS or len(data) < 100:
         raise MeasureError(f"{path} has {data.shape} values, not the written columns")
     time = data[:, 0]
     waves = data[:, 1:18:2]
     taps = [rising_crossings(time, waves[:, k]) for k in range(9)]
-    # the mid nodes carry the bank and lose their swing first, while the taps still look whole
-    waves = np.column_stack([waves] + [data[:, 23 + 2 * k] for k in range(len(MID_STAGES))])
+    # the mid nodes carry the bank and the element and lose their swing first, while the taps
+    # still look whole
+    waves = np.column_stack([waves] + [data[:, column] for column in MID_COLUMNS])
     return time, taps, waves, data[:, 19], data[:, 21]
 
 
@@ -331,8 +387,9 @@ def coarse_steps(rows):
 
 
 def lock_band(coarse_delays):
-    """The coarse code that the sequencer would track from at 2 GHz: two below the first past T."""
-    past = [coarse for coarse, delay in coarse_delays if delay > PERIOD_PS]
+    """The coarse code that the sequencer would track from at 2 GHz: two below the first past T.
+    A code that lost its edge (None) counts as past T."""
+    past = [coarse for coarse, delay in sorted(coarse_delays) if delay is None or delay > PERIOD_PS]
     return max(0, (past[0] if past else 63) - 2)
 
 
@@ -1134,12 +1191,13 @@ def bank_step_table(rows, out=print):
 
 
 def bank_step_worst(rows):
-    """bank_step_displacement_ps and bank_step_min_pulse_pct over the rows; a lost step fails."""
+    """bank_step_gated_displacement_ps and bank_step_gated_min_pulse_pct over the rows; a lost step
+    fails. The binary bank steps only while the outputs are gated, so these gate nothing."""
     lost = [(step.coarse_from, step.coarse_to) for step, found in rows if found is None]
     if lost or not rows:
         raise MeasureError(f"bank steps {lost or 'none'} passed no whole edge at their period")
-    return {"bank_step_displacement_ps": max(found["displacement_ps"] for _, found in rows),
-            "bank_step_min_pulse_pct": min(found["min_pulse_pct"] for _, found in rows)}
+    return {"bank_step_gated_displacement_ps": max(found["displacement_ps"] for _, found in rows),
+            "bank_step_gated_min_pulse_pct": min(found["min_pulse_pct"] for _, found in rows)}
 
 
 def bank_steps(setup, lost=None, lost_slow=None):
@@ -1148,15 +1206,836 @@ def bank_steps(setup, lost=None, lost_slow=None):
     rows = measure_bank_steps(setup, "line_bank_steps", bank_boundary_steps(lost, lost_slow))
     bank_step_table(rows)
     result = bank_step_worst(rows)
-    result["bank_step_cpu_s"] = (sim.cpu_minutes() - spent) * 60
+    result["bank_step_gated_cpu_s"] = (sim.cpu_minutes() - spent) * 60
     return result
+
+
+# Tracking element
+
+# The logic's placement parameters are read from the RTL's defaults. Where the RTL does not carry
+# one yet, its stand-in here is used, and the bench prints which.
+RTL_LOGIC = ROOT / "rtl" / "cacsam_logic.sv"
+LOGIC_STAND_INS = {"DAC_CEILING": 640, "PLACE_TARGET": 512, "PLACE_STEP": 64, "STEP_BACK": 2}
+
+# Tracking starts at fine mid, and the ceiling and the span are read there too.
+ELEMENT_FINE = 64
+CEILING_GRID = 32
+CEILING_RETRIES = 3
+PLACEMENT_RETRIES = 3
+
+# Ends of the specification's ranges, for the drift that the span must cover
+SUPPLY_RANGE_V = (0.665, 0.735)
+TEMPERATURE_RANGE_C = (-40.0, 105.0)
+# A drift under half a picosecond needs no span, and its ratio prints as the cap.
+DRIFT_FLOOR_PS = 0.5
+RATIO_CAP = 99.0
+
+# DAC steps with the fast path open: each code held this long, the step at the bank steps' moment
+DAC_STEP_HOLD_PS = 8000.0
+DAC_CARRY = (511, 512)
+
+
+def logic_parameters(path=RTL_LOGIC, stand_ins=None):
+    """The placement parameters' defaults in the logic's RTL as {name: (value, source)}, source
+    "rtl" or "stand-in" where the RTL has no such parameter. A parameter whose default is not a
+    plain number fails."""
+    stand_ins = LOGIC_STAND_INS if stand_ins is None else stand_ins
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read the logic's parameters: {error}") from None
+    found = {}
+    for name, value in stand_ins.items():
+        match = re.search(rf"(?m)^\s*parameter\b[^=;]*\b{name}\s*=\s*([^,;)\s]+)", text)
+        if match is None:
+            found[name] = (value, "stand-in")
+            continue
+        number = re.fullmatch(r"(?:\d*'[dD])?(\d+)", match[1].replace("_", ""))
+        if number is None:
+            raise MeasureError(f"the logic's {name} defaults to {match[1]!r}, not a number")
+        found[name] = (int(number[1]), "rtl")
+    return found
+
+
+@dataclasses.dataclass
+class Placement:
+    """Where the logic leaves the element: the coarse code and DAC code at the end of the
+    placement, the coarse code that tracking starts from, and each (dac, coarse) step."""
+    coarse: int
+    dac: int
+    track_coarse: int
+    steps: list
+
+
+def place(first_band, past, params):
+    """The logic's placement, one DAC step at a time.
+
+    first_band is the first coarse code with D > T at fine 0 and DAC 0, and past(coarse, dac)
+    tells whether D > T there at fine 0. The DAC rises by PLACE_STEP toward PLACE_TARGET (never
+    above DAC_CEILING), and after each step the coarse code comes down while D > T still holds
+    one code lower, until the DAC reaches its target or the coarse code reaches 0. Tracking
+    starts STEP_BACK codes lower.
+    """
+    step, target, ceiling, back = (params[name] for name in ("PLACE_STEP", "PLACE_TARGET", "DAC_CEILING", "STEP_BACK"))
+    if step < 1 or not 0 <= first_band <= 63:
+        raise MeasureError(f"no placement from band {first_band} in steps of {step}")
+    limit = min(target, ceiling)
+    coarse, dac, steps = first_band, 0, []
+    while dac < limit and coarse > 0:
+        dac = min(dac + step, limit)
+        while coarse > 0 and past(coarse - 1, dac):
+            coarse -= 1
+        steps.append((dac, coarse))
+    return Placement(coarse, dac, max(coarse - back, 0), steps)
+
+
+def placement_codes(params):
+    """The DAC codes that the placement steps through, in order."""
+    step, limit = params["PLACE_STEP"], min(params["PLACE_TARGET"], params["DAC_CEILING"])
+    if step < 1 or limit < 1:
+        return []
+    return sorted({min(step * k, limit) for k in range(1, -(-limit // step) + 1)})
+
+
+def final_dac(codes, past_at_zero):
+    """The DAC code where the placement stops: the first code of the sequence at which coarse 0
+    is past the period, or its last code. past_at_zero(dac) must rise with the code, so the
+    search halves the sequence and asks about a few codes only."""
+    if not codes:
+        raise MeasureError("the placement has no DAC step")
+    if not past_at_zero(codes[-1]):
+        return codes[-1]
+    low, high = -1, len(codes) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if past_at_zero(codes[middle]):
+            high = middle
+        else:
+            low = middle
+    return codes[high]
+
+
+def first_past_measured(delays, period_ps):
+    """Lowest coarse code with a delay past the period, from measured (coarse, delay) at one DAC
+    code, when the measurements settle it: that code is past and the one below is not (or it is
+    code 0). Returns None where they do not settle it. A lost code (None) counts as past."""
+    known = dict(delays)
+    past = sorted(c for c, d in known.items() if d is None or d > period_ps)
+    for coarse in past:
+        if coarse == 0 or (coarse - 1 in known and known[coarse - 1] is not None and known[coarse - 1] <= period_ps):
+            return coarse
+    return None
+
+
+def nearest_coarse(delays, period_ps, top=63):
+    """The coarse code whose delay lies nearest the period, from measured (coarse, delay) at one DAC
+    code and fine code, when the measurements settle it: the period lies between two neighbouring
+    measured codes, or beyond the lowest or highest code of the range. Returns None where they do
+    not. A lost code (None) reads as far past the period, so it is never nearer than a measured one
+    below the period, and a lost code next to the crossing is returned as the nearest."""
+    known = dict(delays)
+    if not known:
+        return None
+    codes = sorted(known)
+    reading = {c: (np.inf if known[c] is None else known[c]) for c in codes}
+    for low, high in zip(codes, codes[1:]):
+        if high == low + 1 and reading[low] <= period_ps <= reading[high]:
+            if known[high] is None:
+                return high
+            return low if period_ps - reading[low] <= reading[high] - period_ps else high
+    if codes[0] == 0 and reading[0] >= period_ps:
+        return 0
+    if codes[-1] == top and reading[top] <= period_ps:
+        return top
+    return None
+
+
+def highest_passing(passes, start, top=DAC_TOP, grid=CEILING_GRID):
+    """Highest DAC code that passes, on a grid of codes (multiples of grid, start and top), from a
+    test that passes below some code and fails above it. start is tried first, then top, then
+    the grid is halved between the last code that passed and the first that failed. Code 0 is
+    taken to pass. Returns the highest passing code and the lowest failing one (None when top
+    passes)."""
+    if not 0 <= start <= top:
+        raise MeasureError(f"the search starts at {start}, outside 0 to {top}")
+    codes = sorted({*range(0, top + 1, grid), start, top})
+    tried = {0: True}
+
+    def test(code):
+        if code not in tried:
+            tried[code] = bool(passes(code))
+        return tried[code]
+
+    if test(start) and test(top):
+        return top, None
+    low = max(code for code, passed in tried.items() if passed)
+    high = min(code for code, passed in tried.items() if not passed)
+    while True:
+        between = [code for code in codes if low < code < high]
+        if not between:
+            return low, high
+        middle = between[len(between) // 2]
+        if test(middle):
+            low = middle
+        else:
+            high = middle
+
+
+def drift_to_ends(ps_per_mv, ps_per_c, vdd, temperature, supply_range=SUPPLY_RANGE_V,
+                  temperature_range=TEMPERATURE_RANGE_C):
+    """Largest delay change up and down (both >= 0, ps) from the corner to the corners of the
+    supply and temperature ranges, from the delay's sensitivities."""
+    changes = [ps_per_mv * (supply - vdd) * 1e3 + ps_per_c * (end - temperature)
+               for supply in supply_range for end in temperature_range]
+    return max(0.0, max(changes)), max(0.0, -min(changes))
+
+
+def span_ratio(span_ps, drift_ps, floor=DRIFT_FLOOR_PS, cap=RATIO_CAP):
+    """A span over the drift that it must cover, capped; no drift at all reads as the cap."""
+    if span_ps is None or drift_ps is None or drift_ps < 0:
+        raise MeasureError("a span ratio needs a span and a drift")
+    if drift_ps < floor:
+        return cap
+    return float(min(cap, max(0.0, span_ps) / drift_ps))
+
+
+def tap_duty(time, wave, start, stop):
+    """Fraction of [start, stop] in which a differential tap is above zero."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 10 or stop <= start:
+        raise MeasureError("too few points in the duty window")
+    grid = np.linspace(start, stop, 4001)
+    return float(np.mean(np.interp(grid, time, wave) > 0))
+
+
+@dataclasses.dataclass
+class ElementPoint:
+    """One code held in an element run: delay (None where no edge crossed the line), whether every
+    tap and mid node kept 90% of its swing, the narrowest output pulse in % of the period (None
+    where an output had no whole pulse), the lowest and highest tap duty in %, and vddl."""
+    dac: int
+    coarse: int
+    fine: int
+    period_ps: float
+    delay_ps: float
+    swing: bool
+    pulse_pct: float
+    duty_pct: tuple
+    vddl: float
+
+
+def window_points(time, taps, waves, vddl, edges, dac, steps, windows):
+    """The ElementPoints of the windows of one run, from its waves and output edges."""
+    points = []
+    for (coarse, fine, period_ps, _), (first, last) in zip(steps, windows):
+        period = period_ps * 1e-12
+        try:
+            full_swing(time, waves, vddl, first, last)
+            swing = True
+        except MeasureError:
+            swing = False
+        try:
+            delay = line_delay(taps, first, last) * 1e12
+        except MeasureError:
+            delay = None
+        try:
+            pulse = min(narrowest_pulse(rises, falls, first, last) for rises, falls in edges) / period * 100
+        except MeasureError:
+            pulse = None
+        duties = [100 * tap_duty(time, waves[:, k], last - period, last) for k in range(1, 9)]
+        inside = (time >= first) & (time <= last)
+        points.append(ElementPoint(dac, coarse, fine, period_ps, delay, swing, pulse, (min(duties), max(duties)),
+                                   float(np.mean(vddl[inside]))))
+    return points
+
+
+class ElementRuns:
+    """Runs of the line at one DAC code each, the DAC's fast path closed and its nodes started at
+    the code's level, at one input period, supply shift and temperature. Every measured point is
+    kept, and the CPU time of the runs is summed."""
+
+    def __init__(self, setup, period_ps=None, prefix="line_element", shift=0.0, temperature=None):
+        self.setup = setup
+        self.period_ps = PERIOD_PS if period_ps is None else period_ps
+        self.prefix = prefix
+        self.shift = shift
+        self.temperature = temperature
+        self.points = []
+        self.runs = 0
+        self.cpu_s = 0.0
+        self.edges = None
+        self.record = None
+
+    def measure(self, dac, codes, cycles=BAND_CYCLES, period_ps=None):
+        """Hold each (coarse, fine) of codes in turn at the DAC code and return their points."""
+        period_ps = self.period_ps if period_ps is None else period_ps
+        steps = [(coarse, fine, period_ps, cycles) for coarse, fine in codes]
+        starts, windows, periods, stop = step_windows(steps, BAND_START_CYCLES)
+        schedule = [(0.0, *codes[0])] + [(begin, coarse, fine) for begin, (coarse, fine) in zip(starts, codes)]
+        name = f"{self.prefix}_{self.runs}"
+        spent = sim.cpu_minutes()
+        time, taps, waves, vddl, current = simulate(self.setup, name, schedule, stop, periods,
+                                                    temperature=self.temperature, dac=dac, shift=self.shift)
+        outs_time, outs = read_outputs(self.setup, name)
+        vdd = float(sim.corner_params(self.setup.corner)[1]) + self.shift
+        edges = output_edges(outs_time, outs, vdd)
+        self.edges = (edges, np.array([edge for edge, _ in clock_edges(stop, periods)]))
+        self.record = (time, current, windows[-1])
+        self.runs += 1
+        points = window_points(time, taps, waves, vddl, edges, dac, steps, windows)
+        self.cpu_s += (sim.cpu_minutes() - spent) * 60
+        self.points += points
+        return points
+
+    def delays(self, dac, fine, period_ps=None):
+        """Measured (coarse, delay) at one DAC code, fine code and period, the latest of each coarse."""
+        period_ps = self.period_ps if period_ps is None else period_ps
+        return sorted({p.coarse: p.delay_ps for p in self.points
+                       if p.dac == dac and p.fine == fine and p.period_ps == period_ps}.items())
+
+    def point(self, dac, coarse, fine, period_ps=None):
+        period_ps = self.period_ps if period_ps is None else period_ps
+        found = [p for p in self.points if (p.dac, p.coarse, p.fine, p.period_ps) == (dac, coarse, fine, period_ps)]
+        return found[-1] if found else None
+
+
+def bracket_codes(delays, period_ps, guess, top=63):
+    """Coarse codes to measure next so that the period falls between two neighbouring measured
+    codes: the codes of guess that lie on the period's side of every measured code (else the two
+    next to them), the codes between the nearest two on either side of it, or guess where
+    nothing is measured yet."""
+    below = [c for c, d in delays if d is not None and d <= period_ps]
+    above = [c for c, d in delays if d is None or d > period_ps]
+    if not below and not above:
+        codes = guess
+    elif not below:
+        codes = [c for c in guess if c < min(above)] or [min(above) - 2, min(above) - 1]
+    elif not above:
+        codes = [c for c in guess if c > max(below)] or [max(below) + 1, max(below) + 2]
+    else:
+        between = list(range(max(below) + 1, min(above)))
+        codes = between if len(between) <= 3 else [between[len(between) * k // 4] for k in (1, 2, 3)]
+    return sorted({c for c in codes if 0 <= c <= top} - {c for c, _ in delays})
+
+
+def dac0_reference(base, fine_offset):
+    """DAC-0 delay of (coarse, fine) for a prediction: the DAC-0 curve base [(coarse, delay)] at
+    fine 0, raised by fine_offset at fine mid, and None at any other fine code."""
+    codes, delays = np.array([(c, d) for c, d in base if d is not None], dtype=float).T
+
+    def reference(coarse, fine):
+        level = float(np.interp(coarse, codes, delays))
+        return level if fine == 0 else level + fine_offset if fine == ELEMENT_FINE else None
+    reference.codes = [int(code) for code in codes]
+    return reference
+
+
+def element_added(runs, dac, reference):
+    """The element's added delay at a DAC code, for a prediction: the mean over the points measured
+    at it, else interpolated over the DAC codes measured so far (0 at DAC 0), and carried on at
+    the last slope above them."""
+    known = {0: 0.0}
+    for code in sorted({p.dac for p in runs.points} - {0}):
+        pairs = [p.delay_ps - reference(p.coarse, p.fine) for p in runs.points
+                 if p.dac == code and p.delay_ps is not None and reference(p.coarse, p.fine) is not None]
+        if pairs:
+            known[code] = float(np.mean(pairs))
+    if dac in known:
+        return known[dac]
+    codes = np.array(sorted(known))
+    values = np.array([known[c] for c in codes])
+    if dac > codes[-1] and len(codes) > 1:
+        slope = (values[-1] - values[-2]) / (codes[-1] - codes[-2])
+        return float(values[-1] + max(slope, 0.0) * (dac - codes[-1]))
+    return float(np.interp(dac, codes, values))
+
+
+def predicted_first_past(reference, added, period_ps, fine=0):
+    """First coarse code past the period predicted from the DAC-0 reference raised by added ps, and
+    the code below it."""
+    curve = [(c, reference(c, fine) + added) for c in reference.codes]
+    guess = first_past(curve, period_ps) if curve[-1][1] > period_ps else 63
+    return [c for c in (guess - 1, guess) if c >= 0]
+
+
+def element_placement(runs, first_band, reference, params, period_ps=None):
+    """The logic's placement on this line, from runs at the DAC codes that it needs.
+
+    The DAC stops at the first code of its sequence at which coarse 0 is past the period, or at
+    the end of the sequence, and the coarse code comes down to the lowest code past the period
+    at that DAC code. That is where the step-by-step placement (place) ends too, because the
+    delay rises with both codes. The fine codes of the band sweep are measured at the tracking
+    coarse code. Returns the Placement and that fine curve [(fine, delay)].
+    """
+    period_ps = runs.period_ps if period_ps is None else period_ps
+    codes = placement_codes(params)
+    back = params["STEP_BACK"]
+    if first_band == 0 or not codes:
+        runs.measure(0, [(0, fine) for fine in LINE_BAND_FINE_CODES], period_ps=period_ps)
+        return Placement(0, 0, 0, []), fine_curve(runs, 0, 0, period_ps)
+
+    def past_at_zero(dac):
+        point = runs.point(dac, 0, 0, period_ps)
+        if point is None:
+            point = runs.measure(dac, [(0, 0)], cycles=PROBE_CYCLES, period_ps=period_ps)[0]
+        return point.delay_ps is None or point.delay_ps > period_ps
+
+    dac = final_dac(codes, past_at_zero)
+    for _ in range(PLACEMENT_RETRIES + 1):
+        coarse = first_past_measured(runs.delays(dac, 0, period_ps), period_ps)
+        if coarse is not None:
+            coarse = min(coarse, first_band)
+            track = max(coarse - back, 0)
+            if all(runs.point(dac, track, fine, period_ps) for fine in LINE_BAND_FINE_CODES):
+                break
+            checks = []
+        else:
+            guess = predicted_first_past(reference, element_added(runs, dac, reference), period_ps)
+            checks = bracket_codes(runs.delays(dac, 0, period_ps), period_ps, guess)
+            track = max(min(checks + [first_band]) + 1 - back, 0) if checks else max(first_band - back, 0)
+        fines = [(track, fine) for fine in LINE_BAND_FINE_CODES if runs.point(dac, track, fine, period_ps) is None]
+        runs.measure(dac, [(c, 0) for c in checks] + fines, period_ps=period_ps)
+    else:
+        raise MeasureError(f"the placement's coarse code at DAC {dac} is not settled after {PLACEMENT_RETRIES} runs")
+    steps = [(code, runs.point(code, 0, 0, period_ps).delay_ps) for code in codes
+             if code <= dac and runs.point(code, 0, 0, period_ps) is not None]
+    return Placement(coarse, dac, track, steps), fine_curve(runs, dac, track, period_ps)
+
+
+def fine_curve(runs, dac, coarse, period_ps):
+    """(fine, delay) measured at a DAC code and coarse code, every fine code of the band sweep."""
+    found = [runs.point(dac, coarse, fine, period_ps) for fine in LINE_BAND_FINE_CODES]
+    if any(p is None for p in found):
+        raise MeasureError(f"the fine codes at coarse {coarse}, DAC {dac} were not all measured")
+    return [(p.fine, p.delay_ps) for p in found]
+
+
+def swing_at_period(runs, dac, reference, period_ps=None):
+    """Whether the line keeps its swing at a DAC code with the coarse code that brings it nearest
+    the period at fine mid, and that point. The coarse codes are predicted from the DAC-0
+    reference and the element's added delay measured so far, and more are measured until the
+    nearest one is settled."""
+    period_ps = runs.period_ps if period_ps is None else period_ps
+    for _ in range(CEILING_RETRIES + 1):
+        measured = runs.delays(dac, ELEMENT_FINE, period_ps)
+        nearest = nearest_coarse(measured, period_ps)
+        if nearest is not None:
+            point = runs.point(dac, nearest, ELEMENT_FINE, period_ps)
+            return point.swing and point.delay_ps is not None, point
+        guess = predicted_first_past(reference, element_added(runs, dac, reference), period_ps, ELEMENT_FINE)
+        codes = bracket_codes(measured, period_ps, guess)
+        if not codes:
+            break
+        runs.measure(dac, [(c, ELEMENT_FINE) for c in codes], period_ps=period_ps)
+    raise MeasureError(f"no coarse code settles nearest the period at DAC {dac}")
+
+
+# Sensitivities with the DAC on the line's supply
+
+def element_sensitivity(setup, name, dac, codes, period_ps=None):
+    """Delay change per mV of vdd and per degree C at a DAC code, with the DAC on the moved supply.
+
+    A supply drift is far slower than the DAC's time constant, so the DAC's levels follow it,
+    and each supply and temperature gets a run of its own with the DAC started at its level
+    there. The last of codes [(coarse, fine)] is the point of the sensitivity; the nominal run
+    also holds the others before it. Returns the nominal points, delay_ps, ps_per_mv, ps_per_c,
+    power_mw at the point, and the runs' CPU seconds.
+    """
+    period_ps = PERIOD_PS if period_ps is None else period_ps
+    delta = DRIFT_VDD_MV * 1e-3
+    temperature = float(sim.corner_params(setup.corner)[2])
+    moved = -DRIFT_TEMP_C if temperature > 85 else DRIFT_TEMP_C
+    nominal = ElementRuns(setup, period_ps, f"{name}_nominal")
+    points = nominal.measure(dac, codes)
+    time, current, (first, last) = nominal.record
+    others = {}
+    for key, shift, warm in (("low", -delta, None), ("high", delta, None), ("temp", 0.0, temperature + moved)):
+        runs = ElementRuns(setup, period_ps, f"{name}_{key}", shift=shift, temperature=warm)
+        others[key] = runs.measure(dac, codes[-1:])[0].delay_ps
+        nominal.cpu_s += runs.cpu_s
+    point = points[-1]
+    if point.delay_ps is None or others["temp"] is None:
+        raise MeasureError(f"{name}: no edge passes the line at coarse {point.coarse}, fine {point.fine}, DAC {dac}")
+    vdd = float(sim.corner_params(setup.corner)[1])
+    return {"points": points, "delay_ps": point.delay_ps,
+            "ps_per_mv": sensitivity(others["low"], others["high"], DRIFT_VDD_MV),
+            "ps_per_c": (others["temp"] - point.delay_ps) / moved,
+            "power_mw": average_power(time, current, vdd, last - 2 * period_ps * 1e-12, last) * 1e3,
+            "cpu_s": nominal.cpu_s}
+
+
+# DAC steps with the fast path open
+
+def dac_step_plan(steps, period_ps=None, hold_ps=DAC_STEP_HOLD_PS, start_cycles=BAND_START_CYCLES,
+                  moment_ps=BANK_STEP_MOMENT_PS):
+    """DAC schedule of a run of chained code steps [(code_from, code_to)], the first code held from
+    the start for start_cycles periods and each later code for hold_ps. Every change falls
+    moment_ps after an input rising edge. Returns the schedule [(time_s, code)], the measured
+    steps [(code_from, code_to, start_s, end_s)] and the stop time."""
+    period_ps = PERIOD_PS if period_ps is None else period_ps
+    cycles = int(round(hold_ps / period_ps))
+    if not steps or cycles < BANK_SETTLED_EDGES + 1 or not 0 <= moment_ps < period_ps:
+        raise MeasureError("DAC steps need a step, a hold of three periods or more and a moment within a period")
+    period = period_ps * 1e-12
+    edge = period / 5 + start_cycles * period
+    schedule, measured, code = [(0.0, steps[0][0])], [], steps[0][0]
+    for code_from, code_to in steps:
+        if code_from != code or code_from == code_to:
+            raise MeasureError(f"DAC step {code_from} to {code_to} does not follow code {code}")
+        dac_bits(code_to)
+        change = edge + (moment_ps - CODE_EDGE_PS / 2) * 1e-12
+        schedule.append((change, code_to))
+        measured.append([code_from, code_to, change])
+        edge += cycles * period
+        code = code_to
+    stop = edge + (moment_ps - CODE_EDGE_PS / 2) * 1e-12
+    ends = [start for *_, start in measured[1:]] + [stop]
+    return schedule, [(a, b, start, end) for (a, b, start), end in zip(measured, ends)], stop + 10e-12
+
+
+def settled_displacement(edges, inputs, start, end, settled_ps, period):
+    """Largest distance (s) of one output's edges in [start, end) outside the interval between its
+    delay before the step and settled_ps, the delay of the same edge when settled at the new
+    code. A lost or doubled cycle counts as a whole period."""
+    edges = np.asarray(edges, dtype=float)
+    before = edges[edges < start]
+    after = edges[(edges >= start) & (edges < end)]
+    if before.size < 1 or after.size < BANK_SETTLED_EDGES:
+        raise MeasureError(f"too few edges on one side of the DAC step at {start * 1e9:.3f} ns")
+    earlier = np.asarray(inputs, dtype=float)
+    earlier = earlier[earlier <= before[-1]]
+    if earlier.size == 0:
+        raise MeasureError("an output edge comes before the first input edge")
+    reference = before[-1] - earlier[-1]
+    old, old_index = edge_delays(before[-1:], inputs, reference)
+    new, new_index = edge_delays(after, inputs, reference)
+    low, high = sorted((old[-1], settled_ps * 1e-12))
+    outside = float(np.max(np.maximum(0.0, np.maximum(low - new, new - high))))
+    if np.any(np.diff(np.concatenate([old_index, new_index])) != 1):
+        outside = max(outside, period)
+    return outside
+
+
+def last_delays(edges, inputs, references):
+    """Delay (ps) of every output's last rising and falling edge from its own input edge, each
+    taken from the input edge that brings it nearest its reference (s)."""
+    found = []
+    for (rises, falls), (rise_reference, fall_reference) in zip(edges, references):
+        found.append(tuple(float(edge_delays(np.asarray(wave)[-1:], inputs, reference)[0][0]) * 1e12
+                           for wave, reference in ((rises, rise_reference), (falls, fall_reference))))
+    return found
+
+
+def first_references(edges, inputs, before):
+    """Delay (s) of every output's last rising and falling edge ahead of before, from the input edge
+    of its cycle: the references that pair each edge with its own input edge."""
+    references = []
+    for rises, falls in edges:
+        pair = []
+        for wave in (rises, falls):
+            wave = np.asarray(wave, dtype=float)
+            wave = wave[wave < before]
+            earlier = np.asarray(inputs)[np.asarray(inputs) <= wave[-1]] if wave.size else []
+            if len(earlier) == 0:
+                raise MeasureError("an output has no edge ahead of the first DAC step")
+            pair.append(wave[-1] - earlier[-1])
+        references.append(tuple(pair))
+    return references
+
+
+def dac_steps(setup, name, coarse, fine, steps, settled_runs, period_ps=None):
+    """Code steps of the DAC with its fast path open, at one coarse and fine code, in one run.
+
+    steps chain from the first code, which the run starts at. Every output edge in a step's hold
+    is judged against the interval between its delay before the step and its delay when settled
+    at the new code: from a run held at that code (settled_runs, an ElementRuns), or the
+    run's own edges before the first step where the new code is the first. Returns rows
+    (code_from, code_to, displacement_ps, worst output, narrowest pulse %, output, vtrkp move mV)
+    and the CPU seconds.
+    """
+    period_ps = PERIOD_PS if period_ps is None else period_ps
+    period = period_ps * 1e-12
+    spent = sim.cpu_minutes()
+    schedule, measured, stop = dac_step_plan(steps, period_ps)
+    codes = [(0.0, coarse, fine)]
+    time, _, waves, vddl, _ = simulate(setup, name, codes, stop, period_ps, dac_schedule=schedule)
+    outs_time, outs = read_outputs(setup, name)
+    vdd = float(sim.corner_params(setup.corner)[1])
+    edges = output_edges(outs_time, outs, vdd)
+    inputs = np.array([edge for edge, _ in clock_edges(stop, period_ps)])
+    vtrkp = read_control(setup, name)
+    references = first_references(edges, inputs, measured[0][2])
+    settled = {steps[0][0]: [tuple(r * 1e12 for r in pair) for pair in references]}
+    for code in sorted({b for _, b in steps} - {steps[0][0]}):
+        settled_runs.measure(code, [(coarse, fine)], period_ps=period_ps)
+        static_edges, static_inputs = settled_runs.edges
+        settled[code] = last_delays(static_edges, static_inputs, references)
+    rows = []
+    for code_from, code_to, start, end in measured:
+        full_swing(time, waves, vddl, start - 1.5 * period, start)
+        displacements, pulses = [], []
+        for k, (rises, falls) in enumerate(edges):
+            rise_settled, fall_settled = settled[code_to][k]
+            try:
+                displacements.append(max(settled_displacement(rises, inputs, start, end, rise_settled, period),
+                                         settled_displacement(falls, inputs, start, end, fall_settled, period)) * 1e12)
+                pulses.append(100 * narrowest_pulse(rises, falls, start, end) / period)
+            except MeasureError as error:
+                raise MeasureError(f"out{k}, DAC step {code_from} to {code_to}: {error}") from None
+        worst, narrow = int(np.argmax(displacements)), int(np.argmin(pulses))
+        move = float(np.interp(end, time, vtrkp) - np.interp(start, time, vtrkp)) * 1e3
+        rows.append((code_from, code_to, displacements[worst], worst, pulses[narrow], narrow, move))
+    return rows, (sim.cpu_minutes() - spent) * 60
+
+
+def read_control(setup, name):
+    """vtrkp of a line run, kept as NAME.dat."""
+    try:
+        data = np.loadtxt(setup.folder / f"{name}.dat")
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {name}.dat: {error}") from None
+    if data.ndim != 2 or data.shape[1] != LINE_COLUMNS:
+        raise MeasureError(f"{name}.dat has {data.shape} values, not the written columns")
+    return data[:, VTRKP_COLUMN]
+
+
+# The element's figures at one corner
+
+def placement_note(params):
+    """One note line naming the placement parameters and where each comes from."""
+    return "* placement parameters: " + ", ".join(
+        f"{name} {value}" + (" (stand-in, not in the RTL yet)" if source != "rtl" else "")
+        for name, (value, source) in params.items())
+
+
+def element_bench(setup, base, band, band_curve, lock_fine0, period_ps=None, out=print):
+    """The element's figures at the 2 GHz placement: the logic's placement on this line, the DAC
+    ceiling with the line nearest T, the element's span from T at the tracking coarse code, the
+    tap duty over the fine range there, the delay sensitivities placed and at DAC 0, the DAC's
+    code steps with its fast path open, and the span against the drift to the ends of the ranges.
+
+    base holds the DAC-0 curve [(coarse, delay)] at fine 0, which must settle the first code past
+    the period, and band_curve the DAC-0 fine curve [(fine, delay)] at the band.
+    """
+    period_ps = PERIOD_PS if period_ps is None else period_ps
+    spent = sim.cpu_minutes()
+    found = logic_parameters()
+    out(placement_note(found))
+    params = {name: value for name, (value, _) in found.items()}
+    ceiling_rtl = params["DAC_CEILING"]
+    first_band = first_past_measured(base, period_ps)
+    if first_band is None:
+        raise MeasureError("the DAC-0 coarse curve does not settle the first code past the period")
+    fine_offset = dict(band_curve)[ELEMENT_FINE] - dict(band_curve)[0]
+    reference = dac0_reference(base, fine_offset)
+    runs = ElementRuns(setup, period_ps)
+
+    # placement
+    placement, curve = element_placement(runs, first_band, reference, params, period_ps)
+    track, dac = placement.track_coarse, placement.dac
+    out(f"* placement: first band {first_band} at DAC 0, DAC " + ", ".join(
+        f"{code} (coarse 0 {delay:.1f} ps)" for code, delay in placement.steps)
+        + f"; stops at coarse {placement.coarse}, DAC {dac}; tracking from coarse {track}, fine {ELEMENT_FINE}")
+    result = {"first_band": first_band, "place_coarse": placement.coarse, "place_dac": dac, "track_coarse": track}
+    fines = [runs.point(dac, track, fine, period_ps) for fine in LINE_BAND_FINE_CODES]
+    for point in fines:
+        duty = "" if point.delay_ps is None else f"{point.delay_ps:.1f} ps, "
+        out(f"* placed, fine {point.fine}: {duty}tap duty {point.duty_pct[0]:.2f} to {point.duty_pct[1]:.2f} %, "
+            f"swing {'kept' if point.swing else 'lost'}")
+    if any(p.delay_ps is None or not p.swing for p in fines):
+        raise MeasureError(f"the line loses its swing at the placement (coarse {track}, DAC {dac})")
+    result["element_duty_min_pct"] = min(p.duty_pct[0] for p in fines)
+    result["element_duty_max_pct"] = max(p.duty_pct[1] for p in fines)
+    result["placed_fine_range_ps"] = curve[-1][1] - curve[0][1]
+    delays = [d for _, d in curve]
+    if delays[0] <= period_ps <= delays[-1]:
+        result["place_lock_fine"] = lock_fine(curve, period_ps)
+    else:
+        out(f"* the placed line spans {delays[0]:.1f} to {delays[-1]:.1f} ps over the fine range, so the loop moves "
+            "the DAC before it locks")
+
+    # ceiling, the span's top first
+    guess = predicted_first_past(reference, element_added(runs, ceiling_rtl, reference), period_ps, ELEMENT_FINE)
+    runs.measure(ceiling_rtl, sorted({(c, ELEMENT_FINE) for c in guess} | {(track, ELEMENT_FINE)}), period_ps=period_ps)
+    ceiling, failed = highest_passing(lambda code: swing_at_period(runs, code, reference, period_ps)[0], ceiling_rtl)
+    at_ceiling = swing_at_period(runs, ceiling, reference, period_ps)[1]
+    out(f"* DAC ceiling {ceiling}" + (f" (code {failed} loses the swing)" if failed is not None else " (the top code)")
+        + f": coarse {at_ceiling.coarse} at fine {ELEMENT_FINE}, {at_ceiling.delay_ps:.1f} ps, narrowest output pulse "
+        f"{at_ceiling.pulse_pct:.2f} %; the logic's DAC_CEILING {ceiling_rtl} lies "
+        + ("at or below it" if ceiling_rtl <= ceiling else "above it"))
+    result.update({"dac_ceiling_code": ceiling, "dac_ceiling_margin_codes": ceiling - ceiling_rtl,
+                   "dac_ceiling_coarse": at_ceiling.coarse, "dac_ceiling_delay_ps": at_ceiling.delay_ps,
+                   "dac_ceiling_pulse_pct": at_ceiling.pulse_pct})
+
+    # sensitivities, placed and at DAC 0; the DAC-0 run also gives the span's bottom
+    placed = element_sensitivity(setup, "line_placed", dac, [(track, ELEMENT_FINE)], period_ps)
+    lowest = element_sensitivity(setup, "line_lowest", 0, [(track, ELEMENT_FINE), (band, lock_fine0)], period_ps)
+    bottom = lowest["points"][0]
+    top = runs.point(ceiling_rtl, track, ELEMENT_FINE, period_ps)
+    if top.delay_ps is None or not top.swing:
+        top = runs.measure(ceiling_rtl, [(track, ELEMENT_FINE)], period_ps=SLOW_PERIOD_PS)[0]
+        out(f"* at DAC_CEILING and coarse {track} the line loses its swing at {period_ps:g} ps, so the span's top "
+            f"is taken at {SLOW_PERIOD_PS:g} ps")
+    if top.delay_ps is None or bottom.delay_ps is None:
+        raise MeasureError(f"no edge passes the line at coarse {track}, fine {ELEMENT_FINE} at DAC 0 or DAC_CEILING")
+    below, above = period_ps - bottom.delay_ps, top.delay_ps - period_ps
+    vdd, temperature = (float(value) for value in sim.corner_params(setup.corner)[1:3])
+    slower, faster = drift_to_ends(placed["ps_per_mv"], placed["ps_per_c"], vdd, temperature)
+    out(f"* span from T at coarse {track}, fine {ELEMENT_FINE}: {below:.1f} ps down to DAC 0 ({bottom.delay_ps:.1f} ps), "
+        f"{above:.1f} ps up to DAC {ceiling_rtl} ({top.delay_ps:.1f} ps); drift to the ends of the ranges "
+        f"{slower:.1f} ps slower, {faster:.1f} ps faster")
+    result.update({
+        "element_span_below_ps": below, "element_span_above_ps": above,
+        "drift_slower_ps": slower, "drift_faster_ps": faster,
+        "span_ratio_low": span_ratio(below, slower), "span_ratio_high": span_ratio(above, faster),
+        "placed_delay_ps": placed["delay_ps"],
+        "placed_delay_vdd_ps_per_mv": placed["ps_per_mv"], "placed_delay_temp_ps_per_c": placed["ps_per_c"],
+        "lock_fine": lock_fine0, "lock_delay_ps": lowest["delay_ps"],
+        "delay_vdd_ps_per_mv": lowest["ps_per_mv"], "delay_temp_ps_per_c": lowest["ps_per_c"],
+        "line_power_mw": placed["power_mw"],
+    })
+
+    # DAC steps at the placement: one code up and back, and the largest carry down and back
+    statics = ElementRuns(setup, period_ps, "line_dac_settled")
+    steps = [(dac, dac + 1), (dac + 1, dac)] if dac < DAC_TOP else [(dac, dac - 1), (dac - 1, dac)]
+    carry_low, carry_high = DAC_CARRY
+    runs_of_steps = []
+    if dac == carry_high:
+        steps += [(carry_high, carry_low), (carry_low, carry_high)]
+        runs_of_steps.append((track, steps))
+    else:
+        runs_of_steps.append((track, steps))
+        nearest = swing_at_period(runs, carry_high, reference, period_ps)[1]
+        runs_of_steps.append((nearest.coarse, [(carry_high, carry_low), (carry_low, carry_high)]))
+    rows, step_cpu = [], 0.0
+    for index, (coarse, chain) in enumerate(runs_of_steps):
+        found, cpu = dac_steps(setup, f"line_dac_steps_{index}", coarse, ELEMENT_FINE, chain, statics, period_ps)
+        rows += [(coarse, *row) for row in found]
+        step_cpu += cpu
+    out("* DAC step       coarse  displacement  output  narrowest pulse  output  vtrkp move")
+    for coarse, code_from, code_to, moved, worst, pulse, narrow, vtrkp in rows:
+        out(f"* {code_from:4d} to {code_to:4d}   {coarse:5d}   {moved:9.2f} ps   out{worst}   {pulse:11.2f} %   "
+            f"out{narrow}   {vtrkp:+.3f} mV")
+    step_point = statics.point(steps[0][1], track, ELEMENT_FINE, period_ps)
+    result.update({
+        "bank_step_displacement_ps": max(row[3] for row in rows),
+        "bank_step_min_pulse_pct": min(row[5] for row in rows),
+        "dac_code_step_ps": (step_point.delay_ps - placed["delay_ps"]) * (1 if steps[0][1] > dac else -1),
+        "dac_step_cpu_s": step_cpu,
+    })
+
+    # the element's added delay at every code measured, for the model
+    added_table(runs.points + lowest["points"] + placed["points"] + statics.points, out)
+    result["element_cpu_s"] = (sim.cpu_minutes() - spent) * 60
+    return result
+
+
+def added_table(points, out=print):
+    """The element's added delay at every (coarse, fine) measured both at DAC 0 and at a DAC code."""
+    zero = {(p.coarse, p.fine, p.period_ps): p.delay_ps for p in points if p.dac == 0 and p.delay_ps is not None}
+    rows = sorted({(p.coarse, p.fine, p.dac, p.period_ps): p.delay_ps for p in points
+                   if p.dac and p.delay_ps is not None and (p.coarse, p.fine, p.period_ps) in zero}.items())
+    for (coarse, fine, dac, period), delay in rows:
+        out(f"* element at DAC {dac}: coarse {coarse}, fine {fine}, {period:g} ps input: "
+            f"{delay:.2f} ps, {delay - zero[(coarse, fine, period)]:+.2f} ps over DAC 0")
+
+
+def full_coarse_sweep(corner, config=ROOT / "signoff" / "cacsam.toml"):
+    """Whether the corner needs every coarse step: where the coarse_step row is judged, and at any
+    corner or crossing outside the locked ones."""
+    try:
+        with open(config, "rb") as file:
+            rows = [row for row in tomllib.load(file).get("spec", []) if row.get("name") == "coarse_step"]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"cannot read the coarse_step row: {error}") from None
+    if len(rows) != 1:
+        raise MeasureError(f"{config.name} holds {len(rows)} coarse_step rows, not one")
+    judged = rows[0].get("corners")
+    return judged is None or corner in judged or corner not in sim.corners()
+
+
+def sparse_coarse(setup, period_ps=None, name="line_coarse"):
+    """DAC-0 delays at fine 0 at a corner that judges no coarse step: a probe every eighth code,
+    then the codes from three below the first one past the period up to it, in one run, so that
+    the band's neighbouring steps come from one sweep. Returns [(coarse, delay)] of every code
+    measured and the rows of the last run."""
+    period_ps = PERIOD_PS if period_ps is None else period_ps
+    probe, _ = sweep(setup, f"{name}_probe", [(code, 0) for code in SPARSE_CODES], COARSE_CYCLES, period_ps)
+    delays = {coarse: delay for coarse, _, delay in probe}
+    known = [(c, d) for c, d in delays.items() if d is not None]
+    if not known:
+        raise MeasureError(f"{name}_probe: no probe code passes an edge at {period_ps:g} ps")
+    guess = first_past(known, period_ps) if max(d for _, d in known) > period_ps else 63
+    for attempt in range(BAND_RETRIES + 1):
+        codes = [(code, 0) for code in range(max(guess - 3, 0), guess + 1)]
+        rows, _ = sweep(setup, f"{name}_band_{attempt}", codes, COARSE_CYCLES, period_ps)
+        passed(rows, f"{name}_band_{attempt}")
+        delays.update({coarse: delay for coarse, _, delay in rows})
+        found = first_past_measured(sorted(delays.items()), period_ps)
+        if found == guess:
+            return sorted(delays.items()), rows
+        guess = found if found is not None else first_past([(c, d) for c, d in delays.items() if d is not None],
+                                                             period_ps)
+    raise MeasureError(f"the first coarse code past {period_ps:g} ps moved on every attempt")
+
+
+# The element at the ends of the ranges (make tracking-span)
+
+def span_placement(setup, period_ps, params, name):
+    """The logic's placement at one input period on this corner's line, from a DAC-0 probe at that
+    period. Returns the placement, the fine curve at its tracking code, the DAC-0 curve and the runs."""
+    base, _ = sparse_coarse(setup, period_ps, f"{name}_coarse")
+    first_band = first_past_measured(base, period_ps)
+    runs = ElementRuns(setup, period_ps, f"{name}_element")
+    placement, curve = element_placement(runs, first_band, dac0_reference(base, 0.0), params, period_ps)
+    return placement, curve, base, runs
+
+
+def span_ceiling(runs, base, curve, start, period_ps=None):
+    """The DAC ceiling with the line nearest the period at fine mid, from the runs of a placement,
+    whose fine curve gives the offset of fine mid. Returns the ceiling, the first code that
+    failed (None at the top) and the point at the ceiling."""
+    offset = dict(curve)[ELEMENT_FINE] - dict(curve)[0]
+    reference = dac0_reference(base, offset)
+    period_ps = runs.period_ps if period_ps is None else period_ps
+    ceiling, failed = highest_passing(lambda code: swing_at_period(runs, code, reference, period_ps)[0], start)
+    return ceiling, failed, swing_at_period(runs, ceiling, reference, period_ps)[1]
+
+
+def span_reach(setup, period_ps, codes, ceiling, name):
+    """The delay range that the element and the fine range give at each coarse code: DAC 0 at
+    fine 0 and DAC ceiling at fine 127, at one input period. A top whose swing is lost at the
+    period is measured again at 1 GHz. Returns {coarse: (low_ps, high_ps, top_period_ps)}."""
+    codes = sorted(set(codes))
+    runs = ElementRuns(setup, period_ps, name)
+    lows = {p.coarse: p.delay_ps for p in runs.measure(0, [(c, 0) for c in codes])}
+    tops = {p.coarse: p for p in runs.measure(ceiling, [(c, 127) for c in codes])}
+    slow = [c for c, p in tops.items() if p.delay_ps is None or not p.swing]
+    if slow:
+        tops.update({p.coarse: p for p in runs.measure(ceiling, [(c, 127) for c in slow], period_ps=SLOW_PERIOD_PS)})
+    found = {}
+    for coarse in codes:
+        if lows[coarse] is None or tops[coarse].delay_ps is None:
+            raise MeasureError(f"{name}: no edge passes the line at coarse {coarse} at DAC 0 or DAC {ceiling}")
+        found[coarse] = (lows[coarse], tops[coarse].delay_ps, tops[coarse].period_ps)
+    return found, runs.cpu_s
 
 
 def bench(setup):
     """The line bench's own figures: delay at both ends, coarse steps, the fine range at the 2 GHz
-    band, the drift sensitivity at the 2 GHz lock codes and vddl's time constants at the band."""
-    sweeps, lost, lost_slow, max_period = coarse_sweeps(setup)
-    band = lock_band(coarse_curve(sweeps))
+    band, the binary bank's steps, and the tracking element's placement, ceiling, span, duty,
+    sensitivities and DAC steps."""
+    max_period = PERIOD_PS
+    lost = lost_slow = None
+    if full_coarse_sweep(setup.corner):
+        sweeps, lost, lost_slow, max_period = coarse_sweeps(setup)
+        base = coarse_curve(sweeps)
+    else:
+        print(f"* coarse_step is not judged at {setup.corner}, so the coarse codes are probed, not swept")
+        base, neighbours = sparse_coarse(setup)
+        sweeps = None
+    band = lock_band(base)
 
     # (63, 127) after a coarse jump is held for two windows, and the second one counts
     steps = [(band, fine, PERIOD_PS, BAND_CYCLES) for fine in LINE_BAND_FINE_CODES]
@@ -1173,7 +2052,14 @@ def bench(setup):
     else:
         delay_max, max_period = top_code(setup)
 
-    result = bench_figures(sweeps, band, curve, delay_max)
+    if sweeps is not None:
+        result = bench_figures(sweeps, band, curve, delay_max)
+    else:
+        local_step = band_step([(c, d) for c, _, d in neighbours], band)
+        fines = dict(curve)
+        result = {"delay_min_ps": dict(base)[0], "delay_max_ps": delay_max, "lock_band": band,
+                  "band_coarse_step_ps": local_step, "fine_range_ps": fines[127] - fines[0],
+                  "fine_range_coarse_steps": (fines[127] - fines[0]) / local_step}
 
     # unit steps at the boundaries of the tracked range, each triple entered from a lower code
     reach = dict(curve)[0] + TRACKED_COARSE_STEPS * result["band_coarse_step_ps"]
@@ -1183,22 +2069,25 @@ def bench(setup):
     result["fine_step_tracked_max_ps"] = tracked_fine_step([(fine, delay) for _, fine, _, delay in rows], reach)
 
     result.update(bank_steps(setup, lost, lost_slow))
-
-    fine = lock_fine(curve, PERIOD_PS)
-    drift = delay_sensitivity(setup, band, fine)
-    taus = vddl_time_constants(setup, band)
-    print_vddl_table(taus)
-    result.update(vddl_figures(taus))
+    result.update(element_bench(setup, base, band, curve, lock_fine(curve, PERIOD_PS)))
     result.update({
-        "lock_fine": fine,
-        "lock_delay_ps": drift["delay_ps"],
-        "delay_vdd_ps_per_mv": drift["ps_per_mv"],
-        "delay_temp_ps_per_c": drift["ps_per_c"],
-        "line_power_mw": drift["power_mw"],
         "coarse_codes_at_1ghz": (lost_slow or 64) - lost if lost is not None else 0,
         "coarse_codes_at_0g5ghz": 64 - lost_slow if lost_slow is not None else 0,
         "delay_max_period_ps": max_period,
     })
+    return result
+
+
+def element_only(setup):
+    """The tracking element's figures alone, with the DAC-0 codes that they need: the coarse probe
+    and the band's fine curve."""
+    base, _ = sparse_coarse(setup)
+    band = lock_band(base)
+    rows, _ = sweep_steps(setup, "line_band", [(band, fine, PERIOD_PS, BAND_CYCLES) for fine in LINE_BAND_FINE_CODES],
+                          start_cycles=BAND_START_CYCLES)
+    curve = [(fine, delay) for _, fine, delay in passed([(c, f, d) for c, f, _, d in rows], "line_band")]
+    result = {"lock_band": band}
+    result.update(element_bench(setup, base, band, curve, lock_fine(curve, PERIOD_PS)))
     return result
 
 
@@ -1211,15 +2100,28 @@ def main():
                         help="sweep the fine code at the lock band as well and write line_codes.csv")
     parser.add_argument("--bank-steps", action="store_true",
                         help="only step the coarse bank across its bit boundaries")
+    parser.add_argument("--element", action="store_true",
+                        help="only the tracking element's figures, with the DAC-0 codes that they need")
+    parser.add_argument("--nqs", action="store_true",
+                        help="the element with the kit's NQS model switched on, outside the sign-off")
     sim.add_period_option(parser)
     args = parser.parse_args()
     global PERIOD_PS
     PERIOD_PS = args.period_ps
     if os.environ.get("SIGNOFF_HEADER"):
+        if args.nqs:
+            print("line bench failed: the sign-off simulates the kit's cards as they are, so --nqs runs outside it",
+                  file=sys.stderr)
+            return 1
         folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "line" / "signoff"))
     else:
-        folder = args.out or ROOT / "build" / "line" / args.corner
-    setup = sim.setup(folder.resolve(), args.corner, wires=args.wires)
+        folder = args.out or ROOT / "build" / "line" / (args.corner + ("_nqs" if args.nqs else ""))
+    if args.nqs:
+        import track
+        setup = track.setup(folder.resolve(), args.corner, track.stage_element(), nqs=True, wires=args.wires)
+        print("* the element's devices take copies of the kit's cards with the NQS model on")
+    else:
+        setup = sim.setup(folder.resolve(), args.corner, wires=args.wires)
 
     try:
         if args.tuning:
@@ -1228,6 +2130,8 @@ def main():
             print(f"* tuning table: {setup.folder / 'line_codes.csv'}")
         elif args.bank_steps:
             result = bank_steps(setup)
+        elif args.element:
+            result = element_only(setup)
         else:
             result = bench(setup)
     except (sim.SimError, MeasureError) as error:

@@ -5,12 +5,15 @@
 
 .param coarse=22 fine=64 dac=0 period=500p stop={10*period}
 
+* Supply offset from the corner's vdd, for the whole run. The DAC's levels below start from it.
+.param supply_shift=0
+
 * supplies, input clock and codes, steady
 * The bench sets bench_sources=1 and writes them with its own code schedule, periods and supply steps.
 .param bench_sources=0
 .if (bench_sources == 0)
-Vline vline 0 {vdd}
-Vbuf vdd 0 {vdd}
+Vline vline 0 {vdd+supply_shift}
+Vbuf vdd 0 {vdd+supply_shift}
 Vsrcp srcp 0 pulse(0 {vdd} {period/5} 15p 15p {period/2-15p} {period})
 Vsrcn srcn 0 pulse({vdd} 0 {period/5} 15p 15p {period/2-15p} {period})
 Vc0 c0 0 {vdd*(floor(coarse/1)-2*floor(coarse/2))}
@@ -67,9 +70,21 @@ Xl inp inn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t
 + vtrkp vtrkn vline vss cacsam_line
 
 * Tracking DAC at the code dac, on the line's supply as in the IP. The bench holds its fast
-* path closed for the whole run, so the element sits at its level from the .ic below. The
-* element bench sets bench_dac=0 and drives vtrkp and vtrkn itself.
+* path closed for the whole run, so the element sits at its level from the .ic below. With
+* bench_dac=2 the bench writes the code and fast lines itself (a code step with the fast path
+* open), and the element bench sets bench_dac=0 and drives vtrkp and vtrkn itself.
 .param bench_dac=1
+.if (bench_dac >= 1)
+Xdac trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk_fast vtrkp vtrkn vline vss cacsam_track_dac
+.endif
+* The bench holds vtrkp and vtrkn at the code's level through 1 Ohm until trk_release, then
+* lets the DAC alone drive them. Started from .ic alone, the first edges pulled vtrkn 137 mV
+* below its level at DAC 0 (tt, fast path closed), and it took tens of nanoseconds to return.
+.param trk_release=0
+.if (bench_dac >= 1)
+Btrkholdp vtrkp 0 I=(time < {trk_release} ? v(vtrkp)-{dac*(vdd+supply_shift)/1024} : 0)
+Btrkholdn vtrkn 0 I=(time < {trk_release} ? v(vtrkn)-{(1023-dac)*(vdd+supply_shift)/1024} : 0)
+.endif
 .if (bench_dac == 1)
 Vtrkfast trk_fast 0 {vdd}
 Vtrk0 trk0 0 {vdd*(floor(dac/1)-2*floor(dac/2))}
@@ -82,7 +97,6 @@ Vtrk6 trk6 0 {vdd*(floor(dac/64)-2*floor(dac/128))}
 Vtrk7 trk7 0 {vdd*(floor(dac/128)-2*floor(dac/256))}
 Vtrk8 trk8 0 {vdd*(floor(dac/256)-2*floor(dac/512))}
 Vtrk9 trk9 0 {vdd*(floor(dac/512)-2*floor(dac/1024))}
-Xdac trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk_fast vtrkp vtrkn vline vss cacsam_track_dac
 .endif
 
 * tap buffers and the ADC loads
@@ -117,8 +131,9 @@ Ctap8 tap8 vss {cw_clock}
 * Start with the input low: every true rail low and the mid node of every true rail high.
 * The fast cold corner needs these to find its operating point.
 .ic v(xl.vddl)={vdd}
-.if (bench_dac == 1)
-.ic v(vtrkp)={dac*vdd/1024} v(vtrkn)={(1023-dac)*vdd/1024} v(xdac.lp)={dac*vdd/1024} v(xdac.ln)={(1023-dac)*vdd/1024}
+.if (bench_dac >= 1)
+.ic v(vtrkp)={dac*(vdd+supply_shift)/1024} v(vtrkn)={(1023-dac)*(vdd+supply_shift)/1024}
+.ic v(xdac.lp)={dac*(vdd+supply_shift)/1024} v(xdac.ln)={(1023-dac)*(vdd+supply_shift)/1024}
 .endif
 .ic v(xl.e1p)=0 v(xl.e1n)={vdd} v(xl.xe1.mp)={vdd} v(xl.xe1.mn)=0
 .ic v(xl.e2p)=0 v(xl.e2n)={vdd} v(xl.xe2.mp)={vdd} v(xl.xe2.mn)=0
@@ -138,7 +153,7 @@ Ctap8 tap8 vss {cw_clock}
 
 .control
 run
-wrdata line.dat v(t0p)-v(t0n) v(t1p)-v(t1n) v(t2p)-v(t2n) v(t3p)-v(t3n) v(t4p)-v(t4n) v(t5p)-v(t5n) v(t6p)-v(t6n) v(t7p)-v(t7n) v(t8p)-v(t8n) v(xl.vddl) i(vline) v(xl.xs1.mn)-v(xl.xs1.mp) v(xl.xs8.mn)-v(xl.xs8.mp)
+wrdata line.dat v(t0p)-v(t0n) v(t1p)-v(t1n) v(t2p)-v(t2n) v(t3p)-v(t3n) v(t4p)-v(t4n) v(t5p)-v(t5n) v(t6p)-v(t6n) v(t7p)-v(t7n) v(t8p)-v(t8n) v(xl.vddl) i(vline) v(xl.xe1.mn)-v(xl.xe1.mp) v(xl.xe2.mn)-v(xl.xe2.mp) v(xl.xs0.mn)-v(xl.xs0.mp) v(xl.xs1.mn)-v(xl.xs1.mp) v(xl.xs2.mn)-v(xl.xs2.mp) v(xl.xs3.mn)-v(xl.xs3.mp) v(xl.xs4.mn)-v(xl.xs4.mp) v(xl.xs5.mn)-v(xl.xs5.mp) v(xl.xs6.mn)-v(xl.xs6.mp) v(xl.xs7.mn)-v(xl.xs7.mp) v(xl.xs8.mn)-v(xl.xs8.mp) v(xl.xs9.mn)-v(xl.xs9.mp) v(vtrkp) v(vtrkn)
 wrdata line_out.dat v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8)
 echo cacsam_run_complete
 .endc

@@ -2,9 +2,12 @@
 """Tracking element bench: line delay against vtrkp on transistors, the control nodes' ripple and their settling."""
 
 import argparse
+import concurrent.futures
+import csv
 import json
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -40,7 +43,24 @@ WRDATA = re.compile(r"(?m)^wrdata line\.dat (.*)$")
 
 # Netlist
 
-ELEMENT = {"pmodel": "pmos_slvt", "nmodel": "nmos_slvt", "length": "1200n", "pfins": 18, "nfins": 18}
+def stage_element(text=None):
+    """The element's models, length and fins as the stage holds them; both sides must share a length."""
+    text = STAGE.read_text() if text is None else text
+    found = {row[0]: row[1:] for row in re.findall(
+        r"(?m)^(Nt[pn][pn])\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+l=(\S+)\s+nfin=(\d+)", text)}
+    if sorted(found) != ["Ntnn", "Ntnp", "Ntpn", "Ntpp"]:
+        raise sim.SimError("the stage does not hold one element pair a rail")
+    sides = {side: {found[f"Nt{rail}{side}"] for rail in "pn"} for side in "pn"}
+    if any(len(sizes) != 1 for sizes in sides.values()):
+        raise sim.SimError("the two rails' elements differ")
+    (pmodel, plength, pfins), = sides["p"]
+    (nmodel, nlength, nfins), = sides["n"]
+    if plength != nlength:
+        raise sim.SimError(f"the element's PMOS is {plength} long and its NMOS {nlength}")
+    return {"pmodel": pmodel, "nmodel": nmodel, "length": plength, "pfins": int(pfins), "nfins": int(nfins)}
+
+
+ELEMENT = stage_element()
 
 
 def element_lines(rail, side, model, length, fins):
@@ -95,9 +115,9 @@ def nqs_model(cards, model):
     return re.sub(rf"(?i)^\.model\s+{model}\b", f".model {model}_nqs", card)
 
 
-def setup(folder, corner, element, nqs=False):
+def setup(folder, corner, element, nqs=False, wires=1):
     """The corner's run folder with the element's stage in place of the plain one."""
-    run = sim.setup(folder, corner)
+    run = sim.setup(folder, corner, wires=wires)
     cells = run.netlist.read_text()
     if nqs:
         process = sim.corner_params(corner)[0]
@@ -159,7 +179,7 @@ def deck(stimuli):
     return text[:found.start()] + f"wrdata track.dat {found[1]} v(vtrkp) v(vtrkn) i(Vtrk)" + text[found.end():]
 
 
-LINE_COLUMNS = 2 * (11 + len(line.MID_STAGES))
+LINE_COLUMNS = line.LINE_COLUMNS
 
 
 def read_waves(path):
@@ -173,7 +193,7 @@ def read_waves(path):
     time = data[:, 0]
     waves = data[:, 1:18:2]
     taps = [line.rising_crossings(time, waves[:, k]) for k in range(9)]
-    waves = np.column_stack([waves] + [data[:, 23 + 2 * k] for k in range(len(line.MID_STAGES))])
+    waves = np.column_stack([waves] + [data[:, column] for column in line.MID_COLUMNS])
     return time, taps, waves, data[:, 19], data[:, LINE_COLUMNS + 1], data[:, LINE_COLUMNS + 3], data[:, LINE_COLUMNS + 5]
 
 
@@ -330,6 +350,184 @@ def step_run(run, name, coarse, fine, level, load=STEP_LOAD, size=STEP_SIZE_V):
             "delay_before_ps": float(delays[0]), "delay_end_ps": float(delays[-1])}
 
 
+# The element at the ends of the ranges
+
+# Ends of the specification's ranges of supply and temperature, by process
+SPAN_ENDS = {"tt": ("tt_0v70_m40c", "tt_0v70_105c"),
+             "ss": ("ss_0v665_m40c", "ss_0v665_105c", "ss_0v735_m40c", "ss_0v735_105c"),
+             "ff": ("ff_0v665_m40c", "ff_0v665_105c", "ff_0v735_m40c", "ff_0v735_105c")}
+SPAN_PERIODS_PS = (1e3 / 1.8, 500.0, 1e3 / 2.2)
+CEILING_PERIOD_PS = 500.0
+FIGURE_CORNERS = ("tt_0v70_25c", "ss_0v665_105c", "ff_0v735_m40c")
+
+
+def commit():
+    """Short commit of the tree, marked where it has local changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        clean = subprocess.run(["git", "diff", "--quiet", "HEAD"], cwd=ROOT).returncode == 0
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return head + ("" if clean else " with local changes")
+
+
+def view_setup(folder, corner, nqs):
+    """A run folder at a corner or end, with the element on the kit's cards or their NQS copies."""
+    return setup(folder, corner, stage_element(), nqs=True) if nqs else sim.setup(folder, corner)
+
+
+def span_placements(corner, folder, nqs, params):
+    """The placement at every period of the span and the DAC ceiling at 2 GHz, at one end."""
+    spent = sim.cpu_minutes()
+    run = view_setup(folder, corner, nqs)
+    found = {"corner": corner, "placements": {}}
+    for period in SPAN_PERIODS_PS:
+        placement, curve, base, runs = line.span_placement(run, period, params, f"place_{period:.0f}")
+        found["placements"][f"{period:.3f}"] = {
+            "first_band": line.first_past_measured(base, period), "coarse": placement.coarse, "dac": placement.dac,
+            "track": placement.track_coarse, "curve": curve}
+        if period == CEILING_PERIOD_PS:
+            ceiling, failed, point = line.span_ceiling(runs, base, curve, params["DAC_CEILING"])
+            found["ceiling"] = {"code": ceiling, "failed": failed, "coarse": point.coarse, "delay_ps": point.delay_ps,
+                                "pulse_pct": point.pulse_pct}
+    found["cpu_minutes"] = sim.cpu_minutes() - spent
+    return found
+
+
+def span_reaches(corner, folder, nqs, codes, ceiling):
+    """The delay range of the element and the fine range at the given coarse codes of each period."""
+    spent = sim.cpu_minutes()
+    run = view_setup(folder, corner, nqs)
+    found = {}
+    for period, coarse in codes.items():
+        reach, _ = line.span_reach(run, float(period), coarse, ceiling, f"reach_{float(period):.0f}")
+        found[period] = {str(c): value for c, value in reach.items()}
+    return {"corner": corner, "reach": found, "cpu_minutes": sim.cpu_minutes() - spent}
+
+
+def in_parallel(jobs, function, argument_lists):
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(function, *arguments) for arguments in argument_lists]
+        return [future.result() for future in futures]
+
+
+def coverage_rows(placed, reached, period_codes=SPAN_PERIODS_PS):
+    """One row for each placement and each other end of its process: the reach there at the
+    placement's tracking code, and whether it holds the period."""
+    rows = []
+    for process, ends in SPAN_ENDS.items():
+        for end in ends:
+            for period in period_codes:
+                key = f"{period:.3f}"
+                place = placed[end]["placements"][key]
+                for other in ends:
+                    if other == end:
+                        continue
+                    low, high, top_period = reached[other]["reach"][key][str(place["track"])]
+                    rows.append({"process": process, "placed_at": end, "frequency_ghz": round(1e3 / period, 3),
+                                 "track_coarse": place["track"], "place_dac": place["dac"], "end": other,
+                                 "low_ps": low, "high_ps": high, "high_period_ps": top_period,
+                                 "room_below_ps": period - low, "room_above_ps": high - period,
+                                 "covered": int(low <= period <= high)})
+    return rows
+
+
+def write_csv(path, title, command, columns, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as file:
+        file.write(f"# {title}\n# generated by {command}, transistors, schematic; do not edit\n")
+        writer = csv.DictWriter(file, fieldnames=columns, extrasaction="ignore")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{value:.2f}" if isinstance(value, float) else value) for key, value in row.items()})
+
+
+def span_main(argv):
+    parser = argparse.ArgumentParser(description="The element's placement, ceiling and reach at the ends of the ranges.")
+    parser.add_argument("--nqs", action="store_true", help="the element with the kit's NQS model switched on")
+    parser.add_argument("--jobs", type=int, default=1, help="simulations side by side, one core each")
+    parser.add_argument("--out", type=Path, default=None)
+    parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "tracking_span")
+    args = parser.parse_args(argv)
+    view = "nqs" if args.nqs else "cards"
+    out = (args.out or ROOT / "build" / "tracking_span" / view).resolve()
+    command = "make tracking-span" + (" VIEW=nqs" if args.nqs else "") + f" at {commit()}"
+    try:
+        found = line.logic_parameters()
+        params = {name: value for name, (value, _) in found.items()}
+        print(line.placement_note(found))
+        ends = [end for process in SPAN_ENDS.values() for end in process]
+        placed = dict(zip(ends, in_parallel(args.jobs, span_placements,
+                                            [(end, out / end, args.nqs, params) for end in ends])))
+        wanted = {end: {f"{p:.3f}": sorted({placed[other]["placements"][f"{p:.3f}"]["track"] for other in ends_of})
+                        for p in SPAN_PERIODS_PS}
+                  for ends_of in SPAN_ENDS.values() for end in ends_of}
+        reached = dict(zip(ends, in_parallel(args.jobs, span_reaches,
+                                             [(end, out / end, args.nqs, wanted[end], params["DAC_CEILING"])
+                                              for end in ends])))
+    except (sim.SimError, MeasureError) as error:
+        print(f"tracking span failed: {error}", file=sys.stderr)
+        return 1
+
+    placements = [{"end": end, "frequency_ghz": round(1e3 / float(key), 3), **{k: v for k, v in place.items() if k != "curve"},
+                   "fine0_ps": place["curve"][0][1], "fine127_ps": place["curve"][-1][1]}
+                  for end in ends for key, place in placed[end]["placements"].items()]
+    write_csv(args.doc / f"{view}_placements.csv", f"the logic's placement at each end of the ranges, {view} view",
+              command, ["end", "frequency_ghz", "first_band", "coarse", "dac", "track", "fine0_ps", "fine127_ps"], placements)
+    ceilings = [{"end": end, **placed[end]["ceiling"]} for end in ends]
+    write_csv(args.doc / f"{view}_ceilings.csv", f"DAC ceiling with the line nearest T at 2 GHz, fine {line.ELEMENT_FINE}, "
+              f"{view} view", command, ["end", "code", "failed", "coarse", "delay_ps", "pulse_pct"], ceilings)
+    rows = coverage_rows(placed, reached)
+    write_csv(args.doc / f"{view}_reach.csv", f"reach of the element under DAC_CEILING {params['DAC_CEILING']} and the "
+              f"fine range at the other ends of each placement's process, {view} view", command,
+              ["process", "placed_at", "frequency_ghz", "track_coarse", "place_dac", "end", "low_ps", "high_ps",
+               "high_period_ps", "room_below_ps", "room_above_ps", "covered"], rows)
+    for row in ceilings:
+        print(f"* ceiling at {row['end']}: {row['code']}")
+    missed = [row for row in rows if not row["covered"]]
+    for row in missed:
+        print(f"* not covered: placed at {row['placed_at']} at {row['frequency_ghz']:g} GHz, drift to {row['end']}: "
+              f"{row['low_ps']:.1f} to {row['high_ps']:.1f} ps")
+    cpu = sum(found["cpu_minutes"] for found in list(placed.values()) + list(reached.values()))
+    print(f"uncovered_drifts = {len(missed)}")
+    print(f"lowest_ceiling = {min(row['code'] for row in ceilings)}")
+    print(f"cpu_minutes = {cpu:.4g}")
+    return 0
+
+
+def figures_main(argv):
+    parser = argparse.ArgumentParser(description="The line bench's element figures at the three corners, NQS model on.")
+    parser.add_argument("--jobs", type=int, default=1, help="simulations side by side, one core each")
+    parser.add_argument("--out", type=Path, default=None)
+    parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "tracking_span")
+    args = parser.parse_args(argv)
+    out = (args.out or ROOT / "build" / "element_nqs").resolve()
+    command = f"make element-nqs at {commit()}"
+
+    def command_of(corner):
+        return [sys.executable, str(ROOT / "benches" / "line.py"), "--element", "--nqs", "--corner", corner,
+                "--out", str(out / corner)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        done = list(pool.map(lambda corner: subprocess.run(command_of(corner), capture_output=True, text=True),
+                             FIGURE_CORNERS))
+    figures, failed = {}, False
+    for corner, run in zip(FIGURE_CORNERS, done):
+        (out / f"{corner}.log").write_text(run.stdout + run.stderr)
+        if run.returncode:
+            print(f"* {corner}: {(run.stderr.strip().splitlines() or ['no output'])[-1]}")
+            failed = True
+            continue
+        figures[corner] = dict(re.findall(r"(?m)^(\w+) = (\S+)$", run.stdout))
+        print("\n".join(f"* {corner}: {line_}" for line_ in run.stdout.splitlines() if line_.startswith("* ")))
+    names = sorted({name for found in figures.values() for name in found})
+    write_csv(args.doc / "nqs_element.csv", "the line bench's element figures with the NQS model on", command,
+              ["figure", *FIGURE_CORNERS],
+              [{"figure": name, **{corner: figures.get(corner, {}).get(name, "") for corner in FIGURE_CORNERS}}
+               for name in names])
+    return 1 if failed else 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_0v70_25c")
@@ -396,4 +594,8 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["span"]:
+        sys.exit(span_main(sys.argv[2:]))
+    if sys.argv[1:2] == ["nqs-figures"]:
+        sys.exit(figures_main(sys.argv[2:]))
     sys.exit(main())

@@ -77,10 +77,17 @@ Nn5 bn5 c5 vss vss nmos_slvt l=20n nfin=38 asej={38*ajf} adej={38*ajf} psej={38*
 * device alone slows only one edge of its rail, and the twelve stages' duty error closed the
 * pulse at ff (36 fins at 1200 nm, vtrkp 0.4 V). Nothing in the stage switches, so a code step
 * reaches the line only through the DAC's own time constant.
-Ntpp vtrkp mp vtrkp vddl pmos_slvt l=1200n nfin=18 asej={18*ajf} adej={18*ajf} psej={18*pjf} pdej={18*pjf}
-Ntpn vtrkn mp vtrkn vss nmos_slvt l=1200n nfin=18 asej={18*ajf} adej={18*ajf} psej={18*pjf} pdej={18*pjf}
-Ntnp vtrkp mn vtrkp vddl pmos_slvt l=1200n nfin=18 asej={18*ajf} adej={18*ajf} psej={18*pjf} pdej={18*pjf}
-Ntnn vtrkn mn vtrkn vss nmos_slvt l=1200n nfin=18 asej={18*ajf} adej={18*ajf} psej={18*pjf} pdej={18*pjf}
+* The fins set the cost at vtrkp 0 (overlap and fringe a fin, the same at 600, 800 and 1200 nm:
+* 386.0 to 386.7 ps at ss, coarse 0, fine 64), and 18 a side leave the minimum delay at ss just
+* under 380 ps. The length is 600 nm because the swing then holds with vtrkp up to vdd wherever
+* the line is near T, and the kit's cards as loaded and its NQS copy agree within 10%. At 1200 nm
+* the cards as loaded read 707 ps against 558 ps with NQS at ss, coarse 0, vtrkp 0.4 V, and both
+* lost the swing at 0.45 V; at 600 nm the same point reads 546 and 526 ps and the line kept its
+* swing to 0.665 V (812 and 775 ps).
+Ntpp vtrkp mp vtrkp vddl pmos_slvt l=600n nfin=18 asej={18*ajf} adej={18*ajf} psej={18*pjf} pdej={18*pjf}
+Ntpn vtrkn mp vtrkn vss nmos_slvt l=600n nfin=18 asej={18*ajf} adej={18*ajf} psej={18*pjf} pdej={18*pjf}
+Ntnp vtrkp mn vtrkp vddl pmos_slvt l=600n nfin=18 asej={18*ajf} adej={18*ajf} psej={18*pjf} pdej={18*pjf}
+Ntnn vtrkn mn vtrkn vss nmos_slvt l=600n nfin=18 asej={18*ajf} adej={18*ajf} psej={18*pjf} pdej={18*pjf}
 
 * Wire loads
 Cw_mp mp vss {cw_local}

@@ -217,8 +217,8 @@ def test_worst_figures_and_a_lost_step():
     step = line.BankStep(0, 1, 0.0, 1e-9, PERIOD)
     rows = [(step, {"displacement_ps": 1.0, "min_pulse_pct": 44.0}),
             (step, {"displacement_ps": 6.0, "min_pulse_pct": 48.0})]
-    assert line.bank_step_worst(rows) == {"bank_step_displacement_ps": 6.0, "bank_step_min_pulse_pct": 44.0}
-    assert line.bank_step_worst(rows[::-1]) == {"bank_step_displacement_ps": 6.0, "bank_step_min_pulse_pct": 44.0}
+    assert line.bank_step_worst(rows) == {"bank_step_gated_displacement_ps": 6.0, "bank_step_gated_min_pulse_pct": 44.0}
+    assert line.bank_step_worst(rows[::-1]) == {"bank_step_gated_displacement_ps": 6.0, "bank_step_gated_min_pulse_pct": 44.0}
     with pytest.raises(line.MeasureError):
         line.bank_step_worst(rows + [(step, None)])
     with pytest.raises(line.MeasureError):
