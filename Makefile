@@ -4,7 +4,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv tables lint test loop line bank-steps detector outbuf div4 bias sampler glitch jitter tuning timing power crossings signoff signoff-wires2 deck flow layout-plot clean
+.PHONY: all venv tables lint test loop line bank-steps tracking-span element-nqs detector outbuf div4 bias sampler glitch jitter tuning timing power crossings signoff signoff-wires2 deck flow layout-plot clean
 
 all: lint test
 
@@ -41,6 +41,22 @@ JOBS ?= 1
 bank-steps: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/bank_steps.py --corner $(CORNER) --jobs $(JOBS) \
 		$(if $(BOUNDARY),--boundary $(BOUNDARY)) $(if $(BOUNDARY_PERIOD),--period $(BOUNDARY_PERIOD))
+
+# The tracking element at the ends of the supply and temperature ranges: the logic's placement at
+# 1.8, 2.0 and 2.2 GHz at each end, the DAC ceiling at 2 GHz, and what the element and the fine
+# range still reach at the other ends of the same process. Tables in doc/tracking_span. VIEW=nqs
+# takes the element on the kit's NQS copies of its cards, and LOGIC="NAME=VALUE ..." tries placement
+# parameters that the RTL does not hold yet. About 100 CPU minutes.
+VIEW ?= cards
+LOGIC ?=
+
+tracking-span: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/track.py span --jobs $(JOBS) $(if $(filter nqs,$(VIEW)),--nqs) \
+		$(foreach value,$(LOGIC),--logic $(value))
+
+# the line bench's element figures at the three corners with the NQS model on, table in doc/tracking_span
+element-nqs: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/track.py nqs-figures --jobs $(JOBS)
 
 # the logic through the stock ORFS flow, timed at the slow and fast corners, about 25 minutes on one core
 flow:

@@ -1216,6 +1216,8 @@ def bank_steps(setup, lost=None, lost_slow=None):
 # one yet, its stand-in here is used, and the bench prints which.
 RTL_LOGIC = ROOT / "rtl" / "cacsam_logic.sv"
 LOGIC_STAND_INS = {"DAC_CEILING": 640, "PLACE_TARGET": 512, "PLACE_STEP": 64, "STEP_BACK": 2}
+# Values given with --logic, to try the logic's parameters on the line before the RTL takes them
+LOGIC_OVERRIDES = {}
 
 # Tracking starts at fine mid, and the ceiling and the span are read there too.
 ELEMENT_FINE = 64
@@ -1230,8 +1232,9 @@ TEMPERATURE_RANGE_C = (-40.0, 105.0)
 DRIFT_FLOOR_PS = 0.5
 RATIO_CAP = 99.0
 
-# DAC steps with the fast path open: each code held this long, the step at the bank steps' moment
-DAC_STEP_HOLD_PS = 8000.0
+# DAC steps with the fast path open: each code held for 6 ns, about a tenth of the slow
+# path's time constant, with the step at the bank steps' moment
+DAC_STEP_HOLD_PS = 6000.0
 DAC_CARRY = (511, 512)
 
 
@@ -1246,6 +1249,9 @@ def logic_parameters(path=RTL_LOGIC, stand_ins=None):
         raise MeasureError(f"cannot read the logic's parameters: {error}") from None
     found = {}
     for name, value in stand_ins.items():
+        if name in LOGIC_OVERRIDES:
+            found[name] = (LOGIC_OVERRIDES[name], "option")
+            continue
         match = re.search(rf"(?m)^\s*parameter\b[^=;]*\b{name}\s*=\s*([^,;)\s]+)", text)
         if match is None:
             found[name] = (value, "stand-in")
@@ -1397,6 +1403,15 @@ def span_ratio(span_ps, drift_ps, floor=DRIFT_FLOOR_PS, cap=RATIO_CAP):
     if drift_ps < floor:
         return cap
     return float(min(cap, max(0.0, span_ps) / drift_ps))
+
+
+def window_mean(time, value, start, stop):
+    """Mean of a wave over [start, stop], which removes its ripple when the window is a period."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the wave does not span {start * 1e12:.0f} to {stop * 1e12:.0f} ps")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, value)))
 
 
 def tap_duty(time, wave, start, stop):
@@ -1784,7 +1799,7 @@ def dac_steps(setup, name, coarse, fine, steps, settled_runs, period_ps=None):
             except MeasureError as error:
                 raise MeasureError(f"out{k}, DAC step {code_from} to {code_to}: {error}") from None
         worst, narrow = int(np.argmax(displacements)), int(np.argmin(pulses))
-        move = float(np.interp(end, time, vtrkp) - np.interp(start, time, vtrkp)) * 1e3
+        move = (window_mean(time, vtrkp, end - period, end) - window_mean(time, vtrkp, start - period, start)) * 1e3
         rows.append((code_from, code_to, displacements[worst], worst, pulses[narrow], narrow, move))
     return rows, (sim.cpu_minutes() - spent) * 60
 
@@ -1805,7 +1820,8 @@ def read_control(setup, name):
 def placement_note(params):
     """One note line naming the placement parameters and where each comes from."""
     return "* placement parameters: " + ", ".join(
-        f"{name} {value}" + (" (stand-in, not in the RTL yet)" if source != "rtl" else "")
+        f"{name} {value}" + {"rtl": "", "stand-in": " (stand-in, not in the RTL yet)",
+                             "option": " (given with --logic)"}[source]
         for name, (value, source) in params.items())
 
 
@@ -2078,6 +2094,17 @@ def bench(setup):
     return result
 
 
+def logic_overrides(texts):
+    """{name: value} from NAME=VALUE texts, each a placement parameter of the logic."""
+    found = {}
+    for text in texts:
+        name, _, value = text.partition("=")
+        if name not in LOGIC_STAND_INS or not value.isdigit():
+            raise ValueError(f"{text!r} is not NAME=VALUE with one of {', '.join(LOGIC_STAND_INS)}")
+        found[name] = int(value)
+    return found
+
+
 def element_only(setup):
     """The tracking element's figures alone, with the DAC-0 codes that they need: the coarse probe
     and the band's fine curve."""
@@ -2104,14 +2131,21 @@ def main():
                         help="only the tracking element's figures, with the DAC-0 codes that they need")
     parser.add_argument("--nqs", action="store_true",
                         help="the element with the kit's NQS model switched on, outside the sign-off")
+    parser.add_argument("--logic", action="append", default=[], metavar="NAME=VALUE",
+                        help="a placement parameter of the logic in place of the RTL's, outside the sign-off")
     sim.add_period_option(parser)
     args = parser.parse_args()
     global PERIOD_PS
     PERIOD_PS = args.period_ps
+    try:
+        LOGIC_OVERRIDES.update(logic_overrides(args.logic))
+    except ValueError as error:
+        print(f"line bench failed: {error}", file=sys.stderr)
+        return 1
     if os.environ.get("SIGNOFF_HEADER"):
-        if args.nqs:
-            print("line bench failed: the sign-off simulates the kit's cards as they are, so --nqs runs outside it",
-                  file=sys.stderr)
+        if args.nqs or args.logic:
+            print("line bench failed: the sign-off takes the kit's cards and the logic's RTL as they are, so --nqs "
+                  "and --logic run outside it", file=sys.stderr)
             return 1
         folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "line" / "signoff"))
     else:

@@ -449,10 +449,18 @@ def span_main(argv):
     parser.add_argument("--jobs", type=int, default=1, help="simulations side by side, one core each")
     parser.add_argument("--out", type=Path, default=None)
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "tracking_span")
+    parser.add_argument("--logic", action="append", default=[], metavar="NAME=VALUE",
+                        help="a placement parameter of the logic in place of the RTL's")
     args = parser.parse_args(argv)
+    try:
+        line.LOGIC_OVERRIDES.update(line.logic_overrides(args.logic))
+    except ValueError as error:
+        print(f"tracking span failed: {error}", file=sys.stderr)
+        return 1
     view = "nqs" if args.nqs else "cards"
     out = (args.out or ROOT / "build" / "tracking_span" / view).resolve()
-    command = "make tracking-span" + (" VIEW=nqs" if args.nqs else "") + f" at {commit()}"
+    command = ("make tracking-span" + (" VIEW=nqs" if args.nqs else "")
+               + "".join(f" LOGIC={text}" for text in args.logic) + f" at {commit()}")
     try:
         found = line.logic_parameters()
         params = {name: value for name, (value, _) in found.items()}

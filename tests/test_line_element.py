@@ -390,3 +390,18 @@ def test_sparse_coarse_settles_the_first_code_past_t(monkeypatch):
     assert line.first_past_measured(delays, PERIOD_PS) == 11
     assert [c for c, _, _ in rows] == [8, 9, 10, 11]
     assert len(runs) == 3
+
+
+def test_logic_values_given_on_the_command_line_come_first(tmp_path, monkeypatch):
+    rtl = tmp_path / "logic.sv"
+    rtl.write_text("parameter int unsigned DAC_CEILING = 900,\n")
+    monkeypatch.setattr(line, "LOGIC_OVERRIDES", line.logic_overrides(["DAC_CEILING=1000", "PLACE_TARGET=768"]))
+    found = line.logic_parameters(rtl)
+    assert found["DAC_CEILING"] == (1000, "option") and found["PLACE_TARGET"] == (768, "option")
+    assert "given with --logic" in line.placement_note(found)
+
+
+@pytest.mark.parametrize("text", ["DAC_CEILING", "CEILING=5", "PLACE_STEP=-4", "PLACE_STEP=1.5"])
+def test_a_garbled_logic_value_fails(text):
+    with pytest.raises(ValueError):
+        line.logic_overrides([text])
