@@ -1222,6 +1222,10 @@ LOGIC_OVERRIDES = {}
 # Tracking starts at fine mid, and the ceiling and the span are read there too.
 ELEMENT_FINE = 64
 CEILING_GRID = 32
+# From the bench's initial state the line took about ten periods to reach its full swing with the
+# element high and the line well past T (ss, coarse 0, DAC 832, 688 ps), so runs that look for the
+# ceiling, or hold the element at it, start for twelve.
+CEILING_START_CYCLES = 12
 CEILING_RETRIES = 3
 PLACEMENT_RETRIES = 3
 
@@ -1482,11 +1486,11 @@ class ElementRuns:
         self.edges = None
         self.record = None
 
-    def measure(self, dac, codes, cycles=BAND_CYCLES, period_ps=None):
+    def measure(self, dac, codes, cycles=BAND_CYCLES, period_ps=None, start_cycles=BAND_START_CYCLES):
         """Hold each (coarse, fine) of codes in turn at the DAC code and return their points."""
         period_ps = self.period_ps if period_ps is None else period_ps
         steps = [(coarse, fine, period_ps, cycles) for coarse, fine in codes]
-        starts, windows, periods, stop = step_windows(steps, BAND_START_CYCLES)
+        starts, windows, periods, stop = step_windows(steps, start_cycles)
         schedule = [(0.0, *codes[0])] + [(begin, coarse, fine) for begin, (coarse, fine) in zip(starts, codes)]
         name = f"{self.prefix}_{self.runs}"
         spent = sim.cpu_minutes()
@@ -1642,7 +1646,7 @@ def swing_at_period(runs, dac, reference, period_ps=None):
         codes = bracket_codes(measured, period_ps, guess)
         if not codes:
             break
-        runs.measure(dac, [(c, ELEMENT_FINE) for c in codes], period_ps=period_ps)
+        runs.measure(dac, [(c, ELEMENT_FINE) for c in codes], period_ps=period_ps, start_cycles=CEILING_START_CYCLES)
     raise MeasureError(f"no coarse code settles nearest the period at DAC {dac}")
 
 
@@ -1682,7 +1686,7 @@ def element_sensitivity(setup, name, dac, codes, period_ps=None):
 
 # DAC steps with the fast path open
 
-def dac_step_plan(steps, period_ps=None, hold_ps=DAC_STEP_HOLD_PS, start_cycles=BAND_START_CYCLES,
+def dac_step_plan(steps, period_ps=None, hold_ps=DAC_STEP_HOLD_PS, start_cycles=CEILING_START_CYCLES,
                   moment_ps=BANK_STEP_MOMENT_PS):
     """DAC schedule of a run of chained code steps [(code_from, code_to)], the first code held from
     the start for start_cycles periods and each later code for hold_ps. Every change falls
@@ -1773,8 +1777,10 @@ def dac_steps(setup, name, coarse, fine, steps, settled_runs, period_ps=None):
     period = period_ps * 1e-12
     spent = sim.cpu_minutes()
     schedule, measured, stop = dac_step_plan(steps, period_ps)
-    codes = [(0.0, coarse, fine)]
-    time, _, waves, vddl, _ = simulate(setup, name, codes, stop, period_ps, dac_schedule=schedule)
+    # The hold on vtrkp and vtrkn ends six periods ahead of the first step. Its release moved vtrkn by
+    # about 1 mV within a period (tt, DAC 512), and that move must not count against the step.
+    time, _, waves, vddl, _ = simulate(setup, name, [(0.0, coarse, fine)], stop, period_ps, dac_schedule=schedule,
+                                       release=schedule[1][0] - 6 * period)
     outs_time, outs = read_outputs(setup, name)
     vdd = float(sim.corner_params(setup.corner)[1])
     edges = output_edges(outs_time, outs, vdd)
@@ -1873,7 +1879,8 @@ def element_bench(setup, base, band, band_curve, lock_fine0, period_ps=None, out
 
     # ceiling, the span's top first
     guess = predicted_first_past(reference, element_added(runs, ceiling_rtl, reference), period_ps, ELEMENT_FINE)
-    runs.measure(ceiling_rtl, sorted({(c, ELEMENT_FINE) for c in guess} | {(track, ELEMENT_FINE)}), period_ps=period_ps)
+    runs.measure(ceiling_rtl, sorted({(c, ELEMENT_FINE) for c in guess} | {(track, ELEMENT_FINE)}), period_ps=period_ps,
+                 start_cycles=CEILING_START_CYCLES)
     ceiling, failed = highest_passing(lambda code: swing_at_period(runs, code, reference, period_ps)[0], ceiling_rtl)
     at_ceiling = swing_at_period(runs, ceiling, reference, period_ps)[1]
     out(f"* DAC ceiling {ceiling}" + (f" (code {failed} loses the swing)" if failed is not None else " (the top code)")
@@ -1890,7 +1897,8 @@ def element_bench(setup, base, band, band_curve, lock_fine0, period_ps=None, out
     bottom = lowest["points"][0]
     top = runs.point(ceiling_rtl, track, ELEMENT_FINE, period_ps)
     if top.delay_ps is None or not top.swing:
-        top = runs.measure(ceiling_rtl, [(track, ELEMENT_FINE)], period_ps=SLOW_PERIOD_PS)[0]
+        top = runs.measure(ceiling_rtl, [(track, ELEMENT_FINE)], period_ps=SLOW_PERIOD_PS,
+                           start_cycles=CEILING_START_CYCLES)[0]
         out(f"* at DAC_CEILING and coarse {track} the line loses its swing at {period_ps:g} ps, so the span's top "
             f"is taken at {SLOW_PERIOD_PS:g} ps")
     if top.delay_ps is None or bottom.delay_ps is None:
@@ -2026,10 +2034,11 @@ def span_reach(setup, period_ps, codes, ceiling, name):
     codes = sorted(set(codes))
     runs = ElementRuns(setup, period_ps, name)
     lows = {p.coarse: p.delay_ps for p in runs.measure(0, [(c, 0) for c in codes])}
-    tops = {p.coarse: p for p in runs.measure(ceiling, [(c, 127) for c in codes])}
+    tops = {p.coarse: p for p in runs.measure(ceiling, [(c, 127) for c in codes], start_cycles=CEILING_START_CYCLES)}
     slow = [c for c, p in tops.items() if p.delay_ps is None or not p.swing]
     if slow:
-        tops.update({p.coarse: p for p in runs.measure(ceiling, [(c, 127) for c in slow], period_ps=SLOW_PERIOD_PS)})
+        tops.update({p.coarse: p for p in runs.measure(ceiling, [(c, 127) for c in slow], period_ps=SLOW_PERIOD_PS,
+                                                        start_cycles=CEILING_START_CYCLES)})
     found = {}
     for coarse in codes:
         if lows[coarse] is None or tops[coarse].delay_ps is None:

@@ -141,7 +141,7 @@ class FakeRuns:
         self.points = []
         self.runs = 0
 
-    def measure(self, dac, codes, cycles=3, period_ps=None):
+    def measure(self, dac, codes, cycles=3, period_ps=None, start_cycles=6):
         period_ps = self.period_ps if period_ps is None else period_ps
         self.runs += 1
         found = [line.ElementPoint(dac, c, f, period_ps, surface(c, dac, f, self.element),
@@ -283,6 +283,8 @@ def test_dac_sources_follow_the_code_bits():
 def test_dac_step_plan_chains_its_steps_on_the_input_edges():
     schedule, steps, stop = line.dac_step_plan([(512, 513), (513, 512)], PERIOD_PS, hold_ps=2000.0,
                                                start_cycles=6, moment_ps=90.0)
+    assert line.dac_step_plan([(512, 513)], PERIOD_PS)[1][0][2] == pytest.approx(
+        100e-12 + line.CEILING_START_CYCLES * 500e-12 + 80e-12)
     first = 100e-12 + 6 * 500e-12 + 80e-12
     assert schedule == [(0.0, 512), (pytest.approx(first), 513), (pytest.approx(first + 2e-9), 512)]
     assert steps[0][:2] == (512, 513) and steps[0][3] == pytest.approx(first + 2e-9)
