@@ -54,9 +54,11 @@ tracking-span: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/track.py span --jobs $(JOBS) $(if $(filter nqs,$(VIEW)),--nqs) \
 		$(foreach value,$(LOGIC),--logic $(value))
 
-# the line bench's element figures at the three corners with the NQS model on, table in doc/tracking_span
+# the line bench's element figures at the three corners with the NQS model on, table in doc/tracking_span,
+# about 25 CPU minutes
 element-nqs: venv
-	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/track.py nqs-figures --jobs $(JOBS)
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/track.py nqs-figures --jobs $(JOBS) \
+		$(foreach value,$(LOGIC),--logic $(value))
 
 # the logic through the stock ORFS flow, timed at the slow and fast corners, about 25 minutes on one core
 flow:

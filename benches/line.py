@@ -1236,10 +1236,17 @@ TEMPERATURE_RANGE_C = (-40.0, 105.0)
 DRIFT_FLOOR_PS = 0.5
 RATIO_CAP = 99.0
 
-# DAC steps with the fast path open: each code held for 6 ns, about a tenth of the slow
-# path's time constant, with the step at the bank steps' moment
-DAC_STEP_HOLD_PS = 6000.0
+# DAC steps with the fast path open: each code held for 4 ns, a small part of the slow path's
+# time constant, with the step at the bank steps' moment
+DAC_STEP_HOLD_PS = 4000.0
 DAC_CARRY = (511, 512)
+# The delay before a step is a line through this many edges, which carries the line's own slow
+# settling through the hold. At ss the falling output edges still crept by 1.5 ps from the 10th to
+# the 30th period after the start while vtrkp and vtrkn stood within 0.1 mV, and at the 12th
+# period the creep still bent too much for a straight line over a hold, so the first step comes
+# 24 periods after the start.
+DAC_TREND_EDGES = 6
+DAC_STEP_START_CYCLES = 24
 
 
 def logic_parameters(path=RTL_LOGIC, stand_ins=None):
@@ -1686,7 +1693,7 @@ def element_sensitivity(setup, name, dac, codes, period_ps=None):
 
 # DAC steps with the fast path open
 
-def dac_step_plan(steps, period_ps=None, hold_ps=DAC_STEP_HOLD_PS, start_cycles=CEILING_START_CYCLES,
+def dac_step_plan(steps, period_ps=None, hold_ps=DAC_STEP_HOLD_PS, start_cycles=DAC_STEP_START_CYCLES,
                   moment_ps=BANK_STEP_MOMENT_PS):
     """DAC schedule of a run of chained code steps [(code_from, code_to)], the first code held from
     the start for start_cycles periods and each later code for hold_ps. Every change falls
@@ -1713,23 +1720,30 @@ def dac_step_plan(steps, period_ps=None, hold_ps=DAC_STEP_HOLD_PS, start_cycles=
     return schedule, [(a, b, start, end) for (a, b, start), end in zip(measured, ends)], stop + 10e-12
 
 
-def settled_displacement(edges, inputs, start, end, settled_ps, period):
-    """Largest distance (s) of one output's edges in [start, end) outside the interval between its
-    delay before the step and settled_ps, the delay of the same edge when settled at the new
-    code. A lost or doubled cycle counts as a whole period."""
+def settled_displacement(edges, inputs, start, end, shift_ps, period, trend_edges=DAC_TREND_EDGES):
+    """Largest distance (s) of one output's edges in [start, end) outside the interval from its delay
+    before the step to that delay moved by shift_ps, the step's settled shift.
+
+    The delay before the step is a straight line through its last trend_edges edges ahead of it,
+    carried on through the hold, so that the line's own slow settling from the bench's start
+    counts against neither side. A lost or doubled cycle counts as a whole period.
+    """
     edges = np.asarray(edges, dtype=float)
     before = edges[edges < start]
     after = edges[(edges >= start) & (edges < end)]
-    if before.size < 1 or after.size < BANK_SETTLED_EDGES:
+    if before.size < trend_edges or after.size < BANK_SETTLED_EDGES:
         raise MeasureError(f"too few edges on one side of the DAC step at {start * 1e9:.3f} ns")
     earlier = np.asarray(inputs, dtype=float)
     earlier = earlier[earlier <= before[-1]]
     if earlier.size == 0:
         raise MeasureError("an output edge comes before the first input edge")
     reference = before[-1] - earlier[-1]
-    old, old_index = edge_delays(before[-1:], inputs, reference)
+    old, old_index = edge_delays(before[-trend_edges:], inputs, reference)
     new, new_index = edge_delays(after, inputs, reference)
-    low, high = sorted((old[-1], settled_ps * 1e-12))
+    slope, level = np.polyfit(before[-trend_edges:] - start, old, 1)
+    trend = level + slope * (after - start)
+    low = np.minimum(trend, trend + shift_ps * 1e-12)
+    high = np.maximum(trend, trend + shift_ps * 1e-12)
     outside = float(np.max(np.maximum(0.0, np.maximum(low - new, new - high))))
     if np.any(np.diff(np.concatenate([old_index, new_index])) != 1):
         outside = max(outside, period)
@@ -1767,9 +1781,10 @@ def dac_steps(setup, name, coarse, fine, steps, settled_runs, period_ps=None):
     """Code steps of the DAC with its fast path open, at one coarse and fine code, in one run.
 
     steps chain from the first code, which the run starts at. Every output edge in a step's hold
-    is judged against the interval between its delay before the step and its delay when settled
-    at the new code: from a run held at that code (settled_runs, an ElementRuns), or the
-    run's own edges before the first step where the new code is the first. Returns rows
+    is judged against the interval between its delay before the step and that delay moved by the
+    step's settled shift, the difference between two runs held at the old and the new code with
+    the same start (settled_runs, an ElementRuns), so that the line's own settling drops out.
+    Returns rows
     (code_from, code_to, displacement_ps, worst output, narrowest pulse %, output, vtrkp move mV)
     and the CPU seconds.
     """
@@ -1777,18 +1792,19 @@ def dac_steps(setup, name, coarse, fine, steps, settled_runs, period_ps=None):
     period = period_ps * 1e-12
     spent = sim.cpu_minutes()
     schedule, measured, stop = dac_step_plan(steps, period_ps)
-    # The hold on vtrkp and vtrkn ends six periods ahead of the first step. Its release moved vtrkn by
-    # about 1 mV within a period (tt, DAC 512), and that move must not count against the step.
+    # The hold on vtrkp and vtrkn ends where a sweep's start does, long before the first step. Its
+    # release moved vtrkn by about 1 mV within a period (tt, DAC 512), and that move must not
+    # count against the step.
     time, _, waves, vddl, _ = simulate(setup, name, [(0.0, coarse, fine)], stop, period_ps, dac_schedule=schedule,
-                                       release=schedule[1][0] - 6 * period)
+                                       release=(BAND_START_CYCLES + 0.2) * period)
     outs_time, outs = read_outputs(setup, name)
     vdd = float(sim.corner_params(setup.corner)[1])
     edges = output_edges(outs_time, outs, vdd)
     inputs = np.array([edge for edge, _ in clock_edges(stop, period_ps)])
     vtrkp = read_control(setup, name)
     references = first_references(edges, inputs, measured[0][2])
-    settled = {steps[0][0]: [tuple(r * 1e12 for r in pair) for pair in references]}
-    for code in sorted({b for _, b in steps} - {steps[0][0]}):
+    settled = {}
+    for code in sorted({code for step in steps for code in step}):
         settled_runs.measure(code, [(coarse, fine)], period_ps=period_ps)
         static_edges, static_inputs = settled_runs.edges
         settled[code] = last_delays(static_edges, static_inputs, references)
@@ -1797,10 +1813,10 @@ def dac_steps(setup, name, coarse, fine, steps, settled_runs, period_ps=None):
         full_swing(time, waves, vddl, start - 1.5 * period, start)
         displacements, pulses = [], []
         for k, (rises, falls) in enumerate(edges):
-            rise_settled, fall_settled = settled[code_to][k]
+            rise_shift, fall_shift = (new - old for new, old in zip(settled[code_to][k], settled[code_from][k]))
             try:
-                displacements.append(max(settled_displacement(rises, inputs, start, end, rise_settled, period),
-                                         settled_displacement(falls, inputs, start, end, fall_settled, period)) * 1e12)
+                displacements.append(max(settled_displacement(rises, inputs, start, end, rise_shift, period),
+                                         settled_displacement(falls, inputs, start, end, fall_shift, period)) * 1e12)
                 pulses.append(100 * narrowest_pulse(rises, falls, start, end) / period)
             except MeasureError as error:
                 raise MeasureError(f"out{k}, DAC step {code_from} to {code_to}: {error}") from None
@@ -1941,11 +1957,11 @@ def element_bench(setup, base, band, band_curve, lock_fine0, period_ps=None, out
     for coarse, code_from, code_to, moved, worst, pulse, narrow, vtrkp in rows:
         out(f"* {code_from:4d} to {code_to:4d}   {coarse:5d}   {moved:9.2f} ps   out{worst}   {pulse:11.2f} %   "
             f"out{narrow}   {vtrkp:+.3f} mV")
-    step_point = statics.point(steps[0][1], track, ELEMENT_FINE, period_ps)
+    moved, held = (statics.point(code, track, ELEMENT_FINE, period_ps) for code in (steps[0][1], dac))
     result.update({
         "bank_step_displacement_ps": max(row[3] for row in rows),
         "bank_step_min_pulse_pct": min(row[5] for row in rows),
-        "dac_code_step_ps": (step_point.delay_ps - placed["delay_ps"]) * (1 if steps[0][1] > dac else -1),
+        "dac_code_step_ps": (moved.delay_ps - held.delay_ps) * (1 if steps[0][1] > dac else -1),
         "dac_step_cpu_s": step_cpu,
     })
 

@@ -509,13 +509,15 @@ def figures_main(argv):
     parser.add_argument("--jobs", type=int, default=1, help="simulations side by side, one core each")
     parser.add_argument("--out", type=Path, default=None)
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "tracking_span")
+    parser.add_argument("--logic", action="append", default=[], metavar="NAME=VALUE",
+                        help="a placement parameter of the logic in place of the RTL's")
     args = parser.parse_args(argv)
     out = (args.out or ROOT / "build" / "element_nqs").resolve()
-    command = f"make element-nqs at {commit()}"
+    command = "make element-nqs" + "".join(f" LOGIC={text}" for text in args.logic) + f" at {commit()}"
 
     def command_of(corner):
-        return [sys.executable, str(ROOT / "benches" / "line.py"), "--element", "--nqs", "--corner", corner,
-                "--out", str(out / corner)]
+        return ([sys.executable, str(ROOT / "benches" / "line.py"), "--element", "--nqs", "--corner", corner,
+                 "--out", str(out / corner)] + [f"--logic={text}" for text in args.logic])
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         done = list(pool.map(lambda corner: subprocess.run(command_of(corner), capture_output=True, text=True),
                              FIGURE_CORNERS))

@@ -284,7 +284,7 @@ def test_dac_step_plan_chains_its_steps_on_the_input_edges():
     schedule, steps, stop = line.dac_step_plan([(512, 513), (513, 512)], PERIOD_PS, hold_ps=2000.0,
                                                start_cycles=6, moment_ps=90.0)
     assert line.dac_step_plan([(512, 513)], PERIOD_PS)[1][0][2] == pytest.approx(
-        100e-12 + line.CEILING_START_CYCLES * 500e-12 + 80e-12)
+        100e-12 + line.DAC_STEP_START_CYCLES * 500e-12 + 80e-12)
     first = 100e-12 + 6 * 500e-12 + 80e-12
     assert schedule == [(0.0, 512), (pytest.approx(first), 513), (pytest.approx(first + 2e-9), 512)]
     assert steps[0][:2] == (512, 513) and steps[0][3] == pytest.approx(first + 2e-9)
@@ -303,34 +303,49 @@ def step_edges(delays, period=500e-12):
     return inputs, inputs + np.asarray(delays)
 
 
-@pytest.mark.parametrize("settled_ps, moved_ps, expected_ps", [
-    (426.0, [420.0, 425.0, 426.0], 0.0),
-    (426.0, [430.0, 426.0, 426.0], 4.0),
-    (426.0, [405.0, 426.0, 426.0], 6.0),
-    (396.0, [405.0, 398.0, 396.0], 0.0),
-    (396.0, [415.0, 398.0, 396.0], 4.0),
+@pytest.mark.parametrize("shift_ps, moved_ps, expected_ps", [
+    (15.0, [420.0, 425.0, 426.0], 0.0),
+    (15.0, [430.0, 426.0, 426.0], 4.0),
+    (15.0, [405.0, 426.0, 426.0], 6.0),
+    (-15.0, [405.0, 398.0, 396.0], 0.0),
+    (-15.0, [415.0, 398.0, 396.0], 4.0),
+    (-15.0, [390.0, 398.0, 396.0], 6.0),
 ])
-def test_settled_displacement_judges_against_the_settled_delay(settled_ps, moved_ps, expected_ps):
+def test_settled_displacement_judges_against_the_settled_shift(shift_ps, moved_ps, expected_ps):
     # 411 ps before the step at input 8; the edges after it read moved_ps then settle
-    delays = [411e-12] * 9 + [d * 1e-12 for d in moved_ps] + [settled_ps * 1e-12] * 8
+    delays = [411e-12] * 9 + [d * 1e-12 for d in moved_ps] + [(411.0 + shift_ps) * 1e-12] * 8
     inputs, edges = step_edges(delays)
     start, end = inputs[8] + 150e-12, inputs[-1] + 600e-12
-    found = line.settled_displacement(edges, inputs, start, end, settled_ps, 500e-12)
+    found = line.settled_displacement(edges, inputs, start, end, shift_ps, 500e-12)
     assert found * 1e12 == pytest.approx(expected_ps, abs=1e-6)
+
+
+def test_the_line_s_own_creep_counts_against_neither_side():
+    # 0.2 ps a period of creep before and after a step with no shift of its own, and a 2 ps kick
+    creep = [(411.0 + 0.2 * k) * 1e-12 for k in range(20)]
+    inputs, edges = step_edges(creep)
+    start, end = inputs[10] + 150e-12, inputs[-1] + 600e-12
+    assert line.settled_displacement(edges, inputs, start, end, 0.0, 500e-12) == pytest.approx(0.0, abs=1e-14)
+    kicked = list(creep)
+    kicked[12] += 2e-12
+    inputs, edges = step_edges(kicked)
+    assert line.settled_displacement(edges, inputs, start, end, 0.0, 500e-12) == pytest.approx(2e-12, abs=1e-14)
 
 
 def test_a_lost_edge_counts_a_period():
     delays = [411e-12] * 20
     inputs, edges = step_edges(delays)
     edges = np.delete(edges, 11)
-    found = line.settled_displacement(edges, inputs, inputs[8] + 150e-12, inputs[-1] + 600e-12, 411.0, 500e-12)
+    found = line.settled_displacement(edges, inputs, inputs[8] + 150e-12, inputs[-1] + 600e-12, 0.0, 500e-12)
     assert found == pytest.approx(500e-12)
 
 
 def test_settled_displacement_needs_edges_on_both_sides():
     inputs, edges = step_edges([411e-12] * 20)
     with pytest.raises(line.MeasureError):
-        line.settled_displacement(edges, inputs, 0.0, 1e-9, 411.0, 500e-12)
+        line.settled_displacement(edges, inputs, inputs[3], 1e-8, 0.0, 500e-12)
+    with pytest.raises(line.MeasureError):
+        line.settled_displacement(edges, inputs, inputs[19] + 200e-12, 1e-8, 0.0, 500e-12)
 
 
 def test_settled_delays_pair_each_edge_as_the_reference_does():
