@@ -1879,10 +1879,12 @@ def element_bench(setup, base, band, band_curve, lock_fine0, period_ps=None, out
     fines = [runs.point(dac, track, fine, period_ps) for fine in LINE_BAND_FINE_CODES]
     for point in fines:
         duty = "" if point.delay_ps is None else f"{point.delay_ps:.1f} ps, "
+        pulse = "no whole output pulse" if point.pulse_pct is None else f"narrowest output pulse {point.pulse_pct:.2f} %"
         out(f"* placed, fine {point.fine}: {duty}tap duty {point.duty_pct[0]:.2f} to {point.duty_pct[1]:.2f} %, "
-            f"swing {'kept' if point.swing else 'lost'}")
+            f"{pulse}, swing {'kept' if point.swing else 'lost'}")
     if any(p.delay_ps is None or not p.swing for p in fines):
         raise MeasureError(f"the line loses its swing at the placement (coarse {track}, DAC {dac})")
+    result["element_pulse_min_pct"] = min(p.pulse_pct for p in fines)
     result["element_duty_min_pct"] = min(p.duty_pct[0] for p in fines)
     result["element_duty_max_pct"] = max(p.duty_pct[1] for p in fines)
     result["placed_fine_range_ps"] = curve[-1][1] - curve[0][1]
