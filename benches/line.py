@@ -1526,19 +1526,25 @@ class ElementRuns:
         return found[-1] if found else None
 
 
-def bracket_codes(delays, period_ps, guess, top=63):
+def bracket_codes(delays, period_ps, guess, top=63, step_ps=None):
     """Coarse codes to measure next so that the period falls between two neighbouring measured
     codes: the codes of guess that lie on the period's side of every measured code (else the two
     next to them), the codes between the nearest two on either side of it, or guess where
-    nothing is measured yet."""
+    nothing is measured yet. With step_ps, the coarse step near the period, the two codes next to
+    the measured ones on one side are instead those the step puts on either side of the period."""
     below = [c for c, d in delays if d is not None and d <= period_ps]
     above = [c for c, d in delays if d is None or d > period_ps]
+    known = dict(delays)
     if not below and not above:
         codes = guess
     elif not below:
-        codes = [c for c in guess if c < min(above)] or [min(above) - 2, min(above) - 1]
+        low = min(above)
+        jump = int(np.ceil((known[low] - period_ps) / step_ps)) if step_ps and known[low] is not None else 1
+        codes = [c for c in guess if c < low] or [low - jump - 1, low - jump]
     elif not above:
-        codes = [c for c in guess if c > max(below)] or [max(below) + 1, max(below) + 2]
+        high = max(below)
+        jump = int(np.ceil((period_ps - known[high]) / step_ps)) if step_ps else 1
+        codes = [c for c in guess if c > high] or [high + jump, high + jump + 1]
     else:
         between = list(range(max(below) + 1, min(above)))
         codes = between if len(between) <= 3 else [between[len(between) * k // 4] for k in (1, 2, 3)]
@@ -1555,6 +1561,17 @@ def dac0_reference(base, fine_offset):
         return level if fine == 0 else level + fine_offset if fine == ELEMENT_FINE else None
     reference.codes = [int(code) for code in codes]
     return reference
+
+
+def coarse_step_near(reference, codes):
+    """The DAC-0 reference's mean coarse step a code over its measured codes around codes."""
+    measured = reference.codes
+    middle = int(np.mean(codes)) if codes else 0
+    low = max([c for c in measured if c <= middle], default=measured[0])
+    high = min([c for c in measured if c > middle], default=measured[-1])
+    if high <= low:
+        low, high = measured[0], measured[-1]
+    return max((reference(high, 0) - reference(low, 0)) / (high - low), 1e-3)
 
 
 def element_added(runs, dac, reference):
@@ -1618,7 +1635,7 @@ def element_placement(runs, first_band, reference, params, period_ps=None):
             checks = []
         else:
             guess = predicted_first_past(reference, element_added(runs, dac, reference), period_ps)
-            checks = bracket_codes(runs.delays(dac, 0, period_ps), period_ps, guess)
+            checks = bracket_codes(runs.delays(dac, 0, period_ps), period_ps, guess, step_ps=coarse_step_near(reference, guess))
             track = max(min(checks + [first_band]) + 1 - back, 0) if checks else max(first_band - back, 0)
         fines = [(track, fine) for fine in LINE_BAND_FINE_CODES if runs.point(dac, track, fine, period_ps) is None]
         runs.measure(dac, [(c, 0) for c in checks] + fines, period_ps=period_ps)
@@ -1650,7 +1667,7 @@ def swing_at_period(runs, dac, reference, period_ps=None):
             point = runs.point(dac, nearest, ELEMENT_FINE, period_ps)
             return point.swing and point.delay_ps is not None, point
         guess = predicted_first_past(reference, element_added(runs, dac, reference), period_ps, ELEMENT_FINE)
-        codes = bracket_codes(measured, period_ps, guess)
+        codes = bracket_codes(measured, period_ps, guess, step_ps=coarse_step_near(reference, guess))
         if not codes:
             break
         runs.measure(dac, [(c, ELEMENT_FINE) for c in codes], period_ps=period_ps, start_cycles=CEILING_START_CYCLES)

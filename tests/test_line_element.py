@@ -131,6 +131,21 @@ def test_bracket_codes_move_toward_the_period(delays, guess, expected):
     assert line.bracket_codes(delays, PERIOD_PS, guess) == expected
 
 
+@pytest.mark.parametrize("delays, expected", [
+    ([(12, 580.0)], [7, 8]),
+    ([(3, 420.0)], [7, 8]),
+    ([(12, None)], [10, 11]),
+])
+def test_bracket_codes_jump_by_the_coarse_step(delays, expected):
+    # 20 ps a code: 580 ps is four codes past 500 ps, 420 ps four codes short of it
+    assert line.bracket_codes(delays, PERIOD_PS, [], step_ps=20.0) == expected
+
+
+def test_coarse_step_near_reads_the_reference():
+    _, reference = reference_of(codes=(0, 8, 16, 24))
+    assert line.coarse_step_near(reference, [10, 11]) == pytest.approx(20.0)
+
+
 class FakeRuns:
     """ElementRuns on the synthetic surface, counting its runs; swing is lost above lost_dac."""
 
