@@ -1530,7 +1530,8 @@ def bracket_codes(delays, period_ps, guess, top=63, step_ps=None):
     """Coarse codes to measure next so that the period falls between two neighbouring measured
     codes: the codes of guess that lie on the period's side of every measured code (else the two
     next to them), the codes between the nearest two on either side of it, or guess where
-    nothing is measured yet. With step_ps, the coarse step near the period, the two codes next to
+    nothing is measured yet. Between two measured codes the two codes next to the interpolated
+    crossing are taken. With step_ps, the coarse step near the period, the two codes next to
     the measured ones on one side are instead those the step puts on either side of the period."""
     below = [c for c, d in delays if d is not None and d <= period_ps]
     above = [c for c, d in delays if d is None or d > period_ps]
@@ -1546,8 +1547,13 @@ def bracket_codes(delays, period_ps, guess, top=63, step_ps=None):
         jump = int(np.ceil((period_ps - known[high]) / step_ps)) if step_ps else 1
         codes = [c for c in guess if c > high] or [high + jump, high + jump + 1]
     else:
-        between = list(range(max(below) + 1, min(above)))
-        codes = between if len(between) <= 3 else [between[len(between) * k // 4] for k in (1, 2, 3)]
+        low, high = max(below), min(above)
+        if known[high] is None:
+            codes = list(range(low + 1, high))[:2]
+        else:
+            crossing = low + (period_ps - known[low]) / (known[high] - known[low]) * (high - low)
+            codes = [c for c in (int(np.floor(crossing)), int(np.floor(crossing)) + 1) if low < c < high] \
+                or list(range(low + 1, high))[:2]
     return sorted({c for c in codes if 0 <= c <= top} - {c for c, _ in delays})
 
 
@@ -1625,7 +1631,7 @@ def element_placement(runs, first_band, reference, params, period_ps=None):
         return point.delay_ps is None or point.delay_ps > period_ps
 
     dac = final_dac(codes, past_at_zero)
-    for _ in range(PLACEMENT_RETRIES + 1):
+    for attempt in range(PLACEMENT_RETRIES + 2):
         coarse = first_past_measured(runs.delays(dac, 0, period_ps), period_ps)
         if coarse is not None:
             coarse = min(coarse, first_band)
@@ -1633,6 +1639,8 @@ def element_placement(runs, first_band, reference, params, period_ps=None):
             if all(runs.point(dac, track, fine, period_ps) for fine in LINE_BAND_FINE_CODES):
                 break
             checks = []
+        elif attempt > PLACEMENT_RETRIES:
+            continue
         else:
             guess = predicted_first_past(reference, element_added(runs, dac, reference), period_ps)
             checks = bracket_codes(runs.delays(dac, 0, period_ps), period_ps, guess, step_ps=coarse_step_near(reference, guess))
@@ -1660,12 +1668,14 @@ def swing_at_period(runs, dac, reference, period_ps=None):
     reference and the element's added delay measured so far, and more are measured until the
     nearest one is settled."""
     period_ps = runs.period_ps if period_ps is None else period_ps
-    for _ in range(CEILING_RETRIES + 1):
+    for attempt in range(CEILING_RETRIES + 1):
         measured = runs.delays(dac, ELEMENT_FINE, period_ps)
         nearest = nearest_coarse(measured, period_ps)
         if nearest is not None:
             point = runs.point(dac, nearest, ELEMENT_FINE, period_ps)
             return point.swing and point.delay_ps is not None, point
+        if attempt == CEILING_RETRIES:
+            break
         guess = predicted_first_past(reference, element_added(runs, dac, reference), period_ps, ELEMENT_FINE)
         codes = bracket_codes(measured, period_ps, guess, step_ps=coarse_step_near(reference, guess))
         if not codes:

@@ -122,7 +122,8 @@ def test_nearest_coarse(delays, expected):
     ([], [4, 5], [4, 5]),
     ([(6, 520.0), (7, 540.0)], [], [4, 5]),
     ([(2, 440.0), (3, 460.0)], [], [4, 5]),
-    ([(2, 440.0), (9, 560.0)], [], [4, 6, 7]),
+    ([(2, 440.0), (9, 560.0)], [], [5, 6]),
+    ([(2, 440.0), (9, None)], [], [3, 4]),
     ([(6, 520.0), (7, 540.0)], [2, 3], [2, 3]),
     ([(6, 520.0), (7, 540.0)], [6, 7], [4, 5]),
     ([(0, 520.0)], [], []),
@@ -437,3 +438,13 @@ def test_logic_values_given_on_the_command_line_come_first(tmp_path, monkeypatch
 def test_a_garbled_logic_value_fails(text):
     with pytest.raises(ValueError):
         line.logic_overrides([text])
+
+
+def test_swing_at_period_finds_the_nearest_code_from_a_wrong_guess():
+    # the reference knows nothing of the element, so the first codes land 7 codes too high
+    runs = FakeRuns(0.3)
+    _, reference = reference_of()
+    kept, point = line.swing_at_period(runs, 400, reference)
+    # 332 + 120 + 20c: coarse 2 reads 492 ps and coarse 3 512 ps
+    assert point.coarse == 2 and kept
+    assert runs.runs <= 3
