@@ -1,50 +1,16 @@
 #!/usr/bin/env python3
-"""Glitch bench: output pulses of the whole IP on transistors across carries, mode and enable
-changes, a chip reset and a stopped reference with its relock.
-
-Every run simulates the whole analog IP with the logic in d_cosim (benches/cosim/glitch_cosim.sv)
-and 10 fF on every output. One boot run a corner starts from zero volts: the wrapper boots the
-logic on its own clock into lock at fine 64 and the coarse code whose delay there is nearest T,
-hands over to the divider's clock at 3 ns and, three divider edges later while clk_logic is low,
-dumps the logic's state and ends the run. The bench writes every node voltage of the boot's last
-time point as an initial condition, and each event run starts from those voltages (ngspice solves
-the devices' internal nodes in its operating point with every other node held) with the input's
-edges going on at the same phase, the wrapper loading the dumped logic state at time zero and
-each line from the logic held at its boot value for the first 30 ps. The events run side by side:
-
-| Event | Code or enable delay | What happens after the start |
-|---|---|---|
-| carry_up_0, carry_up_250 | 0, T/2 | codes of the carry up loaded, a carry up four divider edges later |
-| carry_down_125, carry_down_375 | T/4, 3T/4 | codes of the carry down loaded, a carry down four edges later |
-| reset | 0 | chip reset (rst_n_in low) while locked, until the codes are back at minimum delay |
-| modes | per step | hold on, hold off into bypass, a manual fine change of four steps at four code delays, a manual coarse change that the logic gates, and the outputs opening again |
-| stop_high, stop_low | 0 | the reference stopped high or low, found lost, its return, the relock and the outputs opening again |
-| enable_a, enable_b | 0 to 3T/4 | OUTPUT_ENABLE written through the register interface four times (output 1 off and on, then every output off and on), each change of the enables at its own delay |
-
-The code delay moves the code lines by a stated amount after clk_logic, so the carries and fine
-steps land at different phases of the input. It stands for the logic's clock-to-output and route.
-The enable delay does the same for the output enables, and each enable change reaches eight
-buffers whose taps are T/8 apart, so one write meets eight phases of the taps. Output 1 is
-switched at all four delays across the two enable events, and every output at all four.
-
-A carry loads its coarse and fine codes (the coarse code whose delay at fine 124 or 3 is nearest
-T) with a carry count four edges short, which gives vddl and the bank about 6.7 ns to settle at the
-loaded codes. Its result gives the direction, the codes before and after (read from the code
-lines), the time the coarse lines changed and the excursion against the four tap 8 edges before.
-Each carry is also run in the model (model/carry.py), with vddl as a first-order lag whose time
-constants a line run of this bench measures at the band, on a line table that adds the delays at
-the carries' codes to the band characterisation. The model takes the codes and the times of the
-fine and coarse line changes that the transistor run shows, and its excursion is printed beside
-the transistors', up and down apart.
+"""Glitch bench: output pulses, clk_logic and tracking steps of the whole IP on transistors.
 
 What is not simulated: the specification's reference loss lasts 1 us, and we simulate a stop of
-6 ns (STOP_PS), with clk_hk held by the wrapper so that the loss is found 1 to 3 ns into it.
-Once the outputs are gated nothing moves in the IP but the divider's dynamic nodes, and the div4
-bench holds those through a 1 us stop. The relock after the return needs 32 logic cycles of lock,
-of which the wrapper loads all but three into the lock counter once tracking resumes. The boot's
-acquisition runs on the wrapper's clock, the hold and bypass codes of the modes event are loaded
-as written but not yet across, and the carry counts are loaded, so none of these run at their
-own pace on transistors. clk_hk is the wrapper's, far faster than 50 MHz.
+STOP_PS with clk_hk held by the wrapper so that the loss is found within a few ns. Once the
+outputs are gated nothing moves in the IP but the divider's dynamic nodes, and the div4 bench
+holds those through a 1 us stop. The relock after the return needs 32 logic cycles of lock, of
+which the wrapper loads all but LOCK_LEFT. The boot's acquisition runs on the wrapper's clock,
+and the hold and bypass codes of the modes event are loaded as written but not yet across, so
+neither runs at its own pace on transistors. clk_hk is the wrapper's, far faster than 50 MHz. A
+whole tracking step takes about 700 ns, so on transistors it is measured in two parts (the DAC
+on its own deck, and the line's delay against vtrkp), and the whole IP shows only its first
+DAC_STEP_WINDOW_PS.
 """
 
 import argparse
@@ -60,14 +26,12 @@ from pathlib import Path
 
 import numpy as np
 
-# The model package is imported first, because benches/model.py has its name.
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import cacsam_logic, cacsam_model  # noqa: E402
-from model import carry as model_carry  # noqa: E402
 import cacsam_sim  # noqa: E402
+import line  # noqa: E402
 import loop_measure as lm  # noqa: E402
 import outbuf  # noqa: E402
+import track  # noqa: E402
 
 ROOT = cacsam_sim.ROOT
 KIT_INVERTER = "INVx2_ASAP7_75t_R"
@@ -78,16 +42,17 @@ HANDOVER_PS = 3000
 # Largest time step. Against a 0.8 ps run of the reset run at tt, the 280 pulse widths after the
 # hand-over moved by 0.05% of T at most, for a third of the CPU time.
 STEP_PS = 3.0
-JOBS = 3
-EXCURSION_EDGES = 4
-# tap 8 edges before a carry that set its reference phase
-BEFORE_EDGES = 4
-LINE_FINE_CODES = (0, 64, 127)
+JOBS = 2
 
-# The boot locks at the middle of the fine range, at the coarse code whose delay there is
-# nearest T, so that the loop is quiet and can lock again after a stop. Divider edges after the
-# hand-over let the analog settle on the divider's clock before the state dump.
-BOOT_FINE = 64
+# The boot locks just under the fine code's top eighth (112 to 127), where the logic steps the
+# DAC up, so that the DAC step event needs only a fine move of two codes. The DAC sits at
+# BOOT_DAC, one code under the middle carry, unless the line at coarse 0 is already longer
+# than T there. Divider edges after the hand-over let the analog settle on the divider's clock
+# before the state dump.
+BOOT_FINE = 110
+BOOT_DAC = 511
+TOP_EIGHTH = 112
+DAC_BITS = 10
 BOOT_EDGES = 3
 BOOT_LIMIT_PS = 20000.0
 # A boot run keeps every node only after this time. Its end comes 5.3 to 7.3 ns
@@ -98,18 +63,11 @@ BOOT_SAVE_FROM_PS = HANDOVER_PS + 2000.0
 # ngspice stops on the first time point after done crosses vdd/2.
 QUIET_PS = 300
 BOOT_END_SLACK_PS = 60.0
-# Events that keep the boot's codes must start where the boot ended: the mean phase error of
-# their first LOCK_EDGES tap 8 edges within LOCK_TOLERANCE_PS of that of the boot's last ones.
-# (Tap 8 leads tap 0 by about 5.3 ps in lock at tt, so the boot's own figure is the reference.)
+# Events must start where the boot ended: the mean phase error of their first LOCK_EDGES tap 8
+# edges within LOCK_TOLERANCE_PS of that of the boot's last ones. (Tap 8 leads tap 0 by about
+# 5.3 ps in lock at tt, so the boot's own figure is the reference.)
 LOCK_EDGES = 3
 LOCK_TOLERANCE_PS = 2.0
-NEAR_FINE = 4
-# Divider edges from the start to a carry. Codes far from the boot's leave vddl and the bank
-# settling for about 3 ns (tap 8 moved 13.8, 6.3, 2.4, 1.1 and 0.6 ps from its final phase on
-# the edges 0.5 to 2.5 ns after codes (16, 124) were loaded at tt), so such a carry waits longer.
-CARRY_EDGES = 2
-CARRY_SETTLE_EDGES = 4
-PULSE_LEAD_EDGES = BEFORE_EDGES + 1
 
 STOP_PS = 6000.0
 # The stop keeps the input edges of the first four tap 8 edges, which show the start in lock.
@@ -118,15 +76,44 @@ HK_LIMIT_PS = 5000
 RESET_DELAY_PS = 170
 LOCK_LEFT = 2
 
-CARRY, MODES, STOP, RESET, ENABLE, BOOT = range(6)
-SCRIPT_EVENTS = {CARRY: ["carry"], MODES: ["hold", "bypass_fine", "enable_off", "enable_on"],
+# Gated coarse steps (design review R38) run from zero volts at the shortest input period, where
+# the flow times clk_logic at four periods with CLOCK_UNCERTAINTY_PS of setup uncertainty. The
+# two cycles before the step must lie within SETTLED_PS of four periods.
+CLOCK_PERIOD_PS = cacsam_sim.PERIOD_RANGE_PS[0]
+LONGEST_PERIOD_PS = cacsam_sim.PERIOD_RANGE_PS[1]
+CLOCK_UNCERTAINTY_PS = 50.0
+STEP_LEFT = 2
+STEP_EDGES = 3
+SETTLED_CYCLES = 2
+SETTLED_PS = 10.0
+CLOCK_LIMIT_PS = 20000.0
+# fine 0 codes of the coarse curve with the element at its lowest code, ascending, so that a
+# top code that loses its edge at ss comes last
+CLOCK_PROBE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+
+# Tracking steps in two parts: the DAC's own deck through each step, and a line-deck sweep of
+# vtrkp at the boot's codes, SWEEP_CODES apart around each step's level.
+DAC_CARRY = (511, 512)
+DAC_STEP_DURATION_NS = 20.0
+SWEEP_CODES = 8
+SWEEP_CYCLES = 3
+# The DAC's slow time constant with the element (architecture, Delay line), which takes a code
+# step's own share out of vtrkp's drift over a window.
+DAC_TAU_PS = 137e3
+# whole-IP window after the DAC's code lines change
+DAC_STEP_WINDOW_PS = 10000.0
+
+TRACK_STEP, MODES, STOP, RESET, ENABLE, BOOT, COARSE_STEP = range(7)
+SEARCH_STEP, RESET_STEP = range(2)
+SCRIPT_EVENTS = {TRACK_STEP: ["dac_step"], MODES: ["hold", "bypass_fine", "enable_off", "enable_on"],
                  STOP: ["lost", "return", "track", "relock", "reopen"], RESET: ["reset", "minimum_delay"],
-                 ENABLE: ["enable_1", "enable_2", "enable_3", "enable_4"], BOOT: []}
+                 ENABLE: [f"enable_{k}" for k in range(1, 9)], BOOT: [], COARSE_STEP: ["step"]}
 # scripts whose last event opens every output again
-REOPENS = {MODES: "enable_on", STOP: "reopen", ENABLE: "enable_4"}
+REOPENS = {MODES: "enable_on", STOP: "reopen", ENABLE: "enable_8"}
 
 CODE_LINES = [f"m{k}" for k in range(7, 0, -1)] + [f"u{k}" for k in range(15, 0, -1)]
 COARSE_LINES = [f"c{k}" for k in range(5, -1, -1)]
+DAC_LINES = [f"trk{k}" for k in range(9, -1, -1)]
 PHASES = [f"ph{k}" for k in range(1, 9)]
 
 
@@ -135,23 +122,15 @@ class BenchError(RuntimeError):
 
 
 @dataclass(frozen=True)
-class Carry:
-    """A carry from loaded codes. coarse "preset" takes the corner's coarse code for the
-    direction (the one whose delay at the fine code is nearest T)."""
-    direction: str
-    coarse: object
-    fine: int
-    code_delay_ps: int
-    period_ps: float = PERIOD_PS
-
-
-@dataclass(frozen=True)
 class Event:
+    """One run from the boot's end. The code delay moves the code lines by a stated amount after
+    clk_logic, so a code change lands at another phase of the input; it stands for the logic's
+    clock-to-output and route. The enable delays do the same for each change of the enables,
+    which reaches eight buffers whose taps are T/8 apart."""
     name: str
     script: int
     code_delay_ps: int = 0
     stop: str = ""
-    carry: Carry = None
     masks: tuple = ()
     phases_ps: tuple = ()
     limit_ps: float = 40000.0
@@ -159,86 +138,42 @@ class Event:
 
     @property
     def period_ps(self):
-        return self.carry.period_ps if self.carry else self.input_period_ps
+        return self.input_period_ps
 
 
-def carry_event(carry):
-    """The event of a carry, named by its direction, its coarse code where it gives one, its code
-    delay and its period where that is not PERIOD_PS."""
-    name = f"carry_{carry.direction}"
-    name += "" if carry.coarse == "preset" else f"_c{carry.coarse}"
-    name += f"_{carry.code_delay_ps}" + ("" if carry.period_ps == PERIOD_PS else f"_t{carry.period_ps:g}")
-    return Event(name, CARRY, carry.code_delay_ps, carry=carry, limit_ps=15000.0)
-
-
-# Carries at the present code delays, one a line. The delays are quarters of a 2 GHz period at
-# any input period, so that the carries keep their names and figures.
-CARRIES = [
-    Carry("up", "preset", 124, 0),
-    Carry("down", "preset", 3, 125),
-    Carry("up", "preset", 124, 250),
-    Carry("down", "preset", 3, 375),
-]
-
-EVENTS = [carry_event(carry) for carry in CARRIES] + [
+EVENTS = [
     Event("reset", RESET, limit_ps=30000.0),
     Event("modes", MODES, limit_ps=60000.0),
     Event("stop_high", STOP, stop="high"),
     Event("stop_low", STOP, stop="low"),
-    Event("enable_a", ENABLE, masks=(0xFE, 0xFF, 0x00, 0xFF), phases_ps=(0, 125, 250, 375), limit_ps=50000.0),
-    Event("enable_b", ENABLE, masks=(0xFE, 0xFF, 0x00, 0xFF), phases_ps=(250, 375, 0, 125), limit_ps=50000.0),
+    # output 1 and then every output off and on, each at four delays
+    Event("enables", ENABLE, masks=(0xFE, 0xFF, 0x00, 0xFF, 0xFE, 0xFF, 0x00, 0xFF),
+          phases_ps=(0, 125, 250, 375, 250, 375, 0, 125), limit_ps=40000.0),
 ]
 
 
-def predicted_codes(carry):
-    """Codes before and after a carry, with the logic's first fine move in the carry's direction."""
-    parameters = cacsam_logic.Parameters()
-    if carry.direction == "up":
-        return (carry.coarse, carry.fine), (carry.coarse + 1, carry.fine - parameters.carry_move_up)
-    return (carry.coarse, carry.fine), (carry.coarse - 1, carry.fine + parameters.carry_move_down)
+@dataclass(frozen=True)
+class ClockCase:
+    """A gated coarse step run from zero volts at CLOCK_PERIOD_PS, at its code delay. The step's
+    codes come from the corner's coarse curve: the search's largest step down, or the step of a
+    reset from the highest band that the loop can hold."""
+    name: str
+    kind: int
+    code_delay_ps: int = 0
 
 
-def model_inputs(corner, folder, table_rows, band, carries, period_ps=PERIOD_PS):
-    """Line table and vddl's time constants for the model's carries, at this corner.
-
-    Runs in a worker beside the events: the delays at each carry's codes before and after, as
-    the logic's first moves predict them, on top of the band characterisation, and vddl's time
-    constants at the band. A carry whose transistor run lands on other codes takes them from the
-    filled table. Returns the filled table, the TauTable and the CPU minutes."""
-    import line
-
-    before = cacsam_sim.cpu_minutes()
-    setup = cacsam_sim.setup(folder, corner)
-    points = sorted({code for carry in carries for code in predicted_codes(carry)})
-    steps = [(coarse, fine, period_ps, line.BAND_CYCLES) for coarse, fine in points]
-    rows, _ = line.sweep_steps(setup, "glitch_carry_codes", steps, start_cycles=line.BAND_START_CYCLES)
-    lost = [(coarse, fine) for coarse, fine, _, delay in rows if delay is None]
-    if lost:
-        raise BenchError(f"no edge passes the line at the carry codes {lost}")
-    measured = {(coarse, fine): delay for coarse, fine, _, delay in rows}
-    for coarse, fine, delay, _ in table_rows:
-        measured.setdefault((coarse, fine), delay)
-    table = cacsam_model.LineTable([(c, f, d) for (c, f), d in sorted(measured.items())]).filled()
-    taus = cacsam_model.TauTable(line.vddl_time_constants(setup, band, period_ps=period_ps, name="glitch_vddl"))
-    return table, taus, cacsam_sim.cpu_minutes() - before
+# The code delays are the worst moments of the sweeps in the failure note on clk_logic across
+# gated coarse steps.
+CLOCK_CASES = [ClockCase("search_step", SEARCH_STEP, 0), ClockCase("reset_step", RESET_STEP, 0)]
 
 
-def model_excursion(table, taus, event, result):
-    """The model's signed tap 8 excursion (ps) for a carry at the codes and line times that the
-    transistor run shows, measured as carry_excursion measures the transistors."""
-    excursion, _ = model_carry.carry_excursion(
-        table, taus, event.period_ps, (result["coarse_before"], result["fine_before"]),
-        (result["coarse_after"], result["fine_after"]), result["fine_lines_ns"] * 1e3,
-        result["coarse_lines_ns"] * 1e3, tap0_ps=result["tap0_ns"] * 1e3)
-    return excursion
-
-
-# Measurements
+# Pulses and codes
 
 def read_run(path):
     """Columns of one run's waveform file; a missing or garbled file fails."""
-    names = (["v(xana.tap0)", "v(xana.tap8)", "v(rst_n_in)", "v(done)"] + [f"v({name})" for name in PHASES]
-             + [f"v({name})" for name in COARSE_LINES + CODE_LINES])
+    names = (["v(xana.tap0)", "v(xana.tap8)", "v(xana.vtrkp)", "v(xana.vtrkn)", "v(rst_n_in)", "v(done)",
+              "v(clk_logic)"] + [f"v({name})" for name in PHASES]
+             + [f"v({name})" for name in COARSE_LINES + CODE_LINES + DAC_LINES])
     return outbuf.load_wrdata(path, names)
 
 
@@ -256,6 +191,12 @@ def pulse_figures(t, outs, vdd, start, period=PERIOD_PS * 1e-12):
     return outbuf.gate_figures(t, outs, vdd, period, start)
 
 
+def gated_edges(t, outs, vdd, start):
+    """Edges of the outputs after start, in a run whose outputs must stay gated. Each one is a
+    pulse that a gated output must not make, so the bench counts it as a runt."""
+    return sum(int((outbuf.crossings(t, v, vdd / 2, rising) > start).sum()) for v in outs for rising in (True, False))
+
+
 def first_change(t, lines, vdd, start):
     """First time after start at which any of the lines crosses vdd/2, or None."""
     times = [edge for v in lines for rising in (True, False)
@@ -263,32 +204,28 @@ def first_change(t, lines, vdd, start):
     return min(times) if times else None
 
 
-def carry_excursion(t, tap0, tap8, coarse_lines, vdd, start, period=PERIOD_PS * 1e-12, before_edges=None):
-    """Signed excursion (ps) of tap 8 across the first coarse change after start.
+def excursion(t, tap0, tap8, lines, vdd, start, period=PERIOD_PS * 1e-12, before_edges=4, after_edges=4):
+    """Signed move (ps) of tap 8 across the first change of the lines after start.
 
     The phase error is the nearest tap 0 edge minus the tap 8 edge, positive when tap 8 is early.
-    The excursion is the error of the first EXCURSION_EDGES tap 8 edges after the change, less the
-    mean error of the tap 8 edges between start and the change (the last before_edges of them if
-    given), taken where it is largest.
+    The move is the error of the first after_edges tap 8 edges after the change, less the mean
+    error of the last before_edges tap 8 edges ahead of it, taken where it is largest.
     """
     t = np.asarray(t, float)
-    change = first_change(t, coarse_lines, vdd, start)
+    change = first_change(t, lines, vdd, start)
     if change is None:
-        raise outbuf.MeasureError("the coarse code never changes after the start")
-    # only the edges around the carry, because a later stop leaves tap 8 edges without a ref edge
-    stop = change + (EXCURSION_EDGES + 1) * period
+        raise outbuf.MeasureError("the code lines never change after the start")
+    stop = change + (after_edges + 1) * period
     ref = outbuf.crossings(t, tap0, vdd / 2)
     fb = outbuf.crossings(t, tap8, vdd / 2)
     try:
         times, errors = lm.phase_errors(fb[(fb > start) & (fb < stop)], ref[ref < stop + period], period)
     except lm.MeasureError as error:
         raise outbuf.MeasureError(str(error)) from None
-    before = errors[times < change]
-    if before_edges:
-        before = before[-before_edges:]
-    after = errors[times >= change][:EXCURSION_EDGES]
-    if before.size < 2 or after.size < EXCURSION_EDGES:
-        raise outbuf.MeasureError("too few tap 8 edges on one side of the carry")
+    before = errors[times < change][-before_edges:]
+    after = errors[times >= change][:after_edges]
+    if before.size < 2 or after.size < after_edges:
+        raise outbuf.MeasureError("too few tap 8 edges on one side of the change")
     deviation = after - before.mean()
     return float(deviation[np.argmax(np.abs(deviation))]) * 1e12, change
 
@@ -320,18 +257,6 @@ def codes_at(t, coarse_lines, code_lines, vdd, time):
     return coarse, fine
 
 
-def carry_codes(t, coarse_lines, code_lines, vdd, change, direction):
-    """Codes before and after a carry, read 50 ps before and 150 ps after the coarse lines change.
-
-    The coarse code must step by one in the carry's direction.
-    """
-    before = codes_at(t, coarse_lines, code_lines, vdd, change - 50e-12)
-    after = codes_at(t, coarse_lines, code_lines, vdd, change + 150e-12)
-    if after[0] - before[0] != (1 if direction == "up" else -1):
-        raise outbuf.MeasureError(f"the carry {direction} went from coarse {before[0]} to {after[0]}")
-    return before, after
-
-
 def reset_lead(t, outs, code_lines, reset, vdd):
     """Time (ns) from the last output edge after the reset falls to the first code line change.
 
@@ -358,16 +283,21 @@ def reopened(t, outs, vdd, time):
             raise outbuf.MeasureError(f"output {k + 1} stays gated after {time * 1e9:.2f} ns")
 
 
+def dac_code_at(t, dac_lines, vdd, time):
+    """DAC code on the lines trk9 to trk0 at a time."""
+    bits = [float(np.interp(time, t, v)) > vdd / 2 for v in dac_lines]
+    return sum(bit << (len(bits) - 1 - k) for k, bit in enumerate(bits))
+
+
 def worst(results):
-    """Narrowest pulse, total runts and the largest carry excursion in size (with its sign), or
-    None where no carry ran."""
+    """Narrowest pulse and total runts over the runs that toggle their outputs; the runts of
+    gated runs count as well."""
     if not results:
         raise outbuf.MeasureError("no run to judge")
-    narrowest = min(result["min_pulse_pct"] for result in results)
-    runts = sum(result["runt_count"] for result in results)
-    excursions = [result["excursion_ps"] for result in results if "excursion_ps" in result]
-    largest = excursions[int(np.argmax(np.abs(excursions)))] if excursions else None
-    return narrowest, runts, largest
+    pulses = [result["min_pulse_pct"] for result in results if "min_pulse_pct" in result]
+    if not pulses:
+        raise outbuf.MeasureError("no run toggled its outputs")
+    return min(pulses), sum(result["runt_count"] for result in results)
 
 
 def events(text):
@@ -379,10 +309,430 @@ def events(text):
 
 
 def complete(names, results):
-    """Every named event has a result."""
+    """Every named run has a result."""
     missing = [name for name in names if name not in results]
     if missing:
         raise BenchError(f"no result for {', '.join(missing)}")
+
+
+# clk_logic across a coarse step
+
+def logic_clock_figures(t, tap0, clock, vdd, start, change, period, settled_cycles=SETTLED_CYCLES,
+                        settled_ps=SETTLED_PS):
+    """Shortest clk_logic cycle (ps) from the cycle in which the code lines change, the shortest
+    tap 0 cycle (ps) over the same span, and the divider's slips.
+
+    Cycles run from one rising edge to the next after start. A cycle counts when it ends after
+    change. The settled_cycles cycles that end before it must each lie within settled_ps of four
+    periods, so that the figure shows the step and not a start that still settles. Each clk_logic
+    edge is paired with the last tap 0 rise ahead of it, and a slip is a tap 0 rise more or fewer
+    than four between two pairs. Tap 0 rises after the last pair count too, where a clk_logic
+    edge should have followed the fourth of them before the run ended.
+    """
+    t = np.asarray(t, float)
+    if change is None:
+        raise outbuf.MeasureError("the coarse code never changes")
+    rises = outbuf.crossings(t, clock, vdd / 2)
+    rises = rises[rises > start]
+    taps = outbuf.crossings(t, tap0, vdd / 2)
+    cycles, ends = np.diff(rises), rises[1:]
+    before, after = cycles[ends <= change][-settled_cycles:], cycles[ends > change]
+    if len(before) < settled_cycles or len(after) < 2:
+        raise outbuf.MeasureError(f"{len(before)} clk_logic cycles before the step and {len(after)} after it")
+    unsettled = [cycle for cycle in before if abs(cycle - 4 * period) > settled_ps * 1e-12]
+    if unsettled:
+        raise outbuf.MeasureError(f"clk_logic runs {unsettled[0] * 1e12:.1f} ps cycles before the step, "
+                                  f"not four periods")
+
+    pairs = np.searchsorted(taps, rises) - 1
+    if pairs[0] < 0:
+        raise outbuf.MeasureError("a clk_logic edge comes before any tap 0 edge")
+    slips = int(np.abs(np.diff(pairs) - 4).sum())
+    pending = int(((taps > taps[pairs[-1]]) & (taps < t[-1] - period)).sum())
+    slips += max(0, pending - 3)
+
+    first = rises[np.argmax(ends > change)]
+    tap_cycles = np.diff(taps[(taps >= first - period) & (taps <= rises[-1])])
+    if len(tap_cycles) < 2:
+        raise outbuf.MeasureError("too few tap 0 edges after the step")
+    return float(after.min()) * 1e12, float(np.min(tap_cycles)) * 1e12, slips
+
+
+def clock_row_limit(period_ps=CLOCK_PERIOD_PS):
+    """The shortest clk_logic cycle that the flow's timing covers: four periods less the setup
+    uncertainty (1768 ps at 2.2 GHz)."""
+    return 4 * period_ps - CLOCK_UNCERTAINTY_PS
+
+
+def search_targets(coarse_delays, period_ps):
+    """Coarse codes that the band search applies, in order, from the coarse curve at fine 0.
+
+    The search starts at 0, where a delay past the period means an input too fast, then tries
+    32 and halves its step, keeping a band whose delay passes the period as its new base, as
+    cacsam_sequencer does. It ends at the first code past the period or at 63.
+    """
+    points = sorted((int(c), float(d)) for c, d in coarse_delays if d is not None)
+    if len(points) < 2:
+        raise BenchError("the coarse curve needs two or more codes")
+    codes, delays = np.array(points).T
+    if np.any(np.diff(delays) <= 0):
+        raise BenchError("the coarse curve is not monotonic")
+
+    def past(code):
+        return float(np.interp(code, codes, delays)) > period_ps
+
+    if past(0):
+        return [0]
+    targets, base, bit = [0, 32], 0, 32
+    while bit > 1:
+        base = base if past(targets[-1]) else targets[-1]
+        bit //= 2
+        targets.append(base | bit)
+    base = base if past(targets[-1]) else targets[-1]
+    if base + 1 <= 63 and targets[-1] != base + 1:
+        targets.append(base + 1)
+    return targets
+
+
+def slewed(targets, slew=None):
+    """Single-code-change steps (from, to) through a list of target codes, each move split into
+    steps of at most slew codes (in one step where slew is None)."""
+    steps = []
+    for start, end in zip(targets, targets[1:]):
+        code = start
+        while code != end:
+            move = end - code if slew is None else int(np.clip(end - code, -slew, slew))
+            steps.append((code, code + move))
+            code += move
+    return steps
+
+
+def largest_down(steps):
+    """The step down that turns on the most bank capacitance (the sum of the bits that it turns
+    on), and of those the longest, or None when no step goes down."""
+    down = [(start, end) for start, end in steps if end < start]
+    if not down:
+        return None
+    return max(down, key=lambda step: (step[1] & ~step[0], step[0] - step[1]))
+
+
+def highest_band(coarse_delays, period_ps=LONGEST_PERIOD_PS):
+    """Highest coarse code whose delay at fine 0 stays within the longest period, the highest
+    band that the loop can hold."""
+    past = line.first_past([(c, d) for c, d in coarse_delays if d is not None], period_ps)
+    return max(past - 1, 0)
+
+
+def clock_step(case, coarse_delays, slew=None):
+    """Codes (from, to) of a clock case's step at this corner."""
+    if case.kind == SEARCH_STEP:
+        step = largest_down(slewed(search_targets(coarse_delays, CLOCK_PERIOD_PS), slew))
+        if step is None:
+            raise BenchError(f"the search never steps down at {CLOCK_PERIOD_PS:.1f} ps")
+        return step
+    top = highest_band(coarse_delays)
+    if top == 0:
+        raise BenchError("the highest band that the loop can hold is 0, so a reset makes no step")
+    return largest_down(slewed([top, 0], slew))
+
+
+# The element's drift over a window
+
+def period_means(t, value, period, start, stop):
+    """Means of value over consecutive whole periods from start to stop, as (ends, means)."""
+    t, value = np.asarray(t, float), np.asarray(value, float)
+    count = int(np.floor((min(stop, t[-1]) - start) / period + 1e-9))
+    if start < t[0] - 1e-15 or count < 1:
+        raise outbuf.MeasureError("the window holds no whole period")
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(t) * (value[1:] + value[:-1]) / 2)])
+    bounds = start + period * np.arange(count + 1)
+    return bounds[1:], np.diff(np.interp(bounds, t, integral)) / period
+
+
+def node_drift(t, value, period, start, stop):
+    """Mean of value over the last whole period before stop less the mean over the first after
+    start (V)."""
+    _, means = period_means(t, value, period, start, stop)
+    if len(means) < 2:
+        raise outbuf.MeasureError("the window holds fewer than two periods")
+    return float(means[-1] - means[0])
+
+
+def step_share(code_step_v, step_time, stop):
+    """The share of a DAC step of code_step_v at step_time that the DAC's time constant lets
+    through by stop (V)."""
+    if not code_step_v or step_time is None or stop <= step_time:
+        return 0.0
+    return code_step_v * (1 - np.exp(-(stop - step_time) / (DAC_TAU_PS * 1e-12)))
+
+
+def tap8_drift(drift_p, drift_n, slope, share=0.0):
+    """Move of tap 8 (ps) that the element gives for a drift of vtrkp and vtrkn at slope (ps/V of
+    vtrkp with vtrkn moving the other way), less a DAC step's own share of the drift."""
+    return slope * ((drift_p - share) - (drift_n + share)) / 2
+
+
+def drift_limit_ps(script, period_ps):
+    """A tenth of the row that an event is judged by: 0.3 ps for the DAC step (3 ps of
+    carry_excursion_transistors), a tenth of min_output_pulse's 40% of the period for the others."""
+    return 0.3 if script == TRACK_STEP else 0.04 * period_ps
+
+
+# Tracking step in two parts
+
+def dac_level(code, vdd):
+    return code * vdd / (1 << DAC_BITS)
+
+
+def sweep_levels(codes, vdd, spread=SWEEP_CODES):
+    """vtrkp levels of the line-deck sweep: spread codes below, at and above each code (none below
+    0), where a level within half the spread of one already taken is left out."""
+    found = []
+    for code in sorted(codes):
+        low = max(code - spread, 0)
+        for level in (low, low + spread, low + 2 * spread):
+            if not found or level - found[-1] >= spread / 2:
+                found.append(level)
+    return [round(dac_level(level, vdd), 6) for level in found]
+
+
+def delay_at(levels, delays, level):
+    """Line delay (ps) at a vtrkp level, from the quadratic through the three swept levels nearest it."""
+    pairs = sorted((float(v), float(d)) for v, d in zip(levels, delays) if d is not None)
+    if len(pairs) < 3:
+        raise outbuf.MeasureError("the vtrkp sweep needs three levels with delays")
+    known = np.array(pairs)
+    nearest = np.argsort(np.abs(known[:, 0] - level))[:3]
+    if np.ptp(known[nearest, 0]) <= 0 or abs(level - known[nearest, 0].mean()) > np.ptp(known[nearest, 0]):
+        raise outbuf.MeasureError(f"vtrkp {level:.4f} V lies outside the swept levels")
+    return float(np.polyval(np.polyfit(known[nearest, 0], known[nearest, 1], 2), level))
+
+
+def slope_at(levels, delays, level, delta=1e-4):
+    """dD/dvtrkp (ps/V) at a level, from the same quadratic."""
+    return (delay_at(levels, delays, level + delta) - delay_at(levels, delays, level - delta)) / (2 * delta)
+
+
+def effective_level(vtrkp, vtrkn, vdd):
+    """The level of an ideal vtrkp with vtrkn = vdd - vtrkp that acts as the pair of nodes does."""
+    return (np.asarray(vtrkp, float) + vdd - np.asarray(vtrkn, float)) / 2
+
+
+def step_moves(time, level, reference_time, reference, period, base, levels, delays):
+    """Tap 8's move (ps) over each input period after a DAC step at time 0, from its place before.
+
+    level is the effective vtrkp of the run with the step, and reference that of the same deck
+    held at the first code, so that the element's own settling after the fast path's release
+    drops out. base is the line's level at the lock point before the step, and levels and delays
+    are the line-deck sweep at the lock point.
+    """
+    time = np.asarray(time, float)
+    if time[0] > -period or time[-1] < 2 * period:
+        raise outbuf.MeasureError("the DAC run needs a period before the step and two after it")
+    difference = np.asarray(level, float) - np.interp(time, reference_time, reference)
+    _, before = period_means(time, difference, period, -period, 0.0)
+    _, after = period_means(time, difference, period, 0.0, time[-1])
+    start = delay_at(levels, delays, base)
+    return np.array([delay_at(levels, delays, base + move - before[0]) - start for move in after])
+
+
+def largest_move(moves, settled):
+    """The signed move of largest size among the moves over the run and the settled move."""
+    found = list(moves) + [settled]
+    return float(found[int(np.argmax(np.abs(found)))])
+
+
+# Line runs with the element
+
+def line_run(setup, name, segments, start_cycles=line.BAND_START_CYCLES):
+    """Delay of each (coarse, fine, vtrkp, period_ps, cycles) segment of one line-deck run, with
+    vtrkp from an ideal source and vtrkn at vdd - vtrkp. Rows are (coarse, fine, vtrkp, period_ps,
+    delay_ps), the delay None where the edge does not pass the line with its whole swing."""
+    steps = [(coarse, fine, period_ps, cycles) for coarse, fine, _, period_ps, cycles in segments]
+    starts, windows, periods, stop = line.step_windows(steps, start_cycles)
+    schedule = [(0.0, *steps[0][:2])] + [(begin, coarse, fine) for begin, (coarse, fine, _, _) in zip(starts, steps)]
+    stimuli = [f".param bench_sources=1 stop={stop:.5e}", line.supply_source("Vline", "vline", (), stop),
+               line.supply_source("Vbuf", "vdd", (), stop), line.clock_sources(stop, periods),
+               line.code_sources(schedule, stop)] + track.drive_lines([level for _, _, level, _, _ in segments],
+                                                                      starts, stop)
+    cacsam_sim.run(setup, name, track.deck("\n".join(stimuli)))
+    path = setup.folder / f"{name}.dat"
+    (setup.folder / "track.dat").replace(path)
+    time, taps, waves, vddl, *_ = track.read_waves(path)
+    rows = []
+    for segment, (first, last) in zip(segments, windows):
+        try:
+            line.full_swing(time, waves, vddl, first, last)
+            delay = line.line_delay(taps, first, last) * 1e12
+        except line.MeasureError:
+            delay = None
+        rows.append((*segment[:4], delay))
+    return rows
+
+
+@dataclass
+class LockPoint:
+    """The boot's codes and what the line runs found on the way to them."""
+    coarse: int
+    fine: int
+    dac: int
+    curve: list
+    step_ps: float
+    note: str
+
+
+def boot_codes(rows, band, period_ps, fine=BOOT_FINE):
+    """Coarse code whose delay at fine is nearest the period, from the band's fine curve shifted by
+    the coarse step that the two fine 0 delays on either side of the first code past T give."""
+    curve = sorted((f, d) for c, f, d in rows if c == band and d is not None)
+    zeros = {c: d for c, f, d in rows if f == 0 and d is not None}
+    if len(curve) < 3:
+        raise BenchError(f"the band {band} has {len(curve)} fine codes measured")
+    steps = [zeros[c + 1] - zeros[c] for c in sorted(zeros) if c + 1 in zeros and c >= band]
+    if not steps:
+        raise BenchError("no coarse step measured near the band")
+    fines, delays = np.array(curve).T
+    shift = int(np.clip(np.round((period_ps - float(np.interp(fine, fines, delays))) / steps[0]), -band, 62 - band))
+    return band + shift, steps[0]
+
+
+def lock_point(setup, vdd, period_ps=PERIOD_PS, dac=BOOT_DAC, probe_only=False):
+    """Codes of the boot's lock, and the coarse curve at fine 0 with the element at its lowest code.
+
+    One run takes the coarse curve at fine 0 with the element at dac and at its lowest code. Where
+    the line at coarse 0 is shorter than T at dac, the band holding T is measured there as the
+    line bench measures a band, and the boot takes the code whose delay at BOOT_FINE is nearest T.
+    Otherwise the boot sits at coarse 0 and BOOT_FINE with the DAC code at which a run over vtrkp
+    there crosses T. With probe_only the run takes the coarse curve alone.
+    """
+    dac = 0 if probe_only else dac
+    level = dac_level(dac, vdd)
+    segments = [(code, 0, 0.0, line.PROBE_PERIOD_PS, line.PROBE_CYCLES) for code in CLOCK_PROBE_CODES]
+    if dac:
+        segments = [(code, 0, level, line.PROBE_PERIOD_PS, line.PROBE_CYCLES) for code in line.PROBE_CODES] + segments
+    rows = line_run(setup, "glitch_probe", segments)
+    curve = [(c, d) for c, f, v, p, d in rows if v == 0.0]
+    if curve[0][1] is None:
+        raise BenchError("no edge passes the line at coarse 0 with the element at its lowest code")
+    if probe_only:
+        return LockPoint(None, None, 0, curve, 0.0, "coarse curve only")
+    known = {c: d for c, f, v, p, d in rows if v == level and d is not None}
+    if known.get(0) is None:
+        raise BenchError(f"no edge passes the line at coarse 0 with vtrkp at {level:.3f} V")
+
+    if known[0] < period_ps:
+        first = line.first_past(known.items(), period_ps)
+        measured = []
+        for attempt in range(line.BAND_RETRIES + 1):
+            band, steps = line.band_steps(first, period_ps, sorted({0, 64, BOOT_FINE, 127}))
+            found = line_run(setup, f"glitch_band_{attempt}", [(c, f, level, p, n) for c, f, p, n in steps])
+            if any(d is None for *_, d in found):
+                raise BenchError(f"no edge passes the line at {[r[:2] for r in found if r[-1] is None]}")
+            measured += [(c, f, p, d) for c, f, _, p, d in found]
+            if not line.missed_first_past(measured, first, period_ps):
+                break
+            known.update({c: d for c, f, _, d in measured if f == 0})
+            first = line.first_past(known.items(), period_ps)
+        else:
+            raise BenchError(f"the first code past {period_ps:g} ps moved on every attempt")
+        table = [(c, f, d) for c, f, _, d in measured] + [(c, 0, d) for c, d in known.items()]
+        coarse, step = boot_codes(table, band, period_ps)
+        return LockPoint(coarse, BOOT_FINE, dac, curve, step, f"band {band} at DAC {dac}")
+
+    # the line at coarse 0 is longer than T at dac, so the element takes less
+    levels = [dac_level(code, vdd) for code in np.linspace(0, dac, 8).round()]
+    rows = line_run(setup, "glitch_coarse_0", [(0, BOOT_FINE, v, period_ps, SWEEP_CYCLES) for v in levels])
+    found = [(v, d) for *_, v, _, d in rows if d is not None]
+    if len(found) < 2 or found[0][1] > period_ps:
+        raise BenchError(f"the line at coarse 0 and fine {BOOT_FINE} is longer than T at every vtrkp")
+    levels, delays = np.array(found).T
+    if delays[-1] < period_ps:
+        raise BenchError("the coarse-0 sweep never crosses T")
+    crossing = float(np.interp(period_ps, delays, levels))
+    code = int(np.floor(crossing / vdd * (1 << DAC_BITS)))
+    step = (curve[1][1] - curve[0][1]) / (curve[1][0] - curve[0][0]) if curve[1][1] else 0.0
+    return LockPoint(0, BOOT_FINE, code, curve, step, f"coarse 0, where T needs DAC {code} at fine {BOOT_FINE}")
+
+
+def vtrkp_sweep(corner, folder, coarse, fine, codes, vdd, period_ps=PERIOD_PS):
+    """Line delay at the lock point against vtrkp around each DAC code, and the CPU minutes."""
+    before = cacsam_sim.cpu_minutes()
+    setup = cacsam_sim.setup(folder, corner)
+    levels = sweep_levels(codes, vdd)
+    rows = line_run(setup, "glitch_vtrkp", [(coarse, fine, v, period_ps, SWEEP_CYCLES) for v in levels])
+    lost = [v for *_, v, _, d in rows if d is None]
+    if lost:
+        raise BenchError(f"no edge passes the line at coarse {coarse}, fine {fine} with vtrkp at {lost} V")
+    return levels, [d for *_, d in rows], cacsam_sim.cpu_minutes() - before
+
+
+# The DAC on its own deck
+
+DAC_LEVEL = re.compile(r"(?m)^glitch_dac_level (\d+) (\S+) (\S+)\s*$")
+
+
+def dac_levels_deck(codes, vdd):
+    """Operating points of the DAC with its fast path open, one a code."""
+    lines = ["* Cacsam glitch bench: DAC levels", ".include header.spice", ".include cells.spice",
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vfast fast 0 0", *(f"Vb{k} b{k} 0 dc 0" for k in range(DAC_BITS)),
+             "Xdac " + " ".join(f"b{k}" for k in range(DAC_BITS)) + " fast vtrkp vtrkn vdd vss cacsam_track_dac",
+             ".control"]
+    for code in codes:
+        lines += [f"alter vb{k} dc = {(code >> k & 1) * vdd:g}" for k in range(DAC_BITS)]
+        lines += ["op", "let vp = v(vtrkp)", "let vn = v(vtrkn)", f"echo glitch_dac_level {code} $&vp $&vn"]
+    lines += [f"echo {cacsam_sim.END_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_dac_levels(text, codes):
+    found = {int(m[1]): (float(m[2]), float(m[3])) for m in DAC_LEVEL.finditer(text)}
+    missing = sorted(set(codes) - set(found))
+    if missing:
+        raise BenchError(f"the DAC run gives no level for codes {missing}")
+    return found
+
+
+def tracking_steps(carry, lock):
+    """The steps of the two-part measurement: the carry and a step at the lock point, up and down."""
+    steps = [carry, carry[::-1], (lock, lock + 1), (lock + 1, lock)]
+    return list(dict.fromkeys(steps))
+
+
+def dac_runs(corner, folder, steps, vdd, period_ps=PERIOD_PS, duration_ns=DAC_STEP_DURATION_NS):
+    """The DAC's deck with the element's load through each step and held at each first code, and
+    its levels at every code. Returns ({step: (time, level)}, {code: (time, level)}, levels, CPU
+    minutes), with each level the effective vtrkp of the pair of nodes."""
+    import track_dac
+
+    before = cacsam_sim.cpu_minutes()
+    if not hasattr(track_dac, "step_waveforms"):
+        raise BenchError("benches/track_dac.py has no step_waveforms for the DAC's part of a tracking step")
+    setup = cacsam_sim.setup(folder, corner)
+    codes = sorted({code for step in steps for code in step})
+    levels = parse_dac_levels(cacsam_sim.run(setup, "glitch_dac_levels", dac_levels_deck(codes, vdd)), codes)
+    runs, held = {}, {}
+    for code in sorted({start for start, _ in steps}):
+        time, vtrkp, vtrkn = track_dac.step_waveforms(setup, code, code, duration_ns, period_ps=period_ps,
+                                                      name=f"glitch_dac_hold_{code}")
+        held[code] = (time, effective_level(vtrkp, vtrkn, vdd))
+    for start, end in steps:
+        time, vtrkp, vtrkn = track_dac.step_waveforms(setup, start, end, duration_ns, period_ps=period_ps,
+                                                      name=f"glitch_dac_{start}_{end}")
+        runs[(start, end)] = (time, effective_level(vtrkp, vtrkn, vdd))
+    return runs, held, levels, cacsam_sim.cpu_minutes() - before
+
+
+def tracking_figures(runs, held, dac_static, sweep, vdd, period_ps=PERIOD_PS):
+    """Tap 8's largest move for each step, the settled move and the number of periods run, from
+    the DAC's runs and levels and the line-deck sweep (levels, delays)."""
+    levels, delays = sweep
+    found = {}
+    for (start, end), (time, level) in runs.items():
+        base = float(effective_level(*dac_static[start], vdd))
+        settled = delay_at(levels, delays, float(effective_level(*dac_static[end], vdd))) - delay_at(levels, delays, base)
+        moves = step_moves(time, level, *held[start], period_ps * 1e-12, base, levels, delays)
+        found[(start, end)] = (largest_move(moves, settled), settled, len(moves))
+    return found
 
 
 # Boot state
@@ -510,40 +860,6 @@ def state_svh(state):
     return "// logic state at the end of the boot, written by benches/glitch.py\n" + "\n".join(lines) + "\n"
 
 
-# Lock point
-
-def presets(table_rows, band, period_ps=PERIOD_PS):
-    """Coarse codes for the carries up and down and for the boot's lock: the delay at the
-    carry's fine code (at BOOT_FINE for the lock) nearest T.
-
-    The band's fine curve is measured at LINE_FINE_CODES, and a coarse step is taken from the two
-    fine 0 delays measured on either side of the first code past T.
-    """
-    curve = sorted((fine, delay) for coarse, fine, delay, _ in table_rows if coarse == band)
-    zeros = {coarse: delay for coarse, fine, delay, _ in table_rows if fine == 0}
-    if len(curve) < 3:
-        raise BenchError(f"the band {band} has {len(curve)} fine codes measured")
-    steps = [zeros[c + 1] - zeros[c] for c in sorted(zeros) if c + 1 in zeros and c >= band]
-    if not steps:
-        raise BenchError("no coarse step measured near the band")
-    step = steps[0]
-    fines, delays = np.array(curve).T
-    chosen = {}
-    for direction, end in (("up", 124), ("down", 3), ("lock", BOOT_FINE)):
-        delay = float(np.interp(end, fines, delays))
-        shift = int(np.clip(np.round((period_ps - delay) / step), -band, 62 - band))
-        chosen[direction] = band + shift
-    return chosen, step
-
-
-def resolve(carry, chosen, period_ps=PERIOD_PS):
-    """The carry with its coarse code taken from the corner's presets where it asks for one, and
-    at the bench's input period unless it names a period of its own."""
-    if carry.period_ps == PERIOD_PS:
-        carry = dataclasses.replace(carry, period_ps=period_ps)
-    return dataclasses.replace(carry, coarse=chosen[carry.direction]) if carry.coarse == "preset" else carry
-
-
 # Deck
 
 def compile_logic(folder, parameters, state_folder=None):
@@ -559,23 +875,34 @@ def compile_logic(folder, parameters, state_folder=None):
     return image.name
 
 
-def event_parameters(event, boot_codes):
+def coarse_slew(path=ROOT / "rtl" / "cacsam_sequencer.sv"):
+    """The sequencer's COARSE_SLEW default, or None where the sequencer makes a coarse move in one step."""
+    found = re.search(r"parameter\s+int\s+unsigned\s+COARSE_SLEW\s*=\s*(\d+)", Path(path).read_text())
+    return int(found[1]) if found else None
+
+
+def event_parameters(event):
     parameters = {"SCRIPT": event.script, "CODE_DELAY": event.code_delay_ps, "HK_LIMIT": HK_LIMIT_PS,
                   "RESET_DELAY": RESET_DELAY_PS, "LOCK_LEFT": LOCK_LEFT}
-    if event.carry:
-        edges = CARRY_EDGES if near_boot((event.carry.coarse, event.carry.fine), boot_codes) else CARRY_SETTLE_EDGES
-        parameters.update(LOAD_COARSE=event.carry.coarse, LOAD_FINE=event.carry.fine, CARRY_LEFT=edges)
     if event.script == ENABLE:
-        if len(event.masks) != 4 or len(event.phases_ps) != 4:
-            raise BenchError(f"event {event.name} needs four enable writes")
-        parameters["ENABLE_MASKS"] = "32'h" + "".join(f"{mask:02X}" for mask in reversed(event.masks))
-        parameters["ENABLE_PHASES"] = "64'h" + "".join(f"{phase:04X}" for phase in reversed(event.phases_ps))
+        changes = len(SCRIPT_EVENTS[ENABLE])
+        if len(event.masks) != changes or len(event.phases_ps) != changes:
+            raise BenchError(f"event {event.name} needs {changes} enable changes")
+        if any(new == old for old, new in zip(event.masks, event.masks[1:])):
+            raise BenchError(f"event {event.name} has a change that leaves the enables as they are")
+        parameters["ENABLE_CHANGES"] = changes
+        parameters["ENABLE_MASKS"] = "64'h" + "".join(f"{mask:02X}" for mask in reversed(event.masks))
+        parameters["ENABLE_PHASES"] = "128'h" + "".join(f"{phase:04X}" for phase in reversed(event.phases_ps))
     return parameters
 
 
-def near_boot(codes, boot_codes):
-    """Codes that the analog of the boot's end already holds, give or take the loop's dither."""
-    return codes[0] == boot_codes[0] and abs(codes[1] - boot_codes[1]) <= NEAR_FINE
+def start_ic(dac, vdd):
+    """Initial conditions of a run from zero volts: the power-on RC node at vdd, and the DAC's
+    nodes at the level of its code."""
+    low, high = dac / (1 << DAC_BITS), ((1 << DAC_BITS) - 1 - dac) / (1 << DAC_BITS)
+    return (".ic v(xana.xbias.rc)={vdd}\n"
+            f".ic v(xana.vtrkp)={{vdd*{low:.9g}}} v(xana.vtrkn)={{vdd*{high:.9g}}}"
+            f" v(xana.xdac.lp)={{vdd*{low:.9g}}} v(xana.xdac.ln)={{vdd*{high:.9g}}}\n")
 
 
 def boot_edges(period_ps=PERIOD_PS, until_ps=1e9):
@@ -655,8 +982,12 @@ def simulate(setup, name, stimuli, step_ps, boot_end):
     return text, step_ps
 
 
-def boot(corner, folder, coarse, vdd, step_ps, period_ps=PERIOD_PS):
-    """The boot run: lock at coarse with the fine code at BOOT_FINE, then the state dump.
+
+
+# Runs
+
+def boot(corner, folder, lock, vdd, step_ps, period_ps=PERIOD_PS):
+    """The boot run: lock at the lock point's codes, then the state dump.
 
     Returns the boot's end (ps), its codes, tap 8's phase error at its end (ps), its CPU minutes
     and its step, and leaves glitch_state.ic and glitch_state.svh in the folder."""
@@ -664,22 +995,19 @@ def boot(corner, folder, coarse, vdd, step_ps, period_ps=PERIOD_PS):
     setup = cacsam_sim.setup(folder, corner, kit_cells=[KIT_INVERTER])
     for stale in ("glitch_boot.raw", "glitch_state.vcd", "glitch_state.ic", "glitch_state.svh"):
         (setup.folder / stale).unlink(missing_ok=True)
-    compile_logic(setup.folder, {"SCRIPT": BOOT, "PRESET_COARSE": coarse, "PRESET_FINE": BOOT_FINE,
-                                 "HANDOVER_PS": HANDOVER_PS,
-                                 "BOOT_EDGES": BOOT_EDGES, "QUIET_PS": QUIET_PS, "HK_LIMIT": HK_LIMIT_PS})
-    # the element starts at the DAC's lowest code, where the logic holds it
-    (setup.folder / "glitch_start.ic").write_text(".ic v(xana.xbias.rc)={vdd}\n"
-                                                  ".ic v(xana.vtrkp)=0 v(xana.vtrkn)={vdd*1023/1024}"
-                                                  " v(xana.xdac.lp)=0 v(xana.xdac.ln)={vdd*1023/1024}\n")
+    compile_logic(setup.folder, {"SCRIPT": BOOT, "PRESET_COARSE": lock.coarse, "PRESET_FINE": lock.fine,
+                                 "PRESET_DAC": lock.dac, "HANDOVER_PS": HANDOVER_PS, "BOOT_EDGES": BOOT_EDGES,
+                                 "QUIET_PS": QUIET_PS, "HK_LIMIT": HK_LIMIT_PS})
+    (setup.folder / "glitch_start.ic").write_text(start_ic(lock.dac, vdd))
 
     def stimuli(step):
-        return (f".param boot=1 period={period_ps:g}p step={step:g}p run_limit={BOOT_LIMIT_PS:g}p "
+        return (f".param boot=1 keep_state=1 period={period_ps:g}p step={step:g}p run_limit={BOOT_LIMIT_PS:g}p "
                 f"save_from={BOOT_SAVE_FROM_PS:g}p")
     text, step_ps = simulate(setup, "glitch_boot", stimuli, step_ps, HANDOVER_PS * 1e-12)
-    match = re.search(r"(?m)^glitch_boot_state (\d+) coarse (\d+) fine (\d+)\s*$", text)
+    match = re.search(r"(?m)^glitch_boot_state (\d+) coarse (\d+) fine (\d+) dac (\d+)\s*$", text)
     if match is None or re.search(r"(?m)^error:", text):
         raise BenchError("the boot did not reach its state dump in lock (see glitch_boot.log)")
-    dumped, boot_coarse, boot_fine = int(match[1]), int(match[2]), int(match[3])
+    dumped, codes = int(match[1]), tuple(int(value) for value in match.group(2, 3, 4))
     end, voltages = raw_last_point(setup.folder / "glitch_boot.raw")
     end_ps = end * 1e12
     if not 0 <= end_ps - dumped <= BOOT_END_SLACK_PS:
@@ -690,13 +1018,12 @@ def boot(corner, folder, coarse, vdd, step_ps, period_ps=PERIOD_PS):
     data = read_run(setup.folder / "glitch.txt")
     boot_lock = lock_error(data["time"], data["v(xana.tap0)"], data["v(xana.tap8)"], vdd, 0.0, period_ps * 1e-12,
                            last=True)
-    return end_ps, (boot_coarse, boot_fine), boot_lock, cacsam_sim.cpu_minutes() - before, step_ps
+    return end_ps, codes, boot_lock, cacsam_sim.cpu_minutes() - before, step_ps
 
 
 def analyse(event, text, path, vdd, boot_codes, boot_lock):
     if re.search(r"(?m)^error:", text):
-        raise BenchError(f"event {event.name}: the wrapper reports "
-                         + re.search(r"(?m)^error:.*$", text)[0])
+        raise BenchError(f"event {event.name}: the wrapper reports " + re.search(r"(?m)^error:.*$", text)[0])
     found = events(text)
     missing = [name for name in ["handover"] + SCRIPT_EVENTS[event.script] if name not in found]
     if missing:
@@ -711,44 +1038,37 @@ def analyse(event, text, path, vdd, boot_codes, boot_lock):
     tap0, tap8 = data["v(xana.tap0)"], data["v(xana.tap8)"]
     coarse_lines = [data[f"v({name})"] for name in COARSE_LINES]
     code_lines = [data[f"v({name})"] for name in CODE_LINES]
+    dac_lines = [data[f"v({name})"] for name in DAC_LINES]
     result = {}
 
-    # the state at the start: codes on the lines, and tap 8 in lock where the boot's codes stay
-    loaded = codes_at(t, coarse_lines, code_lines, vdd, start + 100e-12)
-    expected = (event.carry.coarse, event.carry.fine) if event.carry else boot_codes
-    if loaded != tuple(expected):
-        raise BenchError(f"event {event.name} starts at codes {loaded}, not the loaded {tuple(expected)}")
+    # the state at the start: the boot's codes on the lines, and tap 8 where the boot left it
+    loaded = (*codes_at(t, coarse_lines, code_lines, vdd, start + 100e-12), dac_code_at(t, dac_lines, vdd, start + 100e-12))
+    expected = (boot_codes[0], TOP_EIGHTH, boot_codes[2]) if event.script == TRACK_STEP else tuple(boot_codes)
+    if loaded != expected:
+        raise BenchError(f"event {event.name} starts at codes {loaded}, not {expected}")
     result["lock_error_ps"] = lock_error(t, tap0, tap8, vdd, start, period)
-    if near_boot(loaded, boot_codes) and abs(result["lock_error_ps"] - boot_lock) > LOCK_TOLERANCE_PS:
+    # The DAC step's own fine move of a few codes moves tap 8 at the start, so it is not held to the boot's phase.
+    if event.script != TRACK_STEP and abs(result["lock_error_ps"] - boot_lock) > LOCK_TOLERANCE_PS:
         raise BenchError(f"event {event.name} starts with tap 8 at {result['lock_error_ps']:.2f} ps, "
                          f"the boot ended at {boot_lock:.2f} ps")
 
-    if event.carry:
-        # the loaded codes reach the lines by RELEASE_PS + 20 ps, and the carry comes edges later
-        excursion, change = carry_excursion(t, tap0, tap8, coarse_lines, vdd, start + (RELEASE_PS + 70.0) * 1e-12,
-                                            period, BEFORE_EDGES)
-        (coarse_before, fine_before), (coarse_after, fine_after) = carry_codes(
-            t, coarse_lines, code_lines, vdd, change, event.carry.direction)
-        fine_change = first_change(t, code_lines, vdd, change - period / 2)
-        rises = outbuf.crossings(t, tap0, vdd / 2)
-        ahead = rises[rises < change]
-        if fine_change is None or not len(ahead):
-            raise BenchError(f"event {event.name}: no fine line change or tap 0 edge around the carry")
-        result.update(excursion_ps=excursion, coarse_lines_ns=change * 1e9, coarse_before=coarse_before,
-                      fine_before=fine_before, coarse_after=coarse_after, fine_after=fine_after,
-                      fine_lines_ns=fine_change * 1e9, tap0_ns=ahead[-1] * 1e9)
-
-    # Codes loaded far from the boot's jump at the start, which the product never does (the
-    # first pulses after a load 60 codes away read 42.7% at ss), so such a carry's pulses count
-    # from PULSE_LEAD_EDGES periods before its coarse change. Every output must still toggle
-    # from the start.
-    pulse_figures(t, outs, vdd, start, period)
-    pulse_start = start if near_boot(loaded, boot_codes) else change - PULSE_LEAD_EDGES * period
-    result["min_pulse_pct"], result["runt_count"] = pulse_figures(t, outs, vdd, pulse_start, period)
+    result["min_pulse_pct"], result["runt_count"] = pulse_figures(t, outs, vdd, start, period)
     if event.script == RESET:
         result["reset_lead_ns"] = reset_lead(t, outs, coarse_lines + code_lines, data["v(rst_n_in)"], vdd)
     if event.script in REOPENS:
         reopened(t, outs, vdd, found[REOPENS[event.script]])
+    step_time, step_v = None, 0.0
+    if event.script == TRACK_STEP:
+        move, step_time = excursion(t, tap0, tap8, dac_lines, vdd, start + (RELEASE_PS + 70.0) * 1e-12, period)
+        before = dac_code_at(t, dac_lines, vdd, step_time - 50e-12)
+        after = dac_code_at(t, dac_lines, vdd, step_time + 150e-12)
+        if after != before + 1:
+            raise BenchError(f"event {event.name}: the DAC went from {before} to {after}, not one code up")
+        step_v = dac_level(after - before, vdd)
+        result.update(dac_before=before, dac_after=after, dac_lines_ns=step_time * 1e9, tap8_move_ps=move)
+    result["vtrkp_drift_mv"] = node_drift(t, data["v(xana.vtrkp)"], period, start, t[-1]) * 1e3
+    result["vtrkn_drift_mv"] = node_drift(t, data["v(xana.vtrkn)"], period, start, t[-1]) * 1e3
+    result["dac_share_mv"] = step_share(step_v, step_time, t[-1]) * 1e3
     for name in SCRIPT_EVENTS[event.script]:
         result[f"{name}_ns"] = found[name] * 1e9
     result["end_ns"] = t[-1] * 1e9
@@ -761,7 +1081,7 @@ def run_event(corner, folder, boot_folder, event, boot_end_ps, boot_codes, boot_
     setup = cacsam_sim.setup(folder / event.name, corner, kit_cells=[KIT_INVERTER])
     (setup.folder / "glitch.txt").unlink(missing_ok=True)
     shutil.copyfile(boot_folder / "glitch_state.ic", setup.folder / "glitch_start.ic")
-    compile_logic(setup.folder, event_parameters(event, boot_codes), state_folder=boot_folder)
+    compile_logic(setup.folder, event_parameters(event), state_folder=boot_folder)
     text, step_ps = simulate(setup, f"glitch_{event.name}", lambda step: event_stimuli(event, boot_end_ps, step),
                              step_ps, 0.0)
     result = analyse(event, text, setup.folder / "glitch.txt", vdd, boot_codes, boot_lock)
@@ -770,21 +1090,100 @@ def run_event(corner, folder, boot_folder, event, boot_end_ps, boot_codes, boot_
     return result
 
 
-def carry_line(event, result):
-    """One printed line for a carry: transistors, and the model beside them."""
-    line = (f"* carry {event.carry.direction} at a code delay of {event.code_delay_ps} ps, T {event.period_ps:g} ps: "
-            f"coarse {result['coarse_before']} fine {result['fine_before']} -> coarse {result['coarse_after']} "
-            f"fine {result['fine_after']}, coarse lines at {result['coarse_lines_ns']:.3f} ns; "
-            f"excursion {result['excursion_ps']:+.2f} ps (transistors)")
-    return line + f", {result['model_excursion_ps']:+.2f} ps (model)"
+def analyse_clock_case(text, path, vdd, step, period_ps=CLOCK_PERIOD_PS):
+    """Figures of a gated coarse step: the codes around it, clk_logic's shortest cycle, tap 0's
+    shortest cycle, the divider's slips and the edges of the gated outputs."""
+    if re.search(r"(?m)^error:", text):
+        raise BenchError("the wrapper reports " + re.search(r"(?m)^error:.*$", text)[0])
+    found = events(text)
+    if "handover" not in found or "step" not in found:
+        raise BenchError("the wrapper never reached its step")
+    data = read_run(path)
+    t = data["time"]
+    if data["v(done)"][-1] < vdd / 2:
+        raise BenchError("the run reached its limit before the wrapper's end")
+    start = found["handover"]
+    coarse_lines = [data[f"v({name})"] for name in COARSE_LINES]
+    code_lines = [data[f"v({name})"] for name in CODE_LINES]
+    change = first_change(t, coarse_lines, vdd, start)
+    if change is None:
+        raise BenchError("the coarse code never changes after the hand-over")
+    codes = (codes_at(t, coarse_lines, code_lines, vdd, change - 50e-12)[0],
+             codes_at(t, coarse_lines, code_lines, vdd, change + 150e-12)[0])
+    if codes != tuple(step):
+        raise BenchError(f"the coarse code went from {codes[0]} to {codes[1]}, not {step[0]} to {step[1]}")
+    cycle, tap_cycle, slips = logic_clock_figures(t, data["v(xana.tap0)"], data["v(clk_logic)"], vdd, start, change,
+                                                  period_ps * 1e-12)
+    runts = gated_edges(t, [data[f"v({name})"] for name in PHASES], vdd, start)
+    return {"clk_logic_min_cycle_ps": cycle, "tap0_min_cycle_ps": tap_cycle, "divider_slips": slips,
+            "runt_count": runts, "coarse_lines_ns": change * 1e9, "end_ns": t[-1] * 1e9}
+
+
+def run_clock_case(corner, folder, case, step, code_delay_ps, vdd, step_ps):
+    """A gated coarse step from zero volts in a worker of its own, at CLOCK_PERIOD_PS."""
+    before = cacsam_sim.cpu_minutes()
+    name = f"{case.name}_{code_delay_ps}"
+    setup = cacsam_sim.setup(folder / name, corner, kit_cells=[KIT_INVERTER])
+    (setup.folder / "glitch.txt").unlink(missing_ok=True)
+    (setup.folder / "glitch_start.ic").write_text(start_ic(0, vdd))
+    compile_logic(setup.folder, {"SCRIPT": COARSE_STEP, "STEP_KIND": case.kind, "STEP_FROM": step[0], "STEP_FINE": 0,
+                                 "STEP_LEFT": STEP_LEFT, "STEP_EDGES": STEP_EDGES, "CODE_DELAY": code_delay_ps,
+                                 "HANDOVER_PS": HANDOVER_PS})
+
+    def stimuli(largest):
+        return (f".param boot=1 keep_state=0 period={CLOCK_PERIOD_PS:.4f}p step={largest:g}p "
+                f"run_limit={CLOCK_LIMIT_PS:g}p")
+    text, step_ps = simulate(setup, f"glitch_{name}", stimuli, step_ps, HANDOVER_PS * 1e-12)
+    result = analyse_clock_case(text, setup.folder / "glitch.txt", vdd, step)
+    result.update(code_delay_ps=code_delay_ps, cpu_minutes=cacsam_sim.cpu_minutes() - before, step_ps=step_ps)
+    return result
+
+
+def clock_line(case, step, result):
+    return (f"* {case.name}: coarse {step[0]} -> {step[1]} at a code delay of {result['code_delay_ps']} ps, "
+            f"T {CLOCK_PERIOD_PS:.1f} ps: clk_logic's shortest cycle {result['clk_logic_min_cycle_ps']:.1f} ps "
+            f"(the flow times {clock_row_limit():.0f} ps), tap 0's {result['tap0_min_cycle_ps']:.1f} ps, "
+            f"{result['divider_slips']} divider slips, {result['runt_count']} edges on the gated outputs")
+
+
+def print_figures(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def sweep_moments(pool, corner, folder, steps, vdd, args):
+    """Each clock case at code delays from 0 over half a period in steps of args.sweep_moments ps."""
+    delays = list(range(0, int(CLOCK_PERIOD_PS / 2) + 1, args.sweep_moments))
+    futures = {(case.name, delay): pool.submit(run_clock_case, corner, folder / "sweep", case, steps[case.name],
+                                               delay, vdd, args.step)
+               for case in CLOCK_CASES for delay in delays}
+    failures = []
+    for case in CLOCK_CASES:
+        rows = []
+        for delay in delays:
+            try:
+                result = futures[(case.name, delay)].result()
+            except (RuntimeError, ValueError) as error:
+                failures.append(f"{case.name} at {delay} ps: {error}")
+                continue
+            print(clock_line(case, steps[case.name], result) + f", {result['cpu_minutes']:.2f} CPU minutes")
+            rows.append(result)
+        if rows:
+            worst_row = min(rows, key=lambda row: row["clk_logic_min_cycle_ps"])
+            print(f"* {case.name}: worst code delay {worst_row['code_delay_ps']} ps")
+    return failures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="tt_0v70_25c")
     parser.add_argument("--events", help="comma-separated event names (default: all)")
+    parser.add_argument("--cases", help="comma-separated clk_logic cases (default: all)")
     parser.add_argument("--step", type=float, default=STEP_PS, help="largest time step in ps")
     parser.add_argument("--jobs", type=int, default=JOBS, help="runs simulated at once")
+    parser.add_argument("--boot-dac", type=int, default=BOOT_DAC, help="DAC code of the boot's lock")
+    parser.add_argument("--sweep-moments", type=int, default=0,
+                        help="run only the clk_logic cases, at code delays this many ps apart over half a period")
     cacsam_sim.add_period_option(parser)
     args = parser.parse_args(argv)
     period_ps = args.period_ps
@@ -794,83 +1193,123 @@ def main(argv=None):
     setup = cacsam_sim.setup(folder, corner, kit_cells=[KIT_INVERTER])
     vdd = cacsam_sim.corner_params(setup.corner)[1]
     chosen_events = EVENTS if not args.events else [event for event in EVENTS if event.name in args.events.split(",")]
-    if not chosen_events:
-        raise BenchError(f"no event named {args.events}")
+    chosen_cases = CLOCK_CASES if not args.cases else [case for case in CLOCK_CASES if case.name in args.cases.split(",")]
+    if not chosen_events and not chosen_cases:
+        raise BenchError(f"no event or case named {args.events or args.cases}")
+    chosen_events = [dataclasses.replace(event, input_period_ps=period_ps) for event in chosen_events]
+    slew = coarse_slew()
 
-    import line
-    table = line.characterise_bands(setup, [period_ps], LINE_FINE_CODES, name="glitch_line")
-    band = table.bands[period_ps]
-    chosen, step = presets(table.rows, band, period_ps)
+    lock = lock_point(setup, vdd, period_ps, args.boot_dac, probe_only=bool(args.sweep_moments))
+    steps = {case.name: clock_step(case, lock.curve, slew) for case in CLOCK_CASES}
     characterise_minutes = cacsam_sim.cpu_minutes()
-    print(f"* band {band}, coarse step {step:.1f} ps; boot at coarse {chosen['lock']}, carries up "
-          f"from coarse {chosen['up']}, down from coarse {chosen['down']}; largest time step {args.step:g} ps")
-    chosen_events = [dataclasses.replace(event, input_period_ps=period_ps,
-                                         carry=resolve(event.carry, chosen, period_ps) if event.carry else None)
-                     for event in chosen_events]
+    print(f"* coarse curve at fine 0, DAC 0: " + ", ".join(f"{c} {d:.1f}" if d else f"{c} lost" for c, d in lock.curve)
+          + f"; coarse moves of {slew or 'any'} codes a cycle; "
+          + ", ".join(f"{name} {a} -> {b}" for name, (a, b) in steps.items()))
+    if args.sweep_moments:
+        with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            failures = sweep_moments(pool, setup.corner, folder, steps, vdd, args)
+        print(f"cpu_minutes = {cacsam_sim.cpu_minutes():.2f}")
+        if failures:
+            raise BenchError("; ".join(failures))
+        return
+    print(f"* boot at coarse {lock.coarse}, fine {lock.fine}, DAC {lock.dac} ({lock.note}), coarse step "
+          f"{lock.step_ps:.1f} ps; largest time step {args.step:g} ps")
 
-    boot_folder = folder / "boot"
-    boot_end_ps, boot_codes, boot_lock, boot_minutes, boot_step = boot(setup.corner, boot_folder, chosen["lock"], vdd,
-                                                                      args.step, period_ps)
-    print(f"* boot: state at {boot_end_ps / 1e3:.4f} ns, coarse {boot_codes[0]} fine {boot_codes[1]}, tap 8 "
-          f"{boot_lock:+.2f} ps from tap 0, step {boot_step:g} ps, {boot_minutes:.2f} CPU minutes")
-
+    tracking = tracking_steps(DAC_CARRY, lock.dac)
+    sweep_codes = sorted({code for step in tracking for code in step})
+    results, failures = {}, []
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        carries = [event.carry for event in chosen_events if event.carry]
-        modelled = pool.submit(model_inputs, setup.corner, folder / "model", table.rows, band,
-                               carries, period_ps) if carries else None
-        futures = {event.name: pool.submit(run_event, setup.corner, folder, boot_folder, event, boot_end_ps,
+        booted = pool.submit(boot, setup.corner, folder / "boot", lock, vdd, args.step, period_ps)
+        cases = {case.name: pool.submit(run_clock_case, setup.corner, folder, case, steps[case.name],
+                                        case.code_delay_ps, vdd, args.step) for case in chosen_cases}
+        swept = pool.submit(vtrkp_sweep, setup.corner, folder / "vtrkp", lock.coarse, lock.fine, sweep_codes, vdd,
+                            period_ps)
+        dac = pool.submit(dac_runs, setup.corner, folder / "dac", tracking, vdd, period_ps)
+        boot_end_ps, boot_codes, boot_lock, boot_minutes, boot_step = booted.result()
+        print(f"* boot: state at {boot_end_ps / 1e3:.4f} ns, coarse {boot_codes[0]} fine {boot_codes[1]} "
+              f"DAC {boot_codes[2]}, tap 8 {boot_lock:+.2f} ps from tap 0, step {boot_step:g} ps, "
+              f"{boot_minutes:.2f} CPU minutes")
+        futures = {event.name: pool.submit(run_event, setup.corner, folder, folder / "boot", event, boot_end_ps,
                                            boot_codes, boot_lock, vdd, args.step) for event in chosen_events}
-        results, failures = {}, []
-        for name, future in futures.items():
+        for name, future in list(cases.items()) + list(futures.items()):
             try:
                 results[name] = future.result()
-            except (cacsam_sim.SimError, outbuf.MeasureError, BenchError) as error:
+            except (RuntimeError, ValueError) as error:
                 failures.append(f"{name}: {error}")
-        model_table, taus, model_minutes = modelled.result() if modelled else (None, None, 0.0)
-    for event in chosen_events:
-        if event.carry and event.name in results:
-            results[event.name]["model_excursion_ps"] = model_excursion(model_table, taus, event, results[event.name])
+        try:
+            levels, delays, sweep_minutes = swept.result()
+        except (RuntimeError, ValueError) as error:
+            failures.append(f"vtrkp sweep: {error}")
+            levels, delays, sweep_minutes = None, None, 0.0
+        try:
+            runs, held, dac_static, dac_minutes = dac.result()
+        except (RuntimeError, ValueError) as error:
+            failures.append(f"DAC runs: {error}")
+            runs, dac_minutes = None, 0.0
+
+    figures = []
+    slope = None
+    if levels is not None:
+        slope = slope_at(levels, delays, dac_level(lock.dac, vdd))
+        print("* line at coarse {}, fine {} against vtrkp (ideal source): ".format(lock.coarse, lock.fine)
+              + ", ".join(f"{v:.4f} V {d:.2f} ps" for v, d in zip(levels, delays))
+              + f"; {slope:.0f} ps/V at DAC {lock.dac}")
+    if levels is not None and runs is not None:
+        moves = tracking_figures(runs, held, dac_static, (levels, delays), vdd, period_ps)
+        for (start, end), (largest, settled, count) in moves.items():
+            print(f"* tracking step {start} -> {end}: DAC on its own deck with the element's load for "
+                  f"{DAC_STEP_DURATION_NS:g} ns (part 1), line against vtrkp at the lock point (part 2): tap 8 moves "
+                  f"{largest:+.3f} ps at most from its place before the step, {settled:+.3f} ps settled")
+            figures.append((f"tracking_{start}_{end}_ps", largest))
+        for direction, sign in (("up", 1), ("down", -1)):
+            found = [value[0] for (start, end), value in moves.items() if (end - start) * sign > 0]
+            figures.append((f"carry_excursion_{direction}_ps", max(found, key=abs)))
+        figures.insert(0, ("carry_excursion_ps", max(abs(value[0]) for value in moves.values())))
+
     for event in chosen_events:
         result = results.get(event.name)
         if result is None:
             continue
+        if slope is not None:
+            result["tap8_drift_ps"] = tap8_drift(result["vtrkp_drift_mv"] / 1e3, result["vtrkn_drift_mv"] / 1e3,
+                                                 slope, result["dac_share_mv"] / 1e3)
+            limit = drift_limit_ps(event.script, event.period_ps)
+            if abs(result["tap8_drift_ps"]) > limit:
+                failures.append(f"{event.name}: tap 8 drifts {result['tap8_drift_ps']:+.3f} ps through the element "
+                                f"over the window, more than {limit:g} ps")
         details = ", ".join(f"{key} {value:.4g}" for key, value in result.items())
         print(f"* event {event.name}: {details}")
-        if event.carry:
-            print(carry_line(event, result))
+    for case in chosen_cases:
+        if case.name in results:
+            print(clock_line(case, steps[case.name], results[case.name]))
+
     if failures:
         raise BenchError("; ".join(failures))
-    complete([event.name for event in chosen_events], results)
-    ordered = [results[event.name] for event in chosen_events]
-    narrowest, runts, excursion = worst(ordered)
-    figures = [("min_pulse_pct", narrowest), ("runt_count", runts)]
-    if excursion is not None:
-        figures += [("carry_excursion_ps", abs(excursion)), ("carry_excursion_signed_ps", excursion)]
-    figures += [(f"{event.name}_min_pulse_pct", results[event.name]["min_pulse_pct"]) for event in chosen_events]
-    figures += [(f"{event.name}_excursion_ps", results[event.name]["excursion_ps"])
-                for event in chosen_events if event.carry]
-    figures += [(f"{event.name}_model_excursion_ps", results[event.name]["model_excursion_ps"])
-                for event in chosen_events if event.carry]
-    for direction in ("up", "down"):
-        for source, key in (("", "excursion_ps"), ("model_", "model_excursion_ps")):
-            found = [results[event.name][key] for event in chosen_events
-                     if event.carry and event.carry.direction == direction]
-            if found:
-                figures.append((f"{source}carry_excursion_{direction}_ps", max(found, key=abs)))
+    complete([event.name for event in chosen_events] + [case.name for case in chosen_cases], results)
+    ordered = [results[event.name] for event in chosen_events] + [results[case.name] for case in chosen_cases]
+    if chosen_events:
+        narrowest, runts = worst(ordered)
+        figures = [("min_pulse_pct", narrowest), ("runt_count", runts)] + figures
+        figures += [(f"{event.name}_min_pulse_pct", results[event.name]["min_pulse_pct"]) for event in chosen_events]
     figures += [("reset_lead_ns", results[event.name]["reset_lead_ns"])
                 for event in chosen_events if event.script == RESET]
-    figures += [(f"{event.name}_cpu_minutes", results[event.name]["cpu_minutes"]) for event in chosen_events]
+    if chosen_cases:
+        figures += [("clk_logic_min_cycle_ps", min(results[case.name]["clk_logic_min_cycle_ps"] for case in chosen_cases)),
+                    ("divider_slips", sum(results[case.name]["divider_slips"] for case in chosen_cases))]
+        figures += [(f"{case.name}_{key}", results[case.name][key]) for case in chosen_cases
+                    for key in ("clk_logic_min_cycle_ps", "tap0_min_cycle_ps")]
+    figures += [(f"{event.name}_tap8_drift_ps", results[event.name]["tap8_drift_ps"])
+                for event in chosen_events if "tap8_drift_ps" in results[event.name]]
+    figures += [(f"{name}_cpu_minutes", results[name]["cpu_minutes"]) for name in results]
     figures += [("boot_cpu_minutes", boot_minutes), ("characterise_cpu_minutes", characterise_minutes),
-                ("model_cpu_minutes", model_minutes)]
-    for name, value in figures:
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+                ("vtrkp_sweep_cpu_minutes", sweep_minutes), ("dac_cpu_minutes", dac_minutes)]
+    print_figures(figures)
     print(f"cpu_minutes = {cacsam_sim.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (cacsam_sim.SimError, outbuf.MeasureError, BenchError, model_carry.CarryError,
-            cacsam_model.TableError) as error:
+    except (cacsam_sim.SimError, outbuf.MeasureError, line.MeasureError, BenchError) as error:
         print(f"glitch bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,11 +4,13 @@
 .include "../blocks/cacsam_line.sp"
 .include "../blocks/cacsam_analog.sp"
 
-* The run ends when the wrapper raises done, or at run_limit. The boot (boot=1) starts from zero
-* volts and keeps every node from save_from on; an event run (boot=0) starts from the boot's end.
-.param period=500p first_edge=100p step=3p run_limit=60000p boot=1 save_from=0
+* The run ends when the wrapper raises done, or at run_limit. A run from zero volts (boot=1) keeps
+* every node from save_from on when keep_state=1, as the boot does; an event run (boot=0) starts from
+* the boot's end.
+.param period=500p first_edge=100p step=3p run_limit=60000p boot=1 keep_state=1 save_from=0
 .csparam done_level={vdd/2}
 .csparam boot={boot}
+.csparam keep_state={keep_state}
 .csparam step={step}
 .csparam run_limit={run_limit}
 .csparam save_from={save_from}
@@ -161,21 +163,26 @@ B_rst_n_in rst_n_in 0 V={hold_rst_n_in} + (v(a_rst_n_in) - {hold_rst_n_in}) * ma
 * end, without uic, so the operating point solves only the devices' internal nodes.
 .include glitch_start.ic
 .options method=trap
-.save v(xana.tap0) v(xana.tap8) v(rst_n_in) v(done) v(clk_logic) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(oe1) v(oe2) v(oe3) v(oe4) v(oe5) v(oe6) v(oe7) v(oe8)
+.save v(xana.tap0) v(xana.tap8) v(xana.vtrkp) v(xana.vtrkn) v(rst_n_in) v(done) v(clk_logic) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(oe1) v(oe2) v(oe3) v(oe4) v(oe5) v(oe6) v(oe7) v(oe8)
++ v(trk9) v(trk8) v(trk7) v(trk6) v(trk5) v(trk4) v(trk3) v(trk2) v(trk1) v(trk0) v(trk_fast)
 
 .control
 set wr_singlescale
 set wr_vecnames
 stop when v(done) > $&done_level
 if $&boot > 0
-  save all
-  tran $&step $&run_limit $&save_from $&step uic
-  set filetype=ascii
-  write glitch_boot.raw
+  if $&keep_state > 0
+    save all
+    tran $&step $&run_limit $&save_from $&step uic
+    set filetype=ascii
+    write glitch_boot.raw
+  else
+    tran $&step $&run_limit 0 $&step uic
+  end
 else
   tran $&step $&run_limit 0 $&step
 end
-wrdata glitch.txt v(xana.tap0) v(xana.tap8) v(rst_n_in) v(done) v(clk_logic) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(oe1) v(oe2) v(oe3) v(oe4) v(oe5) v(oe6) v(oe7) v(oe8)
+wrdata glitch.txt v(xana.tap0) v(xana.tap8) v(xana.vtrkp) v(xana.vtrkn) v(rst_n_in) v(done) v(clk_logic) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(oe1) v(oe2) v(oe3) v(oe4) v(oe5) v(oe6) v(oe7) v(oe8) v(trk9) v(trk8) v(trk7) v(trk6) v(trk5) v(trk4) v(trk3) v(trk2) v(trk1) v(trk0) v(trk_fast)
 echo cacsam_run_complete
 .endc
 .end

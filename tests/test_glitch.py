@@ -85,24 +85,48 @@ def carry_case(shifts, change=2.1e-9):
                                               ([1e-12, -6e-12, 0.0], 6.0)])
 def test_excursion_sign_and_size(shifts, expected):
     t, tap0, tap8, lines = carry_case(shifts)
-    excursion, change = glitch.carry_excursion(t, tap0, tap8, lines, VDD, 0.3e-9)
-    assert excursion == pytest.approx(expected, abs=0.05)
+    move, change = glitch.excursion(t, tap0, tap8, lines, VDD, 0.3e-9)
+    assert move == pytest.approx(expected, abs=0.05)
     assert change == pytest.approx(2.1e-9, abs=1e-12)
 
 
-def test_excursion_needs_a_coarse_change():
+def test_excursion_needs_a_code_change():
     t, tap0, tap8, lines = carry_case([5e-12])
     with pytest.raises(outbuf.MeasureError):
-        glitch.carry_excursion(t, tap0, tap8, [np.zeros_like(t)], VDD, 0.3e-9)
+        glitch.excursion(t, tap0, tap8, [np.zeros_like(t)], VDD, 0.3e-9)
+
+
+def test_excursion_against_the_last_edges_before_the_change():
+    # tap 8 6 ps late on the first edge, then 1 ps early for the four edges before the change
+    t, tap0, tap8, lines = carry_case([5e-12], change=2.55e-9)
+    rises = np.arange(0.1e-9, 4.9e-9, PERIOD)
+    shift = np.where(rises < 0.2e-9, 6e-12, -1e-12)
+    shift[rises >= 2.55e-9] = 4e-12
+    tap8 = pulses(t, rises + shift, PERIOD / 2)
+    move, _ = glitch.excursion(t, tap0, tap8, lines, VDD, 0.05e-9)
+    assert move == pytest.approx(-5.0, abs=0.05)
 
 
 def test_worst_in_both_orders():
-    first = {"min_pulse_pct": 45.0, "runt_count": 0, "excursion_ps": -7.0}
-    second = {"min_pulse_pct": 48.0, "runt_count": 1, "excursion_ps": 3.0}
-    for results in ([first, second], [second, first]):
-        assert glitch.worst(results) == (45.0, 1, -7.0)
+    first = {"min_pulse_pct": 45.0, "runt_count": 0}
+    second = {"min_pulse_pct": 48.0, "runt_count": 1}
+    gated = {"runt_count": 2}
+    for results in ([first, second, gated], [gated, second, first]):
+        assert glitch.worst(results) == (45.0, 3)
     with pytest.raises(outbuf.MeasureError):
         glitch.worst([])
+    with pytest.raises(outbuf.MeasureError):
+        glitch.worst([gated])
+
+
+def test_gated_outputs_count_every_edge_after_the_start():
+    t = np.arange(0, 4e-9, STEP)
+    outs = [np.zeros_like(t) for _ in range(8)]
+    outs[0] = pulses(t, [0.5e-9], 0.2e-9)
+    assert glitch.gated_edges(t, outs, VDD, 1.0e-9) == 0
+    outs[6] = pulses(t, [2.0e-9], 50e-12)
+    assert glitch.gated_edges(t, outs, VDD, 1.0e-9) == 2
+    assert glitch.gated_edges(t, outs, VDD, 0.1e-9) == 4
 
 
 def test_reset_lead_sign():
@@ -118,8 +142,8 @@ def test_reset_lead_sign():
 
 
 def test_events_from_the_log():
-    text = "glitch_handover 3500\nnoise\nglitch_event carry 7000\nglitch_event lost 26275\n"
-    assert glitch.events(text) == {"handover": 3.5e-9, "carry": 7e-9, "lost": 26.275e-9}
+    text = "glitch_handover 3500\nnoise\nglitch_event step 7000\nglitch_event lost 26275\n"
+    assert glitch.events(text) == {"handover": 3.5e-9, "step": 7e-9, "lost": 26.275e-9}
 
 
 def test_missing_or_garbled_waveform_fails(tmp_path):

@@ -3,37 +3,43 @@
 // cacsam_logic as the glitch bench's d_cosim sees it. The boot script brings the logic
 // into lock on a clock of our own, hands over to the divider's clock and, a few edges
 // later while clk_logic is low, dumps every variable of the logic to glitch_state.vcd
-// and raises done, which ends the boot run. Every other script starts from that boot:
+// and raises done, which ends the boot run. The event scripts start from that boot:
 // this wrapper loads the dumped state at time zero (codes, lock state, enables, register
 // crossings), overrides the codes and counters that its event asks for, and hands over
-// to the divider's clock at once. The boot, the state loads, the held clk_hk, the code
-// and enable delays and the chip reset pin belong to this wrapper, for short runs, and
-// the logic itself has no such switch.
+// to the divider's clock at once. The coarse-step script runs from zero volts instead:
+// it resets the logic, loads a gated state of the search or of a reset at a chosen band
+// and holds the logic's clock until the hand-over. The boot, the state loads, the held
+// clocks, the code and enable delays and the chip reset pin belong to this wrapper, for
+// short runs, and the logic itself has no such switch.
 `define DEPOSIT(target, value) begin force target = value; release target; end
 
 module glitch_cosim #(
-    // 0 carry, 1 hold and bypass, 2 stopped reference, 3 chip reset, 4 enable writes, 5 boot
+    // 1 hold and bypass, 2 stopped reference, 3 chip reset, 4 enable writes, 5 boot,
+    // 6 gated coarse step
     parameter int unsigned SCRIPT        = 5,
     parameter int unsigned PRESET_COARSE = 0,
     parameter int unsigned PRESET_FINE   = 64,
+    parameter int unsigned PRESET_DAC    = 0,
     parameter int unsigned HANDOVER_PS   = 3000,
     // divider edges from the hand-over to the end of the boot
     parameter int unsigned BOOT_EDGES    = 3,
     parameter int unsigned QUIET_PS      = 300,
-    // codes loaded for the event, KEEP leaves the boot's
-    parameter int unsigned LOAD_COARSE   = 255,
-    parameter int unsigned LOAD_FINE     = 255,
-    // divider edges from the start to the carry
-    parameter int unsigned CARRY_LEFT    = 2,
-    parameter int unsigned CARRY_TAIL_PS = 2750,
+    // gated coarse step: 0 a step of the band search, 1 the step of a reset to minimum
+    // delay; the band and fine code before it, and clk_logic edges before and after it
+    parameter int unsigned STEP_KIND     = 0,
+    parameter int unsigned STEP_FROM     = 32,
+    parameter int unsigned STEP_FINE     = 0,
+    parameter int unsigned STEP_LEFT     = 2,
+    parameter int unsigned STEP_EDGES    = 3,
     parameter int unsigned CODE_DELAY    = 0,
     parameter int unsigned SLEW_CODES    = 4,
     parameter int unsigned SLEW_DELAY    = 125,
     parameter int unsigned OE_DELAY      = 31,
-    // enable writes: four OUTPUT_ENABLE values (a byte each) and their delays (ps, 16 bits
-    // each) on top of OE_DELAY, the first write in the low bits
-    parameter logic [31:0] ENABLE_MASKS  = 32'hFF00_FFFE,
-    parameter logic [63:0] ENABLE_PHASES = 64'd0,
+    // enable changes: ENABLE_CHANGES values of OUTPUT_ENABLE (a byte each) and their delays
+    // (ps, 16 bits each) on top of OE_DELAY, the first change in the low bits
+    parameter int unsigned ENABLE_CHANGES = 8,
+    parameter logic [63:0]  ENABLE_MASKS  = 64'hFF00_FFFE_FF00_FFFE,
+    parameter logic [127:0] ENABLE_PHASES = 128'd0,
     parameter int unsigned RESET_DELAY   = 0,
     // from the last event to the end of the run
     parameter int unsigned TAIL_PS       = 1500,
@@ -61,12 +67,14 @@ module glitch_cosim #(
     output logic        done
 );
 
-    localparam int unsigned CARRY = 0, MODES = 1, STOP = 2, RESET = 3, ENABLE = 4, BOOT = 5;
-    localparam int unsigned KEEP = 255;
+    localparam int unsigned MODES = 1, STOP = 2, RESET = 3, ENABLE = 4, BOOT = 5, COARSE_STEP = 6;
+    localparam int unsigned SEARCH_STEP = 0;
+    localparam logic [3:0] CLOSE       = 4'd0;
+    localparam logic [3:0] SEARCH      = 4'd1;
     localparam logic [3:0] TRACK       = 4'd3;
     localparam logic [3:0] HOLD        = 4'd6;
     localparam logic [3:0] LOST        = 4'd8;
-    localparam int         CARRY_COUNT = 32;
+    localparam int         SEARCH_WAIT = 8;
     localparam int         LOCK_CYCLES = 32;
     localparam logic [8:1] LOCK_PATTERN = 8'b1111_0000;
     localparam int         NONE = 0, ALTERNATE = 1;
@@ -94,8 +102,7 @@ module glitch_cosim #(
     logic [8:1]  logic_oe;
     logic [6:0]  manual_fine;
     logic [5:0]  manual_coarse;
-    logic [5:0]  start_coarse;
-    logic [6:0]  start_fine;
+    logic [6:0]  search_bit;
 
     // boot clock and its housekeeping clock
     task automatic boot_hk_edge();
@@ -167,8 +174,9 @@ module glitch_cosim #(
         wait (core.regs.config_logic == core.regs.config_hk);
     endtask
 
-    function automatic logic [31:0] codes(input logic [5:0] coarse_code, input logic [6:0] fine_code);
-        return 32'(coarse_code) | 32'(fine_code) << 8;
+    function automatic logic [31:0] codes(input logic [5:0] coarse_code, input logic [6:0] fine_code,
+                                          input logic [9:0] dac_code = 10'd0);
+        return 32'(coarse_code) | 32'(fine_code) << 8 | 32'(dac_code) << 16;
     endfunction
 
     function automatic logic [7:1] sixteens(input logic [6:0] fine_code);
@@ -186,7 +194,7 @@ module glitch_cosim #(
             #1 boot_reset_n = 1'b0;
             #(BOOT_PERIOD / 4) boot_reset_n = 1'b1;
             repeat (2) boot_hk_edge();
-            boot_write(8'h0C, codes(6'(PRESET_COARSE), 7'(PRESET_FINE)));
+            boot_write(8'h0C, codes(6'(PRESET_COARSE), 7'(PRESET_FINE), 10'(PRESET_DAC)));
             boot_write(8'h04, 32'h19);
 
             // alternating decisions and the lock pattern until the logic opens every output
@@ -209,7 +217,7 @@ module glitch_cosim #(
             $dumpfile("glitch_state.vcd");
             $dumpvars(0, core);
             $dumpflush;
-            $display("glitch_boot_state %0d coarse %0d fine %0d", $time, core.coarse, core.filter.fine);
+            $display("glitch_boot_state %0d coarse %0d fine %0d dac %0d", $time, core.coarse, core.filter.fine, core.trk);
             done = 1'b1;
         end
     end
@@ -220,17 +228,7 @@ module glitch_cosim #(
     initial begin
         `include "glitch_state.svh"
         #0;
-        if (LOAD_COARSE != KEEP) `DEPOSIT(core.sequencer.coarse, 6'(LOAD_COARSE))
-        if (LOAD_FINE != KEEP) begin
-            `DEPOSIT(core.filter.fine, 7'(LOAD_FINE))
-            `DEPOSIT(core.filter.accumulator, {7'(LOAD_FINE), 6'd0})
-            `DEPOSIT(core.therm.m, sixteens(7'(LOAD_FINE)))
-            `DEPOSIT(core.therm.u, units(7'(LOAD_FINE)))
-        end
-
-        // the carry count CARRY_LEFT edges short of a carry, and none for any other event
-        if (SCRIPT == CARRY) `DEPOSIT(core.sequencer.carry_count, 8'(CARRY_COUNT - CARRY_LEFT))
-        else `DEPOSIT(core.sequencer.carry_count, 8'd0)
+        `DEPOSIT(core.sequencer.carry_count, 8'd0)
 
         // hold on with the bypass codes, written on clk_hk but not yet across
         if (SCRIPT == MODES) begin
@@ -244,12 +242,40 @@ module glitch_cosim #(
         #0;
         if (core.state != TRACK || !core.locked || core.oe != 8'hff)
             $display("error: the loaded state is not in lock with the outputs open");
-        start_coarse = core.coarse;
-        start_fine = core.filter.fine;
-        $display("glitch_start coarse %0d fine %0d", start_coarse, start_fine);
+        $display("glitch_start coarse %0d fine %0d", core.coarse, core.filter.fine);
         boot_done = 1'b1;
     end
 `endif
+
+    // Gated coarse step from zero volts: the logic is reset on the boot clock, loaded with
+    // the outputs gated at STEP_FROM, and left unclocked until the hand-over, so the analog
+    // settles at the loaded codes. The step then comes on the (STEP_LEFT + 1)th divider edge.
+    // A search step is the search's move from a band it has just tried; a reset step is the
+    // move to minimum delay once the gates have closed.
+    if (SCRIPT == COARSE_STEP) begin : step_case
+        initial begin
+            #1 boot_reset_n = 1'b0;
+            #(BOOT_PERIOD / 4) boot_reset_n = 1'b1;
+            repeat (2) boot_hk_edge();
+            `DEPOSIT(core.sequencer.coarse, 6'(STEP_FROM))
+            `DEPOSIT(core.sequencer.oe, 8'h00)
+            `DEPOSIT(core.filter.fine, 7'(STEP_FINE))
+            `DEPOSIT(core.filter.accumulator, {7'(STEP_FINE), 6'd0})
+            `DEPOSIT(core.therm.m, sixteens(7'(STEP_FINE)))
+            `DEPOSIT(core.therm.u, units(7'(STEP_FINE)))
+            if (STEP_KIND == SEARCH_STEP) begin
+                search_bit = 7'(STEP_FROM & -STEP_FROM);
+                `DEPOSIT(core.sequencer.state, SEARCH)
+                `DEPOSIT(core.sequencer.search_bit, search_bit)
+                `DEPOSIT(core.sequencer.search_base, 6'(STEP_FROM) - 6'(search_bit))
+                `DEPOSIT(core.sequencer.search_timer, 8'(SEARCH_WAIT - 1 - STEP_LEFT))
+            end else begin
+                `DEPOSIT(core.sequencer.state, CLOSE)
+                `DEPOSIT(core.sequencer.closing, 4'b1111 >> STEP_LEFT)
+            end
+            #(HANDOVER_PS - $time) boot_done = 1'b1;
+        end
+    end
 
     // Hand over to the divider only while its clock is low, so the switch makes no edge
     always @(boot_done or clk_logic) begin
@@ -273,7 +299,6 @@ module glitch_cosim #(
         if (SCRIPT == ENABLE && use_divider) begin
             enable_changes++;
             $display("glitch_event enable_%0d %0d", enable_changes, $time);
-            if (enable_changes < 4) oe_delay = OE_DELAY + int'(ENABLE_PHASES[16 * enable_changes +: 16]);
         end
     end
 
@@ -283,10 +308,11 @@ module glitch_cosim #(
         chip_reset_n = 1'b1;
         done = 1'b0;
         wait (use_divider);
-        if (SCRIPT == CARRY) begin
-            wait (core.coarse != start_coarse);
-            $display("glitch_event carry %0d", $time);
-            #(CARRY_TAIL_PS) done = 1'b1;
+        if (SCRIPT == COARSE_STEP) begin
+            wait (logic_coarse != 6'(STEP_FROM));
+            $display("glitch_event step %0d", $time);
+            repeat (STEP_EDGES) @(posedge clk_logic);
+            @(negedge clk_logic);
         end else if (SCRIPT == MODES) begin
             // hold on
             deliver();
@@ -347,18 +373,31 @@ module glitch_cosim #(
             wait (logic_coarse == 6'd0 && core.filter.fine == 7'd0);
             $display("glitch_event minimum_delay %0d", $time);
         end else if (SCRIPT == ENABLE) begin
-            // Each write goes out once the one before it is on its way across, so the four
-            // values follow each other a handshake apart, and each change of the enables takes
-            // its own delay (set above).
+            // The first value is written through APB and crosses as any write does. A crossing
+            // takes about 8 ns, so this wrapper loads each later value into the clk_logic side of
+            // the registers, one a logic cycle, and the logic applies each two edges later. Each
+            // change of the enables takes its own delay, set as the change before it goes out.
             oe_delay = OE_DELAY + int'(ENABLE_PHASES[15:0]);
-            for (int k = 0; k < 4; k++) begin
-                write(8'h10, 32'(ENABLE_MASKS[8 * k +: 8]));
-                while (core.regs.config_hk != core.regs.registers) hk_edge();
-            end
-            while (enable_changes < 4) hk_edge();
-            if (logic_oe != ENABLE_MASKS[31:24]) $display("error: the enables end at %h", logic_oe);
+            write(8'h10, 32'(ENABLE_MASKS[7:0]));
+            deliver();
+            while (enable_changes < 1) @(posedge clk_logic);
+            fork
+                for (int k = 1; k < ENABLE_CHANGES; k++) begin
+                    @(negedge clk_logic);
+                    `DEPOSIT(core.regs.config_logic, {core.regs.config_logic[$bits(core.regs.config_logic) - 1:8],
+                                                      ENABLE_MASKS[8 * k +: 8]})
+                end
+                for (int k = 1; k < ENABLE_CHANGES; k++) begin
+                    wait (enable_changes == k);
+                    oe_delay = OE_DELAY + int'(ENABLE_PHASES[16 * k +: 16]);
+                end
+            join
+            wait (enable_changes == ENABLE_CHANGES);
+            if (logic_oe != ENABLE_MASKS[8 * (ENABLE_CHANGES - 1) +: 8])
+                $display("error: the enables end at %h", logic_oe);
         end
-        if (SCRIPT != CARRY && SCRIPT != BOOT) #(TAIL_PS + code_delay + oe_delay) done = 1'b1;
+        if (SCRIPT == COARSE_STEP) done = 1'b1;
+        else if (SCRIPT != BOOT) #(TAIL_PS + code_delay + oe_delay) done = 1'b1;
     end
 
     cacsam_logic core (
