@@ -39,6 +39,10 @@ PERIOD_PS = cacsam_sim.NOMINAL_PERIOD_PS
 EDGE_PS = 15.0
 FIRST_EDGE_PS = 100.0
 HANDOVER_PS = 3000
+# The boot holds vtrkp and vtrkn at the DAC's levels until VTRK_RELEASE_PS, and the logic's DAC
+# fast path stays closed until BOOT_RELEASE_PS.
+VTRK_RELEASE_PS = 2000
+BOOT_RELEASE_PS = 2200
 # Largest time step. Against a 0.8 ps run of the reset run at tt, the 280 pulse widths after the
 # hand-over moved by 0.05% of T at most, for a third of the CPU time.
 STEP_PS = 3.0
@@ -896,6 +900,12 @@ def event_parameters(event):
     return parameters
 
 
+def vtrk_hold(dac):
+    """Deck parameters that hold vtrkp and vtrkn at the DAC's levels from zero volts until VTRK_RELEASE_PS."""
+    low, high = dac / (1 << DAC_BITS), ((1 << DAC_BITS) - 1 - dac) / (1 << DAC_BITS)
+    return f"vtrk_release={VTRK_RELEASE_PS:g}p vtrk_low={{vdd*{low:.9g}}} vtrk_high={{vdd*{high:.9g}}}"
+
+
 def start_ic(dac, vdd):
     """Initial conditions of a run from zero volts: the power-on RC node at vdd, and the DAC's
     nodes at the level of its code."""
@@ -996,13 +1006,13 @@ def boot(corner, folder, lock, vdd, step_ps, period_ps=PERIOD_PS):
     for stale in ("glitch_boot.raw", "glitch_state.vcd", "glitch_state.ic", "glitch_state.svh"):
         (setup.folder / stale).unlink(missing_ok=True)
     compile_logic(setup.folder, {"SCRIPT": BOOT, "PRESET_COARSE": lock.coarse, "PRESET_FINE": lock.fine,
-                                 "PRESET_DAC": lock.dac, "HANDOVER_PS": HANDOVER_PS, "BOOT_EDGES": BOOT_EDGES,
-                                 "QUIET_PS": QUIET_PS, "HK_LIMIT": HK_LIMIT_PS})
+                                 "PRESET_DAC": lock.dac, "HANDOVER_PS": HANDOVER_PS, "BOOT_RELEASE_PS": BOOT_RELEASE_PS,
+                                 "BOOT_EDGES": BOOT_EDGES, "QUIET_PS": QUIET_PS, "HK_LIMIT": HK_LIMIT_PS})
     (setup.folder / "glitch_start.ic").write_text(start_ic(lock.dac, vdd))
 
     def stimuli(step):
         return (f".param boot=1 keep_state=1 period={period_ps:g}p step={step:g}p run_limit={BOOT_LIMIT_PS:g}p "
-                f"save_from={BOOT_SAVE_FROM_PS:g}p")
+                f"save_from={BOOT_SAVE_FROM_PS:g}p {vtrk_hold(lock.dac)}")
     text, step_ps = simulate(setup, "glitch_boot", stimuli, step_ps, HANDOVER_PS * 1e-12)
     match = re.search(r"(?m)^glitch_boot_state (\d+) coarse (\d+) fine (\d+) dac (\d+)\s*$", text)
     if match is None or re.search(r"(?m)^error:", text):
@@ -1132,7 +1142,7 @@ def run_clock_case(corner, folder, case, step, code_delay_ps, vdd, step_ps):
 
     def stimuli(largest):
         return (f".param boot=1 keep_state=0 period={CLOCK_PERIOD_PS:.4f}p step={largest:g}p "
-                f"run_limit={CLOCK_LIMIT_PS:g}p")
+                f"run_limit={CLOCK_LIMIT_PS:g}p {vtrk_hold(0)}")
     text, step_ps = simulate(setup, f"glitch_{name}", stimuli, step_ps, HANDOVER_PS * 1e-12)
     result = analyse_clock_case(text, setup.folder / "glitch.txt", vdd, step)
     result.update(code_delay_ps=code_delay_ps, cpu_minutes=cacsam_sim.cpu_minutes() - before, step_ps=step_ps)

@@ -21,6 +21,7 @@ module glitch_cosim #(
     parameter int unsigned PRESET_FINE   = 64,
     parameter int unsigned PRESET_DAC    = 0,
     parameter int unsigned HANDOVER_PS   = 3000,
+    parameter int unsigned BOOT_RELEASE_PS = 2200,
     // divider edges from the hand-over to the end of the boot
     parameter int unsigned BOOT_EDGES    = 3,
     parameter int unsigned QUIET_PS      = 300,
@@ -196,6 +197,17 @@ module glitch_cosim #(
             repeat (2) boot_hk_edge();
             boot_write(8'h0C, codes(6'(PRESET_COARSE), 7'(PRESET_FINE), 10'(PRESET_DAC)));
             boot_write(8'h04, 32'h19);
+
+            // The logic holds the DAC's fast path closed while it loads the preset codes with
+            // the outputs gated. The boot clock stops there until BOOT_RELEASE_PS, a little after
+            // the bench lets go of vtrkp and vtrkn, so the line starts up at the loaded codes.
+            for (int count = 0; count < BOOT_LIMIT; count++) begin
+                if (core.trk_fast && core.coarse == 6'(PRESET_COARSE) && core.trk == 10'(PRESET_DAC)) break;
+                boot_hk_edge();
+            end
+            if (!core.trk_fast || core.coarse != 6'(PRESET_COARSE) || core.trk != 10'(PRESET_DAC))
+                $display("error: the logic did not load the preset codes with the DAC's fast path closed");
+            if ($time < BOOT_RELEASE_PS) #(BOOT_RELEASE_PS - $time);
 
             // alternating decisions and the lock pattern until the logic opens every output
             boot_decisions = ALTERNATE;
