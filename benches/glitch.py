@@ -73,12 +73,13 @@ BOOT_END_SLACK_PS = 60.0
 LOCK_EDGES = 3
 LOCK_TOLERANCE_PS = 2.0
 
-STOP_PS = 6000.0
+# The loss is found 2.2 ns into a stop at 2 GHz, 2.3 ns before the return.
+STOP_PS = 4500.0
 # The stop keeps the input edges of the first four tap 8 edges, which show the start in lock.
 STOP_AFTER_PS = 1500.0
 HK_LIMIT_PS = 5000
 RESET_DELAY_PS = 170
-LOCK_LEFT = 2
+LOCK_LEFT = 0
 
 # Gated coarse steps (design review R38) run from zero volts at the shortest input period, where
 # the flow times clk_logic at four periods with CLOCK_UNCERTAINTY_PS of setup uncertainty. The

@@ -43,7 +43,7 @@ module glitch_cosim #(
     parameter logic [127:0] ENABLE_PHASES = 128'd0,
     parameter int unsigned RESET_DELAY   = 0,
     // from the last event to the end of the run
-    parameter int unsigned TAIL_PS       = 1500,
+    parameter int unsigned TAIL_PS       = 1000,
     // lock cycles left when the wrapper loads the lock counter after a return
     parameter int unsigned LOCK_LEFT     = 2,
     parameter int unsigned HK_LIMIT      = 5000,
