@@ -880,10 +880,15 @@ def compile_logic(folder, parameters, state_folder=None):
     return image.name
 
 
-def coarse_slew(path=ROOT / "rtl" / "cacsam_sequencer.sv"):
-    """The sequencer's COARSE_SLEW default, or None where the sequencer makes a coarse move in one step."""
-    found = re.search(r"parameter\s+int\s+unsigned\s+COARSE_SLEW\s*=\s*(\d+)", Path(path).read_text())
+def rtl_parameter(name, path=ROOT / "rtl" / "cacsam_logic.sv"):
+    """The default of one of cacsam_logic's parameters, or None where it has no such parameter."""
+    found = re.search(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)", Path(path).read_text())
     return int(found[1]) if found else None
+
+
+def coarse_slew(path=ROOT / "rtl" / "cacsam_logic.sv"):
+    """The logic's COARSE_SLEW, or None where it makes a coarse move in one step."""
+    return rtl_parameter("COARSE_SLEW", path)
 
 
 def event_parameters(event):
