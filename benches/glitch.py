@@ -110,8 +110,8 @@ DAC_STEP_WINDOW_PS = 10000.0
 
 TRACK_STEP, MODES, STOP, RESET, ENABLE, BOOT, COARSE_STEP = range(7)
 SEARCH_STEP, RESET_STEP = range(2)
-SCRIPT_EVENTS = {TRACK_STEP: ["dac_step"], MODES: ["hold", "bypass_fine", "enable_off", "enable_on"],
-                 STOP: ["lost", "return", "track", "relock", "reopen"], RESET: ["reset", "minimum_delay"],
+SCRIPT_EVENTS = {TRACK_STEP: ["dac_step"], MODES: ["hold", "bypass_dac", "bypass_fine", "enable_off", "enable_on"],
+                 STOP: ["lost", "return", "track", "relock", "reopen"], RESET: ["reset", "codes_move"],
                  ENABLE: [f"enable_{k}" for k in range(1, 9)], BOOT: [], COARSE_STEP: ["step"]}
 # scripts whose last event opens every output again
 REOPENS = {MODES: "enable_on", STOP: "reopen", ENABLE: "enable_8"}
@@ -147,6 +147,7 @@ class Event:
 
 
 EVENTS = [
+    Event("dac_step", TRACK_STEP, limit_ps=20000.0),
     Event("reset", RESET, limit_ps=30000.0),
     Event("modes", MODES, limit_ps=60000.0),
     Event("stop_high", STOP, stop="high"),
@@ -177,7 +178,7 @@ CLOCK_CASES = [ClockCase("search_step", SEARCH_STEP, 0), ClockCase("reset_step",
 def read_run(path):
     """Columns of one run's waveform file; a missing or garbled file fails."""
     names = (["v(xana.tap0)", "v(xana.tap8)", "v(xana.vtrkp)", "v(xana.vtrkn)", "v(rst_n_in)", "v(done)",
-              "v(clk_logic)"] + [f"v({name})" for name in PHASES]
+              "v(clk_logic)", "v(trk_fast)"] + [f"v({name})" for name in PHASES]
              + [f"v({name})" for name in COARSE_LINES + CODE_LINES + DAC_LINES])
     return outbuf.load_wrdata(path, names)
 
@@ -429,16 +430,19 @@ def highest_band(coarse_delays, period_ps=LONGEST_PERIOD_PS):
 
 
 def clock_step(case, coarse_delays, slew=None):
-    """Codes (from, to) of a clock case's step at this corner."""
+    """Codes (from, to) of a clock case's step at this corner, and the target of the move that
+    makes it."""
     if case.kind == SEARCH_STEP:
-        step = largest_down(slewed(search_targets(coarse_delays, CLOCK_PERIOD_PS), slew))
-        if step is None:
-            raise BenchError(f"the search never steps down at {CLOCK_PERIOD_PS:.1f} ps")
-        return step
-    top = highest_band(coarse_delays)
-    if top == 0:
-        raise BenchError("the highest band that the loop can hold is 0, so a reset makes no step")
-    return largest_down(slewed([top, 0], slew))
+        targets = search_targets(coarse_delays, CLOCK_PERIOD_PS)
+    else:
+        targets = [highest_band(coarse_delays), 0]
+        if targets[0] == 0:
+            raise BenchError("the highest band that the loop can hold is 0, so a reset makes no step")
+    step = largest_down(slewed(targets, slew))
+    if step is None:
+        raise BenchError(f"the search never steps down at {CLOCK_PERIOD_PS:.1f} ps")
+    target = next(end for start, end in zip(targets, targets[1:]) if step in slewed([start, end], slew))
+    return (*step, target)
 
 
 # The element's drift over a window
@@ -698,7 +702,7 @@ def parse_dac_levels(text, codes):
 
 
 def tracking_steps(carry, lock):
-    """The steps of the two-part measurement: the carry and a step at the lock point, up and down."""
+    """The steps of the two-part measurement: the carry and a step at the lock point's code, up and down."""
     steps = [carry, carry[::-1], (lock, lock + 1), (lock + 1, lock)]
     return list(dict.fromkeys(steps))
 
@@ -893,7 +897,14 @@ def coarse_slew(path=ROOT / "rtl" / "cacsam_logic.sv"):
 
 def event_parameters(event):
     parameters = {"SCRIPT": event.script, "CODE_DELAY": event.code_delay_ps, "HK_LIMIT": HK_LIMIT_PS,
-                  "RESET_DELAY": RESET_DELAY_PS, "LOCK_LEFT": LOCK_LEFT}
+                  "RESET_DELAY": RESET_DELAY_PS, "LOCK_LEFT": LOCK_LEFT, "DAC_WINDOW_PS": int(DAC_STEP_WINDOW_PS)}
+    if event.script == TRACK_STEP:
+        parameters["STEP_LEFT"] = 1
+    if event.script in (TRACK_STEP, MODES):
+        cycles = rtl_parameter("TRACK_CYCLES")
+        if cycles is None:
+            raise BenchError(f"event {event.name} needs the logic's TRACK_CYCLES")
+        parameters["TRACK_CYCLES"] = cycles
     if event.script == ENABLE:
         changes = len(SCRIPT_EVENTS[ENABLE])
         if len(event.masks) != changes or len(event.phases_ps) != changes:
@@ -1059,32 +1070,35 @@ def analyse(event, text, path, vdd, boot_codes, boot_lock):
 
     # the state at the start: the boot's codes on the lines, and tap 8 where the boot left it
     loaded = (*codes_at(t, coarse_lines, code_lines, vdd, start + 100e-12), dac_code_at(t, dac_lines, vdd, start + 100e-12))
-    expected = (boot_codes[0], TOP_EIGHTH, boot_codes[2]) if event.script == TRACK_STEP else tuple(boot_codes)
-    if loaded != expected:
-        raise BenchError(f"event {event.name} starts at codes {loaded}, not {expected}")
+    if loaded != tuple(boot_codes):
+        raise BenchError(f"event {event.name} starts at codes {loaded}, not {tuple(boot_codes)}")
     result["lock_error_ps"] = lock_error(t, tap0, tap8, vdd, start, period)
-    # The DAC step's own fine move of a few codes moves tap 8 at the start, so it is not held to the boot's phase.
-    if event.script != TRACK_STEP and abs(result["lock_error_ps"] - boot_lock) > LOCK_TOLERANCE_PS:
+    if abs(result["lock_error_ps"] - boot_lock) > LOCK_TOLERANCE_PS:
         raise BenchError(f"event {event.name} starts with tap 8 at {result['lock_error_ps']:.2f} ps, "
                          f"the boot ended at {boot_lock:.2f} ps")
 
     result["min_pulse_pct"], result["runt_count"] = pulse_figures(t, outs, vdd, start, period)
     if event.script == RESET:
-        result["reset_lead_ns"] = reset_lead(t, outs, coarse_lines + code_lines, data["v(rst_n_in)"], vdd)
+        result["reset_lead_ns"] = reset_lead(t, outs, coarse_lines + code_lines + dac_lines, data["v(rst_n_in)"], vdd)
     if event.script in REOPENS:
         reopened(t, outs, vdd, found[REOPENS[event.script]])
-    step_time, step_v = None, 0.0
+    # a DAC step with the outputs open, whose own share of vtrkp's move is not drift
+    step_time = first_change(t, dac_lines, vdd, start + (RELEASE_PS + 70.0) * 1e-12)
+    step_v = 0.0
+    if step_time is not None:
+        step_v = dac_level(dac_code_at(t, dac_lines, vdd, t[-1]) - dac_code_at(t, dac_lines, vdd, start + 100e-12), vdd)
     if event.script == TRACK_STEP:
         move, step_time = excursion(t, tap0, tap8, dac_lines, vdd, start + (RELEASE_PS + 70.0) * 1e-12, period)
         before = dac_code_at(t, dac_lines, vdd, step_time - 50e-12)
         after = dac_code_at(t, dac_lines, vdd, step_time + 150e-12)
         if after != before + 1:
             raise BenchError(f"event {event.name}: the DAC went from {before} to {after}, not one code up")
-        step_v = dac_level(after - before, vdd)
         result.update(dac_before=before, dac_after=after, dac_lines_ns=step_time * 1e9, tap8_move_ps=move)
-    result["vtrkp_drift_mv"] = node_drift(t, data["v(xana.vtrkp)"], period, start, t[-1]) * 1e3
-    result["vtrkn_drift_mv"] = node_drift(t, data["v(xana.vtrkn)"], period, start, t[-1]) * 1e3
-    result["dac_share_mv"] = step_share(step_v, step_time, t[-1]) * 1e3
+    # The drift ends where the logic closes the DAC's fast path, whose switch moves both nodes at once.
+    until = first_change(t, [data["v(trk_fast)"]], vdd, start + (RELEASE_PS + 70.0) * 1e-12) or t[-1]
+    result["vtrkp_drift_mv"] = node_drift(t, data["v(xana.vtrkp)"], period, start, until) * 1e3
+    result["vtrkn_drift_mv"] = node_drift(t, data["v(xana.vtrkn)"], period, start, until) * 1e3
+    result["dac_share_mv"] = step_share(step_v, step_time, until) * 1e3
     for name in SCRIPT_EVENTS[event.script]:
         result[f"{name}_ns"] = found[name] * 1e9
     result["end_ns"] = t[-1] * 1e9
@@ -1126,7 +1140,7 @@ def analyse_clock_case(text, path, vdd, step, period_ps=CLOCK_PERIOD_PS):
         raise BenchError("the coarse code never changes after the hand-over")
     codes = (codes_at(t, coarse_lines, code_lines, vdd, change - 50e-12)[0],
              codes_at(t, coarse_lines, code_lines, vdd, change + 150e-12)[0])
-    if codes != tuple(step):
+    if codes != tuple(step[:2]):
         raise BenchError(f"the coarse code went from {codes[0]} to {codes[1]}, not {step[0]} to {step[1]}")
     cycle, tap_cycle, slips = logic_clock_figures(t, data["v(xana.tap0)"], data["v(clk_logic)"], vdd, start, change,
                                                   period_ps * 1e-12)
@@ -1142,7 +1156,7 @@ def run_clock_case(corner, folder, case, step, code_delay_ps, vdd, step_ps):
     setup = cacsam_sim.setup(folder / name, corner, kit_cells=[KIT_INVERTER])
     (setup.folder / "glitch.txt").unlink(missing_ok=True)
     (setup.folder / "glitch_start.ic").write_text(start_ic(0, vdd))
-    compile_logic(setup.folder, {"SCRIPT": COARSE_STEP, "STEP_KIND": case.kind, "STEP_FROM": step[0], "STEP_FINE": 0,
+    compile_logic(setup.folder, {"SCRIPT": COARSE_STEP, "STEP_FROM": step[0], "STEP_TARGET": step[2], "STEP_FINE": 0,
                                  "STEP_LEFT": STEP_LEFT, "STEP_EDGES": STEP_EDGES, "CODE_DELAY": code_delay_ps,
                                  "HANDOVER_PS": HANDOVER_PS})
 
@@ -1167,14 +1181,14 @@ def print_figures(figures):
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def sweep_moments(pool, corner, folder, steps, vdd, args):
+def sweep_moments(pool, corner, folder, cases, steps, vdd, args):
     """Each clock case at code delays from 0 over half a period in steps of args.sweep_moments ps."""
     delays = list(range(0, int(CLOCK_PERIOD_PS / 2) + 1, args.sweep_moments))
     futures = {(case.name, delay): pool.submit(run_clock_case, corner, folder / "sweep", case, steps[case.name],
                                                delay, vdd, args.step)
-               for case in CLOCK_CASES for delay in delays}
+               for case in cases for delay in delays}
     failures = []
-    for case in CLOCK_CASES:
+    for case in cases:
         rows = []
         for delay in delays:
             try:
@@ -1197,7 +1211,7 @@ def main(argv=None):
     parser.add_argument("--cases", help="comma-separated clk_logic cases (default: all)")
     parser.add_argument("--step", type=float, default=STEP_PS, help="largest time step in ps")
     parser.add_argument("--jobs", type=int, default=JOBS, help="runs simulated at once")
-    parser.add_argument("--boot-dac", type=int, default=BOOT_DAC, help="DAC code of the boot's lock")
+    parser.add_argument("--boot-dac", type=int, help="DAC code of the boot's lock (default: BOOT_DAC, under the logic's ceiling)")
     parser.add_argument("--sweep-moments", type=int, default=0,
                         help="run only the clk_logic cases, at code delays this many ps apart over half a period")
     cacsam_sim.add_period_option(parser)
@@ -1215,15 +1229,19 @@ def main(argv=None):
     chosen_events = [dataclasses.replace(event, input_period_ps=period_ps) for event in chosen_events]
     slew = coarse_slew()
 
-    lock = lock_point(setup, vdd, period_ps, args.boot_dac, probe_only=bool(args.sweep_moments))
+    ceiling = rtl_parameter("DAC_CEILING")
+    if ceiling is None:
+        raise BenchError("the logic has no DAC_CEILING")
+    dac = min(BOOT_DAC, ceiling - 1) if args.boot_dac is None else args.boot_dac
+    lock = lock_point(setup, vdd, period_ps, dac, probe_only=bool(args.sweep_moments))
     steps = {case.name: clock_step(case, lock.curve, slew) for case in CLOCK_CASES}
     characterise_minutes = cacsam_sim.cpu_minutes()
     print(f"* coarse curve at fine 0, DAC 0: " + ", ".join(f"{c} {d:.1f}" if d else f"{c} lost" for c, d in lock.curve)
           + f"; coarse moves of {slew or 'any'} codes a cycle; "
-          + ", ".join(f"{name} {a} -> {b}" for name, (a, b) in steps.items()))
+          + ", ".join(f"{name} {a} -> {b}" for name, (a, b, _) in steps.items()))
     if args.sweep_moments:
         with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            failures = sweep_moments(pool, setup.corner, folder, steps, vdd, args)
+            failures = sweep_moments(pool, setup.corner, folder, chosen_cases, steps, vdd, args)
         print(f"cpu_minutes = {cacsam_sim.cpu_minutes():.2f}")
         if failures:
             raise BenchError("; ".join(failures))
@@ -1231,7 +1249,11 @@ def main(argv=None):
     print(f"* boot at coarse {lock.coarse}, fine {lock.fine}, DAC {lock.dac} ({lock.note}), coarse step "
           f"{lock.step_ps:.1f} ps; largest time step {args.step:g} ps")
 
-    tracking = tracking_steps(DAC_CARRY, lock.dac)
+    # The lock point's DAC code is where the placement leaves it, unless the line at coarse 0
+    # already holds T at a lower code.
+    place = min(rtl_parameter("PLACE_TARGET") or BOOT_DAC + 1, ceiling)
+    lock_dac = place if lock.dac == dac else lock.dac
+    tracking = tracking_steps(DAC_CARRY, lock_dac)
     sweep_codes = sorted({code for step in tracking for code in step})
     results, failures = {}, []
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:

@@ -133,7 +133,7 @@ def write_run(path, t, columns):
 
 
 def event_run(tmp_path, codes=(19, 110, 511), dac=(511, 511), tap8_shift=-1e-12, change=2.55e-9, gated_from=None,
-              vtrkp=(0.35, 0.35), narrow_at=None):
+              vtrkp=(0.35, 0.35), narrow_at=None, fast_from=1.0):
     """An event's waveform file: eight outputs, taps in lock (tap 8 shifted by tap8_shift, 4 ps later
     from change on), the codes, DAC lines that move at change, vtrkp ramping linearly between two
     levels over the run with vtrkn its complement, and output 1's pulse at narrow_at cut to 30% of T."""
@@ -153,7 +153,7 @@ def event_run(tmp_path, codes=(19, 110, 511), dac=(511, 511), tap8_shift=-1e-12,
     level = np.interp(t, [t[0], t[-1]], vtrkp)
     columns = {"v(xana.tap0)": tap0, "v(xana.tap8)": tap8, "v(xana.vtrkp)": level, "v(xana.vtrkn)": VDD - level,
                "v(rst_n_in)": np.full_like(t, VDD), "v(done)": np.where(t > 4.9e-9, VDD, 0.0),
-               "v(clk_logic)": np.zeros_like(t)}
+               "v(clk_logic)": np.zeros_like(t), "v(trk_fast)": np.where(t > fast_from, VDD, 0.0)}
     columns.update({f"v({name})": v for name, v in zip(glitch.PHASES, outs)})
     columns.update({f"v({name})": v for name, v in zip(glitch.COARSE_LINES, coarse_lines)})
     columns.update({f"v({name})": v for name, v in zip(glitch.CODE_LINES, code_lines)})
@@ -204,8 +204,7 @@ def test_an_event_must_start_where_the_boot_ended(tmp_path):
 def test_the_dac_step_event_reads_its_codes_move_and_share(tmp_path):
     event = glitch.Event("dac_step", glitch.TRACK_STEP)
     log = "glitch_handover 0\nglitch_event dac_step 2450\n"
-    path = event_run(tmp_path, codes=(19, 112, 511), dac=(511, 512), tap8_shift=-9e-12)
-    # the event's own fine move leaves tap 8 away from the boot's phase, which does not fail it
+    path = event_run(tmp_path, codes=(19, 110, 511), dac=(511, 512))
     result = glitch.analyse(event, log, path, VDD, (19, 110, 511), 1.0)
     assert (result["dac_before"], result["dac_after"]) == (511, 512)
     assert result["tap8_move_ps"] == pytest.approx(-4.0, abs=0.05)
@@ -214,4 +213,19 @@ def test_the_dac_step_event_reads_its_codes_move_and_share(tmp_path):
     assert result["dac_share_mv"] == pytest.approx(share, rel=0.01)
     for dac in ((511, 513), (512, 511)):
         with pytest.raises(glitch.BenchError, match="one code up"):
-            glitch.analyse(event, log, event_run(tmp_path, codes=(19, 112, dac[0]), dac=dac), VDD, (19, 110, dac[0]), 1.0)
+            glitch.analyse(event, log, event_run(tmp_path, codes=(19, 110, dac[0]), dac=dac), VDD, (19, 110, dac[0]), 1.0)
+
+
+def test_the_drift_ends_where_the_fast_path_closes(tmp_path):
+    # the fast path closes at 2.6 ns, so the drift's last whole period ends at 2.5 ns
+    path = event_run(tmp_path, vtrkp=(0.35, 0.352), fast_from=2.6e-9)
+    result = glitch.analyse(ENABLE_EVENT, ENABLE_LOG, path, VDD, (19, 110, 511), 1.0)
+    assert result["vtrkp_drift_mv"] == pytest.approx(0.8, abs=0.03)
+
+
+def test_a_dac_step_in_another_event_is_not_drift(tmp_path):
+    path = event_run(tmp_path, dac=(511, 512))
+    result = glitch.analyse(ENABLE_EVENT, ENABLE_LOG, path, VDD, (19, 110, 511), 1.0)
+    assert result["dac_share_mv"] > 0
+    path = event_run(tmp_path, dac=(511, 511))
+    assert glitch.analyse(ENABLE_EVENT, ENABLE_LOG, path, VDD, (19, 110, 511), 1.0)["dac_share_mv"] == 0.0

@@ -111,12 +111,17 @@ def test_slewed_steps_and_the_largest_step_down():
 def test_clock_steps_at_a_corner():
     search = glitch.ClockCase("s", glitch.SEARCH_STEP)
     reset = glitch.ClockCase("r", glitch.RESET_STEP)
-    assert glitch.clock_step(search, CURVE) == (32, 16)
-    assert glitch.clock_step(search, CURVE, 2) == (32, 30)
+    assert glitch.clock_step(search, CURVE) == (32, 16, 16)
+    assert glitch.clock_step(search, CURVE, 2) == (32, 30, 16)
+    # a short line goes up to 48 first and then down to 40
+    short = [(c, 300.0 + 3.3 * c) for c in (0, 16, 32, 48, 63)]
+    assert glitch.search_targets(short, 454.5)[:4] == [0, 32, 48, 40]
+    assert glitch.clock_step(search, short, 2) == (48, 46, 40)
+    assert glitch.clock_step(search, short) == (48, 40, 40)
     # 555.6 ps first passes at code 31, so the loop holds bands up to 30
     assert glitch.highest_band(CURVE) == 30
-    assert glitch.clock_step(reset, CURVE) == (30, 0)
-    assert glitch.clock_step(reset, CURVE, 2) == (16, 14)
+    assert glitch.clock_step(reset, CURVE) == (30, 0, 0)
+    assert glitch.clock_step(reset, CURVE, 2) == (16, 14, 0)
     with pytest.raises(glitch.BenchError):
         glitch.clock_step(reset, [(0, 560.0), (8, 640.0)])
 

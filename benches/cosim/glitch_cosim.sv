@@ -14,8 +14,8 @@
 `define DEPOSIT(target, value) begin force target = value; release target; end
 
 module glitch_cosim #(
-    // 1 hold and bypass, 2 stopped reference, 3 chip reset, 4 enable writes, 5 boot,
-    // 6 gated coarse step
+    // 0 DAC step, 1 hold and bypass, 2 stopped reference, 3 chip reset, 4 enable changes,
+    // 5 boot, 6 gated coarse step
     parameter int unsigned SCRIPT        = 5,
     parameter int unsigned PRESET_COARSE = 0,
     parameter int unsigned PRESET_FINE   = 64,
@@ -25,13 +25,19 @@ module glitch_cosim #(
     // divider edges from the hand-over to the end of the boot
     parameter int unsigned BOOT_EDGES    = 3,
     parameter int unsigned QUIET_PS      = 300,
-    // gated coarse step: 0 a step of the band search, 1 the step of a reset to minimum
-    // delay; the band and fine code before it, and clk_logic edges before and after it
-    parameter int unsigned STEP_KIND     = 0,
+    // gated coarse step: the band before it and the move's target, clk_logic edges before
+    // and after it, and the fine code
     parameter int unsigned STEP_FROM     = 32,
+    parameter int unsigned STEP_TARGET   = 16,
     parameter int unsigned STEP_FINE     = 0,
     parameter int unsigned STEP_LEFT     = 2,
     parameter int unsigned STEP_EDGES    = 3,
+    // DAC step: the logic's TRACK_CYCLES, and the window after the DAC's lines change
+    parameter int unsigned TRACK_CYCLES  = 8,
+    parameter int unsigned DAC_WINDOW_PS = 10000,
+    // modes: clk_logic edges of the bypass coarse change's settling that run before the
+    // outputs open, the rest loaded
+    parameter int unsigned SETTLE_LEFT   = 1,
     parameter int unsigned CODE_DELAY    = 0,
     parameter int unsigned SLEW_CODES    = 4,
     parameter int unsigned SLEW_DELAY    = 125,
@@ -68,15 +74,19 @@ module glitch_cosim #(
     output logic        done
 );
 
-    localparam int unsigned MODES = 1, STOP = 2, RESET = 3, ENABLE = 4, BOOT = 5, COARSE_STEP = 6;
-    localparam int unsigned SEARCH_STEP = 0;
-    localparam logic [3:0] CLOSE       = 4'd0;
+    localparam int unsigned TRACK_STEP = 0, MODES = 1, STOP = 2, RESET = 3, ENABLE = 4, BOOT = 5, COARSE_STEP = 6;
     localparam logic [3:0] SEARCH      = 4'd1;
     localparam logic [3:0] TRACK       = 4'd3;
     localparam logic [3:0] HOLD        = 4'd6;
+    localparam logic [3:0] BYPASS      = 4'd7;
     localparam logic [3:0] LOST        = 4'd8;
-    localparam int         SEARCH_WAIT = 8;
+    localparam logic [3:0] SETTLE      = 4'd11;
+    localparam int         SETTLE_CYCLES = 16;
     localparam int         LOCK_CYCLES = 32;
+    localparam logic [6:0] TOP_EIGHTH  = 7'd112;
+    // bit positions in cacsam_regs' configuration (enable, hold, bypass, preset_enable, restart,
+    // manual coarse, fine and DAC, preset coarse, fine and DAC, output enables)
+    localparam int HOLD_BIT = 57, BYPASS_BIT = 56, MANUAL_COARSE = 48, MANUAL_FINE = 41, MANUAL_DAC = 31;
     localparam logic [8:1] LOCK_PATTERN = 8'b1111_0000;
     localparam int         NONE = 0, ALTERNATE = 1;
 
@@ -103,7 +113,12 @@ module glitch_cosim #(
     logic [8:1]  logic_oe;
     logic [6:0]  manual_fine;
     logic [5:0]  manual_coarse;
-    logic [6:0]  search_bit;
+    logic [9:0]  manual_dac;
+    logic [9:0]  logic_trk;
+    logic [9:0]  start_trk;
+    logic [5:0]  start_coarse;
+    logic [6:0]  start_fine;
+    logic [$bits(core.regs.registers) - 1:0] settings;
 
     // boot clock and its housekeeping clock
     task automatic boot_hk_edge();
@@ -167,6 +182,14 @@ module glitch_cosim #(
         psel = 1'b0;
         penable = 1'b0;
         pwrite = 1'b0;
+    endtask
+
+    // Registers loaded on both sides of their crossing at once, because a crossing takes about
+    // 8 ns of whole-IP transient. The logic takes the values on its next edge.
+    task automatic load_settings();
+        `DEPOSIT(core.regs.registers, settings)
+        `DEPOSIT(core.regs.config_hk, settings)
+        `DEPOSIT(core.regs.config_logic, settings)
     endtask
 
     // edges until the written registers have crossed to clk_logic
@@ -240,52 +263,63 @@ module glitch_cosim #(
     initial begin
         `include "glitch_state.svh"
         #0;
-        `DEPOSIT(core.sequencer.carry_count, 8'd0)
 
-        // hold on with the bypass codes, written on clk_hk but not yet across
+        `DEPOSIT(core.sequencer.track_count, 8'd0)
+
+        // hold on with the bypass codes: the fine code SLEW_CODES toward the middle and the DAC
+        // a code up, on both sides of the registers' crossing
         if (SCRIPT == MODES) begin
             manual_coarse = core.coarse;
             manual_fine = core.filter.fine < 7'd64 ? core.filter.fine + 7'(SLEW_CODES)
                                                    : core.filter.fine - 7'(SLEW_CODES);
-            `DEPOSIT(core.regs.registers, {core.regs.registers[38], 1'b1, core.regs.registers[36:34],
-                                           manual_coarse, manual_fine, core.regs.registers[20:0]})
+            manual_dac = core.trk + 10'd1;
+            settings = core.regs.registers;
+            settings[HOLD_BIT] = 1'b1;
+            settings[MANUAL_COARSE +: 6] = manual_coarse;
+            settings[MANUAL_FINE +: 7] = manual_fine;
+            settings[MANUAL_DAC +: 10] = manual_dac;
+            load_settings();
         end
 
         #0;
         if (core.state != TRACK || !core.locked || core.oe != 8'hff)
             $display("error: the loaded state is not in lock with the outputs open");
-        $display("glitch_start coarse %0d fine %0d", core.coarse, core.filter.fine);
+        start_trk = core.trk;
+        start_coarse = core.coarse;
+        start_fine = core.filter.fine;
+        $display("glitch_start coarse %0d fine %0d dac %0d", core.coarse, core.filter.fine, start_trk);
         boot_done = 1'b1;
     end
 `endif
 
     // Gated coarse step from zero volts: the logic is reset on the boot clock, loaded with
-    // the outputs gated at STEP_FROM, and left unclocked until the hand-over, so the analog
-    // settles at the loaded codes. The step then comes on the (STEP_LEFT + 1)th divider edge.
-    // A search step is the search's move from a band it has just tried; a reset step is the
-    // move to minimum delay once the gates have closed.
+    // the outputs gated at STEP_FROM in the search's first wait, and left unclocked until the
+    // hand-over, so the analog settles at the loaded codes. STEP_LEFT divider edges later the
+    // wrapper loads the move's target, and the logic takes the coarse code there at its own
+    // slew, as after a search decision or a reset.
     if (SCRIPT == COARSE_STEP) begin : step_case
         initial begin
             #1 boot_reset_n = 1'b0;
             #(BOOT_PERIOD / 4) boot_reset_n = 1'b1;
             repeat (2) boot_hk_edge();
+            `DEPOSIT(core.sequencer.state, SEARCH)
+            `DEPOSIT(core.sequencer.search_bit, 7'b100_0000)
+            `DEPOSIT(core.sequencer.timer, 8'd0)
+            `DEPOSIT(core.sequencer.closing, 4'b1111)
             `DEPOSIT(core.sequencer.coarse, 6'(STEP_FROM))
+            `DEPOSIT(core.sequencer.coarse_target, 6'(STEP_FROM))
+            `DEPOSIT(core.sequencer.trk, 10'd0)
+            `DEPOSIT(core.sequencer.trk_fast, 1'b1)
             `DEPOSIT(core.sequencer.oe, 8'h00)
             `DEPOSIT(core.filter.fine, 7'(STEP_FINE))
             `DEPOSIT(core.filter.accumulator, {7'(STEP_FINE), 6'd0})
             `DEPOSIT(core.therm.m, sixteens(7'(STEP_FINE)))
             `DEPOSIT(core.therm.u, units(7'(STEP_FINE)))
-            if (STEP_KIND == SEARCH_STEP) begin
-                search_bit = 7'(STEP_FROM & -STEP_FROM);
-                `DEPOSIT(core.sequencer.state, SEARCH)
-                `DEPOSIT(core.sequencer.search_bit, search_bit)
-                `DEPOSIT(core.sequencer.search_base, 6'(STEP_FROM) - 6'(search_bit))
-                `DEPOSIT(core.sequencer.search_timer, 8'(SEARCH_WAIT - 1 - STEP_LEFT))
-            end else begin
-                `DEPOSIT(core.sequencer.state, CLOSE)
-                `DEPOSIT(core.sequencer.closing, 4'b1111 >> STEP_LEFT)
-            end
             #(HANDOVER_PS - $time) boot_done = 1'b1;
+            wait (use_divider);
+            repeat (STEP_LEFT) @(posedge clk_logic);
+            @(negedge clk_logic);
+            `DEPOSIT(core.sequencer.coarse_target, 6'(STEP_TARGET))
         end
     end
 
@@ -305,6 +339,7 @@ module glitch_cosim #(
     always @(logic_coarse) coarse <= #(code_delay) logic_coarse;
     always @(logic_m) m <= #(code_delay) logic_m;
     always @(logic_u) u <= #(code_delay) logic_u;
+    always @(logic_trk) trk <= #(code_delay) logic_trk;
     int enable_changes = 0;
     always @(logic_oe) begin
         oe <= #(oe_delay) logic_oe;
@@ -320,41 +355,70 @@ module glitch_cosim #(
         chip_reset_n = 1'b1;
         done = 1'b0;
         wait (use_divider);
-        if (SCRIPT == COARSE_STEP) begin
+        if (SCRIPT == TRACK_STEP) begin
+            // The fine code in its top eighth with the tracking count one short, loaded after
+            // STEP_LEFT edges so that tap 8's edges before the step show where it stood, and
+            // the logic steps the DAC up on the next edge.
+            repeat (STEP_LEFT) @(posedge clk_logic);
+            @(negedge clk_logic);
+            `DEPOSIT(core.filter.fine, TOP_EIGHTH)
+            `DEPOSIT(core.filter.accumulator, {TOP_EIGHTH, 6'd0})
+            `DEPOSIT(core.therm.m, sixteens(TOP_EIGHTH))
+            `DEPOSIT(core.therm.u, units(TOP_EIGHTH))
+            `DEPOSIT(core.sequencer.track_count, 8'(TRACK_CYCLES - 1))
+            wait (logic_trk != start_trk);
+            $display("glitch_event dac_step %0d", $time);
+            #(code_delay + DAC_WINDOW_PS) done = 1'b1;
+        end else if (SCRIPT == COARSE_STEP) begin
             wait (logic_coarse != 6'(STEP_FROM));
             $display("glitch_event step %0d", $time);
             repeat (STEP_EDGES) @(posedge clk_logic);
             @(negedge clk_logic);
         end else if (SCRIPT == MODES) begin
             // hold on
-            deliver();
             @(posedge clk_logic);
             @(negedge clk_logic);
             if (core.state != HOLD) $display("error: the hold did not arrive");
             $display("glitch_event hold %0d", $time);
 
-            // hold off into bypass at the held coarse code, and the slew to the manual fine code
-            write(8'h04, 32'h0D);
-            deliver();
-            for (int step = 0; core.filter.fine != manual_fine && step < 3 * SLEW_CODES; step++) begin
-                @(negedge clk_logic) code_delay = (step % SLEW_CODES) * SLEW_DELAY;
-                // the coarse change goes out before the last step and arrives after it
-                if (core.filter.fine == manual_fine + 7'd1 || core.filter.fine + 7'd1 == manual_fine) begin
-                    manual_coarse = manual_coarse < 6'd63 ? manual_coarse + 6'd1 : manual_coarse - 6'd1;
-                    write(8'h08, codes(manual_coarse, manual_fine));
-                    while (core.regs.config_hk != core.regs.registers) hk_edge();
+            // Hold off into bypass at the held coarse code. The fine code slews a step a cycle,
+            // each step at its own code delay, and the DAC a code in TRACK_CYCLES, with the
+            // tracking count loaded one short so that it steps on bypass's first edge.
+            settings[HOLD_BIT] = 1'b0;
+            settings[BYPASS_BIT] = 1'b1;
+            load_settings();
+            wait (core.state == BYPASS);
+            @(negedge clk_logic);
+            `DEPOSIT(core.sequencer.track_count, 8'(TRACK_CYCLES - 1))
+            fork
+                begin
+                    wait (logic_trk == manual_dac);
+                    $display("glitch_event bypass_dac %0d", $time);
                 end
-                @(posedge clk_logic);
-            end
-            @(negedge clk_logic) code_delay = 0;
+                for (int step = 0; core.filter.fine != manual_fine && step < 3 * SLEW_CODES; step++) begin
+                    code_delay = (step % SLEW_CODES) * SLEW_DELAY;
+                    @(posedge clk_logic);
+                    @(negedge clk_logic);
+                end
+            join
+            code_delay = 0;
             if (core.filter.fine != manual_fine || logic_oe != 8'hff)
                 $display("error: bypass did not slew to fine %0d with the outputs open", manual_fine);
             $display("glitch_event bypass_fine %0d", $time);
 
-            // the manual coarse change, which the logic gates, and the outputs open again later
+            // The manual coarse change, which the logic gates. Once the coarse code is there the
+            // DAC has its code already, so the wrapper loads all but SETTLE_LEFT edges of the
+            // settling wait, and the outputs open again.
+            manual_coarse = manual_coarse < 6'd63 ? manual_coarse + 6'd1 : manual_coarse - 6'd1;
+            settings[MANUAL_COARSE +: 6] = manual_coarse;
+            load_settings();
             wait (logic_oe == 8'h00);
             $display("glitch_event enable_off %0d", $time);
             oe_delay = OE_DELAY;
+            wait (core.state == SETTLE && core.coarse == manual_coarse);
+            @(negedge clk_logic);
+            if (core.sequencer.timer < 8'(SETTLE_CYCLES - 1 - SETTLE_LEFT))
+                `DEPOSIT(core.sequencer.timer, 8'(SETTLE_CYCLES - 1 - SETTLE_LEFT))
             wait (logic_oe == 8'hff);
             if (core.coarse != manual_coarse) $display("error: bypass did not apply coarse %0d", manual_coarse);
             $display("glitch_event enable_on %0d", $time);
@@ -382,8 +446,12 @@ module glitch_cosim #(
             @(posedge clk_logic);
             #(RESET_DELAY) chip_reset_n = 1'b0;
             $display("glitch_event reset %0d", $time);
-            wait (logic_coarse == 6'd0 && core.filter.fine == 7'd0);
-            $display("glitch_event minimum_delay %0d", $time);
+            // The codes reach minimum delay in COARSE_SLEW steps a cycle with every output gated,
+            // which the reset step of the gated coarse cases shows, so the run ends an edge
+            // after the codes first move, when the coarse code takes its first step.
+            wait (logic_coarse != start_coarse || logic_trk != start_trk || core.filter.fine != start_fine);
+            $display("glitch_event codes_move %0d", $time);
+            @(posedge clk_logic);
         end else if (SCRIPT == ENABLE) begin
             // The first value is written through APB and crosses as any write does. A crossing
             // takes about 8 ns, so this wrapper loads each later value into the clk_logic side of
@@ -431,7 +499,7 @@ module glitch_cosim #(
         .m        (logic_m),
         .u        (logic_u),
         .oe       (logic_oe),
-        .trk      (trk),
+        .trk      (logic_trk),
         .trk_fast (trk_fast),
         .locked   (locked)
     );
