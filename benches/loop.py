@@ -2,6 +2,7 @@
 """Closed-loop bench: the whole analog IP on transistors with the logic in d_cosim."""
 
 import argparse
+import dataclasses
 import json
 import os
 import re
@@ -9,6 +10,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import cacsam_logic, cacsam_model  # noqa: E402
 import cacsam_sim  # noqa: E402
+import line  # noqa: E402
 import loop_measure as lm  # noqa: E402
 
 ROOT = cacsam_sim.ROOT
@@ -72,31 +75,11 @@ class BenchError(RuntimeError):
 
 # Block characterisation
 
-def characterise_blocks(setup):
-    """The line's band for the input period and the detector offset, at this corner."""
+def detector_offset(setup):
     import detector
-    import line
 
-    bands = line.characterise_bands(setup, [PERIOD_PS], LINE_FINE_CODES, name="loop_line")
     offset, _, _ = detector.offset_grid(setup, PERIOD_PS)
-    return bands.csv, float(offset)
-
-
-def period_slope(setup, coarse, fine, step_ps):
-    """Change of the line's delay with the input period at one code, in ps of delay a ps of period.
-
-    The header passes the line's mean current, which falls with the input frequency, so vddl
-    rises and the line gets faster at a longer period. The code is held at PERIOD_PS and then at
-    PERIOD_PS plus step_ps in one run, long enough for vddl to settle after the change.
-    """
-    import line
-
-    periods = (PERIOD_PS, PERIOD_PS + step_ps)
-    steps = [(coarse, fine, period, line.BAND_CYCLES) for period in periods]
-    rows, _ = line.sweep_steps(setup, "loop_period", steps, start_cycles=line.BAND_START_CYCLES)
-    if any(delay is None for *_, delay in rows):
-        raise BenchError(f"no edge passes the line at coarse {coarse} fine {fine}")
-    return (rows[1][3] - rows[0][3]) / step_ps
+    return float(offset)
 
 
 def read_table(path):
@@ -147,13 +130,618 @@ def largest_fine_step(table, coarse):
     return float(np.max(np.abs(np.diff(delays) / np.diff(fines))))
 
 
+# Tracking element
+
+DAC_CODES = 1024
+# The placement's parameters where the RTL has none yet
+PLACEMENT_PLACEHOLDERS = {"DAC_CEILING": 640, "PLACE_TARGET": 512, "STEP_BACK": 2}
+FINE_EIGHTHS = {"LOW_EIGHTH": 15, "TOP_EIGHTH": 112}
+
+# Element sweeps drive vtrkp and vtrkn from ideal sources, each level held this many periods
+ELEMENT_CYCLES = 3
+ELEMENT_START_CYCLES = 6
+# The element's DC current is read after this many periods at one level: at tt it settles to
+# within 3% of its value after 120 ns by then (see lock_sweep)
+LEAK_CYCLES = 24
+# Levels of the sweep that follows tracking to its end, a DAC step apart
+TRACKING_LEVELS = 8
+TRACKING_STEP_CODES = 32
+# The slopes at the lock point are taken over this many codes on each node
+SLOPE_CODES = 16
+DAC_PROBE_A = 1e-6
+ANALOG_DAC_NAME = "cacsam_analog_dac.sp"
+WRDATA_LINE = re.compile(r"(?m)^wrdata line\.dat (.*)$")
+
+
+@dataclasses.dataclass(frozen=True)
+class PlacementRule:
+    top: int
+    ceiling: int
+    step_back: int
+    low: int
+    high: int
+    source: str
+
+
+def rtl_parameters(text):
+    """Integer defaults of the parameters and localparams in SystemVerilog source, by name."""
+    pattern = r"\b(?:parameter|localparam)\b[^=;]*?\b(\w+)\s*=\s*(?:\d+'[dD])?(\d+)\s*[,;)]"
+    return {match[1]: int(match[2]) for match in re.finditer(pattern, text)}
+
+
+def placement_rule(rtl=ROOT / "rtl"):
+    """The placement's parameters from the logic's defaults, with placeholders for any it lacks.
+
+    The top level's defaults come first, since it passes them down; the fine code's eighths are
+    the sequencer's own."""
+    top_level = rtl_parameters((rtl / "cacsam_logic.sv").read_text())
+    sequencer = rtl_parameters((rtl / "cacsam_sequencer.sv").read_text())
+    values, missing = {}, []
+    for name, placeholder in {**PLACEMENT_PLACEHOLDERS, **FINE_EIGHTHS}.items():
+        value = top_level.get(name, sequencer.get(name))
+        if value is None:
+            missing.append(name)
+            value = placeholder
+        values[name] = value
+    if not (0 < values["PLACE_TARGET"] < DAC_CODES and 0 < values["DAC_CEILING"] < DAC_CODES
+            and 0 <= values["LOW_EIGHTH"] < values["TOP_EIGHTH"] <= 127):
+        raise BenchError(f"the placement's parameters make no sense: {values}")
+    source = "the RTL's defaults" if not missing else f"the RTL's defaults, with placeholders for {', '.join(missing)}"
+    return PlacementRule(min(values["PLACE_TARGET"], values["DAC_CEILING"]), values["DAC_CEILING"],
+                         values["STEP_BACK"], values["LOW_EIGHTH"], values["TOP_EIGHTH"], source)
+
+
+def dac_levels(code, vdd):
+    """vtrkp and vtrkn of an ideal DAC at code (V)."""
+    if not 0 <= code < DAC_CODES:
+        raise BenchError(f"DAC code {code} outside 0 to {DAC_CODES - 1}")
+    return code * vdd / DAC_CODES, (DAC_CODES - 1 - code) * vdd / DAC_CODES
+
+
+def level_sources(levels, starts, stop):
+    """PWL sources for vtrkp and vtrkn from each step's (vtrkp, vtrkn) in volts, each new level
+    ramped in over a code edge from the step's start."""
+    edge = line.CODE_EDGE_PS * 1e-12
+    sources = []
+    for name, node, index in (("Vtrkp", "vtrkp", 0), ("Vtrkn", "vtrkn", 1)):
+        values = [level[index] for level in levels]
+        if any(not 0 <= value <= 1.0 for value in values):
+            raise BenchError(f"an element level of {values} lies outside 0 to 1 V")
+        points = [(0.0, values[0])]
+        for value, before, begin in zip(values[1:], values, starts[1:]):
+            if value != before:
+                points += [(begin, before), (begin + edge, value)]
+        points.append((stop, values[-1]))
+        sources.append(f"{name} {node} 0 pwl({' '.join(f'{time:.5e} {value:.6f}' for time, value in points)})")
+    return sources
+
+
+def element_deck(stimuli):
+    """The line deck with vtrkp and vtrkn on ideal sources in place of its DAC, writing the sources'
+    currents as well."""
+    text = cacsam_sim.plain_deck("line", ".param bench_dac=0\n" + stimuli)
+    found = WRDATA_LINE.search(text)
+    if found is None:
+        raise BenchError("the line deck writes no line.dat")
+    return text[:found.start()] + f"wrdata line.dat {found[1]} i(Vtrkp) i(Vtrkn)" + text[found.end():]
+
+
+LINE_COLUMNS = 2 * (13 + len(line.MID_STAGES))
+OUT_COLUMNS = 18
+
+
+def read_element_waves(path, out_path, vdd):
+    """time, differential tap crossings, tap and mid-node waves, vddl and the currents into the vtrkp
+    and vtrkn sources of a line-deck run, and the rising crossings of out0 to out8 at vdd/2."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+        outs = np.loadtxt(out_path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"can't read {path} or {out_path}: {error}") from None
+    if data.shape[1] != LINE_COLUMNS or len(data) < 100 or outs.shape[1] != OUT_COLUMNS or len(outs) < 100:
+        raise BenchError(f"{path} and {out_path} hold {data.shape} and {outs.shape} values, not the written columns")
+    time = data[:, 0]
+    waves = data[:, 1:18:2]
+    taps = [line.rising_crossings(time, waves[:, k]) for k in range(9)]
+    mids = [data[:, 23 + 2 * k] for k in range(len(line.MID_STAGES))]
+    out_taps = [line.rising_crossings(outs[:, 0], outs[:, 2 * k + 1] - vdd / 2) for k in range(9)]
+    return {"time": time, "taps": taps, "waves": np.column_stack([waves] + mids), "vddl": data[:, 19],
+            "into_p": data[:, -3], "into_n": data[:, -1], "outs": out_taps}
+
+
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 10:
+        raise BenchError("too few points in a mean's window")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def element_sweep(setup, name, steps, start_cycles=ELEMENT_START_CYCLES):
+    """Line delay at each step of one run, with vtrkp and vtrkn from ideal sources.
+
+    steps holds (coarse, fine, period_ps, vtrkp, vtrkn, cycles), the levels in volts. The first
+    step also holds through start_cycles periods ahead of its own. Each delay is taken at the
+    buffered outputs, out0 to out8 at vdd/2, which follow the tap nets that the detector and the
+    sampler see; diff_ps is the same at the rails' differential crossings, as the line bench takes
+    it. A step where an edge does not pass the line gets None for both. into_p and into_n are the
+    element's mean currents into each node over the step's last period (A), positive into the node.
+    """
+    cycles = [(coarse, fine, period, count) for coarse, fine, period, _, _, count in steps]
+    starts, windows, periods, stop = line.step_windows(cycles, start_cycles)
+    schedule = [(0.0, *steps[0][:2])] + [(start, coarse, fine) for start, (coarse, fine, *_) in zip(starts, steps)]
+    stimuli = [f".param bench_sources=1 stop={stop:.5e}", line.supply_source("Vline", "vline", (), stop),
+               line.supply_source("Vbuf", "vdd", (), stop), line.clock_sources(stop, periods),
+               line.code_sources(schedule, stop), *level_sources([step[3:5] for step in steps], starts, stop)]
+    cacsam_sim.run(setup, name, element_deck("\n".join(stimuli)))
+    path, out_path = setup.folder / f"{name}.dat", setup.folder / f"{name}_out.dat"
+    (setup.folder / "line.dat").replace(path)
+    (setup.folder / "line_out.dat").replace(out_path)
+    run = read_element_waves(path, out_path, corner_vdd(setup))
+    time = run["time"]
+    rows = []
+    for (coarse, fine, period, vtrkp, vtrkn, _), (first, last) in zip(steps, windows):
+        try:
+            line.full_swing(time, run["waves"], run["vddl"], first, last)
+            delay = line.line_delay(run["outs"], first, last) * 1e12
+            differential = line.line_delay(run["taps"], first, last) * 1e12
+        except line.MeasureError:
+            delay = differential = None
+        since = last - period * 1e-12
+        rows.append({"coarse": coarse, "fine": fine, "period_ps": period, "vtrkp": vtrkp, "vtrkn": vtrkn,
+                     "delay_ps": delay, "diff_ps": differential, "into_p": window_mean(time, run["into_p"], since, last),
+                     "into_n": window_mean(time, run["into_n"], since, last)})
+    return rows
+
+
+def characterise_band(setup, name, levels, step_back, fine_codes=LINE_FINE_CODES):
+    """The band for the input period with vtrkp and vtrkn at levels (V), measured at the buffered
+    outputs as the loop sees the line, in the line bench's order: fine 0 at its probe codes to
+    predict the first coarse code past T, then fine 0 at that code and the one below and the fine
+    codes at the band, step_back codes lower, again from a corrected code if the prediction
+    missed. Writes NAME.csv (coarse, fine, delay_ps) and returns its path, the band and the first
+    code past T."""
+    if step_back != line.BAND_BACK:
+        raise BenchError(f"the logic steps back {step_back} codes and the line bench's band {line.BAND_BACK}")
+    probe = element_sweep(setup, f"{name}_probe", [(code, 0, PERIOD_PS, *levels, line.PROBE_CYCLES)
+                                                   for code in line.PROBE_CODES])
+    known = {row["coarse"]: row["delay_ps"] for row in probe if row["delay_ps"] is not None}
+    first = line.first_past(known.items(), PERIOD_PS)
+    measured = {}
+    for attempt in range(line.BAND_RETRIES + 1):
+        band, steps = line.band_steps(first, PERIOD_PS, fine_codes)
+        rows = element_sweep(setup, f"{name}_{attempt}", [(c, f, p, *levels, n) for c, f, p, n in steps],
+                             start_cycles=line.BAND_START_CYCLES)
+        lost = [(row["coarse"], row["fine"]) for row in rows if row["delay_ps"] is None]
+        if lost:
+            raise BenchError(f"{name}: no edge passes the line at (coarse, fine) {lost}")
+        for row in rows:
+            measured.setdefault((row["coarse"], row["fine"]), row["delay_ps"])
+        known.update({row["coarse"]: row["delay_ps"] for row in rows if row["fine"] == 0})
+        if not line.missed_first_past([(r["coarse"], r["fine"], r["period_ps"], r["delay_ps"]) for r in rows], first,
+                                      PERIOD_PS):
+            break
+        first = line.first_past(known.items(), PERIOD_PS)
+    else:
+        raise BenchError(f"{name}: the first code past {PERIOD_PS:g} ps moved on every attempt")
+    for coarse, delay in known.items():
+        measured.setdefault((coarse, 0), delay)
+    path = setup.folder / f"{name}.csv"
+    with open(path, "w", newline="") as file:
+        file.write(f"# line delay out0 to out8 at {setup.corner}, vtrkp {levels[0]:.5f} V and vtrkn {levels[1]:.5f} V "
+                   "from ideal sources, transistors, benches/loop.py\n")
+        file.write("coarse,fine,delay_ps\n")
+        for (coarse, fine), delay in sorted(measured.items()):
+            file.write(f"{coarse},{fine},{delay:.3f}\n")
+    return path, band, first
+
+
+def tracked_code(codes, delays, target_ps, falling):
+    """The DAC code at which tracking stops, from delays measured at the edge of the fine range.
+
+    With the fine code in its bottom eighth the DAC steps down until the delay at the eighth's
+    edge no longer exceeds target_ps (falling), so the code is the highest whose delay stays at or
+    below it; in the top eighth the DAC steps up until that delay reaches target_ps, the lowest
+    code whose delay does. Codes between the levels are interpolated. A level that lost the line's
+    swing, or a target outside the levels, fails.
+    """
+    pairs = sorted(zip(codes, delays))
+    if len(pairs) < 2 or any(delay is None for _, delay in pairs):
+        raise BenchError(f"the tracking sweep lost the line at some level: {pairs}")
+    codes, delays = (np.array(column, dtype=float) for column in zip(*pairs))
+    if np.any(np.diff(codes) <= 0) or np.any(np.diff(delays) <= 0):
+        raise BenchError("the tracking sweep's delays do not rise with the DAC code")
+    if not delays[0] <= target_ps <= delays[-1]:
+        raise BenchError(f"the tracking sweep spans {delays[0]:.1f} to {delays[-1]:.1f} ps, not {target_ps:.1f} ps")
+    code = float(np.interp(target_ps, delays, codes))
+    return int(np.floor(code)) if falling else int(np.ceil(code))
+
+
+def dac_output(setup, code, name="loop_dac"):
+    """vtrkp and vtrkn of the transistor DAC at code and the resistance behind each (V, ohm),
+    with its fast path open ("slow") and closed ("fast"), from operating points with and without
+    a probe current into each output."""
+    if not 0 <= code < DAC_CODES:
+        raise BenchError(f"DAC code {code} outside 0 to {DAC_CODES - 1}")
+    lines = ["* Cacsam tracking DAC at one code: its outputs, and the resistance behind each",
+             ".include header.spice", ".include cells.spice", "Vdd vdd 0 {vdd}", "Vslow slow 0 0", "Vfast fast 0 {vdd}"]
+    lines += [f"Vb{bit} b{bit} 0 {{{code >> bit & 1}*vdd}}" for bit in range(10)]
+    report = []
+    for mode in ("slow", "fast"):
+        lines.append(f"X{mode} b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 {mode} p_{mode} n_{mode} vdd 0 cacsam_track_dac")
+        lines += [f"Iprobe_p_{mode} 0 p_{mode} 0", f"Iprobe_n_{mode} 0 n_{mode} 0"]
+        report += [f"let value = v({node}_{mode})\necho {node}_{mode}_TAG = $&value" for node in "pn"]
+    probes = [f"Iprobe_{node}_{mode}".lower() for mode in ("slow", "fast") for node in "pn"]
+    lines += [".control", "op", *(row.replace("TAG", "open") for row in report),
+              *(f"alter {probe} dc = {DAC_PROBE_A:g}" for probe in probes), "op",
+              *(row.replace("TAG", "probed") for row in report), f"echo {cacsam_sim.END_MARK}", ".endc", ".end"]
+    text = cacsam_sim.run(setup, name, "\n".join(lines) + "\n")
+    found = {}
+    for mode in ("slow", "fast"):
+        p_open, n_open, p_probed, n_probed = cacsam_sim.values(
+            text, f"p_{mode}_open", f"n_{mode}_open", f"p_{mode}_probed", f"n_{mode}_probed")
+        found[mode] = {"vtrkp": p_open, "vtrkn": n_open, "r_p": (p_probed - p_open) / DAC_PROBE_A,
+                       "r_n": (n_probed - n_open) / DAC_PROBE_A}
+    if any(value["r_p"] <= 0 or value["r_n"] <= 0 for value in found.values()):
+        raise BenchError(f"the DAC's output resistance reads {found}")
+    return found
+
+
+def cycle_means(t, value, edges):
+    """Mean of a waveform over each interval between consecutive edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise lm.MeasureError("cycle means need two or more increasing edges")
+    t, value = lm._waveform(t, value)
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise lm.MeasureError("an edge of the cycle means lies outside the waveform")
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(t))])
+    at_edges = np.interp(edges, t, area)
+    return np.diff(at_edges) / np.diff(edges)
+
+
+def element_drift(t, vtrkp, vtrkn, edges, p_slope, n_slope):
+    """Drift of vtrkp, vtrkn and tap 8 over the cycles between edges.
+
+    Each is the largest move of its per-cycle mean from the first cycle, with its sign. Tap 8's
+    move is the line's response to both nodes' moves at once, p_slope and n_slope being the line's
+    delay per volt on each node at the lock point (ps/V). Returns volts, volts and ps.
+    """
+    p = cycle_means(t, vtrkp, edges)
+    n = cycle_means(t, vtrkn, edges)
+    tap8 = p_slope * (p - p[0]) + n_slope * (n - n[0])
+
+    def largest(moves):
+        return float(moves[np.argmax(np.abs(moves))])
+
+    return largest(p - p[0]), largest(n - n[0]), largest(tap8)
+
+
+def drift_limit_ps(limits=cacsam_sim.LIMITS):
+    """A tenth of the static phase error's limit, the most that the element may move tap 8 by in a run."""
+    with open(limits, "rb") as file:
+        rows = {row["name"]: row for row in tomllib.load(file).get("spec", [])}
+    if "static_phase_error" not in rows or "max" not in rows["static_phase_error"]:
+        raise BenchError(f"{limits} has no limit for static_phase_error")
+    return rows["static_phase_error"]["max"] / 10
+
+
+def dac_code_on_lines(t, lines, times, level):
+    """DAC code on trk0 to trk9 at each time, and fail unless it stays one code."""
+    bits = np.stack([lm.sample(t, wave, times, level) for wave in lines], axis=1)
+    codes = bits @ (1 << np.arange(len(lines)))
+    if np.any(codes != codes[0]):
+        raise lm.MeasureError(f"the DAC code on the lines moves between {codes.min()} and {codes.max()}")
+    return int(codes[0])
+
+
+# Lock point with the element placed
+
+@dataclasses.dataclass
+class LockState:
+    """The corner's lock point as the logic reaches it, and the element's figures there."""
+    rule: PlacementRule
+    dac: int
+    story: str
+    offset_ps: float
+    target_ps: float
+    table_csv: Path
+    table: object
+    coarse: int
+    fine_lock: int
+    tracking_rows: list
+    output: dict
+
+
+def follow_tracking(setup, rule, coarse, code, target_ps, falling, known=()):
+    """DAC code at which tracking leaves the fine code out of its end eighth, from a sweep of the
+    ideal DAC's levels at the eighth's edge, from code downward (falling) or upward to the
+    ceiling. known holds rows of element_sweep at that edge to reuse."""
+    vdd = corner_vdd(setup)
+    edge = rule.low + 1 if falling else rule.high - 1
+    direction = -1 if falling else 1
+    codes = [code + direction * TRACKING_STEP_CODES * k for k in range(TRACKING_LEVELS)]
+    codes = [c for c in codes if 0 <= c <= rule.ceiling]
+    reused = {row["code"]: row for row in known if row["coarse"] == coarse and row["fine"] == edge}
+    rows = [reused[c] for c in codes if c in reused]
+    todo = [c for c in codes if c not in reused]
+    if todo:
+        steps = [(coarse, edge, PERIOD_PS, *dac_levels(c, vdd), ELEMENT_CYCLES) for c in todo]
+        rows += [dict(row, code=c) for row, c in zip(element_sweep(setup, "loop_tracking", steps), todo)]
+    rows.sort(key=lambda row: row["code"])
+    found = tracked_code([row["code"] for row in rows], [row["delay_ps"] for row in rows], target_ps, falling)
+    return min(found, rule.ceiling), rows
+
+
+def shifted(levels, shift):
+    return levels[0] + shift[0], levels[1] + shift[1]
+
+
+def running_shift(row, output):
+    """How far the element's DC currents in an element_sweep row pull vtrkp and vtrkn through the
+    DAC's resistances in output (V, V)."""
+    return row["into_p"] * output["r_p"], row["into_n"] * output["r_n"]
+
+
+@dataclasses.dataclass
+class LockState:
+    """The corner's lock point as the logic reaches it, and the element's figures there."""
+    rule: PlacementRule
+    dac: int
+    story: str
+    offset_ps: float
+    target_ps: float
+    table_csv: Path
+    table: object
+    coarse: int
+    fine_lock: int
+    levels: tuple
+    output: dict
+    tracking_rows: list
+
+
+def find_lock(setup, path="slow"):
+    """Detector offset, the DAC code of the lock point by the logic's placement and tracking,
+    and the line's band characterised with the element there.
+
+    The placement climbs to rule.top unless the line at coarse 0 already passes T on the way,
+    which the bench tells from coarse 0 at the bottom eighth's edge with the DAC at the top: past
+    the target there, tracking in that eighth takes the DAC down from wherever the placement
+    stopped to the code where the fine code leaves the eighth, so that code is followed at once.
+    Otherwise the DAC sits at the top, and tracking moves it only if the band's lock fine code
+    falls in an end eighth. The band is measured with vtrkp and vtrkn at the transistor DAC's own
+    levels with its fast path open ("slow") or closed ("fast").
+    """
+    rule = placement_rule()
+    vdd = corner_vdd(setup)
+    offset = detector_offset(setup)
+    target = PERIOD_PS + offset
+    probe = [dict(row, code=rule.top) for row in element_sweep(
+        setup, "loop_place", [(0, rule.low + 1, PERIOD_PS, *dac_levels(rule.top, vdd), ELEMENT_CYCLES)])]
+    if probe[0]["delay_ps"] is None:
+        raise BenchError(f"the line at coarse 0 loses its swing with the DAC at {rule.top}")
+    tracking_rows = []
+    coarse = None
+    if probe[0]["delay_ps"] > target:
+        dac, tracking_rows = follow_tracking(setup, rule, 0, rule.top, target, True, probe)
+        story = (f"coarse 0 passes T below the DAC's top code {rule.top}, so the placement ends at coarse 0 and "
+                 f"tracking takes the DAC down to {dac}")
+        coarse = 0
+    else:
+        dac = rule.top
+        story = f"the placement climbs to the DAC's top code {rule.top}"
+
+    output = dac_output(setup, dac)[path]
+    levels = (output["vtrkp"], output["vtrkn"])
+    csv, band, _ = characterise_band(setup, f"loop_line_{dac}", levels, rule.step_back)
+    coarse = band if coarse is None else coarse
+    table = read_table(csv)
+    fine = lock_fine_at(table, coarse, target)
+    if not tracking_rows and not rule.low < fine < rule.high:
+        falling = fine <= rule.low
+        dac, tracking_rows = follow_tracking(setup, rule, coarse, dac, target, falling)
+        story += (f", and with the lock fine code {fine} at coarse {coarse} in an end eighth tracking takes it "
+                  f"{'down' if falling else 'up'} to {dac}")
+        output = dac_output(setup, dac)[path]
+        levels = (output["vtrkp"], output["vtrkn"])
+        csv, band, _ = characterise_band(setup, f"loop_line_{dac}", levels, rule.step_back)
+        coarse = band
+        table = read_table(csv)
+        fine = lock_fine_at(table, coarse, target)
+    if not rule.low < fine < rule.high:
+        raise BenchError(f"the lock fine code {fine} at coarse {coarse} and DAC {dac} lies in an end eighth")
+    return LockState(rule, dac, story, offset, target, csv, table, coarse, fine, levels, output, tracking_rows)
+
+
+def lock_fine_at(table, coarse, target_ps):
+    if coarse not in table.swept():
+        raise BenchError(f"the line table holds no fine sweep at coarse {coarse}")
+    return first_fine_past(table, coarse, target_ps)
+
+
+def lock_sweep(setup, coarse, fine, levels, step_ps=None, name="loop_lock"):
+    """The element and the period at the lock codes: the line's delay per volt on vtrkp and on
+    vtrkn (ps/V), its change with the input period (ps a ps, with step_ps), and the element's DC
+    currents into both nodes (A). One run holds vtrkp and vtrkn at levels (V) for LEAK_CYCLES
+    periods, then vtrkp SLOPE_CODES of the DAC higher, vtrkn as much lower, and levels again at
+    the stepped period, so vddl and the element settle at each."""
+    vtrkp, vtrkn = levels
+    delta = SLOPE_CODES * corner_vdd(setup) / DAC_CODES
+    steps = [(coarse, fine, PERIOD_PS, vtrkp, vtrkn, LEAK_CYCLES),
+             (coarse, fine, PERIOD_PS, vtrkp + delta, vtrkn, ELEMENT_CYCLES),
+             (coarse, fine, PERIOD_PS, vtrkp, vtrkn - delta, ELEMENT_CYCLES)]
+    if step_ps:
+        steps.append((coarse, fine, PERIOD_PS + step_ps, vtrkp, vtrkn, ELEMENT_CYCLES))
+    rows = element_sweep(setup, name, steps)
+    if any(row["delay_ps"] is None for row in rows):
+        raise BenchError(f"no edge passes the line at coarse {coarse} fine {fine} near vtrkp {vtrkp:.4f} V")
+    return lock_figures(rows, step_ps)
+
+
+def lock_figures(rows, step_ps=None):
+    """Slopes and currents from lock_sweep's rows (see there)."""
+    base, p_up, n_down = rows[:3]
+    up, down = p_up["vtrkp"] - base["vtrkp"], n_down["vtrkn"] - base["vtrkn"]
+    if up <= 0 or down >= 0 or p_up["vtrkn"] != base["vtrkn"] or n_down["vtrkp"] != base["vtrkp"]:
+        raise BenchError("the lock sweep's rows are not the DAC's levels and a step of each node alone")
+    found = {"delay_ps": base["delay_ps"], "diff_ps": base["diff_ps"],
+             "p_slope": (p_up["delay_ps"] - base["delay_ps"]) / up,
+             "n_slope": (n_down["delay_ps"] - base["delay_ps"]) / down, "row": base}
+    if step_ps:
+        found["period_slope"] = (rows[3]["delay_ps"] - base["delay_ps"]) / step_ps
+    return found
+
+
+def element_start(state, element):
+    """Where the DAC holds the element in lock: its own levels at the lock code, moved by the DC
+    currents measured there (lock_sweep's base row) through its resistance. The currents are
+    taken at the DAC's levels, so a current that changes with the level leaves some error."""
+    return ElementStart(state.dac, *shifted(state.levels, running_shift(element["row"], state.output)))
+
+
+def start_offset_ps(state, element, start):
+    """How much the line's delay at the start's levels differs from the table's (ps)."""
+    return (element["p_slope"] * (start.vtrkp - state.levels[0])
+            + element["n_slope"] * (start.vtrkn - state.levels[1]))
+
+
+def offset_table(path, delta_ps, out):
+    """The table at path with every delay moved by delta_ps, written to out; returns it read."""
+    table = read_table(path)
+    rows = [(coarse, int(fine), float(delay) + delta_ps) for coarse, (fines, delays) in sorted(table.curves.items())
+            for fine, delay in zip(fines, delays)]
+    with open(out, "w") as file:
+        file.write(f"# {Path(path).name} with every delay moved by {delta_ps:+.3f} ps, benches/loop.py\n")
+        file.write("coarse,fine,delay_ps\n")
+        for coarse, fine, delay in rows:
+            file.write(f"{coarse},{fine},{delay:.3f}\n")
+    return read_table(out)
+
+
+def prepare_run(setup, state, step_ps=None, name="loop_lock"):
+    """The element at the lock point, where it starts, and the transistor run's preset.
+
+    The DAC's nodes sit below its own levels in lock by the element's DC currents, so the line
+    runs faster or slower than the table measured at those levels by start_offset_ps. The table
+    is moved by that much for the preset and the model. Returns lock_sweep's figures, the
+    ElementStart, that offset, the moved table's path and table, and the preset fine code, long
+    by TRAN_MARGIN_PS or a code more."""
+    first = max(state.fine_lock + 1, first_fine_past(state.table, state.coarse, state.target_ps + TRAN_MARGIN_PS))
+    element = lock_sweep(setup, state.coarse, first, state.levels, step_ps, name)
+    start = element_start(state, element)
+    delta = start_offset_ps(state, element, start)
+    moved_csv = setup.folder / f"{Path(state.table_csv).stem}_in_lock.csv"
+    moved = offset_table(state.table_csv, delta, moved_csv)
+    lock = first_fine_past(moved, state.coarse, state.target_ps)
+    preset = max(lock + 1, first_fine_past(moved, state.coarse, state.target_ps + TRAN_MARGIN_PS))
+    if not state.rule.low < lock < state.rule.high:
+        raise BenchError(f"with the element's DC currents the lock fine code {lock} lies in an end eighth")
+    return element, start, delta, moved_csv, moved, preset
+
+
+def print_element(state, element, start, out=print):
+    out(f"* element at the lock codes, vtrkp and vtrkn from ideal sources at {state.levels[0]:.5f} and "
+        f"{state.levels[1]:.5f} V as in the line table: {element['p_slope']:.1f} ps/V on vtrkp, "
+        f"{element['n_slope']:.1f} ps/V on vtrkn, delay {element['delay_ps']:.2f} ps at the outputs and "
+        f"{element['diff_ps']:.2f} ps at the rails' crossings")
+    moved = start_offset_ps(state, element, start)
+    out(f"*   the DC currents there, {element['row']['into_p'] * -1e9:.1f} and {element['row']['into_n'] * -1e9:.1f} nA "
+        f"drawn, put the DAC's nodes at {start.vtrkp:.5f} and {start.vtrkn:.5f} V in lock, {moved:+.2f} ps of "
+        f"delay from the table's levels")
+
+
+def corner_vdd(setup):
+    return float(os.environ.get("SIGNOFF_VDD") or cacsam_sim.corner_params(setup.corner)[1])
+
+
+# Power split
+
+def supply(block):
+    return f"vdd_{block}"
+
+
+def logical_lines(text):
+    """Netlist lines with their + continuations joined."""
+    lines = []
+    for row in text.splitlines():
+        if row.startswith("+") and lines:
+            lines[-1] += " " + row[1:].strip()
+        else:
+            lines.append(row)
+    return lines
+
+
+def block_of(instance, blocks):
+    name = instance.lower()
+    for block, prefixes in blocks.items():
+        if name.startswith(prefixes):
+            return block
+    return None
+
+
+def split_supplies(text, blocks, rest=None):
+    """A subcircuit with its vdd port split into one port a block, each block's vdd pins on its own.
+
+    blocks maps a block to the instance name prefixes that make it up. With rest, what belongs to
+    no block stays on a port of that name ahead of the blocks' ports; without it, an element on
+    vdd that belongs to no block fails. A missing block, or a subcircuit header without one vdd
+    port, fails.
+    """
+    out, used, header = [], set(), False
+    for row in logical_lines(text):
+        tokens = row.split()
+        if not tokens or row.lstrip().startswith("*"):
+            out.append(row)
+            continue
+        if tokens[0].lower() == ".subckt":
+            if tokens.count("vdd") != 1:
+                raise BenchError(f"the subcircuit header has {tokens.count('vdd')} vdd ports, not one")
+            at = tokens.index("vdd")
+            tokens[at:at + 1] = ([rest] if rest else []) + [supply(block) for block in blocks]
+            header = True
+        elif "vdd" in tokens[1:]:
+            block = block_of(tokens[0], blocks)
+            if block is None and rest is None:
+                raise BenchError(f"{tokens[0]} is on vdd but belongs to no block of the split")
+            if block is not None:
+                tokens = [tokens[0]] + [supply(block) if token == "vdd" else token for token in tokens[1:]]
+                used.add(block)
+            elif rest != "vdd":
+                tokens = [tokens[0]] + [rest if token == "vdd" else token for token in tokens[1:]]
+        out.append(" ".join(tokens))
+    missing = [block for block in blocks if block not in used]
+    if not header or missing:
+        raise BenchError(f"the top netlist has {'no subcircuit header' if not header else 'no ' + ', '.join(missing)}")
+    return "\n".join(out) + "\n"
+
+
 # Transistor deck
 
-def compile_logic(setup, preset_coarse, preset_fine, boot_edges, oe_open, hold_ps, preload_ps=0, preload=(0, 0, 5)):
+@dataclasses.dataclass(frozen=True)
+class ElementStart:
+    """DAC code and the levels of vtrkp and vtrkn at which a whole-IP run starts (V)."""
+    dac: int
+    vtrkp: float
+    vtrkn: float
+
+    def params(self, hold_until_ps):
+        return (f".param dac={self.dac} vtrkp_start={self.vtrkp:.6f} vtrkn_start={self.vtrkn:.6f} "
+                f"hold_until={hold_until_ps:g}p")
+
+
+def write_analog_dac(folder):
+    """cacsam_analog with its DAC on a supply of its own (vdd_dac), for the loop deck."""
+    text = split_supplies((ROOT / "blocks" / "cacsam_analog.sp").read_text(), {"dac": ("xdac",)}, rest="vdd")
+    (Path(folder) / ANALOG_DAC_NAME).write_text("* cacsam_analog with its DAC on vdd_dac, made by benches/loop.py\n"
+                                                + text)
+
+
+def compile_logic(setup, preset_coarse, preset_fine, boot_edges, oe_open, hold_ps, preload_ps=0, preload=(0, 0, 5),
+                  preset_trk=0):
     """Icarus image of the logic for d_cosim. ngspice lowers the case of sim_args, so it sits in the run folder."""
     image = setup.folder / "cacsam_cosim.vvp"
     sources = [ROOT / "benches" / "cosim" / "cacsam_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
-    parameters = {"PRESET_COARSE": preset_coarse, "PRESET_FINE": preset_fine,
+    parameters = {"PRESET_COARSE": preset_coarse, "PRESET_FINE": preset_fine, "PRESET_TRK": preset_trk,
                   "BOOT_EDGES": boot_edges, "OE_OPEN": int(oe_open), "HOLD_PS": int(hold_ps),
                   "PRELOAD_PS": int(round(preload_ps)), "PRELOAD_A1": preload[0], "PRELOAD_A2": preload[1],
                   "PRELOAD_KI": preload[2]}
@@ -179,10 +767,13 @@ def ref_rises(lock_cycles, step_ps, window_cycles):
     return FIRST_EDGE_PS + np.concatenate([[0.0], np.cumsum(periods)]), step_index
 
 
-def transistor_deck(step_ps, step_index, stop_ps, max_step_ps=MAX_STEP_PS):
-    """The closed-loop deck with the input period stepping by step_ps at rising edge step_index."""
+def transistor_deck(step_ps, step_index, stop_ps, max_step_ps=MAX_STEP_PS, start=None):
+    """The closed-loop deck with the input period stepping by step_ps at rising edge step_index,
+    and the element starting as start (an ElementStart) and held there until STARTUP_PS."""
     stimuli = (f".param period={PERIOD_PS:g}p first_edge={FIRST_EDGE_PS:g}p period_step={step_ps:g}p "
                f"step_edge={step_index} stop={stop_ps:g}p")
+    if start is not None:
+        stimuli += "\n" + start.params(STARTUP_PS)
     deck, count = re.subn(r"(?m)^\.tran\s+\S+\s+(\{stop\})\s+0\s+\S+\s+uic\s*$",
                           f".tran 1p {{stop}} 0 {max_step_ps:g}p uic", cacsam_sim.plain_deck("loop", stimuli))
     if count != 1:
@@ -201,13 +792,15 @@ def filter_preload(sign):
 run_checked = cacsam_sim.run_past_reversals
 
 
-def transistor_run(setup, preset_coarse, preset_fine, step_ps, window_refs, preload_ps, preload,
+def transistor_run(setup, preset_coarse, preset_fine, step_ps, window_refs, preload_ps, preload, start,
                    max_step_ps=MAX_STEP_PS, name="loop_tran"):
     """Whole IP from the preset codes with the outputs open: LOCK_REF_CYCLES at PERIOD_PS, then
     the period steps by step_ps for window_refs reference cycles, with the filter loaded as
-    preload (a1, a2, gain index) after preload_ps."""
+    preload (a1, a2, gain index) after preload_ps. The DAC's code is loaded with the presets and
+    the element starts as start (an ElementStart)."""
     image = compile_logic(setup, preset_coarse, preset_fine, boot_edges=6, oe_open=True, hold_ps=STARTUP_PS,
-                          preload_ps=preload_ps, preload=preload)
+                          preload_ps=preload_ps, preload=preload, preset_trk=start.dac)
+    write_analog_dac(setup.folder)
     rises, step_index = ref_rises(LOCK_REF_CYCLES, step_ps, window_refs)
 
     # Run a quarter period past the last input edge. In lock tap 0 follows its input edge by about
@@ -215,8 +808,8 @@ def transistor_run(setup, preset_coarse, preset_fine, step_ps, window_refs, prel
     # the last but one edge lost that edge's tap 0 edge.
     stop_ps = rises[-1] + PERIOD_PS / 4
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = run_checked(setup, name, transistor_deck(step_ps, step_index, stop_ps, max_step_ps), STARTUP_PS * 1e-12,
-                       max_step_ps * 1e-12)
+    text = run_checked(setup, name, transistor_deck(step_ps, step_index, stop_ps, max_step_ps, start),
+                       STARTUP_PS * 1e-12, max_step_ps * 1e-12)
     if "preload at " not in text:
         raise BenchError(f"the wrapper in {image} never loaded the filter")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -224,17 +817,22 @@ def transistor_run(setup, preset_coarse, preset_fine, step_ps, window_refs, prel
     return text, setup.folder / "loop_tran.txt", seconds, rises * 1e-12, step_index
 
 
-def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS, preload_ps=None):
+TRK_LINES = [f"trk{bit}" for bit in range(10)]
+
+
+def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS, preload_ps=None, slopes=(0.0, 0.0)):
     """Lock segment and step of the transistor run: decisions, first correction, latency, output
-    toggles, power and the phase-error trajectory by ref edge.
+    toggles, power, the element's drift and the phase-error trajectory by ref edge.
 
     rises are the input's rising edges (s) and step_index the edge from which the period steps;
-    the edge after it is the first whose comparison sees the step.
+    the edge after it is the first whose comparison sees the step. slopes are the line's delay per
+    volt on vtrkp and vtrkn at the lock point (ps/V), for tap 8's share of the element's drift.
     """
     names = (["time", "v(xana.tap0)", "v(xana.tap8)", "v(xana.out0)", "v(clk_logic)", "v(early)", "v(late)",
-              "v(xana.xbbpd.early_g)", "v(xana.xbbpd.late_g)", "i(vdd)"]
+              "v(xana.xbbpd.early_g)", "v(xana.xbbpd.late_g)", "i(vdd)", "i(vdd_dac)", "v(xana.vtrkp)",
+              "v(xana.vtrkn)", "v(trk_fast)"]
              + [f"v(ph{k})" for k in range(1, 9)] + [f"v({line})" for line in CODE_LINES]
-             + [f"v(fine{bit})" for bit in range(7)])
+             + [f"v(fine{bit})" for bit in range(7)] + [f"v({line})" for line in TRK_LINES])
     data = lm.read_wrdata(path, *names)
     t = data["time"]
     level = vdd / 2
@@ -300,9 +898,18 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS, pr
     toggling = lm.toggling_outputs(t, [data[f"v(ph{k})"] for k in range(1, 9)], level, start,
                                    int(np.sum(ref > start)) - 2)
 
-    # power over whole reference cycles after the start-up
+    # power over whole reference cycles after the start-up, the DAC's on its own supply
     power_start, power_stop, _ = lm.whole_cycles(ref, start, ref[step_index - first])
-    power = lm.mean_power(t, -vdd * data["i(vdd)"], power_start, power_stop)
+    dac_power = lm.mean_power(t, -vdd * data["i(vdd_dac)"], power_start, power_stop)
+    power = lm.mean_power(t, -vdd * data["i(vdd)"], power_start, power_stop) + dac_power
+
+    # the DAC's code and open fast path on its lines, and the element's drift, over the window
+    window_edges = ref[ref >= start]
+    dac_code = dac_code_on_lines(t, [data[f"v({line})"] for line in TRK_LINES], window_edges, level)
+    if np.any(lm.sample(t, data["v(trk_fast)"], window_edges, level)):
+        raise lm.MeasureError("the DAC's fast path is closed in the measured window")
+    vtrkp_drift, vtrkn_drift, tap8_drift = element_drift(t, data["v(xana.vtrkp)"], data["v(xana.vtrkn)"],
+                                                         window_edges, *slopes)
 
     return {
         "error_times": error_times, "errors": errors, "out_errors": out_errors, "out_times": out_times,
@@ -311,7 +918,9 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS, pr
         "preload_edge": preload_edge, "preload_fine": preload_fine,
         "sign_ok": sign_ok, "first_sign": sign, "error_before_ps": error_before * 1e12,
         "step_change": step_change, "step_sign": step_sign,
-        "latency_cycles": latency, "power_w": power, "logic_period": logic_period, "toggling": toggling,
+        "latency_cycles": latency, "power_w": power, "dac_power_w": dac_power, "logic_period": logic_period,
+        "toggling": toggling, "dac_code": dac_code, "vtrkp_drift_v": vtrkp_drift, "vtrkn_drift_v": vtrkn_drift,
+        "tap8_drift_ps": tap8_drift, "window_ns": (window_edges[-1] - window_edges[0]) * 1e9,
         "output_skew_ps": lm.output_skew(error_times, errors, out_times, out_errors, start, t[-1]) * 1e12,
         "ref": ref, "first_ref": first, "clock": clock, "grants": decisions,
         "by_ref": {first + k: error for k, error in lm.errors_by_ref(ref, error_times, errors, PERIOD_PS * 1e-12).items()},
@@ -555,21 +1164,26 @@ def main(argv=None):
     setup = cacsam_sim.setup(folder, corner, kit_cells=[KIT_INVERTER])
     vdd = cacsam_sim.corner_params(corner)[1]
 
-    table_csv, offset_ps = characterise_blocks(setup)
-    table = read_table(table_csv)
-    coarse, fine_lock = lock_point(table, offset_ps)
-    target = PERIOD_PS + offset_ps
-    fines, delays = table.curves[coarse]
-    step_ps = PERIOD_STEP_PS if delays[-1] - target >= target - delays[0] else -PERIOD_STEP_PS
-    print(f"* lock point from the line table: coarse {coarse} fine {fine_lock}, detector offset {offset_ps:.3f} ps, "
-          f"fine range {target - delays[0]:.1f} ps below and {delays[-1] - target:.1f} ps above")
+    state = find_lock(setup)
+    offset_ps, target, coarse = state.offset_ps, state.target_ps, state.coarse
+    print(f"* placement by the logic's rule, its parameters from {state.rule.source} (DAC_CEILING "
+          f"{state.rule.ceiling}, PLACE_TARGET capped at {state.rule.top}, STEP_BACK {state.rule.step_back}, "
+          f"fine eighths to {state.rule.low} and from {state.rule.high}): {state.story}")
 
     # Transistor run, long by a code or a few at an accumulator boundary, so the first late decision
     # moves the code. The margin covers the difference between the line bench and the whole IP, about
     # a picosecond, which would otherwise leave the sign of the first decision to chance.
-    tran_preset = max(fine_lock + 1, first_fine_past(table, coarse, target + TRAN_MARGIN_PS))
-    slope = period_slope(setup, coarse, tran_preset, step_ps)
+    element, start, start_offset, table_csv, table, tran_preset = prepare_run(setup, state, PERIOD_STEP_PS)
+    fine_lock = first_fine_past(table, coarse, target)
+    slope = element["period_slope"]
+    fines, delays = table.curves[coarse]
+    step_ps = PERIOD_STEP_PS if delays[-1] - target >= target - delays[0] else -PERIOD_STEP_PS
     characterise_minutes = cacsam_sim.cpu_minutes()
+    print(f"* lock point from the line table (out0 to out8) with the DAC at {state.dac}: coarse {coarse} fine "
+          f"{state.fine_lock}, detector offset {offset_ps:.3f} ps")
+    print_element(state, element, start)
+    print(f"* with the table moved by that much: lock at fine {fine_lock}, fine range {target - delays[0]:.1f} ps "
+          f"below and {delays[-1] - target:.1f} ps above")
 
     # The run ends on a count: the model's window on nominal logic windows, and a margin for the
     # transistors' own crossing.
@@ -577,15 +1191,18 @@ def main(argv=None):
     model_table = table.filled()
     window_refs = predict_window(model_table, offset_ps, coarse, tran_preset, slope, step_ps, preload)
     run_refs = window_refs + RUN_MARGIN_LOGIC_CYCLES * REF_PER_LOGIC
-    print(f"* transistor run from coarse {coarse} fine {tran_preset}, period step {step_ps:+.0f} ps "
+    print(f"* transistor run from coarse {coarse} fine {tran_preset} DAC {state.dac}, period step {step_ps:+.0f} ps "
           f"after {LOCK_REF_CYCLES} reference cycles, then {run_refs} reference cycles "
           f"(the model's window of {window_refs} and {RUN_MARGIN_LOGIC_CYCLES} logic cycles more), "
           f"filter loaded with a1 {preload[0]} a2 {preload[1]} at the step, largest step {args.max_step_ps:g} ps")
     first_rises, step_index = ref_rises(LOCK_REF_CYCLES, step_ps, run_refs)
     preload_ps = first_rises[step_index + 1] + (PRELOAD_AFTER_INPUT_PS + REF_PER_LOGIC * PERIOD_PS)
     _, data, tran_seconds, rises, step_index = transistor_run(setup, coarse, tran_preset, step_ps, run_refs,
-                                                              preload_ps, preload, args.max_step_ps)
-    tran = analyse_transistor_run(data, vdd, rises, step_index, preload_ps=preload_ps)
+                                                              preload_ps, preload, start, args.max_step_ps)
+    tran = analyse_transistor_run(data, vdd, rises, step_index, preload_ps=preload_ps,
+                                  slopes=(element["p_slope"], element["n_slope"]))
+    if tran["dac_code"] != state.dac:
+        raise BenchError(f"the DAC's lines carry code {tran['dac_code']}, not the loaded {state.dac}")
     if tran["latency_cycles"] is None:
         raise BenchError("the code never moved in lock in the transistor run")
     per_cycle = tran_seconds / (len(rises) - 1)
@@ -639,6 +1256,7 @@ def main(argv=None):
     if settled["mean_error_ps"] is not None:
         phase_error = abs(settled["mean_error_ps"] + tran["output_skew_ps"])
 
+    drift_limit = drift_limit_ps()
     tran_ok = (tran["ref_cycles"] >= LOCK_REF_CYCLES and tran["decisions"] == tran["ref_cycles"] and tran["sign_ok"] == 1
                and tran["toggling"] == 8)
     locked = int(settled["locked"] and tran_ok)
@@ -658,6 +1276,22 @@ def main(argv=None):
         ("tran_output_skew_ps", tran["output_skew_ps"]),
         ("latency_cycles", tran["latency_cycles"]),
         ("power_mw", tran["power_w"] * 1e3),
+        ("dac_power_uw", tran["dac_power_w"] * 1e6),
+        ("dac_power_share_pct", 100 * tran["dac_power_w"] / tran["power_w"]),
+        ("dac_code", state.dac),
+        ("dac_placement_top", state.rule.top),
+        ("element_ps_per_v_vtrkp", element["p_slope"]),
+        ("element_ps_per_v_vtrkn", element["n_slope"]),
+        ("element_start_vtrkp_v", start.vtrkp),
+        ("element_start_vtrkn_v", start.vtrkn),
+        ("element_start_offset_ps", start_offset),
+        ("element_current_p_na", -element["row"]["into_p"] * 1e9),
+        ("element_current_n_na", -element["row"]["into_n"] * 1e9),
+        ("drift_window_ns", tran["window_ns"]),
+        ("vtrkp_drift_mv", tran["vtrkp_drift_v"] * 1e3),
+        ("vtrkn_drift_mv", tran["vtrkn_drift_v"] * 1e3),
+        ("tap8_drift_ps", tran["tap8_drift_ps"]),
+        ("tap8_drift_limit_ps", drift_limit),
         ("step_ps", step_ps),
         ("line_delay_per_period", slope),
         ("step_max_step_ps", args.max_step_ps),
@@ -686,6 +1320,12 @@ def main(argv=None):
     print("* locked: settling run locked, and in the transistor run every output toggles and each of the")
     print(f"*   {LOCK_REF_CYCLES} reference cycles before the step has one decision, with a first correction of the right sign")
     print("* phase_error_ps: settling run's mean error plus the transistor run's output skew")
+    print(f"* dac_code: the DAC code that the wrapper loads with the presets, by the placement above; the element")
+    print("*   starts where the DAC holds it in lock (its levels less the element's DC currents through its")
+    print("*   resistance) and is held there through the start-up, and")
+    print("*   vtrkp_drift_mv, vtrkn_drift_mv and tap8_drift_ps are the largest moves of their per-cycle means from")
+    print("*   the first cycle of the window that follows, tap 8's from the line's delay per volt on each node")
+    print("* power_mw: the whole IP with its DAC, dac_power_uw the DAC's own supply over the same cycles")
     print("* step_error_pct: largest gap between the transistor and model errors after the input period steps by")
     print(f"*   {step_ps:+.0f} ps, in percent of the step, over a window through the later first zero crossing and")
     print(f"*   {PAST_CROSSING_LOGIC_CYCLES} logic cycles more; the model runs the line table, its change with the period")
@@ -723,6 +1363,9 @@ def main(argv=None):
             wanted.parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(folder / made, wanted)
     print(f"cpu_minutes = {cacsam_sim.cpu_minutes():.2f}")
+    if abs(tran["tap8_drift_ps"]) > drift_limit:
+        raise BenchError(f"the element moved tap 8 by {tran['tap8_drift_ps']:+.3f} ps over the run's window, more than "
+                         f"{drift_limit:g} ps, so the run did not start settled")
 
 
 if __name__ == "__main__":

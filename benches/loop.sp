@@ -2,13 +2,18 @@
 .include header.spice
 .include cells.spice
 .include "../blocks/cacsam_line.sp"
-.include "../blocks/cacsam_analog.sp"
+* cacsam_analog with its DAC on a supply of its own: benches/loop.py writes
+* cacsam_analog_dac.sp in its run folder, and a run by hand needs its copy
+.include cacsam_analog_dac.sp
 
 * The input runs at period for step_edge rising edges and then at period + period_step.
 .param period=500p period_step=30p step_edge=22 first_edge=100p stop=45675p
+* The element starts at vtrkp_start and vtrkn_start, held there until hold_until (see below)
+.param dac=0 vtrkp_start={dac*vdd/1024} vtrkn_start={(1023-dac)*vdd/1024} hold_until=3n
 
-* supplies: the IP alone on vdd, the input drivers on their own
+* supplies: the IP and its DAC, and the input drivers on their own
 Vdd vdd 0 {vdd}
+Vdd_dac vdd_dac 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Vrst rst_n_in 0 {vdd}
 
@@ -25,7 +30,7 @@ Cw_clk_inn clk_inn 0 {cw_clock}
 Xana clk_inp clk_inn c0 c1 c2 c3 c4 c5 m1 m2 m3 m4 m5 m6 m7 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
 + trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk_fast
 + oe1 oe2 oe3 oe4 oe5 oe6 oe7 oe8 rst_n_in ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 early late
-+ snap1 snap2 snap3 snap4 snap5 snap6 snap7 snap8 clk_logic por_n vdd 0 cacsam_analog
++ snap1 snap2 snap3 snap4 snap5 snap6 snap7 snap8 clk_logic por_n vdd vdd_dac 0 cacsam_analog
 
 * ADC sampling switches and code wires
 Cadc1 ph1 0 {10f*c_spread}
@@ -99,19 +104,23 @@ abridge_out [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_
 * The whole IP has no DC solution that gmin or source stepping can find (the detector's latches),
 * so the run starts from zero volts. The power-on RC starts charged, as long after power-up.
 .ic v(xana.xbias.rc)={vdd}
-* The element starts at the DAC's lowest code, where the logic holds it
-.ic v(xana.vtrkp)=0 v(xana.vtrkn)={vdd*1023/1024} v(xana.xdac.lp)=0 v(xana.xdac.ln)={vdd*1023/1024}
+* The element starts at the DAC's own levels, and the bench holds it there through 100 ohm until
+* hold_until, the end of the start-up. The line's first edges from zero volts move the element's
+* charge by tens of millivolts, which the DAC's 137 ns would take far longer than the run to remove.
+.ic v(xana.vtrkp)={vtrkp_start} v(xana.vtrkn)={vtrkn_start}
+Bhold_p xana.vtrkp 0 I=(time < {hold_until} ? (v(xana.vtrkp)-{vtrkp_start})/100 : 0)
+Bhold_n xana.vtrkn 0 I=(time < {hold_until} ? (v(xana.vtrkn)-{vtrkn_start})/100 : 0)
 * 3 ps largest step: against 1 ps on the same run it moves the bench's figures by less than a
 * tenth of their limits (failure note: Step window too short to show the recovery)
 .options method=trap
 .tran 1p {stop} 0 3p uic
-.save v(xana.tap0) v(xana.tap8) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(clk_logic) v(early) v(late) v(xana.xline.vddl) v(xana.xbbpd.early_g) v(xana.xbbpd.late_g) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) i(vdd)
+.save v(xana.tap0) v(xana.tap8) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(clk_logic) v(early) v(late) v(xana.xline.vddl) v(xana.xbbpd.early_g) v(xana.xbbpd.late_g) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(xana.vtrkp) v(xana.vtrkn) v(trk0) v(trk1) v(trk2) v(trk3) v(trk4) v(trk5) v(trk6) v(trk7) v(trk8) v(trk9) v(trk_fast) i(vdd) i(vdd_dac)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop_tran.txt v(xana.tap0) v(xana.tap8) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(clk_logic) v(early) v(late) v(xana.xline.vddl) v(xana.xbbpd.early_g) v(xana.xbbpd.late_g) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) i(vdd)
+wrdata loop_tran.txt v(xana.tap0) v(xana.tap8) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(clk_logic) v(early) v(late) v(xana.xline.vddl) v(xana.xbbpd.early_g) v(xana.xbbpd.late_g) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(xana.vtrkp) v(xana.vtrkn) v(trk0) v(trk1) v(trk2) v(trk3) v(trk4) v(trk5) v(trk6) v(trk7) v(trk8) v(trk9) v(trk_fast) i(vdd) i(vdd_dac)
 echo cacsam_run_complete
 .endc
 .end

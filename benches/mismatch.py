@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cacsam_sim as sim  # noqa: E402
 import line as line_bench  # noqa: E402
+import loop  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_0v70_25c"
@@ -33,11 +34,9 @@ WORKERS = 3
 MISMATCH_AVT = 1.2e-3 * 1e-6          # V·m
 FIN_WIDTH = 70.5e-9
 
-# Nominal lock point, from a band characterisation of the line at this corner and wire load
-# (at tt with single wires: band 27, 500 ps near fine 70). Every seed runs there, and its
-# spacings are then scaled to its own pair of codes that span T, with the fine step measured on
-# the nominal IP.
-BAND_FINE_CODES = (0, 32, 64, 80, 96, 112, 127)
+# Nominal lock point, the loop bench's: the DAC where the logic's placement and tracking leave it,
+# and the band's fine code that spans T there. Every seed runs there, and its spacings are then
+# scaled to its own pair of codes that span T, with the fine step measured on the nominal IP.
 SLOPE_CODES = 8
 MAX_CODE_DISTANCE = 16
 
@@ -60,7 +59,8 @@ RAILS = [f"xana.t{k}p" for k in range(STAGES + 1)]
 OUTPUTS = ["xana.out0"] + [f"ph{k}" for k in range(1, STAGES + 1)]
 DETECTOR = ["xana.tap0", "xana.tap8", "xana.xbbpd.late_g", "xana.xbbpd.early_g"]
 VDDL = "xana.xline.vddl"
-VECTORS = [f"v({name})" for name in RAILS + OUTPUTS + DETECTOR + [VDDL]]
+ELEMENT = ["xana.vtrkp", "xana.vtrkn"]
+VECTORS = [f"v({name})" for name in RAILS + OUTPUTS + DETECTOR + [VDDL] + ELEMENT]
 
 
 class MeasureError(RuntimeError):
@@ -219,10 +219,13 @@ def pooled_sigma(rows):
     return float(np.sqrt(np.mean(np.var(rows, axis=0, ddof=1))))
 
 
-def analyse(columns, vdd, start):
-    """Stage and buffer delays, averaged over the edges launched after start, and the detector's flip.
+def analyse(columns, vdd, start, slopes=(0.0, 0.0)):
+    """Stage and buffer delays, averaged over the edges launched after start, the detector's flip,
+    and the element's drift over those edges.
 
-    The flip is taken at the tap nets that the detector sees, as tap 8 less the next tap 0.
+    The flip is taken at the tap nets that the detector sees, as tap 8 less the next tap 0. The
+    drift is that of the per-cycle means of vtrkp and vtrkn between tap 0's edges, and tap 8's
+    from them with slopes, the line's delay per volt on each node (ps/V).
     """
     t = columns["time"]
     level = vdd / 2
@@ -242,8 +245,14 @@ def analyse(columns, vdd, start):
     phases, signs = decisions(tap0, fb, late, early)
     flip, bracket = flip_point(phases, signs)
     tap_delays = [float(np.mean(follow(rail_times[:, k], taps) - rail_times[:, k])) for k, taps in ((0, tap0), (STAGES, tap8))]
+    edges = tap0[tap0 >= start]
+    try:
+        drift = loop.element_drift(t, columns[f"v({ELEMENT[0]})"], columns[f"v({ELEMENT[1]})"], edges, *slopes)
+    except loop.lm.MeasureError as error:
+        raise MeasureError(str(error)) from None
     return {"stage_delays": stage_delays, "gate_delays": gate_delays, "tap_delays": tap_delays, "flip": flip,
-            "bracket": bracket, "vddl": float(columns[f"v({VDDL})"][-1])}
+            "bracket": bracket, "vddl": float(columns[f"v({VDDL})"][-1]), "vtrkp_drift": drift[0],
+            "vtrkn_drift": drift[1], "tap8_drift_ps": drift[2]}
 
 
 # Netlist with an offset on every device
@@ -427,13 +436,15 @@ def compile_servo(folder):
     return image.name
 
 
-def stimuli(top, netlist, coarse, fine, vddl_start, stop_ps, max_step_ps=MAX_STEP_PS):
-    """Codes, start and stop of one run, and the IP as a copy with its offsets."""
-    codes = " ".join([f"c{k}" for k in range(6)] + [f"m{k}" for k in range(1, 8)] + [f"u{k}" for k in range(1, 16)])
+def stimuli(top, netlist, coarse, fine, vddl_start, stop_ps, element, max_step_ps=MAX_STEP_PS):
+    """Codes, start and stop of one run, the element's start (a loop.ElementStart), and the IP
+    as a copy with its offsets."""
+    codes = " ".join([f"c{k}" for k in range(6)] + [f"m{k}" for k in range(1, 8)] + [f"u{k}" for k in range(1, 16)]
+                     + [f"trk{k}" for k in range(10)] + ["trk_fast"])
     phases = " ".join(f"ph{k}" for k in range(1, 9))
     snaps = " ".join(f"snap{k}" for k in range(1, 9))
     return (f".param coarse={coarse} fine={fine} vddl_start={vddl_start} stop={stop_ps:.1f}p max_step={max_step_ps}p\n"
-            f".param offsets=1\n{netlist}\n"
+            f"{element.params(measured_from_ps())}\n.param offsets=1\n{netlist}\n"
             f"Xana inp inn {codes} {' '.join(['oe'] * 8)} rst_n_in {phases} early late {snaps} clk_logic por_n vdd 0 {top}")
 
 
@@ -488,39 +499,30 @@ def step_stalled(log):
         return False
 
 
-def simulate(folder, corner, library, draws, name, coarse, fine, vddl_start, edges=EDGES):
-    """One run of the whole IP, with offsets from draws (None for the nominal IP)."""
+def simulate(folder, corner, library, draws, name, coarse, fine, vddl_start, element, slopes, edges=EDGES):
+    """One run of the whole IP, with offsets from draws (None for the nominal IP), the element
+    starting as element (a loop.ElementStart), and slopes as analyse takes them."""
     setup = sim.setup(folder, corner)
     compile_servo(setup.folder)
     top, netlist = offset_netlist(library, "cacsam_analog", draws, name)
     stop = FIRST_EDGE_PS + edges * PERIOD_PS + 0.4 * PERIOD_PS
     try:
-        run_checked(setup, "run", sim.plain_deck("mismatch", stimuli(top, netlist, coarse, fine, vddl_start, stop)))
+        run_checked(setup, "run", sim.plain_deck("mismatch", stimuli(top, netlist, coarse, fine, vddl_start, stop,
+                                                                     element)))
     except sim.SimError:
         # A few seeds stall the step on a code source's branch near the end of the run. The
         # same seed is run once more with half the largest step, and fails if that stalls too.
         if not step_stalled(setup.folder / "run.log"):
             raise
         run_checked(setup, "run", sim.plain_deck("mismatch", stimuli(top, netlist, coarse, fine, vddl_start, stop,
-                                                                     MAX_STEP_PS / 2)))
+                                                                     element, MAX_STEP_PS / 2)))
     vdd = sim.corner_params(setup.corner)[1]
-    start = (FIRST_EDGE_PS + (FIRST_MEASURED_EDGE - 0.5) * PERIOD_PS) * 1e-12
-    return analyse(read_columns(setup.folder / "run.txt"), vdd, start)
+    return analyse(read_columns(setup.folder / "run.txt"), vdd, measured_from_ps() * 1e-12, slopes)
 
 
-def band_lock_fine(rows, band, period_ps=PERIOD_PS):
-    """Fine code where the band's delay reaches period_ps, from rows (coarse, fine, delay_ps, period_ps)."""
-    curve = [(fine, delay) for coarse, fine, delay, period in rows if coarse == band and period == period_ps]
-    if len(curve) < 2:
-        raise MeasureError(f"band {band} has {len(curve)} fine codes measured at {period_ps:g} ps")
-    return line_bench.lock_fine(curve, period_ps)
-
-
-def lock_point(setup):
-    """Coarse band and fine code where the nominal line spans T at this corner."""
-    table = line_bench.characterise_bands(setup, [PERIOD_PS], BAND_FINE_CODES, name="mismatch_band")
-    band = table.bands[PERIOD_PS]
-    return band, band_lock_fine(table.rows, band, PERIOD_PS)
+def measured_from_ps():
+    """Start of the measured edges, which is also where the element's hold ends."""
+    return FIRST_EDGE_PS + (FIRST_MEASURED_EDGE - 0.5) * PERIOD_PS
 
 
 def main():
@@ -535,6 +537,8 @@ def main():
     args = parser.parse_args()
     global PERIOD_PS
     PERIOD_PS = args.period_ps
+    # the loop bench's helpers that this bench runs read the period from their own module
+    loop.PERIOD_PS = args.period_ps
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "mismatch").resolve()
     period = PERIOD_PS * 1e-12
     try:
@@ -550,14 +554,20 @@ def main():
             print(f"# the mismatch run is made at {CORNER} only, so nothing is simulated at {args.corner}")
             return 0
 
-        # lock point of the nominal line
-        lock_coarse, lock_fine = lock_point(sim.setup(folder / "band", args.corner))
+        # lock point of the nominal line with the element placed, the DAC's levels through its
+        # fast path, and the line's delay per volt on vtrkp and vtrkn there
+        band_setup = sim.setup(folder / "band", args.corner)
+        state = loop.find_lock(band_setup, path="fast")
+        lock_coarse, lock_fine = state.coarse, state.fine_lock
+        found = loop.lock_sweep(band_setup, lock_coarse, lock_fine, state.levels, name="mismatch_lock")
+        element = loop.element_start(state, found)
+        slopes = (found["p_slope"], found["n_slope"])
 
         # nominal IP at the lock codes and SLOPE_CODES above, for the fine step
         vdd = sim.corner_params(args.corner)[1]
         with ThreadPoolExecutor(max_workers=max(1, min(2, args.workers))) as pool:
             nominal, upper = pool.map(lambda fine: simulate(folder / f"nominal{fine}", args.corner, library, None, "nom",
-                                                            lock_coarse, fine, vdd, EDGES + 4),
+                                                            lock_coarse, fine, vdd, element, slopes, EDGES + 4),
                                       [lock_fine, lock_fine + SLOPE_CODES])
         fine_step = (upper["stage_delays"].sum() - nominal["stage_delays"].sum()) / SLOPE_CODES
         lock = seed_figures(nominal["stage_delays"], nominal["gate_delays"], nominal["tap_delays"], nominal["flip"],
@@ -572,11 +582,11 @@ def main():
             name, draws = case
             try:
                 result = simulate(folder / name, args.corner, library, draws, name, lock_coarse, lock_fine,
-                                  nominal["vddl"])
+                                  nominal["vddl"], element, slopes)
             except BracketError:
                 # a seed far from its flip needs more decisions, so it runs once more with four more
                 result = simulate(folder / name, args.corner, library, draws, name, lock_coarse, lock_fine,
-                                  nominal["vddl"], EDGES + 4)
+                                  nominal["vddl"], element, slopes, EDGES + 4)
             return result, seed_figures(result["stage_delays"], result["gate_delays"], result["tap_delays"], result["flip"],
                                         fine_step, lock_fine, period)
 
@@ -584,7 +594,7 @@ def main():
         with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
             runs = list(pool.map(one, cases[-1:] + cases[:-1]))
         runs = runs[1:] + runs[:1]
-    except (sim.SimError, MeasureError, line_bench.MeasureError) as error:
+    except (sim.SimError, MeasureError, line_bench.MeasureError, loop.BenchError, loop.lm.MeasureError) as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -592,10 +602,15 @@ def main():
     results, figures = zip(*runs)
     print(f"# {len(runs)} keyed seeds from {FIRST_SEED} and the named case {NAMED_NAME}, whole IP at coarse "
           f"{lock_coarse}, fine {lock_fine}, spacings scaled to each seed's codes that span T")
+    print(f"# DAC at code {state.dac} ({state.story}); its fast path is held closed for the run, which is far")
+    print("#   shorter than the slow path's time constant, and vtrkp and vtrkn start where it holds them with the")
+    print(f"#   element's DC currents, {element.vtrkp:.5f} and {element.vtrkn:.5f} V, held there until the first measured")
+    print(f"#   edge; the line's delay per volt there is {slopes[0]:.1f} ps/V on vtrkp and {slopes[1]:.1f} ps/V on vtrkn")
     for (result, figure), (name, _) in zip(runs + [(named_result, named_figure)], cases):
         print(f"# {name}: flip {result['flip'] * 1e12:+.3f} ps, codes {figure['codes']}, "
               f"worst spacing {figure['worst_spacing'] * 1e12:.3f} ps, "
-              f"static phase error {figure['static_phase_error'] * 1e12:+.3f} ps")
+              f"static phase error {figure['static_phase_error'] * 1e12:+.3f} ps, "
+              f"drift vtrkp {result['vtrkp_drift'] * 1e3:+.3f} mV tap 8 {result['tap8_drift_ps']:+.3f} ps")
     values = {
         "spacing_error_ps": max(f["worst_spacing"] for f in figures) * 1e12,
         "static_phase_error_worst_ps": max(abs(f["static_phase_error"]) for f in figures) * 1e12,
@@ -611,6 +626,11 @@ def main():
         "nominal_static_phase_error_ps": lock["static_phase_error"] * 1e12,
         "nominal_flip_ps": nominal["flip"] * 1e12,
         "fine_step_ps": fine_step * 1e12,
+        "dac_code": state.dac,
+        "nominal_vtrkp_drift_mv": nominal["vtrkp_drift"] * 1e3,
+        "nominal_vtrkn_drift_mv": nominal["vtrkn_drift"] * 1e3,
+        "nominal_tap8_drift_ps": nominal["tap8_drift_ps"],
+        "tap8_drift_worst_ps": max((r["tap8_drift_ps"] for r in results + (named_result,)), key=abs),
         "vddl_v": nominal["vddl"],
         "period_ps": period * 1e12,
         "cpu_minutes": sim.cpu_minutes(),

@@ -6,6 +6,8 @@
 
 .param coarse=22 fine=85 vddl_start={vdd} stop=5800p max_step=2p
 .param offsets=0
+* tracking DAC code, and the element's start, held until hold_until (see below)
+.param dac=0 vtrkp_start={dac*vdd/1024} vtrkn_start={(1023-dac)*vdd/1024} hold_until=0
 
 Vdd vdd 0 {vdd}
 Vline vline 0 {vdd}
@@ -71,22 +73,24 @@ Cw_dn dn vss {cw_local}
 Cw_inp inp vss {cw_route}
 Cw_inn inn vss {cw_route}
 
+* Tracking DAC at the code dac. The bench holds its fast path closed, because the slow path's
+* 137 ns is far longer than a run of a few nanoseconds.
+Vtrk0 trk0 0 {vdd*(floor(dac/1)-2*floor(dac/2))}
+Vtrk1 trk1 0 {vdd*(floor(dac/2)-2*floor(dac/4))}
+Vtrk2 trk2 0 {vdd*(floor(dac/4)-2*floor(dac/8))}
+Vtrk3 trk3 0 {vdd*(floor(dac/8)-2*floor(dac/16))}
+Vtrk4 trk4 0 {vdd*(floor(dac/16)-2*floor(dac/32))}
+Vtrk5 trk5 0 {vdd*(floor(dac/32)-2*floor(dac/64))}
+Vtrk6 trk6 0 {vdd*(floor(dac/64)-2*floor(dac/128))}
+Vtrk7 trk7 0 {vdd*(floor(dac/128)-2*floor(dac/256))}
+Vtrk8 trk8 0 {vdd*(floor(dac/256)-2*floor(dac/512))}
+Vtrk9 trk9 0 {vdd*(floor(dac/512)-2*floor(dac/1024))}
+Vtrk_fast trk_fast 0 {vdd}
+
 * The bench sets offsets=1 and writes its own Xana, on a copy of the IP with a threshold offset
 * (delvtrand) on every device. ngspice looks up the subcircuit of an instance even in a false
 * .if branch, so that instance can't wait in an .else here.
 .if (offsets == 0)
-* tracking DAC at its lowest code, its fast path held closed by the bench
-Vtrk0 trk0 0 0
-Vtrk1 trk1 0 0
-Vtrk2 trk2 0 0
-Vtrk3 trk3 0 0
-Vtrk4 trk4 0 0
-Vtrk5 trk5 0 0
-Vtrk6 trk6 0 0
-Vtrk7 trk7 0 0
-Vtrk8 trk8 0 0
-Vtrk9 trk9 0 0
-Vtrk_fast trk_fast 0 {vdd}
 Xana inp inn c0 c1 c2 c3 c4 c5 m1 m2 m3 m4 m5 m6 m7 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
 + trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk_fast
 + oe oe oe oe oe oe oe oe rst_n_in ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 early late
@@ -104,8 +108,12 @@ Cadc8 ph8 0 {10f*c_spread}
 
 * vddl starts where the nominal run settled, and the power-on RC starts charged
 .ic v(xana.xline.vddl)={vddl_start} v(xana.xbias.rc)={vdd}
-* The element starts at the DAC's lowest code, where the logic holds it
-.ic v(xana.vtrkp)=0 v(xana.vtrkn)={vdd*1023/1024} v(xana.xdac.lp)=0 v(xana.xdac.ln)={vdd*1023/1024}
+* The element starts at the DAC's levels, held there through 100 ohm until hold_until, because
+* the line's first edges from zero volts move the element's charge, which the DAC's fast path
+* would take longer than the run to return
+.ic v(xana.vtrkp)={vtrkp_start} v(xana.vtrkn)={vtrkn_start}
+Bhold_p xana.vtrkp 0 I=(time < {hold_until} ? (v(xana.vtrkp)-{vtrkp_start})/100 : 0)
+Bhold_n xana.vtrkn 0 I=(time < {hold_until} ? (v(xana.vtrkn)-{vtrkn_start})/100 : 0)
 * abstol as in the buffer bench, where many buffers on one supply stalled the step at 1 pA
 .options method=trap abstol=1e-10
 .tran 1p {stop} 0 {max_step} uic
@@ -114,7 +122,7 @@ Cadc8 ph8 0 {10f*c_spread}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata run.txt v(xana.t0p) v(xana.t1p) v(xana.t2p) v(xana.t3p) v(xana.t4p) v(xana.t5p) v(xana.t6p) v(xana.t7p) v(xana.t8p) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(xana.tap0) v(xana.tap8) v(xana.xbbpd.late_g) v(xana.xbbpd.early_g) v(xana.xline.vddl)
+wrdata run.txt v(xana.t0p) v(xana.t1p) v(xana.t2p) v(xana.t3p) v(xana.t4p) v(xana.t5p) v(xana.t6p) v(xana.t7p) v(xana.t8p) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(xana.tap0) v(xana.tap8) v(xana.xbbpd.late_g) v(xana.xbbpd.early_g) v(xana.xline.vddl) v(xana.vtrkp) v(xana.vtrkn)
 rusage time
 echo cacsam_run_complete
 .endc

@@ -24,10 +24,6 @@ BLOCK_TITLES = {"line": "line and header", "dac": "tracking DAC", "outbuf": "out
 
 LOCK_REF_CYCLES = 8
 LOCK_BAND_PS = 3.0
-
-# the loop bench's power_mw at tt in the sign-off run at 71da770, whole IP on one vdd
-LOOP_POWER_CORNER = "tt_0v70_25c"
-LOOP_POWER_MW = 0.680
 AGREEMENT_PCT = 5.0
 
 
@@ -36,70 +32,47 @@ class BenchError(RuntimeError):
 
 
 def supply(block):
-    return f"vdd_{block}"
+    return loop.supply(block)
 
 
-def logical_lines(text):
-    """Netlist lines with their + continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def block_of(instance):
-    name = instance.lower()
-    for block, prefixes in BLOCKS.items():
-        if name.startswith(prefixes):
-            return block
-    return None
+logical_lines = loop.logical_lines
 
 
 def split_supplies(text):
-    """The top netlist with its vdd port split into one port a block, each block's vdd pins on its own.
-
-    An element on vdd that belongs to no known block, a block that is missing, or a subcircuit
-    header without a vdd port fails.
-    """
-    out, used, header = [], set(), False
-    for line in logical_lines(text):
-        tokens = line.split()
-        if not tokens or line.lstrip().startswith("*"):
-            out.append(line)
-            continue
-        if tokens[0].lower() == ".subckt":
-            if tokens.count("vdd") != 1:
-                raise BenchError(f"the subcircuit header has {tokens.count('vdd')} vdd ports, not one")
-            at = tokens.index("vdd")
-            tokens[at:at + 1] = [supply(block) for block in BLOCKS]
-            header = True
-        elif "vdd" in tokens[1:]:
-            block = block_of(tokens[0])
-            if block is None:
-                raise BenchError(f"{tokens[0]} is on vdd but belongs to no block of the power bench")
-            tokens = [tokens[0]] + [supply(block) if token == "vdd" else token for token in tokens[1:]]
-            used.add(block)
-        out.append(" ".join(tokens))
-    missing = [block for block in BLOCKS if block not in used]
-    if not header or missing:
-        raise BenchError(f"the top netlist has {'no subcircuit header' if not header else 'no ' + ', '.join(missing)}")
-    return "\n".join(out) + "\n"
+    """The top netlist with its vdd port split into one port a block of BLOCKS (loop.split_supplies)."""
+    try:
+        return loop.split_supplies(text, BLOCKS)
+    except loop.BenchError as error:
+        raise BenchError(str(error)) from None
 
 
-def run(setup, coarse, fine):
-    """Whole IP from the lock codes with the outputs open, STARTUP_PS and then LOCK_REF_CYCLES."""
-    loop.compile_logic(setup, coarse, fine, boot_edges=6, oe_open=True, hold_ps=loop.STARTUP_PS)
+def run(setup, coarse, fine, start):
+    """Whole IP from the lock codes with the outputs open, STARTUP_PS and then LOCK_REF_CYCLES,
+    once with a supply a block and once as the loop bench's deck, with its DAC alone on its own
+    supply. start is the element's loop.ElementStart."""
+    loop.compile_logic(setup, coarse, fine, boot_edges=6, oe_open=True, hold_ps=loop.STARTUP_PS, preset_trk=start.dac)
     rises, step_index = loop.ref_rises(LOCK_REF_CYCLES, 0.0, 0)
     stop_ps = rises[-2] + loop.PERIOD_PS / 4
     netlist = setup.folder / SPLIT_NAME
     netlist.write_text("* cacsam_analog with a vdd a block, made by benches/power.py\n" + split_supplies(TOP.read_text()))
     before = cacsam_sim.cpu_minutes()
-    cacsam_sim.run_plain(setup, "power", f".param period={loop.PERIOD_PS:g}p step_edge={step_index} stop={stop_ps:g}p",
-                         run_name="power_tran")
-    return setup.folder / "power.txt", cacsam_sim.cpu_minutes() - before
+    cacsam_sim.run_plain(setup, "power", f".param period={loop.PERIOD_PS:g}p step_edge={step_index} stop={stop_ps:g}p\n"
+                         + start.params(loop.STARTUP_PS), run_name="power_tran")
+    loop.write_analog_dac(setup.folder)
+    loop.run_checked(setup, "power_loop", loop.transistor_deck(0.0, step_index, stop_ps, start=start),
+                     loop.STARTUP_PS * 1e-12, loop.MAX_STEP_PS * 1e-12)
+    return setup.folder / "power.txt", setup.folder / "loop_tran.txt", cacsam_sim.cpu_minutes() - before
+
+
+def loop_power(path, vdd, start_ps=loop.STARTUP_PS):
+    """Power of the loop bench's deck over whole reference cycles after the start-up, as the loop
+    bench takes it: the IP's supply and its DAC's (W, W)."""
+    data = lm.read_wrdata(path, "time", "v(xana.tap0)", "i(vdd)", "i(vdd_dac)")
+    t = data["time"]
+    ref = lm.crossings(t, data["v(xana.tap0)"], vdd / 2)
+    first, last, _ = lm.whole_cycles(ref, start_ps * 1e-12, t[-1])
+    dac = lm.mean_power(t, -vdd * data["i(vdd_dac)"], first, last)
+    return lm.mean_power(t, -vdd * data["i(vdd)"], first, last) + dac, dac
 
 
 def analyse(path, vdd, start_ps=loop.STARTUP_PS):
@@ -133,21 +106,22 @@ def main(argv=None):
     setup = cacsam_sim.setup(folder, corner, kit_cells=[loop.KIT_INVERTER])
     vdd = cacsam_sim.corner_params(corner)[1]
 
-    # the loop bench's lock point and transistor-run preset, from the same characterisation
-    table_csv, offset_ps = loop.characterise_blocks(setup)
-    table = loop.read_table(table_csv)
-    coarse, fine_lock = loop.lock_point(table, offset_ps)
-    target = loop.PERIOD_PS + offset_ps
-    fine = max(fine_lock + 1, loop.first_fine_past(table, coarse, target + loop.TRAN_MARGIN_PS))
+    # the loop bench's lock point, element and transistor-run preset, from the same characterisation
+    state = loop.find_lock(setup)
+    coarse = state.coarse
+    element, start, _, _, _, fine = loop.prepare_run(setup, state, name="power_lock")
     characterise_minutes = cacsam_sim.cpu_minutes()
-    print(f"* lock point from the line table: coarse {coarse} fine {fine_lock}; run from coarse {coarse} fine {fine}")
+    print(f"* lock point as the loop bench finds it: coarse {coarse} fine {state.fine_lock} DAC {state.dac} "
+          f"({state.story}); run from coarse {coarse} fine {fine}")
+    loop.print_element(state, element, start)
 
-    data, tran_minutes = run(setup, coarse, fine)
+    data, loop_data, tran_minutes = run(setup, coarse, fine, start)
     power, error, cycles, toggling = analyse(data, vdd)
     if toggling != 8:
         raise BenchError(f"only {toggling} of the 8 outputs toggle in every reference cycle")
     if abs(error) > LOCK_BAND_PS:
         raise BenchError(f"tap 8 is {error:+.2f} ps from the next input edge on average, not in lock")
+    loop_total, loop_dac = loop_power(loop_data, vdd)
 
     total = sum(power.values())
     print(f"* whole IP on transistors (schematic) at {setup.corner}, logic in d_cosim and unpowered, outputs open into")
@@ -160,13 +134,13 @@ def main(argv=None):
     print(f"*   sum{'':<39}{1e3 * total:9.5f} mW")
     figures = [(f"power_{block}_mw", 1e3 * power[block]) for block in BLOCKS] + [("power_sum_mw", 1e3 * total)]
 
-    # the loop bench's figure to compare with is known at tt and 2 GHz alone
-    if setup.corner == LOOP_POWER_CORNER and loop.PERIOD_PS == cacsam_sim.NOMINAL_PERIOD_PS:
-        difference = 100 * (1e3 * total - LOOP_POWER_MW) / LOOP_POWER_MW
-        print(f"* the sum against the loop bench's power_mw of {LOOP_POWER_MW:.3f} mW at {LOOP_POWER_CORNER} (sign-off run")
-        print("*   at 71da770, one vdd for the whole IP)")
-        figures += [("loop_bench_power_mw", LOOP_POWER_MW), ("sum_against_loop_bench_pct", difference),
-                    (f"sum_agrees_within_{AGREEMENT_PCT:g}pct", int(abs(difference) <= AGREEMENT_PCT))]
+    # the loop bench's deck on the same blocks, codes and start, one supply for the IP and one for its DAC
+    difference = 100 * (total - loop_total) / loop_total
+    print(f"* the sum against the loop bench's deck run here on the same blocks from the same state: "
+          f"{1e3 * loop_total:.5f} mW, {1e6 * loop_dac:.3f} uW of it the DAC's")
+    figures += [("loop_deck_power_mw", 1e3 * loop_total), ("loop_deck_dac_power_uw", 1e6 * loop_dac),
+                ("dac_share_pct", 100 * power["dac"] / total), ("sum_against_loop_deck_pct", difference),
+                (f"sum_agrees_within_{AGREEMENT_PCT:g}pct", int(abs(difference) <= AGREEMENT_PCT))]
     figures += [("tap8_error_ps", error), ("ref_cycles", cycles), ("outputs_toggling", toggling),
                 ("characterise_cpu_minutes", characterise_minutes), ("tran_cpu_minutes", tran_minutes)]
     for name, value in figures:

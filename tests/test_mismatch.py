@@ -22,11 +22,12 @@ def ramps(time, rises, edge=10 * PS, width=T / 2, vddl=VDD):
     return trapezoids(time, rises, vddl, edge, width)
 
 
-def synthetic_run(stage_ps, gate_ps, flip_ps, phases_ps, tap_ps=(20.0, 21.0), cycles=8):
+def synthetic_run(stage_ps, gate_ps, flip_ps, phases_ps, tap_ps=(20.0, 21.0), cycles=8, element_slopes=(0.0, 0.0)):
     """Columns of a run with fixed stage and buffer delays, and grants from a detector flipping at flip_ps.
 
     The launch times are chosen so that pair j (tap 8 of edge j against tap 0 of edge j + 1, at
-    the tap nets, which follow rails 0 and 8 by tap_ps) has the phase phases_ps[j].
+    the tap nets, which follow rails 0 and 8 by tap_ps) has the phase phases_ps[j]. vtrkp and
+    vtrkn ramp from 0.35 V by element_slopes (V/s).
     """
     line = sum(stage_ps) * PS
     skew = (tap_ps[1] - tap_ps[0]) * PS
@@ -57,6 +58,8 @@ def synthetic_run(stage_ps, gate_ps, flip_ps, phases_ps, tap_ps=(20.0, 21.0), cy
     columns[f"v({names[2]})"] = ramps(time, late, width=30 * PS)
     columns[f"v({names[3]})"] = ramps(time, early, width=30 * PS)
     columns[f"v({mismatch.VDDL})"] = np.full_like(time, 0.66)
+    for name, slope in zip(mismatch.ELEMENT, element_slopes):
+        columns[f"v({name})"] = 0.35 + slope * time
     return columns
 
 
@@ -84,6 +87,35 @@ def test_analyse_known_run():
     assert result["flip"] * 1e12 == pytest.approx(0.125, abs=0.01)
     assert result["bracket"] * 1e12 == pytest.approx(0.15, abs=0.01)
     assert np.array(result["tap_delays"]) * 1e12 == pytest.approx([20.0, 21.0], abs=0.01)
+
+
+def test_analyse_element_drift_from_the_first_measured_cycle():
+    stage = [62.5] * 8
+    gate = [30.0] * 9
+    phases = [3.0, -1.0, 1.0, -0.2, 0.2, -0.1, 0.3, 0.05]
+    # vtrkp rises 1 mV/ns and vtrkn falls 2 mV/ns; at 1000 and -500 ps/V tap 8 moves 2 ps a ns
+    run = synthetic_run(stage, gate, 0.1, phases, element_slopes=(1e6, -2e6))
+    result = mismatch.analyse(run, VDD, 1e-9, slopes=(1000.0, -500.0))
+    tap0 = mismatch.rising_edges(run["time"], run[f"v({mismatch.DETECTOR[0]})"], VDD / 2)
+    edges = tap0[tap0 >= 1e-9]
+    span = (edges[-1] + edges[-2]) / 2 - (edges[1] + edges[0]) / 2
+    assert result["vtrkp_drift"] == pytest.approx(1e6 * span, rel=1e-3)
+    assert result["vtrkn_drift"] == pytest.approx(-2e6 * span, rel=1e-3)
+    assert result["tap8_drift_ps"] == pytest.approx(2e9 * span, rel=1e-3)
+    flat = mismatch.analyse(synthetic_run(stage, gate, 0.1, phases), VDD, 1e-9, slopes=(1000.0, -500.0))
+    assert flat["tap8_drift_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_stimuli_carry_the_dac_ports_and_the_element_start():
+    element = mismatch.loop.ElementStart(518, 0.35412, 0.34521)
+    text = mismatch.stimuli("cacsam_analog_x", "* netlist", 5, 114, 0.6, 5800.0, element)
+    xana = text.splitlines()[-1].split()
+    header = next(row for row in mismatch.loop.logical_lines((mismatch.ROOT / "blocks" / "cacsam_analog.sp").read_text())
+                  if row.startswith(".subckt"))
+    ports = header.split()[2:]
+    assert len(xana) - 2 == len(ports)
+    assert xana[1 + ports.index("trk0"):2 + ports.index("trk_fast")] == [f"trk{k}" for k in range(10)] + ["trk_fast"]
+    assert ".param dac=518 vtrkp_start=0.354120 vtrkn_start=0.345210 hold_until=" in text
 
 
 def test_analyse_flip_sign_follows_the_grants():
@@ -335,22 +367,6 @@ def test_short_shim_reversal_passes_and_others_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(mismatch.sim, "run", failing_run(short))
     with pytest.raises(mismatch.sim.SimError):
         mismatch.run_checked(FakeSetup(tmp_path), "run", "")
-
-
-def test_band_lock_fine_reads_its_own_band_and_period():
-    rows = [(22, 0, 480.0, 500.0), (22, 64, 496.0, 500.0), (22, 127, 512.0, 500.0),
-            (23, 0, 492.0, 500.0), (23, 127, 530.0, 500.0), (22, 64, 440.0, 455.0)]
-    assert mismatch.band_lock_fine(rows, 22) == 80
-    assert mismatch.band_lock_fine(rows[::-1], 22) == 80
-    assert mismatch.band_lock_fine(rows, 23) == 27
-
-
-def test_band_lock_fine_fails_without_its_band():
-    rows = [(22, 0, 480.0, 500.0), (22, 127, 512.0, 500.0)]
-    with pytest.raises(mismatch.MeasureError):
-        mismatch.band_lock_fine(rows, 21)
-    with pytest.raises(mismatch.line_bench.MeasureError):
-        mismatch.band_lock_fine([(22, 0, 501.0, 500.0), (22, 127, 520.0, 500.0)], 22)
 
 
 def test_step_stall_is_found_behind_servo_reversals(tmp_path):

@@ -6,6 +6,7 @@
 module cacsam_cosim #(
     parameter int unsigned PRESET_COARSE = 0,
     parameter int unsigned PRESET_FINE   = 64,
+    parameter int unsigned PRESET_TRK    = 0,
     // This wrapper loads a state for the bench. Boot edges run the logic's reset, the
     // PRESET and CONTROL writes over APB and the restart into tracking on a clock of our
     // own, for at least BOOT_EDGES edges and until the sequencer tracks from the presets,
@@ -96,7 +97,7 @@ module cacsam_cosim #(
             #1 boot_reset_n = 1'b0;
             #(BOOT_PERIOD / 4) boot_reset_n = 1'b1;
             repeat (2) boot_hk_edge();
-            boot_write(8'h0C, 32'(PRESET_COARSE) | 32'(PRESET_FINE) << 8);
+            boot_write(8'h0C, 32'(PRESET_COARSE) | 32'(PRESET_FINE) << 8 | 32'(PRESET_TRK) << 16);
             boot_write(8'h04, 32'h19);
             for (int edge_count = 6 * BOOT_HK_RATIO; edge_count < BOOT_LIMIT; edge_count++) begin
                 if (edge_count >= BOOT_EDGES && core.state == TRACK && core.coarse == 6'(PRESET_COARSE)
@@ -162,12 +163,18 @@ module cacsam_cosim #(
         .m        (m),
         .u        (u),
         .oe       (logic_oe),
-        .trk      (trk),
-        .trk_fast (trk_fast),
+        .trk      (),
+        .trk_fast (),
         .locked   (locked)
     );
 
     assign fine = core.filter.fine;
     assign oe = OE_OPEN ? '1 : logic_oe;
+
+    // The logic on this commit keeps its DAC at code 0, so the wrapper holds the DAC's pins at
+    // the preset code, with the fast path closed during the boot and open after it, as in
+    // tracking.
+    assign trk = 10'(PRESET_TRK);
+    assign trk_fast = !boot_done;
 
 endmodule

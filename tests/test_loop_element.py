@@ -1,0 +1,264 @@
+"""The loop bench's tracking element: the placement's rule, tracking's end, the element's drift and the DAC's supply."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import loop  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PS = 1e-12
+
+
+# placement rule
+
+SEQUENCER = """module cacsam_sequencer #(
+    parameter int unsigned STEP_BACK     = 2,
+    parameter int unsigned DAC_CEILING   = 640
+) ();
+    localparam logic [6:0] TOP_EIGHTH = 7'd112;
+    localparam logic [6:0] LOW_EIGHTH = 7'd15;
+    localparam logic [9:0] CEILING    = 10'(DAC_CEILING);
+endmodule
+"""
+
+TOP = """module cacsam_logic #(
+    parameter int unsigned STEP_BACK       = 3,
+    parameter int unsigned DAC_CEILING     = 600,
+    parameter int unsigned PLACE_TARGET    = 700,
+    parameter int unsigned PLACE_STEP      = 48
+) ();
+endmodule
+"""
+
+
+def rtl(tmp_path, top=TOP, sequencer=SEQUENCER):
+    (tmp_path / "cacsam_logic.sv").write_text(top)
+    (tmp_path / "cacsam_sequencer.sv").write_text(sequencer)
+    return tmp_path
+
+
+def test_rtl_parameters_read_both_forms():
+    found = loop.rtl_parameters(SEQUENCER)
+    assert found["STEP_BACK"] == 2 and found["DAC_CEILING"] == 640
+    assert found["TOP_EIGHTH"] == 112 and found["LOW_EIGHTH"] == 15
+    assert "CEILING" not in found
+
+
+def test_placement_rule_takes_the_top_level_and_caps_the_target(tmp_path):
+    rule = loop.placement_rule(rtl(tmp_path))
+    # the top level's defaults win, and the target is capped at the ceiling
+    assert (rule.top, rule.ceiling, rule.step_back, rule.low, rule.high) == (600, 600, 3, 15, 112)
+    assert rule.source == "the RTL's defaults"
+
+
+def test_placement_rule_names_its_placeholders(tmp_path):
+    rule = loop.placement_rule(rtl(tmp_path, top="module cacsam_logic #(parameter int unsigned STEP_BACK = 2) ();\n"
+                                                    "endmodule\n"))
+    assert (rule.top, rule.ceiling) == (512, 640)
+    assert "PLACE_TARGET" in rule.source and "DAC_CEILING" not in rule.source and "LOW_EIGHTH" not in rule.source
+
+
+def test_placement_rule_that_makes_no_sense_fails(tmp_path):
+    with pytest.raises(loop.BenchError):
+        loop.placement_rule(rtl(tmp_path, top=TOP.replace("= 600", "= 0")))
+    with pytest.raises(FileNotFoundError):
+        loop.placement_rule(tmp_path / "absent")
+
+
+def test_product_rtl_gives_a_rule():
+    rule = loop.placement_rule()
+    assert 0 < rule.top <= rule.ceiling < loop.DAC_CODES and rule.low < rule.high
+
+
+# tracking's end
+
+def test_tracking_down_stops_at_the_highest_code_at_or_below_the_target():
+    codes = [512, 480, 448, 416]
+    delays = [530.0, 520.0, 505.0, 490.0]
+    # 500 ps lies a third of the way from 448 (505) to 416 (490)
+    assert loop.tracked_code(codes, delays, 500.0, falling=True) == 437
+    assert loop.tracked_code(codes[::-1], delays[::-1], 500.0, falling=True) == 437
+
+
+def test_tracking_up_stops_at_the_lowest_code_that_reaches_the_target():
+    codes = [512, 544, 576]
+    delays = [495.0, 503.0, 512.0]
+    assert loop.tracked_code(codes, delays, 500.0, falling=False) == 532
+    assert loop.tracked_code(codes, delays, 495.0, falling=False) == 512
+
+
+@pytest.mark.parametrize("delays", [[480.0, 490.0, 495.0], [510.0, 520.0, 530.0], [495.0, None, 510.0],
+                                    [510.0, 500.0, 495.0]])
+def test_tracking_sweep_that_misses_or_lost_the_line_fails(delays):
+    with pytest.raises(loop.BenchError):
+        loop.tracked_code([448, 480, 512], delays, 500.0, falling=True)
+
+
+def test_dac_levels_are_complementary():
+    assert loop.dac_levels(512, 0.7) == pytest.approx((0.35, 0.7 * 511 / 1024))
+    assert loop.dac_levels(0, 0.7) == pytest.approx((0.0, 0.7 * 1023 / 1024))
+    with pytest.raises(loop.BenchError):
+        loop.dac_levels(1024, 0.7)
+
+
+def test_level_sources_step_each_node_alone():
+    sources = loop.level_sources([(0.35, 0.34), (0.36, 0.34), (0.35, 0.33)], [0.0, 1e-9, 2e-9], 3e-9)
+    vtrkp, vtrkn = sources
+    assert vtrkp.startswith("Vtrkp vtrkp 0 pwl(0.00000e+00 0.350000 1.00000e-09 0.350000 1.02000e-09 0.360000 "
+                            "2.00000e-09 0.360000 2.02000e-09 0.350000 3.00000e-09 0.350000)")
+    assert vtrkn == ("Vtrkn vtrkn 0 pwl(0.00000e+00 0.340000 2.00000e-09 0.340000 2.02000e-09 0.330000 "
+                     "3.00000e-09 0.330000)")
+    with pytest.raises(loop.BenchError):
+        loop.level_sources([(1.2, 0.3)], [0.0], 1e-9)
+
+
+def test_running_shift_lowers_a_node_that_the_element_draws_from():
+    row = {"into_p": -120e-9, "into_n": 40e-9}
+    assert loop.running_shift(row, {"r_p": 100e3, "r_n": 50e3}) == pytest.approx((-12e-3, 2e-3))
+
+
+# slopes at the lock point
+
+def lock_rows(p_slope, n_slope, period_slope=-0.1):
+    base = {"vtrkp": 0.35, "vtrkn": 0.349, "delay_ps": 500.0, "diff_ps": 510.0, "into_p": -1e-7, "into_n": -1e-7}
+    return [base, dict(base, vtrkp=0.36, delay_ps=500.0 + 0.01 * p_slope),
+            dict(base, vtrkn=0.339, delay_ps=500.0 - 0.01 * n_slope), dict(base, delay_ps=500.0 + 30 * period_slope)]
+
+
+def test_lock_figures_keep_each_node_apart():
+    found = loop.lock_figures(lock_rows(900.0, -300.0), step_ps=30.0)
+    assert found["p_slope"] == pytest.approx(900.0)
+    assert found["n_slope"] == pytest.approx(-300.0)
+    assert found["period_slope"] == pytest.approx(-0.1)
+    assert "period_slope" not in loop.lock_figures(lock_rows(900.0, -300.0)[:3])
+
+
+def test_lock_figures_of_the_wrong_rows_fail():
+    rows = lock_rows(900.0, -300.0)
+    with pytest.raises(loop.BenchError):
+        loop.lock_figures([rows[0], rows[2], rows[1]])
+    with pytest.raises(loop.BenchError):
+        loop.lock_figures([rows[0], dict(rows[1], vtrkn=0.34), rows[2]])
+
+
+# drift
+
+def test_cycle_means_of_a_ramp_and_a_square():
+    t = np.linspace(0, 10e-9, 10001)
+    edges = np.arange(0, 10e-9 + 1e-15, 1e-9)
+    ramp = loop.cycle_means(t, 0.3 + 1e6 * t, edges)
+    assert ramp == pytest.approx(0.3 + 1e6 * (edges[:-1] + 0.5e-9), abs=1e-9)
+    square = loop.cycle_means(t, np.where(np.mod(t, 1e-9) < 0.5e-9, 0.01, -0.01), edges)
+    assert square == pytest.approx(np.zeros(10), abs=1e-4)
+
+
+def test_cycle_means_outside_the_wave_fail():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(loop.lm.MeasureError):
+        loop.cycle_means(t, t, [0.0, 2e-9])
+    with pytest.raises(loop.lm.MeasureError):
+        loop.cycle_means(t, t, [0.5e-9])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_element_drift_from_the_first_cycle(sign):
+    t = np.linspace(0, 20e-9, 20001)
+    edges = np.arange(0, 20e-9 + 1e-15, 0.5e-9)
+    vtrkp = 0.35 + sign * 2e5 * t
+    vtrkn = 0.349 - sign * 1e5 * t
+    p, n, tap8 = loop.element_drift(t, vtrkp, vtrkn, edges, 1000.0, -300.0)
+    span = edges[-2] + 0.25e-9 - 0.25e-9
+    assert p == pytest.approx(sign * 2e5 * span, rel=1e-6)
+    assert n == pytest.approx(-sign * 1e5 * span, rel=1e-6)
+    assert tap8 == pytest.approx(sign * (1000.0 * 2e5 + 300.0 * 1e5) * span, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_element_drift_keeps_the_larger_move_in_either_order(order):
+    t = np.linspace(0, 10e-9, 10001)
+    edges = np.arange(0, 10e-9 + 1e-15, 1e-9)
+    # up by 1 mV, then down to 3 mV below the start
+    bump = np.interp(t, [0, 3e-9, 10e-9], [0.0, 1e-3, -3e-3])[::order]
+    p, _, _ = loop.element_drift(t, 0.35 + bump, np.full_like(t, 0.349), edges, 1000.0, 0.0)
+    means = loop.cycle_means(t, 0.35 + bump, edges)
+    moves = means - means[0]
+    assert p == pytest.approx(moves[np.argmax(np.abs(moves))])
+    assert abs(p) > 2e-3
+
+
+def test_drift_limit_is_a_tenth_of_the_static_phase_error(tmp_path):
+    assert loop.drift_limit_ps() == pytest.approx(0.3)
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "power"\nmax = 3\n')
+    with pytest.raises(loop.BenchError):
+        loop.drift_limit_ps(limits)
+
+
+def test_dac_code_on_the_lines():
+    t = np.linspace(0, 1e-9, 11)
+    code = 518
+    lines = [np.full_like(t, 0.7 * (code >> bit & 1)) for bit in range(10)]
+    assert loop.dac_code_on_lines(t, lines, [0.2e-9, 0.8e-9], 0.35) == code
+    lines[3] = np.where(t < 0.5e-9, 0.0, 0.7)
+    with pytest.raises(loop.lm.MeasureError):
+        loop.dac_code_on_lines(t, lines, [0.2e-9, 0.8e-9], 0.35)
+
+
+# the DAC's own supply
+
+SHORT = """* short
+.subckt top a b vdd vss
+Xline a b vdd vss cacsam_line
+Xdac b0 vtrkp vdd vss cacsam_track_dac
+Xob0 a b vdd vss cacsam_outbuf
+.ends top
+"""
+
+
+def test_split_keeps_the_rest_on_vdd():
+    text = loop.split_supplies(SHORT, {"dac": ("xdac",)}, rest="vdd")
+    rows = {row.split()[0]: row.split() for row in text.splitlines() if row and not row.startswith("*")}
+    assert rows[".subckt"][-3:] == ["vdd", "vdd_dac", "vss"]
+    assert rows["Xdac"][-3] == "vdd_dac"
+    assert rows["Xline"][-3] == "vdd" and rows["Xob0"][-3] == "vdd"
+
+
+def test_split_without_the_rest_or_its_block_fails():
+    with pytest.raises(loop.BenchError):
+        loop.split_supplies(SHORT, {"dac": ("xdac",)})
+    with pytest.raises(loop.BenchError):
+        loop.split_supplies(SHORT.replace("Xdac b0 vtrkp vdd vss cacsam_track_dac\n", ""), {"dac": ("xdac",)}, "vdd")
+
+
+def test_product_netlist_fits_the_loop_deck(tmp_path):
+    loop.write_analog_dac(tmp_path)
+    header = next(row for row in loop.logical_lines((tmp_path / loop.ANALOG_DAC_NAME).read_text())
+                  if row.startswith(".subckt"))
+    deck = loop.logical_lines((ROOT / "benches" / "loop.sp").read_text())
+    instance = next(row for row in deck if row.lower().startswith("xana ")).split()[1:-1]
+    ports = header.split()[2:]
+    assert len(instance) == len(ports)
+    assert instance[ports.index("vdd_dac")] == "vdd_dac" and instance[ports.index("vdd")] == "vdd"
+    assert f".include {loop.ANALOG_DAC_NAME}" in deck
+
+
+def test_deck_takes_the_element_start():
+    start = loop.ElementStart(518, 0.34123, 0.33987)
+    deck = loop.transistor_deck(30.0, 22, 90000.0, start=start)
+    assert f".param dac=518 vtrkp_start=0.341230 vtrkn_start=0.339870 hold_until={loop.STARTUP_PS:g}p" in deck
+    assert "Bhold_p xana.vtrkp" in deck and "i(vdd_dac)" in deck and "v(xana.vtrkp)" in deck
+
+
+def test_garbled_element_waves_fail(tmp_path):
+    (tmp_path / "line.dat").write_text("0 1 2\n")
+    with pytest.raises(loop.BenchError):
+        loop.read_element_waves(tmp_path / "line.dat", tmp_path / "line_out.dat", 0.7)
+    (tmp_path / "line_out.dat").write_text("0 1 2\n")
+    with pytest.raises(loop.BenchError):
+        loop.read_element_waves(tmp_path / "line.dat", tmp_path / "line_out.dat", 0.7)
