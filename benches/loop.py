@@ -60,6 +60,8 @@ PREDICTION_LATENCY = 3
 # Decisions come about 210 ps after the input edge, behind the entry stages, so the load comes this
 # long after the input edge one logic cycle later.
 PRELOAD_AFTER_INPUT_PS = 250.0
+# Clock edges that the mirror may take to load a preset into tracking, as the wrapper's boot does
+BOOT_LIMIT_CYCLES = 200
 PRELOAD_RUN_CYCLES = 64
 
 # Largest time step of the transistor run (see the failure note on the step window for the
@@ -140,9 +142,11 @@ FINE_EIGHTHS = {"LOW_EIGHTH": 15, "TOP_EIGHTH": 112}
 # Element sweeps drive vtrkp and vtrkn from ideal sources, each level held this many periods
 ELEMENT_CYCLES = 3
 ELEMENT_START_CYCLES = 6
-# The element's DC current is read after this many periods at one level: at tt it settles to
-# within 3% of its value after 120 ns by then (see lock_sweep)
+# The element's DC current is read after this many periods at the first level of a run, and this
+# many at a later one (at tt the first is within 10% of its value after 120 ns, and a later one
+# within 1% after four periods)
 LEAK_CYCLES = 24
+LEVEL_CYCLES = 5
 # Levels of the sweep that follows tracking to its end, a DAC step apart
 TRACKING_LEVELS = 8
 TRACKING_STEP_CODES = 32
@@ -562,14 +566,14 @@ def lock_fine_at(table, coarse, target_ps):
 def lock_sweep(setup, coarse, fine, levels, step_ps=None, name="loop_lock"):
     """The element and the period at the lock codes: the line's delay per volt on vtrkp and on
     vtrkn (ps/V), its change with the input period (ps a ps, with step_ps), and the element's DC
-    currents into both nodes (A). One run holds vtrkp and vtrkn at levels (V) for LEAK_CYCLES
-    periods, then vtrkp SLOPE_CODES of the DAC higher, vtrkn as much lower, and levels again at
-    the stepped period, so vddl and the element settle at each."""
+    currents into both nodes (A) with their change with each node (A/V). One run holds vtrkp and
+    vtrkn at levels (V) for LEAK_CYCLES periods, then vtrkp SLOPE_CODES of the DAC higher, vtrkn
+    as much lower, and levels again at the stepped period, so vddl and the element settle at each."""
     vtrkp, vtrkn = levels
     delta = SLOPE_CODES * corner_vdd(setup) / DAC_CODES
     steps = [(coarse, fine, PERIOD_PS, vtrkp, vtrkn, LEAK_CYCLES),
-             (coarse, fine, PERIOD_PS, vtrkp + delta, vtrkn, ELEMENT_CYCLES),
-             (coarse, fine, PERIOD_PS, vtrkp, vtrkn - delta, ELEMENT_CYCLES)]
+             (coarse, fine, PERIOD_PS, vtrkp + delta, vtrkn, LEVEL_CYCLES),
+             (coarse, fine, PERIOD_PS, vtrkp, vtrkn - delta, LEVEL_CYCLES)]
     if step_ps:
         steps.append((coarse, fine, PERIOD_PS + step_ps, vtrkp, vtrkn, ELEMENT_CYCLES))
     rows = element_sweep(setup, name, steps)
@@ -586,17 +590,39 @@ def lock_figures(rows, step_ps=None):
         raise BenchError("the lock sweep's rows are not the DAC's levels and a step of each node alone")
     found = {"delay_ps": base["delay_ps"], "diff_ps": base["diff_ps"],
              "p_slope": (p_up["delay_ps"] - base["delay_ps"]) / up,
-             "n_slope": (n_down["delay_ps"] - base["delay_ps"]) / down, "row": base}
+             "n_slope": (n_down["delay_ps"] - base["delay_ps"]) / down, "row": base,
+             "conductance": np.array([[(p_up["into_p"] - base["into_p"]) / up, (n_down["into_p"] - base["into_p"]) / down],
+                                      [(p_up["into_n"] - base["into_n"]) / up, (n_down["into_n"] - base["into_n"]) / down]])}
     if step_ps:
         found["period_slope"] = (rows[3]["delay_ps"] - base["delay_ps"]) / step_ps
     return found
 
 
-def element_start(state, element):
-    """Where the DAC holds the element in lock: its own levels at the lock code, moved by the DC
-    currents measured there (lock_sweep's base row) through its resistance. The currents are
-    taken at the DAC's levels, so a current that changes with the level leaves some error."""
-    return ElementStart(state.dac, *shifted(state.levels, running_shift(element["row"], state.output)))
+def newton_levels(dac_levels_v, resistances, levels, currents, conductance):
+    """The levels v at which v = DAC level + R x I(v) on both nodes, with I linear about levels
+    (currents there and conductance, the change of each node's current with each node's level)."""
+    dac = np.asarray(dac_levels_v, dtype=float)
+    r = np.diag(resistances)
+    v0 = np.asarray(levels, dtype=float)
+    residual = dac + r @ np.asarray(currents, dtype=float) - v0
+    return tuple(float(v) for v in v0 + np.linalg.solve(np.eye(2) - r @ np.asarray(conductance), residual))
+
+
+def element_start(setup, state, element, coarse, fine, name="loop_settle_element"):
+    """Where the DAC holds the element in lock at these codes: its own levels, moved by the
+    element's DC currents through its resistance. The currents change with the levels (at tt the
+    current drawn from vtrkp grows as vtrkp falls), so a Newton step from lock_sweep's currents and
+    their conductance gives the levels, and one more run there measures the currents once more for a
+    second step. Returns the ElementStart and the residual of the second run (V, V)."""
+    resistances = (state.output["r_p"], state.output["r_n"])
+    row = element["row"]
+    first = newton_levels(state.levels, resistances, state.levels, (row["into_p"], row["into_n"]),
+                          element["conductance"])
+    check = element_sweep(setup, name, [(coarse, fine, PERIOD_PS, *first, LEAK_CYCLES)])[0]
+    currents = (check["into_p"], check["into_n"])
+    residual = tuple(float(d + r * i - v) for d, r, i, v in zip(state.levels, resistances, currents, first))
+    second = newton_levels(state.levels, resistances, first, currents, element["conductance"])
+    return ElementStart(state.dac, *second), residual
 
 
 def start_offset_ps(state, element, start):
@@ -628,7 +654,8 @@ def prepare_run(setup, state, step_ps=None, name="loop_lock"):
     by TRAN_MARGIN_PS or a code more."""
     first = max(state.fine_lock + 1, first_fine_past(state.table, state.coarse, state.target_ps + TRAN_MARGIN_PS))
     element = lock_sweep(setup, state.coarse, first, state.levels, step_ps, name)
-    start = element_start(state, element)
+    start, residual = element_start(setup, state, element, state.coarse, first, name=f"{name}_start")
+    element["start_residual_v"] = residual
     delta = start_offset_ps(state, element, start)
     moved_csv = setup.folder / f"{Path(state.table_csv).stem}_in_lock.csv"
     moved = offset_table(state.table_csv, delta, moved_csv)
@@ -645,9 +672,11 @@ def print_element(state, element, start, out=print):
         f"{element['n_slope']:.1f} ps/V on vtrkn, delay {element['delay_ps']:.2f} ps at the outputs and "
         f"{element['diff_ps']:.2f} ps at the rails' crossings")
     moved = start_offset_ps(state, element, start)
+    residual = element.get("start_residual_v", (float("nan"),) * 2)
     out(f"*   the DC currents there, {element['row']['into_p'] * -1e9:.1f} and {element['row']['into_n'] * -1e9:.1f} nA "
-        f"drawn, put the DAC's nodes at {start.vtrkp:.5f} and {start.vtrkn:.5f} V in lock, {moved:+.2f} ps of "
-        f"delay from the table's levels")
+        f"drawn at the table's levels, put the DAC's nodes at {start.vtrkp:.5f} and {start.vtrkn:.5f} V in lock")
+    out(f"*   (two Newton steps, {residual[0] * 1e3:+.2f} and {residual[1] * 1e3:+.2f} mV left after the first), "
+        f"{moved:+.2f} ps of delay from the table's levels")
 
 
 def corner_vdd(setup):
@@ -945,12 +974,17 @@ def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windo
     def snap(delay):
         return cacsam_model.snap_word(cacsam_model.snapshot(delay, PERIOD_PS))
 
-    # the wrapper's boot: PRESET and CONTROL written, then one edge loads the preset into tracking
+    # the wrapper's boot: PRESET and CONTROL written, then edges until the preset is loaded into tracking
     logic = cacsam_logic.LogicMirror()
     logic.preset_enable = True
     logic.preset_coarse, logic.preset_fine = coarse, preset_fine
     delay = table.delay_ps(coarse, preset_fine)
-    logic.clock(False, False, snap(delay))
+    for _ in range(BOOT_LIMIT_CYCLES):
+        logic.clock(False, False, snap(delay))
+        if logic.state == cacsam_logic.TRACK and logic.coarse == coarse:
+            break
+    else:
+        raise BenchError(f"the logic's mirror does not reach tracking at coarse {coarse} in {BOOT_LIMIT_CYCLES} cycles")
 
     extra = cacsam_model.extra_cycles(latency)
     applied = [preset_fine] * (extra + 1)

@@ -19,6 +19,7 @@ sys.path.insert(1, str(Path(__file__).resolve().parent))
 import cacsam_sim as sim  # noqa: E402
 import detector  # noqa: E402
 import line  # noqa: E402
+import loop  # noqa: E402
 import sampler  # noqa: E402
 
 ROOT = sim.ROOT
@@ -54,6 +55,10 @@ class Fit:
     taus: model.TauTable
     band_rows: list
     vddl_cpu_minutes: float
+    element_csv: Path
+    element: object
+    vdd: float
+    element_cpu_minutes: float
 
 
 # Characterisation
@@ -103,8 +108,62 @@ def lock_fine(table, coarse, period_ps):
     return reached[0]
 
 
+# Tracking element. The added delay is measured at fine 64, where tracking starts after the
+# placement, at DAC codes up to the ceiling, a code at a time from 0 V at each coarse code.
+ELEMENT_CODES = (0, 256, 384, 448, 512, 576)
+ELEMENT_FINE = 64
+ELEMENT_LEVEL_CYCLES = 2
+
+
+def element_coarse_codes(bands):
+    """Coarse codes of the element's table: coarse 0, where the placement ends at the slow corner,
+    and the bands at the ends of the input range at DAC 0, between which the placement walks."""
+    return sorted({0, min(bands.values()), max(bands.values())})
+
+
+def element_rows(rows):
+    """(coarse, vtrkp, added_ps) from element_sweep rows: the delay over that of the same coarse
+    code at its lowest level, None from the first level that lost the swing on."""
+    by_coarse = {}
+    for row in rows:
+        by_coarse.setdefault(row["coarse"], []).append(row)
+    found = []
+    for coarse, levels in sorted(by_coarse.items()):
+        levels.sort(key=lambda row: row["vtrkp"])
+        base = levels[0]["delay_ps"]
+        if base is None:
+            raise BenchError(f"the line at coarse {coarse} has no swing with the element at its lowest level")
+        lost = False
+        for row in levels:
+            lost = lost or row["delay_ps"] is None
+            found.append((coarse, round(row["vtrkp"], 4), None if lost else max(row["delay_ps"] - base, 0.0)))
+    return found
+
+
+def write_element_table(path, corner, rows):
+    with open(path, "w", newline="") as file:
+        file.write(f"# delay that the tracking element adds to the line at {corner}, out0 to out8 at fine "
+                   f"{ELEMENT_FINE} over the table's own vtrkp of 0 V, transistors, benches/model.py\n")
+        file.write("coarse,vtrkp_v,added_ps\n")
+        for coarse, vtrkp, added in rows:
+            file.write(f"{coarse},{vtrkp:g},{'lost' if added is None else f'{added:.3f}'}\n")
+
+
+def measure_element(setup, coarse_codes, vdd, ceiling):
+    """The element's table at this corner: one run with vtrkp and vtrkn at the ideal DAC's levels,
+    each coarse code from its lowest level up to the ceiling."""
+    codes = sorted({code for code in ELEMENT_CODES if code < ceiling} | {ceiling})
+    steps = [(coarse, ELEMENT_FINE, PERIOD_PS, *loop.dac_levels(code, vdd), ELEMENT_LEVEL_CYCLES)
+             for coarse in coarse_codes for code in codes]
+    rows = element_rows(loop.element_sweep(setup, "model_element", steps))
+    path = setup.folder / "model_element.csv"
+    write_element_table(path, setup.corner, rows)
+    return path, model.ElementTable.from_csv(path)
+
+
 def characterise(setup):
-    """Line table, detector and sampler offsets and the line's sensitivity at this corner."""
+    """Line table, detector and sampler offsets, the line's sensitivity and the tracking element's
+    added delay at this corner."""
     sign, offset = detector_fit(setup)
     periods = sorted({*EDGE_PERIODS_PS, PERIOD_PS})
     fine_codes = {period: NOMINAL_FINE_CODES if period == PERIOD_PS else EDGE_FINE_CODES for period in periods}
@@ -127,9 +186,17 @@ def characterise(setup):
     print(f"* line: {len(rows)} codes measured, the bands at {', '.join(f'{p:g}' for p in periods)} ps "
           "with their own input period")
     line.print_vddl_table(taus)
+
+    before = sim.cpu_minutes()
+    codes = element_coarse_codes(measured.bands)
+    element_csv, element = measure_element(setup, codes, vdd, loop.placement_rule().ceiling)
+    element_minutes = sim.cpu_minutes() - before
+    print(f"* element: added delay at coarse {', '.join(map(str, codes))}, fine {ELEMENT_FINE}, vtrkp and vtrkn at the "
+          f"ideal DAC's levels up to its ceiling, in {element_csv.name}")
     return Fit(table_csv, table, offset, float(sampler_offset),
                model.Sensitivity(found["ps_per_mv"], found["ps_per_c"], found["delay_ps"]), drift,
-               dict(measured.bands), len(rows), sign, (band, fine), model.TauTable(taus), measured.rows, vddl_minutes)
+               dict(measured.bands), len(rows), sign, (band, fine), model.TauTable(taus), measured.rows, vddl_minutes,
+               element_csv, element, vdd, element_minutes)
 
 
 # Runs around the RTL
@@ -153,7 +220,7 @@ def plant_config_values(fit):
     """The plant's parameters at this corner. The plant's offset is the detector's, negated."""
     return {"period_ps": PERIOD_PS, "offset_ps": -fit.detector_offset_ps, "sign": fit.detector_sign,
             "sampler_offset_ps": [fit.sampler_offset_ps] * 2, "sensitivity": dataclasses.asdict(fit.sensitivity),
-            "vddl_tau": fit.taus.rows()}
+            "vddl_tau": fit.taus.rows(), "element": str(fit.element_csv), "vdd_v": fit.vdd, "quasi_static": 1.0}
 
 
 def plant_config(fit, folder):
@@ -185,34 +252,19 @@ def around_rtl(fit, folder):
     return results
 
 
-# Both halves of a carry reach the line at the same moment, placed at each of these shares of the
-# period after a tap 0 edge, as the glitch bench's code delays place them on transistors.
-CODE_DELAY_SHARES = (0.0, 0.25, 0.5, 0.75)
+def tracking(fit, results):
+    """carry_excursion: tap 8 across the DAC's largest carry (511 to 512) and a step at the lock
+    point, up and down apart, in the model with the DAC's lag and vddl's (model/carry.py), at the
+    lock codes of the startup run when it locked."""
+    lock = results["startup"].get("lock_codes")
+    return carry.tracking_figures(fit.table, fit.element, fit.taus, PERIOD_PS, fit.vdd,
+                                  lock=tuple(lock) if lock else None)
 
 
-def carry_excursions(fit, results):
-    """Signed tap 8 excursion of every carry made around the RTL, from the model with vddl's lag
-    (model/carry.py) at each code delay, by the coarse code's direction."""
-    found = {1: [], -1: []}
-    for name in ("carry", "startup"):
-        for entry in results[name].get("carry_codes", []):
-            before, after, period = tuple(entry["before"]), tuple(entry["after"]), entry["period_ps"]
-            for share in CODE_DELAY_SHARES:
-                excursion, _ = carry.carry_excursion(fit.table, fit.taus, period, before, after,
-                                                     share * period, share * period, scale=entry["scale"])
-                found[1 if after[0] > before[0] else -1].append(excursion)
-    return found
 
-
-def largest(values):
-    return max(values, key=abs)
-
-
-def rtl_figures(results, excursions=None):
+def rtl_figures(results):
     """The printed figures of the runs around the RTL. A run without lock prints its held figure as 0,
-    and a figure that a run could not make is left out. excursions holds the carries' signed
-    excursions by direction (carry_excursions), and the row takes the larger in size of the
-    two directions' worst, once both have a carry."""
+    and a figure that a run could not make is left out."""
     startup, carry, slow = results["startup"], results["carry"], results["too_slow"]
     found = []
     if "lock_time_ns" in startup and startup["lock_time_ns"] is None:
@@ -229,6 +281,11 @@ def rtl_figures(results, excursions=None):
         found.append(("drift_gated_cycles", startup["drift_gated_cycles"]))
         found.append(("drift_carries_up", startup["drift_carries_up"]))
         found.append(("drift_carries_down", startup["drift_carries_down"]))
+    if "drift_dac_steps" in startup:
+        found.append(("drift_dac_steps_up", startup["drift_dac_steps"][0]))
+        found.append(("drift_dac_steps_down", startup["drift_dac_steps"][1]))
+    if startup.get("lock_codes"):
+        found += [(f"lock_{name}", value) for name, value in zip(("coarse", "fine", "dac"), startup["lock_codes"])]
     for name in OTHER_PERIODS_PS:
         if "lock_time_ns" in results[name] and results[name]["lock_time_ns"] is None:
             found.append((f"lock_{name}_held", 0))
@@ -242,11 +299,9 @@ def rtl_figures(results, excursions=None):
         traced = carry["carry_excursions_ps"] + startup.get("carry_excursions_ps", [])
         if traced:
             found.append(("carry_excursion_trace_ps", max(traced)))
-        if excursions is not None and excursions[1] and excursions[-1]:
-            up, down = largest(excursions[1]), largest(excursions[-1])
-            found.append(("carry_excursion_ps", max(abs(up), abs(down))))
-            found.append(("carry_excursion_up_ps", up))
-            found.append(("carry_excursion_down_ps", down))
+        if "dac_steps" in carry:
+            found.append(("carry_dac_steps_up", carry["dac_steps"][0]))
+            found.append(("carry_dac_steps_down", carry["dac_steps"][1]))
     if "too_slow" in slow:
         found.append(("too_slow_flagged", slow["too_slow"]))
         found.append(("too_slow_open_cycles", slow["open_cycles"]))
@@ -324,6 +379,7 @@ def main(argv=None):
         ("line_sensitivity_fine", fit.sensitivity_code[1]),
         ("characterisation_cpu_minutes", sim.cpu_minutes()),
         ("vddl_cpu_minutes", fit.vddl_cpu_minutes),
+        ("element_cpu_minutes", fit.element_cpu_minutes),
     ]
     figures += [(f"band_{period:g}ps", band) for period, band in fit.bands.items()]
     figures += list(line.vddl_figures(fit.taus.rows()).items())
@@ -335,11 +391,11 @@ def main(argv=None):
     for name, result in results.items():
         if result.get("test_failed"):
             print(f"* the {name} run ended with a failed check, see {setup.folder / 'rtl'}")
-    excursions = carry_excursions(fit, results)
-    print(f"* carry excursions: every carry of the carry and drift runs in the model with vddl's lag, both halves "
-          f"at {', '.join(f'{share:g}' for share in CODE_DELAY_SHARES)} T after a tap 0 edge; "
-          f"{len(excursions[1])} up and {len(excursions[-1])} down")
-    print_figures(rtl_figures(results, excursions))
+    print_figures(rtl_figures(results))
+    print("* carry_excursion: tap 8 across the DAC's 511 to 512 carry and a code step at the lock point, up and down,")
+    print("*   in the model with the element's table above, the DAC's slow lag and vddl's, the loop at its fastest")
+    print("*   and slowest; the coarse code no longer carries")
+    print_figures(tracking(fit, results))
     print_figures(glitch_carries(fit))
 
     sweep = harmonic_sweep(fit)

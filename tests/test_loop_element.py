@@ -262,3 +262,35 @@ def test_garbled_element_waves_fail(tmp_path):
     (tmp_path / "line_out.dat").write_text("0 1 2\n")
     with pytest.raises(loop.BenchError):
         loop.read_element_waves(tmp_path / "line.dat", tmp_path / "line_out.dat", 0.7)
+
+
+# where the DAC holds the element
+
+def test_newton_levels_solve_a_linear_element_exactly():
+    dac = (0.35, 0.349)
+    resistances = (100e3, 100e3)
+    conductance = np.array([[8e-6, 1e-6], [-2e-6, 6e-6]])
+    base = np.array([-100e-9, -150e-9])
+
+    def current(v):
+        return base + conductance @ (np.asarray(v) - np.asarray(dac))
+
+    v = loop.newton_levels(dac, resistances, dac, current(dac), conductance)
+    assert np.asarray(v) == pytest.approx(np.asarray(dac) + np.diag(resistances) @ current(v), abs=1e-12)
+    # from a first guess elsewhere the step lands on the same levels
+    again = loop.newton_levels(dac, resistances, (0.34, 0.335), current((0.34, 0.335)), conductance)
+    assert again == pytest.approx(v, abs=1e-12)
+
+
+def test_newton_levels_without_a_current_stay_at_the_dac():
+    assert loop.newton_levels((0.35, 0.349), (1e5, 1e5), (0.35, 0.349), (0.0, 0.0), np.zeros((2, 2))) == \
+        pytest.approx((0.35, 0.349))
+
+
+def test_lock_figures_give_the_element_conductance():
+    rows = lock_rows(900.0, -300.0)
+    rows[1] = dict(rows[1], into_p=-1.8e-7)
+    rows[2] = dict(rows[2], into_n=-0.5e-7)
+    found = loop.lock_figures(rows)
+    # vtrkp up 10 mV draws 80 nA more; vtrkn down 10 mV draws 50 nA less
+    assert found["conductance"] == pytest.approx(np.array([[-8e-6, 0.0], [0.0, -5e-6]]))

@@ -36,15 +36,14 @@ def startup(**changes):
             "drift_carries_down": 1, "carry_excursions_ps": [2.5], **changes}
 
 
-def results(excursions=None, **changes):
+def results(**changes):
     found = {"startup": startup(), "1g8": {"lock_time_ns": 380.0, "lock_held": 1},
              "2g2": {"lock_time_ns": 370.0, "lock_held": 1},
-             "carry": {"carry_gated_cycles": 0, "carries_up": 2, "carries_down": 3, "carry_excursions_ps": [1.5, 4.0]},
+             "carry": {"carry_gated_cycles": 0, "carries_up": 2, "carries_down": 3, "carry_excursions_ps": [1.5, 4.0],
+                       "dac_steps": [5, 7]},
              "too_slow": {"too_slow": 1, "open_cycles": 0}}
     found.update(changes)
-    if excursions is None:
-        excursions = {1: [-5.0, 2.0], -1: [1.0, 3.5, -2.0]}
-    return dict(bench.rtl_figures(found, excursions))
+    return dict(bench.rtl_figures(found))
 
 
 def test_figures_of_the_runs_around_the_rtl():
@@ -55,27 +54,10 @@ def test_figures_of_the_runs_around_the_rtl():
     assert found["too_slow_flagged"] == 1
 
 
-@pytest.mark.parametrize("up, down, worst", [([-5.0, 2.0], [1.0, 3.5, -2.0], 5.0),
-                                              ([1.0, -0.5], [-6.0, 4.0], 6.0)])
-def test_carry_excursion_is_the_worst_of_both_directions_with_its_sign(up, down, worst):
-    found = results({1: up, -1: down})
-    assert found["carry_excursion_ps"] == pytest.approx(worst)
-    assert found["carry_excursion_up_ps"] == max(up, key=abs)
-    assert found["carry_excursion_down_ps"] == max(down, key=abs)
-
-
 def test_a_run_without_lock_prints_no_lock_time():
     found = results(startup={"lock_time_ns": None}, **{"1g8": {"lock_time_ns": None}})
     assert "lock_time_us" not in found and "relock_ns" not in found and "drift_gated_cycles" not in found
     assert found["lock_held"] == 0 and found["lock_1g8_held"] == 0 and found["lock_2g2_held"] == 1
-
-
-def test_carry_excursion_needs_carries_both_ways():
-    found = results({1: [1.0], -1: []})
-    assert "carry_excursion_ps" not in found and "carry_excursion_up_ps" not in found
-    assert "carry_excursion_ps" not in dict(bench.rtl_figures({**results_input(), "carry": {"carry_gated_cycles": 0,
-                                                                "carries_up": 1, "carries_down": 1,
-                                                                "carry_excursions_ps": [1.0]}}))
 
 
 def results_input():
@@ -87,15 +69,72 @@ def straight_fit():
     rows = [(c, f, 400.0 + 20.0 * c + 0.25 * f) for c in range(model.COARSE_CODES) for f in range(model.FINE_CODES)]
     taus = model.TauTable([(4, f, d, 300.0) for f in (0, 127) for d in (1, -1)])
     return bench.Fit(None, model.LineTable(rows), 0.0, 0.0, model.Sensitivity(0.0, 0.0, 500.0), None, {500.0: 4},
-                     len(rows), 1, (4, 80), taus, [(c, f, d, 500.0) for c, f, d in rows if c in (3, 4, 5, 6)], 0.0)
+                     len(rows), 1, (4, 80), taus, [(c, f, d, 500.0) for c, f, d in rows if c in (3, 4, 5, 6)], 0.0,
+                     None, None, 0.7, 0.0)
 
 
-def test_carry_excursions_run_every_carry_at_every_code_delay():
-    found = bench.carry_excursions(straight_fit(), {
-        "carry": {"carry_codes": [{"period_ps": 500.0, "scale": 1.0, "before": [4, 80], "after": [5, 0]}]},
-        "startup": {"carry_codes": [{"period_ps": 500.0, "scale": 1.0, "before": [5, 0], "after": [4, 80]}]}})
-    assert len(found[1]) == len(found[-1]) == len(bench.CODE_DELAY_SHARES)
-    assert all(value < -5.0 for value in found[1]) and all(value > 5.0 for value in found[-1])
+def test_dac_steps_and_lock_codes_are_printed():
+    found = results(startup=startup(drift_dac_steps=[3, 2], lock_codes=[9, 64, 512]))
+    assert (found["carry_dac_steps_up"], found["carry_dac_steps_down"]) == (5, 7)
+    assert (found["drift_dac_steps_up"], found["drift_dac_steps_down"]) == (3, 2)
+    assert (found["lock_coarse"], found["lock_fine"], found["lock_dac"]) == (9, 64, 512)
+    assert "carry_excursion_ps" not in found
+
+
+def test_tracking_takes_the_startup_lock_codes(monkeypatch):
+    seen = {}
+
+    def figures(table, element, taus, period_ps, vdd_v, lock=None, **_):
+        seen.update(lock=lock, vdd=vdd_v, period=period_ps)
+        return [("carry_excursion_ps", 1.0)]
+
+    monkeypatch.setattr(bench.carry, "tracking_figures", figures, raising=False)
+    fit = straight_fit()
+    assert bench.tracking(fit, {"startup": {"lock_codes": [9, 64, 512]}}) == [("carry_excursion_ps", 1.0)]
+    assert seen == {"lock": (9, 64, 512), "vdd": 0.7, "period": bench.PERIOD_PS}
+    bench.tracking(fit, {"startup": {}})
+    assert seen["lock"] is None
+
+
+# tracking element
+
+def sweep_rows(coarse, levels, delays):
+    return [{"coarse": coarse, "vtrkp": level, "delay_ps": delay} for level, delay in zip(levels, delays)]
+
+
+def test_element_rows_add_over_the_lowest_level_and_keep_a_lost_swing_lost():
+    levels = (0.0, 0.175, 0.35, 0.4375)
+    rows = sweep_rows(8, levels, (480.0, 481.0, 530.0, None)) + sweep_rows(0, levels, (400.0, 402.0, 470.0, 520.0))
+    found = bench.element_rows(rows[::-1])
+    assert found[:4] == [(0, 0.0, 0.0), (0, 0.175, 2.0), (0, 0.35, 70.0), (0, 0.4375, 120.0)]
+    assert found[4:] == [(8, 0.0, 0.0), (8, 0.175, 1.0), (8, 0.35, 50.0), (8, 0.4375, None)]
+    # a level above a lost one counts as lost too
+    found = bench.element_rows(sweep_rows(8, levels, (480.0, None, 530.0, 540.0)))
+    assert [added for _, _, added in found] == [0.0, None, None, None]
+
+
+def test_element_rows_without_a_base_fail():
+    with pytest.raises(bench.BenchError):
+        bench.element_rows(sweep_rows(8, (0.0, 0.2), (None, 500.0)))
+
+
+@pytest.mark.skipif(not hasattr(model, "ElementTable"), reason="the plant's element table comes with the logic's model")
+def test_element_table_reads_back_in_the_plant(tmp_path):
+    levels = (0.0, 0.175, 0.35, 0.4375)
+    rows = bench.element_rows(sweep_rows(8, levels, (480.0, 481.0, 530.0, None))
+                              + sweep_rows(0, levels, (400.0, 402.0, 470.0, 520.0)))
+    path = tmp_path / "element.csv"
+    bench.write_element_table(path, "tt_0v70_25c", rows)
+    table = model.ElementTable.from_csv(path)
+    assert table.added_ps(0, 0.35) == pytest.approx(70.0)
+    assert table.added_ps(8, 0.35) == pytest.approx(50.0)
+    assert table.added_ps(4, 0.35) == pytest.approx(60.0)
+    assert table.added_ps(8, 0.43) is None
+
+
+def test_element_coarse_codes_span_the_placement():
+    assert bench.element_coarse_codes({455.0: 12, 500.0: 19, 556.0: 26}) == [0, 12, 26]
+    assert bench.element_coarse_codes({500.0: 0}) == [0]
 
 
 def test_glitch_carries_take_the_wrapper_codes_and_code_delays():
