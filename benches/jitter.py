@@ -11,11 +11,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cacsam_sim as sim  # noqa: E402
 import line  # noqa: E402
+import loop  # noqa: E402
 import loop_measure as lm  # noqa: E402
 
 ROOT = sim.ROOT
 SLOW_CORNER = "ss_0v665_105c"
 PERIOD_PS = sim.NOMINAL_PERIOD_PS
+# vtrkp and vtrkn of every line and noise run (V), set by bench() from the lock point
+ELEMENT_LEVELS = None
 BOLTZMANN = 1.380649e-23
 BAND_HZ = (1e4, 1e9)
 NOISE_GRID = (1e4, 1e10, 3)
@@ -301,7 +304,7 @@ def held_source(level, steps, stop):
 def line_stimuli(coarse, fine, stop, kicks=(), hold=None):
     """Codes and stop time of the line deck, with kicks and, where hold gives (level, steps),
     vddl held by an ideal source."""
-    lines = [f".param coarse={coarse} fine={fine} period={PERIOD_PS:g}p stop={stop:.5e}"]
+    lines = [f".param coarse={coarse} fine={fine} period={PERIOD_PS:g}p stop={stop:.5e}", element_params()]
     if kicks:
         lines.append(f".param kick_sources={len(kicks)}")
         lines.append(f".options {KICK_OPTIONS}")
@@ -579,7 +582,7 @@ def noise_run(setup, coarse, fine, operating, kicks):
     for path in files + [setup.folder / name for name in ("jitter_vddl.txt", "jitter_gamma.txt", "jitter_gamma2.txt", "jitter_gm.txt")]:
         path.unlink(missing_ok=True)
     stimuli = [f".param coarse={coarse} fine={fine} vddl={op['vddl']:.6f} line_current={op['line_current']:.6e}",
-               f".param kick_noises={len(kicks)}", ".control", *control, ".endc"]
+               element_params(), f".param kick_noises={len(kicks)}", ".control", *control, ".endc"]
     text = sim.run_plain(setup, "jitter_noise", "\n".join(stimuli))
     densities = [read_noise(path) for path in files]
     vddl_freq, vddl_density = read_noise(setup.folder / "jitter_vddl.txt")
@@ -601,25 +604,67 @@ def noise_run(setup, coarse, fine, operating, kicks):
 # Estimate
 
 SOURCES = (("stages", "entry stage 2 and stages 0 to 8"), ("input", "entry stage 1"), ("vddl", "vddl"),
-           ("buffer", "output buffer"))
+           ("buffer", "output buffer"), ("dac", "tracking DAC"))
 
 
-def lock_codes(setup):
-    """The band at the input period and its lock fine code, from the line's band characterisation."""
-    bands = line.characterise_bands(setup, [PERIOD_PS], line.LINE_BAND_FINE_CODES, name="jitter_line")
-    coarse = bands.bands[PERIOD_PS]
-    curve = [(fine, delay) for c, fine, delay, period in bands.rows if c == coarse and period == PERIOD_PS]
-    return coarse, line.lock_fine(curve, PERIOD_PS)
+def element_params():
+    """The element's levels for a deck, or nothing before bench() has set them, which leaves the
+    decks' own default, the DAC's lowest code."""
+    if ELEMENT_LEVELS is None:
+        return "* the element at the decks' default levels"
+    return f".param vtrkp_level={ELEMENT_LEVELS[0]:.6f} vtrkn_level={ELEMENT_LEVELS[1]:.6f}"
 
 
-def combine(curves, densities, vddl_noise, vddl_gain, ref_hz=None):
+def lock_state(setup):
+    """The loop bench's lock point at this corner: the DAC where the logic's placement and
+    tracking leave it, the band and its lock fine code, and the line's delay per volt on vtrkp
+    and vtrkn there."""
+    loop.PERIOD_PS = PERIOD_PS
+    state = loop.find_lock(setup)
+    element = loop.lock_sweep(setup, state.coarse, state.fine_lock, state.levels, name="jitter_lock")
+    return state, element
+
+
+def dac_capacitance(setup, code, name="jitter_dac_c"):
+    """Capacitance on vtrkp and vtrkn of the DAC alone at code with its fast path open (F), from
+    the impedance a 1 A AC probe into each node sees at 10 GHz, far above its corner."""
+    lines = ["* Cacsam tracking DAC at one code: the capacitance on its outputs", ".include header.spice",
+             ".include cells.spice", "Vdd vdd 0 {vdd}", "Vfast fast 0 0"]
+    lines += [f"Vb{bit} b{bit} 0 {{{code >> bit & 1}*vdd}}" for bit in range(10)]
+    lines += ["Xdac b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 fast vtrkp vtrkn vdd 0 cacsam_track_dac",
+              "Iprobep 0 vtrkp dc 0 ac 1", "Iproben 0 vtrkn dc 0 ac 1", ".control", "ac lin 1 1e10 1e10",
+              "let p = abs(v(vtrkp))", "let n = abs(v(vtrkn))", "echo dac_zp = $&p", "echo dac_zn = $&n",
+              f"echo {sim.END_MARK}", ".endc", ".end"]
+    impedance_p, impedance_n = sim.values(sim.run(setup, name, "\n".join(lines) + "\n"), "dac_zp", "dac_zn")
+    if impedance_p <= 0 or impedance_n <= 0:
+        raise MeasureError("the DAC's outputs read no impedance")
+    return 1 / (2 * np.pi * 1e10 * impedance_p), 1 / (2 * np.pi * 1e10 * impedance_n)
+
+
+def dac_noise_spectrum(freq, slopes, resistances, capacitances, temp_c):
+    """Timing spectrum at tap 8 (s^2/Hz) of the DAC's thermal noise: each node's 4kTR behind its
+    RC, which integrates to kT/C, through the line's delay per volt on that node (ps/V). The two
+    nodes' ladders are apart, so their parts add."""
+    freq = np.asarray(freq, dtype=float)
+    kt = BOLTZMANN * (temp_c + 273.15)
+    total = np.zeros_like(freq)
+    for slope, resistance, capacitance in zip(slopes, resistances, capacitances):
+        if resistance <= 0 or capacitance <= 0:
+            raise MeasureError("the DAC's noise needs a positive resistance and capacitance")
+        corner = 1 / (2 * np.pi * resistance * capacitance)
+        total += (slope * 1e-12) ** 2 * 4 * kt * resistance / (1 + (freq / corner) ** 2)
+    return total
+
+
+def combine(curves, densities, vddl_noise, vddl_gain, ref_hz=None, dac_noise=None):
     """Timing spectra at tap 8 by source (s^2/Hz on the noise run's grid up to the band's top),
     and the white variance of each block a reference edge.
 
     curves maps (block, node) to (tau, h); densities holds the (frequency, density) of each
     nominal kick in the order of curves. The line holds LINE_STAGES copies of the kicked stage
     with their own devices, so their variances add. The DLL passes each edge through the line
-    once, so nothing accumulates from one period to the next."""
+    once, so nothing accumulates from one period to the next. dac_noise(freq) gives the DAC's part
+    (dac_noise_spectrum); without it that part is zero."""
     ref_hz = 1e12 / PERIOD_PS if ref_hz is None else ref_hz
     freq = densities[0][0]
     keep = freq <= BAND_HZ[1] * (1 + 1e-9)
@@ -644,6 +689,7 @@ def combine(curves, densities, vddl_noise, vddl_gain, ref_hz=None):
         "input": white_spectrum(white["input"], freq, ref_hz) + flicker["input"],
         "buffer": white_spectrum(white["buffer"], freq, ref_hz) + flicker["buffer"],
         "vddl": vddl_gain ** 2 * np.exp(np.interp(np.log(freq), np.log(v_freq), np.log(v_density))),
+        "dac": dac_noise(freq) if dac_noise else np.zeros(len(freq)),
     }
     return freq, spectra, white
 
@@ -675,8 +721,18 @@ def plot(path, freq, spectra, corner):
 
 
 def bench(setup, codes=None, plot_path=None):
+    global ELEMENT_LEVELS
     vdd = float(sim.corner_params(setup.corner)[1])
-    coarse, fine = codes if codes else lock_codes(setup)
+    temp = float(sim.corner_params(setup.corner)[2])
+    state, element = lock_state(setup)
+    ELEMENT_LEVELS = state.levels
+    coarse, fine = codes if codes else (state.coarse, state.fine_lock)
+    capacitances = dac_capacitance(setup, state.dac)
+    resistances = (state.output["r_p"], state.output["r_n"])
+    slopes = (element["p_slope"], element["n_slope"])
+
+    def dac_noise(freq):
+        return dac_noise_spectrum(freq, slopes, resistances, capacitances, temp)
     operating = operating_run(setup, coarse, fine, vdd)
     shifts, line_floor, vddl_gain, kick_seconds = kick_run(setup, coarse, fine, operating["edges"], vdd, operating["vddl"])
     buffer_shifts, buffer_floor, buffer_seconds = buffer_run(setup, operating, vdd)
@@ -694,14 +750,17 @@ def bench(setup, codes=None, plot_path=None):
     if not GAMMA_RANGE[0] <= gamma <= GAMMA_RANGE[1]:
         raise MeasureError(f"the stage device's thermal density is {gamma:.2f} times 4kT gm")
 
-    freq, spectra, white = combine(curves, densities, vddl_noise, vddl_gain)
+    freq, spectra, white = combine(curves, densities, vddl_noise, vddl_gain, dac_noise=dac_noise)
     if plot_path:
         plot(plot_path, freq, spectra, setup.corner)
     peaks = [np.max(np.abs(h)) for _, h in curves.values()]
     loud = [h for (block, node), (_, h) in curves.items() if f"{block} {node}" not in quiet]
     ends = [max(abs(h[0]), abs(h[-1])) / np.max(np.abs(h)) for h in loud] or [float("nan")]
     result = {
-        "lock_coarse": coarse, "lock_fine": fine, "line_delay_ps": operating["delay_ps"],
+        "lock_coarse": coarse, "lock_fine": fine, "dac_code": state.dac, "vtrkp_v": state.levels[0],
+        "vtrkn_v": state.levels[1], "element_ps_per_v_vtrkp": slopes[0], "element_ps_per_v_vtrkn": slopes[1],
+        "dac_capacitance_pf": capacitances[0] * 1e12, "dac_resistance_kohm": resistances[0] / 1e3,
+        "line_delay_ps": operating["delay_ps"],
         "vddl_v": operating["vddl"], "line_current_ua": operating["line_current"] * 1e6,
         "kick_count": len(shifts), "kick_floor_tap8_fs": scatter["line"] * 1e15,
         "kick_floor_out8_fs": scatter["buffer"] * 1e15,
@@ -719,15 +778,6 @@ def bench(setup, codes=None, plot_path=None):
     return result
 
 
-def lock_point(setup, codes=None):
-    """The lock codes and the line's operating point at them, without the estimate."""
-    vdd = float(sim.corner_params(setup.corner)[1])
-    coarse, fine = codes if codes else lock_codes(setup)
-    operating = operating_run(setup, coarse, fine, vdd)
-    return {"lock_coarse": coarse, "lock_fine": fine, "line_delay_ps": operating["delay_ps"],
-            "vddl_v": operating["vddl"], "line_current_ua": operating["line_current"] * 1e6}
-
-
 NOTES = """\
 * random jitter is an estimate: ngspice devices are silent in transient, so the timing
 * sensitivity of each switching node comes from charge kicks on transistors, and the device
@@ -736,7 +786,11 @@ NOTES = """\
 * kick run holds vddl with an ideal source at the level that the header settles to, and the
 * header's own noise enters through .noise of the header at the line's mean current. The band
 * is 10 kHz to 1 GHz at 2.0 GHz, and the bang-bang loop is taken to remove none of it: in lock
-* it dithers by a fine code of about 0.5 ps, larger than the slow wander it would have to follow."""
+* it dithers by a fine code of about 0.5 ps, larger than the slow wander it would have to follow.
+* The tracking element sits at the DAC's levels for the code that the logic's placement and
+* tracking leave at this corner, from ideal sources. The DAC's own part is its thermal noise,
+* 4kTR behind each output's RC (kT/C on the DAC's own capacitor, without the element's, which
+* would lower it), through the line's delay per volt on each node at the lock codes."""
 
 
 def main():
@@ -760,12 +814,17 @@ def main():
     # the lock point alone. At ff_0v735_m40c the line's kicks read shifts of the wrong sign on
     # the mid node of the stage behind the input, so the estimate is not made there.
     short = bool(os.environ.get("SIGNOFF_HEADER")) and setup.corner != SLOW_CORNER
+    if short:
+        print(f"* the estimate runs at {SLOW_CORNER} only, where the specification sets random jitter, so nothing "
+              f"is simulated at {setup.corner}")
+        print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
+        return 0
     try:
-        result = lock_point(setup, args.codes) if short else bench(setup, args.codes, args.plot)
-    except (sim.SimError, line.MeasureError, lm.MeasureError, MeasureError) as error:
+        result = bench(setup, args.codes, args.plot)
+    except (sim.SimError, line.MeasureError, lm.MeasureError, MeasureError, loop.BenchError) as error:
         print(f"jitter bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"* the estimate runs at {SLOW_CORNER} only, where the specification sets random jitter" if short else NOTES)
+    print(NOTES)
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     print(f"cpu_minutes = {sim.cpu_minutes():.2f}")

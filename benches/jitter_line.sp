@@ -4,6 +4,7 @@
 .include "../blocks/cacsam_line.sp"
 
 .param coarse=22 fine=85 dac=0 period=500p stop=3.8n max_step=5p
+.param vtrkp_level={dac*vdd/1024} vtrkn_level={(1023-dac)*vdd/1024}
 * The kick run sets vddl_held=1 and holds vddl with a source of its own, and kick_sources to
 * the number of its kick sources Ikick0, Ikick1 and so on.
 .param vddl_held=0 kick_sources=0
@@ -68,20 +69,11 @@ Xl inp inn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t
 + c0 c1 c2 c3 c4 c5 m1 m2 m3 m4 m5 m6 m7 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
 + vtrkp vtrkn vline vss cacsam_line
 
-* Tracking DAC at the code dac, on the line's supply as in the IP. The bench holds its fast
-* path closed for the whole run, so the element sits at its level from the .ic below.
-Vtrkfast trk_fast 0 {vdd}
-Vtrk0 trk0 0 {vdd*(floor(dac/1)-2*floor(dac/2))}
-Vtrk1 trk1 0 {vdd*(floor(dac/2)-2*floor(dac/4))}
-Vtrk2 trk2 0 {vdd*(floor(dac/4)-2*floor(dac/8))}
-Vtrk3 trk3 0 {vdd*(floor(dac/8)-2*floor(dac/16))}
-Vtrk4 trk4 0 {vdd*(floor(dac/16)-2*floor(dac/32))}
-Vtrk5 trk5 0 {vdd*(floor(dac/32)-2*floor(dac/64))}
-Vtrk6 trk6 0 {vdd*(floor(dac/64)-2*floor(dac/128))}
-Vtrk7 trk7 0 {vdd*(floor(dac/128)-2*floor(dac/256))}
-Vtrk8 trk8 0 {vdd*(floor(dac/256)-2*floor(dac/512))}
-Vtrk9 trk9 0 {vdd*(floor(dac/512)-2*floor(dac/1024))}
-Xdac trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 trk8 trk9 trk_fast vtrkp vtrkn vline vss cacsam_track_dac
+* The tracking element at the DAC's levels for its code, from ideal sources, because a run of a
+* few nanoseconds would otherwise watch vtrkp settle behind the DAC. The bench adds the DAC's own
+* noise from kT/C.
+Vtrkp vtrkp 0 {vtrkp_level}
+Vtrkn vtrkn 0 {vtrkn_level}
 
 
 * tap buffers and the ADC loads
@@ -116,7 +108,6 @@ Ctap8 tap8 vss {cw_clock}
 * start with the input low: true rails low, their mid nodes high
 .if (vddl_held == 0)
 .ic v(xl.vddl)={vdd}
-.ic v(vtrkp)={dac*vdd/1024} v(vtrkn)={(1023-dac)*vdd/1024} v(xdac.lp)={dac*vdd/1024} v(xdac.ln)={(1023-dac)*vdd/1024}
 .endif
 .ic v(xl.e1p)=0 v(xl.e1n)={vdd} v(xl.xe1.mp)={vdd} v(xl.xe1.mn)=0
 .ic v(xl.e2p)=0 v(xl.e2n)={vdd} v(xl.xe2.mp)={vdd} v(xl.xe2.mn)=0

@@ -2,8 +2,8 @@
 .include header.spice
 .include cells.spice
 
-* vddl and the line's mean current at the lock codes
-.param coarse=22 fine=85 vddl=0.55 line_current=20u
+* vddl and the line's mean current at the lock codes, and the element's levels there
+.param coarse=22 fine=85 vddl=0.55 line_current=20u vtrkp_level=0 vtrkn_level={vdd*1023/1024}
 .csparam vddl={vddl}
 * The bench runs .noise at the bias of each kick before this deck's own runs, and sets
 * kick_noises to their count.
@@ -28,9 +28,9 @@ Vsc2 sc2 0 {vdd*(floor(coarse/4)-2*floor(coarse/8))}
 Vsc3 sc3 0 {vdd*(floor(coarse/8)-2*floor(coarse/16))}
 Vsc4 sc4 0 {vdd*(floor(coarse/16)-2*floor(coarse/32))}
 Vsc5 sc5 0 {vdd*(floor(coarse/32)-2*floor(coarse/64))}
-* tracking element at the DAC's lowest code
-Vs_vtp s_vtp 0 dc 0
-Vs_vtn s_vtn 0 dc {vdd*1023/1024}
+* tracking element at the lock point's levels
+Vs_vtp s_vtp 0 dc {vtrkp_level}
+Vs_vtn s_vtn 0 dc {vtrkn_level}
 Xs s_inp s_inn s_outp s_outn sc0 sc1 sc2 sc3 sc4 sc5 s_vtp s_vtn s_vddl 0 cacsam_stage
 
 * one buffer, held alike

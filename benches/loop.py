@@ -142,11 +142,9 @@ FINE_EIGHTHS = {"LOW_EIGHTH": 15, "TOP_EIGHTH": 112}
 # Element sweeps drive vtrkp and vtrkn from ideal sources, each level held this many periods
 ELEMENT_CYCLES = 3
 ELEMENT_START_CYCLES = 6
-# The element's DC current is read after this many periods at the first level of a run, and this
-# many at a later one (at tt the first is within 10% of its value after 120 ns, and a later one
-# within 1% after four periods)
+# The element's DC current is read after this many periods at the first level of a run, by when
+# at tt it lies within 10% of its value after 120 ns
 LEAK_CYCLES = 24
-LEVEL_CYCLES = 5
 # Levels of the sweep that follows tracking to its end, a DAC step apart
 TRACKING_LEVELS = 8
 TRACKING_STEP_CODES = 32
@@ -566,14 +564,14 @@ def lock_fine_at(table, coarse, target_ps):
 def lock_sweep(setup, coarse, fine, levels, step_ps=None, name="loop_lock"):
     """The element and the period at the lock codes: the line's delay per volt on vtrkp and on
     vtrkn (ps/V), its change with the input period (ps a ps, with step_ps), and the element's DC
-    currents into both nodes (A) with their change with each node (A/V). One run holds vtrkp and
-    vtrkn at levels (V) for LEAK_CYCLES periods, then vtrkp SLOPE_CODES of the DAC higher, vtrkn
+    currents into both nodes (A). One run holds vtrkp and vtrkn at levels (V) for LEAK_CYCLES
+    periods, then vtrkp SLOPE_CODES of the DAC higher, vtrkn
     as much lower, and levels again at the stepped period, so vddl and the element settle at each."""
     vtrkp, vtrkn = levels
     delta = SLOPE_CODES * corner_vdd(setup) / DAC_CODES
     steps = [(coarse, fine, PERIOD_PS, vtrkp, vtrkn, LEAK_CYCLES),
-             (coarse, fine, PERIOD_PS, vtrkp + delta, vtrkn, LEVEL_CYCLES),
-             (coarse, fine, PERIOD_PS, vtrkp, vtrkn - delta, LEVEL_CYCLES)]
+             (coarse, fine, PERIOD_PS, vtrkp + delta, vtrkn, ELEMENT_CYCLES),
+             (coarse, fine, PERIOD_PS, vtrkp, vtrkn - delta, ELEMENT_CYCLES)]
     if step_ps:
         steps.append((coarse, fine, PERIOD_PS + step_ps, vtrkp, vtrkn, ELEMENT_CYCLES))
     rows = element_sweep(setup, name, steps)
@@ -590,39 +588,19 @@ def lock_figures(rows, step_ps=None):
         raise BenchError("the lock sweep's rows are not the DAC's levels and a step of each node alone")
     found = {"delay_ps": base["delay_ps"], "diff_ps": base["diff_ps"],
              "p_slope": (p_up["delay_ps"] - base["delay_ps"]) / up,
-             "n_slope": (n_down["delay_ps"] - base["delay_ps"]) / down, "row": base,
-             "conductance": np.array([[(p_up["into_p"] - base["into_p"]) / up, (n_down["into_p"] - base["into_p"]) / down],
-                                      [(p_up["into_n"] - base["into_n"]) / up, (n_down["into_n"] - base["into_n"]) / down]])}
+             "n_slope": (n_down["delay_ps"] - base["delay_ps"]) / down, "row": base}
     if step_ps:
         found["period_slope"] = (rows[3]["delay_ps"] - base["delay_ps"]) / step_ps
     return found
 
 
-def newton_levels(dac_levels_v, resistances, levels, currents, conductance):
-    """The levels v at which v = DAC level + R x I(v) on both nodes, with I linear about levels
-    (currents there and conductance, the change of each node's current with each node's level)."""
-    dac = np.asarray(dac_levels_v, dtype=float)
-    r = np.diag(resistances)
-    v0 = np.asarray(levels, dtype=float)
-    residual = dac + r @ np.asarray(currents, dtype=float) - v0
-    return tuple(float(v) for v in v0 + np.linalg.solve(np.eye(2) - r @ np.asarray(conductance), residual))
-
-
-def element_start(setup, state, element, coarse, fine, name="loop_settle_element"):
-    """Where the DAC holds the element in lock at these codes: its own levels, moved by the
-    element's DC currents through its resistance. The currents change with the levels (at tt the
-    current drawn from vtrkp grows as vtrkp falls), so a Newton step from lock_sweep's currents and
-    their conductance gives the levels, and one more run there measures the currents once more for a
-    second step. Returns the ElementStart and the residual of the second run (V, V)."""
-    resistances = (state.output["r_p"], state.output["r_n"])
-    row = element["row"]
-    first = newton_levels(state.levels, resistances, state.levels, (row["into_p"], row["into_n"]),
-                          element["conductance"])
-    check = element_sweep(setup, name, [(coarse, fine, PERIOD_PS, *first, LEAK_CYCLES)])[0]
-    currents = (check["into_p"], check["into_n"])
-    residual = tuple(float(d + r * i - v) for d, r, i, v in zip(state.levels, resistances, currents, first))
-    second = newton_levels(state.levels, resistances, first, currents, element["conductance"])
-    return ElementStart(state.dac, *second), residual
+def element_start(state, element):
+    """Where the DAC holds the element in lock: its own levels at the lock code, moved by the DC
+    currents measured there (lock_sweep's base row) through its resistance. The currents are
+    taken with the nodes stiff at the DAC's levels, while in the IP they sit behind the DAC's
+    resistance and ripple, and both change the current, so the start is an estimate whose error
+    the whole-IP run shows as drift."""
+    return ElementStart(state.dac, *shifted(state.levels, running_shift(element["row"], state.output)))
 
 
 def start_offset_ps(state, element, start):
@@ -654,8 +632,7 @@ def prepare_run(setup, state, step_ps=None, name="loop_lock"):
     by TRAN_MARGIN_PS or a code more."""
     first = max(state.fine_lock + 1, first_fine_past(state.table, state.coarse, state.target_ps + TRAN_MARGIN_PS))
     element = lock_sweep(setup, state.coarse, first, state.levels, step_ps, name)
-    start, residual = element_start(setup, state, element, state.coarse, first, name=f"{name}_start")
-    element["start_residual_v"] = residual
+    start = element_start(state, element)
     delta = start_offset_ps(state, element, start)
     moved_csv = setup.folder / f"{Path(state.table_csv).stem}_in_lock.csv"
     moved = offset_table(state.table_csv, delta, moved_csv)
@@ -672,11 +649,9 @@ def print_element(state, element, start, out=print):
         f"{element['n_slope']:.1f} ps/V on vtrkn, delay {element['delay_ps']:.2f} ps at the outputs and "
         f"{element['diff_ps']:.2f} ps at the rails' crossings")
     moved = start_offset_ps(state, element, start)
-    residual = element.get("start_residual_v", (float("nan"),) * 2)
     out(f"*   the DC currents there, {element['row']['into_p'] * -1e9:.1f} and {element['row']['into_n'] * -1e9:.1f} nA "
-        f"drawn at the table's levels, put the DAC's nodes at {start.vtrkp:.5f} and {start.vtrkn:.5f} V in lock")
-    out(f"*   (two Newton steps, {residual[0] * 1e3:+.2f} and {residual[1] * 1e3:+.2f} mV left after the first), "
-        f"{moved:+.2f} ps of delay from the table's levels")
+        f"drawn, put the DAC's nodes at {start.vtrkp:.5f} and {start.vtrkn:.5f} V in lock, {moved:+.2f} ps of "
+        f"delay from the table's levels")
 
 
 def corner_vdd(setup):

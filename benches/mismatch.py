@@ -560,7 +560,7 @@ def main():
         state = loop.find_lock(band_setup, path="fast")
         lock_coarse, lock_fine = state.coarse, state.fine_lock
         found = loop.lock_sweep(band_setup, lock_coarse, lock_fine, state.levels, name="mismatch_lock")
-        element, _ = loop.element_start(band_setup, state, found, lock_coarse, lock_fine, name="mismatch_start")
+        element = loop.element_start(state, found)
         slopes = (found["p_slope"], found["n_slope"])
 
         # nominal IP at the lock codes and SLOPE_CODES above, for the fine step

@@ -226,3 +226,45 @@ def test_noise_file_without_the_white_point_fails():
     freq, density = jitter.read_noise(CASES / "jitter_noise_good.txt")
     with pytest.raises(jitter.MeasureError):
         jitter.split_density(freq[:3], density[:3])
+
+
+# the tracking DAC's own noise
+
+def test_dac_noise_integrates_to_kt_over_c_through_the_slope():
+    freq = np.logspace(0, 14, 20001)
+    temp = 105.0
+    spectrum = jitter.dac_noise_spectrum(freq, (1000.0, 0.0), (100e3, 100e3), (1e-12, 1e-12), temp)
+    variance = np.trapezoid(spectrum, freq)
+    kt_over_c = jitter.BOLTZMANN * (temp + 273.15) / 1e-12
+    assert variance == pytest.approx(kt_over_c * (1000e-12) ** 2, rel=0.01)
+
+
+def test_dac_noise_adds_both_nodes_and_follows_the_capacitor():
+    freq = np.logspace(0, 14, 20001)
+    one = jitter.dac_noise_spectrum(freq, (1000.0, 0.0), (100e3, 100e3), (1e-12, 1e-12), 25.0)
+    both = jitter.dac_noise_spectrum(freq, (1000.0, -1000.0), (100e3, 100e3), (1e-12, 1e-12), 25.0)
+    small = jitter.dac_noise_spectrum(freq, (1000.0, 0.0), (100e3, 100e3), (0.5e-12, 1e-12), 25.0)
+    assert np.trapezoid(both, freq) == pytest.approx(2 * np.trapezoid(one, freq), rel=1e-6)
+    assert np.trapezoid(small, freq) == pytest.approx(2 * np.trapezoid(one, freq), rel=0.01)
+
+
+def test_dac_noise_in_the_band_is_nearly_all_of_it_for_a_slow_node():
+    freq = np.logspace(4, 9, 301)
+    spectrum = jitter.dac_noise_spectrum(freq, (1000.0, 0.0), (100e3, 100e3), (1.37e-12, 1e-12), 105.0)
+    rms = jitter.rms_ps(freq, spectrum)
+    expected = np.sqrt(jitter.BOLTZMANN * 378.15 / 1.37e-12) * 1000.0
+    assert 0.97 * expected < rms <= expected
+
+
+def test_dac_noise_needs_a_resistance_and_a_capacitor():
+    with pytest.raises(jitter.MeasureError):
+        jitter.dac_noise_spectrum([1e6], (1000.0, 0.0), (0.0, 1e5), (1e-12, 1e-12), 25.0)
+    with pytest.raises(jitter.MeasureError):
+        jitter.dac_noise_spectrum([1e6], (1000.0, 0.0), (1e5, 1e5), (1e-12, -1e-12), 25.0)
+
+
+def test_element_levels_reach_the_deck(monkeypatch):
+    monkeypatch.setattr(jitter, "ELEMENT_LEVELS", None)
+    assert "vtrkp_level" not in jitter.line_stimuli(5, 70, 4e-9)
+    monkeypatch.setattr(jitter, "ELEMENT_LEVELS", (0.3, 0.36))
+    assert ".param vtrkp_level=0.300000 vtrkn_level=0.360000" in jitter.line_stimuli(5, 70, 4e-9)

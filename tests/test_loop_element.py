@@ -266,31 +266,10 @@ def test_garbled_element_waves_fail(tmp_path):
 
 # where the DAC holds the element
 
-def test_newton_levels_solve_a_linear_element_exactly():
-    dac = (0.35, 0.349)
-    resistances = (100e3, 100e3)
-    conductance = np.array([[8e-6, 1e-6], [-2e-6, 6e-6]])
-    base = np.array([-100e-9, -150e-9])
-
-    def current(v):
-        return base + conductance @ (np.asarray(v) - np.asarray(dac))
-
-    v = loop.newton_levels(dac, resistances, dac, current(dac), conductance)
-    assert np.asarray(v) == pytest.approx(np.asarray(dac) + np.diag(resistances) @ current(v), abs=1e-12)
-    # from a first guess elsewhere the step lands on the same levels
-    again = loop.newton_levels(dac, resistances, (0.34, 0.335), current((0.34, 0.335)), conductance)
-    assert again == pytest.approx(v, abs=1e-12)
-
-
-def test_newton_levels_without_a_current_stay_at_the_dac():
-    assert loop.newton_levels((0.35, 0.349), (1e5, 1e5), (0.35, 0.349), (0.0, 0.0), np.zeros((2, 2))) == \
-        pytest.approx((0.35, 0.349))
-
-
-def test_lock_figures_give_the_element_conductance():
-    rows = lock_rows(900.0, -300.0)
-    rows[1] = dict(rows[1], into_p=-1.8e-7)
-    rows[2] = dict(rows[2], into_n=-0.5e-7)
-    found = loop.lock_figures(rows)
-    # vtrkp up 10 mV draws 80 nA more; vtrkn down 10 mV draws 50 nA less
-    assert found["conductance"] == pytest.approx(np.array([[-8e-6, 0.0], [0.0, -5e-6]]))
+def test_element_start_moves_the_dac_levels_by_the_currents():
+    state = loop.LockState(None, 512, "", 0.0, 500.0, None, None, 9, 80, (0.35, 0.349),
+                           {"r_p": 100e3, "r_n": 50e3}, [])
+    element = {"row": {"into_p": -100e-9, "into_n": 40e-9}, "p_slope": 600.0, "n_slope": -500.0}
+    start = loop.element_start(state, element)
+    assert (start.dac, start.vtrkp, start.vtrkn) == (512, pytest.approx(0.34), pytest.approx(0.351))
+    assert loop.start_offset_ps(state, element, start) == pytest.approx(600.0 * -0.01 - 500.0 * 0.002)
