@@ -84,6 +84,15 @@ def detector_offset(setup):
     return float(offset)
 
 
+def model_line(table):
+    """The table every code filled for the model, or as measured where a band's curve ends short
+    of fine 127, which only the band's own coarse code then reads."""
+    try:
+        return table.filled()
+    except cacsam_model.TableError:
+        return table
+
+
 def read_table(path):
     return cacsam_model.LineTable.from_csv(path)
 
@@ -296,6 +305,17 @@ def element_sweep(setup, name, steps, start_cycles=ELEMENT_START_CYCLES):
     return rows
 
 
+def top_codes_lost(lost, band, fine_codes):
+    """True when the codes that lost the line's swing are none, or the band's highest fine codes
+    alone, at least MIN_FINE_POINTS of them kept, since the swing goes first where vddl is lowest."""
+    if not lost:
+        return True
+    fines = sorted(fine for coarse, fine in lost if coarse == band)
+    kept = [fine for fine in fine_codes if fine not in fines]
+    return (len(fines) == len(lost) and fines == sorted(fine_codes)[-len(fines):]
+            and len(kept) >= MIN_FINE_POINTS)
+
+
 def characterise_band(setup, name, levels, step_back, fine_codes=LINE_FINE_CODES):
     """The band for the input period with vtrkp and vtrkn at levels (V), measured at the buffered
     outputs as the loop sees the line, in the line bench's order: fine 0 at its probe codes to
@@ -315,10 +335,14 @@ def characterise_band(setup, name, levels, step_back, fine_codes=LINE_FINE_CODES
         rows = element_sweep(setup, f"{name}_{attempt}", [(c, f, p, *levels, n) for c, f, p, n in steps],
                              start_cycles=line.BAND_START_CYCLES)
         lost = [(row["coarse"], row["fine"]) for row in rows if row["delay_ps"] is None]
-        if lost:
+        if not top_codes_lost(lost, band, fine_codes):
             raise BenchError(f"{name}: no edge passes the line at (coarse, fine) {lost}")
+        if lost:
+            print(f"* {name}: the line loses its swing at coarse {band} from fine {min(f for _, f in lost)}, "
+                  "so the band's curve ends below it")
         for row in rows:
-            measured.setdefault((row["coarse"], row["fine"]), row["delay_ps"])
+            if row["delay_ps"] is not None:
+                measured.setdefault((row["coarse"], row["fine"]), row["delay_ps"])
         known.update({row["coarse"]: row["delay_ps"] for row in rows if row["fine"] == 0})
         if not line.missed_first_past([(r["coarse"], r["fine"], r["period_ps"], r["delay_ps"]) for r in rows], first,
                                       PERIOD_PS):
@@ -455,10 +479,10 @@ class LockState:
     output: dict
 
 
-def follow_tracking(setup, rule, coarse, code, target_ps, falling, known=()):
+def follow_tracking(setup, rule, coarse, code, target_ps, falling, known=(), shift=(0.0, 0.0)):
     """DAC code at which tracking leaves the fine code out of its end eighth, from a sweep of the
-    ideal DAC's levels at the eighth's edge, from code downward (falling) or upward to the
-    ceiling. known holds rows of element_sweep at that edge to reuse."""
+    ideal DAC's levels, moved by shift (V, V), at the eighth's edge, from code downward (falling)
+    or upward to the ceiling. known holds rows of element_sweep at that edge to reuse."""
     vdd = corner_vdd(setup)
     edge = rule.low + 1 if falling else rule.high - 1
     direction = -1 if falling else 1
@@ -468,7 +492,7 @@ def follow_tracking(setup, rule, coarse, code, target_ps, falling, known=()):
     rows = [reused[c] for c in codes if c in reused]
     todo = [c for c in codes if c not in reused]
     if todo:
-        steps = [(coarse, edge, PERIOD_PS, *dac_levels(c, vdd), ELEMENT_CYCLES) for c in todo]
+        steps = [(coarse, edge, PERIOD_PS, *shifted(dac_levels(c, vdd), shift), ELEMENT_CYCLES) for c in todo]
         rows += [dict(row, code=c) for row, c in zip(element_sweep(setup, "loop_tracking", steps), todo)]
     rows.sort(key=lambda row: row["code"])
     found = tracked_code([row["code"] for row in rows], [row["delay_ps"] for row in rows], target_ps, falling)
@@ -500,6 +524,7 @@ class LockState:
     levels: tuple
     output: dict
     tracking_rows: list
+    path: str = "slow"
 
 
 def find_lock(setup, path="slow"):
@@ -552,11 +577,12 @@ def find_lock(setup, path="slow"):
         fine = lock_fine_at(table, coarse, target)
     if not rule.low < fine < rule.high:
         raise BenchError(f"the lock fine code {fine} at coarse {coarse} and DAC {dac} lies in an end eighth")
-    return LockState(rule, dac, story, offset, target, csv, table, coarse, fine, levels, output, tracking_rows)
+    return LockState(rule, dac, story, offset, target, csv, table, coarse, fine, levels, output, tracking_rows, path)
 
 
 def lock_fine_at(table, coarse, target_ps):
-    if coarse not in table.swept():
+    fines = table.curves[coarse][0] if coarse in table.curves else []
+    if len(fines) < MIN_FINE_POINTS or fines[0] != 0:
         raise BenchError(f"the line table holds no fine sweep at coarse {coarse}")
     return first_fine_past(table, coarse, target_ps)
 
@@ -627,20 +653,37 @@ def prepare_run(setup, state, step_ps=None, name="loop_lock"):
 
     The DAC's nodes sit below its own levels in lock by the element's DC currents, so the line
     runs faster or slower than the table measured at those levels by start_offset_ps. The table
-    is moved by that much for the preset and the model. Returns lock_sweep's figures, the
-    ElementStart, that offset, the moved table's path and table, and the preset fine code, long
-    by TRAN_MARGIN_PS or a code more."""
-    first = max(state.fine_lock + 1, first_fine_past(state.table, state.coarse, state.target_ps + TRAN_MARGIN_PS))
-    element = lock_sweep(setup, state.coarse, first, state.levels, step_ps, name)
-    start = element_start(state, element)
-    delta = start_offset_ps(state, element, start)
-    moved_csv = setup.folder / f"{Path(state.table_csv).stem}_in_lock.csv"
-    moved = offset_table(state.table_csv, delta, moved_csv)
-    lock = first_fine_past(moved, state.coarse, state.target_ps)
-    preset = max(lock + 1, first_fine_past(moved, state.coarse, state.target_ps + TRAN_MARGIN_PS))
-    if not state.rule.low < lock < state.rule.high:
-        raise BenchError(f"with the element's DC currents the lock fine code {lock} lies in an end eighth")
-    return element, start, delta, moved_csv, moved, preset
+    is moved by that much for the preset and the model. Where that puts the lock fine code in an
+    end eighth, tracking moves the DAC on, which the bench follows with the levels moved alike and
+    then characterises the band there once more. Returns the LockState, lock_sweep's figures, the
+    ElementStart, that offset, the moved table's path and table, and the preset fine code, long by
+    TRAN_MARGIN_PS or a code more."""
+    for attempt in range(2):
+        first = max(state.fine_lock + 1, first_fine_past(state.table, state.coarse, state.target_ps + TRAN_MARGIN_PS))
+        element = lock_sweep(setup, state.coarse, first, state.levels, step_ps, name)
+        start = element_start(state, element)
+        delta = start_offset_ps(state, element, start)
+        moved_csv = setup.folder / f"{Path(state.table_csv).stem}_in_lock.csv"
+        moved = offset_table(state.table_csv, delta, moved_csv)
+        lock = first_fine_past(moved, state.coarse, state.target_ps)
+        if state.rule.low < lock < state.rule.high:
+            preset = max(lock + 1, first_fine_past(moved, state.coarse, state.target_ps + TRAN_MARGIN_PS))
+            return state, element, start, delta, moved_csv, moved, preset
+        if attempt:
+            break
+        falling = lock <= state.rule.low
+        shift = (start.vtrkp - state.levels[0], start.vtrkn - state.levels[1])
+        dac, rows = follow_tracking(setup, state.rule, state.coarse, state.dac, state.target_ps, falling, shift=shift)
+        output = dac_output(setup, dac)[state.path]
+        levels = (output["vtrkp"], output["vtrkn"])
+        csv, _, _ = characterise_band(setup, f"loop_line_{dac}", levels, state.rule.step_back)
+        table = read_table(csv)
+        story = (f"{state.story}, and with the element's DC currents the lock fine code {lock} lies in an end eighth, "
+                 f"so tracking takes the DAC {'down' if falling else 'up'} to {dac}")
+        state = dataclasses.replace(state, dac=dac, story=story, table_csv=csv, table=table, levels=levels,
+                                    output=output, tracking_rows=rows,
+                                    fine_lock=lock_fine_at(table, state.coarse, state.target_ps))
+    raise BenchError(f"with the element's DC currents the lock fine code {lock} lies in an end eighth at DAC {state.dac}")
 
 
 def print_element(state, element, start, out=print):
@@ -1182,7 +1225,7 @@ def main(argv=None):
     # Transistor run, long by a code or a few at an accumulator boundary, so the first late decision
     # moves the code. The margin covers the difference between the line bench and the whole IP, about
     # a picosecond, which would otherwise leave the sign of the first decision to chance.
-    element, start, start_offset, table_csv, table, tran_preset = prepare_run(setup, state, PERIOD_STEP_PS)
+    state, element, start, start_offset, table_csv, table, tran_preset = prepare_run(setup, state, PERIOD_STEP_PS)
     fine_lock = first_fine_past(table, coarse, target)
     slope = element["period_slope"]
     fines, delays = table.curves[coarse]
@@ -1197,7 +1240,7 @@ def main(argv=None):
     # The run ends on a count: the model's window on nominal logic windows, and a margin for the
     # transistors' own crossing.
     preload = filter_preload(np.sign(step_ps))
-    model_table = table.filled()
+    model_table = model_line(table)
     window_refs = predict_window(model_table, offset_ps, coarse, tran_preset, slope, step_ps, preload)
     run_refs = window_refs + RUN_MARGIN_LOGIC_CYCLES * REF_PER_LOGIC
     print(f"* transistor run from coarse {coarse} fine {tran_preset} DAC {state.dac}, period step {step_ps:+.0f} ps "

@@ -273,3 +273,21 @@ def test_element_start_moves_the_dac_levels_by_the_currents():
     start = loop.element_start(state, element)
     assert (start.dac, start.vtrkp, start.vtrkn) == (512, pytest.approx(0.34), pytest.approx(0.351))
     assert loop.start_offset_ps(state, element, start) == pytest.approx(600.0 * -0.01 - 500.0 * 0.002)
+
+
+def test_only_the_band_top_fine_codes_may_lose_the_swing():
+    codes = loop.LINE_FINE_CODES
+    assert loop.top_codes_lost([], 0, codes)
+    assert loop.top_codes_lost([(0, 127)], 0, codes)
+    assert loop.top_codes_lost([(0, 127), (0, 120)], 0, codes)
+    assert not loop.top_codes_lost([(0, 120)], 0, codes)
+    assert not loop.top_codes_lost([(1, 0)], 0, codes)
+    assert not loop.top_codes_lost([(0, fine) for fine in codes[2:]], 0, codes)
+
+
+def test_model_line_keeps_a_band_that_ends_short():
+    from model.cacsam_model import LineTable
+    short = LineTable([(0, fine, 500.0 + fine) for fine in (0, 16, 32, 48, 64, 80, 96, 120)])
+    assert loop.model_line(short) is short
+    full = LineTable([(c, f, 400.0 + 20 * c + f) for c in (3, 4) for f in (0, 64, 127)])
+    assert loop.model_line(full).delay_ps(10, 5) > 0
