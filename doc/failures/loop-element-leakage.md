@@ -5,5 +5,3 @@ The first loop runs with the element at DAC code 512 started vtrkp and vtrkn at 
 The current is not a small leakage that a first-order correction removes. It changes with the codes (68 and 158 nA at coarse 9, fine 69) and steeply with the levels: at coarse 9 the current drawn from vtrkp grew from 102 to 159 nA when vtrkp fell by 7 mV and vtrkn by 16 mV, while the one from vtrkn fell from 152 to 55 nA. A start at the DAC's levels moved by the current measured there left tap 8 drifting by -1.38 ps over the run's window at tt (vtrkp -1.6 mV, vtrkn +3.1 mV), and a start after two Newton steps on the measured conductance overshot to +1.47 ps (vtrkp +1.0 mV, vtrkn -3.0 mV). Both are far over the tenth of the static phase error's 3 ps that a settled start allows. The line deck's currents are taken with stiff nodes, while in the IP the nodes ripple behind 1 pF, and the two runs' drifts put the IP's balance between the two starts, so the stiff-node current is itself off by some tens of nanoamperes.
 
 The bench now starts the element at the DAC's levels moved by the current that the line deck measures at the lock codes after 24 periods, holds both nodes there through the start-up, and fails when tap 8's drift over the window exceeds 0.3 ps, which it does at tt. A settled start at this output resistance would need a whole-IP run of several microseconds. The offset and its change with the codes both scale with the DAC's output resistance, so a DAC of about a tenth of the resistance with ten times the capacitor would keep the 137 ns and should take the drift to about 0.15 ps (not simulated).
-
-The same runs showed a second effect of the element. At DAC 512 the line's delay at the buffered outputs (out0 to out8) is 10.4 ps shorter than at the rails' differential crossings, which the line bench takes, while at DAC 0 the two agree to 0.3 ps. The loop locks the buffered taps, so the loop bench measures its own table at the outputs.
