@@ -332,23 +332,6 @@ def harmonic_sweep(fit):
             "examples": [(o.coarse, o.fine, o.delay_ps) for o, kind in zip(outcomes, kinds) if kind != "lock"][:4]}
 
 
-def glitch_carries(fit):
-    """The glitch bench's four carries in the model with vddl's lag, for the transistor figures
-    beside them: the same coarse and fine codes from this corner's band, the logic's first moves
-    and each carry's code delay."""
-    import glitch
-
-    chosen, _ = glitch.presets(fit.band_rows, fit.bands[PERIOD_PS], PERIOD_PS)
-    found = []
-    for planned in glitch.CARRIES:
-        resolved = glitch.resolve(planned, chosen, PERIOD_PS)
-        before, after = glitch.predicted_codes(resolved)
-        excursion, _ = carry.carry_excursion(fit.table, fit.taus, resolved.period_ps, before, after,
-                                             resolved.code_delay_ps, resolved.code_delay_ps)
-        found.append((f"glitch_{glitch.carry_event(planned).name}_model_excursion_ps", excursion))
-    return found
-
-
 def print_figures(figures):
     for name, value in figures:
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
@@ -396,7 +379,6 @@ def main(argv=None):
     print("*   in the model with the element's table above, the DAC's slow lag and vddl's, the loop at its fastest")
     print("*   and slowest; the coarse code no longer carries")
     print_figures(tracking(fit, results))
-    print_figures(glitch_carries(fit))
 
     sweep = harmonic_sweep(fit)
     print(f"* model at {setup.corner} on the logic's Python mirror: every preset code, coarse 0 to 63 by fine 0 "

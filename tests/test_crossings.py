@@ -34,7 +34,13 @@ def test_crossing_values_reach_the_header(own_setup):
     want = {"ss_0v665_m40c": ("7nm_SS.pm", 0.665, -40, 1.10, 1.15),
             "ff_0v665_105c": ("7nm_FF.pm", 0.665, 105, 0.90, 0.85),
             "ss_0v665_105c_rc_fast": ("7nm_SS.pm", 0.665, 105, 0.90, 0.85),
-            "ff_0v735_m40c_rc_slow": ("7nm_FF.pm", 0.735, -40, 1.10, 1.15)}
+            "ff_0v735_m40c_rc_slow": ("7nm_FF.pm", 0.735, -40, 1.10, 1.15),
+            "tt_0v70_m40c": ("7nm_TT.pm", 0.70, -40, 1.0, 1.0),
+            "tt_0v70_105c": ("7nm_TT.pm", 0.70, 105, 1.0, 1.0),
+            "ss_0v735_m40c": ("7nm_SS.pm", 0.735, -40, 1.10, 1.15),
+            "ss_0v735_105c": ("7nm_SS.pm", 0.735, 105, 1.10, 1.15),
+            "ff_0v665_m40c": ("7nm_FF.pm", 0.665, -40, 0.90, 0.85),
+            "ff_0v735_105c": ("7nm_FF.pm", 0.735, 105, 0.90, 0.85)}
     assert set(sim.crossings()) == set(want)
     for name, (model, vdd, temp, c_spread, r_spread) in want.items():
         setup = sim.setup(own_setup / name, name)

@@ -137,13 +137,6 @@ def test_element_coarse_codes_span_the_placement():
     assert bench.element_coarse_codes({500.0: 0}) == [0]
 
 
-def test_glitch_carries_take_the_wrapper_codes_and_code_delays():
-    found = dict(bench.glitch_carries(straight_fit()))
-    names = ("carry_up_0", "carry_down_125", "carry_up_250", "carry_down_375")
-    assert set(found) == {f"glitch_{name}_model_excursion_ps" for name in names}
-    assert found["glitch_carry_up_0_model_excursion_ps"] < 0 < found["glitch_carry_down_125_model_excursion_ps"]
-
-
 class FakeMirror:
     """Applies the preset at once and locks after three cycles, or never."""
 

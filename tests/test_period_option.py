@@ -180,16 +180,6 @@ def test_glitch_event_runs_at_the_bench_period():
     assert "PWL(0 " in glitch.event_stimuli(event, 9500.0, 3.0)
 
 
-def test_glitch_carries_follow_the_bench_period_unless_they_name_their_own():
-    chosen = {"up": 16, "down": 21, "lock": 18}
-    planned = glitch.CARRIES[0]
-    assert glitch.resolve(planned, chosen).period_ps == 500.0
-    assert glitch.resolve(planned, chosen, 454.6).period_ps == 454.6
-    own = glitch.Carry("up", 15, 127, 60, period_ps=470.0)
-    assert glitch.resolve(own, chosen, 454.6).period_ps == 470.0
-    assert glitch.carry_event(planned).name == "carry_up_0"
-
-
 class FakeSetup:
     corner = "tt_0v70_25c"
 
@@ -234,8 +224,8 @@ def test_output_buffer_runs_at_the_period(period, text, monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("period", [454.6, 500.0])
 def test_glitch_bands_at_the_period(period, monkeypatch, tmp_path):
-    seen = first_run_of("glitch", ["--period-ps", f"{period}"], monkeypatch, tmp_path, line, "characterise_bands")
-    assert seen["args"][1] == [period]
+    seen = first_run_of("glitch", ["--period-ps", f"{period}"], monkeypatch, tmp_path, glitch, "lock_point")
+    assert seen["args"][2] == period
 
 
 def test_jitter_line_deck_and_edges_follow_the_period(monkeypatch):
