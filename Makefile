@@ -23,7 +23,7 @@ lint: $(RTL)
 	verilator --lint-only -Wall -Irtl rtl/cacsam_logic.sv --top-module cacsam_logic
 
 test: venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests doc/test_carry_mechanisms.py
 
 # closed loop at one corner, leaving the lock-transient and step-response plots
 loop: venv

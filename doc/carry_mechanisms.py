@@ -428,12 +428,68 @@ def largest_boundary(grid):
     return upper - 1
 
 
-def glitch_presets(corner):
-    sys.path.insert(1, str(ROOT / "benches"))
-    import glitch
+# The glitch bench's carries as they stood when the study ran, kept here since the bench no
+# longer carries: four carries from codes whose delay at the carry's fine code is nearest T, and
+# the logic's first fine move after a carry (16 codes up, 64 down).
+STUDY_PERIOD_PS = 500.0
+BOOT_FINE = 64
+CARRY_MOVE_UP = 16
+CARRY_MOVE_DOWN = 64
 
-    chosen, _ = glitch.presets([(c, f, d, None) for c, f, d in corner.rows], corner.band)
+
+@dataclasses.dataclass(frozen=True)
+class GlitchCarry:
+    direction: str
+    fine: int
+    code_delay_ps: int
+    coarse: int = None
+    period_ps: float = STUDY_PERIOD_PS
+
+    @property
+    def name(self):
+        return f"carry_{self.direction}_{self.code_delay_ps}"
+
+
+GLITCH_CARRIES = [GlitchCarry("up", 124, 0), GlitchCarry("down", 3, 125), GlitchCarry("up", 124, 250),
+                  GlitchCarry("down", 3, 375)]
+
+
+def glitch_presets(corner, period_ps=STUDY_PERIOD_PS):
+    """Coarse codes for the carries up and down and for the boot: the delay at the carry's fine
+    code nearest T, a coarse step taken from the fine 0 delays past the band."""
+    rows = corner.rows
+    band = corner.band
+    curve = sorted((fine, delay) for coarse, fine, delay in rows if coarse == band)
+    zeros = {coarse: delay for coarse, fine, delay in rows if fine == 0}
+    if len(curve) < 3:
+        raise StudyError(f"the band {band} has {len(curve)} fine codes measured")
+    steps = [zeros[c + 1] - zeros[c] for c in sorted(zeros) if c + 1 in zeros and c >= band]
+    if not steps:
+        raise StudyError("no coarse step measured near the band")
+    fines = [fine for fine, _ in curve]
+    delays = [delay for _, delay in curve]
+    chosen = {}
+    for direction, end in (("up", 124), ("down", 3), ("lock", BOOT_FINE)):
+        delay = interpolate(end, fines, delays)
+        shift = round((period_ps - delay) / steps[0])
+        chosen[direction] = band + min(max(shift, -band), 62 - band)
     return chosen
+
+
+def interpolate(x, xs, ys):
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    k = bisect.bisect_right(xs, x)
+    return ys[k - 1] + (ys[k] - ys[k - 1]) * (x - xs[k - 1]) / (xs[k] - xs[k - 1])
+
+
+def predicted_codes(planned, coarse):
+    """Codes before and after a carry, with the logic's first fine move in its direction."""
+    if planned.direction == "up":
+        return (coarse, planned.fine), (coarse + 1, planned.fine - CARRY_MOVE_UP)
+    return (coarse, planned.fine), (coarse - 1, planned.fine + CARRY_MOVE_DOWN)
 
 
 def study_carries(corner):
@@ -497,20 +553,16 @@ def study_one(job):
 
 def model_bench_check(corner):
     """Mechanism a through model/carry.py at the glitch bench's carries with the logic's first
-    moves, as the model bench computes its glitch_*_model_excursion_ps figures."""
-    sys.path.insert(1, str(ROOT / "benches"))
-    import glitch
-
+    moves, as the model bench computed its glitch_*_model_excursion_ps figures."""
     chosen = glitch_presets(corner)
     table = model.LineTable([(c, f, corner.grid[c][f]) for c in range(model.COARSE_CODES)
                              for f in range(model.FINE_CODES)])
     found = []
-    for planned in glitch.CARRIES:
-        resolved = glitch.resolve(planned, chosen)
-        before, after = glitch.predicted_codes(resolved)
-        excursion, _ = carry.carry_excursion(table, corner.taus, resolved.period_ps, before, after,
-                                             resolved.code_delay_ps, resolved.code_delay_ps)
-        found.append((glitch.carry_event(planned).name, before, after, excursion))
+    for planned in GLITCH_CARRIES:
+        before, after = predicted_codes(planned, chosen[planned.direction])
+        excursion, _ = carry.carry_excursion(table, corner.taus, planned.period_ps, before, after,
+                                             planned.code_delay_ps, planned.code_delay_ps)
+        found.append((planned.name, before, after, excursion))
     return found
 
 
