@@ -1,6 +1,6 @@
 # Cacsam datasheet
 
-Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of an eight-way time-interleaved ADC at 16 GS/s. It takes a 1.8 to 2.2 GHz clock from the chip PLL and delivers eight phases ph1 to ph8 spaced T/8, which is 62.5 ps at 2.0 GHz. The line has twelve equal pseudo-differential stages on one virtual supply. Two entry stages and stage 0 shape the input edge, stages 1 to 8 give the taps and stage 9 is a dummy load. A digital loop on clk_logic (the input divided by four) holds the delay from tap 0 to tap 8 at one input period. The IP comes as SPICE netlists on the ASAP7 predictive models and as SystemVerilog logic, with a Python model of the loop. Nothing is drawn yet, so every figure below is from a schematic simulation unless it says model.
+Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of an eight-way time-interleaved ADC at 16 GS/s. It takes a 1.8 to 2.2 GHz clock from the chip PLL and delivers eight phases ph1 to ph8 spaced T/8, which is 62.5 ps at 2.0 GHz. The line has twelve equal pseudo-differential stages on one virtual supply, each with a coarse capacitor bank and a tracking element on its mid nodes. Two entry stages and stage 0 shape the input edge, stages 1 to 8 give the taps and stage 9 is a dummy load. A digital loop on clk_logic (the input divided by four) holds the delay from tap 0 to tap 8 at one input period. The IP comes as SPICE netlists on the ASAP7 predictive models and as SystemVerilog logic, with a Python model of the loop. Nothing is drawn yet, so every figure below is from a schematic simulation unless it says model.
 
 ```
  clk ─▶ E1 ─▶ E2 ─▶ S0 ─▶ S1 ─▶ … ─▶ S8 ─▶ S9 (dummy)                 cacsam_analog
@@ -10,8 +10,9 @@ Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of 
                     ├──▶ cacsam_bbpd ◀──┘ ─▶ early, late ─────────────┐
                     ├──▶ cacsam_sampler ◀── taps 1…8 ─▶ snap1…snap8 ──┤
                     └──▶ cacsam_div4 ─▶ clk_logic ────────────────────┤
-   cacsam_header (fine, vddl) · 6-bit bank in every stage · cacsam_bias ─▶ por_n
-                    ▲ c0…c5, m1…m7, u1…u15, oe1…oe8                    ▼
+   cacsam_header (fine, vddl) · 6-bit bank and tracking element in every stage
+   cacsam_track_dac ─▶ vtrkp, vtrkn · cacsam_bias ─▶ por_n
+                    ▲ c0…c5, m1…m7, u1…u15, trk0…trk9, trk_fast, oe1…oe8  ▼
    cacsam_logic: clk_logic domain (sequencer, loop filter with adaptive gain, lock detection)
                  clk_hk domain, 50 MHz (reference monitor, APB registers)
 ```
@@ -42,7 +43,9 @@ The loop compares tap 8 with tap 0 of the next cycle in a bang-bang detector. An
 
 The adaptive loop-gain controller averages e in two cascaded leaky integrators, a1 += (e − a1)/4 and a2 += (a1 − a2)/8. While decisions keep one sign abs(a2) grows, and the integral gain KI rises in halving steps up to 2 codes per decision. Once decisions alternate abs(a2) falls and KI drops to 1/16 of a code. We also take KI = 1/16 for any decision against the sign of a2, because without that rule the loop can sit in a lopsided limit cycle with abs(a2) above the lock threshold (failure note "ALGC gain trap in the noiseless loop"). The fine code is the integer part of an accumulator with six fraction bits. While the outputs are enabled, the applied code moves by at most one fine step a logic cycle.
 
-The fine code sets the header's thermometer lines. Code F turns off m1 to m(F div 16) and u1 to u(F mod 16), which lowers vddl and slows every stage. The coarse code switches a 6-bit binary-weighted capacitor bank in every stage. Apart from a carry in tracking, the coarse code changes only while the outputs are gated.
+The fine code sets the header's thermometer lines. Code F turns off m1 to m(F div 16) and u1 to u(F mod 16), which lowers vddl and slows every stage. The coarse code switches a 6-bit binary-weighted capacitor bank in every stage, and it changes only while every output is gated. Drift after lock is taken by the tracking element instead. On each mid node sits a long-gate MOS capacitor pair, a PMOS whose source and drain are on vtrkp and an NMOS on vtrkn. A 10-bit R-2R DAC pair (cacsam_track_dac) holds vtrkp at code × vdd/1024 and vtrkn at its complement. Raising the code lets both channels invert over part of the mid node's swing, so both edges of a rail slow alike. Nothing in the stage switches, so a DAC step reaches the line only through the DAC's own RC, a fraction of a picosecond a code at tap 8, and the fine loop follows it.
+
+In tracking the logic moves the DAC code one step when the fine code has stayed in its top or bottom eighth for TRACK_CYCLES cycles in a row, never above DAC_CEILING. While the outputs are gated (reset, placement, the reference's return, a bypass DAC write) trk_fast closes the DAC's fast path, a boost ladder that drives vtrkp and vtrkn through a low resistance. trk_fast falls at the start of the gated SETTLE wait, so the step that its release leaves on vtrkp and vtrkn has settled before any output can open.
 
 ## Ports
 
@@ -56,6 +59,8 @@ The analog IP, cacsam_analog, has these pins. Every logic level swings from vss 
 | rst_n_in | in | one 1-fin inverter in the reset block | chip reset, active low, asynchronous |
 | c0 … c5 | in | coarse bank switches in twelve stages, 1 fF of wire each | coarse code from the logic |
 | m1 … m7, u1 … u15 | in | header gates, 1 fF of wire each | header thermometer lines, high turns a segment off |
+| trk0 … trk9 | in | one bit driver of the DAC each | tracking DAC code, trk9 the MSB |
+| trk_fast | in | the DAC's fast-path control | high closes the DAC's fast settling path, only while the outputs are gated |
 | oe1 … oe8 | in | enable latch of one output buffer, 1 fF of wire each | output enables from the logic |
 | early, late | out | one logic input each | retimed detector flags, valid at the rising clk_logic edge |
 | snap1 … snap8 | out | one logic input each | false-lock snapshot of the taps |
@@ -72,7 +77,8 @@ The logic top, cacsam_logic, has these ports.
 | early, late, snap[8:1] | in | clk_logic | detector flags and sampler snapshot |
 | psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | clk_hk | APB |
 | prdata[31:0], pready, pslverr | out | clk_hk | APB, no wait states |
-| coarse[5:0], m[7:1], u[15:1] | out | clk_logic | codes to the analog IP |
+| coarse[5:0], m[7:1], u[15:1], trk[9:0] | out | clk_logic | codes to the analog IP |
+| trk_fast | out | clk_logic | closes the DAC's fast settling path while the outputs are gated |
 | oe[8:1] | out | clk_logic, cleared from clk_hk | output enables to the analog IP |
 | locked | out | clk_logic, cleared from clk_hk | lock status |
 
