@@ -19,8 +19,8 @@ PARAMETERS = CASES / "logic_bench_parameters.json"
 NOMINAL_PERIOD_PS = 500.0
 TOO_FAST_MARGIN = 0.8
 TOO_SLOW_MARGIN = 1.3
-# The RTL's own parameters, which the bench builds with
-PARAMETERS_RTL = mirror.Parameters()
+# the defaults in the RTL that the bench builds, read from its source
+PARAMETERS_RTL = mirror.Parameters.from_rtl(cocotb_run.RTL / "cacsam_logic.sv")
 # DAC codes between the lock point and the limit at which the stop case's line model stops tap 0
 STOP_MARGIN = 40
 

@@ -1,47 +1,82 @@
 """Bit-exact mirror of the clk_logic domain of cacsam_logic, one call per logic cycle."""
 
 import dataclasses
+import re
+from pathlib import Path
 
 FRACTION = 6
 ACCUMULATOR_MAX = (1 << (FRACTION + 7)) - 1
 ONE = 256
 
-CLOSE, SEARCH, SLOW_CHECK, TRACK, TOO_FAST, TOO_SLOW, HOLD, BYPASS, LOST, DISABLED, PLACE, SETTLE = range(12)
+CLOSE, SEARCH, SLOW_CHECK, TRACK, TOO_FAST, TOO_SLOW, HOLD, BYPASS, LOST, DISABLED, PLACE, SETTLE, LOAD = range(13)
 STATE_NAMES = ("close", "search", "slow_check", "track", "too_fast", "too_slow", "hold", "bypass", "lost",
-               "disabled", "place", "settle")
+               "disabled", "place", "settle", "load")
 EVENT_NAMES = ("lock_lost", "wrong_pattern", "end_stop", "lock_timeout", "too_fast", "too_slow", "edges_lost")
 OPEN_STATES = (TRACK, HOLD, BYPASS)
 # the DAC's fast path is closed in these states once the gates have closed
-FAST_STATES = (CLOSE, SEARCH, SLOW_CHECK, PLACE, SETTLE, TOO_FAST, TOO_SLOW, DISABLED)
+FAST_STATES = (CLOSE, SEARCH, SLOW_CHECK, PLACE, LOAD, TOO_FAST, TOO_SLOW, DISABLED)
 RAISE, DESCEND, FINISH = range(3)
 DAC_CODES = 1024
 TOP_EIGHTH, LOW_EIGHTH = 112, 15
 
+RTL_TOP = Path(__file__).resolve().parent.parent / "rtl" / "cacsam_logic.sv"
+RTL_PARAMETER = re.compile(r"(?m)^\s*parameter\b[^=;]*?\b(\w+)\s*=\s*([^,;)\s]+)")
+
+
+def rtl_defaults(path=RTL_TOP):
+    """The parameters of the RTL top and their defaults, {NAME: value}, read from its source. A
+    default that is not a plain number fails."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read the logic's parameters: {error}") from None
+    found = {}
+    for name, value in RTL_PARAMETER.findall(text):
+        if not value.isdigit():
+            raise ValueError(f"{path}: the default of {name} is {value!r}, not a number")
+        found[name] = int(value)
+    if not found:
+        raise ValueError(f"{path} declares no parameters")
+    return found
+
+
+RTL = rtl_defaults()
+
 
 @dataclasses.dataclass(frozen=True)
 class Parameters:
-    """The parameters of cacsam_logic, with the RTL's defaults."""
-    threshold_ki2: int = 244
-    threshold_ki1: int = 232
-    threshold_ki1_2: int = 208
-    threshold_ki1_4: int = 160
-    threshold_ki1_8: int = 96
-    lock_cycles: int = 32
-    lock_limit: int = 96
-    wrong_cycles: int = 4
-    end_cycles: int = 64
-    lock_timeout: int = 1024
-    search_wait: int = 8
-    step_back: int = 2
-    retry_cycles: int = 1024
-    dac_ceiling: int = 640
-    place_target: int = 512
-    place_step: int = 48
-    place_wait: int = 16
-    track_cycles: int = 8
-    settle_cycles: int = 16
-    coarse_slew: int = 2
-    loss_clear: int = 256
+    """The parameters of cacsam_logic, with the RTL's defaults as its source gives them."""
+    threshold_ki2: int = RTL["THRESHOLD_KI2"]
+    threshold_ki1: int = RTL["THRESHOLD_KI1"]
+    threshold_ki1_2: int = RTL["THRESHOLD_KI1_2"]
+    threshold_ki1_4: int = RTL["THRESHOLD_KI1_4"]
+    threshold_ki1_8: int = RTL["THRESHOLD_KI1_8"]
+    lock_cycles: int = RTL["LOCK_CYCLES"]
+    lock_limit: int = RTL["LOCK_LIMIT"]
+    wrong_cycles: int = RTL["WRONG_CYCLES"]
+    end_cycles: int = RTL["END_CYCLES"]
+    lock_timeout: int = RTL["LOCK_TIMEOUT"]
+    search_wait: int = RTL["SEARCH_WAIT"]
+    step_back: int = RTL["STEP_BACK"]
+    retry_cycles: int = RTL["RETRY_CYCLES"]
+    dac_ceiling: int = RTL["DAC_CEILING"]
+    place_target: int = RTL["PLACE_TARGET"]
+    place_step: int = RTL["PLACE_STEP"]
+    place_wait: int = RTL["PLACE_WAIT"]
+    track_cycles: int = RTL["TRACK_CYCLES"]
+    settle_cycles: int = RTL["SETTLE_CYCLES"]
+    coarse_slew: int = RTL["COARSE_SLEW"]
+    loss_clear: int = RTL["LOSS_CLEAR"]
+
+    @classmethod
+    def from_rtl(cls, path=RTL_TOP):
+        """The defaults of the RTL top at path, which must declare every parameter and no other."""
+        names = {field.name.upper() for field in dataclasses.fields(cls)}
+        found = rtl_defaults(path)
+        if set(found) != names:
+            raise ValueError(f"{path}: parameters {sorted(names - set(found))} missing, "
+                             f"{sorted(set(found) - names)} unknown to the mirror")
+        return cls(**{name.lower(): value for name, value in found.items()})
 
     def rtl(self):
         """The same values as parameters of the RTL top."""
@@ -135,7 +170,8 @@ class LogicMirror:
     def tracking_from_preset(cls, coarse, fine, trk=0, parameters=Parameters(), snap=0, limit=256):
         """A mirror taken from reset to the first cycle of tracking from preset codes, with no
         decisions on the way: the codes load once the gates have closed, the coarse code steps to
-        its preset and the DAC settles for SETTLE_CYCLES. Returns the mirror and the edges it took."""
+        its preset, the DAC settles through its fast path for PLACE_WAIT and through its slow path
+        for SETTLE_CYCLES. Returns the mirror and the edges it took."""
         mirror = cls(parameters)
         mirror.preset_enable = True
         mirror.preset_coarse, mirror.preset_fine, mirror.preset_trk = coarse, fine, trk
@@ -210,10 +246,10 @@ class LogicMirror:
         base_next = self.search_base if edge_found else coarse
         arrived = coarse == self.coarse_target
         gates_closed = self.closing >= 4
-        waiting = state in (SEARCH, SLOW_CHECK, PLACE, SETTLE)
+        waiting = state in (SEARCH, SLOW_CHECK, PLACE, LOAD, SETTLE)
         if state == SEARCH and self.search_bit & 0x40:
-            limit = max(p.search_wait, p.settle_cycles)
-        elif state == PLACE and self.phase == RAISE:
+            limit = max(p.search_wait, p.place_wait)
+        elif (state == PLACE and self.phase == RAISE) or state == LOAD:
             limit = p.place_wait
         elif state == SETTLE:
             limit = p.settle_cycles
@@ -233,10 +269,10 @@ class LogicMirror:
                 if not self.enable:
                     nxt, target_next, target, trk_next = DISABLED, 0, 0, 0
                 elif self.bypass:
-                    nxt, target_next, target = SETTLE, self.manual_coarse, self.manual_fine
+                    nxt, target_next, target = LOAD, self.manual_coarse, self.manual_fine
                     trk_next = self._capped(self.manual_trk)
                 elif self.preset_enable and not self.forced_search:
-                    nxt, target_next, target = SETTLE, self.preset_coarse, self.preset_fine
+                    nxt, target_next, target = LOAD, self.preset_coarse, self.preset_fine
                     trk_next = self._capped(self.preset_trk)
                 else:
                     nxt, target_next, target, trk_next = SEARCH, 0, 0, 0
@@ -274,7 +310,7 @@ class LogicMirror:
                 nxt, edges_lost = CLOSE, True
             elif self.phase == FINISH:
                 if arrived:
-                    nxt, target, load, clear = TRACK, 64, True, True
+                    nxt, target, load, clear = SETTLE, 64, True, True
             elif done:
                 lower = self.phase == RAISE or edge_found
                 if lower and coarse == 0:
@@ -285,6 +321,11 @@ class LogicMirror:
                     phase_next, target_next = FINISH, self._tracking_band(coarse + 1)
                 else:
                     phase_next, target_next, trk_next = RAISE, coarse + 1, self._raised(trk)
+        elif state == LOAD:
+            if self.bypass != self.settle_bypass or (self.bypass and self.manual_coarse != self.coarse_target):
+                nxt = CLOSE
+            elif done:
+                nxt = SETTLE
         elif state == SETTLE:
             if self.bypass != self.settle_bypass or (self.bypass and self.manual_coarse != self.coarse_target):
                 nxt = CLOSE

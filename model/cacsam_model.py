@@ -18,7 +18,7 @@ FINE_CODES = 128
 # cycle n + 2 at the earliest.
 PIPELINE_CYCLES = 2
 DEFAULT_LATENCY = 5
-BOOT_CYCLES = 64
+BOOT_CYCLES = 256
 
 DAC_CODES = 1024
 # vtrkp's time constants through the DAC's filter resistor and with its fast path closed

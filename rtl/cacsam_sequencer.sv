@@ -3,9 +3,10 @@
 // Start-up and mode sequencer on clk_logic. After a reset or restart it gates the outputs,
 // waits four cycles for every output gate to close, and then takes the codes to minimum
 // delay, searches the coarse band at fine 0 and places the tracking element, or loads the
-// preset or manual codes and lets the DAC settle. In tracking the fine loop runs and the DAC
-// follows the fine code's drift a code at a time. The coarse code only moves while every
-// gate is closed, and then by at most COARSE_SLEW codes a cycle.
+// preset or manual codes through the DAC's fast path. Either way it then releases the fast
+// path and waits SETTLE_CYCLES, still gated, before tracking or bypass starts. In tracking
+// the fine loop runs and the DAC follows the fine code's drift a code at a time. The coarse
+// code only moves while every gate is closed, and then by at most COARSE_SLEW codes a cycle.
 module cacsam_sequencer #(
     parameter int unsigned SEARCH_WAIT   = 8,
     parameter int unsigned STEP_BACK     = 2,
@@ -15,7 +16,7 @@ module cacsam_sequencer #(
     parameter int unsigned PLACE_STEP    = 48,
     parameter int unsigned PLACE_WAIT    = 16,
     parameter int unsigned TRACK_CYCLES  = 8,
-    parameter int unsigned SETTLE_CYCLES = 16,
+    parameter int unsigned SETTLE_CYCLES = 100,
     parameter int unsigned COARSE_SLEW   = 2
 ) (
     input  logic        clk,
@@ -77,6 +78,7 @@ module cacsam_sequencer #(
     localparam logic [3:0] DISABLED   = 4'd9;
     localparam logic [3:0] PLACE      = 4'd10;
     localparam logic [3:0] SETTLE     = 4'd11;
+    localparam logic [3:0] LOAD       = 4'd12;
 
     // placement steps
     localparam logic [1:0] RAISE   = 2'd0;
@@ -88,7 +90,11 @@ module cacsam_sequencer #(
     localparam logic [6:0] LOW_EIGHTH = 7'd15;
     localparam logic [9:0] CEILING    = 10'(DAC_CEILING);
     localparam logic [9:0] PLACE_TOP  = 10'(PLACE_TARGET < DAC_CEILING ? PLACE_TARGET : DAC_CEILING);
-    localparam int unsigned FIRST_WAIT = SEARCH_WAIT > SETTLE_CYCLES ? SEARCH_WAIT : SETTLE_CYCLES;
+    localparam int unsigned FIRST_WAIT = SEARCH_WAIT > PLACE_WAIT ? SEARCH_WAIT : PLACE_WAIT;
+
+    if (FIRST_WAIT > 255 || PLACE_WAIT > 255 || SETTLE_CYCLES > 255 || SETTLE_CYCLES < 1) begin : timer_check
+        $error("cacsam_sequencer: a wait does not fit the 8-bit timer");
+    end
 
     logic [3:0] state_next;
     logic [5:0] coarse_target;
@@ -160,11 +166,11 @@ module cacsam_sequencer #(
     end
 
     // waits count from the cycle in which the coarse code reaches its target
-    assign waiting = state == SEARCH || state == SLOW_CHECK || state == PLACE || state == SETTLE;
+    assign waiting = state == SEARCH || state == SLOW_CHECK || state == PLACE || state == LOAD || state == SETTLE;
 
     always_comb begin
         if (state == SEARCH && search_bit[6]) wait_limit = 8'(FIRST_WAIT);
-        else if (state == PLACE && phase == RAISE) wait_limit = 8'(PLACE_WAIT);
+        else if ((state == PLACE && phase == RAISE) || state == LOAD) wait_limit = 8'(PLACE_WAIT);
         else if (state == SETTLE) wait_limit = 8'(SETTLE_CYCLES);
         else wait_limit = 8'(SEARCH_WAIT);
     end
@@ -202,12 +208,12 @@ module cacsam_sequencer #(
                     target      = 7'd0;
                     trk_next    = 10'd0;
                 end else if (bypass) begin
-                    state_next  = SETTLE;
+                    state_next  = LOAD;
                     target_next = manual_coarse;
                     target      = manual_fine;
                     trk_next    = capped(manual_trk);
                 end else if (preset_enable && !forced_search) begin
-                    state_next  = SETTLE;
+                    state_next  = LOAD;
                     target_next = preset_coarse;
                     target      = preset_fine;
                     trk_next    = capped(preset_trk);
@@ -279,7 +285,7 @@ module cacsam_sequencer #(
                         edges_lost = 1'b1;
                     end else if (phase == FINISH) begin
                         if (arrived) begin
-                            state_next = TRACK;
+                            state_next = SETTLE;
                             target     = FINE_MID;
                             load       = 1'b1;
                             clear      = 1'b1;
@@ -299,6 +305,14 @@ module cacsam_sequencer #(
                             target_next = coarse + 6'd1;
                             trk_next    = raised(trk);
                         end
+                    end
+                end
+
+                LOAD: begin
+                    if (bypass != settle_bypass || (bypass && manual_coarse != coarse_target)) begin
+                        state_next = CLOSE;
+                    end else if (done) begin
+                        state_next = SETTLE;
                     end
                 end
 
@@ -380,11 +394,12 @@ module cacsam_sequencer #(
     always_ff @(posedge clk) closing <= closing_next;
 
     // The fast path of the DAC is closed in the gated states once the gates have closed,
-    // and opens on the edge that enters tracking, hold or bypass, a cycle or more before
-    // any output opens. A loss keeps it as it was.
+    // and opens on the edge that enters SETTLE. Its release steps vtrkp by a millivolt or
+    // two, which settles through the slow path, so SETTLE waits that out with every output
+    // still gated. A loss keeps it as it was.
     always_comb begin
         case (state_next)
-            CLOSE, SEARCH, SLOW_CHECK, PLACE, SETTLE, TOO_FAST, TOO_SLOW, DISABLED:
+            CLOSE, SEARCH, SLOW_CHECK, PLACE, LOAD, TOO_FAST, TOO_SLOW, DISABLED:
                 fast_next = closing_next[3];
             LOST: fast_next = trk_fast;
             default: fast_next = 1'b0;

@@ -132,15 +132,20 @@ def run(mirror, line, cycles, each=None):
 
 def check_gates(trace):
     """The coarse code moves only with every output gated in the cycle before and after, by at most
-    COARSE_SLEW codes, and the DAC's fast path is closed only while every output is gated."""
-    slew = logic.Parameters().coarse_slew
+    COARSE_SLEW codes, the DAC's fast path is closed only while every output is gated, and after
+    its release every output stays gated for SETTLE_CYCLES and the cycle that leaves the wait."""
+    parameters = logic.Parameters()
     for before, row in zip(trace, trace[1:]):
         if row[COARSE] != before[COARSE]:
             assert before[OE] == 0 and row[OE] == 0, f"coarse {before[COARSE]} to {row[COARSE]} with an output open"
-            assert abs(row[COARSE] - before[COARSE]) <= slew
+            assert abs(row[COARSE] - before[COARSE]) <= parameters.coarse_slew
         if row[OE]:
             assert not row[FAST] and not before[FAST], "the fast path was closed with an output open"
-    assert all(row[TRK] <= logic.Parameters().dac_ceiling for row in trace)
+    for n in range(1, len(trace)):
+        if trace[n - 1][FAST] and not trace[n][FAST]:
+            assert all(row[OE] == 0 for row in trace[n:n + parameters.settle_cycles + 1]), \
+                f"an output opened within {parameters.settle_cycles} cycles of the fast path's release"
+    assert all(row[TRK] <= parameters.dac_ceiling for row in trace)
 
 
 def events_in(trace):
@@ -244,7 +249,7 @@ def test_out_of_range_status_holds_through_the_retry_searches(period, state, fla
     assert all(row[STATUS] == flag for row in trace[first:])
 
 
-def test_out_of_range_status_clears_when_a_placement_ends_in_tracking():
+def test_out_of_range_status_clears_when_a_placement_ends():
     line = Line(period=900.0)
     mirror = logic.LogicMirror()
     trace = run(mirror, line, 1200)
@@ -256,14 +261,16 @@ def test_out_of_range_status_clears_when_a_placement_ends_in_tracking():
     # the input comes into range as the retry starts
     line.period = 500.0
     trace = run(mirror, line, 1200)
-    start = next(n for n, row in enumerate(trace) if row[STATE] == logic.TRACK)
-    assert all(row[STATUS] == 2 for row in trace[:start])
-    assert all(row[STATUS] == 0 for row in trace[start:])
+    end = next(n for n, row in enumerate(trace) if row[STATE] == logic.SETTLE)
+    assert trace[end - 1][STATE] == logic.PLACE
+    assert all(row[STATUS] == 2 for row in trace[:end])
+    assert all(row[STATUS] == 0 for row in trace[end:])
     assert trace[-1][LOCKED]
 
 
-@pytest.mark.parametrize("change", ["restart", "bypass", "disable"])
-def test_out_of_range_status_clears_on_a_change_of_mode(change):
+# bypass passes the gated load and the release wait first, while a restart searches again
+@pytest.mark.parametrize("change, cycles", [("restart", 60), ("bypass", 200), ("disable", 60)])
+def test_out_of_range_status_clears_on_a_change_of_mode(change, cycles):
     line = Line(period=900.0)
     mirror = logic.LogicMirror()
     run(mirror, line, 200)
@@ -274,7 +281,7 @@ def test_out_of_range_status_clears_on_a_change_of_mode(change):
         mirror.bypass = change == "bypass"
         mirror.enable = change != "disable"
 
-    trace = run(mirror, line, 60, request)
+    trace = run(mirror, line, cycles, request)
     assert trace[-1][STATUS] == 0
     if change == "restart":
         assert trace[0][STATUS] == 0
@@ -297,7 +304,7 @@ def test_preset_at_a_harmonic_restarts_the_search(harmonic):
     mirror.preset_fine = 0
     trace = run(mirror, line, 3000)
     states = [state for state, _ in runs_of(trace)]
-    assert states[:2] == [logic.SETTLE, logic.TRACK]
+    assert states[:3] == [logic.LOAD, logic.SETTLE, logic.TRACK]
     start = states and next(n for n, row in enumerate(trace) if row[STATE] == logic.TRACK)
     assert trace[start][COARSE] == mirror.preset_coarse
     assert "wrong_pattern" in events_in(trace)
@@ -305,16 +312,26 @@ def test_preset_at_a_harmonic_restarts_the_search(harmonic):
     assert trace[-1][LOCKED] and abs(line.delay(mirror.coarse, mirror.fine, mirror.trk) - line.period) < 1.0
 
 
-def test_preset_loads_its_dac_code_with_the_fast_path_and_waits_to_settle():
+def test_preset_loads_its_dac_code_with_the_fast_path_and_waits_out_the_release():
     line = Line(dac_step=0.05)
+    parameters = logic.Parameters()
     mirror = logic.LogicMirror()
     mirror.preset_enable = True
     mirror.preset_coarse, mirror.preset_fine, mirror.preset_trk = 30, 64, 1000
-    trace = run(mirror, line, 100)
+    trace = run(mirror, line, 250)
+    assert [state for state, _ in runs_of(trace)][:3] == [logic.LOAD, logic.SETTLE, logic.TRACK]
+
+    # the ceiling through the fast path while the coarse code climbs, then PLACE_WAIT more
+    load = [row for row in trace if row[STATE] == logic.LOAD]
+    arrived = next(n for n, row in enumerate(load) if row[COARSE] == 30)
+    assert all(row[TRK] == parameters.dac_ceiling and row[FAST] for row in load)
+    assert len(load) - arrived == parameters.place_wait
+
+    # released on the edge that enters the wait, with every code held and every output gated
     settle = [row for row in trace if row[STATE] == logic.SETTLE]
-    arrived = next(n for n, row in enumerate(settle) if row[COARSE] == 30)
-    assert all(row[TRK] == logic.Parameters().dac_ceiling and row[FAST] for row in settle)
-    assert len(settle) - arrived == logic.Parameters().settle_cycles
+    assert len(settle) == parameters.settle_cycles == 100
+    assert all(row[COARSE:FINE + 1] == (30, 64) and row[TRK] == parameters.dac_ceiling for row in settle)
+    assert all(not row[FAST] and row[OE] == 0 for row in settle)
     start = next(row for row in trace if row[STATE] == logic.TRACK)
     assert start[COARSE:FINE + 1] == (30, 64) and not start[FAST]
 
@@ -486,13 +503,15 @@ def test_bypass_slews_the_fine_and_dac_codes_and_gates_a_coarse_change():
 
     mirror.manual_coarse = mirror.coarse + 3
     mirror.manual_fine, mirror.manual_trk = 100, 200
-    trace = run(mirror, line, 40)
+    trace = run(mirror, line, 200)
     change = next(n for n, row in enumerate(trace) if row[COARSE] != trace[0][COARSE])
     assert all(row[OE] == 0 for row in trace[:change + 1]) and change == 6
     assert trace[change - 1][FINE] == 100 and trace[change - 1][TRK] == 200 and trace[change - 1][FAST]
     opened = next(n for n, row in enumerate(trace) if row[OE])
     assert trace[opened - 1][STATE] == logic.BYPASS and not trace[opened - 1][FAST]
-    assert opened - change == 1 + logic.Parameters().settle_cycles + 1
+    released = next(n for n, row in enumerate(trace) if row[STATE] == logic.SETTLE)
+    assert released - change == 1 + logic.Parameters().place_wait and not trace[released][FAST]
+    assert opened - released == logic.Parameters().settle_cycles + 1
 
     mirror.bypass = False
     trace = run(mirror, line, 1500)
@@ -527,6 +546,6 @@ def test_a_mirror_taken_to_tracking_from_a_preset():
     mirror, edges = logic.LogicMirror.tracking_from_preset(22, 90, 700)
     parameters = logic.Parameters()
     assert (mirror.state, mirror.coarse, mirror.fine, mirror.trk) == (logic.TRACK, 22, 90, parameters.dac_ceiling)
-    # the mirror starts with the gates closed: one edge to load, eleven steps of two codes and the
-    # settling wait
-    assert edges == 1 + 11 + parameters.settle_cycles
+    # the mirror starts with the gates closed: one edge to load, eleven steps of two codes, the
+    # fast path's wait and the release wait
+    assert edges == 1 + 11 + parameters.place_wait + parameters.settle_cycles == 128
