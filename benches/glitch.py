@@ -102,9 +102,9 @@ DAC_CARRY = (511, 512)
 DAC_STEP_DURATION_NS = 20.0
 SWEEP_CODES = 8
 SWEEP_CYCLES = 3
-# The DAC's slow time constant with the element (architecture, Delay line), which takes a code
-# step's own share out of vtrkp's drift over a window.
-DAC_TAU_PS = 137e3
+# The DAC's slow time constant with the element, the longest of the model's table, which takes a
+# code step's own share out of vtrkp's drift over a window.
+DAC_TAU_PS = 1e3 * np.loadtxt(ROOT / "model" / "dac_time_constants.csv", delimiter=",", skiprows=2, usecols=1).max()
 # whole-IP window after the DAC's code lines change
 DAC_STEP_WINDOW_PS = 10000.0
 

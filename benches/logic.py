@@ -40,11 +40,12 @@ def load_parameters(path=PARAMETERS):
     for name in ("typical", "slow", "fast"):
         if name not in sets:
             raise BenchError(f"{path} has no {name} parameters")
-        missing = {"table", "run", "detector_offset_ps", "sampler_offset_ps", "sensitivity", "drift", "element",
-                   "vdd_v", "quasi_static"} - set(sets[name])
+        missing = {"table", "run", "corner", "detector_offset_ps", "sampler_offset_ps", "sensitivity", "drift",
+                   "element", "vdd_v", "quasi_static"} - set(sets[name])
         if missing:
             raise BenchError(f"{path}: {name} lacks {sorted(missing)}")
     for entry in sets.values():
+        entry["dac_taus"] = model.dac_time_constants(entry["corner"])
         entry["line"] = model.LineTable.from_csv(Path(path).parent / entry["table"]).filled()
         entry["element_path"] = str((Path(path).parent / entry["element"]).resolve())
         entry["element_table"] = model.ElementTable.from_csv(entry["element_path"])
@@ -61,7 +62,8 @@ def plant(entry, folder, period_ps=NOMINAL_PERIOD_PS, duty=0.5):
                     file.write(f"{coarse},{fine},{entry['line'].delay_ps(coarse, fine):.3f}\n")
     return {"table": str(table), "period_ps": period_ps, "duty": duty, "offset_ps": -entry["detector_offset_ps"],
             "sampler_offset_ps": entry["sampler_offset_ps"], "sensitivity": entry["sensitivity"],
-            "element": entry["element_path"], "vdd_v": entry["vdd_v"], "dac_ceiling": PARAMETERS_RTL.dac_ceiling,
+            "element": entry["element_path"], "corner": entry["corner"], "vdd_v": entry["vdd_v"],
+            "dac_ceiling": PARAMETERS_RTL.dac_ceiling,
             "track_cycles": PARAMETERS_RTL.track_cycles}
 
 
@@ -71,9 +73,11 @@ def model_plant(entry, period_ps=NOMINAL_PERIOD_PS, duty=0.5, quasi_static=False
     element = entry["element_table"]
     if quasi_static:
         element = element.scaled(entry["quasi_static"])
+    slow_ps, fast_ps = entry["dac_taus"]
     return model.Plant(entry["line"], period_ps, offset_ps=-entry["detector_offset_ps"], duty=duty,
                        sampler_offset_ps=tuple(entry["sampler_offset_ps"]),
-                       sensitivity=model.Sensitivity(**entry["sensitivity"]), element=element, vdd_v=entry["vdd_v"])
+                       sensitivity=model.Sensitivity(**entry["sensitivity"]), element=element, vdd_v=entry["vdd_v"],
+                       tau_slow_ps=slow_ps, tau_fast_ps=fast_ps)
 
 
 def nearest_code(line, delay_ps):

@@ -59,6 +59,7 @@ class Fit:
     element: object
     vdd: float
     element_cpu_minutes: float
+    corner: str
 
 
 # Characterisation
@@ -196,7 +197,7 @@ def characterise(setup):
     return Fit(table_csv, table, offset, float(sampler_offset),
                model.Sensitivity(found["ps_per_mv"], found["ps_per_c"], found["delay_ps"]), drift,
                dict(measured.bands), len(rows), sign, (band, fine), model.TauTable(taus), measured.rows, vddl_minutes,
-               element_csv, element, vdd, element_minutes)
+               element_csv, element, vdd, element_minutes, setup.corner)
 
 
 # Runs around the RTL
@@ -220,7 +221,8 @@ def plant_config_values(fit):
     """The plant's parameters at this corner. The plant's offset is the detector's, negated."""
     return {"period_ps": PERIOD_PS, "offset_ps": -fit.detector_offset_ps, "sign": fit.detector_sign,
             "sampler_offset_ps": [fit.sampler_offset_ps] * 2, "sensitivity": dataclasses.asdict(fit.sensitivity),
-            "vddl_tau": fit.taus.rows(), "element": str(fit.element_csv), "vdd_v": fit.vdd, "quasi_static": 1.0}
+            "vddl_tau": fit.taus.rows(), "element": str(fit.element_csv), "corner": fit.corner, "vdd_v": fit.vdd,
+            "quasi_static": 1.0}
 
 
 def plant_config(fit, folder):
@@ -257,8 +259,9 @@ def tracking(fit, results):
     point, up and down apart, in the model with the DAC's lag and vddl's (model/carry.py), at the
     lock codes of the startup run when it locked."""
     lock = results["startup"].get("lock_codes")
+    slow_ps, _ = model.dac_time_constants(fit.corner)
     return carry.tracking_figures(fit.table, fit.element, fit.taus, PERIOD_PS, fit.vdd,
-                                  lock=tuple(lock) if lock else None)
+                                  lock=tuple(lock) if lock else None, tau_ps=slow_ps)
 
 
 

@@ -21,13 +21,44 @@ DEFAULT_LATENCY = 5
 BOOT_CYCLES = 256
 
 DAC_CODES = 1024
-# vtrkp's time constants through the DAC's filter resistor and with its fast path closed
-TAU_SLOW_PS = 137000.0
-TAU_FAST_PS = 13700.0
+DAC_TIME_CONSTANTS = Path(__file__).resolve().parent / "dac_time_constants.csv"
+TYPICAL_CORNER = "tt_0v70_25c"
 
 
 class TableError(ValueError):
     pass
+
+
+def dac_time_constants(corner, path=DAC_TIME_CONSTANTS):
+    """vtrkp's time constants behind the DAC at a corner, (tau_slow_ps, tau_fast_ps), from the table
+    with the columns corner, slow_tau_ns and fast_tau_ns. A corner that the table does not hold, such
+    as a crossing of the ranges, takes the row of its process."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"no DAC time constants at {path}")
+    rows = {}
+    with open(path, newline="") as file:
+        lines = (line for line in file if line.strip() and not line.lstrip().startswith("#"))
+        reader = csv.DictReader(lines)
+        if reader.fieldnames is None or not {"corner", "slow_tau_ns", "fast_tau_ns"} <= set(reader.fieldnames):
+            raise TableError(f"{path} needs the columns corner, slow_tau_ns, fast_tau_ns")
+        for row in reader:
+            try:
+                slow, fast = float(row["slow_tau_ns"]) * 1e3, float(row["fast_tau_ns"]) * 1e3
+            except (TypeError, ValueError):
+                raise TableError(f"{path}: bad time constants for {row.get('corner')}") from None
+            if not (math.isfinite(slow) and fast > 0 and slow > fast):
+                raise TableError(f"{path}: {row['corner']} has the slow path at {slow:g} ps and the fast at {fast:g}")
+            rows[row["corner"]] = (slow, fast)
+    if corner in rows:
+        return rows[corner]
+    same_process = [name for name in rows if name.split("_")[0] == corner.split("_")[0]]
+    if len(same_process) != 1:
+        raise TableError(f"{path} has no row for {corner}")
+    return rows[same_process[0]]
+
+
+TAU_SLOW_PS, TAU_FAST_PS = dac_time_constants(TYPICAL_CORNER)
 
 
 @dataclasses.dataclass(frozen=True)

@@ -73,13 +73,13 @@ def rows_for(line, entry):
 
 def element_config(corner, parameters=PARAMETERS):
     """The plant's element settings at a corner, from the parameter set measured there: the table's
-    path and the corner's supply, for a plant configuration (tb/closed_loop.make_plant)."""
+    path, the corner and its supply, for a plant configuration (tb/closed_loop.make_plant)."""
     names = [name for name, entry in MEASURED.items() if entry["corner"] == corner]
     if not names:
         raise ElementError(f"no element table for {corner}")
     entry = json.loads(Path(parameters).read_text())[names[0]]
-    return {"element": str((Path(parameters).parent / entry["element"]).resolve()), "vdd_v": entry["vdd_v"],
-            "quasi_static": entry["quasi_static"]}
+    return {"element": str((Path(parameters).parent / entry["element"]).resolve()), "corner": corner,
+            "vdd_v": entry["vdd_v"], "quasi_static": entry["quasi_static"]}
 
 
 def dumps(sets):
@@ -114,7 +114,8 @@ def main(argv=None):
         write(args.parameters.parent / table,
               rows, f"added delay of the tracking element at {entry['corner']} on {sets[name]['table']} (band {band}), "
                     f"from {SOURCE}, codes mapped by model/element_tables.py")
-        sets[name].update({"element": table, "vdd_v": entry["vdd_v"], "quasi_static": round(QUASI_STATIC, 4)})
+        sets[name].update({"corner": entry["corner"], "element": table, "vdd_v": entry["vdd_v"],
+                           "quasi_static": round(QUASI_STATIC, 4)})
         print(f"* {name}: band {band} of {sets[name]['table']} for band {entry['band']} of the element's bench, "
               f"{len(rows)} rows in {table}")
     args.parameters.write_text(dumps(sets))

@@ -15,7 +15,6 @@ from model import element_tables  # noqa: E402
 from tb import cocotb_run  # noqa: E402
 
 LOCK_LIMIT_US = 3.0
-TAUS = ROOT / "model" / "vddl_time_constants.csv"
 RELOCK_LIMIT_US = 3.0
 TAUS = ROOT / "model" / "vddl_time_constants.csv"
 HOLD_US = 1.0
@@ -82,10 +81,11 @@ def main(argv=None):
         corner = next(entry["corner"] for name, entry in element_tables.MEASURED.items() if name == args.set)
         taus = model.TauTable.from_csv(TAUS, corner)
         lock = tuple(result["lock_codes"])
+        slow_ps, _ = model.dac_time_constants(corner)
         print(f"* tracking steps in the model with the vddl time constants of {TAUS.name} at {corner} and the "
-              f"DAC's {model.TAU_SLOW_PS / 1e3:g} ns, from the lock codes {lock} of this run")
+              f"DAC's {slow_ps / 1e3:g} ns, from the lock codes {lock} of this run")
         for name, value in carry.tracking_figures(entry["line"], entry["element_table"], taus, case["period_ps"],
-                                                  entry["vdd_v"], lock=lock):
+                                                  entry["vdd_v"], lock=lock, tau_ps=slow_ps):
             print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 

@@ -28,21 +28,27 @@ ID, CONTROL, MANUAL, PRESET, OUTPUT_ENABLE, STATUS, CODES, EVENTS = range(0, 0x2
 
 def make_plant(config):
     """The model's plant from a case's configuration: line table, offsets, sensitivity and, when
-    given, vddl's time constants, the tracking element and a code limit that stops tap 0."""
+    given, vddl's time constants, the tracking element and a code limit that stops tap 0. With the
+    element the configuration names its corner, whose DAC time constants the plant takes from the
+    model's table unless tau_slow_ps and tau_fast_ps are given."""
     sensitivity = config.get("sensitivity")
     offsets = config.get("sampler_offset_ps", 0.0)
     if isinstance(offsets, list):
         offsets = tuple(offsets)
     taus = config.get("vddl_tau")
     element = config.get("element")
+    dac_taus = (model.TAU_SLOW_PS, model.TAU_FAST_PS)
     if element:
+        if "corner" not in config:
+            raise model.TableError("a plant with the tracking element needs the corner of its DAC time constants")
         element = model.ElementTable.from_csv(element, config.get("quasi_static", 1.0))
+        dac_taus = model.dac_time_constants(config["corner"])
     return model.Plant(model.LineTable.from_csv(config["table"]), config["period_ps"],
                        offset_ps=config.get("offset_ps", 0.0), sign=config.get("sign", 1), duty=config.get("duty", 0.5),
                        sampler_offset_ps=offsets, sensitivity=model.Sensitivity(**sensitivity) if sensitivity else None,
                        taus=model.TauTable(taus) if taus else None, element=element or None,
-                       vdd_v=config.get("vdd_v", 0.7), tau_slow_ps=config.get("tau_slow_ps", model.TAU_SLOW_PS),
-                       tau_fast_ps=config.get("tau_fast_ps", model.TAU_FAST_PS), stop_limit=config.get("stop_limit"))
+                       vdd_v=config.get("vdd_v", 0.7), tau_slow_ps=config.get("tau_slow_ps", dac_taus[0]),
+                       tau_fast_ps=config.get("tau_fast_ps", dac_taus[1]), stop_limit=config.get("stop_limit"))
 
 
 def message(row):

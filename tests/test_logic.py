@@ -549,3 +549,28 @@ def test_a_mirror_taken_to_tracking_from_a_preset():
     # the mirror starts with the gates closed: one edge to load, eleven steps of two codes, the
     # fast path's wait and the release wait
     assert edges == 1 + 11 + parameters.place_wait + parameters.settle_cycles == 128
+
+
+def test_the_mirror_takes_its_defaults_from_the_rtl(tmp_path):
+    assert logic.Parameters() == logic.Parameters.from_rtl()
+    assert set(logic.Parameters().rtl()) == set(logic.rtl_defaults())
+    text = logic.RTL_TOP.read_text()
+    assert "    parameter int unsigned DAC_CEILING     = 640," in text
+    changed = tmp_path / "cacsam_logic.sv"
+    changed.write_text(text.replace("DAC_CEILING     = 640,", "DAC_CEILING     = 700,"))
+    assert logic.Parameters.from_rtl(changed).dac_ceiling == 700
+    assert logic.rtl_defaults(changed)["SETTLE_CYCLES"] == 100
+
+
+def test_rtl_defaults_that_are_missing_or_garbled_fail(tmp_path):
+    text = logic.RTL_TOP.read_text()
+    with pytest.raises(ValueError):
+        logic.rtl_defaults(tmp_path / "none.sv")
+    garbled = tmp_path / "garbled.sv"
+    garbled.write_text(text.replace("SETTLE_CYCLES   = 100,", "SETTLE_CYCLES   = 10'd100,"))
+    with pytest.raises(ValueError):
+        logic.rtl_defaults(garbled)
+    short = tmp_path / "short.sv"
+    short.write_text(text.replace("    parameter int unsigned LOSS_CLEAR      = 256\n", ""))
+    with pytest.raises(ValueError):
+        logic.Parameters.from_rtl(short)

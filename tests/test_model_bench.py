@@ -70,7 +70,7 @@ def straight_fit():
     taus = model.TauTable([(4, f, d, 300.0) for f in (0, 127) for d in (1, -1)])
     return bench.Fit(None, model.LineTable(rows), 0.0, 0.0, model.Sensitivity(0.0, 0.0, 500.0), None, {500.0: 4},
                      len(rows), 1, (4, 80), taus, [(c, f, d, 500.0) for c, f, d in rows if c in (3, 4, 5, 6)], 0.0,
-                     None, None, 0.7, 0.0)
+                     None, None, 0.7, 0.0, "ss_0v665_105c")
 
 
 def test_dac_steps_and_lock_codes_are_printed():
@@ -84,14 +84,15 @@ def test_dac_steps_and_lock_codes_are_printed():
 def test_tracking_takes_the_startup_lock_codes(monkeypatch):
     seen = {}
 
-    def figures(table, element, taus, period_ps, vdd_v, lock=None, **_):
-        seen.update(lock=lock, vdd=vdd_v, period=period_ps)
+    def figures(table, element, taus, period_ps, vdd_v, lock=None, tau_ps=None, **_):
+        seen.update(lock=lock, vdd=vdd_v, period=period_ps, tau=tau_ps)
         return [("carry_excursion_ps", 1.0)]
 
     monkeypatch.setattr(bench.carry, "tracking_figures", figures, raising=False)
     fit = straight_fit()
     assert bench.tracking(fit, {"startup": {"lock_codes": [9, 64, 512]}}) == [("carry_excursion_ps", 1.0)]
-    assert seen == {"lock": (9, 64, 512), "vdd": 0.7, "period": bench.PERIOD_PS}
+    # the DAC's slow lag of the fit's own corner
+    assert seen == {"lock": (9, 64, 512), "vdd": 0.7, "period": bench.PERIOD_PS, "tau": 48000.0}
     bench.tracking(fit, {"startup": {}})
     assert seen["lock"] is None
 

@@ -128,7 +128,7 @@ def test_a_carry_that_steps_back_moves_tap_8_the_other_way():
 
 
 def test_the_loop_takes_the_step_out():
-    # one fine code is 0.1 ps, and the step reaches the line over 137 ns
+    # one fine code is 0.1 ps, and the step reaches the line over the typical 38 ns
     assert abs(step(500, 501, every=1)) < 0.2
     assert abs(step(500, 501, every=16)) < abs(step(500, 501))
 

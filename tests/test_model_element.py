@@ -81,6 +81,46 @@ def test_vtrkp_relaxes_with_the_time_constant_of_the_path_in_use():
     assert fast.vtrkp == pytest.approx(0.4 - (0.4 - before) * math.exp(-5.0))
 
 
+def test_dac_time_constants_by_corner():
+    assert model.dac_time_constants("tt_0v70_25c") == (38000.0, 4500.0)
+    assert model.dac_time_constants("ss_0v665_105c") == (48000.0, 5500.0)
+    assert model.dac_time_constants("ff_0v735_m40c") == (29000.0, 3500.0)
+    assert (model.TAU_SLOW_PS, model.TAU_FAST_PS) == (38000.0, 4500.0)
+    # a crossing takes the row of its process
+    assert model.dac_time_constants("ff_0v665_105c") == (29000.0, 3500.0)
+    assert model.dac_time_constants("ss_0v665_105c_rc_fast") == (48000.0, 5500.0)
+    with pytest.raises(model.TableError):
+        model.dac_time_constants("nokit_0v70_25c")
+
+
+@pytest.mark.parametrize("text", ["corner,slow_tau_ns\ntt_0v70_25c,38\n",
+                                  "corner,slow_tau_ns,fast_tau_ns\ntt_0v70_25c,38,fast\n",
+                                  "corner,slow_tau_ns,fast_tau_ns\ntt_0v70_25c,4.5,38\n",
+                                  "corner,slow_tau_ns,fast_tau_ns\ntt_0v70_25c,38,0\n"])
+def test_bad_dac_time_constants_fail(tmp_path, text):
+    path = tmp_path / "taus.csv"
+    path.write_text(text)
+    with pytest.raises(model.TableError):
+        model.dac_time_constants("tt_0v70_25c", path)
+    with pytest.raises(model.TableError):
+        model.dac_time_constants("tt_0v70_25c", tmp_path / "none.csv")
+
+
+def test_a_plant_with_the_element_takes_its_corners_dac_lag(tmp_path):
+    from tb.closed_loop import make_plant
+    table = tmp_path / "line.csv"
+    table.write_text("coarse,fine,delay_ps\n" + "".join(f"{c},{f},{300.0 + 10.0 * c + 0.1 * f}\n"
+                                                       for c in (0, 63) for f in (0, 127)))
+    config = {"table": str(table), "period_ps": 500.0, **element_tables.element_config("ss_0v665_105c")}
+    found = make_plant(config)
+    assert (found.tau_slow_ps, found.tau_fast_ps) == (48000.0, 5500.0)
+    found = make_plant({**config, "tau_slow_ps": 1e5})
+    assert (found.tau_slow_ps, found.tau_fast_ps) == (1e5, 5500.0)
+    del config["corner"]
+    with pytest.raises(model.TableError):
+        make_plant(config)
+
+
 def test_element_adds_its_delay_and_follows_the_supply():
     line = plant()
     errors, early, late, _ = line.cycle(20, 0, 0)
@@ -123,6 +163,7 @@ def test_generator_maps_the_bands_and_keeps_the_added_delay():
 def test_element_settings_by_corner():
     found = element_tables.element_config("ff_0v735_m40c")
     assert Path(found["element"]).name == "logic_element_fast.csv" and found["vdd_v"] == 0.735
+    assert found["corner"] == "ff_0v735_m40c"
     with pytest.raises(element_tables.ElementError):
         element_tables.element_config("nokit_0v70_25c")
 
