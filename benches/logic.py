@@ -45,7 +45,7 @@ def load_parameters(path=PARAMETERS):
         if missing:
             raise BenchError(f"{path}: {name} lacks {sorted(missing)}")
     for entry in sets.values():
-        entry["dac_taus"] = model.dac_time_constants(entry["corner"])
+        model.dac_time_constants(entry["corner"])  # its DAC lag is in the table
         entry["line"] = model.LineTable.from_csv(Path(path).parent / entry["table"]).filled()
         entry["element_path"] = str((Path(path).parent / entry["element"]).resolve())
         entry["element_table"] = model.ElementTable.from_csv(entry["element_path"])
@@ -73,7 +73,7 @@ def model_plant(entry, period_ps=NOMINAL_PERIOD_PS, duty=0.5, quasi_static=False
     element = entry["element_table"]
     if quasi_static:
         element = element.scaled(entry["quasi_static"])
-    slow_ps, fast_ps = entry["dac_taus"]
+    slow_ps, fast_ps = model.dac_time_constants(entry["corner"])
     return model.Plant(entry["line"], period_ps, offset_ps=-entry["detector_offset_ps"], duty=duty,
                        sampler_offset_ps=tuple(entry["sampler_offset_ps"]),
                        sensitivity=model.Sensitivity(**entry["sensitivity"]), element=element, vdd_v=entry["vdd_v"],

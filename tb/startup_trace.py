@@ -22,10 +22,11 @@ ALL_OPEN = 0xFF
 PLOT = ROOT / "doc" / "plots" / "startup_timing.png"
 GENERATOR = "tb/startup_trace.py (make timing)"
 
-PHASES = ("reset", "close", "minimum_delay", "band_search", "placement", "tracking", "lock", "open")
+PHASES = ("reset", "close", "minimum_delay", "band_search", "placement", "release", "tracking", "lock", "open")
 PHASE_TITLES = {"reset": "reset held", "close": "reset release, gates closed", "minimum_delay": "minimum delay (band 0)",
                 "band_search": "binary band search", "placement": "placement of the element",
-                "tracking": "tracking until lock", "lock": "lock to outputs enabled", "open": "outputs enabled"}
+                "release": "fast path released, vtrkp settling", "tracking": "tracking until lock",
+                "lock": "lock to outputs enabled", "open": "outputs enabled"}
 KEYS = ("rst_n", "state", "coarse", "fine", "oe", "locked", "trk", "trk_fast")
 STATUS_BITS = (("locked", 0), ("reference_lost", 1), ("too_fast", 2), ("too_slow", 3), ("outputs_open", 4))
 
@@ -58,6 +59,8 @@ def label(row):
             return "band_search"
         if state == mirror.PLACE:
             return "placement"
+        if state == mirror.SETTLE and not row["trk_fast"]:
+            return "release"
         if state == mirror.TRACK:
             return "lock" if locked else "tracking"
     raise TraceError(f"state {mirror.STATE_NAMES[state] if state < len(mirror.STATE_NAMES) else state} with "

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from model import cacsam_logic as mirror  # noqa: E402
 from model import cacsam_model as model  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -45,6 +46,24 @@ def test_missing_or_incomplete_parameters_fail(tmp_path):
         bench.load_parameters(tmp_path / "parameters.json")
     (tmp_path / "parameters.json").write_text(bench.PARAMETERS.read_text()[:-40])
     with pytest.raises(bench.BenchError):
+        bench.load_parameters(tmp_path / "parameters.json")
+
+
+def test_each_set_takes_its_corners_dac_lag_and_the_rtls_ceiling(tmp_path):
+    sets = bench.load_parameters()
+    for name, entry in sets.items():
+        entry["name"] = name
+    assert bench.model_plant(sets["slow"]).tau_slow_ps == 48000.0
+    assert bench.model_plant(sets["fast"]).tau_fast_ps == 3500.0
+    config = bench.plant(sets["typical"], tmp_path)
+    assert config["corner"] == "tt_0v70_25c"
+    assert config["dac_ceiling"] == mirror.rtl_defaults()["DAC_CEILING"]
+    assert config["track_cycles"] == mirror.rtl_defaults()["TRACK_CYCLES"]
+
+    sets = json.loads(bench.PARAMETERS.read_text())
+    sets["fast"]["corner"] = "nokit_0v70_25c"
+    (tmp_path / "parameters.json").write_text(json.dumps(sets))
+    with pytest.raises(model.TableError):
         bench.load_parameters(tmp_path / "parameters.json")
 
 

@@ -41,7 +41,7 @@ def entry(short):
                                   (10, 0.4, None)])
     return {"line": line, "element_table": element, "quasi_static": 1.5, "detector_offset_ps": 0.0,
             "sampler_offset_ps": [0.0, 0.0], "sensitivity": {"ps_per_mv": 0.0, "ps_per_c": 0.0, "delay_ps": 500.0},
-            "vdd_v": 1.024}
+            "vdd_v": 1.024, "corner": "tt_0v70_25c"}
 
 
 def test_ceiling_is_the_lowest_swing_limit_that_tracking_can_pass():

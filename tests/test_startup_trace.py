@@ -22,9 +22,9 @@ def result():
 def test_known_counts_and_times(result):
     table, status = trace.counts(result)
     assert [(entry["phase"], entry["cycles"]) for entry in table] == [
-        ("reset", 3), ("close", 2), ("minimum_delay", 8), ("band_search", 12), ("placement", 6), ("tracking", 7),
-        ("lock", 1), ("open", 5)]
-    assert [entry["start_ns"] for entry in table] == [-6, 0, 4, 20, 44, 56, 70, 72]
+        ("reset", 3), ("close", 2), ("minimum_delay", 8), ("band_search", 12), ("placement", 6), ("release", 3),
+        ("tracking", 4), ("lock", 1), ("open", 5)]
+    assert [entry["start_ns"] for entry in table] == [-6, 0, 4, 20, 44, 56, 62, 70, 72]
     assert table[3]["ns"] == 24
     assert status == {"locked": 17, "outputs_open": 37}
 
@@ -48,6 +48,10 @@ def test_missing_phase_fails(result):
     searched["logic"] = [row for row in searched["logic"] if not (row["state"] == 1 and row["coarse"] != 0)]
     with pytest.raises(trace.TraceError):
         trace.counts(searched)
+    released = copy.deepcopy(result)
+    released["logic"] = [row for row in released["logic"] if row["state"] != 11]
+    with pytest.raises(trace.TraceError):
+        trace.counts(released)
     result["logic"] = [row for row in result["logic"] if row["state"] != 10]
     with pytest.raises(trace.TraceError):
         trace.counts(result)
@@ -79,6 +83,12 @@ def test_garbled_or_missing_input_fails(result):
     fast_open["logic"][-2]["trk_fast"] = 1
     with pytest.raises(trace.TraceError):
         trace.counts(fast_open)
+
+    # the release wait with the fast path still closed
+    unreleased = copy.deepcopy(result)
+    unreleased["logic"][31]["trk_fast"] = 1
+    with pytest.raises(trace.TraceError):
+        trace.counts(unreleased)
 
     no_dac = copy.deepcopy(result)
     del no_dac["logic"][30]["trk"]
