@@ -63,8 +63,8 @@ def plant(entry, folder, period_ps=NOMINAL_PERIOD_PS, duty=0.5):
     return {"table": str(table), "period_ps": period_ps, "duty": duty, "offset_ps": -entry["detector_offset_ps"],
             "sampler_offset_ps": entry["sampler_offset_ps"], "sensitivity": entry["sensitivity"],
             "element": entry["element_path"], "corner": entry["corner"], "vdd_v": entry["vdd_v"],
-            "dac_ceiling": PARAMETERS_RTL.dac_ceiling,
-            "track_cycles": PARAMETERS_RTL.track_cycles}
+            "dac_ceiling": PARAMETERS_RTL.dac_ceiling, "track_cycles": PARAMETERS_RTL.track_cycles,
+            "settle_cycles": PARAMETERS_RTL.settle_cycles}
 
 
 def model_plant(entry, period_ps=NOMINAL_PERIOD_PS, duty=0.5, quasi_static=False):

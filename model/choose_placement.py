@@ -27,7 +27,7 @@ VARIATIONS = {
     "place_step": (32, 48, 64, 96),
     "place_wait": (8, 16, 24),
     "track_cycles": (8, 16, 32),
-    "settle_cycles": (8, 16, 32),
+    "settle_cycles": (90, 100, 128),
     "coarse_slew": (1, 2, 4),
 }
 

@@ -57,13 +57,19 @@ class Case:
         return make_plant({**self.config, **changes})
 
     def finish(self):
-        """Checks that every case makes: no coarse change with an output enabled and no DAC code
-        above the ceiling, over the whole run."""
+        """Checks that every case makes: no coarse change with an output enabled, no output open
+        within SETTLE_CYCLES of the DAC's fast path opening, and no DAC code above the ceiling,
+        over the whole run."""
         harness = self.harness
         if harness is None:
             return
         self.check(not harness.coarse_with_open, f"the coarse code changed {len(harness.coarse_with_open)} times with "
                    "an output enabled, first " + (message(harness.coarse_with_open[0]) if harness.coarse_with_open else ""))
+        rows, wait = harness.trace, self.config["settle_cycles"]
+        early = [rows[n]["time_ps"] for n in range(1, len(rows)) if rows[n - 1]["trk_fast"] and not rows[n]["trk_fast"]
+                 and any(row["oe"] for row in rows[n:n + wait + 1])]
+        self.check(not early, f"an output opened within {wait} cycles of the DAC's fast path opening at "
+                   f"{early[0] if early else None} ps")
         codes = [row["trk"] for row in harness.trace] + [row["codes"][2] for row in harness.hk_trace if row["codes"]]
         ceiling = self.config["dac_ceiling"]
         self.check(codes and max(codes) <= ceiling, f"the DAC code reached {max(codes, default=None)} above the "

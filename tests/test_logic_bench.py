@@ -140,3 +140,21 @@ def test_a_coarse_change_with_an_output_enabled_fails_a_case(tmp_path):
     runner = cocotb_run.build(tmp_path, rtl=rtl)
     result = cocotb_run.run(runner, tmp_path, "test_logic_cases", test, config, name="moved")
     assert any("the coarse code changed" in failure for failure in result["failed"])
+
+
+def test_an_output_open_during_the_release_wait_fails_a_case(tmp_path):
+    # The RTL built with a release wait of 8 cycles, against the bench's SETTLE_CYCLES from its
+    # source. The gated bypass load opens the outputs a cycle after its wait.
+    from tb import cocotb_run
+    sets = bench.load_parameters()
+    for name, entry in sets.items():
+        entry["name"] = name
+    found = {case[0]: case for case in bench.cases(sets, tmp_path)}
+    _, test, config, _ = found["bypass_ceiling"]
+    assert config["settle_cycles"] == 100
+    runner = cocotb_run.build(tmp_path / "short", parameters={"SETTLE_CYCLES": 8})
+    result = cocotb_run.run(runner, tmp_path / "short", "test_logic_cases", test, config, name="short")
+    assert any("within 100 cycles of the DAC's fast path opening" in failure for failure in result["failed"])
+    runner = cocotb_run.build(tmp_path / "rtl")
+    result = cocotb_run.run(runner, tmp_path / "rtl", "test_logic_cases", test, config, name="rtl")
+    assert result["failed"] == [] and not result["test_failed"]

@@ -30,7 +30,15 @@ Where no time constants are at hand (the logic bench's parameter sets, the loop 
 
 E(coarse, vtrkp) is the delay that the element adds to the line, a table of vtrkp levels against added delay at a few coarse codes (model.ElementTable, CSV columns coarse, vtrkp_v and added_ps, with "lost" where the line lost its swing). It is linear between levels and between coarse codes and held beyond the codes given. At each code the line keeps its swing up to half-way from the last level that kept it to the first that lost it. Above that the taps pass no edge, so the detector decides nothing and every tap of the snapshot reads 0, as a line with no swing would give. Tap 0 keeps running there unless a case sets a code limit (stop_limit, coarse + DAC code) above which tap 0, and with it clk_logic, stops.
 
-vtrkp relaxes toward trk · vdd / 1024 as a first-order lag, a reference period at a time, with τ_slow = 137 ns while trk_fast is low and τ_fast = 13.7 ns while it is high. Both come from the DAC's netlist at 4175b16 (100 kΩ behind the ladder and 10 kΩ with the fast path closed, into 1 pF and the element's 0.367 pF). The DAC's own bench measures them, and a plant configuration can set them (tau_slow_ps, tau_fast_ps). vtrkp follows the supply's drift through the ladder, so a fall of vdd lowers it with the rest of the line.
+vtrkp relaxes toward trk · vdd / 1024 as a first-order lag, a reference period at a time, with τ_slow while trk_fast is low and τ_fast while it is high. Both are taken per corner from one table, model/dac_time_constants.csv, which every plant with the element reads through `dac_time_constants(corner)`; a crossing of the ranges takes the row of its process. The table holds the design's values for the DAC without a filter resistor (the 13 kΩ ladder into about 2.5 pF a node with the element, and the boost ladder):
+
+| Corner | τ_slow (ns) | τ_fast (ns) |
+|---|---|---|
+| tt_0v70_25c | 38 | 4.5 |
+| ss_0v665_105c | 48 | 5.5 |
+| ff_0v735_m40c | 29 | 3.5 |
+
+Each row is to be replaced by the DAC bench's dac.slow_tau_ns and dac.fast_tau_ns at its corner (benches/track_dac.py), with the run named in the row's source column. A plant configuration names its corner and can still set both by hand (tau_slow_ps, tau_fast_ps). The release of the fast path also steps vtrkp by a millivolt or two through the element's current, which the plant does not model. vtrkp follows the supply's drift through the ladder, so a fall of vdd lowers it with the rest of the line.
 
 Until the model bench measures the element on transistors, the tables are those of the element's block-level runs in doc/tracking_element.md (NQS view, tt band 19, ss band 6 and ff band 44 with coarse 0 at each corner, and ff coarse 4), on the codes of the logic bench's line tables: `python3 model/element_tables.py` writes tests/cases/logic_element_typical.csv, _slow.csv and _fast.csv and names them in tests/cases/logic_bench_parameters.json. Coarse 0 maps to coarse 0 and each run's band to the code of the line table whose delay at fine 64 is nearest 500 ps (23, 9 and 46), and the added delay is kept as measured. The two benches have about the same coarse step (12.6 against 12.4 ps at tt, 7.5 against 6.8 ps at ff), so the stage's drive is about the same, and the tables differ mostly in the mid node's fixed capacitance. The quasi-static view of the kit's cards as loaded multiplies what the element adds above its delay at 0 V by 172.9/112.4 = 1.54, the two views' ratio at tt, band 19, from 0 to 0.4 V (design review, R41), and keeps the same swing limits, which were not measured in that view.
 
@@ -81,9 +89,9 @@ Each case runs the RTL from reset around the model and checks itself. The loop c
 `python3 model/choose_placement.py --jobs 2` runs the logic's mirror from reset around the three parameter sets at 1.8, 2.0 and 2.2 GHz, with the element in its NQS and its quasi-static view, and the drift cases at 2.0 GHz from a search and from a preset at the placement target. A run fails when it has not locked within 3 µs, when the search restarts, when the line loses its swing, or when an output gates during the drift. With `--sweep` it varies one value at a time from the defaults, and `--set name=value` tries others. The values were chosen this way, from runs at 2326ecd and later on the same sets.
 
 - PLACE_TARGET 512. At 576 or 640 the slow set lost its swing at 1.8 GHz, where the placement's rises at bands 5 to 9 take vtrkp past the swing limits of 0.35 to 0.39 V that the slow table gives there, and the ss quasi-static view searched again. 448 passes too, but leaves less of the element below the lock point at the fast corner, where a lock point needs about 0.45 V to cover the whole temperature and supply range (Tracking element). At 512 the fast corner's drift case keeps 457 to 512 codes in use, within what the element holds below its lock point.
-- PLACE_STEP 48 and TRACK_CYCLES 8. The placement can overshoot by up to one step at coarse 0, the slow corner's lock, and tracking then walks the DAC back a code every TRACK_CYCLES while the lock timeout runs. With 64 and 16 the ss quasi-static view at 2.2 GHz overshot by 38 ps, hit the 1024-cycle timeout and searched again. 48 and 8 lock every run, in 1.92 µs at worst; 64 and 8 lock in 2.30 µs and 32 and 16 in 2.49 µs. TRACK_CYCLES 8 moves the DAC code faster than vtrkp follows (16 ns a code against 137 ns), and the fine code takes up the rest. Tap 8 stayed within 0.84 ps of the period through every drift run at 8, 16 and 32.
-- PLACE_WAIT 16. Eight cycles also pass in the model, but they leave 31% of a rise unsettled at τ_fast = 13.7 ns when the descent starts, and sixteen leave 10%, so that a slower fast path than the netlist's still places the element.
-- SETTLE_CYCLES 16, for the same reason: 8 and 32 change nothing in the model.
+- PLACE_STEP 48 and TRACK_CYCLES 8. The placement can overshoot by up to one step at coarse 0, the slow corner's lock, and tracking then walks the DAC back a code every TRACK_CYCLES while the lock timeout runs. With 64 and 16 the ss quasi-static view at 2.2 GHz overshot by 38 ps, hit the 1024-cycle timeout and searched again. 48 and 8 lock every run, in 1.92 µs at worst; 64 and 8 lock in 2.30 µs and 32 and 16 in 2.49 µs. TRACK_CYCLES 8 moves the DAC code about as fast as vtrkp follows (16 ns a code against 29 to 48 ns), and the fine code takes up the rest. Tap 8 stayed within 0.84 ps of the period through every drift run at 8, 16 and 32.
+- PLACE_WAIT 16. It was chosen against a fast path of 13.7 ns, where eight cycles left 31% of a rise unsettled when the descent starts and sixteen left 10%. With the boost ladder (5.5 ns at ss) sixteen cycles at 2.2 GHz are 29 ns, or 5.3 τ_fast, and leave 0.5%. The same wait follows a preset or bypass load (LOAD) and the search's first step at band 0.
+- SETTLE_CYCLES 100. Letting go of the fast path steps vtrkp by a millivolt or two, which settles with τ_slow, so the sequencer releases it on the edge that enters SETTLE and keeps every output gated for SETTLE_CYCLES. Three τ_slow at ss, taken as 50 ns, are 150 ns, or 83 cycles at 2.2 GHz, and 100 is the next round number above that. The placement, a preset and a gated bypass load all end in this wait. A short loss of reference neither moves the DAC nor closes its fast path, so the return goes straight back to tracking, hold or bypass, and a long loss clears the codes and searches again.
 - COARSE_SLEW 2. A step of two codes shortens a clk_logic cycle by about 3/8 of two coarse steps, 16 ps at ss, inside the 92 ps of setup slack at the slow corner; a step across a bit boundary kicks tap 0 about as hard at one code as at two. 1 and 4 lock every run as well.
 - DAC_CEILING 640, LOSS_CLEAR 256. The model has the element only at the three corners, and there the ceiling it would need (the lowest swing limit that tracking could push the DAC past) is 692 at the slow corner at 1.8 GHz in the NQS view and none elsewhere. The crossing ff_0v665_105c lost its swing at coarse 4 between 0.4 and 0.5 V, and 640 codes is 0.42 V at 0.665 V. LOSS_CLEAR is well above the logic bench's 3 µs loss.
 
