@@ -65,12 +65,12 @@ The preset sweep runs the mirror from reset with each preset code, coarse 0 to 6
 
 ## Logic bench cases
 
-Each case runs the RTL from reset around the model and checks itself. The loop cases must lock within 3 µs (10 µs from a harmonic preset) with the line within T/4 of T, and never open an output away from it. Every case also fails on a change of the coarse pins while an output enable is set, or within the clk_logic cycle after the enables closed, and on any DAC code above DAC_CEILING, over its whole run.
+Each case runs the RTL from reset around the model and checks itself. The loop cases must lock within 3 µs (10 µs from a harmonic preset) with the line within T/4 of T, and never open an output away from it. Every case also fails on a change of the coarse pins while an output enable is set, or within the clk_logic cycle after the enables closed, on an output enabled within SETTLE_CYCLES of the DAC's fast path opening, and on any DAC code above DAC_CEILING, over its whole run. The bench reads DAC_CEILING, PLACE_TARGET, TRACK_CYCLES and SETTLE_CYCLES from the defaults in the RTL's source (model/cacsam_logic.py, `rtl_defaults`), which are also the mirror's defaults.
 
 | Case | Parameters | Checks |
 |---|---|---|
 | preset_2t, preset_3t | typical line at 2T, slow line at 3T, DAC 0 | lock at T after the restart, no output open near the harmonic |
-| placement_typical, placement_slow, placement_fast | each corner's line and element at 2.0 GHz | lock from reset, held for 1 µs; prints the time to the end of the placement |
+| placement_typical, placement_slow, placement_fast | each corner's line and element at 2.0 GHz | lock from reset, held for 1 µs; prints the time to the start of tracking, the release wait included |
 | lock at 1.8 and 2.2 GHz, 45% and 55% duty | slow and fast lines | lock from reset, held for 1 µs |
 | too_fast, too_slow | slow line at 0.8 of its shortest delay, typical line at 1.3 of its longest | STATUS and EVENTS flag it, no output ever opens |
 | too_fast_retry, too_slow_retry | the same inputs | the status bit stays set at every cycle through two retry searches, and STATUS read during the first retry search of too_slow shows it |
@@ -97,21 +97,22 @@ Each case runs the RTL from reset around the model and checks itself. The loop c
 
 ## Results
 
-The figures below are from the model: the RTL in Icarus around the logic bench's parameter sets (line tables from the model bench on transistors, element tables from the block-level runs), at 03d4e3e. `python3 model/run_model.py --set SET` runs the start-up case with the loss and the drift, and computes the tracking steps from its lock codes with the vddl time constants of model/vddl_time_constants.csv. `python3 benches/logic.py` and `python3 model/choose_placement.py` ran at the same commit. The model bench (benches/model.py) has not been run with the element yet.
+The figures below are from the model: the RTL in Icarus around the logic bench's parameter sets (line tables from the model bench on transistors, element tables from the block-level runs), with each set's DAC time constants from model/dac_time_constants.csv (the design's values) and the release wait of SETTLE_CYCLES 100, at 30abbee. `python3 model/run_model.py --set SET` runs the start-up case with the loss and the drift, and computes the tracking steps from its lock codes with the vddl time constants of model/vddl_time_constants.csv and the set's τ_slow. `python3 benches/logic.py` and `python3 model/choose_placement.py --jobs 1` ran at the same commit. The model bench (benches/model.py) has not been run with the element yet.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| placement from the reset release, 2.0 GHz (ns, logic bench) | 898 | 880 | 950 |
-| lock from the reset release, 2.0 GHz (µs) | 1.186 | 1.484 | 1.266 |
-| lock codes (coarse, fine, DAC) | 15, 85, 512 | 2, 107, 526 | 35, 95, 512 |
-| placement, worst of 1.8 to 2.2 GHz and both views (ns, mirror) | 1076 | 1033 | 1153 |
-| relock after 1 µs (ns) | 176 | 178 | 176 |
-| dither (codes peak to peak) | 1 | 2 | 1 |
-| mean phase error in lock (ps) | −0.12 | 0.13 | 0.05 |
-| drift: gated cycles, DAC steps up and down | 0, 0, 39 | 0, 34, 0 | 0, 0, 36 |
-| carry_excursion_ps | 0.45 | 0.74 | 0.50 |
-| carry_excursion_up_ps, down | −0.40, +0.45 | +0.67, +0.74 | −0.18, +0.50 |
-| tracking step 511 to 512 and back (ps) | −0.26, +0.45 | −0.19, +0.46 | +0.09, +0.50 |
-| tracking step at the lock point, up and down (ps) | −0.40, −0.37 | +0.67, +0.74 | −0.18, −0.15 |
+| reset release to tracking, release wait included, 2.0 GHz (ns, logic bench) | 1098 | 1080 | 1150 |
+| lock from the reset release, 2.0 GHz (µs) | 1.404 | 1.600 | 1.466 |
+| lock codes (coarse, fine, DAC) | 15, 85, 512 | 2, 108, 522 | 35, 95, 512 |
+| reset release to tracking, worst of 1.8 to 2.2 GHz and both views (ns, mirror) | 1298 | 1256 | 1376 |
+| lock from the reset release, worst of 1.8 to 2.2 GHz and both views (µs, mirror) | 1.662 | 1.789 | 1.636 |
+| relock after 1 µs (ns) | 178 | 182 | 176 |
+| dither (codes peak to peak) | 1 | 1 | 1 |
+| mean phase error in lock (ps) | −0.12 | −0.04 | 0.05 |
+| drift: gated cycles, DAC steps up and down | 0, 0, 39 | 0, 38, 0 | 0, 0, 36 |
+| carry_excursion_ps | 0.56 | 0.53 | 0.50 |
+| carry_excursion_up_ps, down | −0.39, +0.56 | +0.41, +0.53 | −0.21, +0.50 |
+| tracking step 511 to 512 and back (ps) | −0.29, +0.56 | −0.27, +0.53 | −0.21, +0.50 |
+| tracking step at the lock point, up and down (ps) | −0.39, −0.26 | +0.41, +0.43 | −0.17, +0.17 |
 
-The logic bench passes all its 35 cases (failures = 0, 1.3 CPU minutes). The mirror's choice of values locks every one of its 30 runs, in 1.92 µs at worst, with no gated cycle in the drift runs and tap 8 within 0.84 ps of the period through them. The earlier figures of the model bench, with carries, are in the history of this page.
+The logic bench passes all its 35 cases (failures = 0, 1.4 CPU minutes). The mirror's choice of values locks every one of its 30 runs, in 1.79 µs at worst (slow set, 2.2 GHz, quasi-static view), with no gated cycle in the drift runs and tap 8 within 0.56 ps of the period through them. The release wait adds 200 ns to every lock from reset and none to the relock. The earlier figures, with the DAC's filter resistor (τ_slow 137 ns) and no release wait, are in the history of this page.
