@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from model import cacsam_logic as mirror  # noqa: E402
 from model import cacsam_model as model  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -45,6 +46,24 @@ def test_missing_or_incomplete_parameters_fail(tmp_path):
         bench.load_parameters(tmp_path / "parameters.json")
     (tmp_path / "parameters.json").write_text(bench.PARAMETERS.read_text()[:-40])
     with pytest.raises(bench.BenchError):
+        bench.load_parameters(tmp_path / "parameters.json")
+
+
+def test_each_set_takes_its_corners_dac_lag_and_the_rtls_ceiling(tmp_path):
+    sets = bench.load_parameters()
+    for name, entry in sets.items():
+        entry["name"] = name
+    assert bench.model_plant(sets["slow"]).tau_slow_ps == 48000.0
+    assert bench.model_plant(sets["fast"]).tau_fast_ps == 3500.0
+    config = bench.plant(sets["typical"], tmp_path)
+    assert config["corner"] == "tt_0v70_25c"
+    assert config["dac_ceiling"] == mirror.rtl_defaults()["DAC_CEILING"]
+    assert config["track_cycles"] == mirror.rtl_defaults()["TRACK_CYCLES"]
+
+    sets = json.loads(bench.PARAMETERS.read_text())
+    sets["fast"]["corner"] = "nokit_0v70_25c"
+    (tmp_path / "parameters.json").write_text(json.dumps(sets))
+    with pytest.raises(model.TableError):
         bench.load_parameters(tmp_path / "parameters.json")
 
 
@@ -121,3 +140,21 @@ def test_a_coarse_change_with_an_output_enabled_fails_a_case(tmp_path):
     runner = cocotb_run.build(tmp_path, rtl=rtl)
     result = cocotb_run.run(runner, tmp_path, "test_logic_cases", test, config, name="moved")
     assert any("the coarse code changed" in failure for failure in result["failed"])
+
+
+def test_an_output_open_during_the_release_wait_fails_a_case(tmp_path):
+    # The RTL built with a release wait of 8 cycles, against the bench's SETTLE_CYCLES from its
+    # source. The gated bypass load opens the outputs a cycle after its wait.
+    from tb import cocotb_run
+    sets = bench.load_parameters()
+    for name, entry in sets.items():
+        entry["name"] = name
+    found = {case[0]: case for case in bench.cases(sets, tmp_path)}
+    _, test, config, _ = found["bypass_ceiling"]
+    assert config["settle_cycles"] == 100
+    runner = cocotb_run.build(tmp_path / "short", parameters={"SETTLE_CYCLES": 8})
+    result = cocotb_run.run(runner, tmp_path / "short", "test_logic_cases", test, config, name="short")
+    assert any("within 100 cycles of the DAC's fast path opening" in failure for failure in result["failed"])
+    runner = cocotb_run.build(tmp_path / "rtl")
+    result = cocotb_run.run(runner, tmp_path / "rtl", "test_logic_cases", test, config, name="rtl")
+    assert result["failed"] == [] and not result["test_failed"]
