@@ -84,7 +84,7 @@ The logic top, cacsam_logic, has these ports.
 
 ## Start-up
 
-With every register at its reset value the loop starts by itself when rst_n rises, and it opens the outputs once it has locked. No software is needed. The diagram below is a trace of the RTL in Icarus closed around the model at 2.0 GHz, with the typical line table that the model bench measured on transistors at tt_0v70_25c and the tracking element's table from its block-level runs (the parameter set of the logic bench), from `make timing` at commit cb2f48d.
+With every register at its reset value the loop starts by itself when rst_n rises, and it opens the outputs once it has locked. No software is needed. The diagram below is a trace of the RTL in Icarus closed around the model at 2.0 GHz, with the typical line table that the model bench measured on transistors at tt_0v70_25c and the tracking element's table from its block-level runs (the parameter set of the logic bench), from `make timing` at commit 7fe9822.
 
 ![Start-up at 2.0 GHz](plots/startup_timing.png)
 
@@ -92,18 +92,19 @@ With every register at its reset value the loop starts by itself when rst_n rise
 |---|---|---|---|
 | Reset held | 37 | 74 | set by the testbench; every enable is low, and once four clk_logic edges have passed with the gates closed the fine code and the DAC go to 0, trk_fast rises and the coarse code steps to 0 |
 | Reset release | 2 | 4 | the reset synchroniser of the clk_logic domain |
-| Minimum delay | 17 | 34 | coarse 0, fine 0 and DAC 0, held for SETTLE_CYCLES so that vtrkp settles; the snapshot at band 0 is checked for an input too fast |
+| Minimum delay | 17 | 34 | coarse 0, fine 0 and DAC 0, held for PLACE_WAIT with the fast path closed so that vtrkp settles; the snapshot at band 0 is checked for an input too fast |
 | Band search | 79 | 158 | binary search of coarse bits 5 to 0 at fine 0, eight cycles a band counted from the cycle in which the staircase reaches the band |
 | Placement | 351 | 702 | from the first band that is too long, the DAC rises 48 codes at a time to 512, and after each rise the coarse code comes down while the line stays longer than one period |
-| Tracking | 143 | 286 | from two bands below the last band that stayed too long, at fine 64, until lock; trk_fast is low from the first cycle |
+| Release wait | 100 | 200 | trk_fast falls and the outputs stay gated for SETTLE_CYCLES while vtrkp and vtrkn settle on the ladders alone |
+| Tracking | 152 | 304 | from two bands below the last band that stayed too long, at fine 64, until lock |
 | Lock to outputs enabled | 1 | 2 | the outputs open one cycle after the lock flag |
-| Reset release to outputs enabled | 593 | 1186 | |
+| Reset release to outputs enabled | 702 | 1404 | |
 
 The coarse code moves only while every output is gated, and by at most COARSE_SLEW (2) codes a logic cycle, so the search's larger steps and the return to minimum delay are short staircases (for example 32 to 16 in eight cycles). clk_logic is tap 0 divided by four, and tap 0 lies behind three stages of the line, so each step of the coarse code shortens a clk_logic cycle by about 3/8 of the line's change. Every wait of the search and the placement counts from the cycle in which the coarse code reaches its target.
 
-The placement leaves the line near one period throughout, so it keeps its swing, and it ends early at coarse 0, where the slow corner's line spans the period with the element part-way up. While it runs, trk_fast closes the DAC's fast settling path, so each rise settles within PLACE_WAIT (16) cycles. A snapshot with every tap equal during the placement means the line has lost its edges, and the sequencer starts again from minimum delay (EVENTS.edges_lost). Lock needs 32 cycles in a row with abs(a2) at or below 3/8 and taps 2, 3, 5 and 6 reading 0, 0, 1 and 1, so tracking takes at least 32 cycles. The logic bench gives, from the release of the reset at 2.0 GHz, 880 to 950 ns to the end of the placement and 1.19 to 1.48 µs to lock on the three corners' parameter sets (`python3 benches/logic.py`, cases placement_typical, placement_slow and placement_fast, RTL around the model). The logic's mirror over 1.8 to 2.2 GHz on the same sets, with the element in both its NQS and its quasi-static view, gives at most 1.15 µs to the end of the placement and 1.92 µs to lock (`python3 model/choose_placement.py --jobs 2`, model). STATUS.locked and STATUS.outputs_open read 1 from 69 ns after the lock pin in this trace, because the status crosses into clk_hk through the register handshake.
+The placement leaves the line near one period throughout, so it keeps its swing, and it ends early at coarse 0, where the slow corner's line spans the period with the element part-way up. While it runs, trk_fast closes the DAC's fast settling path, so each rise settles within PLACE_WAIT (16) cycles. A snapshot with every tap equal during the placement means the line has lost its edges, and the sequencer starts again from minimum delay (EVENTS.edges_lost). Lock needs 32 cycles in a row with abs(a2) at or below 3/8 and taps 2, 3, 5 and 6 reading 0, 0, 1 and 1, so tracking takes at least 32 cycles. The logic bench gives, from the release of the reset at 2.0 GHz, 1080 to 1150 ns to tracking, the release wait included, and 1.40 to 1.60 µs to lock on the three corners' parameter sets (`python3 benches/logic.py` at 30abbee, cases placement_typical, placement_slow and placement_fast, RTL around the model with the DAC's design time constants). The logic's mirror over 1.8 to 2.2 GHz on the same sets, with the element in both its NQS and its quasi-static view, gives at most 1.79 µs to lock (`python3 model/choose_placement.py --jobs 1` at 30abbee, model). STATUS.locked and STATUS.outputs_open read 1 from 91 ns after the lock pin in this trace, because the status crosses into clk_hk through the register handshake.
 
-The search looks for a 1 followed by a 0 toward tap 8 in the snapshot. That is the previous rising input edge inside the line, so the line is longer than one period whatever the duty cycle. The first decision of tracking is dropped. A preset loads its coarse, fine and DAC codes with the outputs gated, the coarse code by the staircase and the DAC through its fast path, and tracking starts SETTLE_CYCLES (16) cycles after the coarse code arrives. A preset at 2T shows at once, because tap 3 then reads 1, and after four such snapshots in a row the sequencer searches from minimum delay and ignores the preset until the next reset or restart.
+The search looks for a 1 followed by a 0 toward tap 8 in the snapshot. That is the previous rising input edge inside the line, so the line is longer than one period whatever the duty cycle. The first decision of tracking is dropped. A preset loads its coarse, fine and DAC codes with the outputs gated, the coarse code by the staircase and the DAC through its fast path, and tracking starts after PLACE_WAIT cycles and the release wait. A preset at 2T shows at once, because tap 3 then reads 1, and after four such snapshots in a row the sequencer searches from minimum delay and ignores the preset until the next reset or restart.
 
 ## Registers
 
@@ -149,7 +150,8 @@ One toggle handshake carries the whole configuration into clk_logic and brings t
 | 8 | lost | gated | as before the loss | reference lost or the codes cleared by a long loss, codes held |
 | 9 | disabled | gated | high | enable is 0, codes at minimum delay |
 | 10 | place | gated | high | placement of the tracking element after the search |
-| 11 | settle | gated | high | preset or manual codes loaded, the coarse code on its staircase, then SETTLE_CYCLES for vtrkp |
+| 11 | settle | gated | low | SETTLE_CYCLES after the fast path's release, so that vtrkp and vtrkn settle before any output opens |
+| 12 | load | gated | high | preset or manual codes loaded, the coarse code on its staircase, then PLACE_WAIT cycles |
 
 The logic's parameters that set the tracking element's use are module parameters of cacsam_logic. The values below are the RTL's defaults. DAC_CEILING and the placement values are held until the line bench's tables at the ends of the ranges and in both views of the element fix them.
 
@@ -158,9 +160,9 @@ The logic's parameters that set the tracking element's use are module parameters
 | DAC_CEILING | 640 | highest DAC code in any mode |
 | PLACE_TARGET | 512 | DAC code at which the placement ends, unless the coarse code reaches 0 first |
 | PLACE_STEP | 48 | DAC codes a rise of the placement |
-| PLACE_WAIT | 16 | logic cycles after each rise, with the fast path closed |
+| PLACE_WAIT | 16 | logic cycles with the fast path closed after each rise of the placement, after a gated load and at minimum delay before the search |
 | TRACK_CYCLES | 8 | cycles in a row with the fine code in its top eighth (112 to 127) or bottom eighth (0 to 15) for one DAC step up or down in tracking, and cycles a code of the DAC's slew in bypass |
-| SETTLE_CYCLES | 16 | cycles after a gated load of the codes before tracking or bypass starts, and the first wait of the search |
+| SETTLE_CYCLES | 100 | cycles with every output gated after the fast path's release, three of the DAC's slowest time constants (50 ns at ss) at 2.2 GHz |
 | COARSE_SLEW | 2 | largest coarse step in one logic cycle |
 | LOSS_CLEAR | 256 | clk_hk cycles of lost reference (5.12 µs) after which the codes are cleared to minimum delay |
 
