@@ -38,12 +38,12 @@ VDDL_SHARE = 0.91
 EDGE_PS = 30.0
 
 # The kit's quasi-static cards lose charge in the element's long channels at the mid-node edges,
-# more the longer the time step. Behind the slow path's 85 kOhm that acts as a current of tens of
-# nA that depends on vtrkp: a release moved vtrkp by -0.19 mV at 2 and 3 ps where 0.5 and 0.25 ps
-# agree on -0.04 mV, and the whole deck's slow time constant read 5 to 18% short at 10 and 20 ps
-# against 1 ps. Behind the fast path's 3 kOhm it is a few uV, and 10 and 20 ps gave the same fast
-# figures to 0.5%. So the fast run uses COARSE_STEP_PS, the release run FINE_STEP_PS, and the slow
-# time constant is taken apart (slow_taus) so that the element is simulated alone at ELEMENT_STEP_PS.
+# more the longer the time step, which acts as a current of some tens of nA that depends on vtrkp.
+# Behind the old 85 kOhm slow path a release read -0.19 mV at 2 and 3 ps where 0.5 and 0.25 ps
+# agreed on -0.04 mV, and the slow time constant read 5 to 18% short at 10 and 20 ps. Behind the
+# fast path's 1.5 kOhm it is a few uV. So the fast run uses COARSE_STEP_PS, the release run
+# FINE_STEP_PS, and the slow time constant is taken apart (slow_taus) so that the element is
+# simulated alone at ELEMENT_STEP_PS.
 COARSE_STEP_PS = 20.0
 FINE_STEP_PS = 1.0
 ELEMENT_STEP_PS = 0.5
@@ -53,32 +53,38 @@ DAC_ALONE_STEP_PS = 200.0
 # last FAST_FINAL_NS giving its final level, then a step to RELEASE_CODE that settles for
 # RELEASE_START_NS
 FAST_STEP_NS = 2.0
-FAST_HALF_NS = 40.0
+FAST_HALF_NS = 60.0
 FAST_FINAL_NS = 4.0
 FAST_BAND_LSB = 1.0
 
 # Release: vtrkp and vtrkn of the fast run, settled at RELEASE_CODE on a whole period of the
 # mid-node waves, start the release run. There fast falls at a rising or a falling edge of the
-# true mid node, RELEASE_LEAD_NS in. The move is the line through the period means once the
-# boost ladder has let go less the fast path's settling curve before the fall (with the fast
-# run's time constant), both taken at the fall. A step not yet settled at the fall would go on
-# settling while the switch opens and read as a move, so the run starts settled and the last
-# step's direction leaves nothing to see.
+# true mid node, RELEASE_LEAD_NS in. Before the fall the fast path's settling curve (with the fast
+# run's time constant) gives the level that fast held. After it the slow path settles from there
+# with the slow time constant, and a + b exp(-t / tau) over RELEASE_AFTER_NS gives the settled
+# level a and what is left of the move at any time after the fall.
 RELEASE_CODE = PROBE_CODE
-RELEASE_START_NS = 29.0
+RELEASE_START_NS = 49.0
 RELEASE_LEAD_NS = 6.0
 RELEASE_BEFORE_NS = (-5.0, 0.0)
-RELEASE_AFTER_NS = (16.0, 19.0)
+RELEASE_AFTER_NS = (4.0, 24.0)
 RELEASE_EDGES = ("rising", "falling")
 
+# The logic lets fast go as its gated SETTLE wait begins and opens no output before the wait
+# ends, SETTLE_CYCLES cycles of clk_logic at four input periods, counted at the fastest input
+LOGIC = ROOT / "rtl" / "cacsam_logic.sv"
+INPUTS_A_LOGIC_CYCLE = 4
+FASTEST_PERIOD = sim.PERIOD_RANGE_PS[0] * 1e-12
+
 # Slow time constant: the DAC alone steps by SLOW_CODES up from SLOW_CODE with fast low, and the
-# element alone behind an ideal resistor and capacitor takes the same step of its control nodes
+# element alone behind an ideal resistor and capacitor takes the same step of its control nodes.
+# The capacitor is the DAC's own, so the element sees the slow path that it sees in the IP.
 SLOW_CODE = PROBE_CODE
 SLOW_CODES = 32
 SLOW_STEP_NS = 1.0
 SLOW_DAC_NS = 300.0
-SLOW_ELEMENT_NS = 110.0
-PROBE_CAPACITANCE = 1e-12
+SLOW_ELEMENT_NS = 130.0
+PROBE_CAPACITANCE = 2.8e-12
 
 NS = 1e-9
 PERIOD = sim.NOMINAL_PERIOD_PS * 1e-12
@@ -294,17 +300,18 @@ def output_steps(levels):
 
 
 def static_figures(levels, probe, vdd):
-    """LSB, carry steps, complement error, largest power and output resistance in both modes."""
+    """LSB, carry steps, complement error, largest power, output resistance in both modes and the
+    DAC's own offset between the modes' levels, without the element."""
     slow = {code: v for (code, fast), v in levels.items() if fast == 0}
     lsb = lsb_of({code: v[0] for code, v in slow.items()})
     complement = max(abs(p + n - vdd * TOP / (TOP + 1)) for p, n, _ in slow.values())
     power = max(i for *_, i in slow.values()) * vdd
-    settled = max(abs(levels[(PROBE_CODE, 1)][k] - levels[(PROBE_CODE, 0)][k]) for k in (0, 1))
+    offset = max(abs(levels[(PROBE_CODE, 1)][k] - levels[(PROBE_CODE, 0)][k]) for k in (0, 1))
     return {"lsb_mv": lsb * 1e3, "carry_steps": output_steps(slow),
             "complement_error_mv": complement * 1e3, "static_power_uw": power * 1e6,
             "output_resistance_kohm": resistance(levels, probe, 0) / 1e3,
             "output_resistance_fast_kohm": resistance(levels, probe, 1) / 1e3,
-            "release_settled_mv": settled * 1e3}
+            "mode_offset_mv": offset * 1e3}
 
 
 # Mismatch seeds: every seed's copy of the DAC at every state, started from the nominal nodes
@@ -375,7 +382,8 @@ def parse_seeds(text, seeds=SEEDS, states=SEED_STATES):
 
 
 def seed_figures(by_seed, code=PROBE_CODE):
-    """Carry steps of both outputs, by (seed, output), and the settled release move at code for every seed."""
+    """Carry steps of both outputs, by (seed, output), and the offset between the modes' levels at
+    code for every seed."""
     steps, release = {}, {}
     for seed, levels in by_seed.items():
         for name, by_carry in output_steps({c: v for (c, fast), v in levels.items() if fast == 0}).items():
@@ -477,12 +485,11 @@ def step_waveforms(setup, code_from, code_to, duration_ns, period_ps=sim.NOMINAL
     name        run name; the hold run adds _hold
 
     Returns (time_s, vtrkp, vtrkn) as arrays with time 0 at the start of the code's edge. The
-    samples before 0 show the level from the release on. With the fast path open the element's
-    charge loss at the mid-node edges (see COARSE_STEP_PS) drives the slow path like a current:
-    about 6 to 9 uV/ns at tt and 30 uV/ns at ff with 1 ps steps after a release, which over a
-    700 ns tracking step is many LSB. The hold run carries the same drift and the release's own
-    settling, so with reference set the result is the step run less the hold run's change since
-    the step, which leaves the step itself. Both runs go two at a time.
+    samples before 0 show the level from the release on. After a release the element's DC current
+    and its charge loss at the mid-node edges (see COARSE_STEP_PS) take the slow path to a level
+    of their own, the release step, which it approaches with the slow time constant. The hold run
+    carries the same settling, so with reference set the result is the step run less the hold
+    run's change since the step, which leaves the step itself. Both runs go two at a time.
     """
     if preroll_ns <= 0 or hold_ns <= 0 or duration_ns <= 0:
         raise ValueError("the preroll, hold and duration must be positive")
@@ -524,15 +531,6 @@ def period_means(time, value, period, start, stop):
     bounds = start + period * np.arange(count + 1)
     at = np.interp(bounds, time, integral)
     return bounds[:-1] + period / 2, np.diff(at) / period
-
-
-def level_at(time, value, period, start, stop, at):
-    """Level at time at of the line fitted to the period means over [start, stop]."""
-    centres, means = period_means(time, value, period, start, stop)
-    if len(means) < 3:
-        raise MeasureError("a level needs three or more periods")
-    slope, offset = np.polyfit(centres - at, means, 1)
-    return float(offset)
 
 
 def settle_time(time, value, period, step, final, band):
@@ -600,24 +598,55 @@ def exponential_fit(time, value, period, step, stop):
     return float(tau), float(final), float(start)
 
 
-def level_before(time, value, period, start, stop, at, tau):
-    """Level at time at of a + b exp(-(t - at) / tau) fitted to the period means over [start, stop],
-    for a node that is still settling with the known time constant tau."""
+def settling_fit(time, value, period, start, stop, at, tau):
+    """a and b of a + b exp(-(t - at) / tau) fitted to the period means over [start, stop], for a
+    node that settles with the known time constant tau: a is where it settles and b what is left
+    of the move at time at."""
     centres, means = period_means(time, value, period, start, stop)
     if len(means) < 4:
         raise MeasureError("a settling level needs four or more periods")
+    if not tau > 0:
+        raise MeasureError(f"no settling fit with a time constant of {tau}")
     basis = np.column_stack([np.ones_like(centres), np.exp(-(centres - at) / tau)])
     (offset, size), *_ = np.linalg.lstsq(basis, means, rcond=None)
-    return float(offset + size)
+    return float(offset), float(size)
 
 
-def release_move(time, value, period, release, tau, before=RELEASE_BEFORE_NS, after=RELEASE_AFTER_NS):
-    """Move of value across fast's fall at release: the line through the period means once
-    the boost ladder has let go, less the fast path's settling curve before the fall, both
-    taken at release."""
-    ahead = level_before(time, value, period, release + before[0] * 1e-9, release + before[1] * 1e-9, release, tau)
-    behind = level_at(time, value, period, release + after[0] * 1e-9, release + after[1] * 1e-9, release)
-    return behind - ahead
+def level_before(time, value, period, start, stop, at, tau):
+    """Level at time at of a node still settling with the known time constant tau, from the
+    period means over [start, stop]."""
+    offset, size = settling_fit(time, value, period, start, stop, at, tau)
+    return offset + size
+
+
+def release_figures(time, value, period, release, fast_tau, slow_tau, wait, before=RELEASE_BEFORE_NS,
+                    after=RELEASE_AFTER_NS):
+    """Settled move of value across fast's fall at release, and the part of it still to come wait
+    after the fall. The level before is the fast path's settling curve at the fall, and the slow
+    path's settling curve after it gives the settled level and the rest at release + wait."""
+    if not after[0] > 0 or wait < after[0] * NS:
+        raise MeasureError("the slow fit must start after the fall and before the end of the wait")
+    ahead = level_before(time, value, period, release + before[0] * NS, release + before[1] * NS, release, fast_tau)
+    settled, left = settling_fit(time, value, period, release + after[0] * NS, release + after[1] * NS, release,
+                                 slow_tau)
+    return settled - ahead, -left * float(np.exp(-wait / slow_tau))
+
+
+def settle_cycles(path=LOGIC):
+    """SETTLE_CYCLES as the logic's top module sets it by default."""
+    path = Path(path)
+    text = path.read_text(errors="replace") if path.is_file() else ""
+    found = re.findall(r"\bparameter\s+(?:int\s+)?(?:unsigned\s+)?SETTLE_CYCLES\s*=\s*(\d+)\s*[,)]", text)
+    if len(found) != 1 or int(found[0]) < 1:
+        raise MeasureError(f"{path} sets no single SETTLE_CYCLES")
+    return int(found[0])
+
+
+def settle_wait(cycles):
+    """The logic's gated wait after fast falls, in s, at the fastest input."""
+    if cycles < 1:
+        raise ValueError("the wait needs at least one cycle")
+    return cycles * INPUTS_A_LOGIC_CYCLE * FASTEST_PERIOD
 
 
 # Runs
@@ -683,8 +712,8 @@ def simulate_element(setup, vdd, name, levels, step, stop, resistance):
 def slow_taus(dac, element, resistance, c_spread, step=SLOW_STEP_NS * NS):
     """Slow time constants {output: (tau, element capacitance)} from the two slow runs.
 
-    The slow path is linear (the ladder, the filter resistor and capacitor, the open switch), so
-    its time constant with the element is the DAC's own plus its output resistance times the
+    The slow path is linear (the ladder, its capacitor and the open boost switch), so its time
+    constant with the element is the DAC's own plus its output resistance times the
     element's capacitance. dac holds the waves of the transistor DAC stepping without the element,
     element those of the element alone taking the same step behind resistance and
     PROBE_CAPACITANCE times c_spread."""
@@ -697,10 +726,10 @@ def slow_taus(dac, element, resistance, c_spread, step=SLOW_STEP_NS * NS):
     return out
 
 
-def transients(setup, vdd, lsb, levels, resistance, edges=RELEASE_EDGES[:1], coarse=COARSE_STEP_PS,
+def transients(setup, vdd, lsb, levels, resistance, wait, edges=RELEASE_EDGES[:1], coarse=COARSE_STEP_PS,
                fine=FINE_STEP_PS):
     """The fast run and the two slow runs, then the release runs from the fast run's settled end,
-    two at a time."""
+    two at a time. wait is the logic's gated wait after a release."""
     fast_codes, fast_fast, fast_stop, fast_steps, settled = fast_schedule()
     step = SLOW_STEP_NS * NS
     slow_codes = [(0.0, SLOW_CODE), (step, SLOW_CODE + SLOW_CODES)]
@@ -719,12 +748,12 @@ def transients(setup, vdd, lsb, levels, resistance, edges=RELEASE_EDGES[:1], coa
                                   start=start) for edge, (codes, fast, stop, _) in cases.items()}
         runs.update({f"dac_release_{edge}": future.result() for edge, future in done.items()})
     settle, fast_tau = fast_figures(runs["dac_fast"][0], lsb, fast_steps)
+    taus = slow_taus(runs["dac_slow_alone"][0], runs["dac_slow_element"][0], resistance, c_spread_of(setup))
     moves = {}
     for edge, (*_, at) in cases.items():
         time, vtrkp, vtrkn = runs[f"dac_release_{edge}"][0]
         for output, value in (("vtrkp", vtrkp), ("vtrkn", vtrkn)):
-            moves[(edge, output)] = release_move(time, value, PERIOD, at, fast_tau)
-    taus = slow_taus(runs["dac_slow_alone"][0], runs["dac_slow_element"][0], resistance, c_spread_of(setup))
+            moves[(edge, output)] = release_figures(time, value, PERIOD, at, fast_tau, taus[output][0], wait)
     return {"settle": settle, "fast_tau": fast_tau, "moves": moves, "taus": taus,
             "cpu": {name: cpu for name, (_, cpu) in runs.items()}}
 
@@ -742,6 +771,8 @@ def main():
     try:
         setup = sim.setup(folder, args.corner)
         vdd = float(sim.corner_params(setup.corner)[1])
+        cycles = settle_cycles()
+        wait = settle_wait(cycles)
         levels, probe, nodes = static_runs(setup, vdd)
         result = static_figures(levels, probe, vdd)
         by_seed = seed_runs(setup, vdd, nodes)
@@ -750,7 +781,7 @@ def main():
         backward, where = backward_step(steps)
         lsb = result["lsb_mv"] * 1e-3
         if not args.skip_transients:
-            dynamic = transients(setup, vdd, lsb, levels, result["output_resistance_kohm"] * 1e3,
+            dynamic = transients(setup, vdd, lsb, levels, result["output_resistance_kohm"] * 1e3, wait,
                                  RELEASE_EDGES if args.all_releases else RELEASE_EDGES[:1],
                                  args.coarse_step_ps, args.fine_step_ps)
     except (sim.SimError, MeasureError, ValueError) as error:
@@ -770,18 +801,24 @@ def main():
     print(f"static_power_uw = {result['static_power_uw']:.3f}")
     print(f"output_resistance_kohm = {result['output_resistance_kohm']:.3f}")
     print(f"output_resistance_fast_kohm = {result['output_resistance_fast_kohm']:.4f}")
-    print(f"release_settled_mv = {max(result['release_settled_mv'], max(settled.values()) * 1e3):.4f}")
+    print(f"mode_offset_mv = {max(result['mode_offset_mv'], max(settled.values()) * 1e3):.4f}")
     if not args.skip_transients:
         moves = dynamic["moves"]
-        for (edge, name), move in moves.items():
-            print(f"# release at a {edge} mid-node edge, {name}: {move * 1e3:+.4f} mV")
-        print(f"slow_tau_ns = {dynamic['taus']['vtrkp'][0] / NS:.2f}")
-        print(f"slow_tau_vtrkn_ns = {dynamic['taus']['vtrkn'][0] / NS:.2f}")
+        for (edge, name), (step, left) in moves.items():
+            print(f"# release at a {edge} mid-node edge, {name}: settles {step * 1e3:+.4f} mV away, "
+                  f"{left * 1e3:+.4f} mV still to come after the wait")
+        taus = {name: tau for name, (tau, _) in dynamic["taus"].items()}
+        print(f"slow_tau_ns = {max(taus.values()) / NS:.2f}")
+        print(f"slow_tau_vtrkp_ns = {taus['vtrkp'] / NS:.2f}")
+        print(f"slow_tau_vtrkn_ns = {taus['vtrkn'] / NS:.2f}")
         print(f"element_capacitance_pf = {dynamic['taus']['vtrkp'][1] * 1e12:.4f}")
         print(f"element_capacitance_vtrkn_pf = {dynamic['taus']['vtrkn'][1] * 1e12:.4f}")
         print(f"fast_tau_ns = {dynamic['fast_tau'] / NS:.3f}")
         print(f"fast_settle_ns = {dynamic['settle'] / NS:.2f}")
-        print(f"release_step_mv = {max(abs(m) for m in moves.values()) * 1e3:.4f}")
+        print(f"settle_cycles = {cycles}")
+        print(f"release_wait_ns = {wait / NS:.2f}")
+        print(f"release_settled_step_mv = {max(abs(step) for step, _ in moves.values()) * 1e3:.4f}")
+        print(f"release_step_mv = {max(abs(left) for _, left in moves.values()) * 1e3:.4f}")
         print("# transient CPU seconds: " + ", ".join(f"{name} {cpu:.1f}" for name, cpu in dynamic["cpu"].items()))
     print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
     return 0

@@ -10,11 +10,11 @@ Nn y a vss vss nmos_lvt l=20n nfin=68 asej={68*ajf} adej={68*ajf} psej={68*pjf} 
 .ends cacsam_track_dac_driver
 
 * Boost ladder drivers
-* At a 2.5 kOhm unit these fins give the legs the ladder's share of driver resistance, so the
-* boost ladder settles to the ladder's own level and letting it go moves nothing.
+* The ladder's fins scaled by 13/1.25, so each leg carries the ladder's share of driver
+* resistance and the boost ladder settles to the ladder's own level
 .subckt cacsam_track_dac_booster a y vdd vss
-Np y a vdd vdd pmos_lvt l=20n nfin=480 asej={480*ajf} adej={480*ajf} psej={480*pjf} pdej={480*pjf}
-Nn y a vss vss nmos_lvt l=20n nfin=352 asej={352*ajf} adej={352*ajf} psej={352*pjf} pdej={352*pjf}
+Np y a vdd vdd pmos_lvt l=20n nfin=960 asej={960*ajf} adej={960*ajf} psej={960*pjf} pdej={960*pjf}
+Nn y a vss vss nmos_lvt l=20n nfin=704 asej={704*ajf} adej={704*ajf} psej={704*pjf} pdej={704*pjf}
 .ends cacsam_track_dac_booster
 
 .subckt cacsam_track_dac b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 fast vtrkp vtrkn vdd vss
@@ -25,12 +25,11 @@ Nn y a vss vss nmos_lvt l=20n nfin=352 asej={352*ajf} adej={352*ajf} psej={352*p
 * That is a little short of what tt needs, so the major carries step by 0.6 to 1.0 LSB at the
 * corners and never by more than a code, with some way left before any steps back.
 .param rseries = {13k*(1+0.0025)*r_spread}
-* Boost ladder, on only while fast is high, sets the fast time constant with the 1 pF and the
-* element's load (about 4.4 ns at tt)
-.param rboost = {2.5k*r_spread}
-.param rboostseries = {2.5k*(1+0.0025)*r_spread}
-* 85 kOhm with the ladder for a slow time constant of about 120 ns at tt with the element
-.param rfilter = {72k*r_spread}
+* Boost ladder, on only while fast is high. With the ladder and the switch beside it, 1.25 kOhm
+* keeps a full-scale step inside 40 ns at ss into 2.8 pF and the element. It draws about
+* 0.9 mW at the alternating codes, only in the gated states.
+.param rboost = {1.25k*r_spread}
+.param rboostseries = {1.25k*(1+0.0025)*r_spread}
 
 * Bit drivers, x to the vtrkn ladder and y to the vtrkp ladder
 Xx0 b0 x0 vdd vss cacsam_track_dac_driver
@@ -67,7 +66,7 @@ Rp5 p5 y5 {2*runit}
 Rp6 p6 y6 {2*runit}
 Rp7 p7 y7 {2*runit}
 Rp8 p8 y8 {2*runit}
-Rp9 lp y9 {2*runit}
+Rp9 vtrkp y9 {2*runit}
 Rs0 p0 p1 {rseries}
 Rs1 p1 p2 {rseries}
 Rs2 p2 p3 {rseries}
@@ -76,7 +75,7 @@ Rs4 p4 p5 {rseries}
 Rs5 p5 p6 {rseries}
 Rs6 p6 p7 {rseries}
 Rs7 p7 p8 {rseries}
-Rs8 p8 lp {rseries}
+Rs8 p8 vtrkp {rseries}
 
 * vtrkn ladder
 Rnt n0 tn {2*runit}
@@ -89,7 +88,7 @@ Rn5 n5 x5 {2*runit}
 Rn6 n6 x6 {2*runit}
 Rn7 n7 x7 {2*runit}
 Rn8 n8 x8 {2*runit}
-Rn9 ln x9 {2*runit}
+Rn9 vtrkn x9 {2*runit}
 Rt0 n0 n1 {rseries}
 Rt1 n1 n2 {rseries}
 Rt2 n2 n3 {rseries}
@@ -98,43 +97,24 @@ Rt4 n4 n5 {rseries}
 Rt5 n5 n6 {rseries}
 Rt6 n6 n7 {rseries}
 Rt7 n7 n8 {rseries}
-Rt8 n8 ln {rseries}
+Rt8 n8 vtrkn {rseries}
 
-* Filters
-Rfp lp vtrkp {rfilter}
-Rfn ln vtrkn {rfilter}
-Cfp vtrkp vss {1p*c_spread}
-Cfn vtrkn vss {1p*c_spread}
+* Output capacitors
+* The ladders drive vtrkp and vtrkn with no filter resistor, so the element's DC current sees
+* only the ladder's 13 kOhm. 2.8 pF with the element's 0.4 pF keeps the slow time constant above
+* 30 ns at ff, where 2.5 pF gave about 29 ns.
+Cfp vtrkp vss {2.8p*c_spread}
+Cfn vtrkn vss {2.8p*c_spread}
 
 * Fast control
-* The filter switch opens slowly. When fast rises its gates go to the rails at once through
-* 4-fin devices, and when fast falls they are let go through 133 kOhm into 20 fF, so the switch
-* fades over a few mid-node periods. A switch opened within one edge left vtrkp wherever the
-* element's ripple had it, -0.37 mV at tt when fast fell at a mid-node edge. The control gates
-* are 4 and 8 fins for edges of tens of ps into a few fF, the delay inverters 2 fins since they
-* only square their RC.
-Nfan fastb fast vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nfap fastb fast vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nsup fasts fastb vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Rsdn fasts vss {133k*r_spread}
-Csn fasts vss {20f*c_spread}
-Nsdn fastsb fast vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Rsup fastsb vdd {133k*r_spread}
-Csp fastsb vss {20f*c_spread}
-* The boost switch opens about 10 ns after fast falls, once the filter switch is off, and the
-* boost ladder lets go 1.4 ns later. A filter switch still fading when the boost ladder's legs
-* fell pulled lp with it and moved vtrkn by 0.2 mV at ff.
-Rdly fastb dly {150k*r_spread}
-Cdly dly vss {100f*c_spread}
-Ndan dlyb dly vss vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
-Ndap dlyb dly vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
-* en and hen: fast or its delayed copies
-Nen1 enb fast vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nen2 enb dlyb vss vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
-Nep1 enx fast vdd vdd pmos_lvt l=20n nfin=8 asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf}
-Nep2 enb dlyb enx vdd pmos_lvt l=20n nfin=8 asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf}
-Neon en enb vss vss nmos_lvt l=20n nfin=8 asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf}
-Neop en enb vdd vdd pmos_lvt l=20n nfin=8 asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf}
+* en follows fast at once and opens the boost switches as fast falls. hen lets the boost legs
+* go about 1.4 ns later through 20 kOhm into 100 fF, so the falling legs do not pull the outputs
+* through a switch still half on. 16-fin inverters drive the 200-fin switch gates, 2-fin ones
+* only square the RC, and the NOR of 4 and 8 fins drives one inverter.
+Nfan enb fast vss vss nmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
+Nfap enb fast vdd vdd pmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
+Neon en enb vss vss nmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
+Neop en enb vdd vdd pmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
 Rdly2 enb dly2 {20k*r_spread}
 Cdly2 dly2 vss {100f*c_spread}
 Ndbn dly2b dly2 vss vss nmos_lvt l=20n nfin=2 asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf}
@@ -281,18 +261,13 @@ Rms6 m6 m7 {rboostseries}
 Rms7 m7 m8 {rboostseries}
 Rms8 m8 hn {rboostseries}
 
-* Switches
-* Filter switches of 16 fins, about 0.5 kOhm at ss. Boost switches in the sram flavour for
-* their leakage into lp and ln (about 1 nA at ss against 17 nA for lvt), at 100 fins for
-* about 0.5 kOhm at ss mid-rail.
-Nswpn lp fasts vtrkp vss nmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
-Nswpp lp fastsb vtrkp vdd pmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
-Nswnn ln fasts vtrkn vss nmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
-Nswnp ln fastsb vtrkn vdd pmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
-Nbspn hp en lp vss nmos_sram l=20n nfin=100 asej={100*ajf} adej={100*ajf} psej={100*pjf} pdej={100*pjf}
-Nbspp hp enb lp vdd pmos_sram l=20n nfin=100 asej={100*ajf} adej={100*ajf} psej={100*pjf} pdej={100*pjf}
-Nbsnn hn en ln vss nmos_sram l=20n nfin=100 asej={100*ajf} adej={100*ajf} psej={100*pjf} pdej={100*pjf}
-Nbsnp hn enb ln vdd pmos_sram l=20n nfin=100 asej={100*ajf} adej={100*ajf} psej={100*pjf} pdej={100*pjf}
+* Boost switches
+* sram flavour for their leakage into the outputs, about 2 nA at ss against some 35 nA for lvt,
+* and 200 fins for about 0.25 kOhm at ss mid-rail
+Nbspn hp en vtrkp vss nmos_sram l=20n nfin=200 asej={200*ajf} adej={200*ajf} psej={200*pjf} pdej={200*pjf}
+Nbspp hp enb vtrkp vdd pmos_sram l=20n nfin=200 asej={200*ajf} adej={200*ajf} psej={200*pjf} pdej={200*pjf}
+Nbsnn hn en vtrkn vss nmos_sram l=20n nfin=200 asej={200*ajf} adej={200*ajf} psej={200*pjf} pdej={200*pjf}
+Nbsnp hn enb vtrkn vdd pmos_sram l=20n nfin=200 asej={200*ajf} adej={200*ajf} psej={200*pjf} pdej={200*pjf}
 
 * Wire loads
 Cw_x0 x0 vss {cw_local}
@@ -395,18 +370,10 @@ Cw_tp tp vss {cw_local}
 Cw_tn tn vss {cw_local}
 Cw_btp btp vss {cw_local}
 Cw_btn btn vss {cw_local}
-Cw_lp lp vss {cw_local}
-Cw_ln ln vss {cw_local}
 Cw_hp hp vss {cw_local}
 Cw_hn hn vss {cw_local}
-Cw_fastb fastb vss {cw_local}
-Cw_fasts fasts vss {cw_local}
-Cw_fastsb fastsb vss {cw_local}
-Cw_dly dly vss {cw_local}
-Cw_dlyb dlyb vss {cw_local}
 Cw_en en vss {cw_local}
 Cw_enb enb vss {cw_local}
-Cw_enx enx vss {cw_local}
 Cw_dly2 dly2 vss {cw_local}
 Cw_dly2b dly2b vss {cw_local}
 Cw_hen hen vss {cw_local}

@@ -95,16 +95,16 @@ def test_ideal_ladder_figures():
     assert result["output_resistance_kohm"] == pytest.approx(100.0)
     assert result["output_resistance_fast_kohm"] == pytest.approx(3.0)
     assert result["static_power_uw"] == pytest.approx(3.5)
-    assert result["release_settled_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert result["mode_offset_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_settled_release_move_is_read_in_either_direction():
+def test_mode_offset_is_read_in_either_direction():
     for sign in (1, -1):
         levels = ladder()
         p, n, i = levels[(512, 1)]
         levels[(512, 1)] = (p + sign * 50e-6, n, i)
         probe = {0: p + 0.1, 1: p + 0.003}
-        assert track_dac.static_figures(levels, probe, VDD)["release_settled_mv"] == pytest.approx(0.05)
+        assert track_dac.static_figures(levels, probe, VDD)["mode_offset_mv"] == pytest.approx(0.05)
 
 
 @pytest.mark.parametrize("bend, size", [(512, -4.0), (256, 3.0), (64, 0.5)])
@@ -263,17 +263,59 @@ def test_exponential_fit_refuses_a_window_far_shorter_than_the_time_constant():
         track_dac.exponential_fit(time, value, PERIOD, 10e-9, 30e-9)
 
 
-@pytest.mark.parametrize("move", [60e-6, -60e-6])
-def test_release_move_leaves_out_settling_before_and_drift_after(move):
-    release, tau = 6e-9, 4e-9
-
+def release_wave(ahead, step, kick, release=6e-9, fast_tau=4e-9, slow_tau=40e-9, stop=30e-9):
+    """vtrkp settling on the fast path to ahead, then from ahead + kick at release to ahead + step
+    on the slow path, with the mid-node ripple."""
     def level(t):
-        settle = 0.35 + 0.2e-3 * np.exp(-t / tau)
-        after = settle[np.searchsorted(t, release)] + move + 20e3 * (t - release)
-        return np.where(t < release, settle, after)
+        before = ahead + 0.2e-3 * np.exp(-t / fast_tau)
+        at = ahead + 0.2e-3 * np.exp(-release / fast_tau)
+        after = ahead + step + (at + kick - ahead - step) * np.exp(-(t - release) / slow_tau)
+        return np.where(t < release, before, after)
 
-    time, value = ripple_wave(level, release + 19.5e-9)
-    assert track_dac.release_move(time, value, PERIOD, release, tau) == pytest.approx(move, abs=3e-6)
+    return ripple_wave(level, stop)
+
+
+@pytest.mark.parametrize("step, kick", [(1.2e-3, 0.2e-3), (-1.2e-3, -0.5e-3), (0.3e-3, -0.4e-3)])
+def test_release_figures_give_the_settled_step_and_what_is_left_after_the_wait(step, kick):
+    release, slow_tau, wait = 6e-9, 40e-9, 120e-9
+    time, value = release_wave(0.35, step, kick, release, slow_tau=slow_tau)
+    settled, left = track_dac.release_figures(time, value, PERIOD, release, 4e-9, slow_tau, wait)
+    # moves count from the fast path's level at the fall, still 0.2 mV exp(-1.5) from its end
+    moved = step - 0.2e-3 * np.exp(-release / 4e-9)
+    assert settled == pytest.approx(moved, abs=3e-6)
+    # the node starts kick away from there, and exp(-wait / tau) of the rest is still to come
+    assert left == pytest.approx((moved - kick) * np.exp(-wait / slow_tau), abs=1e-6)
+
+
+def test_release_figures_refuse_a_fit_that_starts_before_the_fall_or_after_the_wait():
+    time, value = release_wave(0.35, 1e-3, 0.0)
+    with pytest.raises(track_dac.MeasureError):
+        track_dac.release_figures(time, value, PERIOD, 6e-9, 4e-9, 40e-9, 120e-9, after=(-1.0, 20.0))
+    with pytest.raises(track_dac.MeasureError):
+        track_dac.release_figures(time, value, PERIOD, 6e-9, 4e-9, 40e-9, 2e-9)
+    with pytest.raises(track_dac.MeasureError):
+        track_dac.release_figures(time, value * np.nan, PERIOD, 6e-9, 4e-9, 40e-9, 120e-9)
+    with pytest.raises(track_dac.MeasureError):
+        track_dac.release_figures(time[time < 20e-9], value[time < 20e-9], PERIOD, 6e-9, 4e-9, 40e-9, 120e-9,
+                                  after=(16.0, 24.0))
+
+
+def test_settle_cycles_come_from_the_logics_default(tmp_path):
+    path = tmp_path / "logic.sv"
+    path.write_text("module m #(\n    parameter int unsigned SETTLE_CYCLES   = 96,\n    parameter int X = 2\n) ();\n")
+    assert track_dac.settle_cycles(path) == 96
+    assert track_dac.settle_wait(96) == pytest.approx(96 * 4 / 2.2e9, rel=1e-5)
+    path.write_text("module m #(parameter int X = 2) ();\n")
+    with pytest.raises(track_dac.MeasureError):
+        track_dac.settle_cycles(path)
+    path.write_text("parameter int unsigned SETTLE_CYCLES = 9x,\n")
+    with pytest.raises(track_dac.MeasureError):
+        track_dac.settle_cycles(path)
+    with pytest.raises(track_dac.MeasureError):
+        track_dac.settle_cycles(tmp_path / "none.sv")
+    assert track_dac.settle_cycles() >= 1
+    with pytest.raises(ValueError):
+        track_dac.settle_wait(0)
 
 
 def test_settled_start_lies_on_a_period_boundary():
@@ -307,3 +349,20 @@ def test_read_waves_fails_on_missing_or_garbled_files(tmp_path):
     path.write_text("time v(vtrkp)\n" + "".join(f"{k}e-12 0.35\n" for k in range(200)))
     with pytest.raises(track_dac.MeasureError):
         track_dac.read_waves(path)
+
+
+def test_slow_taus_add_the_elements_share_to_the_dacs_own():
+    resistance, own, element = 13e3, 37e-9, 0.4e-12
+    loaded = resistance * (track_dac.PROBE_CAPACITANCE + element)
+    step = track_dac.SLOW_STEP_NS * 1e-9
+    dac = ripple_wave(settling(0.35, 0.372, own, step), 301e-9, ripple=0.0, step=20e-12)
+    alone = ripple_wave(settling(0.35, 0.372, loaded, step), 131e-9, ripple=1e-3, step=5e-12)
+    falling = ripple_wave(settling(0.349, 0.327, loaded, step), 131e-9, ripple=1e-3, step=5e-12)
+    dac_waves = (dac[0], dac[1], np.interp(dac[0], dac[0], 0.699 - dac[1]))
+    taus = track_dac.slow_taus(dac_waves, (alone[0], alone[1], falling[1]), resistance, 1.0)
+    for name in ("vtrkp", "vtrkn"):
+        tau, capacitance = taus[name]
+        assert capacitance == pytest.approx(element, rel=0.03)
+        assert tau == pytest.approx(own + resistance * element, rel=0.01)
+    with pytest.raises(track_dac.MeasureError):
+        track_dac.slow_taus(dac_waves, (alone[0], alone[1], falling[1]), 2 * resistance, 1.0)
