@@ -407,11 +407,13 @@ def pwl(points, edge=EDGE_PS * 1e-12):
 
 
 def transient_deck(setup, vdd, codes, fast, stop, name, max_step_ps=FINE_STEP_PS, period_ps=sim.NOMINAL_PERIOD_PS,
-                   vddl=None, start=None, load=True):
+                   vddl=None, start=None, load=True, method="trap"):
     """Deck of the DAC with the element's load through a code schedule [(time, code)] and a fast
     schedule [(time, 0 or 1)], writing v(vtrkp) and v(vtrkn) to NAME.txt. start, a pair of
     levels, holds vtrkp and vtrkn there in the operating point that the run begins from. load
-    False leaves the element out."""
+    False leaves the element out. method is the integration method."""
+    if method not in ("trap", "gear"):
+        raise ValueError(f"no integration method {method}")
     waves = [[(t, bits(c)[k] * vdd) for t, c in codes] for k in range(BITS)]
     lines = [f"* Cacsam tracking DAC bench, {name}", *includes(setup), *([element_load(period_ps, vddl)] if load else []),
              "Vdd vdd 0 {vdd}", "Vss vss 0 0",
@@ -419,7 +421,7 @@ def transient_deck(setup, vdd, codes, fast, stop, name, max_step_ps=FINE_STEP_PS
              *(f"Vb{k} b{k} 0 {pwl(wave)}" for k, wave in enumerate(waves)),
              instance("Xdac", "fast", "vtrkp", "vtrkn"), *([f"Xload vtrkp vtrkn vss {LOAD_CELL}"] if load else []),
              *([f".ic v(vtrkp)={start[0]:.9g} v(vtrkn)={start[1]:.9g}"] if start else []),
-             ".options noopiter gminsteps=3", ".control", "set wr_singlescale", "set wr_vecnames",
+             f".options noopiter gminsteps=3 method={method}", ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {max_step_ps / 2:g}p {stop:g} 0 {max_step_ps:g}p",
              f"wrdata {name}.txt v(vtrkp) v(vtrkn)", "rusage time", f"echo {sim.END_MARK}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -704,8 +706,8 @@ def c_spread_of(setup):
     return float(sim.corner_params(setup.corner)[3]["c_spread"])
 
 
-def simulate_element(setup, vdd, name, levels, step, stop, resistance):
-    text = sim.run(setup, name, element_deck(vdd, levels, step, stop, resistance, name))
+def simulate_element(setup, vdd, name, levels, step, stop, resistance, max_step_ps=ELEMENT_STEP_PS):
+    text = sim.run(setup, name, element_deck(vdd, levels, step, stop, resistance, name, max_step_ps))
     return read_waves(setup.folder / f"{name}.txt"), sim.cpu_seconds(text)
 
 
@@ -726,21 +728,34 @@ def slow_taus(dac, element, resistance, c_spread, step=SLOW_STEP_NS * NS):
     return out
 
 
+def element_currents(element, sources, resistance, step=SLOW_STEP_NS * NS):
+    """DC current of the element into vtrkp and vtrkn {output: A}, from where the element-alone
+    run settles against the levels of its sources after the step (a pair)."""
+    out = {}
+    for k, name in enumerate(("vtrkp", "vtrkn")):
+        final = exponential_fit(element[0], element[k + 1], PERIOD, step, element[0][-1])[1]
+        out[name] = (final - sources[k]) / resistance
+    return out
+
+
 def transients(setup, vdd, lsb, levels, resistance, wait, edges=RELEASE_EDGES[:1], coarse=COARSE_STEP_PS,
-               fine=FINE_STEP_PS):
+               fine=FINE_STEP_PS, element_step=ELEMENT_STEP_PS):
     """The fast run and the two slow runs, then the release runs from the fast run's settled end,
     two at a time. wait is the logic's gated wait after a release."""
     fast_codes, fast_fast, fast_stop, fast_steps, settled = fast_schedule()
     step = SLOW_STEP_NS * NS
     slow_codes = [(0.0, SLOW_CODE), (step, SLOW_CODE + SLOW_CODES)]
     slow_levels = (levels[(SLOW_CODE, 0)][:2], levels[(SLOW_CODE + SLOW_CODES, 0)][:2])
+    # Trap stalls at ff on the code's edge in the DAC-alone run at 200 ps, with a time step that
+    # falls to 1e-22 s, where gear at 200 ps and trap at 20 ps agree on the time constant to 0.01%.
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = {"dac_fast": pool.submit(simulate, setup, vdd, "dac_fast", fast_codes, fast_fast, fast_stop,
                                         max_step_ps=coarse),
                 "dac_slow_alone": pool.submit(simulate, setup, vdd, "dac_slow_alone", slow_codes, [(0.0, 0)],
-                                              step + SLOW_DAC_NS * NS, max_step_ps=DAC_ALONE_STEP_PS, load=False),
+                                              step + SLOW_DAC_NS * NS, max_step_ps=DAC_ALONE_STEP_PS, load=False,
+                                              method="gear"),
                 "dac_slow_element": pool.submit(simulate_element, setup, vdd, "dac_slow_element", slow_levels, step,
-                                                step + SLOW_ELEMENT_NS * NS, resistance)}
+                                                step + SLOW_ELEMENT_NS * NS, resistance, element_step)}
         runs = {name: future.result() for name, future in jobs.items()}
         start = settled_start(runs["dac_fast"][0], settled)
         cases = {edge: release_schedule(edge) for edge in edges}
@@ -749,12 +764,13 @@ def transients(setup, vdd, lsb, levels, resistance, wait, edges=RELEASE_EDGES[:1
         runs.update({f"dac_release_{edge}": future.result() for edge, future in done.items()})
     settle, fast_tau = fast_figures(runs["dac_fast"][0], lsb, fast_steps)
     taus = slow_taus(runs["dac_slow_alone"][0], runs["dac_slow_element"][0], resistance, c_spread_of(setup))
+    currents = element_currents(runs["dac_slow_element"][0], slow_levels[1], resistance)
     moves = {}
     for edge, (*_, at) in cases.items():
         time, vtrkp, vtrkn = runs[f"dac_release_{edge}"][0]
         for output, value in (("vtrkp", vtrkp), ("vtrkn", vtrkn)):
             moves[(edge, output)] = release_figures(time, value, PERIOD, at, fast_tau, taus[output][0], wait)
-    return {"settle": settle, "fast_tau": fast_tau, "moves": moves, "taus": taus,
+    return {"settle": settle, "fast_tau": fast_tau, "moves": moves, "taus": taus, "currents": currents,
             "cpu": {name: cpu for name, (_, cpu) in runs.items()}}
 
 
@@ -764,6 +780,8 @@ def main():
     parser.add_argument("--out", type=Path, default=None)
     parser.add_argument("--coarse-step-ps", type=float, default=COARSE_STEP_PS, help="largest step of the fast and slow runs")
     parser.add_argument("--fine-step-ps", type=float, default=FINE_STEP_PS, help="largest step of the release runs")
+    parser.add_argument("--element-step-ps", type=float, default=ELEMENT_STEP_PS,
+                        help="largest step of the element-alone run")
     parser.add_argument("--all-releases", action="store_true", help="releases at both mid-node edges, not only the rising one")
     parser.add_argument("--skip-transients", action="store_true", help="operating points and seeds only")
     args = parser.parse_args()
@@ -783,7 +801,7 @@ def main():
         if not args.skip_transients:
             dynamic = transients(setup, vdd, lsb, levels, result["output_resistance_kohm"] * 1e3, wait,
                                  RELEASE_EDGES if args.all_releases else RELEASE_EDGES[:1],
-                                 args.coarse_step_ps, args.fine_step_ps)
+                                 args.coarse_step_ps, args.fine_step_ps, args.element_step_ps)
     except (sim.SimError, MeasureError, ValueError) as error:
         print(f"track DAC bench failed: {error}", file=sys.stderr)
         return 1
@@ -813,6 +831,8 @@ def main():
         print(f"slow_tau_vtrkn_ns = {taus['vtrkn'] / NS:.2f}")
         print(f"element_capacitance_pf = {dynamic['taus']['vtrkp'][1] * 1e12:.4f}")
         print(f"element_capacitance_vtrkn_pf = {dynamic['taus']['vtrkn'][1] * 1e12:.4f}")
+        print(f"element_current_vtrkp_na = {dynamic['currents']['vtrkp'] * 1e9:.2f}")
+        print(f"element_current_vtrkn_na = {dynamic['currents']['vtrkn'] * 1e9:.2f}")
         print(f"fast_tau_ns = {dynamic['fast_tau'] / NS:.3f}")
         print(f"fast_settle_ns = {dynamic['settle'] / NS:.2f}")
         print(f"settle_cycles = {cycles}")

@@ -10,11 +10,11 @@ Nn y a vss vss nmos_lvt l=20n nfin=68 asej={68*ajf} adej={68*ajf} psej={68*pjf} 
 .ends cacsam_track_dac_driver
 
 * Boost ladder drivers
-* The ladder's fins scaled by 13/1.25, so each leg carries the ladder's share of driver
+* The ladder's fins scaled by 13/1.1, so each leg carries the ladder's share of driver
 * resistance and the boost ladder settles to the ladder's own level
 .subckt cacsam_track_dac_booster a y vdd vss
-Np y a vdd vdd pmos_lvt l=20n nfin=960 asej={960*ajf} adej={960*ajf} psej={960*pjf} pdej={960*pjf}
-Nn y a vss vss nmos_lvt l=20n nfin=704 asej={704*ajf} adej={704*ajf} psej={704*pjf} pdej={704*pjf}
+Np y a vdd vdd pmos_lvt l=20n nfin=1088 asej={1088*ajf} adej={1088*ajf} psej={1088*pjf} pdej={1088*pjf}
+Nn y a vss vss nmos_lvt l=20n nfin=804 asej={804*ajf} adej={804*ajf} psej={804*pjf} pdej={804*pjf}
 .ends cacsam_track_dac_booster
 
 .subckt cacsam_track_dac b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 fast vtrkp vtrkn vdd vss
@@ -28,8 +28,8 @@ Nn y a vss vss nmos_lvt l=20n nfin=704 asej={704*ajf} adej={704*ajf} psej={704*p
 * Boost ladder, on only while fast is high. With the ladder and the switch beside it, 1.25 kOhm
 * keeps a full-scale step inside 40 ns at ss into 2.8 pF and the element. It draws about
 * 0.9 mW at the alternating codes, only in the gated states.
-.param rboost = {1.25k*r_spread}
-.param rboostseries = {1.25k*(1+0.0025)*r_spread}
+.param rboost = {1.1k*r_spread}
+.param rboostseries = {1.1k*(1+0.0025)*r_spread}
 
 * Bit drivers, x to the vtrkn ladder and y to the vtrkp ladder
 Xx0 b0 x0 vdd vss cacsam_track_dac_driver

@@ -81,6 +81,11 @@ def test_transient_deck_holds_the_start_only_when_given(tmp_path):
     assert ".ic" not in plain and ".ic v(vtrkp)=0.35 v(vtrkn)=0.34" in held
     assert "Vb9 b9 0 pwl(0 0.7)" in plain and "wrdata run.txt v(vtrkp) v(vtrkn)" in plain
     assert plain.rstrip().endswith(".end") and track_dac.sim.END_MARK in plain
+    assert "method=trap" in plain
+    gear = track_dac.transient_deck(setup, VDD, [(0.0, 512)], [(0.0, 0)], 10e-9, "run", load=False, method="gear")
+    assert "method=gear" in gear and "Xload" not in gear
+    with pytest.raises(ValueError):
+        track_dac.transient_deck(setup, VDD, [(0.0, 512)], [(0.0, 0)], 10e-9, "run", method="euler")
 
 
 # Operating points and seeds
@@ -366,3 +371,16 @@ def test_slow_taus_add_the_elements_share_to_the_dacs_own():
         assert tau == pytest.approx(own + resistance * element, rel=0.01)
     with pytest.raises(track_dac.MeasureError):
         track_dac.slow_taus(dac_waves, (alone[0], alone[1], falling[1]), 2 * resistance, 1.0)
+
+
+@pytest.mark.parametrize("current", [6e-9, -60e-9])
+def test_element_currents_from_where_the_element_run_settles(current):
+    resistance, step = 13e3, track_dac.SLOW_STEP_NS * 1e-9
+    sources = (0.372, 0.327)
+    tau = resistance * 3.2e-12
+    rising = ripple_wave(settling(0.35, sources[0] + current * resistance, tau, step), 131e-9, ripple=1e-3, step=5e-12)
+    falling = ripple_wave(settling(0.349, sources[1] - current * resistance, tau, step), 131e-9, ripple=1e-3,
+                          step=5e-12)
+    found = track_dac.element_currents((rising[0], rising[1], falling[1]), sources, resistance)
+    assert found["vtrkp"] == pytest.approx(current, abs=0.5e-9)
+    assert found["vtrkn"] == pytest.approx(-current, abs=0.5e-9)
