@@ -25,9 +25,10 @@ Nn y a vss vss nmos_lvt l=20n nfin=804 asej={804*ajf} adej={804*ajf} psej={804*p
 * That is a little short of what tt needs, so the major carries step by 0.6 to 1.0 LSB at the
 * corners and never by more than a code, with some way left before any steps back.
 .param rseries = {13k*(1+0.0025)*r_spread}
-* Boost ladder, on only while fast is high. With the ladder and the switch beside it, 1.25 kOhm
-* keeps a full-scale step inside 40 ns at ss into 2.8 pF and the element. It draws about
-* 0.9 mW at the alternating codes, only in the gated states.
+* Boost ladder, on only while fast is high. With the ladder and the switch beside it, 1.1 kOhm
+* gives a fast time constant of 4.5 ns at ss into 2.8 pF and the element, where 1.25 kOhm gave
+* 5.0 ns and a full-scale step took 36 of its 40 ns. It draws about twelve times the ladder's
+* power, only in the gated states.
 .param rboost = {1.1k*r_spread}
 .param rboostseries = {1.1k*(1+0.0025)*r_spread}
 
@@ -101,14 +102,15 @@ Rt8 n8 vtrkn {rseries}
 
 * Output capacitors
 * The ladders drive vtrkp and vtrkn with no filter resistor, so the element's DC current sees
-* only the ladder's 13 kOhm. 2.8 pF with the element's 0.4 pF keeps the slow time constant above
-* 30 ns at ff, where 2.5 pF gave about 29 ns.
+* only the ladder's 13 kOhm. 2.8 pF gives a slow time constant of 35.5 ns at ff with the element
+* at code 512 and 28 ns with no element at all, so it stays near or above the 30 ns that the
+* carry study asks for wherever the element sits.
 Cfp vtrkp vss {2.8p*c_spread}
 Cfn vtrkn vss {2.8p*c_spread}
 
 * Fast control
 * en follows fast at once and opens the boost switches as fast falls. hen lets the boost legs
-* go about 1.4 ns later through 20 kOhm into 100 fF, so the falling legs do not pull the outputs
+* go after 20 kOhm into 100 fF, about 1.4 ns later, so the falling legs do not pull the outputs
 * through a switch still half on. 16-fin inverters drive the 200-fin switch gates, 2-fin ones
 * only square the RC, and the NOR of 4 and 8 fins drives one inverter.
 Nfan enb fast vss vss nmos_lvt l=20n nfin=16 asej={16*ajf} adej={16*ajf} psej={16*pjf} pdej={16*pjf}
@@ -130,8 +132,9 @@ Nhop hen henb vdd vdd pmos_lvt l=20n nfin=8 asej={8*ajf} adej={8*ajf} psej={8*pj
 * A NAND of each bit line with hen, the NMOS of each side on one shared foot. A disabled boost
 * ladder has every leg low, so it draws nothing and each boost switch sees its output across an
 * NMOS at zero gate voltage. Legs held high left that to the sram PMOS, whose 12 nA at ss moved
-* vtrkn by 0.13 mV between the modes. 4-fin NANDs charge a boost driver's 50 fF of gate in
-* about 0.1 ns, and a 16-fin foot serves ten of them.
+* vtrkn by 0.13 mV between the modes. 4-fin NANDs charge a boost driver's 110 fF of gate in a
+* few tenths of a nanosecond, short beside the fast path's 4.5 ns, and a 16-fin foot serves ten
+* of them.
 Ngpu0 gp0 y0 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
 Ngpe0 gp0 hen vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
 Ngpd0 gp0 y0 footp vss nmos_lvt l=20n nfin=4 asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf}
@@ -262,8 +265,9 @@ Rms7 m7 m8 {rboostseries}
 Rms8 m8 hn {rboostseries}
 
 * Boost switches
-* sram flavour for their leakage into the outputs, about 2 nA at ss against some 35 nA for lvt,
-* and 200 fins for about 0.25 kOhm at ss mid-rail
+* sram flavour for their leakage into the outputs, and 200 fins for about 0.26 kOhm at ss
+* mid-rail. 400 fins took the fast time constant at ss only from 5.00 to 4.94 ns, and their
+* leakage at 105 C doubled the complement error there to 0.93 mV.
 Nbspn hp en vtrkp vss nmos_sram l=20n nfin=200 asej={200*ajf} adej={200*ajf} psej={200*pjf} pdej={200*pjf}
 Nbspp hp enb vtrkp vdd pmos_sram l=20n nfin=200 asej={200*ajf} adej={200*ajf} psej={200*pjf} pdej={200*pjf}
 Nbsnn hn en vtrkn vss nmos_sram l=20n nfin=200 asej={200*ajf} adej={200*ajf} psej={200*pjf} pdej={200*pjf}
