@@ -41,7 +41,7 @@ EDGE_PS = 30.0
 # more the longer the time step, which acts as a current of some tens of nA that depends on vtrkp.
 # Behind the old 85 kOhm slow path a release read -0.19 mV at 2 and 3 ps where 0.5 and 0.25 ps
 # agreed on -0.04 mV, and the slow time constant read 5 to 18% short at 10 and 20 ps. Behind the
-# fast path's 1.5 kOhm it is a few uV. So the fast run uses COARSE_STEP_PS, the release run
+# fast path's 1.2 kOhm it is a few uV. So the fast run uses COARSE_STEP_PS, the release run
 # FINE_STEP_PS, and the slow time constant is taken apart (slow_taus) so that the element is
 # simulated alone at ELEMENT_STEP_PS.
 COARSE_STEP_PS = 20.0
