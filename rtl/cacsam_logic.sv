@@ -25,8 +25,8 @@ module cacsam_logic #(
     parameter int unsigned PLACE_STEP      = 48,
     parameter int unsigned PLACE_WAIT      = 16,
     parameter int unsigned TRACK_CYCLES    = 8,
-    // Three of the DAC's slow time constants at ss (taken as 50 ns, a little above the design's
-    // 48) are 150 ns, or 83 cycles of clk_logic at 2.2 GHz, and 100 is the next round number.
+    // Three of the DAC's slow time constants at ss (52 ns on the DAC bench) are 156 ns, or 86
+    // cycles of clk_logic at 2.2 GHz, and 100 is the next round number.
     parameter int unsigned SETTLE_CYCLES   = 100,
     parameter int unsigned COARSE_SLEW     = 2,
     parameter int unsigned LOSS_CLEAR      = 256

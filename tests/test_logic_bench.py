@@ -53,8 +53,8 @@ def test_each_set_takes_its_corners_dac_lag_and_the_rtls_ceiling(tmp_path):
     sets = bench.load_parameters()
     for name, entry in sets.items():
         entry["name"] = name
-    assert bench.model_plant(sets["slow"]).tau_slow_ps == 48000.0
-    assert bench.model_plant(sets["fast"]).tau_fast_ps == 3500.0
+    assert bench.model_plant(sets["slow"]).tau_slow_ps == 52060.0
+    assert bench.model_plant(sets["fast"]).tau_fast_ps == 3073.0
     config = bench.plant(sets["typical"], tmp_path)
     assert config["corner"] == "tt_0v70_25c"
     assert config["dac_ceiling"] == mirror.rtl_defaults()["DAC_CEILING"]

@@ -92,7 +92,7 @@ def test_tracking_takes_the_startup_lock_codes(monkeypatch):
     fit = straight_fit()
     assert bench.tracking(fit, {"startup": {"lock_codes": [9, 64, 512]}}) == [("carry_excursion_ps", 1.0)]
     # the DAC's slow lag of the fit's own corner
-    assert seen == {"lock": (9, 64, 512), "vdd": 0.7, "period": bench.PERIOD_PS, "tau": 48000.0}
+    assert seen == {"lock": (9, 64, 512), "vdd": 0.7, "period": bench.PERIOD_PS, "tau": 52060.0}
     bench.tracking(fit, {"startup": {}})
     assert seen["lock"] is None
 

@@ -82,13 +82,13 @@ def test_vtrkp_relaxes_with_the_time_constant_of_the_path_in_use():
 
 
 def test_dac_time_constants_by_corner():
-    assert model.dac_time_constants("tt_0v70_25c") == (38000.0, 4500.0)
-    assert model.dac_time_constants("ss_0v665_105c") == (48000.0, 5500.0)
-    assert model.dac_time_constants("ff_0v735_m40c") == (29000.0, 3500.0)
-    assert (model.TAU_SLOW_PS, model.TAU_FAST_PS) == (38000.0, 4500.0)
+    assert model.dac_time_constants("tt_0v70_25c") == (42900.0, 3687.0)
+    assert model.dac_time_constants("ss_0v665_105c") == (52060.0, 4480.0)
+    assert model.dac_time_constants("ff_0v735_m40c") == (35320.0, 3073.0)
+    assert (model.TAU_SLOW_PS, model.TAU_FAST_PS) == (42900.0, 3687.0)
     # a crossing takes the row of its process
-    assert model.dac_time_constants("ff_0v665_105c") == (29000.0, 3500.0)
-    assert model.dac_time_constants("ss_0v665_105c_rc_fast") == (48000.0, 5500.0)
+    assert model.dac_time_constants("ff_0v665_105c") == (35320.0, 3073.0)
+    assert model.dac_time_constants("ss_0v665_105c_rc_fast") == (52060.0, 4480.0)
     with pytest.raises(model.TableError):
         model.dac_time_constants("nokit_0v70_25c")
 
@@ -113,9 +113,9 @@ def test_a_plant_with_the_element_takes_its_corners_dac_lag(tmp_path):
                                                        for c in (0, 63) for f in (0, 127)))
     config = {"table": str(table), "period_ps": 500.0, **element_tables.element_config("ss_0v665_105c")}
     found = make_plant(config)
-    assert (found.tau_slow_ps, found.tau_fast_ps) == (48000.0, 5500.0)
+    assert (found.tau_slow_ps, found.tau_fast_ps) == (52060.0, 4480.0)
     found = make_plant({**config, "tau_slow_ps": 1e5})
-    assert (found.tau_slow_ps, found.tau_fast_ps) == (1e5, 5500.0)
+    assert (found.tau_slow_ps, found.tau_fast_ps) == (1e5, 4480.0)
     del config["corner"]
     with pytest.raises(model.TableError):
         make_plant(config)
