@@ -116,3 +116,5 @@ The DAC's thermal noise is small. At 137 ns the nodes integrate kT/C over 1.37 p
 - The doubled wire loads.
 - The transistor DAC driving the line. The ripple and settling runs used an ideal DAC source behind R.
 - The CPU cost of the element in a whole-IP deck. On the line deck at tt, band 19, vtrkp 0.4 V for ten periods, the bench took 0.318 CPU minutes without the element, 0.341 with it and the NQS model and 0.344 with it quasi-static, about 7% more, against about twice for the unary bank.
+
+The DAC in the IP differs from the one on this page. The element draws a DC current from vtrkp and vtrkn on the whole IP, which a filter resistor of tens of kilohms turned into an offset of several millivolts that moved with the codes, so the ladder now drives each node directly into 2.8 pF, for a slow time constant of 35 to 52 ns across the corners (failure note: Element's DC current through the DAC's filter resistor).

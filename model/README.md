@@ -30,15 +30,15 @@ Where no time constants are at hand (the logic bench's parameter sets, the loop 
 
 E(coarse, vtrkp) is the delay that the element adds to the line, a table of vtrkp levels against added delay at a few coarse codes (model.ElementTable, CSV columns coarse, vtrkp_v and added_ps, with "lost" where the line lost its swing). It is linear between levels and between coarse codes and held beyond the codes given. At each code the line keeps its swing up to half-way from the last level that kept it to the first that lost it. Above that the taps pass no edge, so the detector decides nothing and every tap of the snapshot reads 0, as a line with no swing would give. Tap 0 keeps running there unless a case sets a code limit (stop_limit, coarse + DAC code) above which tap 0, and with it clk_logic, stops.
 
-vtrkp relaxes toward trk · vdd / 1024 as a first-order lag, a reference period at a time, with τ_slow while trk_fast is low and τ_fast while it is high. Both are taken per corner from one table, model/dac_time_constants.csv, which every plant with the element reads through `dac_time_constants(corner)`; a crossing of the ranges takes the row of its process. The table holds the design's values for the DAC without a filter resistor (the 13 kΩ ladder into about 2.5 pF a node with the element, and the boost ladder):
+vtrkp relaxes toward trk · vdd / 1024 as a first-order lag, a reference period at a time, with τ_slow while trk_fast is low and τ_fast while it is high. Both are taken per corner from one table, model/dac_time_constants.csv, which every plant with the element reads through `dac_time_constants(corner)`; a crossing of the ranges takes the row of its process. The table holds the DAC bench's figures for the DAC without a filter resistor (the 13 kΩ ladder into 2.8 pF a node with the element, and the 1.1 kΩ boost ladder), `python3 benches/track_dac.py --corner C` at f5ccd8a, schematic:
 
 | Corner | τ_slow (ns) | τ_fast (ns) |
 |---|---|---|
-| tt_0v70_25c | 38 | 4.5 |
-| ss_0v665_105c | 48 | 5.5 |
-| ff_0v735_m40c | 29 | 3.5 |
+| tt_0v70_25c | 42.90 | 3.687 |
+| ss_0v665_105c | 52.06 | 4.480 |
+| ff_0v735_m40c | 35.32 | 3.073 |
 
-Each row is to be replaced by the DAC bench's dac.slow_tau_ns and dac.fast_tau_ns at its corner (benches/track_dac.py), with the run named in the row's source column. A plant configuration names its corner and can still set both by hand (tau_slow_ps, tau_fast_ps). The release of the fast path also steps vtrkp by a millivolt or two through the element's current, which the plant does not model. vtrkp follows the supply's drift through the ladder, so a fall of vdd lowers it with the rest of the line.
+A plant configuration names its corner and can still set both by hand (tau_slow_ps, tau_fast_ps). The release of the fast path also steps vtrkp by a millivolt or two through the element's current, which the plant does not model. vtrkp follows the supply's drift through the ladder, so a fall of vdd lowers it with the rest of the line.
 
 Until the model bench measures the element on transistors, the tables are those of the element's block-level runs in doc/tracking_element.md (NQS view, tt band 19, ss band 6 and ff band 44 with coarse 0 at each corner, and ff coarse 4), on the codes of the logic bench's line tables: `python3 model/element_tables.py` writes tests/cases/logic_element_typical.csv, _slow.csv and _fast.csv and names them in tests/cases/logic_bench_parameters.json. Coarse 0 maps to coarse 0 and each run's band to the code of the line table whose delay at fine 64 is nearest 500 ps (23, 9 and 46), and the added delay is kept as measured. The two benches have about the same coarse step (12.6 against 12.4 ps at tt, 7.5 against 6.8 ps at ff), so the stage's drive is about the same, and the tables differ mostly in the mid node's fixed capacitance. The quasi-static view of the kit's cards as loaded multiplies what the element adds above its delay at 0 V by 172.9/112.4 = 1.54, the two views' ratio at tt, band 19, from 0 to 0.4 V (design review, R41), and keeps the same swing limits, which were not measured in that view.
 
@@ -97,7 +97,7 @@ Each case runs the RTL from reset around the model and checks itself. The loop c
 
 ## Results
 
-The figures below are from the model: the RTL in Icarus around the logic bench's parameter sets (line tables from the model bench on transistors, element tables from the block-level runs), with each set's DAC time constants from model/dac_time_constants.csv (the design's values) and the release wait of SETTLE_CYCLES 100, at 30abbee. `python3 model/run_model.py --set SET` runs the start-up case with the loss and the drift, and computes the tracking steps from its lock codes with the vddl time constants of model/vddl_time_constants.csv and the set's τ_slow. `python3 benches/logic.py` and `python3 model/choose_placement.py --jobs 1` ran at the same commit. The model bench (benches/model.py) has not been run with the element yet.
+The figures below are from the model: the RTL in Icarus around the logic bench's parameter sets (line tables from the model bench on transistors, element tables from the block-level runs), with each set's DAC time constants from model/dac_time_constants.csv (the design's values of 38, 48 and 29 ns then, before the DAC bench's figures replaced them) and the release wait of SETTLE_CYCLES 100, at 30abbee. `python3 model/run_model.py --set SET` runs the start-up case with the loss and the drift, and computes the tracking steps from its lock codes with the vddl time constants of model/vddl_time_constants.csv and the set's τ_slow. `python3 benches/logic.py` and `python3 model/choose_placement.py --jobs 1` ran at the same commit. The model bench (benches/model.py) has not been run with the element yet.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
