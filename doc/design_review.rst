@@ -269,3 +269,59 @@ After the matching round, the clean-clone CI run at 5caea64 was read with the st
      - Not built yet. The div4 bench rows at every corner will cover it.
 
 Checked and found sound in this round: the matching rows on 30 keyed seeds, the closed-loop waveform at tt (vddl 0.636 V with 2 to 4 mV of ripple, spacings 62.58 to 62.78 ps), a pass gate's load at code 0 against the minimum-delay headroom at ss, codes changed with the line static or during reset, reset and bypass during a carry, and the lock detector, pattern check and reference monitor across a carry step.
+
+
+Review of the tracking round
+----------------------------
+
+Once the carry study had chosen the tracking element and the element and its DAC had been sized at block level, the plan was read again with the element's block-level runs, and the line bench was run with the search's coarse steps at a 2.2 GHz input. Each finding below was accepted and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R38
+     - The divider, the detector's ref and the sampler's ref all take tap 0, which lies behind E1, E2 and S0 and so moves with every code. At ss with a 2.2 GHz input the search's step from coarse 32 to 16 narrowed a tap 0 pulse to 49 ps and gave a clk_logic cycle of 1697 ps, against the flow's timed 1818 ps less its 92 ps of slack. A code at which the entry stages lose their swing would stop tap 0 and clk_logic together, and the sequencer could not restart itself.
+     - serious
+     - Clock the divider from a point that no code moves, or show on transistors that the largest coarse steps keep clk_logic within its timed period, and that every DAC code the logic can apply keeps tap 0 running.
+     - Built in the logic and the model, on transistors in the glitch bench. The coarse code moves only with every output gated and by at most COARSE_SLEW (2) codes a logic cycle, so the search's steps are staircases. The glitch bench runs the search's largest coarse step down and the reset's step to minimum delay at 2.2 GHz as the named cases search_step and reset_step, and prints clk_logic's shortest cycle against the flow's timed period less its uncertainty and the divider's edge count (rows clk_logic_min_cycle and the divider's slip). The logic clears the codes to minimum delay after LOSS_CLEAR (256) clk_hk cycles of lost reference, so a tap 0 that stops restarts itself: the logic bench's stop_tap0 case, with tap 0 stopping 40 DAC codes above the lock point and reached in bypass, cleared the codes 5.25 µs after the stop and relocked 1.53 µs later with no reset (`python3 benches/logic.py`, RTL around the model).
+   * - R39
+     - The DAC's 137 ns time constant was left out of the lock budget, and every whole-IP bench that starts in lock would watch vtrkp settle from its operating point over a window far shorter than that.
+     - serious
+     - A fast settling path for vtrkp and vtrkn while the outputs are gated, released before they open. Benches start with the element settled that way.
+     - Built. The DAC's boost ladder drives vtrkp and vtrkn while trk_fast is high, for a fast time constant of 3.1 to 4.5 ns and a full-scale step within one LSB in 21.9 to 32.4 ns (dac_fast_settle, limit 40 ns). The DAC's slow path lost its filter resistor, because the element draws a DC current that the resistor turned into a drifting offset (failure note: Element's DC current through the DAC's filter resistor), and now has 35.3 to 52.1 ns (DAC bench at f5ccd8a, schematic). trk_fast falls on entering SETTLE, and the outputs stay gated for SETTLE_CYCLES (100) cycles after it, three slow time constants at ss. Lock from reset takes 1.40 to 1.61 µs at 2.0 GHz on the logic bench's three sets, the placement and the release wait included (`python3 benches/logic.py`, model). Every whole-IP bench prints vtrkp's and tap 8's drift over its window and fails when tap 8's exceeds a tenth of its row.
+   * - R40
+     - The margin between lock and a lost swing was not known. At ff_0v665_105c, coarse 4, a mid node missed 90% of vddl at vtrkp 0.5 V, about 1.2 T, and drift, a preset or a bypass write could carry the element there with the outputs open.
+     - serious
+     - A DAC ceiling below the code at which any mid node loses its swing at D = T, at every corner and crossing and in both views of the element, enforced by the logic in every mode, with the tracking span counted below it.
+     - Built. The line bench prints, at each corner, the highest DAC code at which every tap and mid node keeps 90% of its swing with the line nearest T at 2 GHz, and the row dac_ceiling_margin holds the logic's DAC_CEILING at or below it. The logic holds the DAC at or below DAC_CEILING in tracking, bypass and preset, and the fifth planted fault lets a bypass write and tracking pass it, caught by the logic bench's bypass_ceiling and track_ceiling cases. With the element at 600 nm every mid node kept its swing up to code 1023 at the three corners in the NQS view (make element-nqs at 00ea858, schematic). The crossings of the ranges are in signoff/crossings.toml for make tracking-span.
+   * - R41
+     - The kit's cards leave the NQS model off, and the element had been sized with it on. At tt, band 19, the line gained 172.9 ps from vtrkp 0 to 0.4 V on the cards against 112.4 ps with NQS, so a DAC code moved tap 8 about twice as far in the sign-off's view.
+     - major
+     - Every row holds in both views, the element's length is chosen where they agree best, and the ceiling and placement come from the worse view.
+     - Built in part. The element is 600 nm long, where the two views came closest: at ss, coarse 0, vtrkp 0.4 V the line read 546.3 ps on the cards and 525.6 ps with NQS, against 706.7 and 558.3 ps at 1200 nm (failure note: Tracking element at 1200 nm). make element-nqs runs the line bench's element figures with the NQS model on and commits its table in doc/tracking_span.
+   * - R42
+     - A preset start skipped the search and so left the element at its lowest code, where at ff it can't take delay out, and a 5% supply fall then ran the fine range out.
+     - major
+     - A preset carries a DAC code, or the gated placement runs after a preset before tracking.
+     - Built. A preset carries a DAC code (PRESET[25:16]), loaded with the outputs gated through the fast path in the LOAD state. The logic bench's drift_fast_preset case starts from coarse 36, fine 64 and DAC 512 and gives 0 gated cycles through the drift (`python3 benches/logic.py`, RTL around the model).
+   * - R43
+     - At ss the placement lands near DAC code 512, the middle carry, which stepped back by 0.64 LSB with no mismatch, and a backward step larger than the fine loop's dead zone can hold a limit cycle.
+     - major
+     - Drivers sized, or the upper bits thermometer-coded, so that no major carry steps backwards over the mismatch seeds.
+     - Built. The PMOS and NMOS bit drivers have equal resistance at tt and the series units carry a quarter of a percent more than R, so every major carry steps forward by 0.6 to 1.0 LSB at the corners (failure note: Middle carry stepping back with no mismatch). The DAC bench's dac_backward_step, over the nominal run and 30 keyed seeds at every major carry, read 0 LSB at tt, ss and ff (`python3 benches/track_dac.py` at f5ccd8a, schematic).
+   * - R44
+     - vtrkn is vdd − vtrkp while the mid nodes swing only to vddl, so the two devices of the pair engage at unequal points of the swing, and the tap duty had been measured only near fine 70.
+     - minor
+     - Reference the pair to the swing it sees, or show the duty holds.
+     - Built. The line bench prints the tap duty over the fine range with the element placed: 48.94 to 50.39% at tt, 47.66 to 50.54% at ss and 49.71 to 50.16% at ff in the NQS view (make element-nqs at 00ea858, schematic).
+   * - R45
+     - vtrkp follows vdd through the ladder, so the element adds to the line's supply sensitivity, and the loop removes only what is slower than its bandwidth.
+     - minor
+     - Print it, and take it into the work on supply rejection.
+     - Built. The line bench prints the delay's sensitivity to vdd with the element placed and at its lowest code: −0.519, −0.862 and −0.327 ps/mV placed against −0.879, −1.021 and −0.623 ps/mV at DAC 0 at tt, ss and ff in the NQS view (make element-nqs at 00ea858, schematic), so the element's ladder takes some of the line's supply sensitivity away rather than adding to it.
