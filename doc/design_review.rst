@@ -289,7 +289,7 @@ Once the carry study had chosen the tracking element and the element and its DAC
      - The divider, the detector's ref and the sampler's ref all take tap 0, which lies behind E1, E2 and S0 and so moves with every code. At ss with a 2.2 GHz input the search's step from coarse 32 to 16 narrowed a tap 0 pulse to 49 ps and gave a clk_logic cycle of 1697 ps, against the flow's timed 1818 ps less its 92 ps of slack. A code at which the entry stages lose their swing would stop tap 0 and clk_logic together, and the sequencer could not restart itself.
      - serious
      - Clock the divider from a point that no code moves, or show on transistors that the largest coarse steps keep clk_logic within its timed period, and that every DAC code the logic can apply keeps tap 0 running.
-     - Built in the logic and the model, on transistors in the glitch bench. The coarse code moves only with every output gated and by at most COARSE_SLEW (2) codes a logic cycle, so the search's steps are staircases. The glitch bench runs the search's largest coarse step down and the reset's step to minimum delay at 2.2 GHz as the named cases search_step and reset_step, and prints clk_logic's shortest cycle against the flow's timed period less its uncertainty and the divider's edge count (rows clk_logic_min_cycle and the divider's slip). The logic clears the codes to minimum delay after LOSS_CLEAR (256) clk_hk cycles of lost reference, so a tap 0 that stops restarts itself: the logic bench's stop_tap0 case, with tap 0 stopping 40 DAC codes above the lock point and reached in bypass, cleared the codes 5.25 µs after the stop and relocked 1.53 µs later with no reset (`python3 benches/logic.py`, RTL around the model).
+     - Built in the logic and the model, on transistors in the glitch bench. The coarse code moves only with every output gated and by at most COARSE_SLEW (2) codes a logic cycle, so the search's steps are staircases. The glitch bench runs the search's largest coarse step down and the reset's step to minimum delay at 2.2 GHz as the named cases search_step and reset_step, and prints clk_logic's shortest cycle against the flow's timed period less its uncertainty and the divider's edge count (rows glitch_clk_logic_min_cycle and glitch_divider_slips). The logic clears the codes to minimum delay after LOSS_CLEAR (256) clk_hk cycles of lost reference, so a tap 0 that stops restarts itself: the logic bench's stop_tap0 case, with tap 0 stopping 40 DAC codes above the lock point and reached in bypass, cleared the codes 5.25 µs after the stop and relocked 1.53 µs later with no reset (`python3 benches/logic.py`, RTL around the model).
    * - R39
      - The DAC's 137 ns time constant was left out of the lock budget, and every whole-IP bench that starts in lock would watch vtrkp settle from its operating point over a window far shorter than that.
      - serious
@@ -324,4 +324,4 @@ Once the carry study had chosen the tracking element and the element and its DAC
      - vtrkp follows vdd through the ladder, so the element adds to the line's supply sensitivity, and the loop removes only what is slower than its bandwidth.
      - minor
      - Print it, and take it into the work on supply rejection.
-     - Built. The line bench prints the delay's sensitivity to vdd with the element placed and at its lowest code: −0.519, −0.862 and −0.327 ps/mV placed against −0.879, −1.021 and −0.623 ps/mV at DAC 0 at tt, ss and ff in the NQS view (make element-nqs at 00ea858, schematic), so the element's ladder takes some of the line's supply sensitivity away rather than adding to it.
+     - Built. The line bench prints the delay's sensitivity to vdd with the element placed and at its lowest code: −0.519, −0.862 and −0.327 ps/mV placed against −0.879, −1.021 and −0.623 ps/mV at DAC 0 at tt, ss and ff in the NQS view (make element-nqs at 00ea858, schematic) The placed line sits at a lower coarse code than the line at DAC 0, so the two figures differ in the bank as well as in the element.
