@@ -1,6 +1,6 @@
 # Cacsam
 
-Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of an eight-way time-interleaved ADC at 16 GS/s on ASAP7. A 1.8 to 2.2 GHz clock from the chip PLL enters a line of eight equal stages, and a digital loop holds the line's delay at one input period, so the outputs ph1 to ph8 are spaced T/8 (62.5 ps at 2.0 GHz). A bang-bang detector compares tap 8 with tap 0, and an adaptive loop-gain controller sets the integral gain from the recent run of decisions. The supply is 0.7 V ±5% and the junction temperature is −40 to 105 °C. The design is pre-layout, on the ASAP7 predictive models.
+Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of an eight-way time-interleaved ADC at 16 GS/s on ASAP7. A 1.8 to 2.2 GHz clock from the chip PLL enters a line of eight equal stages, and a digital loop holds the line's delay at one input period, so the outputs ph1 to ph8 are spaced T/8 (62.5 ps at 2.0 GHz). A bang-bang detector compares tap 8 with tap 0, and an adaptive loop-gain controller sets the integral gain from the recent run of decisions. The coarse code switches a capacitor bank in every stage and moves only while every output is gated. Drift after lock is taken by a tracking element on every mid node, a long-gate MOS capacitor pair on two complementary control nodes (vtrkp, vtrkn) that a 10-bit R-2R DAC pair holds, so no switch in the line moves while the ADC is clocked. After the band search the logic places the element with the outputs gated, then tracks drift one DAC code at a time under a ceiling at which the line keeps its swing. The supply is 0.7 V ±5% and the junction temperature is −40 to 105 °C. The design is pre-layout, on the ASAP7 predictive models.
 
 ```
  clk ─▶ E1 ─▶ E2 ─▶ S0 ─▶ S1 ─▶ … ─▶ S8 ─▶ S9 (dummy)             cacsam_analog
@@ -10,8 +10,9 @@ Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of 
                     ├──▶ cacsam_bbpd ◀──┘ ─▶ early, late ────────────┐
                     ├──▶ cacsam_sampler ◀── taps 1…8 ─▶ snap[8:1] ───┤
                     └──▶ cacsam_div4 ─▶ clk_logic ───────────────────┤
-   cacsam_header (fine, vddl) · 6-bit bank in every stage · cacsam_bias
-                    ▲ coarse[5:0], m[7:1], u[15:1], oe[8:1]           ▼
+   cacsam_header (fine, vddl) · 6-bit bank and tracking element in every stage
+   cacsam_track_dac (vtrkp, vtrkn) · cacsam_bias
+                    ▲ coarse[5:0], m[7:1], u[15:1], trk[9:0], trk_fast, oe[8:1]  ▼
    cacsam_logic on clk_logic: loop filter with adaptive gain, thermometer decode, lock flag
 ```
 
@@ -106,7 +107,7 @@ ngspice 45 with OSDI, the ASAP7 kit under PDK_ROOT, OpenROAD-flow-scripts under 
 
 | Folder | Contents |
 |---|---|
-| blocks/ | one SPICE subcircuit a file, and the shared parameters (wire-load classes, junctions); the tracking element's stage and DAC are not in the IP yet |
+| blocks/ | one SPICE subcircuit a file, and the shared parameters (wire-load classes, junctions) |
 | benches/ | plain ngspice decks (NAME.sp) and the Python that writes their code-dependent stimuli, runs them and measures |
 | flow/ | the logic's ORFS configuration, its SDC, the flow script and the static timing and power script |
 | rtl/ | the SystemVerilog logic |
@@ -114,5 +115,5 @@ ngspice 45 with OSDI, the ASAP7 kit under PDK_ROOT, OpenROAD-flow-scripts under 
 | model/ | the Python model of the loop and the bit-exact mirror of the logic, described in its page, Loop model |
 | tables/ | gm/ID and inverter delay tables, with their generator |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | datasheet, design review table, design failures, plots |
+| doc/ | datasheet, design review table, design failures, plots, the carry study with its script, and the tracking span and NQS tables |
 | tests/ | pytest tests, with inputs written here in tests/cases and the planted faults in tests/faults |
