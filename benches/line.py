@@ -272,6 +272,23 @@ def dac_sources(schedule, stop):
     return "\n".join(lines)
 
 
+# At ff the DAC-0 coarse runs stalled with "Timestep too small" on the input driver's node dp
+# at a 5 ps largest step and ran through at 4 ps.
+STALLED_STEP_PS = 4.0
+
+
+def run_stalled_again(setup, name, stimuli):
+    """Run the line deck once; a run that stalls with a time step too small is made once more
+    with a largest step of STALLED_STEP_PS, and fails if that stalls too."""
+    try:
+        return sim.run_plain(setup, "line", stimuli, run_name=name)
+    except sim.SimError as error:
+        if "Timestep too small" not in str(error):
+            raise
+    print(f"* {name} stalled at a 5 ps step, run again at {STALLED_STEP_PS:g} ps")
+    return sim.run_plain(setup, "line", f"{stimuli}\n.param max_step={STALLED_STEP_PS:g}p", run_name=name)
+
+
 def simulate(setup, name, schedule, stop, period_ps=None, supply=(), temperature=None, dac=0, shift=0.0,
              dac_schedule=None, release=None):
     """Run one code schedule; returns time, tap crossings, tap and mid-node waves, vddl and line current.
@@ -294,7 +311,7 @@ def simulate(setup, name, schedule, stop, period_ps=None, supply=(), temperature
         stimuli += [".param bench_dac=2", dac_sources(dac_schedule, stop)]
     if temperature is not None:
         stimuli.append(f".control\noption temp={temperature:g}\n.endc")
-    sim.run_plain(setup, "line", "\n".join(stimuli), run_name=name)
+    run_stalled_again(setup, name, "\n".join(stimuli))
     path = setup.folder / f"{name}.dat"
     try:
         data = np.loadtxt((setup.folder / "line.dat").replace(path))

@@ -148,8 +148,10 @@ Ctap8 tap8 vss {cw_clock}
 .ic v(t8p)=0 v(t8n)={vdd} v(xl.xs8.mp)={vdd} v(xl.xs8.mn)=0
 .ic v(xl.dp)=0 v(xl.dn)={vdd} v(xl.xs9.mp)={vdd} v(xl.xs9.mn)=0
 
+* The bench makes a run that stalls once more at 4 ps.
+.param max_step=5p
 .options method=trap
-.tran 1p {stop} 0 5p uic
+.tran 1p {stop} 0 {max_step} uic
 
 .control
 run

@@ -454,3 +454,45 @@ def test_a_code_lost_even_at_0g5ghz_fails(monkeypatch):
     fake_sweeps(monkeypatch, {line.PERIOD_PS: 30, line.SLOW_PERIOD_PS: 60, line.SLOWEST_PERIOD_PS: 63})
     with pytest.raises(line.MeasureError, match="line_slowest"):
         line.coarse_sweeps(None)
+
+
+# a run that stalls
+
+def stalling_runs(monkeypatch, errors):
+    """Stand-in for the deck runs: each call takes the next of errors (None runs through) and
+    keeps the stimuli it was given."""
+    calls = []
+
+    def run_plain(setup, name, stimuli="", run_name=None):
+        calls.append(stimuli)
+        error = errors[len(calls) - 1]
+        if error:
+            raise line.sim.SimError(error)
+        return "cacsam_run_complete"
+    monkeypatch.setattr(line.sim, "run_plain", run_plain)
+    return calls
+
+
+def test_a_stalled_run_goes_again_at_a_smaller_step(monkeypatch):
+    calls = stalling_runs(monkeypatch, ["ngspice run r failed: doAnalyses: TRAN:  Timestep too small; time = 2.7e-09", None])
+    line.run_stalled_again(None, "r", ".param dac=0")
+    assert calls == [".param dac=0", ".param dac=0\n.param max_step=4p"]
+
+
+def test_a_run_that_stalls_twice_fails(monkeypatch):
+    stalled = "ngspice run r failed: Timestep too small"
+    stalling_runs(monkeypatch, [stalled, stalled])
+    with pytest.raises(line.sim.SimError):
+        line.run_stalled_again(None, "r", "")
+
+
+def test_another_failure_is_not_run_again(monkeypatch):
+    calls = stalling_runs(monkeypatch, ["ngspice run r failed: Undefined parameter [dac]", None])
+    with pytest.raises(line.sim.SimError):
+        line.run_stalled_again(None, "r", "")
+    assert len(calls) == 1
+
+
+def test_the_deck_takes_its_largest_step_from_a_parameter():
+    deck = (Path(line.__file__).parent / "line.sp").read_text()
+    assert ".param max_step=5p" in deck and ".tran 1p {stop} 0 {max_step} uic" in deck
