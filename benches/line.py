@@ -272,21 +272,23 @@ def dac_sources(schedule, stop):
     return "\n".join(lines)
 
 
-# At ff the DAC-0 coarse runs stalled with "Timestep too small" on the input driver's node dp
-# at a 5 ps largest step and ran through at 4 ps.
-STALLED_STEP_PS = 4.0
+# At ff a DAC-0 coarse run stalled with "Timestep too small" on the input driver's node dp at a
+# 5 ps largest step. It ran through at 4 ps, but its delays read 0.3 ps short, which moved the
+# first code past the period on every attempt. At 4.9 ps they read within 0.2 ps of 5 ps.
+STALLED_STEPS_PS = (4.9, 4.0)
 
 
 def run_stalled_again(setup, name, stimuli):
-    """Run the line deck once; a run that stalls with a time step too small is made once more
-    with a largest step of STALLED_STEP_PS, and fails if that stalls too."""
-    try:
-        return sim.run_plain(setup, "line", stimuli, run_name=name)
-    except sim.SimError as error:
-        if "Timestep too small" not in str(error):
-            raise
-    print(f"* {name} stalled at a 5 ps step, run again at {STALLED_STEP_PS:g} ps")
-    return sim.run_plain(setup, "line", f"{stimuli}\n.param max_step={STALLED_STEP_PS:g}p", run_name=name)
+    """Run the line deck; a run that stalls with a time step too small is made again at each
+    largest step of STALLED_STEPS_PS in turn, and fails if the last one stalls too."""
+    for step_ps in (None, *STALLED_STEPS_PS):
+        try:
+            text = stimuli if step_ps is None else f"{stimuli}\n.param max_step={step_ps:g}p"
+            return sim.run_plain(setup, "line", text, run_name=name)
+        except sim.SimError as error:
+            if "Timestep too small" not in str(error) or step_ps == STALLED_STEPS_PS[-1]:
+                raise
+            print(f"* {name} stalled at a {step_ps or 5:g} ps step, run again at a smaller one")
 
 
 def simulate(setup, name, schedule, stop, period_ps=None, supply=(), temperature=None, dac=0, shift=0.0,

@@ -476,14 +476,23 @@ def stalling_runs(monkeypatch, errors):
 def test_a_stalled_run_goes_again_at_a_smaller_step(monkeypatch):
     calls = stalling_runs(monkeypatch, ["ngspice run r failed: doAnalyses: TRAN:  Timestep too small; time = 2.7e-09", None])
     line.run_stalled_again(None, "r", ".param dac=0")
-    assert calls == [".param dac=0", ".param dac=0\n.param max_step=4p"]
+    assert calls == [".param dac=0", ".param dac=0\n.param max_step=4.9p"]
 
 
-def test_a_run_that_stalls_twice_fails(monkeypatch):
+
+def test_a_run_that_stalls_again_takes_the_next_step(monkeypatch):
     stalled = "ngspice run r failed: Timestep too small"
-    stalling_runs(monkeypatch, [stalled, stalled])
+    calls = stalling_runs(monkeypatch, [stalled, stalled, None])
+    line.run_stalled_again(None, "r", "")
+    assert calls == ["", "\n.param max_step=4.9p", "\n.param max_step=4p"]
+
+
+def test_a_run_that_stalls_at_every_step_fails(monkeypatch):
+    stalled = "ngspice run r failed: Timestep too small"
+    calls = stalling_runs(monkeypatch, [stalled] * 4)
     with pytest.raises(line.sim.SimError):
         line.run_stalled_again(None, "r", "")
+    assert len(calls) == 3
 
 
 def test_another_failure_is_not_run_again(monkeypatch):
