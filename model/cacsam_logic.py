@@ -34,8 +34,8 @@ class Parameters:
     search_wait: int = 8
     step_back: int = 2
     retry_cycles: int = 1024
-    dac_ceiling: int = 640
-    place_target: int = 512
+    dac_ceiling: int = 1022
+    place_target: int = 896
     place_step: int = 48
     place_wait: int = 16
     track_cycles: int = 8

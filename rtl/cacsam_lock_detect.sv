@@ -11,7 +11,7 @@ module cacsam_lock_detect #(
     parameter int unsigned WRONG_CYCLES   = 4,
     parameter int unsigned END_CYCLES     = 64,
     parameter int unsigned LOCK_TIMEOUT   = 1024,
-    parameter int unsigned DAC_CEILING    = 640
+    parameter int unsigned DAC_CEILING    = 1022
 ) (
     input  logic              clk,
     input  logic              rst_n,

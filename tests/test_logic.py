@@ -189,9 +189,10 @@ def test_placement_walks_the_coarse_code_down_as_the_dac_rises():
     placing = [row for row in trace if row[STATE] == logic.PLACE]
     assert placing[0][COARSE] == line.first_band() and all(row[FAST] for row in placing)
     raises = sorted({row[TRK] for row in placing})
-    assert raises == [48 * k for k in range(1, 11)] + [512]
+    step, top = logic.Parameters().place_step, logic.Parameters().place_top
+    assert raises == [step * k for k in range(1, -(-top // step))] + [top]
     start = next(n for n, row in enumerate(trace) if row[STATE] == logic.TRACK)
-    assert trace[start][COARSE] == line.first_band(512) - 2 and not trace[start][FAST]
+    assert trace[start][COARSE] == line.first_band(top) - 2 and not trace[start][FAST]
     assert trace[-1][LOCKED] and abs(line.delay(mirror.coarse, mirror.fine, mirror.trk) - line.period) < 1.0
 
 
@@ -309,7 +310,8 @@ def test_preset_loads_its_dac_code_with_the_fast_path_and_waits_to_settle():
     line = Line(dac_step=0.05)
     mirror = logic.LogicMirror()
     mirror.preset_enable = True
-    mirror.preset_coarse, mirror.preset_fine, mirror.preset_trk = 30, 64, 1000
+    # a preset code above the ceiling
+    mirror.preset_coarse, mirror.preset_fine, mirror.preset_trk = 30, 64, logic.Parameters().dac_ceiling + 1
     trace = run(mirror, line, 100)
     settle = [row for row in trace if row[STATE] == logic.SETTLE]
     arrived = next(n for n, row in enumerate(settle) if row[COARSE] == 30)
@@ -361,9 +363,9 @@ def test_fine_at_its_top_and_dac_at_the_ceiling_restart():
     # a line too short by far: the DAC climbs to the ceiling and stops there
     line = Line(period=420.0, dac_step=0.01)
     mirror = logic.LogicMirror()
-    mirror.preset_enable, mirror.preset_coarse, mirror.preset_fine, mirror.preset_trk = True, 10, 100, 600
-    trace = run(mirror, line, 800)
     ceiling = logic.Parameters().dac_ceiling
+    mirror.preset_enable, mirror.preset_coarse, mirror.preset_fine, mirror.preset_trk = True, 10, 100, ceiling - 40
+    trace = run(mirror, line, 800)
     stop = next(n for n, row in enumerate(trace) if row[EVENTS] >> 2 & 1)
     assert all(row[TRK] == ceiling and row[FINE] == 127 for row in trace[stop - 64:stop])
     assert max(row[TRK] for row in trace) == ceiling
@@ -524,8 +526,8 @@ def test_mirror_rejects_nothing_silently_on_a_bad_snapshot_word():
 
 
 def test_a_mirror_taken_to_tracking_from_a_preset():
-    mirror, edges = logic.LogicMirror.tracking_from_preset(22, 90, 700)
     parameters = logic.Parameters()
+    mirror, edges = logic.LogicMirror.tracking_from_preset(22, 90, parameters.dac_ceiling + 1)
     assert (mirror.state, mirror.coarse, mirror.fine, mirror.trk) == (logic.TRACK, 22, 90, parameters.dac_ceiling)
     # the mirror starts with the gates closed: one edge to load, eleven steps of two codes and the
     # settling wait

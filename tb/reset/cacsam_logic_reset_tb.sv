@@ -150,7 +150,7 @@ module cacsam_logic_reset_tb;
         repeat (700) @(posedge clk_logic);
         #300;
         unknown_outputs += count_unknown();
-        if (!locked || oe !== 8'hff || coarse !== 6'd18 || trk !== 10'd512 || trk_fast !== 1'b0) begin
+        if (!locked || oe !== 8'hff || coarse !== 6'd18 || trk !== dut.sequencer.PLACE_TOP || trk_fast !== 1'b0) begin
             $display("error: no lock before the second reset (locked %b oe %b coarse %0d trk %0d trk_fast %b)",
                      locked, oe, coarse, trk, trk_fast);
             reset_errors++;
