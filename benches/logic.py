@@ -140,9 +140,13 @@ def cases(sets, folder):
                                                         "preset": list(preset)},
                   f"preset coarse {preset[0]} fine {preset[1]} DAC {preset[2]}, then the same drift, fast line"))
     found.append(("bypass_ceiling", "bypass_ceiling", plant(typical, folder), "manual DAC code 1023 in bypass"))
-    short = short_preset(model_plant(typical), PARAMETERS_RTL.dac_ceiling)
-    found.append(("track_ceiling", "track_ceiling", {**plant(typical, folder), "preset": short, "run_us": 3.0},
-                  f"preset coarse {short[0]} fine {short[1]} DAC {short[2]}, line short of the period"))
+    # A ceiling at which the model's line can't be left short still lists the case, as a failure.
+    try:
+        short = short_preset(model_plant(typical), PARAMETERS_RTL.dac_ceiling)
+        found.append(("track_ceiling", "track_ceiling", {**plant(typical, folder), "preset": short, "run_us": 3.0},
+                      f"preset coarse {short[0]} fine {short[1]} DAC {short[2]}, line short of the period"))
+    except BenchError as error:
+        found.append(("track_ceiling", None, {"not_built": str(error)}, "tracking up to the ceiling"))
     found.append(("stop_tap0", "stop_tap0", {**plant(typical, folder), "stop_margin": STOP_MARGIN},
                   f"tap 0 stops {STOP_MARGIN} DAC codes above the lock point, reached in bypass"))
     return found
@@ -155,6 +159,18 @@ def group(name):
     if name in ("registers", "unmapped"):
         return "registers"
     return "loop"
+
+
+def run_case(runner, folder, name, test, config):
+    """One case on the built RTL: its failures and its result. A case that could not be built
+    (test None) fails with the reason in its configuration."""
+    if test is None:
+        return [config["not_built"]], {}
+    try:
+        result = cocotb_run.run(runner, folder, "test_logic_cases", test, config, name=name)
+    except cocotb_run.RunError as error:
+        return [str(error)], {}
+    return result["failed"] + (["the test stopped with a failed assertion"] if result["test_failed"] else []), result
 
 
 def cpu_minutes():
@@ -183,12 +199,7 @@ def main(argv=None):
     for name, test, config, about in cases(sets, folder):
         if args.only and name not in args.only:
             continue
-        result = {}
-        try:
-            result = cocotb_run.run(runner, folder, "test_logic_cases", test, config, name=name)
-            failed = result["failed"] + (["the test stopped with a failed assertion"] if result["test_failed"] else [])
-        except cocotb_run.RunError as error:
-            failed = [str(error)]
+        failed, result = run_case(runner, folder, name, test, config)
         notes = ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
                           for key, value in result.get("notes", {}).items())
         if failed:

@@ -419,11 +419,12 @@ async def bypass_ceiling(case):
     case.note("slewed_to", row["trk"])
     case.check(row["trk"] == ceiling and row["oe"] == figures.ALL_OPEN,
                f"bypass with the outputs open left the DAC at {row['trk']}, oe {row['oe']:#x}")
-    await harness.write(MANUAL, (coarse - 1) | fine << 8 | 1000 << 16)
+    moved = coarse - 1 if coarse else coarse + 1
+    await harness.write(MANUAL, moved | fine << 8 | 1023 << 16)
     await harness.run_for(1e6)
     row = harness.trace[-1]
     case.note("loaded", row["trk"])
-    case.check(row["trk"] == ceiling and row["coarse"] == coarse - 1 and row["oe"] == figures.ALL_OPEN,
+    case.check(row["trk"] == ceiling and row["coarse"] == moved and row["oe"] == figures.ALL_OPEN,
                f"a gated bypass load left the DAC at {row['trk']}, coarse {row['coarse']}, oe {row['oe']:#x}")
 
 

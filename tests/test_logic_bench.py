@@ -99,7 +99,8 @@ def test_register_cases_pass_on_the_rtl(tmp_path):
 
 def test_a_coarse_change_with_an_output_enabled_fails_a_case(tmp_path):
     # a copy of the RTL whose tracking moves the coarse code a band down each time the DAC steps
-    # down, as the carries did, with the guard on closed gates removed
+    # down, as the carries did, with the guard on closed gates removed. The fast set's drift is
+    # run because its lock lies above coarse 0.
     from tb import cocotb_run
     rtl = tmp_path / "rtl"
     rtl.mkdir()
@@ -117,7 +118,31 @@ def test_a_coarse_change_with_an_output_enabled_fails_a_case(tmp_path):
     for name, entry in sets.items():
         entry["name"] = name
     found = {case[0]: case for case in bench.cases(sets, tmp_path)}
-    _, test, config, _ = found["drift"]
+    _, test, config, _ = found["drift_fast"]
     runner = cocotb_run.build(tmp_path, rtl=rtl)
     result = cocotb_run.run(runner, tmp_path, "test_logic_cases", test, config, name="moved")
     assert any("the coarse code changed" in failure for failure in result["failed"])
+
+
+def test_a_ceiling_that_leaves_no_short_line_lists_a_failing_case(tmp_path, monkeypatch):
+    sets = bench.load_parameters()
+    for name, entry in sets.items():
+        entry["name"] = name
+
+    def no_preset(plant, ceiling, below_ps=(5.0, 40.0)):
+        raise bench.BenchError("no coarse code leaves the line 5 to 40 ps short at the ceiling")
+    monkeypatch.setattr(bench, "short_preset", no_preset)
+    found = {case[0]: case for case in bench.cases(sets, tmp_path)}
+    _, test, config, _ = found["track_ceiling"]
+    assert test is None
+    failed, result = bench.run_case(None, tmp_path, "track_ceiling", test, config)
+    assert failed == ["no coarse code leaves the line 5 to 40 ps short at the ceiling"] and result == {}
+
+
+def test_a_case_that_stops_counts_its_failures(tmp_path, monkeypatch):
+    outcomes = {"clean": {"failed": [], "test_failed": False},
+                "asserted": {"failed": ["lost lock"], "test_failed": True}}
+    monkeypatch.setattr(bench.cocotb_run, "run", lambda runner, folder, module, test, config, name: outcomes[name])
+    assert bench.run_case(None, tmp_path, "clean", "lock_range", {})[0] == []
+    assert bench.run_case(None, tmp_path, "asserted", "lock_range", {})[0] == [
+        "lost lock", "the test stopped with a failed assertion"]
