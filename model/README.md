@@ -80,12 +80,12 @@ Each case runs the RTL from reset around the model and checks itself. The loop c
 
 `python3 model/choose_placement.py --jobs 2` runs the logic's mirror from reset around the three parameter sets at 1.8, 2.0 and 2.2 GHz, with the element in its NQS and its quasi-static view, and the drift cases at 2.0 GHz from a search and from a preset at the placement target. A run fails when it has not locked within 3 µs, when the search restarts, when the line loses its swing, or when an output gates during the drift. With `--sweep` it varies one value at a time from the defaults, and `--set name=value` tries others. The values were chosen this way, from runs at 2326ecd and later on the same sets.
 
-- PLACE_TARGET 512. At 576 or 640 the slow set lost its swing at 1.8 GHz, where the placement's rises at bands 5 to 9 take vtrkp past the swing limits of 0.35 to 0.39 V that the slow table gives there, and the ss quasi-static view searched again. 448 passes too, but leaves less of the element below the lock point at the fast corner, where a lock point needs about 0.45 V to cover the whole temperature and supply range (Tracking element). At 512 the fast corner's drift case keeps 457 to 512 codes in use, within what the element holds below its lock point.
+- PLACE_TARGET 896. The line bench sets it on transistors, from the element's span either side of T at the three corners in both views (doc/failures/line-placement-span.md). On the model it fails the slow set. The plant's element tables are still those of the 1200 nm element, whose slow table loses the swing at 0.35 to 0.39 V at bands 5 to 9, and the placement's rises take vtrkp past that at 1.8 and 2.0 GHz. The 600 nm element in the line keeps its swing up to DAC 1023 with the line near T at every corner. At 512, the value chosen on the model, the line bench's span rows fail at all three corners.
 - PLACE_STEP 48 and TRACK_CYCLES 8. The placement can overshoot by up to one step at coarse 0, the slow corner's lock, and tracking then walks the DAC back a code every TRACK_CYCLES while the lock timeout runs. With 64 and 16 the ss quasi-static view at 2.2 GHz overshot by 38 ps, hit the 1024-cycle timeout and searched again. 48 and 8 lock every run, in 1.92 µs at worst; 64 and 8 lock in 2.30 µs and 32 and 16 in 2.49 µs. TRACK_CYCLES 8 moves the DAC code faster than vtrkp follows (16 ns a code against 137 ns), and the fine code takes up the rest. Tap 8 stayed within 0.84 ps of the period through every drift run at 8, 16 and 32.
 - PLACE_WAIT 16. Eight cycles also pass in the model, but they leave 31% of a rise unsettled at τ_fast = 13.7 ns when the descent starts, and sixteen leave 10%, so that a slower fast path than the netlist's still places the element.
 - SETTLE_CYCLES 16, for the same reason: 8 and 32 change nothing in the model.
 - COARSE_SLEW 2. A step of two codes shortens a clk_logic cycle by about 3/8 of two coarse steps, 16 ps at ss, inside the 92 ps of setup slack at the slow corner; a step across a bit boundary kicks tap 0 about as hard at one code as at two. 1 and 4 lock every run as well.
-- DAC_CEILING 640, LOSS_CLEAR 256. The model has the element only at the three corners, and there the ceiling it would need (the lowest swing limit that tracking could push the DAC past) is 692 at the slow corner at 1.8 GHz in the NQS view and none elsewhere. The crossing ff_0v665_105c lost its swing at coarse 4 between 0.4 and 0.5 V, and 640 codes is 0.42 V at 0.665 V. LOSS_CLEAR is well above the logic bench's 3 µs loss.
+- DAC_CEILING 1022, LOSS_CLEAR 256. The line bench finds no code at which a mid node misses its swing with the line nearest T at 2 GHz, at any of the three corners, on the cards or with NQS. One code is left under the top so that the sequencer's clamp still compares with a code the DAC can reach. At this ceiling the typical table loses its swing at every coarse code, so the logic bench can't build its track_ceiling case and counts it as failed. LOSS_CLEAR is well above the logic bench's 3 µs loss.
 
 ## Results
 
@@ -106,4 +106,4 @@ The figures below are from the model: the RTL in Icarus around the logic bench's
 | tracking step 511 to 512 and back (ps) | −0.26, +0.45 | −0.19, +0.46 | +0.09, +0.50 |
 | tracking step at the lock point, up and down (ps) | −0.40, −0.37 | +0.67, +0.74 | −0.18, −0.15 |
 
-The logic bench passes all its 35 cases (failures = 0, 1.3 CPU minutes). The mirror's choice of values locks every one of its 30 runs, in 1.92 µs at worst, with no gated cycle in the drift runs and tap 8 within 0.84 ps of the period through them. The earlier figures of the model bench, with carries, are in the history of this page.
+The logic bench passes all its 35 cases (failures = 0, 1.3 CPU minutes). With DAC_CEILING 1022 and PLACE_TARGET 896 at 780f16d it fails five (failures = 5, 1.84 CPU minutes): placement_slow, lock_slow_1.8ghz at both duty cycles and preset_3t do not lock because the slow set loses its swing during the placement, and track_ceiling is not built. `python3 model/choose_placement.py` stops there with "the line keeps no swing at any coarse code with the DAC at 896". The mirror's choice of values locks every one of its 30 runs, in 1.92 µs at worst, with no gated cycle in the drift runs and tap 8 within 0.84 ps of the period through them. The earlier figures of the model bench, with carries, are in the history of this page.
