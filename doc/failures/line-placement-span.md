@@ -14,4 +14,4 @@ What is left is the target. At ff all the drift is towards a slower line (about 
 
 Every figure comes from `python3 benches/line.py --element --corner C [--nqs] --logic DAC_CEILING=1023 --logic PLACE_TARGET=N` at 398a18c (transistors, schematic), except the ff NQS figure at 896, which comes from the NQS table at 00ea858. The tt cards placement stops at DAC 864 for all three targets, because coarse 0 is already past T there, and the ss cards placement stops at DAC 576 for the same reason, so those two columns come from one run each (targets 896 and 960). With a target of 960, tt in the NQS view stops at DAC 912 (coarse 0), and the line placed there is longer than T and drifts more.
 
-Kept: DAC_CEILING 1022 and PLACE_TARGET 896, the best of the three. tt's span above in the NQS view stays short at about 1.04, and every other row holds in both views. A fix needs the placement to end on the line, not on a DAC code. If the rise also stopped once the coarse code reached STEP_BACK + 1, tt would track from coarse 1 in both views, while ff, whose placement ends at coarse 11 (cards) and 15 (NQS) at 896, would still rise to the target. That is a change to the sequencer and its mirror, and it was not made here.
+Kept: DAC_CEILING 1022 and PLACE_TARGET 896, the best of the three. With them in the RTL, `make element-nqs` at 726f762 gives span_ratio_high 1.034 at tt (86.4 over 83.5 ps), short of 1.1, and 2.272 low at tt, 1.449 high at ss and 1.210 low at ff, with dac_ceiling_margin 1 at every corner (doc/tracking_span/nqs_element.csv). A fix needs the placement to end on the line, not on a DAC code. If the rise also stopped once the coarse code reached STEP_BACK + 1, tt would track from coarse 1 in both views, while ff, whose placement ends at coarse 11 (cards) and 15 (NQS) at 896, would still rise to the target. That is a change to the sequencer and its mirror, and it was not made here.
