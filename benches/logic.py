@@ -21,6 +21,7 @@ TOO_FAST_MARGIN = 0.8
 TOO_SLOW_MARGIN = 1.3
 # the defaults in the RTL that the bench builds, read from its source
 PARAMETERS_RTL = mirror.Parameters.from_rtl(cocotb_run.RTL / "cacsam_logic.sv")
+CEILING_STEP = 64
 # DAC codes between the lock point and the limit at which the stop case's line model stops tap 0
 STOP_MARGIN = 40
 
@@ -98,6 +99,20 @@ def short_preset(plant, ceiling, below_ps=(5.0, 40.0)):
     return [max(found), 100, ceiling - 40]
 
 
+def reachable_ceiling(plant, top=None, floor=None):
+    """The highest ceiling, from the RTL's down in steps of CEILING_STEP, at which short_preset
+    finds a line short of the period, and that preset."""
+    top = PARAMETERS_RTL.dac_ceiling if top is None else top
+    floor = CEILING_STEP if floor is None else floor
+    ceiling = top
+    while ceiling >= floor:
+        try:
+            return ceiling, short_preset(plant, ceiling)
+        except BenchError:
+            ceiling -= CEILING_STEP
+    raise BenchError(f"no ceiling from {top} down to {floor} leaves the line 5 to 40 ps short")
+
+
 def cases(sets, folder):
     """Every case: (name, test, configuration, what it covers)."""
     typical, slow, fast = sets["typical"], sets["slow"], sets["fast"]
@@ -144,9 +159,20 @@ def cases(sets, folder):
                                                         "preset": list(preset)},
                   f"preset coarse {preset[0]} fine {preset[1]} DAC {preset[2]}, then the same drift, fast line"))
     found.append(("bypass_ceiling", "bypass_ceiling", plant(typical, folder), "manual DAC code 1023 in bypass"))
-    short = short_preset(model_plant(typical), PARAMETERS_RTL.dac_ceiling)
-    found.append(("track_ceiling", "track_ceiling", {**plant(typical, folder), "preset": short, "run_us": 3.0},
-                  f"preset coarse {short[0]} fine {short[1]} DAC {short[2]}, line short of the period"))
+    # Where the element at the RTL's ceiling makes every line longer than the period, tracking
+    # can't reach the ceiling, so the case instantiates the logic with the highest ceiling that
+    # the typical line can be left short at, in steps of CEILING_STEP codes. A case with no such
+    # ceiling is still listed, as a failure.
+    try:
+        ceiling, short = reachable_ceiling(model_plant(typical))
+        config = {**plant(typical, folder), "preset": short, "run_us": 3.0, "dac_ceiling": ceiling}
+        built = "" if ceiling == PARAMETERS_RTL.dac_ceiling else f", logic built with DAC_CEILING {ceiling}"
+        if built:
+            config["rtl_parameters"] = {"DAC_CEILING": ceiling}
+        found.append(("track_ceiling", "track_ceiling", config,
+                      f"preset coarse {short[0]} fine {short[1]} DAC {short[2]}, line short of the period{built}"))
+    except BenchError as error:
+        found.append(("track_ceiling", None, {"not_built": str(error)}, "tracking up to the ceiling"))
     found.append(("stop_tap0", "stop_tap0", {**plant(typical, folder), "stop_margin": STOP_MARGIN},
                   f"tap 0 stops {STOP_MARGIN} DAC codes above the lock point, reached in bypass"))
     return found
@@ -159,6 +185,21 @@ def group(name):
     if name in ("registers", "unmapped"):
         return "registers"
     return "loop"
+
+
+def run_case(runner, folder, name, test, config):
+    """One case on the built RTL: its failures and its result. A case that could not be built
+    (test None) fails with the reason in its configuration."""
+    if test is None:
+        return [config["not_built"]], {}
+    try:
+        if "rtl_parameters" in config:
+            folder = Path(folder) / f"{name}_rtl"
+            runner = cocotb_run.build(folder, parameters=config["rtl_parameters"])
+        result = cocotb_run.run(runner, folder, "test_logic_cases", test, config, name=name)
+    except cocotb_run.RunError as error:
+        return [str(error)], {}
+    return result["failed"] + (["the test stopped with a failed assertion"] if result["test_failed"] else []), result
 
 
 def cpu_minutes():
@@ -187,12 +228,7 @@ def main(argv=None):
     for name, test, config, about in cases(sets, folder):
         if args.only and name not in args.only:
             continue
-        result = {}
-        try:
-            result = cocotb_run.run(runner, folder, "test_logic_cases", test, config, name=name)
-            failed = result["failed"] + (["the test stopped with a failed assertion"] if result["test_failed"] else [])
-        except cocotb_run.RunError as error:
-            failed = [str(error)]
+        failed, result = run_case(runner, folder, name, test, config)
         notes = ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
                           for key, value in result.get("notes", {}).items())
         if failed:

@@ -21,6 +21,7 @@ DEFAULT_LATENCY = 5
 BOOT_CYCLES = 256
 
 DAC_CODES = 1024
+ADDED_SPREAD_PS = 0.5
 DAC_TIME_CONSTANTS = Path(__file__).resolve().parent / "dac_time_constants.csv"
 TYPICAL_CORNER = "tt_0v70_25c"
 
@@ -209,7 +210,9 @@ class ElementTable:
         for coarse, vtrkp, added in rows:
             if not (0 <= coarse < COARSE_CODES and math.isfinite(vtrkp) and 0 <= vtrkp <= 1.0):
                 raise TableError(f"element row out of range: coarse {coarse} vtrkp {vtrkp}")
-            if added is not None and not (math.isfinite(added) and added >= 0):
+            # Near 0 V the measured added delay can sit a few hundredths of a ps under zero
+            # (-0.02 ps at ff, 0.05 V), which is the line run's own spread.
+            if added is not None and not (math.isfinite(added) and added >= -ADDED_SPREAD_PS):
                 raise TableError(f"bad added delay {added} at coarse {coarse} vtrkp {vtrkp}")
             curve = levels.setdefault(int(coarse), {})
             if vtrkp in curve:

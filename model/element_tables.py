@@ -12,32 +12,70 @@ from model import cacsam_model as model  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PARAMETERS = CASES / "logic_bench_parameters.json"
-SOURCE = ("doc/tracking_element.md, Delay against vtrkp: python3 benches/track.py --nqs at b788fa1, "
-          "the element on the line deck at block level (transistors, schematic, NQS view)")
-SWEEP = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7)
+ADDED = ROOT / "doc" / "tracking_span" / "added_delay.csv"
+SOURCE = ("doc/tracking_span/added_delay.csv: python3 benches/track.py at d8cb3d5, the 600 nm element on the "
+          "line deck at block level (transistors, schematic, NQS view)")
+SETS = {"typical": "tt_0v70_25c", "slow": "ss_0v665_105c", "fast": "ff_0v735_m40c"}
 
-# Tap 0 to tap 8 (ps) with the element at the levels of SWEEP and then at vdd, None where the
-# swing was lost, with the plain line at the same code and the code's place: "zero" for coarse 0
-# at fine 0, "band" for the 2 GHz lock band at its lock fine code, or a coarse code read at the
-# band's lock fine code. The sweep at ff, coarse 4 has no 0.1 V level.
-MEASURED = {
-    "typical": {"corner": "tt_0v70_25c", "vdd_v": 0.70, "band": 19, "anchors": [
-        ("zero", 262.8, SWEEP, (272.0, 273.1, 289.4, 334.4, 398.1, 476.9, 571.4, None)),
-        ("band", 499.0, SWEEP, (508.6, 509.6, 523.7, 565.0, 620.9, None, None, None)),
-    ]},
-    "slow": {"corner": "ss_0v665_105c", "vdd_v": 0.665, "band": 6, "anchors": [
-        ("zero", 360.8, SWEEP[:7] + (0.665,), (375.1, 384.2, 416.3, 467.7, 538.1, None, None, None)),
-        ("band", 500.3, SWEEP[:7] + (0.665,), (515.8, 525.5, 562.0, 615.5, None, None, None, None)),
-    ]},
-    "fast": {"corner": "ff_0v735_m40c", "vdd_v": 0.735, "band": 44, "anchors": [
-        ("zero", 199.4, SWEEP + (0.735,), (206.1, 206.2, 211.1, 250.4, 310.9, 379.5, 456.7, 554.3, 595.5)),
-        (4, 226.6, (0.0, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.735), (233.1, 237.9, 275.7, 337.4, 411.2, 494.9, 600.2, 646.4)),
-        ("band", 499.7, SWEEP + (0.735,), (505.7, 505.7, 509.3, 537.8, 592.3, 659.1, None, None, None)),
-    ]},
-}
+# What the cards as loaded add over the NQS view, from 0 to 0.4 V at the tt band of the table
+RATIO_CORNER = "tt_0v70_25c"
+RATIO_LEVEL = 0.4
 
-# tt, band 19, vtrkp 0 to 0.4 V: 172.9 ps with the cards as loaded against 112.4 ps in the NQS view
-QUASI_STATIC = 172.9 / 112.4
+
+def measured(path=ADDED):
+    """{set: {"corner", "vdd_v", "band", "anchors"}} from the element's table in both views.
+
+    Each corner's table holds coarse 0, its 2 GHz band (the highest code run) and one code between,
+    each as (where, added delays by level); an empty delay means the swing was lost.
+    """
+    rows = {}
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
+    except OSError as error:
+        raise ElementError(f"no element table: {error}") from error
+    if not lines or lines[0].split(",") != ["corner", "view", "coarse", "fine", "vtrkp_v", "delay_ps", "added_ps"]:
+        raise ElementError(f"{path} is not an element table")
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) != 7:
+            raise ElementError(f"{path}: bad row {line!r}")
+        corner, view, coarse, _, level, delay, added = fields
+        try:
+            value = float(added) if delay else None
+            rows.setdefault((corner, view), {}).setdefault(int(coarse), []).append((float(level), value))
+        except ValueError as error:
+            raise ElementError(f"{path}: bad row {line!r}") from error
+    found = {}
+    for name, corner in SETS.items():
+        codes = rows.get((corner, "nqs"))
+        if not codes or 0 not in codes or len(codes) < 2:
+            raise ElementError(f"{path} has no NQS rows at coarse 0 and a band for {corner}")
+        band = max(codes)
+        anchors = [("zero" if code == 0 else "band" if code == band else code, sorted(levels))
+                   for code, levels in sorted(codes.items())]
+        found[name] = {"corner": corner, "vdd_v": cacsam_vdd(corner), "band": band, "anchors": anchors}
+    return found
+
+
+def quasi_static(path=ADDED):
+    """The cards' added delay over the NQS view's at the tt band, from 0 to RATIO_LEVEL."""
+    table = measured(path)
+    band = next(entry["band"] for entry in table.values() if entry["corner"] == RATIO_CORNER)
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split(",")
+        if len(fields) == 7 and fields[0] == RATIO_CORNER and fields[2] == str(band) and fields[4] != "vtrkp_v" \
+                and abs(float(fields[4]) - RATIO_LEVEL) < 1e-9 and fields[5]:
+            found[fields[1]] = float(fields[6])
+    if set(found) != {"cards", "nqs"} or found["nqs"] <= 0:
+        raise ElementError(f"{path} has no added delay at {RATIO_LEVEL} V in both views at {RATIO_CORNER}")
+    return found["cards"] / found["nqs"]
+
+
+def cacsam_vdd(corner):
+    return float(corner.split("_")[1].replace("v", "."))
+
+
 NOMINAL_PERIOD_PS = 500.0
 BAND_FINE = 64
 
@@ -56,25 +94,20 @@ def rows_for(line, entry):
 
     Each measured code maps to a code of this table: coarse 0 to coarse 0, the band to the code
     nearest 500 ps at fine 64, and another code in proportion to the bands. The added delay is
-    kept as measured. Both benches have about the same coarse step (12.6 against 12.4 ps at tt,
-    7.5 against 6.8 ps at ff), so the stage's drive is about the same and the tables differ
-    mostly in the mid node's fixed capacitance, which the element's charge does not see.
+    kept as measured, over the line at vtrkp 0, which the line table already holds.
     """
     band = band_of(line)
     rows = []
-    for where, plain, levels, values in entry["anchors"]:
-        if len(levels) != len(values):
-            raise ElementError(f"{len(values)} delays for {len(levels)} levels")
+    for where, levels in entry["anchors"]:
         code = 0 if where == "zero" else band if where == "band" else round(where * band / entry["band"])
-        for vtrkp, total in zip(levels, values):
-            rows.append((code, vtrkp, None if total is None else total - plain))
+        rows.extend((code, vtrkp, added) for vtrkp, added in levels)
     return band, rows
 
 
 def element_config(corner, parameters=PARAMETERS):
     """The plant's element settings at a corner, from the parameter set measured there: the table's
     path, the corner and its supply, for a plant configuration (tb/closed_loop.make_plant)."""
-    names = [name for name, entry in MEASURED.items() if entry["corner"] == corner]
+    names = [name for name, set_corner in SETS.items() if set_corner == corner]
     if not names:
         raise ElementError(f"no element table for {corner}")
     entry = json.loads(Path(parameters).read_text())[names[0]]
@@ -104,7 +137,8 @@ def main(argv=None):
     parser.add_argument("--parameters", type=Path, default=PARAMETERS)
     args = parser.parse_args(argv)
     sets = json.loads(args.parameters.read_text())
-    for name, entry in MEASURED.items():
+    ratio = quasi_static()
+    for name, entry in measured().items():
         if name not in sets:
             raise ElementError(f"{args.parameters} has no {name} set")
         line = model.LineTable.from_csv(args.parameters.parent / sets[name]["table"]).filled()
@@ -115,7 +149,7 @@ def main(argv=None):
               rows, f"added delay of the tracking element at {entry['corner']} on {sets[name]['table']} (band {band}), "
                     f"from {SOURCE}, codes mapped by model/element_tables.py")
         sets[name].update({"corner": entry["corner"], "element": table, "vdd_v": entry["vdd_v"],
-                           "quasi_static": round(QUASI_STATIC, 4)})
+                           "quasi_static": round(ratio, 4)})
         print(f"* {name}: band {band} of {sets[name]['table']} for band {entry['band']} of the element's bench, "
               f"{len(rows)} rows in {table}")
     args.parameters.write_text(dumps(sets))

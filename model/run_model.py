@@ -78,7 +78,7 @@ def main(argv=None):
         print(f"drift_dac_steps_up = {result['drift_dac_steps'][0]}")
         print(f"drift_dac_steps_down = {result['drift_dac_steps'][1]}")
     if "lock_codes" in result:
-        corner = next(entry["corner"] for name, entry in element_tables.MEASURED.items() if name == args.set)
+        corner = element_tables.SETS[args.set]
         taus = model.TauTable.from_csv(TAUS, corner)
         lock = tuple(result["lock_codes"])
         slow_ps, _ = model.dac_time_constants(corner)

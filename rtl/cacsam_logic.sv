@@ -20,9 +20,9 @@ module cacsam_logic #(
     parameter int unsigned SEARCH_WAIT     = 8,
     parameter int unsigned STEP_BACK       = 2,
     parameter int unsigned RETRY_CYCLES    = 1024,
-    parameter int unsigned DAC_CEILING     = 640,
-    parameter int unsigned PLACE_TARGET    = 512,
-    parameter int unsigned PLACE_STEP      = 48,
+    parameter int unsigned DAC_CEILING     = 1022,
+    parameter int unsigned PLACE_TARGET    = 896,
+    parameter int unsigned PLACE_STEP      = 64,
     parameter int unsigned PLACE_WAIT      = 16,
     parameter int unsigned TRACK_CYCLES    = 8,
     // Three of the DAC's slow time constants at ss (52 ns on the DAC bench) are 156 ns, or 86

@@ -194,9 +194,10 @@ def test_placement_walks_the_coarse_code_down_as_the_dac_rises():
     placing = [row for row in trace if row[STATE] == logic.PLACE]
     assert placing[0][COARSE] == line.first_band() and all(row[FAST] for row in placing)
     raises = sorted({row[TRK] for row in placing})
-    assert raises == [48 * k for k in range(1, 11)] + [512]
+    step, top = logic.Parameters().place_step, logic.Parameters().place_top
+    assert raises == [step * k for k in range(1, -(-top // step))] + [top]
     start = next(n for n, row in enumerate(trace) if row[STATE] == logic.TRACK)
-    assert trace[start][COARSE] == line.first_band(512) - 2 and not trace[start][FAST]
+    assert trace[start][COARSE] == line.first_band(top) - 2 and not trace[start][FAST]
     assert trace[-1][LOCKED] and abs(line.delay(mirror.coarse, mirror.fine, mirror.trk) - line.period) < 1.0
 
 
@@ -317,7 +318,8 @@ def test_preset_loads_its_dac_code_with_the_fast_path_and_waits_out_the_release(
     parameters = logic.Parameters()
     mirror = logic.LogicMirror()
     mirror.preset_enable = True
-    mirror.preset_coarse, mirror.preset_fine, mirror.preset_trk = 30, 64, 1000
+    # a preset code above the ceiling
+    mirror.preset_coarse, mirror.preset_fine, mirror.preset_trk = 30, 64, parameters.dac_ceiling + 1
     trace = run(mirror, line, 250)
     assert [state for state, _ in runs_of(trace)][:3] == [logic.LOAD, logic.SETTLE, logic.TRACK]
 
@@ -378,9 +380,9 @@ def test_fine_at_its_top_and_dac_at_the_ceiling_restart():
     # a line too short by far: the DAC climbs to the ceiling and stops there
     line = Line(period=420.0, dac_step=0.01)
     mirror = logic.LogicMirror()
-    mirror.preset_enable, mirror.preset_coarse, mirror.preset_fine, mirror.preset_trk = True, 10, 100, 600
-    trace = run(mirror, line, 800)
     ceiling = logic.Parameters().dac_ceiling
+    mirror.preset_enable, mirror.preset_coarse, mirror.preset_fine, mirror.preset_trk = True, 10, 100, ceiling - 40
+    trace = run(mirror, line, 800)
     stop = next(n for n, row in enumerate(trace) if row[EVENTS] >> 2 & 1)
     assert all(row[TRK] == ceiling and row[FINE] == 127 for row in trace[stop - 64:stop])
     assert max(row[TRK] for row in trace) == ceiling
@@ -543,8 +545,8 @@ def test_mirror_rejects_nothing_silently_on_a_bad_snapshot_word():
 
 
 def test_a_mirror_taken_to_tracking_from_a_preset():
-    mirror, edges = logic.LogicMirror.tracking_from_preset(22, 90, 700)
     parameters = logic.Parameters()
+    mirror, edges = logic.LogicMirror.tracking_from_preset(22, 90, parameters.dac_ceiling + 1)
     assert (mirror.state, mirror.coarse, mirror.fine, mirror.trk) == (logic.TRACK, 22, 90, parameters.dac_ceiling)
     # the mirror starts with the gates closed: one edge to load, eleven steps of two codes, the
     # fast path's wait and the release wait
@@ -555,9 +557,9 @@ def test_the_mirror_takes_its_defaults_from_the_rtl(tmp_path):
     assert logic.Parameters() == logic.Parameters.from_rtl()
     assert set(logic.Parameters().rtl()) == set(logic.rtl_defaults())
     text = logic.RTL_TOP.read_text()
-    assert "    parameter int unsigned DAC_CEILING     = 640," in text
+    assert "    parameter int unsigned DAC_CEILING     = 1022," in text
     changed = tmp_path / "cacsam_logic.sv"
-    changed.write_text(text.replace("DAC_CEILING     = 640,", "DAC_CEILING     = 700,"))
+    changed.write_text(text.replace("DAC_CEILING     = 1022,", "DAC_CEILING     = 700,"))
     assert logic.Parameters.from_rtl(changed).dac_ceiling == 700
     assert logic.rtl_defaults(changed)["SETTLE_CYCLES"] == 100
 

@@ -118,7 +118,8 @@ def test_register_cases_pass_on_the_rtl(tmp_path):
 
 def test_a_coarse_change_with_an_output_enabled_fails_a_case(tmp_path):
     # a copy of the RTL whose tracking moves the coarse code a band down each time the DAC steps
-    # down, as the carries did, with the guard on closed gates removed
+    # down, as the carries did, with the guard on closed gates removed. The fast set's drift is
+    # run because its lock lies above coarse 0.
     from tb import cocotb_run
     rtl = tmp_path / "rtl"
     rtl.mkdir()
@@ -136,7 +137,7 @@ def test_a_coarse_change_with_an_output_enabled_fails_a_case(tmp_path):
     for name, entry in sets.items():
         entry["name"] = name
     found = {case[0]: case for case in bench.cases(sets, tmp_path)}
-    _, test, config, _ = found["drift"]
+    _, test, config, _ = found["drift_fast"]
     runner = cocotb_run.build(tmp_path, rtl=rtl)
     result = cocotb_run.run(runner, tmp_path, "test_logic_cases", test, config, name="moved")
     assert any("the coarse code changed" in failure for failure in result["failed"])
@@ -158,3 +159,43 @@ def test_an_output_open_during_the_release_wait_fails_a_case(tmp_path):
     runner = cocotb_run.build(tmp_path / "rtl")
     result = cocotb_run.run(runner, tmp_path / "rtl", "test_logic_cases", test, config, name="rtl")
     assert result["failed"] == [] and not result["test_failed"]
+
+
+def test_a_ceiling_that_leaves_no_short_line_lists_a_failing_case(tmp_path, monkeypatch):
+    sets = bench.load_parameters()
+    for name, entry in sets.items():
+        entry["name"] = name
+
+    def no_preset(plant, ceiling, below_ps=(5.0, 40.0)):
+        raise bench.BenchError("no coarse code leaves the line 5 to 40 ps short at the ceiling")
+    monkeypatch.setattr(bench, "short_preset", no_preset)
+    found = {case[0]: case for case in bench.cases(sets, tmp_path)}
+    _, test, config, _ = found["track_ceiling"]
+    assert test is None
+    failed, result = bench.run_case(None, tmp_path, "track_ceiling", test, config)
+    assert failed == [f"no ceiling from {bench.PARAMETERS_RTL.dac_ceiling} down to {bench.CEILING_STEP} leaves "
+                      "the line 5 to 40 ps short"] and result == {}
+
+
+def test_the_ceiling_case_takes_the_highest_ceiling_it_can_reach():
+    class Line:
+        period_ps = 500.0
+
+        def total_ps(self, coarse, fine, trk):
+            # coarse 0 at fine 127 reads 300 ps plus 0.25 ps a DAC code
+            return 300.0 + 10.0 * coarse + 0.25 * trk
+
+    # coarse 0 reads 523.5 ps at 894 and 507.5 ps at 830, both long, and 491.5 ps at 766
+    ceiling, preset = bench.reachable_ceiling(Line(), top=894, floor=64)
+    assert ceiling == 766 and preset == [0, 100, 726]
+    with pytest.raises(bench.BenchError):
+        bench.reachable_ceiling(Line(), top=894, floor=830)
+
+
+def test_a_case_that_stops_counts_its_failures(tmp_path, monkeypatch):
+    outcomes = {"clean": {"failed": [], "test_failed": False},
+                "asserted": {"failed": ["lost lock"], "test_failed": True}}
+    monkeypatch.setattr(bench.cocotb_run, "run", lambda runner, folder, module, test, config, name: outcomes[name])
+    assert bench.run_case(None, tmp_path, "clean", "lock_range", {})[0] == []
+    assert bench.run_case(None, tmp_path, "asserted", "lock_range", {})[0] == [
+        "lost lock", "the test stopped with a failed assertion"]

@@ -1,6 +1,7 @@
 """The RTL and model/cacsam_logic.py on the same random streams, compared every logic cycle."""
 
 import dataclasses
+import functools
 import json
 import os
 import random
@@ -19,7 +20,7 @@ SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 BUILD = ROOT / "build" / "logic" / "tests" / "mirror"
 HALF_PS = 1000
 EPISODES = ("normal", "normal", "too_fast", "too_slow", "end_stop", "runs", "swing")
-EPISODE_CYCLES = {"runs": 2600, "end_stop": 1300}
+EPISODE_CYCLES = {"runs": 2600, "end_stop": 2600}
 HK_PERIOD_PS = 20000
 LONG_LOSS_NS = (6000, 7000)
 
@@ -69,8 +70,9 @@ class Plant:
         elif kind == "too_slow":
             self.period = 900.0
         elif kind == "end_stop":
-            # places the DAC low at band 0, locks and then drifts below the shortest delay
-            self.period, self.drift = 301.0, -0.02
+            # places the DAC one PLACE_STEP up at band 0, walks it down a code every TRACK_CYCLES
+            # and then drifts below the shortest delay, slowly enough that the walk arrives first
+            self.period, self.drift = 301.0, -0.005
         elif kind in ("runs", "swing"):
             self.period = self.rng.uniform(470.0, 530.0)
 
@@ -318,15 +320,26 @@ async def housekeeping_run(dut):
     assert (data, error) == (0xCAC5_0001, 0)
 
     dut._log.info("figures: " + ", ".join(f"{name} = {value:.1f}" for name, value in figures.items()))
-    assert figures["gate_ns"] <= 4 * HK_PERIOD_PS / 1000 + 20
     assert figures["relock_ns"] < 300
     assert figures["hold_reopen_ns"] < 150
     assert abs(figures["clear_ns"] - (256 + 3) * HK_PERIOD_PS / 1000) <= 3 * HK_PERIOD_PS / 1000
 
 
-def test_reference_loss_and_registers_on_clk_hk():
-    results = run_mirror(BUILD.parent / "housekeeping", seed=1, cycles=0, testcase="housekeeping_run")
+@functools.lru_cache(maxsize=None)
+def housekeeping_figures():
+    folder = BUILD.parent / "housekeeping"
+    results = run_mirror(folder, seed=1, cycles=0, testcase="housekeeping_run")
     assert "<testcase" in results and "<failure" not in results and "<error" not in results
+    line = re.search(r"figures: (.*)", (folder / "test.log").read_text()).group(1)
+    return {name: float(value) for name, value in (item.split(" = ") for item in line.split(", "))}
+
+
+def test_reference_loss_and_registers_on_clk_hk():
+    assert {"gate_ns", "relock_ns", "hold_reopen_ns", "clear_ns"} <= set(housekeeping_figures())
+
+
+def test_outputs_gate_within_four_clk_hk_cycles_of_a_loss():
+    assert housekeeping_figures()["gate_ns"] <= 4 * HK_PERIOD_PS / 1000 + 20
 
 
 def test_rtl_matches_the_mirror_with_other_parameters():

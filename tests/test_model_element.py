@@ -55,6 +55,12 @@ def test_bad_element_rows_fail(rows):
         model.ElementTable(rows)
 
 
+def test_an_added_delay_a_hair_under_zero_near_0_volts_loads():
+    element = model.ElementTable([(0, 0.0, 0.0), (0, 0.05, -0.02), (0, 0.4, 40.0)])
+    assert element.added_ps(0, 0.05) == pytest.approx(-0.02)
+
+
+
 @pytest.mark.parametrize("name", ["garbled.csv", "wrong_columns.csv", "none.csv"])
 def test_bad_element_files_fail(name):
     with pytest.raises(model.TableError):
@@ -154,10 +160,27 @@ def test_preset_codes_carry_the_dac_code():
 
 def test_generator_maps_the_bands_and_keeps_the_added_delay():
     line = model.LineTable([(c, f, 210.0 + 12.6 * c + 0.1 * f) for c in range(64) for f in range(128)])
-    band, rows = element_tables.rows_for(line, element_tables.MEASURED["typical"])
+    band, rows = element_tables.rows_for(line, element_tables.measured()["typical"])
     assert band == element_tables.band_of(line) == 23
-    assert (0, 0.4, pytest.approx(398.1 - 262.8)) in rows and (23, 0.5, None) in rows
+    # the element's bench ran tt at coarse 0, 8 and its band 18, which maps to 23
+    assert {code for code, _, _ in rows} == {0, 10, 23}
+    assert (23, 0.5, 147.13) in rows
     model.ElementTable(rows)
+
+
+def test_cards_over_nqs_ratio_from_the_table():
+    assert element_tables.quasi_static() == pytest.approx(90.25 / 84.33)
+
+
+@pytest.mark.parametrize("text", ["", "corner,view,coarse\n", "corner,view,coarse,fine,vtrkp_v,delay_ps,added_ps\n"
+                                  "tt_0v70_25c,nqs,0,64,0.1,300,x\n"])
+def test_missing_or_garbled_element_sources_fail(tmp_path, text):
+    path = tmp_path / "added.csv"
+    path.write_text(text)
+    with pytest.raises(element_tables.ElementError):
+        element_tables.measured(path)
+    with pytest.raises(element_tables.ElementError):
+        element_tables.measured(tmp_path / "none.csv")
 
 
 def test_element_settings_by_corner():
