@@ -153,13 +153,13 @@ One toggle handshake carries the whole configuration into clk_logic and brings t
 | 11 | settle | gated | low | SETTLE_CYCLES after the fast path's release, so that vtrkp and vtrkn settle before any output opens |
 | 12 | load | gated | high | preset or manual codes loaded, the coarse code on its staircase, then PLACE_WAIT cycles |
 
-The logic's parameters that set the tracking element's use are module parameters of cacsam_logic. The values below are the RTL's defaults. DAC_CEILING and the placement values are held until the line bench's tables at the ends of the ranges and in both views of the element fix them.
+The logic's parameters that set the tracking element's use are module parameters of cacsam_logic. The values below are the RTL's defaults. DAC_CEILING and PLACE_TARGET come from the line bench's element figures at the three corners in both views of the element (failure note: Placement target: span above T at tt against span below T at ff).
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| DAC_CEILING | 640 | highest DAC code in any mode |
-| PLACE_TARGET | 512 | DAC code at which the placement ends, unless the coarse code reaches 0 first |
-| PLACE_STEP | 48 | DAC codes a rise of the placement |
+| DAC_CEILING | 1022 | highest DAC code in any mode; every mid node keeps its swing with the line at T up to code 1023 at the three corners |
+| PLACE_TARGET | 896 | DAC code at which the placement ends, unless the coarse code reaches 0 first |
+| PLACE_STEP | 64 | DAC codes a rise of the placement |
 | PLACE_WAIT | 16 | logic cycles with the fast path closed after each rise of the placement, after a gated load and at minimum delay before the search |
 | TRACK_CYCLES | 8 | cycles in a row with the fine code in its top eighth (112 to 127) or bottom eighth (0 to 15) for one DAC step up or down in tracking, and cycles a code of the DAC's slew in bypass |
 | SETTLE_CYCLES | 100 | cycles with every output gated after the fast path's release, three of the DAC's slowest time constants (50 ns at ss) at 2.2 GHz |

@@ -89,7 +89,7 @@ Each case runs the RTL from reset around the model and checks itself. The loop c
 `python3 model/choose_placement.py --jobs 2` runs the logic's mirror from reset around the three parameter sets at 1.8, 2.0 and 2.2 GHz, with the element in its NQS and its quasi-static view, and the drift cases at 2.0 GHz from a search and from a preset at the placement target. A run fails when it has not locked within 3 µs, when the search restarts, when the line loses its swing, or when an output gates during the drift. With `--sweep` it varies one value at a time from the defaults, and `--set name=value` tries others. The values were chosen this way, from runs at 2326ecd and later on the same sets.
 
 - PLACE_TARGET 896. The line bench sets it on transistors, from the element's span either side of T at the three corners in both views (doc/failures/line-placement-span.md). On the model it fails the slow set. The plant's element tables are still those of the 1200 nm element, whose slow table loses the swing at 0.35 to 0.39 V at bands 5 to 9, and the placement's rises take vtrkp past that at 1.8 and 2.0 GHz. The 600 nm element in the line keeps its swing up to DAC 1023 with the line near T at every corner. At 512, the value chosen on the model, the line bench's span rows fail at all three corners.
-- PLACE_STEP 48 and TRACK_CYCLES 8. The placement can overshoot by up to one step at coarse 0, the slow corner's lock, and tracking then walks the DAC back a code every TRACK_CYCLES while the lock timeout runs. With 64 and 16 the ss quasi-static view at 2.2 GHz overshot by 38 ps, hit the 1024-cycle timeout and searched again. 48 and 8 lock every run, in 1.92 µs at worst; 64 and 8 lock in 2.30 µs and 32 and 16 in 2.49 µs. TRACK_CYCLES 8 moves the DAC code about as fast as vtrkp follows (16 ns a code against 29 to 48 ns), and the fine code takes up the rest. Tap 8 stayed within 0.84 ps of the period through every drift run at 8, 16 and 32.
+- PLACE_STEP 64 and TRACK_CYCLES 8. The placement can overshoot by up to one step at coarse 0, the slow corner's lock, and tracking then walks the DAC back a code every TRACK_CYCLES while the lock timeout runs. With the 600 nm element's tables and PLACE_TARGET 896, 48 left the slow set at 1.8 GHz without lock within 3 µs (logic bench), and 96 locked every logic bench case in 2.52 µs at worst but walked back so long at band 0 that the mirror's end-stop stream never reached its end stop. 64 locks every logic bench case in 2.21 µs at worst and every reset run of the mirror in 2.67 µs (`python3 benches/logic.py` and `python3 model/choose_placement.py --jobs 2` at 92c64a0, model). A preset at the placement target at the slow corner walks back about 170 codes and locks in 4.49 and 4.95 µs in the two views, the two failed runs of that mirror run. TRACK_CYCLES 8 moves the DAC code about as fast as vtrkp follows (16 ns a code against 35 to 52 ns), and the fine code takes up the rest.
 - PLACE_WAIT 16. It was chosen against a fast path of 13.7 ns, where eight cycles left 31% of a rise unsettled when the descent starts and sixteen left 10%. With the boost ladder (5.5 ns at ss) sixteen cycles at 2.2 GHz are 29 ns, or 5.3 τ_fast, and leave 0.5%. The same wait follows a preset or bypass load (LOAD) and the search's first step at band 0.
 - SETTLE_CYCLES 100. Letting go of the fast path steps vtrkp by a millivolt or two, which settles with τ_slow, so the sequencer releases it on the edge that enters SETTLE and keeps every output gated for SETTLE_CYCLES. Three τ_slow at ss, taken as 50 ns, are 150 ns, or 83 cycles at 2.2 GHz, and 100 is the next round number above that. The placement, a preset and a gated bypass load all end in this wait. A short loss of reference neither moves the DAC nor closes its fast path, so the return goes straight back to tracking, hold or bypass, and a long loss clears the codes and searches again.
 - COARSE_SLEW 2. A step of two codes shortens a clk_logic cycle by about 3/8 of two coarse steps, 16 ps at ss, inside the 92 ps of setup slack at the slow corner; a step across a bit boundary kicks tap 0 about as hard at one code as at two. 1 and 4 lock every run as well.
