@@ -97,15 +97,15 @@ Each case runs the RTL from reset around the model and checks itself. The loop c
 
 ## Results
 
-The figures below are from the model: the RTL in Icarus around the logic bench's parameter sets (line tables from the model bench on transistors, element tables from the block-level runs), with each set's DAC time constants from model/dac_time_constants.csv (the design's values of 38, 48 and 29 ns then, before the DAC bench's figures replaced them) and the release wait of SETTLE_CYCLES 100, at 30abbee. `python3 model/run_model.py --set SET` runs the start-up case with the loss and the drift, and computes the tracking steps from its lock codes with the vddl time constants of model/vddl_time_constants.csv and the set's τ_slow. `python3 benches/logic.py` and `python3 model/choose_placement.py --jobs 1` ran at the same commit. The model bench (benches/model.py) has not been run with the element yet.
+The figures below are from the model: the RTL in Icarus around the logic bench's parameter sets (line tables from the model bench on transistors, element tables from the block-level runs), with each set's DAC time constants from model/dac_time_constants.csv (the design's values of 38, 48 and 29 ns then, before the DAC bench's figures replaced them) and the release wait of SETTLE_CYCLES 100, at 30abbee. `python3 model/run_model.py --set SET` runs the start-up case with the loss and the drift, and computes the tracking steps from its lock codes with the vddl time constants of model/vddl_time_constants.csv and the set's τ_slow. `python3 benches/logic.py` and `python3 model/choose_placement.py --jobs 1` ran at the same commit. The model bench (benches/model.py) has not been run with the element yet. The first five rows were made again at 92c64a0, with the 600 nm element's tables (model/element_tables.py), DAC_CEILING 1022, PLACE_TARGET 896 and PLACE_STEP 64 (`python3 benches/logic.py`, `python3 model/choose_placement.py --jobs 2`); the rows below them are from 30abbee, with the 1200 nm element's tables and PLACE_TARGET 512, and were not run again.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| reset release to tracking, release wait included, 2.0 GHz (ns, logic bench) | 1098 | 1080 | 1150 |
-| lock from the reset release, 2.0 GHz (µs) | 1.404 | 1.600 | 1.466 |
-| lock codes (coarse, fine, DAC) | 15, 85, 512 | 2, 108, 522 | 35, 95, 512 |
-| reset release to tracking, worst of 1.8 to 2.2 GHz and both views (ns, mirror) | 1298 | 1256 | 1376 |
-| lock from the reset release, worst of 1.8 to 2.2 GHz and both views (µs, mirror) | 1.662 | 1.789 | 1.636 |
+| reset release to tracking, release wait included, 2.0 GHz (ns, logic bench) | 1486 | 1200 | 1632 |
+| lock from the reset release, 2.0 GHz (µs, logic bench) | 1.968 | 2.208 | 2.044 |
+| lock codes (coarse, fine, DAC, logic bench) | 3, 106, 904 | 0, 41, 724 | 18, 105, 900 |
+| reset release to tracking, worst of 1.8 to 2.2 GHz and both views (ns, mirror) | 1669 | 1429 | 1851 |
+| lock from the reset release, worst of 1.8 to 2.2 GHz and both views (µs, mirror) | 2.247 | 2.668 | 2.204 |
 | relock after 1 µs (ns) | 178 | 182 | 176 |
 | dither (codes peak to peak) | 1 | 1 | 1 |
 | mean phase error in lock (ps) | −0.12 | −0.04 | 0.05 |
@@ -115,4 +115,4 @@ The figures below are from the model: the RTL in Icarus around the logic bench's
 | tracking step 511 to 512 and back (ps) | −0.29, +0.56 | −0.27, +0.53 | −0.21, +0.50 |
 | tracking step at the lock point, up and down (ps) | −0.39, −0.26 | +0.41, +0.43 | −0.17, +0.17 |
 
-The logic bench passes all its 35 cases (failures = 0, 1.4 CPU minutes). The mirror's choice of values locks every one of its 30 runs, in 1.79 µs at worst (slow set, 2.2 GHz, quasi-static view), with no gated cycle in the drift runs and tap 8 within 0.56 ps of the period through them. The release wait adds 200 ns to every lock from reset and none to the relock. The earlier figures, with the DAC's filter resistor (τ_slow 137 ns) and no release wait, are in the history of this page.
+The logic bench passes all its 35 cases at 92c64a0 (failures = 0, 1.5 CPU minutes). The mirror's run of the chosen values locks every one of its 18 runs from reset, in 2.67 µs at worst (slow set, 2.0 GHz, quasi-static view), with no gated cycle in the drift runs and tap 8 within 0.46 ps of the period through them. Two of its 30 runs fail: the drift from a preset at the placement target at the slow corner, which locks in 4.49 and 4.95 µs. The release wait adds 200 ns to every lock from reset and none to the relock.
