@@ -26,7 +26,10 @@ from pathlib import Path
 
 import numpy as np
 
+# The model package is imported first, because benches/model.py has its name.
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import cacsam_model  # noqa: E402
 import cacsam_sim  # noqa: E402
 import line  # noqa: E402
 import loop_measure as lm  # noqa: E402
@@ -102,9 +105,9 @@ DAC_CARRY = (511, 512)
 DAC_STEP_DURATION_NS = 20.0
 SWEEP_CODES = 8
 SWEEP_CYCLES = 3
-# The DAC's slow time constant with the element (architecture, Delay line), which takes a code
-# step's own share out of vtrkp's drift over a window.
-DAC_TAU_PS = 137e3
+# The DAC's slow time constant is the model's, so that a DAC with another one changes it in one
+# place. It takes a code step's own share out of vtrkp's drift over a window.
+DAC_TAU_PS = cacsam_model.TAU_SLOW_PS
 # whole-IP window after the DAC's code lines change
 DAC_STEP_WINDOW_PS = 10000.0
 
@@ -707,28 +710,45 @@ def tracking_steps(carry, lock):
     return list(dict.fromkeys(steps))
 
 
-def dac_runs(corner, folder, steps, vdd, period_ps=PERIOD_PS, duration_ns=DAC_STEP_DURATION_NS):
-    """The DAC's deck with the element's load through each step and held at each first code, and
-    its levels at every code. Returns ({step: (time, level)}, {code: (time, level)}, levels, CPU
-    minutes), with each level the effective vtrkp of the pair of nodes."""
+def dac_pairs(steps):
+    """The DAC's runs for the steps: each step, and each step's first code held through the same
+    time, which carries the element's own drift and the release's settling."""
+    return list(dict.fromkeys([(start, start) for start, _ in steps] + list(steps)))
+
+
+def dac_wave(corner, folder, start, end, vdd, period_ps=PERIOD_PS, duration_ns=DAC_STEP_DURATION_NS):
+    """The DAC's deck with the element's load through one step (held at start where end is start),
+    in a folder of its own. Returns (time, level, CPU minutes), with the level the effective vtrkp
+    of the pair of nodes."""
     import track_dac
 
     before = cacsam_sim.cpu_minutes()
     if not hasattr(track_dac, "step_waveforms"):
         raise BenchError("benches/track_dac.py has no step_waveforms for the DAC's part of a tracking step")
-    setup = cacsam_sim.setup(folder, corner)
-    codes = sorted({code for step in steps for code in step})
+    name = f"glitch_dac_{start}_{end}" if end != start else f"glitch_dac_hold_{start}"
+    setup = cacsam_sim.setup(Path(folder) / name, corner)
+    time, vtrkp, vtrkn = track_dac.step_waveforms(setup, start, end, duration_ns, period_ps=period_ps,
+                                                  reference=False, name=name)
+    return time, effective_level(vtrkp, vtrkn, vdd), cacsam_sim.cpu_minutes() - before
+
+
+def dac_levels_run(corner, folder, codes, vdd):
+    """The DAC's levels at each code with its fast path open, and the CPU minutes."""
+    before = cacsam_sim.cpu_minutes()
+    setup = cacsam_sim.setup(Path(folder) / "levels", corner)
     levels = parse_dac_levels(cacsam_sim.run(setup, "glitch_dac_levels", dac_levels_deck(codes, vdd)), codes)
-    runs, held = {}, {}
-    for code in sorted({start for start, _ in steps}):
-        time, vtrkp, vtrkn = track_dac.step_waveforms(setup, code, code, duration_ns, period_ps=period_ps,
-                                                      name=f"glitch_dac_hold_{code}")
-        held[code] = (time, effective_level(vtrkp, vtrkn, vdd))
-    for start, end in steps:
-        time, vtrkp, vtrkn = track_dac.step_waveforms(setup, start, end, duration_ns, period_ps=period_ps,
-                                                      name=f"glitch_dac_{start}_{end}")
-        runs[(start, end)] = (time, effective_level(vtrkp, vtrkn, vdd))
-    return runs, held, levels, cacsam_sim.cpu_minutes() - before
+    return levels, cacsam_sim.cpu_minutes() - before
+
+
+def dac_results(steps, waves):
+    """The step runs {step: (time, level)} and the held runs {code: (time, level)} out of the
+    waves of dac_pairs, by (start, end); a missing run fails."""
+    missing = [pair for pair in dac_pairs(steps) if pair not in waves]
+    if missing:
+        raise BenchError(f"no DAC run for {missing}")
+    runs = {step: waves[step][:2] for step in steps}
+    held = {start: waves[(start, start)][:2] for start, _ in steps}
+    return runs, held
 
 
 def tracking_figures(runs, held, dac_static, sweep, vdd, period_ps=PERIOD_PS):
@@ -1262,7 +1282,9 @@ def main(argv=None):
                                         case.code_delay_ps, vdd, args.step) for case in chosen_cases}
         swept = pool.submit(vtrkp_sweep, setup.corner, folder / "vtrkp", lock.coarse, lock.fine, sweep_codes, vdd,
                             period_ps)
-        dac = pool.submit(dac_runs, setup.corner, folder / "dac", tracking, vdd, period_ps)
+        dac_levels = pool.submit(dac_levels_run, setup.corner, folder / "dac", sweep_codes, vdd)
+        dac_waves = {pair: pool.submit(dac_wave, setup.corner, folder / "dac", *pair, vdd, period_ps)
+                     for pair in dac_pairs(tracking)}
         boot_end_ps, boot_codes, boot_lock, boot_minutes, boot_step = booted.result()
         print(f"* boot: state at {boot_end_ps / 1e3:.4f} ns, coarse {boot_codes[0]} fine {boot_codes[1]} "
               f"DAC {boot_codes[2]}, tap 8 {boot_lock:+.2f} ps from tap 0, step {boot_step:g} ps, "
@@ -1279,11 +1301,20 @@ def main(argv=None):
         except (RuntimeError, ValueError) as error:
             failures.append(f"vtrkp sweep: {error}")
             levels, delays, sweep_minutes = None, None, 0.0
+        runs, dac_minutes, waves = None, 0.0, {}
+        for pair, future in dac_waves.items():
+            try:
+                waves[pair] = future.result()
+                dac_minutes += waves[pair][2]
+            except (RuntimeError, ValueError) as error:
+                failures.append(f"DAC run {pair[0]} -> {pair[1]}: {error}")
         try:
-            runs, held, dac_static, dac_minutes = dac.result()
+            dac_static, minutes = dac_levels.result()
+            dac_minutes += minutes
+            runs, held = dac_results(tracking, waves)
         except (RuntimeError, ValueError) as error:
             failures.append(f"DAC runs: {error}")
-            runs, dac_minutes = None, 0.0
+            runs = None
 
     figures = []
     slope = None

@@ -157,6 +157,7 @@ def test_tap8_drift_follows_both_nodes_and_leaves_out_a_step():
     assert glitch.tap8_drift(0.5e-3, -0.5e-3, 1000.0, 0.5e-3) == pytest.approx(0.0)
     share = glitch.step_share(0.7e-3, 1e-9, 1e-9 + glitch.DAC_TAU_PS * 1e-12)
     assert share == pytest.approx(0.7e-3 * (1 - np.exp(-1)))
+    assert glitch.step_share(-0.7e-3, 1e-9, 1e-9 + glitch.DAC_TAU_PS * 1e-12) == pytest.approx(-share)
     assert glitch.step_share(0.7e-3, None, 5e-9) == 0.0
     assert glitch.step_share(0.7e-3, 6e-9, 5e-9) == 0.0
 
@@ -238,6 +239,25 @@ def test_a_dac_run_too_short_fails():
 def test_tracking_steps_are_the_carry_and_the_lock_point_each_way():
     assert glitch.tracking_steps((511, 512), 400) == [(511, 512), (512, 511), (400, 401), (401, 400)]
     assert glitch.tracking_steps((511, 512), 511) == [(511, 512), (512, 511)]
+
+
+def test_dac_runs_hold_each_first_code_once():
+    steps = glitch.tracking_steps((511, 512), 512)
+    assert glitch.dac_pairs(steps) == [(511, 511), (512, 512), (513, 513), (511, 512), (512, 511), (512, 513),
+                                       (513, 512)]
+    assert glitch.dac_pairs([(511, 512)]) == [(511, 511), (511, 512)]
+
+
+def test_dac_results_pair_each_step_with_its_held_run():
+    steps = [(511, 512), (512, 511)]
+    waves = {pair: (f"time {pair}", f"level {pair}", 1.5) for pair in glitch.dac_pairs(steps)}
+    runs, held = glitch.dac_results(steps, waves)
+    assert runs == {(511, 512): ("time (511, 512)", "level (511, 512)"),
+                    (512, 511): ("time (512, 511)", "level (512, 511)")}
+    assert held == {511: ("time (511, 511)", "level (511, 511)"), 512: ("time (512, 512)", "level (512, 512)")}
+    del waves[(512, 512)]
+    with pytest.raises(glitch.BenchError, match="512, 512"):
+        glitch.dac_results(steps, waves)
 
 
 def test_dac_levels_from_the_log():
