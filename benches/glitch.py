@@ -48,7 +48,7 @@ VTRK_RELEASE_PS = 2000
 BOOT_RELEASE_PS = 2200
 # Largest time step. Against a 0.8 ps run of the reset run at tt, the 280 pulse widths after the
 # hand-over moved by 0.05% of T at most, for a third of the CPU time.
-STEP_PS = 3.0
+STEP_PS = 4.0
 JOBS = 2
 
 # The boot locks just under the fine code's top eighth (112 to 127), where the logic steps the
@@ -103,6 +103,11 @@ CLOCK_PROBE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 # vtrkp at the boot's codes, SWEEP_CODES apart around each step's level.
 DAC_CARRY = (511, 512)
 DAC_STEP_DURATION_NS = 20.0
+# Each DAC run is read less the held run from the same start, which carries the same release and
+# the element's own drift, so its start and step can be coarser than the DAC bench's (failure note
+# on the glitch bench's CPU time).
+DAC_PREROLL_NS = 5.0
+DAC_STEP_PS = 2.0
 SWEEP_CODES = 8
 SWEEP_CYCLES = 3
 # The DAC's slow time constant is the model's, so that a DAC with another one changes it in one
@@ -728,6 +733,7 @@ def dac_wave(corner, folder, start, end, vdd, period_ps=PERIOD_PS, duration_ns=D
     name = f"glitch_dac_{start}_{end}" if end != start else f"glitch_dac_hold_{start}"
     setup = cacsam_sim.setup(Path(folder) / name, corner)
     time, vtrkp, vtrkn = track_dac.step_waveforms(setup, start, end, duration_ns, period_ps=period_ps,
+                                                  preroll_ns=DAC_PREROLL_NS, max_step_ps=DAC_STEP_PS,
                                                   reference=False, name=name)
     return time, effective_level(vtrkp, vtrkn, vdd), cacsam_sim.cpu_minutes() - before
 
