@@ -46,8 +46,9 @@ HANDOVER_PS = 3000
 # fast path stays closed until BOOT_RELEASE_PS.
 VTRK_RELEASE_PS = 2000
 BOOT_RELEASE_PS = 2200
-# Largest time step. Against a 0.8 ps run of the reset run at tt, the 280 pulse widths after the
-# hand-over moved by 0.05% of T at most, for a third of the CPU time.
+# Largest time step. 3 ps against 0.8 ps moved the reset run's pulse widths at tt by 0.05% of T,
+# and 4 ps against 3 ps moved every event's at ss by 0.045% of T and tap 8's drift by 0.05 ps at
+# most (failure note Glitch bench over its CPU budget).
 STEP_PS = 4.0
 JOBS = 2
 

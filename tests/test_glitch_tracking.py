@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from sim_fakes import FakeSetup  # noqa: E402
 from test_glitch import VDD, pulses  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -258,6 +259,35 @@ def test_dac_results_pair_each_step_with_its_held_run():
     del waves[(512, 512)]
     with pytest.raises(glitch.BenchError, match="512, 512"):
         glitch.dac_results(steps, waves)
+
+
+def test_a_dac_run_is_one_run_with_no_hold_of_its_own(tmp_path, monkeypatch):
+    import track_dac
+
+    calls = []
+
+    def step_waveforms(setup, start, end, duration_ns, **options):
+        calls.append((setup.folder.name, start, end, duration_ns, options))
+        return np.array([-1e-9, 0.0, 1e-9]), np.array([0.3, 0.3, 0.302]), np.array([0.4, 0.4, 0.399])
+
+    monkeypatch.setattr(glitch.cacsam_sim, "setup", lambda folder, corner: FakeSetup(Path(folder)))
+    monkeypatch.setattr(track_dac, "step_waveforms", step_waveforms)
+    time, level, _ = glitch.dac_wave("ss_0v665_105c", tmp_path, 511, 512, 0.7)
+    glitch.dac_wave("ss_0v665_105c", tmp_path, 511, 511, 0.7)
+    # the effective level of vtrkp with vtrkn at vdd less vtrkp
+    assert level == pytest.approx([0.3, 0.3, 0.3015])
+    assert [call[:4] for call in calls] == [("glitch_dac_511_512", 511, 512, glitch.DAC_STEP_DURATION_NS),
+                                            ("glitch_dac_hold_511", 511, 511, glitch.DAC_STEP_DURATION_NS)]
+    for call in calls:
+        assert call[4]["reference"] is False
+        assert (call[4]["preroll_ns"], call[4]["max_step_ps"]) == (glitch.DAC_PREROLL_NS, glitch.DAC_STEP_PS)
+
+
+def test_the_dac_time_constant_is_the_model_s():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    from model import cacsam_model
+
+    assert glitch.DAC_TAU_PS == cacsam_model.TAU_SLOW_PS
 
 
 def test_dac_levels_from_the_log():

@@ -29,6 +29,7 @@ The runs go to worker processes (three at a time by default), which brings the w
 3. The runs end on the wrapper's done line, and the modes run sends its coarse change one step before the slew ends, which saved 3 ns of the 46 ns modes run. The clean-clone CI run at c676ab9 then read 30.1, 30.6 and 37.7 CPU minutes at tt, ss and ff.
 
 4. One boot a corner, and every event a short run from its end (design review R31, failure note Glitch events from the boot's end). The same change added the whole cases of design review R27: the relock and the outputs' reopening after each stop, and OUTPUT_ENABLE written through the register interface at four delays for one output and for all of them. The whole bench at tt (`python3 benches/glitch.py --corner tt_0v70_25c --jobs 3` at 62926d1, transistors, schematic) took 59.4 CPU minutes, the boot and the four carries 13.6 of them. The same bench at ss (`--corner ss_0v665_105c` at b92f51d) took 52.3 CPU minutes and at ff (`--corner ff_0v735_m40c` at b5e9cb8) 51.6, so about 163 for the three corners against the share of 28.
+5. With the tracking element, its DAC's runs and the gated coarse steps in the bench, the whole bench at ss took 56.2 CPU minutes, 23.6 of them on the DAC's own deck. Each DAC run now goes once and in a pool job of its own, the whole IP runs at 4 ps and the DAC's deck at 2 ps from a shorter start, which brought the bench to 31.2 CPU minutes at ss with every figure as before (see The bench with the tracking element).
 
 ## Analysis
 
@@ -49,3 +50,40 @@ A nanosecond of whole-IP transient costs about 16 CPU seconds at tt with 3 ps st
 The two enable events run the same transient, so their CPU times show how much the shared machine moves a figure (29%). The boot saved what it was meant to save: the four runs from zero spent about 7 ns each on their start-ups, and one boot now serves ten events. What the events cost is set by the logic's own handshakes. A register write crosses in about 8 ns even with the wrapper's clk_hk, because the monitor takes a loss after three unanswered clk_hk edges, so clk_hk can't run ahead of the two-flop synchroniser on clk_logic. After a return the monitor waits for two answered handshakes before it lets go of the loss, which takes 11 ns. A carry spends 6.7 of its 9.4 ns on settling, since the loaded codes are far from the boot's and the first tap 8 edges after a load are up to 14 ps off (see Glitch events from the boot's end).
 
 Without the whole cases of R27 (stops that end at the return, no enable events) the bench would still cost about 35 CPU minutes at tt. The cases that remain could be shortened only by losing what they show: loading OUTPUT_ENABLE into the clk_logic side instead of writing it would halve the enable events but leave the register interface unsimulated, a boot at each carry's own codes would save the carries' settling but needs one boot for each code set, and loading the monitor's return would skip the part of the relock that the logic times. The bench is therefore out of reach of its share of 28 CPU minutes for all corners, at about 60 a corner, and the remaining choices are to run the long cases (modes, stops, enable writes) at fewer corners in CI or to move the share from other benches. Neither was made here, and the bench runs every case at every corner.
+
+## The bench with the tracking element
+
+The whole bench at ss on the merged IP (`python3 benches/glitch.py --corner ss_0v665_105c --jobs 2` at 9a4a3e5, transistors, schematic) took 56.21 CPU minutes and 26 minutes of wall time. The DAC's part of the tracking steps took 23.55 of them. Every DAC step ran with a held run of its own inside track_dac's step_waveforms, and the bench ran each first code held once more, again with its own held run, so the four steps made 14 runs of 45 ns at 1 ps, about 1.5 CPU minutes each. A step read less its held run from the same start is the same figure either way (the moves of the 511 to 512 step over its 20 ns agree to 5e-13 ps), so the bench now makes the four steps and three held runs once each, every one in a pool job of its own, which also keeps the bench at its --jobs.
+
+The DAC's deck then went from a 20 ns start at 1 ps to a 5 ns start at 2 ps, because the held run carries the same release and the same drift of the element. On the 511 to 512 step with its held run, the step's share of the effective vtrkp, period by period over the 20 ns, moved by 1.6 µV at most at ss (0.0017 ps of tap 8 through the line's 1102 ps/V at the lock codes) and by 5.8 µV at ff, where the element drifts most. A run took 0.49 CPU minutes at ss against 1.43.
+
+The whole IP went from 3 to 4 ps. Every event at ss read again at 4 ps against the run at 3 ps (at 55a8286, the boot made again at 4 ps as well):
+
+| Figure | 3 ps | 4 ps |
+|---|---|---|
+| min_pulse_pct (stop_high) | 39.27 | 39.26 |
+| pulse widths, largest change over every event | | 0.045% of T |
+| reset_lead_ns | 9.259 | 9.260 |
+| clk_logic's shortest cycle, search_step and reset_step | 1815.6 and 1803.8 ps | 1815.6 and 1803.8 ps |
+| carry_excursion_ps | 0.6863 | 0.6863 |
+| dac_step_tap8_drift_ps (limit 0.3) | 0.091 | 0.071 |
+| largest change of the other events' tap 8 drift (limits 20 ps) | | 0.052 ps |
+| tap 8's phase error at the boot's end | −24.28 ps | −24.45 ps |
+
+Output edges moved by 1.3 ps at most in absolute time, most of it from the boot's own end, which came 0.8 ps earlier. A 5 ps run of the DAC step event moved its pulse widths by 0.088% of T and tap 8's move by 0.13 ps, twice the changes at 4 ps for another 21% of its CPU time, so the bench stays at 4 ps. The sparse solver (`.options klu`) can't be tried on this deck, because KLU will not take an `.ic` on a node that has no matrix element.
+
+| Run | CPU minutes at 3 ps, 9a4a3e5 | CPU minutes at 4 ps, 55a8286 |
+|---|---|---|
+| characterisation | 1.95 | 1.87 |
+| boot | 1.71 | 1.59 |
+| vtrkp sweep | 0.41 | 0.40 |
+| DAC's deck | 23.55 | 3.78 |
+| dac_step | 2.46 | 1.68 |
+| reset | 2.71 | 1.69 |
+| modes | 5.95 | 4.72 |
+| stop_high, stop_low | 3.41, 3.27 | 2.84, 3.50 |
+| enables | 5.91 | 4.85 |
+| search_step, reset_step | 2.51, 2.37 | 2.27, 2.05 |
+| whole bench | 56.21 | 31.23 |
+
+The wall time fell from 26 to 18 minutes. The two stops run the same transient, and stop_low read more at 4 ps than at 3 ps, because the machine ran other simulations beside the bench. The whole-IP runs now take 25.2 of the 31.2 CPU minutes, and what sets their length is still the logic's own handshakes.
