@@ -70,7 +70,7 @@ The whole IP went from 3 to 4 ps. Every event at ss read again at 4 ps against t
 | largest change of the other events' tap 8 drift (limits 20 ps) | | 0.052 ps |
 | tap 8's phase error at the boot's end | −24.28 ps | −24.45 ps |
 
-Output edges moved by 1.3 ps at most in absolute time, most of it from the boot's own end, which came 0.8 ps earlier. A 5 ps run of the DAC step event moved its pulse widths by 0.088% of T and tap 8's move by 0.13 ps, twice the changes at 4 ps for another 21% of its CPU time, so the bench stays at 4 ps. The sparse solver (`.options klu`) can't be tried on this deck, because KLU will not take an `.ic` on a node that has no matrix element.
+Output edges moved by 1.3 ps at most in absolute time, most of it from the boot's own end, which came 0.8 ps earlier. A 5 ps run of the DAC step event moved its pulse widths by 0.088% of T and tap 8's move by 0.13 ps, twice the changes at 4 ps for another 21% of its CPU time, so the bench stays at 4 ps. The sparse solver is no lever here. With `.options klu` an event run stops at once, because KLU will not take an `.ic` on a node that has no matrix element, and the search_step run, which starts from a few `.ic` lines, took 398 CPU seconds with it against 136 for the bench's whole run of that case without it.
 
 | Run | CPU minutes at 3 ps, 9a4a3e5 | CPU minutes at 4 ps, 55a8286 |
 |---|---|---|
