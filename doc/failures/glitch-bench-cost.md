@@ -70,7 +70,9 @@ The whole IP went from 3 to 4 ps. Every event at ss read again at 4 ps against t
 | largest change of the other events' tap 8 drift (limits 20 ps) | | 0.052 ps |
 | tap 8's phase error at the boot's end | −24.28 ps | −24.45 ps |
 
-Output edges moved by 1.3 ps at most in absolute time, most of it from the boot's own end, which came 0.8 ps earlier. A 5 ps run of the DAC step event moved its pulse widths by 0.088% of T and tap 8's move by 0.13 ps, twice the changes at 4 ps for another 21% of its CPU time, so the bench stays at 4 ps. The sparse solver is no lever here. With `.options klu` an event run stops at once, because KLU will not take an `.ic` on a node that has no matrix element, and the search_step run, which starts from a few `.ic` lines, took 398 CPU seconds with it against 136 for the bench's whole run of that case without it.
+Output edges moved by 1.3 ps at most in absolute time, most of it from the boot's own end, which came 0.8 ps earlier. At tt the DAC step and reset events, made again at 3 ps from the 4 ps boot of the whole bench there (`python3 benches/glitch.py --corner tt_0v70_25c --jobs 2` at f169a14), moved their pulse widths by 0.058% of T at most, the DAC step's tap 8 drift from 0.218 to 0.210 ps and the reset lead by 1 ps.
+
+A 5 ps run of the DAC step event at ss moved its pulse widths by 0.088% of T and tap 8's move by 0.13 ps, twice the changes at 4 ps for another 21% of its CPU time, so the bench stays at 4 ps. The sparse solver is no lever here. With `.options klu` an event run stops at once, because KLU will not take an `.ic` on a node that has no matrix element, and the search_step run, which starts from a few `.ic` lines, took 398 CPU seconds with it against 136 for the bench's whole run of that case without it.
 
 | Run | CPU minutes at 3 ps, 9a4a3e5 | CPU minutes at 4 ps, 55a8286 |
 |---|---|---|
