@@ -89,3 +89,5 @@ A 5 ps run of the DAC step event at ss moved its pulse widths by 0.088% of T and
 | whole bench | 56.21 | 31.23 |
 
 The wall time fell from 26 to 18 minutes. The two stops run the same transient, and stop_low read more at 4 ps than at 3 ps, because the machine ran other simulations beside the bench. The whole-IP runs now take 25.2 of the 31.2 CPU minutes, and what sets their length is still the logic's own handshakes.
+
+The same bench at the other corners (`python3 benches/glitch.py --corner CORNER --jobs 2`, transistors, schematic) took 33.64 CPU minutes at tt (at f169a14) and 43.00 at ff (at d5d0e2e), the run at ff on a machine whose eight cores were all busy, which put its enables event at 7.49 CPU minutes against 4.27 at tt. The three corners come to about 108 CPU minutes against the share of 28, and the bench stays over its budget.
