@@ -177,8 +177,9 @@ class ClockCase:
     code_delay_ps: int = 0
 
 
-# The code delays are the worst moments of the sweeps in the failure note on clk_logic across
-# gated coarse steps.
+# Code delay 0 is the worst moment of both cases at ff and within 0.3 ps of it at ss, in sweeps
+# over half a period in 57 ps steps (--sweep-moments 57 at b56f0d4), where clk_logic's shortest
+# cycle moved by 0.3 ps at most.
 CLOCK_CASES = [ClockCase("search_step", SEARCH_STEP, 0), ClockCase("reset_step", RESET_STEP, 0)]
 
 
