@@ -26,7 +26,10 @@ from pathlib import Path
 
 import numpy as np
 
+# The model package is imported first, because benches/model.py has its name.
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import cacsam_model  # noqa: E402
 import cacsam_sim  # noqa: E402
 import line  # noqa: E402
 import loop_measure as lm  # noqa: E402
@@ -43,9 +46,10 @@ HANDOVER_PS = 3000
 # fast path stays closed until BOOT_RELEASE_PS.
 VTRK_RELEASE_PS = 2000
 BOOT_RELEASE_PS = 2200
-# Largest time step. Against a 0.8 ps run of the reset run at tt, the 280 pulse widths after the
-# hand-over moved by 0.05% of T at most, for a third of the CPU time.
-STEP_PS = 3.0
+# Largest time step. 3 ps against 0.8 ps moved the reset run's pulse widths at tt by 0.05% of T,
+# and 4 ps against 3 ps moved every event's at ss by 0.045% of T and tap 8's drift by 0.05 ps at
+# most (failure note Glitch bench over its CPU budget).
+STEP_PS = 4.0
 JOBS = 2
 
 # The boot locks just under the fine code's top eighth (112 to 127), where the logic steps the
@@ -100,6 +104,11 @@ CLOCK_PROBE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 # vtrkp at the boot's codes, SWEEP_CODES apart around each step's level.
 DAC_CARRY = (511, 512)
 DAC_STEP_DURATION_NS = 20.0
+# Each DAC run is read less the held run from the same start, which carries the same release and
+# the element's own drift, so its start and step can be coarser than the DAC bench's (failure note
+# on the glitch bench's CPU time).
+DAC_PREROLL_NS = 5.0
+DAC_STEP_PS = 2.0
 SWEEP_CODES = 8
 SWEEP_CYCLES = 3
 # The DAC's slow time constant with the element, the longest of the model's table, which takes a
@@ -168,8 +177,9 @@ class ClockCase:
     code_delay_ps: int = 0
 
 
-# The code delays are the worst moments of the sweeps in the failure note on clk_logic across
-# gated coarse steps.
+# Code delay 0 is the worst moment of both cases at ff and within 0.3 ps of it at ss, in sweeps
+# over half a period in 57 ps steps (--sweep-moments 57 at b56f0d4), where clk_logic's shortest
+# cycle moved by 0.3 ps at most.
 CLOCK_CASES = [ClockCase("search_step", SEARCH_STEP, 0), ClockCase("reset_step", RESET_STEP, 0)]
 
 
@@ -707,28 +717,46 @@ def tracking_steps(carry, lock):
     return list(dict.fromkeys(steps))
 
 
-def dac_runs(corner, folder, steps, vdd, period_ps=PERIOD_PS, duration_ns=DAC_STEP_DURATION_NS):
-    """The DAC's deck with the element's load through each step and held at each first code, and
-    its levels at every code. Returns ({step: (time, level)}, {code: (time, level)}, levels, CPU
-    minutes), with each level the effective vtrkp of the pair of nodes."""
+def dac_pairs(steps):
+    """The DAC's runs for the steps: each step, and each step's first code held through the same
+    time, which carries the element's own drift and the release's settling."""
+    return list(dict.fromkeys([(start, start) for start, _ in steps] + list(steps)))
+
+
+def dac_wave(corner, folder, start, end, vdd, period_ps=PERIOD_PS, duration_ns=DAC_STEP_DURATION_NS):
+    """The DAC's deck with the element's load through one step (held at start where end is start),
+    in a folder of its own. Returns (time, level, CPU minutes), with the level the effective vtrkp
+    of the pair of nodes."""
     import track_dac
 
     before = cacsam_sim.cpu_minutes()
     if not hasattr(track_dac, "step_waveforms"):
         raise BenchError("benches/track_dac.py has no step_waveforms for the DAC's part of a tracking step")
-    setup = cacsam_sim.setup(folder, corner)
-    codes = sorted({code for step in steps for code in step})
+    name = f"glitch_dac_{start}_{end}" if end != start else f"glitch_dac_hold_{start}"
+    setup = cacsam_sim.setup(Path(folder) / name, corner)
+    time, vtrkp, vtrkn = track_dac.step_waveforms(setup, start, end, duration_ns, period_ps=period_ps,
+                                                  preroll_ns=DAC_PREROLL_NS, max_step_ps=DAC_STEP_PS,
+                                                  reference=False, name=name)
+    return time, effective_level(vtrkp, vtrkn, vdd), cacsam_sim.cpu_minutes() - before
+
+
+def dac_levels_run(corner, folder, codes, vdd):
+    """The DAC's levels at each code with its fast path open, and the CPU minutes."""
+    before = cacsam_sim.cpu_minutes()
+    setup = cacsam_sim.setup(Path(folder) / "levels", corner)
     levels = parse_dac_levels(cacsam_sim.run(setup, "glitch_dac_levels", dac_levels_deck(codes, vdd)), codes)
-    runs, held = {}, {}
-    for code in sorted({start for start, _ in steps}):
-        time, vtrkp, vtrkn = track_dac.step_waveforms(setup, code, code, duration_ns, period_ps=period_ps,
-                                                      name=f"glitch_dac_hold_{code}")
-        held[code] = (time, effective_level(vtrkp, vtrkn, vdd))
-    for start, end in steps:
-        time, vtrkp, vtrkn = track_dac.step_waveforms(setup, start, end, duration_ns, period_ps=period_ps,
-                                                      name=f"glitch_dac_{start}_{end}")
-        runs[(start, end)] = (time, effective_level(vtrkp, vtrkn, vdd))
-    return runs, held, levels, cacsam_sim.cpu_minutes() - before
+    return levels, cacsam_sim.cpu_minutes() - before
+
+
+def dac_results(steps, waves):
+    """The step runs {step: (time, level)} and the held runs {code: (time, level)} out of the
+    waves of dac_pairs, by (start, end); a missing run fails."""
+    missing = [pair for pair in dac_pairs(steps) if pair not in waves]
+    if missing:
+        raise BenchError(f"no DAC run for {missing}")
+    runs = {step: waves[step][:2] for step in steps}
+    held = {start: waves[(start, start)][:2] for start, _ in steps}
+    return runs, held
 
 
 def tracking_figures(runs, held, dac_static, sweep, vdd, period_ps=PERIOD_PS):
@@ -890,6 +918,14 @@ def rtl_parameter(name, path=ROOT / "rtl" / "cacsam_logic.sv"):
     return int(found[1]) if found else None
 
 
+def settle_cycles(path=ROOT / "rtl" / "cacsam_logic.sv"):
+    """The logic's SETTLE_CYCLES, which the wrapper's boot and modes event load against."""
+    cycles = rtl_parameter("SETTLE_CYCLES", path)
+    if cycles is None:
+        raise BenchError("the logic has no SETTLE_CYCLES")
+    return cycles
+
+
 def coarse_slew(path=ROOT / "rtl" / "cacsam_logic.sv"):
     """The logic's COARSE_SLEW, or None where it makes a coarse move in one step."""
     return rtl_parameter("COARSE_SLEW", path)
@@ -905,6 +941,7 @@ def event_parameters(event):
         if cycles is None:
             raise BenchError(f"event {event.name} needs the logic's TRACK_CYCLES")
         parameters["TRACK_CYCLES"] = cycles
+    parameters["SETTLE_CYCLES"] = settle_cycles()
     if event.script == ENABLE:
         changes = len(SCRIPT_EVENTS[ENABLE])
         if len(event.masks) != changes or len(event.phases_ps) != changes:
@@ -1024,7 +1061,8 @@ def boot(corner, folder, lock, vdd, step_ps, period_ps=PERIOD_PS):
         (setup.folder / stale).unlink(missing_ok=True)
     compile_logic(setup.folder, {"SCRIPT": BOOT, "PRESET_COARSE": lock.coarse, "PRESET_FINE": lock.fine,
                                  "PRESET_DAC": lock.dac, "HANDOVER_PS": HANDOVER_PS, "BOOT_RELEASE_PS": BOOT_RELEASE_PS,
-                                 "BOOT_EDGES": BOOT_EDGES, "QUIET_PS": QUIET_PS, "HK_LIMIT": HK_LIMIT_PS})
+                                 "BOOT_EDGES": BOOT_EDGES, "QUIET_PS": QUIET_PS, "HK_LIMIT": HK_LIMIT_PS,
+                                 "SETTLE_CYCLES": settle_cycles()})
     (setup.folder / "glitch_start.ic").write_text(start_ic(lock.dac, vdd))
 
     def stimuli(step):
@@ -1262,7 +1300,9 @@ def main(argv=None):
                                         case.code_delay_ps, vdd, args.step) for case in chosen_cases}
         swept = pool.submit(vtrkp_sweep, setup.corner, folder / "vtrkp", lock.coarse, lock.fine, sweep_codes, vdd,
                             period_ps)
-        dac = pool.submit(dac_runs, setup.corner, folder / "dac", tracking, vdd, period_ps)
+        dac_levels = pool.submit(dac_levels_run, setup.corner, folder / "dac", sweep_codes, vdd)
+        dac_waves = {pair: pool.submit(dac_wave, setup.corner, folder / "dac", *pair, vdd, period_ps)
+                     for pair in dac_pairs(tracking)}
         boot_end_ps, boot_codes, boot_lock, boot_minutes, boot_step = booted.result()
         print(f"* boot: state at {boot_end_ps / 1e3:.4f} ns, coarse {boot_codes[0]} fine {boot_codes[1]} "
               f"DAC {boot_codes[2]}, tap 8 {boot_lock:+.2f} ps from tap 0, step {boot_step:g} ps, "
@@ -1279,11 +1319,20 @@ def main(argv=None):
         except (RuntimeError, ValueError) as error:
             failures.append(f"vtrkp sweep: {error}")
             levels, delays, sweep_minutes = None, None, 0.0
+        runs, dac_minutes, waves = None, 0.0, {}
+        for pair, future in dac_waves.items():
+            try:
+                waves[pair] = future.result()
+                dac_minutes += waves[pair][2]
+            except (RuntimeError, ValueError) as error:
+                failures.append(f"DAC run {pair[0]} -> {pair[1]}: {error}")
         try:
-            runs, held, dac_static, dac_minutes = dac.result()
+            dac_static, minutes = dac_levels.result()
+            dac_minutes += minutes
+            runs, held = dac_results(tracking, waves)
         except (RuntimeError, ValueError) as error:
             failures.append(f"DAC runs: {error}")
-            runs, dac_minutes = None, 0.0
+            runs = None
 
     figures = []
     slope = None

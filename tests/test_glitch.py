@@ -167,3 +167,11 @@ def test_shim_reversals_pass_in_the_boot_or_when_short(tmp_path, monkeypatch):
         monkeypatch.setattr(glitch.cacsam_sim, "run", failing_run(text))
         with pytest.raises(glitch.cacsam_sim.SimError):
             glitch.run_checked(FakeSetup(tmp_path), "run", "", 3e-9, 2e-12)
+
+
+def test_the_wrapper_takes_the_logic_s_release_wait(tmp_path):
+    assert glitch.settle_cycles() == glitch.rtl_parameter("SETTLE_CYCLES") == 100
+    rtl = tmp_path / "cacsam_logic.sv"
+    rtl.write_text("module cacsam_logic #(parameter int unsigned TRACK_CYCLES = 8) ();\nendmodule\n")
+    with pytest.raises(glitch.BenchError):
+        glitch.settle_cycles(rtl)

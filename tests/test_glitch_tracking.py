@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from sim_fakes import FakeSetup  # noqa: E402
 from test_glitch import VDD, pulses  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -157,6 +158,7 @@ def test_tap8_drift_follows_both_nodes_and_leaves_out_a_step():
     assert glitch.tap8_drift(0.5e-3, -0.5e-3, 1000.0, 0.5e-3) == pytest.approx(0.0)
     share = glitch.step_share(0.7e-3, 1e-9, 1e-9 + glitch.DAC_TAU_PS * 1e-12)
     assert share == pytest.approx(0.7e-3 * (1 - np.exp(-1)))
+    assert glitch.step_share(-0.7e-3, 1e-9, 1e-9 + glitch.DAC_TAU_PS * 1e-12) == pytest.approx(-share)
     assert glitch.step_share(0.7e-3, None, 5e-9) == 0.0
     assert glitch.step_share(0.7e-3, 6e-9, 5e-9) == 0.0
 
@@ -238,6 +240,56 @@ def test_a_dac_run_too_short_fails():
 def test_tracking_steps_are_the_carry_and_the_lock_point_each_way():
     assert glitch.tracking_steps((511, 512), 400) == [(511, 512), (512, 511), (400, 401), (401, 400)]
     assert glitch.tracking_steps((511, 512), 511) == [(511, 512), (512, 511)]
+
+
+def test_dac_runs_hold_each_first_code_once():
+    steps = glitch.tracking_steps((511, 512), 512)
+    assert glitch.dac_pairs(steps) == [(511, 511), (512, 512), (513, 513), (511, 512), (512, 511), (512, 513),
+                                       (513, 512)]
+    assert glitch.dac_pairs([(511, 512)]) == [(511, 511), (511, 512)]
+
+
+def test_dac_results_pair_each_step_with_its_held_run():
+    steps = [(511, 512), (512, 511)]
+    waves = {pair: (f"time {pair}", f"level {pair}", 1.5) for pair in glitch.dac_pairs(steps)}
+    runs, held = glitch.dac_results(steps, waves)
+    assert runs == {(511, 512): ("time (511, 512)", "level (511, 512)"),
+                    (512, 511): ("time (512, 511)", "level (512, 511)")}
+    assert held == {511: ("time (511, 511)", "level (511, 511)"), 512: ("time (512, 512)", "level (512, 512)")}
+    del waves[(512, 512)]
+    with pytest.raises(glitch.BenchError, match="512, 512"):
+        glitch.dac_results(steps, waves)
+
+
+def test_a_dac_run_is_one_run_with_no_hold_of_its_own(tmp_path, monkeypatch):
+    import track_dac
+
+    calls = []
+
+    def step_waveforms(setup, start, end, duration_ns, **options):
+        calls.append((setup.folder.name, start, end, duration_ns, options))
+        return np.array([-1e-9, 0.0, 1e-9]), np.array([0.3, 0.3, 0.302]), np.array([0.4, 0.4, 0.399])
+
+    monkeypatch.setattr(glitch.cacsam_sim, "setup", lambda folder, corner: FakeSetup(Path(folder)))
+    monkeypatch.setattr(track_dac, "step_waveforms", step_waveforms)
+    time, level, _ = glitch.dac_wave("ss_0v665_105c", tmp_path, 511, 512, 0.7)
+    glitch.dac_wave("ss_0v665_105c", tmp_path, 511, 511, 0.7)
+    # the effective level of vtrkp with vtrkn at vdd less vtrkp
+    assert level == pytest.approx([0.3, 0.3, 0.3015])
+    assert [call[:4] for call in calls] == [("glitch_dac_511_512", 511, 512, glitch.DAC_STEP_DURATION_NS),
+                                            ("glitch_dac_hold_511", 511, 511, glitch.DAC_STEP_DURATION_NS)]
+    for call in calls:
+        assert call[4]["reference"] is False
+        assert (call[4]["preroll_ns"], call[4]["max_step_ps"]) == (glitch.DAC_PREROLL_NS, glitch.DAC_STEP_PS)
+
+
+def test_the_dac_time_constant_is_the_model_s():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    from model import cacsam_model
+
+    slowest = max(cacsam_model.dac_time_constants(corner)[0] for corner in
+                  ("tt_0v70_25c", "ss_0v665_105c", "ff_0v735_m40c"))
+    assert glitch.DAC_TAU_PS == slowest == 52060.0
 
 
 def test_dac_levels_from_the_log():

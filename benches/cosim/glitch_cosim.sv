@@ -34,6 +34,8 @@ module glitch_cosim #(
     parameter int unsigned STEP_EDGES    = 3,
     // DAC step: the logic's TRACK_CYCLES, and the window after the DAC's lines change
     parameter int unsigned TRACK_CYCLES  = 8,
+    // the logic's release wait after a gated load, from its RTL
+    parameter int unsigned SETTLE_CYCLES = 100,
     parameter int unsigned DAC_WINDOW_PS = 10000,
     // modes: clk_logic edges of the bypass coarse change's settling that run before the
     // outputs open, the rest loaded
@@ -81,7 +83,6 @@ module glitch_cosim #(
     localparam logic [3:0] BYPASS      = 4'd7;
     localparam logic [3:0] LOST        = 4'd8;
     localparam logic [3:0] SETTLE      = 4'd11;
-    localparam int         SETTLE_CYCLES = 16;
     localparam int         LOCK_CYCLES = 32;
     localparam logic [6:0] TOP_EIGHTH  = 7'd112;
     // bit positions in cacsam_regs' configuration (enable, hold, bypass, preset_enable, restart,
@@ -231,6 +232,15 @@ module glitch_cosim #(
             if (!core.trk_fast || core.coarse != 6'(PRESET_COARSE) || core.trk != 10'(PRESET_DAC))
                 $display("error: the logic did not load the preset codes with the DAC's fast path closed");
             if ($time < BOOT_RELEASE_PS) #(BOOT_RELEASE_PS - $time);
+
+            // The bench holds vtrkp and vtrkn at the preset code's level through the start-up,
+            // so the release wait that follows the load is cut to its last two cycles.
+            for (int count = 0; count < BOOT_LIMIT; count++) begin
+                if (core.state == SETTLE) break;
+                boot_hk_edge();
+            end
+            if (core.state != SETTLE) $display("error: the logic did not reach the release wait after the load");
+            else if (core.sequencer.timer < 8'(SETTLE_CYCLES - 3)) `DEPOSIT(core.sequencer.timer, 8'(SETTLE_CYCLES - 3))
 
             // alternating decisions and the lock pattern until the logic opens every output
             boot_decisions = ALTERNATE;
