@@ -928,8 +928,7 @@ def start_ic(dac, vdd):
     nodes at the level of its code."""
     low, high = dac / (1 << DAC_BITS), ((1 << DAC_BITS) - 1 - dac) / (1 << DAC_BITS)
     return (".ic v(xana.xbias.rc)={vdd}\n"
-            f".ic v(xana.vtrkp)={{vdd*{low:.9g}}} v(xana.vtrkn)={{vdd*{high:.9g}}}"
-            f" v(xana.xdac.lp)={{vdd*{low:.9g}}} v(xana.xdac.ln)={{vdd*{high:.9g}}}\n")
+            f".ic v(xana.vtrkp)={{vdd*{low:.9g}}} v(xana.vtrkn)={{vdd*{high:.9g}}}\n")
 
 
 def boot_edges(period_ps=PERIOD_PS, until_ps=1e9):

@@ -133,7 +133,6 @@ Ctap8 tap8 vss {cw_clock}
 .ic v(xl.vddl)={vdd}
 .if (bench_dac >= 1)
 .ic v(vtrkp)={dac*(vdd+supply_shift)/1024} v(vtrkn)={(1023-dac)*(vdd+supply_shift)/1024}
-.ic v(xdac.lp)={dac*(vdd+supply_shift)/1024} v(xdac.ln)={(1023-dac)*(vdd+supply_shift)/1024}
 .endif
 .ic v(xl.e1p)=0 v(xl.e1n)={vdd} v(xl.xe1.mp)={vdd} v(xl.xe1.mn)=0
 .ic v(xl.e2p)=0 v(xl.e2n)={vdd} v(xl.xe2.mp)={vdd} v(xl.xe2.mn)=0

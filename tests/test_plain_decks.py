@@ -56,3 +56,42 @@ def test_includes_beside_the_deck_become_absolute(tmp_path, monkeypatch):
     assert f'.include "{blocks / "line.sp"}"\n' in text
     assert f".include {blocks / 'line.sp'}\n" in text
     assert ".include header.spice\n" in text and ".include made_by_bench.spice\n\n" in text
+
+
+def dac_nodes():
+    """Nodes of the tracking DAC's top subcircuit."""
+    text = (sim.ROOT / "blocks" / "cacsam_track_dac.sp").read_text()
+    body = text[text.index(".subckt cacsam_track_dac "):]
+    body = body[:body.index(".ends cacsam_track_dac")]
+    nodes = set()
+    for line in body.splitlines():
+        words = line.split()
+        if words and words[0][0].upper() in "RCNX" and not words[0].startswith("*"):
+            nodes.update(word.lower() for word in words[1:] if "=" not in word and "{" not in word)
+        elif words and words[0].lower() == ".subckt":
+            nodes.update(word.lower() for word in words[2:])
+    return nodes
+
+
+def dac_references(text):
+    return {name.lower() for name in re.findall(r"v\((?:\w+\.)*xdac\.(\w+)\)", text, flags=re.IGNORECASE)}
+
+
+def test_dac_nodes_read_the_block():
+    nodes = dac_nodes()
+    assert {"vtrkp", "vtrkn", "fast", "p0", "n8"} <= nodes
+    assert "lp" not in nodes
+
+
+def test_dac_references_are_found():
+    assert dac_references(".ic v(xana.xdac.lp)=0 v(xdac.p3)=1 v(vtrkp)=0") == {"lp", "p3"}
+
+
+def test_initial_conditions_name_nodes_of_the_dac():
+    import glitch
+
+    texts = {path.stem: path.read_text() for path in DECKS}
+    texts["glitch start"] = glitch.start_ic(512, 0.7)
+    nodes = dac_nodes()
+    missing = {name: sorted(dac_references(text) - nodes) for name, text in texts.items()}
+    assert not any(missing.values()), missing
