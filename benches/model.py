@@ -395,10 +395,17 @@ def main(argv=None):
     return 0
 
 
-if __name__ == "__main__":
+FAILURES = (sim.SimError, line.MeasureError, detector.MeasureError, model.TableError, cocotb_run.RunError,
+            carry.CarryError, BenchError, loop.BenchError, loop.lm.MeasureError)
+
+
+def run(argv=None):
     try:
-        sys.exit(main())
-    except (sim.SimError, line.MeasureError, detector.MeasureError, model.TableError, cocotb_run.RunError,
-            carry.CarryError, BenchError) as error:
+        return main(argv)
+    except FAILURES as error:
         print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(run())

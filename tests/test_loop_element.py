@@ -255,6 +255,25 @@ def test_deck_takes_the_element_start():
     assert "Bhold_p xana.vtrkp" in deck and "i(vdd_dac)" in deck and "v(xana.vtrkp)" in deck
 
 
+def test_element_waves_match_the_element_deck(tmp_path):
+    vectors = loop.WRDATA_LINE.search(loop.element_deck("* none")).group(1).split()
+    assert 2 * len(vectors) == loop.LINE_COLUMNS
+    assert vectors[-2:] == ["i(Vtrkp)", "i(Vtrkn)"]
+    time = np.linspace(0, 2e-9, 400)
+    data = np.zeros((len(time), loop.LINE_COLUMNS))
+    data[:, ::2] = time[:, None]
+    data[:, 1:18:2] = np.sin(2 * np.pi * 1e9 * time)[:, None]
+    data[:, -3], data[:, -1] = -2e-9, 5e-9
+    outs = np.zeros((len(time), loop.OUT_COLUMNS))
+    outs[:, ::2] = time[:, None]
+    outs[:, 1::2] = (0.35 + 0.35 * np.sin(2 * np.pi * 1e9 * time))[:, None]
+    np.savetxt(tmp_path / "line.dat", data)
+    np.savetxt(tmp_path / "line_out.dat", outs)
+    run = loop.read_element_waves(tmp_path / "line.dat", tmp_path / "line_out.dat", 0.7)
+    assert run["into_p"][0] == -2e-9 and run["into_n"][0] == 5e-9
+    assert len(run["taps"][8]) == 2 and len(run["outs"][0]) == 2
+
+
 def test_garbled_element_waves_fail(tmp_path):
     (tmp_path / "line.dat").write_text("0 1 2\n")
     with pytest.raises(loop.BenchError):

@@ -200,3 +200,12 @@ def test_a_run_that_keeps_searching_ends_without_lock():
                                   searching=lambda mirror: mirror.searching)
     assert [outcome.kind(500.0) for outcome in outcomes] == ["none", "none"]
     assert all(outcome.cycles < 40 for outcome in outcomes)
+
+
+def test_a_failed_block_run_ends_the_bench_with_its_message(tmp_path, monkeypatch, capsys):
+    def stop(setup):
+        raise bench.loop.BenchError("garbled element waves")
+
+    monkeypatch.setattr(bench, "characterise", stop)
+    assert bench.run(["--corner", "ss_0v665_105c", "--out", str(tmp_path)]) == 1
+    assert "model bench failed: garbled element waves" in capsys.readouterr().err
