@@ -210,6 +210,8 @@ CARRY_RAMP_US = 8.0
 TOO_SLOW_MARGIN = 1.3
 TOO_SLOW_RUN_US = 8.0
 OTHER_PERIODS_PS = {"1g8": 1e3 / 1.8, "2g2": 1e3 / 2.2}
+# The drift from a preset runs where the element holds the least below its lock point.
+PRESET_DRIFT_CORNERS = ("ff_0v735_m40c",)
 
 
 def write_filled(path, table):
@@ -231,6 +233,14 @@ def plant_config(fit, folder):
     return {"table": str(filled), **plant_config_values(fit)}
 
 
+def drift_preset_codes(config):
+    """The preset of the drift from a preset, as the logic bench makes it: fine 64, the DAC at the
+    placement's target and the coarse code nearest the period there."""
+    from tb.closed_loop import make_plant
+
+    return model.preset_codes(make_plant(config), loop.placement_rule().top)
+
+
 def around_rtl(fit, folder):
     """The cocotb cases on cacsam_logic in Icarus, closed by the model fitted at this corner."""
     folder = folder / "rtl"
@@ -247,6 +257,12 @@ def around_rtl(fit, folder):
     span = fit.table.delay_ps(band, model.FINE_CODES - 1) - fit.table.delay_ps(band, 0)
     results["carry"] = cocotb_run.run(runner, folder, "test_model_cases", "carry", {
         **plant, "lock_limit_us": LOCK_LIMIT_US, "hold_us": HOLD_US, "span_ps": span, "ramp_us": CARRY_RAMP_US})
+    if fit.corner in PRESET_DRIFT_CORNERS:
+        preset = drift_preset_codes(plant)
+        results["drift_preset"] = cocotb_run.run(runner, folder, "test_model_cases", "drift_preset", {
+            **plant, "lock_limit_us": LOCK_LIMIT_US, "hold_us": HOLD_US, "drift": dataclasses.asdict(fit.drift),
+            "preset": list(preset)})
+        results["drift_preset"]["preset"] = list(preset)
     longest = fit.table.delay_ps(model.COARSE_CODES - 1, model.FINE_CODES - 1)
     results["too_slow"] = cocotb_run.run(runner, folder, "test_model_cases", "too_slow", {
         **plant, "period_ps": TOO_SLOW_MARGIN * longest, "run_us": TOO_SLOW_RUN_US})
@@ -274,19 +290,38 @@ def rtl_figures(results):
         found.append(("lock_held", 0))
     if startup.get("lock_time_ns") is not None:
         found.append(("lock_time_us", startup["lock_time_ns"] / 1e3))
+        if startup.get("lock_time_placement_ns") is not None:
+            found.append(("placement_ns", startup["lock_time_placement_ns"]))
         found.append(("lock_held", startup["lock_held"]))
         found.append(("dither_codes_pp", startup["lock_dither_codes_pp"]))
         found.append(("mean_error_ps", startup["lock_mean_error_ps"]))
     if startup.get("relock_ns") is not None:
         found.append(("relock_ns", startup["relock_ns"]))
         found.append(("relock_held", startup["relock_held"]))
+    preset = results.get("drift_preset")
+    if "drift_gated_cycles" in startup and (preset is None or "drift_gated_cycles" in preset):
+        found.append(("drift_gated_cycles", startup["drift_gated_cycles"] + (preset or {}).get("drift_gated_cycles", 0)))
     if "drift_gated_cycles" in startup:
-        found.append(("drift_gated_cycles", startup["drift_gated_cycles"]))
+        found.append(("drift_search_gated_cycles", startup["drift_gated_cycles"]))
         found.append(("drift_carries_up", startup["drift_carries_up"]))
         found.append(("drift_carries_down", startup["drift_carries_down"]))
     if "drift_dac_steps" in startup:
         found.append(("drift_dac_steps_up", startup["drift_dac_steps"][0]))
         found.append(("drift_dac_steps_down", startup["drift_dac_steps"][1]))
+    if "drift_dac_span" in startup:
+        found.append(("drift_dac_low", startup["drift_dac_span"][0]))
+        found.append(("drift_dac_high", startup["drift_dac_span"][1]))
+    if preset is not None:
+        found += [(f"drift_preset_{name}", value) for name, value in zip(("coarse", "fine", "dac"), preset["preset"])]
+        found.append(("drift_preset_locked", int(preset.get("lock_time_ns") is not None)))
+        if preset.get("lock_time_ns") is not None:
+            found.append(("drift_preset_lock_time_us", preset["lock_time_ns"] / 1e3))
+        if "searched" in preset:
+            found.append(("drift_preset_searched", preset["searched"]))
+        if "drift_gated_cycles" in preset:
+            found.append(("drift_preset_gated_cycles", preset["drift_gated_cycles"]))
+            found.append(("drift_preset_dac_low", preset["drift_dac_span"][0]))
+            found.append(("drift_preset_dac_high", preset["drift_dac_span"][1]))
     if startup.get("lock_codes"):
         found += [(f"lock_{name}", value) for name, value in zip(("coarse", "fine", "dac"), startup["lock_codes"])]
     for name in OTHER_PERIODS_PS:
@@ -294,6 +329,8 @@ def rtl_figures(results):
             found.append((f"lock_{name}_held", 0))
         if results[name].get("lock_time_ns") is not None:
             found.append((f"lock_{name}_time_us", results[name]["lock_time_ns"] / 1e3))
+            if results[name].get("lock_time_placement_ns") is not None:
+                found.append((f"lock_{name}_placement_ns", results[name]["lock_time_placement_ns"]))
             found.append((f"lock_{name}_held", results[name]["lock_held"]))
     if "carry_gated_cycles" in carry:
         found.append(("carry_gated_cycles", carry["carry_gated_cycles"]))

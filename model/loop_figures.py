@@ -43,6 +43,13 @@ def lock_time_ns(trace, start_ps):
     return (trace[index]["time_ps"] - start_ps) / 1e3
 
 
+def placement_ns(trace, start_ps, track_state):
+    """Time from start_ps to the first cycle in the tracking state, after the search, the
+    placement and the release wait, or None."""
+    row = next((row for row in trace if row["time_ps"] >= start_ps and row["state"] == track_state), None)
+    return None if row is None else (row["time_ps"] - start_ps) / 1e3
+
+
 def held(trace, start_index, stop_ps=None):
     """True when lock and every output stay on from start_index to stop_ps (or the end)."""
     rows = trace[start_index:]

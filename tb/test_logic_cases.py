@@ -132,10 +132,7 @@ def codes_of(row):
 
 
 def placement_ns(harness, since_ps):
-    """Time from since_ps to the first cycle in tracking, after the search, the placement and the
-    release wait."""
-    start = next((row for row in harness.trace if row["time_ps"] >= since_ps and row["state"] == mirror.TRACK), None)
-    return None if start is None else (start["time_ps"] - since_ps) / 1e3
+    return figures.placement_ns(harness.trace, since_ps, mirror.TRACK)
 
 
 # R2: presets near harmonics

@@ -8,12 +8,15 @@ from pathlib import Path
 import cocotb
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import cacsam_logic as mirror  # noqa: E402
 from model import cacsam_model as model  # noqa: E402
 from model import carry as carry_model  # noqa: E402
 from model import loop_figures as figures  # noqa: E402
-from tb.closed_loop import STATUS, Harness, make_plant  # noqa: E402
+from tb.closed_loop import CONTROL, PRESET, STATUS, Harness, make_plant  # noqa: E402
 
 TOO_SLOW = 1 << 3
+ENABLE, PRESET_ENABLE, RESTART = 1 << 0, 1 << 3, 1 << 4
+PRESET_SETTLE_PS = 1e6
 
 
 def load_config():
@@ -49,6 +52,7 @@ class Recorder:
 async def lock_from(harness, record, name, start_ps, limit_us):
     found = await harness.wait_for(lambda: harness.locked_and_open(start_ps), limit_us * 1e6)
     record[f"{name}_ns"] = figures.lock_time_ns(harness.trace, start_ps) if found else None
+    record[f"{name}_placement_ns"] = figures.placement_ns(harness.trace, start_ps, mirror.TRACK)
     return found
 
 
@@ -80,6 +84,10 @@ async def startup(dut):
         return
     await hold(harness, record, "relock", config["hold_us"])
 
+    await drift_after_lock(harness, record, config)
+
+
+async def drift_after_lock(harness, record, config):
     drift = model.Drift(**config["drift"])
     harness.start_drift(drift)
     first = len(harness.trace)
@@ -94,8 +102,30 @@ async def startup(dut):
     record["carry_codes"] = carry_codes(harness.trace[first - 16:])
     codes = figures.column(harness.trace[first:], "coarse")
     record["drift_coarse_span"] = [int(codes.min()), int(codes.max())]
+    trk = figures.column(harness.trace[first:], "trk")
+    record["drift_dac_span"] = [int(trk.min()), int(trk.max())]
     record["drift_dac_steps"] = dac_steps(harness.trace[first:])
     record["lock_codes"] = [harness.trace[first][key] for key in ("coarse", "fine", "trk")]
+
+
+@cocotb.test()
+async def drift_preset(dut):
+    """A preset load at the DAC's placement target with no search, lock, then the drift."""
+    config = load_config()
+    record = Recorder(config)
+    harness = Harness(dut, make_plant(config))
+    await harness.start()
+    reset = await harness.release_reset()
+    coarse, fine, trk = config["preset"]
+    await harness.write(PRESET, coarse | fine << 8 | trk << 16)
+    await harness.write(CONTROL, ENABLE | PRESET_ENABLE | RESTART)
+    start = harness.now_ps
+    found = await lock_from(harness, record, "lock_time", start, config["lock_limit_us"])
+    # the search from reset runs until the restart has passed the synchronisers
+    record["searched"] = int(any(row["state"] == mirror.SEARCH for row in harness.trace
+                                 if row["time_ps"] > reset + PRESET_SETTLE_PS))
+    if found:
+        await drift_after_lock(harness, record, config)
 
 
 @cocotb.test()

@@ -60,6 +60,34 @@ def test_a_run_without_lock_prints_no_lock_time():
     assert found["lock_held"] == 0 and found["lock_1g8_held"] == 0 and found["lock_2g2_held"] == 1
 
 
+def test_placement_times_are_printed_with_their_lock():
+    found = results(startup=startup(lock_time_placement_ns=1080.0),
+                    **{"1g8": {"lock_time_ns": 380.0, "lock_held": 1, "lock_time_placement_ns": 1256.0}})
+    assert found["placement_ns"] == 1080.0 and found["lock_1g8_placement_ns"] == 1256.0
+    assert "lock_2g2_placement_ns" not in found
+
+
+def preset_run(**changes):
+    return {"preset": [40, 64, 512], "lock_time_ns": 900.0, "searched": 0, "drift_gated_cycles": 3,
+            "drift_dac_span": [457, 512], **changes}
+
+
+def test_drift_gated_cycles_add_the_preset_run():
+    found = results(startup=startup(drift_gated_cycles=2), drift_preset=preset_run())
+    assert found["drift_gated_cycles"] == 5
+    assert (found["drift_search_gated_cycles"], found["drift_preset_gated_cycles"]) == (2, 3)
+    assert (found["drift_preset_coarse"], found["drift_preset_dac"]) == (40, 512)
+    assert (found["drift_preset_dac_low"], found["drift_preset_dac_high"]) == (457, 512)
+    assert found["drift_preset_locked"] == 1 and found["drift_preset_searched"] == 0
+    assert results()["drift_gated_cycles"] == 0
+
+
+def test_a_preset_run_without_lock_leaves_the_drift_figure_out():
+    found = results(drift_preset={"preset": [40, 64, 512], "lock_time_ns": None, "searched": 1})
+    assert "drift_gated_cycles" not in found and found["drift_search_gated_cycles"] == 0
+    assert found["drift_preset_locked"] == 0 and found["drift_preset_searched"] == 1
+
+
 def results_input():
     return {"startup": startup(), "1g8": {"lock_time_ns": 380.0, "lock_held": 1},
             "2g2": {"lock_time_ns": 370.0, "lock_held": 1}, "too_slow": {"too_slow": 1, "open_cycles": 0}}

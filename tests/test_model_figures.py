@@ -32,6 +32,13 @@ def test_lock_time_waits_for_every_output():
     assert figures.lock_time_ns(trace(lock_at=100, oe_at=100), 0.0) is None
 
 
+def test_placement_ends_at_the_first_tracking_cycle():
+    rows = [dict(row, state=3 if n >= 7 else 10) for n, row in enumerate(trace())]
+    assert figures.placement_ns(rows, 0.0, 3) == pytest.approx(14.0)
+    assert figures.placement_ns(rows, 4000.0, 3) == pytest.approx(10.0)
+    assert figures.placement_ns(rows, 0.0, 11) is None
+
+
 def test_gated_cycles_and_held_lock():
     rows = trace()
     assert figures.gated_cycles(rows, 0.0, 2000.0 * 60) == 12
