@@ -106,7 +106,7 @@ abridge_out [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_
 .ic v(xana.xbias.rc)={vdd}
 * The element starts at the DAC's own levels, and the bench holds it there through 100 ohm until
 * hold_until, the end of the start-up. The line's first edges from zero volts move the element's
-* charge by tens of millivolts, which the DAC's 137 ns would take far longer than the run to remove.
+* charge by tens of millivolts, which the DAC's slow path (43 to 52 ns) would take far longer than the run to remove.
 .ic v(xana.vtrkp)={vtrkp_start} v(xana.vtrkn)={vtrkn_start}
 Bhold_p xana.vtrkp 0 I=(time < {hold_until} ? (v(xana.vtrkp)-{vtrkp_start})/100 : 0)
 Bhold_n xana.vtrkn 0 I=(time < {hold_until} ? (v(xana.vtrkn)-{vtrkn_start})/100 : 0)

@@ -338,6 +338,31 @@ def offset_netlist(library, top, draws, suffix, deviates=None):
     return copy(top.lower(), "", []), "\n\n".join(out)
 
 
+def element_devices(library):
+    """Devices of the stage that connect to vtrkp or vtrkn: the tracking element."""
+    found = set()
+    for line in library.get("cacsam_stage", []):
+        words = line.lower().split()
+        if words and words[0].startswith("n") and {"vtrkp", "vtrkn"} & set(words[1:5]):
+            found.add(words[0])
+    return found
+
+
+def drawn_groups(library, deviates):
+    """Devices with a drawn offset in the tracking element of the line's stages and in the DAC's
+    drivers. A group with none fails, because a block left out of the copy would draw nothing."""
+    element = element_devices(library)
+    counts = {
+        "element": sum(1 for path in deviates if path.startswith("xline.") and path.rsplit(".", 1)[-1] in element),
+        "dac_drivers": sum(1 for path in deviates if path.startswith("xdac.x")),
+    }
+    labels = {"element": "the tracking element", "dac_drivers": "the DAC's drivers"}
+    missing = [labels[name] for name, count in counts.items() if count == 0]
+    if missing:
+        raise MeasureError(f"no offsets drawn on {' or '.join(missing)}")
+    return counts
+
+
 # Named case
 
 def read_named_case(path):
@@ -548,7 +573,9 @@ def main():
             print(f"# {count} deviates of seed {NAMED_SEED} written to {NAMED_CASE.relative_to(ROOT)}")
             return 0
         named = read_named_case(NAMED_CASE)
-        offset_netlist(library, "cacsam_analog", keyed_draws(FIRST_SEED), "check")
+        drawn = {}
+        offset_netlist(library, "cacsam_analog", keyed_draws(FIRST_SEED), "check", drawn)
+        groups = drawn_groups(library, drawn)
         if args.corner != CORNER:
             # every row of this bench is held at the typical corner alone
             print(f"# the mismatch run is made at {CORNER} only, so nothing is simulated at {args.corner}")
@@ -602,6 +629,8 @@ def main():
     results, figures = zip(*runs)
     print(f"# {len(runs)} keyed seeds from {FIRST_SEED} and the named case {NAMED_NAME}, whole IP at coarse "
           f"{lock_coarse}, fine {lock_fine}, spacings scaled to each seed's codes that span T")
+    print(f"# offsets on {len(drawn)} devices a seed, {groups['element']} of them in the tracking element of the"
+          f" line's stages and {groups['dac_drivers']} in the DAC's drivers and boost ladder")
     print(f"# DAC at code {state.dac} ({state.story}); its fast path is held closed for the run, which is far")
     print("#   shorter than the slow path's time constant, and vtrkp and vtrkn start where it holds them with the")
     print(f"#   element's DC currents, {element.vtrkp:.5f} and {element.vtrkn:.5f} V, held there until the first measured")

@@ -74,7 +74,7 @@ Cw_inp inp vss {cw_route}
 Cw_inn inn vss {cw_route}
 
 * Tracking DAC at the code dac. The bench holds its fast path closed, because the slow path's
-* 137 ns is far longer than a run of a few nanoseconds.
+* 43 ns at tt is far longer than a run of a few nanoseconds.
 Vtrk0 trk0 0 {vdd*(floor(dac/1)-2*floor(dac/2))}
 Vtrk1 trk1 0 {vdd*(floor(dac/2)-2*floor(dac/4))}
 Vtrk2 trk2 0 {vdd*(floor(dac/4)-2*floor(dac/8))}

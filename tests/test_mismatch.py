@@ -378,3 +378,34 @@ def test_step_stall_is_found_behind_servo_reversals(tmp_path):
     log.write_text("Error: time reversal (6e-10->5.99e-10) in Icarus Shim VPI!\n")
     assert not mismatch.step_stalled(log)
     assert not mismatch.step_stalled(tmp_path / "missing.log")
+
+
+# offsets on the element and the DAC
+
+def blocks_library():
+    names = ["cacsam_stage", "cacsam_header", "cacsam_track_dac", "cacsam_outbuf", "cacsam_bbpd", "cacsam_sampler",
+             "cacsam_div4", "cacsam_bias", "cacsam_line", "cacsam_analog"]
+    return mismatch.subcircuits("\n".join((mismatch.ROOT / "blocks" / f"{name}.sp").read_text() for name in names))
+
+
+def test_every_stage_element_and_dac_driver_draws_an_offset():
+    library = blocks_library()
+    assert mismatch.element_devices(library) == {"ntpp", "ntpn", "ntnp", "ntnn"}
+    drawn = {}
+    mismatch.offset_netlist(library, "cacsam_analog", mismatch.keyed_draws(7001), "s", drawn)
+    groups = mismatch.drawn_groups(library, drawn)
+    # four element devices in each of the twelve stages, two devices in each of the 22 ladder
+    # drivers a side and the boost ladder's as many
+    assert groups["element"] == 4 * 12
+    assert groups["dac_drivers"] >= 2 * 22 * 2
+    assert "xline.xs4.ntpp" in drawn and "xdac.xy9.np" in drawn
+
+
+def test_a_group_without_offsets_fails():
+    library = blocks_library()
+    drawn = {}
+    mismatch.offset_netlist(library, "cacsam_analog", mismatch.keyed_draws(7001), "s", drawn)
+    with pytest.raises(mismatch.MeasureError, match="DAC"):
+        mismatch.drawn_groups(library, {path: value for path, value in drawn.items() if not path.startswith("xdac.")})
+    with pytest.raises(mismatch.MeasureError, match="element"):
+        mismatch.drawn_groups({**library, "cacsam_stage": []}, drawn)
