@@ -698,6 +698,20 @@ def rms_ps(freq, spectrum):
     return float(np.sqrt(band_variance(freq, spectrum))) * 1e12
 
 
+# an attosecond rms, far below any source, and far above the floor of band_variance's logarithms
+SILENT_VARIANCE = 1e-36
+
+
+def shares_pct(freq, spectra):
+    """Each source's part of the total variance in the band (%). The sources are independent,
+    so their variances add."""
+    variances = {key: band_variance(freq, spectrum) for key, spectrum in spectra.items()}
+    total = sum(variances.values())
+    if not total > SILENT_VARIANCE:
+        raise MeasureError("the sources give no variance in the band")
+    return {key: 100 * value / total for key, value in variances.items()}
+
+
 def plot(path, freq, spectra, corner):
     import matplotlib
     matplotlib.use("Agg")
@@ -770,8 +784,10 @@ def bench(setup, codes=None, plot_path=None):
         "noise_gamma": gamma, "noise_gm_us": gm * 1e6, "noise_gamma_40nm": gamma_long, "vddl_sensitivity_ps_per_mv": vddl_gain * 1e9,
         "rj_stage_white_fs": np.sqrt(white["stage"]) * 1e15,
     }
+    shares = shares_pct(freq, spectra)
     for key, _ in SOURCES:
         result[f"rj_{key}_ps"] = rms_ps(freq, spectra[key])
+        result[f"rj_{key}_share_pct"] = shares[key]
     result["rj_ps"] = rms_ps(freq, sum(spectra.values()))
     result["kick_cpu_minutes"] = (kick_seconds + buffer_seconds) / 60
     result["noise_cpu_minutes"] = noise_seconds / 60

@@ -256,6 +256,15 @@ def test_dac_noise_in_the_band_is_nearly_all_of_it_for_a_slow_node():
     assert 0.97 * expected < rms <= expected
 
 
+def test_shares_split_the_variance_not_the_rms():
+    freq = np.logspace(3, 10, 50)
+    shares = jitter.shares_pct(freq, {"stages": np.full(50, 3e-30), "dac": np.full(50, 1e-30), "vddl": np.zeros(50)})
+    assert shares["stages"] == pytest.approx(75.0) and shares["dac"] == pytest.approx(25.0)
+    assert shares["vddl"] == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(jitter.MeasureError):
+        jitter.shares_pct(freq, {"dac": np.zeros(50)})
+
+
 def test_dac_noise_needs_a_resistance_and_a_capacitor():
     with pytest.raises(jitter.MeasureError):
         jitter.dac_noise_spectrum([1e6], (1000.0, 0.0), (0.0, 1e5), (1e-12, 1e-12), 25.0)

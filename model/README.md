@@ -30,15 +30,15 @@ Where no time constants are at hand (the logic bench's parameter sets, the loop 
 
 E(coarse, vtrkp) is the delay that the element adds to the line, a table of vtrkp levels against added delay at a few coarse codes (model.ElementTable, CSV columns coarse, vtrkp_v and added_ps, with "lost" where the line lost its swing). It is linear between levels and between coarse codes and held beyond the codes given. At each code the line keeps its swing up to half-way from the last level that kept it to the first that lost it. Above that the taps pass no edge, so the detector decides nothing and every tap of the snapshot reads 0, as a line with no swing would give. Tap 0 keeps running there unless a case sets a code limit (stop_limit, coarse + DAC code) above which tap 0, and with it clk_logic, stops.
 
-vtrkp relaxes toward trk · vdd / 1024 as a first-order lag, a reference period at a time, with τ_slow while trk_fast is low and τ_fast while it is high. Both are taken per corner from one table, model/dac_time_constants.csv, which every plant with the element reads through `dac_time_constants(corner)`; a crossing of the ranges takes the row of its process. The table holds the design's values for the DAC without a filter resistor (the 13 kΩ ladder into about 2.5 pF a node with the element, and the boost ladder):
+vtrkp relaxes toward trk · vdd / 1024 as a first-order lag, a reference period at a time, with τ_slow while trk_fast is low and τ_fast while it is high. Both are taken per corner from one table, model/dac_time_constants.csv, which every plant with the element reads through `dac_time_constants(corner)`; a crossing of the ranges takes the row of its process. The table holds the DAC bench's dac.slow_tau_ns and dac.fast_tau_ns for the DAC without a filter resistor (13 kΩ ladder and 1.1 kΩ boost ladder into 2.8 pF a node and the element, `python3 benches/track_dac.py --corner CORNER` at f5ccd8a, schematic), and each row names its run:
 
 | Corner | τ_slow (ns) | τ_fast (ns) |
 |---|---|---|
-| tt_0v70_25c | 38 | 4.5 |
-| ss_0v665_105c | 48 | 5.5 |
-| ff_0v735_m40c | 29 | 3.5 |
+| tt_0v70_25c | 42.90 | 3.687 |
+| ss_0v665_105c | 52.06 | 4.480 |
+| ff_0v735_m40c | 35.32 | 3.073 |
 
-Each row is to be replaced by the DAC bench's dac.slow_tau_ns and dac.fast_tau_ns at its corner (benches/track_dac.py), with the run named in the row's source column. A plant configuration names its corner and can still set both by hand (tau_slow_ps, tau_fast_ps). The release of the fast path also steps vtrkp by a millivolt or two through the element's current, which the plant does not model. vtrkp follows the supply's drift through the ladder, so a fall of vdd lowers it with the rest of the line.
+A plant configuration names its corner and can still set both by hand (tau_slow_ps, tau_fast_ps). The release of the fast path also steps vtrkp by a millivolt or two through the element's current, which the plant does not model. vtrkp follows the supply's drift through the ladder, so a fall of vdd lowers it with the rest of the line.
 
 Until the model bench measures the element on transistors, the tables are those of the element's block-level runs in doc/tracking_element.md (NQS view, tt band 19, ss band 6 and ff band 44 with coarse 0 at each corner, and ff coarse 4), on the codes of the logic bench's line tables: `python3 model/element_tables.py` writes tests/cases/logic_element_typical.csv, _slow.csv and _fast.csv and names them in tests/cases/logic_bench_parameters.json. Coarse 0 maps to coarse 0 and each run's band to the code of the line table whose delay at fine 64 is nearest 500 ps (23, 9 and 46), and the added delay is kept as measured. The two benches have about the same coarse step (12.6 against 12.4 ps at tt, 7.5 against 6.8 ps at ff), so the stage's drive is about the same, and the tables differ mostly in the mid node's fixed capacitance. The quasi-static view of the kit's cards as loaded multiplies what the element adds above its delay at 0 V by 172.9/112.4 = 1.54, the two views' ratio at tt, band 19, from 0 to 0.4 V (design review, R41), and keeps the same swing limits, which were not measured in that view.
 
@@ -56,10 +56,12 @@ The table holds the codes that the model bench measures: fine 0 at a few probe c
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| model (benches/model.py), every corner | characterisation of the line, detector and sampler on transistors, then the RTL around the model fitted to it, then every preset code on the mirror | lock_time, relock_time, harmonic_locks, code_dither_stretch, drift_gated_cycles, carry_excursion, model_lock_1g8, model_lock_2g2, model_too_slow_flag, model_too_slow_gated |
+| model (benches/model.py), every corner | characterisation of the line, the element, the detector and the sampler on transistors, then the RTL around the model fitted to it, then every preset code on the mirror | lock_time, relock_time, harmonic_locks, code_dither_stretch, drift_gated_cycles, carry_excursion, model_lock_1g8, model_lock_2g2, model_too_slow_flag, model_too_slow_gated |
 | logic (benches/logic.py), typical | self-checking cases on the RTL around the model, with the line and element tables and offsets of tests/cases/logic_bench_parameters.json | logic_bench |
 
 The runs around the RTL are a start-up case (lock from reset at 2.0 GHz, 1 µs held, a 1 µs loss of reference and the relock, then the drift), lock from reset at 1.8 and 2.2 GHz, a case whose input period ramps by the fine range of the 2 GHz band up, down and back over 8 µs each way, and an input 30% slower than the longest line. In the drift case the supply ramps 5% down and back over 20 µs each way while the temperature moves 40 °C, down at ss and up at tt and ff. Both the drift and the ramp are now followed by the DAC, and the traces record its steps with every output open (drift_dac_steps, dac_steps).
+
+Each lock from reset also prints its placement time, from the reset release to the first tracking cycle with the release wait included (placement_ns at 2.0 GHz, lock_1g8_placement_ns, lock_2g2_placement_ns). At ff, where the element holds the least below its lock point, a second drift starts from a preset load instead of a search, as the logic bench's drift_fast_preset does: fine 64, the DAC at the placement's target and the coarse code whose delay there is nearest the period. drift_gated_cycles is the sum over both drifts, and it is left out when the preset run does not lock. drift_search_gated_cycles and drift_preset_gated_cycles give each drift alone.
 
 The preset sweep runs the mirror from reset with each preset code, coarse 0 to 63 by fine 0 to 127, until it locks with every output open. A run that locks with the line more than T/4 from T, or that has not locked after 8192 cycles or three band searches, counts in harmonic_locks.
 
