@@ -90,3 +90,20 @@ The nominal run alone (a driver that calls the bench's `simulate` with no seed a
 | 34 | 25.73 to 25.77 ps | 0.2596 |
 
 Buffers 0 and 8 read 25.72 ps in each run. The blocks now carry 33 n lvt fins on taps 1 to 7 (32 in the dummy), and tests/test_tap_loads.py holds taps 1 to 7 at seven fins below taps 0 and 8. The mismatch bench over the 30 keyed seeds on those blocks (at 2278528, blocks of 77aa8cb) gives nominal_spacing_error_ps = 0.2175 ps against 0.3 ps, with the fine step at 0.4642 ps. The row is met there. Up to 7/8 of the fine step still lands on the wrap spacing, so where T falls between two codes moves the figure by up to about 0.2 ps.
+
+## With the tracking element
+
+With the element in every stage and the DAC without a filter resistor, the mismatch bench (`python3 benches/mismatch.py --corner tt_0v70_25c --workers 1` at 58718e2, schematic) locks the nominal IP at coarse 13, fine 84 with the DAC at 512, and gives nominal_spacing_error_ps = 0.5386 ps against 0.3 ps. The row is open again.
+
+The spacings at the two codes that span T are these (ps from T/8, ph1 to ph2 first, the wrap spacing ph8 to the next ph1 last):
+
+| Code | Spacing errors |
+|---|---|
+| 85 | −0.152, −0.093, −0.047, +0.018, +0.133, +0.075, +0.125, −0.059 |
+| 86 | −0.084, −0.025, +0.022, +0.087, +0.201, +0.144, +0.194, −0.539 |
+
+Two terms add up at the wrap spacing of code 86. The fine step at the lock is 0.548 ps (0.464 ps on the blocks of 77aa8cb), and T falls just above code 85, so 7/8 of the rest of the step, 0.42 ps, lands on the wrap spacing. The other 0.12 ps comes from a gradient along the line. The stage delays rise from stage 1 to stage 6 and then stay level (62.08, 62.25, 62.32, 62.38, 62.44, 62.50, 62.49 and 62.51 ps on every edge of the run), where they lay within 0.18 ps of each other without the element. The code step alone puts the figure between 7/16 and 7/8 of the fine step, 0.24 to 0.48 ps, depending on where T falls, so even a perfectly even line meets 0.3 ps only when the fine step at the lock is under 0.34 ps.
+
+The gradient is not in vtrkp, vtrkn or vddl. At each stage's crossing, vtrkp differs from stage to stage by under 0.3 mV and vddl by under 0.6 mV with no order along the line, which is worth at most 0.01 and 0.08 ps a stage through the line's sensitivities. A nominal run of the same deck with vtrkp and vtrkn held at their levels through 100 Ω for the whole run (a driver that calls the bench's `simulate` with no seed at coarse 13, fine 84, vddl starting at 0.6285 V) gives 62.08, 62.25, 62.32, 62.38, 62.44, 62.50, 62.49 and 62.51 ps again. The step in the gradient falls where the stage four places ahead runs out. Stages 1 to 5 have a stage there whose edge goes the other way at the same moment, and stages 6 to 8 do not. The next run to make is the same nominal run with the element's devices in every stage copied as gate-only loads, which separates the element's charge from its load.
+
+The blocks need a smaller fine step at the lock (smaller header units near the top code, as the item on the tracked fine step already asks) and then, if the gradient stays, a stage whose delay does not depend on its place in the line.
