@@ -57,6 +57,10 @@ LINE_STAGES = 10
 # source. Every run now goes on 0.4 periods longer.
 LATE_EDGE_PERIODS = 0.4
 KICKS = {"stage": 6, "input": 3, "buffer": 6}
+# The larger kicks go at every kick time of their node, and the check is made where the node's
+# sensitivity peaks. On the steep flank after the peak a 5 ps lattice does not pin the kick to its
+# edge: at ss with the element, two nominal kicks of the stage's outn at the same time read 137
+# and 171 fs in one run, while at the peak they agreed within 5%.
 LINEARITY = ((2.0, "stage", "outn"), (2.0, "buffer", "tap"))
 # Kick windows, in 10-90 times before and after each node's edge. A line node's sensitivity
 # starts well ahead of its own edge; entry stage 1's edges are long and start with the input's, so
@@ -393,8 +397,7 @@ def kick_plan(edges, first_cycle, blocks=("stage", "input"), step_ps=MAX_STEP_PS
         for node, _ in BLOCKS[block]:
             kicks += [(block, node, float(start), KICK_C[block]) for start in starts_of(block, node)]
     for scale, block, node in [row for row in LINEARITY if row[1] in blocks]:
-        starts = starts_of(block, node)
-        kicks.append((block, node, float(starts[len(starts) // 2]), scale * KICK_C[block]))
+        kicks += [(block, node, float(start), scale * KICK_C[block]) for start in starts_of(block, node)]
     plan = [None] * first_cycle
     for number, kick in enumerate(kicks):
         if number % (BASELINE_EVERY - 1) == 0:
@@ -521,12 +524,29 @@ def buffer_run(setup, operating, vdd):
     return shifts, baseline_scatter(delays, kicked), sim.cpu_seconds(text)
 
 
-def sensitivities(shifts, floors):
+def linearity_errors(curves, extra):
+    """Linearity error of every larger kick against the nominal kick at the same time, as
+    {(block, node): [(time, error)]}."""
+    found = {}
+    for block, node, time, charge, shift in extra:
+        if (block, node) not in curves:
+            raise MeasureError(f"no nominal kicks on {block} {node}")
+        taus, h = curves[(block, node)]
+        match = np.isclose(taus, time, rtol=0, atol=1e-16)
+        if not np.any(match):
+            raise MeasureError(f"no nominal kick at the linearity kick of {block} {node}")
+        reference = float(h[match][0])
+        found.setdefault((block, node), []).append((time, abs(shift / charge - reference) / abs(reference)))
+    return found
+
+
+def sensitivities(shifts, floors, flank=None):
     """h(tau) of every kicked node from the nominal kicks, the worst linearity error (%) of the
-    larger kicks, and the sign check: positive charge delays a falling node's edge and speeds a
-    rising one's. floors holds the baseline scatter at tap 8 ("line") and at out8 ("buffer");
-    nodes whose largest shift stays within SIGN_FLOOR times theirs are too quiet for a sign
-    and are counted apart."""
+    larger kicks at their node's sensitivity peak, and the sign check: positive charge delays a
+    falling node's edge and speeds a rising one's. floors holds the baseline scatter at tap 8
+    ("line") and at out8 ("buffer"); nodes whose largest shift stays within SIGN_FLOOR times
+    theirs are too quiet for a sign and are counted apart. flank, if given, gets the worst
+    linearity error over every kick time (%)."""
     nominal, extra = {}, []
     for block, node, start, charge, shift in shifts:
         time = start + STEP_PS[block] * 1e-12 / 2
@@ -536,13 +556,15 @@ def sensitivities(shifts, floors):
             extra.append((block, node, time, charge, shift))
     curves = {key: np.array(sorted(rows)).T for key, rows in nominal.items()}
     worst = 0.0
-    for block, node, time, charge, shift in extra:
-        taus, h = curves[(block, node)]
-        match = np.isclose(taus, time, rtol=0, atol=1e-16)
-        if not np.any(match):
-            raise MeasureError(f"no nominal kick at the linearity kick of {block} {node}")
-        reference = float(h[match][0])
-        worst = max(worst, abs(shift / charge - reference) / abs(reference))
+    for key, errors in linearity_errors(curves, extra).items():
+        taus, h = curves[key]
+        peak = taus[np.argmax(np.abs(h))]
+        at_peak = [error for time, error in errors if np.isclose(time, peak, rtol=0, atol=1e-16)]
+        if not at_peak:
+            raise MeasureError(f"no linearity kick at the sensitivity peak of {key[0]} {key[1]}")
+        worst = max(worst, at_peak[0])
+        if flank is not None:
+            flank.append(100 * max(error for _, error in errors))
     wrong, quiet = [], []
     for (block, node), (taus, h) in curves.items():
         peak = h[np.argmax(np.abs(h))]
@@ -752,7 +774,8 @@ def bench(setup, codes=None, plot_path=None):
     buffer_shifts, buffer_floor, buffer_seconds = buffer_run(setup, operating, vdd)
     shifts += buffer_shifts
     scatter = {"line": line_floor, "buffer": buffer_floor}
-    curves, linearity, wrong, quiet = sensitivities(shifts, scatter)
+    flank = []
+    curves, linearity, wrong, quiet = sensitivities(shifts, scatter, flank)
     kicks = [(block, node, float(time)) for (block, node), (tau, _) in curves.items() for time in tau]
     densities, vddl_noise, gammas, noise_seconds = noise_run(setup, coarse, fine, operating, kicks)
     (gamma, gm), (gamma_long, _) = gammas
@@ -780,7 +803,7 @@ def bench(setup, codes=None, plot_path=None):
         "kick_floor_out8_fs": scatter["buffer"] * 1e15,
         "kick_peak_shift_fs": max(peak * KICK_C[block] for (block, _), peak in zip(curves, peaks)) * 1e15,
         "kick_edge_end_ratio": max(ends),
-        "kick_linearity_pct": linearity, "kick_quiet_nodes": len(quiet),
+        "kick_linearity_pct": linearity, "kick_linearity_any_time_pct": max(flank, default=float("nan")), "kick_quiet_nodes": len(quiet),
         "noise_gamma": gamma, "noise_gm_us": gm * 1e6, "noise_gamma_40nm": gamma_long, "vddl_sensitivity_ps_per_mv": vddl_gain * 1e9,
         "rj_stage_white_fs": np.sqrt(white["stage"]) * 1e15,
     }

@@ -198,8 +198,41 @@ def test_linearity_reports_the_worst_in_either_order(order):
     charge = jitter.KICK_C["stage"]
     rows = shifts_of([0.1e-12, 0.4e-12])
     extra = [("stage", "mp", 100e-12, 2 * charge, 0.21e-12), ("stage", "mp", 105e-12, 2 * charge, 0.6e-12)]
-    _, worst, _, _ = jitter.sensitivities(rows + extra[::order], FLOORS)
+    flank = []
+    _, worst, _, _ = jitter.sensitivities(rows + extra[::order], FLOORS, flank)
     assert worst == pytest.approx(25.0)
+    assert flank == [pytest.approx(25.0)]
+
+
+def test_linearity_is_judged_at_the_sensitivity_peak():
+    charge = jitter.KICK_C["stage"]
+    rows = shifts_of([0.1e-12, 0.4e-12, 0.2e-12])
+    extra = [("stage", "mp", 100e-12, 2 * charge, 0.4e-12), ("stage", "mp", 105e-12, 2 * charge, 0.9e-12),
+             ("stage", "mp", 110e-12, 2 * charge, 0.3e-12)]
+    flank = []
+    _, worst, _, _ = jitter.sensitivities(rows + extra, FLOORS, flank)
+    # 12.5% at the peak, 100% and 25% on the flanks
+    assert worst == pytest.approx(12.5)
+    assert flank == [pytest.approx(100.0)]
+
+
+def test_linearity_without_a_kick_at_the_peak_fails():
+    charge = jitter.KICK_C["stage"]
+    rows = shifts_of([0.1e-12, 0.4e-12])
+    with pytest.raises(jitter.MeasureError):
+        jitter.sensitivities(rows + [("stage", "mp", 100e-12, 2 * charge, 0.2e-12)], FLOORS)
+    with pytest.raises(jitter.MeasureError):
+        jitter.sensitivities(rows + [("stage", "mn", 100e-12, 2 * charge, 0.2e-12)], FLOORS)
+
+
+def test_larger_kicks_go_at_every_kick_time_of_their_node():
+    edges = {(block, node): (100e-12, 120e-12) for block in ("stage", "input") for node, _ in jitter.BLOCKS[block]}
+    kicks = [kick for kick in jitter.kick_plan(edges, 2) if kick is not None]
+    nominal = sorted(start for block, node, start, charge in kicks if node == "outn" and block == "stage"
+                     and charge == jitter.KICK_C["stage"])
+    larger = sorted(start for block, node, start, charge in kicks if node == "outn" and block == "stage"
+                    and charge == 2 * jitter.KICK_C["stage"])
+    assert larger == nominal and len(larger) == jitter.KICKS["stage"]
 
 
 # noise files
