@@ -829,7 +829,9 @@ NOTES = """\
 * The tracking element sits at the DAC's levels for the code that the logic's placement and
 * tracking leave at this corner, from ideal sources. The DAC's own part is its thermal noise,
 * 4kTR behind each output's RC (kT/C on the DAC's own capacitor, without the element's, which
-* would lower it), through the line's delay per volt on each node at the lock codes."""
+* would lower it), through the line's delay per volt on each node at the lock codes.
+* kick_linearity_pct is taken at the sensitivity peak of each node that has larger kicks, and
+* kick_linearity_any_time_pct over all its kick times, where the flanks' shifts sit near the floor."""
 
 
 def main():
