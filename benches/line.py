@@ -374,14 +374,15 @@ def sweep_steps(setup, name, steps, supply=(), temperature=None, start_cycles=ST
     return rows, (time, vddl, current, starts, windows)
 
 
-def sweep(setup, name, codes, cycles, period_ps=None):
+def sweep(setup, name, codes, cycles, period_ps=None, start_cycles=START_CYCLES):
     """Step through (coarse, fine) codes, each held for cycles periods, and measure each delay.
 
     A code whose edge does not pass the line gets None. The measured window is the last one and
     a half periods of each code, so vddl and the bank bottom plates have a period to settle.
     """
     period_ps = PERIOD_PS if period_ps is None else period_ps
-    rows, (time, vddl, current, starts, _) = sweep_steps(setup, name, [(*code, period_ps, cycles) for code in codes])
+    rows, (time, vddl, current, starts, _) = sweep_steps(setup, name, [(*code, period_ps, cycles) for code in codes],
+                                                         start_cycles=start_cycles)
     return [(coarse, fine, delay) for coarse, fine, _, delay in rows], \
         (time, vddl, current, starts[0], cycles * period_ps * 1e-12)
 
@@ -2057,7 +2058,9 @@ def sparse_coarse(setup, period_ps=None, name="line_coarse"):
     guess = first_past(known, period_ps) if max(d for _, d in known) > period_ps else 63
     for attempt in range(BAND_RETRIES + 1):
         codes = [(code, 0) for code in range(max(guess - 3, 0), guess + 1)]
-        rows, _ = sweep(setup, f"{name}_band_{attempt}", codes, COARSE_CYCLES, period_ps)
+        # At ss_0v665_105c and 2.2 GHz the dummy stage's mid node still missed its swing in the
+        # first window after four periods (coarse 1), so these runs start for six like the band's.
+        rows, _ = sweep(setup, f"{name}_band_{attempt}", codes, COARSE_CYCLES, period_ps, BAND_START_CYCLES)
         passed(rows, f"{name}_band_{attempt}")
         delays.update({coarse: delay for coarse, _, delay in rows})
         found = first_past_measured(sorted(delays.items()), period_ps)

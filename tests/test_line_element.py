@@ -414,8 +414,8 @@ def test_full_coarse_sweep_needs_one_row(tmp_path):
 def test_sparse_coarse_settles_the_first_code_past_t(monkeypatch):
     runs = []
 
-    def sweep(setup, name, codes, cycles, period_ps=None):
-        runs.append([c for c, _ in codes])
+    def sweep(setup, name, codes, cycles, period_ps=None, start_cycles=line.START_CYCLES):
+        runs.append(([c for c, _ in codes], start_cycles))
         return [(c, f, None if c >= 56 else 300.0 + 20.0 * c + (3.0 if c == 8 else 0.0)) for c, f in codes], None
     monkeypatch.setattr(line, "sweep", sweep)
     delays, rows = line.sparse_coarse(None)
@@ -423,6 +423,8 @@ def test_sparse_coarse_settles_the_first_code_past_t(monkeypatch):
     assert line.first_past_measured(delays, PERIOD_PS) == 11
     assert [c for c, _, _ in rows] == [8, 9, 10, 11]
     assert len(runs) == 3
+    # the band's runs start for six periods, the probe for four
+    assert [start for _, start in runs] == [4, 6, 6]
 
 
 def test_logic_values_given_on_the_command_line_come_first(tmp_path, monkeypatch):
