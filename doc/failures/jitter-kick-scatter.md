@@ -25,3 +25,13 @@ At ff_0v735_m40c the line's kicks are not yet good enough. The run at coarse 44 
 With the tracking element the line locks at coarse 0 at ss, and the first jitter bench run there (`python3 benches/jitter.py --corner ss_0v665_105c` at 89e9bd2) failed with "the kick shifts are 36.4% off linear". The check then took one kick of twice the charge at the middle kick time of the stage's outn, 480 ps after the source edge, on the steep flank after its peak at 465 ps. The baseline scatter at tap 8 was 66 fs, against 42 fs on the line before the element. A run of the same line with only kicks on outn, each repeated in its own cycle between plain ones, read 137 and 171 fs for the two nominal kicks at 480 ps and 175 and 184 fs a unit for the two larger ones. At 465 ps the four read 231, 242, 239 and 233 fs a unit, and at 450 ps 124, 123, 126 and 123 fs. The charge was linear, and the flank's own kicks scattered by 30 fs on the 5 ps lattice.
 
 The larger kicks now go at every kick time of their node, and the check is made at the node's sensitivity peak, where a kick carries the most variance and its time on the lattice matters least. The bench prints the worst over all kick times beside it (kick_linearity_any_time_pct). The limit of 30% is unchanged. The run at c956247 gives 1.528% at the peaks and 199% at any time, the latter on a flank kick whose nominal shift is a few tens of femtoseconds.
+
+That run locks at coarse 0, fine 89 with the DAC at 512 and gives rj_ps = 0.3331 ps, well under the 0.6 ps row and the 0.45 ps stretch. Its sources and their shares of the band's variance:
+
+| Source | rj (ps) | Share |
+|---|---|---|
+| entry stage 2 and stages 0 to 8 | 0.3099 | 86.6% |
+| output buffer | 0.0817 | 6.0% |
+| entry stage 1 | 0.0757 | 5.2% |
+| vddl | 0.0425 | 1.6% |
+| tracking DAC, thermal noise of 15.0 kΩ into 3.10 pF a node at ss | 0.0250 | 0.6% |
