@@ -99,7 +99,7 @@ Each case runs the RTL from reset around the model and checks itself. The loop c
 
 ## Results
 
-The figures below are from the model: the RTL in Icarus around the logic bench's parameter sets (line tables from the model bench on transistors, element tables from the block-level runs), with each set's DAC time constants from model/dac_time_constants.csv (the design's values) and the release wait of SETTLE_CYCLES 100, at 30abbee. `python3 model/run_model.py --set SET` runs the start-up case with the loss and the drift, and computes the tracking steps from its lock codes with the vddl time constants of model/vddl_time_constants.csv and the set's τ_slow. `python3 benches/logic.py` and `python3 model/choose_placement.py --jobs 1` ran at the same commit. The model bench (benches/model.py) has not been run with the element yet.
+The figures below are from the model: the RTL in Icarus around the logic bench's parameter sets (line tables from the model bench on transistors, element tables from the block-level runs), with each set's DAC time constants from model/dac_time_constants.csv (the design's values) and the release wait of SETTLE_CYCLES 100, at 30abbee. `python3 model/run_model.py --set SET` runs the start-up case with the loss and the drift, and computes the tracking steps from its lock codes with the vddl time constants of model/vddl_time_constants.csv and the set's τ_slow. `python3 benches/logic.py` and `python3 model/choose_placement.py --jobs 1` ran at the same commit.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -118,3 +118,26 @@ The figures below are from the model: the RTL in Icarus around the logic bench's
 | tracking step at the lock point, up and down (ps) | −0.39, −0.26 | +0.41, +0.43 | −0.17, +0.17 |
 
 The logic bench passes all its 35 cases (failures = 0, 1.4 CPU minutes). The mirror's choice of values locks every one of its 30 runs, in 1.79 µs at worst (slow set, 2.2 GHz, quasi-static view), with no gated cycle in the drift runs and tap 8 within 0.56 ps of the period through them. The release wait adds 200 ns to every lock from reset and none to the relock. The earlier figures, with the DAC's filter resistor (τ_slow 137 ns) and no release wait, are in the history of this page.
+
+### Model bench
+
+The model bench characterises the line, the element, the detector and the sampler on transistors at its own corner (schematic) and closes the RTL around the model fitted to them. `python3 benches/model.py --corner CORNER` at a6605a5 gives these figures. It has not been run at tt since the element went in.
+
+| Figure | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|
+| bands at 455, 500 and 556 ps | 3, 5, 8 | 37, 44, 52 |
+| detector offset, sampler offset (ps) | 0.0003, 1.168 | 0.0003, 0.4015 |
+| reset release to tracking, 1.8, 2.0 and 2.2 GHz (ns) | 1181, 1060, 898.7 | 1201, 1116, 982.3 |
+| lock_time_us at 2.0 GHz, and at 1.8 and 2.2 GHz | 1.308; 1.450, 1.444 | 1.320; 1.395, 1.088 |
+| lock codes (coarse, fine, DAC) | 0, 95, 512 | 36, 81, 512 |
+| relock_ns after 1 µs | 174 | 182 |
+| dither_codes_pp, mean phase error in lock (ps) | 1, −0.128 | 1, −0.059 |
+| drift from the search: gated cycles, DAC span | 0, 512 to 546 | 0, 403 to 512 |
+| drift from the preset (coarse, fine, DAC): lock, gated cycles, DAC span | not run | 37, 64, 512: 0.527 µs with no search, 0, 336 to 512 |
+| carry_excursion_ps (up, down) | 0.747 (−0.704, −0.747) | 0.562 (+0.261, +0.562) |
+| too_slow_flagged, too_slow_open_cycles | 1, 0 | 1, 0 |
+| harmonic_locks over 8192 presets | 0 | 0 |
+| CPU minutes, characterisation and whole bench | 5.98 and 6.71 | 6.92 and 7.98 |
+
+Every model row is met at both corners. The characterisation stays above the 3 CPU minutes planned for it. At ss the line's band runs take about 2.3 minutes, its supply and temperature sensitivity 0.9, vddl's time constants 1.1 and the element's table 1.1. The same run at ss on a machine busy with other simulations read 8.34 and 9.30 minutes with the same figures, so the CPU time of one run moves by a third with the load.
+
