@@ -837,6 +837,19 @@ def filter_preload(sign):
 
 
 run_checked = cacsam_sim.run_past_reversals
+BOOT_DONE = re.compile(r"(?m)^boot done at (\d+) ps$")
+
+
+def boot_end_ps(text, startup_ps=STARTUP_PS):
+    """When the wrapper's boot handed the logic to the divider (ps), which must come before the
+    start-up's end, since nothing is measured until then."""
+    found = BOOT_DONE.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"the run's log reports the wrapper's boot {len(found)} times, not once")
+    end = float(found[0])
+    if end >= startup_ps:
+        raise BenchError(f"the wrapper's boot ends at {end:g} ps, past the start-up's {startup_ps:g} ps")
+    return end
 
 
 def transistor_run(setup, preset_coarse, preset_fine, step_ps, window_refs, preload_ps, preload, start,
@@ -859,6 +872,7 @@ def transistor_run(setup, preset_coarse, preset_fine, step_ps, window_refs, prel
                        STARTUP_PS * 1e-12, max_step_ps * 1e-12)
     if "preload at " not in text:
         raise BenchError(f"the wrapper in {image} never loaded the filter")
+    boot_end_ps(text)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return text, setup.folder / "loop_tran.txt", seconds, rises * 1e-12, step_index

@@ -56,11 +56,13 @@ def run(setup, coarse, fine, start):
     netlist = setup.folder / SPLIT_NAME
     netlist.write_text("* cacsam_analog with a vdd a block, made by benches/power.py\n" + split_supplies(TOP.read_text()))
     before = cacsam_sim.cpu_minutes()
-    cacsam_sim.run_plain(setup, "power", f".param period={loop.PERIOD_PS:g}p step_edge={step_index} stop={stop_ps:g}p\n"
-                         + start.params(loop.STARTUP_PS), run_name="power_tran")
+    text = cacsam_sim.run_plain(setup, "power", f".param period={loop.PERIOD_PS:g}p step_edge={step_index} "
+                                f"stop={stop_ps:g}p\n" + start.params(loop.STARTUP_PS), run_name="power_tran")
+    loop.boot_end_ps(text)
     loop.write_analog_dac(setup.folder)
-    loop.run_checked(setup, "power_loop", loop.transistor_deck(0.0, step_index, stop_ps, start=start),
-                     loop.STARTUP_PS * 1e-12, loop.MAX_STEP_PS * 1e-12)
+    text = loop.run_checked(setup, "power_loop", loop.transistor_deck(0.0, step_index, stop_ps, start=start),
+                            loop.STARTUP_PS * 1e-12, loop.MAX_STEP_PS * 1e-12)
+    loop.boot_end_ps(text)
     return setup.folder / "power.txt", setup.folder / "loop_tran.txt", cacsam_sim.cpu_minutes() - before
 
 

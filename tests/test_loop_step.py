@@ -133,6 +133,54 @@ def test_wrapper_preload_matches_the_mirror(tmp_path, sign):
     assert abs(mirror.fine - 70) > 8
 
 
+BOOT_BENCH = """`timescale 1ps / 1ps
+module boot_tb;
+    logic clk = 1'b0;
+    logic [5:0] coarse; logic [7:1] m; logic [15:1] u; logic [8:1] oe; logic [9:0] trk; logic trk_fast;
+    logic [6:0] fine; logic locked;
+    always #250 clk = !clk;
+    cacsam_cosim #(.PRESET_COARSE(16), .PRESET_FINE(70), .PRESET_TRK(TRK), .OE_OPEN(1), .HOLD_PS(3000)) dut (
+        .clk_logic(clk), .rst_n(1'b1), .early(1'b0), .late(1'b0), .snap(8'b00110000), .coarse(coarse),
+        .m(m), .u(u), .oe(oe), .trk(trk), .trk_fast(trk_fast), .fine(fine), .locked(locked));
+    initial begin
+        #8000 $display("after %0d %0d %0d %0d", dut.core.state, coarse, trk, trk_fast);
+        $finish;
+    end
+endmodule
+"""
+
+
+def run_boot(tmp_path, trk):
+    source = tmp_path / "boot_tb.sv"
+    source.write_text(BOOT_BENCH.replace("(TRK)", f"({trk})"))
+    image = tmp_path / "boot_tb.vvp"
+    sources = [source, ROOT / "benches" / "cosim" / "cacsam_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+    built = subprocess.run(["iverilog", "-g2012", "-s", "boot_tb", "-o", str(image)] + [str(p) for p in sources],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    done = subprocess.run(["vvp", str(image)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def test_wrapper_boot_ends_tracking_within_the_start_up(tmp_path):
+    text = run_boot(tmp_path, 512)
+    assert "error" not in text
+    assert 1000 < loop.boot_end_ps(text) < loop.STARTUP_PS
+    assert f"after {int(cacsam_logic.TRACK)} 16 512 0" in text
+
+
+def test_wrapper_boot_reports_a_dac_code_the_logic_caps(tmp_path):
+    assert "error: the boot left the DAC at 640 with fast 0" in run_boot(tmp_path, 700)
+
+
+@pytest.mark.parametrize("text", ["", "boot done at 1200 ps\nboot done at 1300 ps\n", "boot done at 3000 ps\n",
+                                  "boot done at  ps\n"])
+def test_boot_end_missing_repeated_or_late_fails(text):
+    with pytest.raises(loop.BenchError):
+        loop.boot_end_ps(text)
+
+
 # deck, model run and window
 
 def test_deck_takes_the_largest_step():

@@ -12,6 +12,8 @@ module cacsam_cosim #(
     // own, for at least BOOT_EDGES edges and until the sequencer tracks from the presets,
     // so a short transistor run starts already tracking. With 0 the logic sees the
     // divider's clock and the reset pin from time zero.
+    // The boot also skips all but the last two cycles of SETTLE's wait after the fast
+    // path's release, because the bench holds vtrkp and vtrkn itself through its start-up.
     parameter int unsigned BOOT_EDGES    = 6,
     parameter int unsigned BOOT_PERIOD   = 20,
     parameter int unsigned BOOT_LIMIT    = 200,
@@ -45,7 +47,8 @@ module cacsam_cosim #(
     output logic        locked
 );
 
-    localparam logic [3:0] TRACK = 4'd3;
+    localparam logic [3:0] TRACK  = 4'd3;
+    localparam logic [3:0] SETTLE = 4'd11;
 
     logic        boot_clock = 1'b0;
     logic        boot_hk_clock = 1'b0;
@@ -103,11 +106,18 @@ module cacsam_cosim #(
                 if (edge_count >= BOOT_EDGES && core.state == TRACK && core.coarse == 6'(PRESET_COARSE)
                     && boot_hk_clock == 1'b0) break;
                 boot_hk_edge();
+                if (core.state == SETTLE && core.sequencer.timer + 8'd2 < core.sequencer.wait_limit) begin
+                    force core.sequencer.timer = core.sequencer.wait_limit - 8'd2;
+                    release core.sequencer.timer;
+                end
             end
             if (core.state != TRACK) $display("error: the logic did not reach tracking in the boot");
+            if (core.trk != 10'(PRESET_TRK) || core.trk_fast)
+                $display("error: the boot left the DAC at %0d with fast %0d", core.trk, core.trk_fast);
         end
         boot_reset_n = 1'b1;
         boot_done = 1'b1;
+        $display("boot done at %0d ps", $time);
     end
 
     // housekeeping clock after the boot
@@ -164,17 +174,15 @@ module cacsam_cosim #(
         .u        (u),
         .oe       (logic_oe),
         .trk      (),
-        .trk_fast (),
+        .trk_fast (trk_fast),
         .locked   (locked)
     );
 
     assign fine = core.filter.fine;
     assign oe = OE_OPEN ? '1 : logic_oe;
 
-    // The logic on this commit keeps its DAC at code 0, so the wrapper holds the DAC's pins at
-    // the preset code, with the fast path closed during the boot and open after it, as in
-    // tracking.
+    // The DAC stays at the preset code, because the bench's step and its model run on one line
+    // table. The logic would move it only with the fine code in an end eighth.
     assign trk = 10'(PRESET_TRK);
-    assign trk_fast = !boot_done;
 
 endmodule
