@@ -237,7 +237,8 @@ def element_deck(stimuli):
     return text[:found.start()] + f"wrdata line.dat {found[1]} i(Vtrkp) i(Vtrkn)" + text[found.end():]
 
 
-LINE_COLUMNS = 2 * (13 + len(line.MID_STAGES))
+# the line deck's columns and the two sources' currents
+LINE_COLUMNS = line.LINE_COLUMNS + 4
 OUT_COLUMNS = 18
 
 

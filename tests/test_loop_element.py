@@ -255,6 +255,13 @@ def test_deck_takes_the_element_start():
     assert "Bhold_p xana.vtrkp" in deck and "i(vdd_dac)" in deck and "v(xana.vtrkp)" in deck
 
 
+def test_element_deck_writes_the_columns_that_the_reader_takes():
+    deck = loop.element_deck(".param stop=1n")
+    written = loop.WRDATA_LINE.search(deck)[1].split()
+    assert written[-2:] == ["i(Vtrkp)", "i(Vtrkn)"]
+    assert 2 * len(written) == loop.LINE_COLUMNS
+
+
 def test_garbled_element_waves_fail(tmp_path):
     (tmp_path / "line.dat").write_text("0 1 2\n")
     with pytest.raises(loop.BenchError):
