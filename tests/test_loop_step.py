@@ -138,14 +138,15 @@ module boot_tb;
     logic clk = 1'b0;
     logic [5:0] coarse; logic [7:1] m; logic [15:1] u; logic [8:1] oe; logic [9:0] trk; logic trk_fast;
     logic [6:0] fine; logic locked;
-    always #250 clk = !clk;
-    cacsam_cosim #(.PRESET_COARSE(16), .PRESET_FINE(70), .PRESET_TRK(TRK), .OE_OPEN(1), .HOLD_PS(3000)) dut (
-        .clk_logic(clk), .rst_n(1'b1), .early(1'b0), .late(1'b0), .snap(8'b00110000), .coarse(coarse),
-        .m(m), .u(u), .oe(oe), .trk(trk), .trk_fast(trk_fast), .fine(fine), .locked(locked));
     initial begin
-        #8000 $display("after %0d %0d %0d %0d", dut.core.state, coarse, trk, trk_fast);
-        $finish;
+        #1000;
+        forever #1000 clk = !clk;
     end
+    cacsam_cosim #(.PRESET_COARSE(13), .PRESET_FINE(88), .PRESET_TRK(TRK), .OE_OPEN(1), .HOLD_PS(3000)) dut (
+        .clk_logic(clk), .rst_n(1'b1), .early(1'b0), .late(1'b0), .snap(8'b0), .coarse(coarse),
+        .m(m), .u(u), .oe(oe), .trk(trk), .trk_fast(trk_fast), .fine(fine), .locked(locked));
+    always @(posedge dut.boot_done) $display("booted %0d %0d %0d %0d", dut.core.state, coarse, trk, trk_fast);
+    initial #8000 $finish;
 endmodule
 """
 
@@ -164,10 +165,12 @@ def run_boot(tmp_path, trk):
 
 
 def test_wrapper_boot_ends_tracking_within_the_start_up(tmp_path):
+    # A start-up's snapshot may hold no edge, which ends tracking four cycles later, so the boot
+    # must hand over on the cycle that enters it.
     text = run_boot(tmp_path, 512)
     assert "error" not in text
     assert 1000 < loop.boot_end_ps(text) < loop.STARTUP_PS
-    assert f"after {int(cacsam_logic.TRACK)} 16 512 0" in text
+    assert f"booted {int(cacsam_logic.TRACK)} 13 512 0" in text
 
 
 def test_wrapper_boot_reports_a_dac_code_the_logic_caps(tmp_path):

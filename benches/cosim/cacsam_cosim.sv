@@ -12,8 +12,10 @@ module cacsam_cosim #(
     // own, for at least BOOT_EDGES edges and until the sequencer tracks from the presets,
     // so a short transistor run starts already tracking. With 0 the logic sees the
     // divider's clock and the reset pin from time zero.
-    // The boot also skips all but the last two cycles of SETTLE's wait after the fast
-    // path's release, because the bench holds vtrkp and vtrkn itself through its start-up.
+    // The boot also skips most of SETTLE's wait after the fast path's release, because the
+    // bench holds vtrkp and vtrkn itself through its start-up. The wait is cut to end on the
+    // last edge of a clk_hk cycle, where the boot checks the state: a snapshot with no edge
+    // in the start-up takes tracking back to a search within four cycles.
     parameter int unsigned BOOT_EDGES    = 6,
     parameter int unsigned BOOT_PERIOD   = 20,
     parameter int unsigned BOOT_LIMIT    = 200,
@@ -106,8 +108,8 @@ module cacsam_cosim #(
                 if (edge_count >= BOOT_EDGES && core.state == TRACK && core.coarse == 6'(PRESET_COARSE)
                     && boot_hk_clock == 1'b0) break;
                 boot_hk_edge();
-                if (core.state == SETTLE && core.sequencer.timer + 8'd2 < core.sequencer.wait_limit) begin
-                    force core.sequencer.timer = core.sequencer.wait_limit - 8'd2;
+                if (core.state == SETTLE && core.sequencer.timer + 8'(BOOT_HK_RATIO) < core.sequencer.wait_limit) begin
+                    force core.sequencer.timer = core.sequencer.wait_limit - 8'(BOOT_HK_RATIO);
                     release core.sequencer.timer;
                 end
             end
