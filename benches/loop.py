@@ -41,8 +41,12 @@ MIN_FINE_POINTS = 6
 LINE_FINE_CODES = (0, 16, 32, 48, 64, 80, 96, 104, 112, 120, 127)
 
 # Start-up of the transistor run, which starts from zero volts (uic) and reaches the preset codes
-# after the logic's boot. Measurements skip it, and the logic sees no decision before it.
-STARTUP_PS = 3000.0
+# after the logic's boot. Measurements skip it, and the logic sees no decision before it. It also
+# holds the DAC's release: the logic lets the fast path go at about 1.8 ns, and the boost ladder's
+# drivers switch about 1.5 ns later, drawing some 40 mA from the DAC's supply for 0.3 ns at tt. The
+# DAC's supply current then settles within about a nanosecond.
+STARTUP_PS = 5000.0
+BOOST_SETTLE_PS = 1000.0
 
 # Reference cycles in lock before the period steps, and the step window: it runs through the
 # later of the two first zero crossings and this many logic cycles past it, which holds the
@@ -451,6 +455,21 @@ def drift_limit_ps(limits=cacsam_sim.LIMITS):
     if "static_phase_error" not in rows or "max" not in rows["static_phase_error"]:
         raise BenchError(f"{limits} has no limit for static_phase_error")
     return rows["static_phase_error"]["max"] / 10
+
+
+def boost_release(t, enable, level, start, settle=BOOST_SETTLE_PS * 1e-12):
+    """When the DAC's boost ladder let go (its gate enable's last fall, s), which must come at
+    least settle before start, with the enable low from there on."""
+    t, enable = lm._waveform(t, enable)
+    if enable[-1] >= level or np.any(enable[t >= start] >= level):
+        raise lm.MeasureError("the DAC's boost ladder is on in the measured window")
+    falls = lm.crossings(t, enable, level, "fall")
+    if falls.size == 0:
+        raise lm.MeasureError("the DAC's boost ladder never let go")
+    if falls[-1] > start - settle:
+        raise lm.MeasureError(f"the DAC's boost ladder let go at {falls[-1] * 1e9:.2f} ns, less than "
+                              f"{settle * 1e9:g} ns before the measured window")
+    return float(falls[-1])
 
 
 def dac_code_on_lines(t, lines, times, level):
@@ -892,7 +911,7 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS, pr
     """
     names = (["time", "v(xana.tap0)", "v(xana.tap8)", "v(xana.out0)", "v(clk_logic)", "v(early)", "v(late)",
               "v(xana.xbbpd.early_g)", "v(xana.xbbpd.late_g)", "i(vdd)", "i(vdd_dac)", "v(xana.vtrkp)",
-              "v(xana.vtrkn)", "v(trk_fast)"]
+              "v(xana.vtrkn)", "v(trk_fast)", "v(xana.xdac.hen)"]
              + [f"v(ph{k})" for k in range(1, 9)] + [f"v({line})" for line in CODE_LINES]
              + [f"v(fine{bit})" for bit in range(7)] + [f"v({line})" for line in TRK_LINES])
     data = lm.read_wrdata(path, *names)
@@ -970,6 +989,7 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS, pr
     dac_code = dac_code_on_lines(t, [data[f"v({line})"] for line in TRK_LINES], window_edges, level)
     if np.any(lm.sample(t, data["v(trk_fast)"], window_edges, level)):
         raise lm.MeasureError("the DAC's fast path is closed in the measured window")
+    boost_off = boost_release(t, data["v(xana.xdac.hen)"], level, start)
     vtrkp_drift, vtrkn_drift, tap8_drift = element_drift(t, data["v(xana.vtrkp)"], data["v(xana.vtrkn)"],
                                                          window_edges, *slopes)
 
@@ -983,6 +1003,7 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS, pr
         "latency_cycles": latency, "power_w": power, "dac_power_w": dac_power, "logic_period": logic_period,
         "toggling": toggling, "dac_code": dac_code, "vtrkp_drift_v": vtrkp_drift, "vtrkn_drift_v": vtrkn_drift,
         "tap8_drift_ps": tap8_drift, "window_ns": (window_edges[-1] - window_edges[0]) * 1e9,
+        "boost_off_ns": boost_off * 1e9,
         "output_skew_ps": lm.output_skew(error_times, errors, out_times, out_errors, start, t[-1]) * 1e12,
         "ref": ref, "first_ref": first, "clock": clock, "grants": decisions,
         "by_ref": {first + k: error for k, error in lm.errors_by_ref(ref, error_times, errors, PERIOD_PS * 1e-12).items()},
@@ -1346,6 +1367,7 @@ def main(argv=None):
         ("dac_power_uw", tran["dac_power_w"] * 1e6),
         ("dac_power_share_pct", 100 * tran["dac_power_w"] / tran["power_w"]),
         ("dac_code", state.dac),
+        ("dac_boost_off_ns", tran["boost_off_ns"]),
         ("dac_placement_top", state.rule.top),
         ("element_ps_per_v_vtrkp", element["p_slope"]),
         ("element_ps_per_v_vtrkn", element["n_slope"]),

@@ -9,7 +9,7 @@
 * The input runs at period for step_edge rising edges and then at period + period_step.
 .param period=500p period_step=30p step_edge=22 first_edge=100p stop=45675p
 * The element starts at vtrkp_start and vtrkn_start, held there until hold_until (see below)
-.param dac=0 vtrkp_start={dac*vdd/1024} vtrkn_start={(1023-dac)*vdd/1024} hold_until=3n
+.param dac=0 vtrkp_start={dac*vdd/1024} vtrkn_start={(1023-dac)*vdd/1024} hold_until=5n
 
 * supplies: the IP and its DAC, and the input drivers on their own
 Vdd vdd 0 {vdd}
@@ -104,9 +104,9 @@ abridge_out [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_
 * The whole IP has no DC solution that gmin or source stepping can find (the detector's latches),
 * so the run starts from zero volts. The power-on RC starts charged, as long after power-up.
 .ic v(xana.xbias.rc)={vdd}
-* The element starts at the DAC's own levels, and the bench holds it there through 100 ohm until
-* hold_until, the end of the start-up. The line's first edges from zero volts move the element's
-* charge by tens of millivolts, which the DAC's 137 ns would take far longer than the run to remove.
+* The element starts where the DAC holds it in lock, and the bench holds it there through 100 ohm
+* until hold_until, the end of the start-up. The line's first edges from zero volts move the
+* element's charge by tens of millivolts, and the DAC's slow path would take 40 to 50 ns to remove it.
 .ic v(xana.vtrkp)={vtrkp_start} v(xana.vtrkn)={vtrkn_start}
 Bhold_p xana.vtrkp 0 I=(time < {hold_until} ? (v(xana.vtrkp)-{vtrkp_start})/100 : 0)
 Bhold_n xana.vtrkn 0 I=(time < {hold_until} ? (v(xana.vtrkn)-{vtrkn_start})/100 : 0)
@@ -114,13 +114,13 @@ Bhold_n xana.vtrkn 0 I=(time < {hold_until} ? (v(xana.vtrkn)-{vtrkn_start})/100 
 * tenth of their limits (failure note: Step window too short to show the recovery)
 .options method=trap
 .tran 1p {stop} 0 3p uic
-.save v(xana.tap0) v(xana.tap8) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(clk_logic) v(early) v(late) v(xana.xline.vddl) v(xana.xbbpd.early_g) v(xana.xbbpd.late_g) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(xana.vtrkp) v(xana.vtrkn) v(trk0) v(trk1) v(trk2) v(trk3) v(trk4) v(trk5) v(trk6) v(trk7) v(trk8) v(trk9) v(trk_fast) i(vdd) i(vdd_dac)
+.save v(xana.tap0) v(xana.tap8) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(clk_logic) v(early) v(late) v(xana.xline.vddl) v(xana.xbbpd.early_g) v(xana.xbbpd.late_g) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(xana.vtrkp) v(xana.vtrkn) v(trk0) v(trk1) v(trk2) v(trk3) v(trk4) v(trk5) v(trk6) v(trk7) v(trk8) v(trk9) v(trk_fast) i(vdd) i(vdd_dac) v(xana.xdac.hen)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop_tran.txt v(xana.tap0) v(xana.tap8) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(clk_logic) v(early) v(late) v(xana.xline.vddl) v(xana.xbbpd.early_g) v(xana.xbbpd.late_g) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(xana.vtrkp) v(xana.vtrkn) v(trk0) v(trk1) v(trk2) v(trk3) v(trk4) v(trk5) v(trk6) v(trk7) v(trk8) v(trk9) v(trk_fast) i(vdd) i(vdd_dac)
+wrdata loop_tran.txt v(xana.tap0) v(xana.tap8) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(clk_logic) v(early) v(late) v(xana.xline.vddl) v(xana.xbbpd.early_g) v(xana.xbbpd.late_g) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(xana.vtrkp) v(xana.vtrkn) v(trk0) v(trk1) v(trk2) v(trk3) v(trk4) v(trk5) v(trk6) v(trk7) v(trk8) v(trk9) v(trk_fast) i(vdd) i(vdd_dac) v(xana.xdac.hen)
 echo cacsam_run_complete
 .endc
 .end

@@ -69,8 +69,9 @@ def run(setup, coarse, fine, start):
 def loop_power(path, vdd, start_ps=loop.STARTUP_PS):
     """Power of the loop bench's deck over whole reference cycles after the start-up, as the loop
     bench takes it: the IP's supply and its DAC's (W, W)."""
-    data = lm.read_wrdata(path, "time", "v(xana.tap0)", "i(vdd)", "i(vdd_dac)")
+    data = lm.read_wrdata(path, "time", "v(xana.tap0)", "i(vdd)", "i(vdd_dac)", "v(xana.xdac.hen)")
     t = data["time"]
+    loop.boost_release(t, data["v(xana.xdac.hen)"], vdd / 2, start_ps * 1e-12)
     ref = lm.crossings(t, data["v(xana.tap0)"], vdd / 2)
     first, last, _ = lm.whole_cycles(ref, start_ps * 1e-12, t[-1])
     dac = lm.mean_power(t, -vdd * data["i(vdd_dac)"], first, last)
@@ -80,11 +81,12 @@ def loop_power(path, vdd, start_ps=loop.STARTUP_PS):
 def analyse(path, vdd, start_ps=loop.STARTUP_PS):
     """Mean power of each block (W) over whole reference cycles after the start-up, the mean phase
     error at the detector (ps, positive when tap 8 is early) and the outputs that toggle."""
-    names = ["time", "v(xana.tap0)", "v(xana.tap8)"] + [f"v(ph{k})" for k in range(1, 9)]
+    names = ["time", "v(xana.tap0)", "v(xana.tap8)", "v(xana.xdac.hen)"] + [f"v(ph{k})" for k in range(1, 9)]
     names += [f"i({supply(block)})" for block in BLOCKS]
     data = lm.read_wrdata(path, *names)
     t = data["time"]
     start = start_ps * 1e-12
+    loop.boost_release(t, data["v(xana.xdac.hen)"], vdd / 2, start)
     ref = lm.crossings(t, data["v(xana.tap0)"], vdd / 2)
     first, last, cycles = lm.whole_cycles(ref, start, t[-1])
     power = {block: lm.mean_power(t, -vdd * data[f"i({supply(block)})"], first, last) for block in BLOCKS}

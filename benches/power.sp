@@ -10,7 +10,7 @@
 * rising edges, is held at zero here. The run ends a quarter period after the 16th rising edge.
 .param period=500p period_step=0p step_edge=14 first_edge=100p stop=7725p
 * The element's DAC code and start, which the bench sets as in the loop deck
-.param dac=0 vtrkp_start={dac*vdd/1024} vtrkn_start={(1023-dac)*vdd/1024} hold_until=3n
+.param dac=0 vtrkp_start={dac*vdd/1024} vtrkn_start={(1023-dac)*vdd/1024} hold_until=5n
 
 * supplies: each block of the IP on its own, and the input drivers
 Vdd_line vdd_line 0 {vdd}
@@ -117,13 +117,13 @@ Bhold_p xana.vtrkp 0 I=(time < {hold_until} ? (v(xana.vtrkp)-{vtrkp_start})/100 
 Bhold_n xana.vtrkn 0 I=(time < {hold_until} ? (v(xana.vtrkn)-{vtrkn_start})/100 : 0)
 .options method=trap
 .tran 1p {stop} 0 1p uic
-.save v(xana.tap0) v(xana.tap8) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(clk_logic) v(early) v(late) v(xana.xline.vddl) v(xana.xbbpd.early_g) v(xana.xbbpd.late_g) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) i(vdd_line) i(vdd_dac) i(vdd_outbuf) i(vdd_detector) i(vdd_sampler) i(vdd_divider) i(vdd_bias)
+.save v(xana.tap0) v(xana.tap8) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(clk_logic) v(early) v(late) v(xana.xline.vddl) v(xana.xbbpd.early_g) v(xana.xbbpd.late_g) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) i(vdd_line) i(vdd_dac) i(vdd_outbuf) i(vdd_detector) i(vdd_sampler) i(vdd_divider) i(vdd_bias) v(xana.xdac.hen)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata power.txt v(xana.tap0) v(xana.tap8) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(clk_logic) v(early) v(late) v(xana.xline.vddl) v(xana.xbbpd.early_g) v(xana.xbbpd.late_g) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) i(vdd_line) i(vdd_dac) i(vdd_outbuf) i(vdd_detector) i(vdd_sampler) i(vdd_divider) i(vdd_bias)
+wrdata power.txt v(xana.tap0) v(xana.tap8) v(xana.out0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(clk_logic) v(early) v(late) v(xana.xline.vddl) v(xana.xbbpd.early_g) v(xana.xbbpd.late_g) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) i(vdd_line) i(vdd_dac) i(vdd_outbuf) i(vdd_detector) i(vdd_sampler) i(vdd_divider) i(vdd_bias) v(xana.xdac.hen)
 echo cacsam_run_complete
 .endc
 .end

@@ -200,6 +200,22 @@ def test_drift_limit_is_a_tenth_of_the_static_phase_error(tmp_path):
         loop.drift_limit_ps(limits)
 
 
+def test_boost_release_known_answer():
+    t = np.linspace(0, 6e-9, 6001)
+    enable = np.clip((2.5e-9 - t) / 20e-12, 0, 1) * 0.7
+    assert loop.boost_release(t, enable, 0.35, 5e-9) == pytest.approx(2.49e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("fall, again", [(4.5e-9, None), (None, None), (2.5e-9, 5.5e-9)])
+def test_boost_release_late_missing_or_back_on_fails(fall, again):
+    t = np.linspace(0, 6e-9, 6001)
+    enable = np.full(t.size, 0.7) if fall is None else np.where(t < fall, 0.7, 0.0)
+    if again is not None:
+        enable = np.where(t > again, 0.7, enable)
+    with pytest.raises(loop.lm.MeasureError):
+        loop.boost_release(t, enable, 0.35, 5e-9)
+
+
 def test_dac_code_on_the_lines():
     t = np.linspace(0, 1e-9, 11)
     code = 518

@@ -177,7 +177,7 @@ def test_wrapper_boot_reports_a_dac_code_the_logic_caps(tmp_path):
     assert "error: the boot left the DAC at 640 with fast 0" in run_boot(tmp_path, 700)
 
 
-@pytest.mark.parametrize("text", ["", "boot done at 1200 ps\nboot done at 1300 ps\n", "boot done at 3000 ps\n",
+@pytest.mark.parametrize("text", ["", "boot done at 1200 ps\nboot done at 1300 ps\n", f"boot done at {loop.STARTUP_PS:.0f} ps\n",
                                   "boot done at  ps\n"])
 def test_boot_end_missing_repeated_or_late_fails(text):
     with pytest.raises(loop.BenchError):

@@ -76,12 +76,14 @@ def square(t, first_rise):
     return VDD * (rising - falling)
 
 
-def write_run(path, watts, fb_early=1e-12, stop=8e-9):
+def write_run(path, watts, fb_early=1e-12, stop=8e-9, boost_off=1.8e-9):
     """Synthetic run: tap0 rising at 100 ps plus whole periods, tap8 fb_early before the next one,
-    every output toggling, and each block drawing watts[block] on average. The divider draws its
-    power in one 50 ps pulse a period, so the average must span whole periods."""
+    every output toggling, the DAC's boost ladder letting go at boost_off, and each block drawing
+    watts[block] on average. The divider draws its power in one 50 ps pulse a period, so the
+    average must span whole periods."""
     t = np.arange(0, stop, 1e-12)
-    columns = {"time": t, "v(xana.tap0)": square(t, 100e-12), "v(xana.tap8)": square(t, 100e-12 - fb_early)}
+    columns = {"time": t, "v(xana.tap0)": square(t, 100e-12), "v(xana.tap8)": square(t, 100e-12 - fb_early),
+               "v(xana.xdac.hen)": np.where(t < boost_off, VDD, 0.0)}
     for k in range(1, 9):
         columns[f"v(ph{k})"] = square(t, 100e-12 + k * PERIOD / 8)
     for block, watt in watts.items():
@@ -126,5 +128,12 @@ def test_garbled_or_short_run_fails(tmp_path):
         power.analyse(tmp_path / "none.txt", VDD)
     path = tmp_path / "run.txt"
     write_run(path, WATTS, stop=3.2e-9)
+    with pytest.raises(power.lm.MeasureError):
+        power.analyse(path, VDD, start_ps=3000)
+
+
+def test_boost_ladder_letting_go_late_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    write_run(path, WATTS, boost_off=2.5e-9)
     with pytest.raises(power.lm.MeasureError):
         power.analyse(path, VDD, start_ps=3000)
