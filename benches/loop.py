@@ -57,6 +57,8 @@ PAST_CROSSING_LOGIC_CYCLES = 4
 RUN_MARGIN_LOGIC_CYCLES = 4
 PREDICTION_LOGIC_CYCLES = 160
 PREDICTION_LATENCY = 3
+# A run that holds lock with no step covers about as long a window as a step run at tt does
+LOCK_ONLY_REF_CYCLES = 96
 
 # The filter is loaded after the clk_logic edge that takes the first decision on a ref edge that
 # sees the step, because that logic window can hold decisions from before the step too, and a
@@ -138,6 +140,15 @@ def fine_for_delay(table, coarse, delay_ps):
     codes = np.arange(int(fines[0]), int(fines[-1]) + 1)
     line = np.interp(codes, fines, delays)
     return int(codes[np.argmin(np.abs(line - delay_ps))])
+
+
+def step_with_room(below_ps, above_ps, step_ps, period_slope):
+    """The input period's step, signed toward the larger part of the fine range, or None when that
+    part can't hold it. A step s asks the fine code for s(1 - period_slope), since the line's delay
+    moves by period_slope ps a ps of period, and the wrapper holds the DAC, so the fine range
+    alone takes it."""
+    step = abs(step_ps) if above_ps >= below_ps else -abs(step_ps)
+    return step if max(above_ps, below_ps) >= abs(step) * (1 - period_slope) else None
 
 
 def largest_fine_step(table, coarse):
@@ -482,22 +493,6 @@ def dac_code_on_lines(t, lines, times, level):
 
 
 # Lock point with the element placed
-
-@dataclasses.dataclass
-class LockState:
-    """The corner's lock point as the logic reaches it, and the element's figures there."""
-    rule: PlacementRule
-    dac: int
-    story: str
-    offset_ps: float
-    target_ps: float
-    table_csv: Path
-    table: object
-    coarse: int
-    fine_lock: int
-    tracking_rows: list
-    output: dict
-
 
 def follow_tracking(setup, rule, coarse, code, target_ps, falling, known=(), shift=(0.0, 0.0)):
     """DAC code at which tracking leaves the fine code out of its end eighth, from a sweep of the
@@ -876,8 +871,8 @@ def transistor_run(setup, preset_coarse, preset_fine, step_ps, window_refs, prel
                    max_step_ps=MAX_STEP_PS, name="loop_tran"):
     """Whole IP from the preset codes with the outputs open: LOCK_REF_CYCLES at PERIOD_PS, then
     the period steps by step_ps for window_refs reference cycles, with the filter loaded as
-    preload (a1, a2, gain index) after preload_ps. The DAC's code is loaded with the presets and
-    the element starts as start (an ElementStart)."""
+    preload (a1, a2, gain index) after preload_ps, or not at all with preload_ps 0. The DAC's code
+    is loaded with the presets and the element starts as start (an ElementStart)."""
     image = compile_logic(setup, preset_coarse, preset_fine, boot_edges=6, oe_open=True, hold_ps=STARTUP_PS,
                           preload_ps=preload_ps, preload=preload, preset_trk=start.dac)
     write_analog_dac(setup.folder)
@@ -890,7 +885,7 @@ def transistor_run(setup, preset_coarse, preset_fine, step_ps, window_refs, prel
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = run_checked(setup, name, transistor_deck(step_ps, step_index, stop_ps, max_step_ps, start),
                        STARTUP_PS * 1e-12, max_step_ps * 1e-12)
-    if "preload at " not in text:
+    if preload_ps and "preload at " not in text:
         raise BenchError(f"the wrapper in {image} never loaded the filter")
     boot_end_ps(text)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -924,8 +919,10 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS, pr
     ref, first = lm.number_edges(ref_all, rises, start, t[-1])
     fb = lm.crossings(t, data["v(xana.tap8)"], level)
     error_times, errors = lm.phase_errors(fb[fb > ref[0]], ref, PERIOD_PS * 1e-12)
+    # outputs after the start-up alone, since the start from zero volts can skip an edge of out0
+    out_refs = lm.crossings(t, data["v(xana.out0)"], level)
     out_times, out_errors = lm.phase_errors(lm.crossings(t, data["v(ph8)"], level),
-                                            lm.crossings(t, data["v(xana.out0)"], level), PERIOD_PS * 1e-12)
+                                            out_refs[out_refs > start - PERIOD_PS * 1e-12], PERIOD_PS * 1e-12)
     step_time = ref[step_index + 1 - first]
 
     # codes once a logic cycle, half a cycle after each clk_logic edge
@@ -1111,6 +1108,59 @@ def step_window(transistor, model, step_index, step_ps):
     return indices, crossings
 
 
+def compare_step(tran, rises, step_index, model_table, offset_ps, coarse, preset_fine, latency, slope, preload,
+                 step_ps):
+    """The model's run of the transistor run's step from the same preset and the same filter state at
+    the same clock edge, lined up on the transistor run's logic windows, and the step's figures."""
+    ref, first = tran["ref"], tran["first_ref"]
+    windows = np.full(len(rises), -1)
+    windows[first:first + ref.size] = lm.comparison_windows(ref, tran["grants"], tran["clock"])
+    periods = np.concatenate([[PERIOD_PS], np.diff(rises) * 1e12])
+    first_window = int(np.searchsorted(tran["clock"], STARTUP_PS * 1e-12)) - 1
+    _, own_codes = model_step(model_table, offset_ps, coarse, preset_fine, latency, periods, windows, first_window,
+                              slope, preload=(tran["preload_edge"], *preload[:2], None))
+    model_preload_fine = own_codes[tran["preload_edge"] + 1]
+    model_errors, model_codes = model_step(model_table, offset_ps, coarse, preset_fine, latency, periods, windows,
+                                           first_window, slope,
+                                           preload=(tran["preload_edge"], *preload[:2], tran["preload_fine"]))
+    transistor_errors = {k: error * 1e12 for k, error in tran["by_ref"].items()}
+    stepped, (crossing, model_crossing) = step_window(transistor_errors, model_errors, step_index, step_ps)
+    step_error = lm.trajectory_gap(transistor_errors, model_errors, stepped, step_ps)
+    tran_window = [transistor_errors[k] for k in stepped]
+    model_window = [model_errors[k] for k in stepped]
+    window_edges = ref[stepped[0] - first:stepped[-1] + 1 - first]
+    step_count, step_cycles = lm.count_decisions(*lm.decisions_per_cycle(window_edges, tran["early_pulses"],
+                                                                          tran["late_pulses"]))
+    model_sign = lm.first_change(sorted(model_codes), [model_codes[w] for w in sorted(model_codes)],
+                                 windows[step_index + 1])[1]
+    stepped_period_ns = (PERIOD_PS + step_ps) / 1e3
+    figures = [
+        ("step_window_ref_cycles", len(stepped)),
+        ("step_error_pct", step_error),
+        ("step_removed_pct", 100 * lm.share_removed(tran_window, step_ps, REF_PER_LOGIC)),
+        ("step_model_removed_pct", 100 * lm.share_removed(model_window, step_ps, REF_PER_LOGIC)),
+        ("step_crossing_ns", (crossing + 1) * stepped_period_ns),
+        ("step_model_crossing_ns", (model_crossing + 1) * stepped_period_ns),
+        ("step_overshoot_ps", lm.overshoot(tran_window, step_ps)),
+        ("step_model_overshoot_ps", lm.overshoot(model_window, step_ps)),
+        ("step_preload_fine", tran["preload_fine"]),
+        ("step_model_preload_fine", model_preload_fine),
+        ("step_preload_window", int(tran["preload_edge"] - windows[step_index + 1] - 1)),
+        ("step_decisions", step_count),
+        ("step_ref_cycles", step_cycles),
+        ("step_correction_sign_ok", int(tran["step_sign"] == int(np.sign(step_ps)))),
+        ("step_model_sign_agrees", int(model_sign == tran["step_sign"] != 0)),
+    ]
+    record = {
+        "periods_ps": [round(float(value), 4) for value in periods], "windows": [int(w) for w in windows],
+        "first_window": first_window, "preload": [tran["preload_edge"], *preload[:2], tran["preload_fine"]],
+        "window": [stepped[0], stepped[-1]], "step_error_pct": step_error,
+        "transistor_errors_ps": {str(k): round(v, 4) for k, v in sorted(transistor_errors.items()) if k > step_index - 8},
+    }
+    return {"figures": figures, "record": record, "model_errors": model_errors, "model_codes": model_codes,
+            "windows": windows}
+
+
 # Settling run
 
 def model_latency(latency_cycles):
@@ -1265,29 +1315,35 @@ def main(argv=None):
     fine_lock = first_fine_past(table, coarse, target)
     slope = element["period_slope"]
     fines, delays = table.curves[coarse]
-    step_ps = PERIOD_STEP_PS if delays[-1] - target >= target - delays[0] else -PERIOD_STEP_PS
     characterise_minutes = cacsam_sim.cpu_minutes()
     print(f"* lock point from the line table (out0 to out8) with the DAC at {state.dac}: coarse {coarse} fine "
           f"{state.fine_lock}, detector offset {offset_ps:.3f} ps")
     print_element(state, element, start)
     print(f"* with the table moved by that much: lock at fine {fine_lock}, fine range {target - delays[0]:.1f} ps "
           f"below and {delays[-1] - target:.1f} ps above")
+    step_ps = step_with_room(target - delays[0], delays[-1] - target, PERIOD_STEP_PS, slope)
 
     # The run ends on a count: the model's window on nominal logic windows, and a margin for the
-    # transistors' own crossing.
-    preload = filter_preload(np.sign(step_ps))
+    # transistors' own crossing. Where the fine range can't hold the step, the run holds lock alone.
     model_table = model_line(table)
-    window_refs = predict_window(model_table, offset_ps, coarse, tran_preset, slope, step_ps, preload)
-    run_refs = window_refs + RUN_MARGIN_LOGIC_CYCLES * REF_PER_LOGIC
-    print(f"* transistor run from coarse {coarse} fine {tran_preset} DAC {state.dac}, period step {step_ps:+.0f} ps "
-          f"after {LOCK_REF_CYCLES} reference cycles, then {run_refs} reference cycles "
-          f"(the model's window of {window_refs} and {RUN_MARGIN_LOGIC_CYCLES} logic cycles more), "
-          f"filter loaded with a1 {preload[0]} a2 {preload[1]} at the step, largest step {args.max_step_ps:g} ps")
-    first_rises, step_index = ref_rises(LOCK_REF_CYCLES, step_ps, run_refs)
-    preload_ps = first_rises[step_index + 1] + (PRELOAD_AFTER_INPUT_PS + REF_PER_LOGIC * PERIOD_PS)
-    _, data, tran_seconds, rises, step_index = transistor_run(setup, coarse, tran_preset, step_ps, run_refs,
+    if step_ps is None:
+        preload, preload_ps, run_refs = (0, 0, 5), 0.0, LOCK_ONLY_REF_CYCLES
+        print(f"* the fine range can't hold a {PERIOD_STEP_PS:g} ps step of the period with the DAC held, so the "
+              f"transistor run from coarse {coarse} fine {tran_preset} DAC {state.dac} holds lock for "
+              f"{LOCK_REF_CYCLES + run_refs} reference cycles with no step, largest step {args.max_step_ps:g} ps")
+    else:
+        preload = filter_preload(np.sign(step_ps))
+        window_refs = predict_window(model_table, offset_ps, coarse, tran_preset, slope, step_ps, preload)
+        run_refs = window_refs + RUN_MARGIN_LOGIC_CYCLES * REF_PER_LOGIC
+        print(f"* transistor run from coarse {coarse} fine {tran_preset} DAC {state.dac}, period step {step_ps:+.0f} ps "
+              f"after {LOCK_REF_CYCLES} reference cycles, then {run_refs} reference cycles "
+              f"(the model's window of {window_refs} and {RUN_MARGIN_LOGIC_CYCLES} logic cycles more), "
+              f"filter loaded with a1 {preload[0]} a2 {preload[1]} at the step, largest step {args.max_step_ps:g} ps")
+        first_rises, step_index = ref_rises(LOCK_REF_CYCLES, step_ps, run_refs)
+        preload_ps = first_rises[step_index + 1] + (PRELOAD_AFTER_INPUT_PS + REF_PER_LOGIC * PERIOD_PS)
+    _, data, tran_seconds, rises, step_index = transistor_run(setup, coarse, tran_preset, step_ps or 0.0, run_refs,
                                                               preload_ps, preload, start, args.max_step_ps)
-    tran = analyse_transistor_run(data, vdd, rises, step_index, preload_ps=preload_ps,
+    tran = analyse_transistor_run(data, vdd, rises, step_index, preload_ps=preload_ps or None,
                                   slopes=(element["p_slope"], element["n_slope"]))
     if tran["dac_code"] != state.dac:
         raise BenchError(f"the DAC's lines carry code {tran['dac_code']}, not the loaded {state.dac}")
@@ -1295,34 +1351,10 @@ def main(argv=None):
         raise BenchError("the code never moved in lock in the transistor run")
     per_cycle = tran_seconds / (len(rises) - 1)
     latency = model_latency(tran["latency_cycles"])
-
-    # model run of the same step from the same preset and the same filter state at the same
-    # clock edge, lined up on the transistor run's logic windows
-    ref, first = tran["ref"], tran["first_ref"]
-    windows = np.full(len(rises), -1)
-    windows[first:first + ref.size] = lm.comparison_windows(ref, tran["grants"], tran["clock"])
-    periods = np.concatenate([[PERIOD_PS], np.diff(rises) * 1e12])
-    first_window = int(np.searchsorted(tran["clock"], STARTUP_PS * 1e-12)) - 1
-    _, own_codes = model_step(model_table, offset_ps, coarse, tran_preset, latency, periods, windows, first_window,
-                              slope, preload=(tran["preload_edge"], *preload[:2], None))
-    model_preload_fine = own_codes[tran["preload_edge"] + 1]
-    model_errors, model_codes = model_step(model_table, offset_ps, coarse, tran_preset, latency, periods, windows,
-                                           first_window, slope,
-                                           preload=(tran["preload_edge"], *preload[:2], tran["preload_fine"]))
-    transistor_errors = {k: error * 1e12 for k, error in tran["by_ref"].items()}
-    stepped, (crossing, model_crossing) = step_window(transistor_errors, model_errors, step_index, step_ps)
-    step_error = lm.trajectory_gap(transistor_errors, model_errors, stepped, step_ps)
-    tran_window = [transistor_errors[k] for k in stepped]
-    model_window = [model_errors[k] for k in stepped]
-    removed = lm.share_removed(tran_window, step_ps, REF_PER_LOGIC)
-    model_removed = lm.share_removed(model_window, step_ps, REF_PER_LOGIC)
-    window_edges = ref[stepped[0] - first:stepped[-1] + 1 - first]
-    step_count, step_cycles = lm.count_decisions(*lm.decisions_per_cycle(window_edges, tran["early_pulses"],
-                                                                          tran["late_pulses"]))
-    step_sign_ok = int(tran["step_sign"] == int(np.sign(step_ps)))
-    model_sign = lm.first_change(sorted(model_codes), [model_codes[w] for w in sorted(model_codes)],
-                                 windows[step_index + 1])[1]
-    stepped_period_ns = (PERIOD_PS + step_ps) / 1e3
+    step = None
+    if step_ps is not None:
+        step = compare_step(tran, rises, step_index, model_table, offset_ps, coarse, tran_preset, latency, slope,
+                            preload, step_ps)
 
     # settling run on the behavioural line, from the fine code nearest 30 ps either side of lock
     presets = [fine_for_delay(table, coarse, target + side * SETTLE_PRESET_PS) for side in (-1, 1)]
@@ -1384,21 +1416,7 @@ def main(argv=None):
         ("step_ps", step_ps),
         ("line_delay_per_period", slope),
         ("step_max_step_ps", args.max_step_ps),
-        ("step_window_ref_cycles", len(stepped)),
-        ("step_error_pct", step_error),
-        ("step_removed_pct", 100 * removed),
-        ("step_model_removed_pct", 100 * model_removed),
-        ("step_crossing_ns", (crossing + 1) * stepped_period_ns),
-        ("step_model_crossing_ns", (model_crossing + 1) * stepped_period_ns),
-        ("step_overshoot_ps", lm.overshoot(tran_window, step_ps)),
-        ("step_model_overshoot_ps", lm.overshoot(model_window, step_ps)),
-        ("step_preload_fine", tran["preload_fine"]),
-        ("step_model_preload_fine", model_preload_fine),
-        ("step_preload_window", int(tran["preload_edge"] - windows[step_index + 1] - 1)),
-        ("step_decisions", step_count),
-        ("step_ref_cycles", step_cycles),
-        ("step_correction_sign_ok", step_sign_ok),
-        ("step_model_sign_agrees", int(model_sign == tran["step_sign"] != 0)),
+        *(step["figures"] if step else []),
         ("characterise_cpu_minutes", characterise_minutes),
         ("tran_cpu_minutes", tran_seconds / 60),
         ("tran_cpu_seconds_per_ref_cycle", per_cycle),
@@ -1409,14 +1427,14 @@ def main(argv=None):
     print("* locked: settling run locked, and in the transistor run every output toggles and each of the")
     print(f"*   {LOCK_REF_CYCLES} reference cycles before the step has one decision, with a first correction of the right sign")
     print("* phase_error_ps: settling run's mean error plus the transistor run's output skew")
-    print(f"* dac_code: the DAC code that the wrapper loads with the presets, by the placement above; the element")
+    print("* dac_code: the DAC code that the wrapper loads with the presets, by the placement above; the element")
     print("*   starts where the DAC holds it in lock (its levels less the element's DC currents through its")
     print("*   resistance) and is held there through the start-up, and")
     print("*   vtrkp_drift_mv, vtrkn_drift_mv and tap8_drift_ps are the largest moves of their per-cycle means from")
     print("*   the first cycle of the window that follows, tap 8's from the line's delay per volt on each node")
     print("* power_mw: the whole IP with its DAC, dac_power_uw the DAC's own supply over the same cycles")
     print("* step_error_pct: largest gap between the transistor and model errors after the input period steps by")
-    print(f"*   {step_ps:+.0f} ps, in percent of the step, over a window through the later first zero crossing and")
+    print(f"*   {PERIOD_STEP_PS:g} ps, in percent of the step, over a window through the later first zero crossing and")
     print(f"*   {PAST_CROSSING_LOGIC_CYCLES} logic cycles more; the model runs the line table, its change with the period")
     print("*   (line_delay_per_period) and the detector offset of this run from the same preset, with the logic's")
     print("*   mirror loaded at the same clock edge with the same a1, a2 and fine code as the wrapper loads")
@@ -1427,34 +1445,38 @@ def main(argv=None):
         if value is not None:
             print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
-    record = {
-        "generator": f"python3 benches/loop.py --corner {corner} --max-step-ps {args.max_step_ps:g} "
-                     + ("" if PERIOD_PS == cacsam_sim.NOMINAL_PERIOD_PS else f"--period-ps {PERIOD_PS:g} ")
-                     + f"--step-record {args.step_record or folder / 'step_record.json'}",
-        "source": f"transistor run of the whole IP (schematic) with the logic in d_cosim, at commit {started_at}",
-        "corner": corner, "period_ps": PERIOD_PS, "max_step_ps": args.max_step_ps, "table": table_rows(table_csv),
-        "offset_ps": offset_ps, "coarse": coarse, "preset_fine": tran_preset, "latency": latency,
-        "latency_cycles": tran["latency_cycles"], "slope": slope, "step_ps": step_ps, "step_index": step_index,
-        "periods_ps": [round(float(value), 4) for value in periods], "windows": [int(w) for w in windows],
-        "first_window": first_window, "preload": [tran["preload_edge"], *preload[:2], tran["preload_fine"]],
-        "window": [stepped[0], stepped[-1]], "step_error_pct": step_error,
-        "transistor_errors_ps": {str(k): round(v, 4) for k, v in sorted(transistor_errors.items()) if k > step_index - 8},
-    }
-    (folder / "step_record.json").write_text(json.dumps(record, indent=1) + "\n")
-    if args.step_record:
-        args.step_record.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(folder / "step_record.json", args.step_record)
-
     plot(folder / "lock_transient.png", settled, tran)
-    plot_step(folder / "step_response.png", tran, model_errors, model_codes, windows, step_index, step_ps)
-    for wanted, made in ((args.plot, "lock_transient.png"), (args.step_plot, "step_response.png")):
+    made = [(args.plot, "lock_transient.png")]
+    if step:
+        record = {
+            "generator": f"python3 benches/loop.py --corner {corner} --max-step-ps {args.max_step_ps:g} "
+                         + ("" if PERIOD_PS == cacsam_sim.NOMINAL_PERIOD_PS else f"--period-ps {PERIOD_PS:g} ")
+                         + f"--step-record {args.step_record or folder / 'step_record.json'}",
+            "source": f"transistor run of the whole IP (schematic) with the logic in d_cosim, at commit {started_at}",
+            "corner": corner, "period_ps": PERIOD_PS, "max_step_ps": args.max_step_ps, "table": table_rows(table_csv),
+            "offset_ps": offset_ps, "coarse": coarse, "preset_fine": tran_preset, "latency": latency,
+            "latency_cycles": tran["latency_cycles"], "slope": slope, "step_ps": step_ps, "step_index": step_index,
+            **step["record"],
+        }
+        (folder / "step_record.json").write_text(json.dumps(record, indent=1) + "\n")
+        if args.step_record:
+            args.step_record.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(folder / "step_record.json", args.step_record)
+        plot_step(folder / "step_response.png", tran, step["model_errors"], step["model_codes"], step["windows"],
+                  step_index, step_ps)
+        made.append((args.step_plot, "step_response.png"))
+    for wanted, name in made:
         if wanted:
             wanted.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(folder / made, wanted)
+            shutil.copyfile(folder / name, wanted)
     print(f"cpu_minutes = {cacsam_sim.cpu_minutes():.2f}")
     if abs(tran["tap8_drift_ps"]) > drift_limit:
         raise BenchError(f"the element moved tap 8 by {tran['tap8_drift_ps']:+.3f} ps over the run's window, more than "
                          f"{drift_limit:g} ps, so the run did not start settled")
+    if step is None:
+        raise BenchError(f"the fine range at coarse {coarse} holds {target - delays[0]:.1f} ps below the lock and "
+                         f"{delays[-1] - target:.1f} ps above, short of a {PERIOD_STEP_PS:g} ps step of the period, "
+                         "so the step and its figures are missing")
 
 
 if __name__ == "__main__":

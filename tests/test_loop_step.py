@@ -184,6 +184,17 @@ def test_boot_end_missing_repeated_or_late_fails(text):
         loop.boot_end_ps(text)
 
 
+@pytest.mark.parametrize("below, above, sign", [(22.5, 44.5, 1), (44.5, 22.5, -1)])
+def test_step_goes_toward_the_larger_part_of_the_fine_range(below, above, sign):
+    assert loop.step_with_room(below, above, 30.0, -0.1) == sign * 30.0
+
+
+@pytest.mark.parametrize("below, above", [(13.6, 24.8), (24.8, 13.6), (10.0, 32.0)])
+def test_no_step_where_the_fine_range_can_not_hold_it(below, above):
+    # 32 ps is short of the 33 ps that the step asks for once the line shortens with the period
+    assert loop.step_with_room(below, above, 30.0, -0.1) is None
+
+
 # deck, model run and window
 
 def test_deck_takes_the_largest_step():
