@@ -5,3 +5,20 @@ The first loop runs with the element at DAC code 512 started vtrkp and vtrkn at 
 The current is not a small leakage that a first-order correction removes. It changes with the codes (68 and 158 nA at coarse 9, fine 69) and steeply with the levels: at coarse 9 the current drawn from vtrkp grew from 102 to 159 nA when vtrkp fell by 7 mV and vtrkn by 16 mV, while the one from vtrkn fell from 152 to 55 nA. A start at the DAC's levels moved by the current measured there left tap 8 drifting by -1.38 ps over the run's window at tt (vtrkp -1.6 mV, vtrkn +3.1 mV), and a start after two Newton steps on the measured conductance overshot to +1.47 ps (vtrkp +1.0 mV, vtrkn -3.0 mV). Both are far over the tenth of the static phase error's 3 ps that a settled start allows. The line deck's currents are taken with stiff nodes, while in the IP the nodes ripple behind 1 pF, and the two runs' drifts put the IP's balance between the two starts, so the stiff-node current is itself off by some tens of nanoamperes.
 
 The bench now starts the element at the DAC's levels moved by the current that the line deck measures at the lock codes after 24 periods, holds both nodes there through the start-up, and fails when tap 8's drift over the window exceeds 0.3 ps, which it does at tt. A settled start at this output resistance would need a whole-IP run of several microseconds. The offset and its change with the codes both scale with the DAC's output resistance, so a DAC of about a tenth of the resistance with ten times the capacitor would keep the 137 ns and should take the drift to about 0.15 ps (not simulated).
+
+## With the DAC without a filter resistor
+
+The ladder's 13 kOhm now drives each node straight into 2.8 pF (failure note: Element's DC current through the DAC's filter resistor), so the same currents give about a seventh of the offset. The bench keeps its start, the DAC's levels moved by the line deck's currents through the slow path's output resistance, and holds it to the end of a 5 ns start-up. The runs below are `python3 benches/loop.py --corner C` on the schematic, tt at cb91928 and ss at 6c80463 (which changes nothing that tt runs through).
+
+| Figure | tt_0v70_25c | ss_0v665_105c |
+|---|---|---|
+| Lock codes and DAC code | coarse 13, fine 84, 512 | coarse 0, fine 90, 512 |
+| Line's delay per volt, vtrkp and vtrkn | 337.9, −211.8 ps/V | 521.2, −288.5 ps/V |
+| Current drawn from vtrkp and vtrkn on the line deck | 59.3, 65.7 nA | 41.7, 18.1 nA |
+| Start below the DAC's levels | 0.77, 0.86 mV | 0.62, 0.27 mV |
+| Tap 8 at the start against the DAC's levels | −0.08 ps | −0.25 ps |
+| Drift of vtrkp and vtrkn over the window | +0.220, +0.534 mV | +0.212, −0.419 mV |
+| Tap 8's drift over the window (limit 0.3 ps) | −0.071 ps | +0.088 ps |
+| Window | 66.8 ns | 60.5 ns |
+
+Both nodes move by less than the offset itself, and their effects on tap 8 partly cancel, because the line lengthens as vtrkp rises and shortens as vtrkn does. At tt both nodes rose, so the whole IP draws less than the line deck's stiff nodes do. Across the window's 1.5 slow time constants that points to about 37 and 14 nA, against 59 and 66 nA on the line deck. A start at the DAC's own levels would have drifted by about −0.1 ps at tt, also inside the limit.
