@@ -494,10 +494,10 @@ def dac_code_on_lines(t, lines, times, level):
 
 # Lock point with the element placed
 
-def follow_tracking(setup, rule, coarse, code, target_ps, falling, known=(), shift=(0.0, 0.0)):
+def follow_tracking(setup, rule, coarse, code, target_ps, falling, known=()):
     """DAC code at which tracking leaves the fine code out of its end eighth, from a sweep of the
-    ideal DAC's levels, moved by shift (V, V), at the eighth's edge, from code downward (falling)
-    or upward to the ceiling. known holds rows of element_sweep at that edge to reuse."""
+    ideal DAC's levels at the eighth's edge, from code downward (falling) or upward to the
+    ceiling. known holds rows of element_sweep at that edge to reuse."""
     vdd = corner_vdd(setup)
     edge = rule.low + 1 if falling else rule.high - 1
     direction = -1 if falling else 1
@@ -507,7 +507,7 @@ def follow_tracking(setup, rule, coarse, code, target_ps, falling, known=(), shi
     rows = [reused[c] for c in codes if c in reused]
     todo = [c for c in codes if c not in reused]
     if todo:
-        steps = [(coarse, edge, PERIOD_PS, *shifted(dac_levels(c, vdd), shift), ELEMENT_CYCLES) for c in todo]
+        steps = [(coarse, edge, PERIOD_PS, *dac_levels(c, vdd), ELEMENT_CYCLES) for c in todo]
         rows += [dict(row, code=c) for row, c in zip(element_sweep(setup, "loop_tracking", steps), todo)]
     rows.sort(key=lambda row: row["code"])
     found = tracked_code([row["code"] for row in rows], [row["delay_ps"] for row in rows], target_ps, falling)
@@ -644,72 +644,25 @@ def element_start(state, element):
     return ElementStart(state.dac, *shifted(state.levels, running_shift(element["row"], state.output)))
 
 
-def start_offset_ps(state, element, start):
-    """How much the line's delay at the start's levels differs from the table's (ps)."""
-    return (element["p_slope"] * (start.vtrkp - state.levels[0])
-            + element["n_slope"] * (start.vtrkn - state.levels[1]))
-
-
-def offset_table(path, delta_ps, out):
-    """The table at path with every delay moved by delta_ps, written to out; returns it read."""
-    table = read_table(path)
-    rows = [(coarse, int(fine), float(delay) + delta_ps) for coarse, (fines, delays) in sorted(table.curves.items())
-            for fine, delay in zip(fines, delays)]
-    with open(out, "w") as file:
-        file.write(f"# {Path(path).name} with every delay moved by {delta_ps:+.3f} ps, benches/loop.py\n")
-        file.write("coarse,fine,delay_ps\n")
-        for coarse, fine, delay in rows:
-            file.write(f"{coarse},{fine},{delay:.3f}\n")
-    return read_table(out)
-
-
 def prepare_run(setup, state, step_ps=None, name="loop_lock"):
     """The element at the lock point, where it starts, and the transistor run's preset.
 
-    The DAC's nodes sit below its own levels in lock by the element's DC currents, so the line
-    runs faster or slower than the table measured at those levels by start_offset_ps. The table
-    is moved by that much for the preset and the model. Where that puts the lock fine code in an
-    end eighth, tracking moves the DAC on, which the bench follows with the levels moved alike and
-    then characterises the band there once more. Returns the LockState, lock_sweep's figures, the
-    ElementStart, that offset, the moved table's path and table, and the preset fine code, long by
-    TRAN_MARGIN_PS or a code more."""
-    for attempt in range(2):
-        first = max(state.fine_lock + 1, first_fine_past(state.table, state.coarse, state.target_ps + TRAN_MARGIN_PS))
-        element = lock_sweep(setup, state.coarse, first, state.levels, step_ps, name)
-        start = element_start(state, element)
-        delta = start_offset_ps(state, element, start)
-        moved_csv = setup.folder / f"{Path(state.table_csv).stem}_in_lock.csv"
-        moved = offset_table(state.table_csv, delta, moved_csv)
-        lock = first_fine_past(moved, state.coarse, state.target_ps)
-        if state.rule.low < lock < state.rule.high:
-            preset = max(lock + 1, first_fine_past(moved, state.coarse, state.target_ps + TRAN_MARGIN_PS))
-            return state, element, start, delta, moved_csv, moved, preset
-        if attempt:
-            break
-        falling = lock <= state.rule.low
-        shift = (start.vtrkp - state.levels[0], start.vtrkn - state.levels[1])
-        dac, rows = follow_tracking(setup, state.rule, state.coarse, state.dac, state.target_ps, falling, shift=shift)
-        output = dac_output(setup, dac)[state.path]
-        levels = (output["vtrkp"], output["vtrkn"])
-        csv, _, _ = characterise_band(setup, f"loop_line_{dac}", levels, state.rule.step_back)
-        table = read_table(csv)
-        story = (f"{state.story}, and with the element's DC currents the lock fine code {lock} lies in an end eighth, "
-                 f"so tracking takes the DAC {'down' if falling else 'up'} to {dac}")
-        state = dataclasses.replace(state, dac=dac, story=story, table_csv=csv, table=table, levels=levels,
-                                    output=output, tracking_rows=rows,
-                                    fine_lock=lock_fine_at(table, state.coarse, state.target_ps))
-    raise BenchError(f"with the element's DC currents the lock fine code {lock} lies in an end eighth at DAC {state.dac}")
+    The element starts at the DAC's own levels. Its DC currents pull the nodes in lock through the
+    ladder's 13 kOhm by a millivolt or two, and the line's delay moves the opposite way on vtrkp
+    and vtrkn, so tap 8's drift from such a start stays under a tenth of a picosecond at the
+    corners (failure note: Element's DC current through the DAC's resistance). Returns lock_sweep's
+    figures, the ElementStart and the preset fine code, long by TRAN_MARGIN_PS or a code more."""
+    preset = max(state.fine_lock + 1, first_fine_past(state.table, state.coarse, state.target_ps + TRAN_MARGIN_PS))
+    element = lock_sweep(setup, state.coarse, preset, state.levels, step_ps, name)
+    return element, ElementStart(state.dac, *state.levels), preset
 
 
-def print_element(state, element, start, out=print):
+def print_element(state, element, out=print):
     out(f"* element at the lock codes, vtrkp and vtrkn from ideal sources at {state.levels[0]:.5f} and "
         f"{state.levels[1]:.5f} V as in the line table: {element['p_slope']:.1f} ps/V on vtrkp, "
         f"{element['n_slope']:.1f} ps/V on vtrkn, delay {element['delay_ps']:.2f} ps at the outputs and "
-        f"{element['diff_ps']:.2f} ps at the rails' crossings")
-    moved = start_offset_ps(state, element, start)
-    out(f"*   the DC currents there, {element['row']['into_p'] * -1e9:.1f} and {element['row']['into_n'] * -1e9:.1f} nA "
-        f"drawn, put the DAC's nodes at {start.vtrkp:.5f} and {start.vtrkn:.5f} V in lock, {moved:+.2f} ps of "
-        f"delay from the table's levels")
+        f"{element['diff_ps']:.2f} ps at the rails' crossings, with {element['row']['into_p'] * -1e9:.1f} and "
+        f"{element['row']['into_n'] * -1e9:.1f} nA drawn from the two nodes")
 
 
 def corner_vdd(setup):
@@ -1311,16 +1264,15 @@ def main(argv=None):
     # Transistor run, long by a code or a few at an accumulator boundary, so the first late decision
     # moves the code. The margin covers the difference between the line bench and the whole IP, about
     # a picosecond, which would otherwise leave the sign of the first decision to chance.
-    state, element, start, start_offset, table_csv, table, tran_preset = prepare_run(setup, state, PERIOD_STEP_PS)
-    fine_lock = first_fine_past(table, coarse, target)
+    element, start, tran_preset = prepare_run(setup, state, PERIOD_STEP_PS)
+    table_csv, table = state.table_csv, state.table
     slope = element["period_slope"]
     fines, delays = table.curves[coarse]
     characterise_minutes = cacsam_sim.cpu_minutes()
     print(f"* lock point from the line table (out0 to out8) with the DAC at {state.dac}: coarse {coarse} fine "
-          f"{state.fine_lock}, detector offset {offset_ps:.3f} ps")
-    print_element(state, element, start)
-    print(f"* with the table moved by that much: lock at fine {fine_lock}, fine range {target - delays[0]:.1f} ps "
-          f"below and {delays[-1] - target:.1f} ps above")
+          f"{state.fine_lock}, detector offset {offset_ps:.3f} ps, fine range {target - delays[0]:.1f} ps below "
+          f"and {delays[-1] - target:.1f} ps above")
+    print_element(state, element)
     step_ps = step_with_room(target - delays[0], delays[-1] - target, PERIOD_STEP_PS, slope)
 
     # The run ends on a count: the model's window on nominal logic windows, and a margin for the
@@ -1405,7 +1357,6 @@ def main(argv=None):
         ("element_ps_per_v_vtrkn", element["n_slope"]),
         ("element_start_vtrkp_v", start.vtrkp),
         ("element_start_vtrkn_v", start.vtrkn),
-        ("element_start_offset_ps", start_offset),
         ("element_current_p_na", -element["row"]["into_p"] * 1e9),
         ("element_current_n_na", -element["row"]["into_n"] * 1e9),
         ("drift_window_ns", tran["window_ns"]),
@@ -1428,8 +1379,7 @@ def main(argv=None):
     print(f"*   {LOCK_REF_CYCLES} reference cycles before the step has one decision, with a first correction of the right sign")
     print("* phase_error_ps: settling run's mean error plus the transistor run's output skew")
     print("* dac_code: the DAC code that the wrapper loads with the presets, by the placement above; the element")
-    print("*   starts where the DAC holds it in lock (its levels less the element's DC currents through its")
-    print("*   resistance) and is held there through the start-up, and")
+    print("*   starts at the DAC's own levels and is held there through the start-up, and")
     print("*   vtrkp_drift_mv, vtrkn_drift_mv and tap8_drift_ps are the largest moves of their per-cycle means from")
     print("*   the first cycle of the window that follows, tap 8's from the line's delay per volt on each node")
     print("* power_mw: the whole IP with its DAC, dac_power_uw the DAC's own supply over the same cycles")

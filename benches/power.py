@@ -113,11 +113,11 @@ def main(argv=None):
     # the loop bench's lock point, element and transistor-run preset, from the same characterisation
     state = loop.find_lock(setup)
     coarse = state.coarse
-    state, element, start, _, _, _, fine = loop.prepare_run(setup, state, name="power_lock")
+    element, start, fine = loop.prepare_run(setup, state, name="power_lock")
     characterise_minutes = cacsam_sim.cpu_minutes()
     print(f"* lock point as the loop bench finds it: coarse {coarse} fine {state.fine_lock} DAC {state.dac} "
           f"({state.story}); run from coarse {coarse} fine {fine}")
-    loop.print_element(state, element, start)
+    loop.print_element(state, element)
 
     data, loop_data, tran_minutes = run(setup, coarse, fine, start)
     power, error, cycles, toggling = analyse(data, vdd)

@@ -295,7 +295,21 @@ def test_element_start_moves_the_dac_levels_by_the_currents():
     element = {"row": {"into_p": -100e-9, "into_n": 40e-9}, "p_slope": 600.0, "n_slope": -500.0}
     start = loop.element_start(state, element)
     assert (start.dac, start.vtrkp, start.vtrkn) == (512, pytest.approx(0.34), pytest.approx(0.351))
-    assert loop.start_offset_ps(state, element, start) == pytest.approx(600.0 * -0.01 - 500.0 * 0.002)
+
+
+@pytest.mark.parametrize("fine_lock, preset", [(80, 82), (82, 83)])
+def test_run_starts_at_the_dac_levels_long_by_the_margin(monkeypatch, fine_lock, preset):
+    from model.cacsam_model import LineTable
+    # 1 ps a code at coarse 9, so the 2 ps margin puts the preset two codes past T
+    table = LineTable([(9, fine, 420.0 + fine) for fine in range(0, 128, 16)] + [(9, 127, 547.0)])
+    state = loop.LockState(None, 512, "", 0.0, 500.0, None, table, 9, fine_lock, (0.35, 0.349),
+                           {"r_p": 13e3, "r_n": 13e3}, [])
+    swept = []
+    monkeypatch.setattr(loop, "lock_sweep", lambda setup, coarse, fine, levels, step, name: swept.append(
+        (coarse, fine, levels)) or {"row": {"into_p": -100e-9, "into_n": 40e-9}})
+    element, start, found = loop.prepare_run(None, state, 30.0)
+    assert found == preset and swept == [(9, preset, (0.35, 0.349))]
+    assert (start.dac, start.vtrkp, start.vtrkn) == (512, 0.35, 0.349)
 
 
 def test_only_the_band_top_fine_codes_may_lose_the_swing():
