@@ -104,7 +104,7 @@ abridge_out [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_
 * The whole IP has no DC solution that gmin or source stepping can find (the detector's latches),
 * so the run starts from zero volts. The power-on RC starts charged, as long after power-up.
 .ic v(xana.xbias.rc)={vdd}
-* The element starts where the DAC holds it in lock, and the bench holds it there through 100 ohm
+* The element starts at the DAC's own levels, and the bench holds it there through 100 ohm
 * until hold_until, the end of the start-up. The line's first edges from zero volts move the
 * element's charge by tens of millivolts, and the DAC's slow path would take 40 to 50 ns to remove it.
 .ic v(xana.vtrkp)={vtrkp_start} v(xana.vtrkn)={vtrkn_start}

@@ -110,8 +110,8 @@ abridge_out [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_
 * The whole IP has no DC solution that gmin or source stepping can find (the detector's latches),
 * so the run starts from zero volts. The power-on RC starts charged, as long after power-up.
 .ic v(xana.xbias.rc)={vdd}
-* The element starts where the DAC holds it in lock, held there through 100 ohm until the end
-* of the start-up, as in the loop deck
+* The element starts at the DAC's own levels, held there through 100 ohm until the end of the
+* start-up, as in the loop deck
 .ic v(xana.vtrkp)={vtrkp_start} v(xana.vtrkn)={vtrkn_start}
 Bhold_p xana.vtrkp 0 I=(time < {hold_until} ? (v(xana.vtrkp)-{vtrkp_start})/100 : 0)
 Bhold_n xana.vtrkn 0 I=(time < {hold_until} ? (v(xana.vtrkn)-{vtrkn_start})/100 : 0)
