@@ -41,8 +41,12 @@ MIN_FINE_POINTS = 6
 LINE_FINE_CODES = (0, 16, 32, 48, 64, 80, 96, 104, 112, 120, 127)
 
 # Start-up of the transistor run, which starts from zero volts (uic) and reaches the preset codes
-# after the logic's boot. Measurements skip it, and the logic sees no decision before it.
-STARTUP_PS = 3000.0
+# after the logic's boot. Measurements skip it, and the logic sees no decision before it. It also
+# holds the DAC's release: the logic lets the fast path go at about 1.8 ns, and the boost ladder's
+# drivers switch about 1.5 ns later, drawing some 40 mA from the DAC's supply for 0.3 ns at tt. The
+# DAC's supply current then settles within about a nanosecond.
+STARTUP_PS = 5000.0
+BOOST_SETTLE_PS = 1000.0
 
 # Reference cycles in lock before the period steps, and the step window: it runs through the
 # later of the two first zero crossings and this many logic cycles past it, which holds the
@@ -53,6 +57,8 @@ PAST_CROSSING_LOGIC_CYCLES = 4
 RUN_MARGIN_LOGIC_CYCLES = 4
 PREDICTION_LOGIC_CYCLES = 160
 PREDICTION_LATENCY = 3
+# A run that holds lock with no step covers about as long a window as a step run at tt does
+LOCK_ONLY_REF_CYCLES = 96
 
 # The filter is loaded after the clk_logic edge that takes the first decision on a ref edge that
 # sees the step, because that logic window can hold decisions from before the step too, and a
@@ -134,6 +140,15 @@ def fine_for_delay(table, coarse, delay_ps):
     codes = np.arange(int(fines[0]), int(fines[-1]) + 1)
     line = np.interp(codes, fines, delays)
     return int(codes[np.argmin(np.abs(line - delay_ps))])
+
+
+def step_with_room(below_ps, above_ps, step_ps, period_slope):
+    """The input period's step, signed toward the larger part of the fine range, or None when that
+    part can't hold it. A step s asks the fine code for s(1 - period_slope), since the line's delay
+    moves by period_slope ps a ps of period, and the wrapper holds the DAC, so the fine range
+    alone takes it."""
+    step = abs(step_ps) if above_ps >= below_ps else -abs(step_ps)
+    return step if max(above_ps, below_ps) >= abs(step) * (1 - period_slope) else None
 
 
 def largest_fine_step(table, coarse):
@@ -237,7 +252,7 @@ def element_deck(stimuli):
     return text[:found.start()] + f"wrdata line.dat {found[1]} i(Vtrkp) i(Vtrkn)" + text[found.end():]
 
 
-# the line deck's own columns, then the currents into the vtrkp and vtrkn sources
+# the line deck's columns and the two sources' currents
 LINE_COLUMNS = line.LINE_COLUMNS + 4
 OUT_COLUMNS = 18
 
@@ -453,6 +468,21 @@ def drift_limit_ps(limits=cacsam_sim.LIMITS):
     return rows["static_phase_error"]["max"] / 10
 
 
+def boost_release(t, enable, level, start, settle=BOOST_SETTLE_PS * 1e-12):
+    """When the DAC's boost ladder let go (its gate enable's last fall, s), which must come at
+    least settle before start, with the enable low from there on."""
+    t, enable = lm._waveform(t, enable)
+    if enable[-1] >= level or np.any(enable[t >= start] >= level):
+        raise lm.MeasureError("the DAC's boost ladder is on in the measured window")
+    falls = lm.crossings(t, enable, level, "fall")
+    if falls.size == 0:
+        raise lm.MeasureError("the DAC's boost ladder never let go")
+    if falls[-1] > start - settle:
+        raise lm.MeasureError(f"the DAC's boost ladder let go at {falls[-1] * 1e9:.2f} ns, less than "
+                              f"{settle * 1e9:g} ns before the measured window")
+    return float(falls[-1])
+
+
 def dac_code_on_lines(t, lines, times, level):
     """DAC code on trk0 to trk9 at each time, and fail unless it stays one code."""
     bits = np.stack([lm.sample(t, wave, times, level) for wave in lines], axis=1)
@@ -464,26 +494,10 @@ def dac_code_on_lines(t, lines, times, level):
 
 # Lock point with the element placed
 
-@dataclasses.dataclass
-class LockState:
-    """The corner's lock point as the logic reaches it, and the element's figures there."""
-    rule: PlacementRule
-    dac: int
-    story: str
-    offset_ps: float
-    target_ps: float
-    table_csv: Path
-    table: object
-    coarse: int
-    fine_lock: int
-    tracking_rows: list
-    output: dict
-
-
-def follow_tracking(setup, rule, coarse, code, target_ps, falling, known=(), shift=(0.0, 0.0)):
+def follow_tracking(setup, rule, coarse, code, target_ps, falling, known=()):
     """DAC code at which tracking leaves the fine code out of its end eighth, from a sweep of the
-    ideal DAC's levels, moved by shift (V, V), at the eighth's edge, from code downward (falling)
-    or upward to the ceiling. known holds rows of element_sweep at that edge to reuse."""
+    ideal DAC's levels at the eighth's edge, from code downward (falling) or upward to the
+    ceiling. known holds rows of element_sweep at that edge to reuse."""
     vdd = corner_vdd(setup)
     edge = rule.low + 1 if falling else rule.high - 1
     direction = -1 if falling else 1
@@ -493,7 +507,7 @@ def follow_tracking(setup, rule, coarse, code, target_ps, falling, known=(), shi
     rows = [reused[c] for c in codes if c in reused]
     todo = [c for c in codes if c not in reused]
     if todo:
-        steps = [(coarse, edge, PERIOD_PS, *shifted(dac_levels(c, vdd), shift), ELEMENT_CYCLES) for c in todo]
+        steps = [(coarse, edge, PERIOD_PS, *dac_levels(c, vdd), ELEMENT_CYCLES) for c in todo]
         rows += [dict(row, code=c) for row, c in zip(element_sweep(setup, "loop_tracking", steps), todo)]
     rows.sort(key=lambda row: row["code"])
     found = tracked_code([row["code"] for row in rows], [row["delay_ps"] for row in rows], target_ps, falling)
@@ -630,72 +644,25 @@ def element_start(state, element):
     return ElementStart(state.dac, *shifted(state.levels, running_shift(element["row"], state.output)))
 
 
-def start_offset_ps(state, element, start):
-    """How much the line's delay at the start's levels differs from the table's (ps)."""
-    return (element["p_slope"] * (start.vtrkp - state.levels[0])
-            + element["n_slope"] * (start.vtrkn - state.levels[1]))
-
-
-def offset_table(path, delta_ps, out):
-    """The table at path with every delay moved by delta_ps, written to out; returns it read."""
-    table = read_table(path)
-    rows = [(coarse, int(fine), float(delay) + delta_ps) for coarse, (fines, delays) in sorted(table.curves.items())
-            for fine, delay in zip(fines, delays)]
-    with open(out, "w") as file:
-        file.write(f"# {Path(path).name} with every delay moved by {delta_ps:+.3f} ps, benches/loop.py\n")
-        file.write("coarse,fine,delay_ps\n")
-        for coarse, fine, delay in rows:
-            file.write(f"{coarse},{fine},{delay:.3f}\n")
-    return read_table(out)
-
-
 def prepare_run(setup, state, step_ps=None, name="loop_lock"):
     """The element at the lock point, where it starts, and the transistor run's preset.
 
-    The DAC's nodes sit below its own levels in lock by the element's DC currents, so the line
-    runs faster or slower than the table measured at those levels by start_offset_ps. The table
-    is moved by that much for the preset and the model. Where that puts the lock fine code in an
-    end eighth, tracking moves the DAC on, which the bench follows with the levels moved alike and
-    then characterises the band there once more. Returns the LockState, lock_sweep's figures, the
-    ElementStart, that offset, the moved table's path and table, and the preset fine code, long by
-    TRAN_MARGIN_PS or a code more."""
-    for attempt in range(2):
-        first = max(state.fine_lock + 1, first_fine_past(state.table, state.coarse, state.target_ps + TRAN_MARGIN_PS))
-        element = lock_sweep(setup, state.coarse, first, state.levels, step_ps, name)
-        start = element_start(state, element)
-        delta = start_offset_ps(state, element, start)
-        moved_csv = setup.folder / f"{Path(state.table_csv).stem}_in_lock.csv"
-        moved = offset_table(state.table_csv, delta, moved_csv)
-        lock = first_fine_past(moved, state.coarse, state.target_ps)
-        if state.rule.low < lock < state.rule.high:
-            preset = max(lock + 1, first_fine_past(moved, state.coarse, state.target_ps + TRAN_MARGIN_PS))
-            return state, element, start, delta, moved_csv, moved, preset
-        if attempt:
-            break
-        falling = lock <= state.rule.low
-        shift = (start.vtrkp - state.levels[0], start.vtrkn - state.levels[1])
-        dac, rows = follow_tracking(setup, state.rule, state.coarse, state.dac, state.target_ps, falling, shift=shift)
-        output = dac_output(setup, dac)[state.path]
-        levels = (output["vtrkp"], output["vtrkn"])
-        csv, _, _ = characterise_band(setup, f"loop_line_{dac}", levels, state.rule.step_back)
-        table = read_table(csv)
-        story = (f"{state.story}, and with the element's DC currents the lock fine code {lock} lies in an end eighth, "
-                 f"so tracking takes the DAC {'down' if falling else 'up'} to {dac}")
-        state = dataclasses.replace(state, dac=dac, story=story, table_csv=csv, table=table, levels=levels,
-                                    output=output, tracking_rows=rows,
-                                    fine_lock=lock_fine_at(table, state.coarse, state.target_ps))
-    raise BenchError(f"with the element's DC currents the lock fine code {lock} lies in an end eighth at DAC {state.dac}")
+    The element starts at the DAC's own levels. Its DC currents pull the nodes in lock through the
+    ladder's 13 kOhm by a millivolt or two, and the line's delay moves the opposite way on vtrkp
+    and vtrkn, so tap 8's drift from such a start stays under a tenth of a picosecond at the
+    corners (failure note: Element's DC current through the DAC's resistance). Returns lock_sweep's
+    figures, the ElementStart and the preset fine code, long by TRAN_MARGIN_PS or a code more."""
+    preset = max(state.fine_lock + 1, first_fine_past(state.table, state.coarse, state.target_ps + TRAN_MARGIN_PS))
+    element = lock_sweep(setup, state.coarse, preset, state.levels, step_ps, name)
+    return element, ElementStart(state.dac, *state.levels), preset
 
 
-def print_element(state, element, start, out=print):
+def print_element(state, element, out=print):
     out(f"* element at the lock codes, vtrkp and vtrkn from ideal sources at {state.levels[0]:.5f} and "
         f"{state.levels[1]:.5f} V as in the line table: {element['p_slope']:.1f} ps/V on vtrkp, "
         f"{element['n_slope']:.1f} ps/V on vtrkn, delay {element['delay_ps']:.2f} ps at the outputs and "
-        f"{element['diff_ps']:.2f} ps at the rails' crossings")
-    moved = start_offset_ps(state, element, start)
-    out(f"*   the DC currents there, {element['row']['into_p'] * -1e9:.1f} and {element['row']['into_n'] * -1e9:.1f} nA "
-        f"drawn, put the DAC's nodes at {start.vtrkp:.5f} and {start.vtrkn:.5f} V in lock, {moved:+.2f} ps of "
-        f"delay from the table's levels")
+        f"{element['diff_ps']:.2f} ps at the rails' crossings, with {element['row']['into_p'] * -1e9:.1f} and "
+        f"{element['row']['into_n'] * -1e9:.1f} nA drawn from the two nodes")
 
 
 def corner_vdd(setup):
@@ -838,14 +805,27 @@ def filter_preload(sign):
 
 
 run_checked = cacsam_sim.run_past_reversals
+BOOT_DONE = re.compile(r"(?m)^boot done at (\d+) ps$")
+
+
+def boot_end_ps(text, startup_ps=STARTUP_PS):
+    """When the wrapper's boot handed the logic to the divider (ps), which must come before the
+    start-up's end, since nothing is measured until then."""
+    found = BOOT_DONE.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"the run's log reports the wrapper's boot {len(found)} times, not once")
+    end = float(found[0])
+    if end >= startup_ps:
+        raise BenchError(f"the wrapper's boot ends at {end:g} ps, past the start-up's {startup_ps:g} ps")
+    return end
 
 
 def transistor_run(setup, preset_coarse, preset_fine, step_ps, window_refs, preload_ps, preload, start,
                    max_step_ps=MAX_STEP_PS, name="loop_tran"):
     """Whole IP from the preset codes with the outputs open: LOCK_REF_CYCLES at PERIOD_PS, then
     the period steps by step_ps for window_refs reference cycles, with the filter loaded as
-    preload (a1, a2, gain index) after preload_ps. The DAC's code is loaded with the presets and
-    the element starts as start (an ElementStart)."""
+    preload (a1, a2, gain index) after preload_ps, or not at all with preload_ps 0. The DAC's code
+    is loaded with the presets and the element starts as start (an ElementStart)."""
     image = compile_logic(setup, preset_coarse, preset_fine, boot_edges=6, oe_open=True, hold_ps=STARTUP_PS,
                           preload_ps=preload_ps, preload=preload, preset_trk=start.dac)
     write_analog_dac(setup.folder)
@@ -858,8 +838,9 @@ def transistor_run(setup, preset_coarse, preset_fine, step_ps, window_refs, prel
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = run_checked(setup, name, transistor_deck(step_ps, step_index, stop_ps, max_step_ps, start),
                        STARTUP_PS * 1e-12, max_step_ps * 1e-12)
-    if "preload at " not in text:
+    if preload_ps and "preload at " not in text:
         raise BenchError(f"the wrapper in {image} never loaded the filter")
+    boot_end_ps(text)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return text, setup.folder / "loop_tran.txt", seconds, rises * 1e-12, step_index
@@ -878,7 +859,7 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS, pr
     """
     names = (["time", "v(xana.tap0)", "v(xana.tap8)", "v(xana.out0)", "v(clk_logic)", "v(early)", "v(late)",
               "v(xana.xbbpd.early_g)", "v(xana.xbbpd.late_g)", "i(vdd)", "i(vdd_dac)", "v(xana.vtrkp)",
-              "v(xana.vtrkn)", "v(trk_fast)"]
+              "v(xana.vtrkn)", "v(trk_fast)", "v(xana.xdac.hen)"]
              + [f"v(ph{k})" for k in range(1, 9)] + [f"v({line})" for line in CODE_LINES]
              + [f"v(fine{bit})" for bit in range(7)] + [f"v({line})" for line in TRK_LINES])
     data = lm.read_wrdata(path, *names)
@@ -891,8 +872,10 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS, pr
     ref, first = lm.number_edges(ref_all, rises, start, t[-1])
     fb = lm.crossings(t, data["v(xana.tap8)"], level)
     error_times, errors = lm.phase_errors(fb[fb > ref[0]], ref, PERIOD_PS * 1e-12)
+    # outputs after the start-up alone, since the start from zero volts can skip an edge of out0
+    out_refs = lm.crossings(t, data["v(xana.out0)"], level)
     out_times, out_errors = lm.phase_errors(lm.crossings(t, data["v(ph8)"], level),
-                                            lm.crossings(t, data["v(xana.out0)"], level), PERIOD_PS * 1e-12)
+                                            out_refs[out_refs > start - PERIOD_PS * 1e-12], PERIOD_PS * 1e-12)
     step_time = ref[step_index + 1 - first]
 
     # codes once a logic cycle, half a cycle after each clk_logic edge
@@ -956,6 +939,7 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS, pr
     dac_code = dac_code_on_lines(t, [data[f"v({line})"] for line in TRK_LINES], window_edges, level)
     if np.any(lm.sample(t, data["v(trk_fast)"], window_edges, level)):
         raise lm.MeasureError("the DAC's fast path is closed in the measured window")
+    boost_off = boost_release(t, data["v(xana.xdac.hen)"], level, start)
     vtrkp_drift, vtrkn_drift, tap8_drift = element_drift(t, data["v(xana.vtrkp)"], data["v(xana.vtrkn)"],
                                                          window_edges, *slopes)
 
@@ -969,6 +953,7 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS, pr
         "latency_cycles": latency, "power_w": power, "dac_power_w": dac_power, "logic_period": logic_period,
         "toggling": toggling, "dac_code": dac_code, "vtrkp_drift_v": vtrkp_drift, "vtrkn_drift_v": vtrkn_drift,
         "tap8_drift_ps": tap8_drift, "window_ns": (window_edges[-1] - window_edges[0]) * 1e9,
+        "boost_off_ns": boost_off * 1e9,
         "output_skew_ps": lm.output_skew(error_times, errors, out_times, out_errors, start, t[-1]) * 1e12,
         "ref": ref, "first_ref": first, "clock": clock, "grants": decisions,
         "by_ref": {first + k: error for k, error in lm.errors_by_ref(ref, error_times, errors, PERIOD_PS * 1e-12).items()},
@@ -1074,6 +1059,59 @@ def step_window(transistor, model, step_index, step_ps):
         if indices[-1] not in errors:
             raise BenchError(f"the {name} run ends before the step window's last ref edge {indices[-1]}")
     return indices, crossings
+
+
+def compare_step(tran, rises, step_index, model_table, offset_ps, coarse, preset_fine, latency, slope, preload,
+                 step_ps):
+    """The model's run of the transistor run's step from the same preset and the same filter state at
+    the same clock edge, lined up on the transistor run's logic windows, and the step's figures."""
+    ref, first = tran["ref"], tran["first_ref"]
+    windows = np.full(len(rises), -1)
+    windows[first:first + ref.size] = lm.comparison_windows(ref, tran["grants"], tran["clock"])
+    periods = np.concatenate([[PERIOD_PS], np.diff(rises) * 1e12])
+    first_window = int(np.searchsorted(tran["clock"], STARTUP_PS * 1e-12)) - 1
+    _, own_codes = model_step(model_table, offset_ps, coarse, preset_fine, latency, periods, windows, first_window,
+                              slope, preload=(tran["preload_edge"], *preload[:2], None))
+    model_preload_fine = own_codes[tran["preload_edge"] + 1]
+    model_errors, model_codes = model_step(model_table, offset_ps, coarse, preset_fine, latency, periods, windows,
+                                           first_window, slope,
+                                           preload=(tran["preload_edge"], *preload[:2], tran["preload_fine"]))
+    transistor_errors = {k: error * 1e12 for k, error in tran["by_ref"].items()}
+    stepped, (crossing, model_crossing) = step_window(transistor_errors, model_errors, step_index, step_ps)
+    step_error = lm.trajectory_gap(transistor_errors, model_errors, stepped, step_ps)
+    tran_window = [transistor_errors[k] for k in stepped]
+    model_window = [model_errors[k] for k in stepped]
+    window_edges = ref[stepped[0] - first:stepped[-1] + 1 - first]
+    step_count, step_cycles = lm.count_decisions(*lm.decisions_per_cycle(window_edges, tran["early_pulses"],
+                                                                          tran["late_pulses"]))
+    model_sign = lm.first_change(sorted(model_codes), [model_codes[w] for w in sorted(model_codes)],
+                                 windows[step_index + 1])[1]
+    stepped_period_ns = (PERIOD_PS + step_ps) / 1e3
+    figures = [
+        ("step_window_ref_cycles", len(stepped)),
+        ("step_error_pct", step_error),
+        ("step_removed_pct", 100 * lm.share_removed(tran_window, step_ps, REF_PER_LOGIC)),
+        ("step_model_removed_pct", 100 * lm.share_removed(model_window, step_ps, REF_PER_LOGIC)),
+        ("step_crossing_ns", (crossing + 1) * stepped_period_ns),
+        ("step_model_crossing_ns", (model_crossing + 1) * stepped_period_ns),
+        ("step_overshoot_ps", lm.overshoot(tran_window, step_ps)),
+        ("step_model_overshoot_ps", lm.overshoot(model_window, step_ps)),
+        ("step_preload_fine", tran["preload_fine"]),
+        ("step_model_preload_fine", model_preload_fine),
+        ("step_preload_window", int(tran["preload_edge"] - windows[step_index + 1] - 1)),
+        ("step_decisions", step_count),
+        ("step_ref_cycles", step_cycles),
+        ("step_correction_sign_ok", int(tran["step_sign"] == int(np.sign(step_ps)))),
+        ("step_model_sign_agrees", int(model_sign == tran["step_sign"] != 0)),
+    ]
+    record = {
+        "periods_ps": [round(float(value), 4) for value in periods], "windows": [int(w) for w in windows],
+        "first_window": first_window, "preload": [tran["preload_edge"], *preload[:2], tran["preload_fine"]],
+        "window": [stepped[0], stepped[-1]], "step_error_pct": step_error,
+        "transistor_errors_ps": {str(k): round(v, 4) for k, v in sorted(transistor_errors.items()) if k > step_index - 8},
+    }
+    return {"figures": figures, "record": record, "model_errors": model_errors, "model_codes": model_codes,
+            "windows": windows}
 
 
 # Settling run
@@ -1226,33 +1264,38 @@ def main(argv=None):
     # Transistor run, long by a code or a few at an accumulator boundary, so the first late decision
     # moves the code. The margin covers the difference between the line bench and the whole IP, about
     # a picosecond, which would otherwise leave the sign of the first decision to chance.
-    state, element, start, start_offset, table_csv, table, tran_preset = prepare_run(setup, state, PERIOD_STEP_PS)
-    fine_lock = first_fine_past(table, coarse, target)
+    element, start, tran_preset = prepare_run(setup, state, PERIOD_STEP_PS)
+    table_csv, table = state.table_csv, state.table
     slope = element["period_slope"]
     fines, delays = table.curves[coarse]
-    step_ps = PERIOD_STEP_PS if delays[-1] - target >= target - delays[0] else -PERIOD_STEP_PS
     characterise_minutes = cacsam_sim.cpu_minutes()
     print(f"* lock point from the line table (out0 to out8) with the DAC at {state.dac}: coarse {coarse} fine "
-          f"{state.fine_lock}, detector offset {offset_ps:.3f} ps")
-    print_element(state, element, start)
-    print(f"* with the table moved by that much: lock at fine {fine_lock}, fine range {target - delays[0]:.1f} ps "
-          f"below and {delays[-1] - target:.1f} ps above")
+          f"{state.fine_lock}, detector offset {offset_ps:.3f} ps, fine range {target - delays[0]:.1f} ps below "
+          f"and {delays[-1] - target:.1f} ps above")
+    print_element(state, element)
+    step_ps = step_with_room(target - delays[0], delays[-1] - target, PERIOD_STEP_PS, slope)
 
     # The run ends on a count: the model's window on nominal logic windows, and a margin for the
-    # transistors' own crossing.
-    preload = filter_preload(np.sign(step_ps))
+    # transistors' own crossing. Where the fine range can't hold the step, the run holds lock alone.
     model_table = model_line(table)
-    window_refs = predict_window(model_table, offset_ps, coarse, tran_preset, slope, step_ps, preload)
-    run_refs = window_refs + RUN_MARGIN_LOGIC_CYCLES * REF_PER_LOGIC
-    print(f"* transistor run from coarse {coarse} fine {tran_preset} DAC {state.dac}, period step {step_ps:+.0f} ps "
-          f"after {LOCK_REF_CYCLES} reference cycles, then {run_refs} reference cycles "
-          f"(the model's window of {window_refs} and {RUN_MARGIN_LOGIC_CYCLES} logic cycles more), "
-          f"filter loaded with a1 {preload[0]} a2 {preload[1]} at the step, largest step {args.max_step_ps:g} ps")
-    first_rises, step_index = ref_rises(LOCK_REF_CYCLES, step_ps, run_refs)
-    preload_ps = first_rises[step_index + 1] + (PRELOAD_AFTER_INPUT_PS + REF_PER_LOGIC * PERIOD_PS)
-    _, data, tran_seconds, rises, step_index = transistor_run(setup, coarse, tran_preset, step_ps, run_refs,
+    if step_ps is None:
+        preload, preload_ps, run_refs = (0, 0, 5), 0.0, LOCK_ONLY_REF_CYCLES
+        print(f"* the fine range can't hold a {PERIOD_STEP_PS:g} ps step of the period with the DAC held, so the "
+              f"transistor run from coarse {coarse} fine {tran_preset} DAC {state.dac} holds lock for "
+              f"{LOCK_REF_CYCLES + run_refs} reference cycles with no step, largest step {args.max_step_ps:g} ps")
+    else:
+        preload = filter_preload(np.sign(step_ps))
+        window_refs = predict_window(model_table, offset_ps, coarse, tran_preset, slope, step_ps, preload)
+        run_refs = window_refs + RUN_MARGIN_LOGIC_CYCLES * REF_PER_LOGIC
+        print(f"* transistor run from coarse {coarse} fine {tran_preset} DAC {state.dac}, period step {step_ps:+.0f} ps "
+              f"after {LOCK_REF_CYCLES} reference cycles, then {run_refs} reference cycles "
+              f"(the model's window of {window_refs} and {RUN_MARGIN_LOGIC_CYCLES} logic cycles more), "
+              f"filter loaded with a1 {preload[0]} a2 {preload[1]} at the step, largest step {args.max_step_ps:g} ps")
+        first_rises, step_index = ref_rises(LOCK_REF_CYCLES, step_ps, run_refs)
+        preload_ps = first_rises[step_index + 1] + (PRELOAD_AFTER_INPUT_PS + REF_PER_LOGIC * PERIOD_PS)
+    _, data, tran_seconds, rises, step_index = transistor_run(setup, coarse, tran_preset, step_ps or 0.0, run_refs,
                                                               preload_ps, preload, start, args.max_step_ps)
-    tran = analyse_transistor_run(data, vdd, rises, step_index, preload_ps=preload_ps,
+    tran = analyse_transistor_run(data, vdd, rises, step_index, preload_ps=preload_ps or None,
                                   slopes=(element["p_slope"], element["n_slope"]))
     if tran["dac_code"] != state.dac:
         raise BenchError(f"the DAC's lines carry code {tran['dac_code']}, not the loaded {state.dac}")
@@ -1260,34 +1303,10 @@ def main(argv=None):
         raise BenchError("the code never moved in lock in the transistor run")
     per_cycle = tran_seconds / (len(rises) - 1)
     latency = model_latency(tran["latency_cycles"])
-
-    # model run of the same step from the same preset and the same filter state at the same
-    # clock edge, lined up on the transistor run's logic windows
-    ref, first = tran["ref"], tran["first_ref"]
-    windows = np.full(len(rises), -1)
-    windows[first:first + ref.size] = lm.comparison_windows(ref, tran["grants"], tran["clock"])
-    periods = np.concatenate([[PERIOD_PS], np.diff(rises) * 1e12])
-    first_window = int(np.searchsorted(tran["clock"], STARTUP_PS * 1e-12)) - 1
-    _, own_codes = model_step(model_table, offset_ps, coarse, tran_preset, latency, periods, windows, first_window,
-                              slope, preload=(tran["preload_edge"], *preload[:2], None))
-    model_preload_fine = own_codes[tran["preload_edge"] + 1]
-    model_errors, model_codes = model_step(model_table, offset_ps, coarse, tran_preset, latency, periods, windows,
-                                           first_window, slope,
-                                           preload=(tran["preload_edge"], *preload[:2], tran["preload_fine"]))
-    transistor_errors = {k: error * 1e12 for k, error in tran["by_ref"].items()}
-    stepped, (crossing, model_crossing) = step_window(transistor_errors, model_errors, step_index, step_ps)
-    step_error = lm.trajectory_gap(transistor_errors, model_errors, stepped, step_ps)
-    tran_window = [transistor_errors[k] for k in stepped]
-    model_window = [model_errors[k] for k in stepped]
-    removed = lm.share_removed(tran_window, step_ps, REF_PER_LOGIC)
-    model_removed = lm.share_removed(model_window, step_ps, REF_PER_LOGIC)
-    window_edges = ref[stepped[0] - first:stepped[-1] + 1 - first]
-    step_count, step_cycles = lm.count_decisions(*lm.decisions_per_cycle(window_edges, tran["early_pulses"],
-                                                                          tran["late_pulses"]))
-    step_sign_ok = int(tran["step_sign"] == int(np.sign(step_ps)))
-    model_sign = lm.first_change(sorted(model_codes), [model_codes[w] for w in sorted(model_codes)],
-                                 windows[step_index + 1])[1]
-    stepped_period_ns = (PERIOD_PS + step_ps) / 1e3
+    step = None
+    if step_ps is not None:
+        step = compare_step(tran, rises, step_index, model_table, offset_ps, coarse, tran_preset, latency, slope,
+                            preload, step_ps)
 
     # settling run on the behavioural line, from the fine code nearest 30 ps either side of lock
     presets = [fine_for_delay(table, coarse, target + side * SETTLE_PRESET_PS) for side in (-1, 1)]
@@ -1332,12 +1351,12 @@ def main(argv=None):
         ("dac_power_uw", tran["dac_power_w"] * 1e6),
         ("dac_power_share_pct", 100 * tran["dac_power_w"] / tran["power_w"]),
         ("dac_code", state.dac),
+        ("dac_boost_off_ns", tran["boost_off_ns"]),
         ("dac_placement_top", state.rule.top),
         ("element_ps_per_v_vtrkp", element["p_slope"]),
         ("element_ps_per_v_vtrkn", element["n_slope"]),
         ("element_start_vtrkp_v", start.vtrkp),
         ("element_start_vtrkn_v", start.vtrkn),
-        ("element_start_offset_ps", start_offset),
         ("element_current_p_na", -element["row"]["into_p"] * 1e9),
         ("element_current_n_na", -element["row"]["into_n"] * 1e9),
         ("drift_window_ns", tran["window_ns"]),
@@ -1348,21 +1367,7 @@ def main(argv=None):
         ("step_ps", step_ps),
         ("line_delay_per_period", slope),
         ("step_max_step_ps", args.max_step_ps),
-        ("step_window_ref_cycles", len(stepped)),
-        ("step_error_pct", step_error),
-        ("step_removed_pct", 100 * removed),
-        ("step_model_removed_pct", 100 * model_removed),
-        ("step_crossing_ns", (crossing + 1) * stepped_period_ns),
-        ("step_model_crossing_ns", (model_crossing + 1) * stepped_period_ns),
-        ("step_overshoot_ps", lm.overshoot(tran_window, step_ps)),
-        ("step_model_overshoot_ps", lm.overshoot(model_window, step_ps)),
-        ("step_preload_fine", tran["preload_fine"]),
-        ("step_model_preload_fine", model_preload_fine),
-        ("step_preload_window", int(tran["preload_edge"] - windows[step_index + 1] - 1)),
-        ("step_decisions", step_count),
-        ("step_ref_cycles", step_cycles),
-        ("step_correction_sign_ok", step_sign_ok),
-        ("step_model_sign_agrees", int(model_sign == tran["step_sign"] != 0)),
+        *(step["figures"] if step else []),
         ("characterise_cpu_minutes", characterise_minutes),
         ("tran_cpu_minutes", tran_seconds / 60),
         ("tran_cpu_seconds_per_ref_cycle", per_cycle),
@@ -1373,14 +1378,13 @@ def main(argv=None):
     print("* locked: settling run locked, and in the transistor run every output toggles and each of the")
     print(f"*   {LOCK_REF_CYCLES} reference cycles before the step has one decision, with a first correction of the right sign")
     print("* phase_error_ps: settling run's mean error plus the transistor run's output skew")
-    print(f"* dac_code: the DAC code that the wrapper loads with the presets, by the placement above; the element")
-    print("*   starts where the DAC holds it in lock (its levels less the element's DC currents through its")
-    print("*   resistance) and is held there through the start-up, and")
+    print("* dac_code: the DAC code that the wrapper loads with the presets, by the placement above; the element")
+    print("*   starts at the DAC's own levels and is held there through the start-up, and")
     print("*   vtrkp_drift_mv, vtrkn_drift_mv and tap8_drift_ps are the largest moves of their per-cycle means from")
     print("*   the first cycle of the window that follows, tap 8's from the line's delay per volt on each node")
     print("* power_mw: the whole IP with its DAC, dac_power_uw the DAC's own supply over the same cycles")
     print("* step_error_pct: largest gap between the transistor and model errors after the input period steps by")
-    print(f"*   {step_ps:+.0f} ps, in percent of the step, over a window through the later first zero crossing and")
+    print(f"*   {PERIOD_STEP_PS:g} ps, in percent of the step, over a window through the later first zero crossing and")
     print(f"*   {PAST_CROSSING_LOGIC_CYCLES} logic cycles more; the model runs the line table, its change with the period")
     print("*   (line_delay_per_period) and the detector offset of this run from the same preset, with the logic's")
     print("*   mirror loaded at the same clock edge with the same a1, a2 and fine code as the wrapper loads")
@@ -1391,34 +1395,38 @@ def main(argv=None):
         if value is not None:
             print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
-    record = {
-        "generator": f"python3 benches/loop.py --corner {corner} --max-step-ps {args.max_step_ps:g} "
-                     + ("" if PERIOD_PS == cacsam_sim.NOMINAL_PERIOD_PS else f"--period-ps {PERIOD_PS:g} ")
-                     + f"--step-record {args.step_record or folder / 'step_record.json'}",
-        "source": f"transistor run of the whole IP (schematic) with the logic in d_cosim, at commit {started_at}",
-        "corner": corner, "period_ps": PERIOD_PS, "max_step_ps": args.max_step_ps, "table": table_rows(table_csv),
-        "offset_ps": offset_ps, "coarse": coarse, "preset_fine": tran_preset, "latency": latency,
-        "latency_cycles": tran["latency_cycles"], "slope": slope, "step_ps": step_ps, "step_index": step_index,
-        "periods_ps": [round(float(value), 4) for value in periods], "windows": [int(w) for w in windows],
-        "first_window": first_window, "preload": [tran["preload_edge"], *preload[:2], tran["preload_fine"]],
-        "window": [stepped[0], stepped[-1]], "step_error_pct": step_error,
-        "transistor_errors_ps": {str(k): round(v, 4) for k, v in sorted(transistor_errors.items()) if k > step_index - 8},
-    }
-    (folder / "step_record.json").write_text(json.dumps(record, indent=1) + "\n")
-    if args.step_record:
-        args.step_record.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(folder / "step_record.json", args.step_record)
-
     plot(folder / "lock_transient.png", settled, tran)
-    plot_step(folder / "step_response.png", tran, model_errors, model_codes, windows, step_index, step_ps)
-    for wanted, made in ((args.plot, "lock_transient.png"), (args.step_plot, "step_response.png")):
+    made = [(args.plot, "lock_transient.png")]
+    if step:
+        record = {
+            "generator": f"python3 benches/loop.py --corner {corner} --max-step-ps {args.max_step_ps:g} "
+                         + ("" if PERIOD_PS == cacsam_sim.NOMINAL_PERIOD_PS else f"--period-ps {PERIOD_PS:g} ")
+                         + f"--step-record {args.step_record or folder / 'step_record.json'}",
+            "source": f"transistor run of the whole IP (schematic) with the logic in d_cosim, at commit {started_at}",
+            "corner": corner, "period_ps": PERIOD_PS, "max_step_ps": args.max_step_ps, "table": table_rows(table_csv),
+            "offset_ps": offset_ps, "coarse": coarse, "preset_fine": tran_preset, "latency": latency,
+            "latency_cycles": tran["latency_cycles"], "slope": slope, "step_ps": step_ps, "step_index": step_index,
+            **step["record"],
+        }
+        (folder / "step_record.json").write_text(json.dumps(record, indent=1) + "\n")
+        if args.step_record:
+            args.step_record.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(folder / "step_record.json", args.step_record)
+        plot_step(folder / "step_response.png", tran, step["model_errors"], step["model_codes"], step["windows"],
+                  step_index, step_ps)
+        made.append((args.step_plot, "step_response.png"))
+    for wanted, name in made:
         if wanted:
             wanted.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(folder / made, wanted)
+            shutil.copyfile(folder / name, wanted)
     print(f"cpu_minutes = {cacsam_sim.cpu_minutes():.2f}")
     if abs(tran["tap8_drift_ps"]) > drift_limit:
         raise BenchError(f"the element moved tap 8 by {tran['tap8_drift_ps']:+.3f} ps over the run's window, more than "
                          f"{drift_limit:g} ps, so the run did not start settled")
+    if step is None:
+        raise BenchError(f"the fine range at coarse {coarse} holds {target - delays[0]:.1f} ps below the lock and "
+                         f"{delays[-1] - target:.1f} ps above, short of a {PERIOD_STEP_PS:g} ps step of the period, "
+                         "so the step and its figures are missing")
 
 
 if __name__ == "__main__":

@@ -56,19 +56,22 @@ def run(setup, coarse, fine, start):
     netlist = setup.folder / SPLIT_NAME
     netlist.write_text("* cacsam_analog with a vdd a block, made by benches/power.py\n" + split_supplies(TOP.read_text()))
     before = cacsam_sim.cpu_minutes()
-    cacsam_sim.run_plain(setup, "power", f".param period={loop.PERIOD_PS:g}p step_edge={step_index} stop={stop_ps:g}p\n"
-                         + start.params(loop.STARTUP_PS), run_name="power_tran")
+    text = cacsam_sim.run_plain(setup, "power", f".param period={loop.PERIOD_PS:g}p step_edge={step_index} "
+                                f"stop={stop_ps:g}p\n" + start.params(loop.STARTUP_PS), run_name="power_tran")
+    loop.boot_end_ps(text)
     loop.write_analog_dac(setup.folder)
-    loop.run_checked(setup, "power_loop", loop.transistor_deck(0.0, step_index, stop_ps, start=start),
-                     loop.STARTUP_PS * 1e-12, loop.MAX_STEP_PS * 1e-12)
+    text = loop.run_checked(setup, "power_loop", loop.transistor_deck(0.0, step_index, stop_ps, start=start),
+                            loop.STARTUP_PS * 1e-12, loop.MAX_STEP_PS * 1e-12)
+    loop.boot_end_ps(text)
     return setup.folder / "power.txt", setup.folder / "loop_tran.txt", cacsam_sim.cpu_minutes() - before
 
 
 def loop_power(path, vdd, start_ps=loop.STARTUP_PS):
     """Power of the loop bench's deck over whole reference cycles after the start-up, as the loop
     bench takes it: the IP's supply and its DAC's (W, W)."""
-    data = lm.read_wrdata(path, "time", "v(xana.tap0)", "i(vdd)", "i(vdd_dac)")
+    data = lm.read_wrdata(path, "time", "v(xana.tap0)", "i(vdd)", "i(vdd_dac)", "v(xana.xdac.hen)")
     t = data["time"]
+    loop.boost_release(t, data["v(xana.xdac.hen)"], vdd / 2, start_ps * 1e-12)
     ref = lm.crossings(t, data["v(xana.tap0)"], vdd / 2)
     first, last, _ = lm.whole_cycles(ref, start_ps * 1e-12, t[-1])
     dac = lm.mean_power(t, -vdd * data["i(vdd_dac)"], first, last)
@@ -78,11 +81,12 @@ def loop_power(path, vdd, start_ps=loop.STARTUP_PS):
 def analyse(path, vdd, start_ps=loop.STARTUP_PS):
     """Mean power of each block (W) over whole reference cycles after the start-up, the mean phase
     error at the detector (ps, positive when tap 8 is early) and the outputs that toggle."""
-    names = ["time", "v(xana.tap0)", "v(xana.tap8)"] + [f"v(ph{k})" for k in range(1, 9)]
+    names = ["time", "v(xana.tap0)", "v(xana.tap8)", "v(xana.xdac.hen)"] + [f"v(ph{k})" for k in range(1, 9)]
     names += [f"i({supply(block)})" for block in BLOCKS]
     data = lm.read_wrdata(path, *names)
     t = data["time"]
     start = start_ps * 1e-12
+    loop.boost_release(t, data["v(xana.xdac.hen)"], vdd / 2, start)
     ref = lm.crossings(t, data["v(xana.tap0)"], vdd / 2)
     first, last, cycles = lm.whole_cycles(ref, start, t[-1])
     power = {block: lm.mean_power(t, -vdd * data[f"i({supply(block)})"], first, last) for block in BLOCKS}
@@ -109,11 +113,11 @@ def main(argv=None):
     # the loop bench's lock point, element and transistor-run preset, from the same characterisation
     state = loop.find_lock(setup)
     coarse = state.coarse
-    state, element, start, _, _, _, fine = loop.prepare_run(setup, state, name="power_lock")
+    element, start, fine = loop.prepare_run(setup, state, name="power_lock")
     characterise_minutes = cacsam_sim.cpu_minutes()
     print(f"* lock point as the loop bench finds it: coarse {coarse} fine {state.fine_lock} DAC {state.dac} "
           f"({state.story}); run from coarse {coarse} fine {fine}")
-    loop.print_element(state, element, start)
+    loop.print_element(state, element)
 
     data, loop_data, tran_minutes = run(setup, coarse, fine, start)
     power, error, cycles, toggling = analyse(data, vdd)

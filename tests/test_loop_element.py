@@ -200,6 +200,22 @@ def test_drift_limit_is_a_tenth_of_the_static_phase_error(tmp_path):
         loop.drift_limit_ps(limits)
 
 
+def test_boost_release_known_answer():
+    t = np.linspace(0, 6e-9, 6001)
+    enable = np.clip((2.5e-9 - t) / 20e-12, 0, 1) * 0.7
+    assert loop.boost_release(t, enable, 0.35, 5e-9) == pytest.approx(2.49e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("fall, again", [(4.5e-9, None), (None, None), (2.5e-9, 5.5e-9)])
+def test_boost_release_late_missing_or_back_on_fails(fall, again):
+    t = np.linspace(0, 6e-9, 6001)
+    enable = np.full(t.size, 0.7) if fall is None else np.where(t < fall, 0.7, 0.0)
+    if again is not None:
+        enable = np.where(t > again, 0.7, enable)
+    with pytest.raises(loop.lm.MeasureError):
+        loop.boost_release(t, enable, 0.35, 5e-9)
+
+
 def test_dac_code_on_the_lines():
     t = np.linspace(0, 1e-9, 11)
     code = 518
@@ -274,6 +290,13 @@ def test_element_waves_match_the_element_deck(tmp_path):
     assert len(run["taps"][8]) == 2 and len(run["outs"][0]) == 2
 
 
+def test_element_deck_writes_the_columns_that_the_reader_takes():
+    deck = loop.element_deck(".param stop=1n")
+    written = loop.WRDATA_LINE.search(deck)[1].split()
+    assert written[-2:] == ["i(Vtrkp)", "i(Vtrkn)"]
+    assert 2 * len(written) == loop.LINE_COLUMNS
+
+
 def test_garbled_element_waves_fail(tmp_path):
     (tmp_path / "line.dat").write_text("0 1 2\n")
     with pytest.raises(loop.BenchError):
@@ -291,7 +314,21 @@ def test_element_start_moves_the_dac_levels_by_the_currents():
     element = {"row": {"into_p": -100e-9, "into_n": 40e-9}, "p_slope": 600.0, "n_slope": -500.0}
     start = loop.element_start(state, element)
     assert (start.dac, start.vtrkp, start.vtrkn) == (512, pytest.approx(0.34), pytest.approx(0.351))
-    assert loop.start_offset_ps(state, element, start) == pytest.approx(600.0 * -0.01 - 500.0 * 0.002)
+
+
+@pytest.mark.parametrize("fine_lock, preset", [(80, 82), (82, 83)])
+def test_run_starts_at_the_dac_levels_long_by_the_margin(monkeypatch, fine_lock, preset):
+    from model.cacsam_model import LineTable
+    # 1 ps a code at coarse 9, so the 2 ps margin puts the preset two codes past T
+    table = LineTable([(9, fine, 420.0 + fine) for fine in range(0, 128, 16)] + [(9, 127, 547.0)])
+    state = loop.LockState(None, 512, "", 0.0, 500.0, None, table, 9, fine_lock, (0.35, 0.349),
+                           {"r_p": 13e3, "r_n": 13e3}, [])
+    swept = []
+    monkeypatch.setattr(loop, "lock_sweep", lambda setup, coarse, fine, levels, step, name: swept.append(
+        (coarse, fine, levels)) or {"row": {"into_p": -100e-9, "into_n": 40e-9}})
+    element, start, found = loop.prepare_run(None, state, 30.0)
+    assert found == preset and swept == [(9, preset, (0.35, 0.349))]
+    assert (start.dac, start.vtrkp, start.vtrkn) == (512, 0.35, 0.349)
 
 
 def test_only_the_band_top_fine_codes_may_lose_the_swing():
