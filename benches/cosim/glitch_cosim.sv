@@ -83,6 +83,7 @@ module glitch_cosim #(
     localparam logic [3:0] BYPASS      = 4'd7;
     localparam logic [3:0] LOST        = 4'd8;
     localparam logic [3:0] SETTLE      = 4'd11;
+    localparam logic [3:0] LOAD        = 4'd12;
     localparam int         LOCK_CYCLES = 32;
     localparam logic [6:0] TOP_EIGHTH  = 7'd112;
     // bit positions in cacsam_regs' configuration (enable, hold, bypass, preset_enable, restart,
@@ -418,14 +419,18 @@ module glitch_cosim #(
 
             // The manual coarse change, which the logic gates. Once the coarse code is there the
             // DAC has its code already, so the wrapper loads all but SETTLE_LEFT edges of the
-            // settling wait, and the outputs open again.
+            // load's wait and of the release wait after it, and the outputs open again.
             manual_coarse = manual_coarse < 6'd63 ? manual_coarse + 6'd1 : manual_coarse - 6'd1;
             settings[MANUAL_COARSE +: 6] = manual_coarse;
             load_settings();
             wait (logic_oe == 8'h00);
             $display("glitch_event enable_off %0d", $time);
             oe_delay = OE_DELAY;
-            wait (core.state == SETTLE && core.coarse == manual_coarse);
+            wait (core.state == LOAD && core.coarse == manual_coarse);
+            @(negedge clk_logic);
+            if (core.state == LOAD && core.sequencer.timer + 8'(1 + SETTLE_LEFT) < core.sequencer.wait_limit)
+                `DEPOSIT(core.sequencer.timer, core.sequencer.wait_limit - 8'(1 + SETTLE_LEFT))
+            wait (core.state == SETTLE);
             @(negedge clk_logic);
             if (core.sequencer.timer < 8'(SETTLE_CYCLES - 1 - SETTLE_LEFT))
                 `DEPOSIT(core.sequencer.timer, 8'(SETTLE_CYCLES - 1 - SETTLE_LEFT))
