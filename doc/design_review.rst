@@ -299,12 +299,12 @@ Once the carry study had chosen the tracking element and the element and its DAC
      - The margin between lock and a lost swing was not known. At ff_0v665_105c, coarse 4, a mid node missed 90% of vddl at vtrkp 0.5 V, about 1.2 T, and drift, a preset or a bypass write could carry the element there with the outputs open.
      - serious
      - A DAC ceiling below the code at which any mid node loses its swing at D = T, at every corner and crossing and in both views of the element, enforced by the logic in every mode, with the tracking span counted below it.
-     - Built. The line bench prints, at each corner, the highest DAC code at which every tap and mid node keeps 90% of its swing with the line nearest T at 2 GHz, and the row dac_ceiling_margin holds the logic's DAC_CEILING at or below it. The logic holds the DAC at or below DAC_CEILING in tracking, bypass and preset, and the fifth planted fault lets a bypass write and tracking pass it, caught by the logic bench's bypass_ceiling and track_ceiling cases. With the element at 600 nm every mid node kept its swing up to code 1023 at the three corners in the NQS view (make element-nqs at 00ea858, schematic). The crossings of the ranges are in signoff/crossings.toml for make tracking-span.
+     - Built. The line bench prints, at each corner, the highest DAC code at which every tap and mid node keeps 90% of its swing with the line nearest T at 2 GHz, and the row dac_ceiling_margin holds the logic's DAC_CEILING at or below it. The logic holds the DAC at or below DAC_CEILING in tracking, bypass and preset, and the fifth planted fault lets a bypass write and tracking pass it, caught by the logic bench's bypass_ceiling and track_ceiling cases. With the element at 600 nm every mid node kept its swing up to code 1023 at the three corners on the cards and with NQS (line bench at 9a4a3e5 and make element-nqs at 726f762, schematic), so DAC_CEILING is 1022, the highest code that the sequencer's clamp can compare against, and dac_ceiling_margin reads 1 code. The crossings of the ranges are in signoff/crossings.toml for make tracking-span, which has not been run at these values (tracking_span_table in signoff/pending).
    * - R41
      - The kit's cards leave the NQS model off, and the element had been sized with it on. At tt, band 19, the line gained 172.9 ps from vtrkp 0 to 0.4 V on the cards against 112.4 ps with NQS, so a DAC code moved tap 8 about twice as far in the sign-off's view.
      - major
      - Every row holds in both views, the element's length is chosen where they agree best, and the ceiling and placement come from the worse view.
-     - Built in part. The element is 600 nm long, where the two views came closest: at ss, coarse 0, vtrkp 0.4 V the line read 546.3 ps on the cards and 525.6 ps with NQS, against 706.7 and 558.3 ps at 1200 nm (failure note: Tracking element at 1200 nm). make element-nqs runs the line bench's element figures with the NQS model on and commits its table in doc/tracking_span.
+     - Built in part. The element is 600 nm long, where the two views came closest: at ss, coarse 0, vtrkp 0.4 V the line read 546.3 ps on the cards and 525.6 ps with NQS, against 706.7 and 558.3 ps at 1200 nm (failure note: Tracking element at 1200 nm). make element-nqs runs the line bench's element figures with the NQS model on and commits its table in doc/tracking_span. PLACE_TARGET 896 gives span_ratio_low and span_ratio_high of 2.099 and 1.343 at tt, 1.585 above at ss and 1.440 below at ff on the cards (`python3 benches/line.py --element` at 398a18c with those values), but 1.034 above at tt with NQS, short of 1.1, and no target tried holds tt's span above and ff's span below in both views (span_nqs_tt_high in signoff/pending; failure note: Placement target: span above T at tt against span below T at ff).
    * - R42
      - A preset start skipped the search and so left the element at its lowest code, where at ff it can't take delay out, and a 5% supply fall then ran the fine range out.
      - major
