@@ -231,7 +231,7 @@ After the matching round, the clean-clone CI run at 5caea64 was read with the st
      - A bank switch that turns on while its rail is high pulls its floating bottom plate's charge out of the mid node. The glitch bench's carry from coarse 15 to 16 at tt narrowed ph7's low pulse to 41.66% of the period and moved tap 8 by 11.84 ps, and 7 to 8 at ss gave 41.34% and 11.71 ps. CI's own carries cross bit 2 at most.
      - serious
      - No switch changes under a high rail or during an edge, and a step applied in part is off by one small unit at most. Either a binary bank set only with the outputs gated beside a unary tracking bank of one-LSB units, or each rail's code registered on a clock taken from the line's own taps.
-     - Not built yet. A tracking element without a switch, a MOS capacitor pair a rail on two complementary control nodes that a 10-bit R-2R DAC pair drives, is sized at block level and not yet in the line (Tracking element, schematic runs at b788fa1). The glitch bench will carry across the largest boundary that tracking reaches at each corner.
+     - Built, by the first structure's plan with a tracking element in place of the unary bank. The binary bank moves only with every output gated, and the logic bench fails a case on any coarse change while an output enable is set. Drift is taken by a MOS capacitor pair a rail on two complementary control nodes that a 10-bit R-2R DAC pair drives, so nothing in the line switches while the outputs are open. The line bench's bank_step_displacement now takes the DAC's steps with the outputs open (0.336, 0.415 and 0.836 ps at tt, ss and ff, line bench at 9a4a3e5, schematic), and prints the binary bank's boundary steps beside it, gated.
    * - R31
      - CI must pass within 120 minutes on a machine that may have two cores. The clean-clone run at 3e2724d took 262 CPU minutes and a run at 5caea64 on a loaded machine 330, so on two cores nothing would land.
      - serious
@@ -241,17 +241,17 @@ After the matching round, the clean-clone CI run at 5caea64 was read with the st
      - Pass gates that the rails open while a rail is low do not hold a step that arrives during the rail's rising edge. The branch that passes a 0 closes first, so 15 to 16 turns bit 4 on and leaves bits 0 to 3 on, and the rail carries code 31 into its next edge, up to 24 ps late at tt. Across 1.8 to 2.2 GHz some input frequency hits a stage on every carry.
      - serious
      - Either structure of R30, neither of which depends on the moment of the step.
-     - Measured, not fixed. The line bench steps the bank across its bit boundaries at every corner as the row bank_step_displacement, which today's binary bank misses by far (57.89, 107.3 and 30.73 ps at tt, ss and ff, line bench in the clean-clone CI run at fc7d788, schematic). make bank-steps sweeps the moment of the step, and the worst moment at tt, 90 ps after the input's rising edge (make bank-steps at cd00a8c), is the line bench's named case. The sweep at ff stopped with a time step too small and is not in the tables yet (page Coarse bank steps).
+     - Built with R30: the bank's steps happen only with the outputs gated. The line bench still prints the boundary steps (57.89, 107.3 and 30.73 ps at tt, ss and ff before the element, clean-clone CI run at fc7d788), now as bank_step_gated_displacement_ps, and make bank-steps sweeps their moment (page Code steps with the outputs open).
    * - R33
      - On carries that switch only the LSB, tap 8 still moved by 5.3 to 5.7 ps at tt and 3.2 to 3.7 ps at ss in CI at 5caea64, because the bank acts within an edge while vddl follows with a time constant of 0.3 to 0.45 ns.
      - major
      - A carry staged over the counted stages, or a unit driven with a shaped edge that follows vddl, chosen in the model with vddl's lag.
-     - Chosen in the model, not built. With vddl's lag the carry study compares the four mechanisms at three corners (Carry mechanisms, model at bfc52cf). A staged carry reaches 3.61 ps at ss with an exact move and a shaped edge needs its time constant within 30% of vddl's, while a slow tracking element of 2 ps a code through 30 to 100 ns with no fine move stays at 1.15 to 1.21 ps. The model bench's carry_excursion and the glitch bench's carry_excursion_transistors wait for the element in the line and the logic's tracking code.
+     - Built. The carry study chose the slow tracking element (Carry mechanisms, model at bfc52cf), and the coarse code no longer carries. The model bench's carry_excursion now runs the DAC's 511 to 512 carry and a step at the lock point, up and down apart: 0.747 and 0.562 ps at ss and ff (model bench at a6605a5, model). On transistors the glitch bench takes the tracking step in two parts, the DAC on its own deck and the line's delay against vtrkp, for 0.686 ps at ss (glitch bench at 9a4a3e5).
    * - R34
      - A whole staged carry is a few hundred nanoseconds of whole-IP transient, about 50 CPU minutes a carry and 300 for up and down at three corners.
      - serious
      - On transistors only the step across the largest boundary, for about 10 ns from the corner's boot with the codes of the step before loaded. The model runs the whole sequence with the kick and lag fitted to those runs.
-     - Not built yet. The glitch bench will carry from loaded codes as one short event of its boot.
+     - Superseded by the element. A tracking step lasts tens of nanoseconds through the DAC's slow path, so the glitch bench runs the first 10 ns of the DAC's largest carry on the whole IP as its dac_step event, and the step's own move is taken in the two parts of R33.
    * - R35
      - The budget table took its shares from the old stage on an idle machine, and the revised bank adds hundreds of devices to every whole-IP deck. The loaded run read 26% more CPU time than the idle one, so a sum of 200 could still take 126 minutes on two cores.
      - major
@@ -261,7 +261,7 @@ After the matching round, the clean-clone CI run at 5caea64 was read with the st
      - A hold requested in the middle of a staged carry would freeze the stages a unit apart for as long as the hold lasts, about 1.4 ps on one spacing at tt.
      - minor
      - A hold requested mid-carry takes effect once the carry's steps are done.
-     - Not built yet, with the staged carry. The logic bench will request a hold, a reset and a loss in the middle of a carry.
+     - Superseded: with the element there is no staged carry. A hold freezes the DAC code at once, a reset returns it to 0 with the outputs gated, and the logic bench's hold, reset and loss cases run in tracking with the DAC.
    * - R37
      - The divider's benches drive its clock from an ideal pulse source, while in the IP the clock is the buffered tap 0 with the tap net's load.
      - minor
