@@ -78,9 +78,9 @@ Each block's shortest bench was also run once at the crossings of the specificat
 
 The closed loop on transistors costs 8.6 to 8.9 CPU seconds a reference cycle at tt and ss and 10.8 at ff at a 3 ps largest step in the run above, so a whole settling run would take about 100 to 140 CPU minutes a corner, and the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector characterisation that the same bench run has just made, from preset codes about 30 ps from lock. It locks in 260 to 310 ns with 1 code of dither. The transistor run simulates the whole IP with the logic in ngspice's d_cosim. Its wrapper loads the logic at the lock point with the outputs held open, and the bench fails unless ph1 to ph8 all toggle. After 17 reference cycles in lock, each with one decision, the input period steps by 30 ps toward the side with more fine range. Half a logic cycle after the first decision that sees the step, the wrapper loads the loop filter at its highest gain with the step's sign, and the model's run of the same step loads its mirror of the logic with the same state at the same clock edge. The window then runs to four logic cycles past the later of the two runs' first zero crossings, about 104 reference cycles, and model_agreement compares the two phase-error trajectories over it in percent of the step. In the run above the transistors removed 113.2, 119.1 and 104.3% of the step and the model 119.1, 123.5 and 109.9%, the first crossings came 0.38, 0.54 and 0.14 ns after the model's, and the overshoots were 4.30, 5.02 and 1.35 ps on transistors against 6.19, 7.38 and 2.55 ps in the model. The first correction had the right sign at every corner, and the latency from a reference edge to the applied code was 1.79 to 1.80 logic cycles. Against a 1 ps step on the same deck at tt, the 3 ps step moved every figure by less than a tenth of its limit for 2.17 times less CPU time (failure note: Step window too short to show the recovery). The recorded transistor steps in tests/cases give 123.2, 126.7 and 111.7% with the detector reversed, so that slip misses the row at every corner, and 23.49 and 24.29% at tt and ss with one more logic cycle of latency. At ff that slower model gives 12.04% and stays within the row, a listed miss (step_latency_ff in signoff/pending).
 
-The model bench characterises the line, detector and sampler at its corner, with vddl's time constant for fine steps up and down at the lock band's ends and middle, fits the model, and runs the RTL in cocotb around it for lock from reset at 1.8, 2.0 and 2.2 GHz, relock after a 1 µs loss, an input too slow for the longest band, and a supply and temperature drift after lock. Its Python sweep runs every preset code on the bit-exact mirror of the logic. In the model the coarse code acts on the next reference edge while the fine code reaches the line through vddl as a first-order lag with those time constants. The glitch bench runs each of its carries through the same model at the codes and line times of its transistor run and prints the model's excursion beside the transistors', up and down apart. In the run above the model gave +5.23 and −5.15 ps at tt against +5.96 and −5.47 ps on transistors, and +4.95 and −3.51 ps at ff against +5.52 and −3.64 ps. At ss the carries up follow (−12.67 against −11.77 ps), but the carries down do not (+8.82 against +3.71 ps), because a bank bit that turns off acts gradually while the model switches it at once. Two planted faults are caught in the same run: a sign slip in the loop filter's a2 update (logic bench) and the detector's outputs swapped (harmonic_locks at every corner).
+The model bench characterises the line, the tracking element, the detector and the sampler at its corner, with vddl's time constant for fine steps up and down at the lock band's ends and middle, fits the model, and runs the RTL in cocotb around it for lock from reset at 1.8, 2.0 and 2.2 GHz with the placement time printed, relock after a 1 µs loss, an input too slow for the longest band, and a supply and temperature drift after lock from the search and, at ff, from a preset. Its Python sweep runs every preset code on the bit-exact mirror of the logic. In the model the coarse code acts on the next reference edge, the fine code reaches the line through vddl as a first-order lag with those time constants, and the DAC code through a second lag with the DAC bench's time constant at the corner (model/dac_time_constants.csv). carry_excursion takes tap 8 across the DAC's largest carry (511 to 512) and a step at the lock point, up and down apart. The planted faults caught in the same run are a sign slip in the loop filter's a2 update and a DAC code let past its ceiling (logic bench), the detector's outputs swapped (harmonic_locks at every corner), an output-gate slip (buffer bench) and a flow slip (slack rows).
 
-The carry that keeps tap 8 within 3 ps is not built yet. A study in the model with vddl's lag (page Carry mechanisms, model at bfc52cf) compares today's carry, a carry staged over the eight stages, a bank unit with a shaped edge and a slow tracking element, and picks the last: a DAC step of about 2 ps at tap 8 through an RC of 30 to 100 ns, with no fine move, stays at 1.15 to 1.21 ps at every corner. The element that it needs is sized at block level on transistors (page Tracking element, schematic at b788fa1), a PMOS and NMOS capacitor pair a rail on two complementary control nodes and a 10-bit R-2R DAC pair. blocks/cacsam_stage_track.sp and blocks/cacsam_track_dac.sp hold it, but neither is in the IP yet.
+Drift after lock is taken by the tracking element, which the carry study chose in the model with vddl's lag (page Carry mechanisms, model at bfc52cf): a slow DAC step with no fine move, where a carry of the coarse bank moved tap 8 by 5 to 24 ps. The element is 18 + 18 fins at 600 nm on every mid node, the length at which the kit's cards and its NQS model agree best (failure note: Tracking element at 1200 nm: two views apart and the swing lost at 0.45 V). The DAC's ladders drive vtrkp and vtrkn directly into 2.8 pF a node, for a slow time constant of 42.9, 52.1 and 35.3 ns at tt, ss and ff, and a 1.1 kΩ boost ladder settles a full-scale step within 26.5, 32.4 and 21.9 ns while the outputs are gated (DAC bench at f5ccd8a, schematic). A filter resistor on the slow path turned the element's DC current into a drifting offset of several millivolts, so it went (failure note: Element's DC current through the DAC's filter resistor). The logic places the element after the band search, up to DAC 896 in steps of 64 codes with the fast path closed, releases the fast path and waits 100 logic cycles with the outputs gated, then tracks drift a DAC code at a time under a ceiling of 1022. The coarse code moves only with every output gated.
 
 ## Running it
 
