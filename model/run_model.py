@@ -87,6 +87,10 @@ def main(argv=None):
         for name, value in carry.tracking_figures(entry["line"], entry["element_table"], taus, case["period_ps"],
                                                   entry["vdd_v"], lock=lock, tau_ps=slow_ps):
             print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    if result.get("test_failed"):
+        print(f"model run failed: the run ended with a failed check or stopped early, see {folder / 'startup.log'}",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -188,9 +188,9 @@ The RTL test of the loss (`pytest tests/test_logic_mirror.py`, Icarus, with a st
 | outputs open again after 1 µs of loss in tracking | 182 ns |
 | outputs open again after 1 µs of loss in hold | 128 ns |
 
-### Carry
+### Tracking
 
-While tracking, a fine code within 8 codes of either end for 32 cycles in a row moves the coarse code one band that way and the fine code back. The first move is 16 codes after a step up and 64 after a step down. On the line tables that the model bench measured at the three corners, the right moves at 2.0 GHz are 9 to 38 codes up and 54 to 78 down, so the first step up at ss can be 20 codes short. After each carry the logic reads the fine code at the carry and 64 and 128 cycles later, and keeps the move that would have landed on the settled code, with the change over the second 64 cycles taken as drift. For example, a line of 5 ps a band and 0.3 ps a fine code drifting by 10 ps/µs learns 18 codes against the right 16.7 (mirror of the logic). The fine curve differs from band to band, so the logic itself puts no bound on the tap 8 excursion across a carry. Even an exact move leaves a step for about a nanosecond while vddl settles, because the bank acts at once. The fine half reaches the line through the header and vddl's decoupling, a first-order lag whose time constant the line bench measures at the lock band. It grows toward the top of the fine range, where the header conducts least, from about 130 to 370 ps at tt and from about 250 to 640 ps at ss (model bench at 49a4341 and 3c624b0, schematic).
+While tracking, a fine code in its top eighth (112 to 127) or bottom eighth (0 to 15) for TRACK_CYCLES (8) cycles in a row moves the DAC code one step that way, never above DAC_CEILING and never below 0. The coarse code does not move in tracking. A DAC step reaches the line only through the DAC's slow path (42.9, 52.1 and 35.3 ns at tt, ss and ff, DAC bench at f5ccd8a, schematic), so tap 8 moves by a fraction of a picosecond over tens of nanoseconds while the fine loop follows. The model bench gives a largest tap 8 excursion across the DAC's 511 to 512 carry and a step at the lock point of 0.747 ps at ss and 0.562 ps at ff (model bench at a6605a5, model), and the glitch bench 0.686 ps at ss on transistors (glitch bench at 9a4a3e5). If the fine code and the DAC code both sit at an end for 64 cycles, the outputs gate and the search starts again (EVENTS.end_stop).
 
 ## Power by block
 
@@ -346,7 +346,7 @@ The phase noise by source at the slow corner is drawn by `make jitter` into doc/
 
 ## The Python model
 
-The model steps the loop once a logic cycle, four reference cycles at a time. The line is a table of measured delay per code, the detector is a sign with an offset, and the sampler reads the taps of an even line at the ref edge. The coarse code acts on the next reference edge, while the fine code reaches the line through vddl as a first-order lag, with the time constants that the model bench measures at its corner for fine steps up and down. model/carry.py follows one carry edge by edge with the same lag, and the glitch bench runs each of its transistor carries through it. The supply and temperature scale every delay through the line's sensitivity at the lock codes. The logic is the RTL itself in Icarus under cocotb, or its bit-exact Python mirror (model/cacsam_logic.py) for sweeps such as every preset code. The model's own page ("Loop model", sections Plant and Line table) gives the equations. In every sign-off run the model bench measures the line table, the offsets and the sensitivity afresh on transistors at each corner, and tests/cases/logic_bench_parameters.json keeps one such set a corner for runs outside sign-off.
+The model steps the loop once a logic cycle, four reference cycles at a time. The line is a table of measured delay per code, the detector is a sign with an offset, and the sampler reads the taps of an even line at the ref edge. The coarse code acts on the next reference edge, while the fine code reaches the line through vddl as a first-order lag, with the time constants that the model bench measures at its corner for fine steps up and down. The tracking element adds a delay that the model takes from a table of vtrkp against added delay at a few coarse codes, and vtrkp follows the DAC code through a second lag with the DAC bench's time constants, slow or fast as trk_fast gives. model/carry.py follows a tracking step edge by edge through both lags. The supply and temperature scale every delay through the line's sensitivity at the lock codes. The logic is the RTL itself in Icarus under cocotb, or its bit-exact Python mirror (model/cacsam_logic.py) for sweeps such as every preset code. The model's own page ("Loop model", sections Plant and Line table) gives the equations. In every sign-off run the model bench measures the line table, the offsets and the sensitivity afresh on transistors at each corner, and tests/cases/logic_bench_parameters.json keeps one such set a corner for runs outside sign-off.
 
 The model runs on its own with Icarus Verilog and the pinned Python packages (numpy, scipy, cocotb):
 
@@ -397,4 +397,4 @@ carry_excursion_ps = 13.16
 
 ## Known limits
 
-The tap 8 excursion across a carry is over the 3 ps of the static phase error limit on transistors at every corner (5.963, 11.77 and 5.519 ps in the glitch bench at tt, ss and ff) and in the model (18.62, 24.17 and 12.54 ps over the model bench's drift and carry cases), because the coarse bank acts within an edge while the fine half of the carry follows vddl's lag, and a bank bit that turns on under a high rail pulls charge out of the mid node. Carries across the bank's bit boundaries are not yet simulated in the glitch bench. At block level the line bench's bank steps move a tap edge by 57.89, 107.3 and 30.73 ps beyond the step's settled shift at tt, ss and ff, with a narrowest pulse of 42.25, 31.0 and 42.29% (line bench in the clean-clone CI run at fc7d788, schematic), because a bit that turns on under a high rail kicks its mid node. The tracking element that will take the carries off the binary bank is sized at block level but not in the IP. The line and header draw 1.228 mW at tt against the architecture's 1.2 mW, and the largest fine step over the tracked range at ss is 1.976 ps against its 1.0 ps. The doubled-wire report in doc/wires2 was made with the 3-fin stage and before the output gate's fix, and has not been run on the present blocks. The sign-off takes more CPU time than its budget. signoff/pending lists each open item with its figure and run.
+signoff/pending lists every open item with its figure and run. The main ones with the tracking element in the line are these. At ff the placement leaves the lock with 9.8 ps of fine range below it and 32.0 ps above (loop bench at 2fe5b09), so the loop bench's 30 ps step of the period can't be held with the DAC held, and the loop bench has no ff figures. With the element raised at ss the outputs are high for 57 to 59% of the period, and a reference that stops high narrows the last pulse to 39.59% (glitch bench at 632f9c4) against 40%. The IP's own tap spacing error with no mismatch is 0.5386 ps at tt (mismatch bench at 58718e2) against 0.3 ps, most of it the fine step at the lock code. The largest fine step over the tracked range at ss is 1.951 ps against the architecture's 1.0 ps, and the line and header draw 1.466 mW at tt against 1.2 mW (line bench at 9a4a3e5). With the kit's NQS model on, the element's span above T at tt is 1.034 times the drift to the fast end of the ranges against 1.1. The doubled-wire report in doc/wires2 and the crossings were made with the 3-fin stage and have not been run on the present blocks. The sign-off takes more CPU time than its budget.
