@@ -375,24 +375,27 @@ A table may hold only some codes. The model fills the rest from the bands measur
 | mean_error_ps | mean phase error at the detector in lock, positive when tap 8 is late |
 | relock_ns | reference return to lock with every output open |
 | drift_gated_cycles | logic cycles with any output gated during the drift |
-| drift_carries_up, drift_carries_down | carries into the coarse code during the drift |
-| carry_excursion_ps | largest tap 8 excursion across those carries |
+| drift_dac_steps_up, drift_dac_steps_down | DAC steps of tracking during the drift |
+| carry_excursion_ps | largest tap 8 excursion across the DAC's 511 to 512 carry and a step at the lock point, up and down |
 
-For example, the first command above at commit 67702b6 printed (model, typical line table):
+For example, the first command above at commit 019579d printed (model, typical line table and element table):
 
 ```
 * cacsam_logic (RTL) in Icarus around the model: line table of benches/model.py --corner tt_0v70_25c, characterisation on transistors (schematic), detector offset 0.00779 ps, period 500 ps, duty 0.5
 * lock from reset and 1 us held, 1 us without reference and the relock, then the supply -35 mV and back over 40 us with the temperature +40 C
-lock_time_us = 0.182
+lock_time_us = 1.968
 lock_held = 1
 dither_codes_pp = 1
-mean_error_ps = -0.07929
-relock_ns = 180
+mean_error_ps = 0.1155
+relock_ns = 174
 relock_held = 1
 drift_gated_cycles = 0
-drift_carries_up = 0
-drift_carries_down = 3
-carry_excursion_ps = 13.16
+drift_dac_steps_up = 0
+drift_dac_steps_down = 13
+* tracking steps in the model with the vddl time constants of vddl_time_constants.csv at tt_0v70_25c and the DAC's 42.9 ns, from the lock codes (3, 107, 904) of this run
+carry_excursion_ps = 0.524
+carry_excursion_up_ps = 0.3921
+carry_excursion_down_ps = 0.524
 ```
 
 ## Known limits
