@@ -114,6 +114,9 @@ def lock_fine(table, coarse, period_ps):
 ELEMENT_CODES = (0, 256, 384, 448, 512, 576)
 ELEMENT_FINE = 64
 ELEMENT_LEVEL_CYCLES = 2
+# Each coarse code's first level follows the level that ended the code before, where the line far
+# longer than T can have lost its swing, so it runs longer to let the edges through again.
+ELEMENT_FIRST_CYCLES = 8
 
 
 def element_coarse_codes(bands):
@@ -154,7 +157,8 @@ def measure_element(setup, coarse_codes, vdd, ceiling):
     """The element's table at this corner: one run with vtrkp and vtrkn at the ideal DAC's levels,
     each coarse code from its lowest level up to the ceiling."""
     codes = sorted({code for code in ELEMENT_CODES if code < ceiling} | {ceiling})
-    steps = [(coarse, ELEMENT_FINE, PERIOD_PS, *loop.dac_levels(code, vdd), ELEMENT_LEVEL_CYCLES)
+    steps = [(coarse, ELEMENT_FINE, PERIOD_PS, *loop.dac_levels(code, vdd),
+              ELEMENT_FIRST_CYCLES if code == codes[0] else ELEMENT_LEVEL_CYCLES)
              for coarse in coarse_codes for code in codes]
     rows = element_rows(loop.element_sweep(setup, "model_element", steps))
     path = setup.folder / "model_element.csv"
