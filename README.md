@@ -18,65 +18,57 @@ Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of 
 
 ## Results
 
-Every figure is from a schematic (transistor) run unless the source says model or layout. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 3cb0b12 (`signoff run signoff/cacsam.toml`, eight cores), with the long-gate stage on the twelve-stage line, the detector's 32-fin timing path, the tap dummies matched to the detector's inputs and the sampler's 0.8 fF delay load on its clock. The blocks are those of the run at 07b49d5, so every block bench printed the same figures as there. The clean-clone CI runs at 80076a1 and fc7d788, with the line bench's bank steps added, printed the same figures for every row above, and the bank-step figures below are from the run at fc7d788. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), which stands in for layout on this kit. It was made with the 3-fin stage and before the output gate's fix, and its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending.
+Every figure is from a schematic (transistor) run unless the source says model or layout. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 019579d (`signoff run signoff/cacsam.toml`, eight cores), the first with the tracking element and its DAC in the IP, except where a row names another run. That run ended in an error on three benches: the jitter bench lacked the divider's cell, the model bench's element sweep at tt and ss started a coarse code on a line that had lost its swing, and the loop bench failed at every corner. The first two are mended in the blocks' benches since (the model bench then read every row below at tt, `python3 benches/model.py --corner tt_0v70_25c` at cc249af), and the loop bench is open in signoff/pending. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), made with the 3-fin stage, before the output gate's fix and before the element; its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending.
 
 | Row | Limit | Figure | Doubled wires (3-fin stage) | Source | Run |
 |---|---|---|---|---|---|
-| line_delay_min | ≤ 410 ps | 262.9, 361.7, 199.5 ps | 259.9, 371.3, 188.7 ps | schematic | line bench |
-| line_delay_max | ≥ 610 ps | 1077 (at 1 GHz), 1668 (at 0.5 GHz), 686.6 ps | 1092 (at 1 GHz), 1665 (at 0.5 GHz), 716.2 ps | schematic | line bench |
-| lock_typical | 1 | 1 | 1 | settling run (RTL around the fitted model line) and transistor run | loop bench, tt |
-| lock_every_corner | 1 | 1, 1, 1 | 1, 1, 1 | settling run and transistor run | loop bench |
-| static_phase_error | ≤ 3 ps | 0.1833, 0.2084, 0.0781 ps | 0.152, 0.011, 0.007 ps | settling-run mean plus the output skew of the transistor run | loop bench |
-| power | ≤ 3 mW | 1.789 mW at tt (1.28 at ss, 2.683 at ff) | 0.714 mW at tt | transistor run, analog IP without the logic | loop bench |
-| model_agreement | ≤ 20% | 6.525, 8.332, 4.392% over the recovery to the first zero crossing | 3.83, 6.69, 2.19% | transistor run against the model, 30 ps period step with the filter loaded at the step | loop bench |
-| tap_spacing_error | ≤ 4 ps | 2.185 ps at tt over 30 keyed seeds | 7.38 ps at tt (missed) | schematic | mismatch bench |
-| min_output_pulse | ≥ 40% | 45.89, 44.66, 47.36% | 46.21, 45.56% at tt and ss; at ff 48.17 to 48.2% in three of four runs after the gate fix | schematic, whole IP with the logic in d_cosim | glitch bench |
-| random_jitter | ≤ 0.6 ps | 0.3236 ps at ss | 0.595 ps at ss | estimate from charge-kick sensitivities and .noise | jitter bench |
-| lock_time | ≤ 3 µs | 0.3, 0.276, 0.292 µs | 0.432, 0.448, 0.420 µs | model around the RTL | model bench |
-| harmonic_locks | 0 | 0, 0, 0 over every preset code | 0, 0, 0 | model (logic mirror) | model bench |
-| relock_time | ≤ 300 ns | 182, 186, 190 ns | 190, 174, 182 ns | model around the RTL | model bench |
-| logic_bench | 0 | 0 failed cases | 0 | RTL in Icarus around the model | logic bench |
+| line_delay_min | ≤ 410 ps | 272.1, 375.7, 206.2 ps | 259.9, 371.3, 188.7 ps | schematic | line bench |
+| line_delay_max | ≥ 610 ps | 1104 (at 1 GHz), 1683 (at 0.5 GHz), 693.4 ps | 1092, 1665, 716.2 ps | schematic | line bench |
+| lock_typical, lock_every_corner | 1 | 1 at tt, printed before the bench exits on its drift check; no ss or ff figure (open) | 1, 1, 1 | settling run and transistor run | loop bench |
+| static_phase_error | ≤ 3 ps | 0.0192 ps at tt, printed before the drift check; no ss or ff figure (open) | 0.152, 0.011, 0.007 ps | settling run and transistor run | loop bench |
+| power | ≤ 3 mW | 1.929 mW at tt, printed before the drift check (open) | 0.714 mW at tt | transistor run, analog IP without the logic | loop bench |
+| model_agreement | ≤ 20% | 7.036% at tt, printed before the drift check; no ss or ff figure (open) | 3.83, 6.69, 2.19% | transistor run against the model | loop bench |
+| loop_element_drift | ≤ 0.3 ps | 0.4288 ps at tt (open) | | transistor run | loop bench |
+| tap_spacing_error | ≤ 4 ps | 1.911 ps at tt over 30 keyed seeds | 7.38 ps (missed) | schematic | mismatch bench |
+| min_output_pulse | ≥ 40% | 42.63, 39.59 (open), 45.52% | 46.21, 45.56% at tt and ss | schematic, whole IP with the logic in d_cosim | glitch bench |
+| random_jitter | ≤ 0.6 ps | 0.3331 ps at ss (`python3 benches/jitter.py --corner ss_0v665_105c` at c956247; the CI run's jitter bench lacked a cell) | 0.595 ps at ss | estimate from charge-kick sensitivities and .noise | jitter bench |
+| lock_time | ≤ 3 µs | 1.906 µs at tt (cc249af), 1.32 µs at ff (CI run), ss not in the CI run | 0.432, 0.448, 0.420 µs | model around the RTL | model bench |
+| harmonic_locks | 0 | 0 at tt (cc249af) and ff (CI run) over every preset code | 0, 0, 0 | model (logic mirror) | model bench |
+| relock_time | ≤ 300 ns | 176 ns at tt (cc249af) | 190, 174, 182 ns | model around the RTL | model bench |
+| logic_bench, logic_bench_loop | 0 | 0 failed cases | 0 | RTL in Icarus around the model | logic bench |
 | logic_reset | 0 | 0 unknown outputs | 0 | Icarus | reset bench |
-| setup_slack_slow, hold_slack_slow | ≥ 0 ns | 0.0924, 0.0355 ns | | layout of the logic, OpenSTA with 5% derates | flow bench |
-| setup_slack_fast, hold_slack_fast | ≥ 0 ns | 0.8649, 0.0174 ns | | layout of the logic, OpenSTA with 5% derates | flow bench |
-| route_violations | 0 | 0 | | layout of the logic | flow bench |
-| code_dither_stretch (stretch) | ≤ 2 codes | 1, 1, 1 | 1, 1, 1 | model around the RTL | model bench |
-| random_jitter_stretch (stretch) | ≤ 0.45 ps | 0.3236 ps at ss | 0.595 ps at ss | estimate | jitter bench |
 
 The project holds its blocks to rows of its own as well.
 
-| Row | Limit | Figure | Doubled wires (3-fin stage) | Source | Run |
-|---|---|---|---|---|---|
-| coarse_step (ss) | ≤ 25 ps | 23.58 ps | 39.22 ps (missed) | schematic | line bench, ss |
-| bank_step_displacement | ≤ 3 ps | 57.89, 107.3, 30.73 ps (missed), narrowest pulse 42.25, 31.0, 42.29% | not run | schematic | line bench in the clean-clone CI run at fc7d788, step at 90 ps (page Coarse bank steps in doc/) |
-| detector_wrong_decisions | 0 | 0, 0, 0 | 0, 0, 0 | schematic | detector bench |
-| sampler_pattern | 0 | 0, 0, 0 | 0, 0, 0 | schematic | sampler bench |
-| sampler_offset | ±3 ps | +0.56, +1.30, +0.71 ps | −2.54, −3.21 (missed), −1.47 ps before the delay load on ckb | schematic | sampler bench |
-| outbuf_min_pulse | ≥ 40% | 47.97, 47.07, 48.67% | 48.42% at ff after the gate fix | schematic | outbuf bench |
-| outbuf_runts, outbuf_gate_errors | 0 | 0 and 0 at every corner | 0 and 0 at ff after the gate fix | schematic | outbuf bench |
-| outbuf_duty | 45 to 55% | 52.02, 53.02, 51.32% | 52.22, 53.42, 51.52% | schematic | outbuf bench |
-| outbuf_delay_sigma (tt) | ≤ 0.45 ps | 0.4188 ps over 20 seeds at vddl 0.588 V | 0.667 ps (missed) | schematic | outbuf bench, tt |
-| stage_delay_sigma (tt) | ≤ 0.7 ps | 0.6098 ps over 30 keyed seeds | 2.77 ps (missed) | schematic | mismatch bench |
-| detector_offset_sigma (tt) | ≤ 0.35 ps | 0.2172 ps over 30 keyed seeds | 1.02 ps with the 4-fin detector (missed) | schematic | mismatch bench |
-| static_phase_error_mismatch (tt) | ≤ 3 ps | 1.191 ps, worst of 30 keyed seeds; −1.57 ps for seed 7029's first draws | 3.10 ps with the 4-fin detector (missed) | schematic | mismatch bench |
-| nominal_spacing_error (tt) | ≤ 0.3 ps | 0.2175 ps | not run | schematic | mismatch bench |
-| drift_gated_cycles | 0 | 0, 0, 0 | 0, 0, 0 | model around the RTL | model bench |
-| carry_excursion | ≤ 3 ps | 18.62, 24.17, 12.54 ps (missed), with vddl's lag in the model | 25.2, 26.92, 8.42 ps (missed) | model | model bench |
-| model_lock_1g8, model_lock_2g2 | 1, 1 | 1 and 1 at every corner | 1 at every corner | model around the RTL | model bench |
-| model_too_slow_flag, model_too_slow_gated | 1, 0 | 1 and 0 at every corner | flag 1, 1, 1 (ff from doc/wires2/reruns/model_ff); 0 open cycles | model around the RTL | model bench |
-| glitch_runts | 0 | 0, 0, 0, with the relock after each stop and the enable writes | 0 at tt and ss; 0 at ff in three of four runs after the gate fix | schematic | glitch bench |
-| carry_excursion_transistors | ≤ 3 ps | 5.963, 11.77, 5.519 ps (missed at every corner) | 2.29, 10.07 (missed), 2.14 ps | schematic | glitch bench |
-| glitch_reset_order | ≥ 0 ns | 9.307, 9.311, 9.304 ns | 9.26, 9.21 ns; 9.32 ns at ff after the gate fix | schematic | glitch bench |
-| logic_bench_loop | 0 | 0 | 0 | RTL in Icarus around the model | logic bench |
-| logic_power (TT) | ≤ 0.5 mW | 0.417 mW in lock | | layout of the logic, OpenSTA at the TT Liberty corner with a zero-delay gate-level replay of the lock window | flow bench |
-| div4_divides_low, div4_divides_high, div4_stop_edges | 1, 1, 0 | met at every corner | met at every corner | schematic | div4 bench |
-| por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1, 69.53 ns, 0.05 ns at tt, met at every corner | 1, 70.0 ns, 0.06 ns at tt, met at every corner | schematic | bias bench |
+| Row | Limit | Figure | Source | Run |
+|---|---|---|---|---|
+| coarse_step (ss) | ≤ 25 ps | 22.76 ps | schematic | line bench |
+| bank_step_displacement | ≤ 3 ps | 0.4598, 0.363, 0.7536 ps over the DAC's steps with the outputs open | schematic | line bench |
+| dac_ceiling_margin | ≥ 0 codes | 1, 1, 1 (every mid node keeps its swing at code 1023, DAC_CEILING 1022) | schematic | line bench |
+| span_ratio_low, span_ratio_high | ≥ 1.1 | 2.1 and 1.336 at tt, 1.54 high at ss, 1.364 low at ff (99 where no drift goes that way) | schematic | line bench |
+| dac_backward_step | ≤ 0.5 LSB | 0, 0, 0 over the nominal run and 30 keyed seeds | schematic | DAC bench |
+| dac_fast_settle | ≤ 40 ns | 26.50, 32.37, 21.87 ns | schematic | DAC bench |
+| dac_release_step | ≤ 0.1 mV | 0.0025, 0.0061, 0.0017 mV after the release wait | schematic | DAC bench |
+| dac_static_power (tt) | ≤ 100 µW | 90.99 µW | schematic | DAC bench |
+| detector_wrong_decisions | 0 | 0, 0, 0 | schematic | detector bench |
+| sampler_pattern, sampler_offset | 0, ±3 ps | 0 at every corner; +0.56, +1.30, +0.71 ps | schematic | sampler bench |
+| outbuf_min_pulse, outbuf_duty | ≥ 40%, 45 to 55% | 47.95, 47.01, 48.67%; 52.12, 53.02, 51.32% | schematic | outbuf bench |
+| outbuf_runts, outbuf_gate_errors | 0 | 0 and 0 at every corner | schematic | outbuf bench |
+| outbuf_delay_sigma (tt) | ≤ 0.45 ps | 0.4212 ps | schematic | outbuf bench |
+| stage_delay_sigma, detector_offset_sigma (tt) | ≤ 0.7, 0.35 ps | 0.5464, 0.2631 ps over 30 keyed seeds | schematic | mismatch bench |
+| static_phase_error_mismatch, nominal_spacing_error (tt) | ≤ 3, 0.3 ps | 1.104, 0.1457 ps | schematic | mismatch bench |
+| glitch_runts, glitch_reset_order | 0, ≥ 0 ns | 0 at every corner; 9.296, 9.257, 9.294 ns | schematic | glitch bench |
+| carry_excursion_transistors | ≤ 3 ps | 1.269, 2.167, 0.7378 ps across a tracking step in two parts | schematic | glitch bench |
+| glitch_clk_logic_min_cycle, glitch_divider_slips | ≥ 1768 ps, 0 | 1809, 1804, 1813 ps; 0 | schematic | glitch bench |
+| carry_excursion | ≤ 3 ps | 0.3708 ps at tt (cc249af), 0.747 and 0.562 ps at ss and ff (a6605a5) | model | model bench |
+| div4_divides_low, div4_divides_high, div4_stop_edges | 1, 1, 0 | met at every corner | schematic | div4 bench |
+| por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1; 69.53, 95.59, 46.96 ns; 0.049, 0.069, 0.034 ns | schematic | bias bench |
 
-The IP draws 1.789 mW at tt in lock (loop bench in the same run; 1.959 mW with the four-fold stage) and the logic 0.417 mW (flow bench), 2.206 mW together against the specification's 3 mW. The line bench gives 1.228 mW for the line and header at the 2 GHz lock codes at tt, against the architecture's 1.2 mW, and the output buffer bench 52.55 µW a buffer at tt, so about 0.47 mW for the nine against its 0.4 mW; both stand in signoff/pending as block_power. `make power` splits the IP's power by block. Its last run, on the 3-fin stage, gave line and header 0.294 mW, output buffers 0.351 mW, detector 0.017 mW, sampler 0.014 mW, divider 0.004 mW and bias below 0.001 mW, and it has not been run since.
+The IP draws 1.929 mW at tt in lock on the loop bench's transistor run in the clean-clone CI run at 019579d, with the DAC's 35.7 µW among it (loop bench at cb91928), and the logic 0.463 mW (flow bench), about 2.4 mW together against the specification's 3 mW. The line bench in the same CI run gives 1.773 mW for the line and header at the 2 GHz lock codes at tt, with the element placed, against the architecture's 1.2 mW, and the output buffers about 0.47 mW for the nine against their 0.4 mW; both stand in signoff/pending as block_power. `make power` splits the IP's power by block. It has not been run on the present blocks.
 
-Each block's shortest bench was also run once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and passives against transistors). Every row was met there, and the page Crossings of the ranges in doc/ has the figures. Those runs were made with the 3-fin stage and before the output gate's fix, and have not been made again since.
+Each block's shortest bench was also run once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and passives against transistors). Every row was met there, and the page Crossings of the ranges in doc/ has the figures. Those runs were made with the 3-fin stage and before the output gate's fix, and have not been made again since. The crossings now list the remaining ends of the supply and temperature ranges as well, for the tracking span.
 
-The closed loop on transistors costs 8.6 to 8.9 CPU seconds a reference cycle at tt and ss and 10.8 at ff at a 3 ps largest step in the run above, so a whole settling run would take about 100 to 140 CPU minutes a corner, and the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector characterisation that the same bench run has just made, from preset codes about 30 ps from lock. It locks in 260 to 310 ns with 1 code of dither. The transistor run simulates the whole IP with the logic in ngspice's d_cosim. Its wrapper loads the logic at the lock point with the outputs held open, and the bench fails unless ph1 to ph8 all toggle. After 17 reference cycles in lock, each with one decision, the input period steps by 30 ps toward the side with more fine range. Half a logic cycle after the first decision that sees the step, the wrapper loads the loop filter at its highest gain with the step's sign, and the model's run of the same step loads its mirror of the logic with the same state at the same clock edge. The window then runs to four logic cycles past the later of the two runs' first zero crossings, about 104 reference cycles, and model_agreement compares the two phase-error trajectories over it in percent of the step. In the run above the transistors removed 113.2, 119.1 and 104.3% of the step and the model 119.1, 123.5 and 109.9%, the first crossings came 0.38, 0.54 and 0.14 ns after the model's, and the overshoots were 4.30, 5.02 and 1.35 ps on transistors against 6.19, 7.38 and 2.55 ps in the model. The first correction had the right sign at every corner, and the latency from a reference edge to the applied code was 1.79 to 1.80 logic cycles. Against a 1 ps step on the same deck at tt, the 3 ps step moved every figure by less than a tenth of its limit for 2.17 times less CPU time (failure note: Step window too short to show the recovery). The recorded transistor steps in tests/cases give 123.2, 126.7 and 111.7% with the detector reversed, so that slip misses the row at every corner, and 23.49 and 24.29% at tt and ss with one more logic cycle of latency. At ff that slower model gives 12.04% and stays within the row, a listed miss (step_latency_ff in signoff/pending).
+The closed loop on transistors costs about 4.3 CPU seconds a reference cycle at tt at a 3 ps largest step (loop bench in the clean-clone CI run at 019579d), so a whole settling run would take about an hour of CPU a corner, and the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector characterisation that the same bench run has just made. The transistor run simulates the whole IP with the logic in ngspice's d_cosim, the element started at the DAC's own levels and held there through the start-up. Its wrapper loads the logic at the lock point with the outputs held open, and the bench fails unless ph1 to ph8 all toggle and unless tap 8 drifts by no more than 0.3 ps over the window. After 17 reference cycles in lock the input period steps by 30 ps toward the side with more fine range, the wrapper loads the loop filter at its highest gain half a logic cycle after the first decision that sees the step, and model_agreement compares the transistor and model phase-error trajectories to four logic cycles past the later first zero crossing. Where the fine range can't hold the step with the DAC held, as at ff with the element placed at DAC 896, the run holds lock with no step and the bench fails. The recorded transistor steps in tests/cases, made before the element, give 123.2, 126.7 and 111.7% with the detector reversed, and 23.49 and 24.29% at tt and ss with one more logic cycle of latency; at ff that slower model gives 12.04% (step_latency_ff in signoff/pending).
 
 The model bench characterises the line, the tracking element, the detector and the sampler at its corner, with vddl's time constant for fine steps up and down at the lock band's ends and middle, fits the model, and runs the RTL in cocotb around it for lock from reset at 1.8, 2.0 and 2.2 GHz with the placement time printed, relock after a 1 µs loss, an input too slow for the longest band, and a supply and temperature drift after lock from the search and, at ff, from a preset. Its Python sweep runs every preset code on the bit-exact mirror of the logic. In the model the coarse code acts on the next reference edge, the fine code reaches the line through vddl as a first-order lag with those time constants, and the DAC code through a second lag with the DAC bench's time constant at the corner (model/dac_time_constants.csv). carry_excursion takes tap 8 across the DAC's largest carry (511 to 512) and a step at the lock point, up and down apart. The planted faults caught in the same run are a sign slip in the loop filter's a2 update and a DAC code let past its ceiling (logic bench), the detector's outputs swapped (harmonic_locks at every corner), an output-gate slip (buffer bench) and a flow slip (slack rows).
 
