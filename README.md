@@ -32,11 +32,15 @@ Every figure is from a schematic (transistor) run unless the source says model o
 | tap_spacing_error | ≤ 4 ps | 1.911 ps at tt over 30 keyed seeds | 7.38 ps (missed) | schematic | mismatch bench |
 | min_output_pulse | ≥ 40% | 42.63, 39.59 (open), 45.52% | 46.21, 45.56% at tt and ss | schematic, whole IP with the logic in d_cosim | glitch bench |
 | random_jitter | ≤ 0.6 ps | 0.3331 ps at ss (`python3 benches/jitter.py --corner ss_0v665_105c` at c956247; the CI run's jitter bench lacked a cell) | 0.595 ps at ss | estimate from charge-kick sensitivities and .noise | jitter bench |
-| lock_time | ≤ 3 µs | 1.906 µs at tt (cc249af), 1.32 µs at ff (CI run), ss not in the CI run | 0.432, 0.448, 0.420 µs | model around the RTL | model bench |
+| lock_time | ≤ 3 µs | 1.906 µs at tt (cc249af), 2.012 µs at ff (CI run), ss not in the CI run | 0.432, 0.448, 0.420 µs | model around the RTL | model bench |
 | harmonic_locks | 0 | 0 at tt (cc249af) and ff (CI run) over every preset code | 0, 0, 0 | model (logic mirror) | model bench |
-| relock_time | ≤ 300 ns | 176 ns at tt (cc249af) | 190, 174, 182 ns | model around the RTL | model bench |
+| relock_time | ≤ 300 ns | 176 ns at tt (cc249af), 190 ns at ff (CI run) | 190, 174, 182 ns | model around the RTL | model bench |
 | logic_bench, logic_bench_loop | 0 | 0 failed cases | 0 | RTL in Icarus around the model | logic bench |
 | logic_reset | 0 | 0 unknown outputs | 0 | Icarus | reset bench |
+| setup_slack_slow, hold_slack_slow | ≥ 0 ns | 0.1046, 0.0518 ns | | layout of the logic, OpenSTA with 5% derates | flow bench |
+| setup_slack_fast, hold_slack_fast | ≥ 0 ns | 0.8547, 0.0193 ns | | layout of the logic, OpenSTA with 5% derates | flow bench |
+| route_violations | 0 | 0 | | layout of the logic | flow bench |
+| logic_power (TT) | ≤ 0.5 mW | 0.458 mW in lock | | layout of the logic, OpenSTA at the TT Liberty corner | flow bench |
 
 The project holds its blocks to rows of its own as well.
 
@@ -60,11 +64,11 @@ The project holds its blocks to rows of its own as well.
 | glitch_runts, glitch_reset_order | 0, ≥ 0 ns | 0 at every corner; 9.296, 9.257, 9.294 ns | schematic | glitch bench |
 | carry_excursion_transistors | ≤ 3 ps | 1.269, 2.167, 0.7378 ps across a tracking step in two parts | schematic | glitch bench |
 | glitch_clk_logic_min_cycle, glitch_divider_slips | ≥ 1768 ps, 0 | 1809, 1804, 1813 ps; 0 | schematic | glitch bench |
-| carry_excursion | ≤ 3 ps | 0.3708 ps at tt (cc249af), 0.747 and 0.562 ps at ss and ff (a6605a5) | model | model bench |
+| carry_excursion | ≤ 3 ps | 0.3708 ps at tt (cc249af), 0.5054 ps at ff (CI run), 0.747 ps at ss (a6605a5, PLACE_TARGET 512) | model | model bench |
 | div4_divides_low, div4_divides_high, div4_stop_edges | 1, 1, 0 | met at every corner | schematic | div4 bench |
 | por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1; 69.53, 95.59, 46.96 ns; 0.049, 0.069, 0.034 ns | schematic | bias bench |
 
-The IP draws 1.929 mW at tt in lock on the loop bench's transistor run in the clean-clone CI run at 019579d, with the DAC's 35.7 µW among it (loop bench at cb91928), and the logic 0.463 mW (flow bench), about 2.4 mW together against the specification's 3 mW. The line bench in the same CI run gives 1.773 mW for the line and header at the 2 GHz lock codes at tt, with the element placed, against the architecture's 1.2 mW, and the output buffers about 0.47 mW for the nine against their 0.4 mW; both stand in signoff/pending as block_power. `make power` splits the IP's power by block. It has not been run on the present blocks.
+The IP draws 1.929 mW at tt in lock on the loop bench's transistor run in the clean-clone CI run at 019579d, with the DAC's 35.7 µW among it (loop bench at cb91928), and the logic 0.458 mW (flow bench in the same run), 2.387 mW together against the specification's 3 mW. The line bench in the same CI run gives 1.773 mW for the line and header at the 2 GHz lock codes at tt, with the element placed, against the architecture's 1.2 mW, and the output buffers about 0.47 mW for the nine against their 0.4 mW; both stand in signoff/pending as block_power. `make power` splits the IP's power by block. It has not been run on the present blocks.
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and passives against transistors). Every row was met there, and the page Crossings of the ranges in doc/ has the figures. Those runs were made with the 3-fin stage and before the output gate's fix, and have not been made again since. The crossings now list the remaining ends of the supply and temperature ranges as well, for the tracking span.
 
