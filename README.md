@@ -18,7 +18,7 @@ Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of 
 
 ## Results
 
-Every figure is from a schematic (transistor) run unless the source says model or layout. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 019579d (`signoff run signoff/cacsam.toml`, eight cores), the first with the tracking element and its DAC in the IP, except where a row names another run. That run ended in an error on three benches: the jitter bench lacked the divider's cell, the model bench's element sweep at tt and ss started a coarse code on a line that had lost its swing, and the loop bench failed at every corner. The first two are mended in the blocks' benches since (the model bench then read every row below at tt, `python3 benches/model.py --corner tt_0v70_25c` at cc249af), and the loop bench is open in signoff/pending. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), made with the 3-fin stage, before the output gate's fix and before the element; its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending.
+Every figure is from a schematic (transistor) run unless the source says model or layout. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 019579d (`signoff run signoff/cacsam.toml`, eight cores), the first with the tracking element and its DAC in the IP, except where a row names another run. That run ended in an error on three benches: the jitter bench lacked the divider's cell, the model bench's element sweep at tt and ss started a coarse code on a line that had lost its swing, and the loop bench failed at every corner. The first two are mended in the blocks' benches since (the model bench then met every one of its rows at tt and ss, `python3 benches/model.py --corner C` at cc249af), and the loop bench is open in signoff/pending. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), made with the 3-fin stage, before the output gate's fix and before the element; its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending.
 
 | Row | Limit | Figure | Doubled wires (3-fin stage) | Source | Run |
 |---|---|---|---|---|---|
@@ -32,9 +32,9 @@ Every figure is from a schematic (transistor) run unless the source says model o
 | tap_spacing_error | ≤ 4 ps | 1.911 ps at tt over 30 keyed seeds | 7.38 ps (missed) | schematic | mismatch bench |
 | min_output_pulse | ≥ 40% | 42.63, 39.59 (open), 45.52% | 46.21, 45.56% at tt and ss | schematic, whole IP with the logic in d_cosim | glitch bench |
 | random_jitter | ≤ 0.6 ps | 0.3331 ps at ss (`python3 benches/jitter.py --corner ss_0v665_105c` at c956247; the CI run's jitter bench lacked a cell) | 0.595 ps at ss | estimate from charge-kick sensitivities and .noise | jitter bench |
-| lock_time | ≤ 3 µs | 1.906 µs at tt (cc249af), 2.012 µs at ff (CI run), ss not in the CI run | 0.432, 0.448, 0.420 µs | model around the RTL | model bench |
+| lock_time | ≤ 3 µs | 1.906 and 1.612 µs at tt and ss (cc249af), 2.012 µs at ff (CI run) | 0.432, 0.448, 0.420 µs | model around the RTL | model bench |
 | harmonic_locks | 0 | 0 at tt (cc249af) and ff (CI run) over every preset code | 0, 0, 0 | model (logic mirror) | model bench |
-| relock_time | ≤ 300 ns | 176 ns at tt (cc249af), 190 ns at ff (CI run) | 190, 174, 182 ns | model around the RTL | model bench |
+| relock_time | ≤ 300 ns | 176 and 190 ns at tt and ss (cc249af), 190 ns at ff (CI run) | 190, 174, 182 ns | model around the RTL | model bench |
 | logic_bench, logic_bench_loop | 0 | 0 failed cases | 0 | RTL in Icarus around the model | logic bench |
 | logic_reset | 0 | 0 unknown outputs | 0 | Icarus | reset bench |
 | setup_slack_slow, hold_slack_slow | ≥ 0 ns | 0.1046, 0.0518 ns | | layout of the logic, OpenSTA with 5% derates | flow bench |
@@ -64,7 +64,7 @@ The project holds its blocks to rows of its own as well.
 | glitch_runts, glitch_reset_order | 0, ≥ 0 ns | 0 at every corner; 9.296, 9.257, 9.294 ns | schematic | glitch bench |
 | carry_excursion_transistors | ≤ 3 ps | 1.269, 2.167, 0.7378 ps across a tracking step in two parts | schematic | glitch bench |
 | glitch_clk_logic_min_cycle, glitch_divider_slips | ≥ 1768 ps, 0 | 1809, 1804, 1813 ps; 0 | schematic | glitch bench |
-| carry_excursion | ≤ 3 ps | 0.3708 ps at tt (cc249af), 0.5054 ps at ff (CI run), 0.747 ps at ss (a6605a5, PLACE_TARGET 512) | model | model bench |
+| carry_excursion | ≤ 3 ps | 0.3708 and 0.7698 ps at tt and ss (cc249af), 0.5054 ps at ff (CI run) | model | model bench |
 | div4_divides_low, div4_divides_high, div4_stop_edges | 1, 1, 0 | met at every corner | schematic | div4 bench |
 | por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1; 69.53, 95.59, 46.96 ns; 0.049, 0.069, 0.034 ns | schematic | bias bench |
 
