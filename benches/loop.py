@@ -160,7 +160,7 @@ def largest_fine_step(table, coarse):
 
 DAC_CODES = 1024
 # The placement's parameters where the RTL has none yet
-PLACEMENT_PLACEHOLDERS = {"DAC_CEILING": 640, "PLACE_TARGET": 512, "STEP_BACK": 2}
+PLACEMENT_PLACEHOLDERS = {"DAC_CEILING": 640, "PLACE_TARGET": 512, "PLACE_STEP": 64, "STEP_BACK": 2}
 FINE_EIGHTHS = {"LOW_EIGHTH": 15, "TOP_EIGHTH": 112}
 
 # Element sweeps drive vtrkp and vtrkn from ideal sources, each level held this many periods
@@ -187,6 +187,7 @@ class PlacementRule:
     low: int
     high: int
     source: str
+    step: int = PLACEMENT_PLACEHOLDERS["PLACE_STEP"]
 
 
 def rtl_parameters(text):
@@ -210,11 +211,42 @@ def placement_rule(rtl=ROOT / "rtl"):
             value = placeholder
         values[name] = value
     if not (0 < values["PLACE_TARGET"] < DAC_CODES and 0 < values["DAC_CEILING"] < DAC_CODES
-            and 0 <= values["LOW_EIGHTH"] < values["TOP_EIGHTH"] <= 127):
+            and 0 < values["PLACE_STEP"] < DAC_CODES and 0 <= values["LOW_EIGHTH"] < values["TOP_EIGHTH"] <= 127):
         raise BenchError(f"the placement's parameters make no sense: {values}")
     source = "the RTL's defaults" if not missing else f"the RTL's defaults, with placeholders for {', '.join(missing)}"
     return PlacementRule(min(values["PLACE_TARGET"], values["DAC_CEILING"]), values["DAC_CEILING"],
-                         values["STEP_BACK"], values["LOW_EIGHTH"], values["TOP_EIGHTH"], source)
+                         values["STEP_BACK"], values["LOW_EIGHTH"], values["TOP_EIGHTH"], source,
+                         values["PLACE_STEP"])
+
+
+def placement_codes(rule):
+    """The DAC codes that the placement rises through from the reset's code 0: PLACE_STEP at a
+    time, the last rise cut at the target, as the sequencer's raised() makes them."""
+    codes, code = [], 0
+    while code < rule.top:
+        code = min(code + rule.step, rule.top)
+        codes.append(code)
+    return codes
+
+
+def placement_stop(codes, delays, target_ps):
+    """The code at which the placement ends at coarse 0, from coarse 0's delay at fine 0 after each
+    rise (codes rising), or None when coarse 0 stays within target_ps up to the last code.
+
+    After each rise the coarse code comes down while the line is longer than T, so the placement
+    reaches coarse 0 at the first rise after which coarse 0 itself is longer than T, and ends
+    there. A rise at which the line lost its swing before any passed T would read as a snapshot
+    with every tap equal, which restarts the search, so the bench fails there."""
+    pairs = list(zip(codes, delays))
+    if not pairs or any(b <= a for (a, _), (b, _) in zip(pairs, pairs[1:])):
+        raise BenchError(f"the placement's codes must rise: {codes}")
+    for code, delay in pairs:
+        if delay is None:
+            raise BenchError(f"the line at coarse 0 loses its swing at DAC {code} before it passes T, "
+                             f"which the logic would read as lost edges")
+        if delay > target_ps:
+            return code
+    return None
 
 
 def dac_levels(code, vdd):
@@ -546,28 +578,35 @@ def find_lock(setup, path="slow"):
     """Detector offset, the DAC code of the lock point by the logic's placement and tracking,
     and the line's band characterised with the element there.
 
-    The placement climbs to rule.top unless the line at coarse 0 already passes T on the way,
-    which the bench tells from coarse 0 at the bottom eighth's edge with the DAC at the top: past
-    the target there, tracking in that eighth takes the DAC down from wherever the placement
-    stopped to the code where the fine code leaves the eighth, so that code is followed at once.
-    Otherwise the DAC sits at the top, and tracking moves it only if the band's lock fine code
-    falls in an end eighth. The band is measured with vtrkp and vtrkn at the transistor DAC's own
-    levels with its fast path open ("slow") or closed ("fast").
+    The placement climbs to rule.top unless the line at coarse 0 passes T on the way. The bench
+    first probes coarse 0 at the bottom eighth's edge with the DAC at the top; if the line is
+    within T there, the placement climbs to the top. Otherwise (longer, or far enough past T that
+    the line lost its swing there, as at ss) the bench follows the climb itself, coarse 0 at fine 0
+    after each rise, to the rise at which the placement ends at coarse 0. Tracking in the bottom
+    eighth then takes the DAC down from there to the code where the fine code leaves the eighth,
+    so that code is followed at once. Otherwise the DAC sits at the top, and tracking moves it
+    only if the band's lock fine code falls in an end eighth. The band is measured with vtrkp and
+    vtrkn at the transistor DAC's own levels with its fast path open ("slow") or closed ("fast").
     """
     rule = placement_rule()
     vdd = corner_vdd(setup)
     offset = detector_offset(setup)
     target = PERIOD_PS + offset
-    probe = [dict(row, code=rule.top) for row in element_sweep(
-        setup, "loop_place", [(0, rule.low + 1, PERIOD_PS, *dac_levels(rule.top, vdd), ELEMENT_CYCLES)])]
-    if probe[0]["delay_ps"] is None:
-        raise BenchError(f"the line at coarse 0 loses its swing with the DAC at {rule.top}")
+    probe = element_sweep(setup, "loop_place", [(0, rule.low + 1, PERIOD_PS, *dac_levels(rule.top, vdd),
+                                                 ELEMENT_CYCLES)])
     tracking_rows = []
     coarse = None
-    if probe[0]["delay_ps"] > target:
-        dac, tracking_rows = follow_tracking(setup, rule, 0, rule.top, target, True, probe)
-        story = (f"coarse 0 passes T below the DAC's top code {rule.top}, so the placement ends at coarse 0 and "
-                 f"tracking takes the DAC down to {dac}")
+    if probe[0]["delay_ps"] is None or probe[0]["delay_ps"] > target:
+        codes = placement_codes(rule)
+        climb = element_sweep(setup, "loop_climb", [(0, 0, PERIOD_PS, *dac_levels(code, vdd), ELEMENT_CYCLES)
+                                                    for code in codes])
+        stop = placement_stop(codes, [row["delay_ps"] for row in climb], target)
+        if stop is None:
+            raise BenchError(f"coarse 0 at fine {rule.low + 1} passes T at DAC {rule.top}, but at fine 0 "
+                             f"it stays within T over the whole climb")
+        dac, tracking_rows = follow_tracking(setup, rule, 0, stop, target, True)
+        story = (f"coarse 0 passes T at the rise to DAC {stop}, below the top code {rule.top}, so the placement "
+                 f"ends at coarse 0 and tracking takes the DAC down to {dac}")
         coarse = 0
     else:
         dac = rule.top

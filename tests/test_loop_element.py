@@ -53,15 +53,15 @@ def test_rtl_parameters_read_both_forms():
 def test_placement_rule_takes_the_top_level_and_caps_the_target(tmp_path):
     rule = loop.placement_rule(rtl(tmp_path))
     # the top level's defaults win, and the target is capped at the ceiling
-    assert (rule.top, rule.ceiling, rule.step_back, rule.low, rule.high) == (600, 600, 3, 15, 112)
+    assert (rule.top, rule.ceiling, rule.step_back, rule.low, rule.high, rule.step) == (600, 600, 3, 15, 112, 48)
     assert rule.source == "the RTL's defaults"
 
 
 def test_placement_rule_names_its_placeholders(tmp_path):
     rule = loop.placement_rule(rtl(tmp_path, top="module cacsam_logic #(parameter int unsigned STEP_BACK = 2) ();\n"
                                                     "endmodule\n"))
-    assert (rule.top, rule.ceiling) == (512, 640)
-    assert "PLACE_TARGET" in rule.source and "DAC_CEILING" not in rule.source and "LOW_EIGHTH" not in rule.source
+    assert (rule.top, rule.ceiling, rule.step) == (512, 640, 64)
+    assert "PLACE_TARGET" in rule.source and "PLACE_STEP" in rule.source and "DAC_CEILING" not in rule.source and "LOW_EIGHTH" not in rule.source
 
 
 def test_placement_rule_that_makes_no_sense_fails(tmp_path):
@@ -74,6 +74,34 @@ def test_placement_rule_that_makes_no_sense_fails(tmp_path):
 def test_product_rtl_gives_a_rule():
     rule = loop.placement_rule()
     assert 0 < rule.top <= rule.ceiling < loop.DAC_CODES and rule.low < rule.high
+
+
+def test_placement_codes_rise_by_the_step_and_stop_at_the_target():
+    rule = loop.PlacementRule(896, 1022, 2, 15, 112, "test", 64)
+    assert loop.placement_codes(rule) == list(range(64, 897, 64))
+    # a target that is not a whole number of steps cuts the last rise, as raised() does
+    rule = loop.PlacementRule(600, 1022, 2, 15, 112, "test", 48)
+    codes = loop.placement_codes(rule)
+    assert codes[0] == 48 and codes[-2:] == [576, 600] and len(codes) == 13
+
+
+def test_placement_stops_at_the_first_rise_past_the_target():
+    codes = [64, 128, 192, 256]
+    assert loop.placement_stop(codes, [400.0, 455.0, 470.0, 480.0], 455.0) == 192
+    assert loop.placement_stop(codes, [400.0, 456.0, 470.0, 480.0], 455.0) == 128
+    # a line lost past the crossing is never reached by the climb
+    assert loop.placement_stop(codes, [400.0, 456.0, None, None], 455.0) == 128
+    # coarse 0 within T all the way: the placement climbs to the top
+    assert loop.placement_stop(codes, [400.0, 410.0, 420.0, 430.0], 455.0) is None
+
+
+def test_placement_that_loses_the_line_first_or_codes_out_of_order_fails():
+    with pytest.raises(loop.BenchError):
+        loop.placement_stop([64, 128, 192], [400.0, None, 470.0], 455.0)
+    with pytest.raises(loop.BenchError):
+        loop.placement_stop([128, 64, 192], [400.0, 410.0, 470.0], 455.0)
+    with pytest.raises(loop.BenchError):
+        loop.placement_stop([], [], 455.0)
 
 
 # tracking's end
