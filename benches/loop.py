@@ -56,7 +56,7 @@ PERIOD_STEP_PS = 30.0
 PAST_CROSSING_LOGIC_CYCLES = 4
 RUN_MARGIN_LOGIC_CYCLES = 4
 PREDICTION_LOGIC_CYCLES = 160
-PREDICTION_LATENCY = 3
+VDDL_TIME_CONSTANTS = ROOT / "model" / "vddl_time_constants.csv"
 # A run that holds lock with no step covers about as long a window as a step run at tt does
 LOCK_ONLY_REF_CYCLES = 96
 
@@ -963,7 +963,7 @@ def analyse_transistor_run(path, vdd, rises, step_index, start_ps=STARTUP_PS, pr
 # Model run of the step
 
 def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windows, first_window, slope=0.0,
-               preload=None, sign=1):
+               preload=None, sign=1, taus=None):
     """The model's run of the transistor run from the same preset, one decision a reference cycle.
 
     periods_ps[r] is the input period that ends at ref edge r and windows[r] the logic window of
@@ -974,6 +974,11 @@ def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windo
     filter is loaded after that edge as the wrapper does, under the given fine code or, with
     None, its own. Returns the phase error (T - D, ps) at every ref edge of the windows
     simulated, and the fine code on the header lines in each window.
+
+    Without taus the line takes each code whole, latency logic cycles after the decisions. With
+    taus (a TauTable) latency must be the logic's pipeline: the code reaches the header just after
+    the clock edge that ends a window, so the next window's first edge has crossed the line on
+    the old code, and from its second edge on the line follows through vddl's lag (line_lag).
     """
     def snap(delay):
         return cacsam_model.snap_word(cacsam_model.snapshot(delay, PERIOD_PS))
@@ -991,17 +996,23 @@ def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windo
         raise BenchError(f"the logic's mirror does not reach tracking at coarse {coarse} in {BOOT_LIMIT_CYCLES} cycles")
 
     extra = cacsam_model.extra_cycles(latency)
+    if taus is not None and extra:
+        raise BenchError(f"the model's vddl lag takes the logic's pipeline of {cacsam_model.PIPELINE_CYCLES} cycles, "
+                         f"not {latency}")
     applied = [preset_fine] * (extra + 1)
     flags = (False, False)
     taps = snap(delay)
+    lag = LineLag(table, logic.coarse, preset_fine, taus) if taus is not None else None
     errors, header_codes = {}, {first_window: preset_fine}
     for window in range(first_window, int(np.max(windows)) + 1):
         line_fine = applied[-1 - extra]
         delay = table.delay_ps(logic.coarse, line_fine)
         early = late = False
-        for index in np.nonzero(windows == window)[0]:
+        for position, index in enumerate(np.nonzero(windows == window)[0]):
             if index == 0:
                 continue
+            if lag is not None:
+                delay = lag.edge(line_fine if position else lag.fine, periods_ps[index])
             moved = delay + slope * (periods_ps[index] - PERIOD_PS)
             errors[int(index)] = periods_ps[index] - moved
             late |= moved - periods_ps[index] >= offset_ps
@@ -1019,7 +1030,35 @@ def model_step(table, offset_ps, coarse, preset_fine, latency, periods_ps, windo
     return errors, header_codes
 
 
-def predict_window(table, offset_ps, coarse, preset_fine, slope, step_ps, preload):
+class LineLag:
+    """The line's delay through vddl's first-order lag, edge by edge, at one coarse code.
+
+    Each edge takes vddl at the middle of its pass through every stage, one stage every eighth of
+    a period, as the model's plant does, with the time constant at the code being reached and in
+    the move's direction. edge(fine, period_ps) gives the next edge's delay with fine on the
+    header and remembers where vddl stands when that edge's period ends.
+    """
+
+    def __init__(self, table, coarse, fine, taus):
+        self.table, self.coarse, self.taus = table, coarse, taus
+        self.fine = fine
+        self.settled = table.delay_ps(coarse, fine)
+
+    def edge(self, fine, period_ps):
+        target = self.table.delay_ps(self.coarse, fine)
+        if fine != self.fine:
+            self.direction = 1 if fine > self.fine else -1
+            self.fine = fine
+        if target == self.settled:
+            return target
+        weights, left = cacsam_model.lag_weights(self.taus.tau_ps(self.coarse, fine, self.direction), period_ps,
+                                                 edges=1)
+        delay = target + (self.settled - target) * weights[0]
+        self.settled = target + (self.settled - target) * left
+        return delay
+
+
+def predict_window(table, offset_ps, coarse, preset_fine, slope, step_ps, preload, taus):
     """Reference cycles from the step through the model's first zero crossing and
     PAST_CROSSING_LOGIC_CYCLES more, on nominal logic windows, before the transistor run."""
     first = int(np.ceil((STARTUP_PS - FIRST_EDGE_PS) / PERIOD_PS))
@@ -1028,8 +1067,8 @@ def predict_window(table, offset_ps, coarse, preset_fine, slope, step_ps, preloa
     periods = np.where(np.arange(count) <= step_index, PERIOD_PS, PERIOD_PS + step_ps)
     windows = np.arange(count) // REF_PER_LOGIC + 1
     edge = int(windows[step_index + 1]) + 1
-    errors, _ = model_step(table, offset_ps, coarse, preset_fine, PREDICTION_LATENCY, periods, windows,
-                           int(windows[first]) - 1, slope, preload=(edge, *preload[:2], None))
+    errors, _ = model_step(table, offset_ps, coarse, preset_fine, cacsam_model.PIPELINE_CYCLES, periods, windows,
+                           int(windows[first]) - 1, slope, preload=(edge, *preload[:2], None), taus=taus)
     stepped = [errors[k] for k in range(step_index + 1, count)]
     crossing = lm.first_crossing(stepped, step_ps)
     if crossing is None:
@@ -1061,20 +1100,22 @@ def step_window(transistor, model, step_index, step_ps):
     return indices, crossings
 
 
-def compare_step(tran, rises, step_index, model_table, offset_ps, coarse, preset_fine, latency, slope, preload,
-                 step_ps):
+def compare_step(tran, rises, step_index, model_table, offset_ps, coarse, preset_fine, slope, preload, step_ps,
+                 taus):
     """The model's run of the transistor run's step from the same preset and the same filter state at
-    the same clock edge, lined up on the transistor run's logic windows, and the step's figures."""
+    the same clock edge, lined up on the transistor run's logic windows, with vddl's lag from taus,
+    and the step's figures."""
+    latency = cacsam_model.PIPELINE_CYCLES
     ref, first = tran["ref"], tran["first_ref"]
     windows = np.full(len(rises), -1)
     windows[first:first + ref.size] = lm.comparison_windows(ref, tran["grants"], tran["clock"])
     periods = np.concatenate([[PERIOD_PS], np.diff(rises) * 1e12])
     first_window = int(np.searchsorted(tran["clock"], STARTUP_PS * 1e-12)) - 1
     _, own_codes = model_step(model_table, offset_ps, coarse, preset_fine, latency, periods, windows, first_window,
-                              slope, preload=(tran["preload_edge"], *preload[:2], None))
+                              slope, preload=(tran["preload_edge"], *preload[:2], None), taus=taus)
     model_preload_fine = own_codes[tran["preload_edge"] + 1]
     model_errors, model_codes = model_step(model_table, offset_ps, coarse, preset_fine, latency, periods, windows,
-                                           first_window, slope,
+                                           first_window, slope, taus=taus,
                                            preload=(tran["preload_edge"], *preload[:2], tran["preload_fine"]))
     transistor_errors = {k: error * 1e12 for k, error in tran["by_ref"].items()}
     stepped, (crossing, model_crossing) = step_window(transistor_errors, model_errors, step_index, step_ps)
@@ -1105,6 +1146,7 @@ def compare_step(tran, rises, step_index, model_table, offset_ps, coarse, preset
         ("step_model_sign_agrees", int(model_sign == tran["step_sign"] != 0)),
     ]
     record = {
+        "latency": latency, "vddl_taus": taus.rows(),
         "periods_ps": [round(float(value), 4) for value in periods], "windows": [int(w) for w in windows],
         "first_window": first_window, "preload": [tran["preload_edge"], *preload[:2], tran["preload_fine"]],
         "window": [stepped[0], stepped[-1]], "step_error_pct": step_error,
@@ -1278,6 +1320,7 @@ def main(argv=None):
     # The run ends on a count: the model's window on nominal logic windows, and a margin for the
     # transistors' own crossing. Where the fine range can't hold the step, the run holds lock alone.
     model_table = model_line(table)
+    taus = cacsam_model.TauTable.from_csv(VDDL_TIME_CONSTANTS, corner)
     if step_ps is None:
         preload, preload_ps, run_refs = (0, 0, 5), 0.0, LOCK_ONLY_REF_CYCLES
         print(f"* the fine range can't hold a {PERIOD_STEP_PS:g} ps step of the period with the DAC held, so the "
@@ -1285,7 +1328,7 @@ def main(argv=None):
               f"{LOCK_REF_CYCLES + run_refs} reference cycles with no step, largest step {args.max_step_ps:g} ps")
     else:
         preload = filter_preload(np.sign(step_ps))
-        window_refs = predict_window(model_table, offset_ps, coarse, tran_preset, slope, step_ps, preload)
+        window_refs = predict_window(model_table, offset_ps, coarse, tran_preset, slope, step_ps, preload, taus)
         run_refs = window_refs + RUN_MARGIN_LOGIC_CYCLES * REF_PER_LOGIC
         print(f"* transistor run from coarse {coarse} fine {tran_preset} DAC {state.dac}, period step {step_ps:+.0f} ps "
               f"after {LOCK_REF_CYCLES} reference cycles, then {run_refs} reference cycles "
@@ -1305,8 +1348,8 @@ def main(argv=None):
     latency = model_latency(tran["latency_cycles"])
     step = None
     if step_ps is not None:
-        step = compare_step(tran, rises, step_index, model_table, offset_ps, coarse, tran_preset, latency, slope,
-                            preload, step_ps)
+        step = compare_step(tran, rises, step_index, model_table, offset_ps, coarse, tran_preset, slope, preload,
+                            step_ps, taus)
 
     # settling run on the behavioural line, from the fine code nearest 30 ps either side of lock
     presets = [fine_for_delay(table, coarse, target + side * SETTLE_PRESET_PS) for side in (-1, 1)]
@@ -1386,7 +1429,8 @@ def main(argv=None):
     print("* step_error_pct: largest gap between the transistor and model errors after the input period steps by")
     print(f"*   {PERIOD_STEP_PS:g} ps, in percent of the step, over a window through the later first zero crossing and")
     print(f"*   {PAST_CROSSING_LOGIC_CYCLES} logic cycles more; the model runs the line table, its change with the period")
-    print("*   (line_delay_per_period) and the detector offset of this run from the same preset, with the logic's")
+    print("*   (line_delay_per_period), vddl's lag from the model's time constants at the corner and the detector")
+    print("*   offset of this run from the same preset, with the logic's")
     print("*   mirror loaded at the same clock edge with the same a1, a2 and fine code as the wrapper loads")
     print("*   (step_model_preload_fine is the model's own code there); crossing times run from the step edge,")
     print("*   step_removed_pct compares the window's first and last logic cycles, and step_model_sign_agrees is 1")
@@ -1404,7 +1448,7 @@ def main(argv=None):
                          + f"--step-record {args.step_record or folder / 'step_record.json'}",
             "source": f"transistor run of the whole IP (schematic) with the logic in d_cosim, at commit {started_at}",
             "corner": corner, "period_ps": PERIOD_PS, "max_step_ps": args.max_step_ps, "table": table_rows(table_csv),
-            "offset_ps": offset_ps, "coarse": coarse, "preset_fine": tran_preset, "latency": latency,
+            "offset_ps": offset_ps, "coarse": coarse, "preset_fine": tran_preset,
             "latency_cycles": tran["latency_cycles"], "slope": slope, "step_ps": step_ps, "step_index": step_index,
             **step["record"],
         }

@@ -195,6 +195,39 @@ def test_no_step_where_the_fine_range_can_not_hold_it(below, above):
     assert loop.step_with_room(below, above, 30.0, -0.1) is None
 
 
+# vddl's lag in the model run
+
+def lag_table():
+    from model.cacsam_model import TauTable
+    rows = [(13, fine, direction, tau) for fine in (0, 127) for direction, tau in ((1, 400.0), (-1, 200.0))]
+    return LineTable([(13, fine, 420.0 + fine) for fine in range(128)]), TauTable(rows)
+
+
+def test_line_lag_follows_a_code_through_vddl():
+    table, taus = lag_table()
+    lag = loop.LineLag(table, 13, 80, taus)
+    first = np.mean(np.exp(-(np.arange(8) + 0.5) / 8 * 500.0 / 400.0))
+    assert lag.edge(82, 500.0) == pytest.approx(502.0 - 2.0 * first)
+    assert lag.edge(82, 500.0) == pytest.approx(502.0 - 2.0 * first * np.exp(-500.0 / 400.0))
+    later = [lag.edge(82, 500.0) for _ in range(20)]
+    assert np.all(np.diff(later) > 0) and later[-1] == pytest.approx(502.0, abs=1e-6)
+
+
+def test_line_lag_takes_the_time_constant_of_the_move_down():
+    table, taus = lag_table()
+    lag = loop.LineLag(table, 13, 80, taus)
+    first = np.mean(np.exp(-(np.arange(8) + 0.5) / 8 * 500.0 / 200.0))
+    assert lag.edge(78, 500.0) == pytest.approx(498.0 + 2.0 * first)
+    assert lag.edge(80, 500.0) > 498.0
+
+
+def test_model_with_the_lag_runs_on_the_pipeline_alone():
+    table, taus = lag_table()
+    windows = np.arange(40) // 4 + 1
+    with pytest.raises(loop.BenchError):
+        loop.model_step(table, 0.0, 13, 80, 3, np.full(40, 500.0), windows, 1, taus=taus)
+
+
 # deck, model run and window
 
 def test_deck_takes_the_largest_step():
@@ -246,9 +279,11 @@ def test_preload_takes_the_given_fine_code():
 
 
 def test_predicted_window_reaches_past_the_crossing():
-    table = linear_table()
-    refs = loop.predict_window(table, 0.0, 10, 64, 0.0, 30.0, loop.filter_preload(1))
-    assert refs == pytest.approx(33 * 4 + 1 + loop.PAST_CROSSING_LOGIC_CYCLES * 4, abs=8)
+    from model.cacsam_model import TauTable
+    taus = TauTable([(10, fine, direction, 300.0) for fine in (0, 127) for direction in (1, -1)])
+    refs = loop.predict_window(linear_table(), 0.0, 10, 64, 0.0, 30.0, loop.filter_preload(1), taus)
+    # 60 codes at 2 codes a logic cycle behind the logic's pipeline alone
+    assert refs == pytest.approx(31 * 4 + 1 + loop.PAST_CROSSING_LOGIC_CYCLES * 4, abs=8)
 
 
 def test_step_window_runs_past_the_later_crossing():

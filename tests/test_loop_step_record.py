@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import loop  # noqa: E402
 import loop_measure as lm  # noqa: E402
-from model.cacsam_model import LineTable  # noqa: E402
+from model.cacsam_model import LineTable, TauTable  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 LIMIT_PCT = 20.0
@@ -26,10 +26,11 @@ def recorded(corner):
 
 def model_run(record, latency_change=0, sign=1):
     table = LineTable([tuple(row) for row in record["table"]]).filled()
+    taus = TauTable([tuple(row) for row in record["vddl_taus"]]) if "vddl_taus" in record else None
     errors, _ = loop.model_step(table, record["offset_ps"], record["coarse"], record["preset_fine"],
                                 record["latency"] + latency_change, record["periods_ps"],
                                 np.array(record["windows"]), record["first_window"],
-                                record["slope"], preload=tuple(record["preload"]), sign=sign)
+                                record["slope"], preload=tuple(record["preload"]), sign=sign, taus=taus)
     return errors
 
 

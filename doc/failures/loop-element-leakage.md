@@ -8,17 +8,24 @@ The bench now starts the element at the DAC's levels moved by the current that t
 
 ## With the DAC without a filter resistor
 
-The ladder's 13 kOhm now drives each node straight into 2.8 pF (failure note: Element's DC current through the DAC's filter resistor), so the same currents give about a seventh of the offset. The bench keeps its start, the DAC's levels moved by the line deck's currents through the slow path's output resistance, and holds it to the end of a 5 ns start-up. The runs below are `python3 benches/loop.py --corner C` on the schematic, tt at cb91928 and ss at 6c80463 (which changes nothing that tt runs through).
+The ladder's 13 kOhm now drives each node straight into 2.8 pF (failure note: Element's DC current through the DAC's filter resistor), so the same currents give about a seventh of the offset. The first runs kept the start at the DAC's levels moved by the line deck's currents (tt at cb91928, ss and ff at 6c80463, `python3 benches/loop.py --corner C`, schematic).
 
-| Figure | tt_0v70_25c | ss_0v665_105c |
-|---|---|---|
-| Lock codes and DAC code | coarse 13, fine 84, 512 | coarse 0, fine 90, 512 |
-| Line's delay per volt, vtrkp and vtrkn | 337.9, −211.8 ps/V | 521.2, −288.5 ps/V |
-| Current drawn from vtrkp and vtrkn on the line deck | 59.3, 65.7 nA | 41.7, 18.1 nA |
-| Start below the DAC's levels | 0.77, 0.86 mV | 0.62, 0.27 mV |
-| Tap 8 at the start against the DAC's levels | −0.08 ps | −0.25 ps |
-| Drift of vtrkp and vtrkn over the window | +0.220, +0.534 mV | +0.212, −0.419 mV |
-| Tap 8's drift over the window (limit 0.3 ps) | −0.071 ps | +0.088 ps |
-| Window | 66.8 ns | 60.5 ns |
+| Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|---|
+| Lock codes at DAC 512 | coarse 13, fine 84 | coarse 0, fine 89 | coarse 36, fine 86 |
+| Line's delay per volt, vtrkp and vtrkn | 337.9, −211.8 ps/V | 521.2, −288.5 ps/V | 294.4, −273.3 ps/V |
+| Current drawn from vtrkp and vtrkn on the line deck | 59.3, 65.7 nA | 41.7, 18.1 nA | 182.7, −69.5 nA |
+| Start below the DAC's levels | 0.77, 0.86 mV | 0.62, 0.27 mV | 2.02, −0.77 mV |
+| Drift of vtrkp and vtrkn over the window | +0.220, +0.534 mV | +0.212, −0.419 mV | +1.765, −0.450 mV |
+| Tap 8's drift over the window (limit 0.3 ps) | −0.071 ps | +0.088 ps | +0.606 ps |
+| Window | 66.8 ns | 60.5 ns | 56.5 ns |
 
-Both nodes move by less than the offset itself, and their effects on tap 8 partly cancel, because the line lengthens as vtrkp rises and shortens as vtrkn does. At tt both nodes rose, so the whole IP draws less than the line deck's stiff nodes do. Across the window's 1.5 slow time constants that points to about 37 and 14 nA, against 59 and 66 nA on the line deck. A start at the DAC's own levels would have drifted by about −0.1 ps at tt, also inside the limit.
+At ff the start was wrong. That run holds lock with no step, and vtrkp's per-cycle means follow an exponential of 37.9 ns, close to the DAC's own 35.3 ns, toward about 0.2 mV above the DAC's level. The whole IP therefore puts about 18 nA into vtrkp, where the line deck's stiff nodes draw 183 nA from it. At tt and ss the step's own code change moves the currents, and the drift does not show the start's error as clearly.
+
+The bench now starts the element at the DAC's own levels. The offset that the currents make through 13 kOhm is a millivolt or two, and the line's delay moves the opposite way on the two nodes, so the drift stays small. The runs at c682200 (tt and ff) and at a54cd82 (ss) read:
+
+| Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
+|---|---|---|---|
+| Drift of vtrkp and vtrkn over the window | −0.571, −0.828 mV | SS_P, SS_N mV | +0.077, +0.212 mV |
+| Tap 8's drift over the window (limit 0.3 ps) | −0.086 ps | SS_T ps | −0.035 ps |
+| Window | 69.0 ns | SS_W ns | 56.5 ns |
