@@ -26,6 +26,6 @@ The bench now starts the element at the DAC's own levels. The offset that the cu
 
 | Figure | tt_0v70_25c | ss_0v665_105c | ff_0v735_m40c |
 |---|---|---|---|
-| Drift of vtrkp and vtrkn over the window | −0.571, −0.828 mV | SS_P, SS_N mV | +0.077, +0.212 mV |
-| Tap 8's drift over the window (limit 0.3 ps) | −0.086 ps | SS_T ps | −0.035 ps |
-| Window | 69.0 ns | SS_W ns | 56.5 ns |
+| Drift of vtrkp and vtrkn over the window | −0.571, −0.828 mV | −0.488, −0.537 mV | +0.077, +0.212 mV |
+| Tap 8's drift over the window (limit 0.3 ps) | −0.086 ps | −0.099 ps | −0.035 ps |
+| Window | 69.0 ns | 60.5 ns | 56.5 ns |

@@ -8,4 +8,10 @@ The model's line takes a new code as a step one whole logic cycle after the head
 
 The period slope adds to the gap. The model moves every delay by the slope that the lock sweep reads at the preset (−0.095 ps a ps). A line-deck run at coarse 13 with six periods at each level and each code bracketed by 500 ps on both sides read −0.107 at fine 87, −0.141 at 104, −0.172 at 120 and −0.197 at 124. Folding that slope into the replayed model of the same run gives 23%, so it is the smaller part.
 
-The row stays unmet at tt on this commit. What it needs is a model run whose line follows a fine move through vddl's own lag, as the model's plant does with the vddl time constants, in place of the whole cycle of latency, and a period slope taken at the codes the step runs through.
+The ss run at a54cd82, with the same start, read 29.81%, against 15.95% at 6c80463, and the model overshot by 11.5 ps against the transistors' 4.3 ps.
+
+## Fix
+
+On transistors the header's code lines move 12 to 15 ps after the clk_logic edge that ends a comparison window, so the window's first edge has already crossed the line on the old code and the later edges see the new one through vddl. The model's run now does the same. The code computed at a clock edge reaches the line from the second edge of the next window, through the first-order lag of the model's plant, with the vddl time constants of the model's table at the corner (measured at each corner's lock band without the element, so at other bands here). The latency is the logic's pipeline alone. Replayed on the same records, the gap reads 10.80% for the tt run at c682200 and 10.10% for the ss run at a54cd82, and 8.55, 7.97 and 4.39% for the older tt, ss and ff records, whose model had given 6.53, 8.33 and 4.39%. The model's overshoot in the two new runs drops from 9.9 and 11.5 ps to 6.2 and 7.0 ps, against 3.5 and 4.3 ps on transistors.
+
+The period slope at the lock codes stays in the model. The new model's figures are in the runs below.
