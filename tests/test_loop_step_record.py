@@ -80,3 +80,48 @@ SLOWER_MISSES = [pytest.param("ff", marks=pytest.mark.xfail(strict=True, reason=
 def test_model_one_logic_cycle_slower_misses_the_row(corner):
     record, transistor = recorded(corner)
     assert fault_gap(record, transistor, model_run(record, latency_change=1)) > LIMIT_PCT
+
+
+# Runs with the element in the line, recorded while the model took a whole logic cycle for vddl
+
+ELEMENT_CASES = ("tt_element", "ss_element")
+
+
+def lag_run(record, sign=1):
+    table = LineTable([tuple(row) for row in record["table"]]).filled()
+    taus = TauTable.from_csv(loop.VDDL_TIME_CONSTANTS, record["corner"])
+    errors, _ = loop.model_step(table, record["offset_ps"], record["coarse"], record["preset_fine"], 2,
+                                record["periods_ps"], np.array(record["windows"]), record["first_window"],
+                                record["slope"], preload=tuple(record["preload"]), sign=sign, taus=taus)
+    return errors
+
+
+@pytest.mark.parametrize("case", ELEMENT_CASES)
+def test_element_record_names_its_run(case):
+    record, transistor = recorded(case)
+    assert record["generator"].startswith("python3 benches/loop.py --corner ")
+    assert "transistor run" in record["source"] and record["latency"] == 3
+
+
+@pytest.mark.parametrize("case", ELEMENT_CASES)
+def test_model_with_a_whole_cycle_for_vddl_misses_the_row(case):
+    record, transistor = recorded(case)
+    model = model_run(record)
+    window, _ = loop.step_window(transistor, model, record["step_index"], record["step_ps"])
+    gap = lm.trajectory_gap(transistor, model, window, record["step_ps"])
+    assert gap == pytest.approx(record["step_error_pct"], abs=0.01)
+    assert gap > LIMIT_PCT
+
+
+@pytest.mark.parametrize("case", ELEMENT_CASES)
+def test_model_with_the_vddl_lag_meets_the_row(case):
+    record, transistor = recorded(case)
+    model = lag_run(record)
+    window, _ = loop.step_window(transistor, model, record["step_index"], record["step_ps"])
+    assert lm.trajectory_gap(transistor, model, window, record["step_ps"]) < 12.0
+
+
+@pytest.mark.parametrize("case", ELEMENT_CASES)
+def test_model_with_the_vddl_lag_and_the_detector_reversed_misses_the_row(case):
+    record, transistor = recorded(case)
+    assert fault_gap(record, transistor, lag_run(record, sign=-1)) > LIMIT_PCT

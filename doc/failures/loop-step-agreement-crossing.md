@@ -14,4 +14,4 @@ The ss run at a54cd82, with the same start, read 29.81%, against 15.95% at 6c804
 
 On transistors the header's code lines move 12 to 15 ps after the clk_logic edge that ends a comparison window, so the window's first edge has already crossed the line on the old code and the later edges see the new one through vddl. The model's run now does the same. The code computed at a clock edge reaches the line from the second edge of the next window, through the first-order lag of the model's plant, with the vddl time constants of the model's table at the corner (measured at each corner's lock band without the element, so at other bands here). The latency is the logic's pipeline alone. Replayed on the same records, the gap reads 10.80% for the tt run at c682200 and 10.10% for the ss run at a54cd82, and 8.55, 7.97 and 4.39% for the older tt, ss and ff records, whose model had given 6.53, 8.33 and 4.39%. The model's overshoot in the two new runs drops from 9.9 and 11.5 ps to 6.2 and 7.0 ps, against 3.5 and 4.3 ps on transistors.
 
-The period slope at the lock codes stays in the model. The new model's figures are in the runs below.
+The period slope at the lock codes stays in the model. The two runs are kept as tests/cases/loop_step_tt_element.json and loop_step_ss_element.json, where the tests hold the new model under 12% and the whole-cycle model over the row. No loop bench run has been made on the new model yet, so these replays are its only figures.
