@@ -84,7 +84,7 @@ The logic top, cacsam_logic, has these ports.
 
 ## Start-up
 
-With every register at its reset value the loop starts by itself when rst_n rises, and it opens the outputs once it has locked. No software is needed. The diagram below is a trace of the RTL in Icarus closed around the model at 2.0 GHz, with the typical line table that the model bench measured on transistors at tt_0v70_25c and the tracking element's table from its block-level runs (the parameter set of the logic bench), from `make timing` at commit 7fe9822.
+With every register at its reset value the loop starts by itself when rst_n rises, and it opens the outputs once it has locked. No software is needed. The diagram below is a trace of the RTL in Icarus closed around the model at 2.0 GHz, with the typical line table that the model bench measured on transistors at tt_0v70_25c and the tracking element's table from its block-level runs (the parameter set of the logic bench), from `make timing` at commit 8364c0f.
 
 ![Start-up at 2.0 GHz](plots/startup_timing.png)
 
@@ -94,15 +94,15 @@ With every register at its reset value the loop starts by itself when rst_n rise
 | Reset release | 2 | 4 | the reset synchroniser of the clk_logic domain |
 | Minimum delay | 17 | 34 | coarse 0, fine 0 and DAC 0, held for PLACE_WAIT with the fast path closed so that vtrkp settles; the snapshot at band 0 is checked for an input too fast |
 | Band search | 79 | 158 | binary search of coarse bits 5 to 0 at fine 0, eight cycles a band counted from the cycle in which the staircase reaches the band |
-| Placement | 351 | 702 | from the first band that is too long, the DAC rises 48 codes at a time to 512, and after each rise the coarse code comes down while the line stays longer than one period |
+| Placement | 545 | 1090 | from the first band that is too long, the DAC rises PLACE_STEP (64) codes at a time to PLACE_TARGET (896), and after each rise the coarse code comes down while the line stays longer than one period |
 | Release wait | 100 | 200 | trk_fast falls and the outputs stay gated for SETTLE_CYCLES while vtrkp and vtrkn settle on the ladders alone |
-| Tracking | 152 | 304 | from two bands below the last band that stayed too long, at fine 64, until lock |
+| Tracking | 240 | 480 | from two bands below the last band that stayed too long, at fine 64, until lock |
 | Lock to outputs enabled | 1 | 2 | the outputs open one cycle after the lock flag |
-| Reset release to outputs enabled | 702 | 1404 | |
+| Reset release to outputs enabled | 984 | 1968 | |
 
 The coarse code moves only while every output is gated, and by at most COARSE_SLEW (2) codes a logic cycle, so the search's larger steps and the return to minimum delay are short staircases (for example 32 to 16 in eight cycles). clk_logic is tap 0 divided by four, and tap 0 lies behind three stages of the line, so each step of the coarse code shortens a clk_logic cycle by about 3/8 of the line's change. Every wait of the search and the placement counts from the cycle in which the coarse code reaches its target.
 
-The placement leaves the line near one period throughout, so it keeps its swing, and it ends early at coarse 0, where the slow corner's line spans the period with the element part-way up. While it runs, trk_fast closes the DAC's fast settling path, so each rise settles within PLACE_WAIT (16) cycles. A snapshot with every tap equal during the placement means the line has lost its edges, and the sequencer starts again from minimum delay (EVENTS.edges_lost). Lock needs 32 cycles in a row with abs(a2) at or below 3/8 and taps 2, 3, 5 and 6 reading 0, 0, 1 and 1, so tracking takes at least 32 cycles. The logic bench gives, from the release of the reset at 2.0 GHz, 1080 to 1150 ns to tracking, the release wait included, and 1.40 to 1.60 µs to lock on the three corners' parameter sets (`python3 benches/logic.py` at 30abbee, cases placement_typical, placement_slow and placement_fast, RTL around the model with the DAC's design time constants). The logic's mirror over 1.8 to 2.2 GHz on the same sets, with the element in both its NQS and its quasi-static view, gives at most 1.79 µs to lock (`python3 model/choose_placement.py --jobs 1` at 30abbee, model). STATUS.locked and STATUS.outputs_open read 1 from 91 ns after the lock pin in this trace, because the status crosses into clk_hk through the register handshake.
+The placement leaves the line near one period throughout, so it keeps its swing, and it ends early at coarse 0, where the slow corner's line spans the period with the element part-way up. While it runs, trk_fast closes the DAC's fast settling path, so each rise settles within PLACE_WAIT (16) cycles. A snapshot with every tap equal during the placement means the line has lost its edges, and the sequencer starts again from minimum delay (EVENTS.edges_lost). Lock needs 32 cycles in a row with abs(a2) at or below 3/8 and taps 2, 3, 5 and 6 reading 0, 0, 1 and 1, so tracking takes at least 32 cycles. The model bench, with the RTL closed around the model and the DAC's measured time constants, gives 1.906 µs to lock at tt and 1.612 µs at ss (`python3 benches/model.py --corner C` at cc249af, model on the line characterised on transistors) and 2.012 µs at ff (clean-clone CI run at 019579d). STATUS.locked and STATUS.outputs_open read 1 from 67 ns after the lock pin in this trace, because the status crosses into clk_hk through the register handshake.
 
 The search looks for a 1 followed by a 0 toward tap 8 in the snapshot. That is the previous rising input edge inside the line, so the line is longer than one period whatever the duty cycle. The first decision of tracking is dropped. A preset loads its coarse, fine and DAC codes with the outputs gated, the coarse code by the staircase and the DAC through its fast path, and tracking starts after PLACE_WAIT cycles and the release wait. A preset at 2T shows at once, because tap 3 then reads 1, and after four such snapshots in a row the sequencer searches from minimum delay and ignores the preset until the next reset or restart.
 
