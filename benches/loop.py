@@ -364,15 +364,22 @@ def top_codes_lost(lost, band, fine_codes):
             and len(kept) >= MIN_FINE_POINTS)
 
 
-def characterise_band(setup, name, levels, step_back, fine_codes=LINE_FINE_CODES):
+def characterise_band(setup, name, levels, step_back, fine_codes=LINE_FINE_CODES, placed=None):
     """The band for the input period with vtrkp and vtrkn at levels (V), measured at the buffered
     outputs as the loop sees the line, in the line bench's order: fine 0 at its probe codes to
     predict the first coarse code past T, then fine 0 at that code and the one below and the fine
     codes at the band, step_back codes lower, again from a corrected code if the prediction
-    missed. Writes NAME.csv (coarse, fine, delay_ps) and returns its path, the band and the first
-    code past T."""
+    missed. Where the placement has already ended at a coarse code (placed), tracking holds the
+    lock there by the DAC, and the band is that code's fine sweep alone. Writes NAME.csv (coarse,
+    fine, delay_ps) and returns its path, the band and the first code past T (None when placed)."""
     if step_back != line.BAND_BACK:
         raise BenchError(f"the logic steps back {step_back} codes and the line bench's band {line.BAND_BACK}")
+    if placed is not None:
+        rows = element_sweep(setup, f"{name}_placed", [(placed, fine, PERIOD_PS, *levels, line.BAND_CYCLES)
+                                                       for fine in fine_codes], start_cycles=line.BAND_START_CYCLES)
+        measured = band_rows(name, rows, placed, fine_codes)
+        return write_band(setup, name, levels, measured), placed, None
+
     probe = element_sweep(setup, f"{name}_probe", [(code, 0, PERIOD_PS, *levels, line.PROBE_CYCLES)
                                                    for code in line.PROBE_CODES])
     known = {row["coarse"]: row["delay_ps"] for row in probe if row["delay_ps"] is not None}
@@ -382,15 +389,8 @@ def characterise_band(setup, name, levels, step_back, fine_codes=LINE_FINE_CODES
         band, steps = line.band_steps(first, PERIOD_PS, fine_codes)
         rows = element_sweep(setup, f"{name}_{attempt}", [(c, f, p, *levels, n) for c, f, p, n in steps],
                              start_cycles=line.BAND_START_CYCLES)
-        lost = [(row["coarse"], row["fine"]) for row in rows if row["delay_ps"] is None]
-        if not top_codes_lost(lost, band, fine_codes):
-            raise BenchError(f"{name}: no edge passes the line at (coarse, fine) {lost}")
-        if lost:
-            print(f"* {name}: the line loses its swing at coarse {band} from fine {min(f for _, f in lost)}, "
-                  "so the band's curve ends below it")
-        for row in rows:
-            if row["delay_ps"] is not None:
-                measured.setdefault((row["coarse"], row["fine"]), row["delay_ps"])
+        for key, delay in band_rows(name, rows, band, fine_codes).items():
+            measured.setdefault(key, delay)
         known.update({row["coarse"]: row["delay_ps"] for row in rows if row["fine"] == 0})
         if not line.missed_first_past([(r["coarse"], r["fine"], r["period_ps"], r["delay_ps"]) for r in rows], first,
                                       PERIOD_PS):
@@ -400,6 +400,26 @@ def characterise_band(setup, name, levels, step_back, fine_codes=LINE_FINE_CODES
         raise BenchError(f"{name}: the first code past {PERIOD_PS:g} ps moved on every attempt")
     for coarse, delay in known.items():
         measured.setdefault((coarse, 0), delay)
+    return write_band(setup, name, levels, measured), band, first
+
+
+def band_rows(name, rows, band, fine_codes):
+    """Delays by (coarse, fine) from an element_sweep of a band, failing unless every code that
+    lost the line's swing is among the band's highest fine codes (top_codes_lost)."""
+    lost = [(row["coarse"], row["fine"]) for row in rows if row["delay_ps"] is None]
+    if not top_codes_lost(lost, band, fine_codes):
+        raise BenchError(f"{name}: no edge passes the line at (coarse, fine) {lost}")
+    if lost:
+        print(f"* {name}: the line loses its swing at coarse {band} from fine {min(f for _, f in lost)}, "
+              "so the band's curve ends below it")
+    measured = {}
+    for row in rows:
+        if row["delay_ps"] is not None:
+            measured.setdefault((row["coarse"], row["fine"]), row["delay_ps"])
+    return measured
+
+
+def write_band(setup, name, levels, measured):
     path = setup.folder / f"{name}.csv"
     with open(path, "w", newline="") as file:
         file.write(f"# line delay out0 to out8 at {setup.corner}, vtrkp {levels[0]:.5f} V and vtrkn {levels[1]:.5f} V "
@@ -407,7 +427,7 @@ def characterise_band(setup, name, levels, step_back, fine_codes=LINE_FINE_CODES
         file.write("coarse,fine,delay_ps\n")
         for (coarse, fine), delay in sorted(measured.items()):
             file.write(f"{coarse},{fine},{delay:.3f}\n")
-    return path, band, first
+    return path
 
 
 def tracked_code(codes, delays, target_ps, falling):
@@ -614,8 +634,8 @@ def find_lock(setup, path="slow"):
 
     output = dac_output(setup, dac)[path]
     levels = (output["vtrkp"], output["vtrkn"])
-    csv, band, _ = characterise_band(setup, f"loop_line_{dac}", levels, rule.step_back)
-    coarse = band if coarse is None else coarse
+    csv, band, _ = characterise_band(setup, f"loop_line_{dac}", levels, rule.step_back, placed=coarse)
+    coarse = band
     table = read_table(csv)
     fine = lock_fine_at(table, coarse, target)
     if not tracking_rows and not rule.low < fine < rule.high:

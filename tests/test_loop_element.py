@@ -375,3 +375,32 @@ def test_model_line_keeps_a_band_that_ends_short():
     assert loop.model_line(short) is short
     full = LineTable([(c, f, 400.0 + 20 * c + f) for c in (3, 4) for f in (0, 64, 127)])
     assert loop.model_line(full).delay_ps(10, 5) > 0
+
+
+def test_placed_band_is_the_placed_code_fine_sweep_alone(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+    codes = loop.LINE_FINE_CODES
+    swept = []
+
+    def sweep(setup, name, steps, start_cycles):
+        swept.append(steps)
+        return [{"coarse": c, "fine": f, "period_ps": p, "delay_ps": None if f == codes[-1] else 500.0 + f}
+                for c, f, p, *_ in steps]
+
+    monkeypatch.setattr(loop, "element_sweep", sweep)
+    setup = SimpleNamespace(folder=tmp_path, corner="ss_0v665_105c")
+    path, band, first = loop.characterise_band(setup, "placed", (0.4, 0.3), loop.line.BAND_BACK, placed=0)
+    assert (band, first) == (0, None)
+    assert [(c, f) for c, f, *_ in swept[0]] == [(0, fine) for fine in codes]
+    rows = [line.split(",") for line in path.read_text().splitlines()[2:]]
+    # the top fine code lost the swing and is left out; the rest keep their delays
+    assert [(int(c), int(f), float(d)) for c, f, d in rows] == [(0, fine, 500.0 + fine) for fine in codes[:-1]]
+
+
+def test_placed_band_that_loses_a_low_fine_code_fails(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+    monkeypatch.setattr(loop, "element_sweep", lambda setup, name, steps, start_cycles: [
+        {"coarse": c, "fine": f, "period_ps": p, "delay_ps": None if f == 0 else 500.0} for c, f, p, *_ in steps])
+    setup = SimpleNamespace(folder=tmp_path, corner="ss_0v665_105c")
+    with pytest.raises(loop.BenchError):
+        loop.characterise_band(setup, "placed", (0.4, 0.3), loop.line.BAND_BACK, placed=0)
