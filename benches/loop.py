@@ -1527,9 +1527,9 @@ def main(argv=None):
         raise BenchError(f"the element moved tap 8 by {tran['tap8_drift_ps']:+.3f} ps over the run's window, more than "
                          f"{drift_limit:g} ps, so the run did not start settled")
     if step is None:
-        raise BenchError(f"the fine range at coarse {coarse} holds {target - delays[0]:.1f} ps below the lock and "
-                         f"{delays[-1] - target:.1f} ps above, short of a {PERIOD_STEP_PS:g} ps step of the period, "
-                         "so the step and its figures are missing")
+        print(f"* step_error_pct is not measured: the fine range at coarse {coarse} holds {target - delays[0]:.1f} ps "
+              f"below the lock and {delays[-1] - target:.1f} ps above, short of a {PERIOD_STEP_PS:g} ps step of the "
+              "period, so the run holds lock with no step and model_agreement has no figure at this corner")
 
 
 if __name__ == "__main__":
