@@ -46,7 +46,7 @@ bank-steps: venv
 # 1.8, 2.0 and 2.2 GHz at each end, the DAC ceiling at 2 GHz, and what the element and the fine
 # range still reach at the other ends of the same process. Tables in doc/tracking_span. VIEW=nqs
 # takes the element on the kit's NQS copies of its cards, and LOGIC="NAME=VALUE ..." tries placement
-# parameters that the RTL does not hold yet. About 100 CPU minutes.
+# parameters that the RTL does not hold yet. About 130 CPU minutes, or 50 minutes with JOBS=3.
 VIEW ?= cards
 LOGIC ?=
 
