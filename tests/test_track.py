@@ -217,3 +217,41 @@ def test_read_waves_checks_its_columns(tmp_path):
         track.read_waves(CASES / "track_wrdata_garbled.txt")
     with pytest.raises(line.MeasureError):
         track.read_waves(tmp_path / "missing.dat")
+
+
+# tracking span coverage
+
+def span_case(monkeypatch, hot_reach, cold_reach):
+    monkeypatch.setattr(track, "SPAN_ENDS", {"ff": ("ff_cold", "ff_hot")})
+    placed = {"ff_cold": {"placements": {"500.000": {"track": 9, "dac": 896}}},
+              "ff_hot": {"placements": {"500.000": {"track": 0, "dac": 768}}}}
+    reached = {"ff_cold": {"reach": {"500.000": {"0": cold_reach, "9": (286.4, 691.3, 500.0)}}},
+               "ff_hot": {"reach": {"500.000": {"0": (279.4, 815.6, 500.0), "9": hot_reach}}}}
+    return placed, reached
+
+
+def test_each_placement_is_read_at_the_other_end(monkeypatch):
+    placed, reached = span_case(monkeypatch, (360.8, 804.1, 1000.0), (206.2, 480.0, 500.0))
+    rows = track.coverage_rows(placed, reached, (500.0,))
+    assert [(row["placed_at"], row["end"], row["track_coarse"]) for row in rows] == [
+        ("ff_cold", "ff_hot", 9), ("ff_hot", "ff_cold", 0)]
+    cold, hot = rows
+    assert (cold["low_ps"], cold["high_ps"], cold["high_period_ps"]) == (360.8, 804.1, 1000.0)
+    assert cold["room_below_ps"] == pytest.approx(139.2) and cold["room_above_ps"] == pytest.approx(304.1)
+    assert cold["covered"] == 1
+    assert hot["room_below_ps"] == pytest.approx(293.8) and hot["room_above_ps"] == pytest.approx(-20.0)
+    assert hot["covered"] == 0 and hot["place_dac"] == 768 and hot["frequency_ghz"] == 2.0
+
+
+def test_a_reach_above_the_period_is_not_covered(monkeypatch):
+    placed, reached = span_case(monkeypatch, (520.0, 804.1, 500.0), (206.2, 544.4, 500.0))
+    cold, hot = track.coverage_rows(placed, reached, (500.0,))
+    assert cold["covered"] == 0 and cold["room_below_ps"] == pytest.approx(-20.0)
+    assert hot["covered"] == 1 and hot["room_above_ps"] == pytest.approx(44.4)
+
+
+def test_a_missing_reach_fails(monkeypatch):
+    placed, reached = span_case(monkeypatch, (360.8, 804.1, 1000.0), (206.2, 480.0, 500.0))
+    del reached["ff_cold"]["reach"]["500.000"]["0"]
+    with pytest.raises(KeyError):
+        track.coverage_rows(placed, reached, (500.0,))
