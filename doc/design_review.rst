@@ -299,7 +299,7 @@ Once the carry study had chosen the tracking element and the element and its DAC
      - The margin between lock and a lost swing was not known. At ff_0v665_105c, coarse 4, a mid node missed 90% of vddl at vtrkp 0.5 V, about 1.2 T, and drift, a preset or a bypass write could carry the element there with the outputs open.
      - serious
      - A DAC ceiling below the code at which any mid node loses its swing at D = T, at every corner and crossing and in both views of the element, enforced by the logic in every mode, with the tracking span counted below it.
-     - Built. The line bench prints, at each corner, the highest DAC code at which every tap and mid node keeps 90% of its swing with the line nearest T at 2 GHz, and the row dac_ceiling_margin holds the logic's DAC_CEILING at or below it. The logic holds the DAC at or below DAC_CEILING in tracking, bypass and preset, and the fifth planted fault lets a bypass write and tracking pass it, caught by the logic bench's bypass_ceiling and track_ceiling cases. With the element at 600 nm every mid node kept its swing up to code 1023 at the three corners on the cards and with NQS (line bench at 9a4a3e5 and make element-nqs at 726f762, schematic), so DAC_CEILING is 1022, the highest code that the sequencer's clamp can compare against, and dac_ceiling_margin reads 1 code. The crossings of the ranges are in signoff/crossings.toml for make tracking-span, which has not been run at these values (tracking_span_table in signoff/pending).
+     - Built. The line bench prints, at each corner, the highest DAC code at which every tap and mid node keeps 90% of its swing with the line nearest T at 2 GHz, and the row dac_ceiling_margin holds the logic's DAC_CEILING at or below it. The logic holds the DAC at or below DAC_CEILING in tracking, bypass and preset, and the fifth planted fault lets a bypass write and tracking pass it, caught by the logic bench's bypass_ceiling and track_ceiling cases. With the element at 600 nm every mid node kept its swing up to code 1023 at the three corners on the cards and with NQS (line bench at 9a4a3e5 and make element-nqs at 726f762, schematic), so DAC_CEILING is 1022, the highest code that the sequencer's clamp can compare against, and dac_ceiling_margin reads 1 code. The crossings of the ranges are in signoff/crossings.toml for make tracking-span. Its run at 8364c0f (JOBS=3, transistors, schematic, kit cards) puts the ceiling at 1023 at all ten ends, with the narrowest output pulse 46.1% at ss_0v665_105c, and covers 76 of the 78 drifts from a placement to another end. The two misses, the 1.8 GHz placements at the hot ff ends drifting to ff_0v735_m40c, are 19.5 ps short (tracking_span_table in signoff/pending). The table has not been made in the NQS view.
    * - R41
      - The kit's cards leave the NQS model off, and the element had been sized with it on. At tt, band 19, the line gained 172.9 ps from vtrkp 0 to 0.4 V on the cards against 112.4 ps with NQS, so a DAC code moved tap 8 about twice as far in the sign-off's view.
      - major
