@@ -60,6 +60,7 @@ JOBS = 2
 BOOT_FINE = 110
 BOOT_DAC = 511
 TOP_EIGHTH = 112
+LOW_EIGHTH = 15
 DAC_BITS = 10
 BOOT_EDGES = 3
 BOOT_LIMIT_PS = 20000.0
@@ -76,6 +77,8 @@ BOOT_END_SLACK_PS = 60.0
 # 5.3 ps in lock at tt, so the boot's own figure is the reference.)
 LOCK_EDGES = 3
 LOCK_TOLERANCE_PS = 2.0
+# boots made again at a tracked lock to bring tap 8 within LOCK_TOLERANCE_PS of T
+BOOT_CORRECTIONS = 2
 
 # The loss is found 2.2 ns into a stop at 2 GHz, 2.3 ns before the return.
 STOP_PS = 4500.0
@@ -111,6 +114,8 @@ DAC_PREROLL_NS = 5.0
 DAC_STEP_PS = 2.0
 SWEEP_CODES = 8
 SWEEP_CYCLES = 3
+# codes of the first sweep at coarse 0 where tracking sets the lock, from 0 to the placement's top
+DAC_SWEEP_LEVELS = 8
 # The DAC's slow time constant with the element, the longest of the model's table, which takes a
 # code step's own share out of vtrkp's drift over a window.
 DAC_TAU_PS = 1e3 * np.loadtxt(ROOT / "model" / "dac_time_constants.csv", delimiter=",", skiprows=2, usecols=1).max()
@@ -591,13 +596,18 @@ def line_run(setup, name, segments, start_cycles=line.BAND_START_CYCLES):
 
 @dataclass
 class LockPoint:
-    """The boot's codes and what the line runs found on the way to them."""
+    """The boot's codes and what the line runs found on the way to them. A lock at coarse 0 that
+    tracking holds (tracked) carries the line's slope against the DAC code there and the codes of
+    the DAC step event's own boot (carry), where those differ from the lock's."""
     coarse: int
     fine: int
     dac: int
     curve: list
     step_ps: float
     note: str
+    tracked: bool = False
+    ps_per_code: float = 0.0
+    carry: "LockPoint" = None
 
 
 def boot_codes(rows, band, period_ps, fine=BOOT_FINE):
@@ -615,14 +625,87 @@ def boot_codes(rows, band, period_ps, fine=BOOT_FINE):
     return band + shift, steps[0]
 
 
-def lock_point(setup, vdd, period_ps=PERIOD_PS, dac=BOOT_DAC, probe_only=False):
+def long_at_coarse_zero(rows, period_ps, fine=BOOT_FINE):
+    """Whether the line at coarse 0 and fine is longer than the period, from (coarse, fine, delay)
+    rows of coarse 0's fine curve."""
+    curve = sorted((f, d) for c, f, d in rows if c == 0 and d is not None)
+    if len(curve) < 2:
+        return False
+    fines, delays = np.array(curve).T
+    return float(np.interp(fine, fines, delays)) > period_ps
+
+
+def dac_crossing(codes, delays, period_ps):
+    """DAC code (fractional) at which the line's delay crosses the period, and the slope there
+    (ps a code), from the quadratic through the three measured codes nearest the crossing. A code
+    whose edge was lost (None) is left out, and a crossing outside the measured codes fails."""
+    pairs = sorted((int(c), float(d)) for c, d in zip(codes, delays) if d is not None)
+    if len(pairs) < 3:
+        raise BenchError("the DAC sweep needs three codes with delays")
+    known = np.array(pairs)
+    if np.any(np.diff(known[:, 1]) <= 0):
+        raise BenchError("the line's delay does not rise with the DAC code")
+    if not known[0, 1] <= period_ps <= known[-1, 1]:
+        raise BenchError(f"the line runs {known[0, 1]:.1f} to {known[-1, 1]:.1f} ps over DAC {int(known[0, 0])} "
+                         f"to {int(known[-1, 0])}, which misses {period_ps:g} ps")
+    above = int(np.searchsorted(known[:, 1], period_ps))
+    nearest = known[max(0, min(above - 2, len(known) - 3)):][:3]
+    fit = np.polyfit(nearest[:, 0], nearest[:, 1] - period_ps, 2)
+    roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-9 and nearest[0, 0] - 1 <= r.real <= nearest[-1, 0] + 1]
+    if not roots:
+        raise BenchError("no crossing of the period between the nearest DAC codes")
+    code = float(min(roots, key=lambda r: abs(r - np.interp(period_ps, known[:, 1], known[:, 0]))))
+    return code, float(np.polyval(np.polyder(fit), code))
+
+
+def dac_correction(error_ps, ps_per_code, tolerance_ps=LOCK_TOLERANCE_PS):
+    """DAC codes to add so that tap 8 comes to T, from the boot's phase error (positive when tap 8
+    is early) and the line's slope, or 0 where the error is within tolerance. A move is a code at
+    least."""
+    if abs(error_ps) <= tolerance_ps or not ps_per_code:
+        return 0
+    move = int(np.round(error_ps / ps_per_code))
+    return move or int(np.sign(error_ps / ps_per_code))
+
+
+def tracked_lock(setup, vdd, period_ps, top, fine=LOW_EIGHTH + 1):
+    """The lock that the logic reaches at coarse 0: the DAC code at which the line at coarse 0
+    and fine crosses T, with the fine code just out of its bottom eighth, where tracking stops.
+
+    One run takes the line at DAC_SWEEP_LEVELS codes from 0 to top, and a second one
+    SWEEP_CODES either side of the crossing that they give."""
+    wide = [int(code) for code in np.linspace(0, top, DAC_SWEEP_LEVELS).round()]
+    rows = line_run(setup, "glitch_coarse_0", [(0, fine, dac_level(c, vdd), period_ps, SWEEP_CYCLES) for c in wide])
+    found = {c: d for c, (*_, d) in zip(wide, rows)}
+    shorter = [c for c in wide if found[c] is not None and found[c] <= period_ps]
+    if not shorter:
+        raise BenchError(f"the line at coarse 0 and fine {fine} is longer than T at every DAC code")
+    longer = [c for c in wide if c > shorter[-1] and (found[c] is None or found[c] > period_ps)]
+    if not longer:
+        raise BenchError(f"the line at coarse 0 and fine {fine} stays within T up to DAC {top}")
+    low, high = shorter[-1], longer[0]
+    middle = (low + high) / 2 if found[high] is None else np.interp(period_ps, [found[low], found[high]], [low, high])
+    middle = int(np.clip(np.round(middle), low + SWEEP_CODES, high - SWEEP_CODES))
+    near = [c for c in (middle - SWEEP_CODES, middle, middle + SWEEP_CODES) if c not in found]
+    rows = line_run(setup, "glitch_coarse_0_near", [(0, fine, dac_level(c, vdd), period_ps, SWEEP_CYCLES)
+                                                    for c in near])
+    found.update({c: d for c, (*_, d) in zip(near, rows)})
+    codes = sorted(c for c in found if low <= c <= high)
+    crossing, slope = dac_crossing(codes, [found[c] for c in codes], period_ps)
+    code = int(np.round(crossing))
+    return code, slope
+
+
+def lock_point(setup, vdd, period_ps=PERIOD_PS, dac=BOOT_DAC, probe_only=False, top=BOOT_DAC):
     """Codes of the boot's lock, and the coarse curve at fine 0 with the element at its lowest code.
 
     One run takes the coarse curve at fine 0 with the element at dac and at its lowest code. Where
     the line at coarse 0 is shorter than T at dac, the band holding T is measured there as the
     line bench measures a band, and the boot takes the code whose delay at BOOT_FINE is nearest T.
-    Otherwise the boot sits at coarse 0 and BOOT_FINE with the DAC code at which a run over vtrkp
-    there crosses T. With probe_only the run takes the coarse curve alone.
+    Where even coarse 0 at BOOT_FINE is longer than T, the logic's placement ends at coarse 0 and
+    tracking takes the DAC down, so the boot sits where tracking stops (tracked_lock, with DAC
+    codes up to top), and the DAC step event keeps a boot of its own at dac. With probe_only the
+    run takes the coarse curve alone.
     """
     dac = 0 if probe_only else dac
     level = dac_level(dac, vdd)
@@ -639,6 +722,7 @@ def lock_point(setup, vdd, period_ps=PERIOD_PS, dac=BOOT_DAC, probe_only=False):
     if known.get(0) is None:
         raise BenchError(f"no edge passes the line at coarse 0 with vtrkp at {level:.3f} V")
 
+    carry = LockPoint(0, BOOT_FINE, dac, curve, 0.0, f"coarse 0 at DAC {dac}, longer than T")
     if known[0] < period_ps:
         first = line.first_past(known.items(), period_ps)
         measured = []
@@ -656,21 +740,15 @@ def lock_point(setup, vdd, period_ps=PERIOD_PS, dac=BOOT_DAC, probe_only=False):
             raise BenchError(f"the first code past {period_ps:g} ps moved on every attempt")
         table = [(c, f, d) for c, f, _, d in measured] + [(c, 0, d) for c, d in known.items()]
         coarse, step = boot_codes(table, band, period_ps)
-        return LockPoint(coarse, BOOT_FINE, dac, curve, step, f"band {band} at DAC {dac}")
+        if coarse > 0 or not long_at_coarse_zero(table, period_ps):
+            return LockPoint(coarse, BOOT_FINE, dac, curve, step, f"band {band} at DAC {dac}")
+        carry = LockPoint(coarse, BOOT_FINE, dac, curve, step, f"band {band} at DAC {dac}, longer than T")
 
-    # the line at coarse 0 is longer than T at dac, so the element takes less
-    levels = [dac_level(code, vdd) for code in np.linspace(0, dac, 8).round()]
-    rows = line_run(setup, "glitch_coarse_0", [(0, BOOT_FINE, v, period_ps, SWEEP_CYCLES) for v in levels])
-    found = [(v, d) for *_, v, _, d in rows if d is not None]
-    if len(found) < 2 or found[0][1] > period_ps:
-        raise BenchError(f"the line at coarse 0 and fine {BOOT_FINE} is longer than T at every vtrkp")
-    levels, delays = np.array(found).T
-    if delays[-1] < period_ps:
-        raise BenchError("the coarse-0 sweep never crosses T")
-    crossing = float(np.interp(period_ps, delays, levels))
-    code = int(np.floor(crossing / vdd * (1 << DAC_BITS)))
+    code, slope = tracked_lock(setup, vdd, period_ps, max(top, dac))
     step = (curve[1][1] - curve[0][1]) / (curve[1][0] - curve[0][0]) if curve[1][1] else 0.0
-    return LockPoint(0, BOOT_FINE, code, curve, step, f"coarse 0, where T needs DAC {code} at fine {BOOT_FINE}")
+    return LockPoint(0, LOW_EIGHTH + 1, code, curve, step,
+                     f"coarse 0, where tracking stops at DAC {code} with fine {LOW_EIGHTH + 1}, "
+                     f"{slope:.3f} ps a code (ideal vtrkp)", tracked=True, ps_per_code=slope, carry=carry)
 
 
 def vtrkp_sweep(corner, folder, coarse, fine, codes, vdd, period_ps=PERIOD_PS):
@@ -1270,7 +1348,8 @@ def main(argv=None):
     if ceiling is None:
         raise BenchError("the logic has no DAC_CEILING")
     dac = min(BOOT_DAC, ceiling - 1) if args.boot_dac is None else args.boot_dac
-    lock = lock_point(setup, vdd, period_ps, dac, probe_only=bool(args.sweep_moments))
+    place = min(rtl_parameter("PLACE_TARGET") or BOOT_DAC + 1, ceiling)
+    lock = lock_point(setup, vdd, period_ps, dac, probe_only=bool(args.sweep_moments), top=place)
     steps = {case.name: clock_step(case, lock.curve, slew) for case in CLOCK_CASES}
     characterise_minutes = cacsam_sim.cpu_minutes()
     print(f"* coarse curve at fine 0, DAC 0: " + ", ".join(f"{c} {d:.1f}" if d else f"{c} lost" for c, d in lock.curve)
@@ -1285,29 +1364,60 @@ def main(argv=None):
         return
     print(f"* boot at coarse {lock.coarse}, fine {lock.fine}, DAC {lock.dac} ({lock.note}), coarse step "
           f"{lock.step_ps:.1f} ps; largest time step {args.step:g} ps")
+    carry = lock.carry if any(event.script == TRACK_STEP for event in chosen_events) else None
+    if carry is not None:
+        print(f"* DAC step event from a boot of its own at coarse {carry.coarse}, fine {carry.fine}, "
+              f"DAC {carry.dac} ({carry.note})")
 
-    # The lock point's DAC code is where the placement leaves it, unless the line at coarse 0
-    # already holds T at a lower code.
-    place = min(rtl_parameter("PLACE_TARGET") or BOOT_DAC + 1, ceiling)
-    lock_dac = place if lock.dac == dac else lock.dac
-    tracking = tracking_steps(DAC_CARRY, lock_dac)
-    sweep_codes = sorted({code for step in tracking for code in step})
-    results, failures = {}, []
+    results, failures, boots = {}, [], {}
+    boot_minutes = 0.0
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         booted = pool.submit(boot, setup.corner, folder / "boot", lock, vdd, args.step, period_ps)
+        carry_booted = None
+        if carry is not None:
+            carry_booted = pool.submit(boot, setup.corner, folder / "boot_carry", carry, vdd, args.step, period_ps)
         cases = {case.name: pool.submit(run_clock_case, setup.corner, folder, case, steps[case.name],
                                         case.code_delay_ps, vdd, args.step) for case in chosen_cases}
+
+        # The sweep that placed a tracked lock drives vtrkp from an ideal source, which leaves the
+        # line a few ps off its length on the transistor DAC, so the boot is made again at the
+        # DAC code that its own phase error asks for.
+        for attempt in range(BOOT_CORRECTIONS + 1):
+            boots["boot"] = booted.result()
+            boot_end_ps, boot_codes, boot_lock, minutes, boot_step = boots["boot"]
+            boot_minutes += minutes
+            print(f"* boot: state at {boot_end_ps / 1e3:.4f} ns, coarse {boot_codes[0]} fine {boot_codes[1]} "
+                  f"DAC {boot_codes[2]}, tap 8 {boot_lock:+.2f} ps from tap 0, step {boot_step:g} ps, "
+                  f"{minutes:.2f} CPU minutes")
+            move = dac_correction(boot_lock, lock.ps_per_code) if lock.tracked else 0
+            if not move or attempt == BOOT_CORRECTIONS:
+                break
+            lock = dataclasses.replace(lock, dac=lock.dac + move)
+            print(f"* boot again at DAC {lock.dac}")
+            booted = pool.submit(boot, setup.corner, folder / "boot", lock, vdd, args.step, period_ps)
+        if carry_booted is not None:
+            boots["boot_carry"] = carry_booted.result()
+            boot_minutes += boots["boot_carry"][3]
+            end_ps, codes, error, minutes, step = boots["boot_carry"]
+            print(f"* boot for the DAC step: state at {end_ps / 1e3:.4f} ns, coarse {codes[0]} fine {codes[1]} "
+                  f"DAC {codes[2]}, tap 8 {error:+.2f} ps from tap 0, step {step:g} ps, {minutes:.2f} CPU minutes")
+
+        # The lock point's DAC code is where the placement leaves it, unless tracking holds the
+        # lock at coarse 0.
+        lock_dac = lock.dac if lock.tracked else place
+        tracking = tracking_steps(DAC_CARRY, lock_dac)
+        sweep_codes = sorted({code for step in tracking for code in step})
+        futures = {}
+        for event in chosen_events:
+            source = "boot_carry" if carry and event.script == TRACK_STEP else "boot"
+            end_ps, codes, error, *_ = boots[source]
+            futures[event.name] = pool.submit(run_event, setup.corner, folder, folder / source, event, end_ps, codes,
+                                              error, vdd, args.step)
         swept = pool.submit(vtrkp_sweep, setup.corner, folder / "vtrkp", lock.coarse, lock.fine, sweep_codes, vdd,
                             period_ps)
         dac_levels = pool.submit(dac_levels_run, setup.corner, folder / "dac", sweep_codes, vdd)
         dac_waves = {pair: pool.submit(dac_wave, setup.corner, folder / "dac", *pair, vdd, period_ps)
                      for pair in dac_pairs(tracking)}
-        boot_end_ps, boot_codes, boot_lock, boot_minutes, boot_step = booted.result()
-        print(f"* boot: state at {boot_end_ps / 1e3:.4f} ns, coarse {boot_codes[0]} fine {boot_codes[1]} "
-              f"DAC {boot_codes[2]}, tap 8 {boot_lock:+.2f} ps from tap 0, step {boot_step:g} ps, "
-              f"{boot_minutes:.2f} CPU minutes")
-        futures = {event.name: pool.submit(run_event, setup.corner, folder, folder / "boot", event, boot_end_ps,
-                                           boot_codes, boot_lock, vdd, args.step) for event in chosen_events}
         for name, future in list(cases.items()) + list(futures.items()):
             try:
                 results[name] = future.result()
@@ -1387,7 +1497,8 @@ def main(argv=None):
     figures += [(f"{event.name}_tap8_drift_ps", results[event.name]["tap8_drift_ps"])
                 for event in chosen_events if "tap8_drift_ps" in results[event.name]]
     figures += [(f"{name}_cpu_minutes", results[name]["cpu_minutes"]) for name in results]
-    figures += [("boot_cpu_minutes", boot_minutes), ("characterise_cpu_minutes", characterise_minutes),
+    figures += [("boot_lock_error_ps", boot_lock), ("boot_cpu_minutes", boot_minutes),
+                ("characterise_cpu_minutes", characterise_minutes),
                 ("vtrkp_sweep_cpu_minutes", sweep_minutes), ("dac_cpu_minutes", dac_minutes)]
     print_figures(figures)
     print(f"cpu_minutes = {cacsam_sim.cpu_minutes():.2f}")
