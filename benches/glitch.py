@@ -696,6 +696,12 @@ def tracked_lock(setup, vdd, period_ps, top, fine=LOW_EIGHTH + 1):
     return code, slope
 
 
+def boot_source(event, carry):
+    """Folder of the boot that an event starts from: the DAC step event's own where the lock has
+    a carry boot, the lock's otherwise."""
+    return "boot_carry" if carry is not None and event.script == TRACK_STEP else "boot"
+
+
 def lock_point(setup, vdd, period_ps=PERIOD_PS, dac=BOOT_DAC, probe_only=False, top=BOOT_DAC):
     """Codes of the boot's lock, and the coarse curve at fine 0 with the element at its lowest code.
 
@@ -1409,7 +1415,7 @@ def main(argv=None):
         sweep_codes = sorted({code for step in tracking for code in step})
         futures = {}
         for event in chosen_events:
-            source = "boot_carry" if carry and event.script == TRACK_STEP else "boot"
+            source = boot_source(event, carry)
             end_ps, codes, error, *_ = boots[source]
             futures[event.name] = pool.submit(run_event, setup.corner, folder, folder / source, event, end_ps, codes,
                                               error, vdd, args.step)

@@ -324,3 +324,104 @@ def test_boot_codes_take_the_code_nearest_t_at_the_boot_fine_code():
     assert glitch.boot_codes(rows, 18, 540.0)[0] == 20
     with pytest.raises(glitch.BenchError):
         glitch.boot_codes(rows[:2], 18, 500.0)
+
+
+def test_coarse_zero_is_long_only_where_its_fine_curve_passes_t():
+    rows = [(0, f, 496.0 + 24.0 * f / 110) for f in (0, 64, 110, 127)] + [(1, 0, 515.0), (1, 110, 540.0)]
+    assert glitch.long_at_coarse_zero(rows, 500.0)
+    assert not glitch.long_at_coarse_zero(rows, 521.0)
+    assert glitch.long_at_coarse_zero(rows, 497.0, fine=16)
+    assert not glitch.long_at_coarse_zero([(1, f, 540.0) for f in (0, 64, 110)], 500.0)
+
+
+def ramp(code):
+    # 300 ps at code 0, 400 ps at code 500, 0.4 ps a code there
+    return 300.0 + 0.0004 * code * code
+
+
+def test_dac_crossing_from_the_nearest_codes_in_any_order():
+    codes = [512, 384, 456, 472, 464, 640]
+    code, slope = glitch.dac_crossing(codes, [ramp(c) for c in codes], 400.0)
+    assert code == pytest.approx(500.0, abs=1e-6)
+    assert slope == pytest.approx(0.4, rel=1e-6)
+    code, _ = glitch.dac_crossing(codes[::-1], [ramp(c) for c in codes[::-1]], 400.0)
+    assert code == pytest.approx(500.0, abs=1e-6)
+
+
+def test_dac_crossing_drops_lost_edges_and_fails_off_the_codes():
+    codes = [384, 456, 472, 512, 640]
+    delays = [ramp(c) for c in codes[:-1]] + [None]
+    assert glitch.dac_crossing(codes, delays, 400.0)[0] == pytest.approx(500.0, abs=1e-6)
+    with pytest.raises(glitch.BenchError):
+        glitch.dac_crossing(codes, delays, 450.0)
+    with pytest.raises(glitch.BenchError):
+        glitch.dac_crossing(codes[:2], delays[:2], 360.0)
+    with pytest.raises(glitch.BenchError):
+        glitch.dac_crossing(codes[:4], [-d for d in delays[:4]], -400.0)
+
+
+def test_dac_correction_moves_toward_t_by_the_slope():
+    # tap 8 late by 24.3 ps at 0.65 ps a code: 37 codes down
+    assert glitch.dac_correction(-24.3, 0.65) == -37
+    assert glitch.dac_correction(24.3, 0.65) == 37
+    assert glitch.dac_correction(24.3, -0.65) == -37
+    assert glitch.dac_correction(1.9, 0.65) == 0
+    assert glitch.dac_correction(-2.1, 5.0) == -1
+    assert glitch.dac_correction(-10.0, 0.0) == 0
+
+
+def fake_line(delay):
+    """A line_run that gives delay(coarse, fine, vtrkp) for each segment, and records the runs."""
+    runs = []
+
+    def run(setup, name, segments, start_cycles=None):
+        runs.append((name, segments))
+        return [(*segment[:4], delay(*segment[:3])) for segment in segments]
+    return run, runs
+
+
+def ss_line(coarse, fine, vtrkp):
+    # coarse 0 at DAC 511 runs 480 ps at fine 0 and 502 ps at fine 110, 19 ps a coarse code,
+    # 1 ps a mV of vtrkp, and loses its edges past 0.55 V
+    if vtrkp > 0.55:
+        return None
+    return 480.0 + 19.0 * coarse + 0.2 * fine + 1000.0 * (vtrkp - 0.3319)
+
+
+def test_tracked_lock_sits_where_coarse_0_crosses_t_at_the_eighth_edge(monkeypatch):
+    run, runs = fake_line(ss_line)
+    monkeypatch.setattr(glitch, "line_run", run)
+    code, slope = glitch.tracked_lock(None, 0.665, 500.0, 896)
+    expected = (0.3319 + (500.0 - 480.0 - 0.2 * 16) / 1000.0) * 1024 / 0.665
+    assert code == round(expected)
+    assert slope == pytest.approx(1000.0 * 0.665 / 1024, rel=1e-3)
+    assert all(fine == 16 and coarse == 0 for _, segments in runs for coarse, fine, *_ in segments)
+    with pytest.raises(glitch.BenchError):
+        glitch.tracked_lock(None, 0.665, 100.0, 896)
+
+
+def test_lock_point_at_ss_tracks_and_keeps_the_carry_boot(monkeypatch):
+    run, runs = fake_line(ss_line)
+    monkeypatch.setattr(glitch, "line_run", run)
+    lock = glitch.lock_point(None, 0.665, 500.0, 511, top=896)
+    assert (lock.coarse, lock.fine, lock.tracked) == (0, 16, True)
+    assert abs(ss_line(0, 16, glitch.dac_level(lock.dac, 0.665)) - 500.0) < 0.5
+    assert (lock.carry.coarse, lock.carry.fine, lock.carry.dac) == (0, glitch.BOOT_FINE, 511)
+
+
+def test_lock_point_in_a_band_boots_once_at_the_boot_dac(monkeypatch):
+    run, runs = fake_line(lambda coarse, fine, vtrkp: ss_line(coarse, fine, vtrkp) - 20.0 if coarse < 40 else None)
+    monkeypatch.setattr(glitch, "line_run", run)
+    lock = glitch.lock_point(None, 0.665, 500.0, 511, top=896)
+    assert (lock.fine, lock.dac, lock.tracked, lock.carry) == (glitch.BOOT_FINE, 511, False, None)
+    # 482 ps at coarse 0 and 501 ps at coarse 1, both at fine 110
+    assert lock.coarse == 1
+
+
+def test_only_the_dac_step_event_starts_from_the_carry_boot():
+    carry = glitch.LockPoint(0, glitch.BOOT_FINE, 511, [], 0.0, "carry")
+    step, stop = glitch.EVENTS[0], glitch.EVENTS[3]
+    assert (step.name, stop.name) == ("dac_step", "stop_high")
+    assert glitch.boot_source(step, carry) == "boot_carry"
+    assert glitch.boot_source(stop, carry) == "boot"
+    assert glitch.boot_source(step, None) == "boot"
