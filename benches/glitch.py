@@ -77,6 +77,8 @@ BOOT_END_SLACK_PS = 60.0
 # 5.3 ps in lock at tt, so the boot's own figure is the reference.)
 LOCK_EDGES = 3
 LOCK_TOLERANCE_PS = 2.0
+# cycles before a stop against which its last edge is read
+LEAD_CYCLES = 3
 # boots made again at a tracked lock to bring tap 8 within LOCK_TOLERANCE_PS of T
 BOOT_CORRECTIONS = 2
 
@@ -193,7 +195,7 @@ CLOCK_CASES = [ClockCase("search_step", SEARCH_STEP, 0), ClockCase("reset_step",
 def read_run(path):
     """Columns of one run's waveform file; a missing or garbled file fails."""
     names = (["v(xana.tap0)", "v(xana.tap8)", "v(xana.vtrkp)", "v(xana.vtrkn)", "v(rst_n_in)", "v(done)",
-              "v(clk_logic)", "v(trk_fast)"] + [f"v({name})" for name in PHASES]
+              "v(clk_logic)", "v(trk_fast)", "v(xana.xline.vddl)"] + [f"v({name})" for name in PHASES]
              + [f"v({name})" for name in COARSE_LINES + CODE_LINES + DAC_LINES])
     return outbuf.load_wrdata(path, names)
 
@@ -267,6 +269,33 @@ def lock_error(t, tap0, tap8, vdd, start, period=PERIOD_PS * 1e-12, edges=LOCK_E
     if errors.size < edges:
         raise outbuf.MeasureError(f"fewer than {edges} tap 8 edges after {start * 1e9:.2f} ns")
     return float(errors.mean()) * 1e12
+
+
+def last_edge_lead(t, reference, wave, vdd, rising=True, cycles=LEAD_CYCLES):
+    """How much sooner (ps) a wave's last edge before a stop follows the reference's last edge than
+    its edges did over the cycles before, and the time of the wave's last edge. The stop is the
+    longest gap between the reference's edges, and the wave's own longest gap marks its last edge,
+    so a wave that lags by more than a period is paired correctly."""
+    ref = outbuf.crossings(t, reference, vdd / 2, rising)
+    out = outbuf.crossings(t, wave, vdd / 2, rising)
+    if len(ref) < cycles + 2 or len(out) < cycles + 2:
+        raise outbuf.MeasureError("too few edges around the stop")
+    k, m = int(np.argmax(np.diff(ref))), int(np.argmax(np.diff(out)))
+    if k < cycles or m < cycles:
+        raise outbuf.MeasureError(f"fewer than {cycles} edges before the stop")
+    before = float(np.mean(out[m - cycles:m] - ref[k - cycles:k]))
+    return (before - (out[m] - ref[k])) * 1e12, float(out[m])
+
+
+def window_rise(t, value, start, stop, period):
+    """Mean of value over start to stop less its mean over the same window a period earlier."""
+    t, value = np.asarray(t, float), np.asarray(value, float)
+    if start - period < t[0] or stop > t[-1] or stop <= start:
+        raise outbuf.MeasureError("the window lies outside the run")
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(t) * (value[1:] + value[:-1]) / 2)])
+    now, earlier = np.diff(np.interp([start, stop], t, integral)), np.diff(np.interp([start - period, stop - period],
+                                                                                    t, integral))
+    return float(now[0] - earlier[0]) / (stop - start)
 
 
 def codes_at(t, coarse_lines, code_lines, vdd, time):
@@ -1199,6 +1228,15 @@ def analyse(event, text, path, vdd, boot_codes, boot_lock):
                          f"the boot ended at {boot_lock:.2f} ps")
 
     result["min_pulse_pct"], result["runt_count"] = pulse_figures(t, outs, vdd, start, period)
+    if event.script == STOP:
+        # the stop's last edge through the line, and vddl along its path against a period before
+        rising = event.stop == "high"
+        first = outbuf.crossings(t, tap0, vdd / 2, rising)
+        result["last_edge_lead_ps"], arrival = last_edge_lead(t, tap0, tap8, vdd, rising)
+        for name, wave in zip(PHASES, outs):
+            result[f"last_edge_lead_{name}_ps"] = last_edge_lead(t, tap0, wave, vdd, rising)[0]
+        last = first[int(np.argmax(np.diff(first)))]
+        result["last_edge_vddl_rise_mv"] = window_rise(t, data["v(xana.xline.vddl)"], last, arrival, period) * 1e3
     if event.script == RESET:
         result["reset_lead_ns"] = reset_lead(t, outs, coarse_lines + code_lines + dac_lines, data["v(rst_n_in)"], vdd)
     if event.script in REOPENS:

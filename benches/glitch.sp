@@ -172,7 +172,7 @@ Bhold_p xana.vtrkp 0 I=(v(xana.vtrkp) - {vtrk_low}) / (time < {vtrk_release} ? 1
 Bhold_n xana.vtrkn 0 I=(v(xana.vtrkn) - {vtrk_high}) / (time < {vtrk_release} ? 1 : 1e12)
 .options method=trap
 .save v(xana.tap0) v(xana.tap8) v(xana.vtrkp) v(xana.vtrkn) v(rst_n_in) v(done) v(clk_logic) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(oe1) v(oe2) v(oe3) v(oe4) v(oe5) v(oe6) v(oe7) v(oe8)
-+ v(trk9) v(trk8) v(trk7) v(trk6) v(trk5) v(trk4) v(trk3) v(trk2) v(trk1) v(trk0) v(trk_fast)
++ v(trk9) v(trk8) v(trk7) v(trk6) v(trk5) v(trk4) v(trk3) v(trk2) v(trk1) v(trk0) v(trk_fast) v(xana.xline.vddl)
 
 .control
 set wr_singlescale
@@ -190,7 +190,7 @@ if $&boot > 0
 else
   tran $&step $&run_limit 0 $&step
 end
-wrdata glitch.txt v(xana.tap0) v(xana.tap8) v(xana.vtrkp) v(xana.vtrkn) v(rst_n_in) v(done) v(clk_logic) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(oe1) v(oe2) v(oe3) v(oe4) v(oe5) v(oe6) v(oe7) v(oe8) v(trk9) v(trk8) v(trk7) v(trk6) v(trk5) v(trk4) v(trk3) v(trk2) v(trk1) v(trk0) v(trk_fast)
+wrdata glitch.txt v(xana.tap0) v(xana.tap8) v(xana.vtrkp) v(xana.vtrkn) v(rst_n_in) v(done) v(clk_logic) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(m7) v(m6) v(m5) v(m4) v(m3) v(m2) v(m1) v(u15) v(u14) v(u13) v(u12) v(u11) v(u10) v(u9) v(u8) v(u7) v(u6) v(u5) v(u4) v(u3) v(u2) v(u1) v(oe1) v(oe2) v(oe3) v(oe4) v(oe5) v(oe6) v(oe7) v(oe8) v(trk9) v(trk8) v(trk7) v(trk6) v(trk5) v(trk4) v(trk3) v(trk2) v(trk1) v(trk0) v(trk_fast) v(xana.xline.vddl)
 echo cacsam_run_complete
 .endc
 .end

@@ -153,7 +153,8 @@ def event_run(tmp_path, codes=(19, 110, 511), dac=(511, 511), tap8_shift=-1e-12,
     level = np.interp(t, [t[0], t[-1]], vtrkp)
     columns = {"v(xana.tap0)": tap0, "v(xana.tap8)": tap8, "v(xana.vtrkp)": level, "v(xana.vtrkn)": VDD - level,
                "v(rst_n_in)": np.full_like(t, VDD), "v(done)": np.where(t > 4.9e-9, VDD, 0.0),
-               "v(clk_logic)": np.zeros_like(t), "v(trk_fast)": np.where(t > fast_from, VDD, 0.0)}
+               "v(clk_logic)": np.zeros_like(t), "v(trk_fast)": np.where(t > fast_from, VDD, 0.0),
+               "v(xana.xline.vddl)": np.full_like(t, 0.55)}
     columns.update({f"v({name})": v for name, v in zip(glitch.PHASES, outs)})
     columns.update({f"v({name})": v for name, v in zip(glitch.COARSE_LINES, coarse_lines)})
     columns.update({f"v({name})": v for name, v in zip(glitch.CODE_LINES, code_lines)})
@@ -229,3 +230,35 @@ def test_a_dac_step_in_another_event_is_not_drift(tmp_path):
     assert result["dac_share_mv"] > 0
     path = event_run(tmp_path, dac=(511, 511))
     assert glitch.analyse(ENABLE_EVENT, ENABLE_LOG, path, VDD, (19, 110, 511), 1.0)["dac_share_mv"] == 0.0
+
+
+def stopped(t, rises, lag, last_lag, width, back=4.5e-9):
+    """Pulses at rises + lag, the last one before the stop at rises[-1] + last_lag, and four more
+    from back on, where the reference returns."""
+    again = back + PERIOD * np.arange(4)
+    starts = np.concatenate([np.asarray(rises[:-1]) + lag, [rises[-1] + last_lag], again + lag])
+    return pulses(t, starts, width)
+
+
+def test_the_last_edge_before_a_stop_reads_how_much_sooner_it_came():
+    t = np.arange(0, 6e-9, 0.5e-12)
+    rises = np.arange(0.1e-9, 2.2e-9, PERIOD)
+    tap0 = stopped(t, rises, 0.0, 0.0, PERIOD / 2)
+    # tap 8 lags 524 ps, more than a period, and its last edge only 510 ps
+    fast = stopped(t, rises, 524e-12, 510e-12, PERIOD / 2)
+    lead, arrival = glitch.last_edge_lead(t, tap0, fast, VDD)
+    assert lead == pytest.approx(14.0, abs=0.05)
+    assert arrival == pytest.approx(rises[-1] + 510e-12, abs=0.05e-12)
+    slow = stopped(t, rises, 524e-12, 530e-12, PERIOD / 2)
+    assert glitch.last_edge_lead(t, tap0, slow, VDD)[0] == pytest.approx(-6.0, abs=0.05)
+    with pytest.raises(outbuf.MeasureError):
+        glitch.last_edge_lead(t, tap0, stopped(t, rises[:3], 524e-12, 510e-12, PERIOD / 2), VDD)
+
+
+def test_vddl_rise_over_a_window_against_a_period_before():
+    t = np.arange(0, 3e-9, 1e-12)
+    vddl = np.where(t > 2e-9, 0.56, 0.55) + 0.002 * np.sin(2 * np.pi * t / PERIOD)
+    assert glitch.window_rise(t, vddl, 2.0e-9, 2.0e-9 + PERIOD, PERIOD) == pytest.approx(0.01, abs=1e-5)
+    assert glitch.window_rise(t, -vddl, 2.0e-9, 2.0e-9 + PERIOD, PERIOD) == pytest.approx(-0.01, abs=1e-5)
+    with pytest.raises(outbuf.MeasureError):
+        glitch.window_rise(t, vddl, 0.1e-9, 0.6e-9, PERIOD)
