@@ -54,9 +54,11 @@ JOBS = 2
 
 # The boot locks just under the fine code's top eighth (112 to 127), where the logic steps the
 # DAC up, so that the DAC step event needs only a fine move of two codes. The DAC sits at
-# BOOT_DAC, one code under the middle carry, unless the line at coarse 0 is already longer
-# than T there. Divider edges after the hand-over let the analog settle on the divider's clock
-# before the state dump.
+# BOOT_DAC, one code under the middle carry. Where the line at coarse 0 is already longer than T
+# there (ss), the logic's placement ends at coarse 0 and tracking brings the DAC down until the
+# fine code leaves its bottom eighth (0 to 15), so the boot sits there instead and the DAC step
+# event keeps a boot of its own at BOOT_DAC. Divider edges after the hand-over let the analog
+# settle on the divider's clock before the state dump.
 BOOT_FINE = 110
 BOOT_DAC = 511
 TOP_EIGHTH = 112
