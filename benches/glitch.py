@@ -285,6 +285,8 @@ def last_edge_lead(t, reference, wave, vdd, rising=True, cycles=LEAD_CYCLES):
     k, m = int(np.argmax(np.diff(ref))), int(np.argmax(np.diff(out)))
     if k < cycles or m < cycles:
         raise outbuf.MeasureError(f"fewer than {cycles} edges before the stop")
+    if not 0 < out[m] - ref[k] < 2 * np.median(np.diff(ref[:k + 1])):
+        raise outbuf.MeasureError("the wave's last edge before its longest gap is not the stop's")
     before = float(np.mean(out[m - cycles:m] - ref[k - cycles:k]))
     return (before - (out[m] - ref[k])) * 1e12, float(out[m])
 
@@ -1235,7 +1237,9 @@ def analyse(event, text, path, vdd, boot_codes, boot_lock):
         rising = event.stop == "high"
         first = outbuf.crossings(t, tap0, vdd / 2, rising)
         result["last_edge_lead_ps"], arrival = last_edge_lead(t, tap0, tap8, vdd, rising)
-        for name, wave in zip(PHASES, outs):
+        # The gate holds some outputs at the other level through a low stop, so their edges
+        # around it are not the line's, and only a high stop is read output by output.
+        for name, wave in zip(PHASES, outs if rising else []):
             result[f"last_edge_lead_{name}_ps"] = last_edge_lead(t, tap0, wave, vdd, rising)[0]
         last = first[int(np.argmax(np.diff(first)))]
         result["last_edge_vddl_rise_mv"] = window_rise(t, data["v(xana.xline.vddl)"], last, arrival, period) * 1e3

@@ -253,6 +253,10 @@ def test_the_last_edge_before_a_stop_reads_how_much_sooner_it_came():
     assert glitch.last_edge_lead(t, tap0, slow, VDD)[0] == pytest.approx(-6.0, abs=0.05)
     with pytest.raises(outbuf.MeasureError):
         glitch.last_edge_lead(t, tap0, stopped(t, rises[:3], 524e-12, 510e-12, PERIOD / 2), VDD)
+    # an edge of the wave well after the reference's last one is not the stop's
+    late = stopped(t, rises, 524e-12, 1.2e-9, PERIOD / 2)
+    with pytest.raises(outbuf.MeasureError, match="not the stop's"):
+        glitch.last_edge_lead(t, tap0, late, VDD)
 
 
 def test_vddl_rise_over_a_window_against_a_period_before():
