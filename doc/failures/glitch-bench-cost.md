@@ -91,3 +91,5 @@ A 5 ps run of the DAC step event at ss moved its pulse widths by 0.088% of T and
 The wall time fell from 26 to 18 minutes. The two stops run the same transient, and stop_low read more at 4 ps than at 3 ps, because the machine ran other simulations beside the bench. The whole-IP runs now take 25.2 of the 31.2 CPU minutes, and what sets their length is still the logic's own handshakes.
 
 The same bench at the other corners (`python3 benches/glitch.py --corner CORNER --jobs 2`, transistors, schematic) took 33.64 CPU minutes at tt (at f169a14) and 43.00 at ff (at d5d0e2e), the run at ff on a machine whose eight cores were all busy, which put its enables event at 7.49 CPU minutes against 4.27 at tt. The three corners come to about 108 CPU minutes against the share of 28, and the bench stays over its budget.
+
+At ss the boot now sits where the logic's tracking stops at coarse 0, which takes two line-deck sweeps over the DAC code and up to two more boots, and the DAC step event keeps a boot of its own at DAC 511. The whole bench at ss (`python3 benches/glitch.py --corner ss_0v665_105c --jobs 2` at 3eddcd3) took 25.28 CPU minutes, 14.4 minutes of wall time, with 3.0 CPU minutes in its three boots and 2.31 in its characterisation.

@@ -31,12 +31,20 @@ In the run at 3eddcd3, vddl follows its own earlier cycles until 40 ps after tap
 | same command | 632f9c4 | 0, 110, 511 | late, not read here | 39.59% | 39.59% |
 | `... --events stop_high --cases none --period-ps 529.4` | 8b61861 | 0, 110, 511 | +9.15 ps | 40.11% | 40.11% |
 | `python3 benches/glitch.py --corner ss_0v665_105c --events stop_high --cases none --jobs 2` | 3eddcd3 | 0, 16, 572 | +0.17 ps | 42.38% | 42.38% |
+| `python3 benches/glitch.py --corner ss_0v665_105c --jobs 2` | 3eddcd3 | 0, 16, 572 | +0.17 ps | 42.38% | 41.45% (dac_step) |
 
 1. The input at 529.4 ps put the old codes 9.2 ps early instead of 24 ps late and gave 40.11%. That moved the figure but did not explain it, because the codes were still not where the logic would lock at that input.
 2. The bench now sits where the logic locks at ss. Where coarse 0 is longer than T at BOOT_FINE and BOOT_DAC, it sweeps the line at coarse 0 and fine 16 over the DAC codes (eight codes from 0 to the placement's top, then three codes 8 apart around the crossing) and takes the code where the line crosses T. That sweep drives vtrkp and vtrkn from ideal sources, and on the transistor DAC the line came out about 4 ps shorter than the sweep said, so the boot is made again at the code that its own phase error asks for (at most twice). At 3eddcd3 the sweep gave DAC 564, where the boot's tap 8 was 4.33 ps early, and the second boot at DAC 572 left it 0.17 ps early, within LOCK_TOLERANCE_PS (2 ps). The DAC step event keeps a boot of its own at coarse 0, fine 110 and DAC 511, so that the 511 to 512 carry stays covered, and the tracking steps at the lock point are now 572 to 573 and back.
+3. The whole bench at ss then read the figures below, with no runt, 0.516 ps of carry excursion (572 to 573) and 25.28 CPU minutes, of which the three boots took 3.0. The DAC step event starts from its own boot, whose tap 8 is 21.1 ps late as before, and the stop_low event's last falling edge comes 9.23 ps sooner with vddl 10.49 mV higher along it.
+
+| Event | dac_step | reset | modes | stop_high | stop_low | enables |
+|---|---|---|---|---|---|---|
+| Narrowest pulse | 41.45% | 43.67% | 43.68% | 42.38% | 43.40% | 43.68% |
+
+At a low stop the output gate holds some outputs at the other level, so their edges around the stop are not the line's, and the bench reads the last edge output by output only at a high stop. It reads tap 8 at both.
 
 ## Fix
 
-The boot at the logic's own lock is the fix in the bench, and stop_high reads 42.38% there. The last edge's lead is not fixed. It belongs to the shared header, and at fine 16 it costs about 9 ps of the last low pulse on ph8.
+The boot at the logic's own lock is the fix in the bench. min_output_pulse at ss reads 41.45% there, in dac_step, and stop_high reads 42.38%. The last edge's lead is not fixed. It belongs to the shared header, and at fine 16 it costs about 9 ps of the last low pulse on ph8.
 
 Note that the bench checks one lock point. Tracking lets the fine code rise to 111 before it steps the DAC up, so at ss a lock near the top of the fine range is reached whenever the input period lengthens after lock. There the header is weak, the outputs at fine 110 and DAC 511 are high for 57 to 59% of the period (design review R44), and the last edge's lead is about 14.5 ps. The stop at 529.4 ps with those codes (tap 8 9.2 ps early) read 40.11%, so a lock there is expected to sit close to the row. The bench does not run one.
