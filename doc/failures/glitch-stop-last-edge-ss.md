@@ -23,6 +23,8 @@ The first row is the stop_high waveform of the whole run at 55a8286 read again w
 
 In the run at 3eddcd3, vddl follows its own earlier cycles until 40 ps after tap 0's last rise, about when the missing edge would have reached the first entry stage. From there it climbs away from them, by 0.5 mV at 79 ps, 6.9 mV at 199 ps, 14.0 mV at 359 ps and 22.2 mV at 479 ps. We read these figures and the element's levels below from the run's waveform with a short script that is not kept. Stage by stage, the lead grows by 0.12 to 0.16 ps for each mV that vddl has risen while the edge passes, so about 1.0 to 1.3 ps per mV over the eight counted stages. The fine codes give the same figure. At DAC 511 the line deck reads 474.46 ps at fine 16 and 529.36 ps at fine 110 (vtrkp sweeps of the runs at 3eddcd3 and 55a8286), and vddl at the two boots' ends differs by 53.7 mV, which is about 1.0 ps per mV. The 9.19 mV mean rise therefore accounts for the whole 9.27 ps within the accuracy of these estimates. The element adds little to it. The effective level of vtrkp and vtrkn falls 0.9 mV on average along the edge's passage, which is worth about 0.7 ps at the line's 798 ps/V there. At fine 110 the header is weaker, so the same missing load raises vddl further and the lead grows to 14.5 ps.
 
+The lead is not particular to ss. The stop_high waveforms of the whole runs at tt (coarse 11, fine 110, DAC 511, at f169a14) and ff (coarse 35, fine 110, DAC 511, at d5d0e2e), read again with last_edge_lead at af194af, give 14.67 ps and 14.08 ps at tap 8, growing along the outputs as at ss. There the outputs start from wider low pulses, and stop_high read 42.5% and 45.36%.
+
 ## Attempts
 
 | Run | Commit | Boot (coarse, fine, DAC) | Tap 8 at the boot's end | stop_high | Narrowest over the run |
