@@ -6,7 +6,7 @@ The whole glitch bench at ss (`python3 benches/glitch.py --corner ss_0v665_105c 
 
 ### The boot was not a lock
 
-At ss the bench booted at coarse 0, fine 110 and DAC 511, the codes it takes at the other corners. Coarse 0 is the shortest band, but at DAC 511 and fine 110 the line is 24 ps longer than T, so tap 8 started every event 24.3 ps late. The logic never sits there at 500 ps. Its placement at ss climbs the DAC PLACE_STEP codes at a time until coarse 0 passes T, and then tracking takes the DAC down until the fine code leaves its bottom eighth (0 to 15). The lock is therefore at coarse 0 with the fine code just above 15, where the header is strong and vddl is high (0.613 V at the new boot's end against 0.559 V at fine 109 and DAC 511).
+At ss the bench booted at coarse 0, fine 110 and DAC 511, with the fine and DAC codes that it takes at the other corners. Coarse 0 is the shortest band, but at DAC 511 and fine 110 the line is 24 ps longer than T, so tap 8 started every event 24.3 ps late. The logic never sits there at 500 ps. Its placement at ss climbs the DAC PLACE_STEP codes at a time until coarse 0 passes T, and then tracking takes the DAC down until the fine code leaves its bottom eighth (0 to 15). The lock is therefore at coarse 0 with the fine code just above 15, where the header is strong and vddl is high (0.613 V at the new boot's end against 0.559 V at fine 109 and DAC 511).
 
 ### The last edge passes the line faster
 
