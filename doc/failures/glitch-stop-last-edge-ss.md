@@ -25,6 +25,8 @@ In the run at 3eddcd3, vddl follows its own earlier cycles until 40 ps after tap
 
 The lead is not particular to ss. The stop_high waveforms of the whole runs at tt (coarse 11, fine 110, DAC 511, at f169a14) and ff (coarse 35, fine 110, DAC 511, at d5d0e2e), read again with last_edge_lead at af194af, give 14.67 ps and 14.08 ps at tap 8, growing along the outputs as at ss. There the outputs start from wider low pulses, and stop_high read 42.5% and 45.36%.
 
+The stops at tt on this bench (`python3 benches/glitch.py --corner tt_0v70_25c --events stop_high,stop_low --cases none --jobs 2` at af194af, boot at coarse 11, fine 110 and DAC 511 with tap 8 8.96 ps early) read a lead of 14.17 ps with vddl 13.24 mV higher along the last rising edge, and 14.21 ps with 14.99 mV along the last falling edge, against 9.27 ps and 9.19 mV at ss and fine 16. stop_high read 42.63% and stop_low 44.27%.
+
 ## Attempts
 
 | Run | Commit | Boot (coarse, fine, DAC) | Tap 8 at the boot's end | stop_high | Narrowest over the run |
