@@ -29,3 +29,20 @@ The bench now starts the element at the DAC's own levels. The offset that the cu
 | Drift of vtrkp and vtrkn over the window | −0.571, −0.828 mV | −0.488, −0.537 mV | +0.077, +0.212 mV |
 | Tap 8's drift over the window (limit 0.3 ps) | −0.086 ps | −0.099 ps | −0.035 ps |
 | Window | 69.0 ns | 60.5 ns | 56.5 ns |
+
+## After the logic's release wait
+
+With PLACE_TARGET 896 the clean-clone run at 019579d drifted by 0.4288 ps at tt from a start at the DAC's own levels. At tt the bench's placement ends at coarse 0, and tracking takes the DAC down to 839. In the IP the logic releases the fast path and keeps the outputs gated for SETTLE_CYCLES (200 ns at 2 GHz) before any output opens. So an attempt on a side branch emulated that wait on the line deck, at the transistor run's preset codes with the transistor DAC behind both nodes and its fast path closed for 20 ns, then released for the logic's wait. The whole-IP run then started at the nodes' means over the last four periods. The run was `python3 benches/loop.py --corner tt_0v70_25c` at 01f85be on that branch (schematic).
+
+| Figure | Value |
+|---|---|
+| Lock codes, DAC | coarse 0, fine 19 (preset fine 30), DAC 839 |
+| Line's delay per volt, vtrkp and vtrkn | 399.6, −420.9 ps/V |
+| Current drawn on the line deck with stiff nodes, vtrkp and vtrkn | 172.8, 48.5 nA |
+| Start below the DAC's levels after the 200 ns wait | 0.013, 0.026 mV |
+| Drift of vtrkp and vtrkn over the window | −0.599, −1.573 mV |
+| Tap 8's drift over the window (limit 0.3 ps) | +0.424 ps |
+| Window | 107.6 ns |
+| locked, phase_error_ps, power_mw, step_error_pct | 1, 0.0196, 1.929, 6.571 |
+
+The wait does not explain the drift. On the line deck the free nodes settle to within 0.03 mV of the DAC's own levels, so the element draws only 1 to 2 nA there, and the emulated start is the old start. The stiff-node current of 173 nA mostly comes from holding a rippling node with an ideal source. The whole IP, started at the same levels, pulls vtrkn down by 1.6 mV in 108 ns, which needs about 130 nA drawn from vtrkn. That current shows only on the whole-IP deck, at the same codes and the same largest time step. Candidates are the whole IP's own time steps, which the element's apparent current follows (failure note: Element's DC current through the DAC's filter resistor), and the parts that the line deck leaves out (the DAC on vdd_dac, the code lines from the bridges). A whole-IP run at `--max-step-ps 1` would separate the first from the rest, and it has not been made. The emulated wait adds about 17 CPU minutes at tt without moving the start, so it was not merged. loop_element_drift stays unmet at tt with +0.424 ps at DAC 839. At ss and ff the same bench reads −0.072 ps (DAC 571) and +0.011 ps (DAC 896), `python3 benches/loop.py --corner C` at c38b3e8 and 3ddc390 (schematic).
