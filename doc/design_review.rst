@@ -294,7 +294,7 @@ Once the carry study had chosen the tracking element and the element and its DAC
      - The DAC's 137 ns time constant was left out of the lock budget, and every whole-IP bench that starts in lock would watch vtrkp settle from its operating point over a window far shorter than that.
      - serious
      - A fast settling path for vtrkp and vtrkn while the outputs are gated, released before they open. Benches start with the element settled that way.
-     - Built. The DAC's boost ladder drives vtrkp and vtrkn while trk_fast is high, for a fast time constant of 3.1 to 4.5 ns and a full-scale step within one LSB in 21.9 to 32.4 ns (dac_fast_settle, limit 40 ns). The DAC's slow path lost its filter resistor, because the element draws a DC current that the resistor turned into a drifting offset (failure note: Element's DC current through the DAC's filter resistor), and now has 35.3 to 52.1 ns (DAC bench at f5ccd8a, schematic). trk_fast falls on entering SETTLE, and the outputs stay gated for SETTLE_CYCLES (100) cycles after it, three slow time constants at ss. Lock from reset takes 1.40 to 1.61 µs at 2.0 GHz on the logic bench's three sets, the placement and the release wait included (`python3 benches/logic.py`, model). Every whole-IP bench prints vtrkp's and tap 8's drift over its window and fails when tap 8's exceeds a tenth of its row.
+     - Built. The DAC's boost ladder drives vtrkp and vtrkn while trk_fast is high, for a fast time constant of 3.1 to 4.5 ns and a full-scale step within one LSB in 21.9 to 32.4 ns (dac_fast_settle, limit 40 ns). The DAC's slow path lost its filter resistor, because the element draws a DC current that the resistor turned into a drifting offset (failure note: Element's DC current through the DAC's filter resistor), and now has 35.3 to 52.1 ns (DAC bench at f5ccd8a, schematic). trk_fast falls on entering SETTLE, and the outputs stay gated for SETTLE_CYCLES (100) cycles after it, three slow time constants at ss. Lock from reset takes 1.40 to 1.61 µs at 2.0 GHz on the logic bench's three sets, the placement and the release wait included (`python3 benches/logic.py`, model). Every whole-IP bench prints vtrkp's and tap 8's drift over its window and fails when tap 8's exceeds a tenth of its row. In the clean-clone CI run at 5856efc the loop bench's tap 8 drifted by −0.072 ps at ss and +0.011 ps at ff, but by 0.4288 ps at tt, where the whole-IP deck draws about 130 nA from vtrkn that the line deck does not, so loop_element_drift stays open at tt (failure note: Element's DC current through the DAC's resistance).
    * - R40
      - The margin between lock and a lost swing was not known. At ff_0v665_105c, coarse 4, a mid node missed 90% of vddl at vtrkp 0.5 V, about 1.2 T, and drift, a preset or a bypass write could carry the element there with the outputs open.
      - serious

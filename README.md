@@ -18,23 +18,23 @@ Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of 
 
 ## Results
 
-Every figure is from a schematic (transistor) run unless the source says model or layout. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 019579d (`signoff run signoff/cacsam.toml`, eight cores), the first with the tracking element and its DAC in the IP, except where a row names another run. That run ended in an error on three benches: the jitter bench lacked the divider's cell, the model bench's element sweep at tt and ss started a coarse code on a line that had lost its swing, and the loop bench failed at every corner. The first two are mended in the blocks' benches since (the model bench then met every one of its rows at tt and ss, `python3 benches/model.py --corner C` at cc249af), and the loop bench is open in signoff/pending. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), made with the 3-fin stage, before the output gate's fix and before the element; its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending.
+Every figure is from a schematic (transistor) run unless the source says model or layout. A line gives the three corners in the order tt_0v70_25c, ss_0v665_105c, ff_0v735_m40c. The figures with single wire loads are those of the sign-off run in `.ci/run` on a clean clone at commit 5856efc (`signoff run signoff/cacsam.toml`, eight cores, spec check OPEN with 55 of 61 items), except where a row names another run. In that run the loop bench exits at tt on its own drift check (tap 8 moved by 0.4288 ps over the window against 0.3 ps), so the loop rows have no value at tt and stand in signoff/pending with the figures printed before the exit. The doubled-wire figures are from the second report with every wire load doubled (`-D wires=2`), made with the 3-fin stage, before the output gate's fix and before the element; its runs, commits and tables are in doc/wires2. Rows that are not met or not built yet are in signoff/pending.
 
 | Row | Limit | Figure | Doubled wires (3-fin stage) | Source | Run |
 |---|---|---|---|---|---|
 | line_delay_min | ≤ 410 ps | 272.1, 375.7, 206.2 ps | 259.9, 371.3, 188.7 ps | schematic | line bench |
 | line_delay_max | ≥ 610 ps | 1104 (at 1 GHz), 1683 (at 0.5 GHz), 693.4 ps | 1092, 1665, 716.2 ps | schematic | line bench |
-| lock_typical, lock_every_corner | 1 | 1 at tt, printed before the bench exits on its drift check; no ss or ff figure (open) | 1, 1, 1 | settling run and transistor run | loop bench |
-| static_phase_error | ≤ 3 ps | 0.0192 ps at tt, printed before the drift check; no ss or ff figure (open) | 0.152, 0.011, 0.007 ps | settling run and transistor run | loop bench |
+| lock_typical, lock_every_corner | 1 | 1 at tt, printed before the bench exits on its drift check (open); 1 at ss and ff | 1, 1, 1 | settling run and transistor run | loop bench |
+| static_phase_error | ≤ 3 ps | 0.0055 ps at tt, printed before the drift check (open); 0.0245 and 0.0745 ps at ss and ff | 0.152, 0.011, 0.007 ps | settling run and transistor run | loop bench |
 | power | ≤ 3 mW | 1.929 mW at tt, printed before the drift check (open) | 0.714 mW at tt | transistor run, analog IP without the logic | loop bench |
-| model_agreement | ≤ 20% | 7.036% at tt, printed before the drift check; no ss or ff figure (open) | 3.83, 6.69, 2.19% | transistor run against the model | loop bench |
-| loop_element_drift | ≤ 0.3 ps | 0.4288 ps at tt (open) | | transistor run | loop bench |
+| model_agreement | ≤ 20% | 6.578% at tt, printed before the drift check, and 10.41% at ss; no ff figure, where the fine range can't hold the step (open) | 3.83, 6.69, 2.19% | transistor run against the model | loop bench |
+| loop_element_drift | ≤ 0.3 ps | 0.4288 ps at tt (open), −0.072 and +0.011 ps at ss and ff | | transistor run | loop bench |
 | tap_spacing_error | ≤ 4 ps | 1.911 ps at tt over 30 keyed seeds | 7.38 ps (missed) | schematic | mismatch bench |
-| min_output_pulse | ≥ 40% | 42.63, 39.59 (open), 45.52% | 46.21, 45.56% at tt and ss | schematic, whole IP with the logic in d_cosim | glitch bench |
-| random_jitter | ≤ 0.6 ps | 0.3331 ps at ss (`python3 benches/jitter.py --corner ss_0v665_105c` at c956247; the CI run's jitter bench lacked a cell) | 0.595 ps at ss | estimate from charge-kick sensitivities and .noise | jitter bench |
-| lock_time | ≤ 3 µs | 1.906 and 1.612 µs at tt and ss (cc249af), 2.012 µs at ff (CI run) | 0.432, 0.448, 0.420 µs | model around the RTL | model bench |
-| harmonic_locks | 0 | 0 at tt (cc249af) and ff (CI run) over every preset code | 0, 0, 0 | model (logic mirror) | model bench |
-| relock_time | ≤ 300 ns | 176 and 190 ns at tt and ss (cc249af), 190 ns at ff (CI run) | 190, 174, 182 ns | model around the RTL | model bench |
+| min_output_pulse | ≥ 40% | 42.63, 41.45, 45.52% | 46.21, 45.56% at tt and ss | schematic, whole IP with the logic in d_cosim | glitch bench |
+| random_jitter | ≤ 0.6 ps | 0.3012 ps at ss | 0.595 ps at ss | estimate from charge-kick sensitivities and .noise | jitter bench |
+| lock_time | ≤ 3 µs | 1.906, 1.612, 2.01 µs | 0.432, 0.448, 0.420 µs | model around the RTL | model bench |
+| harmonic_locks | 0 | 0, 0, 0 over every preset code | 0, 0, 0 | model (logic mirror) | model bench |
+| relock_time | ≤ 300 ns | 176, 190, 192 ns | 190, 174, 182 ns | model around the RTL | model bench |
 | logic_bench, logic_bench_loop | 0 | 0 failed cases | 0 | RTL in Icarus around the model | logic bench |
 | logic_reset | 0 | 0 unknown outputs | 0 | Icarus | reset bench |
 | setup_slack_slow, hold_slack_slow | ≥ 0 ns | 0.1046, 0.0518 ns | | layout of the logic, OpenSTA with 5% derates | flow bench |
@@ -62,17 +62,17 @@ The project holds its blocks to rows of its own as well.
 | stage_delay_sigma, detector_offset_sigma (tt) | ≤ 0.7, 0.35 ps | 0.5464, 0.2631 ps over 30 keyed seeds | schematic | mismatch bench |
 | static_phase_error_mismatch, nominal_spacing_error (tt) | ≤ 3, 0.3 ps | 1.104, 0.1457 ps | schematic | mismatch bench |
 | glitch_runts, glitch_reset_order | 0, ≥ 0 ns | 0 at every corner; 9.296, 9.257, 9.294 ns | schematic | glitch bench |
-| carry_excursion_transistors | ≤ 3 ps | 1.269, 2.167, 0.7378 ps across a tracking step in two parts | schematic | glitch bench |
+| carry_excursion_transistors | ≤ 3 ps | 1.269, 0.5157, 0.7378 ps across a tracking step in two parts | schematic | glitch bench |
 | glitch_clk_logic_min_cycle, glitch_divider_slips | ≥ 1768 ps, 0 | 1809, 1804, 1813 ps; 0 | schematic | glitch bench |
-| carry_excursion | ≤ 3 ps | 0.3708 and 0.7698 ps at tt and ss (cc249af), 0.5054 ps at ff (CI run) | model | model bench |
+| carry_excursion | ≤ 3 ps | 0.3708, 0.7698, 0.5397 ps | model | model bench |
 | div4_divides_low, div4_divides_high, div4_stop_edges | 1, 1, 0 | met at every corner | schematic | div4 bench |
 | por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1; 69.53, 95.59, 46.96 ns; 0.049, 0.069, 0.034 ns | schematic | bias bench |
 
-The IP draws 1.929 mW at tt in lock on the loop bench's transistor run in the clean-clone CI run at 019579d, with the DAC's 35.7 µW among it (loop bench at cb91928), and the logic 0.458 mW (flow bench in the same run), 2.387 mW together against the specification's 3 mW. The line bench in the same CI run gives 1.773 mW for the line and header at the 2 GHz lock codes at tt, with the element placed, against the architecture's 1.2 mW, and the output buffers about 0.47 mW for the nine against their 0.4 mW; both stand in signoff/pending as block_power. `make power` splits the IP's power by block. It has not been run on the present blocks.
+The IP draws 1.929 mW at tt in lock on the loop bench's transistor run in the clean-clone CI run at 5856efc, printed before that bench's drift check stops it, with the DAC's 71.26 µW among it, and the logic 0.458 mW (flow bench in the same run), 2.387 mW together against the specification's 3 mW. The line bench in the same run gives 1.773 mW for the line and header at the 2 GHz lock codes at tt, with the element placed, against the architecture's 1.2 mW, and the output buffers about 0.47 mW for the nine against their 0.4 mW; both stand in signoff/pending as block_power. `make power` splits the IP's power by block. It has not been run on the present blocks.
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and passives against transistors). Every row was met there, and the page Crossings of the ranges in doc/ has the figures. Those runs were made with the 3-fin stage and before the output gate's fix, and have not been made again since. The crossings now list the remaining ends of the supply and temperature ranges as well, for the tracking span.
 
-The closed loop on transistors costs about 4.3 CPU seconds a reference cycle at tt at a 3 ps largest step (loop bench in the clean-clone CI run at 019579d), so a whole settling run would take about an hour of CPU a corner, and the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector characterisation that the same bench run has just made. The transistor run simulates the whole IP with the logic in ngspice's d_cosim, the element started at the DAC's own levels and held there through the start-up. Its wrapper loads the logic at the lock point with the outputs held open, and the bench fails unless ph1 to ph8 all toggle and unless tap 8 drifts by no more than 0.3 ps over the window. After 17 reference cycles in lock the input period steps by 30 ps toward the side with more fine range, the wrapper loads the loop filter at its highest gain half a logic cycle after the first decision that sees the step, and model_agreement compares the transistor and model phase-error trajectories to four logic cycles past the later first zero crossing. Where the fine range can't hold the step with the DAC held, as at ff with the element placed at DAC 896, the run holds lock with no step and prints no step_error_pct, so model_agreement has no figure at that corner. The bench finds the lock point as the logic does: the placement's climb at coarse 0 in rises of PLACE_STEP, then tracking, from line-deck runs with the element at the DAC's levels (at ss the climb ends at DAC 640 and tracking takes it to 571, coarse 0, fine 18). The recorded transistor steps in tests/cases, made before the element, give 123.2, 126.7 and 111.7% with the detector reversed, and 23.49 and 24.29% at tt and ss with one more logic cycle of latency; at ff that slower model gives 12.04% (step_latency_ff in signoff/pending).
+The closed loop on transistors costs about 4.6 CPU seconds a reference cycle at tt at a 3 ps largest step (loop bench in the clean-clone CI run at 5856efc), so a whole settling run would take about an hour of CPU a corner, and the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector characterisation that the same bench run has just made. The transistor run simulates the whole IP with the logic in ngspice's d_cosim, the element started at the DAC's own levels and held there through the start-up. Its wrapper loads the logic at the lock point with the outputs held open, and the bench fails unless ph1 to ph8 all toggle and unless tap 8 drifts by no more than 0.3 ps over the window. After 17 reference cycles in lock the input period steps by 30 ps toward the side with more fine range, the wrapper loads the loop filter at its highest gain half a logic cycle after the first decision that sees the step, and model_agreement compares the transistor and model phase-error trajectories to four logic cycles past the later first zero crossing. Where the fine range can't hold the step with the DAC held, as at ff with the element placed at DAC 896, the run holds lock with no step and prints no step_error_pct, so model_agreement has no figure at that corner. The bench finds the lock point as the logic does: the placement's climb at coarse 0 in rises of PLACE_STEP, then tracking, from line-deck runs with the element at the DAC's levels (at ss the climb ends at DAC 640 and tracking takes it to 571, coarse 0, fine 18). The recorded transistor steps in tests/cases, made before the element, give 123.2, 126.7 and 111.7% with the detector reversed, and 23.49 and 24.29% at tt and ss with one more logic cycle of latency; at ff that slower model gives 12.04% (step_latency_ff in signoff/pending).
 
 The model bench characterises the line, the tracking element, the detector and the sampler at its corner, with vddl's time constant for fine steps up and down at the lock band's ends and middle, fits the model, and runs the RTL in cocotb around it for lock from reset at 1.8, 2.0 and 2.2 GHz with the placement time printed, relock after a 1 µs loss, an input too slow for the longest band, and a supply and temperature drift after lock from the search and, at ff, from a preset. Its Python sweep runs every preset code on the bit-exact mirror of the logic. In the model the coarse code acts on the next reference edge, the fine code reaches the line through vddl as a first-order lag with those time constants, and the DAC code through a second lag with the DAC bench's time constant at the corner (model/dac_time_constants.csv). carry_excursion takes tap 8 across the DAC's largest carry (511 to 512) and a step at the lock point, up and down apart. The planted faults caught in the same run are a sign slip in the loop filter's a2 update and a DAC code let past its ceiling (logic bench), the detector's outputs swapped (harmonic_locks at every corner), an output-gate slip (buffer bench) and a flow slip (slack rows).
 
