@@ -45,4 +45,4 @@ With PLACE_TARGET 896 the clean-clone run at 019579d drifted by 0.4288 ps at tt 
 | Window | 107.6 ns |
 | locked, phase_error_ps, power_mw, step_error_pct | 1, 0.0196, 1.929, 6.571 |
 
-The wait does not explain the drift. On the line deck the free nodes settle to within 0.03 mV of the DAC's own levels, so the element draws only 1 to 2 nA there, and the emulated start is the old start. The stiff-node current of 173 nA mostly comes from holding a rippling node with an ideal source. The whole IP, started at the same levels, pulls vtrkn down by 1.6 mV in 108 ns, which needs about 130 nA drawn from vtrkn. That current shows only on the whole-IP deck, at the same codes and the same largest time step. Candidates are the whole IP's own time steps, which the element's apparent current follows (failure note: Element's DC current through the DAC's filter resistor), and the parts that the line deck leaves out (the DAC on vdd_dac, the code lines from the bridges). A whole-IP run at `--max-step-ps 1` would separate the first from the rest, and it has not been made. The emulated wait adds about 17 CPU minutes at tt without moving the start, so it was not merged. loop_element_drift stays unmet at tt with +0.424 ps at DAC 839. At ss and ff the same bench reads −0.072 ps (DAC 571) and +0.011 ps (DAC 896), `python3 benches/loop.py --corner C` at c38b3e8 and ae70e27 (schematic).
+The wait does not explain the drift. On the line deck the free nodes settle to within 0.03 mV of the DAC's own levels, so the element draws only 1 to 2 nA there, and the emulated start is the old start. The stiff-node current of 173 nA mostly comes from holding a rippling node with an ideal source. The whole IP, started at the same levels, pulls vtrkn down by 1.6 mV in 108 ns, which needs about 130 nA drawn from vtrkn. That current shows only on the whole-IP deck, at the same codes and the same largest time step. Candidates are the whole IP's own time steps, which the element's apparent current follows (failure note: Element's DC current through the DAC's filter resistor), and the parts that the line deck leaves out (the DAC on vdd_dac, the code lines from the bridges). A whole-IP run at a 1 ps largest time step separates the first from the rest: `python3 benches/loop.py --corner tt_0v70_25c --max-step-ps 1` at 9753e12 (schematic, 38.80 CPU minutes) read vtrkp and vtrkn drifting by −0.614 and −1.585 mV and tap 8 by +0.4224 ps over the same 107.6 ns window, against +0.4288 ps at 3 ps. The time step is therefore not the cause, and the current comes from what the whole IP has and the line deck lacks. The emulated wait adds about 17 CPU minutes at tt without moving the start, so it was not merged. loop_element_drift stays unmet at tt with +0.424 ps at DAC 839. At ss and ff the same bench reads −0.072 ps (DAC 571) and +0.011 ps (DAC 896), `python3 benches/loop.py --corner C` at c38b3e8 and ae70e27 (schematic).
