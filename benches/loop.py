@@ -220,13 +220,9 @@ def placement_rule(rtl=ROOT / "rtl"):
 
 
 def placement_codes(rule):
-    """The DAC codes that the placement rises through from the reset's code 0: PLACE_STEP at a
-    time, the last rise cut at the target, as the sequencer's raised() makes them."""
-    codes, code = [], 0
-    while code < rule.top:
-        code = min(code + rule.step, rule.top)
-        codes.append(code)
-    return codes
+    """The DAC codes that the placement rises through from the reset's code 0, as the line bench
+    steps them."""
+    return line.placement_codes({"PLACE_STEP": rule.step, "PLACE_TARGET": rule.top, "DAC_CEILING": rule.ceiling})
 
 
 def placement_stop(codes, delays, target_ps):
