@@ -72,7 +72,7 @@ The IP draws 1.929 mW at tt in lock on the loop bench's transistor run in the cl
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and passives against transistors). Every row was met there, and the page Crossings of the ranges in doc/ has the figures. Those runs were made with the 3-fin stage and before the output gate's fix, and have not been made again since. The crossings now list the remaining ends of the supply and temperature ranges as well, for the tracking span.
 
-The closed loop on transistors costs about 4.6 CPU seconds a reference cycle at tt at a 3 ps largest step (loop bench in the clean-clone CI run at 5856efc), so a whole settling run would take about an hour of CPU a corner, and the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector characterisation that the same bench run has just made. The transistor run simulates the whole IP with the logic in ngspice's d_cosim, the element started at the DAC's own levels and held there through the start-up. Its wrapper loads the logic at the lock point with the outputs held open, and the bench fails unless ph1 to ph8 all toggle and unless tap 8 drifts by no more than 0.3 ps over the window. After 17 reference cycles in lock the input period steps by 30 ps toward the side with more fine range, the wrapper loads the loop filter at its highest gain half a logic cycle after the first decision that sees the step, and model_agreement compares the transistor and model phase-error trajectories to four logic cycles past the later first zero crossing. Where the fine range can't hold the step with the DAC held, as at ff with the element placed at DAC 896, the run holds lock with no step and prints no step_error_pct, so model_agreement has no figure at that corner. The bench finds the lock point as the logic does: the placement's climb at coarse 0 in rises of PLACE_STEP, then tracking, from line-deck runs with the element at the DAC's levels (at ss the climb ends at DAC 640 and tracking takes it to 571, coarse 0, fine 18). The recorded transistor steps in tests/cases, made before the element, give 123.2, 126.7 and 111.7% with the detector reversed, and 23.49 and 24.29% at tt and ss with one more logic cycle of latency; at ff that slower model gives 12.04% (step_latency_ff in signoff/pending).
+The closed loop on transistors costs about 4.6 CPU seconds a reference cycle at tt at a 3 ps largest step (loop bench in the clean-clone CI run at 5856efc), so a whole settling run would take about an hour of CPU a corner, and the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector characterisation that the same bench run has just made. The transistor run simulates the whole IP with the logic in ngspice's d_cosim, the element started at the DAC's own levels and held there through the start-up. Its wrapper loads the logic at the lock point with the outputs held open, and the bench fails unless ph1 to ph8 all toggle and unless tap 8 drifts by no more than 0.3 ps over the window. After 17 reference cycles in lock the input period steps by 30 ps toward the side with more fine range, the wrapper loads the loop filter at its highest gain half a logic cycle after the first decision that sees the step, and model_agreement compares the transistor and model phase-error trajectories to four logic cycles past the later first zero crossing. Where the fine range can't hold the step with the DAC held, as at ff with the element placed at DAC 896, the run holds lock with no step and prints no step_error_pct, so model_agreement has no figure at that corner. The bench finds the lock point as the logic does: the placement's climb at coarse 0 in rises of PLACE_STEP, then tracking, from line-deck runs with the element at the DAC's levels (at ss the climb ends at DAC 640 and tracking takes it to 571, coarse 0, fine 18, in the clean-clone CI run at 5856efc, schematic). The recorded transistor steps in tests/cases, made before the element, give 123.2, 126.7 and 111.7% with the detector reversed, and 23.49 and 24.29% at tt and ss with one more logic cycle of latency; at ff that slower model gives 12.04% (step_latency_ff in signoff/pending).
 
 The model bench characterises the line, the tracking element, the detector and the sampler at its corner, with vddl's time constant for fine steps up and down at the lock band's ends and middle, fits the model, and runs the RTL in cocotb around it for lock from reset at 1.8, 2.0 and 2.2 GHz with the placement time printed, relock after a 1 µs loss, an input too slow for the longest band, and a supply and temperature drift after lock from the search and, at ff, from a preset. Its Python sweep runs every preset code on the bit-exact mirror of the logic. In the model the coarse code acts on the next reference edge, the fine code reaches the line through vddl as a first-order lag with those time constants, and the DAC code through a second lag with the DAC bench's time constant at the corner (model/dac_time_constants.csv). carry_excursion takes tap 8 across the DAC's largest carry (511 to 512) and a step at the lock point, up and down apart. The planted faults caught in the same run are a sign slip in the loop filter's a2 update and a DAC code let past its ceiling (logic bench), the detector's outputs swapped (harmonic_locks at every corner), an output-gate slip (buffer bench) and a flow slip (slack rows).
 

@@ -400,4 +400,4 @@ carry_excursion_down_ps = 0.524
 
 ## Known limits
 
-signoff/pending lists every open item with its figure and run. The main ones with the tracking element in the line are these. At tt the loop bench's whole-IP run sees tap 8 move by 0.4288 ps over its window against the 0.3 ps that a settled start allows, so that bench stops there, after printing lock, a phase error of 0.0055 ps and 1.929 mW (clean-clone CI run at 5856efc, schematic). At ff the placement leaves the lock with 9.8 ps of fine range below it and 32.0 ps above, so the loop bench's 30 ps step of the period can't be held with the DAC held and model_agreement has no ff figure. The largest fine step over the tracked range at ss is 1.951 ps against the architecture's 1.0 ps, and the line and header draw 1.773 mW at tt against 1.2 mW (line bench in the same run). With the kit's NQS model on, the element's span above T at tt is 1.034 times the drift to the fast end of the ranges against 1.1. The tracking span covers 76 of the 78 drifts from a placement to another end of the ranges; a 1.8 GHz placement at a hot ff end that drifts to ff_0v735_m40c ends in a new search (`make tracking-span` at 8364c0f). The doubled-wire report in doc/wires2 and the crossings were made with the 3-fin stage and have not been run on the present blocks. The sign-off takes more CPU time than its budget.
+signoff/pending lists every open item with its figure and run. The main ones with the tracking element in the line are these. At tt the loop bench's whole-IP run sees tap 8 move by 0.4288 ps over its window against the 0.3 ps that a settled start allows, so that bench stops there, after printing lock, a phase error of 0.0055 ps and 1.929 mW (clean-clone CI run at 5856efc, schematic). At ff the placement leaves the lock with 9.8 ps of fine range below it and 32.0 ps above, so the loop bench's 30 ps step of the period can't be held with the DAC held and model_agreement has no ff figure. The largest fine step over the tracked range at ss is 1.951 ps against the architecture's 1.0 ps, and the line and header draw 1.773 mW at tt against 1.2 mW (line bench in the same run, schematic). With the kit's NQS model on, the element's span above T at tt is 1.034 times the drift to the fast end of the ranges against 1.1 (make element-nqs at 726f762, schematic). The tracking span covers 76 of the 78 drifts from a placement to another end of the ranges; a 1.8 GHz placement at a hot ff end that drifts to ff_0v735_m40c ends in a new search (`make tracking-span` at 8364c0f, schematic). The doubled-wire report in doc/wires2 and the crossings were made with the 3-fin stage and have not been run on the present blocks. The sign-off takes more CPU time than its budget.
