@@ -387,6 +387,56 @@ def sweep(setup, name, codes, cycles, period_ps=None, start_cycles=START_CYCLES)
         (time, vddl, current, starts[0], cycles * period_ps * 1e-12)
 
 
+def tap_reading(time, outs, vdd, start, stop, offset_ps=0.0):
+    """Taps 1 to 8 as the sampler reads them, at tap 0's last rising edge in [start, stop] plus
+    offset_ps, as a string from tap 1 to tap 8. None when tap 0 has no rising edge there, so that
+    tap 0 and clk_logic with it have stopped. outs holds the buffer outputs out0 to out8."""
+    if len(outs) != OUTPUTS:
+        raise MeasureError(f"{len(outs)} output waves, not {OUTPUTS}")
+    time = np.asarray(time, dtype=float)
+    rises = rising_crossings(time, np.asarray(outs[0], dtype=float) - vdd / 2)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) == 0:
+        return None
+    moment = rises[-1] + offset_ps * 1e-12
+    if moment > time[-1]:
+        raise MeasureError("the reading falls after the end of the run")
+    return "".join("1" if np.interp(moment, time, np.asarray(wave, dtype=float)) > vdd / 2 else "0"
+                   for wave in outs[1:])
+
+
+@dataclasses.dataclass
+class CodeReading:
+    """One code of read_codes: its delay (None where no edge passes to tap 8) and the taps' reading
+    (None where tap 0 has stopped)."""
+    coarse: int
+    fine: int
+    dac: int
+    period_ps: float
+    delay_ps: float | None
+    taps: str | None
+
+
+def read_codes(setup, name, steps, dac=0, start_cycles=BAND_START_CYCLES):
+    """Delay and tap reading of each (coarse, fine, period_ps, cycles) step of one run, the DAC held
+    at dac through its closed fast path. The reading is taken in each step's window, the last one
+    and a half periods of the step."""
+    starts, windows, periods, stop = step_windows(steps, start_cycles)
+    schedule = [(0.0, *steps[0][:2])] + [(begin, coarse, fine) for begin, (coarse, fine, _, _) in zip(starts, steps)]
+    time, taps, waves, vddl, _ = simulate(setup, name, schedule, stop, periods, dac=dac)
+    outs_time, outs = read_outputs(setup, name)
+    vdd = float(sim.corner_params(setup.corner)[1])
+    found = []
+    for (coarse, fine, period_ps, _), (first, last) in zip(steps, windows):
+        try:
+            full_swing(time, waves, vddl, first, last)
+            delay = line_delay(taps, first, last) * 1e12
+        except MeasureError:
+            delay = None
+        found.append(CodeReading(coarse, fine, dac, period_ps, delay, tap_reading(outs_time, outs, vdd, first, last)))
+    return found
+
+
 def passed(rows, name):
     """The rows of a sweep, failing if any code lost its edge in the line."""
     lost = [(coarse, fine) for coarse, fine, delay in rows if delay is None]

@@ -505,3 +505,61 @@ def test_another_failure_is_not_run_again(monkeypatch):
 def test_the_deck_takes_its_largest_step_from_a_parameter():
     deck = (Path(line.__file__).parent / "line.sp").read_text()
     assert ".param max_step=5p" in deck and ".tran 1p {stop} 0 {max_step} uic" in deck
+
+
+# Tap reading at tap 0's rising edge
+
+def square(time, period, delay, vdd=0.7):
+    """A 50% clock of the period, delayed, at the vdd rails."""
+    return np.where(((time - delay) % period) < period / 2, vdd, 0.0)
+
+
+def reading_waves(delays_ps, period_ps=500.0, stand=None):
+    time = np.arange(0.0, 4000e-12, 0.5e-12)
+    outs = [square(time, period_ps * 1e-12, (delay + 100.0) * 1e-12) for delay in delays_ps]
+    for k, level in (stand or {}).items():
+        outs[k] = np.full_like(time, level)
+    return time, outs
+
+
+def test_tap_reading_reads_a_line_longer_than_the_period():
+    # D = 1.25 T: taps 4 to 6 are in the high half that the previous input edge started, taps 7
+    # and 8 have not risen yet, so a 1 is followed by a 0 toward tap 8
+    time, outs = reading_waves([k * 625.0 / 8 for k in range(9)])
+    assert line.tap_reading(time, outs, 0.7, 1000e-12, 3500e-12, offset_ps=1.0) == "00011100"
+
+
+def test_tap_reading_reads_a_short_line():
+    # D = 0.75 T: taps 1 to 5 are low until the ref edge reaches them, taps 6 to 8 still high
+    # from the previous edge, so no 1 is followed by a 0
+    time, outs = reading_waves([k * 375.0 / 8 for k in range(9)])
+    assert line.tap_reading(time, outs, 0.7, 1000e-12, 3500e-12, offset_ps=1.0) == "00000111"
+
+
+def test_tap_reading_reads_taps_that_stand_at_vdd():
+    time, outs = reading_waves([k * 375.0 / 8 for k in range(9)], stand={k: 0.7 for k in range(4, 9)})
+    assert line.tap_reading(time, outs, 0.7, 1000e-12, 3500e-12, offset_ps=1.0) == "00011111"
+
+
+def test_tap_reading_is_none_when_tap_0_stands():
+    time, outs = reading_waves([k * 375.0 / 8 for k in range(9)], stand={0: 0.7})
+    assert line.tap_reading(time, outs, 0.7, 1000e-12, 3500e-12) is None
+
+
+def test_tap_reading_takes_the_last_rising_edge_of_the_window():
+    # tap 1 falls 50 ps after the edge at 3100 ps, so a reading 60 ps late sees it low
+    time, outs = reading_waves([0.0, -200.0] + [0.0] * 7)
+    assert line.tap_reading(time, outs, 0.7, 1000e-12, 3500e-12, offset_ps=60.0)[0] == "0"
+    assert line.tap_reading(time, outs, 0.7, 1000e-12, 3500e-12, offset_ps=-60.0)[0] == "1"
+
+
+def test_tap_reading_fails_on_missing_or_garbled_waves():
+    time, outs = reading_waves([0.0] * 9)
+    with pytest.raises(line.MeasureError):
+        line.tap_reading(time, outs[:8], 0.7, 0.0, 3500e-12)
+    garbled = [wave.copy() for wave in outs]
+    garbled[0][10] = np.nan
+    with pytest.raises(line.MeasureError):
+        line.tap_reading(time, garbled, 0.7, 0.0, 3500e-12)
+    with pytest.raises(line.MeasureError):
+        line.tap_reading(time, outs, 0.7, 0.0, 3999e-12, offset_ps=500.0)
