@@ -430,7 +430,7 @@ def read_codes(setup, name, steps, dac=0, start_cycles=BAND_START_CYCLES):
     for (coarse, fine, period_ps, _), (first, last) in zip(steps, windows):
         try:
             full_swing(time, waves, vddl, first, last)
-            delay = line_delay(taps, first, last) * 1e12
+            delay = float(line_delay(taps, first, last) * 1e12)
         except MeasureError:
             delay = None
         found.append(CodeReading(coarse, fine, dac, period_ps, delay, tap_reading(outs_time, outs, vdd, first, last)))
