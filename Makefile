@@ -4,7 +4,7 @@ VENV ?= build/venv
 PYTHON := $(VENV)/bin/python3
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv tables lint test loop line bank-steps tracking-span element-nqs detector outbuf div4 bias sampler glitch jitter tuning timing power crossings signoff signoff-wires2 deck flow layout-plot clean
+.PHONY: all venv tables lint test loop line search bank-steps tracking-span element-nqs detector outbuf div4 bias sampler glitch jitter tuning timing power crossings signoff signoff-wires2 deck flow layout-plot clean
 
 all: lint test
 
@@ -30,7 +30,7 @@ loop: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_transient.png \
 		--step-plot doc/plots/step_response.png
 
-line detector outbuf div4 bias sampler glitch: venv
+line search detector outbuf div4 bias sampler glitch: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/$@.py --corner $(CORNER)
 
 # every single-code step of the coarse bank, then the moment of the step swept over half a period at
