@@ -210,8 +210,8 @@ def run_case(read, period_ps, parameters, limit=CYCLE_LIMIT):
 
     A code is read once, with the codes that the search would climb to next, and a reading joins
     the probes when the mirror asks for it. A code that loses its edge is read again alone with
-    the longer hold, and so is any code above it. The case ends when the mirror leaves the search, at a probe that stopped
-    tap 0, or after limit logic cycles.
+    the longer hold, and so is any code above it. The case ends when the mirror leaves the
+    search, at a probe that stopped tap 0, or after limit logic cycles.
     """
     search = Search(parameters)
     known, probes, slow = {}, [], set()
@@ -321,7 +321,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0v70_25c"))
     parser.add_argument("--out", type=Path, default=None)
-    parser.add_argument("--hold-scale", type=float, default=1.0, help="every hold this many times longer (check of the counts)")
+    parser.add_argument("--hold-scale", type=float, default=1.0,
+                        help="every hold this many times as long, to check the counts")
     parser.add_argument("--only", choices=sorted(PERIODS_PS), action="append", help="one input period alone")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "search" / args.corner)
