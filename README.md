@@ -66,7 +66,7 @@ The project holds its blocks to rows of its own as well.
 | glitch_clk_logic_min_cycle, glitch_divider_slips | ≥ 1768 ps, 0 | 1809, 1804, 1813 ps; 0 | schematic | glitch bench |
 | carry_excursion | ≤ 3 ps | 0.3708, 0.7698, 0.5397 ps | model | model bench |
 | div4_divides_low, div4_divides_high, div4_stop_edges | 1, 1, 0 | met at every corner | schematic | div4 bench |
-| por_holds, por_delay, reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1; 69.53, 95.59, 46.96 ns; 0.049, 0.069, 0.034 ns | schematic | bias bench |
+| por_holds, por_delay (100 ns supply ramp), reset_follow | 1, 20 to 200 ns, ≤ 1 ns | 1; 69.53, 95.59, 46.96 ns; 0.049, 0.069, 0.034 ns | schematic | bias bench |
 
 The IP draws 1.929 mW at tt in lock on the loop bench's transistor run in the clean-clone CI run at 5856efc, printed before that bench's drift check stops it, with the DAC's 71.26 µW among it, and the logic 0.458 mW (flow bench in the same run), 2.387 mW together against the specification's 3 mW. The line bench in the same run gives 1.773 mW for the line and header at the 2 GHz lock codes at tt, with the element placed, against the architecture's 1.2 mW, and the output buffers about 0.47 mW for the nine against their 0.4 mW; both stand in signoff/pending as block_power. `make power` splits the IP's power by block. It has not been run on the present blocks.
 

@@ -27,6 +27,7 @@ Cacsam is an eight-phase delay-locked loop that supplies the sampling clocks of 
 | Housekeeping clock clk_hk | 50 MHz, always on |
 | Output load | 10 fF on each of ph1 to ph8 |
 | Simulated corners | tt_0v70_25c, ss_0v665_105c (slow, hot), ff_0v735_m40c (fast, cold) |
+| Supply ramp at power-up | por_n is asserted only for a ramp of about 100 ns or faster. A ramp of 1 µs or slower does not assert it, so the chip then holds rst_n_in low until vdd is within its range. |
 
 Capacitors scale with c_spread (1.0, 1.10 at ss, 0.90 at ff) and resistors with r_spread (1.0, 1.15, 0.85). Every net carries a wire load from one of four classes, multiplied by wire_scale and c_spread. The doubled-wire report runs every bench with wire_scale 2, which stands in for layout on this kit.
 
@@ -56,7 +57,7 @@ The analog IP, cacsam_analog, has these pins. Every logic level swings from vss 
 | clk_inp, clk_inn | in | entry stage 1 of the line and 2 fF of wire each; the benches drive them from a kit INVx2_ASAP7_75t_R with 15 ps input edges | complementary input clock from the chip PLL |
 | ph1 … ph8 | out | 10 fF each | phases to the ADC, held low while gated |
 | vdd, vss | supply | | 0.7 V ±5% |
-| rst_n_in | in | one 1-fin inverter in the reset block | chip reset, active low, asynchronous |
+| rst_n_in | in | one 1-fin inverter in the reset block | chip reset, active low, asynchronous, held low until vdd is within its range unless the supply ramps in 100 ns or less |
 | c0 … c5 | in | coarse bank switches in twelve stages, 1 fF of wire each | coarse code from the logic |
 | m1 … m7, u1 … u15 | in | header gates, 1 fF of wire each | header thermometer lines, high turns a segment off |
 | trk0 … trk9 | in | one bit driver of the DAC each | tracking DAC code, trk9 the MSB |
@@ -292,7 +293,7 @@ The band search reads a rising tap, so the falling-tap offset only eats into the
 | narrowest gated output pulse (% of T) | 47.97 | 47.07 | 48.67 |
 | power of one buffer into 10 fF (µW) | 52.55 | 47.19 | 57.53 |
 | divider divides 1.5 and 2.6 GHz, extra edges over 1 µs stops | yes, 0 | yes, 0 | yes, 0 |
-| power-on reset release after 90% supply (ns) | 69.53 | 95.59 | 46.96 |
+| power-on reset release after 90% supply, 100 ns ramp (ns) | 69.53 | 95.59 | 46.96 |
 
 The buffer is driven at each corner's lock band with fine code 127, the lowest vddl of the tracked range (0.588, 0.544 and 0.633 V).
 
