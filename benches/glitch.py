@@ -418,13 +418,17 @@ def clock_row_limit(period_ps=CLOCK_PERIOD_PS):
     return 4 * period_ps - CLOCK_UNCERTAINTY_PS
 
 
-def search_targets(coarse_delays, period_ps):
+def search_targets(coarse_delays, period_ps, climb):
     """Coarse codes that the band search applies, in order, from the coarse curve at fine 0.
 
-    The search starts at 0, where a delay past the period means an input too fast, then tries
-    32 and halves its step, keeping a band whose delay passes the period as its new base, as
-    cacsam_sequencer does. It ends at the first code past the period or at 63.
+    The search starts at 0, where a delay past the period means an input too fast. It then climbs
+    climb codes at a time (the logic's CLIMB_STEP) up to the first code past the period or up to
+    64 - climb, and from the last code short of the period it halves its step, keeping a band
+    whose delay passes the period as its new base, as cacsam_sequencer does. It ends at the first
+    code past the period or at 63.
     """
+    if climb not in (2, 4, 8, 16, 32):
+        raise BenchError(f"a climb of {climb} codes is not a power of two from 2 to 32")
     points = sorted((int(c), float(d)) for c, d in coarse_delays if d is not None)
     if len(points) < 2:
         raise BenchError("the coarse curve needs two or more codes")
@@ -437,12 +441,15 @@ def search_targets(coarse_delays, period_ps):
 
     if past(0):
         return [0]
-    targets, base, bit = [0, 32], 0, 32
+    targets = [0, climb]
+    while not past(targets[-1]) and targets[-1] < 64 - climb:
+        targets.append(targets[-1] + climb)
+    base = targets[-2] if past(targets[-1]) else targets[-1]
+    bit = climb
     while bit > 1:
-        base = base if past(targets[-1]) else targets[-1]
         bit //= 2
         targets.append(base | bit)
-    base = base if past(targets[-1]) else targets[-1]
+        base = base if past(targets[-1]) else targets[-1]
     if base + 1 <= 63 and targets[-1] != base + 1:
         targets.append(base + 1)
     return targets
@@ -477,11 +484,11 @@ def highest_band(coarse_delays, period_ps=LONGEST_PERIOD_PS):
     return max(past - 1, 0)
 
 
-def clock_step(case, coarse_delays, slew=None):
+def clock_step(case, coarse_delays, climb, slew=None):
     """Codes (from, to) of a clock case's step at this corner, and the target of the move that
-    makes it."""
+    makes it, for the search's climb of climb codes."""
     if case.kind == SEARCH_STEP:
-        targets = search_targets(coarse_delays, CLOCK_PERIOD_PS)
+        targets = search_targets(coarse_delays, CLOCK_PERIOD_PS, climb)
     else:
         targets = [highest_band(coarse_delays), 0]
         if targets[0] == 0:
@@ -1048,6 +1055,14 @@ def coarse_slew(path=ROOT / "rtl" / "cacsam_logic.sv"):
     return rtl_parameter("COARSE_SLEW", path)
 
 
+def climb_step(path=ROOT / "rtl" / "cacsam_logic.sv"):
+    """The logic's CLIMB_STEP, the band search's step up."""
+    step = rtl_parameter("CLIMB_STEP", path)
+    if step is None:
+        raise BenchError("the logic has no CLIMB_STEP")
+    return step
+
+
 def event_parameters(event):
     parameters = {"SCRIPT": event.script, "CODE_DELAY": event.code_delay_ps, "HK_LIMIT": HK_LIMIT_PS,
                   "RESET_DELAY": RESET_DELAY_PS, "LOCK_LEFT": LOCK_LEFT, "DAC_WINDOW_PS": int(DAC_STEP_WINDOW_PS)}
@@ -1400,10 +1415,11 @@ def main(argv=None):
     dac = min(BOOT_DAC, ceiling - 1) if args.boot_dac is None else args.boot_dac
     place = min(rtl_parameter("PLACE_TARGET") or BOOT_DAC + 1, ceiling)
     lock = lock_point(setup, vdd, period_ps, dac, probe_only=bool(args.sweep_moments), top=place)
-    steps = {case.name: clock_step(case, lock.curve, slew) for case in CLOCK_CASES}
+    climb = climb_step()
+    steps = {case.name: clock_step(case, lock.curve, climb, slew) for case in CLOCK_CASES}
     characterise_minutes = cacsam_sim.cpu_minutes()
     print(f"* coarse curve at fine 0, DAC 0: " + ", ".join(f"{c} {d:.1f}" if d else f"{c} lost" for c, d in lock.curve)
-          + f"; coarse moves of {slew or 'any'} codes a cycle; "
+          + f"; search climbs {climb} codes, coarse moves of {slew or 'any'} codes a cycle; "
           + ", ".join(f"{name} {a} -> {b}" for name, (a, b, _) in steps.items()))
     if args.sweep_moments:
         with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:

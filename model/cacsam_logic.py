@@ -57,6 +57,7 @@ class Parameters:
     end_cycles: int = RTL["END_CYCLES"]
     lock_timeout: int = RTL["LOCK_TIMEOUT"]
     search_wait: int = RTL["SEARCH_WAIT"]
+    climb_step: int = RTL["CLIMB_STEP"]
     step_back: int = RTL["STEP_BACK"]
     retry_cycles: int = RTL["RETRY_CYCLES"]
     dac_ceiling: int = RTL["DAC_CEILING"]
@@ -81,6 +82,10 @@ class Parameters:
     def rtl(self):
         """The same values as parameters of the RTL top."""
         return {field.name.upper(): getattr(self, field.name) for field in dataclasses.fields(self)}
+
+    def __post_init__(self):
+        if self.climb_step not in (2, 4, 8, 16, 32):
+            raise ValueError(f"CLIMB_STEP {self.climb_step} is not a power of two from 2 to 32")
 
     @property
     def place_top(self):
@@ -244,6 +249,7 @@ class LogicMirror:
         edge_found = (snap & ~(snap >> 1) & 0x7F) != 0
         no_edge = snap in (0, 0xFF)
         base_next = self.search_base if edge_found else coarse
+        climb_on = self.search_bit == p.climb_step and not edge_found and coarse != 64 - p.climb_step
         arrived = coarse == self.coarse_target
         gates_closed = self.closing >= 4
         waiting = state in (SEARCH, SLOW_CHECK, PLACE, LOAD, SETTLE)
@@ -288,7 +294,9 @@ class LogicMirror:
                     if edge_found:
                         nxt, too_fast = TOO_FAST, True
                     else:
-                        target_next = 32
+                        target_next = p.climb_step
+                elif climb_on:
+                    target_next = coarse + p.climb_step
                 elif not self.search_bit & 1:
                     target_next = base_next | (self.search_bit & 0x3F) >> 1
                 elif base_next == 63:
@@ -459,7 +467,10 @@ class LogicMirror:
         elif state == SEARCH and done:
             if not self.search_bit & 0x40:
                 self.search_base = base_next
-            self.search_bit >>= 1
+            if self.search_bit & 0x40:
+                self.search_bit = p.climb_step
+            elif not climb_on:
+                self.search_bit >>= 1
         if not waiting or nxt != state or done:
             self.timer = 0
         elif arrived:

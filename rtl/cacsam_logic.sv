@@ -18,6 +18,7 @@ module cacsam_logic #(
     parameter int unsigned END_CYCLES      = 64,
     parameter int unsigned LOCK_TIMEOUT    = 1024,
     parameter int unsigned SEARCH_WAIT     = 8,
+    parameter int unsigned CLIMB_STEP      = 4,
     parameter int unsigned STEP_BACK       = 2,
     parameter int unsigned RETRY_CYCLES    = 1024,
     parameter int unsigned DAC_CEILING     = 1022,
@@ -162,6 +163,7 @@ module cacsam_logic #(
 
     cacsam_sequencer #(
         .SEARCH_WAIT  (SEARCH_WAIT),
+        .CLIMB_STEP   (CLIMB_STEP),
         .STEP_BACK    (STEP_BACK),
         .RETRY_CYCLES (RETRY_CYCLES),
         .DAC_CEILING  (DAC_CEILING),

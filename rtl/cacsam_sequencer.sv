@@ -2,13 +2,15 @@
 
 // Start-up and mode sequencer on clk_logic. After a reset or restart it gates the outputs,
 // waits four cycles for every output gate to close, and then takes the codes to minimum
-// delay, searches the coarse band at fine 0 and places the tracking element, or loads the
-// preset or manual codes through the DAC's fast path. Either way it then releases the fast
-// path and waits SETTLE_CYCLES, still gated, before tracking or bypass starts. In tracking
-// the fine loop runs and the DAC follows the fine code's drift a code at a time. The coarse
-// code only moves while every gate is closed, and then by at most COARSE_SLEW codes a cycle.
+// delay, climbs the coarse band at fine 0 in steps of CLIMB_STEP, halves the last step and
+// places the tracking element, or loads the preset or manual codes through the DAC's fast
+// path. Either way it then releases the fast path and waits SETTLE_CYCLES, still gated,
+// before tracking or bypass starts. In tracking the fine loop runs and the DAC follows the
+// fine code's drift a code at a time. The coarse code only moves while every gate is closed,
+// and then by at most COARSE_SLEW codes a cycle.
 module cacsam_sequencer #(
     parameter int unsigned SEARCH_WAIT   = 8,
+    parameter int unsigned CLIMB_STEP    = 4,
     parameter int unsigned STEP_BACK     = 2,
     parameter int unsigned RETRY_CYCLES  = 1024,
     parameter int unsigned DAC_CEILING   = 1022,
@@ -91,9 +93,15 @@ module cacsam_sequencer #(
     localparam logic [9:0] CEILING    = 10'(DAC_CEILING);
     localparam logic [9:0] PLACE_TOP  = 10'(PLACE_TARGET < DAC_CEILING ? PLACE_TARGET : DAC_CEILING);
     localparam int unsigned FIRST_WAIT = SEARCH_WAIT > PLACE_WAIT ? SEARCH_WAIT : PLACE_WAIT;
+    localparam logic [6:0] CLIMB_BIT  = 7'(CLIMB_STEP);
+    localparam logic [5:0] CLIMB_TOP  = 6'(64 - CLIMB_STEP);
 
     if (FIRST_WAIT > 255 || PLACE_WAIT > 255 || SETTLE_CYCLES > 255 || SETTLE_CYCLES < 1) begin : timer_check
         $error("cacsam_sequencer: a wait does not fit the 8-bit timer");
+    end
+
+    if (CLIMB_STEP < 2 || CLIMB_STEP > 32 || (CLIMB_STEP & (CLIMB_STEP - 1)) != 0) begin : climb_check
+        $error("cacsam_sequencer: CLIMB_STEP must be a power of two from 2 to 32");
     end
 
     logic [3:0] state_next;
@@ -109,6 +117,8 @@ module cacsam_sequencer #(
     logic [6:0] search_bit;
     logic [5:0] search_base;
     logic [5:0] base_next;
+    logic       climbing;
+    logic       climb_on;
     logic [7:0] timer;
     logic       waiting;
     logic [7:0] wait_limit;
@@ -140,6 +150,13 @@ module cacsam_sequencer #(
     assign no_edge = &snap || !(|snap);
 
     assign base_next = edge_found ? search_base : coarse;
+
+    // The search climbs instead of bisecting. At ss the taps behind the slow stage stand at
+    // vdd at high codes, which reads as a short line, so no probe may lie more than
+    // CLIMB_STEP above a code that showed no edge.
+    assign climbing = search_bit == CLIMB_BIT;
+    assign climb_on = climbing && !edge_found && coarse != CLIMB_TOP;
+
     assign arrived = coarse == coarse_target;
 
     function automatic logic [5:0] tracking_band(input logic [6:0] first);
@@ -239,8 +256,10 @@ module cacsam_sequencer #(
                                 state_next     = TOO_FAST;
                                 too_fast_event = 1'b1;
                             end else begin
-                                target_next = 6'd32;
+                                target_next = 6'(CLIMB_STEP);
                             end
+                        end else if (climb_on) begin
+                            target_next = coarse + 6'(CLIMB_STEP);
                         end else if (!search_bit[0]) begin
                             target_next = base_next | search_bit[5:0] >> 1;
                         end else if (base_next == 6'd63) begin
@@ -449,7 +468,8 @@ module cacsam_sequencer #(
                 search_bit  <= 7'b100_0000;
                 search_base <= '0;
             end else if (state == SEARCH && done) begin
-                search_bit <= search_bit >> 1;
+                if (search_bit[6]) search_bit <= CLIMB_BIT;
+                else if (!climb_on) search_bit <= search_bit >> 1;
                 if (!search_bit[6]) search_base <= base_next;
             end
 

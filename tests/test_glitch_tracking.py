@@ -15,6 +15,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import glitch  # noqa: E402
 import outbuf  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.cacsam_logic import rtl_defaults  # noqa: E402
+
 T = 454.545e-12
 
 
@@ -90,12 +93,21 @@ CURVE = [(c, 250.0 + 10.0 * c) for c in (0, 8, 16, 24, 32, 40, 48, 56, 63)]
 
 
 def test_the_search_follows_the_sequencer():
-    # 454.5 ps lies between codes 20 and 21 of the curve
-    assert glitch.search_targets(CURVE, 454.5) == [0, 32, 16, 24, 20, 22, 21]
-    assert glitch.search_targets(CURVE, 620.0) == [0, 32, 48, 40, 36, 38, 37, 38]
-    assert glitch.search_targets([(0, 500.0), (8, 600.0)], 454.5) == [0]
+    # 454.5 ps lies between codes 20 and 21 of the curve, 620 ps just past 37
+    assert glitch.search_targets(CURVE, 454.5, 4) == [0, 4, 8, 12, 16, 20, 24, 22, 21]
+    assert glitch.search_targets(CURVE, 620.0, 4) == [0, 4, 8, 12, 16, 20, 24, 28, 32, 36, 40, 38, 37, 38]
+    assert glitch.search_targets(CURVE, 454.5, 8) == [0, 8, 16, 24, 20, 22, 21]
+    # a climb of 32 is the plain binary search
+    assert glitch.search_targets(CURVE, 454.5, 32) == [0, 32, 16, 24, 20, 22, 21]
+    assert glitch.search_targets(CURVE, 620.0, 32) == [0, 32, 48, 40, 36, 38, 37, 38]
+    # no code passes: the climb stops at 60, then 62 and 63
+    assert glitch.search_targets(CURVE, 900.0, 4)[-4:] == [56, 60, 62, 63]
+    assert glitch.search_targets([(0, 500.0), (8, 600.0)], 454.5, 4) == [0]
     with pytest.raises(glitch.BenchError):
-        glitch.search_targets([(0, 300.0), (8, 290.0)], 454.5)
+        glitch.search_targets([(0, 300.0), (8, 290.0)], 454.5, 4)
+    for climb in (0, 3, 64):
+        with pytest.raises(glitch.BenchError):
+            glitch.search_targets(CURVE, 454.5, climb)
 
 
 def test_slewed_steps_and_the_largest_step_down():
@@ -112,19 +124,23 @@ def test_slewed_steps_and_the_largest_step_down():
 def test_clock_steps_at_a_corner():
     search = glitch.ClockCase("s", glitch.SEARCH_STEP)
     reset = glitch.ClockCase("r", glitch.RESET_STEP)
-    assert glitch.clock_step(search, CURVE) == (32, 16, 16)
-    assert glitch.clock_step(search, CURVE, 2) == (32, 30, 16)
-    # a short line goes up to 48 first and then down to 40
+    # the climb's largest step down is half a climb
+    assert glitch.clock_step(search, CURVE, 4) == (24, 22, 22)
+    assert glitch.clock_step(search, CURVE, 4, 2) == (24, 22, 22)
+    assert glitch.clock_step(search, CURVE, 8, 2) == (24, 22, 20)
+    assert glitch.clock_step(search, CURVE, 32) == (32, 16, 16)
+    assert glitch.clock_step(search, CURVE, 32, 2) == (32, 30, 16)
+    # a short line climbs to 48 and then comes down to 46
     short = [(c, 300.0 + 3.3 * c) for c in (0, 16, 32, 48, 63)]
-    assert glitch.search_targets(short, 454.5)[:4] == [0, 32, 48, 40]
-    assert glitch.clock_step(search, short, 2) == (48, 46, 40)
-    assert glitch.clock_step(search, short) == (48, 40, 40)
+    assert glitch.search_targets(short, 454.5, 4)[-4:] == [44, 48, 46, 47]
+    assert glitch.clock_step(search, short, 4, 2) == (48, 46, 46)
+    assert glitch.clock_step(search, short, 4) == (48, 46, 46)
     # 555.6 ps first passes at code 31, so the loop holds bands up to 30
     assert glitch.highest_band(CURVE) == 30
-    assert glitch.clock_step(reset, CURVE) == (30, 0, 0)
-    assert glitch.clock_step(reset, CURVE, 2) == (16, 14, 0)
+    assert glitch.clock_step(reset, CURVE, 4) == (30, 0, 0)
+    assert glitch.clock_step(reset, CURVE, 4, 2) == (16, 14, 0)
     with pytest.raises(glitch.BenchError):
-        glitch.clock_step(reset, [(0, 560.0), (8, 640.0)])
+        glitch.clock_step(reset, [(0, 560.0), (8, 640.0)], 4)
 
 
 def test_the_sequencer_slew_is_read_from_the_rtl(tmp_path):
@@ -133,6 +149,16 @@ def test_the_sequencer_slew_is_read_from_the_rtl(tmp_path):
     assert glitch.coarse_slew(path) == 2
     path.write_text("module m #(parameter int unsigned SEARCH_WAIT = 8);")
     assert glitch.coarse_slew(path) is None
+
+
+def test_the_search_climb_is_read_from_the_rtl(tmp_path):
+    assert glitch.climb_step() == rtl_defaults()["CLIMB_STEP"]
+    path = tmp_path / "logic.sv"
+    path.write_text("module m #(\n    parameter int unsigned CLIMB_STEP      = 8,\n    parameter int unsigned COARSE_SLEW = 2\n);")
+    assert glitch.climb_step(path) == 8
+    path.write_text("module m #(parameter int unsigned SEARCH_WAIT = 8);")
+    with pytest.raises(glitch.BenchError):
+        glitch.climb_step(path)
 
 
 # The element's drift

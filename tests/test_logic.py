@@ -24,6 +24,14 @@ def test_lint_is_clean():
     assert "%Warning" not in done.stderr and "%Error" not in done.stderr
 
 
+@pytest.mark.parametrize("climb, passes", [(1, False), (2, True), (3, False), (32, True), (64, False)])
+def test_the_rtl_takes_only_a_climb_that_is_a_power_of_two_from_2_to_32(climb, passes):
+    done = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "cacsam_logic", f"-GCLIMB_STEP={climb}",
+                           *map(str, run_reset.SOURCES)], capture_output=True, text=True)
+    assert (done.returncode == 0) == passes, done.stderr
+    assert ("CLIMB_STEP must be a power of two" in done.stderr) != passes
+
+
 def test_reset_leaves_no_unknown_output():
     figures = run_reset.run(BUILD / "reset")
     assert figures == {"unknown_outputs": 0, "reset_errors": 0, "exit_code": 0}
@@ -89,15 +97,21 @@ def test_loop_with_jitter_matches_the_model():
 
 # Sequencer, lock detector and modes on the bit-exact mirror of the clk_logic domain
 
+# taps 1 and 2 low and every tap behind them high, as the slow corner reads at high codes
+STUCK_TAPS = 0b1111_1100
+
+
 class Line:
     """A straight line of delay per code, read by an ideal sampler at a given duty cycle. The
-    tracking element adds dac_step a DAC code, and above lost_above the taps pass no edge."""
+    tracking element adds dac_step a DAC code, and above DAC code lost_above the taps pass no
+    edge. From coarse code stuck_from on no edge reaches tap 8 and the taps read STUCK_TAPS."""
 
     def __init__(self, period=500.0, duty=0.5, base=300.0, coarse_step=5.0, fine_step=0.3, dac_step=0.0,
-                 lost_above=None):
+                 lost_above=None, stuck_from=None):
         self.period, self.duty = period, duty
         self.base, self.coarse_step, self.fine_step, self.dac_step = base, coarse_step, fine_step, dac_step
         self.lost_above = lost_above
+        self.stuck_from = stuck_from
 
     def delay(self, coarse, fine, trk=0):
         return self.base + self.coarse_step * coarse + self.fine_step * fine + self.dac_step * trk
@@ -120,6 +134,8 @@ def run(mirror, line, cycles, each=None):
             each(cycle, mirror, line)
         if line.lost_above is not None and mirror.trk > line.lost_above:
             mirror.clock(False, False, 0)
+        elif line.stuck_from is not None and mirror.coarse >= line.stuck_from:
+            mirror.clock(False, False, STUCK_TAPS)
         else:
             delay = line.delay(mirror.coarse, mirror.fine, mirror.trk)
             mirror.clock(delay < line.period, delay >= line.period, line.snap(delay))
@@ -222,6 +238,73 @@ def test_lost_edges_in_placement_restart_from_minimum_delay():
     assert trace[lost + 1][TRK] == 0 and all(row[OE] == 0 for row in trace)
 
 
+def search_probes(line, parameters=logic.Parameters(), cycles=600):
+    """The coarse codes that the band search waits at, in order, and the trace."""
+    probes = []
+
+    def each(cycle, mirror, line):
+        if mirror.state == logic.SEARCH and (not probes or probes[-1] != mirror.coarse_target):
+            probes.append(mirror.coarse_target)
+
+    trace = run(logic.LogicMirror(parameters), line, cycles, each)
+    return probes, trace
+
+
+def test_the_search_climbs_and_halves_its_last_step():
+    # 300 ps plus 5 ps a band first passes 502 ps at band 41
+    line = Line(period=502.0)
+    probes, trace = search_probes(line)
+    assert probes == list(range(0, 48, 4)) + [42, 41]
+    placing = [row for row in trace if row[STATE] == logic.PLACE]
+    assert placing[0][COARSE] == line.first_band() == 41
+
+
+@pytest.mark.parametrize("first, tail", [(60, [60, 58, 59]), (61, [60, 62, 61]), (62, [60, 62, 61]),
+                                         (63, [60, 62, 63])])
+def test_the_climb_ends_at_60_and_searches_the_last_codes(first, tail):
+    line = Line(period=300.0 + 5.0 * first - 1.0)
+    probes, trace = search_probes(line)
+    assert probes == list(range(0, 60, 4)) + tail
+    placing = [row for row in trace if row[STATE] in (logic.PLACE, logic.SLOW_CHECK)]
+    assert line.first_band() == first and max(row[COARSE] for row in placing) == first
+
+
+@pytest.mark.parametrize("period", [500.0, 454.5])
+def test_the_search_finds_the_band_below_codes_whose_taps_stick_high(period):
+    # the slow line: 376 ps at band 0 and 22.76 ps a band, with no edge at tap 8 from band 29 on
+    line = Line(period, base=376.0, coarse_step=22.76, fine_step=0.35, dac_step=0.02, stuck_from=29)
+    probes, trace = search_probes(line, cycles=2500)
+    assert max(probes) < 29
+    top = logic.Parameters().place_top
+    start = next(n for n, row in enumerate(trace) if row[STATE] == logic.TRACK)
+    assert trace[start][COARSE] == max(line.first_band(top) - 2, 0)
+    assert trace[-1][LOCKED] and abs(line.delay(trace[-1][COARSE], trace[-1][FINE], trace[-1][TRK]) - period) < 1.0
+    assert "too_slow" not in events_in(trace)
+
+
+@pytest.mark.parametrize("climb", [2, 4, 8, 16, 32])
+def test_no_probe_lies_more_than_a_climb_above_a_short_code(climb):
+    parameters = logic.Parameters(climb_step=climb)
+    for first in range(1, 64):
+        line = Line(period=300.0 + 5.0 * first - 1.0)
+        probes, _ = search_probes(line, parameters, cycles=400)
+        short = [code for code in probes if code < first]
+        assert all(code - max(c for c in short if c < code) <= climb for code in probes[1:]), (first, probes)
+        downs = [a - b for a, b in zip(probes, probes[1:]) if b < a]
+        assert max(downs, default=0) <= climb // 2
+
+
+def test_a_climb_of_32_is_the_binary_search():
+    probes, _ = search_probes(Line(period=502.0), logic.Parameters(climb_step=32))
+    assert probes == [0, 32, 48, 40, 44, 42, 41]
+
+
+@pytest.mark.parametrize("climb", [0, 1, 3, 12, 64])
+def test_a_climb_that_is_not_a_power_of_two_from_2_to_32_fails(climb):
+    with pytest.raises(ValueError):
+        logic.Parameters(climb_step=climb)
+
+
 def test_input_too_fast_keeps_the_outputs_gated():
     mirror = logic.LogicMirror()
     trace = run(mirror, Line(period=250.0), 300)
@@ -253,7 +336,7 @@ def test_out_of_range_status_holds_through_the_retry_searches(period, state, fla
 def test_out_of_range_status_clears_when_a_placement_ends():
     line = Line(period=900.0)
     mirror = logic.LogicMirror()
-    trace = run(mirror, line, 1200)
+    trace = run(mirror, line, 1500)
     retry = next(n for n, row in enumerate(trace) if n and trace[n - 1][STATE] == logic.TOO_SLOW != row[STATE])
     mirror = logic.LogicMirror()
     run(mirror, line, retry + 1)

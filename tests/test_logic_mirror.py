@@ -347,7 +347,7 @@ def test_rtl_matches_the_mirror_with_other_parameters():
         threshold_ki2=240, threshold_ki1=220, threshold_ki1_2=200, threshold_ki1_4=150, threshold_ki1_8=80,
         lock_cycles=20, lock_limit=80, wrong_cycles=2, end_cycles=16, lock_timeout=300, search_wait=4,
         step_back=3, retry_cycles=200, dac_ceiling=500, place_target=300, place_step=40, place_wait=6,
-        track_cycles=4, settle_cycles=5, coarse_slew=3, loss_clear=64)
+        track_cycles=4, settle_cycles=5, coarse_slew=3, loss_clear=64, climb_step=8)
     folder = BUILD / "parameters"
     results = run_mirror(folder, seed=3, cycles=6000, parameters=parameters)
     assert "<testcase" in results and "<failure" not in results and "<error" not in results
