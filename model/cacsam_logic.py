@@ -195,7 +195,8 @@ class LogicMirror:
         self.ki_index = self.parameters.ki_index(abs(self.a2))
 
     def clear(self):
-        """The long loss's asynchronous clear: every code to minimum delay at once."""
+        """The reference monitor's asynchronous clear, after a long loss or after any loss before
+        clk_logic first answered it: every code to minimum delay at once."""
         self.codes_cleared = True
         self._clear_codes()
 

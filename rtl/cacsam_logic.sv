@@ -5,7 +5,8 @@
 // the fine code, the tracking DAC follows the fine code's drift, and the lock detector
 // opens the outputs or asks for a new search. The registers and the reference monitor
 // run on clk_hk. A loss of reference gates the outputs from clk_hk directly because
-// clk_logic stops with the reference, and a long loss clears the codes from clk_hk too.
+// clk_logic stops with the reference. A long loss, or a loss before clk_logic has ever
+// answered since the reset, clears the codes from clk_hk too.
 module cacsam_logic #(
     parameter int unsigned THRESHOLD_KI2   = 244,
     parameter int unsigned THRESHOLD_KI1   = 232,

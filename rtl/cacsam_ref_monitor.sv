@@ -7,7 +7,9 @@
 // answer after a stop can come from a request that was half-way through the
 // synchroniser and proves only a single clk_logic edge. A loss that lasts LOSS_CLEAR
 // clk_hk cycles clears the codes to minimum delay, because a code that stops tap 0 also
-// stops clk_logic, and nothing on clk_logic can then move it.
+// stops clk_logic, and nothing on clk_logic can then move it. The code flops have no
+// reset and can power up at such a code, so a loss before clk_logic has answered its first
+// request since the chip reset clears them at once, a cycle after the loss is seen.
 module cacsam_ref_monitor #(
     parameter int unsigned ACK_LIMIT         = 3,
     parameter int unsigned RETURN_HANDSHAKES = 2,
@@ -33,6 +35,7 @@ module cacsam_ref_monitor #(
     logic [9:0] lost_count;
     logic       clear_set;
     logic       clear_meta;
+    logic       answered_once;
 
     // request and time-out on clk_hk
     always_ff @(posedge clk_hk or negedge reset_hk_n) begin
@@ -63,7 +66,14 @@ module cacsam_ref_monitor #(
         end
     end
 
-    // long loss
+    // The first request goes out as a rise, so acknowledge_hk high is the first answer.
+    always_ff @(posedge clk_hk or negedge reset_hk_n) begin
+        if (!reset_hk_n) answered_once <= 1'b0;
+        else if (acknowledge_hk) answered_once <= 1'b1;
+    end
+
+    // Long loss, or any loss before the first answer. With clk_logic stopped no output edge
+    // passes and oe is still in reset, so the early clear moves no code under an open output.
     always_ff @(posedge clk_hk or negedge reset_hk_n) begin
         if (!reset_hk_n) begin
             lost_count <= '0;
@@ -71,7 +81,7 @@ module cacsam_ref_monitor #(
         end else if (!lost_hk) begin
             lost_count <= '0;
             clear_set  <= 1'b0;
-        end else if (32'(lost_count) + 1 >= LOSS_CLEAR) begin
+        end else if (!answered_once || 32'(lost_count) + 1 >= LOSS_CLEAR) begin
             clear_set <= 1'b1;
         end else begin
             lost_count <= lost_count + 10'd1;

@@ -425,8 +425,8 @@ module cacsam_sequencer #(
         endcase
     end
 
-    // Codes have no reset, so a reset moves them only once the gates have closed. A loss
-    // longer than LOSS_CLEAR clears them at once, with every output already gated.
+    // Codes have no reset, so a reset moves them only once the gates have closed. The
+    // reference monitor's clear_codes clears them at once, with every output already gated.
     always_ff @(posedge clk or posedge clear_codes) begin
         if (clear_codes) begin
             coarse        <= 6'd0;

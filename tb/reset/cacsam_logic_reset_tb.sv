@@ -1,11 +1,17 @@
 `timescale 1ps / 1ps
 
 // Reset test of cacsam_logic on both clocks: no unknown output, gates first, codes four cycles later,
-// and a long loss that clears the codes without a reset
+// a long loss that clears the codes without a reset, and codes that stop clk_logic at the release
+
 module cacsam_logic_reset_tb;
 
     localparam int PERIOD = 2000;
     localparam int HK_PERIOD = 20000;
+    // synchronised release, first request, three cycles without an answer, then the clear
+    localparam int CLEAR_HK_CYCLES = 8;
+    // above every code that the search and placement reach (63 + PLACE_TARGET)
+    localparam int STOP_LIMIT = 959;
+    localparam realtime LOCK_LIMIT = 3.0e6;
 
     logic        clk_logic = 1'b0;
     logic        clk_hk = 1'b0;
@@ -35,8 +41,13 @@ module cacsam_logic_reset_tb;
     cacsam_logic dut (.*);
 
     logic reference_on = 1'b1;
+    logic stop_line = 1'b0;
+    logic codes_stop;
 
-    always #(PERIOD / 2) clk_logic = reference_on && !clk_logic;
+    // with stop_line, codes above STOP_LIMIT stop tap 0 and so clk_logic
+    assign codes_stop = stop_line && int'(coarse) + int'(trk) > STOP_LIMIT;
+
+    always #(PERIOD / 2) clk_logic = reference_on && !codes_stop && !clk_logic;
     always #(HK_PERIOD / 2) clk_hk = !clk_hk;
 
     // The line is longer than one period from band 20 on whatever the DAC, so the placement
@@ -118,8 +129,28 @@ module cacsam_logic_reset_tb;
             reset_errors++;
         end
     endtask
+    // clk_logic has not answered since the release, so the monitor clears the codes from
+    // clk_hk within CLEAR_HK_CYCLES, with every output still gated
+    task automatic expect_early_clear(input string what);
+        int hk_edges;
+        hk_edges = 0;
+        while (hk_edges < CLEAR_HK_CYCLES && (coarse !== 6'd0 || trk !== 10'd0)) begin
+            @(posedge clk_hk);
+            #300;
+            hk_edges++;
+        end
+        if (coarse === 6'd0 && trk === 10'd0)
+            $display("%s: codes cleared %0d clk_hk edges after the release", what, hk_edges);
+        expect_codes(6'd0, 7'd0, 10'd0, what);
+        if (trk_fast !== 1'b1 || oe !== 8'h00 || locked !== 1'b0) begin
+            $display("error: %s: trk_fast %b oe %b locked %b after the clear", what, trk_fast, oe, locked);
+            reset_errors++;
+        end
+    endtask
+
     logic [31:0] data;
     logic        error;
+    realtime     released;
 
     initial begin
         // power-up reset on both clocks
@@ -204,19 +235,23 @@ module cacsam_logic_reset_tb;
             reset_errors++;
         end
 
-        // reset and release with the reference stopped, then its return
+        // Reset and release with the reference stopped: the codes hold through the reset and
+        // clear soon after the release, and the return then searches from minimum delay.
+        held_coarse = coarse;
+        held_fine = dut.filter.fine;
+        held_trk = trk;
         rst_n = 1'b0;
         #(3 * HK_PERIOD);
         unknown_outputs += count_unknown();
+        expect_codes(held_coarse, held_fine, held_trk, "reset with the reference stopped");
         rst_n = 1'b1;
-        #(5 * HK_PERIOD);
+        expect_early_clear("release with the reference stopped");
+        #(2 * HK_PERIOD);
         unknown_outputs += count_unknown();
         apb_read(8'h00, data, error);
-        held_coarse = coarse;
         reference_on = 1'b1;
         repeat (5) @(posedge clk_logic);
-        #300 expect_codes(held_coarse, 7'd0, 10'd0, "edge 5 after the reference returns");
-        expect_staircase(held_coarse, "return after a reset");
+        #300 expect_codes(6'd0, 7'd0, 10'd0, "edge 5 after the reference returns");
         unknown_outputs += count_unknown();
         repeat (800) @(posedge clk_logic);
         #300;
@@ -242,6 +277,43 @@ module cacsam_logic_reset_tb;
         unknown_outputs += count_unknown();
         if (!locked || oe !== 8'hff || coarse !== 6'd18) begin
             $display("error: no lock after the long stop (locked %b oe %b coarse %0d)", locked, oe, coarse);
+            reset_errors++;
+        end
+
+        // Codes that power up at a code that stops tap 0, loaded here with the clock stopped and
+        // the reset held. Nothing on clk_logic can move them, so only the early clear starts
+        // the loop.
+        @(negedge clk_logic) reference_on = 1'b0;
+        rst_n = 1'b0;
+        stop_line = 1'b1;
+        #(2 * HK_PERIOD + PERIOD / 4);
+        dut.sequencer.coarse = 6'd63;
+        dut.sequencer.coarse_target = 6'd63;
+        dut.sequencer.trk = 10'd1022;
+        dut.sequencer.trk_fast = 1'b0;
+        dut.filter.fine = 7'd127;
+        dut.filter.accumulator = {7'd127, 6'd0};
+        dut.therm.m = 7'h7f;
+        dut.therm.u = 15'h7fff;
+        #1 reference_on = 1'b1;
+        #(3 * HK_PERIOD);
+        unknown_outputs += count_unknown();
+        expect_codes(6'd63, 7'd127, 10'd1022, "power-up code that stops tap 0");
+        if (!codes_stop || clk_logic !== 1'b0) begin
+            $display("error: clk_logic %b runs at the power-up code", clk_logic);
+            reset_errors++;
+        end
+        rst_n = 1'b1;
+        released = $realtime;
+        expect_early_clear("release at a power-up code that stops tap 0");
+        while (locked !== 1'b1 && $realtime - released < LOCK_LIMIT) @(posedge clk_hk);
+        $display("lock %0.3f us after the release at a power-up code that stops tap 0", ($realtime - released) / 1e6);
+        repeat (100) @(posedge clk_logic);
+        #300;
+        unknown_outputs += count_unknown();
+        if (!locked || oe !== 8'hff || coarse !== 6'd18 || $realtime - released > LOCK_LIMIT + 100 * PERIOD) begin
+            $display("error: no lock within 3 us of the release at the power-up code (locked %b oe %b coarse %0d)",
+                     locked, oe, coarse);
             reset_errors++;
         end
 
