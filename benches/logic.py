@@ -24,6 +24,8 @@ PARAMETERS_RTL = mirror.Parameters.from_rtl(cocotb_run.RTL / "cacsam_logic.sv")
 CEILING_STEP = 64
 # DAC codes between the lock point and the limit at which the stop case's line model stops tap 0
 STOP_MARGIN = 40
+# At ss no 2 GHz edge reaches tap 8 from about coarse 29 on (transistors, schematic).
+LOST_FROM = 29
 
 
 class BenchError(RuntimeError):
@@ -173,8 +175,21 @@ def cases(sets, folder):
                       f"preset coarse {short[0]} fine {short[1]} DAC {short[2]}, line short of the period{built}"))
     except BenchError as error:
         found.append(("track_ceiling", None, {"not_built": str(error)}, "tracking up to the ceiling"))
-    found.append(("stop_tap0", "stop_tap0", {**plant(typical, folder), "stop_margin": STOP_MARGIN},
+    found.append(("stop_tap0", "stop_tap0", {**plant(typical, folder), "stop_margin": STOP_MARGIN,
+                                             "loss_clear": PARAMETERS_RTL.loss_clear},
                   f"tap 0 stops {STOP_MARGIN} DAC codes above the lock point, reached in bypass"))
+    # Tap 0 stops only above every code that the search and the placement reach.
+    power_up = [model.COARSE_CODES - 1, model.FINE_CODES - 1, PARAMETERS_RTL.dac_ceiling]
+    stop_limit = model.COARSE_CODES - 1 + PARAMETERS_RTL.place_top
+    found.append(("power_up_stop", "power_up_stop", {**plant(typical, folder), "power_up": power_up,
+                                                     "stop_limit": stop_limit},
+                  f"codes power up at coarse {power_up[0]}, fine {power_up[1]}, DAC {power_up[2]}, where tap 0 "
+                  f"stops (coarse + DAC above {stop_limit}), lock from the release"))
+    for frequency in (2.0, 2.2):
+        found.append((f"lost_taps_slow_{frequency:g}ghz", "lock_below_lost",
+                      {**plant(slow, folder, 1e3 / frequency), "lost_from": LOST_FROM},
+                      f"no edge at tap 8 from coarse {LOST_FROM} on, taps reading 00111111, slow line at "
+                      f"{frequency:g} GHz"))
     return found
 
 

@@ -446,6 +446,11 @@ def snapshot(delay_ps, period_ps, duty=0.5, sampler_offset_ps=0.0):
     return taps
 
 
+# Taps 1 and 2 low and the rest high: at ss the taps behind the slow stage stand at vdd at the
+# coarse codes that pass no 2 GHz edge to tap 8.
+LOST_TAPS = {k: int(k > 2) for k in range(1, 9)}
+
+
 def snap_word(taps):
     return sum(value << (k - 1) for k, value in taps.items())
 
@@ -480,12 +485,14 @@ class Plant:
     vtrkp. vtrkp relaxes toward trk x vdd / 1024 with tau_fast_ps while trk_fast is high and
     tau_slow_ps otherwise, and it follows the supply's drift. Where the element has lost the
     swing the taps pass no edge: the detector decides nothing and every tap reads 0. With
-    stop_limit, tap 0 and so clk_logic stop while coarse + trk is above it (stopped()).
+    stop_limit, tap 0 and so clk_logic stop while coarse + trk is above it (stopped()). From
+    coarse code lost_from on no edge reaches tap 8: the detector decides nothing and the taps
+    read LOST_TAPS.
     """
 
     def __init__(self, table, period_ps, offset_ps=0.0, jitter_ps=0.0, seed=1, sign=1, duty=0.5,
                  sampler_offset_ps=0.0, sensitivity=None, taus=None, element=None, vdd_v=0.7,
-                 tau_slow_ps=TAU_SLOW_PS, tau_fast_ps=TAU_FAST_PS, stop_limit=None):
+                 tau_slow_ps=TAU_SLOW_PS, tau_fast_ps=TAU_FAST_PS, stop_limit=None, lost_from=None):
         self.table = table if isinstance(table, LineTable) else LineTable.from_csv(table)
         self.period_ps = period_ps
         self.offset_ps = offset_ps
@@ -500,6 +507,9 @@ class Plant:
         self.tau_slow_ps = tau_slow_ps
         self.tau_fast_ps = tau_fast_ps
         self.stop_limit = stop_limit
+        if lost_from is not None and not (isinstance(lost_from, int) and 0 <= lost_from < COARSE_CODES):
+            raise TableError(f"lost_from {lost_from!r} is not a coarse code")
+        self.lost_from = lost_from
         self.vtrkp = None
         self.line_fine = None
         self.vdd_mv = 0.0
@@ -596,6 +606,8 @@ class Plant:
         kept = errors[~np.array(lost)]
         early = bool(np.any(self.sign * kept < 0))
         late = bool(np.any(self.sign * kept >= 0))
+        if self.lost_from is not None and coarse >= self.lost_from:
+            return np.full(REF_PER_LOGIC, np.nan), False, False, dict(LOST_TAPS)
         if lost[-1]:
             return errors, early, late, {k: 0 for k in range(1, 9)}
         return errors, early, late, snapshot(delays[-1], self.period_ps, self.duty, self.sampler_offset_ps)

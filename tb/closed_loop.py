@@ -9,6 +9,7 @@ from cocotb.triggers import Edge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import cacsam_logic as logic  # noqa: E402
 from model import cacsam_model as model  # noqa: E402
 from model import loop_figures as figures  # noqa: E402
 
@@ -28,9 +29,10 @@ ID, CONTROL, MANUAL, PRESET, OUTPUT_ENABLE, STATUS, CODES, EVENTS = range(0, 0x2
 
 def make_plant(config):
     """The model's plant from a case's configuration: line table, offsets, sensitivity and, when
-    given, vddl's time constants, the tracking element and a code limit that stops tap 0. With the
-    element the configuration names its corner, whose DAC time constants the plant takes from the
-    model's table unless tau_slow_ps and tau_fast_ps are given."""
+    given, vddl's time constants, the tracking element, a code limit that stops tap 0 and the
+    coarse code from which no edge reaches tap 8. With the element the configuration names its
+    corner, whose DAC time constants the plant takes from the model's table unless tau_slow_ps
+    and tau_fast_ps are given."""
     sensitivity = config.get("sensitivity")
     offsets = config.get("sampler_offset_ps", 0.0)
     if isinstance(offsets, list):
@@ -48,7 +50,8 @@ def make_plant(config):
                        sampler_offset_ps=offsets, sensitivity=model.Sensitivity(**sensitivity) if sensitivity else None,
                        taus=model.TauTable(taus) if taus else None, element=element or None,
                        vdd_v=config.get("vdd_v", 0.7), tau_slow_ps=config.get("tau_slow_ps", dac_taus[0]),
-                       tau_fast_ps=config.get("tau_fast_ps", dac_taus[1]), stop_limit=config.get("stop_limit"))
+                       tau_fast_ps=config.get("tau_fast_ps", dac_taus[1]), stop_limit=config.get("stop_limit"),
+                       lost_from=config.get("lost_from"))
 
 
 def message(row):
@@ -94,7 +97,20 @@ class Harness:
     def now_ps(self):
         return get_sim_time("ps")
 
-    async def start(self):
+    def deposit_codes(self, coarse, fine, trk, trk_fast=0):
+        """Loads the code flops, which have no reset, as if they had powered up at these codes."""
+        dut = self.dut
+        dut.sequencer.coarse.value = coarse
+        dut.sequencer.coarse_target.value = coarse
+        dut.sequencer.trk.value = trk
+        dut.sequencer.trk_fast.value = trk_fast
+        dut.filter.fine.value = fine
+        dut.filter.accumulator.value = fine << logic.FRACTION
+        dut.therm.m.value = (1 << (fine >> 4)) - 1
+        dut.therm.u.value = (1 << (fine & 15)) - 1
+
+    async def start(self, power_up=None):
+        """Clocks and the reset held; with power_up (coarse, fine, trk) the code flops start there."""
         dut = self.dut
         dut.rst_n.value = 0
         dut.clk_logic.value = 0
@@ -107,6 +123,10 @@ class Harness:
         dut.pwrite.value = 0
         dut.paddr.value = 0
         dut.pwdata.value = 0
+        if power_up is not None:
+            self.deposit_codes(*power_up)
+            # the deposits land before the logic clock first reads the codes
+            await Timer(1, unit="ps")
         start_soon(self._logic_clock())
         await Timer(HK_START_PS, unit="ps")
         start_soon(Clock(dut.clk_hk, HK_PERIOD_PS, unit="ps").start())

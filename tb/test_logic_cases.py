@@ -160,14 +160,29 @@ async def preset_3t(case):
 
 # R9: duty cycle and frequency range, inputs out of range
 
-@logic_case
-async def lock_range(case):
+async def lock_and_hold(case):
     harness = await started(case)
     if await lock(case, harness):
         case.note("placement_ns", placement_ns(harness, harness.reset_ps))
         case.note("lock_codes", list(codes_of(harness.trace[-1])))
         await held(case, harness, "hold")
     case.check(opened_off_lock(harness, harness.reset_ps) == 0, "outputs opened away from lock")
+    return harness
+
+
+@logic_case
+async def lock_range(case):
+    await lock_and_hold(case)
+
+
+@logic_case
+async def lock_below_lost(case):
+    """No edge reaches tap 8 from coarse code lost_from on, so the taps there look like a short
+    line: the search must find the band below and lock without applying a lost code."""
+    harness = await lock_and_hold(case)
+    highest = max(row["coarse"] for row in harness.trace)
+    case.note("highest_coarse", highest)
+    case.check(highest < case.config["lost_from"], f"the search applied coarse {highest}, where no edge reaches tap 8")
 
 
 async def out_of_range(case, flag, event, name):
@@ -471,6 +486,9 @@ async def stop_tap0(case):
         return
     back = harness.now_ps
     case.note("clear_after_stop_ns", (back - stop) / 1e3)
+    wait_ns = case.config["loss_clear"] * HK_PERIOD_PS / 1e3
+    case.check(back - stop >= wait_ns * 1e3, f"a stop after lock cleared the codes within {(back - stop) / 1e3:.0f} ns, "
+               f"before the {wait_ns:.0f} ns of LOSS_CLEAR")
     gated_during(case, harness, stop, back, "stop")
     rows = [row for row in harness.hk_trace if stop < row["time_ps"] <= back + HK_PERIOD_PS]
     case.check(rows and rows[-1]["codes"] == (0, 0, 0) and rows[-1]["trk_fast"] == 1,
@@ -478,6 +496,29 @@ async def stop_tap0(case):
     if await lock(case, harness, "relock", since_ps=back, limit_us=LOCK_LIMIT_US):
         case.check(any(row["state"] == mirror.SEARCH for row in harness.trace if row["time_ps"] >= back),
                    "the relock did not search")
+
+
+@logic_case
+async def power_up_stop(case):
+    """The code flops, which have no reset, power up at a code that stops tap 0. clk_logic has
+    never answered the reference monitor, so its first loss clears the codes, and the loop must
+    lock within LOCK_LIMIT_US of the reset's release."""
+    harness = Harness(case.dut, case.plant())
+    case.harness = harness
+    await harness.start(power_up=case.config["power_up"])
+    if not case.check(harness.stopped, f"the power-up codes {case.config['power_up']} do not stop tap 0"):
+        return
+    harness.reset_ps = await harness.release_reset()
+    cleared = await harness.wait_for(lambda: not harness.stopped, 1e6, step_ps=HK_PERIOD_PS)
+    if not case.check(cleared, "the codes were not cleared within 1 us of the release"):
+        return
+    case.note("clear_after_release_ns", (harness.now_ps - harness.reset_ps) / 1e3)
+    await harness.run_for(2 * HK_PERIOD_PS)
+    rows = [row for row in harness.hk_trace if row["time_ps"] >= harness.reset_ps and row["codes"]]
+    first = next((row for row in rows if not row["stopped"]), None)
+    case.check(first is not None and first["codes"] == (0, 0, 0) and first["trk_fast"] == 1 and first["oe"] == 0,
+               f"the first codes that run tap 0 are {first and first['codes']}, not minimum delay with oe 0")
+    await lock(case, harness)
 
 
 # R8: reset in lock

@@ -19,7 +19,8 @@ spec.loader.exec_module(bench)
 REQUIRED = {"preset_2t", "preset_3t", "too_fast", "too_slow", "too_fast_retry", "too_slow_retry", "loss_normal",
             "loss_hold", "loss_bypass", "loss_3us", "two_losses", "stopped_high", "stopped_low", "drift",
             "reset_at_lock", "reset_in_lock", "registers", "unmapped", "placement_typical", "placement_slow",
-            "placement_fast", "drift_fast", "drift_fast_preset", "bypass_ceiling", "track_ceiling", "stop_tap0"}
+            "placement_fast", "drift_fast", "drift_fast_preset", "bypass_ceiling", "track_ceiling", "stop_tap0",
+            "power_up_stop", "lost_taps_slow_2ghz", "lost_taps_slow_2.2ghz"}
 
 
 def test_the_project_parameters_load_and_give_every_case(tmp_path):
@@ -29,7 +30,8 @@ def test_the_project_parameters_load_and_give_every_case(tmp_path):
     names = [case[0] for case in bench.cases(sets, tmp_path)]
     assert REQUIRED <= set(names)
     assert len([name for name in names if name.startswith("lock_")]) == 8
-    assert all(bench.group(name) == "loop" for name in ("bypass_ceiling", "track_ceiling", "stop_tap0"))
+    assert all(bench.group(name) == "loop" for name in ("bypass_ceiling", "track_ceiling", "stop_tap0", "power_up_stop",
+                                                        "lost_taps_slow_2ghz"))
     assert len(names) == len(set(names))
     assert {bench.group(name) for name in names} == {"loop", "reset", "registers"}
     assert bench.group("reset_at_lock") == "reset" and bench.group("unmapped") == "registers"

@@ -128,3 +128,22 @@ def test_no_reference_gives_no_decision():
     plant.reference = False
     with pytest.raises(model.PlantError):
         plant.cycle(0, 0)
+
+
+def test_codes_from_lost_from_pass_no_edge_to_tap_8():
+    plant = model.Plant(band_table(), 500.0, lost_from=29)
+    # band 28 is 580 ps, past the period, and reads as usual
+    errors, early, late, taps = plant.cycle(28, 0)
+    assert (early, late) == (False, True) and taps != model.LOST_TAPS
+    assert errors[0] == pytest.approx(80.0)
+    for coarse in (29, 63):
+        errors, early, late, taps = plant.cycle(coarse, 0)
+        assert (early, late) == (False, False) and all(error != error for error in errors)
+        assert model.snap_word(taps) == 0b1111_1100
+    assert model.Plant(band_table(), 500.0, lost_from=0).cycle(0, 0)[3] == model.LOST_TAPS
+
+
+@pytest.mark.parametrize("lost_from", [-1, 64, 29.5, "29"])
+def test_a_lost_from_that_is_not_a_coarse_code_fails(lost_from):
+    with pytest.raises(model.TableError):
+        model.Plant(band_table(), 500.0, lost_from=lost_from)
