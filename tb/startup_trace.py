@@ -24,7 +24,7 @@ GENERATOR = "tb/startup_trace.py (make timing)"
 
 PHASES = ("reset", "close", "minimum_delay", "band_search", "placement", "release", "tracking", "lock", "open")
 PHASE_TITLES = {"reset": "reset held", "close": "reset release, gates closed", "minimum_delay": "minimum delay (band 0)",
-                "band_search": "binary band search", "placement": "placement of the element",
+                "band_search": "coarse band search", "placement": "placement of the element",
                 "release": "fast path released, vtrkp settling", "tracking": "tracking until lock",
                 "lock": "lock to outputs enabled", "open": "outputs enabled"}
 KEYS = ("rst_n", "state", "coarse", "fine", "oe", "locked", "trk", "trk_fast")
