@@ -518,7 +518,9 @@ async def power_up_stop(case):
     first = next((row for row in rows if not row["stopped"]), None)
     case.check(first is not None and first["codes"] == (0, 0, 0) and first["trk_fast"] == 1 and first["oe"] == 0,
                f"the first codes that run tap 0 are {first and first['codes']}, not minimum delay with oe 0")
-    await lock(case, harness)
+    if await lock(case, harness):
+        case.check(case.notes["lock_ns"] <= LOCK_LIMIT_US * 1e3,
+                   f"lock came {case.notes['lock_ns']:.0f} ns after the release, against {LOCK_LIMIT_US:g} us")
 
 
 # R8: reset in lock
