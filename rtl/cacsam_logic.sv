@@ -5,7 +5,8 @@
 // the fine code, the tracking DAC follows the fine code's drift, and the lock detector
 // opens the outputs or asks for a new search. The registers and the reference monitor
 // run on clk_hk. A loss of reference gates the outputs from clk_hk directly because
-// clk_logic stops with the reference, and a long loss clears the codes from clk_hk too.
+// clk_logic stops with the reference. A long loss, or a loss before clk_logic has ever
+// answered since the reset, clears the codes from clk_hk too.
 module cacsam_logic #(
     parameter int unsigned THRESHOLD_KI2   = 244,
     parameter int unsigned THRESHOLD_KI1   = 232,
@@ -18,6 +19,7 @@ module cacsam_logic #(
     parameter int unsigned END_CYCLES      = 64,
     parameter int unsigned LOCK_TIMEOUT    = 1024,
     parameter int unsigned SEARCH_WAIT     = 8,
+    parameter int unsigned CLIMB_STEP      = 4,
     parameter int unsigned STEP_BACK       = 2,
     parameter int unsigned RETRY_CYCLES    = 1024,
     parameter int unsigned DAC_CEILING     = 1022,
@@ -162,6 +164,7 @@ module cacsam_logic #(
 
     cacsam_sequencer #(
         .SEARCH_WAIT  (SEARCH_WAIT),
+        .CLIMB_STEP   (CLIMB_STEP),
         .STEP_BACK    (STEP_BACK),
         .RETRY_CYCLES (RETRY_CYCLES),
         .DAC_CEILING  (DAC_CEILING),
