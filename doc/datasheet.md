@@ -85,7 +85,7 @@ The logic top, cacsam_logic, has these ports.
 
 ## Start-up
 
-With every register at its reset value the loop starts by itself when rst_n rises, and it opens the outputs once it has locked. No software is needed. The diagram below is a trace of the RTL in Icarus closed around the model at 2.0 GHz, with the typical line table that the model bench measured on transistors at tt_0v70_25c and the tracking element's table from its block-level runs (the parameter set of the logic bench), from `make timing` at commit 8364c0f.
+With every register at its reset value the loop starts by itself when rst_n rises, and it opens the outputs once it has locked. No software is needed. The diagram below is a trace of the RTL in Icarus closed around the model at 2.0 GHz, with the typical line table that the model bench measured on transistors at tt_0v70_25c and the tracking element's table from its block-level runs (the parameter set of the logic bench), from `make timing` at commit 8acff87.
 
 ![Start-up at 2.0 GHz](plots/startup_timing.png)
 
@@ -94,18 +94,18 @@ With every register at its reset value the loop starts by itself when rst_n rise
 | Reset held | 37 | 74 | set by the testbench; every enable is low, and once four clk_logic edges have passed with the gates closed the fine code and the DAC go to 0, trk_fast rises and the coarse code steps to 0 |
 | Reset release | 2 | 4 | the reset synchroniser of the clk_logic domain |
 | Minimum delay | 17 | 34 | coarse 0, fine 0 and DAC 0, held for PLACE_WAIT with the fast path closed so that vtrkp settles; the snapshot at band 0 is checked for an input too fast |
-| Band search | 79 | 158 | binary search of coarse bits 5 to 0 at fine 0, eight cycles a band counted from the cycle in which the staircase reaches the band |
+| Band search | 87 | 174 | bands 4, 8, 12 and up at fine 0 until one is longer than one period, then two halving probes below it, eight cycles a band counted from the cycle in which the staircase reaches the band |
 | Placement | 545 | 1090 | from the first band that is too long, the DAC rises PLACE_STEP (64) codes at a time to PLACE_TARGET (896), and after each rise the coarse code comes down while the line stays longer than one period |
 | Release wait | 100 | 200 | trk_fast falls and the outputs stay gated for SETTLE_CYCLES while vtrkp and vtrkn settle on the ladders alone |
 | Tracking | 240 | 480 | from two bands below the last band that stayed too long, at fine 64, until lock |
 | Lock to outputs enabled | 1 | 2 | the outputs open one cycle after the lock flag |
-| Reset release to outputs enabled | 984 | 1968 | |
+| Reset release to outputs enabled | 992 | 1984 | |
 
-The coarse code moves only while every output is gated, and by at most COARSE_SLEW (2) codes a logic cycle, so the search's larger steps and the return to minimum delay are short staircases (for example 32 to 16 in eight cycles). clk_logic is tap 0 divided by four, and tap 0 lies behind three stages of the line, so each step of the coarse code shortens a clk_logic cycle by about 3/8 of the line's change. Every wait of the search and the placement counts from the cycle in which the coarse code reaches its target.
+The coarse code moves only while every output is gated, and by at most COARSE_SLEW (2) codes a logic cycle, so the search's climb of four bands takes two cycles and the return to minimum delay is a short staircase. clk_logic is tap 0 divided by four, and tap 0 lies behind three stages of the line, so each step of the coarse code shortens a clk_logic cycle by about 3/8 of the line's change. Every wait of the search and the placement counts from the cycle in which the coarse code reaches its target.
 
-The placement leaves the line near one period throughout, so it keeps its swing, and it ends early at coarse 0, where the slow corner's line spans the period with the element part-way up. While it runs, trk_fast closes the DAC's fast settling path, so each rise settles within PLACE_WAIT (16) cycles. A snapshot with every tap equal during the placement means the line has lost its edges, and the sequencer starts again from minimum delay (EVENTS.edges_lost). Lock needs 32 cycles in a row with abs(a2) at or below 3/8 and taps 2, 3, 5 and 6 reading 0, 0, 1 and 1, so tracking takes at least 32 cycles. The model bench, with the RTL closed around the model and the DAC's measured time constants, gives 1.906 µs to lock at tt and 1.612 µs at ss (`python3 benches/model.py --corner C` at cc249af, model on the line characterised on transistors) and 2.012 µs at ff (clean-clone CI run at 019579d). STATUS.locked and STATUS.outputs_open read 1 from 67 ns after the lock pin in this trace, because the status crosses into clk_hk through the register handshake.
+The placement leaves the line near one period throughout, so it keeps its swing, and it ends early at coarse 0, where the slow corner's line spans the period with the element part-way up. While it runs, trk_fast closes the DAC's fast settling path, so each rise settles within PLACE_WAIT (16) cycles. A snapshot with every tap equal during the placement means the line has lost its edges, and the sequencer starts again from minimum delay (EVENTS.edges_lost). Lock needs 32 cycles in a row with abs(a2) at or below 3/8 and taps 2, 3, 5 and 6 reading 0, 0, 1 and 1, so tracking takes at least 32 cycles. The model bench, with the RTL closed around the model and the DAC's measured time constants, gives 1.906 µs to lock at tt and 1.612 µs at ss (`python3 benches/model.py --corner C` at cc249af, model on the line characterised on transistors) and 2.012 µs at ff (clean-clone CI run at 019579d). STATUS.locked and STATUS.outputs_open read 1 from 111 ns after the lock pin in this trace, because the status crosses into clk_hk through the register handshake.
 
-The search looks for a 1 followed by a 0 toward tap 8 in the snapshot. That is the previous rising input edge inside the line, so the line is longer than one period whatever the duty cycle. The first decision of tracking is dropped. A preset loads its coarse, fine and DAC codes with the outputs gated, the coarse code by the staircase and the DAC through its fast path, and tracking starts after PLACE_WAIT cycles and the release wait. A preset at 2T shows at once, because tap 3 then reads 1, and after four such snapshots in a row the sequencer searches from minimum delay and ignores the preset until the next reset or restart.
+The search looks for a 1 followed by a 0 toward tap 8 in the snapshot. That is the previous rising input edge inside the line, so the line is longer than one period whatever the duty cycle. Far above its band the line loses its edges: at ss and 2.0 GHz no whole edge reaches tap 8 from about coarse 24 at fine 0, the taps behind the slowest stage stand at vdd, and the snapshot then reads like a short line (01111111 at coarse 32). The search therefore climbs from minimum delay and never probes a band more than CLIMB_STEP above one that showed no edge. The first decision of tracking is dropped. A preset loads its coarse, fine and DAC codes with the outputs gated, the coarse code by the staircase and the DAC through its fast path, and tracking starts after PLACE_WAIT cycles and the release wait. A preset at 2T shows at once, because tap 3 then reads 1, and after four such snapshots in a row the sequencer searches from minimum delay and ignores the preset until the next reset or restart.
 
 ## Registers
 
@@ -141,7 +141,7 @@ One toggle handshake carries the whole configuration into clk_logic and brings t
 | State | Name | Outputs | trk_fast | What it does |
 |---|---|---|---|---|
 | 0 | close | gated | high once the gates have closed | waits four cycles with every enable low, then loads the codes of the next state |
-| 1 | search | gated | high | band 0, then the binary search at fine 0 with the DAC at 0 |
+| 1 | search | gated | high | band 0, then the climb in steps of CLIMB_STEP bands and two halving probes, at fine 0 with the DAC at 0 |
 | 2 | slow_check | gated | high | band 63 with fine 127, when no band is too long at fine 0 |
 | 3 | track | open in lock | low | loop filter, DAC tracking and lock detection |
 | 4 | too_fast | gated | high | band 0 is already longer than one period, codes at minimum delay |
@@ -164,8 +164,9 @@ The logic's parameters that set the tracking element's use are module parameters
 | PLACE_WAIT | 16 | logic cycles with the fast path closed after each rise of the placement, after a gated load and at minimum delay before the search |
 | TRACK_CYCLES | 8 | cycles in a row with the fine code in its top eighth (112 to 127) or bottom eighth (0 to 15) for one DAC step up or down in tracking, and cycles a code of the DAC's slew in bypass |
 | SETTLE_CYCLES | 100 | cycles with every output gated after the fast path's release, three of the DAC's slowest time constants (50 ns at ss) at 2.2 GHz |
+| CLIMB_STEP | 4 | bands a step of the search's climb, a power of two from 2 to 32 (32 makes it a binary search) |
 | COARSE_SLEW | 2 | largest coarse step in one logic cycle |
-| LOSS_CLEAR | 256 | clk_hk cycles of lost reference (5.12 µs) after which the codes are cleared to minimum delay |
+| LOSS_CLEAR | 256 | clk_hk cycles of lost reference (5.12 µs) after which the codes are cleared to minimum delay. A loss seen before clk_logic has answered once since the reset clears them at once |
 
 ## Modes
 
@@ -178,7 +179,7 @@ Normal operation is the start-up above followed by tracking. An input found too 
 | Preset | Write PRESET, then CONTROL = 0x19 (enable, preset_enable and restart). The outputs close, and four cycles later tracking starts from the preset codes with no search. A return to enable does the same while preset_enable is set. A reset clears the registers, so the loop then searches. |
 | Output enables | Write OUTPUT_ENABLE. Whenever the sequencer opens the outputs, oe[8:1] takes the mask, so a change reaches the buffers one logic cycle after it crosses the handshake. Each buffer latches its enable on its own tap while the tap is low, so a change never cuts a pulse. |
 | Reference loss | The reference monitor on clk_hk sends a request into clk_logic and waits for its echo. No echo within three clk_hk cycles means the reference is lost, and oe and locked are cleared from clk_hk at once, since clk_logic has stopped. STATUS.reference_lost and EVENTS.reference_lost are set. The return counts after two answered requests. In tracking the loop then resumes from the held codes with the first decision dropped, and the outputs open after a new lock. In hold and bypass the codes are kept and the outputs open on the return. |
-| Reset | rst_n low clears every output enable at once. The codes have no reset and move to minimum delay four clk_logic edges later, when every output gate has closed. Without a reference the codes cannot move, so a reset during a loss moves them four cycles after the reference returns, before any output can open. Writing CONTROL.restart gates the outputs and starts again from the close state, and keeps the registers. |
+| Reset | rst_n low clears every output enable at once. The codes have no reset and move to minimum delay four clk_logic edges later, when every output gate has closed. Without a reference the codes cannot move, so a reset during a loss moves them four cycles after the reference returns, before any output can open. The code flops can also power up at a code that stops tap 0 and so clk_logic. The reference monitor then sees no answer to its first request after the reset's release, and it clears the codes to minimum delay at once, 7 clk_hk cycles after the release in the RTL's reset test, so the loop starts as usual. Writing CONTROL.restart gates the outputs and starts again from the close state, and keeps the registers. |
 | Disable | CONTROL = 0x00 closes the outputs and, four cycles later, parks the codes at minimum delay. Setting enable again starts as after a reset. |
 
 The RTL test of the loss (`pytest tests/test_logic_mirror.py`, Icarus, with a straight line of 300 ps plus 5 ps a band and 0.3 ps a fine code and 1 ps of random error) gives these figures. They are from the RTL alone, not from the model or the transistors.
