@@ -96,7 +96,7 @@ Each case runs the RTL from reset around the model and checks itself. The loop c
 - PLACE_STEP 64 and TRACK_CYCLES 8. The placement can overshoot by up to one step at coarse 0, the slow corner's lock, and tracking then walks the DAC back a code every TRACK_CYCLES while the lock timeout runs. With the 600 nm element's tables and PLACE_TARGET 896, 48 left the slow set at 1.8 GHz without lock within 3 µs (logic bench), and 96 locked every logic bench case in 2.52 µs at worst but walked back so long at band 0 that the mirror's end-stop stream never reached its end stop. 64 locks every logic bench case in 2.21 µs at worst and every reset run of the mirror in 2.67 µs (`python3 benches/logic.py` and `python3 model/choose_placement.py --jobs 2` at 92c64a0, model). A preset at the placement target at the slow corner walks back about 170 codes and locks in 4.49 and 4.95 µs in the two views, the two failed runs of that mirror run. TRACK_CYCLES 8 moves the DAC code about as fast as vtrkp follows (16 ns a code against 35 to 52 ns), and the fine code takes up the rest.
 - PLACE_WAIT 16. It was chosen against a fast path of 13.7 ns, where eight cycles left 31% of a rise unsettled when the descent starts and sixteen left 10%. With the boost ladder (5.5 ns at ss) sixteen cycles at 2.2 GHz are 29 ns, or 5.3 τ_fast, and leave 0.5%. The same wait follows a preset or bypass load (LOAD) and the search's first step at band 0.
 - SETTLE_CYCLES 100. Letting go of the fast path steps vtrkp by a millivolt or two, which settles with τ_slow, so the sequencer releases it on the edge that enters SETTLE and keeps every output gated for SETTLE_CYCLES. Three τ_slow at ss, taken as 50 ns, are 150 ns, or 83 cycles at 2.2 GHz, and 100 is the next round number above that. The placement, a preset and a gated bypass load all end in this wait. A short loss of reference neither moves the DAC nor closes its fast path, so the return goes straight back to tracking, hold or bypass, and a long loss clears the codes and searches again.
-- CLIMB_STEP 4. The search climbs from band 0 in steps of four bands and halves the last step twice, so it never probes more than four bands above one that showed no edge. At ss the line loses its edges from about coarse 24 at 2.0 GHz, far above a band that lies at coarse 0 to 8, while a binary search's first probe at 32 read as a short line there. Climbing costs 8 more cycles than the binary search at tt and at most 17 probes in all (logic bench at 294644d: lock from reset 1984 ns typical, 2144 ns slow, 2160 ns fast and 2337 ns fast at 1.8 GHz, model).
+- CLIMB_STEP 4. The search climbs from band 0 in steps of four bands and halves the last step twice, so it never probes more than four bands above one that showed no edge. At ss the line loses its edges from about coarse 24 at 2.0 GHz, far above a band that lies at coarse 0 to 8, while a binary search's first probe at 32 read as a short line there. Climbing costs 8 more cycles than the binary search at tt and at most 18 probes with band 0 (logic bench at 294644d: lock from reset 1984 ns typical, 2144 ns slow, 2160 ns fast and 2337 ns fast at 1.8 GHz, model).
 - COARSE_SLEW 2. A step of two codes shortens a clk_logic cycle by about 3/8 of two coarse steps, 16 ps at ss, inside the 92 ps of setup slack at the slow corner; a step across a bit boundary kicks tap 0 about as hard at one code as at two. 1 and 4 lock every run as well.
 - DAC_CEILING 1022, LOSS_CLEAR 256. The line bench finds no code at which a mid node misses its swing with the line nearest T at 2 GHz, at any of the three corners, on the cards or with NQS. One code is left under the top so that the sequencer's clamp still compares with a code the DAC can reach. At this ceiling the typical table loses its swing at every coarse code, so the logic bench can't build its track_ceiling case and counts it as failed. LOSS_CLEAR is well above the logic bench's 3 µs loss. A loss seen before clk_logic has answered once since the reset clears the codes at once instead, because code flops that power up at a code that stops tap 0 would otherwise hold it for LOSS_CLEAR (power_up_stop: cleared 140 ns after the release, lock 2260 ns after it, logic bench at 294644d, model).
 
