@@ -23,8 +23,10 @@ GHZ = {"1g8": "1.8", "2g0": "2.0", "2g2": "2.2"}
 
 # Three periods a code read the same taps as eight at every code that passed its edge (ss, 2.0
 # GHz, coarse 0 to 20 in steps of 4), with the delays 0.9 ps apart up to 16 and 3.2 ps at 20,
-# next to the codes that lose their edge. A run's first code gets the line bench's six periods
-# of start on top, because after two it read coarse 4 at 2.2 GHz as a long line.
+# next to the codes that lose their edge. With the three periods in turn at each code of one run
+# the taps were those of the runs at one period and the delays within 0.9 ps. A run's first code
+# gets the line bench's six periods of start on top, because after two it read coarse 4 at 2.2
+# GHz as a long line.
 HOLD_CYCLES = 3
 START_CYCLES = line.BAND_START_CYCLES
 # A code that loses its edge settles later. At ss coarse 32 read 01110000 three periods after a
@@ -53,18 +55,19 @@ def edge_inside(taps):
     return bool(value & ~(value >> 1) & 0x7F)
 
 
-def checked(readings, codes, period_ps):
-    """The readings of one run, in the order of codes, or MeasureError for one that is missing,
-    belongs to another code or is garbled."""
-    if len(readings) != len(codes):
-        raise MeasureError(f"{len(readings)} readings came back for {len(codes)} codes")
-    for reading, (coarse, fine, dac) in zip(readings, codes):
+def checked(readings, steps):
+    """The readings of one run, one for each (coarse, fine, dac, period_ps, hold) step in order,
+    or MeasureError for one that is missing, belongs to another step or is garbled."""
+    if len(readings) != len(steps):
+        raise MeasureError(f"{len(readings)} readings came back for {len(steps)} codes")
+    for reading, (coarse, fine, dac, period_ps, _) in zip(readings, steps):
         if reading is None:
             raise MeasureError(f"no reading came back for coarse {coarse}, fine {fine}, DAC {dac}")
         if ((reading.coarse, reading.fine, reading.dac) != (coarse, fine, dac)
                 or not math.isclose(reading.period_ps, period_ps, abs_tol=1e-6)):
             raise MeasureError(f"a reading of coarse {reading.coarse}, fine {reading.fine}, DAC {reading.dac} at "
-                               f"{reading.period_ps} ps came back for coarse {coarse}, fine {fine}, DAC {dac}")
+                               f"{reading.period_ps} ps came back for coarse {coarse}, fine {fine}, DAC {dac} at "
+                               f"{period_ps} ps")
         taps = reading.taps
         if taps is not None and (not isinstance(taps, str) or len(taps) != TAPS or set(taps) - {"0", "1"}):
             raise MeasureError(f"coarse {coarse}: the taps read {taps!r}, not {TAPS} bits")
@@ -204,9 +207,10 @@ class Case:
         return sum(probe.taps is None for probe in self.probes)
 
 
-def run_case(read, period_ps, parameters, limit=CYCLE_LIMIT):
-    """The search from reset at one input period, closed by read(codes, period_ps, hold), which
-    returns one reading for each (coarse, fine, dac) of codes from a single run.
+def search_case(period_ps, parameters, limit=CYCLE_LIMIT):
+    """The search from reset at one input period, as a generator. It yields (codes, hold), the
+    (coarse, fine, dac) codes to read in one run with each held hold periods, takes back their
+    readings in order, fewer where the run dropped the codes after a lost one, and returns the Case.
 
     A code is read once, with the codes that the search would climb to next, and a reading joins
     the probes when the mirror asks for it. A code that loses its edge is read again alone with
@@ -228,9 +232,9 @@ def run_case(read, period_ps, parameters, limit=CYCLE_LIMIT):
                     count = FIRST_READ_AHEAD if predicted_delay(code, known) is None else READ_AHEAD
                     fallback = probes[-1].taps if probes else SHORT_GUESS
                     codes, hold = ahead(search, code, known, slow, fallback, period_ps, count, limit), HOLD_CYCLES
-                readings = checked(read(codes, period_ps, hold), codes, period_ps)
+                readings = yield codes, hold
                 runs += 1
-                read_count += len(codes)
+                read_count += len(readings)
                 for each, reading in zip(codes, readings):
                     if lost(reading) and hold < LOST_HOLD_CYCLES:
                         slow.add(each)
@@ -246,6 +250,54 @@ def run_case(read, period_ps, parameters, limit=CYCLE_LIMIT):
             band = search.mirror.coarse_target if search.end == "place" else None
             return Case(period_ps, probes, search.end, band, search.cycle, runs, read_count)
     return Case(period_ps, probes, "cycle_limit", None, search.cycle, runs, read_count)
+
+
+def run_cases(read, periods, parameters, limit=CYCLE_LIMIT):
+    """The searches at the periods {tag: period_ps} side by side, closed by read(steps), which
+    returns a reading for each (coarse, fine, dac, period_ps, hold) step of one run. Returns the
+    cases {tag: Case} and the count of runs.
+
+    In each round the requests of every case share one run in ascending codes, at one DAC code,
+    and the readings after the first step that lost its edge are dropped, because the line may
+    not have recovered. A request held for a lost code runs on its own.
+    """
+    cases, waiting = {}, {}
+    generators = {tag: search_case(period, parameters, limit) for tag, period in periods.items()}
+
+    def advance(tag, readings):
+        try:
+            waiting[tag] = generators[tag].send(readings)
+        except StopIteration as stop:
+            cases[tag] = stop.value
+            waiting.pop(tag, None)
+
+    for tag in generators:
+        advance(tag, None)
+    runs = 0
+    while waiting:
+        alone = [tag for tag, (_, hold) in waiting.items() if hold == LOST_HOLD_CYCLES]
+        dac = next(iter(waiting.values()))[0][0][2]
+        group = alone[:1] or [tag for tag, (codes, _) in waiting.items() if codes[0][2] == dac]
+        # the longer period first at a code, as in the check of the hold
+        steps = sorted((((*code, periods[tag], waiting[tag][1]), tag) for tag in group for code in waiting[tag][0]),
+                       key=lambda step: (step[0][0], step[0][1], -step[0][3]))
+        plain = [step for step, _ in steps]
+        readings = checked(read(plain), plain)
+        runs += 1
+        kept = {tag: [] for tag in group}
+        for (_, tag), reading in zip(steps, readings):
+            kept[tag].append(reading)
+            if lost(reading):
+                break
+        for tag in group:
+            advance(tag, kept[tag])
+    return cases, runs
+
+
+def run_case(read, period_ps, parameters, limit=CYCLE_LIMIT):
+    """One search alone, with read(steps) as for run_cases."""
+    cases, _ = run_cases(read, {"alone": period_ps}, parameters, limit)
+    return cases["alone"]
 
 
 def first_past(probes, period_ps):
@@ -295,24 +347,24 @@ def report(tag, case, out=print):
         agrees = "" if case.band is None else (", as the band" if first == case.band else ", not the band")
         out(f"* {GHZ[tag]} GHz: first code past {period:.1f} ps from the probes' delays: {first}{agrees}")
     out(f"* {GHZ[tag]} GHz: {len(case.probes)} probes, {case.lost_probes} lost, {case.tap0_stops} with tap 0 "
-        f"stopped, {case.runs} runs reading {case.codes_read} codes")
+        f"stopped, {case.codes_read} codes read in {case.runs} runs")
 
 
 # Transistor reader
 
-def line_reader(setup, tag, hold_scale=1.0, start=START_CYCLES):
-    """read for run_case: one line run a call. The probe codes are applied directly, so the codes
-    that the coarse slew passes between them are not simulated. hold_scale lengthens every hold,
-    for the check of the counts."""
+def line_reader(setup, hold_scale=1.0, start=START_CYCLES):
+    """read for run_cases: one line run a call, from steps (coarse, fine, dac, period_ps, hold).
+    The probe codes are applied directly, so the codes that the coarse slew passes between them
+    are not simulated. hold_scale lengthens every hold, to check the counts."""
     runs = []
 
-    def read(codes, period_ps, hold):
-        dacs = {dac for *_, dac in codes}
+    def read(steps):
+        dacs = {dac for _, _, dac, _, _ in steps}
         if len(dacs) != 1:
             raise MeasureError(f"one run holds one DAC code, not {sorted(dacs)}")
-        runs.append(codes)
-        steps = [(coarse, fine, period_ps, round(hold * hold_scale)) for coarse, fine, _ in codes]
-        return line.read_codes(setup, f"search_{tag}_{len(runs)}", steps, dac=dacs.pop(), start_cycles=start)
+        runs.append(steps)
+        cycles = [(coarse, fine, period_ps, round(hold * hold_scale)) for coarse, fine, _, period_ps, hold in steps]
+        return line.read_codes(setup, f"search_{len(runs)}", cycles, dac=dacs.pop(), start_cycles=start)
 
     return read
 
@@ -337,14 +389,15 @@ def main():
     print(f"* corner {setup.corner}; the probe codes are applied directly, not through the coarse slew of "
           f"{parameters.coarse_slew} codes a logic cycle")
 
-    cases = {}
+    periods = {tag: PERIODS_PS[tag] for tag in args.only or PERIODS_PS}
     try:
-        for tag in args.only or PERIODS_PS:
-            cases[tag] = run_case(line_reader(setup, tag, args.hold_scale), PERIODS_PS[tag], parameters)
-            report(tag, cases[tag])
+        cases, runs = run_cases(line_reader(setup, args.hold_scale), periods, parameters)
     except (sim.SimError, MeasureError) as error:
         print(f"search bench failed: {error}", file=sys.stderr)
         return 1
+    for tag in periods:
+        report(tag, cases[tag])
+    print(f"* {runs} line runs in all")
     for name, value in figures(cases).items():
         print(f"{name} = {value}")
     print(f"cpu_minutes = {sim.cpu_minutes():.2f}")

@@ -24,23 +24,26 @@ class FakeLine:
     bench's hold for such codes; from stop_from up tap 0 stops."""
 
     def __init__(self, base_ps=375.0, step_ps=20.0, lost_from=None, stop_from=None, lost_taps="01111111",
-                 early_taps=None):
+                 early_taps=None, lost_ratio=None):
         self.base_ps, self.step_ps = base_ps, step_ps
         self.lost_from, self.stop_from, self.lost_taps = lost_from, stop_from, lost_taps
         self.early_taps = early_taps or lost_taps
-        self.calls, self.holds = [], []
+        self.lost_ratio = lost_ratio
+        self.calls, self.holds, self.periods = [], [], []
 
     def delay(self, coarse, fine):
         return self.base_ps + self.step_ps * coarse + 0.5 * fine
 
-    def __call__(self, codes, period_ps, hold=search.HOLD_CYCLES):
-        self.calls.append([coarse for coarse, _, _ in codes])
-        self.holds.append(hold)
+    def __call__(self, steps):
+        self.calls.append([coarse for coarse, *_ in steps])
+        self.holds.append(steps[0][4])
+        self.periods.append([period_ps for *_, period_ps, _ in steps])
         found = []
-        for coarse, fine, dac in codes:
+        for coarse, fine, dac, period_ps, hold in steps:
             if self.stop_from is not None and coarse >= self.stop_from:
                 delay, taps = None, None
-            elif self.lost_from is not None and coarse >= self.lost_from:
+            elif ((self.lost_from is not None and coarse >= self.lost_from)
+                  or (self.lost_ratio is not None and self.delay(coarse, fine) > self.lost_ratio * period_ps)):
                 delay = None
                 taps = self.lost_taps if hold >= search.LOST_HOLD_CYCLES else self.early_taps
             else:
@@ -48,6 +51,9 @@ class FakeLine:
                 taps = taps_at(delay, period_ps)
             found.append(line.CodeReading(coarse, fine, dac, period_ps, delay, taps))
         return found
+
+    def read(self, codes, period_ps, hold=search.HOLD_CYCLES):
+        return self([(*code, period_ps, hold) for code in codes])
 
     def first_past(self, period_ps):
         return next(code for code in range(64) if self.delay(code, 0) > period_ps)
@@ -210,6 +216,43 @@ def test_the_snapshot_reaches_the_mirror_a_cycle_after_its_code(stand_in):
     assert [probe.coarse for probe in case.probes][:2] == [0, 30]
 
 
+# periods side by side
+
+PERIODS = {"1g8": 555.6, "2g0": 500.0, "2g2": 454.5}
+
+
+def test_cases_share_runs_in_ascending_codes(stand_in):
+    stand_in(ClimbStandIn)
+    fake = FakeLine()
+    cases, runs = search.run_cases(fake, PERIODS, None)
+    assert fake.calls == [[0] * 3 + [4] * 3 + [8] * 3 + [12] * 3, [2, 3, 6, 7, 10], [9]]
+    assert fake.periods[0] == [555.6, 500.0, 454.5] * 4
+    assert fake.periods[1] == [454.5, 454.5, 500.0, 500.0, 555.6]
+    assert (runs, sum(case.runs for case in cases.values())) == (3, 7)
+    assert {tag: case.band for tag, case in cases.items()} == {tag: fake.first_past(period)
+                                                               for tag, period in PERIODS.items()}
+
+
+def test_a_lost_step_drops_the_later_steps_of_every_case(stand_in):
+    # 8 loses its edge at 2.2 GHz alone, so 12 is read again for 1.8 GHz, and 8 is never asked for there
+    stand_in(ClimbStandIn)
+    fake = FakeLine(lost_ratio=1.15)
+    cases, _ = search.run_cases(fake, {"1g8": 555.6, "2g2": 454.5}, None)
+    assert fake.calls[0] == [0, 0, 4, 4, 8, 8, 12, 12]
+    assert 12 in fake.calls[1]
+    assert [probe.coarse for probe in cases["1g8"].probes] == [0, 4, 8, 12, 10, 9]
+    assert (cases["1g8"].band, cases["2g2"].band) == (10, 4)
+    assert cases["1g8"].lost_probes == cases["2g2"].lost_probes == 0
+
+
+def test_a_lost_code_is_read_alone(stand_in):
+    stand_in(BinaryStandIn)
+    fake = FakeLine(lost_from=24)
+    search.run_cases(fake, PERIODS, None)
+    assert all(len(call) == 1 for call, hold in zip(fake.calls, fake.holds) if hold == search.LOST_HOLD_CYCLES)
+    assert search.LOST_HOLD_CYCLES in fake.holds
+
+
 # lost edges and stops
 
 def test_lost_probe_counted(stand_in):
@@ -272,8 +315,8 @@ def test_figures_add_up_over_the_periods(stand_in):
 def garbled(change):
     fake = FakeLine()
 
-    def read(codes, period_ps, hold):
-        return change(fake(codes, period_ps, hold))
+    def read(steps):
+        return change(fake(steps))
     return read
 
 
@@ -307,7 +350,7 @@ def test_decisions_fed_to_the_search_fail(stand_in):
 
 def test_predicted_delay_interpolates_and_extends():
     known = {(code, 0, 0): reading for code, reading in
-             zip((0, 4, 8), FakeLine()([(code, 0, 0) for code in (0, 4, 8)], 500.0))}
+             zip((0, 4, 8), FakeLine().read([(code, 0, 0) for code in (0, 4, 8)], 500.0))}
     assert search.predicted_delay((6, 0, 0), known) == pytest.approx(495.0)
     assert search.predicted_delay((12, 0, 0), known) == pytest.approx(615.0)
     assert search.predicted_delay((6, 127, 0), known) is None
@@ -324,16 +367,16 @@ def test_ideal_taps_agree_with_the_transistor_readings():
 # first code past the period
 
 def test_first_past_from_neighbouring_codes():
-    probes = FakeLine()([(code, 0, 0) for code in (0, 4, 8, 6, 7)], 500.0)
+    probes = FakeLine().read([(code, 0, 0) for code in (0, 4, 8, 6, 7)], 500.0)
     assert search.first_past(probes, 500.0) == 7
     assert search.first_past(probes[:3], 500.0) is None
-    assert search.first_past(FakeLine(base_ps=510.0)([(0, 0, 0)], 500.0), 500.0) == 0
-    assert search.first_past(FakeLine()([(0, 0, 0)], 500.0), 500.0) is None
+    assert search.first_past(FakeLine(base_ps=510.0).read([(0, 0, 0)], 500.0), 500.0) == 0
+    assert search.first_past(FakeLine().read([(0, 0, 0)], 500.0), 500.0) is None
 
 
 def test_first_past_leaves_out_lost_codes_and_other_fine_codes():
     fake = FakeLine(lost_from=7)
-    probes = fake([(0, 0, 0), (6, 0, 0), (7, 0, 0), (6, 127, 0)], 500.0)
+    probes = fake.read([(0, 0, 0), (6, 0, 0), (7, 0, 0), (6, 127, 0)], 500.0)
     assert search.first_past(probes, 500.0) is None
 
 
@@ -347,8 +390,8 @@ def test_line_reader_holds_every_code_and_one_dac(monkeypatch):
         return []
 
     monkeypatch.setattr(search.line, "read_codes", read_codes)
-    read = search.line_reader(None, "2g0", hold_scale=2.0, start=2)
-    read([(0, 0, 0), (4, 0, 0)], 500.0, 3)
-    assert calls == [("search_2g0_1", [(0, 0, 500.0, 6), (4, 0, 500.0, 6)], 0, 2)]
+    read = search.line_reader(None, hold_scale=2.0, start=2)
+    read([(0, 0, 0, 555.6, 3), (4, 0, 0, 500.0, 12)])
+    assert calls == [("search_1", [(0, 0, 555.6, 6), (4, 0, 500.0, 24)], 0, 2)]
     with pytest.raises(line.MeasureError):
-        read([(0, 0, 0), (4, 0, 64)], 500.0, 3)
+        read([(0, 0, 0, 500.0, 3), (4, 0, 64, 500.0, 3)])
