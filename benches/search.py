@@ -291,7 +291,7 @@ def run_cases(read, periods, parameters, limit=CYCLE_LIMIT):
                 break
         for tag in group:
             advance(tag, kept[tag])
-    return cases, runs
+    return {tag: cases[tag] for tag in periods}, runs
 
 
 def run_case(read, period_ps, parameters, limit=CYCLE_LIMIT):

@@ -229,8 +229,10 @@ def test_cases_share_runs_in_ascending_codes(stand_in):
     assert fake.periods[0] == [555.6, 500.0, 454.5] * 4
     assert fake.periods[1] == [454.5, 454.5, 500.0, 500.0, 555.6]
     assert (runs, sum(case.runs for case in cases.values())) == (3, 7)
-    assert {tag: case.band for tag, case in cases.items()} == {tag: fake.first_past(period)
-                                                               for tag, period in PERIODS.items()}
+    assert [(tag, case.band) for tag, case in cases.items()] == [(tag, fake.first_past(period))
+                                                                 for tag, period in PERIODS.items()]
+    assert list(search.figures(cases)) == ["search_lost_probes", "search_tap0_stops", "search_ended_in_place",
+                                           "search_band_1g8", "search_band_2g0", "search_band_2g2"]
 
 
 def test_a_lost_step_drops_the_later_steps_of_every_case(stand_in):
