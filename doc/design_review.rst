@@ -325,3 +325,13 @@ Once the carry study had chosen the tracking element and the element and its DAC
      - minor
      - Print it, and take it into the work on supply rejection.
      - Built. The line bench prints the delay's sensitivity to vdd with the element placed and at its lowest code: −0.519, −0.862 and −0.327 ps/mV placed against −0.879, −1.021 and −0.623 ps/mV at DAC 0 at tt, ss and ff in the NQS view (make element-nqs at 00ea858, schematic) The placed line sits at a lower coarse code than the line at DAC 0, so the two figures differ in the bank as well as in the element.
+   * - R46
+     - At ss the binary search's probe at coarse 32 passed no edge to tap 8, read as short, and stopped tap 0.
+     - serious
+     - Climb from band 0 in steps of four.
+     - Built; search bench and model bench.
+   * - R47
+     - Code flops powered up at a stopping code held clk_logic off for LOSS_CLEAR.
+     - serious
+     - Clear the codes at once on a loss before clk_logic's first answer.
+     - Built; powerup_lock_time (model bench).
