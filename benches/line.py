@@ -522,7 +522,7 @@ class BandTable:
     first_past: dict
 
 
-def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line_bands"):
+def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line_bands", probe=None):
     """Line delay per code for the coarse bands that hold the given input periods.
 
     A band is the coarse code that the sequencer tracks from: BAND_BACK codes below the first
@@ -543,13 +543,17 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
     probe 14, and each run BAND_START_CYCLES (6) more to start, about 2.6 CPU seconds a cycle at
     tt. Three periods with the default fine codes take 61 cycles, 2.6 CPU minutes at tt;
     (0, 32, 64, 96, 127) at 500 ps adds 6.
+
+    probe, when given, holds fine-0 rows (coarse, fine, period_ps, delay_ps) that the caller has
+    measured already, None where the edge was lost, and takes the place of run 1.
     """
     periods = sorted({float(period) for period in periods_ps})
     codes = {period: tuple(fine_codes[period] if isinstance(fine_codes, dict) else fine_codes) for period in periods}
     if not periods or any(len(set(c)) != len(c) or list(c) != sorted(c) or not c for c in codes.values()):
         raise MeasureError("the band characterisation needs periods and ascending, distinct fine codes")
-    probe, _ = sweep_steps(setup, f"{name}_probe", [(code, 0, PROBE_PERIOD_PS, PROBE_CYCLES) for code in PROBE_CODES],
-                           start_cycles=BAND_START_CYCLES)
+    if probe is None:
+        probe, _ = sweep_steps(setup, f"{name}_probe", [(code, 0, PROBE_PERIOD_PS, PROBE_CYCLES) for code in PROBE_CODES],
+                               start_cycles=BAND_START_CYCLES)
     known = {coarse: delay for coarse, _, _, delay in probe if delay is not None}
     firsts = {period: first_past(known.items(), period) for period in periods}
 
@@ -573,7 +577,7 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
         raise MeasureError(f"{name}: the first code past {todo} ps moved on every attempt")
 
     table = {}
-    for coarse, fine, period, delay in measured + [(c, 0, PROBE_PERIOD_PS, d) for c, _, _, d in probe if d is not None]:
+    for coarse, fine, period, delay in measured + [(c, 0, p, d) for c, _, p, d in probe if d is not None]:
         table.setdefault((coarse, fine), (delay, period))
     path = setup.folder / f"{name}.csv"
     with open(path, "w", newline="") as file:

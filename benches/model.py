@@ -60,6 +60,10 @@ class Fit:
     vdd: float
     element_cpu_minutes: float
     corner: str
+    marks_csv: Path = None
+    readings: list = dataclasses.field(default_factory=list)
+    powerup: tuple = None
+    marks_cpu_minutes: float = 0.0
 
 
 # Characterisation
@@ -166,13 +170,116 @@ def measure_element(setup, coarse_codes, vdd, ceiling):
     return path, model.ElementTable.from_csv(path)
 
 
+# Lost and stopped codes. Every period of the lock runs reads fine 0 at these coarse codes and
+# then the slowest code, in one run, and the slowest code again with the DAC at its ceiling.
+# The multiples of eight are the binary search's first three probes, and the climb's
+# multiples of four fall between them.
+MARK_COARSE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+SLOWEST_CODE = (63, 127)
+# At ss and 500 ps a hold of two periods read the same codes lost and stopped as a hold of six,
+# and a 1 followed by 0 at the same codes, with single bits apart at coarse 24 and 28.
+MARK_CYCLES = 2
+# A later period starts after codes that can have stopped tap 0, so its first code waits longer.
+MARK_RESTART_CYCLES = 4
+
+
+def mark_steps(periods):
+    steps = []
+    for index, period in enumerate(periods):
+        codes = [(coarse, 0) for coarse in MARK_COARSE_CODES] + [SLOWEST_CODE]
+        steps += [(coarse, fine, period, MARK_RESTART_CYCLES if index and not number else MARK_CYCLES)
+                  for number, (coarse, fine) in enumerate(codes)]
+    return steps
+
+
+def mark_of(reading):
+    if reading.taps is None:
+        return "stopped"
+    return "lost" if reading.delay_ps is None else "passed"
+
+
+def write_marks(path, corner, readings):
+    with open(path, "w", newline="") as file:
+        file.write(f"# codes that lose tap 8's edge or stop tap 0 at {corner}, transistors, benches/model.py\n")
+        writer = csv.writer(file)
+        writer.writerow(["period_ps", "coarse", "fine", "dac", "mark", "taps", "delay_ps"])
+        for reading in readings:
+            delay = "" if reading.delay_ps is None else f"{reading.delay_ps:.3f}"
+            writer.writerow([f"{reading.period_ps:g}", reading.coarse, reading.fine, reading.dac, mark_of(reading),
+                             reading.taps or "", delay])
+
+
+def probe_rows(readings):
+    """Fine-0 delays for the band search, one a coarse code: at the nominal period where the code
+    passed there, else at the first other period where it did, else None."""
+    found = {}
+    for reading in sorted(readings, key=lambda r: (r.period_ps != PERIOD_PS, r.period_ps)):
+        if reading.fine or reading.dac:
+            continue
+        if found.get(reading.coarse, (None, None))[1] is None:
+            found[reading.coarse] = (reading.period_ps, reading.delay_ps)
+    return [(coarse, 0, period, delay) for coarse, (period, delay) in sorted(found.items())]
+
+
+def powerup_code(readings, ceiling):
+    """The code that the code flops come up at: the stopped code at the nominal period with the
+    highest DAC code, or the slowest code at the ceiling where none stopped tap 0. Returns
+    ((coarse, fine, dac), stopped)."""
+    stopped = [(r.dac, r.coarse, r.fine) for r in readings if r.period_ps == PERIOD_PS and mark_of(r) == "stopped"]
+    if not stopped:
+        return (*SLOWEST_CODE, ceiling), False
+    dac, coarse, fine = max(stopped)
+    return (coarse, fine, dac), True
+
+
+def period_name(period_ps):
+    return f"{1e3 / period_ps:.1f}".replace(".", "g")
+
+
+def mark_figures(readings):
+    """The first coarse code at fine 0 and DAC 0 that lost tap 8's edge and the first that stopped
+    tap 0, at each period where one did."""
+    found = []
+    for period in sorted({reading.period_ps for reading in readings}):
+        row = [r for r in readings if r.period_ps == period and r.fine == 0 and r.dac == 0]
+        lost = [r.coarse for r in row if mark_of(r) != "passed"]
+        stopped = [r.coarse for r in row if mark_of(r) == "stopped"]
+        if lost:
+            found.append((f"first_lost_coarse_{period_name(period)}", min(lost)))
+        if stopped:
+            found.append((f"first_stopped_coarse_{period_name(period)}", min(stopped)))
+    return found
+
+
+def print_marks(readings, out=print):
+    for period in sorted({reading.period_ps for reading in readings}):
+        row = [r for r in readings if r.period_ps == period]
+        out(f"* codes at {period:g} ps (coarse fine dac, delay, snap1..snap8): " + "; ".join(
+            f"{r.coarse} {r.fine} {r.dac} " + ("stopped" if r.taps is None else
+                                                f"{'lost' if r.delay_ps is None else f'{r.delay_ps:.1f}'} {r.taps}")
+            for r in row))
+
+
+def measure_marks(setup, periods, ceiling):
+    readings = line.read_codes(setup, "model_marks", mark_steps(periods))
+    readings += line.read_codes(setup, "model_marks_ceiling", [(*SLOWEST_CODE, PERIOD_PS, MARK_CYCLES)], dac=ceiling)
+    path = setup.folder / "model_marks.csv"
+    write_marks(path, setup.corner, readings)
+    return path, readings
+
+
 def characterise(setup):
-    """Line table, detector and sampler offsets, the line's sensitivity and the tracking element's
-    added delay at this corner."""
+    """Line table, detector and sampler offsets, the line's sensitivity, the codes that lose their
+    edge and the tracking element's added delay at this corner."""
     sign, offset = detector_fit(setup)
     periods = sorted({*EDGE_PERIODS_PS, PERIOD_PS})
+    ceiling = loop.placement_rule().ceiling
+    before = sim.cpu_minutes()
+    marks_csv, readings = measure_marks(setup, periods, ceiling)
+    marks_minutes = sim.cpu_minutes() - before
+    print_marks(readings)
     fine_codes = {period: NOMINAL_FINE_CODES if period == PERIOD_PS else EDGE_FINE_CODES for period in periods}
-    measured = line.characterise_bands(setup, periods, fine_codes, name="model_bands")
+    measured = line.characterise_bands(setup, periods, fine_codes, name="model_bands", probe=probe_rows(readings))
     rows = [(coarse, fine, delay) for coarse, fine, delay, _ in measured.rows]
     table_csv = setup.folder / "model_line_codes.csv"
     write_table(table_csv, setup.corner, rows)
@@ -194,19 +301,22 @@ def characterise(setup):
 
     before = sim.cpu_minutes()
     codes = element_coarse_codes(measured.bands)
-    element_csv, element = measure_element(setup, codes, vdd, loop.placement_rule().ceiling)
+    element_csv, element = measure_element(setup, codes, vdd, ceiling)
     element_minutes = sim.cpu_minutes() - before
     print(f"* element: added delay at coarse {', '.join(map(str, codes))}, fine {ELEMENT_FINE}, vtrkp and vtrkn at the "
           f"ideal DAC's levels up to its ceiling, in {element_csv.name}")
     return Fit(table_csv, table, offset, float(sampler_offset),
                model.Sensitivity(found["ps_per_mv"], found["ps_per_c"], found["delay_ps"]), drift,
                dict(measured.bands), len(rows), sign, (band, fine), model.TauTable(taus), measured.rows, vddl_minutes,
-               element_csv, element, vdd, element_minutes, setup.corner)
+               element_csv, element, vdd, element_minutes, setup.corner, marks_csv, readings,
+               powerup_code(readings, ceiling), marks_minutes)
 
 
 # Runs around the RTL
 
 LOCK_LIMIT_US = 6.0
+# Long enough to see the lock that only the reference monitor's clear of the codes lets start
+POWERUP_LIMIT_US = 10.0
 RELOCK_LIMIT_US = 3.0
 HOLD_US = 1.0
 LOSS_US = 1.0
@@ -228,7 +338,7 @@ def plant_config_values(fit):
     return {"period_ps": PERIOD_PS, "offset_ps": -fit.detector_offset_ps, "sign": fit.detector_sign,
             "sampler_offset_ps": [fit.sampler_offset_ps] * 2, "sensitivity": dataclasses.asdict(fit.sensitivity),
             "vddl_tau": fit.taus.rows(), "element": str(fit.element_csv), "corner": fit.corner, "vdd_v": fit.vdd,
-            "quasi_static": 1.0}
+            "quasi_static": 1.0, "marks": str(fit.marks_csv) if fit.marks_csv else None}
 
 
 def plant_config(fit, folder):
@@ -267,9 +377,14 @@ def around_rtl(fit, folder):
             **plant, "lock_limit_us": LOCK_LIMIT_US, "hold_us": HOLD_US, "drift": dataclasses.asdict(fit.drift),
             "preset": list(preset)})
         results["drift_preset"]["preset"] = list(preset)
+    code, stopped = fit.powerup
+    results["powerup"] = cocotb_run.run(runner, folder, "test_model_cases", "powerup", {
+        **plant, "lock_limit_us": POWERUP_LIMIT_US, "hold_us": HOLD_US, "powerup": list(code)})
+    results["powerup"].update(code=list(code), marked_stopped=int(stopped))
+    # An input slower than the whole line loses no edge anywhere, and no marks were measured there.
     longest = fit.table.delay_ps(model.COARSE_CODES - 1, model.FINE_CODES - 1)
     results["too_slow"] = cocotb_run.run(runner, folder, "test_model_cases", "too_slow", {
-        **plant, "period_ps": TOO_SLOW_MARGIN * longest, "run_us": TOO_SLOW_RUN_US})
+        **plant, "marks": None, "period_ps": TOO_SLOW_MARGIN * longest, "run_us": TOO_SLOW_RUN_US})
     results["too_slow"]["period_ps"] = TOO_SLOW_MARGIN * longest
     return results
 
@@ -349,6 +464,17 @@ def rtl_figures(results):
     if "too_slow" in slow:
         found.append(("too_slow_flagged", slow["too_slow"]))
         found.append(("too_slow_open_cycles", slow["open_cycles"]))
+    powerup = results.get("powerup")
+    if powerup is not None:
+        found += [(f"powerup_{name}", value) for name, value in zip(("coarse", "fine", "dac"), powerup["code"])]
+        found.append(("powerup_marked_stopped", powerup["marked_stopped"]))
+        if "tap0_stopped" in powerup:
+            found.append(("powerup_tap0_stopped", powerup["tap0_stopped"]))
+        if powerup.get("lock_time_ns") is None:
+            found.append(("powerup_held", 0))
+        else:
+            found.append(("powerup_lock_time_us", powerup["lock_time_ns"] / 1e3))
+            found.append(("powerup_held", powerup["lock_held"]))
     return found
 
 
@@ -407,14 +533,19 @@ def main(argv=None):
         ("characterisation_cpu_minutes", sim.cpu_minutes()),
         ("vddl_cpu_minutes", fit.vddl_cpu_minutes),
         ("element_cpu_minutes", fit.element_cpu_minutes),
+        ("marks_cpu_minutes", fit.marks_cpu_minutes),
     ]
+    figures += mark_figures(fit.readings)
     figures += [(f"band_{period:g}ps", band) for period, band in fit.bands.items()]
     figures += list(line.vddl_figures(fit.taus.rows()).items())
     print_figures(figures)
 
     results = around_rtl(fit, setup.folder)
     print(f"* model at {setup.corner} around the RTL: cacsam_logic in Icarus under cocotb, line and detector from the "
-          "model, the fine code through vddl's lag")
+          f"model, the fine code through vddl's lag, the codes marked lost or stopped in {fit.marks_csv.name}")
+    code, stopped = fit.powerup
+    print(f"* powerup: the code flops come up at coarse {code[0]}, fine {code[1]}, DAC {code[2]}, which "
+          + (f"stopped tap 0 at {PERIOD_PS:g} ps on transistors" if stopped else "stopped no tap 0 on transistors, nor did any code read"))
     for name, result in results.items():
         if result.get("test_failed"):
             print(f"* the {name} run ended with a failed check, see {setup.folder / 'rtl'}")

@@ -420,6 +420,104 @@ class Drift:
         return 2 * self.ramp_us
 
 
+MARKS = ("passed", "lost", "stopped")
+MARK_COLUMNS = ("period_ps", "coarse", "fine", "dac", "mark", "taps")
+# The marks are measured at 455, 500 and 556 ps, and the lock cases run at 1e3 / 2.2 and 1e3 / 1.8 GHz
+# rounded to the harness's whole picoseconds, within half a picosecond of them.
+MARK_PERIOD_TOLERANCE_PS = 1.0
+
+
+@dataclasses.dataclass(frozen=True)
+class Mark:
+    coarse: int
+    fine: int
+    dac: int
+    mark: str
+    taps: str | None
+
+    @property
+    def code(self):
+        return (self.coarse, self.fine, self.dac)
+
+
+class CodeMarks:
+    """Codes measured on transistors at one input period: passed, lost (no whole edge reaches tap 8,
+    with the taps' reading) or stopped (tap 0 stopped).
+
+    A code at or below a passed code in coarse, fine and DAC passes. Otherwise a code at or above a
+    stopped code in all three stops, and one at or above a lost code is lost, with the reading of the
+    highest lost code under it. Any other code is left to the line table.
+    """
+
+    def __init__(self, rows, period_ps):
+        marks = {}
+        for coarse, fine, dac, mark, taps in rows:
+            if not (0 <= coarse < COARSE_CODES and 0 <= fine < FINE_CODES and 0 <= dac < DAC_CODES):
+                raise TableError(f"marked code out of range: ({coarse}, {fine}, {dac})")
+            if mark not in MARKS:
+                raise TableError(f"unknown mark {mark!r} at ({coarse}, {fine}, {dac})")
+            if mark == "stopped" and taps is not None:
+                raise TableError(f"({coarse}, {fine}, {dac}) stopped tap 0 but has a reading {taps}")
+            if mark != "stopped" and (taps is None or len(taps) != 8 or set(taps) - {"0", "1"}):
+                raise TableError(f"({coarse}, {fine}, {dac}) is {mark} with the reading {taps!r}, not eight bits")
+            if (coarse, fine, dac) in marks:
+                raise TableError(f"({coarse}, {fine}, {dac}) marked twice at {period_ps:g} ps")
+            marks[(coarse, fine, dac)] = Mark(coarse, fine, dac, mark, taps)
+        if not marks:
+            raise TableError(f"no marked codes at {period_ps:g} ps")
+        self.period_ps = period_ps
+        self.marks = sorted(marks.values(), key=lambda mark: mark.code)
+
+    @classmethod
+    def from_csv(cls, path, period_ps):
+        """The marks measured at period_ps from a file with the columns period_ps, coarse, fine, dac,
+        mark and taps. A period that the file does not hold fails."""
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"no code marks at {path}")
+        found = {}
+        with open(path, newline="") as file:
+            lines = (line for line in file if line.strip() and not line.lstrip().startswith("#"))
+            reader = csv.DictReader(lines)
+            if reader.fieldnames is None or not set(MARK_COLUMNS) <= set(reader.fieldnames):
+                raise TableError(f"{path} needs the columns {', '.join(MARK_COLUMNS)}")
+            for number, row in enumerate(reader, start=2):
+                try:
+                    period = float(row["period_ps"])
+                    taps = row["taps"].strip()
+                    code = (int(row["coarse"]), int(row["fine"]), int(row["dac"]))
+                    mark = row["mark"].strip()
+                except (AttributeError, TypeError, ValueError) as error:
+                    raise TableError(f"{path} row {number}: {error}") from None
+                if not (math.isfinite(period) and period > 0):
+                    raise TableError(f"{path} row {number}: bad period {period}")
+                found.setdefault(period, []).append((*code, mark, taps or None))
+        near = [period for period in found if abs(period - period_ps) <= MARK_PERIOD_TOLERANCE_PS]
+        if len(near) != 1:
+            measured = ", ".join(f"{period:g}" for period in sorted(found)) or "none"
+            raise TableError(f"{path} has {'no' if not near else 'more than one'} period of marks at {period_ps:g} ps "
+                             f"(measured: {measured})")
+        return cls(found[near[0]], near[0])
+
+    def at(self, coarse, fine, dac):
+        """("stopped", None), ("lost", reading) or None for a code that the marks leave to the table."""
+        def under(mark):
+            return mark.coarse <= coarse and mark.fine <= fine and mark.dac <= dac
+
+        if any(mark.mark == "passed" and coarse <= mark.coarse and fine <= mark.fine and dac <= mark.dac
+               for mark in self.marks):
+            return None
+        if any(mark.mark == "stopped" and under(mark) for mark in self.marks):
+            return "stopped", None
+        lost = [mark for mark in self.marks if mark.mark == "lost" and under(mark)]
+        return ("lost", max(lost, key=lambda mark: mark.code).taps) if lost else None
+
+
+def reading_taps(reading):
+    """Taps 1 to 8 from a reading written snap1 first."""
+    return {k: int(bit) for k, bit in enumerate(reading, start=1)}
+
+
 def wrap(error_ps, period_ps):
     """Phase error folded into [-T/2, T/2), as the arbiter pairs tap 8 with the nearest ref edge."""
     return (error_ps + period_ps / 2) % period_ps - period_ps / 2
@@ -481,11 +579,14 @@ class Plant:
     tau_slow_ps otherwise, and it follows the supply's drift. Where the element has lost the
     swing the taps pass no edge: the detector decides nothing and every tap reads 0. With
     stop_limit, tap 0 and so clk_logic stop while coarse + trk is above it (stopped()).
+
+    With marks (CodeMarks measured at this period) a lost code makes no decision and the sampler
+    reads the recorded taps, and a stopped code stops tap 0 like stop_limit.
     """
 
     def __init__(self, table, period_ps, offset_ps=0.0, jitter_ps=0.0, seed=1, sign=1, duty=0.5,
                  sampler_offset_ps=0.0, sensitivity=None, taus=None, element=None, vdd_v=0.7,
-                 tau_slow_ps=TAU_SLOW_PS, tau_fast_ps=TAU_FAST_PS, stop_limit=None):
+                 tau_slow_ps=TAU_SLOW_PS, tau_fast_ps=TAU_FAST_PS, stop_limit=None, marks=None):
         self.table = table if isinstance(table, LineTable) else LineTable.from_csv(table)
         self.period_ps = period_ps
         self.offset_ps = offset_ps
@@ -500,6 +601,7 @@ class Plant:
         self.tau_slow_ps = tau_slow_ps
         self.tau_fast_ps = tau_fast_ps
         self.stop_limit = stop_limit
+        self.marks = marks
         self.vtrkp = None
         self.line_fine = None
         self.vdd_mv = 0.0
@@ -527,14 +629,24 @@ class Plant:
 
     def total_ps(self, coarse, fine, trk=0):
         """Settled delay with the element at trk, or None where the line has lost its swing."""
+        if self.mark(coarse, fine, trk):
+            return None
         line = self.delay_ps(coarse, fine)
         if self.element is None:
             return line
         added = self.element.added_ps(coarse, self.vtrkp_target(trk))
         return None if added is None else line + added * self.scale()
 
-    def stopped(self, coarse, trk):
-        return self.stop_limit is not None and coarse + trk > self.stop_limit
+    def mark(self, coarse, fine, trk):
+        if self.marks is None:
+            return None
+        return self.marks.at(coarse, int(round(fine)), trk)
+
+    def stopped(self, coarse, trk, fine=0):
+        if self.stop_limit is not None and coarse + trk > self.stop_limit:
+            return True
+        mark = self.mark(coarse, fine, trk)
+        return mark is not None and mark[0] == "stopped"
 
     def settle(self):
         """vddl settles at the code on the lines, as it does while the reference is away."""
@@ -587,6 +699,11 @@ class Plant:
             raise PlantError("no reference: the plant makes no decision and the logic gets no clock")
         line = self.edge_delays(coarse, fine)
         added = self.element_delays(coarse, trk, trk_fast)
+        mark = self.mark(coarse, fine, trk)
+        if mark is not None:
+            # no tap 8 edge for the detector; a stopped tap 0 clocks no snapshot either
+            kind, reading = mark
+            return np.full(REF_PER_LOGIC, np.nan), False, False, reading_taps(reading) if kind == "lost" else None
         lost = [value is None for value in added]
         delays = np.array([delay + (value or 0.0) for delay, value in zip(line, added)])
         errors = (delays - self.period_ps + self.period_ps / 2) % self.period_ps - self.period_ps / 2 + self.offset_ps

@@ -28,9 +28,10 @@ ID, CONTROL, MANUAL, PRESET, OUTPUT_ENABLE, STATUS, CODES, EVENTS = range(0, 0x2
 
 def make_plant(config):
     """The model's plant from a case's configuration: line table, offsets, sensitivity and, when
-    given, vddl's time constants, the tracking element and a code limit that stops tap 0. With the
-    element the configuration names its corner, whose DAC time constants the plant takes from the
-    model's table unless tau_slow_ps and tau_fast_ps are given."""
+    given, vddl's time constants, the tracking element, a code limit that stops tap 0 and the
+    file of codes marked lost or stopped, read at the configured period. With the element the
+    configuration names its corner, whose DAC time constants the plant takes from the model's
+    table unless tau_slow_ps and tau_fast_ps are given."""
     sensitivity = config.get("sensitivity")
     offsets = config.get("sampler_offset_ps", 0.0)
     if isinstance(offsets, list):
@@ -43,12 +44,14 @@ def make_plant(config):
             raise model.TableError("a plant with the tracking element needs the corner of its DAC time constants")
         element = model.ElementTable.from_csv(element, config.get("quasi_static", 1.0))
         dac_taus = model.dac_time_constants(config["corner"])
+    marks = model.CodeMarks.from_csv(config["marks"], config["period_ps"]) if config.get("marks") else None
     return model.Plant(model.LineTable.from_csv(config["table"]), config["period_ps"],
                        offset_ps=config.get("offset_ps", 0.0), sign=config.get("sign", 1), duty=config.get("duty", 0.5),
                        sampler_offset_ps=offsets, sensitivity=model.Sensitivity(**sensitivity) if sensitivity else None,
                        taus=model.TauTable(taus) if taus else None, element=element or None,
                        vdd_v=config.get("vdd_v", 0.7), tau_slow_ps=config.get("tau_slow_ps", dac_taus[0]),
-                       tau_fast_ps=config.get("tau_fast_ps", dac_taus[1]), stop_limit=config.get("stop_limit"))
+                       tau_fast_ps=config.get("tau_fast_ps", dac_taus[1]), stop_limit=config.get("stop_limit"),
+                       marks=marks)
 
 
 def message(row):
@@ -188,6 +191,8 @@ class Harness:
 
     def delay_of(self, row):
         """Line delay of a trace row, with the element at that row's vtrkp; None without swing."""
+        if self.plant.mark(row["coarse"], row["line_fine"], row.get("trk", 0)):
+            return None
         delay = self.plant.delay_ps(row["coarse"], row["line_fine"])
         if self.plant.element is None or row.get("vtrkp") is None:
             return delay
@@ -197,7 +202,7 @@ class Harness:
     def tap0_stopped(self):
         """True while the codes on the pins stop tap 0, and so clk_logic."""
         codes = self.read_codes()
-        return codes is not None and self.plant.stopped(codes[0], codes[4])
+        return codes is not None and self.plant.stopped(codes[0], codes[4], codes[1])
 
     async def _logic_clock(self):
         """One loop a logic cycle: rising edge, read the codes, run the plant, drive the flags."""

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import cocotb
+from cocotb.triggers import Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import cacsam_logic as mirror  # noqa: E402
@@ -17,6 +18,7 @@ from tb.closed_loop import CONTROL, PRESET, STATUS, Harness, make_plant  # noqa:
 TOO_SLOW = 1 << 3
 ENABLE, PRESET_ENABLE, RESTART = 1 << 0, 1 << 3, 1 << 4
 PRESET_SETTLE_PS = 1e6
+FINE_FRACTION_BITS = 6
 
 
 def load_config():
@@ -135,6 +137,45 @@ async def lock_at(dut):
     record = Recorder(config)
     harness = Harness(dut, make_plant(config))
     await harness.start()
+    start = await harness.release_reset()
+    if not await lock_from(harness, record, "lock_time", start, config["lock_limit_us"]):
+        return
+    await hold(harness, record, "lock", config["hold_us"])
+
+
+def power_up_codes(dut, coarse, fine, trk):
+    """The code flops, which have no reset, as they might come up: at a code, with the DAC's fast
+    path open and the thermometer lines and accumulator at the fine code."""
+    sixteens, units = divmod(fine, 16)
+    dut.sequencer.coarse.value = coarse
+    dut.sequencer.coarse_target.value = coarse
+    dut.sequencer.trk.value = trk
+    dut.sequencer.trk_fast.value = 0
+    dut.filter.accumulator.value = fine << FINE_FRACTION_BITS
+    dut.filter.fine.value = fine
+    dut.therm.m.value = (1 << sixteens) - 1
+    dut.therm.u.value = (1 << units) - 1
+
+
+@cocotb.test()
+async def powerup(dut):
+    """The code flops come up at the configured code with the reset held, then lock from the release."""
+    config = load_config()
+    record = Recorder(config)
+    harness = Harness(dut, make_plant(config))
+    coarse, fine, trk = config["powerup"]
+
+    # The codes go on before the harness starts clk_logic, because a single edge with the reset
+    # held would take them toward minimum delay.
+    dut.rst_n.value = 0
+    power_up_codes(dut, coarse, fine, trk)
+    await Timer(1, unit="ps")
+    codes = harness.read_codes()
+    assert codes is not None and (codes[0], codes[1], codes[4]) == (coarse, fine, trk), \
+        f"the code flops read {codes}, not the deposited ({coarse}, {fine}, {trk})"
+
+    await harness.start()
+    record["tap0_stopped"] = int(harness.tap0_stopped())
     start = await harness.release_reset()
     if not await lock_from(harness, record, "lock_time", start, config["lock_limit_us"]):
         return
