@@ -216,7 +216,7 @@ def probe_rows(readings):
     for reading in sorted(readings, key=lambda r: (r.period_ps != PERIOD_PS, r.period_ps)):
         if reading.fine or reading.dac:
             continue
-        if found.get(reading.coarse, (None, None))[1] is None:
+        if reading.coarse not in found or (found[reading.coarse][1] is None and reading.delay_ps is not None):
             found[reading.coarse] = (reading.period_ps, reading.delay_ps)
     return [(coarse, 0, period, delay) for coarse, (period, delay) in sorted(found.items())]
 
