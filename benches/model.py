@@ -545,7 +545,8 @@ def main(argv=None):
           f"model, the fine code through vddl's lag, the codes marked lost or stopped in {fit.marks_csv.name}")
     code, stopped = fit.powerup
     print(f"* powerup: the code flops come up at coarse {code[0]}, fine {code[1]}, DAC {code[2]}, which "
-          + (f"stopped tap 0 at {PERIOD_PS:g} ps on transistors" if stopped else "stopped no tap 0 on transistors, nor did any code read"))
+          + (f"stopped tap 0 at {PERIOD_PS:g} ps on transistors" if stopped
+             else f"is the slowest code, since no code read at {PERIOD_PS:g} ps stopped tap 0 on transistors"))
     for name, result in results.items():
         if result.get("test_failed"):
             print(f"* the {name} run ended with a failed check, see {setup.folder / 'rtl'}")

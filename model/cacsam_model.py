@@ -422,8 +422,8 @@ class Drift:
 
 MARKS = ("passed", "lost", "stopped")
 MARK_COLUMNS = ("period_ps", "coarse", "fine", "dac", "mark", "taps")
-# The marks are measured at 455, 500 and 556 ps, and the lock cases run at 1e3 / 2.2 and 1e3 / 1.8 GHz
-# rounded to the harness's whole picoseconds, within half a picosecond of them.
+# The lock runs at 2.2 and 1.8 GHz (454.5 and 555.5 ps in the harness's whole picoseconds) take
+# the marks measured at 455 and 556 ps.
 MARK_PERIOD_TOLERANCE_PS = 1.0
 
 
