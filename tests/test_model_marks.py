@@ -220,3 +220,21 @@ def test_powerup_figures():
     found = dict(bench.rtl_figures({**base, "powerup": {"code": [63, 127, 1022], "marked_stopped": 1, "tap0_stopped": 1,
                                                         "lock_time_ns": 1250.0, "lock_held": 1}}))
     assert found["powerup_lock_time_us"] == pytest.approx(1.25) and found["powerup_held"] == 1
+
+
+def test_bands_take_the_probe_they_are_given(monkeypatch, tmp_path):
+    runs = []
+
+    def sweep_steps(setup, name, steps, **_):
+        runs.append(name)
+        return [(coarse, fine, period, 375.0 + 20.0 * coarse + 0.5 * fine) for coarse, fine, period, _ in steps], None
+
+    monkeypatch.setattr(bench.line, "sweep_steps", sweep_steps)
+    setup = bench.sim.Setup("ss_0v665_105c", None, None, tmp_path, {})
+    probe = [(0, 0, 500.0, 375.0), (8, 0, 500.0, 535.0), (16, 0, 500.0, 695.0), (24, 0, 556.0, 855.0),
+             (32, 0, 500.0, None)]
+    found = bench.line.characterise_bands(setup, (455.0, 500.0, 556.0), name="bands", probe=probe)
+    assert runs == ["bands_0"]
+    assert found.first_past == {455.0: 5, 500.0: 7, 556.0: 10}
+    assert found.bands == {455.0: 3, 500.0: 5, 556.0: 8}
+    assert (24, 0, 855.0, 556.0) in found.rows and not any(coarse == 32 for coarse, *_ in found.rows)
