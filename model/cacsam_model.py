@@ -470,8 +470,8 @@ class CodeMarks:
 
     @classmethod
     def from_csv(cls, path, period_ps):
-        """The marks measured at period_ps from a file with the columns period_ps, coarse, fine, dac,
-        mark and taps. A period that the file does not hold fails."""
+        """The marks measured nearest period_ps from a file with the columns period_ps, coarse, fine,
+        dac, mark and taps. A period that the file does not hold fails."""
         path = Path(path)
         if not path.is_file():
             raise TableError(f"no code marks at {path}")
@@ -492,12 +492,11 @@ class CodeMarks:
                 if not (math.isfinite(period) and period > 0):
                     raise TableError(f"{path} row {number}: bad period {period}")
                 found.setdefault(period, []).append((*code, mark, taps or None))
-        near = [period for period in found if abs(period - period_ps) <= MARK_PERIOD_TOLERANCE_PS]
-        if len(near) != 1:
+        near = min(found, key=lambda period: abs(period - period_ps), default=None)
+        if near is None or abs(near - period_ps) > MARK_PERIOD_TOLERANCE_PS:
             measured = ", ".join(f"{period:g}" for period in sorted(found)) or "none"
-            raise TableError(f"{path} has {'no' if not near else 'more than one'} period of marks at {period_ps:g} ps "
-                             f"(measured: {measured})")
-        return cls(found[near[0]], near[0])
+            raise TableError(f"{path} has no marks at {period_ps:g} ps (measured: {measured})")
+        return cls(found[near], near)
 
     def at(self, coarse, fine, dac):
         """("stopped", None), ("lost", reading) or None for a code that the marks leave to the table."""

@@ -88,8 +88,15 @@ def test_the_marks_are_those_of_the_plants_own_period(tmp_path):
     found = model.CodeMarks.from_csv(marks_file(tmp_path), 1e3 / 2.2)
     assert found.period_ps == 455.0 and found.at(20, 0, 0) == ("lost", "00110001")
     assert found.at(52, 0, 0) == ("lost", "00110001")
-    with pytest.raises(model.TableError, match="no period"):
+    with pytest.raises(model.TableError, match="no marks at 556"):
         model.CodeMarks.from_csv(marks_file(tmp_path), 556.0)
+
+
+def test_a_nominal_period_beside_an_edge_takes_its_own_marks(tmp_path):
+    text = MARKS + "454.6,0,0,0,passed,00001111\n454.6,28,0,0,lost,01110011\n"
+    assert model.CodeMarks.from_csv(marks_file(tmp_path, text), 454.6).at(24, 0, 0) is None
+    assert model.CodeMarks.from_csv(marks_file(tmp_path, text), 1e3 / 2.2).at(24, 0, 0) is None
+    assert model.CodeMarks.from_csv(marks_file(tmp_path, text), 455.0).at(24, 0, 0) == ("lost", "00110001")
 
 
 class Signal:
@@ -136,7 +143,8 @@ def test_a_stopped_code_stops_the_harness_clock(tmp_path):
     "period_ps,coarse,fine,dac,mark,taps\n500,x,0,0,lost,00110011\n",
     "period_ps,coarse,fine,dac,mark,taps\n500,64,0,0,lost,00110011\n",
     "period_ps,coarse,fine,dac,mark,taps\n500,24,0,0,lost,00110011\n500,24,0,0,passed,00110011\n",
-    "period_ps,coarse,fine,dac,mark,taps\n500,24,0,0,lost,00110011\n500.5,32,0,0,lost,01111111\n",
+    "period_ps,coarse,fine,dac,mark,taps\n500,24,0,0,lost,00110011\nx,32,0,0,lost,01111111\n",
+    "period_ps,coarse,fine,dac,mark,taps\n500,24,0,0,lost,00110011\n-500,32,0,0,lost,01111111\n",
 ])
 def test_a_garbled_marks_file_fails(tmp_path, text):
     with pytest.raises(model.TableError):

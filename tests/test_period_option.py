@@ -260,15 +260,20 @@ def test_mismatch_servo_starts_at_the_period(monkeypatch, tmp_path):
 def test_model_bands_keep_the_range_ends(monkeypatch):
     seen = {}
 
-    def bands(setup, periods, fine_codes, name):
+    def marks(setup, periods, ceiling):
+        seen["marks"] = list(periods)
+        return None, []
+
+    def bands(setup, periods, fine_codes, name, probe):
         seen["periods"], seen["fine_codes"] = list(periods), fine_codes
         raise Parsed
 
     monkeypatch.setattr(model_bench, "detector_fit", lambda setup: (1, 0.0))
+    monkeypatch.setattr(model_bench, "measure_marks", marks)
     monkeypatch.setattr(line, "characterise_bands", bands)
     monkeypatch.setattr(model_bench, "PERIOD_PS", 454.6)
     with pytest.raises(Parsed):
         model_bench.characterise(None)
-    assert seen["periods"] == [454.6, 455.0, 556.0]
+    assert seen["periods"] == seen["marks"] == [454.6, 455.0, 556.0]
     assert seen["fine_codes"][454.6] == model_bench.NOMINAL_FINE_CODES
     assert seen["fine_codes"][455.0] == model_bench.EDGE_FINE_CODES
