@@ -170,10 +170,8 @@ def measure_element(setup, coarse_codes, vdd, ceiling):
     return path, model.ElementTable.from_csv(path)
 
 
-# Lost and stopped codes. Every period of the lock runs reads fine 0 at these coarse codes and
-# then the slowest code, in one run, and the slowest code again with the DAC at its ceiling.
-# The multiples of eight are the binary search's first three probes, and the climb's
-# multiples of four fall between them.
+# Lost and stopped codes: fine 0 at these coarse codes and then the slowest code, every period
+# of the lock runs in one run, and the slowest code again with the DAC at its ceiling
 MARK_COARSE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 SLOWEST_CODE = (63, 127)
 # At ss and 500 ps a hold of two periods read the same codes lost and stopped as a hold of six,
