@@ -142,6 +142,23 @@ async def lock_at(dut):
 
 
 @cocotb.test()
+async def powerup(dut):
+    """The code flops come up at the configured code with the reset held, then lock from the release."""
+    config = load_config()
+    record = Recorder(config)
+    harness = Harness(dut, make_plant(config))
+    coarse, fine, trk = config["powerup"]
+    await harness.start(power_up=(coarse, fine, trk))
+    record["tap0_stopped"] = int(harness.stopped)
+    assert harness.stopped or not harness.plant.stopped(coarse, trk, fine), \
+        f"clk_logic runs with the code flops loaded at ({coarse}, {fine}, {trk}), where the plant stops tap 0"
+    start = await harness.release_reset()
+    if not await lock_from(harness, record, "lock_time", start, config["lock_limit_us"]):
+        return
+    await hold(harness, record, "lock", config["hold_us"])
+
+
+@cocotb.test()
 async def too_slow(dut):
     """An input slower than the longest band: the status says so and no output ever opens."""
     config = load_config()
