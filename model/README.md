@@ -61,7 +61,7 @@ Far above its band the line loses its edges. The model bench reads fine 0 at coa
 | model (benches/model.py), every corner | characterisation of the line, the element, the detector and the sampler on transistors, then the RTL around the model fitted to it, then every preset code on the mirror | lock_time, relock_time, harmonic_locks, code_dither_stretch, drift_gated_cycles, carry_excursion, model_lock_1g8, model_lock_2g2, model_lock_time_1g8, model_lock_time_2g2, powerup_lock_time, model_too_slow_flag, model_too_slow_gated |
 | logic (benches/logic.py), typical | self-checking cases on the RTL around the model, with the line and element tables and offsets of tests/cases/logic_bench_parameters.json | logic_bench |
 
-The runs around the RTL are a start-up case (lock from reset at 2.0 GHz, 1 µs held, a 1 µs loss of reference and the relock, then the drift), lock from reset at 1.8 and 2.2 GHz, a case whose input period ramps by the fine range of the 2 GHz band up, down and back over 8 µs each way, an input 30% slower than the longest line (run without the marks, since its input is slower than every code), and a power-up. In the power-up the code flops hold the corner's stopping code from the marks, (63, 127, DAC_CEILING), before the reset's release, and powerup_lock_time_us counts from the release. In the drift case the supply ramps 5% down and back over 20 µs each way while the temperature moves 40 °C, down at ss and up at tt and ff. Both the drift and the ramp are now followed by the DAC, and the traces record its steps with every output open (drift_dac_steps, dac_steps).
+The runs around the RTL are a start-up case (lock from reset at 2.0 GHz, 1 µs held, a 1 µs loss of reference and the relock, then the drift), lock from reset at 1.8 and 2.2 GHz, a case whose input period ramps by the fine range of the 2 GHz band up, down and back over 8 µs each way, an input 30% slower than the longest line (run without the marks, since its input is slower than every code), and a power-up. In the power-up the code flops hold (63, 127, DAC_CEILING) before the reset's release, a code that stops tap 0 at tt and ss in the marks, and powerup_lock_time_us counts from the release. In the drift case the supply ramps 5% down and back over 20 µs each way while the temperature moves 40 °C, down at ss and up at tt and ff. Both the drift and the ramp are now followed by the DAC, and the traces record its steps with every output open (drift_dac_steps, dac_steps).
 
 Each lock from reset also prints its placement time, from the reset release to the first tracking cycle with the release wait included (placement_ns at 2.0 GHz, lock_1g8_placement_ns, lock_2g2_placement_ns). At ff, where the element holds the least below its lock point, a second drift starts from a preset load instead of a search, as the logic bench's drift_fast_preset does: fine 64, the DAC at the placement's target and the coarse code whose delay there is nearest the period. drift_gated_cycles is the sum over both drifts, and it is left out when the preset run does not lock. drift_search_gated_cycles and drift_preset_gated_cycles give each drift alone.
 
