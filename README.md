@@ -32,7 +32,7 @@ Every figure is from a schematic (transistor) run unless the source says model o
 | tap_spacing_error | ≤ 4 ps | 1.911 ps at tt over 30 keyed seeds | 7.38 ps (missed) | schematic | mismatch bench |
 | min_output_pulse | ≥ 40% | 42.63, 41.45, 45.52% | 46.21, 45.56% at tt and ss | schematic, whole IP with the logic in d_cosim | glitch bench |
 | random_jitter | ≤ 0.6 ps | 0.3012 ps at ss | 0.595 ps at ss | estimate from charge-kick sensitivities and .noise | jitter bench |
-| lock_time | ≤ 3 µs | 1.906, 1.612, 2.01 µs | 0.432, 0.448, 0.420 µs | model around the RTL | model bench |
+| lock_time | ≤ 3 µs | 1.872, 1.556, 2.13 µs (branch runs at a396b68 with the climbing search) | 0.432, 0.448, 0.420 µs | model around the RTL | model bench |
 | harmonic_locks | 0 | 0, 0, 0 over every preset code | 0, 0, 0 | model (logic mirror) | model bench |
 | relock_time | ≤ 300 ns | 176, 190, 192 ns | 190, 174, 182 ns | model around the RTL | model bench |
 | logic_bench, logic_bench_loop | 0 | 0 failed cases | 0 | RTL in Icarus around the model | logic bench |
@@ -54,6 +54,9 @@ The project holds its blocks to rows of its own as well.
 | dac_fast_settle | ≤ 40 ns | 26.50, 32.37, 21.87 ns | schematic | DAC bench |
 | dac_release_step | ≤ 0.1 mV | 0.0025, 0.0061, 0.0017 mV after the release wait | schematic | DAC bench |
 | dac_static_power (tt) | ≤ 100 µW | 90.99 µW | schematic | DAC bench |
+| model_lock_time_1g8, model_lock_time_2g2 | ≤ 3 µs | 1.915 and 1.866 µs at tt, 2.324 and 1.717 µs at ss, 2.328 and 1.862 µs at ff | model around the RTL, branch runs at a396b68 | model bench |
+| powerup_lock_time | ≤ 3 µs | 2.148, 1.832, 2.13 µs from the release, code flops at (63, 127, 1022), which stops tap 0 at tt and ss | model around the RTL, branch runs at a396b68 | model bench |
+| search_lost_probes, search_ended_in_place | 0, ≥ 3 | 0 and 3 at every corner; bands 25, 20, 16 at tt, 10, 7, 5 at ss and 54, 45, 38 at ff at 1.8, 2.0 and 2.2 GHz | schematic, the logic's mirror deciding, branch runs at 905386e | search bench |
 | detector_wrong_decisions | 0 | 0, 0, 0 | schematic | detector bench |
 | sampler_pattern, sampler_offset | 0, ±3 ps | 0 at every corner; +0.56, +1.30, +0.71 ps | schematic | sampler bench |
 | outbuf_min_pulse, outbuf_duty | ≥ 40%, 45 to 55% | 47.95, 47.01, 48.67%; 52.12, 53.02, 51.32% | schematic | outbuf bench |
@@ -74,7 +77,7 @@ Each block's shortest bench was also run once at the crossings of the specificat
 
 The closed loop on transistors costs about 4.6 CPU seconds a reference cycle at tt at a 3 ps largest step (loop bench in the clean-clone CI run at 5856efc), so a whole settling run would take about an hour of CPU a corner, and the loop bench uses the specification's two-run form. The settling run closes the RTL around a behavioural line and detector fitted to the line and detector characterisation that the same bench run has just made. The transistor run simulates the whole IP with the logic in ngspice's d_cosim, the element started at the DAC's own levels and held there through the start-up. Its wrapper loads the logic at the lock point with the outputs held open, and the bench fails unless ph1 to ph8 all toggle and unless tap 8 drifts by no more than 0.3 ps over the window. After 17 reference cycles in lock the input period steps by 30 ps toward the side with more fine range, the wrapper loads the loop filter at its highest gain half a logic cycle after the first decision that sees the step, and model_agreement compares the transistor and model phase-error trajectories to four logic cycles past the later first zero crossing. Where the fine range can't hold the step with the DAC held, as at ff with the element placed at DAC 896, the run holds lock with no step and prints no step_error_pct, so model_agreement has no figure at that corner. The bench finds the lock point as the logic does: the placement's climb at coarse 0 in rises of PLACE_STEP, then tracking, from line-deck runs with the element at the DAC's levels (at ss the climb ends at DAC 640 and tracking takes it to 571, coarse 0, fine 18, in the clean-clone CI run at 5856efc, schematic). The recorded transistor steps in tests/cases, made before the element, give 123.2, 126.7 and 111.7% with the detector reversed, and 23.49 and 24.29% at tt and ss with one more logic cycle of latency; at ff that slower model gives 12.04% (step_latency_ff in signoff/pending).
 
-The model bench characterises the line, the tracking element, the detector and the sampler at its corner, with vddl's time constant for fine steps up and down at the lock band's ends and middle, fits the model, and runs the RTL in cocotb around it for lock from reset at 1.8, 2.0 and 2.2 GHz with the placement time printed, relock after a 1 µs loss, an input too slow for the longest band, and a supply and temperature drift after lock from the search and, at ff, from a preset. Its Python sweep runs every preset code on the bit-exact mirror of the logic. In the model the coarse code acts on the next reference edge, the fine code reaches the line through vddl as a first-order lag with those time constants, and the DAC code through a second lag with the DAC bench's time constant at the corner (model/dac_time_constants.csv). carry_excursion takes tap 8 across the DAC's largest carry (511 to 512) and a step at the lock point, up and down apart. The planted faults caught in the same run are a sign slip in the loop filter's a2 update and a DAC code let past its ceiling (logic bench), the detector's outputs swapped (harmonic_locks at every corner), an output-gate slip (buffer bench) and a flow slip (slack rows).
+The model bench characterises the line, the tracking element, the detector and the sampler at its corner, with vddl's time constant for fine steps up and down at the lock band's ends and middle, fits the model, and runs the RTL in cocotb around it for lock from reset at 1.8, 2.0 and 2.2 GHz with the placement time printed, lock from the reset's release with the code flops powered up at a code that stops tap 0, relock after a 1 µs loss, an input too slow for the longest band, and a supply and temperature drift after lock from the search and, at ff, from a preset. Its line table marks the codes that lose their edge at tap 8 or stop tap 0 at each period, with what the taps read there, so a search that reaches them fails in the model as on transistors (page model/README.md, Line table). Its Python sweep runs every preset code on the bit-exact mirror of the logic. The search bench runs the band search from reset on transistors at 1.8, 2.0 and 2.2 GHz: the logic's mirror decides on readings of the line at the codes it asks for, and search_lost_probes counts the probes whose edge did not reach tap 8 or which stopped tap 0. In the model the coarse code acts on the next reference edge, the fine code reaches the line through vddl as a first-order lag with those time constants, and the DAC code through a second lag with the DAC bench's time constant at the corner (model/dac_time_constants.csv). carry_excursion takes tap 8 across the DAC's largest carry (511 to 512) and a step at the lock point, up and down apart. The planted faults caught in the same run are a sign slip in the loop filter's a2 update and a DAC code let past its ceiling (logic bench), the detector's outputs swapped (harmonic_locks at every corner), an output-gate slip (buffer bench) and a flow slip (slack rows).
 
 Drift after lock is taken by the tracking element, which the carry study chose in the model with vddl's lag (page Carry mechanisms, model at bfc52cf): a slow DAC step with no fine move, where a carry of the coarse bank moved tap 8 by 5 to 24 ps. The element is 18 + 18 fins at 600 nm on every mid node, the length at which the kit's cards and its NQS model agree best (failure note: Tracking element at 1200 nm: two views apart and the swing lost at 0.45 V). The DAC's ladders drive vtrkp and vtrkn directly into 2.8 pF a node, for a slow time constant of 42.9, 52.1 and 35.3 ns at tt, ss and ff, and a 1.1 kΩ boost ladder settles a full-scale step within 26.5, 32.4 and 21.9 ns while the outputs are gated (DAC bench at f5ccd8a, schematic). A filter resistor on the slow path turned the element's DC current into a drifting offset of several millivolts, so it went (failure note: Element's DC current through the DAC's filter resistor). The logic places the element after the band search, up to DAC 896 in steps of 64 codes with the fast path closed, releases the fast path and waits 100 logic cycles with the outputs gated, then tracks drift a DAC code at a time under a ceiling of 1022. The coarse code moves only with every output gated.
 

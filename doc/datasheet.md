@@ -103,7 +103,7 @@ With every register at its reset value the loop starts by itself when rst_n rise
 
 The coarse code moves only while every output is gated, and by at most COARSE_SLEW (2) codes a logic cycle, so the search's climb of four bands takes two cycles and the return to minimum delay is a short staircase. clk_logic is tap 0 divided by four, and tap 0 lies behind three stages of the line, so each step of the coarse code shortens a clk_logic cycle by about 3/8 of the line's change. Every wait of the search and the placement counts from the cycle in which the coarse code reaches its target.
 
-The placement leaves the line near one period throughout, so it keeps its swing, and it ends early at coarse 0, where the slow corner's line spans the period with the element part-way up. While it runs, trk_fast closes the DAC's fast settling path, so each rise settles within PLACE_WAIT (16) cycles. A snapshot with every tap equal during the placement means the line has lost its edges, and the sequencer starts again from minimum delay (EVENTS.edges_lost). Lock needs 32 cycles in a row with abs(a2) at or below 3/8 and taps 2, 3, 5 and 6 reading 0, 0, 1 and 1, so tracking takes at least 32 cycles. The model bench, with the RTL closed around the model and the DAC's measured time constants, gives 1.906 µs to lock at tt and 1.612 µs at ss (`python3 benches/model.py --corner C` at cc249af, model on the line characterised on transistors) and 2.012 µs at ff (clean-clone CI run at 019579d). STATUS.locked and STATUS.outputs_open read 1 from 111 ns after the lock pin in this trace, because the status crosses into clk_hk through the register handshake.
+The placement leaves the line near one period throughout, so it keeps its swing, and it ends early at coarse 0, where the slow corner's line spans the period with the element part-way up. While it runs, trk_fast closes the DAC's fast settling path, so each rise settles within PLACE_WAIT (16) cycles. A snapshot with every tap equal during the placement means the line has lost its edges, and the sequencer starts again from minimum delay (EVENTS.edges_lost). Lock needs 32 cycles in a row with abs(a2) at or below 3/8 and taps 2, 3, 5 and 6 reading 0, 0, 1 and 1, so tracking takes at least 32 cycles. The model bench, with the RTL closed around the model and the DAC's measured time constants, gives 1.872, 1.556 and 2.13 µs to lock at 2.0 GHz at tt, ss and ff, 1.915, 2.324 and 2.328 µs at 1.8 GHz and 1.866, 1.717 and 1.862 µs at 2.2 GHz (`python3 benches/model.py --corner C` on a branch at a396b68, model on the line characterised on transistors). With the code flops powered up at (63, 127, 1022), which stops tap 0 at tt and ss, it locks 2.148, 1.832 and 2.13 µs after the reset's release. STATUS.locked and STATUS.outputs_open read 1 from 111 ns after the lock pin in this trace, because the status crosses into clk_hk through the register handshake.
 
 The search looks for a 1 followed by a 0 toward tap 8 in the snapshot. That is the previous rising input edge inside the line, so the line is longer than one period whatever the duty cycle. Far above its band the line loses its edges: at ss and 2.0 GHz no whole edge reaches tap 8 from about coarse 24 at fine 0, the taps behind the slowest stage stand at vdd, and the snapshot then reads like a short line (01111111 at coarse 32). The search therefore climbs from minimum delay and never probes a band more than CLIMB_STEP above one that showed no edge. The first decision of tracking is dropped. A preset loads its coarse, fine and DAC codes with the outputs gated, the coarse code by the staircase and the DAC through its fast path, and tracking starts after PLACE_WAIT cycles and the release wait. A preset at 2T shows at once, because tap 3 then reads 1, and after four such snapshots in a row the sequencer searches from minimum delay and ignores the preset until the next reset or restart.
 
