@@ -90,3 +90,7 @@ The attempts of this round were the output-gate fault on the buffer bench (26 CP
 The clean-clone CI run at 80076a1 (`CI=true bash .ci/run`, eight cores, nothing else running) took about 51 minutes, with a signoff run of 2974 s. benches/ci_times.py printed 306.02 CPU minutes for the spec check and 38.09 for the faults, 344.11 in all against 200, and a two-core estimate of 172.7 minutes against CI's 120. The benches printed the same figures as the run at 3cb0b12, whose 677.05 CPU minutes were taken while other simulations ran beside CI, so about half of that sum was load. The line bench's new bank steps cost 3.2 to 3.6 CPU minutes a corner (bank_step_cpu_s 191.3 to 218.3). The mismatch bench (40.04), the three glitch runs (105.28) and the three loop runs (44.25) still lead.
 
 The next clean-clone run, at fc7d788 with the bank steps at 90 ps, took about 49 minutes with a signoff run of 2775 s, and printed 282.88 CPU minutes for the spec check and 35.78 for the faults, 318.66 in all, with a two-core estimate of 160.1 minutes. The spread between the two runs, 26 CPU minutes on the same benches, is the machine's own.
+
+## Run at dc3e546
+
+The clean-clone CI run at dc3e546 (`CI=true bash .ci/run`, eight cores, nothing else running) ended in SIGNOFF FAIL after a signoff run of 9090 s. The spec check took 5485 s and failed exactly the rows in signoff/pending. The detector-swap fault reruns the model bench at tt, ss and ff one after another, and at 25.7, about 20 and more than 19.5 minutes a run it passed the sign-off's 60-minute time-out, so the faults check errored although tt and ss had printed harmonic_locks 8192. benches/ci_times.py printed 697.85 CPU minutes for the spec check and 94.39 for the faults. Benches whose decks did not change read about twice their CPU of the run at 5856efc (glitch 53.9 to 63.6 a corner against 25 to 34, mismatch 85.4 against 41.5), and a line-deck run of 30 reference cycles at ss took 1.35 CPU minutes on the same day with the machine idle, as before, so the doubling came with the load of the sign-off on that day. The search bench (24.3 CPU minutes over three corners) and the model bench's marks of lost codes (5.1 to 6.0 a run) are new in this run. Fix in the configuration: patience 5, so that the fault's time-out is 100 minutes, 1.5 times its 65 minutes on that day. It has not been through a CI run, and at that day's speed the whole run stays over CI's 120 minutes.
