@@ -93,4 +93,4 @@ The next clean-clone run, at fc7d788 with the bank steps at 90 ps, took about 49
 
 ## Run at dc3e546
 
-The clean-clone CI run at dc3e546 (`CI=true bash .ci/run`, eight cores, nothing else running) ended in SIGNOFF FAIL after a signoff run of 9090 s. The spec check took 5485 s and failed exactly the rows in signoff/pending. The detector-swap fault reruns the model bench at tt, ss and ff one after another, and at 25.7, about 20 and more than 19.5 minutes a run it passed the sign-off's 60-minute time-out, so the faults check errored although tt and ss had printed harmonic_locks 8192. benches/ci_times.py printed 697.85 CPU minutes for the spec check and 94.39 for the faults. Benches whose decks did not change read about twice their CPU of the run at 5856efc (glitch 53.9 to 63.6 a corner against 25 to 34, mismatch 85.4 against 41.5), and a line-deck run of 30 reference cycles at ss took 1.35 CPU minutes on the same day with the machine idle, as before, so the doubling came with the load of the sign-off on that day. The search bench (24.3 CPU minutes over three corners) and the model bench's marks of lost codes (5.1 to 6.0 a run) are new in this run. Fix in the configuration: patience 5, so that the fault's time-out is 100 minutes, 1.5 times its 65 minutes on that day. It has not been through a CI run, and at that day's speed the whole run stays over CI's 120 minutes.
+The clean-clone CI run at dc3e546 (`CI=true bash .ci/run`, eight cores, nothing else running) ended in SIGNOFF FAIL after a signoff run of 9090 s. The spec check took 5485 s and failed exactly the rows in signoff/pending. The detector-swap fault reruns the model bench at tt, ss and ff one after another, and at 25.7, about 20 and more than 19.5 minutes a run it passed the sign-off's 60-minute time-out, so the faults check errored although tt and ss had printed harmonic_locks 8192. benches/ci_times.py printed 697.85 CPU minutes for the spec check and 94.39 for the faults. Benches whose decks did not change read about twice their CPU of the run at 5856efc (glitch 53.9 to 63.6 a corner against 25 to 34, mismatch 85.4 against 41.5), and a line-deck run of 30 reference cycles at ss took 1.35 CPU minutes on the same day with the machine idle, as before, so the doubling is not the cost of the decks themselves; the load and the machine on that day are the likely causes, and neither was measured apart. The search bench (24.3 CPU minutes over three corners) and the model bench's marks of lost codes (5.1 to 6.0 a run) are new in this run. Fix in the configuration: patience 5, so that the fault's time-out is 100 minutes, 1.5 times its 65 minutes on that day. It has not been through a CI run, and at that day's speed the whole run stays over CI's 120 minutes.
