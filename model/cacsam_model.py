@@ -30,6 +30,17 @@ class TableError(ValueError):
     pass
 
 
+def table_rows(path, columns):
+    """(line number, row) of a CSV table whose lines starting with # are comments. A table without
+    the given columns fails."""
+    with open(path, newline="") as file:
+        lines = [line for line in file if line.strip() and not line.lstrip().startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames is None or not set(columns) <= set(reader.fieldnames):
+        raise TableError(f"{path} needs the columns {', '.join(columns)}")
+    return list(enumerate(reader, start=2))
+
+
 def dac_time_constants(corner, path=DAC_TIME_CONSTANTS):
     """vtrkp's time constants behind the DAC at a corner, (tau_slow_ps, tau_fast_ps), from the table
     with the columns corner, slow_tau_ns and fast_tau_ns. A corner that the table does not hold, such
@@ -38,19 +49,14 @@ def dac_time_constants(corner, path=DAC_TIME_CONSTANTS):
     if not path.is_file():
         raise TableError(f"no DAC time constants at {path}")
     rows = {}
-    with open(path, newline="") as file:
-        lines = (line for line in file if line.strip() and not line.lstrip().startswith("#"))
-        reader = csv.DictReader(lines)
-        if reader.fieldnames is None or not {"corner", "slow_tau_ns", "fast_tau_ns"} <= set(reader.fieldnames):
-            raise TableError(f"{path} needs the columns corner, slow_tau_ns, fast_tau_ns")
-        for row in reader:
-            try:
-                slow, fast = float(row["slow_tau_ns"]) * 1e3, float(row["fast_tau_ns"]) * 1e3
-            except (TypeError, ValueError):
-                raise TableError(f"{path}: bad time constants for {row.get('corner')}") from None
-            if not (math.isfinite(slow) and fast > 0 and slow > fast):
-                raise TableError(f"{path}: {row['corner']} has the slow path at {slow:g} ps and the fast at {fast:g}")
-            rows[row["corner"]] = (slow, fast)
+    for _, row in table_rows(path, ("corner", "slow_tau_ns", "fast_tau_ns")):
+        try:
+            slow, fast = float(row["slow_tau_ns"]) * 1e3, float(row["fast_tau_ns"]) * 1e3
+        except (TypeError, ValueError):
+            raise TableError(f"{path}: bad time constants for {row.get('corner')}") from None
+        if not (math.isfinite(slow) and fast > 0 and slow > fast):
+            raise TableError(f"{path}: {row['corner']} has the slow path at {slow:g} ps and the fast at {fast:g}")
+        rows[row["corner"]] = (slow, fast)
     if corner in rows:
         return rows[corner]
     same_process = [name for name in rows if name.split("_")[0] == corner.split("_")[0]]
@@ -104,18 +110,13 @@ class LineTable:
         if not path.is_file():
             raise TableError(f"no delay table at {path}")
         rows = []
-        with open(path, newline="") as file:
-            lines = (line for line in file if line.strip() and not line.lstrip().startswith("#"))
-            reader = csv.DictReader(lines)
-            if reader.fieldnames is None or not {"coarse", "fine", "delay_ps"} <= set(reader.fieldnames):
-                raise TableError(f"{path} needs the columns coarse, fine, delay_ps")
-            for number, row in enumerate(reader, start=2):
-                try:
-                    coarse, fine = int(row["coarse"]), int(row["fine"])
-                    delay = float(row["delay_ps"])
-                except (TypeError, ValueError) as error:
-                    raise TableError(f"{path} row {number}: {error}") from None
-                rows.append((coarse, fine, delay))
+        for number, row in table_rows(path, ("coarse", "fine", "delay_ps")):
+            try:
+                coarse, fine = int(row["coarse"]), int(row["fine"])
+                delay = float(row["delay_ps"])
+            except (TypeError, ValueError) as error:
+                raise TableError(f"{path} row {number}: {error}") from None
+            rows.append((coarse, fine, delay))
         return cls(rows)
 
     def delay_ps(self, coarse, fine):
@@ -244,18 +245,13 @@ class ElementTable:
         if not path.is_file():
             raise TableError(f"no element table at {path}")
         rows = []
-        with open(path, newline="") as file:
-            lines = (line for line in file if line.strip() and not line.lstrip().startswith("#"))
-            reader = csv.DictReader(lines)
-            if reader.fieldnames is None or not {"coarse", "vtrkp_v", "added_ps"} <= set(reader.fieldnames):
-                raise TableError(f"{path} needs the columns coarse, vtrkp_v, added_ps")
-            for number, row in enumerate(reader, start=2):
-                try:
-                    added = row["added_ps"].strip()
-                    rows.append((int(row["coarse"]), float(row["vtrkp_v"]),
-                                 None if added == "lost" else float(added)))
-                except (AttributeError, TypeError, ValueError) as error:
-                    raise TableError(f"{path} row {number}: {error}") from None
+        for number, row in table_rows(path, ("coarse", "vtrkp_v", "added_ps")):
+            try:
+                added = row["added_ps"].strip()
+                rows.append((int(row["coarse"]), float(row["vtrkp_v"]),
+                             None if added == "lost" else float(added)))
+            except (AttributeError, TypeError, ValueError) as error:
+                raise TableError(f"{path} row {number}: {error}") from None
         return cls(rows, quasi_static)
 
     def _at_code(self, coarse, vtrkp):
@@ -345,18 +341,13 @@ class TauTable:
         if not path.is_file():
             raise TableError(f"no vddl time constants at {path}")
         rows = []
-        with open(path, newline="") as file:
-            lines = (line for line in file if line.strip() and not line.lstrip().startswith("#"))
-            reader = csv.DictReader(lines)
-            if reader.fieldnames is None or not {"corner", "coarse", "fine", "direction", "tau_ps"} <= set(reader.fieldnames):
-                raise TableError(f"{path} needs the columns corner, coarse, fine, direction, tau_ps")
-            for number, row in enumerate(reader, start=2):
-                if row["corner"] != corner:
-                    continue
-                try:
-                    rows.append((int(row["coarse"]), int(row["fine"]), int(row["direction"]), float(row["tau_ps"])))
-                except (TypeError, ValueError) as error:
-                    raise TableError(f"{path} row {number}: {error}") from None
+        for number, row in table_rows(path, ("corner", "coarse", "fine", "direction", "tau_ps")):
+            if row["corner"] != corner:
+                continue
+            try:
+                rows.append((int(row["coarse"]), int(row["fine"]), int(row["direction"]), float(row["tau_ps"])))
+            except (TypeError, ValueError) as error:
+                raise TableError(f"{path} row {number}: {error}") from None
         if not rows:
             raise TableError(f"{path} has no time constants at {corner}")
         return cls(rows)
@@ -476,22 +467,17 @@ class CodeMarks:
         if not path.is_file():
             raise TableError(f"no code marks at {path}")
         found = {}
-        with open(path, newline="") as file:
-            lines = (line for line in file if line.strip() and not line.lstrip().startswith("#"))
-            reader = csv.DictReader(lines)
-            if reader.fieldnames is None or not set(MARK_COLUMNS) <= set(reader.fieldnames):
-                raise TableError(f"{path} needs the columns {', '.join(MARK_COLUMNS)}")
-            for number, row in enumerate(reader, start=2):
-                try:
-                    period = float(row["period_ps"])
-                    taps = row["taps"].strip()
-                    code = (int(row["coarse"]), int(row["fine"]), int(row["dac"]))
-                    mark = row["mark"].strip()
-                except (AttributeError, TypeError, ValueError) as error:
-                    raise TableError(f"{path} row {number}: {error}") from None
-                if not (math.isfinite(period) and period > 0):
-                    raise TableError(f"{path} row {number}: bad period {period}")
-                found.setdefault(period, []).append((*code, mark, taps or None))
+        for number, row in table_rows(path, MARK_COLUMNS):
+            try:
+                period = float(row["period_ps"])
+                taps = row["taps"].strip()
+                code = (int(row["coarse"]), int(row["fine"]), int(row["dac"]))
+                mark = row["mark"].strip()
+            except (AttributeError, TypeError, ValueError) as error:
+                raise TableError(f"{path} row {number}: {error}") from None
+            if not (math.isfinite(period) and period > 0):
+                raise TableError(f"{path} row {number}: bad period {period}")
+            found.setdefault(period, []).append((*code, mark, taps or None))
         near = min(found, key=lambda period: abs(period - period_ps), default=None)
         if near is None or abs(near - period_ps) > MARK_PERIOD_TOLERANCE_PS:
             measured = ", ".join(f"{period:g}" for period in sorted(found)) or "none"
