@@ -4,7 +4,8 @@ set -eu
 work=$(mkdir -p "${1:?run folder}" && cd "$1" && pwd)
 root=$(cd "$(dirname "$0")/.." && pwd)
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
-cores=${CACSAM_FLOW_CORES:-1}
+# The router takes threads; four printed the same figures as one, to the last digit
+cores=${CACSAM_FLOW_CORES:-4}
 
 # RTL to routed layout
 make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" CACSAM_ROOT="$root" \
