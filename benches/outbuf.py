@@ -3,8 +3,11 @@
 
 import argparse
 import os
+import queue
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +30,8 @@ FORCED = (32, 0.5)
 TYPICAL = "tt_0v70_25c"
 SEEDS = 20
 BATCH = 5
+# simulations side by side, one core each
+JOBS = 3
 GATED_BUFFERS = 20
 MISMATCH_AVT = 1.2e-3 * 1e-6          # V·m
 FIN_WIDTH = 70.5e-9
@@ -249,54 +254,117 @@ def copy_delays(columns, vdd, count, period=PERIOD):
     return [delay_after(start[:1], crossings(t, columns[f"v(outm{k})"], vdd / 2, True))[0] for k in range(count)]
 
 
+def nominal_and_gating(setup, point, vdd, period):
+    """Figures of the nominal buffer, then of the gating cases, which take the tap edges from the first run."""
+    sim.run_plain(setup, "outbuf", point_params(point, period), run_name="nominal")
+    columns = load_wrdata(setup.folder / "outbuf.txt", ["v(inp)", "v(inn)", "v(tap0)", "v(out0)", "i(vdd0)"])
+    figures = edge_figures(columns, vdd, period)
+    tap = columns["v(tap0)"]
+    rise = crossings(columns["time"], tap, vdd / 2, True)[-1] % period
+    fall = crossings(columns["time"], tap, vdd / 2, False)[-1] % period
+
+    # oe steps across the period, and right at both tap edges
+    edges = f"\n.param rise={rise * 1e12:.4f}p fall={fall * 1e12:.4f}p"
+    sim.run_plain(setup, "outbuf_gating", point_params(point, period) + edges, run_name="gating")
+    columns = load_wrdata(setup.folder / "outbuf_gating.txt", [f"v(out{k})" for k in range(GATED_BUFFERS)])
+    outs = [columns[f"v(out{k})"] for k in range(GATED_BUFFERS)]
+
+    # the first periods flush the power-up state of the enable flop
+    gating = dict(zip(["min_pulse_pct", "runt_count"], gate_figures(columns["time"], outs, vdd, period, 2 * period)))
+    ons, offs = gating_times(rise, fall, period)
+    gating["gate_errors"] = gate_errors(columns["time"], outs, ons, offs, vdd, period, 2 * period)
+    return figures, gating
+
+
+def mismatch_batches(text, seeds, conditions):
+    """(figure, condition, name, count, copies) of every mismatch deck, for each (figure, condition).
+
+    The seeds go in small batches, because large decks of offset latches stall the time step. Each
+    condition draws its copies in turn from its own generator, all of them before any deck runs,
+    so the draws do not depend on which batch ends first."""
+    batches = []
+    for figure, condition in conditions:
+        rng = np.random.default_rng(20240601)
+        for batch in range(0, seeds, BATCH):
+            count = min(BATCH, seeds - batch)
+            batches.append((figure, condition, f"{figure}_{batch}", count, batch_copies(text, count, rng)))
+    return batches
+
+
+def sigmas(batches, delays):
+    """Delay sigma in ps of each figure over its batches, from one list of delays (s) a batch."""
+    if len(delays) != len(batches) or any(len(found) != batch[3] for batch, found in zip(batches, delays)):
+        raise MeasureError("the mismatch batches and their delays differ in count")
+    pooled = {}
+    for (figure, *_), found in zip(batches, delays):
+        pooled.setdefault(figure, []).extend(found)
+    return {figure: float(np.std(found, ddof=1)) * 1e12 for figure, found in pooled.items()}
+
+
+def mismatch_batch(setup, copies, count, condition, name, vdd, period):
+    """Delays of the first count copies in one mismatch deck."""
+    (setup.folder / "outbuf_copies.spice").write_text(copies)
+    sim.run_plain(setup, "outbuf_mismatch", point_params(condition, period), run_name=name)
+    vectors = ["v(inp)", "v(inn)"] + [f"v(outm{k})" for k in range(BATCH)]
+    return copy_delays(load_wrdata(setup.folder / "outbuf_mismatch.txt", vectors), vdd, count, period)
+
+
+def side_by_side(setups, calls):
+    """call(setup) for every call, as many at a time as there are setups and never two in one
+    setup's folder. Results come back in the order of calls, and the first failure among them is
+    raised once the calls ahead of it have ended."""
+    free = queue.SimpleQueue()
+    for setup in setups:
+        free.put(setup)
+
+    def one(call):
+        setup = free.get()
+        try:
+            return call(setup)
+        finally:
+            free.put(setup)
+
+    with ThreadPoolExecutor(max_workers=len(setups)) as pool:
+        futures = [pool.submit(one, call) for call in calls]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0v70_25c"))
     parser.add_argument("--seeds", type=int, default=None, help="mismatch seeds (default: 20 at typical, none elsewhere)")
     parser.add_argument("--coarse", type=int, default=None, help="lock band of the tracked point, off the locked corners")
     parser.add_argument("--vddl", type=float, default=None, help="vddl at fine 127 in that band, V")
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"simulations side by side (default {JOBS})")
     parser.add_argument("--out", type=Path, default=None)
     sim.add_period_option(parser)
     args = parser.parse_args()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "outbuf" / args.corner)
+    if args.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "outbuf" / args.corner).resolve()
     setup = sim.setup(folder, args.corner)
     vdd = sim.corner_params(setup.corner)[1]
     period = args.period_ps * 1e-12
     seeds = args.seeds if args.seeds is not None else (SEEDS if setup.corner == TYPICAL else 0)
     try:
         point = tracked_point(setup.corner, args.coarse, args.vddl)
-        sim.run_plain(setup, "outbuf", point_params(point, period), run_name="nominal")
-        columns = load_wrdata(folder / "outbuf.txt", ["v(inp)", "v(inn)", "v(tap0)", "v(out0)", "i(vdd0)"])
-        figures = edge_figures(columns, vdd, period)
-        tap = columns["v(tap0)"]
-        rise = crossings(columns["time"], tap, vdd / 2, True)[-1] % period
-        fall = crossings(columns["time"], tap, vdd / 2, False)[-1] % period
-
-        # mismatch in small batches, because large decks of offset latches stall the time step
         text = subcircuit(Path(setup.netlist).read_text(), "cacsam_outbuf")
         conditions = [("delay_sigma_ps", point), ("delay_sigma_forced_0v5_ps", FORCED)]
-        vectors = ["v(inp)", "v(inn)"] + [f"v(outm{k})" for k in range(BATCH)]
-        for figure, condition in conditions if seeds > 1 else []:
-            rng = np.random.default_rng(20240601)
-            delays = []
-            for batch in range(0, seeds, BATCH):
-                count = min(BATCH, seeds - batch)
-                (folder / "outbuf_copies.spice").write_text(batch_copies(text, count, rng))
-                sim.run_plain(setup, "outbuf_mismatch", point_params(condition, period), run_name=f"{figure}_{batch}")
-                delays += copy_delays(load_wrdata(folder / "outbuf_mismatch.txt", vectors), vdd, count, period)
-            figures[figure] = float(np.std(delays, ddof=1)) * 1e12
+        batches = mismatch_batches(text, seeds, conditions) if seeds > 1 else []
+
+        # one folder a simulation at a time, because every run of a deck writes the same waveform file
+        workers = [sim.setup(folder / f"worker{k}", args.corner) for k in range(args.jobs)]
+        calls = [partial(nominal_and_gating, point=point, vdd=vdd, period=period)]
+        calls += [partial(mismatch_batch, copies=copies, count=count, condition=condition, name=name, vdd=vdd,
+                          period=period) for _, condition, name, count, copies in batches]
+        (figures, gating), *delays = side_by_side(workers, calls)
+        figures.update(sigmas(batches, delays))
         figures["vddl_v"] = point[1]
-
-        # oe steps across the period, and right at both tap edges
-        edges = f"\n.param rise={rise * 1e12:.4f}p fall={fall * 1e12:.4f}p"
-        sim.run_plain(setup, "outbuf_gating", point_params(point, period) + edges, run_name="gating")
-        columns = load_wrdata(folder / "outbuf_gating.txt", [f"v(out{k})" for k in range(GATED_BUFFERS)])
-        outs = [columns[f"v(out{k})"] for k in range(GATED_BUFFERS)]
-
-        # the first periods flush the power-up state of the enable flop
-        figures["min_pulse_pct"], figures["runt_count"] = gate_figures(columns["time"], outs, vdd, period, 2 * period)
-        ons, offs = gating_times(rise, fall, period)
-        figures["gate_errors"] = gate_errors(columns["time"], outs, ons, offs, vdd, period, 2 * period)
+        figures.update(gating)
     except (sim.SimError, MeasureError) as error:
         print(f"outbuf bench failed: {error}", file=sys.stderr)
         return 1
