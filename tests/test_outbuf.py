@@ -2,6 +2,7 @@
 
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -129,3 +130,60 @@ def test_gating_times_follow_the_deck():
     assert ons == pytest.approx(on_deck, abs=1e-16)
     assert offs[0] - ons[0] == pytest.approx(4 * PERIOD)
     assert "{on0+4*period}" in deck
+
+
+# mismatch batches and simulations side by side
+
+BUFFER = ".subckt cacsam_outbuf a b vdd vss\nNx a b vss vss nmos_lvt l=20n nfin=4 asej={4*ajf}\n.ends cacsam_outbuf"
+
+
+def test_mismatch_batches_draw_each_condition_in_turn():
+    batches = outbuf.mismatch_batches(BUFFER, 12, [("plain", (19, 0.588)), ("forced", (32, 0.5))])
+    assert [(figure, name, count) for figure, _, name, count, _ in batches] == [
+        ("plain", "plain_0", 5), ("plain", "plain_5", 5), ("plain", "plain_10", 2),
+        ("forced", "forced_0", 5), ("forced", "forced_5", 5), ("forced", "forced_10", 2)]
+    rng = np.random.default_rng(20240601)
+    assert [batch[4] for batch in batches[:3]] == [outbuf.batch_copies(BUFFER, count, rng) for count in (5, 5, 2)]
+    assert [batch[4] for batch in batches[3:]] == [batch[4] for batch in batches[:3]]
+    assert batches[0][4] != batches[1][4]
+
+
+def test_sigmas_pool_each_figure_over_its_batches():
+    batches = [("plain", None, "plain_0", 3, ""), ("forced", None, "forced_0", 2, ""), ("plain", None, "plain_3", 2, "")]
+    delays = [[1e-12, 2e-12, 3e-12], [10e-12, 30e-12], [4e-12, 5e-12]]
+    found = outbuf.sigmas(batches, delays)
+    assert list(found) == ["plain", "forced"]
+    assert found["plain"] == pytest.approx(np.sqrt(2.5))
+    assert found["forced"] == pytest.approx(np.sqrt(200))
+    with pytest.raises(outbuf.MeasureError):
+        outbuf.sigmas(batches, delays[:2])
+    with pytest.raises(outbuf.MeasureError):
+        outbuf.sigmas(batches, [delays[1], delays[0], delays[2]])
+
+
+class Folder:
+    def __init__(self, name):
+        self.name, self.busy = name, False
+
+
+def test_side_by_side_keeps_the_order_of_the_calls():
+    def call(wait, value):
+        def run(folder):
+            assert not folder.busy
+            folder.busy = True
+            time.sleep(wait)
+            folder.busy = False
+            return value
+        return run
+
+    waits = [0.04, 0.0, 0.02, 0.01, 0.0, 0.03]
+    calls = [call(wait, k) for k, wait in enumerate(waits)]
+    for jobs in (1, 3):
+        assert outbuf.side_by_side([Folder(k) for k in range(jobs)], calls) == list(range(len(waits)))
+
+
+def test_side_by_side_fails_with_any_call():
+    def broken(folder):
+        raise outbuf.sim.SimError("ngspice run gating failed")
+    with pytest.raises(outbuf.sim.SimError):
+        outbuf.side_by_side([Folder(0), Folder(1)], [lambda folder: time.sleep(0.02), broken, lambda folder: 1])
