@@ -352,9 +352,10 @@ def main():
     seeds = args.seeds if args.seeds is not None else (SEEDS if setup.corner == TYPICAL else 0)
     try:
         point = tracked_point(setup.corner, args.coarse, args.vddl)
-        text = subcircuit(Path(setup.netlist).read_text(), "cacsam_outbuf")
         conditions = [("delay_sigma_ps", point), ("delay_sigma_forced_0v5_ps", FORCED)]
-        batches = mismatch_batches(text, seeds, conditions) if seeds > 1 else []
+        batches = []
+        if seeds > 1:
+            batches = mismatch_batches(subcircuit(Path(setup.netlist).read_text(), "cacsam_outbuf"), seeds, conditions)
 
         # one folder a simulation at a time, because every run of a deck writes the same waveform file
         workers = [sim.setup(folder / f"worker{k}", args.corner) for k in range(args.jobs)]

@@ -218,7 +218,9 @@ def test_detector_sweeps_at_the_period(period, monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("period, text", [(454.6, "period=454.6p"), (500.0, "period=500p")])
 def test_output_buffer_runs_at_the_period(period, text, monkeypatch, tmp_path):
-    seen = first_run_of("outbuf", ["--period-ps", f"{period}"], monkeypatch, tmp_path, cacsam_sim, "run_plain")
+    # no mismatch seeds, so the nominal run is the only one started
+    seen = first_run_of("outbuf", ["--period-ps", f"{period}", "--seeds", "0"], monkeypatch, tmp_path, cacsam_sim,
+                        "run_plain")
     assert seen["args"][2].endswith(text)
 
 
