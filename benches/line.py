@@ -513,6 +513,13 @@ def missed_first_past(rows, first, period_ps, tolerance_ps=FIRST_PAST_TOLERANCE_
             or (first > 0 and delays.get(first - 1, 0.0) > period_ps + tolerance_ps))
 
 
+def probe_firsts(probe, periods_ps):
+    """First code past each period, predicted from fine-0 rows (coarse, fine, period_ps, delay_ps)
+    as characterise_bands predicts it ahead of its runs. A row whose edge was lost (None) is left out."""
+    known = {coarse: delay for coarse, _, _, delay in probe if delay is not None}
+    return {period: first_past(known.items(), period) for period in periods_ps}
+
+
 @dataclasses.dataclass
 class BandTable:
     """Result of characterise_bands: the table's path and rows, and the band of each period."""
@@ -555,7 +562,7 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
         probe, _ = sweep_steps(setup, f"{name}_probe", [(code, 0, PROBE_PERIOD_PS, PROBE_CYCLES) for code in PROBE_CODES],
                                start_cycles=BAND_START_CYCLES)
     known = {coarse: delay for coarse, _, _, delay in probe if delay is not None}
-    firsts = {period: first_past(known.items(), period) for period in periods}
+    firsts = probe_firsts(probe, periods)
 
     measured, todo = [], list(periods)
     for attempt in range(BAND_RETRIES + 1):
@@ -765,35 +772,52 @@ def sensitivity(low, high, delta):
     return (high - low) / (2 * delta)
 
 
-def delay_sensitivity(setup, coarse, fine, period_ps=None, name="line_drift"):
-    """Delay change at one code per mV of vdd and per degree C, about the setup's corner.
+def drift_steps(coarse, fine, period_ps=None):
+    period_ps = PERIOD_PS if period_ps is None else period_ps
+    return [(coarse, fine, period_ps, cycles) for cycles in DRIFT_CYCLES]
 
-    One run at the corner's temperature holds the code at vdd, then vdd - DRIFT_VDD_MV, then
-    vdd + DRIFT_VDD_MV (line and buffer supplies together, as in a supply drift); a second run
-    holds it at vdd with the temperature moved by DRIFT_TEMP_C (down where the corner is above
-    85 C, so that it stays inside -40 to 105 C). About 29 reference cycles of the line.
-    Returns delay_ps, ps_per_mv, ps_per_c and the power at vdd (mw).
-    """
+
+def supply_drift(setup, coarse, fine, period_ps=None, name="line_drift"):
+    """The supply run of the drift: one code held at vdd, then vdd - DRIFT_VDD_MV, then
+    vdd + DRIFT_VDD_MV (line and buffer supplies together, as in a supply drift). Returns the
+    three delays (ps, None where no edge passed) and the power at vdd (mW)."""
     period_ps = PERIOD_PS if period_ps is None else period_ps
     delta = DRIFT_VDD_MV * 1e-3
-    steps = [(coarse, fine, period_ps, cycles) for cycles in DRIFT_CYCLES]
+    steps = drift_steps(coarse, fine, period_ps)
     starts = step_windows(steps, BAND_START_CYCLES)[0]
     supply = [(starts[1], -delta), (starts[2], delta)]
     rows, (time, _, current, _, windows) = sweep_steps(setup, f"{name}_vdd", steps, supply, start_cycles=BAND_START_CYCLES)
-    nominal, low, high = (delay for *_, delay in rows)
-
-    temperature = float(sim.corner_params(setup.corner)[2])
-    moved = -DRIFT_TEMP_C if temperature > 85 else DRIFT_TEMP_C
-    warm, _ = sweep_steps(setup, f"{name}_temp", steps[:1], temperature=temperature + moved,
-                          start_cycles=BAND_START_CYCLES)
-    if nominal is None or warm[0][3] is None:
-        raise MeasureError(f"{name}: no edge passes the line at coarse {coarse} fine {fine}")
     vdd = float(sim.corner_params(setup.corner)[1])
     first, last = windows[0]
-    return {"delay_ps": nominal,
-            "ps_per_mv": sensitivity(low, high, DRIFT_VDD_MV),
-            "ps_per_c": (warm[0][3] - nominal) / moved,
-            "power_mw": average_power(time, current, vdd, last - 2 * period_ps * 1e-12, last) * 1e3}
+    power = average_power(time, current, vdd, last - 2 * period_ps * 1e-12, last) * 1e3
+    return [delay for *_, delay in rows], power
+
+
+def temperature_move(corner):
+    """The temperature step of the drift, down where the corner is above 85 C, so that it stays
+    inside -40 to 105 C."""
+    return -DRIFT_TEMP_C if float(sim.corner_params(corner)[2]) > 85 else DRIFT_TEMP_C
+
+
+def temperature_drift(setup, coarse, fine, period_ps=None, name="line_drift"):
+    """The temperature run of the drift: the code at vdd with the temperature moved by
+    temperature_move. Returns its delay (ps, None where no edge passed)."""
+    temperature = float(sim.corner_params(setup.corner)[2])
+    warm, _ = sweep_steps(setup, f"{name}_temp", drift_steps(coarse, fine, period_ps)[:1],
+                          temperature=temperature + temperature_move(setup.corner), start_cycles=BAND_START_CYCLES)
+    return warm[0][3]
+
+
+def drift_sensitivity(supply, warm, moved, coarse, fine, name="line_drift"):
+    """Delay change at one code per mV of vdd and per degree C, about the corner, from the two
+    runs, which don't depend on each other (about 29 reference cycles of the line in all): supply
+    as supply_drift returns it, warm the delay of temperature_drift and moved its temperature
+    step (C). Returns delay_ps, ps_per_mv, ps_per_c and the power at vdd (mw)."""
+    (nominal, low, high), power = supply
+    if nominal is None or warm is None:
+        raise MeasureError(f"{name}: no edge passes the line at coarse {coarse} fine {fine}")
+    return {"delay_ps": nominal, "ps_per_mv": sensitivity(low, high, DRIFT_VDD_MV),
+            "ps_per_c": (warm - nominal) / moved, "power_mw": power}
 
 
 def first_lost(rows):

@@ -285,7 +285,9 @@ def characterise(setup):
 
     band = measured.bands[PERIOD_PS]
     fine = lock_fine(table, band, PERIOD_PS)
-    found = line.delay_sensitivity(setup, band, fine, PERIOD_PS, name="model_drift")
+    found = line.drift_sensitivity(line.supply_drift(setup, band, fine, PERIOD_PS, name="model_drift"),
+                                   line.temperature_drift(setup, band, fine, PERIOD_PS, name="model_drift"),
+                                   line.temperature_move(setup.corner), band, fine, name="model_drift")
     vdd = float(os.environ.get("SIGNOFF_VDD") or sim.corner_params(setup.corner)[1])
     drift = model.Drift(vdd_mv=-DRIFT_SUPPLY * vdd * 1e3, temp_c=drift_for(corner_temperature(setup)))
 

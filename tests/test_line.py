@@ -563,3 +563,29 @@ def test_tap_reading_fails_on_missing_or_garbled_waves():
         line.tap_reading(time, garbled, 0.7, 0.0, 3500e-12)
     with pytest.raises(line.MeasureError):
         line.tap_reading(time, outs, 0.7, 0.0, 3999e-12, offset_ps=500.0)
+
+
+def test_drift_sensitivity_from_its_two_runs():
+    found = line.drift_sensitivity(([500.0, 510.0, 490.0], 1.5), 504.0, -20.0, 5, 81)
+    assert found == {"delay_ps": 500.0, "ps_per_mv": pytest.approx(-0.5), "ps_per_c": pytest.approx(-0.2),
+                     "power_mw": 1.5}
+    # the supply's low and high delays the other way round, and the temperature moved up
+    found = line.drift_sensitivity(([500.0, 490.0, 510.0], 1.5), 504.0, 20.0, 5, 81)
+    assert (found["ps_per_mv"], found["ps_per_c"]) == (pytest.approx(0.5), pytest.approx(0.2))
+
+
+@pytest.mark.parametrize("supply, warm", [([None, 510.0, 490.0], 504.0), ([500.0, 510.0, 490.0], None),
+                                          ([500.0, None, 490.0], 504.0)])
+def test_drift_sensitivity_without_an_edge_fails(supply, warm):
+    with pytest.raises(line.MeasureError):
+        line.drift_sensitivity((supply, 1.5), warm, -20.0, 5, 81)
+
+
+def test_the_temperature_moves_into_the_range():
+    assert line.temperature_move("ss_0v665_105c") == -line.DRIFT_TEMP_C
+    assert line.temperature_move("ff_0v735_m40c") == line.DRIFT_TEMP_C
+
+
+def test_probe_firsts_leave_out_a_lost_code():
+    probe = [(0, 0, 500.0, 375.0), (8, 0, 500.0, 535.0), (16, 0, 500.0, None), (24, 0, 556.0, 855.0)]
+    assert line.probe_firsts(probe, (500.0, 600.0)) == {500.0: 7, 600.0: 12}
