@@ -2,10 +2,15 @@
 """Model bench: the loop model fitted to this corner's blocks, closed around the RTL and the logic's mirror."""
 
 import argparse
+import contextlib
 import csv
 import dataclasses
+import io
+import multiprocessing
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 # The model package is imported first, because this script has its name and the block benches
@@ -33,6 +38,7 @@ DETECTOR_PROBE_PS = 20.0
 DRIFT_SUPPLY = 0.05
 DRIFT_TEMP_C = 40.0
 TEMP_RANGE_C = (-40.0, 105.0)
+JOBS = 3
 
 
 class BenchError(RuntimeError):
@@ -64,6 +70,87 @@ class Fit:
     readings: list = dataclasses.field(default_factory=list)
     powerup: tuple = None
     marks_cpu_minutes: float = 0.0
+
+
+# Runs side by side
+
+def captured(function, args, kwargs):
+    """One run in a worker: its value, what it printed and its CPU minutes."""
+    before = sim.cpu_minutes()
+    with contextlib.redirect_stdout(io.StringIO()) as out:
+        value = function(*args, **kwargs)
+    return value, out.getvalue(), sim.cpu_minutes() - before
+
+
+class Later:
+    """A run made when its value is first asked for, which is how a single job runs them: one after
+    another in this process, in the order that the bench takes their values."""
+
+    def __init__(self, function, args, kwargs):
+        self.call = (function, args, kwargs)
+        self.outcome = None
+
+    def result(self):
+        if self.outcome is None:
+            try:
+                self.outcome = (captured(*self.call), None)
+            except Exception as error:
+                self.outcome = (None, error)
+        value, error = self.outcome
+        if error is not None:
+            raise error
+        return value
+
+
+class Workers:
+    """Runs that don't depend on each other, side by side in forked worker processes, or as Later
+    runs for a single job. What a run prints is held until its value is taken, so the output keeps
+    the order in which the bench takes the values, whatever order the runs end in."""
+
+    def __init__(self, jobs):
+        if jobs < 1:
+            raise BenchError(f"the bench needs one job or more, not {jobs}")
+        self.pool = None
+        self.runs = {}
+        if jobs > 1:
+            self.pool = ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork"))
+
+    def submit(self, part, function, *args, **kwargs):
+        """Starts function(*args, **kwargs) and returns its future; part names the share of the CPU
+        time that the run counts in (outside_minutes)."""
+        if self.pool is None:
+            return Later(function, args, kwargs)
+        # A forked worker inherits this process's unwritten output and would write it again.
+        sys.stdout.flush()
+        future = self.pool.submit(captured, function, args, kwargs)
+        self.runs.setdefault(part, []).append(future)
+        return future
+
+    def outside_minutes(self, part):
+        """CPU minutes of a part's ended runs in worker processes, which sim.cpu_minutes() of this
+        process leaves out until the workers end."""
+        return sum(run.result()[2] for run in self.runs.get(part, [])
+                   if run.done() and not run.cancelled() and run.exception() is None)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, *_):
+        if self.pool is not None:
+            self.pool.shutdown(wait=True, cancel_futures=kind is not None)
+
+
+def taken(future):
+    """The value of a run and its CPU minutes, after printing what the run printed."""
+    value, text, minutes = future.result()
+    print(text, end="")
+    return value, minutes
+
+
+def run_setup(setup, name):
+    """A folder of its own for a run, because line runs side by side in one folder would write
+    over each other's waveform files."""
+    return sim.setup(setup.folder / name, setup.corner)
 
 
 # Characterisation
@@ -158,16 +245,13 @@ def write_element_table(path, corner, rows):
 
 
 def measure_element(setup, coarse_codes, vdd, ceiling):
-    """The element's table at this corner: one run with vtrkp and vtrkn at the ideal DAC's levels,
-    each coarse code from its lowest level up to the ceiling."""
+    """The element's table rows at this corner: one run with vtrkp and vtrkn at the ideal DAC's
+    levels, each coarse code from its lowest level up to the ceiling."""
     codes = sorted({code for code in ELEMENT_CODES if code < ceiling} | {ceiling})
     steps = [(coarse, ELEMENT_FINE, PERIOD_PS, *loop.dac_levels(code, vdd),
               ELEMENT_FIRST_CYCLES if code == codes[0] else ELEMENT_LEVEL_CYCLES)
              for coarse in coarse_codes for code in codes]
-    rows = element_rows(loop.element_sweep(setup, "model_element", steps))
-    path = setup.folder / "model_element.csv"
-    write_element_table(path, setup.corner, rows)
-    return path, model.ElementTable.from_csv(path)
+    return element_rows(loop.element_sweep(setup, "model_element", steps))
 
 
 # Lost and stopped codes: fine 0 at these coarse codes and then the slowest code, every period
@@ -258,26 +342,63 @@ def print_marks(readings, out=print):
             for r in row))
 
 
-def measure_marks(setup, periods, ceiling):
-    readings = line.read_codes(setup, "model_marks", mark_steps(periods))
-    readings += line.read_codes(setup, "model_marks_ceiling", [(*SLOWEST_CODE, PERIOD_PS, MARK_CYCLES)], dac=ceiling)
-    path = setup.folder / "model_marks.csv"
-    write_marks(path, setup.corner, readings)
-    return path, readings
+def predicted_bands(probe, periods, fine_codes):
+    """The band of each period as characterise_bands will find it unless its run moves a first code."""
+    firsts = line.probe_firsts(probe, periods)
+    return {period: line.band_steps(firsts[period], period, fine_codes[period])[0] for period in periods}
 
 
-def characterise(setup):
+def characterise(setup, workers, table_known=None):
     """Line table, detector and sampler offsets, the line's sensitivity, the codes that lose their
-    edge and the tracking element's added delay at this corner."""
-    sign, offset = detector_fit(setup)
+    edge and the tracking element's added delay at this corner.
+
+    Every run has its own folder under the setup's. The runs that need nothing measured start
+    together, with the marks first because the bands need their probe rows. vddl's time constants
+    and the element need only the bands, which the probe rows predict, so they start beside the
+    bands' run and are made again if that run moves a band. table_known(table, sign, offset,
+    sampler_offset) is called as soon as the line table is known, ahead of the drift's runs."""
     periods = sorted({*EDGE_PERIODS_PS, PERIOD_PS})
     ceiling = loop.placement_rule().ceiling
-    before = sim.cpu_minutes()
-    marks_csv, readings = measure_marks(setup, periods, ceiling)
-    marks_minutes = sim.cpu_minutes() - before
-    print_marks(readings)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or sim.corner_params(setup.corner)[1])
     fine_codes = {period: NOMINAL_FINE_CODES if period == PERIOD_PS else EDGE_FINE_CODES for period in periods}
-    measured = line.characterise_bands(setup, periods, fine_codes, name="model_bands", probe=probe_rows(readings))
+    part = "characterisation"
+
+    marks_run = workers.submit(part, line.read_codes, run_setup(setup, "marks"), "model_marks", mark_steps(periods))
+    detector_run = workers.submit(part, detector_fit, run_setup(setup, "detector"))
+    ceiling_run = workers.submit(part, line.read_codes, run_setup(setup, "marks_ceiling"), "model_marks_ceiling",
+                                 [(*SLOWEST_CODE, PERIOD_PS, MARK_CYCLES)], dac=ceiling)
+    sampler_run = workers.submit(part, sampler.rising_offset, run_setup(setup, "sampler"), PERIOD_PS,
+                                 name="model_rising_grid")
+
+    (sign, offset), _ = taken(detector_run)
+    readings, marks_minutes = taken(marks_run)
+    at_ceiling, minutes = taken(ceiling_run)
+    readings += at_ceiling
+    marks_minutes += minutes
+    marks_csv = setup.folder / "model_marks.csv"
+    write_marks(marks_csv, setup.corner, readings)
+    print_marks(readings)
+
+    probe = probe_rows(readings)
+    guess = predicted_bands(probe, periods, fine_codes)
+    bands_run = workers.submit(part, line.characterise_bands, run_setup(setup, "bands"), periods, fine_codes,
+                               name="model_bands", probe=probe)
+
+    def vddl_runs(band, folder="vddl"):
+        return workers.submit(part, line.vddl_time_constants, run_setup(setup, folder), band, period_ps=PERIOD_PS,
+                              name="model_vddl")
+
+    def element_runs(codes, folder="element"):
+        return workers.submit(part, measure_element, run_setup(setup, folder), codes, vdd, ceiling)
+
+    vddl_run = vddl_runs(guess[PERIOD_PS])
+    element_run = element_runs(element_coarse_codes(guess))
+    measured, _ = taken(bands_run)
+    # A run made for a band that moved is left to end on its own, and its failure is no failure of the bench.
+    if measured.bands[PERIOD_PS] != guess[PERIOD_PS]:
+        vddl_run = vddl_runs(measured.bands[PERIOD_PS], "vddl_moved")
+    if element_coarse_codes(measured.bands) != element_coarse_codes(guess):
+        element_run = element_runs(element_coarse_codes(measured.bands), "element_moved")
     rows = [(coarse, fine, delay) for coarse, fine, delay, _ in measured.rows]
     table_csv = setup.folder / "model_line_codes.csv"
     write_table(table_csv, setup.corner, rows)
@@ -285,24 +406,27 @@ def characterise(setup):
 
     band = measured.bands[PERIOD_PS]
     fine = lock_fine(table, band, PERIOD_PS)
-    found = line.drift_sensitivity(line.supply_drift(setup, band, fine, PERIOD_PS, name="model_drift"),
-                                   line.temperature_drift(setup, band, fine, PERIOD_PS, name="model_drift"),
-                                   line.temperature_move(setup.corner), band, fine, name="model_drift")
-    vdd = float(os.environ.get("SIGNOFF_VDD") or sim.corner_params(setup.corner)[1])
+    supply_run = workers.submit(part, line.supply_drift, run_setup(setup, "drift_vdd"), band, fine, PERIOD_PS,
+                                name="model_drift")
+    warm_run = workers.submit(part, line.temperature_drift, run_setup(setup, "drift_temp"), band, fine, PERIOD_PS,
+                              name="model_drift")
+    (sampler_offset, _, _), _ = taken(sampler_run)
+    if table_known is not None:
+        table_known(table, sign, offset, float(sampler_offset))
+    found = line.drift_sensitivity(taken(supply_run)[0], taken(warm_run)[0], line.temperature_move(setup.corner),
+                                   band, fine, name="model_drift")
     drift = model.Drift(vdd_mv=-DRIFT_SUPPLY * vdd * 1e3, temp_c=drift_for(corner_temperature(setup)))
 
-    sampler_offset, _, _ = sampler.rising_offset(setup, PERIOD_PS, name="model_rising_grid")
-    before = sim.cpu_minutes()
-    taus = line.vddl_time_constants(setup, band, period_ps=PERIOD_PS, name="model_vddl")
-    vddl_minutes = sim.cpu_minutes() - before
+    taus, vddl_minutes = taken(vddl_run)
     print(f"* line: {len(rows)} codes measured, the bands at {', '.join(f'{p:g}' for p in periods)} ps "
           "with their own input period")
     line.print_vddl_table(taus)
 
-    before = sim.cpu_minutes()
     codes = element_coarse_codes(measured.bands)
-    element_csv, element = measure_element(setup, codes, vdd, ceiling)
-    element_minutes = sim.cpu_minutes() - before
+    element_found, element_minutes = taken(element_run)
+    element_csv = setup.folder / "model_element.csv"
+    write_element_table(element_csv, setup.corner, element_found)
+    element = model.ElementTable.from_csv(element_csv)
     print(f"* element: added delay at coarse {', '.join(map(str, codes))}, fine {ELEMENT_FINE}, vtrkp and vtrkn at the "
           f"ideal DAC's levels up to its ceiling, in {element_csv.name}")
     return Fit(table_csv, table, offset, float(sampler_offset),
@@ -355,36 +479,42 @@ def drift_preset_codes(config):
     return model.preset_codes(make_plant(config), loop.placement_rule().top)
 
 
-def around_rtl(fit, folder):
-    """The cocotb cases on cacsam_logic in Icarus, closed by the model fitted at this corner."""
+def around_rtl(fit, folder, workers):
+    """The cocotb cases on cacsam_logic in Icarus, closed by the model fitted at this corner. The
+    cases share the build and write only their own files, so they run side by side."""
     folder = folder / "rtl"
     runner = cocotb_run.build(folder)
     plant = plant_config(fit, folder)
-    results = {}
-    results["startup"] = cocotb_run.run(runner, folder, "test_model_cases", "startup", {
-        **plant, "lock_limit_us": LOCK_LIMIT_US, "relock_limit_us": RELOCK_LIMIT_US, "hold_us": HOLD_US,
-        "loss_us": LOSS_US, "drift": dataclasses.asdict(fit.drift)})
+    cases = {}
+
+    def case(key, testcase, config, name=None):
+        cases[key] = workers.submit("rtl", cocotb_run.run, runner, folder, "test_model_cases", testcase,
+                                    {**plant, **config}, name=name)
+
+    case("startup", "startup", {"lock_limit_us": LOCK_LIMIT_US, "relock_limit_us": RELOCK_LIMIT_US, "hold_us": HOLD_US,
+                                "loss_us": LOSS_US, "drift": dataclasses.asdict(fit.drift)})
     for name, period in OTHER_PERIODS_PS.items():
-        results[name] = cocotb_run.run(runner, folder, "test_model_cases", "lock_at", {
-            **plant, "period_ps": period, "lock_limit_us": LOCK_LIMIT_US, "hold_us": HOLD_US}, name=f"lock_{name}")
+        case(name, "lock_at", {"period_ps": period, "lock_limit_us": LOCK_LIMIT_US, "hold_us": HOLD_US},
+             name=f"lock_{name}")
     band = fit.bands[PERIOD_PS]
     span = fit.table.delay_ps(band, model.FINE_CODES - 1) - fit.table.delay_ps(band, 0)
-    results["carry"] = cocotb_run.run(runner, folder, "test_model_cases", "carry", {
-        **plant, "lock_limit_us": LOCK_LIMIT_US, "hold_us": HOLD_US, "span_ps": span, "ramp_us": CARRY_RAMP_US})
+    case("carry", "carry", {"lock_limit_us": LOCK_LIMIT_US, "hold_us": HOLD_US, "span_ps": span,
+                            "ramp_us": CARRY_RAMP_US})
+    preset = None
     if fit.corner in PRESET_DRIFT_CORNERS:
         preset = drift_preset_codes(plant)
-        results["drift_preset"] = cocotb_run.run(runner, folder, "test_model_cases", "drift_preset", {
-            **plant, "lock_limit_us": LOCK_LIMIT_US, "hold_us": HOLD_US, "drift": dataclasses.asdict(fit.drift),
-            "preset": list(preset)})
-        results["drift_preset"]["preset"] = list(preset)
+        case("drift_preset", "drift_preset", {"lock_limit_us": LOCK_LIMIT_US, "hold_us": HOLD_US,
+                                              "drift": dataclasses.asdict(fit.drift), "preset": list(preset)})
     code, stopped = fit.powerup
-    results["powerup"] = cocotb_run.run(runner, folder, "test_model_cases", "powerup", {
-        **plant, "lock_limit_us": POWERUP_LIMIT_US, "hold_us": HOLD_US, "powerup": list(code)})
-    results["powerup"].update(code=list(code), marked_stopped=int(stopped))
+    case("powerup", "powerup", {"lock_limit_us": POWERUP_LIMIT_US, "hold_us": HOLD_US, "powerup": list(code)})
     # An input slower than the whole line loses no edge anywhere, and no marks were measured there.
     longest = fit.table.delay_ps(model.COARSE_CODES - 1, model.FINE_CODES - 1)
-    results["too_slow"] = cocotb_run.run(runner, folder, "test_model_cases", "too_slow", {
-        **plant, "marks": None, "period_ps": TOO_SLOW_MARGIN * longest, "run_us": TOO_SLOW_RUN_US})
+    case("too_slow", "too_slow", {"marks": None, "period_ps": TOO_SLOW_MARGIN * longest, "run_us": TOO_SLOW_RUN_US})
+
+    results = {key: taken(future)[0] for key, future in cases.items()}
+    if preset is not None:
+        results["drift_preset"]["preset"] = list(preset)
+    results["powerup"].update(code=list(code), marked_stopped=int(stopped))
     results["too_slow"]["period_ps"] = TOO_SLOW_MARGIN * longest
     return results
 
@@ -483,18 +613,40 @@ def rtl_figures(results):
 SWEEP_LIMIT_CYCLES = 8192
 
 
-def harmonic_sweep(fit):
-    """Every preset code on the logic's mirror, closed by the noiseless plant at the input period."""
+def searching(mirror):
+    from model import cacsam_logic
+
+    return mirror.state == cacsam_logic.SEARCH
+
+
+def sweep_part(plant, codes):
     from model import cacsam_logic
     from model import preset_sweep
 
-    # The sweep looks each code's answer up in a table, which a plant with a memory can't give,
-    # so its plant holds the fine code for a cycle instead of taking vddl's lag.
-    config = plant_config_values(fit)
-    plant = model.Plant(fit.table, PERIOD_PS, offset_ps=config["offset_ps"], sign=config["sign"],
-                        sampler_offset_ps=tuple(config["sampler_offset_ps"]))
-    outcomes = preset_sweep.sweep(cacsam_logic.LogicMirror, plant, SWEEP_LIMIT_CYCLES,
-                                  searching=lambda mirror: mirror.state == cacsam_logic.SEARCH)
+    return preset_sweep.sweep(cacsam_logic.LogicMirror, plant, SWEEP_LIMIT_CYCLES, codes=codes, searching=searching)
+
+
+def sweep_plant(table, sign, offset, sampler_offset):
+    """The noiseless plant of the preset sweep at the input period. The sweep looks each code's
+    answer up in a table, which a plant with a memory can't give, so its plant holds the fine code
+    for a cycle instead of taking vddl's lag. The plant's offset is the detector's, negated."""
+    return model.Plant(table, PERIOD_PS, offset_ps=-offset, sign=sign, sampler_offset_ps=(sampler_offset,) * 2)
+
+
+def start_sweep(workers, plant, parts, codes=None):
+    """Every preset code on the logic's mirror (or the codes given), in parts that take every
+    parts-th code. Each preset's run depends on its own code alone, so the parts can run side by side."""
+    codes = codes or [(c, f) for c in range(model.COARSE_CODES) for f in range(model.FINE_CODES)]
+    return [workers.submit("sweep", sweep_part, plant, codes[k::parts]) for k in range(min(parts, len(codes)))]
+
+
+def joined(parts):
+    """Outcomes of the parts of start_sweep in the order of the codes."""
+    count = sum(len(part) for part in parts)
+    return [parts[k % len(parts)][k // len(parts)] for k in range(count)]
+
+
+def sweep_figures(outcomes):
     kinds = [outcome.kind(PERIOD_PS) for outcome in outcomes]
     cycles = [outcome.cycles for outcome in outcomes if outcome.delay_ps is not None]
     return {"harmonic": kinds.count("harmonic"), "none": kinds.count("none"), "lock": kinds.count("lock"),
@@ -511,6 +663,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_0v70_25c")
     parser.add_argument("--out", type=Path)
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"runs side by side (default {JOBS})")
     sim.add_period_option(parser)
     args = parser.parse_args(argv)
     global PERIOD_PS
@@ -519,57 +672,63 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "model" / corner)
     setup = sim.setup(folder, corner)
 
-    fit = characterise(setup)
-    print(f"* characterisation on transistors at {setup.corner} (schematic), through the line, detector and sampler benches")
-    figures = [
-        ("detector_sign", fit.detector_sign),
-        ("detector_offset_ps", fit.detector_offset_ps),
-        ("sampler_offset_ps", fit.sampler_offset_ps),
-        ("line_ps_per_mv", fit.sensitivity.ps_per_mv),
-        ("line_ps_per_c", fit.sensitivity.ps_per_c),
-        ("line_sensitivity_delay_ps", fit.sensitivity.delay_ps),
-        ("line_sensitivity_coarse", fit.sensitivity_code[0]),
-        ("line_sensitivity_fine", fit.sensitivity_code[1]),
-        ("characterisation_cpu_minutes", sim.cpu_minutes()),
-        ("vddl_cpu_minutes", fit.vddl_cpu_minutes),
-        ("element_cpu_minutes", fit.element_cpu_minutes),
-        ("marks_cpu_minutes", fit.marks_cpu_minutes),
-    ]
-    figures += mark_figures(fit.readings)
-    figures += [(f"band_{period:g}ps", band) for period, band in fit.bands.items()]
-    figures += list(line.vddl_figures(fit.taus.rows()).items())
-    print_figures(figures)
+    with Workers(args.jobs) as workers:
+        sweep = []
+        fit = characterise(setup, workers, lambda *known: sweep.extend(start_sweep(workers, sweep_plant(*known),
+                                                                                     args.jobs)))
+        print(f"* characterisation on transistors at {setup.corner} (schematic), through the line, detector and "
+              "sampler benches")
+        figures = [
+            ("detector_sign", fit.detector_sign),
+            ("detector_offset_ps", fit.detector_offset_ps),
+            ("sampler_offset_ps", fit.sampler_offset_ps),
+            ("line_ps_per_mv", fit.sensitivity.ps_per_mv),
+            ("line_ps_per_c", fit.sensitivity.ps_per_c),
+            ("line_sensitivity_delay_ps", fit.sensitivity.delay_ps),
+            ("line_sensitivity_coarse", fit.sensitivity_code[0]),
+            ("line_sensitivity_fine", fit.sensitivity_code[1]),
+            ("characterisation_cpu_minutes", sim.cpu_minutes() + workers.outside_minutes("characterisation")),
+            ("vddl_cpu_minutes", fit.vddl_cpu_minutes),
+            ("element_cpu_minutes", fit.element_cpu_minutes),
+            ("marks_cpu_minutes", fit.marks_cpu_minutes),
+        ]
+        figures += mark_figures(fit.readings)
+        figures += [(f"band_{period:g}ps", band) for period, band in fit.bands.items()]
+        figures += list(line.vddl_figures(fit.taus.rows()).items())
+        print_figures(figures)
 
-    results = around_rtl(fit, setup.folder)
-    print(f"* model at {setup.corner} around the RTL: cacsam_logic in Icarus under cocotb, line and detector from the "
-          f"model, the fine code through vddl's lag, the codes marked lost or stopped in {fit.marks_csv.name}")
-    code, stopped = fit.powerup
-    print(f"* powerup: the code flops come up at coarse {code[0]}, fine {code[1]}, DAC {code[2]}, which "
-          + (f"stopped tap 0 at {PERIOD_PS:g} ps on transistors" if stopped
-             else f"is the slowest code, since no code read at {PERIOD_PS:g} ps stopped tap 0 on transistors"))
-    for name, result in results.items():
-        if result.get("test_failed"):
-            print(f"* the {name} run ended with a failed check, see {setup.folder / 'rtl'}")
-    print_figures(rtl_figures(results))
-    print("* carry_excursion: tap 8 across the DAC's 511 to 512 carry and a code step at the lock point, up and down,")
-    print("*   in the model with the element's table above, the DAC's slow lag and vddl's, the loop at its fastest")
-    print("*   and slowest; the coarse code no longer carries")
-    print_figures(tracking(fit, results))
+        results = around_rtl(fit, setup.folder, workers)
+        print(f"* model at {setup.corner} around the RTL: cacsam_logic in Icarus under cocotb, line and detector from "
+              f"the model, the fine code through vddl's lag, the codes marked lost or stopped in {fit.marks_csv.name}")
+        code, stopped = fit.powerup
+        print(f"* powerup: the code flops come up at coarse {code[0]}, fine {code[1]}, DAC {code[2]}, which "
+              + (f"stopped tap 0 at {PERIOD_PS:g} ps on transistors" if stopped
+                 else f"is the slowest code, since no code read at {PERIOD_PS:g} ps stopped tap 0 on transistors"))
+        for name, result in results.items():
+            if result.get("test_failed"):
+                print(f"* the {name} run ended with a failed check, see {setup.folder / 'rtl'}")
+        print_figures(rtl_figures(results))
+        print("* carry_excursion: tap 8 across the DAC's 511 to 512 carry and a code step at the lock point, up and "
+              "down,")
+        print("*   in the model with the element's table above, the DAC's slow lag and vddl's, the loop at its fastest")
+        print("*   and slowest; the coarse code no longer carries")
+        print_figures(tracking(fit, results))
 
-    sweep = harmonic_sweep(fit)
-    print(f"* model at {setup.corner} on the logic's Python mirror: every preset code, coarse 0 to 63 by fine 0 "
-          f"to 127, at {1e3 / PERIOD_PS:.1f} GHz; a run that never locks counts as a harmonic lock")
-    for coarse, fine, delay in sweep["examples"]:
-        print(f"* preset coarse {coarse} fine {fine} ends " + (f"locked at {delay:.0f} ps" if delay else "without lock"))
-    print_figures([("harmonic_locks", sweep["harmonic"] + sweep["none"]), ("preset_runs_locked_at_t", sweep["lock"]),
-                   ("preset_runs_without_lock", sweep["none"])]
-                  + ([("preset_slowest_lock_cycles", sweep["slowest_cycles"])] if sweep["slowest_cycles"] else []))
+        found = sweep_figures(joined([taken(part)[0] for part in sweep]))
+        print(f"* model at {setup.corner} on the logic's Python mirror: every preset code, coarse 0 to 63 by fine 0 "
+              f"to 127, at {1e3 / PERIOD_PS:.1f} GHz; a run that never locks counts as a harmonic lock")
+        for coarse, fine, delay in found["examples"]:
+            print(f"* preset coarse {coarse} fine {fine} ends "
+                  + (f"locked at {delay:.0f} ps" if delay else "without lock"))
+        print_figures([("harmonic_locks", found["harmonic"] + found["none"]), ("preset_runs_locked_at_t", found["lock"]),
+                       ("preset_runs_without_lock", found["none"])]
+                      + ([("preset_slowest_lock_cycles", found["slowest_cycles"])] if found["slowest_cycles"] else []))
     print(f"cpu_minutes = {sim.cpu_minutes():.2f}")
     return 0
 
 
 FAILURES = (sim.SimError, line.MeasureError, detector.MeasureError, model.TableError, cocotb_run.RunError,
-            carry.CarryError, BenchError, loop.BenchError, loop.lm.MeasureError)
+            carry.CarryError, BenchError, loop.BenchError, loop.lm.MeasureError, BrokenProcessPool)
 
 
 def run(argv=None):

@@ -231,7 +231,7 @@ def test_a_run_that_keeps_searching_ends_without_lock():
 
 
 def test_a_failed_block_run_ends_the_bench_with_its_message(tmp_path, monkeypatch, capsys):
-    def stop(setup):
+    def stop(setup, *_):
         raise bench.loop.BenchError("garbled element waves")
 
     monkeypatch.setattr(bench, "characterise", stop)

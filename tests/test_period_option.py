@@ -257,23 +257,26 @@ def test_mismatch_servo_starts_at_the_period(monkeypatch, tmp_path):
     assert "#(454.6 * 0.5)" in source
 
 
-def test_model_bands_keep_the_range_ends(monkeypatch):
+def test_model_bands_keep_the_range_ends(monkeypatch, tmp_path):
     seen = {}
 
-    def marks(setup, periods, ceiling):
-        seen["marks"] = list(periods)
-        return None, []
+    def read_codes(setup, name, steps, **_):
+        if name == "model_marks":
+            seen["marks"] = sorted({period for _, _, period, _ in steps})
+        return [line.CodeReading(coarse, fine, 0, period, 375.0 + 20.0 * coarse, "00001111")
+                for coarse, fine, period, _ in steps]
 
     def bands(setup, periods, fine_codes, name, probe):
         seen["periods"], seen["fine_codes"] = list(periods), fine_codes
         raise Parsed
 
     monkeypatch.setattr(model_bench, "detector_fit", lambda setup: (1, 0.0))
-    monkeypatch.setattr(model_bench, "measure_marks", marks)
+    monkeypatch.setattr(model_bench, "run_setup", lambda setup, name: None)
+    monkeypatch.setattr(line, "read_codes", read_codes)
     monkeypatch.setattr(line, "characterise_bands", bands)
     monkeypatch.setattr(model_bench, "PERIOD_PS", 454.6)
     with pytest.raises(Parsed):
-        model_bench.characterise(None)
+        model_bench.characterise(cacsam_sim.Setup("ss_0v665_105c", None, None, tmp_path, {}), model_bench.Workers(1))
     assert seen["periods"] == seen["marks"] == [454.6, 455.0, 556.0]
     assert seen["fine_codes"][454.6] == model_bench.NOMINAL_FINE_CODES
     assert seen["fine_codes"][455.0] == model_bench.EDGE_FINE_CODES

@@ -1,0 +1,201 @@
+"""The model bench's runs side by side: order of values and output, failures, guessed bands and the sweep's parts."""
+
+import importlib.util
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import cacsam_model as model  # noqa: E402
+from model import preset_sweep  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+# The worker processes find the bench's functions by their module's name.
+sys.modules["model_bench"] = bench
+spec.loader.exec_module(bench)
+line = bench.line
+
+
+def late_echo(index, delay_s):
+    time.sleep(delay_s)
+    print(f"run {index}")
+    return index * 10
+
+
+def broken(message):
+    raise line.MeasureError(message)
+
+
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_values_and_output_come_back_in_the_order_taken(jobs, capsys):
+    # the first run ends last
+    with bench.Workers(jobs) as workers:
+        runs = [workers.submit("test", late_echo, index, delay) for index, delay in enumerate((0.6, 0.3, 0.0))]
+        values = [bench.taken(run)[0] for run in runs]
+    assert values == [0, 10, 20]
+    assert capsys.readouterr().out == "run 0\nrun 1\nrun 2\n"
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_a_failed_run_raises_where_its_value_is_taken(jobs):
+    with pytest.raises(line.MeasureError, match="garbled waves"):
+        with bench.Workers(jobs) as workers:
+            good = workers.submit("test", late_echo, 1, 0.0)
+            bad = workers.submit("test", broken, "garbled waves")
+            assert bench.taken(good)[0] == 10
+            bench.taken(bad)
+
+
+def test_a_single_job_makes_a_run_only_when_its_value_is_taken(capsys):
+    workers = bench.Workers(1)
+    unused = workers.submit("test", broken, "never made")
+    run = workers.submit("test", late_echo, 2, 0.0)
+    assert bench.taken(run)[0] == 20
+    assert unused.outcome is None
+
+
+def test_the_cpu_of_worker_runs_counts_in_its_own_part():
+    with bench.Workers(2) as workers:
+        runs = [workers.submit("busy", sum, range(3_000_000)), workers.submit("other", late_echo, 0, 0.0)]
+        [run.result() for run in runs]
+        assert workers.outside_minutes("busy") > 0.0
+        assert workers.outside_minutes("nothing") == 0.0
+    assert bench.Workers(1).outside_minutes("busy") == 0.0
+
+
+def test_no_jobs_fails():
+    with pytest.raises(bench.BenchError):
+        bench.Workers(0)
+
+
+# Runs in worker processes are sent there by name, so their stand-ins live at the top of the module.
+
+def detector_stand_in(setup):
+    return 1, 0.0
+
+
+def sampler_stand_in(setup, period, name):
+    return 1.0, 0.5, 0.0
+
+
+def marks_without_edge(setup, name, steps, **_):
+    raise line.MeasureError("no edge in the marks run")
+
+
+def test_a_failed_worker_run_fails_the_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "detector_fit", detector_stand_in)
+    monkeypatch.setattr(bench.sampler, "rising_offset", sampler_stand_in)
+    monkeypatch.setattr(line, "read_codes", marks_without_edge)
+    assert bench.run(["--corner", "ss_0v665_105c", "--out", str(tmp_path), "--jobs", "2"]) == 1
+    assert "model bench failed: no edge in the marks run" in capsys.readouterr().err
+
+
+# the sweep's parts
+
+def test_parts_join_in_the_order_of_the_codes():
+    codes = list(range(10))
+    parts = [codes[k::3] for k in range(3)]
+    assert bench.joined(parts) == codes
+    assert bench.joined([codes]) == codes
+
+
+def small_plant():
+    return model.Plant(model.LineTable([(c, f, 380.0 + 16.0 * c + 0.9 * f) for c in range(64) for f in range(128)]), 500.0)
+
+
+def test_a_sweep_in_parts_ends_as_the_whole_sweep(monkeypatch):
+    from model import cacsam_logic
+
+    monkeypatch.setattr(bench, "SWEEP_LIMIT_CYCLES", 400)
+    codes = [(0, 0), (3, 64), (7, 5), (9, 127), (12, 40), (30, 0), (63, 127)]
+    whole = preset_sweep.sweep(cacsam_logic.LogicMirror, small_plant(), 400, codes=codes, searching=bench.searching)
+    with bench.Workers(3) as workers:
+        parts = bench.start_sweep(workers, small_plant(), 3, codes)
+        split = bench.joined([bench.taken(part)[0] for part in parts])
+    assert split == whole
+    assert [(outcome.coarse, outcome.fine) for outcome in split] == codes
+
+
+def test_the_sweep_plant_negates_the_detector_offset():
+    plant = bench.sweep_plant(small_plant().table, -1, 0.25, 1.5)
+    assert (plant.offset_ps, plant.sign, tuple(plant.sampler_offset_ps)) == (-0.25, -1, (1.5, 1.5))
+
+
+# guessed bands
+
+def probe():
+    return [(0, 0, 500.0, 375.0), (8, 0, 500.0, 535.0), (16, 0, 500.0, 695.0), (24, 0, 556.0, 855.0),
+            (32, 0, 500.0, None)]
+
+
+def test_the_guessed_bands_are_those_of_the_bands_run(monkeypatch, tmp_path):
+    def sweep_steps(setup, name, steps, **_):
+        return [(coarse, fine, period, 375.0 + 20.0 * coarse + 0.5 * fine) for coarse, fine, period, _ in steps], None
+
+    monkeypatch.setattr(line, "sweep_steps", sweep_steps)
+    fine_codes = {455.0: (0, 64, 127), 500.0: (0, 32, 64, 127), 556.0: (0, 64, 127)}
+    found = line.characterise_bands(bench.sim.Setup("ss_0v665_105c", None, None, tmp_path, {}), (455.0, 500.0, 556.0),
+                                    fine_codes, name="bands", probe=probe())
+    assert bench.predicted_bands(probe(), (455.0, 500.0, 556.0), fine_codes) == found.bands == {
+        455.0: 3, 500.0: 5, 556.0: 8}
+
+
+def test_a_guess_without_a_code_past_the_period_fails():
+    with pytest.raises(line.MeasureError):
+        bench.predicted_bands(probe()[:2], (556.0,), {556.0: (0, 127)})
+
+
+def fake_characterisation(monkeypatch, bands):
+    """Every run of characterise faked; bands are those that the bands run finds. Returns the calls."""
+    calls = []
+
+    def read_codes(setup, name, steps, dac=0, **_):
+        return [line.CodeReading(coarse, fine, dac, period, 375.0 + 20.0 * coarse if coarse < 24 else None, "00001111")
+                for coarse, fine, period, _ in steps]
+
+    def characterise_bands(setup, periods, fine_codes, name, probe):
+        rows = [(coarse, fine, 375.0 + 20.0 * coarse + 0.5 * fine, 500.0) for coarse in range(0, 12)
+                for fine in (0, 32, 64, 96, 112, 127)]
+        return line.BandTable(None, rows, dict(bands), {})
+
+    def vddl(setup, coarse, period_ps, name):
+        calls.append(("vddl", coarse))
+        return [(coarse, 8, 1, 250.0), (coarse, 8, -1, 240.0)]
+
+    def element(setup, codes, vdd, ceiling):
+        calls.append(("element", list(codes)))
+        return [(coarse, level, added) for coarse in codes for level, added in ((0.0, 0.0), (0.3, 4.0))]
+
+    monkeypatch.setattr(bench, "run_setup", lambda setup, name: setup)
+    monkeypatch.setattr(bench, "detector_fit", lambda setup: (1, 0.1))
+    monkeypatch.setattr(bench.sampler, "rising_offset", lambda setup, period, name: (1.0, 0.5, 0.0))
+    monkeypatch.setattr(line, "read_codes", read_codes)
+    monkeypatch.setattr(line, "characterise_bands", characterise_bands)
+    monkeypatch.setattr(line, "supply_drift", lambda setup, coarse, fine, period, name: ([500.0, 510.0, 490.0], 1.0))
+    monkeypatch.setattr(line, "temperature_drift", lambda setup, coarse, fine, period, name: 496.0)
+    monkeypatch.setattr(line, "vddl_time_constants", vddl)
+    monkeypatch.setattr(bench, "measure_element", element)
+    return calls
+
+
+def test_runs_at_a_band_that_moved_are_made_again_at_the_measured_band(monkeypatch, tmp_path):
+    # the probe puts the bands at 3, 5 and 8; the bands run moves 500 ps to 6
+    calls = fake_characterisation(monkeypatch, {455.0: 3, 500.0: 6, 556.0: 8})
+    fit = bench.characterise(bench.sim.Setup("ss_0v665_105c", None, None, tmp_path, {}), bench.Workers(1))
+    assert calls == [("vddl", 6), ("element", [0, 3, 8])]
+    assert fit.bands[500.0] == 6 and fit.sensitivity_code[0] == 6
+    assert fit.sensitivity.ps_per_mv == pytest.approx(-0.5) and fit.sensitivity.ps_per_c == pytest.approx(0.2)
+
+
+def test_runs_at_the_guessed_bands_are_kept(monkeypatch, tmp_path):
+    calls = fake_characterisation(monkeypatch, {455.0: 3, 500.0: 5, 556.0: 8})
+    table_seen = []
+    bench.characterise(bench.sim.Setup("ss_0v665_105c", None, None, tmp_path, {}), bench.Workers(1),
+                       lambda table, sign, offset, sampler_offset: table_seen.append((sign, offset, sampler_offset)))
+    assert calls == [("vddl", 5), ("element", [0, 3, 8])]
+    assert table_seen == [(1, 0.1, 1.0)]
+    assert (tmp_path / "model_element.csv").is_file() and (tmp_path / "model_marks.csv").is_file()
