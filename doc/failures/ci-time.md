@@ -94,3 +94,17 @@ The next clean-clone run, at fc7d788 with the bank steps at 90 ps, took about 49
 ## Run at dc3e546
 
 The clean-clone CI run at dc3e546 (`CI=true bash .ci/run`, eight cores, nothing else running) ended in SIGNOFF FAIL after a signoff run of 9090 s. The spec check took 5485 s and failed exactly the rows in signoff/pending. The detector-swap fault reruns the model bench at tt, ss and ff one after another, and at 25.7, about 20 and more than 19.5 minutes a run it passed the sign-off's 60-minute time-out, so the faults check errored although tt and ss had printed harmonic_locks 8192. benches/ci_times.py printed 697.85 CPU minutes for the spec check and 94.39 for the faults. Benches whose decks did not change read about twice their CPU of the run at 5856efc (glitch 53.9 to 63.6 a corner against 25 to 34, mismatch 85.4 against 41.5), and a line-deck run of 30 reference cycles at ss took 1.35 CPU minutes on the same day with the machine idle, as before, so the doubling is not the cost of the decks themselves; the load and the machine on that day are the likely causes, and neither was measured apart. The search bench (24.3 CPU minutes over three corners) and the model bench's marks of lost codes (5.1 to 6.0 a run) are new in this run. Fix in the configuration: patience 5, so that the fault's time-out is 100 minutes, 1.5 times its 65 minutes on that day. It has not been through a CI run, and at that day's speed the whole run stays over CI's 120 minutes.
+
+## Side-by-side runs and the order of the benches
+
+The run at dc3e546 showed two causes of its length. The spec check is bound by the benches' CPU time, and the faults check by the benches that a fault reruns at three corners one after another. The glitch bench's reset event took 2.86 CPU minutes on the idle machine the next day against 3.85 in that run, so the machine itself had become slower, and the load adds the rest.
+
+Changes, each printing the same figures as before:
+
+- The model bench runs its independent simulations side by side (`--jobs`, default 3): the marks, detector, sampler and the bands' first run start together, the last on first codes hinted per corner and kept only when the marks give the same codes. vddl's time constants and the element start on the hinted bands, and the RTL cases and the harmonic sweep run in parallel. At ss it took 566.5 s of wall time against 1241.6 s serially, on a machine loaded with other runs (branch runs at c369aeb and b13c6dc).
+- The buffer bench runs its nominal chain and its mismatch batches side by side (`--jobs`, default 3): 351.9 s at tt against 16.4 minutes in the CI run.
+- The flow's router takes four threads. It printed the same figures as with one, in 721.7 s of wall time.
+- The project's rows come in the order of their benches' length, so the sign-off starts the buffer and search benches before the shorter block benches.
+- The line, loop, mismatch and DAC benches get limits of 2.5 times their wall time in the CI run at dc3e546.
+
+Two trials were not kept. The search bench with each period's search in its own runs read delays up to 0.5 ps apart from the shared runs, because vddl carries the codes before it, and took 40% more CPU time. The line bench with its runs side by side is not needed in CI, because it starts at once and ends well before the spec check, and extra workers there only add load.
