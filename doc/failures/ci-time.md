@@ -107,4 +107,4 @@ Changes, each printing the same figures as before:
 - The project's rows come in the order of their benches' length, so the sign-off starts the buffer and search benches before the shorter block benches.
 - The line, loop, mismatch and DAC benches get limits of 2.5 times their wall time in the CI run at dc3e546.
 
-Two trials were not kept. The search bench with each period's search in its own runs read delays up to 0.5 ps apart from the shared runs, because vddl carries the codes before it, and took 40% more CPU time. The line bench with its runs side by side is not needed in CI, because it starts at once and ends well before the spec check, and extra workers there only add load.
+Two trials were not kept. The search bench with each period's search in its own runs read delays up to 0.5 ps apart from the shared runs, because vddl carries the codes before it, and took 40% more CPU time. The line bench with its runs side by side is not needed in CI, because it starts at once and ends well before the spec check does, and extra workers there only add load.
