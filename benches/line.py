@@ -529,7 +529,32 @@ class BandTable:
     first_past: dict
 
 
-def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line_bands", probe=None):
+def band_codes(periods_ps, fine_codes):
+    """The periods in ascending order and the fine codes of each. fine_codes is one ascending list
+    for every period, or a dict of lists by period."""
+    periods = sorted({float(period) for period in periods_ps})
+    codes = {period: tuple(fine_codes[period] if isinstance(fine_codes, dict) else fine_codes) for period in periods}
+    if not periods or any(len(set(c)) != len(c) or list(c) != sorted(c) or not c for c in codes.values()):
+        raise MeasureError("the band characterisation needs periods and ascending, distinct fine codes")
+    return periods, codes
+
+
+def band_run_steps(firsts, periods, codes):
+    """Steps of one band run: the segment of each period in turn, from its first code past the
+    period. periods and codes are as band_codes returns them."""
+    return [step for period in periods for step in band_steps(firsts[period], period, codes[period])[1]]
+
+
+def band_run(setup, name, attempt, steps):
+    """Rows (coarse, fine, period_ps, delay_ps) of one band run, failing where an edge was lost."""
+    rows, _ = sweep_steps(setup, f"{name}_{attempt}", steps, start_cycles=BAND_START_CYCLES)
+    lost = [(c, f, p) for c, f, p, d in rows if d is None]
+    if lost:
+        raise MeasureError(f"{name}: no edge passes the line at (coarse, fine, period) {lost}")
+    return rows
+
+
+def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line_bands", probe=None, first_run=None):
     """Line delay per code for the coarse bands that hold the given input periods.
 
     A band is the coarse code that the sequencer tracks from: BAND_BACK codes below the first
@@ -553,11 +578,12 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
 
     probe, when given, holds fine-0 rows (coarse, fine, period_ps, delay_ps) that the caller has
     measured already, None where the edge was lost, and takes the place of run 1.
+
+    first_run, when given, is (steps, rows) of a band_run that the caller made ahead of the probe
+    on guessed first codes. Its rows stand for the first band run only when its steps are exactly
+    those that the probe gives, and the run is made here otherwise.
     """
-    periods = sorted({float(period) for period in periods_ps})
-    codes = {period: tuple(fine_codes[period] if isinstance(fine_codes, dict) else fine_codes) for period in periods}
-    if not periods or any(len(set(c)) != len(c) or list(c) != sorted(c) or not c for c in codes.values()):
-        raise MeasureError("the band characterisation needs periods and ascending, distinct fine codes")
+    periods, codes = band_codes(periods_ps, fine_codes)
     if probe is None:
         probe, _ = sweep_steps(setup, f"{name}_probe", [(code, 0, PROBE_PERIOD_PS, PROBE_CYCLES) for code in PROBE_CODES],
                                start_cycles=BAND_START_CYCLES)
@@ -566,13 +592,11 @@ def characterise_bands(setup, periods_ps, fine_codes=BAND_FINE_CODES, name="line
 
     measured, todo = [], list(periods)
     for attempt in range(BAND_RETRIES + 1):
-        steps = []
-        for period in todo:
-            steps += band_steps(firsts[period], period, codes[period])[1]
-        rows, _ = sweep_steps(setup, f"{name}_{attempt}", steps, start_cycles=BAND_START_CYCLES)
-        lost = [(c, f, p) for c, f, p, d in rows if d is None]
-        if lost:
-            raise MeasureError(f"{name}: no edge passes the line at (coarse, fine, period) {lost}")
+        steps = band_run_steps(firsts, todo, codes)
+        if attempt == 0 and first_run is not None and list(first_run[0]) == steps:
+            rows = list(first_run[1])
+        else:
+            rows = band_run(setup, name, attempt, steps)
         measured += rows
         known.update({coarse: delay for coarse, fine, _, delay in rows if fine == 0})
         todo = [period for period in todo if missed_first_past(rows, firsts[period], period)]

@@ -342,10 +342,29 @@ def print_marks(readings, out=print):
             for r in row))
 
 
-def predicted_bands(probe, periods, fine_codes):
-    """The band of each period as characterise_bands will find it unless its run moves a first code."""
-    firsts = line.probe_firsts(probe, periods)
-    return {period: line.band_steps(firsts[period], period, fine_codes[period])[0] for period in periods}
+def bands_at(firsts, fine_codes):
+    """The band of each period from its first code past the period, as characterise_bands finds it
+    unless its run moves a first code."""
+    return {period: line.band_steps(first, period, fine_codes[period])[0] for period, first in firsts.items()}
+
+
+# First coarse code past 455, 500 and 556 ps at fine 0, as probe_firsts gives it from the marks of
+# this bench's runs in the clean-clone sign-off at dc3e546. The bands' first run starts on these
+# beside the marks, and is kept only when the marks give the same codes. At tt the bands' second
+# run moved these codes, so the printed bands there are not these codes less two.
+HINTED_FIRSTS = {
+    "tt_0v70_25c": {455.0: 17, 500.0: 21, 556.0: 25},
+    "ss_0v665_105c": {455.0: 5, 500.0: 7, 556.0: 10},
+    "ff_0v735_m40c": {455.0: 39, 500.0: 46, 556.0: 54},
+}
+
+
+def hinted_firsts(corner, periods):
+    """The hint's first codes at this corner, or None where it has none for these periods."""
+    firsts = HINTED_FIRSTS.get(corner)
+    if firsts is None or sorted(firsts) != sorted(periods):
+        return None
+    return dict(firsts)
 
 
 def characterise(setup, workers, table_known=None):
@@ -353,22 +372,48 @@ def characterise(setup, workers, table_known=None):
     edge and the tracking element's added delay at this corner.
 
     Every run has its own folder under the setup's. The runs that need nothing measured start
-    together, with the marks first because the bands need their probe rows. vddl's time constants
-    and the element need only the bands, which the probe rows predict, so they start beside the
-    bands' run and are made again if that run moves a band. table_known(table, sign, offset,
-    sampler_offset) is called as soon as the line table is known, ahead of the drift's runs."""
+    together, with the marks first because the bands need their probe rows. At a corner with a
+    hint the bands' first run starts beside the marks on the hinted first codes. vddl's time
+    constants and the element need only the bands, which the hint or the probe rows predict, so
+    they start early too. Any run made on a guess is made again once the guess proves wrong.
+    table_known(table, sign, offset, sampler_offset) is called as soon as the line table is known,
+    ahead of the drift's runs."""
     periods = sorted({*EDGE_PERIODS_PS, PERIOD_PS})
     ceiling = loop.placement_rule().ceiling
     vdd = float(os.environ.get("SIGNOFF_VDD") or sim.corner_params(setup.corner)[1])
     fine_codes = {period: NOMINAL_FINE_CODES if period == PERIOD_PS else EDGE_FINE_CODES for period in periods}
     part = "characterisation"
+    hint = hinted_firsts(setup.corner, periods)
 
     marks_run = workers.submit(part, line.read_codes, run_setup(setup, "marks"), "model_marks", mark_steps(periods))
+    if hint is not None:
+        ahead_steps = line.band_run_steps(hint, *line.band_codes(periods, fine_codes))
+        ahead_run = workers.submit(part, line.band_run, run_setup(setup, "bands"), "model_bands", 0, ahead_steps)
     detector_run = workers.submit(part, detector_fit, run_setup(setup, "detector"))
     ceiling_run = workers.submit(part, line.read_codes, run_setup(setup, "marks_ceiling"), "model_marks_ceiling",
                                  [(*SLOWEST_CODE, PERIOD_PS, MARK_CYCLES)], dac=ceiling)
     sampler_run = workers.submit(part, sampler.rising_offset, run_setup(setup, "sampler"), PERIOD_PS,
                                  name="model_rising_grid")
+
+    band_runs = {"vddl": {}, "element": {}}
+
+    def start_band_runs(bands):
+        """vddl's and the element's runs at these bands, each started unless one at the same codes was."""
+        wanted = {"element": tuple(element_coarse_codes(bands)), "vddl": bands[PERIOD_PS]}
+        for kind, codes in wanted.items():
+            started = band_runs[kind]
+            if codes in started:
+                continue
+            folder = f"{kind}_moved{len(started)}" if started else kind
+            if kind == "vddl":
+                started[codes] = workers.submit(part, line.vddl_time_constants, run_setup(setup, folder), codes,
+                                                period_ps=PERIOD_PS, name="model_vddl")
+            else:
+                started[codes] = workers.submit(part, measure_element, run_setup(setup, folder), codes, vdd, ceiling)
+        return {kind: band_runs[kind][codes] for kind, codes in wanted.items()}
+
+    if hint is not None:
+        start_band_runs(bands_at(hint, fine_codes))
 
     (sign, offset), _ = taken(detector_run)
     readings, marks_minutes = taken(marks_run)
@@ -380,25 +425,18 @@ def characterise(setup, workers, table_known=None):
     print_marks(readings)
 
     probe = probe_rows(readings)
-    guess = predicted_bands(probe, periods, fine_codes)
-    bands_run = workers.submit(part, line.characterise_bands, run_setup(setup, "bands"), periods, fine_codes,
-                               name="model_bands", probe=probe)
-
-    def vddl_runs(band, folder="vddl"):
-        return workers.submit(part, line.vddl_time_constants, run_setup(setup, folder), band, period_ps=PERIOD_PS,
-                              name="model_vddl")
-
-    def element_runs(codes, folder="element"):
-        return workers.submit(part, measure_element, run_setup(setup, folder), codes, vdd, ceiling)
-
-    vddl_run = vddl_runs(guess[PERIOD_PS])
-    element_run = element_runs(element_coarse_codes(guess))
+    firsts = line.probe_firsts(probe, periods)
+    first_run = None
+    # A run ahead on a wrong hint is left to end on its own, and neither its output nor a failure counts.
+    if hint is not None and firsts == hint:
+        first_run = (ahead_steps, taken(ahead_run)[0])
+    folder = "bands_moved" if hint is not None and first_run is None else "bands"
+    bands_run = workers.submit(part, line.characterise_bands, run_setup(setup, folder), periods, fine_codes,
+                               name="model_bands", probe=probe, first_run=first_run)
+    start_band_runs(bands_at(firsts, fine_codes))
     measured, _ = taken(bands_run)
     # A run made for a band that moved is left to end on its own, and its failure is no failure of the bench.
-    if measured.bands[PERIOD_PS] != guess[PERIOD_PS]:
-        vddl_run = vddl_runs(measured.bands[PERIOD_PS], "vddl_moved")
-    if element_coarse_codes(measured.bands) != element_coarse_codes(guess):
-        element_run = element_runs(element_coarse_codes(measured.bands), "element_moved")
+    chosen = start_band_runs(measured.bands)
     rows = [(coarse, fine, delay) for coarse, fine, delay, _ in measured.rows]
     table_csv = setup.folder / "model_line_codes.csv"
     write_table(table_csv, setup.corner, rows)
@@ -417,13 +455,13 @@ def characterise(setup, workers, table_known=None):
                                    band, fine, name="model_drift")
     drift = model.Drift(vdd_mv=-DRIFT_SUPPLY * vdd * 1e3, temp_c=drift_for(corner_temperature(setup)))
 
-    taus, vddl_minutes = taken(vddl_run)
+    taus, vddl_minutes = taken(chosen["vddl"])
     print(f"* line: {len(rows)} codes measured, the bands at {', '.join(f'{p:g}' for p in periods)} ps "
           "with their own input period")
     line.print_vddl_table(taus)
 
     codes = element_coarse_codes(measured.bands)
-    element_found, element_minutes = taken(element_run)
+    element_found, element_minutes = taken(chosen["element"])
     element_csv = setup.folder / "model_element.csv"
     write_element_table(element_csv, setup.corner, element_found)
     element = model.ElementTable.from_csv(element_csv)

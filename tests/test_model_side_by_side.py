@@ -86,9 +86,44 @@ def marks_without_edge(setup, name, steps, **_):
     raise line.MeasureError("no edge in the marks run")
 
 
+def line_stand_in(setup, name, steps, **_):
+    """A line 375 ps long at coarse 0 and fine 0, 20 ps more a coarse code and 0.5 ps a fine code. Each run
+    leaves its steps in its folder."""
+    (setup.folder / f"{name}.steps").write_text(repr(steps))
+    return [(coarse, fine, period, 375.0 + 20.0 * coarse + 0.5 * fine) for coarse, fine, period, _ in steps], None
+
+
+def line_losing_ahead(setup, name, steps, **_):
+    """The same line, but a run in the folder of the bands' run ahead of the marks loses its edges."""
+    rows, record = line_stand_in(setup, name, steps)
+    if setup.folder.name == "bands":
+        rows = [(coarse, fine, period, None) for coarse, fine, period, _ in rows]
+    return rows, record
+
+
+def marks_stand_in(setup, name, steps, dac=0, **_):
+    return [line.CodeReading(coarse, fine, dac, period, 375.0 + 20.0 * coarse if coarse < 24 else None, "00001111")
+            for coarse, fine, period, _ in steps]
+
+
+def vddl_stand_in(setup, coarse, period_ps, name):
+    return [(coarse, 8, 1, 250.0 + coarse), (coarse, 8, -1, 240.0)]
+
+
+def element_stand_in(setup, codes, vdd, ceiling):
+    return [(coarse, level, added + coarse) for coarse in codes for level, added in ((0.0, 0.0), (0.3, 4.0))]
+
+
+def supply_stand_in(setup, coarse, fine, period, name):
+    return [500.0, 510.0, 490.0], 1.0
+
+
+def warm_stand_in(setup, coarse, fine, period, name):
+    return 496.0
+
+
 def test_a_failed_worker_run_fails_the_bench(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(bench, "detector_fit", detector_stand_in)
-    monkeypatch.setattr(bench.sampler, "rising_offset", sampler_stand_in)
+    stand_in_runs(monkeypatch)
     monkeypatch.setattr(line, "read_codes", marks_without_edge)
     assert bench.run(["--corner", "ss_0v665_105c", "--out", str(tmp_path), "--jobs", "2"]) == 1
     assert "model bench failed: no edge in the marks run" in capsys.readouterr().err
@@ -140,13 +175,13 @@ def test_the_guessed_bands_are_those_of_the_bands_run(monkeypatch, tmp_path):
     fine_codes = {455.0: (0, 64, 127), 500.0: (0, 32, 64, 127), 556.0: (0, 64, 127)}
     found = line.characterise_bands(bench.sim.Setup("ss_0v665_105c", None, None, tmp_path, {}), (455.0, 500.0, 556.0),
                                     fine_codes, name="bands", probe=probe())
-    assert bench.predicted_bands(probe(), (455.0, 500.0, 556.0), fine_codes) == found.bands == {
+    assert bench.bands_at(line.probe_firsts(probe(), (455.0, 500.0, 556.0)), fine_codes) == found.bands == {
         455.0: 3, 500.0: 5, 556.0: 8}
 
 
 def test_a_guess_without_a_code_past_the_period_fails():
     with pytest.raises(line.MeasureError):
-        bench.predicted_bands(probe()[:2], (556.0,), {556.0: (0, 127)})
+        bench.bands_at(line.probe_firsts(probe()[:2], (556.0,)), {556.0: (0, 127)})
 
 
 def fake_characterisation(monkeypatch, bands):
@@ -157,7 +192,7 @@ def fake_characterisation(monkeypatch, bands):
         return [line.CodeReading(coarse, fine, dac, period, 375.0 + 20.0 * coarse if coarse < 24 else None, "00001111")
                 for coarse, fine, period, _ in steps]
 
-    def characterise_bands(setup, periods, fine_codes, name, probe):
+    def characterise_bands(setup, periods, fine_codes, name, probe, first_run=None):
         rows = [(coarse, fine, 375.0 + 20.0 * coarse + 0.5 * fine, 500.0) for coarse in range(0, 12)
                 for fine in (0, 32, 64, 96, 112, 127)]
         return line.BandTable(None, rows, dict(bands), {})
@@ -175,6 +210,7 @@ def fake_characterisation(monkeypatch, bands):
     monkeypatch.setattr(bench.sampler, "rising_offset", lambda setup, period, name: (1.0, 0.5, 0.0))
     monkeypatch.setattr(line, "read_codes", read_codes)
     monkeypatch.setattr(line, "characterise_bands", characterise_bands)
+    monkeypatch.setattr(line, "band_run", lambda setup, name, attempt, steps: [])
     monkeypatch.setattr(line, "supply_drift", lambda setup, coarse, fine, period, name: ([500.0, 510.0, 490.0], 1.0))
     monkeypatch.setattr(line, "temperature_drift", lambda setup, coarse, fine, period, name: 496.0)
     monkeypatch.setattr(line, "vddl_time_constants", vddl)
@@ -199,3 +235,109 @@ def test_runs_at_the_guessed_bands_are_kept(monkeypatch, tmp_path):
     assert calls == [("vddl", 5), ("element", [0, 3, 8])]
     assert table_seen == [(1, 0.1, 1.0)]
     assert (tmp_path / "model_element.csv").is_file() and (tmp_path / "model_marks.csv").is_file()
+
+
+# the bands' first run beside the marks
+
+def stand_in_runs(monkeypatch, sweep=line_stand_in):
+    monkeypatch.setattr(line, "sweep_steps", sweep)
+    monkeypatch.setattr(line, "read_codes", marks_stand_in)
+    monkeypatch.setattr(bench, "detector_fit", detector_stand_in)
+    monkeypatch.setattr(bench.sampler, "rising_offset", sampler_stand_in)
+    monkeypatch.setattr(line, "vddl_time_constants", vddl_stand_in)
+    monkeypatch.setattr(bench, "measure_element", element_stand_in)
+    monkeypatch.setattr(line, "supply_drift", supply_stand_in)
+    monkeypatch.setattr(line, "temperature_drift", warm_stand_in)
+
+
+def characterised(folder, jobs, capsys):
+    """The fit at ss in folder and what characterise printed."""
+    with bench.Workers(jobs) as workers:
+        fit = bench.characterise(bench.sim.setup(folder, "ss_0v665_105c"), workers)
+    return fit, capsys.readouterr().out
+
+
+def figures_of(fit, folder):
+    return (fit.bands, fit.band_rows, fit.sensitivity_code, fit.taus.rows(), (folder / "model_line_codes.csv").read_text(),
+            (folder / "model_element.csv").read_text())
+
+
+def serial(monkeypatch, tmp_path, capsys):
+    """What the bench finds without a hint, one run after another."""
+    with monkeypatch.context() as serial_only:
+        serial_only.setattr(bench, "HINTED_FIRSTS", {})
+        fit, out = characterised(tmp_path / "serial", 1, capsys)
+    return figures_of(fit, tmp_path / "serial"), out
+
+
+def test_the_hint_gives_the_first_codes_of_the_marks():
+    # the marks at ss in the clean-clone sign-off: 374.6, 527.7, 684.7 ps at coarse 0, 8 and 16 at
+    # 500 ps, and 838.9 ps at coarse 24 at 556 ps
+    probe = [(0, 0, 500.0, 374.6), (8, 0, 500.0, 527.7), (16, 0, 500.0, 684.7), (24, 0, 556.0, 838.9),
+             (32, 0, 500.0, None)]
+    periods = (455.0, 500.0, 556.0)
+    assert bench.hinted_firsts("ss_0v665_105c", periods) == line.probe_firsts(probe, periods)
+    assert bench.bands_at(bench.hinted_firsts("ss_0v665_105c", periods), {p: (0, 127) for p in periods}) == {
+        455.0: 3, 500.0: 5, 556.0: 8}
+
+
+def test_no_hint_at_another_corner_or_period():
+    assert bench.hinted_firsts("ss_0v665_105c", (454.6, 455.0, 556.0)) is None
+    assert bench.hinted_firsts("sf_0v70_25c", (455.0, 500.0, 556.0)) is None
+
+
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_a_right_hint_keeps_the_run_beside_the_marks(jobs, monkeypatch, tmp_path, capsys):
+    stand_in_runs(monkeypatch)
+    expected, expected_out = serial(monkeypatch, tmp_path, capsys)
+    fit, out = characterised(tmp_path / "hinted", jobs, capsys)
+    assert figures_of(fit, tmp_path / "hinted") == expected and out == expected_out
+    assert fit.bands == {455.0: 3, 500.0: 5, 556.0: 8}
+    assert (tmp_path / "hinted" / "bands" / "model_bands_0.steps").is_file()
+    assert not (tmp_path / "hinted" / "bands_moved").exists()
+    assert not (tmp_path / "hinted" / "vddl_moved1").exists()
+
+
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_a_wrong_hint_makes_the_run_again(jobs, monkeypatch, tmp_path, capsys):
+    stand_in_runs(monkeypatch)
+    expected, expected_out = serial(monkeypatch, tmp_path, capsys)
+    # the marks give 5, 7 and 10
+    monkeypatch.setitem(bench.HINTED_FIRSTS, "ss_0v665_105c", {455.0: 5, 500.0: 8, 556.0: 10})
+    fit, out = characterised(tmp_path / "hinted", jobs, capsys)
+    assert figures_of(fit, tmp_path / "hinted") == expected and out == expected_out
+    ahead = tmp_path / "hinted" / "bands" / "model_bands_0.steps"
+    again = tmp_path / "hinted" / "bands_moved" / "model_bands_0.steps"
+    assert again.is_file() and (tmp_path / "hinted" / "vddl_moved1").is_dir()
+    if jobs > 1:
+        assert ahead.read_text() != again.read_text()
+    else:
+        assert not ahead.exists()
+
+
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_a_failed_run_beside_the_marks_fails_the_bench_when_kept(jobs, monkeypatch, tmp_path, capsys):
+    stand_in_runs(monkeypatch, line_losing_ahead)
+    with pytest.raises(line.MeasureError, match="model_bands: no edge passes"):
+        characterised(tmp_path / "right", jobs, capsys)
+    monkeypatch.setitem(bench.HINTED_FIRSTS, "ss_0v665_105c", {455.0: 6, 500.0: 7, 556.0: 10})
+    fit, _ = characterised(tmp_path / "wrong", jobs, capsys)
+    assert fit.bands == {455.0: 3, 500.0: 5, 556.0: 8}
+
+
+def band_steps_of(firsts):
+    return line.band_run_steps(firsts, *line.band_codes((455.0, 500.0, 556.0), (0, 64, 127)))
+
+
+def test_a_first_run_stands_only_for_its_own_steps(monkeypatch, tmp_path):
+    monkeypatch.setattr(line, "sweep_steps", line_stand_in)
+    setup = bench.sim.Setup("ss_0v665_105c", None, None, tmp_path, {})
+    made = band_steps_of({455.0: 5, 500.0: 7, 556.0: 10})
+    rows = [(coarse, fine, period, 380.0 + 20.0 * coarse + 0.5 * fine) for coarse, fine, period, _ in made]
+    kept = line.characterise_bands(setup, (455.0, 500.0, 556.0), name="kept", probe=probe(), first_run=(made, rows))
+    assert not (tmp_path / "kept_0.steps").exists()
+    assert (4, 0, 460.0, 455.0) in kept.rows
+    other = band_steps_of({455.0: 6, 500.0: 7, 556.0: 10})
+    again = line.characterise_bands(setup, (455.0, 500.0, 556.0), name="again", probe=probe(), first_run=(other, rows))
+    assert (tmp_path / "again_0.steps").read_text() == repr(made)
+    assert (4, 0, 455.0, 455.0) in again.rows

@@ -268,7 +268,7 @@ def test_model_bands_keep_the_range_ends(monkeypatch, tmp_path):
         return [line.CodeReading(coarse, fine, 0, period, 375.0 + 20.0 * coarse, "00001111")
                 for coarse, fine, period, _ in steps]
 
-    def bands(setup, periods, fine_codes, name, probe):
+    def bands(setup, periods, fine_codes, name, probe, first_run=None):
         seen["periods"], seen["fine_codes"] = list(periods), fine_codes
         raise Parsed
 
