@@ -88,8 +88,9 @@ def marks_without_edge(setup, name, steps, **_):
 
 def line_stand_in(setup, name, steps, **_):
     """A line 375 ps long at coarse 0 and fine 0, 20 ps more a coarse code and 0.5 ps a fine code. Each run
-    leaves its steps in its folder."""
+    leaves its steps in its folder and prints its first code."""
     (setup.folder / f"{name}.steps").write_text(repr(steps))
+    print(f"* {name} from coarse {steps[0][0]}")
     return [(coarse, fine, period, 375.0 + 20.0 * coarse + 0.5 * fine) for coarse, fine, period, _ in steps], None
 
 
@@ -293,6 +294,7 @@ def test_a_right_hint_keeps_the_run_beside_the_marks(jobs, monkeypatch, tmp_path
     fit, out = characterised(tmp_path / "hinted", jobs, capsys)
     assert figures_of(fit, tmp_path / "hinted") == expected and out == expected_out
     assert fit.bands == {455.0: 3, 500.0: 5, 556.0: 8}
+    assert "* model_bands_0 from coarse 4\n* line:" in out
     assert (tmp_path / "hinted" / "bands" / "model_bands_0.steps").is_file()
     assert not (tmp_path / "hinted" / "bands_moved").exists()
     assert not (tmp_path / "hinted" / "vddl_moved1").exists()
@@ -303,12 +305,13 @@ def test_a_wrong_hint_makes_the_run_again(jobs, monkeypatch, tmp_path, capsys):
     stand_in_runs(monkeypatch)
     expected, expected_out = serial(monkeypatch, tmp_path, capsys)
     # the marks give 5, 7 and 10
-    monkeypatch.setitem(bench.HINTED_FIRSTS, "ss_0v665_105c", {455.0: 5, 500.0: 8, 556.0: 10})
+    monkeypatch.setitem(bench.HINTED_FIRSTS, "ss_0v665_105c", {455.0: 6, 500.0: 8, 556.0: 10})
     fit, out = characterised(tmp_path / "hinted", jobs, capsys)
     assert figures_of(fit, tmp_path / "hinted") == expected and out == expected_out
     ahead = tmp_path / "hinted" / "bands" / "model_bands_0.steps"
     again = tmp_path / "hinted" / "bands_moved" / "model_bands_0.steps"
     assert again.is_file() and (tmp_path / "hinted" / "vddl_moved1").is_dir()
+    assert (tmp_path / "hinted" / "element_moved1").is_dir()
     if jobs > 1:
         assert ahead.read_text() != again.read_text()
     else:
