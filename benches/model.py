@@ -349,22 +349,28 @@ def bands_at(firsts, fine_codes):
 
 
 # First coarse code past 455, 500 and 556 ps at fine 0, as probe_firsts gives it from the marks of
-# this bench's runs in the clean-clone sign-off at dc3e546. The bands' first run starts on these
-# beside the marks, and is kept only when the marks give the same codes. At tt the bands' second
-# run moved these codes, so the printed bands there are not these codes less two.
+# this bench's runs in the clean-clone sign-off at dc3e546, and the bands that those runs printed.
+# The bands' first run starts on these codes beside the marks, and is kept only when the marks give
+# the same codes. At tt the bands' second run moved the band at 455 ps, so the bands there are not
+# all the first codes less two.
 HINTED_FIRSTS = {
     "tt_0v70_25c": {455.0: 17, 500.0: 21, 556.0: 25},
     "ss_0v665_105c": {455.0: 5, 500.0: 7, 556.0: 10},
     "ff_0v735_m40c": {455.0: 39, 500.0: 46, 556.0: 54},
 }
+HINTED_BANDS = {
+    "tt_0v70_25c": {455.0: 14, 500.0: 19, 556.0: 23},
+    "ss_0v665_105c": {455.0: 3, 500.0: 5, 556.0: 8},
+    "ff_0v735_m40c": {455.0: 37, 500.0: 44, 556.0: 52},
+}
 
 
-def hinted_firsts(corner, periods):
-    """The hint's first codes at this corner, or None where it has none for these periods."""
-    firsts = HINTED_FIRSTS.get(corner)
-    if firsts is None or sorted(firsts) != sorted(periods):
+def hinted(corner, periods):
+    """The hint's first codes and bands at this corner, or None where it has none for these periods."""
+    firsts, bands = HINTED_FIRSTS.get(corner), HINTED_BANDS.get(corner)
+    if firsts is None or bands is None or sorted(firsts) != sorted(periods) or sorted(bands) != sorted(periods):
         return None
-    return dict(firsts)
+    return dict(firsts), dict(bands)
 
 
 def characterise(setup, workers, table_known=None):
@@ -374,8 +380,8 @@ def characterise(setup, workers, table_known=None):
     Every run has its own folder under the setup's. The runs that need nothing measured start
     together, with the marks first because the bands need their probe rows. At a corner with a
     hint the bands' first run starts beside the marks on the hinted first codes. vddl's time
-    constants and the element need only the bands, which the hint or the probe rows predict, so
-    they start early too. Any run made on a guess is made again once the guess proves wrong.
+    constants and the element need only the bands, which the hint or else the probe rows predict,
+    so they start early too. Any run made on a guess is made again once the guess proves wrong.
     table_known(table, sign, offset, sampler_offset) is called as soon as the line table is known,
     ahead of the drift's runs."""
     periods = sorted({*EDGE_PERIODS_PS, PERIOD_PS})
@@ -383,11 +389,11 @@ def characterise(setup, workers, table_known=None):
     vdd = float(os.environ.get("SIGNOFF_VDD") or sim.corner_params(setup.corner)[1])
     fine_codes = {period: NOMINAL_FINE_CODES if period == PERIOD_PS else EDGE_FINE_CODES for period in periods}
     part = "characterisation"
-    hint = hinted_firsts(setup.corner, periods)
+    hint = hinted(setup.corner, periods)
 
     marks_run = workers.submit(part, line.read_codes, run_setup(setup, "marks"), "model_marks", mark_steps(periods))
     if hint is not None:
-        ahead_steps = line.band_run_steps(hint, *line.band_codes(periods, fine_codes))
+        ahead_steps = line.band_run_steps(hint[0], *line.band_codes(periods, fine_codes))
         ahead_run = workers.submit(part, line.band_run, run_setup(setup, "bands"), "model_bands", 0, ahead_steps)
     detector_run = workers.submit(part, detector_fit, run_setup(setup, "detector"))
     ceiling_run = workers.submit(part, line.read_codes, run_setup(setup, "marks_ceiling"), "model_marks_ceiling",
@@ -413,7 +419,7 @@ def characterise(setup, workers, table_known=None):
         return {kind: band_runs[kind][codes] for kind, codes in wanted.items()}
 
     if hint is not None:
-        start_band_runs(bands_at(hint, fine_codes))
+        start_band_runs(hint[1])
 
     (sign, offset), _ = taken(detector_run)
     readings, marks_minutes = taken(marks_run)
@@ -428,12 +434,14 @@ def characterise(setup, workers, table_known=None):
     firsts = line.probe_firsts(probe, periods)
     first_run = None
     # A run ahead on a wrong hint is left to end on its own, and neither its output nor a failure counts.
-    if hint is not None and firsts == hint:
+    if hint is not None and firsts == hint[0]:
         first_run = (ahead_steps, taken(ahead_run)[0])
     folder = "bands_moved" if hint is not None and first_run is None else "bands"
     bands_run = workers.submit(part, line.characterise_bands, run_setup(setup, folder), periods, fine_codes,
                                name="model_bands", probe=probe, first_run=first_run)
-    start_band_runs(bands_at(firsts, fine_codes))
+    # Where the hint's first codes held, its bands are those that the same runs found before.
+    if first_run is None:
+        start_band_runs(bands_at(firsts, fine_codes))
     measured, _ = taken(bands_run)
     # A run made for a band that moved is left to end on its own, and its failure is no failure of the bench.
     chosen = start_band_runs(measured.bands)

@@ -94,6 +94,13 @@ def line_stand_in(setup, name, steps, **_):
     return [(coarse, fine, period, 375.0 + 20.0 * coarse + 0.5 * fine) for coarse, fine, period, _ in steps], None
 
 
+def line_slower_than_marks(setup, name, steps, **_):
+    """The same line 3 ps slower than the marks read it, so the bands' second run moves the bands at 455 and
+    556 ps to 2 and 7."""
+    rows, record = line_stand_in(setup, name, steps)
+    return [(coarse, fine, period, delay + 3.0) for coarse, fine, period, delay in rows], record
+
+
 def line_losing_ahead(setup, name, steps, **_):
     """The same line, but a run in the folder of the bands' run ahead of the marks loses its edges."""
     rows, record = line_stand_in(setup, name, steps)
@@ -277,14 +284,14 @@ def test_the_hint_gives_the_first_codes_of_the_marks():
     probe = [(0, 0, 500.0, 374.6), (8, 0, 500.0, 527.7), (16, 0, 500.0, 684.7), (24, 0, 556.0, 838.9),
              (32, 0, 500.0, None)]
     periods = (455.0, 500.0, 556.0)
-    assert bench.hinted_firsts("ss_0v665_105c", periods) == line.probe_firsts(probe, periods)
-    assert bench.bands_at(bench.hinted_firsts("ss_0v665_105c", periods), {p: (0, 127) for p in periods}) == {
-        455.0: 3, 500.0: 5, 556.0: 8}
+    firsts, bands = bench.hinted("ss_0v665_105c", periods)
+    assert firsts == line.probe_firsts(probe, periods)
+    assert bench.bands_at(firsts, {p: (0, 127) for p in periods}) == bands == {455.0: 3, 500.0: 5, 556.0: 8}
 
 
 def test_no_hint_at_another_corner_or_period():
-    assert bench.hinted_firsts("ss_0v665_105c", (454.6, 455.0, 556.0)) is None
-    assert bench.hinted_firsts("sf_0v70_25c", (455.0, 500.0, 556.0)) is None
+    assert bench.hinted("ss_0v665_105c", (454.6, 455.0, 556.0)) is None
+    assert bench.hinted("sf_0v70_25c", (455.0, 500.0, 556.0)) is None
 
 
 @pytest.mark.parametrize("jobs", [1, 3])
@@ -306,6 +313,7 @@ def test_a_wrong_hint_makes_the_run_again(jobs, monkeypatch, tmp_path, capsys):
     expected, expected_out = serial(monkeypatch, tmp_path, capsys)
     # the marks give 5, 7 and 10
     monkeypatch.setitem(bench.HINTED_FIRSTS, "ss_0v665_105c", {455.0: 6, 500.0: 8, 556.0: 10})
+    monkeypatch.setitem(bench.HINTED_BANDS, "ss_0v665_105c", {455.0: 4, 500.0: 6, 556.0: 8})
     fit, out = characterised(tmp_path / "hinted", jobs, capsys)
     assert figures_of(fit, tmp_path / "hinted") == expected and out == expected_out
     ahead = tmp_path / "hinted" / "bands" / "model_bands_0.steps"
@@ -326,6 +334,19 @@ def test_a_failed_run_beside_the_marks_fails_the_bench_when_kept(jobs, monkeypat
     monkeypatch.setitem(bench.HINTED_FIRSTS, "ss_0v665_105c", {455.0: 6, 500.0: 7, 556.0: 10})
     fit, _ = characterised(tmp_path / "wrong", jobs, capsys)
     assert fit.bands == {455.0: 3, 500.0: 5, 556.0: 8}
+
+
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_hinted_bands_hold_where_a_second_band_run_moves_them(jobs, monkeypatch, tmp_path, capsys):
+    stand_in_runs(monkeypatch, line_slower_than_marks)
+    expected, expected_out = serial(monkeypatch, tmp_path, capsys)
+    monkeypatch.setitem(bench.HINTED_BANDS, "ss_0v665_105c", {455.0: 2, 500.0: 5, 556.0: 7})
+    fit, out = characterised(tmp_path / "hinted", jobs, capsys)
+    assert figures_of(fit, tmp_path / "hinted") == expected and out == expected_out
+    assert fit.bands == {455.0: 2, 500.0: 5, 556.0: 7}
+    assert (tmp_path / "hinted" / "bands" / "model_bands_1.steps").is_file()
+    assert not (tmp_path / "hinted" / "element_moved1").exists()
+    assert (tmp_path / "serial" / "element_moved1").is_dir()
 
 
 def band_steps_of(firsts):
