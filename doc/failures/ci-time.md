@@ -101,7 +101,7 @@ The run at dc3e546 showed two causes of its length. The spec check is bound by t
 
 Changes, each printing the same figures as before:
 
-- The model bench runs its independent simulations side by side (`--jobs`, default 3): the marks, detector, sampler and the bands' first run start together, the last on first codes hinted per corner and kept only when the marks give the same codes. vddl's time constants and the element start on the hinted bands, and the RTL cases and the harmonic sweep run in parallel. At ss it took 566.5 s of wall time against 1241.6 s serially, on a machine loaded with other runs (branch runs at c369aeb and b13c6dc).
+- The model bench runs its independent simulations side by side (`--jobs`, default 3): the marks, detector, sampler and the bands' first run start together, the last on first codes hinted per corner and kept only when the marks give the same codes. vddl's time constants and the element start on the hinted bands, and the RTL cases and the harmonic sweep run in parallel. At ss it took 1241.6 s of wall time serially, 566.5 s side by side and 434.0 s with the hinted bands, and 456.2 s at tt with the hint, each on a machine loaded with other runs (branch runs at b13c6dc, c369aeb and e2fc82e).
 - The buffer bench runs its nominal chain and its mismatch batches side by side (`--jobs`, default 3): 351.9 s at tt against 16.4 minutes in the CI run.
 - The flow's router takes four threads. It printed the same figures as with one, in 721.7 s of wall time.
 - The project's rows come in the order of their benches' length, so the sign-off starts the buffer and search benches before the shorter block benches.
