@@ -108,3 +108,5 @@ Changes, each printing the same figures as before:
 - The line, loop, mismatch and DAC benches get limits of 2.5 times their wall time in the CI run at dc3e546.
 
 Two trials were not kept. The search bench with each period's search in its own runs read delays up to 0.5 ps apart from the shared runs, because vddl carries the codes before it, and took 40% more CPU time. The line bench with its runs side by side is not needed in CI, because it starts at once and ends well before the spec check does, and extra workers there only add load.
+
+The clean-clone CI run at 45ee04b (`CI=true bash .ci/run`, eight cores, nothing else running) passed in about 116 minutes, with a signoff run of 6847 s: the spec check 5179 s and the faults 1667 s, SIGNOFF OPEN on exactly the rows in signoff/pending. benches/ci_times.py printed 683.05 CPU minutes for the spec check and 130.14 for the faults. The detector-swap fault's model reruns took 10.3, 19.4 and 17.3 minutes at ss, tt and ff, one after another, and the flow fault 11.9. The margin to CI's 120 minutes is about 4 minutes, so a slower day would still miss it. The levers left are CPU cuts in the glitch, line, loop and mismatch benches themselves. Two are known: the line bench simulates the same deck twice at every corner (line_placed_nominal_0 and line_dac_settled_0), and its coarse sweeps are one chain that a side-by-side line bench would leave as its length.
