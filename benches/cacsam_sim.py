@@ -9,6 +9,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import sim_cache
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "cacsam.limits.toml"
 CROSSINGS = ROOT / "signoff" / "crossings.toml"
@@ -181,10 +183,24 @@ def run_plain(setup, name, stimuli="", run_name=None):
 
 
 def run(setup, name, deck):
-    """Run one deck in batch mode. The deck's .control must echo END_MARK last; a log without it failed."""
+    """Run one deck in batch mode. The deck's .control must echo END_MARK last; a log without it failed.
+
+    A deck whose whole input equals that of a run already in the store (sim_cache) takes that
+    run's log and output files in place of a simulation."""
     path = setup.folder / f"{name}.sp"
     log = setup.folder / f"{name}.log"
     path.write_text(deck)
+    store = sim_cache.folder()
+    run_key = None
+    if store is not None:
+        try:
+            run_key, outputs = sim_cache.key(deck, setup.folder, setup.env)
+        except sim_cache.Uncacheable:
+            run_key = None
+        if run_key is not None:
+            text = sim_cache.fetch(store, run_key, outputs, setup.folder, log)
+            if text is not None:
+                return text
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder, env=setup.env,
                               stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -193,6 +209,8 @@ def run(setup, name, deck):
     if done.returncode != 0 or bad or not re.search(rf"(?m)^{END_MARK}\s*$", text):
         reason = bad[:2] or [f"exit code {done.returncode}" if done.returncode else "the run never reached its end"]
         raise SimError(f"ngspice run {name} failed: {'; '.join(reason)} (see {log})")
+    if run_key is not None:
+        sim_cache.store(store, run_key, outputs, setup.folder, text)
     return text
 
 

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Wall and CPU minutes of every bench run of a sign-off, the spec check's and the faults' reruns.
 
-Each run folder holds command.log.cmd, written as the run starts, and command.log, written last,
-so their modification times bound the run's wall time. The CPU minutes are the bench's own
+Each run folder holds command.log.cmd and command.log, written last. In the spec check the first
+is written as the run starts, so their modification times bound the run's wall time. A fault's
+reruns of one bench go one after another, but the sign-off writes every corner's command.log.cmd
+as the fault starts, so a rerun starts at the latest end among its bench's earlier reruns. The CPU minutes are the bench's own
 cpu_minutes line. Each wall time is printed against its bench's minutes in the configuration,
 and the CPU minutes are summed against the sign-off's budget and aim. The two-core estimate is
 half the CPU sum plus the wall time of CI's set-up and tests, which .ci/run measures and passes.
@@ -35,12 +37,14 @@ def bench_limits(config):
     return {bench["name"]: bench.get("minutes") for bench in data.get("bench", [])}
 
 
-def run_times(log):
-    """(wall minutes, cpu minutes or None) of one run from its command.log and command.log.cmd."""
+def run_times(log, after=None):
+    """(wall minutes, cpu minutes or None) of one run from its command.log and command.log.cmd,
+    started no sooner than after (a time in seconds) where that is given."""
     start = Path(f"{log}.cmd")
     if not start.exists():
         raise ReportError(f"{start} is missing, so the run's start is not known")
-    wall = (log.stat().st_mtime - start.stat().st_mtime) / 60
+    begun = max(start.stat().st_mtime, after) if after is not None else start.stat().st_mtime
+    wall = (log.stat().st_mtime - begun) / 60
     found = CPU_LINE.findall(log.read_text(errors="replace"))
     if not found:
         return wall, None
@@ -61,7 +65,12 @@ def collect(build):
         for log in sorted(build.glob(pattern)):
             bench = log.parent.parent.name
             run = str(log.parent.relative_to(build))
-            rows.append((part, run, bench, *run_times(log)))
+            after = None
+            if part == "faults":
+                ends = [other.stat().st_mtime for other in log.parent.parent.glob("*/command.log")]
+                earlier = [end for end in ends if end < log.stat().st_mtime]
+                after = max(earlier) if earlier else None
+            rows.append((part, run, bench, *run_times(log, after)))
     if not any(part == "spec" for part, *_ in rows):
         raise ReportError(f"no bench run of the spec check under {build}")
     return rows

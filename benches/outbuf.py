@@ -339,6 +339,8 @@ def main():
     parser.add_argument("--seeds", type=int, default=None, help="mismatch seeds (default: 20 at typical, none elsewhere)")
     parser.add_argument("--coarse", type=int, default=None, help="lock band of the tracked point, off the locked corners")
     parser.add_argument("--vddl", type=float, default=None, help="vddl at fine 127 in that band, V")
+    parser.add_argument("--mismatch-only", action="store_true",
+                        help="only the mismatch seeds, without the nominal chain and the gating runs")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"simulations side by side (default {JOBS})")
     parser.add_argument("--out", type=Path, default=None)
     sim.add_period_option(parser)
@@ -350,6 +352,9 @@ def main():
     vdd = sim.corner_params(setup.corner)[1]
     period = args.period_ps * 1e-12
     seeds = args.seeds if args.seeds is not None else (SEEDS if setup.corner == TYPICAL else 0)
+    if args.mismatch_only and seeds < 2:
+        print(f"outbuf bench failed: --mismatch-only needs two seeds or more, not {seeds}", file=sys.stderr)
+        return 1
     try:
         point = tracked_point(setup.corner, args.coarse, args.vddl)
         conditions = [("delay_sigma_ps", point), ("delay_sigma_forced_0v5_ps", FORCED)]
@@ -359,11 +364,12 @@ def main():
 
         # one folder a simulation at a time, because every run of a deck writes the same waveform file
         workers = [sim.setup(folder / f"worker{k}", args.corner) for k in range(args.jobs)]
-        calls = [partial(nominal_and_gating, point=point, vdd=vdd, period=period)]
+        calls = [] if args.mismatch_only else [partial(nominal_and_gating, point=point, vdd=vdd, period=period)]
         calls += [partial(mismatch_batch, copies=copies, count=count, condition=condition, name=name, vdd=vdd,
                           period=period) for _, condition, name, count, copies in batches]
-        (figures, gating), *delays = side_by_side(workers, calls)
-        figures.update(sigmas(batches, delays))
+        results = side_by_side(workers, calls)
+        figures, gating = ({}, {}) if args.mismatch_only else results.pop(0)
+        figures.update(sigmas(batches, results))
         figures["vddl_v"] = point[1]
         figures.update(gating)
     except (sim.SimError, MeasureError) as error:

@@ -126,3 +126,21 @@ def test_garbled_or_missing_inputs_fail(tmp_path):
     with pytest.raises(ci_times.ReportError, match="cannot read"):
         ci_times.bench_limits(config)
     assert ci_times.main(["--build", str(tmp_path / "empty"), "--config", str(config)]) == 1
+
+
+def test_a_faults_reruns_of_one_bench_follow_each_other(tmp_path):
+    build, config = build_tree(tmp_path)
+    # every corner's command.log.cmd at the fault's start (1000 s), the runs ending 10, 19 and 27 minutes on
+    for corner, end in (("ss_0v665_105c", 10.0), ("tt_0v70_25c", 19.0), ("ff_0v735_m40c", 27.0)):
+        folder = build / "faults/swap/run/spec/line" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log.cmd").write_text("python3 benches/line.py\n")
+        (folder / "command.log").write_text("cpu_minutes = 1\n")
+        os.utime(folder / "command.log.cmd", (1000.0, 1000.0))
+        os.utime(folder / "command.log", (1000.0 + 60 * end, 1000.0 + 60 * end))
+    walls = {run: wall for part, run, bench, wall, cpu in ci_times.collect(build) if bench == "line"}
+    assert walls["faults/swap/run/spec/line/ss_0v665_105c"] == pytest.approx(10.0)
+    assert walls["faults/swap/run/spec/line/tt_0v70_25c"] == pytest.approx(9.0)
+    assert walls["faults/swap/run/spec/line/ff_0v735_m40c"] == pytest.approx(8.0)
+    # the spec check's runs keep their own starts
+    assert walls["spec/line/tt_0v70_25c"] == pytest.approx(10.0)

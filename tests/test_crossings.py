@@ -205,9 +205,12 @@ def test_stand_in_divider_delay_is_needed_only_without_a_divider(tmp_path):
     assert detector.stand_in_delay(setup) == 101.0
 
 
-def test_report_passes_over_a_typical_row_that_is_not_printed(tmp_path, capsys):
+def test_report_passes_over_a_typical_row_that_is_not_printed(tmp_path, capsys, monkeypatch):
     output = "tap_delay_ps = 20\nout_duty_pct = 52\nmin_pulse_pct = 47\nrunt_count = 0\ngate_errors = 0\n"
     recorded(tmp_path, "ss_0v665_m40c", "outbuf", output)
+    held = crossings.rows("outbuf") + [{"name": "outbuf_delay_sigma", "figure": "outbuf.delay_sigma_ps", "max": 0.45,
+                                        "corners": ["tt_0v70_25c"]}]
+    monkeypatch.setattr(crossings, "rows", lambda bench: held)
     assert crossings.report(["ss_0v665_m40c"], ["outbuf"], tmp_path) == 0
     assert "outbuf_delay_sigma is held at tt_0v70_25c alone" in capsys.readouterr().out
 

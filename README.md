@@ -94,6 +94,8 @@ make test     # the project's tests (pytest in build/venv)
 
 Every bench that simulates the IP or one of its blocks at the input period (line, detector, sampler, output buffer, loop, power, glitch, jitter, mismatch and model) takes `--period-ps`. It defaults to 500 ps and must lie in the specification's 1.8 to 2.2 GHz range (454.545 to 555.556 ps), so `build/venv/bin/python3 benches/detector.py --corner ss_0v665_105c --period-ps 454.545` runs the detector bench at 2.2 GHz. The line bench's band probe, the model bench's lock runs at 1.8 and 2.2 GHz and the glitch bench's code delays stay the same at any period.
 
+Every ngspice run of the benches goes through benches/cacsam_sim.py, which keeps each finished run in build/simcache (benches/sim_cache.py). A run's key is a hash of its deck with every included file's text in place, cut to the subcircuits that the deck's instances reach, and of the simulator, its start-up file and the compiled models that it loads. A run whose key is in the store takes the stored log and output files instead of a simulation, and its log says so and reports no analysis time. A planted fault in one block therefore simulates again every deck that reaches the block, while the decks that never instance it are read back from the run without the fault; this is how the detector-swap fault reruns the model bench with only the detector's runs simulated. Decks that read anything the key can't hold (d_cosim, file sources, scripts) are always simulated. `CACSAM_SIM_CACHE=off` switches the store off, and `make clean` empties it with the rest of build/.
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the project's machines. `signoff run signoff/cacsam.toml` runs every bench at the three corners of the specification and holds each figure to its limit. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, signoff/pending, which CI prints. The limits are in signoff/cacsam.limits.toml, an equal copy of the locked file, and are never eased.
