@@ -110,3 +110,14 @@ Changes, each printing the same figures as before:
 Two trials were not kept. The search bench with each period's search in its own runs read delays up to 0.5 ps apart from the shared runs, because vddl carries the codes before it, and took 40% more CPU time. The line bench with its runs side by side is not needed in CI, because it starts at once and ends well before the spec check does, and extra workers there only add load.
 
 The clean-clone CI run at 45ee04b (`CI=true bash .ci/run`, eight cores, nothing else running) passed in about 116 minutes, with a signoff run of 6847 s: the spec check 5179 s and the faults 1667 s, SIGNOFF OPEN on exactly the rows in signoff/pending. benches/ci_times.py printed 683.05 CPU minutes for the spec check and 130.14 for the faults. The detector-swap fault's model reruns took 10.3, 19.4 and 17.3 minutes at ss, tt and ff, one after another, and the flow fault 11.9. The margin to CI's 120 minutes is about 4 minutes, so a slower day would still miss it. The levers left are CPU cuts in the glitch, line, loop and mismatch benches themselves. Two are known: the line bench simulates the same deck twice at every corner (line_placed_nominal_0 and line_dac_settled_0), and its coarse sweeps are one chain that a side-by-side line bench would leave as its length.
+
+## Run store and the buffer's mismatch bench
+
+The submission at 9cd02ed missed CI's 120 minutes on the machine that ran it: its spec check took 5691 s against 5179 s in the run at 45ee04b, and the faults check, about 28 minutes in that run, did not end in time. The faults check's length was the detector-swap fault's model reruns, one corner after another, about 9 minutes each; the output-gate fault's buffer reruns took 15.6 minutes and the flow fault's 11.9. The earlier report gave 19.4 and 17.3 minutes for two of the model reruns because the sign-off writes every corner's command.log.cmd when a fault starts; benches/ci_times.py now starts each of a fault's reruns at the end of the one before it.
+
+Fixes:
+
+- Every ngspice run goes through a store of finished runs (benches/sim_cache.py), keyed by the deck with its included files' text in place, cut to the subcircuits that its instances reach, and by the simulator, its start-up file and the compiled models. The detector swap changes only cacsam_bbpd, so the model bench's line, element, vddl and drift decks are read back from the spec check's runs, and only the detector's runs and the RTL are simulated. At tt the faulted model bench took 170 s of wall time against about 9 minutes and printed every figure of the faulted run in the CI run at 45ee04b, harmonic_locks 8192 among them (`CACSAM_SIM_CACHE=/tmp/store_verify python3 benches/model.py --corner tt_0v70_25c`, first on the clean tree, then on a copy with the fault's patch applied). The clean run with the store printed every figure of that CI run too. In the spec check the store also serves the jitter bench's placement runs, which are the loop bench's at ss, and the line bench's deck that it runs twice at every corner.
+- The buffer bench's 20 mismatch seeds are a bench of their own at tt (outbuf_mismatch, `outbuf.py --mismatch-only`, holding outbuf_delay_sigma), so the output-gate fault reruns only the gating runs. At tt the gating runs took 288 s and the seeds 294 s with three side by side, each printing the figures of the CI run (min_pulse_pct 47.95, delay_sigma_ps 0.4212).
+
+Neither change lowers the spec check's CPU time by much: it stays bound by the glitch, line, loop and mismatch benches' transistor runs, over 80% of whose time is in the kit's compiled transistor model (perf on a line-bench deck: 59% in bsimcmg.osdi and 25% in libm). Eight copies of that deck side by side took 1.3 times its CPU time alone, and sixteen no more than eight, so the CPU sum of a CI run is about 1.3 times that of the same runs one at a time.
