@@ -132,17 +132,7 @@ def reached(lines):
     def calls(text_lines):
         return [instance_cell(line) for line in text_lines if line.lstrip()[:1] in "xX"]
 
-    inside = set()
-    block = False
-    for line in top:
-        word = line.split()[0].lower()
-        if word == ".control":
-            block = True
-        elif word == ".endc":
-            block = False
-        elif not block and word.startswith("x"):
-            inside.add(instance_cell(line))
-    todo, found = sorted(inside), set()
+    todo, found = sorted(calls(split_control(top)[0])), set()
     while todo:
         name = todo.pop()
         if name in found:
@@ -154,18 +144,18 @@ def reached(lines):
     return top, [cells[name] for name in sorted(found)]
 
 
-def control_lines(top):
-    """The lines between .control and .endc."""
-    inside, found = False, []
+def split_control(top):
+    """(the circuit's lines, the lines between .control and .endc) of the top level."""
+    inside, circuit, control = False, [], []
     for line in top:
         word = line.split()[0].lower()
         if word == ".control":
             inside = True
         elif word == ".endc":
             inside = False
-        elif inside:
-            found.append(line)
-    return found
+        else:
+            (control if inside else circuit).append(line)
+    return circuit, control
 
 
 def check_control(lines):
@@ -242,7 +232,7 @@ def key(deck, run_folder, env):
     if UNSEEN.search(text):
         raise Uncacheable("an included file reads input that the key can't hold")
     top, cells = reached(lines)
-    control = control_lines(top)
+    control = split_control(top)[1]
     check_control(control)
     names = outputs(control)
     digest = hashlib.sha256()
