@@ -121,3 +121,5 @@ Fixes:
 - The buffer bench's 20 mismatch seeds are a bench of their own at tt (outbuf_mismatch, `outbuf.py --mismatch-only`, holding outbuf_delay_sigma), so the output-gate fault reruns only the gating runs. At tt the gating runs took 288 s and the seeds 294 s with three side by side, each printing the figures of the CI run (min_pulse_pct 47.95, delay_sigma_ps 0.4212).
 
 Neither change lowers the spec check's CPU time by much: it stays bound by the glitch, line, loop and mismatch benches' transistor runs, over 80% of whose time is in the kit's compiled transistor model (perf on a line-bench deck: 59% in bsimcmg.osdi and 25% in libm). Eight copies of that deck side by side took 1.3 times its CPU time alone, and sixteen no more than eight, so the CPU sum of a CI run is about 1.3 times that of the same runs one at a time.
+
+The clean-clone CI run at 99fd2ca (`CI=true bash .ci/run`, eight cores, nothing else running) passed in about 110 minutes, with a signoff run of 6403 s: the spec check 5638 s and the faults 764 s, SIGNOFF OPEN on exactly the rows in signoff/pending. The faults check took 12.7 minutes against 27.8 at 45ee04b. The detector-swap fault's model reruns took 2.9, 3.5 and 3.9 minutes at ss, tt and ff, the flow fault 10.2 and the output-gate fault's gating reruns 3.7, 4.5 and 4.3. The jitter bench read 6.79 CPU minutes against 13.05, its placement runs coming from the loop bench's. benches/ci_times.py printed 745.98 CPU minutes for the spec check and 69.84 for the faults. The block benches whose decks did not change read about 20% more CPU time than the day before (glitch at tt 59.79 against 48.86, mismatch 89.84 against 74.95), so the spec check took 94 minutes against 86. Its start order follows the specification's rows, so the line, loop and mismatch benches and the glitch bench at tt start first, and the glitch bench at ss and ff as slots free. The line, loop, mismatch and logic benches' limits went to 180, 145, 130 and 15 minutes, 2.5 times their wall time in this run.
