@@ -4,10 +4,11 @@
 Each run folder holds command.log.cmd and command.log, written last. In the spec check the first
 is written as the run starts, so their modification times bound the run's wall time. A fault's
 reruns of one bench go one after another, but the sign-off writes every corner's command.log.cmd
-as the fault starts, so a rerun starts at the latest end among its bench's earlier reruns. The CPU minutes are the bench's own
-cpu_minutes line. Each wall time is printed against its bench's minutes in the configuration,
-and the CPU minutes are summed against the sign-off's budget and aim. The two-core estimate is
-half the CPU sum plus the wall time of CI's set-up and tests, which .ci/run measures and passes.
+as the fault starts, so a rerun starts at the latest end among its bench's earlier reruns. The
+CPU minutes are the bench's own cpu_minutes line. Each wall time is printed against its bench's
+minutes in the configuration, and the CPU minutes are summed against the sign-off's budget and
+aim. The two-core estimate is half the CPU sum plus the wall time of CI's set-up and tests, which
+.ci/run measures and passes.
 """
 
 import argparse

@@ -12,6 +12,7 @@ name held in a variable) is never stored and always simulated. A stored entry th
 back in full counts as absent, and the run is simulated again.
 """
 
+import functools
 import gzip
 import hashlib
 import json
@@ -169,6 +170,13 @@ def check_control(lines):
 
 
 def file_digest(path):
+    """sha256 of a file's bytes, read again only when its size or modification time changes."""
+    found = os.stat(path)
+    return _digest(os.path.realpath(path), found.st_size, found.st_mtime_ns)
+
+
+@functools.lru_cache(maxsize=64)
+def _digest(path, size, mtime_ns):
     digest = hashlib.sha256()
     with open(path, "rb") as stream:
         for chunk in iter(lambda: stream.read(1 << 20), b""):
@@ -225,12 +233,9 @@ def outputs(lines):
 
 def key(deck, run_folder, env):
     """(key, output names) of a deck to run in run_folder, or Uncacheable."""
-    if UNSEEN.search(deck):
-        raise Uncacheable("the deck reads input that the key can't hold")
     lines = flatten(deck, run_folder)
-    text = "\n".join(lines)
-    if UNSEEN.search(text):
-        raise Uncacheable("an included file reads input that the key can't hold")
+    if UNSEEN.search("\n".join(lines)):
+        raise Uncacheable("the deck or a file that it includes reads input that the key can't hold")
     top, cells = reached(lines)
     control = split_control(top)[1]
     check_control(control)
